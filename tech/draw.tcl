@@ -1,0 +1,320 @@
+# Adtrax drawing procs: used inside batch Magic by every cell's layout proc.
+# All coordinates are um in the cell's own frame (origin = lower-left of the
+# cell, VGND rail centred on y = 0).  Row numbers come from tech/template.tcl.
+#
+#   cell_frame SITES                 rails, wells, implants, lvtn, marker, bbox
+#   place_nfet X Y W ?NF?            gencell nfet, first gate's left edge at X,
+#   place_pfet X Y W ?NF?              diffusion bottom at Y; returns a dict
+#   fet_sd DEV K / fet_gate DEV K    centre x of source/drain column K, gate K
+#   wire_li1 / wire_met1 / wire_poly X0 Y0 X1 Y1
+#   li1_column X Y0 Y1               a 0.17 li1 stripe centred on X
+#   sd_to_rail DEV K RAIL            li1 from column K of DEV to VPWR / VGND
+#   poly_contact X Y ?DIR?           licon on poly with its poly and li1 pads
+#   mcon_at X Y                      li1-met1 contact with met1 enclosure
+#   pin_on_track NAME X Y            li1 pin at a router access point
+#
+# Why procs and not raw paint: the generator places devices by bounding
+# box and draws its own nwell and guard; these procs hide that, keep every
+# shape on the 5 nm grid, and refuse off-track pins early.
+
+namespace eval draw {
+    variable fet_cache [dict create]
+    variable cell_w 0
+}
+
+# um -> Magic internal units (0.005 um with the sky130A magicrc, magscale 1 2)
+proc draw::u {x} {
+    set v [expr {$x / $row::grid}]
+    set r [expr {round($v)}]
+    if {abs($v - $r) > 1e-6} {
+        error "coordinate $x um is off the $row::grid um grid"
+    }
+    return $r
+}
+
+proc draw::box_um {x0 y0 x1 y1} {
+    if {$x0 > $x1} { lassign [list $x1 $x0] x0 x1 }
+    if {$y0 > $y1} { lassign [list $y1 $y0] y0 y1 }
+    box [u $x0] [u $y0] [u $x1] [u $y1]
+}
+
+proc draw::paint_rect {layer x0 y0 x1 y1} {
+    box_um $x0 $y0 $x1 $y1
+    paint $layer
+}
+
+proc draw::erase_rect {layer x0 y0 x1 y1} {
+    box_um $x0 $y0 $x1 $y1
+    erase $layer
+}
+
+# Half-extents of a contact and its enclosures (sky130 licon/mcon rules).
+namespace eval draw {
+    variable ct       0.17   ;# licon / mcon size
+    variable poly_enc 0.08   ;# poly around licon, long side (licon.8a), 0.05 short
+    variable li_enc   0.08   ;# li1 around licon/mcon, one direction (li.5)
+    variable m1_enc   0.06   ;# met1 around mcon, one direction (ct.4 / m1.5)
+    variable poly_ext 0.13   ;# gate end cap past the diffusion (poly.8)
+}
+
+# --- devices ---------------------------------------------------------------
+
+# Geometry of one generated device, measured once per parameter set in the
+# generator's own cell: gate bbox and diffusion bbox relative to the
+# instance's lower-left corner.
+proc draw::fet_params {w nf} {
+    list w $w l $row::L nf $nf m 1 guard 0 topc 0 botc 0 \
+        viasrc 0 viadrn 0 viagate 0 full_metal 0
+}
+
+proc draw::fet_measure {type w nf} {
+    variable fet_cache
+    set key [list $type $w $nf]
+    if {[dict exists $fet_cache $key]} { return [dict get $fet_cache $key] }
+    set here [cellname list self]
+    box 0 0 0 0
+    set inst [magic::gencell_create $type sky130 [fet_params $w $nf]]
+    set def [instance list celldef $inst]
+    load $def
+    select top cell
+    lassign [box values] dx0 dy0
+    set gl [expr {[string match *pfet* $type] ? "pfetlvt" : "nfetlvt"}]
+    select clear; select area $gl;  lassign [select bbox] gx0 gy0 gx1 gy1
+    select clear
+    load $here
+    select cell $inst
+    delete
+    set g [dict create off_x [expr {$gx0 - $dx0}] off_y [expr {$gy0 - $dy0}] \
+               gates_w [expr {$gx1 - $gx0}]]
+    dict set fet_cache $key $g
+    return $g
+}
+
+# Place a device so that its first gate's left edge is at X and its
+# diffusion bottom is at Y (um); flatten it into the cell, drop the
+# generator's own nwell (the row nwell of cell_frame replaces it).
+proc draw::place_fet {type x y w nf} {
+    if {$nf < 1} { error "place_fet: nf must be >= 1, got $nf" }
+    set wf [expr {double($w) / $nf}]
+    if {$wf < $row::wmin - 1e-9} {
+        error "place_fet: finger width [format %.3f $wf] um is below the template minimum $row::wmin um"
+    }
+    set wf [format %.3f $wf]
+    # gates must sit inside the cell's lvtn box (template: lvtn vs hvtp)
+    set gmin [expr {[string match *pfet* $type] ? $row::pfet_gate_x : $row::nfet_gate_x}]
+    variable cell_w
+    set span [expr {$nf * $row::L + ($nf - 1) * 0.29}]
+    if {$x < $gmin - 1e-9 || $x + $span > $cell_w - $gmin + 1e-9} {
+        error "place_fet: gates [format %.3f $x]..[format %.3f [expr {$x + $span}]] must stay $gmin um inside the cell edges (0..$cell_w): the lvtn box"
+    }
+    set g [fet_measure $type $wf $nf]
+    set ox [expr {[u $x] - [dict get $g off_x]}]
+    set oy [expr {[u $y] - [dict get $g off_y]}]
+    box $ox $oy $ox $oy
+    set inst [magic::gencell_create $type sky130 [fet_params $wf $nf]]
+    select cell $inst
+    set bb [box values]
+    flatten -doinplace $inst
+    # the pfet generator draws its own nwell, not aligned to the row: drop it
+    # and restore the row nwell (cell_frame) where it was
+    box {*}$bb
+    erase nwell
+    draw::row_nwell
+    set L $row::L
+    # inner S/D region between fingers (contact + 2 x poly-to-contact)
+    set inner [expr {$nf > 1 ? ([dict get $g gates_w] * $row::grid - $nf * $L) / ($nf - 1) : 0.29}]
+    set gates {}
+    for {set k 0} {$k < $nf} {incr k} {
+        lappend gates [expr {$x + $k * ($L + $inner)}]
+    }
+    # S/D column centres: left of gate 0, then right of every gate
+    set sd [list [expr {$x - $inner / 2.0}]]
+    foreach gx $gates { lappend sd [expr {$gx + $L + $inner / 2.0}] }
+    return [dict create type $type x $x y $y w $w nf $nf wf $wf \
+                y1 [expr {$y + $wf}] gates $gates sd $sd]
+}
+
+proc place_nfet {x y w {nf 1}} {
+    if {$y < $row::ndiff_y0 - 1e-9 || $y + double($w)/$nf > $row::ndiff_y1 + 1e-9} {
+        error "place_nfet: diffusion [format %.3f $y]..[format %.3f [expr {$y + double($w)/$nf}]] leaves the nfet band $row::ndiff_y0..$row::ndiff_y1"
+    }
+    draw::place_fet $row::nfet $x $y $w $nf
+}
+proc place_pfet {x y w {nf 1}} {
+    if {$y < $row::pdiff_y0 - 1e-9 || $y + double($w)/$nf > $row::pdiff_y1 + 1e-9} {
+        error "place_pfet: diffusion [format %.3f $y]..[format %.3f [expr {$y + double($w)/$nf}]] leaves the pfet band $row::pdiff_y0..$row::pdiff_y1 (fold it: more fingers)"
+    }
+    draw::place_fet $row::pfet $x $y $w $nf
+}
+
+# Centre x of S/D column K (0 = left of first gate) and left x of gate K.
+proc fet_sd {dev k} { lindex [dict get $dev sd] $k }
+proc fet_gate {dev k} { lindex [dict get $dev gates] $k }
+proc fet_gate_mid {dev k} { expr {[fet_gate $dev $k] + $row::L / 2.0} }
+
+# --- wiring ---------------------------------------------------------------
+
+proc wire_li1  {x0 y0 x1 y1} { draw::paint_rect locali $x0 $y0 $x1 $y1 }
+proc wire_met1 {x0 y0 x1 y1} { draw::paint_rect metal1 $x0 $y0 $x1 $y1 }
+proc wire_poly {x0 y0 x1 y1} { draw::paint_rect poly   $x0 $y0 $x1 $y1 }
+
+# A vertical li1 stripe of contact width centred on x.
+proc li1_column {x y0 y1} {
+    set h [expr {$draw::ct / 2.0}]
+    wire_li1 [expr {$x - $h}] $y0 [expr {$x + $h}] $y1
+}
+
+# Join gate K of a device to a y level with poly (gate width).
+proc gate_poly_to {dev k y} {
+    set gx [fet_gate $dev $k]
+    set yd [expr {$y < [dict get $dev y] ? [dict get $dev y] : [dict get $dev y1]}]
+    wire_poly $gx $yd [expr {$gx + $row::L}] $y
+}
+
+# A horizontal poly bar from x0 to x1 in the gate band: from under the
+# input contacts (gate_ct_y) up to where the pfet gates' end caps begin,
+# so it joins every pfet gate it crosses and stays clear of the diffusion.
+proc gate_bar {x0 x1} {
+    set y0 [expr {$row::gate_ct_y - $draw::ct / 2.0 - 0.05}]
+    wire_poly $x0 $y0 $x1 [expr {$row::pdiff_y0 - $draw::poly_ext}]
+}
+
+# li1 from S/D column K of DEV to the rail (VPWR or VGND) it belongs to.
+proc sd_to_rail {dev k rail} {
+    set x [fet_sd $dev $k]
+    switch -- $rail {
+        VGND { li1_column $x 0 [expr {[dict get $dev y] + 0.1}] }
+        VPWR { li1_column $x [expr {[dict get $dev y1] - 0.1}] $row::height }
+        default { error "sd_to_rail: rail must be VPWR or VGND, got '$rail'" }
+    }
+}
+
+# li1 joining S/D column K of DEV vertically to y.
+proc sd_to_y {dev k y} {
+    set x [fet_sd $dev $k]
+    set ym [expr {([dict get $dev y] + [dict get $dev y1]) / 2.0}]
+    li1_column $x $ym $y
+}
+
+# licon on poly centred at (x, y), with poly enclosure (0.08 along DIR,
+# 0.05 across) and li1 enclosure (0.08 along DIR).  DIR: h or v.
+proc poly_contact {x y {dir h}} {
+    set h [expr {$draw::ct / 2.0}]
+    set el [expr {$h + $draw::poly_enc}]
+    set es [expr {$h + 0.05}]
+    set ll [expr {$h + $draw::li_enc}]
+    if {$dir eq "h"} {
+        wire_poly [expr {$x - $el}] [expr {$y - $es}] [expr {$x + $el}] [expr {$y + $es}]
+        wire_li1  [expr {$x - $ll}] [expr {$y - $h}]  [expr {$x + $ll}] [expr {$y + $h}]
+    } else {
+        wire_poly [expr {$x - $es}] [expr {$y - $el}] [expr {$x + $es}] [expr {$y + $el}]
+        wire_li1  [expr {$x - $h}]  [expr {$y - $ll}] [expr {$x + $h}]  [expr {$y + $ll}]
+    }
+    draw::paint_rect polycont [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# mcon (li1 to met1) centred at (x, y) with met1 enclosure.
+proc mcon_at {x y {dir h}} {
+    set h [expr {$draw::ct / 2.0}]
+    set e [expr {$h + $draw::m1_enc}]
+    set s [expr {$h + 0.03}]
+    if {$dir eq "h"} {
+        wire_met1 [expr {$x - $e}] [expr {$y - $s}] [expr {$x + $e}] [expr {$y + $s}]
+    } else {
+        wire_met1 [expr {$x - $s}] [expr {$y - $e}] [expr {$x + $s}] [expr {$y + $e}]
+    }
+    wire_li1 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    draw::paint_rect mcon [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# --- pins --------------------------------------------------------------------
+
+# Is (x, y) a router access point of the row's pin grid?
+proc on_pin_track {x y} {
+    expr {[row::on_grid $x $row::pin_xpitch $row::pin_x0] &&
+          [row::on_grid $y $row::pin_ypitch $row::pin_y0]}
+}
+
+# A signal pin: a pin_w square of li1 at an access point, labelled and
+# made a port.  The pin must sit on li1 the cell already draws there (the
+# label names that net); off-track points are refused.
+proc pin_on_track {name x y} {
+    if {![on_pin_track $x $y]} {
+        error "pin_on_track $name: ($x, $y) is not a pin track point (x = $row::pin_x0 + k*$row::pin_xpitch, y = $row::pin_y0 + j*$row::pin_ypitch)"
+    }
+    set h [expr {$row::pin_w / 2.0}]
+    draw::label_port $name locali [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}] signal
+}
+
+proc draw::label_port {name layer x0 y0 x1 y1 use} {
+    paint_rect $layer $x0 $y0 $x1 $y1
+    box_um $x0 $y0 $x1 $y1
+    label $name c $layer
+    select clear
+    select area label
+    port make
+    port use $use
+    if {$use eq "signal"} { port class inout }
+    select clear
+}
+
+# --- the row frame -----------------------------------------------------------
+
+# Rails, wells, implants, lvtn, areaid.standardc and the abutment box of a
+# cell SITES wide.  Call it first in every cell proc.
+proc cell_frame {sites} {
+    if {![string is integer -strict $sites] || $sites < 1} {
+        error "cell_frame: width must be a whole number of sites, got '$sites'"
+    }
+    set W [row::width $sites]
+    set H $row::height
+    set draw::cell_w $W
+    set r [expr {$row::rail_w / 2.0}]
+    set l [expr {$row::li_rail_w / 2.0}]
+    foreach {net yc} [list VGND 0 VPWR $H] {
+        wire_met1 0 [expr {$yc - $r}] $W [expr {$yc + $r}]
+        wire_li1  0 [expr {$yc - $l}] $W [expr {$yc + $l}]
+        for {set k 0} {$row::mcon_x0 + $k * $row::mcon_pitch < $W} {incr k} {
+            set x [expr {$row::mcon_x0 + $k * $row::mcon_pitch}]
+            set h [expr {$row::mcon / 2.0}]
+            draw::paint_rect mcon [expr {$x - $h}] [expr {$yc - $h}] [expr {$x + $h}] [expr {$yc + $h}]
+        }
+    }
+    # rail pins: the whole met1 rail
+    draw::label_port VGND metal1 0 -$r $W $r ground
+    draw::label_port VPWR metal1 0 [expr {$H - $r}] $W [expr {$H + $r}] power
+    # wells: row nwell edge to edge plus overhang; pwell below it (Magic
+    # extraction only: pwell is not written to GDS)
+    draw::paint_rect pwell 0 0 $W $row::nwell_y0
+    draw::row_nwell
+    set b 0.17
+    draw::label_port VPB nwell [expr {$W/2 - $b/2}] [expr {$H - 0.3}] [expr {$W/2 + $b/2}] [expr {$H - 0.3 + $b}] power
+    draw::label_port VNB pwell [expr {$W/2 - $b/2}] 0.3 [expr {$W/2 + $b/2}] [expr {0.3 + $b}] ground
+    # implants and identification layers, written through mask hints
+    set u draw::u
+    property MASKHINTS_NSDM [$u 0] [$u $row::nsdm_y0] [$u $W] [$u $row::nsdm_y1]
+    property MASKHINTS_PSDM [$u 0] [$u $row::psdm_y0] [$u $W] [$u $row::psdm_y1]
+    # lvtn: a box stepping down near the edges, clear of the hvtp pads
+    set i $row::lvtn_inset
+    set pw $row::hvtp_pad_w
+    set py [expr {$H - $row::hvtp_pad_h}]
+    property MASKHINTS_LVTN \
+        [$u $i] [$u $row::lvtn_y0] [$u [expr {$W - $i}]] [$u [expr {$py - $i}]] \
+        [$u [expr {$pw + $i}]] [$u $row::lvtn_y0] [$u [expr {$W - $pw - $i}]] [$u [expr {$H - $i}]]
+    property MASKHINTS_HVTP \
+        0 [$u $py] [$u $pw] [$u $H] \
+        [$u [expr {$W - $pw}]] [$u $py] [$u $W] [$u $H]
+    property MASKHINTS_STDCELL [$u 0] [$u 0] [$u $W] [$u $H]
+    property FIXED_BBOX "[$u 0] [$u 0] [$u $W] [$u $H]"
+}
+
+# The row nwell: edge to edge plus the overhang the kit's cells share.
+proc draw::row_nwell {} {
+    variable cell_w
+    if {$cell_w <= 0} { error "draw a cell_frame before placing devices" }
+    set o $row::nwell_ovh
+    paint_rect nwell -$o $row::nwell_y0 [expr {$cell_w + $o}] $row::nwell_y1
+}
+
+# Width of the cell being drawn (um), for procs that mirror about it.
+proc cell_width {} { return $draw::cell_w }

@@ -1,0 +1,130 @@
+# Batch Magic driver: draws the cells of one attempt and writes, per cell,
+# CELL.mag, CELL.gds, CELL.spice (LVS), CELL.pex.spice (parasitics) and a
+# native Magic DRC count of the cell between two kit tap cells.
+#
+# Environment (set by bin/grade or the Makefile):
+#   ADX_ROOT     the repository
+#   ADX_ATTEMPT  Tcl file that defines draw_<cell> for every cell
+#   ADX_CELLS    cell names, in order
+#   ADX_PINS     per cell: "cell {pin pin ...}" port order (kit order)
+#   ADX_OUT      output folder (created by the caller)
+#   ADX_PEX      1 to write the parasitic netlist (default 1)
+# Progress and results go to stdout as lines "ADX <tag> <cell> <text>",
+# which the caller parses; anything else Magic prints is noise.
+
+proc adx_say {tag cell text} { puts "ADX $tag $cell [string map {\n { }} $text]"; flush stdout }
+
+set root    $env(ADX_ROOT)
+set attempt $env(ADX_ATTEMPT)
+set out     $env(ADX_OUT)
+set cells   $env(ADX_CELLS)
+set pinmap  $env(ADX_PINS)
+set dopex   [expr {[info exists env(ADX_PEX)] ? $env(ADX_PEX) : 1}]
+
+source $root/tech/template.tcl
+source $root/tech/draw.tcl
+source $root/tech/sizes.tcl
+cd $out
+units internal
+drc off
+crashbackups stop
+
+if {[catch {uplevel #0 [list source $attempt]} err]} {
+    adx_say TCLERROR - "sourcing [file tail $attempt]: $err"
+    quit -noprompt
+}
+
+addpath $env(PDK_ROOT)/sky130A/libs.ref/$row::kit/mag
+
+proc build_cell {cell pins} {
+    global dopex
+    if {[info commands draw_$cell] eq ""} {
+        adx_say MISSINGPROC $cell "the attempt defines no proc draw_$cell"
+        return 0
+    }
+    load $cell -silent
+    set draw::cell_w 0
+    if {[catch {draw_$cell} err]} {
+        adx_say TCLERROR $cell "draw_$cell: $err"
+        return 0
+    }
+    # port order as the kit's cell of the same function
+    set i 1
+    foreach p $pins {
+        if {[catch {port $p index $i} e]} {
+            adx_say NOPIN $cell "pin $p is not a port of the drawn cell"
+            return 0
+        }
+        incr i
+    }
+    select top cell
+    lassign [property FIXED_BBOX] x0 y0 x1 y1
+    adx_say BBOX $cell "[expr {$x0*$row::grid}] [expr {$y0*$row::grid}] [expr {$x1*$row::grid}] [expr {$y1*$row::grid}]"
+    save $cell
+    gds write $cell.gds
+    # LVS netlist
+    extract all
+    ext2spice lvs
+    ext2spice -o $cell.spice
+    if {$dopex} {
+        # parasitic netlist (../shared/FLOW-FACTS.md recipe)
+        extract do resistance
+        extract all
+        ext2sim labels on
+        ext2sim
+        extresist tolerance 10
+        extresist all
+        ext2spice lvs
+        ext2spice cthresh 0
+        ext2spice rthresh 0
+        ext2spice extresist on
+        ext2spice -o $cell.pex.spice
+        ext2spice extresist off
+        extract no resistance
+    }
+    adx_say BUILT $cell ok
+    return 1
+}
+
+# Native Magic DRC (full style) on CELL between two kit tap cells.
+proc drc_between_taps {cell} {
+    set top taps_$cell
+    load $top -silent
+    set tap $row::tap_cell
+    set tw [draw::u $row::site]
+    box 0 0 0 0
+    getcell $tap
+    box $tw 0 $tw 0
+    getcell $cell
+    load $cell -silent
+    select top cell
+    lassign [property FIXED_BBOX] x0 y0 x1 y1
+    load $top -silent
+    box [expr {$tw + $x1 - $x0}] 0 [expr {$tw + $x1 - $x0}] 0
+    getcell $tap
+    select top cell
+    drc style drc(full)
+    drc on
+    drc check
+    drc catchup
+    set n 0
+    foreach {why boxes} [drc listall why] {
+        foreach b $boxes {
+            lassign $b bx0 by0 bx1 by1
+            adx_say DRC $cell "magic-native {$why} [format %.3f [expr {$bx0*$row::grid - $row::site}]] [format %.3f [expr {$by0*$row::grid}]]"
+            incr n
+        }
+    }
+    drc off
+    adx_say DRCCOUNT $cell $n
+}
+
+set built {}
+foreach cell $cells {
+    adx_say START $cell "drawing"
+    set pins [dict get $pinmap $cell]
+    if {[build_cell $cell $pins]} { lappend built $cell }
+}
+foreach cell $built { drc_between_taps $cell }
+adx_say DONE - [llength $built]
+quit -noprompt

@@ -1,0 +1,130 @@
+# Adtrax row template: the one place where the numbers of the row live.
+# Every other file (drawing procs, grader, LEF/Liberty writers, block flow)
+# reads them from here; plain Tcl so that tclsh, Magic and `bin/rowvar`
+# (for Make and Python) can all source it.  Lengths in um.
+#
+# Read with:  source tech/template.tcl ; $row::height ...
+
+namespace eval row {
+    # --- Library -----------------------------------------------------------
+    variable prefix      adx_          ;# our cell names: adx_<function>_<drive>
+    variable kit         sky130_fd_sc_hd
+    variable site_name   unithd
+
+    # --- Row geometry (the kit's unithd site) -------------------------------
+    variable track       0.34          ;# horizontal routing track pitch
+    variable tracks      8
+    variable height      [expr {8 * 0.34}]   ;# 2.72 = tracks x track
+    variable site        0.46          ;# cell widths are whole sites
+    variable grid        0.005         ;# manufacturing grid = Magic internal unit
+
+    # --- Power rails ----------------------------------------------------------
+    # met1 rails centred on the bottom (VGND) and top (VPWR) edges, li1 under
+    # them, mcon at the site pitch on the site centres (as the kit draws them).
+    variable rail_w      0.48
+    variable li_rail_w   0.17
+    variable mcon        0.17
+    variable mcon_pitch  0.46          ;# = site
+    variable mcon_x0     0.23          ;# first mcon centre = half a site
+
+    # --- Pin tracks ------------------------------------------------------------
+    # Signal pins are li1 shapes that contain at least one access point: an
+    # (x, y) where x is on the met2/li1 vertical grid and y on the met1
+    # horizontal grid of the sky130hd platform (make_tracks.tcl), so the router
+    # can drop an mcon there.
+    variable pin_x0      0.23          ;# x = pin_x0 + k * pin_xpitch
+    variable pin_xpitch  0.46
+    variable pin_y0      0.17          ;# y = pin_y0 + j * pin_ypitch
+    variable pin_ypitch  0.34
+    variable pin_w       0.17          ;# li1 pin width = mcon width
+
+    # --- Wells and implants (same edges as the kit's cells, so they merge) ---
+    variable nwell_y0    1.305         ;# nwell bottom, as every hd cell
+    variable nwell_y1    2.91          ;# 0.19 above the cell top
+    variable nwell_ovh   0.19          ;# nwell overhang past left/right edges
+    variable nsdm_y0    -0.19          ;# n+ implant band, full cell width
+    variable nsdm_y1     1.015
+    variable psdm_y0     1.355         ;# p+ implant band, full cell width
+    variable psdm_y1     2.91
+
+    # --- Device region (where the generators' diffusion may sit) --------------
+    # nfet diffusion: from ndiff_y0 up to ndiff_y1 (ndiff_y1 + 0.125 nsdm
+    # enclosure stays inside the nsdm band).  pfet diffusion: pdiff_y0 is
+    # 0.18 (diff/tap.8) inside the nwell; pdiff_y1 is set by the lvtn box below.
+    variable ndiff_y0    0.37          ;# lvtn_y0 + lvtn.4b gate enclosure
+    variable ndiff_y1    0.84
+    variable pdiff_y0    1.485
+    variable pdiff_y1    2.16
+    variable gate_ct_y   1.16          ;# input poly contacts: 0.235 (licon.9+psdm.5a) from both bands
+    variable gate_pin_y  1.19          ;# the met1 track over them, where input pins sit
+
+    # --- Devices -----------------------------------------------------------------
+    variable nfet        sky130_fd_pr__nfet_01v8_lvt
+    variable pfet        sky130_fd_pr__pfet_01v8_lvt
+    variable L           0.35
+    # The rule says nfets >= 0.36 um, but sky130's nfet_01v8_lvt models have
+    # no bin below 0.42 um (ngspice: "could not find a valid modelname") and
+    # Magic's gencell raises W < 0.42 to 0.42 (diff/tap.2): the template's
+    # minimum is therefore 0.42 for both types.
+    variable wmin        0.42
+    variable pn_ratio    2             ;# PMOS start size = 2 x NMOS (paper 4.2 b)
+
+    # --- lvt implant vs. the kit's hvtp -----------------------------------------
+    # Every hd cell carries hvtp over y = 1.25..2.72, edge to edge, and lvtn.9
+    # wants 0.38 um from lvtn to hvtp (touching is a violation).
+    # (1) lvtn box: inset 0.38 from the left and right edges and ending 0.38
+    #     below the top edge (a flipped kit row shares our VPWR edge and puts
+    #     its hvtp right there); it starts 0.19 above the bottom edge, so the
+    #     boxes of two of our cells sharing VGND are 0.38 apart (lvtn.2).
+    #     Boxes that touched or overlapped there made 0.16-0.30 um necks
+    #     (lvtn.1) where their x edges are offset, and an overhang past the
+    #     edge came within 0.18 of kit gates (lvtn.3a): both seen in arrays.
+    # (2) hvtp corner pads: a cell without hvtp leaves the kit's hvtp of two
+    #     diagonal neighbours (row below / flipped row above) touching at one
+    #     corner point on the VPWR edge (hvtp.1/hvtp.2, seen in the first
+    #     abutment array).  Each cell therefore carries an hvtp pad 0.38 wide
+    #     and 0.70 tall (0.266 um2 >= hvtp.5's 0.265) in both top corners, so
+    #     every corner of a VPWR edge has hvtp in all four quadrants.
+    # (3) The lvtn box steps down to 0.38 below the pads near the edges.
+    # lvtn.4b (gate enclosure 0.18) then keeps nfet gates 0.56 and pfet
+    # gates 0.94 from the left/right edges, and pfet diffusion below 2.16.
+    # Area cost: about 1.2 um of width per cell against a cell that could put
+    # its gates 0.32 from the edge (an inverter is 7 sites, the kit's inv_1
+    # 3), and pfets no taller than 0.675 um per finger (wider ones folded).
+    variable lvtn_inset  0.38          ;# left, right, top
+    variable lvtn_y0     0.19          ;# half of lvtn.2 above the VGND edge
+    variable hvtp_pad_w  0.38          ;# hvtp.1 width
+    variable hvtp_pad_h  0.70          ;# area >= 0.265 (hvtp.5)
+    variable lvtn_gate_enc 0.18        ;# lvtn.4b
+    variable nfet_gate_x [expr {0.38 + 0.18}]          ;# min gate distance from an edge
+    variable pfet_gate_x [expr {0.38 + 0.38 + 0.18}]
+
+    # --- Taps ----------------------------------------------------------------------
+    # Cells carry no taps.  sky130_fd_sc_hd__tapvpwrvgnd_1 is placed in every
+    # row at most tap_pitch apart (tap left edge to next tap left edge).  The
+    # rule: LU.2 / LU.3, every n/p diffusion within 15 um of a p/n tap; 28 um
+    # (twice ORFS's checkerboard distance of 14) keeps every point <= 14 um
+    # from a tap.  tests/drc proves an array at exactly 28 um clean and one at
+    # 34 um failing LU.2/LU.3.
+    variable tap_cell    sky130_fd_sc_hd__tapvpwrvgnd_1
+    variable tap_pitch   28.06         ;# 61 sites: 28 um rounded up to a site
+    variable tap_fail_pitch 34.04      ;# 74 sites: must fail LU.2/LU.3
+
+    # --- Marker -----------------------------------------------------------------------
+    # areaid.standardc (81/4) over the whole cell: Magic emits it only for
+    # scnfet/scpfet devices, so it is written through the MASKHINTS_STDCELL
+    # property (four separate arguments, see ../shared/FLOW-FACTS.md).
+    variable stdcell_layer {81 4}
+
+    # --- Graders' electrical margins ------------------------------------------------
+    variable corners     {tt {tt 1.80 25} ss {ss 1.60 100}}  ;# name {lib vdd temp}
+    variable func_margin 0.10          ;# outputs within 10% of the rail
+}
+
+# Derived helpers: no new numbers, only arithmetic on the ones above.
+proc row::width {sites} { expr {$sites * $row::site} }
+proc row::sites_of {w} { expr {int(round($w / $row::site))} }
+proc row::on_grid {x pitch x0} {
+    set k [expr {($x - $x0) / $pitch}]
+    expr {abs($k - round($k)) < 1e-6}
+}
