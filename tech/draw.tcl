@@ -4,7 +4,8 @@
 #
 #   cell_frame SITES                 rails, wells, implants, lvtn, marker, bbox
 #   place_nfet X Y W ?NF?            gencell nfet, first gate's left edge at X,
-#   place_pfet X Y W ?NF?              diffusion bottom at Y; returns a dict
+#   place_pfet X Y W ?NF?              diffusion bottom at Y; NF defaults to the
+#                                      fewest fingers the band allows; returns a dict
 #   fet_sd DEV K / fet_gate DEV K    centre x of source/drain column K, gate K
 #   wire_li1 / wire_met1 / wire_poly X0 Y0 X1 Y1
 #   li1_column X Y0 Y1               a 0.17 li1 stripe centred on X
@@ -99,7 +100,10 @@ proc draw::place_fet {type x y w nf} {
     if {$wf < $row::wmin - 1e-9} {
         error "place_fet: finger width [format %.3f $wf] um is below the template minimum $row::wmin um"
     }
-    set wf [format %.3f $wf]
+    if {abs($wf * 100 - round($wf * 100)) > 1e-6} {
+        error "place_fet: W $w um in $nf fingers gives [format %.4f $wf] um per finger: a finger must be a multiple of 0.01 um"
+    }
+    set wf [format %.2f $wf]
     # gates must sit inside the cell's lvtn box (template: lvtn vs hvtp)
     set gmin [expr {[string match *pfet* $type] ? $row::pfet_gate_x : $row::nfet_gate_x}]
     variable cell_w
@@ -134,13 +138,15 @@ proc draw::place_fet {type x y w nf} {
                 y1 [expr {$y + $wf}] gates $gates sd $sd]
 }
 
-proc place_nfet {x y w {nf 1}} {
+proc place_nfet {x y w {nf 0}} {
+    if {$nf == 0} { set nf [row::fingers n $w] }
     if {$y < $row::ndiff_y0 - 1e-9 || $y + double($w)/$nf > $row::ndiff_y1 + 1e-9} {
         error "place_nfet: diffusion [format %.3f $y]..[format %.3f [expr {$y + double($w)/$nf}]] leaves the nfet band $row::ndiff_y0..$row::ndiff_y1"
     }
     draw::place_fet $row::nfet $x $y $w $nf
 }
-proc place_pfet {x y w {nf 1}} {
+proc place_pfet {x y w {nf 0}} {
+    if {$nf == 0} { set nf [row::fingers p $w] }
     if {$y < $row::pdiff_y0 - 1e-9 || $y + double($w)/$nf > $row::pdiff_y1 + 1e-9} {
         error "place_pfet: diffusion [format %.3f $y]..[format %.3f [expr {$y + double($w)/$nf}]] leaves the pfet band $row::pdiff_y0..$row::pdiff_y1 (fold it: more fingers)"
     }

@@ -24,6 +24,7 @@ set dopex   [expr {[info exists env(ADX_PEX)] ? $env(ADX_PEX) : 1}]
 source $root/tech/template.tcl
 source $root/tech/draw.tcl
 source $root/tech/sizes.tcl
+source $root/tech/extract.tcl
 cd $out
 units internal
 drc off
@@ -62,26 +63,8 @@ proc build_cell {cell pins} {
     adx_say BBOX $cell "[expr {$x0*$row::grid}] [expr {$y0*$row::grid}] [expr {$x1*$row::grid}] [expr {$y1*$row::grid}]"
     save $cell
     gds write $cell.gds
-    # LVS netlist
-    extract all
-    ext2spice lvs
-    ext2spice -o $cell.spice
-    if {$dopex} {
-        # parasitic netlist (../shared/FLOW-FACTS.md recipe)
-        extract do resistance
-        extract all
-        ext2sim labels on
-        ext2sim
-        extresist tolerance 10
-        extresist all
-        ext2spice lvs
-        ext2spice cthresh 0
-        ext2spice rthresh 0
-        ext2spice extresist on
-        ext2spice -o $cell.pex.spice
-        ext2spice extresist off
-        extract no resistance
-    }
+    extract_lvs $cell
+    if {$dopex} { extract_pex $cell }
     adx_say BUILT $cell ok
     return 1
 }

@@ -48,14 +48,17 @@ namespace eval row {
     variable psdm_y1     2.91
 
     # --- Device region (where the generators' diffusion may sit) --------------
-    # nfet diffusion: from ndiff_y0 up to ndiff_y1 (ndiff_y1 + 0.125 nsdm
-    # enclosure stays inside the nsdm band).  pfet diffusion: pdiff_y0 is
-    # 0.18 (diff/tap.8) inside the nwell; pdiff_y1 is set by the lvtn box below.
+    # nfet diffusion: ndiff_y0..ndiff_y1 (0.52 per finger).  The bottom is
+    # set by the lvtn box (below), the top by the input contacts over it:
+    # licon.14 (0.19 to diffusion), li.3 to the generator's li1, npc.4, and
+    # the 0.125 nsdm grow staying inside the kit's nsdm band (1.015).
+    # pfet diffusion: pdiff_y0..pdiff_y1 (0.675 per finger): 0.18 (diff/tap.8)
+    # inside the nwell, top set by the lvtn box.
     variable ndiff_y0    0.37          ;# lvtn_y0 + lvtn.4b gate enclosure
-    variable ndiff_y1    0.84
+    variable ndiff_y1    0.89
     variable pdiff_y0    1.485
     variable pdiff_y1    2.16
-    variable gate_ct_y   1.16          ;# input poly contacts: 0.235 (licon.9+psdm.5a) from both bands
+    variable gate_ct_y   1.165         ;# input poly contacts: 0.235 from pdiff (licon.9+psdm.5a)
     variable gate_pin_y  1.19          ;# the met1 track over them, where input pins sit
 
     # --- Devices -----------------------------------------------------------------
@@ -82,22 +85,25 @@ namespace eval row {
     # (2) hvtp corner pads: a cell without hvtp leaves the kit's hvtp of two
     #     diagonal neighbours (row below / flipped row above) touching at one
     #     corner point on the VPWR edge (hvtp.1/hvtp.2, seen in the first
-    #     abutment array).  Each cell therefore carries an hvtp pad 0.38 wide
-    #     and 0.70 tall (0.266 um2 >= hvtp.5's 0.265) in both top corners, so
-    #     every corner of a VPWR edge has hvtp in all four quadrants.
+    #     abutment array).  Each cell therefore carries an hvtp pad one site
+    #     wide and 0.70 tall (0.32 um2 >= hvtp.5's 0.265) in both top corners,
+    #     so every corner of a VPWR edge has hvtp in all four quadrants.  The
+    #     pads are a whole site wide so that pads of diagonal neighbours
+    #     either line up or overlap by whole sites: 0.38-wide pads overlapped
+    #     by 0.30 um and made a neck (hvtp.1).
     # (3) The lvtn box steps down to 0.38 below the pads near the edges.
     # lvtn.4b (gate enclosure 0.18) then keeps nfet gates 0.56 and pfet
-    # gates 0.94 from the left/right edges, and pfet diffusion below 2.16.
+    # gates 1.02 from the left/right edges, and pfet diffusion below 2.16.
     # Area cost: about 1.2 um of width per cell against a cell that could put
     # its gates 0.32 from the edge (an inverter is 7 sites, the kit's inv_1
     # 3), and pfets no taller than 0.675 um per finger (wider ones folded).
     variable lvtn_inset  0.38          ;# left, right, top
     variable lvtn_y0     0.19          ;# half of lvtn.2 above the VGND edge
-    variable hvtp_pad_w  0.38          ;# hvtp.1 width
+    variable hvtp_pad_w  0.46          ;# one site (>= hvtp.1 0.38)
     variable hvtp_pad_h  0.70          ;# area >= 0.265 (hvtp.5)
     variable lvtn_gate_enc 0.18        ;# lvtn.4b
     variable nfet_gate_x [expr {0.38 + 0.18}]          ;# min gate distance from an edge
-    variable pfet_gate_x [expr {0.38 + 0.38 + 0.18}]
+    variable pfet_gate_x [expr {0.46 + 0.38 + 0.18}]
 
     # --- Taps ----------------------------------------------------------------------
     # Cells carry no taps.  sky130_fd_sc_hd__tapvpwrvgnd_1 is placed in every
@@ -124,6 +130,19 @@ namespace eval row {
 # Derived helpers: no new numbers, only arithmetic on the ones above.
 proc row::width {sites} { expr {$sites * $row::site} }
 proc row::sites_of {w} { expr {int(round($w / $row::site))} }
+# Widest finger of a device type (n or p) the row can draw.
+proc row::max_finger {type} {
+    expr {$type eq "n" ? $row::ndiff_y1 - $row::ndiff_y0 : $row::pdiff_y1 - $row::pdiff_y0}
+}
+# Fingers needed for a total width W.
+proc row::fingers {type w} {
+    expr {int(ceil($w / [max_finger $type] - 1e-9))}
+}
+# Can W be drawn: split into equal fingers, each between wmin and the band?
+proc row::realizable {type w} {
+    set f [fingers $type $w]
+    expr {$w / $f >= $row::wmin - 1e-9}
+}
 proc row::on_grid {x pitch x0} {
     set k [expr {($x - $x0) / $pitch}]
     expr {abs($k - round($k)) < 1e-6}

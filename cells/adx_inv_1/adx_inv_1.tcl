@@ -1,17 +1,17 @@
 # adx_inv_1: inverter, drive 1.  Sizes: cells/adx_inv_1/sizing.txt
-# 7 sites.  Pull-up folded into two fingers (the lvtn box caps a pfet finger
-# at 0.675 um); the output column sits between them, on a pin track.
+# 7 sites.  Pull-up folded into two fingers (a pfet finger is at most
+# 0.675 um tall in the row); the output column sits between them, on a pin
+# track, straight above the nfet's drain.
 proc draw_adx_inv_1 {} {
     cell_frame 7
-    set gx 1.115                      ;# pfet gates centred: 0.94 lvtn clearance each side
-    set mp [place_pfet $gx $row::pdiff_y0 [size adx_inv_1 MP] 2]
-    set mn [place_nfet $gx $row::ndiff_y0 [size adx_inv_1 MN] 1]
+    set gx 1.115                      ;# pfet gates centred, >= pfet_gate_x from both edges
+    set mp [place_pfet $gx $row::pdiff_y0 [size adx_inv_1 MP]]
+    set mn [place_nfet $gx $row::ndiff_y0 [size adx_inv_1 MN]]
 
-    # input: both pfet gates and the nfet gate meet in a poly bar in the gate band
-    set yc $row::gate_ct_y
+    # input: the nfet gate and both pfet gates meet in a poly bar in the gate band
     gate_poly_to $mn 0 $row::pdiff_y0
     gate_bar $gx [expr {[fet_gate $mp 1] + $row::L}]
-    poly_contact 1.15 $yc
+    poly_contact 1.15 $row::gate_ct_y
 
     # output: drain columns of both devices line up on a pin track
     li1_column [fet_sd $mp 1] [dict get $mn y] [dict get $mp y1]

@@ -1,0 +1,90 @@
+# Function check: the extracted netlists (with parasitics) of a lab's cells
+# in one ngspice run per corner.  Every cell walks all ordered input
+# transitions (cells::walk); at the end of each vector every output must be
+# within func_margin x VDD of its truth-table rail (or of the swing the
+# cell's data states, for reduced-swing cells).
+namespace eval function {
+    variable T      2e-9     ;# each vector held 2 ns
+    variable tr     50e-12   ;# input edges
+    variable load   20       ;# fF on every output
+}
+
+# Deck for CELLS at CORNER; netlists NETDIR/CELL.pex.spice.  Returns
+# {deck samples}: samples = list of {measure cell vector output expected}.
+proc function::deck {cells corner netdir} {
+    variable T; variable tr; variable load
+    lassign [spice::corner $corner] - vdd -
+    set deck "* function check, corner $corner\n[spice::header $corner]Vdd vdd 0 $vdd\n"
+    set samples {}
+    set tend 0
+    foreach cell $cells {
+        append deck ".include [file join $netdir $cell.pex.spice]\n"
+        set ins [cells::inputs $cell]
+        set seq [cells::walk [llength $ins]]
+        set truth [cells::truth $cell]
+        set stim [spice::stimulus $seq $ins $vdd $T $tr]
+        # per-cell node names: src_A -> c<cell>_A
+        foreach in $ins { set stim [string map [list "src_$in " "${cell}_$in "] $stim] }
+        set stim [string map [list Vsrc_ V${cell}_] $stim]
+        append deck $stim \n
+        set conn {}
+        foreach p [dict get [cells::data $cell] pins] {
+            switch -- $p { VGND - VNB { lappend conn 0 } VPWR - VPB { lappend conn vdd } default { lappend conn ${cell}_$p } }
+        }
+        append deck "X$cell [join $conn { }] $cell\n"
+        foreach out [cells::outputs $cell] { append deck "C${cell}_$out ${cell}_$out 0 ${load}f\n" }
+        set i 0
+        foreach v $seq {
+            set t [expr {($i + 1) * $T - $tr}]
+            foreach {out bit} [dict get $truth $v] {
+                set m "f_[string tolower ${cell}_${i}_$out]"
+                append deck ".meas tran $m FIND v(${cell}_$out) AT=[format %.6g $t]\n"
+                lappend samples [list $m $cell $v $out $bit]
+            }
+            incr i
+        }
+        set tend [expr {max($tend, [llength $seq] * $T)}]
+    }
+    append deck ".control\ntran 5p [format %.6g $tend] 0 5p\nquit\n.endc\n.end\n"
+    list $deck $samples
+}
+
+# Run it; returns a dict cell -> list of failures (empty = pass), each
+# "vector -> output = V, want ..." text.
+proc function::check {cells corner netdir rundir} {
+    lassign [spice::corner $corner] - vdd -
+    lassign [deck $cells $corner $netdir] deck samples
+    file mkdir $rundir
+    set f [file join $rundir function_$corner.sp]
+    set fh [open $f w]; puts $fh $deck; close $fh
+    set out [spice::batch $rundir $f]
+    set m [spice::meas [split $out \n]]
+    set res [dict create]
+    foreach c $cells { dict set res $c {} }
+    set margin [expr {$row::func_margin * $vdd}]
+    foreach s $samples {
+        lassign $s name cell v out bit
+        set k [llength [cells::inputs $cell]]
+        set d [cells::data $cell]
+        # reduced-swing cells state their levels as fractions of VDD
+        set hi $vdd; set lo 0.0
+        if {[dict exists $d swing]} {
+            set hi [expr {[lindex [dict get $d swing] 1] * $vdd}]
+            set lo [expr {[lindex [dict get $d swing] 0] * $vdd}]
+        }
+        if {![dict exists $m $name]} {
+            dict lappend res $cell "[cells::bits $v $k] $out: no value (simulation failed)"
+            continue
+        }
+        set val [dict get $m $name]
+        set ok [expr {$bit ? $val >= $hi - $margin : $val <= $lo + $margin}]
+        if {!$ok} {
+            dict lappend res $cell [format "%s %s = %.3f V, want %s" [cells::bits $v $k] $out $val \
+                [expr {$bit ? [format ">= %.3f" [expr {$hi - $margin}]] : [format "<= %.3f" [expr {$lo + $margin}]]}]]
+        }
+    }
+    if {![llength $samples] || [dict size $m] == 0} {
+        foreach c $cells { dict set res $c [list "ngspice produced no measurements: [lrange [split $out \n] end-5 end]"] }
+    }
+    return $res
+}

@@ -1,0 +1,65 @@
+# Run external tools side by side and collect their output: every long
+# step of the grader and the flows goes through here, so that a 2-core
+# machine is kept busy and each job's wall time is known.
+#
+#   jobs::start NAME DIR CMD...   start CMD (a list) in DIR, stdout+stderr kept
+#   jobs::wait ?NAMES?            until those (default: all) have ended
+#   jobs::output NAME / jobs::rc NAME / jobs::secs NAME
+namespace eval jobs {
+    variable out; variable rc; variable t0; variable t1; variable chan
+    array set out {}; array set rc {}; array set t0 {}; array set t1 {}; array set chan {}
+    variable done 0
+}
+
+proc jobs::start {name dir args} {
+    variable out; variable t0; variable chan
+    set old [pwd]
+    cd $dir
+    set cmd [concat | $args [list 2>@1]]
+    if {[catch {set c [open $cmd r]} err]} {
+        cd $old
+        set out($name) "cannot start [lindex $args 0]: $err"
+        set jobs::rc($name) 127
+        set t0($name) [clock milliseconds]; set jobs::t1($name) $t0($name)
+        return
+    }
+    cd $old
+    fconfigure $c -blocking 0 -translation auto
+    set out($name) ""
+    set t0($name) [clock milliseconds]
+    set chan($name) $c
+    fileevent $c readable [list jobs::_read $name]
+}
+
+proc jobs::_read {name} {
+    variable out; variable chan; variable rc; variable t1; variable done
+    set c $chan($name)
+    append out($name) [read $c]
+    if {[eof $c]} {
+        fconfigure $c -blocking 1
+        set code 0
+        if {[catch {close $c} err opts]} {
+            set ec [dict get $opts -errorcode]
+            set code [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : 1}]
+        }
+        set rc($name) $code
+        set t1($name) [clock milliseconds]
+        unset chan($name)
+        incr done
+    }
+}
+
+proc jobs::wait {{names {}}} {
+    variable chan
+    if {![llength $names]} { set names [array names chan] }
+    while 1 {
+        set open 0
+        foreach n $names { if {[info exists chan($n)]} { set open 1 } }
+        if {!$open} break
+        vwait jobs::done
+    }
+}
+
+proc jobs::output {name} { set jobs::out($name) }
+proc jobs::rc {name} { set jobs::rc($name) }
+proc jobs::secs {name} { expr {($jobs::t1($name) - $jobs::t0($name)) / 1000.0} }

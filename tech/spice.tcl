@@ -1,0 +1,122 @@
+# ngspice from Tcl: one session per cell and corner, driven through a pipe
+# so that many analyses share one model load (about 3.5 s).
+#
+#   spice::corner NAME               {lib vdd temp} from the template
+#   spice::header CORNER             .lib, .temp, .option lines
+#   spice::stimulus SEQ INPUTS VDD T TR   PWL sources, one per input: ideal
+#                                    steps of TR seconds every T seconds
+#   spice::open DIR DECK             start `ngspice -p` on DECK in DIR
+#   spice::cmd S COMMAND             run a command, return its output lines
+#   spice::meas LINES                dict name -> value of `meas` results
+#   spice::close S
+#   spice::batch DIR DECK            run `ngspice -b` once, return its output
+
+namespace eval spice {}
+
+proc spice::corner {name} {
+    if {![dict exists $row::corners $name]} { error "unknown corner '$name' (template: [dict keys $row::corners])" }
+    dict get $row::corners $name
+}
+
+proc spice::header {cname} {
+    lassign [corner $cname] lib vdd temp
+    set path [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    # trap: FLOW-FACTS saw rare "timestep too small" with gear near 1.2 V
+    return ".lib $path $lib\n.temp $temp\n.option method=trap\n"
+}
+
+# Run-time .spiceinit: the kit's spinit (ngbehavior=hsa, no model check)
+# and one thread per session, since sessions run side by side.
+proc spice::init_dir {dir} {
+    file mkdir $dir
+    set src [file join $::env(PDK_ROOT) sky130A libs.tech combined spinit]
+    set fh [::open $src]; set txt [read $fh]; ::close $fh
+    set fh [::open [file join $dir .spiceinit] w]
+    puts $fh $txt
+    puts $fh "set num_threads=1"
+    ::close $fh
+}
+
+proc spice::need_ngspice {} {
+    if {[auto_execok ngspice] eq ""} { error "ngspice is not on PATH" }
+}
+
+proc spice::open {dir deck} {
+    need_ngspice
+    init_dir $dir
+    set old [pwd]
+    cd $dir
+    set s [::open "|ngspice -p [file tail $deck] 2>@1" r+]
+    cd $old
+    fconfigure $s -buffering line
+    cmd $s "echo ready"
+    return $s
+}
+
+proc spice::cmd {s command} {
+    puts $s $command
+    puts $s "echo @@ADX-END@@"
+    flush $s
+    set out {}
+    while {[gets $s line] >= 0} {
+        if {$line eq "@@ADX-END@@"} {
+            foreach l $out {
+                if {[string match "Error:*" [string trim $l]]} { error "ngspice: '$command': [join $out { }]" }
+            }
+            return $out
+        }
+        lappend out $line
+    }
+    error "ngspice ended during '$command':\n[join [lrange $out end-15 end] \n]"
+}
+
+proc spice::close {s} {
+    catch { puts $s quit; flush $s }
+    catch { ::close $s }
+}
+
+proc spice::meas {lines} {
+    set m [dict create]
+    foreach l $lines {
+        if {[regexp {^\s*(\S+)\s*=\s*([-+0-9.eE]+)} $l - n v]} { dict set m [string tolower $n] $v }
+    }
+    return $m
+}
+
+proc spice::batch {dir deck} {
+    need_ngspice
+    init_dir $dir
+    set old [pwd]
+    cd $dir
+    set rc [catch {exec ngspice -b [file tail $deck] 2>@1} out]
+    cd $old
+    return $out
+}
+
+# PWL sources: one per input, for the vector sequence SEQ (ints, first
+# input = MSB), each vector held T seconds, edges TR seconds.  Node of
+# input X is src_X.
+proc spice::stimulus {seq inputs vdd T tr} {
+    set k [llength $inputs]
+    set lines {}
+    set i 0
+    foreach in $inputs {
+        set bit [expr {$k - 1 - $i}]
+        set prev [expr {([lindex $seq 0] >> $bit) & 1}]
+        set pts [list 0 [expr {$prev * $vdd}]]
+        set n 0
+        foreach v [lrange $seq 1 end] {
+            incr n
+            set b [expr {($v >> $bit) & 1}]
+            if {$b != $prev} {
+                set t0 [expr {$n * $T}]
+                lappend pts [format %.6g $t0] [expr {$prev * $vdd}] \
+                            [format %.6g [expr {$t0 + $tr}]] [expr {$b * $vdd}]
+                set prev $b
+            }
+        }
+        lappend lines "Vsrc_$in src_$in 0 PWL([join $pts { }])"
+        incr i
+    }
+    join $lines \n
+}
