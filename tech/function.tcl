@@ -49,42 +49,37 @@ proc function::deck {cells corner netdir} {
     list $deck $samples
 }
 
-# Run it; returns a dict cell -> list of failures (empty = pass), each
-# "vector -> output = V, want ..." text.
-proc function::check {cells corner netdir rundir} {
+# Judge CELL's samples from measures M: returns {n failures}, each
+# failure a short text naming the vector, output, value and limit.
+proc function::evaluate {cell corner samples m} {
     lassign [spice::corner $corner] - vdd -
-    lassign [deck $cells $corner $netdir] deck samples
-    file mkdir $rundir
-    set f [file join $rundir function_$corner.sp]
-    set fh [open $f w]; puts $fh $deck; close $fh
-    set out [spice::batch $rundir $f]
-    set m [spice::meas [split $out \n]]
-    set res [dict create]
-    foreach c $cells { dict set res $c {} }
+    set d [cells::data $cell]
+    # reduced-swing cells state their levels as fractions of VDD
+    set lo 0.0; set hi $vdd
+    if {[dict exists $d swing]} {
+        lassign [dict get $d swing] lo hi
+        set lo [expr {$lo * $vdd}]; set hi [expr {$hi * $vdd}]
+    }
     set margin [expr {$row::func_margin * $vdd}]
+    set k [llength [cells::inputs $cell]]
+    set n 0
+    set bad {}
     foreach s $samples {
-        lassign $s name cell v out bit
-        set k [llength [cells::inputs $cell]]
-        set d [cells::data $cell]
-        # reduced-swing cells state their levels as fractions of VDD
-        set hi $vdd; set lo 0.0
-        if {[dict exists $d swing]} {
-            set hi [expr {[lindex [dict get $d swing] 1] * $vdd}]
-            set lo [expr {[lindex [dict get $d swing] 0] * $vdd}]
-        }
-        if {![dict exists $m $name]} {
-            dict lappend res $cell "[cells::bits $v $k] $out: no value (simulation failed)"
-            continue
-        }
+        lassign $s name c v out bit
+        if {$c ne $cell} continue
+        incr n
+        if {![dict exists $m $name]} { lappend bad "[cells::bits $v $k]: $out no value"; continue }
         set val [dict get $m $name]
-        set ok [expr {$bit ? $val >= $hi - $margin : $val <= $lo + $margin}]
-        if {!$ok} {
-            dict lappend res $cell [format "%s %s = %.3f V, want %s" [cells::bits $v $k] $out $val \
-                [expr {$bit ? [format ">= %.3f" [expr {$hi - $margin}]] : [format "<= %.3f" [expr {$lo + $margin}]]}]]
+        if {$bit ? $val < $hi - $margin : $val > $lo + $margin} {
+            lappend bad [format "%s: %s=%.3fV (want %s)" [cells::bits $v $k] $out $val \
+                [expr {$bit ? [format ">=%.3f" [expr {$hi - $margin}]] : [format "<=%.3f" [expr {$lo + $margin}]]}]]
         }
     }
-    if {![llength $samples] || [dict size $m] == 0} {
-        foreach c $cells { dict set res $c [list "ngspice produced no measurements: [lrange [split $out \n] end-5 end]"] }
-    }
-    return $res
+    list $n $bad
+}
+
+# ngspice's own complaint, for a report line.
+proc function::errors {out} {
+    set e [lsearch -all -inline -regexp [split $out \n] {(?i)error|could not find|singular|too small}]
+    string trim [join [lsort -unique [lrange $e 0 2]] "; "]
 }

@@ -1,14 +1,13 @@
 # Batch Magic driver: draws the cells of one attempt and writes, per cell,
-# CELL.mag, CELL.gds, CELL.spice (LVS), CELL.pex.spice (parasitics) and a
-# native Magic DRC count of the cell between two kit tap cells.
+# CELL.mag, CELL.gds and a native Magic DRC count of the cell between two
+# kit tap cells.  Netlists are extracted from the GDS (magic_extract.tcl).
 #
 # Environment (set by bin/grade or the Makefile):
 #   ADX_ROOT     the repository
-#   ADX_ATTEMPT  Tcl file that defines draw_<cell> for every cell
+#   ADX_ATTEMPT  Tcl file(s) that define draw_<cell> for every cell
 #   ADX_CELLS    cell names, in order
 #   ADX_PINS     per cell: "cell {pin pin ...}" port order (kit order)
 #   ADX_OUT      output folder (created by the caller)
-#   ADX_PEX      1 to write the parasitic netlist (default 1)
 # Progress and results go to stdout as lines "ADX <tag> <cell> <text>",
 # which the caller parses; anything else Magic prints is noise.
 
@@ -19,26 +18,25 @@ set attempt $env(ADX_ATTEMPT)
 set out     $env(ADX_OUT)
 set cells   $env(ADX_CELLS)
 set pinmap  $env(ADX_PINS)
-set dopex   [expr {[info exists env(ADX_PEX)] ? $env(ADX_PEX) : 1}]
 
 source $root/tech/template.tcl
 source $root/tech/draw.tcl
 source $root/tech/sizes.tcl
-source $root/tech/extract.tcl
 cd $out
 units internal
 drc off
 crashbackups stop
 
-if {[catch {uplevel #0 [list source $attempt]} err]} {
-    adx_say TCLERROR - "sourcing [file tail $attempt]: $err"
-    quit -noprompt
+foreach f $attempt {
+    if {[catch {uplevel #0 [list source $f]} err]} {
+        adx_say TCLERROR - "sourcing [file tail $f]: $err"
+        quit -noprompt
+    }
 }
 
 addpath $env(PDK_ROOT)/sky130A/libs.ref/$row::kit/mag
 
 proc build_cell {cell pins} {
-    global dopex
     if {[info commands draw_$cell] eq ""} {
         adx_say MISSINGPROC $cell "the attempt defines no proc draw_$cell"
         return 0
@@ -63,8 +61,6 @@ proc build_cell {cell pins} {
     adx_say BBOX $cell "[expr {$x0*$row::grid}] [expr {$y0*$row::grid}] [expr {$x1*$row::grid}] [expr {$y1*$row::grid}]"
     save $cell
     gds write $cell.gds
-    extract_lvs $cell
-    if {$dopex} { extract_pex $cell }
     adx_say BUILT $cell ok
     return 1
 }

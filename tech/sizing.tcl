@@ -94,8 +94,10 @@ proc sizing::deck {cell wdict} {
     set seq [cells::walk $k]
     set truth [cells::truth $cell]
     set drv "${row::kit}__${driver}_$drive"
+    set drvnet [file join $::env(ADX_KITDIR) $drv.pex.spice]
+    if {![file readable $drvnet]} { error "no extracted netlist of the driver $drv ($drvnet): run 'make kit-netlists'" }
     set deck "* sizing of $cell\n[spice::header $corner]"
-    append deck ".include [file join $::env(ADX_KITDIR) $drv.pex.spice]\n"
+    append deck ".include $drvnet\n"
     dict for {dev w} $wdict { append deck ".param w_$dev=$w\n" }
     append deck [param_subckt $cell] \n
     append deck "Vdd vdd 0 $vdd\n"

@@ -1,0 +1,85 @@
+# DRC of an assembled GDS with every deck we trust: Magic full style (the
+# only one with the well/tap rules), the kit's sky130A_mr.drc with FEOL,
+# BEOL and off-grid on, and a run-time copy of the kit's sky130A.lydrc with
+# its FEOL section switched on (lvtn.9, implant rules).  Uses tech/jobs.tcl.
+#
+#   drc::python                               a python with klayout.db
+#   drc::start DIR SPECLINES CELLDIR PYTHON   assemble DIR/drc.gds, start the 3 decks
+#   drc::collect DIR                          wait; dict deck -> {ok secs errors}
+#                                             errors: {rule cell x y} (um)
+namespace eval drc {
+    variable decks {
+        magic  "magic full, assembled GDS"
+        mr     "klayout sky130A_mr.drc (feol beol offgrid)"
+        ly     "klayout sky130A.lydrc (FEOL on)"
+    }
+}
+
+# A Python that can `import klayout.db` (for tech/assemble.py).
+proc drc::python {} {
+    foreach py [list [auto_execok python3] /usr/bin/python3 /opt/eda/bin/python] {
+        if {$py ne "" && ![catch {exec {*}$py -c "import klayout.db" 2>@1}]} { return $py }
+    }
+    error "no python with the klayout module (tried python3, /usr/bin/python3, /opt/eda/bin/python)"
+}
+
+proc drc::start {dir spec celldir python} {
+    set pdk [file join $::env(PDK_ROOT) sky130A]
+    set root $::env(ADX_ROOT)
+    set fh [open [file join $dir drc.spec] w]; puts $fh [join $spec \n]; close $fh
+    set kitgds [file join $pdk libs.ref $row::kit gds $row::kit.gds]
+    exec {*}$python [file join $root tech assemble.py] [file join $dir drc.spec] [file join $dir drc.gds] $celldir $kitgds 2>@1
+    set drcdir [file join $pdk libs.tech klayout drc]
+    set fh [open [file join $drcdir sky130A.lydrc]]; set deck [read $fh]; close $fh
+    if {![regsub -line {^FEOL\s*=\s*false} $deck "FEOL    = true" deck]} {
+        error "sky130A.lydrc no longer has 'FEOL = false': find its FEOL switch again"
+    }
+    set fh [open [file join $dir sky130A_feol.lydrc] w]; puts $fh $deck; close $fh
+    jobs::start drc_mr $dir timeout 900 klayout -b -r [file join $drcdir sky130A_mr.drc] \
+        -rd input=drc.gds -rd top_cell=ALL -rd report=mr.lyrdb -rd feol=1 -rd beol=1 -rd offgrid=1 -rd thr=1
+    jobs::start drc_ly $dir timeout 900 klayout -b -r sky130A_feol.lydrc -rd input=drc.gds -rd report=ly.lyrdb
+    set ::env(ADX_GDS) [file join $dir drc.gds]
+    set ::env(ADX_TOP) ALL
+    jobs::start drc_magic $dir timeout 900 magic -dnull -noconsole \
+        -rcfile [file join $pdk libs.tech magic sky130A.magicrc] [file join $root tech magic_drc.tcl] < /dev/null
+}
+
+proc drc::lyrdb_items {f} {
+    set fh [open $f]; set x [read $fh]; close $fh
+    set items {}
+    foreach {- body} [regexp -all -inline {<item>(.*?)</item>} $x] {
+        regexp {<category>'?([^<']*)'?</category>} $body - cat
+        regexp {<cell>([^<]*)</cell>} $body - cell
+        set xy {0 0}
+        if {[regexp {\((-?[0-9.]+),(-?[0-9.]+)} $body - px py]} { set xy [list $px $py] }
+        lappend items [list $cat $cell {*}$xy]
+    }
+    return $items
+}
+
+proc drc::collect {dir} {
+    jobs::wait {drc_magic drc_mr drc_ly}
+    set res [dict create]
+    # Magic
+    set out [jobs::output drc_magic]
+    set errs {}
+    set ok 0
+    foreach line [split $out \n] {
+        if {[regexp {^ADX DRC \{(.*)\} (\S+) (\S+)$} $line - why x y]} {
+            set rule $why
+            regexp {\(([^()]*)\)\s*$} $why - rule
+            lappend errs [list "$rule \[$why\]" ALL $x $y]
+        }
+        if {[string match "ADX DRCCOUNT *" $line]} { set ok 1 }
+    }
+    dict set res magic [list $ok [jobs::secs drc_magic] $errs [lrange [split [string trim $out] \n] end-2 end]]
+    foreach {k f} {mr mr.lyrdb ly ly.lyrdb} {
+        set p [file join $dir $f]
+        if {[file readable $p]} {
+            dict set res $k [list 1 [jobs::secs drc_$k] [lyrdb_items $p] ""]
+        } else {
+            dict set res $k [list 0 [jobs::secs drc_$k] {} [lrange [split [string trim [jobs::output drc_$k]] \n] end-2 end]]
+        }
+    }
+    return $res
+}
