@@ -13,6 +13,7 @@
 #   poly_contact X Y ?DIR?           licon on poly with its poly and li1 pads
 #   mcon_at X Y                      li1-met1 contact with met1 enclosure
 #   pin_on_track NAME X Y            li1 pin at a router access point
+#   pin_near NAME X Y                li1 pin on the track nearest X, bridged to X
 #
 # Why procs and not raw paint: the generator places devices by bounding
 # box and draws its own nwell and guard; these procs hide that, keep every
@@ -153,6 +154,31 @@ proc place_pfet {x y w {nf 0}} {
     draw::place_fet $row::pfet $x $y $w $nf
 }
 
+# A diffusion strip of single-finger devices at the gate pitch, each
+# sharing its S/D columns with its neighbours: finger K's gate at
+# X + K * pitch, width lindex WIDTHS K.  Neighbours must be equally wide: a
+# shorter finger's poly end cap would sit 0 um from the taller one's
+# column (poly.4).  Returns the same dict as place_fet: gates, sd columns (K+1 of
+# them), y and y1 (the tallest finger's top).
+proc place_strip {type x y widths} {
+    set pitch [expr {$row::L + 0.29}]
+    set gates {}; set sd {}; set top $y
+    set k 0
+    foreach w $widths {
+        if {$k > 0 && abs($w - [lindex $widths [expr {$k - 1}]]) > 1e-6} {
+            error "place_strip: fingers $k and [expr {$k+1}] differ in width ([lindex $widths [expr {$k-1}]], $w): unequal fingers cannot share a column (poly.4): break the diffusion"
+        }
+        set gx [expr {$x + $k * $pitch}]
+        set d [if {$type eq "n"} { place_nfet $gx $y $w 1 } else { place_pfet $gx $y $w 1 }]
+        lappend gates $gx
+        if {$k == 0} { lappend sd [fet_sd $d 0] }
+        lappend sd [fet_sd $d 1]
+        set top [expr {max($top, [dict get $d y1])}]
+        incr k
+    }
+    dict create type $type x $x y $y y1 $top gates $gates sd $sd
+}
+
 # Centre x of S/D column K (0 = left of first gate) and left x of gate K.
 proc fet_sd {dev k} { lindex [dict get $dev sd] $k }
 proc fet_gate {dev k} { lindex [dict get $dev gates] $k }
@@ -246,10 +272,21 @@ proc on_pin_track {x y} {
 # label names that net); off-track points are refused.
 proc pin_on_track {name x y} {
     if {![on_pin_track $x $y]} {
-        error "pin_on_track $name: ($x, $y) is not a pin track point (x = $row::pin_x0 + k*$row::pin_xpitch, y = $row::pin_y0 + j*$row::pin_ypitch)"
+        error "pin_on_track $name: ([format %.3f $x], [format %.3f $y]) is not a pin track point (x = $row::pin_x0 + k*$row::pin_xpitch, y = $row::pin_y0 + j*$row::pin_ypitch)"
     }
     set h [expr {$row::pin_w / 2.0}]
     draw::label_port $name locali [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}] signal
+}
+
+# A pin on the track nearest to x, at pin height y: li1 bridges from x
+# (the net's li1 is there, e.g. a contact pad) to the track point.
+proc pin_near {name x y} {
+    set xt [expr {$row::pin_x0 + round(($x - $row::pin_x0) / $row::pin_xpitch) * $row::pin_xpitch}]
+    set xt [format %.3f $xt]
+    set h [expr {$row::pin_w / 2.0}]
+    wire_li1 [expr {min($x, $xt) - $h}] [expr {$y - $h}] [expr {max($x, $xt) + $h}] [expr {$y + $h}]
+    pin_on_track $name $xt $y
+    return $xt
 }
 
 proc draw::label_port {name layer x0 y0 x1 y1 use} {
@@ -300,16 +337,16 @@ proc cell_frame {sites} {
     set u draw::u
     property MASKHINTS_NSDM [$u 0] [$u $row::nsdm_y0] [$u $W] [$u $row::nsdm_y1]
     property MASKHINTS_PSDM [$u 0] [$u $row::psdm_y0] [$u $W] [$u $row::psdm_y1]
-    # lvtn: a box stepping down near the edges, clear of the hvtp pads
+    # lvtn box, hvtp strip and corner pads (template: why)
     set i $row::lvtn_inset
-    set pw $row::hvtp_pad_w
-    set py [expr {$H - $row::hvtp_pad_h}]
+    set p $row::hvtp_pad
     property MASKHINTS_LVTN \
-        [$u $i] [$u $row::lvtn_y0] [$u [expr {$W - $i}]] [$u [expr {$py - $i}]] \
-        [$u [expr {$pw + $i}]] [$u $row::lvtn_y0] [$u [expr {$W - $pw - $i}]] [$u [expr {$H - $i}]]
+        [$u $i] [$u $row::lvtn_y0] [$u [expr {$W - $i}]] [$u $row::lvtn_y1_edge] \
+        [$u [expr {$p + $i}]] [$u $row::lvtn_y0] [$u [expr {$W - $p - $i}]] [$u $row::lvtn_y1]
     property MASKHINTS_HVTP \
-        0 [$u $py] [$u $pw] [$u $H] \
-        [$u [expr {$W - $pw}]] [$u $py] [$u $W] [$u $H]
+        0 [$u [expr {$H - $row::hvtp_half}]] [$u $W] [$u [expr {$H + $row::hvtp_half}]] \
+        0 [$u [expr {$H - $p}]] [$u $p] [$u $H] \
+        [$u [expr {$W - $p}]] [$u [expr {$H - $p}]] [$u $W] [$u $H]
     property MASKHINTS_STDCELL [$u 0] [$u 0] [$u $W] [$u $H]
     property FIXED_BBOX "[$u 0] [$u 0] [$u $W] [$u $H]"
 }

@@ -52,12 +52,12 @@ namespace eval row {
     # set by the lvtn box (below), the top by the input contacts over it:
     # licon.14 (0.19 to diffusion), li.3 to the generator's li1, npc.4, and
     # the 0.125 nsdm grow staying inside the kit's nsdm band (1.015).
-    # pfet diffusion: pdiff_y0..pdiff_y1 (0.675 per finger): 0.18 (diff/tap.8)
+    # pfet diffusion: pdiff_y0..pdiff_y1 (0.485 per finger): 0.18 (diff/tap.8)
     # inside the nwell, top set by the lvtn box.
     variable ndiff_y0    0.37          ;# lvtn_y0 + lvtn.4b gate enclosure
     variable ndiff_y1    0.89
     variable pdiff_y0    1.485
-    variable pdiff_y1    2.16
+    variable pdiff_y1    1.97          ;# lvtn_y1 - lvtn.4b
     variable gate_ct_y   1.165         ;# input poly contacts: 0.235 from pdiff (licon.9+psdm.5a)
     variable gate_pin_y  1.19          ;# the met1 track over them, where input pins sit
 
@@ -74,36 +74,40 @@ namespace eval row {
 
     # --- lvt implant vs. the kit's hvtp -----------------------------------------
     # Every hd cell carries hvtp over y = 1.25..2.72, edge to edge, and lvtn.9
-    # wants 0.38 um from lvtn to hvtp (touching is a violation).
-    # (1) lvtn box: inset 0.38 from the left and right edges and ending 0.38
-    #     below the top edge (a flipped kit row shares our VPWR edge and puts
-    #     its hvtp right there); it starts 0.19 above the bottom edge, so the
-    #     boxes of two of our cells sharing VGND are 0.38 apart (lvtn.2).
-    #     Boxes that touched or overlapped there made 0.16-0.30 um necks
-    #     (lvtn.1) where their x edges are offset, and an overhang past the
-    #     edge came within 0.18 of kit gates (lvtn.3a): both seen in arrays.
-    # (2) hvtp corner pads: a cell without hvtp leaves the kit's hvtp of two
-    #     diagonal neighbours (row below / flipped row above) touching at one
-    #     corner point on the VPWR edge (hvtp.1/hvtp.2, seen in the first
-    #     abutment array).  Each cell therefore carries an hvtp pad one site
-    #     wide and 0.70 tall (0.32 um2 >= hvtp.5's 0.265) in both top corners,
-    #     so every corner of a VPWR edge has hvtp in all four quadrants.  The
-    #     pads are a whole site wide so that pads of diagonal neighbours
-    #     either line up or overlap by whole sites: 0.38-wide pads overlapped
-    #     by 0.30 um and made a neck (hvtp.1).
-    # (3) The lvtn box steps down to 0.38 below the pads near the edges.
+    # wants 0.38 um from lvtn to hvtp (touching is a violation).  Our cells:
+    # (1) hvtp strip along the whole VPWR edge, 0.19 below to 0.19 above it
+    #     (hvtp.1's 0.38 in all).  Every cell, kit or ours, then covers the
+    #     VPWR edge with hvtp across its full width, so the hvtp of two rows
+    #     sharing that edge meets edge to edge.  A cell that leaves part of
+    #     its VPWR edge bare lets the hvtp of diagonal neighbours meet at a
+    #     corner or in a neck under 0.38 (hvtp.1/.2): seen with corner pads
+    #     alone, whatever their width (on the 0.46 grid the pads' edges of
+    #     two rows always fall within 0.23 of each other).
+    # (2) hvtp pads, 0.38 x 0.38, in both top corners under the strip: a kit
+    #     neighbour's hvtp ends at 2.72 and the strip alone joined it over
+    #     only 0.19 (a neck, hvtp.1, seen); with the pad the join is 0.38.
+    # (3) lvtn box: inset 0.38 from the left and right edges (the kit's
+    #     hvtp beside us), stepping down to stay 0.38 from the pads and the
+    #     strip, and starting 0.19 above the VGND edge so that the boxes of
+    #     two of our cells sharing VGND are 0.38 apart (lvtn.2).  Boxes that
+    #     touched or overlapped there made necks (lvtn.1) where their x edges
+    #     are offset, and an overhang past the edge came within 0.18 of kit
+    #     gates (lvtn.3a): both seen.
     # lvtn.4b (gate enclosure 0.18) then keeps nfet gates 0.56 and pfet
-    # gates 1.02 from the left/right edges, and pfet diffusion below 2.16.
-    # Area cost: about 1.2 um of width per cell against a cell that could put
-    # its gates 0.32 from the edge (an inverter is 7 sites, the kit's inv_1
-    # 3), and pfets no taller than 0.675 um per finger (wider ones folded).
-    variable lvtn_inset  0.38          ;# left, right, top
+    # gates 0.94 from the left/right edges, nfet diffusion above 0.37 and
+    # pfet diffusion below 1.97.  Area cost: about 1.2 um of width per cell
+    # against a cell that could put its gates 0.32 from the edge (an
+    # inverter is 7 sites, the kit's inv_1 3), and pfet fingers no taller
+    # than 0.485 um (wider devices are folded).
+    variable lvtn_inset  0.38          ;# lvtn.9 and lvtn.2 distances
     variable lvtn_y0     0.19          ;# half of lvtn.2 above the VGND edge
-    variable hvtp_pad_w  0.46          ;# one site (>= hvtp.1 0.38)
-    variable hvtp_pad_h  0.70          ;# area >= 0.265 (hvtp.5)
+    variable hvtp_half   0.19          ;# hvtp strip: height +- hvtp_half
+    variable hvtp_pad    0.38          ;# corner pads, hvtp.1
     variable lvtn_gate_enc 0.18        ;# lvtn.4b
-    variable nfet_gate_x [expr {0.38 + 0.18}]          ;# min gate distance from an edge
-    variable pfet_gate_x [expr {0.46 + 0.38 + 0.18}]
+    variable lvtn_y1     [expr {$height - $hvtp_half - $lvtn_inset}]           ;# 2.15 (under the strip)
+    variable lvtn_y1_edge [expr {$height - $hvtp_pad - $lvtn_inset}]           ;# 1.96 (beside the pads)
+    variable nfet_gate_x [expr {$lvtn_inset + $lvtn_gate_enc}]                 ;# 0.56 from an edge
+    variable pfet_gate_x [expr {$hvtp_pad + $lvtn_inset + $lvtn_gate_enc}]     ;# 0.94 from an edge
 
     # --- Taps ----------------------------------------------------------------------
     # Cells carry no taps.  sky130_fd_sc_hd__tapvpwrvgnd_1 is placed in every
@@ -132,7 +136,7 @@ proc row::width {sites} { expr {$sites * $row::site} }
 proc row::sites_of {w} { expr {int(round($w / $row::site))} }
 # Widest finger of a device type (n or p) the row can draw.
 proc row::max_finger {type} {
-    expr {$type eq "n" ? $row::ndiff_y1 - $row::ndiff_y0 : $row::pdiff_y1 - $row::pdiff_y0}
+    format %.3f [expr {$type eq "n" ? $row::ndiff_y1 - $row::ndiff_y0 : $row::pdiff_y1 - $row::pdiff_y0}]
 }
 # Fingers needed for a total width W.
 proc row::fingers {type w} {
