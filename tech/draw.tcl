@@ -231,6 +231,9 @@ proc sd_to_y {dev k y} {
 # licon on poly centred at (x, y), with poly enclosure (0.08 along DIR,
 # 0.05 across) and li1 enclosure (0.08 along DIR).  DIR: h or v.
 proc poly_contact {x y {dir h}} {
+    if {$draw::cell_w > 0 && ($x < $row::ct_edge_x - 1e-9 || $x > $draw::cell_w - $row::ct_edge_x + 1e-9)} {
+        error "poly_contact at x = [format %.3f $x]: keep $row::ct_edge_x from the cell edges (npc.2 against the kit's npc band)"
+    }
     set h [expr {$draw::ct / 2.0}]
     set el [expr {$h + $draw::poly_enc}]
     set es [expr {$h + 0.05}]

@@ -60,6 +60,10 @@ namespace eval row {
     variable pdiff_y1    1.97          ;# lvtn_y1 - lvtn.4b
     variable gate_ct_y   1.165         ;# input poly contacts: 0.235 from pdiff (licon.9+psdm.5a)
     variable gate_pin_y  1.19          ;# the met1 track over them, where input pins sit
+    # Kit cells draw npc edge to edge over y = 0.975..1.345, right in our gate
+    # band; our npc (0.10 around a poly licon) must stay 0.27 (npc.2) from it:
+    # a poly contact's centre at least 0.085 + 0.10 + 0.27 from either edge.
+    variable ct_edge_x   0.455
 
     # --- Devices -----------------------------------------------------------------
     variable nfet        sky130_fd_pr__nfet_01v8_lvt

@@ -7,5 +7,5 @@ XMNB x1 B x2 VNB sky130_fd_pr__nfet_01v8_lvt W=1.26 L=0.35
 XMNC x2 C VGND VNB sky130_fd_pr__nfet_01v8_lvt W=1.26 L=0.35
 XMPA Y A VPWR VPB sky130_fd_pr__pfet_01v8_lvt W=0.84 L=0.35
 XMPB Y B VPWR VPB sky130_fd_pr__pfet_01v8_lvt W=0.84 L=0.35
-XMPC Y C VPWR VPB sky130_fd_pr__pfet_01v8_lvt W=1.06 L=0.35
+XMPC Y C VPWR VPB sky130_fd_pr__pfet_01v8_lvt W=1.26 L=0.35
 .ENDS adx_nand3_1

@@ -1,0 +1,3 @@
+# Lab 3 data for bin/grade (a Tcl dict)
+title  {Lab 3: three-deep stacks, NAND3 and NOR3}
+cells  {adx_nand3_1 adx_nor3_1}

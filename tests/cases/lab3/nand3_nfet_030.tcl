@@ -1,0 +1,13 @@
+# Broken lab3 attempt: the reference, but one nfet finger of adx_nand3_1
+# (the first C finger, gate 6) is trimmed to W = 0.30 um.
+# expect: SIZE adx_nand3_1
+# expect: DRC adx_nand3_1
+source [file join $env(ADX_ROOT) labs lab3 reference.tcl]
+rename draw_adx_nand3_1 reference_adx_nand3_1
+proc draw_adx_nand3_1 {} {
+    reference_adx_nand3_1
+    # gate 6: x 4.4..4.75, diffusion 0.37..0.79; keep 0.43..0.73
+    foreach {y0 y1} {0.37 0.43 0.73 0.79} {
+        foreach t {ndiff nfetlvt} { draw::erase_rect $t 4.4 $y0 4.75 $y1 }
+    }
+}

@@ -1,0 +1,81 @@
+# Adtrax labs: what every lab shares
+
+Each lab asks for a few standard cells, drawn by Tcl procs in batch Magic
+on the Adtrax row and graded by one program, `bin/grade`.  A lab folder
+holds its text (`README.md`), the skeleton you fill in (`skeleton.tcl`),
+the reference attempt (`reference.tcl`) and the lab's data (`lab.tcl`:
+its cells).  Each cell's folder (`cells/<cell>/`) holds its hand-written
+schematic (`.cdl`), data (`.cell`: pins, truth table, devices and stack
+depths), Verilog model and sizing table.
+
+## The rules
+
+- Devices only from Magic's generator, through `place_nfet`,
+  `place_pfet` and `place_strip` (`tech/draw.tcl`):
+  `sky130_fd_pr__nfet_01v8_lvt` and `sky130_fd_pr__pfet_01v8_lvt`,
+  L = 0.35 um.  W from the cell's sizing table: `[size CELL DEV]`.
+- Every number of the row from `tech/template.tcl` (`$row::...`), never
+  retyped.  The row: 2.72 um tall, whole 0.46 um sites, met1 rails,
+  the kit's nwell and implant edges, an lvtn box inside the cell and an
+  hvtp strip on the VPWR edge so that the cell abuts kit cells in every
+  position (the template explains each number and what it costs).
+  - nfet gates at least `$row::nfet_gate_x` (0.56) and pfet gates
+    `$row::pfet_gate_x` (0.94) from the left and right edges;
+  - nfet fingers 0.42 .. 0.52 um tall from `$row::ndiff_y0`, pfet fingers
+    0.42 .. 0.485 from `$row::pdiff_y0`: wider devices are folded into
+    fingers (`place_nfet` / `place_pfet` do it; `place_strip` lays equal
+    fingers side by side sharing their columns);
+  - input poly contacts in the gate band at `$row::gate_ct_y`: there is
+    room for one li1 track there, so plan which nets cross the band in
+    li1 and which in met1.
+- Pins: li1, on a router access point (x on the 0.46 grid from 0.23, y on
+  the 0.34 grid from 0.17): `pin_on_track`, or `pin_near` to bridge from
+  a contact to the nearest track.  Port order is the kit's.
+
+## The sizing method (`tech/sizing.tcl`, `bin/size`, `make sizing`)
+
+The paper's stepwise method (`../shared/seeds/000_e05d408ae30b2418.txt`,
+section 4.2), re-derived for SKY130:
+
+1. NMOS at the minimum, times n for n devices in series.  The minimum is
+   0.42 um, not the rule's 0.36: the `nfet_01v8_lvt` models have no bin
+   below 0.42, and Magic's generator raises anything smaller to 0.42.
+2. PMOS at twice the minimum (0.84 um), times p for p in series.
+3. Simulate every ordered input transition with the cell's hand-written
+   schematic in ngspice: tt, 1.8 V, a kit `buf_<drive>` on every input,
+   20 fF x drive on every output.
+4. Take the worst delay over all transitions and outputs; try each device
+   once made 1.25x wider (rounded up to a width the row can draw: whole
+   fingers on the 0.01 um grid), keep the resize that lowers the worst
+   delay most.  Repeat until the best resize gains less than 1 %.
+
+Our one change, and why: a transition's delay runs from the ideal source
+edge *through the driver* to the output's 50 % point.  Measured from the
+cell's own input, a wider device never costs delay against a fixed load
+and "until no longer improvement" would not stop; through a fixed driver
+the input capacitance a resize adds is paid for, and the method stops at
+a real optimum.  Each `sizing.txt` records the start sizes, every step
+(device, new width, worst delay and its transition) and the final sizes.
+
+## How an attempt is graded
+
+```
+bin/grade LAB my_attempt.tcl     # from any folder
+bin/grade LAB                    # the lab's reference
+```
+
+The attempt is one Tcl file defining `draw_<cell>` for each cell of the
+lab.  Per cell, one line per check, PASS or FAIL with the reason:
+
+| check | what |
+|---|---|
+| BUILD | the proc runs without a Tcl error and draws a cell on the row (origin, height, whole sites) |
+| DRC | Magic full style on the cell between two kit taps; Magic full, the kit's `sky130A_mr.drc` (FEOL, BEOL, off-grid) and a run-time copy of `sky130A.lydrc` with FEOL on, on a GDS assembled from separate cell GDS files as OpenROAD merges them: each cell between taps, and an abutment array (three rows, the middle one flipped; every cell beside every other and beside kit cells on both sides, mirrored copies, taps).  Zero errors. |
+| LVS | netgen: the netlist extracted from the cell's GDS against the hand-written schematic; devices, nets, pins (none permutable) and W/L |
+| FUNC | the parasitic netlist extracted from the GDS, in ngspice at tt (1.8 V, 25 C) and ss (1.6 V, 100 C), inputs walking every ordered transition: at the end of each vector every output within 10 % of its rail |
+| SIZE | every device lvt, L = 0.35, W >= 0.42; parallel fingers summed, the widths equal the sizing table |
+
+It exits 0 only when every check passes, and writes only under
+`build/grade/LAB/`.  Netlists come from the GDS, not from Magic's
+database: a contact region too small to hold a cut connects in the
+database but is gone in the GDS.
