@@ -11,8 +11,8 @@ Rules, sizing method and grading: `labs/README.md`.  Start from
 ## Sizes
 
 Start: NAND3 nfets 3 x 0.42 = 1.26, pfets 0.84; NOR3 nfets 0.42, pfets
-3 x 0.84 = 2.52.  `adx_nand3_1` takes one step (MPC 0.84 -> 1.26) and
-stops at 341 -> ... ps (see its table); `adx_nor3_1` starts at 504 ps
+3 x 0.84 = 2.52.  `adx_nand3_1` takes one step (MPC 0.84 -> 1.26,
+341 -> 320 ps worst) and stops; `adx_nor3_1` starts at 504 ps
 (000->001) and widens its nfets (MNB 0.52, MNC 0.84) in three steps.
 The pull-ups of the NOR3 stay at 2.52 um each: the method never shrinks.
 
