@@ -12,6 +12,7 @@
 #   sd_to_rail DEV K RAIL            li1 from column K of DEV to VPWR / VGND
 #   poly_contact X Y ?DIR?           licon on poly with its poly and li1 pads
 #   mcon_at X Y                      li1-met1 contact with met1 enclosure
+#   via1_at / wire_met2 / li1_to_met2 / jumper   met2 jumpers (rare: see template)
 #   pin_on_track NAME X Y            li1 pin at a router access point
 #   pin_near NAME X Y                li1 pin on the track nearest X, bridged to X
 #
@@ -211,6 +212,17 @@ proc gate_bar {x0 x1} {
     wire_poly $x0 $y0 $x1 [expr {$row::pdiff_y0 - $draw::poly_ext}]
 }
 
+# A poly bar above a pfet strip joining gates KS of DEV (the others stop
+# at their end caps, 0.21 below the bar): a second input join where the
+# gate band and its met1 are taken.
+proc top_poly_bar {dev ks} {
+    set y0 [expr {[dict get $dev y1] + $draw::poly_ext + 0.21}]
+    set y1 [expr {$y0 + 0.15}]
+    set xs [lmap k $ks {fet_gate $dev $k}]
+    wire_poly [tcl::mathfunc::min {*}$xs] $y0 [expr {[tcl::mathfunc::max {*}$xs] + $row::L}] $y1
+    foreach x $xs { wire_poly $x [dict get $dev y1] [expr {$x + $row::L}] $y1 }
+}
+
 # li1 from S/D column K of DEV to the rail (VPWR or VGND) it belongs to.
 proc sd_to_rail {dev k rail} {
     set x [fet_sd $dev $k]
@@ -260,6 +272,36 @@ proc mcon_at {x y {dir h}} {
     }
     wire_li1 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
     draw::paint_rect mcon [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# via1 (met1 to met2) centred at (x, y).  Magic draws a via as its landing
+# area: 0.26 square (the 0.15 cut plus 0.055 all round, via.1a + via.4a);
+# met1 and met2 reach 0.03 further along DIR (via.5a, m2.5).
+proc via1_at {x y {dir h}} {
+    set h 0.13
+    set l [expr {$h + 0.03}]
+    if {$dir eq "h"} { set ax $l; set ay $h } else { set ax $h; set ay $l }
+    wire_met1 [expr {$x - $ax}] [expr {$y - $ay}] [expr {$x + $ax}] [expr {$y + $ay}]
+    wire_met2 [expr {$x - $ax}] [expr {$y - $ay}] [expr {$x + $ax}] [expr {$y + $ay}]
+    draw::paint_rect via1 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+proc wire_met2 {x0 y0 x1 y1} { draw::paint_rect metal2 $x0 $y0 $x1 $y1 }
+
+# li1 up to met2 at one point (mcon and via1 stacked): a jumper's end.
+proc li1_to_met2 {x y {dir h}} {
+    mcon_at $x $y $dir
+    via1_at $x $y $dir
+}
+
+# A met2 jumper: from (x0, y0) to (x1, y1), first horizontally at y0, then
+# vertically at x1; both ends land on li1.  For a net that must cross
+# others that already fill li1 and met1 (template: met2 jumpers).
+proc jumper {x0 y0 x1 y1} {
+    li1_to_met2 $x0 $y0
+    li1_to_met2 $x1 $y1 [expr {$y0 == $y1 ? "h" : "v"}]
+    set w 0.07
+    wire_met2 [expr {min($x0, $x1) - $w}] [expr {$y0 - $w}] [expr {max($x0, $x1) + $w}] [expr {$y0 + $w}]
+    wire_met2 [expr {$x1 - $w}] [expr {min($y0, $y1) - $w}] [expr {$x1 + $w}] [expr {max($y0, $y1) + $w}]
 }
 
 # --- pins --------------------------------------------------------------------

@@ -22,6 +22,7 @@ set pinmap  $env(ADX_PINS)
 source $root/tech/template.tcl
 source $root/tech/draw.tcl
 source $root/tech/sizes.tcl
+source $root/tech/blocks.tcl
 cd $out
 units internal
 drc off

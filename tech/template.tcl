@@ -38,6 +38,15 @@ namespace eval row {
     variable pin_ypitch  0.34
     variable pin_w       0.17          ;# li1 pin width = mcon width
 
+    # --- Routing inside cells ----------------------------------------------------
+    # li1 first, met1 second.  The gate band between the nfet and pfet rows
+    # holds one li1 track (input contacts use it), the pfet row one met1
+    # strap, the nfet row one met1 strap.  Where a complex cell needs a net
+    # to cross others that already fill li1 and met1, a short met2 jumper
+    # does it (draw.tcl: jumper); the LEF marks it as an obstruction, and a
+    # jumper never runs over a pin's column, so that every pin keeps its
+    # met2 track free for the router.
+
     # --- Wells and implants (same edges as the kit's cells, so they merge) ---
     variable nwell_y0    1.305         ;# nwell bottom, as every hd cell
     variable nwell_y1    2.91          ;# 0.19 above the cell top

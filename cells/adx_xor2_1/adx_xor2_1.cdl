@@ -1,0 +1,17 @@
+* adx_xor2_1: 2-input XOR, static CMOS.  Hand-written schematic; W from sizing.txt.
+*   R = NOR(A, B)                  MNRA, MNRB || to ground; MPRB (VPWR) - rp - MPRA
+*   X = !(A.B + R)   (AOI21)       pull-down: MNA - xn - MNB in series, || MNR
+*                                  pull-up:   MPR (VPWR) - xp - (MPA || MPB)
+.SUBCKT adx_xor2_1 A B VGND VNB VPB VPWR X
+*.PININFO A:I B:I VGND:I VNB:I VPB:I VPWR:I X:O
+XMNRA R A VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
+XMNRB R B VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.35
+XMPRA R A rp VPB sky130_fd_pr__pfet_01v8_lvt W=1.68 L=0.35
+XMPRB rp B VPWR VPB sky130_fd_pr__pfet_01v8_lvt W=2.10 L=0.35
+XMNA X A xn VNB sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.35
+XMNB xn B VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.35
+XMNR X R VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.52 L=0.35
+XMPR xp R VPWR VPB sky130_fd_pr__pfet_01v8_lvt W=1.68 L=0.35
+XMPA X A xp VPB sky130_fd_pr__pfet_01v8_lvt W=1.68 L=0.35
+XMPB X B xp VPB sky130_fd_pr__pfet_01v8_lvt W=1.68 L=0.35
+.ENDS adx_xor2_1

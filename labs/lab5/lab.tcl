@@ -1,0 +1,3 @@
+# Lab 5 data for bin/grade (a Tcl dict)
+title  {Lab 5: XOR2, XNOR2 and the half adder}
+cells  {adx_xor2_1 adx_xnor2_1 adx_ha_1}

@@ -1,0 +1,195 @@
+# Gate blocks: the pieces that several cells are built from (an inverter,
+# a NAND2, the XOR2 core).  A block draws its devices and its own wiring
+# from a given first gate x and returns a dict of where the cell can reach
+# it:  in_<pin> {x y}  contact points in the gate band,  out {x ...}
+# its output's li1 column(s),  x0 / x1  its leftmost / rightmost diffusion
+# edge.  Widths come from the caller (the cell reads its sizing table).
+# Sourced after draw.tcl.
+
+# Inverter: pfet and nfet folded as wide as needed, gates aligned from gx.
+# Output on S/D column 1 (li1 through the band); further drains in met1
+# along their row.  Input contact at column 0, left of the output.
+proc block_inv {gx wn wp} {
+    set mp [place_pfet $gx $row::pdiff_y0 $wp]
+    set mn [place_nfet $gx $row::ndiff_y0 $wn]
+    set np [dict get $mp nf]; set nn [dict get $mn nf]
+    for {set k 0} {$k < $nn} {incr k} { gate_poly_to $mn $k $row::pdiff_y0 }
+    set last [expr {max($np, $nn) - 1}]
+    gate_bar $gx [expr {$gx + $last * ($row::L + 0.29) + $row::L}]
+    set xin [fet_sd $mp 0]
+    poly_contact $xin $row::gate_ct_y
+    li1_column [fet_sd $mp 1] [dict get $mn y] [dict get $mp y1]
+    foreach {dev nf rail ys} [list $mp $np VPWR 1.70 $mn $nn VGND 0.58] {
+        for {set k 0} {$k <= $nf} {incr k 2} { sd_to_rail $dev $k $rail }
+        if {$nf >= 3} {
+            for {set k 1} {$k <= $nf} {incr k 2} { mcon_at [fet_sd $dev $k] $ys }
+            set kl [expr {$nf % 2 ? $nf : $nf - 1}]
+            wire_met1 [fet_sd $dev 1] [expr {$ys - 0.115}] [fet_sd $dev $kl] [expr {$ys + 0.115}]
+        }
+    }
+    set xl [expr {[fet_sd $mp [expr {max($np, $nn)}]] + 0.145}]
+    dict create in_A [list $xin $row::gate_ct_y] out [fet_sd $mp 1] \
+        x0 [expr {[fet_sd $mp 0] - 0.145}] x1 $xl mp $mp mn $mn
+}
+
+# NAND2 (Y = !(A.B)), A at the output end of the stack.  Both strips carry
+# four fingers in two chains that share a column; the OUTER input's two
+# gates (A by default, or B) join in poly above the pfet row, so the gate
+# band's met1 stays free for the cell; the inner input's two gates share a
+# poly bar in the band.
+#   outer A:  gates A B B A, nfet Y x G x Y, pfet Y V Y V Y; Y leaves by
+#             both end columns (li1 through the band), the middle pfet
+#             drain joins in met1 along the pfet row; B's contact between
+#             its gates.
+#   outer B:  gates B A A B, nfet G x Y x G, pfet Y V Y V Y; Y leaves by
+#             the middle column, the end pfet drains join in met1; A's
+#             contact on its first gate, 0.17 clear of the Y column.
+# The chains' inner nodes x join in met1 along the nfet row.
+proc block_nand2 {gx wna wnb wpa wpb {outer A}} {
+    if {$outer eq "A"} {
+        set wn [list [expr {$wna/2}] [expr {$wnb/2}] [expr {$wnb/2}] [expr {$wna/2}]]
+        set wp [list [expr {$wpa/2}] [expr {$wpb/2}] [expr {$wpb/2}] [expr {$wpa/2}]]
+    } else {
+        set wn [list [expr {$wnb/2}] [expr {$wna/2}] [expr {$wna/2}] [expr {$wnb/2}]]
+        set wp [list [expr {$wpb/2}] [expr {$wpa/2}] [expr {$wpa/2}] [expr {$wpb/2}]]
+    }
+    set mn [place_strip n $gx $row::ndiff_y0 $wn]
+    set mp [place_strip p $gx $row::pdiff_y0 $wp]
+    foreach k {0 1 2 3} { gate_poly_to $mn $k $row::pdiff_y0 }
+    set yc $row::gate_ct_y
+    set yp 1.70; set yn 0.58
+    foreach k {1 3} { sd_to_rail $mp $k VPWR }
+    foreach k {1 3} { mcon_at [fet_sd $mn $k] $yn }
+    wire_met1 [fet_sd $mn 1] [expr {$yn - 0.115}] [fet_sd $mn 3] [expr {$yn + 0.115}]
+    foreach k {0 2 4} { mcon_at [fet_sd $mp $k] $yp }
+    wire_met1 [fet_sd $mp 0] [expr {$yp - 0.115}] [fet_sd $mp 4] [expr {$yp + 0.115}]
+    top_poly_bar $mp {0 3}
+    gate_bar [fet_gate $mn 1] [expr {[fet_gate $mn 2] + $row::L}]
+    if {$outer eq "A"} {
+        sd_to_rail $mn 2 VGND
+        foreach k {0 4} { li1_column [fet_sd $mn $k] [dict get $mn y] [dict get $mp y1] }
+        set xo [expr {[fet_gate $mn 0] + 0.195}]          ;# 0.17 clear of the Y column
+        set xi [fet_sd $mn 2]
+        poly_contact $xo $yc v
+        poly_contact $xi $yc
+        set out [list [fet_sd $mn 0] [fet_sd $mn 4]]
+    } else {
+        foreach k {0 4} { sd_to_rail $mn $k VGND }
+        li1_column [fet_sd $mn 2] [dict get $mn y] [dict get $mp y1]
+        set xo [expr {[fet_gate $mn 0] + $row::L / 2}]
+        set xi [expr {[fet_gate $mn 1] + 0.155}]          ;# 0.17 clear of the Y column
+        poly_contact $xo $yc v
+        poly_contact $xi $yc v
+        set out [list [fet_sd $mn 2]]
+    }
+    set pins [expr {$outer eq "A" ? [list in_A [list $xo $yc] in_B [list $xi $yc]] : [list in_A [list $xi $yc] in_B [list $xo $yc]]}]
+    dict create {*}$pins out $out \
+        x0 [expr {[fet_sd $mn 0] - 0.145}] x1 [expr {[fet_sd $mn 4] + 0.145}] mn $mn mp $mp
+}
+
+# XOR2 core, static CMOS: R = NOR(A, B), X = !(A.B + R).  W is a dict of
+# widths: MNRA MNRB MPRA MPRB (NOR2), MNA MNB MNR MPA MPB MPR (AOI21).
+# Left to right:
+#   NOR2   pfet A x4, B x n    columns x1 R x1 R x1 V x1 V ...
+#          nfet A under gate 0 (G R), B under gates 4.. (G R [G])
+#   AOI21  pfet B x4 A x4      columns X xp X xp X xp X xp X
+#          | R x4              columns xp V xp V xp   (a diffusion break)
+#          nfet B B A A under pfet gates 2-5 (xn G xn X xn), R under the
+#          last R gate (X G)
+# Inside: B runs from the NOR's B contact to the AOI's in li1 along the
+# gate band; R leaves the NOR in met1 along its nfet row and reaches the
+# AOI's R gates over a met2 jumper; X joins its pfet columns in li1 above
+# the pfet row (y_top) and reaches the R-gated nfet over a met2 jumper.
+# A has a contact in each half (in_A0, in_A1): the cell joins them.
+# RISER 1: B also rises in li1 between the halves to in_B_top, a point
+# above the pfet rows where a met2 jumper can land.
+proc block_xor2 {gx W {riser 0}} {
+    set L $row::L
+    set yc $row::gate_ct_y
+    set yn 0.58; set yp 1.70; set yt 2.20
+    # --- NOR2 ---
+    set nbp [row::fingers p [dict get $W MPRB]]
+    set fa [expr {[dict get $W MPRA] / 4}]
+    set fb [expr {[dict get $W MPRB] / $nbp}]
+    set np [place_strip p $gx $row::pdiff_y0 [concat [lrepeat 4 $fa] [lrepeat $nbp $fb]]]
+    set c [dict get $np sd]
+    set nlast [expr {4 + $nbp}]
+    set na [place_nfet [fet_gate $np 0] $row::ndiff_y0 [dict get $W MNRA] 1]
+    set nb [place_nfet [fet_gate $np 4] $row::ndiff_y0 [dict get $W MNRB]]
+    set nbn [dict get $nb nf]
+    gate_poly_to $na 0 $row::pdiff_y0
+    for {set k 0} {$k < $nbn} {incr k} { gate_poly_to $nb $k $row::pdiff_y0 }
+    sd_to_rail $na 0 VGND
+    for {set k 0} {$k <= $nbn} {incr k 2} { sd_to_rail $nb $k VGND }
+    for {set k 5} {$k <= $nlast} {incr k 2} { sd_to_rail $np $k VPWR }
+    for {set k 0} {$k <= $nlast} {incr k 2} { mcon_at [lindex $c $k] $yp }
+    wire_met1 [lindex $c 0] [expr {$yp - 0.115}] [lindex $c [expr {$nlast - ($nlast % 2)}]] [expr {$yp + 0.115}]
+    set ys [expr {$row::pdiff_y0 - 0.19 - 0.085}]
+    li1_column [lindex $c 1] [dict get $na y] [dict get $np y1]
+    wire_li1 [expr {[lindex $c 1] - 0.085}] [expr {$ys - 0.085}] [expr {[lindex $c 3] + 0.085}] [expr {$ys + 0.085}]
+    li1_column [lindex $c 3] $ys [dict get $np y1]
+    foreach x [list [fet_sd $na 1] [fet_sd $nb 1]] { mcon_at $x $yn }
+    wire_met1 [fet_sd $na 1] [expr {$yn - 0.115}] [fet_sd $nb 1] [expr {$yn + 0.115}]
+    gate_bar [fet_gate $np 0] [expr {[fet_gate $np 3] + $L}]
+    gate_bar [fet_gate $np 4] [expr {[fet_gate $np [expr {$nlast - 1}]] + $L}]
+    set xa0 [expr {max([lindex $c 0], $row::ct_edge_x)}]
+    set xb0 [lindex $c [expr {$nlast - 1}]]
+    poly_contact $xa0 $yc
+    poly_contact $xb0 $yc
+    # --- AOI21 ---
+    # with RISER, B also climbs in li1 between the halves to a met2 landing
+    # above the pfet rows (in_B_top): the gap widens to keep 0.17 each side
+    set d0 [expr {[lindex $c $nlast] + ($riser ? 0.69 : 0.145 + 0.27 + 0.145)}]
+    set fp [expr {[dict get $W MPB] / 4}]
+    set ap [place_strip p [expr {$d0 + 0.145}] $row::pdiff_y0 [lrepeat 8 $fp]]
+    set d [dict get $ap sd]
+    set e0 [expr {[lindex $d 8] + 0.145 + 0.27 + 0.145}]
+    set rp [place_strip p [expr {$e0 + 0.145}] $row::pdiff_y0 [lrepeat 4 [expr {[dict get $W MPR] / 4}]]]
+    set e [dict get $rp sd]
+    set fn [expr {[dict get $W MNB] / 2}]
+    set an [place_strip n [fet_gate $ap 2] $row::ndiff_y0 [lrepeat 4 $fn]]
+    set rn [place_nfet [fet_gate $rp 3] $row::ndiff_y0 [dict get $W MNR] 1]
+    foreach k {0 1 2 3} { gate_poly_to $an $k $row::pdiff_y0 }
+    gate_poly_to $rn 0 $row::pdiff_y0
+    sd_to_rail $an 1 VGND
+    sd_to_rail $rn 1 VGND
+    foreach k {1 3} { sd_to_rail $rp $k VPWR }
+    foreach x [list {*}[lmap k {1 3 5 7} {lindex $d $k}] {*}[lmap k {0 2 4} {lindex $e $k}]] { mcon_at $x $yp }
+    wire_met1 [lindex $d 1] [expr {$yp - 0.115}] [lindex $e 4] [expr {$yp + 0.115}]
+    foreach k {0 2 4} { mcon_at [fet_sd $an $k] $yn }
+    wire_met1 [fet_sd $an 0] [expr {$yn - 0.115}] [fet_sd $an 4] [expr {$yn + 0.115}]
+    foreach k {0 2 4 6 8} { li1_column [lindex $d $k] $yp [expr {$yt + 0.085}] }
+    wire_li1 [expr {[lindex $d 0] - 0.085}] [expr {$yt - 0.085}] [expr {[lindex $d 8] + 0.085}] [expr {$yt + 0.085}]
+    set xx [fet_sd $an 3]
+    li1_column $xx [dict get $an y] $yc
+    wire_li1 [expr {[lindex $d 4] - 0.085}] [expr {$yc - 0.085}] [expr {$xx + 0.085}] [expr {$yc + 0.085}]
+    li1_column [lindex $d 4] $yc $yp
+    jumper [lindex $d 8] $yt [fet_sd $rn 0] $yn
+    gate_bar [fet_gate $ap 0] [expr {[fet_gate $ap 3] + $L}]
+    gate_bar [fet_gate $ap 4] [expr {[fet_gate $ap 7] + $L}]
+    gate_bar [fet_gate $rp 0] [expr {[fet_gate $rp 3] + $L}]
+    set xb1 [lindex $d 0]
+    set xa1 [lindex $d 8]
+    set xr1 [lindex $e 0]
+    poly_contact $xb1 $yc
+    poly_contact $xa1 $yc
+    poly_contact $xr1 $yc
+    wire_li1 $xb0 [expr {$yc - 0.085}] $xb1 [expr {$yc + 0.085}]
+    jumper [fet_sd $nb 1] $yn $xr1 $yc
+    set extra {}
+    if {$riser} {
+        set xg [expr {([lindex $c $nlast] + $d0) / 2}]
+        li1_column $xg $yc [expr {$yt + 0.085}]
+        lappend extra in_B_top [list $xg $yt]
+    }
+    dict create {*}$extra in_A0 [list $xa0 $yc] in_A1 [list $xa1 $yc] in_B [list [expr {($xb0 + $xb1) / 2}] $yc] \
+        out_X [list [lindex $d 0] [lindex $d 8] $yt] x_top [lindex $d 8] \
+        x0 [expr {[lindex $c 0] - 0.145}] x1 [expr {[lindex $e 4] + 0.145}]
+}
+
+# The widths block_xor2 wants, from CELL's sizing table.
+proc xor2_widths {cell} {
+    set W [dict create]
+    foreach d {MNRA MNRB MPRA MPRB MNA MNB MNR MPA MPB MPR} { dict set W $d [size $cell $d] }
+    return $W
+}
