@@ -68,7 +68,7 @@ proc block_nand2 {gx wna wnb wpa wpb {outer A}} {
     if {$outer eq "A"} {
         sd_to_rail $mn 2 VGND
         foreach k {0 4} { li1_column [fet_sd $mn $k] [dict get $mn y] [dict get $mp y1] }
-        set xo [expr {[fet_gate $mn 0] + 0.195}]          ;# 0.17 clear of the Y column
+        set xo [contact_on_gate [fet_gate $mn 0] right]     ;# clear of the Y column
         set xi [fet_sd $mn 2]
         poly_contact $xo $yc v
         poly_contact $xi $yc
@@ -77,7 +77,7 @@ proc block_nand2 {gx wna wnb wpa wpb {outer A}} {
         foreach k {0 4} { sd_to_rail $mn $k VGND }
         li1_column [fet_sd $mn 2] [dict get $mn y] [dict get $mp y1]
         set xo [expr {[fet_gate $mn 0] + $row::L / 2}]
-        set xi [expr {[fet_gate $mn 1] + 0.155}]          ;# 0.17 clear of the Y column
+        set xi [contact_on_gate [fet_gate $mn 1] left]      ;# clear of the Y column
         poly_contact $xo $yc v
         poly_contact $xi $yc v
         set out [list [fet_sd $mn 2]]
@@ -124,7 +124,7 @@ proc block_xor2 {gx W {riser 0}} {
     for {set k 5} {$k <= $nlast} {incr k 2} { sd_to_rail $np $k VPWR }
     for {set k 0} {$k <= $nlast} {incr k 2} { mcon_at [lindex $c $k] $yp }
     wire_met1 [lindex $c 0] [expr {$yp - 0.115}] [lindex $c [expr {$nlast - ($nlast % 2)}]] [expr {$yp + 0.115}]
-    set ys [expr {$row::pdiff_y0 - 0.19 - 0.085}]
+    set ys [li_under_p]
     li1_column [lindex $c 1] [dict get $na y] [dict get $np y1]
     wire_li1 [expr {[lindex $c 1] - 0.085}] [expr {$ys - 0.085}] [expr {[lindex $c 3] + 0.085}] [expr {$ys + 0.085}]
     li1_column [lindex $c 3] $ys [dict get $np y1]

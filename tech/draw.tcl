@@ -58,6 +58,9 @@ namespace eval draw {
     variable li_enc   0.08   ;# li1 around licon/mcon, one direction (li.5)
     variable m1_enc   0.06   ;# met1 around mcon, one direction (ct.4 / m1.5)
     variable poly_ext 0.13   ;# gate end cap past the diffusion (poly.8)
+    variable licon_diff 0.19 ;# poly licon to diffusion (licon.14)
+    variable li_space 0.17   ;# li.3
+    variable gen_li_ovh 0.02 ;# the generator's li1 past the diffusion, top and bottom
 }
 
 # --- devices ---------------------------------------------------------------
@@ -210,6 +213,20 @@ proc gate_poly_to {dev k y} {
 proc gate_bar {x0 x1} {
     set y0 [expr {$row::gate_ct_y - $draw::ct / 2.0 - 0.05}]
     wire_poly $x0 $y0 $x1 [expr {$row::pdiff_y0 - $draw::poly_ext}]
+}
+
+# Centre y of the li1 track just under the pfet row: li.3 clear of the
+# generator's li1 over the pfet contacts.
+proc li_under_p {} {
+    expr {$row::pdiff_y0 - $draw::gen_li_ovh - $draw::li_space - $draw::ct / 2.0}
+}
+
+# x of a poly contact on the gate whose left edge is GX, shifted off the
+# gate's centre far enough (0.02) that its li1 pad keeps li.3 from an li1
+# column on the other side (SIDE: the side the contact moves to).
+proc contact_on_gate {gx side} {
+    set mid [expr {$gx + $row::L / 2.0}]
+    expr {$side eq "right" ? $mid + 0.02 : $mid - 0.02}
 }
 
 # A poly bar above a pfet strip joining gates KS of DEV (the others stop

@@ -77,11 +77,11 @@ proc draw_adx_mux2i_1 {} {
     foreach k {0 2} { sd_to_rail $sp $k VPWR }
     # S contact on the low jog, over the select inverter's first column
     set xs [fet_sd $sp 0]
-    set ys [expr {$nt + 0.19 + 0.085}]            ;# licon.14 above the nfet
+    set ys [expr {$nt + $draw::licon_diff + $draw::ct / 2.0}]   ;# licon.14 above the nfet
     poly_contact $xs $ys
     # Sb: the select inverter's output column to a contact on the TG's
     # nfet gate 0, in met1 across the band
-    set xsb [expr {$g0 + 0.195}]
+    set xsb [contact_on_gate $g0 right]
     poly_contact $xsb $yc v
     mcon_at $xsb $yc
     mcon_at [fet_sd $sp 1] $yc

@@ -48,7 +48,7 @@ proc draw_adx_nand3_1 {} {
     gate_bar [fet_gate $mn 3] [expr {[fet_gate $mn 5] + $row::L}]
     gate_bar [fet_gate $mn 6] [expr {[fet_gate $mn 8] + $row::L}]
     set xa [expr {max([lindex $c 0], $row::ct_edge_x)}]
-    set xb [expr {[fet_gate $mn 5] + 0.195}]
+    set xb [contact_on_gate [fet_gate $mn 5] right]
     set xc [lindex $c 9]
     poly_contact $xa $yc
     poly_contact $xb $yc v

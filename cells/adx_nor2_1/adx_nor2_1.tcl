@@ -28,7 +28,7 @@ proc draw_adx_nor2_1 {} {
 
     # Y
     li1_column [fet_sd $mp 1] [dict get $na y] [dict get $mp y1]
-    set ys [expr {$row::pdiff_y0 - 0.19 - 0.085}]     ;# li1 0.17 under the pfet contacts' li1
+    set ys [li_under_p]
     wire_li1 [expr {[fet_sd $mp 1] - 0.085}] [expr {$ys - 0.085}] [expr {[fet_sd $mp 3] + 0.085}] [expr {$ys + 0.085}]
     li1_column [fet_sd $mp 3] $ys [dict get $mp y1]
     set yn 0.58

@@ -60,7 +60,7 @@ proc draw_adx_nor3_1 {} {
     gate_bar [fet_gate $pab 0] [expr {[fet_gate $pab 5] + $row::L}]
     gate_bar [fet_gate $pab 6] [expr {[fet_gate $pab 11] + $row::L}]
     gate_bar [fet_gate $pc 0] [expr {[fet_gate $pc 5] + $row::L}]
-    set xa [expr {[fet_gate $pab 5] + 0.195}]
+    set xa [contact_on_gate [fet_gate $pab 5] right]
     set xb [lindex $c 9]
     set xc [lindex $d 3]
     poly_contact $xa $yc v
