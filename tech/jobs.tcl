@@ -5,14 +5,23 @@
 #   jobs::start NAME DIR CMD...   start CMD (a list) in DIR, stdout+stderr kept
 #   jobs::wait ?NAMES?            until those (default: all) have ended
 #   jobs::output NAME / jobs::rc NAME / jobs::secs NAME
+#   set jobs::limit N             at most N at once (start waits for a slot)
 namespace eval jobs {
     variable out; variable rc; variable t0; variable t1; variable chan
     array set out {}; array set rc {}; array set t0 {}; array set t1 {}; array set chan {}
     variable done 0
+    variable limit 0        ;# most jobs at once (0: no limit); jobs::start waits for a slot
+}
+
+# Cores of this machine (nproc), for callers that size their parallelism.
+proc jobs::cores {} {
+    if {[catch {exec nproc} n] || ![string is integer -strict $n]} { return 2 }
+    return $n
 }
 
 proc jobs::start {name dir args} {
-    variable out; variable t0; variable chan
+    variable out; variable t0; variable chan; variable limit
+    while {$limit > 0 && [array size chan] >= $limit} { vwait jobs::done }
     set old [pwd]
     cd $dir
     set cmd [concat | $args [list 2>@1]]

@@ -53,13 +53,19 @@ proc spice::open {dir deck} {
     return $s
 }
 
-proc spice::cmd {s command} {
-    puts $s $command
+proc spice::cmd {s command} { cmds $s [list $command] }
+
+# Several commands, one round trip.  STRICT 0: an "Error:" line (a failed
+# measure, say) is returned, not raised.
+proc spice::cmds {s commands {strict 1}} {
+    foreach c $commands { puts $s $c }
+    set command [lindex $commands end]
     puts $s "echo @@ADX-END@@"
     flush $s
     set out {}
     while {[gets $s line] >= 0} {
         if {$line eq "@@ADX-END@@"} {
+            if {!$strict} { return $out }
             foreach l $out {
                 if {[string match "Error:*" [string trim $l]]} { error "ngspice: '$command': [join $out { }]" }
             }

@@ -1,0 +1,324 @@
+# The measurement bench (000_e05d408ae30b2418.txt section 5, Fig. 4 and
+# Table 2): delay matrix, nine-pattern power, leakage and minimum supply of
+# one cell at one corner, in ONE ngspice session (one circuit carrying both
+# stimuli, the transition walk and the power patterns, chosen by a
+# parameter), driven from Tcl through a pipe.
+#
+# The bench's conditions, stated once:
+namespace eval bench {
+    # Every input is driven through two of our adx_inv_1 in series (the
+    # paper's "chain of buffers"), extracted with parasitics and supplied
+    # like the DUT.  Not a kit buffer: the kit's hvt pull-ups slow steeply
+    # near 1 V, and the bench would then measure its own driver's edges,
+    # not the cell, in the minimum-supply sweep.  Both sides of every
+    # comparison see the same driver.
+    variable driver   adx_inv_1
+    variable load_ff  20         ;# fF on every output (parameter: -load)
+    variable tr       20e-12     ;# edge of the ideal sources behind the drivers
+    variable vmax     1.80       ;# supply sweep: 1.80 V down to 0.50 V
+    variable vmin     0.50
+    variable vstep    0.05
+    variable tv_min   2e-9       ;# each vector held at least 2 ns ...
+    variable tv_k     10         ;# ... or 10 x the worst delay of the step above
+    variable tv_cap   100e-9     ;# and at most 100 ns: the functional window
+    variable pw_min   5e-9       ;# fH pulse width: the paper's 5 ns (200 MHz) ...
+    variable pw_k     10         ;# ... or 10 x the worst delay at that supply
+    variable bound    5e-9       ;# delay bound of the second minimum supply: one fH pulse at 200 MHz
+    variable level    0.10       ;# an output has resolved within 10 % of its rail (swing cells: of their levels)
+    variable npts     100        ;# maximum time step tv / npts in the walk (20 ps at 2 ns:
+                                 ;# within 0.4 ps of a 5 ps step on adx_nand3_1)
+    variable npts_p   50         ;# and th / npts_p in the power run
+    # Table 2 of the paper: frequency of A, B, C in each sub-pattern (H, M,
+    # L, MD = M delayed by half its pulse).  Cells with fewer inputs take
+    # the first columns.
+    variable patterns {{H M L} {H L M} {M L H} {M H L} {L H M} {L M H} {M MD H} {M MD M} {M MD L}}
+}
+
+# Kit counterpart of a cell (its .cell data names it).
+proc bench::kit_of {cell} { return "${row::kit}__[dict get [cells::data $cell] kit]" }
+
+# --- deck ---------------------------------------------------------------------------
+# Nodes: inputs at the DUT pins are the pin names; ideal 0/1 PWL sources
+# srcw_<in> (walk) and srcp_<in> (power), one of them scaled by vdd into
+# each driver.  The DUT has
+# its own supply (Vdut) so that its power is measured alone.
+proc bench::deck {dut netfile pins ins outs corner load stim} {
+    variable driver
+    set drv $driver
+    set drvnet [file join $::env(ADX_ROOT) build cells $drv.pex.spice]
+    if {![file readable $drvnet]} { error "no extracted netlist of the driver $drv ($drvnet): run 'make cells'" }
+    if {![file readable $netfile]} { error "no netlist $netfile" }
+    set d "* bench: $dut\n[spice::header $corner]"
+    append d ".include $drvnet\n.include $netfile\n"
+    # mode 0: the transition walk; mode 1: the nine power patterns
+    append d ".param vdd=1.8 tv=2n th=10n mode=0\n"
+    append d "Vdut vdut 0 {vdd}\nVdrv vdrv 0 {vdd}\n"
+    append d $stim \n
+    foreach in $ins {
+        append d "Bin_$in drv_$in 0 V={vdd*((1-mode)*v(srcw_$in)+mode*v(srcp_$in))}\n"
+        append d "Xdrv1_$in drv_$in 0 0 vdrv vdrv mid_$in $drv\n"
+        append d "Xdrv2_$in mid_$in 0 0 vdrv vdrv $in $drv\n"
+    }
+    set conn {}
+    foreach p $pins {
+        switch -- $p { VGND - VNB { lappend conn 0 } VPWR - VPB { lappend conn vdut } default { lappend conn $p } }
+    }
+    append d "Xdut [join $conn { }] $dut\n"
+    foreach o $outs { append d "Cl_$o $o 0 ${load}f\n" }
+    append d ".end\n"
+}
+
+# Transition walk stimulus: vector i held from i*tv to (i+1)*tv; edges tr.
+proc bench::walk_stim {seq ins} {
+    variable tr
+    set k [llength $ins]
+    set lines {}
+    set i 0
+    foreach in $ins {
+        set bit [expr {$k - 1 - $i}]
+        set prev [expr {([lindex $seq 0] >> $bit) & 1}]
+        set pts [list 0 $prev]
+        set n 0
+        foreach v [lrange $seq 1 end] {
+            incr n
+            set b [expr {($v >> $bit) & 1}]
+            if {$b != $prev} {
+                lappend pts "{$n*tv}" $prev "{$n*tv+$tr}" $b
+                set prev $b
+            }
+        }
+        lappend lines "Vsrcw_$in srcw_$in 0 PWL([join $pts { }])"
+        incr i
+    }
+    join $lines \n
+}
+
+# Power stimulus (Table 2): nine sub-patterns of 4 fH periods (th) each,
+# after one settling period; H toggles every th/2, M every th, L every
+# 2 th, MD is M shifted by half its pulse (th/2).
+proc bench::power_stim {ins} {
+    variable patterns; variable tr
+    set lines {}
+    set col 0
+    foreach in $ins {
+        set pts [list 0 0]
+        set level 0
+        set t0 1                      ;# in units of th: one settling period first
+        foreach p $patterns {
+            set f [lindex $p $col]
+            set half [dict get {H 0.5 M 1 L 2 MD 1} $f]
+            set t [expr {$t0 + ($f eq "MD" ? 0.5 : 0)}]
+            while {$t < $t0 + 4 - 1e-9} {
+                lappend pts "{$t*th}" $level "{$t*th+$tr}" [expr {1 - $level}]
+                set level [expr {1 - $level}]
+                set t [expr {$t + $half}]
+            }
+            set t0 [expr {$t0 + 4}]
+        }
+        lappend lines "Vsrcp_$in srcp_$in 0 PWL([join $pts { }])"
+        incr col
+    }
+    join $lines \n
+}
+
+# --- one cell, one corner -----------------------------------------------------------
+# Returns a dict (see bench::run's result).  DUT: our cell or a kit cell;
+# NETFILE its parasitic netlist; CELLDATA the .cell data (truth table).
+proc bench::run {dut netfile celldata corner load dir {progress ""}} {
+    variable vmax; variable vmin; variable vstep; variable tv_min; variable tv_k; variable tv_cap
+    variable pw_min; variable pw_k; variable bound; variable level; variable npts; variable patterns
+    set ins [dict get $celldata inputs]
+    set outs [dict keys [dict get $celldata outputs]]
+    set k [llength $ins]
+    set seq [cells::walk $k]
+    set trs [cells::transitions $seq]
+    set truth [bench::truth_of $celldata]
+    set lo_f 0.0; set hi_f 1.0
+    if {[dict exists $celldata swing]} { lassign [dict get $celldata swing] lo_f hi_f }
+    file mkdir $dir
+    set fh [open [file join $dir bench.sp] w]
+    puts $fh [deck $dut $netfile [dict get $celldata pins] $ins $outs $corner $load "[walk_stim $seq $ins]\n[power_stim $ins]"]
+    close $fh
+    set s [spice::open $dir bench.sp]
+    set steps {}
+    set tv $tv_min
+    set nsteps [expr {int(round(($vmax - $vmin) / $vstep))}]
+    set t_start [clock milliseconds]
+    for {set n 0} {$n <= $nsteps} {incr n} {
+        set vdd [format %.2f [expr {$vmax - $n * $vstep}]]
+        # --- the walk: delays, levels, leakage ---
+        spice::cmds $s [list "alterparam vdd=$vdd" "alterparam tv=$tv" "alterparam mode=0" reset]
+        set tend [expr {[llength $seq] * $tv}]
+        spice::cmd $s [format "tran %g %g 0 %g" [expr {$tv / $npts}] $tend [expr {$tv / $npts}]]
+        set m [walk_measure $s $seq $trs $truth $ins $outs $vdd $tv]
+        set worst 0; set wtr ""
+        dict for {key d} [dict get $m delays] {
+            if {$d ne "NR" && $d > $worst} { set worst $d; set wtr $key }
+        }
+        # levels: every vector's outputs within `level` of their rail
+        set bad {}
+        set hi [expr {$hi_f * $vdd}]; set lo [expr {$lo_f * $vdd}]
+        set marg [expr {$level * $vdd}]
+        dict for {key val} [dict get $m levels] {
+            lassign $key i o want
+            if {$val eq "NaN" || $want && $val < $hi - $marg || !$want && $val > $lo + $marg} { lappend bad "$key=[format %.3f $val]" }
+        }
+        set swing [dict get $m swing]
+        set nr [llength [lsearch -all [dict values [dict get $m delays]] NR]]
+        set functional [expr {![llength $bad] && $nr == 0}]
+        # --- the nine power patterns at fH from the rule ---
+        set pw [expr {max($pw_min, $pw_k * $worst)}]
+        set th [expr {2 * $pw}]
+        spice::cmds $s [list "alterparam th=$th" "alterparam mode=1" reset]
+        set tp [expr {(1 + 4 * [llength $patterns]) * $th}]
+        spice::cmd $s [format "tran %g %g 0 %g" [expr {$th / $bench::npts_p}] $tp [expr {$th / $bench::npts_p}]]
+        set pm [spice::meas [spice::cmds $s [list "let pdut = -v(vdut)*i(vdut)" [format "meas tran pavg AVG pdut FROM=%g TO=%g" $th $tp]] 0]]
+        set pavg [expr {[dict exists $pm pavg] ? [dict get $pm pavg] : "NaN"}]
+        set step [dict create vdd $vdd tv $tv worst $worst worst_tr $wtr functional $functional \
+                      bad [lrange $bad 0 5] nr $nr delays [dict get $m delays] \
+                      p_avg $pavg th $th energy [expr {$pavg eq "NaN" ? "NaN" : $pavg * $th}] \
+                      leak [dict get $m leak] swing $swing]
+        lappend steps $step
+        if {$progress ne ""} { {*}$progress $step }
+        # the next, lower supply: hold each vector 10 x this worst delay
+        set tv [expr {min($tv_cap, max($tv_min, $tv_k * $worst))}]
+        if {!$functional} break
+    }
+    spice::close $s
+    # summary: functional minimum supply (the lowest step of the unbroken
+    # run of functional steps from the top); minimum supply within the bound
+    set fmin ""; set bmin ""
+    foreach st $steps {
+        if {![dict get $st functional]} break
+        set fmin [dict get $st vdd]
+        if {[dict get $st worst] <= $bound} { set bmin [dict get $st vdd] }
+    }
+    dict create dut $dut corner $corner load $load steps $steps vmin_functional $fmin vmin_bound $bmin \
+        bound $bound seconds [expr {([clock milliseconds] - $t_start) / 1000.0}]
+}
+
+proc bench::truth_of {celldata} {
+    # cells::truth reads the data by cell name; do the same from the dict
+    set ins [dict get $celldata inputs]
+    set k [llength $ins]
+    set t [dict create]
+    for {set v 0} {$v < (1 << $k)} {incr v} {
+        set env [dict create]
+        set i 0
+        foreach in $ins { dict set env $in [expr {($v >> ($k - 1 - $i)) & 1}]; incr i }
+        set row {}
+        dict for {out ex} [dict get $celldata outputs] {
+            lappend row $out [expr {[apply [list env "dict with env {expr {$ex}}"] $env] ? 1 : 0}]
+        }
+        dict set t $v $row
+    }
+    return $t
+}
+
+# Measures of one walk run.  Delay of (from, to, output): from the last
+# changed input's 50 % crossing at the DUT pin to the output's 50 %
+# crossing (the paper's definition); NR when the output does not cross.
+proc bench::walk_measure {s seq trs truth ins outs vdd tv} {
+    set k [llength $ins]
+    set half [expr {$vdd / 2.0}]
+    set cmds {}
+    set i 0
+    foreach t $trs {
+        incr i
+        lassign $t a b
+        set t0 [expr {$i * $tv}]
+        set j 0
+        foreach in $ins {
+            set bit [expr {$k - 1 - $j}]
+            set ba [expr {($a >> $bit) & 1}]; set bb [expr {($b >> $bit) & 1}]
+            if {$ba != $bb} {
+                lappend cmds [format "meas tran ti_%d_%d WHEN v(%s)=%g %s=1 TD=%g" $i $j $in $half [expr {$bb ? "RISE" : "FALL"}] $t0]
+            }
+            incr j
+        }
+        foreach {o va} [dict get $truth $a] {
+            set vb [dict get [dict get $truth $b] $o]
+            if {$va != $vb} {
+                lappend cmds [format "meas tran to_%d_%s WHEN v(%s)=%g %s=1 TD=%g" $i [string tolower $o] $o $half [expr {$vb ? "RISE" : "FALL"}] $t0]
+            }
+        }
+    }
+    # levels at the end of every vector; leakage over its last fifth
+    set i 0
+    foreach v $seq {
+        set te [expr {($i + 1) * $tv - $tv / 50}]
+        foreach o $outs { lappend cmds [format "meas tran lv_%d_%s FIND v(%s) AT=%g" $i [string tolower $o] $o $te] }
+        lappend cmds [format "meas tran lk_%d AVG pdut FROM=%g TO=%g" $i [expr {($i + 0.8) * $tv}] $te]
+        incr i
+    }
+    set m [spice::meas [spice::cmds $s [linsert $cmds 0 "let pdut = -v(vdut)*i(vdut)"] 0]]
+    # assemble
+    set delays [dict create]
+    set i 0
+    foreach t $trs {
+        incr i
+        lassign $t a b
+        set tin ""
+        set j 0
+        foreach in $ins {
+            if {[dict exists $m ti_${i}_$j]} { set x [dict get $m ti_${i}_$j]; set tin [expr {$tin eq "" ? $x : max($tin, $x)}] }
+            incr j
+        }
+        foreach {o va} [dict get $truth $a] {
+            set vb [dict get [dict get $truth $b] $o]
+            if {$va == $vb} continue
+            set key [list [cells::bits $a $k] [cells::bits $b $k] $o]
+            set tk to_${i}_[string tolower $o]
+            dict set delays $key [expr {$tin ne "" && [dict exists $m $tk] ? [dict get $m $tk] - $tin : "NR"}]
+        }
+    }
+    set levels [dict create]
+    set swing [dict create]
+    set leak 0.0; set nl 0
+    set i 0
+    foreach v $seq {
+        foreach {o want} [dict get $truth $v] {
+            set key lv_${i}_[string tolower $o]
+            set val [expr {[dict exists $m $key] ? [dict get $m $key] : "NaN"}]
+            dict set levels [list [cells::bits $v $k] $o $want] $val
+            set sk [expr {$want ? "hi" : "lo"}]
+            if {$val ne "NaN"} {
+                if {![dict exists $swing $sk]} { dict set swing $sk $val }
+                dict set swing $sk [expr {$want ? min([dict get $swing $sk], $val) : max([dict get $swing $sk], $val)}]
+            }
+        }
+        if {[dict exists $m lk_$i]} { set leak [expr {$leak + [dict get $m lk_$i]}]; incr nl }
+        incr i
+    }
+    dict create delays $delays levels $levels swing $swing leak [expr {$nl ? $leak / $nl : "NaN"}]
+}
+
+# --- results as JSON (build/bench/<dut>.<corner>.<load>fF.json) -------------
+proc bench::json_str {s} { return "\"[string map {\\ \\\\ \" \\\"} $s]\"" }
+proc bench::json_num {x} { expr {$x eq "" || $x eq "NaN" || $x eq "NR" ? "null" : [format %.6g $x]} }
+proc bench::to_json {r} {
+    set steps {}
+    foreach st [dict get $r steps] {
+        set ds {}
+        dict for {key d} [dict get $st delays] {
+            lassign $key a b o
+            lappend ds "{\"from\": \"$a\", \"to\": \"$b\", \"out\": \"$o\", \"delay\": [json_num $d]}"
+        }
+        set sw [dict get $st swing]
+        lappend steps [format {    {"vdd": %s, "tv": %s, "functional": %s, "worst_delay": %s, "worst": %s, "unresolved": %d,
+     "failures": %s, "p_avg": %s, "th": %s, "energy": %s, "leakage": %s,
+     "swing_lo": %s, "swing_hi": %s,
+     "delays": [%s]}} \
+            [json_num [dict get $st vdd]] [json_num [dict get $st tv]] [expr {[dict get $st functional] ? "true" : "false"}] \
+            [json_num [dict get $st worst]] [json_str [dict get $st worst_tr]] [dict get $st nr] \
+            "\[[join [lmap b [dict get $st bad] {json_str $b}] {, }]\]" \
+            [json_num [dict get $st p_avg]] [json_num [dict get $st th]] [json_num [dict get $st energy]] \
+            [json_num [dict get $st leak]] \
+            [json_num [expr {[dict exists $sw lo] ? [dict get $sw lo] : ""}]] [json_num [expr {[dict exists $sw hi] ? [dict get $sw hi] : ""}]] \
+            [join $ds ", "]]
+    }
+    format "{\"dut\": %s, \"corner\": %s, \"load_ff\": %s, \"vmin_functional\": %s, \"vmin_bound\": %s, \"bound\": %s, \"seconds\": %s,\n \"steps\": \[\n%s\n \]}" \
+        [json_str [dict get $r dut]] [json_str [dict get $r corner]] [json_num [dict get $r load]] \
+        [json_num [dict get $r vmin_functional]] [json_num [dict get $r vmin_bound]] [json_num [dict get $r bound]] \
+        [json_num [dict get $r seconds]] [join $steps ",\n"]
+}
