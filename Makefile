@@ -2,12 +2,12 @@
 # `make test` runs every test.  Long steps run their tools side by side.
 SHELL    := /bin/bash
 CELLS    := $(shell bin/list-cells)
-KITCELLS := buf_1 buf_2 inv_1 inv_2
+KITCELLS := buf_1 buf_2 inv_1 inv_2 nand2_1 nor2_1 nand3_1 nor3_1 mux2i_1 xor2_1 xnor2_1 ha_1 fa_1
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 TECH     := $(wildcard tech/*.tcl tech/*.py)
 CELLSRC  := $(foreach c,$(CELLS),cells/$(c)/$(c).tcl cells/$(c)/$(c).cell cells/$(c)/sizing.txt)
 
-.PHONY: all cells kit-netlists sizing test clean check-env
+.PHONY: all cells kit-netlists sizing datasheets test clean check-env
 
 all: check-env cells kit-netlists
 
@@ -40,3 +40,10 @@ test: all
 
 clean:
 	rm -rf build
+
+# the measurement bench on every cell and its kit counterpart, then the
+# datasheets (cells/*/datasheet.md, committed; plots in build/bench)
+datasheets: cells kit-netlists
+	bin/bench $(CELLS)
+	bin/bench -kit $(CELLS)
+	bin/datasheet $(CELLS)

@@ -49,7 +49,8 @@ proc bench::deck {dut netfile pins ins outs corner load stim} {
     if {![file readable $drvnet]} { error "no extracted netlist of the driver $drv ($drvnet): run 'make cells'" }
     if {![file readable $netfile]} { error "no netlist $netfile" }
     set d "* bench: $dut\n[spice::header $corner]"
-    append d ".include $drvnet\n.include $netfile\n"
+    append d ".include $drvnet\n"
+    if {[file normalize $netfile] ne [file normalize $drvnet]} { append d ".include $netfile\n" }
     # mode 0: the transition walk; mode 1: the nine power patterns
     append d ".param vdd=1.8 tv=2n th=10n mode=0\n"
     append d "Vdut vdut 0 {vdd}\nVdrv vdrv 0 {vdd}\n"
@@ -177,7 +178,7 @@ proc bench::run {dut netfile celldata corner load dir {progress ""}} {
         set step [dict create vdd $vdd tv $tv worst $worst worst_tr $wtr functional $functional \
                       bad [lrange $bad 0 5] nr $nr delays [dict get $m delays] \
                       p_avg $pavg th $th energy [expr {$pavg eq "NaN" ? "NaN" : $pavg * $th}] \
-                      leak [dict get $m leak] swing $swing]
+                      leak [dict get $m leak] swing $swing levels [dict get $m levels]]
         lappend steps $step
         if {$progress ne ""} { {*}$progress $step }
         # the next, lower supply: hold each vector 10 x this worst delay
@@ -304,18 +305,24 @@ proc bench::to_json {r} {
             lassign $key a b o
             lappend ds "{\"from\": \"$a\", \"to\": \"$b\", \"out\": \"$o\", \"delay\": [json_num $d]}"
         }
+        set lv {}
+        dict for {key val} [dict get $st levels] {
+            lassign $key vec o want
+            lappend lv "{\"vector\": \"$vec\", \"out\": \"$o\", \"want\": $want, \"v\": [json_num $val]}"
+        }
         set sw [dict get $st swing]
         lappend steps [format {    {"vdd": %s, "tv": %s, "functional": %s, "worst_delay": %s, "worst": %s, "unresolved": %d,
      "failures": %s, "p_avg": %s, "th": %s, "energy": %s, "leakage": %s,
      "swing_lo": %s, "swing_hi": %s,
-     "delays": [%s]}} \
+     "delays": [%s],
+     "levels": [%s]}} \
             [json_num [dict get $st vdd]] [json_num [dict get $st tv]] [expr {[dict get $st functional] ? "true" : "false"}] \
             [json_num [dict get $st worst]] [json_str [dict get $st worst_tr]] [dict get $st nr] \
             "\[[join [lmap b [dict get $st bad] {json_str $b}] {, }]\]" \
             [json_num [dict get $st p_avg]] [json_num [dict get $st th]] [json_num [dict get $st energy]] \
             [json_num [dict get $st leak]] \
             [json_num [expr {[dict exists $sw lo] ? [dict get $sw lo] : ""}]] [json_num [expr {[dict exists $sw hi] ? [dict get $sw hi] : ""}]] \
-            [join $ds ", "]]
+            [join $ds ", "] [join [lsort -unique $lv] ", "]]
     }
     format "{\"dut\": %s, \"corner\": %s, \"load_ff\": %s, \"vmin_functional\": %s, \"vmin_bound\": %s, \"bound\": %s, \"seconds\": %s,\n \"steps\": \[\n%s\n \]}" \
         [json_str [dict get $r dut]] [json_str [dict get $r corner]] [json_num [dict get $r load]] \
