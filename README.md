@@ -51,10 +51,28 @@ which git ignores.
 
 ## Cells
 
-| cell | sites | area um2 | devices (final W, um; L 0.35) |
-|---|---|---|---|
-| adx_inv_1 | 7 | 8.76 | MN 0.52, MP 0.84 (2 x 0.42) |
-| adx_inv_2 | 10 | 12.51 | MN 1.04 (2 x 0.52), MP 2.12 (4 x 0.53) |
+Drawn from `cells/CELL/CELL.tcl`, sized by the stepwise method
+(`cells/CELL/sizing.txt`, final W in um; L = 0.35 for every device).
+Datasheets beside the kit's counterparts: `cells/CELL/datasheet.md`
+(`make datasheets`).
+
+| cell | lab | sites | area um2 | devices | final sizes |
+|---|---|---|---|---|---|
+| adx_inv_1 | 1 | 7 | 8.76 | 2 | MN 0.52, MP 0.84 |
+| adx_inv_2 | 1 | 11 | 13.76 | 2 | MN 1.04, MP 2.10 |
+| adx_nand2_1 | 2 | 10 | 12.51 | 4 | MNA 0.84, MNB 0.84, MPA 0.84, MPB 0.84 |
+| adx_nor2_1 | 2 | 15 | 18.77 | 4 | MNA 0.52, MNB 0.84, MPA 1.68, MPB 1.68 |
+| adx_nand3_1 | 3 | 16 | 20.02 | 6 | MNA/B/C 1.26, MPA 0.84, MPB 0.84, MPC 1.26 |
+| adx_nor3_1 | 3 | 30 | 37.54 | 6 | MNA 0.42, MNB 0.52, MNC 0.84, MPA/B/C 2.52 |
+| adx_mux2i_1 | 4 | 18 | 22.52 | 8 | MNS 0.42, MPS 0.84, MN0 0.42, MP0 0.42, MN1 0.84, MP1 0.42, MNY 0.84, MPY 0.84 |
+| adx_xor2_1 | 5 | 37 | 46.29 | 10 | NOR: MNRA 0.42, MNRB 0.84, MPRA 1.68, MPRB 2.10; AOI21: MNA 0.84, MNB 0.84, MNR 0.52, MPA/B/R 1.68 |
+| adx_xnor2_1 | 5 | 43 | 53.80 | 12 | XOR core (MNRB 0.52, MNR 0.42, others as XOR2) + MNY 0.42, MPY 0.84 |
+| adx_ha_1 | 5 | 57 | 71.32 | 16 | NAND 4 x 0.84, inverter 0.42/0.84, XOR core as XNOR2's |
+
+Why they are large next to the kit (inv_1 is 3 sites): L = 0.35 against
+the kit's 0.15, the method's PMOS at 2x and stacks at n x / p x, and the
+row's lvt arrangement (pfet gates 0.94 um from the edges, pfet fingers at
+most 0.485 um tall): `tech/template.tcl` states each cost.
 
 ## Packages
 

@@ -8,7 +8,7 @@ sizing method and grading: `labs/README.md`.  Start from
 |---|---|---|---|
 | `adx_mux2i_1` | Y = !(S ? A1 : A0) | `A0 A1 S VGND VNB VPB VPWR Y` | `cells/adx_mux2i_1/adx_mux2i_1.cdl` |
 
-The circuit (10 transistors): a select inverter Sb = !S (MNS, MPS); two
+The circuit (8 transistors): a select inverter Sb = !S (MNS, MPS); two
 transmission gates onto the mux node M, TG0 = MN0 (gate Sb) + MP0 (gate
 S) from A0, TG1 = MN1 (gate S) + MP1 (gate Sb) from A1; an output
 inverter Y = !M (MNY, MPY), which restores the level a TG passes and
