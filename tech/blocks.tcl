@@ -193,3 +193,59 @@ proc xor2_widths {cell} {
     foreach d {MNRA MNRB MPRA MPRB MNA MNB MNR MPA MPB MPR} { dict set W $d [size $cell $d] }
     return $W
 }
+
+# NOR2 (Y = !(A + B)), A at the output end of the pull-up stack.  One pfet
+# strip: the A fingers (an even number) between Y and x, then the B
+# fingers between x and VPWR:
+#   columns  x Y x Y ... x | V x V x ...
+# The nfets hang under the first Y column (A) and under the first B gates
+# (B); they differ in width, so each sits on its own diffusion.
+# Y: the first pfet Y column crosses the band in li1 to the A nfet; the
+# pfet Y columns join in li1 just under the pfet row; the B nfet's drain
+# joins in met1 along the nfet row.  x: met1 along the pfet row.
+# Contacts: A at the strip's left end, B on its bar two columns into it.
+proc block_nor2 {gx wna wnb wpa wpb} {
+    set nfa [row::fingers p $wpa]; set nfb [row::fingers p $wpb]
+    if {$nfa % 2} { error "block_nor2: MPA folds into $nfa fingers; the strip wants an even number on the output side" }
+    set fa [expr {$wpa / $nfa}]; set fb [expr {$wpb / $nfb}]
+    if {abs($fa - $fb) > 1e-6} { error "block_nor2: A and B pfet fingers differ ($fa, $fb): they share a column (poly.4)" }
+    set mp [place_strip p $gx $row::pdiff_y0 [lrepeat [expr {$nfa + $nfb}] $fa]]
+    set c [dict get $mp sd]
+    set last [expr {$nfa + $nfb}]
+    # nfets: A under the gate left of the first Y column (column 1), B under
+    # the first B gates
+    set na [place_nfet [fet_gate $mp 0] $row::ndiff_y0 $wna]
+    set nb [place_nfet [fet_gate $mp $nfa] $row::ndiff_y0 $wnb]
+    foreach dev [list $na $nb] {
+        for {set k 0} {$k < [dict get $dev nf]} {incr k} { gate_poly_to $dev $k $row::pdiff_y0 }
+        for {set k 0} {$k <= [dict get $dev nf]} {incr k 2} { sd_to_rail $dev $k VGND }
+    }
+    for {set k [expr {$nfa + 1}]} {$k <= $last} {incr k 2} { sd_to_rail $mp $k VPWR }
+    # Y
+    set yb [li_under_p]
+    li1_column [lindex $c 1] [dict get $na y] [dict get $mp y1]
+    wire_li1 [expr {[lindex $c 1] - 0.085}] [expr {$yb - 0.085}] [expr {[lindex $c [expr {$nfa - 1}]] + 0.085}] [expr {$yb + 0.085}]
+    for {set k 3} {$k < $nfa} {incr k 2} { li1_column [lindex $c $k] $yb [dict get $mp y1] }
+    set yn 0.58
+    set ys [list [fet_sd $na 1]]
+    for {set k 1} {$k <= [dict get $nb nf]} {incr k 2} { lappend ys [fet_sd $nb $k] }
+    foreach x $ys { mcon_at $x $yn }
+    wire_met1 [lindex $ys 0] [expr {$yn - 0.115}] [lindex $ys end] [expr {$yn + 0.115}]
+    # x
+    set yx 1.70
+    set xs {}
+    for {set k 0} {$k <= $nfa} {incr k 2} { lappend xs [lindex $c $k] }
+    for {set k [expr {$nfa + 2}]} {$k <= $last} {incr k 2} { lappend xs [lindex $c $k] }
+    foreach x $xs { mcon_at $x $yx }
+    wire_met1 [lindex $xs 0] [expr {$yx - 0.115}] [lindex $xs end] [expr {$yx + 0.115}]
+    # inputs
+    set yc $row::gate_ct_y
+    gate_bar [fet_gate $mp 0] [expr {[fet_gate $mp [expr {$nfa - 1}]] + $row::L}]
+    gate_bar [fet_gate $mp $nfa] [expr {[fet_gate $mp [expr {$last - 1}]] + $row::L}]
+    set xa [expr {max([lindex $c 0], $row::ct_edge_x)}]
+    set xb [lindex $c [expr {$nfa + 2}]]
+    poly_contact $xa $yc
+    poly_contact $xb $yc
+    dict create in_A [list $xa $yc] in_B [list $xb $yc] out_strap [list [lindex $c 1] [lindex $c [expr {$nfa - 1}]] $yb] \
+        x0 [expr {[lindex $c 0] - 0.145}] x1 [expr {[lindex $c $last] + 0.145}] mp $mp na $na nb $nb
+}
