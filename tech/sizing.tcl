@@ -10,6 +10,9 @@ namespace eval sizing {
     variable grid     0.01       ;# W rounded up to 0.01 um
     variable stop     0.01       ;# stop when the worst delay improves < 1 %
     variable maxsteps 40
+    variable tstep    5e-12      ;# maximum time step (FLOW-FACTS: within 1.5 ps of 1 ps).
+                                 ;# A 20 ps step moved near-ties of the greedy choice
+                                 ;# by 0.1 ps and flipped two cells' results: kept at 5.
     # Delay of a transition: from the ideal source edge, through the kit
     # driver, to the 50 % crossing of the output.  Counting the driver is our
     # derivation: measured from the cell's own input (the paper's figure) a

@@ -6,6 +6,7 @@
 #   spice::stimulus SEQ INPUTS VDD T TR   PWL sources, one per input: ideal
 #                                    steps of TR seconds every T seconds
 #   spice::open DIR DECK             start `ngspice -p` on DECK in DIR
+#   spice::open_many N DIR DECK      N sessions on one deck, loaded side by side
 #   spice::cmd S COMMAND             run a command, return its output lines
 #   spice::meas LINES                dict name -> value of `meas` results
 #   spice::close S
@@ -41,16 +42,24 @@ proc spice::need_ngspice {} {
     if {[auto_execok ngspice] eq ""} { error "ngspice is not on PATH" }
 }
 
-proc spice::open {dir deck} {
+proc spice::open {dir deck} { lindex [open_many 1 $dir $deck] 0 }
+
+# N sessions on the same deck, loading side by side.
+proc spice::open_many {n dir deck} {
     need_ngspice
     init_dir $dir
     set old [pwd]
     cd $dir
-    set s [::open "|ngspice -p [file tail $deck] 2>@1" r+]
+    set ss {}
+    for {set i 0} {$i < $n} {incr i} {
+        set s [::open "|ngspice -p [file tail $deck] 2>@1" r+]
+        fconfigure $s -buffering line
+        send $s [list "echo ready"]
+        lappend ss $s
+    }
     cd $old
-    fconfigure $s -buffering line
-    cmd $s "echo ready"
-    return $s
+    foreach s $ss { recv $s "loading $deck" }
+    return $ss
 }
 
 proc spice::cmd {s command} { cmds $s [list $command] }
@@ -58,10 +67,18 @@ proc spice::cmd {s command} { cmds $s [list $command] }
 # Several commands, one round trip.  STRICT 0: an "Error:" line (a failed
 # measure, say) is returned, not raised.
 proc spice::cmds {s commands {strict 1}} {
+    send $s $commands
+    recv $s [lindex $commands end] $strict
+}
+
+# send then recv: the halves of cmds, so that several sessions can work
+# at once (send to each, then collect from each).
+proc spice::send {s commands} {
     foreach c $commands { puts $s $c }
-    set command [lindex $commands end]
     puts $s "echo @@ADX-END@@"
     flush $s
+}
+proc spice::recv {s {command ""} {strict 1}} {
     set out {}
     while {[gets $s line] >= 0} {
         if {$line eq "@@ADX-END@@"} {
