@@ -249,3 +249,93 @@ proc block_nor2 {gx wna wnb wpa wpb} {
     dict create in_A [list $xa $yc] in_B [list $xb $yc] out_strap [list [lindex $c 1] [lindex $c [expr {$nfa - 1}]] $yb] \
         x0 [expr {[lindex $c 0] - 0.145}] x1 [expr {[lindex $c $last] + 0.145}] mp $mp na $na nb $nb
 }
+
+# Transmission-gate mux with its select inverter (M = S ? D1 : D0; Sb =
+# !S), the TG pair of the mux2i without the output inverter.  W: dict
+# MN0 (nfet on Sb, passes D0), MP0 (pfet on S, passes D0), MN1 (nfet on S,
+# passes D1: one or two fingers), MP1 (pfet on Sb, passes D1), MNS, MPS
+# (select inverter).  Left to right:
+#   TG nfets   D0 [Sb] M [S] D1 ([S] M)        columns c0 c1 c2 (c3)
+#   TG pfets             D1 [Sb] M [S] D0      columns c2 c3 c4, two gate
+#              pitches right of the nfets, so that Sb reaches its pfet with
+#              a poly jog high in the gate band and S with one low in the
+#              band, parallel, never crossing
+#   select inverter     pfet V [S] Sb [S] V, nfet G [S] Sb
+# Inside: D0 goes from nfet column 0 round the top of the block in li1 to
+# pfet column 4; D1 is column 2 top to bottom; M is column 3 top to
+# bottom, its nfet columns joined in met1 along the nfet row; Sb runs in
+# met1 along the gate band from the inverter's output to a contact on the
+# TG's nfet gate 0; S's low jog runs on under the select inverter to a
+# contact right of it.  Reach it by: D0 in li1 into column 0 from the left
+# along the band, or on nfet column 0; D1 on pfet column 2 (met1, p row);
+# M on its met1 (extend it left along the nfet row); S at the contact on
+# the right (li1 along the band); Sb on its met1 strap.
+proc block_tgmux {gx W} {
+    set P [expr {$row::L + 0.29}]; set L $row::L
+    set yc $row::gate_ct_y
+    set n1 [row::fingers n [dict get $W MN1]]
+    set fn0 [dict get $W MN0]; set fn1 [expr {[dict get $W MN1] / $n1}]
+    if {abs($fn0 - $fn1) > 1e-6} { error "block_tgmux: MN0 ($fn0) and MN1's fingers ($fn1) share a column: make them equal" }
+    set tn [place_strip n $gx $row::ndiff_y0 [lrepeat [expr {1 + $n1}] $fn0]]
+    set tp [place_strip p [expr {$gx + 2 * $P}] $row::pdiff_y0 [list [dict get $W MP1] [dict get $W MP0]]]
+    set c [lrange [dict get $tn sd] 0 2]
+    lappend c [expr {[lindex $c 2] + $P}] [fet_sd $tp 2]
+    set g0 [fet_gate $tn 0]; set g1 [fet_gate $tn 1]; set g2 [fet_gate $tp 0]; set g3 [fet_gate $tp 1]
+    set nt [dict get $tn y1]
+    # Sb: nfet gate 0 up to a high jog, across to the pfet over gate 2
+    set ya0 1.225; set ya1 1.375
+    wire_poly $g0 $nt [expr {$g0 + $L}] $ya1
+    wire_poly $g0 $ya0 [expr {$g2 + $L}] $ya1
+    wire_poly $g2 $ya0 [expr {$g2 + $L}] $row::pdiff_y0
+    # S: the nfet S gate(s) into a low jog, up to the pfet over gate 3
+    set yb0 [expr {$nt + 0.075}]; set yb1 [expr {$yb0 + 0.15}]
+    wire_poly $g3 $yb0 [expr {$g3 + $L}] $row::pdiff_y0
+    # D1, M
+    li1_column [lindex $c 2] [dict get $tn y] [dict get $tp y1]
+    set yn 0.58
+    li1_column [lindex $c 3] $yn [dict get $tp y1]
+    mcon_at [lindex $c 1] $yn
+    mcon_at [lindex $c 3] $yn
+    wire_met1 [lindex $c 1] [expr {$yn - 0.115}] [lindex $c 3] [expr {$yn + 0.115}]
+    # D0: round the top
+    set ya 2.28
+    li1_column [lindex $c 0] [dict get $tn y] [expr {$ya + 0.085}]
+    wire_li1 [expr {[lindex $c 0] - 0.085}] [expr {$ya - 0.085}] [expr {[lindex $c 4] + 0.085}] [expr {$ya + 0.085}]
+    li1_column [lindex $c 4] [dict get $tp y] [expr {$ya + 0.085}]
+    # select inverter
+    set e0 [expr {[lindex $c 4] + 0.145 + 0.27 + 0.145}]
+    set f0 [expr {$e0 + 0.145}]
+    set sp [place_pfet $f0 $row::pdiff_y0 [dict get $W MPS]]
+    set sn [place_nfet $f0 $row::ndiff_y0 [dict get $W MNS]]
+    set f1 [fet_gate $sp [expr {[dict get $sp nf] - 1}]]
+    for {set k 0} {$k < [dict get $sp nf]} {incr k} {
+        set g [fet_gate $sp $k]
+        wire_poly $g $yb0 [expr {$g + $L}] $row::pdiff_y0
+    }
+    li1_column [fet_sd $sp 1] [dict get $sn y] [dict get $sp y1]
+    for {set k 0} {$k <= [dict get $sn nf]} {incr k 2} { sd_to_rail $sn $k VGND }
+    for {set k 0} {$k <= [dict get $sp nf]} {incr k 2} { sd_to_rail $sp $k VPWR }
+    # S: the low jog from the TG's S gate under the inverter to a contact
+    # past its last column
+    set xs [expr {[fet_sd $sp [dict get $sp nf]] + 0.3}]
+    set ys [expr {$nt + $draw::licon_diff + $draw::ct / 2.0}]   ;# licon.14 above the nfet
+    wire_poly $g1 $yb0 [expr {$xs + 0.165}] $yb1
+    poly_contact $xs $ys
+    # Sb: the inverter's output to a contact on the TG's nfet gate 0
+    set xsb [contact_on_gate $g0 right]
+    poly_contact $xsb $yc v
+    mcon_at $xsb $yc
+    mcon_at [fet_sd $sp 1] $yc
+    wire_met1 $xsb [expr {$yc - 0.115}] [fet_sd $sp 1] [expr {$yc + 0.115}]
+    dict create c $c in_S [list $xs $ys] sb_strap [list $xsb [fet_sd $sp 1] $yc] \
+        out_Sb [fet_sd $sp 1] m_strap [list [lindex $c 1] [lindex $c 3] $yn] \
+        x0 [expr {[lindex $c 0] - 0.145}] x1 [expr {$xs + 0.165}] top_y $ya
+}
+
+# The widths block_tgmux wants, from CELL's sizing table: DEVS maps the
+# block's names (MN0 MP0 MN1 MP1 MNS MPS) to the table's.
+proc tgmux_widths {cell devs} {
+    set W [dict create]
+    dict for {k d} $devs { dict set W $k [size $cell $d] }
+    return $W
+}

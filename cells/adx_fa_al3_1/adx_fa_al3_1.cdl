@@ -19,7 +19,7 @@ XMN1B n1 B VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.35
 XMP1A X1 A VPWR VPB sky130_fd_pr__pfet_01v8_lvt W=0.84 L=0.35
 XMP1B X1 B VPWR VPB sky130_fd_pr__pfet_01v8_lvt W=0.84 L=0.35
 XMN2A X2 A VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
-XMN2B X2 B VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
+XMN2B X2 B VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.52 L=0.35
 XMP2A X2 A p2 VPB sky130_fd_pr__pfet_01v8_lvt W=1.68 L=0.35
 XMP2B p2 B VPWR VPB sky130_fd_pr__pfet_01v8_lvt W=1.68 L=0.35
 XMNCI CB CIN VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
