@@ -13,6 +13,8 @@
 #   poly_contact X Y ?DIR?           licon on poly with its poly and li1 pads
 #   mcon_at X Y                      li1-met1 contact with met1 enclosure
 #   via1_at / wire_met2 / li1_to_met2 / jumper   met2 jumpers (rare: see template)
+#   via2_at / wire_met3 / met2_bus / met3_bus    the adders' long nets
+#   tap_column X                     well taps inside a cell wider than the tap pitch
 #   pin_on_track NAME X Y            li1 pin at a router access point
 #   pin_near NAME X Y                li1 pin on the track nearest X, bridged to X
 #
@@ -23,6 +25,7 @@
 namespace eval draw {
     variable fet_cache [dict create]
     variable cell_w 0
+    variable taps {}
 }
 
 # um -> Magic internal units (0.005 um with the sky130A magicrc, magscale 1 2)
@@ -304,6 +307,56 @@ proc via1_at {x y {dir h}} {
 }
 proc wire_met2 {x0 y0 x1 y1} { draw::paint_rect metal2 $x0 $y0 $x1 $y1 }
 
+# via2 (met2 to met3) centred at (x, y): drawn as its 0.28 landing (the
+# 0.2 cut plus 0.04, via2.1a + via2.4); met2 0.045 further along DIR
+# (via2.4a), met3 0.065 all round (met3.4).
+proc via2_at {x y {dir h}} {
+    set h 0.14
+    set l [expr {$h + 0.045}]
+    if {$dir eq "h"} { set ax $l; set ay $h } else { set ax $h; set ay $l }
+    wire_met2 [expr {$x - $ax}] [expr {$y - $ay}] [expr {$x + $ax}] [expr {$y + $ay}]
+    set m 0.165
+    wire_met3 [expr {$x - $m}] [expr {$y - $m}] [expr {$x + $m}] [expr {$y + $m}]
+    draw::paint_rect via2 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+proc wire_met3 {x0 y0 x1 y1} { draw::paint_rect metal3 $x0 $y0 $x1 $y1 }
+
+# A net along a horizontal met2 track at Y with drops to li1 at the points
+# PTS {x y ...}: the track and each drop are met2; each drop lands on li1
+# through mcon and via1.  Drops must not cross another net's met2.
+proc met2_bus {y pts} {
+    set w 0.07
+    set xs {}
+    foreach {x yl} $pts {
+        land $x $yl
+        set yl [lindex $yl end]
+        wire_met2 [expr {$x - $w}] [expr {min($y, $yl) - $w}] [expr {$x + $w}] [expr {max($y, $yl) + $w}]
+        lappend xs $x
+    }
+    wire_met2 [expr {[tcl::mathfunc::min {*}$xs] - $w}] [expr {$y - $w}] [expr {[tcl::mathfunc::max {*}$xs] + $w}] [expr {$y + $w}]
+}
+
+# The same along a met3 track at Y (0.30 wide): each drop is a met2 stub
+# from its li1 landing to a via2 on the track.
+proc met3_bus {y pts} {
+    set w 0.15
+    set xs {}
+    foreach {x yl} $pts {
+        land $x $yl
+        set yl [lindex $yl end]
+        wire_met2 [expr {$x - 0.07}] [expr {min($y, $yl) - 0.07}] [expr {$x + 0.07}] [expr {max($y, $yl) + 0.07}]
+        via2_at $x $y
+        lappend xs $x
+    }
+    wire_met3 [expr {[tcl::mathfunc::min {*}$xs] - 0.165}] [expr {$y - $w}] [expr {[tcl::mathfunc::max {*}$xs] + 0.165}] [expr {$y + $w}]
+}
+
+# A bus's landing at (x, y): on li1 (mcon and via1), or, with y given as
+# "m1 Y", straight onto met1 already there (via1 only).
+proc land {x y} {
+    if {[lindex $y 0] eq "m1"} { via1_at $x [lindex $y 1] v } else { li1_to_met2 $x $y v }
+}
+
 # li1 up to met2 at one point (mcon and via1 stacked): a jumper's end.
 proc li1_to_met2 {x y {dir h}} {
     mcon_at $x $y $dir
@@ -397,20 +450,80 @@ proc cell_frame {sites} {
     draw::label_port VNB pwell [expr {$W/2 - $b/2}] 0.3 [expr {$W/2 + $b/2}] [expr {0.3 + $b}] ground
     # implants and identification layers, written through mask hints
     set u draw::u
-    property MASKHINTS_NSDM [$u 0] [$u $row::nsdm_y0] [$u $W] [$u $row::nsdm_y1]
-    property MASKHINTS_PSDM [$u 0] [$u $row::psdm_y0] [$u $W] [$u $row::psdm_y1]
-    # lvtn box, hvtp strip and corner pads (template: why)
-    set i $row::lvtn_inset
-    set p $row::hvtp_pad
-    property MASKHINTS_LVTN \
-        [$u $i] [$u $row::lvtn_y0] [$u [expr {$W - $i}]] [$u $row::lvtn_y1_edge] \
-        [$u [expr {$p + $i}]] [$u $row::lvtn_y0] [$u [expr {$W - $p - $i}]] [$u $row::lvtn_y1]
+    set draw::taps {}
+    draw::frame_hints
+    property MASKHINTS_STDCELL [$u 0] [$u 0] [$u $W] [$u $H]
+    property FIXED_BBOX "[$u 0] [$u 0] [$u $W] [$u $H]"
+}
+
+# Implant and threshold mask hints of the frame: bands edge to edge, cut
+# where the cell carries tap columns (tap_column).
+proc draw::frame_hints {} {
+    variable cell_w; variable taps
+    set W $cell_w; set H $row::height
+    set u draw::u
+    # x spans of the bands: the cell minus its tap columns
+    set spans {}
+    set x 0.0
+    foreach t [lsort -real $taps] {
+        lappend spans $x $t
+        set x [expr {$t + $row::tap_col_w}]
+    }
+    lappend spans $x $W
+    set nsdm {}; set psdm {}; set lvtn {}
+    set i $row::lvtn_inset; set p $row::hvtp_pad
+    foreach {a b} $spans {
+        lappend nsdm [$u $a] [$u $row::nsdm_y0] [$u $b] [$u $row::nsdm_y1]
+        lappend psdm [$u $a] [$u $row::psdm_y0] [$u $b] [$u $row::psdm_y1]
+        # lvtn: inset at the cell's edges (kit hvtp), flush with a tap column
+        set a1 [expr {$a == 0 ? $i : $a}]; set b1 [expr {$b == $W ? $W - $i : $b}]
+        set a2 [expr {$a == 0 ? $p + $i : $a}]; set b2 [expr {$b == $W ? $W - $p - $i : $b}]
+        lappend lvtn [$u $a1] [$u $row::lvtn_y0] [$u $b1] [$u $row::lvtn_y1_edge] \
+                     [$u $a2] [$u $row::lvtn_y0] [$u $b2] [$u $row::lvtn_y1]
+    }
+    property MASKHINTS_NSDM {*}$nsdm
+    property MASKHINTS_PSDM {*}$psdm
+    property MASKHINTS_LVTN {*}$lvtn
     property MASKHINTS_HVTP \
         0 [$u [expr {$H - $row::hvtp_half}]] [$u $W] [$u [expr {$H + $row::hvtp_half}]] \
         0 [$u [expr {$H - $p}]] [$u $p] [$u $H] \
         [$u [expr {$W - $p}]] [$u [expr {$H - $p}]] [$u $W] [$u $H]
-    property MASKHINTS_STDCELL [$u 0] [$u 0] [$u $W] [$u $H]
-    property FIXED_BBOX "[$u 0] [$u 0] [$u $W] [$u $H]"
+}
+
+# A well tap column inside a cell wider than the tap pitch allows
+# (template: tap_col_w): a p+ tap to VGND low, an n+ tap to VPWR high, in
+# a gap of the implant bands and the lvtn box.  X: its left edge, on the
+# site grid.  Returns the column's right edge.
+proc tap_column {x} {
+    if {![row::on_grid $x $row::site 0]} { error "tap_column: x = $x is not on the site grid" }
+    set x1 [expr {$x + $row::tap_col_w}]
+    if {$x < $row::site || $x1 > $draw::cell_w - $row::site} { error "tap_column: $x..$x1 leaves the cell" }
+    lappend draw::taps $x
+    draw::frame_hints
+    # with taps inside, the wells are VPWR and VGND themselves: the cell
+    # has no separate VPB / VNB pins (their labels would short them)
+    if {[llength $draw::taps] == 1} {
+        set W $draw::cell_w; set H $row::height; set b 0.17
+        draw::box_um [expr {$W/2 - $b/2}] [expr {$H - 0.3}] [expr {$W/2 + $b/2}] [expr {$H - 0.3 + $b}]
+        erase labels
+        draw::box_um [expr {$W/2 - $b/2}] 0.3 [expr {$W/2 + $b/2}] [expr {0.3 + $b}]
+        erase labels
+    }
+    set xm [expr {($x + $x1) / 2.0}]
+    set h [expr {$draw::ct / 2.0}]
+    # p+ tap in the pwell, li1 down to the VGND rail
+    set ty0 $row::ndiff_y0; set ty1 [expr {$row::ndiff_y0 + $row::wmin}]
+    draw::paint_rect psubstratepdiff [expr {$xm - 0.145}] $ty0 [expr {$xm + 0.145}] $ty1
+    set yc [expr {($ty0 + $ty1) / 2.0}]
+    draw::paint_rect psubstratepcontact [expr {$xm - $h}] [expr {$yc - $h}] [expr {$xm + $h}] [expr {$yc + $h}]
+    li1_column $xm 0 [expr {$yc + $h + $draw::li_enc}]
+    # n+ tap in the nwell, li1 up to the VPWR rail
+    set ty0 $row::pdiff_y0; set ty1 [expr {$row::pdiff_y0 + $row::wmin}]
+    draw::paint_rect nsubstratendiff [expr {$xm - 0.145}] $ty0 [expr {$xm + 0.145}] $ty1
+    set yc [expr {($ty0 + $ty1) / 2.0}]
+    draw::paint_rect nsubstratencontact [expr {$xm - $h}] [expr {$yc - $h}] [expr {$xm + $h}] [expr {$yc + $h}]
+    li1_column $xm [expr {$yc - $h - $draw::li_enc}] $row::height
+    return $x1
 }
 
 # The row nwell: edge to edge plus the overhang the kit's cells share.

@@ -4,7 +4,12 @@
 # within func_margin x VDD of its truth-table rail (or of the swing the
 # cell's data states, for reduced-swing cells).
 namespace eval function {
-    variable T      2e-9     ;# each vector held 2 ns
+    # Each vector is held 5 ns, the paper's shortest pulse (its 200 MHz): a
+    # function check at the paper's speed, not a speed test (the bench
+    # measures speed).  It was 2 ns, an arbitrary window, until the AL-3
+    # adder's SUM, three gates and two transmission gates deep, took 2.1 ns
+    # at ss to reach 90 % of the rail.
+    variable T      5e-9
     variable tr     50e-12   ;# input edges
     variable load   20       ;# fF on every output
 }
@@ -45,6 +50,8 @@ proc function::deck {cells corner netdir} {
         }
         set tend [expr {max($tend, [llength $seq] * $T)}]
     }
+    # 5 ps: a coarser maximum step (20 ps) stopped the AL-3 run with
+    # "timestep too small"
     append deck ".control\ntran 5p [format %.6g $tend] 0 5p\nquit\n.endc\n.end\n"
     list $deck $samples
 }

@@ -59,6 +59,20 @@ proc build_cell {cell pins} {
     }
     select top cell
     lassign [property FIXED_BBOX] x0 y0 x1 y1
+    # nothing but wells and implants may reach past the cell's left and
+    # right edges: a neighbour owns that space
+    foreach t {locali metal1 metal2 metal3 poly} {
+        select clear
+        box [expr {$x0 - 2000}] [expr {$y0 - 2000}] [expr {$x1 + 2000}] [expr {$y1 + 2000}]
+        select area $t
+        set bb [select bbox]
+        if {[llength $bb] == 4 && ([lindex $bb 0] < $x0 || [lindex $bb 2] > $x1)} {
+            adx_say TCLERROR $cell "$t reaches past the cell's edges: x [format %.3f [expr {[lindex $bb 0]*$row::grid}]]..[format %.3f [expr {[lindex $bb 2]*$row::grid}]], the cell is [format %.3f [expr {$x0*$row::grid}]]..[format %.3f [expr {$x1*$row::grid}]]"
+            return 0
+        }
+    }
+    select clear
+    select top cell
     adx_say BBOX $cell "[expr {$x0*$row::grid}] [expr {$y0*$row::grid}] [expr {$x1*$row::grid}] [expr {$y1*$row::grid}]"
     save $cell
     gds write $cell.gds
@@ -79,6 +93,20 @@ proc drc_between_taps {cell} {
     load $cell -silent
     select top cell
     lassign [property FIXED_BBOX] x0 y0 x1 y1
+    # nothing but wells and implants may reach past the cell's left and
+    # right edges: a neighbour owns that space
+    foreach t {locali metal1 metal2 metal3 poly} {
+        select clear
+        box [expr {$x0 - 2000}] [expr {$y0 - 2000}] [expr {$x1 + 2000}] [expr {$y1 + 2000}]
+        select area $t
+        set bb [select bbox]
+        if {[llength $bb] == 4 && ([lindex $bb 0] < $x0 || [lindex $bb 2] > $x1)} {
+            adx_say TCLERROR $cell "$t reaches past the cell's edges: x [format %.3f [expr {[lindex $bb 0]*$row::grid}]]..[format %.3f [expr {[lindex $bb 2]*$row::grid}]], the cell is [format %.3f [expr {$x0*$row::grid}]]..[format %.3f [expr {$x1*$row::grid}]]"
+            return 0
+        }
+    }
+    select clear
+    select top cell
     load $top -silent
     box [expr {$tw + $x1 - $x0}] 0 [expr {$tw + $x1 - $x0}] 0
     getcell $tap

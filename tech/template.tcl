@@ -43,9 +43,11 @@ namespace eval row {
     # holds one li1 track (input contacts use it), the pfet row one met1
     # strap, the nfet row one met1 strap.  Where a complex cell needs a net
     # to cross others that already fill li1 and met1, a short met2 jumper
-    # does it (draw.tcl: jumper); the LEF marks it as an obstruction, and a
-    # jumper never runs over a pin's column, so that every pin keeps its
-    # met2 track free for the router.
+    # does it (draw.tcl: jumper).  The full adders, a dozen gates wide, run
+    # their long nets on met2 tracks at the rails (over them: the rails are
+    # met1) and on two met3 tracks (met2_bus, met3_bus).  The LEF marks all
+    # of it as obstruction; pins stay clear of met1 and of met2/met3 within
+    # a track of their access point, so the router can land on them.
 
     # --- Wells and implants (same edges as the kit's cells, so they merge) ---
     variable nwell_y0    1.305         ;# nwell bottom, as every hd cell
@@ -132,6 +134,12 @@ namespace eval row {
     variable tap_cell    sky130_fd_sc_hd__tapvpwrvgnd_1
     variable tap_pitch   28.06         ;# 61 sites: 28 um rounded up to a site
     variable tap_fail_pitch 34.04      ;# 74 sites: must fail LU.2/LU.3
+    # A cell wider than a tap pitch cannot sit between two taps and keep
+    # LU.2/LU.3: such a cell (the full adders) carries its own tap columns
+    # (draw.tcl: tap_column), no more than tap_pitch / 2 from each other or
+    # from its edges.  A column is 3 sites: the taps' own implants keep
+    # clear of the cell's bands, and the lvtn box stops at its edges.
+    variable tap_col_w   1.38
 
     # --- Marker -----------------------------------------------------------------------
     # areaid.standardc (81/4) over the whole cell: Magic emits it only for

@@ -1,0 +1,96 @@
+# adx_fa_al3_1: AL-3 full adder, 28 transistors (000_e05d408ae30b2418.txt,
+# Eq. 5; derivation in labs/lab6/README.md).  Sizes: sizing.txt.
+# Six blocks, left to right, chosen so that most nets reach their
+# neighbour along the gate band:
+#   NOR1   X2 = NOR(A, B)        A in met1 and B in li1 along the band to ...
+#   NAND1  X1 = NAND(A, B)       (B its outer input) ... whose output X1
+#                                runs in li1 along the band to ...
+#   NOR2   ABC = NOR(X1, CB)     ... whose output leaves in met1 along the
+#                                nfet row into ...
+#   TGMUX2 SUM = COB ? APBC : ABC, its select inverter making COUT
+#   TGMUX1 COB = CIN ? X2 : X1, its select inverter making CB; COB runs
+#                                in met1 along the nfet row back into
+#                                TGMUX2's select input, CB in met1 along
+#                                the band on to ...
+#   NAND2  APBC = NAND(CB, X2)
+# Four nets still cross blocks: X2 (met2 along the VGND rail), X1 (met2
+# above the pfet rows), CB back to NOR2 (met3 low) and APBC back to
+# TGMUX2 (met3 high).
+proc draw_adx_fa_al3_1 {} {
+    cell_frame 67
+    set yc $row::gate_ct_y
+    set gap [expr {0.27 + 0.145 + 0.145}]      ;# diff/tap.3 between blocks
+    set c al3
+    proc sz {d} { size adx_fa_al3_1 $d }
+
+    set nor1  [block_nor2 $row::pfet_gate_x [sz MN2A] [sz MN2B] [sz MP2A] [sz MP2B]]
+    set nand1 [block_nand2 [expr {[dict get $nor1 x1] + $gap}] [sz MN1A] [sz MN1B] [sz MP1A] [sz MP1B] B]
+    set nor2  [block_nor2 [expr {[dict get $nand1 x1] + $gap}] [sz MN3X] [sz MN3C] [sz MP3X] [sz MP3C]]
+    # a tap column after NOR2: the cell is wider than the tap pitch
+    set xt [expr {ceil(([dict get $nor2 x1] + 0.125) / $row::site - 1e-6) * $row::site}]
+    set xt1 [tap_column [format %.2f $xt]]
+    set tg2   [block_tgmux [expr {$xt1 + 0.125 + 0.29}] \
+                   [tgmux_widths adx_fa_al3_1 {MN0 MNS1 MP0 MPS1 MN1 MNS0 MP1 MPS0 MNS MNCO MPS MPCO}]]
+    set tg1   [block_tgmux [expr {[dict get $tg2 x1] + $gap}] \
+                   [tgmux_widths adx_fa_al3_1 {MN0 MNT0 MP0 MPT0 MN1 MNT1 MP1 MPT1 MNS MNCI MPS MPCI}]]
+    set nand2 [block_nand2 [expr {[dict get $tg1 x1] + $gap}] [sz MN4C] [sz MN4X] [sz MP4C] [sz MP4X] A]
+
+    # A: met1 along the band, NOR1 to NAND1 (its inner input)
+    set xa0 [lindex [dict get $nor1 in_A] 0]; set xa1 [lindex [dict get $nand1 in_A] 0]
+    foreach x [list $xa0 $xa1] { mcon_at $x $yc }
+    wire_met1 $xa0 [expr {$yc - 0.115}] $xa1 [expr {$yc + 0.115}]
+    # B: li1 along the band, NOR1's B contact to NAND1's (its outer input)
+    set xb0 [lindex [dict get $nor1 in_B] 0]; set xb1 [lindex [dict get $nand1 in_B] 0]
+    wire_li1 $xb0 [expr {$yc - 0.085}] $xb1 [expr {$yc + 0.085}]
+    # X1: li1 along the band, NAND1's output to NOR2's first input
+    set x1a [lindex [dict get $nand1 out] 0]; set x1b [lindex [dict get $nor2 in_A] 0]
+    wire_li1 $x1a [expr {$yc - 0.085}] $x1b [expr {$yc + 0.085}]
+    # ABC: NOR2's output (met1 along its nfet row) on into TGMUX2's D0
+    set t2 [dict get $tg2 c]
+    lassign [dict get [dict get $nor2 nb] sd] - nb1
+    set yn 0.58
+    mcon_at [lindex $t2 0] $yn
+    wire_met1 $nb1 [expr {$yn - 0.115}] [lindex $t2 0] [expr {$yn + 0.115}]
+    # COB: TGMUX1's M (met1 along its nfet row) back into TGMUX2's S
+    lassign [dict get $tg1 m_strap] m0
+    lassign [dict get $tg2 in_S] xs2
+    wire_met1 [expr {$xs2 - 0.115}] [expr {$yn - 0.115}] $m0 [expr {$yn + 0.115}]
+    mcon_at $xs2 [lindex [dict get $tg2 in_S] 1] v
+    wire_met1 [expr {$xs2 - 0.115}] [expr {$yn - 0.115}] [expr {$xs2 + 0.115}] [expr {[lindex [dict get $tg2 in_S] 1] + 0.145}]
+    # CB: TGMUX1's Sb strap on along the band to NAND2's outer input
+    lassign [dict get $tg1 sb_strap] - sb1
+    set xcb [lindex [dict get $nand2 in_A] 0]
+    mcon_at $xcb $yc
+    wire_met1 $sb1 [expr {$yc - 0.115}] $xcb [expr {$yc + 0.115}]
+
+    # the long nets
+    set t1 [dict get $tg1 c]
+    # X2: NOR1's output (its met1 along the nfet row) to TGMUX1's D1 and
+    # NAND2's inner input, along the VGND rail in met2
+    set x2n [fet_sd [dict get $nor1 nb] 1]
+    met2_bus 0.20 [list $x2n $yn [lindex $t1 2] 1.70 [lindex [dict get $nand2 in_B] 0] $yc]
+    # X1: from its li1 between NAND1 and NOR2 to TGMUX1's pfet D0 column,
+    # above the pfet rows in met2
+    set x1g [expr {([dict get $nand1 x1] + [dict get $nor2 x0]) / 2}]
+    met2_bus 2.20 [list $x1g $yc [lindex $t1 4] 1.70]
+    # CB back to NOR2's second input: met3, low
+    set xcb2 [lindex [dict get $nor2 in_B] 0]
+    set xcbt [expr {[dict get $tg1 out_Sb] - 0.64}]
+    met3_bus 0.62 [list $xcb2 $yc $xcbt [list m1 $yc]]
+    # APBC: NAND2's output (its met1 along the pfet row) to TGMUX2's D1
+    set xap [lindex [dict get $nand2 out] 1]
+    met3_bus 1.85 [list [lindex $t2 2] 1.70 $xap [list m1 1.70]]
+
+    # pins
+    set yp $row::gate_pin_y
+    # A's pin left of its met1, so the router can land on it
+    # (the pin's met1 access pad, 0.145 round its centre, 0.14 from the
+    # strap that starts 0.145 left of the contact)
+    set xt [expr {$row::pin_x0 + floor(($xa0 - 0.43 - $row::pin_x0) / $row::pin_xpitch + 1e-9) * $row::pin_xpitch}]
+    wire_li1 [expr {$xt - 0.085}] [expr {$yc - 0.085}] $xa0 [expr {$yc + 0.085}]
+    pin_on_track A [format %.3f $xt] $yp
+    pin_near B [expr {($xb0 + $xb1) / 2}] $yp
+    pin_near CIN [lindex [dict get $tg1 in_S] 0] $yp
+    pin_near COUT [dict get $tg2 out_Sb] 0.85
+    pin_near SUM [lindex $t2 3] 0.85
+}
