@@ -81,6 +81,11 @@ proc draw_adx_fa_al3_1 {} {
     set xap [lindex [dict get $nand2 out] 1]
     met3_bus 1.85 [list [lindex $t2 2] 1.70 $xap [list m1 1.70]]
 
+    # named points, for the lab's broken attempts and for readers
+    set ::layout_points(adx_fa_al3_1) [dict create \
+        x1_bridge [list $x1a $x1b $yc] tg2_m_column [lindex $t2 3] \
+        nor1_gate0 [fet_gate [dict get $nor1 na] 0]]
+
     # pins
     set yp $row::gate_pin_y
     # A's pin left of its met1, so the router can land on it

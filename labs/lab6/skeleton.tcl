@@ -1,0 +1,14 @@
+# Lab 6 skeleton: fill in the proc, then grade with
+#     bin/grade lab6 path/to/this-file.tcl
+# Sizes: [size adx_fa_al3_1 DEV]; rules and helpers: labs/README.md; the
+# gate blocks of tech/blocks.tcl are yours to use.
+
+proc draw_adx_fa_al3_1 {} {
+    # The 28 transistors (labs/lab6/README.md derives them): NAND1 and
+    # NOR1 of A and B, an inverter on CIN, NOR2 (X1, CB) and NAND2 (X2, CB),
+    # two transmission-gate muxes.  Plan the floor first: which outputs can
+    # reach their next input along the gate band next door, and which nets
+    # must cross blocks on met2 or met3 tracks?  The cell is wider than the
+    # tap pitch: it needs a tap column (tap_column).
+    error "TODO: draw adx_fa_al3_1"
+}

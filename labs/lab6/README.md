@@ -1,0 +1,82 @@
+# Lab 6: AL-3, the carry-dependent-sum full adder
+
+The paper's own adder (`../shared/seeds/000_e05d408ae30b2418.txt`,
+section 3, Eq. 5 and Table 1).  Rules, sizing method and grading:
+`labs/README.md`.  Start from `labs/lab6/skeleton.tcl`; grade with
+`bin/grade lab6 your_file.tcl`.
+
+| cell | function | pins | schematic |
+|---|---|---|---|
+| `adx_fa_al3_1` | COUT = maj(A, B, CIN), SUM = A xor B xor CIN | `A B CIN VGND VPWR COUT SUM` | `cells/adx_fa_al3_1/adx_fa_al3_1.cdl` |
+
+The pins are the kit's `fa_1` order without VPB and VNB: the cell is wider
+than the tap pitch and carries its own well taps, which tie the wells to
+VPWR and VGND (see "What the row makes you do").
+
+## Deriving the 28 transistors (the paper's Fig. 2 is missing)
+
+From Eq. 5 of the paper and its truth table:
+
+- COUT = A.B when CIN = 0 and A + B when CIN = 1 (5B): a 2:1 mux of the
+  AND and the OR of A and B, selected by CIN.
+- SUM = A.B.CIN when COUT = 1 and A + B + CIN when COUT = 0 (5A): a 2:1
+  mux of the AND3 and the OR3, selected by the carry.  (Check: COUT = 1
+  means at least two inputs are 1, so SUM is 1 only if all three are;
+  COUT = 0 means at most one is, so SUM is their OR.)
+
+The text names the gates: the mux inputs come from NAND1 and NOR1, "ABC
+comes from NAND1 followed by NOR2, and A+B+C from NOR1 followed by
+NAND2", the muxes are transmission gates.  Filling in what the text leaves
+out, with the fewest devices:
+
+| block | function | devices |
+|---|---|---|
+| NAND1 | X1 = !(A.B) | 4 |
+| NOR1 | X2 = !(A + B) | 4 |
+| inverter | CB = !CIN | 2 |
+| NOR2 | NOR(X1, CB) = A.B.CIN | 4 |
+| NAND2 | NAND(X2, CB) = A + B + CIN | 4 |
+| carry mux | COB = CIN ? X2 : X1 = !COUT (two TGs on CIN / CB) | 4 |
+| inverter | COUT = !COB | 2 |
+| sum mux | SUM = COUT ? A.B.CIN : A+B+CIN (two TGs on COUT / COB) | 4 |
+| | | **28** |
+
+NOR2 and NAND2 need the complement of CIN, so CIN's inverter is not
+extra: it also drives the carry mux's second select.  The carry mux
+passes the *inverted* terms X1 / X2 (already there, no inverters) and
+the carry inverter restores it; its input COB is the other select of the
+sum mux.  28 devices, the count the paper states.  SUM leaves through a
+transmission gate, unbuffered: it swings rail to rail (a TG passes both
+levels) but its drive is the TG's.
+
+## Sizes
+
+Start: stacks as in labs 2-3 (NAND1, NAND2 nfets 0.84; NOR1, NOR2 pfets
+1.68), inverters 0.42 / 0.84, the TGs at the minimum (the lab 4 rule).
+The method takes one step (MN2B 0.42 -> 0.52): 835 -> 797 ps worst, at
+001->011 on SUM (`cells/adx_fa_al3_1/sizing.txt`).
+
+## What the row makes you do
+
+Six blocks (`tech/blocks.tcl`), left to right: NOR1, NAND1 (B as its outer
+input), NOR2, a tap column, the sum mux with the carry inverter as its
+select inverter (`block_tgmux`), the carry mux with CIN's inverter, NAND2.
+A and B reach NAND1 along the gate band in met1 and li1; X1 reaches NOR2
+along the band in li1; NOR2's output runs along the nfet row into the sum
+mux; the carry mux's output COB runs back along the nfet row into the sum
+mux's select; CB runs on along the band to NAND2.  Four nets still cross
+blocks: X2 on met2 along the VGND rail, X1 on met2 above the pfet rows,
+CB back to NOR2 and APBC back to the sum mux on two met3 tracks.
+
+The cell is 67 sites (30.8 um): wider than the tap pitch (28 um), so a
+cell between two kit taps would leave its middle more than 15 um from a
+tap (LU.2 / LU.3).  A tap column (3 sites, `tap_column`) sits after NOR2;
+the implant bands and the lvtn box stop at its edges.
+
+## Attempts that fail, and why (tests/cases/lab6)
+
+`a_cin_swapped` (A and CIN exchanged: LVS only, a full adder is symmetric
+in its inputs), `x1_node_cut` (the node between NAND1 and NOR2 cut: LVS,
+FUNC; the cut also leaves li1 0.12 apart), `tg_output_contact_removed`
+(the licon of the sum mux's output pfet column: LVS, FUNC),
+`nfet_030` (DRC, SIZE).
