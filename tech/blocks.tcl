@@ -101,8 +101,9 @@ proc block_nand2 {gx wna wnb wpa wpb {outer A}} {
 # AOI's R gates over a met2 jumper; X joins its pfet columns in li1 above
 # the pfet row (y_top) and reaches the R-gated nfet over a met2 jumper.
 # A has a contact in each half (in_A0, in_A1): the cell joins them.
-# RISER 1: B also rises in li1 between the halves to in_B_top, a point
-# above the pfet rows where a met2 jumper can land.
+# RISER 1: B also rises in li1 between the halves, on a pin track, to
+# in_B_top (a point above the pfet rows where a met2 jumper can land) and
+# in_B_pin (a pin-track point clear of the cell's met1).
 proc block_xor2 {gx W {riser 0}} {
     set L $row::L
     set yc $row::gate_ct_y
@@ -139,7 +140,14 @@ proc block_xor2 {gx W {riser 0}} {
     # --- AOI21 ---
     # with RISER, B also climbs in li1 between the halves to a met2 landing
     # above the pfet rows (in_B_top): the gap widens to keep 0.17 each side
-    set d0 [expr {[lindex $c $nlast] + ($riser ? 0.69 : 0.145 + 0.27 + 0.145)}]
+    # and the riser sits on a pin track so that B can be a pin there
+    if {$riser} {
+        set xg [expr {$row::pin_x0 + ceil(([lindex $c $nlast] + 0.345 - $row::pin_x0) / $row::pin_xpitch - 1e-6) * $row::pin_xpitch}]
+        set xg [format %.3f $xg]   ;# on the grid exactly: devices placed from it
+        set d0 [format %.3f [expr {$xg + 0.345}]]
+    } else {
+        set d0 [expr {[lindex $c $nlast] + 0.145 + 0.27 + 0.145}]
+    }
     set fp [expr {[dict get $W MPB] / 4}]
     set ap [place_strip p [expr {$d0 + 0.145}] $row::pdiff_y0 [lrepeat 8 $fp]]
     set d [dict get $ap sd]
@@ -178,9 +186,10 @@ proc block_xor2 {gx W {riser 0}} {
     jumper [fet_sd $nb 1] $yn $xr1 $yc
     set extra {}
     if {$riser} {
-        set xg [expr {([lindex $c $nlast] + $d0) / 2}]
-        li1_column $xg $yc [expr {$yt + 0.085}]
-        lappend extra in_B_top [list $xg $yt]
+        # up to the pin track above the X bar's top (y 2.21) with room for an mcon
+        set ypin [expr {$row::pin_y0 + 6 * $row::pin_ypitch}]
+        li1_column $xg $yc [expr {$ypin + 0.09}]
+        lappend extra in_B_top [list $xg $yt] in_B_pin [list $xg $ypin]
     }
     dict create {*}$extra in_A0 [list $xa0 $yc] in_A1 [list $xa1 $yc] in_B [list [expr {($xb0 + $xb1) / 2}] $yc] \
         out_X [list [lindex $d 0] [lindex $d 8] $yt] x_top [lindex $d 8] \
@@ -270,7 +279,7 @@ proc block_nor2 {gx wna wnb wpa wpb} {
 # along the band, or on nfet column 0; D1 on pfet column 2 (met1, p row);
 # M on its met1 (extend it left along the nfet row); S at the contact on
 # the right (li1 along the band); Sb on its met1 strap.
-proc block_tgmux {gx W} {
+proc block_tgmux {gx W {s_pin_y ""}} {
     set P [expr {$row::L + 0.29}]; set L $row::L
     set yc $row::gate_ct_y
     set n1 [row::fingers n [dict get $W MN1]]
@@ -319,6 +328,16 @@ proc block_tgmux {gx W} {
     # past its last column
     set xs [expr {[fet_sd $sp [dict get $sp nf]] + 0.3}]
     set ys [expr {$nt + $draw::licon_diff + $draw::ct / 2.0}]   ;# licon.14 above the nfet
+    set extra {}
+    if {$s_pin_y ne ""} {
+        # S_PIN_Y: the contact moves right onto a pin track and S rises in
+        # li1 to a pin at that height (for cells whose met1 fills the band);
+        # 0.34 keeps its li1 0.17 from the inverter's last column
+        set xs [expr {$row::pin_x0 + ceil(([fet_sd $sp [dict get $sp nf]] + 0.34 - $row::pin_x0) / $row::pin_xpitch - 1e-6) * $row::pin_xpitch}]
+        set xs [format %.3f $xs]
+        li1_column $xs $ys [expr {$s_pin_y + 0.09}]
+        lappend extra pin_S [list $xs $s_pin_y]
+    }
     wire_poly $g1 $yb0 [expr {$xs + 0.165}] $yb1
     poly_contact $xs $ys
     # Sb: the inverter's output to a contact on the TG's nfet gate 0
@@ -327,7 +346,7 @@ proc block_tgmux {gx W} {
     mcon_at $xsb $yc
     mcon_at [fet_sd $sp 1] $yc
     wire_met1 $xsb [expr {$yc - 0.115}] [fet_sd $sp 1] [expr {$yc + 0.115}]
-    dict create c $c in_S [list $xs $ys] sb_strap [list $xsb [fet_sd $sp 1] $yc] \
+    dict create {*}$extra c $c in_S [list $xs $ys] sb_strap [list $xsb [fet_sd $sp 1] $yc] \
         out_Sb [fet_sd $sp 1] m_strap [list [lindex $c 1] [lindex $c 3] $yn] \
         x0 [expr {[lindex $c 0] - 0.145}] x1 [expr {$xs + 0.165}] top_y $ya
 }

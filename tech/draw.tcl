@@ -412,7 +412,10 @@ proc draw::label_port {name layer x0 y0 x1 y1 use} {
     select area label
     port make
     port use $use
-    if {$use eq "signal"} { port class inout }
+    # direction from the cell data when the caller knows it (magic_build)
+    set dir inout
+    if {[info exists ::adx_pin_dir] && [dict exists $::adx_pin_dir $name]} { set dir [dict get $::adx_pin_dir $name] }
+    if {$use eq "signal"} { port class $dir } else { port class bidirectional }
     select clear
 }
 

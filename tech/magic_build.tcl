@@ -42,8 +42,13 @@ proc build_cell {cell pins} {
         adx_say MISSINGPROC $cell "the attempt defines no proc draw_$cell"
         return 0
     }
+    # a .mag left by an earlier build would be loaded and drawn over
+    file delete -force $cell.mag
     load $cell -silent
     set draw::cell_w 0
+    # pin directions for the LEF, from the cell data
+    set ::adx_pin_dir [dict create]
+    if {[info exists ::env(ADX_DIRS)] && [dict exists $::env(ADX_DIRS) $cell]} { set ::adx_pin_dir [dict get $::env(ADX_DIRS) $cell] }
     if {[catch {draw_$cell} err]} {
         adx_say TCLERROR $cell "draw_$cell: $err"
         return 0
@@ -76,6 +81,12 @@ proc build_cell {cell pins} {
     adx_say BBOX $cell "[expr {$x0*$row::grid}] [expr {$y0*$row::grid}] [expr {$x1*$row::grid}] [expr {$y1*$row::grid}]"
     save $cell
     gds write $cell.gds
+    # LEF: a core cell on the kit's site; every shape that is not a pin is an
+    # obstruction, shape by shape (-hide would block whole layers, pins too)
+    property LEFclass CORE
+    property LEFsite $row::site_name
+    property LEFsymmetry "X Y"
+    lef write $cell
     adx_say BUILT $cell ok
     return 1
 }

@@ -17,14 +17,17 @@
 # above the pfet rows), CB back to NOR2 (met3 low) and APBC back to
 # TGMUX2 (met3 high).
 proc draw_adx_fa_al3_1 {} {
-    cell_frame 67
+    cell_frame 69
     set yc $row::gate_ct_y
     set gap [expr {0.27 + 0.145 + 0.145}]      ;# diff/tap.3 between blocks
     set c al3
     proc sz {d} { size adx_fa_al3_1 $d }
 
     set nor1  [block_nor2 $row::pfet_gate_x [sz MN2A] [sz MN2B] [sz MP2A] [sz MP2B]]
-    set nand1 [block_nand2 [expr {[dict get $nor1 x1] + $gap}] [sz MN1A] [sz MN1B] [sz MP1A] [sz MP1B] B]
+    # B's pin: an li1 riser on a pin track between NOR1 and NAND1 (A's met1
+    # strap covers the band there), 0.17 clear of both blocks' li1 columns
+    set xgb [format %.3f [expr {$row::pin_x0 + ceil(([dict get $nor1 x1] + 0.195 - $row::pin_x0) / $row::pin_xpitch - 1e-6) * $row::pin_xpitch}]]
+    set nand1 [block_nand2 [expr {max([dict get $nor1 x1] + $gap, $xgb + 0.485)}] [sz MN1A] [sz MN1B] [sz MP1A] [sz MP1B] B]
     set nor2  [block_nor2 [expr {[dict get $nand1 x1] + $gap}] [sz MN3X] [sz MN3C] [sz MP3X] [sz MP3C]]
     # a tap column after NOR2: the cell is wider than the tap pitch
     set xt [expr {ceil(([dict get $nor2 x1] + 0.125) / $row::site - 1e-6) * $row::site}]
@@ -32,7 +35,7 @@ proc draw_adx_fa_al3_1 {} {
     set tg2   [block_tgmux [expr {$xt1 + 0.125 + 0.29}] \
                    [tgmux_widths adx_fa_al3_1 {MN0 MNS1 MP0 MPS1 MN1 MNS0 MP1 MPS0 MNS MNCO MPS MPCO}]]
     set tg1   [block_tgmux [expr {[dict get $tg2 x1] + $gap}] \
-                   [tgmux_widths adx_fa_al3_1 {MN0 MNT0 MP0 MPT0 MN1 MNT1 MP1 MPT1 MNS MNCI MPS MPCI}]]
+                   [tgmux_widths adx_fa_al3_1 {MN0 MNT0 MP0 MPT0 MN1 MNT1 MP1 MPT1 MNS MNCI MPS MPCI}] 1.87]
     set nand2 [block_nand2 [expr {[dict get $tg1 x1] + $gap}] [sz MN4C] [sz MN4X] [sz MP4C] [sz MP4X] A]
 
     # A: met1 along the band, NOR1 to NAND1 (its inner input)
@@ -94,8 +97,10 @@ proc draw_adx_fa_al3_1 {} {
     set xt [expr {$row::pin_x0 + floor(($xa0 - 0.43 - $row::pin_x0) / $row::pin_xpitch + 1e-9) * $row::pin_xpitch}]
     wire_li1 [expr {$xt - 0.085}] [expr {$yc - 0.085}] $xa0 [expr {$yc + 0.085}]
     pin_on_track A [format %.3f $xt] $yp
-    pin_near B [expr {($xb0 + $xb1) / 2}] $yp
-    pin_near CIN [lindex [dict get $tg1 in_S] 0] $yp
+    set ypb [expr {$row::pin_y0 + 6 * $row::pin_ypitch}]   ;# above the pfet rows' met1
+    li1_column $xgb $yc [expr {$ypb + 0.09}]
+    pin_on_track B [format %.3f $xgb] $ypb
+    pin_on_track CIN {*}[dict get $tg1 pin_S]
     pin_near COUT [dict get $tg2 out_Sb] 0.85
-    pin_near SUM [lindex $t2 3] 0.85
+    pin_near SUM [lindex $t2 3] 1.87     ;# above COUT's strap, below X1's met2
 }

@@ -24,7 +24,7 @@ proc draw_adx_ha_1 {} {
     set yp $row::gate_pin_y
     pin_near A [lindex $as 0] $yp
     pin_near B [lindex [dict get $nd in_B] 0] $yp
-    pin_near COUT [dict get $inv out] 0.85
+    pin_near COUT [dict get $inv out] 0.51   ;# below A's strap
     lassign [dict get $xr out_X] x0
     pin_near SUM [expr {$x0 + 1.28}] 2.21
 }

@@ -18,7 +18,7 @@ proc draw_adx_mux2i_1 {} {
     set c [dict get $tg c]
     set yp $row::gate_pin_y
     pin_near A0 [lindex $c 0] 1.87
-    pin_near A1 [lindex $c 2] $yp
+    pin_near A1 [lindex $c 2] 1.87   ;# clear of the Sb strap
     pin_near S [lindex [dict get $tg in_S] 0] $yp
     pin_on_track Y [dict get $inv out] 0.85
 }

@@ -4,7 +4,7 @@
 # XOR's pfet row.
 proc draw_adx_xnor2_1 {} {
     cell_frame 43
-    set b [block_xor2 $row::pfet_gate_x [xor2_widths adx_xnor2_1]]
+    set b [block_xor2 $row::pfet_gate_x [xor2_widths adx_xnor2_1] 1]   ;# B's riser holds its pin
     set yc $row::gate_ct_y
     lassign [dict get $b in_A0] xa0; lassign [dict get $b in_A1] xa1
     mcon_at $xa0 $yc
@@ -16,6 +16,6 @@ proc draw_adx_xnor2_1 {} {
     jumper [dict get $b x_top] $yt [lindex [dict get $inv in_A] 0] $yc
     set yp $row::gate_pin_y
     pin_near A $xa0 $yp
-    pin_near B [lindex [dict get $b in_B] 0] $yp
+    pin_on_track B {*}[dict get $b in_B_pin]   ;# clear of A's strap
     pin_near Y [dict get $inv out] 0.85
 }

@@ -4,7 +4,7 @@
 # the gate band.
 proc draw_adx_xor2_1 {} {
     cell_frame 37
-    set b [block_xor2 $row::pfet_gate_x [xor2_widths adx_xor2_1]]
+    set b [block_xor2 $row::pfet_gate_x [xor2_widths adx_xor2_1] 1]   ;# B's riser holds its pin
     set yc $row::gate_ct_y
     lassign [dict get $b in_A0] xa0; lassign [dict get $b in_A1] xa1
     mcon_at $xa0 $yc
@@ -12,6 +12,6 @@ proc draw_adx_xor2_1 {} {
     wire_met1 $xa0 [expr {$yc - 0.115}] $xa1 [expr {$yc + 0.115}]
     set yp $row::gate_pin_y
     pin_near A $xa0 $yp
-    pin_near B [lindex [dict get $b in_B] 0] $yp
+    pin_on_track B {*}[dict get $b in_B_pin]   ;# clear of A's strap
     pin_near X [expr {[lindex [dict get $b out_X] 0] + 1.28}] 2.21
 }

@@ -68,10 +68,20 @@ mux's select; CB runs on along the band to NAND2.  Four nets still cross
 blocks: X2 on met2 along the VGND rail, X1 on met2 above the pfet rows,
 CB back to NOR2 and APBC back to the sum mux on two met3 tracks.
 
-The cell is 67 sites (30.8 um): wider than the tap pitch (28 um), so a
+The cell is 69 sites (31.7 um): wider than the tap pitch (28 um), so a
 cell between two kit taps would leave its middle more than 15 um from a
 tap (LU.2 / LU.3).  A tap column (3 sites, `tap_column`) sits after NOR2;
 the implant bands and the lvtn box stop at its edges.
+
+Every input and output pin must be reachable by the router: a pin-track
+point in its li1 where a met1 pad fits 0.14 clear of the cell's own met1
+(`tech/pinaccess.tcl`, test `unit-pin-access`).  Three pins of this cell
+lie under met1 straps along the gate band, so each gets its own place:
+B rises in li1 on a pin track between NOR1 and NAND1 (the gap widens to
+keep 0.17 from both blocks' li1), CIN's poly contact moves right onto a
+pin track and rises to y = 1.87, and SUM sits on the sum mux's M column
+at y = 1.87, above COUT's strap and below X1's met2.  Together they cost
+two sites.
 
 ## Attempts that fail, and why (tests/cases/lab6)
 
