@@ -4,12 +4,13 @@ SHELL    := /bin/bash
 CELLS    := $(shell bin/list-cells)
 KITCELLS := buf_1 buf_2 inv_1 inv_2 nand2_1 nor2_1 nand3_1 nor3_1 mux2i_1 xor2_1 xnor2_1 ha_1 fa_1
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-TECH     := $(wildcard tech/*.tcl tech/*.py)
+# what drawing and extracting a cell reads
+TECH     := $(addprefix tech/,template.tcl draw.tcl blocks.tcl sizes.tcl cells.tcl jobs.tcl magic_build.tcl magic_extract.tcl extract.tcl)
 CELLSRC  := $(foreach c,$(CELLS),cells/$(c)/$(c).tcl cells/$(c)/$(c).cell cells/$(c)/sizing.txt)
 
-.PHONY: all cells kit-netlists sizing datasheets test clean check-env
+.PHONY: all cells kit-netlists sizing datasheets test clean check-env venv char libs lefs views update-views
 
-all: check-env cells kit-netlists
+all: check-env cells kit-netlists views
 
 check-env:
 	@test -d "$(PDK_ROOT)/sky130A" || { echo "PDK_ROOT must point at the folder holding sky130A"; exit 1; }
@@ -30,6 +31,48 @@ build/kit/.done: tech/kit_extract.tcl tech/extract.tcl tech/template.tcl
 	  magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/tech/kit_extract.tcl </dev/null > kit_extract.log 2>&1
 	@for c in $(KITCELLS); do test -s build/kit/sky130_fd_sc_hd__$$c.pex.spice || { echo "kit extraction of $$c failed: build/kit/kit_extract.log"; exit 1; }; done
 	@touch $@
+
+# the Python layer (Liberty writing and reading only), in its own venv
+PY       := build/venv/bin/python
+venv: build/venv/.done
+build/venv/.done: requirements.txt
+	python3 -m venv build/venv
+	build/venv/bin/pip install -q -r requirements.txt
+	@touch $@
+
+# Liberty characterization of every cell at every corner (bin/char shares
+# the cores out over the cells' arcs)
+LIBNAMES := $(shell bin/char -names)
+char: build/lib/char/.done
+build/lib/char/.done: build/cells/.done tech/char.tcl tech/spice.tcl bin/char
+	bin/char -o build/lib/char $(CELLS)
+	@touch $@
+
+# Liberty: one library per corner (build/lib/adx__<corner>.lib) and one
+# per cell (build/lib/cells/), which is committed in the cell's folder
+libs: build/lib/.libs
+build/lib/.libs: build/lib/char/.done tech/liberty_write.py build/venv/.done
+	@mkdir -p build/lib/cells
+	for L in $(LIBNAMES); do \
+	  $(PY) tech/liberty_write.py -o build/lib/adx__$$L.lib $(foreach c,$(CELLS),build/lib/char/$(c).$$L.json) || exit 1; \
+	  for c in $(CELLS); do $(PY) tech/liberty_write.py -o build/lib/cells/$${c}__$$L.lib build/lib/char/$$c.$$L.json || exit 1; done; \
+	done
+	@touch $@
+
+# the library LEF: every cell's macro (Magic's LEF of the built cell)
+lefs: build/lib/adx.lef
+build/lib/adx.lef: build/cells/.done
+	@mkdir -p build/lib
+	awk 'FNR == 1 { inm = 0 } /^MACRO / { inm = 1 } NR == FNR && !inm && !/^END LIBRARY/ { print } inm { print } /^END / && inm && $$2 == m { inm = 0 } /^MACRO / { m = $$2 } END { print "END LIBRARY" }' \
+	  $(foreach c,$(CELLS),build/cells/$(c).lef) > $@
+
+views: lefs libs
+
+# copy the regenerated LEF and Liberty into the cells' folders (to commit);
+# tests/run checks that the committed ones equal the regenerated ones
+update-views: views
+	for c in $(CELLS); do cp build/cells/$$c.lef cells/$$c/$$c.lef; \
+	  for L in $(LIBNAMES); do cp build/lib/cells/$${c}__$$L.lib cells/$$c/$${c}__$$L.lib; done; done
 
 # re-run the stepwise sizing method and rewrite cells/*/sizing.txt
 sizing: build/kit/.done

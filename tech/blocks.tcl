@@ -332,8 +332,8 @@ proc block_tgmux {gx W {s_pin_y ""}} {
     if {$s_pin_y ne ""} {
         # S_PIN_Y: the contact moves right onto a pin track and S rises in
         # li1 to a pin at that height (for cells whose met1 fills the band);
-        # 0.34 keeps its li1 0.17 from the inverter's last column
-        set xs [expr {$row::pin_x0 + ceil(([fet_sd $sp [dict get $sp nf]] + 0.34 - $row::pin_x0) / $row::pin_xpitch - 1e-6) * $row::pin_xpitch}]
+        # one li1 column width plus li.3 from the inverter's last column
+        set xs [expr {$row::pin_x0 + ceil(([fet_sd $sp [dict get $sp nf]] + $draw::ct + $draw::li_space - $row::pin_x0) / $row::pin_xpitch - 1e-6) * $row::pin_xpitch}]
         set xs [format %.3f $xs]
         li1_column $xs $ys [expr {$s_pin_y + 0.09}]
         lappend extra pin_S [list $xs $s_pin_y]

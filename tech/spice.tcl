@@ -9,6 +9,8 @@
 #   spice::open_many N DIR DECK      N sessions on one deck, loaded side by side
 #   spice::cmd S COMMAND             run a command, return its output lines
 #   spice::meas LINES                dict name -> value of `meas` results
+#   spice::send S CMDS / spice::recv S     the halves of cmds
+#   spice::recv_all SESSIONS         collect from several sessions at once
 #   spice::close S
 #   spice::batch DIR DECK            run `ngspice -b` once, return its output
 
@@ -91,6 +93,39 @@ proc spice::recv {s {command ""} {strict 1}} {
         lappend out $line
     }
     error "ngspice ended during '$command':\n[join [lrange $out end-15 end] \n]"
+}
+
+# recv from several sessions at once: each pipe is drained as it fills,
+# so that no session stalls on a full pipe while another is read.
+# Returns the output lines of each session, in order; a session that ends
+# early gets an "Error:" line.
+proc spice::recv_all {ss} {
+    variable pend; variable buf
+    array unset pend; array unset buf
+    foreach s $ss {
+        set buf($s) {}; set pend($s) 1
+        fconfigure $s -blocking 0
+        fileevent $s readable [list spice::_drain $s]
+    }
+    while {[array size pend]} { vwait spice::tick }
+    foreach s $ss { fconfigure $s -blocking 1 }
+    lmap s $ss { set buf($s) }
+}
+proc spice::_drain {s} {
+    variable pend; variable buf
+    while {[gets $s line] >= 0} {
+        if {$line eq "@@ADX-END@@"} {
+            fileevent $s readable {}
+            unset pend($s); set spice::tick 1
+            return
+        }
+        lappend buf($s) $line
+    }
+    if {[eof $s]} {
+        fileevent $s readable {}
+        lappend buf($s) "Error: ngspice ended"
+        unset pend($s); set spice::tick 1
+    }
 }
 
 proc spice::close {s} {

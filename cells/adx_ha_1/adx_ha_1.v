@@ -15,5 +15,14 @@ module adx_ha_1 (
 );
     assign COUT = A & B;
     assign SUM  = A ^ B;
+    // timing paths: one per Liberty arc (kit style; delays come from the Liberty)
+    specify
+        (A +=> COUT) = (0:0:0,0:0:0);
+        (B +=> COUT) = (0:0:0,0:0:0);
+        if ((!B)) (A +=> SUM) = (0:0:0,0:0:0);
+        if ((B)) (A -=> SUM) = (0:0:0,0:0:0);
+        if ((!A)) (B +=> SUM) = (0:0:0,0:0:0);
+        if ((A)) (B -=> SUM) = (0:0:0,0:0:0);
+    endspecify
 endmodule
 `default_nettype wire

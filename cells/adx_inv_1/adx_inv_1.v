@@ -12,5 +12,9 @@ module adx_inv_1 (
     output Y
 );
     assign Y = ~A;
+    // timing paths: one per Liberty arc (kit style; delays come from the Liberty)
+    specify
+        (A -=> Y) = (0:0:0,0:0:0);
+    endspecify
 endmodule
 `default_nettype wire

@@ -14,5 +14,14 @@ module adx_mux2i_1 (
     output Y
 );
     assign Y = ~(S ? A1 : A0);
+    // timing paths: one per Liberty arc (kit style; delays come from the Liberty)
+    specify
+        if ((!A1&!S)) (A0 -=> Y) = (0:0:0,0:0:0);
+        if ((A1&!S)) (A0 -=> Y) = (0:0:0,0:0:0);
+        if ((!A0&S)) (A1 -=> Y) = (0:0:0,0:0:0);
+        if ((A0&S)) (A1 -=> Y) = (0:0:0,0:0:0);
+        if ((!A0&A1)) (S -=> Y) = (0:0:0,0:0:0);
+        if ((A0&!A1)) (S +=> Y) = (0:0:0,0:0:0);
+    endspecify
 endmodule
 `default_nettype wire

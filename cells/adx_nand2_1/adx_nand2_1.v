@@ -13,5 +13,10 @@ module adx_nand2_1 (
     output Y
 );
     assign Y = ~(A & B);
+    // timing paths: one per Liberty arc (kit style; delays come from the Liberty)
+    specify
+        (A -=> Y) = (0:0:0,0:0:0);
+        (B -=> Y) = (0:0:0,0:0:0);
+    endspecify
 endmodule
 `default_nettype wire

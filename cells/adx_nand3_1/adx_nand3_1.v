@@ -14,5 +14,11 @@ module adx_nand3_1 (
     output Y
 );
     assign Y = ~(A & B & C);
+    // timing paths: one per Liberty arc (kit style; delays come from the Liberty)
+    specify
+        (A -=> Y) = (0:0:0,0:0:0);
+        (B -=> Y) = (0:0:0,0:0:0);
+        (C -=> Y) = (0:0:0,0:0:0);
+    endspecify
 endmodule
 `default_nettype wire

@@ -13,5 +13,12 @@ module adx_xnor2_1 (
     output Y
 );
     assign Y = ~(A ^ B);
+    // timing paths: one per Liberty arc (kit style; delays come from the Liberty)
+    specify
+        if ((!B)) (A -=> Y) = (0:0:0,0:0:0);
+        if ((B)) (A +=> Y) = (0:0:0,0:0:0);
+        if ((!A)) (B -=> Y) = (0:0:0,0:0:0);
+        if ((A)) (B +=> Y) = (0:0:0,0:0:0);
+    endspecify
 endmodule
 `default_nettype wire

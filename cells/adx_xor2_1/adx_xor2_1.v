@@ -13,5 +13,12 @@ module adx_xor2_1 (
     output X
 );
     assign X = A ^ B;
+    // timing paths: one per Liberty arc (kit style; delays come from the Liberty)
+    specify
+        if ((!B)) (A +=> X) = (0:0:0,0:0:0);
+        if ((B)) (A -=> X) = (0:0:0,0:0:0);
+        if ((!A)) (B +=> X) = (0:0:0,0:0:0);
+        if ((A)) (B -=> X) = (0:0:0,0:0:0);
+    endspecify
 endmodule
 `default_nettype wire

@@ -1,0 +1,446 @@
+# Liberty characterization: NLDM delay, transition and internal-energy
+# tables, pin capacitances and per-state leakage of one cell at one
+# corner, from ngspice runs on the cell's extracted netlist with
+# parasitics.  Tcl measures; tech/liberty_write.py only writes the file.
+#
+# How a table is measured: one transient per table point (input slew x
+# output load), both edges in it (the input rises at t1, falls at t1 + W),
+# on a one-copy deck whose every knob is a parameter (alterparam + reset
+# do not reload the models).  Each point gets its own window W: a
+# transient's cost grows with its simulated time, and a small load
+# settles in a fraction of the time the largest needs.  (A 49-copy deck,
+# one transient per table, cost about 4 x more: every copy was stepped
+# through the slowest copy's window.)  Arcs are shared out over one
+# ngspice session per core.
+#
+# Conventions, as the kit's Liberty: delay from 50 % of the input to 50 %
+# of the output; transition 20-80 % (slew_derate 1), so an input slew S
+# is an ideal ramp of S / 0.6 from rail to rail; table axes are the kit
+# counterpart's own (index_1 input slew, index_2 output load), read from
+# the kit's Liberty of the same corner, so the two tables compare point by
+# point.  Internal energy of an edge: supply energy over the edge's window
+# less what the supply put on the load
+# when the output rises (C_load * vdd * its swing: the load's switching
+# energy, which STA adds).
+#
+#   char::lib_name CORNER           tt_025C_1v80 style name
+#   char::arcs CELL                 the timing arcs, from the truth table
+#   char::axes CELL CORNER          {slews loads} (ns, pF)
+#   char::run CELL NETFILE CORNER DIR ?PROGRESS? ?N?  -> result dict
+#   char::point CELL NETFILE CORNER DIR ARC SLEW LOAD -> {rise fall} delays
+#   char::specify CELL              the Verilog specify paths of the arcs
+namespace eval char {
+    variable lo 0.2            ;# slew thresholds (kit: 20 / 80 %)
+    variable hi 0.8
+    variable lead 0.2e-9       ;# DC before the first ramp starts
+    # maximum time step: 20 ps; on adx_fa_al3_1 (A->SUM, 10 ps slew, 0.5 fF)
+    # 5 ps gave 252.6 ps against 253.0 ps, at 3.8 x the run time.  The
+    # ramps' corners are breakpoints, so edges are stepped finely anyway.
+    variable tmax 20e-12
+    # each edge's window: guessed per point (char::guess_window), at least
+    # w_min, doubled until the output has settled, at most the cap
+    variable w_min 0.5e-9
+    variable window_cap {tt 20e-9 ss 60e-9}
+    # an output has settled before the next edge: within the template's
+    # functional margin of its rail
+    variable settle $row::func_margin
+}
+
+# The rising edge's 50 % point for a ramp of R seconds.
+proc char::t1_of {r} { variable lead; expr {$lead + $r / 2} }
+
+proc char::lib_name {corner} {
+    lassign [spice::corner $corner] lib vdd temp
+    format "%s_%03dC_%s" $lib $temp [string map {. v} [format %.2f $vdd]]
+}
+
+proc char::kit_lib {corner} {
+    file join $::env(PDK_ROOT) sky130A libs.ref $row::kit lib "${row::kit}__[lib_name $corner].lib"
+}
+
+# The timing arcs of CELL: for each input, output and level of the other
+# inputs under which the output follows the input, one arc: its sense and
+# (where the input has more than one such state) its `when` condition.
+proc char::arcs {cell} {
+    set ins [cells::inputs $cell]
+    set k [llength $ins]
+    set truth [cells::truth $cell]
+    set arcs {}
+    foreach o [cells::outputs $cell] {
+        for {set i 0} {$i < $k} {incr i} {
+            set in [lindex $ins $i]
+            set bit [expr {$k - 1 - $i}]
+            set found {}
+            for {set v 0} {$v < (1 << $k)} {incr v} {
+                if {($v >> $bit) & 1} continue
+                set v1 [expr {$v | (1 << $bit)}]
+                set y0 [dict get [dict get $truth $v] $o]
+                set y1 [dict get [dict get $truth $v1] $o]
+                if {$y0 == $y1} continue
+                set state {}
+                set cond {}
+                foreach q $ins {
+                    if {$q eq $in} continue
+                    set b [expr {($v >> ($k - 1 - [lsearch $ins $q])) & 1}]
+                    lappend state $q $b
+                    lappend cond [expr {$b ? $q : "!$q"}]
+                }
+                lappend found [dict create in $in out $o state $state \
+                    sense [expr {$y1 ? "positive_unate" : "negative_unate"}] cond [join $cond &]]
+            }
+            foreach a $found {
+                dict set a when [expr {[llength $found] > 1 ? [dict get $a cond] : ""}]
+                lappend arcs $a
+            }
+        }
+    }
+    return $arcs
+}
+
+# The kit counterpart's table axes at CORNER: index_1 / index_2 of its
+# first delay table.
+proc char::axes {cell corner} {
+    set kit [bench::kit_of $cell]
+    set f [kit_lib $corner]
+    if {![file readable $f]} { error "no kit Liberty $f" }
+    set fh [open $f]; set txt [read $fh]; close $fh
+    set at [string first "cell (\"$kit\")" $txt]
+    if {$at < 0} { error "$kit is not in $f" }
+    set at [string first "cell_rise (" $txt $at]
+    if {![regexp -start $at {index_1\("([^"]*)"\);\s*index_2\("([^"]*)"\)} $txt - i1 i2]} { error "no delay table for $kit in $f" }
+    list [lmap x [split $i1 ,] {expr {double([string trim $x])}}] [lmap x [split $i2 ,] {expr {double([string trim $x])}}]
+}
+
+proc char::pn {pin} { string tolower $pin }
+
+# Lines of a session's answer that say a command was skipped (ngspice
+# goes on after them).
+proc char::skipped {lines} {
+    lsearch -all -inline -regexp $lines {not found|skipped|unknown}
+}
+
+# The deck: one copy of the cell.  Its switching input follows r, a
+# pulse that rises with its 50 % point at t1 and falls with it at t1 + w,
+# each ramp rr long; the load cl sits on the output chosen by on_<out>.
+# Everything a table point changes is a parameter (alterparam + reset,
+# which does not reload the models).  The cell's supply is Vdd; the
+# current into input P flows through V_P.
+proc char::deck {cell netfile corner} {
+    lassign [spice::corner $corner] - vdd
+    set ins [cells::inputs $cell]
+    set outs [cells::outputs $cell]
+    set s "* char $cell $corner\n[spice::header $corner]"
+    append s ".include $netfile\n"
+    # (parameter names in lower case: alterparam matches them case-sensitively)
+    append s ".param vdd=$vdd t1=1e-9 rr=1e-11 w=5e-9 cl=1e-15\n"
+    foreach p $ins { append s ".param sel_[pn $p]=0 lvl_[pn $p]=0\n" }
+    foreach o $outs { append s ".param on_[pn $o]=0\n" }
+    append s "Vr r 0 PULSE(0 1 {t1-rr/2} {rr} {rr} {w-rr} {4*w})\nVdd vdd 0 {vdd}\n"
+    foreach p $ins {
+        append s "B_$p n_$p 0 V={vdd*(sel_[pn $p]*v(r)+(1-sel_[pn $p])*lvl_[pn $p])}\nV_$p n_$p $p 0\n"
+    }
+    set conn [lmap p [dict get [cells::data $cell] pins] {
+        switch -- $p { VGND - VNB { string cat 0 } VPWR - VPB { string cat vdd } default { string cat $p } }
+    }]
+    append s "X0 [join $conn { }] $cell\n"
+    foreach o $outs { append s "C_$o $o 0 {on_[pn $o]*cl+1e-18}\n" }
+    append s ".end\n"
+}
+
+# Commands that run ARC at one table point: input ramp R (s, rail to
+# rail), load CL (F), window W (s) for each edge to settle in.
+proc char::point_cmds {cell arc r cl W} {
+    variable tmax; variable settle; variable lo; variable hi
+    lassign [spice::corner [dict get $arc corner]] - vdd
+    set t1 [t1_of $r]
+    set c [list "alterparam rr=[format %.6g $r]" "alterparam t1=[format %.6g $t1]" "alterparam cl=[format %.6g $cl]" "alterparam w=[format %.6g $W]"]
+    foreach p [cells::inputs $cell] {
+        set sel [expr {$p eq [dict get $arc in]}]
+        set lvl [expr {$sel ? 0 : [dict get [dict get $arc state] $p]}]
+        lappend c "alterparam sel_[pn $p]=$sel" "alterparam lvl_[pn $p]=$lvl"
+    }
+    foreach o [cells::outputs $cell] { lappend c "alterparam on_[pn $o]=[expr {$o eq [dict get $arc out]}]" }
+    lappend c reset [format "tran %g %g 0 %g" $tmax [expr {$t1 + 2 * $W}] $tmax]
+    set p [dict get $arc in]; set o [dict get $arc out]
+    set pos [expr {[dict get $arc sense] eq "positive_unate"}]
+    set h [expr {$vdd / 2}]
+    foreach e {1 2} te [list $t1 [expr {$t1 + $W}]] inedge {RISE FALL} {
+        set up [expr {($e == 1) == $pos}]      ;# does the output rise on this edge?
+        set oe [expr {$up ? "RISE" : "FALL"}]
+        set from [expr {$te - $r / 2}]
+        set to [expr {$from + $W}]
+        set a [expr {($up ? $lo : $hi) * $vdd}]; set b [expr {($up ? $hi : $lo) * $vdd}]
+        set sl [expr {($up ? 1 - $settle : $settle) * $vdd}]
+        lappend c [format "meas tran d$e TRIG v($p) VAL=%g TD=%g $inedge=1 TARG v($o) VAL=%g TD=%g $oe=1" $h $from $h $from] \
+                  [format "meas tran s$e TRIG v($o) VAL=%g TD=%g $oe=1 TARG v($o) VAL=%g TD=%g $oe=1" $a $from $b $from] \
+                  [format "meas tran q$e INTEG i(Vdd) FROM=%g TO=%g" $from $to] \
+                  [format "meas tran v$e FIND v($o) AT=%g" [expr {$to - $tmax}]] \
+                  [format "meas tran t$e WHEN v($o)=%g TD=%g $oe=LAST" $sl $from] \
+                  [format "meas tran c$e INTEG i(V_$p) FROM=%g TO=%g" $from $to]
+    }
+    return $c
+}
+
+# One point's measures -> {ok values} or {0 why}: ok when both edges
+# settled within the margin before the window closed.  VALUES: delay and
+# transition (ns), internal energy (pJ), input charge / vdd (pF) per
+# edge, and the time each edge took to settle (s, from the ramp's start).
+proc char::point_values {arc m r cl W vdd} {
+    variable settle
+    set pos [expr {[dict get $arc sense] eq "positive_unate"}]
+    set v [dict create]
+    foreach e {1 2} {
+        set up [expr {($e == 1) == $pos}]
+        foreach q {d s q v c} {
+            if {![dict exists $m $q$e]} { return [list 0 "measure $q$e failed"] }
+        }
+        set vend [dict get $m v$e]
+        if {abs($vend - ($up ? $vdd : 0)) > $settle * $vdd || ![dict exists $m t$e]} {
+            return [list 0 "edge $e: [format %.3f $vend] V at the window's end"]
+        }
+        # (leakage over the window, ~1e-4 pJ, is left in: the current at the
+        # window's end is not yet the static one where the output still creeps)
+        set E [expr {-$vdd * [dict get $m q$e]}]
+        # the load's share: the charge the supply put on it, at vdd (the
+        # window may close before the last few percent arrive)
+        if {$up} { set E [expr {$E - $cl * $vdd * $vend}] }
+        dict set v d$e [expr {[dict get $m d$e] * 1e9}]
+        dict set v s$e [expr {[dict get $m s$e] * 1e9}]
+        dict set v e$e [expr {$E * 1e12}]
+        dict set v c$e [expr {abs([dict get $m c$e]) / $vdd * 1e12}]
+        set te [expr {$e == 1 ? [t1_of $r] : [t1_of $r] + $W}]
+        dict set v w$e [expr {[dict get $m t$e] - ($te - $r / 2)}]
+    }
+    list 1 $v
+}
+
+# A table point's window: the ramp, plus the time the last point of the
+# row needed to settle (beyond its ramp) scaled by the load, x 1.3, on a
+# 0.25 ns grid, at least w_min.  A point that has not settled runs again
+# with twice the window, up to the corner's cap.
+proc char::guess_window {r need_prev r_prev cl cl_prev} {
+    variable w_min
+    if {$need_prev eq ""} { return [expr {max($w_min, $r + 1e-9)}] }
+    set extra [expr {($need_prev - $r_prev) * max(1.0, $cl / $cl_prev) * 1.3}]
+    expr {max($w_min, ceil(($r + $extra) / 0.25e-9) * 0.25e-9)}
+}
+
+# Characterize CELL at CORNER: every arc's tables, pin capacitances,
+# leakage per state.  N sessions (default: the cores) share the arcs;
+# each runs its arcs' 49 points one transient at a time.
+proc char::run {cell netfile corner dir {progress ""} {n 0}} {
+    variable window_cap
+    lassign [spice::corner $corner] - vdd
+    lassign [axes $cell $corner] slews loads
+    set cap [dict get $window_cap $corner]
+    set arcs [lmap a [arcs $cell] {dict set a corner $corner}]
+    if {$n <= 0} { set n [jobs::cores] }
+    set n [expr {min($n, [llength $arcs])}]
+    file mkdir $dir
+    set fh [open [file join $dir char.sp] w]
+    puts $fh [deck $cell $netfile $corner]
+    close $fh
+    set t0 [clock milliseconds]
+    set ss [spice::open_many $n $dir char.sp]
+    # per session: its arcs, and where it is (arc, slew, load, window)
+    set todo {}
+    for {set i 0} {$i < $n} {incr i} { dict set todo $i {} }
+    set k 0
+    foreach a $arcs { dict lappend todo [expr {$k % $n}] $a; incr k }
+    set state {}
+    for {set i 0} {$i < $n} {incr i} { dict set state $i [dict create ai 0 si 0 li 0 W "" need "" need0 "" vals {}] }
+    set res {}; set err ""; set runs 0
+    while 1 {
+        set live {}
+        foreach i [dict keys $state] {
+            set st [dict get $state $i]
+            set mine [dict get $todo $i]
+            if {[dict get $st ai] >= [llength $mine]} continue
+            set a [lindex $mine [dict get $st ai]]
+            set r [expr {[lindex $slews [dict get $st si]] * 1e-9 / ($char::hi - $char::lo)}]
+            set cl [expr {[lindex $loads [dict get $st li]] * 1e-12}]
+            if {[dict get $st W] eq ""} {
+                set li [dict get $st li]
+                if {$li == 0 && [dict get $st need0] eq ""} {
+                    set W [guess_window $r "" "" $cl ""]
+                } elseif {$li == 0} {
+                    # the row above's first point: same load, another ramp
+                    lassign [dict get $st need0] n0 r0
+                    set W [guess_window $r $n0 $r0 $cl $cl]
+                } else {
+                    set W [guess_window $r [dict get $st need] $r $cl [expr {[lindex $loads [expr {$li - 1}]] * 1e-12}]]
+                }
+                dict set st W [expr {min($W, $cap)}]
+                dict set state $i $st
+            }
+            spice::send [lindex $ss $i] [point_cmds $cell $a $r $cl [dict get $st W]]
+            lappend live $i
+        }
+        if {![llength $live]} break
+        set outs [spice::recv_all [lmap i $live {lindex $ss $i}]]
+        foreach i $live out $outs {
+            incr runs
+            set st [dict get $state $i]
+            set a [lindex [dict get $todo $i] [dict get $st ai]]
+            if {[llength [skipped $out]]} { set err "ngspice skipped a command: [join [skipped $out] { }]"; break }
+            set r [expr {[lindex $slews [dict get $st si]] * 1e-9 / ($char::hi - $char::lo)}]
+            set cl [expr {[lindex $loads [dict get $st li]] * 1e-12}]
+            lassign [point_values $a [spice::meas $out] $r $cl [dict get $st W] $vdd] ok v
+            set where "[dict get $a in]->[dict get $a out] ([dict get $a cond]) at slew [lindex $slews [dict get $st si]] ns, load [lindex $loads [dict get $st li]] pF"
+            if {!$ok} {
+                if {[dict get $st W] >= $cap} { set err "$where: $v within the [expr {$cap * 1e9}] ns cap"; break }
+                dict set st W [expr {min($cap, 2 * [dict get $st W])}]
+                dict set state $i $st
+                continue
+            }
+            dict lappend st vals $v
+            dict set st need [expr {max([dict get $v w1], [dict get $v w2])}]
+            if {[dict get $st li] == 0} { dict set st need0 [list [dict get $st need] $r] }
+            dict set st W ""
+            dict incr st li
+            if {[dict get $st li] >= [llength $loads]} { dict set st li 0; dict incr st si }
+            if {[dict get $st si] >= [llength $slews]} {
+                lappend res [dict merge $a [tables $a [dict get $st vals] [llength $slews] [llength $loads]]]
+                if {$progress ne ""} { {*}$progress "[dict get $a in]->[dict get $a out] [dict get $a cond]" }
+                set st [dict create ai [expr {[dict get $st ai] + 1}] si 0 li 0 W "" need "" need0 "" vals {}]
+            }
+            dict set state $i $st
+        }
+        if {$err ne ""} break
+    }
+    set leak {}
+    if {$err eq ""} { set leak [leakage [lindex $ss 0] $cell $vdd] }
+    foreach s $ss { spice::close $s }
+    if {$err ne ""} { error "char $cell $corner: $err" }
+    # arcs in the order char::arcs gives them
+    set order [lmap a [arcs $cell] {list [dict get $a in] [dict get $a out] [dict get $a cond]}]
+    set res [lsort -command [list apply {{order x y} {
+        expr {[lsearch -exact $order [list [dict get $x in] [dict get $x out] [dict get $x cond]]] - [lsearch -exact $order [list [dict get $y in] [dict get $y out] [dict get $y cond]]]}
+    }} $order] $res]
+    dict create cell $cell corner $corner lib [lib_name $corner] vdd $vdd \
+        area [area [file join $::env(ADX_ROOT) build cells $cell.lef]] \
+        temp [lindex [spice::corner $corner] 2] slews $slews loads $loads arcs $res leakage $leak \
+        transients $runs seconds [expr {([clock milliseconds] - $t0) / 1000.0}]
+}
+
+# One arc's 49 point values (row by row: slew outer, load inner) as its
+# Liberty tables.  Edge 1 is the input's rise: the output rises on it
+# when the arc is positive.
+proc char::tables {arc vals ns nl} {
+    set pos [expr {[dict get $arc sense] eq "positive_unate"}]
+    set r [expr {$pos ? 1 : 2}]; set f [expr {$pos ? 2 : 1}]
+    set t [dict create]
+    foreach {key q} [list cell_rise d$r rise_transition s$r rise_power e$r cell_fall d$f fall_transition s$f fall_power e$f] {
+        set rows {}
+        for {set a 0} {$a < $ns} {incr a} {
+            lappend rows [lmap v [lrange $vals [expr {$a * $nl}] [expr {$a * $nl + $nl - 1}]] {dict get $v $q}]
+        }
+        dict set t $key $rows
+    }
+    # input capacitance: the charge the input takes on its rise (c1) and
+    # fall (c2) at the fastest slew and smallest load
+    set v0 [lindex $vals 0]
+    dict set t cap_rise [dict get $v0 c1]
+    dict set t cap_fall [dict get $v0 c2]
+    return $t
+}
+
+# Leakage of each input state (nW), at DC.
+proc char::leakage {s cell vdd} {
+    set ins [cells::inputs $cell]
+    set k [llength $ins]
+    set res {}
+    for {set v 0} {$v < (1 << $k)} {incr v} {
+        set c {}
+        set i 0
+        foreach p $ins {
+            lappend c "alterparam sel_[pn $p]=0" "alterparam lvl_[pn $p]=[expr {($v >> ($k - 1 - $i)) & 1}]"
+            incr i
+        }
+        foreach o [cells::outputs $cell] { lappend c "alterparam on_[pn $o]=0" }
+        lappend c reset op "print i(Vdd)"
+        set out [spice::cmds $s $c]
+        set iv ""
+        foreach l $out { if {[regexp -nocase {i\(vdd\)\s*=\s*([-+0-9.eE]+)} $l - iv]} break }
+        if {$iv eq ""} { error "leakage of $cell state $v: no current in [join $out { }]" }
+        lappend res $v [expr {-$iv * $vdd * 1e9}]
+    }
+    return $res
+}
+
+# The cell's area (um2) from the SIZE of its LEF.
+proc char::area {lef} {
+    set fh [open $lef]; set t [read $fh]; close $fh
+    if {![regexp {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)} $t - w h]} { error "no SIZE in $lef" }
+    format %.4f [expr {$w * $h}]
+}
+
+# One table point measured alone: {rise fall} delays in ns of ARC at input
+# slew SLEW (ns) and load LOAD (pF), by the same procedure as the tables.
+# For the check that the Liberty's interpolated value holds between grid
+# points.
+proc char::point {cell netfile corner dir arc slew load} {
+    variable window_cap
+    lassign [spice::corner $corner] - vdd
+    dict set arc corner $corner
+    file mkdir $dir
+    set fh [open [file join $dir point.sp] w]
+    puts $fh [deck $cell $netfile $corner]
+    close $fh
+    set s [spice::open $dir point.sp]
+    set r [expr {$slew * 1e-9 / ($char::hi - $char::lo)}]
+    set cl [expr {$load * 1e-12}]
+    set W [guess_window $r "" "" $cl ""]
+    while 1 {
+        lassign [point_values $arc [spice::meas [spice::cmds $s [point_cmds $cell $arc $r $cl $W] 0]] $r $cl $W $vdd] ok v
+        if {$ok} break
+        if {$W >= [dict get $window_cap $corner]} { spice::close $s; error "point: $v" }
+        set W [expr {min([dict get $window_cap $corner], 2 * $W)}]
+    }
+    spice::close $s
+    set pos [expr {[dict get $arc sense] eq "positive_unate"}]
+    list [dict get $v d[expr {$pos ? 1 : 2}]] [dict get $v d[expr {$pos ? 2 : 1}]]
+}
+
+# A result dict as JSON (for the Python writer).
+proc char::to_json {r} {
+    set q {x {format "\"%s\"" $x}}
+    set num {x {format %.6g $x}}
+    set arcs {}
+    foreach a [dict get $r arcs] {
+        set f {}
+        foreach k {in out sense when cond} { lappend f "\"$k\": [apply $q [dict get $a $k]]" }
+        lappend f "\"state\": {[join [lmap {k v} [dict get $a state] {string cat "\"$k\": $v"}] {, }]}"
+        foreach k {cap_rise cap_fall} { lappend f "\"$k\": [apply $num [dict get $a $k]]" }
+        foreach k {cell_rise rise_transition rise_power cell_fall fall_transition fall_power} {
+            lappend f "\"$k\": \[[join [lmap row [dict get $a $k] {string cat \[ [join [lmap x $row {apply $num $x}] {, }] \]}] {, }]\]"
+        }
+        lappend arcs "{[join $f {, }]}"
+    }
+    set leak [join [lmap {v p} [dict get $r leakage] {string cat "\"$v\": " [apply $num $p]}] {, }]
+    set hdr {}
+    foreach k {cell corner lib} { lappend hdr "\"$k\": [apply $q [dict get $r $k]]" }
+    foreach k {vdd temp area} { lappend hdr "\"$k\": [dict get $r $k]" }
+    set cell [dict get $r cell]
+    foreach k {pins inputs} { lappend hdr "\"$k\": \[[join [lmap x [dict get [cells::data $cell] $k] {apply $q $x}] {, }]\]" }
+    lappend hdr "\"outputs\": \[[join [lmap x [cells::outputs $cell] {apply $q $x}] {, }]\]"
+    set tt {}
+    dict for {v row} [cells::truth $cell] {
+        lappend tt "\"$v\": {[join [lmap {o b} $row {string cat "\"$o\": $b"}] {, }]}"
+    }
+    lappend hdr "\"truth\": {[join $tt {, }]}"
+    foreach k {slews loads} { lappend hdr "\"$k\": \[[join [lmap x [dict get $r $k] {apply $num $x}] {, }]\]" }
+    return "{[join $hdr {, }],\n \"leakage\": {$leak},\n \"arcs\": \[\n  [join $arcs ",\n  "]\n \]\n}\n"
+}
+
+# The Verilog specify lines of CELL, in the kit's style: one path per
+# Liberty arc, `if (state)` where the arc has a `when`.
+proc char::specify {cell} {
+    set lines {}
+    foreach a [arcs $cell] {
+        set op [expr {[dict get $a sense] eq "positive_unate" ? "+=>" : "-=>"}]
+        set path "([dict get $a in] $op [dict get $a out]) = (0:0:0,0:0:0);"
+        lappend lines [expr {[dict get $a when] ne "" ? "if (([dict get $a when])) $path" : $path}]
+    }
+    return $lines
+}

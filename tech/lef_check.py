@@ -1,0 +1,85 @@
+"""Does every LEF pin lie on its own net in the cell's layout?
+
+    python3 tech/lef_check.py CELL.gds CELL.lef
+
+For each PIN's rectangles on li1 / met1 (signal and power pins; Magic
+writes the whole net): every rectangle is covered by the GDS's drawn
+shapes of that layer, none sits on a shape labelled with another pin, and
+at least one sits on the shape that carries the pin's own label.  Exit 0 when all hold, 1 with
+one line per fault, 2 on bad input.  (KLayout's Python module; thin.)
+"""
+import re
+import sys
+
+import klayout.db as db
+
+LAYERS = {"li1": ((67, 20), (67, 5)), "met1": ((68, 20), (68, 5))}  # drawing, label
+
+
+def lef_pins(path):
+    pins, pin, layer = {}, None, None
+    with open(path) as fh:
+        for line in fh:
+            t = line.strip()
+            m = re.match(r"PIN (\S+)", t)
+            if m:
+                pin = m.group(1)
+                pins.setdefault(pin, [])
+                continue
+            if pin and re.match(r"END %s\b" % re.escape(pin), t):
+                pin = None
+                continue
+            m = re.match(r"LAYER (\S+)", t)
+            if m:
+                layer = m.group(1)
+                continue
+            m = re.match(r"RECT ([-0-9.]+) ([-0-9.]+) ([-0-9.]+) ([-0-9.]+)", t)
+            if m and pin:
+                pins[pin].append((layer, [float(x) for x in m.groups()]))
+    return pins
+
+
+def main():
+    if len(sys.argv) != 3:
+        print("usage: lef_check.py CELL.gds CELL.lef", file=sys.stderr)
+        sys.exit(2)
+    gds, lef = sys.argv[1:]
+    ly = db.Layout()
+    try:
+        ly.read(gds)
+        pins = lef_pins(lef)
+    except Exception as e:
+        print("lef_check: %s" % e, file=sys.stderr)
+        sys.exit(2)
+    top = ly.top_cell()
+    dbu = ly.dbu
+    faults = []
+    if not pins:
+        faults.append("no PIN in %s" % lef)
+    for pin, rects in pins.items():
+        own = False
+        for layer, (x0, y0, x1, y1) in rects:
+            if layer not in LAYERS:
+                continue
+            (dl, dd), (tl, td) = LAYERS[layer]
+            drawn = db.Region(top.begin_shapes_rec(ly.layer(dl, dd))).merged()
+            box = db.Region(db.Box(round(x0 / dbu), round(y0 / dbu), round(x1 / dbu), round(y1 / dbu)))
+            where = "%s rect %.3f %.3f %.3f %.3f" % (layer, x0, y0, x1, y1)
+            if not (box - drawn).is_empty():
+                faults.append("%s: %s is not on the cell's %s" % (pin, where, layer))
+                continue
+            texts = db.Texts(top.begin_shapes_rec(ly.layer(tl, td)))
+            names = {t.string for t in texts.interacting(drawn.interacting(box)).each()}
+            others = names - {pin}
+            if others:
+                faults.append("%s: %s sits on the shape of %s" % (pin, where, ", ".join(sorted(others))))
+            own = own or pin in names
+        if not own and any(layer in LAYERS for layer, _ in rects):
+            faults.append("%s: none of its rects sits on the shape labelled %s" % (pin, pin))
+    for f in faults:
+        print(f)
+    sys.exit(1 if faults else 0)
+
+
+if __name__ == "__main__":
+    main()
