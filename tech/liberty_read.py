@@ -1,8 +1,8 @@
 """Print one NLDM table of a Liberty file as Tcl-readable lines (the thin
 Python layer: liberty-parser reads, Tcl does the rest).
 
-    python tech/liberty_read.py LIB CELL IN OUT WHEN TABLE
-      -> index_1 ... / index_2 ... / values row ... (one line per row)
+    python tech/liberty_read.py LIB CELL IN OUT WHEN TABLE[,TABLE...]
+      -> TABLE index_1 ... / TABLE index_2 ... / TABLE values row ...
 WHEN is the arc's condition as written in the Liberty ("" for none).
 Exit 1 with a message when the cell, arc or table is not there.
 """
@@ -30,14 +30,15 @@ def main():
         rp = str(t.get("related_pin", "")).strip('"')
         w = str(t.get("when", "")).strip('"')
         if rp == pin_in and w == when:
-            tabs = t.get_groups(table)
-            if len(tabs) != 1:
-                sys.exit("liberty_read: %s %s->%s has no %s" % (cell, pin_in, pin_out, table))
-            g = tabs[0]
-            print("index_1", " ".join("%g" % x for x in g.get_array("index_1").flatten()))
-            print("index_2", " ".join("%g" % x for x in g.get_array("index_2").flatten()))
-            for row in g.get_array("values"):
-                print("values", " ".join("%g" % x for x in row))
+            for name in table.split(","):
+                tabs = t.get_groups(name)
+                if len(tabs) != 1:
+                    sys.exit("liberty_read: %s %s->%s has no %s" % (cell, pin_in, pin_out, name))
+                g = tabs[0]
+                print(name, "index_1", " ".join("%g" % x for x in g.get_array("index_1").flatten()))
+                print(name, "index_2", " ".join("%g" % x for x in g.get_array("index_2").flatten()))
+                for row in g.get_array("values"):
+                    print(name, "values", " ".join("%g" % x for x in row))
             return
     sys.exit("liberty_read: %s has no arc %s->%s when '%s'" % (cell, pin_in, pin_out, when))
 

@@ -74,8 +74,37 @@ the kit's 0.15, the method's PMOS at 2x and stacks at n x / p x, and the
 row's lvt arrangement (pfet gates 0.94 um from the edges, pfet fingers at
 most 0.485 um tall): `tech/template.tcl` states each cost.
 
+## Views
+
+`make` also writes every cell's views (issue 6), into `build/`:
+
+| view | from | where |
+|---|---|---|
+| layout | `cells/CELL/CELL.tcl` (Magic, gencell devices) | `build/cells/CELL.{mag,gds}` |
+| CDL | hand-written | `cells/CELL/CELL.cdl` |
+| LEF | Magic's `lef write` of the built cell (CLASS CORE, SITE unithd, SYMMETRY X Y, pin direction and use) | `build/cells/CELL.lef`, library `build/lib/adx.lef`; committed `cells/CELL/CELL.lef` |
+| Verilog | hand-written model with a specify block, one path per Liberty arc (kit style) | `cells/CELL/CELL.v` |
+| Liberty | `bin/char` (ngspice on the extracted netlist with parasitics, `tech/char.tcl`), written by `tech/liberty_write.py` | `build/lib/adx__tt_025C_1v80.lib`, `build/lib/adx__ss_100C_1v60.lib`; per cell committed `cells/CELL/CELL__<corner>.lib` |
+| datasheet | `make datasheets` (bench and Liberty beside the kit's) | `cells/CELL/datasheet.md` |
+
+The committed LEF and Liberty must equal the regenerated ones (test
+`views-committed`); after a change that moves them, review the difference
+and run `make update-views`.
+
+Liberty method (`tech/char.tcl`): the kit counterpart's own table axes (7
+input slews x 7 loads, from the kit's Liberty of the same corner), delay
+50 %-50 %, transition 20-80 %, an ideal ramp of slew / 0.6 on the
+switching input; one arc per input, output and state of the other inputs
+under which the output follows (`when` where the input has more than one
+such state), each arc's 49 points one transient apiece (both edges), with
+a window per point that grows until the output has settled; internal
+energy = supply energy over the edge less the energy put on the load.
+
 ## Packages
 
-No package from a registry is used yet.  Python appears only as
-`tech/assemble.py`, run by whichever Python has KLayout's `klayout.db`
-module (`/usr/bin/python3` here).
+Python appears only as thin layers: `tech/assemble.py`, `tech/kit_xor.py`,
+`tech/lef_check.py` run by whichever Python has KLayout's `klayout.db`
+module (`/usr/bin/python3` here); `tech/liberty_write.py` and
+`tech/liberty_read.py` run in `build/venv`, which `make` creates and fills
+from `requirements.txt` (liberty-parser 0.0.29 from PyPI, which brings
+numpy, sympy and lark).
