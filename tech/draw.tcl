@@ -15,6 +15,8 @@
 #   via1_at / wire_met2 / li1_to_met2 / jumper   met2 jumpers (rare: see template)
 #   via2_at / wire_met3 / met2_bus / met3_bus    the adders' long nets
 #   tap_column X                     well taps inside a cell wider than the tap pitch
+#   tap_column_after XD              a tap column after a block; next block's gate x
+#   met2_bus_low / met3_bus_over Y   lowest bus tracks clear of the rails' keep-out
 #   pin_on_track NAME X Y            li1 pin at a router access point
 #   pin_near NAME X Y                li1 pin on the track nearest X, bridged to X
 #
@@ -305,7 +307,10 @@ proc via1_at {x y {dir h}} {
     wire_met2 [expr {$x - $ax}] [expr {$y - $ay}] [expr {$x + $ax}] [expr {$y + $ay}]
     draw::paint_rect via1 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
-proc wire_met2 {x0 y0 x1 y1} { draw::paint_rect metal2 $x0 $y0 $x1 $y1 }
+proc wire_met2 {x0 y0 x1 y1} {
+    draw::rail_clear met2 $row::m2_rail_keep $y0 $y1
+    draw::paint_rect metal2 $x0 $y0 $x1 $y1
+}
 
 # via2 (met2 to met3) centred at (x, y): drawn as its 0.28 landing (the
 # 0.2 cut plus 0.04, via2.1a + via2.4); met2 0.045 further along DIR
@@ -319,7 +324,27 @@ proc via2_at {x y {dir h}} {
     wire_met3 [expr {$x - $m}] [expr {$y - $m}] [expr {$x + $m}] [expr {$y + $m}]
     draw::paint_rect via2 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
-proc wire_met3 {x0 y0 x1 y1} { draw::paint_rect metal3 $x0 $y0 $x1 $y1 }
+proc wire_met3 {x0 y0 x1 y1} {
+    draw::rail_clear met3 $row::m3_rail_keep $y0 $y1
+    draw::paint_rect metal3 $x0 $y0 $x1 $y1
+}
+
+# met2 / met3 must keep out of the band round each rail where a block's
+# power grid puts its via pads (template: rail keep-out).  Names the
+# drawing proc that asked for the shape.
+proc draw::rail_clear {layer keep y0 y1} {
+    set lo [expr {min($y0, $y1)}]; set hi [expr {max($y0, $y1)}]
+    set top [expr {$row::height - $keep}]
+    if {$lo < $keep - 1e-9 || $hi > $top + 1e-9} {
+        set who {}
+        for {set l [expr {[info level] - 1}]} {$l >= 1} {incr l -1} {
+            set p [lindex [info level $l] 0]
+            if {[string match draw::* $p]} continue
+            lappend who $p
+        }
+        error "$layer at y [format %.3f $lo]..[format %.3f $hi] ([join $who { < }]) enters the rails' keep-out: $layer must stay within [format %.3f $keep]..[format %.3f $top], clear of the power grid's via pads on the rails (template: m2_rail_keep / m3_rail_keep)"
+    }
+}
 
 # A net along a horizontal met2 track at Y with drops to li1 at the points
 # PTS {x y ...}: the track and each drop are met2; each drop lands on li1
@@ -344,7 +369,11 @@ proc met3_bus {y pts} {
     foreach {x yl} $pts {
         land $x $yl
         set yl [lindex $yl end]
-        wire_met2 [expr {$x - 0.07}] [expr {min($y, $yl) - 0.07}] [expr {$x + 0.07}] [expr {max($y, $yl) + 0.07}]
+        # a drop so short that the via1 landing's pad (0.16 round its centre)
+        # and the via2's (0.14) would leave a notch under m2.2 (0.14) beside
+        # a 0.14 stub: the stub as wide as the landing instead
+        set d [expr {abs($y - $yl) < 0.16 + 0.14 + 0.14 ? 0.13 : 0.07}]
+        wire_met2 [expr {$x - $d}] [expr {min($y, $yl) - 0.07}] [expr {$x + $d}] [expr {max($y, $yl) + 0.07}]
         via2_at $x $y
         lappend xs $x
     }
@@ -527,6 +556,29 @@ proc tap_column {x} {
     draw::paint_rect nsubstratencontact [expr {$xm - $h}] [expr {$yc - $h}] [expr {$xm + $h}] [expr {$yc + $h}]
     li1_column $xm [expr {$yc - $h - $draw::li_enc}] $row::height
     return $x1
+}
+
+# A tap column right of a block whose diffusion (or poly) ends at XD: its
+# left edge on the first site edge past XD plus the implant enclosure of
+# the block's diffusion (0.125, nsdm.4 / psdm.4: the bands stop at the
+# column).  Returns the first gate x of the next block, its diffusion the
+# same enclosure past the column (and 0.29, the half S/D region, before
+# the gate).
+proc tap_column_after {xd} {
+    set x [expr {ceil(($xd + 0.125) / $row::site - 1e-6) * $row::site}]
+    set x1 [tap_column [format %.3f $x]]
+    expr {$x1 + 0.125 + 0.29}
+}
+
+# The lowest track of a met2 bus (met2_bus: 0.14 wide) clear of the
+# rails' keep-out (template).
+proc met2_bus_low {} { expr {$row::m2_rail_keep + 0.07} }
+
+# The lowest met3 bus track (met3_bus) over a met2 bus at Y2: its via2
+# drops' met2 pads (0.14 above and below the track, via2_at) keep m2.2
+# (0.14) from that bus; and it stays clear of the rails' keep-out.
+proc met3_bus_over {y2} {
+    expr {max($y2 + 0.07 + 0.14 + 0.14, $row::m3_rail_keep + 0.165)}
 }
 
 # The row nwell: edge to edge plus the overhang the kit's cells share.

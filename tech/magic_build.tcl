@@ -23,6 +23,7 @@ source $root/tech/template.tcl
 source $root/tech/draw.tcl
 source $root/tech/sizes.tcl
 source $root/tech/blocks.tcl
+source $root/tech/gds.tcl
 cd $out
 units internal
 drc off
@@ -46,6 +47,7 @@ proc build_cell {cell pins} {
     file delete -force $cell.mag
     load $cell -silent
     set draw::cell_w 0
+    set draw::taps {}
     # pin directions for the LEF, from the cell data
     set ::adx_pin_dir [dict create]
     if {[info exists ::env(ADX_DIRS)] && [dict exists $::env(ADX_DIRS) $cell]} { set ::adx_pin_dir [dict get $::env(ADX_DIRS) $cell] }
@@ -87,6 +89,18 @@ proc build_cell {cell pins} {
     property LEFsite $row::site_name
     property LEFsymmetry "X Y"
     lef write $cell
+    # ... and the cell's own cuts (mcon, via1, via2) as OBS, from the GDS:
+    # Magic's LEF leaves them out (tech/gds.tcl)
+    if {[catch {gds::lef_add_cuts $cell.lef $cell.gds} err]} {
+        adx_say TCLERROR $cell "LEF cuts: $err"
+        return 0
+    }
+    # a cell with its own tap columns, or too wide to sit between two kit
+    # taps, must hold the tap rule by itself (template: tap_reach)
+    set w [expr {($x1 - $x0) * $row::grid}]
+    if {[llength $draw::taps] || $w > $row::tap_pitch - $row::site + 1e-6} {
+        dict set ::adx_selftap $cell [llength $draw::taps]
+    }
     adx_say BUILT $cell ok
     return 1
 }
@@ -138,12 +152,44 @@ proc drc_between_taps {cell} {
     adx_say DRCCOUNT $cell $n
 }
 
+# A cell that must hold the tap rule by itself: the template's reach from
+# its GDS, then native Magic DRC of the cell alone, no kit taps beside it
+# (LU.2 / LU.3 show what a block would see without a kit tap near).
+proc drc_alone {cell} {
+    set n 0
+    if {[dict get $::adx_selftap $cell] == 0} {
+        adx_say DRCA $cell "tap-reach {the cell is wider than fits between two kit taps and carries no tap column (tap_column)}"
+        incr n
+    }
+    foreach f [gds::tap_reach $cell.gds] {
+        adx_say DRCA $cell "tap-reach {$f}"
+        incr n
+    }
+    load $cell -silent
+    select top cell
+    drc style drc(full)
+    drc on
+    drc check
+    drc catchup
+    foreach {why boxes} [drc listall why] {
+        foreach b $boxes {
+            lassign $b bx0 by0 bx1 by1
+            adx_say DRCA $cell "magic-native-alone {$why} [format %.3f [expr {$bx0*$row::grid}]] [format %.3f [expr {$by0*$row::grid}]]"
+            incr n
+        }
+    }
+    drc off
+    adx_say DRCALONE $cell $n
+}
+
 set built {}
+set ::adx_selftap [dict create]
 foreach cell $cells {
     adx_say START $cell "drawing"
     set pins [dict get $pinmap $cell]
     if {[build_cell $cell $pins]} { lappend built $cell }
 }
 foreach cell $built { drc_between_taps $cell }
+foreach cell $built { if {[dict exists $::adx_selftap $cell]} { drc_alone $cell } }
 adx_say DONE - [llength $built]
 quit -noprompt

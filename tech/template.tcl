@@ -44,10 +44,28 @@ namespace eval row {
     # strap, the nfet row one met1 strap.  Where a complex cell needs a net
     # to cross others that already fill li1 and met1, a short met2 jumper
     # does it (draw.tcl: jumper).  The full adders, a dozen gates wide, run
-    # their long nets on met2 tracks at the rails (over them: the rails are
-    # met1) and on two met3 tracks (met2_bus, met3_bus).  The LEF marks all
-    # of it as obstruction; pins stay clear of met1 and of met2/met3 within
-    # a track of their access point, so the router can land on them.
+    # their long nets on met2 tracks near the rails (never over them: see
+    # the keep-out below) and on two met3 tracks (met2_bus, met3_bus).  The
+    # LEF marks all of it as obstruction, and the cells' cuts (mcon, via1,
+    # via2) too; pins stay clear of met1 and of met2/met3 within a track of
+    # their access point, so the router can land on them.
+    #
+    # Rail keep-out for met2 and met3.  A block's power grid drops a via
+    # stack (met1 rail -> met4 stripe) on the rails wherever a stripe
+    # crosses them, without looking at the cells under it.  The stack's pads
+    # in the sky130hd platform (pdn.tcl; pdngen's via2_3_1600_480 /
+    # via3_4_1600_480 and their DRCFILL pads, read from a generated grid):
+    # met2 1.54 x 0.37 (+-0.185 about the rail's centre line), met3
+    # 1.58 x 0.33 (+-0.165).  Every met2 / met3 shape of a cell therefore
+    # stays out of a band round each rail of pad half-height plus the
+    # layer's spacing (m2.2 0.14, m3.2 0.30): met2 within
+    # m2_rail_keep .. height - m2_rail_keep, met3 likewise (draw.tcl's
+    # wire_met2 / wire_met3, and every bus, jumper and via built on them,
+    # refuse anything else).
+    variable pdn_m2_half 0.185         ;# PDN met2 pad, half its height
+    variable pdn_m3_half 0.165         ;# PDN met3 pad, half its height
+    variable m2_rail_keep [expr {$pdn_m2_half + 0.14}]   ;# 0.325 (m2.2)
+    variable m3_rail_keep [expr {$pdn_m3_half + 0.30}]   ;# 0.465 (m3.2)
 
     # --- Wells and implants (same edges as the kit's cells, so they merge) ---
     variable nwell_y0    1.305         ;# nwell bottom, as every hd cell
@@ -125,20 +143,31 @@ namespace eval row {
     variable pfet_gate_x [expr {$hvtp_pad + $lvtn_inset + $lvtn_gate_enc}]     ;# 0.94 from an edge
 
     # --- Taps ----------------------------------------------------------------------
-    # Cells carry no taps.  sky130_fd_sc_hd__tapvpwrvgnd_1 is placed in every
-    # row at most tap_pitch apart (tap left edge to next tap left edge).  The
-    # rule: LU.2 / LU.3, every n/p diffusion within 15 um of a p/n tap; 28 um
+    # Cells that fit between two taps carry none:
+    # sky130_fd_sc_hd__tapvpwrvgnd_1 is placed in every row at most
+    # tap_pitch apart (tap left edge to next tap left edge).  The rule:
+    # LU.2 / LU.3, every n/p diffusion within 15 um of a p/n tap; 28 um
     # (twice ORFS's checkerboard distance of 14) keeps every point <= 14 um
-    # from a tap.  tests/drc proves an array at exactly 28 um clean and one at
-    # 34 um failing LU.2/LU.3.
+    # from a tap.  tests/drc proves an array at exactly 28 um clean and one
+    # at 34 um failing LU.2/LU.3.
     variable tap_cell    sky130_fd_sc_hd__tapvpwrvgnd_1
     variable tap_pitch   28.06         ;# 61 sites: 28 um rounded up to a site
     variable tap_fail_pitch 34.04      ;# 74 sites: must fail LU.2/LU.3
     # A cell wider than a tap pitch cannot sit between two taps and keep
     # LU.2/LU.3: such a cell (the full adders) carries its own tap columns
-    # (draw.tcl: tap_column), no more than tap_pitch / 2 from each other or
-    # from its edges.  A column is 3 sites: the taps' own implants keep
-    # clear of the cell's bands, and the lvtn box stops at its edges.
+    # (draw.tcl: tap_column) and must be tap-self-sufficient: every point
+    # of its diffusion within tap_reach (tap_pitch / 2) of a tap of its own
+    # columns (n diffusion of a p tap, p diffusion of an n tap), so that it
+    # holds LU.2/LU.3 wherever a block puts it, kit taps beside it or not.
+    # One column in the middle does not do for 28 um of devices: it takes
+    # a column in each half.  The build checks it twice: the reach, from
+    # the cell's GDS (tech/gds.tcl), and Magic DRC of the cell alone,
+    # without kit taps (magic_build.tcl), zero errors; both also for any
+    # cell too wide to fit between two kit taps (wider than tap_pitch less
+    # one site), which must then carry columns.
+    # A column is 3 sites: the taps' own implants keep clear of the cell's
+    # bands, and the lvtn box stops at its edges.
+    variable tap_reach   [expr {$tap_pitch / 2.0}]   ;# 14.03
     variable tap_col_w   1.38
 
     # --- Marker -----------------------------------------------------------------------

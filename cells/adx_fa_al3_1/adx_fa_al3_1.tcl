@@ -13,11 +13,13 @@
 #                                TGMUX2's select input, CB in met1 along
 #                                the band on to ...
 #   NAND2  APBC = NAND(CB, X2)
-# Four nets still cross blocks: X2 (met2 along the VGND rail), X1 (met2
-# above the pfet rows), CB back to NOR2 (met3 low) and APBC back to
-# TGMUX2 (met3 high).
+# Four nets still cross blocks: X2 (met2 along the VGND rail, clear of
+# the rails' keep-out), X1 (met2 above the pfet rows), CB back to NOR2
+# (met3 low, its via2 pads clear of X2) and APBC back to TGMUX2 (met3
+# high).  Two tap columns (after NAND1, after TGMUX2) keep every
+# diffusion within the template's tap reach of one of them.
 proc draw_adx_fa_al3_1 {} {
-    cell_frame 69
+    cell_frame 73
     set yc $row::gate_ct_y
     set gap [expr {0.27 + 0.145 + 0.145}]      ;# diff/tap.3 between blocks
     set c al3
@@ -28,13 +30,13 @@ proc draw_adx_fa_al3_1 {} {
     # strap covers the band there), 0.17 clear of both blocks' li1 columns
     set xgb [format %.3f [expr {$row::pin_x0 + ceil(([dict get $nor1 x1] + 0.195 - $row::pin_x0) / $row::pin_xpitch - 1e-6) * $row::pin_xpitch}]]
     set nand1 [block_nand2 [expr {max([dict get $nor1 x1] + $gap, $xgb + 0.485)}] [sz MN1A] [sz MN1B] [sz MP1A] [sz MP1B] B]
-    set nor2  [block_nor2 [expr {[dict get $nand1 x1] + $gap}] [sz MN3X] [sz MN3C] [sz MP3X] [sz MP3C]]
-    # a tap column after NOR2: the cell is wider than the tap pitch
-    set xt [expr {ceil(([dict get $nor2 x1] + 0.125) / $row::site - 1e-6) * $row::site}]
-    set xt1 [tap_column [format %.2f $xt]]
-    set tg2   [block_tgmux [expr {$xt1 + 0.125 + 0.29}] \
+    # the cell is wider than the tap pitch: a tap column in each half
+    # (template: tap_reach), after NAND1 and after the sum mux; the li1
+    # along the band (X1) passes between a column's two taps
+    set nor2  [block_nor2 [tap_column_after [dict get $nand1 x1]] [sz MN3X] [sz MN3C] [sz MP3X] [sz MP3C]]
+    set tg2   [block_tgmux [expr {[dict get $nor2 x1] + $gap}] \
                    [tgmux_widths adx_fa_al3_1 {MN0 MNS1 MP0 MPS1 MN1 MNS0 MP1 MPS0 MNS MNCO MPS MPCO}]]
-    set tg1   [block_tgmux [expr {[dict get $tg2 x1] + $gap}] \
+    set tg1   [block_tgmux [tap_column_after [dict get $tg2 x1]] \
                    [tgmux_widths adx_fa_al3_1 {MN0 MNT0 MP0 MPT0 MN1 MNT1 MP1 MPT1 MNS MNCI MPS MPCI}] 1.87]
     set nand2 [block_nand2 [expr {[dict get $tg1 x1] + $gap}] [sz MN4C] [sz MN4X] [sz MP4C] [sz MP4X] A]
 
@@ -71,7 +73,8 @@ proc draw_adx_fa_al3_1 {} {
     # X2: NOR1's output (its met1 along the nfet row) to TGMUX1's D1 and
     # NAND2's inner input, along the VGND rail in met2
     set x2n [fet_sd [dict get $nor1 nb] 1]
-    met2_bus 0.20 [list $x2n $yn [lindex $t1 2] 1.70 [lindex [dict get $nand2 in_B] 0] $yc]
+    set yx2 [met2_bus_low]     ;# as low as the rails' keep-out allows
+    met2_bus $yx2 [list $x2n $yn [lindex $t1 2] 1.70 [lindex [dict get $nand2 in_B] 0] $yc]
     # X1: from its li1 between NAND1 and NOR2 to TGMUX1's pfet D0 column,
     # above the pfet rows in met2
     set x1g [expr {([dict get $nand1 x1] + [dict get $nor2 x0]) / 2}]
@@ -79,7 +82,7 @@ proc draw_adx_fa_al3_1 {} {
     # CB back to NOR2's second input: met3, low
     set xcb2 [lindex [dict get $nor2 in_B] 0]
     set xcbt [expr {[dict get $tg1 out_Sb] - 0.64}]
-    met3_bus 0.62 [list $xcb2 $yc $xcbt [list m1 $yc]]
+    met3_bus [met3_bus_over $yx2] [list $xcb2 $yc $xcbt [list m1 $yc]]
     # APBC: NAND2's output (its met1 along the pfet row) to TGMUX2's D1
     set xap [lindex [dict get $nand2 out] 1]
     met3_bus 1.85 [list [lindex $t2 2] 1.70 $xap [list m1 1.70]]

@@ -70,7 +70,7 @@ lab.  Per cell, one line per check, PASS or FAIL with the reason:
 | check | what |
 |---|---|
 | BUILD | the proc runs without a Tcl error and draws a cell on the row (origin, height, whole sites) |
-| DRC | Magic full style on the cell between two kit taps; Magic full, the kit's `sky130A_mr.drc` (FEOL, BEOL, off-grid) and a run-time copy of `sky130A.lydrc` with FEOL on, on a GDS assembled from separate cell GDS files as OpenROAD merges them: each cell between taps, and an abutment array (three rows, the middle one flipped; every cell beside every other and beside kit cells on both sides, mirrored copies, taps).  Zero errors. |
+| DRC | Magic full style on the cell between two kit taps (a cell with its own tap columns, or too wide for kit taps, also alone: every diffusion within the template's tap reach of its own taps, and no LU.2 / LU.3); Magic full, the kit's `sky130A_mr.drc` (FEOL, BEOL, off-grid) and a run-time copy of `sky130A.lydrc` with FEOL on, on a GDS assembled from separate cell GDS files as OpenROAD merges them: each cell between taps, and an abutment array (three rows, the middle one flipped; every cell beside every other and beside kit cells on both sides, mirrored copies, taps).  Zero errors. |
 | LVS | netgen: the netlist extracted from the cell's GDS against the hand-written schematic; devices, nets, pins (none permutable) and W/L |
 | FUNC | the parasitic netlist extracted from the GDS, in ngspice at tt (1.8 V, 25 C) and ss (1.6 V, 100 C), inputs walking every ordered transition: at the end of each vector every output within 10 % of its rail |
 | SIZE | every device lvt, L = 0.35, W >= 0.42; parallel fingers summed, the widths equal the sizing table |

@@ -53,25 +53,43 @@ levels) but its drive is the TG's.
 
 Start: stacks as in labs 2-3 (NAND1, NAND2 nfets 0.84; NOR1, NOR2 pfets
 1.68), inverters 0.42 / 0.84, the TGs at the minimum (the lab 4 rule).
-The method takes one step (MN2B 0.42 -> 0.52): 835 -> 797 ps worst, at
+The method takes one step (MN2B 0.42 -> 0.52): 853 -> 811 ps worst, at
 001->011 on SUM (`cells/adx_fa_al3_1/sizing.txt`).
 
 ## What the row makes you do
 
 Six blocks (`tech/blocks.tcl`), left to right: NOR1, NAND1 (B as its outer
-input), NOR2, a tap column, the sum mux with the carry inverter as its
-select inverter (`block_tgmux`), the carry mux with CIN's inverter, NAND2.
-A and B reach NAND1 along the gate band in met1 and li1; X1 reaches NOR2
-along the band in li1; NOR2's output runs along the nfet row into the sum
+input), a tap column, NOR2, the sum mux with the carry inverter as its
+select inverter (`block_tgmux`), a second tap column, the carry mux with
+CIN's inverter, NAND2.  A and B reach NAND1 along the gate band in met1
+and li1; X1 reaches NOR2 along the band in li1 (between the first
+column's two taps); NOR2's output runs along the nfet row into the sum
 mux; the carry mux's output COB runs back along the nfet row into the sum
 mux's select; CB runs on along the band to NAND2.  Four nets still cross
 blocks: X2 on met2 along the VGND rail, X1 on met2 above the pfet rows,
 CB back to NOR2 and APBC back to the sum mux on two met3 tracks.
 
-The cell is 69 sites (31.7 um): wider than the tap pitch (28 um), so a
-cell between two kit taps would leave its middle more than 15 um from a
-tap (LU.2 / LU.3).  A tap column (3 sites, `tap_column`) sits after NOR2;
-the implant bands and the lvtn box stop at its edges.
+The cell is 73 sites (33.6 um): wider than the tap pitch (28 um), so it
+cannot rely on kit taps.  The rule (`tech/template.tcl`, `tap_reach`): a
+cell with its own tap columns must be tap-self-sufficient, every
+diffusion within tap_pitch / 2 (14.03 um) of a tap of its own columns,
+so that it keeps LU.2 / LU.3 wherever a block places it, with or without
+a kit tap beside it.  One column (3 sites, `tap_column`) in the middle is
+not enough for 30 um of devices, so there are two, one in each half
+(`tap_column_after`: after NAND1 and after the sum mux); the implant bands
+and the lvtn box stop at their edges.  The grader checks such a cell
+(and any cell too wide to sit between two kit taps) also alone, with no
+kit tap beside it: the tap reach measured on its GDS, and Magic's full
+DRC, where LU.2 / LU.3 must not appear (a cell between kit taps hides a
+missing column: the kit taps cover its ends).
+
+Its met2 and met3 keep out of a band round each rail (`m2_rail_keep`,
+`m3_rail_keep` in the template): a block's power grid drops via stacks
+on the rails wherever a met4 stripe crosses them, without looking at the
+cells under them, and their met2 / met3 pads reach 0.185 / 0.165 um from
+the rail's centre line.  The drawing procs refuse met2 or met3 in that
+band, so X2's bus runs on the lowest met2 track allowed (`met2_bus_low`)
+and CB's met3 just above it (`met3_bus_over`).
 
 Every input and output pin must be reachable by the router: a pin-track
 point in its li1 where a met1 pad fits 0.14 clear of the cell's own met1
@@ -89,4 +107,6 @@ two sites.
 in its inputs), `x1_node_cut` (the node between NAND1 and NOR2 cut: LVS,
 FUNC; the cut also leaves li1 0.12 apart), `tg_output_contact_removed`
 (the licon of the sum mux's output pfet column: LVS, FUNC),
-`nfet_030` (DRC, SIZE).
+`nfet_030` (DRC, SIZE), `one_tap_column` (the second tap column left
+out: clean between kit taps, but alone the sum mux, carry mux and NAND2
+are beyond the tap reach and Magic reports LU.2 / LU.3: DRC).
