@@ -4,8 +4,10 @@
 
 For each PIN's rectangles on li1 / met1 (signal and power pins; Magic
 writes the whole net): every rectangle is covered by the GDS's drawn
-shapes of that layer, none sits on a shape labelled with another pin, and
-at least one sits on the shape that carries the pin's own label.  Exit 0 when all hold, 1 with
+shapes of that layer, none sits on a shape labelled with another pin, every
+one lies on the pin's own net (the shapes joined through mcon / via1 to the
+shape that carries the pin's label), and at least one sits on the labelled
+shape.  Exit 0 when all hold, 1 with
 one line per fault, 2 on bad input.  (KLayout's Python module; thin.)
 """
 import re
@@ -14,6 +16,34 @@ import sys
 import klayout.db as db
 
 LAYERS = {"li1": ((67, 20), (67, 5)), "met1": ((68, 20), (68, 5))}  # drawing, label
+# the conductor stack a pin's net may run through: (layer, cut to the next)
+STACK = [((67, 20), (67, 44)), ((68, 20), (68, 44)), ((69, 20), None)]
+
+
+def net_of(ly, top, pin):
+    """The pin's net per conductor layer: its labelled li1/met1 shapes
+    grown through mcon and via1 until nothing more joins."""
+    def reg(ld):
+        return db.Region(top.begin_shapes_rec(ly.layer(*ld))).merged()
+    cond = [reg(c) for c, _ in STACK]
+    cuts = [reg(v) for _, v in STACK if v]
+    net = [db.Region() for _ in STACK]
+    for i, (c, _) in enumerate(STACK):
+        lab = {(67, 20): (67, 5), (68, 20): (68, 5), (69, 20): (69, 5)}[c]
+        texts = db.Texts(top.begin_shapes_rec(ly.layer(*lab)))
+        mine = db.Texts()
+        for t in texts.each():
+            if t.string == pin:
+                mine.insert(t)
+        net[i] = cond[i].interacting(mine)
+    while True:
+        size = sum(r.count() for r in net)
+        for i, cut in enumerate(cuts):
+            net[i + 1] += cond[i + 1].interacting(cut.interacting(net[i]))
+            net[i] += cond[i].interacting(cut.interacting(net[i + 1]))
+            net[i].merge(); net[i + 1].merge()
+        if sum(r.count() for r in net) == size:
+            return {"li1": net[0], "met1": net[1]}
 
 
 def lef_pins(path):
@@ -58,6 +88,7 @@ def main():
         faults.append("no PIN in %s" % lef)
     for pin, rects in pins.items():
         own = False
+        mynet = net_of(ly, top, pin)
         for layer, (x0, y0, x1, y1) in rects:
             if layer not in LAYERS:
                 continue
@@ -68,6 +99,8 @@ def main():
             if not (box - drawn).is_empty():
                 faults.append("%s: %s is not on the cell's %s" % (pin, where, layer))
                 continue
+            if not (box - mynet[layer]).is_empty():
+                faults.append("%s: %s is not on %s's own net" % (pin, where, pin))
             texts = db.Texts(top.begin_shapes_rec(ly.layer(tl, td)))
             names = {t.string for t in texts.interacting(drawn.interacting(box)).each()}
             others = names - {pin}
