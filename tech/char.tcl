@@ -37,6 +37,10 @@ namespace eval char {
     # 5 ps gave 252.6 ps against 253.0 ps, at 3.8 x the run time.  The
     # ramps' corners are breakpoints, so edges are stepped finely anyway.
     variable tmax 20e-12
+    # ... and at most 1/250 of the point's window: the slow corners of the
+    # big tables (ss, 341 fF on SUM: 16 ns edges) need windows of tens of
+    # ns, and stepping them at 20 ps took three quarters of the run.
+    variable steps_per_window 250
     # each edge's window: guessed per point (char::guess_window), at least
     # w_min, doubled until the output has settled, at most the cap
     variable w_min 0.5e-9
@@ -44,6 +48,12 @@ namespace eval char {
     # an output has settled before the next edge: within the template's
     # functional margin of its rail
     variable settle $row::func_margin
+}
+
+# The maximum time step of a point with window W (s).
+proc char::step_of {W} {
+    variable tmax; variable steps_per_window
+    expr {max($tmax, $W / $steps_per_window)}
 }
 
 # The rising edge's 50 % point for a ramp of R seconds.
@@ -150,7 +160,8 @@ proc char::deck {cell netfile corner} {
 # Commands that run ARC at one table point: input ramp R (s, rail to
 # rail), load CL (F), window W (s) for each edge to settle in.
 proc char::point_cmds {cell arc r cl W} {
-    variable tmax; variable settle; variable lo; variable hi
+    variable settle; variable lo; variable hi
+    set tmax [step_of $W]
     lassign [spice::corner [dict get $arc corner]] - vdd
     set t1 [t1_of $r]
     set c [list "alterparam rr=[format %.6g $r]" "alterparam t1=[format %.6g $t1]" "alterparam cl=[format %.6g $cl]" "alterparam w=[format %.6g $W]"]
@@ -242,21 +253,24 @@ proc char::run {cell netfile corner dir {progress ""} {n 0}} {
     close $fh
     set t0 [clock milliseconds]
     set ss [spice::open_many $n $dir char.sp]
-    # per session: its arcs, and where it is (arc, slew, load, window)
-    set todo {}
-    for {set i 0} {$i < $n} {incr i} { dict set todo $i {} }
-    set k 0
-    foreach a $arcs { dict lappend todo [expr {$k % $n}] $a; incr k }
+    # a pool: the arcs wait in one queue; each session takes the next arc
+    # when it has finished one, and its next point as soon as it answers
+    # (not when the slowest session of a round does).  Per session: its
+    # arc and where it is in it (slew, load, window).
+    set queue $arcs
     set state {}
-    for {set i 0} {$i < $n} {incr i} { dict set state $i [dict create ai 0 si 0 li 0 W "" need "" need0 "" vals {}] }
+    foreach s $ss { dict set state $s "" }
     set res {}; set err ""; set runs 0
     while 1 {
-        set live {}
-        foreach i [dict keys $state] {
-            set st [dict get $state $i]
-            set mine [dict get $todo $i]
-            if {[dict get $st ai] >= [llength $mine]} continue
-            set a [lindex $mine [dict get $st ai]]
+        set busy 0
+        dict for {s st} $state {
+            if {[dict exists $st busy]} { incr busy; continue }
+            if {$st eq ""} {
+                if {![llength $queue]} continue
+                set st [dict create a [lindex $queue 0] si 0 li 0 W "" need "" need0 "" vals {}]
+                set queue [lrange $queue 1 end]
+            }
+            set a [dict get $st a]
             set r [expr {[lindex $slews [dict get $st si]] * 1e-9 / ($char::hi - $char::lo)}]
             set cl [expr {[lindex $loads [dict get $st li]] * 1e-12}]
             if {[dict get $st W] eq ""} {
@@ -271,26 +285,29 @@ proc char::run {cell netfile corner dir {progress ""} {n 0}} {
                     set W [guess_window $r [dict get $st need] $r $cl [expr {[lindex $loads [expr {$li - 1}]] * 1e-12}]]
                 }
                 dict set st W [expr {min($W, $cap)}]
-                dict set state $i $st
             }
-            spice::send [lindex $ss $i] [point_cmds $cell $a $r $cl [dict get $st W]]
-            lappend live $i
+            spice::send $s [point_cmds $cell $a $r $cl [dict get $st W]]
+            spice::listen $s
+            dict set st busy 1
+            dict set state $s $st
+            incr busy
         }
-        if {![llength $live]} break
-        set outs [spice::recv_all [lmap i $live {lindex $ss $i}]]
-        foreach i $live out $outs {
+        if {!$busy} break
+        foreach {s out} [spice::wait_any] {
             incr runs
-            set st [dict get $state $i]
-            set a [lindex [dict get $todo $i] [dict get $st ai]]
-            if {[llength [skipped $out]]} { set err "ngspice skipped a command: [join [skipped $out] { }]"; break }
+            set st [dict remove [dict get $state $s] busy]
+            dict set state $s $st
+            if {$err ne ""} continue
+            set a [dict get $st a]
+            if {[llength [skipped $out]]} { set err "ngspice skipped a command: [join [skipped $out] { }]"; continue }
             set r [expr {[lindex $slews [dict get $st si]] * 1e-9 / ($char::hi - $char::lo)}]
             set cl [expr {[lindex $loads [dict get $st li]] * 1e-12}]
             lassign [point_values $a [spice::meas $out] $r $cl [dict get $st W] $vdd] ok v
             set where "[dict get $a in]->[dict get $a out] ([dict get $a cond]) at slew [lindex $slews [dict get $st si]] ns, load [lindex $loads [dict get $st li]] pF"
             if {!$ok} {
-                if {[dict get $st W] >= $cap} { set err "$where: $v within the [expr {$cap * 1e9}] ns cap"; break }
+                if {[dict get $st W] >= $cap} { set err "$where: $v within the [expr {$cap * 1e9}] ns cap"; continue }
                 dict set st W [expr {min($cap, 2 * [dict get $st W])}]
-                dict set state $i $st
+                dict set state $s $st
                 continue
             }
             dict lappend st vals $v
@@ -302,11 +319,12 @@ proc char::run {cell netfile corner dir {progress ""} {n 0}} {
             if {[dict get $st si] >= [llength $slews]} {
                 lappend res [dict merge $a [tables $a [dict get $st vals] [llength $slews] [llength $loads]]]
                 if {$progress ne ""} { {*}$progress "[dict get $a in]->[dict get $a out] [dict get $a cond]" }
-                set st [dict create ai [expr {[dict get $st ai] + 1}] si 0 li 0 W "" need "" need0 "" vals {}]
+                set st ""
             }
-            dict set state $i $st
+            dict set state $s $st
         }
-        if {$err ne ""} break
+        # on an error: stop handing out work, let the busy sessions answer
+        if {$err ne ""} { set queue {}; dict for {s st} $state { if {![dict exists $st busy]} { dict set state $s "" } } }
     }
     set leak {}
     if {$err eq ""} { set leak [leakage [lindex $ss 0] $cell $vdd] }

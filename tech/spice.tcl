@@ -11,6 +11,7 @@
 #   spice::meas LINES                dict name -> value of `meas` results
 #   spice::send S CMDS / spice::recv S     the halves of cmds
 #   spice::recv_all SESSIONS         collect from several sessions at once
+#   spice::listen S / spice::wait_any    a pool: whichever answers first
 #   spice::close S
 #   spice::batch DIR DECK            run `ngspice -b` once, return its output
 
@@ -100,23 +101,44 @@ proc spice::recv {s {command ""} {strict 1}} {
 # Returns the output lines of each session, in order; a session that ends
 # early gets an "Error:" line.
 proc spice::recv_all {ss} {
-    variable pend; variable buf
-    array unset pend; array unset buf
-    foreach s $ss {
-        set buf($s) {}; set pend($s) 1
-        fconfigure $s -blocking 0
-        fileevent $s readable [list spice::_drain $s]
+    foreach s $ss { listen $s }
+    set res [dict create]
+    while {[dict size $res] < [llength $ss]} {
+        foreach {s lines} [wait_any] { dict set res $s $lines }
     }
-    while {[array size pend]} { vwait spice::tick }
-    foreach s $ss { fconfigure $s -blocking 1 }
-    lmap s $ss { set buf($s) }
+    lmap s $ss { dict get $res $s }
+}
+
+# listen S: collect S's answer in the background (after send);
+# wait_any: until at least one listened session has answered, then
+# {session lines ...} of those that have (each reported once).  A pool
+# of sessions keeps every core busy: each gets its next job as soon as
+# it answers, not when the slowest of a round does.
+proc spice::listen {s} {
+    variable buf
+    set buf($s) {}
+    fconfigure $s -blocking 0
+    fileevent $s readable [list spice::_drain $s]
+}
+proc spice::wait_any {} {
+    variable got; variable buf
+    if {![info exists got]} { set got {} }
+    while {![llength $got]} { vwait spice::tick }
+    set res {}
+    foreach s $got {
+        fconfigure $s -blocking 1
+        lappend res $s $buf($s)
+        unset buf($s)
+    }
+    set got {}
+    return $res
 }
 proc spice::_drain {s} {
-    variable pend; variable buf
+    variable buf; variable got
     while {[gets $s line] >= 0} {
         if {$line eq "@@ADX-END@@"} {
             fileevent $s readable {}
-            unset pend($s); set spice::tick 1
+            lappend got $s; set spice::tick 1
             return
         }
         lappend buf($s) $line
@@ -124,7 +146,7 @@ proc spice::_drain {s} {
     if {[eof $s]} {
         fileevent $s readable {}
         lappend buf($s) "Error: ngspice ended"
-        unset pend($s); set spice::tick 1
+        lappend got $s; set spice::tick 1
     }
 }
 
