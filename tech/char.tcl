@@ -171,7 +171,7 @@ proc char::point_cmds {cell arc r cl W} {
         lappend c "alterparam sel_[pn $p]=$sel" "alterparam lvl_[pn $p]=$lvl"
     }
     foreach o [cells::outputs $cell] { lappend c "alterparam on_[pn $o]=[expr {$o eq [dict get $arc out]}]" }
-    lappend c reset [format "tran %g %g 0 %g" $tmax [expr {$t1 + 2 * $W}] $tmax]
+    lappend c "destroy all" reset [format "tran %g %g 0 %g" $tmax [expr {$t1 + 2 * $W}] $tmax]
     set p [dict get $arc in]; set o [dict get $arc out]
     set pos [expr {[dict get $arc sense] eq "positive_unate"}]
     set h [expr {$vdd / 2}]
