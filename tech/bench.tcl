@@ -37,6 +37,17 @@ namespace eval bench {
 # Kit counterpart of a cell (its .cell data names it).
 proc bench::kit_of {cell} { return "${row::kit}__[dict get [cells::data $cell] kit]" }
 
+# The port order of subcircuit DUT in NETFILE: the kit's cell may have
+# pins ours lacks (fa_1's VPB / VNB beside our tap-column adder).
+proc bench::subckt_pins {netfile dut} {
+    set fh [open $netfile]; set t [read $fh]; close $fh
+    set t [regsub -all {\n\+} $t " "]
+    if {![regexp -nocase -line "^\\.subckt\\s+[string map {. \\.} $dut]\\s+(.*)$" $t - ports]} {
+        error "no .subckt $dut in $netfile"
+    }
+    lmap p $ports { if {[string match *=* $p]} continue; set p }
+}
+
 # --- deck ---------------------------------------------------------------------------
 # Nodes: inputs at the DUT pins are the pin names; ideal 0/1 PWL sources
 # srcw_<in> (walk) and srcp_<in> (power), one of them scaled by vdd into
@@ -138,7 +149,7 @@ proc bench::run {dut netfile celldata corner load dir {progress ""}} {
     if {[dict exists $celldata swing]} { lassign [dict get $celldata swing] lo_f hi_f }
     file mkdir $dir
     set fh [open [file join $dir bench.sp] w]
-    puts $fh [deck $dut $netfile [dict get $celldata pins] $ins $outs $corner $load "[walk_stim $seq $ins]\n[power_stim $ins]"]
+    puts $fh [deck $dut $netfile [subckt_pins $netfile $dut] $ins $outs $corner $load "[walk_stim $seq $ins]\n[power_stim $ins]"]
     close $fh
     set s [spice::open $dir bench.sp]
     set steps {}
