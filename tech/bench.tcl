@@ -19,7 +19,7 @@ namespace eval bench {
     variable vmin     0.50
     variable vstep    0.05
     variable tv_min   2e-9       ;# each vector held at least 2 ns ...
-    variable tv_k     10         ;# ... or 10 x the worst delay of the step above
+    variable tv_k     10         ;# ... or 10 x the step's own worst delay
     variable tv_cap   100e-9     ;# and at most 100 ns: the functional window
     variable pw_min   5e-9       ;# fH pulse width: the paper's 5 ns (200 MHz) ...
     variable pw_k     10         ;# ... or 10 x the worst delay at that supply
@@ -159,13 +159,22 @@ proc bench::run {dut netfile celldata corner load dir {progress ""}} {
     for {set n 0} {$n <= $nsteps} {incr n} {
         set vdd [format %.2f [expr {$vmax - $n * $vstep}]]
         # --- the walk: delays, levels, leakage ---
-        spice::cmds $s [list "alterparam vdd=$vdd" "alterparam tv=$tv" "alterparam mode=0" reset]
-        set tend [expr {[llength $seq] * $tv}]
-        spice::cmd $s [format "tran %g %g 0 %g" [expr {$tv / $npts}] $tend [expr {$tv / $npts}]]
-        set m [walk_measure $s $seq $trs $truth $ins $outs $vdd $tv]
-        set worst 0; set wtr ""
-        dict for {key d} [dict get $m delays] {
-            if {$d ne "NR" && $d > $worst} { set worst $d; set wtr $key }
+        # each vector is held tv_k x this step's worst delay (predicted
+        # from the step above; run again, once, when that was too short:
+        # a slow output would otherwise be judged before it could settle)
+        set again 1
+        while 1 {
+            spice::cmds $s [list "alterparam vdd=$vdd" "alterparam tv=$tv" "alterparam mode=0" reset]
+            set tend [expr {[llength $seq] * $tv}]
+            spice::cmd $s [format "tran %g %g 0 %g" [expr {$tv / $npts}] $tend [expr {$tv / $npts}]]
+            set m [walk_measure $s $seq $trs $truth $ins $outs $vdd $tv]
+            set worst 0; set wtr ""
+            dict for {key d} [dict get $m delays] {
+                if {$d ne "NR" && $d > $worst} { set worst $d; set wtr $key }
+            }
+            set need [expr {min($tv_cap, max($tv_min, $tv_k * $worst))}]
+            if {!$again || $tv >= $need * (1 - 1e-6)} break
+            set tv $need; set again 0
         }
         # levels: every vector's outputs within `level` of their rail
         set bad {}
@@ -192,8 +201,10 @@ proc bench::run {dut netfile celldata corner load dir {progress ""}} {
                       leak [dict get $m leak] swing $swing levels [dict get $m levels]]
         lappend steps $step
         if {$progress ne ""} { {*}$progress $step }
-        # the next, lower supply: hold each vector 10 x this worst delay
-        set tv [expr {min($tv_cap, max($tv_min, $tv_k * $worst))}]
+        # the next, lower supply: its delay predicted from this step's
+        # growth over the step above
+        set grow [expr {[llength $steps] > 1 && [dict get [lindex $steps end-1] worst] > 0 ? max(1.0, $worst / [dict get [lindex $steps end-1] worst]) : 1.0}]
+        set tv [expr {min($tv_cap, max($tv_min, $tv_k * $worst * $grow))}]
         if {!$functional} break
     }
     spice::close $s

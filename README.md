@@ -68,6 +68,7 @@ Datasheets beside the kit's counterparts: `cells/CELL/datasheet.md`
 | adx_xor2_1 | 5 | 37 | 46.29 | 10 | NOR: MNRA 0.42, MNRB 0.84, MPRA 1.68, MPRB 2.10; AOI21: MNA 0.84, MNB 0.84, MNR 0.52, MPA/B/R 1.68 |
 | adx_xnor2_1 | 5 | 43 | 53.80 | 12 | XOR core (MNRB 0.52, MNR 0.42, others as XOR2) + MNY 0.42, MPY 0.84 |
 | adx_ha_1 | 5 | 57 | 71.32 | 16 | NAND 4 x 0.84, inverter 0.42/0.84, XOR core as XNOR2's |
+| adx_fa_al3_1 | 6 | 73 | 91.34 | 28 | start sizes (`labs/lab6/README.md`) with MN2B 0.52; two tap columns of its own |
 
 Why they are large next to the kit (inv_1 is 3 sites): L = 0.35 against
 the kit's 0.15, the method's PMOS at 2x and stacks at n x / p x, and the
@@ -97,8 +98,26 @@ input slews x 7 loads, from the kit's Liberty of the same corner), delay
 switching input; one arc per input, output and state of the other inputs
 under which the output follows (`when` where the input has more than one
 such state), each arc's 49 points one transient apiece (both edges), with
-a window per point that grows until the output has settled; internal
+a window per point that grows until the output has settled (maximum
+time step 20 ps, or 1/250 of the window where that is longer); internal
 energy = supply energy over the edge less the energy put on the load.
+The sessions of a cell and corner work as a pool (each takes the next
+point as soon as it answers); `bin/char` gives each cell-corner at most
+half the cores, largest cells first.  All eleven cells at both corners:
+603 s wall on 8 cores (65 min of CPU), of which adx_fa_al3_1 is 249 s
+(tt) and 411 s (ss) on 4 sessions each.
+
+## The routed block
+
+`block/` holds a small block (4-bit ripple adder of `adx_fa_al3_1` with
+input and output registers and every other adx_ cell as glue) placed and
+routed by OpenROAD-flow-scripts' sky130hd platform with our LEF, Liberty
+and GDS added.  `make -C block` runs the flow into `build/block/` (about
+1 minute on 8 cores) and `block/check`: the merged GDS's adx_ cells equal
+build/cells; Magic drc(full) and both KLayout decks on the merged GDS;
+netgen LVS against the flow's netlist; OpenSTA at tt and ss (7 ns clock,
+set by ss).  `tests/run` runs it as the `block-*` tests.  Last run:
+`block/report.md`.
 
 ## Packages
 
