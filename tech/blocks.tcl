@@ -358,3 +358,205 @@ proc tgmux_widths {cell devs} {
     dict for {k d} $devs { dict set W $k [size $cell $d] }
     return $W
 }
+
+# --- pass-transistor blocks (the Ours1 adder, lab 9) -------------------------
+# Each draws single-finger-pitch strips whose gates carry one input per
+# slot, n and p fingers of the same input stacked in one poly column, and
+# the input's slots joined by a gate_bar in the band.  A net that both
+# rows share at one S/D column crosses the band there in li1 ("through"
+# column).  The cell joins the blocks; every block returns its columns.
+
+# Height of the li1 joins above the pfet row (as block_tgmux's D0) and of
+# a met1/met2 landing on them: its via1 pad keeps m1.2 from a pfet-row
+# strap (1.70) and from the VPWR rail.
+proc pt_top_y {} { return 2.2 }
+proc pt_land_y {} { return 2.14 }
+
+# A poly stub from the top of an n finger (gate K of DEV) up into the
+# gate band's bar, for an n gate with no p finger above it.
+proc pt_n_gate_up {dev k} {
+    set gx [fet_gate $dev $k]
+    wire_poly $gx [dict get $dev y1] [expr {$gx + $row::L}] [expr {$row::gate_ct_y - 0.05}]
+}
+
+# li1 joining columns XS above the pfet row at pt_top_y, each from its
+# pfet contact up.
+proc pt_top_join {dev xs} {
+    set yt [pt_top_y]
+    foreach x $xs { li1_column $x [expr {[dict get $dev y1] - 0.1}] [expr {$yt + 0.085}] }
+    wire_li1 [expr {[tcl::mathfunc::min {*}$xs] - 0.085}] [expr {$yt - 0.085}] \
+             [expr {[tcl::mathfunc::max {*}$xs] + 0.085}] [expr {$yt + 0.085}]
+}
+
+# The modified-inverter XOR of Ours1: X = A xor B.  W: MNX1 MNX2 (the
+# footed pull-down, two fingers each), MPX1 (the inverter's pfet, powered
+# from B: two fingers), MPX2 (the pass pfet, one finger).  Slots A A B B:
+#   nfet  nx [A] X [A] nx [B] G [B] nx        columns c0..c4
+#   pfet  B  [A] X [A] B   .   X [B] A         (slot 2 has no pfet)
+# X crosses the band at c1 and joins the pass pfet's X (c3) in met1
+# along the pfet row; nx joins in met1 along the nfet row; B's columns
+# (c0, c2) join above the pfet row and B's contact (slot 2) reaches c2 in
+# li1; A's contact sits on slot 0, the A column (c4) rises into the band.
+proc block_ptxor {gx W} {
+    set L $row::L; set yc $row::gate_ct_y
+    set yn 0.58; set yp 1.70
+    set fn [expr {[dict get $W MNX1] / 2.0}]
+    if {abs([dict get $W MNX2] / 2.0 - $fn) > 1e-6 || [row::fingers n $fn] != 1} {
+        error "block_ptxor: MNX1 and MNX2 must fold into two equal fingers each ([dict get $W MNX1], [dict get $W MNX2])"
+    }
+    if {[row::fingers p [dict get $W MPX1]] != 2 || [row::fingers p [dict get $W MPX2]] != 1} {
+        error "block_ptxor: MPX1 must fold into two fingers and MPX2 into one ([dict get $W MPX1], [dict get $W MPX2])"
+    }
+    set mn [place_strip n $gx $row::ndiff_y0 [lrepeat 4 $fn]]
+    set fp [expr {[dict get $W MPX1] / 2.0}]
+    set pa [place_strip p $gx $row::pdiff_y0 [list $fp $fp]]
+    set pb [place_pfet [fet_gate $mn 3] $row::pdiff_y0 [dict get $W MPX2] 1]
+    set c [dict get $mn sd]
+    foreach k {0 1 3} { gate_poly_to $mn $k $row::pdiff_y0 }
+    pt_n_gate_up $mn 2
+    gate_bar [fet_gate $mn 0] [expr {[fet_gate $mn 1] + $L}]
+    gate_bar [fet_gate $mn 2] [expr {[fet_gate $mn 3] + $L}]
+    # X: through the band at c1; the pass pfet's X (c3) in met1
+    li1_column [lindex $c 1] [dict get $mn y] [dict get $pa y1]
+    foreach k {1 3} { mcon_at [lindex $c $k] $yp }
+    wire_met1 [lindex $c 1] [expr {$yp - 0.115}] [lindex $c 3] [expr {$yp + 0.115}]
+    # nx in met1 along the nfet row; G to the rail
+    foreach k {0 2 4} { mcon_at [lindex $c $k] $yn }
+    wire_met1 [lindex $c 0] [expr {$yn - 0.115}] [lindex $c 4] [expr {$yn + 0.115}]
+    sd_to_rail $mn 3 VGND
+    # B: the inverter pfet's sources (c0, c2) above the row; the contact on
+    # slot 2 reaches c2 in li1
+    pt_top_join $pa [list [lindex $c 0] [lindex $c 2]]
+    set xb [contact_on_gate [fet_gate $mn 2] left]
+    poly_contact $xb $yc v
+    wire_li1 [expr {[lindex $c 2] - 0.085}] [expr {$yc - 0.085}] [expr {$xb + 0.085}] [expr {$row::pdiff_y0 + 0.1}]
+    # A: contact on slot 0 (clear of the X column); the pass pfet's A
+    # column down into the band
+    set xa [contact_on_gate [fet_gate $mn 0] left]
+    poly_contact $xa $yc v
+    li1_column [lindex $c 4] [expr {$yc - 0.085}] [dict get $pb y1]
+    dict create c $c in_A [list $xa $yc] in_B [list $xb $yc] a_col [lindex $c 4] \
+        x_strap [list [lindex $c 1] [lindex $c 3] $yp] b_top [list [lindex $c 0] [lindex $c 2] [pt_top_y]] \
+        x0 [expr {[lindex $c 0] - 0.145}] x1 [expr {[lindex $c 4] + 0.145}] mn $mn pa $pa pb $pb
+}
+
+# The XNOR of Ours1, the dual: XN = A xnor B.  W: MPN2 (B) and MPN1 (A),
+# the series pull-up, an even number of equal fingers each; MNN2 (the
+# pass nfet, gate B, from A) and MNN1 (the inverter's nfet, gate A,
+# grounded on B), one finger each.  One pfet strip, B fingers first:
+#   pfet  pn [B] V [B] pn ... pn [A] XN [A] pn ...    columns c0..cN
+#   nfet  under the last B and the first A slot:  A [B] XN [A] B
+# pn joins in met1 along the pfet row, V goes to the rail, the XN pfet
+# columns join above the row; the nfets' XN (the pn column's x) reaches
+# the first XN pfet column in li1 along the band.  The nfets' A column
+# rises into the band (the cell's A strap lands there); their B column
+# is the cell's to reach (a landing on the nfet row).  Contacts: B on the
+# B bar at column 1, A on the A bar one column into the A fingers.
+proc block_ptxnor {gx W} {
+    set L $row::L; set yc $row::gate_ct_y
+    set yp 1.70
+    set nb [row::fingers p [dict get $W MPN2]]; set na [row::fingers p [dict get $W MPN1]]
+    if {$nb % 2 || $na % 2} { error "block_ptxnor: MPN2 and MPN1 must fold into even finger counts ($nb, $na)" }
+    set fb [expr {[dict get $W MPN2] / $nb}]; set fa [expr {[dict get $W MPN1] / $na}]
+    if {abs($fa - $fb) > 1e-6} { error "block_ptxnor: MPN1 and MPN2 fingers differ ($fa, $fb): they share a column (poly.4)" }
+    if {abs([dict get $W MNN1] - [dict get $W MNN2]) > 1e-6 || [row::fingers n [dict get $W MNN1]] != 1} {
+        error "block_ptxnor: MNN1 and MNN2 must be single equal fingers ([dict get $W MNN1], [dict get $W MNN2])"
+    }
+    set last [expr {$nb + $na}]
+    set mp [place_strip p $gx $row::pdiff_y0 [lrepeat $last $fa]]
+    set c [dict get $mp sd]
+    set mn [place_strip n [fet_gate $mp [expr {$nb - 1}]] $row::ndiff_y0 [list [dict get $W MNN2] [dict get $W MNN1]]]
+    foreach k {0 1} { gate_poly_to $mn $k $row::pdiff_y0 }
+    gate_bar [fet_gate $mp 0] [expr {[fet_gate $mp [expr {$nb - 1}]] + $L}]
+    gate_bar [fet_gate $mp $nb] [expr {[fet_gate $mp [expr {$last - 1}]] + $L}]
+    # pn and V
+    set pns {}
+    for {set k 0} {$k <= $last} {incr k 2} { mcon_at [lindex $c $k] $yp; lappend pns [lindex $c $k] }
+    wire_met1 [lindex $pns 0] [expr {$yp - 0.115}] [lindex $pns end] [expr {$yp + 0.115}]
+    for {set k 1} {$k < $nb} {incr k 2} { sd_to_rail $mp $k VPWR }
+    # XN: the pfet columns above the row, the nfets' column along the band
+    set xns {}
+    for {set k [expr {$nb + 1}]} {$k < $last} {incr k 2} { lappend xns [lindex $c $k] }
+    pt_top_join $mp $xns
+    set xn_n [fet_sd $mn 1]; set xn_p [lindex $c [expr {$nb + 1}]]
+    li1_column $xn_n [dict get $mn y] [expr {$yc + 0.085}]
+    wire_li1 [expr {$xn_n - 0.085}] [expr {$yc - 0.085}] [expr {$xn_p + 0.085}] [expr {$yc + 0.085}]
+    li1_column $xn_p $yc $row::pdiff_y0
+    # A: the pass nfet's source up into the band
+    set xa_n [fet_sd $mn 0]
+    li1_column $xa_n [dict get $mn y] [expr {$yc + 0.085}]
+    # contacts
+    set xb [lindex $c 1]
+    poly_contact $xb $yc
+    set xa [lindex $c [expr {$nb + 2}]]
+    poly_contact $xa $yc
+    dict create c $c in_A [list $xa $yc] in_B [list $xb $yc] a_col $xa_n b_col [fet_sd $mn 2] \
+        xn_bridge [list $xn_n $xn_p $yc] xn_top [list [tcl::mathfunc::max {*}$xns] [pt_top_y]] \
+        x0 [expr {[lindex $c 0] - 0.145}] x1 [expr {[lindex $c $last] + 0.145}] mp $mp mn $mn
+}
+
+# Ours1's powerless AND and groundless OR on one A bar, n-only and
+# p-only slots taking turns (W: MNO MPO MNA MPA, one finger each):
+#   slot 0 nfet  V [A] AOB      (MNO: OR's pull-up from VPWR)
+#   slot 1 pfet  AOB [A] B      (MPO: OR passes B)
+#   slot 2 nfet  B [A] AB       (MNA: AND passes B)
+#   slot 3 pfet  AB [A] G       (MPA: AND's pull-down to VGND)
+# AOB, B and AB cross the band at c1, c2, c3; V (c0) rises past the
+# empty pfet slot to the rail, G (c4) falls past the empty nfet slot.
+# Every column crosses the band, so A's contact sits right of c4.
+proc block_ptandor {gx W} {
+    set L $row::L; set yc $row::gate_ct_y
+    set P [expr {$L + 0.29}]
+    foreach d {MNO MPO MNA MPA} {
+        if {[row::fingers [string index $d 1] [dict get $W $d]] != 1} { error "block_ptandor: $d ([dict get $W $d]) must be one finger" }
+    }
+    set no [place_nfet $gx $row::ndiff_y0 [dict get $W MNO] 1]
+    set po [place_pfet [expr {$gx + $P}] $row::pdiff_y0 [dict get $W MPO] 1]
+    set na [place_nfet [expr {$gx + 2 * $P}] $row::ndiff_y0 [dict get $W MNA] 1]
+    set pa [place_pfet [expr {$gx + 3 * $P}] $row::pdiff_y0 [dict get $W MPA] 1]
+    set c [list [fet_sd $no 0] [fet_sd $no 1] [fet_sd $na 0] [fet_sd $na 1] [fet_sd $pa 1]]
+    pt_n_gate_up $no 0
+    pt_n_gate_up $na 0
+    gate_bar $gx [expr {$gx + 3 * $P + $L}]
+    sd_to_rail $no 0 VPWR
+    sd_to_rail $pa 1 VGND
+    foreach k {1 2 3} { li1_column [lindex $c $k] [dict get $no y] [dict get $po y1] }
+    # A's contact right of the G column, li.3 clear of it
+    set xa [expr {[lindex $c 4] + 0.085 + $draw::li_space + 0.085}]
+    wire_poly [expr {$gx + 3 * $P + $L}] [expr {$yc - 0.135}] [expr {$xa + 0.135}] [expr {$yc + 0.135}]
+    poly_contact $xa $yc v
+    dict create c $c in_A [list $xa $yc] aob_col [lindex $c 1] b_col [lindex $c 2] ab_col [lindex $c 3] \
+        nmo $no pmo $po nma $na pma $pa \
+        x0 [expr {[lindex $c 0] - 0.145}] x1 [expr {$xa + 0.135}]
+}
+
+# A two-device pass mux (Ours1): M = S ? D1 : D0, an nfet on S passing D1
+# and a pfet on S passing D0 (no complement of S).  The pfet (WP) folds
+# into an even number of fingers, D0 [S] M [S] D0 ...; the nfet (WN, one
+# finger) sits under pfet slot NSLOT, its M column under a pfet M column
+# (the M crossing of the band).  D0 columns join in met1 along the pfet
+# row; M's pfet columns join above the row.  The S bar spans the block;
+# its contact is the cell's (two muxes share one bar).
+proc block_ptmux {gx wn wp nslot} {
+    set L $row::L; set yp 1.70
+    set nf [row::fingers p $wp]
+    if {$nf % 2} { error "block_ptmux: the pfet folds into $nf fingers; the strip wants an even number (D0 at both ends)" }
+    if {[row::fingers n $wn] != 1} { error "block_ptmux: the nfet ($wn) must be one finger" }
+    set mp [place_strip p $gx $row::pdiff_y0 [lrepeat $nf [expr {$wp / $nf}]]]
+    set c [dict get $mp sd]
+    set mn [place_nfet [fet_gate $mp $nslot] $row::ndiff_y0 $wn 1]
+    gate_poly_to $mn 0 $row::pdiff_y0
+    gate_bar [fet_gate $mp 0] [expr {[fet_gate $mp [expr {$nf - 1}]] + $L}]
+    set km [expr {$nslot % 2 ? $nslot : $nslot + 1}]
+    set kd [expr {$nslot % 2 ? $nslot + 1 : $nslot}]
+    li1_column [lindex $c $km] [dict get $mn y] [dict get $mp y1]
+    set ms {}
+    for {set k 1} {$k < $nf} {incr k 2} { lappend ms [lindex $c $k] }
+    if {[llength $ms] > 1} { pt_top_join $mp $ms }
+    set ds {}
+    for {set k 0} {$k <= $nf} {incr k 2} { mcon_at [lindex $c $k] $yp; lappend ds [lindex $c $k] }
+    wire_met1 [lindex $ds 0] [expr {$yp - 0.115}] [lindex $ds end] [expr {$yp + 0.115}]
+    dict create c $c m_col [lindex $c $km] d1_col [lindex $c $kd] d0_strap [list [lindex $ds 0] [lindex $ds end] $yp] \
+        m_top $ms bar [list [fet_gate $mp 0] [expr {[fet_gate $mp [expr {$nf - 1}]] + $L}]] \
+        x0 [expr {[lindex $c 0] - 0.145}] x1 [expr {[lindex $c end] + 0.145}] mp $mp mn $mn
+}
