@@ -170,7 +170,7 @@ proc bench::run {dut netfile celldata corner load dir {progress ""}} {
         # levels: every vector's outputs within `level` of their rail
         set bad {}
         set hi [expr {$hi_f * $vdd}]; set lo [expr {$lo_f * $vdd}]
-        set marg [expr {$level * $vdd}]
+        set marg [expr {$level * ($hi - $lo)}]   ;# of the swing (function.tcl)
         dict for {key val} [dict get $m levels] {
             lassign $key i o want
             if {$val eq "NaN" || $want && $val < $hi - $marg || !$want && $val > $lo + $marg} { lappend bad "$key=[format %.3f $val]" }

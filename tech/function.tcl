@@ -1,8 +1,12 @@
 # Function check: the extracted netlists (with parasitics) of a lab's cells
 # in one ngspice run per corner.  Every cell walks all ordered input
 # transitions (cells::walk); at the end of each vector every output must be
-# within func_margin x VDD of its truth-table rail (or of the swing the
-# cell's data states, for reduced-swing cells).
+# within func_margin x VDD of its truth-table rail.  A reduced-swing cell
+# states its levels in its data (swing {LO HI}, fractions of VDD): its
+# outputs must be within func_margin x (HI - LO) of those levels, a margin
+# of its own swing, so that the two limits stay apart however narrow the
+# swing (with a margin of VDD, a swing under 2 x func_margin would let an
+# output stuck between the levels pass for both).
 namespace eval function {
     # Each vector is held 5 ns, the paper's shortest pulse (its 200 MHz): a
     # function check at the paper's speed, not a speed test (the bench
@@ -65,9 +69,10 @@ proc function::evaluate {cell corner samples m} {
     set lo 0.0; set hi $vdd
     if {[dict exists $d swing]} {
         lassign [dict get $d swing] lo hi
+        if {!($lo >= 0 && $lo < $hi && $hi <= 1)} { error "$cell: swing {[dict get $d swing]} is not {LO HI} with 0 <= LO < HI <= 1" }
         set lo [expr {$lo * $vdd}]; set hi [expr {$hi * $vdd}]
     }
-    set margin [expr {$row::func_margin * $vdd}]
+    set margin [expr {$row::func_margin * ($hi - $lo)}]
     set k [llength [cells::inputs $cell]]
     set n 0
     set bad {}
