@@ -1,0 +1,15 @@
+# Broken lab9 attempt: the Ours1 adder with the one licon of the sum mux's
+# pass nfet on its output side removed (MNS, single finger: the node SUM
+# on the nfet side); diffusion and li1 stay.  With CIN = 1 nothing drives
+# SUM.
+# expect: LVS adx_fa_pt_1
+# expect: FUNC adx_fa_pt_1
+source [file join $env(ADX_ROOT) labs lab9 reference.tcl]
+rename draw_adx_fa_pt_1 reference_adx_fa_pt_1
+proc draw_adx_fa_pt_1 {} {
+    reference_adx_fa_pt_1
+    lassign [dict get $::layout_points(adx_fa_pt_1) sum_n_out] x y
+    draw::erase_rect ndiffc [expr {$x - 0.085}] $y [expr {$x + 0.085}] [expr {$y + $row::wmin}]
+    draw::paint_rect ndiff [expr {$x - 0.085}] $y [expr {$x + 0.085}] [expr {$y + $row::wmin}]
+    li1_column $x [expr {$y - 0.1}] [expr {$y + 0.5}]
+}
