@@ -1,0 +1,157 @@
+# Lab 9: Ours1, the modified pass-transistor full adder
+
+The adder of `../shared/seeds/001_dec8aafc9054a99c.txt` (section III, the
+circuit of its Fig. 5, "Ours1").  Rules, sizing method and grading:
+`labs/README.md`.  Start from `labs/lab9/skeleton.tcl`; grade with
+`bin/grade lab9 your_file.tcl`.
+
+| cell | function | pins | schematic |
+|---|---|---|---|
+| `adx_fa_pt_1` | COUT = maj(A, B, CIN), SUM = A xor B xor CIN, reduced swing | `A B CIN VGND VNB VPB VPWR COUT SUM` | `cells/adx_fa_pt_1/adx_fa_pt_1.cdl` |
+
+The pins are the kit's `fa_1` order.  Unlike lab 6 the cell is narrower
+than the tap pitch (39 sites): it sits between kit taps, carries no tap
+column, and keeps VPB and VNB.
+
+This is the first cell of the library that does **not** swing rail to
+rail: read "The levels" before you grade it.
+
+## Deriving the 16 transistors (the paper's figures are missing)
+
+The structure (section III): SUM is A xor B when CIN = 0 and A xnor B
+when CIN = 1; COUT is A.B when CIN = 0 and A + B when CIN = 1.  So one
+block makes XOR and XNOR of A and B, one makes AND and OR of A and B, and
+two multiplexers selected by CIN pick SUM and COUT.  (The paper's text
+gives the COUT pair the other way round, A + B for C = 0; the truth table
+says otherwise, and the lab follows the truth table.)  The muxes are
+selected by the input CIN itself, never by a signal made inside the cell,
+which is the point of the structure: so each mux is one nfet on CIN and
+one pfet on CIN, with no complement of CIN anywhere.
+
+What the text gives of each block, and what the lab fills in:
+
+- **XOR, "a modified CMOS inverter and a pass transistor".**  For B = 1
+  the inverter on A works as an inverter (X = !A); for B = 0 its output
+  is in high impedance and a pfet pass device on B passes A (X = A).  Read
+  literally as three devices (an inverter on A whose pfet source is B
+  instead of VDD, plus the pass pfet), the inverter is *not* in high
+  impedance at A = 1, B = 0: its nfet pulls X to ground while the pass
+  pfet drives A = 1 onto it, a static fight whose level depends on the
+  device ratio.  To make the text's high impedance true, the inverter's
+  nfet is footed by an nfet on B: four devices, and B = 0 cuts both halves
+  of the inverter (the pfet, its source at 0, at most pulls X towards 0,
+  which is what the pass pfet passes then).
+- **XNOR, the dual.**  An inverter on A whose nfet source is B, headed by
+  a pfet on B (for B = 0 it inverts A, for B = 1 it is cut off), and a
+  pass nfet on B passing A.  Four devices.
+- **AND and OR, "powerless" and "groundless" pass-transistor gates.**  The
+  AND uses no VDD: an nfet on A passes B (A = 1), a pfet on A pulls to
+  VGND (A = 0).  The OR uses no VGND: a pfet on A passes B (A = 0), an
+  nfet on A pulls from VPWR (A = 1).  Two devices each.
+- **The muxes.**  SUM = CIN ? XN : X and COUT = CIN ? AOB : AB, each an
+  nfet on CIN (passing the CIN = 1 input) and a pfet on CIN (passing the
+  CIN = 0 input).
+
+| block | function | devices |
+|---|---|---|
+| XOR | X = A xor B: MPX1 (gate A, source B), MNX1 - nx - MNX2 (gates A, B) to VGND; pass pfet MPX2 (gate B) from A | 4 |
+| XNOR | XN = A xnor B: MNN1 (gate A, source B), MPN1 - pn - MPN2 (gates A, B) from VPWR; pass nfet MNN2 (gate B) from A | 4 |
+| AND (powerless) | AB = A.B: MNA (gate A) passes B, MPA (gate A) to VGND | 2 |
+| OR (groundless) | AOB = A + B: MPO (gate A) passes B, MNO (gate A) from VPWR | 2 |
+| sum mux | SUM = CIN ? XN : X: MNS (gate CIN) from XN, MPS (gate CIN) from X | 2 |
+| carry mux | COUT = CIN ? AOB : AB: MNC (gate CIN) from AOB, MPC (gate CIN) from AB | 2 |
+| | | **16** |
+
+The paper states no device count for Ours1 (it only says its count is
+lower than the DPL and SR-CPL adders'); 16 is the count of this
+derivation, 14 with the literal three-device XOR and XNOR.
+
+## The levels (why the cell has a `swing`)
+
+A pfet passes a low level only down to about its threshold above ground,
+an nfet a high level only up to about its threshold below VDD, and the
+lvt thresholds here grow with the body effect (the bulks sit on the
+rails).  Every output leaves through one pass device of each type: a low
+SUM or COUT that comes through the pfet of its mux stops near |Vtp|, a
+high one through the nfet near VDD - Vtn.  Measured on the extracted cell
+(parasitics, 20 fF on each output) in the grader's function walk, every
+ordered input transition held 5 ns, worst level over the walk:
+
+| corner | worst low | worst high |
+|---|---|---|
+| tt, 1.80 V, 25 C | 0.608 V = 0.338 VDD (COUT at 000) | 1.091 V = 0.606 VDD (COUT at 101) |
+| ss, 1.60 V, 100 C | 0.616 V = 0.385 VDD (COUT at 000) | 0.894 V = 0.559 VDD (COUT at 101) |
+| tt, 0.50 V (100 ns per vector) | up to 0.204 V | down to 0.099 V: the levels overlap, not functional |
+
+So the cell's data states `swing {0.39 0.56}` (the ss levels, rounded to
+0.01): the function check wants every low output at most 10 % of that
+swing above 0.39 VDD and every high one at most 10 % of it below 0.56 VDD.
+The margin is a fraction of the stated swing, not of VDD
+(`tech/function.tcl`): with 10 % of VDD round levels only 0.17 VDD apart,
+an output stuck half way would pass as both a 0 and a 1.  The broken
+attempts below show that the check still fails a broken cell.
+
+What the swing costs a user: the next gate sees 0.6 V for a 0 and 1.1 V
+for a 1 at tt, both beyond an lvt threshold, so a static gate driven by
+it is expected to conduct on both sides and draw static current, and a
+ripple chain of these adders to degrade further (neither is measured
+here).  The paper's remedy (output buffers, with NAND/NOR and the
+XOR/XNOR exchanged) would restore the rails at the cost of more devices;
+it is not Ours1 and is not drawn here.
+
+## Sizes
+
+Start (steps a, b): the series pairs as stacks, MNX1 / MNX2 0.84
+(n = 2), MPN1 / MPN2 1.68 (p = 2), the inverter devices MPX1 0.84 and
+MNN1 0.42.  Every pass device (MPX2, MNN2, the AND, the OR and both
+muxes) starts at the minimum, 0.42: the lab 4 rule for a transmission
+gate (`rule 1`), for the same reasons: none of them is in series with
+another device of the cell, and the 2x of step (b) balances a pull-up
+against a pull-down, which a lone pass device does not have.  The method
+then widens the muxes' pfets six times (MPC 0.42 -> 0.48 -> 0.84 -> 1.26
+-> 1.68, MPS 0.42 -> 0.48 -> 0.84): 1402 -> 1037 ps worst, and stops when
+the best resize (MNN2) gains 0.49 % (`cells/adx_fa_pt_1/sizing.txt`).  The
+delays are measured to VDD / 2, which lies inside the swing at tt.
+
+## What the row makes you do
+
+Five blocks (`tech/blocks.tcl`), left to right, each made of strips whose
+slots carry one input, n and p fingers of an input in one poly column, a
+net that both rows share crossing the band in li1:
+
+- **XNOR** (`block_ptxnor`): the series pull-up as one pfet strip, the B
+  fingers first, and the two nfets under the last B and the first A slot,
+  sharing their XN column; that column sits under the strip's pn column,
+  so XN reaches the pull-up's first XN column along the band in li1.
+- **XOR** (`block_ptxor`): the footed pull-down as one nfet strip (slots
+  A A B B), the inverter pfet's two fingers over the A slots (X crosses
+  the band between them), the pass pfet over the last B slot; no pfet
+  over the other B slot, where B's contact reaches its pfet column in li1.
+- **sum mux** and **carry mux** (`block_ptmux`): the pfet folded (D0 at
+  both ends), the nfet under one slot with its M column under a pfet M
+  column; both muxes on one CIN bar.
+- **AND/OR** (`block_ptandor`): four A slots taking turns, nfet, pfet,
+  nfet, pfet, so that VPWR and VGND reach the rails past the empty slots
+  and AOB, B and AB each cross the band once.
+
+Nets between blocks: X runs in met1 along the pfet row into the sum mux,
+AB along the pfet row and AOB along the nfet row into the carry mux; A
+runs in met1 along the gate band from the XNOR to the AND/OR (so CIN,
+under it, gets its pin below the band); XN goes up above the XNOR's pfet
+row and along the VGND rail in met2 (`met2_bus_low`) to the sum mux's
+nfet; B is on a met3 track with drops on the XNOR's B contact and nfet,
+and above the pfet rows of the XOR and the AND/OR.  Pins: A above the
+XOR's pass pfet, COUT on the carry mux's M join above its pfets, B, CIN
+and SUM on the nfet row's pin track (y = 0.51).
+
+39 sites, 17.94 x 2.72 um (48.8 um2); lab 6's AL-3 is 73 sites.
+
+## Attempts that fail, and why (tests/cases/lab9)
+
+`nfet_030` (the OR's nfet trimmed to 0.30 under its gate: DRC, SIZE),
+`xn_node_cut` (the XNOR's li1 along the band cut between the nfets' XN and
+the pull-up: LVS, FUNC: SUM's levels leave the stated swing),
+`a_cin_swapped` (A and CIN exchanged: LVS only, the function is
+symmetric), `mux_output_contact_removed` (the licon on the output side of
+the sum mux's single-finger nfet: LVS, FUNC: nothing drives SUM when
+CIN = 1).
