@@ -2,6 +2,8 @@
 # `make test` runs every test.  Long steps run their tools side by side.
 SHELL    := /bin/bash
 CELLS    := $(shell bin/list-cells)
+# the cells that get Liberty (rail-to-rail; bin/list-cells says why)
+TIMED    := $(shell bin/list-cells -timed)
 KITCELLS := buf_1 buf_2 inv_1 inv_2 nand2_1 nor2_1 nand3_1 nor3_1 mux2i_1 xor2_1 xnor2_1 ha_1 fa_1
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 # what drawing and extracting a cell reads
@@ -45,7 +47,7 @@ build/venv/.done: requirements.txt
 LIBNAMES := $(shell bin/char -names)
 char: build/lib/char/.done
 build/lib/char/.done: build/cells/.done tech/char.tcl tech/spice.tcl bin/char
-	bin/char -o build/lib/char $(CELLS)
+	bin/char -o build/lib/char $(TIMED)
 	@touch $@
 
 # Liberty: one library per corner (build/lib/adx__<corner>.lib) and one
@@ -54,8 +56,8 @@ libs: build/lib/.libs
 build/lib/.libs: build/lib/char/.done tech/liberty_write.py build/venv/.done
 	@mkdir -p build/lib/cells
 	for L in $(LIBNAMES); do \
-	  $(PY) tech/liberty_write.py -o build/lib/adx__$$L.lib $(foreach c,$(CELLS),build/lib/char/$(c).$$L.json) || exit 1; \
-	  for c in $(CELLS); do $(PY) tech/liberty_write.py -o build/lib/cells/$${c}__$$L.lib build/lib/char/$$c.$$L.json || exit 1; done; \
+	  $(PY) tech/liberty_write.py -o build/lib/adx__$$L.lib $(foreach c,$(TIMED),build/lib/char/$(c).$$L.json) || exit 1; \
+	  for c in $(TIMED); do $(PY) tech/liberty_write.py -o build/lib/cells/$${c}__$$L.lib build/lib/char/$$c.$$L.json || exit 1; done; \
 	done
 	@touch $@
 
@@ -71,7 +73,8 @@ views: lefs libs
 # copy the regenerated LEF and Liberty into the cells' folders (to commit);
 # tests/run checks that the committed ones equal the regenerated ones
 update-views: views
-	for c in $(CELLS); do cp build/cells/$$c.lef cells/$$c/$$c.lef; \
+	for c in $(CELLS); do cp build/cells/$$c.lef cells/$$c/$$c.lef; done
+	for c in $(TIMED); do \
 	  for L in $(LIBNAMES); do cp build/lib/cells/$${c}__$$L.lib cells/$$c/$${c}__$$L.lib; done; done
 
 # re-run the stepwise sizing method and rewrite cells/*/sizing.txt

@@ -20,7 +20,7 @@ RESULTS     := $(BUILD)/orfs/results/sky130hd/adx_block/base
 NUM_CORES   ?= $(shell nproc)
 export NUM_CORES
 
-CELLS       := $(shell $(ADX_ROOT)/bin/list-cells)
+CELLS       := $(shell $(ADX_ROOT)/bin/list-cells -timed)
 ADX_LIB     ?= $(ADX_ROOT)/build/lib/adx__tt_025C_1v80.lib
 export ADX_LIB
 # a merged LEF from the cell team if there is one, else one LEF per cell;

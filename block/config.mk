@@ -11,7 +11,7 @@ export VERILOG_FILES = $(ADX_ROOT)/block/adx_block.v
 export SDC_FILE      = $(ADX_ROOT)/block/constraint.sdc
 
 # --- our views -------------------------------------------------------------
-ADX_CELLS := $(shell $(ADX_ROOT)/bin/list-cells)
+ADX_CELLS := $(shell $(ADX_ROOT)/bin/list-cells -timed)
 # Liberty: written by the cell team at build/lib (block/Makefile checks it
 # exists).  ADX_LIB may be overridden for development only.
 export ADX_LIB ?= $(ADX_ROOT)/build/lib/adx__tt_025C_1v80.lib
