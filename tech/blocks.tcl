@@ -358,3 +358,117 @@ proc tgmux_widths {cell devs} {
     dict for {k d} $devs { dict set W $k [size $cell $d] }
     return $W
 }
+
+# Transmission-gate pair without a select inverter (M = S ? D1 : D0; S
+# and Sb both come from outside): block_tgmux's TG pair, for a cell whose
+# select and its complement already exist.  W: dict MN0 (nfet on Sb,
+# passes D0), MP0 (pfet on S, passes D0), MN1 (nfet on S, passes D1), MP1
+# (pfet on Sb, passes D1).  Columns as block_tgmux's (c0 D0, c1 M, c2 D1,
+# c3 M, c4 D0; D0 round the top in li1, M's nfet columns joined in met1
+# along the nfet row).  MN0 may differ from MN1: it then sits on its own
+# diffusion (0.27 from MN1's, whose left column is M as well) and the S
+# jog keeps to MN1's height.  Sb: a contact on MN0's gate, right of its
+# centre, with an mcon for a met1 strap along the band (in_Sb).  S: the
+# low jog from MN1's gate to a contact right of the pfet strip (in_S);
+# with S_RISE_Y the contact moves onto a pin track and S rises in li1 to
+# that height (pin_S), for a landing or a pin above the band.
+proc block_tgpair {gx W {s_rise_y ""}} {
+    set P [expr {$row::L + 0.29}]; set L $row::L
+    set yc $row::gate_ct_y
+    set wn0 [dict get $W MN0]; set wn1 [dict get $W MN1]
+    if {abs($wn0 - $wn1) < 1e-6} {
+        set tn [place_strip n $gx $row::ndiff_y0 [list $wn0 $wn1]]
+        set c [dict get $tn sd]
+        set g0 [fet_gate $tn 0]; set g1 [fet_gate $tn 1]
+        set mcols [list [lindex $c 1]]
+        set n0top [dict get $tn y1]; set n1top $n0top
+    } else {
+        # MN0 alone, then MN1 one diffusion break (diff/tap.3) further on
+        set n0 [place_nfet $gx $row::ndiff_y0 $wn0 1]
+        set g1 [expr {$gx + $L + 0.29 + 0.27 + 0.29}]
+        set n1 [place_nfet $g1 $row::ndiff_y0 $wn1 1]
+        set g0 $gx
+        set c [list [fet_sd $n0 0] [fet_sd $n0 1] [fet_sd $n1 1]]
+        set mcols [list [fet_sd $n0 1] [fet_sd $n1 0]]
+        set n0top [dict get $n0 y1]; set n1top [dict get $n1 y1]
+    }
+    set tp [place_strip p [expr {$g1 + $P}] $row::pdiff_y0 [list [dict get $W MP1] [dict get $W MP0]]]
+    set c [lrange $c 0 2]
+    lappend c [expr {[lindex $c 2] + $P}] [fet_sd $tp 2]
+    set g2 [fet_gate $tp 0]; set g3 [fet_gate $tp 1]
+    # Sb: MN0's gate up to a high jog, across to the pfet over gate 2
+    set ya0 1.225; set ya1 1.375
+    wire_poly $g0 $n0top [expr {$g0 + $L}] $ya1
+    wire_poly $g0 $ya0 [expr {$g2 + $L}] $ya1
+    wire_poly $g2 $ya0 [expr {$g2 + $L}] $row::pdiff_y0
+    # S: MN1's gate into a low jog, up to the pfet over gate 3, on to the contact
+    set yb0 [expr {$n1top + 0.075}]; set yb1 [expr {$yb0 + 0.15}]
+    wire_poly $g3 $yb0 [expr {$g3 + $L}] $row::pdiff_y0
+    # D1, M
+    li1_column [lindex $c 2] $row::ndiff_y0 [dict get $tp y1]
+    set yn 0.58
+    li1_column [lindex $c 3] $yn [dict get $tp y1]
+    foreach x [concat $mcols [list [lindex $c 3]]] { mcon_at $x $yn }
+    wire_met1 [expr {[lindex $mcols 0] - 0.145}] [expr {$yn - 0.115}] [expr {[lindex $c 3] + 0.145}] [expr {$yn + 0.115}]
+    # D0: round the top
+    set ya 2.28
+    li1_column [lindex $c 0] $row::ndiff_y0 [expr {$ya + 0.085}]
+    wire_li1 [expr {[lindex $c 0] - 0.085}] [expr {$ya - 0.085}] [expr {[lindex $c 4] + 0.085}] [expr {$ya + 0.085}]
+    li1_column [lindex $c 4] [dict get $tp y] [expr {$ya + 0.085}]
+    # S contact: right of the pfet strip, li.3 clear of M's and D0's columns
+    set xs [expr {[lindex $c 4] + $draw::ct + $draw::li_space}]
+    set ys [expr {$n1top + $draw::licon_diff + $draw::ct / 2.0}]
+    set extra {}
+    if {$s_rise_y ne ""} {
+        set xs [expr {$row::pin_x0 + ceil(($xs - $row::pin_x0) / $row::pin_xpitch - 1e-6) * $row::pin_xpitch}]
+        set xs [format %.3f $xs]
+        li1_column $xs $ys [expr {$s_rise_y + 0.09}]
+        lappend extra pin_S [list $xs $s_rise_y]
+    }
+    wire_poly $g1 $yb0 [expr {$xs + 0.165}] $yb1
+    poly_contact $xs $ys
+    # Sb contact on MN0's gate, with its mcon; above a wider MN0 it moves
+    # up until its li1 keeps li.3 from the generator's li1 on MN0's columns
+    set xsb [contact_on_gate $g0 right]
+    set ysb [expr {max($yc, $n0top + $draw::gen_li_ovh + $draw::li_space + $draw::ct / 2.0 + $draw::li_enc)}]
+    poly_contact $xsb $ysb v
+    mcon_at $xsb $ysb
+    dict create {*}$extra c $c mcols $mcols in_S [list $xs $ys] in_Sb [list $xsb $ysb] \
+        m_strap [list [lindex $mcols 0] [lindex $c 3] $yn] gates [list $g0 $g1 $g2 $g3] \
+        x0 [expr {[lindex $c 0] - 0.145}] x1 [expr {$xs + 0.165}] top_y $ya
+}
+
+# Two pull devices on one gate G with separate drains: an nfet from DN to
+# VGND and a pfet from VPWR to DP (a DPL gate's fixed level: AND = 0 and
+# OR = 1 while its pass gates are off).  Left to right:
+#   nfet  DN [G] VGND                 one finger at GX
+#   pfet       VPWR [G] DP [G] VPWR   one gate pitch further on, so that
+#                                     DN's column has no pfet above it
+# DN's column is free to rise in li1 past the pfet row (the cell draws
+# it); DP columns (odd) join in met1 along the pfet row when there are
+# several.  G: a poly bar along the band from the nfet gate over the pfet
+# gates (g_bar: x0 x1 y0 y1), for the cell to join in poly or contact.
+proc block_pull2 {gx wn wp} {
+    set P [expr {$row::L + 0.29}]
+    set mn [place_nfet $gx $row::ndiff_y0 $wn 1]
+    set mp [place_pfet [expr {$gx + $P}] $row::pdiff_y0 $wp]
+    set np [dict get $mp nf]
+    set by0 [expr {$row::gate_ct_y - $draw::ct / 2.0 - 0.05}]
+    set by1 [expr {$row::pdiff_y0 - $draw::poly_ext}]
+    # the nfet gate stops at the bar's top: the pfet diffusion starts
+    # beside it
+    wire_poly $gx [dict get $mn y1] [expr {$gx + $row::L}] $by1
+    set bx1 [expr {[fet_gate $mp [expr {$np - 1}]] + $row::L}]
+    gate_bar $gx $bx1
+    sd_to_rail $mn 1 VGND
+    for {set k 0} {$k <= $np} {incr k 2} { sd_to_rail $mp $k VPWR }
+    set yp 1.70
+    set dps {}
+    for {set k 1} {$k <= $np} {incr k 2} { lappend dps [fet_sd $mp $k] }
+    if {[llength $dps] > 1} {
+        foreach x $dps { mcon_at $x $yp }
+        wire_met1 [expr {[lindex $dps 0] - 0.145}] [expr {$yp - 0.115}] [expr {[lindex $dps end] + 0.145}] [expr {$yp + 0.115}]
+    }
+    dict create dn [fet_sd $mn 0] dp $dps g_bar [list $gx $bx1 $by0 $by1] \
+        x0 [expr {[fet_sd $mn 0] - 0.145}] x1 [expr {[fet_sd $mp $np] + 0.145}] mp $mp mn $mn
+}
