@@ -1,0 +1,53 @@
+* adx_fa_al1_1: AL-1 full adder (000_e05d408ae30b2418.txt, section 2.2,
+* Eq. 4A / 4B, after its references [6, 7]), 28 transistors, mixed logic:
+* pass-gate (DPL-style) XOR, XNOR, AND and OR built independently, and two
+* transmission-gate muxes selected by CIN.  Hand-written schematic; W from
+* sizing.txt; derivation: labs/lab7/README.md.
+*   AB = !A                                   MNIA, MPIA
+*   XOR  = A ? BB : B                         TG (MNX0 on AB, MPX0 on A) from B,
+*                                             TG (MNX1 on A, MPX1 on AB) from BB
+*   BB = !B                                   MNIB, MPIB
+*   XNOR = B ? A : AB                         TG (MNN0 on BB, MPN0 on B) from AB,
+*                                             TG (MNN1 on B, MPN1 on BB) from A
+*   AND  = B ? A : 0                          TG (MNAN on B, MPAN on BB) from A,
+*                                             MNAZ on BB to VGND
+*   OR   = B ? 1 : A                          TG (MNOR on BB, MPOR on B) from A,
+*                                             MPOZ on BB from VPWR
+*   CB = !CIN                                 MNIC, MPIC
+*   SUM  = CIN ? XNOR : XOR      (4A)         TG (MNS0 on CB, MPS0 on CIN) from XOR,
+*                                             TG (MNS1 on CIN, MPS1 on CB) from XNOR
+*   COUT = CIN ? OR : AND        (4B)         TG (MNC0 on CB, MPC0 on CIN) from AND,
+*                                             TG (MNC1 on CIN, MPC1 on CB) from OR
+* The cell carries its own well taps (it is wider than the tap pitch): the
+* bulks are VPWR and VGND, and there are no VPB / VNB pins.
+.SUBCKT adx_fa_al1_1 A B CIN VGND VPWR COUT SUM
+*.PININFO A:I B:I CIN:I VGND:I VPWR:I COUT:O SUM:O
+XMNIA AB A VGND VGND sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
+XMPIA AB A VPWR VPWR sky130_fd_pr__pfet_01v8_lvt W=0.84 L=0.35
+XMNX0 B AB XOR VGND sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
+XMPX0 B A XOR VPWR sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35
+XMNX1 BB A XOR VGND sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
+XMPX1 BB AB XOR VPWR sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35
+XMNIB BB B VGND VGND sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
+XMPIB BB B VPWR VPWR sky130_fd_pr__pfet_01v8_lvt W=0.84 L=0.35
+XMNN0 AB BB XNOR VGND sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
+XMPN0 AB B XNOR VPWR sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35
+XMNN1 A B XNOR VGND sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
+XMPN1 A BB XNOR VPWR sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35
+XMNAN A B AND VGND sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
+XMPAN A BB AND VPWR sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35
+XMNAZ AND BB VGND VGND sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
+XMNOR A BB OR VGND sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
+XMPOR A B OR VPWR sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35
+XMPOZ OR BB VPWR VPWR sky130_fd_pr__pfet_01v8_lvt W=0.84 L=0.35
+XMNIC CB CIN VGND VGND sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
+XMPIC CB CIN VPWR VPWR sky130_fd_pr__pfet_01v8_lvt W=0.84 L=0.35
+XMNS0 XOR CB SUM VGND sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
+XMPS0 XOR CIN SUM VPWR sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35
+XMNS1 XNOR CIN SUM VGND sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
+XMPS1 XNOR CB SUM VPWR sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35
+XMNC0 AND CB COUT VGND sky130_fd_pr__nfet_01v8_lvt W=0.52 L=0.35
+XMPC0 AND CIN COUT VPWR sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35
+XMNC1 OR CIN COUT VGND sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
+XMPC1 OR CB COUT VPWR sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35
+.ENDS adx_fa_al1_1
