@@ -1,0 +1,108 @@
+# adx_fa_al1_1: AL-1 full adder, 28 transistors (000_e05d408ae30b2418.txt,
+# section 2.2, Eq. 4A / 4B; derivation in labs/lab7/README.md).  Sizes:
+# sizing.txt.  Six blocks, left to right:
+#   TGX   XOR  = A ? BB : B      block_tgmux on A, its select inverter
+#                                making AB
+#         (tap column)
+#   TGN   XNOR = B ? A : AB      block_tgmux on B, its inverter making BB
+#   TGS   SUM  = CIN ? XNOR : XOR  block_tgmux on CIN, its inverter making CB
+#         (tap column)
+#   TGC   COUT = CIN ? OR : AND  block_tgpair on CIN / CB (MNC0 wider than
+#                                MNC1: its own diffusion)
+#   TGAO  AND and OR: block_tgpair on BB / B passing A (M = A, D0 = AND,
+#                                D1 = OR)
+#   PULL  AND's pull-down and OR's pull-up on BB (block_pull2)
+# Along the rows: AB in met1 on the nfet row from TGX's inverter to TGN's
+# D0; A from TGX's select contact up to the pfet row and along it in met1
+# to TGN's D1; XNOR in met1 on the pfet row into TGS's D1; CB's strap on
+# along the band to TGC's Sb; AND round the top of TGC and TGAO in li1
+# down to PULL's nfet; BB in poly from TGAO's select contact into PULL's
+# gates.  Across blocks: XOR on met2 along the VGND rail, CIN on a met2
+# track between band and pfet row, OR on met2 above the pfet rows, and A,
+# B, BB on the three met3 tracks.  Two tap columns (after TGX, after TGS)
+# keep every diffusion within the template's tap reach of one of them.
+proc draw_adx_fa_al1_1 {} {
+    cell_frame 68
+    set yc $row::gate_ct_y
+    set gap [expr {0.27 + 0.145 + 0.145}]      ;# diff/tap.3 between blocks
+    proc sz {d} { size adx_fa_al1_1 $d }
+    set yn 0.58; set yp 1.70
+
+    # B's pin on TGX's D0 column: that column on a pin track
+    set gx [expr {$row::pin_x0 + $row::pin_xpitch + 0.145}]
+    set tgx [block_tgmux $gx [tgmux_widths adx_fa_al1_1 {MN0 MNX0 MP0 MPX0 MN1 MNX1 MP1 MPX1 MNS MNIA MPS MPIA}] $yp]
+    set tgn [block_tgmux [tap_column_after [dict get $tgx x1]] \
+                 [tgmux_widths adx_fa_al1_1 {MN0 MNN0 MP0 MPN0 MN1 MNN1 MP1 MPN1 MNS MNIB MPS MPIB}]]
+    set tgs [block_tgmux [expr {[dict get $tgn x1] + $gap}] \
+                 [tgmux_widths adx_fa_al1_1 {MN0 MNS0 MP0 MPS0 MN1 MNS1 MP1 MPS1 MNS MNIC MPS MPIC}] 2.21]
+    set tgc [block_tgpair [tap_column_after [dict get $tgs x1]] \
+                 [tgmux_widths adx_fa_al1_1 {MN0 MNC0 MP0 MPC0 MN1 MNC1 MP1 MPC1}]]
+    set tgao [block_tgpair [expr {[dict get $tgc x1] + $gap}] \
+                 [tgmux_widths adx_fa_al1_1 {MN0 MNAN MP0 MPAN MN1 MNOR MP1 MPOR}]]
+    # PULL: its AND column li.3 clear of TGAO's select contact
+    lassign [dict get $tgao in_S] xbb ybb
+    set pull [block_pull2 [expr {$xbb + 0.165 + $draw::li_space + 0.085 + 0.145}] [sz MNAZ] [sz MPOZ]]
+
+    set cx [dict get $tgx c]; set cn [dict get $tgn c]; set cs [dict get $tgs c]
+    set cc [dict get $tgc c]; set ca [dict get $tgao c]
+
+    # AB: TGX's select inverter out along the nfet row to TGN's D0
+    set xab [dict get $tgx out_Sb]
+    mcon_at $xab $yn
+    mcon_at [lindex $cn 0] $yn
+    wire_met1 $xab [expr {$yn - 0.115}] [lindex $cn 0] [expr {$yn + 0.115}]
+    # A: TGX's select contact (risen to the pfet row) along it to TGN's D1
+    lassign [dict get $tgx pin_S] xa
+    mcon_at $xa $yp
+    mcon_at [lindex $cn 2] $yp
+    wire_met1 $xa [expr {$yp - 0.115}] [lindex $cn 2] [expr {$yp + 0.115}]
+    # XNOR: TGN's M column along the pfet row to TGS's D1
+    mcon_at [lindex $cn 3] $yp
+    mcon_at [lindex $cs 2] $yp
+    wire_met1 [lindex $cn 3] [expr {$yp - 0.115}] [lindex $cs 2] [expr {$yp + 0.115}]
+    # CB: TGS's Sb strap on along the band to TGC's Sb contact
+    lassign [dict get $tgs sb_strap] - sb1
+    lassign [dict get $tgc in_Sb] xcb
+    wire_met1 $sb1 [expr {$yc - 0.115}] $xcb [expr {$yc + 0.115}]
+    # AND: TGC's D0 bar on over TGAO's to PULL's nfet column
+    set ya [dict get $tgc top_y]
+    set xdn [dict get $pull dn]
+    wire_li1 [expr {[lindex $cc 4] - 0.085}] [expr {$ya - 0.085}] [expr {$xdn + 0.085}] [expr {$ya + 0.085}]
+    li1_column $xdn $row::ndiff_y0 [expr {$ya + 0.085}]
+    # BB: TGAO's select contact in poly into PULL's gate bar
+    lassign [dict get $pull g_bar] gb0 - by0
+    wire_poly $xbb $by0 $gb0 [expr {$ybb + 0.115}]
+
+    # the long nets
+    # XOR: TGX's M strap to TGS's D0, met2 along the VGND rail
+    set y2x [met2_bus_low]
+    met2_bus $y2x [list [lindex $cx 3] [list m1 $yn] [lindex $cs 0] $yn]
+    # CIN: TGS's select riser to TGC's select contact, met2 between band and pfet row
+    lassign [dict get $tgs pin_S] xcin
+    lassign [dict get $tgc in_S] xsc ysc
+    met2_bus 1.20 [list $xcin $yp $xsc $ysc]
+    # OR: TGC's and TGAO's D1 columns and PULL's pfet drain, met2 above the pfet rows
+    set yor [expr {$row::height - $row::m2_rail_keep - 0.07}]
+    met2_bus $yor [list [lindex $cc 2] 1.75 [lindex $ca 2] 1.75 [lindex [dict get $pull dp] 0] $yp]
+    # A (met3 low), B (met3 middle), BB (met3 high)
+    set y3a [met3_bus_over $y2x]
+    set y3b [expr {$y3a + 0.615}]
+    set y3bb [expr {$y3b + 0.615}]
+    met3_bus $y3a [list [lindex $cn 1] [list m1 $yp] [lindex $ca 3] [list m1 $yn]]
+    lassign [dict get $tgn in_S] xbn ybn
+    lassign [dict get $tgao in_Sb] xbao
+    met3_bus $y3b [list [lindex $cx 0] $yn $xbn $ybn $xbao [list m1 $yc]]
+    met3_bus $y3bb [list [lindex $cx 2] $yp [lindex $cn 3] [list m1 $yc] $xbb $ybb]
+
+    # named points, for the lab's broken attempts and for readers
+    set ::layout_points(adx_fa_al1_1) [dict create \
+        ab_strap [list $xab [lindex $cn 0] $yn] tgs_m_column [lindex $cs 3] \
+        pull_ngate [fet_gate [dict get $pull mn] 0]]
+
+    # pins
+    pin_on_track A $xa $row::gate_pin_y
+    pin_on_track B [lindex $cx 0] 1.87
+    pin_on_track CIN {*}[dict get $tgs pin_S]
+    pin_near SUM [lindex $cs 3] 1.87
+    pin_near COUT [lindex $cc 3] 1.87
+}
