@@ -17,9 +17,9 @@
 # to TGN's D1; XNOR in met1 on the pfet row into TGS's D1; CB's strap on
 # along the band to TGC's Sb; AND round the top of TGC and TGAO in li1
 # down to PULL's nfet; BB in poly from TGAO's select contact into PULL's
-# gates.  Across blocks: XOR on met2 along the VGND rail, CIN on a met2
-# track between band and pfet row, OR on met2 above the pfet rows, and A,
-# B, BB on the three met3 tracks.  Two tap columns (after TGX, after TGS)
+# gates.  Across blocks, the pins' nets on met2 (A along the VGND rail, B
+# along the VPWR rail, CIN in the band), the inner nets XOR, BB and OR on
+# the three met3 tracks.  Two tap columns (after TGX, after TGS)
 # keep every diffusion within the template's tap reach of one of them.
 proc draw_adx_fa_al1_1 {} {
     cell_frame 68
@@ -34,9 +34,9 @@ proc draw_adx_fa_al1_1 {} {
     set tgn [block_tgmux [tap_column_after [dict get $tgx x1]] \
                  [tgmux_widths adx_fa_al1_1 {MN0 MNN0 MP0 MPN0 MN1 MNN1 MP1 MPN1 MNS MNIB MPS MPIB}]]
     set tgs [block_tgmux [expr {[dict get $tgn x1] + $gap}] \
-                 [tgmux_widths adx_fa_al1_1 {MN0 MNS0 MP0 MPS0 MN1 MNS1 MP1 MPS1 MNS MNIC MPS MPIC}] 2.21]
+                 [tgmux_widths adx_fa_al1_1 {MN0 MNS0 MP0 MPS0 MN1 MNS1 MP1 MPS1 MNS MNIC MPS MPIC}] $yp]
     set tgc [block_tgpair [tap_column_after [dict get $tgs x1]] \
-                 [tgmux_widths adx_fa_al1_1 {MN0 MNC0 MP0 MPC0 MN1 MNC1 MP1 MPC1}]]
+                 [tgmux_widths adx_fa_al1_1 {MN0 MNC0 MP0 MPC0 MN1 MNC1 MP1 MPC1}] 1.87]
     set tgao [block_tgpair [expr {[dict get $tgc x1] + $gap}] \
                  [tgmux_widths adx_fa_al1_1 {MN0 MNAN MP0 MPAN MN1 MNOR MP1 MPOR}]]
     # PULL: its AND column li.3 clear of TGAO's select contact
@@ -73,26 +73,30 @@ proc draw_adx_fa_al1_1 {} {
     lassign [dict get $pull g_bar] gb0 - by0
     wire_poly $xbb $by0 $gb0 [expr {$ybb + 0.115}]
 
-    # the long nets
-    # XOR: TGX's M strap to TGS's D0, met2 along the VGND rail
-    set y2x [met2_bus_low]
-    met2_bus $y2x [list [lindex $cx 3] [list m1 $yn] [lindex $cs 0] $yn]
-    # CIN: TGS's select riser to TGC's select contact, met2 between band and pfet row
+    # the long nets.  The pins' nets (A, B, CIN) keep to li1, met1 and met2
+    # (a LEF pin is its whole net, checked through via1 only); the inner
+    # nets XOR, BB and OR take the three met3 tracks.
+    # A: from its pfet-row met1 to TGAO's M strap, met2 along the VGND rail
+    set y2a [met2_bus_low]
+    met2_bus $y2a [list [lindex $cn 1] [list m1 $yp] [lindex $ca 3] [list m1 $yn]]
+    # B: TGX's D0 (pfet column), TGN's select contact, TGAO's Sb contact,
+    # met2 along the VPWR rail (its drops all rise to it)
+    set y2b [expr {$row::height - $row::m2_rail_keep - 0.07}]
+    lassign [dict get $tgn in_S] xbn ybn
+    lassign [dict get $tgao in_Sb] xbao
+    met2_bus $y2b [list [lindex $cx 4] $yp $xbn $ybn $xbao [list m1 $yc]]
+    # CIN: TGS's select riser to TGC's select contact, met2 in the band
     lassign [dict get $tgs pin_S] xcin
     lassign [dict get $tgc in_S] xsc ysc
     met2_bus 1.20 [list $xcin $yp $xsc $ysc]
-    # OR: TGC's and TGAO's D1 columns and PULL's pfet drain, met2 above the pfet rows
-    set yor [expr {$row::height - $row::m2_rail_keep - 0.07}]
-    met2_bus $yor [list [lindex $cc 2] 1.75 [lindex $ca 2] 1.75 [lindex [dict get $pull dp] 0] $yp]
-    # A (met3 low), B (met3 middle), BB (met3 high)
-    set y3a [met3_bus_over $y2x]
-    set y3b [expr {$y3a + 0.615}]
-    set y3bb [expr {$y3b + 0.615}]
-    met3_bus $y3a [list [lindex $cn 1] [list m1 $yp] [lindex $ca 3] [list m1 $yn]]
-    lassign [dict get $tgn in_S] xbn ybn
-    lassign [dict get $tgao in_Sb] xbao
-    met3_bus $y3b [list [lindex $cx 0] $yn $xbn $ybn $xbao [list m1 $yc]]
+    # XOR (met3 low), BB (met3 middle), OR (met3 high): tracks 0.615 apart,
+    # a via2 pad's met3 (0.165) plus m3.2 plus a track's half width (0.15)
+    set y3x [met3_bus_over $y2a]
+    set y3bb [expr {$y3x + 0.615}]
+    set y3or [expr {$y3bb + 0.615}]
+    met3_bus $y3x [list [lindex $cx 3] [list m1 $yn] [lindex $cs 4] $yp]
     met3_bus $y3bb [list [lindex $cx 2] $yp [lindex $cn 3] [list m1 $yc] $xbb $ybb]
+    met3_bus $y3or [list [lindex $cc 2] 1.75 [lindex $ca 2] 1.75 [lindex [dict get $pull dp] 0] $yp]
 
     # named points, for the lab's broken attempts and for readers
     set ::layout_points(adx_fa_al1_1) [dict create \
@@ -102,7 +106,11 @@ proc draw_adx_fa_al1_1 {} {
     # pins
     pin_on_track A $xa $row::gate_pin_y
     pin_on_track B [lindex $cx 0] 1.87
-    pin_on_track CIN {*}[dict get $tgs pin_S]
+    pin_on_track CIN {*}[dict get $tgc pin_S]
     pin_near SUM [lindex $cs 3] 1.87
-    pin_near COUT [lindex $cc 3] 1.87
+    # COUT on the track right of its column, clear of OR's via2 on the left
+    set xco [lindex $cc 3]
+    set xt [format %.3f [expr {$row::pin_x0 + ceil(($xco - $row::pin_x0) / $row::pin_xpitch) * $row::pin_xpitch}]]
+    wire_li1 [expr {$xco - 0.085}] [expr {1.87 - 0.085}] [expr {$xt + 0.085}] [expr {1.87 + 0.085}]
+    pin_on_track COUT $xt 1.87
 }
