@@ -1,0 +1,10 @@
+# Broken lab7 attempt: the AL-1 adder with pins A and CIN exchanged.  A
+# full adder is symmetric in its three inputs, but CIN selects the two
+# muxes while A feeds the XOR, XNOR, AND and OR gates: LVS must catch it.
+# expect: LVS adx_fa_al1_1
+source [file join $env(ADX_ROOT) labs lab7 reference.tcl]
+rename pin_on_track checked_pin_on_track
+proc pin_on_track {name x y} {
+    if {[cellname list self] eq "adx_fa_al1_1"} { set name [string map {A CIN CIN A} $name] }
+    checked_pin_on_track $name $x $y
+}
