@@ -559,6 +559,7 @@ proc block_ptmux {gx wn wp nslot} {
     dict create c $c m_col [lindex $c $km] d1_col [lindex $c $kd] d0_strap [list [lindex $ds 0] [lindex $ds end] $yp] \
         m_top $ms bar [list [fet_gate $mp 0] [expr {[fet_gate $mp [expr {$nf - 1}]] + $L}]] \
         x0 [expr {[lindex $c 0] - 0.145}] x1 [expr {[lindex $c end] + 0.145}] mp $mp mn $mn
+}
 
 # Transmission-gate pair without a select inverter (M = S ? D1 : D0; S
 # and Sb both come from outside): block_tgmux's TG pair, for a cell whose
