@@ -358,3 +358,140 @@ proc tgmux_widths {cell devs} {
     dict for {k d} $devs { dict set W $k [size $cell $d] }
     return $W
 }
+
+# Transmission-gate pair without a select inverter, mirrored (the adders'
+# carry mux, whose selects come from elsewhere): M = S ? D1 : D0, S and
+# Sb both arrive from outside.  W: dict MN0 (nfet on Sb, passes D0), MP0
+# (pfet on S, passes D0), MN1 (nfet on S, passes D1), MP1 (pfet on Sb,
+# passes D1), one finger each.  GX: the first pfet gate.  Left to right:
+#   TG pfets   D0 [S] M [Sb] D1                     columns c0 c1 c2
+#   TG nfets             D1 [S] M [Sb] D0            columns c2 c3 c4, two
+#              gate pitches right of the pfets: block_tgmux's pair seen in
+#              a mirror, so its data columns face the block on its right
+# Inside: S's low jog runs from the nfet S gate left under the pfets to a
+# contact under the D0 pfet column (in_S); Sb's high jog joins the nfet
+# and pfet Sb gates, its contact sits on the nfet gate (in_Sb); D0 goes
+# from nfet column c4 round the top in li1 to pfet column c0; D1 is
+# column c2 top to bottom; M is pfet column c1 and nfet column c3, joined
+# in met1 along the nfet row.  Reach it by: D0 on nfet column c4 (met1,
+# n row) or on the li1 round the top; D1 on pfet column c2 (met1, p row).
+proc block_tgpair_left {gx W} {
+    set P [expr {$row::L + 0.29}]; set L $row::L
+    set yc $row::gate_ct_y
+    set tp [place_strip p $gx $row::pdiff_y0 [list [dict get $W MP0] [dict get $W MP1]]]
+    set tn [place_strip n [expr {$gx + 2 * $P}] $row::ndiff_y0 [list [dict get $W MN1] [dict get $W MN0]]]
+    set c [list [fet_sd $tp 0] [fet_sd $tp 1] [fet_sd $tp 2] [fet_sd $tn 1] [fet_sd $tn 2]]
+    set g0 [fet_gate $tp 0]; set g1 [fet_gate $tp 1]; set g2 [fet_gate $tn 0]; set g3 [fet_gate $tn 1]
+    set nt [dict get $tn y1]
+    # Sb: nfet gate g3 up to a high jog, across to the pfet gate g1
+    set ya0 1.225; set ya1 1.375
+    wire_poly $g3 $nt [expr {$g3 + $L}] $ya1
+    wire_poly $g1 $ya0 [expr {$g3 + $L}] $ya1
+    wire_poly $g1 $ya0 [expr {$g1 + $L}] $row::pdiff_y0
+    # S: the nfet gate g2 into a low jog, left to the pfet gate g0 and on
+    # to a contact under the D0 pfet column
+    set yb0 [expr {$nt + 0.075}]; set yb1 [expr {$yb0 + 0.15}]
+    wire_poly $g0 $yb0 [expr {$g0 + $L}] $row::pdiff_y0
+    set xs [lindex $c 0]
+    set ys [expr {$nt + $draw::licon_diff + $draw::ct / 2.0}]   ;# licon.14 above the nfet row
+    wire_poly [expr {$xs - 0.165}] $yb0 [expr {$g2 + $L}] $yb1
+    poly_contact $xs $ys
+    # D1, M
+    li1_column [lindex $c 2] [dict get $tn y] [dict get $tp y1]
+    set yn 0.58
+    li1_column [lindex $c 1] $yn [dict get $tp y1]
+    mcon_at [lindex $c 1] $yn
+    mcon_at [lindex $c 3] $yn
+    wire_met1 [lindex $c 1] [expr {$yn - 0.115}] [lindex $c 3] [expr {$yn + 0.115}]
+    # D0: round the top
+    set ya 2.28
+    li1_column [lindex $c 4] [dict get $tn y] [expr {$ya + 0.085}]
+    wire_li1 [expr {[lindex $c 0] - 0.085}] [expr {$ya - 0.085}] [expr {[lindex $c 4] + 0.085}] [expr {$ya + 0.085}]
+    li1_column [lindex $c 0] [dict get $tp y] [expr {$ya + 0.085}]
+    # Sb: contact on the nfet gate g3, clear of the D0 column
+    set xsb [contact_on_gate $g3 left]
+    poly_contact $xsb $yc v
+    dict create c $c in_S [list $xs $ys] in_Sb [list $xsb $yc] m_strap [list [lindex $c 1] [lindex $c 3] $yn] \
+        x0 [expr {$xs - 0.165}] x1 [expr {[lindex $c 4] + 0.145}] top_y $ya
+}
+
+# DPL AND and OR of A and B (the AL-2 adder): AB = B ? A : B, AO = B ? B : A,
+# each a transmission gate from A on B / BN and one device from B.  W: dict
+# MNO1 MNG1 MNG2 MPG1 MPO1 MPO2 (one finger each, all equal: one strip per
+# type).  GX: the first gate.  One shared-poly strip, gates BN B BN:
+#   nfets  AO [BN] A [B] AB [BN] B        columns c0 c1 c2 c3
+#   pfets  AB [BN] A [B] AO [BN] B
+# Inside: A (c1) and B (c3) cross the gate band in li1; the B gate's
+# contact (right of its gate) joins c3 along the band in li1; the two BN
+# gates join in a poly bar above the pfet row (bar_y: the cell extends it
+# to BN).  AB and AO are left to the cell: AB on pfet c0 and nfet c2, AO
+# on nfet c0 and pfet c2.
+proc block_andor_dpl {gx W} {
+    set mn [place_strip n $gx $row::ndiff_y0 [lmap d {MNO1 MNG1 MNG2} {dict get $W $d}]]
+    set mp [place_strip p $gx $row::pdiff_y0 [lmap d {MPG1 MPO1 MPO2} {dict get $W $d}]]
+    foreach k {0 1 2} { gate_poly_to $mn $k $row::pdiff_y0 }
+    set c [dict get $mn sd]
+    foreach k {1 3} { li1_column [lindex $c $k] [dict get $mn y] [dict get $mp y1] }
+    set yc $row::gate_ct_y
+    set xb [contact_on_gate [fet_gate $mn 1] right]
+    poly_contact $xb $yc v
+    wire_li1 $xb [expr {$yc - 0.085}] [lindex $c 3] [expr {$yc + 0.085}]
+    top_poly_bar $mp {0 2}
+    set by0 [expr {[dict get $mp y1] + $draw::poly_ext + 0.21}]
+    dict create c $c in_B [list $xb $yc] bar_y [list $by0 [expr {$by0 + 0.15}]] \
+        x0 [expr {[lindex $c 0] - 0.145}] x1 [expr {[lindex $c 3] + 0.145}] mn $mn mp $mp
+}
+
+# DPL XOR and XNOR of A and B sharing one BN (the AL-2 adder's merged
+# XOR/XNOR): H = A xor B, HB = !H, each a transmission gate from A (on BN /
+# B, or B / BN) and a pair gated by A from B and BN.  W: dict MNX2 MPH1
+# (the first slot; MPH1 alone on its diffusion, it may be wider) and MNX1
+# MNH1 MNH2 MPH2 MPX2 MPX1 (one strip per type).  GX: the first gate;
+# GAP: the distance of columns c1 and c2 across the break after the first
+# slot.  Gates A | B BN A; columns c0 .. c5:
+#   nfets  B [A] HB | HB [B] A [BN] H [A] BN
+#   pfets  B [A] H  | H  [B] A [BN] HB [A] BN
+# Inside: B (c0), A (c3) and BN (c5) cross the gate band in li1; c1 and c2
+# join in li1 across the break (HB on the nfet row, H on the pfet row);
+# the B gate's contact joins c0 along the band, the BN gate's joins c5;
+# the two A gates join in a poly bar above the pfet rows, its contact
+# (in_A) above the break.  H leaves on pfet c1/c2 and nfet c4, HB on nfet
+# c1/c2 and pfet c4: the cell joins them.
+proc block_xor_xnor_dpl {gx W gap} {
+    set L $row::L
+    set n0 [place_nfet $gx $row::ndiff_y0 [dict get $W MNX2] 1]
+    set p0 [place_pfet $gx $row::pdiff_y0 [dict get $W MPH1] 1]
+    gate_poly_to $n0 0 $row::pdiff_y0
+    set c1 [fet_sd $n0 1]
+    set gx1 [expr {$c1 + $gap + 0.145}]
+    set mn [place_strip n $gx1 $row::ndiff_y0 [lmap d {MNX1 MNH1 MNH2} {dict get $W $d}]]
+    set mp [place_strip p $gx1 $row::pdiff_y0 [lmap d {MPH2 MPX2 MPX1} {dict get $W $d}]]
+    foreach k {0 1 2} { gate_poly_to $mn $k $row::pdiff_y0 }
+    set c [concat [list [fet_sd $n0 0] $c1] [dict get $mn sd]]
+    # crossings, bridges
+    foreach k {0 3 5} { li1_column [lindex $c $k] [dict get $mn y] [dict get $mp y1] }
+    set ynb 0.58; set ypb 1.70
+    wire_li1 $c1 [expr {$ynb - 0.085}] [lindex $c 2] [expr {$ynb + 0.085}]
+    wire_li1 $c1 [expr {$ypb - 0.085}] [lindex $c 2] [expr {$ypb + 0.085}]
+    # B and BN contacts along the band
+    set yc $row::gate_ct_y
+    set xb [contact_on_gate [fet_gate $mn 0] left]
+    poly_contact $xb $yc v
+    wire_li1 [lindex $c 0] [expr {$yc - 0.085}] $xb [expr {$yc + 0.085}]
+    set xn [contact_on_gate [fet_gate $mn 1] right]
+    poly_contact $xn $yc v
+    wire_li1 $xn [expr {$yc - 0.085}] [lindex $c 5] [expr {$yc + 0.085}]
+    # A: a poly bar above the pfet rows, over the taller first pfet
+    set top [expr {max([dict get $p0 y1], [dict get $mp y1])}]
+    set by0 [expr {$top + $draw::poly_ext + 0.21}]; set by1 [expr {$by0 + 0.15}]
+    set ga [fet_gate $mp 2]
+    wire_poly $gx [dict get $p0 y1] [expr {$gx + $L}] $by1
+    wire_poly $ga [dict get $mp y1] [expr {$ga + $L}] $by1
+    wire_poly $gx $by0 [expr {$ga + $L}] $by1
+    # its contact above the break, licon.14 from the taller pfet
+    set xa [expr {($c1 + [lindex $c 2]) / 2.0}]
+    set ya [expr {$top + $draw::licon_diff + $draw::ct / 2.0}]
+    poly_contact $xa $ya
+    dict create c $c in_A [list $xa $ya] x0 [expr {[lindex $c 0] - 0.145}] x1 [expr {[lindex $c 5] + 0.145}] \
+        n0 $n0 p0 $p0 mn $mn mp $mp
+}
