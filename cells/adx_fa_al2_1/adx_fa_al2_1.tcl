@@ -17,8 +17,8 @@
 #                                       the top, HB on the pfet row (its
 #                                       nfet side over a met2 jumper)
 # A joins the AND/OR and the XOR on a met2 track under the VPWR rail, BN on
-# the lowest met2 track, B on met1 along the band; CIN and CB cross the
-# cell on two met3 tracks.
+# a met3 track, B on met1 along the band; CIN crosses the cell on the
+# lowest met2 track, CB on a second met3 track.
 proc draw_adx_fa_al2_1 {} {
     cell_frame 39
     set c adx_fa_al2_1
@@ -68,7 +68,8 @@ proc draw_adx_fa_al2_1 {} {
     mcon_at [lindex $x 0] $yc
     wire_met1 [lindex $q 3] [expr {$yc - 0.115}] [lindex $x 0] [expr {$yc + 0.115}]
     # BN: the AND/OR's poly bar on to a contact over the inverter's output;
-    # to the XOR on the lowest met2 track
+    # to the XOR on the low met3 track, its landing on the inverter's nfet
+    # column keeping m2.2 from CIN's met2 track under it
     set xo [dict get $inv out]
     lassign [dict get $ao bar_y] by0 by1
     set mp [dict get $ao mp]
@@ -76,7 +77,12 @@ proc draw_adx_fa_al2_1 {} {
     set ybc [expr {$by0 + 0.135}]              ;# the contact's poly pad flush with the bar
     poly_contact $xo $ybc
     li1_column $xo $yp $ybc
-    met2_bus [met2_bus_low] [list $xo $yn [lindex $x 5] $yc]
+    # (its vias stacked flat, between CIN's track and B's strap on the band)
+    set ybn [expr {[met3_bus_over [met2_bus_low]] + 0.005}]
+    li1_to_met2 $xo $ybn h
+    via2_at $xo $ybn
+    met3_bus $ybn [list [lindex $x 5] $yc]
+    wire_met3 [expr {$xo - 0.165}] [expr {$ybn - 0.15}] [lindex $x 5] [expr {$ybn + 0.15}]
     # A: the AND/OR's and XOR's A columns and the XOR's bar contact on a
     # met2 track under the VPWR rail
     set ya 2.21
@@ -98,12 +104,12 @@ proc draw_adx_fa_al2_1 {} {
     li1_to_met2 [lindex $x 2] $yj h
     wire_met2 [expr {[lindex $x 2] - 0.07}] $yj [expr {[lindex $x 2] + 0.07}] $yp
     via1_at [lindex $x 2] $yp v
-    # CB and CIN across the cell on met3
-    # (CB lands on the sum mux's Sb strap over the inverter's output, clear
-    # of SUM's pin)
-    met3_bus [met3_bus_over [met2_bus_low]] [list {*}[dict get $cm in_S] [dict get $sm out_Sb] [list m1 $yc]]
-    set y3 [expr {[met3_bus_over [met2_bus_low]] + 0.63}]
-    met3_bus $y3 [list {*}[dict get $cm in_Sb] {*}[dict get $sm in_S]]
+    # CIN and CB across the cell: CIN, a pin, on the lowest met2 track (a
+    # pin's net stays on li1 .. met2, where the LEF check follows it), CB
+    # on met3 above BN's track; CB lands on the sum mux's Sb strap over
+    # the select inverter's output, clear of SUM's pin
+    met2_bus [met2_bus_low] [list {*}[dict get $cm in_Sb] {*}[dict get $sm in_S]]
+    met3_bus [expr {$ybn + 0.63}] [list {*}[dict get $cm in_S] [dict get $sm out_Sb] [list m1 $yc]]
 
     # named points, for the lab's broken attempts and for readers
     set ::layout_points($c) [dict create \

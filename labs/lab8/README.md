@@ -107,11 +107,14 @@ poly bar (BN in the AND/OR, A in the XOR/XNOR) and the other gate nets
 join their columns along the band in li1.  Between blocks: B in li1 along
 the band from the AND/OR to the inverter, and in met1 along the band over
 the inverter to the XOR; BN on the AND/OR's poly bar extended to a
-contact over the inverter's output, and on the lowest met2 track to the
-XOR; A on a met2 track under the VPWR rail (clear of the rails'
-keep-out) joining the AND/OR's A column, the XOR's A column and the XOR's
-bar contact.  CB (from the sum mux's select inverter) and CIN cross the
-whole cell to the carry mux on two met3 tracks.
+contact over the inverter's output, and on a met3 track to the XOR; A on
+a met2 track under the VPWR rail (clear of the rails' keep-out) joining
+the AND/OR's A column, the XOR's A column and the XOR's bar contact.  CIN
+crosses the whole cell to the carry mux on the lowest met2 track and CB
+(from the sum mux's select inverter) on a second met3 track.  A pin's net
+stays on li1, met1 and met2: the LEF pin check (`lef-pins`) follows a net
+through mcon and via1 only, so a pin joined through met3 fails it (CIN
+did, in a first floor plan that had CIN on met3 and BN on met2).
 
 Pins: A on the XOR's bar contact (its li1 above the break), B on the
 AND/OR's B column above the pfet row, CIN on the sum mux's S riser, SUM on
