@@ -106,10 +106,11 @@ proc draw_adx_fa_al2_1 {} {
     via1_at [lindex $x 2] $yp v
     # CIN and CB across the cell: CIN, a pin, on the lowest met2 track (a
     # pin's net stays on li1 .. met2, where the LEF check follows it), CB
-    # on met3 above BN's track; CB lands on the sum mux's Sb strap over
-    # the select inverter's output, clear of SUM's pin
+    # on met3 above BN's track (two via2 pads and m3.2 apart); CB lands on
+    # the sum mux's Sb strap over the select inverter's output, clear of
+    # SUM's pin
     met2_bus [met2_bus_low] [list {*}[dict get $cm in_Sb] {*}[dict get $sm in_S]]
-    met3_bus [expr {$ybn + 0.63}] [list {*}[dict get $cm in_S] [dict get $sm out_Sb] [list m1 $yc]]
+    met3_bus [expr {$ybn + 0.165 + 0.30 + 0.165}] [list {*}[dict get $cm in_S] [dict get $sm out_Sb] [list m1 $yc]]
 
     # named points, for the lab's broken attempts and for readers
     set ::layout_points($c) [dict create \
