@@ -253,11 +253,15 @@ proc char::run {cell netfile corner dir {progress ""} {n 0}} {
     close $fh
     set t0 [clock milliseconds]
     set ss [spice::open_many $n $dir char.sp]
-    # a pool: the arcs wait in one queue; each session takes the next arc
-    # when it has finished one, and its next point as soon as it answers
-    # (not when the slowest session of a round does).  Per session: its
-    # arc and where it is in it (slew, load, window).
-    set queue $arcs
+    # each session has its own arcs (every n-th: the same ones on every
+    # run, since a session's history moves the last digits of its
+    # results and the committed Liberty must be reproduced exactly), and
+    # gets its next point as soon as it answers, not when the slowest
+    # session of a round does.  Per session: its queue, its arc and where
+    # it is in it (slew, load, window).
+    set queue [dict create]
+    set i 0
+    foreach a $arcs { dict lappend queue [lindex $ss [expr {$i % $n}]] $a; incr i }
     set state {}
     foreach s $ss { dict set state $s "" }
     set res {}; set err ""; set runs 0
@@ -266,9 +270,9 @@ proc char::run {cell netfile corner dir {progress ""} {n 0}} {
         dict for {s st} $state {
             if {[dict exists $st busy]} { incr busy; continue }
             if {$st eq ""} {
-                if {![llength $queue]} continue
-                set st [dict create a [lindex $queue 0] si 0 li 0 W "" need "" need0 "" vals {}]
-                set queue [lrange $queue 1 end]
+                if {![dict exists $queue $s] || ![llength [dict get $queue $s]]} continue
+                set st [dict create a [lindex [dict get $queue $s] 0] si 0 li 0 W "" need "" need0 "" vals {}]
+                dict set queue $s [lrange [dict get $queue $s] 1 end]
             }
             set a [dict get $st a]
             set r [expr {[lindex $slews [dict get $st si]] * 1e-9 / ($char::hi - $char::lo)}]
@@ -324,7 +328,7 @@ proc char::run {cell netfile corner dir {progress ""} {n 0}} {
             dict set state $s $st
         }
         # on an error: stop handing out work, let the busy sessions answer
-        if {$err ne ""} { set queue {}; dict for {s st} $state { if {![dict exists $st busy]} { dict set state $s "" } } }
+        if {$err ne ""} { set queue [dict create]; dict for {s st} $state { if {![dict exists $st busy]} { dict set state $s "" } } }
     }
     set leak {}
     if {$err eq ""} { set leak [leakage [lindex $ss 0] $cell $vdd] }

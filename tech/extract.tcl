@@ -25,3 +25,26 @@ proc extract_pex {cell} {
     ext2spice extresist off
     extract no resistance
 }
+
+# ext2spice writes the capacitors in hash order, which differs from run to
+# run (our cells' netlists: magic_extract.tcl); the simulators see element order (the last digits of a Liberty
+# moved with it): the C lines sorted by their nodes and value, renumbered,
+# in the place of the first, each with its nodes in name order.
+proc sort_caps {file} {
+    set fh [open $file]; set lines [split [read $fh] \n]; close $fh
+    set caps {}; set out {}; set at -1
+    foreach l $lines {
+        if {[regexp {^C\d+ (\S+) (\S+) (.*)$} $l - n1 n2 rest]} {
+            if {$at < 0} { set at [llength $out] }
+            # a capacitor's two nodes come in either order, too
+            lappend caps "[join [lsort [list $n1 $n2]]] $rest"
+        } else {
+            lappend out $l
+        }
+    }
+    if {$at < 0} return
+    set i 0
+    set sorted [lmap c [lsort $caps] { set l "C$i $c"; incr i; set l }]
+    set out [linsert $out $at {*}$sorted]
+    set fh [open $file w]; puts -nonewline $fh [join $out \n]; close $fh
+}

@@ -5,7 +5,7 @@
 For each PIN's rectangles on li1 / met1 (signal and power pins; Magic
 writes the whole net): every rectangle is covered by the GDS's drawn
 shapes of that layer, none sits on a shape labelled with another pin, every
-one lies on the pin's own net (the shapes joined through mcon / via1 to the
+one lies on the pin's own net (the shapes joined through mcon / via1 / via2 to the
 shape that carries the pin's label), and at least one sits on the labelled
 shape.  Exit 0 when all hold, 1 with
 one line per fault, 2 on bad input.  (KLayout's Python module; thin.)
@@ -17,19 +17,19 @@ import klayout.db as db
 
 LAYERS = {"li1": ((67, 20), (67, 5)), "met1": ((68, 20), (68, 5))}  # drawing, label
 # the conductor stack a pin's net may run through: (layer, cut to the next)
-STACK = [((67, 20), (67, 44)), ((68, 20), (68, 44)), ((69, 20), None)]
+STACK = [((67, 20), (67, 44)), ((68, 20), (68, 44)), ((69, 20), (69, 44)), ((70, 20), None)]
 
 
 def net_of(ly, top, pin):
-    """The pin's net per conductor layer: its labelled li1/met1 shapes
-    grown through mcon and via1 until nothing more joins."""
+    """The pin's net per conductor layer: its labelled shapes grown through
+    mcon, via1 and via2 (li1 up to met3) until nothing more joins."""
     def reg(ld):
         return db.Region(top.begin_shapes_rec(ly.layer(*ld))).merged()
     cond = [reg(c) for c, _ in STACK]
     cuts = [reg(v) for _, v in STACK if v]
     net = [db.Region() for _ in STACK]
     for i, (c, _) in enumerate(STACK):
-        lab = {(67, 20): (67, 5), (68, 20): (68, 5), (69, 20): (69, 5)}[c]
+        lab = {(67, 20): (67, 5), (68, 20): (68, 5), (69, 20): (69, 5), (70, 20): (70, 5)}[c]
         texts = db.Texts(top.begin_shapes_rec(ly.layer(*lab)))
         mine = db.Texts()
         for t in texts.each():

@@ -22,6 +22,7 @@ foreach cell $env(ADX_CELLS) {
         }
         extract_lvs $cell
         extract_pex $cell
+        sort_caps $cell.pex.spice
     } err]} {
         puts "ADX EXTRACTERROR $cell [string map {\n { }} $err]"
     } else {

@@ -64,7 +64,7 @@ library ("adx_ss_100C_1v60") {
     area : 8.7584;
     cell_leakage_power : 7.98804;
     leakage_power () {
-      value : 0.0138873;
+      value : 0.0138887;
       when : "!A";
     }
     leakage_power () {

@@ -64,7 +64,7 @@ library ("adx_ss_100C_1v60") {
     area : 13.7632;
     cell_leakage_power : 19.964;
     leakage_power () {
-      value : 0.0253336;
+      value : 0.0253363;
       when : "!A";
     }
     leakage_power () {
@@ -115,7 +115,7 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00167431, 0.00560664, 0.0187745, 0.0628688, 0.210524, 0.704966" \
           );
           values ( \
-            "-0.00556512, -0.00536546, -0.00487755, -0.00455426, -0.00442867, -0.00435174, -0.00416347", \
+            "-0.00556512, -0.00536546, -0.00487755, -0.00455426, -0.00442867, -0.004354, -0.00430709", \
             "-0.00678448, -0.00639925, -0.00568907, -0.00504054, -0.00469773, -0.00454622, -0.00389552", \
             "-0.00809862, -0.0078488, -0.00708899, -0.00592922, -0.00517029, -0.00481146, -0.00446134", \
             "-0.00742928, -0.00744224, -0.00732523, -0.0066157, -0.00569435, -0.00501842, -0.00458776", \

@@ -64,7 +64,7 @@ library ("adx_tt_025C_1v80") {
     area : 13.7632;
     cell_leakage_power : 13.9991;
     leakage_power () {
-      value : 0.00764523;
+      value : 0.00764521;
       when : "!A";
     }
     leakage_power () {

@@ -98,20 +98,20 @@ library ("adx_ss_100C_1v60") {
       voltage_name : "VPWR";
     }
     pin ("A") {
-      capacitance : 0.00587559;
+      capacitance : 0.00589854;
       direction : "input";
-      fall_capacitance : 0.00605481;
+      fall_capacitance : 0.00607919;
       max_transition : 5.0;
-      rise_capacitance : 0.00569636;
+      rise_capacitance : 0.00571789;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
     pin ("B") {
-      capacitance : 0.00501611;
+      capacitance : 0.00509622;
       direction : "input";
-      fall_capacitance : 0.00517725;
+      fall_capacitance : 0.00525537;
       max_transition : 5.0;
-      rise_capacitance : 0.00485497;
+      rise_capacitance : 0.00493708;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
@@ -132,13 +132,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00146756, 0.00430744, 0.0126428, 0.0371081, 0.108916, 0.319682" \
           );
           values ( \
-            "-0.000844074, -0.00080444, -0.000693445, -0.000642741, -0.00059725, -0.000551669, -0.000408187", \
-            "-0.00127847, -0.0011689, -0.00101136, -0.000855818, -0.000756947, -0.000694254, -0.000262453", \
-            "-0.00196741, -0.00179621, -0.00150745, -0.0011817, -0.000956576, -0.000833202, -0.000614642", \
-            "-0.00196067, -0.00193709, -0.00174816, -0.00145946, -0.00112343, -0.000911328, -0.000669982", \
-            "-0.000238661, -0.00030692, -0.000642042, -0.000923069, -0.000925906, -0.000936176, -0.000680133", \
-            "0.00710707, 0.00655094, 0.00556002, 0.00379602, 0.00185194, 0.000522608, -0.000265058", \
-            "0.029661, 0.0288648, 0.0270542, 0.0231499, 0.0166725, 0.00951338, 0.004538" \
+            "-0.000842475, -0.000801627, -0.000692678, -0.000641986, -0.000596693, -0.000550494, -0.000404437", \
+            "-0.00126981, -0.00116558, -0.00100982, -0.00085579, -0.000756766, -0.00069345, -0.000261216", \
+            "-0.00195725, -0.00178786, -0.00150445, -0.00118149, -0.000956691, -0.00083265, -0.000613718", \
+            "-0.00195824, -0.00193536, -0.00174677, -0.00145914, -0.00112354, -0.00091083, -0.000652016", \
+            "-0.000255589, -0.000320934, -0.000649541, -0.000925251, -0.000926424, -0.000935354, -0.000678875", \
+            "0.00707222, 0.00652107, 0.00553987, 0.00378795, 0.00185181, 0.000524424, -0.000262326", \
+            "0.0296227, 0.0288318, 0.027032, 0.0231434, 0.0166806, 0.00952629, 0.00454818" \
           );
         }
         rise_power (power_outputs_1) {
@@ -149,13 +149,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00146756, 0.00430744, 0.0126428, 0.0371081, 0.108916, 0.319682" \
           );
           values ( \
-            "0.0131202, 0.0129781, 0.0131659, 0.01323, 0.0128068, 0.00875287, -0.00327146", \
-            "0.012642, 0.0128243, 0.0131143, 0.0133302, 0.012996, 0.00895839, -0.00320543", \
-            "0.0123484, 0.0124882, 0.0127948, 0.0131315, 0.0129112, 0.00886656, -0.00302545", \
-            "0.0126238, 0.0125512, 0.0127087, 0.0128582, 0.0126334, 0.00845454, -0.00567153", \
-            "0.0148304, 0.0140459, 0.0144403, 0.0140386, 0.0137675, 0.00731698, -0.00704601", \
-            "0.0217674, 0.0222426, 0.021547, 0.0201466, 0.0180358, 0.0159208, -0.0112929", \
-            "0.044125, 0.0446364, 0.0434881, 0.0408764, 0.0359853, 0.0292722, 0.0217838" \
+            "0.0134152, 0.0132642, 0.013447, 0.0135118, 0.0130962, 0.00913055, -0.00260728", \
+            "0.0129392, 0.0131163, 0.0134017, 0.0136137, 0.0132888, 0.00934174, -0.00253644", \
+            "0.0126321, 0.0127737, 0.0130785, 0.0134142, 0.013205, 0.00925218, -0.0023507", \
+            "0.0128948, 0.0128036, 0.0129808, 0.0131306, 0.0129242, 0.00884181, -0.00299314", \
+            "0.0150794, 0.0142855, 0.0147029, 0.0143091, 0.0140441, 0.00771549, -0.00631273", \
+            "0.021989, 0.0224714, 0.0217901, 0.0204086, 0.0183105, 0.0162031, -0.010487", \
+            "0.0443438, 0.0448594, 0.0437212, 0.0411302, 0.0362633, 0.0295655, 0.0220938" \
           );
         }
       }
@@ -169,13 +169,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00146756, 0.00430744, 0.0126428, 0.0371081, 0.108916, 0.319682" \
           );
           values ( \
-            "-4.0489e-05, 7.92221e-05, 5.7372e-05, 8.49898e-05, 9.7805e-05, 0.000148255, 0.000390582", \
-            "-0.000507592, -0.000407726, -0.00023976, -0.000115991, -3.60434e-05, 2.01307e-05, 0.00042484", \
-            "-0.00111317, -0.000951829, -0.000693853, -0.000407592, -0.000213787, -0.000103649, 9.77874e-05", \
-            "-0.00145682, -0.00134295, -0.00111638, -0.000725488, -0.000380851, -0.000181909, 2.78722e-05", \
-            "-0.000273245, -0.000326637, -0.000435534, -0.000436509, -0.000484147, -0.000222755, 4.30848e-05", \
-            "0.00653874, 0.00621616, 0.00539411, 0.0039389, 0.00219794, 0.00121839, 0.000504506", \
-            "0.0299051, 0.0292101, 0.0274728, 0.0237101, 0.0174998, 0.0106063, 0.00564514" \
+            "6.73317e-06, 0.000116663, 9.1945e-05, 0.000117556, 0.000131602, 0.00018244, 0.00041605", \
+            "-0.000457848, -0.000364555, -0.00020551, -8.39051e-05, -3.24805e-06, 5.37683e-05, 0.000459811", \
+            "-0.00106626, -0.000910634, -0.000659336, -0.00037587, -0.000181624, -7.01448e-05, 0.000131808", \
+            "-0.00139315, -0.00128623, -0.00107148, -0.000690117, -0.00034811, -0.000148642, 5.85506e-05", \
+            "-0.000203475, -0.000259914, -0.00037643, -0.00039128, -0.00044543, -0.000187626, 7.71114e-05", \
+            "0.00660357, 0.00628152, 0.00545906, 0.00399901, 0.00224608, 0.00125706, 0.000540731", \
+            "0.0299696, 0.0292749, 0.0275378, 0.0237749, 0.0175613, 0.0106566, 0.00568586" \
           );
         }
         rise_power (power_outputs_1) {
@@ -186,13 +186,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00146756, 0.00430744, 0.0126428, 0.0371081, 0.108916, 0.319682" \
           );
           values ( \
-            "0.0176767, 0.0174515, 0.0174844, 0.017505, 0.017326, 0.0141408, 0.00265058", \
-            "0.0170448, 0.01718, 0.0172807, 0.0173387, 0.0171792, 0.0139805, 0.00244182", \
-            "0.0167458, 0.0169005, 0.0170418, 0.01716, 0.0170437, 0.0137972, 0.0023312", \
-            "0.0169145, 0.0168911, 0.01699, 0.0170504, 0.0169045, 0.0135117, 0.00180532", \
-            "0.0189448, 0.0189395, 0.0186738, 0.0183662, 0.0163476, 0.0129995, 0.00104508", \
-            "0.0267742, 0.0267128, 0.0260925, 0.0247168, 0.0222198, 0.0202554, -0.000908408", \
-            "0.0494538, 0.0499577, 0.04897, 0.0465279, 0.041479, 0.0343358, 0.0264825" \
+            "0.0176212, 0.0173999, 0.0174366, 0.0174689, 0.0173037, 0.0142069, 0.0029886", \
+            "0.0169922, 0.0171193, 0.0172233, 0.0172957, 0.0171521, 0.0140416, 0.00278413", \
+            "0.0166897, 0.0168332, 0.016978, 0.0171126, 0.0170143, 0.0138572, 0.00267082", \
+            "0.0168471, 0.0168296, 0.0169259, 0.0170016, 0.0168733, 0.0135747, 0.0021507", \
+            "0.0188735, 0.0188626, 0.0186058, 0.0182919, 0.0163418, 0.013072, 0.00140031", \
+            "0.0266909, 0.0266292, 0.0260091, 0.0246389, 0.0221806, 0.020194, -0.00051276", \
+            "0.0493671, 0.0498751, 0.0488869, 0.0464456, 0.0414173, 0.0342829, 0.026439" \
           );
         }
       }
@@ -208,13 +208,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00146756, 0.00430744, 0.0126428, 0.0371081, 0.108916, 0.319682" \
           );
           values ( \
-            "0.0786235, 0.0902083, 0.124609, 0.223351, 0.511276, 1.35548, 3.8329", \
-            "0.0812609, 0.0929155, 0.12807, 0.227447, 0.515809, 1.36019, 3.83742", \
-            "0.0934455, 0.106402, 0.141861, 0.242512, 0.531901, 1.37677, 3.85284", \
-            "0.130277, 0.146653, 0.186957, 0.287762, 0.578116, 1.42378, 3.90108", \
-            "0.18329, 0.209159, 0.273311, 0.414215, 0.713257, 1.5578, 4.03535", \
-            "0.257454, 0.297488, 0.39744, 0.619173, 1.06276, 1.94668, 4.41698", \
-            "0.363516, 0.423259, 0.573827, 0.914224, 1.60862, 2.93195, 5.52004" \
+            "0.0796453, 0.0913155, 0.125426, 0.223819, 0.510721, 1.35194, 3.82061", \
+            "0.0823125, 0.093908, 0.128851, 0.227874, 0.515218, 1.35662, 3.82511", \
+            "0.0944666, 0.10738, 0.142691, 0.242935, 0.531294, 1.37318, 3.84051", \
+            "0.131674, 0.147925, 0.187861, 0.288228, 0.577517, 1.42019, 3.88871", \
+            "0.185395, 0.21089, 0.274565, 0.414768, 0.712708, 1.55423, 4.02302", \
+            "0.260197, 0.299832, 0.399045, 0.61973, 1.06194, 1.94314, 4.40467", \
+            "0.366745, 0.425924, 0.575427, 0.914308, 1.60672, 2.92709, 5.50774" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -225,13 +225,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00146756, 0.00430744, 0.0126428, 0.0371081, 0.108916, 0.319682" \
           );
           values ( \
-            "0.0741251, 0.0858841, 0.119968, 0.215787, 0.49177, 1.27849, 3.58399", \
-            "0.0770196, 0.0893864, 0.124315, 0.221323, 0.498023, 1.28487, 3.58998", \
-            "0.0921156, 0.104582, 0.139196, 0.237154, 0.514842, 1.30166, 3.60593", \
-            "0.130916, 0.147617, 0.18797, 0.284582, 0.561904, 1.34755, 3.63533", \
-            "0.1813, 0.207487, 0.273244, 0.417142, 0.709354, 1.47647, 3.76183", \
-            "0.255989, 0.295658, 0.394455, 0.616516, 1.06949, 1.93592, 4.11485", \
-            "0.354624, 0.416686, 0.570516, 0.909564, 1.60063, 2.94959, 5.4859" \
+            "0.0755488, 0.0871357, 0.121246, 0.217082, 0.493159, 1.28064, 3.58852", \
+            "0.0785175, 0.090668, 0.125626, 0.222639, 0.499436, 1.28705, 3.59448", \
+            "0.0933374, 0.105872, 0.140539, 0.238486, 0.516245, 1.30386, 3.6105", \
+            "0.132792, 0.149298, 0.189226, 0.285847, 0.563318, 1.34979, 3.6566", \
+            "0.184212, 0.210132, 0.275428, 0.418693, 0.710587, 1.47886, 3.76695", \
+            "0.260287, 0.299528, 0.397692, 0.619031, 1.0712, 1.93721, 4.12061", \
+            "0.361717, 0.423211, 0.575947, 0.913749, 1.60364, 2.95155, 5.48742" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -242,13 +242,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00146756, 0.00430744, 0.0126428, 0.0371081, 0.108916, 0.319682" \
           );
           values ( \
-            "0.0676848, 0.0831258, 0.128535, 0.262005, 0.654305, 1.80573, 5.18554", \
-            "0.0676608, 0.083137, 0.128568, 0.261992, 0.654314, 1.80574, 5.18555", \
-            "0.0666003, 0.0821231, 0.128059, 0.261968, 0.654266, 1.80574, 5.18554", \
-            "0.0934164, 0.105162, 0.14043, 0.262658, 0.654311, 1.80573, 5.18547", \
-            "0.156939, 0.17483, 0.221636, 0.330931, 0.665435, 1.80574, 5.18552", \
-            "0.307726, 0.335715, 0.4048, 0.556151, 0.886718, 1.84747, 5.18551", \
-            "0.650436, 0.697338, 0.810832, 1.0496, 1.51693, 2.48515, 5.30354" \
+            "0.0678638, 0.0832668, 0.128556, 0.261553, 0.652325, 1.79923, 5.16566", \
+            "0.06789, 0.0833127, 0.128603, 0.261538, 0.652328, 1.79923, 5.16566", \
+            "0.0667041, 0.0824213, 0.128174, 0.261516, 0.65225, 1.79919, 5.16568", \
+            "0.0937248, 0.105354, 0.140416, 0.262208, 0.652323, 1.79923, 5.1657", \
+            "0.157916, 0.175782, 0.221975, 0.330561, 0.66355, 1.79921, 5.16569", \
+            "0.309507, 0.337332, 0.405563, 0.556091, 0.885247, 1.84147, 5.1657", \
+            "0.653403, 0.699994, 0.812411, 1.04981, 1.51543, 2.48031, 5.28506" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -259,13 +259,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00146756, 0.00430744, 0.0126428, 0.0371081, 0.108916, 0.319682" \
           );
           values ( \
-            "0.0657215, 0.0823088, 0.131262, 0.27499, 0.697555, 1.93829, 5.58015", \
-            "0.0655126, 0.0822532, 0.131251, 0.27499, 0.697543, 1.93829, 5.58014", \
-            "0.0656776, 0.0818774, 0.130878, 0.274919, 0.697588, 1.9383, 5.58011", \
-            "0.101205, 0.112891, 0.148565, 0.276952, 0.697525, 1.93829, 5.5801", \
-            "0.166381, 0.188876, 0.244435, 0.359404, 0.713548, 1.93829, 5.58014", \
-            "0.294281, 0.327353, 0.410727, 0.600833, 0.970325, 1.99444, 5.58009", \
-            "0.570715, 0.623184, 0.751452, 1.03339, 1.62037, 2.72603, 5.73728" \
+            "0.067722, 0.0842066, 0.133052, 0.276819, 0.699372, 1.94014, 5.58201", \
+            "0.0676622, 0.0842141, 0.133083, 0.276814, 0.699361, 1.94014, 5.58194", \
+            "0.0670942, 0.0835951, 0.132913, 0.276826, 0.699436, 1.94016, 5.58194", \
+            "0.102773, 0.114147, 0.149941, 0.278678, 0.69938, 1.94014, 5.582", \
+            "0.168537, 0.191375, 0.2464, 0.360833, 0.715267, 1.94016, 5.582", \
+            "0.297398, 0.33029, 0.413209, 0.602853, 0.97152, 1.99608, 5.58194", \
+            "0.574993, 0.626892, 0.754558, 1.0355, 1.62195, 2.7271, 5.73885" \
           );
         }
       }
@@ -281,13 +281,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00146756, 0.00430744, 0.0126428, 0.0371081, 0.108916, 0.319682" \
           );
           values ( \
-            "0.0985949, 0.110242, 0.144553, 0.24308, 0.530892, 1.37505, 3.85251", \
-            "0.102848, 0.114606, 0.149492, 0.248612, 0.536786, 1.38108, 3.85827", \
-            "0.115837, 0.128904, 0.164369, 0.264688, 0.553766, 1.39849, 3.87312", \
-            "0.144071, 0.158788, 0.197261, 0.29887, 0.589393, 1.43499, 3.91286", \
-            "0.184267, 0.20599, 0.260483, 0.386781, 0.686365, 1.53192, 4.00994", \
-            "0.22184, 0.256733, 0.344388, 0.538171, 0.932929, 1.81339, 4.28623", \
-            "0.244385, 0.295119, 0.425972, 0.726227, 1.33768, 2.51479, 5.08894" \
+            "0.0985927, 0.110085, 0.144166, 0.242269, 0.529015, 1.37019, 3.8389", \
+            "0.102905, 0.114524, 0.149157, 0.247844, 0.534955, 1.37626, 3.84472", \
+            "0.116098, 0.129025, 0.164237, 0.264095, 0.552114, 1.39383, 3.85957", \
+            "0.144564, 0.159068, 0.197344, 0.298531, 0.588009, 1.43062, 3.89976", \
+            "0.184606, 0.206205, 0.260474, 0.386513, 0.685283, 1.52793, 3.99722", \
+            "0.221856, 0.256744, 0.34433, 0.537933, 0.932248, 1.81035, 4.27456", \
+            "0.243796, 0.294593, 0.425542, 0.725871, 1.33722, 2.51317, 5.08009" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -298,13 +298,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00146756, 0.00430744, 0.0126428, 0.0371081, 0.108916, 0.319682" \
           );
           values ( \
-            "0.10447, 0.11623, 0.150179, 0.247549, 0.527894, 1.32664, 3.64994", \
-            "0.107476, 0.119491, 0.153668, 0.251371, 0.53184, 1.33048, 3.65382", \
-            "0.122909, 0.134971, 0.169599, 0.267745, 0.5485, 1.34669, 3.66779", \
-            "0.171821, 0.184939, 0.21887, 0.316429, 0.596798, 1.39365, 3.71478", \
-            "0.254694, 0.275431, 0.329973, 0.457222, 0.731806, 1.5278, 3.84627", \
-            "0.385561, 0.415772, 0.496145, 0.692352, 1.11713, 1.97442, 4.21778", \
-            "0.615101, 0.660399, 0.780021, 1.06779, 1.70341, 3.00836, 5.53897" \
+            "0.104712, 0.116458, 0.15036, 0.24766, 0.528015, 1.32744, 3.6531", \
+            "0.107612, 0.119614, 0.153754, 0.251414, 0.531907, 1.33123, 3.65694", \
+            "0.122978, 0.135013, 0.169618, 0.267735, 0.548537, 1.34743, 3.67088", \
+            "0.171785, 0.184923, 0.218853, 0.316362, 0.596799, 1.39439, 3.71791", \
+            "0.254045, 0.274836, 0.329519, 0.457005, 0.73194, 1.5286, 3.84947", \
+            "0.384143, 0.414471, 0.495013, 0.69155, 1.1168, 1.97429, 4.22131", \
+            "0.612728, 0.658124, 0.778092, 1.06635, 1.70257, 3.00809, 5.53899" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -315,13 +315,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00146756, 0.00430744, 0.0126428, 0.0371081, 0.108916, 0.319682" \
           );
           values ( \
-            "0.0676719, 0.0830976, 0.128557, 0.262022, 0.654318, 1.80574, 5.1855", \
-            "0.0676606, 0.0831188, 0.128554, 0.262019, 0.65431, 1.80573, 5.18554", \
-            "0.0672134, 0.0827606, 0.128335, 0.261884, 0.654289, 1.80574, 5.18555", \
-            "0.0829825, 0.0957612, 0.135497, 0.262813, 0.654218, 1.80574, 5.18553", \
-            "0.146351, 0.160393, 0.199051, 0.309688, 0.66428, 1.80574, 5.18549", \
-            "0.313852, 0.330825, 0.378238, 0.501099, 0.82388, 1.84248, 5.18555", \
-            "0.678319, 0.70662, 0.781337, 0.960887, 1.35797, 2.31132, 5.29043" \
+            "0.067884, 0.0832861, 0.128597, 0.26152, 0.652324, 1.79922, 5.16573", \
+            "0.0678744, 0.0833, 0.128604, 0.261529, 0.652325, 1.79922, 5.16569", \
+            "0.0674856, 0.0829583, 0.128357, 0.261476, 0.652265, 1.7992, 5.16567", \
+            "0.0830358, 0.0958498, 0.135563, 0.262386, 0.652248, 1.7992, 5.1657", \
+            "0.14556, 0.159816, 0.198811, 0.309406, 0.662454, 1.79921, 5.16572", \
+            "0.312118, 0.329341, 0.37724, 0.500453, 0.822543, 1.83636, 5.16566", \
+            "0.676042, 0.704508, 0.779639, 0.959589, 1.35662, 2.30695, 5.2714" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -332,13 +332,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00146756, 0.00430744, 0.0126428, 0.0371081, 0.108916, 0.319682" \
           );
           values ( \
-            "0.102921, 0.119597, 0.168881, 0.314754, 0.744218, 2.00392, 5.69978", \
-            "0.102951, 0.119676, 0.168979, 0.314818, 0.744226, 2.00393, 5.69976", \
-            "0.102443, 0.119508, 0.16912, 0.314992, 0.744235, 2.00395, 5.69975", \
-            "0.123326, 0.136927, 0.178767, 0.315228, 0.744209, 2.00393, 5.69978", \
-            "0.203454, 0.222943, 0.272802, 0.386352, 0.760311, 2.00394, 5.69977", \
-            "0.337557, 0.368109, 0.447123, 0.630869, 0.999137, 2.05564, 5.69978", \
-            "0.61238, 0.659643, 0.77845, 1.05282, 1.64151, 2.76324, 5.85044" \
+            "0.102429, 0.119098, 0.168372, 0.314248, 0.743681, 2.00332, 5.6991", \
+            "0.102464, 0.119178, 0.168475, 0.314306, 0.74369, 2.00333, 5.69907", \
+            "0.101966, 0.119009, 0.168619, 0.314485, 0.743698, 2.00335, 5.69905", \
+            "0.123121, 0.136645, 0.178375, 0.314699, 0.743674, 2.00333, 5.6991", \
+            "0.203269, 0.22272, 0.272614, 0.386117, 0.759755, 2.00334, 5.69909", \
+            "0.336905, 0.36753, 0.44661, 0.630482, 0.998856, 2.05509, 5.69909", \
+            "0.610919, 0.658216, 0.777197, 1.05164, 1.64073, 2.76275, 5.84974" \
           );
         }
       }

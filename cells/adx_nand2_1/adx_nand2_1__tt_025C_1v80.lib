@@ -64,11 +64,11 @@ library ("adx_tt_025C_1v80") {
     area : 12.512;
     cell_leakage_power : 5.6061;
     leakage_power () {
-      value : 0.00693041;
+      value : 0.00693045;
       when : "!A&!B";
     }
     leakage_power () {
-      value : 0.00753226;
+      value : 0.00753235;
       when : "!A&B";
     }
     leakage_power () {
@@ -98,20 +98,20 @@ library ("adx_tt_025C_1v80") {
       voltage_name : "VPWR";
     }
     pin ("A") {
-      capacitance : 0.006025;
+      capacitance : 0.00604433;
       direction : "input";
-      fall_capacitance : 0.00618456;
+      fall_capacitance : 0.00620511;
       max_transition : 1.5;
-      rise_capacitance : 0.00586544;
+      rise_capacitance : 0.00588356;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
     pin ("B") {
-      capacitance : 0.00513669;
+      capacitance : 0.00521445;
       direction : "input";
-      fall_capacitance : 0.00529647;
+      fall_capacitance : 0.00537566;
       max_transition : 1.5;
-      rise_capacitance : 0.00497691;
+      rise_capacitance : 0.00505325;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
@@ -132,13 +132,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636" \
           );
           values ( \
-            "-0.00160665, -0.00139474, -0.00133713, -0.00121869, -0.00119163, -0.001116, -0.00107246", \
-            "-0.00226827, -0.00210933, -0.0018455, -0.00160918, -0.00145463, -0.00137391, -0.0013162", \
-            "-0.00263086, -0.00250385, -0.00222971, -0.00186788, -0.00157007, -0.00141058, -0.00131406", \
-            "-0.00267813, -0.00267192, -0.00254662, -0.00226598, -0.00184124, -0.0015716, -0.00141776", \
-            "-0.00134804, -0.00146533, -0.00172586, -0.00176687, -0.00175654, -0.0015781, -0.00143011", \
-            "0.00367882, 0.00355457, 0.00278582, 0.00137303, 0.000148648, -0.000592013, -0.00105352", \
-            "0.0174097, 0.0167104, 0.0152734, 0.0125117, 0.00831395, 0.00432072, 0.00169617" \
+            "-0.00159458, -0.00138505, -0.0013354, -0.00121835, -0.00118943, -0.00111518, -0.00107103", \
+            "-0.00225614, -0.00209965, -0.00184239, -0.0016095, -0.00145527, -0.00137392, -0.00131553", \
+            "-0.00262258, -0.00249761, -0.00222446, -0.00185549, -0.00157055, -0.00141049, -0.00131329", \
+            "-0.0026834, -0.0026728, -0.0025452, -0.00226444, -0.00184075, -0.00157116, -0.00141679", \
+            "-0.00135834, -0.0014741, -0.00164449, -0.00178072, -0.00175505, -0.00157686, -0.00142873", \
+            "0.00364898, 0.00353023, 0.0027707, 0.00136873, 0.000151121, -0.000588755, -0.0010495", \
+            "0.0173743, 0.0166823, 0.0152567, 0.0125111, 0.00832642, 0.00433681, 0.00170772" \
           );
         }
         rise_power (power_outputs_1) {
@@ -149,13 +149,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636" \
           );
           values ( \
-            "0.0163636, 0.0162166, 0.0165719, 0.0168673, 0.0169476, 0.0163151, 0.0128264", \
-            "0.0159107, 0.0161293, 0.0165478, 0.016967, 0.0171649, 0.016584, 0.0131062", \
-            "0.0154258, 0.0155786, 0.0159234, 0.016416, 0.0168398, 0.0163916, 0.0129594", \
-            "0.0160268, 0.016002, 0.0160456, 0.0162898, 0.0166843, 0.0162909, 0.0128665", \
-            "0.0180022, 0.0178255, 0.0175737, 0.0173838, 0.0170847, 0.0162464, 0.0125763", \
-            "0.0237106, 0.0223319, 0.0217779, 0.0219484, 0.0205093, 0.0191588, 0.0124522", \
-            "0.0364227, 0.0346957, 0.0338362, 0.0319758, 0.0316688, 0.0273403, 0.0230996" \
+            "0.0167417, 0.0166396, 0.0169337, 0.0172232, 0.0173065, 0.016706, 0.0133699", \
+            "0.0162801, 0.0164977, 0.0169107, 0.0173247, 0.0175233, 0.016976, 0.0136561", \
+            "0.0157793, 0.0159324, 0.0162787, 0.0168096, 0.0171963, 0.016784, 0.013509", \
+            "0.01636, 0.0163393, 0.0163883, 0.0166266, 0.0170353, 0.0166817, 0.0134224", \
+            "0.0183269, 0.0181347, 0.0180202, 0.0177193, 0.0174228, 0.0166362, 0.0131394", \
+            "0.0240083, 0.0226334, 0.0220885, 0.0222852, 0.0208565, 0.0195101, 0.0130408", \
+            "0.0367123, 0.034991, 0.0341433, 0.0322883, 0.0320279, 0.0277008, 0.0234698" \
           );
         }
       }
@@ -169,13 +169,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636" \
           );
           values ( \
-            "-0.000619641, -0.000693738, -0.000459526, -0.000281583, -0.0002995, -0.00028922, -0.000226258", \
-            "-0.00128338, -0.00110949, -0.000868133, -0.00068101, -0.000542615, -0.00049118, -0.000427685", \
-            "-0.00175372, -0.00159534, -0.00127701, -0.000928606, -0.000671258, -0.00053352, -0.000435609", \
-            "-0.00192821, -0.00186808, -0.00164926, -0.00125419, -0.000906525, -0.00067097, -0.000518886", \
-            "-0.00114263, -0.00120894, -0.00119688, -0.0011461, -0.00097007, -0.000737692, -0.000562266", \
-            "0.00350395, 0.00340042, 0.0028319, 0.00176508, 0.000830731, 0.000242843, -0.000150311", \
-            "0.0174917, 0.0167613, 0.0154501, 0.0129351, 0.0092099, 0.00544552, 0.00282022" \
+            "-0.000554497, -0.00061839, -0.000398446, -0.000233014, -0.000257045, -0.000247637, -0.000182412", \
+            "-0.00121663, -0.00105233, -0.000823509, -0.000640211, -0.00050206, -0.000450232, -0.000386712", \
+            "-0.0016735, -0.00152078, -0.00121572, -0.000878929, -0.000625727, -0.000488623, -0.000390505", \
+            "-0.00185778, -0.00180074, -0.00159072, -0.00120347, -0.000861169, -0.000627185, -0.000475304", \
+            "-0.00106941, -0.00113688, -0.00113229, -0.00109173, -0.000923252, -0.00069446, -0.000519997", \
+            "0.00357673, 0.00347308, 0.00290291, 0.00182911, 0.000883809, 0.000288337, -0.000106504", \
+            "0.017563, 0.0168334, 0.0155226, 0.013007, 0.00927463, 0.00549945, 0.00286664" \
           );
         }
         rise_power (power_outputs_1) {
@@ -186,13 +186,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636" \
           );
           values ( \
-            "0.0223743, 0.0219928, 0.022045, 0.0221655, 0.0221998, 0.0214152, 0.0192387", \
-            "0.0218727, 0.0219087, 0.0219438, 0.0220896, 0.0222056, 0.02141, 0.0192291", \
-            "0.0212266, 0.0212972, 0.0214041, 0.0216304, 0.021677, 0.021077, 0.018914", \
-            "0.0214881, 0.0214717, 0.0214682, 0.0216502, 0.0216583, 0.0210474, 0.018885", \
-            "0.0234316, 0.0227985, 0.0232207, 0.0226784, 0.0222074, 0.0212018, 0.0188421", \
-            "0.0291731, 0.0277828, 0.0272191, 0.0275691, 0.0260718, 0.0245374, 0.0194068", \
-            "0.0425991, 0.0410189, 0.0402236, 0.0382937, 0.0378674, 0.0332181, 0.0286283" \
+            "0.0222814, 0.0219167, 0.0219807, 0.0221057, 0.0221472, 0.0214246, 0.0193551", \
+            "0.0217786, 0.0218212, 0.0218715, 0.022025, 0.0221513, 0.0214176, 0.0193455", \
+            "0.0211225, 0.0211986, 0.0213209, 0.0215557, 0.021633, 0.0210775, 0.0190253", \
+            "0.0213903, 0.0213788, 0.0213893, 0.0215723, 0.0216112, 0.0210472, 0.018999", \
+            "0.0233311, 0.0227391, 0.0231184, 0.0226173, 0.0221639, 0.0212027, 0.0189588", \
+            "0.0290701, 0.0276892, 0.0271409, 0.0274806, 0.0259956, 0.0244563, 0.0195355", \
+            "0.0424892, 0.0409048, 0.0401195, 0.0382152, 0.0377927, 0.0331642, 0.0285578" \
           );
         }
       }
@@ -208,13 +208,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636" \
           );
           values ( \
-            "0.0461755, 0.0525781, 0.0670376, 0.105962, 0.207025, 0.472518, 1.17115", \
-            "0.0481437, 0.0550782, 0.069556, 0.108733, 0.210135, 0.475754, 1.17443", \
-            "0.0555471, 0.0620404, 0.0775731, 0.117071, 0.218911, 0.484815, 1.18364", \
-            "0.0717489, 0.0794365, 0.097662, 0.13774, 0.239857, 0.506114, 1.20516", \
-            "0.089223, 0.100991, 0.127589, 0.182572, 0.28989, 0.555787, 1.25476", \
-            "0.108647, 0.125225, 0.163317, 0.242623, 0.393134, 0.673707, 1.37056", \
-            "0.123368, 0.146542, 0.200236, 0.312685, 0.529159, 0.919891, 1.6443" \
+            "0.0466141, 0.0531235, 0.0674501, 0.10608, 0.206563, 0.470527, 1.16514", \
+            "0.048611, 0.0555859, 0.0699718, 0.108845, 0.209655, 0.473749, 1.16841", \
+            "0.05608, 0.0625992, 0.0779905, 0.117198, 0.218434, 0.482811, 1.17762", \
+            "0.0725083, 0.0800114, 0.098099, 0.137896, 0.239394, 0.504116, 1.19914", \
+            "0.0902166, 0.101771, 0.128143, 0.182736, 0.289445, 0.553789, 1.24872", \
+            "0.109746, 0.126234, 0.163946, 0.242712, 0.392507, 0.671713, 1.36453", \
+            "0.124541, 0.147481, 0.200709, 0.312476, 0.527987, 0.917251, 1.63824" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -225,13 +225,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636" \
           );
           values ( \
-            "0.0482829, 0.0562132, 0.0732326, 0.116792, 0.228765, 0.520292, 1.28023", \
-            "0.0509401, 0.0585586, 0.0758939, 0.119933, 0.232339, 0.524079, 1.28406", \
-            "0.0590374, 0.0662786, 0.08375, 0.127792, 0.241159, 0.533362, 1.29355", \
-            "0.0782437, 0.086546, 0.105679, 0.149015, 0.262265, 0.554644, 1.31486", \
-            "0.102746, 0.114707, 0.142221, 0.199952, 0.314293, 0.604777, 1.36392", \
-            "0.142106, 0.158367, 0.19576, 0.275459, 0.43217, 0.733363, 1.4792", \
-            "0.204829, 0.227931, 0.280665, 0.390215, 0.605454, 1.01067, 1.79205" \
+            "0.0494356, 0.0570911, 0.0741252, 0.117627, 0.22963, 0.521296, 1.28192", \
+            "0.0520349, 0.0594004, 0.0767658, 0.120767, 0.233213, 0.525091, 1.28576", \
+            "0.0600414, 0.0670727, 0.0845606, 0.128763, 0.242019, 0.534375, 1.29527", \
+            "0.0793069, 0.087575, 0.106471, 0.149791, 0.263103, 0.555673, 1.31659", \
+            "0.104277, 0.116131, 0.143486, 0.200877, 0.315134, 0.605809, 1.3657", \
+            "0.14426, 0.160299, 0.197437, 0.27684, 0.433169, 0.73419, 1.48112", \
+            "0.208113, 0.230904, 0.28319, 0.392266, 0.607031, 1.01177, 1.79294" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -242,13 +242,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636" \
           );
           values ( \
-            "0.0379826, 0.0471981, 0.065897, 0.118879, 0.256899, 0.620938, 1.57994", \
-            "0.0385506, 0.0471076, 0.0658034, 0.11892, 0.256902, 0.620932, 1.57994", \
-            "0.0402035, 0.0463803, 0.0661363, 0.118904, 0.256925, 0.620866, 1.57993", \
-            "0.0529768, 0.0589167, 0.0744986, 0.120538, 0.256884, 0.620935, 1.57991", \
-            "0.0793098, 0.0870164, 0.106446, 0.150381, 0.265426, 0.620902, 1.57994", \
-            "0.130347, 0.141755, 0.168162, 0.223691, 0.339551, 0.641598, 1.57993", \
-            "0.231972, 0.249117, 0.287436, 0.364212, 0.512058, 0.810618, 1.61821" \
+            "0.0382233, 0.0471561, 0.0657408, 0.118417, 0.255521, 0.617255, 1.56992", \
+            "0.0387776, 0.0470463, 0.0656321, 0.118454, 0.255519, 0.617251, 1.56993", \
+            "0.0402349, 0.0462916, 0.0660367, 0.118449, 0.255575, 0.617217, 1.56994", \
+            "0.0527996, 0.0589306, 0.0743463, 0.120093, 0.255558, 0.617151, 1.56996", \
+            "0.07956, 0.0873827, 0.106507, 0.15002, 0.264173, 0.61724, 1.56992", \
+            "0.130897, 0.142093, 0.168359, 0.223459, 0.338542, 0.63818, 1.56996", \
+            "0.232998, 0.250049, 0.287849, 0.364035, 0.51101, 0.807825, 1.60904" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -259,13 +259,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636" \
           );
           values ( \
-            "0.0432895, 0.0514373, 0.0770506, 0.141518, 0.312523, 0.762803, 1.94873", \
-            "0.0435646, 0.0514417, 0.0770343, 0.1415, 0.312526, 0.762801, 1.94873", \
-            "0.0446349, 0.0523469, 0.0768189, 0.141328, 0.312499, 0.762793, 1.94872", \
-            "0.0602473, 0.0674287, 0.0848728, 0.143177, 0.312397, 0.762765, 1.9487", \
-            "0.0879222, 0.0983689, 0.123206, 0.173244, 0.320476, 0.7628, 1.94873", \
-            "0.131723, 0.146099, 0.179321, 0.25137, 0.392964, 0.780073, 1.94871", \
-            "0.217301, 0.236538, 0.280691, 0.375212, 0.569711, 0.943029, 1.97872" \
+            "0.044638, 0.052647, 0.0782095, 0.142671, 0.313756, 0.764041, 1.94997", \
+            "0.0448165, 0.0531034, 0.0781557, 0.142635, 0.313759, 0.764039, 1.94997", \
+            "0.0454705, 0.0538123, 0.07787, 0.142503, 0.3137, 0.764018, 1.94994", \
+            "0.0611382, 0.0683627, 0.086166, 0.144462, 0.313578, 0.763978, 1.94994", \
+            "0.0892825, 0.0993876, 0.12447, 0.174353, 0.321574, 0.76403, 1.94996", \
+            "0.133145, 0.147479, 0.180778, 0.252461, 0.39383, 0.781184, 1.94996", \
+            "0.218982, 0.237998, 0.282315, 0.376556, 0.570637, 0.943891, 1.97985" \
           );
         }
       }
@@ -281,13 +281,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636" \
           );
           values ( \
-            "0.0589924, 0.0639784, 0.07915, 0.117531, 0.218372, 0.483733, 1.18234", \
-            "0.0615363, 0.0665262, 0.0821044, 0.120867, 0.221965, 0.487452, 1.18612", \
-            "0.0680471, 0.0734358, 0.0894279, 0.128843, 0.230509, 0.496325, 1.19512", \
-            "0.0788101, 0.0851667, 0.102174, 0.14274, 0.244915, 0.51115, 1.21019", \
-            "0.0907074, 0.100423, 0.122776, 0.171335, 0.27808, 0.544329, 1.24344", \
-            "0.0974296, 0.111577, 0.144283, 0.212503, 0.345508, 0.623528, 1.32113", \
-            "0.0865011, 0.106096, 0.152189, 0.250482, 0.439199, 0.786148, 1.50639" \
+            "0.0589791, 0.0639083, 0.0788972, 0.117009, 0.217243, 0.481074, 1.17566", \
+            "0.0615503, 0.0664868, 0.0818992, 0.120382, 0.220871, 0.484823, 1.17946", \
+            "0.0682198, 0.0735662, 0.0894015, 0.128534, 0.22958, 0.493834, 1.18861", \
+            "0.0790366, 0.0853362, 0.102239, 0.142534, 0.244107, 0.508811, 1.20382", \
+            "0.0908653, 0.100527, 0.122772, 0.17118, 0.277469, 0.542235, 1.23735", \
+            "0.0975008, 0.111619, 0.144252, 0.212361, 0.345114, 0.62195, 1.31561", \
+            "0.0862503, 0.10588, 0.152012, 0.250303, 0.438919, 0.785258, 1.50215" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -298,13 +298,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636" \
           );
           values ( \
-            "0.0690259, 0.0757364, 0.0926973, 0.136535, 0.250047, 0.543946, 1.31671", \
-            "0.0714923, 0.0783634, 0.0954746, 0.139416, 0.253051, 0.546923, 1.31968", \
-            "0.079577, 0.086321, 0.103598, 0.147764, 0.261291, 0.55574, 1.32857", \
-            "0.102533, 0.10898, 0.125908, 0.169665, 0.282995, 0.577317, 1.35009", \
-            "0.140682, 0.15032, 0.173063, 0.223819, 0.33582, 0.628234, 1.40012", \
-            "0.200563, 0.213246, 0.243668, 0.313655, 0.459206, 0.757686, 1.51808", \
-            "0.303468, 0.32054, 0.361452, 0.454086, 0.651301, 1.04135, 1.82338" \
+            "0.0690837, 0.0758, 0.0927451, 0.136563, 0.250053, 0.544136, 1.31738", \
+            "0.0715073, 0.0783804, 0.0954836, 0.139415, 0.253039, 0.547101, 1.32034", \
+            "0.0795506, 0.0862924, 0.10356, 0.147717, 0.261275, 0.555901, 1.32922", \
+            "0.102481, 0.108934, 0.125851, 0.169586, 0.28295, 0.577463, 1.35073", \
+            "0.140376, 0.150039, 0.172829, 0.223704, 0.335769, 0.628378, 1.40077", \
+            "0.199926, 0.212674, 0.243153, 0.313289, 0.459038, 0.757588, 1.51878", \
+            "0.302466, 0.319613, 0.360654, 0.453458, 0.650934, 1.04124, 1.82333" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -315,13 +315,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636" \
           );
           values ( \
-            "0.0399511, 0.0463982, 0.0667099, 0.118571, 0.256798, 0.620961, 1.5799", \
-            "0.0394816, 0.0467278, 0.0666871, 0.118348, 0.256704, 0.620976, 1.57992", \
-            "0.039103, 0.0473122, 0.0666516, 0.118641, 0.256757, 0.620977, 1.57994", \
-            "0.0483885, 0.0540779, 0.0715296, 0.119873, 0.256691, 0.620979, 1.57993", \
-            "0.0742293, 0.0813943, 0.0967043, 0.140117, 0.263378, 0.620967, 1.57991", \
-            "0.132098, 0.139739, 0.158224, 0.203116, 0.315406, 0.63683, 1.57993", \
-            "0.247877, 0.25765, 0.281358, 0.337541, 0.462657, 0.757422, 1.61116" \
+            "0.0399631, 0.0463027, 0.0665603, 0.118186, 0.255502, 0.617148, 1.56996", \
+            "0.0394994, 0.0466829, 0.0665564, 0.117928, 0.255443, 0.617195, 1.56996", \
+            "0.0390929, 0.0473208, 0.0665375, 0.118114, 0.255306, 0.617244, 1.56995", \
+            "0.0482909, 0.0539767, 0.0713938, 0.11949, 0.255419, 0.617213, 1.56996", \
+            "0.073813, 0.0810237, 0.0964709, 0.139761, 0.262166, 0.61718, 1.56996", \
+            "0.131257, 0.13898, 0.157669, 0.202619, 0.314488, 0.63337, 1.56994", \
+            "0.246593, 0.256507, 0.28048, 0.336768, 0.461792, 0.754768, 1.60162" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -332,13 +332,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636" \
           );
           values ( \
-            "0.0689982, 0.0792701, 0.103715, 0.169899, 0.344644, 0.805529, 2.01901", \
-            "0.06902, 0.0791828, 0.103861, 0.169972, 0.344667, 0.805528, 2.01901", \
-            "0.0694804, 0.0788137, 0.104077, 0.16995, 0.344676, 0.805481, 2.019", \
-            "0.0793066, 0.0858069, 0.10892, 0.170442, 0.344646, 0.805512, 2.01898", \
-            "0.111553, 0.120978, 0.142526, 0.195116, 0.35071, 0.80549, 2.01901", \
-            "0.159453, 0.172647, 0.203434, 0.272884, 0.416772, 0.820693, 2.01901", \
-            "0.245805, 0.262776, 0.30423, 0.396984, 0.590562, 0.974945, 2.04668" \
+            "0.0686331, 0.0789017, 0.103341, 0.169519, 0.344251, 0.805119, 2.01856", \
+            "0.0686347, 0.0788191, 0.103476, 0.169593, 0.344276, 0.805117, 2.01856", \
+            "0.0691076, 0.0784641, 0.10369, 0.169568, 0.344287, 0.80507, 2.01855", \
+            "0.0790771, 0.0855073, 0.10862, 0.170068, 0.344259, 0.805105, 2.01853", \
+            "0.111391, 0.120821, 0.142387, 0.194893, 0.350342, 0.80508, 2.01856", \
+            "0.159159, 0.172304, 0.203076, 0.272637, 0.416554, 0.820319, 2.01856", \
+            "0.245025, 0.262143, 0.303511, 0.396398, 0.59014, 0.974626, 2.04625" \
           );
         }
       }

@@ -62,37 +62,37 @@ library ("adx_ss_100C_1v60") {
   }
   cell ("adx_nand3_1") {
     area : 20.0192;
-    cell_leakage_power : 7.01409;
+    cell_leakage_power : 7.01416;
     leakage_power () {
-      value : 0.0183581;
+      value : 0.0183666;
       when : "!A&!B&!C";
     }
     leakage_power () {
-      value : 0.0207058;
+      value : 0.0207142;
       when : "!A&!B&C";
     }
     leakage_power () {
-      value : 0.021999;
+      value : 0.0220018;
       when : "!A&B&!C";
     }
     leakage_power () {
-      value : 0.0367811;
+      value : 0.0367896;
       when : "!A&B&C";
     }
     leakage_power () {
-      value : 0.0372614;
+      value : 0.0372699;
       when : "A&!B&!C";
     }
     leakage_power () {
-      value : 0.0509096;
+      value : 0.0509181;
       when : "A&!B&C";
     }
     leakage_power () {
-      value : 0.066985;
+      value : 0.0669934;
       when : "A&B&!C";
     }
     leakage_power () {
-      value : 55.8597;
+      value : 55.8602;
       when : "A&B&C";
     }
     pg_pin ("VGND") {
@@ -114,29 +114,29 @@ library ("adx_ss_100C_1v60") {
       voltage_name : "VPWR";
     }
     pin ("A") {
-      capacitance : 0.00643288;
+      capacitance : 0.00656484;
       direction : "input";
-      fall_capacitance : 0.006589;
+      fall_capacitance : 0.00672744;
       max_transition : 5.0;
-      rise_capacitance : 0.00627675;
+      rise_capacitance : 0.00640225;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
     pin ("B") {
-      capacitance : 0.00630801;
+      capacitance : 0.00662278;
       direction : "input";
-      fall_capacitance : 0.0064485;
+      fall_capacitance : 0.00676281;
       max_transition : 5.0;
-      rise_capacitance : 0.00616752;
+      rise_capacitance : 0.00648275;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
     pin ("C") {
-      capacitance : 0.00731609;
+      capacitance : 0.00742472;
       direction : "input";
-      fall_capacitance : 0.00749781;
+      fall_capacitance : 0.00760237;
       max_transition : 5.0;
-      rise_capacitance : 0.00713438;
+      rise_capacitance : 0.00724706;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
@@ -157,13 +157,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974" \
           );
           values ( \
-            "0.00113918, 0.00117521, 0.00123789, 0.00129188, 0.0013132, 0.00138847, 0.00156848", \
-            "0.000788682, 0.000879083, 0.000974454, 0.00110494, 0.00118445, 0.00129278, 0.00158505", \
-            "0.000186027, 0.000331042, 0.000535538, 0.00079687, 0.000994786, 0.00117379, 0.00136613", \
-            "0.000127756, 0.000186078, 0.000312898, 0.000547984, 0.000792251, 0.00106413, 0.0013373", \
-            "0.00169538, 0.00162021, 0.0014199, 0.000908746, 0.00117902, 0.00106428, 0.00131583", \
-            "0.00910005, 0.00883915, 0.00806574, 0.0066017, 0.00477704, 0.00320726, 0.00197934", \
-            "0.0333144, 0.0327077, 0.0312416, 0.0280258, 0.0223112, 0.0150418, 0.00913421" \
+            "0.00115211, 0.00118829, 0.00124687, 0.00129973, 0.0013572, 0.00140648, 0.00161874", \
+            "0.000805277, 0.00087261, 0.000979878, 0.0011082, 0.00122057, 0.00130757, 0.00164315", \
+            "0.000209501, 0.000345643, 0.000542334, 0.000799152, 0.00103214, 0.00118764, 0.00140627", \
+            "0.000147313, 0.000201944, 0.000324422, 0.000556757, 0.000807397, 0.0010809, 0.001388", \
+            "0.00169914, 0.0016265, 0.00146453, 0.00125764, 0.00119606, 0.00110007, 0.00134942", \
+            "0.00914576, 0.00889195, 0.00813422, 0.00668811, 0.00486485, 0.00327646, 0.00206134", \
+            "0.0336061, 0.033008, 0.0315602, 0.0283718, 0.0226734, 0.0153639, 0.0093637" \
           );
         }
         rise_power (power_outputs_1) {
@@ -174,13 +174,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974" \
           );
           values ( \
-            "0.0165584, 0.0164955, 0.0166844, 0.016858, 0.0163822, 0.0145004, 0.00562679", \
-            "0.0160255, 0.0162338, 0.016551, 0.0169204, 0.0166105, 0.0148047, 0.0059795", \
-            "0.0156257, 0.0158107, 0.0161316, 0.0166264, 0.0165002, 0.0148207, 0.00591955", \
-            "0.0157656, 0.0158041, 0.0159488, 0.0162768, 0.0161128, 0.0145599, 0.00570719", \
-            "0.0178333, 0.0177659, 0.0176082, 0.0169864, 0.0172859, 0.0139484, 0.00479399", \
-            "0.0258783, 0.025676, 0.025162, 0.0240924, 0.0223446, 0.0203865, 0.00249843", \
-            "0.0493609, 0.0499094, 0.0490166, 0.0469727, 0.0429733, 0.0370492, 0.0294627" \
+            "0.0174023, 0.0173122, 0.017491, 0.0176677, 0.0176156, 0.0159862, 0.0106325", \
+            "0.0168777, 0.0170744, 0.0173852, 0.0177559, 0.0178809, 0.0163264, 0.0110171", \
+            "0.0164426, 0.0166319, 0.0169544, 0.0174597, 0.0178001, 0.0163718, 0.0110096", \
+            "0.0165437, 0.0165794, 0.016735, 0.0170739, 0.0170949, 0.0161292, 0.0109189", \
+            "0.0186125, 0.0185562, 0.0184084, 0.0181823, 0.0180872, 0.0156039, 0.00886499", \
+            "0.0266845, 0.0264989, 0.0260127, 0.0249813, 0.0232504, 0.0212758, 0.00724115", \
+            "0.0503938, 0.0509508, 0.0500806, 0.0480881, 0.0441633, 0.0382615, 0.0306798" \
           );
         }
       }
@@ -194,13 +194,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974" \
           );
           values ( \
-            "0.00127048, 0.00130989, 0.00136194, 0.00139549, 0.00141946, 0.00147169, 0.00167586", \
-            "0.000956688, 0.00106076, 0.00113497, 0.00122283, 0.00129802, 0.00136277, 0.00168646", \
-            "0.000362728, 0.000529302, 0.000707163, 0.000919709, 0.00110843, 0.00123587, 0.00143334", \
-            "2.23261e-05, 0.000116221, 0.000296498, 0.000588525, 0.000873054, 0.00112661, 0.00142391", \
-            "0.000800534, 0.000805952, 0.000686138, 0.000694512, 0.000762082, 0.00104824, 0.00133729", \
-            "0.00722917, 0.0070472, 0.00647352, 0.00539643, 0.00395499, 0.00294381, 0.0019943", \
-            "0.0316278, 0.0310323, 0.029657, 0.0266451, 0.0213566, 0.0147685, 0.0091544" \
+            "0.00146911, 0.00150234, 0.00154594, 0.00158051, 0.00160654, 0.00167085, 0.00189507", \
+            "0.00116662, 0.00127356, 0.00132886, 0.00141327, 0.00149222, 0.00156633, 0.001902", \
+            "0.000589051, 0.00073667, 0.000905027, 0.00111236, 0.00130303, 0.00144031, 0.00167022", \
+            "0.000248579, 0.000333427, 0.000503742, 0.000783563, 0.00109766, 0.00133012, 0.00164011", \
+            "0.00104533, 0.00104701, 0.000930248, 0.000926032, 0.000988605, 0.0012646, 0.00155817", \
+            "0.00748838, 0.00731046, 0.00667422, 0.0056657, 0.00421187, 0.00317653, 0.00224214", \
+            "0.0319794, 0.0313872, 0.030021, 0.0270264, 0.0217526, 0.01514, 0.0095051" \
           );
         }
         rise_power (power_outputs_1) {
@@ -211,13 +211,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974" \
           );
           values ( \
-            "0.0249136, 0.0247995, 0.0247991, 0.0248379, 0.024783, 0.0230695, 0.0162956", \
-            "0.0241077, 0.0246045, 0.0247151, 0.0248062, 0.0248, 0.0230976, 0.016276", \
-            "0.0235778, 0.0242004, 0.0243689, 0.0245562, 0.0246561, 0.0229885, 0.0160947", \
-            "0.0236336, 0.0238608, 0.0240197, 0.0242051, 0.0240961, 0.022743, 0.0159405", \
-            "0.025549, 0.0256498, 0.0249937, 0.0248722, 0.0241338, 0.022496, 0.013909", \
-            "0.0334005, 0.0335049, 0.0330681, 0.0320793, 0.0302531, 0.0284249, 0.0150092", \
-            "0.0578095, 0.0581278, 0.0573901, 0.0555815, 0.0516795, 0.0457943, 0.0379013" \
+            "0.0251894, 0.0250465, 0.0250634, 0.0251227, 0.0251249, 0.023952, 0.0190558", \
+            "0.0244221, 0.0248993, 0.0249582, 0.0250778, 0.0251404, 0.02398, 0.019037", \
+            "0.0238464, 0.0243895, 0.0245713, 0.0248001, 0.0249851, 0.0238782, 0.018882", \
+            "0.0238159, 0.0240198, 0.0241817, 0.0244028, 0.0246774, 0.0236325, 0.018753", \
+            "0.0257094, 0.0257924, 0.0251856, 0.0250827, 0.0245046, 0.0234228, 0.017127", \
+            "0.0335683, 0.0336809, 0.0329782, 0.0322977, 0.0305281, 0.0286854, 0.018249", \
+            "0.0580785, 0.0584094, 0.0576862, 0.0559138, 0.0521002, 0.0462987, 0.0384551" \
           );
         }
       }
@@ -231,13 +231,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974" \
           );
           values ( \
-            "-0.000574606, -0.000430784, -0.000238091, -7.34378e-05, 1.31823e-05, 4.32229e-05, 0.000213754", \
-            "-0.00102173, -0.000797187, -0.000537485, -0.000289144, -0.00015249, -6.00272e-05, 0.000243805", \
-            "-0.00168654, -0.00142113, -0.00115743, -0.000761366, -0.000442459, -0.000235141, -4.15978e-05", \
-            "-0.00251909, -0.00235302, -0.00203859, -0.0015177, -0.000931318, -0.000483715, -0.00012681", \
-            "-0.0017205, -0.00169059, -0.00168778, -0.00191139, -0.0015629, -0.000886942, -0.00033105", \
-            "0.00645294, 0.00626898, 0.00569214, 0.0045543, 0.00298286, 0.00151215, 0.00117575", \
-            "0.0398693, 0.039211, 0.0377202, 0.0343664, 0.0281658, 0.0195558, 0.0112159" \
+            "-0.000270366, -0.000163045, 1.14368e-05, 0.000147023, 0.000219397, 0.000267056, 0.000399691", \
+            "-0.000668974, -0.000505715, -0.000285062, -6.82491e-05, 6.21493e-05, 0.000166901, 0.000441274", \
+            "-0.00140877, -0.00118911, -0.000928885, -0.000554035, -0.000236323, -1.98128e-05, 0.000181258", \
+            "-0.00218413, -0.00204408, -0.00177779, -0.00129473, -0.000697302, -0.000287987, 5.38312e-05", \
+            "-0.00130839, -0.00126934, -0.0012863, -0.0015142, -0.00122837, -0.000695987, -0.000141451", \
+            "0.00703002, 0.00684136, 0.00624765, 0.00506734, 0.00342419, 0.00187786, 0.00140882", \
+            "0.040567, 0.0399051, 0.0384117, 0.035047, 0.0288056, 0.0201067, 0.011675" \
           );
         }
         rise_power (power_outputs_1) {
@@ -248,13 +248,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974" \
           );
           values ( \
-            "0.0348554, 0.0348219, 0.0348135, 0.0349104, 0.0350014, 0.0324316, 0.0215832", \
-            "0.0331295, 0.034473, 0.0344635, 0.034579, 0.0343753, 0.0320903, 0.0211261", \
-            "0.0324579, 0.0340539, 0.0340674, 0.0342164, 0.034031, 0.0317157, 0.0207012", \
-            "0.0330388, 0.0335739, 0.0338482, 0.0339895, 0.0337822, 0.0313812, 0.0202963", \
-            "0.0360032, 0.0363432, 0.0361295, 0.0342952, 0.0332212, 0.0295732, 0.0173298", \
-            "0.0467808, 0.0471202, 0.0465677, 0.0452803, 0.0431342, 0.0396521, 0.0376565", \
-            "0.0802535, 0.0808304, 0.079923, 0.0776507, 0.0725936, 0.0645964, 0.0501996" \
+            "0.0341973, 0.0339746, 0.0341409, 0.034241, 0.0341708, 0.0326237, 0.0226948", \
+            "0.0326689, 0.0336028, 0.0337753, 0.0339001, 0.0338358, 0.0322822, 0.0222278", \
+            "0.0320223, 0.0331535, 0.0333655, 0.0335267, 0.0334935, 0.0319221, 0.0218274", \
+            "0.0324588, 0.0329126, 0.0328992, 0.0330998, 0.0332625, 0.0304098, 0.0192029", \
+            "0.0349947, 0.0356806, 0.0354719, 0.0338722, 0.0330625, 0.0281519, 0.0158148", \
+            "0.0462189, 0.046521, 0.0459782, 0.0447144, 0.0425697, 0.039244, 0.036919", \
+            "0.0797481, 0.0803249, 0.0794337, 0.0772041, 0.0722543, 0.0643587, 0.0510388" \
           );
         }
       }
@@ -270,13 +270,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974" \
           );
           values ( \
-            "0.0893297, 0.100378, 0.128549, 0.206519, 0.419278, 1.00377, 2.61356", \
-            "0.0923772, 0.103492, 0.132026, 0.21041, 0.423552, 1.00828, 2.61806", \
-            "0.105734, 0.11565, 0.145346, 0.224429, 0.438389, 1.0237, 2.63312", \
-            "0.145266, 0.157707, 0.188446, 0.266302, 0.480961, 1.067, 2.67724", \
-            "0.203428, 0.22302, 0.27133, 0.379894, 0.60659, 1.19091, 2.80076", \
-            "0.273566, 0.303868, 0.379109, 0.548763, 0.893734, 1.55452, 3.15498", \
-            "0.339112, 0.384524, 0.498083, 0.757147, 1.29184, 2.3111, 4.19044" \
+            "0.0908646, 0.101146, 0.127982, 0.202457, 0.40565, 0.96448, 2.50364", \
+            "0.09347, 0.104134, 0.131325, 0.206141, 0.409747, 0.968799, 2.508", \
+            "0.106793, 0.116204, 0.144508, 0.219889, 0.424439, 0.984008, 2.52278", \
+            "0.146084, 0.157932, 0.187574, 0.261855, 0.466934, 1.02717, 2.56672", \
+            "0.203045, 0.221864, 0.268538, 0.373668, 0.592574, 1.15102, 2.69013", \
+            "0.269061, 0.298283, 0.371204, 0.535949, 0.871929, 1.5143, 3.04405", \
+            "0.320975, 0.365021, 0.475113, 0.727531, 1.24979, 2.24539, 4.07685" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -287,13 +287,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974" \
           );
           values ( \
-            "0.101543, 0.112562, 0.141976, 0.220004, 0.427299, 0.993025, 2.51983", \
-            "0.103878, 0.115431, 0.146017, 0.225694, 0.434348, 1.00072, 2.52773", \
-            "0.118131, 0.129941, 0.160378, 0.241099, 0.451341, 1.0187, 2.54507", \
-            "0.16603, 0.178519, 0.208494, 0.287719, 0.497573, 1.06582, 2.59244", \
-            "0.238419, 0.258623, 0.308734, 0.419034, 0.644619, 1.19922, 2.72285", \
-            "0.35528, 0.385391, 0.460091, 0.630437, 0.983488, 1.63826, 3.09199", \
-            "0.554639, 0.601604, 0.717179, 0.975902, 1.50564, 2.53999, 4.40269" \
+            "0.105216, 0.116403, 0.145536, 0.223633, 0.434426, 1.0025, 2.5585", \
+            "0.107827, 0.11951, 0.149766, 0.229511, 0.441738, 1.01045, 2.56675", \
+            "0.122171, 0.133512, 0.164153, 0.24495, 0.458868, 1.02867, 2.58442", \
+            "0.170311, 0.182436, 0.211883, 0.291257, 0.502939, 1.07598, 2.63275", \
+            "0.246024, 0.265779, 0.314861, 0.424666, 0.648159, 1.21036, 2.75388", \
+            "0.369118, 0.398481, 0.47178, 0.639889, 0.990122, 1.64256, 3.12897", \
+            "0.585514, 0.631184, 0.744017, 0.998313, 1.52264, 2.55142, 4.40976" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -304,13 +304,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974" \
           );
           values ( \
-            "0.110392, 0.124928, 0.164513, 0.272236, 0.566926, 1.37748, 3.61037", \
-            "0.10983, 0.124398, 0.164093, 0.272132, 0.566915, 1.37748, 3.61037", \
-            "0.106852, 0.121856, 0.162986, 0.272099, 0.567023, 1.3775, 3.61037", \
-            "0.126019, 0.137318, 0.171296, 0.271337, 0.566876, 1.37748, 3.61034", \
-            "0.189776, 0.205434, 0.245167, 0.340961, 0.587902, 1.37747, 3.61032", \
-            "0.352541, 0.374129, 0.42709, 0.547945, 0.815507, 1.47511, 3.61037", \
-            "0.72583, 0.761334, 0.845744, 1.02942, 1.3966, 2.14219, 3.93696" \
+            "0.105757, 0.119537, 0.157058, 0.259889, 0.540365, 1.31166, 3.43653", \
+            "0.10518, 0.11905, 0.15695, 0.259822, 0.540361, 1.31166, 3.43658", \
+            "0.102698, 0.11713, 0.155855, 0.259416, 0.540269, 1.31168, 3.43659", \
+            "0.122287, 0.133107, 0.165167, 0.259492, 0.540195, 1.31166, 3.43659", \
+            "0.18722, 0.202297, 0.23949, 0.331669, 0.564021, 1.31163, 3.43656", \
+            "0.350163, 0.370835, 0.421801, 0.537572, 0.793717, 1.41755, 3.43658", \
+            "0.723467, 0.756709, 0.838348, 1.01571, 1.37088, 2.08791, 3.78722" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -321,13 +321,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974" \
           );
           values ( \
-            "0.0962193, 0.111416, 0.153359, 0.269635, 0.590768, 1.47602, 3.91584", \
-            "0.0962121, 0.111482, 0.153294, 0.269647, 0.590779, 1.47602, 3.91587", \
-            "0.0955559, 0.11086, 0.153144, 0.269672, 0.590768, 1.47602, 3.91587", \
-            "0.117528, 0.128967, 0.163388, 0.270478, 0.59077, 1.47603, 3.91587", \
-            "0.197165, 0.214394, 0.257618, 0.349214, 0.613912, 1.47601, 3.91587", \
-            "0.33517, 0.361061, 0.426547, 0.576913, 0.877495, 1.58059, 3.91587", \
-            "0.632636, 0.672503, 0.769646, 0.988167, 1.44752, 2.33818, 4.26527" \
+            "0.101127, 0.116364, 0.158854, 0.275037, 0.596284, 1.4816, 3.92143", \
+            "0.101375, 0.116598, 0.158876, 0.275036, 0.59629, 1.4816, 3.92141", \
+            "0.101532, 0.116758, 0.158739, 0.275221, 0.596277, 1.48161, 3.92141", \
+            "0.121328, 0.132921, 0.168254, 0.275551, 0.59626, 1.48158, 3.92141", \
+            "0.203012, 0.22078, 0.262232, 0.352681, 0.618969, 1.48161, 3.92144", \
+            "0.341773, 0.36737, 0.43184, 0.581057, 0.880485, 1.585, 3.92142", \
+            "0.63739, 0.676174, 0.771141, 0.987301, 1.44591, 2.33701, 4.26783" \
           );
         }
       }
@@ -343,13 +343,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974" \
           );
           values ( \
-            "0.137009, 0.147104, 0.176154, 0.253707, 0.466194, 1.05064, 2.66047", \
-            "0.140569, 0.150947, 0.180125, 0.258078, 0.470887, 1.0555, 2.66533", \
-            "0.153523, 0.164813, 0.193954, 0.272983, 0.486699, 1.07174, 2.68078", \
-            "0.182377, 0.194494, 0.225887, 0.305963, 0.520869, 1.10692, 2.71734", \
-            "0.227617, 0.24423, 0.286164, 0.38499, 0.612692, 1.1988, 2.80947", \
-            "0.268116, 0.295176, 0.362466, 0.51398, 0.82346, 1.46847, 3.07382", \
-            "0.267157, 0.306477, 0.406444, 0.63929, 1.12315, 2.04015, 3.84545" \
+            "0.134714, 0.144521, 0.171748, 0.245762, 0.44885, 1.00763, 2.54686", \
+            "0.138191, 0.148274, 0.17563, 0.250105, 0.453476, 1.01241, 2.55159", \
+            "0.151696, 0.162158, 0.190042, 0.265315, 0.469448, 1.0288, 2.56709", \
+            "0.181806, 0.193265, 0.223168, 0.299505, 0.504927, 1.0652, 2.60498", \
+            "0.226985, 0.243153, 0.283857, 0.37985, 0.599396, 1.15985, 2.69991", \
+            "0.265465, 0.291993, 0.358098, 0.50703, 0.810647, 1.43581, 2.97171", \
+            "0.256336, 0.295218, 0.394071, 0.624242, 1.10225, 2.0055, 3.75946" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -360,13 +360,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974" \
           );
           values ( \
-            "0.153972, 0.16461, 0.193678, 0.272082, 0.483928, 1.05183, 2.59619", \
-            "0.156583, 0.168715, 0.198049, 0.276846, 0.48903, 1.05706, 2.60114", \
-            "0.170774, 0.183226, 0.212971, 0.292568, 0.505609, 1.07386, 2.61722", \
-            "0.21938, 0.230339, 0.259843, 0.339357, 0.55103, 1.12123, 2.66495", \
-            "0.332003, 0.347696, 0.387653, 0.48172, 0.691611, 1.25798, 2.78633", \
-            "0.511571, 0.534586, 0.594515, 0.740454, 1.06155, 1.69159, 3.18398", \
-            "0.841609, 0.875931, 0.964588, 1.17838, 1.65314, 2.63473, 4.46004" \
+            "0.156969, 0.167562, 0.196633, 0.275013, 0.48714, 1.05945, 2.61948", \
+            "0.159695, 0.171395, 0.200785, 0.279636, 0.492182, 1.06467, 2.62441", \
+            "0.173453, 0.185507, 0.215273, 0.295022, 0.508633, 1.08151, 2.64064", \
+            "0.221439, 0.232324, 0.261837, 0.341451, 0.555567, 1.12888, 2.68859", \
+            "0.33427, 0.349902, 0.389829, 0.48392, 0.695073, 1.26598, 2.81336", \
+            "0.51491, 0.537937, 0.597838, 0.743748, 1.0646, 1.69426, 3.21128", \
+            "0.850262, 0.884501, 0.972885, 1.18629, 1.66062, 2.64119, 4.46518" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -377,13 +377,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974" \
           );
           values ( \
-            "0.112341, 0.12632, 0.165603, 0.272599, 0.567028, 1.37751, 3.61036", \
-            "0.112232, 0.126422, 0.165615, 0.272603, 0.567037, 1.37751, 3.61038", \
-            "0.113015, 0.126988, 0.165406, 0.272404, 0.566927, 1.37748, 3.61039", \
-            "0.12456, 0.136771, 0.172684, 0.274302, 0.567025, 1.37748, 3.61036", \
-            "0.188072, 0.200595, 0.234312, 0.324929, 0.585612, 1.37753, 3.61036", \
-            "0.369328, 0.383126, 0.420216, 0.516901, 0.762704, 1.45111, 3.61044", \
-            "0.787976, 0.808637, 0.862038, 0.993764, 1.29533, 1.98685, 3.85019" \
+            "0.107474, 0.121053, 0.157781, 0.260026, 0.54034, 1.31169, 3.43654", \
+            "0.107592, 0.121106, 0.157664, 0.260051, 0.540353, 1.31168, 3.4366", \
+            "0.107754, 0.120936, 0.158226, 0.260001, 0.540351, 1.31165, 3.4366", \
+            "0.119544, 0.131441, 0.165367, 0.261711, 0.540298, 1.31168, 3.43658", \
+            "0.182719, 0.195077, 0.227715, 0.314701, 0.56042, 1.31172, 3.43657", \
+            "0.36123, 0.375138, 0.411994, 0.506327, 0.742606, 1.39167, 3.437", \
+            "0.776954, 0.796698, 0.849806, 0.979578, 1.27394, 1.93972, 3.69663" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -394,13 +394,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974" \
           );
           values ( \
-            "0.151521, 0.166754, 0.208557, 0.325388, 0.647289, 1.53462, 3.97873", \
-            "0.151373, 0.166701, 0.20861, 0.32538, 0.647286, 1.53462, 3.97871", \
-            "0.151396, 0.166577, 0.208935, 0.325189, 0.647214, 1.53464, 3.97871", \
-            "0.15834, 0.172234, 0.211125, 0.325275, 0.647285, 1.53462, 3.9787", \
-            "0.244379, 0.258866, 0.295446, 0.385337, 0.665367, 1.53461, 3.97873", \
-            "0.399323, 0.422996, 0.482667, 0.622749, 0.910085, 1.62907, 3.97868", \
-            "0.698528, 0.733873, 0.823761, 1.03259, 1.4856, 2.36782, 4.31447" \
+            "0.15282, 0.168046, 0.209972, 0.326573, 0.648398, 1.53568, 3.97957", \
+            "0.152811, 0.168044, 0.209916, 0.326574, 0.648397, 1.53568, 3.97963", \
+            "0.152332, 0.16753, 0.210043, 0.326455, 0.648401, 1.53567, 3.97963", \
+            "0.159541, 0.173573, 0.212169, 0.326513, 0.648392, 1.53568, 3.97963", \
+            "0.245803, 0.259995, 0.296542, 0.386136, 0.665725, 1.53568, 3.97959", \
+            "0.399618, 0.423156, 0.483022, 0.62287, 0.909963, 1.62952, 3.97962", \
+            "0.69469, 0.730101, 0.818593, 1.02735, 1.48061, 2.3643, 4.31336" \
           );
         }
       }
@@ -416,13 +416,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974" \
           );
           values ( \
-            "0.166388, 0.178157, 0.207761, 0.286593, 0.499562, 1.0841, 2.69427", \
-            "0.170443, 0.182182, 0.212089, 0.291549, 0.505161, 1.09006, 2.69978", \
-            "0.183023, 0.194157, 0.22517, 0.30588, 0.521081, 1.10702, 2.71594", \
-            "0.209937, 0.221641, 0.252333, 0.333957, 0.551549, 1.1396, 2.75111", \
-            "0.252071, 0.265939, 0.302751, 0.394382, 0.618143, 1.20677, 2.81947", \
-            "0.286075, 0.307869, 0.362603, 0.488728, 0.765881, 1.39424, 2.99859", \
-            "0.299054, 0.330397, 0.41083, 0.599655, 0.998407, 1.80269, 3.54971" \
+            "0.160244, 0.170446, 0.198794, 0.273462, 0.476799, 1.03562, 2.57518", \
+            "0.164242, 0.174415, 0.203183, 0.278482, 0.482459, 1.04163, 2.58069", \
+            "0.176187, 0.187545, 0.216075, 0.293057, 0.498632, 1.05878, 2.59718", \
+            "0.204613, 0.215419, 0.245006, 0.322538, 0.530116, 1.09219, 2.63309", \
+            "0.247336, 0.261053, 0.296632, 0.384932, 0.600199, 1.16271, 2.70452", \
+            "0.281561, 0.303157, 0.357257, 0.481827, 0.752923, 1.36054, 2.89526", \
+            "0.293788, 0.325195, 0.405451, 0.593681, 0.990009, 1.78053, 3.47332" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -433,13 +433,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974" \
           );
           values ( \
-            "0.129436, 0.137393, 0.159154, 0.216212, 0.365183, 0.750503, 1.78234", \
-            "0.130771, 0.14059, 0.162387, 0.219499, 0.367273, 0.753741, 1.78468", \
-            "0.145863, 0.156117, 0.17802, 0.235294, 0.383163, 0.769405, 1.80008", \
-            "0.197429, 0.205262, 0.226526, 0.28345, 0.430954, 0.8165, 1.84674", \
-            "0.302206, 0.313963, 0.344753, 0.416585, 0.567183, 0.94414, 1.96731", \
-            "0.456323, 0.473571, 0.518396, 0.629154, 0.879666, 1.37881, 2.46707", \
-            "0.715156, 0.740117, 0.805344, 0.965568, 1.32933, 2.10151, 3.56865" \
+            "0.129387, 0.137243, 0.158767, 0.215411, 0.363321, 0.753574, 1.7905", \
+            "0.131177, 0.140335, 0.16191, 0.218618, 0.366586, 0.75679, 1.79266", \
+            "0.146251, 0.155743, 0.177431, 0.234342, 0.382459, 0.772516, 1.80824", \
+            "0.19715, 0.20486, 0.225877, 0.282228, 0.430309, 0.813127, 1.8424", \
+            "0.300519, 0.312334, 0.343088, 0.415542, 0.568213, 0.938148, 1.96052", \
+            "0.453564, 0.470868, 0.515775, 0.626773, 0.877788, 1.37828, 2.46508", \
+            "0.711698, 0.736841, 0.80249, 0.963607, 1.32869, 2.10192, 3.57586" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -450,13 +450,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974" \
           );
           values ( \
-            "0.112492, 0.126594, 0.165274, 0.272432, 0.566944, 1.37749, 3.61032", \
-            "0.112572, 0.126634, 0.16524, 0.272433, 0.566956, 1.37749, 3.61036", \
-            "0.112252, 0.126366, 0.165556, 0.272543, 0.566999, 1.37748, 3.61037", \
-            "0.117269, 0.130569, 0.167207, 0.272812, 0.567017, 1.37751, 3.61033", \
-            "0.163408, 0.1758, 0.209938, 0.304791, 0.578307, 1.37748, 3.61031", \
-            "0.32588, 0.338091, 0.371545, 0.464137, 0.717546, 1.43832, 3.61123", \
-            "0.759771, 0.773748, 0.812828, 0.918037, 1.18882, 1.88136, 3.82699" \
+            "0.106843, 0.120502, 0.158011, 0.259786, 0.540274, 1.31169, 3.43657", \
+            "0.107, 0.120646, 0.158019, 0.259764, 0.540273, 1.31169, 3.43653", \
+            "0.107672, 0.121108, 0.157805, 0.260036, 0.540322, 1.3117, 3.43652", \
+            "0.112393, 0.125205, 0.160536, 0.26036, 0.54036, 1.31166, 3.43657", \
+            "0.158999, 0.171319, 0.204637, 0.29502, 0.553139, 1.3117, 3.43656", \
+            "0.321069, 0.332961, 0.366211, 0.456374, 0.698016, 1.37825, 3.43825", \
+            "0.749908, 0.764118, 0.803042, 0.907494, 1.17106, 1.83334, 3.67057" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -467,13 +467,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974" \
           );
           values ( \
-            "0.143499, 0.154137, 0.182681, 0.261343, 0.479077, 1.08193, 2.74528", \
-            "0.143446, 0.153965, 0.182548, 0.261304, 0.479031, 1.08193, 2.74526", \
-            "0.142085, 0.152559, 0.181586, 0.261009, 0.478989, 1.08189, 2.74529", \
-            "0.151119, 0.160507, 0.186881, 0.261413, 0.478854, 1.08193, 2.7453", \
-            "0.239455, 0.250105, 0.277386, 0.34152, 0.522395, 1.08413, 2.74525", \
-            "0.404455, 0.421867, 0.465586, 0.569892, 0.791724, 1.26056, 2.75552", \
-            "0.738847, 0.765626, 0.833712, 0.99202, 1.33398, 2.02321, 3.35727" \
+            "0.140521, 0.151047, 0.179536, 0.258245, 0.476059, 1.0791, 2.74245", \
+            "0.140477, 0.150883, 0.179396, 0.258196, 0.476015, 1.0791, 2.74241", \
+            "0.139278, 0.149569, 0.178797, 0.257827, 0.47606, 1.07905, 2.74239", \
+            "0.149019, 0.158311, 0.184424, 0.258737, 0.475907, 1.07905, 2.74244", \
+            "0.236945, 0.247654, 0.275134, 0.339143, 0.518443, 1.08194, 2.74244", \
+            "0.397996, 0.415533, 0.459325, 0.564727, 0.788058, 1.25716, 2.75284", \
+            "0.722247, 0.74943, 0.81726, 0.976835, 1.32159, 2.01514, 3.3464" \
           );
         }
       }

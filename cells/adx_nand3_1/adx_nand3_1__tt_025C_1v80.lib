@@ -62,37 +62,37 @@ library ("adx_tt_025C_1v80") {
   }
   cell ("adx_nand3_1") {
     area : 20.0192;
-    cell_leakage_power : 4.91561;
+    cell_leakage_power : 4.91565;
     leakage_power () {
-      value : 0.0102992;
+      value : 0.0103088;
       when : "!A&!B&!C";
     }
     leakage_power () {
-      value : 0.0104047;
+      value : 0.0104111;
       when : "!A&!B&C";
     }
     leakage_power () {
-      value : 0.0105102;
+      value : 0.0105166;
       when : "!A&B&!C";
     }
     leakage_power () {
-      value : 0.0113064;
+      value : 0.011316;
       when : "!A&B&C";
     }
     leakage_power () {
-      value : 0.0264496;
+      value : 0.0264591;
       when : "A&!B&!C";
     }
     leakage_power () {
-      value : 0.0272137;
+      value : 0.0272232;
       when : "A&!B&C";
     }
     leakage_power () {
-      value : 0.0427212;
+      value : 0.042734;
       when : "A&B&!C";
     }
     leakage_power () {
-      value : 39.186;
+      value : 39.1862;
       when : "A&B&C";
     }
     pg_pin ("VGND") {
@@ -114,29 +114,29 @@ library ("adx_tt_025C_1v80") {
       voltage_name : "VPWR";
     }
     pin ("A") {
-      capacitance : 0.00659617;
+      capacitance : 0.00672892;
       direction : "input";
-      fall_capacitance : 0.00673622;
+      fall_capacitance : 0.00687778;
       max_transition : 1.5;
-      rise_capacitance : 0.00645611;
+      rise_capacitance : 0.00658006;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
     pin ("B") {
-      capacitance : 0.00642936;
+      capacitance : 0.00674392;
       direction : "input";
-      fall_capacitance : 0.00660144;
+      fall_capacitance : 0.00691906;
       max_transition : 1.5;
-      rise_capacitance : 0.00625728;
+      rise_capacitance : 0.00656878;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
     pin ("C") {
-      capacitance : 0.0075285;
+      capacitance : 0.00762797;
       direction : "input";
-      fall_capacitance : 0.00768533;
+      fall_capacitance : 0.00779122;
       max_transition : 1.5;
-      rise_capacitance : 0.00737167;
+      rise_capacitance : 0.00746472;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
@@ -157,13 +157,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.000858775, 0.000903231, 0.000998667, 0.00108138, 0.00112376, 0.00118477, 0.00124271", \
-            "0.000289557, 0.000396815, 0.000582831, 0.000773257, 0.000913473, 0.0010154, 0.00109671", \
-            "-6.85332e-05, 1.38144e-05, 0.000204613, 0.000509312, 0.000751581, 0.000932542, 0.00105501", \
-            "-0.000221558, -0.000183384, -6.31274e-05, 0.000213442, 0.00052529, 0.000801344, 0.000978561", \
-            "0.00101925, 0.00076165, 0.000809446, 0.000666922, 0.000642062, 0.000828799, 0.000976453", \
-            "0.00595501, 0.00580808, 0.00516222, 0.00404231, 0.00288328, 0.00181226, 0.00146473", \
-            "0.0200875, 0.0194166, 0.0181831, 0.0157125, 0.0119073, 0.0078487, 0.00489874" \
+            "0.000880697, 0.000923476, 0.0010146, 0.00108289, 0.00113636, 0.00120234, 0.00126686", \
+            "0.000306391, 0.00040914, 0.000599085, 0.000773935, 0.000917426, 0.00102299, 0.00111314", \
+            "-4.85669e-05, 3.21449e-05, 0.000218272, 0.000514427, 0.000759022, 0.000942619, 0.00107369", \
+            "-0.00018455, -0.000148428, -2.9792e-05, 0.000232868, 0.000542192, 0.000815904, 0.000999544", \
+            "0.0010624, 0.00101746, 0.00085421, 0.000734198, 0.000712649, 0.000870754, 0.0010113", \
+            "0.00607842, 0.00594844, 0.005323, 0.00419296, 0.00301612, 0.00196308, 0.00155617", \
+            "0.0204822, 0.0198191, 0.018607, 0.0161712, 0.0123353, 0.00819218, 0.00512897" \
           );
         }
         rise_power (power_outputs_1) {
@@ -174,13 +174,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0207947, 0.0207838, 0.0211084, 0.0214996, 0.0215533, 0.02114, 0.0181762", \
-            "0.0202837, 0.0205068, 0.0209182, 0.0214863, 0.0217175, 0.0214001, 0.0184671", \
-            "0.0197223, 0.0198986, 0.0202768, 0.0209224, 0.0214014, 0.0213373, 0.0185388", \
-            "0.0199622, 0.0200201, 0.0201722, 0.020634, 0.0210703, 0.0211756, 0.0184984", \
-            "0.0218126, 0.0213538, 0.0216637, 0.0214496, 0.0212052, 0.0210349, 0.0182666", \
-            "0.0275442, 0.0262244, 0.0256923, 0.0261897, 0.0250287, 0.0223849, 0.0184689", \
-            "0.0410734, 0.0394558, 0.0386972, 0.0368155, 0.0370625, 0.0330028, 0.0288588" \
+            "0.0218292, 0.0217718, 0.0221165, 0.0224779, 0.0226306, 0.0224764, 0.020858", \
+            "0.021304, 0.0215222, 0.0219354, 0.022488, 0.0228165, 0.0227761, 0.0211919", \
+            "0.0206858, 0.0208608, 0.0212369, 0.0218887, 0.022479, 0.0227107, 0.0212757", \
+            "0.0208991, 0.020954, 0.0210942, 0.0215632, 0.0221077, 0.0225339, 0.0212566", \
+            "0.0228007, 0.0227501, 0.0226347, 0.022377, 0.0222312, 0.022405, 0.0210779", \
+            "0.028631, 0.0272745, 0.0267059, 0.0273265, 0.0261434, 0.0239394, 0.0215236", \
+            "0.0424037, 0.0407897, 0.0400447, 0.0381033, 0.0385598, 0.0344579, 0.0301798" \
           );
         }
       }
@@ -194,13 +194,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.00116462, 0.00116843, 0.00124138, 0.00123931, 0.00125345, 0.0012695, 0.00131559", \
-            "0.000567751, 0.000664193, 0.000753937, 0.000900068, 0.00100597, 0.00108112, 0.0011281", \
-            "5.59694e-05, 0.000194414, 0.000411754, 0.000653449, 0.000878558, 0.00102731, 0.00111149", \
-            "-0.000224908, -0.000152071, -8.27428e-06, 0.000297787, 0.000624852, 0.000855522, 0.00102592", \
-            "0.000157322, 0.000175973, 0.000213359, 0.000331499, 0.000544693, 0.000765621, 0.000971044", \
-            "0.0043117, 0.00414763, 0.00375435, 0.00311792, 0.00237154, 0.0017092, 0.00140522", \
-            "0.0181436, 0.0176531, 0.0165954, 0.0145033, 0.0112352, 0.007621, 0.00492935" \
+            "0.00144375, 0.00145192, 0.0015013, 0.00148501, 0.00149788, 0.00151656, 0.00159177", \
+            "0.000815674, 0.00090729, 0.000997292, 0.0011305, 0.00123486, 0.00132204, 0.00139704", \
+            "0.000320652, 0.00044982, 0.000656554, 0.000893146, 0.0011183, 0.00127301, 0.00138885", \
+            "6.3655e-05, 0.000129548, 0.000264019, 0.000551434, 0.00087107, 0.00112785, 0.00128557", \
+            "0.00047135, 0.000483314, 0.000512856, 0.000610265, 0.000812192, 0.00103413, 0.00123824", \
+            "0.00466925, 0.00450531, 0.0041117, 0.0034637, 0.00269044, 0.00202689, 0.00170749", \
+            "0.018607, 0.0181253, 0.0170802, 0.0149968, 0.0117196, 0.00805086, 0.00529623" \
           );
         }
         rise_power (power_outputs_1) {
@@ -211,13 +211,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0317435, 0.0314728, 0.0314956, 0.0315765, 0.0315707, 0.0313819, 0.0278324", \
-            "0.0311451, 0.0313357, 0.0314118, 0.0315938, 0.0316632, 0.031478, 0.0279363", \
-            "0.0304499, 0.0306614, 0.0307916, 0.0310774, 0.0312821, 0.031211, 0.0277059", \
-            "0.0301791, 0.0304412, 0.030513, 0.0307872, 0.0310399, 0.0304887, 0.0276303", \
-            "0.0317282, 0.0316502, 0.0314828, 0.0314969, 0.031344, 0.0304886, 0.0275274", \
-            "0.0373123, 0.0373165, 0.0369474, 0.0363491, 0.035188, 0.033008, 0.0281149", \
-            "0.0529252, 0.0493611, 0.0485828, 0.050551, 0.047766, 0.0434956, 0.039066" \
+            "0.0320355, 0.0317547, 0.0318041, 0.031906, 0.0319694, 0.0319536, 0.03077", \
+            "0.031419, 0.0315949, 0.0316995, 0.0319152, 0.0320632, 0.0320776, 0.0309045", \
+            "0.0306341, 0.0308316, 0.0309952, 0.031326, 0.0316352, 0.0317891, 0.0306805", \
+            "0.0303533, 0.0305816, 0.0306757, 0.0309797, 0.0313409, 0.0316346, 0.0298652", \
+            "0.0319311, 0.0318619, 0.0317124, 0.0317227, 0.0316342, 0.0312683, 0.0297763", \
+            "0.037589, 0.0375871, 0.0372392, 0.0366512, 0.0355095, 0.0336329, 0.030497", \
+            "0.0533281, 0.0497474, 0.0489893, 0.0510408, 0.0483361, 0.0441313, 0.0396262" \
           );
         }
       }
@@ -231,13 +231,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "-0.00107705, -0.000938579, -0.000732208, -0.000594641, -0.000537851, -0.000556711, -0.000519516", \
-            "-0.00176711, -0.00165297, -0.00139094, -0.0010636, -0.000859986, -0.000759357, -0.000682997", \
-            "-0.00264267, -0.00244631, -0.00213815, -0.0016469, -0.0011958, -0.000922397, -0.000802642", \
-            "-0.00360839, -0.0034418, -0.00310082, -0.00248702, -0.00179371, -0.00126372, -0.00098464", \
-            "-0.00300265, -0.00297211, -0.00292999, -0.0027463, -0.00227378, -0.00162818, -0.00118278", \
-            "0.00214616, 0.00220779, 0.00158529, 0.000913921, 0.000138553, -0.000728554, -0.000853457", \
-            "0.0208463, 0.020356, 0.0192328, 0.0169113, 0.0130454, 0.00830083, 0.00465741" \
+            "-0.000652417, -0.000530887, -0.000395089, -0.000297032, -0.000321766, -0.000253692, -0.0002732", \
+            "-0.00138514, -0.00129382, -0.00109276, -0.000796473, -0.000593716, -0.000480281, -0.000467716", \
+            "-0.00226994, -0.00208708, -0.00179241, -0.00135296, -0.000911012, -0.000631814, -0.000538382", \
+            "-0.00318541, -0.00304522, -0.0027488, -0.00218167, -0.00151677, -0.000992741, -0.000750371", \
+            "-0.00246933, -0.00245101, -0.00242858, -0.00228956, -0.00187612, -0.00140653, -0.000908944", \
+            "0.00280661, 0.0028688, 0.00243225, 0.00149255, 0.000635875, -0.000237758, -0.000426022", \
+            "0.0216625, 0.0211736, 0.0200428, 0.0177028, 0.0137551, 0.00892391, 0.00513131" \
           );
         }
         rise_power (power_outputs_1) {
@@ -248,13 +248,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0447546, 0.0442483, 0.0442425, 0.0441933, 0.0445329, 0.0425177, 0.0367722", \
-            "0.0436077, 0.0440383, 0.0440436, 0.0440041, 0.04387, 0.0423373, 0.0365826", \
-            "0.0428583, 0.0433394, 0.0433447, 0.0433336, 0.0432369, 0.0417209, 0.0323807", \
-            "0.0425963, 0.0432338, 0.0432348, 0.0431624, 0.0430565, 0.0415249, 0.0321097", \
-            "0.0449757, 0.0448717, 0.0446131, 0.0440857, 0.0436898, 0.0417881, 0.0319911", \
-            "0.0526768, 0.0499564, 0.0523901, 0.0513489, 0.0499396, 0.0444164, 0.0273687", \
-            "0.0746692, 0.0690488, 0.0681986, 0.0660427, 0.0674296, 0.0613058, 0.0552238" \
+            "0.0438589, 0.0433853, 0.0433905, 0.0433869, 0.0434118, 0.0426926, 0.0334157", \
+            "0.0427745, 0.0431513, 0.043172, 0.0431821, 0.043236, 0.0425141, 0.0332556", \
+            "0.042002, 0.0424199, 0.0424447, 0.0424944, 0.0426016, 0.0419107, 0.0325816", \
+            "0.0417965, 0.042336, 0.0423519, 0.0423404, 0.0424357, 0.0417394, 0.0322793", \
+            "0.0442271, 0.04413, 0.0438885, 0.0434192, 0.0431766, 0.039716, 0.0320924", \
+            "0.0520275, 0.0494576, 0.0488044, 0.050717, 0.0492871, 0.0450014, 0.0329243", \
+            "0.0740399, 0.0685813, 0.0677845, 0.0657398, 0.0670785, 0.061138, 0.054969" \
           );
         }
       }
@@ -270,13 +270,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0528229, 0.0586449, 0.0720294, 0.107196, 0.197683, 0.429538, 1.02663", \
-            "0.0555327, 0.0610799, 0.0746613, 0.109869, 0.200655, 0.432674, 1.02982", \
-            "0.0626391, 0.068186, 0.0823089, 0.117876, 0.208861, 0.441236, 1.03852", \
-            "0.0806173, 0.086648, 0.102004, 0.137325, 0.228417, 0.461143, 1.05863", \
-            "0.101392, 0.110821, 0.132835, 0.179986, 0.275345, 0.507446, 1.1048", \
-            "0.122015, 0.135446, 0.167078, 0.234666, 0.367715, 0.618002, 1.2129", \
-            "0.131733, 0.150548, 0.194791, 0.290746, 0.481053, 0.831108, 1.46984" \
+            "0.0520001, 0.0574719, 0.0695537, 0.10255, 0.186227, 0.401615, 0.956086", \
+            "0.0547091, 0.0599249, 0.0721966, 0.10515, 0.18907, 0.404656, 0.959201", \
+            "0.0618565, 0.0670953, 0.0799981, 0.112847, 0.197362, 0.413105, 0.967814", \
+            "0.07953, 0.0852185, 0.0997598, 0.132213, 0.216983, 0.432954, 0.987832", \
+            "0.0992067, 0.10799, 0.12886, 0.173763, 0.263818, 0.479293, 1.03391", \
+            "0.116883, 0.129834, 0.159685, 0.224543, 0.351907, 0.589533, 1.14179", \
+            "0.119998, 0.137879, 0.180226, 0.272261, 0.455285, 0.791664, 1.39791" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -287,13 +287,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0665128, 0.0737224, 0.0901983, 0.131603, 0.234037, 0.495262, 1.16027", \
-            "0.0683178, 0.0757625, 0.0926439, 0.13471, 0.237853, 0.499495, 1.16466", \
-            "0.0766214, 0.0836552, 0.100333, 0.142541, 0.246629, 0.5093, 1.17502", \
-            "0.0991575, 0.105743, 0.12196, 0.163301, 0.267093, 0.53039, 1.19663", \
-            "0.13264, 0.142421, 0.165612, 0.215331, 0.31836, 0.580198, 1.24586", \
-            "0.18538, 0.198571, 0.229778, 0.29868, 0.437818, 0.701869, 1.36249", \
-            "0.275624, 0.29415, 0.337422, 0.430807, 0.619828, 0.982784, 1.67259" \
+            "0.0687565, 0.0761244, 0.0926585, 0.133871, 0.23671, 0.499107, 1.16992", \
+            "0.0707944, 0.0781137, 0.0950777, 0.137028, 0.240619, 0.50346, 1.17446", \
+            "0.0789789, 0.0857173, 0.102509, 0.144696, 0.249307, 0.513256, 1.1849", \
+            "0.101443, 0.107748, 0.123991, 0.165278, 0.26963, 0.534329, 1.20658", \
+            "0.136675, 0.146214, 0.168813, 0.217903, 0.321126, 0.584239, 1.25609", \
+            "0.192343, 0.205174, 0.235757, 0.3036, 0.441245, 0.707131, 1.37382", \
+            "0.289801, 0.307644, 0.349662, 0.441184, 0.627822, 0.9881, 1.67624" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -304,13 +304,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.064562, 0.071895, 0.0913323, 0.141701, 0.268579, 0.594679, 1.435", \
-            "0.0642585, 0.0712834, 0.0913289, 0.141558, 0.268533, 0.594697, 1.43502", \
-            "0.0629211, 0.0696374, 0.0904946, 0.141144, 0.268485, 0.594688, 1.43503", \
-            "0.073425, 0.07942, 0.0961549, 0.141804, 0.268076, 0.59467, 1.43503", \
-            "0.0986416, 0.107015, 0.126284, 0.1691, 0.27712, 0.594554, 1.43499", \
-            "0.152911, 0.162885, 0.185909, 0.237292, 0.350517, 0.621908, 1.43501", \
-            "0.265059, 0.278151, 0.310048, 0.377494, 0.512431, 0.794115, 1.49552" \
+            "0.0589847, 0.0667056, 0.0845292, 0.13066, 0.247396, 0.547829, 1.32148", \
+            "0.0589749, 0.0663286, 0.0841998, 0.130387, 0.247434, 0.547807, 1.3215", \
+            "0.0580731, 0.0648139, 0.0830252, 0.12981, 0.247487, 0.547783, 1.32151", \
+            "0.0691881, 0.0750073, 0.0894406, 0.131145, 0.247114, 0.547749, 1.32152", \
+            "0.0956132, 0.101932, 0.120433, 0.160365, 0.257959, 0.547607, 1.32147", \
+            "0.150213, 0.159576, 0.180882, 0.227991, 0.332881, 0.579852, 1.32148", \
+            "0.260216, 0.273636, 0.302895, 0.366516, 0.493825, 0.755654, 1.39328" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -321,13 +321,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0630294, 0.0727207, 0.0954623, 0.156627, 0.314526, 0.721375, 1.76992", \
-            "0.0628405, 0.0727108, 0.0956016, 0.156653, 0.314541, 0.721362, 1.76991", \
-            "0.0626191, 0.0725021, 0.0958937, 0.156835, 0.31451, 0.721405, 1.76989", \
-            "0.0723462, 0.0793377, 0.100517, 0.157081, 0.314595, 0.72141, 1.76989", \
-            "0.105737, 0.114521, 0.135413, 0.18238, 0.321081, 0.72139, 1.76991", \
-            "0.153332, 0.165312, 0.194744, 0.258972, 0.389517, 0.742629, 1.76992", \
-            "0.245144, 0.261206, 0.298602, 0.382139, 0.558611, 0.902022, 1.81123" \
+            "0.0665237, 0.0762292, 0.0996453, 0.160635, 0.318294, 0.725144, 1.77363", \
+            "0.0666762, 0.076146, 0.0996828, 0.160667, 0.318295, 0.725137, 1.77363", \
+            "0.0669083, 0.0757192, 0.0997691, 0.16072, 0.318366, 0.725124, 1.77364", \
+            "0.0754782, 0.0827949, 0.103843, 0.160759, 0.318389, 0.725091, 1.77364", \
+            "0.10901, 0.118261, 0.138238, 0.185517, 0.324561, 0.725135, 1.77364", \
+            "0.156333, 0.169008, 0.197416, 0.261974, 0.3921, 0.745115, 1.77361", \
+            "0.246718, 0.26216, 0.299055, 0.381943, 0.558352, 0.902938, 1.81423" \
           );
         }
       }
@@ -343,13 +343,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0800543, 0.084961, 0.0992021, 0.134201, 0.22432, 0.456195, 1.05324", \
-            "0.0825619, 0.0874145, 0.101949, 0.137282, 0.227476, 0.459523, 1.05662", \
-            "0.089433, 0.09432, 0.109251, 0.145164, 0.235824, 0.468158, 1.0654", \
-            "0.099836, 0.105969, 0.121657, 0.158424, 0.249665, 0.482454, 1.07995", \
-            "0.114531, 0.122878, 0.141767, 0.184896, 0.28106, 0.513888, 1.11152", \
-            "0.125337, 0.137006, 0.164155, 0.223124, 0.342037, 0.589421, 1.18559", \
-            "0.1127, 0.128925, 0.16761, 0.2527, 0.421588, 0.734998, 1.36351" \
+            "0.0771418, 0.0819413, 0.0946181, 0.12685, 0.210631, 0.425939, 0.980401", \
+            "0.07981, 0.084466, 0.0975209, 0.129841, 0.213887, 0.429228, 0.983759", \
+            "0.0871097, 0.0916985, 0.105302, 0.138225, 0.222526, 0.438137, 0.992759", \
+            "0.0981552, 0.103757, 0.118171, 0.152165, 0.237174, 0.45322, 1.00811", \
+            "0.112895, 0.120711, 0.13872, 0.179751, 0.270215, 0.486485, 1.04154", \
+            "0.122403, 0.133623, 0.160049, 0.217327, 0.33204, 0.565928, 1.11973", \
+            "0.105875, 0.121825, 0.15979, 0.243133, 0.408288, 0.712346, 1.30646" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -360,13 +360,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.102036, 0.108199, 0.124466, 0.165222, 0.268306, 0.530864, 1.19396", \
-            "0.10446, 0.11084, 0.12717, 0.168191, 0.271562, 0.534264, 1.19737", \
-            "0.111802, 0.118362, 0.134758, 0.176236, 0.280159, 0.543268, 1.20651", \
-            "0.132846, 0.139405, 0.155659, 0.19696, 0.301004, 0.562218, 1.2279", \
-            "0.181886, 0.189566, 0.20819, 0.250578, 0.353009, 0.612736, 1.27775", \
-            "0.258449, 0.268894, 0.294125, 0.352985, 0.478438, 0.739424, 1.39617", \
-            "0.390343, 0.404058, 0.437464, 0.514986, 0.684594, 1.02707, 1.70774" \
+            "0.103753, 0.110004, 0.126207, 0.166989, 0.270282, 0.533601, 1.20664", \
+            "0.105974, 0.112452, 0.128748, 0.169892, 0.273503, 0.53701, 1.21011", \
+            "0.112979, 0.119617, 0.136088, 0.177683, 0.281898, 0.545929, 1.21931", \
+            "0.133992, 0.140517, 0.156787, 0.198139, 0.302488, 0.567011, 1.23767", \
+            "0.183259, 0.190946, 0.209532, 0.251867, 0.354453, 0.616278, 1.28756", \
+            "0.2606, 0.270969, 0.296221, 0.355013, 0.480289, 0.742366, 1.40661", \
+            "0.394755, 0.408357, 0.441749, 0.519201, 0.688601, 1.03044, 1.71047" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -377,13 +377,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0662672, 0.0735367, 0.0928142, 0.141906, 0.26846, 0.5947, 1.43503", \
-            "0.0663654, 0.0738665, 0.0928526, 0.141823, 0.268386, 0.594657, 1.43503", \
-            "0.0664905, 0.074224, 0.0928892, 0.1417, 0.268334, 0.594588, 1.43501", \
-            "0.0735977, 0.079836, 0.0974942, 0.143672, 0.268501, 0.594655, 1.43503", \
-            "0.0987605, 0.106212, 0.122379, 0.163275, 0.277048, 0.594774, 1.43503", \
-            "0.160482, 0.167291, 0.184482, 0.226377, 0.331357, 0.61611, 1.43502", \
-            "0.290849, 0.298766, 0.318069, 0.366473, 0.479323, 0.746511, 1.48048" \
+            "0.0610262, 0.0676678, 0.0849314, 0.130488, 0.247475, 0.547789, 1.32151", \
+            "0.061325, 0.0676361, 0.0850419, 0.130338, 0.247498, 0.547764, 1.32151", \
+            "0.0617305, 0.0676404, 0.0855172, 0.130707, 0.247456, 0.547683, 1.32151", \
+            "0.0686358, 0.074292, 0.089794, 0.132439, 0.2476, 0.547744, 1.32152", \
+            "0.0944092, 0.100457, 0.116404, 0.153664, 0.25704, 0.547946, 1.32151", \
+            "0.154377, 0.161412, 0.177498, 0.217044, 0.314663, 0.572493, 1.32163", \
+            "0.282294, 0.290127, 0.309406, 0.356227, 0.463232, 0.710966, 1.37475" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -394,13 +394,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.102788, 0.111133, 0.135204, 0.195974, 0.35377, 0.761455, 1.81236", \
-            "0.102729, 0.111345, 0.13516, 0.195999, 0.353763, 0.761469, 1.81235", \
-            "0.102563, 0.111535, 0.135014, 0.195972, 0.353788, 0.761433, 1.81236", \
-            "0.104758, 0.11327, 0.135377, 0.195767, 0.353767, 0.761417, 1.81237", \
-            "0.135478, 0.142625, 0.161501, 0.212914, 0.357358, 0.761467, 1.81236", \
-            "0.193241, 0.204215, 0.230055, 0.288982, 0.417836, 0.777881, 1.81233", \
-            "0.287862, 0.301963, 0.336812, 0.416278, 0.586855, 0.929494, 1.85003" \
+            "0.103464, 0.112194, 0.135848, 0.196689, 0.354467, 0.76206, 1.81292", \
+            "0.103365, 0.112308, 0.135758, 0.196674, 0.354467, 0.762087, 1.81294", \
+            "0.103147, 0.112382, 0.13556, 0.196607, 0.354456, 0.762055, 1.81292", \
+            "0.105153, 0.113949, 0.13584, 0.196378, 0.354392, 0.762105, 1.81292", \
+            "0.136161, 0.143287, 0.161993, 0.213423, 0.357952, 0.762074, 1.81294", \
+            "0.193263, 0.204346, 0.230088, 0.289149, 0.418036, 0.777955, 1.81296", \
+            "0.285441, 0.299911, 0.33402, 0.41378, 0.58474, 0.928443, 1.85019" \
           );
         }
       }
@@ -416,13 +416,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0980246, 0.103539, 0.118137, 0.153909, 0.244236, 0.476278, 1.07337", \
-            "0.10023, 0.105599, 0.120589, 0.156735, 0.247462, 0.479776, 1.07698", \
-            "0.106061, 0.11139, 0.126637, 0.163406, 0.255007, 0.487976, 1.08551", \
-            "0.114714, 0.121346, 0.136571, 0.173669, 0.266569, 0.500481, 1.09863", \
-            "0.128111, 0.134436, 0.151583, 0.191868, 0.286602, 0.520971, 1.11974", \
-            "0.134625, 0.14369, 0.165641, 0.215392, 0.323671, 0.566348, 1.16281", \
-            "0.118109, 0.131346, 0.162625, 0.231996, 0.372628, 0.655872, 1.27326" \
+            "0.0921401, 0.0979104, 0.110576, 0.14379, 0.227574, 0.442934, 0.99743", \
+            "0.0947043, 0.100248, 0.113234, 0.146517, 0.2308, 0.446429, 1.00104", \
+            "0.101005, 0.106429, 0.119806, 0.153443, 0.238706, 0.454858, 1.00977", \
+            "0.110682, 0.116201, 0.130441, 0.165221, 0.250967, 0.468119, 1.02357", \
+            "0.124645, 0.130875, 0.146975, 0.184878, 0.27346, 0.490843, 1.04681", \
+            "0.131237, 0.140367, 0.161832, 0.209957, 0.313681, 0.542121, 1.09612", \
+            "0.1146, 0.127686, 0.158796, 0.227634, 0.366092, 0.638636, 1.22038" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -433,13 +433,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0879546, 0.0926523, 0.104637, 0.134355, 0.207563, 0.384809, 0.834518", \
-            "0.0904067, 0.0952488, 0.107214, 0.13701, 0.209313, 0.387448, 0.837117", \
-            "0.098327, 0.103201, 0.115236, 0.145123, 0.217543, 0.395611, 0.834748", \
-            "0.120345, 0.125076, 0.136988, 0.166644, 0.238969, 0.416844, 0.855664", \
-            "0.167527, 0.173518, 0.187527, 0.22012, 0.291424, 0.467791, 0.905346", \
-            "0.237548, 0.245239, 0.264179, 0.30861, 0.405602, 0.590773, 1.00702", \
-            "0.352917, 0.362999, 0.387539, 0.445464, 0.573901, 0.84141, 1.35153" \
+            "0.0878871, 0.0925369, 0.104391, 0.133915, 0.20641, 0.386626, 0.826079", \
+            "0.0902809, 0.0950699, 0.106915, 0.136527, 0.209029, 0.38926, 0.828591", \
+            "0.0981322, 0.102944, 0.114841, 0.144587, 0.217246, 0.3975, 0.836589", \
+            "0.120175, 0.12484, 0.136626, 0.16612, 0.238689, 0.418781, 0.857404", \
+            "0.166986, 0.172945, 0.186965, 0.219639, 0.291379, 0.46326, 0.906837", \
+            "0.236774, 0.244464, 0.26336, 0.30795, 0.404993, 0.593693, 1.02449", \
+            "0.352288, 0.362458, 0.387132, 0.445346, 0.574197, 0.842083, 1.35204" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -450,13 +450,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0663243, 0.0734565, 0.0927144, 0.141853, 0.268454, 0.594653, 1.43502", \
-            "0.066299, 0.0735186, 0.0927646, 0.141819, 0.268377, 0.594652, 1.43503", \
-            "0.0665929, 0.0738743, 0.0929002, 0.141763, 0.26829, 0.594592, 1.43501", \
-            "0.0690401, 0.0757233, 0.0938471, 0.142392, 0.268522, 0.594678, 1.43503", \
-            "0.0872522, 0.0934438, 0.110426, 0.153761, 0.272745, 0.594624, 1.43501", \
-            "0.140496, 0.145954, 0.162107, 0.202853, 0.31232, 0.610379, 1.43513", \
-            "0.270132, 0.27571, 0.291487, 0.332677, 0.438391, 0.712391, 1.47421" \
+            "0.0602446, 0.0678816, 0.0852033, 0.130749, 0.247433, 0.54784, 1.32148", \
+            "0.060655, 0.0678573, 0.0851234, 0.130583, 0.247469, 0.547798, 1.32151", \
+            "0.061181, 0.0681196, 0.0851709, 0.130481, 0.247506, 0.547755, 1.32152", \
+            "0.0635776, 0.0706591, 0.0874364, 0.131455, 0.247452, 0.54781, 1.3215", \
+            "0.0827244, 0.0891021, 0.104847, 0.144149, 0.252935, 0.547788, 1.32151", \
+            "0.136142, 0.142056, 0.156769, 0.195627, 0.295559, 0.566383, 1.3219", \
+            "0.264675, 0.270297, 0.285517, 0.325352, 0.424439, 0.675565, 1.36725" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -467,13 +467,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.099594, 0.10518, 0.121473, 0.16291, 0.270261, 0.548534, 1.26801", \
-            "0.0993315, 0.105298, 0.121539, 0.162773, 0.270247, 0.548538, 1.26802", \
-            "0.0982036, 0.104902, 0.121287, 0.162517, 0.270146, 0.548468, 1.26803", \
-            "0.101309, 0.108021, 0.123143, 0.162634, 0.269806, 0.54853, 1.26803", \
-            "0.13585, 0.140456, 0.153441, 0.186887, 0.281136, 0.548437, 1.26801", \
-            "0.196486, 0.204302, 0.222872, 0.265897, 0.357444, 0.593024, 1.27195", \
-            "0.304426, 0.314832, 0.340101, 0.397423, 0.522744, 0.776945, 1.36559" \
+            "0.0972168, 0.102689, 0.118849, 0.160582, 0.267986, 0.546369, 1.26597", \
+            "0.0970475, 0.102723, 0.118975, 0.160486, 0.267972, 0.546381, 1.26596", \
+            "0.0961476, 0.102559, 0.118887, 0.160189, 0.267898, 0.546342, 1.26597", \
+            "0.0994029, 0.106054, 0.121077, 0.160356, 0.267637, 0.546426, 1.26597", \
+            "0.133719, 0.13853, 0.151538, 0.184781, 0.278845, 0.546508, 1.26596", \
+            "0.192165, 0.200215, 0.218487, 0.262584, 0.35503, 0.588669, 1.26794", \
+            "0.294778, 0.305509, 0.330844, 0.389306, 0.516362, 0.772649, 1.3627" \
           );
         }
       }

@@ -62,9 +62,9 @@ library ("adx_ss_100C_1v60") {
   }
   cell ("adx_nor2_1") {
     area : 18.768;
-    cell_leakage_power : 15.9204;
+    cell_leakage_power : 15.922;
     leakage_power () {
-      value : 0.0377109;
+      value : 0.0377126;
       when : "!A&!B";
     }
     leakage_power () {
@@ -72,11 +72,11 @@ library ("adx_ss_100C_1v60") {
       when : "!A&B";
     }
     leakage_power () {
-      value : 31.853;
+      value : 31.8592;
       when : "A&!B";
     }
     leakage_power () {
-      value : 4.88976;
+      value : 4.88981;
       when : "A&B";
     }
     pg_pin ("VGND") {
@@ -98,20 +98,20 @@ library ("adx_ss_100C_1v60") {
       voltage_name : "VPWR";
     }
     pin ("A") {
-      capacitance : 0.00676281;
+      capacitance : 0.00686459;
       direction : "input";
-      fall_capacitance : 0.00696162;
+      fall_capacitance : 0.00706887;
       max_transition : 5.0;
-      rise_capacitance : 0.006564;
+      rise_capacitance : 0.00666031;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
     pin ("B") {
-      capacitance : 0.00731653;
+      capacitance : 0.00749865;
       direction : "input";
-      fall_capacitance : 0.00753581;
+      fall_capacitance : 0.00772381;
       max_transition : 5.0;
-      rise_capacitance : 0.00709725;
+      rise_capacitance : 0.0072735;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
@@ -132,13 +132,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00132795, 0.00352691, 0.00936712, 0.0248782, 0.066074, 0.175486" \
           );
           values ( \
-            "-0.00452629, -0.00438253, -0.00413034, -0.00390437, -0.00376648, -0.00368334, -0.00357845", \
-            "-0.00497384, -0.00477654, -0.00442138, -0.00402842, -0.00373584, -0.0035643, -0.0033763", \
-            "-0.0058684, -0.0056325, -0.00516805, -0.00449083, -0.00385771, -0.00347406, -0.00312955", \
-            "-0.00615782, -0.00607291, -0.00583093, -0.00522219, -0.00434262, -0.00362742, -0.00316822", \
-            "-0.00444021, -0.00436442, -0.00468858, -0.00481474, -0.00452872, -0.00395557, -0.00331838", \
-            "0.00410813, 0.00354694, 0.00277648, 0.00133716, -0.000567029, -0.00199142, -0.00236349", \
-            "0.0304714, 0.0298285, 0.028428, 0.0254341, 0.0200458, 0.0127588, 0.00589272" \
+            "-0.00406829, -0.00393712, -0.00370293, -0.00349203, -0.00336035, -0.00328146, -0.00318686", \
+            "-0.00452584, -0.00434024, -0.00399994, -0.00363338, -0.00333402, -0.00317522, -0.0029917", \
+            "-0.00547179, -0.00523936, -0.00478874, -0.00410437, -0.00347506, -0.00309181, -0.00281872", \
+            "-0.00578774, -0.00570616, -0.00546243, -0.00484267, -0.0039749, -0.0032564, -0.0027935", \
+            "-0.00412666, -0.00403312, -0.00424398, -0.00445392, -0.00416155, -0.00359406, -0.00295046", \
+            "0.00445851, 0.00388682, 0.0031309, 0.00171434, -0.000169741, -0.00160096, -0.00199386", \
+            "0.0310643, 0.0304038, 0.0290125, 0.0260262, 0.0206339, 0.0133108, 0.00637074" \
           );
         }
         rise_power (power_outputs_1) {
@@ -149,13 +149,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00132795, 0.00352691, 0.00936712, 0.0248782, 0.066074, 0.175486" \
           );
           values ( \
-            "0.018873, 0.0186625, 0.018741, 0.0187949, 0.0187312, 0.0183192, 0.0172372", \
-            "0.0182745, 0.0184903, 0.0186283, 0.018769, 0.0187576, 0.0183816, 0.0172443", \
-            "0.0180193, 0.0182747, 0.0184436, 0.018521, 0.0186616, 0.0183204, 0.0172282", \
-            "0.018646, 0.0185668, 0.0183672, 0.0183815, 0.0185367, 0.0181528, 0.0165675", \
-            "0.0213889, 0.0192429, 0.0210411, 0.020502, 0.0198753, 0.0171342, 0.016164", \
-            "0.0291403, 0.0303648, 0.029721, 0.0284076, 0.0261919, 0.0233873, 0.0213426", \
-            "0.055297, 0.0564553, 0.0554698, 0.0532821, 0.0490243, 0.0429591, 0.0337699" \
+            "0.0191547, 0.0189153, 0.0189929, 0.0190511, 0.019011, 0.0186356, 0.0171346", \
+            "0.0185791, 0.0187632, 0.0188884, 0.0189772, 0.0190482, 0.0187056, 0.0171531", \
+            "0.0183271, 0.0185462, 0.0186538, 0.0188133, 0.0189592, 0.0186533, 0.0171151", \
+            "0.0189017, 0.0188422, 0.0186812, 0.0187055, 0.0185295, 0.0180483, 0.0163093", \
+            "0.0216453, 0.0195908, 0.0187694, 0.0207642, 0.0201462, 0.0175907, 0.0157609", \
+            "0.0294357, 0.0306723, 0.0300346, 0.0287272, 0.0265249, 0.0237475, 0.0216358", \
+            "0.0558052, 0.0570119, 0.0560314, 0.0538458, 0.0495754, 0.0434802, 0.0343497" \
           );
         }
       }
@@ -169,13 +169,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00132795, 0.00352691, 0.00936712, 0.0248782, 0.066074, 0.175486" \
           );
           values ( \
-            "-0.000113764, -0.000114308, -9.85355e-05, -7.32758e-05, -9.5499e-06, 6.67144e-05, 0.000212246", \
-            "-0.000850571, -0.000687835, -0.000684517, -0.00062637, -0.000538741, -0.00045053, -0.000167787", \
-            "-0.00175336, -0.00152244, -0.00145643, -0.00131915, -0.00114297, -0.000989757, -0.000779258", \
-            "-0.00213808, -0.00202539, -0.0019709, -0.00178754, -0.00155125, -0.00126958, -0.00104352", \
-            "-0.000609778, -0.000594478, -0.000733773, -0.000878926, -0.00118347, -0.00115325, -0.00102239", \
-            "0.00884086, 0.0087491, 0.00816094, 0.00691858, 0.00485664, 0.00259923, 0.00106666", \
-            "0.041537, 0.0410714, 0.0399304, 0.0372851, 0.0319821, 0.0235934, 0.0145596" \
+            "0.000914798, 0.000914718, 0.000926539, 0.00096596, 0.00102381, 0.00113475, 0.00131055", \
+            "7.78398e-05, 0.000300245, 0.000312224, 0.000388283, 0.000482859, 0.0005998, 0.000929782", \
+            "-0.000905526, -0.000608562, -0.000532198, -0.000363106, -0.000173245, 3.24238e-05, 0.00019317", \
+            "-0.00131816, -0.00116783, -0.00109954, -0.000875565, -0.000598627, -0.000269963, 1.44434e-05", \
+            "0.000225035, 0.000272293, 0.000132909, 2.32518e-05, -7.2543e-05, -0.000200251, 1.96616e-06", \
+            "0.00975083, 0.00972123, 0.00913226, 0.00788762, 0.00582165, 0.00355358, 0.0020876", \
+            "0.0425126, 0.0420968, 0.0409598, 0.0383235, 0.0330325, 0.0246466, 0.0156539" \
           );
         }
         rise_power (power_outputs_1) {
@@ -186,13 +186,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00132795, 0.00352691, 0.00936712, 0.0248782, 0.066074, 0.175486" \
           );
           values ( \
-            "0.0288751, 0.0286573, 0.0287131, 0.0288172, 0.0288848, 0.0288048, 0.0287291", \
-            "0.0278794, 0.0283835, 0.0285426, 0.0287454, 0.0289042, 0.0288507, 0.0287673", \
-            "0.0274002, 0.0280521, 0.0282174, 0.0285118, 0.028802, 0.0288362, 0.0287418", \
-            "0.027603, 0.0277762, 0.0278081, 0.0280101, 0.0281788, 0.0285285, 0.0286151", \
-            "0.0301096, 0.0300466, 0.0298103, 0.0294509, 0.0280248, 0.0281579, 0.02841", \
-            "0.0411654, 0.040862, 0.0402324, 0.038927, 0.0366967, 0.0338003, 0.0316595", \
-            "0.073125, 0.0741787, 0.0731584, 0.0708489, 0.0662692, 0.0581781, 0.0494748" \
+            "0.0278363, 0.0275972, 0.0276572, 0.0277558, 0.0277315, 0.0276949, 0.0275682", \
+            "0.0269359, 0.0272954, 0.0274614, 0.0276549, 0.0277293, 0.027668, 0.0276147", \
+            "0.0265301, 0.0270088, 0.0271684, 0.0274434, 0.0276209, 0.027657, 0.027468", \
+            "0.0266623, 0.0267744, 0.0268094, 0.0269868, 0.0271594, 0.0273361, 0.0274607", \
+            "0.0291157, 0.0290091, 0.0287829, 0.028393, 0.0280218, 0.0268794, 0.0272644", \
+            "0.0401499, 0.039783, 0.0391546, 0.0378501, 0.0356264, 0.0325857, 0.0304996", \
+            "0.072147, 0.0731742, 0.072154, 0.069843, 0.0652593, 0.0572599, 0.0483464" \
           );
         }
       }
@@ -208,13 +208,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00132795, 0.00352691, 0.00936712, 0.0248782, 0.066074, 0.175486" \
           );
           values ( \
-            "0.0824898, 0.0918784, 0.115419, 0.174645, 0.328374, 0.734532, 1.81208", \
-            "0.0867976, 0.0963961, 0.120673, 0.181117, 0.336027, 0.742846, 1.82025", \
-            "0.101689, 0.111174, 0.136013, 0.198536, 0.355777, 0.764209, 1.84227", \
-            "0.147799, 0.159259, 0.186372, 0.248443, 0.40743, 0.818128, 1.89808", \
-            "0.22776, 0.246851, 0.291052, 0.384154, 0.560655, 0.970819, 2.05198", \
-            "0.374358, 0.404697, 0.475443, 0.62463, 0.910208, 1.41941, 2.49379", \
-            "0.683033, 0.729415, 0.838523, 1.07117, 1.52337, 2.34245, 3.76403" \
+            "0.0849972, 0.0944826, 0.117845, 0.17698, 0.330677, 0.736807, 1.81436", \
+            "0.0893535, 0.0990686, 0.123154, 0.183502, 0.338364, 0.745153, 1.82257", \
+            "0.104231, 0.113599, 0.138568, 0.200962, 0.358162, 0.766578, 1.84469", \
+            "0.150789, 0.162149, 0.18866, 0.250701, 0.409732, 0.820491, 1.9005", \
+            "0.233201, 0.251815, 0.295238, 0.387252, 0.562876, 0.973087, 2.05435", \
+            "0.384985, 0.414611, 0.483834, 0.631067, 0.914381, 1.42193, 2.49616", \
+            "0.705618, 0.750886, 0.857438, 1.08663, 1.53452, 2.34921, 3.76753" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -225,13 +225,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00132795, 0.00352691, 0.00936712, 0.0248782, 0.066074, 0.175486" \
           );
           values ( \
-            "0.0738986, 0.0839757, 0.111056, 0.181864, 0.366846, 0.854299, 2.14334", \
-            "0.0750239, 0.0863576, 0.113398, 0.185191, 0.370675, 0.858286, 2.14699", \
-            "0.0882491, 0.0979311, 0.125646, 0.196942, 0.383262, 0.871128, 2.15988", \
-            "0.114173, 0.128731, 0.162412, 0.234829, 0.420307, 0.907676, 2.19252", \
-            "0.135696, 0.156823, 0.206876, 0.316448, 0.533169, 1.0091, 2.2942", \
-            "0.136556, 0.167737, 0.240794, 0.39886, 0.721328, 1.3367, 2.62737", \
-            "0.031424, 0.0793779, 0.191401, 0.429947, 0.900424, 1.80686, 3.50604" \
+            "0.075711, 0.0850262, 0.111095, 0.179342, 0.358077, 0.829137, 2.07211", \
+            "0.0770807, 0.0874447, 0.113418, 0.1826, 0.361823, 0.833064, 2.07574", \
+            "0.0896981, 0.0992748, 0.125682, 0.194384, 0.374288, 0.845889, 2.08843", \
+            "0.116172, 0.130166, 0.162582, 0.232592, 0.410982, 0.880036, 2.11999", \
+            "0.137809, 0.158172, 0.206636, 0.313318, 0.524981, 0.984652, 2.22101", \
+            "0.1371, 0.16724, 0.238289, 0.392803, 0.708506, 1.31113, 2.56108", \
+            "0.0252585, 0.0717397, 0.180965, 0.414618, 0.877117, 1.76723, 3.43359" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -242,13 +242,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00132795, 0.00352691, 0.00936712, 0.0248782, 0.066074, 0.175486" \
           );
           values ( \
-            "0.0528523, 0.0630442, 0.0920281, 0.169011, 0.374539, 0.920002, 2.36901", \
-            "0.0525873, 0.0631981, 0.0920207, 0.169109, 0.374558, 0.919983, 2.36903", \
-            "0.0529289, 0.0640031, 0.0925799, 0.169283, 0.374532, 0.919994, 2.36899", \
-            "0.0712882, 0.0789302, 0.101273, 0.170858, 0.374454, 0.919999, 2.36904", \
-            "0.135472, 0.148564, 0.179134, 0.244156, 0.402186, 0.919945, 2.36897", \
-            "0.278768, 0.300752, 0.350303, 0.450993, 0.643329, 1.04876, 2.37077", \
-            "0.603739, 0.640397, 0.724872, 0.893579, 1.19972, 1.74304, 2.81483" \
+            "0.0566806, 0.0669006, 0.0956833, 0.172853, 0.378117, 0.923528, 2.37258", \
+            "0.0566241, 0.0668305, 0.0957049, 0.172916, 0.37809, 0.923487, 2.3726", \
+            "0.0554757, 0.067044, 0.0957805, 0.172589, 0.378118, 0.923507, 2.37258", \
+            "0.0741119, 0.0816775, 0.104786, 0.174354, 0.37798, 0.923557, 2.37257", \
+            "0.140304, 0.15266, 0.182797, 0.247059, 0.405354, 0.923544, 2.37259", \
+            "0.285837, 0.306978, 0.355193, 0.454789, 0.646274, 1.05167, 2.37434", \
+            "0.614068, 0.650072, 0.732186, 0.898443, 1.20217, 1.74477, 2.81704" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -259,13 +259,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00132795, 0.00352691, 0.00936712, 0.0248782, 0.066074, 0.175486" \
           );
           values ( \
-            "0.105471, 0.120749, 0.160878, 0.265657, 0.542307, 1.27552, 3.22236", \
-            "0.104692, 0.120206, 0.160462, 0.265443, 0.542309, 1.27551, 3.22234", \
-            "0.104661, 0.118346, 0.158613, 0.265181, 0.542214, 1.2755, 3.22234", \
-            "0.142884, 0.152801, 0.182352, 0.272263, 0.541737, 1.27552, 3.22236", \
-            "0.186129, 0.207335, 0.2584, 0.369805, 0.590636, 1.27596, 3.22234", \
-            "0.313337, 0.340357, 0.404057, 0.547004, 0.849068, 1.4547, 3.2309", \
-            "0.601712, 0.642962, 0.73979, 0.942996, 1.34875, 2.17028, 3.79652" \
+            "0.102035, 0.116948, 0.155521, 0.256923, 0.5238, 1.23104, 3.10878", \
+            "0.101446, 0.116473, 0.15506, 0.256829, 0.523802, 1.23106, 3.10881", \
+            "0.100962, 0.114335, 0.153743, 0.25614, 0.523718, 1.23104, 3.10881", \
+            "0.139515, 0.149314, 0.177835, 0.263873, 0.523224, 1.23103, 3.10878", \
+            "0.18628, 0.206462, 0.255284, 0.361763, 0.574359, 1.23206, 3.1088", \
+            "0.316248, 0.342219, 0.403711, 0.542236, 0.834302, 1.41713, 3.12034", \
+            "0.60867, 0.648835, 0.743087, 0.941139, 1.33678, 2.13476, 3.70278" \
           );
         }
       }
@@ -281,13 +281,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00132795, 0.00352691, 0.00936712, 0.0248782, 0.066074, 0.175486" \
           );
           values ( \
-            "0.0993379, 0.106523, 0.123943, 0.168027, 0.27888, 0.565278, 1.31894", \
-            "0.103332, 0.110425, 0.127977, 0.172134, 0.28304, 0.56947, 1.3229", \
-            "0.119417, 0.126194, 0.144083, 0.188554, 0.299916, 0.586606, 1.33981", \
-            "0.170989, 0.178236, 0.195821, 0.239654, 0.351381, 0.63855, 1.39243", \
-            "0.269175, 0.280779, 0.309026, 0.373005, 0.503822, 0.789567, 1.54274", \
-            "0.422003, 0.439996, 0.484595, 0.587313, 0.801515, 1.20601, 1.97551", \
-            "0.687235, 0.714287, 0.781456, 0.938943, 1.2752, 1.92828, 3.09967" \
+            "0.100796, 0.107982, 0.125215, 0.169036, 0.279635, 0.5658, 1.3193", \
+            "0.104691, 0.111796, 0.129184, 0.173122, 0.283766, 0.569971, 1.32334", \
+            "0.120466, 0.127256, 0.145031, 0.189352, 0.300513, 0.587019, 1.34012", \
+            "0.171653, 0.178938, 0.19644, 0.240202, 0.351793, 0.638842, 1.39267", \
+            "0.269241, 0.28082, 0.309031, 0.373021, 0.503974, 0.789719, 1.54286", \
+            "0.421845, 0.43982, 0.484382, 0.587071, 0.801295, 1.20598, 1.97558", \
+            "0.688223, 0.715213, 0.782462, 0.94004, 1.27629, 1.92902, 3.0999" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -298,13 +298,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00132795, 0.00352691, 0.00936712, 0.0248782, 0.066074, 0.175486" \
           );
           values ( \
-            "0.122336, 0.132613, 0.160056, 0.230888, 0.416674, 0.906439, 2.20497", \
-            "0.123343, 0.135247, 0.163739, 0.235478, 0.422014, 0.912165, 2.21028", \
-            "0.13428, 0.147978, 0.175739, 0.248973, 0.436588, 0.92777, 2.22667", \
-            "0.158191, 0.172507, 0.204075, 0.27763, 0.465747, 0.958583, 2.2588", \
-            "0.179236, 0.196888, 0.239153, 0.336134, 0.545348, 1.03473, 2.33396", \
-            "0.209997, 0.233918, 0.291482, 0.420337, 0.69386, 1.26812, 2.56135", \
-            "0.206314, 0.241585, 0.326973, 0.51665, 0.902731, 1.66538, 3.22254" \
+            "0.120355, 0.12972, 0.15634, 0.224593, 0.40379, 0.877275, 2.1325", \
+            "0.121753, 0.132676, 0.160097, 0.229279, 0.409162, 0.883024, 2.13788", \
+            "0.133692, 0.146415, 0.173135, 0.24338, 0.424351, 0.89907, 2.15473", \
+            "0.158512, 0.172365, 0.202802, 0.273883, 0.455423, 0.931557, 2.18838", \
+            "0.179261, 0.196676, 0.238336, 0.333746, 0.53922, 1.01141, 2.26742", \
+            "0.208881, 0.232649, 0.28995, 0.417978, 0.688777, 1.25232, 2.50522", \
+            "0.202883, 0.238175, 0.323468, 0.512711, 0.89724, 1.65378, 3.18471" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -315,13 +315,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00132795, 0.00352691, 0.00936712, 0.0248782, 0.066074, 0.175486" \
           );
           values ( \
-            "0.0849554, 0.0921177, 0.113013, 0.166753, 0.308903, 0.684406, 1.68126", \
-            "0.0848724, 0.0917585, 0.113085, 0.166652, 0.30889, 0.684425, 1.68119", \
-            "0.0835839, 0.091749, 0.112408, 0.166664, 0.308808, 0.684507, 1.68118", \
-            "0.0958833, 0.102323, 0.120197, 0.169297, 0.308649, 0.684501, 1.68123", \
-            "0.173546, 0.181614, 0.202618, 0.249301, 0.354492, 0.688516, 1.68124", \
-            "0.340208, 0.354911, 0.389347, 0.462928, 0.60799, 0.889326, 1.71737", \
-            "0.715936, 0.741592, 0.800749, 0.925927, 1.16209, 1.58596, 2.36937" \
+            "0.0842095, 0.0916011, 0.112189, 0.165907, 0.307831, 0.683167, 1.67983", \
+            "0.0841913, 0.0913153, 0.112302, 0.165802, 0.30782, 0.683183, 1.67989", \
+            "0.0832108, 0.0910741, 0.111782, 0.165756, 0.307743, 0.683267, 1.67989", \
+            "0.0954369, 0.101878, 0.119626, 0.168518, 0.307625, 0.683257, 1.67986", \
+            "0.172936, 0.180993, 0.201821, 0.248499, 0.353546, 0.687292, 1.67982", \
+            "0.33835, 0.353031, 0.387301, 0.460955, 0.606277, 0.88797, 1.71589", \
+            "0.709881, 0.735308, 0.794358, 0.919805, 1.15691, 1.58227, 2.36735" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -332,13 +332,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00132795, 0.00352691, 0.00936712, 0.0248782, 0.066074, 0.175486" \
           );
           values ( \
-            "0.108674, 0.12328, 0.161962, 0.266069, 0.542215, 1.27546, 3.22237", \
-            "0.109028, 0.123447, 0.162098, 0.266105, 0.542208, 1.27547, 3.22232", \
-            "0.110399, 0.124352, 0.162729, 0.266026, 0.542316, 1.27551, 3.22232", \
-            "0.138253, 0.14822, 0.179258, 0.272544, 0.542355, 1.2755, 3.22233", \
-            "0.224032, 0.235971, 0.269096, 0.35447, 0.582905, 1.27729, 3.22235", \
-            "0.384757, 0.398778, 0.437403, 0.540656, 0.798147, 1.41705, 3.23654", \
-            "0.731084, 0.750327, 0.802238, 0.934479, 1.24886, 1.98033, 3.66127" \
+            "0.104656, 0.11893, 0.156947, 0.257034, 0.523785, 1.23103, 3.10878", \
+            "0.104885, 0.118964, 0.157006, 0.25709, 0.523783, 1.23104, 3.1088", \
+            "0.106798, 0.120495, 0.157047, 0.257368, 0.523808, 1.23104, 3.10879", \
+            "0.134333, 0.14394, 0.174289, 0.263656, 0.523916, 1.23107, 3.10879", \
+            "0.219369, 0.231255, 0.26397, 0.347382, 0.565668, 1.23333, 3.10879", \
+            "0.379191, 0.393273, 0.431935, 0.533793, 0.784981, 1.3792, 3.125", \
+            "0.721846, 0.741335, 0.793555, 0.925953, 1.2365, 1.95142, 3.56853" \
           );
         }
       }

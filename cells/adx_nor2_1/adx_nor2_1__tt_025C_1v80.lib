@@ -62,9 +62,9 @@ library ("adx_tt_025C_1v80") {
   }
   cell ("adx_nor2_1") {
     area : 18.768;
-    cell_leakage_power : 10.8588;
+    cell_leakage_power : 10.8597;
     leakage_power () {
-      value : 0.0113594;
+      value : 0.0113614;
       when : "!A&!B";
     }
     leakage_power () {
@@ -72,7 +72,7 @@ library ("adx_tt_025C_1v80") {
       when : "!A&B";
     }
     leakage_power () {
-      value : 22.3664;
+      value : 22.37;
       when : "A&!B";
     }
     leakage_power () {
@@ -98,20 +98,20 @@ library ("adx_tt_025C_1v80") {
       voltage_name : "VPWR";
     }
     pin ("A") {
-      capacitance : 0.00695339;
+      capacitance : 0.00704822;
       direction : "input";
-      fall_capacitance : 0.0071495;
+      fall_capacitance : 0.00725383;
       max_transition : 1.5;
-      rise_capacitance : 0.00675728;
+      rise_capacitance : 0.00684261;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
     pin ("B") {
-      capacitance : 0.00745339;
+      capacitance : 0.00764489;
       direction : "input";
-      fall_capacitance : 0.00765322;
+      fall_capacitance : 0.00785722;
       max_transition : 1.5;
-      rise_capacitance : 0.00725356;
+      rise_capacitance : 0.00743256;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
@@ -132,13 +132,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00117928, 0.0027814, 0.00656009, 0.0154724, 0.0364924, 0.0860695" \
           );
           values ( \
-            "-0.00613937, -0.00597955, -0.0056995, -0.00544468, -0.00508928, -0.0049459, -0.00486578", \
-            "-0.00683041, -0.00659504, -0.00620564, -0.00572062, -0.00528172, -0.00500539, -0.00486142", \
-            "-0.0075791, -0.00735316, -0.00690178, -0.00619796, -0.00544959, -0.00488083, -0.00452594", \
-            "-0.00814639, -0.0080095, -0.00767147, -0.00698999, -0.00608602, -0.00524965, -0.00467125", \
-            "-0.00661576, -0.00669056, -0.00672916, -0.00667883, -0.006287, -0.00557406, -0.0048589", \
-            "-0.00107753, -0.000983642, -0.00151894, -0.00242046, -0.00377397, -0.00433775, -0.0044093", \
-            "0.0147461, 0.0139721, 0.0129218, 0.010909, 0.00757303, 0.00364115, 0.000372105" \
+            "-0.00557903, -0.00543136, -0.00517223, -0.00495126, -0.0047025, -0.00448108, -0.00441189", \
+            "-0.00633962, -0.00611267, -0.00573836, -0.00526673, -0.00484627, -0.00454972, -0.00442881", \
+            "-0.00712557, -0.0068944, -0.00644094, -0.0057559, -0.00499666, -0.00444213, -0.00408737", \
+            "-0.00770278, -0.00756221, -0.00722767, -0.00655189, -0.00565688, -0.00483046, -0.00424352", \
+            "-0.00624409, -0.00631483, -0.00632822, -0.0062721, -0.00591943, -0.00518501, -0.00444854", \
+            "-0.000675243, -0.000546903, -0.00107246, -0.00197239, -0.00332021, -0.00390987, -0.00402514", \
+            "0.0154083, 0.0146628, 0.0136158, 0.0116004, 0.00819842, 0.00423733, 0.000904239" \
           );
         }
         rise_power (power_outputs_1) {
@@ -149,13 +149,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00117928, 0.0027814, 0.00656009, 0.0154724, 0.0364924, 0.0860695" \
           );
           values ( \
-            "0.0237698, 0.0235693, 0.0237206, 0.023836, 0.0239014, 0.023817, 0.0234415", \
-            "0.0234032, 0.0234783, 0.0236158, 0.0238865, 0.0240002, 0.0239465, 0.023587", \
-            "0.0231028, 0.0231576, 0.0232308, 0.0235304, 0.0237315, 0.0237461, 0.0234317", \
-            "0.0237789, 0.0237037, 0.0235413, 0.023693, 0.0237442, 0.0236885, 0.0233656", \
-            "0.0262293, 0.0243834, 0.0259218, 0.0251564, 0.0246577, 0.0240726, 0.0234508", \
-            "0.0329187, 0.0301892, 0.0295317, 0.0278578, 0.0296525, 0.028034, 0.0246138", \
-            "0.0467788, 0.0442334, 0.0434628, 0.0417975, 0.0440168, 0.0399431, 0.03489" \
+            "0.0241294, 0.0239006, 0.0240571, 0.0241612, 0.024236, 0.0241974, 0.023423", \
+            "0.0237522, 0.0238277, 0.0239751, 0.0242321, 0.0241914, 0.0243495, 0.0235792", \
+            "0.0234311, 0.023487, 0.0235738, 0.0238553, 0.0238685, 0.023811, 0.0233853", \
+            "0.024116, 0.0240545, 0.0239246, 0.0240366, 0.023759, 0.0236827, 0.0232811", \
+            "0.0265595, 0.0249877, 0.0262535, 0.0255888, 0.0239226, 0.0237821, 0.0232403", \
+            "0.0333402, 0.0306546, 0.0300354, 0.0285272, 0.0301322, 0.0284133, 0.0239232", \
+            "0.0474188, 0.0448174, 0.0440549, 0.0424341, 0.0446704, 0.040563, 0.035494" \
           );
         }
       }
@@ -169,13 +169,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00117928, 0.0027814, 0.00656009, 0.0154724, 0.0364924, 0.0860695" \
           );
           values ( \
-            "-0.000880328, -0.000922612, -0.000947394, -0.000988094, -0.000920788, -0.000877446, -0.000813029", \
-            "-0.00188978, -0.00179297, -0.00173034, -0.00170254, -0.001644, -0.00158038, -0.00150573", \
-            "-0.00267511, -0.00256192, -0.00249957, -0.00235285, -0.00222172, -0.00206703, -0.00193291", \
-            "-0.00312934, -0.00310633, -0.00294093, -0.00284137, -0.00264179, -0.00246566, -0.00228551", \
-            "-0.00209455, -0.00206563, -0.0022442, -0.00235735, -0.0024003, -0.00236705, -0.00228505", \
-            "0.00389696, 0.00390344, 0.00348073, 0.00262435, 0.00144646, 0.000290203, -0.000715936", \
-            "0.0226073, 0.0219803, 0.021163, 0.0194701, 0.0165192, 0.0120788, 0.00714145" \
+            "0.000503426, 0.000444598, 0.000416502, 0.00039521, 0.000465916, 0.000533644, 0.000626074", \
+            "-0.000607531, -0.000577813, -0.00041027, -0.000387011, -0.000293188, -0.000181874, -0.000102741", \
+            "-0.00147952, -0.00143469, -0.00123864, -0.00107276, -0.00089903, -0.000699091, -0.000521712", \
+            "-0.00199111, -0.00196825, -0.00175731, -0.00163662, -0.00138439, -0.00114432, -0.000908741", \
+            "-0.000962188, -0.000896425, -0.00109993, -0.00120566, -0.00120096, -0.00109447, -0.00096237", \
+            "0.005103, 0.00502747, 0.00460694, 0.00383603, 0.00268459, 0.00154751, 0.000456586", \
+            "0.0238808, 0.0231739, 0.0223612, 0.0206743, 0.0179488, 0.013446, 0.00852683" \
           );
         }
         rise_power (power_outputs_1) {
@@ -186,13 +186,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00117928, 0.0027814, 0.00656009, 0.0154724, 0.0364924, 0.0860695" \
           );
           values ( \
-            "0.0369804, 0.0366779, 0.0367809, 0.0369581, 0.037069, 0.0371344, 0.0370638", \
-            "0.0362933, 0.0365414, 0.0367237, 0.0369313, 0.0371613, 0.037206, 0.0371726", \
-            "0.0355047, 0.0357251, 0.0359816, 0.0362475, 0.0366191, 0.0368149, 0.0368994", \
-            "0.0355316, 0.0355198, 0.035793, 0.035931, 0.0362767, 0.0365703, 0.0368097", \
-            "0.0375217, 0.0374481, 0.0372697, 0.0367472, 0.0365533, 0.0364161, 0.0365832", \
-            "0.0452881, 0.0427668, 0.0420605, 0.0437611, 0.0422542, 0.0407155, 0.0392886", \
-            "0.0634235, 0.0609047, 0.0601126, 0.0583079, 0.0603466, 0.0560716, 0.0505363" \
+            "0.0355753, 0.0352602, 0.0353635, 0.0355556, 0.0357345, 0.0357488, 0.0356982", \
+            "0.0349197, 0.0350619, 0.0353035, 0.035512, 0.0357444, 0.0358197, 0.035791", \
+            "0.0341542, 0.0342428, 0.0345543, 0.0348352, 0.0351931, 0.0354144, 0.035514", \
+            "0.0342991, 0.0342956, 0.0344793, 0.0346197, 0.0349443, 0.0352457, 0.0354812", \
+            "0.0362069, 0.0360953, 0.0359812, 0.0355376, 0.0353097, 0.0351657, 0.0350481", \
+            "0.0439651, 0.0415977, 0.0409422, 0.0393169, 0.0409538, 0.0392867, 0.0366168", \
+            "0.0621719, 0.059732, 0.0589574, 0.0572177, 0.0589746, 0.0547096, 0.0490736" \
           );
         }
       }
@@ -208,13 +208,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00117928, 0.0027814, 0.00656009, 0.0154724, 0.0364924, 0.0860695" \
           );
           values ( \
-            "0.0539757, 0.0586909, 0.0692429, 0.0941324, 0.150289, 0.281208, 0.588904", \
-            "0.0570209, 0.061614, 0.0728038, 0.0980049, 0.15481, 0.2862, 0.594189", \
-            "0.0647389, 0.0694528, 0.0811947, 0.106857, 0.164775, 0.297161, 0.605799", \
-            "0.0852333, 0.0912086, 0.103237, 0.128802, 0.187205, 0.320597, 0.630088", \
-            "0.115617, 0.123815, 0.141929, 0.177579, 0.242253, 0.375278, 0.685235", \
-            "0.158946, 0.171468, 0.197695, 0.249752, 0.344391, 0.506936, 0.815682", \
-            "0.228038, 0.24581, 0.283559, 0.358217, 0.495079, 0.731111, 1.12314" \
+            "0.0554647, 0.0600143, 0.0707702, 0.0954642, 0.151589, 0.282474, 0.59017", \
+            "0.0584034, 0.0629357, 0.0742479, 0.099336, 0.156118, 0.287476, 0.595466", \
+            "0.0660524, 0.0707443, 0.082501, 0.108143, 0.16607, 0.298455, 0.607089", \
+            "0.0869016, 0.0926173, 0.104453, 0.129995, 0.18842, 0.321856, 0.631373", \
+            "0.118182, 0.126267, 0.143988, 0.179155, 0.243444, 0.37648, 0.686483", \
+            "0.163989, 0.175964, 0.201726, 0.252819, 0.346593, 0.508339, 0.816946", \
+            "0.237923, 0.255066, 0.291801, 0.365051, 0.500234, 0.734339, 1.12497" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -225,13 +225,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00117928, 0.0027814, 0.00656009, 0.0154724, 0.0364924, 0.0860695" \
           );
           values ( \
-            "0.0475771, 0.0540882, 0.0665857, 0.0971861, 0.166616, 0.32966, 0.711879", \
-            "0.0491311, 0.0562341, 0.0684355, 0.099473, 0.169121, 0.332326, 0.714624", \
-            "0.0565563, 0.0624714, 0.0747257, 0.105776, 0.175813, 0.339318, 0.721769", \
-            "0.0707512, 0.078279, 0.0935611, 0.123787, 0.193089, 0.356332, 0.738656", \
-            "0.0845694, 0.0942092, 0.114799, 0.156929, 0.236968, 0.398105, 0.778594", \
-            "0.101202, 0.114157, 0.141444, 0.196766, 0.303577, 0.499085, 0.875619", \
-            "0.111048, 0.128977, 0.167273, 0.243237, 0.385136, 0.645651, 1.11224" \
+            "0.0478259, 0.0540378, 0.0658542, 0.0946717, 0.160879, 0.315856, 0.67817", \
+            "0.0495835, 0.056197, 0.0677457, 0.097012, 0.163344, 0.318507, 0.68087", \
+            "0.0567903, 0.0624394, 0.0739681, 0.103406, 0.169973, 0.325018, 0.687953", \
+            "0.0711404, 0.0781778, 0.0926967, 0.121529, 0.187388, 0.342023, 0.704776", \
+            "0.0846212, 0.0938283, 0.11353, 0.153977, 0.230969, 0.383487, 0.744489", \
+            "0.099995, 0.112475, 0.138732, 0.192231, 0.295541, 0.484714, 0.840189", \
+            "0.106312, 0.123671, 0.160707, 0.234354, 0.372501, 0.625518, 1.07806" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -242,13 +242,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00117928, 0.0027814, 0.00656009, 0.0154724, 0.0364924, 0.0860695" \
           );
           values ( \
-            "0.0339232, 0.0393933, 0.0523393, 0.0828223, 0.156252, 0.330291, 0.741472", \
-            "0.0342496, 0.0390668, 0.0521424, 0.0827002, 0.156247, 0.330159, 0.741482", \
-            "0.0339853, 0.0384459, 0.0517423, 0.0822994, 0.156077, 0.330235, 0.741427", \
-            "0.0411589, 0.0446296, 0.0556244, 0.083567, 0.15587, 0.330326, 0.741444", \
-            "0.0689019, 0.0748363, 0.0870293, 0.112537, 0.169273, 0.330893, 0.741443", \
-            "0.119159, 0.128199, 0.14691, 0.18177, 0.247773, 0.378836, 0.745959", \
-            "0.219369, 0.232767, 0.26111, 0.313915, 0.406303, 0.566362, 0.873242" \
+            "0.0362518, 0.0410475, 0.0542709, 0.0848216, 0.158485, 0.332458, 0.743712", \
+            "0.0362588, 0.0406758, 0.0539261, 0.0846234, 0.158397, 0.332328, 0.743699", \
+            "0.0358102, 0.0400064, 0.0534243, 0.0842885, 0.158116, 0.332521, 0.743611", \
+            "0.0425301, 0.0462277, 0.0580529, 0.0860082, 0.158291, 0.332543, 0.743699", \
+            "0.071202, 0.0775431, 0.0893083, 0.114317, 0.17158, 0.333099, 0.743698", \
+            "0.123415, 0.131874, 0.149566, 0.184487, 0.249838, 0.380741, 0.748148", \
+            "0.224515, 0.237789, 0.264672, 0.316646, 0.408334, 0.567835, 0.874924" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -259,13 +259,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00117928, 0.0027814, 0.00656009, 0.0154724, 0.0364924, 0.0860695" \
           );
           values ( \
-            "0.0716092, 0.0788435, 0.0986066, 0.144054, 0.249649, 0.497898, 1.08285", \
-            "0.0706088, 0.0785311, 0.0984074, 0.14397, 0.249622, 0.497893, 1.08285", \
-            "0.0717978, 0.0788646, 0.0971937, 0.143235, 0.249424, 0.497904, 1.08283", \
-            "0.0894118, 0.095079, 0.109776, 0.148173, 0.248551, 0.497888, 1.08284", \
-            "0.10881, 0.120228, 0.14296, 0.185442, 0.271193, 0.49964, 1.08286", \
-            "0.149212, 0.160763, 0.186851, 0.242454, 0.353124, 0.559008, 1.09104", \
-            "0.2404, 0.255346, 0.288884, 0.354928, 0.486234, 0.742386, 1.23344" \
+            "0.0677699, 0.0748323, 0.0930613, 0.136864, 0.236979, 0.472514, 1.02745", \
+            "0.0670833, 0.074382, 0.093005, 0.13665, 0.236981, 0.472521, 1.02745", \
+            "0.0682459, 0.0744051, 0.0919476, 0.135803, 0.236901, 0.472491, 1.02745", \
+            "0.0862055, 0.0910457, 0.105045, 0.141158, 0.23625, 0.472495, 1.02745", \
+            "0.106184, 0.116941, 0.138401, 0.17964, 0.260195, 0.47514, 1.02743", \
+            "0.148645, 0.160355, 0.184984, 0.236868, 0.342127, 0.537284, 1.03865", \
+            "0.240845, 0.256436, 0.288167, 0.352004, 0.477341, 0.721449, 1.18628" \
           );
         }
       }
@@ -281,13 +281,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00117928, 0.0027814, 0.00656009, 0.0154724, 0.0364924, 0.0860695" \
           );
           values ( \
-            "0.0590552, 0.0625495, 0.0705084, 0.0877936, 0.126435, 0.214164, 0.417431", \
-            "0.061997, 0.0655602, 0.0733869, 0.090816, 0.129498, 0.217238, 0.420518", \
-            "0.0708403, 0.0744372, 0.0820102, 0.0995853, 0.13848, 0.226381, 0.429742", \
-            "0.0943304, 0.0978962, 0.10571, 0.122625, 0.16152, 0.249602, 0.453114", \
-            "0.131681, 0.136778, 0.147762, 0.171454, 0.216839, 0.30492, 0.508131", \
-            "0.179321, 0.187069, 0.202974, 0.237119, 0.304409, 0.425822, 0.638348", \
-            "0.24179, 0.251704, 0.274477, 0.323052, 0.419941, 0.598264, 0.904412" \
+            "0.0599988, 0.0634973, 0.0713341, 0.088554, 0.12706, 0.214653, 0.417812", \
+            "0.0629247, 0.0664729, 0.0741788, 0.0915285, 0.130101, 0.217719, 0.420895", \
+            "0.0716309, 0.0751592, 0.0826969, 0.100204, 0.13901, 0.226811, 0.430088", \
+            "0.0948336, 0.0984132, 0.106173, 0.123095, 0.161932, 0.249948, 0.453405", \
+            "0.131972, 0.136993, 0.147999, 0.171674, 0.217067, 0.305173, 0.508357", \
+            "0.17961, 0.18734, 0.203198, 0.237276, 0.304515, 0.425951, 0.638548", \
+            "0.24272, 0.252699, 0.275446, 0.323888, 0.420622, 0.598733, 0.904715" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -298,13 +298,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00117928, 0.0027814, 0.00656009, 0.0154724, 0.0364924, 0.0860695" \
           );
           values ( \
-            "0.0814521, 0.0860312, 0.0998967, 0.129494, 0.199822, 0.362999, 0.746518", \
-            "0.0827556, 0.0879917, 0.102262, 0.13258, 0.203087, 0.366555, 0.750266", \
-            "0.0885412, 0.0938289, 0.108224, 0.138918, 0.20997, 0.374169, 0.758449", \
-            "0.0982416, 0.104556, 0.120052, 0.151056, 0.222375, 0.387082, 0.771951", \
-            "0.110128, 0.118158, 0.135517, 0.173303, 0.250967, 0.414304, 0.798547", \
-            "0.134788, 0.14459, 0.16597, 0.210784, 0.301915, 0.484906, 0.866144", \
-            "0.173866, 0.186971, 0.215561, 0.274514, 0.388705, 0.60675, 1.03558" \
+            "0.0793649, 0.0839375, 0.0965948, 0.12482, 0.191317, 0.346602, 0.71159", \
+            "0.0810235, 0.0858461, 0.0992479, 0.12767, 0.194772, 0.350245, 0.715415", \
+            "0.0873678, 0.0921057, 0.105823, 0.134321, 0.202205, 0.358351, 0.723951", \
+            "0.0978784, 0.103839, 0.118473, 0.14824, 0.215665, 0.372293, 0.73856", \
+            "0.10981, 0.117603, 0.13447, 0.171261, 0.246146, 0.401808, 0.767269", \
+            "0.133909, 0.143627, 0.16476, 0.208889, 0.29823, 0.475581, 0.83914", \
+            "0.171897, 0.184976, 0.213469, 0.272024, 0.385115, 0.599515, 1.01605" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -315,13 +315,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00117928, 0.0027814, 0.00656009, 0.0154724, 0.0364924, 0.0860695" \
           );
           values ( \
-            "0.0530033, 0.0569076, 0.0657077, 0.0856013, 0.134018, 0.247554, 0.516063", \
-            "0.0525179, 0.0572975, 0.0651969, 0.0858309, 0.134066, 0.247447, 0.516084", \
-            "0.0520217, 0.0565788, 0.0640252, 0.085917, 0.133916, 0.247549, 0.516081", \
-            "0.0587764, 0.0620706, 0.0693382, 0.0883289, 0.133453, 0.247682, 0.515993", \
-            "0.0913862, 0.0947534, 0.103494, 0.120542, 0.155425, 0.253814, 0.515996", \
-            "0.151522, 0.157164, 0.168942, 0.192933, 0.239152, 0.325768, 0.541183", \
-            "0.267448, 0.275757, 0.294216, 0.329995, 0.396476, 0.513716, 0.724863" \
+            "0.0523911, 0.0566174, 0.0650456, 0.0850938, 0.133387, 0.246829, 0.515264", \
+            "0.0519075, 0.0568726, 0.0645506, 0.0853203, 0.133424, 0.246721, 0.515285", \
+            "0.0518711, 0.0561862, 0.0637456, 0.0853637, 0.133273, 0.24684, 0.515281", \
+            "0.0583673, 0.0614912, 0.0690219, 0.0877646, 0.132842, 0.246972, 0.515194", \
+            "0.0908594, 0.0941792, 0.102836, 0.11996, 0.154765, 0.253118, 0.515201", \
+            "0.15041, 0.155891, 0.167779, 0.191799, 0.238107, 0.324924, 0.540348", \
+            "0.264517, 0.272919, 0.291185, 0.32723, 0.394046, 0.511839, 0.723576" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -332,13 +332,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00117928, 0.0027814, 0.00656009, 0.0154724, 0.0364924, 0.0860695" \
           );
           values ( \
-            "0.0732239, 0.0813809, 0.0997175, 0.14451, 0.249831, 0.497825, 1.08288", \
-            "0.0737652, 0.0815316, 0.0997074, 0.144415, 0.249857, 0.497803, 1.08288", \
-            "0.0751665, 0.0824244, 0.100292, 0.144578, 0.249825, 0.497857, 1.08286", \
-            "0.0870879, 0.0938052, 0.109095, 0.149058, 0.250346, 0.497809, 1.08288", \
-            "0.123648, 0.1296, 0.14508, 0.179172, 0.267676, 0.501058, 1.08285", \
-            "0.178107, 0.184525, 0.201253, 0.240666, 0.333123, 0.544017, 1.09191", \
-            "0.284669, 0.292586, 0.310691, 0.353894, 0.454653, 0.682302, 1.18997" \
+            "0.0691155, 0.0773171, 0.095169, 0.13725, 0.237225, 0.472575, 1.02737", \
+            "0.0694233, 0.0776652, 0.0952371, 0.137369, 0.237203, 0.4726, 1.02741", \
+            "0.0708082, 0.078756, 0.0957028, 0.13769, 0.237163, 0.472611, 1.02744", \
+            "0.0830215, 0.0897375, 0.10448, 0.141908, 0.237882, 0.4726, 1.02741", \
+            "0.119705, 0.125058, 0.140283, 0.172999, 0.256236, 0.476108, 1.02741", \
+            "0.173981, 0.1806, 0.19657, 0.235387, 0.323591, 0.521917, 1.03787", \
+            "0.279705, 0.287247, 0.305657, 0.348146, 0.446048, 0.66421, 1.1425" \
           );
         }
       }

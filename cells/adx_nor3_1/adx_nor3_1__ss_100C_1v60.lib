@@ -62,37 +62,37 @@ library ("adx_ss_100C_1v60") {
   }
   cell ("adx_nor3_1") {
     area : 37.536;
-    cell_leakage_power : 19.0735;
+    cell_leakage_power : 19.0799;
     leakage_power () {
-      value : 0.0506784;
+      value : 0.0506779;
       when : "!A&!B&!C";
     }
     leakage_power () {
-      value : 39.249;
+      value : 39.2494;
       when : "!A&!B&C";
     }
     leakage_power () {
-      value : 40.272;
+      value : 40.2878;
       when : "!A&B&!C";
     }
     leakage_power () {
-      value : 7.09774;
+      value : 7.09789;
       when : "!A&B&C";
     }
     leakage_power () {
-      value : 47.6618;
+      value : 47.6954;
       when : "A&!B&!C";
     }
     leakage_power () {
-      value : 7.33563;
+      value : 7.33586;
       when : "A&!B&C";
     }
     leakage_power () {
-      value : 7.33178;
+      value : 7.33238;
       when : "A&B&!C";
     }
     leakage_power () {
-      value : 3.58954;
+      value : 3.58962;
       when : "A&B&C";
     }
     pg_pin ("VGND") {
@@ -114,29 +114,29 @@ library ("adx_ss_100C_1v60") {
       voltage_name : "VPWR";
     }
     pin ("A") {
-      capacitance : 0.00907431;
+      capacitance : 0.00920512;
       direction : "input";
-      fall_capacitance : 0.00927144;
+      fall_capacitance : 0.00941644;
       max_transition : 5.0;
-      rise_capacitance : 0.00887719;
+      rise_capacitance : 0.00899381;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
     pin ("B") {
-      capacitance : 0.00886585;
+      capacitance : 0.00927894;
       direction : "input";
-      fall_capacitance : 0.00908744;
+      fall_capacitance : 0.00953262;
       max_transition : 5.0;
-      rise_capacitance : 0.00864425;
+      rise_capacitance : 0.00902525;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
     pin ("C") {
-      capacitance : 0.00977957;
+      capacitance : 0.0100627;
       direction : "input";
-      fall_capacitance : 0.0100102;
+      fall_capacitance : 0.0103116;
       max_transition : 5.0;
-      rise_capacitance : 0.00954894;
+      rise_capacitance : 0.00981375;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
@@ -157,13 +157,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00122105, 0.00298191, 0.00728212, 0.0177836, 0.0434293, 0.106059" \
           );
           values ( \
-            "-0.00676504, -0.00659704, -0.00629998, -0.00596086, -0.00562947, -0.00546477, -0.00535979", \
-            "-0.0072081, -0.00700502, -0.00664102, -0.0061296, -0.00562314, -0.0052713, -0.00503", \
-            "-0.00810856, -0.00789277, -0.00748624, -0.00675182, -0.00586245, -0.00507544, -0.00456166", \
-            "-0.00878608, -0.00864902, -0.00835555, -0.0077145, -0.00662765, -0.00539878, -0.00443934", \
-            "-0.00786093, -0.00787984, -0.00788578, -0.00774677, -0.00730643, -0.00623842, -0.00495288", \
-            "-0.00051375, -0.000665547, -0.000757181, -0.00199179, -0.00313328, -0.00407675, -0.00409955", \
-            "0.0261198, 0.0256109, 0.0246771, 0.022688, 0.0186322, 0.0133192, 0.00703147" \
+            "-0.0056216, -0.00546821, -0.00521355, -0.00490694, -0.00459883, -0.00445299, -0.00436195", \
+            "-0.00616306, -0.00591104, -0.00557966, -0.00508075, -0.00461086, -0.00428533, -0.00408616", \
+            "-0.00707682, -0.00686403, -0.00646742, -0.00574674, -0.00488648, -0.00412115, -0.00365568", \
+            "-0.00788446, -0.00774483, -0.00744784, -0.00679739, -0.00572941, -0.00449938, -0.00353291", \
+            "-0.0070264, -0.00707984, -0.0071232, -0.00683904, -0.00653997, -0.00544789, -0.00412166", \
+            "0.000376664, 0.000630117, 7.04622e-05, -0.00105457, -0.00216549, -0.00315128, -0.00323122", \
+            "0.0276098, 0.0270912, 0.0261245, 0.0241723, 0.0201026, 0.0148096, 0.00835875" \
           );
         }
         rise_power (power_outputs_1) {
@@ -174,13 +174,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00122105, 0.00298191, 0.00728212, 0.0177836, 0.0434293, 0.106059" \
           );
           values ( \
-            "0.0300416, 0.0300268, 0.0301046, 0.0300863, 0.0300418, 0.0295646, 0.0272426", \
-            "0.0290878, 0.0299638, 0.030063, 0.0300382, 0.0300389, 0.0295807, 0.0272445", \
-            "0.0286506, 0.0297912, 0.0297876, 0.0298958, 0.0299335, 0.0294816, 0.0271015", \
-            "0.0294788, 0.0299723, 0.0298275, 0.0298661, 0.0298496, 0.0292851, 0.0267371", \
-            "0.0321605, 0.0304124, 0.029589, 0.0302156, 0.0286586, 0.0276628, 0.0242644", \
-            "0.0409358, 0.0415664, 0.0355634, 0.0389857, 0.0382492, 0.0360585, 0.0338194", \
-            "0.0671959, 0.0676098, 0.0668273, 0.0651217, 0.0588047, 0.0575991, 0.0499848" \
+            "0.0305032, 0.0303725, 0.0303812, 0.030462, 0.0303006, 0.0296671, 0.0256179", \
+            "0.0280114, 0.0303291, 0.0303518, 0.0304338, 0.0303099, 0.0296915, 0.0256051", \
+            "0.0294446, 0.0301811, 0.030211, 0.0303156, 0.0301996, 0.0295787, 0.0253786", \
+            "0.0300906, 0.0303978, 0.0303163, 0.0303419, 0.0300512, 0.0293104, 0.0262837", \
+            "0.0326791, 0.0314057, 0.0307849, 0.0323582, 0.0299213, 0.0287293, 0.0251472", \
+            "0.0415407, 0.0369968, 0.0364777, 0.0397392, 0.038774, 0.0365378, 0.0342548", \
+            "0.0682622, 0.068693, 0.0692782, 0.0662111, 0.0599429, 0.0585747, 0.0509764" \
           );
         }
       }
@@ -194,13 +194,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00122105, 0.00298191, 0.00728212, 0.0177836, 0.0434293, 0.106059" \
           );
           values ( \
-            "0.000637211, 0.00078745, 0.000783515, 0.000805942, 0.000815198, 0.000890211, 0.000930392", \
-            "0.00016077, 0.000449982, 0.000459914, 0.000505936, 0.000543754, 0.000627472, 0.000802891", \
-            "-0.000388864, -0.000191477, -0.00013557, -4.12538e-06, 0.000149904, 0.000357318, 0.00058961", \
-            "-0.00151509, -0.00130589, -0.00115971, -0.000952554, -0.00053949, -7.02155e-05, 0.000356115", \
-            "-0.00151251, -0.00162139, -0.00161894, -0.00145313, -0.00122331, -0.000696357, -4.89392e-05", \
-            "0.00492288, 0.0047119, 0.00443952, 0.00404094, 0.00317278, 0.00221403, 0.00156753", \
-            "0.0324827, 0.0272434, 0.031669, 0.0300125, 0.0267038, 0.022027, 0.0151647" \
+            "0.00171269, 0.00185979, 0.00185965, 0.00179949, 0.00188186, 0.00195968, 0.00212155", \
+            "0.00111227, 0.00145411, 0.00146991, 0.00154983, 0.00159092, 0.00170808, 0.00191246", \
+            "0.000274752, 0.000646142, 0.000713621, 0.000888446, 0.00109346, 0.00137092, 0.00168038", \
+            "-0.000758704, -0.000491214, -0.000383147, -8.92448e-05, 0.000336262, 0.000901178, 0.00140245", \
+            "-0.000804701, -0.000808339, -0.000811221, -0.000797096, -0.00035405, 0.000185936, 0.000932638", \
+            "0.00608245, 0.00582931, 0.00554934, 0.00518523, 0.00430058, 0.00331621, 0.0026205", \
+            "0.0344342, 0.0289765, 0.0337189, 0.0319168, 0.0284861, 0.0238243, 0.0167477" \
           );
         }
         rise_power (power_outputs_1) {
@@ -211,13 +211,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00122105, 0.00298191, 0.00728212, 0.0177836, 0.0434293, 0.106059" \
           );
           values ( \
-            "0.0439601, 0.0441845, 0.04418, 0.0442136, 0.0441178, 0.0439244, 0.0434003", \
-            "0.042172, 0.0441959, 0.0442145, 0.044277, 0.0442069, 0.0440218, 0.043504", \
-            "0.043225, 0.0440392, 0.0440789, 0.0441862, 0.0441532, 0.0439982, 0.0435296", \
-            "0.0423041, 0.0435948, 0.0437546, 0.04372, 0.0438508, 0.0437392, 0.0433067", \
-            "0.0448997, 0.0441201, 0.0436483, 0.0438447, 0.0429197, 0.0427751, 0.0424271", \
-            "0.0540632, 0.0534215, 0.0529227, 0.0526049, 0.051081, 0.0491804, 0.0473157", \
-            "0.0825378, 0.0772331, 0.083237, 0.0805854, 0.0746582, 0.0729579, 0.0646345" \
+            "0.0426278, 0.042457, 0.0424532, 0.0424828, 0.0424854, 0.0422346, 0.0414498", \
+            "0.0413407, 0.0424499, 0.0424731, 0.0425347, 0.0424665, 0.0423254, 0.0415368", \
+            "0.0408728, 0.0423019, 0.0423356, 0.0424349, 0.0424109, 0.0422977, 0.041562", \
+            "0.0413448, 0.0420585, 0.0420689, 0.0421744, 0.0421431, 0.0420637, 0.0412745", \
+            "0.0432193, 0.0430865, 0.0427436, 0.0417475, 0.0420522, 0.0410544, 0.0400506", \
+            "0.0528376, 0.0523486, 0.0518826, 0.0513343, 0.049761, 0.0477034, 0.0457017", \
+            "0.0819136, 0.0766608, 0.0824836, 0.0799311, 0.0740636, 0.0720218, 0.0639051" \
           );
         }
       }
@@ -231,13 +231,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00122105, 0.00298191, 0.00728212, 0.0177836, 0.0434293, 0.106059" \
           );
           values ( \
-            "0.00500517, 0.00549555, 0.0055869, 0.00558493, 0.00570693, 0.00587, 0.006064", \
-            "0.00376762, 0.00471557, 0.00480563, 0.0047983, 0.00492595, 0.00509158, 0.00542552", \
-            "0.00315067, 0.00372856, 0.00383221, 0.00383762, 0.00399266, 0.00418661, 0.00442142", \
-            "0.00245304, 0.00284299, 0.00284294, 0.00296781, 0.00318571, 0.0034479, 0.00377875", \
-            "0.0029412, 0.00253006, 0.00285058, 0.00272206, 0.00297118, 0.00320238, 0.00350501", \
-            "0.0114115, 0.0105534, 0.010111, 0.00999766, 0.00920272, 0.00795186, 0.00667266", \
-            "0.0478317, 0.0474949, 0.0467618, 0.0450934, 0.0416008, 0.0353115, 0.0272781" \
+            "0.0078491, 0.00849525, 0.00849146, 0.00860227, 0.00867358, 0.0089243, 0.00919285", \
+            "0.00643544, 0.00768302, 0.00767806, 0.00778165, 0.00785958, 0.00810954, 0.00847965", \
+            "0.00517126, 0.00639584, 0.00657192, 0.0067132, 0.00682475, 0.0071207, 0.0074411", \
+            "0.00453597, 0.00535434, 0.0055657, 0.00557248, 0.0059056, 0.00630902, 0.00673523", \
+            "0.00502717, 0.00499027, 0.00490342, 0.00528014, 0.00540982, 0.00592026, 0.00639046", \
+            "0.014266, 0.0130075, 0.0125396, 0.012731, 0.0120545, 0.0107535, 0.00966774", \
+            "0.0511522, 0.0508621, 0.0501334, 0.0484736, 0.0449898, 0.0376869, 0.0308731" \
           );
         }
         rise_power (power_outputs_1) {
@@ -248,13 +248,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00122105, 0.00298191, 0.00728212, 0.0177836, 0.0434293, 0.106059" \
           );
           values ( \
-            "0.0578799, 0.0589554, 0.0590899, 0.0590711, 0.0592699, 0.059274, 0.0592947", \
-            "0.0551333, 0.0589014, 0.059099, 0.059138, 0.0593389, 0.0593793, 0.0593353", \
-            "0.0570327, 0.0586868, 0.0589144, 0.0590128, 0.0593101, 0.0594401, 0.0593144", \
-            "0.0573578, 0.0581806, 0.0582099, 0.0584644, 0.05879, 0.0590084, 0.0590995", \
-            "0.0589037, 0.0580683, 0.0585936, 0.0578905, 0.0580467, 0.0580516, 0.0583729", \
-            "0.0696171, 0.0641736, 0.0633184, 0.0676512, 0.0661702, 0.0642769, 0.0627468", \
-            "0.107862, 0.108195, 0.107436, 0.105743, 0.102275, 0.0957286, 0.0879785" \
+            "0.0544441, 0.054838, 0.0548528, 0.0548636, 0.0550059, 0.0551838, 0.0548792", \
+            "0.0525519, 0.0548379, 0.0548889, 0.0550228, 0.0550854, 0.0550955, 0.054932", \
+            "0.0519613, 0.0545707, 0.0547723, 0.0549824, 0.055118, 0.0552394, 0.0549312", \
+            "0.0529385, 0.054073, 0.0542451, 0.0542916, 0.0545659, 0.0547532, 0.0547176", \
+            "0.0550487, 0.0549239, 0.0545896, 0.0546006, 0.0539238, 0.0539955, 0.0540485", \
+            "0.065982, 0.0615802, 0.0608742, 0.0643887, 0.0626958, 0.0602472, 0.0584607", \
+            "0.104449, 0.10474, 0.103979, 0.10228, 0.0988005, 0.0889385, 0.0840344" \
           );
         }
       }
@@ -270,13 +270,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00122105, 0.00298191, 0.00728212, 0.0177836, 0.0434293, 0.106059" \
           );
           values ( \
-            "0.175237, 0.186858, 0.214368, 0.277641, 0.425098, 0.778859, 1.63938", \
-            "0.177926, 0.189804, 0.217903, 0.282659, 0.432192, 0.787867, 1.64938", \
-            "0.188996, 0.200978, 0.229537, 0.296175, 0.449794, 0.809775, 1.67409", \
-            "0.235276, 0.246666, 0.274041, 0.339902, 0.49536, 0.860047, 1.72912", \
-            "0.367238, 0.381906, 0.41551, 0.488095, 0.639451, 1.00218, 1.87435", \
-            "0.623402, 0.646231, 0.698298, 0.810281, 1.03309, 1.44583, 2.30314", \
-            "1.18607, 1.22129, 1.30166, 1.47448, 1.8174, 2.4504, 3.56849" \
+            "0.182864, 0.19438, 0.221468, 0.284376, 0.431615, 0.785312, 1.64581", \
+            "0.185701, 0.197439, 0.225229, 0.289602, 0.438905, 0.794452, 1.65602", \
+            "0.196295, 0.208264, 0.236609, 0.303121, 0.456522, 0.816416, 1.68085", \
+            "0.241346, 0.252608, 0.279993, 0.345802, 0.501289, 0.866102, 1.73534", \
+            "0.374999, 0.389374, 0.422334, 0.493727, 0.64451, 1.00727, 1.87975", \
+            "0.640907, 0.66301, 0.713698, 0.823131, 1.04262, 1.45198, 2.30851", \
+            "1.23142, 1.26538, 1.34298, 1.51124, 1.84686, 2.47082, 3.5801" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -287,13 +287,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00122105, 0.00298191, 0.00728212, 0.0177836, 0.0434293, 0.106059" \
           );
           values ( \
-            "0.0853347, 0.0934571, 0.113693, 0.165546, 0.297375, 0.615821, 1.3755", \
-            "0.0887037, 0.0963813, 0.116693, 0.169014, 0.300929, 0.619541, 1.37909", \
-            "0.102894, 0.110455, 0.129935, 0.181144, 0.312865, 0.631645, 1.39063", \
-            "0.136714, 0.146659, 0.169972, 0.218534, 0.346161, 0.663835, 1.42097", \
-            "0.160566, 0.175597, 0.210209, 0.285798, 0.437958, 0.746293, 1.48951", \
-            "0.132317, 0.154919, 0.206603, 0.317993, 0.543725, 0.979227, 1.79405", \
-            "-0.108222, -0.0730995, 0.00655098, 0.177374, 0.516209, 1.1499, 2.31669" \
+            "0.0878885, 0.0961298, 0.114843, 0.162726, 0.283075, 0.573362, 1.25665", \
+            "0.0909858, 0.0990755, 0.11782, 0.166055, 0.286657, 0.576916, 1.25991", \
+            "0.105484, 0.112278, 0.130683, 0.177891, 0.298486, 0.588759, 1.27072", \
+            "0.138819, 0.148283, 0.169976, 0.215246, 0.33187, 0.620496, 1.31061", \
+            "0.160569, 0.174727, 0.207396, 0.278977, 0.422348, 0.707569, 1.38994", \
+            "0.123761, 0.145249, 0.194397, 0.30077, 0.516468, 0.931155, 1.69565", \
+            "-0.142024, -0.10863, -0.0326871, 0.131358, 0.457892, 1.0681, 2.18362" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -304,13 +304,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00122105, 0.00298191, 0.00728212, 0.0177836, 0.0434293, 0.106059" \
           );
           values ( \
-            "0.121011, 0.133975, 0.165458, 0.243069, 0.433111, 0.897368, 2.03159", \
-            "0.121078, 0.134002, 0.165541, 0.242969, 0.433093, 0.897311, 2.0316", \
-            "0.120554, 0.133619, 0.165455, 0.243183, 0.433098, 0.897323, 2.03161", \
-            "0.121084, 0.13332, 0.165441, 0.243058, 0.43307, 0.897393, 2.03161", \
-            "0.186068, 0.197252, 0.22255, 0.280689, 0.443873, 0.897387, 2.03157", \
-            "0.360781, 0.377655, 0.41582, 0.497022, 0.659974, 1.00934, 2.03725", \
-            "0.753559, 0.781276, 0.843971, 0.974137, 1.22224, 1.67262, 2.51806" \
+            "0.130196, 0.143108, 0.175062, 0.252726, 0.44282, 0.907272, 2.04145", \
+            "0.130036, 0.142962, 0.175038, 0.252793, 0.442869, 0.90727, 2.04148", \
+            "0.130283, 0.143287, 0.174913, 0.252732, 0.442746, 0.907274, 2.04148", \
+            "0.130064, 0.14289, 0.174651, 0.252812, 0.44287, 0.907197, 2.04147", \
+            "0.195327, 0.206186, 0.23097, 0.289543, 0.453669, 0.907231, 2.04149", \
+            "0.373602, 0.389839, 0.42694, 0.506816, 0.668333, 1.01818, 2.04713", \
+            "0.769654, 0.796019, 0.857855, 0.983537, 1.22768, 1.6758, 2.52292" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -321,13 +321,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00122105, 0.00298191, 0.00728212, 0.0177836, 0.0434293, 0.106059" \
           );
           values ( \
-            "0.197769, 0.213263, 0.24993, 0.337398, 0.542309, 1.02251, 2.17775", \
-            "0.195766, 0.211362, 0.248482, 0.336381, 0.541928, 1.02246, 2.17778", \
-            "0.190841, 0.205881, 0.243168, 0.332313, 0.540103, 1.02229, 2.17774", \
-            "0.218593, 0.230862, 0.261089, 0.337701, 0.532239, 1.02069, 2.17774", \
-            "0.279536, 0.29766, 0.34162, 0.433842, 0.594547, 1.02792, 2.17699", \
-            "0.430764, 0.450374, 0.495746, 0.597765, 0.818618, 1.2575, 2.2531", \
-            "0.80612, 0.835683, 0.90258, 1.0449, 1.32514, 1.87571, 2.97142" \
+            "0.179661, 0.193813, 0.226737, 0.306131, 0.492313, 0.931009, 1.98841", \
+            "0.177934, 0.192171, 0.225462, 0.305324, 0.492112, 0.931026, 1.98842", \
+            "0.172892, 0.186806, 0.220822, 0.301705, 0.490299, 0.930812, 1.98839", \
+            "0.201418, 0.212321, 0.239399, 0.308265, 0.484121, 0.929281, 1.98842", \
+            "0.265316, 0.281303, 0.319705, 0.406749, 0.55238, 0.942944, 1.98737", \
+            "0.425009, 0.443463, 0.484995, 0.578555, 0.780641, 1.18713, 2.08068", \
+            "0.804602, 0.83317, 0.897898, 1.03135, 1.29608, 1.80948, 2.82052" \
           );
         }
       }
@@ -343,13 +343,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00122105, 0.00298191, 0.00728212, 0.0177836, 0.0434293, 0.106059" \
           );
           values ( \
-            "0.232324, 0.240225, 0.259337, 0.304954, 0.412988, 0.670451, 1.2913", \
-            "0.238037, 0.245976, 0.265144, 0.310866, 0.419004, 0.676578, 1.29741", \
-            "0.254755, 0.262706, 0.282166, 0.328381, 0.437324, 0.695605, 1.31684", \
-            "0.301819, 0.310049, 0.329823, 0.37684, 0.487168, 0.747395, 1.37035", \
-            "0.451963, 0.460985, 0.481958, 0.529137, 0.637968, 0.89826, 1.52249", \
-            "0.75855, 0.77256, 0.805222, 0.879496, 1.0377, 1.34836, 1.96901", \
-            "1.36357, 1.38487, 1.4348, 1.54976, 1.79554, 2.28252, 3.17782" \
+            "0.231397, 0.239212, 0.258218, 0.30362, 0.41133, 0.668391, 1.28889", \
+            "0.236857, 0.24472, 0.263801, 0.309334, 0.417196, 0.674396, 1.29496", \
+            "0.252828, 0.260839, 0.280239, 0.326325, 0.435101, 0.693147, 1.31426", \
+            "0.299363, 0.30748, 0.327201, 0.374118, 0.484369, 0.744519, 1.36744", \
+            "0.449118, 0.458013, 0.479057, 0.52652, 0.635016, 0.895034, 1.51923", \
+            "0.756145, 0.770118, 0.80267, 0.876867, 1.03493, 1.3457, 1.96604", \
+            "1.37245, 1.39371, 1.44323, 1.55762, 1.80203, 2.28633, 3.17847" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -360,13 +360,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00122105, 0.00298191, 0.00728212, 0.0177836, 0.0434293, 0.106059" \
           );
           values ( \
-            "0.186573, 0.198579, 0.221921, 0.278017, 0.410944, 0.731645, 1.50829", \
-            "0.187997, 0.201771, 0.225374, 0.281716, 0.414904, 0.735804, 1.5125", \
-            "0.199876, 0.212202, 0.235813, 0.292906, 0.426831, 0.748128, 1.52496", \
-            "0.220904, 0.233652, 0.259067, 0.316319, 0.451701, 0.77378, 1.55117", \
-            "0.23582, 0.248866, 0.281022, 0.353967, 0.510618, 0.836107, 1.6107", \
-            "0.225163, 0.243476, 0.286187, 0.381535, 0.582747, 0.991508, 1.80934", \
-            "0.070191, 0.096762, 0.158793, 0.296588, 0.581633, 1.13503, 2.19609" \
+            "0.174702, 0.184327, 0.205481, 0.25683, 0.378911, 0.672928, 1.38437", \
+            "0.176381, 0.187675, 0.209065, 0.260538, 0.382639, 0.677079, 1.38858", \
+            "0.187626, 0.198858, 0.220643, 0.272399, 0.394947, 0.689918, 1.40145", \
+            "0.211056, 0.222751, 0.245499, 0.298306, 0.421756, 0.71724, 1.42895", \
+            "0.222735, 0.235938, 0.266223, 0.334537, 0.482133, 0.782542, 1.48944", \
+            "0.202876, 0.220703, 0.262216, 0.354456, 0.547838, 0.936527, 1.7027", \
+            "0.0206456, 0.0467855, 0.1077, 0.242636, 0.520771, 1.05709, 2.07291" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -377,13 +377,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00122105, 0.00298191, 0.00728212, 0.0177836, 0.0434293, 0.106059" \
           );
           values ( \
-            "0.194234, 0.204331, 0.228243, 0.286933, 0.428053, 0.770345, 1.60432", \
-            "0.194181, 0.204328, 0.228235, 0.286895, 0.428087, 0.770344, 1.60432", \
-            "0.194372, 0.204089, 0.228504, 0.287052, 0.428032, 0.770316, 1.60432", \
-            "0.193822, 0.204096, 0.228214, 0.286815, 0.428171, 0.770313, 1.60432", \
-            "0.239524, 0.247455, 0.266622, 0.315329, 0.439887, 0.770206, 1.60426", \
-            "0.438127, 0.449708, 0.476376, 0.53509, 0.65695, 0.912752, 1.63319", \
-            "0.866193, 0.884657, 0.92963, 1.02296, 1.21249, 1.56739, 2.22484" \
+            "0.191767, 0.201666, 0.225573, 0.283898, 0.424451, 0.766306, 1.5999", \
+            "0.191717, 0.201658, 0.225542, 0.28388, 0.424434, 0.766312, 1.5999", \
+            "0.191772, 0.201348, 0.225785, 0.283964, 0.424568, 0.766246, 1.5999", \
+            "0.191371, 0.20138, 0.225333, 0.283775, 0.424555, 0.766345, 1.59993", \
+            "0.238992, 0.246568, 0.265826, 0.313682, 0.437239, 0.766201, 1.59992", \
+            "0.43554, 0.447064, 0.473447, 0.532158, 0.654237, 0.9099, 1.62901", \
+            "0.856185, 0.874773, 0.919835, 1.013, 1.20243, 1.55828, 2.21847" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -394,13 +394,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00122105, 0.00298191, 0.00728212, 0.0177836, 0.0434293, 0.106059" \
           );
           values ( \
-            "0.236362, 0.249087, 0.280522, 0.358331, 0.550656, 1.02328, 2.17777", \
-            "0.236364, 0.249059, 0.280485, 0.358301, 0.55065, 1.02327, 2.17774", \
-            "0.236857, 0.249415, 0.280691, 0.358268, 0.550682, 1.02326, 2.17779", \
-            "0.256364, 0.266385, 0.294172, 0.366087, 0.552649, 1.02341, 2.17779", \
-            "0.359583, 0.371452, 0.398611, 0.454238, 0.609566, 1.04171, 2.17783", \
-            "0.551891, 0.563639, 0.592965, 0.665818, 0.84229, 1.24204, 2.25559", \
-            "0.994129, 1.00911, 1.04736, 1.13553, 1.34281, 1.81323, 2.85389" \
+            "0.209815, 0.221803, 0.250826, 0.32223, 0.498853, 0.931678, 1.98841", \
+            "0.209924, 0.221809, 0.25076, 0.3222, 0.498831, 0.931692, 1.9884", \
+            "0.210236, 0.221919, 0.25086, 0.322451, 0.498796, 0.931671, 1.98843", \
+            "0.230594, 0.239621, 0.265481, 0.330866, 0.50098, 0.93186, 1.98842", \
+            "0.330412, 0.340925, 0.366777, 0.422873, 0.561737, 0.953363, 1.98852", \
+            "0.524309, 0.53567, 0.563256, 0.631505, 0.795477, 1.16653, 2.07822", \
+            "0.962087, 0.97669, 1.01348, 1.09995, 1.29794, 1.73869, 2.7004" \
           );
         }
       }
@@ -416,13 +416,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00122105, 0.00298191, 0.00728212, 0.0177836, 0.0434293, 0.106059" \
           );
           values ( \
-            "0.188962, 0.195414, 0.211309, 0.248253, 0.332334, 0.523622, 0.968127", \
-            "0.192069, 0.198595, 0.214521, 0.25136, 0.335512, 0.526792, 0.971349", \
-            "0.206982, 0.21377, 0.229513, 0.266444, 0.350693, 0.542062, 0.986393", \
-            "0.256983, 0.263392, 0.279185, 0.316028, 0.400205, 0.591792, 1.03653", \
-            "0.410043, 0.417221, 0.434193, 0.472413, 0.553311, 0.741524, 1.18555", \
-            "0.683108, 0.694271, 0.720342, 0.779914, 0.907488, 1.15929, 1.62375", \
-            "1.17608, 1.19261, 1.23139, 1.32116, 1.51627, 1.91078, 2.64641" \
+            "0.192006, 0.198412, 0.213971, 0.250313, 0.333409, 0.523363, 0.966543", \
+            "0.195162, 0.201512, 0.217107, 0.253464, 0.336546, 0.526498, 0.969716", \
+            "0.209723, 0.216427, 0.231837, 0.268161, 0.351441, 0.541509, 0.984717", \
+            "0.258862, 0.265211, 0.280751, 0.317143, 0.400476, 0.590888, 1.03446", \
+            "0.410165, 0.4173, 0.434169, 0.472232, 0.55293, 0.740332, 1.18325", \
+            "0.682254, 0.693383, 0.719279, 0.778577, 0.905734, 1.15729, 1.62173", \
+            "1.17973, 1.196, 1.23466, 1.3241, 1.51855, 1.91178, 2.64571" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -433,13 +433,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00122105, 0.00298191, 0.00728212, 0.0177836, 0.0434293, 0.106059" \
           );
           values ( \
-            "0.228892, 0.245446, 0.269915, 0.325909, 0.460373, 0.782179, 1.56201", \
-            "0.225508, 0.249206, 0.273906, 0.330568, 0.465603, 0.787834, 1.56782", \
-            "0.24372, 0.261451, 0.286926, 0.343876, 0.479748, 0.802973, 1.5836", \
-            "0.269758, 0.285082, 0.309476, 0.368267, 0.505197, 0.829949, 1.61231", \
-            "0.284766, 0.295138, 0.327744, 0.395465, 0.546438, 0.872759, 1.65628", \
-            "0.276013, 0.290896, 0.3276, 0.410775, 0.589245, 0.968442, 1.77142", \
-            "0.179379, 0.201111, 0.251949, 0.366297, 0.606011, 1.08053, 2.03009" \
+            "0.214463, 0.227633, 0.249147, 0.30111, 0.423268, 0.718739, 1.43509", \
+            "0.212165, 0.231756, 0.253384, 0.305937, 0.428591, 0.72443, 1.44102", \
+            "0.22435, 0.244339, 0.267448, 0.320118, 0.443711, 0.740359, 1.4574", \
+            "0.254141, 0.270272, 0.293997, 0.346502, 0.471957, 0.770108, 1.48873", \
+            "0.273842, 0.285576, 0.31404, 0.380128, 0.519866, 0.821286, 1.54059", \
+            "0.266124, 0.280917, 0.316759, 0.397546, 0.569621, 0.929963, 1.67974", \
+            "0.162914, 0.184373, 0.235002, 0.348059, 0.584169, 1.0479, 1.96129" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -450,13 +450,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00122105, 0.00298191, 0.00728212, 0.0177836, 0.0434293, 0.106059" \
           );
           values ( \
-            "0.199995, 0.207075, 0.224877, 0.266929, 0.366901, 0.605185, 1.18019", \
-            "0.199133, 0.205991, 0.224028, 0.266309, 0.366498, 0.605028, 1.18022", \
-            "0.196771, 0.204359, 0.222014, 0.264853, 0.365843, 0.60486, 1.18022", \
-            "0.189764, 0.196804, 0.215496, 0.259224, 0.363474, 0.604354, 1.1802", \
-            "0.252759, 0.259014, 0.271505, 0.30406, 0.388078, 0.607218, 1.17984", \
-            "0.468642, 0.477569, 0.498438, 0.543524, 0.636022, 0.816394, 1.26448", \
-            "0.949329, 0.964107, 0.997835, 1.07085, 1.21654, 1.48793, 1.98425" \
+            "0.194746, 0.201881, 0.219578, 0.261422, 0.360944, 0.598783, 1.17352", \
+            "0.194215, 0.201098, 0.219024, 0.260976, 0.36063, 0.598708, 1.17353", \
+            "0.192538, 0.200038, 0.217526, 0.259952, 0.360304, 0.598666, 1.17349", \
+            "0.186234, 0.19332, 0.211927, 0.255198, 0.35834, 0.5982, 1.17343", \
+            "0.249498, 0.255577, 0.268206, 0.300426, 0.383654, 0.601764, 1.17326", \
+            "0.461298, 0.470483, 0.491153, 0.536303, 0.629298, 0.810576, 1.25835", \
+            "0.928287, 0.942904, 0.976763, 1.05038, 1.19752, 1.47175, 1.9727" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -467,13 +467,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00122105, 0.00298191, 0.00728212, 0.0177836, 0.0434293, 0.106059" \
           );
           values ( \
-            "0.237023, 0.249314, 0.28057, 0.358221, 0.5507, 1.02327, 2.17782", \
-            "0.238056, 0.249674, 0.280821, 0.358357, 0.550724, 1.02328, 2.17779", \
-            "0.238485, 0.250489, 0.281482, 0.358812, 0.550733, 1.02326, 2.17777", \
-            "0.249381, 0.259379, 0.288357, 0.362421, 0.551715, 1.02333, 2.17776", \
-            "0.336879, 0.348229, 0.368953, 0.427873, 0.590606, 1.03344, 2.17782", \
-            "0.532832, 0.543504, 0.567424, 0.629267, 0.791434, 1.19249, 2.23936", \
-            "0.998903, 1.00967, 1.03615, 1.10393, 1.27507, 1.69824, 2.72397" \
+            "0.210414, 0.222004, 0.250941, 0.322478, 0.498876, 0.931613, 1.98841", \
+            "0.211458, 0.222382, 0.251166, 0.322571, 0.498896, 0.931643, 1.98845", \
+            "0.212798, 0.223157, 0.251791, 0.322751, 0.498946, 0.931692, 1.98844", \
+            "0.225243, 0.233174, 0.259352, 0.327044, 0.500124, 0.931757, 1.98844", \
+            "0.314606, 0.323526, 0.345212, 0.397146, 0.543876, 0.944487, 1.98848", \
+            "0.510601, 0.52034, 0.543309, 0.601767, 0.752276, 1.12003, 2.06132", \
+            "0.967946, 0.978508, 1.00484, 1.0713, 1.23649, 1.63493, 2.58166" \
           );
         }
       }

@@ -62,37 +62,37 @@ library ("adx_tt_025C_1v80") {
   }
   cell ("adx_nor3_1") {
     area : 37.536;
-    cell_leakage_power : 12.5945;
+    cell_leakage_power : 12.5979;
     leakage_power () {
-      value : 0.0151424;
+      value : 0.0151432;
       when : "!A&!B&!C";
     }
     leakage_power () {
-      value : 27.4666;
+      value : 27.4667;
       when : "!A&!B&C";
     }
     leakage_power () {
-      value : 28.1785;
+      value : 28.1871;
       when : "!A&B&!C";
     }
     leakage_power () {
-      value : 3.30284;
+      value : 3.30287;
       when : "!A&B&C";
     }
     leakage_power () {
-      value : 33.5036;
+      value : 33.5218;
       when : "A&!B&!C";
     }
     leakage_power () {
-      value : 3.37761;
+      value : 3.37765;
       when : "A&!B&C";
     }
     leakage_power () {
-      value : 3.37606;
+      value : 3.37621;
       when : "A&B&!C";
     }
     leakage_power () {
-      value : 1.53571;
+      value : 1.53573;
       when : "A&B&C";
     }
     pg_pin ("VGND") {
@@ -114,29 +114,29 @@ library ("adx_tt_025C_1v80") {
       voltage_name : "VPWR";
     }
     pin ("A") {
-      capacitance : 0.00926989;
+      capacitance : 0.00938917;
       direction : "input";
-      fall_capacitance : 0.00953356;
+      fall_capacitance : 0.00965817;
       max_transition : 1.5;
-      rise_capacitance : 0.00900622;
+      rise_capacitance : 0.00912017;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
     pin ("B") {
-      capacitance : 0.0090023;
+      capacitance : 0.00930075;
       direction : "input";
-      fall_capacitance : 0.00913372;
+      fall_capacitance : 0.00934483;
       max_transition : 1.5;
-      rise_capacitance : 0.00887089;
+      rise_capacitance : 0.00925667;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
     pin ("C") {
-      capacitance : 0.0100209;
+      capacitance : 0.0103053;
       direction : "input";
-      fall_capacitance : 0.0102558;
+      fall_capacitance : 0.0105524;
       max_transition : 1.5;
-      rise_capacitance : 0.00978594;
+      rise_capacitance : 0.0100581;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
@@ -157,13 +157,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00108496, 0.00235427, 0.00510857, 0.0110852, 0.0240539, 0.052195" \
           );
           values ( \
-            "-0.00918427, -0.00901427, -0.00868842, -0.00827222, -0.00779994, -0.00740311, -0.00720878", \
-            "-0.00981664, -0.0096079, -0.00923071, -0.00865276, -0.00799052, -0.00741505, -0.00704569", \
-            "-0.0106327, -0.0104271, -0.0100251, -0.00934758, -0.00840908, -0.00744122, -0.00666518", \
-            "-0.0111863, -0.0110471, -0.0107498, -0.0101774, -0.00920563, -0.007956, -0.00677999", \
-            "-0.0106249, -0.0105877, -0.0104833, -0.0102345, -0.00967306, -0.00863053, -0.00731392", \
-            "-0.00634405, -0.00645489, -0.00667841, -0.00703413, -0.00741245, -0.00765225, -0.00716839", \
-            "0.00801664, 0.00764251, 0.00702043, 0.00571633, 0.00390973, 0.00122421, -0.00131235" \
+            "-0.00780007, -0.00764035, -0.00735349, -0.00699779, -0.00655513, -0.00624393, -0.00605261", \
+            "-0.00853202, -0.00833126, -0.00797945, -0.00742567, -0.00678845, -0.00624298, -0.00590359", \
+            "-0.00943027, -0.00922129, -0.00883559, -0.00816781, -0.00722858, -0.00629005, -0.0055267", \
+            "-0.0102118, -0.0100522, -0.00976109, -0.0091847, -0.00819666, -0.00693124, -0.0057488", \
+            "-0.00971897, -0.00967964, -0.00958703, -0.00937368, -0.0087817, -0.00778136, -0.00642503", \
+            "-0.00535397, -0.00545614, -0.00566618, -0.00600687, -0.00640003, -0.00658467, -0.00648209", \
+            "0.00957895, 0.00920243, 0.00857506, 0.00720531, 0.00547076, 0.00269285, -4.7711e-06" \
           );
         }
         rise_power (power_outputs_1) {
@@ -174,13 +174,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00108496, 0.00235427, 0.00510857, 0.0110852, 0.0240539, 0.052195" \
           );
           values ( \
-            "0.0383668, 0.0379828, 0.0382196, 0.0382545, 0.0379823, 0.0380926, 0.0376071", \
-            "0.0367906, 0.0379332, 0.0382188, 0.0382587, 0.038005, 0.0381596, 0.0376894", \
-            "0.036212, 0.0376067, 0.0379114, 0.037955, 0.0376961, 0.037935, 0.0374889", \
-            "0.0355827, 0.037902, 0.0382983, 0.0381499, 0.0376192, 0.0378995, 0.0373957", \
-            "0.0390754, 0.0388069, 0.0400396, 0.0394475, 0.0379233, 0.0383299, 0.0374686", \
-            "0.0461869, 0.0468942, 0.0464771, 0.045646, 0.0449119, 0.0392299, 0.0382227", \
-            "0.063621, 0.0633206, 0.0627624, 0.053149, 0.0597525, 0.0560884, 0.0523364" \
+            "0.0388158, 0.0385106, 0.0385266, 0.038503, 0.0386324, 0.038376, 0.0377744", \
+            "0.0378814, 0.0385101, 0.0385587, 0.0385362, 0.0387149, 0.0384794, 0.0378893", \
+            "0.0373814, 0.0381697, 0.0381828, 0.0381534, 0.0384094, 0.0381938, 0.0376356", \
+            "0.0371687, 0.0385978, 0.0384962, 0.038219, 0.0384788, 0.0381235, 0.037521", \
+            "0.0402304, 0.0400415, 0.0396094, 0.0386313, 0.0392855, 0.0383123, 0.0374652", \
+            "0.0472126, 0.0475599, 0.0471832, 0.0464571, 0.0455406, 0.0440695, 0.0375143", \
+            "0.0647642, 0.0644849, 0.0639284, 0.0551072, 0.0608691, 0.0574825, 0.0534426" \
           );
         }
       }
@@ -194,13 +194,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00108496, 0.00235427, 0.00510857, 0.0110852, 0.0240539, 0.052195" \
           );
           values ( \
-            "-0.00019287, -0.000225322, -0.000204487, -0.000112517, -0.000114123, -2.59146e-05, 4.83512e-05", \
-            "-0.00081108, -0.000581373, -0.00055645, -0.000461147, -0.000436273, -0.000347591, -0.000266198", \
-            "-0.00118262, -0.00108926, -0.00104482, -0.000887243, -0.000754906, -0.000525433, -0.000345802", \
-            "-0.0023117, -0.00217523, -0.00208125, -0.00185951, -0.00159967, -0.00118128, -0.00078388", \
-            "-0.00271006, -0.00269392, -0.00265552, -0.00246001, -0.0022642, -0.00185027, -0.00128154", \
-            "0.000438547, 0.000493234, 0.000368111, 0.000159244, -0.000594788, -0.00078471, -0.000702029", \
-            "0.0146116, 0.0139841, 0.0135016, 0.0131326, 0.0117326, 0.00921265, 0.00658784" \
+            "0.00115482, 0.0011324, 0.00114708, 0.00117063, 0.00125, 0.00135577, 0.0014309", \
+            "0.000276606, 0.000593681, 0.000628087, 0.000678956, 0.000865795, 0.00096446, 0.000992324", \
+            "-0.00036171, -1.44295e-05, 4.46978e-05, 0.000171546, 0.000420008, 0.00067979, 0.000910822", \
+            "-0.00143488, -0.00125246, -0.00114727, -0.000962969, -0.000572557, -0.000111335, 0.00036047", \
+            "-0.00201418, -0.00175635, -0.00171668, -0.00161156, -0.00142087, -0.000806211, -0.000186397", \
+            "0.00155279, 0.00183717, 0.00169836, 0.00145934, 0.000559838, 0.00036065, 0.000338818", \
+            "0.01685, 0.0159648, 0.0154565, 0.0152695, 0.0138113, 0.0110732, 0.00830365" \
           );
         }
         rise_power (power_outputs_1) {
@@ -211,13 +211,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00108496, 0.00235427, 0.00510857, 0.0110852, 0.0240539, 0.052195" \
           );
           values ( \
-            "0.0569359, 0.0566488, 0.0566416, 0.0567853, 0.0566578, 0.0567363, 0.0565031", \
-            "0.0541455, 0.0567754, 0.0567936, 0.0569776, 0.0568677, 0.0569667, 0.0567446", \
-            "0.0558384, 0.0563545, 0.0563723, 0.0566303, 0.0565598, 0.0567443, 0.0565663", \
-            "0.0552855, 0.0560456, 0.056049, 0.0563481, 0.0562449, 0.0565213, 0.056396", \
-            "0.0567029, 0.056609, 0.056395, 0.0567533, 0.0561752, 0.0555774, 0.0554509", \
-            "0.062738, 0.0627504, 0.0624815, 0.0619781, 0.0566176, 0.0554372, 0.0557259", \
-            "0.0800554, 0.0717739, 0.0709447, 0.0783497, 0.0765037, 0.0731544, 0.0696441" \
+            "0.0544615, 0.0544945, 0.0545208, 0.0545169, 0.0545941, 0.0544976, 0.0538981", \
+            "0.0533359, 0.0546224, 0.0546644, 0.0547041, 0.0548145, 0.0547426, 0.0541746", \
+            "0.0525948, 0.0542304, 0.0542714, 0.0543271, 0.0544991, 0.054488, 0.0539489", \
+            "0.0537418, 0.0540636, 0.0540922, 0.0541225, 0.0543093, 0.0542973, 0.0537319", \
+            "0.0539077, 0.0549632, 0.0548305, 0.0545265, 0.0536087, 0.0542238, 0.0533209", \
+            "0.0606833, 0.060966, 0.0606919, 0.0601879, 0.056893, 0.0556589, 0.0534485", \
+            "0.0788542, 0.0715973, 0.070928, 0.0771287, 0.0752048, 0.0721771, 0.0682334" \
           );
         }
       }
@@ -231,13 +231,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00108496, 0.00235427, 0.00510857, 0.0110852, 0.0240539, 0.052195" \
           );
           values ( \
-            "0.00513958, 0.00528786, 0.00528912, 0.0052843, 0.00540119, 0.00546592, 0.00561343", \
-            "0.00387095, 0.00430785, 0.00431199, 0.00431422, 0.00442003, 0.00449917, 0.00465541", \
-            "0.00274007, 0.00321646, 0.00322421, 0.00324331, 0.00338162, 0.00348797, 0.00367686", \
-            "0.00179822, 0.00238036, 0.00239078, 0.00240197, 0.00256266, 0.00269951, 0.00292631", \
-            "0.00205906, 0.00203787, 0.0019978, 0.00225958, 0.00217352, 0.00242305, 0.00259173", \
-            "0.00661354, 0.00692163, 0.00674559, 0.00641272, 0.00471069, 0.00442237, 0.00414749", \
-            "0.025803, 0.0251152, 0.024649, 0.0237044, 0.0222539, 0.0194992, 0.0153646" \
+            "0.00914524, 0.00912577, 0.00912055, 0.00910805, 0.0093272, 0.0094486, 0.0097067", \
+            "0.00687994, 0.00804073, 0.00804168, 0.00803473, 0.00828862, 0.00842454, 0.00867071", \
+            "0.00555343, 0.00685105, 0.00686165, 0.00688082, 0.00714748, 0.00733925, 0.00766526", \
+            "0.00529835, 0.00580496, 0.00581454, 0.00582601, 0.00615506, 0.00640078, 0.00680072", \
+            "0.00553005, 0.0055096, 0.00547196, 0.00540504, 0.00577838, 0.00597933, 0.00637056", \
+            "0.0103548, 0.0108127, 0.0106326, 0.0102888, 0.0081997, 0.00805504, 0.00776392", \
+            "0.0304461, 0.0295549, 0.0290871, 0.0281367, 0.0268076, 0.0240689, 0.0195584" \
           );
         }
         rise_power (power_outputs_1) {
@@ -248,13 +248,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00108496, 0.00235427, 0.00510857, 0.0110852, 0.0240539, 0.052195" \
           );
           values ( \
-            "0.0766286, 0.076671, 0.0766927, 0.0767143, 0.0769104, 0.0768763, 0.0768182", \
-            "0.0752055, 0.0764679, 0.0765249, 0.0766024, 0.0768795, 0.076891, 0.0768652", \
-            "0.074359, 0.075705, 0.0757948, 0.0758975, 0.0762736, 0.0763883, 0.0764597", \
-            "0.0738065, 0.0755002, 0.0755441, 0.0756097, 0.0760018, 0.0761635, 0.0763512", \
-            "0.0751286, 0.0750515, 0.0748639, 0.075461, 0.074922, 0.0755374, 0.0756969", \
-            "0.081604, 0.0815008, 0.0812761, 0.0808515, 0.0759782, 0.0747437, 0.0752726", \
-            "0.103449, 0.103536, 0.103034, 0.102031, 0.099984, 0.0968874, 0.0924125" \
+            "0.0715148, 0.0712307, 0.0712573, 0.0712456, 0.0714259, 0.0713676, 0.0713601", \
+            "0.0684722, 0.0709936, 0.0710482, 0.0710842, 0.0713559, 0.071354, 0.0713801", \
+            "0.0673397, 0.0701114, 0.0701994, 0.0702898, 0.0706377, 0.0707495, 0.0708991", \
+            "0.0694878, 0.0700818, 0.0701216, 0.0701349, 0.070521, 0.0706709, 0.0709443", \
+            "0.0705033, 0.0704623, 0.0703687, 0.0701008, 0.0702886, 0.0701009, 0.0703364", \
+            "0.0769012, 0.0764882, 0.0762638, 0.0758429, 0.0732161, 0.0718425, 0.0701476", \
+            "0.0986125, 0.0989104, 0.0984063, 0.0974005, 0.0951712, 0.0919536, 0.0874406" \
           );
         }
       }
@@ -270,13 +270,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00108496, 0.00235427, 0.00510857, 0.0110852, 0.0240539, 0.052195" \
           );
           values ( \
-            "0.105777, 0.111603, 0.12363, 0.148565, 0.199688, 0.306867, 0.536464", \
-            "0.107945, 0.11387, 0.126001, 0.15138, 0.203368, 0.311555, 0.541975", \
-            "0.114691, 0.120614, 0.132743, 0.158572, 0.211747, 0.321922, 0.554196", \
-            "0.136192, 0.141695, 0.153397, 0.178746, 0.232051, 0.34363, 0.577969", \
-            "0.18807, 0.194556, 0.207492, 0.233596, 0.284966, 0.395391, 0.630397", \
-            "0.270547, 0.279494, 0.298131, 0.335021, 0.40419, 0.526888, 0.757988", \
-            "0.409514, 0.422546, 0.449158, 0.501908, 0.60019, 0.772953, 1.06415" \
+            "0.11, 0.115746, 0.127508, 0.152303, 0.203201, 0.310279, 0.539847", \
+            "0.112196, 0.117962, 0.129916, 0.155179, 0.206918, 0.315032, 0.545396", \
+            "0.118627, 0.124355, 0.136464, 0.162161, 0.215218, 0.32533, 0.557587", \
+            "0.139172, 0.144595, 0.156366, 0.181612, 0.234933, 0.346531, 0.580957", \
+            "0.19111, 0.197381, 0.210161, 0.235922, 0.287127, 0.39758, 0.632746", \
+            "0.276975, 0.285853, 0.303912, 0.339877, 0.407963, 0.529443, 0.760158", \
+            "0.426569, 0.439131, 0.464805, 0.515854, 0.611569, 0.781143, 1.06904" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -287,13 +287,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00108496, 0.00235427, 0.00510857, 0.0110852, 0.0240539, 0.052195" \
           );
           values ( \
-            "0.0568689, 0.061011, 0.069216, 0.0912731, 0.139884, 0.247022, 0.476525", \
-            "0.0595739, 0.0634598, 0.0720196, 0.093612, 0.142429, 0.249415, 0.479121", \
-            "0.0671906, 0.0707499, 0.0799141, 0.100609, 0.148873, 0.25603, 0.485828", \
-            "0.0847755, 0.0896938, 0.100254, 0.119765, 0.165545, 0.271613, 0.501123", \
-            "0.101563, 0.108215, 0.122298, 0.150357, 0.205068, 0.308666, 0.535888", \
-            "0.114714, 0.123874, 0.142728, 0.180272, 0.252161, 0.38376, 0.618828", \
-            "0.102221, 0.115066, 0.141603, 0.193759, 0.291383, 0.466359, 0.775856" \
+            "0.0572392, 0.0609084, 0.0680933, 0.087466, 0.130785, 0.224663, 0.425989", \
+            "0.0598298, 0.0633198, 0.0707838, 0.0897608, 0.133068, 0.227116, 0.428451", \
+            "0.0672405, 0.0705044, 0.0786231, 0.0968553, 0.139665, 0.233644, 0.435069", \
+            "0.0843412, 0.0886395, 0.0984803, 0.115835, 0.156408, 0.249371, 0.450266", \
+            "0.0993194, 0.105461, 0.118414, 0.144353, 0.194145, 0.286581, 0.484899", \
+            "0.107366, 0.115764, 0.133389, 0.168507, 0.235425, 0.358306, 0.56604", \
+            "0.0824534, 0.0944762, 0.119422, 0.168539, 0.260805, 0.425461, 0.713829" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -304,13 +304,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00108496, 0.00235427, 0.00510857, 0.0110852, 0.0240539, 0.052195" \
           );
           values ( \
-            "0.0705649, 0.0769537, 0.0902564, 0.119677, 0.183395, 0.322142, 0.623712", \
-            "0.0703802, 0.0770795, 0.0903883, 0.119649, 0.183337, 0.322044, 0.623726", \
-            "0.0700833, 0.0771444, 0.090472, 0.119683, 0.183185, 0.32203, 0.623649", \
-            "0.0700307, 0.0768088, 0.0903022, 0.119587, 0.183, 0.322133, 0.623679", \
-            "0.0923862, 0.0968906, 0.107102, 0.131083, 0.187167, 0.321988, 0.623618", \
-            "0.152943, 0.159172, 0.173274, 0.200154, 0.252771, 0.359855, 0.629625", \
-            "0.271185, 0.280947, 0.301324, 0.340004, 0.410861, 0.535836, 0.763144" \
+            "0.0758837, 0.0824616, 0.0959292, 0.125082, 0.188807, 0.327752, 0.629575", \
+            "0.0760742, 0.0823561, 0.095881, 0.125139, 0.188723, 0.327885, 0.629517", \
+            "0.0762032, 0.0822549, 0.0957882, 0.125018, 0.188965, 0.327991, 0.629543", \
+            "0.0760984, 0.0817546, 0.0954771, 0.124853, 0.189057, 0.327975, 0.629587", \
+            "0.0974225, 0.102208, 0.112217, 0.136466, 0.192963, 0.327938, 0.629569", \
+            "0.159359, 0.166553, 0.179717, 0.206482, 0.258361, 0.365676, 0.635619", \
+            "0.280112, 0.289811, 0.309243, 0.346771, 0.416469, 0.540309, 0.767797" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -321,13 +321,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00108496, 0.00235427, 0.00510857, 0.0110852, 0.0240539, 0.052195" \
           );
           values ( \
-            "0.134119, 0.142255, 0.160029, 0.198399, 0.278556, 0.445726, 0.796006", \
-            "0.132789, 0.141225, 0.159108, 0.197489, 0.277987, 0.445636, 0.795943", \
-            "0.130845, 0.138744, 0.156174, 0.194811, 0.275997, 0.444815, 0.795902", \
-            "0.143975, 0.150504, 0.165864, 0.19958, 0.273977, 0.441331, 0.795557", \
-            "0.187479, 0.197233, 0.207491, 0.234306, 0.298525, 0.447162, 0.791127", \
-            "0.21462, 0.224741, 0.244751, 0.287784, 0.373935, 0.518602, 0.824436", \
-            "0.327464, 0.338922, 0.361841, 0.408409, 0.498691, 0.674313, 1.00305" \
+            "0.115008, 0.122344, 0.137728, 0.1712, 0.241038, 0.38714, 0.694387", \
+            "0.113972, 0.121473, 0.136988, 0.170372, 0.240582, 0.386946, 0.694346", \
+            "0.112059, 0.119133, 0.134367, 0.168022, 0.238815, 0.386345, 0.694295", \
+            "0.125867, 0.131563, 0.144724, 0.173602, 0.237989, 0.382963, 0.693921", \
+            "0.161233, 0.170891, 0.189442, 0.211311, 0.265545, 0.393085, 0.69013", \
+            "0.203462, 0.211671, 0.229225, 0.266003, 0.339846, 0.470611, 0.735936", \
+            "0.319591, 0.330464, 0.35168, 0.393771, 0.474523, 0.629336, 0.92115" \
           );
         }
       }
@@ -343,13 +343,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00108496, 0.00235427, 0.00510857, 0.0110852, 0.0240539, 0.052195" \
           );
           values ( \
-            "0.147255, 0.15122, 0.159942, 0.178578, 0.217989, 0.301245, 0.478519", \
-            "0.150853, 0.154856, 0.163688, 0.182368, 0.221851, 0.305193, 0.482533", \
-            "0.159599, 0.163732, 0.172737, 0.191605, 0.23137, 0.315062, 0.49271", \
-            "0.180334, 0.184565, 0.193649, 0.212799, 0.253036, 0.337444, 0.51587", \
-            "0.235044, 0.239003, 0.247603, 0.266359, 0.306424, 0.390961, 0.569918", \
-            "0.340751, 0.346667, 0.358502, 0.383414, 0.432451, 0.524225, 0.701076", \
-            "0.508783, 0.516925, 0.533853, 0.568914, 0.638576, 0.769038, 1.00014" \
+            "0.146134, 0.150134, 0.158795, 0.177367, 0.216655, 0.299735, 0.476811", \
+            "0.149599, 0.153565, 0.162339, 0.180977, 0.220368, 0.303564, 0.480729", \
+            "0.157878, 0.161976, 0.170932, 0.189794, 0.229539, 0.313166, 0.490715", \
+            "0.178172, 0.182367, 0.191479, 0.210572, 0.250802, 0.335206, 0.513623", \
+            "0.232843, 0.236964, 0.245497, 0.264123, 0.304047, 0.388494, 0.567426", \
+            "0.338631, 0.344467, 0.356369, 0.381199, 0.430302, 0.522146, 0.698788", \
+            "0.511003, 0.519138, 0.535888, 0.570606, 0.639707, 0.769213, 0.999352" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -360,13 +360,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00108496, 0.00235427, 0.00510857, 0.0110852, 0.0240539, 0.052195" \
           );
           values ( \
-            "0.124757, 0.1293, 0.141114, 0.165002, 0.215368, 0.322857, 0.553235", \
-            "0.125076, 0.131788, 0.143458, 0.167388, 0.218072, 0.325637, 0.556149", \
-            "0.131352, 0.137208, 0.148961, 0.173102, 0.224175, 0.332072, 0.562894", \
-            "0.141645, 0.147606, 0.159391, 0.184252, 0.23508, 0.343622, 0.574689", \
-            "0.150777, 0.157192, 0.171178, 0.200467, 0.258059, 0.366936, 0.59758", \
-            "0.163615, 0.171398, 0.187568, 0.221085, 0.286796, 0.414989, 0.656615", \
-            "0.169085, 0.179082, 0.200102, 0.242847, 0.325828, 0.480447, 0.767092" \
+            "0.112048, 0.1166, 0.126039, 0.146663, 0.191257, 0.285877, 0.488654", \
+            "0.113156, 0.119185, 0.128336, 0.149208, 0.19417, 0.288718, 0.491648", \
+            "0.119132, 0.125239, 0.134317, 0.155707, 0.200837, 0.295643, 0.498771", \
+            "0.130406, 0.136075, 0.146462, 0.167839, 0.212867, 0.30825, 0.511457", \
+            "0.138675, 0.145436, 0.157752, 0.183923, 0.235817, 0.334181, 0.536748", \
+            "0.147542, 0.155197, 0.170475, 0.201855, 0.263076, 0.380669, 0.598286", \
+            "0.141008, 0.150752, 0.171045, 0.212136, 0.291482, 0.437691, 0.703791" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -377,13 +377,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00108496, 0.00235427, 0.00510857, 0.0110852, 0.0240539, 0.052195" \
           );
           values ( \
-            "0.124473, 0.129843, 0.140215, 0.164206, 0.214345, 0.323057, 0.558485", \
-            "0.124193, 0.129903, 0.140356, 0.164141, 0.214224, 0.323167, 0.558501", \
-            "0.124744, 0.129971, 0.140753, 0.163903, 0.214496, 0.32327, 0.558474", \
-            "0.124706, 0.12965, 0.140699, 0.163702, 0.214579, 0.323264, 0.558367", \
-            "0.135034, 0.139601, 0.149293, 0.1697, 0.21697, 0.32297, 0.5584", \
-            "0.205343, 0.209781, 0.219701, 0.239927, 0.279059, 0.363769, 0.570528", \
-            "0.34377, 0.3506, 0.364316, 0.392438, 0.44567, 0.543563, 0.722591" \
+            "0.122872, 0.127939, 0.138516, 0.162224, 0.212247, 0.320655, 0.555751", \
+            "0.12264, 0.128027, 0.138302, 0.162206, 0.212142, 0.320612, 0.555783", \
+            "0.122738, 0.128206, 0.138741, 0.162072, 0.212165, 0.320771, 0.5558", \
+            "0.122739, 0.12796, 0.138742, 0.161795, 0.212321, 0.320832, 0.555744", \
+            "0.13399, 0.138801, 0.148209, 0.168589, 0.215069, 0.32059, 0.555769", \
+            "0.204431, 0.209042, 0.218927, 0.23901, 0.278117, 0.362509, 0.568277", \
+            "0.34042, 0.346989, 0.36056, 0.388695, 0.442066, 0.540225, 0.720003" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -394,13 +394,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00108496, 0.00235427, 0.00510857, 0.0110852, 0.0240539, 0.052195" \
           );
           values ( \
-            "0.162286, 0.169055, 0.183989, 0.217305, 0.289864, 0.44928, 0.796218", \
-            "0.162296, 0.169149, 0.184094, 0.217324, 0.289916, 0.449319, 0.796187", \
-            "0.162836, 0.16966, 0.184495, 0.217561, 0.290052, 0.449368, 0.796197", \
-            "0.171395, 0.177055, 0.19077, 0.221483, 0.291811, 0.449672, 0.796274", \
-            "0.211883, 0.216697, 0.227335, 0.252957, 0.314837, 0.460995, 0.797015", \
-            "0.280195, 0.286182, 0.299318, 0.329328, 0.394797, 0.523203, 0.830317", \
-            "0.414572, 0.420959, 0.434552, 0.46501, 0.532054, 0.67753, 0.980467" \
+            "0.136961, 0.143131, 0.156404, 0.185459, 0.249896, 0.38991, 0.694602", \
+            "0.136476, 0.143044, 0.156407, 0.185567, 0.249831, 0.389922, 0.694612", \
+            "0.137103, 0.143499, 0.156811, 0.185821, 0.24987, 0.389944, 0.694612", \
+            "0.146072, 0.151265, 0.163407, 0.190322, 0.251902, 0.390343, 0.694625", \
+            "0.188076, 0.192129, 0.201475, 0.223566, 0.276723, 0.403223, 0.695845", \
+            "0.254076, 0.258811, 0.271301, 0.297868, 0.355348, 0.470771, 0.735086", \
+            "0.390455, 0.396136, 0.40898, 0.436534, 0.497073, 0.626072, 0.89397" \
           );
         }
       }
@@ -416,13 +416,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00108496, 0.00235427, 0.00510857, 0.0110852, 0.0240539, 0.052195" \
           );
           values ( \
-            "0.109542, 0.112643, 0.119488, 0.134035, 0.163854, 0.224188, 0.347089", \
-            "0.11195, 0.115091, 0.122016, 0.136527, 0.166377, 0.226697, 0.349591", \
-            "0.120089, 0.123299, 0.130325, 0.144751, 0.174646, 0.234947, 0.357845", \
-            "0.142693, 0.145944, 0.152896, 0.167153, 0.196802, 0.257117, 0.380089", \
-            "0.201687, 0.20488, 0.211926, 0.225549, 0.253246, 0.311832, 0.434292", \
-            "0.295132, 0.299662, 0.309412, 0.329006, 0.367682, 0.439486, 0.566031", \
-            "0.429304, 0.435621, 0.448706, 0.47612, 0.530595, 0.633806, 0.81693" \
+            "0.112399, 0.115489, 0.12229, 0.136457, 0.1658, 0.225354, 0.347373", \
+            "0.114784, 0.117914, 0.124782, 0.138914, 0.168285, 0.227834, 0.34985", \
+            "0.122725, 0.125923, 0.132874, 0.146949, 0.176307, 0.235916, 0.357974", \
+            "0.144873, 0.148093, 0.154816, 0.16896, 0.19816, 0.257852, 0.380042", \
+            "0.202845, 0.206042, 0.213074, 0.22651, 0.25405, 0.312281, 0.434087", \
+            "0.296118, 0.300628, 0.310192, 0.329608, 0.368003, 0.43948, 0.565785", \
+            "0.432714, 0.439052, 0.451854, 0.479023, 0.53284, 0.63516, 0.817267" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -433,13 +433,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00108496, 0.00235427, 0.00510857, 0.0110852, 0.0240539, 0.052195" \
           );
           values ( \
-            "0.1563, 0.162348, 0.17364, 0.197621, 0.248472, 0.356317, 0.587334", \
-            "0.15649, 0.164781, 0.176382, 0.200571, 0.251801, 0.359843, 0.591059", \
-            "0.161972, 0.170472, 0.182295, 0.206689, 0.258496, 0.367082, 0.598895", \
-            "0.170603, 0.180568, 0.191565, 0.216449, 0.268685, 0.377774, 0.610351", \
-            "0.18097, 0.187281, 0.200226, 0.22896, 0.282465, 0.392718, 0.625443", \
-            "0.188055, 0.195886, 0.210061, 0.240046, 0.298312, 0.418249, 0.654941", \
-            "0.201534, 0.209833, 0.227211, 0.262773, 0.332936, 0.466676, 0.724671" \
+            "0.141244, 0.145211, 0.155538, 0.176398, 0.221307, 0.316211, 0.520236", \
+            "0.138853, 0.147858, 0.158532, 0.179573, 0.224682, 0.319832, 0.524004", \
+            "0.144838, 0.1543, 0.165286, 0.186518, 0.232021, 0.327794, 0.532483", \
+            "0.160109, 0.166683, 0.176794, 0.198321, 0.244465, 0.340535, 0.545912", \
+            "0.171541, 0.177057, 0.189163, 0.213267, 0.263251, 0.36012, 0.565515", \
+            "0.180176, 0.186888, 0.200709, 0.228382, 0.282886, 0.392943, 0.605821", \
+            "0.190933, 0.198843, 0.215844, 0.250411, 0.31785, 0.444975, 0.684989" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -450,13 +450,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00108496, 0.00235427, 0.00510857, 0.0110852, 0.0240539, 0.052195" \
           );
           values ( \
-            "0.124016, 0.128188, 0.13544, 0.150935, 0.185121, 0.257235, 0.411801", \
-            "0.123222, 0.127331, 0.134293, 0.14997, 0.184665, 0.256989, 0.411687", \
-            "0.121506, 0.125304, 0.132034, 0.148799, 0.183615, 0.256483, 0.41145", \
-            "0.117609, 0.120847, 0.128269, 0.145198, 0.180601, 0.255264, 0.411155", \
-            "0.138469, 0.141241, 0.14731, 0.160506, 0.190307, 0.257346, 0.409635", \
-            "0.216689, 0.220712, 0.227418, 0.24245, 0.270599, 0.323969, 0.44622", \
-            "0.368124, 0.373297, 0.383724, 0.404312, 0.443301, 0.514225, 0.640612" \
+            "0.120661, 0.124713, 0.131702, 0.147155, 0.181291, 0.253144, 0.40762", \
+            "0.120254, 0.124129, 0.130898, 0.146642, 0.180997, 0.253011, 0.407552", \
+            "0.118977, 0.122608, 0.129408, 0.145926, 0.180273, 0.252696, 0.4074", \
+            "0.1151, 0.118356, 0.12613, 0.142716, 0.177859, 0.251798, 0.407087", \
+            "0.135898, 0.138565, 0.144536, 0.157793, 0.187154, 0.254071, 0.406004", \
+            "0.212411, 0.216316, 0.22287, 0.23811, 0.266282, 0.320138, 0.442402", \
+            "0.358756, 0.363878, 0.374187, 0.395024, 0.434569, 0.506279, 0.634342" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -467,13 +467,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00108496, 0.00235427, 0.00510857, 0.0110852, 0.0240539, 0.052195" \
           );
           values ( \
-            "0.162774, 0.16949, 0.184465, 0.217229, 0.29014, 0.449348, 0.796258", \
-            "0.163134, 0.169686, 0.184559, 0.217379, 0.290138, 0.449314, 0.796248", \
-            "0.163998, 0.170269, 0.185093, 0.217824, 0.290213, 0.449286, 0.79623", \
-            "0.168924, 0.174416, 0.188486, 0.220137, 0.291269, 0.449636, 0.79628", \
-            "0.197282, 0.202536, 0.214355, 0.240778, 0.305466, 0.455165, 0.796634", \
-            "0.262007, 0.26626, 0.277725, 0.304242, 0.366584, 0.500777, 0.819066", \
-            "0.397169, 0.402416, 0.413151, 0.437786, 0.495486, 0.629628, 0.931191" \
+            "0.137586, 0.143299, 0.15664, 0.185952, 0.249807, 0.389896, 0.694511", \
+            "0.138162, 0.143501, 0.156724, 0.185986, 0.249763, 0.389865, 0.69453", \
+            "0.139364, 0.144254, 0.157191, 0.186292, 0.250025, 0.389848, 0.694584", \
+            "0.143914, 0.148901, 0.161427, 0.189076, 0.251224, 0.390231, 0.694537", \
+            "0.174576, 0.179112, 0.189296, 0.212198, 0.267495, 0.397386, 0.695195", \
+            "0.240724, 0.245009, 0.25521, 0.27889, 0.333088, 0.449543, 0.723085", \
+            "0.377095, 0.381271, 0.391456, 0.414192, 0.466325, 0.585313, 0.849232" \
           );
         }
       }

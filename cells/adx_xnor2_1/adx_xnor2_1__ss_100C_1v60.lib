@@ -62,21 +62,21 @@ library ("adx_ss_100C_1v60") {
   }
   cell ("adx_xnor2_1") {
     area : 53.8016;
-    cell_leakage_power : 46.6466;
+    cell_leakage_power : 46.6547;
     leakage_power () {
-      value : 27.3661;
+      value : 27.3662;
       when : "!A&!B";
     }
     leakage_power () {
-      value : 42.9002;
+      value : 42.9003;
       when : "!A&B";
     }
     leakage_power () {
-      value : 47.8629;
+      value : 47.8694;
       when : "A&!B";
     }
     leakage_power () {
-      value : 68.4573;
+      value : 68.483;
       when : "A&B";
     }
     pg_pin ("VGND") {
@@ -98,20 +98,20 @@ library ("adx_ss_100C_1v60") {
       voltage_name : "VPWR";
     }
     pin ("A") {
-      capacitance : 0.0129292;
+      capacitance : 0.0151617;
       direction : "input";
-      fall_capacitance : 0.0133759;
+      fall_capacitance : 0.0157152;
       max_transition : 5.0;
-      rise_capacitance : 0.0124826;
+      rise_capacitance : 0.0146082;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
     pin ("B") {
-      capacitance : 0.0137089;
+      capacitance : 0.0144034;
       direction : "input";
-      fall_capacitance : 0.0137067;
+      fall_capacitance : 0.0143913;
       max_transition : 5.0;
-      rise_capacitance : 0.0137111;
+      rise_capacitance : 0.0144156;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
@@ -133,13 +133,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0339589, 0.034553, 0.0345846, 0.0347944, 0.0350883, 0.0354046, 0.0355906", \
-            "0.0334046, 0.0340763, 0.0341342, 0.0343451, 0.034631, 0.0349493, 0.0354186", \
-            "0.0329203, 0.0332683, 0.0333102, 0.033531, 0.0338253, 0.0341197, 0.034536", \
-            "0.0319325, 0.0324651, 0.0325482, 0.0327565, 0.0330586, 0.0333586, 0.0337421", \
-            "0.0327827, 0.0328555, 0.0329069, 0.0331528, 0.0334784, 0.0337947, 0.0341637", \
-            "0.039201, 0.0386262, 0.0392155, 0.03954, 0.0399536, 0.0404338, 0.0402938", \
-            "0.0640291, 0.0639814, 0.0639221, 0.063983, 0.0646192, 0.0644054, 0.0647141" \
+            "0.0292938, 0.0298346, 0.0299453, 0.0301958, 0.0304987, 0.0308056, 0.0309814", \
+            "0.0285301, 0.0291682, 0.0292645, 0.0295053, 0.0298232, 0.0301293, 0.0306653", \
+            "0.0276715, 0.027987, 0.0281099, 0.0283616, 0.0286677, 0.0289733, 0.0293827", \
+            "0.0266318, 0.0268851, 0.0269494, 0.0272024, 0.0275254, 0.0278622, 0.0281691", \
+            "0.0267134, 0.0267898, 0.0268566, 0.0271088, 0.027501, 0.0278307, 0.0281651", \
+            "0.0329419, 0.0329368, 0.0329766, 0.0333011, 0.0338013, 0.0342362, 0.0341576", \
+            "0.0582062, 0.0581667, 0.058111, 0.0581982, 0.0584174, 0.058673, 0.0588906" \
           );
         }
         rise_power (power_outputs_1) {
@@ -150,13 +150,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0517128, 0.0516904, 0.0514973, 0.0512995, 0.0512088, 0.0512016, 0.0501076", \
-            "0.0514321, 0.0517961, 0.0516032, 0.0514039, 0.0512933, 0.0513114, 0.0499402", \
-            "0.0516093, 0.0517353, 0.0515458, 0.0513464, 0.0512365, 0.0512325, 0.0501025", \
-            "0.0514103, 0.0514778, 0.0513116, 0.0511178, 0.0510097, 0.0510092, 0.0498318", \
-            "0.0524199, 0.0523188, 0.0521235, 0.051938, 0.0518443, 0.0518378, 0.0502316", \
-            "0.0590044, 0.0588954, 0.0587442, 0.0586088, 0.0585823, 0.0587196, 0.0553646", \
-            "0.0823504, 0.0822753, 0.0820976, 0.0818851, 0.0828444, 0.0827063, 0.0828981" \
+            "0.0626104, 0.0625006, 0.0623421, 0.0621853, 0.0621082, 0.0621411, 0.0611201", \
+            "0.0620006, 0.0625996, 0.0624458, 0.0622874, 0.0622116, 0.0622491, 0.0608808", \
+            "0.0621744, 0.0624179, 0.0622699, 0.0621066, 0.0620315, 0.0620748, 0.0609254", \
+            "0.0616461, 0.0617736, 0.0615975, 0.0614314, 0.0613703, 0.061439, 0.0603045", \
+            "0.0619447, 0.0618901, 0.0616985, 0.0615596, 0.0615294, 0.0616033, 0.0600049", \
+            "0.0681298, 0.0680187, 0.0678715, 0.0677787, 0.0678407, 0.0679922, 0.0653988", \
+            "0.0913683, 0.0912439, 0.0910483, 0.0908699, 0.0907593, 0.0920403, 0.0922186" \
           );
         }
       }
@@ -171,13 +171,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.029712, 0.0294027, 0.0295813, 0.0299166, 0.0301827, 0.0305822, 0.031116", \
-            "0.028308, 0.029501, 0.0296933, 0.0300077, 0.030288, 0.0306941, 0.0312838", \
-            "0.0277184, 0.0293754, 0.0295376, 0.0298646, 0.0301678, 0.0306998, 0.0314483", \
-            "0.0287298, 0.0294099, 0.0295203, 0.0298882, 0.0302922, 0.031276, 0.0328054", \
-            "0.031511, 0.032064, 0.0320779, 0.0334046, 0.0353987, 0.0378941, 0.038707", \
-            "0.0417022, 0.0418861, 0.0417293, 0.0413613, 0.0417941, 0.0434547, 0.043076", \
-            "0.0693286, 0.0712186, 0.0707968, 0.0703126, 0.0699835, 0.0720365, 0.0721429" \
+            "0.0302978, 0.0296978, 0.0299434, 0.030295, 0.030593, 0.031, 0.031609", \
+            "0.0289179, 0.0298938, 0.030139, 0.0304942, 0.0307928, 0.0312266, 0.0318235", \
+            "0.0284336, 0.0297384, 0.0299693, 0.0303018, 0.0306325, 0.0311957, 0.0319822", \
+            "0.029123, 0.0296338, 0.0297778, 0.0301682, 0.0306008, 0.0316234, 0.0331862", \
+            "0.0321682, 0.0322118, 0.0322486, 0.0324221, 0.0358758, 0.0383347, 0.0390814", \
+            "0.0419955, 0.0421238, 0.0419715, 0.0416834, 0.0420843, 0.0438408, 0.0432819", \
+            "0.0704416, 0.0717736, 0.0713546, 0.0708702, 0.0705586, 0.0727757, 0.0727229" \
           );
         }
         rise_power (power_outputs_1) {
@@ -188,13 +188,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.00179372, 0.00183519, 0.00191736, 0.00212843, 0.00229432, 0.00244473, 0.00268443", \
-            "0.00127019, 0.00144125, 0.0015435, 0.00173113, 0.0019145, 0.00206367, 0.00244215", \
-            "0.000446444, 0.000726003, 0.000814514, 0.00100566, 0.00119545, 0.00134907, 0.00171674", \
-            "0.000119293, 0.000237127, 0.000296762, 0.000458512, 0.000660824, 0.000838731, 0.00115098", \
-            "0.00187229, 0.00192055, 0.00187943, 0.00172238, 0.00192759, 0.00211612, 0.0024894", \
-            "0.0112359, 0.0112081, 0.0109877, 0.010611, 0.0105748, 0.010488, 0.0109839", \
-            "0.0425557, 0.0419896, 0.0415688, 0.0409181, 0.0401251, 0.0395039, 0.0393115" \
+            "0.00429949, 0.00431704, 0.00445359, 0.00467055, 0.0048609, 0.00500192, 0.0052118", \
+            "0.00352262, 0.00379517, 0.0039087, 0.00412882, 0.00431381, 0.00445932, 0.00483988", \
+            "0.00240512, 0.00282208, 0.00296391, 0.00315878, 0.00336614, 0.00351628, 0.00385772", \
+            "0.00201813, 0.00217447, 0.00223008, 0.0024208, 0.00264538, 0.00282337, 0.00311399", \
+            "0.00371458, 0.00371733, 0.00366983, 0.00369164, 0.00373, 0.00393804, 0.00429705", \
+            "0.0129599, 0.0129478, 0.012731, 0.0123451, 0.0123252, 0.0122524, 0.012743", \
+            "0.0448686, 0.0442071, 0.0437619, 0.0431152, 0.0423258, 0.0417162, 0.0414732" \
           );
         }
       }
@@ -209,13 +209,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0321344, 0.0325546, 0.0326806, 0.0329574, 0.0332422, 0.0334621, 0.033705", \
-            "0.0318003, 0.032035, 0.0321589, 0.0324373, 0.0327229, 0.0329408, 0.0333462", \
-            "0.0310603, 0.0313043, 0.0314091, 0.0316819, 0.0319794, 0.0321994, 0.0323781", \
-            "0.0305442, 0.0307107, 0.0308446, 0.0311101, 0.0314067, 0.0316298, 0.0318472", \
-            "0.0312165, 0.0312864, 0.0314402, 0.0317045, 0.0320034, 0.0322397, 0.0324515", \
-            "0.0381515, 0.0381328, 0.0381966, 0.0384522, 0.038839, 0.0391747, 0.0390846", \
-            "0.0660595, 0.0659614, 0.0659155, 0.0659634, 0.0661592, 0.0661546, 0.066388" \
+            "0.0300883, 0.0305104, 0.0306597, 0.0309653, 0.0312835, 0.0315485, 0.0317939", \
+            "0.0296736, 0.0299336, 0.0300845, 0.0303834, 0.0307035, 0.0309722, 0.031403", \
+            "0.0288096, 0.0291133, 0.029244, 0.0295493, 0.0298779, 0.0301416, 0.0303448", \
+            "0.0282272, 0.0284608, 0.0285906, 0.0288946, 0.029223, 0.0294742, 0.0297107", \
+            "0.0288046, 0.0288883, 0.0290605, 0.0293578, 0.029699, 0.0299678, 0.0301931", \
+            "0.0356477, 0.0356624, 0.0358237, 0.0360997, 0.0364846, 0.0368539, 0.0367661", \
+            "0.0634758, 0.0634474, 0.0633907, 0.0634928, 0.0637134, 0.063847, 0.0640126" \
           );
         }
         rise_power (power_outputs_1) {
@@ -226,13 +226,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0622962, 0.0630244, 0.0628365, 0.0626576, 0.0625766, 0.0626263, 0.0619807", \
-            "0.0628089, 0.0631702, 0.0629882, 0.0628159, 0.0627321, 0.0627816, 0.0619332", \
-            "0.0627792, 0.0631798, 0.0629898, 0.0628114, 0.0627312, 0.0627855, 0.0619574", \
-            "0.0619975, 0.0622221, 0.0620754, 0.0619004, 0.0618209, 0.0618813, 0.0611599", \
-            "0.0616512, 0.0615887, 0.061447, 0.0612521, 0.0611638, 0.0612094, 0.0596917", \
-            "0.0684431, 0.0683441, 0.0681673, 0.0680181, 0.0679842, 0.0680582, 0.0655606", \
-            "0.0949334, 0.0948537, 0.0946304, 0.0943928, 0.0942073, 0.0951927, 0.0953892" \
+            "0.0680892, 0.0689544, 0.0687818, 0.0686341, 0.0685855, 0.0686863, 0.0680001", \
+            "0.068658, 0.0690729, 0.0688944, 0.0687459, 0.0686992, 0.0687985, 0.0679228", \
+            "0.068601, 0.069059, 0.0688901, 0.0687384, 0.0686927, 0.0687956, 0.0679201", \
+            "0.0677668, 0.0680816, 0.0679056, 0.0677541, 0.0677135, 0.0678039, 0.0671212", \
+            "0.0671231, 0.0670668, 0.0669566, 0.0667901, 0.0667414, 0.0668267, 0.0657231", \
+            "0.0736205, 0.0735135, 0.0734073, 0.0732696, 0.0732365, 0.0733498, 0.0708692", \
+            "0.099973, 0.09985, 0.0996363, 0.0994252, 0.0992675, 0.100317, 0.100507" \
           );
         }
       }
@@ -247,13 +247,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0429698, 0.0431016, 0.0432016, 0.0435318, 0.0439898, 0.0445117, 0.0455347", \
-            "0.0406112, 0.0431074, 0.043201, 0.0435403, 0.0439528, 0.0445398, 0.0455565", \
-            "0.0422621, 0.0429899, 0.0430746, 0.0434021, 0.0438509, 0.044511, 0.0457123", \
-            "0.0414, 0.0427002, 0.043088, 0.0434098, 0.0439357, 0.0448739, 0.0466642", \
-            "0.0454218, 0.0457256, 0.0456806, 0.0458901, 0.0468758, 0.0497666, 0.0519531", \
-            "0.0555939, 0.0560208, 0.0558405, 0.055716, 0.0559298, 0.0574566, 0.0572778", \
-            "0.0833386, 0.0863533, 0.0859504, 0.085476, 0.0851458, 0.0866947, 0.0897362" \
+            "0.0414416, 0.0415613, 0.0417013, 0.0420646, 0.0424886, 0.043035, 0.0440376", \
+            "0.0395438, 0.0415635, 0.0416918, 0.0420642, 0.0424856, 0.0430611, 0.0440696", \
+            "0.0408224, 0.041415, 0.0415382, 0.0419006, 0.0423538, 0.0430027, 0.044176", \
+            "0.040097, 0.0410946, 0.0414402, 0.0417741, 0.0423304, 0.0432486, 0.0450307", \
+            "0.0437152, 0.0439654, 0.043935, 0.044167, 0.0452718, 0.0481685, 0.0503011", \
+            "0.0539874, 0.0543491, 0.0541819, 0.0540802, 0.0541795, 0.0559181, 0.055679", \
+            "0.0820318, 0.0851581, 0.0847638, 0.084293, 0.0839854, 0.0856597, 0.0874115" \
           );
         }
         rise_power (power_outputs_1) {
@@ -264,13 +264,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "-0.0033989, -0.00333061, -0.00323593, -0.00300993, -0.00277559, -0.00259194, -0.00219057", \
-            "-0.00442012, -0.00404044, -0.00394881, -0.00372266, -0.00351985, -0.00330493, -0.00287401", \
-            "-0.00570421, -0.00555591, -0.00545453, -0.00523767, -0.00503007, -0.00481204, -0.00446568", \
-            "-0.00728642, -0.00712445, -0.0070012, -0.00680249, -0.00658654, -0.00635252, -0.00604632", \
-            "-0.00650066, -0.00647646, -0.00648439, -0.00639601, -0.00634718, -0.0061072, -0.00569918", \
-            "0.00227902, 0.00227527, 0.00208213, 0.00186298, 0.00180738, 0.00177054, 0.00233764", \
-            "0.034932, 0.0342871, 0.0338714, 0.0332587, 0.0325326, 0.0319843, 0.0317657" \
+            "0.000584131, 0.000643696, 0.000767374, 0.00102964, 0.00126971, 0.00151806, 0.00196588", \
+            "-0.000709269, -0.000176471, -5.78369e-05, 0.000210017, 0.000442575, 0.000690823, 0.00119765", \
+            "-0.00206648, -0.00185304, -0.00175266, -0.00149904, -0.00124934, -0.00099728, -0.000607721", \
+            "-0.00385903, -0.00362811, -0.00345728, -0.00322833, -0.00297438, -0.00270323, -0.00229743", \
+            "-0.0030968, -0.00304451, -0.00303898, -0.00292292, -0.00287072, -0.00258746, -0.00212501", \
+            "0.00565581, 0.0056944, 0.00550716, 0.00529578, 0.00516304, 0.00525229, 0.00588185", \
+            "0.0388086, 0.0381367, 0.0377149, 0.0371019, 0.0363904, 0.0358614, 0.0357387" \
           );
         }
       }
@@ -288,13 +288,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.528482, 0.550803, 0.598024, 0.694442, 0.898909, 1.38351, 2.61656", \
-            "0.533115, 0.555481, 0.602706, 0.699095, 0.903561, 1.38816, 2.62115", \
-            "0.545926, 0.568338, 0.615877, 0.712161, 0.916623, 1.40124, 2.63403", \
-            "0.591805, 0.61433, 0.661631, 0.757997, 0.962471, 1.44708, 2.67995", \
-            "0.724812, 0.747243, 0.79479, 0.891227, 1.0959, 1.58054, 2.81329", \
-            "0.988434, 1.01119, 1.05888, 1.15634, 1.36255, 1.84956, 3.08294", \
-            "1.52707, 1.55164, 1.6023, 1.70427, 1.91575, 2.40329, 3.63655" \
+            "0.552801, 0.57437, 0.620546, 0.715311, 0.917893, 1.40165, 2.63459", \
+            "0.556799, 0.578357, 0.624517, 0.719271, 0.921852, 1.40561, 2.63863", \
+            "0.567484, 0.589195, 0.635545, 0.730169, 0.932764, 1.41652, 2.64933", \
+            "0.610052, 0.631813, 0.678068, 0.772701, 0.975292, 1.45907, 2.6919", \
+            "0.744514, 0.766207, 0.812537, 0.907316, 1.11017, 1.594, 2.82665", \
+            "1.02598, 1.04801, 1.09474, 1.19037, 1.39413, 1.87922, 3.11237", \
+            "1.59734, 1.62124, 1.67148, 1.77218, 1.98196, 2.46858, 3.70008" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -305,13 +305,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.61962, 0.644502, 0.688468, 0.770072, 0.937719, 1.34196, 2.36394", \
-            "0.621955, 0.647266, 0.691201, 0.772839, 0.940504, 1.34477, 2.36575", \
-            "0.636928, 0.659741, 0.703539, 0.785231, 0.952818, 1.35698, 2.37844", \
-            "0.671958, 0.695069, 0.738935, 0.820568, 0.988195, 1.39234, 2.41396", \
-            "0.742235, 0.764561, 0.808585, 0.890409, 1.05812, 1.46204, 2.47998", \
-            "0.812071, 0.832981, 0.874823, 0.95477, 1.1222, 1.52696, 2.53037", \
-            "0.805412, 0.827402, 0.870222, 0.951914, 1.12215, 1.52954, 2.56243" \
+            "0.656519, 0.680312, 0.723134, 0.803296, 0.969192, 1.37237, 2.39402", \
+            "0.657293, 0.681507, 0.724293, 0.804475, 0.970378, 1.37353, 2.39433", \
+            "0.669326, 0.691464, 0.734299, 0.814396, 0.980361, 1.38357, 2.40447", \
+            "0.702042, 0.723702, 0.766469, 0.846645, 1.01256, 1.41577, 2.43695", \
+            "0.77229, 0.794024, 0.836908, 0.917095, 1.08314, 1.4862, 2.50354", \
+            "0.848928, 0.869359, 0.910314, 0.988774, 1.15417, 1.55668, 2.56544", \
+            "0.848962, 0.870126, 0.91239, 0.993025, 1.16055, 1.56689, 2.59844" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -322,13 +322,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.066698, 0.0825194, 0.121927, 0.212372, 0.442096, 1.05601, 2.67207", \
-            "0.0666753, 0.0824798, 0.121905, 0.212365, 0.44208, 1.056, 2.67202", \
-            "0.0657989, 0.0835486, 0.12124, 0.212362, 0.442256, 1.05603, 2.67206", \
-            "0.0662803, 0.0829895, 0.121565, 0.212522, 0.442134, 1.05598, 2.67209", \
-            "0.0662638, 0.0839429, 0.121632, 0.212646, 0.442351, 1.05604, 2.67205", \
-            "0.0671968, 0.0836934, 0.123595, 0.214679, 0.4448, 1.05879, 2.67294", \
-            "0.0786937, 0.0966626, 0.135299, 0.226331, 0.453287, 1.05914, 2.67439" \
+            "0.0669732, 0.0833291, 0.121324, 0.211165, 0.441213, 1.05688, 2.67385", \
+            "0.0670927, 0.0831359, 0.121336, 0.211161, 0.441176, 1.05686, 2.67389", \
+            "0.0667009, 0.0835562, 0.120645, 0.210972, 0.441395, 1.05692, 2.67388", \
+            "0.0666698, 0.083371, 0.120366, 0.211161, 0.441411, 1.05692, 2.67385", \
+            "0.0670719, 0.0841709, 0.121433, 0.211388, 0.441528, 1.05694, 2.67387", \
+            "0.0680721, 0.0848337, 0.12294, 0.213469, 0.442788, 1.05841, 2.67446", \
+            "0.0804686, 0.0973843, 0.135592, 0.226565, 0.451949, 1.05914, 2.67335" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -339,13 +339,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0873735, 0.103221, 0.137675, 0.214858, 0.430574, 1.02907, 2.5993", \
-            "0.0871571, 0.102604, 0.137554, 0.214846, 0.430613, 1.02904, 2.59926", \
-            "0.0859912, 0.103832, 0.137119, 0.215135, 0.430649, 1.02911, 2.59926", \
-            "0.0870123, 0.103693, 0.137693, 0.214856, 0.430577, 1.02909, 2.59928", \
-            "0.0876174, 0.103567, 0.137744, 0.215642, 0.43075, 1.02911, 2.59929", \
-            "0.0790056, 0.0973347, 0.131, 0.211246, 0.42956, 1.02955, 2.60038", \
-            "0.0863002, 0.103962, 0.137593, 0.216171, 0.435258, 1.03369, 2.5996" \
+            "0.0887545, 0.103666, 0.137334, 0.214286, 0.42991, 1.02957, 2.60058", \
+            "0.0883701, 0.104162, 0.136886, 0.214354, 0.429946, 1.02958, 2.60051", \
+            "0.0888408, 0.104205, 0.137696, 0.214048, 0.429942, 1.02954, 2.60056", \
+            "0.088335, 0.104387, 0.136969, 0.214393, 0.429963, 1.02958, 2.60051", \
+            "0.088928, 0.105657, 0.138642, 0.214622, 0.430092, 1.02955, 2.60052", \
+            "0.0823481, 0.0987974, 0.131914, 0.210529, 0.428066, 1.02842, 2.60091", \
+            "0.0893458, 0.102897, 0.137227, 0.215584, 0.433695, 1.0327, 2.59841" \
           );
         }
       }
@@ -363,13 +363,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.220637, 0.242569, 0.28926, 0.383679, 0.584901, 1.05661, 2.22921", \
-            "0.222693, 0.24601, 0.292707, 0.387152, 0.588435, 1.06017, 2.23311", \
-            "0.235052, 0.258543, 0.304799, 0.399264, 0.600591, 1.07238, 2.2449", \
-            "0.276139, 0.297591, 0.343071, 0.437225, 0.638993, 1.11099, 2.26901", \
-            "0.343645, 0.365727, 0.413138, 0.512455, 0.719509, 1.18451, 2.34719", \
-            "0.42875, 0.452929, 0.502732, 0.604183, 0.818093, 1.31571, 2.55321", \
-            "0.48922, 0.519578, 0.581621, 0.700197, 0.935989, 1.45379, 2.70537" \
+            "0.230447, 0.251683, 0.297249, 0.390454, 0.590085, 1.06096, 2.23329", \
+            "0.231459, 0.254504, 0.300013, 0.393233, 0.592901, 1.0638, 2.23656", \
+            "0.242787, 0.265709, 0.311205, 0.404276, 0.604045, 1.07501, 2.24726", \
+            "0.284155, 0.304962, 0.349597, 0.442306, 0.642543, 1.11382, 2.27157", \
+            "0.353919, 0.375482, 0.422384, 0.520825, 0.725866, 1.18986, 2.3524", \
+            "0.438388, 0.462052, 0.511543, 0.611982, 0.824769, 1.32227, 2.56053", \
+            "0.494948, 0.524436, 0.585662, 0.703258, 0.937481, 1.45357, 2.70534" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -380,13 +380,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.210024, 0.22747, 0.264152, 0.338453, 0.501128, 0.902449, 1.93347", \
-            "0.213531, 0.231092, 0.267797, 0.342103, 0.504805, 0.906131, 1.937", \
-            "0.225676, 0.243274, 0.27989, 0.354042, 0.516795, 0.91818, 1.94904", \
-            "0.268308, 0.285834, 0.322225, 0.396105, 0.559039, 0.960573, 1.99157", \
-            "0.373687, 0.392377, 0.430893, 0.507962, 0.673432, 1.07534, 2.10657", \
-            "0.556802, 0.579927, 0.626508, 0.714061, 0.889784, 1.30012, 2.33376", \
-            "0.893475, 0.923564, 0.985152, 1.09886, 1.30343, 1.74478, 2.81405" \
+            "0.225799, 0.24331, 0.280031, 0.354472, 0.517366, 0.918776, 1.94978", \
+            "0.22897, 0.246504, 0.283226, 0.357622, 0.520547, 0.921961, 1.95276", \
+            "0.240199, 0.25751, 0.294007, 0.368499, 0.531429, 0.932861, 1.96372", \
+            "0.28132, 0.298548, 0.334753, 0.408989, 0.572036, 0.973671, 2.00474", \
+            "0.388957, 0.407414, 0.445742, 0.522979, 0.688504, 1.0905, 2.12175", \
+            "0.57794, 0.600804, 0.647157, 0.734428, 0.909685, 1.32, 2.35387", \
+            "0.928732, 0.958648, 1.01968, 1.13311, 1.33686, 1.77571, 2.84229" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -397,13 +397,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0592198, 0.0768207, 0.114724, 0.206397, 0.438119, 1.05367, 2.67016", \
-            "0.0589596, 0.0769745, 0.114816, 0.206512, 0.438095, 1.05368, 2.67019", \
-            "0.0604393, 0.0757622, 0.115229, 0.206694, 0.438044, 1.05367, 2.67019", \
-            "0.0602657, 0.0758248, 0.115307, 0.206871, 0.438132, 1.05365, 2.67016", \
-            "0.0665393, 0.083192, 0.1249, 0.219692, 0.446801, 1.05564, 2.67022", \
-            "0.0826615, 0.099807, 0.137889, 0.229997, 0.461058, 1.07605, 2.67743", \
-            "0.12332, 0.143469, 0.185204, 0.27787, 0.506805, 1.10557, 2.70255" \
+            "0.0610973, 0.0761451, 0.114762, 0.20566, 0.437701, 1.05495, 2.67229", \
+            "0.0611135, 0.0760657, 0.114567, 0.205576, 0.437733, 1.05496, 2.67227", \
+            "0.0602723, 0.0771483, 0.114663, 0.205783, 0.437545, 1.05501, 2.67229", \
+            "0.0597979, 0.0771123, 0.11506, 0.206051, 0.437623, 1.055, 2.67228", \
+            "0.0676702, 0.0856807, 0.125455, 0.219476, 0.446159, 1.05669, 2.67233", \
+            "0.0850088, 0.101724, 0.140017, 0.230816, 0.461793, 1.07795, 2.67938", \
+            "0.127295, 0.147625, 0.189363, 0.280119, 0.507158, 1.10609, 2.70532" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -414,13 +414,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0599807, 0.073742, 0.10918, 0.193871, 0.419594, 1.02391, 2.59658", \
-            "0.060217, 0.073923, 0.109216, 0.193918, 0.419653, 1.02389, 2.59659", \
-            "0.0578587, 0.0747857, 0.109071, 0.194251, 0.419796, 1.02395, 2.59659", \
-            "0.05896, 0.0748382, 0.109337, 0.194417, 0.41986, 1.02395, 2.59657", \
-            "0.0675744, 0.0841609, 0.119255, 0.203003, 0.423947, 1.02435, 2.59659", \
-            "0.0910808, 0.108921, 0.147103, 0.229612, 0.445125, 1.03688, 2.59953", \
-            "0.134651, 0.159287, 0.207215, 0.298629, 0.508247, 1.09856, 2.64671" \
+            "0.0628156, 0.0762498, 0.111305, 0.195895, 0.421606, 1.02575, 2.5984", \
+            "0.0626536, 0.0767382, 0.111244, 0.195948, 0.421654, 1.02577, 2.59835", \
+            "0.0618204, 0.0764765, 0.111104, 0.196102, 0.421578, 1.0258, 2.59836", \
+            "0.0614389, 0.0767338, 0.111228, 0.196321, 0.421642, 1.0258, 2.59839", \
+            "0.0703412, 0.0861783, 0.121408, 0.205036, 0.425648, 1.02616, 2.59837", \
+            "0.0953355, 0.113269, 0.150374, 0.232109, 0.446767, 1.03892, 2.60149", \
+            "0.142791, 0.163851, 0.212171, 0.302691, 0.509772, 1.09714, 2.64607" \
           );
         }
       }
@@ -438,13 +438,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.511328, 0.533279, 0.579939, 0.675171, 0.877847, 1.36046, 2.59175", \
-            "0.514784, 0.536701, 0.583282, 0.678547, 0.881217, 1.36383, 2.59486", \
-            "0.530285, 0.5523, 0.59904, 0.694234, 0.896903, 1.37952, 2.61026", \
-            "0.581473, 0.603433, 0.65009, 0.745339, 0.948021, 1.43064, 2.66179", \
-            "0.728563, 0.750594, 0.797328, 0.892511, 1.09527, 1.57798, 2.80906", \
-            "1.01686, 1.03918, 1.08657, 1.1828, 1.38671, 1.87003, 3.10126", \
-            "1.56668, 1.59086, 1.64151, 1.74199, 1.95112, 2.43634, 3.66588" \
+            "0.52189, 0.543256, 0.588941, 0.682716, 0.883866, 1.36599, 2.59742", \
+            "0.525159, 0.546518, 0.592279, 0.686011, 0.88717, 1.36929, 2.60048", \
+            "0.540703, 0.562024, 0.607609, 0.701433, 0.902584, 1.3847, 2.6156", \
+            "0.591125, 0.612493, 0.658225, 0.751937, 0.95309, 1.4352, 2.66649", \
+            "0.739728, 0.761052, 0.806628, 0.900444, 1.10169, 1.5839, 2.81509", \
+            "1.03862, 1.06035, 1.10675, 1.20153, 1.40375, 1.88636, 3.11773", \
+            "1.60568, 1.62892, 1.6787, 1.77821, 1.98613, 2.4707, 3.69999" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -455,13 +455,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.687979, 0.713311, 0.75707, 0.838793, 1.00642, 1.41081, 2.43622", \
-            "0.695797, 0.719519, 0.763312, 0.84508, 1.01276, 1.41727, 2.44202", \
-            "0.710148, 0.734465, 0.778306, 0.86004, 1.02786, 1.43245, 2.45712", \
-            "0.735231, 0.758926, 0.8029, 0.884732, 1.05258, 1.45732, 2.48284", \
-            "0.785876, 0.808431, 0.852624, 0.934445, 1.10234, 1.50684, 2.52569", \
-            "0.87126, 0.892277, 0.934176, 1.01401, 1.18133, 1.58658, 2.59712", \
-            "0.908576, 0.930881, 0.974357, 1.05631, 1.22429, 1.62903, 2.66142" \
+            "0.705072, 0.729604, 0.772267, 0.852418, 1.01844, 1.42178, 2.44659", \
+            "0.71231, 0.735266, 0.777952, 0.858149, 1.02423, 1.4277, 2.45189", \
+            "0.726951, 0.7502, 0.793003, 0.873241, 1.03939, 1.44303, 2.46716", \
+            "0.753017, 0.776259, 0.818947, 0.899189, 1.06542, 1.46909, 2.49415", \
+            "0.805144, 0.826999, 0.870083, 0.95044, 1.11662, 1.52014, 2.54187", \
+            "0.896269, 0.916788, 0.957938, 1.03654, 1.20205, 1.60573, 2.61559", \
+            "0.942362, 0.964064, 1.00684, 1.08768, 1.2541, 1.65768, 2.68912" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -472,13 +472,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0626906, 0.0791366, 0.11787, 0.208697, 0.438875, 1.05354, 2.67018", \
-            "0.0628696, 0.0784689, 0.117871, 0.208685, 0.438853, 1.05356, 2.67019", \
-            "0.0621072, 0.0791245, 0.117034, 0.208592, 0.439039, 1.0536, 2.67018", \
-            "0.0625176, 0.0793181, 0.117839, 0.208678, 0.438921, 1.05356, 2.67017", \
-            "0.0622026, 0.0794601, 0.117279, 0.208787, 0.439138, 1.05362, 2.67018", \
-            "0.0655154, 0.0828499, 0.121257, 0.211557, 0.440494, 1.05399, 2.67019", \
-            "0.0780788, 0.094459, 0.132837, 0.223875, 0.448723, 1.05495, 2.66774" \
+            "0.0632117, 0.0795698, 0.116914, 0.207717, 0.438753, 1.05497, 2.67225", \
+            "0.0623989, 0.0799124, 0.117086, 0.207797, 0.438708, 1.05495, 2.67232", \
+            "0.0634502, 0.0796346, 0.117718, 0.207973, 0.438592, 1.05493, 2.67232", \
+            "0.063238, 0.0795346, 0.11688, 0.207726, 0.438753, 1.05497, 2.67232", \
+            "0.063681, 0.0799475, 0.118004, 0.208201, 0.43868, 1.05495, 2.67227", \
+            "0.0662583, 0.083617, 0.121236, 0.210889, 0.439889, 1.05496, 2.67229", \
+            "0.0789586, 0.0946918, 0.134015, 0.223792, 0.448751, 1.05605, 2.66939" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -489,13 +489,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0856895, 0.103463, 0.136583, 0.214876, 0.430317, 1.02875, 2.59872", \
-            "0.0859827, 0.103368, 0.136649, 0.214987, 0.430417, 1.02892, 2.59899", \
-            "0.0870631, 0.103432, 0.137484, 0.214661, 0.43042, 1.02903, 2.59923", \
-            "0.0860552, 0.103764, 0.13714, 0.214961, 0.430531, 1.02906, 2.59926", \
-            "0.0877815, 0.10297, 0.138002, 0.215107, 0.430623, 1.02903, 2.59929", \
-            "0.0801973, 0.0981784, 0.131794, 0.211515, 0.429968, 1.03009, 2.60021", \
-            "0.0873835, 0.104431, 0.139016, 0.216564, 0.432456, 1.03007, 2.59948" \
+            "0.0880832, 0.104724, 0.137402, 0.21377, 0.429538, 1.02916, 2.60002", \
+            "0.0876295, 0.104769, 0.137414, 0.213833, 0.429675, 1.02938, 2.60024", \
+            "0.0888108, 0.103758, 0.137455, 0.214003, 0.429816, 1.02949, 2.60047", \
+            "0.0881925, 0.10478, 0.137637, 0.213954, 0.429781, 1.0295, 2.60051", \
+            "0.0894072, 0.10434, 0.137927, 0.214622, 0.42997, 1.02955, 2.60056", \
+            "0.0835745, 0.0995292, 0.132527, 0.211013, 0.428958, 1.02997, 2.60129", \
+            "0.0907936, 0.105806, 0.139981, 0.216616, 0.431913, 1.03024, 2.59977" \
           );
         }
       }
@@ -513,13 +513,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.269715, 0.291898, 0.339199, 0.435549, 0.639652, 1.11739, 2.28751", \
-            "0.268846, 0.294079, 0.34131, 0.437664, 0.64156, 1.11947, 2.28979", \
-            "0.283659, 0.306095, 0.353549, 0.449798, 0.653736, 1.13167, 2.30152", \
-            "0.32322, 0.34559, 0.392624, 0.488556, 0.692621, 1.17088, 2.34104", \
-            "0.414712, 0.437385, 0.485969, 0.585459, 0.791893, 1.26619, 2.43963", \
-            "0.546711, 0.571044, 0.620532, 0.721598, 0.935169, 1.43349, 2.67085", \
-            "0.732009, 0.76134, 0.820215, 0.932613, 1.16039, 1.66884, 2.91845" \
+            "0.270535, 0.292029, 0.338159, 0.432812, 0.63472, 1.11158, 2.28107", \
+            "0.269325, 0.294048, 0.340143, 0.434783, 0.636692, 1.11353, 2.28331", \
+            "0.284175, 0.30591, 0.352128, 0.446705, 0.648672, 1.12555, 2.29477", \
+            "0.32396, 0.345603, 0.391361, 0.48556, 0.687673, 1.1649, 2.33449", \
+            "0.416403, 0.438363, 0.485744, 0.583532, 0.78794, 1.26108, 2.43406", \
+            "0.54588, 0.569536, 0.61819, 0.717858, 0.929658, 1.42691, 2.66404", \
+            "0.720184, 0.748887, 0.807055, 0.918792, 1.14466, 1.65159, 2.90131" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -530,13 +530,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.238382, 0.256042, 0.29276, 0.366933, 0.529736, 0.931045, 1.9619", \
-            "0.243154, 0.260758, 0.297413, 0.371642, 0.534414, 0.935741, 1.96647", \
-            "0.256239, 0.273794, 0.310496, 0.38486, 0.547642, 0.948939, 1.97918", \
-            "0.286748, 0.304299, 0.340793, 0.414854, 0.577772, 0.979254, 2.01034", \
-            "0.363203, 0.382406, 0.421865, 0.499712, 0.665068, 1.06697, 2.09812", \
-            "0.496597, 0.520322, 0.568932, 0.660981, 0.841736, 1.25316, 2.28607", \
-            "0.714179, 0.74581, 0.809458, 0.928777, 1.1456, 1.59863, 2.67574" \
+            "0.249698, 0.266991, 0.303567, 0.378111, 0.54103, 0.942411, 1.97331", \
+            "0.25403, 0.27142, 0.308085, 0.382612, 0.54556, 0.946937, 1.97764", \
+            "0.266784, 0.284252, 0.320843, 0.395193, 0.558234, 0.959666, 1.98997", \
+            "0.297071, 0.314369, 0.350854, 0.425194, 0.588263, 0.989824, 2.02096", \
+            "0.374518, 0.393468, 0.432679, 0.510457, 0.675826, 1.0779, 2.10912", \
+            "0.513674, 0.536952, 0.584949, 0.676477, 0.856614, 1.26781, 2.30093", \
+            "0.748664, 0.779233, 0.842003, 0.960404, 1.17594, 1.62664, 2.701" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -547,13 +547,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0653803, 0.0812603, 0.120466, 0.2112, 0.441562, 1.05613, 2.67222", \
-            "0.064931, 0.0809331, 0.120345, 0.211198, 0.44151, 1.05616, 2.67221", \
-            "0.0646098, 0.0821503, 0.120078, 0.210996, 0.441734, 1.05615, 2.67222", \
-            "0.0645236, 0.0819903, 0.120259, 0.211219, 0.441766, 1.05614, 2.67222", \
-            "0.0698094, 0.0878905, 0.128269, 0.219623, 0.445694, 1.05709, 2.67229", \
-            "0.0843698, 0.100637, 0.138837, 0.230224, 0.461308, 1.07508, 2.67711", \
-            "0.12008, 0.138914, 0.178019, 0.265695, 0.492304, 1.094, 2.70135" \
+            "0.0654557, 0.0809788, 0.119377, 0.209595, 0.440506, 1.05698, 2.67395", \
+            "0.0651521, 0.0804769, 0.119187, 0.20961, 0.440615, 1.05699, 2.67399", \
+            "0.0645369, 0.0817649, 0.119148, 0.209565, 0.440617, 1.05693, 2.67399", \
+            "0.0644131, 0.0816253, 0.119308, 0.209758, 0.440619, 1.05694, 2.67399", \
+            "0.0710784, 0.0881694, 0.127826, 0.218396, 0.444495, 1.05784, 2.67405", \
+            "0.0864509, 0.102048, 0.139812, 0.229806, 0.460725, 1.07572, 2.67875", \
+            "0.12403, 0.142435, 0.179727, 0.267037, 0.492275, 1.09428, 2.70282" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -564,13 +564,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0590012, 0.074792, 0.109124, 0.194165, 0.419801, 1.02395, 2.59653", \
-            "0.0579423, 0.0748005, 0.109064, 0.194215, 0.419787, 1.02395, 2.5966", \
-            "0.0602106, 0.0739181, 0.109219, 0.193888, 0.419626, 1.02389, 2.59659", \
-            "0.0583888, 0.0749469, 0.109289, 0.194381, 0.419831, 1.02395, 2.59656", \
-            "0.068255, 0.0828609, 0.118632, 0.2024, 0.423187, 1.02422, 2.59658", \
-            "0.090275, 0.109679, 0.150678, 0.236274, 0.450269, 1.03669, 2.59848", \
-            "0.135465, 0.161711, 0.211819, 0.310819, 0.52702, 1.11408, 2.65348" \
+            "0.0621376, 0.0761882, 0.111177, 0.196012, 0.421535, 1.02579, 2.59838", \
+            "0.0626446, 0.0759983, 0.111299, 0.195799, 0.42147, 1.02576, 2.59836", \
+            "0.0613628, 0.0773637, 0.111471, 0.196224, 0.421683, 1.0258, 2.59838", \
+            "0.0626753, 0.0760703, 0.111482, 0.195939, 0.42152, 1.02577, 2.5984", \
+            "0.0705276, 0.0866574, 0.121832, 0.204634, 0.425185, 1.02613, 2.59838", \
+            "0.0941529, 0.112252, 0.153202, 0.238179, 0.451453, 1.03848, 2.60047", \
+            "0.140771, 0.165984, 0.215463, 0.313201, 0.527614, 1.11256, 2.65251" \
           );
         }
       }

@@ -62,7 +62,7 @@ library ("adx_tt_025C_1v80") {
   }
   cell ("adx_xnor2_1") {
     area : 53.8016;
-    cell_leakage_power : 32.4028;
+    cell_leakage_power : 32.4072;
     leakage_power () {
       value : 19.082;
       when : "!A&!B";
@@ -72,11 +72,11 @@ library ("adx_tt_025C_1v80") {
       when : "!A&B";
     }
     leakage_power () {
-      value : 33.5851;
+      value : 33.5887;
       when : "A&!B";
     }
     leakage_power () {
-      value : 46.9296;
+      value : 46.9435;
       when : "A&B";
     }
     pg_pin ("VGND") {
@@ -98,20 +98,20 @@ library ("adx_tt_025C_1v80") {
       voltage_name : "VPWR";
     }
     pin ("A") {
-      capacitance : 0.0131263;
+      capacitance : 0.015355;
       direction : "input";
-      fall_capacitance : 0.0135651;
+      fall_capacitance : 0.0159137;
       max_transition : 1.5;
-      rise_capacitance : 0.0126875;
+      rise_capacitance : 0.0147964;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
     pin ("B") {
-      capacitance : 0.0140491;
+      capacitance : 0.014736;
       direction : "input";
-      fall_capacitance : 0.0140472;
+      fall_capacitance : 0.0147259;
       max_transition : 1.5;
-      rise_capacitance : 0.014051;
+      rise_capacitance : 0.0147461;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
@@ -133,13 +133,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.0443189, 0.0443992, 0.0443138, 0.0443716, 0.0445846, 0.0448544, 0.0450923", \
-            "0.0433804, 0.043733, 0.0437004, 0.0437846, 0.0439911, 0.0442415, 0.0444814", \
-            "0.0425178, 0.0428814, 0.0428771, 0.042953, 0.0431874, 0.0434486, 0.0436869", \
-            "0.0414477, 0.0421277, 0.0421312, 0.0422041, 0.0424141, 0.0426758, 0.0429235", \
-            "0.0416783, 0.0419116, 0.0419852, 0.0420484, 0.0423058, 0.0425909, 0.042809", \
-            "0.0456019, 0.044251, 0.0441812, 0.0441374, 0.0456748, 0.0461704, 0.0464742", \
-            "0.0593132, 0.0548282, 0.0546239, 0.059076, 0.059353, 0.0593699, 0.0597236" \
+            "0.0382916, 0.0383378, 0.0383146, 0.0384329, 0.0387076, 0.039024, 0.0392605", \
+            "0.0369463, 0.0372794, 0.0372695, 0.0374247, 0.0376556, 0.03794, 0.0382007", \
+            "0.0359374, 0.036252, 0.0363101, 0.0364414, 0.0367189, 0.0370051, 0.0372611", \
+            "0.0344419, 0.0350446, 0.0349996, 0.0351409, 0.0354013, 0.0356958, 0.035962", \
+            "0.034155, 0.0344074, 0.0344536, 0.0345604, 0.0348602, 0.0351722, 0.0354404", \
+            "0.0376627, 0.0365571, 0.0365137, 0.0364972, 0.0378923, 0.0383841, 0.0387018", \
+            "0.0509845, 0.0475171, 0.0512231, 0.0512865, 0.0516218, 0.0516796, 0.0520474" \
           );
         }
         rise_power (power_outputs_1) {
@@ -150,13 +150,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.066098, 0.0656148, 0.0653789, 0.0650597, 0.0648038, 0.0646792, 0.0646991", \
-            "0.0657458, 0.0658125, 0.0656271, 0.0653125, 0.0650553, 0.0649138, 0.064892", \
-            "0.0655724, 0.065631, 0.0653676, 0.0650971, 0.0648357, 0.0646938, 0.064645", \
-            "0.0655429, 0.0654557, 0.065315, 0.0649965, 0.0647428, 0.0646079, 0.0645873", \
-            "0.0664492, 0.0663152, 0.0661127, 0.065787, 0.0655348, 0.0654056, 0.0653335", \
-            "0.0707889, 0.0712314, 0.0709841, 0.070902, 0.0699792, 0.0698628, 0.0698241", \
-            "0.0846823, 0.0822204, 0.0820591, 0.0840256, 0.0838432, 0.0836363, 0.0836865" \
+            "0.0800583, 0.0792256, 0.0789601, 0.0787139, 0.0785101, 0.0784368, 0.0784474", \
+            "0.0793036, 0.0795609, 0.0793689, 0.0790633, 0.0788631, 0.0787838, 0.0787942", \
+            "0.0787252, 0.0789127, 0.0787283, 0.0784572, 0.078256, 0.0781687, 0.0781934", \
+            "0.0782287, 0.0785196, 0.0783323, 0.0780209, 0.0778304, 0.0777593, 0.0778021", \
+            "0.0786465, 0.0786913, 0.0784275, 0.0781612, 0.0779639, 0.0778998, 0.0779443", \
+            "0.0824768, 0.0826145, 0.0823825, 0.0823536, 0.0817894, 0.0818037, 0.0818426", \
+            "0.0962394, 0.0922858, 0.0960152, 0.0957972, 0.0956646, 0.0954684, 0.0955758" \
           );
         }
       }
@@ -171,13 +171,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.038016, 0.0374377, 0.0377015, 0.0379525, 0.0382106, 0.0384617, 0.0391736", \
-            "0.0375464, 0.0375741, 0.0379566, 0.0381749, 0.0384476, 0.0389646, 0.0395359", \
-            "0.0372116, 0.0371873, 0.0375916, 0.0378027, 0.0381046, 0.0387952, 0.0395478", \
-            "0.0370037, 0.0370093, 0.0378036, 0.0379678, 0.0383069, 0.0395602, 0.0407133", \
-            "0.0396945, 0.0399425, 0.0395804, 0.0397339, 0.0404541, 0.0438187, 0.0453335", \
-            "0.0467104, 0.0425938, 0.0425203, 0.0466148, 0.0467723, 0.0469669, 0.0626566", \
-            "0.0615944, 0.0583821, 0.0580581, 0.0577795, 0.0598932, 0.0639734, 0.0666223" \
+            "0.0386996, 0.0379071, 0.0380336, 0.0383684, 0.0387068, 0.038952, 0.0393979", \
+            "0.0380918, 0.0381638, 0.0384919, 0.0387826, 0.0391043, 0.0394054, 0.0399118", \
+            "0.0375858, 0.0375784, 0.0379262, 0.0382037, 0.0385315, 0.0388856, 0.0400347", \
+            "0.0373927, 0.037429, 0.0380389, 0.0382601, 0.0386321, 0.0391666, 0.0411192", \
+            "0.03994, 0.0400955, 0.0398736, 0.0401035, 0.0407691, 0.0417667, 0.0457412", \
+            "0.047066, 0.0429979, 0.0429986, 0.0469832, 0.0471949, 0.0474118, 0.0634354", \
+            "0.0619355, 0.0582991, 0.0579908, 0.0577415, 0.0602512, 0.0648893, 0.0676469" \
           );
         }
         rise_power (power_outputs_1) {
@@ -188,13 +188,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.00184466, 0.00177943, 0.00189744, 0.00209653, 0.00228537, 0.00242497, 0.00259458", \
-            "0.00123442, 0.00127522, 0.00132476, 0.00152079, 0.00171489, 0.0018765, 0.00201558", \
-            "0.000508358, 0.000591936, 0.000726745, 0.000863755, 0.00107531, 0.00125415, 0.00140484", \
-            "-9.30681e-05, -7.02875e-05, -3.70082e-05, 0.000130328, 0.000322052, 0.000540166, 0.000699381", \
-            "0.00139951, 0.00133182, 0.00120288, 0.00119086, 0.00134388, 0.00163062, 0.0017597", \
-            "0.00723778, 0.00770902, 0.00757654, 0.00682106, 0.00669354, 0.00668897, 0.00708201", \
-            "0.0255634, 0.0254045, 0.0250555, 0.0246276, 0.024283, 0.022895, 0.0226877" \
+            "0.00499216, 0.00487436, 0.00501481, 0.00522405, 0.00553186, 0.00569171, 0.00582635", \
+            "0.0040751, 0.00409395, 0.00413721, 0.00437909, 0.00460163, 0.00481203, 0.00488755", \
+            "0.00328115, 0.00334871, 0.00346002, 0.00362727, 0.0038573, 0.00404456, 0.0042124", \
+            "0.00246048, 0.00245581, 0.00251756, 0.00272564, 0.00294397, 0.00314446, 0.00334493", \
+            "0.00369195, 0.00362464, 0.0035045, 0.00351544, 0.00369813, 0.00389653, 0.00414486", \
+            "0.00953603, 0.0101073, 0.0099352, 0.00912114, 0.00900732, 0.00901941, 0.00941007", \
+            "0.0284737, 0.0284869, 0.0281616, 0.0277311, 0.027391, 0.025583, 0.0253943" \
           );
         }
       }
@@ -209,13 +209,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.0410575, 0.0411143, 0.0411957, 0.0413899, 0.0416545, 0.0418693, 0.0420363", \
-            "0.0402032, 0.0404159, 0.0405023, 0.0406989, 0.040964, 0.0411788, 0.0413462", \
-            "0.0394686, 0.039697, 0.0397519, 0.0399422, 0.0402313, 0.0404554, 0.0406229", \
-            "0.039013, 0.0391293, 0.0391712, 0.0393624, 0.0396013, 0.0398425, 0.0400153", \
-            "0.0391124, 0.0393527, 0.0394222, 0.0395892, 0.0398848, 0.0401377, 0.0403103", \
-            "0.0434417, 0.0421618, 0.0421265, 0.0435236, 0.0436799, 0.044105, 0.0443279", \
-            "0.0583999, 0.0540337, 0.0584478, 0.0585598, 0.0587464, 0.0588535, 0.0591336" \
+            "0.0383674, 0.0384849, 0.0386026, 0.0388368, 0.0391516, 0.0394022, 0.0396034", \
+            "0.0374225, 0.0377041, 0.0378149, 0.0380372, 0.0383535, 0.0386033, 0.0388046", \
+            "0.0367225, 0.0369495, 0.0370499, 0.0372865, 0.037622, 0.0378788, 0.0380795", \
+            "0.0360844, 0.0362331, 0.0362956, 0.0365495, 0.0368312, 0.0371155, 0.0373214", \
+            "0.0361705, 0.0363892, 0.0365047, 0.0367076, 0.0370528, 0.0373462, 0.0375579", \
+            "0.0403303, 0.0392701, 0.0392747, 0.0405157, 0.0409075, 0.0411781, 0.0414475", \
+            "0.0552076, 0.0509926, 0.0553882, 0.05557, 0.0555584, 0.0558851, 0.0562331" \
           );
         }
         rise_power (power_outputs_1) {
@@ -226,13 +226,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.0800663, 0.0801169, 0.0799334, 0.0796763, 0.079456, 0.0793123, 0.0793248", \
-            "0.0803266, 0.0806259, 0.0803931, 0.0801794, 0.0799476, 0.0798096, 0.0798543", \
-            "0.0798863, 0.0802663, 0.0800012, 0.0797847, 0.0795612, 0.0794293, 0.079441", \
-            "0.0794781, 0.0795562, 0.0792967, 0.0790985, 0.0788128, 0.0787353, 0.0787607", \
-            "0.0787482, 0.0787224, 0.0784786, 0.0781969, 0.0779621, 0.0778648, 0.0778764", \
-            "0.082463, 0.0829171, 0.0826806, 0.0818095, 0.0817368, 0.0815995, 0.0815482", \
-            "0.0976239, 0.0956797, 0.097366, 0.0970961, 0.0968418, 0.0966291, 0.0966664" \
+            "0.087582, 0.0876654, 0.0874993, 0.0872536, 0.0870495, 0.0870084, 0.0872376", \
+            "0.0877839, 0.088149, 0.0879543, 0.0877588, 0.0875745, 0.0874791, 0.0875704", \
+            "0.0872315, 0.0877041, 0.0874451, 0.0872763, 0.0870954, 0.087009, 0.0870718", \
+            "0.0868651, 0.0869654, 0.0867453, 0.086579, 0.0863358, 0.0863097, 0.0863687", \
+            "0.0857087, 0.0857923, 0.0855964, 0.0853305, 0.0851475, 0.0851039, 0.0851613", \
+            "0.0891287, 0.0892527, 0.0890348, 0.0885492, 0.0883986, 0.0884595, 0.0884609", \
+            "0.104088, 0.101754, 0.103899, 0.103672, 0.103338, 0.10327, 0.103354" \
           );
         }
       }
@@ -247,13 +247,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.0554823, 0.0552308, 0.0552692, 0.0554045, 0.0558059, 0.0562779, 0.0569864", \
-            "0.0550444, 0.0555622, 0.0555309, 0.0556484, 0.0560525, 0.056545, 0.0573187", \
-            "0.0545063, 0.0552438, 0.055213, 0.0553232, 0.0557136, 0.0562552, 0.057199", \
-            "0.053989, 0.0553428, 0.0552942, 0.0553756, 0.0558715, 0.0565852, 0.0579051", \
-            "0.0569063, 0.0568318, 0.0567464, 0.0567886, 0.0578966, 0.0590953, 0.0633728", \
-            "0.0645295, 0.0577798, 0.0646484, 0.0645086, 0.0646967, 0.0714321, 0.0804373", \
-            "0.0789611, 0.073642, 0.0733079, 0.0729137, 0.0739435, 0.0831078, 0.0855072" \
+            "0.0534265, 0.0532242, 0.0533196, 0.0535196, 0.0539293, 0.0544261, 0.055098", \
+            "0.0531929, 0.0535932, 0.0535957, 0.0538022, 0.0542189, 0.0547031, 0.0554531", \
+            "0.052601, 0.0531311, 0.0531794, 0.0533621, 0.0537669, 0.0543145, 0.0552409", \
+            "0.0522648, 0.0532165, 0.053195, 0.0533543, 0.053836, 0.0545535, 0.0558544", \
+            "0.054916, 0.0548471, 0.0548312, 0.0549441, 0.0558724, 0.0570643, 0.0613413", \
+            "0.0625631, 0.0565387, 0.0626083, 0.0625009, 0.0627266, 0.0630812, 0.0787268", \
+            "0.0773726, 0.0720819, 0.0717401, 0.0714044, 0.0727027, 0.081664, 0.0841667" \
           );
         }
         rise_power (power_outputs_1) {
@@ -264,13 +264,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "-0.00512746, -0.00522343, -0.00512307, -0.00491763, -0.0046735, -0.0044788, -0.00428772", \
-            "-0.00629788, -0.00623763, -0.00614874, -0.00593808, -0.005693, -0.00550154, -0.00530972", \
-            "-0.00795329, -0.00781884, -0.00778414, -0.00759034, -0.00733731, -0.00713408, -0.00694709", \
-            "-0.00948746, -0.00940349, -0.00935854, -0.00916281, -0.00891289, -0.00868172, -0.00847019", \
-            "-0.00921051, -0.00928016, -0.00936821, -0.00934237, -0.00910299, -0.00886427, -0.00858319", \
-            "-0.00390018, -0.00334956, -0.00413146, -0.0042608, -0.00428287, -0.00405232, -0.00385111", \
-            "0.0149349, 0.0150825, 0.014748, 0.0143386, 0.0139817, 0.0123493, 0.0121877" \
+            "-0.000130772, -0.000228544, -9.64968e-05, 0.000119169, 0.000361095, 0.000655574, 0.000920161", \
+            "-0.00158029, -0.00147682, -0.00134785, -0.00112625, -0.000827411, -0.000624685, -0.000372083", \
+            "-0.00331734, -0.00314894, -0.00311701, -0.00288723, -0.00260506, -0.00234374, -0.00211503", \
+            "-0.00521757, -0.00508828, -0.00499862, -0.00478428, -0.00448675, -0.00420953, -0.00396654", \
+            "-0.00497837, -0.00504249, -0.00510695, -0.00506336, -0.00477171, -0.00447949, -0.00416823", \
+            "0.000325895, 0.000815517, 0.000141276, 1.54022e-05, 3.60998e-05, 0.000119028, 0.000498812", \
+            "0.0196194, 0.019757, 0.0194611, 0.0190493, 0.0187054, 0.0170987, 0.0169613" \
           );
         }
       }
@@ -288,13 +288,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.324562, 0.336206, 0.358262, 0.398776, 0.473642, 0.621783, 0.941659", \
-            "0.32799, 0.339285, 0.3614, 0.401929, 0.476798, 0.624931, 0.944808", \
-            "0.335653, 0.346689, 0.368857, 0.409366, 0.484214, 0.632349, 0.952228", \
-            "0.356448, 0.367642, 0.389901, 0.430284, 0.505082, 0.653228, 0.973105", \
-            "0.405656, 0.417015, 0.439104, 0.479627, 0.55456, 0.702741, 1.02262", \
-            "0.492327, 0.503395, 0.525552, 0.565974, 0.641305, 0.789842, 1.10983", \
-            "0.632978, 0.644932, 0.667102, 0.708074, 0.783937, 0.933261, 1.25436" \
+            "0.334576, 0.345427, 0.366747, 0.405895, 0.479179, 0.625839, 0.945175", \
+            "0.337036, 0.348165, 0.369434, 0.408556, 0.481777, 0.628434, 0.947771", \
+            "0.343131, 0.354449, 0.375597, 0.414741, 0.487934, 0.6346, 0.953938", \
+            "0.362272, 0.373696, 0.394791, 0.433946, 0.507158, 0.653827, 0.973162", \
+            "0.411903, 0.42253, 0.443866, 0.483028, 0.556369, 0.703096, 1.02244", \
+            "0.504103, 0.515123, 0.536227, 0.575415, 0.649067, 0.796085, 1.11551", \
+            "0.659834, 0.670606, 0.692157, 0.732064, 0.806392, 0.95396, 1.27345" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -305,13 +305,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.382773, 0.394216, 0.414702, 0.450626, 0.515668, 0.648596, 0.945155", \
-            "0.384269, 0.396325, 0.416836, 0.452817, 0.517842, 0.650797, 0.947335", \
-            "0.390755, 0.402691, 0.42323, 0.45926, 0.524273, 0.657253, 0.953779", \
-            "0.407971, 0.420034, 0.440585, 0.476599, 0.541614, 0.67459, 0.97113", \
-            "0.441618, 0.453206, 0.473728, 0.509664, 0.574697, 0.707633, 1.00394", \
-            "0.486033, 0.49685, 0.51702, 0.552443, 0.617772, 0.751048, 1.04742", \
-            "0.536942, 0.547578, 0.566963, 0.601518, 0.665919, 0.79906, 1.09583" \
+            "0.400983, 0.412043, 0.431835, 0.466622, 0.530494, 0.662674, 0.958813", \
+            "0.401718, 0.413291, 0.433089, 0.46788, 0.53176, 0.663936, 0.960103", \
+            "0.406686, 0.41827, 0.438066, 0.472857, 0.536735, 0.668926, 0.965125", \
+            "0.422385, 0.433988, 0.453773, 0.488571, 0.552379, 0.684659, 0.980857", \
+            "0.455605, 0.466484, 0.486348, 0.521284, 0.585098, 0.717339, 1.01349", \
+            "0.500182, 0.51108, 0.530469, 0.564891, 0.628936, 0.76141, 1.05737", \
+            "0.553119, 0.563607, 0.582307, 0.615894, 0.679067, 0.811263, 1.10711" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -322,13 +322,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.0440263, 0.0517226, 0.0681643, 0.101832, 0.17785, 0.351403, 0.760322", \
-            "0.0430849, 0.0518308, 0.0682744, 0.10214, 0.177641, 0.351436, 0.760355", \
-            "0.042341, 0.0517347, 0.0680437, 0.102568, 0.177595, 0.351517, 0.760377", \
-            "0.0433207, 0.0513295, 0.0683125, 0.102873, 0.17793, 0.351567, 0.760385", \
-            "0.0434082, 0.0519292, 0.0684216, 0.102146, 0.177707, 0.35144, 0.760355", \
-            "0.0427604, 0.0507989, 0.066497, 0.102809, 0.178159, 0.351964, 0.760546", \
-            "0.0448342, 0.0524467, 0.0688483, 0.103791, 0.179851, 0.353204, 0.762629" \
+            "0.0433971, 0.0506179, 0.0670274, 0.100969, 0.175668, 0.350218, 0.760578", \
+            "0.0437818, 0.0510277, 0.0670783, 0.101047, 0.175847, 0.350256, 0.760587", \
+            "0.0439553, 0.0511741, 0.0670766, 0.101064, 0.175942, 0.350272, 0.76059", \
+            "0.0441216, 0.0512355, 0.0670269, 0.101046, 0.176039, 0.350282, 0.76059", \
+            "0.0429989, 0.0506396, 0.0670429, 0.100935, 0.175712, 0.350189, 0.760566", \
+            "0.0429609, 0.049351, 0.0660778, 0.100956, 0.176533, 0.350618, 0.760701", \
+            "0.0428825, 0.0520677, 0.0686247, 0.102307, 0.177652, 0.351146, 0.76124" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -339,13 +339,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.054702, 0.0641504, 0.0809401, 0.113811, 0.191228, 0.382701, 0.836982", \
-            "0.0550689, 0.063716, 0.081132, 0.114001, 0.191206, 0.38272, 0.836961", \
-            "0.055743, 0.0631466, 0.0812532, 0.114106, 0.191159, 0.382731, 0.836942", \
-            "0.0555129, 0.0633694, 0.0812379, 0.114086, 0.191184, 0.382729, 0.836945", \
-            "0.0547711, 0.0643494, 0.0811099, 0.113969, 0.191311, 0.382721, 0.836991", \
-            "0.0545606, 0.0608894, 0.0783481, 0.112365, 0.19101, 0.382811, 0.837038", \
-            "0.0514908, 0.0588901, 0.0765428, 0.109932, 0.189603, 0.382372, 0.836925" \
+            "0.0551917, 0.0649807, 0.0800304, 0.112694, 0.190054, 0.382191, 0.837558", \
+            "0.0552181, 0.0649108, 0.0801418, 0.11269, 0.190072, 0.3822, 0.837557", \
+            "0.0552404, 0.0649362, 0.0801242, 0.112701, 0.190072, 0.382196, 0.837557", \
+            "0.0554836, 0.0652461, 0.0794752, 0.112783, 0.19006, 0.382159, 0.837559", \
+            "0.0556687, 0.0654418, 0.079259, 0.112874, 0.190286, 0.382291, 0.837555", \
+            "0.0541323, 0.0624642, 0.078126, 0.112086, 0.18974, 0.38238, 0.837577", \
+            "0.0520066, 0.0609572, 0.0754514, 0.109628, 0.188346, 0.381391, 0.836542" \
           );
         }
       }
@@ -363,13 +363,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.138413, 0.149943, 0.171417, 0.210863, 0.284154, 0.429748, 0.730401", \
-            "0.140621, 0.152328, 0.173728, 0.213182, 0.286499, 0.429678, 0.732774", \
-            "0.147292, 0.158929, 0.180264, 0.219644, 0.293005, 0.436241, 0.73936", \
-            "0.16655, 0.177842, 0.198816, 0.237958, 0.31139, 0.454742, 0.757894", \
-            "0.200215, 0.211134, 0.233301, 0.274042, 0.348636, 0.492258, 0.795139", \
-            "0.245972, 0.257298, 0.27904, 0.319893, 0.397176, 0.551205, 0.850593", \
-            "0.312276, 0.324998, 0.349094, 0.392794, 0.472915, 0.627899, 0.954549" \
+            "0.141452, 0.152674, 0.173462, 0.211964, 0.28395, 0.428257, 0.736575", \
+            "0.143225, 0.154462, 0.175193, 0.213733, 0.285727, 0.430059, 0.738388", \
+            "0.149556, 0.160632, 0.18123, 0.21968, 0.291688, 0.436057, 0.736167", \
+            "0.168824, 0.179475, 0.199735, 0.237882, 0.309966, 0.454572, 0.754683", \
+            "0.202994, 0.213937, 0.235334, 0.274936, 0.348135, 0.493361, 0.792783", \
+            "0.248413, 0.259057, 0.280332, 0.320415, 0.396601, 0.549577, 0.847976", \
+            "0.311583, 0.323992, 0.347572, 0.390513, 0.469556, 0.623343, 0.949498" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -380,13 +380,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.125546, 0.135194, 0.152177, 0.184075, 0.246159, 0.377861, 0.673748", \
-            "0.128214, 0.137728, 0.154826, 0.1866, 0.248691, 0.380449, 0.676342", \
-            "0.135732, 0.144703, 0.16189, 0.193568, 0.255773, 0.387515, 0.683434", \
-            "0.156037, 0.16435, 0.181423, 0.213006, 0.275182, 0.406944, 0.702944", \
-            "0.196657, 0.205543, 0.223082, 0.255484, 0.318244, 0.450057, 0.746116", \
-            "0.256202, 0.266206, 0.285281, 0.320128, 0.385304, 0.51968, 0.816576", \
-            "0.342447, 0.35432, 0.37718, 0.4174, 0.488811, 0.629327, 0.932627" \
+            "0.134337, 0.142404, 0.159515, 0.191328, 0.253323, 0.384845, 0.680785", \
+            "0.136586, 0.144581, 0.16168, 0.193598, 0.255573, 0.387063, 0.683018", \
+            "0.142936, 0.150947, 0.16802, 0.199999, 0.261972, 0.393463, 0.689452", \
+            "0.161793, 0.169839, 0.186776, 0.218648, 0.280585, 0.412164, 0.708251", \
+            "0.203665, 0.21208, 0.229412, 0.261773, 0.324185, 0.45607, 0.752149", \
+            "0.265127, 0.2753, 0.294168, 0.328491, 0.393379, 0.527505, 0.824522", \
+            "0.356289, 0.368322, 0.390842, 0.430822, 0.501495, 0.640987, 0.943612" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -397,13 +397,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.040158, 0.0466578, 0.0635355, 0.0984483, 0.1747, 0.349391, 0.7595", \
-            "0.0402604, 0.0463952, 0.0633387, 0.0983285, 0.174744, 0.349663, 0.759492", \
-            "0.0400713, 0.0466897, 0.063035, 0.0981669, 0.174734, 0.349655, 0.759474", \
-            "0.0394846, 0.0467398, 0.0628602, 0.0981489, 0.17474, 0.349638, 0.759461", \
-            "0.0416629, 0.0496774, 0.0671035, 0.102695, 0.177377, 0.350777, 0.759714", \
-            "0.0453315, 0.0542314, 0.0704347, 0.10649, 0.184551, 0.360506, 0.765541", \
-            "0.0585021, 0.0668331, 0.0835987, 0.118425, 0.193496, 0.365521, 0.77469" \
+            "0.0398391, 0.0462175, 0.0622071, 0.0969167, 0.173089, 0.348556, 0.7597", \
+            "0.0396363, 0.046369, 0.0620434, 0.0968221, 0.173124, 0.348564, 0.759682", \
+            "0.0391534, 0.0464627, 0.0617926, 0.0967017, 0.173132, 0.348557, 0.75994", \
+            "0.0382178, 0.0464417, 0.061616, 0.0967008, 0.173143, 0.34853, 0.759931", \
+            "0.0428053, 0.0494173, 0.0665426, 0.101384, 0.175716, 0.349506, 0.760131", \
+            "0.0460912, 0.054361, 0.0708806, 0.105952, 0.183528, 0.359774, 0.765742", \
+            "0.0599196, 0.0679916, 0.084063, 0.118314, 0.192714, 0.364965, 0.775149" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -414,13 +414,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.0373795, 0.0471914, 0.0621961, 0.0986949, 0.181425, 0.37814, 0.83503", \
-            "0.0371506, 0.0471923, 0.0615438, 0.0985573, 0.181519, 0.378086, 0.835041", \
-            "0.0378996, 0.0469735, 0.0613944, 0.0983012, 0.18159, 0.378018, 0.835048", \
-            "0.0389824, 0.046433, 0.0620017, 0.0980562, 0.18165, 0.378058, 0.83505", \
-            "0.0411355, 0.0497124, 0.0657346, 0.101576, 0.18299, 0.378649, 0.835005", \
-            "0.049882, 0.0586025, 0.0741102, 0.109978, 0.190649, 0.383517, 0.836676", \
-            "0.0640533, 0.0729538, 0.0915079, 0.128431, 0.208069, 0.398745, 0.847954" \
+            "0.0412711, 0.0469027, 0.0635335, 0.0984257, 0.182327, 0.37902, 0.836067", \
+            "0.0415213, 0.0466898, 0.0637906, 0.0984869, 0.182294, 0.379053, 0.83606", \
+            "0.0416381, 0.0470446, 0.0639626, 0.0987587, 0.182242, 0.379078, 0.83605", \
+            "0.0414728, 0.047097, 0.0640625, 0.0989788, 0.182236, 0.379095, 0.836036", \
+            "0.0445449, 0.0501445, 0.0665853, 0.102368, 0.183735, 0.379425, 0.836074", \
+            "0.0513466, 0.0582235, 0.0764014, 0.110655, 0.191224, 0.38437, 0.837757", \
+            "0.0656083, 0.0753076, 0.0935454, 0.129957, 0.208481, 0.398554, 0.848275" \
           );
         }
       }
@@ -438,13 +438,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.318447, 0.330101, 0.35155, 0.391319, 0.465319, 0.612444, 0.931397", \
-            "0.320843, 0.332518, 0.353966, 0.393728, 0.467723, 0.61485, 0.933803", \
-            "0.329157, 0.340671, 0.362167, 0.401972, 0.476, 0.623128, 0.942081", \
-            "0.352448, 0.363211, 0.384825, 0.424658, 0.498706, 0.645833, 0.964789", \
-            "0.407266, 0.418096, 0.439704, 0.479529, 0.55358, 0.700723, 1.01969", \
-            "0.506837, 0.51784, 0.539663, 0.579492, 0.653793, 0.801175, 1.12026", \
-            "0.66422, 0.675388, 0.697701, 0.738289, 0.813401, 0.961584, 1.2808" \
+            "0.322116, 0.333138, 0.353927, 0.392664, 0.465322, 0.611251, 0.929859", \
+            "0.32446, 0.335536, 0.356312, 0.395048, 0.467705, 0.613627, 0.932233", \
+            "0.332869, 0.343515, 0.36435, 0.403111, 0.475798, 0.621722, 0.940328", \
+            "0.355639, 0.365803, 0.386695, 0.425459, 0.498161, 0.644084, 0.962691", \
+            "0.410673, 0.420841, 0.441723, 0.480481, 0.553187, 0.699129, 1.01775", \
+            "0.514383, 0.52496, 0.545918, 0.584648, 0.65761, 0.803795, 1.12253", \
+            "0.679344, 0.690159, 0.711625, 0.75132, 0.825226, 0.9721, 1.29066" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -455,13 +455,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.428339, 0.439514, 0.460091, 0.496262, 0.561334, 0.694401, 0.991035", \
-            "0.431525, 0.443244, 0.463855, 0.500021, 0.565112, 0.698268, 0.994972", \
-            "0.438402, 0.45038, 0.470983, 0.507116, 0.572228, 0.705462, 1.00224", \
-            "0.449431, 0.461171, 0.481716, 0.517931, 0.582942, 0.716197, 1.01304", \
-            "0.46902, 0.480247, 0.500877, 0.536962, 0.602086, 0.735343, 1.03208", \
-            "0.509921, 0.520297, 0.540562, 0.576273, 0.641385, 0.774561, 1.07094", \
-            "0.567726, 0.578076, 0.597494, 0.63213, 0.696269, 0.829426, 1.1264" \
+            "0.434903, 0.445754, 0.465636, 0.500741, 0.564648, 0.696904, 0.993171", \
+            "0.437717, 0.449449, 0.469241, 0.504202, 0.568114, 0.700462, 0.996815", \
+            "0.4447, 0.456731, 0.476505, 0.511416, 0.575373, 0.707726, 1.00417", \
+            "0.45704, 0.467946, 0.487866, 0.523089, 0.586935, 0.719376, 1.01587", \
+            "0.47693, 0.488424, 0.508225, 0.543057, 0.60699, 0.739476, 1.03592", \
+            "0.519165, 0.529897, 0.549249, 0.584128, 0.648133, 0.780543, 1.07658", \
+            "0.581095, 0.590903, 0.609922, 0.643835, 0.706975, 0.839035, 1.13546" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -472,13 +472,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.0417405, 0.0483176, 0.0650176, 0.0997995, 0.175793, 0.349748, 0.75909", \
-            "0.0417471, 0.048399, 0.0650733, 0.0998432, 0.175793, 0.349746, 0.759094", \
-            "0.0412972, 0.0486101, 0.0644792, 0.0993943, 0.175725, 0.349736, 0.759053", \
-            "0.0388184, 0.0488337, 0.0646063, 0.0992776, 0.175432, 0.349608, 0.759034", \
-            "0.0389019, 0.0488954, 0.0646112, 0.0992277, 0.175474, 0.349637, 0.759028", \
-            "0.0402542, 0.0482679, 0.0646164, 0.100094, 0.176344, 0.350019, 0.759107", \
-            "0.0431144, 0.0513513, 0.0686286, 0.103448, 0.17834, 0.351101, 0.759251" \
+            "0.0408251, 0.0482749, 0.0636442, 0.0982925, 0.174275, 0.348962, 0.759656", \
+            "0.0410022, 0.0482278, 0.0637548, 0.0983639, 0.174276, 0.348957, 0.75966", \
+            "0.0394961, 0.048454, 0.0634556, 0.0978069, 0.174206, 0.348961, 0.75963", \
+            "0.0396885, 0.0481067, 0.0642023, 0.0981333, 0.174004, 0.348869, 0.759561", \
+            "0.0396167, 0.0481939, 0.0642027, 0.098135, 0.174043, 0.34889, 0.759557", \
+            "0.0406616, 0.0475043, 0.0648783, 0.0987366, 0.174629, 0.34915, 0.759603", \
+            "0.0428155, 0.0517434, 0.0680275, 0.101358, 0.176757, 0.349942, 0.75931" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -489,13 +489,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.0564674, 0.0624388, 0.0810746, 0.11401, 0.191061, 0.382595, 0.836834", \
-            "0.0565437, 0.0636876, 0.0806608, 0.113827, 0.191243, 0.382595, 0.836949", \
-            "0.056233, 0.0643274, 0.0801141, 0.113499, 0.191266, 0.382548, 0.83701", \
-            "0.055983, 0.062712, 0.0812052, 0.114081, 0.191059, 0.382703, 0.836957", \
-            "0.0567975, 0.0634089, 0.0811072, 0.114158, 0.191331, 0.382682, 0.837003", \
-            "0.054099, 0.0607928, 0.0791997, 0.112758, 0.190753, 0.38269, 0.836951", \
-            "0.0520823, 0.0611566, 0.0757674, 0.110317, 0.189622, 0.382519, 0.837414" \
+            "0.0559209, 0.0649599, 0.0795447, 0.112494, 0.190071, 0.382186, 0.837384", \
+            "0.0554414, 0.0651941, 0.078874, 0.112674, 0.190061, 0.382162, 0.837505", \
+            "0.0553842, 0.0650822, 0.0795456, 0.112682, 0.189946, 0.382146, 0.837549", \
+            "0.0567248, 0.0647074, 0.0800835, 0.112772, 0.190118, 0.382314, 0.837531", \
+            "0.0555895, 0.0653805, 0.0792449, 0.112857, 0.190145, 0.382173, 0.837556", \
+            "0.053424, 0.0627537, 0.0784449, 0.112183, 0.189985, 0.38233, 0.837551", \
+            "0.053977, 0.0594084, 0.0774792, 0.11009, 0.18883, 0.382047, 0.837431" \
           );
         }
       }
@@ -513,13 +513,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.171225, 0.182247, 0.204516, 0.244954, 0.319651, 0.466645, 0.776527", \
-            "0.17299, 0.184089, 0.206368, 0.246782, 0.321463, 0.468456, 0.778329", \
-            "0.179266, 0.190507, 0.212735, 0.253106, 0.327759, 0.474773, 0.784648", \
-            "0.197903, 0.209205, 0.231278, 0.271459, 0.346085, 0.493222, 0.803274", \
-            "0.240577, 0.25225, 0.274145, 0.314402, 0.389229, 0.536606, 0.838621", \
-            "0.302652, 0.314828, 0.337072, 0.378701, 0.456517, 0.609021, 0.911787", \
-            "0.40412, 0.417405, 0.441601, 0.484563, 0.563596, 0.717555, 1.04444" \
+            "0.167195, 0.177983, 0.199235, 0.238522, 0.311658, 0.457094, 0.766196", \
+            "0.169072, 0.179713, 0.200981, 0.240262, 0.313404, 0.458847, 0.767942", \
+            "0.175521, 0.186022, 0.207271, 0.246494, 0.319631, 0.465099, 0.774205", \
+            "0.194414, 0.204803, 0.22588, 0.264911, 0.338036, 0.483641, 0.792955", \
+            "0.237171, 0.248261, 0.269423, 0.308368, 0.381509, 0.527389, 0.828556", \
+            "0.298002, 0.309542, 0.331247, 0.371557, 0.447743, 0.599949, 0.900349", \
+            "0.394768, 0.407236, 0.430699, 0.472837, 0.550514, 0.702967, 1.02892" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -530,13 +530,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.142461, 0.152107, 0.169081, 0.201004, 0.263137, 0.394843, 0.690697", \
-            "0.145163, 0.154791, 0.171661, 0.203709, 0.265851, 0.39753, 0.693378", \
-            "0.152233, 0.16184, 0.178857, 0.210697, 0.272844, 0.404602, 0.700468", \
-            "0.164997, 0.174051, 0.19081, 0.223055, 0.285193, 0.4169, 0.712831", \
-            "0.19219, 0.202023, 0.219658, 0.252072, 0.315, 0.446811, 0.742908", \
-            "0.234523, 0.244734, 0.264732, 0.300934, 0.367432, 0.502019, 0.79864", \
-            "0.285008, 0.297592, 0.321492, 0.363907, 0.438656, 0.58225, 0.887091" \
+            "0.148167, 0.156743, 0.173804, 0.205366, 0.267497, 0.399138, 0.695028", \
+            "0.150551, 0.159401, 0.176417, 0.208, 0.270079, 0.401771, 0.697653", \
+            "0.157692, 0.166103, 0.183174, 0.214742, 0.276878, 0.408524, 0.704431", \
+            "0.169261, 0.178679, 0.195357, 0.227044, 0.289054, 0.420825, 0.716786", \
+            "0.197789, 0.206542, 0.224164, 0.256493, 0.319085, 0.45089, 0.746959", \
+            "0.241241, 0.251884, 0.271422, 0.307024, 0.373255, 0.507471, 0.804257", \
+            "0.298135, 0.310416, 0.333896, 0.375981, 0.450153, 0.592732, 0.896695" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -547,13 +547,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.0418922, 0.050791, 0.0673091, 0.101895, 0.177188, 0.351401, 0.760599", \
-            "0.0422801, 0.0506407, 0.0673997, 0.10199, 0.177286, 0.351423, 0.760582", \
-            "0.0427253, 0.0503714, 0.0674851, 0.102046, 0.1774, 0.351442, 0.760555", \
-            "0.0428493, 0.0505251, 0.0674677, 0.10208, 0.177449, 0.351434, 0.760554", \
-            "0.0445267, 0.054135, 0.068694, 0.1032, 0.178532, 0.351778, 0.760925", \
-            "0.0489264, 0.0578526, 0.0743116, 0.109269, 0.186246, 0.359934, 0.764321", \
-            "0.057792, 0.0671559, 0.0836208, 0.116861, 0.191786, 0.364583, 0.774059" \
+            "0.0412944, 0.0499936, 0.0652834, 0.0988362, 0.175207, 0.350062, 0.760783", \
+            "0.040736, 0.0499782, 0.0653019, 0.0988364, 0.175144, 0.350048, 0.760787", \
+            "0.0403144, 0.0498843, 0.0652665, 0.0991351, 0.175084, 0.350024, 0.760789", \
+            "0.0406987, 0.0496569, 0.0653897, 0.0992926, 0.175078, 0.349988, 0.760781", \
+            "0.0433853, 0.0526661, 0.0679471, 0.101741, 0.176299, 0.350453, 0.761074", \
+            "0.0493597, 0.0568967, 0.0727813, 0.107668, 0.184232, 0.358269, 0.76427", \
+            "0.0610673, 0.0682798, 0.0841469, 0.116976, 0.190455, 0.363215, 0.773791" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -564,13 +564,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.037375, 0.0471902, 0.0622195, 0.0986925, 0.181412, 0.378139, 0.835031", \
-            "0.037621, 0.0470877, 0.062581, 0.0987395, 0.18132, 0.378167, 0.835019", \
-            "0.0372903, 0.0472148, 0.0619501, 0.0986512, 0.181459, 0.378114, 0.835036", \
-            "0.0396417, 0.046374, 0.0632235, 0.0987188, 0.181135, 0.378215, 0.834978", \
-            "0.039958, 0.0500482, 0.0660554, 0.100985, 0.182871, 0.378555, 0.83505", \
-            "0.0499375, 0.0591254, 0.0754101, 0.111904, 0.191961, 0.383142, 0.836125", \
-            "0.0646634, 0.07386, 0.094975, 0.133182, 0.213733, 0.403101, 0.849019" \
+            "0.0400049, 0.0477801, 0.0627136, 0.0989319, 0.182314, 0.378916, 0.836071", \
+            "0.0393811, 0.0479651, 0.0625174, 0.0991033, 0.182289, 0.378914, 0.836069", \
+            "0.0403746, 0.0476268, 0.0629239, 0.098822, 0.182325, 0.378944, 0.836071", \
+            "0.0382986, 0.0481555, 0.0632877, 0.0995386, 0.18213, 0.379041, 0.836051", \
+            "0.0432251, 0.0504904, 0.0664287, 0.101988, 0.183304, 0.379456, 0.836012", \
+            "0.0505963, 0.0600113, 0.0770887, 0.112327, 0.192316, 0.383954, 0.837217", \
+            "0.0665722, 0.076755, 0.0954013, 0.134358, 0.214107, 0.402587, 0.84906" \
           );
         }
       }

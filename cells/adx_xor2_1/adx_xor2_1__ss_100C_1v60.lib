@@ -62,21 +62,21 @@ library ("adx_ss_100C_1v60") {
   }
   cell ("adx_xor2_1") {
     area : 46.2944;
-    cell_leakage_power : 40.5208;
+    cell_leakage_power : 40.5289;
     leakage_power () {
-      value : 27.363;
+      value : 27.3632;
       when : "!A&!B";
     }
     leakage_power () {
-      value : 33.4909;
+      value : 33.4912;
       when : "!A&B";
     }
     leakage_power () {
-      value : 31.9154;
+      value : 31.9221;
       when : "A&!B";
     }
     leakage_power () {
-      value : 69.3139;
+      value : 69.3392;
       when : "A&B";
     }
     pg_pin ("VGND") {
@@ -98,20 +98,20 @@ library ("adx_ss_100C_1v60") {
       voltage_name : "VPWR";
     }
     pin ("A") {
-      capacitance : 0.0135992;
+      capacitance : 0.0152944;
       direction : "input";
-      fall_capacitance : 0.0140623;
+      fall_capacitance : 0.0158486;
       max_transition : 5.0;
-      rise_capacitance : 0.013136;
+      rise_capacitance : 0.0147401;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
     pin ("B") {
-      capacitance : 0.0164712;
+      capacitance : 0.0167731;
       direction : "input";
-      fall_capacitance : 0.0167669;
+      fall_capacitance : 0.0170876;
       max_transition : 5.0;
-      rise_capacitance : 0.0161755;
+      rise_capacitance : 0.0164585;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
@@ -133,13 +133,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.0463754, 0.046337, 0.0467152, 0.0464859, 0.0464053, 0.0441402, 0.0440411", \
-            "0.0463147, 0.046551, 0.0467008, 0.0470125, 0.0455016, 0.0441877, 0.0439707", \
-            "0.0463806, 0.0466616, 0.0466544, 0.0469144, 0.0449018, 0.0442461, 0.0443648", \
-            "0.0463029, 0.0461221, 0.0459323, 0.0455448, 0.0449181, 0.0445254, 0.0450658", \
-            "0.0471562, 0.0470728, 0.0469795, 0.0468018, 0.0466747, 0.0472037, 0.0491038", \
-            "0.0540933, 0.0540754, 0.0540466, 0.053941, 0.053743, 0.0533722, 0.0711386", \
-            "0.0779158, 0.0778787, 0.0777827, 0.0776008, 0.0774179, 0.0785182, 0.0900902" \
+            "0.0539181, 0.0537232, 0.0541397, 0.0548858, 0.0540123, 0.0510355, 0.0508802", \
+            "0.053655, 0.053976, 0.0541062, 0.0544987, 0.0521493, 0.0510987, 0.0507648", \
+            "0.0536312, 0.0539162, 0.0539723, 0.0542613, 0.0518762, 0.0510509, 0.0510672", \
+            "0.0531704, 0.0529498, 0.0527419, 0.052311, 0.0515702, 0.0509458, 0.0514362", \
+            "0.0532906, 0.053252, 0.0531547, 0.0529778, 0.0527661, 0.0530248, 0.0550962", \
+            "0.059891, 0.0599163, 0.0598653, 0.0597864, 0.059593, 0.0592264, 0.0776466", \
+            "0.0836773, 0.0836256, 0.0835163, 0.0832861, 0.0842315, 0.0842525, 0.0938397" \
           );
         }
         rise_power (power_outputs_1) {
@@ -150,13 +150,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.0306477, 0.0312207, 0.0312987, 0.0321088, 0.0312882, 0.0283652, 0.0276469", \
-            "0.0304727, 0.0308576, 0.0320531, 0.0322032, 0.0307209, 0.0280562, 0.0274174", \
-            "0.0297841, 0.0302248, 0.0314179, 0.0312379, 0.0282721, 0.0272302, 0.0265926", \
-            "0.0290739, 0.028862, 0.0287064, 0.02836, 0.0276355, 0.0266729, 0.0259628", \
-            "0.0287884, 0.0290747, 0.0290016, 0.0288743, 0.0284516, 0.0277016, 0.0270024", \
-            "0.0354562, 0.0354368, 0.0355445, 0.0354561, 0.0355029, 0.0353286, 0.0334218", \
-            "0.0608721, 0.060795, 0.0606218, 0.0602826, 0.0597463, 0.0593231, 0.0585565" \
+            "0.0288773, 0.0294448, 0.0296139, 0.0305667, 0.030359, 0.0264219, 0.0252984", \
+            "0.0285036, 0.0288775, 0.0299691, 0.0315257, 0.029281, 0.0257238, 0.024953", \
+            "0.0274683, 0.0279124, 0.0293716, 0.0300976, 0.0258537, 0.0246154, 0.0237607", \
+            "0.0264625, 0.0262539, 0.0260942, 0.0257191, 0.0248956, 0.0237668, 0.0228174", \
+            "0.0258525, 0.0261262, 0.0260422, 0.0258876, 0.0254167, 0.024563, 0.023627", \
+            "0.0324359, 0.0325447, 0.0324808, 0.0324371, 0.0323095, 0.0320118, 0.030004", \
+            "0.0583042, 0.0582173, 0.0580139, 0.0576173, 0.0570091, 0.0562447, 0.0553972" \
           );
         }
       }
@@ -171,13 +171,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "-0.00377293, -0.00368261, -0.00355101, -0.0033831, -0.00325672, -0.00311872, -0.00298046", \
-            "-0.00423818, -0.00406134, -0.0038661, -0.00358666, -0.00333485, -0.00312318, -0.00284413", \
-            "-0.00500142, -0.0048153, -0.00451718, -0.00401141, -0.00348077, -0.00305632, -0.0026787", \
-            "-0.0055869, -0.00545795, -0.00518986, -0.00467285, -0.0039361, -0.00322245, -0.00264074", \
-            "-0.00420688, -0.00421227, -0.0042859, -0.00427712, -0.00435274, -0.00359859, -0.0028357", \
-            "0.00412232, 0.00395166, 0.00333789, 0.00202394, -5.7091e-05, -0.000972768, -0.00206846", \
-            "0.0330138, 0.0322163, 0.0310101, 0.0283288, 0.0232488, 0.0156505, 0.00863309" \
+            "-0.00420682, -0.00412406, -0.00402683, -0.0038471, -0.00371864, -0.0036219, -0.00354029", \
+            "-0.0047893, -0.00460488, -0.00442766, -0.00415853, -0.0039101, -0.00375224, -0.00347986", \
+            "-0.00563942, -0.00545864, -0.00516118, -0.00467283, -0.00413102, -0.0037511, -0.00339157", \
+            "-0.00633483, -0.00618552, -0.00590987, -0.00538317, -0.00462672, -0.00394579, -0.003374", \
+            "-0.00509054, -0.00508339, -0.00513027, -0.00508578, -0.00519973, -0.00435627, -0.00361896", \
+            "0.0031543, 0.00299605, 0.00241669, 0.00127578, -0.000970581, -0.00173258, -0.00299454", \
+            "0.0325666, 0.0316515, 0.0304696, 0.027829, 0.0227958, 0.015121, 0.00802144" \
           );
         }
         rise_power (power_outputs_1) {
@@ -188,13 +188,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.0268161, 0.0265555, 0.026626, 0.026781, 0.0267041, 0.0258744, 0.021338", \
-            "0.0256708, 0.0265697, 0.0267064, 0.0268881, 0.0269044, 0.0261179, 0.0215455", \
-            "0.0260527, 0.0263073, 0.0264604, 0.0267176, 0.0268311, 0.0261051, 0.0215397", \
-            "0.0258405, 0.0263199, 0.0264524, 0.0265778, 0.026632, 0.0258888, 0.0212379", \
-            "0.028882, 0.0288749, 0.0286736, 0.0283558, 0.0257526, 0.0245295, 0.0189484", \
-            "0.0382526, 0.0383316, 0.0377977, 0.0362392, 0.0330424, 0.0322693, 0.016235", \
-            "0.0652258, 0.0663057, 0.0654261, 0.0634159, 0.0593713, 0.0537294, 0.0450729" \
+            "0.0296584, 0.0291416, 0.0292145, 0.0293762, 0.0293363, 0.028584, 0.0231875", \
+            "0.0284491, 0.029277, 0.0294126, 0.0296011, 0.0296529, 0.0283408, 0.0234943", \
+            "0.0288197, 0.0290503, 0.0292127, 0.0294828, 0.0296388, 0.0283655, 0.0235791", \
+            "0.0285743, 0.0290081, 0.029145, 0.029292, 0.0294218, 0.0280542, 0.0232153", \
+            "0.0314944, 0.0314862, 0.0313048, 0.0310207, 0.0287648, 0.0275631, 0.0205301", \
+            "0.0409261, 0.0409913, 0.040478, 0.0393865, 0.0361941, 0.035103, 0.0170633", \
+            "0.0679364, 0.069224, 0.0683608, 0.0663766, 0.0623615, 0.0569532, 0.0483318" \
           );
         }
       }
@@ -209,13 +209,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.0610094, 0.0611242, 0.0615662, 0.0619256, 0.061623, 0.0584923, 0.0584803", \
-            "0.060936, 0.0613877, 0.0617331, 0.0617062, 0.0611515, 0.0586154, 0.0584304", \
-            "0.0609949, 0.061228, 0.0617014, 0.0616149, 0.0593392, 0.0586651, 0.0587323", \
-            "0.0599507, 0.059688, 0.0594914, 0.0591045, 0.0584579, 0.058212, 0.0589923", \
-            "0.0600136, 0.0600096, 0.0599349, 0.0597968, 0.059899, 0.0607717, 0.0629379", \
-            "0.0709163, 0.0683731, 0.0708669, 0.0708254, 0.0706699, 0.0702962, 0.0932398", \
-            "0.107449, 0.108236, 0.108139, 0.107929, 0.10761, 0.108805, 0.144819" \
+            "0.0636282, 0.0637328, 0.0641459, 0.0638822, 0.0642138, 0.0610379, 0.0609587", \
+            "0.0634566, 0.063936, 0.0642218, 0.0643365, 0.063329, 0.061092, 0.0607874", \
+            "0.0635022, 0.0637018, 0.0642934, 0.0642325, 0.0618957, 0.0611006, 0.0611194", \
+            "0.0623925, 0.0621194, 0.0619331, 0.0615586, 0.060887, 0.060511, 0.0613253", \
+            "0.0621139, 0.0621395, 0.0620704, 0.0619459, 0.0619838, 0.0634237, 0.0650877", \
+            "0.0727947, 0.0726994, 0.0727426, 0.0727259, 0.072607, 0.0723787, 0.0962291", \
+            "0.109216, 0.110006, 0.109906, 0.109709, 0.109411, 0.110571, 0.110109" \
           );
         }
         rise_power (power_outputs_1) {
@@ -226,13 +226,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.027096, 0.0274377, 0.0277787, 0.0286652, 0.0286479, 0.0273062, 0.0271575", \
-            "0.0264959, 0.0268093, 0.0281638, 0.0285902, 0.0286971, 0.0265666, 0.0267294", \
-            "0.0255526, 0.0258159, 0.0266719, 0.0275744, 0.0257032, 0.0255683, 0.0254234", \
-            "0.0250626, 0.0249966, 0.0250418, 0.0251243, 0.0251216, 0.02502, 0.0249574", \
-            "0.0261117, 0.0262242, 0.0262485, 0.0263406, 0.0263561, 0.0263227, 0.0263436", \
-            "0.0365235, 0.0352214, 0.036326, 0.0365214, 0.0366869, 0.0369568, 0.0355477", \
-            "0.0759112, 0.0755803, 0.0753577, 0.0749418, 0.0743767, 0.0736834, 0.0722035" \
+            "0.0279984, 0.0283925, 0.0286532, 0.0294853, 0.0295052, 0.0283434, 0.0281831", \
+            "0.0273788, 0.0277538, 0.0292268, 0.0299086, 0.0295918, 0.027572, 0.0278465", \
+            "0.026376, 0.0267266, 0.0277169, 0.0283528, 0.0266067, 0.0265051, 0.0264053", \
+            "0.0258299, 0.0257438, 0.0257928, 0.0258947, 0.0259295, 0.0258944, 0.0258012", \
+            "0.0267885, 0.0269043, 0.0269249, 0.0270258, 0.0270922, 0.0269866, 0.0271384", \
+            "0.0371877, 0.0370402, 0.0369568, 0.0371695, 0.037338, 0.0375737, 0.0362554", \
+            "0.0764848, 0.0761688, 0.0759446, 0.0755277, 0.074948, 0.0742907, 0.0744364" \
           );
         }
       }
@@ -247,13 +247,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "-0.0111518, -0.0109872, -0.0107437, -0.0104609, -0.0102942, -0.0101363, -0.00993437", \
-            "-0.0121403, -0.0119004, -0.0115949, -0.0112262, -0.0109413, -0.0106799, -0.0102729", \
-            "-0.0138443, -0.0135741, -0.0131996, -0.0125881, -0.0120149, -0.0115442, -0.0111856", \
-            "-0.0154482, -0.0152745, -0.0149504, -0.0143736, -0.0134006, -0.0125721, -0.0118997", \
-            "-0.0151356, -0.0151945, -0.0152068, -0.0149736, -0.0144283, -0.0135187, -0.0126334", \
-            "-0.00722387, -0.00733336, -0.00785062, -0.00899166, -0.0101145, -0.0112868, -0.012102", \
-            "0.0231541, 0.0222581, 0.0210939, 0.0184936, 0.0135618, 0.00634205, -0.000978189" \
+            "-0.010119, -0.00996222, -0.00974882, -0.00952829, -0.00931568, -0.00917325, -0.00894523", \
+            "-0.0111515, -0.0108971, -0.0106128, -0.0103366, -0.0100104, -0.0097832, -0.00935392", \
+            "-0.0129352, -0.0126461, -0.0122918, -0.0117502, -0.0111791, -0.0107019, -0.010275", \
+            "-0.0146021, -0.01442, -0.014147, -0.0135147, -0.0125968, -0.0117207, -0.0111094", \
+            "-0.0144064, -0.014479, -0.0144848, -0.0142164, -0.013666, -0.0127202, -0.0118435", \
+            "-0.00656963, -0.00664392, -0.00713875, -0.00827002, -0.00928957, -0.0104425, -0.0115206", \
+            "0.0242146, 0.0233024, 0.0221518, 0.0195712, 0.0146484, 0.00743195, -5.29682e-05" \
           );
         }
         rise_power (power_outputs_1) {
@@ -264,13 +264,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.0429036, 0.0425594, 0.0426599, 0.0427259, 0.0429157, 0.0424384, 0.0384839", \
-            "0.042115, 0.0426213, 0.0427416, 0.0428345, 0.0428708, 0.0424068, 0.0384531", \
-            "0.0418392, 0.0424728, 0.0426237, 0.0427633, 0.0428548, 0.0423859, 0.0384599", \
-            "0.0422086, 0.0424628, 0.0425688, 0.0424844, 0.0426808, 0.0416133, 0.0380852", \
-            "0.0447846, 0.0437412, 0.043026, 0.0432103, 0.0426544, 0.0415206, 0.0363899", \
-            "0.0545992, 0.0549226, 0.0544124, 0.0525226, 0.0515017, 0.0487346, 0.0356799", \
-            "0.0818445, 0.0839051, 0.0830942, 0.0811663, 0.0770345, 0.0719768, 0.061775" \
+            "0.0438394, 0.0434148, 0.0435096, 0.0434871, 0.0437721, 0.0429153, 0.0391327", \
+            "0.0430537, 0.0434794, 0.0435914, 0.0435963, 0.0437363, 0.0428944, 0.0386654", \
+            "0.0427982, 0.0433474, 0.0434895, 0.04353, 0.043559, 0.0428759, 0.0386351", \
+            "0.0430829, 0.0433011, 0.0432762, 0.0433547, 0.0433407, 0.0425966, 0.0369105", \
+            "0.045608, 0.0446996, 0.0440833, 0.0442501, 0.0437382, 0.042614, 0.0363", \
+            "0.0554929, 0.055773, 0.0552726, 0.0535129, 0.0523809, 0.0496501, 0.0325297", \
+            "0.0830781, 0.0851772, 0.0843726, 0.0824552, 0.0783411, 0.0732538, 0.0628425" \
           );
         }
       }
@@ -288,13 +288,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.424426, 0.434671, 0.457695, 0.519536, 0.665086, 1.02995, 1.96845", \
-            "0.429304, 0.438282, 0.460645, 0.526833, 0.667285, 1.03344, 1.97117", \
-            "0.442919, 0.450937, 0.471357, 0.531434, 0.675059, 1.04527, 1.98503", \
-            "0.481242, 0.489872, 0.512283, 0.569364, 0.714415, 1.08476, 2.02434", \
-            "0.552699, 0.561984, 0.585828, 0.645538, 0.793336, 1.16395, 2.10107", \
-            "0.619194, 0.629362, 0.654694, 0.717767, 0.871918, 1.25446, 2.16183", \
-            "0.58425, 0.595931, 0.62422, 0.69425, 0.860856, 1.26087, 2.25286" \
+            "0.452257, 0.462322, 0.484133, 0.545185, 0.690381, 1.05368, 1.99494", \
+            "0.455938, 0.464713, 0.486875, 0.555996, 0.692476, 1.0547, 1.99652", \
+            "0.467611, 0.475484, 0.496476, 0.55539, 0.696888, 1.06683, 2.00889", \
+            "0.503666, 0.512262, 0.534375, 0.590781, 0.73473, 1.10506, 2.04711", \
+            "0.578287, 0.587501, 0.611173, 0.670466, 0.817695, 1.18909, 2.12874", \
+            "0.651375, 0.661053, 0.686393, 0.749319, 0.903099, 1.28463, 2.19674", \
+            "0.621227, 0.632706, 0.661002, 0.730424, 0.896529, 1.29497, 2.28788" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -305,13 +305,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.412711, 0.422867, 0.450682, 0.543216, 0.704762, 1.13603, 2.33197", \
-            "0.416995, 0.427171, 0.458244, 0.562503, 0.719246, 1.14042, 2.33631", \
-            "0.429645, 0.440179, 0.477759, 0.55644, 0.702201, 1.15359, 2.34929", \
-            "0.474505, 0.484876, 0.511104, 0.577864, 0.749525, 1.20141, 2.39698", \
-            "0.606257, 0.616907, 0.644495, 0.713651, 0.888709, 1.3428, 2.53811", \
-            "0.876649, 0.888656, 0.919273, 0.993831, 1.17472, 1.63002, 2.82659", \
-            "1.42935, 1.44386, 1.48023, 1.56642, 1.7631, 2.23583, 3.44039" \
+            "0.439983, 0.449734, 0.477345, 0.567372, 0.727003, 1.12888, 2.26833", \
+            "0.443512, 0.453294, 0.48385, 0.591612, 0.73558, 1.13257, 2.27207", \
+            "0.453795, 0.463975, 0.498427, 0.581856, 0.714451, 1.14348, 2.28291", \
+            "0.495865, 0.505915, 0.531191, 0.595156, 0.75851, 1.18822, 2.32764", \
+            "0.629893, 0.640284, 0.666767, 0.733124, 0.900088, 1.33232, 2.47162", \
+            "0.91741, 0.929021, 0.95856, 1.03024, 1.20289, 1.63617, 2.77672", \
+            "1.50116, 1.51536, 1.55123, 1.63531, 1.82583, 2.27685, 3.42389" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -322,13 +322,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.243522, 0.254291, 0.286018, 0.373881, 0.577543, 1.05307, 2.39268", \
-            "0.243208, 0.254554, 0.287072, 0.403267, 0.572373, 1.05308, 2.39262", \
-            "0.24336, 0.254698, 0.294019, 0.40983, 0.547346, 1.05312, 2.39262", \
-            "0.243887, 0.254763, 0.283203, 0.356665, 0.547459, 1.05314, 2.39269", \
-            "0.244033, 0.255515, 0.284643, 0.359367, 0.552461, 1.05463, 2.39274", \
-            "0.226373, 0.237641, 0.266959, 0.341541, 0.534451, 1.04769, 2.38956", \
-            "0.258028, 0.269299, 0.298753, 0.372502, 0.561309, 1.05695, 2.38341" \
+            "0.543938, 0.254744, 0.285336, 0.38889, 0.576871, 1.05319, 2.39251", \
+            "0.2438, 0.254979, 0.291749, 0.393155, 0.568963, 1.05326, 2.39245", \
+            "0.243946, 0.255996, 0.293521, 0.404524, 0.547718, 1.05328, 2.39251", \
+            "0.244951, 0.255902, 0.284124, 0.35731, 0.547915, 1.0533, 2.39248", \
+            "0.248525, 0.259549, 0.288387, 0.362553, 0.553992, 1.05467, 2.39252", \
+            "0.23155, 0.242958, 0.271664, 0.34558, 0.537353, 1.04905, 2.39022", \
+            "0.26403, 0.275856, 0.304344, 0.377656, 0.564362, 1.05763, 2.38348" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -339,13 +339,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.222324, 0.2361, 0.273355, 0.388642, 0.651543, 1.31163, 3.111", \
-            "0.22235, 0.236256, 0.278127, 0.417343, 0.630428, 1.31161, 3.11102", \
-            "0.222434, 0.236909, 0.280701, 0.377754, 0.627236, 1.31165, 3.11099", \
-            "0.223013, 0.236751, 0.272884, 0.369393, 0.62723, 1.3116, 3.11096", \
-            "0.228836, 0.242325, 0.278007, 0.372578, 0.628214, 1.3117, 3.11096", \
-            "0.237674, 0.250176, 0.283732, 0.374399, 0.626375, 1.30689, 3.1111", \
-            "0.304773, 0.316905, 0.347155, 0.430701, 0.662393, 1.31977, 3.10696" \
+            "0.219495, 0.232786, 0.26971, 0.386925, 0.632694, 1.25262, 2.96409", \
+            "0.219625, 0.233069, 0.271783, 0.416102, 0.611863, 1.25263, 2.96411", \
+            "0.220135, 0.233567, 0.282853, 0.394527, 0.602926, 1.25263, 2.96407", \
+            "0.22077, 0.233704, 0.267956, 0.359174, 0.602876, 1.25264, 2.96408", \
+            "0.228611, 0.240889, 0.274008, 0.36276, 0.60397, 1.25275, 2.9641", \
+            "0.240206, 0.252121, 0.283328, 0.367767, 0.603426, 1.24838, 2.9643", \
+            "0.309769, 0.321857, 0.351031, 0.429888, 0.646602, 1.26367, 2.95926" \
           );
         }
       }
@@ -363,13 +363,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.139603, 0.149919, 0.17682, 0.244603, 0.418991, 0.872771, 2.06027", \
-            "0.143014, 0.153416, 0.18092, 0.249611, 0.42501, 0.879577, 2.06693", \
-            "0.154387, 0.165547, 0.193399, 0.264033, 0.441737, 0.898189, 2.08661", \
-            "0.197048, 0.207632, 0.234895, 0.305681, 0.485329, 0.944386, 2.13494", \
-            "0.291882, 0.307954, 0.346772, 0.434156, 0.618062, 1.07614, 2.26784", \
-            "0.453539, 0.478254, 0.538203, 0.672803, 0.948497, 1.47464, 2.65451", \
-            "0.760273, 0.797857, 0.889174, 1.09517, 1.51876, 2.32452, 3.79357" \
+            "0.149694, 0.160134, 0.186344, 0.253509, 0.425825, 0.874401, 2.04803", \
+            "0.152882, 0.163615, 0.190333, 0.258288, 0.431607, 0.880908, 2.05434", \
+            "0.164333, 0.174912, 0.202692, 0.272343, 0.448114, 0.899346, 2.07395", \
+            "0.205786, 0.216034, 0.243414, 0.313345, 0.491193, 0.945208, 2.12209", \
+            "0.304375, 0.319643, 0.357076, 0.442263, 0.623341, 1.07648, 2.25469", \
+            "0.473349, 0.49697, 0.554616, 0.685141, 0.95532, 1.47475, 2.64108", \
+            "0.795811, 0.831623, 0.919269, 1.11866, 1.53269, 2.32612, 3.77981" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -380,13 +380,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.112232, 0.122512, 0.148672, 0.217337, 0.393673, 0.847234, 2.01048", \
-            "0.113915, 0.12534, 0.152053, 0.221524, 0.398638, 0.852584, 2.01564", \
-            "0.126705, 0.13652, 0.163998, 0.233665, 0.411813, 0.866333, 2.0291", \
-            "0.166074, 0.177682, 0.203849, 0.271229, 0.448771, 0.903071, 2.06507", \
-            "0.214831, 0.231826, 0.27334, 0.367791, 0.556947, 1.00069, 2.15132", \
-            "0.265722, 0.290496, 0.350448, 0.486486, 0.774614, 1.34186, 2.42625", \
-            "0.264037, 0.3022, 0.39423, 0.600016, 1.02201, 1.84829, 3.4207" \
+            "0.119273, 0.12836, 0.153749, 0.218749, 0.386854, 0.820059, 1.92341", \
+            "0.121008, 0.131206, 0.156891, 0.222832, 0.391732, 0.821022, 1.92843", \
+            "0.132812, 0.142851, 0.168496, 0.23476, 0.404785, 0.834392, 1.9417", \
+            "0.173347, 0.183808, 0.208328, 0.272473, 0.441789, 0.87077, 1.97754", \
+            "0.223439, 0.239489, 0.278927, 0.369214, 0.55075, 0.974757, 2.0619", \
+            "0.274576, 0.297982, 0.355141, 0.485863, 0.764204, 1.31375, 2.3329", \
+            "0.269471, 0.305677, 0.393421, 0.591398, 1.00076, 1.80421, 3.33274" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -397,13 +397,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.118713, 0.131851, 0.167021, 0.257956, 0.496315, 1.12064, 2.75643", \
-            "0.118499, 0.132005, 0.166975, 0.257951, 0.496314, 1.12062, 2.75644", \
-            "0.118997, 0.132247, 0.166929, 0.257911, 0.496328, 1.12065, 2.75644", \
-            "0.124616, 0.136685, 0.168304, 0.257488, 0.496328, 1.1206, 2.7564", \
-            "0.196174, 0.209121, 0.240556, 0.31347, 0.514212, 1.12065, 2.75639", \
-            "0.369096, 0.387295, 0.431053, 0.528959, 0.73937, 1.2324, 2.75685", \
-            "0.761003, 0.790558, 0.861131, 1.01445, 1.31637, 1.90085, 3.1763" \
+            "0.128262, 0.141509, 0.175601, 0.265569, 0.500842, 1.11716, 2.7317", \
+            "0.128388, 0.141579, 0.17557, 0.265568, 0.500868, 1.11715, 2.73172", \
+            "0.12826, 0.141269, 0.175898, 0.265734, 0.50089, 1.11717, 2.73169", \
+            "0.133107, 0.144895, 0.176982, 0.265477, 0.500824, 1.11713, 2.73173", \
+            "0.206243, 0.218133, 0.24918, 0.319668, 0.518441, 1.11717, 2.73172", \
+            "0.381916, 0.399623, 0.441592, 0.53664, 0.743224, 1.22919, 2.73233", \
+            "0.78039, 0.808548, 0.875717, 1.02379, 1.31951, 1.89612, 3.15468" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -414,13 +414,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.157669, 0.1731, 0.212368, 0.315299, 0.580646, 1.27159, 3.08019", \
-            "0.157059, 0.172612, 0.21211, 0.315223, 0.580598, 1.27155, 3.0802", \
-            "0.154904, 0.170442, 0.211055, 0.314541, 0.580592, 1.2716, 3.08019", \
-            "0.175469, 0.187607, 0.221346, 0.315167, 0.57948, 1.27159, 3.08021", \
-            "0.25052, 0.268078, 0.311037, 0.400112, 0.621199, 1.27119, 3.08022", \
-            "0.397111, 0.418849, 0.471771, 0.596928, 0.872239, 1.4423, 3.10991", \
-            "0.739531, 0.771648, 0.849727, 1.02285, 1.38479, 2.13746, 3.66027" \
+            "0.154999, 0.169492, 0.20707, 0.305268, 0.558075, 1.21585, 2.93704", \
+            "0.154672, 0.169362, 0.206933, 0.305108, 0.558074, 1.21588, 2.93706", \
+            "0.15271, 0.167444, 0.206179, 0.304712, 0.558065, 1.21586, 2.93706", \
+            "0.172058, 0.18419, 0.216174, 0.30547, 0.556939, 1.21581, 2.93707", \
+            "0.25261, 0.268918, 0.308784, 0.392491, 0.600999, 1.21606, 2.93707", \
+            "0.403855, 0.424075, 0.474392, 0.593288, 0.855041, 1.39472, 2.97709", \
+            "0.753274, 0.784052, 0.857606, 1.0237, 1.37133, 2.09311, 3.54173" \
           );
         }
       }
@@ -438,13 +438,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.492993, 0.503448, 0.525812, 0.586965, 0.731756, 1.09048, 2.02425", \
-            "0.498514, 0.508422, 0.531555, 0.59065, 0.735819, 1.09569, 2.02909", \
-            "0.511781, 0.520559, 0.543224, 0.602715, 0.74199, 1.10946, 2.04316", \
-            "0.533417, 0.541277, 0.563538, 0.62062, 0.76508, 1.13388, 2.06849", \
-            "0.579066, 0.588426, 0.612123, 0.671597, 0.819112, 1.18868, 2.12099", \
-            "0.665752, 0.676027, 0.702228, 0.766802, 0.922086, 1.30171, 2.18758", \
-            "0.738375, 0.750376, 0.781329, 0.856696, 1.03189, 1.43912, 2.41704" \
+            "0.503696, 0.513785, 0.536453, 0.598477, 0.742476, 1.10182, 2.03872", \
+            "0.508669, 0.518591, 0.541009, 0.60299, 0.745896, 1.10662, 2.04313", \
+            "0.522, 0.531005, 0.552748, 0.615518, 0.751939, 1.12052, 2.05746", \
+            "0.545011, 0.553069, 0.575303, 0.632092, 0.776369, 1.14646, 2.08403", \
+            "0.593474, 0.602657, 0.626208, 0.685607, 0.833196, 1.20142, 2.13995", \
+            "0.685053, 0.695321, 0.721284, 0.785591, 0.940616, 1.3197, 2.21146", \
+            "0.763113, 0.775106, 0.805754, 0.880416, 1.05459, 1.46022, 2.45755" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -455,13 +455,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.336476, 0.347005, 0.378598, 0.465438, 0.635823, 1.081, 2.28463", \
-            "0.33969, 0.350707, 0.386068, 0.476333, 0.640226, 1.08431, 2.28768", \
-            "0.354613, 0.365943, 0.406246, 0.47995, 0.639919, 1.09969, 2.30284", \
-            "0.405057, 0.415523, 0.443454, 0.513071, 0.690464, 1.15041, 2.35379", \
-            "0.531258, 0.542531, 0.570738, 0.641202, 0.819322, 1.28009, 2.48375", \
-            "0.750273, 0.762566, 0.792454, 0.86576, 1.04598, 1.50765, 2.71197", \
-            "1.14982, 1.16456, 1.20027, 1.2825, 1.47087, 1.93857, 3.14795" \
+            "0.344871, 0.35532, 0.384935, 0.478693, 0.630095, 1.05546, 2.20447", \
+            "0.348157, 0.358577, 0.39325, 0.482908, 0.631471, 1.05871, 2.20743", \
+            "0.363217, 0.373703, 0.411582, 0.492305, 0.63497, 1.07387, 2.22234", \
+            "0.412741, 0.423161, 0.449401, 0.515715, 0.685116, 1.12417, 2.273", \
+            "0.543379, 0.553728, 0.58062, 0.647603, 0.817475, 1.25733, 2.4064", \
+            "0.772251, 0.783923, 0.812563, 0.882666, 1.05458, 1.49505, 2.64476", \
+            "1.18702, 1.20126, 1.23602, 1.31606, 1.49759, 1.94437, 3.09941" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -472,13 +472,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.239718, 0.250655, 0.281897, 0.372418, 0.575524, 1.05193, 2.39132", \
-            "0.239842, 0.25104, 0.284452, 0.393179, 0.574575, 1.05247, 2.39185", \
-            "0.239754, 0.251655, 0.298501, 0.393493, 0.546034, 1.05283, 2.39246", \
-            "0.241067, 0.252438, 0.281359, 0.355163, 0.546454, 1.05296, 2.39258", \
-            "0.245061, 0.256029, 0.284997, 0.35934, 0.551551, 1.05416, 2.39264", \
-            "0.235904, 0.247042, 0.27611, 0.349385, 0.538378, 1.04399, 2.38545", \
-            "0.278959, 0.290875, 0.321054, 0.396417, 0.583451, 1.06875, 2.38087" \
+            "0.240826, 0.252005, 0.28343, 0.369831, 0.575629, 1.05232, 2.39128", \
+            "0.240895, 0.252066, 0.284458, 0.393166, 0.573666, 1.05287, 2.392", \
+            "0.241285, 0.253584, 0.297738, 0.393244, 0.546561, 1.053, 2.39249", \
+            "0.242592, 0.253616, 0.282047, 0.355637, 0.546939, 1.05314, 2.39255", \
+            "0.247368, 0.258421, 0.287023, 0.361109, 0.5518, 1.05426, 2.39258", \
+            "0.239166, 0.250191, 0.278919, 0.351646, 0.540059, 1.04495, 2.38594", \
+            "0.281049, 0.292388, 0.323219, 0.397326, 0.583234, 1.06734, 2.38037" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -489,13 +489,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.174339, 0.188046, 0.22598, 0.327032, 0.588333, 1.27232, 3.08048", \
-            "0.174184, 0.188058, 0.224829, 0.344824, 0.585998, 1.27233, 3.08052", \
-            "0.174418, 0.188836, 0.225444, 0.323538, 0.583075, 1.27231, 3.08052", \
-            "0.174416, 0.188096, 0.224805, 0.322311, 0.583179, 1.2723, 3.08051", \
-            "0.179393, 0.192783, 0.227943, 0.324548, 0.583592, 1.27235, 3.0805", \
-            "0.206669, 0.218311, 0.249676, 0.338575, 0.589644, 1.27377, 3.08087", \
-            "0.286751, 0.296518, 0.323127, 0.398874, 0.627939, 1.29498, 3.08989" \
+            "0.171973, 0.184861, 0.220741, 0.317193, 0.577079, 1.21659, 2.93739", \
+            "0.171923, 0.184897, 0.221731, 0.332846, 0.575332, 1.2166, 2.93739", \
+            "0.17173, 0.185104, 0.223411, 0.329143, 0.560641, 1.21658, 2.93735", \
+            "0.172046, 0.18491, 0.219889, 0.312677, 0.560756, 1.21659, 2.93737", \
+            "0.176763, 0.189262, 0.223482, 0.314854, 0.561246, 1.21663, 2.93738", \
+            "0.205235, 0.21629, 0.246127, 0.330183, 0.567707, 1.21804, 2.93776", \
+            "0.286586, 0.296098, 0.321309, 0.393261, 0.608413, 1.23986, 2.94715" \
           );
         }
       }
@@ -513,13 +513,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.168187, 0.179244, 0.206428, 0.275006, 0.449447, 0.903329, 2.09089", \
-            "0.17254, 0.183774, 0.211453, 0.28096, 0.456462, 0.911019, 2.09841", \
-            "0.18547, 0.196404, 0.22515, 0.296195, 0.474273, 0.93078, 2.11935", \
-            "0.215068, 0.226336, 0.254483, 0.326566, 0.507525, 0.967297, 2.15829", \
-            "0.282439, 0.296591, 0.331326, 0.413097, 0.599388, 1.0599, 2.25293", \
-            "0.39609, 0.417737, 0.470209, 0.588239, 0.833674, 1.34275, 2.53011", \
-            "0.587229, 0.619908, 0.699649, 0.880709, 1.25426, 1.96615, 3.3454" \
+            "0.175375, 0.18565, 0.212438, 0.279756, 0.451992, 0.900486, 2.07416", \
+            "0.17979, 0.190325, 0.217548, 0.285763, 0.458989, 0.908149, 2.08162", \
+            "0.192452, 0.203493, 0.231307, 0.301269, 0.476921, 0.927996, 2.1023", \
+            "0.222724, 0.233381, 0.261291, 0.332141, 0.510773, 0.965107, 2.14218", \
+            "0.292402, 0.305985, 0.339806, 0.419992, 0.603604, 1.05881, 2.23803", \
+            "0.412874, 0.433759, 0.484622, 0.599925, 0.841663, 1.34498, 2.51864", \
+            "0.621352, 0.652875, 0.7301, 0.906663, 1.27365, 1.97757, 3.34355" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -530,13 +530,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.15081, 0.160966, 0.187118, 0.255498, 0.432296, 0.88795, 2.05435", \
-            "0.152504, 0.162934, 0.189337, 0.257849, 0.434885, 0.89064, 2.05634", \
-            "0.164568, 0.174699, 0.201539, 0.270448, 0.447979, 0.903825, 2.06925", \
-            "0.205156, 0.214793, 0.240839, 0.309013, 0.486106, 0.937884, 2.10609", \
-            "0.283073, 0.297518, 0.333528, 0.417909, 0.599264, 1.04539, 2.19827", \
-            "0.38636, 0.406556, 0.456883, 0.576481, 0.843079, 1.38617, 2.49166", \
-            "0.519977, 0.549496, 0.623093, 0.794993, 1.16871, 1.94404, 3.4734" \
+            "0.150779, 0.160416, 0.185299, 0.250237, 0.418929, 0.85122, 1.9616", \
+            "0.152526, 0.162444, 0.187565, 0.252674, 0.421655, 0.853978, 1.9639", \
+            "0.164888, 0.174523, 0.199988, 0.265634, 0.43441, 0.867347, 1.97688", \
+            "0.206182, 0.215285, 0.239968, 0.304796, 0.47295, 0.905223, 2.00335", \
+            "0.284347, 0.298135, 0.332622, 0.413684, 0.587785, 1.01372, 2.10511", \
+            "0.384946, 0.404368, 0.452938, 0.568534, 0.826706, 1.35323, 2.37632", \
+            "0.508073, 0.536838, 0.607863, 0.774734, 1.1388, 1.89337, 3.37844" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -547,13 +547,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.11917, 0.132368, 0.166913, 0.257946, 0.496272, 1.12065, 2.75644", \
-            "0.119173, 0.13237, 0.166938, 0.25792, 0.496301, 1.12066, 2.75644", \
-            "0.118579, 0.132015, 0.16704, 0.25803, 0.496195, 1.12065, 2.75645", \
-            "0.122809, 0.135327, 0.168138, 0.257904, 0.496319, 1.12063, 2.75642", \
-            "0.181093, 0.192192, 0.221491, 0.296985, 0.510596, 1.12064, 2.75644", \
-            "0.354008, 0.367586, 0.401739, 0.483984, 0.682093, 1.20362, 2.76112", \
-            "0.750142, 0.771592, 0.822882, 0.942211, 1.1972, 1.73933, 3.06975" \
+            "0.128299, 0.141126, 0.175875, 0.265623, 0.500939, 1.11712, 2.73173", \
+            "0.128225, 0.141157, 0.175891, 0.265649, 0.500943, 1.11715, 2.73173", \
+            "0.128592, 0.141695, 0.175723, 0.265561, 0.500913, 1.11712, 2.73174", \
+            "0.131392, 0.14365, 0.176832, 0.265825, 0.500834, 1.11713, 2.7317", \
+            "0.188949, 0.200318, 0.229275, 0.303652, 0.515019, 1.11719, 2.73174", \
+            "0.363712, 0.376856, 0.41024, 0.49122, 0.686871, 1.2008, 2.73661", \
+            "0.763645, 0.784142, 0.834536, 0.951294, 1.20259, 1.73839, 3.04889" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -564,13 +564,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.202975, 0.217694, 0.256379, 0.357835, 0.622424, 1.31113, 3.11095", \
-            "0.203003, 0.217672, 0.256556, 0.357905, 0.622524, 1.31115, 3.11099", \
-            "0.201984, 0.217048, 0.255983, 0.357978, 0.622544, 1.31112, 3.11099", \
-            "0.212429, 0.225265, 0.260433, 0.356747, 0.621712, 1.31107, 3.11101", \
-            "0.296037, 0.311713, 0.350883, 0.430156, 0.654589, 1.3096, 3.11099", \
-            "0.443519, 0.464006, 0.514878, 0.63558, 0.902622, 1.47131, 3.13224", \
-            "0.786177, 0.815547, 0.887131, 1.05074, 1.4058, 2.15479, 3.67614" \
+            "0.195979, 0.209997, 0.247285, 0.344077, 0.596186, 1.25174, 2.96408", \
+            "0.195942, 0.210098, 0.24739, 0.344259, 0.596246, 1.25176, 2.96409", \
+            "0.195524, 0.209886, 0.247002, 0.344147, 0.596396, 1.2518, 2.96409", \
+            "0.206157, 0.218496, 0.251949, 0.343266, 0.595517, 1.25172, 2.96408", \
+            "0.292013, 0.306666, 0.343276, 0.419022, 0.630812, 1.25057, 2.96404", \
+            "0.445495, 0.464685, 0.512883, 0.627734, 0.881907, 1.42035, 2.99791", \
+            "0.794415, 0.822726, 0.890787, 1.04821, 1.3894, 2.10783, 3.55575" \
           );
         }
       }

@@ -62,7 +62,7 @@ library ("adx_tt_025C_1v80") {
   }
   cell ("adx_xor2_1") {
     area : 46.2944;
-    cell_leakage_power : 28.0587;
+    cell_leakage_power : 28.063;
     leakage_power () {
       value : 19.082;
       when : "!A&!B";
@@ -72,11 +72,11 @@ library ("adx_tt_025C_1v80") {
       when : "!A&B";
     }
     leakage_power () {
-      value : 22.3936;
+      value : 22.3972;
       when : "A&!B";
     }
     leakage_power () {
-      value : 47.3459;
+      value : 47.3596;
       when : "A&B";
     }
     pg_pin ("VGND") {
@@ -98,20 +98,20 @@ library ("adx_tt_025C_1v80") {
       voltage_name : "VPWR";
     }
     pin ("A") {
-      capacitance : 0.0137881;
+      capacitance : 0.0154813;
       direction : "input";
-      fall_capacitance : 0.0142475;
+      fall_capacitance : 0.0160386;
       max_transition : 1.5;
-      rise_capacitance : 0.0133287;
+      rise_capacitance : 0.0149241;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
     pin ("B") {
-      capacitance : 0.0167549;
+      capacitance : 0.017112;
       direction : "input";
-      fall_capacitance : 0.0169911;
+      fall_capacitance : 0.0174626;
       max_transition : 1.5;
-      rise_capacitance : 0.0165187;
+      rise_capacitance : 0.0167614;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
@@ -133,13 +133,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.0587554, 0.0585212, 0.0586314, 0.0580977, 0.0569747, 0.0559136, 0.0553901", \
-            "0.0586454, 0.058736, 0.058685, 0.0580273, 0.057096, 0.05616, 0.0555412", \
-            "0.0585517, 0.0585139, 0.0580388, 0.0574726, 0.0565942, 0.0560309, 0.0555482", \
-            "0.0585549, 0.0582892, 0.0581337, 0.0577256, 0.0570431, 0.0562468, 0.0560795", \
-            "0.059294, 0.0591851, 0.0590726, 0.0587759, 0.0583072, 0.0578552, 0.0586039", \
-            "0.0639558, 0.0647716, 0.065376, 0.0641714, 0.0642035, 0.0649616, 0.0682596", \
-            "0.0782653, 0.078296, 0.0782242, 0.0781187, 0.0778703, 0.0779841, 0.0769669" \
+            "0.0683231, 0.0678503, 0.0679288, 0.0674244, 0.0664351, 0.0651463, 0.0639508", \
+            "0.0680116, 0.0681691, 0.0682317, 0.0673785, 0.0661158, 0.0651245, 0.0643531", \
+            "0.0675733, 0.0676814, 0.0668912, 0.0663061, 0.0653468, 0.0646672, 0.0641212", \
+            "0.0672917, 0.0669301, 0.0667804, 0.0663208, 0.0655603, 0.0646987, 0.0644373", \
+            "0.0672552, 0.067212, 0.0671105, 0.0668124, 0.0663093, 0.0660913, 0.0659205", \
+            "0.0714985, 0.0722327, 0.0728192, 0.0716328, 0.0715972, 0.0746644, 0.0774268", \
+            "0.0858269, 0.0859423, 0.0858663, 0.0857281, 0.0854026, 0.0850115, 0.0844873" \
           );
         }
         rise_power (power_outputs_1) {
@@ -150,13 +150,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.0394404, 0.0396811, 0.0395774, 0.0406299, 0.038811, 0.0367309, 0.0355319", \
-            "0.0388798, 0.039106, 0.0398881, 0.0398359, 0.0381612, 0.0362439, 0.0350422", \
-            "0.0381655, 0.0385065, 0.0394516, 0.0390088, 0.038163, 0.0355215, 0.0343199", \
-            "0.0374146, 0.0370691, 0.0369845, 0.036622, 0.0359568, 0.0349119, 0.0337059", \
-            "0.0365275, 0.0367576, 0.0367648, 0.03657, 0.0361871, 0.0354167, 0.0342778", \
-            "0.0403436, 0.0391725, 0.0387189, 0.0399066, 0.03981, 0.0393822, 0.0384612", \
-            "0.0538935, 0.0542046, 0.0541178, 0.0540848, 0.0535094, 0.0532409, 0.0530747" \
+            "0.0370994, 0.0373344, 0.0371974, 0.0376073, 0.0369291, 0.0359803, 0.0327171", \
+            "0.036152, 0.0363698, 0.0374304, 0.0376221, 0.0357012, 0.0332305, 0.0317769", \
+            "0.0352137, 0.0355539, 0.0373378, 0.0368752, 0.0359784, 0.0322678, 0.0308418", \
+            "0.0340416, 0.033716, 0.0336222, 0.0332557, 0.0325287, 0.0312504, 0.0298513", \
+            "0.0329427, 0.0331314, 0.0331222, 0.0329025, 0.0324665, 0.0314504, 0.0303545", \
+            "0.0365142, 0.0353722, 0.0349324, 0.0360808, 0.0359408, 0.0349095, 0.0341265", \
+            "0.0502329, 0.0506116, 0.0505158, 0.0503167, 0.0496799, 0.0494528, 0.0489361" \
           );
         }
       }
@@ -171,13 +171,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "-0.00537323, -0.00533045, -0.00514919, -0.00505883, -0.00486563, -0.0046973, -0.00456412", \
-            "-0.00602951, -0.00590279, -0.00569873, -0.0053761, -0.0050342, -0.00477988, -0.00458636", \
-            "-0.0067459, -0.00658163, -0.00629573, -0.00580999, -0.00523895, -0.00470612, -0.00432058", \
-            "-0.00735343, -0.0072263, -0.00697968, -0.00649759, -0.00579701, -0.00503737, -0.00443365", \
-            "-0.00643464, -0.0064269, -0.00640267, -0.00632745, -0.00595256, -0.00530528, -0.00458408", \
-            "-0.00124996, -0.000735088, -0.00179607, -0.00242762, -0.00318712, -0.00369644, -0.00394819", \
-            "0.0154341, 0.0151517, 0.0143049, 0.0126003, 0.00889362, 0.00535606, 0.00200497" \
+            "-0.00592065, -0.00591584, -0.00574029, -0.00561281, -0.00542466, -0.00526079, -0.00508306", \
+            "-0.00680531, -0.00668804, -0.00648806, -0.00617004, -0.00583488, -0.00557435, -0.00543103", \
+            "-0.0074941, -0.00733291, -0.00704648, -0.0065637, -0.00600655, -0.00546086, -0.00510455", \
+            "-0.0082924, -0.00815762, -0.00789874, -0.00741073, -0.00668938, -0.00590409, -0.00531175", \
+            "-0.00749129, -0.00747662, -0.00744176, -0.00735248, -0.00693319, -0.006242, -0.00552704", \
+            "-0.00237766, -0.00167863, -0.00287321, -0.00345551, -0.00416102, -0.00464105, -0.00501179", \
+            "0.0148796, 0.0148436, 0.0140132, 0.0123099, 0.00817292, 0.00464206, 0.00122479" \
           );
         }
         rise_power (power_outputs_1) {
@@ -188,13 +188,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.0339152, 0.0335615, 0.0336734, 0.0338422, 0.0339231, 0.0337468, 0.0330831", \
-            "0.0334196, 0.0336584, 0.0338178, 0.0339745, 0.0341604, 0.0340394, 0.0334107", \
-            "0.032914, 0.0332029, 0.0333684, 0.0335577, 0.0338516, 0.0338604, 0.0333311", \
-            "0.0329345, 0.0334329, 0.0334527, 0.0334296, 0.0336631, 0.033684, 0.0332319", \
-            "0.0354118, 0.0352824, 0.0349798, 0.0341705, 0.0341911, 0.0338622, 0.0332488", \
-            "0.042271, 0.0380681, 0.0418731, 0.0411088, 0.0399967, 0.0385473, 0.0344625", \
-            "0.0562107, 0.0527492, 0.0520048, 0.0502225, 0.0552242, 0.0516411, 0.0469438" \
+            "0.037483, 0.036801, 0.0369263, 0.0371334, 0.0372426, 0.0371424, 0.0358023", \
+            "0.0369263, 0.0371188, 0.0372837, 0.0374746, 0.0376941, 0.0376546, 0.0363386", \
+            "0.0363196, 0.0365607, 0.0367343, 0.0369649, 0.0372966, 0.0373952, 0.0361613", \
+            "0.0363745, 0.036775, 0.0368214, 0.0368738, 0.0371563, 0.0372784, 0.0360636", \
+            "0.0387737, 0.0386683, 0.0384236, 0.0377777, 0.0377999, 0.0375337, 0.0359487", \
+            "0.045714, 0.0413421, 0.0453081, 0.0445872, 0.0434918, 0.0420639, 0.0368064", \
+            "0.0596062, 0.0557142, 0.0550141, 0.0533865, 0.0591197, 0.0555286, 0.0507415" \
           );
         }
       }
@@ -209,13 +209,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.0776866, 0.0774086, 0.0779468, 0.0776538, 0.0765117, 0.0744475, 0.0738511", \
-            "0.0777501, 0.0780136, 0.0781718, 0.077398, 0.0763906, 0.0749401, 0.0744485", \
-            "0.0772049, 0.077578, 0.0771116, 0.0766294, 0.0756077, 0.0744332, 0.0741533", \
-            "0.0764615, 0.0760162, 0.0758, 0.0754562, 0.0747383, 0.0740216, 0.0742532", \
-            "0.0759348, 0.0759319, 0.0757935, 0.07558, 0.0752299, 0.0751365, 0.0754652", \
-            "0.0828499, 0.0828742, 0.0833144, 0.0846472, 0.0847703, 0.0859797, 0.0900256", \
-            "0.105161, 0.105038, 0.104967, 0.104833, 0.104616, 0.106718, 0.104126" \
+            "0.0811132, 0.0810232, 0.0813083, 0.0809145, 0.0798185, 0.0777602, 0.0770539", \
+            "0.0810293, 0.0813042, 0.0817666, 0.0806778, 0.079693, 0.0782329, 0.0775642", \
+            "0.080384, 0.0807851, 0.0802629, 0.0798305, 0.0786526, 0.0776039, 0.0770756", \
+            "0.07965, 0.0791645, 0.078962, 0.0786533, 0.0779294, 0.0771406, 0.0770413", \
+            "0.0787324, 0.0787813, 0.078656, 0.0784442, 0.0780867, 0.0778394, 0.0787621", \
+            "0.0854273, 0.0854834, 0.0857484, 0.0868939, 0.086931, 0.0927927, 0.0909509", \
+            "0.107615, 0.10749, 0.10743, 0.107314, 0.107148, 0.108662, 0.107187" \
           );
         }
         rise_power (power_outputs_1) {
@@ -226,13 +226,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.0341056, 0.0343001, 0.0346883, 0.0341048, 0.0342593, 0.0342128, 0.0339523", \
-            "0.0331184, 0.0333198, 0.0335297, 0.0335322, 0.0337747, 0.0332021, 0.0329477", \
-            "0.0321019, 0.0329638, 0.0331085, 0.0332932, 0.0333271, 0.0321645, 0.0318986", \
-            "0.0317315, 0.0316029, 0.0316423, 0.0317484, 0.0317694, 0.0317117, 0.0314293", \
-            "0.0321613, 0.0323058, 0.0323453, 0.0323697, 0.0324712, 0.0324631, 0.0324118", \
-            "0.0386037, 0.0387186, 0.0379212, 0.0372086, 0.0378413, 0.0381231, 0.0380736", \
-            "0.0600496, 0.059849, 0.0597659, 0.0596275, 0.0595752, 0.0589138, 0.0594714" \
+            "0.0352646, 0.0355171, 0.036032, 0.0353849, 0.0355905, 0.0354887, 0.0353298", \
+            "0.0343184, 0.034559, 0.0350571, 0.0351972, 0.0351445, 0.0344657, 0.034313", \
+            "0.0332249, 0.0339821, 0.0344192, 0.0346302, 0.0334077, 0.0333599, 0.0332049", \
+            "0.0327564, 0.0325814, 0.0326237, 0.0327466, 0.0327977, 0.0328058, 0.0326427", \
+            "0.03303, 0.0331723, 0.0332089, 0.0332483, 0.0333851, 0.0334556, 0.0333283", \
+            "0.0395327, 0.0396647, 0.0388964, 0.038279, 0.038917, 0.0382599, 0.0392886", \
+            "0.061054, 0.0607983, 0.0607095, 0.0605619, 0.0605239, 0.0599291, 0.0603286" \
           );
         }
       }
@@ -247,13 +247,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "-0.0153251, -0.0152641, -0.0150389, -0.0146522, -0.0143348, -0.014102, -0.0139567", \
-            "-0.0166566, -0.0164236, -0.0160693, -0.0156499, -0.0151895, -0.0149004, -0.0147158", \
-            "-0.0184475, -0.0181962, -0.017813, -0.0172004, -0.0165698, -0.0159312, -0.0155145", \
-            "-0.0202257, -0.0199894, -0.0196097, -0.0190121, -0.0181242, -0.0171488, -0.0164952", \
-            "-0.0202793, -0.0202399, -0.0200642, -0.0197906, -0.0191894, -0.0182876, -0.0174086", \
-            "-0.0156457, -0.0157446, -0.0160255, -0.0164368, -0.0169478, -0.0174151, -0.0172469", \
-            "0.000839669, 0.00199951, 0.00122593, -0.0019559, -0.00445993, -0.00800741, -0.0110952" \
+            "-0.0137365, -0.0136274, -0.0134245, -0.0132099, -0.0129277, -0.0129388, -0.012725", \
+            "-0.0155017, -0.015249, -0.0149818, -0.0145326, -0.0140896, -0.0138127, -0.013631", \
+            "-0.0173285, -0.0170682, -0.0167546, -0.0161251, -0.0155123, -0.0149288, -0.0145008", \
+            "-0.0192737, -0.0190013, -0.0186849, -0.0180371, -0.0171496, -0.0162393, -0.0155399", \
+            "-0.0194108, -0.0193635, -0.0192431, -0.0188775, -0.0182684, -0.0174282, -0.016509", \
+            "-0.0148506, -0.0149262, -0.0151905, -0.0155507, -0.0163576, -0.0162623, -0.0164549", \
+            "0.00202084, 0.00322364, 0.00245329, 0.000896866, -0.00338243, -0.00687436, -0.00996975" \
           );
         }
         rise_power (power_outputs_1) {
@@ -264,13 +264,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.0550346, 0.0542535, 0.0544016, 0.0544161, 0.0547705, 0.054755, 0.0538132", \
-            "0.0541175, 0.0546249, 0.0548124, 0.0548444, 0.0549574, 0.0549623, 0.0540384", \
-            "0.0536062, 0.0542133, 0.0544255, 0.0544812, 0.0546468, 0.0547028, 0.0537995", \
-            "0.053174, 0.0542724, 0.0544961, 0.054486, 0.0545953, 0.0546173, 0.053665", \
-            "0.0559234, 0.0557569, 0.0562311, 0.0557996, 0.0555018, 0.0550703, 0.0537231", \
-            "0.0631971, 0.0633838, 0.063006, 0.0624681, 0.0613046, 0.0577236, 0.0551881", \
-            "0.0823511, 0.0701937, 0.0693425, 0.0799021, 0.0776498, 0.0728559, 0.0684616" \
+            "0.0561207, 0.0553537, 0.0553668, 0.0554961, 0.0558505, 0.0555758, 0.0551151", \
+            "0.0553516, 0.0557496, 0.0557682, 0.0559563, 0.0560828, 0.0558239, 0.0545071", \
+            "0.0548384, 0.0553128, 0.0553541, 0.0555707, 0.055752, 0.0555253, 0.0542351", \
+            "0.0545015, 0.0553755, 0.0553502, 0.0555806, 0.0557117, 0.0553978, 0.0540655", \
+            "0.0571252, 0.0569888, 0.056649, 0.0569646, 0.0566888, 0.0557119, 0.0540344", \
+            "0.0644433, 0.0645637, 0.0641973, 0.063646, 0.0601556, 0.0608247, 0.0552663", \
+            "0.0839255, 0.0717533, 0.0709728, 0.0690324, 0.0790486, 0.0746645, 0.0699948" \
           );
         }
       }
@@ -288,13 +288,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.270399, 0.274675, 0.285228, 0.309506, 0.361208, 0.476326, 0.739384", \
-            "0.272729, 0.277117, 0.288624, 0.311107, 0.363754, 0.478887, 0.741917", \
-            "0.279877, 0.284123, 0.295804, 0.318271, 0.370747, 0.48635, 0.749364", \
-            "0.29838, 0.30278, 0.313127, 0.336137, 0.38819, 0.505482, 0.76839", \
-            "0.332421, 0.337066, 0.347788, 0.371384, 0.424254, 0.542052, 0.804632", \
-            "0.375908, 0.380819, 0.391952, 0.416649, 0.470666, 0.589448, 0.852473", \
-            "0.420878, 0.425861, 0.437871, 0.464025, 0.521054, 0.644429, 0.918806" \
+            "0.282573, 0.286939, 0.296938, 0.322201, 0.372545, 0.488997, 0.751185", \
+            "0.284321, 0.288797, 0.299245, 0.322543, 0.373987, 0.487585, 0.749611", \
+            "0.29038, 0.294301, 0.306408, 0.328027, 0.380222, 0.494013, 0.756088", \
+            "0.30772, 0.312177, 0.322021, 0.344814, 0.396302, 0.512358, 0.774414", \
+            "0.342165, 0.346914, 0.357154, 0.380697, 0.433199, 0.549978, 0.815698", \
+            "0.387565, 0.392136, 0.403077, 0.427651, 0.481095, 0.598991, 0.86133", \
+            "0.432599, 0.437974, 0.449486, 0.4756, 0.532251, 0.655316, 0.929102" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -305,13 +305,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.255358, 0.260695, 0.275252, 0.31041, 0.370341, 0.506417, 0.845732", \
-            "0.258331, 0.26358, 0.280152, 0.31502, 0.373752, 0.509445, 0.848775", \
-            "0.265487, 0.271524, 0.292126, 0.320177, 0.378847, 0.516983, 0.856316", \
-            "0.285923, 0.291027, 0.303542, 0.330982, 0.393784, 0.538831, 0.878216", \
-            "0.334555, 0.340086, 0.352651, 0.381133, 0.445133, 0.591507, 0.931403", \
-            "0.423507, 0.429256, 0.442552, 0.471814, 0.536178, 0.684489, 1.02557", \
-            "0.570828, 0.577115, 0.591869, 0.623815, 0.692979, 0.844394, 1.18462" \
+            "0.268026, 0.273363, 0.286403, 0.318762, 0.375427, 0.509788, 0.818233", \
+            "0.270423, 0.275735, 0.290882, 0.323387, 0.379077, 0.505048, 0.820708", \
+            "0.27634, 0.281723, 0.301813, 0.329453, 0.383363, 0.511169, 0.82694", \
+            "0.295489, 0.300709, 0.311946, 0.338147, 0.396634, 0.531338, 0.847291", \
+            "0.344532, 0.349735, 0.361712, 0.388257, 0.448111, 0.584363, 0.900923", \
+            "0.439975, 0.445306, 0.45781, 0.485073, 0.545121, 0.683765, 1.00158", \
+            "0.600361, 0.606806, 0.620471, 0.650972, 0.715911, 0.857008, 1.17354" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -322,13 +322,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.158576, 0.163832, 0.179106, 0.218149, 0.279784, 0.428759, 0.794285", \
-            "0.158548, 0.163668, 0.184909, 0.213668, 0.279146, 0.42877, 0.794265", \
-            "0.158434, 0.165292, 0.187499, 0.218431, 0.279913, 0.428761, 0.79423", \
-            "0.158574, 0.163723, 0.176618, 0.20617, 0.273365, 0.428756, 0.794211", \
-            "0.163175, 0.16806, 0.180612, 0.209195, 0.2753, 0.42957, 0.794426", \
-            "0.149569, 0.154998, 0.168728, 0.199073, 0.27003, 0.427712, 0.795216", \
-            "0.149048, 0.155273, 0.168021, 0.197562, 0.264164, 0.419279, 0.788241" \
+            "0.157349, 0.163376, 0.178838, 0.218506, 0.280341, 0.431281, 0.793854", \
+            "0.157492, 0.163421, 0.183517, 0.212536, 0.277317, 0.428182, 0.793891", \
+            "0.157703, 0.163384, 0.188689, 0.213448, 0.279093, 0.428136, 0.793906", \
+            "0.158009, 0.16386, 0.176683, 0.205772, 0.272638, 0.428169, 0.793916", \
+            "0.162422, 0.167945, 0.180492, 0.208697, 0.274418, 0.429047, 0.794023", \
+            "0.150955, 0.156977, 0.170023, 0.20052, 0.270136, 0.427909, 0.795232", \
+            "0.151191, 0.15663, 0.16936, 0.19861, 0.264949, 0.41967, 0.787723" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -339,13 +339,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.14868, 0.156302, 0.174943, 0.224355, 0.308701, 0.533515, 1.05629", \
-            "0.148533, 0.156363, 0.178703, 0.219306, 0.312408, 0.533507, 1.05629", \
-            "0.148549, 0.156164, 0.178149, 0.216739, 0.312873, 0.533552, 1.05629", \
-            "0.148928, 0.156414, 0.173563, 0.214345, 0.309628, 0.533611, 1.05627", \
-            "0.150871, 0.158426, 0.175395, 0.215185, 0.310032, 0.533671, 1.05629", \
-            "0.149846, 0.156927, 0.173692, 0.214421, 0.308608, 0.532342, 1.0564", \
-            "0.161396, 0.168218, 0.183544, 0.220844, 0.310527, 0.529162, 1.05064" \
+            "0.142847, 0.149819, 0.167808, 0.214656, 0.29346, 0.500651, 0.984156", \
+            "0.14299, 0.149816, 0.170584, 0.212264, 0.29382, 0.499, 0.984163", \
+            "0.14313, 0.150475, 0.174206, 0.209304, 0.296219, 0.49899, 0.984151", \
+            "0.143428, 0.150025, 0.165952, 0.203534, 0.291482, 0.498937, 0.984119", \
+            "0.145329, 0.152059, 0.167889, 0.204479, 0.292067, 0.499086, 0.984147", \
+            "0.146135, 0.152552, 0.16775, 0.205132, 0.291486, 0.498347, 0.984412", \
+            "0.160442, 0.165967, 0.180074, 0.214059, 0.295692, 0.495614, 0.978573" \
           );
         }
       }
@@ -363,13 +363,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.082722, 0.087351, 0.0989974, 0.124073, 0.181163, 0.31145, 0.61184", \
-            "0.08507, 0.0898936, 0.101686, 0.127109, 0.184709, 0.315487, 0.616147", \
-            "0.0917595, 0.0969874, 0.108756, 0.134757, 0.193316, 0.325189, 0.626575", \
-            "0.111376, 0.116221, 0.127896, 0.154009, 0.212946, 0.345764, 0.648108", \
-            "0.147967, 0.155076, 0.170007, 0.2013, 0.26199, 0.394314, 0.697061", \
-            "0.197767, 0.207878, 0.229356, 0.273653, 0.35896, 0.513346, 0.814174", \
-            "0.268489, 0.282599, 0.313056, 0.376095, 0.497443, 0.715634, 1.09097" \
+            "0.0874983, 0.0926475, 0.103584, 0.128212, 0.184312, 0.312213, 0.606929", \
+            "0.089812, 0.0951361, 0.106093, 0.131225, 0.187664, 0.316039, 0.611022", \
+            "0.0965428, 0.101853, 0.112948, 0.138839, 0.196188, 0.325605, 0.62136", \
+            "0.115493, 0.120687, 0.131711, 0.157691, 0.215562, 0.345962, 0.642755", \
+            "0.153687, 0.160289, 0.174776, 0.204949, 0.264213, 0.39425, 0.691487", \
+            "0.2063, 0.215574, 0.236148, 0.278881, 0.361822, 0.513138, 0.808455", \
+            "0.282574, 0.295833, 0.324894, 0.385343, 0.502842, 0.715893, 1.08481" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -380,13 +380,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.074152, 0.0798104, 0.0921391, 0.120981, 0.186506, 0.335798, 0.67803", \
-            "0.0760453, 0.0816835, 0.0942876, 0.123458, 0.189208, 0.338932, 0.681291", \
-            "0.0826786, 0.0880004, 0.100568, 0.129648, 0.195944, 0.346177, 0.688931", \
-            "0.102221, 0.107453, 0.119454, 0.147431, 0.212961, 0.363179, 0.706076", \
-            "0.12794, 0.135661, 0.152567, 0.188076, 0.257188, 0.404644, 0.746009", \
-            "0.163623, 0.173736, 0.195696, 0.24197, 0.33469, 0.508865, 0.843664", \
-            "0.210181, 0.224089, 0.254394, 0.31695, 0.438623, 0.667871, 1.08625" \
+            "0.0771635, 0.0820964, 0.0937543, 0.120513, 0.18149, 0.320983, 0.638249", \
+            "0.0788559, 0.0838181, 0.0957469, 0.122817, 0.184293, 0.324027, 0.641359", \
+            "0.0852772, 0.0900085, 0.101947, 0.128963, 0.190846, 0.331168, 0.648859", \
+            "0.104734, 0.109546, 0.120786, 0.146807, 0.207964, 0.348229, 0.665912", \
+            "0.130857, 0.138133, 0.153868, 0.187217, 0.252329, 0.390013, 0.705712", \
+            "0.165831, 0.175246, 0.195902, 0.239638, 0.327633, 0.49341, 0.802498", \
+            "0.209707, 0.222761, 0.251281, 0.31062, 0.426795, 0.645919, 1.04584" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -397,13 +397,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.0690223, 0.0752727, 0.0897389, 0.123771, 0.201913, 0.382884, 0.802207", \
-            "0.0687951, 0.0753996, 0.0899289, 0.123761, 0.201889, 0.382945, 0.802252", \
-            "0.0683516, 0.0753693, 0.0899699, 0.123686, 0.201775, 0.382977, 0.802287", \
-            "0.0708913, 0.0774176, 0.0907507, 0.123247, 0.201624, 0.382955, 0.802278", \
-            "0.0998682, 0.106241, 0.118884, 0.145378, 0.211445, 0.383001, 0.802277", \
-            "0.158419, 0.166643, 0.182084, 0.215799, 0.283997, 0.428134, 0.807496", \
-            "0.276539, 0.287364, 0.310071, 0.35617, 0.443216, 0.606032, 0.937265" \
+            "0.0738119, 0.080318, 0.0945726, 0.127448, 0.203992, 0.381159, 0.791714", \
+            "0.0739246, 0.0802258, 0.0945172, 0.127326, 0.203917, 0.381238, 0.791711", \
+            "0.0738892, 0.0799991, 0.0943519, 0.127093, 0.203717, 0.381289, 0.791665", \
+            "0.0761563, 0.0812364, 0.0948326, 0.126615, 0.203721, 0.381281, 0.791632", \
+            "0.105522, 0.110529, 0.122483, 0.148415, 0.213368, 0.381287, 0.791699", \
+            "0.165622, 0.172388, 0.187721, 0.219931, 0.286282, 0.426752, 0.797419", \
+            "0.285229, 0.295086, 0.316795, 0.360818, 0.445216, 0.604396, 0.92821" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -414,13 +414,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.104462, 0.113362, 0.132651, 0.17634, 0.276191, 0.505168, 1.03321", \
-            "0.104082, 0.113077, 0.132217, 0.17616, 0.276276, 0.505061, 1.03324", \
-            "0.102772, 0.111768, 0.131186, 0.175504, 0.276053, 0.505084, 1.03321", \
-            "0.112105, 0.119367, 0.135886, 0.176118, 0.274602, 0.504911, 1.03322", \
-            "0.149287, 0.158647, 0.173309, 0.206279, 0.291041, 0.505259, 1.0332", \
-            "0.191838, 0.20147, 0.224113, 0.272925, 0.372246, 0.560377, 1.04258", \
-            "0.296176, 0.308065, 0.334758, 0.390562, 0.505983, 0.737076, 1.18335" \
+            "0.100329, 0.108475, 0.126306, 0.166928, 0.260052, 0.47319, 0.964263", \
+            "0.0999971, 0.108243, 0.125994, 0.166672, 0.260029, 0.473122, 0.964301", \
+            "0.0987493, 0.10713, 0.125154, 0.166142, 0.259771, 0.473134, 0.964287", \
+            "0.107455, 0.114187, 0.130047, 0.16679, 0.258413, 0.472943, 0.96429", \
+            "0.145651, 0.154236, 0.16827, 0.198822, 0.276453, 0.474067, 0.964205", \
+            "0.191836, 0.200717, 0.221629, 0.266637, 0.358583, 0.532527, 0.977748", \
+            "0.298927, 0.309827, 0.334515, 0.38699, 0.494944, 0.710939, 1.12467" \
           );
         }
       }
@@ -438,13 +438,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.315691, 0.320627, 0.330961, 0.354538, 0.405644, 0.51934, 0.778176", \
-            "0.318606, 0.323536, 0.334651, 0.357526, 0.409462, 0.522387, 0.781384", \
-            "0.324712, 0.3293, 0.339035, 0.362906, 0.414329, 0.528782, 0.787966", \
-            "0.333994, 0.337598, 0.347788, 0.370974, 0.422579, 0.539071, 0.798471", \
-            "0.351192, 0.355897, 0.366583, 0.39016, 0.442995, 0.560328, 0.824578", \
-            "0.393705, 0.398626, 0.409886, 0.434368, 0.48787, 0.605159, 0.864475", \
-            "0.461558, 0.466794, 0.479398, 0.506353, 0.564712, 0.688988, 0.961654" \
+            "0.317638, 0.322493, 0.332754, 0.356902, 0.407421, 0.521165, 0.783402", \
+            "0.320341, 0.325192, 0.336592, 0.359278, 0.411138, 0.523975, 0.786339", \
+            "0.326583, 0.331153, 0.34113, 0.364923, 0.414615, 0.530514, 0.793034", \
+            "0.336764, 0.340476, 0.350699, 0.373686, 0.425175, 0.541818, 0.80466", \
+            "0.355426, 0.360204, 0.370719, 0.394264, 0.447058, 0.564681, 0.82769", \
+            "0.400132, 0.405202, 0.416012, 0.440507, 0.493792, 0.6098, 0.875091", \
+            "0.469819, 0.475356, 0.487467, 0.514463, 0.572473, 0.696534, 0.968828" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -455,13 +455,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.207992, 0.214378, 0.230877, 0.271161, 0.329445, 0.471565, 0.816292", \
-            "0.210629, 0.21694, 0.238022, 0.269954, 0.334439, 0.474105, 0.818806", \
-            "0.219454, 0.225388, 0.253426, 0.278033, 0.341128, 0.482656, 0.827312", \
-            "0.242414, 0.247884, 0.261142, 0.290122, 0.355985, 0.505631, 0.850314", \
-            "0.290316, 0.296476, 0.309209, 0.338946, 0.404788, 0.554858, 0.899819", \
-            "0.362926, 0.368617, 0.38247, 0.412417, 0.478858, 0.629145, 0.974501", \
-            "0.468904, 0.475248, 0.489802, 0.520937, 0.588974, 0.739985, 1.08573" \
+            "0.211502, 0.217166, 0.232567, 0.270771, 0.323991, 0.457084, 0.779028", \
+            "0.214108, 0.219621, 0.239713, 0.26994, 0.33033, 0.459578, 0.781511", \
+            "0.222582, 0.228051, 0.255342, 0.278303, 0.328388, 0.467976, 0.789897", \
+            "0.245052, 0.249999, 0.262516, 0.289523, 0.350885, 0.490682, 0.812685", \
+            "0.295102, 0.300388, 0.312473, 0.339863, 0.401343, 0.541399, 0.863619", \
+            "0.372287, 0.378003, 0.390282, 0.41836, 0.480177, 0.620492, 0.943041", \
+            "0.485267, 0.49147, 0.505063, 0.534639, 0.59815, 0.739313, 1.06219" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -472,13 +472,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.1557, 0.161166, 0.177265, 0.211455, 0.278464, 0.427942, 0.793755", \
-            "0.155648, 0.161572, 0.18134, 0.213331, 0.27865, 0.428172, 0.79405", \
-            "0.155726, 0.162804, 0.18772, 0.212282, 0.278743, 0.42826, 0.794191", \
-            "0.156989, 0.162414, 0.175407, 0.205076, 0.272333, 0.42837, 0.794292", \
-            "0.161515, 0.16644, 0.179077, 0.208069, 0.27447, 0.429263, 0.794318", \
-            "0.152077, 0.157361, 0.170937, 0.200916, 0.269794, 0.426409, 0.794011", \
-            "0.15545, 0.161539, 0.174333, 0.203482, 0.269122, 0.421414, 0.785948" \
+            "0.155391, 0.161332, 0.176729, 0.214959, 0.278886, 0.427552, 0.79341", \
+            "0.155372, 0.161543, 0.181061, 0.211457, 0.277773, 0.427706, 0.793694", \
+            "0.155367, 0.162715, 0.186809, 0.212521, 0.271497, 0.427704, 0.793782", \
+            "0.156524, 0.161662, 0.174799, 0.204415, 0.271821, 0.427841, 0.793801", \
+            "0.160607, 0.166034, 0.178453, 0.207284, 0.273633, 0.428567, 0.793983", \
+            "0.15254, 0.158419, 0.171411, 0.201135, 0.26977, 0.426112, 0.793936", \
+            "0.156355, 0.161211, 0.174276, 0.203292, 0.269014, 0.421426, 0.785543" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -489,13 +489,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.116209, 0.123927, 0.141864, 0.190146, 0.281836, 0.505999, 1.03353", \
-            "0.116103, 0.123982, 0.1447, 0.185888, 0.278456, 0.505979, 1.03352", \
-            "0.116214, 0.123868, 0.155065, 0.186786, 0.280055, 0.505913, 1.03349", \
-            "0.1166, 0.123818, 0.140857, 0.182365, 0.278983, 0.505956, 1.03348", \
-            "0.117616, 0.125435, 0.142595, 0.18317, 0.279467, 0.505968, 1.0335", \
-            "0.125295, 0.132031, 0.147799, 0.186621, 0.281354, 0.506628, 1.0337", \
-            "0.14663, 0.152587, 0.166688, 0.201701, 0.291234, 0.511096, 1.03506" \
+            "0.111528, 0.118555, 0.136391, 0.183363, 0.264288, 0.473911, 0.964562", \
+            "0.111457, 0.118656, 0.1399, 0.177079, 0.265704, 0.473867, 0.964556", \
+            "0.11124, 0.119199, 0.150674, 0.17514, 0.262912, 0.473921, 0.964534", \
+            "0.111745, 0.118625, 0.134564, 0.173036, 0.262862, 0.473992, 0.964505", \
+            "0.112722, 0.120167, 0.136098, 0.173568, 0.263206, 0.473965, 0.964529", \
+            "0.119722, 0.126747, 0.141969, 0.177314, 0.26561, 0.474593, 0.96477", \
+            "0.142676, 0.147831, 0.160353, 0.193651, 0.275745, 0.479364, 0.966073" \
           );
         }
       }
@@ -513,13 +513,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.100249, 0.105101, 0.116943, 0.142535, 0.199859, 0.330173, 0.63058", \
-            "0.10276, 0.107635, 0.11974, 0.145647, 0.203524, 0.334363, 0.635051", \
-            "0.109463, 0.114394, 0.126734, 0.153098, 0.211986, 0.344021, 0.645498", \
-            "0.121425, 0.126589, 0.138636, 0.16526, 0.224873, 0.358156, 0.660816", \
-            "0.144911, 0.150919, 0.164703, 0.193895, 0.255514, 0.388877, 0.692372", \
-            "0.177591, 0.186024, 0.204551, 0.243008, 0.318582, 0.465391, 0.769162", \
-            "0.213627, 0.225693, 0.252072, 0.30679, 0.412477, 0.603766, 0.951156" \
+            "0.103361, 0.10803, 0.119612, 0.144484, 0.200617, 0.328384, 0.623116", \
+            "0.105927, 0.110923, 0.122476, 0.147688, 0.204348, 0.33263, 0.627601", \
+            "0.112607, 0.117943, 0.129493, 0.155312, 0.212891, 0.34235, 0.638088", \
+            "0.125031, 0.12992, 0.141809, 0.167748, 0.226165, 0.356874, 0.653787", \
+            "0.14945, 0.155317, 0.168646, 0.197254, 0.257448, 0.38831, 0.686128", \
+            "0.184914, 0.193122, 0.211029, 0.24843, 0.322397, 0.466628, 0.764836", \
+            "0.227437, 0.239051, 0.26449, 0.317588, 0.420896, 0.609, 0.951073" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -530,13 +530,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.0998756, 0.105088, 0.117709, 0.145998, 0.211341, 0.360746, 0.701396", \
-            "0.101534, 0.106729, 0.119469, 0.147848, 0.213351, 0.362899, 0.703573", \
-            "0.107627, 0.112795, 0.125674, 0.154144, 0.219972, 0.369707, 0.710458", \
-            "0.126431, 0.1314, 0.144024, 0.172026, 0.237516, 0.387105, 0.727703", \
-            "0.164758, 0.171302, 0.186089, 0.217727, 0.282204, 0.429602, 0.768317", \
-            "0.219236, 0.227743, 0.246482, 0.287266, 0.371822, 0.535631, 0.867775", \
-            "0.305519, 0.31655, 0.341027, 0.393329, 0.500873, 0.71426, 1.11658" \
+            "0.0975691, 0.102436, 0.113976, 0.140542, 0.201334, 0.340311, 0.659439", \
+            "0.0992304, 0.104166, 0.115847, 0.142493, 0.203472, 0.342565, 0.658691", \
+            "0.105616, 0.110511, 0.122341, 0.149053, 0.21026, 0.349561, 0.665735", \
+            "0.124825, 0.129511, 0.141104, 0.167295, 0.228127, 0.367199, 0.683144", \
+            "0.162822, 0.168988, 0.182915, 0.212669, 0.273354, 0.409966, 0.723889", \
+            "0.215458, 0.223446, 0.241252, 0.280026, 0.36046, 0.517168, 0.823019", \
+            "0.296565, 0.307016, 0.330377, 0.380654, 0.483673, 0.687821, 1.07255" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -547,13 +547,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.0693475, 0.0750898, 0.0896181, 0.123765, 0.201921, 0.382841, 0.802201", \
-            "0.0692249, 0.0753012, 0.0898125, 0.123811, 0.201924, 0.382921, 0.80224", \
-            "0.069027, 0.0754925, 0.0900306, 0.123818, 0.201848, 0.382981, 0.802286", \
-            "0.0711633, 0.0763557, 0.0902447, 0.123892, 0.201935, 0.382945, 0.802272", \
-            "0.093091, 0.0990372, 0.110781, 0.138541, 0.209, 0.383651, 0.802229", \
-            "0.152105, 0.157221, 0.170458, 0.198992, 0.263016, 0.41476, 0.808652", \
-            "0.273954, 0.281447, 0.298229, 0.33339, 0.406535, 0.556824, 0.898428" \
+            "0.0736422, 0.0804234, 0.0945939, 0.127594, 0.204071, 0.38116, 0.79169", \
+            "0.0734795, 0.0804607, 0.0946582, 0.127556, 0.204044, 0.381138, 0.791711", \
+            "0.073769, 0.0804532, 0.0946736, 0.127452, 0.203921, 0.381264, 0.791702", \
+            "0.0754067, 0.0815401, 0.0950789, 0.127765, 0.204072, 0.381193, 0.791715", \
+            "0.0980048, 0.102817, 0.114654, 0.142158, 0.211188, 0.38198, 0.791715", \
+            "0.156568, 0.162496, 0.175076, 0.202524, 0.26563, 0.413626, 0.798292", \
+            "0.280397, 0.287824, 0.303613, 0.33853, 0.409807, 0.556793, 0.890066" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -564,13 +564,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.137256, 0.145323, 0.163687, 0.206457, 0.305096, 0.532218, 1.05619", \
-            "0.136904, 0.14521, 0.16359, 0.206508, 0.305139, 0.532269, 1.05618", \
-            "0.136038, 0.144544, 0.163037, 0.206221, 0.305045, 0.532244, 1.05619", \
-            "0.139719, 0.147627, 0.164686, 0.20537, 0.304103, 0.532104, 1.05618", \
-            "0.174759, 0.180393, 0.194806, 0.229832, 0.316169, 0.531468, 1.05611", \
-            "0.225439, 0.234781, 0.255466, 0.301305, 0.392576, 0.58239, 1.06385", \
-            "0.327514, 0.338703, 0.363528, 0.417038, 0.529636, 0.756018, 1.1995" \
+            "0.129355, 0.13623, 0.153462, 0.193793, 0.285671, 0.497004, 0.983981", \
+            "0.129214, 0.136077, 0.153467, 0.193815, 0.285729, 0.497034, 0.984013", \
+            "0.128503, 0.135589, 0.153087, 0.193542, 0.285661, 0.497038, 0.983999", \
+            "0.132616, 0.139182, 0.155207, 0.192921, 0.284636, 0.496846, 0.983991", \
+            "0.168369, 0.173883, 0.186731, 0.219019, 0.298449, 0.49689, 0.983838", \
+            "0.221296, 0.229552, 0.248945, 0.290964, 0.377615, 0.551047, 0.995416", \
+            "0.326446, 0.33681, 0.36006, 0.410454, 0.515531, 0.72687, 1.13776" \
           );
         }
       }

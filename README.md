@@ -69,6 +69,9 @@ Datasheets beside the kit's counterparts: `cells/CELL/datasheet.md`
 | adx_xnor2_1 | 5 | 43 | 53.80 | 12 | XOR core (MNRB 0.52, MNR 0.42, others as XOR2) + MNY 0.42, MPY 0.84 |
 | adx_ha_1 | 5 | 57 | 71.32 | 16 | NAND 4 x 0.84, inverter 0.42/0.84, XOR core as XNOR2's |
 | adx_fa_al3_1 | 6 | 73 | 91.34 | 28 | start sizes (`labs/lab6/README.md`) with MN2B 0.52; two tap columns of its own |
+| adx_fa_al1_1 | 7 | 68 | 85.08 | 28 | inverters 0.42 / 0.84, TG devices 0.42 (MNC0 0.52), MNAZ 0.42, MPOZ 0.84; two tap columns |
+| adx_fa_al2_1 | 8 | 39 | 48.80 | 26 | MPBI, MPCI 0.84, MPH1 0.48, the other 23 devices 0.42 |
+| adx_fa_pt_1 | 9 | 39 | 48.80 | 16 | stacks 0.84 / 1.68, MPX1 0.84, mux pfets MPS 0.84 and MPC 1.68, others 0.42; reduced swing (0.39 / 0.56 of VDD at ss): LEF but no Liberty, not in the block |
 
 Why they are large next to the kit (inv_1 is 3 sites): L = 0.35 against
 the kit's 0.15, the method's PMOS at 2x and stacks at n x / p x, and the
@@ -109,8 +112,8 @@ half the cores, largest cells first.  All eleven cells at both corners:
 
 ## The routed block
 
-`block/` holds a small block (4-bit ripple adder of `adx_fa_al3_1` with
-input and output registers and every other adx_ cell as glue) placed and
+`block/` holds a small block (4-bit ripple adder of AL-3, AL-1, AL-2 and
+AL-3 full adders with input and output registers and every other adx_ cell as glue) placed and
 routed by OpenROAD-flow-scripts' sky130hd platform with our LEF, Liberty
 and GDS added.  `make -C block` runs the flow into `build/block/` (about
 1 minute on 8 cores) and `block/check`: the merged GDS's adx_ cells equal
