@@ -31,7 +31,7 @@ export ADX_LEF_SRC
 CELL_GDS    := $(foreach c,$(CELLS),$(ADX_ROOT)/build/cells/$(c).gds)
 SOURCES     := $(BLOCK)/config.mk $(BLOCK)/adx_block.v $(BLOCK)/constraint.sdc \
                $(BLOCK)/scripts/dont_touch.tcl $(BLOCK)/scripts/tapcell.tcl \
-               $(BLOCK)/scripts/gpl_threads.tcl
+               $(BLOCK)/scripts/gpl_threads.tcl $(BLOCK)/not_in_block.txt
 
 # a Python with KLayout's module, as tech/drc.tcl finds one
 PYTHON_KLAYOUT := $(firstword $(foreach p,python3 /usr/bin/python3 /opt/eda/bin/python,\

@@ -11,7 +11,9 @@ export VERILOG_FILES = $(ADX_ROOT)/block/adx_block.v
 export SDC_FILE      = $(ADX_ROOT)/block/constraint.sdc
 
 # --- our views -------------------------------------------------------------
-ADX_CELLS := $(shell $(ADX_ROOT)/bin/list-cells -timed)
+# every timed cell but those block/not_in_block.txt leaves out
+ADX_ALL   := $(shell $(ADX_ROOT)/bin/list-cells -timed)
+ADX_CELLS := $(filter-out $(shell sed -e '/^\s*\#/d' -e 's/ .*//' $(ADX_ROOT)/block/not_in_block.txt),$(ADX_ALL))
 # Liberty: written by the cell team at build/lib (block/Makefile checks it
 # exists).  ADX_LIB may be overridden for development only.
 export ADX_LIB ?= $(ADX_ROOT)/build/lib/adx__tt_025C_1v80.lib
@@ -22,7 +24,7 @@ export ADDITIONAL_LIBS = $(ADX_LIB)
 # GDS: always the cells built from source by `make cells`
 export ADDITIONAL_GDS  = $(foreach c,$(ADX_CELLS),$(ADX_ROOT)/build/cells/$(c).gds)
 # synthesis and the resizer must never pick our cells; we instantiate them
-export DONT_USE_CELLS += $(ADX_CELLS)
+export DONT_USE_CELLS += $(ADX_ALL)
 # ... and the resizer must not swap or remove the ones we placed by hand
 export PRE_FLOORPLAN_TCL = $(ADX_ROOT)/block/scripts/dont_touch.tcl
 
