@@ -119,8 +119,11 @@ and GDS added.  `make -C block` runs the flow into `build/block/` (about
 1 minute on 8 cores) and `block/check`: the merged GDS's adx_ cells equal
 build/cells; Magic drc(full) and both KLayout decks on the merged GDS;
 netgen LVS against the flow's netlist; OpenSTA at tt and ss (7 ns clock,
-set by ss).  `tests/run` runs it as the `block-*` tests.  Last run:
-`block/report.md`.
+set by ss), and the detailed router's own DRC report (a short it leaves
+is no spacing error for the GDS decks).  `tests/run` runs it as the
+`block-*` tests.  Last run: `block/report.md`.  Cells the block leaves
+out, each with its reason, are in `block/not_in_block.txt` (they do not
+count as routed); reduced-swing cells (no Liberty) are out by rule.
 
 ## Packages
 
