@@ -54,9 +54,12 @@ proc function::deck {cells corner netdir} {
         }
         set tend [expr {max($tend, [llength $seq] * $T)}]
     }
-    # 5 ps: a coarser maximum step (20 ps) stopped the AL-3 run with
-    # "timestep too small"
-    append deck ".control\ntran 5p [format %.6g $tend] 0 5p\nquit\n.endc\n.end\n"
+    # First step 5 ps, maximum step one input edge (tr).  The check samples
+    # settled levels, so it needs no finer step: with the maximum step at
+    # 5 ps (ngspice takes the first argument as the maximum when none is
+    # given) the AL-3 run took 57344 time points and 150 s for the same
+    # levels to the mV that 50 ps gives in 15 s.
+    append deck ".control\ntran 5p [format %.6g $tend] 0 [format %g $tr]\nquit\n.endc\n.end\n"
     list $deck $samples
 }
 
