@@ -3,7 +3,7 @@
 // between sky130_fd_sc_hd flip-flops (dfxtp_1) on every input and output.
 //
 //   aq, bq, ciq, selq      input registers (kit dfxtp_1)
-//   u_fa0 .. u_fa3         4-bit ripple adder: adx_fa_al3_1 x 2,
+//   u_fa0 .. u_fa3         4-bit ripple adder: adx_fa_al3_1, adx_fa_al1_1,
 //                          adx_fa_al2_1, adx_fa_al3_1
 //   glue (each small adx_ cell once):
 //     u_ha    adx_ha_1     g0 = aq0 & bq0, p0 = aq0 ^ bq0
@@ -51,14 +51,11 @@ module adx_block (
     sky130_fd_sc_hd__dfxtp_1 r_ci (.CLK(clk), .D(cin),  .Q(ciq));
     sky130_fd_sc_hd__dfxtp_1 r_se (.CLK(clk), .D(sel),  .Q(selq));
 
-    // ---- 4-bit ripple adder: AL-3, AL-3, AL-2, AL-3 ------------------------
-    // (the reduced-swing lab 9 adder has no Liberty and stays out; AL-1
-    // (adx_fa_al1_1) stays out until its SUM pin is reachable: the
-    // detailed router took its met1 strap, walled in by an obstruction,
-    // and left two met1 shorts that LVS caught)
+    // ---- 4-bit ripple adder: AL-3, AL-1, AL-2, AL-3 ------------------------
+    // (the reduced-swing lab 9 adder has no Liberty and stays out)
     assign c[0] = ciq;
     adx_fa_al3_1 u_fa0 (.A(aq[0]), .B(bq[0]), .CIN(c[0]), .COUT(c[1]), .SUM(s[0]));
-    adx_fa_al3_1 u_fa1 (.A(aq[1]), .B(bq[1]), .CIN(c[1]), .COUT(c[2]), .SUM(s[1]));
+    adx_fa_al1_1 u_fa1 (.A(aq[1]), .B(bq[1]), .CIN(c[1]), .COUT(c[2]), .SUM(s[1]));
     adx_fa_al2_1 u_fa2 (.A(aq[2]), .B(bq[2]), .CIN(c[2]), .COUT(c[3]), .SUM(s[2]));
     adx_fa_al3_1 u_fa3 (.A(aq[3]), .B(bq[3]), .CIN(c[3]), .COUT(c[4]), .SUM(s[3]));
 

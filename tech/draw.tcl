@@ -28,6 +28,7 @@ namespace eval draw {
     variable fet_cache [dict create]
     variable cell_w 0
     variable taps {}
+    variable lef_internal {}
 }
 
 # um -> Magic internal units (0.005 um with the sky130A magicrc, magscale 1 2)
@@ -431,6 +432,14 @@ proc pin_near {name x y} {
     wire_li1 [expr {min($x, $xt) - $h}] [expr {$y - $h}] [expr {max($x, $xt) + $h}] [expr {$y + $h}]
     pin_on_track $name $xt $y
     return $xt
+}
+
+# The pin NAME's wiring on LAYER (met1, met2) is internal: the cell's LEF
+# lists it as an obstruction, not as a place where the router may connect.
+# For a strap walled in by the cell's own obstructions: the detailed router
+# prefers a pin's metal to its li1, takes the strap and cannot leave it.
+proc pin_internal {name layer} {
+    lappend draw::lef_internal $name $layer
 }
 
 proc draw::label_port {name layer x0 y0 x1 y1 use} {

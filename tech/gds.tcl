@@ -102,6 +102,49 @@ proc gds::lef_add_cuts {lef gds} {
     return $nc
 }
 
+# Move the rectangles of each {PIN LAYER} pair in PAIRS from the pin's PORT
+# into the macro's OBS (the cell's declared internal wiring: pin_internal).
+# Every pair must name a pin with shapes on that layer.
+proc gds::lef_internal {lef pairs} {
+    if {![llength $pairs]} { return 0 }
+    set fh [open $lef]; set txt [read $fh]; close $fh
+    set out {}; set moved [dict create]; set seen [dict create]; set pin ""; set layer ""; set macro ""
+    foreach line [split [string trimright $txt \n] \n] {
+        set t [string trim $line]
+        if {[regexp {^MACRO (\S+)} $t - macro]} {
+        } elseif {[regexp {^PIN (\S+)} $t - pin]} {
+            set layer ""
+        } elseif {$pin ne "" && $t eq "END $pin"} {
+            set pin ""
+        } elseif {$pin ne "" && [regexp {^LAYER (\S+)} $t - layer]} {
+            if {[internal_pair $pairs $pin $layer]} continue
+        } elseif {$pin ne "" && $t eq "END"} {
+            set layer ""
+        } elseif {$pin ne "" && [string match RECT* $t] && [internal_pair $pairs $pin $layer]} {
+            dict lappend moved $layer $line
+            dict set seen "$pin $layer" 1
+            continue
+        } elseif {$macro ne "" && $t eq "OBS"} {
+            lappend out $line
+            dict for {l rs} $moved { lappend out "      LAYER $l ;" {*}$rs }
+            set moved [dict create]
+            continue
+        }
+        lappend out $line
+    }
+    foreach {p l} $pairs {
+        if {![dict exists $seen "$p $l"]} { error "pin_internal $p $l: the LEF has no $l shape in pin $p" }
+    }
+    if {[dict size $moved]} { error "no OBS section in $lef to take the internal wiring" }
+    set fh [open $lef w]; puts $fh [join $out \n]; close $fh
+    return 1
+}
+
+proc gds::internal_pair {pairs pin layer} {
+    foreach {p l} $pairs { if {$p eq $pin && $l eq $layer} { return 1 } }
+    return 0
+}
+
 # Largest distance from a point of box D to the nearest of boxes T.
 # Distance to a box is piecewise linear along x, so sample D's edges on
 # the grid (5 nm, a few thousand points for the widest cell).

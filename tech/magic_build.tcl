@@ -48,6 +48,7 @@ proc build_cell {cell pins} {
     load $cell -silent
     set draw::cell_w 0
     set draw::taps {}
+    set draw::lef_internal {}
     # pin directions for the LEF, from the cell data
     set ::adx_pin_dir [dict create]
     if {[info exists ::env(ADX_DIRS)] && [dict exists $::env(ADX_DIRS) $cell]} { set ::adx_pin_dir [dict get $::env(ADX_DIRS) $cell] }
@@ -93,6 +94,11 @@ proc build_cell {cell pins} {
     # Magic's LEF leaves them out (tech/gds.tcl)
     if {[catch {gds::lef_add_cuts $cell.lef $cell.gds} err]} {
         adx_say TCLERROR $cell "LEF cuts: $err"
+        return 0
+    }
+    # ... and the pin wiring the cell declares internal (pin_internal) as OBS
+    if {[catch {gds::lef_internal $cell.lef $draw::lef_internal} err]} {
+        adx_say TCLERROR $cell "LEF internal wiring: $err"
         return 0
     }
     # a cell with its own tap columns, or too wide to sit between two kit

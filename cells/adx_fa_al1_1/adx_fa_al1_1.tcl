@@ -108,6 +108,10 @@ proc draw_adx_fa_al1_1 {} {
     pin_on_track B [lindex $cx 0] 1.87
     pin_on_track CIN {*}[dict get $tgc pin_S]
     pin_near SUM [lindex $cs 3] 1.87
+    # SUM's met1 strap (TGS's two output columns tied on the nfet row) is
+    # walled in by the CB strap above and A's met2: the router took it and
+    # shorted through the CB strap; it reaches SUM on the li1 pin instead
+    pin_internal SUM met1
     # COUT on the track right of its column, clear of OR's via2 on the left
     set xco [lindex $cc 3]
     set xt [format %.3f [expr {$row::pin_x0 + ceil(($xco - $row::pin_x0) / $row::pin_xpitch) * $row::pin_xpitch}]]

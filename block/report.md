@@ -4,18 +4,14 @@ Written by block/check from its last run (`make -C block`).
 
 | check | result |
 |---|---|
-| gds | PASS: 12/12 adx_ cells in the merged GDS identical to build/cells, 0 differ |
+| gds | PASS: 13/13 adx_ cells in the merged GDS identical to build/cells, 0 differ |
 | drc-route | PASS: detailed router: 0 violations (/work/main/build/block/orfs/reports/sky130hd/adx_block/base/5_route_drc.rpt) |
 | drc-magic | PASS: drc(full), flattened 60.60 x 65.28 um: 0 errors |
 | drc-klayout | PASS: sky130A_mr.drc feol+beol+offgrid, 236 rules: 0 errors |
 | drc-klayout2 | PASS: sky130A.lydrc with FEOL on, 381 rules: 0 errors |
-| lvs | PASS: netgen: Circuits match uniquely. layout 59 devices / 77 nets, schematic 59 / 77; 18 subcircuits matched |
-| sta-tt | PASS: setup WNS 3.178 ns, hold WNS 0.506 ns, TNS 0.000/0.000; 14 adx_ instances, 47 arcs, 0 missing, 0 unconstrained outputs; carry chain arrives 2.746 ns |
-| sta-ss | PASS: setup WNS 0.523 ns, hold WNS 0.977 ns, TNS 0.000/0.000; 14 adx_ instances, 47 arcs, 0 missing, 0 unconstrained outputs; carry chain arrives 4.735 ns |
-
-## Cells left out of the block (block/not_in_block.txt): they do not count as routed
-
-- adx_fa_al1_1: the detailed router reached its SUM pin's met1 strap through the obstruction above it and left two met1 shorts (LVS caught them): the pin needs an access the router can use
+| lvs | PASS: netgen: Circuits match uniquely. layout 61 devices / 79 nets, schematic 61 / 79; 20 subcircuits matched |
+| sta-tt | PASS: setup WNS 2.915 ns, hold WNS 0.511 ns, TNS 0.000/0.000; 14 adx_ instances, 47 arcs, 0 missing, 0 unconstrained outputs; carry chain arrives 3.096 ns |
+| sta-ss | PASS: setup WNS 0.047 ns, hold WNS 0.986 ns, TNS 0.000/0.000; 14 adx_ instances, 47 arcs, 0 missing, 0 unconstrained outputs; carry chain arrives 5.344 ns |
 
 ## Minimum supply of the block's adx_ cells (bench, cells/CELL/datasheet.md)
 
@@ -34,4 +30,5 @@ Our cells let the block run no lower than the highest of these (the kit cells of
 | adx_xnor2_1 | 0.50 V / 0.70 V | 0.50 V / 0.75 V |
 | adx_ha_1 | 0.50 V / 0.70 V | 0.50 V / 0.75 V |
 | adx_fa_al3_1 | 0.55 V / 0.85 V | 0.55 V / 0.90 V |
+| adx_fa_al1_1 | no datasheet | no datasheet |
 | adx_fa_al2_1 | no datasheet | no datasheet |

@@ -30,7 +30,10 @@ depths), Verilog model and sizing table.
     li1 and which in met1.
 - Pins: li1, on a router access point (x on the 0.46 grid from 0.23, y on
   the 0.34 grid from 0.17): `pin_on_track`, or `pin_near` to bridge from
-  a contact to the nearest track.  Port order is the kit's.
+  a contact to the nearest track.  Port order is the kit's.  The LEF
+  gives the router the pin's whole net; a strap of it walled in by the
+  cell's own wiring can be declared internal (`pin_internal NAME met1`,
+  listed as an obstruction; lab 7's SUM shows why).
 
 ## The sizing method (`tech/sizing.tcl`, `bin/size`, `make sizing`)
 

@@ -114,6 +114,14 @@ AND, its D1 OR), and the two fixed-level devices (`block_pull2`).
   (1.19); CIN on the carry mux's select riser (a pin track) at 1.87; SUM on
   the sum mux's M column at 1.87; COUT on the track right of the carry
   mux's M column at 1.87, clear of OR's via2 on the left.
+- SUM's met1 strap (the sum mux's two output columns tied on the nfet
+  row) is walled in: the CB strap above it in met1, A's met2 over it.  The
+  detailed router prefers a pin's metal to its li1: in the routed block it
+  took the strap, could leave it only through the CB strap, and left two
+  met1 shorts (LVS caught them).  `pin_internal SUM met1` makes the LEF list
+  that strap as an obstruction, so the router lands on SUM's li1 pin.  A
+  pin's metal that has no way out is not an access: declare it internal, or
+  give it one.
 
 ## Attempts that fail, and why (tests/cases/lab7)
 
