@@ -24,7 +24,7 @@ proc block_inv {gx wn wp} {
         if {$nf >= 3} {
             for {set k 1} {$k <= $nf} {incr k 2} { mcon_at [fet_sd $dev $k] $ys }
             set kl [expr {$nf % 2 ? $nf : $nf - 1}]
-            wire_met1 [fet_sd $dev 1] [expr {$ys - 0.115}] [fet_sd $dev $kl] [expr {$ys + 0.115}]
+            strap_met1 [fet_sd $dev 1] [fet_sd $dev $kl] $ys
         }
     }
     set xl [expr {[fet_sd $mp [expr {max($np, $nn)}]] + 0.145}]
@@ -60,9 +60,9 @@ proc block_nand2 {gx wna wnb wpa wpb {outer A}} {
     set yp 1.70; set yn 0.58
     foreach k {1 3} { sd_to_rail $mp $k VPWR }
     foreach k {1 3} { mcon_at [fet_sd $mn $k] $yn }
-    wire_met1 [fet_sd $mn 1] [expr {$yn - 0.115}] [fet_sd $mn 3] [expr {$yn + 0.115}]
+    strap_met1 [fet_sd $mn 1] [fet_sd $mn 3] $yn
     foreach k {0 2 4} { mcon_at [fet_sd $mp $k] $yp }
-    wire_met1 [fet_sd $mp 0] [expr {$yp - 0.115}] [fet_sd $mp 4] [expr {$yp + 0.115}]
+    strap_met1 [fet_sd $mp 0] [fet_sd $mp 4] $yp
     top_poly_bar $mp {0 3}
     gate_bar [fet_gate $mn 1] [expr {[fet_gate $mn 2] + $row::L}]
     if {$outer eq "A"} {
@@ -124,13 +124,13 @@ proc block_xor2 {gx W {riser 0}} {
     for {set k 0} {$k <= $nbn} {incr k 2} { sd_to_rail $nb $k VGND }
     for {set k 5} {$k <= $nlast} {incr k 2} { sd_to_rail $np $k VPWR }
     for {set k 0} {$k <= $nlast} {incr k 2} { mcon_at [lindex $c $k] $yp }
-    wire_met1 [lindex $c 0] [expr {$yp - 0.115}] [lindex $c [expr {$nlast - ($nlast % 2)}]] [expr {$yp + 0.115}]
+    strap_met1 [lindex $c 0] [lindex $c [expr {$nlast - ($nlast % 2)}]] $yp
     set ys [li_under_p]
     li1_column [lindex $c 1] [dict get $na y] [dict get $np y1]
     wire_li1 [expr {[lindex $c 1] - 0.085}] [expr {$ys - 0.085}] [expr {[lindex $c 3] + 0.085}] [expr {$ys + 0.085}]
     li1_column [lindex $c 3] $ys [dict get $np y1]
     foreach x [list [fet_sd $na 1] [fet_sd $nb 1]] { mcon_at $x $yn }
-    wire_met1 [fet_sd $na 1] [expr {$yn - 0.115}] [fet_sd $nb 1] [expr {$yn + 0.115}]
+    strap_met1 [fet_sd $na 1] [fet_sd $nb 1] $yn
     gate_bar [fet_gate $np 0] [expr {[fet_gate $np 3] + $L}]
     gate_bar [fet_gate $np 4] [expr {[fet_gate $np [expr {$nlast - 1}]] + $L}]
     set xa0 [expr {max([lindex $c 0], $row::ct_edge_x)}]
@@ -163,9 +163,9 @@ proc block_xor2 {gx W {riser 0}} {
     sd_to_rail $rn 1 VGND
     foreach k {1 3} { sd_to_rail $rp $k VPWR }
     foreach x [list {*}[lmap k {1 3 5 7} {lindex $d $k}] {*}[lmap k {0 2 4} {lindex $e $k}]] { mcon_at $x $yp }
-    wire_met1 [lindex $d 1] [expr {$yp - 0.115}] [lindex $e 4] [expr {$yp + 0.115}]
+    strap_met1 [lindex $d 1] [lindex $e 4] $yp
     foreach k {0 2 4} { mcon_at [fet_sd $an $k] $yn }
-    wire_met1 [fet_sd $an 0] [expr {$yn - 0.115}] [fet_sd $an 4] [expr {$yn + 0.115}]
+    strap_met1 [fet_sd $an 0] [fet_sd $an 4] $yn
     foreach k {0 2 4 6 8} { li1_column [lindex $d $k] $yp [expr {$yt + 0.085}] }
     wire_li1 [expr {[lindex $d 0] - 0.085}] [expr {$yt - 0.085}] [expr {[lindex $d 8] + 0.085}] [expr {$yt + 0.085}]
     set xx [fet_sd $an 3]
@@ -239,14 +239,14 @@ proc block_nor2 {gx wna wnb wpa wpb} {
     set ys [list [fet_sd $na 1]]
     for {set k 1} {$k <= [dict get $nb nf]} {incr k 2} { lappend ys [fet_sd $nb $k] }
     foreach x $ys { mcon_at $x $yn }
-    wire_met1 [lindex $ys 0] [expr {$yn - 0.115}] [lindex $ys end] [expr {$yn + 0.115}]
+    strap_met1 [lindex $ys 0] [lindex $ys end] $yn
     # x
     set yx 1.70
     set xs {}
     for {set k 0} {$k <= $nfa} {incr k 2} { lappend xs [lindex $c $k] }
     for {set k [expr {$nfa + 2}]} {$k <= $last} {incr k 2} { lappend xs [lindex $c $k] }
     foreach x $xs { mcon_at $x $yx }
-    wire_met1 [lindex $xs 0] [expr {$yx - 0.115}] [lindex $xs end] [expr {$yx + 0.115}]
+    strap_met1 [lindex $xs 0] [lindex $xs end] $yx
     # inputs
     set yc $row::gate_ct_y
     gate_bar [fet_gate $mp 0] [expr {[fet_gate $mp [expr {$nfa - 1}]] + $row::L}]
@@ -305,7 +305,7 @@ proc block_tgmux {gx W {s_pin_y ""}} {
     li1_column [lindex $c 3] $yn [dict get $tp y1]
     mcon_at [lindex $c 1] $yn
     mcon_at [lindex $c 3] $yn
-    wire_met1 [lindex $c 1] [expr {$yn - 0.115}] [lindex $c 3] [expr {$yn + 0.115}]
+    strap_met1 [lindex $c 1] [lindex $c 3] $yn
     # D0: round the top
     set ya 2.28
     li1_column [lindex $c 0] [dict get $tn y] [expr {$ya + 0.085}]
@@ -345,7 +345,7 @@ proc block_tgmux {gx W {s_pin_y ""}} {
     poly_contact $xsb $yc v
     mcon_at $xsb $yc
     mcon_at [fet_sd $sp 1] $yc
-    wire_met1 $xsb [expr {$yc - 0.115}] [fet_sd $sp 1] [expr {$yc + 0.115}]
+    strap_met1 $xsb [fet_sd $sp 1] $yc
     dict create {*}$extra c $c in_S [list $xs $ys] sb_strap [list $xsb [fet_sd $sp 1] $yc] \
         out_Sb [fet_sd $sp 1] m_strap [list [lindex $c 1] [lindex $c 3] $yn] \
         x0 [expr {[lindex $c 0] - 0.145}] x1 [expr {$xs + 0.165}] top_y $ya
@@ -419,10 +419,10 @@ proc block_ptxor {gx W} {
     # X: through the band at c1; the pass pfet's X (c3) in met1
     li1_column [lindex $c 1] [dict get $mn y] [dict get $pa y1]
     foreach k {1 3} { mcon_at [lindex $c $k] $yp }
-    wire_met1 [lindex $c 1] [expr {$yp - 0.115}] [lindex $c 3] [expr {$yp + 0.115}]
+    strap_met1 [lindex $c 1] [lindex $c 3] $yp
     # nx in met1 along the nfet row; G to the rail
     foreach k {0 2 4} { mcon_at [lindex $c $k] $yn }
-    wire_met1 [lindex $c 0] [expr {$yn - 0.115}] [lindex $c 4] [expr {$yn + 0.115}]
+    strap_met1 [lindex $c 0] [lindex $c 4] $yn
     sd_to_rail $mn 3 VGND
     # B: the inverter pfet's sources (c0, c2) above the row; the contact on
     # slot 2 reaches c2 in li1
@@ -472,7 +472,7 @@ proc block_ptxnor {gx W} {
     # pn and V
     set pns {}
     for {set k 0} {$k <= $last} {incr k 2} { mcon_at [lindex $c $k] $yp; lappend pns [lindex $c $k] }
-    wire_met1 [lindex $pns 0] [expr {$yp - 0.115}] [lindex $pns end] [expr {$yp + 0.115}]
+    strap_met1 [lindex $pns 0] [lindex $pns end] $yp
     for {set k 1} {$k < $nb} {incr k 2} { sd_to_rail $mp $k VPWR }
     # XN: the pfet columns above the row, the nfets' column along the band
     set xns {}
@@ -555,7 +555,7 @@ proc block_ptmux {gx wn wp nslot} {
     if {[llength $ms] > 1} { pt_top_join $mp $ms }
     set ds {}
     for {set k 0} {$k <= $nf} {incr k 2} { mcon_at [lindex $c $k] $yp; lappend ds [lindex $c $k] }
-    wire_met1 [lindex $ds 0] [expr {$yp - 0.115}] [lindex $ds end] [expr {$yp + 0.115}]
+    strap_met1 [lindex $ds 0] [lindex $ds end] $yp
     dict create c $c m_col [lindex $c $km] d1_col [lindex $c $kd] d0_strap [list [lindex $ds 0] [lindex $ds end] $yp] \
         m_top $ms bar [list [fet_gate $mp 0] [expr {[fet_gate $mp [expr {$nf - 1}]] + $L}]] \
         x0 [expr {[lindex $c 0] - 0.145}] x1 [expr {[lindex $c end] + 0.145}] mp $mp mn $mn
@@ -611,7 +611,7 @@ proc block_tgpair {gx W {s_rise_y ""}} {
     set yn 0.58
     li1_column [lindex $c 3] $yn [dict get $tp y1]
     foreach x [concat $mcols [list [lindex $c 3]]] { mcon_at $x $yn }
-    wire_met1 [expr {[lindex $mcols 0] - 0.145}] [expr {$yn - 0.115}] [expr {[lindex $c 3] + 0.145}] [expr {$yn + 0.115}]
+    strap_met1 [expr {[lindex $mcols 0] - 0.145}] [expr {[lindex $c 3] + 0.145}] $yn
     # D0: round the top
     set ya 2.28
     li1_column [lindex $c 0] $row::ndiff_y0 [expr {$ya + 0.085}]
@@ -669,7 +669,7 @@ proc block_pull2 {gx wn wp} {
     for {set k 1} {$k <= $np} {incr k 2} { lappend dps [fet_sd $mp $k] }
     if {[llength $dps] > 1} {
         foreach x $dps { mcon_at $x $yp }
-        wire_met1 [expr {[lindex $dps 0] - 0.145}] [expr {$yp - 0.115}] [expr {[lindex $dps end] + 0.145}] [expr {$yp + 0.115}]
+        strap_met1 [expr {[lindex $dps 0] - 0.145}] [expr {[lindex $dps end] + 0.145}] $yp
     }
     dict create dn [fet_sd $mn 0] dp $dps g_bar [list $gx $bx1 $by0 $by1] \
         x0 [expr {[fet_sd $mn 0] - 0.145}] x1 [expr {[fet_sd $mp $np] + 0.145}] mp $mp mn $mn
@@ -718,7 +718,7 @@ proc block_tgpair_left {gx W} {
     li1_column [lindex $c 1] $yn [dict get $tp y1]
     mcon_at [lindex $c 1] $yn
     mcon_at [lindex $c 3] $yn
-    wire_met1 [lindex $c 1] [expr {$yn - 0.115}] [lindex $c 3] [expr {$yn + 0.115}]
+    strap_met1 [lindex $c 1] [lindex $c 3] $yn
     # D0: round the top
     set ya 2.28
     li1_column [lindex $c 4] [dict get $tn y] [expr {$ya + 0.085}]

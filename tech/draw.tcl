@@ -297,6 +297,13 @@ proc mcon_at {x y {dir h}} {
     draw::paint_rect mcon [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
 
+# A met1 strap along y from x0 to x1, as tall as an mcon's met1 pad (the
+# pads at its ends are mcon_at's).
+proc strap_met1 {x0 x1 y} {
+    set s [expr {$draw::ct / 2.0 + 0.03}]
+    wire_met1 $x0 [expr {$y - $s}] $x1 [expr {$y + $s}]
+}
+
 # via1 (met1 to met2) centred at (x, y).  Magic draws a via as its landing
 # area: 0.26 square (the 0.15 cut plus 0.055 all round, via.1a + via.4a);
 # met1 and met2 reach 0.03 further along DIR (via.5a, m2.5).

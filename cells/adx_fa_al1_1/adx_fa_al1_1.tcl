@@ -50,20 +50,20 @@ proc draw_adx_fa_al1_1 {} {
     set xab [dict get $tgx out_Sb]
     mcon_at $xab $yn
     mcon_at [lindex $cn 0] $yn
-    wire_met1 $xab [expr {$yn - 0.115}] [lindex $cn 0] [expr {$yn + 0.115}]
+    strap_met1 $xab [lindex $cn 0] $yn
     # A: TGX's select contact (risen to the pfet row) along it to TGN's D1
     lassign [dict get $tgx pin_S] xa
     mcon_at $xa $yp
     mcon_at [lindex $cn 2] $yp
-    wire_met1 $xa [expr {$yp - 0.115}] [lindex $cn 2] [expr {$yp + 0.115}]
+    strap_met1 $xa [lindex $cn 2] $yp
     # XNOR: TGN's M column along the pfet row to TGS's D1
     mcon_at [lindex $cn 3] $yp
     mcon_at [lindex $cs 2] $yp
-    wire_met1 [lindex $cn 3] [expr {$yp - 0.115}] [lindex $cs 2] [expr {$yp + 0.115}]
+    strap_met1 [lindex $cn 3] [lindex $cs 2] $yp
     # CB: TGS's Sb strap on along the band to TGC's Sb contact
     lassign [dict get $tgs sb_strap] - sb1
     lassign [dict get $tgc in_Sb] xcb
-    wire_met1 $sb1 [expr {$yc - 0.115}] $xcb [expr {$yc + 0.115}]
+    strap_met1 $sb1 $xcb $yc
     # AND: TGC's D0 bar on over TGAO's to PULL's nfet column
     set ya [dict get $tgc top_y]
     set xdn [dict get $pull dn]

@@ -50,13 +50,13 @@ proc draw_adx_fa_al2_1 {} {
     # AO (the carry's D0): nfet q0 on the nfet row, pfet q2 round the top
     mcon_at [lindex $q 0] $yn
     mcon_at [lindex $k 4] $yn
-    wire_met1 [lindex $k 4] [expr {$yn - 0.115}] [lindex $q 0] [expr {$yn + 0.115}]
+    strap_met1 [lindex $k 4] [lindex $q 0] $yn
     li1_column [lindex $q 2] $yp [expr {$yt + 0.085}]
     wire_li1 [lindex $k 4] [expr {$yt - 0.085}] [expr {[lindex $q 2] + 0.085}] [expr {$yt + 0.085}]
     # AB (the carry's D1): pfet q0 on the pfet row; nfet q2 over a met2 jumper
     mcon_at [lindex $q 0] $yp
     mcon_at [lindex $k 2] $yp
-    wire_met1 [lindex $k 2] [expr {$yp - 0.115}] [lindex $q 2] [expr {$yp + 0.115}]
+    strap_met1 [lindex $k 2] [lindex $q 2] $yp
     li1_to_met2 [lindex $q 2] $yj h
     wire_met2 [expr {[lindex $q 2] - 0.07}] $yj [expr {[lindex $q 2] + 0.07}] $yp
     via1_at [lindex $q 2] $yp v
@@ -66,7 +66,7 @@ proc draw_adx_fa_al2_1 {} {
     wire_li1 [lindex $q 3] [expr {$yc - 0.085}] $xin [expr {$yc + 0.085}]
     mcon_at [lindex $q 3] $yc
     mcon_at [lindex $x 0] $yc
-    wire_met1 [lindex $q 3] [expr {$yc - 0.115}] [lindex $x 0] [expr {$yc + 0.115}]
+    strap_met1 [lindex $q 3] [lindex $x 0] $yc
     # BN: the AND/OR's poly bar on to a contact over the inverter's output;
     # to the XOR on the low met3 track, its landing on the inverter's nfet
     # column keeping m2.2 from CIN's met2 track under it
@@ -93,14 +93,14 @@ proc draw_adx_fa_al2_1 {} {
     # H (the sum mux's D0): nfet x4 on the nfet row, pfet x1/x2 round the top
     mcon_at [lindex $x 4] $yn
     mcon_at [lindex $t 0] $yn
-    wire_met1 [lindex $x 4] [expr {$yn - 0.115}] [lindex $t 0] [expr {$yn + 0.115}]
+    strap_met1 [lindex $x 4] [lindex $t 0] $yn
     li1_column [lindex $x 2] $yp [expr {$yt + 0.085}]
     wire_li1 [lindex $x 2] [expr {$yt - 0.085}] [lindex $t 0] [expr {$yt + 0.085}]
     # HB (D1): pfet x4 on the pfet row; nfet x1/x2 over a met2 jumper,
     # its landing clear of BN's track
     mcon_at [lindex $x 4] $yp
     mcon_at [lindex $t 2] $yp
-    wire_met1 [lindex $x 2] [expr {$yp - 0.115}] [lindex $t 2] [expr {$yp + 0.115}]
+    strap_met1 [lindex $x 2] [lindex $t 2] $yp
     li1_to_met2 [lindex $x 2] $yj h
     wire_met2 [expr {[lindex $x 2] - 0.07}] $yj [expr {[lindex $x 2] + 0.07}] $yp
     via1_at [lindex $x 2] $yp v

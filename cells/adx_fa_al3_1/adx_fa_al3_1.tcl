@@ -43,7 +43,7 @@ proc draw_adx_fa_al3_1 {} {
     # A: met1 along the band, NOR1 to NAND1 (its inner input)
     set xa0 [lindex [dict get $nor1 in_A] 0]; set xa1 [lindex [dict get $nand1 in_A] 0]
     foreach x [list $xa0 $xa1] { mcon_at $x $yc }
-    wire_met1 $xa0 [expr {$yc - 0.115}] $xa1 [expr {$yc + 0.115}]
+    strap_met1 $xa0 $xa1 $yc
     # B: li1 along the band, NOR1's B contact to NAND1's (its outer input)
     set xb0 [lindex [dict get $nor1 in_B] 0]; set xb1 [lindex [dict get $nand1 in_B] 0]
     wire_li1 $xb0 [expr {$yc - 0.085}] $xb1 [expr {$yc + 0.085}]
@@ -55,18 +55,18 @@ proc draw_adx_fa_al3_1 {} {
     lassign [dict get [dict get $nor2 nb] sd] - nb1
     set yn 0.58
     mcon_at [lindex $t2 0] $yn
-    wire_met1 $nb1 [expr {$yn - 0.115}] [lindex $t2 0] [expr {$yn + 0.115}]
+    strap_met1 $nb1 [lindex $t2 0] $yn
     # COB: TGMUX1's M (met1 along its nfet row) back into TGMUX2's S
     lassign [dict get $tg1 m_strap] m0
     lassign [dict get $tg2 in_S] xs2
-    wire_met1 [expr {$xs2 - 0.115}] [expr {$yn - 0.115}] $m0 [expr {$yn + 0.115}]
+    strap_met1 [expr {$xs2 - 0.115}] $m0 $yn
     mcon_at $xs2 [lindex [dict get $tg2 in_S] 1] v
     wire_met1 [expr {$xs2 - 0.115}] [expr {$yn - 0.115}] [expr {$xs2 + 0.115}] [expr {[lindex [dict get $tg2 in_S] 1] + 0.145}]
     # CB: TGMUX1's Sb strap on along the band to NAND2's outer input
     lassign [dict get $tg1 sb_strap] - sb1
     set xcb [lindex [dict get $nand2 in_A] 0]
     mcon_at $xcb $yc
-    wire_met1 $sb1 [expr {$yc - 0.115}] $xcb [expr {$yc + 0.115}]
+    strap_met1 $sb1 $xcb $yc
 
     # the long nets
     set t1 [dict get $tg1 c]

@@ -44,21 +44,21 @@ proc draw_adx_fa_pt_1 {} {
     # X: XOR's pfet-row strap on into the sum mux's pfet (D0) strap
     lassign [dict get $xor x_strap] - xx1
     lassign [dict get $muxs d0_strap] xs0
-    wire_met1 $xx1 [expr {$yp - 0.115}] $xs0 [expr {$yp + 0.115}]
+    strap_met1 $xx1 $xs0 $yp
     # AB: the AND's column into the carry mux's pfet (D0) strap
     lassign [dict get $muxc d0_strap] - xc1
     set xab [dict get $ao ab_col]
     mcon_at $xab $yp
-    wire_met1 $xc1 [expr {$yp - 0.115}] $xab [expr {$yp + 0.115}]
+    strap_met1 $xc1 $xab $yp
     # AOB: the OR's column along the nfet row into the carry mux's nfet (D1)
     set xd1 [dict get $muxc d1_col]; set xaob [dict get $ao aob_col]
     foreach x [list $xd1 $xaob] { mcon_at $x $yn }
-    wire_met1 $xd1 [expr {$yn - 0.115}] $xaob [expr {$yn + 0.115}]
+    strap_met1 $xd1 $xaob $yn
     # A: met1 along the gate band, XNOR's nfet column to the AND/OR contact
     set as [list [dict get $xnor a_col] [lindex [dict get $xnor in_A] 0] \
                  [lindex [dict get $xor in_A] 0] [dict get $xor a_col] [lindex [dict get $ao in_A] 0]]
     foreach x $as { mcon_at $x $yc }
-    wire_met1 [lindex $as 0] [expr {$yc - 0.115}] [lindex $as end] [expr {$yc + 0.115}]
+    strap_met1 [lindex $as 0] [lindex $as end] $yc
 
     # XN: above the XNOR's pfet row, down and along the VGND rail in met2
     # to the sum mux's nfet (D1)

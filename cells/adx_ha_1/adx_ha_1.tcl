@@ -17,7 +17,7 @@ proc draw_adx_ha_1 {} {
     # A: met1 along the band
     set as [list [lindex [dict get $nd in_A] 0] [lindex [dict get $xr in_A0] 0] [lindex [dict get $xr in_A1] 0]]
     foreach x $as { mcon_at $x $yc }
-    wire_met1 [lindex $as 0] [expr {$yc - 0.115}] [lindex $as end] [expr {$yc + 0.115}]
+    strap_met1 [lindex $as 0] [lindex $as end] $yc
     # B: met2 jumper from the NAND's contact up and over to the XOR's riser
     lassign [dict get $xr in_B_top] xg yt
     jumper $xg $yt [lindex [dict get $nd in_B] 0] $yc

@@ -12,7 +12,7 @@ proc draw_adx_mux2i_1 {} {
     set gx [expr {[dict get $inv x1] + 0.27 + 0.145 + 0.145}]   ;# diff/tap.3 from the inverter
     set tg [block_tgmux $gx [tgmux_widths adx_mux2i_1 {MN0 MN0 MP0 MP0 MN1 MN1 MP1 MP1 MNS MNS MPS MPS}]]
     lassign [dict get $tg m_strap] m0 m1 yn
-    wire_met1 [expr {$xm - 0.115}] [expr {$yn - 0.115}] $m0 [expr {$yn + 0.115}]
+    strap_met1 [expr {$xm - 0.115}] $m0 $yn
     mcon_at $xm $yc v
     wire_met1 [expr {$xm - 0.115}] [expr {$yn - 0.115}] [expr {$xm + 0.115}] [expr {$yc + 0.145}]
     set c [dict get $tg c]

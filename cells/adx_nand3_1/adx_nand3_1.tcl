@@ -33,14 +33,14 @@ proc draw_adx_nand3_1 {} {
     # x2: columns 4 6 8 in met1
     set yn 0.58
     foreach k {4 6 8} { mcon_at [lindex $c $k] $yn }
-    wire_met1 [lindex $c 4] [expr {$yn - 0.115}] [lindex $c 8] [expr {$yn + 0.115}]
+    strap_met1 [lindex $c 4] [lindex $c 8] $yn
 
     # Y: pfet drains (columns 2 4 7 9) along the pfet strip, nfet 0 and 2
     set yp 1.70
     foreach x [list [fet_sd $mp1 1] [fet_sd $mp1 3] [fet_sd $mp2 1] [fet_sd $mp2 3]] { mcon_at $x $yp }
-    wire_met1 [fet_sd $mp1 1] [expr {$yp - 0.115}] [fet_sd $mp2 3] [expr {$yp + 0.115}]
+    strap_met1 [fet_sd $mp1 1] [fet_sd $mp2 3] $yp
     foreach k {0 2} { mcon_at [lindex $c $k] $yn }
-    wire_met1 [lindex $c 0] [expr {$yn - 0.115}] [lindex $c 2] [expr {$yn + 0.115}]
+    strap_met1 [lindex $c 0] [lindex $c 2] $yn
     wire_met1 [expr {[lindex $c 2] - 0.115}] $yn [expr {[lindex $c 2] + 0.115}] $yp
 
     # inputs: one poly bar each; contacts clear of the x1 strap

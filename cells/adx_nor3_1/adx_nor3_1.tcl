@@ -38,7 +38,7 @@ proc draw_adx_nor3_1 {} {
 
     # x1: met1 along the A/B strip
     foreach k {0 2 4 6 8 10 12} { mcon_at [lindex $c $k] $yp }
-    wire_met1 [lindex $c 0] [expr {$yp - 0.115}] [lindex $c 12] [expr {$yp + 0.115}]
+    strap_met1 [lindex $c 0] [lindex $c 12] $yp
 
     # x2: li1 above the pfet strips
     set yx 2.18
@@ -54,7 +54,7 @@ proc draw_adx_nor3_1 {} {
     li1_column [fet_sd $na 1] 0.6 $yc
     set yn 0.58
     foreach x [list [fet_sd $na 1] [fet_sd $nb 0] [fet_sd $nc 1]] { mcon_at $x $yn }
-    wire_met1 [fet_sd $na 1] [expr {$yn - 0.115}] [fet_sd $nc 1] [expr {$yn + 0.115}]
+    strap_met1 [fet_sd $na 1] [fet_sd $nc 1] $yn
 
     # inputs: one poly bar each; A's contact clear of the Y strap
     gate_bar [fet_gate $pab 0] [expr {[fet_gate $pab 5] + $row::L}]

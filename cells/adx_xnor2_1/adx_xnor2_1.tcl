@@ -9,7 +9,7 @@ proc draw_adx_xnor2_1 {} {
     lassign [dict get $b in_A0] xa0; lassign [dict get $b in_A1] xa1
     mcon_at $xa0 $yc
     mcon_at $xa1 $yc
-    wire_met1 $xa0 [expr {$yc - 0.115}] $xa1 [expr {$yc + 0.115}]
+    strap_met1 $xa0 $xa1 $yc
     set gi [expr {[dict get $b x1] + 0.27 + 0.29}]
     set inv [block_inv $gi [size adx_xnor2_1 MNY] [size adx_xnor2_1 MPY]]
     lassign [dict get $b out_X] - - yt

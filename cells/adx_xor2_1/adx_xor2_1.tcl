@@ -9,7 +9,7 @@ proc draw_adx_xor2_1 {} {
     lassign [dict get $b in_A0] xa0; lassign [dict get $b in_A1] xa1
     mcon_at $xa0 $yc
     mcon_at $xa1 $yc
-    wire_met1 $xa0 [expr {$yc - 0.115}] $xa1 [expr {$yc + 0.115}]
+    strap_met1 $xa0 $xa1 $yc
     set yp $row::gate_pin_y
     pin_near A $xa0 $yp
     pin_on_track B {*}[dict get $b in_B_pin]   ;# clear of A's strap

@@ -4,12 +4,8 @@
 # to 0.42, so the diffusion is trimmed after placement.
 # expect: SIZE adx_inv_1
 # expect: DRC adx_inv_1
-source [file join $env(ADX_ROOT) labs lab1 reference.tcl]
-rename draw_adx_inv_1 reference_adx_inv_1
-proc draw_adx_inv_1 {} {
-    reference_adx_inv_1
+source [file join $env(ADX_ROOT) tests cases damage.tcl]
+break_reference lab1 adx_inv_1 {
     # nfet diffusion 0.37..0.89: keep 0.47..0.77 (its contacts sit at 0.545..0.715)
-    foreach {y0 y1} {0.37 0.47 0.77 0.89} {
-        foreach t {ndiff nfetlvt} { draw::erase_rect $t 0.8 $y0 1.8 $y1 }
-    }
+    trim_nfet 0.8 1.8 {0.37 0.47 0.77 0.89}
 }

@@ -3,10 +3,8 @@
 # column stays, nothing joins them.  The pull-down no longer reaches Y.
 # expect: LVS adx_inv_1
 # expect: FUNC adx_inv_1
-source [file join $env(ADX_ROOT) labs lab1 reference.tcl]
-rename draw_adx_inv_1 reference_adx_inv_1
-proc draw_adx_inv_1 {} {
-    reference_adx_inv_1
+source [file join $env(ADX_ROOT) tests cases damage.tcl]
+break_reference lab1 adx_inv_1 {
     # Magic draws the contact as a region (the whole column inside the
     # diffusion) and cuts it into licon squares on output: erase the whole
     # region, then give back the diffusion and the li1 column that the

@@ -3,10 +3,8 @@
 # so the function holds; the schematic has one inner node x, so LVS must
 # fail.
 # expect: LVS adx_nand2_1
-source [file join $env(ADX_ROOT) labs lab2 reference.tcl]
-rename draw_adx_nand2_1 reference_adx_nand2_1
-proc draw_adx_nand2_1 {} {
-    reference_adx_nand2_1
+source [file join $env(ADX_ROOT) tests cases damage.tcl]
+break_reference lab2 adx_nand2_1 {
     # the x strap runs at y 0.465..0.695 from x 1.645 to 3.215
     draw::erase_rect metal1 2.2 0.40 2.6 0.76
 }

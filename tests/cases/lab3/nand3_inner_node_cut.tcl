@@ -2,10 +2,8 @@
 # x2 (between the B and C nfets) cut, so the third chain's x2 column floats
 # apart from the other two.
 # expect: LVS adx_nand3_1
-source [file join $env(ADX_ROOT) labs lab3 reference.tcl]
-rename draw_adx_nand3_1 reference_adx_nand3_1
-proc draw_adx_nand3_1 {} {
-    reference_adx_nand3_1
+source [file join $env(ADX_ROOT) tests cases damage.tcl]
+break_reference lab3 adx_nand3_1 {
     # x2 strap: y 0.465..0.695, columns 4 6 8 at x 3.335 4.615 5.895
     draw::erase_rect metal1 5.1 0.43 5.5 0.73
 }

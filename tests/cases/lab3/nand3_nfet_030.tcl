@@ -2,12 +2,8 @@
 # (the first C finger, gate 6) is trimmed to W = 0.30 um.
 # expect: SIZE adx_nand3_1
 # expect: DRC adx_nand3_1
-source [file join $env(ADX_ROOT) labs lab3 reference.tcl]
-rename draw_adx_nand3_1 reference_adx_nand3_1
-proc draw_adx_nand3_1 {} {
-    reference_adx_nand3_1
+source [file join $env(ADX_ROOT) tests cases damage.tcl]
+break_reference lab3 adx_nand3_1 {
     # gate 6: x 4.4..4.75, diffusion 0.37..0.79; keep 0.43..0.73
-    foreach {y0 y1} {0.37 0.43 0.73 0.79} {
-        foreach t {ndiff nfetlvt} { draw::erase_rect $t 4.4 $y0 4.75 $y1 }
-    }
+    trim_nfet 4.4 4.75
 }

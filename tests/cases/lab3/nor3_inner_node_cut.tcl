@@ -3,10 +3,8 @@
 # lose the B strip's.
 # expect: LVS adx_nor3_1
 # expect: FUNC adx_nor3_1
-source [file join $env(ADX_ROOT) labs lab3 reference.tcl]
-rename draw_adx_nor3_1 reference_adx_nor3_1
-proc draw_adx_nor3_1 {} {
-    reference_adx_nor3_1
+source [file join $env(ADX_ROOT) tests cases damage.tcl]
+break_reference lab3 adx_nor3_1 {
     # x2 strap: y 2.095..2.265; B strip ends at x 8.62, C strip starts at 9.035
     draw::erase_rect locali 8.7 2.05 8.95 2.3
 }

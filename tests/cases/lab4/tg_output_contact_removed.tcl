@@ -3,10 +3,8 @@
 # diffusion and li1 stay.  M then reaches the pfets only through nothing:
 # the transmission gates lose their pfet halves.
 # expect: LVS adx_mux2i_1
-source [file join $env(ADX_ROOT) labs lab4 reference.tcl]
-rename draw_adx_mux2i_1 reference_adx_mux2i_1
-proc draw_adx_mux2i_1 {} {
-    reference_adx_mux2i_1
+source [file join $env(ADX_ROOT) tests cases damage.tcl]
+break_reference lab4 adx_mux2i_1 {
     # TG pfet column 3 (M) at x = 4.73, pfet diffusion 1.485..1.905
     set x0 [expr {4.73 - 0.085}]; set x1 [expr {4.73 + 0.085}]
     draw::erase_rect pdiffc $x0 $row::pdiff_y0 $x1 1.905

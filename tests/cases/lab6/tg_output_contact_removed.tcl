@@ -2,12 +2,8 @@
 # output pfet column removed (TGMUX2, column 3: the node SUM on the pfet
 # side); diffusion and li1 stay.
 # expect: LVS adx_fa_al3_1
-source [file join $env(ADX_ROOT) labs lab6 reference.tcl]
-rename draw_adx_fa_al3_1 reference_adx_fa_al3_1
-proc draw_adx_fa_al3_1 {} {
-    reference_adx_fa_al3_1
+source [file join $env(ADX_ROOT) tests cases damage.tcl]
+break_reference lab6 adx_fa_al3_1 {
     set x [dict get $::layout_points(adx_fa_al3_1) tg2_m_column]
-    draw::erase_rect pdiffc [expr {$x - 0.085}] $row::pdiff_y0 [expr {$x + 0.085}] [expr {$row::pdiff_y0 + 0.42}]
-    draw::paint_rect pdiff [expr {$x - 0.085}] $row::pdiff_y0 [expr {$x + 0.085}] [expr {$row::pdiff_y0 + 0.42}]
-    li1_column $x [expr {$row::pdiff_y0 - 0.1}] [expr {$row::pdiff_y0 + 0.5}]
+    remove_pfet_contact $x
 }

@@ -2,10 +2,8 @@
 # (X1, in li1 along the gate band) cut just before NOR2's input: that
 # input floats.
 # expect: LVS adx_fa_al3_1
-source [file join $env(ADX_ROOT) labs lab6 reference.tcl]
-rename draw_adx_fa_al3_1 reference_adx_fa_al3_1
-proc draw_adx_fa_al3_1 {} {
-    reference_adx_fa_al3_1
+source [file join $env(ADX_ROOT) tests cases damage.tcl]
+break_reference lab6 adx_fa_al3_1 {
     lassign [dict get $::layout_points(adx_fa_al3_1) x1_bridge] x0 x1 y
     # cut between the met2 landing (midway, up to 0.34 left of NOR2's
     # contact) and the contact's pad (0.165 round it)

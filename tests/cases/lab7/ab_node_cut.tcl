@@ -3,10 +3,8 @@
 # column: XNOR's D0 floats (SUM wrong wherever it passes XNOR).
 # expect: LVS adx_fa_al1_1
 # expect: FUNC adx_fa_al1_1
-source [file join $env(ADX_ROOT) labs lab7 reference.tcl]
-rename draw_adx_fa_al1_1 reference_adx_fa_al1_1
-proc draw_adx_fa_al1_1 {} {
-    reference_adx_fa_al1_1
+source [file join $env(ADX_ROOT) tests cases damage.tcl]
+break_reference lab7 adx_fa_al1_1 {
     lassign [dict get $::layout_points(adx_fa_al1_1) ab_strap] x0 x1 y
     set xm [expr {($x0 + $x1) / 2.0}]
     draw::erase_rect metal1 [expr {$xm - 0.1}] [expr {$y - 0.2}] [expr {$xm + 0.1}] [expr {$y + 0.2}]

@@ -4,12 +4,8 @@
 # of the mux, a threshold short of the rail.
 # expect: LVS adx_fa_al2_1
 # expect: FUNC adx_fa_al2_1
-source [file join $env(ADX_ROOT) labs lab8 reference.tcl]
-rename draw_adx_fa_al2_1 reference_adx_fa_al2_1
-proc draw_adx_fa_al2_1 {} {
-    reference_adx_fa_al2_1
+source [file join $env(ADX_ROOT) tests cases damage.tcl]
+break_reference lab8 adx_fa_al2_1 {
     set x [dict get $::layout_points(adx_fa_al2_1) tg_m_column]
-    draw::erase_rect pdiffc [expr {$x - 0.085}] $row::pdiff_y0 [expr {$x + 0.085}] [expr {$row::pdiff_y0 + 0.42}]
-    draw::paint_rect pdiff [expr {$x - 0.085}] $row::pdiff_y0 [expr {$x + 0.085}] [expr {$row::pdiff_y0 + 0.42}]
-    li1_column $x [expr {$row::pdiff_y0 - 0.1}] [expr {$row::pdiff_y0 + 0.5}]
+    remove_pfet_contact $x
 }

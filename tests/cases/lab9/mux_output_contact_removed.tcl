@@ -4,10 +4,8 @@
 # SUM.
 # expect: LVS adx_fa_pt_1
 # expect: FUNC adx_fa_pt_1
-source [file join $env(ADX_ROOT) labs lab9 reference.tcl]
-rename draw_adx_fa_pt_1 reference_adx_fa_pt_1
-proc draw_adx_fa_pt_1 {} {
-    reference_adx_fa_pt_1
+source [file join $env(ADX_ROOT) tests cases damage.tcl]
+break_reference lab9 adx_fa_pt_1 {
     lassign [dict get $::layout_points(adx_fa_pt_1) sum_n_out] x y
     draw::erase_rect ndiffc [expr {$x - 0.085}] $y [expr {$x + 0.085}] [expr {$y + $row::wmin}]
     draw::paint_rect ndiff [expr {$x - 0.085}] $y [expr {$x + 0.085}] [expr {$y + $row::wmin}]

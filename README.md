@@ -19,8 +19,12 @@ make test     # run every test; the last line is "N passed, N failed"
 Needs: Magic, netgen, KLayout (with its Python module), ngspice, tclsh,
 and `PDK_ROOT` pointing at the folder that holds `sky130A`.  `make`
 stops with a message if one is missing.  `make sizing` re-runs the sizing
-method and rewrites `cells/*/sizing.txt` (the tests check that it
-reproduces the committed tables).
+method and rewrites `cells/*/sizing.txt` (45 minutes of CPU: run it by
+hand when a table must change; the tests replay every step of each
+committed table, `bin/size -replay`, and require its printed delay and
+worst transition).  `make datasheets` benches every cell and its kit
+counterpart (`cells/*/datasheet.md`); `make compare` benches the four
+adders beside the kit's fa_1 (`reports/adders.md`).
 
 ## Grading an attempt
 
@@ -31,6 +35,9 @@ bin/grade lab1                       # the lab's reference
 
 One line per check and cell (BUILD, DRC, LVS, FUNC, SIZE), PASS or FAIL
 with the rule, net or device; a summary; exit 0 only when all pass.
+`-only LVS,FUNC` runs only the named checks (and BUILD): the tests of
+broken attempts use it for the checks their case names; such a partial
+run says so in its summary and exits 4 even when all it ran passed.
 Output goes to `build/grade/LAB/`, never next to the attempt.  A lab's
 text (`labs/LAB/README.md`) says what to build and how it is graded.
 
