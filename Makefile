@@ -10,7 +10,7 @@ MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 TECH     := $(addprefix tech/,template.tcl draw.tcl blocks.tcl sizes.tcl cells.tcl jobs.tcl magic_build.tcl magic_extract.tcl extract.tcl)
 CELLSRC  := $(foreach c,$(CELLS),cells/$(c)/$(c).tcl cells/$(c)/$(c).cell cells/$(c)/sizing.txt)
 
-.PHONY: all cells kit-netlists sizing datasheets test clean check-env venv char libs lefs views update-views
+.PHONY: all cells kit-netlists sizing datasheets compare test clean check-env venv char libs lefs views update-views
 
 all: check-env cells kit-netlists views
 
@@ -86,6 +86,12 @@ test: all
 
 clean:
 	rm -rf build
+
+# the four adders beside the kit's fa_1 at tt/ss, 1.8/1.2 V, 20/150 fF
+# (issue 5): reports/adders.md, committed; run after datasheets for the
+# minimum supplies
+compare: cells kit-netlists
+	bin/compare
 
 # the measurement bench on every cell and its kit counterpart, then the
 # datasheets (cells/*/datasheet.md, committed; plots in build/bench)

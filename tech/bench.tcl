@@ -23,6 +23,7 @@ namespace eval bench {
     variable tv_cap   100e-9     ;# and at most 100 ns: the functional window
     variable pw_min   5e-9       ;# fH pulse width: the paper's 5 ns (200 MHz) ...
     variable pw_k     10         ;# ... or 10 x the worst delay at that supply
+    variable pw_fixed ""         ;# or one width given by the caller (bin/bench -pw)
     variable bound    5e-9       ;# delay bound of the second minimum supply: one fH pulse at 200 MHz
     variable level    0.10       ;# an output has resolved within 10 % of its rail (swing cells: of their levels)
     variable npts     100        ;# maximum time step tv / npts in the walk (20 ps at 2 ns:
@@ -138,7 +139,7 @@ proc bench::power_stim {ins} {
 # NETFILE its parasitic netlist; CELLDATA the .cell data (truth table).
 proc bench::run {dut netfile celldata corner load dir {progress ""}} {
     variable vmax; variable vmin; variable vstep; variable tv_min; variable tv_k; variable tv_cap
-    variable pw_min; variable pw_k; variable bound; variable level; variable npts; variable patterns
+    variable pw_min; variable pw_k; variable pw_fixed; variable bound; variable level; variable npts; variable patterns
     set ins [dict get $celldata inputs]
     set outs [dict keys [dict get $celldata outputs]]
     set k [llength $ins]
@@ -188,7 +189,7 @@ proc bench::run {dut netfile celldata corner load dir {progress ""}} {
         set nr [llength [lsearch -all [dict values [dict get $m delays]] NR]]
         set functional [expr {![llength $bad] && $nr == 0}]
         # --- the nine power patterns at fH from the rule ---
-        set pw [expr {max($pw_min, $pw_k * $worst)}]
+        set pw [expr {$pw_fixed ne "" ? $pw_fixed : max($pw_min, $pw_k * $worst)}]
         set th [expr {2 * $pw}]
         spice::cmds $s [list "alterparam th=$th" "alterparam mode=1" reset]
         set tp [expr {(1 + 4 * [llength $patterns]) * $th}]
