@@ -194,11 +194,15 @@ proc bench::run {dut netfile celldata corner load dir {progress ""}} {
         spice::cmds $s [list "alterparam th=$th" "alterparam mode=1" reset]
         set tp [expr {(1 + 4 * [llength $patterns]) * $th}]
         spice::cmd $s [format "tran %g %g 0 %g" [expr {$th / $bench::npts_p}] $tp [expr {$th / $bench::npts_p}]]
-        set pm [spice::meas [spice::cmds $s [list "let pdut = -v(vdut)*i(vdut)" [format "meas tran pavg AVG pdut FROM=%g TO=%g" $th $tp]] 0]]
+        # the DUT's own supply, and the input drivers' (a pass-gate cell
+        # charges its load from its inputs: that energy comes through Vdrv)
+        set pm [spice::meas [spice::cmds $s [list "let pdut = -v(vdut)*i(vdut)" "let pdrv = -v(vdrv)*i(vdrv)" \
+            [format "meas tran pavg AVG pdut FROM=%g TO=%g" $th $tp] [format "meas tran pdrv AVG pdrv FROM=%g TO=%g" $th $tp]] 0]]
         set pavg [expr {[dict exists $pm pavg] ? [dict get $pm pavg] : "NaN"}]
+        set pdrv [expr {[dict exists $pm pdrv] ? [dict get $pm pdrv] : "NaN"}]
         set step [dict create vdd $vdd tv $tv worst $worst worst_tr $wtr functional $functional \
                       bad [lrange $bad 0 5] nr $nr delays [dict get $m delays] \
-                      p_avg $pavg th $th energy [expr {$pavg eq "NaN" ? "NaN" : $pavg * $th}] \
+                      p_avg $pavg p_drv $pdrv th $th energy [expr {$pavg eq "NaN" ? "NaN" : $pavg * $th}] \
                       leak [dict get $m leak] swing $swing levels [dict get $m levels]]
         lappend steps $step
         if {$progress ne ""} { {*}$progress $step }
@@ -335,14 +339,14 @@ proc bench::to_json {r} {
         }
         set sw [dict get $st swing]
         lappend steps [format {    {"vdd": %s, "tv": %s, "functional": %s, "worst_delay": %s, "worst": %s, "unresolved": %d,
-     "failures": %s, "p_avg": %s, "th": %s, "energy": %s, "leakage": %s,
+     "failures": %s, "p_avg": %s, "p_drv": %s, "th": %s, "energy": %s, "leakage": %s,
      "swing_lo": %s, "swing_hi": %s,
      "delays": [%s],
      "levels": [%s]}} \
             [json_num [dict get $st vdd]] [json_num [dict get $st tv]] [expr {[dict get $st functional] ? "true" : "false"}] \
             [json_num [dict get $st worst]] [json_str [dict get $st worst_tr]] [dict get $st nr] \
             "\[[join [lmap b [dict get $st bad] {json_str $b}] {, }]\]" \
-            [json_num [dict get $st p_avg]] [json_num [dict get $st th]] [json_num [dict get $st energy]] \
+            [json_num [dict get $st p_avg]] [json_num [expr {[dict exists $st p_drv] ? [dict get $st p_drv] : ""}]] [json_num [dict get $st th]] [json_num [dict get $st energy]] \
             [json_num [dict get $st leak]] \
             [json_num [expr {[dict exists $sw lo] ? [dict get $sw lo] : ""}]] [json_num [expr {[dict exists $sw hi] ? [dict get $sw hi] : ""}]] \
             [join $ds ", "] [join [lsort -unique $lv] ", "]]
