@@ -27,8 +27,8 @@ Our cells let the block run no lower than the highest of these (the kit cells of
 | adx_nor3_1 | 0.50 V / 0.65 V | 0.50 V / 0.70 V |
 | adx_mux2i_1 | 0.50 V / 0.65 V | 0.50 V / 0.70 V |
 | adx_xor2_1 | 0.50 V / 0.70 V | 0.50 V / 0.75 V |
-| adx_xnor2_1 | 0.50 V / 0.70 V | 0.50 V / 0.75 V |
+| adx_xnor2_1 | 0.50 V / 0.75 V | 0.50 V / 0.80 V |
 | adx_ha_1 | 0.50 V / 0.70 V | 0.50 V / 0.75 V |
-| adx_fa_al3_1 | 0.55 V / 0.85 V | 0.55 V / 0.90 V |
-| adx_fa_al1_1 | no datasheet | no datasheet |
-| adx_fa_al2_1 | no datasheet | no datasheet |
+| adx_fa_al3_1 | 0.55 V / 0.85 V | 0.55 V / 0.95 V |
+| adx_fa_al1_1 | 0.55 V / 0.85 V | 0.55 V / 0.95 V |
+| adx_fa_al2_1 | 0.55 V / 0.85 V | 0.55 V / 0.95 V |
