@@ -132,6 +132,18 @@ is no spacing error for the GDS decks).  `tests/run` runs it as the
 out, each with its reason, are in `block/not_in_block.txt` (they do not
 count as routed); reduced-swing cells (no Liberty) are out by rule.
 
+## CI time
+
+`.ci/run` = `make` then `make test` on a clean clone, measured:
+
+| machine | make | of which Liberty (bin/char) | make test | total |
+|---|---|---|---|---|
+| 8 cores | 793 s | 738 s | 295 s | 1089 s (113 CPU-min) |
+| 2 cores (`taskset -c 0,1`, other cores busy with benches) | 2104 s | about 2050 s | 1142 s | 3246 s |
+
+The Liberty of the 13 timed cells at two corners is most of it (about 56
+CPU-minutes: one transient per table point, 20 ps maximum step).
+
 ## Packages
 
 Python appears only as thin layers: `tech/assemble.py`, `tech/kit_xor.py`,
