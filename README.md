@@ -139,7 +139,7 @@ count as routed); reduced-swing cells (no Liberty) are out by rule.
 | machine | make | of which Liberty (bin/char) | make test | total |
 |---|---|---|---|---|
 | 8 cores | 793 s | 738 s | 295 s | 1089 s (113 CPU-min) |
-| 2 cores (`taskset -c 0,1`, other cores busy with benches) | 2104 s | about 2050 s | 1142 s | 3246 s |
+| 2 cores (`taskset -c 0,1`, the other cores busy with benches; a quieter run made in 1760 s) | 2104 s | 2036 s | 1142 s | 3246 s |
 
 The Liberty of the 13 timed cells at two corners is most of it (about 56
 CPU-minutes: one transient per table point, 20 ps maximum step).
