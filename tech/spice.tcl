@@ -3,6 +3,7 @@
 #
 #   spice::corner NAME               {lib vdd temp} from the template
 #   spice::header CORNER             .lib, .temp, .option lines
+#   spice::models LIB                the kit's model section LIB, less legacy
 #   spice::stimulus SEQ INPUTS VDD T TR   PWL sources, one per input: ideal
 #                                    steps of TR seconds every T seconds
 #   spice::open DIR DECK             start `ngspice -p` on DECK in DIR
@@ -15,7 +16,9 @@
 #   spice::close S
 #   spice::batch DIR DECK            run `ngspice -b` once, return its output
 
-namespace eval spice {}
+namespace eval spice {
+    variable threads 1     ;# ngspice threads per session (spice::init_dir)
+}
 
 proc spice::corner {name} {
     if {![dict exists $row::corners $name]} { error "unknown corner '$name' (template: [dict keys $row::corners])" }
@@ -24,20 +27,59 @@ proc spice::corner {name} {
 
 proc spice::header {cname} {
     lassign [corner $cname] lib vdd temp
-    set path [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    set path [models $lib]
     # trap: FLOW-FACTS saw rare "timestep too small" with gear near 1.2 V
     return ".lib $path $lib\n.temp $temp\n.option method=trap\n"
 }
 
+# The models of corner LIB: the kit's combined library's section for it
+# (libs.tech/combined/sky130.lib.spice), its includes made absolute, less
+# its "legacy discrete models (RF, vpp caps, SONOS, and SRAM)": no cell
+# of ours or of sky130_fd_sc_hd uses them, and they were nine tenths of a
+# session's start (5.3 s against 0.27 s, the same results to the last
+# digit).  Written once per corner into build/spice at run time (a copy
+# of the kit's text, never committed), by rename so that sessions
+# starting side by side never read half a file.
+proc spice::models {lib} {
+    set kitdir [file join $::env(PDK_ROOT) sky130A libs.tech combined]
+    set src [file join $kitdir sky130.lib.spice]
+    set out [file join $::env(ADX_ROOT) build spice sky130A_$lib.lib.spice]
+    if {[file exists $out] && [file mtime $out] >= [file mtime $src]} { return $out }
+    set fh [::open $src]; set txt [read $fh]; ::close $fh
+    set lines {}; set in 0; set legacy 0
+    foreach l [split $txt \n] {
+        if {[regexp -nocase {^\.lib\s+(\S+)\s*$} $l - name]} { set in [expr {$name eq $lib}] }
+        if {!$in} continue
+        if {[regexp -nocase {legacy discrete} $l]} { set legacy 1 }
+        if {[regexp -nocase {^\.include\s+"?([^"\s]+)"?} $l - f]} {
+            if {$legacy} continue
+            set l ".include [file join $kitdir $f]"
+        }
+        lappend lines $l
+        if {[regexp -nocase {^\.endl} $l]} break
+    }
+    if {![llength $lines] || ![regexp -nocase {^\.endl} [lindex $lines end]]} {
+        error "no section '.lib $lib' in $src"
+    }
+    file mkdir [file dirname $out]
+    set tmp $out.[pid]
+    set fh [::open $tmp w]; puts $fh [join $lines \n]; ::close $fh
+    file rename -force $tmp $out
+    return $out
+}
+
 # Run-time .spiceinit: the kit's spinit (ngbehavior=hsa, no model check)
-# and one thread per session, since sessions run side by side.
+# and one thread per session, since sessions run side by side; a caller
+# that runs fewer sessions than cores may give each more threads
+# (spice::threads).  ngspice's threads share out the device evaluations
+# and load the matrix in one order, so the results do not depend on them.
 proc spice::init_dir {dir} {
     file mkdir $dir
     set src [file join $::env(PDK_ROOT) sky130A libs.tech combined spinit]
     set fh [::open $src]; set txt [read $fh]; ::close $fh
     set fh [::open [file join $dir .spiceinit] w]
     puts $fh $txt
-    puts $fh "set num_threads=1"
+    puts $fh "set num_threads=$spice::threads"
     ::close $fh
 }
 
