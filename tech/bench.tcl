@@ -2,16 +2,21 @@
 # Table 2): delay matrix, nine-pattern power, leakage and minimum supply of
 # one cell at one corner, in ONE ngspice session (one circuit carrying both
 # stimuli, the transition walk and the power patterns, chosen by a
-# parameter), driven from Tcl through a pipe.
+# parameter), driven from Tcl through a pipe.  Each run's vectors are
+# destroyed before the next (measures slowed as old plots piled up).
 #
 # The bench's conditions, stated once:
 namespace eval bench {
-    # Every input is driven through two of our adx_inv_1 in series (the
-    # paper's "chain of buffers"), extracted with parasitics and supplied
-    # like the DUT.  Not a kit buffer: the kit's hvt pull-ups slow steeply
-    # near 1 V, and the bench would then measure its own driver's edges,
-    # not the cell, in the minimum-supply sweep.  Both sides of every
-    # comparison see the same driver.
+    # Every input is driven through one of our adx_inv_1 (the last stage
+    # of the paper's "chain of buffers": its edge is an inverter's own,
+    # shaped by the pin it drives), extracted with parasitics and supplied
+    # like the DUT, its input an ideal ramp of tr.  Not a kit buffer: the
+    # kit's hvt pull-ups slow steeply near 1 V, and the bench would then
+    # measure its own driver's edges, not the cell, in the minimum-supply
+    # sweep.  Both sides of every comparison see the same driver.  (Two in
+    # series, as before, took a quarter more run time; on adx_nand3_1 at
+    # tt 1.8 V they gave a worst delay 1.1 ps longer and 2 % more power:
+    # the second stage's input edge was slower than the ideal ramp.)
     variable driver   adx_inv_1
     variable load_ff  20         ;# fF on every output (parameter: -load)
     variable tr       20e-12     ;# edge of the ideal sources behind the drivers
@@ -20,15 +25,25 @@ namespace eval bench {
     variable vstep    0.05
     variable tv_min   2e-9       ;# each vector held at least 2 ns ...
     variable tv_k     10         ;# ... or 10 x the step's own worst delay
+    variable tv_spare 1.25       ;# (predicted from the step above, with this to spare)
     variable tv_cap   100e-9     ;# and at most 100 ns: the functional window
     variable pw_min   5e-9       ;# fH pulse width: the paper's 5 ns (200 MHz) ...
     variable pw_k     10         ;# ... or 10 x the worst delay at that supply
     variable pw_fixed ""         ;# or one width given by the caller (bin/bench -pw)
     variable bound    5e-9       ;# delay bound of the second minimum supply: one fH pulse at 200 MHz
     variable level    0.10       ;# an output has resolved within 10 % of its rail (swing cells: of their levels)
-    variable npts     100        ;# maximum time step tv / npts in the walk (20 ps at 2 ns:
-                                 ;# within 0.4 ps of a 5 ps step on adx_nand3_1)
-    variable npts_p   50         ;# and th / npts_p in the power run
+    # Time steps: ngspice's truncation-error control, tightened, places the
+    # points; a fixed maximum step only paced the long settled stretches.
+    # Measured on adx_nand3_1 at tt 1.8 V against a 1.4 ps (walk) and a
+    # 5 ps (power) maximum step: the walk at reltol 1e-4, trtol 1 and at
+    # most tv / 3 is within 0.32 % (0.9 ps) on every entry in 1.4 s, where
+    # the former tv / 100 at the default tolerances was within 0.98 % in
+    # 2.6-3.0 s; the power at trtol 1 with no maximum step is within 0.3 %
+    # in 0.9 s (th / 50 at trtol 7: 1.0 % low, 1.4 s).  Looser walks
+    # (reltol 5e-4: 0.65 %; the default: 1.4-6 %) lose on the crossings.
+    variable walk_opts  {reltol=1e-4 trtol=1}
+    variable walk_div   3        ;# maximum time step tv / walk_div in the walk
+    variable power_opts {reltol=1e-3 trtol=1}
     # Table 2 of the paper: frequency of A, B, C in each sub-pattern (H, M,
     # L, MD = M delayed by half its pulse).  Cells with fewer inputs take
     # the first columns.
@@ -51,9 +66,9 @@ proc bench::subckt_pins {netfile dut} {
 
 # --- deck ---------------------------------------------------------------------------
 # Nodes: inputs at the DUT pins are the pin names; ideal 0/1 PWL sources
-# srcw_<in> (walk) and srcp_<in> (power), one of them scaled by vdd into
-# each driver.  The DUT has
-# its own supply (Vdut) so that its power is measured alone.
+# srcw_<in> (walk) and srcp_<in> (power), one of them scaled by vdd and
+# inverted into each driver (an inverter: the pin follows the source).
+# The DUT has its own supply (Vdut) so that its power is measured alone.
 proc bench::deck {dut netfile pins ins outs corner load stim} {
     variable driver
     set drv $driver
@@ -63,14 +78,16 @@ proc bench::deck {dut netfile pins ins outs corner load stim} {
     set d "* bench: $dut\n[spice::header $corner]"
     append d ".include $drvnet\n"
     if {[file normalize $netfile] ne [file normalize $drvnet]} { append d ".include $netfile\n" }
-    # mode 0: the transition walk; mode 1: the nine power patterns
+    # mode 0: the transition walk; mode 1: the nine power patterns; mode 2: static
     append d ".param vdd=1.8 tv=2n th=10n mode=0\n"
     append d "Vdut vdut 0 {vdd}\nVdrv vdrv 0 {vdd}\n"
     append d $stim \n
+    # mode 2: every input held at its Vlvl_<in> (0 or 1, set by `alter`:
+    # no reset between the states of the leakage run)
     foreach in $ins {
-        append d "Bin_$in drv_$in 0 V={vdd*((1-mode)*v(srcw_$in)+mode*v(srcp_$in))}\n"
-        append d "Xdrv1_$in drv_$in 0 0 vdrv vdrv mid_$in $drv\n"
-        append d "Xdrv2_$in mid_$in 0 0 vdrv vdrv $in $drv\n"
+        append d "Vlvl_$in lvl_$in 0 0\n"
+        append d "Bin_$in drv_$in 0 V={vdd*(1-(mode==0)*v(srcw_$in)-(mode==1)*v(srcp_$in)-(mode==2)*v(lvl_$in))}\n"
+        append d "Xdrv_$in drv_$in 0 0 vdrv vdrv $in $drv\n"
     }
     set conn {}
     foreach p $pins {
@@ -138,8 +155,9 @@ proc bench::power_stim {ins} {
 # Returns a dict (see bench::run's result).  DUT: our cell or a kit cell;
 # NETFILE its parasitic netlist; CELLDATA the .cell data (truth table).
 proc bench::run {dut netfile celldata corner load dir {progress ""}} {
-    variable vmax; variable vmin; variable vstep; variable tv_min; variable tv_k; variable tv_cap
-    variable pw_min; variable pw_k; variable pw_fixed; variable bound; variable level; variable npts; variable patterns
+    variable vmax; variable vmin; variable vstep; variable tv_min; variable tv_k; variable tv_spare; variable tv_cap
+    variable pw_min; variable pw_k; variable pw_fixed; variable bound; variable level; variable patterns
+    variable walk_opts; variable walk_div; variable power_opts
     set ins [dict get $celldata inputs]
     set outs [dict keys [dict get $celldata outputs]]
     set k [llength $ins]
@@ -159,15 +177,16 @@ proc bench::run {dut netfile celldata corner load dir {progress ""}} {
     set t_start [clock milliseconds]
     for {set n 0} {$n <= $nsteps} {incr n} {
         set vdd [format %.2f [expr {$vmax - $n * $vstep}]]
-        # --- the walk: delays, levels, leakage ---
+        # --- the walk: delays and levels ---
         # each vector is held tv_k x this step's worst delay (predicted
         # from the step above; run again, once, when that was too short:
         # a slow output would otherwise be judged before it could settle)
         set again 1
         while 1 {
-            spice::cmds $s [list "alterparam vdd=$vdd" "alterparam tv=$tv" "alterparam mode=0" reset]
+            # (options after the reset, which restores the deck's)
+            spice::cmds $s [list "destroy all" "alterparam vdd=$vdd" "alterparam tv=$tv" "alterparam mode=0" reset "option $walk_opts"]
             set tend [expr {[llength $seq] * $tv}]
-            spice::cmd $s [format "tran %g %g 0 %g" [expr {$tv / $npts}] $tend [expr {$tv / $npts}]]
+            spice::cmd $s [format "tran %g %g 0 %g" [expr {$tv / $walk_div}] $tend [expr {$tv / $walk_div}]]
             set m [walk_measure $s $seq $trs $truth $ins $outs $vdd $tv]
             set worst 0; set wtr ""
             dict for {key d} [dict get $m delays] {
@@ -191,9 +210,9 @@ proc bench::run {dut netfile celldata corner load dir {progress ""}} {
         # --- the nine power patterns at fH from the rule ---
         set pw [expr {$pw_fixed ne "" ? $pw_fixed : max($pw_min, $pw_k * $worst)}]
         set th [expr {2 * $pw}]
-        spice::cmds $s [list "alterparam th=$th" "alterparam mode=1" reset]
+        spice::cmds $s [list "destroy all" "alterparam th=$th" "alterparam mode=1" reset "option $power_opts"]
         set tp [expr {(1 + 4 * [llength $patterns]) * $th}]
-        spice::cmd $s [format "tran %g %g 0 %g" [expr {$th / $bench::npts_p}] $tp [expr {$th / $bench::npts_p}]]
+        spice::cmd $s [format "tran %g %g 0 %g" $th $tp $th]
         # the DUT's own supply, and the input drivers' (a pass-gate cell
         # charges its load from its inputs: that energy comes through Vdrv)
         set pm [spice::meas [spice::cmds $s [list "let pdut = -v(vdut)*i(vdut)" "let pdrv = -v(vdrv)*i(vdrv)" \
@@ -203,13 +222,15 @@ proc bench::run {dut netfile celldata corner load dir {progress ""}} {
         set step [dict create vdd $vdd tv $tv worst $worst worst_tr $wtr functional $functional \
                       bad [lrange $bad 0 5] nr $nr delays [dict get $m delays] \
                       p_avg $pavg p_drv $pdrv th $th energy [expr {$pavg eq "NaN" ? "NaN" : $pavg * $th}] \
-                      leak [dict get $m leak] swing $swing levels [dict get $m levels]]
+                      leak [leakage $s $ins $vdd] swing $swing levels [dict get $m levels]]
         lappend steps $step
         if {$progress ne ""} { {*}$progress $step }
         # the next, lower supply: its delay predicted from this step's
-        # growth over the step above
+        # growth over the step above, with a quarter to spare (a hold
+        # longer than tv_k x worst costs little: the settled stretch is
+        # stepped coarsely; one too short costs the whole walk again)
         set grow [expr {[llength $steps] > 1 && [dict get [lindex $steps end-1] worst] > 0 ? max(1.0, $worst / [dict get [lindex $steps end-1] worst]) : 1.0}]
-        set tv [expr {min($tv_cap, max($tv_min, $tv_k * $worst * $grow))}]
+        set tv [expr {min($tv_cap, max($tv_min, $tv_k * $worst * $grow * $tv_spare))}]
         if {!$functional} break
     }
     spice::close $s
@@ -271,15 +292,14 @@ proc bench::walk_measure {s seq trs truth ins outs vdd tv} {
             }
         }
     }
-    # levels at the end of every vector; leakage over its last fifth
+    # levels at the end of every vector
     set i 0
     foreach v $seq {
         set te [expr {($i + 1) * $tv - $tv / 50}]
         foreach o $outs { lappend cmds [format "meas tran lv_%d_%s FIND v(%s) AT=%g" $i [string tolower $o] $o $te] }
-        lappend cmds [format "meas tran lk_%d AVG pdut FROM=%g TO=%g" $i [expr {($i + 0.8) * $tv}] $te]
         incr i
     }
-    set m [spice::meas [spice::cmds $s [linsert $cmds 0 "let pdut = -v(vdut)*i(vdut)"] 0]]
+    set m [spice::meas [spice::cmds $s $cmds 0]]
     # assemble
     set delays [dict create]
     set i 0
@@ -302,7 +322,6 @@ proc bench::walk_measure {s seq trs truth ins outs vdd tv} {
     }
     set levels [dict create]
     set swing [dict create]
-    set leak 0.0; set nl 0
     set i 0
     foreach v $seq {
         foreach {o want} [dict get $truth $v] {
@@ -315,10 +334,30 @@ proc bench::walk_measure {s seq trs truth ins outs vdd tv} {
                 dict set swing $sk [expr {$want ? min([dict get $swing $sk], $val) : max([dict get $swing $sk], $val)}]
             }
         }
-        if {[dict exists $m lk_$i]} { set leak [expr {$leak + [dict get $m lk_$i]}]; incr nl }
         incr i
     }
-    dict create delays $delays levels $levels swing $swing leak [expr {$nl ? $leak / $nl : "NaN"}]
+    dict create delays $delays levels $levels swing $swing
+}
+
+# Leakage: the DUT's supply power at DC, averaged over every input
+# vector (each an operating point with the inputs held by their Vlvl
+# sources).  The tail of a walk vector is no measure of it: a slow output
+# still creeping there was read as leakage.
+proc bench::leakage {s ins vdd} {
+    set k [llength $ins]
+    spice::cmds $s [list "destroy all" "alterparam mode=2" reset]
+    set sum 0.0
+    for {set v 0} {$v < (1 << $k)} {incr v} {
+        set c {}
+        set i 0
+        foreach in $ins { lappend c "alter vlvl_$in dc=[expr {($v >> ($k - 1 - $i)) & 1}]"; incr i }
+        lappend c op "print i(vdut)"
+        set iv ""
+        foreach l [spice::cmds $s $c] { if {[regexp -nocase {i\(vdut\)\s*=\s*([-+0-9.eE]+)} $l - iv]} break }
+        if {$iv eq ""} { return NaN }
+        set sum [expr {$sum - $iv * $vdd}]
+    }
+    expr {$sum / (1 << $k)}
 }
 
 # --- results as JSON (build/bench/<dut>.<corner>.<load>fF.json) -------------
