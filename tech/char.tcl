@@ -33,14 +33,21 @@ namespace eval char {
     variable lo 0.2            ;# slew thresholds (kit: 20 / 80 %)
     variable hi 0.8
     variable lead 0.2e-9       ;# DC before the first ramp starts
-    # maximum time step: 20 ps; on adx_fa_al3_1 (A->SUM, 10 ps slew, 0.5 fF)
-    # 5 ps gave 252.6 ps against 253.0 ps, at 3.8 x the run time.  The
-    # ramps' corners are breakpoints, so edges are stepped finely anyway.
-    variable tmax 20e-12
-    # ... and at most 1/250 of the point's window: the slow corners of the
-    # big tables (ss, 341 fF on SUM: 16 ns edges) need windows of tens of
-    # ns, and stepping them at 20 ps took three quarters of the run.
-    variable steps_per_window 250
+    # Time steps: ngspice's truncation-error control, tightened (opts),
+    # places the points, at most W / steps_per_window apart.  The supply
+    # and input charges are integrated by the simulator itself (a current
+    # mirror into 1 pF, a state under the same error control), not by
+    # `meas INTEG` over the points, which missed the input's short current
+    # spikes.  Against a 2 ps maximum step (tests/benchmarks/char_accuracy,
+    # 3 arcs x 5 points, worst): adx_fa_al3_1 tt delay 0.15 %, transition
+    # 0.76 %, internal energy 0.15 %, input charge 0.00 %; adx_nand2_1 ss
+    # 0.50 / 1.48 / 0.65 / 0.01 %, in about the former time.  The former
+    # 20 ps (or W / 250) at the default tolerances, against its own 2 ps
+    # run: 0.44 / 1.76 / 3.4 / 5.1 % and 1.1 / 1.8 / 102 / 4.8 %, and its
+    # error moved with the window a point happened to get (adx_inv_2 tt,
+    # fastest slew and load: fall delay 6.6 %, transition 28 % long).
+    variable opts {reltol=1e-4 trtol=0.1}
+    variable steps_per_window 25
     # each edge's window: guessed per point (char::guess_window), at least
     # w_min, doubled until the output has settled, at most the cap
     variable w_min 0.5e-9
@@ -52,8 +59,8 @@ namespace eval char {
 
 # The maximum time step of a point with window W (s).
 proc char::step_of {W} {
-    variable tmax; variable steps_per_window
-    expr {max($tmax, $W / $steps_per_window)}
+    variable steps_per_window
+    expr {$W / $steps_per_window}
 }
 
 # The rising edge's 50 % point for a ramp of R seconds.
@@ -154,6 +161,15 @@ proc char::deck {cell netfile corner} {
     }]
     append s "X0 [join $conn { }] $cell\n"
     foreach o $outs { append s "C_$o $o 0 {on_[pn $o]*cl+1e-18}\n" }
+    # charge integrators: node q_<source> holds the charge through the
+    # source since t = 0, in pC (1 pF), so that the error control keeps it;
+    # 1 GOhm gives the node a DC path (an operating point with it floating
+    # moved the leakage runs' supply current 20 x) and loses 1e-5 of the
+    # charge over a 10 ns window
+    foreach v [concat Vdd [lmap p $ins {string cat V_ $p}]] {
+        set q q_[string tolower $v]
+        append s "F$q 0 $q $v 1\nC$q $q 0 1p\nR$q $q 0 1e9\n.ic v($q)=0\n"
+    }
     append s ".end\n"
 }
 
@@ -171,7 +187,7 @@ proc char::point_cmds {cell arc r cl W} {
         lappend c "alterparam sel_[pn $p]=$sel" "alterparam lvl_[pn $p]=$lvl"
     }
     foreach o [cells::outputs $cell] { lappend c "alterparam on_[pn $o]=[expr {$o eq [dict get $arc out]}]" }
-    lappend c "destroy all" reset [format "tran %g %g 0 %g" $tmax [expr {$t1 + 2 * $W}] $tmax]
+    lappend c "destroy all" reset "option $char::opts" [format "tran %g %g 0 %g" $tmax [expr {$t1 + 2 * $W}] $tmax]
     set p [dict get $arc in]; set o [dict get $arc out]
     set pos [expr {[dict get $arc sense] eq "positive_unate"}]
     set h [expr {$vdd / 2}]
@@ -182,12 +198,14 @@ proc char::point_cmds {cell arc r cl W} {
         set to [expr {$from + $W}]
         set a [expr {($up ? $lo : $hi) * $vdd}]; set b [expr {($up ? $hi : $lo) * $vdd}]
         set sl [expr {($up ? 1 - $settle : $settle) * $vdd}]
+        # (the level just before the next ramp starts at `to`)
+        set qp q_v_[string tolower $p]
         lappend c [format "meas tran d$e TRIG v($p) VAL=%g TD=%g $inedge=1 TARG v($o) VAL=%g TD=%g $oe=1" $h $from $h $from] \
                   [format "meas tran s$e TRIG v($o) VAL=%g TD=%g $oe=1 TARG v($o) VAL=%g TD=%g $oe=1" $a $from $b $from] \
-                  [format "meas tran q$e INTEG i(Vdd) FROM=%g TO=%g" $from $to] \
-                  [format "meas tran v$e FIND v($o) AT=%g" [expr {$to - $tmax}]] \
+                  [format "meas tran qa$e FIND v(q_vdd) AT=%g" $from] [format "meas tran qb$e FIND v(q_vdd) AT=%g" $to] \
+                  [format "meas tran v$e FIND v($o) AT=%g" [expr {$to - 1e-12}]] \
                   [format "meas tran t$e WHEN v($o)=%g TD=%g $oe=LAST" $sl $from] \
-                  [format "meas tran c$e INTEG i(V_$p) FROM=%g TO=%g" $from $to]
+                  [format "meas tran ca$e FIND v($qp) AT=%g" $from] [format "meas tran cb$e FIND v($qp) AT=%g" $to]
     }
     return $c
 }
@@ -202,9 +220,12 @@ proc char::point_values {arc m r cl W vdd} {
     set v [dict create]
     foreach e {1 2} {
         set up [expr {($e == 1) == $pos}]
-        foreach q {d s q v c} {
+        foreach q {d s qa qb v ca cb} {
             if {![dict exists $m $q$e]} { return [list 0 "measure $q$e failed"] }
         }
+        # charges (C) from the integrators (pC)
+        dict set m q$e [expr {([dict get $m qb$e] - [dict get $m qa$e]) * 1e-12}]
+        dict set m c$e [expr {([dict get $m cb$e] - [dict get $m ca$e]) * 1e-12}]
         set vend [dict get $m v$e]
         if {abs($vend - ($up ? $vdd : 0)) > $settle * $vdd || ![dict exists $m t$e]} {
             return [list 0 "edge $e: [format %.3f $vend] V at the window's end"]

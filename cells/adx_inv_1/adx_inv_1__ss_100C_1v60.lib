@@ -90,11 +90,11 @@ library ("adx_ss_100C_1v60") {
       voltage_name : "VPWR";
     }
     pin ("A") {
-      capacitance : 0.00417451;
+      capacitance : 0.0041952;
       direction : "input";
-      fall_capacitance : 0.0043072;
+      fall_capacitance : 0.00419517;
       max_transition : 5.0;
-      rise_capacitance : 0.00404181;
+      rise_capacitance : 0.00419522;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
@@ -115,13 +115,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00152952, 0.00467884, 0.0143127, 0.0437831, 0.133934, 0.409708" \
           );
           values ( \
-            "-0.00252717, -0.0022713, -0.00212314, -0.00210166, -0.00207037, -0.00201286, -0.00191406", \
-            "-0.00302504, -0.00278834, -0.0024947, -0.00230013, -0.00221165, -0.00213674, -0.00176515", \
-            "-0.00350611, -0.00334579, -0.00297674, -0.00259381, -0.00239186, -0.00227854, -0.00208579", \
-            "-0.00332686, -0.00327738, -0.00317491, -0.00281146, -0.00251016, -0.00232773, -0.00214981", \
-            "-0.00136846, -0.00152489, -0.00196654, -0.00240131, -0.00240142, -0.00232114, -0.00214064", \
-            "0.00569019, 0.00414845, 0.00372074, 0.00171176, -0.000237189, -0.00132876, -0.00182728", \
-            "0.0262587, 0.0253966, 0.023209, 0.0187917, 0.0121031, 0.00553328, 0.0014708" \
+            "-0.00273651, -0.00257907, -0.0024109, -0.00232501, -0.00228723, -0.00224128, -0.00211495", \
+            "-0.00313342, -0.00290284, -0.00260657, -0.00240633, -0.00231784, -0.00225395, -0.00212159", \
+            "-0.00351602, -0.00331549, -0.00294702, -0.00258236, -0.0023869, -0.00227948, -0.00213159", \
+            "-0.00332561, -0.00331025, -0.00317281, -0.00283856, -0.00250925, -0.00232794, -0.00215028", \
+            "-0.00135496, -0.00152534, -0.00196583, -0.00239666, -0.00239491, -0.00231763, -0.00215209", \
+            "0.00570419, 0.00415403, 0.00373513, 0.00172486, -0.000221233, -0.00131639, -0.00182131", \
+            "0.0262837, 0.0254313, 0.0232905, 0.0188164, 0.0121292, 0.00556314, 0.00149566" \
           );
         }
         rise_power (power_outputs_1) {
@@ -132,13 +132,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00152952, 0.00467884, 0.0143127, 0.0437831, 0.133934, 0.409708" \
           );
           values ( \
-            "0.00855236, 0.00859683, 0.0087401, 0.00880923, 0.0086326, 0.00723313, 0.00336126", \
-            "0.00808132, 0.00829758, 0.00862216, 0.00880431, 0.0086678, 0.00726602, 0.00331875", \
-            "0.00813123, 0.00819887, 0.00842841, 0.00868938, 0.00860117, 0.00720427, 0.00339664", \
-            "0.00868402, 0.0086646, 0.00860204, 0.00865574, 0.00847131, 0.00697103, 0.00303254", \
-            "0.0110302, 0.0103122, 0.00986072, 0.00978092, 0.0092826, 0.00641949, 0.00169761", \
-            "0.0175874, 0.0146717, 0.0169876, 0.0153154, 0.0129601, 0.0108758, -9.59199e-05", \
-            "0.0378167, 0.0382024, 0.0368563, 0.0339027, 0.0285886, 0.0216238, 0.0150851" \
+            "0.00847651, 0.00867886, 0.00884249, 0.00890822, 0.00864108, 0.00715468, 0.00282254", \
+            "0.00819421, 0.00840242, 0.00866729, 0.00883319, 0.00860168, 0.00712105, 0.00279238", \
+            "0.00812718, 0.00822874, 0.00843782, 0.00868757, 0.0085032, 0.00702598, 0.00270373", \
+            "0.00870103, 0.00863777, 0.00835636, 0.00807411, 0.00829478, 0.00676995, 0.00245777", \
+            "0.0110352, 0.0103057, 0.00973662, 0.0097066, 0.00927448, 0.0060984, 0.00178768", \
+            "0.0175663, 0.0144824, 0.0169998, 0.0153286, 0.0129623, 0.0108498, -0.00120943", \
+            "0.0376897, 0.0382372, 0.0372613, 0.0339178, 0.0284912, 0.0215416, 0.0149468" \
           );
         }
       }
@@ -154,13 +154,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00152952, 0.00467884, 0.0143127, 0.0437831, 0.133934, 0.409708" \
           );
           values ( \
-            "0.042904, 0.0541003, 0.0856148, 0.181062, 0.471402, 1.35911, 4.07441", \
-            "0.0465772, 0.058132, 0.0905851, 0.186753, 0.477453, 1.36528, 4.0804", \
-            "0.0618821, 0.0742469, 0.108109, 0.205445, 0.496932, 1.38505, 4.09823", \
-            "0.0892626, 0.110669, 0.158171, 0.258933, 0.551283, 1.43996, 4.15418", \
-            "0.129129, 0.164507, 0.243512, 0.399886, 0.706844, 1.59495, 4.31004", \
-            "0.193913, 0.248732, 0.374553, 0.630867, 1.11001, 2.03796, 4.74898", \
-            "0.315899, 0.397089, 0.58839, 0.991214, 1.77256, 3.20066, 6.00088" \
+            "0.0420224, 0.0534571, 0.0858636, 0.181443, 0.471976, 1.3603, 4.07581", \
+            "0.0459923, 0.05791, 0.0912585, 0.187643, 0.478602, 1.36662, 4.08315", \
+            "0.0621439, 0.0743797, 0.108194, 0.205743, 0.497484, 1.38608, 4.10208", \
+            "0.0894759, 0.11092, 0.158391, 0.258943, 0.551291, 1.44054, 4.15768", \
+            "0.129027, 0.164217, 0.243121, 0.399832, 0.706764, 1.59498, 4.31107", \
+            "0.193363, 0.248377, 0.37386, 0.630514, 1.10961, 2.03777, 4.74907", \
+            "0.315512, 0.396251, 0.587348, 0.989466, 1.77214, 3.19988, 6.00098" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -171,13 +171,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00152952, 0.00467884, 0.0143127, 0.0437831, 0.133934, 0.409708" \
           );
           values ( \
-            "0.0432612, 0.0564902, 0.0934169, 0.204602, 0.541624, 1.56562, 4.69854", \
-            "0.0462216, 0.0596628, 0.0975842, 0.209613, 0.546925, 1.57099, 4.7038", \
-            "0.0623369, 0.0758045, 0.113655, 0.226348, 0.563974, 1.5879, 4.71919", \
-            "0.0815669, 0.106187, 0.160477, 0.275387, 0.612029, 1.63532, 4.76694", \
-            "0.104777, 0.141436, 0.227504, 0.404645, 0.75695, 1.76864, 4.89384", \
-            "0.127691, 0.183764, 0.312872, 0.586591, 1.12662, 2.19424, 5.26599", \
-            "0.120158, 0.206961, 0.406499, 0.82082, 1.65395, 3.26269, 6.49126" \
+            "0.0417821, 0.055427, 0.0932723, 0.204872, 0.542278, 1.56741, 4.704", \
+            "0.0457682, 0.0594301, 0.0980006, 0.2104, 0.548158, 1.57337, 4.70769", \
+            "0.0620686, 0.0757135, 0.113747, 0.226659, 0.564702, 1.58997, 4.72591", \
+            "0.081545, 0.106092, 0.160451, 0.273727, 0.612606, 1.63716, 4.77314", \
+            "0.10459, 0.141578, 0.227575, 0.404634, 0.757373, 1.76999, 4.90576", \
+            "0.127733, 0.183536, 0.312719, 0.586506, 1.12667, 2.19459, 5.27091", \
+            "0.119834, 0.206926, 0.40619, 0.820473, 1.65382, 3.26316, 6.49514" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -188,13 +188,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00152952, 0.00467884, 0.0143127, 0.0437831, 0.133934, 0.409708" \
           );
           values ( \
-            "0.026373, 0.0394593, 0.0792087, 0.206521, 0.596059, 1.78849, 5.43645", \
-            "0.0265458, 0.0393667, 0.0791973, 0.206501, 0.596048, 1.78849, 5.43674", \
-            "0.0288935, 0.0399993, 0.0794707, 0.206367, 0.59605, 1.78848, 5.43676", \
-            "0.0547766, 0.0680868, 0.10014, 0.208469, 0.595981, 1.78849, 5.43677", \
-            "0.106796, 0.129847, 0.180429, 0.28472, 0.606339, 1.7885, 5.43676", \
-            "0.227163, 0.265726, 0.349709, 0.512197, 0.829931, 1.81627, 5.43665", \
-            "0.505321, 0.57238, 0.715976, 0.987574, 1.48119, 2.43131, 5.49521" \
+            "0.0233808, 0.0369245, 0.0788077, 0.206655, 0.596749, 1.79019, 5.44604", \
+            "0.0233761, 0.0369575, 0.078643, 0.206152, 0.597116, 1.7915, 5.44816", \
+            "0.0273573, 0.0385629, 0.0788308, 0.206347, 0.596801, 1.79023, 5.44782", \
+            "0.0520268, 0.0665277, 0.0994121, 0.208811, 0.597241, 1.79187, 5.4382", \
+            "0.105755, 0.129034, 0.180351, 0.285124, 0.607076, 1.78963, 5.44302", \
+            "0.228728, 0.26675, 0.349562, 0.513024, 0.830793, 1.82011, 5.44257", \
+            "0.509402, 0.574952, 0.716671, 0.988926, 1.48239, 2.43452, 5.50374" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -205,13 +205,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00152952, 0.00467884, 0.0143127, 0.0437831, 0.133934, 0.409708" \
           );
           values ( \
-            "0.0345367, 0.0513998, 0.10772, 0.276206, 0.793004, 2.37378, 7.20941", \
-            "0.0350348, 0.0520339, 0.10773, 0.2762, 0.793006, 2.37379, 7.20952", \
-            "0.043228, 0.0575941, 0.10746, 0.276325, 0.792953, 2.37378, 7.20958", \
-            "0.073855, 0.0945542, 0.135663, 0.279581, 0.793025, 2.3738, 7.20957", \
-            "0.120152, 0.151608, 0.225544, 0.368224, 0.804986, 2.3738, 7.20954", \
-            "0.221651, 0.26914, 0.378883, 0.613701, 1.05265, 2.40267, 7.2096", \
-            "0.449277, 0.524162, 0.693931, 1.04399, 1.75543, 3.0736, 7.26641" \
+            "0.0336441, 0.0517067, 0.107187, 0.276701, 0.79408, 2.37711, 7.21887", \
+            "0.0336259, 0.0516998, 0.10729, 0.276657, 0.793753, 2.37591, 7.21461", \
+            "0.0416036, 0.0553615, 0.107289, 0.276667, 0.794317, 2.37713, 7.21786", \
+            "0.0722403, 0.0930693, 0.134889, 0.280471, 0.793164, 2.37717, 7.21832", \
+            "0.119282, 0.151216, 0.226237, 0.368621, 0.807661, 2.37549, 7.21755", \
+            "0.222354, 0.269276, 0.37957, 0.615382, 1.05365, 2.40687, 7.2183", \
+            "0.455683, 0.526983, 0.694214, 1.04548, 1.7591, 3.082, 7.28275" \
           );
         }
       }

@@ -90,11 +90,11 @@ library ("adx_tt_025C_1v80") {
       voltage_name : "VPWR";
     }
     pin ("A") {
-      capacitance : 0.00421543;
+      capacitance : 0.00428799;
       direction : "input";
-      fall_capacitance : 0.00437449;
+      fall_capacitance : 0.00428795;
       max_transition : 1.5;
-      rise_capacitance : 0.00405636;
+      rise_capacitance : 0.00428803;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
@@ -115,13 +115,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284" \
           );
           values ( \
-            "-0.00358272, -0.00329152, -0.0030067, -0.00275769, -0.00286526, -0.00284092, -0.00279214", \
-            "-0.00419393, -0.00396547, -0.00360076, -0.00330647, -0.00315058, -0.0030811, -0.00303617", \
-            "-0.0044897, -0.00429473, -0.00393287, -0.00351441, -0.00323406, -0.00309838, -0.0030231", \
-            "-0.00415192, -0.00414419, -0.00416266, -0.00390658, -0.00349317, -0.00324482, -0.00311989", \
-            "-0.00260602, -0.00285833, -0.00318839, -0.00341881, -0.00339253, -0.00325233, -0.00314089", \
-            "0.00266994, 0.00214322, 0.00114163, -0.000302227, -0.00177368, -0.00247761, -0.00282926", \
-            "0.0154182, 0.0144933, 0.0127599, 0.00968092, 0.00543091, 0.00168495, -0.00067649" \
+            "-0.00384499, -0.00363705, -0.00338469, -0.00322051, -0.0031431, -0.00310729, -0.00307494", \
+            "-0.00429068, -0.00403555, -0.00367377, -0.00337258, -0.00320999, -0.00313661, -0.00308945", \
+            "-0.00460699, -0.00441125, -0.00404277, -0.00361832, -0.00332964, -0.00318798, -0.00311113", \
+            "-0.00433985, -0.00432286, -0.00418322, -0.00384688, -0.00348454, -0.0032613, -0.00314282", \
+            "-0.00261054, -0.00284907, -0.00319654, -0.00342526, -0.00338787, -0.00324861, -0.00314331", \
+            "0.002676, 0.00215212, 0.00114812, -0.000294679, -0.00176021, -0.00246148, -0.00282017", \
+            "0.0154379, 0.0144064, 0.0127664, 0.00969153, 0.00544774, 0.00170811, -0.000656922" \
           );
         }
         rise_power (power_outputs_1) {
@@ -132,13 +132,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284" \
           );
           values ( \
-            "0.0105892, 0.0105942, 0.0110048, 0.011215, 0.0112825, 0.0110914, 0.00968604", \
-            "0.0103859, 0.0105588, 0.0108973, 0.0112403, 0.0113989, 0.0112333, 0.00982353", \
-            "0.010238, 0.0102672, 0.0104582, 0.0108535, 0.0111196, 0.0110026, 0.00959923", \
-            "0.0111182, 0.0111239, 0.0109437, 0.0110282, 0.0111826, 0.0110277, 0.00957874", \
-            "0.0132579, 0.0130469, 0.0127909, 0.0121755, 0.0118701, 0.0111835, 0.00944868", \
-            "0.0177406, 0.0174225, 0.0167291, 0.0157056, 0.0149314, 0.013237, 0.00955805", \
-            "0.0305498, 0.0289127, 0.0278776, 0.025887, 0.0248189, 0.0205208, 0.0162694" \
+            "0.0105661, 0.0108265, 0.0111228, 0.0113014, 0.0113555, 0.0110033, 0.00947786", \
+            "0.010307, 0.01052, 0.010855, 0.0111442, 0.0112829, 0.0109641, 0.00944892", \
+            "0.010363, 0.010449, 0.0106565, 0.0109393, 0.0111623, 0.010886, 0.00938134", \
+            "0.0110787, 0.0110247, 0.0109685, 0.0109209, 0.0110757, 0.0107672, 0.00924741", \
+            "0.0132252, 0.0130203, 0.0125558, 0.0121838, 0.0114647, 0.0107549, 0.00903958", \
+            "0.0177309, 0.0174005, 0.0166999, 0.0151367, 0.0146447, 0.0132406, 0.00893749", \
+            "0.0305273, 0.0312803, 0.0277917, 0.0256556, 0.0248362, 0.0201401, 0.0162471" \
           );
         }
       }
@@ -154,13 +154,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284" \
           );
           values ( \
-            "0.0273733, 0.0349467, 0.0479803, 0.0855118, 0.184365, 0.447747, 1.15094", \
-            "0.0303456, 0.0370104, 0.0515941, 0.0891625, 0.188268, 0.451806, 1.15504", \
-            "0.0386324, 0.045326, 0.0606472, 0.0989631, 0.198457, 0.462229, 1.16556", \
-            "0.049769, 0.0593956, 0.0812265, 0.122572, 0.222406, 0.486464, 1.18996", \
-            "0.0614894, 0.07743, 0.109689, 0.170293, 0.278726, 0.542458, 1.24589", \
-            "0.0760883, 0.0986028, 0.145776, 0.234927, 0.393094, 0.673969, 1.37577", \
-            "0.0926028, 0.123832, 0.189862, 0.318184, 0.550422, 0.951969, 1.68006" \
+            "0.0272983, 0.0333104, 0.0481647, 0.0857792, 0.184734, 0.448355, 1.15179", \
+            "0.0301955, 0.036361, 0.0515985, 0.0897049, 0.188987, 0.452696, 1.15626", \
+            "0.0386312, 0.0454772, 0.0607166, 0.0992428, 0.198955, 0.462969, 1.16674", \
+            "0.0494306, 0.0600832, 0.0816383, 0.122615, 0.222556, 0.486792, 1.19089", \
+            "0.0619154, 0.0776907, 0.109901, 0.170483, 0.278688, 0.542456, 1.24611", \
+            "0.076418, 0.0987832, 0.145428, 0.234954, 0.393018, 0.673918, 1.37611", \
+            "0.0927539, 0.123658, 0.189512, 0.317529, 0.550073, 0.951368, 1.68022" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -171,13 +171,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284" \
           );
           values ( \
-            "0.0278222, 0.03694, 0.0540624, 0.0995833, 0.220126, 0.540433, 1.3927", \
-            "0.0310035, 0.0390121, 0.0570115, 0.102683, 0.223483, 0.543904, 1.39621", \
-            "0.0399459, 0.0473949, 0.0653467, 0.111273, 0.232501, 0.553143, 1.4055", \
-            "0.0493847, 0.0609799, 0.085787, 0.133561, 0.254355, 0.574794, 1.42698", \
-            "0.0626372, 0.0788852, 0.113483, 0.180885, 0.306972, 0.625409, 1.4765", \
-            "0.0828603, 0.105336, 0.152663, 0.245627, 0.420618, 0.750507, 1.59214", \
-            "0.11003, 0.141948, 0.208625, 0.337419, 0.579511, 1.02434, 1.88807" \
+            "0.0274348, 0.0349876, 0.0533085, 0.0994019, 0.220409, 0.54099, 1.39455", \
+            "0.0306132, 0.0379248, 0.0563142, 0.102835, 0.224127, 0.544918, 1.39782", \
+            "0.0392854, 0.047284, 0.0650624, 0.111496, 0.232965, 0.554095, 1.40707", \
+            "0.049088, 0.0609677, 0.0856538, 0.133574, 0.254641, 0.575506, 1.42866", \
+            "0.0629199, 0.0790061, 0.11347, 0.180829, 0.30701, 0.625801, 1.4782", \
+            "0.0829627, 0.105511, 0.152657, 0.245659, 0.420645, 0.750621, 1.59304", \
+            "0.109712, 0.142014, 0.208627, 0.337396, 0.579515, 1.02449, 1.88855" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -188,13 +188,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284" \
           );
           values ( \
-            "0.0186908, 0.0232031, 0.0414144, 0.0900305, 0.220952, 0.57252, 1.51161", \
-            "0.0170661, 0.0221868, 0.0419261, 0.0901001, 0.220774, 0.572495, 1.51162", \
-            "0.0197205, 0.024997, 0.0424342, 0.0899311, 0.221046, 0.572422, 1.5116", \
-            "0.0335613, 0.0414907, 0.0536018, 0.0931317, 0.221109, 0.572528, 1.5116", \
-            "0.0549781, 0.0653928, 0.0860142, 0.127006, 0.231037, 0.572532, 1.5116", \
-            "0.0974292, 0.112166, 0.143443, 0.201198, 0.308791, 0.592213, 1.51162", \
-            "0.181416, 0.205605, 0.253267, 0.338151, 0.486836, 0.763797, 1.54338" \
+            "0.0141915, 0.0211089, 0.0396285, 0.0891478, 0.221043, 0.572839, 1.51458", \
+            "0.0141813, 0.0211399, 0.0397018, 0.0891374, 0.220864, 0.573392, 1.51325", \
+            "0.0176752, 0.0230951, 0.0398685, 0.0890391, 0.220849, 0.57266, 1.51353", \
+            "0.0295838, 0.0368457, 0.0520161, 0.0923808, 0.220898, 0.572831, 1.51221", \
+            "0.0516486, 0.0625858, 0.0839959, 0.125741, 0.230877, 0.573427, 1.51372", \
+            "0.0954931, 0.111309, 0.142548, 0.20044, 0.3088, 0.593652, 1.51322", \
+            "0.183023, 0.205392, 0.252934, 0.338077, 0.486907, 0.764768, 1.54572" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -205,13 +205,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284" \
           );
           values ( \
-            "0.0238673, 0.0340113, 0.0586832, 0.129102, 0.315355, 0.813949, 2.14546", \
-            "0.0232547, 0.0340117, 0.059185, 0.129033, 0.315432, 0.813974, 2.14547", \
-            "0.0301979, 0.0384258, 0.060549, 0.128911, 0.315507, 0.814018, 2.14546", \
-            "0.0459371, 0.0562113, 0.075252, 0.133067, 0.315524, 0.814034, 2.14545", \
-            "0.0633891, 0.0789826, 0.109076, 0.167853, 0.325168, 0.814011, 2.14547", \
-            "0.100897, 0.120019, 0.160409, 0.24419, 0.401699, 0.830529, 2.14545", \
-            "0.172244, 0.199544, 0.255101, 0.365614, 0.582917, 0.994494, 2.16851" \
+            "0.0223213, 0.032265, 0.0584706, 0.128568, 0.315679, 0.815118, 2.14794", \
+            "0.0223627, 0.0322803, 0.0585685, 0.128682, 0.315773, 0.814966, 2.14607", \
+            "0.0286107, 0.0359459, 0.0589904, 0.128744, 0.315877, 0.815189, 2.14752", \
+            "0.0428545, 0.0538254, 0.0738438, 0.132747, 0.315398, 0.814569, 2.14749", \
+            "0.0613248, 0.075992, 0.107874, 0.1675, 0.32551, 0.815142, 2.14819", \
+            "0.0997348, 0.118489, 0.159537, 0.243757, 0.401646, 0.832506, 2.14724", \
+            "0.172663, 0.199234, 0.255357, 0.366086, 0.583826, 0.994699, 2.17328" \
           );
         }
       }

@@ -64,7 +64,7 @@ library ("adx_ss_100C_1v60") {
     area : 13.7632;
     cell_leakage_power : 19.964;
     leakage_power () {
-      value : 0.0253363;
+      value : 0.0253365;
       when : "!A";
     }
     leakage_power () {
@@ -90,11 +90,11 @@ library ("adx_ss_100C_1v60") {
       voltage_name : "VPWR";
     }
     pin ("A") {
-      capacitance : 0.00946631;
+      capacitance : 0.00950646;
       direction : "input";
-      fall_capacitance : 0.00970487;
+      fall_capacitance : 0.0095064;
       max_transition : 5.0;
-      rise_capacitance : 0.00922775;
+      rise_capacitance : 0.00950653;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
@@ -115,13 +115,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00167431, 0.00560664, 0.0187745, 0.0628688, 0.210524, 0.704966" \
           );
           values ( \
-            "-0.00556512, -0.00536546, -0.00487755, -0.00455426, -0.00442867, -0.004354, -0.00430709", \
-            "-0.00678448, -0.00639925, -0.00568907, -0.00504054, -0.00469773, -0.00454622, -0.00389552", \
-            "-0.00809862, -0.0078488, -0.00708899, -0.00592922, -0.00517029, -0.00481146, -0.00446134", \
-            "-0.00742928, -0.00744224, -0.00732523, -0.0066157, -0.00569435, -0.00501842, -0.00458776", \
-            "-0.0027857, -0.00311226, -0.00389542, -0.00509802, -0.00540206, -0.00515162, -0.00464411", \
-            "0.0130981, 0.00989432, 0.0101458, 0.00616942, 0.00105504, -0.00242107, -0.00391546", \
-            "0.0599162, 0.0589544, 0.0558128, 0.0481739, 0.0339296, 0.0170146, 0.00487547" \
+            "-0.00598515, -0.00573056, -0.00525077, -0.00488031, -0.00473127, -0.00464958, -0.00444579", \
+            "-0.00695685, -0.00661514, -0.00592146, -0.00520649, -0.00484646, -0.00468983, -0.00446224", \
+            "-0.00790697, -0.00764478, -0.00695503, -0.00588533, -0.00515838, -0.00481155, -0.00451177", \
+            "-0.00750108, -0.00749578, -0.00733711, -0.00661242, -0.00568525, -0.00501678, -0.0045834", \
+            "-0.00278431, -0.00312183, -0.00389882, -0.00509371, -0.00538783, -0.00514413, -0.00466081", \
+            "0.013114, 0.00990093, 0.0101656, 0.00618377, 0.0010739, -0.00239425, -0.00390489", \
+            "0.0601531, 0.0590147, 0.0558728, 0.0482211, 0.0339609, 0.0170474, 0.00491051" \
           );
         }
         rise_power (power_outputs_1) {
@@ -132,13 +132,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00167431, 0.00560664, 0.0187745, 0.0628688, 0.210524, 0.704966" \
           );
           values ( \
-            "0.0200358, 0.0199968, 0.0204236, 0.0206702, 0.0204577, 0.0149565, -0.0119827", \
-            "0.0191884, 0.0194636, 0.0200515, 0.0205942, 0.020483, 0.01496, -0.012142", \
-            "0.0193424, 0.0194154, 0.0196811, 0.020262, 0.0191368, 0.011444, -0.0167159", \
-            "0.0206672, 0.0206068, 0.0204332, 0.0204227, 0.0182918, 0.0100634, -0.0185968", \
-            "0.0247814, 0.0244957, 0.02375, 0.0237002, 0.0221095, 0.00536523, -0.0290834", \
-            "0.0408916, 0.0342528, 0.0406924, 0.0375757, 0.0322676, 0.0247804, -0.0569372", \
-            "0.0867201, 0.0884736, 0.0865202, 0.0814619, 0.0706883, 0.0544965, 0.0328781" \
+            "0.0199282, 0.0202379, 0.0206416, 0.0208765, 0.020553, 0.014846, -0.0127587", \
+            "0.019392, 0.0196713, 0.0201943, 0.020666, 0.0204569, 0.0147198, -0.012935", \
+            "0.0193284, 0.0194457, 0.0197838, 0.0203193, 0.0188884, 0.0110969, -0.0179267", \
+            "0.0206905, 0.0206046, 0.0203542, 0.0204577, 0.0177112, 0.00959116, -0.0195967", \
+            "0.0247707, 0.0244857, 0.0237226, 0.0237009, 0.0219008, 0.00447318, -0.030457", \
+            "0.0408568, 0.033962, 0.0407098, 0.037592, 0.0322726, 0.0243029, -0.0593291", \
+            "0.0901626, 0.0885569, 0.0865846, 0.0814995, 0.0707118, 0.0545376, 0.0316862" \
           );
         }
       }
@@ -154,13 +154,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00167431, 0.00560664, 0.0187745, 0.0628688, 0.210524, 0.704966" \
           );
           values ( \
-            "0.0476659, 0.0554426, 0.0758906, 0.141866, 0.359748, 1.08786, 3.52563", \
-            "0.0508127, 0.0585273, 0.0798457, 0.146882, 0.365425, 1.09379, 3.53144", \
-            "0.0664624, 0.0733932, 0.0953268, 0.164248, 0.384331, 1.11338, 3.55004", \
-            "0.0967025, 0.109037, 0.141541, 0.216586, 0.437703, 1.16788, 3.60572", \
-            "0.14553, 0.165281, 0.218313, 0.34115, 0.593351, 1.32252, 3.76086", \
-            "0.236235, 0.26665, 0.349928, 0.546067, 0.955433, 1.76825, 4.20025", \
-            "0.435219, 0.479619, 0.603914, 0.905438, 1.55545, 2.85234, 5.46007" \
+            "0.0475557, 0.0544099, 0.0757124, 0.142145, 0.360232, 1.08868, 3.52669", \
+            "0.0507916, 0.0579114, 0.0799745, 0.147641, 0.366522, 1.09532, 3.53426", \
+            "0.0666364, 0.073493, 0.0955274, 0.164474, 0.384754, 1.11429, 3.55335", \
+            "0.0972018, 0.109191, 0.14172, 0.216631, 0.437843, 1.16808, 3.60741", \
+            "0.145413, 0.165074, 0.218429, 0.341181, 0.593342, 1.32246, 3.76181", \
+            "0.235888, 0.266214, 0.349879, 0.545778, 0.955197, 1.76814, 4.20117", \
+            "0.434396, 0.478833, 0.603013, 0.904269, 1.55467, 2.8523, 5.46074" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -171,13 +171,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00167431, 0.00560664, 0.0187745, 0.0628688, 0.210524, 0.704966" \
           );
           values ( \
-            "0.0412379, 0.0463624, 0.0662945, 0.129511, 0.337404, 1.01791, 3.26615", \
-            "0.044099, 0.0498754, 0.0701866, 0.134001, 0.342513, 1.02291, 3.27089", \
-            "0.0589531, 0.0665337, 0.0868322, 0.150716, 0.355334, 1.02841, 3.27052", \
-            "0.0732416, 0.086579, 0.121861, 0.199916, 0.401052, 1.07238, 3.31422", \
-            "0.0853697, 0.105218, 0.159569, 0.289059, 0.550462, 1.19286, 3.41485", \
-            "0.0783774, 0.108923, 0.191798, 0.388375, 0.816123, 1.64263, 3.70298", \
-            "-0.0121102, 0.0351412, 0.164005, 0.467734, 1.11992, 2.47695, 5.09332" \
+            "0.0389335, 0.0456668, 0.0659312, 0.129511, 0.337799, 1.01891, 3.26878", \
+            "0.0432961, 0.0499049, 0.0704839, 0.134712, 0.343484, 1.02474, 3.27471", \
+            "0.05847, 0.0664056, 0.0865597, 0.150887, 0.355909, 1.02971, 3.27543", \
+            "0.0732504, 0.0864945, 0.121872, 0.199893, 0.401347, 1.07339, 3.31782", \
+            "0.0855278, 0.105294, 0.15959, 0.28908, 0.55048, 1.19385, 3.41857", \
+            "0.0779574, 0.108014, 0.191764, 0.388287, 0.81622, 1.64275, 3.70626", \
+            "-0.0127232, 0.0350263, 0.163878, 0.467456, 1.11985, 2.47738, 5.09635" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -188,13 +188,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00167431, 0.00560664, 0.0187745, 0.0628688, 0.210524, 0.704966" \
           );
           values ( \
-            "0.0273664, 0.0354199, 0.0598989, 0.147097, 0.440809, 1.42536, 4.72243", \
-            "0.0274604, 0.0349803, 0.0592889, 0.147196, 0.44087, 1.42536, 4.72243", \
-            "0.0292796, 0.0362719, 0.0603585, 0.147351, 0.440922, 1.42534, 4.72239", \
-            "0.0537066, 0.0625992, 0.0845775, 0.153389, 0.440891, 1.42533, 4.72242", \
-            "0.106037, 0.1202, 0.155116, 0.238019, 0.466179, 1.42536, 4.72241", \
-            "0.227477, 0.249847, 0.308414, 0.438696, 0.711672, 1.48554, 4.7224", \
-            "0.508398, 0.545981, 0.645433, 0.865118, 1.29532, 2.165, 4.83186" \
+            "0.0248338, 0.0326198, 0.0589707, 0.14687, 0.440904, 1.42693, 4.72359", \
+            "0.0248057, 0.0326211, 0.0589188, 0.14683, 0.441375, 1.42766, 4.73156", \
+            "0.0272875, 0.0340265, 0.0589526, 0.146879, 0.440959, 1.42747, 4.72795", \
+            "0.051631, 0.0601455, 0.0833264, 0.153328, 0.441424, 1.42703, 4.72825", \
+            "0.104847, 0.118747, 0.154599, 0.23776, 0.467173, 1.42617, 4.72633", \
+            "0.227097, 0.24967, 0.308383, 0.439045, 0.712357, 1.48734, 4.73065", \
+            "0.509327, 0.54683, 0.646178, 0.865083, 1.29608, 2.16638, 4.83888" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -205,13 +205,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00167431, 0.00560664, 0.0187745, 0.0628688, 0.210524, 0.704966" \
           );
           values ( \
-            "0.0324686, 0.0391401, 0.0682935, 0.163525, 0.482589, 1.55146, 5.13093", \
-            "0.0323284, 0.0387376, 0.0677221, 0.163158, 0.482542, 1.5515, 5.13096", \
-            "0.0426892, 0.047366, 0.0712028, 0.163501, 0.482614, 1.55149, 5.13098", \
-            "0.0716773, 0.0819903, 0.1106, 0.179832, 0.482612, 1.55147, 5.13097", \
-            "0.118303, 0.134624, 0.180389, 0.285896, 0.531399, 1.55146, 5.13098", \
-            "0.223735, 0.249079, 0.317375, 0.481011, 0.828814, 1.66784, 5.13094", \
-            "0.461365, 0.501186, 0.611549, 0.865061, 1.40388, 2.49754, 5.36408" \
+            "0.0304837, 0.0390262, 0.0677012, 0.163338, 0.483325, 1.55344, 5.13641", \
+            "0.0304919, 0.0389875, 0.0676692, 0.163279, 0.482495, 1.55286, 5.13733", \
+            "0.0403266, 0.0459533, 0.069656, 0.163291, 0.4833, 1.55363, 5.13402", \
+            "0.068912, 0.0802485, 0.109411, 0.179594, 0.482765, 1.55368, 5.13152", \
+            "0.117049, 0.133782, 0.179544, 0.285892, 0.532614, 1.55358, 5.13565", \
+            "0.224812, 0.252298, 0.317902, 0.481117, 0.829619, 1.66971, 5.13576", \
+            "0.466183, 0.502496, 0.61139, 0.865406, 1.40553, 2.49982, 5.37622" \
           );
         }
       }

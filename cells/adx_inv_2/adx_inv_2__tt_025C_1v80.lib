@@ -64,7 +64,7 @@ library ("adx_tt_025C_1v80") {
     area : 13.7632;
     cell_leakage_power : 13.9991;
     leakage_power () {
-      value : 0.00764521;
+      value : 0.007645;
       when : "!A";
     }
     leakage_power () {
@@ -90,11 +90,11 @@ library ("adx_tt_025C_1v80") {
       voltage_name : "VPWR";
     }
     pin ("A") {
-      capacitance : 0.00947022;
+      capacitance : 0.00971993;
       direction : "input";
-      fall_capacitance : 0.00961611;
+      fall_capacitance : 0.00971994;
       max_transition : 1.5;
-      rise_capacitance : 0.00932433;
+      rise_capacitance : 0.00971993;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
@@ -115,13 +115,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00147641, 0.00435958, 0.012873, 0.0380118, 0.112242, 0.331431" \
           );
           values ( \
-            "-0.00791901, -0.00771377, -0.00714695, -0.00651186, -0.00622748, -0.00612452, -0.00606699", \
-            "-0.00934891, -0.0090585, -0.00830183, -0.00734562, -0.0067673, -0.00651479, -0.00640062", \
-            "-0.0101997, -0.00997531, -0.00939091, -0.00823516, -0.00720698, -0.00667377, -0.00643509", \
-            "-0.00958307, -0.00955908, -0.00966888, -0.00918752, -0.00790472, -0.00703328, -0.00662564", \
-            "-0.00597415, -0.00628738, -0.00684353, -0.00756351, -0.00772504, -0.00717916, -0.00672089", \
-            "0.00608224, 0.00538677, 0.00382664, 0.000876343, -0.00299705, -0.00512242, -0.00609962", \
-            "0.0346804, 0.0336544, 0.0310801, 0.0255053, 0.0160347, 0.00601565, -0.000572378" \
+            "-0.00853691, -0.00821151, -0.00758649, -0.00695458, -0.00662239, -0.00649562, -0.00642654", \
+            "-0.00961416, -0.00924339, -0.00847421, -0.00750726, -0.00686442, -0.00658974, -0.00646493", \
+            "-0.0104024, -0.0101432, -0.00948789, -0.00835318, -0.00731241, -0.0067736, -0.00653512", \
+            "-0.0098448, -0.00983258, -0.00966702, -0.00899706, -0.00788973, -0.0070642, -0.0066522", \
+            "-0.0059484, -0.00625792, -0.00688966, -0.00769291, -0.007719, -0.00717694, -0.00672295", \
+            "0.00606506, 0.00540202, 0.00382462, 0.000886329, -0.00298703, -0.00510238, -0.00608838", \
+            "0.0346804, 0.0334811, 0.0310883, 0.02551, 0.0160518, 0.00604559, -0.000544293" \
           );
         }
         rise_power (power_outputs_1) {
@@ -132,13 +132,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00147641, 0.00435958, 0.012873, 0.0380118, 0.112242, 0.331431" \
           );
           values ( \
-            "0.0249791, 0.025113, 0.025605, 0.026276, 0.0265764, 0.0253111, 0.015857", \
-            "0.0247943, 0.0250099, 0.0255124, 0.0263062, 0.0267404, 0.025491, 0.0160026", \
-            "0.0247121, 0.0247223, 0.0248896, 0.0254981, 0.0261947, 0.0250161, 0.015453", \
-            "0.0265763, 0.0265629, 0.0264211, 0.0260735, 0.0263513, 0.0248611, 0.014922", \
-            "0.0314858, 0.0312054, 0.0305887, 0.0294705, 0.0284514, 0.0249035, 0.0136415", \
-            "0.0415113, 0.0410505, 0.0399742, 0.0376593, 0.0362201, 0.0320382, 0.00160272", \
-            "0.0676102, 0.0670185, 0.0654589, 0.0618251, 0.0605624, 0.0502894, 0.0389324" \
+            "0.0251072, 0.0254683, 0.0260548, 0.0265743, 0.0267535, 0.0251246, 0.0153708", \
+            "0.0246386, 0.0249117, 0.0254779, 0.0261895, 0.0265715, 0.0250052, 0.0152324", \
+            "0.0248416, 0.0249372, 0.025223, 0.0258036, 0.0262959, 0.0247619, 0.0149134", \
+            "0.0265114, 0.0264249, 0.0262721, 0.0261866, 0.0262029, 0.0243431, 0.0142067", \
+            "0.0314028, 0.0311188, 0.0304325, 0.0285778, 0.0272725, 0.023865, 0.0127048", \
+            "0.0414628, 0.0410267, 0.0399206, 0.0374605, 0.036224, 0.0318917, -0.000398474", \
+            "0.0674812, 0.0728742, 0.0653215, 0.0616616, 0.0605905, 0.0494423, 0.038664" \
           );
         }
       }
@@ -154,13 +154,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00147641, 0.00435958, 0.012873, 0.0380118, 0.112242, 0.331431" \
           );
           values ( \
-            "0.0331896, 0.0369178, 0.0451522, 0.0728487, 0.151332, 0.382137, 1.06327", \
-            "0.033772, 0.0385391, 0.0478209, 0.0760287, 0.15492, 0.385957, 1.06717", \
-            "0.0419868, 0.0460447, 0.0561885, 0.0849197, 0.164651, 0.39618, 1.07761", \
-            "0.0549953, 0.0601992, 0.0756342, 0.107849, 0.18801, 0.420142, 1.10189", \
-            "0.0704821, 0.079503, 0.10153, 0.149767, 0.244304, 0.475901, 1.15767", \
-            "0.0936728, 0.106666, 0.138067, 0.20814, 0.34688, 0.60819, 1.28766", \
-            "0.130706, 0.148241, 0.192311, 0.29105, 0.49123, 0.870179, 1.59387" \
+            "0.031153, 0.0348554, 0.0450641, 0.072784, 0.151623, 0.382671, 1.06417", \
+            "0.0336341, 0.0373935, 0.0478459, 0.0761641, 0.155558, 0.386872, 1.06833", \
+            "0.0422568, 0.0461402, 0.0563825, 0.0849931, 0.165084, 0.396871, 1.07843", \
+            "0.0549314, 0.0609252, 0.0757392, 0.107954, 0.188148, 0.420454, 1.10255", \
+            "0.0709978, 0.0798977, 0.101955, 0.150006, 0.244334, 0.476009, 1.158", \
+            "0.0940606, 0.106675, 0.138383, 0.208165, 0.346775, 0.608195, 1.28796", \
+            "0.1306, 0.148222, 0.19248, 0.290695, 0.491199, 0.869906, 1.59411" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -171,13 +171,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00147641, 0.00435958, 0.012873, 0.0380118, 0.112242, 0.331431" \
           );
           values ( \
-            "0.0276679, 0.0317805, 0.0409688, 0.069217, 0.148577, 0.379989, 1.05436", \
-            "0.0304262, 0.0336664, 0.0444225, 0.0720559, 0.151779, 0.383385, 1.05764", \
-            "0.0386621, 0.0426414, 0.0528392, 0.0809329, 0.160774, 0.392345, 1.06649", \
-            "0.0453018, 0.0524333, 0.0681585, 0.102944, 0.182667, 0.413566, 1.08708", \
-            "0.0550257, 0.0636676, 0.0858781, 0.135758, 0.234839, 0.463108, 1.13442", \
-            "0.0651272, 0.0776801, 0.108523, 0.176964, 0.318724, 0.590375, 1.2268", \
-            "0.069741, 0.0875101, 0.131462, 0.228219, 0.424296, 0.81249, 1.55754" \
+            "0.0265365, 0.0303278, 0.040668, 0.0687034, 0.148585, 0.380325, 1.05563", \
+            "0.0298111, 0.033442, 0.0436914, 0.0719733, 0.152236, 0.384053, 1.05903", \
+            "0.0377201, 0.0422837, 0.0527511, 0.0806749, 0.161113, 0.392945, 1.06736", \
+            "0.0454751, 0.0519851, 0.0680566, 0.102878, 0.182614, 0.413963, 1.08838", \
+            "0.0551516, 0.0639538, 0.0860115, 0.135714, 0.234789, 0.463237, 1.13547", \
+            "0.0653589, 0.0778138, 0.108634, 0.177002, 0.318778, 0.590485, 1.22799", \
+            "0.0695359, 0.0876535, 0.131537, 0.228302, 0.424337, 0.812572, 1.5585" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -188,13 +188,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00147641, 0.00435958, 0.012873, 0.0380118, 0.112242, 0.331431" \
           );
           values ( \
-            "0.0194341, 0.0211201, 0.0332079, 0.0684856, 0.173051, 0.484245, 1.40355", \
-            "0.0179431, 0.0207884, 0.0330483, 0.068402, 0.172951, 0.484203, 1.40356", \
-            "0.0203237, 0.0233777, 0.0331089, 0.0687274, 0.173212, 0.484265, 1.40354", \
-            "0.0345068, 0.038819, 0.0468733, 0.0740914, 0.173264, 0.484221, 1.40353", \
-            "0.0536925, 0.0613575, 0.0748981, 0.10822, 0.188937, 0.484215, 1.40353", \
-            "0.0974973, 0.10586, 0.128347, 0.175045, 0.270068, 0.513695, 1.40356", \
-            "0.182486, 0.197071, 0.230291, 0.300344, 0.433229, 0.696507, 1.44441" \
+            "0.0152589, 0.0193516, 0.0315468, 0.0672892, 0.172781, 0.484232, 1.40585", \
+            "0.0152629, 0.0193792, 0.0315323, 0.0672652, 0.172737, 0.484902, 1.40563", \
+            "0.0175137, 0.0208645, 0.0318307, 0.0673279, 0.172773, 0.484593, 1.40512", \
+            "0.0293952, 0.0337022, 0.0446141, 0.07262, 0.172756, 0.48459, 1.40579", \
+            "0.0515315, 0.0579637, 0.0732685, 0.10675, 0.188462, 0.484543, 1.40578", \
+            "0.0952999, 0.104857, 0.12722, 0.174482, 0.269922, 0.514012, 1.40538", \
+            "0.182291, 0.196882, 0.230075, 0.300019, 0.433224, 0.6973, 1.44698" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -205,13 +205,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00147641, 0.00435958, 0.012873, 0.0380118, 0.112242, 0.331431" \
           );
           values ( \
-            "0.0214279, 0.0246988, 0.040509, 0.0819773, 0.20548, 0.569399, 1.64448", \
-            "0.0222246, 0.0252138, 0.0395122, 0.0824311, 0.205528, 0.569405, 1.64451", \
-            "0.0301694, 0.0334255, 0.0448183, 0.082277, 0.205521, 0.569351, 1.64449", \
-            "0.0439033, 0.0508309, 0.0639095, 0.093679, 0.205723, 0.569426, 1.64448", \
-            "0.0642631, 0.0711355, 0.0895118, 0.133913, 0.230483, 0.569471, 1.64452", \
-            "0.101321, 0.112034, 0.136801, 0.195674, 0.320504, 0.612802, 1.64448", \
-            "0.176945, 0.191251, 0.228097, 0.308456, 0.475922, 0.815708, 1.70763" \
+            "0.0207616, 0.0255928, 0.0398639, 0.0818764, 0.205238, 0.570053, 1.64675", \
+            "0.0208701, 0.0256396, 0.0398779, 0.0818246, 0.205478, 0.570178, 1.64679", \
+            "0.0281271, 0.0313363, 0.0425405, 0.0819317, 0.205466, 0.569989, 1.64717", \
+            "0.0414078, 0.0473895, 0.0620791, 0.0927178, 0.205564, 0.570206, 1.64489", \
+            "0.0606042, 0.0681092, 0.0879889, 0.132565, 0.230074, 0.569973, 1.64567", \
+            "0.100335, 0.110296, 0.136008, 0.195216, 0.320126, 0.613936, 1.64633", \
+            "0.177142, 0.190596, 0.227877, 0.308265, 0.476059, 0.816391, 1.71212" \
           );
         }
       }

@@ -98,20 +98,20 @@ library ("adx_ss_100C_1v60") {
       voltage_name : "VPWR";
     }
     pin ("A") {
-      capacitance : 0.00589854;
+      capacitance : 0.00596947;
       direction : "input";
-      fall_capacitance : 0.00607919;
+      fall_capacitance : 0.00596947;
       max_transition : 5.0;
-      rise_capacitance : 0.00571789;
+      rise_capacitance : 0.00596947;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
     pin ("B") {
-      capacitance : 0.00509622;
+      capacitance : 0.00517136;
       direction : "input";
-      fall_capacitance : 0.00525537;
+      fall_capacitance : 0.0051498;
       max_transition : 5.0;
-      rise_capacitance : 0.00493708;
+      rise_capacitance : 0.00519291;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
@@ -132,13 +132,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00146756, 0.00430744, 0.0126428, 0.0371081, 0.108916, 0.319682" \
           );
           values ( \
-            "-0.000842475, -0.000801627, -0.000692678, -0.000641986, -0.000596693, -0.000550494, -0.000404437", \
-            "-0.00126981, -0.00116558, -0.00100982, -0.00085579, -0.000756766, -0.00069345, -0.000261216", \
-            "-0.00195725, -0.00178786, -0.00150445, -0.00118149, -0.000956691, -0.00083265, -0.000613718", \
-            "-0.00195824, -0.00193536, -0.00174677, -0.00145914, -0.00112354, -0.00091083, -0.000652016", \
-            "-0.000255589, -0.000320934, -0.000649541, -0.000925251, -0.000926424, -0.000935354, -0.000678875", \
-            "0.00707222, 0.00652107, 0.00553987, 0.00378795, 0.00185181, 0.000524424, -0.000262326", \
-            "0.0296227, 0.0288318, 0.027032, 0.0231434, 0.0166806, 0.00952629, 0.00454818" \
+            "-0.00112091, -0.00105313, -0.000947315, -0.000871025, -0.000823697, -0.000782, -0.00061283", \
+            "-0.00141809, -0.00130125, -0.00112579, -0.000962462, -0.000861267, -0.000797233, -0.000619337", \
+            "-0.00185473, -0.0017182, -0.00146774, -0.00116768, -0.000953421, -0.000834346, -0.000633734", \
+            "-0.00194846, -0.00195269, -0.00174672, -0.00145373, -0.00111974, -0.000910583, -0.000664172", \
+            "-0.000248943, -0.000324572, -0.000710752, -0.000918282, -0.000920621, -0.000932506, -0.000693464", \
+            "0.00708303, 0.00653553, 0.00555195, 0.00379814, 0.00186503, 0.000540078, -0.000256207", \
+            "0.0296477, 0.0288624, 0.0270622, 0.0231677, 0.0167028, 0.00955429, 0.00458996" \
           );
         }
         rise_power (power_outputs_1) {
@@ -149,13 +149,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00146756, 0.00430744, 0.0126428, 0.0371081, 0.108916, 0.319682" \
           );
           values ( \
-            "0.0134152, 0.0132642, 0.013447, 0.0135118, 0.0130962, 0.00913055, -0.00260728", \
-            "0.0129392, 0.0131163, 0.0134017, 0.0136137, 0.0132888, 0.00934174, -0.00253644", \
-            "0.0126321, 0.0127737, 0.0130785, 0.0134142, 0.013205, 0.00925218, -0.0023507", \
-            "0.0128948, 0.0128036, 0.0129808, 0.0131306, 0.0129242, 0.00884181, -0.00299314", \
-            "0.0150794, 0.0142855, 0.0147029, 0.0143091, 0.0140441, 0.00771549, -0.00631273", \
-            "0.021989, 0.0224714, 0.0217901, 0.0204086, 0.0183105, 0.0162031, -0.010487", \
-            "0.0443438, 0.0448594, 0.0437212, 0.0411302, 0.0362633, 0.0295655, 0.0220938" \
+            "0.0133042, 0.0134394, 0.0136105, 0.0136604, 0.0132049, 0.00914999, -0.00290096", \
+            "0.0129901, 0.0131672, 0.0134568, 0.0136445, 0.0132703, 0.00922649, -0.00282112", \
+            "0.012651, 0.0127941, 0.013098, 0.0134126, 0.0131687, 0.00913176, -0.0029107", \
+            "0.0128927, 0.0127422, 0.0129824, 0.0130635, 0.0128327, 0.00868739, -0.00336738", \
+            "0.0150883, 0.0142604, 0.013614, 0.0143149, 0.0140478, 0.0074336, -0.00687554", \
+            "0.0219633, 0.0224856, 0.0218034, 0.0204227, 0.0183243, 0.0161853, -0.01141", \
+            "0.0443431, 0.0448915, 0.0437448, 0.0411468, 0.0362215, 0.0295159, 0.0220437" \
           );
         }
       }
@@ -169,13 +169,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00146756, 0.00430744, 0.0126428, 0.0371081, 0.108916, 0.319682" \
           );
           values ( \
-            "6.73317e-06, 0.000116663, 9.1945e-05, 0.000117556, 0.000131602, 0.00018244, 0.00041605", \
-            "-0.000457848, -0.000364555, -0.00020551, -8.39051e-05, -3.24805e-06, 5.37683e-05, 0.000459811", \
-            "-0.00106626, -0.000910634, -0.000659336, -0.00037587, -0.000181624, -7.01448e-05, 0.000131808", \
-            "-0.00139315, -0.00128623, -0.00107148, -0.000690117, -0.00034811, -0.000148642, 5.85506e-05", \
-            "-0.000203475, -0.000259914, -0.00037643, -0.00039128, -0.00044543, -0.000187626, 7.71114e-05", \
-            "0.00660357, 0.00628152, 0.00545906, 0.00399901, 0.00224608, 0.00125706, 0.000540731", \
-            "0.0299696, 0.0292749, 0.0275378, 0.0237749, 0.0175613, 0.0106566, 0.00568586" \
+            "-0.000331664, -0.000265114, -0.000164137, -0.000105156, -6.48539e-05, -2.44679e-05, 0.000138225", \
+            "-0.000569515, -0.000461978, -0.000305608, -0.00017832, -9.69956e-05, -3.98596e-05, 0.00012949", \
+            "-0.00100427, -0.000869648, -0.000626845, -0.000360033, -0.000176648, -7.31314e-05, 0.000115169", \
+            "-0.00134746, -0.00125808, -0.0010368, -0.000683234, -0.000350781, -0.000150921, 8.33302e-05", \
+            "-0.000193515, -0.000253087, -0.000368733, -0.000398632, -0.000448384, -0.00018916, 6.2187e-05", \
+            "0.00662152, 0.00629617, 0.00546811, 0.00400421, 0.00224743, 0.00125826, 0.000537946", \
+            "0.0301343, 0.0293133, 0.0275697, 0.0238001, 0.0175772, 0.0107001, 0.00569203" \
           );
         }
         rise_power (power_outputs_1) {
@@ -186,13 +186,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00146756, 0.00430744, 0.0126428, 0.0371081, 0.108916, 0.319682" \
           );
           values ( \
-            "0.0176212, 0.0173999, 0.0174366, 0.0174689, 0.0173037, 0.0142069, 0.0029886", \
-            "0.0169922, 0.0171193, 0.0172233, 0.0172957, 0.0171521, 0.0140416, 0.00278413", \
-            "0.0166897, 0.0168332, 0.016978, 0.0171126, 0.0170143, 0.0138572, 0.00267082", \
-            "0.0168471, 0.0168296, 0.0169259, 0.0170016, 0.0168733, 0.0135747, 0.0021507", \
-            "0.0188735, 0.0188626, 0.0186058, 0.0182919, 0.0163418, 0.013072, 0.00140031", \
-            "0.0266909, 0.0266292, 0.0260091, 0.0246389, 0.0221806, 0.020194, -0.00051276", \
-            "0.0493671, 0.0498751, 0.0488869, 0.0464456, 0.0414173, 0.0342829, 0.026439" \
+            "0.017507, 0.0174618, 0.0175239, 0.0175486, 0.0173523, 0.0141608, 0.00261707", \
+            "0.0170719, 0.0171897, 0.0172889, 0.0173527, 0.0171763, 0.0139686, 0.00241237", \
+            "0.0166969, 0.0168507, 0.0169977, 0.0171326, 0.017006, 0.0137597, 0.00217488", \
+            "0.0168502, 0.0168437, 0.0169408, 0.0169945, 0.0168327, 0.013442, 0.00178266", \
+            "0.0188836, 0.0188645, 0.0186063, 0.0183046, 0.0159097, 0.0128309, 0.000868529", \
+            "0.0267022, 0.0266429, 0.0260233, 0.0246536, 0.0218594, 0.0201845, -0.00139325", \
+            "0.0509009, 0.0499058, 0.0489099, 0.0464655, 0.0413625, 0.034304, 0.0263293" \
           );
         }
       }
@@ -208,13 +208,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00146756, 0.00430744, 0.0126428, 0.0371081, 0.108916, 0.319682" \
           );
           values ( \
-            "0.0796453, 0.0913155, 0.125426, 0.223819, 0.510721, 1.35194, 3.82061", \
-            "0.0823125, 0.093908, 0.128851, 0.227874, 0.515218, 1.35662, 3.82511", \
-            "0.0944666, 0.10738, 0.142691, 0.242935, 0.531294, 1.37318, 3.84051", \
-            "0.131674, 0.147925, 0.187861, 0.288228, 0.577517, 1.42019, 3.88871", \
-            "0.185395, 0.21089, 0.274565, 0.414768, 0.712708, 1.55423, 4.02302", \
-            "0.260197, 0.299832, 0.399045, 0.61973, 1.06194, 1.94314, 4.40467", \
-            "0.366745, 0.425924, 0.575427, 0.914308, 1.60672, 2.92709, 5.50774" \
+            "0.0789568, 0.0911086, 0.125508, 0.224025, 0.511097, 1.35252, 3.82264", \
+            "0.0818404, 0.0942246, 0.129264, 0.228522, 0.51616, 1.35776, 3.8277", \
+            "0.0945225, 0.10703, 0.142675, 0.243156, 0.531746, 1.37409, 3.84405", \
+            "0.131633, 0.147884, 0.187863, 0.288167, 0.5776, 1.42051, 3.8916", \
+            "0.185022, 0.210894, 0.274414, 0.414732, 0.712615, 1.55429, 4.02447", \
+            "0.259394, 0.299087, 0.398064, 0.619483, 1.0616, 1.94294, 4.40561", \
+            "0.365205, 0.425541, 0.574089, 0.913267, 1.60642, 2.92648, 5.50837" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -225,13 +225,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00146756, 0.00430744, 0.0126428, 0.0371081, 0.108916, 0.319682" \
           );
           values ( \
-            "0.0755488, 0.0871357, 0.121246, 0.217082, 0.493159, 1.28064, 3.58852", \
-            "0.0785175, 0.090668, 0.125626, 0.222639, 0.499436, 1.28705, 3.59448", \
-            "0.0933374, 0.105872, 0.140539, 0.238486, 0.516245, 1.30386, 3.6105", \
-            "0.132792, 0.149298, 0.189226, 0.285847, 0.563318, 1.34979, 3.6566", \
-            "0.184212, 0.210132, 0.275428, 0.418693, 0.710587, 1.47886, 3.76695", \
-            "0.260287, 0.299528, 0.397692, 0.619031, 1.0712, 1.93721, 4.12061", \
-            "0.361717, 0.423211, 0.575947, 0.913749, 1.60364, 2.95155, 5.48742" \
+            "0.0748637, 0.0871528, 0.12126, 0.21745, 0.493746, 1.28236, 3.59167", \
+            "0.0784462, 0.0910654, 0.125994, 0.223274, 0.500251, 1.28906, 3.59805", \
+            "0.0933417, 0.105637, 0.140551, 0.238819, 0.516961, 1.30525, 3.61613", \
+            "0.132664, 0.149169, 0.189167, 0.285897, 0.563809, 1.35115, 3.66059", \
+            "0.184117, 0.210182, 0.275432, 0.418712, 0.710897, 1.47948, 3.77006", \
+            "0.260069, 0.299361, 0.397562, 0.619053, 1.0713, 1.93833, 4.12416", \
+            "0.36114, 0.422987, 0.575742, 0.91377, 1.60355, 2.952, 5.49093" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -242,13 +242,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00146756, 0.00430744, 0.0126428, 0.0371081, 0.108916, 0.319682" \
           );
           values ( \
-            "0.0678638, 0.0832668, 0.128556, 0.261553, 0.652325, 1.79923, 5.16566", \
-            "0.06789, 0.0833127, 0.128603, 0.261538, 0.652328, 1.79923, 5.16566", \
-            "0.0667041, 0.0824213, 0.128174, 0.261516, 0.65225, 1.79919, 5.16568", \
-            "0.0937248, 0.105354, 0.140416, 0.262208, 0.652323, 1.79923, 5.1657", \
-            "0.157916, 0.175782, 0.221975, 0.330561, 0.66355, 1.79921, 5.16569", \
-            "0.309507, 0.337332, 0.405563, 0.556091, 0.885247, 1.84147, 5.1657", \
-            "0.653403, 0.699994, 0.812411, 1.04981, 1.51543, 2.48031, 5.28506" \
+            "0.0668204, 0.0823802, 0.128189, 0.261506, 0.653457, 1.8026, 5.17581", \
+            "0.066744, 0.082424, 0.128259, 0.261414, 0.653096, 1.80242, 5.17591", \
+            "0.0665347, 0.0822506, 0.128073, 0.261943, 0.652315, 1.80277, 5.16843", \
+            "0.0926481, 0.104308, 0.139962, 0.262625, 0.653143, 1.80138, 5.17179", \
+            "0.157114, 0.175438, 0.221673, 0.331852, 0.664586, 1.80306, 5.17284", \
+            "0.310822, 0.337706, 0.406312, 0.556777, 0.886305, 1.84569, 5.16999", \
+            "0.655733, 0.701234, 0.813219, 1.05021, 1.51594, 2.48303, 5.29601" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -259,13 +259,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00146756, 0.00430744, 0.0126428, 0.0371081, 0.108916, 0.319682" \
           );
           values ( \
-            "0.067722, 0.0842066, 0.133052, 0.276819, 0.699372, 1.94014, 5.58201", \
-            "0.0676622, 0.0842141, 0.133083, 0.276814, 0.699361, 1.94014, 5.58194", \
-            "0.0670942, 0.0835951, 0.132913, 0.276826, 0.699436, 1.94016, 5.58194", \
-            "0.102773, 0.114147, 0.149941, 0.278678, 0.69938, 1.94014, 5.582", \
-            "0.168537, 0.191375, 0.2464, 0.360833, 0.715267, 1.94016, 5.582", \
-            "0.297398, 0.33029, 0.413209, 0.602853, 0.97152, 1.99608, 5.58194", \
-            "0.574993, 0.626892, 0.754558, 1.0355, 1.62195, 2.7271, 5.73885" \
+            "0.0668386, 0.0835724, 0.132827, 0.276723, 0.700764, 1.94031, 5.58261", \
+            "0.0668422, 0.0836823, 0.132657, 0.277124, 0.70073, 1.94266, 5.58306", \
+            "0.0668497, 0.0836494, 0.132656, 0.277071, 0.700868, 1.94354, 5.58815", \
+            "0.102471, 0.113192, 0.149462, 0.278894, 0.700425, 1.94056, 5.5841", \
+            "0.168994, 0.191412, 0.246112, 0.360899, 0.716311, 1.94265, 5.58626", \
+            "0.299792, 0.330796, 0.41382, 0.603844, 0.972508, 2.00013, 5.5903", \
+            "0.580684, 0.631372, 0.756443, 1.03769, 1.62508, 2.72944, 5.75671" \
           );
         }
       }
@@ -281,13 +281,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00146756, 0.00430744, 0.0126428, 0.0371081, 0.108916, 0.319682" \
           );
           values ( \
-            "0.0985927, 0.110085, 0.144166, 0.242269, 0.529015, 1.37019, 3.8389", \
-            "0.102905, 0.114524, 0.149157, 0.247844, 0.534955, 1.37626, 3.84472", \
-            "0.116098, 0.129025, 0.164237, 0.264095, 0.552114, 1.39383, 3.85957", \
-            "0.144564, 0.159068, 0.197344, 0.298531, 0.588009, 1.43062, 3.89976", \
-            "0.184606, 0.206205, 0.260474, 0.386513, 0.685283, 1.52793, 3.99722", \
-            "0.221856, 0.256744, 0.34433, 0.537933, 0.932248, 1.81035, 4.27456", \
-            "0.243796, 0.294593, 0.425542, 0.725871, 1.33722, 2.51317, 5.08009" \
+            "0.0978516, 0.109902, 0.144129, 0.242386, 0.529368, 1.37089, 3.84053", \
+            "0.10255, 0.114819, 0.149549, 0.248423, 0.535757, 1.37741, 3.84763", \
+            "0.115902, 0.128435, 0.163885, 0.264032, 0.552248, 1.39419, 3.86455", \
+            "0.144217, 0.158707, 0.197196, 0.29843, 0.588056, 1.43121, 3.9016", \
+            "0.184365, 0.206023, 0.260309, 0.386413, 0.685447, 1.52859, 3.99929", \
+            "0.221591, 0.256518, 0.344069, 0.537682, 0.932188, 1.811, 4.27591", \
+            "0.24333, 0.294211, 0.425151, 0.725339, 1.33659, 2.51323, 5.08094" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -298,13 +298,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00146756, 0.00430744, 0.0126428, 0.0371081, 0.108916, 0.319682" \
           );
           values ( \
-            "0.104712, 0.116458, 0.15036, 0.24766, 0.528015, 1.32744, 3.6531", \
-            "0.107612, 0.119614, 0.153754, 0.251414, 0.531907, 1.33123, 3.65694", \
-            "0.122978, 0.135013, 0.169618, 0.267735, 0.548537, 1.34743, 3.67088", \
-            "0.171785, 0.184923, 0.218853, 0.316362, 0.596799, 1.39439, 3.71791", \
-            "0.254045, 0.274836, 0.329519, 0.457005, 0.73194, 1.5286, 3.84947", \
-            "0.384143, 0.414471, 0.495013, 0.69155, 1.1168, 1.97429, 4.22131", \
-            "0.612728, 0.658124, 0.778092, 1.06635, 1.70257, 3.00809, 5.53899" \
+            "0.104621, 0.116469, 0.150489, 0.247939, 0.528468, 1.32905, 3.65539", \
+            "0.10839, 0.120428, 0.154724, 0.252544, 0.533348, 1.33356, 3.66005", \
+            "0.123101, 0.135221, 0.169814, 0.268134, 0.549207, 1.34863, 3.67733", \
+            "0.171822, 0.184831, 0.218799, 0.316561, 0.597349, 1.39579, 3.72185", \
+            "0.254152, 0.274895, 0.329487, 0.456986, 0.732198, 1.52924, 3.85347", \
+            "0.384014, 0.414492, 0.494984, 0.69157, 1.1168, 1.9755, 4.22291", \
+            "0.612536, 0.65775, 0.777835, 1.06645, 1.70282, 3.00874, 5.54205" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -315,13 +315,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00146756, 0.00430744, 0.0126428, 0.0371081, 0.108916, 0.319682" \
           );
           values ( \
-            "0.067884, 0.0832861, 0.128597, 0.26152, 0.652324, 1.79922, 5.16573", \
-            "0.0678744, 0.0833, 0.128604, 0.261529, 0.652325, 1.79922, 5.16569", \
-            "0.0674856, 0.0829583, 0.128357, 0.261476, 0.652265, 1.7992, 5.16567", \
-            "0.0830358, 0.0958498, 0.135563, 0.262386, 0.652248, 1.7992, 5.1657", \
-            "0.14556, 0.159816, 0.198811, 0.309406, 0.662454, 1.79921, 5.16572", \
-            "0.312118, 0.329341, 0.37724, 0.500453, 0.822543, 1.83636, 5.16566", \
-            "0.676042, 0.704508, 0.779639, 0.959589, 1.35662, 2.30695, 5.2714" \
+            "0.0667825, 0.0824778, 0.128228, 0.261702, 0.652997, 1.80338, 5.17618", \
+            "0.0669321, 0.0825097, 0.128269, 0.261916, 0.65293, 1.80066, 5.17529", \
+            "0.0671591, 0.0824534, 0.127961, 0.261706, 0.653814, 1.80315, 5.17517", \
+            "0.0823596, 0.095129, 0.135362, 0.262707, 0.652992, 1.80217, 5.17122", \
+            "0.145089, 0.159595, 0.198982, 0.30927, 0.66361, 1.80342, 5.17609", \
+            "0.313506, 0.329482, 0.377982, 0.501634, 0.82418, 1.83946, 5.17484", \
+            "0.681088, 0.705073, 0.780174, 0.961258, 1.35824, 2.30998, 5.27753" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -332,13 +332,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00146756, 0.00430744, 0.0126428, 0.0371081, 0.108916, 0.319682" \
           );
           values ( \
-            "0.102429, 0.119098, 0.168372, 0.314248, 0.743681, 2.00332, 5.6991", \
-            "0.102464, 0.119178, 0.168475, 0.314306, 0.74369, 2.00333, 5.69907", \
-            "0.101966, 0.119009, 0.168619, 0.314485, 0.743698, 2.00335, 5.69905", \
-            "0.123121, 0.136645, 0.178375, 0.314699, 0.743674, 2.00333, 5.6991", \
-            "0.203269, 0.22272, 0.272614, 0.386117, 0.759755, 2.00334, 5.69909", \
-            "0.336905, 0.36753, 0.44661, 0.630482, 0.998856, 2.05509, 5.69909", \
-            "0.610919, 0.658216, 0.777197, 1.05164, 1.64073, 2.76275, 5.84974" \
+            "0.10161, 0.118566, 0.1684, 0.314744, 0.744466, 2.00645, 5.70709", \
+            "0.101449, 0.118371, 0.168147, 0.315016, 0.745486, 2.00555, 5.70642", \
+            "0.101451, 0.118519, 0.168343, 0.314832, 0.744304, 2.00557, 5.70177", \
+            "0.121993, 0.135807, 0.178251, 0.31548, 0.744399, 2.00525, 5.70755", \
+            "0.202969, 0.223304, 0.272568, 0.386822, 0.761891, 2.00513, 5.69948", \
+            "0.338971, 0.369267, 0.446951, 0.63207, 0.99978, 2.05969, 5.70425", \
+            "0.611888, 0.65858, 0.779107, 1.05226, 1.64531, 2.76536, 5.86056" \
           );
         }
       }

@@ -64,11 +64,11 @@ library ("adx_tt_025C_1v80") {
     area : 12.512;
     cell_leakage_power : 5.6061;
     leakage_power () {
-      value : 0.00693045;
+      value : 0.0069304;
       when : "!A&!B";
     }
     leakage_power () {
-      value : 0.00753235;
+      value : 0.00753232;
       when : "!A&B";
     }
     leakage_power () {
@@ -98,20 +98,20 @@ library ("adx_tt_025C_1v80") {
       voltage_name : "VPWR";
     }
     pin ("A") {
-      capacitance : 0.00604433;
+      capacitance : 0.00608453;
       direction : "input";
-      fall_capacitance : 0.00620511;
+      fall_capacitance : 0.00608457;
       max_transition : 1.5;
-      rise_capacitance : 0.00588356;
+      rise_capacitance : 0.00608449;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
     pin ("B") {
-      capacitance : 0.00521445;
+      capacitance : 0.00528588;
       direction : "input";
-      fall_capacitance : 0.00537566;
+      fall_capacitance : 0.00526848;
       max_transition : 1.5;
-      rise_capacitance : 0.00505325;
+      rise_capacitance : 0.00530329;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
@@ -132,13 +132,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636" \
           );
           values ( \
-            "-0.00159458, -0.00138505, -0.0013354, -0.00121835, -0.00118943, -0.00111518, -0.00107103", \
-            "-0.00225614, -0.00209965, -0.00184239, -0.0016095, -0.00145527, -0.00137392, -0.00131553", \
-            "-0.00262258, -0.00249761, -0.00222446, -0.00185549, -0.00157055, -0.00141049, -0.00131329", \
-            "-0.0026834, -0.0026728, -0.0025452, -0.00226444, -0.00184075, -0.00157116, -0.00141679", \
-            "-0.00135834, -0.0014741, -0.00164449, -0.00178072, -0.00175505, -0.00157686, -0.00142873", \
-            "0.00364898, 0.00353023, 0.0027707, 0.00136873, 0.000151121, -0.000588755, -0.0010495", \
-            "0.0173743, 0.0166823, 0.0152567, 0.0125111, 0.00832642, 0.00433681, 0.00170772" \
+            "-0.00190231, -0.00181094, -0.00165636, -0.0015133, -0.00143508, -0.00139122, -0.00134827", \
+            "-0.00227112, -0.00213692, -0.00191346, -0.00166877, -0.00150906, -0.00142313, -0.00136205", \
+            "-0.0026953, -0.00255558, -0.0022875, -0.00193217, -0.00164856, -0.00148526, -0.00138761", \
+            "-0.00274164, -0.00267758, -0.0025099, -0.00221913, -0.00183322, -0.00157892, -0.00142772", \
+            "-0.00135224, -0.00149781, -0.00173456, -0.00178975, -0.00175422, -0.00157469, -0.00143188", \
+            "0.00366903, 0.00353234, 0.002567, 0.00137677, 0.000160555, -0.000577012, -0.00104082", \
+            "0.0173904, 0.0166887, 0.0150785, 0.012521, 0.00833813, 0.0043586, 0.00172433" \
           );
         }
         rise_power (power_outputs_1) {
@@ -149,13 +149,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636" \
           );
           values ( \
-            "0.0167417, 0.0166396, 0.0169337, 0.0172232, 0.0173065, 0.016706, 0.0133699", \
-            "0.0162801, 0.0164977, 0.0169107, 0.0173247, 0.0175233, 0.016976, 0.0136561", \
-            "0.0157793, 0.0159324, 0.0162787, 0.0168096, 0.0171963, 0.016784, 0.013509", \
-            "0.01636, 0.0163393, 0.0163883, 0.0166266, 0.0170353, 0.0166817, 0.0134224", \
-            "0.0183269, 0.0181347, 0.0180202, 0.0177193, 0.0174228, 0.0166362, 0.0131394", \
-            "0.0240083, 0.0226334, 0.0220885, 0.0222852, 0.0208565, 0.0195101, 0.0130408", \
-            "0.0367123, 0.034991, 0.0341433, 0.0322883, 0.0320279, 0.0277008, 0.0234698" \
+            "0.0165986, 0.0168113, 0.0171273, 0.0174204, 0.0174443, 0.0167418, 0.0132925", \
+            "0.0162054, 0.0164198, 0.0168046, 0.0172555, 0.0174199, 0.0167936, 0.0133695", \
+            "0.0159418, 0.0160888, 0.0164069, 0.0169144, 0.017223, 0.0167138, 0.0133349", \
+            "0.0163226, 0.0163489, 0.0164385, 0.0164298, 0.0169335, 0.0164933, 0.0131474", \
+            "0.0183234, 0.0180353, 0.0174566, 0.0176352, 0.0170279, 0.0163052, 0.0127877", \
+            "0.0240113, 0.0226071, 0.0232719, 0.0222921, 0.0208569, 0.0195205, 0.0124757", \
+            "0.0366737, 0.0348945, 0.0368982, 0.0319472, 0.0320485, 0.0274009, 0.0234628" \
           );
         }
       }
@@ -169,13 +169,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636" \
           );
           values ( \
-            "-0.000554497, -0.00061839, -0.000398446, -0.000233014, -0.000257045, -0.000247637, -0.000182412", \
-            "-0.00121663, -0.00105233, -0.000823509, -0.000640211, -0.00050206, -0.000450232, -0.000386712", \
-            "-0.0016735, -0.00152078, -0.00121572, -0.000878929, -0.000625727, -0.000488623, -0.000390505", \
-            "-0.00185778, -0.00180074, -0.00159072, -0.00120347, -0.000861169, -0.000627185, -0.000475304", \
-            "-0.00106941, -0.00113688, -0.00113229, -0.00109173, -0.000923252, -0.00069446, -0.000519997", \
-            "0.00357673, 0.00347308, 0.00290291, 0.00182911, 0.000883809, 0.000288337, -0.000106504", \
-            "0.017563, 0.0168334, 0.0155226, 0.013007, 0.00927463, 0.00549945, 0.00286664" \
+            "-0.000885903, -0.000801281, -0.000666821, -0.000559627, -0.000499264, -0.000476275, -0.000425818", \
+            "-0.00120127, -0.00107789, -0.000883745, -0.000689613, -0.000562792, -0.000507065, -0.000442289", \
+            "-0.00167423, -0.00153224, -0.00127251, -0.000946463, -0.000703151, -0.000565926, -0.000468158", \
+            "-0.00198182, -0.00187989, -0.00165554, -0.00128295, -0.00091688, -0.000669833, -0.000512056", \
+            "-0.0010453, -0.00110754, -0.00112259, -0.00109298, -0.000928764, -0.000697878, -0.000524649", \
+            "0.00360145, 0.00348715, 0.00290982, 0.00183306, 0.000881251, 0.000288992, -0.000106987", \
+            "0.0175866, 0.0168509, 0.0155319, 0.0130122, 0.00928033, 0.00550533, 0.002865" \
           );
         }
         rise_power (power_outputs_1) {
@@ -186,13 +186,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636" \
           );
           values ( \
-            "0.0222814, 0.0219167, 0.0219807, 0.0221057, 0.0221472, 0.0214246, 0.0193551", \
-            "0.0217786, 0.0218212, 0.0218715, 0.022025, 0.0221513, 0.0214176, 0.0193455", \
-            "0.0211225, 0.0211986, 0.0213209, 0.0215557, 0.021633, 0.0210775, 0.0190253", \
-            "0.0213903, 0.0213788, 0.0213893, 0.0215723, 0.0216112, 0.0210472, 0.018999", \
-            "0.0233311, 0.0227391, 0.0231184, 0.0226173, 0.0221639, 0.0212027, 0.0189588", \
-            "0.0290701, 0.0276892, 0.0271409, 0.0274806, 0.0259956, 0.0244563, 0.0195355", \
-            "0.0424892, 0.0409048, 0.0401195, 0.0382152, 0.0377927, 0.0331642, 0.0285578" \
+            "0.0221259, 0.0220371, 0.022074, 0.0221808, 0.0222515, 0.0213295, 0.0192027", \
+            "0.0216359, 0.0216838, 0.0217669, 0.0219404, 0.0220653, 0.0211571, 0.0190422", \
+            "0.0212846, 0.021335, 0.0214349, 0.0216725, 0.0216468, 0.0209914, 0.0189049", \
+            "0.0214477, 0.0214432, 0.0214319, 0.021596, 0.0214693, 0.0208226, 0.0187644", \
+            "0.023331, 0.0225505, 0.0231061, 0.0224762, 0.0216688, 0.0208197, 0.0186527", \
+            "0.0290783, 0.027664, 0.0270048, 0.0274791, 0.0259871, 0.0244632, 0.0190463", \
+            "0.0424687, 0.0408216, 0.040023, 0.0377401, 0.0377902, 0.0330719, 0.0285529" \
           );
         }
       }
@@ -208,13 +208,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636" \
           );
           values ( \
-            "0.0466141, 0.0531235, 0.0674501, 0.10608, 0.206563, 0.470527, 1.16514", \
-            "0.048611, 0.0555859, 0.0699718, 0.108845, 0.209655, 0.473749, 1.16841", \
-            "0.05608, 0.0625992, 0.0779905, 0.117198, 0.218434, 0.482811, 1.17762", \
-            "0.0725083, 0.0800114, 0.098099, 0.137896, 0.239394, 0.504116, 1.19914", \
-            "0.0902166, 0.101771, 0.128143, 0.182736, 0.289445, 0.553789, 1.24872", \
-            "0.109746, 0.126234, 0.163946, 0.242712, 0.392507, 0.671713, 1.36453", \
-            "0.124541, 0.147481, 0.200709, 0.312476, 0.527987, 0.917251, 1.63824" \
+            "0.0463317, 0.052301, 0.0674857, 0.106224, 0.206864, 0.470972, 1.16592", \
+            "0.0486484, 0.0547412, 0.070184, 0.109344, 0.210309, 0.474523, 1.16952", \
+            "0.0561224, 0.0622159, 0.077822, 0.11741, 0.218842, 0.483433, 1.1786", \
+            "0.0721144, 0.0799958, 0.0980617, 0.137778, 0.239487, 0.504361, 1.19963", \
+            "0.0905115, 0.101938, 0.128399, 0.182815, 0.289449, 0.553811, 1.24912", \
+            "0.109796, 0.125889, 0.163835, 0.242655, 0.392464, 0.671759, 1.36476", \
+            "0.124046, 0.147097, 0.200278, 0.312107, 0.527747, 0.916841, 1.63821" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -225,13 +225,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636" \
           );
           values ( \
-            "0.0494356, 0.0570911, 0.0741252, 0.117627, 0.22963, 0.521296, 1.28192", \
-            "0.0520349, 0.0594004, 0.0767658, 0.120767, 0.233213, 0.525091, 1.28576", \
-            "0.0600414, 0.0670727, 0.0845606, 0.128763, 0.242019, 0.534375, 1.29527", \
-            "0.0793069, 0.087575, 0.106471, 0.149791, 0.263103, 0.555673, 1.31659", \
-            "0.104277, 0.116131, 0.143486, 0.200877, 0.315134, 0.605809, 1.3657", \
-            "0.14426, 0.160299, 0.197437, 0.27684, 0.433169, 0.73419, 1.48112", \
-            "0.208113, 0.230904, 0.28319, 0.392266, 0.607031, 1.01177, 1.79294" \
+            "0.0488735, 0.056031, 0.0736588, 0.117538, 0.2299, 0.522105, 1.28359", \
+            "0.051358, 0.0584345, 0.0762789, 0.120835, 0.233878, 0.525956, 1.28793", \
+            "0.0599054, 0.0667102, 0.084198, 0.128885, 0.242438, 0.535101, 1.29718", \
+            "0.0789259, 0.0873818, 0.106401, 0.149743, 0.263313, 0.556361, 1.31816", \
+            "0.104272, 0.116114, 0.143484, 0.2008, 0.315153, 0.60634, 1.36673", \
+            "0.144244, 0.160315, 0.197457, 0.27687, 0.433192, 0.734276, 1.48239", \
+            "0.207898, 0.230965, 0.283156, 0.39227, 0.607102, 1.0119, 1.79424" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -242,13 +242,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636" \
           );
           values ( \
-            "0.0382233, 0.0471561, 0.0657408, 0.118417, 0.255521, 0.617255, 1.56992", \
-            "0.0387776, 0.0470463, 0.0656321, 0.118454, 0.255519, 0.617251, 1.56993", \
-            "0.0402349, 0.0462916, 0.0660367, 0.118449, 0.255575, 0.617217, 1.56994", \
-            "0.0527996, 0.0589306, 0.0743463, 0.120093, 0.255558, 0.617151, 1.56996", \
-            "0.07956, 0.0873827, 0.106507, 0.15002, 0.264173, 0.61724, 1.56992", \
-            "0.130897, 0.142093, 0.168359, 0.223459, 0.338542, 0.63818, 1.56996", \
-            "0.232998, 0.250049, 0.287849, 0.364035, 0.51101, 0.807825, 1.60904" \
+            "0.0377768, 0.0454044, 0.0654439, 0.117859, 0.255265, 0.617613, 1.57131", \
+            "0.0377288, 0.0454007, 0.0652877, 0.117856, 0.255297, 0.617754, 1.57196", \
+            "0.0380047, 0.0452706, 0.0653977, 0.117766, 0.255407, 0.617587, 1.5705", \
+            "0.051733, 0.0574886, 0.0729662, 0.119263, 0.255418, 0.617766, 1.57189", \
+            "0.0769676, 0.0855657, 0.105445, 0.149183, 0.263811, 0.617711, 1.57174", \
+            "0.130204, 0.141673, 0.16783, 0.22298, 0.33875, 0.638251, 1.57082", \
+            "0.233613, 0.249893, 0.287801, 0.364096, 0.511084, 0.808338, 1.61099" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -259,13 +259,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636" \
           );
           values ( \
-            "0.044638, 0.052647, 0.0782095, 0.142671, 0.313756, 0.764041, 1.94997", \
-            "0.0448165, 0.0531034, 0.0781557, 0.142635, 0.313759, 0.764039, 1.94997", \
-            "0.0454705, 0.0538123, 0.07787, 0.142503, 0.3137, 0.764018, 1.94994", \
-            "0.0611382, 0.0683627, 0.086166, 0.144462, 0.313578, 0.763978, 1.94994", \
-            "0.0892825, 0.0993876, 0.12447, 0.174353, 0.321574, 0.76403, 1.94996", \
-            "0.133145, 0.147479, 0.180778, 0.252461, 0.39383, 0.781184, 1.94996", \
-            "0.218982, 0.237998, 0.282315, 0.376556, 0.570637, 0.943891, 1.97985" \
+            "0.0433556, 0.0527828, 0.0775217, 0.142491, 0.314144, 0.764762, 1.95307", \
+            "0.043441, 0.0528242, 0.0775775, 0.142673, 0.313665, 0.765397, 1.95119", \
+            "0.0438241, 0.0528448, 0.077586, 0.142675, 0.314092, 0.76536, 1.95123", \
+            "0.0599799, 0.066601, 0.0857991, 0.144079, 0.313663, 0.764247, 1.95083", \
+            "0.0875923, 0.0982269, 0.123126, 0.17408, 0.321958, 0.764225, 1.95296", \
+            "0.13298, 0.146827, 0.180049, 0.252519, 0.394339, 0.78325, 1.95117", \
+            "0.220486, 0.238604, 0.282101, 0.377286, 0.57115, 0.944958, 1.98116" \
           );
         }
       }
@@ -281,13 +281,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636" \
           );
           values ( \
-            "0.0589791, 0.0639083, 0.0788972, 0.117009, 0.217243, 0.481074, 1.17566", \
-            "0.0615503, 0.0664868, 0.0818992, 0.120382, 0.220871, 0.484823, 1.17946", \
-            "0.0682198, 0.0735662, 0.0894015, 0.128534, 0.22958, 0.493834, 1.18861", \
-            "0.0790366, 0.0853362, 0.102239, 0.142534, 0.244107, 0.508811, 1.20382", \
-            "0.0908653, 0.100527, 0.122772, 0.17118, 0.277469, 0.542235, 1.23735", \
-            "0.0975008, 0.111619, 0.144252, 0.212361, 0.345114, 0.62195, 1.31561", \
-            "0.0862503, 0.10588, 0.152012, 0.250303, 0.438919, 0.785258, 1.50215" \
+            "0.0573315, 0.0632547, 0.0783322, 0.116891, 0.217381, 0.481399, 1.17616", \
+            "0.0604862, 0.0665366, 0.0818577, 0.120764, 0.221519, 0.485689, 1.18047", \
+            "0.0669901, 0.073121, 0.0886961, 0.12815, 0.229451, 0.49389, 1.18881", \
+            "0.0778014, 0.0848839, 0.102057, 0.142177, 0.24406, 0.508938, 1.20435", \
+            "0.0905484, 0.100186, 0.122503, 0.171068, 0.277409, 0.542397, 1.2379", \
+            "0.097305, 0.111517, 0.144187, 0.212298, 0.345068, 0.622037, 1.31618", \
+            "0.086218, 0.105826, 0.151918, 0.250182, 0.43876, 0.785301, 1.50241" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -298,13 +298,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636" \
           );
           values ( \
-            "0.0690837, 0.0758, 0.0927451, 0.136563, 0.250053, 0.544136, 1.31738", \
-            "0.0715073, 0.0783804, 0.0954836, 0.139415, 0.253039, 0.547101, 1.32034", \
-            "0.0795506, 0.0862924, 0.10356, 0.147717, 0.261275, 0.555901, 1.32922", \
-            "0.102481, 0.108934, 0.125851, 0.169586, 0.28295, 0.577463, 1.35073", \
-            "0.140376, 0.150039, 0.172829, 0.223704, 0.335769, 0.628378, 1.40077", \
-            "0.199926, 0.212674, 0.243153, 0.313289, 0.459038, 0.757588, 1.51878", \
-            "0.302466, 0.319613, 0.360654, 0.453458, 0.650934, 1.04124, 1.82333" \
+            "0.0689635, 0.0755773, 0.092722, 0.136648, 0.250325, 0.544566, 1.31913", \
+            "0.0714485, 0.0782032, 0.0954602, 0.139694, 0.253614, 0.548247, 1.32167", \
+            "0.0795296, 0.0862556, 0.103618, 0.147988, 0.261848, 0.556943, 1.33095", \
+            "0.10239, 0.108852, 0.125742, 0.169633, 0.283182, 0.578135, 1.35205", \
+            "0.140516, 0.149993, 0.172812, 0.223634, 0.335892, 0.62897, 1.40156", \
+            "0.200065, 0.21267, 0.243225, 0.313282, 0.459071, 0.757841, 1.52014", \
+            "0.30262, 0.319554, 0.360562, 0.453378, 0.650912, 1.04139, 1.82414" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -315,13 +315,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636" \
           );
           values ( \
-            "0.0399631, 0.0463027, 0.0665603, 0.118186, 0.255502, 0.617148, 1.56996", \
-            "0.0394994, 0.0466829, 0.0665564, 0.117928, 0.255443, 0.617195, 1.56996", \
-            "0.0390929, 0.0473208, 0.0665375, 0.118114, 0.255306, 0.617244, 1.56995", \
-            "0.0482909, 0.0539767, 0.0713938, 0.11949, 0.255419, 0.617213, 1.56996", \
-            "0.073813, 0.0810237, 0.0964709, 0.139761, 0.262166, 0.61718, 1.56996", \
-            "0.131257, 0.13898, 0.157669, 0.202619, 0.314488, 0.63337, 1.56994", \
-            "0.246593, 0.256507, 0.28048, 0.336768, 0.461792, 0.754768, 1.60162" \
+            "0.0378607, 0.0454836, 0.0654495, 0.117773, 0.255375, 0.61777, 1.57153", \
+            "0.0378737, 0.0454356, 0.0654943, 0.117856, 0.255441, 0.617743, 1.57153", \
+            "0.0381563, 0.0456691, 0.0653699, 0.117754, 0.255242, 0.617762, 1.5715", \
+            "0.0466684, 0.0528279, 0.0700045, 0.119339, 0.255374, 0.617722, 1.5715", \
+            "0.0725082, 0.0790846, 0.0958098, 0.139115, 0.261935, 0.617671, 1.57125", \
+            "0.130423, 0.13824, 0.156955, 0.202458, 0.314781, 0.634131, 1.57184", \
+            "0.246941, 0.256617, 0.280796, 0.337055, 0.462261, 0.755617, 1.60334" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -332,13 +332,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636" \
           );
           values ( \
-            "0.0686331, 0.0789017, 0.103341, 0.169519, 0.344251, 0.805119, 2.01856", \
-            "0.0686347, 0.0788191, 0.103476, 0.169593, 0.344276, 0.805117, 2.01856", \
-            "0.0691076, 0.0784641, 0.10369, 0.169568, 0.344287, 0.80507, 2.01855", \
-            "0.0790771, 0.0855073, 0.10862, 0.170068, 0.344259, 0.805105, 2.01853", \
-            "0.111391, 0.120821, 0.142387, 0.194893, 0.350342, 0.80508, 2.01856", \
-            "0.159159, 0.172304, 0.203076, 0.272637, 0.416554, 0.820319, 2.01856", \
-            "0.245025, 0.262143, 0.303511, 0.396398, 0.59014, 0.974626, 2.04625" \
+            "0.0681295, 0.077732, 0.102908, 0.169156, 0.344413, 0.805664, 2.02047", \
+            "0.068171, 0.0776995, 0.102861, 0.169143, 0.344606, 0.806521, 2.02039", \
+            "0.0680971, 0.0776456, 0.102926, 0.169297, 0.344654, 0.805657, 2.02019", \
+            "0.0770404, 0.0850563, 0.107242, 0.169804, 0.344656, 0.805842, 2.01879", \
+            "0.109978, 0.119547, 0.141961, 0.194381, 0.350877, 0.806455, 2.0202", \
+            "0.158728, 0.171536, 0.203306, 0.272516, 0.416556, 0.822086, 2.02048", \
+            "0.245276, 0.262797, 0.3043, 0.396915, 0.590793, 0.975663, 2.04915" \
           );
         }
       }

@@ -64,7 +64,7 @@ library ("adx_ss_100C_1v60") {
     area : 20.0192;
     cell_leakage_power : 7.01416;
     leakage_power () {
-      value : 0.0183666;
+      value : 0.0183694;
       when : "!A&!B&!C";
     }
     leakage_power () {
@@ -114,29 +114,29 @@ library ("adx_ss_100C_1v60") {
       voltage_name : "VPWR";
     }
     pin ("A") {
-      capacitance : 0.00656484;
+      capacitance : 0.00662629;
       direction : "input";
-      fall_capacitance : 0.00672744;
+      fall_capacitance : 0.00662627;
       max_transition : 5.0;
-      rise_capacitance : 0.00640225;
+      rise_capacitance : 0.00662632;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
     pin ("B") {
-      capacitance : 0.00662278;
+      capacitance : 0.00667908;
       direction : "input";
-      fall_capacitance : 0.00676281;
+      fall_capacitance : 0.00663918;
       max_transition : 5.0;
-      rise_capacitance : 0.00648275;
+      rise_capacitance : 0.00671899;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
     pin ("C") {
-      capacitance : 0.00742472;
+      capacitance : 0.00750872;
       direction : "input";
-      fall_capacitance : 0.00760237;
+      fall_capacitance : 0.0074717;
       max_transition : 5.0;
-      rise_capacitance : 0.00724706;
+      rise_capacitance : 0.00754573;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
@@ -157,13 +157,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974" \
           );
           values ( \
-            "0.00115211, 0.00118829, 0.00124687, 0.00129973, 0.0013572, 0.00140648, 0.00161874", \
-            "0.000805277, 0.00087261, 0.000979878, 0.0011082, 0.00122057, 0.00130757, 0.00164315", \
-            "0.000209501, 0.000345643, 0.000542334, 0.000799152, 0.00103214, 0.00118764, 0.00140627", \
-            "0.000147313, 0.000201944, 0.000324422, 0.000556757, 0.000807397, 0.0010809, 0.001388", \
-            "0.00169914, 0.0016265, 0.00146453, 0.00125764, 0.00119606, 0.00110007, 0.00134942", \
-            "0.00914576, 0.00889195, 0.00813422, 0.00668811, 0.00486485, 0.00327646, 0.00206134", \
-            "0.0336061, 0.033008, 0.0315602, 0.0283718, 0.0226734, 0.0153639, 0.0093637" \
+            "0.000950865, 0.000990375, 0.00105587, 0.00112909, 0.00119225, 0.00125295, 0.00145597", \
+            "0.000685722, 0.000769264, 0.000890272, 0.0010258, 0.00114183, 0.00122961, 0.0014446", \
+            "0.00028735, 0.00040279, 0.000576966, 0.00081063, 0.00102851, 0.0011773, 0.00142162", \
+            "0.000133421, 0.00017506, 0.00031637, 0.000553451, 0.000810126, 0.00108056, 0.00137655", \
+            "0.00169956, 0.00162338, 0.00146512, 0.000964299, 0.0012036, 0.00110256, 0.0013439", \
+            "0.0091575, 0.00890595, 0.00814657, 0.0066974, 0.00487901, 0.00329003, 0.00211688", \
+            "0.0336321, 0.0330397, 0.0315904, 0.0283992, 0.0226964, 0.0153924, 0.00938932" \
           );
         }
         rise_power (power_outputs_1) {
@@ -174,13 +174,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974" \
           );
           values ( \
-            "0.0174023, 0.0173122, 0.017491, 0.0176677, 0.0176156, 0.0159862, 0.0106325", \
-            "0.0168777, 0.0170744, 0.0173852, 0.0177559, 0.0178809, 0.0163264, 0.0110171", \
-            "0.0164426, 0.0166319, 0.0169544, 0.0174597, 0.0178001, 0.0163718, 0.0110096", \
-            "0.0165437, 0.0165794, 0.016735, 0.0170739, 0.0170949, 0.0161292, 0.0109189", \
-            "0.0186125, 0.0185562, 0.0184084, 0.0181823, 0.0180872, 0.0156039, 0.00886499", \
-            "0.0266845, 0.0264989, 0.0260127, 0.0249813, 0.0232504, 0.0212758, 0.00724115", \
-            "0.0503938, 0.0509508, 0.0500806, 0.0480881, 0.0441633, 0.0382615, 0.0306798" \
+            "0.0173022, 0.0174192, 0.0175985, 0.0177586, 0.0176884, 0.01598, 0.010452", \
+            "0.0168998, 0.0171004, 0.0174102, 0.0177654, 0.0178571, 0.0162175, 0.0107143", \
+            "0.0164469, 0.0166434, 0.0169718, 0.0174795, 0.0178034, 0.016299, 0.0108539", \
+            "0.0165444, 0.0165845, 0.016751, 0.0170775, 0.0170121, 0.0160196, 0.0106617", \
+            "0.018618, 0.0185586, 0.0184127, 0.0173512, 0.0180968, 0.0153699, 0.00846557", \
+            "0.0266946, 0.0265114, 0.0260281, 0.0249963, 0.0232651, 0.0212764, 0.00844233", \
+            "0.0503948, 0.050985, 0.0501107, 0.0481136, 0.0441648, 0.0381486, 0.0305521" \
           );
         }
       }
@@ -194,13 +194,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974" \
           );
           values ( \
-            "0.00146911, 0.00150234, 0.00154594, 0.00158051, 0.00160654, 0.00167085, 0.00189507", \
-            "0.00116662, 0.00127356, 0.00132886, 0.00141327, 0.00149222, 0.00156633, 0.001902", \
-            "0.000589051, 0.00073667, 0.000905027, 0.00111236, 0.00130303, 0.00144031, 0.00167022", \
-            "0.000248579, 0.000333427, 0.000503742, 0.000783563, 0.00109766, 0.00133012, 0.00164011", \
-            "0.00104533, 0.00104701, 0.000930248, 0.000926032, 0.000988605, 0.0012646, 0.00155817", \
-            "0.00748838, 0.00731046, 0.00667422, 0.0056657, 0.00421187, 0.00317653, 0.00224214", \
-            "0.0319794, 0.0313872, 0.030021, 0.0270264, 0.0217526, 0.01514, 0.0095051" \
+            "0.00122198, 0.00127288, 0.00132796, 0.00138435, 0.00143747, 0.00149755, 0.00169511", \
+            "0.0010066, 0.00112108, 0.0012065, 0.00130903, 0.00139999, 0.00147917, 0.00168515", \
+            "0.000623316, 0.000769979, 0.000925118, 0.00112441, 0.00130588, 0.00143566, 0.00166494", \
+            "0.00022536, 0.000320026, 0.000491869, 0.000773949, 0.00109315, 0.00132831, 0.00161552", \
+            "0.00103644, 0.00103769, 0.000919256, 0.000923101, 0.00099125, 0.00126174, 0.00157208", \
+            "0.00750417, 0.0073246, 0.0066845, 0.00566989, 0.00421216, 0.003176, 0.00224047", \
+            "0.0320124, 0.0314229, 0.0300536, 0.0270516, 0.021767, 0.0151486, 0.00951083" \
           );
         }
         rise_power (power_outputs_1) {
@@ -211,13 +211,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974" \
           );
           values ( \
-            "0.0251894, 0.0250465, 0.0250634, 0.0251227, 0.0251249, 0.023952, 0.0190558", \
-            "0.0244221, 0.0248993, 0.0249582, 0.0250778, 0.0251404, 0.02398, 0.019037", \
-            "0.0238464, 0.0243895, 0.0245713, 0.0248001, 0.0249851, 0.0238782, 0.018882", \
-            "0.0238159, 0.0240198, 0.0241817, 0.0244028, 0.0246774, 0.0236325, 0.018753", \
-            "0.0257094, 0.0257924, 0.0251856, 0.0250827, 0.0245046, 0.0234228, 0.017127", \
-            "0.0335683, 0.0336809, 0.0329782, 0.0322977, 0.0305281, 0.0286854, 0.018249", \
-            "0.0580785, 0.0584094, 0.0576862, 0.0559138, 0.0521002, 0.0462987, 0.0384551" \
+            "0.0250923, 0.025156, 0.0251738, 0.02523, 0.0252286, 0.0239821, 0.0189024", \
+            "0.0244684, 0.0249511, 0.0250119, 0.0251292, 0.0251777, 0.0239484, 0.0188718", \
+            "0.0238454, 0.0244076, 0.0245914, 0.0248244, 0.0250033, 0.023831, 0.0187686", \
+            "0.0238285, 0.0240342, 0.0241977, 0.0244228, 0.0246767, 0.0235536, 0.0185215", \
+            "0.0257107, 0.025793, 0.0251297, 0.024987, 0.0242474, 0.0232345, 0.018031", \
+            "0.0335803, 0.033694, 0.0329838, 0.0323138, 0.0305034, 0.0286927, 0.0175639", \
+            "0.058054, 0.0584394, 0.0577109, 0.0559397, 0.0520936, 0.0463146, 0.0383801" \
           );
         }
       }
@@ -231,13 +231,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974" \
           );
           values ( \
-            "-0.000270366, -0.000163045, 1.14368e-05, 0.000147023, 0.000219397, 0.000267056, 0.000399691", \
-            "-0.000668974, -0.000505715, -0.000285062, -6.82491e-05, 6.21493e-05, 0.000166901, 0.000441274", \
-            "-0.00140877, -0.00118911, -0.000928885, -0.000554035, -0.000236323, -1.98128e-05, 0.000181258", \
-            "-0.00218413, -0.00204408, -0.00177779, -0.00129473, -0.000697302, -0.000287987, 5.38312e-05", \
-            "-0.00130839, -0.00126934, -0.0012863, -0.0015142, -0.00122837, -0.000695987, -0.000141451", \
-            "0.00703002, 0.00684136, 0.00624765, 0.00506734, 0.00342419, 0.00187786, 0.00140882", \
-            "0.040567, 0.0399051, 0.0384117, 0.035047, 0.0288056, 0.0201067, 0.011675" \
+            "-0.000465006, -0.000364023, -0.000184471, -3.74823e-05, 3.07056e-05, 9.63156e-05, 0.00023078", \
+            "-0.000810314, -0.000637432, -0.000419631, -0.000189961, -4.21572e-05, 6.53895e-05, 0.000217811", \
+            "-0.00144232, -0.00122431, -0.000951609, -0.000569049, -0.000241771, -2.29277e-05, 0.00018022", \
+            "-0.00209649, -0.00196998, -0.00173988, -0.00128128, -0.000697144, -0.000291344, 4.87228e-05", \
+            "-0.00131263, -0.00143696, -0.00129325, -0.00152033, -0.00122485, -0.000697056, -0.000152407", \
+            "0.00704323, 0.00685475, 0.00626027, 0.00507713, 0.00342537, 0.00188063, 0.00139779", \
+            "0.0406034, 0.0399466, 0.0384463, 0.0350756, 0.0288185, 0.0201166, 0.0116842" \
           );
         }
         rise_power (power_outputs_1) {
@@ -248,13 +248,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974" \
           );
           values ( \
-            "0.0341973, 0.0339746, 0.0341409, 0.034241, 0.0341708, 0.0326237, 0.0226948", \
-            "0.0326689, 0.0336028, 0.0337753, 0.0339001, 0.0338358, 0.0322822, 0.0222278", \
-            "0.0320223, 0.0331535, 0.0333655, 0.0335267, 0.0334935, 0.0319221, 0.0218274", \
-            "0.0324588, 0.0329126, 0.0328992, 0.0330998, 0.0332625, 0.0304098, 0.0192029", \
-            "0.0349947, 0.0356806, 0.0354719, 0.0338722, 0.0330625, 0.0281519, 0.0158148", \
-            "0.0462189, 0.046521, 0.0459782, 0.0447144, 0.0425697, 0.039244, 0.036919", \
-            "0.0797481, 0.0803249, 0.0794337, 0.0772041, 0.0722543, 0.0643587, 0.0510388" \
+            "0.0340672, 0.034052, 0.0342133, 0.0343195, 0.0342444, 0.0326789, 0.0226883", \
+            "0.0327346, 0.033676, 0.0338514, 0.0339736, 0.0339077, 0.0323348, 0.0223171", \
+            "0.0320559, 0.0331976, 0.0334082, 0.033576, 0.0335474, 0.0319653, 0.0218802", \
+            "0.0324876, 0.0329446, 0.0329201, 0.0331185, 0.0332811, 0.0304029, 0.0191632", \
+            "0.0349958, 0.0323616, 0.0354704, 0.0336164, 0.0328282, 0.0279897, 0.0156616", \
+            "0.0462292, 0.0465315, 0.0459886, 0.0447327, 0.0425844, 0.0392255, 0.0369414", \
+            "0.0797366, 0.0803686, 0.0794664, 0.0772356, 0.0722832, 0.0643798, 0.0504445" \
           );
         }
       }
@@ -270,13 +270,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974" \
           );
           values ( \
-            "0.0908646, 0.101146, 0.127982, 0.202457, 0.40565, 0.96448, 2.50364", \
-            "0.09347, 0.104134, 0.131325, 0.206141, 0.409747, 0.968799, 2.508", \
-            "0.106793, 0.116204, 0.144508, 0.219889, 0.424439, 0.984008, 2.52278", \
-            "0.146084, 0.157932, 0.187574, 0.261855, 0.466934, 1.02717, 2.56672", \
-            "0.203045, 0.221864, 0.268538, 0.373668, 0.592574, 1.15102, 2.69013", \
-            "0.269061, 0.298283, 0.371204, 0.535949, 0.871929, 1.5143, 3.04405", \
-            "0.320975, 0.365021, 0.475113, 0.727531, 1.24979, 2.24539, 4.07685" \
+            "0.0907116, 0.100802, 0.128173, 0.202557, 0.40603, 0.965113, 2.50463", \
+            "0.0937874, 0.104034, 0.13175, 0.20669, 0.410559, 0.969956, 2.50962", \
+            "0.106185, 0.116425, 0.14437, 0.220082, 0.424785, 0.984704, 2.52467", \
+            "0.145919, 0.157791, 0.187536, 0.261714, 0.466921, 1.02733, 2.56806", \
+            "0.203071, 0.221768, 0.268583, 0.373646, 0.592562, 1.15095, 2.691", \
+            "0.268232, 0.297542, 0.370203, 0.535509, 0.871729, 1.51417, 3.04449", \
+            "0.319376, 0.364468, 0.474076, 0.726189, 1.24807, 2.2444, 4.0768" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -287,13 +287,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974" \
           );
           values ( \
-            "0.105216, 0.116403, 0.145536, 0.223633, 0.434426, 1.0025, 2.5585", \
-            "0.107827, 0.11951, 0.149766, 0.229511, 0.441738, 1.01045, 2.56675", \
-            "0.122171, 0.133512, 0.164153, 0.24495, 0.458868, 1.02867, 2.58442", \
-            "0.170311, 0.182436, 0.211883, 0.291257, 0.502939, 1.07598, 2.63275", \
-            "0.246024, 0.265779, 0.314861, 0.424666, 0.648159, 1.21036, 2.75388", \
-            "0.369118, 0.398481, 0.47178, 0.639889, 0.990122, 1.64256, 3.12897", \
-            "0.585514, 0.631184, 0.744017, 0.998313, 1.52264, 2.55142, 4.40976" \
+            "0.105056, 0.116238, 0.145732, 0.224019, 0.435064, 1.00392, 2.5603", \
+            "0.107972, 0.11982, 0.150346, 0.2301, 0.44245, 1.01176, 2.56976", \
+            "0.122013, 0.133635, 0.164273, 0.245231, 0.459557, 1.03013, 2.58815", \
+            "0.170082, 0.182301, 0.211791, 0.291296, 0.503038, 1.07713, 2.63595", \
+            "0.245976, 0.265697, 0.314874, 0.423995, 0.648395, 1.21132, 2.75655", \
+            "0.369007, 0.398148, 0.47169, 0.639881, 0.990174, 1.64266, 3.14528", \
+            "0.584516, 0.630723, 0.743879, 0.998203, 1.52281, 2.5516, 4.41029" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -304,13 +304,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974" \
           );
           values ( \
-            "0.105757, 0.119537, 0.157058, 0.259889, 0.540365, 1.31166, 3.43653", \
-            "0.10518, 0.11905, 0.15695, 0.259822, 0.540361, 1.31166, 3.43658", \
-            "0.102698, 0.11713, 0.155855, 0.259416, 0.540269, 1.31168, 3.43659", \
-            "0.122287, 0.133107, 0.165167, 0.259492, 0.540195, 1.31166, 3.43659", \
-            "0.18722, 0.202297, 0.23949, 0.331669, 0.564021, 1.31163, 3.43656", \
-            "0.350163, 0.370835, 0.421801, 0.537572, 0.793717, 1.41755, 3.43658", \
-            "0.723467, 0.756709, 0.838348, 1.01571, 1.37088, 2.08791, 3.78722" \
+            "0.105172, 0.119084, 0.156942, 0.259798, 0.540523, 1.31319, 3.43826", \
+            "0.104731, 0.118713, 0.156703, 0.259756, 0.540654, 1.31348, 3.44119", \
+            "0.10253, 0.117032, 0.155791, 0.259469, 0.540687, 1.31333, 3.44168", \
+            "0.121813, 0.132838, 0.164856, 0.259681, 0.540523, 1.31296, 3.44433", \
+            "0.186914, 0.201967, 0.239905, 0.33151, 0.565552, 1.31269, 3.44342", \
+            "0.351428, 0.371886, 0.422424, 0.538417, 0.795095, 1.41842, 3.44419", \
+            "0.725008, 0.758945, 0.839795, 1.01673, 1.37249, 2.09034, 3.79514" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -321,13 +321,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974" \
           );
           values ( \
-            "0.101127, 0.116364, 0.158854, 0.275037, 0.596284, 1.4816, 3.92143", \
-            "0.101375, 0.116598, 0.158876, 0.275036, 0.59629, 1.4816, 3.92141", \
-            "0.101532, 0.116758, 0.158739, 0.275221, 0.596277, 1.48161, 3.92141", \
-            "0.121328, 0.132921, 0.168254, 0.275551, 0.59626, 1.48158, 3.92141", \
-            "0.203012, 0.22078, 0.262232, 0.352681, 0.618969, 1.48161, 3.92144", \
-            "0.341773, 0.36737, 0.43184, 0.581057, 0.880485, 1.585, 3.92142", \
-            "0.63739, 0.676174, 0.771141, 0.987301, 1.44591, 2.33701, 4.26783" \
+            "0.101256, 0.116644, 0.158939, 0.275272, 0.596637, 1.482, 3.9277", \
+            "0.101117, 0.116596, 0.15865, 0.275277, 0.596905, 1.48413, 3.92727", \
+            "0.101037, 0.116555, 0.158898, 0.275265, 0.597514, 1.4823, 3.92746", \
+            "0.120972, 0.132871, 0.168254, 0.276136, 0.597185, 1.48204, 3.92442", \
+            "0.203612, 0.220341, 0.262891, 0.35312, 0.620465, 1.48257, 3.92718", \
+            "0.34403, 0.369808, 0.432927, 0.581724, 0.881257, 1.58837, 3.92681", \
+            "0.645576, 0.680784, 0.773646, 0.989571, 1.4473, 2.34067, 4.27673" \
           );
         }
       }
@@ -343,13 +343,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974" \
           );
           values ( \
-            "0.134714, 0.144521, 0.171748, 0.245762, 0.44885, 1.00763, 2.54686", \
-            "0.138191, 0.148274, 0.17563, 0.250105, 0.453476, 1.01241, 2.55159", \
-            "0.151696, 0.162158, 0.190042, 0.265315, 0.469448, 1.0288, 2.56709", \
-            "0.181806, 0.193265, 0.223168, 0.299505, 0.504927, 1.0652, 2.60498", \
-            "0.226985, 0.243153, 0.283857, 0.37985, 0.599396, 1.15985, 2.69991", \
-            "0.265465, 0.291993, 0.358098, 0.50703, 0.810647, 1.43581, 2.97171", \
-            "0.256336, 0.295218, 0.394071, 0.624242, 1.10225, 2.0055, 3.75946" \
+            "0.134046, 0.144202, 0.171599, 0.245841, 0.449097, 1.00802, 2.54767", \
+            "0.138079, 0.148338, 0.175993, 0.250634, 0.454205, 1.01325, 2.55333", \
+            "0.151293, 0.161723, 0.189852, 0.265343, 0.469674, 1.02916, 2.56928", \
+            "0.181366, 0.193088, 0.222702, 0.299375, 0.504952, 1.06556, 2.60608", \
+            "0.226762, 0.242976, 0.283687, 0.37973, 0.59937, 1.16019, 2.70116", \
+            "0.265112, 0.291791, 0.357841, 0.506802, 0.810507, 1.43623, 2.97308", \
+            "0.255858, 0.294753, 0.393632, 0.623755, 1.1016, 2.00521, 3.75994" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -360,13 +360,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974" \
           );
           values ( \
-            "0.156969, 0.167562, 0.196633, 0.275013, 0.48714, 1.05945, 2.61948", \
-            "0.159695, 0.171395, 0.200785, 0.279636, 0.492182, 1.06467, 2.62441", \
-            "0.173453, 0.185507, 0.215273, 0.295022, 0.508633, 1.08151, 2.64064", \
-            "0.221439, 0.232324, 0.261837, 0.341451, 0.555567, 1.12888, 2.68859", \
-            "0.33427, 0.349902, 0.389829, 0.48392, 0.695073, 1.26598, 2.81336", \
-            "0.51491, 0.537937, 0.597838, 0.743748, 1.0646, 1.69426, 3.21128", \
-            "0.850262, 0.884501, 0.972885, 1.18629, 1.66062, 2.64119, 4.46518" \
+            "0.157048, 0.167746, 0.196849, 0.275403, 0.487833, 1.06076, 2.62267", \
+            "0.16041, 0.17216, 0.201591, 0.280513, 0.493464, 1.06636, 2.62704", \
+            "0.173683, 0.185735, 0.215593, 0.295476, 0.509411, 1.08301, 2.64457", \
+            "0.221403, 0.23231, 0.261809, 0.341542, 0.555748, 1.12987, 2.6909", \
+            "0.334305, 0.349913, 0.389786, 0.483898, 0.695321, 1.26685, 2.82616", \
+            "0.514743, 0.537789, 0.597689, 0.743772, 1.06465, 1.69434, 3.21229", \
+            "0.849971, 0.884474, 0.972717, 1.18644, 1.66067, 2.64159, 4.46622" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -377,13 +377,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974" \
           );
           values ( \
-            "0.107474, 0.121053, 0.157781, 0.260026, 0.54034, 1.31169, 3.43654", \
-            "0.107592, 0.121106, 0.157664, 0.260051, 0.540353, 1.31168, 3.4366", \
-            "0.107754, 0.120936, 0.158226, 0.260001, 0.540351, 1.31165, 3.4366", \
-            "0.119544, 0.131441, 0.165367, 0.261711, 0.540298, 1.31168, 3.43658", \
-            "0.182719, 0.195077, 0.227715, 0.314701, 0.56042, 1.31172, 3.43657", \
-            "0.36123, 0.375138, 0.411994, 0.506327, 0.742606, 1.39167, 3.437", \
-            "0.776954, 0.796698, 0.849806, 0.979578, 1.27394, 1.93972, 3.69663" \
+            "0.107065, 0.120724, 0.157838, 0.259884, 0.540444, 1.31326, 3.43929", \
+            "0.107098, 0.120748, 0.157919, 0.259968, 0.540421, 1.31271, 3.44311", \
+            "0.107356, 0.120927, 0.15801, 0.259782, 0.540479, 1.31226, 3.44239", \
+            "0.1195, 0.131302, 0.165121, 0.26205, 0.540528, 1.31354, 3.443", \
+            "0.182615, 0.194643, 0.227956, 0.314611, 0.561132, 1.31336, 3.44204", \
+            "0.362357, 0.375675, 0.41293, 0.506859, 0.743658, 1.3941, 3.44326", \
+            "0.780092, 0.798397, 0.850271, 0.980392, 1.27495, 1.94164, 3.70249" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -394,13 +394,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974" \
           );
           values ( \
-            "0.15282, 0.168046, 0.209972, 0.326573, 0.648398, 1.53568, 3.97957", \
-            "0.152811, 0.168044, 0.209916, 0.326574, 0.648397, 1.53568, 3.97963", \
-            "0.152332, 0.16753, 0.210043, 0.326455, 0.648401, 1.53567, 3.97963", \
-            "0.159541, 0.173573, 0.212169, 0.326513, 0.648392, 1.53568, 3.97963", \
-            "0.245803, 0.259995, 0.296542, 0.386136, 0.665725, 1.53568, 3.97959", \
-            "0.399618, 0.423156, 0.483022, 0.62287, 0.909963, 1.62952, 3.97962", \
-            "0.69469, 0.730101, 0.818593, 1.02735, 1.48061, 2.3643, 4.31336" \
+            "0.152125, 0.167765, 0.209904, 0.326961, 0.649184, 1.53693, 3.98409", \
+            "0.152386, 0.167761, 0.209969, 0.326762, 0.649391, 1.53696, 3.9812", \
+            "0.15224, 0.167678, 0.210017, 0.326841, 0.649411, 1.53824, 3.98478", \
+            "0.159165, 0.172905, 0.212663, 0.326818, 0.649632, 1.53661, 3.9835", \
+            "0.245223, 0.260142, 0.296929, 0.386669, 0.666999, 1.53699, 3.98511", \
+            "0.400354, 0.424077, 0.483701, 0.623484, 0.910841, 1.6311, 3.98303", \
+            "0.696194, 0.732157, 0.819837, 1.02871, 1.48444, 2.36915, 4.31951" \
           );
         }
       }
@@ -416,13 +416,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974" \
           );
           values ( \
-            "0.160244, 0.170446, 0.198794, 0.273462, 0.476799, 1.03562, 2.57518", \
-            "0.164242, 0.174415, 0.203183, 0.278482, 0.482459, 1.04163, 2.58069", \
-            "0.176187, 0.187545, 0.216075, 0.293057, 0.498632, 1.05878, 2.59718", \
-            "0.204613, 0.215419, 0.245006, 0.322538, 0.530116, 1.09219, 2.63309", \
-            "0.247336, 0.261053, 0.296632, 0.384932, 0.600199, 1.16271, 2.70452", \
-            "0.281561, 0.303157, 0.357257, 0.481827, 0.752923, 1.36054, 2.89526", \
-            "0.293788, 0.325195, 0.405451, 0.593681, 0.990009, 1.78053, 3.47332" \
+            "0.159359, 0.169958, 0.198245, 0.273243, 0.476831, 1.0358, 2.57582", \
+            "0.163683, 0.174479, 0.203036, 0.278745, 0.482901, 1.04243, 2.58209", \
+            "0.17581, 0.186796, 0.215827, 0.292839, 0.498629, 1.0591, 2.5994", \
+            "0.204112, 0.215189, 0.244487, 0.322235, 0.53006, 1.09244, 2.63391", \
+            "0.24692, 0.260605, 0.296229, 0.384815, 0.600185, 1.16295, 2.70505", \
+            "0.281336, 0.302959, 0.357056, 0.48161, 0.75291, 1.36093, 2.89636", \
+            "0.29348, 0.325053, 0.405159, 0.593389, 0.989754, 1.78063, 3.47373" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -433,13 +433,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974" \
           );
           values ( \
-            "0.129387, 0.137243, 0.158767, 0.215411, 0.363321, 0.753574, 1.7905", \
-            "0.131177, 0.140335, 0.16191, 0.218618, 0.366586, 0.75679, 1.79266", \
-            "0.146251, 0.155743, 0.177431, 0.234342, 0.382459, 0.772516, 1.80824", \
-            "0.19715, 0.20486, 0.225877, 0.282228, 0.430309, 0.813127, 1.8424", \
-            "0.300519, 0.312334, 0.343088, 0.415542, 0.568213, 0.938148, 1.96052", \
-            "0.453564, 0.470868, 0.515775, 0.626773, 0.877788, 1.37828, 2.46508", \
-            "0.711698, 0.736841, 0.80249, 0.963607, 1.32869, 2.10192, 3.57586" \
+            "0.129332, 0.137372, 0.158888, 0.215574, 0.363538, 0.753981, 1.79258", \
+            "0.132113, 0.141301, 0.162881, 0.21967, 0.367809, 0.758417, 1.79547", \
+            "0.146547, 0.156042, 0.177761, 0.234766, 0.383087, 0.773339, 1.81068", \
+            "0.197089, 0.204814, 0.225867, 0.282286, 0.430446, 0.813813, 1.84464", \
+            "0.300528, 0.312296, 0.343106, 0.415542, 0.568254, 0.938717, 1.96229", \
+            "0.453229, 0.470477, 0.515744, 0.62681, 0.877854, 1.37835, 2.46629", \
+            "0.711715, 0.736332, 0.802398, 0.96324, 1.32855, 2.10191, 3.5762" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -450,13 +450,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974" \
           );
           values ( \
-            "0.106843, 0.120502, 0.158011, 0.259786, 0.540274, 1.31169, 3.43657", \
-            "0.107, 0.120646, 0.158019, 0.259764, 0.540273, 1.31169, 3.43653", \
-            "0.107672, 0.121108, 0.157805, 0.260036, 0.540322, 1.3117, 3.43652", \
-            "0.112393, 0.125205, 0.160536, 0.26036, 0.54036, 1.31166, 3.43657", \
-            "0.158999, 0.171319, 0.204637, 0.29502, 0.553139, 1.3117, 3.43656", \
-            "0.321069, 0.332961, 0.366211, 0.456374, 0.698016, 1.37825, 3.43825", \
-            "0.749908, 0.764118, 0.803042, 0.907494, 1.17106, 1.83334, 3.67057" \
+            "0.106882, 0.120624, 0.157784, 0.259964, 0.540462, 1.31252, 3.44323", \
+            "0.107117, 0.120436, 0.157828, 0.259884, 0.54067, 1.314, 3.44078", \
+            "0.107336, 0.120707, 0.157843, 0.260192, 0.540436, 1.31346, 3.44115", \
+            "0.112375, 0.124972, 0.160174, 0.2607, 0.540646, 1.31351, 3.44304", \
+            "0.159097, 0.17126, 0.204229, 0.294987, 0.553772, 1.31271, 3.43995", \
+            "0.321723, 0.333598, 0.367119, 0.45729, 0.699323, 1.37959, 3.44524", \
+            "0.751635, 0.765772, 0.803975, 0.90913, 1.17293, 1.83516, 3.67752" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -467,13 +467,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974" \
           );
           values ( \
-            "0.140521, 0.151047, 0.179536, 0.258245, 0.476059, 1.0791, 2.74245", \
-            "0.140477, 0.150883, 0.179396, 0.258196, 0.476015, 1.0791, 2.74241", \
-            "0.139278, 0.149569, 0.178797, 0.257827, 0.47606, 1.07905, 2.74239", \
-            "0.149019, 0.158311, 0.184424, 0.258737, 0.475907, 1.07905, 2.74244", \
-            "0.236945, 0.247654, 0.275134, 0.339143, 0.518443, 1.08194, 2.74244", \
-            "0.397996, 0.415533, 0.459325, 0.564727, 0.788058, 1.25716, 2.75284", \
-            "0.722247, 0.74943, 0.81726, 0.976835, 1.32159, 2.01514, 3.3464" \
+            "0.139801, 0.15048, 0.179039, 0.258189, 0.476693, 1.08, 2.74583", \
+            "0.139876, 0.150388, 0.179116, 0.257937, 0.47671, 1.07966, 2.74379", \
+            "0.138909, 0.149584, 0.178789, 0.258069, 0.476057, 1.07984, 2.74669", \
+            "0.14853, 0.157771, 0.183835, 0.258864, 0.476433, 1.0809, 2.74357", \
+            "0.236411, 0.247278, 0.275561, 0.33912, 0.519488, 1.08434, 2.74376", \
+            "0.398645, 0.416606, 0.461224, 0.565767, 0.788938, 1.25996, 2.75569", \
+            "0.72482, 0.750369, 0.819481, 0.978139, 1.32246, 2.01915, 3.35153" \
           );
         }
       }

@@ -114,29 +114,29 @@ library ("adx_tt_025C_1v80") {
       voltage_name : "VPWR";
     }
     pin ("A") {
-      capacitance : 0.00672892;
+      capacitance : 0.0067711;
       direction : "input";
-      fall_capacitance : 0.00687778;
+      fall_capacitance : 0.00677113;
       max_transition : 1.5;
-      rise_capacitance : 0.00658006;
+      rise_capacitance : 0.00677108;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
     pin ("B") {
-      capacitance : 0.00674392;
+      capacitance : 0.00682368;
       direction : "input";
-      fall_capacitance : 0.00691906;
+      fall_capacitance : 0.00679167;
       max_transition : 1.5;
-      rise_capacitance : 0.00656878;
+      rise_capacitance : 0.00685569;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
     pin ("C") {
-      capacitance : 0.00762797;
+      capacitance : 0.00768337;
       direction : "input";
-      fall_capacitance : 0.00779122;
+      fall_capacitance : 0.0076547;
       max_transition : 1.5;
-      rise_capacitance : 0.00746472;
+      rise_capacitance : 0.00771204;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
@@ -157,13 +157,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.000880697, 0.000923476, 0.0010146, 0.00108289, 0.00113636, 0.00120234, 0.00126686", \
-            "0.000306391, 0.00040914, 0.000599085, 0.000773935, 0.000917426, 0.00102299, 0.00111314", \
-            "-4.85669e-05, 3.21449e-05, 0.000218272, 0.000514427, 0.000759022, 0.000942619, 0.00107369", \
-            "-0.00018455, -0.000148428, -2.9792e-05, 0.000232868, 0.000542192, 0.000815904, 0.000999544", \
-            "0.0010624, 0.00101746, 0.00085421, 0.000734198, 0.000712649, 0.000870754, 0.0010113", \
-            "0.00607842, 0.00594844, 0.005323, 0.00419296, 0.00301612, 0.00196308, 0.00155617", \
-            "0.0204822, 0.0198191, 0.018607, 0.0161712, 0.0123353, 0.00819218, 0.00512897" \
+            "0.000618954, 0.000655925, 0.000762148, 0.000866697, 0.00094227, 0.0010083, 0.00108072", \
+            "0.000311169, 0.000387903, 0.000537557, 0.000714028, 0.000859874, 0.000969102, 0.00106178", \
+            "-6.87274e-05, 2.20222e-05, 0.000198782, 0.000469964, 0.000716344, 0.000900327, 0.00103116", \
+            "-0.000189113, -0.000133186, -8.98338e-06, 0.00025314, 0.000548862, 0.000809678, 0.000988797", \
+            "0.00103895, 0.000807911, 0.000851205, 0.000720542, 0.000713197, 0.000871077, 0.00100758", \
+            "0.00608931, 0.00594275, 0.00533072, 0.00419854, 0.00302807, 0.00197445, 0.00156439", \
+            "0.0205013, 0.0198272, 0.0186198, 0.0161783, 0.0123496, 0.00820994, 0.00514239" \
           );
         }
         rise_power (power_outputs_1) {
@@ -174,13 +174,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0218292, 0.0217718, 0.0221165, 0.0224779, 0.0226306, 0.0224764, 0.020858", \
-            "0.021304, 0.0215222, 0.0219354, 0.022488, 0.0228165, 0.0227761, 0.0211919", \
-            "0.0206858, 0.0208608, 0.0212369, 0.0218887, 0.022479, 0.0227107, 0.0212757", \
-            "0.0208991, 0.020954, 0.0210942, 0.0215632, 0.0221077, 0.0225339, 0.0212566", \
-            "0.0228007, 0.0227501, 0.0226347, 0.022377, 0.0222312, 0.022405, 0.0210779", \
-            "0.028631, 0.0272745, 0.0267059, 0.0273265, 0.0261434, 0.0239394, 0.0215236", \
-            "0.0424037, 0.0407897, 0.0400447, 0.0381033, 0.0385598, 0.0344579, 0.0301798" \
+            "0.0216764, 0.0218756, 0.0222154, 0.0225864, 0.0226679, 0.022459, 0.0207195", \
+            "0.0211835, 0.0213993, 0.0218238, 0.0223997, 0.0227105, 0.0226599, 0.0209935", \
+            "0.0207805, 0.0209444, 0.0212952, 0.0219487, 0.0224691, 0.0226604, 0.0211221", \
+            "0.0209521, 0.0210084, 0.0211264, 0.0215778, 0.0219942, 0.0223909, 0.0210224", \
+            "0.0227884, 0.0219627, 0.022621, 0.0222379, 0.021841, 0.0221458, 0.0207689", \
+            "0.0286381, 0.0272351, 0.0265565, 0.0273273, 0.0261429, 0.0231193, 0.0210144", \
+            "0.0423743, 0.0407094, 0.0399456, 0.0376816, 0.0385641, 0.0344098, 0.030179" \
           );
         }
       }
@@ -194,13 +194,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.00144375, 0.00145192, 0.0015013, 0.00148501, 0.00149788, 0.00151656, 0.00159177", \
-            "0.000815674, 0.00090729, 0.000997292, 0.0011305, 0.00123486, 0.00132204, 0.00139704", \
-            "0.000320652, 0.00044982, 0.000656554, 0.000893146, 0.0011183, 0.00127301, 0.00138885", \
-            "6.3655e-05, 0.000129548, 0.000264019, 0.000551434, 0.00087107, 0.00112785, 0.00128557", \
-            "0.00047135, 0.000483314, 0.000512856, 0.000610265, 0.000812192, 0.00103413, 0.00123824", \
-            "0.00466925, 0.00450531, 0.0041117, 0.0034637, 0.00269044, 0.00202689, 0.00170749", \
-            "0.018607, 0.0181253, 0.0170802, 0.0149968, 0.0117196, 0.00805086, 0.00529623" \
+            "0.000993218, 0.00103504, 0.001115, 0.00119981, 0.00125377, 0.00130604, 0.00137294", \
+            "0.000742086, 0.000820203, 0.000936583, 0.00108065, 0.00118983, 0.00127452, 0.00135643", \
+            "0.000333109, 0.000431334, 0.000599664, 0.000842682, 0.0010578, 0.0012121, 0.00132782", \
+            "-8.66887e-05, 7.76329e-06, 0.000184366, 0.000490838, 0.000828539, 0.00109451, 0.00127423", \
+            "0.000486486, 0.000484146, 0.000496696, 0.000597831, 0.000803164, 0.00105438, 0.0012305", \
+            "0.00468472, 0.00451432, 0.00412055, 0.00346123, 0.00268624, 0.00202718, 0.00170634", \
+            "0.0186239, 0.01813, 0.0170822, 0.0150057, 0.0117229, 0.00805393, 0.00529096" \
           );
         }
         rise_power (power_outputs_1) {
@@ -211,13 +211,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0320355, 0.0317547, 0.0318041, 0.031906, 0.0319694, 0.0319536, 0.03077", \
-            "0.031419, 0.0315949, 0.0316995, 0.0319152, 0.0320632, 0.0320776, 0.0309045", \
-            "0.0306341, 0.0308316, 0.0309952, 0.031326, 0.0316352, 0.0317891, 0.0306805", \
-            "0.0303533, 0.0305816, 0.0306757, 0.0309797, 0.0313409, 0.0316346, 0.0298652", \
-            "0.0319311, 0.0318619, 0.0317124, 0.0317227, 0.0316342, 0.0312683, 0.0297763", \
-            "0.037589, 0.0375871, 0.0372392, 0.0366512, 0.0355095, 0.0336329, 0.030497", \
-            "0.0533281, 0.0497474, 0.0489893, 0.0510408, 0.0483361, 0.0441313, 0.0396262" \
+            "0.0318975, 0.0318569, 0.0319124, 0.0320518, 0.0321048, 0.0320199, 0.0307077", \
+            "0.0313097, 0.0314876, 0.0316019, 0.0318376, 0.0319863, 0.0319647, 0.0306795", \
+            "0.0307118, 0.0309139, 0.031068, 0.031409, 0.0317075, 0.031818, 0.0305998", \
+            "0.0304, 0.0306209, 0.0307136, 0.0310126, 0.0313338, 0.0315719, 0.0304486", \
+            "0.031917, 0.0318636, 0.0317162, 0.0317353, 0.0315265, 0.0315417, 0.0294483", \
+            "0.03759, 0.0375894, 0.0372456, 0.0366559, 0.035526, 0.0331306, 0.0299605", \
+            "0.0533498, 0.0496567, 0.0524246, 0.0510643, 0.0483578, 0.0441304, 0.039636" \
           );
         }
       }
@@ -231,13 +231,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "-0.000652417, -0.000530887, -0.000395089, -0.000297032, -0.000321766, -0.000253692, -0.0002732", \
-            "-0.00138514, -0.00129382, -0.00109276, -0.000796473, -0.000593716, -0.000480281, -0.000467716", \
-            "-0.00226994, -0.00208708, -0.00179241, -0.00135296, -0.000911012, -0.000631814, -0.000538382", \
-            "-0.00318541, -0.00304522, -0.0027488, -0.00218167, -0.00151677, -0.000992741, -0.000750371", \
-            "-0.00246933, -0.00245101, -0.00242858, -0.00228956, -0.00187612, -0.00140653, -0.000908944", \
-            "0.00280661, 0.0028688, 0.00243225, 0.00149255, 0.000635875, -0.000237758, -0.000426022", \
-            "0.0216625, 0.0211736, 0.0200428, 0.0177028, 0.0137551, 0.00892391, 0.00513131" \
+            "-0.0012248, -0.00110659, -0.000887625, -0.000672758, -0.00055653, -0.000500777, -0.000513463", \
+            "-0.00164101, -0.00148676, -0.00122479, -0.000913767, -0.000684549, -0.000558511, -0.000539098", \
+            "-0.00231639, -0.00215379, -0.00184782, -0.00139577, -0.000964803, -0.000691936, -0.000599329", \
+            "-0.00304148, -0.00290641, -0.00263013, -0.00212214, -0.0014821, -0.00097012, -0.000731984", \
+            "-0.00253669, -0.00252283, -0.00246858, -0.00230259, -0.00186791, -0.00140329, -0.000910749", \
+            "0.00281356, 0.00286989, 0.00244347, 0.00149928, 0.000633857, -0.000238215, -0.000427242", \
+            "0.0216798, 0.0211544, 0.0200491, 0.0177066, 0.013763, 0.00892544, 0.00513147" \
           );
         }
         rise_power (power_outputs_1) {
@@ -248,13 +248,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0438589, 0.0433853, 0.0433905, 0.0433869, 0.0434118, 0.0426926, 0.0334157", \
-            "0.0427745, 0.0431513, 0.043172, 0.0431821, 0.043236, 0.0425141, 0.0332556", \
-            "0.042002, 0.0424199, 0.0424447, 0.0424944, 0.0426016, 0.0419107, 0.0325816", \
-            "0.0417965, 0.042336, 0.0423519, 0.0423404, 0.0424357, 0.0417394, 0.0322793", \
-            "0.0442271, 0.04413, 0.0438885, 0.0434192, 0.0431766, 0.039716, 0.0320924", \
-            "0.0520275, 0.0494576, 0.0488044, 0.050717, 0.0492871, 0.0450014, 0.0329243", \
-            "0.0740399, 0.0685813, 0.0677845, 0.0657398, 0.0670785, 0.061138, 0.054969" \
+            "0.0436947, 0.0434866, 0.0434907, 0.0434749, 0.0434927, 0.0427191, 0.0333305", \
+            "0.0426477, 0.0430261, 0.0430472, 0.0430583, 0.0431037, 0.0423413, 0.0329132", \
+            "0.0421003, 0.0425245, 0.0425625, 0.0426086, 0.0427084, 0.0419789, 0.0324854", \
+            "0.0418843, 0.0424221, 0.042413, 0.0423854, 0.0424493, 0.0417087, 0.0320743", \
+            "0.0441812, 0.0440911, 0.043881, 0.0433551, 0.0430177, 0.0392758, 0.031768", \
+            "0.0520399, 0.0493974, 0.0486254, 0.0507122, 0.0492944, 0.0440828, 0.032242", \
+            "0.0740638, 0.0735787, 0.067672, 0.0710552, 0.0671021, 0.0607627, 0.0549664" \
           );
         }
       }
@@ -270,13 +270,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0520001, 0.0574719, 0.0695537, 0.10255, 0.186227, 0.401615, 0.956086", \
-            "0.0547091, 0.0599249, 0.0721966, 0.10515, 0.18907, 0.404656, 0.959201", \
-            "0.0618565, 0.0670953, 0.0799981, 0.112847, 0.197362, 0.413105, 0.967814", \
-            "0.07953, 0.0852185, 0.0997598, 0.132213, 0.216983, 0.432954, 0.987832", \
-            "0.0992067, 0.10799, 0.12886, 0.173763, 0.263818, 0.479293, 1.03391", \
-            "0.116883, 0.129834, 0.159685, 0.224543, 0.351907, 0.589533, 1.14179", \
-            "0.119998, 0.137879, 0.180226, 0.272261, 0.455285, 0.791664, 1.39791" \
+            "0.0513228, 0.0564527, 0.0694356, 0.102422, 0.186413, 0.402025, 0.956565", \
+            "0.0538869, 0.0590587, 0.0721721, 0.105376, 0.189702, 0.405399, 0.960239", \
+            "0.0614233, 0.0665069, 0.079621, 0.113065, 0.197727, 0.413662, 0.968479", \
+            "0.0790823, 0.0851604, 0.0996124, 0.132363, 0.216979, 0.433222, 0.988204", \
+            "0.0992821, 0.108083, 0.129097, 0.173799, 0.263741, 0.479312, 1.0341", \
+            "0.117147, 0.129569, 0.159736, 0.224512, 0.351876, 0.589504, 1.14194", \
+            "0.119406, 0.137393, 0.179614, 0.271675, 0.455203, 0.79156, 1.39802" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -287,13 +287,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0687565, 0.0761244, 0.0926585, 0.133871, 0.23671, 0.499107, 1.16992", \
-            "0.0707944, 0.0781137, 0.0950777, 0.137028, 0.240619, 0.50346, 1.17446", \
-            "0.0789789, 0.0857173, 0.102509, 0.144696, 0.249307, 0.513256, 1.1849", \
-            "0.101443, 0.107748, 0.123991, 0.165278, 0.26963, 0.534329, 1.20658", \
-            "0.136675, 0.146214, 0.168813, 0.217903, 0.321126, 0.584239, 1.25609", \
-            "0.192343, 0.205174, 0.235757, 0.3036, 0.441245, 0.707131, 1.37382", \
-            "0.289801, 0.307644, 0.349662, 0.441184, 0.627822, 0.9881, 1.67624" \
+            "0.0685654, 0.0754571, 0.0924207, 0.133924, 0.236965, 0.499873, 1.17092", \
+            "0.0706389, 0.0775926, 0.0947971, 0.137092, 0.241288, 0.504736, 1.17674", \
+            "0.0785394, 0.0852487, 0.10227, 0.14474, 0.249767, 0.513993, 1.18668", \
+            "0.101311, 0.107672, 0.123732, 0.165177, 0.269891, 0.534742, 1.20758", \
+            "0.136507, 0.146124, 0.168755, 0.21779, 0.321092, 0.58473, 1.25676", \
+            "0.192318, 0.205206, 0.235777, 0.303622, 0.441282, 0.707496, 1.37499", \
+            "0.289557, 0.307621, 0.349623, 0.441203, 0.62784, 0.988255, 1.67732" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -304,13 +304,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0589847, 0.0667056, 0.0845292, 0.13066, 0.247396, 0.547829, 1.32148", \
-            "0.0589749, 0.0663286, 0.0841998, 0.130387, 0.247434, 0.547807, 1.3215", \
-            "0.0580731, 0.0648139, 0.0830252, 0.12981, 0.247487, 0.547783, 1.32151", \
-            "0.0691881, 0.0750073, 0.0894406, 0.131145, 0.247114, 0.547749, 1.32152", \
-            "0.0956132, 0.101932, 0.120433, 0.160365, 0.257959, 0.547607, 1.32147", \
-            "0.150213, 0.159576, 0.180882, 0.227991, 0.332881, 0.579852, 1.32148", \
-            "0.260216, 0.273636, 0.302895, 0.366516, 0.493825, 0.755654, 1.39328" \
+            "0.0586007, 0.0656384, 0.0838393, 0.130073, 0.247249, 0.548044, 1.32189", \
+            "0.0581227, 0.0654447, 0.0836809, 0.13004, 0.247206, 0.548216, 1.32237", \
+            "0.0569367, 0.0641459, 0.082903, 0.129699, 0.247336, 0.548098, 1.32183", \
+            "0.0680247, 0.0735862, 0.0888962, 0.130615, 0.246845, 0.5482, 1.32214", \
+            "0.093509, 0.100981, 0.119258, 0.159773, 0.258192, 0.547885, 1.32171", \
+            "0.149286, 0.158115, 0.180048, 0.227992, 0.333032, 0.58022, 1.32251", \
+            "0.260908, 0.27361, 0.303334, 0.366717, 0.494251, 0.756381, 1.39467" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -321,13 +321,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0665237, 0.0762292, 0.0996453, 0.160635, 0.318294, 0.725144, 1.77363", \
-            "0.0666762, 0.076146, 0.0996828, 0.160667, 0.318295, 0.725137, 1.77363", \
-            "0.0669083, 0.0757192, 0.0997691, 0.16072, 0.318366, 0.725124, 1.77364", \
-            "0.0754782, 0.0827949, 0.103843, 0.160759, 0.318389, 0.725091, 1.77364", \
-            "0.10901, 0.118261, 0.138238, 0.185517, 0.324561, 0.725135, 1.77364", \
-            "0.156333, 0.169008, 0.197416, 0.261974, 0.3921, 0.745115, 1.77361", \
-            "0.246718, 0.26216, 0.299055, 0.381943, 0.558352, 0.902938, 1.81423" \
+            "0.066271, 0.0754856, 0.0993759, 0.160427, 0.318767, 0.726187, 1.77676", \
+            "0.0663295, 0.0755723, 0.0992018, 0.160614, 0.318659, 0.725422, 1.77385", \
+            "0.0662159, 0.0754542, 0.0993424, 0.160636, 0.318526, 0.726466, 1.77358", \
+            "0.0745194, 0.0822782, 0.102848, 0.16055, 0.31851, 0.726663, 1.77671", \
+            "0.108028, 0.117145, 0.137674, 0.184999, 0.324942, 0.725643, 1.77594", \
+            "0.156489, 0.168622, 0.197374, 0.261999, 0.392607, 0.746062, 1.77376", \
+            "0.248216, 0.26266, 0.299035, 0.382328, 0.559637, 0.904363, 1.81775" \
           );
         }
       }
@@ -343,13 +343,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0771418, 0.0819413, 0.0946181, 0.12685, 0.210631, 0.425939, 0.980401", \
-            "0.07981, 0.084466, 0.0975209, 0.129841, 0.213887, 0.429228, 0.983759", \
-            "0.0871097, 0.0916985, 0.105302, 0.138225, 0.222526, 0.438137, 0.992759", \
-            "0.0981552, 0.103757, 0.118171, 0.152165, 0.237174, 0.45322, 1.00811", \
-            "0.112895, 0.120711, 0.13872, 0.179751, 0.270215, 0.486485, 1.04154", \
-            "0.122403, 0.133623, 0.160049, 0.217327, 0.33204, 0.565928, 1.11973", \
-            "0.105875, 0.121825, 0.15979, 0.243133, 0.408288, 0.712346, 1.30646" \
+            "0.0756871, 0.0808972, 0.093929, 0.126792, 0.21072, 0.426201, 0.980949", \
+            "0.0786807, 0.083932, 0.0971062, 0.130199, 0.214296, 0.429947, 0.984817", \
+            "0.0855565, 0.0908845, 0.104308, 0.137813, 0.222316, 0.438185, 0.992885", \
+            "0.09752, 0.103535, 0.11789, 0.152044, 0.23707, 0.45331, 1.00864", \
+            "0.112571, 0.120196, 0.138369, 0.179472, 0.270126, 0.486599, 1.04178", \
+            "0.122215, 0.133452, 0.159912, 0.217231, 0.33197, 0.566049, 1.12023", \
+            "0.105822, 0.121741, 0.159676, 0.243034, 0.408171, 0.712355, 1.30666" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -360,13 +360,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.103753, 0.110004, 0.126207, 0.166989, 0.270282, 0.533601, 1.20664", \
-            "0.105974, 0.112452, 0.128748, 0.169892, 0.273503, 0.53701, 1.21011", \
-            "0.112979, 0.119617, 0.136088, 0.177683, 0.281898, 0.545929, 1.21931", \
-            "0.133992, 0.140517, 0.156787, 0.198139, 0.302488, 0.567011, 1.23767", \
-            "0.183259, 0.190946, 0.209532, 0.251867, 0.354453, 0.616278, 1.28756", \
-            "0.2606, 0.270969, 0.296221, 0.355013, 0.480289, 0.742366, 1.40661", \
-            "0.394755, 0.408357, 0.441749, 0.519201, 0.688601, 1.03044, 1.71047" \
+            "0.103679, 0.110087, 0.126272, 0.16724, 0.270648, 0.534224, 1.20826", \
+            "0.106043, 0.112528, 0.129017, 0.170345, 0.27414, 0.53779, 1.21207", \
+            "0.113055, 0.119651, 0.136248, 0.177936, 0.282325, 0.546872, 1.22038", \
+            "0.134007, 0.140383, 0.156767, 0.198202, 0.30276, 0.567669, 1.24215", \
+            "0.183323, 0.190949, 0.209511, 0.251821, 0.354464, 0.618096, 1.28837", \
+            "0.260662, 0.271001, 0.296269, 0.355062, 0.480334, 0.742824, 1.40785", \
+            "0.3948, 0.408399, 0.441663, 0.519147, 0.688648, 1.03062, 1.71138" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -377,13 +377,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0610262, 0.0676678, 0.0849314, 0.130488, 0.247475, 0.547789, 1.32151", \
-            "0.061325, 0.0676361, 0.0850419, 0.130338, 0.247498, 0.547764, 1.32151", \
-            "0.0617305, 0.0676404, 0.0855172, 0.130707, 0.247456, 0.547683, 1.32151", \
-            "0.0686358, 0.074292, 0.089794, 0.132439, 0.2476, 0.547744, 1.32152", \
-            "0.0944092, 0.100457, 0.116404, 0.153664, 0.25704, 0.547946, 1.32151", \
-            "0.154377, 0.161412, 0.177498, 0.217044, 0.314663, 0.572493, 1.32163", \
-            "0.282294, 0.290127, 0.309406, 0.356227, 0.463232, 0.710966, 1.37475" \
+            "0.0602779, 0.0671207, 0.0848048, 0.130414, 0.247289, 0.548098, 1.32217", \
+            "0.0602194, 0.0671315, 0.0848103, 0.130444, 0.247284, 0.547904, 1.32269", \
+            "0.0605666, 0.067363, 0.084928, 0.130366, 0.247298, 0.547891, 1.32169", \
+            "0.0676071, 0.0734097, 0.0896011, 0.13227, 0.247384, 0.548065, 1.32258", \
+            "0.0933726, 0.0995581, 0.11513, 0.153334, 0.256715, 0.548362, 1.32184", \
+            "0.154029, 0.16052, 0.176888, 0.217239, 0.314793, 0.573123, 1.32285", \
+            "0.282805, 0.290179, 0.309697, 0.355968, 0.463468, 0.71205, 1.37626" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -394,13 +394,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.103464, 0.112194, 0.135848, 0.196689, 0.354467, 0.76206, 1.81292", \
-            "0.103365, 0.112308, 0.135758, 0.196674, 0.354467, 0.762087, 1.81294", \
-            "0.103147, 0.112382, 0.13556, 0.196607, 0.354456, 0.762055, 1.81292", \
-            "0.105153, 0.113949, 0.13584, 0.196378, 0.354392, 0.762105, 1.81292", \
-            "0.136161, 0.143287, 0.161993, 0.213423, 0.357952, 0.762074, 1.81294", \
-            "0.193263, 0.204346, 0.230088, 0.289149, 0.418036, 0.777955, 1.81296", \
-            "0.285441, 0.299911, 0.33402, 0.41378, 0.58474, 0.928443, 1.85019" \
+            "0.102496, 0.111688, 0.135242, 0.196484, 0.354816, 0.763058, 1.81317", \
+            "0.102434, 0.111565, 0.135355, 0.196458, 0.35445, 0.762692, 1.81307", \
+            "0.102398, 0.111629, 0.135331, 0.196625, 0.354481, 0.762427, 1.81532", \
+            "0.104386, 0.112999, 0.135583, 0.196439, 0.354728, 0.762283, 1.81427", \
+            "0.135394, 0.142528, 0.16166, 0.213348, 0.358156, 0.762543, 1.81541", \
+            "0.192596, 0.203611, 0.229865, 0.289047, 0.418564, 0.77878, 1.81339", \
+            "0.28594, 0.300105, 0.334436, 0.414774, 0.585705, 0.930037, 1.85279" \
           );
         }
       }
@@ -416,13 +416,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0921401, 0.0979104, 0.110576, 0.14379, 0.227574, 0.442934, 0.99743", \
-            "0.0947043, 0.100248, 0.113234, 0.146517, 0.2308, 0.446429, 1.00104", \
-            "0.101005, 0.106429, 0.119806, 0.153443, 0.238706, 0.454858, 1.00977", \
-            "0.110682, 0.116201, 0.130441, 0.165221, 0.250967, 0.468119, 1.02357", \
-            "0.124645, 0.130875, 0.146975, 0.184878, 0.27346, 0.490843, 1.04681", \
-            "0.131237, 0.140367, 0.161832, 0.209957, 0.313681, 0.542121, 1.09612", \
-            "0.1146, 0.127686, 0.158796, 0.227634, 0.366092, 0.638636, 1.22038" \
+            "0.0907002, 0.0961653, 0.109682, 0.14307, 0.227209, 0.442735, 0.997521", \
+            "0.0936117, 0.0991743, 0.11289, 0.146618, 0.2312, 0.446973, 1.00193", \
+            "0.0995135, 0.10507, 0.118941, 0.153227, 0.238596, 0.454926, 1.01017", \
+            "0.110214, 0.115903, 0.129991, 0.164664, 0.2508, 0.46804, 1.02392", \
+            "0.123535, 0.130119, 0.14624, 0.184397, 0.273276, 0.490885, 1.04701", \
+            "0.130768, 0.139884, 0.161486, 0.209778, 0.313587, 0.542213, 1.09664", \
+            "0.114448, 0.127533, 0.158742, 0.227494, 0.366003, 0.638677, 1.22064" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -433,13 +433,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0878871, 0.0925369, 0.104391, 0.133915, 0.20641, 0.386626, 0.826079", \
-            "0.0902809, 0.0950699, 0.106915, 0.136527, 0.209029, 0.38926, 0.828591", \
-            "0.0981322, 0.102944, 0.114841, 0.144587, 0.217246, 0.3975, 0.836589", \
-            "0.120175, 0.12484, 0.136626, 0.16612, 0.238689, 0.418781, 0.857404", \
-            "0.166986, 0.172945, 0.186965, 0.219639, 0.291379, 0.46326, 0.906837", \
-            "0.236774, 0.244464, 0.26336, 0.30795, 0.404993, 0.593693, 1.02449", \
-            "0.352288, 0.362458, 0.387132, 0.445346, 0.574197, 0.842083, 1.35204" \
+            "0.0878346, 0.0925584, 0.10447, 0.133986, 0.206688, 0.387124, 0.826719", \
+            "0.0904625, 0.0952166, 0.107148, 0.136773, 0.209531, 0.38988, 0.829321", \
+            "0.0983695, 0.10315, 0.11516, 0.144897, 0.217735, 0.398255, 0.837974", \
+            "0.120153, 0.124817, 0.136629, 0.166162, 0.238858, 0.419177, 0.858324", \
+            "0.16718, 0.172954, 0.18707, 0.219596, 0.291394, 0.463534, 0.907129", \
+            "0.236916, 0.24456, 0.263461, 0.307878, 0.405002, 0.593739, 1.02531", \
+            "0.352293, 0.362344, 0.387178, 0.44542, 0.574151, 0.842147, 1.35243" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -450,13 +450,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0602446, 0.0678816, 0.0852033, 0.130749, 0.247433, 0.54784, 1.32148", \
-            "0.060655, 0.0678573, 0.0851234, 0.130583, 0.247469, 0.547798, 1.32151", \
-            "0.061181, 0.0681196, 0.0851709, 0.130481, 0.247506, 0.547755, 1.32152", \
-            "0.0635776, 0.0706591, 0.0874364, 0.131455, 0.247452, 0.54781, 1.3215", \
-            "0.0827244, 0.0891021, 0.104847, 0.144149, 0.252935, 0.547788, 1.32151", \
-            "0.136142, 0.142056, 0.156769, 0.195627, 0.295559, 0.566383, 1.3219", \
-            "0.264675, 0.270297, 0.285517, 0.325352, 0.424439, 0.675565, 1.36725" \
+            "0.0601685, 0.0670604, 0.0846759, 0.130428, 0.247272, 0.548206, 1.32286", \
+            "0.0602445, 0.0671088, 0.0847483, 0.130355, 0.247364, 0.548219, 1.32265", \
+            "0.0604267, 0.067279, 0.0849251, 0.130428, 0.247189, 0.54821, 1.32304", \
+            "0.0634965, 0.0697451, 0.0866675, 0.130831, 0.247216, 0.548132, 1.32315", \
+            "0.0822157, 0.0881502, 0.103652, 0.143844, 0.252761, 0.548242, 1.32186", \
+            "0.135647, 0.1414, 0.156488, 0.195378, 0.295185, 0.566493, 1.32352", \
+            "0.264782, 0.270387, 0.285804, 0.325394, 0.42452, 0.67609, 1.36844" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -467,13 +467,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0972168, 0.102689, 0.118849, 0.160582, 0.267986, 0.546369, 1.26597", \
-            "0.0970475, 0.102723, 0.118975, 0.160486, 0.267972, 0.546381, 1.26596", \
-            "0.0961476, 0.102559, 0.118887, 0.160189, 0.267898, 0.546342, 1.26597", \
-            "0.0994029, 0.106054, 0.121077, 0.160356, 0.267637, 0.546426, 1.26597", \
-            "0.133719, 0.13853, 0.151538, 0.184781, 0.278845, 0.546508, 1.26596", \
-            "0.192165, 0.200215, 0.218487, 0.262584, 0.35503, 0.588669, 1.26794", \
-            "0.294778, 0.305509, 0.330844, 0.389306, 0.516362, 0.772649, 1.3627" \
+            "0.0960016, 0.102334, 0.118453, 0.160307, 0.268164, 0.547133, 1.26764", \
+            "0.0960672, 0.10238, 0.118598, 0.160354, 0.267721, 0.546501, 1.26781", \
+            "0.0954721, 0.101854, 0.118258, 0.159993, 0.268033, 0.546455, 1.26754", \
+            "0.0986204, 0.104517, 0.119802, 0.160065, 0.267805, 0.54642, 1.26772", \
+            "0.132319, 0.1379, 0.150548, 0.184404, 0.27858, 0.54649, 1.26768", \
+            "0.191396, 0.19935, 0.218469, 0.262271, 0.355029, 0.588749, 1.26917", \
+            "0.294993, 0.305712, 0.331366, 0.389738, 0.516985, 0.773552, 1.36501" \
           );
         }
       }

@@ -98,20 +98,20 @@ library ("adx_ss_100C_1v60") {
       voltage_name : "VPWR";
     }
     pin ("A") {
-      capacitance : 0.00686459;
+      capacitance : 0.00695025;
       direction : "input";
-      fall_capacitance : 0.00706887;
+      fall_capacitance : 0.00695021;
       max_transition : 5.0;
-      rise_capacitance : 0.00666031;
+      rise_capacitance : 0.00695029;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
     pin ("B") {
-      capacitance : 0.00749865;
+      capacitance : 0.00756234;
       direction : "input";
-      fall_capacitance : 0.00772381;
+      fall_capacitance : 0.00756231;
       max_transition : 5.0;
-      rise_capacitance : 0.0072735;
+      rise_capacitance : 0.00756237;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
@@ -132,13 +132,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00132795, 0.00352691, 0.00936712, 0.0248782, 0.066074, 0.175486" \
           );
           values ( \
-            "-0.00406829, -0.00393712, -0.00370293, -0.00349203, -0.00336035, -0.00328146, -0.00318686", \
-            "-0.00452584, -0.00434024, -0.00399994, -0.00363338, -0.00333402, -0.00317522, -0.0029917", \
-            "-0.00547179, -0.00523936, -0.00478874, -0.00410437, -0.00347506, -0.00309181, -0.00281872", \
-            "-0.00578774, -0.00570616, -0.00546243, -0.00484267, -0.0039749, -0.0032564, -0.0027935", \
-            "-0.00412666, -0.00403312, -0.00424398, -0.00445392, -0.00416155, -0.00359406, -0.00295046", \
-            "0.00445851, 0.00388682, 0.0031309, 0.00171434, -0.000169741, -0.00160096, -0.00199386", \
-            "0.0310643, 0.0304038, 0.0290125, 0.0260262, 0.0206339, 0.0133108, 0.00637074" \
+            "-0.00433808, -0.00419961, -0.00395778, -0.00373995, -0.00360436, -0.00351473, -0.00340058", \
+            "-0.00470431, -0.00449969, -0.00414031, -0.0037408, -0.0034276, -0.00324153, -0.00308525", \
+            "-0.00538102, -0.00516679, -0.00472666, -0.00407796, -0.00346085, -0.00306364, -0.00280373", \
+            "-0.00579747, -0.00569137, -0.00541637, -0.0048105, -0.00396454, -0.00325049, -0.00278569", \
+            "-0.0041174, -0.00402936, -0.00424528, -0.00444252, -0.00415276, -0.00358842, -0.00294572", \
+            "0.00447323, 0.0039045, 0.00314624, 0.0017276, -0.00012332, -0.00157719, -0.00197924", \
+            "0.0310943, 0.0304398, 0.0290447, 0.0260544, 0.0206543, 0.0133356, 0.0064035" \
           );
         }
         rise_power (power_outputs_1) {
@@ -149,13 +149,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00132795, 0.00352691, 0.00936712, 0.0248782, 0.066074, 0.175486" \
           );
           values ( \
-            "0.0191547, 0.0189153, 0.0189929, 0.0190511, 0.019011, 0.0186356, 0.0171346", \
-            "0.0185791, 0.0187632, 0.0188884, 0.0189772, 0.0190482, 0.0187056, 0.0171531", \
-            "0.0183271, 0.0185462, 0.0186538, 0.0188133, 0.0189592, 0.0186533, 0.0171151", \
-            "0.0189017, 0.0188422, 0.0186812, 0.0187055, 0.0185295, 0.0180483, 0.0163093", \
-            "0.0216453, 0.0195908, 0.0187694, 0.0207642, 0.0201462, 0.0175907, 0.0157609", \
-            "0.0294357, 0.0306723, 0.0300346, 0.0287272, 0.0265249, 0.0237475, 0.0216358", \
-            "0.0558052, 0.0570119, 0.0560314, 0.0538458, 0.0495754, 0.0434802, 0.0343497" \
+            "0.0190205, 0.019063, 0.0191407, 0.0191964, 0.0191347, 0.0187193, 0.0170693", \
+            "0.0186506, 0.0188178, 0.018956, 0.0190244, 0.0190766, 0.0186825, 0.0170336", \
+            "0.0183346, 0.018569, 0.0187176, 0.0188115, 0.0189509, 0.0185893, 0.0169432", \
+            "0.0189098, 0.0188552, 0.0186504, 0.0186718, 0.0184281, 0.017902, 0.0160738", \
+            "0.021645, 0.019572, 0.0186753, 0.0207685, 0.0201516, 0.0172711, 0.0154122", \
+            "0.0294021, 0.0306843, 0.0300465, 0.0287392, 0.0265662, 0.0237039, 0.021633", \
+            "0.0557956, 0.0570415, 0.0560571, 0.0538601, 0.049588, 0.0435038, 0.0337832" \
           );
         }
       }
@@ -169,13 +169,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00132795, 0.00352691, 0.00936712, 0.0248782, 0.066074, 0.175486" \
           );
           values ( \
-            "0.000914798, 0.000914718, 0.000926539, 0.00096596, 0.00102381, 0.00113475, 0.00131055", \
-            "7.78398e-05, 0.000300245, 0.000312224, 0.000388283, 0.000482859, 0.0005998, 0.000929782", \
-            "-0.000905526, -0.000608562, -0.000532198, -0.000363106, -0.000173245, 3.24238e-05, 0.00019317", \
-            "-0.00131816, -0.00116783, -0.00109954, -0.000875565, -0.000598627, -0.000269963, 1.44434e-05", \
-            "0.000225035, 0.000272293, 0.000132909, 2.32518e-05, -7.2543e-05, -0.000200251, 1.96616e-06", \
-            "0.00975083, 0.00972123, 0.00913226, 0.00788762, 0.00582165, 0.00355358, 0.0020876", \
-            "0.0425126, 0.0420968, 0.0409598, 0.0383235, 0.0330325, 0.0246466, 0.0156539" \
+            "0.000557267, 0.000556208, 0.000560373, 0.00061562, 0.000685948, 0.00080703, 0.00098005", \
+            "-9.14686e-05, 0.000136509, 0.000154403, 0.000230803, 0.000319962, 0.000452697, 0.000631135", \
+            "-0.000831665, -0.000543935, -0.000482064, -0.000326333, -0.00014914, 4.55533e-05, 0.000255036", \
+            "-0.00131909, -0.00116204, -0.00109713, -0.000883634, -0.000592908, -0.00027642, 5.47141e-06", \
+            "0.000221188, 0.000273722, 0.000128082, 2.54424e-05, -6.53189e-05, -0.000192929, -5.55117e-07", \
+            "0.00976471, 0.00973574, 0.00914641, 0.00789917, 0.00583585, 0.00357396, 0.00209474", \
+            "0.0425468, 0.0421387, 0.0409998, 0.0383566, 0.0330592, 0.0246719, 0.0156846" \
           );
         }
         rise_power (power_outputs_1) {
@@ -186,13 +186,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00132795, 0.00352691, 0.00936712, 0.0248782, 0.066074, 0.175486" \
           );
           values ( \
-            "0.0278363, 0.0275972, 0.0276572, 0.0277558, 0.0277315, 0.0276949, 0.0275682", \
-            "0.0269359, 0.0272954, 0.0274614, 0.0276549, 0.0277293, 0.027668, 0.0276147", \
-            "0.0265301, 0.0270088, 0.0271684, 0.0274434, 0.0276209, 0.027657, 0.027468", \
-            "0.0266623, 0.0267744, 0.0268094, 0.0269868, 0.0271594, 0.0273361, 0.0274607", \
-            "0.0291157, 0.0290091, 0.0287829, 0.028393, 0.0280218, 0.0268794, 0.0272644", \
-            "0.0401499, 0.039783, 0.0391546, 0.0378501, 0.0356264, 0.0325857, 0.0304996", \
-            "0.072147, 0.0731742, 0.072154, 0.069843, 0.0652593, 0.0572599, 0.0483464" \
+            "0.0276602, 0.0277109, 0.0277848, 0.0278674, 0.0278297, 0.0276722, 0.0274622", \
+            "0.0270425, 0.0273916, 0.0275347, 0.0277118, 0.0277458, 0.0276287, 0.0274405", \
+            "0.0264658, 0.0269579, 0.0271235, 0.0273913, 0.0275399, 0.0275154, 0.0273853", \
+            "0.0266603, 0.0267759, 0.0268225, 0.0269815, 0.027114, 0.027233, 0.0272423", \
+            "0.0291206, 0.029011, 0.0287852, 0.0283953, 0.0280234, 0.0265406, 0.0268939", \
+            "0.0401615, 0.0397974, 0.0391699, 0.0378635, 0.0356326, 0.0324967, 0.0304745", \
+            "0.072149, 0.0732187, 0.0721913, 0.0698742, 0.0652794, 0.0569591, 0.04836" \
           );
         }
       }
@@ -208,13 +208,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00132795, 0.00352691, 0.00936712, 0.0248782, 0.066074, 0.175486" \
           );
           values ( \
-            "0.0849972, 0.0944826, 0.117845, 0.17698, 0.330677, 0.736807, 1.81436", \
-            "0.0893535, 0.0990686, 0.123154, 0.183502, 0.338364, 0.745153, 1.82257", \
-            "0.104231, 0.113599, 0.138568, 0.200962, 0.358162, 0.766578, 1.84469", \
-            "0.150789, 0.162149, 0.18866, 0.250701, 0.409732, 0.820491, 1.9005", \
-            "0.233201, 0.251815, 0.295238, 0.387252, 0.562876, 0.973087, 2.05435", \
-            "0.384985, 0.414611, 0.483834, 0.631067, 0.914381, 1.42193, 2.49616", \
-            "0.705618, 0.750886, 0.857438, 1.08663, 1.53452, 2.34921, 3.76753" \
+            "0.0851724, 0.0944998, 0.118048, 0.177373, 0.331247, 0.737725, 1.81587", \
+            "0.0894946, 0.099178, 0.123612, 0.184287, 0.339375, 0.746502, 1.82511", \
+            "0.103987, 0.113737, 0.138718, 0.201234, 0.358569, 0.767297, 1.84655", \
+            "0.150882, 0.162223, 0.188681, 0.250698, 0.409798, 0.820701, 1.90167", \
+            "0.233218, 0.251695, 0.295355, 0.387231, 0.56284, 0.973203, 2.05499", \
+            "0.38456, 0.413948, 0.483727, 0.630914, 0.914269, 1.42156, 2.49633", \
+            "0.705132, 0.749835, 0.85638, 1.08565, 1.53248, 2.34828, 3.76743" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -225,13 +225,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00132795, 0.00352691, 0.00936712, 0.0248782, 0.066074, 0.175486" \
           );
           values ( \
-            "0.075711, 0.0850262, 0.111095, 0.179342, 0.358077, 0.829137, 2.07211", \
-            "0.0770807, 0.0874447, 0.113418, 0.1826, 0.361823, 0.833064, 2.07574", \
-            "0.0896981, 0.0992748, 0.125682, 0.194384, 0.374288, 0.845889, 2.08843", \
-            "0.116172, 0.130166, 0.162582, 0.232592, 0.410982, 0.880036, 2.11999", \
-            "0.137809, 0.158172, 0.206636, 0.313318, 0.524981, 0.984652, 2.22101", \
-            "0.1371, 0.16724, 0.238289, 0.392803, 0.708506, 1.31113, 2.56108", \
-            "0.0252585, 0.0717397, 0.180965, 0.414618, 0.877117, 1.76723, 3.43359" \
+            "0.0745921, 0.0847265, 0.111037, 0.179363, 0.358471, 0.829712, 2.07367", \
+            "0.0769805, 0.0872603, 0.114074, 0.182957, 0.362453, 0.83426, 2.07743", \
+            "0.0890454, 0.0990551, 0.125408, 0.194643, 0.374603, 0.846543, 2.09029", \
+            "0.115962, 0.129849, 0.162468, 0.232588, 0.411037, 0.8808, 2.12214", \
+            "0.137738, 0.158165, 0.206634, 0.313325, 0.524988, 0.985318, 2.22251", \
+            "0.13622, 0.167081, 0.238121, 0.392749, 0.708429, 1.31135, 2.56285", \
+            "0.0237832, 0.0708929, 0.180834, 0.414367, 0.876821, 1.76714, 3.43432" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -242,13 +242,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00132795, 0.00352691, 0.00936712, 0.0248782, 0.066074, 0.175486" \
           );
           values ( \
-            "0.0566806, 0.0669006, 0.0956833, 0.172853, 0.378117, 0.923528, 2.37258", \
-            "0.0566241, 0.0668305, 0.0957049, 0.172916, 0.37809, 0.923487, 2.3726", \
-            "0.0554757, 0.067044, 0.0957805, 0.172589, 0.378118, 0.923507, 2.37258", \
-            "0.0741119, 0.0816775, 0.104786, 0.174354, 0.37798, 0.923557, 2.37257", \
-            "0.140304, 0.15266, 0.182797, 0.247059, 0.405354, 0.923544, 2.37259", \
-            "0.285837, 0.306978, 0.355193, 0.454789, 0.646274, 1.05167, 2.37434", \
-            "0.614068, 0.650072, 0.732186, 0.898443, 1.20217, 1.74477, 2.81704" \
+            "0.0550191, 0.0659708, 0.0952128, 0.172463, 0.378536, 0.924758, 2.37679", \
+            "0.0550562, 0.0658993, 0.095146, 0.172504, 0.378807, 0.925339, 2.37606", \
+            "0.0550562, 0.0660442, 0.0950671, 0.172689, 0.37849, 0.923805, 2.37371", \
+            "0.0730312, 0.0807562, 0.103842, 0.174208, 0.378309, 0.92543, 2.37639", \
+            "0.13948, 0.152202, 0.181884, 0.246722, 0.405635, 0.925388, 2.37595", \
+            "0.287582, 0.307451, 0.356028, 0.455309, 0.646804, 1.05411, 2.37731", \
+            "0.616112, 0.651965, 0.73372, 0.899254, 1.20346, 1.74563, 2.82361" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -259,13 +259,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00132795, 0.00352691, 0.00936712, 0.0248782, 0.066074, 0.175486" \
           );
           values ( \
-            "0.102035, 0.116948, 0.155521, 0.256923, 0.5238, 1.23104, 3.10878", \
-            "0.101446, 0.116473, 0.15506, 0.256829, 0.523802, 1.23106, 3.10881", \
-            "0.100962, 0.114335, 0.153743, 0.25614, 0.523718, 1.23104, 3.10881", \
-            "0.139515, 0.149314, 0.177835, 0.263873, 0.523224, 1.23103, 3.10878", \
-            "0.18628, 0.206462, 0.255284, 0.361763, 0.574359, 1.23206, 3.1088", \
-            "0.316248, 0.342219, 0.403711, 0.542236, 0.834302, 1.41713, 3.12034", \
-            "0.60867, 0.648835, 0.743087, 0.941139, 1.33678, 2.13476, 3.70278" \
+            "0.10226, 0.116932, 0.155506, 0.256934, 0.524237, 1.23183, 3.11192", \
+            "0.101531, 0.116365, 0.155079, 0.257038, 0.524737, 1.23282, 3.11378", \
+            "0.100466, 0.114433, 0.15361, 0.256302, 0.523843, 1.23241, 3.11332", \
+            "0.139247, 0.148535, 0.177335, 0.263847, 0.523157, 1.23322, 3.11369", \
+            "0.186983, 0.207147, 0.255575, 0.362115, 0.575037, 1.23436, 3.11096", \
+            "0.318655, 0.34428, 0.404475, 0.543326, 0.835228, 1.41987, 3.12669", \
+            "0.614745, 0.65195, 0.74546, 0.942602, 1.33887, 2.13792, 3.70903" \
           );
         }
       }
@@ -281,13 +281,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00132795, 0.00352691, 0.00936712, 0.0248782, 0.066074, 0.175486" \
           );
           values ( \
-            "0.100796, 0.107982, 0.125215, 0.169036, 0.279635, 0.5658, 1.3193", \
-            "0.104691, 0.111796, 0.129184, 0.173122, 0.283766, 0.569971, 1.32334", \
-            "0.120466, 0.127256, 0.145031, 0.189352, 0.300513, 0.587019, 1.34012", \
-            "0.171653, 0.178938, 0.19644, 0.240202, 0.351793, 0.638842, 1.39267", \
-            "0.269241, 0.28082, 0.309031, 0.373021, 0.503974, 0.789719, 1.54286", \
-            "0.421845, 0.43982, 0.484382, 0.587071, 0.801295, 1.20598, 1.97558", \
-            "0.688223, 0.715213, 0.782462, 0.94004, 1.27629, 1.92902, 3.0999" \
+            "0.101437, 0.108234, 0.125589, 0.169311, 0.279931, 0.566148, 1.31984", \
+            "0.105772, 0.112609, 0.130026, 0.173858, 0.284585, 0.570847, 1.3245", \
+            "0.120972, 0.127919, 0.145563, 0.189777, 0.300901, 0.587471, 1.34122", \
+            "0.172373, 0.179402, 0.196511, 0.240269, 0.351808, 0.638845, 1.39288", \
+            "0.269614, 0.281004, 0.309232, 0.373119, 0.503919, 0.789581, 1.54265", \
+            "0.421677, 0.439749, 0.484307, 0.586862, 0.801086, 1.20573, 1.97541", \
+            "0.687013, 0.714208, 0.781893, 0.939689, 1.27572, 1.92837, 3.09931" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -298,13 +298,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00132795, 0.00352691, 0.00936712, 0.0248782, 0.066074, 0.175486" \
           );
           values ( \
-            "0.120355, 0.12972, 0.15634, 0.224593, 0.40379, 0.877275, 2.1325", \
-            "0.121753, 0.132676, 0.160097, 0.229279, 0.409162, 0.883024, 2.13788", \
-            "0.133692, 0.146415, 0.173135, 0.24338, 0.424351, 0.89907, 2.15473", \
-            "0.158512, 0.172365, 0.202802, 0.273883, 0.455423, 0.931557, 2.18838", \
-            "0.179261, 0.196676, 0.238336, 0.333746, 0.53922, 1.01141, 2.26742", \
-            "0.208881, 0.232649, 0.28995, 0.417978, 0.688777, 1.25232, 2.50522", \
-            "0.202883, 0.238175, 0.323468, 0.512711, 0.89724, 1.65378, 3.18471" \
+            "0.119153, 0.129578, 0.156167, 0.224875, 0.404356, 0.878185, 2.13378", \
+            "0.121429, 0.133258, 0.160327, 0.229754, 0.409925, 0.884177, 2.14113", \
+            "0.13338, 0.145704, 0.173068, 0.243451, 0.424703, 0.899592, 2.15595", \
+            "0.157956, 0.171778, 0.202612, 0.273826, 0.455669, 0.932316, 2.18915", \
+            "0.179026, 0.19634, 0.238177, 0.333651, 0.539231, 1.01187, 2.26877", \
+            "0.208653, 0.232727, 0.289965, 0.417912, 0.688873, 1.25268, 2.50716", \
+            "0.203049, 0.238242, 0.323322, 0.512645, 0.897251, 1.65412, 3.18548" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -315,13 +315,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00132795, 0.00352691, 0.00936712, 0.0248782, 0.066074, 0.175486" \
           );
           values ( \
-            "0.0842095, 0.0916011, 0.112189, 0.165907, 0.307831, 0.683167, 1.67983", \
-            "0.0841913, 0.0913153, 0.112302, 0.165802, 0.30782, 0.683183, 1.67989", \
-            "0.0832108, 0.0910741, 0.111782, 0.165756, 0.307743, 0.683267, 1.67989", \
-            "0.0954369, 0.101878, 0.119626, 0.168518, 0.307625, 0.683257, 1.67986", \
-            "0.172936, 0.180993, 0.201821, 0.248499, 0.353546, 0.687292, 1.67982", \
-            "0.33835, 0.353031, 0.387301, 0.460955, 0.606277, 0.88797, 1.71589", \
-            "0.709881, 0.735308, 0.794358, 0.919805, 1.15691, 1.58227, 2.36735" \
+            "0.0826803, 0.0905716, 0.111155, 0.165389, 0.307705, 0.683533, 1.68021", \
+            "0.0825164, 0.0905347, 0.111328, 0.165436, 0.307766, 0.683666, 1.68156", \
+            "0.0819922, 0.0901111, 0.110916, 0.165449, 0.307783, 0.683871, 1.68154", \
+            "0.0941063, 0.100709, 0.118383, 0.167758, 0.307596, 0.68357, 1.68149", \
+            "0.171945, 0.180612, 0.20158, 0.248002, 0.353906, 0.687825, 1.6816", \
+            "0.339155, 0.353695, 0.387834, 0.460816, 0.606888, 0.888991, 1.71787", \
+            "0.710838, 0.735118, 0.795596, 0.919937, 1.1577, 1.58343, 2.36862" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -332,13 +332,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00132795, 0.00352691, 0.00936712, 0.0248782, 0.066074, 0.175486" \
           );
           values ( \
-            "0.104656, 0.11893, 0.156947, 0.257034, 0.523785, 1.23103, 3.10878", \
-            "0.104885, 0.118964, 0.157006, 0.25709, 0.523783, 1.23104, 3.1088", \
-            "0.106798, 0.120495, 0.157047, 0.257368, 0.523808, 1.23104, 3.10879", \
-            "0.134333, 0.14394, 0.174289, 0.263656, 0.523916, 1.23107, 3.10879", \
-            "0.219369, 0.231255, 0.26397, 0.347382, 0.565668, 1.23333, 3.10879", \
-            "0.379191, 0.393273, 0.431935, 0.533793, 0.784981, 1.3792, 3.125", \
-            "0.721846, 0.741335, 0.793555, 0.925953, 1.2365, 1.95142, 3.56853" \
+            "0.10485, 0.11924, 0.157015, 0.257193, 0.524249, 1.2325, 3.11322", \
+            "0.105332, 0.119519, 0.15689, 0.257455, 0.523996, 1.23227, 3.11341", \
+            "0.106539, 0.12015, 0.157436, 0.257573, 0.524806, 1.23189, 3.11352", \
+            "0.133587, 0.14345, 0.173758, 0.263972, 0.524427, 1.23356, 3.11365", \
+            "0.219769, 0.230885, 0.263902, 0.347444, 0.565961, 1.23514, 3.11306", \
+            "0.380651, 0.39401, 0.432992, 0.534972, 0.785693, 1.38031, 3.13084", \
+            "0.724182, 0.744724, 0.795837, 0.927198, 1.23912, 1.95692, 3.57449" \
           );
         }
       }

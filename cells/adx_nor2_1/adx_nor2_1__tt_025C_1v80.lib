@@ -98,20 +98,20 @@ library ("adx_tt_025C_1v80") {
       voltage_name : "VPWR";
     }
     pin ("A") {
-      capacitance : 0.00704822;
+      capacitance : 0.00709884;
       direction : "input";
-      fall_capacitance : 0.00725383;
+      fall_capacitance : 0.00709882;
       max_transition : 1.5;
-      rise_capacitance : 0.00684261;
+      rise_capacitance : 0.00709887;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
     pin ("B") {
-      capacitance : 0.00764489;
+      capacitance : 0.00773761;
       direction : "input";
-      fall_capacitance : 0.00785722;
+      fall_capacitance : 0.00773757;
       max_transition : 1.5;
-      rise_capacitance : 0.00743256;
+      rise_capacitance : 0.00773766;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
@@ -132,13 +132,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00117928, 0.0027814, 0.00656009, 0.0154724, 0.0364924, 0.0860695" \
           );
           values ( \
-            "-0.00557903, -0.00543136, -0.00517223, -0.00495126, -0.0047025, -0.00448108, -0.00441189", \
-            "-0.00633962, -0.00611267, -0.00573836, -0.00526673, -0.00484627, -0.00454972, -0.00442881", \
-            "-0.00712557, -0.0068944, -0.00644094, -0.0057559, -0.00499666, -0.00444213, -0.00408737", \
-            "-0.00770278, -0.00756221, -0.00722767, -0.00655189, -0.00565688, -0.00483046, -0.00424352", \
-            "-0.00624409, -0.00631483, -0.00632822, -0.0062721, -0.00591943, -0.00518501, -0.00444854", \
-            "-0.000675243, -0.000546903, -0.00107246, -0.00197239, -0.00332021, -0.00390987, -0.00402514", \
-            "0.0154083, 0.0146628, 0.0136158, 0.0116004, 0.00819842, 0.00423733, 0.000904239" \
+            "-0.00602404, -0.00585311, -0.00555195, -0.00520707, -0.00494657, -0.00479357, -0.00471242", \
+            "-0.00647889, -0.00625883, -0.00586582, -0.00534128, -0.00488014, -0.00456128, -0.00439236", \
+            "-0.00711286, -0.00690413, -0.00648816, -0.00581935, -0.00508322, -0.00451603, -0.00417381", \
+            "-0.00744939, -0.00732808, -0.00705136, -0.00648512, -0.00564388, -0.00480683, -0.00422261", \
+            "-0.00624262, -0.00630003, -0.00636859, -0.00626288, -0.00591156, -0.00517288, -0.00444457", \
+            "-0.000654935, -0.000540499, -0.00106953, -0.00196775, -0.00330786, -0.00389244, -0.00401241", \
+            "0.0154277, 0.014669, 0.0134719, 0.0114612, 0.00819121, 0.00425675, 0.000933862" \
           );
         }
         rise_power (power_outputs_1) {
@@ -149,13 +149,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00117928, 0.0027814, 0.00656009, 0.0154724, 0.0364924, 0.0860695" \
           );
           values ( \
-            "0.0241294, 0.0239006, 0.0240571, 0.0241612, 0.024236, 0.0241974, 0.023423", \
-            "0.0237522, 0.0238277, 0.0239751, 0.0242321, 0.0241914, 0.0243495, 0.0235792", \
-            "0.0234311, 0.023487, 0.0235738, 0.0238553, 0.0238685, 0.023811, 0.0233853", \
-            "0.024116, 0.0240545, 0.0239246, 0.0240366, 0.023759, 0.0236827, 0.0232811", \
-            "0.0265595, 0.0249877, 0.0262535, 0.0255888, 0.0239226, 0.0237821, 0.0232403", \
-            "0.0333402, 0.0306546, 0.0300354, 0.0285272, 0.0301322, 0.0284133, 0.0239232", \
-            "0.0474188, 0.0448174, 0.0440549, 0.0424341, 0.0446704, 0.040563, 0.035494" \
+            "0.0240109, 0.0240843, 0.0241916, 0.0243482, 0.0244205, 0.0243218, 0.0233712", \
+            "0.0236709, 0.0237652, 0.0239117, 0.0241493, 0.0240688, 0.0242545, 0.0233167", \
+            "0.0235108, 0.0235708, 0.0236721, 0.0239284, 0.023838, 0.0236899, 0.0232083", \
+            "0.0240713, 0.0240342, 0.0239232, 0.0240738, 0.0236202, 0.0234531, 0.0230272", \
+            "0.0265824, 0.0248695, 0.02393, 0.025541, 0.0233642, 0.0232939, 0.0228688", \
+            "0.0333469, 0.0306213, 0.0299896, 0.0282992, 0.0300841, 0.0284049, 0.0231309", \
+            "0.0473762, 0.0447114, 0.048879, 0.0473754, 0.0381526, 0.0405834, 0.0354637" \
           );
         }
       }
@@ -169,13 +169,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00117928, 0.0027814, 0.00656009, 0.0154724, 0.0364924, 0.0860695" \
           );
           values ( \
-            "0.000503426, 0.000444598, 0.000416502, 0.00039521, 0.000465916, 0.000533644, 0.000626074", \
-            "-0.000607531, -0.000577813, -0.00041027, -0.000387011, -0.000293188, -0.000181874, -0.000102741", \
-            "-0.00147952, -0.00143469, -0.00123864, -0.00107276, -0.00089903, -0.000699091, -0.000521712", \
-            "-0.00199111, -0.00196825, -0.00175731, -0.00163662, -0.00138439, -0.00114432, -0.000908741", \
-            "-0.000962188, -0.000896425, -0.00109993, -0.00120566, -0.00120096, -0.00109447, -0.00096237", \
-            "0.005103, 0.00502747, 0.00460694, 0.00383603, 0.00268459, 0.00154751, 0.000456586", \
-            "0.0238808, 0.0231739, 0.0223612, 0.0206743, 0.0179488, 0.013446, 0.00852683" \
+            "2.80575e-06, -5.26446e-05, -4.18878e-05, -2.9577e-05, 4.04525e-05, 0.000119797, 0.000223992", \
+            "-0.000692781, -0.000677492, -0.000545397, -0.000505641, -0.000404589, -0.000301893, -0.000184015", \
+            "-0.00143837, -0.00140716, -0.00123066, -0.00113071, -0.000944582, -0.000766408, -0.000600727", \
+            "-0.00204173, -0.00201674, -0.00180782, -0.00169143, -0.00143332, -0.0011574, -0.000911878", \
+            "-0.000973623, -0.00144068, -0.00110187, -0.00122657, -0.00119667, -0.00109635, -0.000962965", \
+            "0.00510855, 0.00502186, 0.00461382, 0.00383085, 0.00269302, 0.00156431, 0.000469441", \
+            "0.0238955, 0.0231823, 0.0223661, 0.020679, 0.0175976, 0.0134609, 0.00855081" \
           );
         }
         rise_power (power_outputs_1) {
@@ -186,13 +186,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00117928, 0.0027814, 0.00656009, 0.0154724, 0.0364924, 0.0860695" \
           );
           values ( \
-            "0.0355753, 0.0352602, 0.0353635, 0.0355556, 0.0357345, 0.0357488, 0.0356982", \
-            "0.0349197, 0.0350619, 0.0353035, 0.035512, 0.0357444, 0.0358197, 0.035791", \
-            "0.0341542, 0.0342428, 0.0345543, 0.0348352, 0.0351931, 0.0354144, 0.035514", \
-            "0.0342991, 0.0342956, 0.0344793, 0.0346197, 0.0349443, 0.0352457, 0.0354812", \
-            "0.0362069, 0.0360953, 0.0359812, 0.0355376, 0.0353097, 0.0351657, 0.0350481", \
-            "0.0439651, 0.0415977, 0.0409422, 0.0393169, 0.0409538, 0.0392867, 0.0366168", \
-            "0.0621719, 0.059732, 0.0589574, 0.0572177, 0.0589746, 0.0547096, 0.0490736" \
+            "0.0353577, 0.0354269, 0.0355669, 0.0357142, 0.0358285, 0.0357781, 0.0356399", \
+            "0.034835, 0.0349328, 0.0351797, 0.0354219, 0.035647, 0.0356759, 0.0355859", \
+            "0.0343865, 0.0344619, 0.0347104, 0.0349852, 0.0353197, 0.0354689, 0.0354731", \
+            "0.0342534, 0.0342531, 0.0344496, 0.0345869, 0.0348714, 0.0350921, 0.0352391", \
+            "0.0362115, 0.0344154, 0.0359531, 0.0354696, 0.0352113, 0.0349721, 0.0346507", \
+            "0.0439646, 0.0415576, 0.0408541, 0.0389925, 0.0409011, 0.0392782, 0.0358115", \
+            "0.0621367, 0.059614, 0.0588327, 0.0570284, 0.0524122, 0.0547304, 0.048978" \
           );
         }
       }
@@ -208,13 +208,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00117928, 0.0027814, 0.00656009, 0.0154724, 0.0364924, 0.0860695" \
           );
           values ( \
-            "0.0554647, 0.0600143, 0.0707702, 0.0954642, 0.151589, 0.282474, 0.59017", \
-            "0.0584034, 0.0629357, 0.0742479, 0.099336, 0.156118, 0.287476, 0.595466", \
-            "0.0660524, 0.0707443, 0.082501, 0.108143, 0.16607, 0.298455, 0.607089", \
-            "0.0869016, 0.0926173, 0.104453, 0.129995, 0.18842, 0.321856, 0.631373", \
-            "0.118182, 0.126267, 0.143988, 0.179155, 0.243444, 0.37648, 0.686483", \
-            "0.163989, 0.175964, 0.201726, 0.252819, 0.346593, 0.508339, 0.816946", \
-            "0.237923, 0.255066, 0.291801, 0.365051, 0.500234, 0.734339, 1.12497" \
+            "0.0547448, 0.0596727, 0.0708104, 0.0956182, 0.152006, 0.283021, 0.590994", \
+            "0.0576485, 0.0627056, 0.0741769, 0.0996366, 0.156756, 0.288358, 0.596596", \
+            "0.0657846, 0.0708333, 0.0823519, 0.108343, 0.166449, 0.299004, 0.607891", \
+            "0.0870338, 0.0926196, 0.104517, 0.130065, 0.188537, 0.322062, 0.63164", \
+            "0.118268, 0.126522, 0.144294, 0.179258, 0.243459, 0.376514, 0.686625", \
+            "0.164021, 0.17604, 0.201883, 0.252795, 0.346567, 0.508276, 0.817071", \
+            "0.237786, 0.254736, 0.29165, 0.364615, 0.49998, 0.734158, 1.1246" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -225,13 +225,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00117928, 0.0027814, 0.00656009, 0.0154724, 0.0364924, 0.0860695" \
           );
           values ( \
-            "0.0478259, 0.0540378, 0.0658542, 0.0946717, 0.160879, 0.315856, 0.67817", \
-            "0.0495835, 0.056197, 0.0677457, 0.097012, 0.163344, 0.318507, 0.68087", \
-            "0.0567903, 0.0624394, 0.0739681, 0.103406, 0.169973, 0.325018, 0.687953", \
-            "0.0711404, 0.0781778, 0.0926967, 0.121529, 0.187388, 0.342023, 0.704776", \
-            "0.0846212, 0.0938283, 0.11353, 0.153977, 0.230969, 0.383487, 0.744489", \
-            "0.099995, 0.112475, 0.138732, 0.192231, 0.295541, 0.484714, 0.840189", \
-            "0.106312, 0.123671, 0.160707, 0.234354, 0.372501, 0.625518, 1.07806" \
+            "0.0474082, 0.0528479, 0.0654741, 0.0943368, 0.160804, 0.316085, 0.678957", \
+            "0.0493255, 0.0547331, 0.067421, 0.0965782, 0.163434, 0.319011, 0.681909", \
+            "0.0566554, 0.0618982, 0.0741965, 0.103143, 0.170214, 0.325403, 0.688897", \
+            "0.0703425, 0.0772263, 0.0920103, 0.121259, 0.187367, 0.342165, 0.705119", \
+            "0.0846258, 0.0937313, 0.113497, 0.153926, 0.230823, 0.383637, 0.744865", \
+            "0.0999852, 0.112325, 0.138797, 0.192201, 0.295555, 0.484763, 0.840712", \
+            "0.106132, 0.123231, 0.160568, 0.234362, 0.37249, 0.62556, 1.07827" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -242,13 +242,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00117928, 0.0027814, 0.00656009, 0.0154724, 0.0364924, 0.0860695" \
           );
           values ( \
-            "0.0362518, 0.0410475, 0.0542709, 0.0848216, 0.158485, 0.332458, 0.743712", \
-            "0.0362588, 0.0406758, 0.0539261, 0.0846234, 0.158397, 0.332328, 0.743699", \
-            "0.0358102, 0.0400064, 0.0534243, 0.0842885, 0.158116, 0.332521, 0.743611", \
-            "0.0425301, 0.0462277, 0.0580529, 0.0860082, 0.158291, 0.332543, 0.743699", \
-            "0.071202, 0.0775431, 0.0893083, 0.114317, 0.17158, 0.333099, 0.743698", \
-            "0.123415, 0.131874, 0.149566, 0.184487, 0.249838, 0.380741, 0.748148", \
-            "0.224515, 0.237789, 0.264672, 0.316646, 0.408334, 0.567835, 0.874924" \
+            "0.0335262, 0.0392131, 0.0526117, 0.0840306, 0.158173, 0.332328, 0.744114", \
+            "0.0335454, 0.0392227, 0.0525513, 0.0841001, 0.158027, 0.33238, 0.744914", \
+            "0.0335167, 0.0392188, 0.0525154, 0.0840926, 0.158077, 0.332325, 0.744116", \
+            "0.0414268, 0.0457509, 0.0566197, 0.0849735, 0.158094, 0.332391, 0.74539", \
+            "0.0692978, 0.0751317, 0.087475, 0.113477, 0.171274, 0.333137, 0.744914", \
+            "0.122512, 0.13114, 0.148857, 0.18408, 0.249575, 0.381627, 0.748792", \
+            "0.225159, 0.237598, 0.264642, 0.316673, 0.408232, 0.568395, 0.876896" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -259,13 +259,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00117928, 0.0027814, 0.00656009, 0.0154724, 0.0364924, 0.0860695" \
           );
           values ( \
-            "0.0677699, 0.0748323, 0.0930613, 0.136864, 0.236979, 0.472514, 1.02745", \
-            "0.0670833, 0.074382, 0.093005, 0.13665, 0.236981, 0.472521, 1.02745", \
-            "0.0682459, 0.0744051, 0.0919476, 0.135803, 0.236901, 0.472491, 1.02745", \
-            "0.0862055, 0.0910457, 0.105045, 0.141158, 0.23625, 0.472495, 1.02745", \
-            "0.106184, 0.116941, 0.138401, 0.17964, 0.260195, 0.47514, 1.02743", \
-            "0.148645, 0.160355, 0.184984, 0.236868, 0.342127, 0.537284, 1.03865", \
-            "0.240845, 0.256436, 0.288167, 0.352004, 0.477341, 0.721449, 1.18628" \
+            "0.0670759, 0.0750506, 0.0933016, 0.136626, 0.237267, 0.473466, 1.02893", \
+            "0.0664584, 0.0745096, 0.0931395, 0.136369, 0.23724, 0.472653, 1.02883", \
+            "0.0666146, 0.0738904, 0.0919538, 0.135736, 0.23686, 0.472602, 1.02901", \
+            "0.0844041, 0.0899425, 0.104307, 0.141157, 0.23624, 0.473363, 1.02814", \
+            "0.105227, 0.115178, 0.137554, 0.179118, 0.260107, 0.475993, 1.02914", \
+            "0.148549, 0.15982, 0.184047, 0.23682, 0.341985, 0.538286, 1.04008", \
+            "0.243377, 0.257042, 0.288683, 0.352017, 0.477432, 0.722877, 1.18892" \
           );
         }
       }
@@ -281,13 +281,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00117928, 0.0027814, 0.00656009, 0.0154724, 0.0364924, 0.0860695" \
           );
           values ( \
-            "0.0599988, 0.0634973, 0.0713341, 0.088554, 0.12706, 0.214653, 0.417812", \
-            "0.0629247, 0.0664729, 0.0741788, 0.0915285, 0.130101, 0.217719, 0.420895", \
-            "0.0716309, 0.0751592, 0.0826969, 0.100204, 0.13901, 0.226811, 0.430088", \
-            "0.0948336, 0.0984132, 0.106173, 0.123095, 0.161932, 0.249948, 0.453405", \
-            "0.131972, 0.136993, 0.147999, 0.171674, 0.217067, 0.305173, 0.508357", \
-            "0.17961, 0.18734, 0.203198, 0.237276, 0.304515, 0.425951, 0.638548", \
-            "0.24272, 0.252699, 0.275446, 0.323888, 0.420622, 0.598733, 0.904715" \
+            "0.0606332, 0.0639823, 0.0716249, 0.0888212, 0.12733, 0.214931, 0.418124", \
+            "0.0637016, 0.0670874, 0.0747632, 0.0920179, 0.130604, 0.218256, 0.421512", \
+            "0.0721829, 0.075589, 0.0833565, 0.100747, 0.139526, 0.227349, 0.430708", \
+            "0.0953757, 0.0988202, 0.106299, 0.123299, 0.162108, 0.250119, 0.453643", \
+            "0.132418, 0.137403, 0.148588, 0.171916, 0.217143, 0.305188, 0.50837", \
+            "0.179978, 0.18725, 0.203481, 0.237484, 0.304589, 0.425893, 0.6385", \
+            "0.242268, 0.252546, 0.27554, 0.323778, 0.420404, 0.598506, 0.904458" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -298,13 +298,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00117928, 0.0027814, 0.00656009, 0.0154724, 0.0364924, 0.0860695" \
           );
           values ( \
-            "0.0793649, 0.0839375, 0.0965948, 0.12482, 0.191317, 0.346602, 0.71159", \
-            "0.0810235, 0.0858461, 0.0992479, 0.12767, 0.194772, 0.350245, 0.715415", \
-            "0.0873678, 0.0921057, 0.105823, 0.134321, 0.202205, 0.358351, 0.723951", \
-            "0.0978784, 0.103839, 0.118473, 0.14824, 0.215665, 0.372293, 0.73856", \
-            "0.10981, 0.117603, 0.13447, 0.171261, 0.246146, 0.401808, 0.767269", \
-            "0.133909, 0.143627, 0.16476, 0.208889, 0.29823, 0.475581, 0.83914", \
-            "0.171897, 0.184976, 0.213469, 0.272024, 0.385115, 0.599515, 1.01605" \
+            "0.0772886, 0.0827967, 0.0956053, 0.124651, 0.191481, 0.347059, 0.712113", \
+            "0.0792201, 0.0849131, 0.0982315, 0.127608, 0.194927, 0.350798, 0.71649", \
+            "0.0858341, 0.0914936, 0.104871, 0.13444, 0.202184, 0.358711, 0.724695", \
+            "0.0969743, 0.103524, 0.118101, 0.147838, 0.215553, 0.372504, 0.739007", \
+            "0.10915, 0.116654, 0.134346, 0.171012, 0.246044, 0.401842, 0.767921", \
+            "0.1336, 0.143378, 0.164539, 0.208812, 0.298143, 0.475583, 0.839599", \
+            "0.171954, 0.184866, 0.213358, 0.271976, 0.3851, 0.599607, 1.0163" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -315,13 +315,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00117928, 0.0027814, 0.00656009, 0.0154724, 0.0364924, 0.0860695" \
           );
           values ( \
-            "0.0523911, 0.0566174, 0.0650456, 0.0850938, 0.133387, 0.246829, 0.515264", \
-            "0.0519075, 0.0568726, 0.0645506, 0.0853203, 0.133424, 0.246721, 0.515285", \
-            "0.0518711, 0.0561862, 0.0637456, 0.0853637, 0.133273, 0.24684, 0.515281", \
-            "0.0583673, 0.0614912, 0.0690219, 0.0877646, 0.132842, 0.246972, 0.515194", \
-            "0.0908594, 0.0941792, 0.102836, 0.11996, 0.154765, 0.253118, 0.515201", \
-            "0.15041, 0.155891, 0.167779, 0.191799, 0.238107, 0.324924, 0.540348", \
-            "0.264517, 0.272919, 0.291185, 0.32723, 0.394046, 0.511839, 0.723576" \
+            "0.0507872, 0.0545348, 0.06342, 0.0841452, 0.132648, 0.246602, 0.515544", \
+            "0.0506953, 0.0544693, 0.0633186, 0.0840272, 0.132626, 0.246844, 0.515385", \
+            "0.0498165, 0.0537526, 0.0629148, 0.0838136, 0.132537, 0.246725, 0.515493", \
+            "0.0563886, 0.059503, 0.0671671, 0.0857346, 0.132289, 0.246791, 0.51554", \
+            "0.0887272, 0.0925761, 0.100674, 0.118137, 0.154333, 0.252807, 0.515611", \
+            "0.149455, 0.154973, 0.166842, 0.190971, 0.237577, 0.324902, 0.540958", \
+            "0.264488, 0.272944, 0.291159, 0.327131, 0.393792, 0.512014, 0.724364" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -332,13 +332,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00117928, 0.0027814, 0.00656009, 0.0154724, 0.0364924, 0.0860695" \
           );
           values ( \
-            "0.0691155, 0.0773171, 0.095169, 0.13725, 0.237225, 0.472575, 1.02737", \
-            "0.0694233, 0.0776652, 0.0952371, 0.137369, 0.237203, 0.4726, 1.02741", \
-            "0.0708082, 0.078756, 0.0957028, 0.13769, 0.237163, 0.472611, 1.02744", \
-            "0.0830215, 0.0897375, 0.10448, 0.141908, 0.237882, 0.4726, 1.02741", \
-            "0.119705, 0.125058, 0.140283, 0.172999, 0.256236, 0.476108, 1.02741", \
-            "0.173981, 0.1806, 0.19657, 0.235387, 0.323591, 0.521917, 1.03787", \
-            "0.279705, 0.287247, 0.305657, 0.348146, 0.446048, 0.66421, 1.1425" \
+            "0.0696129, 0.077071, 0.0949592, 0.137211, 0.237193, 0.47263, 1.0288", \
+            "0.0696497, 0.077306, 0.0950558, 0.137143, 0.23717, 0.473417, 1.02859", \
+            "0.070566, 0.0780518, 0.0954448, 0.137405, 0.237365, 0.473351, 1.0295", \
+            "0.0829796, 0.0889908, 0.103505, 0.141624, 0.237665, 0.472619, 1.02868", \
+            "0.118086, 0.124778, 0.139583, 0.172408, 0.255876, 0.476121, 1.02846", \
+            "0.173484, 0.180139, 0.19633, 0.235251, 0.323228, 0.522341, 1.03969", \
+            "0.280324, 0.288101, 0.305993, 0.348268, 0.446389, 0.665574, 1.14526" \
           );
         }
       }

@@ -64,7 +64,7 @@ library ("adx_ss_100C_1v60") {
     area : 37.536;
     cell_leakage_power : 19.0799;
     leakage_power () {
-      value : 0.0506779;
+      value : 0.0506782;
       when : "!A&!B&!C";
     }
     leakage_power () {
@@ -92,7 +92,7 @@ library ("adx_ss_100C_1v60") {
       when : "A&B&!C";
     }
     leakage_power () {
-      value : 3.58962;
+      value : 3.58963;
       when : "A&B&C";
     }
     pg_pin ("VGND") {
@@ -114,29 +114,29 @@ library ("adx_ss_100C_1v60") {
       voltage_name : "VPWR";
     }
     pin ("A") {
-      capacitance : 0.00920512;
+      capacitance : 0.00928912;
       direction : "input";
-      fall_capacitance : 0.00941644;
+      fall_capacitance : 0.00928091;
       max_transition : 5.0;
-      rise_capacitance : 0.00899381;
+      rise_capacitance : 0.00929732;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
     pin ("B") {
-      capacitance : 0.00927894;
+      capacitance : 0.0093678;
       direction : "input";
-      fall_capacitance : 0.00953262;
+      fall_capacitance : 0.00935737;
       max_transition : 5.0;
-      rise_capacitance : 0.00902525;
+      rise_capacitance : 0.00937823;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
     pin ("C") {
-      capacitance : 0.0100627;
+      capacitance : 0.0101425;
       direction : "input";
-      fall_capacitance : 0.0103116;
+      fall_capacitance : 0.0101369;
       max_transition : 5.0;
-      rise_capacitance : 0.00981375;
+      rise_capacitance : 0.0101481;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
@@ -157,13 +157,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00122105, 0.00298191, 0.00728212, 0.0177836, 0.0434293, 0.106059" \
           );
           values ( \
-            "-0.0056216, -0.00546821, -0.00521355, -0.00490694, -0.00459883, -0.00445299, -0.00436195", \
-            "-0.00616306, -0.00591104, -0.00557966, -0.00508075, -0.00461086, -0.00428533, -0.00408616", \
-            "-0.00707682, -0.00686403, -0.00646742, -0.00574674, -0.00488648, -0.00412115, -0.00365568", \
-            "-0.00788446, -0.00774483, -0.00744784, -0.00679739, -0.00572941, -0.00449938, -0.00353291", \
-            "-0.0070264, -0.00707984, -0.0071232, -0.00683904, -0.00653997, -0.00544789, -0.00412166", \
-            "0.000376664, 0.000630117, 7.04622e-05, -0.00105457, -0.00216549, -0.00315128, -0.00323122", \
-            "0.0276098, 0.0270912, 0.0261245, 0.0241723, 0.0201026, 0.0148096, 0.00835875" \
+            "-0.00587806, -0.00572044, -0.00545043, -0.00509463, -0.00482935, -0.00466813, -0.00456882", \
+            "-0.00632397, -0.00606577, -0.00571977, -0.00519745, -0.00470135, -0.00434626, -0.00413736", \
+            "-0.00707797, -0.00686253, -0.00646328, -0.00575037, -0.00487425, -0.00412017, -0.00364549", \
+            "-0.00786972, -0.00772807, -0.00742907, -0.00678456, -0.00571408, -0.00449254, -0.00352866", \
+            "-0.00702075, -0.00707594, -0.00711404, -0.0072922, -0.00652626, -0.00544201, -0.00411363", \
+            "0.000390218, 0.000638402, -0.000126698, -0.00104251, -0.00214829, -0.00313395, -0.00321501", \
+            "0.0276559, 0.0271159, 0.0261504, 0.0241945, 0.0205146, 0.0148305, 0.008386" \
           );
         }
         rise_power (power_outputs_1) {
@@ -174,13 +174,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00122105, 0.00298191, 0.00728212, 0.0177836, 0.0434293, 0.106059" \
           );
           values ( \
-            "0.0305032, 0.0303725, 0.0303812, 0.030462, 0.0303006, 0.0296671, 0.0256179", \
-            "0.0280114, 0.0303291, 0.0303518, 0.0304338, 0.0303099, 0.0296915, 0.0256051", \
-            "0.0294446, 0.0301811, 0.030211, 0.0303156, 0.0301996, 0.0295787, 0.0253786", \
-            "0.0300906, 0.0303978, 0.0303163, 0.0303419, 0.0300512, 0.0293104, 0.0262837", \
-            "0.0326791, 0.0314057, 0.0307849, 0.0323582, 0.0299213, 0.0287293, 0.0251472", \
-            "0.0415407, 0.0369968, 0.0364777, 0.0397392, 0.038774, 0.0365378, 0.0342548", \
-            "0.0682622, 0.068693, 0.0692782, 0.0662111, 0.0599429, 0.0585747, 0.0509764" \
+            "0.0304398, 0.0305308, 0.0305344, 0.0305731, 0.0304076, 0.0297546, 0.0256509", \
+            "0.0280312, 0.0303712, 0.0303974, 0.0304749, 0.0303377, 0.0296949, 0.0255509", \
+            "0.0294475, 0.0301842, 0.0302127, 0.0303228, 0.0301981, 0.0295537, 0.0253065", \
+            "0.0300814, 0.0303847, 0.0303055, 0.0303535, 0.0300386, 0.0292688, 0.0262154", \
+            "0.0326778, 0.0313908, 0.0307486, 0.028965, 0.0297997, 0.0285951, 0.025019", \
+            "0.0415434, 0.0369374, 0.0415222, 0.0397187, 0.0387786, 0.0365481, 0.0342643", \
+            "0.0704254, 0.0687131, 0.0693094, 0.0662262, 0.0642304, 0.0585903, 0.0509795" \
           );
         }
       }
@@ -194,13 +194,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00122105, 0.00298191, 0.00728212, 0.0177836, 0.0434293, 0.106059" \
           );
           values ( \
-            "0.00171269, 0.00185979, 0.00185965, 0.00179949, 0.00188186, 0.00195968, 0.00212155", \
-            "0.00111227, 0.00145411, 0.00146991, 0.00154983, 0.00159092, 0.00170808, 0.00191246", \
-            "0.000274752, 0.000646142, 0.000713621, 0.000888446, 0.00109346, 0.00137092, 0.00168038", \
-            "-0.000758704, -0.000491214, -0.000383147, -8.92448e-05, 0.000336262, 0.000901178, 0.00140245", \
-            "-0.000804701, -0.000808339, -0.000811221, -0.000797096, -0.00035405, 0.000185936, 0.000932638", \
-            "0.00608245, 0.00582931, 0.00554934, 0.00518523, 0.00430058, 0.00331621, 0.0026205", \
-            "0.0344342, 0.0289765, 0.0337189, 0.0319168, 0.0284861, 0.0238243, 0.0167477" \
+            "0.00120269, 0.00135461, 0.00136205, 0.00142511, 0.00151527, 0.00160216, 0.00176905", \
+            "0.00092589, 0.00124419, 0.00126419, 0.00134971, 0.00142667, 0.0015776, 0.00175872", \
+            "0.000349881, 0.000725426, 0.000787866, 0.000958105, 0.00115567, 0.00142587, 0.00168595", \
+            "-0.000711699, -0.000437848, -0.000335918, -5.76259e-05, 0.000347271, 0.000906877, 0.00141149", \
+            "-0.000794922, -0.000796351, -0.000794961, -0.000784853, -0.000348231, 0.000196598, 0.000939289", \
+            "0.00609377, 0.00584231, 0.00555903, 0.00519958, 0.00431399, 0.00333487, 0.00263837", \
+            "0.0344622, 0.0344192, 0.0337491, 0.0320779, 0.0285033, 0.0238454, 0.0167777" \
           );
         }
         rise_power (power_outputs_1) {
@@ -211,13 +211,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00122105, 0.00298191, 0.00728212, 0.0177836, 0.0434293, 0.106059" \
           );
           values ( \
-            "0.0426278, 0.042457, 0.0424532, 0.0424828, 0.0424854, 0.0422346, 0.0414498", \
-            "0.0413407, 0.0424499, 0.0424731, 0.0425347, 0.0424665, 0.0423254, 0.0415368", \
-            "0.0408728, 0.0423019, 0.0423356, 0.0424349, 0.0424109, 0.0422977, 0.041562", \
-            "0.0413448, 0.0420585, 0.0420689, 0.0421744, 0.0421431, 0.0420637, 0.0412745", \
-            "0.0432193, 0.0430865, 0.0427436, 0.0417475, 0.0420522, 0.0410544, 0.0400506", \
-            "0.0528376, 0.0523486, 0.0518826, 0.0513343, 0.049761, 0.0477034, 0.0457017", \
-            "0.0819136, 0.0766608, 0.0824836, 0.0799311, 0.0740636, 0.0720218, 0.0639051" \
+            "0.0424077, 0.0426492, 0.0426478, 0.0426749, 0.042677, 0.0424019, 0.041556", \
+            "0.0414157, 0.0425272, 0.0425444, 0.0426004, 0.0425315, 0.0423677, 0.0415253", \
+            "0.0408515, 0.0423062, 0.0423419, 0.0424404, 0.0424071, 0.0422768, 0.0414387", \
+            "0.0413561, 0.0420919, 0.042097, 0.042199, 0.0421372, 0.0420423, 0.0411997", \
+            "0.0432154, 0.0430824, 0.0427269, 0.0416837, 0.041981, 0.0409034, 0.0398679", \
+            "0.0528449, 0.0523519, 0.051885, 0.0513454, 0.0497686, 0.0477146, 0.0457016", \
+            "0.081871, 0.0832528, 0.0825206, 0.080977, 0.0737197, 0.072047, 0.0637734" \
           );
         }
       }
@@ -231,13 +231,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00122105, 0.00298191, 0.00728212, 0.0177836, 0.0434293, 0.106059" \
           );
           values ( \
-            "0.0078491, 0.00849525, 0.00849146, 0.00860227, 0.00867358, 0.0089243, 0.00919285", \
-            "0.00643544, 0.00768302, 0.00767806, 0.00778165, 0.00785958, 0.00810954, 0.00847965", \
-            "0.00517126, 0.00639584, 0.00657192, 0.0067132, 0.00682475, 0.0071207, 0.0074411", \
-            "0.00453597, 0.00535434, 0.0055657, 0.00557248, 0.0059056, 0.00630902, 0.00673523", \
-            "0.00502717, 0.00499027, 0.00490342, 0.00528014, 0.00540982, 0.00592026, 0.00639046", \
-            "0.014266, 0.0130075, 0.0125396, 0.012731, 0.0120545, 0.0107535, 0.00966774", \
-            "0.0511522, 0.0508621, 0.0501334, 0.0484736, 0.0449898, 0.0376869, 0.0308731" \
+            "0.00738737, 0.00803291, 0.00802617, 0.00813554, 0.00820852, 0.00845867, 0.00877904", \
+            "0.00622749, 0.00746652, 0.00746089, 0.00757459, 0.0076515, 0.00790697, 0.00823123", \
+            "0.00519621, 0.00659311, 0.00659488, 0.00672891, 0.00682982, 0.00711436, 0.00745881", \
+            "0.00452288, 0.00534732, 0.00556823, 0.00558878, 0.00591724, 0.00630441, 0.00673227", \
+            "0.00502976, 0.00499123, 0.00490591, 0.00528461, 0.00541669, 0.00592245, 0.00639123", \
+            "0.0142783, 0.0130134, 0.0125455, 0.0127429, 0.0120696, 0.0107733, 0.00968165", \
+            "0.0511808, 0.0508942, 0.0501642, 0.0485011, 0.0450108, 0.0377089, 0.0309009" \
           );
         }
         rise_power (power_outputs_1) {
@@ -248,13 +248,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00122105, 0.00298191, 0.00728212, 0.0177836, 0.0434293, 0.106059" \
           );
           values ( \
-            "0.0544441, 0.054838, 0.0548528, 0.0548636, 0.0550059, 0.0551838, 0.0548792", \
-            "0.0525519, 0.0548379, 0.0548889, 0.0550228, 0.0550854, 0.0550955, 0.054932", \
-            "0.0519613, 0.0545707, 0.0547723, 0.0549824, 0.055118, 0.0552394, 0.0549312", \
-            "0.0529385, 0.054073, 0.0542451, 0.0542916, 0.0545659, 0.0547532, 0.0547176", \
-            "0.0550487, 0.0549239, 0.0545896, 0.0546006, 0.0539238, 0.0539955, 0.0540485", \
-            "0.065982, 0.0615802, 0.0608742, 0.0643887, 0.0626958, 0.0602472, 0.0584607", \
-            "0.104449, 0.10474, 0.103979, 0.10228, 0.0988005, 0.0889385, 0.0840344" \
+            "0.0544318, 0.0551699, 0.0551838, 0.055271, 0.0552643, 0.0552414, 0.0549781", \
+            "0.0526481, 0.0549519, 0.0549982, 0.0551353, 0.0551789, 0.0551909, 0.0549458", \
+            "0.051891, 0.0545741, 0.0546497, 0.0548487, 0.0549756, 0.0550634, 0.054862", \
+            "0.0529464, 0.0540938, 0.0542622, 0.0543074, 0.0545805, 0.0547525, 0.0546446", \
+            "0.0550485, 0.0549166, 0.0545764, 0.0545851, 0.0538441, 0.0538858, 0.0538876", \
+            "0.0659931, 0.0614838, 0.0607714, 0.0643873, 0.0626831, 0.0602138, 0.058445", \
+            "0.104445, 0.104786, 0.104024, 0.102323, 0.0988354, 0.0884025, 0.0840646" \
           );
         }
       }
@@ -270,13 +270,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00122105, 0.00298191, 0.00728212, 0.0177836, 0.0434293, 0.106059" \
           );
           values ( \
-            "0.182864, 0.19438, 0.221468, 0.284376, 0.431615, 0.785312, 1.64581", \
-            "0.185701, 0.197439, 0.225229, 0.289602, 0.438905, 0.794452, 1.65602", \
-            "0.196295, 0.208264, 0.236609, 0.303121, 0.456522, 0.816416, 1.68085", \
-            "0.241346, 0.252608, 0.279993, 0.345802, 0.501289, 0.866102, 1.73534", \
-            "0.374999, 0.389374, 0.422334, 0.493727, 0.64451, 1.00727, 1.87975", \
-            "0.640907, 0.66301, 0.713698, 0.823131, 1.04262, 1.45198, 2.30851", \
-            "1.23142, 1.26538, 1.34298, 1.51124, 1.84686, 2.47082, 3.5801" \
+            "0.183204, 0.194689, 0.221886, 0.284831, 0.432126, 0.785995, 1.64668", \
+            "0.185971, 0.197707, 0.225615, 0.290275, 0.439906, 0.796052, 1.65786", \
+            "0.196427, 0.208317, 0.236794, 0.303319, 0.456832, 0.817134, 1.68169", \
+            "0.241318, 0.252616, 0.280034, 0.345877, 0.501367, 0.866408, 1.73569", \
+            "0.374925, 0.389229, 0.422211, 0.49369, 0.644549, 1.00734, 1.8798", \
+            "0.640275, 0.662351, 0.713359, 0.822708, 1.04232, 1.45194, 2.30883", \
+            "1.23084, 1.26444, 1.34199, 1.5103, 1.84608, 2.46985, 3.57994" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -287,13 +287,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00122105, 0.00298191, 0.00728212, 0.0177836, 0.0434293, 0.106059" \
           );
           values ( \
-            "0.0878885, 0.0961298, 0.114843, 0.162726, 0.283075, 0.573362, 1.25665", \
-            "0.0909858, 0.0990755, 0.11782, 0.166055, 0.286657, 0.576916, 1.25991", \
-            "0.105484, 0.112278, 0.130683, 0.177891, 0.298486, 0.588759, 1.27072", \
-            "0.138819, 0.148283, 0.169976, 0.215246, 0.33187, 0.620496, 1.31061", \
-            "0.160569, 0.174727, 0.207396, 0.278977, 0.422348, 0.707569, 1.38994", \
-            "0.123761, 0.145249, 0.194397, 0.30077, 0.516468, 0.931155, 1.69565", \
-            "-0.142024, -0.10863, -0.0326871, 0.131358, 0.457892, 1.0681, 2.18362" \
+            "0.0878988, 0.095708, 0.114739, 0.162835, 0.283387, 0.573948, 1.25797", \
+            "0.0910491, 0.0991823, 0.118243, 0.166474, 0.287403, 0.577896, 1.26117", \
+            "0.104652, 0.112019, 0.130348, 0.17822, 0.298736, 0.589165, 1.27207", \
+            "0.138534, 0.147796, 0.16932, 0.215206, 0.332045, 0.620748, 1.3118", \
+            "0.160518, 0.17466, 0.207396, 0.277718, 0.422322, 0.707627, 1.39085", \
+            "0.123552, 0.144848, 0.194138, 0.300641, 0.516414, 0.931241, 1.69586", \
+            "-0.143479, -0.109787, -0.0331518, 0.130982, 0.45752, 1.06774, 2.18403" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -304,13 +304,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00122105, 0.00298191, 0.00728212, 0.0177836, 0.0434293, 0.106059" \
           );
           values ( \
-            "0.130196, 0.143108, 0.175062, 0.252726, 0.44282, 0.907272, 2.04145", \
-            "0.130036, 0.142962, 0.175038, 0.252793, 0.442869, 0.90727, 2.04148", \
-            "0.130283, 0.143287, 0.174913, 0.252732, 0.442746, 0.907274, 2.04148", \
-            "0.130064, 0.14289, 0.174651, 0.252812, 0.44287, 0.907197, 2.04147", \
-            "0.195327, 0.206186, 0.23097, 0.289543, 0.453669, 0.907231, 2.04149", \
-            "0.373602, 0.389839, 0.42694, 0.506816, 0.668333, 1.01818, 2.04713", \
-            "0.769654, 0.796019, 0.857855, 0.983537, 1.22768, 1.6758, 2.52292" \
+            "0.129925, 0.142961, 0.174918, 0.252914, 0.44336, 0.908382, 2.04411", \
+            "0.129626, 0.142933, 0.174929, 0.253054, 0.443378, 0.908196, 2.04253", \
+            "0.129946, 0.142979, 0.174938, 0.252562, 0.443368, 0.90782, 2.04406", \
+            "0.129718, 0.14271, 0.174719, 0.253042, 0.443241, 0.908379, 2.04242", \
+            "0.195466, 0.206433, 0.23086, 0.29045, 0.453948, 0.90845, 2.04429", \
+            "0.375199, 0.391511, 0.427841, 0.507146, 0.669193, 1.01974, 2.0492", \
+            "0.772095, 0.799171, 0.857533, 0.984463, 1.22908, 1.67661, 2.52695" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -321,13 +321,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00122105, 0.00298191, 0.00728212, 0.0177836, 0.0434293, 0.106059" \
           );
           values ( \
-            "0.179661, 0.193813, 0.226737, 0.306131, 0.492313, 0.931009, 1.98841", \
-            "0.177934, 0.192171, 0.225462, 0.305324, 0.492112, 0.931026, 1.98842", \
-            "0.172892, 0.186806, 0.220822, 0.301705, 0.490299, 0.930812, 1.98839", \
-            "0.201418, 0.212321, 0.239399, 0.308265, 0.484121, 0.929281, 1.98842", \
-            "0.265316, 0.281303, 0.319705, 0.406749, 0.55238, 0.942944, 1.98737", \
-            "0.425009, 0.443463, 0.484995, 0.578555, 0.780641, 1.18713, 2.08068", \
-            "0.804602, 0.83317, 0.897898, 1.03135, 1.29608, 1.80948, 2.82052" \
+            "0.179688, 0.193445, 0.226942, 0.306147, 0.493042, 0.931156, 1.99171", \
+            "0.17799, 0.192105, 0.225586, 0.30519, 0.492107, 0.93199, 1.99031", \
+            "0.173118, 0.187132, 0.221292, 0.302168, 0.491322, 0.932739, 1.99219", \
+            "0.201062, 0.211986, 0.239037, 0.308338, 0.484885, 0.931122, 1.98957", \
+            "0.265886, 0.282889, 0.320281, 0.407701, 0.553161, 0.944459, 1.98807", \
+            "0.426567, 0.444514, 0.487285, 0.579536, 0.781911, 1.18799, 2.08424", \
+            "0.810925, 0.838431, 0.899483, 1.03234, 1.29774, 1.81012, 2.82366" \
           );
         }
       }
@@ -343,13 +343,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00122105, 0.00298191, 0.00728212, 0.0177836, 0.0434293, 0.106059" \
           );
           values ( \
-            "0.231397, 0.239212, 0.258218, 0.30362, 0.41133, 0.668391, 1.28889", \
-            "0.236857, 0.24472, 0.263801, 0.309334, 0.417196, 0.674396, 1.29496", \
-            "0.252828, 0.260839, 0.280239, 0.326325, 0.435101, 0.693147, 1.31426", \
-            "0.299363, 0.30748, 0.327201, 0.374118, 0.484369, 0.744519, 1.36744", \
-            "0.449118, 0.458013, 0.479057, 0.52652, 0.635016, 0.895034, 1.51923", \
-            "0.756145, 0.770118, 0.80267, 0.876867, 1.03493, 1.3457, 1.96604", \
-            "1.37245, 1.39371, 1.44323, 1.55762, 1.80203, 2.28633, 3.17847" \
+            "0.231867, 0.239774, 0.25872, 0.304041, 0.411746, 0.668857, 1.28949", \
+            "0.237734, 0.245655, 0.264745, 0.310247, 0.418133, 0.675398, 1.2961", \
+            "0.253151, 0.261239, 0.280617, 0.326686, 0.43548, 0.693603, 1.31489", \
+            "0.299459, 0.30763, 0.327357, 0.374181, 0.484405, 0.744551, 1.36761", \
+            "0.449248, 0.458162, 0.479183, 0.526505, 0.634951, 0.894951, 1.51909", \
+            "0.755985, 0.769927, 0.802694, 0.876655, 1.0348, 1.34551, 1.96585", \
+            "1.37195, 1.39319, 1.44311, 1.55727, 1.80155, 2.28589, 3.17801" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -360,13 +360,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00122105, 0.00298191, 0.00728212, 0.0177836, 0.0434293, 0.106059" \
           );
           values ( \
-            "0.174702, 0.184327, 0.205481, 0.25683, 0.378911, 0.672928, 1.38437", \
-            "0.176381, 0.187675, 0.209065, 0.260538, 0.382639, 0.677079, 1.38858", \
-            "0.187626, 0.198858, 0.220643, 0.272399, 0.394947, 0.689918, 1.40145", \
-            "0.211056, 0.222751, 0.245499, 0.298306, 0.421756, 0.71724, 1.42895", \
-            "0.222735, 0.235938, 0.266223, 0.334537, 0.482133, 0.782542, 1.48944", \
-            "0.202876, 0.220703, 0.262216, 0.354456, 0.547838, 0.936527, 1.7027", \
-            "0.0206456, 0.0467855, 0.1077, 0.242636, 0.520771, 1.05709, 2.07291" \
+            "0.174218, 0.184188, 0.205572, 0.256927, 0.379194, 0.673683, 1.38585", \
+            "0.176546, 0.187775, 0.209352, 0.260798, 0.383007, 0.677748, 1.3902", \
+            "0.187057, 0.198672, 0.220605, 0.272505, 0.395196, 0.690296, 1.40263", \
+            "0.210792, 0.222353, 0.245101, 0.298306, 0.421721, 0.717755, 1.43", \
+            "0.222723, 0.235853, 0.266231, 0.334456, 0.4822, 0.782726, 1.49037", \
+            "0.202533, 0.220576, 0.26216, 0.354351, 0.547872, 0.936754, 1.70305", \
+            "0.0203346, 0.0463757, 0.107414, 0.242433, 0.51955, 1.05709, 2.0734" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -377,13 +377,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00122105, 0.00298191, 0.00728212, 0.0177836, 0.0434293, 0.106059" \
           );
           values ( \
-            "0.191767, 0.201666, 0.225573, 0.283898, 0.424451, 0.766306, 1.5999", \
-            "0.191717, 0.201658, 0.225542, 0.28388, 0.424434, 0.766312, 1.5999", \
-            "0.191772, 0.201348, 0.225785, 0.283964, 0.424568, 0.766246, 1.5999", \
-            "0.191371, 0.20138, 0.225333, 0.283775, 0.424555, 0.766345, 1.59993", \
-            "0.238992, 0.246568, 0.265826, 0.313682, 0.437239, 0.766201, 1.59992", \
-            "0.43554, 0.447064, 0.473447, 0.532158, 0.654237, 0.9099, 1.62901", \
-            "0.856185, 0.874773, 0.919835, 1.013, 1.20243, 1.55828, 2.21847" \
+            "0.191288, 0.201467, 0.225686, 0.283915, 0.424686, 0.766911, 1.60071", \
+            "0.191261, 0.201322, 0.225623, 0.283804, 0.424779, 0.766691, 1.60126", \
+            "0.191259, 0.201421, 0.225622, 0.283641, 0.424776, 0.7668, 1.60131", \
+            "0.190836, 0.201259, 0.225501, 0.283743, 0.424511, 0.766594, 1.60101", \
+            "0.238809, 0.246578, 0.265929, 0.313919, 0.437596, 0.766608, 1.60133", \
+            "0.43634, 0.447165, 0.47375, 0.532764, 0.655002, 0.911314, 1.6307", \
+            "0.857759, 0.876617, 0.919238, 1.01396, 1.20362, 1.55939, 2.21983" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -394,13 +394,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00122105, 0.00298191, 0.00728212, 0.0177836, 0.0434293, 0.106059" \
           );
           values ( \
-            "0.209815, 0.221803, 0.250826, 0.32223, 0.498853, 0.931678, 1.98841", \
-            "0.209924, 0.221809, 0.25076, 0.3222, 0.498831, 0.931692, 1.9884", \
-            "0.210236, 0.221919, 0.25086, 0.322451, 0.498796, 0.931671, 1.98843", \
-            "0.230594, 0.239621, 0.265481, 0.330866, 0.50098, 0.93186, 1.98842", \
-            "0.330412, 0.340925, 0.366777, 0.422873, 0.561737, 0.953363, 1.98852", \
-            "0.524309, 0.53567, 0.563256, 0.631505, 0.795477, 1.16653, 2.07822", \
-            "0.962087, 0.97669, 1.01348, 1.09995, 1.29794, 1.73869, 2.7004" \
+            "0.210126, 0.222065, 0.251023, 0.32236, 0.499614, 0.931851, 1.99085", \
+            "0.210234, 0.221907, 0.250981, 0.322399, 0.499519, 0.933257, 1.99183", \
+            "0.210601, 0.222238, 0.251192, 0.322745, 0.499619, 0.933131, 1.98928", \
+            "0.230712, 0.240002, 0.265435, 0.331209, 0.501805, 0.932137, 1.99212", \
+            "0.330708, 0.341332, 0.367122, 0.423157, 0.561719, 0.954574, 1.98981", \
+            "0.525156, 0.53712, 0.565115, 0.632238, 0.797002, 1.16728, 2.08053", \
+            "0.964101, 0.980322, 1.01537, 1.10131, 1.30734, 1.74099, 2.70362" \
           );
         }
       }
@@ -416,13 +416,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00122105, 0.00298191, 0.00728212, 0.0177836, 0.0434293, 0.106059" \
           );
           values ( \
-            "0.192006, 0.198412, 0.213971, 0.250313, 0.333409, 0.523363, 0.966543", \
-            "0.195162, 0.201512, 0.217107, 0.253464, 0.336546, 0.526498, 0.969716", \
-            "0.209723, 0.216427, 0.231837, 0.268161, 0.351441, 0.541509, 0.984717", \
-            "0.258862, 0.265211, 0.280751, 0.317143, 0.400476, 0.590888, 1.03446", \
-            "0.410165, 0.4173, 0.434169, 0.472232, 0.55293, 0.740332, 1.18325", \
-            "0.682254, 0.693383, 0.719279, 0.778577, 0.905734, 1.15729, 1.62173", \
-            "1.17973, 1.196, 1.23466, 1.3241, 1.51855, 1.91178, 2.64571" \
+            "0.192308, 0.198734, 0.214222, 0.250472, 0.333597, 0.523561, 0.966787", \
+            "0.195951, 0.202365, 0.217852, 0.254153, 0.337261, 0.527263, 0.970485", \
+            "0.210217, 0.216766, 0.232315, 0.268571, 0.351796, 0.541893, 0.985224", \
+            "0.258938, 0.265387, 0.28092, 0.317119, 0.400485, 0.590909, 1.03449", \
+            "0.410328, 0.417542, 0.434323, 0.472395, 0.552876, 0.740217, 1.18308", \
+            "0.682267, 0.693267, 0.719202, 0.778439, 0.905457, 1.15703, 1.62157", \
+            "1.17906, 1.19532, 1.23391, 1.32378, 1.51791, 1.91122, 2.64521" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -433,13 +433,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00122105, 0.00298191, 0.00728212, 0.0177836, 0.0434293, 0.106059" \
           );
           values ( \
-            "0.214463, 0.227633, 0.249147, 0.30111, 0.423268, 0.718739, 1.43509", \
-            "0.212165, 0.231756, 0.253384, 0.305937, 0.428591, 0.72443, 1.44102", \
-            "0.22435, 0.244339, 0.267448, 0.320118, 0.443711, 0.740359, 1.4574", \
-            "0.254141, 0.270272, 0.293997, 0.346502, 0.471957, 0.770108, 1.48873", \
-            "0.273842, 0.285576, 0.31404, 0.380128, 0.519866, 0.821286, 1.54059", \
-            "0.266124, 0.280917, 0.316759, 0.397546, 0.569621, 0.929963, 1.67974", \
-            "0.162914, 0.184373, 0.235002, 0.348059, 0.584169, 1.0479, 1.96129" \
+            "0.214024, 0.227889, 0.249376, 0.301263, 0.423584, 0.719586, 1.43608", \
+            "0.212705, 0.232435, 0.25425, 0.306524, 0.429306, 0.725427, 1.44287", \
+            "0.22388, 0.245249, 0.267175, 0.32017, 0.444021, 0.740702, 1.45864", \
+            "0.253915, 0.269959, 0.293839, 0.346335, 0.472101, 0.77041, 1.48909", \
+            "0.273498, 0.285845, 0.314008, 0.380104, 0.519825, 0.82163, 1.54152", \
+            "0.266251, 0.280948, 0.31679, 0.397547, 0.569738, 0.930221, 1.68011", \
+            "0.162938, 0.184114, 0.234955, 0.348109, 0.584179, 1.0481, 1.96176" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -450,13 +450,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00122105, 0.00298191, 0.00728212, 0.0177836, 0.0434293, 0.106059" \
           );
           values ( \
-            "0.194746, 0.201881, 0.219578, 0.261422, 0.360944, 0.598783, 1.17352", \
-            "0.194215, 0.201098, 0.219024, 0.260976, 0.36063, 0.598708, 1.17353", \
-            "0.192538, 0.200038, 0.217526, 0.259952, 0.360304, 0.598666, 1.17349", \
-            "0.186234, 0.19332, 0.211927, 0.255198, 0.35834, 0.5982, 1.17343", \
-            "0.249498, 0.255577, 0.268206, 0.300426, 0.383654, 0.601764, 1.17326", \
-            "0.461298, 0.470483, 0.491153, 0.536303, 0.629298, 0.810576, 1.25835", \
-            "0.928287, 0.942904, 0.976763, 1.05038, 1.19752, 1.47175, 1.9727" \
+            "0.194498, 0.201955, 0.219394, 0.26128, 0.360877, 0.598905, 1.17467", \
+            "0.19386, 0.20099, 0.218879, 0.260837, 0.360601, 0.599205, 1.17398", \
+            "0.192626, 0.19972, 0.217243, 0.259981, 0.360113, 0.599049, 1.17465", \
+            "0.185743, 0.193512, 0.211103, 0.25508, 0.358295, 0.598721, 1.17426", \
+            "0.249582, 0.255494, 0.268138, 0.30047, 0.383674, 0.602565, 1.17447", \
+            "0.462398, 0.471335, 0.491698, 0.536697, 0.629382, 0.811354, 1.25913", \
+            "0.929333, 0.944165, 0.977392, 1.05076, 1.19825, 1.47267, 1.97278" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -467,13 +467,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00122105, 0.00298191, 0.00728212, 0.0177836, 0.0434293, 0.106059" \
           );
           values ( \
-            "0.210414, 0.222004, 0.250941, 0.322478, 0.498876, 0.931613, 1.98841", \
-            "0.211458, 0.222382, 0.251166, 0.322571, 0.498896, 0.931643, 1.98845", \
-            "0.212798, 0.223157, 0.251791, 0.322751, 0.498946, 0.931692, 1.98844", \
-            "0.225243, 0.233174, 0.259352, 0.327044, 0.500124, 0.931757, 1.98844", \
-            "0.314606, 0.323526, 0.345212, 0.397146, 0.543876, 0.944487, 1.98848", \
-            "0.510601, 0.52034, 0.543309, 0.601767, 0.752276, 1.12003, 2.06132", \
-            "0.967946, 0.978508, 1.00484, 1.0713, 1.23649, 1.63493, 2.58166" \
+            "0.210856, 0.222295, 0.251407, 0.322468, 0.499629, 0.932153, 1.99173", \
+            "0.21169, 0.222574, 0.251197, 0.322524, 0.499006, 0.933018, 1.99139", \
+            "0.213204, 0.223026, 0.252189, 0.322993, 0.499662, 0.933609, 1.98901", \
+            "0.225111, 0.232987, 0.259518, 0.327224, 0.500642, 0.933292, 1.99089", \
+            "0.315272, 0.323663, 0.345529, 0.397172, 0.544279, 0.944615, 1.98944", \
+            "0.512748, 0.523227, 0.544921, 0.603175, 0.752822, 1.12061, 2.06364", \
+            "0.971339, 0.980652, 1.00827, 1.07226, 1.23801, 1.63778, 2.58582" \
           );
         }
       }

@@ -114,29 +114,29 @@ library ("adx_tt_025C_1v80") {
       voltage_name : "VPWR";
     }
     pin ("A") {
-      capacitance : 0.00938917;
+      capacitance : 0.00949374;
       direction : "input";
-      fall_capacitance : 0.00965817;
+      fall_capacitance : 0.00949331;
       max_transition : 1.5;
-      rise_capacitance : 0.00912017;
+      rise_capacitance : 0.00949418;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
     pin ("B") {
-      capacitance : 0.00930075;
+      capacitance : 0.00958866;
       direction : "input";
-      fall_capacitance : 0.00934483;
+      fall_capacitance : 0.0095881;
       max_transition : 1.5;
-      rise_capacitance : 0.00925667;
+      rise_capacitance : 0.00958922;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
     pin ("C") {
-      capacitance : 0.0103053;
+      capacitance : 0.0103897;
       direction : "input";
-      fall_capacitance : 0.0105524;
+      fall_capacitance : 0.0103894;
       max_transition : 1.5;
-      rise_capacitance : 0.0100581;
+      rise_capacitance : 0.0103901;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
@@ -157,13 +157,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00108496, 0.00235427, 0.00510857, 0.0110852, 0.0240539, 0.052195" \
           );
           values ( \
-            "-0.00780007, -0.00764035, -0.00735349, -0.00699779, -0.00655513, -0.00624393, -0.00605261", \
-            "-0.00853202, -0.00833126, -0.00797945, -0.00742567, -0.00678845, -0.00624298, -0.00590359", \
-            "-0.00943027, -0.00922129, -0.00883559, -0.00816781, -0.00722858, -0.00629005, -0.0055267", \
-            "-0.0102118, -0.0100522, -0.00976109, -0.0091847, -0.00819666, -0.00693124, -0.0057488", \
-            "-0.00971897, -0.00967964, -0.00958703, -0.00937368, -0.0087817, -0.00778136, -0.00642503", \
-            "-0.00535397, -0.00545614, -0.00566618, -0.00600687, -0.00640003, -0.00658467, -0.00648209", \
-            "0.00957895, 0.00920243, 0.00857506, 0.00720531, 0.00547076, 0.00269285, -4.7711e-06" \
+            "-0.00819583, -0.00802951, -0.00771622, -0.00726171, -0.00679702, -0.00646994, -0.00627477", \
+            "-0.00871223, -0.00850522, -0.00813772, -0.00755883, -0.00687061, -0.006289, -0.00589429", \
+            "-0.00951728, -0.00931163, -0.00892914, -0.00826155, -0.00731832, -0.00635272, -0.00559873", \
+            "-0.0102008, -0.0100406, -0.00974715, -0.00917445, -0.0081972, -0.0069389, -0.00574906", \
+            "-0.00970629, -0.00966694, -0.00957294, -0.00936014, -0.00877475, -0.00777753, -0.00642261", \
+            "-0.00533568, -0.00543949, -0.00565267, -0.00599605, -0.00638678, -0.00655938, -0.00646516", \
+            "0.00959687, 0.00922102, 0.00859337, 0.00721339, 0.00548428, 0.00271189, 1.73226e-05" \
           );
         }
         rise_power (power_outputs_1) {
@@ -174,13 +174,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00108496, 0.00235427, 0.00510857, 0.0110852, 0.0240539, 0.052195" \
           );
           values ( \
-            "0.0388158, 0.0385106, 0.0385266, 0.038503, 0.0386324, 0.038376, 0.0377744", \
-            "0.0378814, 0.0385101, 0.0385587, 0.0385362, 0.0387149, 0.0384794, 0.0378893", \
-            "0.0373814, 0.0381697, 0.0381828, 0.0381534, 0.0384094, 0.0381938, 0.0376356", \
-            "0.0371687, 0.0385978, 0.0384962, 0.038219, 0.0384788, 0.0381235, 0.037521", \
-            "0.0402304, 0.0400415, 0.0396094, 0.0386313, 0.0392855, 0.0383123, 0.0374652", \
-            "0.0472126, 0.0475599, 0.0471832, 0.0464571, 0.0455406, 0.0440695, 0.0375143", \
-            "0.0647642, 0.0644849, 0.0639284, 0.0551072, 0.0608691, 0.0574825, 0.0534426" \
+            "0.0387013, 0.0386581, 0.0386746, 0.0386178, 0.0387625, 0.0384735, 0.0378312", \
+            "0.0378004, 0.0384319, 0.0384647, 0.038433, 0.0386355, 0.0383758, 0.0377575", \
+            "0.0374554, 0.0382615, 0.0382785, 0.0382171, 0.0384743, 0.0382171, 0.0376225", \
+            "0.0371249, 0.0385765, 0.0384854, 0.0382153, 0.0384796, 0.0380637, 0.037421", \
+            "0.0402053, 0.0400163, 0.0395801, 0.0385458, 0.039204, 0.0381522, 0.0372896", \
+            "0.0471961, 0.0475515, 0.0471859, 0.0464543, 0.0455447, 0.0440732, 0.0369836", \
+            "0.0647736, 0.0644947, 0.0639424, 0.054971, 0.060881, 0.057466, 0.0534528" \
           );
         }
       }
@@ -194,13 +194,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00108496, 0.00235427, 0.00510857, 0.0110852, 0.0240539, 0.052195" \
           );
           values ( \
-            "0.00115482, 0.0011324, 0.00114708, 0.00117063, 0.00125, 0.00135577, 0.0014309", \
-            "0.000276606, 0.000593681, 0.000628087, 0.000678956, 0.000865795, 0.00096446, 0.000992324", \
-            "-0.00036171, -1.44295e-05, 4.46978e-05, 0.000171546, 0.000420008, 0.00067979, 0.000910822", \
-            "-0.00143488, -0.00125246, -0.00114727, -0.000962969, -0.000572557, -0.000111335, 0.00036047", \
-            "-0.00201418, -0.00175635, -0.00171668, -0.00161156, -0.00142087, -0.000806211, -0.000186397", \
-            "0.00155279, 0.00183717, 0.00169836, 0.00145934, 0.000559838, 0.00036065, 0.000338818", \
-            "0.01685, 0.0159648, 0.0154565, 0.0152695, 0.0138113, 0.0110732, 0.00830365" \
+            "0.000723728, 0.00072649, 0.000741122, 0.0007626, 0.000859039, 0.00093139, 0.00101526", \
+            "0.00021803, 0.000538009, 0.000568273, 0.000616618, 0.000752033, 0.000864321, 0.000979062", \
+            "-0.000431895, -6.06917e-05, 4.18421e-06, 0.000117725, 0.00036031, 0.000599656, 0.000824976", \
+            "-0.00132413, -0.0011476, -0.00105593, -0.00088077, -0.000501704, -5.21826e-05, 0.000406659", \
+            "-0.00199328, -0.00173267, -0.00169054, -0.00159534, -0.00139646, -0.000790442, -0.000182829", \
+            "0.00155414, 0.00184214, 0.00170676, 0.00146107, 0.000567856, 0.000387658, 0.000357387", \
+            "0.0168641, 0.0159699, 0.0154607, 0.0152824, 0.0138214, 0.0110892, 0.00832775" \
           );
         }
         rise_power (power_outputs_1) {
@@ -211,13 +211,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00108496, 0.00235427, 0.00510857, 0.0110852, 0.0240539, 0.052195" \
           );
           values ( \
-            "0.0544615, 0.0544945, 0.0545208, 0.0545169, 0.0545941, 0.0544976, 0.0538981", \
-            "0.0533359, 0.0546224, 0.0546644, 0.0547041, 0.0548145, 0.0547426, 0.0541746", \
-            "0.0525948, 0.0542304, 0.0542714, 0.0543271, 0.0544991, 0.054488, 0.0539489", \
-            "0.0537418, 0.0540636, 0.0540922, 0.0541225, 0.0543093, 0.0542973, 0.0537319", \
-            "0.0539077, 0.0549632, 0.0548305, 0.0545265, 0.0536087, 0.0542238, 0.0533209", \
-            "0.0606833, 0.060966, 0.0606919, 0.0601879, 0.056893, 0.0556589, 0.0534485", \
-            "0.0788542, 0.0715973, 0.070928, 0.0771287, 0.0752048, 0.0721771, 0.0682334" \
+            "0.0547503, 0.0547604, 0.0547784, 0.054776, 0.0548381, 0.0547241, 0.0540732", \
+            "0.0532713, 0.0545687, 0.0546066, 0.0546349, 0.0547392, 0.0546554, 0.0540113", \
+            "0.0526515, 0.0543033, 0.0543538, 0.0544033, 0.0545634, 0.0545186, 0.0538784", \
+            "0.0537644, 0.0540882, 0.0541136, 0.0541222, 0.0543115, 0.054269, 0.0535911", \
+            "0.0538954, 0.0549691, 0.0548392, 0.0545264, 0.0535147, 0.0541812, 0.0531228", \
+            "0.0606719, 0.0609653, 0.0606962, 0.0601934, 0.0566467, 0.0552876, 0.05287", \
+            "0.0788753, 0.0714095, 0.0707246, 0.0771485, 0.0752233, 0.0721618, 0.0682464" \
           );
         }
       }
@@ -231,13 +231,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00108496, 0.00235427, 0.00510857, 0.0110852, 0.0240539, 0.052195" \
           );
           values ( \
-            "0.00914524, 0.00912577, 0.00912055, 0.00910805, 0.0093272, 0.0094486, 0.0097067", \
-            "0.00687994, 0.00804073, 0.00804168, 0.00803473, 0.00828862, 0.00842454, 0.00867071", \
-            "0.00555343, 0.00685105, 0.00686165, 0.00688082, 0.00714748, 0.00733925, 0.00766526", \
-            "0.00529835, 0.00580496, 0.00581454, 0.00582601, 0.00615506, 0.00640078, 0.00680072", \
-            "0.00553005, 0.0055096, 0.00547196, 0.00540504, 0.00577838, 0.00597933, 0.00637056", \
-            "0.0103548, 0.0108127, 0.0106326, 0.0102888, 0.0081997, 0.00805504, 0.00776392", \
-            "0.0304461, 0.0295549, 0.0290871, 0.0281367, 0.0268076, 0.0240689, 0.0195584" \
+            "0.00857757, 0.0085573, 0.00855174, 0.00853874, 0.0087486, 0.00887841, 0.00915161", \
+            "0.00671158, 0.0078731, 0.00786931, 0.00785945, 0.00807885, 0.00821597, 0.00849685", \
+            "0.00562001, 0.00692252, 0.00692492, 0.00692605, 0.00717724, 0.00734235, 0.00765205", \
+            "0.00536657, 0.00587295, 0.00588007, 0.00589167, 0.00620908, 0.00643777, 0.00682373", \
+            "0.00553192, 0.00551423, 0.00547902, 0.00541288, 0.00578366, 0.00597616, 0.00637779", \
+            "0.0103567, 0.00808057, 0.0106369, 0.0102906, 0.0082024, 0.00806347, 0.00778174", \
+            "0.0304652, 0.0295761, 0.0291051, 0.0281541, 0.0268217, 0.0240854, 0.0195776" \
           );
         }
         rise_power (power_outputs_1) {
@@ -248,13 +248,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00108496, 0.00235427, 0.00510857, 0.0110852, 0.0240539, 0.052195" \
           );
           values ( \
-            "0.0715148, 0.0712307, 0.0712573, 0.0712456, 0.0714259, 0.0713676, 0.0713601", \
-            "0.0684722, 0.0709936, 0.0710482, 0.0710842, 0.0713559, 0.071354, 0.0713801", \
-            "0.0673397, 0.0701114, 0.0701994, 0.0702898, 0.0706377, 0.0707495, 0.0708991", \
-            "0.0694878, 0.0700818, 0.0701216, 0.0701349, 0.070521, 0.0706709, 0.0709443", \
-            "0.0705033, 0.0704623, 0.0703687, 0.0701008, 0.0702886, 0.0701009, 0.0703364", \
-            "0.0769012, 0.0764882, 0.0762638, 0.0758429, 0.0732161, 0.0718425, 0.0701476", \
-            "0.0986125, 0.0989104, 0.0984063, 0.0974005, 0.0951712, 0.0919536, 0.0874406" \
+            "0.0711643, 0.071171, 0.0711998, 0.0712023, 0.0714008, 0.0713436, 0.0713048", \
+            "0.0683148, 0.0708453, 0.0709029, 0.0709543, 0.0712209, 0.0712213, 0.0712274", \
+            "0.0674876, 0.0703995, 0.0704696, 0.0705496, 0.070896, 0.0709785, 0.0710695", \
+            "0.0694382, 0.0700075, 0.0700435, 0.0700643, 0.0704274, 0.0705325, 0.0707419", \
+            "0.0705081, 0.0704644, 0.0703629, 0.0700759, 0.0702777, 0.070036, 0.0702299", \
+            "0.0769015, 0.0708635, 0.076263, 0.0758463, 0.0729562, 0.0714666, 0.0695562", \
+            "0.0986429, 0.0989383, 0.098441, 0.0974336, 0.0952016, 0.0919801, 0.0873489" \
           );
         }
       }
@@ -270,13 +270,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00108496, 0.00235427, 0.00510857, 0.0110852, 0.0240539, 0.052195" \
           );
           values ( \
-            "0.11, 0.115746, 0.127508, 0.152303, 0.203201, 0.310279, 0.539847", \
-            "0.112196, 0.117962, 0.129916, 0.155179, 0.206918, 0.315032, 0.545396", \
-            "0.118627, 0.124355, 0.136464, 0.162161, 0.215218, 0.32533, 0.557587", \
-            "0.139172, 0.144595, 0.156366, 0.181612, 0.234933, 0.346531, 0.580957", \
-            "0.19111, 0.197381, 0.210161, 0.235922, 0.287127, 0.39758, 0.632746", \
-            "0.276975, 0.285853, 0.303912, 0.339877, 0.407963, 0.529443, 0.760158", \
-            "0.426569, 0.439131, 0.464805, 0.515854, 0.611569, 0.781143, 1.06904" \
+            "0.110271, 0.115942, 0.127851, 0.152591, 0.203578, 0.310779, 0.540472", \
+            "0.112274, 0.118034, 0.130182, 0.155491, 0.207515, 0.3159, 0.54656", \
+            "0.118625, 0.124348, 0.136593, 0.162317, 0.215572, 0.325827, 0.558331", \
+            "0.139081, 0.144556, 0.156359, 0.181647, 0.235068, 0.346691, 0.581249", \
+            "0.19122, 0.197372, 0.210222, 0.235933, 0.287153, 0.397598, 0.632908", \
+            "0.276896, 0.285626, 0.30363, 0.339839, 0.40789, 0.529477, 0.76027", \
+            "0.426163, 0.438726, 0.464395, 0.515559, 0.611296, 0.780867, 1.06892" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -287,13 +287,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00108496, 0.00235427, 0.00510857, 0.0110852, 0.0240539, 0.052195" \
           );
           values ( \
-            "0.0572392, 0.0609084, 0.0680933, 0.087466, 0.130785, 0.224663, 0.425989", \
-            "0.0598298, 0.0633198, 0.0707838, 0.0897608, 0.133068, 0.227116, 0.428451", \
-            "0.0672405, 0.0705044, 0.0786231, 0.0968553, 0.139665, 0.233644, 0.435069", \
-            "0.0843412, 0.0886395, 0.0984803, 0.115835, 0.156408, 0.249371, 0.450266", \
-            "0.0993194, 0.105461, 0.118414, 0.144353, 0.194145, 0.286581, 0.484899", \
-            "0.107366, 0.115764, 0.133389, 0.168507, 0.235425, 0.358306, 0.56604", \
-            "0.0824534, 0.0944762, 0.119422, 0.168539, 0.260805, 0.425461, 0.713829" \
+            "0.055762, 0.0596624, 0.0682236, 0.087604, 0.130721, 0.224774, 0.426242", \
+            "0.058335, 0.0622392, 0.0707206, 0.0900681, 0.133199, 0.227568, 0.429178", \
+            "0.0662447, 0.0699036, 0.0782171, 0.0970084, 0.139846, 0.234121, 0.435791", \
+            "0.0835787, 0.0881216, 0.0977907, 0.115754, 0.156256, 0.24961, 0.450697", \
+            "0.0991985, 0.10539, 0.118271, 0.144175, 0.194054, 0.286598, 0.485071", \
+            "0.107181, 0.115638, 0.133428, 0.168474, 0.235415, 0.358297, 0.566023", \
+            "0.0821609, 0.0942123, 0.118982, 0.168548, 0.260704, 0.425428, 0.71393" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -304,13 +304,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00108496, 0.00235427, 0.00510857, 0.0110852, 0.0240539, 0.052195" \
           );
           values ( \
-            "0.0758837, 0.0824616, 0.0959292, 0.125082, 0.188807, 0.327752, 0.629575", \
-            "0.0760742, 0.0823561, 0.095881, 0.125139, 0.188723, 0.327885, 0.629517", \
-            "0.0762032, 0.0822549, 0.0957882, 0.125018, 0.188965, 0.327991, 0.629543", \
-            "0.0760984, 0.0817546, 0.0954771, 0.124853, 0.189057, 0.327975, 0.629587", \
-            "0.0974225, 0.102208, 0.112217, 0.136466, 0.192963, 0.327938, 0.629569", \
-            "0.159359, 0.166553, 0.179717, 0.206482, 0.258361, 0.365676, 0.635619", \
-            "0.280112, 0.289811, 0.309243, 0.346771, 0.416469, 0.540309, 0.767797" \
+            "0.0752008, 0.0813373, 0.0951054, 0.12467, 0.188804, 0.328199, 0.630201", \
+            "0.0750135, 0.0813176, 0.094933, 0.124549, 0.188886, 0.327833, 0.630024", \
+            "0.0750222, 0.0813556, 0.0948795, 0.124587, 0.188863, 0.328012, 0.630029", \
+            "0.0749362, 0.0812349, 0.0949955, 0.124477, 0.188627, 0.328083, 0.629825", \
+            "0.0965918, 0.101229, 0.111806, 0.135931, 0.1928, 0.327931, 0.629687", \
+            "0.159649, 0.166111, 0.179325, 0.206084, 0.258571, 0.366024, 0.6361", \
+            "0.280437, 0.290493, 0.309596, 0.347211, 0.416415, 0.540755, 0.768609" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -321,13 +321,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00108496, 0.00235427, 0.00510857, 0.0110852, 0.0240539, 0.052195" \
           );
           values ( \
-            "0.115008, 0.122344, 0.137728, 0.1712, 0.241038, 0.38714, 0.694387", \
-            "0.113972, 0.121473, 0.136988, 0.170372, 0.240582, 0.386946, 0.694346", \
-            "0.112059, 0.119133, 0.134367, 0.168022, 0.238815, 0.386345, 0.694295", \
-            "0.125867, 0.131563, 0.144724, 0.173602, 0.237989, 0.382963, 0.693921", \
-            "0.161233, 0.170891, 0.189442, 0.211311, 0.265545, 0.393085, 0.69013", \
-            "0.203462, 0.211671, 0.229225, 0.266003, 0.339846, 0.470611, 0.735936", \
-            "0.319591, 0.330464, 0.35168, 0.393771, 0.474523, 0.629336, 0.92115" \
+            "0.11513, 0.12251, 0.138217, 0.171429, 0.241086, 0.386933, 0.695712", \
+            "0.113944, 0.121409, 0.137186, 0.170497, 0.24089, 0.387363, 0.694948", \
+            "0.111874, 0.118838, 0.134453, 0.168003, 0.239215, 0.38612, 0.695181", \
+            "0.125218, 0.131129, 0.144193, 0.173265, 0.237538, 0.383428, 0.695273", \
+            "0.160762, 0.170462, 0.189035, 0.210676, 0.265341, 0.393604, 0.690391", \
+            "0.203452, 0.212106, 0.228801, 0.265915, 0.33971, 0.47086, 0.737331", \
+            "0.321422, 0.331191, 0.35257, 0.39436, 0.475013, 0.629746, 0.921828" \
           );
         }
       }
@@ -343,13 +343,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00108496, 0.00235427, 0.00510857, 0.0110852, 0.0240539, 0.052195" \
           );
           values ( \
-            "0.146134, 0.150134, 0.158795, 0.177367, 0.216655, 0.299735, 0.476811", \
-            "0.149599, 0.153565, 0.162339, 0.180977, 0.220368, 0.303564, 0.480729", \
-            "0.157878, 0.161976, 0.170932, 0.189794, 0.229539, 0.313166, 0.490715", \
-            "0.178172, 0.182367, 0.191479, 0.210572, 0.250802, 0.335206, 0.513623", \
-            "0.232843, 0.236964, 0.245497, 0.264123, 0.304047, 0.388494, 0.567426", \
-            "0.338631, 0.344467, 0.356369, 0.381199, 0.430302, 0.522146, 0.698788", \
-            "0.511003, 0.519138, 0.535888, 0.570606, 0.639707, 0.769213, 0.999352" \
+            "0.146517, 0.150567, 0.159266, 0.177802, 0.21706, 0.300141, 0.477261", \
+            "0.150205, 0.154288, 0.163042, 0.181675, 0.221072, 0.304292, 0.481517", \
+            "0.158343, 0.162482, 0.171356, 0.190226, 0.230007, 0.313682, 0.491322", \
+            "0.178435, 0.182613, 0.191598, 0.210716, 0.250941, 0.335377, 0.513858", \
+            "0.232941, 0.23699, 0.245529, 0.264166, 0.304076, 0.38851, 0.567469", \
+            "0.338879, 0.344584, 0.35653, 0.381348, 0.430326, 0.52216, 0.698778", \
+            "0.510948, 0.518933, 0.535763, 0.570536, 0.639535, 0.769202, 0.999202" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -360,13 +360,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00108496, 0.00235427, 0.00510857, 0.0110852, 0.0240539, 0.052195" \
           );
           values ( \
-            "0.112048, 0.1166, 0.126039, 0.146663, 0.191257, 0.285877, 0.488654", \
-            "0.113156, 0.119185, 0.128336, 0.149208, 0.19417, 0.288718, 0.491648", \
-            "0.119132, 0.125239, 0.134317, 0.155707, 0.200837, 0.295643, 0.498771", \
-            "0.130406, 0.136075, 0.146462, 0.167839, 0.212867, 0.30825, 0.511457", \
-            "0.138675, 0.145436, 0.157752, 0.183923, 0.235817, 0.334181, 0.536748", \
-            "0.147542, 0.155197, 0.170475, 0.201855, 0.263076, 0.380669, 0.598286", \
-            "0.141008, 0.150752, 0.171045, 0.212136, 0.291482, 0.437691, 0.703791" \
+            "0.111077, 0.115777, 0.125717, 0.146727, 0.191322, 0.286094, 0.488955", \
+            "0.11251, 0.118248, 0.128271, 0.149435, 0.194184, 0.289172, 0.492331", \
+            "0.118393, 0.124307, 0.134343, 0.155732, 0.200763, 0.295962, 0.499023", \
+            "0.130101, 0.135498, 0.145761, 0.167394, 0.212841, 0.308353, 0.511792", \
+            "0.138315, 0.144795, 0.157489, 0.183523, 0.235735, 0.334126, 0.537006", \
+            "0.147559, 0.154967, 0.170368, 0.201689, 0.262976, 0.3806, 0.598304", \
+            "0.140877, 0.150515, 0.170903, 0.212084, 0.291448, 0.437722, 0.703886" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -377,13 +377,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00108496, 0.00235427, 0.00510857, 0.0110852, 0.0240539, 0.052195" \
           );
           values ( \
-            "0.122872, 0.127939, 0.138516, 0.162224, 0.212247, 0.320655, 0.555751", \
-            "0.12264, 0.128027, 0.138302, 0.162206, 0.212142, 0.320612, 0.555783", \
-            "0.122738, 0.128206, 0.138741, 0.162072, 0.212165, 0.320771, 0.5558", \
-            "0.122739, 0.12796, 0.138742, 0.161795, 0.212321, 0.320832, 0.555744", \
-            "0.13399, 0.138801, 0.148209, 0.168589, 0.215069, 0.32059, 0.555769", \
-            "0.204431, 0.209042, 0.218927, 0.23901, 0.278117, 0.362509, 0.568277", \
-            "0.34042, 0.346989, 0.36056, 0.388695, 0.442066, 0.540225, 0.720003" \
+            "0.122173, 0.127359, 0.138191, 0.161541, 0.212033, 0.320737, 0.555911", \
+            "0.122267, 0.127356, 0.138189, 0.161576, 0.212033, 0.320738, 0.556017", \
+            "0.12216, 0.127374, 0.138138, 0.161547, 0.211962, 0.32073, 0.555793", \
+            "0.122088, 0.127081, 0.138079, 0.161497, 0.211831, 0.320714, 0.555918", \
+            "0.133498, 0.13795, 0.147413, 0.168157, 0.214784, 0.320477, 0.555878", \
+            "0.203659, 0.208345, 0.218041, 0.238347, 0.278166, 0.362778, 0.568527", \
+            "0.340177, 0.346768, 0.360808, 0.388667, 0.442165, 0.540075, 0.720455" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -394,13 +394,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00108496, 0.00235427, 0.00510857, 0.0110852, 0.0240539, 0.052195" \
           );
           values ( \
-            "0.136961, 0.143131, 0.156404, 0.185459, 0.249896, 0.38991, 0.694602", \
-            "0.136476, 0.143044, 0.156407, 0.185567, 0.249831, 0.389922, 0.694612", \
-            "0.137103, 0.143499, 0.156811, 0.185821, 0.24987, 0.389944, 0.694612", \
-            "0.146072, 0.151265, 0.163407, 0.190322, 0.251902, 0.390343, 0.694625", \
-            "0.188076, 0.192129, 0.201475, 0.223566, 0.276723, 0.403223, 0.695845", \
-            "0.254076, 0.258811, 0.271301, 0.297868, 0.355348, 0.470771, 0.735086", \
-            "0.390455, 0.396136, 0.40898, 0.436534, 0.497073, 0.626072, 0.89397" \
+            "0.136861, 0.143017, 0.156463, 0.185642, 0.250043, 0.390161, 0.695525", \
+            "0.13701, 0.142945, 0.156482, 0.185554, 0.250019, 0.390328, 0.695311", \
+            "0.137175, 0.143406, 0.156493, 0.185613, 0.249748, 0.390413, 0.695639", \
+            "0.146175, 0.151074, 0.163397, 0.190527, 0.251788, 0.390844, 0.694735", \
+            "0.187886, 0.191506, 0.201024, 0.223552, 0.276639, 0.402994, 0.696502", \
+            "0.253777, 0.259338, 0.271285, 0.297363, 0.35549, 0.470998, 0.73534", \
+            "0.390862, 0.39718, 0.409521, 0.436834, 0.497561, 0.626627, 0.895332" \
           );
         }
       }
@@ -416,13 +416,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00108496, 0.00235427, 0.00510857, 0.0110852, 0.0240539, 0.052195" \
           );
           values ( \
-            "0.112399, 0.115489, 0.12229, 0.136457, 0.1658, 0.225354, 0.347373", \
-            "0.114784, 0.117914, 0.124782, 0.138914, 0.168285, 0.227834, 0.34985", \
-            "0.122725, 0.125923, 0.132874, 0.146949, 0.176307, 0.235916, 0.357974", \
-            "0.144873, 0.148093, 0.154816, 0.16896, 0.19816, 0.257852, 0.380042", \
-            "0.202845, 0.206042, 0.213074, 0.22651, 0.25405, 0.312281, 0.434087", \
-            "0.296118, 0.300628, 0.310192, 0.329608, 0.368003, 0.43948, 0.565785", \
-            "0.432714, 0.439052, 0.451854, 0.479023, 0.53284, 0.63516, 0.817267" \
+            "0.112796, 0.11594, 0.122672, 0.136836, 0.166046, 0.22558, 0.347604", \
+            "0.115511, 0.118656, 0.125409, 0.13955, 0.16877, 0.228321, 0.350352", \
+            "0.123537, 0.126684, 0.133458, 0.147603, 0.176853, 0.236455, 0.358532", \
+            "0.14528, 0.148435, 0.155124, 0.169238, 0.198439, 0.258055, 0.380246", \
+            "0.203394, 0.206578, 0.213206, 0.226849, 0.254093, 0.312316, 0.43409", \
+            "0.296513, 0.300946, 0.310284, 0.329629, 0.36793, 0.439559, 0.565754", \
+            "0.432558, 0.438691, 0.451874, 0.478821, 0.53277, 0.635012, 0.817076" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -433,13 +433,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00108496, 0.00235427, 0.00510857, 0.0110852, 0.0240539, 0.052195" \
           );
           values ( \
-            "0.141244, 0.145211, 0.155538, 0.176398, 0.221307, 0.316211, 0.520236", \
-            "0.138853, 0.147858, 0.158532, 0.179573, 0.224682, 0.319832, 0.524004", \
-            "0.144838, 0.1543, 0.165286, 0.186518, 0.232021, 0.327794, 0.532483", \
-            "0.160109, 0.166683, 0.176794, 0.198321, 0.244465, 0.340535, 0.545912", \
-            "0.171541, 0.177057, 0.189163, 0.213267, 0.263251, 0.36012, 0.565515", \
-            "0.180176, 0.186888, 0.200709, 0.228382, 0.282886, 0.392943, 0.605821", \
-            "0.190933, 0.198843, 0.215844, 0.250411, 0.31785, 0.444975, 0.684989" \
+            "0.140171, 0.144895, 0.15492, 0.176039, 0.221339, 0.316476, 0.520623", \
+            "0.137818, 0.147649, 0.157908, 0.179209, 0.224846, 0.320241, 0.524546", \
+            "0.143869, 0.154313, 0.164583, 0.186133, 0.232097, 0.328034, 0.532994", \
+            "0.159134, 0.165861, 0.176196, 0.197843, 0.244232, 0.340562, 0.546182", \
+            "0.171136, 0.176714, 0.188696, 0.213094, 0.263069, 0.359926, 0.565746", \
+            "0.1798, 0.184629, 0.200389, 0.228367, 0.282778, 0.392908, 0.605842", \
+            "0.190711, 0.198695, 0.215789, 0.250305, 0.317869, 0.444996, 0.685144" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -450,13 +450,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00108496, 0.00235427, 0.00510857, 0.0110852, 0.0240539, 0.052195" \
           );
           values ( \
-            "0.120661, 0.124713, 0.131702, 0.147155, 0.181291, 0.253144, 0.40762", \
-            "0.120254, 0.124129, 0.130898, 0.146642, 0.180997, 0.253011, 0.407552", \
-            "0.118977, 0.122608, 0.129408, 0.145926, 0.180273, 0.252696, 0.4074", \
-            "0.1151, 0.118356, 0.12613, 0.142716, 0.177859, 0.251798, 0.407087", \
-            "0.135898, 0.138565, 0.144536, 0.157793, 0.187154, 0.254071, 0.406004", \
-            "0.212411, 0.216316, 0.22287, 0.23811, 0.266282, 0.320138, 0.442402", \
-            "0.358756, 0.363878, 0.374187, 0.395024, 0.434569, 0.506279, 0.634342" \
+            "0.1201, 0.123626, 0.131068, 0.146633, 0.18067, 0.252941, 0.407829", \
+            "0.119467, 0.123012, 0.130452, 0.14635, 0.180407, 0.252747, 0.407754", \
+            "0.118097, 0.121487, 0.129291, 0.145392, 0.179759, 0.252254, 0.407658", \
+            "0.113923, 0.117437, 0.125167, 0.141856, 0.177537, 0.251575, 0.407268", \
+            "0.134553, 0.137467, 0.143549, 0.157083, 0.186777, 0.253564, 0.406335", \
+            "0.211981, 0.215506, 0.222283, 0.237093, 0.265933, 0.320127, 0.443047", \
+            "0.358834, 0.363781, 0.373868, 0.394561, 0.434399, 0.506297, 0.634669" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -467,13 +467,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00108496, 0.00235427, 0.00510857, 0.0110852, 0.0240539, 0.052195" \
           );
           values ( \
-            "0.137586, 0.143299, 0.15664, 0.185952, 0.249807, 0.389896, 0.694511", \
-            "0.138162, 0.143501, 0.156724, 0.185986, 0.249763, 0.389865, 0.69453", \
-            "0.139364, 0.144254, 0.157191, 0.186292, 0.250025, 0.389848, 0.694584", \
-            "0.143914, 0.148901, 0.161427, 0.189076, 0.251224, 0.390231, 0.694537", \
-            "0.174576, 0.179112, 0.189296, 0.212198, 0.267495, 0.397386, 0.695195", \
-            "0.240724, 0.245009, 0.25521, 0.27889, 0.333088, 0.449543, 0.723085", \
-            "0.377095, 0.381271, 0.391456, 0.414192, 0.466325, 0.585313, 0.849232" \
+            "0.137539, 0.143746, 0.157004, 0.185986, 0.250026, 0.390374, 0.695019", \
+            "0.138165, 0.143716, 0.15704, 0.186275, 0.250001, 0.390511, 0.695305", \
+            "0.139257, 0.144464, 0.157549, 0.186271, 0.250261, 0.390481, 0.695846", \
+            "0.143633, 0.148727, 0.161069, 0.188803, 0.25129, 0.390714, 0.694825", \
+            "0.174294, 0.178882, 0.188863, 0.21216, 0.267622, 0.397287, 0.695259", \
+            "0.240546, 0.24715, 0.255117, 0.278568, 0.333485, 0.449689, 0.724172", \
+            "0.377619, 0.381717, 0.392093, 0.41438, 0.467012, 0.585878, 0.850624" \
           );
         }
       }

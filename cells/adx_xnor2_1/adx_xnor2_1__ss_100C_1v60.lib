@@ -98,20 +98,20 @@ library ("adx_ss_100C_1v60") {
       voltage_name : "VPWR";
     }
     pin ("A") {
-      capacitance : 0.0151617;
+      capacitance : 0.0154172;
       direction : "input";
-      fall_capacitance : 0.0157152;
+      fall_capacitance : 0.0154172;
       max_transition : 5.0;
-      rise_capacitance : 0.0146082;
+      rise_capacitance : 0.0154172;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
     pin ("B") {
-      capacitance : 0.0144034;
+      capacitance : 0.0148645;
       direction : "input";
-      fall_capacitance : 0.0143913;
+      fall_capacitance : 0.0148397;
       max_transition : 5.0;
-      rise_capacitance : 0.0144156;
+      rise_capacitance : 0.0148892;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
@@ -133,13 +133,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0292938, 0.0298346, 0.0299453, 0.0301958, 0.0304987, 0.0308056, 0.0309814", \
-            "0.0285301, 0.0291682, 0.0292645, 0.0295053, 0.0298232, 0.0301293, 0.0306653", \
-            "0.0276715, 0.027987, 0.0281099, 0.0283616, 0.0286677, 0.0289733, 0.0293827", \
-            "0.0266318, 0.0268851, 0.0269494, 0.0272024, 0.0275254, 0.0278622, 0.0281691", \
-            "0.0267134, 0.0267898, 0.0268566, 0.0271088, 0.027501, 0.0278307, 0.0281651", \
-            "0.0329419, 0.0329368, 0.0329766, 0.0333011, 0.0338013, 0.0342362, 0.0341576", \
-            "0.0582062, 0.0581667, 0.058111, 0.0581982, 0.0584174, 0.058673, 0.0588906" \
+            "0.0286231, 0.029169, 0.0292787, 0.0295274, 0.0298405, 0.030146, 0.0304732", \
+            "0.0282521, 0.0288792, 0.028989, 0.0292377, 0.0295509, 0.0298566, 0.0301842", \
+            "0.0277118, 0.0280356, 0.0281441, 0.0283911, 0.0287048, 0.0290117, 0.0293395", \
+            "0.026652, 0.0268936, 0.0269657, 0.0272126, 0.027534, 0.0278724, 0.0282028", \
+            "0.0267133, 0.0267964, 0.0268562, 0.0271176, 0.0275113, 0.0278389, 0.0281724", \
+            "0.0329567, 0.0329418, 0.032987, 0.0333121, 0.0338063, 0.0342438, 0.0341573", \
+            "0.0582717, 0.0582071, 0.058162, 0.0582356, 0.0584403, 0.0586966, 0.0589204" \
           );
         }
         rise_power (power_outputs_1) {
@@ -150,13 +150,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0626104, 0.0625006, 0.0623421, 0.0621853, 0.0621082, 0.0621411, 0.0611201", \
-            "0.0620006, 0.0625996, 0.0624458, 0.0622874, 0.0622116, 0.0622491, 0.0608808", \
-            "0.0621744, 0.0624179, 0.0622699, 0.0621066, 0.0620315, 0.0620748, 0.0609254", \
-            "0.0616461, 0.0617736, 0.0615975, 0.0614314, 0.0613703, 0.061439, 0.0603045", \
-            "0.0619447, 0.0618901, 0.0616985, 0.0615596, 0.0615294, 0.0616033, 0.0600049", \
-            "0.0681298, 0.0680187, 0.0678715, 0.0677787, 0.0678407, 0.0679922, 0.0653988", \
-            "0.0913683, 0.0912439, 0.0910483, 0.0908699, 0.0907593, 0.0920403, 0.0922186" \
+            "0.062511, 0.0630547, 0.0629099, 0.0627409, 0.0626614, 0.0626911, 0.0614407", \
+            "0.0621899, 0.0628084, 0.0626622, 0.062495, 0.0624189, 0.0624494, 0.0612004", \
+            "0.062162, 0.062403, 0.0622572, 0.0620894, 0.0620142, 0.0620497, 0.0608051", \
+            "0.0616672, 0.0618035, 0.0616258, 0.0614599, 0.061394, 0.0614547, 0.0601983", \
+            "0.0619522, 0.0619028, 0.0617194, 0.0615626, 0.0615416, 0.0615733, 0.0598493", \
+            "0.0681561, 0.0680565, 0.0679083, 0.0678074, 0.0678714, 0.06801, 0.0649965", \
+            "0.0913744, 0.0912694, 0.0911009, 0.0909024, 0.0907844, 0.0920884, 0.0920086" \
           );
         }
       }
@@ -171,13 +171,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0302978, 0.0296978, 0.0299434, 0.030295, 0.030593, 0.031, 0.031609", \
-            "0.0289179, 0.0298938, 0.030139, 0.0304942, 0.0307928, 0.0312266, 0.0318235", \
-            "0.0284336, 0.0297384, 0.0299693, 0.0303018, 0.0306325, 0.0311957, 0.0319822", \
-            "0.029123, 0.0296338, 0.0297778, 0.0301682, 0.0306008, 0.0316234, 0.0331862", \
-            "0.0321682, 0.0322118, 0.0322486, 0.0324221, 0.0358758, 0.0383347, 0.0390814", \
-            "0.0419955, 0.0421238, 0.0419715, 0.0416834, 0.0420843, 0.0438408, 0.0432819", \
-            "0.0704416, 0.0717736, 0.0713546, 0.0708702, 0.0705586, 0.0727757, 0.0727229" \
+            "0.0301839, 0.0302655, 0.0305121, 0.0308644, 0.0311572, 0.0315444, 0.032089", \
+            "0.0290704, 0.030069, 0.0303179, 0.0306742, 0.0309745, 0.0314051, 0.0320058", \
+            "0.0284023, 0.0297048, 0.0299444, 0.0302766, 0.0306097, 0.0311738, 0.0319382", \
+            "0.0291036, 0.0296409, 0.0297826, 0.0301733, 0.0306063, 0.0316474, 0.0332157", \
+            "0.0321709, 0.0322284, 0.032243, 0.0341079, 0.0358948, 0.038343, 0.0391046", \
+            "0.042017, 0.042142, 0.0419902, 0.0417035, 0.042121, 0.0438861, 0.0433619", \
+            "0.0703114, 0.0718159, 0.0713862, 0.0709079, 0.0706022, 0.0728363, 0.0728586" \
           );
         }
         rise_power (power_outputs_1) {
@@ -188,13 +188,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.00429949, 0.00431704, 0.00445359, 0.00467055, 0.0048609, 0.00500192, 0.0052118", \
-            "0.00352262, 0.00379517, 0.0039087, 0.00412882, 0.00431381, 0.00445932, 0.00483988", \
-            "0.00240512, 0.00282208, 0.00296391, 0.00315878, 0.00336614, 0.00351628, 0.00385772", \
-            "0.00201813, 0.00217447, 0.00223008, 0.0024208, 0.00264538, 0.00282337, 0.00311399", \
-            "0.00371458, 0.00371733, 0.00366983, 0.00369164, 0.00373, 0.00393804, 0.00429705", \
-            "0.0129599, 0.0129478, 0.012731, 0.0123451, 0.0123252, 0.0122524, 0.012743", \
-            "0.0448686, 0.0442071, 0.0437619, 0.0431152, 0.0423258, 0.0417162, 0.0414732" \
+            "0.00369346, 0.00372541, 0.00385328, 0.00406817, 0.00425046, 0.00435816, 0.00456509", \
+            "0.00327425, 0.00353026, 0.00365795, 0.00387528, 0.00405974, 0.00416603, 0.00437212", \
+            "0.00245177, 0.00290036, 0.00302524, 0.00322, 0.00342724, 0.00353266, 0.0037377", \
+            "0.00202178, 0.00217491, 0.00225098, 0.00243054, 0.00264588, 0.00276396, 0.00294755", \
+            "0.00371849, 0.00371155, 0.00366296, 0.00304915, 0.00343817, 0.00367731, 0.00401995", \
+            "0.0129792, 0.0129619, 0.0127463, 0.01236, 0.0123356, 0.0122038, 0.0127256", \
+            "0.044907, 0.0442496, 0.0438161, 0.0431628, 0.0423638, 0.0416131, 0.0414971" \
           );
         }
       }
@@ -209,13 +209,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0300883, 0.0305104, 0.0306597, 0.0309653, 0.0312835, 0.0315485, 0.0317939", \
-            "0.0296736, 0.0299336, 0.0300845, 0.0303834, 0.0307035, 0.0309722, 0.031403", \
-            "0.0288096, 0.0291133, 0.029244, 0.0295493, 0.0298779, 0.0301416, 0.0303448", \
-            "0.0282272, 0.0284608, 0.0285906, 0.0288946, 0.029223, 0.0294742, 0.0297107", \
-            "0.0288046, 0.0288883, 0.0290605, 0.0293578, 0.029699, 0.0299678, 0.0301931", \
-            "0.0356477, 0.0356624, 0.0358237, 0.0360997, 0.0364846, 0.0368539, 0.0367661", \
-            "0.0634758, 0.0634474, 0.0633907, 0.0634928, 0.0637134, 0.063847, 0.0640126" \
+            "0.0296776, 0.0301181, 0.0302564, 0.0305598, 0.0308841, 0.0311476, 0.0313743", \
+            "0.029461, 0.029731, 0.0298683, 0.0301719, 0.0304966, 0.0307607, 0.0309874", \
+            "0.0288357, 0.0291283, 0.0292656, 0.0295696, 0.0298951, 0.0301594, 0.0303862", \
+            "0.02824, 0.0284793, 0.0286173, 0.0289204, 0.0292471, 0.0294975, 0.0297419", \
+            "0.0287976, 0.0288935, 0.029066, 0.0293692, 0.0297105, 0.0299789, 0.0302327", \
+            "0.0356681, 0.0356686, 0.0358322, 0.036112, 0.0364902, 0.0368539, 0.0367667", \
+            "0.0635545, 0.0634929, 0.0634474, 0.0635267, 0.0637408, 0.0638829, 0.0640582" \
           );
         }
         rise_power (power_outputs_1) {
@@ -226,13 +226,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0680892, 0.0689544, 0.0687818, 0.0686341, 0.0685855, 0.0686863, 0.0680001", \
-            "0.068658, 0.0690729, 0.0688944, 0.0687459, 0.0686992, 0.0687985, 0.0679228", \
-            "0.068601, 0.069059, 0.0688901, 0.0687384, 0.0686927, 0.0687956, 0.0679201", \
-            "0.0677668, 0.0680816, 0.0679056, 0.0677541, 0.0677135, 0.0678039, 0.0671212", \
-            "0.0671231, 0.0670668, 0.0669566, 0.0667901, 0.0667414, 0.0668267, 0.0657231", \
-            "0.0736205, 0.0735135, 0.0734073, 0.0732696, 0.0732365, 0.0733498, 0.0708692", \
-            "0.099973, 0.09985, 0.0996363, 0.0994252, 0.0992675, 0.100317, 0.100507" \
+            "0.0685118, 0.0693844, 0.0692099, 0.0690565, 0.0690085, 0.0691013, 0.0682646", \
+            "0.0688348, 0.0692492, 0.0690743, 0.0689217, 0.0688735, 0.0689694, 0.068137", \
+            "0.0685343, 0.0690015, 0.0688259, 0.0686738, 0.0686293, 0.0687309, 0.0679036", \
+            "0.0677827, 0.0680976, 0.0679211, 0.0677705, 0.0677273, 0.0678086, 0.0669948", \
+            "0.0671243, 0.0670845, 0.0669628, 0.0668054, 0.0667538, 0.0667924, 0.0655738", \
+            "0.0736566, 0.0735504, 0.073443, 0.0733011, 0.0732642, 0.0733639, 0.070455", \
+            "0.100009, 0.0998929, 0.0997083, 0.0994787, 0.099322, 0.100374, 0.100279" \
           );
         }
       }
@@ -247,13 +247,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0414416, 0.0415613, 0.0417013, 0.0420646, 0.0424886, 0.043035, 0.0440376", \
-            "0.0395438, 0.0415635, 0.0416918, 0.0420642, 0.0424856, 0.0430611, 0.0440696", \
-            "0.0408224, 0.041415, 0.0415382, 0.0419006, 0.0423538, 0.0430027, 0.044176", \
-            "0.040097, 0.0410946, 0.0414402, 0.0417741, 0.0423304, 0.0432486, 0.0450307", \
-            "0.0437152, 0.0439654, 0.043935, 0.044167, 0.0452718, 0.0481685, 0.0503011", \
-            "0.0539874, 0.0543491, 0.0541819, 0.0540802, 0.0541795, 0.0559181, 0.055679", \
-            "0.0820318, 0.0851581, 0.0847638, 0.084293, 0.0839854, 0.0856597, 0.0874115" \
+            "0.0418482, 0.0419839, 0.0421102, 0.0424697, 0.042892, 0.0434386, 0.0442976", \
+            "0.0396906, 0.0417172, 0.0418448, 0.0422081, 0.042636, 0.0432079, 0.0441384", \
+            "0.0407968, 0.0413751, 0.0414983, 0.0418621, 0.0423092, 0.0429624, 0.0441112", \
+            "0.0401063, 0.0411111, 0.041446, 0.0417928, 0.0423343, 0.0432676, 0.0450501", \
+            "0.0437251, 0.0439617, 0.043939, 0.0441687, 0.0452784, 0.0481728, 0.0502997", \
+            "0.0540136, 0.0543676, 0.0541953, 0.054101, 0.054214, 0.0559559, 0.0557168", \
+            "0.0820504, 0.0852069, 0.0847941, 0.0843328, 0.0840309, 0.0857334, 0.0875218" \
           );
         }
         rise_power (power_outputs_1) {
@@ -264,13 +264,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.000584131, 0.000643696, 0.000767374, 0.00102964, 0.00126971, 0.00151806, 0.00196588", \
-            "-0.000709269, -0.000176471, -5.78369e-05, 0.000210017, 0.000442575, 0.000690823, 0.00119765", \
-            "-0.00206648, -0.00185304, -0.00175266, -0.00149904, -0.00124934, -0.00099728, -0.000607721", \
-            "-0.00385903, -0.00362811, -0.00345728, -0.00322833, -0.00297438, -0.00270323, -0.00229743", \
-            "-0.0030968, -0.00304451, -0.00303898, -0.00292292, -0.00287072, -0.00258746, -0.00212501", \
-            "0.00565581, 0.0056944, 0.00550716, 0.00529578, 0.00516304, 0.00525229, 0.00588185", \
-            "0.0388086, 0.0381367, 0.0377149, 0.0371019, 0.0363904, 0.0358614, 0.0357387" \
+            "4.09791e-05, 0.000133525, 0.00024172, 0.000497692, 0.000738684, 0.000964201, 0.0012217", \
+            "-0.00104025, -0.000487287, -0.000378544, -0.000122268, 0.000120389, 0.000345185, 0.00060064", \
+            "-0.00203905, -0.00184624, -0.00174008, -0.00148535, -0.00124149, -0.00101677, -0.000762928", \
+            "-0.0038554, -0.00361349, -0.00345751, -0.0032289, -0.00298651, -0.00274627, -0.00248555", \
+            "-0.0030926, -0.00303079, -0.00304349, -0.00291395, -0.00295604, -0.00274453, -0.00236745", \
+            "0.00567991, 0.00571127, 0.00552354, 0.005311, 0.00517399, 0.00520842, 0.00585725", \
+            "0.0388448, 0.0381792, 0.0377659, 0.0371529, 0.0364305, 0.0357911, 0.035731" \
           );
         }
       }
@@ -288,13 +288,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.552801, 0.57437, 0.620546, 0.715311, 0.917893, 1.40165, 2.63459", \
-            "0.556799, 0.578357, 0.624517, 0.719271, 0.921852, 1.40561, 2.63863", \
-            "0.567484, 0.589195, 0.635545, 0.730169, 0.932764, 1.41652, 2.64933", \
-            "0.610052, 0.631813, 0.678068, 0.772701, 0.975292, 1.45907, 2.6919", \
-            "0.744514, 0.766207, 0.812537, 0.907316, 1.11017, 1.594, 2.82665", \
-            "1.02598, 1.04801, 1.09474, 1.19037, 1.39413, 1.87922, 3.11237", \
-            "1.59734, 1.62124, 1.67148, 1.77218, 1.98196, 2.46858, 3.70008" \
+            "0.553049, 0.574687, 0.620884, 0.715557, 0.918254, 1.40212, 2.63553", \
+            "0.556978, 0.578572, 0.624802, 0.719489, 0.922163, 1.40609, 2.63957", \
+            "0.567701, 0.589299, 0.635473, 0.730198, 0.932874, 1.41689, 2.65027", \
+            "0.610103, 0.631846, 0.677911, 0.772588, 0.975263, 1.45932, 2.69268", \
+            "0.744386, 0.76618, 0.812263, 0.907116, 1.11003, 1.59406, 2.82719", \
+            "1.02577, 1.04765, 1.09435, 1.18996, 1.39389, 1.87903, 3.11221", \
+            "1.59747, 1.62087, 1.67079, 1.77149, 1.98145, 2.46812, 3.6999" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -305,13 +305,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.656519, 0.680312, 0.723134, 0.803296, 0.969192, 1.37237, 2.39402", \
-            "0.657293, 0.681507, 0.724293, 0.804475, 0.970378, 1.37353, 2.39433", \
-            "0.669326, 0.691464, 0.734299, 0.814396, 0.980361, 1.38357, 2.40447", \
-            "0.702042, 0.723702, 0.766469, 0.846645, 1.01256, 1.41577, 2.43695", \
-            "0.77229, 0.794024, 0.836908, 0.917095, 1.08314, 1.4862, 2.50354", \
-            "0.848928, 0.869359, 0.910314, 0.988774, 1.15417, 1.55668, 2.56544", \
-            "0.848962, 0.870126, 0.91239, 0.993025, 1.16055, 1.56689, 2.59844" \
+            "0.656315, 0.680429, 0.723142, 0.803137, 0.969167, 1.37281, 2.39519", \
+            "0.65784, 0.682266, 0.72498, 0.804991, 0.971035, 1.37472, 2.39705", \
+            "0.669668, 0.691908, 0.734595, 0.814607, 0.980579, 1.38437, 2.40565", \
+            "0.702038, 0.723809, 0.766519, 0.846515, 1.01258, 1.41611, 2.43738", \
+            "0.772189, 0.793887, 0.836772, 0.91688, 1.08294, 1.48619, 2.50482", \
+            "0.848641, 0.869025, 0.910009, 0.988397, 1.15387, 1.55609, 2.566", \
+            "0.848696, 0.869653, 0.91169, 0.991815, 1.15952, 1.56601, 2.5986" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -322,13 +322,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0669732, 0.0833291, 0.121324, 0.211165, 0.441213, 1.05688, 2.67385", \
-            "0.0670927, 0.0831359, 0.121336, 0.211161, 0.441176, 1.05686, 2.67389", \
-            "0.0667009, 0.0835562, 0.120645, 0.210972, 0.441395, 1.05692, 2.67388", \
-            "0.0666698, 0.083371, 0.120366, 0.211161, 0.441411, 1.05692, 2.67385", \
-            "0.0670719, 0.0841709, 0.121433, 0.211388, 0.441528, 1.05694, 2.67387", \
-            "0.0680721, 0.0848337, 0.12294, 0.213469, 0.442788, 1.05841, 2.67446", \
-            "0.0804686, 0.0973843, 0.135592, 0.226565, 0.451949, 1.05914, 2.67335" \
+            "0.0649419, 0.0817018, 0.120084, 0.210926, 0.441423, 1.05785, 2.67676", \
+            "0.065058, 0.0819079, 0.120095, 0.210914, 0.441749, 1.05773, 2.67503", \
+            "0.065042, 0.081866, 0.120126, 0.210909, 0.441527, 1.05801, 2.67473", \
+            "0.0649782, 0.0817985, 0.120246, 0.210996, 0.44175, 1.05746, 2.67548", \
+            "0.0655021, 0.0822786, 0.120706, 0.2112, 0.441862, 1.05788, 2.67712", \
+            "0.0664454, 0.0836878, 0.122397, 0.213171, 0.44306, 1.05958, 2.67692", \
+            "0.0758315, 0.0937857, 0.133598, 0.224938, 0.452272, 1.06018, 2.67634" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -339,13 +339,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0887545, 0.103666, 0.137334, 0.214286, 0.42991, 1.02957, 2.60058", \
-            "0.0883701, 0.104162, 0.136886, 0.214354, 0.429946, 1.02958, 2.60051", \
-            "0.0888408, 0.104205, 0.137696, 0.214048, 0.429942, 1.02954, 2.60056", \
-            "0.088335, 0.104387, 0.136969, 0.214393, 0.429963, 1.02958, 2.60051", \
-            "0.088928, 0.105657, 0.138642, 0.214622, 0.430092, 1.02955, 2.60052", \
-            "0.0823481, 0.0987974, 0.131914, 0.210529, 0.428066, 1.02842, 2.60091", \
-            "0.0893458, 0.102897, 0.137227, 0.215584, 0.433695, 1.0327, 2.59841" \
+            "0.0866909, 0.10286, 0.136709, 0.213883, 0.430193, 1.03205, 2.60768", \
+            "0.0866005, 0.103296, 0.136726, 0.214115, 0.43052, 1.03207, 2.6068", \
+            "0.0865766, 0.102861, 0.136738, 0.21396, 0.430088, 1.03205, 2.60084", \
+            "0.0871677, 0.102972, 0.136702, 0.213867, 0.430203, 1.03061, 2.60246", \
+            "0.0882179, 0.103729, 0.137692, 0.214344, 0.430718, 1.02967, 2.60709", \
+            "0.080916, 0.0970327, 0.131175, 0.210419, 0.428552, 1.03106, 2.6058", \
+            "0.0838517, 0.100107, 0.134617, 0.21461, 0.433792, 1.03317, 2.59882" \
           );
         }
       }
@@ -363,13 +363,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.230447, 0.251683, 0.297249, 0.390454, 0.590085, 1.06096, 2.23329", \
-            "0.231459, 0.254504, 0.300013, 0.393233, 0.592901, 1.0638, 2.23656", \
-            "0.242787, 0.265709, 0.311205, 0.404276, 0.604045, 1.07501, 2.24726", \
-            "0.284155, 0.304962, 0.349597, 0.442306, 0.642543, 1.11382, 2.27157", \
-            "0.353919, 0.375482, 0.422384, 0.520825, 0.725866, 1.18986, 2.3524", \
-            "0.438388, 0.462052, 0.511543, 0.611982, 0.824769, 1.32227, 2.56053", \
-            "0.494948, 0.524436, 0.585662, 0.703258, 0.937481, 1.45357, 2.70534" \
+            "0.230515, 0.251757, 0.297396, 0.390577, 0.590333, 1.06146, 2.23433", \
+            "0.231962, 0.254858, 0.300445, 0.393643, 0.593468, 1.0646, 2.23743", \
+            "0.243007, 0.266015, 0.311397, 0.404486, 0.60437, 1.07565, 2.24849", \
+            "0.284186, 0.304934, 0.349556, 0.44223, 0.642566, 1.11402, 2.27235", \
+            "0.35399, 0.375556, 0.422279, 0.520501, 0.725796, 1.19, 2.35302", \
+            "0.43851, 0.46215, 0.511173, 0.611615, 0.824584, 1.32228, 2.56052", \
+            "0.494596, 0.524698, 0.585691, 0.702865, 0.937149, 1.45349, 2.70556" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -380,13 +380,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.225799, 0.24331, 0.280031, 0.354472, 0.517366, 0.918776, 1.94978", \
-            "0.22897, 0.246504, 0.283226, 0.357622, 0.520547, 0.921961, 1.95276", \
-            "0.240199, 0.25751, 0.294007, 0.368499, 0.531429, 0.932861, 1.96372", \
-            "0.28132, 0.298548, 0.334753, 0.408989, 0.572036, 0.973671, 2.00474", \
-            "0.388957, 0.407414, 0.445742, 0.522979, 0.688504, 1.0905, 2.12175", \
-            "0.57794, 0.600804, 0.647157, 0.734428, 0.909685, 1.32, 2.35387", \
-            "0.928732, 0.958648, 1.01968, 1.13311, 1.33686, 1.77571, 2.84229" \
+            "0.225882, 0.243353, 0.27998, 0.354454, 0.517573, 0.919331, 1.95118", \
+            "0.229239, 0.246712, 0.283324, 0.357853, 0.52102, 0.922701, 1.955", \
+            "0.239915, 0.257364, 0.293959, 0.368453, 0.531606, 0.933611, 1.96581", \
+            "0.280898, 0.298233, 0.334574, 0.408772, 0.572014, 0.974274, 2.00588", \
+            "0.388664, 0.407165, 0.445516, 0.522765, 0.688443, 1.09051, 2.12322", \
+            "0.577741, 0.600742, 0.647047, 0.734174, 0.909517, 1.32031, 2.35486", \
+            "0.928673, 0.958813, 1.0198, 1.13295, 1.33669, 1.77587, 2.84338" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -397,13 +397,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0610973, 0.0761451, 0.114762, 0.20566, 0.437701, 1.05495, 2.67229", \
-            "0.0611135, 0.0760657, 0.114567, 0.205576, 0.437733, 1.05496, 2.67227", \
-            "0.0602723, 0.0771483, 0.114663, 0.205783, 0.437545, 1.05501, 2.67229", \
-            "0.0597979, 0.0771123, 0.11506, 0.206051, 0.437623, 1.055, 2.67228", \
-            "0.0676702, 0.0856807, 0.125455, 0.219476, 0.446159, 1.05669, 2.67233", \
-            "0.0850088, 0.101724, 0.140017, 0.230816, 0.461793, 1.07795, 2.67938", \
-            "0.127295, 0.147625, 0.189363, 0.280119, 0.507158, 1.10609, 2.70532" \
+            "0.0585678, 0.0750907, 0.113635, 0.205351, 0.438037, 1.05627, 2.67482", \
+            "0.0585865, 0.0751908, 0.113617, 0.205318, 0.437686, 1.05629, 2.67577", \
+            "0.058506, 0.0751609, 0.113637, 0.205347, 0.438022, 1.05623, 2.6749", \
+            "0.0583406, 0.0750915, 0.113967, 0.205594, 0.437816, 1.05625, 2.67573", \
+            "0.0663573, 0.0839575, 0.124593, 0.219293, 0.446512, 1.05736, 2.67347", \
+            "0.0839104, 0.100696, 0.13936, 0.230727, 0.46225, 1.07911, 2.68265", \
+            "0.126009, 0.145792, 0.187156, 0.279417, 0.506947, 1.10734, 2.70627" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -414,13 +414,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0628156, 0.0762498, 0.111305, 0.195895, 0.421606, 1.02575, 2.5984", \
-            "0.0626536, 0.0767382, 0.111244, 0.195948, 0.421654, 1.02577, 2.59835", \
-            "0.0618204, 0.0764765, 0.111104, 0.196102, 0.421578, 1.0258, 2.59836", \
-            "0.0614389, 0.0767338, 0.111228, 0.196321, 0.421642, 1.0258, 2.59839", \
-            "0.0703412, 0.0861783, 0.121408, 0.205036, 0.425648, 1.02616, 2.59837", \
-            "0.0953355, 0.113269, 0.150374, 0.232109, 0.446767, 1.03892, 2.60149", \
-            "0.142791, 0.163851, 0.212171, 0.302691, 0.509772, 1.09714, 2.64607" \
+            "0.0597949, 0.0750773, 0.11055, 0.195896, 0.422198, 1.02731, 2.60369", \
+            "0.0598536, 0.0751069, 0.110487, 0.195886, 0.422072, 1.0272, 2.59891", \
+            "0.059625, 0.0750797, 0.110354, 0.195896, 0.422178, 1.02853, 2.60114", \
+            "0.0596786, 0.0753281, 0.110623, 0.195973, 0.422292, 1.02863, 2.60229", \
+            "0.0691636, 0.0848902, 0.120579, 0.204786, 0.426027, 1.02736, 2.60041", \
+            "0.0938649, 0.111911, 0.150172, 0.231656, 0.44716, 1.04204, 2.60798", \
+            "0.140344, 0.163109, 0.210813, 0.302007, 0.51061, 1.09922, 2.64741" \
           );
         }
       }
@@ -438,13 +438,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.52189, 0.543256, 0.588941, 0.682716, 0.883866, 1.36599, 2.59742", \
-            "0.525159, 0.546518, 0.592279, 0.686011, 0.88717, 1.36929, 2.60048", \
-            "0.540703, 0.562024, 0.607609, 0.701433, 0.902584, 1.3847, 2.6156", \
-            "0.591125, 0.612493, 0.658225, 0.751937, 0.95309, 1.4352, 2.66649", \
-            "0.739728, 0.761052, 0.806628, 0.900444, 1.10169, 1.5839, 2.81509", \
-            "1.03862, 1.06035, 1.10675, 1.20153, 1.40375, 1.88636, 3.11773", \
-            "1.60568, 1.62892, 1.6787, 1.77821, 1.98613, 2.4707, 3.69999" \
+            "0.522014, 0.543289, 0.588934, 0.682736, 0.883993, 1.36638, 2.59796", \
+            "0.52595, 0.547135, 0.592779, 0.686584, 0.887861, 1.37016, 2.60175", \
+            "0.540995, 0.562309, 0.607838, 0.701645, 0.902905, 1.38523, 2.61654", \
+            "0.591136, 0.612459, 0.65805, 0.751845, 0.953109, 1.43544, 2.66708", \
+            "0.739573, 0.760923, 0.806468, 0.900235, 1.1016, 1.58387, 2.81568", \
+            "1.03832, 1.06003, 1.10633, 1.20109, 1.40346, 1.88614, 3.11822", \
+            "1.60564, 1.62881, 1.67809, 1.77759, 1.98565, 2.47031, 3.69979" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -455,13 +455,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.705072, 0.729604, 0.772267, 0.852418, 1.01844, 1.42178, 2.44659", \
-            "0.71231, 0.735266, 0.777952, 0.858149, 1.02423, 1.4277, 2.45189", \
-            "0.726951, 0.7502, 0.793003, 0.873241, 1.03939, 1.44303, 2.46716", \
-            "0.753017, 0.776259, 0.818947, 0.899189, 1.06542, 1.46909, 2.49415", \
-            "0.805144, 0.826999, 0.870083, 0.95044, 1.11662, 1.52014, 2.54187", \
-            "0.896269, 0.916788, 0.957938, 1.03654, 1.20205, 1.60573, 2.61559", \
-            "0.942362, 0.964064, 1.00684, 1.08768, 1.2541, 1.65768, 2.68912" \
+            "0.705377, 0.729929, 0.77258, 0.852651, 1.01877, 1.42262, 2.4481", \
+            "0.712921, 0.736031, 0.778685, 0.858785, 1.02499, 1.42868, 2.45465", \
+            "0.727461, 0.750687, 0.793315, 0.873428, 1.03965, 1.4438, 2.46849", \
+            "0.753026, 0.77625, 0.818906, 0.899075, 1.0654, 1.46939, 2.4956", \
+            "0.805174, 0.827129, 0.870109, 0.950337, 1.11664, 1.52059, 2.54294", \
+            "0.896067, 0.916666, 0.957697, 1.03618, 1.20165, 1.60536, 2.61569", \
+            "0.94247, 0.963936, 1.00649, 1.08679, 1.25334, 1.65744, 2.68893" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -472,13 +472,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0632117, 0.0795698, 0.116914, 0.207717, 0.438753, 1.05497, 2.67225", \
-            "0.0623989, 0.0799124, 0.117086, 0.207797, 0.438708, 1.05495, 2.67232", \
-            "0.0634502, 0.0796346, 0.117718, 0.207973, 0.438592, 1.05493, 2.67232", \
-            "0.063238, 0.0795346, 0.11688, 0.207726, 0.438753, 1.05497, 2.67232", \
-            "0.063681, 0.0799475, 0.118004, 0.208201, 0.43868, 1.05495, 2.67227", \
-            "0.0662583, 0.083617, 0.121236, 0.210889, 0.439889, 1.05496, 2.67229", \
-            "0.0789586, 0.0946918, 0.134015, 0.223792, 0.448751, 1.05605, 2.66939" \
+            "0.0611802, 0.077905, 0.116541, 0.207725, 0.439042, 1.05522, 2.6758", \
+            "0.061368, 0.0779991, 0.116622, 0.207703, 0.438664, 1.05615, 2.67581", \
+            "0.0613541, 0.0780733, 0.116608, 0.207688, 0.438846, 1.0561, 2.67571", \
+            "0.0613171, 0.0780565, 0.11652, 0.207638, 0.438958, 1.0561, 2.67579", \
+            "0.0615903, 0.0783173, 0.116903, 0.207944, 0.438707, 1.05619, 2.67572", \
+            "0.0647824, 0.0817331, 0.120351, 0.210711, 0.440133, 1.05576, 2.67467", \
+            "0.0750422, 0.0927969, 0.132038, 0.222401, 0.449126, 1.05687, 2.67243" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -489,13 +489,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0880832, 0.104724, 0.137402, 0.21377, 0.429538, 1.02916, 2.60002", \
-            "0.0876295, 0.104769, 0.137414, 0.213833, 0.429675, 1.02938, 2.60024", \
-            "0.0888108, 0.103758, 0.137455, 0.214003, 0.429816, 1.02949, 2.60047", \
-            "0.0881925, 0.10478, 0.137637, 0.213954, 0.429781, 1.0295, 2.60051", \
-            "0.0894072, 0.10434, 0.137927, 0.214622, 0.42997, 1.02955, 2.60056", \
-            "0.0835745, 0.0995292, 0.132527, 0.211013, 0.428958, 1.02997, 2.60129", \
-            "0.0907936, 0.105806, 0.139981, 0.216616, 0.431913, 1.03024, 2.59977" \
+            "0.0871716, 0.10278, 0.136787, 0.213527, 0.429853, 1.03165, 2.6072", \
+            "0.0872721, 0.10287, 0.136617, 0.213686, 0.430278, 1.02978, 2.60687", \
+            "0.0873846, 0.10307, 0.136604, 0.213664, 0.430154, 1.03197, 2.60205", \
+            "0.0866854, 0.10293, 0.136659, 0.213835, 0.430109, 1.03045, 2.60772", \
+            "0.0871944, 0.103742, 0.137372, 0.214519, 0.43042, 1.03198, 2.60396", \
+            "0.0824226, 0.097757, 0.132032, 0.210867, 0.42904, 1.03232, 2.6023", \
+            "0.0865661, 0.102533, 0.137282, 0.215787, 0.431907, 1.03105, 2.60002" \
           );
         }
       }
@@ -513,13 +513,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.270535, 0.292029, 0.338159, 0.432812, 0.63472, 1.11158, 2.28107", \
-            "0.269325, 0.294048, 0.340143, 0.434783, 0.636692, 1.11353, 2.28331", \
-            "0.284175, 0.30591, 0.352128, 0.446705, 0.648672, 1.12555, 2.29477", \
-            "0.32396, 0.345603, 0.391361, 0.48556, 0.687673, 1.1649, 2.33449", \
-            "0.416403, 0.438363, 0.485744, 0.583532, 0.78794, 1.26108, 2.43406", \
-            "0.54588, 0.569536, 0.61819, 0.717858, 0.929658, 1.42691, 2.66404", \
-            "0.720184, 0.748887, 0.807055, 0.918792, 1.14466, 1.65159, 2.90131" \
+            "0.270414, 0.292095, 0.338172, 0.432796, 0.634809, 1.11194, 2.28204", \
+            "0.270065, 0.294698, 0.340878, 0.435515, 0.637558, 1.11466, 2.28453", \
+            "0.284679, 0.306234, 0.352344, 0.446943, 0.649014, 1.12619, 2.29599", \
+            "0.324034, 0.34571, 0.391344, 0.485499, 0.687716, 1.16529, 2.33563", \
+            "0.416584, 0.438416, 0.485531, 0.583433, 0.787849, 1.26119, 2.4345", \
+            "0.545265, 0.569395, 0.618043, 0.717618, 0.929561, 1.42684, 2.66432", \
+            "0.720534, 0.748515, 0.807142, 0.918406, 1.14434, 1.65154, 2.90151" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -530,13 +530,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.249698, 0.266991, 0.303567, 0.378111, 0.54103, 0.942411, 1.97331", \
-            "0.25403, 0.27142, 0.308085, 0.382612, 0.54556, 0.946937, 1.97764", \
-            "0.266784, 0.284252, 0.320843, 0.395193, 0.558234, 0.959666, 1.98997", \
-            "0.297071, 0.314369, 0.350854, 0.425194, 0.588263, 0.989824, 2.02096", \
-            "0.374518, 0.393468, 0.432679, 0.510457, 0.675826, 1.0779, 2.10912", \
-            "0.513674, 0.536952, 0.584949, 0.676477, 0.856614, 1.26781, 2.30093", \
-            "0.748664, 0.779233, 0.842003, 0.960404, 1.17594, 1.62664, 2.701" \
+            "0.249207, 0.266672, 0.303281, 0.377823, 0.541011, 0.942798, 1.97485", \
+            "0.254254, 0.271699, 0.308312, 0.382837, 0.546083, 0.948019, 1.97919", \
+            "0.266515, 0.283976, 0.320566, 0.395111, 0.558302, 0.960126, 1.99188", \
+            "0.296652, 0.31403, 0.350484, 0.424811, 0.588136, 0.990138, 2.02134", \
+            "0.374279, 0.393233, 0.432387, 0.51018, 0.675773, 1.0779, 2.10955", \
+            "0.513359, 0.536803, 0.584755, 0.676232, 0.856477, 1.26778, 2.3015", \
+            "0.748207, 0.779052, 0.841807, 0.960324, 1.1758, 1.62671, 2.70214" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -547,13 +547,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0654557, 0.0809788, 0.119377, 0.209595, 0.440506, 1.05698, 2.67395", \
-            "0.0651521, 0.0804769, 0.119187, 0.20961, 0.440615, 1.05699, 2.67399", \
-            "0.0645369, 0.0817649, 0.119148, 0.209565, 0.440617, 1.05693, 2.67399", \
-            "0.0644131, 0.0816253, 0.119308, 0.209758, 0.440619, 1.05694, 2.67399", \
-            "0.0710784, 0.0881694, 0.127826, 0.218396, 0.444495, 1.05784, 2.67405", \
-            "0.0864509, 0.102048, 0.139812, 0.229806, 0.460725, 1.07572, 2.67875", \
-            "0.12403, 0.142435, 0.179727, 0.267037, 0.492275, 1.09428, 2.70282" \
+            "0.062996, 0.0799031, 0.118167, 0.209376, 0.440966, 1.05825, 2.67568", \
+            "0.0629984, 0.079807, 0.118128, 0.209387, 0.440803, 1.05825, 2.67706", \
+            "0.0631546, 0.0798289, 0.118115, 0.209415, 0.440828, 1.0582, 2.67706", \
+            "0.0627791, 0.0797155, 0.118293, 0.209495, 0.440793, 1.05779, 2.67565", \
+            "0.0692431, 0.0866339, 0.127101, 0.218266, 0.444895, 1.05907, 2.67697", \
+            "0.0847937, 0.101235, 0.139191, 0.229868, 0.461125, 1.0765, 2.68192", \
+            "0.122594, 0.139714, 0.177894, 0.265968, 0.492248, 1.09517, 2.70389" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -564,13 +564,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0621376, 0.0761882, 0.111177, 0.196012, 0.421535, 1.02579, 2.59838", \
-            "0.0626446, 0.0759983, 0.111299, 0.195799, 0.42147, 1.02576, 2.59836", \
-            "0.0613628, 0.0773637, 0.111471, 0.196224, 0.421683, 1.0258, 2.59838", \
-            "0.0626753, 0.0760703, 0.111482, 0.195939, 0.42152, 1.02577, 2.5984", \
-            "0.0705276, 0.0866574, 0.121832, 0.204634, 0.425185, 1.02613, 2.59838", \
-            "0.0941529, 0.112252, 0.153202, 0.238179, 0.451453, 1.03848, 2.60047", \
-            "0.140771, 0.165984, 0.215463, 0.313201, 0.527614, 1.11256, 2.65251" \
+            "0.0596689, 0.0751172, 0.110447, 0.195834, 0.422056, 1.02662, 2.60357", \
+            "0.0596615, 0.075068, 0.110526, 0.1958, 0.422095, 1.0287, 2.60197", \
+            "0.0596745, 0.0750656, 0.110465, 0.195759, 0.422188, 1.02647, 2.60082", \
+            "0.0597454, 0.0752121, 0.110594, 0.195996, 0.422143, 1.02724, 2.60327", \
+            "0.0686008, 0.084796, 0.120646, 0.204248, 0.425501, 1.02635, 2.60256", \
+            "0.0929514, 0.111662, 0.152643, 0.238244, 0.452318, 1.03888, 2.60471", \
+            "0.139333, 0.162862, 0.21378, 0.312658, 0.528619, 1.11541, 2.6531" \
           );
         }
       }

@@ -98,20 +98,20 @@ library ("adx_tt_025C_1v80") {
       voltage_name : "VPWR";
     }
     pin ("A") {
-      capacitance : 0.015355;
+      capacitance : 0.0155943;
       direction : "input";
-      fall_capacitance : 0.0159137;
+      fall_capacitance : 0.0155947;
       max_transition : 1.5;
-      rise_capacitance : 0.0147964;
+      rise_capacitance : 0.0155938;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
     pin ("B") {
-      capacitance : 0.014736;
+      capacitance : 0.0151972;
       direction : "input";
-      fall_capacitance : 0.0147259;
+      fall_capacitance : 0.0151788;
       max_transition : 1.5;
-      rise_capacitance : 0.0147461;
+      rise_capacitance : 0.0152156;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
@@ -133,13 +133,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.0382916, 0.0383378, 0.0383146, 0.0384329, 0.0387076, 0.039024, 0.0392605", \
-            "0.0369463, 0.0372794, 0.0372695, 0.0374247, 0.0376556, 0.03794, 0.0382007", \
-            "0.0359374, 0.036252, 0.0363101, 0.0364414, 0.0367189, 0.0370051, 0.0372611", \
-            "0.0344419, 0.0350446, 0.0349996, 0.0351409, 0.0354013, 0.0356958, 0.035962", \
-            "0.034155, 0.0344074, 0.0344536, 0.0345604, 0.0348602, 0.0351722, 0.0354404", \
-            "0.0376627, 0.0365571, 0.0365137, 0.0364972, 0.0378923, 0.0383841, 0.0387018", \
-            "0.0509845, 0.0475171, 0.0512231, 0.0512865, 0.0516218, 0.0516796, 0.0520474" \
+            "0.0374096, 0.0374869, 0.0374944, 0.0376288, 0.0379074, 0.0382014, 0.0384626", \
+            "0.0367659, 0.0370372, 0.0370424, 0.0371766, 0.0374564, 0.0377501, 0.0380116", \
+            "0.0358019, 0.036125, 0.0361299, 0.036261, 0.0365403, 0.0368364, 0.037099", \
+            "0.0344822, 0.0350359, 0.0350374, 0.0351642, 0.035445, 0.0357433, 0.0360084", \
+            "0.0342555, 0.034538, 0.034531, 0.0346466, 0.0349381, 0.0352531, 0.0355254", \
+            "0.0376418, 0.0365284, 0.0364912, 0.0364674, 0.0378825, 0.0383764, 0.0386968", \
+            "0.0509928, 0.0475432, 0.0473099, 0.0512968, 0.0516207, 0.051683, 0.0520523" \
           );
         }
         rise_power (power_outputs_1) {
@@ -150,13 +150,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.0800583, 0.0792256, 0.0789601, 0.0787139, 0.0785101, 0.0784368, 0.0784474", \
-            "0.0793036, 0.0795609, 0.0793689, 0.0790633, 0.0788631, 0.0787838, 0.0787942", \
-            "0.0787252, 0.0789127, 0.0787283, 0.0784572, 0.078256, 0.0781687, 0.0781934", \
-            "0.0782287, 0.0785196, 0.0783323, 0.0780209, 0.0778304, 0.0777593, 0.0778021", \
-            "0.0786465, 0.0786913, 0.0784275, 0.0781612, 0.0779639, 0.0778998, 0.0779443", \
-            "0.0824768, 0.0826145, 0.0823825, 0.0823536, 0.0817894, 0.0818037, 0.0818426", \
-            "0.0962394, 0.0922858, 0.0960152, 0.0957972, 0.0956646, 0.0954684, 0.0955758" \
+            "0.0798242, 0.079836, 0.0796251, 0.0793522, 0.0791496, 0.0790623, 0.0790251", \
+            "0.0792318, 0.0794556, 0.0792429, 0.0789707, 0.0787692, 0.0786851, 0.0786533", \
+            "0.0787367, 0.078972, 0.0787592, 0.078485, 0.0782865, 0.0782048, 0.0781797", \
+            "0.0782353, 0.078504, 0.0782893, 0.0780134, 0.0778143, 0.0777382, 0.0777161", \
+            "0.0786304, 0.0786866, 0.0784693, 0.0781854, 0.0779861, 0.0779123, 0.0778838", \
+            "0.0825097, 0.0826426, 0.0824307, 0.0820392, 0.0816195, 0.0816326, 0.0816053", \
+            "0.0962442, 0.0920524, 0.0920127, 0.0958233, 0.0956912, 0.0954928, 0.0955877" \
           );
         }
       }
@@ -171,13 +171,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.0386996, 0.0379071, 0.0380336, 0.0383684, 0.0387068, 0.038952, 0.0393979", \
-            "0.0380918, 0.0381638, 0.0384919, 0.0387826, 0.0391043, 0.0394054, 0.0399118", \
-            "0.0375858, 0.0375784, 0.0379262, 0.0382037, 0.0385315, 0.0388856, 0.0400347", \
-            "0.0373927, 0.037429, 0.0380389, 0.0382601, 0.0386321, 0.0391666, 0.0411192", \
-            "0.03994, 0.0400955, 0.0398736, 0.0401035, 0.0407691, 0.0417667, 0.0457412", \
-            "0.047066, 0.0429979, 0.0429986, 0.0469832, 0.0471949, 0.0474118, 0.0634354", \
-            "0.0619355, 0.0582991, 0.0579908, 0.0577415, 0.0602512, 0.0648893, 0.0676469" \
+            "0.0384734, 0.0384022, 0.0386996, 0.039011, 0.0393379, 0.0396181, 0.0400604", \
+            "0.0379899, 0.0380447, 0.0383521, 0.0386627, 0.0389953, 0.0392961, 0.0397993", \
+            "0.0375662, 0.0376138, 0.0379623, 0.0382517, 0.0385916, 0.038949, 0.0401076", \
+            "0.0373967, 0.0374168, 0.0379962, 0.0382394, 0.0386293, 0.0391722, 0.0411143", \
+            "0.0399429, 0.0374351, 0.0398869, 0.0401062, 0.040791, 0.0418144, 0.0457812", \
+            "0.0471186, 0.0429639, 0.0429245, 0.0469709, 0.0471979, 0.0474424, 0.0634588", \
+            "0.0618855, 0.0656792, 0.0653686, 0.0574777, 0.0599955, 0.0649566, 0.0677146" \
           );
         }
         rise_power (power_outputs_1) {
@@ -188,13 +188,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.00499216, 0.00487436, 0.00501481, 0.00522405, 0.00553186, 0.00569171, 0.00582635", \
-            "0.0040751, 0.00409395, 0.00413721, 0.00437909, 0.00460163, 0.00481203, 0.00488755", \
-            "0.00328115, 0.00334871, 0.00346002, 0.00362727, 0.0038573, 0.00404456, 0.0042124", \
-            "0.00246048, 0.00245581, 0.00251756, 0.00272564, 0.00294397, 0.00314446, 0.00334493", \
-            "0.00369195, 0.00362464, 0.0035045, 0.00351544, 0.00369813, 0.00389653, 0.00414486", \
-            "0.00953603, 0.0101073, 0.0099352, 0.00912114, 0.00900732, 0.00901941, 0.00941007", \
-            "0.0284737, 0.0284869, 0.0281616, 0.0277311, 0.027391, 0.025583, 0.0253943" \
+            "0.00420018, 0.00420163, 0.0043147, 0.00452447, 0.00476315, 0.00490457, 0.00495721", \
+            "0.00385537, 0.00388227, 0.00399588, 0.00420536, 0.00444647, 0.00458889, 0.00463933", \
+            "0.00316727, 0.00319306, 0.00330647, 0.00350851, 0.00374934, 0.00389643, 0.00388142", \
+            "0.00249879, 0.00251715, 0.00263948, 0.00280343, 0.00302788, 0.00319111, 0.00318191", \
+            "0.00359011, 0.00161813, 0.00351819, 0.003494, 0.00362467, 0.00376671, 0.0037558", \
+            "0.00957136, 0.0100866, 0.00986871, 0.00913715, 0.00899299, 0.00902847, 0.00857289", \
+            "0.0284669, 0.0272843, 0.0269755, 0.027722, 0.0268741, 0.0256028, 0.0253018" \
           );
         }
       }
@@ -209,13 +209,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.0383674, 0.0384849, 0.0386026, 0.0388368, 0.0391516, 0.0394022, 0.0396034", \
-            "0.0374225, 0.0377041, 0.0378149, 0.0380372, 0.0383535, 0.0386033, 0.0388046", \
-            "0.0367225, 0.0369495, 0.0370499, 0.0372865, 0.037622, 0.0378788, 0.0380795", \
-            "0.0360844, 0.0362331, 0.0362956, 0.0365495, 0.0368312, 0.0371155, 0.0373214", \
-            "0.0361705, 0.0363892, 0.0365047, 0.0367076, 0.0370528, 0.0373462, 0.0375579", \
-            "0.0403303, 0.0392701, 0.0392747, 0.0405157, 0.0409075, 0.0411781, 0.0414475", \
-            "0.0552076, 0.0509926, 0.0553882, 0.05557, 0.0555584, 0.0558851, 0.0562331" \
+            "0.0379119, 0.0380038, 0.0380793, 0.0383273, 0.0386526, 0.0389107, 0.0391147", \
+            "0.0373002, 0.0375359, 0.0376116, 0.0378597, 0.0381854, 0.0384436, 0.0386479", \
+            "0.0366143, 0.0368906, 0.0369665, 0.0372147, 0.0375412, 0.0377996, 0.0380045", \
+            "0.0361418, 0.0362626, 0.0363375, 0.036589, 0.0368863, 0.037175, 0.0373817", \
+            "0.0362037, 0.0364648, 0.0365388, 0.0367479, 0.0370845, 0.0373844, 0.037596", \
+            "0.0403016, 0.0392442, 0.0392502, 0.0404932, 0.0408904, 0.0411619, 0.0414312", \
+            "0.0552727, 0.050958, 0.0553901, 0.0555573, 0.0555673, 0.0559058, 0.0562513" \
           );
         }
         rise_power (power_outputs_1) {
@@ -226,13 +226,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.087582, 0.0876654, 0.0874993, 0.0872536, 0.0870495, 0.0870084, 0.0872376", \
-            "0.0877839, 0.088149, 0.0879543, 0.0877588, 0.0875745, 0.0874791, 0.0875704", \
-            "0.0872315, 0.0877041, 0.0874451, 0.0872763, 0.0870954, 0.087009, 0.0870718", \
-            "0.0868651, 0.0869654, 0.0867453, 0.086579, 0.0863358, 0.0863097, 0.0863687", \
-            "0.0857087, 0.0857923, 0.0855964, 0.0853305, 0.0851475, 0.0851039, 0.0851613", \
-            "0.0891287, 0.0892527, 0.0890348, 0.0885492, 0.0883986, 0.0884595, 0.0884609", \
-            "0.104088, 0.101754, 0.103899, 0.103672, 0.103338, 0.10327, 0.103354" \
+            "0.0882559, 0.0883357, 0.0881254, 0.0879217, 0.0877389, 0.0876447, 0.08766", \
+            "0.0877149, 0.0881133, 0.0879026, 0.0877002, 0.087518, 0.0874256, 0.0874448", \
+            "0.0872933, 0.08775, 0.087538, 0.0873391, 0.087159, 0.0870695, 0.0870957", \
+            "0.0867324, 0.0868712, 0.0866593, 0.0864632, 0.0862247, 0.0861956, 0.0862268", \
+            "0.0856804, 0.0858299, 0.0856109, 0.085337, 0.0851584, 0.0851061, 0.0851086", \
+            "0.0891776, 0.0893164, 0.0890854, 0.0885914, 0.0884071, 0.0882488, 0.0881853", \
+            "0.10416, 0.101569, 0.103935, 0.103725, 0.103389, 0.103306, 0.103378" \
           );
         }
       }
@@ -247,13 +247,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.0534265, 0.0532242, 0.0533196, 0.0535196, 0.0539293, 0.0544261, 0.055098", \
-            "0.0531929, 0.0535932, 0.0535957, 0.0538022, 0.0542189, 0.0547031, 0.0554531", \
-            "0.052601, 0.0531311, 0.0531794, 0.0533621, 0.0537669, 0.0543145, 0.0552409", \
-            "0.0522648, 0.0532165, 0.053195, 0.0533543, 0.053836, 0.0545535, 0.0558544", \
-            "0.054916, 0.0548471, 0.0548312, 0.0549441, 0.0558724, 0.0570643, 0.0613413", \
-            "0.0625631, 0.0565387, 0.0626083, 0.0625009, 0.0627266, 0.0630812, 0.0787268", \
-            "0.0773726, 0.0720819, 0.0717401, 0.0714044, 0.0727027, 0.081664, 0.0841667" \
+            "0.053934, 0.0537916, 0.0538464, 0.0540469, 0.0544609, 0.0549295, 0.0556162", \
+            "0.0530578, 0.0534458, 0.0535022, 0.0537032, 0.0541248, 0.0546134, 0.0553615", \
+            "0.0525939, 0.0530867, 0.0531375, 0.0533307, 0.0537666, 0.054312, 0.0552139", \
+            "0.0521748, 0.0531492, 0.0531745, 0.0533347, 0.0538241, 0.054537, 0.0558338", \
+            "0.0549422, 0.0548735, 0.0548077, 0.0549305, 0.0558772, 0.0570884, 0.0613546", \
+            "0.0625981, 0.0564536, 0.0626158, 0.0625065, 0.0627398, 0.0630976, 0.0787264", \
+            "0.0772784, 0.0719179, 0.0715829, 0.0712381, 0.0725494, 0.0817249, 0.0842126" \
           );
         }
         rise_power (power_outputs_1) {
@@ -264,13 +264,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "-0.000130772, -0.000228544, -9.64968e-05, 0.000119169, 0.000361095, 0.000655574, 0.000920161", \
-            "-0.00158029, -0.00147682, -0.00134785, -0.00112625, -0.000827411, -0.000624685, -0.000372083", \
-            "-0.00331734, -0.00314894, -0.00311701, -0.00288723, -0.00260506, -0.00234374, -0.00211503", \
-            "-0.00521757, -0.00508828, -0.00499862, -0.00478428, -0.00448675, -0.00420953, -0.00396654", \
-            "-0.00497837, -0.00504249, -0.00510695, -0.00506336, -0.00477171, -0.00447949, -0.00416823", \
-            "0.000325895, 0.000815517, 0.000141276, 1.54022e-05, 3.60998e-05, 0.000119028, 0.000498812", \
-            "0.0196194, 0.019757, 0.0194611, 0.0190493, 0.0187054, 0.0170987, 0.0169613" \
+            "-0.000793061, -0.0008467, -0.000749035, -0.000537424, -0.000225939, -3.94023e-06, 0.00012647", \
+            "-0.00187663, -0.00172884, -0.00163197, -0.00142065, -0.0011068, -0.000884448, -0.000755638", \
+            "-0.0034384, -0.00328748, -0.00319204, -0.002987, -0.00267464, -0.00244966, -0.00232121", \
+            "-0.00518582, -0.00500552, -0.00492635, -0.00475025, -0.00445116, -0.00421386, -0.00407198", \
+            "-0.00507187, -0.00509358, -0.00509918, -0.0050729, -0.00483017, -0.00459106, -0.00453698", \
+            "0.000303401, 0.000819615, 0.000130808, -1.65723e-06, 1.69846e-05, 0.000108463, -0.000318538", \
+            "0.0196213, 0.0197821, 0.0194837, 0.0190632, 0.018385, 0.0171205, 0.0168826" \
           );
         }
       }
@@ -288,13 +288,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.334576, 0.345427, 0.366747, 0.405895, 0.479179, 0.625839, 0.945175", \
-            "0.337036, 0.348165, 0.369434, 0.408556, 0.481777, 0.628434, 0.947771", \
-            "0.343131, 0.354449, 0.375597, 0.414741, 0.487934, 0.6346, 0.953938", \
-            "0.362272, 0.373696, 0.394791, 0.433946, 0.507158, 0.653827, 0.973162", \
-            "0.411903, 0.42253, 0.443866, 0.483028, 0.556369, 0.703096, 1.02244", \
-            "0.504103, 0.515123, 0.536227, 0.575415, 0.649067, 0.796085, 1.11551", \
-            "0.659834, 0.670606, 0.692157, 0.732064, 0.806392, 0.95396, 1.27345" \
+            "0.334561, 0.345562, 0.366718, 0.405839, 0.479138, 0.625879, 0.94537", \
+            "0.337104, 0.348082, 0.369149, 0.408288, 0.481582, 0.628323, 0.947759", \
+            "0.343322, 0.354329, 0.375415, 0.414522, 0.487801, 0.634531, 0.953937", \
+            "0.362426, 0.3734, 0.394448, 0.43357, 0.506848, 0.653591, 0.973021", \
+            "0.411767, 0.422687, 0.443766, 0.482878, 0.556231, 0.70303, 1.02247", \
+            "0.504138, 0.515013, 0.535989, 0.575104, 0.648776, 0.795847, 1.11532", \
+            "0.659555, 0.670587, 0.692048, 0.731745, 0.806054, 0.953719, 1.27323" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -305,13 +305,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.400983, 0.412043, 0.431835, 0.466622, 0.530494, 0.662674, 0.958813", \
-            "0.401718, 0.413291, 0.433089, 0.46788, 0.53176, 0.663936, 0.960103", \
-            "0.406686, 0.41827, 0.438066, 0.472857, 0.536735, 0.668926, 0.965125", \
-            "0.422385, 0.433988, 0.453773, 0.488571, 0.552379, 0.684659, 0.980857", \
-            "0.455605, 0.466484, 0.486348, 0.521284, 0.585098, 0.717339, 1.01349", \
-            "0.500182, 0.51108, 0.530469, 0.564891, 0.628936, 0.76141, 1.05737", \
-            "0.553119, 0.563607, 0.582307, 0.615894, 0.679067, 0.811263, 1.10711" \
+            "0.400919, 0.411679, 0.431414, 0.466144, 0.529951, 0.662369, 0.958605", \
+            "0.401813, 0.412984, 0.432721, 0.467447, 0.531264, 0.663579, 0.960087", \
+            "0.407208, 0.418401, 0.438134, 0.472857, 0.536666, 0.668966, 0.965677", \
+            "0.422645, 0.43387, 0.453582, 0.488312, 0.552119, 0.684574, 0.980899", \
+            "0.45565, 0.466365, 0.486122, 0.520868, 0.58467, 0.71711, 1.01367", \
+            "0.500341, 0.510714, 0.530133, 0.564532, 0.628512, 0.761062, 1.05752", \
+            "0.553088, 0.562993, 0.581698, 0.615284, 0.678531, 0.810818, 1.10694" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -322,13 +322,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.0433971, 0.0506179, 0.0670274, 0.100969, 0.175668, 0.350218, 0.760578", \
-            "0.0437818, 0.0510277, 0.0670783, 0.101047, 0.175847, 0.350256, 0.760587", \
-            "0.0439553, 0.0511741, 0.0670766, 0.101064, 0.175942, 0.350272, 0.76059", \
-            "0.0441216, 0.0512355, 0.0670269, 0.101046, 0.176039, 0.350282, 0.76059", \
-            "0.0429989, 0.0506396, 0.0670429, 0.100935, 0.175712, 0.350189, 0.760566", \
-            "0.0429609, 0.049351, 0.0660778, 0.100956, 0.176533, 0.350618, 0.760701", \
-            "0.0428825, 0.0520677, 0.0686247, 0.102307, 0.177652, 0.351146, 0.76124" \
+            "0.0398511, 0.0480619, 0.0646635, 0.0994337, 0.175444, 0.350455, 0.761573", \
+            "0.0397895, 0.0479437, 0.0646634, 0.0994348, 0.175364, 0.350437, 0.761384", \
+            "0.0397402, 0.0480047, 0.0646712, 0.0993976, 0.175429, 0.350383, 0.761269", \
+            "0.0397346, 0.0480343, 0.0646755, 0.0994116, 0.175477, 0.350447, 0.761339", \
+            "0.0398684, 0.0481741, 0.0648312, 0.0995779, 0.175527, 0.350489, 0.761118", \
+            "0.0393546, 0.0477245, 0.0645669, 0.0996572, 0.175912, 0.350799, 0.76133", \
+            "0.0408242, 0.049412, 0.0664349, 0.101471, 0.177347, 0.351453, 0.762047" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -339,13 +339,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.0551917, 0.0649807, 0.0800304, 0.112694, 0.190054, 0.382191, 0.837558", \
-            "0.0552181, 0.0649108, 0.0801418, 0.11269, 0.190072, 0.3822, 0.837557", \
-            "0.0552404, 0.0649362, 0.0801242, 0.112701, 0.190072, 0.382196, 0.837557", \
-            "0.0554836, 0.0652461, 0.0794752, 0.112783, 0.19006, 0.382159, 0.837559", \
-            "0.0556687, 0.0654418, 0.079259, 0.112874, 0.190286, 0.382291, 0.837555", \
-            "0.0541323, 0.0624642, 0.078126, 0.112086, 0.18974, 0.38238, 0.837577", \
-            "0.0520066, 0.0609572, 0.0754514, 0.109628, 0.188346, 0.381391, 0.836542" \
+            "0.0530049, 0.0612831, 0.0781607, 0.111405, 0.189417, 0.382708, 0.837812", \
+            "0.0529163, 0.0613739, 0.0781419, 0.11178, 0.189556, 0.38305, 0.838904", \
+            "0.0528849, 0.0613967, 0.0781559, 0.111433, 0.189768, 0.382962, 0.839271", \
+            "0.0530721, 0.0615105, 0.0782729, 0.111761, 0.189576, 0.382394, 0.838117", \
+            "0.0531987, 0.0617758, 0.0784643, 0.111914, 0.189813, 0.382401, 0.839268", \
+            "0.051578, 0.0599662, 0.0768869, 0.110809, 0.189599, 0.382419, 0.839253", \
+            "0.0488122, 0.0570688, 0.073841, 0.108326, 0.188083, 0.382276, 0.838252" \
           );
         }
       }
@@ -363,13 +363,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.141452, 0.152674, 0.173462, 0.211964, 0.28395, 0.428257, 0.736575", \
-            "0.143225, 0.154462, 0.175193, 0.213733, 0.285727, 0.430059, 0.738388", \
-            "0.149556, 0.160632, 0.18123, 0.21968, 0.291688, 0.436057, 0.736167", \
-            "0.168824, 0.179475, 0.199735, 0.237882, 0.309966, 0.454572, 0.754683", \
-            "0.202994, 0.213937, 0.235334, 0.274936, 0.348135, 0.493361, 0.792783", \
-            "0.248413, 0.259057, 0.280332, 0.320415, 0.396601, 0.549577, 0.847976", \
-            "0.311583, 0.323992, 0.347572, 0.390513, 0.469556, 0.623343, 0.949498" \
+            "0.141911, 0.152656, 0.173424, 0.211907, 0.283951, 0.428387, 0.736972", \
+            "0.143729, 0.154412, 0.175202, 0.21365, 0.285717, 0.430186, 0.738767", \
+            "0.150137, 0.160772, 0.181418, 0.219797, 0.291838, 0.436367, 0.736614", \
+            "0.16906, 0.179427, 0.199716, 0.237793, 0.309912, 0.454652, 0.754873", \
+            "0.202951, 0.213662, 0.23514, 0.274766, 0.347927, 0.493229, 0.792721", \
+            "0.248271, 0.259176, 0.280337, 0.32025, 0.396404, 0.549433, 0.847892", \
+            "0.31143, 0.324117, 0.34776, 0.39037, 0.469366, 0.623201, 0.949447" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -380,13 +380,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.134337, 0.142404, 0.159515, 0.191328, 0.253323, 0.384845, 0.680785", \
-            "0.136586, 0.144581, 0.16168, 0.193598, 0.255573, 0.387063, 0.683018", \
-            "0.142936, 0.150947, 0.16802, 0.199999, 0.261972, 0.393463, 0.689452", \
-            "0.161793, 0.169839, 0.186776, 0.218648, 0.280585, 0.412164, 0.708251", \
-            "0.203665, 0.21208, 0.229412, 0.261773, 0.324185, 0.45607, 0.752149", \
-            "0.265127, 0.2753, 0.294168, 0.328491, 0.393379, 0.527505, 0.824522", \
-            "0.356289, 0.368322, 0.390842, 0.430822, 0.501495, 0.640987, 0.943612" \
+            "0.133248, 0.141981, 0.158931, 0.190903, 0.253159, 0.385057, 0.68145", \
+            "0.135616, 0.144347, 0.161296, 0.193283, 0.255496, 0.387431, 0.683438", \
+            "0.14192, 0.150645, 0.167574, 0.199537, 0.261741, 0.393564, 0.689736", \
+            "0.160716, 0.169406, 0.186248, 0.218038, 0.280241, 0.412276, 0.708731", \
+            "0.202812, 0.211704, 0.22889, 0.261359, 0.323823, 0.455902, 0.752354", \
+            "0.265184, 0.275088, 0.293831, 0.328142, 0.392988, 0.527351, 0.82472", \
+            "0.356534, 0.368472, 0.390901, 0.430699, 0.501274, 0.64083, 0.943696" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -397,13 +397,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.0398391, 0.0462175, 0.0622071, 0.0969167, 0.173089, 0.348556, 0.7597", \
-            "0.0396363, 0.046369, 0.0620434, 0.0968221, 0.173124, 0.348564, 0.759682", \
-            "0.0391534, 0.0464627, 0.0617926, 0.0967017, 0.173132, 0.348557, 0.75994", \
-            "0.0382178, 0.0464417, 0.061616, 0.0967008, 0.173143, 0.34853, 0.759931", \
-            "0.0428053, 0.0494173, 0.0665426, 0.101384, 0.175716, 0.349506, 0.760131", \
-            "0.0460912, 0.054361, 0.0708806, 0.105952, 0.183528, 0.359774, 0.765742", \
-            "0.0599196, 0.0679916, 0.084063, 0.118314, 0.192714, 0.364965, 0.775149" \
+            "0.0351942, 0.0433722, 0.060174, 0.0954912, 0.172491, 0.348601, 0.760611", \
+            "0.0351433, 0.0432906, 0.0601626, 0.0954127, 0.172552, 0.348463, 0.760557", \
+            "0.0350814, 0.0432397, 0.0600802, 0.0954825, 0.172523, 0.348636, 0.76023", \
+            "0.0348643, 0.0431238, 0.0600876, 0.0954723, 0.172623, 0.348424, 0.76075", \
+            "0.0387562, 0.0475265, 0.0654307, 0.100224, 0.174976, 0.349469, 0.760779", \
+            "0.0432806, 0.0516433, 0.0688405, 0.104808, 0.183202, 0.359843, 0.766716", \
+            "0.0567271, 0.0653412, 0.0823273, 0.116724, 0.192159, 0.365009, 0.775321" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -414,13 +414,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.0412711, 0.0469027, 0.0635335, 0.0984257, 0.182327, 0.37902, 0.836067", \
-            "0.0415213, 0.0466898, 0.0637906, 0.0984869, 0.182294, 0.379053, 0.83606", \
-            "0.0416381, 0.0470446, 0.0639626, 0.0987587, 0.182242, 0.379078, 0.83605", \
-            "0.0414728, 0.047097, 0.0640625, 0.0989788, 0.182236, 0.379095, 0.836036", \
-            "0.0445449, 0.0501445, 0.0665853, 0.102368, 0.183735, 0.379425, 0.836074", \
-            "0.0513466, 0.0582235, 0.0764014, 0.110655, 0.191224, 0.38437, 0.837757", \
-            "0.0656083, 0.0753076, 0.0935454, 0.129957, 0.208481, 0.398554, 0.848275" \
+            "0.0363764, 0.0446008, 0.0616168, 0.098016, 0.182041, 0.379851, 0.838121", \
+            "0.0363823, 0.0446819, 0.0615959, 0.098194, 0.18178, 0.379851, 0.836203", \
+            "0.036333, 0.0446738, 0.0616197, 0.0980957, 0.181803, 0.379256, 0.83728", \
+            "0.0363163, 0.0445743, 0.061597, 0.0981876, 0.182096, 0.379395, 0.837417", \
+            "0.0391212, 0.0476554, 0.0653151, 0.101345, 0.183305, 0.380124, 0.836729", \
+            "0.0476815, 0.0562307, 0.0738101, 0.109639, 0.19103, 0.384565, 0.837884", \
+            "0.0627747, 0.0725721, 0.0920106, 0.128787, 0.208115, 0.39903, 0.849682" \
           );
         }
       }
@@ -438,13 +438,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.322116, 0.333138, 0.353927, 0.392664, 0.465322, 0.611251, 0.929859", \
-            "0.32446, 0.335536, 0.356312, 0.395048, 0.467705, 0.613627, 0.932233", \
-            "0.332869, 0.343515, 0.36435, 0.403111, 0.475798, 0.621722, 0.940328", \
-            "0.355639, 0.365803, 0.386695, 0.425459, 0.498161, 0.644084, 0.962691", \
-            "0.410673, 0.420841, 0.441723, 0.480481, 0.553187, 0.699129, 1.01775", \
-            "0.514383, 0.52496, 0.545918, 0.584648, 0.65761, 0.803795, 1.12253", \
-            "0.679344, 0.690159, 0.711625, 0.75132, 0.825226, 0.9721, 1.29066" \
+            "0.32234, 0.333054, 0.353864, 0.392516, 0.465217, 0.611233, 0.929869", \
+            "0.325013, 0.335684, 0.356506, 0.395162, 0.467855, 0.613855, 0.932547", \
+            "0.333098, 0.343782, 0.364598, 0.403258, 0.475949, 0.621972, 0.9407", \
+            "0.355131, 0.365791, 0.38657, 0.425257, 0.497952, 0.643972, 0.962735", \
+            "0.410113, 0.420794, 0.441603, 0.480224, 0.552925, 0.698954, 1.0177", \
+            "0.514032, 0.524722, 0.545588, 0.584336, 0.65728, 0.80353, 1.1224", \
+            "0.679218, 0.690211, 0.711546, 0.751041, 0.824928, 0.97191, 1.2904" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -455,13 +455,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.434903, 0.445754, 0.465636, 0.500741, 0.564648, 0.696904, 0.993171", \
-            "0.437717, 0.449449, 0.469241, 0.504202, 0.568114, 0.700462, 0.996815", \
-            "0.4447, 0.456731, 0.476505, 0.511416, 0.575373, 0.707726, 1.00417", \
-            "0.45704, 0.467946, 0.487866, 0.523089, 0.586935, 0.719376, 1.01587", \
-            "0.47693, 0.488424, 0.508225, 0.543057, 0.60699, 0.739476, 1.03592", \
-            "0.519165, 0.529897, 0.549249, 0.584128, 0.648133, 0.780543, 1.07658", \
-            "0.581095, 0.590903, 0.609922, 0.643835, 0.706975, 0.839035, 1.13546" \
+            "0.434868, 0.445887, 0.465574, 0.500399, 0.564271, 0.696774, 0.99345", \
+            "0.437932, 0.449463, 0.469178, 0.504016, 0.56791, 0.700442, 0.997248", \
+            "0.445107, 0.456703, 0.476419, 0.511269, 0.575187, 0.707747, 1.00431", \
+            "0.456867, 0.468068, 0.487779, 0.52267, 0.586498, 0.719186, 1.01584", \
+            "0.477022, 0.488248, 0.507952, 0.542708, 0.606636, 0.739298, 1.03591", \
+            "0.519253, 0.529701, 0.54915, 0.583771, 0.64771, 0.780307, 1.07651", \
+            "0.580764, 0.590813, 0.609616, 0.643232, 0.706403, 0.838714, 1.13526" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -472,13 +472,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.0408251, 0.0482749, 0.0636442, 0.0982925, 0.174275, 0.348962, 0.759656", \
-            "0.0410022, 0.0482278, 0.0637548, 0.0983639, 0.174276, 0.348957, 0.75966", \
-            "0.0394961, 0.048454, 0.0634556, 0.0978069, 0.174206, 0.348961, 0.75963", \
-            "0.0396885, 0.0481067, 0.0642023, 0.0981333, 0.174004, 0.348869, 0.759561", \
-            "0.0396167, 0.0481939, 0.0642027, 0.098135, 0.174043, 0.34889, 0.759557", \
-            "0.0406616, 0.0475043, 0.0648783, 0.0987366, 0.174629, 0.34915, 0.759603", \
-            "0.0428155, 0.0517434, 0.0680275, 0.101358, 0.176757, 0.349942, 0.75931" \
+            "0.0369112, 0.0451726, 0.0620193, 0.0970816, 0.173619, 0.349129, 0.760283", \
+            "0.0369078, 0.0452045, 0.0620233, 0.0971045, 0.173625, 0.349129, 0.760128", \
+            "0.036898, 0.045203, 0.0619904, 0.0970684, 0.173629, 0.348772, 0.759993", \
+            "0.0369225, 0.0452038, 0.0620725, 0.0970879, 0.173639, 0.348908, 0.759897", \
+            "0.037007, 0.0452256, 0.062125, 0.0971562, 0.173575, 0.349085, 0.760007", \
+            "0.037779, 0.0460414, 0.062883, 0.0978919, 0.174304, 0.349409, 0.75982", \
+            "0.0404435, 0.0489103, 0.065879, 0.100767, 0.176363, 0.349863, 0.760167" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -489,13 +489,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.0559209, 0.0649599, 0.0795447, 0.112494, 0.190071, 0.382186, 0.837384", \
-            "0.0554414, 0.0651941, 0.078874, 0.112674, 0.190061, 0.382162, 0.837505", \
-            "0.0553842, 0.0650822, 0.0795456, 0.112682, 0.189946, 0.382146, 0.837549", \
-            "0.0567248, 0.0647074, 0.0800835, 0.112772, 0.190118, 0.382314, 0.837531", \
-            "0.0555895, 0.0653805, 0.0792449, 0.112857, 0.190145, 0.382173, 0.837556", \
-            "0.053424, 0.0627537, 0.0784449, 0.112183, 0.189985, 0.38233, 0.837551", \
-            "0.053977, 0.0594084, 0.0774792, 0.11009, 0.18883, 0.382047, 0.837431" \
+            "0.052886, 0.0613902, 0.0781422, 0.111685, 0.189598, 0.382281, 0.8391", \
+            "0.0527249, 0.0614277, 0.0780763, 0.111551, 0.189701, 0.382474, 0.839132", \
+            "0.0529988, 0.0612959, 0.0781104, 0.111589, 0.189704, 0.382335, 0.838014", \
+            "0.0529794, 0.0612336, 0.0781807, 0.11171, 0.189698, 0.382682, 0.838029", \
+            "0.053153, 0.0616657, 0.0782592, 0.111584, 0.189812, 0.382485, 0.838243", \
+            "0.0513563, 0.0601511, 0.0771902, 0.110764, 0.189561, 0.382703, 0.838055", \
+            "0.0495921, 0.0577019, 0.0747312, 0.108787, 0.18835, 0.382136, 0.838306" \
           );
         }
       }
@@ -513,13 +513,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.167195, 0.177983, 0.199235, 0.238522, 0.311658, 0.457094, 0.766196", \
-            "0.169072, 0.179713, 0.200981, 0.240262, 0.313404, 0.458847, 0.767942", \
-            "0.175521, 0.186022, 0.207271, 0.246494, 0.319631, 0.465099, 0.774205", \
-            "0.194414, 0.204803, 0.22588, 0.264911, 0.338036, 0.483641, 0.792955", \
-            "0.237171, 0.248261, 0.269423, 0.308368, 0.381509, 0.527389, 0.828556", \
-            "0.298002, 0.309542, 0.331247, 0.371557, 0.447743, 0.599949, 0.900349", \
-            "0.394768, 0.407236, 0.430699, 0.472837, 0.550514, 0.702967, 1.02892" \
+            "0.167261, 0.178188, 0.199333, 0.238451, 0.311585, 0.457155, 0.766424", \
+            "0.169127, 0.180128, 0.201194, 0.240331, 0.313464, 0.45904, 0.768253", \
+            "0.175596, 0.186523, 0.207621, 0.246712, 0.319843, 0.465443, 0.774698", \
+            "0.194233, 0.205155, 0.225999, 0.26488, 0.33797, 0.48367, 0.793256", \
+            "0.237038, 0.248253, 0.269286, 0.308139, 0.381358, 0.527327, 0.828707", \
+            "0.298426, 0.309704, 0.331188, 0.371396, 0.447538, 0.599793, 0.900314", \
+            "0.395062, 0.407652, 0.430911, 0.472799, 0.550342, 0.702827, 1.02884" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -530,13 +530,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.148167, 0.156743, 0.173804, 0.205366, 0.267497, 0.399138, 0.695028", \
-            "0.150551, 0.159401, 0.176417, 0.208, 0.270079, 0.401771, 0.697653", \
-            "0.157692, 0.166103, 0.183174, 0.214742, 0.276878, 0.408524, 0.704431", \
-            "0.169261, 0.178679, 0.195357, 0.227044, 0.289054, 0.420825, 0.716786", \
-            "0.197789, 0.206542, 0.224164, 0.256493, 0.319085, 0.45089, 0.746959", \
-            "0.241241, 0.251884, 0.271422, 0.307024, 0.373255, 0.507471, 0.804257", \
-            "0.298135, 0.310416, 0.333896, 0.375981, 0.450153, 0.592732, 0.896695" \
+            "0.147291, 0.156018, 0.172965, 0.204953, 0.267195, 0.399127, 0.695281", \
+            "0.150399, 0.159118, 0.176065, 0.208064, 0.270297, 0.402241, 0.698425", \
+            "0.15643, 0.165145, 0.182076, 0.214051, 0.276305, 0.408256, 0.704642", \
+            "0.168859, 0.177556, 0.194429, 0.22628, 0.288523, 0.42039, 0.716852", \
+            "0.196949, 0.205998, 0.223415, 0.25597, 0.318613, 0.450742, 0.747333", \
+            "0.241267, 0.2515, 0.271052, 0.306708, 0.37287, 0.507378, 0.804476", \
+            "0.298117, 0.31058, 0.333943, 0.375865, 0.449891, 0.592599, 0.896918" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -547,13 +547,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.0412944, 0.0499936, 0.0652834, 0.0988362, 0.175207, 0.350062, 0.760783", \
-            "0.040736, 0.0499782, 0.0653019, 0.0988364, 0.175144, 0.350048, 0.760787", \
-            "0.0403144, 0.0498843, 0.0652665, 0.0991351, 0.175084, 0.350024, 0.760789", \
-            "0.0406987, 0.0496569, 0.0653897, 0.0992926, 0.175078, 0.349988, 0.760781", \
-            "0.0433853, 0.0526661, 0.0679471, 0.101741, 0.176299, 0.350453, 0.761074", \
-            "0.0493597, 0.0568967, 0.0727813, 0.107668, 0.184232, 0.358269, 0.76427", \
-            "0.0610673, 0.0682798, 0.0841469, 0.116976, 0.190455, 0.363215, 0.773791" \
+            "0.0386796, 0.0468237, 0.063495, 0.0983033, 0.174772, 0.350235, 0.761001", \
+            "0.0386855, 0.0468063, 0.0634664, 0.0983291, 0.174719, 0.350229, 0.761459", \
+            "0.0386303, 0.0467953, 0.0634704, 0.0983378, 0.174646, 0.350252, 0.761547", \
+            "0.0383856, 0.0466726, 0.0634312, 0.0983394, 0.174732, 0.350202, 0.761491", \
+            "0.0414412, 0.0498144, 0.0662154, 0.100096, 0.175775, 0.350465, 0.761557", \
+            "0.0455383, 0.0537993, 0.0708065, 0.106301, 0.183834, 0.358442, 0.765064", \
+            "0.0574111, 0.0657691, 0.0818733, 0.115312, 0.189768, 0.363395, 0.774107" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -564,13 +564,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.0400049, 0.0477801, 0.0627136, 0.0989319, 0.182314, 0.378916, 0.836071", \
-            "0.0393811, 0.0479651, 0.0625174, 0.0991033, 0.182289, 0.378914, 0.836069", \
-            "0.0403746, 0.0476268, 0.0629239, 0.098822, 0.182325, 0.378944, 0.836071", \
-            "0.0382986, 0.0481555, 0.0632877, 0.0995386, 0.18213, 0.379041, 0.836051", \
-            "0.0432251, 0.0504904, 0.0664287, 0.101988, 0.183304, 0.379456, 0.836012", \
-            "0.0505963, 0.0600113, 0.0770887, 0.112327, 0.192316, 0.383954, 0.837217", \
-            "0.0665722, 0.076755, 0.0954013, 0.134358, 0.214107, 0.402587, 0.84906" \
+            "0.0364135, 0.0446608, 0.0616566, 0.098176, 0.181792, 0.379085, 0.837117", \
+            "0.0363296, 0.0446355, 0.0616149, 0.0981778, 0.181788, 0.379029, 0.837242", \
+            "0.0364184, 0.0446451, 0.0616209, 0.0981007, 0.181754, 0.379055, 0.838086", \
+            "0.0363596, 0.0446938, 0.06161, 0.0982568, 0.18204, 0.379257, 0.837748", \
+            "0.039239, 0.0477331, 0.0650794, 0.100904, 0.183138, 0.380129, 0.83734", \
+            "0.047222, 0.0568054, 0.0750784, 0.1114, 0.192126, 0.384686, 0.838844", \
+            "0.0633199, 0.0735606, 0.0943386, 0.133067, 0.213361, 0.403186, 0.849894" \
           );
         }
       }

@@ -98,20 +98,20 @@ library ("adx_ss_100C_1v60") {
       voltage_name : "VPWR";
     }
     pin ("A") {
-      capacitance : 0.0152944;
+      capacitance : 0.0155525;
       direction : "input";
-      fall_capacitance : 0.0158486;
+      fall_capacitance : 0.0155528;
       max_transition : 5.0;
-      rise_capacitance : 0.0147401;
+      rise_capacitance : 0.0155522;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
     pin ("B") {
-      capacitance : 0.0167731;
+      capacitance : 0.0169132;
       direction : "input";
-      fall_capacitance : 0.0170876;
+      fall_capacitance : 0.0168886;
       max_transition : 5.0;
-      rise_capacitance : 0.0164585;
+      rise_capacitance : 0.0169377;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
@@ -133,13 +133,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.0539181, 0.0537232, 0.0541397, 0.0548858, 0.0540123, 0.0510355, 0.0508802", \
-            "0.053655, 0.053976, 0.0541062, 0.0544987, 0.0521493, 0.0510987, 0.0507648", \
-            "0.0536312, 0.0539162, 0.0539723, 0.0542613, 0.0518762, 0.0510509, 0.0510672", \
-            "0.0531704, 0.0529498, 0.0527419, 0.052311, 0.0515702, 0.0509458, 0.0514362", \
-            "0.0532906, 0.053252, 0.0531547, 0.0529778, 0.0527661, 0.0530248, 0.0550962", \
-            "0.059891, 0.0599163, 0.0598653, 0.0597864, 0.059593, 0.0592264, 0.0776466", \
-            "0.0836773, 0.0836256, 0.0835163, 0.0832861, 0.0842315, 0.0842525, 0.0938397" \
+            "0.0538124, 0.0542155, 0.0543476, 0.0546572, 0.054102, 0.0513968, 0.0510899", \
+            "0.0538241, 0.0541164, 0.0543306, 0.0548848, 0.0539215, 0.0512456, 0.0510112", \
+            "0.0536184, 0.0538887, 0.0542392, 0.0545769, 0.0518591, 0.0510211, 0.0509725", \
+            "0.0531931, 0.0529717, 0.0527623, 0.0523306, 0.0515866, 0.0509642, 0.0514582", \
+            "0.053296, 0.0532646, 0.0531667, 0.0529775, 0.0527606, 0.0530146, 0.0550782", \
+            "0.0599184, 0.0599367, 0.0598907, 0.0598147, 0.0596267, 0.0592674, 0.0776482", \
+            "0.0837244, 0.0836748, 0.0835655, 0.0833299, 0.0843075, 0.0843458, 0.0939144" \
           );
         }
         rise_power (power_outputs_1) {
@@ -150,13 +150,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.0288773, 0.0294448, 0.0296139, 0.0305667, 0.030359, 0.0264219, 0.0252984", \
-            "0.0285036, 0.0288775, 0.0299691, 0.0315257, 0.029281, 0.0257238, 0.024953", \
-            "0.0274683, 0.0279124, 0.0293716, 0.0300976, 0.0258537, 0.0246154, 0.0237607", \
-            "0.0264625, 0.0262539, 0.0260942, 0.0257191, 0.0248956, 0.0237668, 0.0228174", \
-            "0.0258525, 0.0261262, 0.0260422, 0.0258876, 0.0254167, 0.024563, 0.023627", \
-            "0.0324359, 0.0325447, 0.0324808, 0.0324371, 0.0323095, 0.0320118, 0.030004", \
-            "0.0583042, 0.0582173, 0.0580139, 0.0576173, 0.0570091, 0.0562447, 0.0553972" \
+            "0.0282444, 0.0288171, 0.0291478, 0.029836, 0.0293374, 0.0257828, 0.0247318", \
+            "0.0282436, 0.0286092, 0.0290611, 0.0300377, 0.0290139, 0.0254645, 0.0244175", \
+            "0.0275015, 0.0278731, 0.0285036, 0.0291663, 0.0258532, 0.0246352, 0.023593", \
+            "0.0264674, 0.0262592, 0.0261001, 0.0257254, 0.0249, 0.0237506, 0.0226819", \
+            "0.0258664, 0.02614, 0.0260563, 0.025901, 0.025417, 0.0245302, 0.0234506", \
+            "0.03245, 0.0325569, 0.0324933, 0.0324457, 0.0323147, 0.0320133, 0.0294674", \
+            "0.0583432, 0.0582583, 0.0580588, 0.0576594, 0.0570442, 0.0562502, 0.0550756" \
           );
         }
       }
@@ -171,13 +171,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "-0.00420682, -0.00412406, -0.00402683, -0.0038471, -0.00371864, -0.0036219, -0.00354029", \
-            "-0.0047893, -0.00460488, -0.00442766, -0.00415853, -0.0039101, -0.00375224, -0.00347986", \
-            "-0.00563942, -0.00545864, -0.00516118, -0.00467283, -0.00413102, -0.0037511, -0.00339157", \
-            "-0.00633483, -0.00618552, -0.00590987, -0.00538317, -0.00462672, -0.00394579, -0.003374", \
-            "-0.00509054, -0.00508339, -0.00513027, -0.00508578, -0.00519973, -0.00435627, -0.00361896", \
-            "0.0031543, 0.00299605, 0.00241669, 0.00127578, -0.000970581, -0.00173258, -0.00299454", \
-            "0.0325666, 0.0316515, 0.0304696, 0.027829, 0.0227958, 0.015121, 0.00802144" \
+            "-0.00474923, -0.00465711, -0.00452211, -0.0043437, -0.00420758, -0.00409095, -0.00394098", \
+            "-0.00501604, -0.00481943, -0.00461944, -0.00432767, -0.0040595, -0.00385366, -0.00366014", \
+            "-0.00557535, -0.0054032, -0.00511813, -0.00463508, -0.004109, -0.00372998, -0.00338443", \
+            "-0.00630526, -0.00616319, -0.00589978, -0.0053789, -0.0046203, -0.00394318, -0.00337057", \
+            "-0.00508968, -0.0050852, -0.005132, -0.00567583, -0.00519173, -0.00434812, -0.00362165", \
+            "0.00316425, 0.00300382, 0.00242713, 0.00128517, -0.000955621, -0.00171671, -0.00298014", \
+            "0.0325941, 0.0316807, 0.0304982, 0.0278546, 0.0228148, 0.0151468, 0.00805274" \
           );
         }
         rise_power (power_outputs_1) {
@@ -188,13 +188,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.0296584, 0.0291416, 0.0292145, 0.0293762, 0.0293363, 0.028584, 0.0231875", \
-            "0.0284491, 0.029277, 0.0294126, 0.0296011, 0.0296529, 0.0283408, 0.0234943", \
-            "0.0288197, 0.0290503, 0.0292127, 0.0294828, 0.0296388, 0.0283655, 0.0235791", \
-            "0.0285743, 0.0290081, 0.029145, 0.029292, 0.0294218, 0.0280542, 0.0232153", \
-            "0.0314944, 0.0314862, 0.0313048, 0.0310207, 0.0287648, 0.0275631, 0.0205301", \
-            "0.0409261, 0.0409913, 0.040478, 0.0393865, 0.0361941, 0.035103, 0.0170633", \
-            "0.0679364, 0.069224, 0.0683608, 0.0663766, 0.0623615, 0.0569532, 0.0483318" \
+            "0.0295496, 0.0296115, 0.0296834, 0.0297703, 0.0297164, 0.0289355, 0.0234088", \
+            "0.0285717, 0.0294157, 0.0295528, 0.0297371, 0.0297686, 0.0290297, 0.0234964", \
+            "0.0288182, 0.0290559, 0.0292229, 0.029498, 0.0296488, 0.028317, 0.0234308", \
+            "0.0285732, 0.0290111, 0.0291554, 0.0293185, 0.0294082, 0.0279866, 0.0230654", \
+            "0.0314906, 0.0314883, 0.0313072, 0.0289201, 0.0285045, 0.0273742, 0.0202479", \
+            "0.0409336, 0.0410024, 0.0404924, 0.0394012, 0.0359046, 0.0350935, 0.016422", \
+            "0.0678064, 0.0692449, 0.0683778, 0.0663848, 0.0623673, 0.0568795, 0.0480983" \
           );
         }
       }
@@ -209,13 +209,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.0636282, 0.0637328, 0.0641459, 0.0638822, 0.0642138, 0.0610379, 0.0609587", \
-            "0.0634566, 0.063936, 0.0642218, 0.0643365, 0.063329, 0.061092, 0.0607874", \
-            "0.0635022, 0.0637018, 0.0642934, 0.0642325, 0.0618957, 0.0611006, 0.0611194", \
-            "0.0623925, 0.0621194, 0.0619331, 0.0615586, 0.060887, 0.060511, 0.0613253", \
-            "0.0621139, 0.0621395, 0.0620704, 0.0619459, 0.0619838, 0.0634237, 0.0650877", \
-            "0.0727947, 0.0726994, 0.0727426, 0.0727259, 0.072607, 0.0723787, 0.0962291", \
-            "0.109216, 0.110006, 0.109906, 0.109709, 0.109411, 0.110571, 0.110109" \
+            "0.0636187, 0.0642374, 0.0644659, 0.0648199, 0.0642524, 0.0614562, 0.0612955", \
+            "0.0636579, 0.0641126, 0.0644005, 0.0649987, 0.0640263, 0.0612667, 0.0611912", \
+            "0.063391, 0.0637936, 0.0642052, 0.064587, 0.061763, 0.0609746, 0.0611302", \
+            "0.0624083, 0.0621375, 0.0619516, 0.0615793, 0.0609082, 0.0605098, 0.0613218", \
+            "0.0621311, 0.0621432, 0.062074, 0.061954, 0.0619876, 0.0634096, 0.065077", \
+            "0.0728332, 0.0727313, 0.0727751, 0.072759, 0.0726369, 0.0724059, 0.0962168", \
+            "0.109213, 0.110077, 0.109981, 0.109782, 0.109493, 0.110662, 0.110182" \
           );
         }
         rise_power (power_outputs_1) {
@@ -226,13 +226,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.0279984, 0.0283925, 0.0286532, 0.0294853, 0.0295052, 0.0283434, 0.0281831", \
-            "0.0273788, 0.0277538, 0.0292268, 0.0299086, 0.0295918, 0.027572, 0.0278465", \
-            "0.026376, 0.0267266, 0.0277169, 0.0283528, 0.0266067, 0.0265051, 0.0264053", \
-            "0.0258299, 0.0257438, 0.0257928, 0.0258947, 0.0259295, 0.0258944, 0.0258012", \
-            "0.0267885, 0.0269043, 0.0269249, 0.0270258, 0.0270922, 0.0269866, 0.0271384", \
-            "0.0371877, 0.0370402, 0.0369568, 0.0371695, 0.037338, 0.0375737, 0.0362554", \
-            "0.0764848, 0.0761688, 0.0759446, 0.0755277, 0.074948, 0.0742907, 0.0744364" \
+            "0.0274738, 0.0278725, 0.0283141, 0.0294248, 0.0299293, 0.0278106, 0.0276065", \
+            "0.0271216, 0.0274593, 0.0280155, 0.0294403, 0.0294291, 0.027304, 0.0270948", \
+            "0.0264278, 0.0267834, 0.0275197, 0.0286682, 0.0266289, 0.0265275, 0.0263054", \
+            "0.0258153, 0.0257296, 0.0257794, 0.0258784, 0.0259081, 0.0258448, 0.0256085", \
+            "0.0267883, 0.0269035, 0.0269229, 0.0270228, 0.0270678, 0.0268885, 0.0268799", \
+            "0.037202, 0.0370558, 0.0369677, 0.0371801, 0.0373451, 0.0375728, 0.0356266", \
+            "0.076546, 0.0762309, 0.0760064, 0.0755816, 0.0749872, 0.0743129, 0.0745029" \
           );
         }
       }
@@ -247,13 +247,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "-0.010119, -0.00996222, -0.00974882, -0.00952829, -0.00931568, -0.00917325, -0.00894523", \
-            "-0.0111515, -0.0108971, -0.0106128, -0.0103366, -0.0100104, -0.0097832, -0.00935392", \
-            "-0.0129352, -0.0126461, -0.0122918, -0.0117502, -0.0111791, -0.0107019, -0.010275", \
-            "-0.0146021, -0.01442, -0.014147, -0.0135147, -0.0125968, -0.0117207, -0.0111094", \
-            "-0.0144064, -0.014479, -0.0144848, -0.0142164, -0.013666, -0.0127202, -0.0118435", \
-            "-0.00656963, -0.00664392, -0.00713875, -0.00827002, -0.00928957, -0.0104425, -0.0115206", \
-            "0.0242146, 0.0233024, 0.0221518, 0.0195712, 0.0146484, 0.00743195, -5.29682e-05" \
+            "-0.0107243, -0.0105693, -0.0103382, -0.0101355, -0.00990142, -0.00974101, -0.00946438", \
+            "-0.0114757, -0.011216, -0.0109288, -0.0106214, -0.0102642, -0.0100225, -0.00970583", \
+            "-0.0129183, -0.0126301, -0.012261, -0.011759, -0.01114, -0.0106966, -0.0102714", \
+            "-0.0146114, -0.0144222, -0.0141182, -0.0134692, -0.0125728, -0.0117235, -0.0110956", \
+            "-0.014394, -0.0144619, -0.0144676, -0.0142187, -0.0136736, -0.0127269, -0.011854", \
+            "-0.00656002, -0.00663695, -0.00713373, -0.00826224, -0.0099635, -0.0104396, -0.0115202", \
+            "0.0242485, 0.0233391, 0.0221845, 0.0196007, 0.0146674, 0.00744333, -3.98409e-05" \
           );
         }
         rise_power (power_outputs_1) {
@@ -264,13 +264,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.0438394, 0.0434148, 0.0435096, 0.0434871, 0.0437721, 0.0429153, 0.0391327", \
-            "0.0430537, 0.0434794, 0.0435914, 0.0435963, 0.0437363, 0.0428944, 0.0386654", \
-            "0.0427982, 0.0433474, 0.0434895, 0.04353, 0.043559, 0.0428759, 0.0386351", \
-            "0.0430829, 0.0433011, 0.0432762, 0.0433547, 0.0433407, 0.0425966, 0.0369105", \
-            "0.045608, 0.0446996, 0.0440833, 0.0442501, 0.0437382, 0.042614, 0.0363", \
-            "0.0554929, 0.055773, 0.0552726, 0.0535129, 0.0523809, 0.0496501, 0.0325297", \
-            "0.0830781, 0.0851772, 0.0843726, 0.0824552, 0.0783411, 0.0732538, 0.0628425" \
+            "0.0438073, 0.0439205, 0.0440085, 0.0439862, 0.044099, 0.0432095, 0.0389013", \
+            "0.0432287, 0.0436594, 0.0437676, 0.0437713, 0.0439102, 0.0430191, 0.0386956", \
+            "0.0427886, 0.0433223, 0.0434601, 0.0435044, 0.0437034, 0.0428108, 0.0384542", \
+            "0.0430987, 0.0433202, 0.043293, 0.0433833, 0.0433191, 0.0425656, 0.0367579", \
+            "0.0456083, 0.0446826, 0.0440228, 0.0441678, 0.0435969, 0.0424708, 0.0360266", \
+            "0.0555022, 0.0557824, 0.0552822, 0.0534886, 0.0497691, 0.0496509, 0.0318586", \
+            "0.0829573, 0.0851866, 0.0843788, 0.0824587, 0.0783411, 0.0732784, 0.0623919" \
           );
         }
       }
@@ -288,13 +288,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.452257, 0.462322, 0.484133, 0.545185, 0.690381, 1.05368, 1.99494", \
-            "0.455938, 0.464713, 0.486875, 0.555996, 0.692476, 1.0547, 1.99652", \
-            "0.467611, 0.475484, 0.496476, 0.55539, 0.696888, 1.06683, 2.00889", \
-            "0.503666, 0.512262, 0.534375, 0.590781, 0.73473, 1.10506, 2.04711", \
-            "0.578287, 0.587501, 0.611173, 0.670466, 0.817695, 1.18909, 2.12874", \
-            "0.651375, 0.661053, 0.686393, 0.749319, 0.903099, 1.28463, 2.19674", \
-            "0.621227, 0.632706, 0.661002, 0.730424, 0.896529, 1.29497, 2.28788" \
+            "0.452155, 0.462268, 0.484038, 0.539665, 0.682884, 1.05248, 1.99555", \
+            "0.456563, 0.465153, 0.48691, 0.542527, 0.685889, 1.05554, 1.99855", \
+            "0.468096, 0.476404, 0.498231, 0.554045, 0.697014, 1.06728, 2.01029", \
+            "0.503712, 0.512269, 0.534327, 0.59072, 0.734715, 1.1052, 2.04779", \
+            "0.578062, 0.587387, 0.610903, 0.670225, 0.817427, 1.18893, 2.12887", \
+            "0.651042, 0.660819, 0.686108, 0.748956, 0.902699, 1.28424, 2.19647", \
+            "0.621069, 0.632075, 0.660317, 0.729809, 0.895944, 1.29459, 2.28755" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -305,13 +305,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.439983, 0.449734, 0.477345, 0.567372, 0.727003, 1.12888, 2.26833", \
-            "0.443512, 0.453294, 0.48385, 0.591612, 0.73558, 1.13257, 2.27207", \
-            "0.453795, 0.463975, 0.498427, 0.581856, 0.714451, 1.14348, 2.28291", \
-            "0.495865, 0.505915, 0.531191, 0.595156, 0.75851, 1.18822, 2.32764", \
-            "0.629893, 0.640284, 0.666767, 0.733124, 0.900088, 1.33232, 2.47162", \
-            "0.91741, 0.929021, 0.95856, 1.03024, 1.20289, 1.63617, 2.77672", \
-            "1.50116, 1.51536, 1.55123, 1.63531, 1.82583, 2.27685, 3.42389" \
+            "0.440122, 0.450064, 0.47519, 0.538647, 0.700695, 1.12991, 2.2697", \
+            "0.44357, 0.453438, 0.478729, 0.54211, 0.704188, 1.13328, 2.27348", \
+            "0.453827, 0.463728, 0.488934, 0.552329, 0.714641, 1.14424, 2.28371", \
+            "0.495831, 0.505743, 0.531135, 0.59521, 0.758666, 1.18863, 2.32882", \
+            "0.629652, 0.639997, 0.666481, 0.733046, 0.90013, 1.33288, 2.47325", \
+            "0.916945, 0.928652, 0.958142, 1.02994, 1.20256, 1.63629, 2.77803", \
+            "1.50045, 1.51487, 1.55069, 1.63486, 1.82527, 2.27668, 3.42454" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -322,13 +322,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.543938, 0.254744, 0.285336, 0.38889, 0.576871, 1.05319, 2.39251", \
-            "0.2438, 0.254979, 0.291749, 0.393155, 0.568963, 1.05326, 2.39245", \
-            "0.243946, 0.255996, 0.293521, 0.404524, 0.547718, 1.05328, 2.39251", \
-            "0.244951, 0.255902, 0.284124, 0.35731, 0.547915, 1.0533, 2.39248", \
-            "0.248525, 0.259549, 0.288387, 0.362553, 0.553992, 1.05467, 2.39252", \
-            "0.23155, 0.242958, 0.271664, 0.34558, 0.537353, 1.04905, 2.39022", \
-            "0.26403, 0.275856, 0.304344, 0.377656, 0.564362, 1.05763, 2.38348" \
+            "0.545089, 0.254996, 0.283299, 0.356757, 0.547863, 1.05409, 2.39505", \
+            "0.24349, 0.254971, 0.283213, 0.356987, 0.547913, 1.0543, 2.39459", \
+            "0.243542, 0.255065, 0.28334, 0.357055, 0.547895, 1.05419, 2.39483", \
+            "0.244647, 0.255823, 0.284123, 0.357554, 0.547879, 1.05431, 2.39453", \
+            "0.248248, 0.259396, 0.288467, 0.362765, 0.554069, 1.05571, 2.39372", \
+            "0.231565, 0.242885, 0.271702, 0.34569, 0.537764, 1.0498, 2.39268", \
+            "0.263543, 0.274974, 0.303686, 0.377006, 0.563903, 1.05862, 2.38594" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -339,13 +339,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.219495, 0.232786, 0.26971, 0.386925, 0.632694, 1.25262, 2.96409", \
-            "0.219625, 0.233069, 0.271783, 0.416102, 0.611863, 1.25263, 2.96411", \
-            "0.220135, 0.233567, 0.282853, 0.394527, 0.602926, 1.25263, 2.96407", \
-            "0.22077, 0.233704, 0.267956, 0.359174, 0.602876, 1.25264, 2.96408", \
-            "0.228611, 0.240889, 0.274008, 0.36276, 0.60397, 1.25275, 2.9641", \
-            "0.240206, 0.252121, 0.283328, 0.367767, 0.603426, 1.24838, 2.9643", \
-            "0.309769, 0.321857, 0.351031, 0.429888, 0.646602, 1.26367, 2.95926" \
+            "0.219546, 0.232981, 0.267179, 0.359301, 0.603774, 1.25463, 2.96871", \
+            "0.219919, 0.233012, 0.267582, 0.359318, 0.603863, 1.25347, 2.96827", \
+            "0.219955, 0.233172, 0.267567, 0.35897, 0.603369, 1.25432, 2.96976", \
+            "0.220678, 0.233534, 0.26808, 0.359562, 0.603721, 1.25349, 2.96812", \
+            "0.228437, 0.240968, 0.273673, 0.363126, 0.605008, 1.25465, 2.96954", \
+            "0.240622, 0.252374, 0.283581, 0.368026, 0.603687, 1.24981, 2.96693", \
+            "0.310869, 0.322147, 0.351629, 0.43032, 0.646695, 1.26592, 2.96441" \
           );
         }
       }
@@ -363,13 +363,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.149694, 0.160134, 0.186344, 0.253509, 0.425825, 0.874401, 2.04803", \
-            "0.152882, 0.163615, 0.190333, 0.258288, 0.431607, 0.880908, 2.05434", \
-            "0.164333, 0.174912, 0.202692, 0.272343, 0.448114, 0.899346, 2.07395", \
-            "0.205786, 0.216034, 0.243414, 0.313345, 0.491193, 0.945208, 2.12209", \
-            "0.304375, 0.319643, 0.357076, 0.442263, 0.623341, 1.07648, 2.25469", \
-            "0.473349, 0.49697, 0.554616, 0.685141, 0.95532, 1.47475, 2.64108", \
-            "0.795811, 0.831623, 0.919269, 1.11866, 1.53269, 2.32612, 3.77981" \
+            "0.149872, 0.160215, 0.186582, 0.253696, 0.426157, 0.874966, 2.04924", \
+            "0.153292, 0.163866, 0.190819, 0.258972, 0.432618, 0.882294, 2.05668", \
+            "0.164292, 0.17502, 0.202746, 0.272577, 0.448439, 0.900001, 2.0757", \
+            "0.205606, 0.216056, 0.243306, 0.313335, 0.491225, 0.945401, 2.12315", \
+            "0.304136, 0.319398, 0.357177, 0.442286, 0.623401, 1.07658, 2.25528", \
+            "0.473026, 0.496597, 0.554482, 0.684799, 0.95525, 1.47477, 2.64115", \
+            "0.795431, 0.830255, 0.917819, 1.11739, 1.53135, 2.32525, 3.77967" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -380,13 +380,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.119273, 0.12836, 0.153749, 0.218749, 0.386854, 0.820059, 1.92341", \
-            "0.121008, 0.131206, 0.156891, 0.222832, 0.391732, 0.821022, 1.92843", \
-            "0.132812, 0.142851, 0.168496, 0.23476, 0.404785, 0.834392, 1.9417", \
-            "0.173347, 0.183808, 0.208328, 0.272473, 0.441789, 0.87077, 1.97754", \
-            "0.223439, 0.239489, 0.278927, 0.369214, 0.55075, 0.974757, 2.0619", \
-            "0.274576, 0.297982, 0.355141, 0.485863, 0.764204, 1.31375, 2.3329", \
-            "0.269471, 0.305677, 0.393421, 0.591398, 1.00076, 1.80421, 3.33274" \
+            "0.118909, 0.128583, 0.15376, 0.219047, 0.387283, 0.821067, 1.92539", \
+            "0.120955, 0.131584, 0.1572, 0.223262, 0.392341, 0.826423, 1.93103", \
+            "0.132876, 0.142661, 0.16843, 0.235101, 0.405304, 0.835447, 1.94318", \
+            "0.172886, 0.183659, 0.208035, 0.272581, 0.442091, 0.871502, 1.97861", \
+            "0.223355, 0.239553, 0.278971, 0.367983, 0.550724, 0.975207, 2.06274", \
+            "0.274163, 0.297912, 0.354963, 0.485824, 0.764307, 1.31397, 2.3337", \
+            "0.267326, 0.304616, 0.393293, 0.591375, 1.00052, 1.80456, 3.33348" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -397,13 +397,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.128262, 0.141509, 0.175601, 0.265569, 0.500842, 1.11716, 2.7317", \
-            "0.128388, 0.141579, 0.17557, 0.265568, 0.500868, 1.11715, 2.73172", \
-            "0.12826, 0.141269, 0.175898, 0.265734, 0.50089, 1.11717, 2.73169", \
-            "0.133107, 0.144895, 0.176982, 0.265477, 0.500824, 1.11713, 2.73173", \
-            "0.206243, 0.218133, 0.24918, 0.319668, 0.518441, 1.11717, 2.73172", \
-            "0.381916, 0.399623, 0.441592, 0.53664, 0.743224, 1.22919, 2.73233", \
-            "0.78039, 0.808548, 0.875717, 1.02379, 1.31951, 1.89612, 3.15468" \
+            "0.128322, 0.141443, 0.175636, 0.265837, 0.500959, 1.11822, 2.7336", \
+            "0.128226, 0.141432, 0.175762, 0.265893, 0.500993, 1.11833, 2.73768", \
+            "0.128269, 0.14145, 0.175965, 0.26593, 0.501037, 1.11836, 2.73357", \
+            "0.132754, 0.14446, 0.176531, 0.265532, 0.501261, 1.11882, 2.7335", \
+            "0.206206, 0.218599, 0.249126, 0.319932, 0.519563, 1.11865, 2.73541", \
+            "0.383058, 0.400314, 0.442735, 0.537138, 0.744343, 1.23193, 2.73872", \
+            "0.782788, 0.810647, 0.877348, 1.02404, 1.31972, 1.89741, 3.16108" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -414,13 +414,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.154999, 0.169492, 0.20707, 0.305268, 0.558075, 1.21585, 2.93704", \
-            "0.154672, 0.169362, 0.206933, 0.305108, 0.558074, 1.21588, 2.93706", \
-            "0.15271, 0.167444, 0.206179, 0.304712, 0.558065, 1.21586, 2.93706", \
-            "0.172058, 0.18419, 0.216174, 0.30547, 0.556939, 1.21581, 2.93707", \
-            "0.25261, 0.268918, 0.308784, 0.392491, 0.600999, 1.21606, 2.93707", \
-            "0.403855, 0.424075, 0.474392, 0.593288, 0.855041, 1.39472, 2.97709", \
-            "0.753274, 0.784052, 0.857606, 1.0237, 1.37133, 2.09311, 3.54173" \
+            "0.154676, 0.16924, 0.207096, 0.305367, 0.558321, 1.21821, 2.9401", \
+            "0.154637, 0.169451, 0.206998, 0.305379, 0.558145, 1.21751, 2.94213", \
+            "0.153242, 0.167639, 0.205964, 0.304971, 0.559047, 1.21788, 2.94122", \
+            "0.172244, 0.184132, 0.216348, 0.305575, 0.557679, 1.21793, 2.94043", \
+            "0.252562, 0.269119, 0.309294, 0.393532, 0.601891, 1.21781, 2.94029", \
+            "0.405988, 0.425514, 0.47606, 0.594386, 0.855859, 1.39771, 2.98048", \
+            "0.761105, 0.786305, 0.860301, 1.02532, 1.37286, 2.09845, 3.54923" \
           );
         }
       }
@@ -438,13 +438,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.503696, 0.513785, 0.536453, 0.598477, 0.742476, 1.10182, 2.03872", \
-            "0.508669, 0.518591, 0.541009, 0.60299, 0.745896, 1.10662, 2.04313", \
-            "0.522, 0.531005, 0.552748, 0.615518, 0.751939, 1.12052, 2.05746", \
-            "0.545011, 0.553069, 0.575303, 0.632092, 0.776369, 1.14646, 2.08403", \
-            "0.593474, 0.602657, 0.626208, 0.685607, 0.833196, 1.20142, 2.13995", \
-            "0.685053, 0.695321, 0.721284, 0.785591, 0.940616, 1.3197, 2.21146", \
-            "0.763113, 0.775106, 0.805754, 0.880416, 1.05459, 1.46022, 2.45755" \
+            "0.503826, 0.514049, 0.536183, 0.591919, 0.734758, 1.10226, 2.03954", \
+            "0.509352, 0.518972, 0.540936, 0.5968, 0.73978, 1.10757, 2.04523", \
+            "0.522242, 0.531832, 0.553818, 0.609799, 0.75206, 1.12093, 2.05885", \
+            "0.545151, 0.552978, 0.575159, 0.632043, 0.776336, 1.14658, 2.08449", \
+            "0.593354, 0.602719, 0.626329, 0.685578, 0.833179, 1.20157, 2.1405", \
+            "0.685021, 0.695207, 0.721239, 0.78545, 0.940533, 1.31958, 2.21138", \
+            "0.763104, 0.775175, 0.805723, 0.880226, 1.05442, 1.46009, 2.45736" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -455,13 +455,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.344871, 0.35532, 0.384935, 0.478693, 0.630095, 1.05546, 2.20447", \
-            "0.348157, 0.358577, 0.39325, 0.482908, 0.631471, 1.05871, 2.20743", \
-            "0.363217, 0.373703, 0.411582, 0.492305, 0.63497, 1.07387, 2.22234", \
-            "0.412741, 0.423161, 0.449401, 0.515715, 0.685116, 1.12417, 2.273", \
-            "0.543379, 0.553728, 0.58062, 0.647603, 0.817475, 1.25733, 2.4064", \
-            "0.772251, 0.783923, 0.812563, 0.882666, 1.05458, 1.49505, 2.64476", \
-            "1.18702, 1.20126, 1.23602, 1.31606, 1.49759, 1.94437, 3.09941" \
+            "0.344737, 0.355086, 0.381303, 0.447694, 0.616569, 1.05578, 2.20602", \
+            "0.348266, 0.358766, 0.384991, 0.451424, 0.620382, 1.05965, 2.20978", \
+            "0.363089, 0.373449, 0.399794, 0.46623, 0.63525, 1.07431, 2.22458", \
+            "0.412367, 0.422733, 0.44898, 0.515652, 0.685055, 1.12443, 2.2745", \
+            "0.542938, 0.553457, 0.580232, 0.647361, 0.817407, 1.25772, 2.40792", \
+            "0.771807, 0.783518, 0.812271, 0.882304, 1.05431, 1.49483, 2.64591", \
+            "1.18656, 1.20075, 1.23544, 1.31558, 1.49713, 1.94417, 3.09932" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -472,13 +472,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.240826, 0.252005, 0.28343, 0.369831, 0.575629, 1.05232, 2.39128", \
-            "0.240895, 0.252066, 0.284458, 0.393166, 0.573666, 1.05287, 2.392", \
-            "0.241285, 0.253584, 0.297738, 0.393244, 0.546561, 1.053, 2.39249", \
-            "0.242592, 0.253616, 0.282047, 0.355637, 0.546939, 1.05314, 2.39255", \
-            "0.247368, 0.258421, 0.287023, 0.361109, 0.5518, 1.05426, 2.39258", \
-            "0.239166, 0.250191, 0.278919, 0.351646, 0.540059, 1.04495, 2.38594", \
-            "0.281049, 0.292388, 0.323219, 0.397326, 0.583234, 1.06734, 2.38037" \
+            "0.241218, 0.252215, 0.280704, 0.354503, 0.546402, 1.05336, 2.39333", \
+            "0.241076, 0.252015, 0.280894, 0.35488, 0.546477, 1.05377, 2.39449", \
+            "0.241271, 0.252318, 0.280932, 0.354868, 0.546802, 1.05378, 2.39484", \
+            "0.242217, 0.253715, 0.282062, 0.355664, 0.547029, 1.05415, 2.39426", \
+            "0.247632, 0.258958, 0.287485, 0.361149, 0.551987, 1.0553, 2.39382", \
+            "0.238714, 0.250747, 0.278944, 0.35199, 0.540617, 1.04536, 2.38811", \
+            "0.280664, 0.292107, 0.321832, 0.397056, 0.583291, 1.06793, 2.38234" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -489,13 +489,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.171973, 0.184861, 0.220741, 0.317193, 0.577079, 1.21659, 2.93739", \
-            "0.171923, 0.184897, 0.221731, 0.332846, 0.575332, 1.2166, 2.93739", \
-            "0.17173, 0.185104, 0.223411, 0.329143, 0.560641, 1.21658, 2.93735", \
-            "0.172046, 0.18491, 0.219889, 0.312677, 0.560756, 1.21659, 2.93737", \
-            "0.176763, 0.189262, 0.223482, 0.314854, 0.561246, 1.21663, 2.93738", \
-            "0.205235, 0.21629, 0.246127, 0.330183, 0.567707, 1.21804, 2.93776", \
-            "0.286586, 0.296098, 0.321309, 0.393261, 0.608413, 1.23986, 2.94715" \
+            "0.171776, 0.184709, 0.219759, 0.312566, 0.560789, 1.21734, 2.94305", \
+            "0.171556, 0.184723, 0.219729, 0.312933, 0.560995, 1.21763, 2.94335", \
+            "0.171764, 0.184909, 0.220001, 0.312597, 0.560828, 1.21727, 2.94321", \
+            "0.171787, 0.185201, 0.219739, 0.312866, 0.560934, 1.21753, 2.94326", \
+            "0.176915, 0.189494, 0.223183, 0.31489, 0.562356, 1.21869, 2.94214", \
+            "0.205344, 0.215946, 0.246152, 0.330147, 0.568729, 1.22039, 2.9428", \
+            "0.287067, 0.296046, 0.321674, 0.393233, 0.608894, 1.24067, 2.95026" \
           );
         }
       }
@@ -513,13 +513,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.175375, 0.18565, 0.212438, 0.279756, 0.451992, 0.900486, 2.07416", \
-            "0.17979, 0.190325, 0.217548, 0.285763, 0.458989, 0.908149, 2.08162", \
-            "0.192452, 0.203493, 0.231307, 0.301269, 0.476921, 0.927996, 2.1023", \
-            "0.222724, 0.233381, 0.261291, 0.332141, 0.510773, 0.965107, 2.14218", \
-            "0.292402, 0.305985, 0.339806, 0.419992, 0.603604, 1.05881, 2.23803", \
-            "0.412874, 0.433759, 0.484622, 0.599925, 0.841663, 1.34498, 2.51864", \
-            "0.621352, 0.652875, 0.7301, 0.906663, 1.27365, 1.97757, 3.34355" \
+            "0.174879, 0.185406, 0.212149, 0.279605, 0.452057, 0.900624, 2.07466", \
+            "0.180017, 0.190762, 0.217979, 0.286304, 0.45985, 0.909235, 2.08375", \
+            "0.192387, 0.203291, 0.231285, 0.301395, 0.477217, 0.928459, 2.10412", \
+            "0.222281, 0.233158, 0.261084, 0.332041, 0.510797, 0.965375, 2.14284", \
+            "0.292211, 0.305878, 0.339715, 0.419942, 0.60367, 1.0592, 2.23881", \
+            "0.41268, 0.433562, 0.484433, 0.599775, 0.841563, 1.3453, 2.51962", \
+            "0.620943, 0.652465, 0.729738, 0.906255, 1.27327, 1.97747, 3.34383" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -530,13 +530,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.150779, 0.160416, 0.185299, 0.250237, 0.418929, 0.85122, 1.9616", \
-            "0.152526, 0.162444, 0.187565, 0.252674, 0.421655, 0.853978, 1.9639", \
-            "0.164888, 0.174523, 0.199988, 0.265634, 0.43441, 0.867347, 1.97688", \
-            "0.206182, 0.215285, 0.239968, 0.304796, 0.47295, 0.905223, 2.00335", \
-            "0.284347, 0.298135, 0.332622, 0.413684, 0.587785, 1.01372, 2.10511", \
-            "0.384946, 0.404368, 0.452938, 0.568534, 0.826706, 1.35323, 2.37632", \
-            "0.508073, 0.536838, 0.607863, 0.774734, 1.1388, 1.89337, 3.37844" \
+            "0.150733, 0.16036, 0.185374, 0.250443, 0.419221, 0.851739, 1.96355", \
+            "0.153244, 0.163054, 0.188337, 0.253689, 0.422639, 0.855075, 1.96699", \
+            "0.164991, 0.174834, 0.200287, 0.266011, 0.435628, 0.868088, 1.97955", \
+            "0.205934, 0.215242, 0.239911, 0.304704, 0.473332, 0.90582, 2.00548", \
+            "0.284313, 0.298143, 0.33259, 0.413691, 0.587761, 1.01393, 2.10567", \
+            "0.3847, 0.404127, 0.452661, 0.568355, 0.826432, 1.35346, 2.37734", \
+            "0.5078, 0.536273, 0.60734, 0.774476, 1.13827, 1.89337, 3.37906" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -547,13 +547,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.128299, 0.141126, 0.175875, 0.265623, 0.500939, 1.11712, 2.73173", \
-            "0.128225, 0.141157, 0.175891, 0.265649, 0.500943, 1.11715, 2.73173", \
-            "0.128592, 0.141695, 0.175723, 0.265561, 0.500913, 1.11712, 2.73174", \
-            "0.131392, 0.14365, 0.176832, 0.265825, 0.500834, 1.11713, 2.7317", \
-            "0.188949, 0.200318, 0.229275, 0.303652, 0.515019, 1.11719, 2.73174", \
-            "0.363712, 0.376856, 0.41024, 0.49122, 0.686871, 1.2008, 2.73661", \
-            "0.763645, 0.784142, 0.834536, 0.951294, 1.20259, 1.73839, 3.04889" \
+            "0.128228, 0.14132, 0.175959, 0.265852, 0.501442, 1.11853, 2.73767", \
+            "0.128298, 0.141082, 0.175977, 0.266091, 0.501495, 1.11839, 2.73602", \
+            "0.128101, 0.141296, 0.175928, 0.265672, 0.501463, 1.11855, 2.73449", \
+            "0.131321, 0.143502, 0.176502, 0.265842, 0.501507, 1.11841, 2.73673", \
+            "0.188871, 0.200131, 0.22932, 0.303718, 0.51527, 1.11866, 2.73685", \
+            "0.364827, 0.378092, 0.411304, 0.492037, 0.687989, 1.20168, 2.74153", \
+            "0.765934, 0.78629, 0.836501, 0.952115, 1.20354, 1.7399, 3.053" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -564,13 +564,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.195979, 0.209997, 0.247285, 0.344077, 0.596186, 1.25174, 2.96408", \
-            "0.195942, 0.210098, 0.24739, 0.344259, 0.596246, 1.25176, 2.96409", \
-            "0.195524, 0.209886, 0.247002, 0.344147, 0.596396, 1.2518, 2.96409", \
-            "0.206157, 0.218496, 0.251949, 0.343266, 0.595517, 1.25172, 2.96408", \
-            "0.292013, 0.306666, 0.343276, 0.419022, 0.630812, 1.25057, 2.96404", \
-            "0.445495, 0.464685, 0.512883, 0.627734, 0.881907, 1.42035, 2.99791", \
-            "0.794415, 0.822726, 0.890787, 1.04821, 1.3894, 2.10783, 3.55575" \
+            "0.196131, 0.210223, 0.247244, 0.344468, 0.596204, 1.25281, 2.96799", \
+            "0.196063, 0.210385, 0.247468, 0.344679, 0.596364, 1.25308, 2.9695", \
+            "0.195577, 0.209874, 0.247204, 0.344671, 0.597422, 1.25301, 2.96888", \
+            "0.206047, 0.218507, 0.251863, 0.343384, 0.596557, 1.25194, 2.96939", \
+            "0.292377, 0.307346, 0.343932, 0.419052, 0.631412, 1.25215, 2.96699", \
+            "0.446336, 0.465939, 0.514794, 0.62918, 0.882568, 1.42359, 3.00012", \
+            "0.797788, 0.824471, 0.892294, 1.04968, 1.39123, 2.11191, 3.55907" \
           );
         }
       }

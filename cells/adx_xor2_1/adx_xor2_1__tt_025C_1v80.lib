@@ -98,20 +98,20 @@ library ("adx_tt_025C_1v80") {
       voltage_name : "VPWR";
     }
     pin ("A") {
-      capacitance : 0.0154813;
+      capacitance : 0.0157291;
       direction : "input";
-      fall_capacitance : 0.0160386;
+      fall_capacitance : 0.0157296;
       max_transition : 1.5;
-      rise_capacitance : 0.0149241;
+      rise_capacitance : 0.0157286;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
     pin ("B") {
-      capacitance : 0.017112;
+      capacitance : 0.0172967;
       direction : "input";
-      fall_capacitance : 0.0174626;
+      fall_capacitance : 0.0172783;
       max_transition : 1.5;
-      rise_capacitance : 0.0167614;
+      rise_capacitance : 0.0173151;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
@@ -133,13 +133,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.0683231, 0.0678503, 0.0679288, 0.0674244, 0.0664351, 0.0651463, 0.0639508", \
-            "0.0680116, 0.0681691, 0.0682317, 0.0673785, 0.0661158, 0.0651245, 0.0643531", \
-            "0.0675733, 0.0676814, 0.0668912, 0.0663061, 0.0653468, 0.0646672, 0.0641212", \
-            "0.0672917, 0.0669301, 0.0667804, 0.0663208, 0.0655603, 0.0646987, 0.0644373", \
-            "0.0672552, 0.067212, 0.0671105, 0.0668124, 0.0663093, 0.0660913, 0.0659205", \
-            "0.0714985, 0.0722327, 0.0728192, 0.0716328, 0.0715972, 0.0746644, 0.0774268", \
-            "0.0858269, 0.0859423, 0.0858663, 0.0857281, 0.0854026, 0.0850115, 0.0844873" \
+            "0.0681033, 0.0682975, 0.0683046, 0.0680036, 0.0670753, 0.0658455, 0.0644443", \
+            "0.0679005, 0.0680601, 0.0681013, 0.067701, 0.0667878, 0.0655724, 0.0642551", \
+            "0.0675984, 0.0677492, 0.0678313, 0.0673293, 0.0664505, 0.064727, 0.0641212", \
+            "0.0672759, 0.0669202, 0.0667629, 0.0663202, 0.0655712, 0.0647002, 0.0644575", \
+            "0.0672464, 0.0672079, 0.0671303, 0.066833, 0.0663256, 0.0661099, 0.0659315", \
+            "0.0715032, 0.0722231, 0.0728013, 0.0716367, 0.0715999, 0.0746578, 0.0774113", \
+            "0.085868, 0.0859836, 0.0859144, 0.0857616, 0.0854482, 0.0850646, 0.0845365" \
           );
         }
         rise_power (power_outputs_1) {
@@ -150,13 +150,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.0370994, 0.0373344, 0.0371974, 0.0376073, 0.0369291, 0.0359803, 0.0327171", \
-            "0.036152, 0.0363698, 0.0374304, 0.0376221, 0.0357012, 0.0332305, 0.0317769", \
-            "0.0352137, 0.0355539, 0.0373378, 0.0368752, 0.0359784, 0.0322678, 0.0308418", \
-            "0.0340416, 0.033716, 0.0336222, 0.0332557, 0.0325287, 0.0312504, 0.0298513", \
-            "0.0329427, 0.0331314, 0.0331222, 0.0329025, 0.0324665, 0.0314504, 0.0303545", \
-            "0.0365142, 0.0353722, 0.0349324, 0.0360808, 0.0359408, 0.0349095, 0.0341265", \
-            "0.0502329, 0.0506116, 0.0505158, 0.0503167, 0.0496799, 0.0494528, 0.0489361" \
+            "0.0363216, 0.0365604, 0.0367202, 0.0366251, 0.0357289, 0.034348, 0.0319899", \
+            "0.0359264, 0.0361487, 0.0363631, 0.0361195, 0.0352313, 0.0338637, 0.0315078", \
+            "0.0350768, 0.0353065, 0.0355765, 0.0351758, 0.0343124, 0.0321194, 0.0306192", \
+            "0.0340641, 0.0337423, 0.0336472, 0.0332849, 0.0325561, 0.0312512, 0.0297648", \
+            "0.033021, 0.0332127, 0.0331971, 0.0329748, 0.0325364, 0.0314615, 0.0303222", \
+            "0.0364982, 0.0353314, 0.0348398, 0.0360426, 0.0358922, 0.0346339, 0.0337679", \
+            "0.0502597, 0.0506346, 0.0505318, 0.0503324, 0.0496927, 0.0494615, 0.0489415" \
           );
         }
       }
@@ -171,13 +171,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "-0.00592065, -0.00591584, -0.00574029, -0.00561281, -0.00542466, -0.00526079, -0.00508306", \
-            "-0.00680531, -0.00668804, -0.00648806, -0.00617004, -0.00583488, -0.00557435, -0.00543103", \
-            "-0.0074941, -0.00733291, -0.00704648, -0.0065637, -0.00600655, -0.00546086, -0.00510455", \
-            "-0.0082924, -0.00815762, -0.00789874, -0.00741073, -0.00668938, -0.00590409, -0.00531175", \
-            "-0.00749129, -0.00747662, -0.00744176, -0.00735248, -0.00693319, -0.006242, -0.00552704", \
-            "-0.00237766, -0.00167863, -0.00287321, -0.00345551, -0.00416102, -0.00464105, -0.00501179", \
-            "0.0148796, 0.0148436, 0.0140132, 0.0123099, 0.00817292, 0.00464206, 0.00122479" \
+            "-0.00659792, -0.0065163, -0.00634706, -0.00611942, -0.00589773, -0.0057489, -0.0056687", \
+            "-0.00693165, -0.006796, -0.00656851, -0.00623218, -0.00585938, -0.00557093, -0.00540202", \
+            "-0.0075893, -0.00743565, -0.00715587, -0.00668761, -0.00609344, -0.00556199, -0.00521899", \
+            "-0.00821571, -0.00808735, -0.00784711, -0.00738932, -0.00666631, -0.00588526, -0.00529558", \
+            "-0.00750625, -0.0074957, -0.00745706, -0.00734424, -0.00692582, -0.00623669, -0.00552702", \
+            "-0.0023696, -0.00167397, -0.00286389, -0.00344901, -0.00415396, -0.00462494, -0.00499612", \
+            "0.0148873, 0.014842, 0.0140138, 0.0123108, 0.00818398, 0.00465617, 0.00125044" \
           );
         }
         rise_power (power_outputs_1) {
@@ -188,13 +188,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.037483, 0.036801, 0.0369263, 0.0371334, 0.0372426, 0.0371424, 0.0358023", \
-            "0.0369263, 0.0371188, 0.0372837, 0.0374746, 0.0376941, 0.0376546, 0.0363386", \
-            "0.0363196, 0.0365607, 0.0367343, 0.0369649, 0.0372966, 0.0373952, 0.0361613", \
-            "0.0363745, 0.036775, 0.0368214, 0.0368738, 0.0371563, 0.0372784, 0.0360636", \
-            "0.0387737, 0.0386683, 0.0384236, 0.0377777, 0.0377999, 0.0375337, 0.0359487", \
-            "0.045714, 0.0413421, 0.0453081, 0.0445872, 0.0434918, 0.0420639, 0.0368064", \
-            "0.0596062, 0.0557142, 0.0550141, 0.0533865, 0.0591197, 0.0555286, 0.0507415" \
+            "0.0372985, 0.0373664, 0.0374945, 0.0376185, 0.0377328, 0.037588, 0.0361381", \
+            "0.0368125, 0.0370201, 0.0371974, 0.0374098, 0.0376445, 0.0375936, 0.0361887", \
+            "0.036403, 0.036647, 0.0368168, 0.0370481, 0.0373839, 0.0374515, 0.0361131", \
+            "0.0363898, 0.0368086, 0.036862, 0.0368946, 0.0371521, 0.0372243, 0.0358943", \
+            "0.0387857, 0.0386709, 0.0384095, 0.0376667, 0.0376933, 0.0373874, 0.0356911", \
+            "0.0457142, 0.0412716, 0.0453146, 0.0445891, 0.0434981, 0.0420744, 0.0361783", \
+            "0.0595145, 0.0555031, 0.0547897, 0.0530851, 0.0591353, 0.0555517, 0.0507317" \
           );
         }
       }
@@ -209,13 +209,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.0811132, 0.0810232, 0.0813083, 0.0809145, 0.0798185, 0.0777602, 0.0770539", \
-            "0.0810293, 0.0813042, 0.0817666, 0.0806778, 0.079693, 0.0782329, 0.0775642", \
-            "0.080384, 0.0807851, 0.0802629, 0.0798305, 0.0786526, 0.0776039, 0.0770756", \
-            "0.07965, 0.0791645, 0.078962, 0.0786533, 0.0779294, 0.0771406, 0.0770413", \
-            "0.0787324, 0.0787813, 0.078656, 0.0784442, 0.0780867, 0.0778394, 0.0787621", \
-            "0.0854273, 0.0854834, 0.0857484, 0.0868939, 0.086931, 0.0927927, 0.0909509", \
-            "0.107615, 0.10749, 0.10743, 0.107314, 0.107148, 0.108662, 0.107187" \
+            "0.0811775, 0.081526, 0.0816292, 0.0813928, 0.0804869, 0.0785045, 0.0777094", \
+            "0.080958, 0.0812433, 0.0813657, 0.0810176, 0.0801298, 0.0781753, 0.0774547", \
+            "0.0805119, 0.0807749, 0.0809261, 0.080473, 0.0787432, 0.0777255, 0.077175", \
+            "0.0795388, 0.0790716, 0.0788802, 0.0785678, 0.0778514, 0.0770666, 0.0769595", \
+            "0.0787278, 0.0787808, 0.0786611, 0.0784321, 0.0780957, 0.0778434, 0.0787581", \
+            "0.0854285, 0.0854918, 0.0857447, 0.0868935, 0.0869337, 0.0927824, 0.0909268", \
+            "0.107668, 0.107543, 0.107492, 0.107365, 0.10722, 0.10872, 0.107229" \
           );
         }
         rise_power (power_outputs_1) {
@@ -226,13 +226,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.0352646, 0.0355171, 0.036032, 0.0353849, 0.0355905, 0.0354887, 0.0353298", \
-            "0.0343184, 0.034559, 0.0350571, 0.0351972, 0.0351445, 0.0344657, 0.034313", \
-            "0.0332249, 0.0339821, 0.0344192, 0.0346302, 0.0334077, 0.0333599, 0.0332049", \
-            "0.0327564, 0.0325814, 0.0326237, 0.0327466, 0.0327977, 0.0328058, 0.0326427", \
-            "0.03303, 0.0331723, 0.0332089, 0.0332483, 0.0333851, 0.0334556, 0.0333283", \
-            "0.0395327, 0.0396647, 0.0388964, 0.038279, 0.038917, 0.0382599, 0.0392886", \
-            "0.061054, 0.0607983, 0.0607095, 0.0605619, 0.0605239, 0.0599291, 0.0603286" \
+            "0.0345272, 0.0347841, 0.0350872, 0.0354131, 0.0354489, 0.0347615, 0.034548", \
+            "0.0340073, 0.0342577, 0.0346102, 0.0348204, 0.0348608, 0.0341699, 0.0339489", \
+            "0.0332725, 0.0335317, 0.0339379, 0.0340187, 0.0334041, 0.0333766, 0.0331415", \
+            "0.0326808, 0.0325117, 0.0325636, 0.0326877, 0.032744, 0.032738, 0.032491", \
+            "0.0331061, 0.0332495, 0.0332851, 0.0333296, 0.0334563, 0.0334939, 0.0332597", \
+            "0.0395073, 0.0396413, 0.0388458, 0.0381063, 0.0387426, 0.0377248, 0.0389633", \
+            "0.06108, 0.0608205, 0.0607307, 0.0605824, 0.0605407, 0.0598355, 0.0603209" \
           );
         }
       }
@@ -247,13 +247,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "-0.0137365, -0.0136274, -0.0134245, -0.0132099, -0.0129277, -0.0129388, -0.012725", \
-            "-0.0155017, -0.015249, -0.0149818, -0.0145326, -0.0140896, -0.0138127, -0.013631", \
-            "-0.0173285, -0.0170682, -0.0167546, -0.0161251, -0.0155123, -0.0149288, -0.0145008", \
-            "-0.0192737, -0.0190013, -0.0186849, -0.0180371, -0.0171496, -0.0162393, -0.0155399", \
-            "-0.0194108, -0.0193635, -0.0192431, -0.0188775, -0.0182684, -0.0174282, -0.016509", \
-            "-0.0148506, -0.0149262, -0.0151905, -0.0155507, -0.0163576, -0.0162623, -0.0164549", \
-            "0.00202084, 0.00322364, 0.00245329, 0.000896866, -0.00338243, -0.00687436, -0.00996975" \
+            "-0.0146362, -0.0145959, -0.0143801, -0.0140131, -0.0137125, -0.0135403, -0.0133302", \
+            "-0.015757, -0.015499, -0.0152308, -0.0147643, -0.0143205, -0.014016, -0.0137678", \
+            "-0.0173928, -0.0171157, -0.0167942, -0.0161917, -0.0155068, -0.0149506, -0.0145258", \
+            "-0.0192096, -0.0189444, -0.0186482, -0.018014, -0.0171336, -0.0162539, -0.0155411", \
+            "-0.0194517, -0.0194043, -0.0192914, -0.0189218, -0.0182873, -0.0174347, -0.0165203", \
+            "-0.014858, -0.014936, -0.0151926, -0.0155566, -0.0163619, -0.0162544, -0.016454", \
+            "0.00204149, 0.0016024, 0.000839411, -0.000674871, -0.00337661, -0.00687337, -0.00996468" \
           );
         }
         rise_power (power_outputs_1) {
@@ -264,13 +264,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.0561207, 0.0553537, 0.0553668, 0.0554961, 0.0558505, 0.0555758, 0.0551151", \
-            "0.0553516, 0.0557496, 0.0557682, 0.0559563, 0.0560828, 0.0558239, 0.0545071", \
-            "0.0548384, 0.0553128, 0.0553541, 0.0555707, 0.055752, 0.0555253, 0.0542351", \
-            "0.0545015, 0.0553755, 0.0553502, 0.0555806, 0.0557117, 0.0553978, 0.0540655", \
-            "0.0571252, 0.0569888, 0.056649, 0.0569646, 0.0566888, 0.0557119, 0.0540344", \
-            "0.0644433, 0.0645637, 0.0641973, 0.063646, 0.0601556, 0.0608247, 0.0552663", \
-            "0.0839255, 0.0717533, 0.0709728, 0.0690324, 0.0790486, 0.0746645, 0.0699948" \
+            "0.0561314, 0.056012, 0.0560207, 0.0561791, 0.0562686, 0.0559363, 0.0554571", \
+            "0.0552748, 0.0556711, 0.055702, 0.0559023, 0.0560367, 0.0557251, 0.054306", \
+            "0.0548207, 0.0553113, 0.0553519, 0.0555957, 0.0557847, 0.0554968, 0.0540907", \
+            "0.0545005, 0.0553852, 0.0553554, 0.0555761, 0.0557046, 0.0553033, 0.0538589", \
+            "0.0571176, 0.0569737, 0.0566067, 0.0569757, 0.056693, 0.0555524, 0.0537712", \
+            "0.064445, 0.0645797, 0.0642049, 0.0636571, 0.0596844, 0.060834, 0.0546057", \
+            "0.0839418, 0.0835673, 0.0829673, 0.0817068, 0.0790644, 0.0745527, 0.0700046" \
           );
         }
       }
@@ -288,13 +288,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.282573, 0.286939, 0.296938, 0.322201, 0.372545, 0.488997, 0.751185", \
-            "0.284321, 0.288797, 0.299245, 0.322543, 0.373987, 0.487585, 0.749611", \
-            "0.29038, 0.294301, 0.306408, 0.328027, 0.380222, 0.494013, 0.756088", \
-            "0.30772, 0.312177, 0.322021, 0.344814, 0.396302, 0.512358, 0.774414", \
-            "0.342165, 0.346914, 0.357154, 0.380697, 0.433199, 0.549978, 0.815698", \
-            "0.387565, 0.392136, 0.403077, 0.427651, 0.481095, 0.598991, 0.86133", \
-            "0.432599, 0.437974, 0.449486, 0.4756, 0.532251, 0.655316, 0.929102" \
+            "0.282337, 0.286724, 0.296631, 0.319059, 0.370067, 0.486809, 0.747828", \
+            "0.284338, 0.288667, 0.298548, 0.321015, 0.372091, 0.488909, 0.749988", \
+            "0.290692, 0.295046, 0.304993, 0.327472, 0.37867, 0.494412, 0.756649", \
+            "0.307771, 0.31213, 0.32209, 0.34486, 0.396303, 0.51241, 0.774585", \
+            "0.34203, 0.346671, 0.357078, 0.380611, 0.433035, 0.549821, 0.815679", \
+            "0.387271, 0.392111, 0.402965, 0.427397, 0.480881, 0.598765, 0.861142", \
+            "0.432584, 0.437673, 0.449416, 0.47534, 0.532016, 0.655067, 0.928774" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -305,13 +305,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.268026, 0.273363, 0.286403, 0.318762, 0.375427, 0.509788, 0.818233", \
-            "0.270423, 0.275735, 0.290882, 0.323387, 0.379077, 0.505048, 0.820708", \
-            "0.27634, 0.281723, 0.301813, 0.329453, 0.383363, 0.511169, 0.82694", \
-            "0.295489, 0.300709, 0.311946, 0.338147, 0.396634, 0.531338, 0.847291", \
-            "0.344532, 0.349735, 0.361712, 0.388257, 0.448111, 0.584363, 0.900923", \
-            "0.439975, 0.445306, 0.45781, 0.485073, 0.545121, 0.683765, 1.00158", \
-            "0.600361, 0.606806, 0.620471, 0.650972, 0.715911, 0.857008, 1.17354" \
+            "0.268001, 0.2731, 0.284589, 0.310471, 0.368593, 0.502913, 0.818607", \
+            "0.270116, 0.275246, 0.286773, 0.312585, 0.370772, 0.505163, 0.821165", \
+            "0.276115, 0.281212, 0.292765, 0.318624, 0.376869, 0.511327, 0.827464", \
+            "0.295005, 0.300083, 0.311724, 0.337776, 0.396346, 0.531347, 0.84764", \
+            "0.344278, 0.349499, 0.361461, 0.388193, 0.44815, 0.584548, 0.901273", \
+            "0.439408, 0.444925, 0.457273, 0.484722, 0.544865, 0.68367, 1.0017", \
+            "0.599995, 0.606239, 0.620164, 0.650504, 0.715617, 0.856945, 1.17358" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -322,13 +322,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.157349, 0.163376, 0.178838, 0.218506, 0.280341, 0.431281, 0.793854", \
-            "0.157492, 0.163421, 0.183517, 0.212536, 0.277317, 0.428182, 0.793891", \
-            "0.157703, 0.163384, 0.188689, 0.213448, 0.279093, 0.428136, 0.793906", \
-            "0.158009, 0.16386, 0.176683, 0.205772, 0.272638, 0.428169, 0.793916", \
-            "0.162422, 0.167945, 0.180492, 0.208697, 0.274418, 0.429047, 0.794023", \
-            "0.150955, 0.156977, 0.170023, 0.20052, 0.270136, 0.427909, 0.795232", \
-            "0.151191, 0.15663, 0.16936, 0.19861, 0.264949, 0.41967, 0.787723" \
+            "0.339311, 0.162708, 0.175628, 0.204966, 0.272369, 0.428253, 0.794505", \
+            "0.156708, 0.162716, 0.175446, 0.204993, 0.272336, 0.42803, 0.79451", \
+            "0.156685, 0.16239, 0.17564, 0.205075, 0.272226, 0.428128, 0.794512", \
+            "0.15744, 0.162915, 0.175839, 0.205243, 0.272495, 0.42841, 0.794451", \
+            "0.16187, 0.167146, 0.179676, 0.208132, 0.274227, 0.429119, 0.794126", \
+            "0.150306, 0.156208, 0.169386, 0.199868, 0.270009, 0.427933, 0.795811", \
+            "0.150378, 0.155966, 0.169005, 0.198299, 0.264735, 0.41974, 0.787947" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -339,13 +339,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.142847, 0.149819, 0.167808, 0.214656, 0.29346, 0.500651, 0.984156", \
-            "0.14299, 0.149816, 0.170584, 0.212264, 0.29382, 0.499, 0.984163", \
-            "0.14313, 0.150475, 0.174206, 0.209304, 0.296219, 0.49899, 0.984151", \
-            "0.143428, 0.150025, 0.165952, 0.203534, 0.291482, 0.498937, 0.984119", \
-            "0.145329, 0.152059, 0.167889, 0.204479, 0.292067, 0.499086, 0.984147", \
-            "0.146135, 0.152552, 0.16775, 0.205132, 0.291486, 0.498347, 0.984412", \
-            "0.160442, 0.165967, 0.180074, 0.214059, 0.295692, 0.495614, 0.978573" \
+            "0.142555, 0.149399, 0.165426, 0.20318, 0.291748, 0.499796, 0.984969", \
+            "0.14255, 0.149477, 0.165526, 0.203288, 0.291885, 0.499602, 0.984809", \
+            "0.142685, 0.149528, 0.165668, 0.20341, 0.291781, 0.499883, 0.986368", \
+            "0.142756, 0.149702, 0.165779, 0.203493, 0.291899, 0.499432, 0.984906", \
+            "0.14495, 0.151511, 0.167361, 0.20445, 0.292321, 0.499638, 0.986478", \
+            "0.145292, 0.151901, 0.167542, 0.20472, 0.291463, 0.499062, 0.984828", \
+            "0.159443, 0.165703, 0.179912, 0.21391, 0.295891, 0.496087, 0.978698" \
           );
         }
       }
@@ -363,13 +363,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.0874983, 0.0926475, 0.103584, 0.128212, 0.184312, 0.312213, 0.606929", \
-            "0.089812, 0.0951361, 0.106093, 0.131225, 0.187664, 0.316039, 0.611022", \
-            "0.0965428, 0.101853, 0.112948, 0.138839, 0.196188, 0.325605, 0.62136", \
-            "0.115493, 0.120687, 0.131711, 0.157691, 0.215562, 0.345962, 0.642755", \
-            "0.153687, 0.160289, 0.174776, 0.204949, 0.264213, 0.39425, 0.691487", \
-            "0.2063, 0.215574, 0.236148, 0.278881, 0.361822, 0.513138, 0.808455", \
-            "0.282574, 0.295833, 0.324894, 0.385343, 0.502842, 0.715893, 1.08481" \
+            "0.0875338, 0.0924251, 0.10359, 0.12846, 0.184567, 0.312572, 0.607504", \
+            "0.0899964, 0.0950353, 0.106325, 0.131659, 0.188379, 0.316939, 0.612219", \
+            "0.0964842, 0.101566, 0.113102, 0.138954, 0.196535, 0.326043, 0.62206", \
+            "0.115544, 0.120434, 0.131754, 0.157552, 0.215606, 0.34613, 0.643033", \
+            "0.153693, 0.160309, 0.1748, 0.204927, 0.264191, 0.394255, 0.691621", \
+            "0.206093, 0.215464, 0.236173, 0.278963, 0.361828, 0.513119, 0.808413", \
+            "0.282092, 0.295492, 0.324561, 0.385245, 0.502807, 0.715849, 1.08474" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -380,13 +380,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.0771635, 0.0820964, 0.0937543, 0.120513, 0.18149, 0.320983, 0.638249", \
-            "0.0788559, 0.0838181, 0.0957469, 0.122817, 0.184293, 0.324027, 0.641359", \
-            "0.0852772, 0.0900085, 0.101947, 0.128963, 0.190846, 0.331168, 0.648859", \
-            "0.104734, 0.109546, 0.120786, 0.146807, 0.207964, 0.348229, 0.665912", \
-            "0.130857, 0.138133, 0.153868, 0.187217, 0.252329, 0.390013, 0.705712", \
-            "0.165831, 0.175246, 0.195902, 0.239638, 0.327633, 0.49341, 0.802498", \
-            "0.209707, 0.222761, 0.251281, 0.31062, 0.426795, 0.645919, 1.04584" \
+            "0.0762231, 0.0814502, 0.0932913, 0.120463, 0.18178, 0.321344, 0.639095", \
+            "0.0779065, 0.0831602, 0.0953378, 0.122727, 0.184529, 0.324467, 0.64229", \
+            "0.0844499, 0.0896031, 0.101587, 0.12896, 0.191157, 0.331735, 0.649409", \
+            "0.104558, 0.109335, 0.120376, 0.146579, 0.208032, 0.348382, 0.666634", \
+            "0.130841, 0.138014, 0.153826, 0.187024, 0.252237, 0.390309, 0.706312", \
+            "0.165817, 0.17514, 0.195911, 0.239664, 0.327641, 0.493418, 0.803071", \
+            "0.209242, 0.222726, 0.251292, 0.310684, 0.426777, 0.646007, 1.04603" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -397,13 +397,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.0738119, 0.080318, 0.0945726, 0.127448, 0.203992, 0.381159, 0.791714", \
-            "0.0739246, 0.0802258, 0.0945172, 0.127326, 0.203917, 0.381238, 0.791711", \
-            "0.0738892, 0.0799991, 0.0943519, 0.127093, 0.203717, 0.381289, 0.791665", \
-            "0.0761563, 0.0812364, 0.0948326, 0.126615, 0.203721, 0.381281, 0.791632", \
-            "0.105522, 0.110529, 0.122483, 0.148415, 0.213368, 0.381287, 0.791699", \
-            "0.165622, 0.172388, 0.187721, 0.219931, 0.286282, 0.426752, 0.797419", \
-            "0.285229, 0.295086, 0.316795, 0.360818, 0.445216, 0.604396, 0.92821" \
+            "0.0729504, 0.0794202, 0.0937436, 0.126854, 0.203798, 0.381236, 0.79205", \
+            "0.0729813, 0.0791649, 0.0938041, 0.127124, 0.203634, 0.381146, 0.791797", \
+            "0.0729053, 0.0791117, 0.0938526, 0.127048, 0.203712, 0.381162, 0.791947", \
+            "0.0749313, 0.0807127, 0.094276, 0.126621, 0.203748, 0.381124, 0.792303", \
+            "0.104109, 0.10977, 0.122329, 0.148147, 0.213167, 0.38116, 0.791888", \
+            "0.164968, 0.171851, 0.18708, 0.219378, 0.286487, 0.427277, 0.797925", \
+            "0.285687, 0.29558, 0.317128, 0.360655, 0.445616, 0.604681, 0.928665" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -414,13 +414,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.100329, 0.108475, 0.126306, 0.166928, 0.260052, 0.47319, 0.964263", \
-            "0.0999971, 0.108243, 0.125994, 0.166672, 0.260029, 0.473122, 0.964301", \
-            "0.0987493, 0.10713, 0.125154, 0.166142, 0.259771, 0.473134, 0.964287", \
-            "0.107455, 0.114187, 0.130047, 0.16679, 0.258413, 0.472943, 0.96429", \
-            "0.145651, 0.154236, 0.16827, 0.198822, 0.276453, 0.474067, 0.964205", \
-            "0.191836, 0.200717, 0.221629, 0.266637, 0.358583, 0.532527, 0.977748", \
-            "0.298927, 0.309827, 0.334515, 0.38699, 0.494944, 0.710939, 1.12467" \
+            "0.100442, 0.108202, 0.126068, 0.166885, 0.260043, 0.473187, 0.965804", \
+            "0.100096, 0.10797, 0.125864, 0.166653, 0.26024, 0.473967, 0.964464", \
+            "0.0990734, 0.106937, 0.124848, 0.166291, 0.259803, 0.473572, 0.964816", \
+            "0.107357, 0.113593, 0.129454, 0.166909, 0.258732, 0.473855, 0.965719", \
+            "0.145299, 0.153768, 0.167823, 0.19836, 0.276351, 0.474239, 0.965587", \
+            "0.191715, 0.201121, 0.221532, 0.266486, 0.3585, 0.532751, 0.979151", \
+            "0.300451, 0.31124, 0.335323, 0.387374, 0.495329, 0.711619, 1.1254" \
           );
         }
       }
@@ -438,13 +438,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.317638, 0.322493, 0.332754, 0.356902, 0.407421, 0.521165, 0.783402", \
-            "0.320341, 0.325192, 0.336592, 0.359278, 0.411138, 0.523975, 0.786339", \
-            "0.326583, 0.331153, 0.34113, 0.364923, 0.414615, 0.530514, 0.793034", \
-            "0.336764, 0.340476, 0.350699, 0.373686, 0.425175, 0.541818, 0.80466", \
-            "0.355426, 0.360204, 0.370719, 0.394264, 0.447058, 0.564681, 0.82769", \
-            "0.400132, 0.405202, 0.416012, 0.440507, 0.493792, 0.6098, 0.875091", \
-            "0.469819, 0.475356, 0.487467, 0.514463, 0.572473, 0.696534, 0.968828" \
+            "0.317459, 0.322372, 0.332494, 0.355057, 0.405979, 0.521135, 0.783536", \
+            "0.320478, 0.32517, 0.335325, 0.357871, 0.40888, 0.524145, 0.786698", \
+            "0.326765, 0.331464, 0.341593, 0.364237, 0.41455, 0.530671, 0.793357", \
+            "0.336647, 0.340401, 0.350522, 0.373501, 0.425036, 0.541709, 0.804688", \
+            "0.355444, 0.360199, 0.370646, 0.394178, 0.446901, 0.564575, 0.827721", \
+            "0.400245, 0.405109, 0.41606, 0.440421, 0.493687, 0.609712, 0.87507", \
+            "0.469959, 0.475323, 0.487515, 0.514406, 0.572418, 0.696464, 0.968788" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -455,13 +455,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.211502, 0.217166, 0.232567, 0.270771, 0.323991, 0.457084, 0.779028", \
-            "0.214108, 0.219621, 0.239713, 0.26994, 0.33033, 0.459578, 0.781511", \
-            "0.222582, 0.228051, 0.255342, 0.278303, 0.328388, 0.467976, 0.789897", \
-            "0.245052, 0.249999, 0.262516, 0.289523, 0.350885, 0.490682, 0.812685", \
-            "0.295102, 0.300388, 0.312473, 0.339863, 0.401343, 0.541399, 0.863619", \
-            "0.372287, 0.378003, 0.390282, 0.41836, 0.480177, 0.620492, 0.943041", \
-            "0.485267, 0.49147, 0.505063, 0.534639, 0.59815, 0.739313, 1.06219" \
+            "0.21083, 0.216241, 0.228431, 0.255882, 0.317302, 0.457114, 0.779355", \
+            "0.213531, 0.218993, 0.231229, 0.258597, 0.320063, 0.459836, 0.782006", \
+            "0.221757, 0.227225, 0.239469, 0.266858, 0.32837, 0.468099, 0.790433", \
+            "0.243945, 0.249325, 0.261622, 0.289084, 0.350667, 0.490565, 0.813007", \
+            "0.294158, 0.299544, 0.311726, 0.339334, 0.401081, 0.541409, 0.864035", \
+            "0.371472, 0.377071, 0.38971, 0.417675, 0.479723, 0.620408, 0.943016", \
+            "0.484663, 0.490851, 0.504551, 0.534159, 0.597844, 0.739206, 1.06228" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -472,13 +472,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.155391, 0.161332, 0.176729, 0.214959, 0.278886, 0.427552, 0.79341", \
-            "0.155372, 0.161543, 0.181061, 0.211457, 0.277773, 0.427706, 0.793694", \
-            "0.155367, 0.162715, 0.186809, 0.212521, 0.271497, 0.427704, 0.793782", \
-            "0.156524, 0.161662, 0.174799, 0.204415, 0.271821, 0.427841, 0.793801", \
-            "0.160607, 0.166034, 0.178453, 0.207284, 0.273633, 0.428567, 0.793983", \
-            "0.15254, 0.158419, 0.171411, 0.201135, 0.26977, 0.426112, 0.793936", \
-            "0.156355, 0.161211, 0.174276, 0.203292, 0.269014, 0.421426, 0.785543" \
+            "0.155106, 0.160698, 0.173623, 0.203451, 0.271138, 0.427573, 0.794046", \
+            "0.155025, 0.160839, 0.173812, 0.203457, 0.271218, 0.427805, 0.794103", \
+            "0.155085, 0.160925, 0.173884, 0.203514, 0.271295, 0.427744, 0.794411", \
+            "0.155813, 0.161567, 0.174485, 0.203966, 0.27152, 0.427813, 0.794382", \
+            "0.159699, 0.165431, 0.178034, 0.206856, 0.273446, 0.428681, 0.79453", \
+            "0.151823, 0.157618, 0.170907, 0.200842, 0.269463, 0.426256, 0.794434", \
+            "0.155588, 0.161272, 0.174123, 0.203008, 0.26879, 0.421343, 0.786213" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -489,13 +489,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.111528, 0.118555, 0.136391, 0.183363, 0.264288, 0.473911, 0.964562", \
-            "0.111457, 0.118656, 0.1399, 0.177079, 0.265704, 0.473867, 0.964556", \
-            "0.11124, 0.119199, 0.150674, 0.17514, 0.262912, 0.473921, 0.964534", \
-            "0.111745, 0.118625, 0.134564, 0.173036, 0.262862, 0.473992, 0.964505", \
-            "0.112722, 0.120167, 0.136098, 0.173568, 0.263206, 0.473965, 0.964529", \
-            "0.119722, 0.126747, 0.141969, 0.177314, 0.26561, 0.474593, 0.96477", \
-            "0.142676, 0.147831, 0.160353, 0.193651, 0.275745, 0.479364, 0.966073" \
+            "0.111271, 0.11831, 0.134551, 0.172833, 0.26284, 0.474474, 0.96516", \
+            "0.111307, 0.118179, 0.134488, 0.172937, 0.262915, 0.474554, 0.966518", \
+            "0.111278, 0.118086, 0.134497, 0.172922, 0.26297, 0.47443, 0.965151", \
+            "0.111301, 0.118325, 0.134475, 0.172927, 0.263133, 0.474549, 0.966135", \
+            "0.112391, 0.119498, 0.135356, 0.173507, 0.263356, 0.474234, 0.965836", \
+            "0.119309, 0.125859, 0.140925, 0.177279, 0.265261, 0.474805, 0.966007", \
+            "0.141854, 0.147264, 0.160231, 0.193051, 0.275549, 0.479701, 0.967644" \
           );
         }
       }
@@ -513,13 +513,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.103361, 0.10803, 0.119612, 0.144484, 0.200617, 0.328384, 0.623116", \
-            "0.105927, 0.110923, 0.122476, 0.147688, 0.204348, 0.33263, 0.627601", \
-            "0.112607, 0.117943, 0.129493, 0.155312, 0.212891, 0.34235, 0.638088", \
-            "0.125031, 0.12992, 0.141809, 0.167748, 0.226165, 0.356874, 0.653787", \
-            "0.14945, 0.155317, 0.168646, 0.197254, 0.257448, 0.38831, 0.686128", \
-            "0.184914, 0.193122, 0.211029, 0.24843, 0.322397, 0.466628, 0.764836", \
-            "0.227437, 0.239051, 0.26449, 0.317588, 0.420896, 0.609, 0.951073" \
+            "0.102953, 0.10797, 0.119223, 0.144377, 0.200557, 0.328528, 0.62337", \
+            "0.106146, 0.111241, 0.122707, 0.148234, 0.204991, 0.333524, 0.628671", \
+            "0.112199, 0.117356, 0.129025, 0.155119, 0.212897, 0.342417, 0.638389", \
+            "0.124467, 0.12959, 0.141201, 0.167443, 0.225979, 0.356841, 0.654017", \
+            "0.149196, 0.15517, 0.168398, 0.19706, 0.257329, 0.388406, 0.686397", \
+            "0.184853, 0.193025, 0.210946, 0.248373, 0.322336, 0.466675, 0.765186", \
+            "0.227337, 0.23892, 0.264411, 0.317526, 0.420755, 0.608953, 0.951265" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -530,13 +530,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.0975691, 0.102436, 0.113976, 0.140542, 0.201334, 0.340311, 0.659439", \
-            "0.0992304, 0.104166, 0.115847, 0.142493, 0.203472, 0.342565, 0.658691", \
-            "0.105616, 0.110511, 0.122341, 0.149053, 0.21026, 0.349561, 0.665735", \
-            "0.124825, 0.129511, 0.141104, 0.167295, 0.228127, 0.367199, 0.683144", \
-            "0.162822, 0.168988, 0.182915, 0.212669, 0.273354, 0.409966, 0.723889", \
-            "0.215458, 0.223446, 0.241252, 0.280026, 0.36046, 0.517168, 0.823019", \
-            "0.296565, 0.307016, 0.330377, 0.380654, 0.483673, 0.687821, 1.07255" \
+            "0.0970277, 0.102129, 0.113727, 0.140417, 0.201414, 0.340606, 0.65999", \
+            "0.098861, 0.103976, 0.115662, 0.142563, 0.203657, 0.343018, 0.659595", \
+            "0.105325, 0.110515, 0.122291, 0.149168, 0.210641, 0.350096, 0.666465", \
+            "0.124471, 0.129379, 0.14076, 0.167147, 0.228171, 0.367568, 0.683469", \
+            "0.162706, 0.168897, 0.182727, 0.212583, 0.273201, 0.410019, 0.724188", \
+            "0.215568, 0.223459, 0.241259, 0.280055, 0.360472, 0.517201, 0.823104", \
+            "0.296455, 0.306963, 0.330346, 0.380573, 0.483592, 0.687856, 1.07275" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -547,13 +547,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.0736422, 0.0804234, 0.0945939, 0.127594, 0.204071, 0.38116, 0.79169", \
-            "0.0734795, 0.0804607, 0.0946582, 0.127556, 0.204044, 0.381138, 0.791711", \
-            "0.073769, 0.0804532, 0.0946736, 0.127452, 0.203921, 0.381264, 0.791702", \
-            "0.0754067, 0.0815401, 0.0950789, 0.127765, 0.204072, 0.381193, 0.791715", \
-            "0.0980048, 0.102817, 0.114654, 0.142158, 0.211188, 0.38198, 0.791715", \
-            "0.156568, 0.162496, 0.175076, 0.202524, 0.26563, 0.413626, 0.798292", \
-            "0.280397, 0.287824, 0.303613, 0.33853, 0.409807, 0.556793, 0.890066" \
+            "0.0733284, 0.0794816, 0.0939727, 0.12698, 0.203698, 0.381402, 0.792298", \
+            "0.0732709, 0.0793751, 0.0939202, 0.127145, 0.2038, 0.381354, 0.792331", \
+            "0.0732463, 0.0794953, 0.0939566, 0.12714, 0.20389, 0.381305, 0.792109", \
+            "0.0747862, 0.0805516, 0.0945692, 0.127306, 0.203724, 0.381361, 0.791954", \
+            "0.0965933, 0.101886, 0.114152, 0.141421, 0.210826, 0.382047, 0.791887", \
+            "0.156398, 0.162211, 0.174655, 0.202393, 0.265676, 0.413658, 0.799024", \
+            "0.281308, 0.288551, 0.304166, 0.338854, 0.410236, 0.557687, 0.891322" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -564,13 +564,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.129355, 0.13623, 0.153462, 0.193793, 0.285671, 0.497004, 0.983981", \
-            "0.129214, 0.136077, 0.153467, 0.193815, 0.285729, 0.497034, 0.984013", \
-            "0.128503, 0.135589, 0.153087, 0.193542, 0.285661, 0.497038, 0.983999", \
-            "0.132616, 0.139182, 0.155207, 0.192921, 0.284636, 0.496846, 0.983991", \
-            "0.168369, 0.173883, 0.186731, 0.219019, 0.298449, 0.49689, 0.983838", \
-            "0.221296, 0.229552, 0.248945, 0.290964, 0.377615, 0.551047, 0.995416", \
-            "0.326446, 0.33681, 0.36006, 0.410454, 0.515531, 0.72687, 1.13776" \
+            "0.128852, 0.136316, 0.153628, 0.193569, 0.28575, 0.497605, 0.985294", \
+            "0.128831, 0.136336, 0.153703, 0.193685, 0.285988, 0.497079, 0.985831", \
+            "0.128149, 0.135708, 0.153093, 0.193534, 0.285402, 0.497885, 0.9853", \
+            "0.131989, 0.138529, 0.15482, 0.192778, 0.28484, 0.497649, 0.984297", \
+            "0.16757, 0.173099, 0.186386, 0.218932, 0.29862, 0.497484, 0.984466", \
+            "0.220794, 0.229414, 0.248526, 0.290981, 0.377527, 0.551861, 0.996921", \
+            "0.327104, 0.337685, 0.361038, 0.410965, 0.516172, 0.727892, 1.13821" \
           );
         }
       }

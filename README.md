@@ -125,7 +125,7 @@ routed by OpenROAD-flow-scripts' sky130hd platform with our LEF, Liberty
 and GDS added.  `make -C block` runs the flow into `build/block/` (about
 1 minute on 8 cores) and `block/check`: the merged GDS's adx_ cells equal
 build/cells; Magic drc(full) and both KLayout decks on the merged GDS;
-netgen LVS against the flow's netlist; OpenSTA at tt and ss (7 ns clock,
+netgen LVS against the flow's netlist; OpenSTA at tt and ss (8 ns clock,
 set by ss), and the detailed router's own DRC report (a short it leaves
 is no spacing error for the GDS decks).  `tests/run` runs it as the
 `block-*` tests.  Last run: `block/report.md`.  Cells the block leaves

@@ -9,9 +9,9 @@ Written by block/check from its last run (`make -C block`).
 | drc-magic | PASS: drc(full), flattened 60.60 x 65.28 um: 0 errors |
 | drc-klayout | PASS: sky130A_mr.drc feol+beol+offgrid, 236 rules: 0 errors |
 | drc-klayout2 | PASS: sky130A.lydrc with FEOL on, 381 rules: 0 errors |
-| lvs | PASS: netgen: Circuits match uniquely. layout 61 devices / 79 nets, schematic 61 / 79; 20 subcircuits matched |
-| sta-tt | PASS: setup WNS 2.915 ns, hold WNS 0.511 ns, TNS 0.000/0.000; 14 adx_ instances, 47 arcs, 0 missing, 0 unconstrained outputs; carry chain arrives 3.096 ns |
-| sta-ss | PASS: setup WNS 0.047 ns, hold WNS 0.986 ns, TNS 0.000/0.000; 14 adx_ instances, 47 arcs, 0 missing, 0 unconstrained outputs; carry chain arrives 5.344 ns |
+| lvs | PASS: netgen: Circuits match uniquely. layout 60 devices / 78 nets, schematic 60 / 78; 19 subcircuits matched |
+| sta-tt | PASS: setup WNS 3.855 ns, hold WNS 0.518 ns, TNS 0.000/0.000; 14 adx_ instances, 47 arcs, 0 missing, 0 unconstrained outputs; carry chain arrives 3.154 ns |
+| sta-ss | PASS: setup WNS 0.939 ns, hold WNS 1.001 ns, TNS 0.000/0.000; 14 adx_ instances, 47 arcs, 0 missing, 0 unconstrained outputs; carry chain arrives 5.448 ns |
 
 ## Minimum supply of the block's adx_ cells (bench, cells/CELL/datasheet.md)
 

@@ -58,5 +58,5 @@ Delay: worst over the arcs of the table point at input slew index 3 and load ind
 
 | corner | arcs | input capacitance (fF) ours / kit | leakage, mean of the states (nW) ours / kit | worst cell_rise / cell_fall (ps) ours | kit |
 |---|---|---|---|---|---|
-| tt | 18 | A 31.15 / 6.73; B 30.42 / 6.03; CIN 12.36 / 4.52 | 30.8 / 0.0073 | 409 / 419 | 534 / 472 |
-| ss | 18 | A 31.26 / 6.5; B 30.36 / 5.85; CIN 12.22 / 4.4 | 43.9 / - | 728 / 727 | 1151 / 1092 |
+| tt | 18 | A 30.82 / 6.73; B 31.37 / 6.03; CIN 12.13 / 4.52 | 30.8 / 0.0073 | 410 / 419 | 534 / 472 |
+| ss | 18 | A 30.87 / 6.5; B 31.14 / 5.85; CIN 11.98 / 4.4 | 43.9 / - | 728 / 727 | 1151 / 1092 |

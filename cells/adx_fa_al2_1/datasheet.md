@@ -58,5 +58,5 @@ Delay: worst over the arcs of the table point at input slew index 3 and load ind
 
 | corner | arcs | input capacitance (fF) ours / kit | leakage, mean of the states (nW) ours / kit | worst cell_rise / cell_fall (ps) ours | kit |
 |---|---|---|---|---|---|
-| tt | 18 | A 22.40 / 6.73; B 29.67 / 6.03; CIN 14.20 / 4.52 | 15.4 / 0.0073 | 433 / 351 | 534 / 472 |
-| ss | 18 | A 23.08 / 6.5; B 29.63 / 5.85; CIN 14.06 / 4.4 | 22 / - | 747 / 648 | 1151 / 1092 |
+| tt | 18 | A 22.83 / 6.73; B 30.29 / 6.03; CIN 13.89 / 4.52 | 15.4 / 0.0073 | 433 / 351 | 534 / 472 |
+| ss | 18 | A 23.01 / 6.5; B 30.26 / 5.85; CIN 13.75 / 4.4 | 22 / - | 747 / 648 | 1151 / 1092 |

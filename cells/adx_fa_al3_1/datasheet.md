@@ -58,5 +58,5 @@ Delay: worst over the arcs of the table point at input slew index 3 and load ind
 
 | corner | arcs | input capacitance (fF) ours / kit | leakage, mean of the states (nW) ours / kit | worst cell_rise / cell_fall (ps) ours | kit |
 |---|---|---|---|---|---|
-| tt | 18 | A 13.64 / 6.73; B 12.85 / 6.03; CIN 7.67 / 4.52 | 49.1 / 0.0073 | 568 / 495 | 534 / 472 |
-| ss | 18 | A 13.42 / 6.5; B 12.56 / 5.85; CIN 7.90 / 4.4 | 71.1 / - | 956 / 842 | 1151 / 1092 |
+| tt | 18 | A 13.38 / 6.73; B 13.29 / 6.03; CIN 7.93 / 4.52 | 49.1 / 0.0073 | 568 / 496 | 534 / 472 |
+| ss | 18 | A 13.18 / 6.5; B 13.02 / 5.85; CIN 7.79 / 4.4 | 71.1 / - | 956 / 842 | 1151 / 1092 |

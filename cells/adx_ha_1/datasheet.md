@@ -50,5 +50,5 @@ Delay: worst over the arcs of the table point at input slew index 3 and load ind
 
 | corner | arcs | input capacitance (fF) ours / kit | leakage, mean of the states (nW) ours / kit | worst cell_rise / cell_fall (ps) ours | kit |
 |---|---|---|---|---|---|
-| tt | 6 | A 23.07 / 3.03; B 23.03 / 2.84 | 40.8 / 0.00781 | 300 / 415 | 278 / 293 |
-| ss | 6 | A 22.77 / 2.9; B 22.58 / 2.74 | 58.6 / - | 500 / 696 | 575 / 661 |
+| tt | 6 | A 22.62 / 3.03; B 23.96 / 2.84 | 40.8 / 0.00781 | 291 / 416 | 278 / 293 |
+| ss | 6 | A 22.33 / 2.9; B 23.52 / 2.74 | 58.6 / - | 484 / 697 | 575 / 661 |

@@ -46,5 +46,5 @@ Delay: worst over the arcs of the table point at input slew index 3 and load ind
 
 | corner | arcs | input capacitance (fF) ours / kit | leakage, mean of the states (nW) ours / kit | worst cell_rise / cell_fall (ps) ours | kit |
 |---|---|---|---|---|---|
-| tt | 1 | A 4.37 / 2.3 | 5.6 / 0.00533 | 65 / 61 | 57 / 41 |
-| ss | 1 | A 4.31 / 2.24 | 7.99 / 4.03 | 114 / 108 | 98 / 84 |
+| tt | 1 | A 4.29 / 2.3 | 5.6 / 0.00533 | 65 / 61 | 57 / 41 |
+| ss | 1 | A 4.20 / 2.24 | 7.99 / 4.03 | 114 / 108 | 98 / 84 |

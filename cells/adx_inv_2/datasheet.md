@@ -46,5 +46,5 @@ Delay: worst over the arcs of the table point at input slew index 3 and load ind
 
 | corner | arcs | input capacitance (fF) ours / kit | leakage, mean of the states (nW) ours / kit | worst cell_rise / cell_fall (ps) ours | kit |
 |---|---|---|---|---|---|
-| tt | 1 | A 9.62 / 4.46 | 14 / 0.00425 | 53 / 56 | 49 / 32 |
-| ss | 1 | A 9.70 / 4.46 | 20 / 4.57 | 87 / 95 | 85 / 68 |
+| tt | 1 | A 9.72 / 4.46 | 14 / 0.00425 | 53 / 56 | 49 / 32 |
+| ss | 1 | A 9.51 / 4.46 | 20 / 4.57 | 87 / 96 | 85 / 68 |

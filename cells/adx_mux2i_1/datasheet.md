@@ -58,5 +58,5 @@ Delay: worst over the arcs of the table point at input slew index 3 and load ind
 
 | corner | arcs | input capacitance (fF) ours / kit | leakage, mean of the states (nW) ours / kit | worst cell_rise / cell_fall (ps) ours | kit |
 |---|---|---|---|---|---|
-| tt | 6 | A0 10.45 / 2.21; A1 10.24 / 2.26; S 8.34 / 4.65 | 11.2 / 0.00589 | 189 / 177 | 167 / 114 |
-| ss | 6 | A0 10.45 / 2.23; A1 10.26 / 2.27; S 8.50 / 4.67 | 16 / 5.48 | 315 / 311 | 318 / 230 |
+| tt | 6 | A0 10.39 / 2.21; A1 10.25 / 2.26; S 8.56 / 4.65 | 11.2 / 0.00589 | 188 / 178 | 167 / 114 |
+| ss | 6 | A0 10.38 / 2.23; A1 10.22 / 2.27; S 8.38 / 4.67 | 16 / 5.48 | 315 / 312 | 318 / 230 |

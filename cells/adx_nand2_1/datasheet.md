@@ -50,5 +50,5 @@ Delay: worst over the arcs of the table point at input slew index 3 and load ind
 
 | corner | arcs | input capacitance (fF) ours / kit | leakage, mean of the states (nW) ours / kit | worst cell_rise / cell_fall (ps) ours | kit |
 |---|---|---|---|---|---|
-| tt | 2 | A 6.21 / 2.31; B 5.38 / 2.32 | 5.61 / 0.00212 | 104 / 89 | 69 / 54 |
-| ss | 2 | A 6.08 / 2.32; B 5.26 / 2.33 | 8 / 2.27 | 170 / 164 | 119 / 127 |
+| tt | 2 | A 6.08 / 2.31; B 5.30 / 2.32 | 5.61 / 0.00212 | 104 / 89 | 69 / 54 |
+| ss | 2 | A 5.97 / 2.32; B 5.19 / 2.33 | 8 / 2.27 | 170 / 164 | 119 / 127 |

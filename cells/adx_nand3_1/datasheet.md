@@ -58,5 +58,5 @@ Delay: worst over the arcs of the table point at input slew index 3 and load ind
 
 | corner | arcs | input capacitance (fF) ours / kit | leakage, mean of the states (nW) ours / kit | worst cell_rise / cell_fall (ps) ours | kit |
 |---|---|---|---|---|---|
-| tt | 3 | A 6.88 / 2.3; B 6.92 / 2.4; C 7.79 / 2.35 | 4.92 / 0.00103 | 136 / 120 | 83 / 77 |
-| ss | 3 | A 6.73 / 2.32; B 6.76 / 2.4; C 7.60 / 2.36 | 7.01 / 1.29 | 215 / 216 | 140 / 187 |
+| tt | 3 | A 6.77 / 2.3; B 6.86 / 2.4; C 7.71 / 2.35 | 4.92 / 0.00103 | 136 / 119 | 83 / 77 |
+| ss | 3 | A 6.63 / 2.32; B 6.72 / 2.4; C 7.55 / 2.36 | 7.01 / 1.29 | 216 / 216 | 140 / 187 |

@@ -50,5 +50,5 @@ Delay: worst over the arcs of the table point at input slew index 3 and load ind
 
 | corner | arcs | input capacitance (fF) ours / kit | leakage, mean of the states (nW) ours / kit | worst cell_rise / cell_fall (ps) ours | kit |
 |---|---|---|---|---|---|
-| tt | 2 | A 7.25 / 2.37; B 7.86 / 2.35 | 10.9 / 0.00197 | 106 / 83 | 99 / 43 |
-| ss | 2 | A 7.07 / 2.38; B 7.72 / 2.35 | 15.9 / 2.12 | 173 / 145 | 185 / 87 |
+| tt | 2 | A 7.10 / 2.37; B 7.74 / 2.35 | 10.9 / 0.00197 | 105 / 83 | 99 / 43 |
+| ss | 2 | A 6.95 / 2.38; B 7.56 / 2.35 | 15.9 / 2.12 | 173 / 146 | 185 / 87 |

@@ -58,5 +58,5 @@ Delay: worst over the arcs of the table point at input slew index 3 and load ind
 
 | corner | arcs | input capacitance (fF) ours / kit | leakage, mean of the states (nW) ours / kit | worst cell_rise / cell_fall (ps) ours | kit |
 |---|---|---|---|---|---|
-| tt | 3 | A 9.66 / 2.44; B 9.34 / 2.38; C 10.55 / 2.32 | 12.6 / 0.000925 | 165 / 171 | 169 / 47 |
-| ss | 3 | A 9.42 / 2.45; B 9.53 / 2.39; C 10.31 / 2.33 | 19.1 / 1.17 | 267 / 280 | 321 / 92 |
+| tt | 3 | A 9.49 / 2.44; B 9.59 / 2.38; C 10.39 / 2.32 | 12.6 / 0.000925 | 165 / 171 | 169 / 47 |
+| ss | 3 | A 9.30 / 2.45; B 9.38 / 2.39; C 10.15 / 2.33 | 19.1 / 1.17 | 267 / 281 | 321 / 92 |

@@ -50,5 +50,5 @@ Delay: worst over the arcs of the table point at input slew index 3 and load ind
 
 | corner | arcs | input capacitance (fF) ours / kit | leakage, mean of the states (nW) ours / kit | worst cell_rise / cell_fall (ps) ours | kit |
 |---|---|---|---|---|---|
-| tt | 4 | A 15.91 / 4.51; B 14.75 / 4.56 | 32.4 / 0.00207 | 477 / 376 | 144 / 121 |
-| ss | 4 | A 15.72 / 4.43; B 14.42 / 4.45 | 46.7 / 3.13 | 793 / 636 | 257 / 223 |
+| tt | 4 | A 15.59 / 4.51; B 15.22 / 4.56 | 32.4 / 0.00207 | 476 / 375 | 144 / 121 |
+| ss | 4 | A 15.42 / 4.43; B 14.89 / 4.45 | 46.7 / 3.13 | 793 / 635 | 257 / 223 |

@@ -50,5 +50,5 @@ Delay: worst over the arcs of the table point at input slew index 3 and load ind
 
 | corner | arcs | input capacitance (fF) ours / kit | leakage, mean of the states (nW) ours / kit | worst cell_rise / cell_fall (ps) ours | kit |
 |---|---|---|---|---|---|
-| tt | 4 | A 16.04 / 4.38; B 17.46 / 4.34 | 28.1 / 0.00428 | 302 / 341 | 143 / 156 |
-| ss | 4 | A 15.85 / 4.41; B 17.09 / 4.38 | 40.5 / 4.69 | 498 / 553 | 262 / 302 |
+| tt | 4 | A 15.73 / 4.38; B 17.32 / 4.34 | 28.1 / 0.00428 | 293 / 342 | 143 / 156 |
+| ss | 4 | A 15.55 / 4.41; B 16.94 / 4.38 | 40.5 / 4.69 | 489 / 554 | 262 / 302 |
