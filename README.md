@@ -108,14 +108,26 @@ input slews x 7 loads, from the kit's Liberty of the same corner), delay
 switching input; one arc per input, output and state of the other inputs
 under which the output follows (`when` where the input has more than one
 such state), each arc's 49 points one transient apiece (both edges), with
-a window per point that grows until the output has settled (maximum
-time step 20 ps, or 1/250 of the window where that is longer); internal
-energy = supply energy over the edge less the energy put on the load.
+a window per point that grows until the output has settled; time steps
+from ngspice's error control, tightened (reltol 1e-4, trtol 0.1, at most
+1/25 of the window), with the supply's and the input's charge integrated
+inside the circuit; internal energy = supply energy over the edge less
+the energy put on the load.  Against a 2 ps step the worst point of
+`tests/benchmarks/char_accuracy` is within 0.5 % on delay, 1.5 % on
+transition, 0.7 % on energy and 0.01 % on input charge.
 The sessions of a cell and corner work as a pool (each takes the next
 point as soon as it answers); `bin/char` gives each cell-corner at most
-half the cores, largest cells first.  All eleven cells at both corners:
-603 s wall on 8 cores (65 min of CPU), of which adx_fa_al3_1 is 249 s
-(tt) and 411 s (ss) on 4 sessions each.
+half the cores, largest cells first.  All 13 timed cells at both
+corners: 7 min wall on 8 cores (41 min of CPU), of which adx_fa_al3_1 is
+115 s (tt) and 148 s (ss) on 4 sessions each.
+
+The bench (`tech/bench.tcl`, `bin/bench`, issue 4): one ngspice session
+per cell and corner; every input driven by one `adx_inv_1`; the 56-entry
+delay matrix, the nine power patterns and the DC leakage at each supply
+from 1.80 V down in 0.05 V steps; time steps from ngspice's error control
+(walk reltol 1e-4, trtol 1: within 0.32 % of a 1.4 ps step on
+adx_nand3_1).  `tests/benchmarks/bench_speed`: adx_nand3_1, 27 supplies
+at tt and ss side by side, 52 s wall on 8 cores (the kit's nand3_1 28 s).
 
 ## The routed block
 

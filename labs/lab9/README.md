@@ -92,12 +92,20 @@ an output stuck half way would pass as both a 0 and a 1.  The broken
 attempts below show that the check still fails a broken cell.
 
 What the swing costs a user: the next gate sees 0.6 V for a 0 and 1.1 V
-for a 1 at tt, both beyond an lvt threshold, so a static gate driven by
-it is expected to conduct on both sides and draw static current, and a
-ripple chain of these adders to degrade further (neither is measured
-here).  The paper's remedy (output buffers, with NAND/NOR and the
-XOR/XNOR exchanged) would restore the rails at the cost of more devices;
-it is not Ours1 and is not drawn here.
+for a 1 at tt after 5 ns, both beyond an lvt threshold, so a static gate
+driven by it conducts on both sides.  Left alone the levels go on
+creeping towards the rails through the pass devices' subthreshold
+current: at DC (`tests/benchmarks/pt_levels`, an `adx_inv_1` on each
+output) the worst low is 0.185 V (0.10 VDD) and the worst high 1.484 V
+(0.82 VDD) at tt, 0.129 V and 1.313 V at ss, and the inverters then give
+the rails to within 5 mV while drawing up to 1.62 uA (tt, 2.9 uW) and
+0.85 uA (ss) of static current, some 280 times the cell's own leakage
+(10.4 nW at tt, datasheet).  So the swing is a matter of time as much as
+of threshold: 0.10 / 0.82 VDD is reached only long after the delay.  The
+paper's remedy (output buffers,
+with NAND/NOR and the XOR/XNOR exchanged) would restore the rails at the
+cost of more devices and that static current; it is not Ours1 and is
+not drawn here.  (A ripple chain of these adders is not measured.)
 
 ## Sizes
 
