@@ -1,6 +1,6 @@
 # The four full adders beside sky130_fd_sc_hd__fa_1
 
-Written by `bin/compare` (`make compare`) from its own bench runs: every figure below was measured here, on the Magic-extracted netlists with parasitics of our cells and of the kit's fa_1 (extracted from its GDS the same way), each input driven through two adx_inv_1, the load on both outputs (tech/bench.tcl).
+Written by `bin/compare` (`make compare`) from its own bench runs: every figure below was measured here, on the Magic-extracted netlists with parasitics of our cells and of the kit's fa_1 (extracted from its GDS the same way), each input driven through one adx_inv_1, the load on both outputs (tech/bench.tcl).
 
 - worst delay: the largest 50 %-50 % delay of the 56-transition matrix, with its transition (A B CIN before -> after, output);
 - power: the average over the nine sub-patterns of the paper's Table 2, every cell of a condition at one fH (pulse width in the table's heading: max(5 ns, 10 x the worst delay of the slowest cell that works there)), read on the cell's own supply and on its input drivers' supply: a transmission-gate or pass-transistor adder charges its load from its inputs, so its own supply alone would leave that energy out.  Total = both (the drivers' own switching, the same for every cell, included); PDP = total x the cell's worst delay;
@@ -15,85 +15,85 @@ Written by `bin/compare` (`make compare`) from its own bench runs: every figure 
 | adx_fa_pt_1 | 48.80 | 16 | 1.05 V | 1.00 V |
 | sky130_fd_sc_hd__fa_1 | 20.02 | 28 | 0.80 V | 0.75 V |
 
-## tt models, 1.80 V, 20 fF (fH pulse 13.1 ns)
+## tt models, 1.80 V, 20 fF (fH pulse 12.9 ns)
 
 | cell | worst delay ps | at | own supply uW | through inputs uW | total uW | PDP fJ |
 |---|---|---|---|---|---|---|
-| adx_fa_al3_1 | 1003 | 110 001 SUM | 8.35 | 4.27 | 12.62 | 12.7 |
-| adx_fa_al1_1 | 877 | 100 110 COUT | 4.59 | 8.49 | 13.08 | 11.5 |
-| adx_fa_al2_1 | 1016 | 011 001 SUM | 2.07 | 8.83 | 10.90 | 11.1 |
-| adx_fa_pt_1 | 1306 | 110 001 COUT | 1.16 | 6.84 | 8.00 | 10.4 |
-| sky130_fd_sc_hd__fa_1 | 744 | 011 001 SUM | 4.19 | 3.51 | 7.70 | 5.7 |
+| adx_fa_al3_1 | 1002 | 110 001 SUM | 8.44 | 2.94 | 11.38 | 11.4 |
+| adx_fa_al1_1 | 878 | 100 110 SUM | 4.66 | 7.18 | 11.84 | 10.4 |
+| adx_fa_al2_1 | 1018 | 011 001 SUM | 2.10 | 7.55 | 9.66 | 9.8 |
+| adx_fa_pt_1 | 1294 | 110 001 COUT | 1.19 | 5.53 | 6.72 | 8.7 |
+| sky130_fd_sc_hd__fa_1 | 734 | 011 001 SUM | 4.26 | 2.18 | 6.43 | 4.7 |
 
 ## tt models, 1.80 V, 150 fF (fH pulse 68.2 ns)
 
 | cell | worst delay ps | at | own supply uW | through inputs uW | total uW | PDP fJ |
 |---|---|---|---|---|---|---|
-| adx_fa_al3_1 | 3405 | 110 100 SUM | 5.45 | 0.85 | 6.30 | 21.4 |
-| adx_fa_al1_1 | 3699 | 110 010 SUM | 2.42 | 3.73 | 6.16 | 22.8 |
-| adx_fa_al2_1 | 4636 | 011 001 SUM | 0.88 | 4.82 | 5.70 | 26.4 |
-| adx_fa_pt_1 | 6817 | 100 110 COUT | 0.97 | 2.77 | 3.73 | 25.5 |
-| sky130_fd_sc_hd__fa_1 | 1890 | 101 001 SUM | 4.33 | 0.70 | 5.03 | 9.5 |
+| adx_fa_al3_1 | 3362 | 110 001 SUM | 5.45 | 0.57 | 6.02 | 20.3 |
+| adx_fa_al1_1 | 3719 | 110 010 SUM | 2.43 | 3.46 | 5.89 | 21.9 |
+| adx_fa_al2_1 | 4628 | 011 001 SUM | 0.88 | 4.55 | 5.44 | 25.2 |
+| adx_fa_pt_1 | 6823 | 000 111 COUT | 0.97 | 2.49 | 3.46 | 23.6 |
+| sky130_fd_sc_hd__fa_1 | 1832 | 011 001 SUM | 4.35 | 0.43 | 4.78 | 8.8 |
 
-## tt models, 1.20 V, 20 fF (fH pulse 107.0 ns)
-
-| cell | worst delay ps | at | own supply uW | through inputs uW | total uW | PDP fJ |
-|---|---|---|---|---|---|---|
-| adx_fa_al3_1 | 2068 | 110 001 SUM | 0.45 | 0.23 | 0.68 | 1.4 |
-| adx_fa_al1_1 | 1942 | 100 110 COUT | 0.25 | 0.46 | 0.71 | 1.4 |
-| adx_fa_al2_1 | 2053 | 011 001 SUM | 0.11 | 0.49 | 0.60 | 1.2 |
-| adx_fa_pt_1 | 10748 | 001 101 COUT | 0.06 | 0.37 | 0.44 | 4.7 |
-| sky130_fd_sc_hd__fa_1 | 2633 | 101 001 SUM | 0.22 | 0.20 | 0.41 | 1.1 |
-
-## tt models, 1.20 V, 150 fF (fH pulse 94.9 ns)
+## tt models, 1.20 V, 20 fF (fH pulse 109.0 ns)
 
 | cell | worst delay ps | at | own supply uW | through inputs uW | total uW | PDP fJ |
 |---|---|---|---|---|---|---|
-| adx_fa_al3_1 | 6940 | 110 001 SUM | 1.69 | 0.26 | 1.95 | 13.5 |
-| adx_fa_al1_1 | 8425 | 110 010 SUM | 0.75 | 1.17 | 1.92 | 16.2 |
-| adx_fa_al2_1 | 9490 | 011 001 SUM | 0.27 | 1.53 | 1.80 | 17.1 |
-| adx_fa_pt_1 | 67791 (not functional: 0 transitions unresolved, 1 vector levels off) | 000 101 COUT | 0.22 | 0.82 | 1.04 | 70.5 |
-| sky130_fd_sc_hd__fa_1 | 6198 | 101 001 SUM | 1.37 | 0.22 | 1.59 | 9.9 |
+| adx_fa_al3_1 | 2056 | 110 001 SUM | 0.44 | 0.15 | 0.59 | 1.2 |
+| adx_fa_al1_1 | 1939 | 100 110 COUT | 0.24 | 0.37 | 0.62 | 1.2 |
+| adx_fa_al2_1 | 2042 | 011 001 SUM | 0.11 | 0.40 | 0.51 | 1.0 |
+| adx_fa_pt_1 | 10879 | 001 101 COUT | 0.06 | 0.29 | 0.35 | 3.8 |
+| sky130_fd_sc_hd__fa_1 | 2569 | 011 001 SUM | 0.22 | 0.12 | 0.33 | 0.9 |
 
-## ss models, 1.80 V, 20 fF (fH pulse 19.5 ns)
-
-| cell | worst delay ps | at | own supply uW | through inputs uW | total uW | PDP fJ |
-|---|---|---|---|---|---|---|
-| adx_fa_al3_1 | 1408 | 110 001 SUM | 5.68 | 2.92 | 8.60 | 12.1 |
-| adx_fa_al1_1 | 1262 | 100 110 SUM | 3.15 | 5.78 | 8.93 | 11.3 |
-| adx_fa_al2_1 | 1398 | 011 001 SUM | 1.43 | 6.04 | 7.47 | 10.4 |
-| adx_fa_pt_1 | 1955 | 110 001 COUT | 0.82 | 4.70 | 5.52 | 10.8 |
-| sky130_fd_sc_hd__fa_1 | 935 | 011 001 SUM | 2.80 | 2.41 | 5.21 | 4.9 |
-
-## ss models, 1.80 V, 150 fF (fH pulse 97.6 ns)
+## tt models, 1.20 V, 150 fF (fH pulse 94.6 ns)
 
 | cell | worst delay ps | at | own supply uW | through inputs uW | total uW | PDP fJ |
 |---|---|---|---|---|---|---|
-| adx_fa_al3_1 | 4855 | 110 001 SUM | 3.86 | 0.63 | 4.49 | 21.8 |
-| adx_fa_al1_1 | 5192 | 110 010 SUM | 1.73 | 2.66 | 4.38 | 22.8 |
-| adx_fa_al2_1 | 6322 | 011 001 SUM | 0.63 | 3.43 | 4.06 | 25.7 |
-| adx_fa_pt_1 | 9763 | 110 001 COUT | 0.70 | 2.00 | 2.71 | 26.4 |
-| sky130_fd_sc_hd__fa_1 | 2143 | 110 001 SUM | 3.02 | 0.53 | 3.55 | 7.6 |
+| adx_fa_al3_1 | 6928 | 110 001 SUM | 1.69 | 0.18 | 1.87 | 13.0 |
+| adx_fa_al1_1 | 8410 | 110 010 SUM | 0.75 | 1.09 | 1.84 | 15.4 |
+| adx_fa_al2_1 | 9455 | 011 001 SUM | 0.27 | 1.45 | 1.72 | 16.2 |
+| adx_fa_pt_1 | 67889 (not functional: 0 transitions unresolved, 1 vector levels off) | 000 101 COUT | 0.22 | 0.74 | 0.96 | 64.9 |
+| sky130_fd_sc_hd__fa_1 | 6179 | 011 001 SUM | 1.38 | 0.13 | 1.51 | 9.3 |
 
-## ss models, 1.20 V, 20 fF (fH pulse 116.0 ns)
+## ss models, 1.80 V, 20 fF (fH pulse 19.4 ns)
 
 | cell | worst delay ps | at | own supply uW | through inputs uW | total uW | PDP fJ |
 |---|---|---|---|---|---|---|
-| adx_fa_al3_1 | 2830 | 110 001 SUM | 0.44 | 0.23 | 0.67 | 1.9 |
-| adx_fa_al1_1 | 2676 | 100 110 COUT | 0.24 | 0.45 | 0.69 | 1.8 |
-| adx_fa_al2_1 | 2742 | 011 001 SUM | 0.11 | 0.48 | 0.59 | 1.6 |
-| adx_fa_pt_1 | 11608 | 001 101 COUT | 0.06 | 0.37 | 0.43 | 5.0 |
-| sky130_fd_sc_hd__fa_1 | 3297 | 101 001 SUM | 0.21 | 0.20 | 0.40 | 1.3 |
+| adx_fa_al3_1 | 1407 | 110 001 SUM | 5.72 | 1.99 | 7.71 | 10.8 |
+| adx_fa_al1_1 | 1261 | 100 110 SUM | 3.15 | 4.83 | 7.98 | 10.1 |
+| adx_fa_al2_1 | 1394 | 011 001 SUM | 1.43 | 5.10 | 6.53 | 9.1 |
+| adx_fa_pt_1 | 1943 | 110 001 COUT | 0.82 | 3.76 | 4.58 | 8.9 |
+| sky130_fd_sc_hd__fa_1 | 934 | 011 001 SUM | 2.86 | 1.48 | 4.34 | 4.1 |
+
+## ss models, 1.80 V, 150 fF (fH pulse 97.7 ns)
+
+| cell | worst delay ps | at | own supply uW | through inputs uW | total uW | PDP fJ |
+|---|---|---|---|---|---|---|
+| adx_fa_al3_1 | 4823 | 110 001 SUM | 3.85 | 0.42 | 4.26 | 20.6 |
+| adx_fa_al1_1 | 5180 | 110 010 SUM | 1.72 | 2.44 | 4.16 | 21.5 |
+| adx_fa_al2_1 | 6291 | 011 001 SUM | 0.63 | 3.22 | 3.85 | 24.2 |
+| adx_fa_pt_1 | 9769 | 110 001 COUT | 0.71 | 1.79 | 2.49 | 24.4 |
+| sky130_fd_sc_hd__fa_1 | 2131 | 011 001 SUM | 3.03 | 0.32 | 3.34 | 7.1 |
+
+## ss models, 1.20 V, 20 fF (fH pulse 117.0 ns)
+
+| cell | worst delay ps | at | own supply uW | through inputs uW | total uW | PDP fJ |
+|---|---|---|---|---|---|---|
+| adx_fa_al3_1 | 2821 | 110 001 SUM | 0.44 | 0.15 | 0.59 | 1.7 |
+| adx_fa_al1_1 | 2622 | 100 110 COUT | 0.24 | 0.37 | 0.61 | 1.6 |
+| adx_fa_al2_1 | 2742 | 011 001 SUM | 0.11 | 0.39 | 0.51 | 1.4 |
+| adx_fa_pt_1 | 11727 | 000 101 COUT | 0.06 | 0.29 | 0.35 | 4.1 |
+| sky130_fd_sc_hd__fa_1 | 3078 | 011 001 SUM | 0.20 | 0.12 | 0.32 | 1.0 |
 
 ## ss models, 1.20 V, 150 fF (fH pulse 126.0 ns)
 
 | cell | worst delay ps | at | own supply uW | through inputs uW | total uW | PDP fJ |
 |---|---|---|---|---|---|---|
-| adx_fa_al3_1 | 9613 | 110 001 SUM | 1.30 | 0.22 | 1.52 | 14.6 |
-| adx_fa_al1_1 | 11269 | 110 010 SUM | 0.58 | 0.91 | 1.49 | 16.8 |
-| adx_fa_al2_1 | 12574 | 011 001 SUM | 0.21 | 1.18 | 1.39 | 17.5 |
-| adx_fa_pt_1 | 71945 (not functional: 0 transitions unresolved, 1 vector levels off) | 000 101 COUT | 0.18 | 0.65 | 0.83 | 59.9 |
-| sky130_fd_sc_hd__fa_1 | 6706 | 101 001 SUM | 1.04 | 0.18 | 1.22 | 8.2 |
+| adx_fa_al3_1 | 9649 | 110 001 SUM | 1.30 | 0.14 | 1.44 | 13.9 |
+| adx_fa_al1_1 | 11286 | 110 010 SUM | 0.58 | 0.83 | 1.42 | 16.0 |
+| adx_fa_al2_1 | 12571 | 011 001 SUM | 0.21 | 1.11 | 1.32 | 16.6 |
+| adx_fa_pt_1 | 72078 (not functional: 0 transitions unresolved, 1 vector levels off) | 001 101 COUT | 0.18 | 0.58 | 0.76 | 54.7 |
+| sky130_fd_sc_hd__fa_1 | 6549 | 101 001 SUM | 1.04 | 0.11 | 1.15 | 7.5 |
 
 ## AL-3 against AL-1 and AL-2: our gains beside the paper's
 
@@ -101,21 +101,21 @@ Improvement of AL-3 = (other - AL-3) / other, in %; negative: AL-3 is worse.  Th
 
 | condition | vs | our dPower (total) | our dPower (own supply) | our dDelay | our dPDP | paper's dPower | paper's dDelay | paper's dPDP |
 |---|---|---|---|---|---|---|---|---|
-| tt 1.80 V 20 fF | adx_fa_al1_1 | 3.6 | -81.8 | -14.4 | -10.3 | - | - | - |
-| tt 1.80 V 20 fF | adx_fa_al2_1 | -15.8 | -303.9 | 1.3 | -14.3 | - | - | - |
-| tt 1.80 V 150 fF | adx_fa_al1_1 | -2.3 | -124.9 | 7.9 | 5.8 | - | - | - |
-| tt 1.80 V 150 fF | adx_fa_al2_1 | -10.5 | -520.3 | 26.6 | 18.8 | - | - | - |
-| tt 1.20 V 20 fF | adx_fa_al1_1 | 3.9 | -80.9 | -6.5 | -2.3 | - | - | - |
-| tt 1.20 V 20 fF | adx_fa_al2_1 | -13.2 | -292.4 | -0.7 | -14.0 | - | - | - |
-| tt 1.20 V 150 fF | adx_fa_al1_1 | -1.7 | -126.5 | 17.6 | 16.2 | -8.1 | 45.1 | 40.6 |
-| tt 1.20 V 150 fF | adx_fa_al2_1 | -8.3 | -523.8 | 26.9 | 20.8 | -2.72 | 50.1 | 48.7 |
-| ss 1.80 V 20 fF | adx_fa_al1_1 | 3.8 | -80.2 | -11.6 | -7.4 | - | - | - |
-| ss 1.80 V 20 fF | adx_fa_al2_1 | -15.1 | -297.6 | -0.7 | -15.9 | - | - | - |
-| ss 1.80 V 150 fF | adx_fa_al1_1 | -2.5 | -123.7 | 6.5 | 4.1 | - | - | - |
-| ss 1.80 V 150 fF | adx_fa_al2_1 | -10.5 | -509.8 | 23.2 | 15.1 | - | - | - |
-| ss 1.20 V 20 fF | adx_fa_al1_1 | 2.7 | -82.0 | -5.8 | -2.9 | - | - | - |
-| ss 1.20 V 20 fF | adx_fa_al2_1 | -14.6 | -295.6 | -3.2 | -18.3 | - | - | - |
-| ss 1.20 V 150 fF | adx_fa_al1_1 | -2.0 | -124.8 | 14.7 | 13.0 | -8.1 | 45.1 | 40.6 |
-| ss 1.20 V 150 fF | adx_fa_al2_1 | -9.1 | -515.2 | 23.5 | 16.6 | -2.72 | 50.1 | 48.7 |
+| tt 1.80 V 20 fF | adx_fa_al1_1 | 3.9 | -81.4 | -14.1 | -9.7 | - | - | - |
+| tt 1.80 V 20 fF | adx_fa_al2_1 | -17.8 | -301.2 | 1.6 | -16.0 | - | - | - |
+| tt 1.80 V 150 fF | adx_fa_al1_1 | -2.3 | -124.4 | 9.6 | 7.5 | - | - | - |
+| tt 1.80 V 150 fF | adx_fa_al2_1 | -10.8 | -518.0 | 27.4 | 19.5 | - | - | - |
+| tt 1.20 V 20 fF | adx_fa_al1_1 | 3.7 | -82.0 | -6.0 | -2.1 | - | - | - |
+| tt 1.20 V 20 fF | adx_fa_al2_1 | -16.2 | -298.0 | -0.7 | -16.9 | - | - | - |
+| tt 1.20 V 150 fF | adx_fa_al1_1 | -1.9 | -126.5 | 17.6 | 16.1 | -8.1 | 45.1 | 40.6 |
+| tt 1.20 V 150 fF | adx_fa_al2_1 | -9.0 | -526.6 | 26.7 | 20.2 | -2.72 | 50.1 | 48.7 |
+| ss 1.80 V 20 fF | adx_fa_al1_1 | 3.4 | -81.7 | -11.6 | -7.8 | - | - | - |
+| ss 1.80 V 20 fF | adx_fa_al2_1 | -18.1 | -300.2 | -1.0 | -19.2 | - | - | - |
+| ss 1.80 V 150 fF | adx_fa_al1_1 | -2.5 | -123.5 | 6.9 | 4.5 | - | - | - |
+| ss 1.80 V 150 fF | adx_fa_al2_1 | -10.8 | -508.8 | 23.3 | 15.1 | - | - | - |
+| ss 1.20 V 20 fF | adx_fa_al1_1 | 3.3 | -80.2 | -7.6 | -4.0 | - | - | - |
+| ss 1.20 V 20 fF | adx_fa_al2_1 | -16.3 | -291.3 | -2.9 | -19.7 | - | - | - |
+| ss 1.20 V 150 fF | adx_fa_al1_1 | -2.0 | -123.9 | 14.5 | 12.8 | -8.1 | 45.1 | 40.6 |
+| ss 1.20 V 150 fF | adx_fa_al2_1 | -9.2 | -511.4 | 23.2 | 16.2 | -2.72 | 50.1 | 48.7 |
 
-Bench time: 471 s on 6 cores.
+Bench time: 130 s on 8 cores.
