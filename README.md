@@ -150,11 +150,13 @@ count as routed); reduced-swing cells (no Liberty) are out by rule.
 
 | machine | make | of which Liberty (bin/char) | make test | total |
 |---|---|---|---|---|
-| 8 cores | 793 s | 738 s | 295 s | 1089 s (113 CPU-min) |
-| 2 cores (`taskset -c 0,1`, the other cores busy with benches; a quieter run made in 1760 s) | 2104 s | 2036 s | 1142 s | 3246 s |
+| 8 cores | 420 s | about 380 s | 272 s | 691 s (65 CPU-min) |
+| 2 cores (`taskset -c 0,1`, the other cores idle) | 1361 s | 1310 s | 689 s | 2050 s (66 CPU-min) |
 
-The Liberty of the 13 timed cells at two corners is most of it (about 56
-CPU-minutes: one transient per table point, 20 ps maximum step).
+The Liberty of the 13 timed cells at two corners is most of it (about 41
+CPU-minutes: one transient per table point).  Every ngspice session
+starts in 0.27 s (the kit's model section less its legacy discrete
+models, `spice::models`), not 5.3 s.
 
 ## Packages
 
