@@ -127,7 +127,8 @@ delay matrix, the nine power patterns and the DC leakage at each supply
 from 1.80 V down in 0.05 V steps; time steps from ngspice's error control
 (walk reltol 1e-4, trtol 1: within 0.32 % of a 1.4 ps step on
 adx_nand3_1).  `tests/benchmarks/bench_speed`: adx_nand3_1, 27 supplies
-at tt and ss side by side, 52 s wall on 8 cores (the kit's nand3_1 28 s).
+at tt and ss side by side, 52 s wall on 8 cores, 57 s on 2 (the kit's
+nand3_1: 28 s on 8).
 
 ## The routed block
 
