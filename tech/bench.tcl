@@ -352,10 +352,9 @@ proc bench::leakage {s ins vdd} {
         set i 0
         foreach in $ins { lappend c "alter vlvl_$in dc=[expr {($v >> ($k - 1 - $i)) & 1}]"; incr i }
         lappend c op "print i(vdut)"
-        set iv ""
-        foreach l [spice::cmds $s $c] { if {[regexp -nocase {i\(vdut\)\s*=\s*([-+0-9.eE]+)} $l - iv]} break }
-        if {$iv eq ""} { return NaN }
-        set sum [expr {$sum - $iv * $vdd}]
+        set m [spice::meas [spice::cmds $s $c]]
+        if {![dict exists $m i(vdut)]} { return NaN }
+        set sum [expr {$sum - [dict get $m i(vdut)] * $vdd}]
     }
     expr {$sum / (1 << $k)}
 }
