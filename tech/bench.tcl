@@ -348,13 +348,9 @@ proc bench::leakage {s ins vdd} {
     spice::cmds $s [list "destroy all" "alterparam mode=2" reset]
     set sum 0.0
     for {set v 0} {$v < (1 << $k)} {incr v} {
-        set c {}
-        set i 0
-        foreach in $ins { lappend c "alter vlvl_$in dc=[expr {($v >> ($k - 1 - $i)) & 1}]"; incr i }
-        lappend c op "print i(vdut)"
-        set m [spice::meas [spice::cmds $s $c]]
-        if {![dict exists $m i(vdut)]} { return NaN }
-        set sum [expr {$sum - [dict get $m i(vdut)] * $vdd}]
+        set c [lmap in $ins b [split [cells::bits $v $k] ""] {string cat "alter vlvl_$in dc=$b"}]
+        if {[catch {spice::op_current $s $c vdut} i]} { return NaN }
+        set sum [expr {$sum - $i * $vdd}]
     }
     expr {$sum / (1 << $k)}
 }

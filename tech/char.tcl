@@ -395,17 +395,10 @@ proc char::leakage {s cell vdd} {
     set res {}
     for {set v 0} {$v < (1 << $k)} {incr v} {
         set c {}
-        set i 0
-        foreach p $ins {
-            lappend c "alterparam sel_[pn $p]=0" "alterparam lvl_[pn $p]=[expr {($v >> ($k - 1 - $i)) & 1}]"
-            incr i
-        }
+        foreach p $ins b [split [cells::bits $v $k] ""] { lappend c "alterparam sel_[pn $p]=0" "alterparam lvl_[pn $p]=$b" }
         foreach o [cells::outputs $cell] { lappend c "alterparam on_[pn $o]=0" }
-        lappend c reset op "print i(Vdd)"
-        set out [spice::cmds $s $c]
-        set iv ""
-        foreach l $out { if {[regexp -nocase {i\(vdd\)\s*=\s*([-+0-9.eE]+)} $l - iv]} break }
-        if {$iv eq ""} { error "leakage of $cell state $v: no current in [join $out { }]" }
+        lappend c reset
+        if {[catch {spice::op_current $s $c Vdd} iv]} { error "leakage of $cell state $v: $iv" }
         lappend res $v [expr {-$iv * $vdd * 1e9}]
     }
     return $res

@@ -10,6 +10,7 @@
 #   spice::open_many N DIR DECK      N sessions on one deck, loaded side by side
 #   spice::cmd S COMMAND             run a command, return its output lines
 #   spice::meas LINES                dict name -> value of `meas` results
+#   spice::op_current S CMDS SOURCE  DC current through SOURCE after CMDS
 #   spice::send S CMDS / spice::recv S     the halves of cmds
 #   spice::recv_all SESSIONS         collect from several sessions at once
 #   spice::listen S / spice::wait_any    a pool: whichever answers first
@@ -195,6 +196,17 @@ proc spice::_drain {s} {
 proc spice::close {s} {
     catch { puts $s quit; flush $s }
     catch { ::close $s }
+}
+
+# The DC current through voltage source SOURCE after COMMANDS (which set
+# the circuit's state): one operating point.  Errors when ngspice printed
+# none.
+proc spice::op_current {s commands source} {
+    set out [cmds $s [concat $commands [list op "print i($source)"]]]
+    set m [meas $out]
+    set key [string tolower "i($source)"]
+    if {![dict exists $m $key]} { error "no current i($source) after op: [join $out { }]" }
+    dict get $m $key
 }
 
 proc spice::meas {lines} {
