@@ -10,8 +10,8 @@
 # transient's cost grows with its simulated time, and a small load
 # settles in a fraction of the time the largest needs.  (A 49-copy deck,
 # one transient per table, cost about 4 x more: every copy was stepped
-# through the slowest copy's window.)  Arcs are shared out over one
-# ngspice session per core.
+# through the slowest copy's window.)  Each arc runs in a fresh ngspice
+# session; several run side by side.
 #
 # Conventions, as the kit's Liberty: delay from 50 % of the input to 50 %
 # of the output; transition 20-80 % (slew_derate 1), so an input slew S
@@ -126,6 +126,15 @@ proc char::axes {cell corner} {
     set at [string first "cell_rise (" $txt $at]
     if {![regexp -start $at {index_1\("([^"]*)"\);\s*index_2\("([^"]*)"\)} $txt - i1 i2]} { error "no delay table for $kit in $f" }
     list [lmap x [split $i1 ,] {expr {double([string trim $x])}}] [lmap x [split $i2 ,] {expr {double([string trim $x])}}]
+}
+
+# The kit's slew limit at CORNER (its Liberty's default_max_transition,
+# ns): our outputs keep to it as the kit's do.
+proc char::kit_max_transition {corner} {
+    set f [kit_lib $corner]
+    set fh [open $f]; set txt [read $fh]; close $fh
+    if {![regexp {default_max_transition\s*:\s*([0-9.eE+-]+)} $txt - v]} { error "no default_max_transition in $f" }
+    expr {double($v)}
 }
 
 proc char::pn {pin} { string tolower $pin }
@@ -258,8 +267,12 @@ proc char::guess_window {r need_prev r_prev cl cl_prev} {
 }
 
 # Characterize CELL at CORNER: every arc's tables, pin capacitances,
-# leakage per state.  N sessions (default: the cores) share the arcs;
-# each runs its arcs' 49 points one transient at a time.
+# leakage per state.  N sessions (default: the cores) run side by side,
+# each in its own folder; every arc, and the leakage, gets a fresh
+# session (a session's history moves the last digits of what it measures,
+# so each arc's values depend on the arc alone, never on how many
+# sessions shared the work) and runs its 49 points one transient at a
+# time.
 proc char::run {cell netfile corner dir {progress ""} {n 0}} {
     variable window_cap
     lassign [spice::corner $corner] - vdd
@@ -269,31 +282,26 @@ proc char::run {cell netfile corner dir {progress ""} {n 0}} {
     if {$n <= 0} { set n [jobs::cores] }
     set n [expr {min($n, [llength $arcs])}]
     file mkdir $dir
-    set fh [open [file join $dir char.sp] w]
+    set deck [file join $dir char.sp]
+    set fh [open $deck w]
     puts $fh [deck $cell $netfile $corner]
     close $fh
     set t0 [clock milliseconds]
-    set ss [spice::open_many $n $dir char.sp]
-    # each session has its own arcs (every n-th: the same ones on every
-    # run, since a session's history moves the last digits of its
-    # results and the committed Liberty must be reproduced exactly), and
-    # gets its next point as soon as it answers, not when the slowest
-    # session of a round does.  Per session: its queue, its arc and where
-    # it is in it (slew, load, window).
-    set queue [dict create]
-    set i 0
-    foreach a $arcs { dict lappend queue [lindex $ss [expr {$i % $n}]] $a; incr i }
-    set state {}
-    foreach s $ss { dict set state $s "" }
-    set res {}; set err ""; set runs 0
+    # per slot: its session and where its arc is (slew, load, window);
+    # a slot takes the next arc as soon as its last one is done
+    set todo $arcs
+    set state [dict create]
+    for {set k 0} {$k < $n} {incr k} { dict set state $k "" }
+    set res {}; set err ""; set runs 0; set narc 0
     while 1 {
         set busy 0
-        dict for {s st} $state {
+        dict for {k st} $state {
             if {[dict exists $st busy]} { incr busy; continue }
             if {$st eq ""} {
-                if {![dict exists $queue $s] || ![llength [dict get $queue $s]]} continue
-                set st [dict create a [lindex [dict get $queue $s] 0] si 0 li 0 W "" need "" need0 "" vals {}]
-                dict set queue $s [lrange [dict get $queue $s] 1 end]
+                if {![llength $todo]} continue
+                set s [spice::open [file join $dir arc[incr narc]] $deck]
+                set st [dict create s $s a [lindex $todo 0] si 0 li 0 W "" need "" need0 "" vals {}]
+                set todo [lrange $todo 1 end]
             }
             set a [dict get $st a]
             set r [expr {[lindex $slews [dict get $st si]] * 1e-9 / ($char::hi - $char::lo)}]
@@ -311,18 +319,19 @@ proc char::run {cell netfile corner dir {progress ""} {n 0}} {
                 }
                 dict set st W [expr {min($W, $cap)}]
             }
-            spice::send $s [point_cmds $cell $a $r $cl [dict get $st W]]
-            spice::listen $s
+            spice::send [dict get $st s] [point_cmds $cell $a $r $cl [dict get $st W]]
+            spice::listen [dict get $st s]
             dict set st busy 1
-            dict set state $s $st
+            dict set state $k $st
             incr busy
         }
         if {!$busy} break
         foreach {s out} [spice::wait_any] {
             incr runs
-            set st [dict remove [dict get $state $s] busy]
-            dict set state $s $st
-            if {$err ne ""} continue
+            dict for {k st} $state { if {$st ne "" && [dict get $st s] eq $s} break }
+            set st [dict remove $st busy]
+            dict set state $k $st
+            if {$err ne ""} { spice::close $s; dict set state $k ""; continue }
             set a [dict get $st a]
             if {[llength [skipped $out]]} { set err "ngspice skipped a command: [join [skipped $out] { }]"; continue }
             set r [expr {[lindex $slews [dict get $st si]] * 1e-9 / ($char::hi - $char::lo)}]
@@ -332,7 +341,7 @@ proc char::run {cell netfile corner dir {progress ""} {n 0}} {
             if {!$ok} {
                 if {[dict get $st W] >= $cap} { set err "$where: $v within the [expr {$cap * 1e9}] ns cap"; continue }
                 dict set st W [expr {min($cap, 2 * [dict get $st W])}]
-                dict set state $s $st
+                dict set state $k $st
                 continue
             }
             dict lappend st vals $v
@@ -344,17 +353,21 @@ proc char::run {cell netfile corner dir {progress ""} {n 0}} {
             if {[dict get $st si] >= [llength $slews]} {
                 lappend res [dict merge $a [tables $a [dict get $st vals] [llength $slews] [llength $loads]]]
                 if {$progress ne ""} { {*}$progress "[dict get $a in]->[dict get $a out] [dict get $a cond]" }
+                spice::close $s
                 set st ""
             }
-            dict set state $s $st
+            dict set state $k $st
         }
         # on an error: stop handing out work, let the busy sessions answer
-        if {$err ne ""} { set queue [dict create]; dict for {s st} $state { if {![dict exists $st busy]} { dict set state $s "" } } }
+        if {$err ne ""} {
+            set todo {}
+            dict for {k st} $state { if {$st ne "" && ![dict exists $st busy]} { spice::close [dict get $st s]; dict set state $k "" } }
+        }
     }
-    set leak {}
-    if {$err eq ""} { set leak [leakage [lindex $ss 0] $cell $vdd] }
-    foreach s $ss { spice::close $s }
     if {$err ne ""} { error "char $cell $corner: $err" }
+    set s [spice::open [file join $dir leakage] $deck]
+    set leak [leakage $s $cell $vdd]
+    spice::close $s
     # arcs in the order char::arcs gives them
     set order [lmap a [arcs $cell] {list [dict get $a in] [dict get $a out] [dict get $a cond]}]
     set res [lsort -command [list apply {{order x y} {
@@ -363,6 +376,7 @@ proc char::run {cell netfile corner dir {progress ""} {n 0}} {
     dict create cell $cell corner $corner lib [lib_name $corner] vdd $vdd \
         area [area [file join $::env(ADX_ROOT) build cells $cell.lef]] \
         temp [lindex [spice::corner $corner] 2] slews $slews loads $loads arcs $res leakage $leak \
+        max_transition [kit_max_transition $corner] \
         transients $runs seconds [expr {([clock milliseconds] - $t0) / 1000.0}]
 }
 
@@ -456,7 +470,7 @@ proc char::to_json {r} {
     set leak [join [lmap {v p} [dict get $r leakage] {string cat "\"$v\": " [apply $num $p]}] {, }]
     set hdr {}
     foreach k {cell corner lib} { lappend hdr "\"$k\": [apply $q [dict get $r $k]]" }
-    foreach k {vdd temp area} { lappend hdr "\"$k\": [dict get $r $k]" }
+    foreach k {vdd temp area max_transition} { lappend hdr "\"$k\": [dict get $r $k]" }
     set cell [dict get $r cell]
     foreach k {pins inputs} { lappend hdr "\"$k\": \[[join [lmap x [dict get [cells::data $cell] $k] {apply $q $x}] {, }]\]" }
     lappend hdr "\"outputs\": \[[join [lmap x [cells::outputs $cell] {apply $q $x}] {, }]\]"

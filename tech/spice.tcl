@@ -1,13 +1,15 @@
 # ngspice from Tcl: one session per cell and corner, driven through a pipe
-# so that many analyses share one model load (about 3.5 s).
+# so that many analyses share one model load.
 #
 #   spice::corner NAME               {lib vdd temp} from the template
 #   spice::header CORNER             .lib, .temp, .option lines
 #   spice::models LIB                the kit's model section LIB, less legacy
 #   spice::stimulus SEQ INPUTS VDD T TR   PWL sources, one per input: ideal
 #                                    steps of TR seconds every T seconds
+#   spice::prepare                   write every corner's model copy (before workers start)
 #   spice::open DIR DECK             start `ngspice -p` on DECK in DIR
-#   spice::open_many N DIR DECK      N sessions on one deck, loaded side by side
+#   spice::open_many N DIR DECK      N sessions on one deck, loaded side by side,
+#                                    each in its own folder DIR/s<i>
 #   spice::cmd S COMMAND             run a command, return its output lines
 #   spice::meas LINES                dict name -> value of `meas` results
 #   spice::op_current S CMDS SOURCE  DC current through SOURCE after CMDS
@@ -17,9 +19,7 @@
 #   spice::close S
 #   spice::batch DIR DECK            run `ngspice -b` once, return its output
 
-namespace eval spice {
-    variable threads 1     ;# ngspice threads per session (spice::init_dir)
-}
+namespace eval spice {}
 
 proc spice::corner {name} {
     if {![dict exists $row::corners $name]} { error "unknown corner '$name' (template: [dict keys $row::corners])" }
@@ -69,18 +69,22 @@ proc spice::models {lib} {
     return $out
 }
 
+# Every corner's model copy, written once by the parent before any worker
+# starts (workers then only read it).
+proc spice::prepare {} {
+    dict for {name c} $row::corners { models [lindex $c 0] }
+}
+
 # Run-time .spiceinit: the kit's spinit (ngbehavior=hsa, no model check)
-# and one thread per session, since sessions run side by side; a caller
-# that runs fewer sessions than cores may give each more threads
-# (spice::threads).  ngspice's threads share out the device evaluations
-# and load the matrix in one order, so the results do not depend on them.
+# and one thread per session, always: parallel work comes from more
+# sessions, and a run's results never depend on the machine's cores.
 proc spice::init_dir {dir} {
     file mkdir $dir
     set src [file join $::env(PDK_ROOT) sky130A libs.tech combined spinit]
     set fh [::open $src]; set txt [read $fh]; ::close $fh
     set fh [::open [file join $dir .spiceinit] w]
     puts $fh $txt
-    puts $fh "set num_threads=$spice::threads"
+    puts $fh "set num_threads=1"
     ::close $fh
 }
 
@@ -88,24 +92,35 @@ proc spice::need_ngspice {} {
     if {[auto_execok ngspice] eq ""} { error "ngspice is not on PATH" }
 }
 
-proc spice::open {dir deck} { lindex [open_many 1 $dir $deck] 0 }
+# One session on DECK (a path, relative to DIR unless absolute), run in DIR.
+proc spice::open {dir deck} {
+    set s [start $dir [file join $dir $deck]]
+    recv $s "loading $deck"
+    return $s
+}
 
-# N sessions on the same deck, loading side by side.
+# N sessions on the same deck, each in its own folder DIR/s<i>, loading
+# side by side.
 proc spice::open_many {n dir deck} {
-    need_ngspice
-    init_dir $dir
-    set old [pwd]
-    cd $dir
+    set deck [file join $dir $deck]
     set ss {}
-    for {set i 0} {$i < $n} {incr i} {
-        set s [::open "|ngspice -p [file tail $deck] 2>@1" r+]
-        fconfigure $s -buffering line
-        send $s [list "echo ready"]
-        lappend ss $s
-    }
-    cd $old
+    for {set i 0} {$i < $n} {incr i} { lappend ss [start [file join $dir s$i] $deck] }
     foreach s $ss { recv $s "loading $deck" }
     return $ss
+}
+
+# Start `ngspice -p` on DECK in folder DIR, without waiting for it to load.
+proc spice::start {dir deck} {
+    need_ngspice
+    init_dir $dir
+    set deck [file normalize $deck]
+    set old [pwd]
+    cd $dir
+    set s [::open "|ngspice -p [list $deck] 2>@1" r+]
+    cd $old
+    fconfigure $s -buffering line
+    send $s [list "echo ready"]
+    return $s
 }
 
 proc spice::cmd {s command} { cmds $s [list $command] }
