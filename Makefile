@@ -7,16 +7,16 @@ TIMED    := $(shell bin/list-cells -timed)
 KITCELLS := buf_1 buf_2 inv_1 inv_2 nand2_1 nor2_1 nand3_1 nor3_1 mux2i_1 xor2_1 xnor2_1 ha_1 fa_1
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 # what drawing and extracting a cell reads
-TECH     := $(addprefix tech/,template.tcl draw.tcl blocks.tcl sizes.tcl cells.tcl jobs.tcl magic_build.tcl magic_extract.tcl extract.tcl)
+TECH     := $(addprefix tech/,template.tcl draw.tcl blocks.tcl sizes.tcl gds.tcl cells.tcl dictfile.tcl jobs.tcl extract_jobs.tcl magic_build.tcl magic_extract.tcl extract.tcl)
 CELLSRC  := $(foreach c,$(CELLS),cells/$(c)/$(c).tcl cells/$(c)/$(c).cell cells/$(c)/sizing.txt)
 
-.PHONY: all cells kit-netlists sizing datasheets compare test clean check-env venv char libs lefs views update-views
+.PHONY: all cells kit-netlists sizing datasheets compare test clean check-env venv char libs lefs views update-views release
 
 all: check-env cells kit-netlists views
 
 check-env:
-	@test -d "$(PDK_ROOT)/sky130A" || { echo "PDK_ROOT must point at the folder holding sky130A"; exit 1; }
-	@for t in magic netgen klayout ngspice tclsh timeout; do command -v $$t >/dev/null || { echo "missing tool: $$t"; exit 1; }; done
+	@tclsh tech/kit.tcl >/dev/null
+	@for t in magic netgen klayout ngspice tclsh; do command -v $$t >/dev/null || { echo "missing tool: $$t"; exit 1; }; done
 
 # every cell drawn, written as GDS and extracted from it
 cells: build/cells/.done
@@ -86,6 +86,14 @@ test: all
 
 clean:
 	rm -rf build
+
+# a release is tagged only when the unmet list (bin/unmet, from the last
+# make test) is empty: make release TAG=vX.Y
+release:
+	@n=$$(bin/unmet -count) || exit 1; \
+	if [ "$$n" != 0 ]; then echo "release: refused: the unmet list holds $$n rows (make test prints them; bin/unmet)"; exit 1; fi
+	@test -n "$(TAG)" || { echo "release: name the tag: make release TAG=vX.Y"; exit 1; }
+	git tag -a $(TAG) -m "Adtrax $(TAG)"
 
 # the four adders beside the kit's fa_1 at tt/ss, 1.8/1.2 V, 20/150 fF
 # (issue 5): reports/adders.md, committed; run after datasheets for the

@@ -8,6 +8,7 @@
 #                                    the 2^K vectors exactly once (Eulerian circuit)
 #   cells::transitions SEQ           list of {from to} of a sequence
 
+source [file join [file dirname [info script]] dictfile.tcl]
 namespace eval cells { variable cache [dict create] }
 
 proc cells::root {} { return $::env(ADX_ROOT) }
@@ -18,10 +19,7 @@ proc cells::data {cell} {
     if {![dict exists $cache $cell]} {
         set f [file join [dir $cell] $cell.cell]
         if {![file readable $f]} { error "no cell data for $cell ($f)" }
-        set fh [open $f]
-        set txt [regsub -all -line {^\s*#.*$} [read $fh] ""]
-        close $fh
-        if {[catch {dict size $txt}]} { error "$f is not a Tcl dict" }
+        set txt [dictfile::read $f]
         foreach k {pins inputs outputs devices} {
             if {![dict exists $txt $k]} { error "$f lacks '$k'" }
         }

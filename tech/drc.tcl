@@ -34,13 +34,16 @@ proc drc::start {dir spec celldir python} {
     if {![regsub -line {^FEOL\s*=\s*false} $deck "FEOL    = true" deck]} {
         error "sky130A.lydrc no longer has 'FEOL = false': find its FEOL switch again"
     }
-    set fh [open [file join $dir sky130A_feol.lydrc] w]; puts $fh $deck; close $fh
-    jobs::start drc_mr $dir timeout 900 klayout -b -r [file join $drcdir sky130A_mr.drc] \
-        -rd input=drc.gds -rd top_cell=ALL -rd report=mr.lyrdb -rd feol=1 -rd beol=1 -rd offgrid=1 -rd thr=1
-    jobs::start drc_ly $dir timeout 900 klayout -b -r sky130A_feol.lydrc -rd input=drc.gds -rd report=ly.lyrdb
-    set ::env(ADX_GDS) [file join $dir drc.gds]
+    # each deck in its own folder
+    foreach k {mr ly magic} { file mkdir [file join $dir $k] }
+    set fh [open [file join $dir ly sky130A_feol.lydrc] w]; puts $fh $deck; close $fh
+    set gds [file join $dir drc.gds]
+    jobs::start drc_mr [file join $dir mr] klayout -b -r [file join $drcdir sky130A_mr.drc] \
+        -rd input=$gds -rd top_cell=ALL -rd report=[file join $dir mr mr.lyrdb] -rd feol=1 -rd beol=1 -rd offgrid=1 -rd thr=1
+    jobs::start drc_ly [file join $dir ly] klayout -b -r sky130A_feol.lydrc -rd input=$gds -rd report=[file join $dir ly ly.lyrdb]
+    set ::env(ADX_GDS) $gds
     set ::env(ADX_TOP) ALL
-    jobs::start drc_magic $dir timeout 900 magic -dnull -noconsole \
+    jobs::start drc_magic [file join $dir magic] magic -dnull -noconsole \
         -rcfile [file join $pdk libs.tech magic sky130A.magicrc] [file join $root tech magic_drc.tcl] < /dev/null
 }
 
@@ -73,8 +76,8 @@ proc drc::collect {dir} {
         if {[string match "ADX DRCCOUNT *" $line]} { set ok 1 }
     }
     dict set res magic [list $ok [jobs::secs drc_magic] $errs [lrange [split [string trim $out] \n] end-2 end]]
-    foreach {k f} {mr mr.lyrdb ly ly.lyrdb} {
-        set p [file join $dir $f]
+    foreach k {mr ly} {
+        set p [file join $dir $k $k.lyrdb]
         if {[file readable $p]} {
             dict set res $k [list 1 [jobs::secs drc_$k] [lyrdb_items $p] ""]
         } else {

@@ -2,18 +2,17 @@
 # Magic's drawing database: what is checked is what would be manufactured
 # (a contact region too small to hold a licon cut still connects in the
 # database, and is gone in the GDS).
-#   ADX_ROOT, ADX_OUT (holds CELL.gds; netlists go there), ADX_CELLS,
-#   ADX_PINS (cell -> port order)
+#   ADX_ROOT, ADX_GDSDIR (holds CELL.gds), ADX_CELLS, ADX_PINS (cell ->
+#   port order).  Netlists go to the current folder (the job's own).
 # Prints "ADX EXTRACTED cell" or "ADX EXTRACTERROR cell text".
 source $env(ADX_ROOT)/tech/template.tcl
 source $env(ADX_ROOT)/tech/extract.tcl
-cd $env(ADX_OUT)
 crashbackups stop
 drc off
 gds readonly true
 foreach cell $env(ADX_CELLS) {
     if {[catch {
-        gds read $cell.gds
+        gds read [file join $env(ADX_GDSDIR) $cell.gds]
         load $cell -silent
         set i 1
         foreach p [dict get $env(ADX_PINS) $cell] {

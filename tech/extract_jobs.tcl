@@ -1,0 +1,47 @@
+# Netlists of built cells from their GDS (tech/magic_extract.tcl), for
+# bin/build-cells and bin/grade: one fresh Magic session per cell (Magic's
+# resistance extraction of a cell comes out differently after other cells
+# were extracted in the same session, and a netlist must follow from its
+# cell alone), each in its own folder WORK/CELL.  Uses tech/jobs.tcl.
+#
+#   extract_jobs::start CELLS GDSDIR WORK PINS   start them (PINS: cell -> port order)
+#   extract_jobs::collect CELLS GDSDIR WORK      wait; copy each CELL.spice and
+#                                                CELL.pex.spice into GDSDIR; returns
+#                                                {log errors}: errors a dict cell -> why
+namespace eval extract_jobs {}
+
+proc extract_jobs::start {cells gdsdir work pins} {
+    set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    set ::env(ADX_GDSDIR) $gdsdir
+    set ::env(ADX_PINS) $pins
+    foreach c $cells {
+        set d [file join $work $c]
+        file delete -force $d
+        file mkdir $d
+        set ::env(ADX_CELLS) [list $c]
+        jobs::start extract.$c $d magic -dnull -noconsole -rcfile $rc [file join $::env(ADX_ROOT) tech magic_extract.tcl] < /dev/null
+    }
+}
+
+proc extract_jobs::collect {cells gdsdir work} {
+    jobs::wait [lmap c $cells {string cat extract. $c}]
+    set log {}
+    set errors [dict create]
+    foreach c $cells {
+        set out [jobs::output extract.$c]
+        lappend log $out
+        set done 0
+        foreach line [split $out \n] {
+            if {[regexp {^ADX EXTRACTERROR (\S+) (.*)$} $line - - why]} { dict set errors $c $why }
+            if {[regexp {^ADX EXTRACTED } $line]} { set done 1 }
+        }
+        if {!$done && ![dict exists $errors $c]} {
+            dict set errors $c "Magic ended without a netlist (exit [jobs::rc extract.$c])"
+        }
+        if {[dict exists $errors $c]} continue
+        foreach ext {spice pex.spice} {
+            file copy -force [file join $work $c $c.$ext] [file join $gdsdir $c.$ext]
+        }
+    }
+    list [join $log \n] $errors
+}
