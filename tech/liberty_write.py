@@ -50,6 +50,28 @@ def state_when(ins, v):
     return "&".join(p if (int(v) >> (len(ins) - 1 - i)) & 1 else "!" + p for i, p in enumerate(ins))
 
 
+def max_load(c, out):
+    """The largest load the output drives within the slew limit, as the
+    kit writes it: the smallest load at which any of the output's
+    transition tables reaches max_transition (linear between table
+    points), over the input slews below that limit; the table's largest
+    load when none reaches it.  (A row already over the limit at the
+    smallest load limits the input's slew, not the load: a
+    transmission-gate output passes a slow input edge on.)"""
+    lim, slews, loads = c["max_transition"], c["slews"], c["loads"]
+    best = max(loads)
+    for a in (a for a in c["arcs"] if a["out"] == out):
+        for k in ("rise_transition", "fall_transition"):
+            for i, row in enumerate(a[k]):
+                if slews[i] >= lim:
+                    continue
+                for j in range(len(row) - 1):
+                    if row[j] <= lim < row[j + 1]:
+                        best = min(best, loads[j] + (lim - row[j]) / (row[j + 1] - row[j]) * (loads[j + 1] - loads[j]))
+                        break
+    return best
+
+
 def cell_group(c):
     ins, outs = c["inputs"], c["outputs"]
     g = Group("cell", [s(c["cell"])])
@@ -78,14 +100,14 @@ def cell_group(c):
         cf = max(a["cap_fall"] for a in arcs)
         pin = Group("pin", [s(p)])
         pin.attributes += [Attribute("capacitance", num((cr + cf) / 2)), Attribute("direction", s("input")),
-                           Attribute("fall_capacitance", num(cf)), Attribute("max_transition", num(max(c["slews"]))),
+                           Attribute("fall_capacitance", num(cf)),
                            Attribute("rise_capacitance", num(cr))] + [Attribute(k, v) for k, v in related]
         g.groups.append(pin)
     for o in outs:
         pin = Group("pin", [s(o)])
         pin.attributes += [Attribute("direction", s("output")), Attribute("function", s(sop(c, o))),
-                           Attribute("max_capacitance", num(max(c["loads"]))),
-                           Attribute("max_transition", num(max(c["slews"])))] + [Attribute(k, v) for k, v in related]
+                           Attribute("max_capacitance", num(max_load(c, o))),
+                           Attribute("max_transition", num(c["max_transition"]))] + [Attribute(k, v) for k, v in related]
         for a in [a for a in c["arcs"] if a["out"] == o]:
             ip = Group("internal_power", [])
             ip.attributes.append(Attribute("related_pin", s(a["in"])))
@@ -118,6 +140,7 @@ def library(name, cells):
           Attribute("leakage_power_unit", s("1nW")), Attribute("pulling_resistance_unit", s("1kohm")),
           Attribute("capacitive_load_unit", [1.0, "pf"]),
           Attribute("default_operating_conditions", s(c0["lib"])),
+          Attribute("default_max_transition", num(c0["max_transition"])),
           Attribute("nom_process", 1.0), Attribute("nom_temperature", num(c0["temp"])),
           Attribute("nom_voltage", num(c0["vdd"]))]
     for e in ("rise", "fall"):

@@ -7,6 +7,7 @@ library ("adx_tt_025C_1v80") {
   pulling_resistance_unit : "1kohm";
   capacitive_load_unit (1.0, pf);
   default_operating_conditions : "tt_025C_1v80";
+  default_max_transition : 1.5;
   nom_process : 1.0;
   nom_temperature : 25.0;
   nom_voltage : 1.8;
@@ -101,7 +102,6 @@ library ("adx_tt_025C_1v80") {
       capacitance : 0.0226205;
       direction : "input";
       fall_capacitance : 0.0226209;
-      max_transition : 1.5;
       rise_capacitance : 0.0226202;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -110,7 +110,6 @@ library ("adx_tt_025C_1v80") {
       capacitance : 0.0239228;
       direction : "input";
       fall_capacitance : 0.0238883;
-      max_transition : 1.5;
       rise_capacitance : 0.0239573;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -118,7 +117,7 @@ library ("adx_tt_025C_1v80") {
     pin ("COUT") {
       direction : "output";
       function : "(A&B)";
-      max_capacitance : 0.157481;
+      max_capacitance : 0.125705;
       max_transition : 1.5;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -346,7 +345,7 @@ library ("adx_tt_025C_1v80") {
     pin ("SUM") {
       direction : "output";
       function : "(!A&B) | (A&!B)";
-      max_capacitance : 0.157481;
+      max_capacitance : 0.121459;
       max_transition : 1.5;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";

@@ -7,6 +7,7 @@ library ("adx_ss_100C_1v60") {
   pulling_resistance_unit : "1kohm";
   capacitive_load_unit (1.0, pf);
   default_operating_conditions : "ss_100C_1v60";
+  default_max_transition : 1.5;
   nom_process : 1.0;
   nom_temperature : 100.0;
   nom_voltage : 1.6;
@@ -93,7 +94,6 @@ library ("adx_ss_100C_1v60") {
       capacitance : 0.0041952;
       direction : "input";
       fall_capacitance : 0.00419517;
-      max_transition : 5.0;
       rise_capacitance : 0.00419522;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -101,8 +101,8 @@ library ("adx_ss_100C_1v60") {
     pin ("Y") {
       direction : "output";
       function : "(!A)";
-      max_capacitance : 0.409708;
-      max_transition : 5.0;
+      max_capacitance : 0.0835929;
+      max_transition : 1.5;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
       internal_power () {

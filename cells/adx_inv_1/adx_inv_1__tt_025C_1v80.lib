@@ -7,6 +7,7 @@ library ("adx_tt_025C_1v80") {
   pulling_resistance_unit : "1kohm";
   capacitive_load_unit (1.0, pf);
   default_operating_conditions : "tt_025C_1v80";
+  default_max_transition : 1.5;
   nom_process : 1.0;
   nom_temperature : 25.0;
   nom_voltage : 1.8;
@@ -93,7 +94,6 @@ library ("adx_tt_025C_1v80") {
       capacitance : 0.00428799;
       direction : "input";
       fall_capacitance : 0.00428795;
-      max_transition : 1.5;
       rise_capacitance : 0.00428803;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -101,7 +101,7 @@ library ("adx_tt_025C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "(!A)";
-      max_capacitance : 0.181284;
+      max_capacitance : 0.12546;
       max_transition : 1.5;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";

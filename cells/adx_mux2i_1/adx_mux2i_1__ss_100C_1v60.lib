@@ -7,6 +7,7 @@ library ("adx_ss_100C_1v60") {
   pulling_resistance_unit : "1kohm";
   capacitive_load_unit (1.0, pf);
   default_operating_conditions : "ss_100C_1v60";
+  default_max_transition : 1.5;
   nom_process : 1.0;
   nom_temperature : 100.0;
   nom_voltage : 1.6;
@@ -117,7 +118,6 @@ library ("adx_ss_100C_1v60") {
       capacitance : 0.0103775;
       direction : "input";
       fall_capacitance : 0.0103796;
-      max_transition : 5.0;
       rise_capacitance : 0.0103754;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -126,7 +126,6 @@ library ("adx_ss_100C_1v60") {
       capacitance : 0.0102182;
       direction : "input";
       fall_capacitance : 0.0102197;
-      max_transition : 5.0;
       rise_capacitance : 0.0102167;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -135,7 +134,6 @@ library ("adx_ss_100C_1v60") {
       capacitance : 0.00838365;
       direction : "input";
       fall_capacitance : 0.00838347;
-      max_transition : 5.0;
       rise_capacitance : 0.00838383;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -143,8 +141,8 @@ library ("adx_ss_100C_1v60") {
     pin ("Y") {
       direction : "output";
       function : "(!A0&!A1&!S) | (!A0&!A1&S) | (!A0&A1&!S) | (A0&!A1&S)";
-      max_capacitance : 0.14268;
-      max_transition : 5.0;
+      max_capacitance : 0.0835695;
+      max_transition : 1.5;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
       internal_power () {

@@ -7,6 +7,7 @@ library ("adx_ss_100C_1v60") {
   pulling_resistance_unit : "1kohm";
   capacitive_load_unit (1.0, pf);
   default_operating_conditions : "ss_100C_1v60";
+  default_max_transition : 1.5;
   nom_process : 1.0;
   nom_temperature : 100.0;
   nom_voltage : 1.6;
@@ -101,7 +102,6 @@ library ("adx_ss_100C_1v60") {
       capacitance : 0.00596947;
       direction : "input";
       fall_capacitance : 0.00596947;
-      max_transition : 5.0;
       rise_capacitance : 0.00596947;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -110,7 +110,6 @@ library ("adx_ss_100C_1v60") {
       capacitance : 0.00517136;
       direction : "input";
       fall_capacitance : 0.0051498;
-      max_transition : 5.0;
       rise_capacitance : 0.00519291;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -118,8 +117,8 @@ library ("adx_ss_100C_1v60") {
     pin ("Y") {
       direction : "output";
       function : "(!A&!B) | (!A&B) | (A&!B)";
-      max_capacitance : 0.319682;
-      max_transition : 5.0;
+      max_capacitance : 0.0797403;
+      max_transition : 1.5;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
       internal_power () {

@@ -7,6 +7,7 @@ library ("adx_tt_025C_1v80") {
   pulling_resistance_unit : "1kohm";
   capacitive_load_unit (1.0, pf);
   default_operating_conditions : "tt_025C_1v80";
+  default_max_transition : 1.5;
   nom_process : 1.0;
   nom_temperature : 25.0;
   nom_voltage : 1.8;
@@ -117,7 +118,6 @@ library ("adx_tt_025C_1v80") {
       capacitance : 0.0067711;
       direction : "input";
       fall_capacitance : 0.00677113;
-      max_transition : 1.5;
       rise_capacitance : 0.00677108;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -126,7 +126,6 @@ library ("adx_tt_025C_1v80") {
       capacitance : 0.00682368;
       direction : "input";
       fall_capacitance : 0.00679167;
-      max_transition : 1.5;
       rise_capacitance : 0.00685569;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -135,7 +134,6 @@ library ("adx_tt_025C_1v80") {
       capacitance : 0.00768337;
       direction : "input";
       fall_capacitance : 0.0076547;
-      max_transition : 1.5;
       rise_capacitance : 0.00771204;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -143,7 +141,7 @@ library ("adx_tt_025C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "(!A&!B&!C) | (!A&!B&C) | (!A&B&!C) | (!A&B&C) | (A&!B&!C) | (A&!B&C) | (A&B&!C)";
-      max_capacitance : 0.146494;
+      max_capacitance : 0.119338;
       max_transition : 1.5;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";

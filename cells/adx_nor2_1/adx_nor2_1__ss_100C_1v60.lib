@@ -7,6 +7,7 @@ library ("adx_ss_100C_1v60") {
   pulling_resistance_unit : "1kohm";
   capacitive_load_unit (1.0, pf);
   default_operating_conditions : "ss_100C_1v60";
+  default_max_transition : 1.5;
   nom_process : 1.0;
   nom_temperature : 100.0;
   nom_voltage : 1.6;
@@ -101,7 +102,6 @@ library ("adx_ss_100C_1v60") {
       capacitance : 0.00695025;
       direction : "input";
       fall_capacitance : 0.00695021;
-      max_transition : 5.0;
       rise_capacitance : 0.00695029;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -110,7 +110,6 @@ library ("adx_ss_100C_1v60") {
       capacitance : 0.00756234;
       direction : "input";
       fall_capacitance : 0.00756231;
-      max_transition : 5.0;
       rise_capacitance : 0.00756237;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -118,8 +117,8 @@ library ("adx_ss_100C_1v60") {
     pin ("Y") {
       direction : "output";
       function : "(!A&!B)";
-      max_capacitance : 0.175486;
-      max_transition : 5.0;
+      max_capacitance : 0.0815054;
+      max_transition : 1.5;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
       internal_power () {

@@ -7,6 +7,7 @@ library ("adx_tt_025C_1v80") {
   pulling_resistance_unit : "1kohm";
   capacitive_load_unit (1.0, pf);
   default_operating_conditions : "tt_025C_1v80";
+  default_max_transition : 1.5;
   nom_process : 1.0;
   nom_temperature : 25.0;
   nom_voltage : 1.8;
@@ -101,7 +102,6 @@ library ("adx_tt_025C_1v80") {
       capacitance : 0.00709884;
       direction : "input";
       fall_capacitance : 0.00709882;
-      max_transition : 1.5;
       rise_capacitance : 0.00709887;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -110,7 +110,6 @@ library ("adx_tt_025C_1v80") {
       capacitance : 0.00773761;
       direction : "input";
       fall_capacitance : 0.00773757;
-      max_transition : 1.5;
       rise_capacitance : 0.00773766;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";

@@ -7,6 +7,7 @@ library ("adx_ss_100C_1v60") {
   pulling_resistance_unit : "1kohm";
   capacitive_load_unit (1.0, pf);
   default_operating_conditions : "ss_100C_1v60";
+  default_max_transition : 1.5;
   nom_process : 1.0;
   nom_temperature : 100.0;
   nom_voltage : 1.6;
@@ -117,7 +118,6 @@ library ("adx_ss_100C_1v60") {
       capacitance : 0.00928912;
       direction : "input";
       fall_capacitance : 0.00928091;
-      max_transition : 5.0;
       rise_capacitance : 0.00929732;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -126,7 +126,6 @@ library ("adx_ss_100C_1v60") {
       capacitance : 0.0093678;
       direction : "input";
       fall_capacitance : 0.00935737;
-      max_transition : 5.0;
       rise_capacitance : 0.00937823;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -135,7 +134,6 @@ library ("adx_ss_100C_1v60") {
       capacitance : 0.0101425;
       direction : "input";
       fall_capacitance : 0.0101369;
-      max_transition : 5.0;
       rise_capacitance : 0.0101481;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -143,8 +141,8 @@ library ("adx_ss_100C_1v60") {
     pin ("Y") {
       direction : "output";
       function : "(!A&!B&!C)";
-      max_capacitance : 0.106059;
-      max_transition : 5.0;
+      max_capacitance : 0.0760471;
+      max_transition : 1.5;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
       internal_power () {

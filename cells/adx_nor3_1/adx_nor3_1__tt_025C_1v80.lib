@@ -7,6 +7,7 @@ library ("adx_tt_025C_1v80") {
   pulling_resistance_unit : "1kohm";
   capacitive_load_unit (1.0, pf);
   default_operating_conditions : "tt_025C_1v80";
+  default_max_transition : 1.5;
   nom_process : 1.0;
   nom_temperature : 25.0;
   nom_voltage : 1.8;
@@ -117,7 +118,6 @@ library ("adx_tt_025C_1v80") {
       capacitance : 0.00949374;
       direction : "input";
       fall_capacitance : 0.00949331;
-      max_transition : 1.5;
       rise_capacitance : 0.00949418;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -126,7 +126,6 @@ library ("adx_tt_025C_1v80") {
       capacitance : 0.00958866;
       direction : "input";
       fall_capacitance : 0.0095881;
-      max_transition : 1.5;
       rise_capacitance : 0.00958922;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -135,7 +134,6 @@ library ("adx_tt_025C_1v80") {
       capacitance : 0.0103897;
       direction : "input";
       fall_capacitance : 0.0103894;
-      max_transition : 1.5;
       rise_capacitance : 0.0103901;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
