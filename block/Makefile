@@ -31,7 +31,7 @@ export ADX_LEF_SRC
 CELL_GDS    := $(foreach c,$(CELLS),$(ADX_ROOT)/build/cells/$(c).gds)
 SOURCES     := $(BLOCK)/config.mk $(BLOCK)/adx_block.v $(BLOCK)/constraint.sdc \
                $(BLOCK)/scripts/dont_touch.tcl $(BLOCK)/scripts/tapcell.tcl \
-               $(BLOCK)/scripts/gpl_threads.tcl $(BLOCK)/not_in_block.txt
+               $(BLOCK)/scripts/gpl_threads.tcl
 
 # a Python with KLayout's module, as tech/drc.tcl finds one
 PYTHON_KLAYOUT := $(firstword $(foreach p,python3 /usr/bin/python3 /opt/eda/bin/python,\
@@ -46,7 +46,7 @@ all: check
 
 check-env:
 	@test -n "$(FLOW_HOME)" -a -f "$(FLOW_HOME)/Makefile" || { echo "FLOW_HOME must point at OpenROAD-flow-scripts' flow folder"; exit 1; }
-	@test -d "$(PDK_ROOT)/sky130A" || { echo "PDK_ROOT must point at the folder holding sky130A"; exit 1; }
+	@tclsh $(ADX_ROOT)/tech/kit.tcl >/dev/null
 	@for t in openroad yosys sta magic netgen klayout tclsh; do command -v $$t >/dev/null || { echo "missing tool: $$t"; exit 1; }; done
 	@test -n "$(PYTHON_KLAYOUT)" || { echo "no python with the klayout module"; exit 1; }
 	@test -f $(ADX_ROOT)/build/cells/.done || { echo "build/cells missing: run 'make cells' at the top first"; exit 1; }

@@ -11,9 +11,10 @@ export VERILOG_FILES = $(ADX_ROOT)/block/adx_block.v
 export SDC_FILE      = $(ADX_ROOT)/block/constraint.sdc
 
 # --- our views -------------------------------------------------------------
-# every timed cell but those block/not_in_block.txt leaves out
+# every cell with Liberty (bin/list-cells -timed; the unmet list names the
+# cells of the labs that are not in the block)
 ADX_ALL   := $(shell $(ADX_ROOT)/bin/list-cells -timed)
-ADX_CELLS := $(filter-out $(shell sed -e '/^\s*\#/d' -e 's/ .*//' $(ADX_ROOT)/block/not_in_block.txt),$(ADX_ALL))
+ADX_CELLS := $(ADX_ALL)
 # Liberty: written by the cell team at build/lib (block/Makefile checks it
 # exists).  ADX_LIB may be overridden for development only.
 export ADX_LIB ?= $(ADX_ROOT)/build/lib/adx__tt_025C_1v80.lib
@@ -21,6 +22,12 @@ export ADX_LIB ?= $(ADX_ROOT)/build/lib/adx__tt_025C_1v80.lib
 # passes the choice in ADX_LEF_SRC); Magic's LEF with the cells' cuts as OBS
 export ADDITIONAL_LEFS = $(or $(ADX_LEF_SRC),$(or $(wildcard $(ADX_ROOT)/build/lib/adx.lef),$(foreach c,$(ADX_CELLS),$(ADX_ROOT)/build/cells/$(c).lef)))
 export ADDITIONAL_LIBS = $(ADX_LIB)
+# both corners block/check signs off at, so that the resizer repairs slew,
+# capacitance and timing at ss too (our adders' weakest outputs pass the
+# kit's 1.5 ns ss slew limit only when it does)
+export CORNERS = tt ss
+export TT_LIB_FILES = $(PLATFORM_DIR)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib $(ADX_LIB)
+export SS_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib $(ADX_ROOT)/build/lib/adx__ss_100C_1v60.lib
 # GDS: always the cells built from source by `make cells`
 export ADDITIONAL_GDS  = $(foreach c,$(ADX_CELLS),$(ADX_ROOT)/build/cells/$(c).gds)
 # synthesis and the resizer must never pick our cells; we instantiate them
@@ -45,3 +52,6 @@ export PRE_GLOBAL_PLACE_TCL         = $(ADX_ROOT)/block/scripts/gpl_threads.tcl
 export TAPCELL_TCL = $(ADX_ROOT)/block/scripts/tapcell.tcl
 
 export TNS_END_PERCENT = 100
+
+# the flow's only seed (the detailed router's), fixed: runs repeat
+export OR_SEED = 42

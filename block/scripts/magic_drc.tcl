@@ -1,7 +1,8 @@
 # Magic full-style DRC of the merged block GDS, flattened (so that well/tap
 # rules LU.2/LU.3 see the taps of the neighbouring cells, as in the chip).
 # magic -dnull -noconsole -rcfile sky130A.magicrc magic_drc.tcl
-# env: ADX_GDS, ADX_TOP, ADX_OUT (one line per error box: rule|x0 y0 x1 y1 um)
+# env: ADX_GDS, ADX_TOP, ADX_DIE (x0 y0 x1 y1 um: the area checked),
+#      ADX_OUT (one line per error box: rule|x0 y0 x1 y1 um)
 drc off
 crashbackups stop
 gds read $::env(ADX_GDS)
@@ -10,7 +11,9 @@ select top cell
 puts "adx_block: flattening $::env(ADX_TOP)"
 flatten $::env(ADX_TOP)_flat
 load $::env(ADX_TOP)_flat
-select top cell
+# the whole die, not the bounding box of what is drawn
+lassign $::env(ADX_DIE) x0 y0 x1 y1
+box values ${x0}um ${y0}um ${x1}um ${y1}um
 drc style drc(full)
 drc euclidean on
 puts "adx_block: Magic drc(full) check of [box values] (internal units)"

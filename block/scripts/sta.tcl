@@ -1,6 +1,7 @@
 # sta -no_init -exit sta.tcl : timing of the routed block (OpenSTA) with the
 # kit Liberty and ours, the routed netlist, the SDC and the OpenRCX SPEF.
-# env: ADX_KIT_LIB, ADX_LIB, ADX_NETLIST, ADX_SDC, ADX_SPEF, ADX_CELLDIR
+# env: ADX_KIT_LIB, ADX_LIB, ADX_NETLIST, ADX_SDC (and ADX_SDC_EXTRA, read
+#      after it), ADX_SPEF, ADX_CELLDIR
 #      (cells/, for each cell's pins), ADX_CELLS, ADX_REPORT, ADX_SUMMARY
 # The summary holds "key value" lines that block/check judges.
 read_liberty $::env(ADX_KIT_LIB)
@@ -8,6 +9,8 @@ read_liberty $::env(ADX_LIB)
 read_verilog $::env(ADX_NETLIST)
 link_design adx_block
 read_sdc $::env(ADX_SDC)
+# extra constraints after the flow's (the tests' damaged blocks)
+if {[info exists ::env(ADX_SDC_EXTRA)] && $::env(ADX_SDC_EXTRA) ne ""} { read_sdc $::env(ADX_SDC_EXTRA) }
 read_spef $::env(ADX_SPEF)
 
 set sum [open $::env(ADX_SUMMARY) w]
@@ -19,6 +22,21 @@ out setup_wns [format %.3f $ws_max]
 out hold_wns  [format %.3f $ws_min]
 out setup_tns [format %.3f [sta::total_negative_slack -max]]
 out hold_tns  [format %.3f [sta::total_negative_slack -min]]
+# the design rule checks (the Liberty's and the SDC's limits), counted
+# from report_check_types (sta::max_fanout_violation_count crashes
+# OpenSTA 3.1 when no fanout limit is set)
+sta::redirect_string_begin
+report_check_types -max_slew -max_capacitance -max_fanout -violators
+set drc_report [sta::redirect_string_end]
+set count [dict create slew 0 capacitance 0 fanout 0]
+set section ""
+foreach l [split $drc_report \n] {
+  if {[regexp {^max (slew|capacitance|fanout)\s*$} $l - section]} continue
+  if {$section ne "" && [string match "*(VIOLATED)*" $l]} { dict incr count $section }
+}
+out max_slew_violations        [dict get $count slew]
+out max_capacitance_violations [dict get $count capacitance]
+out max_fanout_violations      [dict get $count fanout]
 
 # every adx_ cell of the library is instantiated; each instance has the
 # arcs its cell data promise (every input to every output) and a
