@@ -1,6 +1,7 @@
 # Broken lab1 attempt: the reference, but adx_inv_1's pins A and Y are
 # swapped: each label sits on the other's net.  Every shape is legal; only
 # LVS against the schematic can tell.
+# expect: FUNC adx_inv_1
 # expect: LVS adx_inv_1
 source [file join $env(ADX_ROOT) labs lab1 reference.tcl]
 rename pin_on_track checked_pin_on_track

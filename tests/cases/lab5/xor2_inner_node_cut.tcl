@@ -1,5 +1,6 @@
 # Broken lab5 attempt: adx_xor2_1 with the met2 jumper that carries R (the
 # NOR's output) to the AOI's R gates removed: those gates float.
+# expect: FUNC adx_xor2_1
 # expect: LVS adx_xor2_1
 source [file join $env(ADX_ROOT) tests cases damage.tcl]
 break_reference lab5 adx_xor2_1 {

@@ -1,6 +1,7 @@
 # Broken lab6 attempt: the AL-3 adder with the licon of the SUM mux's
 # output pfet column removed (TGMUX2, column 3: the node SUM on the pfet
 # side); diffusion and li1 stay.
+# expect: FUNC adx_fa_al3_1
 # expect: LVS adx_fa_al3_1
 source [file join $env(ADX_ROOT) tests cases damage.tcl]
 break_reference lab6 adx_fa_al3_1 {

@@ -1,6 +1,8 @@
 # Broken lab6 attempt: the AL-3 adder with the node between NAND1 and NOR2
 # (X1, in li1 along the gate band) cut just before NOR2's input: that
 # input floats.
+# expect: DRC adx_fa_al3_1
+# expect: FUNC adx_fa_al3_1
 # expect: LVS adx_fa_al3_1
 source [file join $env(ADX_ROOT) tests cases damage.tcl]
 break_reference lab6 adx_fa_al3_1 {

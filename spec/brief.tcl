@@ -1,0 +1,133 @@
+# What the library must hold (a Tcl dict): the requirements of the issues,
+# item by item.  bin/unmet compares it with the tree, the last build and
+# the last test run (build/tests/results.tcl) and prints one row per item
+# not built or figure not met; `make test` prints that list at its end.
+# A row leaves only when its item is built and the tests named for it pass:
+# change this file when a requirement changes, never to hide a row.
+#
+#   labs     LAB -> {cells CELLS cases CASES}: the lab's text, skeleton,
+#            reference and grader data (labs/LAB/), its cells, and the
+#            broken attempts (tests/cases/LAB/CASE.tcl) the grader must fail
+#   corners  NAME -> {lib L vdd V}: the Liberty corners every cell needs,
+#            found in tech/template.tcl's corners by library and supply
+#   views    the views of every cell
+#   blocks   NAME -> {what W dir D build B tests PREFIX contains CELLS}:
+#            routed blocks (D holds the sources, build/B/cells.txt the cells
+#            the routed netlist holds, tests PREFIX<check> their sign-off);
+#            CELLS: cell or lab names (a lab: its cells), `all`: every
+#            cell of the labs
+#   signoff  the checks of every block
+#   damage   KIND -> {what W tests {NAME-or-glob ...}}: kinds of damage
+#            CI must catch, each by tests that must exist and pass
+#   items    NAME -> {what W tests {NAME-or-glob ...}}: other work, done
+#            when each of its tests exists and passes
+#   gates    NAME -> what: every numeric limit the project enforces; each
+#            needs its cases just past and just inside (tests limit-NAME-*,
+#            at least two)
+#   figures  NAME -> {what W max|min N unit U cores C report R script S}
+#            (report: a file a benchmark script writes and we commit) or
+#            {... test GLOB} (a figure the tests measure on every run)
+
+labs {
+    lab1  {cells {adx_inv_1 adx_inv_2}
+           cases {li_spacing_cut missing_proc nfet_030 no_output_contact pin_off_track pins_swapped sized_off_table tcl_error}}
+    lab2  {cells {adx_nand2_1 adx_nor2_1}
+           cases {nand2_inner_node_cut nand2_inputs_swapped nand2_nfet_030 nor2_inner_node_cut nor2_sized_off_table}}
+    lab3  {cells {adx_nand3_1 adx_nor3_1}
+           cases {nand3_inner_node_cut nand3_inputs_swapped nand3_nfet_030 nor3_inner_node_cut nor3_sized_off_table}}
+    lab4  {cells {adx_mux2i_1}
+           cases {a0_s_swapped nfet_030 sb_cut sized_off_table tg_output_contact_removed}}
+    lab5  {cells {adx_xor2_1 adx_xnor2_1 adx_ha_1}
+           cases {ha_outputs_swapped ha_sized_off_table nfet_030 xnor2_inputs_swapped xor2_inner_node_cut}}
+    lab6  {cells {adx_fa_al3_1}
+           cases {a_cin_swapped nfet_030 one_tap_column tg_output_contact_removed x1_node_cut}}
+    lab7  {cells {adx_fa_al1_1}
+           cases {a_cin_swapped ab_node_cut nfet_030 tg_output_contact_removed}}
+    lab8  {cells {adx_fa_al2_1}
+           cases {a_b_swapped bn_node_cut nfet_030 tg_output_contact_removed}}
+    lab9  {cells {adx_fa_pt_1}
+           cases {a_cin_swapped mux_output_contact_removed nfet_030 xn_node_cut}}
+    lab10 {cells {adx_cmp42_1}
+           cases {adder_roles_exchanged intermediate_sum_cut cout_carry_swapped nfet_030 tg_output_contact_removed}}
+}
+
+corners {
+    tt      {lib tt vdd 1.80}
+    ss      {lib ss vdd 1.60}
+    tt_0v50 {lib tt vdd 0.50}
+    ss_0v50 {lib ss vdd 0.50}
+}
+
+views {layout cdl lef verilog liberty datasheet}
+
+blocks {
+    adx_block {what "4-bit ripple adder of our adders, registers, every cell of ours as glue"
+               dir block build block tests block- contains {lab1 lab2 lab3 lab4 lab5 lab6 lab7 lab8 lab9}}
+    adx_mac   {what "a block from RTL in which synthesis and the platform's adder map pick our cells, once per adder variant (issue 15)"
+               dir blocks/adx_mac build blocks/adx_mac tests block-mac-
+               contains {adx_fa_al3_1 adx_fa_al1_1 adx_fa_al2_1 adx_ha_1}}
+    adx_cmp   {what "4-bit ripple-plus-compressor datapath with kit cells (issue 22)"
+               dir blocks/adx_cmp build blocks/adx_cmp tests block-cmp- contains all}
+}
+
+signoff {gds drc-route drc-magic drc-klayout drc-klayout2 lvs sta-tt sta-ss}
+
+damage {
+    liberty-arc-dropped  {what "a Liberty with one timing arc removed" tests liberty-sta-damaged-drop-arc}
+    liberty-misspelled   {what "a Liberty with related_pin misspelled" tests liberty-sta-damaged-misspell}
+    liberty-halved       {what "a Liberty whose delays are halved" tests liberty-resim-damaged}
+    lef-pin-moved        {what "a LEF pin moved off its own shape" tests lef-pins-damaged}
+    kit-copy             {what "a kit cell renamed, as drawn and mirrored" tests kit-xor-copies}
+    bench-unresolved     {what "an inverter without its pull-down on the bench" tests bench-unresolved}
+    wrong-kit            {what "a kit name that is not on the machine (nokit)" tests {nokit-grade nokit-make}}
+    block-drc-area       {what "a block DRC that checked less than the die" tests block-damaged-drc-area}
+    block-check-types    {what "a block with a slew, capacitance or fanout violation" tests block-damaged-check-types}
+    unmet-list           {what "a lab's reference or a cell's Liberty removed from a copy of the tree" tests {unmet-lab-reference unmet-cell-liberty unmet-untouched}}
+    split-net            {what "a net cut in two with both halves labelled (issue 12.1): just past and gross" tests {case-*-split_*}}
+    pin-unreachable      {what "a pin off the track grid or walled in (issue 12.2)" tests {case-*-pin_access_*}}
+    frame-wrong          {what "a frame that differs from the template (issue 12.3)" tests {case-*-frame_*}}
+    beside-itself        {what "a cell that shorts or breaks a rule beside a copy of itself (issue 12.4)" tests {case-*-self_*}}
+    power-grid           {what "a cell shape in the power grid's via keep-out (issue 12.5)" tests {case-*-pdn_*}}
+}
+
+items {
+    independent-check {what "every Liberty entry type and every reported figure checked by a simulation that shares none of their code (issue 13)"
+                       tests {indep-liberty-* indep-datasheet-* indep-damaged-*}}
+    block-spec        {what "each block's SDC, derates, limits and library/RC corner pairs compared with its spec (issue 17)"
+                       tests {block-spec-* block-spec-damaged-*}}
+    char-sessions     {what "one cell characterized with 1 and with 4 sessions gives the same Liberty"
+                       tests char-sessions}
+}
+
+gates {
+    func-margin      "FUNC: outputs within 10 % of the rail (tt and ss, rise and fall)"
+    func-swing       "FUNC: reduced-swing outputs within their stated levels"
+    size-w           "SIZE: every W equals the sizing table's"
+    size-l           "SIZE: L equals the template's L"
+    size-wmin        "SIZE: W >= the template's minimum (0.42)"
+    build-frame      "BUILD: the frame's numbers (origin, height, whole sites)"
+    pin-track        "pins on the track grid"
+    pin-access       "pin access clearances"
+    tap-pitch        "the template's tap pitch (LU.2/LU.3)"
+    tap-reach        "the template's tap reach"
+    liberty-resim    "Liberty re-simulation tolerance (10 %)"
+    indep-tolerance  "the independent checker's tolerances"
+    bench-leakage    "the bench's leakage agreement with the Liberty (2 %)"
+    bench-load       "the bench's load ratio"
+    sta-slack        "STA slack of the blocks"
+    sta-limits       "the blocks' slew, capacitance and fanout limits"
+    kit-xor          "the kit-XOR: no cell equal to a kit cell"
+}
+
+figures {
+    ci_2core   {what "CI (.ci/run on a clean clone, HOME empty) on 2 cores (taskset -c 0,1)"
+                max 45 unit min cores 2 report reports/figures/ci_2core.txt script tests/benchmarks/ci_time}
+    lab_grade  {what "the slowest lab's reference graded alone"
+                max 30 unit s cores 8 report reports/figures/lab_grade.txt script tests/benchmarks/grade_speed}
+    fa_liberty {what "a full adder's tt Liberty (adx_fa_al3_1)"
+                max 180 unit s cores 8 report reports/figures/fa_liberty.txt script tests/benchmarks/char_speed}
+    bench_3in  {what "the bench of a 3-input cell (adx_nand3_1, tt and ss side by side)"
+                max 60 unit s cores 8 report reports/figures/bench_3in.txt script tests/benchmarks/bench_speed}
+    resim      {what "every Liberty re-simulation's deviation from the Liberty"
+                max 10 unit % test liberty-resim-*}
+}

@@ -13,8 +13,58 @@ stepwise sizing method.
 
 ```
 make          # build every cell and view from source into build/
-make test     # run every test; the last line is "N passed, N failed"
+make test     # run every test; it ends with the unmet list, then "N passed, N failed"
 ```
+
+## The unmet list
+
+`spec/brief.tcl` states, item by item, what the library must hold: the
+labs and their cells, the broken attempts the grader must fail, the
+views of every cell and the Liberty corners (tt, ss and the 0.5 V
+corners), the routed blocks and the cells each must hold, the kinds of
+damage CI must catch, the gates that need a case just past their limit,
+and the figures with their targets.  `bin/unmet` compares the brief with
+the tree, the last build (`build/`) and the last test run
+(`build/tests/results.tcl`) and prints one row per item not built or
+figure not met: what it is, the target, what was measured (or "not
+built"), and where it is measured.  `make test` prints it just before
+`N passed, N failed`.  Nobody edits the list: a row leaves when its item
+is built and the tests named for it pass (the brief changes only when a
+requirement does).  Rows are not failures: the list is what the library
+still lacks.
+
+Figures come from benchmark scripts (`tests/benchmarks/`) that write a
+short report to `reports/figures/NAME.txt`, committed with the change
+they measure; `bin/unmet` compares the last one with the brief's target
+(and the core count it is stated for).  The Liberty re-simulation's worst
+deviation is measured by every test run.
+
+No release is tagged while the list holds a row: `make release TAG=vX.Y`
+refuses then, and tags only when it is empty.
+
+## Runs that repeat
+
+- No wall-clock limits: every tool ends on its own counts.  ngspice stops
+  a time point after its iteration limits (itl4 = 10 Newton iterations,
+  then a smaller step, then "timestep too small") and every deck has a
+  fixed simulated span; the characterization doubles a window at most up
+  to its cap; the bench repeats a walk at most once.
+- One thread per ngspice session, always (`set num_threads=1` in each
+  session's run-time `.spiceinit`); parallel work comes from more
+  sessions.  Each characterization arc, each sizing trial and the
+  leakage run get a fresh session (a session's history moves the last
+  digits of what it measures), so the Liberty and the sizing replays do
+  not depend on the number of sessions or cores (test `char-sessions`:
+  one cell with 1 and with 4 sessions, byte-identical).
+- One folder per worker: each extraction (one Magic session per cell),
+  each DRC deck, each netgen run and each ngspice session writes in its
+  own folder; the run-time model copies under `build/spice` are written
+  by the parent before any worker starts.
+- The block's flow has a fixed seed (`OR_SEED`, the detailed router's,
+  in `block/config.mk`).
+- `PDK` may name the kit, and only `sky130A` (`tech/kit.tcl`): any other
+  name stops the grader, the tools and `make` with one line (tests
+  `nokit-grade`, `nokit-make` use the made-up name `nokit`).
 
 Needs: Magic, netgen, KLayout (with its Python module), ngspice, tclsh,
 and `PDK_ROOT` pointing at the folder that holds `sky130A`.  `make`
@@ -35,9 +85,10 @@ bin/grade lab1                       # the lab's reference
 
 One line per check and cell (BUILD, DRC, LVS, FUNC, SIZE), PASS or FAIL
 with the rule, net or device; a summary; exit 0 only when all pass.
-`-only LVS,FUNC` runs only the named checks (and BUILD): the tests of
-broken attempts use it for the checks their case names; such a partial
-run says so in its summary and exits 4 even when all it ran passed.
+`-only LVS,FUNC` runs only the named checks (and BUILD), for a quick
+look; such a partial run says so in its summary and exits 4 even when
+all it ran passed.  The tests grade every broken attempt in full: each
+must fail exactly the checks and cells its `# expect:` lines name.
 Output goes to `build/grade/LAB/`, never next to the attempt.  A lab's
 text (`labs/LAB/README.md`) says what to build and how it is graded.
 
@@ -50,8 +101,10 @@ text (`labs/LAB/README.md`) says what to build and how it is graded.
 | `tech/*.tcl, *.py` | batch Magic drivers (build, extract, DRC, kit extraction), DRC arrangements and assembly, ngspice sessions, sizing method, function check |
 | `cells/CELL/` | one folder per cell, as the kit's library: layout Tcl, hand-written CDL, Verilog, cell data (`.cell`: pins, truth table, devices), sizing table |
 | `labs/labN/` | lab text, skeleton, reference attempt, lab data (`lab.tcl`); nothing generated |
-| `bin/` | `grade`, `size`, `build-cells`, `list-cells` |
-| `tests/run`, `tests/cases/LAB/` | the test runner; broken attempts written by the project, each naming the check that must catch it |
+| `bin/` | `grade`, `size`, `build-cells`, `list-cells`, `char`, `bench`, `datasheet`, `compare`, `unmet` |
+| `tests/run`, `tests/cases/LAB/` | the test runner; broken attempts written by the project, each naming the checks that must catch it |
+| `spec/brief.tcl` | what the library must hold; `bin/unmet` lists what it still lacks |
+| `tests/benchmarks/`, `reports/figures/` | benchmark scripts and the short reports of their last measured figures |
 
 Generated files (GDS, .mag, extraction, netlists, reports) go to `build/`,
 which git ignores.
@@ -78,7 +131,7 @@ Datasheets beside the kit's counterparts: `cells/CELL/datasheet.md`
 | adx_fa_al3_1 | 6 | 73 | 91.34 | 28 | start sizes (`labs/lab6/README.md`) with MN2B 0.52; two tap columns of its own |
 | adx_fa_al1_1 | 7 | 68 | 85.08 | 28 | inverters 0.42 / 0.84, TG devices 0.42 (MNC0 0.52), MNAZ 0.42, MPOZ 0.84; two tap columns |
 | adx_fa_al2_1 | 8 | 39 | 48.80 | 26 | MPBI, MPCI 0.84, MPH1 0.48, the other 23 devices 0.42 |
-| adx_fa_pt_1 | 9 | 39 | 48.80 | 16 | stacks 0.84 / 1.68, MPX1 0.84, mux pfets MPS 0.84 and MPC 1.68, others 0.42; reduced swing (0.39 / 0.56 of VDD at ss): LEF but no Liberty, not in the block |
+| adx_fa_pt_1 | 9 | 39 | 48.80 | 16 | stacks 0.84 / 1.68, MPX1 0.84, mux pfets MPS 0.84 and MPC 1.68, others 0.42; reduced swing (0.39 / 0.56 of VDD at ss): LEF but no Liberty, not in the block (rows of the unmet list) |
 
 Why they are large next to the kit (inv_1 is 3 sites): L = 0.35 against
 the kit's 0.15, the method's PMOS at 2x and stacks at n x / p x, and the
@@ -112,12 +165,19 @@ a window per point that grows until the output has settled; time steps
 from ngspice's error control, tightened (reltol 1e-4, trtol 0.1, at most
 1/25 of the window), with the supply's and the input's charge integrated
 inside the circuit; internal energy = supply energy over the edge less
-the energy put on the load.  Against a 2 ps step the worst point of
+the energy put on the load.  Limits as the kit's: the library's
+`default_max_transition` and every output's `max_transition` are the
+kit's own at that corner (1.5 ns), and an output's `max_capacitance` is
+the smallest load at which any of its transition tables reaches that
+limit, over the input slews below it (so that a block's resizer buffers
+a weak output, a transmission-gate SUM, before its edge breaks a kit
+input's limit).  Against a 2 ps step the worst point of
 `tests/benchmarks/char_accuracy` is within 0.5 % on delay, 1.5 % on
 transition, 0.7 % on energy and 0.01 % on input charge.
-The sessions of a cell and corner work as a pool (each takes the next
-point as soon as it answers); `bin/char` gives each cell-corner at most
-half the cores, largest cells first.  All 13 timed cells at both
+Each arc runs in a fresh session; the sessions of a cell and corner run
+side by side, each taking the next arc as soon as its last one is done;
+`bin/char` gives each cell-corner at most half the cores, largest cells
+first.  All 13 timed cells at both
 corners: 7 min wall on 8 cores (41 min of CPU), of which adx_fa_al3_1 is
 115 s (tt) and 148 s (ss) on 4 sessions each.
 
@@ -127,8 +187,7 @@ delay matrix, the nine power patterns and the DC leakage at each supply
 from 1.80 V down in 0.05 V steps; time steps from ngspice's error control
 (walk reltol 1e-4, trtol 1: within 0.32 % of a 1.4 ps step on
 adx_nand3_1).  `tests/benchmarks/bench_speed`: adx_nand3_1, 27 supplies
-at tt and ss side by side, 52 s wall on 8 cores, 57 s on 2 (the kit's
-nand3_1: 28 s on 8).
+at tt and ss side by side (its last figure: `reports/figures/bench_3in.txt`).
 
 ## The routed block
 
@@ -139,20 +198,29 @@ and GDS added.  `make -C block` runs the flow into `build/block/` (about
 1 minute on 8 cores) and `block/check`: the merged GDS's adx_ cells equal
 build/cells; Magic drc(full) and both KLayout decks on the merged GDS;
 netgen LVS against the flow's netlist; OpenSTA at tt and ss (8 ns clock,
-set by ss), and the detailed router's own DRC report (a short it leaves
-is no spacing error for the GDS decks).  `tests/run` runs it as the
-`block-*` tests.  Last run: `block/report.md`.  Cells the block leaves
-out, each with its reason, are in `block/not_in_block.txt` (they do not
-count as routed); reduced-swing cells (no Liberty) are out by rule.
+set by ss: no setup or hold violation, and no slew, capacitance or
+fanout violation), and the detailed router's own DRC report (a short it
+leaves is no spacing error for the GDS decks).  Magic checks the whole
+die, and block/check compares the area it checked with the die of the
+DEF.  The flow repairs and times at both corners (`CORNERS = tt ss`):
+at tt alone the resizer left AL-1's SUM driving 23 fF with a 2.2 ns edge
+at ss, over the kit's 1.5 ns limit.  `tests/run` runs it as the
+`block-*` tests, and feeds block/check's judges damaged numbers
+(`block-damaged-drc-area`: a checked area one grid step short of the die
+on any side; `block-damaged-check-types`: slew, capacitance and fanout
+limits the block breaks).  Last run: `block/report.md`.  The cells of the
+labs the routed netlist does not hold (`build/block/cells.txt`) are rows
+of the unmet list.
 
-## CI time
+## CI
 
-`.ci/run` = `make` then `make test` on a clean clone, measured:
-
-| machine | make | of which Liberty (bin/char) | make test | total |
-|---|---|---|---|---|
-| 8 cores | 420 s | about 380 s | 272 s | 691 s (65 CPU-min) |
-| 2 cores (`taskset -c 0,1`, the other cores idle) | 1361 s | 1310 s | 689 s | 2050 s (66 CPU-min) |
+`.ci/run` checks every tool, variable and Python module the build and
+the tests use, installs what a Debian package provides where it is
+missing (after `apt-get update`; OpenROAD, OpenSTA, the flow scripts and
+the kit must be on the machine), then runs `make` and `make test`; the
+venv's packages are pinned in `requirements.txt`.  It passes with an
+empty `HOME`.  Its time on 2 cores is a figure of the unmet list
+(`tests/benchmarks/ci_time`, `reports/figures/ci_2core.txt`).
 
 The Liberty of the 13 timed cells at two corners is most of it (about 41
 CPU-minutes: one transient per table point).  Every ngspice session
