@@ -26,6 +26,30 @@ proc extract_pex {cell} {
     extract no resistance
 }
 
+# Nets that `extract unique` found in several pieces: dict net -> the
+# names of its pieces (NAME, NAME_uq0, ...), from an LVS netlist.
+proc split_nets {file} {
+    set fh [open $file]; set words [regexp -all -inline {\S+} [read $fh]]; close $fh
+    set pieces [dict create]
+    foreach w $words {
+        if {[regexp {^(.+)_uq\d+$} $w - base]} { dict set pieces $base $w 1; dict set pieces $base $base 1 }
+    }
+    set res {}
+    dict for {base ps} $pieces { lappend res $base [lsort [dict keys $ps]] }
+    return $res
+}
+
+# A piece of a split net (NAME_uqN) is no port of the cell: it leaves the
+# .subckt line and stays an internal node.
+proc unport_pieces {file} {
+    set fh [open $file]; set lines [split [read $fh] \n]; close $fh
+    set out [lmap l $lines {
+        if {[regexp -nocase {^\.subckt\s} $l]} { set l [join [lmap w $l { if {[regexp {_uq\d+$} $w]} continue; set w }] " "] }
+        set l
+    }]
+    set fh [open $file w]; puts -nonewline $fh [join $out \n]; close $fh
+}
+
 # ext2spice writes the capacitors in hash order, which differs from run to
 # run (our cells' netlists: magic_extract.tcl); the simulators see element order (the last digits of a Liberty
 # moved with it): the C lines sorted by their nodes and value, renumbered,

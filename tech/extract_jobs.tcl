@@ -7,7 +7,9 @@
 #   extract_jobs::start CELLS GDSDIR WORK PINS   start them (PINS: cell -> port order)
 #   extract_jobs::collect CELLS GDSDIR WORK      wait; copy each CELL.spice and
 #                                                CELL.pex.spice into GDSDIR; returns
-#                                                {log errors}: errors a dict cell -> why
+#                                                {log errors splits}: errors a dict
+#                                                cell -> why, splits cell -> {net pieces ...}
+#   extract_jobs::split_text PIECES              "net Y is in 2 pieces ..." for a message
 namespace eval extract_jobs {}
 
 proc extract_jobs::start {cells gdsdir work pins} {
@@ -27,6 +29,7 @@ proc extract_jobs::collect {cells gdsdir work} {
     jobs::wait [lmap c $cells {string cat extract. $c}]
     set log {}
     set errors [dict create]
+    set splits [dict create]
     foreach c $cells {
         set out [jobs::output extract.$c]
         lappend log $out
@@ -34,6 +37,7 @@ proc extract_jobs::collect {cells gdsdir work} {
         foreach line [split $out \n] {
             if {[regexp {^ADX EXTRACTERROR (\S+) (.*)$} $line - - why]} { dict set errors $c $why }
             if {[regexp {^ADX EXTRACTED } $line]} { set done 1 }
+            if {[regexp {^ADX SPLIT (\S+) (\S+) (.*)$} $line - - net pieces]} { dict set splits $c $net $pieces }
         }
         if {!$done && ![dict exists $errors $c]} {
             dict set errors $c "Magic ended without a netlist (exit [jobs::rc extract.$c])"
@@ -43,5 +47,11 @@ proc extract_jobs::collect {cells gdsdir work} {
             file copy -force [file join $work $c $c.$ext] [file join $gdsdir $c.$ext]
         }
     }
-    list [join $log \n] $errors
+    list [join $log \n] $errors $splits
+}
+
+proc extract_jobs::split_text {nets} {
+    join [lmap {net pieces} $nets {
+        string cat "net $net is in [llength $pieces] pieces ([join $pieces {, }]) that only its labels join"
+    }] "; "
 }
