@@ -82,6 +82,7 @@ proc build_cell {cell pins} {
     select clear
     select top cell
     adx_say BBOX $cell "[expr {$x0*$row::grid}] [expr {$y0*$row::grid}] [expr {$x1*$row::grid}] [expr {$y1*$row::grid}]"
+    adx_say TAPS $cell [lsort -real $draw::taps]
     save $cell
     gds write $cell.gds
     # LEF: a core cell on the kit's site; every shape that is not a pin is an
