@@ -12,7 +12,7 @@
 namespace eval frame {
     # sky130 GDS layers of the frame (the kit's layer map)
     variable layers {
-        areaid.sc {81 4}  met1 {68 20}  li1 {67 20}  nwell {64 20}
+        areaid.sc {81 4}  met1 {68 20}  li1 {67 20}  nwell {64 20}  met2 {69 20}  met3 {70 20}
         nsdm {93 44}  psdm {94 20}  lvtn {125 44}  hvtp {78 44}
     }
     # past every edge of a cell: a window that takes in all of a layer
@@ -57,6 +57,14 @@ proc frame::expect {W taps} {
     lappend lines [line "nsdm band" nsdm $wins $nsdm]
     lappend lines [line "psdm band" psdm $wins $psdm]
     lappend lines [line "lvtn box" lvtn $wins $lvtn]
+    # the power grid's keep-out: a block drops via stacks on the rails
+    # wherever a stripe crosses, blind to the cell (template: m2/m3_rail_keep)
+    foreach {layer keep} [list met2 $row::m2_rail_keep met3 $row::m3_rail_keep] {
+        foreach {rail yc} [list VGND 0 VPWR $H] {
+            lappend lines [line "$layer within [format %.3f $keep] of the $rail rail (the power grid's via stacks)" $layer \
+                [list -$far [expr {$yc - $keep}] [expr {$W + $far}] [expr {$yc + $keep}]] {}]
+        }
+    }
     lappend lines [line "hvtp strip and corner pads" hvtp $all [list \
         0 [expr {$H - $row::hvtp_half}] $W [expr {$H + $row::hvtp_half}] \
         0 [expr {$H - $p}] $p $H  [expr {$W - $p}] [expr {$H - $p}] $W $H]]
