@@ -8,6 +8,11 @@
 #                                     CELLS beside every other and beside kit
 #                                     cells, flipped copies, taps every
 #                                     tap_pitch at most
+#   arrays::self      CELL            CELL beside copies of itself (R0 R0 R0 MY
+#                                     R0: a carry chain, and mirrored both
+#                                     ways), then under and over a flipped
+#                                     copy of itself at every site offset
+#                                     across its width
 #   arrays::tap_pitch CELLS PITCH     one row of CELLS filling PITCH between
 #                                     two taps (proves the template's pitch)
 # Cell widths: ours from the caller (dict cell -> um), the kit's from its LEF.
@@ -47,8 +52,10 @@ proc arrays::width {cell widths} {
 }
 
 # One row: a list of {cell orient} from left to right, placed from x0 at
-# y0; taps are inserted so that no two are more than tap_pitch apart.
-# Returns spec lines.
+# y0; taps are inserted so that no two are more than tap_pitch apart.  A
+# cell too wide to sit between two taps carries its own tap columns (the
+# template's rule): it abuts its neighbours directly, and a tap follows
+# it before the next cell that needs one.  Returns spec lines.
 proc arrays::row {top items x0 y0 flip widths} {
     set tap $row::tap_cell
     set H $row::height
@@ -59,12 +66,14 @@ proc arrays::row {top items x0 y0 flip widths} {
     foreach it $items {
         lassign $it cell orient
         set w [width $cell $widths]
-        if {$cell ne $tap && $x + $w + [kit_width $tap] - $last_tap > $row::tap_pitch} {
+        set own [expr {$w > $row::tap_pitch - $row::site + 1e-6}]
+        if {$cell ne $tap && !$own && $x + $w + [kit_width $tap] - $last_tap > $row::tap_pitch} {
             lappend lines [inst $top $tap $x $y0 R0 $flip]
             set last_tap $x
             set x [expr {$x + [kit_width $tap]}]
         }
         if {$cell eq $tap} { set last_tap $x }
+        if {$own} { set last_tap -1e9 }
         lappend lines [inst $top $cell $x $y0 $orient $flip]
         set x [expr {$x + $w}]
     }
@@ -119,6 +128,37 @@ proc arrays::abutment {cells widths y0} {
         [row $top $r0 0 $y0 0 $widths] \
         [row $top $r1 0 [expr {$y0 + $H}] 1 $widths] \
         [row $top $r2 0 [expr {$y0 + 2*$H}] 0 $widths]
+}
+
+proc arrays::self {cell widths y0} {
+    variable cur_widths $widths
+    set H $row::height
+    set top "self_$cell"
+    set tap [list $row::tap_cell R0]
+    set fill [list [kitname fill_1] R0]
+    # beside itself: a carry chain, and mirrored copies edge to edge
+    set lines [concat [list "top $top"] [row $top [lrepeat 3 [list $cell R0]] 0 $y0 0 $widths] \
+        [row $top [list [list $cell R0] [list $cell MY] [list $cell R0]] 0 [expr {$y0 + $H}] 1 $widths]]
+    # over and under a flipped copy at every site offset k: rows R0, MX
+    # (shifted k sites), R0, ... share their rails; a tap right before
+    # each copy keeps both rows' prefixes alike, so the shift is exactly k
+    set n [expr {int(round([width $cell $widths] / $row::site))}]
+    set y [expr {$y0 + 2 * $H}]
+    set gap [expr {int(floor($row::tap_pitch / $row::site)) - 2}]
+    for {set k 0} {$k < $n} {incr k} {
+        set pre {}
+        for {set j 1} {$j <= $k} {incr j} { lappend pre [expr {$j % $gap ? $fill : $tap}] }
+        lappend lines {*}[row $top [list $tap [list $cell R0]] 0 $y 0 $widths]
+        lappend lines {*}[row $top [concat $pre [list $tap [list $cell R0]]] 0 [expr {$y + $H}] 1 $widths]
+        set y [expr {$y + 2 * $H}]
+    }
+    lappend lines {*}[row $top [list $tap [list $cell R0]] 0 $y 0 $widths]
+    return $lines
+}
+
+# Rows that arrays::self takes for CELL (to stack structures apart).
+proc arrays::self_rows {cell widths} {
+    expr {2 + 2 * int(round([width $cell $widths] / $row::site)) + 1}
 }
 
 # One row filling exactly PITCH (um, tap left edge to tap left edge) with

@@ -6,7 +6,8 @@
 #   drc::python                               a python with klayout.db
 #   drc::start DIR SPECLINES CELLDIR PYTHON   assemble DIR/drc.gds, start the 3 decks
 #   drc::collect DIR                          wait; dict deck -> {ok secs errors}
-#                                             errors: {rule cell x y} (um)
+#                                             errors: {rule cell x y points} (um;
+#                                             points: the marker's, x y x y ...)
 namespace eval drc {
     variable decks {
         magic  "magic full, assembled GDS"
@@ -34,6 +35,13 @@ proc drc::start {dir spec celldir python} {
     if {![regsub -line {^FEOL\s*=\s*false} $deck "FEOL    = true" deck]} {
         error "sky130A.lydrc no longer has 'FEOL = false': find its FEOL switch again"
     }
+    # flat and untiled: the same rules, and on the arrays' many unique
+    # placements (every cell over itself at every site offset) 3.6 times
+    # faster than the deck's hierarchical mode (AL-3: 13 s against 48 s);
+    # an error then shows at each placement, in the top's coordinates
+    if {![regsub -line {^deep\s*$} $deck "flat" deck] || ![regsub -line {^tiles\(.*$} $deck "" deck] || ![regsub -line {^tile_borders\(.*$} $deck "" deck]} {
+        error "sky130A.lydrc no longer has its 'deep', 'tiles' and 'tile_borders' lines: find its mode switches again"
+    }
     # each deck in its own folder
     foreach k {mr ly magic} { file mkdir [file join $dir $k] }
     set fh [open [file join $dir ly sky130A_feol.lydrc] w]; puts $fh $deck; close $fh
@@ -55,7 +63,9 @@ proc drc::lyrdb_items {f} {
         regexp {<cell>([^<]*)</cell>} $body - cell
         set xy {0 0}
         if {[regexp {\((-?[0-9.]+),(-?[0-9.]+)} $body - px py]} { set xy [list $px $py] }
-        lappend items [list $cat $cell {*}$xy]
+        set pts [lrange [regexp -all -inline {(-?[0-9.]+),(-?[0-9.]+)} [lindex [regexp -inline {<values>(.*?)</values>} $body] 1]] 0 end]
+        set pts [concat {*}[lmap {- a b} $pts {list $a $b}]]
+        lappend items [list $cat $cell {*}$xy $pts]
     }
     return $items
 }
@@ -68,10 +78,10 @@ proc drc::collect {dir} {
     set errs {}
     set ok 0
     foreach line [split $out \n] {
-        if {[regexp {^ADX DRC \{(.*)\} (\S+) (\S+)$} $line - why x y]} {
+        if {[regexp {^ADX DRC \{(.*)\} (\S+) (\S+) (\S+) (\S+)$} $line - why x y x1 y1]} {
             set rule $why
             regexp {\(([^()]*)\)\s*$} $why - rule
-            lappend errs [list "$rule \[$why\]" ALL $x $y]
+            lappend errs [list "$rule \[$why\]" ALL $x $y [list $x $y $x1 $y $x1 $y1 $x $y1]]
         }
         if {[string match "ADX DRCCOUNT *" $line]} { set ok 1 }
     }

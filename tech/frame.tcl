@@ -13,7 +13,15 @@ namespace eval frame {
     # sky130 GDS layers of the frame (the kit's layer map)
     variable layers {
         areaid.sc {81 4}  met1 {68 20}  li1 {67 20}  nwell {64 20}  met2 {69 20}  met3 {70 20}
-        nsdm {93 44}  psdm {94 20}  lvtn {125 44}  hvtp {78 44}
+        nsdm {93 44}  psdm {94 20}  lvtn {125 44}  hvtp {78 44}  poly {66 20}  diff {65 20}
+    }
+    # A neighbour, kit cell or a copy of the cell itself (mirrored), may
+    # put its shapes at half a layer's spacing from the shared edge: ours
+    # keep that half too, or the two meet (a short where they touch, a
+    # spacing error where they do not).  Layer -> {rule spacing} (sky130).
+    variable edge_rules {
+        li1 {li.3 0.17}  met1 {m1.2 0.14}  met2 {m2.2 0.14}  met3 {m3.2 0.30}
+        poly {poly.2 0.21}  diff {difftap.3 0.27}
     }
     # past every edge of a cell: a window that takes in all of a layer
     variable far 10.0
@@ -57,6 +65,19 @@ proc frame::expect {W taps} {
     lappend lines [line "nsdm band" nsdm $wins $nsdm]
     lappend lines [line "psdm band" psdm $wins $psdm]
     lappend lines [line "lvtn box" lvtn $wins $lvtn]
+    # half a spacing from the left and right edges (the rails, which
+    # abut by design, excepted)
+    variable edge_rules
+    foreach {layer r} $edge_rules {
+        lassign $r rule space
+        set h [expr {$space / 2.0}]
+        set rails {met1 rail_w li1 li_rail_w}
+        set y0 [expr {[dict exists $rails $layer] ? [set row::[dict get $rails $layer]] / 2.0 : -$far}]
+        set y1 [expr {[dict exists $rails $layer] ? $H - $y0 : $H + $far}]
+        foreach {side x0 x1} [list left -$far $h right [expr {$W - $h}] [expr {$W + $far}]] {
+            lappend lines [line "$layer within [format %.3f $h] of the $side edge (half of $rule)" $layer [list $x0 $y0 $x1 $y1] {}]
+        }
+    }
     # the power grid's keep-out: a block drops via stacks on the rails
     # wherever a stripe crosses, blind to the cell (template: m2/m3_rail_keep)
     foreach {layer keep} [list met2 $row::m2_rail_keep met3 $row::m3_rail_keep] {

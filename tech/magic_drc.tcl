@@ -1,6 +1,6 @@
 # Batch Magic: full-style DRC of an assembled GDS (cells kept as separate
 # GDS cells, as OpenROAD merges them), flattened so that every level is
-# seen in context.  Env: ADX_GDS, ADX_TOP.  Prints "ADX DRC {why} x y" (um)
+# seen in context.  Env: ADX_GDS, ADX_TOP.  Prints "ADX DRC {why} x0 y0 x1 y1" (um)
 # and "ADX DRCCOUNT n".
 crashbackups stop
 drc off
@@ -18,7 +18,7 @@ set n 0
 foreach {why boxes} [drc listall why] {
     foreach b $boxes {
         lassign $b x0 y0 x1 y1
-        puts "ADX DRC {$why} [format %.3f [expr {$x0 * 0.005}]] [format %.3f [expr {$y0 * 0.005}]]"
+        puts "ADX DRC {$why} [join [lmap v [list $x0 $y0 $x1 $y1] {format %.3f [expr {$v * 0.005}]}]]"
         incr n
     }
 }

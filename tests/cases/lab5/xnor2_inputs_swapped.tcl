@@ -3,7 +3,6 @@
 # not (A and B sit at different places in the stacks), so LVS must fail.
 # expect: FUNC adx_xnor2_1
 # expect: LVS adx_xnor2_1
-# expect: SIZE adx_xnor2_1
 source [file join $env(ADX_ROOT) labs lab5 reference.tcl]
 rename pin_near checked_pin_near
 proc pin_near {name x y} {
