@@ -43,11 +43,13 @@ def net_of(ly, top, pin):
             net[i] += cond[i].interacting(cut.interacting(net[i + 1]))
             net[i].merge(); net[i + 1].merge()
         if sum(r.count() for r in net) == size:
-            return {"li1": net[0], "met1": net[1]}
+            return {"li1": net[0], "met1": net[1], "met2": net[2], "met3": net[3]}
 
 
-def lef_pins(path):
-    pins, pin, layer = {}, None, None
+def lef_shapes(path):
+    """The LEF's pins (name -> [(layer, rect)]), their uses (name -> USE)
+    and its obstructions ([(layer, rect)])."""
+    pins, uses, obs, pin, inobs, layer = {}, {}, [], None, False, None
     with open(path) as fh:
         for line in fh:
             t = line.strip()
@@ -59,6 +61,12 @@ def lef_pins(path):
             if pin and re.match(r"END %s\b" % re.escape(pin), t):
                 pin = None
                 continue
+            if t == "OBS":
+                inobs = True
+                continue
+            m = re.match(r"USE (\S+)", t)
+            if m and pin:
+                uses[pin] = m.group(1).rstrip(" ;")
             m = re.match(r"LAYER (\S+)", t)
             if m:
                 layer = m.group(1)
@@ -66,7 +74,15 @@ def lef_pins(path):
             m = re.match(r"RECT ([-0-9.]+) ([-0-9.]+) ([-0-9.]+) ([-0-9.]+)", t)
             if m and pin:
                 pins[pin].append((layer, [float(x) for x in m.groups()]))
-    return pins
+            elif m and inobs:
+                obs.append((layer, [float(x) for x in m.groups()]))
+            if inobs and t.startswith("END"):
+                inobs = False
+    return pins, uses, obs
+
+
+def lef_pins(path):
+    return lef_shapes(path)[0]
 
 
 def main():

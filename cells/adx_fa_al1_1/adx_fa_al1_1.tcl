@@ -117,4 +117,6 @@ proc draw_adx_fa_al1_1 {} {
     set xt [format %.3f [expr {$row::pin_x0 + ceil(($xco - $row::pin_x0) / $row::pin_xpitch) * $row::pin_xpitch}]]
     wire_li1 [expr {$xco - 0.085}] [expr {1.87 - 0.085}] [expr {$xt + 0.085}] [expr {1.87 + 0.085}]
     pin_on_track COUT $xt 1.87
+    # COUT's met1 strap on the nfet row is walled in likewise
+    pin_internal COUT met1
 }

@@ -123,4 +123,7 @@ proc draw_adx_fa_al2_1 {} {
     pin_on_track CIN {*}[dict get $sm pin_S]
     pin_near COUT [lindex $k 1] 0.85
     pin_near SUM [lindex $t 3] 1.87           ;# above the Sb strap
+    # SUM's met1 strap on the nfet row is walled in (no track point on it
+    # leaves room for the router's via pads): it reaches SUM on the li1 pin
+    pin_internal SUM met1
 }

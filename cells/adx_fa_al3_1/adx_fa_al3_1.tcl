@@ -106,4 +106,7 @@ proc draw_adx_fa_al3_1 {} {
     pin_on_track CIN {*}[dict get $tg1 pin_S]
     pin_near COUT [dict get $tg2 out_Sb] 0.85
     pin_near SUM [lindex $t2 3] 1.87     ;# above COUT's strap, below X1's met2
+    # SUM's met1 strap on the nfet row is walled in (no track point on it
+    # leaves room for the router's via pads): it reaches SUM on the li1 pin
+    pin_internal SUM met1
 }

@@ -4,7 +4,8 @@ Graded Tcl layout labs for SKY130.  Engineers build the mixed-logic full
 adders of our two reference papers (`../shared/seeds/`, index `INDEX.md`)
 as real standard cells in 2.72 um rows that abut `sky130_fd_sc_hd`.  Each
 lab ships a Tcl proc skeleton, a finished reference cell and one grader
-that checks any attempt: DRC (Magic full style and the kit's KLayout
+that checks any attempt: the frame and pins (the row's template, the
+router's access), DRC (Magic full style and the kit's KLayout
 decks), LVS (netgen against a hand-written schematic), function of the
 extracted netlist in ngspice at tt and ss, and sizes against the papers'
 stepwise sizing method.
@@ -83,8 +84,35 @@ bin/grade lab1 path/to/attempt.tcl   # an attempt, from any folder
 bin/grade lab1                       # the lab's reference
 ```
 
-One line per check and cell (BUILD, DRC, LVS, FUNC, SIZE), PASS or FAIL
-with the rule, net or device; a summary; exit 0 only when all pass.
+One line per check and cell (BUILD, PINS, DRC, LVS, FUNC, SIZE), PASS or
+FAIL with the rule, net or device; a summary; exit 0 only when all pass.
+
+What each check sees (issue 12: what a student can get wrong):
+- BUILD: the attempt draws a whole-site cell on the row, and its GDS
+  carries the frame as `tech/template.tcl` states it (`tech/frame.tcl`,
+  `tech/frame_check.py`): areaid.standardc over exactly the cell, both
+  rails, the nwell, the implant bands, the lvtn box, the hvtp strip and
+  pads; no met2 / met3 in the power grid's keep-out round the rails (a
+  block's via stacks land there at any site phase); li1, met1, met2,
+  met3, poly and diffusion half their spacing from the left and right
+  edges (a neighbour, or a mirrored copy of the cell, may come as close).
+  A difference names the shape expected and the one found.
+- PINS: the attempt's own LEF as the router sees it (`tech/pins_check.py`):
+  every signal pin has a track point on its li1 (room for an mcon) or
+  met1 where the router's via pads keep clear of other nets; no piece of a
+  pin's met1 is walled in (the router prefers a pin's metal and would be
+  caught there: `pin_internal` declares such a strap an obstruction, and
+  the check proves it really is walled in); the pin's whole net is in
+  the LEF.
+- DRC: the cell between kit taps, and assembled from separate GDS as a
+  block merges them: beside every other cell of the lab and kit cells,
+  beside copies of itself (a carry chain, mirrored both ways), and under
+  and over a flipped copy of itself at every site offset.  An error is
+  charged to the cells its marker touches, and of those to the ones that
+  broke the edge rule.
+- LVS and FUNC run on the nets as drawn: the extraction keeps apart pieces
+  of metal that share a label but not a wire (`extract unique`), and names
+  such a split net.
 `-only LVS,FUNC` runs only the named checks (and BUILD), for a quick
 look; such a partial run says so in its summary and exits 4 even when
 all it ran passed.  The tests grade every broken attempt in full: each
