@@ -29,12 +29,45 @@ units internal
 drc off
 crashbackups stop
 
-foreach f $attempt {
-    if {[catch {uplevel #0 [list source $f]} err]} {
-        adx_say TCLERROR - "sourcing [file tail $f]: $err"
-        quit -noprompt
+# The attempt, one top-level command at a time: a command that fails is
+# reported with its file and line, and the rest still runs, so that the
+# cells it does define are graded.  Where each proc was defined is kept,
+# to name the line of an error inside it.
+set ::adx_defined [dict create]
+proc adx_source {file} {
+    if {[catch {open $file} fh]} { adx_say TCLERROR - "[file tail $file]: cannot read it: $fh"; return }
+    set lines [split [read $fh] \n]; close $fh
+    set old [info script]
+    info script $file
+    set cmd ""; set first 0
+    for {set n 1} {$n <= [llength $lines]} {incr n} {
+        if {$cmd eq ""} { set first $n }
+        append cmd [lindex $lines [expr {$n - 1}]] \n
+        if {![info complete $cmd]} continue
+        set before [info procs ::*]
+        if {[catch {uplevel #0 $cmd} err]} {
+            adx_say TCLERROR - "[file tail $file] line $first: $err"
+        }
+        foreach p [info procs ::*] { if {$p ni $before} { dict set ::adx_defined [string trimleft $p :] [list $file $first] } }
+        set cmd ""
     }
+    if {[string trim $cmd] ne ""} { adx_say TCLERROR - "[file tail $file] line $first: the last command is not complete (a brace or quote is not closed)" }
+    info script $old
 }
+# "FILE line N" of an error in a proc the attempt defined, from the
+# error's stack (the innermost frame of such a proc), or ""
+proc adx_where {info} {
+    set at ""
+    foreach {- p k} [regexp -all -inline {\(procedure "([^"]+)" line (\d+)\)} $info] {
+        set p [string trimleft $p :]
+        if {[dict exists $::adx_defined $p]} {
+            lassign [dict get $::adx_defined $p] f l
+            return "[file tail $f] line [expr {$l + $k - 1}]"
+        }
+    }
+    return $at
+}
+foreach f $attempt { adx_source $f }
 
 addpath $env(PDK_ROOT)/sky130A/libs.ref/$row::kit/mag
 
@@ -52,8 +85,9 @@ proc build_cell {cell pins} {
     # pin directions for the LEF, from the cell data
     set ::adx_pin_dir [dict create]
     if {[info exists ::env(ADX_DIRS)] && [dict exists $::env(ADX_DIRS) $cell]} { set ::adx_pin_dir [dict get $::env(ADX_DIRS) $cell] }
-    if {[catch {draw_$cell} err]} {
-        adx_say TCLERROR $cell "draw_$cell: $err"
+    if {[catch {draw_$cell} err opts]} {
+        set at [adx_where [dict get $opts -errorinfo]]
+        adx_say TCLERROR $cell "draw_$cell[expr {$at ne "" ? " ($at)" : ""}]: $err"
         return 0
     }
     # port order as the kit's cell of the same function

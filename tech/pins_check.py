@@ -17,6 +17,7 @@ its net taken from the GDS (tech/lef_check.py's net_of):
 One line per fault; exit 0 when none, 1 with faults, 2 on bad input.
 (KLayout's Python module; thin.)
 """
+import re
 import sys
 
 import klayout.db as db
@@ -60,8 +61,13 @@ def main():
         sys.exit(2)
     top, dbu = ly.top_cell(), ly.dbu
     allr = {k: db.Region(top.begin_shapes_rec(ly.layer(*v))).merged() for k, v in LAYERS.items()}
-    area = db.Region(top.begin_shapes_rec(ly.layer(81, 4))).bbox()
-    W, H = area.right * dbu, area.top * dbu
+    # the cell's size from its LEF (the frame check judges the GDS's marker)
+    with open(lef) as fh:
+        size = re.search(r"SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)", fh.read())
+    if not size:
+        print("pins_check: no SIZE in %s" % lef, file=sys.stderr)
+        sys.exit(2)
+    W, H = float(size.group(1)), float(size.group(2))
     grid = [(x0 + i * xp, y0 + j * yp) for i in range(int(W / xp) + 1) for j in range(int(H / yp) + 1)
             if x0 + i * xp < W and y0 + j * yp < H]
     obs_r = {k: rects(dbu, obs, k) for k in ("li1", "met1")}
