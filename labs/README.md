@@ -68,13 +68,16 @@ bin/grade LAB                    # the lab's reference
 ```
 
 The attempt is one Tcl file defining `draw_<cell>` for each cell of the
-lab.  Per cell, one line per check, PASS or FAIL with the reason:
+lab.  Per cell, one line per check, PASS or FAIL with the reason (SKIP,
+counted as failed, where an earlier check of the cell failed; a Tcl error
+names the attempt's file and line):
 
 | check | what |
 |---|---|
-| BUILD | the proc runs without a Tcl error and draws a cell on the row (origin, height, whole sites) |
-| DRC | Magic full style on the cell between two kit taps (a cell with its own tap columns, or too wide for kit taps, also alone: every diffusion within the template's tap reach of its own taps, and no LU.2 / LU.3); Magic full, the kit's `sky130A_mr.drc` (FEOL, BEOL, off-grid) and a run-time copy of `sky130A.lydrc` with FEOL on, on a GDS assembled from separate cell GDS files as OpenROAD merges them: each cell between taps, and an abutment array (three rows, the middle one flipped; every cell beside every other and beside kit cells on both sides, mirrored copies, taps).  Zero errors. |
-| LVS | netgen: the netlist extracted from the cell's GDS against the hand-written schematic; devices, nets, pins (none permutable) and W/L |
+| BUILD | the proc runs without a Tcl error and draws a cell on the row (origin, height, whole sites); the cell's GDS carries the frame `tech/template.tcl` states (areaid.standardc over exactly the cell, rails, nwell, implant bands, lvtn box, hvtp strip and pads), keeps met2 / met3 out of the power grid's keep-out round the rails, and keeps its metal, poly and diffusion half a spacing from the left and right edges |
+| PINS | the cell's LEF as the router sees it: every signal pin has a track point with room for the router's vias; no strap of a pin is walled in (declare such a strap with `pin_internal`); the pin's whole net is in the LEF |
+| DRC | Magic full style on the cell between two kit taps (a cell with its own tap columns, or too wide for kit taps, also alone: every diffusion within the template's tap reach of its own taps, and no LU.2 / LU.3); Magic full, the kit's `sky130A_mr.drc` (FEOL, BEOL, off-grid) and a run-time copy of `sky130A.lydrc` with FEOL on, on a GDS assembled from separate cell GDS files as OpenROAD merges them: each cell between taps, and an abutment array (three rows, the middle one flipped; every cell beside every other and beside kit cells on both sides, mirrored copies, taps), and each cell beside copies of itself (a carry chain, mirrored both ways) and under and over a flipped copy of itself at every site offset.  Zero errors; an error is charged to the cells its marker touches. |
+| LVS | netgen: the netlist extracted from the cell's GDS against the hand-written schematic; devices, nets, pins (none permutable) and W/L.  Only drawn connections join: two pieces of metal with the same label and no wire between them are two nets (the message names the split net) |
 | FUNC | the parasitic netlist extracted from the GDS, in ngspice at tt (1.8 V, 25 C) and ss (1.6 V, 100 C), inputs walking every ordered transition: at the end of each vector every output within 10 % of its rail |
 | SIZE | every device lvt, L = 0.35, W >= 0.42; parallel fingers summed, the widths equal the sizing table |
 
@@ -82,3 +85,16 @@ It exits 0 only when every check passes, and writes only under
 `build/grade/LAB/`.  Netlists come from the GDS, not from Magic's
 database: a contact region too small to hold a cut connects in the
 database but is gone in the GDS.
+
+## Looking at your cell
+
+The grader writes each cell's GDS and Magic database to its output
+folder and prints where, with the commands to open them:
+
+```
+klayout -l $PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp build/grade/LAB/<attempt>-<hash>/CELL.gds
+cd build/grade/LAB/<attempt>-<hash> && magic -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc CELL.mag
+```
+
+The DRC runs leave their reports there too (`mr/mr.lyrdb`, `ly/ly.lyrdb`:
+KLayout's marker browser opens them over `drc.gds`, the assembled arrays).
