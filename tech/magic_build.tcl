@@ -146,6 +146,16 @@ proc build_cell {cell pins} {
     return 1
 }
 
+# A rule's text as Magic gives it here (internal units: 0.005 um, areas
+# in units squared) in um, as the other decks write it.
+proc adx_um {why} {
+    if {![regexp {^(.*[<>]=? ?)(\d+)(.*)$} $why - a n b]} { return $why }
+    if {[string match -nocase "*area*" $why]} {
+        return "$a[format %.4g [expr {$n * $row::grid * $row::grid}]]um^2$b"
+    }
+    return "$a[format %.4g [expr {$n * $row::grid}]]um$b"
+}
+
 # Native Magic DRC (full style) on CELL between two kit tap cells.
 proc drc_between_taps {cell} {
     set top taps_$cell
@@ -185,7 +195,7 @@ proc drc_between_taps {cell} {
     foreach {why boxes} [drc listall why] {
         foreach b $boxes {
             lassign $b bx0 by0 bx1 by1
-            adx_say DRC $cell "magic-native {$why} [format %.3f [expr {$bx0*$row::grid - $row::site}]] [format %.3f [expr {$by0*$row::grid}]]"
+            adx_say DRC $cell "magic-native {[adx_um $why]} at ([format %.3f [expr {$bx0*$row::grid - $row::site}]], [format %.3f [expr {$by0*$row::grid}]])"
             incr n
         }
     }
@@ -215,7 +225,7 @@ proc drc_alone {cell} {
     foreach {why boxes} [drc listall why] {
         foreach b $boxes {
             lassign $b bx0 by0 bx1 by1
-            adx_say DRCA $cell "magic-native-alone {$why} [format %.3f [expr {$bx0*$row::grid}]] [format %.3f [expr {$by0*$row::grid}]]"
+            adx_say DRCA $cell "magic-native-alone {[adx_um $why]} at ([format %.3f [expr {$bx0*$row::grid}]], [format %.3f [expr {$by0*$row::grid}]])"
             incr n
         }
     }
