@@ -37,6 +37,15 @@ foreach l [split $drc_report \n] {
 out max_slew_violations        [dict get $count slew]
 out max_capacitance_violations [dict get $count capacitance]
 out max_fanout_violations      [dict get $count fanout]
+# the worst slew and its pin (report_check_types' first row), against
+# which the tests set a limit just past and just inside
+sta::redirect_string_begin
+report_check_types -max_slew -digits 6
+set worst [sta::redirect_string_end]
+if {[regexp -line {^(\S+)\s+([0-9.]+)\s+([0-9.]+)\s+-?[0-9.]+ \((MET|VIOLATED)\)} $worst - pin lim slew]} {
+  out worst_slew $slew
+  out worst_slew_pin $pin
+}
 
 # every adx_ cell of the library is instantiated; each instance has the
 # arcs its cell data promise (every input to every output) and a
