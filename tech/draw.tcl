@@ -6,19 +6,35 @@
 #   place_nfet X Y W ?NF?            gencell nfet, first gate's left edge at X,
 #   place_pfet X Y W ?NF?              diffusion bottom at Y; NF defaults to the
 #                                      fewest fingers the band allows; returns a dict
+#   place_strip TYPE X Y WIDTHS      equal-height fingers side by side, sharing columns
 #   fet_sd DEV K / fet_gate DEV K    centre x of source/drain column K, gate K
+#   fet_gate_mid DEV K               centre x of gate K
+#   cell_width                       width of the cell being drawn
 #   wire_li1 / wire_met1 / wire_poly X0 Y0 X1 Y1
 #   li1_column X Y0 Y1               a 0.17 li1 stripe centred on X
 #   sd_to_rail DEV K RAIL            li1 from column K of DEV to VPWR / VGND
+#   sd_to_y DEV K Y                  li1 from column K of DEV up or down to Y
+#   gate_poly_to DEV K Y             poly from gate K of DEV to the level Y
+#   gate_bar X0 X1                   a poly bar across the gate band
+#   top_poly_bar DEV KS              a poly bar above a pfet strip joining gates KS
+#   contact_on_gate GX SIDE          x of a poly contact on the gate at GX, off centre
+#   li_under_p                       y of the li1 track just under the pfet row
 #   poly_contact X Y ?DIR?           licon on poly with its poly and li1 pads
 #   mcon_at X Y                      li1-met1 contact with met1 enclosure
+#   strap_met1 X0 X1 Y               a met1 strap between two mcon pads
 #   via1_at / wire_met2 / li1_to_met2 / jumper   met2 jumpers (rare: see template)
 #   via2_at / wire_met3 / met2_bus / met3_bus    the adders' long nets
 #   tap_column X                     well taps inside a cell wider than the tap pitch
 #   tap_column_after XD              a tap column after a block; next block's gate x
 #   met2_bus_low / met3_bus_over Y   lowest bus tracks clear of the rails' keep-out
+#   land X Y                         a bus's landing on li1 (mcon and via1) or on met1
 #   pin_on_track NAME X Y            li1 pin at a router access point
+#   on_pin_track X Y                 is (X, Y) such a point?
 #   pin_near NAME X Y                li1 pin on the track nearest X, bridged to X
+#   pin_internal NAME LAYER          NAME's wiring on LAYER: an obstruction in the LEF
+# These are the procs an attempt may call, with the gate blocks of earlier
+# labs that its lab's data names (tech/blocks.tcl holds the library's own
+# answers; bin/grade refuses the others).
 #
 # Why procs and not raw paint: the generator places devices by bounding
 # box and draws its own nwell and guard; these procs hide that, keep every

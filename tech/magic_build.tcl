@@ -22,7 +22,18 @@ set pinmap  $env(ADX_PINS)
 source $root/tech/template.tcl
 source $root/tech/draw.tcl
 source $root/tech/sizes.tcl
+set before [info procs ::*]
 source $root/tech/blocks.tcl
+# The gate blocks are the library's own answers: an attempt calls only
+# those of earlier labs (its lab's data, ADX_ALLOWED); the others answer
+# with an error that says so.  Unset ADX_ALLOWED: the library's own cells,
+# its references and the project's broken attempts, which may call any.
+if {[info exists env(ADX_ALLOWED)]} {
+    foreach p [info procs ::*] {
+        if {$p in $before || $p in $env(ADX_ALLOWED)} continue
+        proc ::$p args [list error "[string trimleft $p :] is one of the library's answers, not a drawing proc: this lab lets an attempt call [expr {[llength $env(ADX_ALLOWED)] ? [join $env(ADX_ALLOWED) {, }] : "no gate block"}] besides tech/draw.tcl's procs"]
+    }
+}
 source $root/tech/gds.tcl
 cd $out
 units internal
@@ -31,9 +42,25 @@ crashbackups stop
 
 # The attempt, one top-level command at a time: a command that fails is
 # reported with its file and line, and the rest still runs, so that the
-# cells it does define are graded.  Where each proc was defined is kept,
-# to name the line of an error inside it.
+# cells it does define are graded.  Where each proc is defined (in the
+# attempt or a file it sources) is kept, to name the line of an error
+# inside it.
 set ::adx_defined [dict create]
+set ::adx_at {}
+proc adx_note_proc {cmd code res op} {
+    if {$code} return
+    for {set k [expr {[info frame] - 1}]} {$k > 0} {incr k -1} {
+        set f [info frame $k]
+        if {![string match "proc *" [dict get $f cmd]] || ![dict exists $f line]} continue
+        if {[dict get $f type] eq "source"} {
+            dict set ::adx_defined [string trimleft [lindex $cmd 1] :] [list [dict get $f file] [dict get $f line]]
+        } elseif {[llength $::adx_at]} {
+            lassign $::adx_at file first
+            dict set ::adx_defined [string trimleft [lindex $cmd 1] :] [list $file [expr {$first + [dict get $f line] - 1}]]
+        }
+        return
+    }
+}
 proc adx_source {file} {
     if {[catch {open $file} fh]} { adx_say TCLERROR - "[file tail $file]: cannot read it: $fh"; return }
     set lines [split [read $fh] \n]; close $fh
@@ -44,11 +71,11 @@ proc adx_source {file} {
         if {$cmd eq ""} { set first $n }
         append cmd [lindex $lines [expr {$n - 1}]] \n
         if {![info complete $cmd]} continue
-        set before [info procs ::*]
+        set ::adx_at [list $file $first]
         if {[catch {uplevel #0 $cmd} err]} {
             adx_say TCLERROR - "[file tail $file] line $first: $err"
         }
-        foreach p [info procs ::*] { if {$p ni $before} { dict set ::adx_defined [string trimleft $p :] [list $file $first] } }
+        set ::adx_at {}
         set cmd ""
     }
     if {[string trim $cmd] ne ""} { adx_say TCLERROR - "[file tail $file] line $first: the last command is not complete (a brace or quote is not closed)" }
@@ -67,7 +94,9 @@ proc adx_where {info} {
     }
     return $at
 }
+trace add execution proc leave adx_note_proc
 foreach f $attempt { adx_source $f }
+trace remove execution proc leave adx_note_proc
 
 addpath $env(PDK_ROOT)/sky130A/libs.ref/$row::kit/mag
 

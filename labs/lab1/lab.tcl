@@ -3,3 +3,5 @@
 # cells (cells/<cell>/).
 title  {Lab 1: the inverter, drive 1 and drive 2}
 cells  {adx_inv_1 adx_inv_2}
+# gate blocks of earlier labs an attempt may call (bin/grade): none
+blocks {}

@@ -10,6 +10,12 @@ depths), Verilog model and sizing table.
 
 ## The rules
 
+- Draw with the procs `tech/draw.tcl` lists at its top, and with the
+  gate blocks of earlier labs that your lab's data names
+  (`labs/LAB/lab.tcl`: `blocks`): `tech/blocks.tcl` holds the library's
+  own answers, and the grader refuses a call of any other (BUILD fails,
+  naming it).
+
 - Devices only from Magic's generator, through `place_nfet`,
   `place_pfet` and `place_strip` (`tech/draw.tcl`):
   `sky130_fd_pr__nfet_01v8_lvt` and `sky130_fd_pr__pfet_01v8_lvt`,

@@ -36,9 +36,10 @@ tall), so each stack folds:
   ordered A B B A in both strips so that every poly column carries one
   input.  The chains' inner nodes must be joined (the schematic has one
   node x): li1 cannot get there (the ground column runs down between
-  them, the input contacts fill the gate band), so met1 does it.  A's two
-  gates are not neighbours: they join in met1 over the band; B's are, and
-  share a poly bar.  10 sites.
+  them, the input contacts fill the gate band), so a met1 strap along the
+  nfet row does it.  A's two gates are not neighbours: they join in poly
+  above the pfet row (`top_poly_bar`), which keeps the gate band's met1
+  free; B's are, and share a poly bar in the band (`gate_bar`).  10 sites.
 - NOR2: four A fingers on the output side, four B fingers on the supply
   side, in one strip whose columns alternate x Y x Y x V x V x.  The nfets
   differ in width, and unequal fingers cannot share a column (the
