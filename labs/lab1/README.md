@@ -34,8 +34,16 @@ track, and the input contact left of it in the gate band.
 
 ## Attempts that fail, and why (tests/cases/lab1)
 
-`nfet_030` (an nfet trimmed to 0.30 um: DRC diff/tap.2, SIZE, and no model
-bin in ngspice), `no_output_contact` (the drain licon of Y removed: LVS,
-FUNC), `li_spacing_cut` (li1 0.10 um apart: DRC li.3), `pins_swapped` (A
-and Y exchanged: LVS pin matching), `pin_off_track` (BUILD: refused),
-`sized_off_table` (SIZE, LVS property), `missing_proc`, `tcl_error`.
+Each names the checks a full run fails (its `# expect:` lines), no more:
+`nfet_030` (an nfet trimmed to 0.30 um: DRC diff/tap.2, SIZE, LVS
+property, FUNC: no model bin in ngspice), `no_output_contact` (the drain
+licon of Y removed: LVS, FUNC), `li_spacing_cut` (li1 0.10 um apart: DRC
+li.3), `pins_swapped` (A and Y exchanged: LVS pin matching, FUNC),
+`pin_off_track` (BUILD: refused), `sized_off_table` (SIZE, LVS property),
+`split_output` (the output column cut by li1's smallest gap, each half a
+pin Y: LVS names the split net, FUNC), `pin_access_walled` (met2 0.005
+inside the via pad's clearance at A's only access point: PINS),
+`frame_no_areaid` (no areaid.standardc: BUILD), `missing_proc` (no
+draw_adx_inv_2: BUILD), `tcl_error`, `tcl_undefined_var` (BUILD, naming
+the file and line), `tcl_missing_source` (a source of a missing file:
+BUILD of the attempt, both cells still graded).

@@ -48,8 +48,11 @@ tall), so each stack folds:
 
 ## Attempts that fail, and why (tests/cases/lab2)
 
-`nand2_nfet_030` (a finger trimmed to 0.30 um: DRC, SIZE), 
+`nand2_nfet_030` (a finger trimmed to 0.30 um: DRC, SIZE, LVS, FUNC),
 `nand2_inputs_swapped` (LVS pin matching; the function passes),
 `nand2_inner_node_cut` (the chains' node x split: LVS device and net
-counts; the function passes), `nor2_inner_node_cut` (LVS),
-`nor2_sized_off_table` (SIZE, LVS property).
+counts, SIZE; the function passes), `nor2_inner_node_cut` (LVS, SIZE),
+`nor2_sized_off_table` (SIZE, LVS property), `frame_rail_narrow` (the
+VGND rail 0.005 um narrow: BUILD), `self_li1_near_edge` (li1 0.080 from
+the right edge: BUILD's edge rule, and DRC li.3 beside a mirrored copy
+of itself).

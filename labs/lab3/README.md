@@ -30,11 +30,13 @@ The pull-ups of the NOR3 stay at 2.52 um each: the method never shrinks.
   the C group needs its own diffusion.  x1 runs in met1 along the strip,
   x2 in li1 above it, and the C strip's VPWR columns reach the rail in
   met1 under that li1 strap.  30 sites, the price of the method's 2.52 um
-  pull-ups at L = 0.35 (the kit's nor3_1 is 5).
+  pull-ups at L = 0.35 (the kit's nor3_1 is 4).
 
 ## Attempts that fail, and why (tests/cases/lab3)
 
-`nand3_nfet_030` (DRC, SIZE), `nand3_inputs_swapped` (A and C: LVS),
-`nand3_inner_node_cut` (the node between the B and C nfets split: LVS),
+`nand3_nfet_030` (DRC, SIZE, LVS, FUNC), `nand3_inputs_swapped` (A and C:
+LVS), `nand3_inner_node_cut` (the node between the B and C nfets split:
+LVS, SIZE, and DRC: the cut leaves a met1 piece under its minimum area),
 `nor3_inner_node_cut` (x2 split at the diffusion break: LVS, FUNC),
-`nor3_sized_off_table` (SIZE, LVS).
+`nor3_sized_off_table` (SIZE, LVS), `pdn_met3_over_rail` (a met3 bus over
+VPWR, where a block's via stacks land: BUILD).

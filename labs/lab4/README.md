@@ -1,6 +1,6 @@
 # Lab 4: the transmission-gate mux, MUX2I
 
-The inverting 2:1 mux that the adders of labs 6 to 9 reuse.  Rules,
+The inverting 2:1 mux that the adders of labs 6 to 8 reuse.  Rules,
 sizing method and grading: `labs/README.md`.  Start from
 `labs/lab4/skeleton.tcl`; grade with `bin/grade lab4 your_file.tcl`.
 
@@ -46,7 +46,8 @@ output inverter, Sb in met1 across the band from the select inverter.
 
 ## Attempts that fail, and why (tests/cases/lab4)
 
-`tg_output_contact_removed` (the licon of M's pfet column: LVS, and the
-output level at ss), `a0_s_swapped` (LVS pins, FUNC), `sb_cut` (Sb's met1
-cut: LVS, FUNC at ss), `nfet_030` (DRC, SIZE), `sized_off_table` (SIZE,
-LVS).
+`tg_output_contact_removed` (the licon of M's pfet column: LVS; the
+function still passes), `a0_s_swapped` (LVS pins, FUNC), `sb_cut` (Sb's
+met1 cut: LVS, FUNC at ss), `nfet_030` (DRC, SIZE, LVS, FUNC),
+`sized_off_table` (SIZE, LVS), `pdn_met2_near_rail` (met2 0.005 inside
+the power grid's keep-out above VGND: BUILD).

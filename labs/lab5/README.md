@@ -18,7 +18,8 @@ All static CMOS, restoring at every output.
   otherwise the pull-up (R's pfet in series with A || B) drives X high.
 - XNOR2 (12 T): the XOR2 core followed by an inverter.  (An OAI21 with a
   NAND2 would save two devices; the inverter version reuses the core's
-  layout block and its sizing, and gives the output a real drive.)
+  layout block, sized from its own table, and gives the output a real
+  drive.)
 - Half adder (16 T): COUT = !NAND(A, B) (NAND2 + inverter), SUM from the
   XOR2 core.
 
@@ -41,7 +42,7 @@ The half adder then has A and B reach three blocks: the NAND2 takes B as
 its outer input (its two B gates join in poly above the pfet row), so A
 can run in met1 along the band from the NAND to both XOR halves, and B
 leaves the NAND over a met2 jumper that lands on a riser between the XOR
-halves.  57 sites; the kit's ha_1 is 12.  The price of L = 0.35, the
+halves.  57 sites; the kit's ha_1 is 10.  The price of L = 0.35, the
 method's 2x and stack rules, and one li1 track in the band.
 
 ## Attempts that fail, and why (tests/cases/lab5)
@@ -49,4 +50,6 @@ method's 2x and stack rules, and one li1 track in the band.
 `ha_outputs_swapped` (COUT and SUM exchanged: LVS, FUNC),
 `xnor2_inputs_swapped` (A and B: LVS only; XNOR is symmetric),
 `xor2_inner_node_cut` (R's met2 jumper cut: LVS, FUNC), `nfet_030`
-(DRC, SIZE), `ha_sized_off_table` (SIZE, LVS).
+(DRC, SIZE, LVS, FUNC), `ha_sized_off_table` (SIZE, LVS),
+`self_met3_edge_to_edge` (a met3 track edge to edge: BUILD's edge rule;
+two copies side by side would join it into one net).

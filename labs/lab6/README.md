@@ -92,8 +92,10 @@ band, so X2's bus runs on the lowest met2 track allowed (`met2_bus_low`)
 and CB's met3 just above it (`met3_bus_over`).
 
 Every input and output pin must be reachable by the router: a pin-track
-point in its li1 where a met1 pad fits 0.14 clear of the cell's own met1
-(`tech/pinaccess.tcl`, test `unit-pin-access`).  Three pins of this cell
+point on its li1 (or met1) where the router's met1 pad and its via1's
+met2 pad keep their spacing from other nets' metal, and no walled-in
+strap in the pin (the PINS check, `tech/pins_check.py`; SUM's nfet-row
+strap is declared internal with `pin_internal SUM met1`).  Three pins of this cell
 lie under met1 straps along the gate band, so each gets its own place:
 B rises in li1 on a pin track between NOR1 and NAND1 (the gap widens to
 keep 0.17 from both blocks' li1), CIN's poly contact moves right onto a
@@ -105,8 +107,10 @@ two sites.
 
 `a_cin_swapped` (A and CIN exchanged: LVS only, a full adder is symmetric
 in its inputs), `x1_node_cut` (the node between NAND1 and NOR2 cut: LVS,
-FUNC; the cut also leaves li1 0.12 apart), `tg_output_contact_removed`
-(the licon of the sum mux's output pfet column: LVS, FUNC),
-`nfet_030` (DRC, SIZE), `one_tap_column` (the second tap column left
-out: clean between kit taps, but alone the sum mux, carry mux and NAND2
-are beyond the tap reach and Magic reports LU.2 / LU.3: DRC).
+FUNC, and DRC li.3: the cut leaves li1 0.12 apart), `split_x1_jumper`
+(the same node cut by li1's smallest gap and both ends labelled X1: LVS
+names the split net, FUNC), `tg_output_contact_removed` (the licon of
+the sum mux's output pfet column: LVS, FUNC), `nfet_030` (DRC, SIZE, LVS,
+FUNC), `one_tap_column` (the second tap column left out: clean between
+kit taps, but alone the carry mux and NAND2 are beyond the tap reach and
+Magic reports LU.2 / LU.3: DRC).

@@ -95,9 +95,8 @@ AND, its D1 OR), and the two fixed-level devices (`block_pull2`).
   round the top of the carry mux and on over the AND / OR pair in one li1
   bar down to the pull-down's drain; BB from the pair's select contact in
   poly into the pull devices' gate bar.
-- Across blocks: a LEF pin is the pin's whole net, and the test
-  `lef-pins` follows a net through mcon and via1 only.  The pins' nets
-  therefore keep to li1, met1 and met2: A on met2 along the VGND rail, B
+- Across blocks: a LEF pin is the pin's whole net; the pins' nets keep to
+  li1, met1 and met2 (the router then sees each whole): A on met2 along the VGND rail, B
   on met2 along the VPWR rail (every drop of B rises to it), CIN on met2
   in the band from the sum mux's select riser to the carry mux's.  The
   inner nets XOR, BB and OR take the three met3 tracks, 0.615 apart (a
@@ -115,18 +114,23 @@ AND, its D1 OR), and the two fixed-level devices (`block_pull2`).
   the sum mux's M column at 1.87; COUT on the track right of the carry
   mux's M column at 1.87, clear of OR's via2 on the left.
 - SUM's met1 strap (the sum mux's two output columns tied on the nfet
-  row) is walled in: the CB strap above it in met1, A's met2 over it.  The
+  row) is walled in: the CB strap above it in met1, A's met2 right beside
+  it.  The
   detailed router prefers a pin's metal to its li1: in the routed block it
   took the strap, could leave it only through the CB strap, and left two
   met1 shorts (LVS caught them).  `pin_internal SUM met1` makes the LEF list
-  that strap as an obstruction, so the router lands on SUM's li1 pin.  A
+  that strap as an obstruction, so the router lands on SUM's li1 pin
+(COUT's nfet-row strap is walled in likewise: `pin_internal COUT met1`).  A
   pin's metal that has no way out is not an access: declare it internal, or
   give it one.
 
 ## Attempts that fail, and why (tests/cases/lab7)
 
-`nfet_030` (AND's pull-down nfet trimmed to 0.30 um: DRC, SIZE),
-`ab_node_cut` (the node AB cut over the tap column: XNOR's D0 floats:
-LVS, FUNC), `a_cin_swapped` (A and CIN exchanged: LVS only, a full adder
-is symmetric in its inputs), `tg_output_contact_removed` (the licon of
-the sum mux's output pfet column, SUM's only contact there: LVS, FUNC).
+`nfet_030` (AND's pull-down nfet trimmed to 0.30 um: DRC, SIZE, LVS,
+FUNC), `ab_node_cut` (the node AB cut over the tap column: XNOR's D0
+floats: LVS, FUNC), `a_cin_swapped` (A and CIN exchanged: LVS only, a full
+adder is symmetric in its inputs), `tg_output_contact_removed` (the licon
+of the sum mux's output pfet column, SUM's only contact there: LVS,
+FUNC), `pin_access_sum_strap` (SUM's walled-in met1 strap left in the
+pin, no `pin_internal SUM met1`: PINS, in the cell, where the routed
+block had shown it as two shorts).

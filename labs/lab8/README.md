@@ -92,8 +92,9 @@ AND/OR (`block_andor_dpl`), B's inverter (`block_inv`), the XOR/XNOR
 (`block_tgmux`).  The three new blocks are in `tech/blocks.tcl`.
 
 Each DPL block is one shared-poly strip per device type (gates BN B BN for
-the AND/OR; A, then B BN A for the XOR/XNOR, MPH1 alone on its diffusion
-because it is wider than its neighbours).  Their outputs come out
+the AND/OR; A, then B BN A for the XOR/XNOR, the first A slot, MNX2 and
+MPH1, on its own diffusion in both rows, across a break sized so that A's
+bar contact above it sits on a pin track).  Their outputs come out
 crossed: a column that is AO on the nfet side is AB on the pfet side, and
 the other column the reverse; the same for H and H'.  A mux's data input
 D0 is reachable on two sides (its nfet column on the nfet row, and the
@@ -112,20 +113,20 @@ a met2 track under the VPWR rail (clear of the rails' keep-out) joining
 the AND/OR's A column, the XOR's A column and the XOR's bar contact.  CIN
 crosses the whole cell to the carry mux on the lowest met2 track and CB
 (from the sum mux's select inverter) on a second met3 track.  A pin's net
-stays on li1, met1 and met2: the LEF pin check (`lef-pins`) follows a net
-through mcon and via1 only, so a pin joined through met3 fails it (CIN
-did, in a first floor plan that had CIN on met3 and BN on met2).
+stays on li1, met1 and met2 (a first floor plan had CIN on met3 and BN
+on met2; the pins' nets now keep off met3).
 
 Pins: A on the XOR's bar contact (its li1 above the break), B on the
-AND/OR's B column above the pfet row, CIN on the sum mux's S riser, SUM on
+AND/OR's B column at the top of the pfet row (y = 1.87), CIN on the sum mux's S riser, SUM on
 the sum mux's M column above its Sb strap, COUT on the carry mux's M
 column.  Each keeps a router access point clear of other nets' met1 and
-met2 (`unit-pin-access`); CB's landing on the Sb strap sits over the
-select inverter's output, out of SUM's way.
+met2 (the PINS check); CB's landing on the Sb strap sits over the
+select inverter's output, out of SUM's way.  SUM's met1 strap on the nfet
+row is walled in and declared so (`pin_internal SUM met1`), as AL-1's is.
 
 ## Attempts that fail, and why (tests/cases/lab8)
 
-`nfet_030` (the AND/OR's MNO1 trimmed to 0.30 um: DRC, SIZE),
+`nfet_030` (the AND/OR's MNO1 trimmed to 0.30 um: DRC, SIZE, LVS, FUNC),
 `bn_node_cut` (BN's li1 along the band inside the XOR/XNOR cut, so the
 gate of MNH1 / MPX2 floats; the cut keeps li.3, only the netlist changes:
 LVS, FUNC), `a_b_swapped` (pins A and B exchanged: LVS only, a full adder

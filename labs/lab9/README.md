@@ -156,10 +156,10 @@ and SUM on the nfet row's pin track (y = 0.51).
 
 ## Attempts that fail, and why (tests/cases/lab9)
 
-`nfet_030` (the OR's nfet trimmed to 0.30 under its gate: DRC, SIZE),
-`xn_node_cut` (the XNOR's li1 along the band cut between the nfets' XN and
-the pull-up: LVS, FUNC: SUM's levels leave the stated swing),
-`a_cin_swapped` (A and CIN exchanged: LVS only, the function is
+`nfet_030` (the OR's nfet trimmed to 0.30 under its gate: DRC, SIZE, LVS,
+FUNC), `xn_node_cut` (the XNOR's li1 along the band cut between the
+nfets' XN and the pull-up: LVS, FUNC: SUM's levels leave the stated
+swing), `a_cin_swapped` (A and CIN exchanged: LVS only, the function is
 symmetric), `mux_output_contact_removed` (the licon on the output side of
 the sum mux's single-finger nfet: LVS, FUNC: nothing drives SUM when
 CIN = 1).
