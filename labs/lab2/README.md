@@ -55,4 +55,6 @@ counts, SIZE; the function passes), `nor2_inner_node_cut` (LVS, SIZE),
 `nor2_sized_off_table` (SIZE, LVS property), `frame_rail_narrow` (the
 VGND rail 0.005 um narrow: BUILD), `self_li1_near_edge` (li1 0.080 from
 the right edge: BUILD's edge rule, and DRC li.3 beside a mirrored copy
-of itself).
+of itself; the correct NOR2 beside it is not charged),
+`self_li1_near_left_edge` (the same at NOR2's left edge; the NAND2 is not
+charged).
