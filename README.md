@@ -250,7 +250,7 @@ venv's packages are pinned in `requirements.txt`.  It passes with an
 empty `HOME`.  Its time on 2 cores is a figure of the unmet list
 (`tests/benchmarks/ci_time`, `reports/figures/ci_2core.txt`: 36.8 min,
 of which `make` about 18, most of it the Liberty); on 8 cores a clean
-clone took 13.5 min.
+clone took 10.7 min.
 
 The Liberty of the 13 timed cells at two corners is most of it (about 41
 CPU-minutes: one transient per table point).  Every ngspice session
