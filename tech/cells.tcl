@@ -7,6 +7,7 @@
 #   cells::walk K                    vector sequence covering every ordered pair of
 #                                    the 2^K vectors exactly once (Eulerian circuit)
 #   cells::transitions SEQ           list of {from to} of a sequence
+#   cells::lef_size LEF              {width height} (um) of a one-cell LEF's SIZE
 
 source [file join [file dirname [info script]] dictfile.tcl]
 namespace eval cells { variable cache [dict create] }
@@ -92,4 +93,10 @@ proc cells::bits {v k} {
     set s ""
     for {set i [expr {$k - 1}]} {$i >= 0} {incr i -1} { append s [expr {($v >> $i) & 1}] }
     return $s
+}
+
+proc cells::lef_size {lef} {
+    set fh [open $lef]; set t [read $fh]; close $fh
+    if {![regexp {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)} $t - w h]} { error "no SIZE in $lef" }
+    list $w $h
 }

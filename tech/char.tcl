@@ -420,8 +420,7 @@ proc char::leakage {s cell vdd} {
 
 # The cell's area (um2) from the SIZE of its LEF.
 proc char::area {lef} {
-    set fh [open $lef]; set t [read $fh]; close $fh
-    if {![regexp {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)} $t - w h]} { error "no SIZE in $lef" }
+    lassign [cells::lef_size $lef] w h
     format %.4f [expr {$w * $h}]
 }
 

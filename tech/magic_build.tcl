@@ -84,7 +84,6 @@ proc adx_source {file} {
 # "FILE line N" of an error in a proc the attempt defined, from the
 # error's stack (the innermost frame of such a proc), or ""
 proc adx_where {info} {
-    set at ""
     foreach {- p k} [regexp -all -inline {\(procedure "([^"]+)" line (\d+)\)} $info] {
         set p [string trimleft $p :]
         if {[dict exists $::adx_defined $p]} {
@@ -92,7 +91,7 @@ proc adx_where {info} {
             return "[file tail $f] line [expr {$l + $k - 1}]"
         }
     }
-    return $at
+    return ""
 }
 trace add execution proc leave adx_note_proc
 foreach f $attempt { adx_source $f }
