@@ -26,6 +26,7 @@ namespace eval bench {
     variable tv_min   2e-9       ;# each vector held at least 2 ns ...
     variable tv_k     10         ;# ... or 10 x the step's own worst delay
     variable tv_spare 1.25       ;# (predicted from the step above, with this to spare)
+    variable reruns   3          ;# walks again at most this often while the hold is short
     variable tv_cap   100e-9     ;# and at most 100 ns: the functional window
     variable pw_min   5e-9       ;# fH pulse width: the paper's 5 ns (200 MHz) ...
     variable pw_k     10         ;# ... or 10 x the worst delay at that supply
@@ -48,6 +49,8 @@ namespace eval bench {
     # L, MD = M delayed by half its pulse).  Cells with fewer inputs take
     # the first columns.
     variable patterns {{H M L} {H L M} {M L H} {M H L} {L H M} {L M H} {M MD H} {M MD M} {M MD L}}
+    variable sub_periods 4       ;# fH periods per sub-pattern
+    variable settle_periods 1    ;# fH periods before the first
 }
 
 # Kit counterpart of a cell (its .cell data names it).
@@ -123,27 +126,27 @@ proc bench::walk_stim {seq ins} {
     join $lines \n
 }
 
-# Power stimulus (Table 2): nine sub-patterns of 4 fH periods (th) each,
-# after one settling period; H toggles every th/2, M every th, L every
-# 2 th, MD is M shifted by half its pulse (th/2).
+# Power stimulus (Table 2): nine sub-patterns of sub_periods fH periods
+# (th) each, after settle_periods; H toggles every th/2, M every th, L
+# every 2 th, MD is M shifted by half its pulse (th/2).
 proc bench::power_stim {ins} {
-    variable patterns; variable tr
+    variable patterns; variable tr; variable sub_periods; variable settle_periods
     set lines {}
     set col 0
     foreach in $ins {
         set pts [list 0 0]
         set level 0
-        set t0 1                      ;# in units of th: one settling period first
+        set t0 $settle_periods        ;# in units of th
         foreach p $patterns {
             set f [lindex $p $col]
             set half [dict get {H 0.5 M 1 L 2 MD 1} $f]
             set t [expr {$t0 + ($f eq "MD" ? 0.5 : 0)}]
-            while {$t < $t0 + 4 - 1e-9} {
+            while {$t < $t0 + $sub_periods - 1e-9} {
                 lappend pts "{$t*th}" $level "{$t*th+$tr}" [expr {1 - $level}]
                 set level [expr {1 - $level}]
                 set t [expr {$t + $half}]
             }
-            set t0 [expr {$t0 + 4}]
+            set t0 [expr {$t0 + $sub_periods}]
         }
         lappend lines "Vsrcp_$in srcp_$in 0 PWL([join $pts { }])"
         incr col
@@ -155,9 +158,9 @@ proc bench::power_stim {ins} {
 # Returns a dict (see bench::run's result).  DUT: our cell or a kit cell;
 # NETFILE its parasitic netlist; CELLDATA the .cell data (truth table).
 proc bench::run {dut netfile celldata corner load dir {progress ""}} {
-    variable vmax; variable vmin; variable vstep; variable tv_min; variable tv_k; variable tv_spare; variable tv_cap
+    variable vmax; variable vmin; variable vstep; variable tv_min; variable tv_k; variable tv_spare; variable tv_cap; variable reruns
     variable pw_min; variable pw_k; variable pw_fixed; variable bound; variable level; variable patterns
-    variable walk_opts; variable walk_div; variable power_opts
+    variable walk_opts; variable walk_div; variable power_opts; variable settle_periods; variable sub_periods
     set ins [dict get $celldata inputs]
     set outs [dict keys [dict get $celldata outputs]]
     set k [llength $ins]
@@ -179,9 +182,11 @@ proc bench::run {dut netfile celldata corner load dir {progress ""}} {
         set vdd [format %.2f [expr {$vmax - $n * $vstep}]]
         # --- the walk: delays and levels ---
         # each vector is held tv_k x this step's worst delay (predicted
-        # from the step above; run again, once, when that was too short:
-        # a slow output would otherwise be judged before it could settle)
-        set again 1
+        # from the step above; run again, at most reruns times, while that
+        # was too short: a slow output would otherwise be judged before it
+        # could settle, and a cell whose outputs creep shows longer delays
+        # after a longer hold)
+        set again $reruns
         while 1 {
             # (options after the reset, which restores the deck's)
             spice::cmds $s [list "destroy all" "alterparam vdd=$vdd" "alterparam tv=$tv" "alterparam mode=0" reset "option $walk_opts"]
@@ -194,7 +199,7 @@ proc bench::run {dut netfile celldata corner load dir {progress ""}} {
             }
             set need [expr {min($tv_cap, max($tv_min, $tv_k * $worst))}]
             if {!$again || $tv >= $need * (1 - 1e-6)} break
-            set tv $need; set again 0
+            set tv $need; incr again -1
         }
         # levels: every vector's outputs within `level` of their rail
         set bad {}
@@ -211,12 +216,12 @@ proc bench::run {dut netfile celldata corner load dir {progress ""}} {
         set pw [expr {$pw_fixed ne "" ? $pw_fixed : max($pw_min, $pw_k * $worst)}]
         set th [expr {2 * $pw}]
         spice::cmds $s [list "destroy all" "alterparam th=$th" "alterparam mode=1" reset "option $power_opts"]
-        set tp [expr {(1 + 4 * [llength $patterns]) * $th}]
+        set tp [expr {($settle_periods + $sub_periods * [llength $patterns]) * $th}]
         spice::cmd $s [format "tran %g %g 0 %g" $th $tp $th]
         # the DUT's own supply, and the input drivers' (a pass-gate cell
         # charges its load from its inputs: that energy comes through Vdrv)
         set pm [spice::meas [spice::cmds $s [list "let pdut = -v(vdut)*i(vdut)" "let pdrv = -v(vdrv)*i(vdrv)" \
-            [format "meas tran pavg AVG pdut FROM=%g TO=%g" $th $tp] [format "meas tran pdrv AVG pdrv FROM=%g TO=%g" $th $tp]] 0]]
+            [format "meas tran pavg AVG pdut FROM=%g TO=%g" [expr {$settle_periods * $th}] $tp] [format "meas tran pdrv AVG pdrv FROM=%g TO=%g" [expr {$settle_periods * $th}] $tp]] 0]]
         set pavg [expr {[dict exists $pm pavg] ? [dict get $pm pavg] : "NaN"}]
         set pdrv [expr {[dict exists $pm pdrv] ? [dict get $pm pdrv] : "NaN"}]
         set step [dict create vdd $vdd tv $tv worst $worst worst_tr $wtr functional $functional \
@@ -327,7 +332,14 @@ proc bench::walk_measure {s seq trs truth ins outs vdd tv} {
         foreach {o want} [dict get $truth $v] {
             set key lv_${i}_[string tolower $o]
             set val [expr {[dict exists $m $key] ? [dict get $m $key] : "NaN"}]
-            dict set levels [list [cells::bits $v $k] $o $want] $val
+            # each vector is entered from every other: its level is the
+            # worst of them (the farthest from its rail)
+            set lk [list [cells::bits $v $k] $o $want]
+            if {[dict exists $levels $lk]} {
+                set was [dict get $levels $lk]
+                if {$was eq "NaN" || $val eq "NaN"} { set val NaN } else { set val [expr {$want ? min($was, $val) : max($was, $val)}] }
+            }
+            dict set levels $lk $val
             set sk [expr {$want ? "hi" : "lo"}]
             if {$val ne "NaN"} {
                 if {![dict exists $swing $sk]} { dict set swing $sk $val }

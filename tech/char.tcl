@@ -27,7 +27,6 @@
 #   char::arcs CELL                 the timing arcs, from the truth table
 #   char::axes CELL CORNER          {slews loads} (ns, pF)
 #   char::run CELL NETFILE CORNER DIR ?PROGRESS? ?N?  -> result dict
-#   char::point CELL NETFILE CORNER DIR ARC SLEW LOAD -> {rise fall} delays
 #   char::specify CELL              the Verilog specify paths of the arcs
 namespace eval char {
     variable lo 0.2            ;# slew thresholds (kit: 20 / 80 %)
@@ -49,12 +48,21 @@ namespace eval char {
     variable opts {reltol=1e-4 trtol=0.1}
     variable steps_per_window 25
     # each edge's window: guessed per point (char::guess_window), at least
-    # w_min, doubled until the output has settled, at most the cap
-    variable w_min 0.5e-9
-    variable window_cap {tt 20e-9 ss 60e-9}
-    # an output has settled before the next edge: within the template's
-    # functional margin of its rail
-    variable settle $row::func_margin
+    # the input ramp plus w_after, doubled until the edge has settled, at
+    # most the cap
+    variable w_after 0.2e-9
+    variable window_cap {tt 80e-9 ss 200e-9}
+    # An edge has settled, and the next may start, when at the window's end
+    # the output is within settle_v x vdd of its rail and the supply
+    # current is below settle_i x its peak over the edge (or, where that is
+    # below the static current, i_floor_k x the cell's largest static
+    # current): an edge that starts from an unsettled output measures its
+    # delay and energy from the wrong state.
+    variable settle_v 0.01
+    variable settle_i 0.01
+    variable i_floor_k 2.0
+    # 1: characterize the cells' kit counterparts (char::dut_name)
+    variable kit_mode 0
 }
 
 # The maximum time step of a point with window W (s).
@@ -165,10 +173,10 @@ proc char::deck {cell netfile corner} {
     foreach p $ins {
         append s "B_$p n_$p 0 V={vdd*(sel_[pn $p]*v(r)+(1-sel_[pn $p])*lvl_[pn $p])}\nV_$p n_$p $p 0\n"
     }
-    set conn [lmap p [dict get [cells::data $cell] pins] {
+    set conn [lmap p [dut_pins $cell $netfile] {
         switch -- $p { VGND - VNB { string cat 0 } VPWR - VPB { string cat vdd } default { string cat $p } }
     }]
-    append s "X0 [join $conn { }] $cell\n"
+    append s "X0 [join $conn { }] [dut_name $cell]\n"
     foreach o $outs { append s "C_$o $o 0 {on_[pn $o]*cl+1e-18}\n" }
     # charge integrators: node q_<source> holds the charge through the
     # source since t = 0, in pC (1 pF), so that the error control keeps it;
@@ -183,9 +191,10 @@ proc char::deck {cell netfile corner} {
 }
 
 # Commands that run ARC at one table point: input ramp R (s, rail to
-# rail), load CL (F), window W (s) for each edge to settle in.
-proc char::point_cmds {cell arc r cl W} {
-    variable settle; variable lo; variable hi
+# rail), load CL (F), window W (s) for each edge to settle in, IFLOOR (A)
+# the lowest supply current the settling rule asks for.
+proc char::point_cmds {cell arc r cl W ifloor} {
+    variable settle_v; variable settle_i; variable lo; variable hi
     set tmax [step_of $W]
     lassign [spice::corner [dict get $arc corner]] - vdd
     set t1 [t1_of $r]
@@ -198,6 +207,7 @@ proc char::point_cmds {cell arc r cl W} {
     foreach o [cells::outputs $cell] { lappend c "alterparam on_[pn $o]=[expr {$o eq [dict get $arc out]}]" }
     lappend c "destroy all" reset "option $char::opts" [format "tran %g %g 0 %g" $tmax [expr {$t1 + 2 * $W}] $tmax]
     set p [dict get $arc in]; set o [dict get $arc out]
+    lappend c "let ia = abs(i(vdd))"
     set pos [expr {[dict get $arc sense] eq "positive_unate"}]
     set h [expr {$vdd / 2}]
     foreach e {1 2} te [list $t1 [expr {$t1 + $W}]] inedge {RISE FALL} {
@@ -205,65 +215,100 @@ proc char::point_cmds {cell arc r cl W} {
         set oe [expr {$up ? "RISE" : "FALL"}]
         set from [expr {$te - $r / 2}]
         set to [expr {$from + $W}]
+        set ft [format "FROM=%g TO=%g" $from $to]
         set a [expr {($up ? $lo : $hi) * $vdd}]; set b [expr {($up ? $hi : $lo) * $vdd}]
-        set sl [expr {($up ? 1 - $settle : $settle) * $vdd}]
-        # (the level just before the next ramp starts at `to`)
+        set sl [expr {($up ? 1 - $settle_v : $settle_v) * $vdd}]
         set qp q_v_[string tolower $p]
         lappend c [format "meas tran d$e TRIG v($p) VAL=%g TD=%g $inedge=1 TARG v($o) VAL=%g TD=%g $oe=1" $h $from $h $from] \
                   [format "meas tran s$e TRIG v($o) VAL=%g TD=%g $oe=1 TARG v($o) VAL=%g TD=%g $oe=1" $a $from $b $from] \
                   [format "meas tran qa$e FIND v(q_vdd) AT=%g" $from] [format "meas tran qb$e FIND v(q_vdd) AT=%g" $to] \
-                  [format "meas tran v$e FIND v($o) AT=%g" [expr {$to - 1e-12}]] \
-                  [format "meas tran t$e WHEN v($o)=%g TD=%g $oe=LAST" $sl $from] \
+                  [format "meas tran u$e FIND v($o) AT=%g" $from] [format "meas tran v$e FIND v($o) AT=%g" $to] \
+                  "meas tran t$e WHEN v($o)=[format %g $sl] $oe=LAST $ft" \
+                  "meas tran ip$e MAX ia $ft" [format "meas tran ie$e FIND ia AT=%g" $to] \
+                  "let th$e = [format %g $settle_i]*ip$e" "let th$e = th$e + (th$e lt [format %g $ifloor])*([format %g $ifloor] - th$e)" \
+                  "print th$e" "meas tran ti$e WHEN ia=\$&th$e FALL=LAST $ft" \
                   [format "meas tran ca$e FIND v($qp) AT=%g" $from] [format "meas tran cb$e FIND v($qp) AT=%g" $to]
     }
     return $c
 }
 
 # One point's measures -> {ok values} or {0 why}: ok when both edges
-# settled within the margin before the window closed.  VALUES: delay and
-# transition (ns), internal energy (pJ), input charge / vdd (pF) per
+# settled (char::settle_v, settle_i) before the window closed, the window
+# at least the ramp plus w_after.  LEAK: the static power (W) of the state
+# after each edge, {edge1 edge2}, left out of its energy.  VALUES: delay
+# and transition (ns), internal energy (pJ), input charge / vdd (pF) per
 # edge, and the time each edge took to settle (s, from the ramp's start).
-proc char::point_values {arc m r cl W vdd} {
-    variable settle
+proc char::point_values {arc m r cl W vdd leak} {
+    variable settle_v; variable w_after
+    if {$W < $r + $w_after * (1 - 1e-9)} { return [list 0 "window [format %.3g $W] s shorter than the ramp plus [format %g $w_after] s"] }
     set pos [expr {[dict get $arc sense] eq "positive_unate"}]
     set v [dict create]
     foreach e {1 2} {
         set up [expr {($e == 1) == $pos}]
-        foreach q {d s qa qb v ca cb} {
+        foreach q {d s qa qb u v ca cb ip ie th} {
             if {![dict exists $m $q$e]} { return [list 0 "measure $q$e failed"] }
         }
         # charges (C) from the integrators (pC)
         dict set m q$e [expr {([dict get $m qb$e] - [dict get $m qa$e]) * 1e-12}]
         dict set m c$e [expr {([dict get $m cb$e] - [dict get $m ca$e]) * 1e-12}]
         set vend [dict get $m v$e]
-        if {abs($vend - ($up ? $vdd : 0)) > $settle * $vdd || ![dict exists $m t$e]} {
-            return [list 0 "edge $e: [format %.3f $vend] V at the window's end"]
+        if {abs($vend - ($up ? $vdd : 0)) > $settle_v * $vdd} {
+            return [list 0 "edge $e: [format %.4f $vend] V at the window's end"]
         }
-        # (leakage over the window, ~1e-4 pJ, is left in: the current at the
-        # window's end is not yet the static one where the output still creeps)
-        set E [expr {-$vdd * [dict get $m q$e]}]
-        # the load's share: the charge the supply put on it, at vdd (the
-        # window may close before the last few percent arrive)
-        if {$up} { set E [expr {$E - $cl * $vdd * $vend}] }
+        if {[dict get $m ie$e] > [dict get $m th$e]} {
+            return [list 0 "edge $e: supply current [format %.3g [dict get $m ie$e]] A at the window's end, over [format %.3g [dict get $m th$e]] A"]
+        }
+        # supply energy less what it put on the load (C_load * vdd * the
+        # output's rise) and less the static power of the new state
+        set E [expr {-$vdd * [dict get $m q$e] - $cl * $vdd * max(0.0, $vend - [dict get $m u$e]) - [lindex $leak [expr {$e - 1}]] * $W}]
         dict set v d$e [expr {[dict get $m d$e] * 1e9}]
         dict set v s$e [expr {[dict get $m s$e] * 1e9}]
         dict set v e$e [expr {$E * 1e12}]
         dict set v c$e [expr {abs([dict get $m c$e]) / $vdd * 1e12}]
+        # settled: the later of the output's last exit from its band and
+        # the current's last fall below its level (either may not occur)
         set te [expr {$e == 1 ? [t1_of $r] : [t1_of $r] + $W}]
-        dict set v w$e [expr {[dict get $m t$e] - ($te - $r / 2)}]
+        set from [expr {$te - $r / 2}]
+        set ts $from
+        foreach q {t ti} { if {[dict exists $m $q$e]} { set ts [expr {max($ts, [dict get $m $q$e])}] } }
+        dict set v w$e [expr {$ts - $from}]
     }
     list 1 $v
 }
 
 # A table point's window: the ramp, plus the time the last point of the
-# row needed to settle (beyond its ramp) scaled by the load, x 1.3, on a
-# 0.25 ns grid, at least w_min.  A point that has not settled runs again
-# with twice the window, up to the corner's cap.
+# row needed to settle beyond its ramp scaled by the load, x 1.3, on a
+# 0.25 ns grid, and never less than the ramp plus w_after.  A point that
+# has not settled runs again with twice the window, up to the corner's cap.
 proc char::guess_window {r need_prev r_prev cl cl_prev} {
-    variable w_min
-    if {$need_prev eq ""} { return [expr {max($w_min, $r + 1e-9)}] }
-    set extra [expr {($need_prev - $r_prev) * max(1.0, $cl / $cl_prev) * 1.3}]
-    expr {max($w_min, ceil(($r + $extra) / 0.25e-9) * 0.25e-9)}
+    variable w_after
+    set least [expr {$r + $w_after}]
+    if {$need_prev eq ""} { return [expr {max($least, $r + 1e-9)}] }
+    set extra [expr {max(0.0, $need_prev - $r_prev) * max(1.0, $cl / $cl_prev) * 1.3}]
+    expr {max($least, ceil(($r + $extra) / 0.25e-9) * 0.25e-9)}
+}
+
+# The static power (W) after each edge of ARC, {edge1 edge2}, from the
+# leakage per state (nW, char::leakage): the switching input high after
+# the first edge, low after the second.
+proc char::edge_leak {cell arc leak} {
+    set ins [cells::inputs $cell]
+    set k [llength $ins]
+    lmap b {1 0} {
+        set v 0
+        foreach q $ins {
+            set x [expr {$q eq [dict get $arc in] ? $b : [dict get [dict get $arc state] $q]}]
+            set v [expr {($v << 1) | $x}]
+        }
+        expr {[dict get $leak $v] * 1e-9}
+    }
+}
+
+# The supply-current level below which an edge of CELL counts as settled
+# whatever its peak (A): i_floor_k x the largest static current.
+proc char::i_floor {leak vdd} {
+    variable i_floor_k
+    expr {$i_floor_k * [tcl::mathfunc::max {*}[dict values $leak]] * 1e-9 / $vdd}
 }
 
 # Characterize CELL at CORNER: every arc's tables, pin capacitances,
@@ -287,6 +332,12 @@ proc char::run {cell netfile corner dir {progress ""} {n 0}} {
     puts $fh [deck $cell $netfile $corner]
     close $fh
     set t0 [clock milliseconds]
+    # the static currents first: the settling rule's floor and the energy's
+    # static share
+    set s [spice::open [file join $dir leakage] $deck]
+    set leak [leakage $s $cell $vdd]
+    spice::close $s
+    set ifloor [i_floor $leak $vdd]
     # per slot: its session and where its arc is (slew, load, window);
     # a slot takes the next arc as soon as its last one is done
     set todo $arcs
@@ -319,7 +370,7 @@ proc char::run {cell netfile corner dir {progress ""} {n 0}} {
                 }
                 dict set st W [expr {min($W, $cap)}]
             }
-            spice::send [dict get $st s] [point_cmds $cell $a $r $cl [dict get $st W]]
+            spice::send [dict get $st s] [point_cmds $cell $a $r $cl [dict get $st W] $ifloor]
             spice::listen [dict get $st s]
             dict set st busy 1
             dict set state $k $st
@@ -336,7 +387,7 @@ proc char::run {cell netfile corner dir {progress ""} {n 0}} {
             if {[llength [skipped $out]]} { set err "ngspice skipped a command: [join [skipped $out] { }]"; continue }
             set r [expr {[lindex $slews [dict get $st si]] * 1e-9 / ($char::hi - $char::lo)}]
             set cl [expr {[lindex $loads [dict get $st li]] * 1e-12}]
-            lassign [point_values $a [spice::meas $out] $r $cl [dict get $st W] $vdd] ok v
+            lassign [point_values $a [spice::meas $out] $r $cl [dict get $st W] $vdd [edge_leak $cell $a $leak]] ok v
             set where "[dict get $a in]->[dict get $a out] ([dict get $a cond]) at slew [lindex $slews [dict get $st si]] ns, load [lindex $loads [dict get $st li]] pF"
             if {!$ok} {
                 if {[dict get $st W] >= $cap} { set err "$where: $v within the [expr {$cap * 1e9}] ns cap"; continue }
@@ -365,16 +416,13 @@ proc char::run {cell netfile corner dir {progress ""} {n 0}} {
         }
     }
     if {$err ne ""} { error "char $cell $corner: $err" }
-    set s [spice::open [file join $dir leakage] $deck]
-    set leak [leakage $s $cell $vdd]
-    spice::close $s
     # arcs in the order char::arcs gives them
     set order [lmap a [arcs $cell] {list [dict get $a in] [dict get $a out] [dict get $a cond]}]
     set res [lsort -command [list apply {{order x y} {
         expr {[lsearch -exact $order [list [dict get $x in] [dict get $x out] [dict get $x cond]]] - [lsearch -exact $order [list [dict get $y in] [dict get $y out] [dict get $y cond]]]}
     }} $order] $res]
-    dict create cell $cell corner $corner lib [lib_name $corner] vdd $vdd \
-        area [area [file join $::env(ADX_ROOT) build cells $cell.lef]] \
+    dict create cell [dut_name $cell] data $cell corner $corner lib [lib_name $corner] vdd $vdd \
+        pins [dut_pins $cell $netfile] area [dut_area $cell] \
         temp [lindex [spice::corner $corner] 2] slews $slews loads $loads arcs $res leakage $leak \
         max_transition [kit_max_transition $corner] \
         transients $runs seconds [expr {([clock milliseconds] - $t0) / 1000.0}]
@@ -424,31 +472,26 @@ proc char::area {lef} {
     format %.4f [expr {$w * $h}]
 }
 
-# One table point measured alone: {rise fall} delays in ns of ARC at input
-# slew SLEW (ns) and load LOAD (pF), by the same procedure as the tables.
-# For the check that the Liberty's interpolated value holds between grid
-# points.
-proc char::point {cell netfile corner dir arc slew load} {
-    variable window_cap
-    lassign [spice::corner $corner] - vdd
-    dict set arc corner $corner
-    file mkdir $dir
-    set fh [open [file join $dir point.sp] w]
-    puts $fh [deck $cell $netfile $corner]
-    close $fh
-    set s [spice::open $dir point.sp]
-    set r [expr {$slew * 1e-9 / ($char::hi - $char::lo)}]
-    set cl [expr {$load * 1e-12}]
-    set W [guess_window $r "" "" $cl ""]
-    while 1 {
-        lassign [point_values $arc [spice::meas [spice::cmds $s [point_cmds $cell $arc $r $cl $W] 0]] $r $cl $W $vdd] ok v
-        if {$ok} break
-        if {$W >= [dict get $window_cap $corner]} { spice::close $s; error "point: $v" }
-        set W [expr {min([dict get $window_cap $corner], 2 * $W)}]
-    }
-    spice::close $s
-    set pos [expr {[dict get $arc sense] eq "positive_unate"}]
-    list [dict get $v d[expr {$pos ? 1 : 2}]] [dict get $v d[expr {$pos ? 2 : 1}]]
+# The device characterized for CELL: the cell itself, or with
+# char::kit_mode set (bin/char -kit) its kit counterpart, extracted from
+# the kit's layout (build/kit), for the calibration against the kit's own
+# Liberty.  The function, arcs and states are the cell's (.cell data).
+proc char::dut_name {cell} {
+    variable kit_mode
+    expr {$kit_mode ? [bench::kit_of $cell] : $cell}
+}
+proc char::dut_pins {cell netfile} {
+    variable kit_mode
+    expr {$kit_mode ? [bench::subckt_pins $netfile [bench::kit_of $cell]] : [dict get [cells::data $cell] pins]}
+}
+proc char::dut_area {cell} {
+    variable kit_mode
+    if {!$kit_mode} { return [area [file join $::env(ADX_ROOT) build cells $cell.lef]] }
+    set kit [bench::kit_of $cell]
+    set fh [open [file join $::env(PDK_ROOT) sky130A libs.ref $row::kit lef $row::kit.lef]]; set t [read $fh]; close $fh
+    set re "MACRO $kit"; append re {\s.*?SIZE\s+(\S+)\s+BY\s+(\S+)}
+    if {![regexp $re $t - w h]} { error "no SIZE of $kit in the kit's LEF" }
+    format %.4f [expr {$w * $h}]
 }
 
 # A result dict as JSON (for the Python writer).
@@ -470,8 +513,9 @@ proc char::to_json {r} {
     set hdr {}
     foreach k {cell corner lib} { lappend hdr "\"$k\": [apply $q [dict get $r $k]]" }
     foreach k {vdd temp area max_transition} { lappend hdr "\"$k\": [dict get $r $k]" }
-    set cell [dict get $r cell]
-    foreach k {pins inputs} { lappend hdr "\"$k\": \[[join [lmap x [dict get [cells::data $cell] $k] {apply $q $x}] {, }]\]" }
+    set cell [dict get $r data]
+    lappend hdr "\"pins\": \[[join [lmap x [dict get $r pins] {apply $q $x}] {, }]\]"
+    lappend hdr "\"inputs\": \[[join [lmap x [cells::inputs $cell] {apply $q $x}] {, }]\]"
     lappend hdr "\"outputs\": \[[join [lmap x [cells::outputs $cell] {apply $q $x}] {, }]\]"
     set tt {}
     dict for {v row} [cells::truth $cell] {

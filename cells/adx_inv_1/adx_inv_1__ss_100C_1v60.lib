@@ -101,7 +101,7 @@ library ("adx_ss_100C_1v60") {
     pin ("Y") {
       direction : "output";
       function : "(!A)";
-      max_capacitance : 0.0835929;
+      max_capacitance : 0.0835499;
       max_transition : 1.5;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -115,13 +115,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00152952, 0.00467884, 0.0143127, 0.0437831, 0.133934, 0.409708" \
           );
           values ( \
-            "-0.00273651, -0.00257907, -0.0024109, -0.00232501, -0.00228723, -0.00224128, -0.00211495", \
-            "-0.00313342, -0.00290284, -0.00260657, -0.00240633, -0.00231784, -0.00225395, -0.00212159", \
-            "-0.00351602, -0.00331549, -0.00294702, -0.00258236, -0.0023869, -0.00227948, -0.00213159", \
-            "-0.00332561, -0.00331025, -0.00317281, -0.00283856, -0.00250925, -0.00232794, -0.00215028", \
-            "-0.00135496, -0.00152534, -0.00196583, -0.00239666, -0.00239491, -0.00231763, -0.00215209", \
-            "0.00570419, 0.00415403, 0.00373513, 0.00172486, -0.000221233, -0.00131639, -0.00182131", \
-            "0.0262837, 0.0254313, 0.0232905, 0.0188164, 0.0121292, 0.00556314, 0.00149566" \
+            "-0.00275274, -0.00258697, -0.00241885, -0.00234094, -0.00231775, -0.00232169, -0.00235848", \
+            "-0.00314162, -0.00291083, -0.00261454, -0.00242226, -0.00234818, -0.00233426, -0.00236506", \
+            "-0.003524, -0.00332347, -0.00295437, -0.00259896, -0.00241706, -0.00235951, -0.00237495", \
+            "-0.0033343, -0.00331883, -0.00317298, -0.00283195, -0.00253717, -0.00240658, -0.00239332", \
+            "-0.00137491, -0.00163571, -0.00207191, -0.00241938, -0.00245006, -0.00238929, -0.00239405", \
+            "0.00552043, 0.00493577, 0.00367266, 0.00166169, -0.00030108, -0.00147594, -0.00205347", \
+            "0.0261275, 0.0252271, 0.0230344, 0.018612, 0.0119187, 0.00535595, 0.00103286" \
           );
         }
         rise_power (power_outputs_1) {
@@ -132,13 +132,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00152952, 0.00467884, 0.0143127, 0.0437831, 0.133934, 0.409708" \
           );
           values ( \
-            "0.00847651, 0.00867886, 0.00884249, 0.00890822, 0.00864108, 0.00715468, 0.00282254", \
-            "0.00819421, 0.00840242, 0.00866729, 0.00883319, 0.00860168, 0.00712105, 0.00279238", \
-            "0.00812718, 0.00822874, 0.00843782, 0.00868757, 0.0085032, 0.00702598, 0.00270373", \
-            "0.00870103, 0.00863777, 0.00835636, 0.00807411, 0.00829478, 0.00676995, 0.00245777", \
-            "0.0110352, 0.0103057, 0.00973662, 0.0097066, 0.00927448, 0.0060984, 0.00178768", \
-            "0.0175663, 0.0144824, 0.0169998, 0.0153286, 0.0129623, 0.0108498, -0.00120943", \
-            "0.0376897, 0.0382372, 0.0372613, 0.0339178, 0.0284912, 0.0215416, 0.0149468" \
+            "0.00847654, 0.00867883, 0.00884794, 0.00892658, 0.00895285, 0.00895683, 0.00893777", \
+            "0.00819122, 0.0084019, 0.00867442, 0.00885399, 0.00892744, 0.00895017, 0.00893702", \
+            "0.00812722, 0.00822907, 0.0084557, 0.0087181, 0.0088723, 0.00893197, 0.00893067", \
+            "0.00870325, 0.00865283, 0.00861027, 0.00868243, 0.00882275, 0.00891, 0.00892403", \
+            "0.0110353, 0.0108257, 0.0103948, 0.00977919, 0.00929088, 0.00907694, 0.00898329", \
+            "0.0182516, 0.017877, 0.017, 0.0153285, 0.012975, 0.0108926, 0.00970523", \
+            "0.039159, 0.0386209, 0.0372626, 0.0343, 0.0289344, 0.0215835, 0.015088" \
           );
         }
       }
@@ -154,13 +154,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00152952, 0.00467884, 0.0143127, 0.0437831, 0.133934, 0.409708" \
           );
           values ( \
-            "0.0420224, 0.0534571, 0.0858636, 0.181443, 0.471976, 1.3603, 4.07581", \
-            "0.0459923, 0.05791, 0.0912585, 0.187643, 0.478602, 1.36662, 4.08315", \
-            "0.0621439, 0.0743797, 0.108194, 0.205743, 0.497484, 1.38608, 4.10208", \
-            "0.0894759, 0.11092, 0.158391, 0.258943, 0.551291, 1.44054, 4.15768", \
-            "0.129027, 0.164217, 0.243121, 0.399832, 0.706764, 1.59498, 4.31107", \
-            "0.193363, 0.248377, 0.37386, 0.630514, 1.10961, 2.03777, 4.74907", \
-            "0.315512, 0.396251, 0.587348, 0.989466, 1.77214, 3.19988, 6.00098" \
+            "0.0420224, 0.0534747, 0.0858562, 0.181438, 0.47198, 1.36014, 4.07625", \
+            "0.0460201, 0.0579303, 0.0912579, 0.187647, 0.478521, 1.36678, 4.08332", \
+            "0.0621439, 0.0743627, 0.108198, 0.205767, 0.497432, 1.386, 4.10254", \
+            "0.0896129, 0.110895, 0.158364, 0.258922, 0.551351, 1.44027, 4.15668", \
+            "0.129027, 0.164364, 0.243239, 0.399834, 0.706678, 1.59441, 4.31111", \
+            "0.193201, 0.248142, 0.37374, 0.630536, 1.10954, 2.03777, 4.74908", \
+            "0.314454, 0.395505, 0.587163, 0.99093, 1.77198, 3.19988, 6.00098" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -171,13 +171,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00152952, 0.00467884, 0.0143127, 0.0437831, 0.133934, 0.409708" \
           );
           values ( \
-            "0.0417821, 0.055427, 0.0932723, 0.204872, 0.542278, 1.56741, 4.704", \
-            "0.0457682, 0.0594301, 0.0980006, 0.2104, 0.548158, 1.57337, 4.70769", \
-            "0.0620686, 0.0757135, 0.113747, 0.226659, 0.564702, 1.58997, 4.72591", \
-            "0.081545, 0.106092, 0.160451, 0.273727, 0.612606, 1.63716, 4.77314", \
-            "0.10459, 0.141578, 0.227575, 0.404634, 0.757373, 1.76999, 4.90576", \
-            "0.127733, 0.183536, 0.312719, 0.586506, 1.12667, 2.19459, 5.27091", \
-            "0.119834, 0.206926, 0.40619, 0.820473, 1.65382, 3.26316, 6.49514" \
+            "0.0417821, 0.0554137, 0.0932937, 0.204871, 0.544092, 1.58123, 4.75114", \
+            "0.0457498, 0.0594036, 0.0979778, 0.210389, 0.550124, 1.58628, 4.75602", \
+            "0.0620686, 0.0757337, 0.113767, 0.226707, 0.56701, 1.60408, 4.77351", \
+            "0.0815548, 0.10612, 0.160461, 0.275409, 0.615532, 1.65318, 4.82559", \
+            "0.10459, 0.141429, 0.227532, 0.404636, 0.757245, 1.79255, 4.96369", \
+            "0.12744, 0.183811, 0.312817, 0.586515, 1.12669, 2.19473, 5.35677", \
+            "0.12, 0.206781, 0.406448, 0.82057, 1.65376, 3.26327, 6.49544" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -188,13 +188,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00152952, 0.00467884, 0.0143127, 0.0437831, 0.133934, 0.409708" \
           );
           values ( \
-            "0.0233808, 0.0369245, 0.0788077, 0.206655, 0.596749, 1.79019, 5.44604", \
-            "0.0233761, 0.0369575, 0.078643, 0.206152, 0.597116, 1.7915, 5.44816", \
-            "0.0273573, 0.0385629, 0.0788308, 0.206347, 0.596801, 1.79023, 5.44782", \
-            "0.0520268, 0.0665277, 0.0994121, 0.208811, 0.597241, 1.79187, 5.4382", \
-            "0.105755, 0.129034, 0.180351, 0.285124, 0.607076, 1.78963, 5.44302", \
-            "0.228728, 0.26675, 0.349562, 0.513024, 0.830793, 1.82011, 5.44257", \
-            "0.509402, 0.574952, 0.716671, 0.988926, 1.48239, 2.43452, 5.50374" \
+            "0.0233808, 0.0370235, 0.0786604, 0.206678, 0.596656, 1.79094, 5.44552", \
+            "0.0233541, 0.0370053, 0.0788068, 0.206691, 0.597411, 1.78982, 5.43926", \
+            "0.0273573, 0.038601, 0.0788327, 0.206681, 0.596003, 1.79001, 5.43941", \
+            "0.0520585, 0.0665355, 0.0991955, 0.208457, 0.596046, 1.78936, 5.44439", \
+            "0.105755, 0.12907, 0.180421, 0.284838, 0.607889, 1.79175, 5.44051", \
+            "0.228957, 0.26596, 0.350344, 0.512966, 0.830978, 1.82011, 5.4481", \
+            "0.513407, 0.572333, 0.717511, 0.989075, 1.48269, 2.43452, 5.50374" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -205,13 +205,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00152952, 0.00467884, 0.0143127, 0.0437831, 0.133934, 0.409708" \
           );
           values ( \
-            "0.0336441, 0.0517067, 0.107187, 0.276701, 0.79408, 2.37711, 7.21887", \
-            "0.0336259, 0.0516998, 0.10729, 0.276657, 0.793753, 2.37591, 7.21461", \
-            "0.0416036, 0.0553615, 0.107289, 0.276667, 0.794317, 2.37713, 7.21786", \
-            "0.0722403, 0.0930693, 0.134889, 0.280471, 0.793164, 2.37717, 7.21832", \
-            "0.119282, 0.151216, 0.226237, 0.368621, 0.807661, 2.37549, 7.21755", \
-            "0.222354, 0.269276, 0.37957, 0.615382, 1.05365, 2.40687, 7.2183", \
-            "0.455683, 0.526983, 0.694214, 1.04548, 1.7591, 3.082, 7.28275" \
+            "0.0336441, 0.0516924, 0.107102, 0.276571, 0.794834, 2.3786, 7.22275", \
+            "0.0336551, 0.051805, 0.107251, 0.2765, 0.794541, 2.37786, 7.21788", \
+            "0.0416036, 0.0553866, 0.107234, 0.27671, 0.793867, 2.37843, 7.2175", \
+            "0.0722011, 0.0931122, 0.134789, 0.279733, 0.794812, 2.37861, 7.22559", \
+            "0.119282, 0.150675, 0.225907, 0.368368, 0.807746, 2.37708, 7.22393", \
+            "0.223806, 0.27031, 0.379349, 0.615525, 1.0545, 2.408, 7.22338", \
+            "0.453394, 0.526805, 0.695377, 1.04552, 1.75873, 3.08358, 7.28361" \
           );
         }
       }

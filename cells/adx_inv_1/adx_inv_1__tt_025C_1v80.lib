@@ -101,7 +101,7 @@ library ("adx_tt_025C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "(!A)";
-      max_capacitance : 0.12546;
+      max_capacitance : 0.125337;
       max_transition : 1.5;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -115,13 +115,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284" \
           );
           values ( \
-            "-0.00384499, -0.00363705, -0.00338469, -0.00322051, -0.0031431, -0.00310729, -0.00307494", \
-            "-0.00429068, -0.00403555, -0.00367377, -0.00337258, -0.00320999, -0.00313661, -0.00308945", \
-            "-0.00460699, -0.00441125, -0.00404277, -0.00361832, -0.00332964, -0.00318798, -0.00311113", \
-            "-0.00433985, -0.00432286, -0.00418322, -0.00384688, -0.00348454, -0.0032613, -0.00314282", \
-            "-0.00261054, -0.00284907, -0.00319654, -0.00342526, -0.00338787, -0.00324861, -0.00314331", \
-            "0.002676, 0.00215212, 0.00114812, -0.000294679, -0.00176021, -0.00246148, -0.00282017", \
-            "0.0154379, 0.0144064, 0.0127664, 0.00969153, 0.00544774, 0.00170811, -0.000656922" \
+            "-0.00385637, -0.00364265, -0.00339029, -0.00322608, -0.00315415, -0.00312849, -0.00312558", \
+            "-0.00429658, -0.00404115, -0.00367937, -0.00337815, -0.00322105, -0.00315777, -0.00313999", \
+            "-0.00461396, -0.00441685, -0.00404837, -0.00362441, -0.00334102, -0.00320878, -0.00316159", \
+            "-0.00434545, -0.00432846, -0.00418871, -0.00384972, -0.00349567, -0.00328244, -0.00319288", \
+            "-0.00261215, -0.00285269, -0.00320168, -0.00343646, -0.00339551, -0.00326813, -0.00319241", \
+            "0.00246749, 0.00194162, 0.000939332, -0.000495144, -0.0017776, -0.00250627, -0.00286547", \
+            "0.0151819, 0.0143611, 0.0126269, 0.00954658, 0.00540142, 0.0016701, -0.000763283" \
           );
         }
         rise_power (power_outputs_1) {
@@ -132,13 +132,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284" \
           );
           values ( \
-            "0.0105661, 0.0108265, 0.0111228, 0.0113014, 0.0113555, 0.0110033, 0.00947786", \
-            "0.010307, 0.01052, 0.010855, 0.0111442, 0.0112829, 0.0109641, 0.00944892", \
-            "0.010363, 0.010449, 0.0106565, 0.0109393, 0.0111623, 0.010886, 0.00938134", \
-            "0.0110787, 0.0110247, 0.0109685, 0.0109209, 0.0110757, 0.0107672, 0.00924741", \
-            "0.0132252, 0.0130203, 0.0125558, 0.0121838, 0.0114647, 0.0107549, 0.00903958", \
-            "0.0177309, 0.0174005, 0.0166999, 0.0151367, 0.0146447, 0.0132406, 0.00893749", \
-            "0.0305273, 0.0312803, 0.0277917, 0.0256556, 0.0248362, 0.0201401, 0.0162471" \
+            "0.0105661, 0.0108266, 0.011123, 0.0113174, 0.0114069, 0.0114382, 0.0114455", \
+            "0.0103074, 0.01052, 0.0108552, 0.0111635, 0.011337, 0.0114114, 0.011438", \
+            "0.0103633, 0.010449, 0.0106567, 0.0109698, 0.0112293, 0.0113652, 0.0114198", \
+            "0.0110787, 0.0110247, 0.010969, 0.0110164, 0.0111801, 0.0113262, 0.0114022", \
+            "0.0132475, 0.0130583, 0.0126943, 0.0121841, 0.0117562, 0.0115547, 0.0114881", \
+            "0.018721, 0.018392, 0.0176988, 0.0164798, 0.0148009, 0.0132441, 0.0122617", \
+            "0.0317453, 0.0312807, 0.0302448, 0.028218, 0.0248377, 0.0203753, 0.0162673" \
           );
         }
       }
@@ -154,13 +154,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284" \
           );
           values ( \
-            "0.0272983, 0.0333104, 0.0481647, 0.0857792, 0.184734, 0.448355, 1.15179", \
-            "0.0301955, 0.036361, 0.0515985, 0.0897049, 0.188987, 0.452696, 1.15626", \
-            "0.0386312, 0.0454772, 0.0607166, 0.0992428, 0.198955, 0.462969, 1.16674", \
-            "0.0494306, 0.0600832, 0.0816383, 0.122615, 0.222556, 0.486792, 1.19089", \
-            "0.0619154, 0.0776907, 0.109901, 0.170483, 0.278688, 0.542456, 1.24611", \
-            "0.076418, 0.0987832, 0.145428, 0.234954, 0.393018, 0.673918, 1.37611", \
-            "0.0927539, 0.123658, 0.189512, 0.317529, 0.550073, 0.951368, 1.68022" \
+            "0.0272983, 0.0333104, 0.0481647, 0.08577, 0.184748, 0.448301, 1.15177", \
+            "0.0301956, 0.036361, 0.0515985, 0.0897056, 0.188958, 0.452659, 1.15615", \
+            "0.0386218, 0.0454772, 0.0607166, 0.0992459, 0.198977, 0.462892, 1.16657", \
+            "0.0494306, 0.0600832, 0.0816378, 0.122617, 0.222552, 0.48674, 1.19053", \
+            "0.0620117, 0.0775778, 0.110021, 0.170483, 0.278685, 0.542502, 1.24599", \
+            "0.0762601, 0.0987641, 0.145677, 0.234951, 0.39308, 0.673918, 1.37583", \
+            "0.0925767, 0.123362, 0.189529, 0.317549, 0.550041, 0.951529, 1.68022" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -171,13 +171,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284" \
           );
           values ( \
-            "0.0274348, 0.0349876, 0.0533085, 0.0994019, 0.220409, 0.54099, 1.39455", \
-            "0.0306132, 0.0379248, 0.0563142, 0.102835, 0.224127, 0.544918, 1.39782", \
-            "0.0392854, 0.047284, 0.0650624, 0.111496, 0.232965, 0.554095, 1.40707", \
-            "0.049088, 0.0609677, 0.0856538, 0.133574, 0.254641, 0.575506, 1.42866", \
-            "0.0629199, 0.0790061, 0.11347, 0.180829, 0.30701, 0.625801, 1.4782", \
-            "0.0829627, 0.105511, 0.152657, 0.245659, 0.420645, 0.750621, 1.59304", \
-            "0.109712, 0.142014, 0.208627, 0.337396, 0.579515, 1.02449, 1.88855" \
+            "0.0274348, 0.0349876, 0.0533085, 0.099405, 0.220385, 0.542392, 1.40182", \
+            "0.0305691, 0.0379248, 0.0563142, 0.102839, 0.22423, 0.546462, 1.40609", \
+            "0.0392824, 0.047284, 0.0650624, 0.1115, 0.233087, 0.555672, 1.41433", \
+            "0.049088, 0.0609677, 0.0856535, 0.133562, 0.254637, 0.576835, 1.437", \
+            "0.0629031, 0.0790373, 0.113451, 0.180829, 0.307368, 0.628075, 1.48732", \
+            "0.0830332, 0.105451, 0.152649, 0.245674, 0.420656, 0.750621, 1.60539", \
+            "0.109857, 0.141826, 0.208663, 0.337401, 0.579465, 1.02458, 1.88925" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -188,13 +188,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284" \
           );
           values ( \
-            "0.0141915, 0.0211089, 0.0396285, 0.0891478, 0.221043, 0.572839, 1.51458", \
-            "0.0141813, 0.0211399, 0.0397018, 0.0891374, 0.220864, 0.573392, 1.51325", \
-            "0.0176752, 0.0230951, 0.0398685, 0.0890391, 0.220849, 0.57266, 1.51353", \
-            "0.0295838, 0.0368457, 0.0520161, 0.0923808, 0.220898, 0.572831, 1.51221", \
-            "0.0516486, 0.0625858, 0.0839959, 0.125741, 0.230877, 0.573427, 1.51372", \
-            "0.0954931, 0.111309, 0.142548, 0.20044, 0.3088, 0.593652, 1.51322", \
-            "0.183023, 0.205392, 0.252934, 0.338077, 0.486907, 0.764768, 1.54572" \
+            "0.0141915, 0.0211089, 0.0396285, 0.0889283, 0.220788, 0.573198, 1.51242", \
+            "0.0141811, 0.0211399, 0.0397018, 0.0891296, 0.220783, 0.57335, 1.51327", \
+            "0.0176787, 0.0230951, 0.0398685, 0.0890614, 0.22085, 0.573386, 1.51471", \
+            "0.0295838, 0.0368457, 0.0520115, 0.0923768, 0.221129, 0.57311, 1.51502", \
+            "0.0517838, 0.0624467, 0.0839713, 0.125741, 0.230896, 0.573366, 1.5127", \
+            "0.0957957, 0.111318, 0.142699, 0.200627, 0.308943, 0.593652, 1.51351", \
+            "0.182816, 0.206304, 0.2528, 0.338031, 0.486818, 0.764298, 1.54572" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -205,13 +205,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284" \
           );
           values ( \
-            "0.0223213, 0.032265, 0.0584706, 0.128568, 0.315679, 0.815118, 2.14794", \
-            "0.0223627, 0.0322803, 0.0585685, 0.128682, 0.315773, 0.814966, 2.14607", \
-            "0.0286107, 0.0359459, 0.0589904, 0.128744, 0.315877, 0.815189, 2.14752", \
-            "0.0428545, 0.0538254, 0.0738438, 0.132747, 0.315398, 0.814569, 2.14749", \
-            "0.0613248, 0.075992, 0.107874, 0.1675, 0.32551, 0.815142, 2.14819", \
-            "0.0997348, 0.118489, 0.159537, 0.243757, 0.401646, 0.832506, 2.14724", \
-            "0.172663, 0.199234, 0.255357, 0.366086, 0.583826, 0.994699, 2.17328" \
+            "0.0223213, 0.032265, 0.0584706, 0.128569, 0.315914, 0.815219, 2.14821", \
+            "0.0223627, 0.0322803, 0.0585685, 0.128652, 0.315333, 0.81455, 2.14627", \
+            "0.0286158, 0.0359459, 0.0589904, 0.12873, 0.315946, 0.813826, 2.1499", \
+            "0.0428545, 0.0538254, 0.0738746, 0.132639, 0.315879, 0.815653, 2.14649", \
+            "0.061328, 0.0760203, 0.10779, 0.1675, 0.325156, 0.815661, 2.15132", \
+            "0.0990942, 0.118352, 0.159532, 0.243582, 0.401407, 0.832506, 2.15004", \
+            "0.172187, 0.198668, 0.255371, 0.366065, 0.584197, 0.996147, 2.17401" \
           );
         }
       }

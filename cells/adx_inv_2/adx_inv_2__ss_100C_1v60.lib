@@ -101,7 +101,7 @@ library ("adx_ss_100C_1v60") {
     pin ("Y") {
       direction : "output";
       function : "(!A)";
-      max_capacitance : 0.202775;
+      max_capacitance : 0.203039;
       max_transition : 1.5;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -115,13 +115,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00167431, 0.00560664, 0.0187745, 0.0628688, 0.210524, 0.704966" \
           );
           values ( \
-            "-0.00598515, -0.00573056, -0.00525077, -0.00488031, -0.00473127, -0.00464958, -0.00444579", \
-            "-0.00695685, -0.00661514, -0.00592146, -0.00520649, -0.00484646, -0.00468983, -0.00446224", \
-            "-0.00790697, -0.00764478, -0.00695503, -0.00588533, -0.00515838, -0.00481155, -0.00451177", \
-            "-0.00750108, -0.00749578, -0.00733711, -0.00661242, -0.00568525, -0.00501678, -0.0045834", \
-            "-0.00278431, -0.00312183, -0.00389882, -0.00509371, -0.00538783, -0.00514413, -0.00466081", \
-            "0.013114, 0.00990093, 0.0101656, 0.00618377, 0.0010739, -0.00239425, -0.00390489", \
-            "0.0601531, 0.0590147, 0.0558728, 0.0482211, 0.0339609, 0.0170474, 0.00491051" \
+            "-0.00602572, -0.00575061, -0.00527066, -0.00491003, -0.00478585, -0.00477205, -0.00484977", \
+            "-0.00697714, -0.00663506, -0.00594145, -0.00523615, -0.00490028, -0.00481109, -0.00486528", \
+            "-0.00792692, -0.00766473, -0.00697501, -0.00591399, -0.00517657, -0.00490471, -0.00489701", \
+            "-0.0075216, -0.00751438, -0.00735342, -0.0066521, -0.00565679, -0.00509349, -0.00496379", \
+            "-0.00305737, -0.00339523, -0.00417124, -0.00517355, -0.00544816, -0.00514717, -0.00500555", \
+            "0.0126677, 0.0119444, 0.0100056, 0.00602737, 0.00091627, -0.00256317, -0.00413847", \
+            "0.0595952, 0.0585053, 0.0553662, 0.0477145, 0.0334509, 0.0164089, 0.0042252" \
           );
         }
         rise_power (power_outputs_1) {
@@ -132,13 +132,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00167431, 0.00560664, 0.0187745, 0.0628688, 0.210524, 0.704966" \
           );
           values ( \
-            "0.0199282, 0.0202379, 0.0206416, 0.0208765, 0.020553, 0.014846, -0.0127587", \
-            "0.019392, 0.0196713, 0.0201943, 0.020666, 0.0204569, 0.0147198, -0.012935", \
-            "0.0193284, 0.0194457, 0.0197838, 0.0203193, 0.0188884, 0.0110969, -0.0179267", \
-            "0.0206905, 0.0206046, 0.0203542, 0.0204577, 0.0177112, 0.00959116, -0.0195967", \
-            "0.0247707, 0.0244857, 0.0237226, 0.0237009, 0.0219008, 0.00447318, -0.030457", \
-            "0.0408568, 0.033962, 0.0407098, 0.037592, 0.0322726, 0.0243029, -0.0593291", \
-            "0.0901626, 0.0885569, 0.0865846, 0.0814995, 0.0707118, 0.0545376, 0.0316862" \
+            "0.0199282, 0.0202385, 0.020643, 0.0208908, 0.0209811, 0.0210015, 0.0209781", \
+            "0.0193874, 0.0196712, 0.0201959, 0.020683, 0.0209121, 0.0209851, 0.0209786", \
+            "0.0193284, 0.0194459, 0.0197866, 0.0203485, 0.0207658, 0.0209388, 0.020968", \
+            "0.0206973, 0.020618, 0.0204783, 0.0204686, 0.020706, 0.0209072, 0.020965", \
+            "0.0260623, 0.0257789, 0.0250539, 0.0236983, 0.0222779, 0.0215067, 0.0211808", \
+            "0.0425377, 0.0420614, 0.0407109, 0.0375944, 0.0322933, 0.0266652, 0.0233617", \
+            "0.0901646, 0.0894985, 0.0875219, 0.0824396, 0.0716671, 0.05456, 0.0373865" \
           );
         }
       }
@@ -154,13 +154,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00167431, 0.00560664, 0.0187745, 0.0628688, 0.210524, 0.704966" \
           );
           values ( \
-            "0.0475557, 0.0544099, 0.0757124, 0.142145, 0.360232, 1.08868, 3.52669", \
-            "0.0507916, 0.0579114, 0.0799745, 0.147641, 0.366522, 1.09532, 3.53426", \
-            "0.0666364, 0.073493, 0.0955274, 0.164474, 0.384754, 1.11429, 3.55335", \
-            "0.0972018, 0.109191, 0.14172, 0.216631, 0.437843, 1.16808, 3.60741", \
-            "0.145413, 0.165074, 0.218429, 0.341181, 0.593342, 1.32246, 3.76181", \
-            "0.235888, 0.266214, 0.349879, 0.545778, 0.955197, 1.76814, 4.20117", \
-            "0.434396, 0.478833, 0.603013, 0.904269, 1.55467, 2.8523, 5.46074" \
+            "0.0475557, 0.0544056, 0.0757077, 0.142143, 0.360204, 1.08866, 3.52764", \
+            "0.0507902, 0.0579113, 0.0799636, 0.147644, 0.366446, 1.09524, 3.53391", \
+            "0.0666364, 0.0734888, 0.0955266, 0.164475, 0.384772, 1.11425, 3.55341", \
+            "0.0971247, 0.109249, 0.14171, 0.21665, 0.437788, 1.16822, 3.6078", \
+            "0.145565, 0.165079, 0.218426, 0.341181, 0.593385, 1.32251, 3.76197", \
+            "0.2358, 0.266189, 0.34973, 0.54589, 0.955362, 1.76828, 4.20091", \
+            "0.434878, 0.478948, 0.603402, 0.904709, 1.55476, 2.8523, 5.46074" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -171,13 +171,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00167431, 0.00560664, 0.0187745, 0.0628688, 0.210524, 0.704966" \
           );
           values ( \
-            "0.0389335, 0.0456668, 0.0659312, 0.129511, 0.337799, 1.01891, 3.26878", \
-            "0.0432961, 0.0499049, 0.0704839, 0.134712, 0.343484, 1.02474, 3.27471", \
-            "0.05847, 0.0664056, 0.0865597, 0.150887, 0.355909, 1.02971, 3.27543", \
-            "0.0732504, 0.0864945, 0.121872, 0.199893, 0.401347, 1.07339, 3.31782", \
-            "0.0855278, 0.105294, 0.15959, 0.28908, 0.55048, 1.19385, 3.41857", \
-            "0.0779574, 0.108014, 0.191764, 0.388287, 0.81622, 1.64275, 3.70626", \
-            "-0.0127232, 0.0350263, 0.163878, 0.467456, 1.11985, 2.47738, 5.09635" \
+            "0.0389335, 0.0456482, 0.065935, 0.129455, 0.339055, 1.03867, 3.38175", \
+            "0.0432953, 0.0499041, 0.0704889, 0.134724, 0.344773, 1.04454, 3.38626", \
+            "0.05847, 0.0664057, 0.0865657, 0.150899, 0.361393, 1.06149, 3.40608", \
+            "0.073258, 0.086494, 0.121871, 0.199899, 0.409813, 1.11051, 3.45473", \
+            "0.0855392, 0.105309, 0.159635, 0.289049, 0.551072, 1.249, 3.59073", \
+            "0.0780754, 0.108862, 0.191698, 0.388283, 0.816211, 1.65014, 3.98249", \
+            "-0.0125837, 0.0352818, 0.163868, 0.467471, 1.11991, 2.47742, 5.11473" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -188,13 +188,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00167431, 0.00560664, 0.0187745, 0.0628688, 0.210524, 0.704966" \
           );
           values ( \
-            "0.0248338, 0.0326198, 0.0589707, 0.14687, 0.440904, 1.42693, 4.72359", \
-            "0.0248057, 0.0326211, 0.0589188, 0.14683, 0.441375, 1.42766, 4.73156", \
-            "0.0272875, 0.0340265, 0.0589526, 0.146879, 0.440959, 1.42747, 4.72795", \
-            "0.051631, 0.0601455, 0.0833264, 0.153328, 0.441424, 1.42703, 4.72825", \
-            "0.104847, 0.118747, 0.154599, 0.23776, 0.467173, 1.42617, 4.72633", \
-            "0.227097, 0.24967, 0.308383, 0.439045, 0.712357, 1.48734, 4.73065", \
-            "0.509327, 0.54683, 0.646178, 0.865083, 1.29608, 2.16638, 4.83888" \
+            "0.0248338, 0.0326218, 0.0589742, 0.146845, 0.441191, 1.4278, 4.72978", \
+            "0.0248074, 0.0326224, 0.0589816, 0.146852, 0.441233, 1.42753, 4.7338", \
+            "0.0272875, 0.034035, 0.0589534, 0.147052, 0.4419, 1.42682, 4.7285", \
+            "0.0516883, 0.0601066, 0.0833354, 0.153285, 0.441775, 1.42704, 4.73009", \
+            "0.104961, 0.118617, 0.154598, 0.23774, 0.467446, 1.4289, 4.72981", \
+            "0.227586, 0.249636, 0.308185, 0.438901, 0.71249, 1.48761, 4.72965", \
+            "0.509725, 0.547011, 0.645503, 0.865182, 1.29629, 2.16638, 4.83888" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -205,13 +205,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00167431, 0.00560664, 0.0187745, 0.0628688, 0.210524, 0.704966" \
           );
           values ( \
-            "0.0304837, 0.0390262, 0.0677012, 0.163338, 0.483325, 1.55344, 5.13641", \
-            "0.0304919, 0.0389875, 0.0676692, 0.163279, 0.482495, 1.55286, 5.13733", \
-            "0.0403266, 0.0459533, 0.069656, 0.163291, 0.4833, 1.55363, 5.13402", \
-            "0.068912, 0.0802485, 0.109411, 0.179594, 0.482765, 1.55368, 5.13152", \
-            "0.117049, 0.133782, 0.179544, 0.285892, 0.532614, 1.55358, 5.13565", \
-            "0.224812, 0.252298, 0.317902, 0.481117, 0.829619, 1.66971, 5.13576", \
-            "0.466183, 0.502496, 0.61139, 0.865406, 1.40553, 2.49982, 5.37622" \
+            "0.0304837, 0.0390411, 0.0677033, 0.16321, 0.482546, 1.554, 5.13411", \
+            "0.0304914, 0.0389859, 0.0676876, 0.16327, 0.482756, 1.55371, 5.13231", \
+            "0.0403266, 0.0459621, 0.0696181, 0.163355, 0.482489, 1.55191, 5.13265", \
+            "0.0689187, 0.0801304, 0.109415, 0.179794, 0.482542, 1.55204, 5.13253", \
+            "0.117185, 0.133758, 0.179403, 0.285847, 0.532249, 1.55168, 5.13838", \
+            "0.224716, 0.249349, 0.31745, 0.481277, 0.829354, 1.66685, 5.13273", \
+            "0.465164, 0.50233, 0.6118, 0.865825, 1.40555, 2.49987, 5.35949" \
           );
         }
       }

@@ -101,7 +101,7 @@ library ("adx_tt_025C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "(!A)";
-      max_capacitance : 0.300363;
+      max_capacitance : 0.30016;
       max_transition : 1.5;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -115,13 +115,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00147641, 0.00435958, 0.012873, 0.0380118, 0.112242, 0.331431" \
           );
           values ( \
-            "-0.00853691, -0.00821151, -0.00758649, -0.00695458, -0.00662239, -0.00649562, -0.00642654", \
-            "-0.00961416, -0.00924339, -0.00847421, -0.00750726, -0.00686442, -0.00658974, -0.00646493", \
-            "-0.0104024, -0.0101432, -0.00948789, -0.00835318, -0.00731241, -0.0067736, -0.00653512", \
-            "-0.0098448, -0.00983258, -0.00966702, -0.00899706, -0.00788973, -0.0070642, -0.0066522", \
-            "-0.0059484, -0.00625792, -0.00688966, -0.00769291, -0.007719, -0.00717694, -0.00672295", \
-            "0.00606506, 0.00540202, 0.00382462, 0.000886329, -0.00298703, -0.00510238, -0.00608838", \
-            "0.0346804, 0.0334811, 0.0310883, 0.02551, 0.0160518, 0.00604559, -0.000544293" \
+            "-0.00856536, -0.0082255, -0.00760048, -0.00696869, -0.00664215, -0.00652456, -0.00650021", \
+            "-0.00962814, -0.00925738, -0.0084882, -0.00752122, -0.00688412, -0.00661753, -0.00653812", \
+            "-0.0104173, -0.0101572, -0.00950189, -0.00836715, -0.00733136, -0.00679929, -0.00660634", \
+            "-0.0098588, -0.00984657, -0.00968102, -0.00901068, -0.00790709, -0.00708169, -0.00671821", \
+            "-0.00596309, -0.0062736, -0.0068996, -0.00762036, -0.0076703, -0.00715971, -0.0067785", \
+            "0.00555813, 0.00489534, 0.00332048, 0.000383252, -0.0030432, -0.00516887, -0.0060249", \
+            "0.0343868, 0.0333689, 0.0307917, 0.0252104, 0.0159409, 0.00601117, -0.000719646" \
           );
         }
         rise_power (power_outputs_1) {
@@ -132,13 +132,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00147641, 0.00435958, 0.012873, 0.0380118, 0.112242, 0.331431" \
           );
           values ( \
-            "0.0251072, 0.0254683, 0.0260548, 0.0265743, 0.0267535, 0.0251246, 0.0153708", \
-            "0.0246386, 0.0249117, 0.0254779, 0.0261895, 0.0265715, 0.0250052, 0.0152324", \
-            "0.0248416, 0.0249372, 0.025223, 0.0258036, 0.0262959, 0.0247619, 0.0149134", \
-            "0.0265114, 0.0264249, 0.0262721, 0.0261866, 0.0262029, 0.0243431, 0.0142067", \
-            "0.0314028, 0.0311188, 0.0304325, 0.0285778, 0.0272725, 0.023865, 0.0127048", \
-            "0.0414628, 0.0410267, 0.0399206, 0.0374605, 0.036224, 0.0318917, -0.000398474", \
-            "0.0674812, 0.0728742, 0.0653215, 0.0616616, 0.0605905, 0.0494423, 0.038664" \
+            "0.0251072, 0.0254683, 0.026055, 0.0265763, 0.0268449, 0.0269398, 0.0269743", \
+            "0.0246388, 0.0249118, 0.0254781, 0.0261921, 0.0266719, 0.0268801, 0.026947", \
+            "0.0248387, 0.0249373, 0.0252233, 0.0258078, 0.0264233, 0.0267732, 0.0269117", \
+            "0.0265114, 0.026425, 0.0262723, 0.0262074, 0.0264335, 0.0267283, 0.0268905", \
+            "0.0314782, 0.0312091, 0.030584, 0.0294708, 0.0282221, 0.0274741, 0.0271677", \
+            "0.0439254, 0.0434887, 0.0423825, 0.0400388, 0.0362254, 0.0320884, 0.0292517", \
+            "0.0734652, 0.0728743, 0.0713074, 0.0676669, 0.0605899, 0.0499872, 0.0394756" \
           );
         }
       }
@@ -154,13 +154,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00147641, 0.00435958, 0.012873, 0.0380118, 0.112242, 0.331431" \
           );
           values ( \
-            "0.031153, 0.0348554, 0.0450641, 0.072784, 0.151623, 0.382671, 1.06417", \
-            "0.0336341, 0.0373935, 0.0478459, 0.0761641, 0.155558, 0.386872, 1.06833", \
-            "0.0422568, 0.0461402, 0.0563825, 0.0849931, 0.165084, 0.396871, 1.07843", \
-            "0.0549314, 0.0609252, 0.0757392, 0.107954, 0.188148, 0.420454, 1.10255", \
-            "0.0709978, 0.0798977, 0.101955, 0.150006, 0.244334, 0.476009, 1.158", \
-            "0.0940606, 0.106675, 0.138383, 0.208165, 0.346775, 0.608195, 1.28796", \
-            "0.1306, 0.148222, 0.19248, 0.290695, 0.491199, 0.869906, 1.59411" \
+            "0.031153, 0.0348554, 0.0450641, 0.0727895, 0.1516, 0.382585, 1.06404", \
+            "0.033632, 0.0373935, 0.0478459, 0.0761671, 0.155532, 0.386871, 1.06841", \
+            "0.0422551, 0.0461402, 0.0563825, 0.0849928, 0.165082, 0.396843, 1.07868", \
+            "0.0549314, 0.0609252, 0.0757392, 0.107955, 0.188149, 0.420395, 1.10245", \
+            "0.0709696, 0.079948, 0.101946, 0.150001, 0.244332, 0.475982, 1.15783", \
+            "0.0939133, 0.106784, 0.138295, 0.208169, 0.34681, 0.608188, 1.28773", \
+            "0.130641, 0.148266, 0.192357, 0.290707, 0.49101, 0.87, 1.5939" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -171,13 +171,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00147641, 0.00435958, 0.012873, 0.0380118, 0.112242, 0.331431" \
           );
           values ( \
-            "0.0265365, 0.0303278, 0.040668, 0.0687034, 0.148585, 0.380325, 1.05563", \
-            "0.0298111, 0.033442, 0.0436914, 0.0719733, 0.152236, 0.384053, 1.05903", \
-            "0.0377201, 0.0422837, 0.0527511, 0.0806749, 0.161113, 0.392945, 1.06736", \
-            "0.0454751, 0.0519851, 0.0680566, 0.102878, 0.182614, 0.413963, 1.08838", \
-            "0.0551516, 0.0639538, 0.0860115, 0.135714, 0.234789, 0.463237, 1.13547", \
-            "0.0653589, 0.0778138, 0.108634, 0.177002, 0.318778, 0.590485, 1.22799", \
-            "0.0695359, 0.0876535, 0.131537, 0.228302, 0.424337, 0.812572, 1.5585" \
+            "0.0265365, 0.0303278, 0.040668, 0.0687034, 0.148669, 0.383351, 1.07567", \
+            "0.0297962, 0.033442, 0.0436914, 0.0719824, 0.152303, 0.387018, 1.07944", \
+            "0.0377074, 0.0422837, 0.0527511, 0.0806979, 0.161205, 0.396244, 1.08829", \
+            "0.0454751, 0.0519851, 0.0680566, 0.102879, 0.182767, 0.417593, 1.11011", \
+            "0.0551428, 0.0639669, 0.0860146, 0.135727, 0.235268, 0.468666, 1.15986", \
+            "0.0652685, 0.0777544, 0.108687, 0.177036, 0.31877, 0.590598, 1.27817", \
+            "0.0695101, 0.0874934, 0.131542, 0.22826, 0.424325, 0.812759, 1.55911" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -188,13 +188,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00147641, 0.00435958, 0.012873, 0.0380118, 0.112242, 0.331431" \
           );
           values ( \
-            "0.0152589, 0.0193516, 0.0315468, 0.0672892, 0.172781, 0.484232, 1.40585", \
-            "0.0152629, 0.0193792, 0.0315323, 0.0672652, 0.172737, 0.484902, 1.40563", \
-            "0.0175137, 0.0208645, 0.0318307, 0.0673279, 0.172773, 0.484593, 1.40512", \
-            "0.0293952, 0.0337022, 0.0446141, 0.07262, 0.172756, 0.48459, 1.40579", \
-            "0.0515315, 0.0579637, 0.0732685, 0.10675, 0.188462, 0.484543, 1.40578", \
-            "0.0952999, 0.104857, 0.12722, 0.174482, 0.269922, 0.514012, 1.40538", \
-            "0.182291, 0.196882, 0.230075, 0.300019, 0.433224, 0.6973, 1.44698" \
+            "0.0152589, 0.0193516, 0.0315468, 0.0672679, 0.17276, 0.484831, 1.40455", \
+            "0.0152539, 0.0193792, 0.0315323, 0.067303, 0.172772, 0.484332, 1.40442", \
+            "0.0174631, 0.0208645, 0.0318307, 0.0673142, 0.172953, 0.484636, 1.40441", \
+            "0.0293952, 0.0337022, 0.0446141, 0.0726232, 0.172716, 0.484399, 1.40518", \
+            "0.0516346, 0.0579151, 0.0733125, 0.106694, 0.18854, 0.484369, 1.40638", \
+            "0.0954008, 0.104749, 0.127176, 0.17447, 0.269894, 0.514024, 1.40546", \
+            "0.182969, 0.196247, 0.230244, 0.300024, 0.433325, 0.696903, 1.44767" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -205,13 +205,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00147641, 0.00435958, 0.012873, 0.0380118, 0.112242, 0.331431" \
           );
           values ( \
-            "0.0207616, 0.0255928, 0.0398639, 0.0818764, 0.205238, 0.570053, 1.64675", \
-            "0.0208701, 0.0256396, 0.0398779, 0.0818246, 0.205478, 0.570178, 1.64679", \
-            "0.0281271, 0.0313363, 0.0425405, 0.0819317, 0.205466, 0.569989, 1.64717", \
-            "0.0414078, 0.0473895, 0.0620791, 0.0927178, 0.205564, 0.570206, 1.64489", \
-            "0.0606042, 0.0681092, 0.0879889, 0.132565, 0.230074, 0.569973, 1.64567", \
-            "0.100335, 0.110296, 0.136008, 0.195216, 0.320126, 0.613936, 1.64633", \
-            "0.177142, 0.190596, 0.227877, 0.308265, 0.476059, 0.816391, 1.71212" \
+            "0.0207616, 0.0255928, 0.0398639, 0.0818716, 0.205307, 0.569771, 1.64591", \
+            "0.020887, 0.0256396, 0.0398779, 0.0817655, 0.205439, 0.570183, 1.64623", \
+            "0.0281544, 0.0313363, 0.0425405, 0.08192, 0.205486, 0.569804, 1.64712", \
+            "0.0414078, 0.0473895, 0.0620791, 0.092723, 0.205571, 0.569578, 1.64617", \
+            "0.060489, 0.0681721, 0.0879181, 0.132491, 0.230005, 0.569804, 1.64572", \
+            "0.0999309, 0.110747, 0.135971, 0.195267, 0.320351, 0.613795, 1.64747", \
+            "0.17727, 0.191268, 0.227878, 0.308254, 0.475987, 0.816071, 1.71037" \
           );
         }
       }

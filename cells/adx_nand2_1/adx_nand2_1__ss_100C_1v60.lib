@@ -107,17 +107,17 @@ library ("adx_ss_100C_1v60") {
       related_power_pin : "VPWR";
     }
     pin ("B") {
-      capacitance : 0.00517136;
+      capacitance : 0.0051739;
       direction : "input";
-      fall_capacitance : 0.0051498;
-      rise_capacitance : 0.00519291;
+      fall_capacitance : 0.0051549;
+      rise_capacitance : 0.0051929;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
     pin ("Y") {
       direction : "output";
       function : "(!A&!B) | (!A&B) | (A&!B)";
-      max_capacitance : 0.0797403;
+      max_capacitance : 0.0797193;
       max_transition : 1.5;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -131,13 +131,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00146756, 0.00430744, 0.0126428, 0.0371081, 0.108916, 0.319682" \
           );
           values ( \
-            "-0.00112091, -0.00105313, -0.000947315, -0.000871025, -0.000823697, -0.000782, -0.00061283", \
-            "-0.00141809, -0.00130125, -0.00112579, -0.000962462, -0.000861267, -0.000797233, -0.000619337", \
-            "-0.00185473, -0.0017182, -0.00146774, -0.00116768, -0.000953421, -0.000834346, -0.000633734", \
-            "-0.00194846, -0.00195269, -0.00174672, -0.00145373, -0.00111974, -0.000910583, -0.000664172", \
-            "-0.000248943, -0.000324572, -0.000710752, -0.000918282, -0.000920621, -0.000932506, -0.000693464", \
-            "0.00708303, 0.00653553, 0.00555195, 0.00379814, 0.00186503, 0.000540078, -0.000256207", \
-            "0.0296477, 0.0288624, 0.0270622, 0.0231677, 0.0167028, 0.00955429, 0.00458996" \
+            "-0.00115336, -0.00107705, -0.000971155, -0.000899348, -0.000875119, -0.000888019, -0.000956998", \
+            "-0.00143404, -0.00132508, -0.00114964, -0.000990139, -0.000911756, -0.000901964, -0.00096259", \
+            "-0.0018707, -0.00174168, -0.00149115, -0.00119335, -0.00100049, -0.000936012, -0.00097557", \
+            "-0.0019724, -0.00192031, -0.00176476, -0.0014596, -0.00115471, -0.00100215, -0.00100217", \
+            "-0.000287924, -0.000436705, -0.000713308, -0.000980015, -0.00103199, -0.000982569, -0.00100339", \
+            "0.00682902, 0.00640769, 0.00542632, 0.00367139, 0.00167563, 0.000270202, -0.000509605", \
+            "0.0292246, 0.0285125, 0.0267088, 0.0228151, 0.0163524, 0.00917595, 0.00384238" \
           );
         }
         rise_power (power_outputs_1) {
@@ -148,13 +148,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00146756, 0.00430744, 0.0126428, 0.0371081, 0.108916, 0.319682" \
           );
           values ( \
-            "0.0133042, 0.0134394, 0.0136105, 0.0136604, 0.0132049, 0.00914999, -0.00290096", \
-            "0.0129901, 0.0131672, 0.0134568, 0.0136445, 0.0132703, 0.00922649, -0.00282112", \
-            "0.012651, 0.0127941, 0.013098, 0.0134126, 0.0131687, 0.00913176, -0.0029107", \
-            "0.0128927, 0.0127422, 0.0129824, 0.0130635, 0.0128327, 0.00868739, -0.00336738", \
-            "0.0150883, 0.0142604, 0.013614, 0.0143149, 0.0140478, 0.0074336, -0.00687554", \
-            "0.0219633, 0.0224856, 0.0218034, 0.0204227, 0.0183243, 0.0161853, -0.01141", \
-            "0.0443431, 0.0448915, 0.0437448, 0.0411468, 0.0362215, 0.0295159, 0.0220437" \
+            "0.0133043, 0.0134396, 0.0136137, 0.0137453, 0.0138068, 0.0138238, 0.0138161", \
+            "0.0129906, 0.0131674, 0.0134602, 0.0137352, 0.0138897, 0.0139489, 0.0139571", \
+            "0.0126512, 0.0127948, 0.0131036, 0.0135244, 0.0138365, 0.0139843, 0.0140278", \
+            "0.0128929, 0.0129184, 0.013017, 0.0132935, 0.0136733, 0.0139327, 0.0140368", \
+            "0.015086, 0.0149705, 0.0147086, 0.0143217, 0.0140738, 0.0140691, 0.01407", \
+            "0.0227577, 0.0224849, 0.0218043, 0.0204255, 0.0183331, 0.0164134, 0.0151484", \
+            "0.0457742, 0.0453374, 0.0441902, 0.0416012, 0.0367656, 0.0295824, 0.02292" \
           );
         }
       }
@@ -168,13 +168,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00146756, 0.00430744, 0.0126428, 0.0371081, 0.108916, 0.319682" \
           );
           values ( \
-            "-0.000331664, -0.000265114, -0.000164137, -0.000105156, -6.48539e-05, -2.44679e-05, 0.000138225", \
-            "-0.000569515, -0.000461978, -0.000305608, -0.00017832, -9.69956e-05, -3.98596e-05, 0.00012949", \
-            "-0.00100427, -0.000869648, -0.000626845, -0.000360033, -0.000176648, -7.31314e-05, 0.000115169", \
-            "-0.00134746, -0.00125808, -0.0010368, -0.000683234, -0.000350781, -0.000150921, 8.33302e-05", \
-            "-0.000193515, -0.000253087, -0.000368733, -0.000398632, -0.000448384, -0.00018916, 6.2187e-05", \
-            "0.00662152, 0.00629617, 0.00546811, 0.00400421, 0.00224743, 0.00125826, 0.000537946", \
-            "0.0301343, 0.0293133, 0.0275697, 0.0238001, 0.0175772, 0.0107001, 0.00569203" \
+            "-0.000364134, -0.000289052, -0.000196028, -0.000144619, -0.000131072, -0.000147844, -0.000218281", \
+            "-0.000585475, -0.000485933, -0.00033751, -0.00021754, -0.00016273, -0.000162301, -0.00022626", \
+            "-0.00101988, -0.000893666, -0.00065849, -0.000398857, -0.000241032, -0.00019323, -0.000239309", \
+            "-0.00137157, -0.00128182, -0.00106873, -0.000719014, -0.000409798, -0.000264099, -0.000267917", \
+            "-0.000233039, -0.000299928, -0.000417022, -0.000478434, -0.000381283, -0.000274018, -0.000278922", \
+            "0.00652723, 0.00616854, 0.00534389, 0.00387666, 0.00219227, 0.000971889, 0.000237929", \
+            "0.0296694, 0.0289897, 0.0272505, 0.0234786, 0.0172503, 0.0102534, 0.00492775" \
           );
         }
         rise_power (power_outputs_1) {
@@ -185,13 +185,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00146756, 0.00430744, 0.0126428, 0.0371081, 0.108916, 0.319682" \
           );
           values ( \
-            "0.017507, 0.0174618, 0.0175239, 0.0175486, 0.0173523, 0.0141608, 0.00261707", \
-            "0.0170719, 0.0171897, 0.0172889, 0.0173527, 0.0171763, 0.0139686, 0.00241237", \
-            "0.0166969, 0.0168507, 0.0169977, 0.0171326, 0.017006, 0.0137597, 0.00217488", \
-            "0.0168502, 0.0168437, 0.0169408, 0.0169945, 0.0168327, 0.013442, 0.00178266", \
-            "0.0188836, 0.0188645, 0.0186063, 0.0183046, 0.0159097, 0.0128309, 0.000868529", \
-            "0.0267022, 0.0266429, 0.0260233, 0.0246536, 0.0218594, 0.0201845, -0.00139325", \
-            "0.0509009, 0.0499058, 0.0489099, 0.0464655, 0.0413625, 0.034304, 0.0263293" \
+            "0.0176101, 0.0175489, 0.0175894, 0.0176405, 0.0177144, 0.0178065, 0.0178852", \
+            "0.017072, 0.017307, 0.017356, 0.0174643, 0.017558, 0.0176619, 0.0177473", \
+            "0.0168092, 0.0169783, 0.0170933, 0.0172543, 0.0174256, 0.0175657, 0.017665", \
+            "0.016935, 0.01702, 0.0170613, 0.0171639, 0.0173434, 0.0175133, 0.0176333", \
+            "0.0189743, 0.0189536, 0.018727, 0.0183073, 0.0179375, 0.0177661, 0.0177381", \
+            "0.026822, 0.0266165, 0.0259987, 0.0246313, 0.0225959, 0.0203165, 0.0188998", \
+            "0.0507145, 0.0503281, 0.0493546, 0.0469085, 0.0420939, 0.0344005, 0.0269173" \
           );
         }
       }
@@ -207,13 +207,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00146756, 0.00430744, 0.0126428, 0.0371081, 0.108916, 0.319682" \
           );
           values ( \
-            "0.0789568, 0.0911086, 0.125508, 0.224025, 0.511097, 1.35252, 3.82264", \
-            "0.0818404, 0.0942246, 0.129264, 0.228522, 0.51616, 1.35776, 3.8277", \
-            "0.0945225, 0.10703, 0.142675, 0.243156, 0.531746, 1.37409, 3.84405", \
-            "0.131633, 0.147884, 0.187863, 0.288167, 0.5776, 1.42051, 3.8916", \
-            "0.185022, 0.210894, 0.274414, 0.414732, 0.712615, 1.55429, 4.02447", \
-            "0.259394, 0.299087, 0.398064, 0.619483, 1.0616, 1.94294, 4.40561", \
-            "0.365205, 0.425541, 0.574089, 0.913267, 1.60642, 2.92648, 5.50837" \
+            "0.0789568, 0.0911038, 0.125503, 0.224026, 0.511082, 1.35273, 3.82222", \
+            "0.0818385, 0.0942555, 0.129241, 0.228537, 0.516114, 1.35786, 3.82768", \
+            "0.0945225, 0.10703, 0.142637, 0.243136, 0.531624, 1.37386, 3.84431", \
+            "0.131633, 0.147883, 0.187874, 0.288171, 0.577505, 1.42047, 3.89056", \
+            "0.185052, 0.210685, 0.274589, 0.414721, 0.712635, 1.55404, 4.0236", \
+            "0.259699, 0.299147, 0.398391, 0.619608, 1.06164, 1.94309, 4.40514", \
+            "0.365071, 0.424668, 0.574711, 0.91368, 1.60647, 2.92648, 5.50837" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -224,13 +224,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00146756, 0.00430744, 0.0126428, 0.0371081, 0.108916, 0.319682" \
           );
           values ( \
-            "0.0748637, 0.0871528, 0.12126, 0.21745, 0.493746, 1.28236, 3.59167", \
-            "0.0784462, 0.0910654, 0.125994, 0.223274, 0.500251, 1.28906, 3.59805", \
-            "0.0933417, 0.105637, 0.140551, 0.238819, 0.516961, 1.30525, 3.61613", \
-            "0.132664, 0.149169, 0.189167, 0.285897, 0.563809, 1.35115, 3.66059", \
-            "0.184117, 0.210182, 0.275432, 0.418712, 0.710897, 1.47948, 3.77006", \
-            "0.260069, 0.299361, 0.397562, 0.619053, 1.0713, 1.93833, 4.12416", \
-            "0.36114, 0.422987, 0.575742, 0.91377, 1.60355, 2.952, 5.49093" \
+            "0.0748637, 0.0870787, 0.121298, 0.217836, 0.498226, 1.31885, 3.72585", \
+            "0.0784365, 0.0910221, 0.126071, 0.223755, 0.50473, 1.32565, 3.73361", \
+            "0.0933417, 0.105581, 0.140608, 0.239458, 0.52176, 1.34304, 3.75157", \
+            "0.132664, 0.149216, 0.189189, 0.286668, 0.56938, 1.39173, 3.80115", \
+            "0.184022, 0.210086, 0.275452, 0.418698, 0.710826, 1.5307, 3.94096", \
+            "0.259761, 0.299387, 0.397564, 0.619051, 1.0713, 1.9388, 4.33587", \
+            "0.36132, 0.423092, 0.575697, 0.913652, 1.60361, 2.95186, 5.49235" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -241,13 +241,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00146756, 0.00430744, 0.0126428, 0.0371081, 0.108916, 0.319682" \
           );
           values ( \
-            "0.0668204, 0.0823802, 0.128189, 0.261506, 0.653457, 1.8026, 5.17581", \
-            "0.066744, 0.082424, 0.128259, 0.261414, 0.653096, 1.80242, 5.17591", \
-            "0.0665347, 0.0822506, 0.128073, 0.261943, 0.652315, 1.80277, 5.16843", \
-            "0.0926481, 0.104308, 0.139962, 0.262625, 0.653143, 1.80138, 5.17179", \
-            "0.157114, 0.175438, 0.221673, 0.331852, 0.664586, 1.80306, 5.17284", \
-            "0.310822, 0.337706, 0.406312, 0.556777, 0.886305, 1.84569, 5.16999", \
-            "0.655733, 0.701234, 0.813219, 1.05021, 1.51594, 2.48303, 5.29601" \
+            "0.0668204, 0.0824168, 0.127999, 0.261837, 0.653038, 1.80226, 5.16993", \
+            "0.0668352, 0.0825302, 0.128096, 0.261825, 0.652886, 1.8, 5.17274", \
+            "0.0665347, 0.0822432, 0.12791, 0.261449, 0.653222, 1.8023, 5.17598", \
+            "0.0926481, 0.104357, 0.140187, 0.262499, 0.6532, 1.80294, 5.16895", \
+            "0.157072, 0.17545, 0.221818, 0.331861, 0.664753, 1.8, 5.17358", \
+            "0.310746, 0.337529, 0.405911, 0.557067, 0.886635, 1.84398, 5.17625", \
+            "0.656649, 0.701702, 0.814078, 1.05079, 1.51588, 2.48303, 5.29601" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -258,13 +258,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00146756, 0.00430744, 0.0126428, 0.0371081, 0.108916, 0.319682" \
           );
           values ( \
-            "0.0668386, 0.0835724, 0.132827, 0.276723, 0.700764, 1.94031, 5.58261", \
-            "0.0668422, 0.0836823, 0.132657, 0.277124, 0.70073, 1.94266, 5.58306", \
-            "0.0668497, 0.0836494, 0.132656, 0.277071, 0.700868, 1.94354, 5.58815", \
-            "0.102471, 0.113192, 0.149462, 0.278894, 0.700425, 1.94056, 5.5841", \
-            "0.168994, 0.191412, 0.246112, 0.360899, 0.716311, 1.94265, 5.58626", \
-            "0.299792, 0.330796, 0.41382, 0.603844, 0.972508, 2.00013, 5.5903", \
-            "0.580684, 0.631372, 0.756443, 1.03769, 1.62508, 2.72944, 5.75671" \
+            "0.0668386, 0.0836252, 0.132836, 0.277102, 0.700944, 1.94453, 5.59377", \
+            "0.0667721, 0.0834554, 0.132826, 0.276983, 0.700454, 1.94299, 5.58529", \
+            "0.0668497, 0.0836586, 0.132857, 0.277059, 0.699967, 1.942, 5.59022", \
+            "0.102471, 0.113004, 0.14949, 0.278944, 0.701019, 1.94297, 5.58535", \
+            "0.168952, 0.191006, 0.246182, 0.361097, 0.717345, 1.9429, 5.59506", \
+            "0.298817, 0.332445, 0.413892, 0.603818, 0.972458, 1.99927, 5.58501", \
+            "0.579809, 0.629019, 0.75708, 1.03625, 1.62437, 2.72996, 5.75263" \
           );
         }
       }
@@ -280,13 +280,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00146756, 0.00430744, 0.0126428, 0.0371081, 0.108916, 0.319682" \
           );
           values ( \
-            "0.0978516, 0.109902, 0.144129, 0.242386, 0.529368, 1.37089, 3.84053", \
-            "0.10255, 0.114819, 0.149549, 0.248423, 0.535757, 1.37741, 3.84763", \
-            "0.115902, 0.128435, 0.163885, 0.264032, 0.552248, 1.39419, 3.86455", \
-            "0.144217, 0.158707, 0.197196, 0.29843, 0.588056, 1.43121, 3.9016", \
-            "0.184365, 0.206023, 0.260309, 0.386413, 0.685447, 1.52859, 3.99929", \
-            "0.221591, 0.256518, 0.344069, 0.537682, 0.932188, 1.811, 4.27591", \
-            "0.24333, 0.294211, 0.425151, 0.725339, 1.33659, 2.51323, 5.08094" \
+            "0.0978505, 0.10991, 0.144125, 0.242388, 0.529281, 1.37084, 3.84062", \
+            "0.10255, 0.114839, 0.149547, 0.248415, 0.53567, 1.37731, 3.84715", \
+            "0.115892, 0.128443, 0.163864, 0.26402, 0.552245, 1.39436, 3.86402", \
+            "0.144216, 0.158693, 0.1972, 0.298386, 0.587994, 1.43111, 3.90164", \
+            "0.184369, 0.205999, 0.260357, 0.386413, 0.685478, 1.52851, 3.99898", \
+            "0.221567, 0.256516, 0.344051, 0.537679, 0.932196, 1.81097, 4.27618", \
+            "0.243343, 0.294212, 0.425065, 0.725305, 1.33661, 2.51323, 5.08094" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -297,13 +297,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00146756, 0.00430744, 0.0126428, 0.0371081, 0.108916, 0.319682" \
           );
           values ( \
-            "0.104621, 0.116469, 0.150489, 0.247939, 0.528468, 1.32905, 3.65539", \
-            "0.10839, 0.120428, 0.154724, 0.252544, 0.533348, 1.33356, 3.66005", \
-            "0.123101, 0.135221, 0.169814, 0.268134, 0.549207, 1.34863, 3.67733", \
-            "0.171822, 0.184831, 0.218799, 0.316561, 0.597349, 1.39579, 3.72185", \
-            "0.254152, 0.274895, 0.329487, 0.456986, 0.732198, 1.52924, 3.85347", \
-            "0.384014, 0.414492, 0.494984, 0.69157, 1.1168, 1.9755, 4.22291", \
-            "0.612536, 0.65775, 0.777835, 1.06645, 1.70282, 3.00874, 5.54205" \
+            "0.104629, 0.116469, 0.150489, 0.248098, 0.530399, 1.35591, 3.77883", \
+            "0.10839, 0.120425, 0.154751, 0.252626, 0.535386, 1.36184, 3.78436", \
+            "0.123107, 0.135217, 0.169811, 0.268295, 0.551545, 1.37786, 3.79886", \
+            "0.171831, 0.184833, 0.2188, 0.316587, 0.599898, 1.42684, 3.8497", \
+            "0.254218, 0.274932, 0.329515, 0.456986, 0.742889, 1.56661, 3.98886", \
+            "0.384072, 0.414323, 0.495028, 0.691605, 1.11723, 1.97555, 4.38437", \
+            "0.612448, 0.657801, 0.77783, 1.06612, 1.70263, 3.00869, 5.54279" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -314,13 +314,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00146756, 0.00430744, 0.0126428, 0.0371081, 0.108916, 0.319682" \
           );
           values ( \
-            "0.0667825, 0.0824778, 0.128228, 0.261702, 0.652997, 1.80338, 5.17618", \
-            "0.0669321, 0.0825097, 0.128269, 0.261916, 0.65293, 1.80066, 5.17529", \
-            "0.0671591, 0.0824534, 0.127961, 0.261706, 0.653814, 1.80315, 5.17517", \
-            "0.0823596, 0.095129, 0.135362, 0.262707, 0.652992, 1.80217, 5.17122", \
-            "0.145089, 0.159595, 0.198982, 0.30927, 0.66361, 1.80342, 5.17609", \
-            "0.313506, 0.329482, 0.377982, 0.501634, 0.82418, 1.83946, 5.17484", \
-            "0.681088, 0.705073, 0.780174, 0.961258, 1.35824, 2.30998, 5.27753" \
+            "0.0667744, 0.0824564, 0.12812, 0.261769, 0.653168, 1.80303, 5.17125", \
+            "0.0669321, 0.0825384, 0.128121, 0.261922, 0.653196, 1.80212, 5.17375", \
+            "0.0671504, 0.0825066, 0.127965, 0.261946, 0.652831, 1.80059, 5.17051", \
+            "0.0824002, 0.095189, 0.135384, 0.262258, 0.653172, 1.80295, 5.17459", \
+            "0.145247, 0.15946, 0.198916, 0.30927, 0.664175, 1.80272, 5.17621", \
+            "0.313179, 0.329476, 0.377753, 0.501717, 0.824001, 1.83977, 5.17399", \
+            "0.68124, 0.705716, 0.781347, 0.961205, 1.35838, 2.30998, 5.27753" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -331,13 +331,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00146756, 0.00430744, 0.0126428, 0.0371081, 0.108916, 0.319682" \
           );
           values ( \
-            "0.10161, 0.118566, 0.1684, 0.314744, 0.744466, 2.00645, 5.70709", \
-            "0.101449, 0.118371, 0.168147, 0.315016, 0.745486, 2.00555, 5.70642", \
-            "0.101451, 0.118519, 0.168343, 0.314832, 0.744304, 2.00557, 5.70177", \
-            "0.121993, 0.135807, 0.178251, 0.31548, 0.744399, 2.00525, 5.70755", \
-            "0.202969, 0.223304, 0.272568, 0.386822, 0.761891, 2.00513, 5.69948", \
-            "0.338971, 0.369267, 0.446951, 0.63207, 0.99978, 2.05969, 5.70425", \
-            "0.611888, 0.65858, 0.779107, 1.05226, 1.64531, 2.76536, 5.86056" \
+            "0.101591, 0.118566, 0.168402, 0.315, 0.744515, 2.00731, 5.70537", \
+            "0.101449, 0.118376, 0.168143, 0.315014, 0.743829, 2.00494, 5.70586", \
+            "0.101459, 0.118517, 0.168359, 0.315033, 0.744926, 2.00471, 5.7092", \
+            "0.122195, 0.135911, 0.178251, 0.314839, 0.744985, 2.00452, 5.70667", \
+            "0.203277, 0.222789, 0.272864, 0.386822, 0.759256, 2.00755, 5.7036", \
+            "0.338562, 0.369199, 0.447076, 0.631939, 1.00084, 2.0599, 5.70872", \
+            "0.612392, 0.660781, 0.779105, 1.05262, 1.64457, 2.7654, 5.85686" \
           );
         }
       }

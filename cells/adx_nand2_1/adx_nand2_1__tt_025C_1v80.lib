@@ -117,7 +117,7 @@ library ("adx_tt_025C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "(!A&!B) | (!A&B) | (A&!B)";
-      max_capacitance : 0.121749;
+      max_capacitance : 0.121681;
       max_transition : 1.5;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -131,13 +131,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636" \
           );
           values ( \
-            "-0.00190231, -0.00181094, -0.00165636, -0.0015133, -0.00143508, -0.00139122, -0.00134827", \
-            "-0.00227112, -0.00213692, -0.00191346, -0.00166877, -0.00150906, -0.00142313, -0.00136205", \
-            "-0.0026953, -0.00255558, -0.0022875, -0.00193217, -0.00164856, -0.00148526, -0.00138761", \
-            "-0.00274164, -0.00267758, -0.0025099, -0.00221913, -0.00183322, -0.00157892, -0.00142772", \
-            "-0.00135224, -0.00149781, -0.00173456, -0.00178975, -0.00175422, -0.00157469, -0.00143188", \
-            "0.00366903, 0.00353234, 0.002567, 0.00137677, 0.000160555, -0.000577012, -0.00104082", \
-            "0.0173904, 0.0166887, 0.0150785, 0.012521, 0.00833813, 0.0043586, 0.00172433" \
+            "-0.00192508, -0.00182209, -0.00166758, -0.00153008, -0.00145422, -0.00142531, -0.00142725", \
+            "-0.00228264, -0.00214811, -0.00192464, -0.00168552, -0.00152779, -0.00145657, -0.00144046", \
+            "-0.00270649, -0.00256678, -0.00229867, -0.00194895, -0.00166544, -0.00151702, -0.00146487", \
+            "-0.00275284, -0.0026889, -0.00252073, -0.00220548, -0.0018454, -0.00160663, -0.00150209", \
+            "-0.00136904, -0.00148435, -0.00166923, -0.00179949, -0.00173244, -0.00158576, -0.00149885", \
+            "0.00364089, 0.00327766, 0.00252485, 0.00133276, 0.000115771, -0.000666579, -0.00108107", \
+            "0.0170501, 0.0164157, 0.014989, 0.0122531, 0.00825009, 0.00430241, 0.00152214" \
           );
         }
         rise_power (power_outputs_1) {
@@ -148,13 +148,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636" \
           );
           values ( \
-            "0.0165986, 0.0168113, 0.0171273, 0.0174204, 0.0174443, 0.0167418, 0.0132925", \
-            "0.0162054, 0.0164198, 0.0168046, 0.0172555, 0.0174199, 0.0167936, 0.0133695", \
-            "0.0159418, 0.0160888, 0.0164069, 0.0169144, 0.017223, 0.0167138, 0.0133349", \
-            "0.0163226, 0.0163489, 0.0164385, 0.0164298, 0.0169335, 0.0164933, 0.0131474", \
-            "0.0183234, 0.0180353, 0.0174566, 0.0176352, 0.0170279, 0.0163052, 0.0127877", \
-            "0.0240113, 0.0226071, 0.0232719, 0.0222921, 0.0208569, 0.0195205, 0.0124757", \
-            "0.0366737, 0.0348945, 0.0368982, 0.0319472, 0.0320485, 0.0274009, 0.0234628" \
+            "0.0165986, 0.0168114, 0.0171283, 0.0174236, 0.0176023, 0.0176775, 0.0177042", \
+            "0.016195, 0.01642, 0.0168056, 0.0172593, 0.0175856, 0.0177487, 0.0178133", \
+            "0.0159418, 0.016089, 0.0164092, 0.0169191, 0.017411, 0.0177109, 0.0178454", \
+            "0.0163226, 0.0163494, 0.0164484, 0.0167297, 0.01719, 0.0175931, 0.0178162", \
+            "0.0183235, 0.018224, 0.0180227, 0.0177506, 0.0176143, 0.0177142, 0.0178614", \
+            "0.0240117, 0.0237826, 0.0232715, 0.0222912, 0.0208676, 0.0195345, 0.0187204", \
+            "0.0380912, 0.0377358, 0.0368982, 0.0351505, 0.0320454, 0.0277176, 0.0235448" \
           );
         }
       }
@@ -168,13 +168,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636" \
           );
           values ( \
-            "-0.000885903, -0.000801281, -0.000666821, -0.000559627, -0.000499264, -0.000476275, -0.000425818", \
-            "-0.00120127, -0.00107789, -0.000883745, -0.000689613, -0.000562792, -0.000507065, -0.000442289", \
-            "-0.00167423, -0.00153224, -0.00127251, -0.000946463, -0.000703151, -0.000565926, -0.000468158", \
-            "-0.00198182, -0.00187989, -0.00165554, -0.00128295, -0.00091688, -0.000669833, -0.000512056", \
-            "-0.0010453, -0.00110754, -0.00112259, -0.00109298, -0.000928764, -0.000697878, -0.000524649", \
-            "0.00360145, 0.00348715, 0.00290982, 0.00183306, 0.000881251, 0.000288992, -0.000106987", \
-            "0.0175866, 0.0168509, 0.0155319, 0.0130122, 0.00928033, 0.00550533, 0.002865" \
+            "-0.000908668, -0.000812436, -0.000678048, -0.000576374, -0.000526827, -0.000509864, -0.000516526", \
+            "-0.00121247, -0.00108909, -0.000894842, -0.000706235, -0.000590287, -0.000540049, -0.000532604", \
+            "-0.00168542, -0.00154336, -0.00128365, -0.000963199, -0.000720173, -0.000597377, -0.000557668", \
+            "-0.00199302, -0.00189008, -0.00166661, -0.00130014, -0.000929638, -0.000697433, -0.000599805", \
+            "-0.00106209, -0.00110178, -0.00114572, -0.00110318, -0.000912183, -0.00071196, -0.000607346", \
+            "0.00357653, 0.0032989, 0.00272397, 0.00179737, 0.000836506, 0.000198919, -0.000173259", \
+            "0.0173367, 0.0167535, 0.0154384, 0.0129242, 0.0092094, 0.00542173, 0.00265233" \
           );
         }
         rise_power (power_outputs_1) {
@@ -185,13 +185,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636" \
           );
           values ( \
-            "0.0221259, 0.0220371, 0.022074, 0.0221808, 0.0222515, 0.0213295, 0.0192027", \
-            "0.0216359, 0.0216838, 0.0217669, 0.0219404, 0.0220653, 0.0211571, 0.0190422", \
-            "0.0212846, 0.021335, 0.0214349, 0.0216725, 0.0216468, 0.0209914, 0.0189049", \
-            "0.0214477, 0.0214432, 0.0214319, 0.021596, 0.0214693, 0.0208226, 0.0187644", \
-            "0.023331, 0.0225505, 0.0231061, 0.0224762, 0.0216688, 0.0208197, 0.0186527", \
-            "0.0290783, 0.027664, 0.0270048, 0.0274791, 0.0259871, 0.0244632, 0.0190463", \
-            "0.0424687, 0.0408216, 0.040023, 0.0377401, 0.0377902, 0.0330719, 0.0285529" \
+            "0.022126, 0.0221061, 0.0221892, 0.0222624, 0.0223323, 0.0224214, 0.0225071", \
+            "0.021636, 0.0217553, 0.0218862, 0.0220241, 0.0221668, 0.0222795, 0.0223779", \
+            "0.0212847, 0.0214582, 0.0215654, 0.0217629, 0.0219871, 0.0221671, 0.0222915", \
+            "0.0214478, 0.0215966, 0.0216105, 0.0217107, 0.021901, 0.0220995, 0.0222461", \
+            "0.023331, 0.0233153, 0.0231548, 0.0228439, 0.0225235, 0.0223849, 0.0223685", \
+            "0.029169, 0.0289595, 0.0284747, 0.0275344, 0.0260319, 0.0244843, 0.0234077", \
+            "0.0438194, 0.0435022, 0.0427306, 0.0410638, 0.0379863, 0.0333154, 0.0285995" \
           );
         }
       }
@@ -207,13 +207,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636" \
           );
           values ( \
-            "0.0463317, 0.052301, 0.0674857, 0.106224, 0.206864, 0.470972, 1.16592", \
-            "0.0486484, 0.0547412, 0.070184, 0.109344, 0.210309, 0.474523, 1.16952", \
-            "0.0561224, 0.0622159, 0.077822, 0.11741, 0.218842, 0.483433, 1.1786", \
-            "0.0721144, 0.0799958, 0.0980617, 0.137778, 0.239487, 0.504361, 1.19963", \
-            "0.0905115, 0.101938, 0.128399, 0.182815, 0.289449, 0.553811, 1.24912", \
-            "0.109796, 0.125889, 0.163835, 0.242655, 0.392464, 0.671759, 1.36476", \
-            "0.124046, 0.147097, 0.200278, 0.312107, 0.527747, 0.916841, 1.63821" \
+            "0.0463317, 0.0522975, 0.0674705, 0.10623, 0.206837, 0.470959, 1.1658", \
+            "0.0486494, 0.0547417, 0.0701938, 0.10934, 0.210314, 0.474546, 1.16952", \
+            "0.0561224, 0.0622197, 0.0778214, 0.117391, 0.218837, 0.483425, 1.17848", \
+            "0.0721144, 0.0799972, 0.0980626, 0.137771, 0.239467, 0.504381, 1.19968", \
+            "0.0905115, 0.102115, 0.128458, 0.182818, 0.289428, 0.553792, 1.24889", \
+            "0.109497, 0.125891, 0.163714, 0.242671, 0.392464, 0.671759, 1.36466", \
+            "0.124091, 0.147164, 0.20034, 0.312378, 0.527731, 0.916841, 1.63842" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -224,13 +224,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636" \
           );
           values ( \
-            "0.0488735, 0.056031, 0.0736588, 0.117538, 0.2299, 0.522105, 1.28359", \
-            "0.051358, 0.0584345, 0.0762789, 0.120835, 0.233878, 0.525956, 1.28793", \
-            "0.0599054, 0.0667102, 0.084198, 0.128885, 0.242438, 0.535101, 1.29718", \
-            "0.0789259, 0.0873818, 0.106401, 0.149743, 0.263313, 0.556361, 1.31816", \
-            "0.104272, 0.116114, 0.143484, 0.2008, 0.315153, 0.60634, 1.36673", \
-            "0.144244, 0.160315, 0.197457, 0.27687, 0.433192, 0.734276, 1.48239", \
-            "0.207898, 0.230965, 0.283156, 0.39227, 0.607102, 1.0119, 1.79424" \
+            "0.0488735, 0.0559804, 0.0736579, 0.117569, 0.23032, 0.525433, 1.3002", \
+            "0.0513799, 0.0584581, 0.0763331, 0.120865, 0.234298, 0.529532, 1.30555", \
+            "0.0599054, 0.0666849, 0.0841988, 0.128894, 0.242853, 0.538858, 1.31474", \
+            "0.0789259, 0.0873695, 0.106406, 0.150012, 0.26376, 0.560111, 1.33605", \
+            "0.104272, 0.116108, 0.143502, 0.200812, 0.31603, 0.610812, 1.38687", \
+            "0.14424, 0.16038, 0.197459, 0.276865, 0.433192, 0.734276, 1.5066", \
+            "0.207952, 0.230839, 0.283101, 0.392262, 0.607026, 1.01209, 1.79426" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -241,13 +241,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636" \
           );
           values ( \
-            "0.0377768, 0.0454044, 0.0654439, 0.117859, 0.255265, 0.617613, 1.57131", \
-            "0.0377288, 0.0454007, 0.0652877, 0.117856, 0.255297, 0.617754, 1.57196", \
-            "0.0380047, 0.0452706, 0.0653977, 0.117766, 0.255407, 0.617587, 1.5705", \
-            "0.051733, 0.0574886, 0.0729662, 0.119263, 0.255418, 0.617766, 1.57189", \
-            "0.0769676, 0.0855657, 0.105445, 0.149183, 0.263811, 0.617711, 1.57174", \
-            "0.130204, 0.141673, 0.16783, 0.22298, 0.33875, 0.638251, 1.57082", \
-            "0.233613, 0.249893, 0.287801, 0.364096, 0.511084, 0.808338, 1.61099" \
+            "0.0377768, 0.0453433, 0.065301, 0.117855, 0.255422, 0.617435, 1.57097", \
+            "0.0377333, 0.0454009, 0.0654238, 0.117865, 0.255245, 0.617689, 1.57152", \
+            "0.0380047, 0.0452531, 0.0653948, 0.117804, 0.255278, 0.617315, 1.57105", \
+            "0.051733, 0.0574778, 0.0729229, 0.11925, 0.25524, 0.617784, 1.57135", \
+            "0.0769676, 0.0855868, 0.105376, 0.149094, 0.26406, 0.617703, 1.57122", \
+            "0.129759, 0.141587, 0.167728, 0.222977, 0.33875, 0.638251, 1.57164", \
+            "0.232968, 0.249985, 0.287945, 0.364154, 0.511338, 0.808641, 1.61003" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -258,13 +258,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636" \
           );
           values ( \
-            "0.0433556, 0.0527828, 0.0775217, 0.142491, 0.314144, 0.764762, 1.95307", \
-            "0.043441, 0.0528242, 0.0775775, 0.142673, 0.313665, 0.765397, 1.95119", \
-            "0.0438241, 0.0528448, 0.077586, 0.142675, 0.314092, 0.76536, 1.95123", \
-            "0.0599799, 0.066601, 0.0857991, 0.144079, 0.313663, 0.764247, 1.95083", \
-            "0.0875923, 0.0982269, 0.123126, 0.17408, 0.321958, 0.764225, 1.95296", \
-            "0.13298, 0.146827, 0.180049, 0.252519, 0.394339, 0.78325, 1.95117", \
-            "0.220486, 0.238604, 0.282101, 0.377286, 0.57115, 0.944958, 1.98116" \
+            "0.0433556, 0.0528281, 0.0775121, 0.142636, 0.314251, 0.764464, 1.95447", \
+            "0.0433748, 0.0527925, 0.0775669, 0.142636, 0.313891, 0.765246, 1.95186", \
+            "0.0438241, 0.0528695, 0.0775865, 0.142691, 0.314064, 0.764825, 1.95178", \
+            "0.0599799, 0.0665885, 0.0858884, 0.144134, 0.314088, 0.764703, 1.95472", \
+            "0.0875923, 0.0983516, 0.123097, 0.173921, 0.321435, 0.765344, 1.95173", \
+            "0.133055, 0.146618, 0.180019, 0.252381, 0.394339, 0.78325, 1.95051", \
+            "0.219791, 0.239077, 0.282235, 0.377235, 0.571628, 0.945548, 1.98119" \
           );
         }
       }
@@ -280,13 +280,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636" \
           );
           values ( \
-            "0.0573315, 0.0632547, 0.0783322, 0.116891, 0.217381, 0.481399, 1.17616", \
-            "0.0604862, 0.0665366, 0.0818577, 0.120764, 0.221519, 0.485689, 1.18047", \
-            "0.0669901, 0.073121, 0.0886961, 0.12815, 0.229451, 0.49389, 1.18881", \
-            "0.0778014, 0.0848839, 0.102057, 0.142177, 0.24406, 0.508938, 1.20435", \
-            "0.0905484, 0.100186, 0.122503, 0.171068, 0.277409, 0.542397, 1.2379", \
-            "0.097305, 0.111517, 0.144187, 0.212298, 0.345068, 0.622037, 1.31618", \
-            "0.086218, 0.105826, 0.151918, 0.250182, 0.43876, 0.785301, 1.50241" \
+            "0.0573315, 0.0632684, 0.0783339, 0.116891, 0.217375, 0.481405, 1.17632", \
+            "0.0604862, 0.0665427, 0.0818565, 0.120762, 0.221527, 0.485646, 1.18053", \
+            "0.0669901, 0.0731162, 0.0886999, 0.128154, 0.229438, 0.493855, 1.18894", \
+            "0.0778014, 0.0848637, 0.102063, 0.142213, 0.244069, 0.508977, 1.20432", \
+            "0.0905484, 0.100184, 0.122496, 0.171065, 0.277418, 0.542395, 1.23782", \
+            "0.0972876, 0.111494, 0.144169, 0.212307, 0.345083, 0.622053, 1.31617", \
+            "0.086209, 0.105819, 0.151919, 0.250184, 0.438777, 0.785304, 1.50241" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -297,13 +297,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636" \
           );
           values ( \
-            "0.0689635, 0.0755773, 0.092722, 0.136648, 0.250325, 0.544566, 1.31913", \
-            "0.0714485, 0.0782032, 0.0954602, 0.139694, 0.253614, 0.548247, 1.32167", \
-            "0.0795296, 0.0862556, 0.103618, 0.147988, 0.261848, 0.556943, 1.33095", \
-            "0.10239, 0.108852, 0.125742, 0.169633, 0.283182, 0.578135, 1.35205", \
-            "0.140516, 0.149993, 0.172812, 0.223634, 0.335892, 0.62897, 1.40156", \
-            "0.200065, 0.21267, 0.243225, 0.313282, 0.459071, 0.757841, 1.52014", \
-            "0.30262, 0.319554, 0.360562, 0.453378, 0.650912, 1.04139, 1.82414" \
+            "0.0689635, 0.0755985, 0.0927201, 0.136658, 0.25031, 0.548242, 1.33163", \
+            "0.0714485, 0.0782031, 0.0955006, 0.139702, 0.253633, 0.551648, 1.33429", \
+            "0.0795296, 0.0862987, 0.103621, 0.148044, 0.262393, 0.560682, 1.34346", \
+            "0.10239, 0.108845, 0.125743, 0.169676, 0.283735, 0.582044, 1.36585", \
+            "0.140516, 0.149972, 0.172808, 0.223645, 0.336767, 0.633137, 1.41568", \
+            "0.200081, 0.212648, 0.243218, 0.313293, 0.459069, 0.757741, 1.53563", \
+            "0.302615, 0.319483, 0.360553, 0.453343, 0.651013, 1.0414, 1.82415" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -314,13 +314,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636" \
           );
           values ( \
-            "0.0378607, 0.0454836, 0.0654495, 0.117773, 0.255375, 0.61777, 1.57153", \
-            "0.0378737, 0.0454356, 0.0654943, 0.117856, 0.255441, 0.617743, 1.57153", \
-            "0.0381563, 0.0456691, 0.0653699, 0.117754, 0.255242, 0.617762, 1.5715", \
-            "0.0466684, 0.0528279, 0.0700045, 0.119339, 0.255374, 0.617722, 1.5715", \
-            "0.0725082, 0.0790846, 0.0958098, 0.139115, 0.261935, 0.617671, 1.57125", \
-            "0.130423, 0.13824, 0.156955, 0.202458, 0.314781, 0.634131, 1.57184", \
-            "0.246941, 0.256617, 0.280796, 0.337055, 0.462261, 0.755617, 1.60334" \
+            "0.0378607, 0.0454496, 0.0654724, 0.117786, 0.255217, 0.617615, 1.5701", \
+            "0.0378737, 0.0453994, 0.065489, 0.117795, 0.255295, 0.617544, 1.57116", \
+            "0.0381563, 0.0456377, 0.0653905, 0.11771, 0.255316, 0.617537, 1.57163", \
+            "0.0466684, 0.0528705, 0.0700066, 0.119302, 0.255349, 0.617812, 1.57027", \
+            "0.0725082, 0.0789913, 0.0958094, 0.139092, 0.261782, 0.61738, 1.57148", \
+            "0.130492, 0.138259, 0.157024, 0.202516, 0.314944, 0.634129, 1.57089", \
+            "0.246506, 0.256642, 0.280865, 0.336958, 0.462243, 0.755072, 1.60334" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -331,13 +331,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636" \
           );
           values ( \
-            "0.0681295, 0.077732, 0.102908, 0.169156, 0.344413, 0.805664, 2.02047", \
-            "0.068171, 0.0776995, 0.102861, 0.169143, 0.344606, 0.806521, 2.02039", \
-            "0.0680971, 0.0776456, 0.102926, 0.169297, 0.344654, 0.805657, 2.02019", \
-            "0.0770404, 0.0850563, 0.107242, 0.169804, 0.344656, 0.805842, 2.01879", \
-            "0.109978, 0.119547, 0.141961, 0.194381, 0.350877, 0.806455, 2.0202", \
-            "0.158728, 0.171536, 0.203306, 0.272516, 0.416556, 0.822086, 2.02048", \
-            "0.245276, 0.262797, 0.3043, 0.396915, 0.590793, 0.975663, 2.04915" \
+            "0.0681295, 0.0777113, 0.102919, 0.169208, 0.344181, 0.806605, 2.02046", \
+            "0.068171, 0.0776839, 0.102902, 0.169108, 0.344554, 0.806626, 2.02209", \
+            "0.0680971, 0.0776716, 0.102928, 0.169093, 0.344525, 0.806664, 2.02203", \
+            "0.0770404, 0.0851529, 0.107304, 0.169644, 0.344574, 0.805458, 2.01906", \
+            "0.109978, 0.119552, 0.141995, 0.194332, 0.35019, 0.806386, 2.02223", \
+            "0.158663, 0.17156, 0.203249, 0.272703, 0.41682, 0.82149, 2.02233", \
+            "0.245142, 0.262929, 0.304265, 0.396551, 0.590746, 0.974939, 2.04884" \
           );
         }
       }

@@ -141,7 +141,7 @@ library ("adx_ss_100C_1v60") {
     pin ("Y") {
       direction : "output";
       function : "(!A&!B&!C) | (!A&!B&C) | (!A&B&!C) | (!A&B&C) | (A&!B&!C) | (A&!B&C) | (A&B&!C)";
-      max_capacitance : 0.077283;
+      max_capacitance : 0.0772739;
       max_transition : 1.5;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -155,13 +155,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974" \
           );
           values ( \
-            "0.000950865, 0.000990375, 0.00105587, 0.00112909, 0.00119225, 0.00125295, 0.00145597", \
-            "0.000685722, 0.000769264, 0.000890272, 0.0010258, 0.00114183, 0.00122961, 0.0014446", \
-            "0.00028735, 0.00040279, 0.000576966, 0.00081063, 0.00102851, 0.0011773, 0.00142162", \
-            "0.000133421, 0.00017506, 0.00031637, 0.000553451, 0.000810126, 0.00108056, 0.00137655", \
-            "0.00169956, 0.00162338, 0.00146512, 0.000964299, 0.0012036, 0.00110256, 0.0013439", \
-            "0.0091575, 0.00890595, 0.00814657, 0.0066974, 0.00487901, 0.00329003, 0.00211688", \
-            "0.0336321, 0.0330397, 0.0315904, 0.0283992, 0.0226964, 0.0153924, 0.00938932" \
+            "0.000894074, 0.000934471, 0.00100025, 0.00106074, 0.00108736, 0.00107467, 0.0010004", \
+            "0.000669278, 0.000728129, 0.000834658, 0.000957711, 0.00103746, 0.00105251, 0.000990047", \
+            "0.000283509, 0.0003622, 0.000521066, 0.000743429, 0.000926034, 0.00100356, 0.000969074", \
+            "9.77843e-05, 0.000144734, 0.000263542, 0.000493037, 0.000756903, 0.000917778, 0.000929549", \
+            "0.00163588, 0.00153964, 0.0013534, 0.00112367, 0.00100747, 0.000992742, 0.000942049", \
+            "0.00900503, 0.00868205, 0.00792347, 0.00647537, 0.00454129, 0.00287425, 0.00178523", \
+            "0.0331069, 0.0325234, 0.0310726, 0.0278789, 0.0221758, 0.014846, 0.00841724" \
           );
         }
         rise_power (power_outputs_1) {
@@ -172,13 +172,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974" \
           );
           values ( \
-            "0.0173022, 0.0174192, 0.0175985, 0.0177586, 0.0176884, 0.01598, 0.010452", \
-            "0.0168998, 0.0171004, 0.0174102, 0.0177654, 0.0178571, 0.0162175, 0.0107143", \
-            "0.0164469, 0.0166434, 0.0169718, 0.0174795, 0.0178034, 0.016299, 0.0108539", \
-            "0.0165444, 0.0165845, 0.016751, 0.0170775, 0.0170121, 0.0160196, 0.0106617", \
-            "0.018618, 0.0185586, 0.0184127, 0.0173512, 0.0180968, 0.0153699, 0.00846557", \
-            "0.0266946, 0.0265114, 0.0260281, 0.0249963, 0.0232651, 0.0212764, 0.00844233", \
-            "0.0503948, 0.050985, 0.0501107, 0.0481136, 0.0441648, 0.0381486, 0.0305521" \
+            "0.0173024, 0.0174198, 0.0176019, 0.0177842, 0.0178979, 0.0179441, 0.017949", \
+            "0.0169378, 0.017104, 0.0174136, 0.0177924, 0.0180731, 0.0182097, 0.0182564", \
+            "0.0164999, 0.0166475, 0.0169755, 0.0175111, 0.0180383, 0.0183554, 0.0184902", \
+            "0.0165526, 0.0166075, 0.016762, 0.0171377, 0.0177357, 0.0182605, 0.0185426", \
+            "0.0186286, 0.0185585, 0.0184141, 0.0181974, 0.0181133, 0.0183182, 0.0185753", \
+            "0.0267078, 0.0265119, 0.0260291, 0.0250011, 0.0232751, 0.0213628, 0.0200358", \
+            "0.0517447, 0.0514045, 0.0505313, 0.0485473, 0.0446597, 0.0383129, 0.0311335" \
           );
         }
       }
@@ -192,13 +192,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974" \
           );
           values ( \
-            "0.00122198, 0.00127288, 0.00132796, 0.00138435, 0.00143747, 0.00149755, 0.00169511", \
-            "0.0010066, 0.00112108, 0.0012065, 0.00130903, 0.00139999, 0.00147917, 0.00168515", \
-            "0.000623316, 0.000769979, 0.000925118, 0.00112441, 0.00130588, 0.00143566, 0.00166494", \
-            "0.00022536, 0.000320026, 0.000491869, 0.000773949, 0.00109315, 0.00132831, 0.00161552", \
-            "0.00103644, 0.00103769, 0.000919256, 0.000923101, 0.00099125, 0.00126174, 0.00157208", \
-            "0.00750417, 0.0073246, 0.0066845, 0.00566989, 0.00421216, 0.003176, 0.00224047", \
-            "0.0320124, 0.0314229, 0.0300536, 0.0270516, 0.021767, 0.0151486, 0.00951083" \
+            "0.00116519, 0.00120309, 0.00125818, 0.00130087, 0.00131489, 0.00129626, 0.0012198", \
+            "0.000999741, 0.00105103, 0.00113659, 0.00122568, 0.00127755, 0.00127883, 0.00121069", \
+            "0.000640329, 0.000714094, 0.000855228, 0.0010411, 0.00118427, 0.0012376, 0.00119227", \
+            "0.000195564, 0.000265268, 0.000422919, 0.000691901, 0.000975054, 0.00113784, 0.00114749", \
+            "0.000951399, 0.00092671, 0.000886838, 0.000880582, 0.000982998, 0.00110563, 0.00111966", \
+            "0.00734582, 0.00710116, 0.00653, 0.00544645, 0.0039952, 0.00273117, 0.00186373", \
+            "0.0314529, 0.0309031, 0.0295372, 0.0265335, 0.021247, 0.0144785, 0.00847934" \
           );
         }
         rise_power (power_outputs_1) {
@@ -209,13 +209,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974" \
           );
           values ( \
-            "0.0250923, 0.025156, 0.0251738, 0.02523, 0.0252286, 0.0239821, 0.0189024", \
-            "0.0244684, 0.0249511, 0.0250119, 0.0251292, 0.0251777, 0.0239484, 0.0188718", \
-            "0.0238454, 0.0244076, 0.0245914, 0.0248244, 0.0250033, 0.023831, 0.0187686", \
-            "0.0238285, 0.0240342, 0.0241977, 0.0244228, 0.0246767, 0.0235536, 0.0185215", \
-            "0.0257107, 0.025793, 0.0251297, 0.024987, 0.0242474, 0.0232345, 0.018031", \
-            "0.0335803, 0.033694, 0.0329838, 0.0323138, 0.0305034, 0.0286927, 0.0175639", \
-            "0.058054, 0.0584394, 0.0577109, 0.0559397, 0.0520936, 0.0463146, 0.0383801" \
+            "0.0250925, 0.0252348, 0.0252839, 0.0253313, 0.0254331, 0.0255502, 0.0256715", \
+            "0.0247702, 0.0250314, 0.0251239, 0.0252545, 0.0254006, 0.0255485, 0.0256829", \
+            "0.0242532, 0.0245875, 0.0247086, 0.0249561, 0.0252394, 0.0254876, 0.0256697", \
+            "0.0240072, 0.0242552, 0.0243661, 0.0246024, 0.0249724, 0.0253501, 0.0256188", \
+            "0.0257935, 0.0258725, 0.025741, 0.0255688, 0.0254418, 0.0255107, 0.0256885", \
+            "0.0337714, 0.0336943, 0.0332701, 0.0323176, 0.0306786, 0.0287571, 0.0273183", \
+            "0.0592314, 0.0589538, 0.0582258, 0.0564538, 0.0526903, 0.0464989, 0.0387532" \
           );
         }
       }
@@ -229,13 +229,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974" \
           );
           values ( \
-            "-0.000465006, -0.000364023, -0.000184471, -3.74823e-05, 3.07056e-05, 9.63156e-05, 0.00023078", \
-            "-0.000810314, -0.000637432, -0.000419631, -0.000189961, -4.21572e-05, 6.53895e-05, 0.000217811", \
-            "-0.00144232, -0.00122431, -0.000951609, -0.000569049, -0.000241771, -2.29277e-05, 0.00018022", \
-            "-0.00209649, -0.00196998, -0.00173988, -0.00128128, -0.000697144, -0.000291344, 4.87228e-05", \
-            "-0.00131263, -0.00143696, -0.00129325, -0.00152033, -0.00122485, -0.000697056, -0.000152407", \
-            "0.00704323, 0.00685475, 0.00626027, 0.00507713, 0.00342537, 0.00188063, 0.00139779", \
-            "0.0406034, 0.0399466, 0.0384463, 0.0350756, 0.0288185, 0.0201166, 0.0116842" \
+            "-0.000521798, -0.000419754, -0.000254254, -0.000120883, -7.20817e-05, -7.77744e-05, -0.0001523", \
+            "-0.000808443, -0.000693184, -0.000489424, -0.000273233, -0.000144276, -0.000108219, -0.000164132", \
+            "-0.0014056, -0.00128018, -0.00102128, -0.000652419, -0.000341073, -0.000192853, -0.000198569", \
+            "-0.00212212, -0.00202475, -0.00179001, -0.00133889, -0.000786679, -0.000409529, -0.000291558", \
+            "-0.00137636, -0.00139186, -0.00140664, -0.00134461, -0.00105865, -0.000651785, -0.000423134", \
+            "0.00688219, 0.00663101, 0.00603556, 0.00485321, 0.00314396, 0.00160228, 0.000611779", \
+            "0.0399823, 0.039388, 0.0378902, 0.0345173, 0.0282647, 0.0195624, 0.0112003" \
           );
         }
         rise_power (power_outputs_1) {
@@ -246,13 +246,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974" \
           );
           values ( \
-            "0.0340672, 0.034052, 0.0342133, 0.0343195, 0.0342444, 0.0326789, 0.0226883", \
-            "0.0327346, 0.033676, 0.0338514, 0.0339736, 0.0339077, 0.0323348, 0.0223171", \
-            "0.0320559, 0.0331976, 0.0334082, 0.033576, 0.0335474, 0.0319653, 0.0218802", \
-            "0.0324876, 0.0329446, 0.0329201, 0.0331185, 0.0332811, 0.0304029, 0.0191632", \
-            "0.0349958, 0.0323616, 0.0354704, 0.0336164, 0.0328282, 0.0279897, 0.0156616", \
-            "0.0462292, 0.0465315, 0.0459886, 0.0447327, 0.0425844, 0.0392255, 0.0369414", \
-            "0.0797366, 0.0803686, 0.0794664, 0.0772356, 0.0722832, 0.0643798, 0.0504445" \
+            "0.0340673, 0.0344359, 0.0348107, 0.0345781, 0.0347626, 0.0353314, 0.0353218", \
+            "0.0334116, 0.0341483, 0.0341583, 0.0342361, 0.0344351, 0.034714, 0.0350114", \
+            "0.0331871, 0.0337712, 0.0338027, 0.0339127, 0.0341003, 0.0344178, 0.0347424", \
+            "0.0331972, 0.0337159, 0.0337154, 0.0337831, 0.0339511, 0.034261, 0.0346328", \
+            "0.0357672, 0.0361308, 0.0359282, 0.0354725, 0.0349968, 0.0348256, 0.0349778", \
+            "0.0467434, 0.0467149, 0.0461746, 0.0448688, 0.0425026, 0.0401453, 0.0382533", \
+            "0.0815092, 0.0811173, 0.0802199, 0.0779877, 0.0730524, 0.0649238, 0.0540178" \
           );
         }
       }
@@ -268,13 +268,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974" \
           );
           values ( \
-            "0.0907116, 0.100802, 0.128173, 0.202557, 0.40603, 0.965113, 2.50463", \
-            "0.0937874, 0.104034, 0.13175, 0.20669, 0.410559, 0.969956, 2.50962", \
-            "0.106185, 0.116425, 0.14437, 0.220082, 0.424785, 0.984704, 2.52467", \
-            "0.145919, 0.157791, 0.187536, 0.261714, 0.466921, 1.02733, 2.56806", \
-            "0.203071, 0.221768, 0.268583, 0.373646, 0.592562, 1.15095, 2.691", \
-            "0.268232, 0.297542, 0.370203, 0.535509, 0.871729, 1.51417, 3.04449", \
-            "0.319376, 0.364468, 0.474076, 0.726189, 1.24807, 2.2444, 4.0768" \
+            "0.0907116, 0.100754, 0.128144, 0.202607, 0.406029, 0.965072, 2.50494", \
+            "0.0937993, 0.10402, 0.131757, 0.206694, 0.410569, 0.969897, 2.50995", \
+            "0.106157, 0.116386, 0.144391, 0.22008, 0.424801, 0.984527, 2.52491", \
+            "0.145918, 0.157794, 0.187532, 0.261759, 0.466929, 1.02749, 2.56796", \
+            "0.202889, 0.221376, 0.268583, 0.373657, 0.592563, 1.15093, 2.69045", \
+            "0.268829, 0.297577, 0.370917, 0.535501, 0.871727, 1.51416, 3.04381", \
+            "0.320185, 0.363833, 0.474495, 0.726429, 1.24942, 2.2444, 4.0768" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -285,13 +285,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974" \
           );
           values ( \
-            "0.105056, 0.116238, 0.145732, 0.224019, 0.435064, 1.00392, 2.5603", \
-            "0.107972, 0.11982, 0.150346, 0.2301, 0.44245, 1.01176, 2.56976", \
-            "0.122013, 0.133635, 0.164273, 0.245231, 0.459557, 1.03013, 2.58815", \
-            "0.170082, 0.182301, 0.211791, 0.291296, 0.503038, 1.07713, 2.63595", \
-            "0.245976, 0.265697, 0.314874, 0.423995, 0.648395, 1.21132, 2.75655", \
-            "0.369007, 0.398148, 0.47169, 0.639881, 0.990174, 1.64266, 3.14528", \
-            "0.584516, 0.630723, 0.743879, 0.998203, 1.52281, 2.5516, 4.41029" \
+            "0.105056, 0.116243, 0.145724, 0.224054, 0.436376, 1.01794, 2.61914", \
+            "0.108275, 0.11981, 0.150336, 0.2303, 0.443858, 1.02657, 2.62784", \
+            "0.122355, 0.133682, 0.164165, 0.245279, 0.460927, 1.04458, 2.64828", \
+            "0.170107, 0.182354, 0.211784, 0.291465, 0.507286, 1.09309, 2.69753", \
+            "0.24599, 0.265675, 0.314874, 0.42469, 0.648306, 1.23145, 2.83541", \
+            "0.368693, 0.398311, 0.471745, 0.639883, 0.990162, 1.64302, 3.23585", \
+            "0.584443, 0.63058, 0.744191, 0.998215, 1.52256, 2.55159, 4.41089" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -302,13 +302,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974" \
           );
           values ( \
-            "0.105172, 0.119084, 0.156942, 0.259798, 0.540523, 1.31319, 3.43826", \
-            "0.104731, 0.118713, 0.156703, 0.259756, 0.540654, 1.31348, 3.44119", \
-            "0.10253, 0.117032, 0.155791, 0.259469, 0.540687, 1.31333, 3.44168", \
-            "0.121813, 0.132838, 0.164856, 0.259681, 0.540523, 1.31296, 3.44433", \
-            "0.186914, 0.201967, 0.239905, 0.33151, 0.565552, 1.31269, 3.44342", \
-            "0.351428, 0.371886, 0.422424, 0.538417, 0.795095, 1.41842, 3.44419", \
-            "0.725008, 0.758945, 0.839795, 1.01673, 1.37249, 2.09034, 3.79514" \
+            "0.105172, 0.119036, 0.156797, 0.259688, 0.540543, 1.31288, 3.4409", \
+            "0.104716, 0.118708, 0.156703, 0.259595, 0.540277, 1.31415, 3.44205", \
+            "0.10248, 0.117057, 0.155752, 0.259456, 0.540616, 1.31299, 3.44417", \
+            "0.121744, 0.132854, 0.164837, 0.259636, 0.540435, 1.31357, 3.44066", \
+            "0.186914, 0.202024, 0.239905, 0.331667, 0.565301, 1.31264, 3.44011", \
+            "0.35087, 0.371833, 0.422168, 0.538551, 0.793993, 1.41868, 3.43916", \
+            "0.724961, 0.758659, 0.83957, 1.0164, 1.37192, 2.09034, 3.79514" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -319,13 +319,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974" \
           );
           values ( \
-            "0.101256, 0.116644, 0.158939, 0.275272, 0.596637, 1.482, 3.9277", \
-            "0.101117, 0.116596, 0.15865, 0.275277, 0.596905, 1.48413, 3.92727", \
-            "0.101037, 0.116555, 0.158898, 0.275265, 0.597514, 1.4823, 3.92746", \
-            "0.120972, 0.132871, 0.168254, 0.276136, 0.597185, 1.48204, 3.92442", \
-            "0.203612, 0.220341, 0.262891, 0.35312, 0.620465, 1.48257, 3.92718", \
-            "0.34403, 0.369808, 0.432927, 0.581724, 0.881257, 1.58837, 3.92681", \
-            "0.645576, 0.680784, 0.773646, 0.989571, 1.4473, 2.34067, 4.27673" \
+            "0.101256, 0.116648, 0.158949, 0.275297, 0.597703, 1.48268, 3.92168", \
+            "0.101237, 0.116593, 0.158884, 0.275443, 0.597542, 1.4837, 3.92826", \
+            "0.101159, 0.11655, 0.158908, 0.275255, 0.597061, 1.48433, 3.92856", \
+            "0.12104, 0.132896, 0.168272, 0.276049, 0.597482, 1.48272, 3.92762", \
+            "0.203483, 0.220346, 0.262891, 0.352602, 0.621146, 1.48244, 3.92464", \
+            "0.344614, 0.368739, 0.433152, 0.58174, 0.88181, 1.58965, 3.92988", \
+            "0.64658, 0.681315, 0.773743, 0.988971, 1.44983, 2.34067, 4.27621" \
           );
         }
       }
@@ -341,13 +341,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974" \
           );
           values ( \
-            "0.134046, 0.144202, 0.171599, 0.245841, 0.449097, 1.00802, 2.54767", \
-            "0.138079, 0.148338, 0.175993, 0.250634, 0.454205, 1.01325, 2.55333", \
-            "0.151293, 0.161723, 0.189852, 0.265343, 0.469674, 1.02916, 2.56928", \
-            "0.181366, 0.193088, 0.222702, 0.299375, 0.504952, 1.06556, 2.60608", \
-            "0.226762, 0.242976, 0.283687, 0.37973, 0.59937, 1.16019, 2.70116", \
-            "0.265112, 0.291791, 0.357841, 0.506802, 0.810507, 1.43623, 2.97308", \
-            "0.255858, 0.294753, 0.393632, 0.623755, 1.1016, 2.00521, 3.75994" \
+            "0.134046, 0.144178, 0.171599, 0.245831, 0.449089, 1.00796, 2.54775", \
+            "0.138034, 0.148305, 0.175999, 0.250628, 0.454213, 1.01322, 2.55285", \
+            "0.151233, 0.161739, 0.189887, 0.26534, 0.469694, 1.02927, 2.56938", \
+            "0.181437, 0.193088, 0.222696, 0.299342, 0.504952, 1.0654, 2.6059", \
+            "0.226706, 0.242951, 0.283669, 0.379713, 0.599396, 1.16031, 2.70118", \
+            "0.265216, 0.291791, 0.357844, 0.506802, 0.810497, 1.43624, 2.97259", \
+            "0.255876, 0.294801, 0.393534, 0.623761, 1.10161, 2.00521, 3.75994" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -358,13 +358,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974" \
           );
           values ( \
-            "0.157048, 0.167746, 0.196849, 0.275403, 0.487833, 1.06076, 2.62267", \
-            "0.16041, 0.17216, 0.201591, 0.280513, 0.493464, 1.06636, 2.62704", \
-            "0.173683, 0.185735, 0.215593, 0.295476, 0.509411, 1.08301, 2.64457", \
-            "0.221403, 0.23231, 0.261809, 0.341542, 0.555748, 1.12987, 2.6909", \
-            "0.334305, 0.349913, 0.389786, 0.483898, 0.695321, 1.26685, 2.82616", \
-            "0.514743, 0.537789, 0.597689, 0.743772, 1.06465, 1.69434, 3.21229", \
-            "0.849971, 0.884474, 0.972717, 1.18644, 1.66067, 2.64159, 4.46622" \
+            "0.157048, 0.167745, 0.196854, 0.275313, 0.488466, 1.07083, 2.6726", \
+            "0.161269, 0.172167, 0.201589, 0.280528, 0.494085, 1.07715, 2.68073", \
+            "0.174655, 0.185734, 0.215609, 0.295549, 0.509993, 1.09384, 2.69698", \
+            "0.221462, 0.232304, 0.261842, 0.341574, 0.556582, 1.14179, 2.74637", \
+            "0.334372, 0.349903, 0.389802, 0.48407, 0.698557, 1.28048, 2.88294", \
+            "0.514764, 0.537789, 0.597728, 0.743772, 1.06461, 1.6949, 3.28623", \
+            "0.850097, 0.884103, 0.972689, 1.18621, 1.66039, 2.64156, 4.46656" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -375,13 +375,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974" \
           );
           values ( \
-            "0.107065, 0.120724, 0.157838, 0.259884, 0.540444, 1.31326, 3.43929", \
-            "0.107098, 0.120748, 0.157919, 0.259968, 0.540421, 1.31271, 3.44311", \
-            "0.107356, 0.120927, 0.15801, 0.259782, 0.540479, 1.31226, 3.44239", \
-            "0.1195, 0.131302, 0.165121, 0.26205, 0.540528, 1.31354, 3.443", \
-            "0.182615, 0.194643, 0.227956, 0.314611, 0.561132, 1.31336, 3.44204", \
-            "0.362357, 0.375675, 0.41293, 0.506859, 0.743658, 1.3941, 3.44326", \
-            "0.780092, 0.798397, 0.850271, 0.980392, 1.27495, 1.94164, 3.70249" \
+            "0.107065, 0.120766, 0.157875, 0.260171, 0.540297, 1.31294, 3.43965", \
+            "0.107284, 0.120779, 0.157902, 0.260124, 0.540324, 1.31238, 3.43818", \
+            "0.107499, 0.120904, 0.158097, 0.25978, 0.540499, 1.31361, 3.44068", \
+            "0.119323, 0.131051, 0.165164, 0.261734, 0.540493, 1.31316, 3.4411", \
+            "0.182294, 0.194692, 0.227932, 0.314839, 0.5611, 1.3137, 3.44176", \
+            "0.362114, 0.375675, 0.412259, 0.506859, 0.744009, 1.39456, 3.44071", \
+            "0.779842, 0.798208, 0.851479, 0.980364, 1.27492, 1.94164, 3.70249" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -392,13 +392,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974" \
           );
           values ( \
-            "0.152125, 0.167765, 0.209904, 0.326961, 0.649184, 1.53693, 3.98409", \
-            "0.152386, 0.167761, 0.209969, 0.326762, 0.649391, 1.53696, 3.9812", \
-            "0.15224, 0.167678, 0.210017, 0.326841, 0.649411, 1.53824, 3.98478", \
-            "0.159165, 0.172905, 0.212663, 0.326818, 0.649632, 1.53661, 3.9835", \
-            "0.245223, 0.260142, 0.296929, 0.386669, 0.666999, 1.53699, 3.98511", \
-            "0.400354, 0.424077, 0.483701, 0.623484, 0.910841, 1.6311, 3.98303", \
-            "0.696194, 0.732157, 0.819837, 1.02871, 1.48444, 2.36915, 4.31951" \
+            "0.152125, 0.167769, 0.209934, 0.32688, 0.649287, 1.53752, 3.98403", \
+            "0.152257, 0.167657, 0.209976, 0.326856, 0.649357, 1.53841, 3.98374", \
+            "0.152293, 0.167687, 0.209782, 0.326836, 0.649067, 1.53696, 3.98599", \
+            "0.159058, 0.173206, 0.212282, 0.326658, 0.648964, 1.53656, 3.98331", \
+            "0.245855, 0.260279, 0.296952, 0.386466, 0.665938, 1.53734, 3.98469", \
+            "0.400717, 0.424077, 0.484328, 0.623484, 0.910795, 1.63105, 3.98417", \
+            "0.697151, 0.731922, 0.820057, 1.02861, 1.48306, 2.3681, 4.32211" \
           );
         }
       }
@@ -414,13 +414,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974" \
           );
           values ( \
-            "0.159359, 0.169958, 0.198245, 0.273243, 0.476831, 1.0358, 2.57582", \
-            "0.163683, 0.174479, 0.203036, 0.278745, 0.482901, 1.04243, 2.58209", \
-            "0.17581, 0.186796, 0.215827, 0.292839, 0.498629, 1.0591, 2.5994", \
-            "0.204112, 0.215189, 0.244487, 0.322235, 0.53006, 1.09244, 2.63391", \
-            "0.24692, 0.260605, 0.296229, 0.384815, 0.600185, 1.16295, 2.70505", \
-            "0.281336, 0.302959, 0.357056, 0.48161, 0.75291, 1.36093, 2.89636", \
-            "0.29348, 0.325053, 0.405159, 0.593389, 0.989754, 1.78063, 3.47373" \
+            "0.159359, 0.170017, 0.198277, 0.273276, 0.476768, 1.03597, 2.57587", \
+            "0.163608, 0.174478, 0.203086, 0.278766, 0.482929, 1.04243, 2.58244", \
+            "0.175899, 0.186812, 0.215861, 0.292863, 0.498621, 1.0591, 2.59944", \
+            "0.204106, 0.215154, 0.244425, 0.322288, 0.529993, 1.09244, 2.63391", \
+            "0.246991, 0.260668, 0.296304, 0.38482, 0.600223, 1.16301, 2.70555", \
+            "0.281312, 0.302858, 0.357061, 0.481602, 0.752938, 1.36091, 2.89636", \
+            "0.293698, 0.324951, 0.405199, 0.593391, 0.98978, 1.78058, 3.47373" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -431,13 +431,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974" \
           );
           values ( \
-            "0.129332, 0.137372, 0.158888, 0.215574, 0.363538, 0.753981, 1.79258", \
-            "0.132113, 0.141301, 0.162881, 0.21967, 0.367809, 0.758417, 1.79547", \
-            "0.146547, 0.156042, 0.177761, 0.234766, 0.383087, 0.773339, 1.81068", \
-            "0.197089, 0.204814, 0.225867, 0.282286, 0.430446, 0.813813, 1.84464", \
-            "0.300528, 0.312296, 0.343106, 0.415542, 0.568254, 0.938717, 1.96229", \
-            "0.453229, 0.470477, 0.515744, 0.62681, 0.877854, 1.37835, 2.46629", \
-            "0.711715, 0.736332, 0.802398, 0.96324, 1.32855, 2.10191, 3.5762" \
+            "0.129332, 0.137364, 0.158906, 0.215598, 0.364975, 0.766247, 1.85918", \
+            "0.133213, 0.141298, 0.162883, 0.219643, 0.369142, 0.76966, 1.86332", \
+            "0.147929, 0.156048, 0.177764, 0.234768, 0.384447, 0.785261, 1.87865", \
+            "0.19717, 0.204824, 0.225919, 0.282596, 0.432212, 0.833248, 1.92678", \
+            "0.300517, 0.312374, 0.343079, 0.416487, 0.57491, 0.973704, 2.06416", \
+            "0.453191, 0.470718, 0.51554, 0.626822, 0.877704, 1.37947, 2.46501", \
+            "0.711687, 0.736754, 0.802393, 0.963539, 1.32867, 2.102, 3.59368" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -448,13 +448,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974" \
           );
           values ( \
-            "0.106882, 0.120624, 0.157784, 0.259964, 0.540462, 1.31252, 3.44323", \
-            "0.107117, 0.120436, 0.157828, 0.259884, 0.54067, 1.314, 3.44078", \
-            "0.107336, 0.120707, 0.157843, 0.260192, 0.540436, 1.31346, 3.44115", \
-            "0.112375, 0.124972, 0.160174, 0.2607, 0.540646, 1.31351, 3.44304", \
-            "0.159097, 0.17126, 0.204229, 0.294987, 0.553772, 1.31271, 3.43995", \
-            "0.321723, 0.333598, 0.367119, 0.45729, 0.699323, 1.37959, 3.44524", \
-            "0.751635, 0.765772, 0.803975, 0.90913, 1.17293, 1.83516, 3.67752" \
+            "0.106882, 0.120497, 0.157535, 0.26002, 0.540697, 1.31346, 3.4438", \
+            "0.10706, 0.120434, 0.157721, 0.260058, 0.540776, 1.31305, 3.44133", \
+            "0.10722, 0.120641, 0.15768, 0.260145, 0.540417, 1.31351, 3.4414", \
+            "0.112357, 0.124939, 0.160237, 0.260556, 0.540758, 1.3133, 3.44142", \
+            "0.159014, 0.171296, 0.204397, 0.294955, 0.553463, 1.3141, 3.44375", \
+            "0.321507, 0.333572, 0.367164, 0.457028, 0.699293, 1.37967, 3.44524", \
+            "0.751381, 0.765055, 0.804808, 0.909293, 1.17289, 1.83525, 3.67752" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -465,13 +465,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974" \
           );
           values ( \
-            "0.139801, 0.15048, 0.179039, 0.258189, 0.476693, 1.08, 2.74583", \
-            "0.139876, 0.150388, 0.179116, 0.257937, 0.47671, 1.07966, 2.74379", \
-            "0.138909, 0.149584, 0.178789, 0.258069, 0.476057, 1.07984, 2.74669", \
-            "0.14853, 0.157771, 0.183835, 0.258864, 0.476433, 1.0809, 2.74357", \
-            "0.236411, 0.247278, 0.275561, 0.33912, 0.519488, 1.08434, 2.74376", \
-            "0.398645, 0.416606, 0.461224, 0.565767, 0.788938, 1.25996, 2.75569", \
-            "0.72482, 0.750369, 0.819481, 0.978139, 1.32246, 2.01915, 3.35153" \
+            "0.139801, 0.150458, 0.178996, 0.258155, 0.476594, 1.08094, 2.74694", \
+            "0.139851, 0.150185, 0.179097, 0.258268, 0.476392, 1.08002, 2.74333", \
+            "0.139009, 0.149666, 0.178745, 0.258177, 0.476392, 1.08079, 2.74646", \
+            "0.148478, 0.157859, 0.183836, 0.25877, 0.47681, 1.07975, 2.74578", \
+            "0.236327, 0.24724, 0.275454, 0.338494, 0.515248, 1.0805, 2.74403", \
+            "0.398854, 0.416037, 0.460391, 0.565752, 0.789418, 1.25841, 2.75889", \
+            "0.724497, 0.750857, 0.818908, 0.977831, 1.32331, 2.019, 3.33723" \
           );
         }
       }

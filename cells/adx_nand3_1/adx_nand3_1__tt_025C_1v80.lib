@@ -141,7 +141,7 @@ library ("adx_tt_025C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "(!A&!B&!C) | (!A&!B&C) | (!A&B&!C) | (!A&B&C) | (A&!B&!C) | (A&!B&C) | (A&B&!C)";
-      max_capacitance : 0.119338;
+      max_capacitance : 0.119356;
       max_transition : 1.5;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -155,13 +155,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.000618954, 0.000655925, 0.000762148, 0.000866697, 0.00094227, 0.0010083, 0.00108072", \
-            "0.000311169, 0.000387903, 0.000537557, 0.000714028, 0.000859874, 0.000969102, 0.00106178", \
-            "-6.87274e-05, 2.20222e-05, 0.000198782, 0.000469964, 0.000716344, 0.000900327, 0.00103116", \
-            "-0.000189113, -0.000133186, -8.98338e-06, 0.00025314, 0.000548862, 0.000809678, 0.000988797", \
-            "0.00103895, 0.000807911, 0.000851205, 0.000720542, 0.000713197, 0.000871077, 0.00100758", \
-            "0.00608931, 0.00594275, 0.00533072, 0.00419854, 0.00302807, 0.00197445, 0.00156439", \
-            "0.0205013, 0.0198272, 0.0186198, 0.0161783, 0.0123496, 0.00820994, 0.00514239" \
+            "0.000579115, 0.000636483, 0.000732833, 0.000837808, 0.000908949, 0.000938928, 0.000933338", \
+            "0.000291576, 0.000368434, 0.000508139, 0.000685173, 0.000827204, 0.000900317, 0.000914904", \
+            "-8.83205e-05, 2.9354e-06, 0.000181357, 0.000441274, 0.000685911, 0.000832861, 0.000885395", \
+            "-0.000208706, -0.000151193, -1.93306e-05, 0.000226771, 0.000526838, 0.000745171, 0.000845899", \
+            "0.00100956, 0.00094025, 0.000824613, 0.00072188, 0.000736086, 0.000820921, 0.000871835", \
+            "0.00604425, 0.00576409, 0.00516291, 0.00413965, 0.00294726, 0.00202576, 0.00145748", \
+            "0.0201995, 0.0196703, 0.0184582, 0.0160382, 0.012232, 0.00805813, 0.00481126" \
           );
         }
         rise_power (power_outputs_1) {
@@ -172,13 +172,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0216764, 0.0218756, 0.0222154, 0.0225864, 0.0226679, 0.022459, 0.0207195", \
-            "0.0211835, 0.0213993, 0.0218238, 0.0223997, 0.0227105, 0.0226599, 0.0209935", \
-            "0.0207805, 0.0209444, 0.0212952, 0.0219487, 0.0224691, 0.0226604, 0.0211221", \
-            "0.0209521, 0.0210084, 0.0211264, 0.0215778, 0.0219942, 0.0223909, 0.0210224", \
-            "0.0227884, 0.0219627, 0.022621, 0.0222379, 0.021841, 0.0221458, 0.0207689", \
-            "0.0286381, 0.0272351, 0.0265565, 0.0273273, 0.0261429, 0.0231193, 0.0210144", \
-            "0.0423743, 0.0407094, 0.0399456, 0.0376816, 0.0385641, 0.0344098, 0.030179" \
+            "0.0216765, 0.0218773, 0.0222159, 0.0226022, 0.0228854, 0.0230279, 0.0230834", \
+            "0.0211836, 0.0214015, 0.0218243, 0.0224168, 0.0229409, 0.0232457, 0.023381", \
+            "0.0207807, 0.0209482, 0.0213182, 0.0219713, 0.0227278, 0.0232736, 0.0235515", \
+            "0.0209527, 0.0210235, 0.0212017, 0.0216232, 0.022344, 0.023074, 0.0235357", \
+            "0.0227886, 0.0227437, 0.0226475, 0.0225465, 0.0226384, 0.0230477, 0.0234997", \
+            "0.0286368, 0.0284748, 0.0280969, 0.0273383, 0.0261674, 0.0250327, 0.0244129", \
+            "0.0437121, 0.0434278, 0.0427567, 0.0413087, 0.0385773, 0.0345184, 0.0302302" \
           );
         }
       }
@@ -192,13 +192,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.000993218, 0.00103504, 0.001115, 0.00119981, 0.00125377, 0.00130604, 0.00137294", \
-            "0.000742086, 0.000820203, 0.000936583, 0.00108065, 0.00118983, 0.00127452, 0.00135643", \
-            "0.000333109, 0.000431334, 0.000599664, 0.000842682, 0.0010578, 0.0012121, 0.00132782", \
-            "-8.66887e-05, 7.76329e-06, 0.000184366, 0.000490838, 0.000828539, 0.00109451, 0.00127423", \
-            "0.000486486, 0.000484146, 0.000496696, 0.000597831, 0.000803164, 0.00105438, 0.0012305", \
-            "0.00468472, 0.00451432, 0.00412055, 0.00346123, 0.00268624, 0.00202718, 0.00170634", \
-            "0.0186239, 0.01813, 0.0170822, 0.0150057, 0.0117229, 0.00805393, 0.00529096" \
+            "0.000953379, 0.00100564, 0.00108563, 0.00116068, 0.00120575, 0.00122173, 0.00120999", \
+            "0.000722493, 0.000790945, 0.000907358, 0.00104157, 0.00114184, 0.00119043, 0.00119384", \
+            "0.000313516, 0.00040189, 0.000570667, 0.000803407, 0.00101031, 0.00112853, 0.00116598", \
+            "-0.000103857, -2.15423e-05, 0.000155168, 0.000452251, 0.000781985, 0.00101248, 0.0011142", \
+            "0.000456947, 0.000455517, 0.000471219, 0.000560031, 0.000764673, 0.000978087, 0.00109558", \
+            "0.00463894, 0.00445304, 0.00406034, 0.00338286, 0.00258828, 0.00198595, 0.00159789", \
+            "0.0184303, 0.0179738, 0.0169315, 0.0148534, 0.0115657, 0.00787759, 0.00493828" \
           );
         }
         rise_power (power_outputs_1) {
@@ -209,13 +209,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0318975, 0.0318569, 0.0319124, 0.0320518, 0.0321048, 0.0320199, 0.0307077", \
-            "0.0313097, 0.0314876, 0.0316019, 0.0318376, 0.0319863, 0.0319647, 0.0306795", \
-            "0.0307118, 0.0309139, 0.031068, 0.031409, 0.0317075, 0.031818, 0.0305998", \
-            "0.0304, 0.0306209, 0.0307136, 0.0310126, 0.0313338, 0.0315719, 0.0304486", \
-            "0.031917, 0.0318636, 0.0317162, 0.0317353, 0.0315265, 0.0315417, 0.0294483", \
-            "0.03759, 0.0375894, 0.0372456, 0.0366559, 0.035526, 0.0331306, 0.0299605", \
-            "0.0533498, 0.0496567, 0.0524246, 0.0510643, 0.0483578, 0.0441304, 0.039636" \
+            "0.0318976, 0.0319735, 0.0320306, 0.0321404, 0.0322563, 0.0323854, 0.0325108", \
+            "0.0313098, 0.0316064, 0.031722, 0.0319279, 0.0321644, 0.0323506, 0.0325087", \
+            "0.030712, 0.0310383, 0.0311938, 0.0315032, 0.0318978, 0.0322322, 0.0324626", \
+            "0.0305839, 0.0307632, 0.0308587, 0.0311182, 0.0315612, 0.0320266, 0.0323741", \
+            "0.0320563, 0.0321383, 0.032042, 0.0319422, 0.0319219, 0.0321205, 0.0323941", \
+            "0.0377364, 0.0376697, 0.0373243, 0.0366572, 0.0355294, 0.0343159, 0.0334908", \
+            "0.0530373, 0.052873, 0.0522697, 0.0509116, 0.0482591, 0.0441498, 0.0396709" \
           );
         }
       }
@@ -229,13 +229,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "-0.0012248, -0.00110659, -0.000887625, -0.000672758, -0.00055653, -0.000500777, -0.000513463", \
-            "-0.00164101, -0.00148676, -0.00122479, -0.000913767, -0.000684549, -0.000558511, -0.000539098", \
-            "-0.00231639, -0.00215379, -0.00184782, -0.00139577, -0.000964803, -0.000691936, -0.000599329", \
-            "-0.00304148, -0.00290641, -0.00263013, -0.00212214, -0.0014821, -0.00097012, -0.000731984", \
-            "-0.00253669, -0.00252283, -0.00246858, -0.00230259, -0.00186791, -0.00140329, -0.000910749", \
-            "0.00281356, 0.00286989, 0.00244347, 0.00149928, 0.000633857, -0.000238215, -0.000427242", \
-            "0.0216798, 0.0211544, 0.0200491, 0.0177066, 0.013763, 0.00892544, 0.00513147" \
+            "-0.00126464, -0.00113593, -0.000917014, -0.000701267, -0.00058763, -0.000542954, -0.00054422", \
+            "-0.0016606, -0.00151597, -0.00125416, -0.00094202, -0.000714627, -0.000599211, -0.00056657", \
+            "-0.00233533, -0.0021832, -0.00187706, -0.0014229, -0.000992296, -0.000728487, -0.000620881", \
+            "-0.00305793, -0.00293582, -0.0026594, -0.0021474, -0.00150056, -0.000996979, -0.000740991", \
+            "-0.00256588, -0.0025512, -0.00249442, -0.00229582, -0.00183805, -0.00127442, -0.000887064", \
+            "0.00276077, 0.00257519, 0.00216987, 0.00144031, 0.000555798, -2.83367e-05, -0.000290674", \
+            "0.0214863, 0.0209997, 0.0198704, 0.0175456, 0.0136454, 0.00886828, 0.00487676" \
           );
         }
         rise_power (power_outputs_1) {
@@ -246,13 +246,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0436947, 0.0434866, 0.0434907, 0.0434749, 0.0434927, 0.0427191, 0.0333305", \
-            "0.0426477, 0.0430261, 0.0430472, 0.0430583, 0.0431037, 0.0423413, 0.0329132", \
-            "0.0421003, 0.0425245, 0.0425625, 0.0426086, 0.0427084, 0.0419789, 0.0324854", \
-            "0.0418843, 0.0424221, 0.042413, 0.0423854, 0.0424493, 0.0417087, 0.0320743", \
-            "0.0441812, 0.0440911, 0.043881, 0.0433551, 0.0430177, 0.0392758, 0.031768", \
-            "0.0520399, 0.0493974, 0.0486254, 0.0507122, 0.0492944, 0.0440828, 0.032242", \
-            "0.0740638, 0.0735787, 0.067672, 0.0710552, 0.0671021, 0.0607627, 0.0549664" \
+            "0.0436948, 0.0436886, 0.0438354, 0.0438426, 0.0440349, 0.0442508, 0.0445248", \
+            "0.0426479, 0.0433743, 0.0434004, 0.0435433, 0.0436584, 0.0438963, 0.0442103", \
+            "0.0425064, 0.0428919, 0.0430454, 0.0431202, 0.0432925, 0.0436288, 0.0439537", \
+            "0.0424277, 0.0429653, 0.042964, 0.0429761, 0.0431905, 0.0434586, 0.0438112", \
+            "0.0445959, 0.0449965, 0.0448161, 0.0444798, 0.0441097, 0.0439462, 0.0440511", \
+            "0.0525728, 0.0526193, 0.0521596, 0.0511672, 0.0494123, 0.0475013, 0.0460656", \
+            "0.073551, 0.0732399, 0.0724775, 0.0707178, 0.06711, 0.0616317, 0.0555957" \
           );
         }
       }
@@ -268,13 +268,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0513228, 0.0564527, 0.0694356, 0.102422, 0.186413, 0.402025, 0.956565", \
-            "0.0538869, 0.0590587, 0.0721721, 0.105376, 0.189702, 0.405399, 0.960239", \
-            "0.0614233, 0.0665069, 0.079621, 0.113065, 0.197727, 0.413662, 0.968479", \
-            "0.0790823, 0.0851604, 0.0996124, 0.132363, 0.216979, 0.433222, 0.988204", \
-            "0.0992821, 0.108083, 0.129097, 0.173799, 0.263741, 0.479312, 1.0341", \
-            "0.117147, 0.129569, 0.159736, 0.224512, 0.351876, 0.589504, 1.14194", \
-            "0.119406, 0.137393, 0.179614, 0.271675, 0.455203, 0.79156, 1.39802" \
+            "0.0513228, 0.0564354, 0.0694532, 0.102424, 0.18645, 0.401942, 0.956672", \
+            "0.0538869, 0.0589905, 0.0721714, 0.105393, 0.189708, 0.405336, 0.96035", \
+            "0.0614233, 0.0664986, 0.0796048, 0.113072, 0.197683, 0.41367, 0.968706", \
+            "0.0790823, 0.0851703, 0.0995836, 0.132333, 0.21698, 0.433155, 0.988391", \
+            "0.0992821, 0.108189, 0.129081, 0.173793, 0.263755, 0.479381, 1.03429", \
+            "0.116794, 0.129528, 0.159699, 0.22449, 0.35188, 0.5895, 1.14203", \
+            "0.119557, 0.137377, 0.179828, 0.271839, 0.455203, 0.791526, 1.3979" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -285,13 +285,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0685654, 0.0754571, 0.0924207, 0.133924, 0.236965, 0.499873, 1.17092", \
-            "0.0706389, 0.0775926, 0.0947971, 0.137092, 0.241288, 0.504736, 1.17674", \
-            "0.0785394, 0.0852487, 0.10227, 0.14474, 0.249767, 0.513993, 1.18668", \
-            "0.101311, 0.107672, 0.123732, 0.165177, 0.269891, 0.534742, 1.20758", \
-            "0.136507, 0.146124, 0.168755, 0.21779, 0.321092, 0.58473, 1.25676", \
-            "0.192318, 0.205206, 0.235777, 0.303622, 0.441282, 0.707496, 1.37499", \
-            "0.289557, 0.307621, 0.349623, 0.441203, 0.62784, 0.988255, 1.67732" \
+            "0.0685654, 0.0754641, 0.0924418, 0.133891, 0.237521, 0.50153, 1.18015", \
+            "0.0706389, 0.0775949, 0.0948302, 0.137159, 0.241771, 0.506441, 1.18529", \
+            "0.0785394, 0.0852724, 0.102259, 0.144769, 0.250217, 0.515918, 1.19463", \
+            "0.101311, 0.107682, 0.12376, 0.165195, 0.27028, 0.536785, 1.21678", \
+            "0.136507, 0.14616, 0.168763, 0.217846, 0.321938, 0.586858, 1.26618", \
+            "0.192288, 0.205259, 0.23577, 0.303617, 0.441283, 0.710892, 1.38599", \
+            "0.289647, 0.307447, 0.349623, 0.441202, 0.62784, 0.988264, 1.67735" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -302,13 +302,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0586007, 0.0656384, 0.0838393, 0.130073, 0.247249, 0.548044, 1.32189", \
-            "0.0581227, 0.0654447, 0.0836809, 0.13004, 0.247206, 0.548216, 1.32237", \
-            "0.0569367, 0.0641459, 0.082903, 0.129699, 0.247336, 0.548098, 1.32183", \
-            "0.0680247, 0.0735862, 0.0888962, 0.130615, 0.246845, 0.5482, 1.32214", \
-            "0.093509, 0.100981, 0.119258, 0.159773, 0.258192, 0.547885, 1.32171", \
-            "0.149286, 0.158115, 0.180048, 0.227992, 0.333032, 0.58022, 1.32251", \
-            "0.260908, 0.27361, 0.303334, 0.366717, 0.494251, 0.756381, 1.39467" \
+            "0.0586007, 0.0657213, 0.0840036, 0.130024, 0.24726, 0.548125, 1.32203", \
+            "0.0581227, 0.0654401, 0.0836767, 0.130061, 0.247284, 0.54814, 1.32271", \
+            "0.0569367, 0.0641717, 0.0828678, 0.129575, 0.247178, 0.548064, 1.32184", \
+            "0.0680247, 0.073705, 0.0888648, 0.130734, 0.24677, 0.54817, 1.32196", \
+            "0.093509, 0.100905, 0.119292, 0.159718, 0.258063, 0.547541, 1.32224", \
+            "0.14897, 0.158228, 0.180056, 0.228003, 0.332835, 0.579983, 1.32276", \
+            "0.260921, 0.273693, 0.303129, 0.366551, 0.494251, 0.75658, 1.39403" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -319,13 +319,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.066271, 0.0754856, 0.0993759, 0.160427, 0.318767, 0.726187, 1.77676", \
-            "0.0663295, 0.0755723, 0.0992018, 0.160614, 0.318659, 0.725422, 1.77385", \
-            "0.0662159, 0.0754542, 0.0993424, 0.160636, 0.318526, 0.726466, 1.77358", \
-            "0.0745194, 0.0822782, 0.102848, 0.16055, 0.31851, 0.726663, 1.77671", \
-            "0.108028, 0.117145, 0.137674, 0.184999, 0.324942, 0.725643, 1.77594", \
-            "0.156489, 0.168622, 0.197374, 0.261999, 0.392607, 0.746062, 1.77376", \
-            "0.248216, 0.26266, 0.299035, 0.382328, 0.559637, 0.904363, 1.81775" \
+            "0.066271, 0.0754463, 0.0993896, 0.160621, 0.318706, 0.72584, 1.77466", \
+            "0.0663295, 0.0754888, 0.0992362, 0.160625, 0.31833, 0.725768, 1.77465", \
+            "0.0662159, 0.0754981, 0.0992903, 0.160436, 0.318706, 0.725596, 1.77699", \
+            "0.0745194, 0.0822794, 0.102988, 0.160441, 0.318781, 0.725721, 1.77559", \
+            "0.108028, 0.117153, 0.137669, 0.185084, 0.324525, 0.725719, 1.77735", \
+            "0.156559, 0.168672, 0.197382, 0.261518, 0.39261, 0.745682, 1.7764", \
+            "0.248792, 0.263247, 0.299589, 0.382402, 0.559637, 0.904757, 1.81794" \
           );
         }
       }
@@ -341,13 +341,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0756871, 0.0808972, 0.093929, 0.126792, 0.21072, 0.426201, 0.980949", \
-            "0.0786807, 0.083932, 0.0971062, 0.130199, 0.214296, 0.429947, 0.984817", \
-            "0.0855565, 0.0908845, 0.104308, 0.137813, 0.222316, 0.438185, 0.992885", \
-            "0.09752, 0.103535, 0.11789, 0.152044, 0.23707, 0.45331, 1.00864", \
-            "0.112571, 0.120196, 0.138369, 0.179472, 0.270126, 0.486599, 1.04178", \
-            "0.122215, 0.133452, 0.159912, 0.217231, 0.33197, 0.566049, 1.12023", \
-            "0.105822, 0.121741, 0.159676, 0.243034, 0.408171, 0.712355, 1.30666" \
+            "0.0756871, 0.0808922, 0.0939329, 0.126819, 0.210734, 0.426173, 0.980972", \
+            "0.0786807, 0.0838904, 0.0970997, 0.130184, 0.214319, 0.429937, 0.984768", \
+            "0.0855565, 0.0909257, 0.104305, 0.137782, 0.222321, 0.438087, 0.993136", \
+            "0.0975173, 0.103526, 0.11789, 0.152026, 0.237069, 0.453311, 1.00852", \
+            "0.112594, 0.120171, 0.138354, 0.179458, 0.270148, 0.486599, 1.04202", \
+            "0.122249, 0.133496, 0.159912, 0.217231, 0.33197, 0.566031, 1.12026", \
+            "0.105818, 0.121746, 0.15964, 0.242965, 0.408146, 0.712355, 1.30666" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -358,13 +358,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.103679, 0.110087, 0.126272, 0.16724, 0.270648, 0.534224, 1.20826", \
-            "0.106043, 0.112528, 0.129017, 0.170345, 0.27414, 0.53779, 1.21207", \
-            "0.113055, 0.119651, 0.136248, 0.177936, 0.282325, 0.546872, 1.22038", \
-            "0.134007, 0.140383, 0.156767, 0.198202, 0.30276, 0.567669, 1.24215", \
-            "0.183323, 0.190949, 0.209511, 0.251821, 0.354464, 0.618096, 1.28837", \
-            "0.260662, 0.271001, 0.296269, 0.355062, 0.480334, 0.742824, 1.40785", \
-            "0.3948, 0.408399, 0.441663, 0.519147, 0.688648, 1.03062, 1.71138" \
+            "0.103679, 0.110082, 0.126275, 0.167254, 0.270643, 0.534861, 1.21435", \
+            "0.106043, 0.112535, 0.129023, 0.170343, 0.274179, 0.538737, 1.21802", \
+            "0.113055, 0.119612, 0.136255, 0.177922, 0.282462, 0.547646, 1.22652", \
+            "0.134007, 0.140385, 0.156777, 0.198215, 0.302799, 0.568466, 1.24799", \
+            "0.183307, 0.190947, 0.209499, 0.251805, 0.354731, 0.619107, 1.29847", \
+            "0.260661, 0.270982, 0.29626, 0.355062, 0.480334, 0.74406, 1.41851", \
+            "0.394815, 0.408397, 0.441725, 0.519167, 0.688576, 1.03062, 1.71138" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -375,13 +375,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0602779, 0.0671207, 0.0848048, 0.130414, 0.247289, 0.548098, 1.32217", \
-            "0.0602194, 0.0671315, 0.0848103, 0.130444, 0.247284, 0.547904, 1.32269", \
-            "0.0605666, 0.067363, 0.084928, 0.130366, 0.247298, 0.547891, 1.32169", \
-            "0.0676071, 0.0734097, 0.0896011, 0.13227, 0.247384, 0.548065, 1.32258", \
-            "0.0933726, 0.0995581, 0.11513, 0.153334, 0.256715, 0.548362, 1.32184", \
-            "0.154029, 0.16052, 0.176888, 0.217239, 0.314793, 0.573123, 1.32285", \
-            "0.282805, 0.290179, 0.309697, 0.355968, 0.463468, 0.71205, 1.37626" \
+            "0.0602779, 0.0671336, 0.084904, 0.130431, 0.247373, 0.548139, 1.32251", \
+            "0.0602194, 0.0671889, 0.0847985, 0.130424, 0.247237, 0.548004, 1.32255", \
+            "0.0605666, 0.0673912, 0.0849372, 0.130477, 0.247197, 0.548106, 1.32255", \
+            "0.0675902, 0.0735735, 0.0896107, 0.132403, 0.247374, 0.548066, 1.32167", \
+            "0.0934212, 0.0993814, 0.115137, 0.153323, 0.256922, 0.548308, 1.3227", \
+            "0.153896, 0.160721, 0.176959, 0.217239, 0.314793, 0.572638, 1.32288", \
+            "0.282651, 0.290241, 0.309772, 0.356213, 0.463385, 0.71205, 1.37626" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -392,13 +392,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.102496, 0.111688, 0.135242, 0.196484, 0.354816, 0.763058, 1.81317", \
-            "0.102434, 0.111565, 0.135355, 0.196458, 0.35445, 0.762692, 1.81307", \
-            "0.102398, 0.111629, 0.135331, 0.196625, 0.354481, 0.762427, 1.81532", \
-            "0.104386, 0.112999, 0.135583, 0.196439, 0.354728, 0.762283, 1.81427", \
-            "0.135394, 0.142528, 0.16166, 0.213348, 0.358156, 0.762543, 1.81541", \
-            "0.192596, 0.203611, 0.229865, 0.289047, 0.418564, 0.77878, 1.81339", \
-            "0.28594, 0.300105, 0.334436, 0.414774, 0.585705, 0.930037, 1.85279" \
+            "0.102496, 0.111668, 0.135245, 0.196445, 0.354519, 0.763109, 1.81347", \
+            "0.102434, 0.111617, 0.135375, 0.196468, 0.354502, 0.762714, 1.81476", \
+            "0.102398, 0.111553, 0.13536, 0.196564, 0.354436, 0.76243, 1.81543", \
+            "0.104309, 0.113017, 0.135525, 0.196547, 0.35445, 0.762123, 1.81416", \
+            "0.135423, 0.142571, 0.161746, 0.213341, 0.357988, 0.762481, 1.81385", \
+            "0.192582, 0.203419, 0.229864, 0.289047, 0.418564, 0.778525, 1.8132", \
+            "0.285958, 0.299957, 0.333993, 0.414672, 0.585456, 0.930037, 1.85279" \
           );
         }
       }
@@ -414,13 +414,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0907002, 0.0961653, 0.109682, 0.14307, 0.227209, 0.442735, 0.997521", \
-            "0.0936117, 0.0991743, 0.11289, 0.146618, 0.2312, 0.446973, 1.00193", \
-            "0.0995135, 0.10507, 0.118941, 0.153227, 0.238596, 0.454926, 1.01017", \
-            "0.110214, 0.115903, 0.129991, 0.164664, 0.2508, 0.46804, 1.02392", \
-            "0.123535, 0.130119, 0.14624, 0.184397, 0.273276, 0.490885, 1.04701", \
-            "0.130768, 0.139884, 0.161486, 0.209778, 0.313587, 0.542213, 1.09664", \
-            "0.114448, 0.127533, 0.158742, 0.227494, 0.366003, 0.638677, 1.22064" \
+            "0.0907002, 0.0961444, 0.109693, 0.143086, 0.22723, 0.442805, 0.997591", \
+            "0.0936117, 0.0991739, 0.112871, 0.146607, 0.231198, 0.447032, 1.00179", \
+            "0.0995168, 0.105057, 0.118971, 0.153242, 0.238594, 0.454906, 1.01025", \
+            "0.110215, 0.115921, 0.129994, 0.164637, 0.250824, 0.468057, 1.02395", \
+            "0.123537, 0.130106, 0.146235, 0.184422, 0.273247, 0.490842, 1.04721", \
+            "0.130781, 0.139896, 0.161493, 0.209787, 0.313573, 0.542215, 1.09649", \
+            "0.114444, 0.127525, 0.158733, 0.227497, 0.366003, 0.638676, 1.22064" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -431,13 +431,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0878346, 0.0925584, 0.10447, 0.133986, 0.206688, 0.387124, 0.826719", \
-            "0.0904625, 0.0952166, 0.107148, 0.136773, 0.209531, 0.38988, 0.829321", \
-            "0.0983695, 0.10315, 0.11516, 0.144897, 0.217735, 0.398255, 0.837974", \
-            "0.120153, 0.124817, 0.136629, 0.166162, 0.238858, 0.419177, 0.858324", \
-            "0.16718, 0.172954, 0.18707, 0.219596, 0.291394, 0.463534, 0.907129", \
-            "0.236916, 0.24456, 0.263461, 0.307878, 0.405002, 0.593739, 1.02531", \
-            "0.352293, 0.362344, 0.387178, 0.44542, 0.574151, 0.842147, 1.35243" \
+            "0.0878346, 0.0925602, 0.104468, 0.13405, 0.207213, 0.390574, 0.857638", \
+            "0.0904625, 0.0952148, 0.107178, 0.136808, 0.21009, 0.393459, 0.861227", \
+            "0.0983822, 0.103149, 0.115153, 0.144936, 0.21831, 0.402102, 0.869909", \
+            "0.120172, 0.124815, 0.13664, 0.166213, 0.239501, 0.423185, 0.890826", \
+            "0.16718, 0.172958, 0.187077, 0.219675, 0.292158, 0.474569, 0.9413", \
+            "0.237015, 0.244571, 0.263542, 0.307943, 0.405043, 0.599434, 1.06212", \
+            "0.352303, 0.362308, 0.387183, 0.445406, 0.574151, 0.842352, 1.35243" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -448,13 +448,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0601685, 0.0670604, 0.0846759, 0.130428, 0.247272, 0.548206, 1.32286", \
-            "0.0602445, 0.0671088, 0.0847483, 0.130355, 0.247364, 0.548219, 1.32265", \
-            "0.0604267, 0.067279, 0.0849251, 0.130428, 0.247189, 0.54821, 1.32304", \
-            "0.0634965, 0.0697451, 0.0866675, 0.130831, 0.247216, 0.548132, 1.32315", \
-            "0.0822157, 0.0881502, 0.103652, 0.143844, 0.252761, 0.548242, 1.32186", \
-            "0.135647, 0.1414, 0.156488, 0.195378, 0.295185, 0.566493, 1.32352", \
-            "0.264782, 0.270387, 0.285804, 0.325394, 0.42452, 0.67609, 1.36844" \
+            "0.0601685, 0.0670677, 0.0846736, 0.130414, 0.247374, 0.547957, 1.32272", \
+            "0.0602445, 0.067091, 0.0847233, 0.130382, 0.2473, 0.548083, 1.32227", \
+            "0.0604369, 0.0672849, 0.0849019, 0.13045, 0.247289, 0.54809, 1.32269", \
+            "0.06349, 0.0698707, 0.086604, 0.131006, 0.247244, 0.548194, 1.32261", \
+            "0.0822069, 0.0880962, 0.103654, 0.143774, 0.252613, 0.548285, 1.32267", \
+            "0.135353, 0.141389, 0.156449, 0.195381, 0.295648, 0.566548, 1.32305", \
+            "0.264795, 0.270397, 0.285765, 0.325439, 0.42452, 0.676147, 1.36844" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -465,13 +465,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0960016, 0.102334, 0.118453, 0.160307, 0.268164, 0.547133, 1.26764", \
-            "0.0960672, 0.10238, 0.118598, 0.160354, 0.267721, 0.546501, 1.26781", \
-            "0.0954721, 0.101854, 0.118258, 0.159993, 0.268033, 0.546455, 1.26754", \
-            "0.0986204, 0.104517, 0.119802, 0.160065, 0.267805, 0.54642, 1.26772", \
-            "0.132319, 0.1379, 0.150548, 0.184404, 0.27858, 0.54649, 1.26768", \
-            "0.191396, 0.19935, 0.218469, 0.262271, 0.355029, 0.588749, 1.26917", \
-            "0.294993, 0.305712, 0.331366, 0.389738, 0.516985, 0.773552, 1.36501" \
+            "0.0960016, 0.102381, 0.11844, 0.160318, 0.267935, 0.546535, 1.26776", \
+            "0.0960672, 0.102382, 0.118409, 0.160353, 0.268063, 0.546747, 1.26604", \
+            "0.0954423, 0.101853, 0.118295, 0.159975, 0.268062, 0.546651, 1.26632", \
+            "0.0987077, 0.104504, 0.119817, 0.160078, 0.267987, 0.547096, 1.26741", \
+            "0.132311, 0.137966, 0.150515, 0.184394, 0.278313, 0.547, 1.26745", \
+            "0.191256, 0.199085, 0.218258, 0.262244, 0.355115, 0.585796, 1.26684", \
+            "0.294959, 0.305081, 0.331363, 0.389766, 0.516985, 0.773573, 1.36501" \
           );
         }
       }

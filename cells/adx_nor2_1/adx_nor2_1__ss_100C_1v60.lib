@@ -117,7 +117,7 @@ library ("adx_ss_100C_1v60") {
     pin ("Y") {
       direction : "output";
       function : "(!A&!B)";
-      max_capacitance : 0.0815054;
+      max_capacitance : 0.0814743;
       max_transition : 1.5;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -131,13 +131,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00132795, 0.00352691, 0.00936712, 0.0248782, 0.066074, 0.175486" \
           );
           values ( \
-            "-0.00433808, -0.00419961, -0.00395778, -0.00373995, -0.00360436, -0.00351473, -0.00340058", \
-            "-0.00470431, -0.00449969, -0.00414031, -0.0037408, -0.0034276, -0.00324153, -0.00308525", \
-            "-0.00538102, -0.00516679, -0.00472666, -0.00407796, -0.00346085, -0.00306364, -0.00280373", \
-            "-0.00579747, -0.00569137, -0.00541637, -0.0048105, -0.00396454, -0.00325049, -0.00278569", \
-            "-0.0041174, -0.00402936, -0.00424528, -0.00444252, -0.00415276, -0.00358842, -0.00294572", \
-            "0.00447323, 0.0039045, 0.00314624, 0.0017276, -0.00012332, -0.00157719, -0.00197924", \
-            "0.0310943, 0.0304398, 0.0290447, 0.0260544, 0.0206543, 0.0133356, 0.0064035" \
+            "-0.00437047, -0.0042234, -0.00398961, -0.00377977, -0.00365983, -0.00361562, -0.00362447", \
+            "-0.00472024, -0.00452358, -0.00417244, -0.00377264, -0.00348308, -0.00334225, -0.00330887", \
+            "-0.00539694, -0.00519197, -0.00475797, -0.00410959, -0.00351617, -0.00316376, -0.00302688", \
+            "-0.00582143, -0.00571505, -0.00543997, -0.00484215, -0.00400619, -0.00333477, -0.00299643", \
+            "-0.00415723, -0.0042476, -0.00440323, -0.00450734, -0.0042474, -0.00364801, -0.00314668", \
+            "0.00411209, 0.00377673, 0.00301758, 0.00160016, -0.000281084, -0.00175376, -0.00240927", \
+            "0.0306146, 0.030031, 0.0286366, 0.0256449, 0.0202448, 0.0128895, 0.00605007" \
           );
         }
         rise_power (power_outputs_1) {
@@ -148,13 +148,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00132795, 0.00352691, 0.00936712, 0.0248782, 0.066074, 0.175486" \
           );
           values ( \
-            "0.0190205, 0.019063, 0.0191407, 0.0191964, 0.0191347, 0.0187193, 0.0170693", \
-            "0.0186506, 0.0188178, 0.018956, 0.0190244, 0.0190766, 0.0186825, 0.0170336", \
-            "0.0183346, 0.018569, 0.0187176, 0.0188115, 0.0189509, 0.0185893, 0.0169432", \
-            "0.0189098, 0.0188552, 0.0186504, 0.0186718, 0.0184281, 0.017902, 0.0160738", \
-            "0.021645, 0.019572, 0.0186753, 0.0207685, 0.0201516, 0.0172711, 0.0154122", \
-            "0.0294021, 0.0306843, 0.0300465, 0.0287392, 0.0265662, 0.0237039, 0.021633", \
-            "0.0557956, 0.0570415, 0.0560571, 0.0538601, 0.049588, 0.0435038, 0.0337832" \
+            "0.0190205, 0.0190713, 0.0191445, 0.0192117, 0.0192508, 0.0192689, 0.019253", \
+            "0.0187435, 0.0188281, 0.0189609, 0.0191043, 0.0192017, 0.0192439, 0.0192549", \
+            "0.0185096, 0.018587, 0.018725, 0.0189244, 0.019102, 0.0192029, 0.0192403", \
+            "0.0189714, 0.0189597, 0.0189471, 0.0189792, 0.0190779, 0.0191772, 0.0192296", \
+            "0.0217297, 0.0215948, 0.0212944, 0.0207783, 0.0201687, 0.0197096, 0.0194607", \
+            "0.0309536, 0.0306844, 0.0300472, 0.0287407, 0.0265562, 0.0238922, 0.0216928", \
+            "0.0582618, 0.0578638, 0.0568784, 0.0546828, 0.0504112, 0.0435136, 0.0349854" \
           );
         }
       }
@@ -168,13 +168,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00132795, 0.00352691, 0.00936712, 0.0248782, 0.066074, 0.175486" \
           );
           values ( \
-            "0.000557267, 0.000556208, 0.000560373, 0.00061562, 0.000685948, 0.00080703, 0.00098005", \
-            "-9.14686e-05, 0.000136509, 0.000154403, 0.000230803, 0.000319962, 0.000452697, 0.000631135", \
-            "-0.000831665, -0.000543935, -0.000482064, -0.000326333, -0.00014914, 4.55533e-05, 0.000255036", \
-            "-0.00131909, -0.00116204, -0.00109713, -0.000883634, -0.000592908, -0.00027642, 5.47141e-06", \
-            "0.000221188, 0.000273722, 0.000128082, 2.54424e-05, -6.53189e-05, -0.000192929, -5.55117e-07", \
-            "0.00976471, 0.00973574, 0.00914641, 0.00789917, 0.00583585, 0.00357396, 0.00209474", \
-            "0.0425468, 0.0421387, 0.0409998, 0.0383566, 0.0330592, 0.0246719, 0.0156846" \
+            "0.000529917, 0.000785334, 0.000638378, 0.000682616, 0.000722507, 0.000786768, 0.000822598", \
+            "2.90913e-05, 0.000214853, 0.000235146, 0.000299659, 0.000368037, 0.000432899, 0.000474761", \
+            "-0.000680053, -0.000435557, -0.000371044, -0.000251119, -9.68828e-05, 3.15941e-05, 0.000101583", \
+            "-0.00114871, -0.000981796, -0.000897502, -0.000753375, -0.000516321, -0.000280399, -0.000144272", \
+            "0.000404194, 0.000456327, 0.00032736, 0.00011631, -6.39283e-05, -0.000142681, -0.000132134", \
+            "0.00987322, 0.00964987, 0.00907743, 0.0078437, 0.00580666, 0.00349668, 0.00175063", \
+            "0.0423628, 0.0418573, 0.0407191, 0.0380774, 0.0327767, 0.0246111, 0.0151566" \
           );
         }
         rise_power (power_outputs_1) {
@@ -185,13 +185,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00132795, 0.00352691, 0.00936712, 0.0248782, 0.066074, 0.175486" \
           );
           values ( \
-            "0.0276602, 0.0277109, 0.0277848, 0.0278674, 0.0278297, 0.0276722, 0.0274622", \
-            "0.0270425, 0.0273916, 0.0275347, 0.0277118, 0.0277458, 0.0276287, 0.0274405", \
-            "0.0264658, 0.0269579, 0.0271235, 0.0273913, 0.0275399, 0.0275154, 0.0273853", \
-            "0.0266603, 0.0267759, 0.0268225, 0.0269815, 0.027114, 0.027233, 0.0272423", \
-            "0.0291206, 0.029011, 0.0287852, 0.0283953, 0.0280234, 0.0265406, 0.0268939", \
-            "0.0401615, 0.0397974, 0.0391699, 0.0378635, 0.0356326, 0.0324967, 0.0304745", \
-            "0.072149, 0.0732187, 0.0721913, 0.0698742, 0.0652794, 0.0569591, 0.04836" \
+            "0.0276608, 0.0278144, 0.0278413, 0.0279384, 0.0280032, 0.0280474, 0.0280588", \
+            "0.0272691, 0.0274361, 0.0275895, 0.0277835, 0.0279327, 0.0280151, 0.028048", \
+            "0.0268302, 0.0270112, 0.027189, 0.0274709, 0.027755, 0.0279377, 0.0280218", \
+            "0.0267595, 0.0268115, 0.0269023, 0.0271044, 0.0274388, 0.027758, 0.0279437", \
+            "0.0290353, 0.0288695, 0.0286653, 0.0283422, 0.0280277, 0.0279217, 0.0279707", \
+            "0.0400609, 0.0397805, 0.0391371, 0.03782, 0.0356093, 0.0328304, 0.0305173", \
+            "0.0742853, 0.0739121, 0.0728874, 0.0705662, 0.0659892, 0.0582181, 0.0483744" \
           );
         }
       }
@@ -207,13 +207,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00132795, 0.00352691, 0.00936712, 0.0248782, 0.066074, 0.175486" \
           );
           values ( \
-            "0.0851724, 0.0944998, 0.118048, 0.177373, 0.331247, 0.737725, 1.81587", \
-            "0.0894946, 0.099178, 0.123612, 0.184287, 0.339375, 0.746502, 1.82511", \
-            "0.103987, 0.113737, 0.138718, 0.201234, 0.358569, 0.767297, 1.84655", \
-            "0.150882, 0.162223, 0.188681, 0.250698, 0.409798, 0.820701, 1.90167", \
-            "0.233218, 0.251695, 0.295355, 0.387231, 0.56284, 0.973203, 2.05499", \
-            "0.38456, 0.413948, 0.483727, 0.630914, 0.914269, 1.42156, 2.49633", \
-            "0.705132, 0.749835, 0.85638, 1.08565, 1.53248, 2.34828, 3.76743" \
+            "0.0851724, 0.0945174, 0.118043, 0.177368, 0.331235, 0.737601, 1.81556", \
+            "0.0894973, 0.0991777, 0.123595, 0.184269, 0.339411, 0.746518, 1.8248", \
+            "0.10399, 0.113739, 0.138717, 0.201235, 0.358563, 0.767122, 1.84624", \
+            "0.150812, 0.1622, 0.188677, 0.250701, 0.409794, 0.820477, 1.90114", \
+            "0.233193, 0.251837, 0.295128, 0.387232, 0.562821, 0.973056, 2.05436", \
+            "0.384412, 0.413981, 0.483395, 0.630914, 0.914119, 1.4217, 2.49633", \
+            "0.704455, 0.749768, 0.856447, 1.08591, 1.53398, 2.34828, 3.76743" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -224,13 +224,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00132795, 0.00352691, 0.00936712, 0.0248782, 0.066074, 0.175486" \
           );
           values ( \
-            "0.0745921, 0.0847265, 0.111037, 0.179363, 0.358471, 0.829712, 2.07367", \
-            "0.0769805, 0.0872603, 0.114074, 0.182957, 0.362453, 0.83426, 2.07743", \
-            "0.0890454, 0.0990551, 0.125408, 0.194643, 0.374603, 0.846543, 2.09029", \
-            "0.115962, 0.129849, 0.162468, 0.232588, 0.411037, 0.8808, 2.12214", \
-            "0.137738, 0.158165, 0.206634, 0.313325, 0.524988, 0.985318, 2.22251", \
-            "0.13622, 0.167081, 0.238121, 0.392749, 0.708429, 1.31135, 2.56285", \
-            "0.0237832, 0.0708929, 0.180834, 0.414367, 0.876821, 1.76714, 3.43432" \
+            "0.0745921, 0.0847226, 0.11102, 0.179327, 0.358384, 0.831913, 2.08836", \
+            "0.0769954, 0.0872894, 0.113964, 0.182983, 0.362502, 0.836211, 2.09207", \
+            "0.089091, 0.0990239, 0.125388, 0.194659, 0.37482, 0.849143, 2.10463", \
+            "0.11596, 0.129892, 0.16247, 0.232522, 0.412004, 0.88617, 2.14259", \
+            "0.137733, 0.158163, 0.206629, 0.313326, 0.524994, 0.995402, 2.2491", \
+            "0.136667, 0.167031, 0.238318, 0.392749, 0.708434, 1.31142, 2.56269", \
+            "0.0234811, 0.0713846, 0.180747, 0.414397, 0.876896, 1.76751, 3.43779" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -241,13 +241,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00132795, 0.00352691, 0.00936712, 0.0248782, 0.066074, 0.175486" \
           );
           values ( \
-            "0.0550191, 0.0659708, 0.0952128, 0.172463, 0.378536, 0.924758, 2.37679", \
-            "0.0550562, 0.0658993, 0.095146, 0.172504, 0.378807, 0.925339, 2.37606", \
-            "0.0550562, 0.0660442, 0.0950671, 0.172689, 0.37849, 0.923805, 2.37371", \
-            "0.0730312, 0.0807562, 0.103842, 0.174208, 0.378309, 0.92543, 2.37639", \
-            "0.13948, 0.152202, 0.181884, 0.246722, 0.405635, 0.925388, 2.37595", \
-            "0.287582, 0.307451, 0.356028, 0.455309, 0.646804, 1.05411, 2.37731", \
-            "0.616112, 0.651965, 0.73372, 0.899254, 1.20346, 1.74563, 2.82361" \
+            "0.0550191, 0.065981, 0.09512, 0.172536, 0.378779, 0.924056, 2.37721", \
+            "0.055018, 0.0659039, 0.0953342, 0.172843, 0.378555, 0.925606, 2.37438", \
+            "0.0550538, 0.0659567, 0.095063, 0.172599, 0.37854, 0.924111, 2.37367", \
+            "0.0730245, 0.0808524, 0.103634, 0.17419, 0.37845, 0.925153, 2.37419", \
+            "0.13944, 0.152347, 0.182331, 0.247127, 0.405628, 0.925249, 2.37317", \
+            "0.28666, 0.307422, 0.355505, 0.455309, 0.647186, 1.05287, 2.37731", \
+            "0.618275, 0.650879, 0.733174, 0.899093, 1.20292, 1.74563, 2.82361" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -258,13 +258,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00132795, 0.00352691, 0.00936712, 0.0248782, 0.066074, 0.175486" \
           );
           values ( \
-            "0.10226, 0.116932, 0.155506, 0.256934, 0.524237, 1.23183, 3.11192", \
-            "0.101531, 0.116365, 0.155079, 0.257038, 0.524737, 1.23282, 3.11378", \
-            "0.100466, 0.114433, 0.15361, 0.256302, 0.523843, 1.23241, 3.11332", \
-            "0.139247, 0.148535, 0.177335, 0.263847, 0.523157, 1.23322, 3.11369", \
-            "0.186983, 0.207147, 0.255575, 0.362115, 0.575037, 1.23436, 3.11096", \
-            "0.318655, 0.34428, 0.404475, 0.543326, 0.835228, 1.41987, 3.12669", \
-            "0.614745, 0.65195, 0.74546, 0.942602, 1.33887, 2.13792, 3.70903" \
+            "0.10226, 0.116929, 0.155323, 0.25706, 0.524432, 1.23224, 3.11477", \
+            "0.10162, 0.116394, 0.155116, 0.256999, 0.524631, 1.23233, 3.11194", \
+            "0.100514, 0.114515, 0.153439, 0.256547, 0.524752, 1.23342, 3.11329", \
+            "0.139221, 0.148815, 0.177428, 0.264212, 0.523777, 1.23353, 3.11437", \
+            "0.187012, 0.207124, 0.255158, 0.36211, 0.574452, 1.23428, 3.11015", \
+            "0.31839, 0.344234, 0.405175, 0.543326, 0.835241, 1.41905, 3.12628", \
+            "0.616287, 0.651082, 0.744772, 0.942694, 1.33841, 2.13744, 3.70445" \
           );
         }
       }
@@ -280,13 +280,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00132795, 0.00352691, 0.00936712, 0.0248782, 0.066074, 0.175486" \
           );
           values ( \
-            "0.101437, 0.108234, 0.125589, 0.169311, 0.279931, 0.566148, 1.31984", \
-            "0.105772, 0.112609, 0.130026, 0.173858, 0.284585, 0.570847, 1.3245", \
-            "0.120972, 0.127919, 0.145563, 0.189777, 0.300901, 0.587471, 1.34122", \
-            "0.172373, 0.179402, 0.196511, 0.240269, 0.351808, 0.638845, 1.39288", \
-            "0.269614, 0.281004, 0.309232, 0.373119, 0.503919, 0.789581, 1.54265", \
-            "0.421677, 0.439749, 0.484307, 0.586862, 0.801086, 1.20573, 1.97541", \
-            "0.687013, 0.714208, 0.781893, 0.939689, 1.27572, 1.92837, 3.09931" \
+            "0.101437, 0.108241, 0.125581, 0.169313, 0.279935, 0.566143, 1.31979", \
+            "0.105772, 0.112627, 0.130029, 0.17386, 0.284583, 0.570859, 1.3245", \
+            "0.120974, 0.12792, 0.145553, 0.189764, 0.300902, 0.587477, 1.3413", \
+            "0.172338, 0.179399, 0.196513, 0.240273, 0.351809, 0.638825, 1.39294", \
+            "0.269552, 0.280981, 0.309178, 0.373107, 0.503859, 0.789605, 1.54272", \
+            "0.42163, 0.439721, 0.484184, 0.586801, 0.80105, 1.20568, 1.97541", \
+            "0.687079, 0.714256, 0.781731, 0.939632, 1.27576, 1.92872, 3.09931" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -297,13 +297,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00132795, 0.00352691, 0.00936712, 0.0248782, 0.066074, 0.175486" \
           );
           values ( \
-            "0.119153, 0.129578, 0.156167, 0.224875, 0.404356, 0.878185, 2.13378", \
-            "0.121429, 0.133258, 0.160327, 0.229754, 0.409925, 0.884177, 2.14113", \
-            "0.13338, 0.145704, 0.173068, 0.243451, 0.424703, 0.899592, 2.15595", \
-            "0.157956, 0.171778, 0.202612, 0.273826, 0.455669, 0.932316, 2.18915", \
-            "0.179026, 0.19634, 0.238177, 0.333651, 0.539231, 1.01187, 2.26877", \
-            "0.208653, 0.232727, 0.289965, 0.417912, 0.688873, 1.25268, 2.50716", \
-            "0.203049, 0.238242, 0.323322, 0.512645, 0.897251, 1.65412, 3.18548" \
+            "0.119153, 0.130923, 0.156788, 0.225428, 0.404898, 0.878333, 2.13441", \
+            "0.122191, 0.133854, 0.160879, 0.23045, 0.410558, 0.884664, 2.14142", \
+            "0.134616, 0.14658, 0.173991, 0.244125, 0.425439, 0.900392, 2.1579", \
+            "0.159398, 0.173624, 0.204433, 0.275129, 0.456772, 0.933029, 2.19154", \
+            "0.17947, 0.197118, 0.238979, 0.334309, 0.539673, 1.01357, 2.26985", \
+            "0.208836, 0.232683, 0.289945, 0.417911, 0.688903, 1.25282, 2.5063", \
+            "0.202701, 0.237945, 0.323335, 0.512642, 0.897225, 1.65414, 3.18569" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -314,13 +314,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00132795, 0.00352691, 0.00936712, 0.0248782, 0.066074, 0.175486" \
           );
           values ( \
-            "0.0826803, 0.0905716, 0.111155, 0.165389, 0.307705, 0.683533, 1.68021", \
-            "0.0825164, 0.0905347, 0.111328, 0.165436, 0.307766, 0.683666, 1.68156", \
-            "0.0819922, 0.0901111, 0.110916, 0.165449, 0.307783, 0.683871, 1.68154", \
-            "0.0941063, 0.100709, 0.118383, 0.167758, 0.307596, 0.68357, 1.68149", \
-            "0.171945, 0.180612, 0.20158, 0.248002, 0.353906, 0.687825, 1.6816", \
-            "0.339155, 0.353695, 0.387834, 0.460816, 0.606888, 0.888991, 1.71787", \
-            "0.710838, 0.735118, 0.795596, 0.919937, 1.1577, 1.58343, 2.36862" \
+            "0.0826803, 0.0905759, 0.111363, 0.165557, 0.307797, 0.68378, 1.68132", \
+            "0.0825149, 0.0905347, 0.111315, 0.16541, 0.307765, 0.68348, 1.68156", \
+            "0.0819967, 0.0901114, 0.11109, 0.165416, 0.307772, 0.683357, 1.68093", \
+            "0.0942188, 0.100666, 0.118438, 0.167764, 0.307667, 0.683469, 1.68065", \
+            "0.172087, 0.180672, 0.201533, 0.248146, 0.35404, 0.687938, 1.68146", \
+            "0.338779, 0.353724, 0.387749, 0.461318, 0.606903, 0.888875, 1.71787", \
+            "0.711426, 0.735304, 0.795078, 0.920339, 1.15785, 1.58283, 2.36862" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -331,13 +331,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00132795, 0.00352691, 0.00936712, 0.0248782, 0.066074, 0.175486" \
           );
           values ( \
-            "0.10485, 0.11924, 0.157015, 0.257193, 0.524249, 1.2325, 3.11322", \
-            "0.105332, 0.119519, 0.15689, 0.257455, 0.523996, 1.23227, 3.11341", \
-            "0.106539, 0.12015, 0.157436, 0.257573, 0.524806, 1.23189, 3.11352", \
-            "0.133587, 0.14345, 0.173758, 0.263972, 0.524427, 1.23356, 3.11365", \
-            "0.219769, 0.230885, 0.263902, 0.347444, 0.565961, 1.23514, 3.11306", \
-            "0.380651, 0.39401, 0.432992, 0.534972, 0.785693, 1.38031, 3.13084", \
-            "0.724182, 0.744724, 0.795837, 0.927198, 1.23912, 1.95692, 3.57449" \
+            "0.10485, 0.119179, 0.157016, 0.257367, 0.524315, 1.23252, 3.11352", \
+            "0.10554, 0.11953, 0.156988, 0.257136, 0.524129, 1.23231, 3.11068", \
+            "0.106414, 0.119872, 0.157462, 0.25759, 0.524012, 1.23261, 3.11464", \
+            "0.132699, 0.142414, 0.172983, 0.263629, 0.524518, 1.2329, 3.11423", \
+            "0.219378, 0.230889, 0.263191, 0.346973, 0.565736, 1.23568, 3.11355", \
+            "0.380022, 0.394179, 0.432683, 0.534847, 0.785785, 1.3818, 3.12788", \
+            "0.724836, 0.743831, 0.795984, 0.926606, 1.23863, 1.957, 3.57346" \
           );
         }
       }

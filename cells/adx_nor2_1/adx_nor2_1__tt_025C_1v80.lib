@@ -131,13 +131,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00117928, 0.0027814, 0.00656009, 0.0154724, 0.0364924, 0.0860695" \
           );
           values ( \
-            "-0.00602404, -0.00585311, -0.00555195, -0.00520707, -0.00494657, -0.00479357, -0.00471242", \
-            "-0.00647889, -0.00625883, -0.00586582, -0.00534128, -0.00488014, -0.00456128, -0.00439236", \
-            "-0.00711286, -0.00690413, -0.00648816, -0.00581935, -0.00508322, -0.00451603, -0.00417381", \
-            "-0.00744939, -0.00732808, -0.00705136, -0.00648512, -0.00564388, -0.00480683, -0.00422261", \
-            "-0.00624262, -0.00630003, -0.00636859, -0.00626288, -0.00591156, -0.00517288, -0.00444457", \
-            "-0.000654935, -0.000540499, -0.00106953, -0.00196775, -0.00330786, -0.00389244, -0.00401241", \
-            "0.0154277, 0.014669, 0.0134719, 0.0114612, 0.00819121, 0.00425675, 0.000933862" \
+            "-0.00604678, -0.00586434, -0.00556313, -0.00522376, -0.00496897, -0.00482678, -0.00476338", \
+            "-0.00649007, -0.00627008, -0.00587698, -0.00535832, -0.00489643, -0.00459437, -0.00444308", \
+            "-0.00712404, -0.00691504, -0.00649935, -0.00583633, -0.00509933, -0.00454059, -0.00422395", \
+            "-0.00746055, -0.0073405, -0.00706188, -0.006501, -0.00565818, -0.00482757, -0.00427099", \
+            "-0.00625919, -0.00630217, -0.00634745, -0.00627883, -0.00588946, -0.00517813, -0.00448669", \
+            "-0.000687111, -0.000948715, -0.00147858, -0.00234628, -0.00334004, -0.00394836, -0.00401094", \
+            "0.0149289, 0.0144327, 0.0133852, 0.0113753, 0.00812155, 0.00416879, 0.000817076" \
           );
         }
         rise_power (power_outputs_1) {
@@ -148,13 +148,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00117928, 0.0027814, 0.00656009, 0.0154724, 0.0364924, 0.0860695" \
           );
           values ( \
-            "0.0240109, 0.0240843, 0.0241916, 0.0243482, 0.0244205, 0.0243218, 0.0233712", \
-            "0.0236709, 0.0237652, 0.0239117, 0.0241493, 0.0240688, 0.0242545, 0.0233167", \
-            "0.0235108, 0.0235708, 0.0236721, 0.0239284, 0.023838, 0.0236899, 0.0232083", \
-            "0.0240713, 0.0240342, 0.0239232, 0.0240738, 0.0236202, 0.0234531, 0.0230272", \
-            "0.0265824, 0.0248695, 0.02393, 0.025541, 0.0233642, 0.0232939, 0.0228688", \
-            "0.0333469, 0.0306213, 0.0299896, 0.0282992, 0.0300841, 0.0284049, 0.0231309", \
-            "0.0473762, 0.0447114, 0.048879, 0.0473754, 0.0381526, 0.0405834, 0.0354637" \
+            "0.024011, 0.0240938, 0.0242207, 0.0243593, 0.0244618, 0.0245176, 0.0245334", \
+            "0.0236709, 0.0237769, 0.023947, 0.0241622, 0.0243488, 0.0244613, 0.0245135", \
+            "0.0235109, 0.0235915, 0.0237275, 0.0239466, 0.0241904, 0.024374, 0.0244738", \
+            "0.0241155, 0.0241031, 0.0240909, 0.0241158, 0.0242152, 0.0243511, 0.0244526", \
+            "0.0265992, 0.0264775, 0.0262411, 0.0258492, 0.0253757, 0.0249896, 0.0247606", \
+            "0.0333736, 0.0331482, 0.0326577, 0.0317325, 0.0302652, 0.028457, 0.0268267", \
+            "0.0499597, 0.0496246, 0.0488798, 0.0473753, 0.0446861, 0.0405464, 0.0355963" \
           );
         }
       }
@@ -168,13 +168,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00117928, 0.0027814, 0.00656009, 0.0154724, 0.0364924, 0.0860695" \
           );
           values ( \
-            "2.80575e-06, -5.26446e-05, -4.18878e-05, -2.9577e-05, 4.04525e-05, 0.000119797, 0.000223992", \
-            "-0.000692781, -0.000677492, -0.000545397, -0.000505641, -0.000404589, -0.000301893, -0.000184015", \
-            "-0.00143837, -0.00140716, -0.00123066, -0.00113071, -0.000944582, -0.000766408, -0.000600727", \
-            "-0.00204173, -0.00201674, -0.00180782, -0.00169143, -0.00143332, -0.0011574, -0.000911878", \
-            "-0.000973623, -0.00144068, -0.00110187, -0.00122657, -0.00119667, -0.00109635, -0.000962965", \
-            "0.00510855, 0.00502186, 0.00461382, 0.00383085, 0.00269302, 0.00156431, 0.000469441", \
-            "0.0238955, 0.0231823, 0.0223661, 0.020679, 0.0175976, 0.0134609, 0.00855081" \
+            "-1.63141e-05, -1.24331e-05, -9.0057e-07, 5.14823e-05, 9.18617e-05, 0.00016774, 0.000231827", \
+            "-0.000702184, -0.000532636, -0.000503022, -0.00042214, -0.000328547, -0.000253184, -0.000170712", \
+            "-0.00144777, -0.00124823, -0.00114466, -0.00104151, -0.000864186, -0.00070319, -0.00058572", \
+            "-0.00190892, -0.00176682, -0.00170509, -0.00158438, -0.00134273, -0.0010876, -0.000889176", \
+            "-0.000876772, -0.000790621, -0.000868016, -0.000956084, -0.00102452, -0.00100818, -0.00090707", \
+            "0.00524331, 0.00505591, 0.00469237, 0.00392789, 0.00279507, 0.00155071, 0.000563446", \
+            "0.0237193, 0.0232958, 0.0224789, 0.0207919, 0.0177316, 0.0134751, 0.00850081" \
           );
         }
         rise_power (power_outputs_1) {
@@ -185,13 +185,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00117928, 0.0027814, 0.00656009, 0.0154724, 0.0364924, 0.0860695" \
           );
           values ( \
-            "0.0353577, 0.0354269, 0.0355669, 0.0357142, 0.0358285, 0.0357781, 0.0356399", \
-            "0.034835, 0.0349328, 0.0351797, 0.0354219, 0.035647, 0.0356759, 0.0355859", \
-            "0.0343865, 0.0344619, 0.0347104, 0.0349852, 0.0353197, 0.0354689, 0.0354731", \
-            "0.0342534, 0.0342531, 0.0344496, 0.0345869, 0.0348714, 0.0350921, 0.0352391", \
-            "0.0362115, 0.0344154, 0.0359531, 0.0354696, 0.0352113, 0.0349721, 0.0346507", \
-            "0.0439646, 0.0415576, 0.0408541, 0.0389925, 0.0409011, 0.0392782, 0.0358115", \
-            "0.0621367, 0.059614, 0.0588327, 0.0570284, 0.0524122, 0.0547304, 0.048978" \
+            "0.035358, 0.0354485, 0.0355918, 0.0357727, 0.0359156, 0.036017, 0.0360649", \
+            "0.034836, 0.0350103, 0.0352037, 0.0354812, 0.0357483, 0.0359262, 0.0360298", \
+            "0.0343877, 0.0345564, 0.0347498, 0.0350519, 0.0354354, 0.0357532, 0.0359409", \
+            "0.0343325, 0.0343885, 0.0344787, 0.0346728, 0.0350279, 0.0354487, 0.0357746", \
+            "0.0361622, 0.0360389, 0.0359156, 0.0357248, 0.0355627, 0.0355679, 0.0357353", \
+            "0.0438467, 0.0436433, 0.0431751, 0.0423443, 0.0409941, 0.0393138, 0.0378472", \
+            "0.064304, 0.0640291, 0.0633117, 0.0618413, 0.0591219, 0.0546654, 0.049179" \
           );
         }
       }
@@ -207,13 +207,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00117928, 0.0027814, 0.00656009, 0.0154724, 0.0364924, 0.0860695" \
           );
           values ( \
-            "0.0547448, 0.0596727, 0.0708104, 0.0956182, 0.152006, 0.283021, 0.590994", \
-            "0.0576485, 0.0627056, 0.0741769, 0.0996366, 0.156756, 0.288358, 0.596596", \
-            "0.0657846, 0.0708333, 0.0823519, 0.108343, 0.166449, 0.299004, 0.607891", \
-            "0.0870338, 0.0926196, 0.104517, 0.130065, 0.188537, 0.322062, 0.63164", \
-            "0.118268, 0.126522, 0.144294, 0.179258, 0.243459, 0.376514, 0.686625", \
-            "0.164021, 0.17604, 0.201883, 0.252795, 0.346567, 0.508276, 0.817071", \
-            "0.237786, 0.254736, 0.29165, 0.364615, 0.49998, 0.734158, 1.1246" \
+            "0.0547448, 0.0596595, 0.0707941, 0.0956144, 0.152014, 0.283009, 0.59086", \
+            "0.0576485, 0.0627072, 0.0741569, 0.0996328, 0.15677, 0.288349, 0.59656", \
+            "0.0657846, 0.0708231, 0.0823468, 0.108343, 0.166445, 0.298978, 0.607706", \
+            "0.0870339, 0.0926286, 0.104514, 0.130067, 0.188533, 0.322017, 0.631682", \
+            "0.118271, 0.126517, 0.144274, 0.179249, 0.243457, 0.376503, 0.686521", \
+            "0.163939, 0.176226, 0.20161, 0.25281, 0.346569, 0.508294, 0.817024", \
+            "0.237837, 0.254731, 0.291593, 0.365021, 0.49993, 0.734306, 1.12468" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -224,13 +224,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00117928, 0.0027814, 0.00656009, 0.0154724, 0.0364924, 0.0860695" \
           );
           values ( \
-            "0.0474082, 0.0528479, 0.0654741, 0.0943368, 0.160804, 0.316085, 0.678957", \
-            "0.0493255, 0.0547331, 0.067421, 0.0965782, 0.163434, 0.319011, 0.681909", \
-            "0.0566554, 0.0618982, 0.0741965, 0.103143, 0.170214, 0.325403, 0.688897", \
-            "0.0703425, 0.0772263, 0.0920103, 0.121259, 0.187367, 0.342165, 0.705119", \
-            "0.0846258, 0.0937313, 0.113497, 0.153926, 0.230823, 0.383637, 0.744865", \
-            "0.0999852, 0.112325, 0.138797, 0.192201, 0.295555, 0.484763, 0.840712", \
-            "0.106132, 0.123231, 0.160568, 0.234362, 0.37249, 0.62556, 1.07827" \
+            "0.0474082, 0.0528825, 0.0654812, 0.0943017, 0.160905, 0.316117, 0.681449", \
+            "0.0493255, 0.0548202, 0.06741, 0.0966524, 0.163469, 0.319053, 0.684472", \
+            "0.0566554, 0.0618798, 0.0741936, 0.103151, 0.170257, 0.32614, 0.691558", \
+            "0.0703232, 0.0772161, 0.092003, 0.121176, 0.187401, 0.343034, 0.708226", \
+            "0.0846204, 0.0937143, 0.113513, 0.153927, 0.231088, 0.385014, 0.748498", \
+            "0.100008, 0.112321, 0.138834, 0.192203, 0.29556, 0.484763, 0.84781", \
+            "0.106284, 0.123541, 0.160534, 0.234345, 0.372505, 0.625531, 1.07832" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -241,13 +241,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00117928, 0.0027814, 0.00656009, 0.0154724, 0.0364924, 0.0860695" \
           );
           values ( \
-            "0.0335262, 0.0392131, 0.0526117, 0.0840306, 0.158173, 0.332328, 0.744114", \
-            "0.0335454, 0.0392227, 0.0525513, 0.0841001, 0.158027, 0.33238, 0.744914", \
-            "0.0335167, 0.0392188, 0.0525154, 0.0840926, 0.158077, 0.332325, 0.744116", \
-            "0.0414268, 0.0457509, 0.0566197, 0.0849735, 0.158094, 0.332391, 0.74539", \
-            "0.0692978, 0.0751317, 0.087475, 0.113477, 0.171274, 0.333137, 0.744914", \
-            "0.122512, 0.13114, 0.148857, 0.18408, 0.249575, 0.381627, 0.748792", \
-            "0.225159, 0.237598, 0.264642, 0.316673, 0.408232, 0.568395, 0.876896" \
+            "0.0335262, 0.0391964, 0.0524805, 0.0839972, 0.158288, 0.332357, 0.744866", \
+            "0.0335454, 0.0392247, 0.0525755, 0.0841029, 0.158195, 0.332314, 0.744688", \
+            "0.0335167, 0.0392036, 0.0524786, 0.0840946, 0.158035, 0.332685, 0.744221", \
+            "0.0414268, 0.0457822, 0.0566517, 0.0850344, 0.158032, 0.332583, 0.745418", \
+            "0.0692744, 0.0751385, 0.0875544, 0.113342, 0.171213, 0.332727, 0.744454", \
+            "0.122345, 0.13084, 0.148995, 0.184187, 0.249583, 0.381604, 0.748806", \
+            "0.224955, 0.237861, 0.264707, 0.316499, 0.408266, 0.568133, 0.877168" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -258,13 +258,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00117928, 0.0027814, 0.00656009, 0.0154724, 0.0364924, 0.0860695" \
           );
           values ( \
-            "0.0670759, 0.0750506, 0.0933016, 0.136626, 0.237267, 0.473466, 1.02893", \
-            "0.0664584, 0.0745096, 0.0931395, 0.136369, 0.23724, 0.472653, 1.02883", \
-            "0.0666146, 0.0738904, 0.0919538, 0.135736, 0.23686, 0.472602, 1.02901", \
-            "0.0844041, 0.0899425, 0.104307, 0.141157, 0.23624, 0.473363, 1.02814", \
-            "0.105227, 0.115178, 0.137554, 0.179118, 0.260107, 0.475993, 1.02914", \
-            "0.148549, 0.15982, 0.184047, 0.23682, 0.341985, 0.538286, 1.04008", \
-            "0.243377, 0.257042, 0.288683, 0.352017, 0.477432, 0.722877, 1.18892" \
+            "0.0670759, 0.0748347, 0.0934713, 0.136472, 0.237006, 0.472667, 1.02839", \
+            "0.0664584, 0.0742737, 0.0931454, 0.13646, 0.237241, 0.472704, 1.029", \
+            "0.0666146, 0.0738812, 0.0919635, 0.135845, 0.236785, 0.472781, 1.02951", \
+            "0.0843786, 0.0899535, 0.104307, 0.14099, 0.236368, 0.472631, 1.02837", \
+            "0.105278, 0.115355, 0.137712, 0.179121, 0.25977, 0.475595, 1.02769", \
+            "0.148561, 0.159506, 0.184056, 0.23685, 0.341922, 0.538287, 1.0397", \
+            "0.24342, 0.25754, 0.288474, 0.351974, 0.478017, 0.722343, 1.18881" \
           );
         }
       }
@@ -280,13 +280,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00117928, 0.0027814, 0.00656009, 0.0154724, 0.0364924, 0.0860695" \
           );
           values ( \
-            "0.0606332, 0.0639823, 0.0716249, 0.0888212, 0.12733, 0.214931, 0.418124", \
-            "0.0637016, 0.0670874, 0.0747632, 0.0920179, 0.130604, 0.218256, 0.421512", \
-            "0.0721829, 0.075589, 0.0833565, 0.100747, 0.139526, 0.227349, 0.430708", \
-            "0.0953757, 0.0988202, 0.106299, 0.123299, 0.162108, 0.250119, 0.453643", \
-            "0.132418, 0.137403, 0.148588, 0.171916, 0.217143, 0.305188, 0.50837", \
-            "0.179978, 0.18725, 0.203481, 0.237484, 0.304589, 0.425893, 0.6385", \
-            "0.242268, 0.252546, 0.27554, 0.323778, 0.420404, 0.598506, 0.904458" \
+            "0.0606332, 0.063984, 0.0716256, 0.088822, 0.127329, 0.21492, 0.418133", \
+            "0.0637016, 0.067073, 0.0747714, 0.0920193, 0.130604, 0.218258, 0.421516", \
+            "0.0721829, 0.0755809, 0.0833452, 0.100744, 0.139523, 0.227352, 0.430706", \
+            "0.0953795, 0.0988187, 0.106298, 0.123298, 0.162104, 0.250121, 0.453652", \
+            "0.132392, 0.137406, 0.14859, 0.171882, 0.217134, 0.305185, 0.508332", \
+            "0.179978, 0.187254, 0.203398, 0.237483, 0.304586, 0.425898, 0.638475", \
+            "0.242816, 0.252649, 0.275546, 0.323758, 0.420427, 0.598589, 0.904507" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -297,13 +297,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00117928, 0.0027814, 0.00656009, 0.0154724, 0.0364924, 0.0860695" \
           );
           values ( \
-            "0.0772886, 0.0827967, 0.0956053, 0.124651, 0.191481, 0.347059, 0.712113", \
-            "0.0792201, 0.0849131, 0.0982315, 0.127608, 0.194927, 0.350798, 0.71649", \
-            "0.0858341, 0.0914936, 0.104871, 0.13444, 0.202184, 0.358711, 0.724695", \
-            "0.0969743, 0.103524, 0.118101, 0.147838, 0.215553, 0.372504, 0.739007", \
-            "0.10915, 0.116654, 0.134346, 0.171012, 0.246044, 0.401842, 0.767921", \
-            "0.1336, 0.143378, 0.164539, 0.208812, 0.298143, 0.475583, 0.839599", \
-            "0.171954, 0.184866, 0.213358, 0.271976, 0.3851, 0.599607, 1.0163" \
+            "0.0772886, 0.0829231, 0.0957597, 0.124898, 0.191679, 0.347274, 0.712611", \
+            "0.0792201, 0.0852939, 0.0983432, 0.12786, 0.195199, 0.350935, 0.71663", \
+            "0.0858341, 0.0920818, 0.10522, 0.134769, 0.202535, 0.359067, 0.724683", \
+            "0.0975806, 0.104521, 0.118508, 0.148289, 0.215948, 0.372925, 0.739428", \
+            "0.109304, 0.117389, 0.134799, 0.171592, 0.246531, 0.402342, 0.768331", \
+            "0.133692, 0.143379, 0.16461, 0.208819, 0.298165, 0.47561, 0.840249", \
+            "0.171807, 0.184992, 0.213416, 0.27198, 0.385093, 0.599633, 1.01629" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -314,13 +314,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00117928, 0.0027814, 0.00656009, 0.0154724, 0.0364924, 0.0860695" \
           );
           values ( \
-            "0.0507872, 0.0545348, 0.06342, 0.0841452, 0.132648, 0.246602, 0.515544", \
-            "0.0506953, 0.0544693, 0.0633186, 0.0840272, 0.132626, 0.246844, 0.515385", \
-            "0.0498165, 0.0537526, 0.0629148, 0.0838136, 0.132537, 0.246725, 0.515493", \
-            "0.0563886, 0.059503, 0.0671671, 0.0857346, 0.132289, 0.246791, 0.51554", \
-            "0.0887272, 0.0925761, 0.100674, 0.118137, 0.154333, 0.252807, 0.515611", \
-            "0.149455, 0.154973, 0.166842, 0.190971, 0.237577, 0.324902, 0.540958", \
-            "0.264488, 0.272944, 0.291159, 0.327131, 0.393792, 0.512014, 0.724364" \
+            "0.0507872, 0.0545425, 0.0633933, 0.0841455, 0.132539, 0.246807, 0.515527", \
+            "0.0506953, 0.0545172, 0.0633454, 0.0840645, 0.132645, 0.246846, 0.515211", \
+            "0.0498165, 0.0538192, 0.0629495, 0.0839134, 0.132575, 0.24674, 0.51555", \
+            "0.0562776, 0.0595118, 0.0671823, 0.0857746, 0.132441, 0.24677, 0.515373", \
+            "0.088775, 0.0925093, 0.100802, 0.118048, 0.154478, 0.252846, 0.51556", \
+            "0.149404, 0.154945, 0.166543, 0.190911, 0.237551, 0.324876, 0.540827", \
+            "0.264619, 0.273042, 0.291156, 0.327153, 0.393693, 0.511765, 0.72405" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -331,13 +331,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00117928, 0.0027814, 0.00656009, 0.0154724, 0.0364924, 0.0860695" \
           );
           values ( \
-            "0.0696129, 0.077071, 0.0949592, 0.137211, 0.237193, 0.47263, 1.0288", \
-            "0.0696497, 0.077306, 0.0950558, 0.137143, 0.23717, 0.473417, 1.02859", \
-            "0.070566, 0.0780518, 0.0954448, 0.137405, 0.237365, 0.473351, 1.0295", \
-            "0.0829796, 0.0889908, 0.103505, 0.141624, 0.237665, 0.472619, 1.02868", \
-            "0.118086, 0.124778, 0.139583, 0.172408, 0.255876, 0.476121, 1.02846", \
-            "0.173484, 0.180139, 0.19633, 0.235251, 0.323228, 0.522341, 1.03969", \
-            "0.280324, 0.288101, 0.305993, 0.348268, 0.446389, 0.665574, 1.14526" \
+            "0.0696129, 0.0771986, 0.0949428, 0.137216, 0.237187, 0.472562, 1.02946", \
+            "0.0696497, 0.0772673, 0.0950526, 0.137203, 0.237174, 0.473237, 1.02809", \
+            "0.070566, 0.0777365, 0.0952993, 0.13723, 0.237245, 0.472477, 1.02737", \
+            "0.0826616, 0.088481, 0.103378, 0.141445, 0.237891, 0.472603, 1.02958", \
+            "0.118039, 0.124109, 0.139195, 0.171992, 0.256028, 0.476337, 1.02962", \
+            "0.173384, 0.180077, 0.195989, 0.235023, 0.323619, 0.522337, 1.03936", \
+            "0.280435, 0.288205, 0.305491, 0.348446, 0.446651, 0.6655, 1.14494" \
           );
         }
       }

@@ -141,7 +141,7 @@ library ("adx_ss_100C_1v60") {
     pin ("Y") {
       direction : "output";
       function : "(!A&!B&!C)";
-      max_capacitance : 0.0760471;
+      max_capacitance : 0.0760514;
       max_transition : 1.5;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -155,13 +155,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00122105, 0.00298191, 0.00728212, 0.0177836, 0.0434293, 0.106059" \
           );
           values ( \
-            "-0.00587806, -0.00572044, -0.00545043, -0.00509463, -0.00482935, -0.00466813, -0.00456882", \
-            "-0.00632397, -0.00606577, -0.00571977, -0.00519745, -0.00470135, -0.00434626, -0.00413736", \
-            "-0.00707797, -0.00686253, -0.00646328, -0.00575037, -0.00487425, -0.00412017, -0.00364549", \
-            "-0.00786972, -0.00772807, -0.00742907, -0.00678456, -0.00571408, -0.00449254, -0.00352866", \
-            "-0.00702075, -0.00707594, -0.00711404, -0.0072922, -0.00652626, -0.00544201, -0.00411363", \
-            "0.000390218, 0.000638402, -0.000126698, -0.00104251, -0.00214829, -0.00313395, -0.00321501", \
-            "0.0276559, 0.0271159, 0.0261504, 0.0241945, 0.0205146, 0.0148305, 0.008386" \
+            "-0.00592655, -0.00578007, -0.00551006, -0.0051661, -0.00491043, -0.00478396, -0.00475575", \
+            "-0.00630215, -0.00612522, -0.00577938, -0.00526914, -0.0047821, -0.00446118, -0.00432217", \
+            "-0.00711028, -0.00692217, -0.00652284, -0.00582204, -0.00495376, -0.00423198, -0.0038255", \
+            "-0.00791635, -0.00778759, -0.00748845, -0.00685566, -0.00578878, -0.0045922, -0.00372528", \
+            "-0.00709189, -0.00709439, -0.0070742, -0.0069448, -0.00647013, -0.00545718, -0.00426702", \
+            "0.000250048, 5.63878e-05, -0.000365273, -0.00116409, -0.00233712, -0.00341774, -0.00374003", \
+            "0.0269174, 0.0265105, 0.025578, 0.0235888, 0.019847, 0.0141621, 0.00777109" \
           );
         }
         rise_power (power_outputs_1) {
@@ -172,13 +172,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00122105, 0.00298191, 0.00728212, 0.0177836, 0.0434293, 0.106059" \
           );
           values ( \
-            "0.0304398, 0.0305308, 0.0305344, 0.0305731, 0.0304076, 0.0297546, 0.0256509", \
-            "0.0280312, 0.0303712, 0.0303974, 0.0304749, 0.0303377, 0.0296949, 0.0255509", \
-            "0.0294475, 0.0301842, 0.0302127, 0.0303228, 0.0301981, 0.0295537, 0.0253065", \
-            "0.0300814, 0.0303847, 0.0303055, 0.0303535, 0.0300386, 0.0292688, 0.0262154", \
-            "0.0326778, 0.0313908, 0.0307486, 0.028965, 0.0297997, 0.0285951, 0.025019", \
-            "0.0415434, 0.0369374, 0.0415222, 0.0397187, 0.0387786, 0.0365481, 0.0342643", \
-            "0.0704254, 0.0687131, 0.0693094, 0.0662262, 0.0642304, 0.0585903, 0.0509795" \
+            "0.0304399, 0.0305672, 0.0306, 0.0306414, 0.0306768, 0.0306942, 0.0306866", \
+            "0.0303489, 0.0304115, 0.0304696, 0.0305493, 0.0306238, 0.0306707, 0.0306845", \
+            "0.0301619, 0.0302385, 0.030308, 0.0304166, 0.0305372, 0.0306273, 0.0306703", \
+            "0.0304897, 0.0305127, 0.0305169, 0.0305385, 0.0305871, 0.0306443, 0.0306825", \
+            "0.033005, 0.0329175, 0.0327255, 0.0323783, 0.0319035, 0.0314369, 0.0311018", \
+            "0.0422127, 0.0419973, 0.0415228, 0.040545, 0.0388566, 0.0365839, 0.034344", \
+            "0.0704182, 0.0700885, 0.0693097, 0.0676004, 0.0642338, 0.0586129, 0.0510775" \
           );
         }
       }
@@ -192,13 +192,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00122105, 0.00298191, 0.00728212, 0.0177836, 0.0434293, 0.106059" \
           );
           values ( \
-            "0.00120269, 0.00135461, 0.00136205, 0.00142511, 0.00151527, 0.00160216, 0.00176905", \
-            "0.00092589, 0.00124419, 0.00126419, 0.00134971, 0.00142667, 0.0015776, 0.00175872", \
-            "0.000349881, 0.000725426, 0.000787866, 0.000958105, 0.00115567, 0.00142587, 0.00168595", \
-            "-0.000711699, -0.000437848, -0.000335918, -5.76259e-05, 0.000347271, 0.000906877, 0.00141149", \
-            "-0.000794922, -0.000796351, -0.000794961, -0.000784853, -0.000348231, 0.000196598, 0.000939289", \
-            "0.00609377, 0.00584231, 0.00555903, 0.00519958, 0.00431399, 0.00333487, 0.00263837", \
-            "0.0344622, 0.0344192, 0.0337491, 0.0320779, 0.0285033, 0.0238454, 0.0167777" \
+            "0.00116173, 0.00143799, 0.00146435, 0.00149326, 0.0015308, 0.00158518, 0.00163454", \
+            "0.00111681, 0.00134702, 0.00136931, 0.00142002, 0.00149573, 0.0015685, 0.00162989", \
+            "0.00057407, 0.000836159, 0.000916642, 0.00104835, 0.00124094, 0.0014264, 0.00156582", \
+            "-0.000488415, -0.000283068, -0.00016233, 5.51122e-05, 0.000452539, 0.000924744, 0.00129812", \
+            "-0.000400748, -0.000377893, -0.00036233, -0.000293108, -0.000108721, 0.000334635, 0.000883363", \
+            "0.00618725, 0.00616039, 0.00589235, 0.00532609, 0.00435763, 0.00318162, 0.00228594", \
+            "0.0341189, 0.0338355, 0.0331646, 0.031675, 0.028573, 0.0233073, 0.0165264" \
           );
         }
         rise_power (power_outputs_1) {
@@ -209,13 +209,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00122105, 0.00298191, 0.00728212, 0.0177836, 0.0434293, 0.106059" \
           );
           values ( \
-            "0.0424077, 0.0426492, 0.0426478, 0.0426749, 0.042677, 0.0424019, 0.041556", \
-            "0.0414157, 0.0425272, 0.0425444, 0.0426004, 0.0425315, 0.0423677, 0.0415253", \
-            "0.0408515, 0.0423062, 0.0423419, 0.0424404, 0.0424071, 0.0422768, 0.0414387", \
-            "0.0413561, 0.0420919, 0.042097, 0.042199, 0.0421372, 0.0420423, 0.0411997", \
-            "0.0432154, 0.0430824, 0.0427269, 0.0416837, 0.041981, 0.0409034, 0.0398679", \
-            "0.0528449, 0.0523519, 0.051885, 0.0513454, 0.0497686, 0.0477146, 0.0457016", \
-            "0.081871, 0.0832528, 0.0825206, 0.080977, 0.0737197, 0.072047, 0.0637734" \
+            "0.0424094, 0.0427187, 0.0427411, 0.0427676, 0.0427939, 0.0428174, 0.0428253", \
+            "0.0424497, 0.0426014, 0.0426384, 0.0426948, 0.0427552, 0.0427999, 0.042824", \
+            "0.0422063, 0.0423831, 0.0424473, 0.0425461, 0.0426613, 0.0427522, 0.0428083", \
+            "0.042126, 0.0421907, 0.0422426, 0.0423394, 0.0424939, 0.0426513, 0.0427575", \
+            "0.0435089, 0.0434565, 0.0433647, 0.0432134, 0.0430399, 0.0429193, 0.0428751", \
+            "0.0527648, 0.0524988, 0.0520725, 0.051204, 0.0497031, 0.0477108, 0.0457854", \
+            "0.0836577, 0.0833438, 0.0826133, 0.0809817, 0.077754, 0.0721213, 0.064274" \
           );
         }
       }
@@ -229,13 +229,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00122105, 0.00298191, 0.00728212, 0.0177836, 0.0434293, 0.106059" \
           );
           values ( \
-            "0.00738737, 0.00803291, 0.00802617, 0.00813554, 0.00820852, 0.00845867, 0.00877904", \
-            "0.00622749, 0.00746652, 0.00746089, 0.00757459, 0.0076515, 0.00790697, 0.00823123", \
-            "0.00519621, 0.00659311, 0.00659488, 0.00672891, 0.00682982, 0.00711436, 0.00745881", \
-            "0.00452288, 0.00534732, 0.00556823, 0.00558878, 0.00591724, 0.00630441, 0.00673227", \
-            "0.00502976, 0.00499123, 0.00490591, 0.00528461, 0.00541669, 0.00592245, 0.00639123", \
-            "0.0142783, 0.0130134, 0.0125455, 0.0127429, 0.0120696, 0.0107733, 0.00968165", \
-            "0.0511808, 0.0508942, 0.0501642, 0.0485011, 0.0450108, 0.0377089, 0.0309009" \
+            "0.00734747, 0.00835393, 0.00835145, 0.00839214, 0.00849219, 0.00862104, 0.00878554", \
+            "0.00704674, 0.00779339, 0.00779215, 0.00783548, 0.00793939, 0.00807166, 0.00823867", \
+            "0.00636473, 0.00706663, 0.00707392, 0.00712012, 0.00713152, 0.00730679, 0.0074788", \
+            "0.00562575, 0.00629814, 0.006318, 0.00635966, 0.006484, 0.00659267, 0.00678857", \
+            "0.0063251, 0.00678895, 0.00674664, 0.00668149, 0.00661034, 0.00652116, 0.00656383", \
+            "0.01505, 0.0151758, 0.01487, 0.014228, 0.01304, 0.0113227, 0.00954608", \
+            "0.0514019, 0.051122, 0.0504174, 0.0487542, 0.0452864, 0.0390773, 0.0302687" \
           );
         }
         rise_power (power_outputs_1) {
@@ -246,13 +246,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00122105, 0.00298191, 0.00728212, 0.0177836, 0.0434293, 0.106059" \
           );
           values ( \
-            "0.0544318, 0.0551699, 0.0551838, 0.055271, 0.0552643, 0.0552414, 0.0549781", \
-            "0.0526481, 0.0549519, 0.0549982, 0.0551353, 0.0551789, 0.0551909, 0.0549458", \
-            "0.051891, 0.0545741, 0.0546497, 0.0548487, 0.0549756, 0.0550634, 0.054862", \
-            "0.0529464, 0.0540938, 0.0542622, 0.0543074, 0.0545805, 0.0547525, 0.0546446", \
-            "0.0550485, 0.0549166, 0.0545764, 0.0545851, 0.0538441, 0.0538858, 0.0538876", \
-            "0.0659931, 0.0614838, 0.0607714, 0.0643873, 0.0626831, 0.0602138, 0.058445", \
-            "0.104445, 0.104786, 0.104024, 0.102323, 0.0988354, 0.0884025, 0.0840646" \
+            "0.0544372, 0.0553932, 0.0554218, 0.055481, 0.0555633, 0.0556408, 0.0557077", \
+            "0.0546199, 0.0551713, 0.055233, 0.0553434, 0.0554812, 0.055599, 0.0556874", \
+            "0.0544309, 0.0548402, 0.0549336, 0.0551035, 0.0552888, 0.0555041, 0.0556449", \
+            "0.054249, 0.0545083, 0.0545842, 0.0547389, 0.0550079, 0.0552951, 0.0555371", \
+            "0.0551723, 0.055116, 0.0550864, 0.0550493, 0.0550595, 0.0551857, 0.0554106", \
+            "0.0652893, 0.0649112, 0.0645231, 0.0637038, 0.0622795, 0.0603744, 0.0585245", \
+            "0.105602, 0.105251, 0.104467, 0.102768, 0.099271, 0.0930564, 0.0841339" \
           );
         }
       }
@@ -268,13 +268,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00122105, 0.00298191, 0.00728212, 0.0177836, 0.0434293, 0.106059" \
           );
           values ( \
-            "0.183204, 0.194689, 0.221886, 0.284831, 0.432126, 0.785995, 1.64668", \
-            "0.185971, 0.197707, 0.225615, 0.290275, 0.439906, 0.796052, 1.65786", \
-            "0.196427, 0.208317, 0.236794, 0.303319, 0.456832, 0.817134, 1.68169", \
-            "0.241318, 0.252616, 0.280034, 0.345877, 0.501367, 0.866408, 1.73569", \
-            "0.374925, 0.389229, 0.422211, 0.49369, 0.644549, 1.00734, 1.8798", \
-            "0.640275, 0.662351, 0.713359, 0.822708, 1.04232, 1.45194, 2.30883", \
-            "1.23084, 1.26444, 1.34199, 1.5103, 1.84608, 2.46985, 3.57994" \
+            "0.183204, 0.1947, 0.221877, 0.284876, 0.432118, 0.786042, 1.64688", \
+            "0.185926, 0.197731, 0.225653, 0.29028, 0.439878, 0.795747, 1.65805", \
+            "0.196412, 0.208321, 0.236768, 0.303324, 0.456856, 0.816831, 1.68171", \
+            "0.241318, 0.25261, 0.280068, 0.345803, 0.501358, 0.866156, 1.73566", \
+            "0.374879, 0.389233, 0.422231, 0.493774, 0.644553, 1.0074, 1.87995", \
+            "0.640267, 0.662897, 0.713179, 0.822669, 1.04242, 1.45194, 2.30883", \
+            "1.23067, 1.26401, 1.34277, 1.51075, 1.84608, 2.46985, 3.57994" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -285,13 +285,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00122105, 0.00298191, 0.00728212, 0.0177836, 0.0434293, 0.106059" \
           );
           values ( \
-            "0.0878988, 0.095708, 0.114739, 0.162835, 0.283387, 0.573948, 1.25797", \
-            "0.0910491, 0.0991823, 0.118243, 0.166474, 0.287403, 0.577896, 1.26117", \
-            "0.104652, 0.112019, 0.130348, 0.17822, 0.298736, 0.589165, 1.27207", \
-            "0.138534, 0.147796, 0.16932, 0.215206, 0.332045, 0.620748, 1.3118", \
-            "0.160518, 0.17466, 0.207396, 0.277718, 0.422322, 0.707627, 1.39085", \
-            "0.123552, 0.144848, 0.194138, 0.300641, 0.516414, 0.931241, 1.69586", \
-            "-0.143479, -0.109787, -0.0331518, 0.130982, 0.45752, 1.06774, 2.18403" \
+            "0.0878988, 0.0955643, 0.114508, 0.162833, 0.283706, 0.578055, 1.29313", \
+            "0.0914855, 0.0991753, 0.118236, 0.166307, 0.287452, 0.582344, 1.29826", \
+            "0.10463, 0.11198, 0.130562, 0.178201, 0.299376, 0.594382, 1.31034", \
+            "0.13855, 0.147786, 0.169336, 0.215219, 0.332595, 0.62719, 1.34317", \
+            "0.160534, 0.174759, 0.207444, 0.278951, 0.424989, 0.719896, 1.43219", \
+            "0.123288, 0.144508, 0.194092, 0.300636, 0.516375, 0.931251, 1.69579", \
+            "-0.143415, -0.109082, -0.0332233, 0.130912, 0.457448, 1.06778, 2.18422" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -302,13 +302,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00122105, 0.00298191, 0.00728212, 0.0177836, 0.0434293, 0.106059" \
           );
           values ( \
-            "0.129925, 0.142961, 0.174918, 0.252914, 0.44336, 0.908382, 2.04411", \
-            "0.129626, 0.142933, 0.174929, 0.253054, 0.443378, 0.908196, 2.04253", \
-            "0.129946, 0.142979, 0.174938, 0.252562, 0.443368, 0.90782, 2.04406", \
-            "0.129718, 0.14271, 0.174719, 0.253042, 0.443241, 0.908379, 2.04242", \
-            "0.195466, 0.206433, 0.23086, 0.29045, 0.453948, 0.90845, 2.04429", \
-            "0.375199, 0.391511, 0.427841, 0.507146, 0.669193, 1.01974, 2.0492", \
-            "0.772095, 0.799171, 0.857533, 0.984463, 1.22908, 1.67661, 2.52695" \
+            "0.129925, 0.143021, 0.175028, 0.252962, 0.443373, 0.907711, 2.04357", \
+            "0.129729, 0.143053, 0.174907, 0.253008, 0.44329, 0.907783, 2.04364", \
+            "0.13, 0.142984, 0.174802, 0.252575, 0.443079, 0.907813, 2.04282", \
+            "0.129616, 0.142715, 0.174681, 0.252902, 0.442945, 0.908331, 2.04425", \
+            "0.195541, 0.206436, 0.230871, 0.289536, 0.453948, 0.90828, 2.04416", \
+            "0.375231, 0.390754, 0.427301, 0.507446, 0.669299, 1.02004, 2.0492", \
+            "0.771919, 0.798101, 0.857797, 0.983895, 1.22908, 1.67661, 2.52695" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -319,13 +319,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00122105, 0.00298191, 0.00728212, 0.0177836, 0.0434293, 0.106059" \
           );
           values ( \
-            "0.179688, 0.193445, 0.226942, 0.306147, 0.493042, 0.931156, 1.99171", \
-            "0.17799, 0.192105, 0.225586, 0.30519, 0.492107, 0.93199, 1.99031", \
-            "0.173118, 0.187132, 0.221292, 0.302168, 0.491322, 0.932739, 1.99219", \
-            "0.201062, 0.211986, 0.239037, 0.308338, 0.484885, 0.931122, 1.98957", \
-            "0.265886, 0.282889, 0.320281, 0.407701, 0.553161, 0.944459, 1.98807", \
-            "0.426567, 0.444514, 0.487285, 0.579536, 0.781911, 1.18799, 2.08424", \
-            "0.810925, 0.838431, 0.899483, 1.03234, 1.29774, 1.81012, 2.82366" \
+            "0.179688, 0.193654, 0.227003, 0.306167, 0.492853, 0.932766, 1.99037", \
+            "0.178199, 0.191958, 0.22573, 0.305507, 0.492777, 0.932653, 1.99115", \
+            "0.173098, 0.18716, 0.221338, 0.301921, 0.49077, 0.932298, 1.99225", \
+            "0.201228, 0.211986, 0.23939, 0.308173, 0.484774, 0.930538, 1.99081", \
+            "0.26601, 0.282495, 0.320596, 0.40702, 0.55133, 0.941514, 1.98942", \
+            "0.427714, 0.445615, 0.485846, 0.57992, 0.781972, 1.18803, 2.08436", \
+            "0.810837, 0.835699, 0.897942, 1.03285, 1.29793, 1.81114, 2.82325" \
           );
         }
       }
@@ -341,13 +341,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00122105, 0.00298191, 0.00728212, 0.0177836, 0.0434293, 0.106059" \
           );
           values ( \
-            "0.231867, 0.239774, 0.25872, 0.304041, 0.411746, 0.668857, 1.28949", \
-            "0.237734, 0.245655, 0.264745, 0.310247, 0.418133, 0.675398, 1.2961", \
-            "0.253151, 0.261239, 0.280617, 0.326686, 0.43548, 0.693603, 1.31489", \
-            "0.299459, 0.30763, 0.327357, 0.374181, 0.484405, 0.744551, 1.36761", \
-            "0.449248, 0.458162, 0.479183, 0.526505, 0.634951, 0.894951, 1.51909", \
-            "0.755985, 0.769927, 0.802694, 0.876655, 1.0348, 1.34551, 1.96585", \
-            "1.37195, 1.39319, 1.44311, 1.55727, 1.80155, 2.28589, 3.17801" \
+            "0.231867, 0.23972, 0.25872, 0.304042, 0.411747, 0.66885, 1.2895", \
+            "0.237755, 0.245657, 0.264739, 0.310221, 0.418133, 0.675399, 1.29614", \
+            "0.253147, 0.261219, 0.280606, 0.326684, 0.435483, 0.693601, 1.3149", \
+            "0.299446, 0.30764, 0.327341, 0.374141, 0.484399, 0.744551, 1.36757", \
+            "0.44925, 0.458166, 0.479146, 0.526503, 0.634944, 0.894949, 1.51915", \
+            "0.755967, 0.769813, 0.802673, 0.876652, 1.03478, 1.34551, 1.96585", \
+            "1.37214, 1.39306, 1.4433, 1.55727, 1.80152, 2.28589, 3.17801" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -358,13 +358,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00122105, 0.00298191, 0.00728212, 0.0177836, 0.0434293, 0.106059" \
           );
           values ( \
-            "0.174218, 0.184188, 0.205572, 0.256927, 0.379194, 0.673683, 1.38585", \
-            "0.176546, 0.187775, 0.209352, 0.260798, 0.383007, 0.677748, 1.3902", \
-            "0.187057, 0.198672, 0.220605, 0.272505, 0.395196, 0.690296, 1.40263", \
-            "0.210792, 0.222353, 0.245101, 0.298306, 0.421721, 0.717755, 1.43", \
-            "0.222723, 0.235853, 0.266231, 0.334456, 0.4822, 0.782726, 1.49037", \
-            "0.202533, 0.220576, 0.26216, 0.354351, 0.547872, 0.936754, 1.70305", \
-            "0.0203346, 0.0463757, 0.107414, 0.242433, 0.51955, 1.05709, 2.0734" \
+            "0.174218, 0.185127, 0.206799, 0.257845, 0.380061, 0.674798, 1.39082", \
+            "0.178274, 0.18889, 0.210353, 0.261865, 0.384204, 0.67886, 1.39494", \
+            "0.189257, 0.200043, 0.222021, 0.273732, 0.396571, 0.691636, 1.40763", \
+            "0.213079, 0.224238, 0.247052, 0.299828, 0.423537, 0.719338, 1.43572", \
+            "0.225249, 0.238319, 0.268987, 0.33759, 0.484459, 0.787085, 1.50334", \
+            "0.202527, 0.22044, 0.262318, 0.354607, 0.548201, 0.937018, 1.70319", \
+            "0.020297, 0.0465621, 0.107537, 0.242433, 0.52063, 1.05708, 2.07394" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -375,13 +375,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00122105, 0.00298191, 0.00728212, 0.0177836, 0.0434293, 0.106059" \
           );
           values ( \
-            "0.191288, 0.201467, 0.225686, 0.283915, 0.424686, 0.766911, 1.60071", \
-            "0.191261, 0.201322, 0.225623, 0.283804, 0.424779, 0.766691, 1.60126", \
-            "0.191259, 0.201421, 0.225622, 0.283641, 0.424776, 0.7668, 1.60131", \
-            "0.190836, 0.201259, 0.225501, 0.283743, 0.424511, 0.766594, 1.60101", \
-            "0.238809, 0.246578, 0.265929, 0.313919, 0.437596, 0.766608, 1.60133", \
-            "0.43634, 0.447165, 0.47375, 0.532764, 0.655002, 0.911314, 1.6307", \
-            "0.857759, 0.876617, 0.919238, 1.01396, 1.20362, 1.55939, 2.21983" \
+            "0.191288, 0.201218, 0.225685, 0.283912, 0.424704, 0.766624, 1.60124", \
+            "0.191261, 0.201534, 0.225611, 0.283881, 0.424776, 0.766916, 1.60129", \
+            "0.191431, 0.201333, 0.22568, 0.283791, 0.424774, 0.766708, 1.60137", \
+            "0.191218, 0.201215, 0.225479, 0.283883, 0.424659, 0.766598, 1.60023", \
+            "0.238977, 0.246468, 0.265731, 0.313756, 0.437616, 0.76656, 1.60137", \
+            "0.436033, 0.447685, 0.473829, 0.532756, 0.654944, 0.91139, 1.6307", \
+            "0.857582, 0.876354, 0.91934, 1.01396, 1.20371, 1.55939, 2.21983" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -392,13 +392,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00122105, 0.00298191, 0.00728212, 0.0177836, 0.0434293, 0.106059" \
           );
           values ( \
-            "0.210126, 0.222065, 0.251023, 0.32236, 0.499614, 0.931851, 1.99085", \
-            "0.210234, 0.221907, 0.250981, 0.322399, 0.499519, 0.933257, 1.99183", \
-            "0.210601, 0.222238, 0.251192, 0.322745, 0.499619, 0.933131, 1.98928", \
-            "0.230712, 0.240002, 0.265435, 0.331209, 0.501805, 0.932137, 1.99212", \
-            "0.330708, 0.341332, 0.367122, 0.423157, 0.561719, 0.954574, 1.98981", \
-            "0.525156, 0.53712, 0.565115, 0.632238, 0.797002, 1.16728, 2.08053", \
-            "0.964101, 0.980322, 1.01537, 1.10131, 1.30734, 1.74099, 2.70362" \
+            "0.210126, 0.222027, 0.251056, 0.322367, 0.499614, 0.931956, 1.992", \
+            "0.210237, 0.222129, 0.251113, 0.322676, 0.499631, 0.933568, 1.98936", \
+            "0.210641, 0.222392, 0.251241, 0.322664, 0.49897, 0.933562, 1.99049", \
+            "0.229471, 0.238934, 0.264887, 0.330853, 0.501474, 0.93218, 1.99036", \
+            "0.328011, 0.339296, 0.364594, 0.420631, 0.56119, 0.952457, 1.99207", \
+            "0.52518, 0.537057, 0.564829, 0.632047, 0.796775, 1.1672, 2.08016", \
+            "0.965071, 0.980801, 1.01608, 1.10131, 1.29996, 1.74088, 2.70384" \
           );
         }
       }
@@ -414,13 +414,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00122105, 0.00298191, 0.00728212, 0.0177836, 0.0434293, 0.106059" \
           );
           values ( \
-            "0.192308, 0.198734, 0.214222, 0.250472, 0.333597, 0.523561, 0.966787", \
-            "0.195951, 0.202365, 0.217852, 0.254153, 0.337261, 0.527263, 0.970485", \
-            "0.210217, 0.216766, 0.232315, 0.268571, 0.351796, 0.541893, 0.985224", \
-            "0.258938, 0.265387, 0.28092, 0.317119, 0.400485, 0.590909, 1.03449", \
-            "0.410328, 0.417542, 0.434323, 0.472395, 0.552876, 0.740217, 1.18308", \
-            "0.682267, 0.693267, 0.719202, 0.778439, 0.905457, 1.15703, 1.62157", \
-            "1.17906, 1.19532, 1.23391, 1.32378, 1.51791, 1.91122, 2.64521" \
+            "0.192308, 0.198788, 0.21431, 0.250533, 0.333605, 0.523555, 0.966786", \
+            "0.195952, 0.202409, 0.217887, 0.254114, 0.337256, 0.527269, 0.970483", \
+            "0.210199, 0.216733, 0.232236, 0.268568, 0.3518, 0.541901, 0.985231", \
+            "0.259015, 0.265437, 0.280865, 0.317131, 0.400479, 0.590896, 1.03453", \
+            "0.410325, 0.417478, 0.434315, 0.472302, 0.552884, 0.740212, 1.18309", \
+            "0.682174, 0.693255, 0.719193, 0.778315, 0.905487, 1.15701, 1.62157", \
+            "1.17897, 1.19521, 1.23391, 1.32354, 1.51803, 1.91125, 2.64521" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -431,13 +431,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00122105, 0.00298191, 0.00728212, 0.0177836, 0.0434293, 0.106059" \
           );
           values ( \
-            "0.214024, 0.227889, 0.249376, 0.301263, 0.423584, 0.719586, 1.43608", \
-            "0.212705, 0.232435, 0.25425, 0.306524, 0.429306, 0.725427, 1.44287", \
-            "0.22388, 0.245249, 0.267175, 0.32017, 0.444021, 0.740702, 1.45864", \
-            "0.253915, 0.269959, 0.293839, 0.346335, 0.472101, 0.77041, 1.48909", \
-            "0.273498, 0.285845, 0.314008, 0.380104, 0.519825, 0.82163, 1.54152", \
-            "0.266251, 0.280948, 0.31679, 0.397547, 0.569738, 0.930221, 1.68011", \
-            "0.162938, 0.184114, 0.234955, 0.348109, 0.584179, 1.0481, 1.96176" \
+            "0.214024, 0.230466, 0.252126, 0.303513, 0.426115, 0.721338, 1.43799", \
+            "0.220557, 0.234956, 0.256821, 0.308589, 0.43179, 0.727458, 1.44374", \
+            "0.234845, 0.248671, 0.270768, 0.323281, 0.446612, 0.742995, 1.46017", \
+            "0.263185, 0.277612, 0.300031, 0.352771, 0.477194, 0.773792, 1.49158", \
+            "0.281649, 0.297895, 0.326229, 0.390244, 0.528992, 0.827209, 1.54534", \
+            "0.266989, 0.282822, 0.318771, 0.399494, 0.571969, 0.932884, 1.68129", \
+            "0.162824, 0.184576, 0.235165, 0.347928, 0.584188, 1.04812, 1.96174" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -448,13 +448,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00122105, 0.00298191, 0.00728212, 0.0177836, 0.0434293, 0.106059" \
           );
           values ( \
-            "0.194498, 0.201955, 0.219394, 0.26128, 0.360877, 0.598905, 1.17467", \
-            "0.19386, 0.20099, 0.218879, 0.260837, 0.360601, 0.599205, 1.17398", \
-            "0.192626, 0.19972, 0.217243, 0.259981, 0.360113, 0.599049, 1.17465", \
-            "0.185743, 0.193512, 0.211103, 0.25508, 0.358295, 0.598721, 1.17426", \
-            "0.249582, 0.255494, 0.268138, 0.30047, 0.383674, 0.602565, 1.17447", \
-            "0.462398, 0.471335, 0.491698, 0.536697, 0.629382, 0.811354, 1.25913", \
-            "0.929333, 0.944165, 0.977392, 1.05076, 1.19825, 1.47267, 1.97278" \
+            "0.194498, 0.201538, 0.219001, 0.261285, 0.360804, 0.599221, 1.1743", \
+            "0.19386, 0.200943, 0.218722, 0.260818, 0.360627, 0.599212, 1.17414", \
+            "0.192358, 0.199992, 0.217719, 0.25998, 0.360174, 0.599086, 1.17466", \
+            "0.185842, 0.193066, 0.21145, 0.255079, 0.358293, 0.598723, 1.17457", \
+            "0.249583, 0.255356, 0.268251, 0.300727, 0.38404, 0.602547, 1.17443", \
+            "0.462389, 0.47134, 0.491709, 0.536809, 0.629881, 0.811386, 1.25875", \
+            "0.929078, 0.943889, 0.977397, 1.05073, 1.19767, 1.47276, 1.97278" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -465,13 +465,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00122105, 0.00298191, 0.00728212, 0.0177836, 0.0434293, 0.106059" \
           );
           values ( \
-            "0.210856, 0.222295, 0.251407, 0.322468, 0.499629, 0.932153, 1.99173", \
-            "0.21169, 0.222574, 0.251197, 0.322524, 0.499006, 0.933018, 1.99139", \
-            "0.213204, 0.223026, 0.252189, 0.322993, 0.499662, 0.933609, 1.98901", \
-            "0.225111, 0.232987, 0.259518, 0.327224, 0.500642, 0.933292, 1.99089", \
-            "0.315272, 0.323663, 0.345529, 0.397172, 0.544279, 0.944615, 1.98944", \
-            "0.512748, 0.523227, 0.544921, 0.603175, 0.752822, 1.12061, 2.06364", \
-            "0.971339, 0.980652, 1.00827, 1.07226, 1.23801, 1.63778, 2.58582" \
+            "0.210856, 0.22235, 0.251161, 0.322799, 0.49937, 0.932789, 1.9922", \
+            "0.210998, 0.22237, 0.251014, 0.32256, 0.499151, 0.932864, 1.99071", \
+            "0.211979, 0.223312, 0.252085, 0.322959, 0.499121, 0.933246, 1.98872", \
+            "0.221362, 0.231182, 0.258106, 0.326456, 0.500442, 0.933342, 1.99048", \
+            "0.309197, 0.315091, 0.337091, 0.391162, 0.540965, 0.94548, 1.98934", \
+            "0.511502, 0.520291, 0.54163, 0.600176, 0.750659, 1.11907, 2.0633", \
+            "0.970991, 0.982209, 1.00654, 1.07344, 1.23852, 1.63849, 2.58246" \
           );
         }
       }

@@ -155,13 +155,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00108496, 0.00235427, 0.00510857, 0.0110852, 0.0240539, 0.052195" \
           );
           values ( \
-            "-0.00819583, -0.00802951, -0.00771622, -0.00726171, -0.00679702, -0.00646994, -0.00627477", \
-            "-0.00871223, -0.00850522, -0.00813772, -0.00755883, -0.00687061, -0.006289, -0.00589429", \
-            "-0.00951728, -0.00931163, -0.00892914, -0.00826155, -0.00731832, -0.00635272, -0.00559873", \
-            "-0.0102008, -0.0100406, -0.00974715, -0.00917445, -0.0081972, -0.0069389, -0.00574906", \
-            "-0.00970629, -0.00966694, -0.00957294, -0.00936014, -0.00877475, -0.00777753, -0.00642261", \
-            "-0.00533568, -0.00543949, -0.00565267, -0.00599605, -0.00638678, -0.00655938, -0.00646516", \
-            "0.00959687, 0.00922102, 0.00859337, 0.00721339, 0.00548428, 0.00271189, 1.73226e-05" \
+            "-0.00822991, -0.00805467, -0.00774135, -0.00728676, -0.0068303, -0.00650752, -0.00632756", \
+            "-0.00872788, -0.00853047, -0.00816296, -0.00758376, -0.00690371, -0.00632606, -0.00594613", \
+            "-0.00953195, -0.00933674, -0.00895414, -0.00828632, -0.00735126, -0.00638835, -0.00564836", \
+            "-0.0102071, -0.0100656, -0.0097719, -0.00919824, -0.00823127, -0.00696903, -0.00579219", \
+            "-0.00972794, -0.00968724, -0.00958808, -0.00934939, -0.00879719, -0.00777514, -0.00644029", \
+            "-0.00537668, -0.00549007, -0.00570262, -0.00604502, -0.00645344, -0.00664292, -0.00627882", \
+            "0.00943093, 0.00912058, 0.00849512, 0.00730766, 0.00531701, 0.00261566, -0.000133525" \
           );
         }
         rise_power (power_outputs_1) {
@@ -172,13 +172,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00108496, 0.00235427, 0.00510857, 0.0110852, 0.0240539, 0.052195" \
           );
           values ( \
-            "0.0387013, 0.0386581, 0.0386746, 0.0386178, 0.0387625, 0.0384735, 0.0378312", \
-            "0.0378004, 0.0384319, 0.0384647, 0.038433, 0.0386355, 0.0383758, 0.0377575", \
-            "0.0374554, 0.0382615, 0.0382785, 0.0382171, 0.0384743, 0.0382171, 0.0376225", \
-            "0.0371249, 0.0385765, 0.0384854, 0.0382153, 0.0384796, 0.0380637, 0.037421", \
-            "0.0402053, 0.0400163, 0.0395801, 0.0385458, 0.039204, 0.0381522, 0.0372896", \
-            "0.0471961, 0.0475515, 0.0471859, 0.0464543, 0.0455447, 0.0440732, 0.0369836", \
-            "0.0647736, 0.0644947, 0.0639424, 0.054971, 0.060881, 0.057466, 0.0534528" \
+            "0.0387014, 0.0387415, 0.0387982, 0.0388761, 0.0389566, 0.0390165, 0.0390429", \
+            "0.038403, 0.0385245, 0.0386026, 0.0387173, 0.0388453, 0.0389509, 0.0390151", \
+            "0.038243, 0.0383828, 0.0384557, 0.0385743, 0.0387268, 0.038872, 0.0389737", \
+            "0.038785, 0.0388049, 0.038807, 0.0388257, 0.0388697, 0.0389382, 0.0390031", \
+            "0.041073, 0.0410054, 0.0408624, 0.0406147, 0.0402657, 0.0398904, 0.0395745", \
+            "0.0477991, 0.0476314, 0.047288, 0.04664, 0.045574, 0.0441147, 0.0425306", \
+            "0.0647616, 0.064506, 0.0639566, 0.0628647, 0.0608804, 0.0577178, 0.0534931" \
           );
         }
       }
@@ -192,13 +192,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00108496, 0.00235427, 0.00510857, 0.0110852, 0.0240539, 0.052195" \
           );
           values ( \
-            "0.000723728, 0.00072649, 0.000741122, 0.0007626, 0.000859039, 0.00093139, 0.00101526", \
-            "0.00021803, 0.000538009, 0.000568273, 0.000616618, 0.000752033, 0.000864321, 0.000979062", \
-            "-0.000431895, -6.06917e-05, 4.18421e-06, 0.000117725, 0.00036031, 0.000599656, 0.000824976", \
-            "-0.00132413, -0.0011476, -0.00105593, -0.00088077, -0.000501704, -5.21826e-05, 0.000406659", \
-            "-0.00199328, -0.00173267, -0.00169054, -0.00159534, -0.00139646, -0.000790442, -0.000182829", \
-            "0.00155414, 0.00184214, 0.00170676, 0.00146107, 0.000567856, 0.000387658, 0.000357387", \
-            "0.0168641, 0.0159699, 0.0154607, 0.0152824, 0.0138214, 0.0110892, 0.00832775" \
+            "0.000695071, 0.000839652, 0.000855787, 0.000880506, 0.00093834, 0.00100709, 0.00109106", \
+            "0.000396672, 0.000653658, 0.000685519, 0.000766136, 0.000857687, 0.000960079, 0.00106693", \
+            "-0.000122057, 6.11004e-05, 0.000157022, 0.000274606, 0.000470869, 0.000699462, 0.000916465", \
+            "-0.00122044, -0.000977857, -0.000883929, -0.000704634, -0.000378583, 7.50914e-05, 0.000517562", \
+            "-0.00167206, -0.00149899, -0.00145263, -0.0013193, -0.00106907, -0.000630377, -4.27721e-05", \
+            "0.00185369, 0.00189353, 0.00175953, 0.00153885, 0.00119217, 0.000841509, 0.000667855", \
+            "0.016551, 0.0163884, 0.0159624, 0.0151102, 0.0135496, 0.0111395, 0.00820091" \
           );
         }
         rise_power (power_outputs_1) {
@@ -209,13 +209,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00108496, 0.00235427, 0.00510857, 0.0110852, 0.0240539, 0.052195" \
           );
           values ( \
-            "0.0547503, 0.0547604, 0.0547784, 0.054776, 0.0548381, 0.0547241, 0.0540732", \
-            "0.0532713, 0.0545687, 0.0546066, 0.0546349, 0.0547392, 0.0546554, 0.0540113", \
-            "0.0526515, 0.0543033, 0.0543538, 0.0544033, 0.0545634, 0.0545186, 0.0538784", \
-            "0.0537644, 0.0540882, 0.0541136, 0.0541222, 0.0543115, 0.054269, 0.0535911", \
-            "0.0538954, 0.0549691, 0.0548392, 0.0545264, 0.0535147, 0.0541812, 0.0531228", \
-            "0.0606719, 0.0609653, 0.0606962, 0.0601934, 0.0566467, 0.0552876, 0.05287", \
-            "0.0788753, 0.0714095, 0.0707246, 0.0771485, 0.0752233, 0.0721618, 0.0682464" \
+            "0.0547511, 0.0548227, 0.0548536, 0.0548959, 0.0549479, 0.0549926, 0.0550271", \
+            "0.0543935, 0.054631, 0.0546831, 0.0547679, 0.054861, 0.0549433, 0.0550038", \
+            "0.0542743, 0.05437, 0.0544445, 0.0545526, 0.0546973, 0.0548381, 0.054945", \
+            "0.054074, 0.0541772, 0.054228, 0.0543241, 0.0544824, 0.054678, 0.0548467", \
+            "0.0551318, 0.0550861, 0.0550383, 0.054965, 0.0548959, 0.0548782, 0.0549209", \
+            "0.0611014, 0.0608878, 0.0606222, 0.0601105, 0.0592974, 0.058232, 0.0571471", \
+            "0.0790221, 0.0787343, 0.0782221, 0.077203, 0.0753417, 0.0723286, 0.0682759" \
           );
         }
       }
@@ -229,13 +229,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00108496, 0.00235427, 0.00510857, 0.0110852, 0.0240539, 0.052195" \
           );
           values ( \
-            "0.00857757, 0.0085573, 0.00855174, 0.00853874, 0.0087486, 0.00887841, 0.00915161", \
-            "0.00671158, 0.0078731, 0.00786931, 0.00785945, 0.00807885, 0.00821597, 0.00849685", \
-            "0.00562001, 0.00692252, 0.00692492, 0.00692605, 0.00717724, 0.00734235, 0.00765205", \
-            "0.00536657, 0.00587295, 0.00588007, 0.00589167, 0.00620908, 0.00643777, 0.00682373", \
-            "0.00553192, 0.00551423, 0.00547902, 0.00541288, 0.00578366, 0.00597616, 0.00637779", \
-            "0.0103567, 0.00808057, 0.0106369, 0.0102906, 0.0082024, 0.00806347, 0.00778174", \
-            "0.0304652, 0.0295761, 0.0291051, 0.0281541, 0.0268217, 0.0240854, 0.0195776" \
+            "0.00854964, 0.00900193, 0.00938128, 0.00908426, 0.00914922, 0.00924916, 0.00938393", \
+            "0.00784718, 0.00832718, 0.00832773, 0.00841568, 0.00848627, 0.00859206, 0.00873173", \
+            "0.00689326, 0.00749057, 0.00749816, 0.00758436, 0.00760143, 0.00773184, 0.00792415", \
+            "0.00611239, 0.00671106, 0.00672544, 0.00680039, 0.00684891, 0.00691097, 0.00711267", \
+            "0.0063137, 0.00677904, 0.00675825, 0.00672425, 0.0067173, 0.00668803, 0.00674546", \
+            "0.0110933, 0.0113444, 0.0112029, 0.0108681, 0.0103207, 0.00955413, 0.00871362", \
+            "0.0301382, 0.0300235, 0.0295561, 0.0286071, 0.0268695, 0.023948, 0.0199742" \
           );
         }
         rise_power (power_outputs_1) {
@@ -246,13 +246,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00108496, 0.00235427, 0.00510857, 0.0110852, 0.0240539, 0.052195" \
           );
           values ( \
-            "0.0711643, 0.071171, 0.0711998, 0.0712023, 0.0714008, 0.0713436, 0.0713048", \
-            "0.0683148, 0.0708453, 0.0709029, 0.0709543, 0.0712209, 0.0712213, 0.0712274", \
-            "0.0674876, 0.0703995, 0.0704696, 0.0705496, 0.070896, 0.0709785, 0.0710695", \
-            "0.0694382, 0.0700075, 0.0700435, 0.0700643, 0.0704274, 0.0705325, 0.0707419", \
-            "0.0705081, 0.0704644, 0.0703629, 0.0700759, 0.0702777, 0.070036, 0.0702299", \
-            "0.0769015, 0.0708635, 0.076263, 0.0758463, 0.0729562, 0.0714666, 0.0695562", \
-            "0.0986429, 0.0989383, 0.098441, 0.0974336, 0.0952016, 0.0919801, 0.0873489" \
+            "0.0711664, 0.0714508, 0.0716536, 0.0716104, 0.0717163, 0.0718201, 0.0719042", \
+            "0.070811, 0.0711194, 0.0712007, 0.0713625, 0.0715391, 0.0717108, 0.0718435", \
+            "0.0703615, 0.0707028, 0.0708006, 0.0709949, 0.0712232, 0.0714983, 0.0717361", \
+            "0.0701208, 0.0703539, 0.0704301, 0.0705909, 0.0708356, 0.0711556, 0.071498", \
+            "0.0706122, 0.0706329, 0.0706377, 0.0706613, 0.0707454, 0.0709338, 0.0712365", \
+            "0.0764438, 0.0761346, 0.0759042, 0.0755053, 0.0748523, 0.0740049, 0.0731945", \
+            "0.0988135, 0.0984727, 0.0979735, 0.0969712, 0.0950745, 0.0919935, 0.087738" \
           );
         }
       }
@@ -268,13 +268,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00108496, 0.00235427, 0.00510857, 0.0110852, 0.0240539, 0.052195" \
           );
           values ( \
-            "0.110271, 0.115942, 0.127851, 0.152591, 0.203578, 0.310779, 0.540472", \
-            "0.112274, 0.118034, 0.130182, 0.155491, 0.207515, 0.3159, 0.54656", \
-            "0.118625, 0.124348, 0.136593, 0.162317, 0.215572, 0.325827, 0.558331", \
-            "0.139081, 0.144556, 0.156359, 0.181647, 0.235068, 0.346691, 0.581249", \
-            "0.19122, 0.197372, 0.210222, 0.235933, 0.287153, 0.397598, 0.632908", \
-            "0.276896, 0.285626, 0.30363, 0.339839, 0.40789, 0.529477, 0.76027", \
-            "0.426163, 0.438726, 0.464395, 0.515559, 0.611296, 0.780867, 1.06892" \
+            "0.110271, 0.115957, 0.127859, 0.1526, 0.203579, 0.310734, 0.540485", \
+            "0.112278, 0.118009, 0.130181, 0.155489, 0.20751, 0.315899, 0.546561", \
+            "0.118618, 0.124361, 0.136589, 0.162311, 0.215561, 0.32581, 0.558213", \
+            "0.13908, 0.144551, 0.156373, 0.181624, 0.235065, 0.346712, 0.581196", \
+            "0.191223, 0.19738, 0.210222, 0.235937, 0.287158, 0.397629, 0.632845", \
+            "0.276947, 0.285601, 0.303799, 0.339846, 0.407909, 0.52947, 0.760196", \
+            "0.426448, 0.438695, 0.464431, 0.515766, 0.611307, 0.780868, 1.06892" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -285,13 +285,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00108496, 0.00235427, 0.00510857, 0.0110852, 0.0240539, 0.052195" \
           );
           values ( \
-            "0.055762, 0.0596624, 0.0682236, 0.087604, 0.130721, 0.224774, 0.426242", \
-            "0.058335, 0.0622392, 0.0707206, 0.0900681, 0.133199, 0.227568, 0.429178", \
-            "0.0662447, 0.0699036, 0.0782171, 0.0970084, 0.139846, 0.234121, 0.435791", \
-            "0.0835787, 0.0881216, 0.0977907, 0.115754, 0.156256, 0.24961, 0.450697", \
-            "0.0991985, 0.10539, 0.118271, 0.144175, 0.194054, 0.286598, 0.485071", \
-            "0.107181, 0.115638, 0.133428, 0.168474, 0.235415, 0.358297, 0.566023", \
-            "0.0821609, 0.0942123, 0.118982, 0.168548, 0.260704, 0.425428, 0.71393" \
+            "0.055762, 0.0596877, 0.0683546, 0.0876074, 0.130717, 0.225108, 0.428895", \
+            "0.0583363, 0.0622316, 0.0708592, 0.0900652, 0.133113, 0.227974, 0.43173", \
+            "0.0661804, 0.069936, 0.0780851, 0.0969412, 0.139799, 0.234449, 0.438475", \
+            "0.0835767, 0.0881281, 0.0978012, 0.115769, 0.156381, 0.250088, 0.45361", \
+            "0.0992115, 0.105379, 0.118278, 0.144201, 0.194094, 0.287471, 0.489211", \
+            "0.10721, 0.115683, 0.133427, 0.168473, 0.235416, 0.358294, 0.575434", \
+            "0.0818701, 0.0942937, 0.119243, 0.168588, 0.260676, 0.425426, 0.71393" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -302,13 +302,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00108496, 0.00235427, 0.00510857, 0.0110852, 0.0240539, 0.052195" \
           );
           values ( \
-            "0.0752008, 0.0813373, 0.0951054, 0.12467, 0.188804, 0.328199, 0.630201", \
-            "0.0750135, 0.0813176, 0.094933, 0.124549, 0.188886, 0.327833, 0.630024", \
-            "0.0750222, 0.0813556, 0.0948795, 0.124587, 0.188863, 0.328012, 0.630029", \
-            "0.0749362, 0.0812349, 0.0949955, 0.124477, 0.188627, 0.328083, 0.629825", \
-            "0.0965918, 0.101229, 0.111806, 0.135931, 0.1928, 0.327931, 0.629687", \
-            "0.159649, 0.166111, 0.179325, 0.206084, 0.258571, 0.366024, 0.6361", \
-            "0.280437, 0.290493, 0.309596, 0.347211, 0.416415, 0.540755, 0.768609" \
+            "0.0752008, 0.0812874, 0.094956, 0.124592, 0.188891, 0.327997, 0.629906", \
+            "0.0750112, 0.0813595, 0.0949375, 0.124582, 0.188833, 0.327821, 0.630432", \
+            "0.0751003, 0.0813782, 0.0950663, 0.124635, 0.188838, 0.327911, 0.630385", \
+            "0.0749189, 0.0810989, 0.0950289, 0.124517, 0.188791, 0.327862, 0.630296", \
+            "0.0965592, 0.10116, 0.111841, 0.135868, 0.192802, 0.328095, 0.62985", \
+            "0.159608, 0.165922, 0.179463, 0.205991, 0.258468, 0.365861, 0.635985", \
+            "0.281071, 0.290546, 0.30933, 0.34704, 0.41649, 0.540755, 0.768609" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -319,13 +319,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00108496, 0.00235427, 0.00510857, 0.0110852, 0.0240539, 0.052195" \
           );
           values ( \
-            "0.11513, 0.12251, 0.138217, 0.171429, 0.241086, 0.386933, 0.695712", \
-            "0.113944, 0.121409, 0.137186, 0.170497, 0.24089, 0.387363, 0.694948", \
-            "0.111874, 0.118838, 0.134453, 0.168003, 0.239215, 0.38612, 0.695181", \
-            "0.125218, 0.131129, 0.144193, 0.173265, 0.237538, 0.383428, 0.695273", \
-            "0.160762, 0.170462, 0.189035, 0.210676, 0.265341, 0.393604, 0.690391", \
-            "0.203452, 0.212106, 0.228801, 0.265915, 0.33971, 0.47086, 0.737331", \
-            "0.321422, 0.331191, 0.35257, 0.39436, 0.475013, 0.629746, 0.921828" \
+            "0.11513, 0.122342, 0.13813, 0.171346, 0.241267, 0.386983, 0.694573", \
+            "0.11405, 0.121397, 0.137016, 0.170473, 0.2409, 0.387305, 0.6951", \
+            "0.111846, 0.11888, 0.134233, 0.168075, 0.238995, 0.386249, 0.694963", \
+            "0.125176, 0.131094, 0.14429, 0.17331, 0.237809, 0.383416, 0.69462", \
+            "0.161195, 0.170123, 0.18902, 0.210753, 0.265327, 0.393176, 0.690854", \
+            "0.203384, 0.211994, 0.228779, 0.265748, 0.339783, 0.470877, 0.733017", \
+            "0.320735, 0.331336, 0.352928, 0.394435, 0.47509, 0.630033, 0.921828" \
           );
         }
       }
@@ -341,13 +341,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00108496, 0.00235427, 0.00510857, 0.0110852, 0.0240539, 0.052195" \
           );
           values ( \
-            "0.146517, 0.150567, 0.159266, 0.177802, 0.21706, 0.300141, 0.477261", \
-            "0.150205, 0.154288, 0.163042, 0.181675, 0.221072, 0.304292, 0.481517", \
-            "0.158343, 0.162482, 0.171356, 0.190226, 0.230007, 0.313682, 0.491322", \
-            "0.178435, 0.182613, 0.191598, 0.210716, 0.250941, 0.335377, 0.513858", \
-            "0.232941, 0.23699, 0.245529, 0.264166, 0.304076, 0.38851, 0.567469", \
-            "0.338879, 0.344584, 0.35653, 0.381348, 0.430326, 0.52216, 0.698778", \
-            "0.510948, 0.518933, 0.535763, 0.570536, 0.639535, 0.769202, 0.999202" \
+            "0.146517, 0.15057, 0.159277, 0.177803, 0.217056, 0.300135, 0.477256", \
+            "0.150206, 0.15431, 0.163055, 0.181678, 0.221069, 0.304293, 0.481522", \
+            "0.158346, 0.162484, 0.171368, 0.190227, 0.230009, 0.313683, 0.491312", \
+            "0.178429, 0.182613, 0.191597, 0.210702, 0.250945, 0.335381, 0.513853", \
+            "0.232954, 0.23699, 0.245529, 0.264173, 0.304065, 0.388509, 0.567464", \
+            "0.338923, 0.344513, 0.356575, 0.381297, 0.430298, 0.522196, 0.698753", \
+            "0.510953, 0.518946, 0.535817, 0.570528, 0.639532, 0.769086, 0.999202" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -358,13 +358,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00108496, 0.00235427, 0.00510857, 0.0110852, 0.0240539, 0.052195" \
           );
           values ( \
-            "0.111077, 0.115777, 0.125717, 0.146727, 0.191322, 0.286094, 0.488955", \
-            "0.11251, 0.118248, 0.128271, 0.149435, 0.194184, 0.289172, 0.492331", \
-            "0.118393, 0.124307, 0.134343, 0.155732, 0.200763, 0.295962, 0.499023", \
-            "0.130101, 0.135498, 0.145761, 0.167394, 0.212841, 0.308353, 0.511792", \
-            "0.138315, 0.144795, 0.157489, 0.183523, 0.235735, 0.334126, 0.537006", \
-            "0.147559, 0.154967, 0.170368, 0.201689, 0.262976, 0.3806, 0.598304", \
-            "0.140877, 0.150515, 0.170903, 0.212084, 0.291448, 0.437722, 0.703886" \
+            "0.111077, 0.116212, 0.126175, 0.147143, 0.191675, 0.286478, 0.490039", \
+            "0.113207, 0.118631, 0.128704, 0.149955, 0.194682, 0.289664, 0.493459", \
+            "0.119558, 0.124836, 0.135034, 0.156374, 0.201278, 0.296423, 0.500258", \
+            "0.130594, 0.136306, 0.146565, 0.16828, 0.213525, 0.309038, 0.513062", \
+            "0.1392, 0.145706, 0.158278, 0.18448, 0.23692, 0.334761, 0.538756", \
+            "0.147613, 0.155024, 0.170525, 0.201868, 0.263613, 0.38159, 0.601898", \
+            "0.140851, 0.150521, 0.17091, 0.212077, 0.29143, 0.437736, 0.703886" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -375,13 +375,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00108496, 0.00235427, 0.00510857, 0.0110852, 0.0240539, 0.052195" \
           );
           values ( \
-            "0.122173, 0.127359, 0.138191, 0.161541, 0.212033, 0.320737, 0.555911", \
-            "0.122267, 0.127356, 0.138189, 0.161576, 0.212033, 0.320738, 0.556017", \
-            "0.12216, 0.127374, 0.138138, 0.161547, 0.211962, 0.32073, 0.555793", \
-            "0.122088, 0.127081, 0.138079, 0.161497, 0.211831, 0.320714, 0.555918", \
-            "0.133498, 0.13795, 0.147413, 0.168157, 0.214784, 0.320477, 0.555878", \
-            "0.203659, 0.208345, 0.218041, 0.238347, 0.278166, 0.362778, 0.568527", \
-            "0.340177, 0.346768, 0.360808, 0.388667, 0.442165, 0.540075, 0.720455" \
+            "0.122173, 0.127125, 0.138012, 0.16155, 0.211953, 0.32073, 0.555736", \
+            "0.122286, 0.127312, 0.138031, 0.161542, 0.211951, 0.320737, 0.55579", \
+            "0.122174, 0.127378, 0.137994, 0.161547, 0.211969, 0.320734, 0.5558", \
+            "0.122061, 0.127094, 0.13809, 0.161531, 0.211891, 0.320707, 0.5559", \
+            "0.133604, 0.138015, 0.147291, 0.168223, 0.214773, 0.320472, 0.55582", \
+            "0.203749, 0.208344, 0.218249, 0.238366, 0.278102, 0.362821, 0.568716", \
+            "0.340131, 0.346812, 0.360612, 0.388758, 0.442165, 0.540457, 0.720455" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -392,13 +392,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00108496, 0.00235427, 0.00510857, 0.0110852, 0.0240539, 0.052195" \
           );
           values ( \
-            "0.136861, 0.143017, 0.156463, 0.185642, 0.250043, 0.390161, 0.695525", \
-            "0.13701, 0.142945, 0.156482, 0.185554, 0.250019, 0.390328, 0.695311", \
-            "0.137175, 0.143406, 0.156493, 0.185613, 0.249748, 0.390413, 0.695639", \
-            "0.146175, 0.151074, 0.163397, 0.190527, 0.251788, 0.390844, 0.694735", \
-            "0.187886, 0.191506, 0.201024, 0.223552, 0.276639, 0.402994, 0.696502", \
-            "0.253777, 0.259338, 0.271285, 0.297363, 0.35549, 0.470998, 0.73534", \
-            "0.390862, 0.39718, 0.409521, 0.436834, 0.497561, 0.626627, 0.895332" \
+            "0.136861, 0.143213, 0.15653, 0.185623, 0.250013, 0.39026, 0.695444", \
+            "0.137047, 0.14304, 0.156584, 0.185589, 0.249882, 0.390323, 0.695203", \
+            "0.137167, 0.143209, 0.156727, 0.185603, 0.24988, 0.390439, 0.695308", \
+            "0.14578, 0.150769, 0.163047, 0.190262, 0.251755, 0.390736, 0.695563", \
+            "0.187081, 0.190882, 0.200359, 0.222685, 0.275753, 0.40324, 0.69672", \
+            "0.253961, 0.25901, 0.270995, 0.297629, 0.355, 0.470361, 0.734845", \
+            "0.391365, 0.397192, 0.409962, 0.437152, 0.497393, 0.626649, 0.895332" \
           );
         }
       }
@@ -414,13 +414,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00108496, 0.00235427, 0.00510857, 0.0110852, 0.0240539, 0.052195" \
           );
           values ( \
-            "0.112796, 0.11594, 0.122672, 0.136836, 0.166046, 0.22558, 0.347604", \
-            "0.115511, 0.118656, 0.125409, 0.13955, 0.16877, 0.228321, 0.350352", \
-            "0.123537, 0.126684, 0.133458, 0.147603, 0.176853, 0.236455, 0.358532", \
-            "0.14528, 0.148435, 0.155124, 0.169238, 0.198439, 0.258055, 0.380246", \
-            "0.203394, 0.206578, 0.213206, 0.226849, 0.254093, 0.312316, 0.43409", \
-            "0.296513, 0.300946, 0.310284, 0.329629, 0.36793, 0.439559, 0.565754", \
-            "0.432558, 0.438691, 0.451874, 0.478821, 0.53277, 0.635012, 0.817076" \
+            "0.112796, 0.115938, 0.122677, 0.13683, 0.166054, 0.225578, 0.347603", \
+            "0.115508, 0.118655, 0.125409, 0.139558, 0.168768, 0.228329, 0.350352", \
+            "0.123535, 0.12668, 0.133431, 0.147625, 0.176873, 0.236448, 0.358535", \
+            "0.145293, 0.148416, 0.155135, 0.169211, 0.198434, 0.258056, 0.380246", \
+            "0.203388, 0.206581, 0.213206, 0.226851, 0.254095, 0.312319, 0.434082", \
+            "0.296505, 0.300907, 0.310277, 0.329628, 0.367932, 0.43953, 0.565761", \
+            "0.432547, 0.43876, 0.451848, 0.478872, 0.532732, 0.635012, 0.817073" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -431,13 +431,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00108496, 0.00235427, 0.00510857, 0.0110852, 0.0240539, 0.052195" \
           );
           values ( \
-            "0.140171, 0.144895, 0.15492, 0.176039, 0.221339, 0.316476, 0.520623", \
-            "0.137818, 0.147649, 0.157908, 0.179209, 0.224846, 0.320241, 0.524546", \
-            "0.143869, 0.154313, 0.164583, 0.186133, 0.232097, 0.328034, 0.532994", \
-            "0.159134, 0.165861, 0.176196, 0.197843, 0.244232, 0.340562, 0.546182", \
-            "0.171136, 0.176714, 0.188696, 0.213094, 0.263069, 0.359926, 0.565746", \
-            "0.1798, 0.184629, 0.200389, 0.228367, 0.282778, 0.392908, 0.605842", \
-            "0.190711, 0.198695, 0.215789, 0.250305, 0.317869, 0.444996, 0.685144" \
+            "0.140171, 0.146386, 0.157461, 0.177871, 0.222731, 0.317749, 0.521515", \
+            "0.142958, 0.149175, 0.159367, 0.181122, 0.226227, 0.321617, 0.525652", \
+            "0.149507, 0.156242, 0.166544, 0.188378, 0.233631, 0.32938, 0.534116", \
+            "0.161986, 0.168931, 0.179243, 0.201222, 0.246651, 0.342479, 0.54759", \
+            "0.173815, 0.181239, 0.193306, 0.217789, 0.266475, 0.362778, 0.567511", \
+            "0.180688, 0.187713, 0.201358, 0.229441, 0.285653, 0.395839, 0.608505", \
+            "0.190716, 0.19887, 0.215831, 0.250399, 0.317901, 0.444996, 0.68553" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -448,13 +448,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00108496, 0.00235427, 0.00510857, 0.0110852, 0.0240539, 0.052195" \
           );
           values ( \
-            "0.1201, 0.123626, 0.131068, 0.146633, 0.18067, 0.252941, 0.407829", \
-            "0.119467, 0.123012, 0.130452, 0.14635, 0.180407, 0.252747, 0.407754", \
-            "0.118097, 0.121487, 0.129291, 0.145392, 0.179759, 0.252254, 0.407658", \
-            "0.113923, 0.117437, 0.125167, 0.141856, 0.177537, 0.251575, 0.407268", \
-            "0.134553, 0.137467, 0.143549, 0.157083, 0.186777, 0.253564, 0.406335", \
-            "0.211981, 0.215506, 0.222283, 0.237093, 0.265933, 0.320127, 0.443047", \
-            "0.358834, 0.363781, 0.373868, 0.394561, 0.434399, 0.506297, 0.634669" \
+            "0.1201, 0.123556, 0.13098, 0.146737, 0.180606, 0.252953, 0.407747", \
+            "0.119441, 0.122989, 0.130453, 0.146383, 0.180332, 0.252704, 0.407755", \
+            "0.118085, 0.121604, 0.129181, 0.145473, 0.179657, 0.252404, 0.407591", \
+            "0.113939, 0.117501, 0.125232, 0.141739, 0.177462, 0.251581, 0.407324", \
+            "0.134566, 0.137457, 0.143551, 0.157102, 0.186818, 0.25359, 0.40635", \
+            "0.211948, 0.215443, 0.222333, 0.237056, 0.265949, 0.319994, 0.443042", \
+            "0.358763, 0.363988, 0.373997, 0.394664, 0.434185, 0.506297, 0.634664" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -465,13 +465,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00108496, 0.00235427, 0.00510857, 0.0110852, 0.0240539, 0.052195" \
           );
           values ( \
-            "0.137539, 0.143746, 0.157004, 0.185986, 0.250026, 0.390374, 0.695019", \
-            "0.138165, 0.143716, 0.15704, 0.186275, 0.250001, 0.390511, 0.695305", \
-            "0.139257, 0.144464, 0.157549, 0.186271, 0.250261, 0.390481, 0.695846", \
-            "0.143633, 0.148727, 0.161069, 0.188803, 0.25129, 0.390714, 0.694825", \
-            "0.174294, 0.178882, 0.188863, 0.21216, 0.267622, 0.397287, 0.695259", \
-            "0.240546, 0.24715, 0.255117, 0.278568, 0.333485, 0.449689, 0.724172", \
-            "0.377619, 0.381717, 0.392093, 0.41438, 0.467012, 0.585878, 0.850624" \
+            "0.137539, 0.143537, 0.156986, 0.186124, 0.249935, 0.390486, 0.695562", \
+            "0.137833, 0.14388, 0.157082, 0.18605, 0.249947, 0.390521, 0.694663", \
+            "0.138646, 0.144496, 0.157586, 0.186224, 0.250118, 0.390017, 0.69589", \
+            "0.142607, 0.147721, 0.160341, 0.188345, 0.251127, 0.390782, 0.695394", \
+            "0.172605, 0.176141, 0.186518, 0.210314, 0.266419, 0.397181, 0.69511", \
+            "0.23961, 0.24394, 0.254154, 0.277659, 0.331455, 0.448091, 0.723926", \
+            "0.37718, 0.382165, 0.392369, 0.414349, 0.466984, 0.585878, 0.849332" \
           );
         }
       }

@@ -99,10 +99,10 @@ library ("adx_ss_100C_1v60") {
       voltage_name : "VPWR";
     }
     pin ("A") {
-      capacitance : 0.0154172;
+      capacitance : 0.0154168;
       direction : "input";
-      fall_capacitance : 0.0154172;
-      rise_capacitance : 0.0154172;
+      fall_capacitance : 0.0154182;
+      rise_capacitance : 0.0154154;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
@@ -117,7 +117,7 @@ library ("adx_ss_100C_1v60") {
     pin ("Y") {
       direction : "output";
       function : "(!A&!B) | (A&B)";
-      max_capacitance : 0.081276;
+      max_capacitance : 0.0813005;
       max_transition : 1.5;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -132,13 +132,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0286231, 0.029169, 0.0292787, 0.0295274, 0.0298405, 0.030146, 0.0304732", \
-            "0.0282521, 0.0288792, 0.028989, 0.0292377, 0.0295509, 0.0298566, 0.0301842", \
-            "0.0277118, 0.0280356, 0.0281441, 0.0283911, 0.0287048, 0.0290117, 0.0293395", \
-            "0.026652, 0.0268936, 0.0269657, 0.0272126, 0.027534, 0.0278724, 0.0282028", \
-            "0.0267133, 0.0267964, 0.0268562, 0.0271176, 0.0275113, 0.0278389, 0.0281724", \
-            "0.0329567, 0.0329418, 0.032987, 0.0333121, 0.0338063, 0.0342438, 0.0341573", \
-            "0.0582717, 0.0582071, 0.058162, 0.0582356, 0.0584403, 0.0586966, 0.0589204" \
+            "0.0290002, 0.0292203, 0.0291829, 0.0294151, 0.0297107, 0.0299739, 0.0301713", \
+            "0.0285264, 0.0288163, 0.0288926, 0.0291256, 0.029541, 0.0296852, 0.0298828", \
+            "0.0277651, 0.0280037, 0.0280783, 0.0282942, 0.0285869, 0.0288473, 0.0290489", \
+            "0.0266626, 0.0268816, 0.0269541, 0.0271652, 0.0274575, 0.027723, 0.0279239", \
+            "0.0267393, 0.0268908, 0.0269351, 0.0271407, 0.0274384, 0.0277227, 0.027931", \
+            "0.0329417, 0.0329277, 0.0329728, 0.0331584, 0.0334292, 0.0339367, 0.0340498", \
+            "0.0577165, 0.0575446, 0.0574988, 0.0575722, 0.0577748, 0.057962, 0.0585846" \
           );
         }
         rise_power (power_outputs_1) {
@@ -149,13 +149,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.062511, 0.0630547, 0.0629099, 0.0627409, 0.0626614, 0.0626911, 0.0614407", \
-            "0.0621899, 0.0628084, 0.0626622, 0.062495, 0.0624189, 0.0624494, 0.0612004", \
-            "0.062162, 0.062403, 0.0622572, 0.0620894, 0.0620142, 0.0620497, 0.0608051", \
-            "0.0616672, 0.0618035, 0.0616258, 0.0614599, 0.061394, 0.0614547, 0.0601983", \
-            "0.0619522, 0.0619028, 0.0617194, 0.0615626, 0.0615416, 0.0615733, 0.0598493", \
-            "0.0681561, 0.0680565, 0.0679083, 0.0678074, 0.0678714, 0.06801, 0.0649965", \
-            "0.0913744, 0.0912694, 0.0911009, 0.0909024, 0.0907844, 0.0920884, 0.0920086" \
+            "0.0630343, 0.0631533, 0.0628715, 0.0626906, 0.0626048, 0.0626314, 0.0627042", \
+            "0.0625495, 0.062803, 0.0626264, 0.062447, 0.062458, 0.0623899, 0.0624677", \
+            "0.0622543, 0.0624282, 0.062251, 0.0620553, 0.0619688, 0.0619957, 0.0620734", \
+            "0.0617095, 0.0618471, 0.0616678, 0.0614706, 0.0613807, 0.0614148, 0.0614868", \
+            "0.0620072, 0.0620446, 0.061845, 0.0616309, 0.0615299, 0.0615803, 0.0616623", \
+            "0.0681258, 0.0680302, 0.0678785, 0.0677253, 0.0676602, 0.0678443, 0.0680287", \
+            "0.0924358, 0.0923508, 0.0921804, 0.0919839, 0.0918645, 0.0932592, 0.0919197" \
           );
         }
       }
@@ -170,13 +170,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0301839, 0.0302655, 0.0305121, 0.0308644, 0.0311572, 0.0315444, 0.032089", \
-            "0.0290704, 0.030069, 0.0303179, 0.0306742, 0.0309745, 0.0314051, 0.0320058", \
-            "0.0284023, 0.0297048, 0.0299444, 0.0302766, 0.0306097, 0.0311738, 0.0319382", \
-            "0.0291036, 0.0296409, 0.0297826, 0.0301733, 0.0306063, 0.0316474, 0.0332157", \
-            "0.0321709, 0.0322284, 0.032243, 0.0341079, 0.0358948, 0.038343, 0.0391046", \
-            "0.042017, 0.042142, 0.0419902, 0.0417035, 0.042121, 0.0438861, 0.0433619", \
-            "0.0703114, 0.0718159, 0.0713862, 0.0709079, 0.0706022, 0.0728363, 0.0728586" \
+            "0.0301576, 0.0302567, 0.0304634, 0.0308023, 0.031097, 0.0312038, 0.0313316", \
+            "0.0298409, 0.0300457, 0.0302713, 0.0306163, 0.0308758, 0.0310201, 0.0311513", \
+            "0.0295859, 0.0296944, 0.0299036, 0.0302342, 0.0305047, 0.0306761, 0.0307992", \
+            "0.0296251, 0.0296946, 0.0298323, 0.0301252, 0.0304282, 0.0306419, 0.0308185", \
+            "0.032168, 0.0321509, 0.0321678, 0.0323164, 0.0326059, 0.0329244, 0.0331714", \
+            "0.0420795, 0.0419704, 0.0418186, 0.0417586, 0.0419108, 0.0422344, 0.0428471", \
+            "0.073029, 0.0727985, 0.0723651, 0.0718832, 0.0715903, 0.0717741, 0.0719663" \
           );
         }
         rise_power (power_outputs_1) {
@@ -187,13 +187,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.00369346, 0.00372541, 0.00385328, 0.00406817, 0.00425046, 0.00435816, 0.00456509", \
-            "0.00327425, 0.00353026, 0.00365795, 0.00387528, 0.00405974, 0.00416603, 0.00437212", \
-            "0.00245177, 0.00290036, 0.00302524, 0.00322, 0.00342724, 0.00353266, 0.0037377", \
-            "0.00202178, 0.00217491, 0.00225098, 0.00243054, 0.00264588, 0.00276396, 0.00294755", \
-            "0.00371849, 0.00371155, 0.00366296, 0.00304915, 0.00343817, 0.00367731, 0.00401995", \
-            "0.0129792, 0.0129619, 0.0127463, 0.01236, 0.0123356, 0.0122038, 0.0127256", \
-            "0.044907, 0.0442496, 0.0438161, 0.0431628, 0.0423638, 0.0416131, 0.0414971" \
+            "0.00362476, 0.00366215, 0.00376982, 0.00396746, 0.0041271, 0.0041832, 0.00420574", \
+            "0.00342304, 0.00346376, 0.00357438, 0.00377542, 0.00393102, 0.00399241, 0.00401351", \
+            "0.00280016, 0.00283556, 0.00294281, 0.00313963, 0.0033013, 0.0033693, 0.00339113", \
+            "0.00208835, 0.00211601, 0.00219542, 0.00235678, 0.00252522, 0.00261397, 0.00264702", \
+            "0.00361859, 0.00357504, 0.0035266, 0.00352992, 0.00361314, 0.00370992, 0.00376709", \
+            "0.0128196, 0.0126882, 0.0124728, 0.0122026, 0.0119919, 0.0119274, 0.0119197", \
+            "0.0435908, 0.043347, 0.0429146, 0.0422643, 0.0414659, 0.0407797, 0.0404262" \
           );
         }
       }
@@ -208,13 +208,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0296776, 0.0301181, 0.0302564, 0.0305598, 0.0308841, 0.0311476, 0.0313743", \
-            "0.029461, 0.029731, 0.0298683, 0.0301719, 0.0304966, 0.0307607, 0.0309874", \
-            "0.0288357, 0.0291283, 0.0292656, 0.0295696, 0.0298951, 0.0301594, 0.0303862", \
-            "0.02824, 0.0284793, 0.0286173, 0.0289204, 0.0292471, 0.0294975, 0.0297419", \
-            "0.0287976, 0.0288935, 0.029066, 0.0293692, 0.0297105, 0.0299789, 0.0302327", \
-            "0.0356681, 0.0356686, 0.0358322, 0.036112, 0.0364902, 0.0368539, 0.0367667", \
-            "0.0635545, 0.0634929, 0.0634474, 0.0635267, 0.0637408, 0.0638829, 0.0640582" \
+            "0.0299172, 0.0300222, 0.0301605, 0.0304506, 0.0307624, 0.0309568, 0.0310671", \
+            "0.0294073, 0.029644, 0.0297824, 0.0300719, 0.0303753, 0.0305694, 0.0306653", \
+            "0.0288583, 0.0290513, 0.0291887, 0.02947, 0.0297741, 0.029972, 0.0300659", \
+            "0.0282321, 0.0284131, 0.0285522, 0.0288321, 0.0291347, 0.0293352, 0.0294277", \
+            "0.0287984, 0.0289242, 0.0290533, 0.0293232, 0.0296258, 0.029844, 0.029949", \
+            "0.0356125, 0.0355585, 0.0356318, 0.0358484, 0.0361553, 0.0364629, 0.0366351", \
+            "0.0629632, 0.0628767, 0.0628318, 0.0629103, 0.0631223, 0.0635645, 0.0637038" \
           );
         }
         rise_power (power_outputs_1) {
@@ -225,13 +225,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0685118, 0.0693844, 0.0692099, 0.0690565, 0.0690085, 0.0691013, 0.0682646", \
-            "0.0688348, 0.0692492, 0.0690743, 0.0689217, 0.0688735, 0.0689694, 0.068137", \
-            "0.0685343, 0.0690015, 0.0688259, 0.0686738, 0.0686293, 0.0687309, 0.0679036", \
-            "0.0677827, 0.0680976, 0.0679211, 0.0677705, 0.0677273, 0.0678086, 0.0669948", \
-            "0.0671243, 0.0670845, 0.0669628, 0.0668054, 0.0667538, 0.0667924, 0.0655738", \
-            "0.0736566, 0.0735504, 0.073443, 0.0733011, 0.0732642, 0.0733639, 0.070455", \
-            "0.100009, 0.0998929, 0.0997083, 0.0994787, 0.099322, 0.100374, 0.100279" \
+            "0.0692939, 0.0693655, 0.0691909, 0.0690238, 0.0689829, 0.069035, 0.0691685", \
+            "0.0688007, 0.0692539, 0.0690793, 0.0689099, 0.0688497, 0.0689034, 0.069013", \
+            "0.0687058, 0.0690299, 0.0688551, 0.0686659, 0.0686076, 0.068675, 0.0687847", \
+            "0.0678801, 0.0681572, 0.0679807, 0.0677886, 0.0677271, 0.0678018, 0.0679114", \
+            "0.0671902, 0.0672364, 0.0670544, 0.0668446, 0.0667547, 0.0668088, 0.0669063", \
+            "0.0736064, 0.0734748, 0.0733117, 0.0731366, 0.0731248, 0.0733468, 0.0733622", \
+            "0.10086, 0.100745, 0.100559, 0.100328, 0.10017, 0.100126, 0.100151" \
           );
         }
       }
@@ -246,13 +246,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0418482, 0.0419839, 0.0421102, 0.0424697, 0.042892, 0.0434386, 0.0442976", \
-            "0.0396906, 0.0417172, 0.0418448, 0.0422081, 0.042636, 0.0432079, 0.0441384", \
-            "0.0407968, 0.0413751, 0.0414983, 0.0418621, 0.0423092, 0.0429624, 0.0441112", \
-            "0.0401063, 0.0411111, 0.041446, 0.0417928, 0.0423343, 0.0432676, 0.0450501", \
-            "0.0437251, 0.0439617, 0.043939, 0.0441687, 0.0452784, 0.0481728, 0.0502997", \
-            "0.0540136, 0.0543676, 0.0541953, 0.054101, 0.054214, 0.0559559, 0.0557168", \
-            "0.0820504, 0.0852069, 0.0847941, 0.0843328, 0.0840309, 0.0857334, 0.0875218" \
+            "0.0417995, 0.0420507, 0.042385, 0.0424971, 0.0428733, 0.0431971, 0.0434459", \
+            "0.0412099, 0.041867, 0.0419941, 0.0422735, 0.0426131, 0.042939, 0.0431908", \
+            "0.0411613, 0.0415624, 0.0416857, 0.0419608, 0.0422964, 0.0426206, 0.042863", \
+            "0.0412822, 0.0416319, 0.0416996, 0.0419364, 0.0422768, 0.0426285, 0.042897", \
+            "0.0439146, 0.0440316, 0.0440061, 0.0441132, 0.044397, 0.044832, 0.0451787", \
+            "0.0542624, 0.0542082, 0.0540382, 0.0539455, 0.0540414, 0.0545487, 0.0552171", \
+            "0.0867668, 0.0865189, 0.0860991, 0.0856414, 0.0853651, 0.0854974, 0.0858124" \
           );
         }
         rise_power (power_outputs_1) {
@@ -263,13 +263,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "4.09791e-05, 0.000133525, 0.00024172, 0.000497692, 0.000738684, 0.000964201, 0.0012217", \
-            "-0.00104025, -0.000487287, -0.000378544, -0.000122268, 0.000120389, 0.000345185, 0.00060064", \
-            "-0.00203905, -0.00184624, -0.00174008, -0.00148535, -0.00124149, -0.00101677, -0.000762928", \
-            "-0.0038554, -0.00361349, -0.00345751, -0.0032289, -0.00298651, -0.00274627, -0.00248555", \
-            "-0.0030926, -0.00303079, -0.00304349, -0.00291395, -0.00295604, -0.00274453, -0.00236745", \
-            "0.00567991, 0.00571127, 0.00552354, 0.005311, 0.00517399, 0.00520842, 0.00585725", \
-            "0.0388448, 0.0381792, 0.0377659, 0.0371529, 0.0364305, 0.0357911, 0.035731" \
+            "-2.85891e-05, 0.00011249, 0.000338185, 0.000449139, 0.000663075, 0.000808455, 0.000913061", \
+            "-0.00072376, -0.000464612, -0.000355521, -0.000150029, 4.46215e-05, 0.000189901, 0.000293461", \
+            "-0.00200847, -0.00180753, -0.00170005, -0.00149753, -0.00130224, -0.00115506, -0.0010554", \
+            "-0.00365774, -0.00347888, -0.00340308, -0.003225, -0.0030278, -0.00286916, -0.00275897", \
+            "-0.00314023, -0.00309926, -0.00311199, -0.00305385, -0.00291795, -0.00274346, -0.00260619", \
+            "0.0055436, 0.00544923, 0.00526174, 0.00504978, 0.00491524, 0.00502164, 0.00504759", \
+            "0.0375729, 0.0373402, 0.0369274, 0.0363167, 0.0356071, 0.0350167, 0.0348425" \
           );
         }
       }
@@ -287,13 +287,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.553049, 0.574687, 0.620884, 0.715557, 0.918254, 1.40212, 2.63553", \
-            "0.556978, 0.578572, 0.624802, 0.719489, 0.922163, 1.40609, 2.63957", \
-            "0.567701, 0.589299, 0.635473, 0.730198, 0.932874, 1.41689, 2.65027", \
-            "0.610103, 0.631846, 0.677911, 0.772588, 0.975263, 1.45932, 2.69268", \
-            "0.744386, 0.76618, 0.812263, 0.907116, 1.11003, 1.59406, 2.82719", \
-            "1.02577, 1.04765, 1.09435, 1.18996, 1.39389, 1.87903, 3.11221", \
-            "1.59747, 1.62087, 1.67079, 1.77149, 1.98145, 2.46812, 3.6999" \
+            "0.553062, 0.574669, 0.620845, 0.715556, 0.918222, 1.40217, 2.63541", \
+            "0.556977, 0.578571, 0.624801, 0.719495, 0.922189, 1.40608, 2.63907", \
+            "0.567699, 0.589421, 0.63547, 0.730185, 0.932856, 1.41676, 2.64981", \
+            "0.610199, 0.631758, 0.677912, 0.77259, 0.975306, 1.45919, 2.69224", \
+            "0.744385, 0.76617, 0.812247, 0.907106, 1.11005, 1.59404, 2.82713", \
+            "1.02574, 1.04757, 1.09427, 1.18999, 1.3939, 1.87907, 3.11259", \
+            "1.59745, 1.62092, 1.6708, 1.77149, 1.98145, 2.46815, 3.69992" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -304,13 +304,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.656315, 0.680429, 0.723142, 0.803137, 0.969167, 1.37281, 2.39519", \
-            "0.65784, 0.682266, 0.72498, 0.804991, 0.971035, 1.37472, 2.39705", \
-            "0.669668, 0.691908, 0.734595, 0.814607, 0.980579, 1.38437, 2.40565", \
-            "0.702038, 0.723809, 0.766519, 0.846515, 1.01258, 1.41611, 2.43738", \
-            "0.772189, 0.793887, 0.836772, 0.91688, 1.08294, 1.48619, 2.50482", \
-            "0.848641, 0.869025, 0.910009, 0.988397, 1.15387, 1.55609, 2.566", \
-            "0.848696, 0.869653, 0.91169, 0.991815, 1.15952, 1.56601, 2.5986" \
+            "0.658677, 0.680502, 0.723134, 0.803152, 0.969203, 1.37297, 2.40637", \
+            "0.660101, 0.682362, 0.725038, 0.805016, 0.971141, 1.37486, 2.408", \
+            "0.6701, 0.691984, 0.734628, 0.814625, 0.980687, 1.38448, 2.41684", \
+            "0.702143, 0.723863, 0.766552, 0.846536, 1.0126, 1.41635, 2.44954", \
+            "0.772104, 0.793857, 0.836717, 0.916805, 1.08281, 1.4868, 2.52034", \
+            "0.848681, 0.869116, 0.910019, 0.988408, 1.15369, 1.55626, 2.59044", \
+            "0.848769, 0.869767, 0.911729, 0.991831, 1.15958, 1.56612, 2.59958" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -321,13 +321,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0649419, 0.0817018, 0.120084, 0.210926, 0.441423, 1.05785, 2.67676", \
-            "0.065058, 0.0819079, 0.120095, 0.210914, 0.441749, 1.05773, 2.67503", \
-            "0.065042, 0.081866, 0.120126, 0.210909, 0.441527, 1.05801, 2.67473", \
-            "0.0649782, 0.0817985, 0.120246, 0.210996, 0.44175, 1.05746, 2.67548", \
-            "0.0655021, 0.0822786, 0.120706, 0.2112, 0.441862, 1.05788, 2.67712", \
-            "0.0664454, 0.0836878, 0.122397, 0.213171, 0.44306, 1.05958, 2.67692", \
-            "0.0758315, 0.0937857, 0.133598, 0.224938, 0.452272, 1.06018, 2.67634" \
+            "0.0649811, 0.0817066, 0.120182, 0.21093, 0.441773, 1.05819, 2.67731", \
+            "0.0650579, 0.081904, 0.120084, 0.210896, 0.441555, 1.05776, 2.67619", \
+            "0.0650484, 0.081787, 0.12014, 0.210905, 0.441764, 1.05774, 2.67633", \
+            "0.0651412, 0.081739, 0.120248, 0.210987, 0.441449, 1.05792, 2.67542", \
+            "0.0655141, 0.082263, 0.12073, 0.211288, 0.441908, 1.05792, 2.67475", \
+            "0.0664674, 0.0837138, 0.122398, 0.213198, 0.443065, 1.05903, 2.67719", \
+            "0.0757545, 0.0937613, 0.133582, 0.224937, 0.452218, 1.06018, 2.67631" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -338,13 +338,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0866909, 0.10286, 0.136709, 0.213883, 0.430193, 1.03205, 2.60768", \
-            "0.0866005, 0.103296, 0.136726, 0.214115, 0.43052, 1.03207, 2.6068", \
-            "0.0865766, 0.102861, 0.136738, 0.21396, 0.430088, 1.03205, 2.60084", \
-            "0.0871677, 0.102972, 0.136702, 0.213867, 0.430203, 1.03061, 2.60246", \
-            "0.0882179, 0.103729, 0.137692, 0.214344, 0.430718, 1.02967, 2.60709", \
-            "0.080916, 0.0970327, 0.131175, 0.210419, 0.428552, 1.03106, 2.6058", \
-            "0.0838517, 0.100107, 0.134617, 0.21461, 0.433792, 1.03317, 2.59882" \
+            "0.0866588, 0.103276, 0.136563, 0.213833, 0.430262, 1.03207, 2.60781", \
+            "0.0869252, 0.102854, 0.136484, 0.21426, 0.43045, 1.03207, 2.6059", \
+            "0.0869801, 0.103151, 0.136689, 0.213941, 0.430414, 1.03203, 2.60163", \
+            "0.087265, 0.10327, 0.136768, 0.213817, 0.4305, 1.03126, 2.60117", \
+            "0.088042, 0.104342, 0.137449, 0.214601, 0.430007, 1.03206, 2.60788", \
+            "0.0809447, 0.0972775, 0.131218, 0.210342, 0.427943, 1.02915, 2.60857", \
+            "0.0839532, 0.0998842, 0.134685, 0.214587, 0.433128, 1.03326, 2.59877" \
           );
         }
       }
@@ -362,13 +362,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.230515, 0.251757, 0.297396, 0.390577, 0.590333, 1.06146, 2.23433", \
-            "0.231962, 0.254858, 0.300445, 0.393643, 0.593468, 1.0646, 2.23743", \
-            "0.243007, 0.266015, 0.311397, 0.404486, 0.60437, 1.07565, 2.24849", \
-            "0.284186, 0.304934, 0.349556, 0.44223, 0.642566, 1.11402, 2.27235", \
-            "0.35399, 0.375556, 0.422279, 0.520501, 0.725796, 1.19, 2.35302", \
-            "0.43851, 0.46215, 0.511173, 0.611615, 0.824584, 1.32228, 2.56052", \
-            "0.494596, 0.524698, 0.585691, 0.702865, 0.937149, 1.45349, 2.70556" \
+            "0.230559, 0.251833, 0.297373, 0.390579, 0.590649, 1.07187, 2.30028", \
+            "0.233544, 0.254866, 0.300446, 0.393643, 0.593712, 1.07497, 2.30333", \
+            "0.244814, 0.265978, 0.311434, 0.404495, 0.604656, 1.08633, 2.31716", \
+            "0.28431, 0.305013, 0.349532, 0.442231, 0.64289, 1.12504, 2.35589", \
+            "0.354038, 0.375456, 0.422236, 0.520615, 0.727471, 1.21125, 2.44273", \
+            "0.43827, 0.46215, 0.511173, 0.611668, 0.824577, 1.32307, 2.56052", \
+            "0.493778, 0.523974, 0.5857, 0.702912, 0.937169, 1.45352, 2.70559" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -379,13 +379,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.225882, 0.243353, 0.27998, 0.354454, 0.517573, 0.919331, 1.95118", \
-            "0.229239, 0.246712, 0.283324, 0.357853, 0.52102, 0.922701, 1.955", \
-            "0.239915, 0.257364, 0.293959, 0.368453, 0.531606, 0.933611, 1.96581", \
-            "0.280898, 0.298233, 0.334574, 0.408772, 0.572014, 0.974274, 2.00588", \
-            "0.388664, 0.407165, 0.445516, 0.522765, 0.688443, 1.09051, 2.12322", \
-            "0.577741, 0.600742, 0.647047, 0.734174, 0.909517, 1.32031, 2.35486", \
-            "0.928673, 0.958813, 1.0198, 1.13295, 1.33669, 1.77587, 2.84338" \
+            "0.225864, 0.243335, 0.279979, 0.354442, 0.517614, 0.919323, 1.9514", \
+            "0.229244, 0.246706, 0.28334, 0.357854, 0.520911, 0.92281, 1.9551", \
+            "0.23991, 0.257365, 0.293959, 0.368453, 0.531605, 0.933608, 1.96467", \
+            "0.280896, 0.298228, 0.334563, 0.408807, 0.572106, 0.97418, 2.00655", \
+            "0.388665, 0.407147, 0.445502, 0.522761, 0.688454, 1.09097, 2.12333", \
+            "0.577742, 0.600742, 0.647047, 0.734176, 0.909575, 1.3203, 2.35486", \
+            "0.928759, 0.958772, 1.01971, 1.13294, 1.33661, 1.77575, 2.84338" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -396,13 +396,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0585678, 0.0750907, 0.113635, 0.205351, 0.438037, 1.05627, 2.67482", \
-            "0.0585865, 0.0751908, 0.113617, 0.205318, 0.437686, 1.05629, 2.67577", \
-            "0.058506, 0.0751609, 0.113637, 0.205347, 0.438022, 1.05623, 2.6749", \
-            "0.0583406, 0.0750915, 0.113967, 0.205594, 0.437816, 1.05625, 2.67573", \
-            "0.0663573, 0.0839575, 0.124593, 0.219293, 0.446512, 1.05736, 2.67347", \
-            "0.0839104, 0.100696, 0.13936, 0.230727, 0.46225, 1.07911, 2.68265", \
-            "0.126009, 0.145792, 0.187156, 0.279417, 0.506947, 1.10734, 2.70627" \
+            "0.0586607, 0.0752503, 0.113653, 0.205258, 0.43785, 1.05552, 2.6735", \
+            "0.0586592, 0.0752657, 0.113614, 0.205148, 0.437935, 1.05543, 2.67325", \
+            "0.0585282, 0.0751025, 0.113601, 0.205217, 0.438029, 1.05549, 2.67386", \
+            "0.0583416, 0.075165, 0.113885, 0.205697, 0.437954, 1.05499, 2.6747", \
+            "0.0663881, 0.0840421, 0.124841, 0.21928, 0.44608, 1.0563, 2.67584", \
+            "0.0839459, 0.100696, 0.13936, 0.230775, 0.46206, 1.07903, 2.68265", \
+            "0.125174, 0.14567, 0.187733, 0.279332, 0.506928, 1.10722, 2.70645" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -413,13 +413,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0597949, 0.0750773, 0.11055, 0.195896, 0.422198, 1.02731, 2.60369", \
-            "0.0598536, 0.0751069, 0.110487, 0.195886, 0.422072, 1.0272, 2.59891", \
-            "0.059625, 0.0750797, 0.110354, 0.195896, 0.422178, 1.02853, 2.60114", \
-            "0.0596786, 0.0753281, 0.110623, 0.195973, 0.422292, 1.02863, 2.60229", \
-            "0.0691636, 0.0848902, 0.120579, 0.204786, 0.426027, 1.02736, 2.60041", \
-            "0.0938649, 0.111911, 0.150172, 0.231656, 0.44716, 1.04204, 2.60798", \
-            "0.140344, 0.163109, 0.210813, 0.302007, 0.51061, 1.09922, 2.64741" \
+            "0.0595588, 0.0752639, 0.110437, 0.195879, 0.422112, 1.02688, 2.60037", \
+            "0.059828, 0.07517, 0.110519, 0.195768, 0.422168, 1.02651, 2.60305", \
+            "0.0596437, 0.0750805, 0.11035, 0.195896, 0.422178, 1.02766, 2.60059", \
+            "0.0595574, 0.0753183, 0.110625, 0.19598, 0.422151, 1.02685, 2.60605", \
+            "0.0691662, 0.0848705, 0.120563, 0.2048, 0.42605, 1.02802, 2.60587", \
+            "0.093466, 0.111911, 0.150172, 0.231543, 0.447461, 1.04211, 2.60798", \
+            "0.139941, 0.162567, 0.210637, 0.302563, 0.510875, 1.1004, 2.64741" \
           );
         }
       }
@@ -437,13 +437,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.522014, 0.543289, 0.588934, 0.682736, 0.883993, 1.36638, 2.59796", \
-            "0.52595, 0.547135, 0.592779, 0.686584, 0.887861, 1.37016, 2.60175", \
-            "0.540995, 0.562309, 0.607838, 0.701645, 0.902905, 1.38523, 2.61654", \
-            "0.591136, 0.612459, 0.65805, 0.751845, 0.953109, 1.43544, 2.66708", \
-            "0.739573, 0.760923, 0.806468, 0.900235, 1.1016, 1.58387, 2.81568", \
-            "1.03832, 1.06003, 1.10633, 1.20109, 1.40346, 1.88614, 3.11822", \
-            "1.60564, 1.62881, 1.67809, 1.77759, 1.98565, 2.47031, 3.69979" \
+            "0.522017, 0.543305, 0.588953, 0.682748, 0.884006, 1.36639, 2.59802", \
+            "0.52595, 0.547154, 0.592784, 0.686591, 0.887831, 1.37024, 2.60178", \
+            "0.541034, 0.562317, 0.607854, 0.701644, 0.902918, 1.38516, 2.61689", \
+            "0.591193, 0.612467, 0.658046, 0.751845, 0.953114, 1.43529, 2.66663", \
+            "0.739626, 0.760908, 0.806501, 0.900239, 1.1016, 1.58394, 2.81529", \
+            "1.03833, 1.06004, 1.10634, 1.20114, 1.40347, 1.88616, 3.11822", \
+            "1.60531, 1.6288, 1.67809, 1.77748, 1.98556, 2.47036, 3.69971" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -454,13 +454,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.705377, 0.729929, 0.77258, 0.852651, 1.01877, 1.42262, 2.4481", \
-            "0.712921, 0.736031, 0.778685, 0.858785, 1.02499, 1.42868, 2.45465", \
-            "0.727461, 0.750687, 0.793315, 0.873428, 1.03965, 1.4438, 2.46849", \
-            "0.753026, 0.77625, 0.818906, 0.899075, 1.0654, 1.46939, 2.4956", \
-            "0.805174, 0.827129, 0.870109, 0.950337, 1.11664, 1.52059, 2.54294", \
-            "0.896067, 0.916666, 0.957697, 1.03618, 1.20165, 1.60536, 2.61569", \
-            "0.94247, 0.963936, 1.00649, 1.08679, 1.25334, 1.65744, 2.68893" \
+            "0.707835, 0.73012, 0.772769, 0.852801, 1.019, 1.4226, 2.45642", \
+            "0.712921, 0.736284, 0.778946, 0.859005, 1.02521, 1.42875, 2.46193", \
+            "0.728041, 0.751033, 0.793697, 0.873679, 1.03996, 1.44411, 2.47755", \
+            "0.75347, 0.776877, 0.819559, 0.89955, 1.06586, 1.46988, 2.50396", \
+            "0.80555, 0.828049, 0.870813, 0.950832, 1.11707, 1.52125, 2.55511", \
+            "0.89604, 0.916644, 0.957674, 1.03617, 1.20168, 1.6054, 2.63932", \
+            "0.942344, 0.963918, 1.00641, 1.08675, 1.25333, 1.65747, 2.69075" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -471,13 +471,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0611802, 0.077905, 0.116541, 0.207725, 0.439042, 1.05522, 2.6758", \
-            "0.061368, 0.0779991, 0.116622, 0.207703, 0.438664, 1.05615, 2.67581", \
-            "0.0613541, 0.0780733, 0.116608, 0.207688, 0.438846, 1.0561, 2.67571", \
-            "0.0613171, 0.0780565, 0.11652, 0.207638, 0.438958, 1.0561, 2.67579", \
-            "0.0615903, 0.0783173, 0.116903, 0.207944, 0.438707, 1.05619, 2.67572", \
-            "0.0647824, 0.0817331, 0.120351, 0.210711, 0.440133, 1.05576, 2.67467", \
-            "0.0750422, 0.0927969, 0.132038, 0.222401, 0.449126, 1.05687, 2.67243" \
+            "0.0611807, 0.0778899, 0.116516, 0.207671, 0.43864, 1.05558, 2.67508", \
+            "0.061368, 0.0780898, 0.116636, 0.20757, 0.438998, 1.05521, 2.67448", \
+            "0.0613591, 0.078106, 0.116618, 0.2077, 0.438778, 1.05625, 2.67563", \
+            "0.0612728, 0.0781026, 0.116641, 0.207638, 0.43883, 1.05615, 2.67521", \
+            "0.0616393, 0.0783253, 0.116773, 0.207943, 0.438737, 1.05627, 2.67527", \
+            "0.0647808, 0.0818943, 0.120341, 0.210691, 0.440113, 1.05608, 2.67568", \
+            "0.0751047, 0.0927485, 0.132003, 0.222389, 0.449002, 1.05663, 2.6714" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -488,13 +488,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0871716, 0.10278, 0.136787, 0.213527, 0.429853, 1.03165, 2.6072", \
-            "0.0872721, 0.10287, 0.136617, 0.213686, 0.430278, 1.02978, 2.60687", \
-            "0.0873846, 0.10307, 0.136604, 0.213664, 0.430154, 1.03197, 2.60205", \
-            "0.0866854, 0.10293, 0.136659, 0.213835, 0.430109, 1.03045, 2.60772", \
-            "0.0871944, 0.103742, 0.137372, 0.214519, 0.43042, 1.03198, 2.60396", \
-            "0.0824226, 0.097757, 0.132032, 0.210867, 0.42904, 1.03232, 2.6023", \
-            "0.0865661, 0.102533, 0.137282, 0.215787, 0.431907, 1.03105, 2.60002" \
+            "0.0872755, 0.102637, 0.136768, 0.213566, 0.430195, 1.02969, 2.60649", \
+            "0.0872721, 0.102694, 0.136623, 0.213717, 0.430294, 1.02953, 2.60275", \
+            "0.0873278, 0.102727, 0.136588, 0.214039, 0.430031, 1.03163, 2.60199", \
+            "0.0865026, 0.103006, 0.13668, 0.213875, 0.43021, 1.03004, 2.60621", \
+            "0.0880579, 0.103474, 0.137334, 0.214329, 0.43036, 1.03201, 2.60733", \
+            "0.0823505, 0.0979733, 0.131795, 0.210803, 0.429535, 1.0323, 2.60333", \
+            "0.0865062, 0.102557, 0.137081, 0.215878, 0.431517, 1.03169, 2.60003" \
           );
         }
       }
@@ -512,13 +512,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.270414, 0.292095, 0.338172, 0.432796, 0.634809, 1.11194, 2.28204", \
-            "0.270065, 0.294698, 0.340878, 0.435515, 0.637558, 1.11466, 2.28453", \
-            "0.284679, 0.306234, 0.352344, 0.446943, 0.649014, 1.12619, 2.29599", \
-            "0.324034, 0.34571, 0.391344, 0.485499, 0.687716, 1.16529, 2.33563", \
-            "0.416584, 0.438416, 0.485531, 0.583433, 0.787849, 1.26119, 2.4345", \
-            "0.545265, 0.569395, 0.618043, 0.717618, 0.929561, 1.42684, 2.66432", \
-            "0.720534, 0.748515, 0.807142, 0.918406, 1.14434, 1.65154, 2.90151" \
+            "0.270414, 0.292024, 0.338143, 0.432794, 0.63513, 1.11827, 2.34806", \
+            "0.273008, 0.294696, 0.340876, 0.435519, 0.637855, 1.12106, 2.35101", \
+            "0.284639, 0.306196, 0.35239, 0.446953, 0.649339, 1.13283, 2.36412", \
+            "0.324304, 0.345668, 0.391357, 0.485514, 0.688037, 1.17191, 2.40403", \
+            "0.416594, 0.43839, 0.485537, 0.583402, 0.788261, 1.27289, 2.5058", \
+            "0.545903, 0.569412, 0.618037, 0.717631, 0.929536, 1.42759, 2.66401", \
+            "0.719705, 0.748603, 0.807124, 0.918379, 1.14435, 1.65156, 2.90194" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -529,13 +529,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.249207, 0.266672, 0.303281, 0.377823, 0.541011, 0.942798, 1.97485", \
-            "0.254254, 0.271699, 0.308312, 0.382837, 0.546083, 0.948019, 1.97919", \
-            "0.266515, 0.283976, 0.320566, 0.395111, 0.558302, 0.960126, 1.99188", \
-            "0.296652, 0.31403, 0.350484, 0.424811, 0.588136, 0.990138, 2.02134", \
-            "0.374279, 0.393233, 0.432387, 0.51018, 0.675773, 1.0779, 2.10955", \
-            "0.513359, 0.536803, 0.584755, 0.676232, 0.856477, 1.26778, 2.3015", \
-            "0.748207, 0.779052, 0.841807, 0.960324, 1.1758, 1.62671, 2.70214" \
+            "0.249207, 0.26667, 0.303286, 0.377824, 0.540977, 0.942901, 1.97428", \
+            "0.254238, 0.271682, 0.30831, 0.382858, 0.546048, 0.948022, 1.97935", \
+            "0.266528, 0.283957, 0.320579, 0.395115, 0.558326, 0.960222, 1.9917", \
+            "0.296639, 0.314015, 0.350441, 0.424809, 0.588124, 0.990119, 2.02237", \
+            "0.374294, 0.39324, 0.432383, 0.510158, 0.675756, 1.07825, 2.11039", \
+            "0.513397, 0.536804, 0.584758, 0.676235, 0.856457, 1.26788, 2.3015", \
+            "0.74827, 0.779041, 0.841806, 0.960328, 1.17584, 1.62684, 2.70135" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -546,13 +546,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.062996, 0.0799031, 0.118167, 0.209376, 0.440966, 1.05825, 2.67568", \
-            "0.0629984, 0.079807, 0.118128, 0.209387, 0.440803, 1.05825, 2.67706", \
-            "0.0631546, 0.0798289, 0.118115, 0.209415, 0.440828, 1.0582, 2.67706", \
-            "0.0627791, 0.0797155, 0.118293, 0.209495, 0.440793, 1.05779, 2.67565", \
-            "0.0692431, 0.0866339, 0.127101, 0.218266, 0.444895, 1.05907, 2.67697", \
-            "0.0847937, 0.101235, 0.139191, 0.229868, 0.461125, 1.0765, 2.68192", \
-            "0.122594, 0.139714, 0.177894, 0.265968, 0.492248, 1.09517, 2.70389" \
+            "0.062996, 0.0797948, 0.11825, 0.209379, 0.440966, 1.05803, 2.6753", \
+            "0.0629911, 0.0799382, 0.118123, 0.209408, 0.440807, 1.05782, 2.67619", \
+            "0.0630024, 0.0797864, 0.11817, 0.209413, 0.440666, 1.05741, 2.67724", \
+            "0.0628237, 0.0797239, 0.118315, 0.209598, 0.440802, 1.05786, 2.6769", \
+            "0.0692486, 0.0866984, 0.1271, 0.218102, 0.444714, 1.05845, 2.677", \
+            "0.0849846, 0.101248, 0.139, 0.22985, 0.461347, 1.07652, 2.68192", \
+            "0.121848, 0.139977, 0.178712, 0.266564, 0.492121, 1.09523, 2.70387" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -563,13 +563,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0596689, 0.0751172, 0.110447, 0.195834, 0.422056, 1.02662, 2.60357", \
-            "0.0596615, 0.075068, 0.110526, 0.1958, 0.422095, 1.0287, 2.60197", \
-            "0.0596745, 0.0750656, 0.110465, 0.195759, 0.422188, 1.02647, 2.60082", \
-            "0.0597454, 0.0752121, 0.110594, 0.195996, 0.422143, 1.02724, 2.60327", \
-            "0.0686008, 0.084796, 0.120646, 0.204248, 0.425501, 1.02635, 2.60256", \
-            "0.0929514, 0.111662, 0.152643, 0.238244, 0.452318, 1.03888, 2.60471", \
-            "0.139333, 0.162862, 0.21378, 0.312658, 0.528619, 1.11541, 2.6531" \
+            "0.0596689, 0.0750698, 0.110382, 0.195832, 0.421737, 1.02752, 2.59891", \
+            "0.0598485, 0.0752768, 0.110403, 0.195843, 0.422062, 1.02824, 2.60203", \
+            "0.0596692, 0.075287, 0.110488, 0.195623, 0.422, 1.02726, 2.60224", \
+            "0.0598917, 0.0751452, 0.110683, 0.19599, 0.422139, 1.02697, 2.60588", \
+            "0.068594, 0.0849326, 0.120569, 0.204317, 0.425329, 1.02804, 2.60425", \
+            "0.092833, 0.111603, 0.152651, 0.238229, 0.452148, 1.03996, 2.60471", \
+            "0.139496, 0.162743, 0.214055, 0.31268, 0.528782, 1.11369, 2.65306" \
           );
         }
       }

@@ -99,10 +99,10 @@ library ("adx_tt_025C_1v80") {
       voltage_name : "VPWR";
     }
     pin ("A") {
-      capacitance : 0.0155943;
+      capacitance : 0.015592;
       direction : "input";
-      fall_capacitance : 0.0155947;
-      rise_capacitance : 0.0155938;
+      fall_capacitance : 0.0155932;
+      rise_capacitance : 0.0155907;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
@@ -132,13 +132,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.0374096, 0.0374869, 0.0374944, 0.0376288, 0.0379074, 0.0382014, 0.0384626", \
-            "0.0367659, 0.0370372, 0.0370424, 0.0371766, 0.0374564, 0.0377501, 0.0380116", \
-            "0.0358019, 0.036125, 0.0361299, 0.036261, 0.0365403, 0.0368364, 0.037099", \
-            "0.0344822, 0.0350359, 0.0350374, 0.0351642, 0.035445, 0.0357433, 0.0360084", \
-            "0.0342555, 0.034538, 0.034531, 0.0346466, 0.0349381, 0.0352531, 0.0355254", \
-            "0.0376418, 0.0365284, 0.0364912, 0.0364674, 0.0378825, 0.0383764, 0.0386968", \
-            "0.0509928, 0.0475432, 0.0473099, 0.0512968, 0.0516207, 0.051683, 0.0520523" \
+            "0.0373755, 0.0374708, 0.0376054, 0.0376111, 0.0378987, 0.0381778, 0.0384078", \
+            "0.0369169, 0.0370482, 0.0370533, 0.0371869, 0.0374477, 0.0377268, 0.0379574", \
+            "0.0359986, 0.0362827, 0.0361659, 0.0364181, 0.0366544, 0.0368136, 0.0370535", \
+            "0.034975, 0.0350763, 0.0350775, 0.0352051, 0.0354606, 0.0357379, 0.0359818", \
+            "0.0345322, 0.0345956, 0.0345893, 0.0347049, 0.0349677, 0.0352551, 0.0354969", \
+            "0.0377792, 0.0377817, 0.0377746, 0.0378927, 0.0381421, 0.0384693, 0.0387434", \
+            "0.0510161, 0.0509551, 0.0509147, 0.0508694, 0.0510828, 0.0517332, 0.0520222" \
           );
         }
         rise_power (power_outputs_1) {
@@ -149,13 +149,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.0798242, 0.079836, 0.0796251, 0.0793522, 0.0791496, 0.0790623, 0.0790251", \
-            "0.0792318, 0.0794556, 0.0792429, 0.0789707, 0.0787692, 0.0786851, 0.0786533", \
-            "0.0787367, 0.078972, 0.0787592, 0.078485, 0.0782865, 0.0782048, 0.0781797", \
-            "0.0782353, 0.078504, 0.0782893, 0.0780134, 0.0778143, 0.0777382, 0.0777161", \
-            "0.0786304, 0.0786866, 0.0784693, 0.0781854, 0.0779861, 0.0779123, 0.0778838", \
-            "0.0825097, 0.0826426, 0.0824307, 0.0820392, 0.0816195, 0.0816326, 0.0816053", \
-            "0.0962442, 0.0920524, 0.0920127, 0.0958233, 0.0956912, 0.0954928, 0.0955877" \
+            "0.0798048, 0.0798489, 0.0797761, 0.0793638, 0.0791734, 0.0790784, 0.0790797", \
+            "0.0794141, 0.0794995, 0.079288, 0.0790147, 0.0787952, 0.0787012, 0.0787079", \
+            "0.0789264, 0.079166, 0.0788318, 0.0786795, 0.0784334, 0.0782222, 0.0782451", \
+            "0.0785444, 0.0785802, 0.0783661, 0.078091, 0.0778659, 0.0777719, 0.0778027", \
+            "0.078785, 0.0787796, 0.078562, 0.0782822, 0.0780487, 0.0779543, 0.0779809", \
+            "0.0826031, 0.0825213, 0.0823174, 0.0820564, 0.08184, 0.0818135, 0.0818981", \
+            "0.0962111, 0.0960931, 0.0959055, 0.0956581, 0.0954637, 0.0955322, 0.0955924" \
           );
         }
       }
@@ -170,13 +170,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.0384734, 0.0384022, 0.0386996, 0.039011, 0.0393379, 0.0396181, 0.0400604", \
-            "0.0379899, 0.0380447, 0.0383521, 0.0386627, 0.0389953, 0.0392961, 0.0397993", \
-            "0.0375662, 0.0376138, 0.0379623, 0.0382517, 0.0385916, 0.038949, 0.0401076", \
-            "0.0373967, 0.0374168, 0.0379962, 0.0382394, 0.0386293, 0.0391722, 0.0411143", \
-            "0.0399429, 0.0374351, 0.0398869, 0.0401062, 0.040791, 0.0418144, 0.0457812", \
-            "0.0471186, 0.0429639, 0.0429245, 0.0469709, 0.0471979, 0.0474424, 0.0634588", \
-            "0.0618855, 0.0656792, 0.0653686, 0.0574777, 0.0599955, 0.0649566, 0.0677146" \
+            "0.0384601, 0.0385109, 0.0386815, 0.0390018, 0.0393065, 0.0394905, 0.0395956", \
+            "0.0379749, 0.0381667, 0.0383372, 0.0386482, 0.0389567, 0.0391449, 0.0392486", \
+            "0.0377523, 0.0378301, 0.0379509, 0.0382407, 0.0385542, 0.0387446, 0.0388531", \
+            "0.0378544, 0.0378976, 0.0380002, 0.0382392, 0.0385582, 0.0388079, 0.0389625", \
+            "0.0401212, 0.0400882, 0.0400763, 0.0401893, 0.0404447, 0.0407393, 0.0409616", \
+            "0.0472141, 0.0471048, 0.0469833, 0.0469345, 0.0470598, 0.0475086, 0.0477307", \
+            "0.0657576, 0.0655578, 0.0652378, 0.0649171, 0.0647646, 0.0651289, 0.0650642" \
           );
         }
         rise_power (power_outputs_1) {
@@ -187,13 +187,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.00420018, 0.00420163, 0.0043147, 0.00452447, 0.00476315, 0.00490457, 0.00495721", \
-            "0.00385537, 0.00388227, 0.00399588, 0.00420536, 0.00444647, 0.00458889, 0.00463933", \
-            "0.00316727, 0.00319306, 0.00330647, 0.00350851, 0.00374934, 0.00389643, 0.00388142", \
-            "0.00249879, 0.00251715, 0.00263948, 0.00280343, 0.00302788, 0.00319111, 0.00318191", \
-            "0.00359011, 0.00161813, 0.00351819, 0.003494, 0.00362467, 0.00376671, 0.0037558", \
-            "0.00957136, 0.0100866, 0.00986871, 0.00913715, 0.00899299, 0.00902847, 0.00857289", \
-            "0.0284669, 0.0272843, 0.0269755, 0.027722, 0.0268741, 0.0256028, 0.0253018" \
+            "0.00416092, 0.00418602, 0.00428069, 0.00449466, 0.00472318, 0.00485196, 0.00490466", \
+            "0.00383192, 0.00386445, 0.00396269, 0.00417236, 0.00440425, 0.0045393, 0.00459125", \
+            "0.0031516, 0.00319029, 0.00327355, 0.00347637, 0.00371218, 0.00384866, 0.00390473", \
+            "0.00250676, 0.00253113, 0.00260754, 0.00277344, 0.00299142, 0.00315293, 0.00322613", \
+            "0.00356133, 0.00352725, 0.00349742, 0.00352058, 0.00362862, 0.00376893, 0.00386928", \
+            "0.00951554, 0.00941094, 0.00925142, 0.00906798, 0.008939, 0.00890301, 0.00895349", \
+            "0.0272839, 0.0270954, 0.0267875, 0.0263463, 0.0258361, 0.0253977, 0.025192" \
           );
         }
       }
@@ -208,13 +208,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.0379119, 0.0380038, 0.0380793, 0.0383273, 0.0386526, 0.0389107, 0.0391147", \
-            "0.0373002, 0.0375359, 0.0376116, 0.0378597, 0.0381854, 0.0384436, 0.0386479", \
-            "0.0366143, 0.0368906, 0.0369665, 0.0372147, 0.0375412, 0.0377996, 0.0380045", \
-            "0.0361418, 0.0362626, 0.0363375, 0.036589, 0.0368863, 0.037175, 0.0373817", \
-            "0.0362037, 0.0364648, 0.0365388, 0.0367479, 0.0370845, 0.0373844, 0.037596", \
-            "0.0403016, 0.0392442, 0.0392502, 0.0404932, 0.0408904, 0.0411619, 0.0414312", \
-            "0.0552727, 0.050958, 0.0553901, 0.0555573, 0.0555673, 0.0559058, 0.0562513" \
+            "0.0378814, 0.0379836, 0.0380796, 0.0382944, 0.0386091, 0.0388796, 0.0390582", \
+            "0.0374082, 0.0375361, 0.0376116, 0.0378275, 0.038142, 0.0384127, 0.0385915", \
+            "0.0367575, 0.0369094, 0.0369683, 0.0372004, 0.0374982, 0.0377696, 0.037949", \
+            "0.0361769, 0.0362857, 0.0363618, 0.0365761, 0.0368885, 0.0371573, 0.0373374", \
+            "0.0364191, 0.0365009, 0.0365748, 0.0367873, 0.0370969, 0.0373705, 0.0375581", \
+            "0.0404063, 0.0404253, 0.0404655, 0.0406426, 0.0409222, 0.041231, 0.0414552", \
+            "0.0552533, 0.0551304, 0.0550925, 0.055181, 0.0554128, 0.0559104, 0.056151" \
           );
         }
         rise_power (power_outputs_1) {
@@ -225,13 +225,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.0882559, 0.0883357, 0.0881254, 0.0879217, 0.0877389, 0.0876447, 0.08766", \
-            "0.0877149, 0.0881133, 0.0879026, 0.0877002, 0.087518, 0.0874256, 0.0874448", \
-            "0.0872933, 0.08775, 0.087538, 0.0873391, 0.087159, 0.0870695, 0.0870957", \
-            "0.0867324, 0.0868712, 0.0866593, 0.0864632, 0.0862247, 0.0861956, 0.0862268", \
-            "0.0856804, 0.0858299, 0.0856109, 0.085337, 0.0851584, 0.0851061, 0.0851086", \
-            "0.0891776, 0.0893164, 0.0890854, 0.0885914, 0.0884071, 0.0882488, 0.0881853", \
-            "0.10416, 0.101569, 0.103935, 0.103725, 0.103389, 0.103306, 0.103378" \
+            "0.0882366, 0.0883681, 0.0882049, 0.0879362, 0.0877391, 0.0876874, 0.0877455", \
+            "0.0879988, 0.0881953, 0.087985, 0.0877153, 0.0875191, 0.0874707, 0.0875327", \
+            "0.0876211, 0.087878, 0.0876259, 0.0873973, 0.0871621, 0.0871181, 0.0871895", \
+            "0.0868752, 0.0870112, 0.0867987, 0.0865268, 0.0863251, 0.0862727, 0.0863517", \
+            "0.0859333, 0.085954, 0.0857385, 0.0854594, 0.0852366, 0.0851694, 0.0852289", \
+            "0.0892441, 0.0891466, 0.0889422, 0.0886814, 0.0884585, 0.0883988, 0.0884503", \
+            "0.10413, 0.103984, 0.103788, 0.103533, 0.103305, 0.1033, 0.103316" \
           );
         }
       }
@@ -246,13 +246,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.053934, 0.0537916, 0.0538464, 0.0540469, 0.0544609, 0.0549295, 0.0556162", \
-            "0.0530578, 0.0534458, 0.0535022, 0.0537032, 0.0541248, 0.0546134, 0.0553615", \
-            "0.0525939, 0.0530867, 0.0531375, 0.0533307, 0.0537666, 0.054312, 0.0552139", \
-            "0.0521748, 0.0531492, 0.0531745, 0.0533347, 0.0538241, 0.054537, 0.0558338", \
-            "0.0549422, 0.0548735, 0.0548077, 0.0549305, 0.0558772, 0.0570884, 0.0613546", \
-            "0.0625981, 0.0564536, 0.0626158, 0.0625065, 0.0627398, 0.0630976, 0.0787264", \
-            "0.0772784, 0.0719179, 0.0715829, 0.0712381, 0.0725494, 0.0817249, 0.0842126" \
+            "0.0538998, 0.0539523, 0.0540074, 0.0542086, 0.0544912, 0.054855, 0.0551493", \
+            "0.053041, 0.0536099, 0.0536667, 0.0538682, 0.0541536, 0.0545195, 0.0548187", \
+            "0.0530786, 0.0533172, 0.0533671, 0.0535617, 0.0538446, 0.0541868, 0.0544748", \
+            "0.0533047, 0.0534659, 0.0534932, 0.0536526, 0.0539274, 0.0542773, 0.0545767", \
+            "0.0555326, 0.0555861, 0.0555211, 0.0555694, 0.0557791, 0.0561456, 0.0565265", \
+            "0.0629535, 0.062885, 0.0627177, 0.0626088, 0.0626726, 0.063109, 0.0635162", \
+            "0.0825097, 0.082286, 0.0819564, 0.0816056, 0.0814721, 0.0815505, 0.0819471" \
           );
         }
         rise_power (power_outputs_1) {
@@ -263,13 +263,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "-0.000793061, -0.0008467, -0.000749035, -0.000537424, -0.000225939, -3.94023e-06, 0.00012647", \
-            "-0.00187663, -0.00172884, -0.00163197, -0.00142065, -0.0011068, -0.000884448, -0.000755638", \
-            "-0.0034384, -0.00328748, -0.00319204, -0.002987, -0.00267464, -0.00244966, -0.00232121", \
-            "-0.00518582, -0.00500552, -0.00492635, -0.00475025, -0.00445116, -0.00421386, -0.00407198", \
-            "-0.00507187, -0.00509358, -0.00509918, -0.0050729, -0.00483017, -0.00459106, -0.00453698", \
-            "0.000303401, 0.000819615, 0.000130808, -1.65723e-06, 1.69846e-05, 0.000108463, -0.000318538", \
-            "0.0196213, 0.0197821, 0.0194837, 0.0190632, 0.018385, 0.0171205, 0.0168826" \
+            "-0.000840763, -0.000771083, -0.000672146, -0.000461446, -0.000224315, -6.38915e-06, 0.000134065", \
+            "-0.00190008, -0.00165345, -0.00155686, -0.00134521, -0.00110535, -0.000885728, -0.000746273", \
+            "-0.0033477, -0.00317766, -0.00308286, -0.00287693, -0.00263736, -0.00242732, -0.00228611", \
+            "-0.00499628, -0.00486592, -0.00478592, -0.00460729, -0.00437978, -0.00416486, -0.00402404", \
+            "-0.00498318, -0.00493857, -0.00493965, -0.00486929, -0.00471668, -0.00451874, -0.00433264", \
+            "0.000314753, 0.000249129, 0.000117336, -1.55306e-05, -7.62816e-05, -3.25129e-05, 0.000133429", \
+            "0.0185723, 0.0183915, 0.0180957, 0.0176854, 0.0172463, 0.0168939, 0.016846" \
           );
         }
       }
@@ -287,13 +287,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.334561, 0.345562, 0.366718, 0.405839, 0.479138, 0.625879, 0.94537", \
-            "0.337104, 0.348082, 0.369149, 0.408288, 0.481582, 0.628323, 0.947759", \
-            "0.343322, 0.354329, 0.375415, 0.414522, 0.487801, 0.634531, 0.953937", \
-            "0.362426, 0.3734, 0.394448, 0.43357, 0.506848, 0.653591, 0.973021", \
-            "0.411767, 0.422687, 0.443766, 0.482878, 0.556231, 0.70303, 1.02247", \
-            "0.504138, 0.515013, 0.535989, 0.575104, 0.648776, 0.795847, 1.11532", \
-            "0.659555, 0.670587, 0.692048, 0.731745, 0.806054, 0.953719, 1.27323" \
+            "0.334561, 0.345583, 0.366713, 0.405843, 0.479138, 0.625894, 0.945269", \
+            "0.337086, 0.348089, 0.369158, 0.408289, 0.481585, 0.628319, 0.947724", \
+            "0.343317, 0.35432, 0.375384, 0.414514, 0.4878, 0.634546, 0.954021", \
+            "0.362362, 0.373382, 0.394463, 0.43356, 0.506845, 0.653585, 0.973068", \
+            "0.411729, 0.422702, 0.443762, 0.482879, 0.556226, 0.703035, 1.02254", \
+            "0.504126, 0.515023, 0.53598, 0.575106, 0.648782, 0.795848, 1.1154", \
+            "0.659528, 0.670595, 0.692004, 0.731753, 0.80607, 0.953742, 1.27323" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -304,13 +304,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.400919, 0.411679, 0.431414, 0.466144, 0.529951, 0.662369, 0.958605", \
-            "0.401813, 0.412984, 0.432721, 0.467447, 0.531264, 0.663579, 0.960087", \
-            "0.407208, 0.418401, 0.438134, 0.472857, 0.536666, 0.668966, 0.965677", \
-            "0.422645, 0.43387, 0.453582, 0.488312, 0.552119, 0.684574, 0.980899", \
-            "0.45565, 0.466365, 0.486122, 0.520868, 0.58467, 0.71711, 1.01367", \
-            "0.500341, 0.510714, 0.530133, 0.564532, 0.628512, 0.761062, 1.05752", \
-            "0.553088, 0.562993, 0.581698, 0.615284, 0.678531, 0.810818, 1.10694" \
+            "0.400919, 0.411699, 0.43146, 0.466165, 0.529963, 0.662384, 0.958855", \
+            "0.402286, 0.413013, 0.43273, 0.467469, 0.531254, 0.663682, 0.960343", \
+            "0.40766, 0.418453, 0.438155, 0.47291, 0.53672, 0.669121, 0.965621", \
+            "0.423137, 0.433871, 0.453607, 0.488328, 0.552149, 0.684568, 0.981214", \
+            "0.455623, 0.466359, 0.486124, 0.520877, 0.584671, 0.71707, 1.0137", \
+            "0.50028, 0.510777, 0.530188, 0.564586, 0.62842, 0.761043, 1.05802", \
+            "0.553143, 0.563095, 0.581701, 0.615281, 0.678513, 0.810812, 1.10707" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -321,13 +321,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.0398511, 0.0480619, 0.0646635, 0.0994337, 0.175444, 0.350455, 0.761573", \
-            "0.0397895, 0.0479437, 0.0646634, 0.0994348, 0.175364, 0.350437, 0.761384", \
-            "0.0397402, 0.0480047, 0.0646712, 0.0993976, 0.175429, 0.350383, 0.761269", \
-            "0.0397346, 0.0480343, 0.0646755, 0.0994116, 0.175477, 0.350447, 0.761339", \
-            "0.0398684, 0.0481741, 0.0648312, 0.0995779, 0.175527, 0.350489, 0.761118", \
-            "0.0393546, 0.0477245, 0.0645669, 0.0996572, 0.175912, 0.350799, 0.76133", \
-            "0.0408242, 0.049412, 0.0664349, 0.101471, 0.177347, 0.351453, 0.762047" \
+            "0.0398511, 0.0480262, 0.064611, 0.0994331, 0.175444, 0.350494, 0.761119", \
+            "0.0397274, 0.0480445, 0.0646141, 0.0994353, 0.175444, 0.350414, 0.761107", \
+            "0.0397456, 0.0479832, 0.0646603, 0.099381, 0.175401, 0.350487, 0.760911", \
+            "0.039858, 0.0480617, 0.0646758, 0.0994091, 0.175393, 0.35042, 0.761001", \
+            "0.0398373, 0.0482306, 0.0648256, 0.099585, 0.175528, 0.350493, 0.760937", \
+            "0.0393671, 0.0477184, 0.0645476, 0.099624, 0.175963, 0.350836, 0.76098", \
+            "0.0408009, 0.0494255, 0.0664472, 0.101475, 0.177405, 0.351304, 0.761822" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -338,13 +338,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.0530049, 0.0612831, 0.0781607, 0.111405, 0.189417, 0.382708, 0.837812", \
-            "0.0529163, 0.0613739, 0.0781419, 0.11178, 0.189556, 0.38305, 0.838904", \
-            "0.0528849, 0.0613967, 0.0781559, 0.111433, 0.189768, 0.382962, 0.839271", \
-            "0.0530721, 0.0615105, 0.0782729, 0.111761, 0.189576, 0.382394, 0.838117", \
-            "0.0531987, 0.0617758, 0.0784643, 0.111914, 0.189813, 0.382401, 0.839268", \
-            "0.051578, 0.0599662, 0.0768869, 0.110809, 0.189599, 0.382419, 0.839253", \
-            "0.0488122, 0.0570688, 0.073841, 0.108326, 0.188083, 0.382276, 0.838252" \
+            "0.0530049, 0.0613425, 0.0782782, 0.111584, 0.189434, 0.382306, 0.838257", \
+            "0.0530028, 0.0613692, 0.0782737, 0.111762, 0.189719, 0.382769, 0.838778", \
+            "0.0528804, 0.0613666, 0.0781856, 0.111506, 0.189623, 0.382291, 0.838096", \
+            "0.0528853, 0.0613489, 0.0781231, 0.11175, 0.18974, 0.382775, 0.838862", \
+            "0.0531333, 0.0616447, 0.0783845, 0.111934, 0.18984, 0.382153, 0.838547", \
+            "0.0513645, 0.0601082, 0.0766717, 0.110751, 0.1895, 0.382363, 0.839226", \
+            "0.0489636, 0.0571163, 0.073731, 0.108326, 0.187982, 0.382276, 0.837026" \
           );
         }
       }
@@ -362,13 +362,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.141911, 0.152656, 0.173424, 0.211907, 0.283951, 0.428387, 0.736972", \
-            "0.143729, 0.154412, 0.175202, 0.21365, 0.285717, 0.430186, 0.738767", \
-            "0.150137, 0.160772, 0.181418, 0.219797, 0.291838, 0.436367, 0.736614", \
-            "0.16906, 0.179427, 0.199716, 0.237793, 0.309912, 0.454652, 0.754873", \
-            "0.202951, 0.213662, 0.23514, 0.274766, 0.347927, 0.493229, 0.792721", \
-            "0.248271, 0.259176, 0.280337, 0.32025, 0.396404, 0.549433, 0.847892", \
-            "0.31143, 0.324117, 0.34776, 0.39037, 0.469366, 0.623201, 0.949447" \
+            "0.141923, 0.152614, 0.173432, 0.211905, 0.283991, 0.429308, 0.747245", \
+            "0.143729, 0.15441, 0.175165, 0.213666, 0.285759, 0.43117, 0.7493", \
+            "0.150157, 0.160838, 0.181419, 0.219788, 0.291883, 0.437301, 0.755666", \
+            "0.16908, 0.17944, 0.199757, 0.237791, 0.309956, 0.455616, 0.774162", \
+            "0.202947, 0.213802, 0.235131, 0.274801, 0.347989, 0.494371, 0.813183", \
+            "0.248275, 0.259173, 0.280333, 0.320281, 0.396399, 0.549413, 0.871176", \
+            "0.311617, 0.324095, 0.347742, 0.390461, 0.469375, 0.623216, 0.950029" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -379,13 +379,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.133248, 0.141981, 0.158931, 0.190903, 0.253159, 0.385057, 0.68145", \
-            "0.135616, 0.144347, 0.161296, 0.193283, 0.255496, 0.387431, 0.683438", \
-            "0.14192, 0.150645, 0.167574, 0.199537, 0.261741, 0.393564, 0.689736", \
-            "0.160716, 0.169406, 0.186248, 0.218038, 0.280241, 0.412276, 0.708731", \
-            "0.202812, 0.211704, 0.22889, 0.261359, 0.323823, 0.455902, 0.752354", \
-            "0.265184, 0.275088, 0.293831, 0.328142, 0.392988, 0.527351, 0.82472", \
-            "0.356534, 0.368472, 0.390901, 0.430699, 0.501274, 0.64083, 0.943696" \
+            "0.133248, 0.141982, 0.158934, 0.190926, 0.253158, 0.38505, 0.681446", \
+            "0.135616, 0.144343, 0.161286, 0.193278, 0.255525, 0.387406, 0.683393", \
+            "0.141915, 0.150645, 0.167582, 0.199538, 0.261753, 0.393596, 0.689921", \
+            "0.160716, 0.169414, 0.186248, 0.218041, 0.280232, 0.412254, 0.708727", \
+            "0.202812, 0.211695, 0.228889, 0.261353, 0.323809, 0.455985, 0.752542", \
+            "0.265197, 0.275088, 0.293833, 0.328129, 0.392988, 0.527395, 0.82473", \
+            "0.356401, 0.368446, 0.390891, 0.430699, 0.501268, 0.640928, 0.943869" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -396,13 +396,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.0351942, 0.0433722, 0.060174, 0.0954912, 0.172491, 0.348601, 0.760611", \
-            "0.0351433, 0.0432906, 0.0601626, 0.0954127, 0.172552, 0.348463, 0.760557", \
-            "0.0350814, 0.0432397, 0.0600802, 0.0954825, 0.172523, 0.348636, 0.76023", \
-            "0.0348643, 0.0431238, 0.0600876, 0.0954723, 0.172623, 0.348424, 0.76075", \
-            "0.0387562, 0.0475265, 0.0654307, 0.100224, 0.174976, 0.349469, 0.760779", \
-            "0.0432806, 0.0516433, 0.0688405, 0.104808, 0.183202, 0.359843, 0.766716", \
-            "0.0567271, 0.0653412, 0.0823273, 0.116724, 0.192159, 0.365009, 0.775321" \
+            "0.0351288, 0.0433245, 0.0601803, 0.0954762, 0.172515, 0.348627, 0.760521", \
+            "0.0351433, 0.0433349, 0.0601291, 0.09549, 0.172573, 0.3486, 0.760418", \
+            "0.0350823, 0.0432817, 0.0600814, 0.095448, 0.172589, 0.348579, 0.760492", \
+            "0.0349029, 0.0431321, 0.0601513, 0.0955048, 0.172359, 0.348534, 0.760477", \
+            "0.0387305, 0.0474882, 0.0654562, 0.100282, 0.175042, 0.349562, 0.760579", \
+            "0.043224, 0.051653, 0.068818, 0.10481, 0.183287, 0.359968, 0.765126", \
+            "0.0566158, 0.0652676, 0.0822911, 0.116891, 0.192017, 0.365015, 0.775475" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -413,13 +413,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.0363764, 0.0446008, 0.0616168, 0.098016, 0.182041, 0.379851, 0.838121", \
-            "0.0363823, 0.0446819, 0.0615959, 0.098194, 0.18178, 0.379851, 0.836203", \
-            "0.036333, 0.0446738, 0.0616197, 0.0980957, 0.181803, 0.379256, 0.83728", \
-            "0.0363163, 0.0445743, 0.061597, 0.0981876, 0.182096, 0.379395, 0.837417", \
-            "0.0391212, 0.0476554, 0.0653151, 0.101345, 0.183305, 0.380124, 0.836729", \
-            "0.0476815, 0.0562307, 0.0738101, 0.109639, 0.19103, 0.384565, 0.837884", \
-            "0.0627747, 0.0725721, 0.0920106, 0.128787, 0.208115, 0.39903, 0.849682" \
+            "0.0363779, 0.0445998, 0.0616317, 0.098147, 0.182065, 0.379858, 0.837528", \
+            "0.0363823, 0.0446086, 0.0616145, 0.0981416, 0.181741, 0.378925, 0.83604", \
+            "0.0363736, 0.0446792, 0.0616522, 0.0980947, 0.181791, 0.378974, 0.836956", \
+            "0.0363165, 0.0445077, 0.0616037, 0.0981873, 0.181969, 0.379865, 0.837696", \
+            "0.0391275, 0.0476611, 0.0652981, 0.101346, 0.183399, 0.37957, 0.837711", \
+            "0.0473867, 0.0562301, 0.0738039, 0.109645, 0.191046, 0.38501, 0.839355", \
+            "0.0624502, 0.0723521, 0.0921481, 0.129034, 0.208054, 0.39848, 0.848985" \
           );
         }
       }
@@ -437,13 +437,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.32234, 0.333054, 0.353864, 0.392516, 0.465217, 0.611233, 0.929869", \
-            "0.325013, 0.335684, 0.356506, 0.395162, 0.467855, 0.613855, 0.932547", \
-            "0.333098, 0.343782, 0.364598, 0.403258, 0.475949, 0.621972, 0.9407", \
-            "0.355131, 0.365791, 0.38657, 0.425257, 0.497952, 0.643972, 0.962735", \
-            "0.410113, 0.420794, 0.441603, 0.480224, 0.552925, 0.698954, 1.0177", \
-            "0.514032, 0.524722, 0.545588, 0.584336, 0.65728, 0.80353, 1.1224", \
-            "0.679218, 0.690211, 0.711546, 0.751041, 0.824928, 0.97191, 1.2904" \
+            "0.32234, 0.333042, 0.35387, 0.392523, 0.46521, 0.611234, 0.929861", \
+            "0.325006, 0.335701, 0.356498, 0.395159, 0.467855, 0.613855, 0.932592", \
+            "0.333108, 0.343831, 0.364599, 0.403255, 0.475952, 0.621973, 0.940703", \
+            "0.355131, 0.365791, 0.386608, 0.425265, 0.497953, 0.643972, 0.962735", \
+            "0.41007, 0.420777, 0.441586, 0.480226, 0.552927, 0.698968, 1.01771", \
+            "0.513984, 0.524725, 0.54559, 0.584334, 0.657283, 0.803543, 1.12237", \
+            "0.679226, 0.690221, 0.711509, 0.751017, 0.824941, 0.97186, 1.29043" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -454,13 +454,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.434868, 0.445887, 0.465574, 0.500399, 0.564271, 0.696774, 0.99345", \
-            "0.437932, 0.449463, 0.469178, 0.504016, 0.56791, 0.700442, 0.997248", \
-            "0.445107, 0.456703, 0.476419, 0.511269, 0.575187, 0.707747, 1.00431", \
-            "0.456867, 0.468068, 0.487779, 0.52267, 0.586498, 0.719186, 1.01584", \
-            "0.477022, 0.488248, 0.507952, 0.542708, 0.606636, 0.739298, 1.03591", \
-            "0.519253, 0.529701, 0.54915, 0.583771, 0.64771, 0.780307, 1.07651", \
-            "0.580764, 0.590813, 0.609616, 0.643232, 0.706403, 0.838714, 1.13526" \
+            "0.434868, 0.445979, 0.465755, 0.500483, 0.564353, 0.696911, 0.993823", \
+            "0.438454, 0.449635, 0.469355, 0.504093, 0.56798, 0.70058, 0.997225", \
+            "0.445624, 0.457006, 0.476637, 0.511441, 0.575264, 0.707925, 1.00464", \
+            "0.457175, 0.468463, 0.488177, 0.522903, 0.586814, 0.71948, 1.01648", \
+            "0.477518, 0.48856, 0.508296, 0.543034, 0.606872, 0.739522, 1.03658", \
+            "0.519324, 0.529872, 0.549319, 0.583892, 0.647795, 0.780363, 1.07742", \
+            "0.580764, 0.590836, 0.609625, 0.643239, 0.706412, 0.838798, 1.13554" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -471,13 +471,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.0369112, 0.0451726, 0.0620193, 0.0970816, 0.173619, 0.349129, 0.760283", \
-            "0.0369078, 0.0452045, 0.0620233, 0.0971045, 0.173625, 0.349129, 0.760128", \
-            "0.036898, 0.045203, 0.0619904, 0.0970684, 0.173629, 0.348772, 0.759993", \
-            "0.0369225, 0.0452038, 0.0620725, 0.0970879, 0.173639, 0.348908, 0.759897", \
-            "0.037007, 0.0452256, 0.062125, 0.0971562, 0.173575, 0.349085, 0.760007", \
-            "0.037779, 0.0460414, 0.062883, 0.0978919, 0.174304, 0.349409, 0.75982", \
-            "0.0404435, 0.0489103, 0.065879, 0.100767, 0.176363, 0.349863, 0.760167" \
+            "0.0369112, 0.0452294, 0.0620202, 0.0970701, 0.173553, 0.349126, 0.760232", \
+            "0.0369054, 0.0451643, 0.0620081, 0.097125, 0.173625, 0.349099, 0.760556", \
+            "0.036947, 0.0451601, 0.0619901, 0.0971028, 0.173666, 0.348829, 0.759985", \
+            "0.0369233, 0.0452033, 0.0620015, 0.0971302, 0.173641, 0.348779, 0.759897", \
+            "0.0370143, 0.0452735, 0.0620603, 0.0971543, 0.173645, 0.348848, 0.759989", \
+            "0.0377155, 0.0460221, 0.0628502, 0.097876, 0.174304, 0.349373, 0.759937", \
+            "0.0403633, 0.0488962, 0.0658629, 0.100702, 0.176443, 0.349848, 0.759618" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -488,13 +488,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.052886, 0.0613902, 0.0781422, 0.111685, 0.189598, 0.382281, 0.8391", \
-            "0.0527249, 0.0614277, 0.0780763, 0.111551, 0.189701, 0.382474, 0.839132", \
-            "0.0529988, 0.0612959, 0.0781104, 0.111589, 0.189704, 0.382335, 0.838014", \
-            "0.0529794, 0.0612336, 0.0781807, 0.11171, 0.189698, 0.382682, 0.838029", \
-            "0.053153, 0.0616657, 0.0782592, 0.111584, 0.189812, 0.382485, 0.838243", \
-            "0.0513563, 0.0601511, 0.0771902, 0.110764, 0.189561, 0.382703, 0.838055", \
-            "0.0495921, 0.0577019, 0.0747312, 0.108787, 0.18835, 0.382136, 0.838306" \
+            "0.052886, 0.0613504, 0.078081, 0.111656, 0.189653, 0.382509, 0.838946", \
+            "0.0528993, 0.0613043, 0.0781548, 0.111524, 0.189695, 0.382286, 0.837934", \
+            "0.0529487, 0.0614259, 0.0780908, 0.111562, 0.189703, 0.382276, 0.837971", \
+            "0.0529696, 0.0614977, 0.0779962, 0.111526, 0.189534, 0.382278, 0.838845", \
+            "0.05312, 0.0616211, 0.0783169, 0.111722, 0.189797, 0.382529, 0.838845", \
+            "0.0513134, 0.0600681, 0.0771608, 0.110934, 0.189634, 0.382207, 0.83919", \
+            "0.0495917, 0.0577013, 0.0746009, 0.108776, 0.188478, 0.381865, 0.838627" \
           );
         }
       }
@@ -512,13 +512,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.167261, 0.178188, 0.199333, 0.238451, 0.311585, 0.457155, 0.766424", \
-            "0.169127, 0.180128, 0.201194, 0.240331, 0.313464, 0.45904, 0.768253", \
-            "0.175596, 0.186523, 0.207621, 0.246712, 0.319843, 0.465443, 0.774698", \
-            "0.194233, 0.205155, 0.225999, 0.26488, 0.33797, 0.48367, 0.793256", \
-            "0.237038, 0.248253, 0.269286, 0.308139, 0.381358, 0.527327, 0.828707", \
-            "0.298426, 0.309704, 0.331188, 0.371396, 0.447538, 0.599793, 0.900314", \
-            "0.395062, 0.407652, 0.430911, 0.472799, 0.550342, 0.702827, 1.02884" \
+            "0.167261, 0.178212, 0.199368, 0.238456, 0.311621, 0.458079, 0.776848", \
+            "0.169127, 0.180142, 0.201243, 0.24033, 0.313508, 0.459946, 0.778667", \
+            "0.175618, 0.186556, 0.207652, 0.246716, 0.319886, 0.46643, 0.785502", \
+            "0.194266, 0.20516, 0.226016, 0.264892, 0.33802, 0.484688, 0.803987", \
+            "0.237072, 0.248277, 0.269267, 0.308161, 0.381427, 0.528358, 0.847807", \
+            "0.298336, 0.309666, 0.331176, 0.371397, 0.447538, 0.599772, 0.920915", \
+            "0.394869, 0.407663, 0.430918, 0.472774, 0.550362, 0.702831, 1.02932" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -529,13 +529,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.147291, 0.156018, 0.172965, 0.204953, 0.267195, 0.399127, 0.695281", \
-            "0.150399, 0.159118, 0.176065, 0.208064, 0.270297, 0.402241, 0.698425", \
-            "0.15643, 0.165145, 0.182076, 0.214051, 0.276305, 0.408256, 0.704642", \
-            "0.168859, 0.177556, 0.194429, 0.22628, 0.288523, 0.42039, 0.716852", \
-            "0.196949, 0.205998, 0.223415, 0.25597, 0.318613, 0.450742, 0.747333", \
-            "0.241267, 0.2515, 0.271052, 0.306708, 0.37287, 0.507378, 0.804476", \
-            "0.298117, 0.31058, 0.333943, 0.375865, 0.449891, 0.592599, 0.896918" \
+            "0.147291, 0.156018, 0.172954, 0.204955, 0.267224, 0.399007, 0.69527", \
+            "0.150399, 0.159119, 0.176065, 0.208066, 0.270304, 0.402151, 0.698619", \
+            "0.156424, 0.165146, 0.182074, 0.214055, 0.276323, 0.408219, 0.704447", \
+            "0.168858, 0.177554, 0.194418, 0.226285, 0.288491, 0.420456, 0.716599", \
+            "0.196939, 0.205994, 0.223414, 0.25597, 0.318629, 0.450791, 0.747323", \
+            "0.241268, 0.251509, 0.271056, 0.306708, 0.37287, 0.507439, 0.804218", \
+            "0.29817, 0.310576, 0.333943, 0.375863, 0.449913, 0.592608, 0.896896" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -546,13 +546,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.0386796, 0.0468237, 0.063495, 0.0983033, 0.174772, 0.350235, 0.761001", \
-            "0.0386855, 0.0468063, 0.0634664, 0.0983291, 0.174719, 0.350229, 0.761459", \
-            "0.0386303, 0.0467953, 0.0634704, 0.0983378, 0.174646, 0.350252, 0.761547", \
-            "0.0383856, 0.0466726, 0.0634312, 0.0983394, 0.174732, 0.350202, 0.761491", \
-            "0.0414412, 0.0498144, 0.0662154, 0.100096, 0.175775, 0.350465, 0.761557", \
-            "0.0455383, 0.0537993, 0.0708065, 0.106301, 0.183834, 0.358442, 0.765064", \
-            "0.0574111, 0.0657691, 0.0818733, 0.115312, 0.189768, 0.363395, 0.774107" \
+            "0.0386796, 0.0468591, 0.0634778, 0.0983224, 0.174745, 0.350143, 0.760786", \
+            "0.0386855, 0.0468236, 0.0634723, 0.0982961, 0.174659, 0.350034, 0.761232", \
+            "0.0386843, 0.046835, 0.0634415, 0.0983382, 0.174701, 0.349823, 0.761131", \
+            "0.0383751, 0.0466641, 0.0634497, 0.0983431, 0.174715, 0.350089, 0.760772", \
+            "0.0414547, 0.0497454, 0.0662021, 0.100181, 0.175752, 0.350228, 0.761581", \
+            "0.0457083, 0.0539867, 0.0708474, 0.106301, 0.183834, 0.358471, 0.763571", \
+            "0.0573618, 0.0656454, 0.0817788, 0.115428, 0.189936, 0.363392, 0.774164" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -563,13 +563,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.0364135, 0.0446608, 0.0616566, 0.098176, 0.181792, 0.379085, 0.837117", \
-            "0.0363296, 0.0446355, 0.0616149, 0.0981778, 0.181788, 0.379029, 0.837242", \
-            "0.0364184, 0.0446451, 0.0616209, 0.0981007, 0.181754, 0.379055, 0.838086", \
-            "0.0363596, 0.0446938, 0.06161, 0.0982568, 0.18204, 0.379257, 0.837748", \
-            "0.039239, 0.0477331, 0.0650794, 0.100904, 0.183138, 0.380129, 0.83734", \
-            "0.047222, 0.0568054, 0.0750784, 0.1114, 0.192126, 0.384686, 0.838844", \
-            "0.0633199, 0.0735606, 0.0943386, 0.133067, 0.213361, 0.403186, 0.849894" \
+            "0.0364135, 0.0446601, 0.0616161, 0.0981759, 0.182034, 0.37931, 0.8368", \
+            "0.0363296, 0.0446341, 0.0616107, 0.0981936, 0.181759, 0.378909, 0.837499", \
+            "0.0363415, 0.0446514, 0.0616155, 0.0980904, 0.181756, 0.378939, 0.836971", \
+            "0.0363299, 0.044626, 0.0617375, 0.0981752, 0.181851, 0.379017, 0.836303", \
+            "0.0392229, 0.0477548, 0.0650688, 0.100886, 0.183405, 0.380175, 0.837698", \
+            "0.0472314, 0.0567907, 0.0750011, 0.111454, 0.192126, 0.384554, 0.837665", \
+            "0.0634069, 0.0735066, 0.094334, 0.133068, 0.213855, 0.40318, 0.849906" \
           );
         }
       }

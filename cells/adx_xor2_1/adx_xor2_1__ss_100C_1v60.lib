@@ -99,10 +99,10 @@ library ("adx_ss_100C_1v60") {
       voltage_name : "VPWR";
     }
     pin ("A") {
-      capacitance : 0.0155525;
+      capacitance : 0.0155516;
       direction : "input";
-      fall_capacitance : 0.0155528;
-      rise_capacitance : 0.0155522;
+      fall_capacitance : 0.0155532;
+      rise_capacitance : 0.01555;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
@@ -117,7 +117,7 @@ library ("adx_ss_100C_1v60") {
     pin ("X") {
       direction : "output";
       function : "(!A&B) | (A&!B)";
-      max_capacitance : 0.0760456;
+      max_capacitance : 0.0760333;
       max_transition : 1.5;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -132,13 +132,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.0538124, 0.0542155, 0.0543476, 0.0546572, 0.054102, 0.0513968, 0.0510899", \
-            "0.0538241, 0.0541164, 0.0543306, 0.0548848, 0.0539215, 0.0512456, 0.0510112", \
-            "0.0536184, 0.0538887, 0.0542392, 0.0545769, 0.0518591, 0.0510211, 0.0509725", \
-            "0.0531931, 0.0529717, 0.0527623, 0.0523306, 0.0515866, 0.0509642, 0.0514582", \
-            "0.053296, 0.0532646, 0.0531667, 0.0529775, 0.0527606, 0.0530146, 0.0550782", \
-            "0.0599184, 0.0599367, 0.0598907, 0.0598147, 0.0596267, 0.0592674, 0.0776482", \
-            "0.0837244, 0.0836748, 0.0835655, 0.0833299, 0.0843075, 0.0843458, 0.0939144" \
+            "0.0540886, 0.0542047, 0.0538298, 0.0533595, 0.0523161, 0.0512728, 0.0505315", \
+            "0.053971, 0.0539969, 0.0536291, 0.0530666, 0.0521362, 0.0511037, 0.0503738", \
+            "0.0534322, 0.0535625, 0.0533217, 0.0527794, 0.0518694, 0.0508387, 0.0500858", \
+            "0.0529598, 0.0530272, 0.0528301, 0.0523741, 0.0515691, 0.0505894, 0.0498272", \
+            "0.0532811, 0.0533462, 0.0532482, 0.0530029, 0.0524985, 0.0517217, 0.0509848", \
+            "0.0598595, 0.0598272, 0.0597813, 0.0596737, 0.059478, 0.0590711, 0.0584422", \
+            "0.0847976, 0.0847524, 0.0846448, 0.0844213, 0.0840985, 0.0836185, 0.0830247" \
           );
         }
         rise_power (power_outputs_1) {
@@ -149,13 +149,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.0282444, 0.0288171, 0.0291478, 0.029836, 0.0293374, 0.0257828, 0.0247318", \
-            "0.0282436, 0.0286092, 0.0290611, 0.0300377, 0.0290139, 0.0254645, 0.0244175", \
-            "0.0275015, 0.0278731, 0.0285036, 0.0291663, 0.0258532, 0.0246352, 0.023593", \
-            "0.0264674, 0.0262592, 0.0261001, 0.0257254, 0.0249, 0.0237506, 0.0226819", \
-            "0.0258664, 0.02614, 0.0260563, 0.025901, 0.025417, 0.0245302, 0.0234506", \
-            "0.03245, 0.0325569, 0.0324933, 0.0324457, 0.0323147, 0.0320133, 0.0294674", \
-            "0.0583432, 0.0582583, 0.0580588, 0.0576594, 0.0570442, 0.0562502, 0.0550756" \
+            "0.0286228, 0.0288098, 0.0285087, 0.0281584, 0.0270455, 0.025821, 0.0249503", \
+            "0.0283774, 0.0284752, 0.0281739, 0.0277003, 0.026721, 0.0255058, 0.0246404", \
+            "0.0273048, 0.0274808, 0.0273176, 0.0268508, 0.0258942, 0.024711, 0.023861", \
+            "0.0262107, 0.0263127, 0.0261694, 0.0257744, 0.0249584, 0.0238592, 0.0229974", \
+            "0.0261435, 0.0262436, 0.0261872, 0.0260132, 0.0255911, 0.0247958, 0.0239374", \
+            "0.032457, 0.0324294, 0.0323661, 0.032272, 0.0321267, 0.0317195, 0.0309938", \
+            "0.0578628, 0.0577759, 0.0575781, 0.0571805, 0.0565541, 0.0562497, 0.0555225" \
           );
         }
       }
@@ -170,13 +170,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "-0.00474923, -0.00465711, -0.00452211, -0.0043437, -0.00420758, -0.00409095, -0.00394098", \
-            "-0.00501604, -0.00481943, -0.00461944, -0.00432767, -0.0040595, -0.00385366, -0.00366014", \
-            "-0.00557535, -0.0054032, -0.00511813, -0.00463508, -0.004109, -0.00372998, -0.00338443", \
-            "-0.00630526, -0.00616319, -0.00589978, -0.0053789, -0.0046203, -0.00394318, -0.00337057", \
-            "-0.00508968, -0.0050852, -0.005132, -0.00567583, -0.00519173, -0.00434812, -0.00362165", \
-            "0.00316425, 0.00300382, 0.00242713, 0.00128517, -0.000955621, -0.00171671, -0.00298014", \
-            "0.0325941, 0.0316807, 0.0304982, 0.0278546, 0.0228148, 0.0151468, 0.00805274" \
+            "-0.00481673, -0.00474169, -0.00460578, -0.00444452, -0.00433675, -0.00430122, -0.00433095", \
+            "-0.00501048, -0.00490392, -0.00470316, -0.00442134, -0.00418785, -0.00406226, -0.00404906", \
+            "-0.00562436, -0.00548707, -0.00520108, -0.00473516, -0.004235, -0.00389533, -0.0037652", \
+            "-0.00633274, -0.00622771, -0.00598217, -0.00547669, -0.00473837, -0.00408792, -0.00373716", \
+            "-0.00519156, -0.00522071, -0.00526904, -0.00525532, -0.00493539, -0.00438491, -0.0038888", \
+            "0.00297588, 0.00272647, 0.00214977, 0.00100946, -0.000640982, -0.00211861, -0.0029066", \
+            "0.0312384, 0.030755, 0.0295719, 0.0269269, 0.0218932, 0.014605, 0.00726173" \
           );
         }
         rise_power (power_outputs_1) {
@@ -187,13 +187,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.0295496, 0.0296115, 0.0296834, 0.0297703, 0.0297164, 0.0289355, 0.0234088", \
-            "0.0285717, 0.0294157, 0.0295528, 0.0297371, 0.0297686, 0.0290297, 0.0234964", \
-            "0.0288182, 0.0290559, 0.0292229, 0.029498, 0.0296488, 0.028317, 0.0234308", \
-            "0.0285732, 0.0290111, 0.0291554, 0.0293185, 0.0294082, 0.0279866, 0.0230654", \
-            "0.0314906, 0.0314883, 0.0313072, 0.0289201, 0.0285045, 0.0273742, 0.0202479", \
-            "0.0409336, 0.0410024, 0.0404924, 0.0394012, 0.0359046, 0.0350935, 0.016422", \
-            "0.0678064, 0.0692449, 0.0683778, 0.0663848, 0.0623673, 0.0568795, 0.0480983" \
+            "0.029534, 0.02958, 0.029661, 0.0297554, 0.0298395, 0.0299099, 0.0300262", \
+            "0.0292871, 0.0293846, 0.0295315, 0.0297665, 0.0298994, 0.0300259, 0.0301691", \
+            "0.0289162, 0.029029, 0.0292085, 0.0294953, 0.0298074, 0.0300518, 0.0302753", \
+            "0.029033, 0.0290864, 0.0291667, 0.0293547, 0.0296636, 0.0299887, 0.0302914", \
+            "0.0314986, 0.0314363, 0.0312596, 0.0309619, 0.0308804, 0.0304753, 0.0305425", \
+            "0.0410783, 0.040869, 0.04036, 0.0392805, 0.0374087, 0.0350935, 0.0331753", \
+            "0.0706807, 0.0703802, 0.0695141, 0.0675411, 0.0635345, 0.0571631, 0.0487793" \
           );
         }
       }
@@ -208,13 +208,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.0636187, 0.0642374, 0.0644659, 0.0648199, 0.0642524, 0.0614562, 0.0612955", \
-            "0.0636579, 0.0641126, 0.0644005, 0.0649987, 0.0640263, 0.0612667, 0.0611912", \
-            "0.063391, 0.0637936, 0.0642052, 0.064587, 0.061763, 0.0609746, 0.0611302", \
-            "0.0624083, 0.0621375, 0.0619516, 0.0615793, 0.0609082, 0.0605098, 0.0613218", \
-            "0.0621311, 0.0621432, 0.062074, 0.061954, 0.0619876, 0.0634096, 0.065077", \
-            "0.0728332, 0.0727313, 0.0727751, 0.072759, 0.0726369, 0.0724059, 0.0962168", \
-            "0.109213, 0.110077, 0.109981, 0.109782, 0.109493, 0.110662, 0.110182" \
+            "0.0640299, 0.0642408, 0.0638341, 0.0633123, 0.0623956, 0.0612951, 0.0604638", \
+            "0.0635011, 0.06381, 0.0635777, 0.0630676, 0.062166, 0.0610759, 0.0602638", \
+            "0.0630049, 0.0633701, 0.0631706, 0.0626826, 0.0618034, 0.0607329, 0.0599089", \
+            "0.0620249, 0.0622148, 0.0620541, 0.0616524, 0.0609307, 0.0600223, 0.0592986", \
+            "0.0621686, 0.0622383, 0.0621676, 0.0619624, 0.0615461, 0.0609125, 0.0603214", \
+            "0.0727919, 0.0727678, 0.0727195, 0.0726375, 0.0725138, 0.0722144, 0.0716486", \
+            "0.111152, 0.111119, 0.111025, 0.110832, 0.110534, 0.110149, 0.109596" \
           );
         }
         rise_power (power_outputs_1) {
@@ -225,13 +225,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.0274738, 0.0278725, 0.0283141, 0.0294248, 0.0299293, 0.0278106, 0.0276065", \
-            "0.0271216, 0.0274593, 0.0280155, 0.0294403, 0.0294291, 0.027304, 0.0270948", \
-            "0.0264278, 0.0267834, 0.0275197, 0.0286682, 0.0266289, 0.0265275, 0.0263054", \
-            "0.0258153, 0.0257296, 0.0257794, 0.0258784, 0.0259081, 0.0258448, 0.0256085", \
-            "0.0267883, 0.0269035, 0.0269229, 0.0270228, 0.0270678, 0.0268885, 0.0268799", \
-            "0.037202, 0.0370558, 0.0369677, 0.0371801, 0.0373451, 0.0375728, 0.0356266", \
-            "0.076546, 0.0762309, 0.0760064, 0.0755816, 0.0749872, 0.0743129, 0.0745029" \
+            "0.0276391, 0.0277914, 0.0277681, 0.0278256, 0.0278465, 0.0278258, 0.0277948", \
+            "0.0270243, 0.027211, 0.0272607, 0.0273226, 0.0273457, 0.0273192, 0.0272884", \
+            "0.0262201, 0.0264324, 0.0264953, 0.0265658, 0.026594, 0.0265663, 0.0265261", \
+            "0.0255777, 0.0257125, 0.0257718, 0.0258565, 0.0259268, 0.0259249, 0.0258809", \
+            "0.0268676, 0.0269678, 0.0270199, 0.0271056, 0.0272419, 0.0273384, 0.0273341", \
+            "0.0372198, 0.0371804, 0.0371589, 0.03713, 0.0371978, 0.0373476, 0.0374321", \
+            "0.0757782, 0.0756497, 0.0754264, 0.0750048, 0.0744221, 0.0741318, 0.0738649" \
           );
         }
       }
@@ -246,13 +246,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "-0.0107243, -0.0105693, -0.0103382, -0.0101355, -0.00990142, -0.00974101, -0.00946438", \
-            "-0.0114757, -0.011216, -0.0109288, -0.0106214, -0.0102642, -0.0100225, -0.00970583", \
-            "-0.0129183, -0.0126301, -0.012261, -0.011759, -0.01114, -0.0106966, -0.0102714", \
-            "-0.0146114, -0.0144222, -0.0141182, -0.0134692, -0.0125728, -0.0117235, -0.0110956", \
-            "-0.014394, -0.0144619, -0.0144676, -0.0142187, -0.0136736, -0.0127269, -0.011854", \
-            "-0.00656002, -0.00663695, -0.00713373, -0.00826224, -0.0099635, -0.0104396, -0.0115202", \
-            "0.0242485, 0.0233391, 0.0221845, 0.0196007, 0.0146674, 0.00744333, -3.98409e-05" \
+            "-0.0107948, -0.010552, -0.0102502, -0.0101364, -0.00987763, -0.00987835, -0.00983865", \
+            "-0.0114683, -0.0111994, -0.0109458, -0.0106227, -0.010338, -0.0101587, -0.0100789", \
+            "-0.0129099, -0.0126145, -0.0122787, -0.0117609, -0.0112136, -0.0108292, -0.0106411", \
+            "-0.0146379, -0.0143739, -0.0140699, -0.0134557, -0.0125863, -0.0118327, -0.0114052", \
+            "-0.0144446, -0.0143657, -0.0143215, -0.0141132, -0.0135811, -0.0127627, -0.0121131", \
+            "-0.00671018, -0.00690332, -0.00739774, -0.0083651, -0.00973761, -0.0108711, -0.0114177", \
+            "0.02291, 0.0224463, 0.021294, 0.0187113, 0.0137883, 0.0066891, -0.000630004" \
           );
         }
         rise_power (power_outputs_1) {
@@ -263,13 +263,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.0438073, 0.0439205, 0.0440085, 0.0439862, 0.044099, 0.0432095, 0.0389013", \
-            "0.0432287, 0.0436594, 0.0437676, 0.0437713, 0.0439102, 0.0430191, 0.0386956", \
-            "0.0427886, 0.0433223, 0.0434601, 0.0435044, 0.0437034, 0.0428108, 0.0384542", \
-            "0.0430987, 0.0433202, 0.043293, 0.0433833, 0.0433191, 0.0425656, 0.0367579", \
-            "0.0456083, 0.0446826, 0.0440228, 0.0441678, 0.0435969, 0.0424708, 0.0360266", \
-            "0.0555022, 0.0557824, 0.0552822, 0.0534886, 0.0497691, 0.0496509, 0.0318586", \
-            "0.0829573, 0.0851866, 0.0843788, 0.0824587, 0.0783411, 0.0732784, 0.0623919" \
+            "0.0437751, 0.0440981, 0.0443329, 0.0441792, 0.0444498, 0.0443863, 0.0445264", \
+            "0.0434916, 0.043838, 0.0438995, 0.0439673, 0.0440889, 0.0442198, 0.0443689", \
+            "0.0431312, 0.0435075, 0.043596, 0.0437132, 0.0438967, 0.0440749, 0.0442516", \
+            "0.0432864, 0.0436081, 0.0436199, 0.0436838, 0.0438355, 0.0440278, 0.0442263", \
+            "0.0458121, 0.0458991, 0.0457058, 0.0454013, 0.0449637, 0.0446464, 0.0445221", \
+            "0.055819, 0.0556894, 0.0551906, 0.0541185, 0.0521395, 0.0495714, 0.0473156", \
+            "0.087138, 0.0868387, 0.0860318, 0.0841129, 0.0800325, 0.0730995, 0.063715" \
           );
         }
       }
@@ -287,13 +287,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.452155, 0.462268, 0.484038, 0.539665, 0.682884, 1.05248, 1.99555", \
-            "0.456563, 0.465153, 0.48691, 0.542527, 0.685889, 1.05554, 1.99855", \
-            "0.468096, 0.476404, 0.498231, 0.554045, 0.697014, 1.06728, 2.01029", \
-            "0.503712, 0.512269, 0.534327, 0.59072, 0.734715, 1.1052, 2.04779", \
-            "0.578062, 0.587387, 0.610903, 0.670225, 0.817427, 1.18893, 2.12887", \
-            "0.651042, 0.660819, 0.686108, 0.748956, 0.902699, 1.28424, 2.19647", \
-            "0.621069, 0.632075, 0.660317, 0.729809, 0.895944, 1.29459, 2.28755" \
+            "0.453933, 0.462352, 0.483997, 0.539519, 0.68265, 1.05662, 2.04012", \
+            "0.456837, 0.465152, 0.486849, 0.542436, 0.685626, 1.05968, 2.04333", \
+            "0.467827, 0.47649, 0.498061, 0.553954, 0.697363, 1.07147, 2.05603", \
+            "0.503709, 0.512291, 0.534296, 0.590809, 0.735036, 1.10952, 2.09379", \
+            "0.578256, 0.587408, 0.61091, 0.670223, 0.817926, 1.19409, 2.1783", \
+            "0.650928, 0.660819, 0.686108, 0.748865, 0.9028, 1.2842, 2.26972", \
+            "0.621054, 0.632102, 0.660331, 0.729814, 0.895931, 1.2946, 2.29271" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -304,13 +304,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.440122, 0.450064, 0.47519, 0.538647, 0.700695, 1.12991, 2.2697", \
-            "0.44357, 0.453438, 0.478729, 0.54211, 0.704188, 1.13328, 2.27348", \
-            "0.453827, 0.463728, 0.488934, 0.552329, 0.714641, 1.14424, 2.28371", \
-            "0.495831, 0.505743, 0.531135, 0.59521, 0.758666, 1.18863, 2.32882", \
-            "0.629652, 0.639997, 0.666481, 0.733046, 0.90013, 1.33288, 2.47325", \
-            "0.916945, 0.928652, 0.958142, 1.02994, 1.20256, 1.63629, 2.77803", \
-            "1.50045, 1.51487, 1.55069, 1.63486, 1.82527, 2.27668, 3.42454" \
+            "0.440145, 0.450063, 0.475284, 0.538649, 0.700709, 1.12977, 2.26914", \
+            "0.443529, 0.453501, 0.478722, 0.54211, 0.704186, 1.13349, 2.27379", \
+            "0.453718, 0.46362, 0.488947, 0.552393, 0.714697, 1.14422, 2.28358", \
+            "0.49579, 0.505758, 0.531134, 0.595203, 0.758595, 1.18858, 2.32805", \
+            "0.629636, 0.640063, 0.666589, 0.733045, 0.900034, 1.33282, 2.47313", \
+            "0.916858, 0.928652, 0.958142, 1.02988, 1.20272, 1.63629, 2.777", \
+            "1.50052, 1.51485, 1.55061, 1.63486, 1.82531, 2.2768, 3.42468" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -321,13 +321,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.545089, 0.254996, 0.283299, 0.356757, 0.547863, 1.05409, 2.39505", \
-            "0.24349, 0.254971, 0.283213, 0.356987, 0.547913, 1.0543, 2.39459", \
-            "0.243542, 0.255065, 0.28334, 0.357055, 0.547895, 1.05419, 2.39483", \
-            "0.244647, 0.255823, 0.284123, 0.357554, 0.547879, 1.05431, 2.39453", \
-            "0.248248, 0.259396, 0.288467, 0.362765, 0.554069, 1.05571, 2.39372", \
-            "0.231565, 0.242885, 0.271702, 0.34569, 0.537764, 1.0498, 2.39268", \
-            "0.263543, 0.274974, 0.303686, 0.377006, 0.563903, 1.05862, 2.38594" \
+            "0.243893, 0.25491, 0.283439, 0.357047, 0.547671, 1.05412, 2.39456", \
+            "0.243886, 0.254954, 0.283428, 0.356767, 0.547744, 1.0542, 2.39437", \
+            "0.243569, 0.254714, 0.28346, 0.356824, 0.54778, 1.05422, 2.39452", \
+            "0.244529, 0.255912, 0.284326, 0.357473, 0.547903, 1.05381, 2.39475", \
+            "0.248373, 0.259474, 0.288464, 0.36255, 0.553932, 1.05549, 2.39476", \
+            "0.231949, 0.242885, 0.271702, 0.345758, 0.537786, 1.04975, 2.39341", \
+            "0.263556, 0.274991, 0.303548, 0.376892, 0.563917, 1.05864, 2.38584" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -338,13 +338,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.219546, 0.232981, 0.267179, 0.359301, 0.603774, 1.25463, 2.96871", \
-            "0.219919, 0.233012, 0.267582, 0.359318, 0.603863, 1.25347, 2.96827", \
-            "0.219955, 0.233172, 0.267567, 0.35897, 0.603369, 1.25432, 2.96976", \
-            "0.220678, 0.233534, 0.26808, 0.359562, 0.603721, 1.25349, 2.96812", \
-            "0.228437, 0.240968, 0.273673, 0.363126, 0.605008, 1.25465, 2.96954", \
-            "0.240622, 0.252374, 0.283581, 0.368026, 0.603687, 1.24981, 2.96693", \
-            "0.310869, 0.322147, 0.351629, 0.43032, 0.646695, 1.26592, 2.96441" \
+            "0.219775, 0.232977, 0.267358, 0.359301, 0.603816, 1.25292, 2.96975", \
+            "0.219627, 0.233012, 0.267411, 0.359318, 0.60386, 1.25482, 2.96978", \
+            "0.219754, 0.232811, 0.267675, 0.359366, 0.603665, 1.25408, 2.96967", \
+            "0.220404, 0.233576, 0.267954, 0.359556, 0.603385, 1.25487, 2.96969", \
+            "0.22827, 0.240963, 0.273908, 0.363056, 0.604774, 1.25496, 2.96674", \
+            "0.240304, 0.252374, 0.283581, 0.36772, 0.60351, 1.2485, 2.9699", \
+            "0.310473, 0.322023, 0.351178, 0.430327, 0.646879, 1.2659, 2.96444" \
           );
         }
       }
@@ -362,13 +362,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.149872, 0.160215, 0.186582, 0.253696, 0.426157, 0.874966, 2.04924", \
-            "0.153292, 0.163866, 0.190819, 0.258972, 0.432618, 0.882294, 2.05668", \
-            "0.164292, 0.17502, 0.202746, 0.272577, 0.448439, 0.900001, 2.0757", \
-            "0.205606, 0.216056, 0.243306, 0.313335, 0.491225, 0.945401, 2.12315", \
-            "0.304136, 0.319398, 0.357177, 0.442286, 0.623401, 1.07658, 2.25528", \
-            "0.473026, 0.496597, 0.554482, 0.684799, 0.95525, 1.47477, 2.64115", \
-            "0.795431, 0.830255, 0.917819, 1.11739, 1.53135, 2.32525, 3.77967" \
+            "0.149883, 0.160205, 0.186575, 0.253682, 0.426136, 0.874843, 2.049", \
+            "0.153283, 0.163874, 0.190843, 0.258964, 0.432587, 0.882115, 2.05659", \
+            "0.164245, 0.175008, 0.202745, 0.272578, 0.448478, 0.899842, 2.07554", \
+            "0.205604, 0.216055, 0.243316, 0.313336, 0.491244, 0.945427, 2.12292", \
+            "0.304093, 0.319453, 0.357051, 0.442256, 0.623395, 1.0765, 2.25495", \
+            "0.472533, 0.496597, 0.554482, 0.684746, 0.955084, 1.47474, 2.64127", \
+            "0.795503, 0.830268, 0.917816, 1.11718, 1.53109, 2.32525, 3.77967" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -379,13 +379,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.118909, 0.128583, 0.15376, 0.219047, 0.387283, 0.821067, 1.92539", \
-            "0.120955, 0.131584, 0.1572, 0.223262, 0.392341, 0.826423, 1.93103", \
-            "0.132876, 0.142661, 0.16843, 0.235101, 0.405304, 0.835447, 1.94318", \
-            "0.172886, 0.183659, 0.208035, 0.272581, 0.442091, 0.871502, 1.97861", \
-            "0.223355, 0.239553, 0.278971, 0.367983, 0.550724, 0.975207, 2.06274", \
-            "0.274163, 0.297912, 0.354963, 0.485824, 0.764307, 1.31397, 2.3337", \
-            "0.267326, 0.304616, 0.393293, 0.591375, 1.00052, 1.80456, 3.33348" \
+            "0.118792, 0.128665, 0.153906, 0.219108, 0.387992, 0.82781, 1.97679", \
+            "0.121613, 0.131567, 0.157379, 0.223382, 0.392979, 0.833261, 1.98303", \
+            "0.132728, 0.142834, 0.168371, 0.235119, 0.405823, 0.847206, 1.99677", \
+            "0.172849, 0.183698, 0.208027, 0.272528, 0.442881, 0.884522, 2.03553", \
+            "0.223347, 0.239569, 0.278976, 0.369212, 0.556275, 0.993938, 2.14233", \
+            "0.274583, 0.297912, 0.354963, 0.485791, 0.764818, 1.31422, 2.45938", \
+            "0.267422, 0.304524, 0.393331, 0.591282, 1.00048, 1.80453, 3.33716" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -396,13 +396,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.128322, 0.141443, 0.175636, 0.265837, 0.500959, 1.11822, 2.7336", \
-            "0.128226, 0.141432, 0.175762, 0.265893, 0.500993, 1.11833, 2.73768", \
-            "0.128269, 0.14145, 0.175965, 0.26593, 0.501037, 1.11836, 2.73357", \
-            "0.132754, 0.14446, 0.176531, 0.265532, 0.501261, 1.11882, 2.7335", \
-            "0.206206, 0.218599, 0.249126, 0.319932, 0.519563, 1.11865, 2.73541", \
-            "0.383058, 0.400314, 0.442735, 0.537138, 0.744343, 1.23193, 2.73872", \
-            "0.782788, 0.810647, 0.877348, 1.02404, 1.31972, 1.89741, 3.16108" \
+            "0.128279, 0.141568, 0.175547, 0.265828, 0.501107, 1.1178, 2.73531", \
+            "0.128235, 0.141415, 0.175572, 0.265734, 0.501053, 1.11774, 2.73491", \
+            "0.128192, 0.141551, 0.175956, 0.265948, 0.501134, 1.11762, 2.73318", \
+            "0.132559, 0.144393, 0.176541, 0.265184, 0.500961, 1.11784, 2.73341", \
+            "0.206461, 0.218886, 0.249407, 0.319824, 0.51875, 1.1185, 2.73357", \
+            "0.38323, 0.400314, 0.442735, 0.53714, 0.743651, 1.23108, 2.73481", \
+            "0.782748, 0.810668, 0.877435, 1.02485, 1.32026, 1.89742, 3.16108" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -413,13 +413,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.154676, 0.16924, 0.207096, 0.305367, 0.558321, 1.21821, 2.9401", \
-            "0.154637, 0.169451, 0.206998, 0.305379, 0.558145, 1.21751, 2.94213", \
-            "0.153242, 0.167639, 0.205964, 0.304971, 0.559047, 1.21788, 2.94122", \
-            "0.172244, 0.184132, 0.216348, 0.305575, 0.557679, 1.21793, 2.94043", \
-            "0.252562, 0.269119, 0.309294, 0.393532, 0.601891, 1.21781, 2.94029", \
-            "0.405988, 0.425514, 0.47606, 0.594386, 0.855859, 1.39771, 2.98048", \
-            "0.761105, 0.786305, 0.860301, 1.02532, 1.37286, 2.09845, 3.54923" \
+            "0.154885, 0.169652, 0.207401, 0.30521, 0.558249, 1.21782, 2.94173", \
+            "0.154379, 0.169351, 0.207492, 0.305253, 0.558194, 1.21823, 2.94291", \
+            "0.153107, 0.16803, 0.206022, 0.305059, 0.558001, 1.21825, 2.94071", \
+            "0.172398, 0.184127, 0.216201, 0.305518, 0.557656, 1.21776, 2.94204", \
+            "0.252841, 0.269035, 0.309103, 0.392698, 0.59898, 1.21769, 2.94137", \
+            "0.40563, 0.425514, 0.47606, 0.594841, 0.855456, 1.39755, 2.95793", \
+            "0.760807, 0.788489, 0.860446, 1.0252, 1.3733, 2.09738, 3.54594" \
           );
         }
       }
@@ -437,13 +437,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.503826, 0.514049, 0.536183, 0.591919, 0.734758, 1.10226, 2.03954", \
-            "0.509352, 0.518972, 0.540936, 0.5968, 0.73978, 1.10757, 2.04523", \
-            "0.522242, 0.531832, 0.553818, 0.609799, 0.75206, 1.12093, 2.05885", \
-            "0.545151, 0.552978, 0.575159, 0.632043, 0.776336, 1.14658, 2.08449", \
-            "0.593354, 0.602719, 0.626329, 0.685578, 0.833179, 1.20157, 2.1405", \
-            "0.685021, 0.695207, 0.721239, 0.78545, 0.940533, 1.31958, 2.21138", \
-            "0.763104, 0.775175, 0.805723, 0.880226, 1.05442, 1.46009, 2.45736" \
+            "0.505072, 0.514172, 0.535569, 0.591241, 0.734298, 1.10742, 2.08962", \
+            "0.509077, 0.518577, 0.540236, 0.596099, 0.739321, 1.11266, 2.09526", \
+            "0.521403, 0.531258, 0.553069, 0.609037, 0.752541, 1.12627, 2.10998", \
+            "0.543965, 0.553534, 0.575788, 0.632567, 0.777316, 1.15234, 2.13683", \
+            "0.59366, 0.603075, 0.626805, 0.686101, 0.834097, 1.21146, 2.19688", \
+            "0.685026, 0.695252, 0.72122, 0.785471, 0.940533, 1.31958, 2.30339", \
+            "0.763111, 0.775295, 0.805741, 0.880189, 1.0544, 1.46006, 2.45738" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -454,13 +454,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.344737, 0.355086, 0.381303, 0.447694, 0.616569, 1.05578, 2.20602", \
-            "0.348266, 0.358766, 0.384991, 0.451424, 0.620382, 1.05965, 2.20978", \
-            "0.363089, 0.373449, 0.399794, 0.46623, 0.63525, 1.07431, 2.22458", \
-            "0.412367, 0.422733, 0.44898, 0.515652, 0.685055, 1.12443, 2.2745", \
-            "0.542938, 0.553457, 0.580232, 0.647361, 0.817407, 1.25772, 2.40792", \
-            "0.771807, 0.783518, 0.812271, 0.882304, 1.05431, 1.49483, 2.64591", \
-            "1.18656, 1.20075, 1.23544, 1.31558, 1.49713, 1.94417, 3.09932" \
+            "0.344737, 0.355032, 0.381301, 0.447646, 0.61677, 1.05566, 2.20602", \
+            "0.348306, 0.358667, 0.384984, 0.451424, 0.620317, 1.05963, 2.20987", \
+            "0.363071, 0.373456, 0.399679, 0.466218, 0.635254, 1.07434, 2.22466", \
+            "0.412429, 0.422794, 0.448991, 0.515665, 0.685006, 1.12428, 2.27452", \
+            "0.542927, 0.553439, 0.580212, 0.647356, 0.817482, 1.25782, 2.40721", \
+            "0.771911, 0.783514, 0.812228, 0.88229, 1.05431, 1.49483, 2.64545", \
+            "1.18661, 1.20074, 1.23546, 1.3156, 1.49719, 1.94427, 3.09932" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -471,13 +471,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.241218, 0.252215, 0.280704, 0.354503, 0.546402, 1.05336, 2.39333", \
-            "0.241076, 0.252015, 0.280894, 0.35488, 0.546477, 1.05377, 2.39449", \
-            "0.241271, 0.252318, 0.280932, 0.354868, 0.546802, 1.05378, 2.39484", \
-            "0.242217, 0.253715, 0.282062, 0.355664, 0.547029, 1.05415, 2.39426", \
-            "0.247632, 0.258958, 0.287485, 0.361149, 0.551987, 1.0553, 2.39382", \
-            "0.238714, 0.250747, 0.278944, 0.35199, 0.540617, 1.04536, 2.38811", \
-            "0.280664, 0.292107, 0.321832, 0.397056, 0.583291, 1.06793, 2.38234" \
+            "0.240651, 0.252099, 0.280537, 0.354739, 0.546407, 1.05252, 2.39396", \
+            "0.241186, 0.251942, 0.280897, 0.354924, 0.546487, 1.05295, 2.39404", \
+            "0.240849, 0.252283, 0.280737, 0.354873, 0.546815, 1.05384, 2.39454", \
+            "0.242121, 0.253608, 0.282075, 0.355692, 0.547017, 1.05345, 2.39418", \
+            "0.247585, 0.258905, 0.287443, 0.361002, 0.551808, 1.0543, 2.39505", \
+            "0.239172, 0.250245, 0.279148, 0.351923, 0.540617, 1.04536, 2.38954", \
+            "0.280622, 0.292291, 0.322086, 0.39709, 0.583167, 1.06822, 2.38233" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -488,13 +488,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.171776, 0.184709, 0.219759, 0.312566, 0.560789, 1.21734, 2.94305", \
-            "0.171556, 0.184723, 0.219729, 0.312933, 0.560995, 1.21763, 2.94335", \
-            "0.171764, 0.184909, 0.220001, 0.312597, 0.560828, 1.21727, 2.94321", \
-            "0.171787, 0.185201, 0.219739, 0.312866, 0.560934, 1.21753, 2.94326", \
-            "0.176915, 0.189494, 0.223183, 0.31489, 0.562356, 1.21869, 2.94214", \
-            "0.205344, 0.215946, 0.246152, 0.330147, 0.568729, 1.22039, 2.9428", \
-            "0.287067, 0.296046, 0.321674, 0.393233, 0.608894, 1.24067, 2.95026" \
+            "0.171823, 0.184934, 0.219759, 0.313032, 0.561267, 1.21777, 2.94302", \
+            "0.17171, 0.184775, 0.219648, 0.312935, 0.561029, 1.2176, 2.9434", \
+            "0.171812, 0.184915, 0.219662, 0.31277, 0.560837, 1.21732, 2.94333", \
+            "0.171966, 0.185081, 0.219797, 0.312652, 0.560677, 1.21723, 2.9433", \
+            "0.176769, 0.189328, 0.223154, 0.314909, 0.561296, 1.21909, 2.9413", \
+            "0.205111, 0.216072, 0.245796, 0.330283, 0.568729, 1.22039, 2.94162", \
+            "0.286647, 0.296372, 0.32166, 0.393255, 0.608596, 1.24104, 2.95026" \
           );
         }
       }
@@ -512,13 +512,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.174879, 0.185406, 0.212149, 0.279605, 0.452057, 0.900624, 2.07466", \
-            "0.180017, 0.190762, 0.217979, 0.286304, 0.45985, 0.909235, 2.08375", \
-            "0.192387, 0.203291, 0.231285, 0.301395, 0.477217, 0.928459, 2.10412", \
-            "0.222281, 0.233158, 0.261084, 0.332041, 0.510797, 0.965375, 2.14284", \
-            "0.292211, 0.305878, 0.339715, 0.419942, 0.60367, 1.0592, 2.23881", \
-            "0.41268, 0.433562, 0.484433, 0.599775, 0.841563, 1.3453, 2.51962", \
-            "0.620943, 0.652465, 0.729738, 0.906255, 1.27327, 1.97747, 3.34383" \
+            "0.174879, 0.185404, 0.212144, 0.279595, 0.452052, 0.900667, 2.07452", \
+            "0.180009, 0.190723, 0.217978, 0.286306, 0.459832, 0.909154, 2.08351", \
+            "0.192388, 0.203366, 0.231279, 0.301378, 0.477218, 0.928513, 2.10398", \
+            "0.222285, 0.233147, 0.261061, 0.332043, 0.510816, 0.965305, 2.14297", \
+            "0.292234, 0.305885, 0.339716, 0.419927, 0.603621, 1.05908, 2.23875", \
+            "0.412688, 0.433562, 0.484414, 0.599761, 0.841574, 1.34526, 2.51958", \
+            "0.620943, 0.652401, 0.72968, 0.906338, 1.27342, 1.97747, 3.34383" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -529,13 +529,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.150733, 0.16036, 0.185374, 0.250443, 0.419221, 0.851739, 1.96355", \
-            "0.153244, 0.163054, 0.188337, 0.253689, 0.422639, 0.855075, 1.96699", \
-            "0.164991, 0.174834, 0.200287, 0.266011, 0.435628, 0.868088, 1.97955", \
-            "0.205934, 0.215242, 0.239911, 0.304704, 0.473332, 0.90582, 2.00548", \
-            "0.284313, 0.298143, 0.33259, 0.413691, 0.587761, 1.01393, 2.10567", \
-            "0.3847, 0.404127, 0.452661, 0.568355, 0.826432, 1.35346, 2.37734", \
-            "0.5078, 0.536273, 0.60734, 0.774476, 1.13827, 1.89337, 3.37906" \
+            "0.150733, 0.160334, 0.185372, 0.250447, 0.419486, 0.858841, 2.00676", \
+            "0.153292, 0.163106, 0.188251, 0.253643, 0.422817, 0.862904, 2.01078", \
+            "0.165004, 0.174707, 0.200229, 0.266009, 0.435646, 0.875733, 2.02404", \
+            "0.205918, 0.215248, 0.239894, 0.304802, 0.474327, 0.914449, 2.06224", \
+            "0.28427, 0.298174, 0.332621, 0.413861, 0.589679, 1.02539, 2.17063", \
+            "0.384667, 0.40416, 0.452733, 0.568338, 0.826798, 1.35351, 2.48879", \
+            "0.507903, 0.536398, 0.607464, 0.774761, 1.13824, 1.89333, 3.38474" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -546,13 +546,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.128228, 0.14132, 0.175959, 0.265852, 0.501442, 1.11853, 2.73767", \
-            "0.128298, 0.141082, 0.175977, 0.266091, 0.501495, 1.11839, 2.73602", \
-            "0.128101, 0.141296, 0.175928, 0.265672, 0.501463, 1.11855, 2.73449", \
-            "0.131321, 0.143502, 0.176502, 0.265842, 0.501507, 1.11841, 2.73673", \
-            "0.188871, 0.200131, 0.22932, 0.303718, 0.51527, 1.11866, 2.73685", \
-            "0.364827, 0.378092, 0.411304, 0.492037, 0.687989, 1.20168, 2.74153", \
-            "0.765934, 0.78629, 0.836501, 0.952115, 1.20354, 1.7399, 3.053" \
+            "0.128228, 0.141315, 0.175933, 0.265981, 0.501486, 1.11852, 2.73527", \
+            "0.128277, 0.141229, 0.175975, 0.266144, 0.501489, 1.11852, 2.73522", \
+            "0.128111, 0.141242, 0.175883, 0.265982, 0.501269, 1.11847, 2.73499", \
+            "0.131337, 0.14345, 0.176659, 0.265562, 0.501498, 1.1186, 2.73421", \
+            "0.188816, 0.200101, 0.229471, 0.303652, 0.515782, 1.11854, 2.73781", \
+            "0.364443, 0.377972, 0.411231, 0.49201, 0.687957, 1.20253, 2.73941", \
+            "0.766011, 0.786575, 0.836106, 0.952207, 1.20402, 1.7399, 3.053" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -563,13 +563,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.196131, 0.210223, 0.247244, 0.344468, 0.596204, 1.25281, 2.96799", \
-            "0.196063, 0.210385, 0.247468, 0.344679, 0.596364, 1.25308, 2.9695", \
-            "0.195577, 0.209874, 0.247204, 0.344671, 0.597422, 1.25301, 2.96888", \
-            "0.206047, 0.218507, 0.251863, 0.343384, 0.596557, 1.25194, 2.96939", \
-            "0.292377, 0.307346, 0.343932, 0.419052, 0.631412, 1.25215, 2.96699", \
-            "0.446336, 0.465939, 0.514794, 0.62918, 0.882568, 1.42359, 3.00012", \
-            "0.797788, 0.824471, 0.892294, 1.04968, 1.39123, 2.11191, 3.55907" \
+            "0.196131, 0.210207, 0.247244, 0.344464, 0.596279, 1.25361, 2.96889", \
+            "0.196099, 0.210408, 0.247377, 0.344646, 0.596856, 1.25438, 2.96963", \
+            "0.195573, 0.209767, 0.247136, 0.344267, 0.597124, 1.25304, 2.9691", \
+            "0.205721, 0.218275, 0.252034, 0.343408, 0.59632, 1.25243, 2.96596", \
+            "0.292528, 0.307444, 0.34365, 0.419277, 0.630764, 1.25131, 2.96735", \
+            "0.446761, 0.465616, 0.514657, 0.629081, 0.882308, 1.42153, 2.98114", \
+            "0.798254, 0.824902, 0.893464, 1.04987, 1.39187, 2.11005, 3.55631" \
           );
         }
       }

@@ -132,13 +132,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.0681033, 0.0682975, 0.0683046, 0.0680036, 0.0670753, 0.0658455, 0.0644443", \
-            "0.0679005, 0.0680601, 0.0681013, 0.067701, 0.0667878, 0.0655724, 0.0642551", \
-            "0.0675984, 0.0677492, 0.0678313, 0.0673293, 0.0664505, 0.064727, 0.0641212", \
-            "0.0672759, 0.0669202, 0.0667629, 0.0663202, 0.0655712, 0.0647002, 0.0644575", \
-            "0.0672464, 0.0672079, 0.0671303, 0.066833, 0.0663256, 0.0661099, 0.0659315", \
-            "0.0715032, 0.0722231, 0.0728013, 0.0716367, 0.0715999, 0.0746578, 0.0774113", \
-            "0.085868, 0.0859836, 0.0859144, 0.0857616, 0.0854482, 0.0850646, 0.0845365" \
+            "0.0682696, 0.0681458, 0.0678814, 0.0673685, 0.0664542, 0.0653697, 0.0641731", \
+            "0.0677501, 0.0678217, 0.0675651, 0.0670645, 0.0661663, 0.0649928, 0.0639184", \
+            "0.0675317, 0.0674432, 0.0671972, 0.0667146, 0.0658477, 0.0646914, 0.063691", \
+            "0.0669942, 0.0670464, 0.0668318, 0.0664098, 0.065628, 0.0645434, 0.0634868", \
+            "0.0673081, 0.0673567, 0.0672105, 0.066928, 0.0663574, 0.0654844, 0.0644997", \
+            "0.0715629, 0.0715662, 0.0714865, 0.0713337, 0.0710003, 0.0704033, 0.0695739", \
+            "0.0858206, 0.0857839, 0.085713, 0.0855722, 0.085391, 0.0853416, 0.0846799" \
           );
         }
         rise_power (power_outputs_1) {
@@ -149,13 +149,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.0363216, 0.0365604, 0.0367202, 0.0366251, 0.0357289, 0.034348, 0.0319899", \
-            "0.0359264, 0.0361487, 0.0363631, 0.0361195, 0.0352313, 0.0338637, 0.0315078", \
-            "0.0350768, 0.0353065, 0.0355765, 0.0351758, 0.0343124, 0.0321194, 0.0306192", \
-            "0.0340641, 0.0337423, 0.0336472, 0.0332849, 0.0325561, 0.0312512, 0.0297648", \
-            "0.033021, 0.0332127, 0.0331971, 0.0329748, 0.0325364, 0.0314615, 0.0303222", \
-            "0.0364982, 0.0353314, 0.0348398, 0.0360426, 0.0358922, 0.0346339, 0.0337679", \
-            "0.0502597, 0.0506346, 0.0505318, 0.0503324, 0.0496927, 0.0494615, 0.0489415" \
+            "0.0364648, 0.0363986, 0.0362372, 0.0358497, 0.0349716, 0.0337498, 0.0323209", \
+            "0.0357832, 0.0358906, 0.0357286, 0.0353436, 0.034473, 0.0331502, 0.0318576", \
+            "0.0350037, 0.0349611, 0.0347984, 0.0344174, 0.0335704, 0.0322772, 0.0311125", \
+            "0.0337764, 0.0338589, 0.0337076, 0.03337, 0.0326247, 0.0314444, 0.0302103", \
+            "0.0332978, 0.0333689, 0.0332788, 0.033089, 0.0326355, 0.0318026, 0.0307053", \
+            "0.0366571, 0.0366758, 0.0366219, 0.0365433, 0.0363292, 0.0358885, 0.03507", \
+            "0.0503182, 0.0502667, 0.0501637, 0.0499626, 0.0496261, 0.0492244, 0.0487579" \
           );
         }
       }
@@ -170,13 +170,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "-0.00659792, -0.0065163, -0.00634706, -0.00611942, -0.00589773, -0.0057489, -0.0056687", \
-            "-0.00693165, -0.006796, -0.00656851, -0.00623218, -0.00585938, -0.00557093, -0.00540202", \
-            "-0.0075893, -0.00743565, -0.00715587, -0.00668761, -0.00609344, -0.00556199, -0.00521899", \
-            "-0.00821571, -0.00808735, -0.00784711, -0.00738932, -0.00666631, -0.00588526, -0.00529558", \
-            "-0.00750625, -0.0074957, -0.00745706, -0.00734424, -0.00692582, -0.00623669, -0.00552702", \
-            "-0.0023696, -0.00167397, -0.00286389, -0.00344901, -0.00415396, -0.00462494, -0.00499612", \
-            "0.0148873, 0.014842, 0.0140138, 0.0123108, 0.00818398, 0.00465617, 0.00125044" \
+            "-0.00664607, -0.00655013, -0.00637644, -0.00611658, -0.00593467, -0.00578277, -0.00574363", \
+            "-0.00695414, -0.00682984, -0.00660237, -0.00626459, -0.00590217, -0.00562911, -0.00547607", \
+            "-0.00760825, -0.00746946, -0.00718859, -0.00671468, -0.00613456, -0.00560771, -0.00528796", \
+            "-0.00823291, -0.00812004, -0.00788099, -0.00741869, -0.00670305, -0.00593378, -0.005354", \
+            "-0.00754092, -0.00752777, -0.00748287, -0.00733098, -0.00693012, -0.00625123, -0.00555551", \
+            "-0.00242564, -0.00259404, -0.00293365, -0.00351819, -0.00424634, -0.00476478, -0.00485465", \
+            "0.0136382, 0.0132558, 0.0124332, 0.010811, 0.00804523, 0.00441644, 0.00101436" \
           );
         }
         rise_power (power_outputs_1) {
@@ -187,13 +187,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.0372985, 0.0373664, 0.0374945, 0.0376185, 0.0377328, 0.037588, 0.0361381", \
-            "0.0368125, 0.0370201, 0.0371974, 0.0374098, 0.0376445, 0.0375936, 0.0361887", \
-            "0.036403, 0.036647, 0.0368168, 0.0370481, 0.0373839, 0.0374515, 0.0361131", \
-            "0.0363898, 0.0368086, 0.036862, 0.0368946, 0.0371521, 0.0372243, 0.0358943", \
-            "0.0387857, 0.0386709, 0.0384095, 0.0376667, 0.0376933, 0.0373874, 0.0356911", \
-            "0.0457142, 0.0412716, 0.0453146, 0.0445891, 0.0434981, 0.0420744, 0.0361783", \
-            "0.0595145, 0.0555031, 0.0547897, 0.0530851, 0.0591353, 0.0555517, 0.0507317" \
+            "0.0372748, 0.0373565, 0.037501, 0.0377892, 0.0378497, 0.0380374, 0.0380173", \
+            "0.0369037, 0.0370121, 0.0371981, 0.0374718, 0.0377567, 0.0379675, 0.0380995", \
+            "0.0365521, 0.0366428, 0.0368259, 0.0371447, 0.0375253, 0.0379006, 0.038103", \
+            "0.0367613, 0.0368194, 0.0368998, 0.0370772, 0.0373818, 0.0377527, 0.0380619", \
+            "0.0389351, 0.0388832, 0.03877, 0.0385861, 0.0383949, 0.0383072, 0.0383504", \
+            "0.0458196, 0.0456521, 0.0452969, 0.0446075, 0.0434697, 0.0420211, 0.040684", \
+            "0.0635099, 0.0632348, 0.0626455, 0.061402, 0.0590887, 0.0554046, 0.050756" \
           );
         }
       }
@@ -208,13 +208,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.0811775, 0.081526, 0.0816292, 0.0813928, 0.0804869, 0.0785045, 0.0777094", \
-            "0.080958, 0.0812433, 0.0813657, 0.0810176, 0.0801298, 0.0781753, 0.0774547", \
-            "0.0805119, 0.0807749, 0.0809261, 0.080473, 0.0787432, 0.0777255, 0.077175", \
-            "0.0795388, 0.0790716, 0.0788802, 0.0785678, 0.0778514, 0.0770666, 0.0769595", \
-            "0.0787278, 0.0787808, 0.0786611, 0.0784321, 0.0780957, 0.0778434, 0.0787581", \
-            "0.0854285, 0.0854918, 0.0857447, 0.0868935, 0.0869337, 0.0927824, 0.0909268", \
-            "0.107668, 0.107543, 0.107492, 0.107365, 0.10722, 0.10872, 0.107229" \
+            "0.0811581, 0.0812852, 0.0810553, 0.0806107, 0.0797388, 0.0785202, 0.0773337", \
+            "0.080547, 0.0808865, 0.0806624, 0.0802303, 0.0793766, 0.0781789, 0.0770131", \
+            "0.080125, 0.0803348, 0.0801204, 0.0796648, 0.0788849, 0.0777202, 0.0765855", \
+            "0.0790064, 0.0792446, 0.0790541, 0.0786524, 0.0779803, 0.0769639, 0.0759544", \
+            "0.0788147, 0.078916, 0.0787928, 0.0785611, 0.078073, 0.077327, 0.076491", \
+            "0.0854414, 0.0854536, 0.0853788, 0.0852503, 0.0849681, 0.0844641, 0.0837605", \
+            "0.107515, 0.107471, 0.107415, 0.107297, 0.107218, 0.106812, 0.107133" \
           );
         }
         rise_power (power_outputs_1) {
@@ -225,13 +225,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.0345272, 0.0347841, 0.0350872, 0.0354131, 0.0354489, 0.0347615, 0.034548", \
-            "0.0340073, 0.0342577, 0.0346102, 0.0348204, 0.0348608, 0.0341699, 0.0339489", \
-            "0.0332725, 0.0335317, 0.0339379, 0.0340187, 0.0334041, 0.0333766, 0.0331415", \
-            "0.0326808, 0.0325117, 0.0325636, 0.0326877, 0.032744, 0.032738, 0.032491", \
-            "0.0331061, 0.0332495, 0.0332851, 0.0333296, 0.0334563, 0.0334939, 0.0332597", \
-            "0.0395073, 0.0396413, 0.0388458, 0.0381063, 0.0387426, 0.0377248, 0.0389633", \
-            "0.06108, 0.0608205, 0.0607307, 0.0605824, 0.0605407, 0.0598355, 0.0603209" \
+            "0.0345034, 0.0346279, 0.0346826, 0.0347724, 0.0348252, 0.0348274, 0.0348048", \
+            "0.0338056, 0.0340274, 0.0340842, 0.0341786, 0.0342364, 0.0342393, 0.034213", \
+            "0.0330794, 0.0332345, 0.0332935, 0.0333748, 0.0334592, 0.0334655, 0.0334461", \
+            "0.0323998, 0.0325669, 0.0326197, 0.0327028, 0.0328144, 0.0328545, 0.032848", \
+            "0.0332021, 0.0333283, 0.0333693, 0.0334653, 0.0335924, 0.0337247, 0.0337736", \
+            "0.0395483, 0.0395945, 0.039606, 0.0396685, 0.0397614, 0.0399095, 0.0400465", \
+            "0.060796, 0.0606904, 0.0606011, 0.0604516, 0.0602178, 0.0603988, 0.0602073" \
           );
         }
       }
@@ -246,13 +246,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "-0.0146362, -0.0145959, -0.0143801, -0.0140131, -0.0137125, -0.0135403, -0.0133302", \
-            "-0.015757, -0.015499, -0.0152308, -0.0147643, -0.0143205, -0.014016, -0.0137678", \
-            "-0.0173928, -0.0171157, -0.0167942, -0.0161917, -0.0155068, -0.0149506, -0.0145258", \
-            "-0.0192096, -0.0189444, -0.0186482, -0.018014, -0.0171336, -0.0162539, -0.0155411", \
-            "-0.0194517, -0.0194043, -0.0192914, -0.0189218, -0.0182873, -0.0174347, -0.0165203", \
-            "-0.014858, -0.014936, -0.0151926, -0.0155566, -0.0163619, -0.0162544, -0.016454", \
-            "0.00204149, 0.0016024, 0.000839411, -0.000674871, -0.00337661, -0.00687337, -0.00996468" \
+            "-0.0146843, -0.014489, -0.0142727, -0.0139814, -0.013687, -0.0135001, -0.0132789", \
+            "-0.0156779, -0.0153927, -0.0151246, -0.0147329, -0.0142954, -0.0139752, -0.0137599", \
+            "-0.0173136, -0.0170094, -0.016688, -0.0161604, -0.0154816, -0.0149079, -0.014514", \
+            "-0.0191201, -0.0188347, -0.0185378, -0.0179537, -0.017107, -0.0161908, -0.0155117", \
+            "-0.0194152, -0.019253, -0.0191349, -0.0188296, -0.0182335, -0.0173397, -0.0164529", \
+            "-0.0148396, -0.0149488, -0.0152093, -0.0156289, -0.0161349, -0.0163819, -0.0162341", \
+            "0.00171949, 0.00137567, 0.000612238, -0.000902118, -0.00350336, -0.00695746, -0.0102191" \
           );
         }
         rise_power (power_outputs_1) {
@@ -263,13 +263,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.0561314, 0.056012, 0.0560207, 0.0561791, 0.0562686, 0.0559363, 0.0554571", \
-            "0.0552748, 0.0556711, 0.055702, 0.0559023, 0.0560367, 0.0557251, 0.054306", \
-            "0.0548207, 0.0553113, 0.0553519, 0.0555957, 0.0557847, 0.0554968, 0.0540907", \
-            "0.0545005, 0.0553852, 0.0553554, 0.0555761, 0.0557046, 0.0553033, 0.0538589", \
-            "0.0571176, 0.0569737, 0.0566067, 0.0569757, 0.056693, 0.0555524, 0.0537712", \
-            "0.064445, 0.0645797, 0.0642049, 0.0636571, 0.0596844, 0.060834, 0.0546057", \
-            "0.0839418, 0.0835673, 0.0829673, 0.0817068, 0.0790644, 0.0745527, 0.0700046" \
+            "0.0561087, 0.0562475, 0.0562711, 0.0563026, 0.0564157, 0.0565176, 0.0567966", \
+            "0.0556341, 0.0559101, 0.0559574, 0.0560275, 0.0561872, 0.0563262, 0.056465", \
+            "0.0552696, 0.0555617, 0.0556239, 0.0557275, 0.0559439, 0.0561439, 0.0563272", \
+            "0.0553779, 0.0556821, 0.0556947, 0.0557797, 0.0558914, 0.0560974, 0.056281", \
+            "0.0575545, 0.0577225, 0.0575809, 0.0573746, 0.0570639, 0.0567937, 0.0566648", \
+            "0.0648118, 0.064704, 0.0643401, 0.0636597, 0.0624392, 0.0608084, 0.0592143", \
+            "0.083592, 0.0833736, 0.082774, 0.081515, 0.0790697, 0.0750787, 0.0699448" \
           );
         }
       }
@@ -287,13 +287,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.282337, 0.286724, 0.296631, 0.319059, 0.370067, 0.486809, 0.747828", \
-            "0.284338, 0.288667, 0.298548, 0.321015, 0.372091, 0.488909, 0.749988", \
-            "0.290692, 0.295046, 0.304993, 0.327472, 0.37867, 0.494412, 0.756649", \
-            "0.307771, 0.31213, 0.32209, 0.34486, 0.396303, 0.51241, 0.774585", \
-            "0.34203, 0.346671, 0.357078, 0.380611, 0.433035, 0.549821, 0.815679", \
-            "0.387271, 0.392111, 0.402965, 0.427397, 0.480881, 0.598765, 0.861142", \
-            "0.432584, 0.437673, 0.449416, 0.47534, 0.532016, 0.655067, 0.928774" \
+            "0.282488, 0.28669, 0.296546, 0.318976, 0.369951, 0.486759, 0.75685", \
+            "0.284248, 0.288635, 0.298525, 0.320978, 0.371996, 0.488791, 0.759137", \
+            "0.290692, 0.294984, 0.304907, 0.327417, 0.378597, 0.495478, 0.765952", \
+            "0.307727, 0.312167, 0.322106, 0.344898, 0.396366, 0.513497, 0.783914", \
+            "0.342109, 0.346659, 0.357086, 0.380624, 0.433109, 0.551092, 0.821766", \
+            "0.387296, 0.39207, 0.402992, 0.42738, 0.48098, 0.600656, 0.873031", \
+            "0.432592, 0.437693, 0.449428, 0.475342, 0.532016, 0.655028, 0.928708" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -304,13 +304,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.268001, 0.2731, 0.284589, 0.310471, 0.368593, 0.502913, 0.818607", \
-            "0.270116, 0.275246, 0.286773, 0.312585, 0.370772, 0.505163, 0.821165", \
-            "0.276115, 0.281212, 0.292765, 0.318624, 0.376869, 0.511327, 0.827464", \
-            "0.295005, 0.300083, 0.311724, 0.337776, 0.396346, 0.531347, 0.84764", \
-            "0.344278, 0.349499, 0.361461, 0.388193, 0.44815, 0.584548, 0.901273", \
-            "0.439408, 0.444925, 0.457273, 0.484722, 0.544865, 0.68367, 1.0017", \
-            "0.599995, 0.606239, 0.620164, 0.650504, 0.715617, 0.856945, 1.17358" \
+            "0.267953, 0.273096, 0.284565, 0.310412, 0.368592, 0.502912, 0.818859", \
+            "0.270155, 0.275249, 0.28677, 0.312639, 0.370777, 0.505154, 0.821179", \
+            "0.276056, 0.281133, 0.292737, 0.318609, 0.376786, 0.511199, 0.827528", \
+            "0.295026, 0.300061, 0.311714, 0.337769, 0.396359, 0.53129, 0.847692", \
+            "0.344271, 0.349472, 0.361441, 0.38816, 0.448146, 0.584404, 0.901176", \
+            "0.439459, 0.444924, 0.457308, 0.48478, 0.544878, 0.683661, 1.00162", \
+            "0.600022, 0.606226, 0.620168, 0.650503, 0.715617, 0.856865, 1.17362" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -321,13 +321,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.339311, 0.162708, 0.175628, 0.204966, 0.272369, 0.428253, 0.794505", \
-            "0.156708, 0.162716, 0.175446, 0.204993, 0.272336, 0.42803, 0.79451", \
-            "0.156685, 0.16239, 0.17564, 0.205075, 0.272226, 0.428128, 0.794512", \
-            "0.15744, 0.162915, 0.175839, 0.205243, 0.272495, 0.42841, 0.794451", \
-            "0.16187, 0.167146, 0.179676, 0.208132, 0.274227, 0.429119, 0.794126", \
-            "0.150306, 0.156208, 0.169386, 0.199868, 0.270009, 0.427933, 0.795811", \
-            "0.150378, 0.155966, 0.169005, 0.198299, 0.264735, 0.41974, 0.787947" \
+            "0.156833, 0.162617, 0.175537, 0.204986, 0.272401, 0.428282, 0.79427", \
+            "0.156754, 0.162718, 0.175605, 0.205028, 0.272362, 0.428044, 0.794319", \
+            "0.156701, 0.162578, 0.175627, 0.205084, 0.272286, 0.428041, 0.793987", \
+            "0.157377, 0.163002, 0.175687, 0.205225, 0.272452, 0.428321, 0.794364", \
+            "0.161819, 0.16724, 0.179674, 0.208119, 0.274321, 0.428964, 0.794288", \
+            "0.150398, 0.156174, 0.169321, 0.199737, 0.2701, 0.427717, 0.795337", \
+            "0.150337, 0.155919, 0.168958, 0.198299, 0.264735, 0.419774, 0.788021" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -338,13 +338,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.142555, 0.149399, 0.165426, 0.20318, 0.291748, 0.499796, 0.984969", \
-            "0.14255, 0.149477, 0.165526, 0.203288, 0.291885, 0.499602, 0.984809", \
-            "0.142685, 0.149528, 0.165668, 0.20341, 0.291781, 0.499883, 0.986368", \
-            "0.142756, 0.149702, 0.165779, 0.203493, 0.291899, 0.499432, 0.984906", \
-            "0.14495, 0.151511, 0.167361, 0.20445, 0.292321, 0.499638, 0.986478", \
-            "0.145292, 0.151901, 0.167542, 0.20472, 0.291463, 0.499062, 0.984828", \
-            "0.159443, 0.165703, 0.179912, 0.21391, 0.295891, 0.496087, 0.978698" \
+            "0.142492, 0.149433, 0.165351, 0.203194, 0.291735, 0.499787, 0.984679", \
+            "0.142562, 0.149377, 0.165517, 0.203366, 0.291766, 0.499779, 0.986262", \
+            "0.142557, 0.149383, 0.165652, 0.203388, 0.291856, 0.49964, 0.98529", \
+            "0.142884, 0.149671, 0.165877, 0.203526, 0.291894, 0.498987, 0.985631", \
+            "0.144761, 0.15154, 0.167399, 0.204536, 0.292293, 0.499861, 0.986298", \
+            "0.145288, 0.151901, 0.16752, 0.204466, 0.291607, 0.499151, 0.98655", \
+            "0.159672, 0.165739, 0.179929, 0.213951, 0.295891, 0.496617, 0.979685" \
           );
         }
       }
@@ -362,13 +362,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.0875338, 0.0924251, 0.10359, 0.12846, 0.184567, 0.312572, 0.607504", \
-            "0.0899964, 0.0950353, 0.106325, 0.131659, 0.188379, 0.316939, 0.612219", \
-            "0.0964842, 0.101566, 0.113102, 0.138954, 0.196535, 0.326043, 0.62206", \
-            "0.115544, 0.120434, 0.131754, 0.157552, 0.215606, 0.34613, 0.643033", \
-            "0.153693, 0.160309, 0.1748, 0.204927, 0.264191, 0.394255, 0.691621", \
-            "0.206093, 0.215464, 0.236173, 0.278963, 0.361828, 0.513119, 0.808413", \
-            "0.282092, 0.295492, 0.324561, 0.385245, 0.502807, 0.715849, 1.08474" \
+            "0.0875338, 0.0924318, 0.103573, 0.128456, 0.184558, 0.312531, 0.607421", \
+            "0.0899711, 0.0950198, 0.106376, 0.131662, 0.188386, 0.316934, 0.612166", \
+            "0.0964661, 0.101563, 0.113092, 0.138953, 0.196525, 0.326055, 0.622012", \
+            "0.115548, 0.120437, 0.131761, 0.157532, 0.215599, 0.346114, 0.643055", \
+            "0.15376, 0.160328, 0.174785, 0.204912, 0.26417, 0.394248, 0.691565", \
+            "0.206092, 0.215429, 0.235956, 0.278886, 0.361845, 0.513129, 0.808557", \
+            "0.282371, 0.295398, 0.324432, 0.384726, 0.50281, 0.715854, 1.08481" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -379,13 +379,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.0762231, 0.0814502, 0.0932913, 0.120463, 0.18178, 0.321344, 0.639095", \
-            "0.0779065, 0.0831602, 0.0953378, 0.122727, 0.184529, 0.324467, 0.64229", \
-            "0.0844499, 0.0896031, 0.101587, 0.12896, 0.191157, 0.331735, 0.649409", \
-            "0.104558, 0.109335, 0.120376, 0.146579, 0.208032, 0.348382, 0.666634", \
-            "0.130841, 0.138014, 0.153826, 0.187024, 0.252237, 0.390309, 0.706312", \
-            "0.165817, 0.17514, 0.195911, 0.239664, 0.327641, 0.493418, 0.803071", \
-            "0.209242, 0.222726, 0.251292, 0.310684, 0.426777, 0.646007, 1.04603" \
+            "0.0762231, 0.0814231, 0.0932931, 0.120479, 0.18174, 0.322016, 0.644792", \
+            "0.0779143, 0.0832066, 0.095267, 0.122752, 0.18451, 0.325152, 0.64834", \
+            "0.0844625, 0.0895349, 0.101587, 0.12891, 0.19123, 0.332331, 0.655928", \
+            "0.104551, 0.109334, 0.120384, 0.146533, 0.20808, 0.34925, 0.67307", \
+            "0.130848, 0.138007, 0.153825, 0.187077, 0.252406, 0.391148, 0.713491", \
+            "0.165806, 0.175167, 0.195925, 0.239661, 0.327635, 0.493444, 0.814072", \
+            "0.20924, 0.22271, 0.251308, 0.310694, 0.426833, 0.645963, 1.04605" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -396,13 +396,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.0729504, 0.0794202, 0.0937436, 0.126854, 0.203798, 0.381236, 0.79205", \
-            "0.0729813, 0.0791649, 0.0938041, 0.127124, 0.203634, 0.381146, 0.791797", \
-            "0.0729053, 0.0791117, 0.0938526, 0.127048, 0.203712, 0.381162, 0.791947", \
-            "0.0749313, 0.0807127, 0.094276, 0.126621, 0.203748, 0.381124, 0.792303", \
-            "0.104109, 0.10977, 0.122329, 0.148147, 0.213167, 0.38116, 0.791888", \
-            "0.164968, 0.171851, 0.18708, 0.219378, 0.286487, 0.427277, 0.797925", \
-            "0.285687, 0.29558, 0.317128, 0.360655, 0.445616, 0.604681, 0.928665" \
+            "0.0729504, 0.0794255, 0.0937077, 0.126857, 0.20364, 0.381154, 0.791926", \
+            "0.0731275, 0.0792791, 0.0937519, 0.127185, 0.203681, 0.381171, 0.791897", \
+            "0.0729863, 0.0793494, 0.0938437, 0.126819, 0.203843, 0.381298, 0.792136", \
+            "0.0749435, 0.0806792, 0.0942651, 0.126755, 0.203752, 0.38121, 0.791964", \
+            "0.104078, 0.109742, 0.122189, 0.147976, 0.213174, 0.381073, 0.792267", \
+            "0.164977, 0.171881, 0.187299, 0.219545, 0.286317, 0.427199, 0.797974", \
+            "0.285272, 0.295778, 0.317115, 0.36081, 0.445612, 0.604776, 0.929293" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -413,13 +413,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.100442, 0.108202, 0.126068, 0.166885, 0.260043, 0.473187, 0.965804", \
-            "0.100096, 0.10797, 0.125864, 0.166653, 0.26024, 0.473967, 0.964464", \
-            "0.0990734, 0.106937, 0.124848, 0.166291, 0.259803, 0.473572, 0.964816", \
-            "0.107357, 0.113593, 0.129454, 0.166909, 0.258732, 0.473855, 0.965719", \
-            "0.145299, 0.153768, 0.167823, 0.19836, 0.276351, 0.474239, 0.965587", \
-            "0.191715, 0.201121, 0.221532, 0.266486, 0.3585, 0.532751, 0.979151", \
-            "0.300451, 0.31124, 0.335323, 0.387374, 0.495329, 0.711619, 1.1254" \
+            "0.100442, 0.108234, 0.12607, 0.166933, 0.260338, 0.473051, 0.964322", \
+            "0.100085, 0.107964, 0.125851, 0.166805, 0.260306, 0.474063, 0.965878", \
+            "0.0990264, 0.106902, 0.124853, 0.166314, 0.259948, 0.474083, 0.965201", \
+            "0.107343, 0.11389, 0.129477, 0.166755, 0.258826, 0.473334, 0.965522", \
+            "0.145367, 0.153611, 0.167787, 0.198354, 0.276437, 0.473978, 0.96629", \
+            "0.191735, 0.201024, 0.221624, 0.26648, 0.358507, 0.533318, 0.975984", \
+            "0.299084, 0.311395, 0.335478, 0.387422, 0.495198, 0.712098, 1.1253" \
           );
         }
       }
@@ -437,13 +437,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.317459, 0.322372, 0.332494, 0.355057, 0.405979, 0.521135, 0.783536", \
-            "0.320478, 0.32517, 0.335325, 0.357871, 0.40888, 0.524145, 0.786698", \
-            "0.326765, 0.331464, 0.341593, 0.364237, 0.41455, 0.530671, 0.793357", \
-            "0.336647, 0.340401, 0.350522, 0.373501, 0.425036, 0.541709, 0.804688", \
-            "0.355444, 0.360199, 0.370646, 0.394178, 0.446901, 0.564575, 0.827721", \
-            "0.400245, 0.405109, 0.41606, 0.440421, 0.493687, 0.609712, 0.87507", \
-            "0.469959, 0.475323, 0.487515, 0.514406, 0.572418, 0.696464, 0.968788" \
+            "0.317459, 0.322099, 0.332015, 0.354563, 0.405535, 0.522003, 0.791598", \
+            "0.31995, 0.324821, 0.334798, 0.357368, 0.408439, 0.52501, 0.794779", \
+            "0.326166, 0.331016, 0.341008, 0.363596, 0.41488, 0.531633, 0.801758", \
+            "0.33577, 0.340766, 0.35085, 0.373703, 0.425457, 0.54278, 0.813367", \
+            "0.355631, 0.360395, 0.370825, 0.3945, 0.447252, 0.565733, 0.837036", \
+            "0.400262, 0.405109, 0.416103, 0.440572, 0.49389, 0.61296, 0.885413", \
+            "0.469938, 0.475346, 0.487563, 0.514426, 0.572411, 0.696468, 0.968788" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -454,13 +454,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.21083, 0.216241, 0.228431, 0.255882, 0.317302, 0.457114, 0.779355", \
-            "0.213531, 0.218993, 0.231229, 0.258597, 0.320063, 0.459836, 0.782006", \
-            "0.221757, 0.227225, 0.239469, 0.266858, 0.32837, 0.468099, 0.790433", \
-            "0.243945, 0.249325, 0.261622, 0.289084, 0.350667, 0.490565, 0.813007", \
-            "0.294158, 0.299544, 0.311726, 0.339334, 0.401081, 0.541409, 0.864035", \
-            "0.371472, 0.377071, 0.38971, 0.417675, 0.479723, 0.620408, 0.943016", \
-            "0.484663, 0.490851, 0.504551, 0.534159, 0.597844, 0.739206, 1.06228" \
+            "0.21083, 0.216192, 0.228454, 0.255912, 0.317298, 0.457109, 0.779355", \
+            "0.213525, 0.218995, 0.231215, 0.258595, 0.320066, 0.459835, 0.782022", \
+            "0.221756, 0.227159, 0.239431, 0.26687, 0.328414, 0.468271, 0.790579", \
+            "0.243944, 0.249295, 0.261632, 0.289022, 0.35063, 0.490523, 0.812744", \
+            "0.294146, 0.299528, 0.311819, 0.339299, 0.401077, 0.541346, 0.863906", \
+            "0.371441, 0.377071, 0.389697, 0.417732, 0.479759, 0.620296, 0.94335", \
+            "0.484647, 0.490857, 0.504561, 0.534159, 0.597863, 0.739203, 1.06228" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -471,13 +471,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.155106, 0.160698, 0.173623, 0.203451, 0.271138, 0.427573, 0.794046", \
-            "0.155025, 0.160839, 0.173812, 0.203457, 0.271218, 0.427805, 0.794103", \
-            "0.155085, 0.160925, 0.173884, 0.203514, 0.271295, 0.427744, 0.794411", \
-            "0.155813, 0.161567, 0.174485, 0.203966, 0.27152, 0.427813, 0.794382", \
-            "0.159699, 0.165431, 0.178034, 0.206856, 0.273446, 0.428681, 0.79453", \
-            "0.151823, 0.157618, 0.170907, 0.200842, 0.269463, 0.426256, 0.794434", \
-            "0.155588, 0.161272, 0.174123, 0.203008, 0.26879, 0.421343, 0.786213" \
+            "0.155106, 0.16059, 0.173759, 0.20346, 0.271146, 0.427499, 0.793769", \
+            "0.154934, 0.160709, 0.173869, 0.203477, 0.271223, 0.427678, 0.794051", \
+            "0.155222, 0.160716, 0.173889, 0.203526, 0.271257, 0.427711, 0.794305", \
+            "0.155832, 0.161551, 0.174471, 0.203957, 0.271499, 0.42783, 0.793794", \
+            "0.159785, 0.1652, 0.177817, 0.206876, 0.273275, 0.428668, 0.794206", \
+            "0.151786, 0.157618, 0.170908, 0.200692, 0.269351, 0.426088, 0.794609", \
+            "0.155592, 0.161334, 0.1741, 0.203317, 0.268806, 0.421549, 0.786213" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -488,13 +488,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.111271, 0.11831, 0.134551, 0.172833, 0.26284, 0.474474, 0.96516", \
-            "0.111307, 0.118179, 0.134488, 0.172937, 0.262915, 0.474554, 0.966518", \
-            "0.111278, 0.118086, 0.134497, 0.172922, 0.26297, 0.47443, 0.965151", \
-            "0.111301, 0.118325, 0.134475, 0.172927, 0.263133, 0.474549, 0.966135", \
-            "0.112391, 0.119498, 0.135356, 0.173507, 0.263356, 0.474234, 0.965836", \
-            "0.119309, 0.125859, 0.140925, 0.177279, 0.265261, 0.474805, 0.966007", \
-            "0.141854, 0.147264, 0.160231, 0.193051, 0.275549, 0.479701, 0.967644" \
+            "0.111271, 0.118294, 0.134592, 0.172739, 0.262879, 0.474485, 0.965159", \
+            "0.111271, 0.118115, 0.134557, 0.17293, 0.262893, 0.474546, 0.966541", \
+            "0.111278, 0.118276, 0.134553, 0.172935, 0.263129, 0.473947, 0.96604", \
+            "0.111304, 0.118312, 0.13443, 0.172888, 0.262912, 0.474215, 0.966406", \
+            "0.112662, 0.11949, 0.135404, 0.173349, 0.263362, 0.474531, 0.964984", \
+            "0.119558, 0.125859, 0.140929, 0.177213, 0.265524, 0.475541, 0.964783", \
+            "0.141634, 0.147293, 0.160295, 0.193053, 0.275489, 0.479649, 0.967644" \
           );
         }
       }
@@ -512,13 +512,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.102953, 0.10797, 0.119223, 0.144377, 0.200557, 0.328528, 0.62337", \
-            "0.106146, 0.111241, 0.122707, 0.148234, 0.204991, 0.333524, 0.628671", \
-            "0.112199, 0.117356, 0.129025, 0.155119, 0.212897, 0.342417, 0.638389", \
-            "0.124467, 0.12959, 0.141201, 0.167443, 0.225979, 0.356841, 0.654017", \
-            "0.149196, 0.15517, 0.168398, 0.19706, 0.257329, 0.388406, 0.686397", \
-            "0.184853, 0.193025, 0.210946, 0.248373, 0.322336, 0.466675, 0.765186", \
-            "0.227337, 0.23892, 0.264411, 0.317526, 0.420755, 0.608953, 0.951265" \
+            "0.102953, 0.107996, 0.119231, 0.14435, 0.200565, 0.328496, 0.623443", \
+            "0.106125, 0.111246, 0.122724, 0.148237, 0.20499, 0.333505, 0.628727", \
+            "0.112194, 0.117345, 0.129072, 0.155147, 0.212897, 0.342447, 0.638355", \
+            "0.124492, 0.12959, 0.141218, 0.167462, 0.225995, 0.356892, 0.653936", \
+            "0.149205, 0.155178, 0.168414, 0.197053, 0.257335, 0.388405, 0.68628", \
+            "0.184844, 0.193036, 0.210941, 0.248363, 0.322334, 0.466667, 0.765089", \
+            "0.22734, 0.238933, 0.264414, 0.317533, 0.42075, 0.608956, 0.951245" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -529,13 +529,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.0970277, 0.102129, 0.113727, 0.140417, 0.201414, 0.340606, 0.65999", \
-            "0.098861, 0.103976, 0.115662, 0.142563, 0.203657, 0.343018, 0.659595", \
-            "0.105325, 0.110515, 0.122291, 0.149168, 0.210641, 0.350096, 0.666465", \
-            "0.124471, 0.129379, 0.14076, 0.167147, 0.228171, 0.367568, 0.683469", \
-            "0.162706, 0.168897, 0.182727, 0.212583, 0.273201, 0.410019, 0.724188", \
-            "0.215568, 0.223459, 0.241259, 0.280055, 0.360472, 0.517201, 0.823104", \
-            "0.296455, 0.306963, 0.330346, 0.380573, 0.483592, 0.687856, 1.07275" \
+            "0.0970277, 0.102124, 0.113721, 0.140333, 0.201351, 0.34126, 0.6633", \
+            "0.0988673, 0.103991, 0.115761, 0.142561, 0.203713, 0.343864, 0.665527", \
+            "0.105368, 0.110478, 0.122283, 0.149204, 0.210653, 0.350911, 0.672853", \
+            "0.124489, 0.129395, 0.140757, 0.167152, 0.228294, 0.368445, 0.690268", \
+            "0.162718, 0.168911, 0.182756, 0.212572, 0.273193, 0.411124, 0.731561", \
+            "0.215525, 0.223489, 0.241261, 0.28005, 0.360562, 0.517183, 0.833343", \
+            "0.296567, 0.306943, 0.330294, 0.380574, 0.483637, 0.687868, 1.07273" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -546,13 +546,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.0733284, 0.0794816, 0.0939727, 0.12698, 0.203698, 0.381402, 0.792298", \
-            "0.0732709, 0.0793751, 0.0939202, 0.127145, 0.2038, 0.381354, 0.792331", \
-            "0.0732463, 0.0794953, 0.0939566, 0.12714, 0.20389, 0.381305, 0.792109", \
-            "0.0747862, 0.0805516, 0.0945692, 0.127306, 0.203724, 0.381361, 0.791954", \
-            "0.0965933, 0.101886, 0.114152, 0.141421, 0.210826, 0.382047, 0.791887", \
-            "0.156398, 0.162211, 0.174655, 0.202393, 0.265676, 0.413658, 0.799024", \
-            "0.281308, 0.288551, 0.304166, 0.338854, 0.410236, 0.557687, 0.891322" \
+            "0.0733284, 0.0794392, 0.0939733, 0.127118, 0.203788, 0.381352, 0.791887", \
+            "0.0733257, 0.0794657, 0.0938316, 0.126976, 0.203707, 0.381421, 0.792061", \
+            "0.0732237, 0.0795267, 0.0937453, 0.126996, 0.203896, 0.381178, 0.792164", \
+            "0.0746553, 0.080716, 0.09451, 0.127313, 0.20376, 0.381203, 0.792323", \
+            "0.0965518, 0.101561, 0.114081, 0.14146, 0.210817, 0.382115, 0.792283", \
+            "0.156375, 0.16196, 0.174358, 0.202738, 0.265602, 0.413595, 0.799073", \
+            "0.281269, 0.288307, 0.304175, 0.338829, 0.410255, 0.557466, 0.891438" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -563,13 +563,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.128852, 0.136316, 0.153628, 0.193569, 0.28575, 0.497605, 0.985294", \
-            "0.128831, 0.136336, 0.153703, 0.193685, 0.285988, 0.497079, 0.985831", \
-            "0.128149, 0.135708, 0.153093, 0.193534, 0.285402, 0.497885, 0.9853", \
-            "0.131989, 0.138529, 0.15482, 0.192778, 0.28484, 0.497649, 0.984297", \
-            "0.16757, 0.173099, 0.186386, 0.218932, 0.29862, 0.497484, 0.984466", \
-            "0.220794, 0.229414, 0.248526, 0.290981, 0.377527, 0.551861, 0.996921", \
-            "0.327104, 0.337685, 0.361038, 0.410965, 0.516172, 0.727892, 1.13821" \
+            "0.128852, 0.136322, 0.153621, 0.193729, 0.285962, 0.497868, 0.985896", \
+            "0.128835, 0.136274, 0.15358, 0.193568, 0.286015, 0.497596, 0.984945", \
+            "0.128164, 0.135735, 0.153163, 0.193474, 0.285935, 0.497896, 0.984238", \
+            "0.131744, 0.138787, 0.154378, 0.192764, 0.284619, 0.497674, 0.985053", \
+            "0.167589, 0.173029, 0.186407, 0.218986, 0.298754, 0.497589, 0.984783", \
+            "0.220843, 0.229434, 0.248876, 0.29102, 0.377471, 0.551391, 0.994841", \
+            "0.327453, 0.337711, 0.360648, 0.410584, 0.516228, 0.727829, 1.13951" \
           );
         }
       }
