@@ -10,7 +10,7 @@ MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 TECH     := $(addprefix tech/,template.tcl draw.tcl blocks.tcl sizes.tcl gds.tcl cells.tcl dictfile.tcl jobs.tcl extract_jobs.tcl magic_build.tcl magic_extract.tcl extract.tcl)
 CELLSRC  := $(foreach c,$(CELLS),cells/$(c)/$(c).tcl cells/$(c)/$(c).cell cells/$(c)/sizing.txt)
 
-.PHONY: all cells kit-netlists sizing datasheets compare test clean check-env venv char libs lefs views update-views release
+.PHONY: all cells kit-netlists sizing datasheets compare calibration test clean check-env venv char libs lefs views update-views release
 
 all: check-env cells kit-netlists views
 
@@ -100,6 +100,11 @@ release:
 # minimum supplies
 compare: cells kit-netlists
 	bin/compare
+
+# our characterization on the kit's nand2_1 and fa_1 against the kit's own
+# Liberty (issue 13): reports/calibration.md, committed
+calibration: cells kit-netlists venv
+	bin/calibrate
 
 # the measurement bench on every cell and its kit counterpart, then the
 # datasheets (cells/*/datasheet.md, committed; plots in build/bench)

@@ -75,7 +75,7 @@ signoff {gds drc-route drc-magic drc-klayout drc-klayout2 lvs sta-tt sta-ss}
 damage {
     liberty-arc-dropped  {what "a Liberty with one timing arc removed" tests liberty-sta-damaged-drop-arc}
     liberty-misspelled   {what "a Liberty with related_pin misspelled" tests liberty-sta-damaged-misspell}
-    liberty-halved       {what "a Liberty whose delays are halved" tests liberty-resim-damaged}
+    liberty-doubled      {what "a Liberty whose values are doubled" tests indep-damaged-liberty-double}
     lef-pin-moved        {what "a LEF pin moved off its own shape" tests lef-pins-damaged}
     kit-copy             {what "a kit cell renamed, as drawn and mirrored" tests kit-xor-copies}
     bench-unresolved     {what "an inverter without its pull-down on the bench" tests bench-unresolved}
@@ -93,6 +93,8 @@ damage {
 items {
     independent-check {what "every Liberty entry type and every reported figure checked by a simulation that shares none of their code (issue 13)"
                        tests {indep-liberty-* indep-datasheet-* indep-damaged-*}}
+    calibration       {what "our characterization run on the kit's nand2_1 and fa_1, compared with the kit's own Liberty entry type by entry type (issue 13)"
+                       tests calibration-report}
     block-spec        {what "each block's SDC, derates, limits and library/RC corner pairs compared with its spec (issue 17)"
                        tests {block-spec-* block-spec-damaged-*}}
     char-sessions     {what "one cell characterized with 1 and with 4 sessions gives the same Liberty"
@@ -110,7 +112,6 @@ gates {
     pin-access       "pin access clearances"
     tap-pitch        "the template's tap pitch (LU.2/LU.3)"
     tap-reach        "the template's tap reach"
-    liberty-resim    "Liberty re-simulation tolerance (10 %)"
     indep-tolerance  "the independent checker's tolerances"
     bench-leakage    "the bench's leakage agreement with the Liberty (2 %)"
     bench-load       "the bench's load ratio"
@@ -128,6 +129,6 @@ figures {
                 max 180 unit s cores 8 report reports/figures/fa_liberty.txt script tests/benchmarks/char_speed}
     bench_3in  {what "the bench of a 3-input cell (adx_nand3_1, tt and ss side by side)"
                 max 60 unit s cores 8 report reports/figures/bench_3in.txt script tests/benchmarks/bench_speed}
-    resim      {what "every Liberty re-simulation's deviation from the Liberty"
-                max 10 unit % test liberty-resim-*}
+    resim      {what "the worst deviation of a Liberty delay or transition from the independent re-simulation between grid points"
+                max 10 unit % test indep-liberty-*}
 }

@@ -1,0 +1,527 @@
+# The independent check of one cell's Liberty at one corner: its own
+# decks and measures (none of tech/char.tcl, bench.tcl or spice.tcl); it
+# shares only the cell's extracted netlist, the kit's models and the
+# Liberty reader (tech/liberty_read.py).
+#
+# What it compares, each entry with its own tolerance (libcheck::tol):
+#   function          the Liberty's function against the cell's DC truth table
+#   timing_sense, when  every arc the DC truth table implies, and no other
+#   cell_rise/fall, rise/fall_transition, rise/fall_power
+#                     every arc, both edges, at a point between the grid
+#                     points (geometric middles of two neighbouring indices
+#                     on both axes, a different pair for each arc), against
+#                     the Liberty's bilinear interpolation there (as STA's)
+#   rise/fall_capacitance, capacitance
+#                     each input's charge on its rise and fall at the
+#                     fastest slew and smallest load (the Liberty's
+#                     definition), the largest over the input's arcs;
+#                     capacitance the mean of the two (the kit's convention)
+#   leakage_power, cell_leakage_power
+#                     the supply power at DC in every `when` state; their mean
+#   max_capacitance   at that load, the output's worst transition over its
+#                     arcs at the largest input slew below max_transition
+#                     equals max_transition
+#
+# The Liberty's power convention (the kit's): rise_power / fall_power of
+# an output's internal_power group is the energy (pJ) the cell's supply
+# gives on one edge of that output, less what it puts on the load (C_load x
+# vdd x the output's rise; nothing on a fall) and less the static power
+# of the state after the edge; the load's switching energy and the
+# leakage are STA's to add.
+namespace eval libcheck {
+    # tolerance of each entry: {relative absolute}, |Liberty - simulated|
+    # <= relative x |simulated| + absolute (ns, pF, pJ, nW).  The relative
+    # parts hold the bilinear interpolation's error between grid points
+    # (a table curves most at small slews and loads: up to 7.2 % on delay,
+    # 7.9 % on transition, 9.9 % on energy measured over all cells); the
+    # absolute parts are what a value near zero can be trusted to.  An
+    # edge's energy near zero beside a large one on the other edge is
+    # judged on the arc's scale: power_scale x the larger of the two.
+    variable tol {
+        delay           {0.10 0.002}
+        transition      {0.10 0.002}
+        power           {0.15 0.0005}
+        capacitance     {0.02 0.00002}
+        leakage         {0.02 0.001}
+        max_capacitance {0.10 0.002}
+    }
+    variable power_scale 0.03
+    # settled, before an edge's window closes: the output within settle_v x
+    # vdd of its rail and the supply current within settle_i of its peak
+    # (or 3 x the static current); a window that has not settled is run
+    # again three times as long, at most `tries` times
+    variable settle_v 0.001
+    variable settle_i 0.001
+    variable window0 {tt 40e-9 ss 120e-9}
+    variable tries 3
+    variable t_start 0.5e-9    ;# DC before the first ramp
+    # `mid`: between grid points; `grid` (bin/indep -grid, a diagnosis): on
+    # the lower of them, where the Liberty holds the value itself
+    variable at mid
+}
+
+# ---------------------------------------------------------------- reading
+proc libcheck::read_lib {file} {
+    variable read
+    if {[info exists read] && [dict exists $read $file]} { return [dict get $read $file] }
+    set py [file join $::env(ADX_ROOT) build venv bin python]
+    if {![file executable $py]} { error "no $py: run make (the venv)" }
+    if {[catch {exec $py [file join $::env(ADX_ROOT) tech liberty_read.py] -dump $file} d]} { error $d }
+    return $d
+}
+
+# Several Liberty files read in one run of the reader, kept for read_lib.
+proc libcheck::read_libs {files} {
+    variable read
+    set py [file join $::env(ADX_ROOT) build venv bin python]
+    if {![file executable $py]} { error "no $py: run make (the venv)" }
+    if {[catch {exec $py [file join $::env(ADX_ROOT) tech liberty_read.py] -dumps {*}$files} d]} { error $d }
+    if {![info exists read]} { set read [dict create] }
+    set read [dict merge $read $d]
+}
+
+# {lib vdd temp in_th out_th lo hi} of a Liberty dump: the process from
+# the operating conditions' name, supply and temperature as stated,
+# thresholds as fractions
+proc libcheck::corner {libd} {
+    set L [dict get $libd library]
+    if {![regexp {^([a-z]+)_} [dict get $L operating_conditions] - lib]} { error "no process in operating conditions '[dict get $L operating_conditions]'" }
+    list $lib [dict get $L nom_voltage] [dict get $L nom_temperature] \
+        [expr {[dict get $L input_threshold_pct_rise] / 100.0}] [expr {[dict get $L output_threshold_pct_rise] / 100.0}] \
+        [expr {[dict get $L slew_lower_threshold_pct_rise] / 100.0}] [expr {[dict get $L slew_upper_threshold_pct_rise] / 100.0}]
+}
+
+proc libcheck::pins_of {celld dir} {
+    set r {}
+    dict for {p pd} [dict get $celld pins] { if {[dict get $pd direction] eq $dir} { lappend r $p } }
+    return $r
+}
+
+# A `when` or `function` string's value for input levels LEVELS (dict
+# pin -> 0/1): ! & | ^ and parentheses, as Liberty writes them.
+proc libcheck::eval_bool {s levels} {
+    set e [string map {& " && " | " || " ! " !" ^ " ^ "} $s]
+    set e [regsub -all {\m([A-Za-z_]\w*)\M} $e {[dict get $levels \1]}]
+    expr [subst $e]
+}
+
+# literal sets compare, not strings: "!B&CIN" == "CIN&!B"
+proc libcheck::when_key {w} { lsort [lmap x [split $w &] {string trim $x}] }
+
+# ---------------------------------------------------------------- decks
+# The instance line of copy K of CELL: supply pins on vdd_K / 0, inputs
+# on the nodes INS (dict pin -> node), outputs on o<K>_<pin>.
+proc libcheck::instance {k cell ports ins} {
+    set conn [lmap p $ports {
+        if {$p in {VPWR VPB}} { string cat vdd_$k } elseif {$p in {VGND VNB}} { string cat 0 } \
+        elseif {[dict exists $ins $p]} { dict get $ins $p } else { string cat o${k}_$p }
+    }]
+    return "X$k [join $conn] $cell\n"
+}
+
+# The DC truth table and static power of every input state:
+# {vector {levels {out v ...} power W} ...}, vector as a bit string in the
+# order of INS.
+proc libcheck::dc_states {cell net corner ins outs dir} {
+    lassign $corner lib vdd temp
+    set d "* indep: $cell DC states\n[sim::header $lib $temp].include $net\n"
+    append d "Vdd_1 vdd_1 0 $vdd\n"
+    set nodes {}
+    foreach p $ins { append d "Vi_$p i_$p 0 0\n"; dict set nodes $p i_$p }
+    append d [instance 1 $cell [sim::ports $net $cell] $nodes]
+    append d ".control\n"
+    set k [llength $ins]
+    for {set v 0} {$v < (1 << $k)} {incr v} {
+        set i 0
+        foreach p $ins { append d "alter Vi_$p dc=[expr {(($v >> ($k - 1 - $i)) & 1) * $vdd}]\n"; incr i }
+        append d "op\nlet p_$v = -i(vdd_1)*$vdd\nprint p_$v\n"
+        foreach p $ins { append d "let j_${v}_$p = i(Vi_$p)\nprint j_${v}_$p\n" }
+        foreach o $outs { append d "let l_${v}_$o = v(o1_$o)\nprint l_${v}_$o\n" }
+    }
+    append d "quit\n.endc\n.end\n"
+    set m [sim::run $dir $d]
+    set res {}
+    for {set v 0} {$v < (1 << $k)} {incr v} {
+        set bits [string range [format %016b $v] end-[expr {$k - 1}] end]
+        set lv {}
+        foreach o $outs {
+            set key [string tolower l_${v}_$o]
+            if {![dict exists $m $key]} { error "DC state $bits: no level of $o" }
+            lappend lv $o [dict get $m $key]
+        }
+        if {![dict exists $m p_$v]} { error "DC state $bits: no supply current" }
+        set iin {}
+        foreach p $ins {
+            set key [string tolower j_${v}_$p]
+            if {![dict exists $m $key]} { error "DC state $bits: no current of input $p" }
+            lappend iin $p [dict get $m $key]
+        }
+        lappend res $bits [dict create levels $lv power [dict get $m p_$v] inputs $iin]
+    }
+    return $res
+}
+
+# The arcs the DC truth table implies: for each input and output, every
+# state of the other inputs under which the output follows the input:
+# {in out sense when state} (when "" where there is only one such state).
+proc libcheck::implied_arcs {states ins outs vdd} {
+    set k [llength $ins]
+    set arcs {}
+    foreach o $outs {
+        foreach in $ins {
+            set i [lsearch $ins $in]
+            set found {}
+            dict for {bits st} $states {
+                if {[string index $bits $i] ne "0"} continue
+                set b1 [string replace $bits $i $i 1]
+                set y0 [expr {[dict get $st levels $o] > $vdd / 2}]
+                set y1 [expr {[dict get $states $b1 levels $o] > $vdd / 2}]
+                if {$y0 == $y1} continue
+                set lits {}; set state {}
+                foreach q $ins j [split $bits ""] {
+                    if {$q eq $in} continue
+                    lappend lits [expr {$j ? $q : "!$q"}]
+                    lappend state $q $j
+                }
+                lappend found [list $in $o [expr {$y1 ? "positive_unate" : "negative_unate"}] [join $lits &] $state]
+            }
+            foreach f $found {
+                if {[llength $found] == 1} { lset f 3 "" }
+                lappend arcs $f
+            }
+        }
+    }
+    return $arcs
+}
+
+# PWL of an input that rises (ramp R, from t_a) and falls (from t_b).
+proc libcheck::pwl {vdd r ta tb} {
+    format "PWL(0 0 %.9g 0 %.9g %.6g %.9g %.6g %.9g 0)" $ta [expr {$ta + $r}] $vdd $tb $vdd [expr {$tb + $r}]
+}
+
+# One arc at one point: copy 1 at (slew S, load C) for the tables, copy 2
+# at the fastest slew and smallest load (S0, C0) for the pin's charge.
+# Each copy has its own supply.  Both edges, each with a window of T.
+proc libcheck::arc_deck {cell net corner ins arc s c s0 c0 T} {
+    lassign $corner lib vdd temp in_th out_th lo hi
+    lassign $arc in out - - state
+    variable t_start
+    set ta $t_start; set tb [expr {$ta + $T}]; set te [expr {$tb + $T}]
+    set ramp [expr {$s * 1e-9 / ($hi - $lo)}]; set ramp0 [expr {$s0 * 1e-9 / ($hi - $lo)}]
+    set d "* indep: $cell $in->$out [dict get $state] slew $s ns load $c pF\n[sim::header $lib $temp klu].include $net\n"
+    set ports [sim::ports $net $cell]
+    foreach k {1 2} r [list $ramp $ramp0] cl [list $c $c0] {
+        append d "Vdd_$k vdd_$k 0 $vdd\nVin_$k in_$k 0 [pwl $vdd $r $ta $tb]\n"
+        set nodes [dict create $in in_$k]
+        dict for {q b} $state { dict set nodes $q [expr {$b ? "hi" : "0"}] }
+        append d [instance $k $cell $ports $nodes]
+        append d [format "Cl_%d o%d_%s 0 %.6gp\n" $k $k $out $cl]
+    }
+    append d "Vhi hi 0 $vdd\n"
+    # the charges, integrated by the simulator under its error control
+    # (node volts = charge / 0.1 pF): copy 1's supply, copy 2's input;
+    # a measure over sparse points misses the short current spikes
+    foreach {nd src} {qs Vdd_1 qi Vin_2} {
+        append d "B$nd 0 $nd I=i($src)\nC$nd $nd 0 0.1p\nR$nd $nd 0 1e12\n"
+    }
+    append d ".ic v(qs)=0 v(qi)=0\n"
+    # no maximum step: ngspice's error control places the points, tightened
+    # in the header (its default cap, a fiftieth of the span)
+    append d [format ".tran %g %g\n" [expr {$T / 100}] [expr {$te + $T / 1e3}]]
+    set o o1_$out
+    # (a window's end just before the next ramp's first point)
+    set eps [expr {$T * 1e-4}]
+    foreach e {r f} t0 [list $ta $tb] t1 [list [expr {$tb - $eps}] $te] ie {RISE FALL} {
+        set w [format "FROM=%.6g TO=%.6g" $t0 $t1]
+        append d [format ".meas tran d_%s TRIG v(in_1) VAL=%g %s=1 TD=%.6g TARG v(%s) VAL=%g CROSS=1 TD=%.6g\n" $e [expr {$in_th * $vdd}] $ie $t0 $o [expr {$out_th * $vdd}] $t0]
+        append d [format ".meas tran su_%s TRIG v(%s) VAL=%g RISE=1 TD=%.6g TARG v(%s) VAL=%g RISE=1 TD=%.6g\n" $e $o [expr {$lo * $vdd}] $t0 $o [expr {$hi * $vdd}] $t0]
+        append d [format ".meas tran sd_%s TRIG v(%s) VAL=%g FALL=1 TD=%.6g TARG v(%s) VAL=%g FALL=1 TD=%.6g\n" $e $o [expr {$hi * $vdd}] $t0 $o [expr {$lo * $vdd}] $t0]
+        append d [format ".meas tran v0_%s FIND v(%s) AT=%.6g\n.meas tran v1_%s FIND v(%s) AT=%.6g\n" $e $o $t0 $e $o $t1]
+        append d [format ".meas tran qs0_%s FIND v(qs) AT=%.6g\n.meas tran qs1_%s FIND v(qs) AT=%.6g\n" $e $t0 $e $t1]
+        append d [format ".meas tran qi0_%s FIND v(qi) AT=%.6g\n.meas tran qi1_%s FIND v(qi) AT=%.6g\n" $e $t0 $e $t1]
+        append d ".meas tran ipk_$e MIN i(Vdd_1) $w\n.meas tran ipx_$e MAX i(Vdd_1) $w\n"
+        append d [format ".meas tran iend_%s FIND i(Vdd_1) AT=%.6g\n" $e $t1]
+        append d [format ".meas tran w1_%s FIND v(o2_%s) AT=%.6g\n" $e $out $t1]
+    }
+    append d ".end\n"
+}
+
+# The static supply power and switching input current of the state after
+# each edge of ARC (the input high, then low).
+proc libcheck::static_after {states ins arc} {
+    lassign $arc in - - - state
+    lmap b {1 0} {
+        set st [dict get $states [join [lmap p $ins { expr {$p eq $in ? $b : [dict get $state $p]} }] ""]]
+        list [dict get $st power] [dict get $st inputs $in]
+    }
+}
+
+# Bilinear interpolation in a table (as STA's between grid points).
+proc libcheck::interp {tab x y} {
+    set xs [dict get $tab index_1]; set ys [dict get $tab index_2]; set rows [dict get $tab values]
+    for {set i 0} {$i < [llength $xs] - 2 && [lindex $xs [expr {$i + 1}]] < $x} {incr i} {}
+    for {set j 0} {$j < [llength $ys] - 2 && [lindex $ys [expr {$j + 1}]] < $y} {incr j} {}
+    lassign [lrange $xs $i [expr {$i + 1}]] x0 x1; lassign [lrange $ys $j [expr {$j + 1}]] y0 y1
+    set u [expr {($x - $x0) / double($x1 - $x0)}]; set v [expr {($y - $y0) / double($y1 - $y0)}]
+    set f00 [lindex $rows $i $j]; set f01 [lindex $rows $i [expr {$j + 1}]]
+    set f10 [lindex $rows [expr {$i + 1}] $j]; set f11 [lindex $rows [expr {$i + 1}] [expr {$j + 1}]]
+    expr {(1 - $u) * (1 - $v) * $f00 + (1 - $u) * $v * $f01 + $u * (1 - $v) * $f10 + $u * $v * $f11}
+}
+
+# The point between grid points for the N-th arc: index pairs (i, i+1)
+# of slew and (j, j+1) of load, each arc another pair.
+proc libcheck::midpoint {tab n} {
+    variable at
+    set xs [dict get $tab index_1]; set ys [dict get $tab index_2]
+    set i [expr {($n + 2) % ([llength $xs] - 1)}]
+    set j [expr {(2 * $n + 3) % ([llength $ys] - 1)}]
+    if {$at eq "grid"} { return [list [lindex $xs $i] [lindex $ys $j]] }
+    list [expr {sqrt([lindex $xs $i] * [lindex $xs [expr {$i + 1}]])}] [expr {sqrt([lindex $ys $j] * [lindex $ys [expr {$j + 1}]])}]
+}
+
+# One compared entry -> a result line {ok text}.
+proc libcheck::judge {kind what lib sim {more 0}} {
+    variable tol
+    lassign [dict get $tol $kind] rel abs
+    set abs [expr {$abs + $more}]
+    set dev [expr {abs($lib - $sim)}]
+    set ok [expr {$dev <= $rel * abs($sim) + $abs}]
+    set pct [expr {abs($sim) > 0 ? 100.0 * ($lib - $sim) / abs($sim) : 0}]
+    list $ok [format "%s %s: Liberty %.6g, simulated %.6g (%+.1f %%; tolerance %g %% + %g)" \
+        [expr {$ok ? "PASS" : "FAIL"}] $what $lib $sim $pct [expr {$rel * 100}] $abs] $kind $pct
+}
+
+# The measures of one arc deck -> dict, or an error when a window did not
+# settle (the caller runs it again, longer) or a measure is missing.
+proc libcheck::arc_values {m corner arc c T static} {
+    # STATIC: for the state after each edge, {supply power (W), the
+    # switching input's current (A)}
+    variable settle_v; variable settle_i
+    lassign $corner lib vdd
+    set v [dict create]
+    foreach e {r f} {
+        foreach q {d su sd v0 v1 qs0 qs1 qi0 qi1 ipk ipx iend w1} {
+            if {![dict exists $m ${q}_$e]} {
+                if {$q in {su sd}} continue
+                error "measure ${q}_$e failed"
+            }
+        }
+        set v0 [dict get $m v0_$e]; set v1 [dict get $m v1_$e]
+        set up [expr {$v1 > $v0}]
+        set rail [expr {$up ? $vdd : 0.0}]
+        foreach vv [list $v1 [dict get $m w1_$e]] {
+            if {abs($vv - $rail) > $settle_v * $vdd && abs($vv - ($vdd - $rail)) > $settle_v * $vdd} { error "unsettled: $vv V at the window's end" }
+        }
+        set peak [expr {max(abs([dict get $m ipk_$e]), abs([dict get $m ipx_$e]))}]
+        lassign [lindex $static [expr {$e eq "r" ? 0 : 1}]] st ist
+        if {abs([dict get $m iend_$e]) > max($settle_i * $peak, 3 * $st / $vdd)} { error "unsettled: supply current [dict get $m iend_$e] A at the window's end" }
+        set sk [expr {$up ? "su" : "sd"}]
+        if {![dict exists $m ${sk}_$e]} { error "no output transition on the [expr {$e eq "r" ? "rising" : "falling"}] input" }
+        dict set v up_$e $up
+        dict set v d_$e [expr {[dict get $m d_$e] * 1e9}]
+        dict set v s_$e [expr {[dict get $m ${sk}_$e] * 1e9}]
+        # charges (C) from the integrator nodes (0.1 pF)
+        set q [expr {([dict get $m qs1_$e] - [dict get $m qs0_$e]) * 1e-13}]
+        set E [expr {-$vdd * $q - ($up ? $c * 1e-12 * $vdd * ($v1 - $v0) : 0) - $st * $T}]
+        dict set v e_$e [expr {$E * 1e12}]
+        # the pin's charge over the settled edge, less the input's static
+        # current over the window (a pass input feeds the cell's leakage)
+        set qi [expr {([dict get $m qi1_$e] - [dict get $m qi0_$e]) * 1e-13}]
+        dict set v c_$e [expr {abs($qi - $ist * $T) / $vdd * 1e12}]
+    }
+    return $v
+}
+
+# ---------------------------------------------------------------- the check
+# Result lines: one per compared entry, PASS or FAIL.
+proc libcheck::say {ok text} {
+    variable lines; variable nfail
+    lappend lines $text
+    if {!$ok} { incr nfail }
+}
+
+# The Liberty's function of each output against the DC truth table.
+proc libcheck::check_function {celld states ins outs vdd} {
+    foreach o $outs {
+        set f [dict get $celld pins $o function]
+        set bad {}
+        dict for {bits st} $states {
+            set lv [dict create]; foreach p $ins b [split $bits ""] { dict set lv $p $b }
+            set want [expr {[dict get $st levels $o] > $vdd / 2}]
+            if {[eval_bool $f $lv] != $want} { lappend bad "$bits: $o=$want" }
+        }
+        say [expr {![llength $bad]}] "[expr {[llength $bad] ? "FAIL" : "PASS"}] function $o '$f': [expr {[llength $bad] ? "the cell gives [join $bad {, }]" : "as simulated at DC"}]"
+    }
+}
+
+# The arc the cell implies for a listed one {in out sense when ...}, or "".
+proc libcheck::implied_of {implied in o when} {
+    foreach h [lsearch -all -inline -index 0 [lsearch -all -inline -index 1 $implied $o] $in] {
+        if {[when_key [lindex $h 3]] eq [when_key $when]} { return $h }
+    }
+    return ""
+}
+
+# Every implied arc listed with its sense; every listed arc implied.
+proc libcheck::check_arcs {implied listed} {
+    foreach a $implied {
+        lassign $a in o sense when
+        set hit [implied_of $listed $in $o $when]
+        if {$hit eq ""} { say 0 "FAIL arc $in->$o when '$when' ($sense): not in the Liberty"; continue }
+        set ls [lindex $hit 2]
+        say [expr {$ls eq $sense}] "[expr {$ls eq $sense ? "PASS" : "FAIL"}] timing_sense $in->$o when '$when': Liberty $ls, simulated $sense"
+    }
+    foreach l $listed {
+        lassign $l in o sense when
+        if {[implied_of $implied $in $o $when] eq ""} { say 0 "FAIL arc $in->$o when '$when' in the Liberty: the cell has no such arc" }
+    }
+}
+
+# leakage_power of every state and their mean.
+proc libcheck::check_leakage {celld states ins} {
+    set n 0
+    foreach lp [dict get $celld leakage] {
+        set w [dict get $lp when]
+        set bits [join [lmap p $ins { expr {[lsearch -exact [when_key $w] $p] >= 0 ? 1 : 0} }] ""]
+        if {[llength [when_key $w]] != [llength $ins] || ![dict exists $states $bits]} { say 0 "FAIL leakage_power when '$w': not a state of every input"; continue }
+        say {*}[lrange [judge leakage "leakage_power when '$w' (nW)" [dict get $lp value] [expr {[dict get $states $bits power] * 1e9}]] 0 1]
+        incr n
+    }
+    if {$n != [dict size $states]} { say 0 "FAIL leakage_power: $n states in the Liberty, [dict size $states] simulated" }
+    set mean [expr {[tcl::mathop::+ 0.0 {*}[lmap {b st} $states {dict get $st power}]] / [dict size $states] * 1e9}]
+    say {*}[lrange [judge leakage "cell_leakage_power (nW)" [dict get $celld cell_leakage_power] $mean] 0 1]
+}
+
+# One arc simulated at slew X, load Y (its pin charge at S0, C0), the
+# window tripled until both edges settle -> values, or an error text.
+proc libcheck::simulate {cell net corner ins a x y s0 c0 states dir} {
+    variable window0; variable tries
+    set T [dict get $window0 [lindex $corner 0]]
+    set static [static_after $states $ins $a]
+    for {set k 0} {$k < $tries} {incr k} {
+        set m [sim::run $dir [arc_deck $cell $net $corner $ins $a $x $y $s0 $c0 $T]]
+        if {![catch {arc_values $m $corner $a $y $T $static} v]} { return $v }
+        if {![string match unsettled* $v]} break
+        set T [expr {$T * 3}]
+    }
+    error $v
+}
+
+# Every listed arc's six tables at its point between the grid points;
+# the pins' charges (rise, fall) collected into CAPSVAR.  -> deviations
+proc libcheck::check_tables {cell net corner celld ins implied listed states dir capsvar} {
+    variable power_scale
+    upvar $capsvar caps
+    set devs {}
+    set n -1
+    foreach l $listed {
+        incr n
+        lassign $l in o sense when t
+        set a [implied_of $implied $in $o $when]
+        if {$a eq ""} continue
+        set tabs [dict get $t tables]
+        lassign [midpoint [dict get $tabs cell_rise] $n] x y
+        set s0 [lindex [dict get $tabs cell_rise index_1] 0]; set c0 [lindex [dict get $tabs cell_rise index_2] 0]
+        set what "$in->$o [expr {$when eq "" ? "" : "when '$when' "}]at slew [format %.4g $x] ns, load [format %.4g $y] pF"
+        if {[catch {simulate $cell $net $corner $ins $a $x $y $s0 $c0 $states [file join $dir arc$n]} v]} { say 0 "FAIL $what: $v"; continue }
+        # the input's rise is the output's rise on a positive arc
+        set ro [expr {[dict get $v up_r] ? "r" : "f"}]; set fo [expr {$ro eq "r" ? "f" : "r"}]
+        foreach {tab kind e} [list cell_rise delay $ro cell_fall delay $fo rise_transition transition $ro fall_transition transition $fo] {
+            set j [judge $kind "$tab $what (ns)" [interp [dict get $tabs $tab] $x $y] [dict get $v [expr {$kind eq "delay" ? "d" : "s"}]_$e]]
+            say {*}[lrange $j 0 1]; lappend devs [lrange $j 2 3]
+        }
+        set ip ""
+        foreach p [dict get $celld pins $o internal_power] {
+            if {[dict get $p related_pin] eq $in && [when_key [expr {[dict exists $p when] ? [dict get $p when] : ""}]] eq [when_key $when]} { set ip $p }
+        }
+        if {$ip eq ""} { say 0 "FAIL internal_power $in->$o when '$when': not in the Liberty" } else {
+            set scale [expr {$power_scale * max(abs([dict get $v e_r]), abs([dict get $v e_f]))}]
+            foreach {tab e} [list rise_power $ro fall_power $fo] {
+                set j [judge power "$tab $what (pJ)" [interp [dict get $ip tables $tab] $x $y] [dict get $v e_$e] $scale]
+                say {*}[lrange $j 0 1]; lappend devs [lrange $j 2 3]
+            }
+        }
+        # the pin's charge: the input rises on edge r, falls on edge f
+        foreach k {rise fall} e {r f} {
+            set was [expr {[dict exists $caps $in $k] ? [dict get $caps $in $k] : 0}]
+            dict set caps $in $k [expr {max($was, [dict get $v c_$e])}]
+        }
+    }
+    return $devs
+}
+
+# rise_ / fall_capacitance: the largest over the input's arcs; capacitance
+# their mean.
+proc libcheck::check_caps {celld ins caps} {
+    foreach p $ins {
+        if {![dict exists $caps $p]} { say 0 "FAIL $p: no arc measured its charge"; continue }
+        set pd [dict get $celld pins $p]
+        foreach k {rise fall} {
+            say {*}[lrange [judge capacitance "${k}_capacitance $p (pF)" [dict get $pd ${k}_capacitance] [dict get $caps $p $k]] 0 1]
+        }
+        say {*}[lrange [judge capacitance "capacitance $p (pF, mean of rise and fall)" [dict get $pd capacitance] [expr {([dict get $caps $p rise] + [dict get $caps $p fall]) / 2}]] 0 1]
+    }
+}
+
+# max_capacitance of each output: there, the output's worst transition
+# at the largest table slew below max_transition is max_transition (the
+# arc the tables call worst is simulated); where it is the table's
+# largest load, the transition there stays within the limit.
+proc libcheck::check_max_capacitance {cell net corner celld ins outs implied listed states dir} {
+    foreach o $outs {
+        set pd [dict get $celld pins $o]
+        set mc [dict get $pd max_capacitance]; set mt [dict get $pd max_transition]
+        set worst ""; set wv -1
+        foreach l $listed {
+            lassign $l in oo sense when t
+            if {$oo ne $o} continue
+            set xs [dict get $t tables rise_transition index_1]
+            set sx [tcl::mathfunc::max {*}[lmap s $xs {expr {$s < $mt ? $s : 0}}]]
+            foreach tab {rise_transition fall_transition} {
+                set tv [interp [dict get $t tables $tab] $sx $mc]
+                if {$tv > $wv} { set wv $tv; set worst [list $l $sx] }
+            }
+        }
+        lassign $worst l sx
+        lassign $l in - - when t
+        set a [implied_of $implied $in $o $when]
+        if {$a eq ""} { say 0 "FAIL max_capacitance $o: no arc to judge it"; continue }
+        set s0 [lindex [dict get $t tables cell_rise index_1] 0]; set c0 [lindex [dict get $t tables cell_rise index_2] 0]
+        if {[catch {simulate $cell $net $corner $ins $a $sx $mc $s0 $c0 $states [file join $dir maxcap_$o]} v]} { say 0 "FAIL max_capacitance $o: $v"; continue }
+        set sim [expr {max([dict get $v s_r], [dict get $v s_f])}]
+        set last [lindex [dict get $t tables rise_transition index_2] end]
+        if {$mc >= $last * (1 - 1e-6) && $sim <= $mt} {
+            say 1 "PASS max_capacitance $o [format %.6g $mc] pF (the table's largest load): worst transition there [format %.4g $sim] ns, within max_transition $mt ns"
+        } else {
+            say {*}[lrange [judge max_capacitance "max_capacitance $o [format %.6g $mc] pF: worst transition there ($in->$o when '$when', slew $sx ns) against max_transition (ns)" $mt $sim] 0 1]
+        }
+    }
+}
+
+# Check CELL's Liberty FILE against simulation of NETFILE; work in DIR.
+# Returns {lines failures deviations}: one line per compared entry.
+proc libcheck::run {cell file net dir} {
+    variable lines {}; variable nfail 0
+    set libd [read_lib $file]
+    if {![dict exists $libd cells $cell]} { error "$file has no cell $cell" }
+    set celld [dict get $libd cells $cell]
+    set corner [libcheck::corner $libd]
+    set vdd [lindex $corner 1]
+    set ins [pins_of $celld input]; set outs [pins_of $celld output]
+    set states [dc_states $cell $net $corner $ins $outs [file join $dir dc]]
+    check_function $celld $states $ins $outs $vdd
+    set implied [implied_arcs $states $ins $outs $vdd]
+    set listed {}
+    foreach o $outs {
+        foreach t [dict get $celld pins $o timing] {
+            lappend listed [list [dict get $t related_pin] $o [dict get $t timing_sense] [expr {[dict exists $t when] ? [dict get $t when] : ""}] $t]
+        }
+    }
+    check_arcs $implied $listed
+    check_leakage $celld $states $ins
+    set caps [dict create]
+    set devs [check_tables $cell $net $corner $celld $ins $implied $listed $states $dir caps]
+    check_caps $celld $ins $caps
+    check_max_capacitance $cell $net $corner $celld $ins $outs $implied $listed $states $dir
+    list $lines $nfail $devs
+}

@@ -1,0 +1,72 @@
+# tclsh tests/indep/damaged.tcl OUTDIR : the independent checker (bin/indep)
+# on damaged copies of one Liberty and one datasheet; each copy must fail
+# for its own fault.  One line per copy: "PASS|FAIL indep-damaged-KIND: why".
+#
+# Liberty (adx_xor2_1 tt: its rise and fall differ, each input has two
+# arcs of opposite sense under `when`, its pin charge differs between
+# them): a factor of 2, rise and fall exchanged, the timing sense the
+# other way, every `when` inverted, min for max in the writer.
+# Datasheet (adx_inv_1, tt): delays x 2, power x 2, own and through-input
+# power exchanged, the worst transition named the other way, the smallest
+# delay printed as the worst, a minimum supply one step lower, the delay
+# matrix transposed.
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+lassign $argv out
+file mkdir $out
+set py [file join $root build venv bin python]
+set indep [file join $root bin indep]
+set cache [file join $out cache]
+
+proc fails {txt} { lsearch -all -inline [split $txt \n] FAIL* }
+proc report {name ok why} { puts "[expr {$ok ? "PASS" : "FAIL"}] indep-damaged-$name: $why"; flush stdout }
+proc check {args} {
+    set rc [catch {exec $::indep -cache $::cache -o $::out {*}$args 2>@1} o]
+    list $rc $o
+}
+
+# --- Liberty
+set cell adx_xor2_1
+set lib [lindex [lsort [glob [file join $root cells $cell ${cell}__tt_*.lib]]] 0]
+set json [file join $root build lib char [file rootname [string map [list ${cell}__ $cell.] [file tail $lib]]].json]
+lassign [check -lib $lib liberty $cell] rc o
+if {$rc} { report liberty-untouched 0 "the untouched copy fails: [string range $o 0 400]"; exit 1 }
+# each damage, and the entries whose FAIL lines must all appear
+set want {
+    double       {cell_rise cell_fall rise_transition fall_transition rise_power fall_power rise_capacitance fall_capacitance leakage_power cell_leakage_power}
+    swap-edges   {cell_rise cell_fall rise_transition fall_transition rise_power fall_power}
+    swap-sense   {timing_sense}
+    reverse-when {timing_sense}
+    min-for-max  {rise_capacitance fall_capacitance max_capacitance}
+}
+dict for {mode kinds} $want {
+    set f [file join $out liberty-$mode.lib]
+    set extra [expr {$mode eq "min-for-max" ? [list $json] : {}}]
+    if {[catch {exec $py [file join $root tests cases liberty damage.py] $mode $lib $f {*}$extra 2>@1} e]} { report liberty-$mode 0 "damage.py: $e"; continue }
+    lassign [check -lib $f liberty $cell] rc o
+    set txt [file join $out $cell.liberty-$mode.txt]
+    set got [expr {[file readable $txt] ? [lsort -unique [lmap l [fails [read [set fh [open $txt]]][close $fh]] {lindex $l 1}]] : {}}]
+    set missing [lmap k $kinds { if {$k in $got} continue; set k }]
+    report liberty-$mode [expr {$rc == 1 && ![llength $missing]}] "exit $rc; FAIL on [join $got {, }][expr {[llength $missing] ? "; not caught: [join $missing {, }]" : ""}]"
+}
+
+# --- datasheet
+set cell adx_inv_1
+set sheet [file join $root cells $cell datasheet.md]
+set want {
+    double-delay {{tt, * worst delay*}}
+    double-power {{tt, * own power*}}
+    swap-power   {{tt, * own power*} {tt, * through inputs*}}
+    swap-edge    {{tt, * named transition*}}
+    min-for-max  {{tt, 1.80 V worst delay*}}
+    vmin-lower   {{tt *minimum supply*}}
+    transpose    {{matrix *}}
+}
+dict for {mode pats} $want {
+    set f [file join $out datasheet-$mode.md]
+    if {[catch {exec tclsh [file join $root tests cases datasheet damage.tcl] $mode $sheet $f 2>@1} e]} { report datasheet-$mode 0 "damage.tcl: $e"; continue }
+    lassign [check -corner tt -sheet $f datasheet $cell] rc o
+    set txt [file join $out $cell.datasheet.tt.txt]
+    set fl [expr {[file readable $txt] ? [fails [read [set fh [open $txt]]][close $fh]] : {}}]
+    set missing [lmap p $pats { if {[llength [lsearch -all -glob $fl "FAIL $p"]]} continue; set p }]
+    report datasheet-$mode [expr {$rc == 1 && ![llength $missing]}] "exit $rc; [llength $fl] FAIL lines[expr {[llength $missing] ? "; none for: [join $missing {, }]" : ""}]: [join [lrange $fl 0 1] {; }]"
+}

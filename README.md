@@ -37,8 +37,9 @@ still lacks.
 Figures come from benchmark scripts (`tests/benchmarks/`) that write a
 short report to `reports/figures/NAME.txt`, committed with the change
 they measure; `bin/unmet` compares the last one with the brief's target
-(and the core count it is stated for).  The Liberty re-simulation's worst
-deviation is measured by every test run.
+(and the core count it is stated for).  The worst deviation of a Liberty
+delay or transition from the independent check is measured by every test
+run.
 
 No release is tagged while the list holds a row: `make release TAG=vX.Y`
 refuses then, and tags only when it is empty.
@@ -129,8 +130,10 @@ text (`labs/LAB/README.md`) says what to build and how it is graded.
 | `tech/*.tcl, *.py` | batch Magic drivers (build, extract, DRC, kit extraction), DRC arrangements and assembly, ngspice sessions, sizing method, function check |
 | `cells/CELL/` | one folder per cell, as the kit's library: layout Tcl, hand-written CDL, Verilog, cell data (`.cell`: pins, truth table, devices), sizing table |
 | `labs/labN/` | lab text, skeleton, reference attempt, lab data (`lab.tcl`); nothing generated |
-| `bin/` | `grade`, `size`, `build-cells`, `list-cells`, `char`, `bench`, `datasheet`, `compare`, `unmet` |
+| `bin/` | `grade`, `size`, `build-cells`, `list-cells`, `char`, `bench`, `datasheet`, `compare`, `calibrate`, `indep`, `unmet` |
+| `indep/` | the independent check: its own ngspice decks and measures for every Liberty entry and datasheet figure (`bin/indep`), sharing none of `tech/`'s simulation code |
 | `tests/run`, `tests/cases/LAB/` | the test runner; broken attempts written by the project, each naming the checks that must catch it |
+| `tests/indep/`, `tests/cases/liberty/`, `tests/cases/datasheet/` | the independent check's damaged copies and tolerance edges, and the scripts that damage a Liberty or a datasheet |
 | `spec/brief.tcl` | what the library must hold; `bin/unmet` lists what it still lacks |
 | `tests/benchmarks/`, `reports/figures/` | benchmark scripts and the short reports of their last measured figures |
 
@@ -189,25 +192,48 @@ input slews x 7 loads, from the kit's Liberty of the same corner), delay
 switching input; one arc per input, output and state of the other inputs
 under which the output follows (`when` where the input has more than one
 such state), each arc's 49 points one transient apiece (both edges), with
-a window per point that grows until the output has settled; time steps
+a window per point that grows until the edge has settled; time steps
 from ngspice's error control, tightened (reltol 1e-4, trtol 0.1, at most
 1/25 of the window), with the supply's and the input's charge integrated
-inside the circuit; internal energy = supply energy over the edge less
-the energy put on the load.  Limits as the kit's: the library's
+inside the circuit.
+
+An edge has settled, and the next one may start, when at its window's
+end the output is within 1 % of its rail (`settle_v`) and the supply
+current is below 1 % of its peak over the edge (`settle_i`; or twice the
+cell's largest static current, where that is higher); no window is
+shorter than the input ramp plus 0.2 ns (`w_after`).  Windows are
+doubled until that holds, up to 80 ns at tt and 200 ns at ss (a
+transmission-gate SUM at the largest load needs about 40 ns at tt to
+come within 1 %).  The former rule, within 10 % of the rail and nothing
+on the current, started the second edge from an unsettled output: its
+delay came out up to 8 % short at the largest loads and its energy wrong
+(adx_nand2_1 ss `rise_power` at the largest load was negative, -3 to
+-11 fJ, where +14 to +18 fJ is true).
+
+Power convention (the energy of one edge, pJ, as `rise_power` /
+`fall_power` of the output pin's `internal_power` group, named for the
+output's edge): the energy the cell's supply gives over the edge, less
+what it puts on the load (C_load x vdd x the output's rise, on a rise;
+nothing on a fall) and less the static power of the state after the edge
+over the window.  The load's switching energy and the leakage are STA's
+to add.  The kit's Liberty splits the same energy differently: it takes
+half the load's C V^2 off each edge (so its `fall_power` is large and
+negative at large loads); per cycle (rise + fall) the two agree, and so
+does every average power STA computes (`reports/calibration.md`).
+
+Limits as the kit's: the library's
 `default_max_transition` and every output's `max_transition` are the
 kit's own at that corner (1.5 ns), and an output's `max_capacitance` is
 the smallest load at which any of its transition tables reaches that
 limit, over the input slews below it (so that a block's resizer buffers
 a weak output, a transmission-gate SUM, before its edge breaks a kit
 input's limit).  Against a 2 ps step the worst point of
-`tests/benchmarks/char_accuracy` is within 0.5 % on delay, 1.5 % on
-transition, 0.7 % on energy and 0.01 % on input charge.
+`tests/benchmarks/char_accuracy` is within CHARACC.
 Each arc runs in a fresh session; the sessions of a cell and corner run
 side by side, each taking the next arc as soon as its last one is done;
 `bin/char` gives each cell-corner at most half the cores, largest cells
 first.  All 13 timed cells at both
-corners: 7 min wall on 8 cores (41 min of CPU), of which adx_fa_al3_1 is
-115 s (tt) and 148 s (ss) on 4 sessions each.
+corners: CHARTIME.
 
 The bench (`tech/bench.tcl`, `bin/bench`, issue 4): one ngspice session
 per cell and corner; every input driven by one `adx_inv_1`; the 56-entry
@@ -216,6 +242,106 @@ from 1.80 V down in 0.05 V steps; time steps from ngspice's error control
 (walk reltol 1e-4, trtol 1: within 0.32 % of a 1.4 ps step on
 adx_nand3_1).  `tests/benchmarks/bench_speed`: adx_nand3_1, 27 supplies
 at tt and ss side by side (its last figure: `reports/figures/bench_3in.txt`).
+
+## The independent check
+
+`bin/indep` (`indep/`, issue 13) simulates every figure again with decks
+and measures of its own: `ngspice -b` on decks it writes, read back from
+their `.meas` lines, sharing with `tech/char.tcl`, `tech/bench.tcl` and
+`tech/spice.tcl` only the extracted netlists, the kit's models and the
+Liberty reader (`tech/liberty_read.py -dump`).  Its method differs where
+it can: gear integration (char: trapezoidal), one deck per arc with two
+copies of the cell (the table point and the pin-charge point, each on its
+own supply), fixed windows of 40 ns (tt) / 120 ns (ss) per edge tripled
+until settled to 0.1 % of the rail and 0.1 % of the peak current,
+function, arcs, senses and `when` taken from the cell's own DC truth table
+(simulated), the power patterns read from the paper's Table 2 itself,
+every ordered pair of vectors walked in its own order.  `make test` runs
+it on every timed cell's Liberty at both corners (`indep-liberty-*`) and
+on every datasheet (`indep-datasheet-*`).
+
+| entry | compared with | tolerance |
+|---|---|---|
+| `function` | the DC truth table | exact |
+| `timing_sense`, `when` | the arcs the DC truth table implies (literals as sets) | exact, both ways |
+| `cell_rise`, `cell_fall` | every arc, both edges, at a point between grid points (geometric middles of two neighbouring indices on both axes, another pair for each arc), against the bilinear interpolation there | 10 % + 2 ps |
+| `rise_transition`, `fall_transition` | the same | 10 % + 2 ps |
+| `rise_power`, `fall_power` | the same, in the convention above | 15 % + 0.5 fJ + 3 % of the arc's larger edge |
+| `rise_capacitance`, `fall_capacitance`, `capacitance` | the pin's charge over the settled edge at the fastest slew and smallest load, less its static current, largest over the input's arcs; `capacitance` their mean (the kit's) | 2 % + 0.02 fF |
+| `leakage_power` per `when`, `cell_leakage_power` | the supply power at DC in that state; the mean | 2 % + 0.001 nW |
+| `max_capacitance` | the worst transition there (the arc the tables call worst, the largest slew below the limit) against `max_transition` | 10 % + 2 ps |
+| datasheet: worst delay, its transition, the matrix (tt 1.80 V), "(fails)" | its own walk at the hold the printed figure gives | 2 % + 1 ps |
+| datasheet: own and through-input power, energy (= own power x the fH period) | the nine sub-patterns | 3 % + 0.01 uW (0.1 fJ) |
+| datasheet: leakage | DC mean over the vectors | 3 % + 0.01 nW |
+| datasheet: minimum supplies | works at the stated supply, not one step below (a minimum at the sweep's last step, 0.50 V: there only) | exact |
+| datasheet: swing | its walks' levels | 1 % + 2 mV |
+| datasheet: Liberty section | the committed Liberty | 0.5 % (delays 2 %) |
+
+The relative parts hold the interpolation between grid points: over all
+13 cells and both corners the worst is 7.2 % on a delay, 7.9 % on a
+transition, 9.9 % on an energy larger than its absolute part (each
+between two of the three largest slews, where the tables curve most);
+pin capacitance agrees within 1.2 % (adx_xor2_1 ss: a node that drifts
+for 100 ns after the edge gives back part of the pin's charge), leakage
+within 0.01 %.  The worst delay or transition deviation is the figure
+`resim` of the unmet list (at most 10 %); it replaces the former
+re-simulation of one arc per cell by `tech/char.tcl` itself, which used
+the characterization's own windows and could not see their faults.  Each
+tolerance is proven at its edge (`limit-indep-tolerance-*`, issue 17's
+rule): on adx_inv_1 at tt and ss, one value of a copy of its Liberty is
+moved to 1 % of the band beyond the tolerance, above and below, for
+each of delay, transition, energy (rise and fall), pin capacitance (rise
+and fall) and leakage: the checker fails exactly that entry; moved to 1 %
+within, it passes.  Damaged copies (`indep-damaged-*`,
+`tests/indep/damaged.tcl`) must fail for their own fault: of adx_xor2_1's
+tt Liberty a factor of 2 on every value, rise and fall exchanged,
+unateness reversed, every `when` inverted, and the writer with min for
+max (pin capacitance over the arcs, `max_capacitance`); of adx_inv_1's
+datasheet delays x 2, power x 2, own and through-input power exchanged,
+the worst transition named the other way, the smallest delay printed as
+the worst, a minimum supply one step lower, the matrix transposed.
+`-cache DIR` answers a deck run before from DIR, so the copies cost no
+new simulation.  Time in `make test`: INDEPTIME.
+
+## Calibration against the kit
+
+`make calibration` (`bin/calibrate`) runs our characterization on the
+kit's `nand2_1` and `fa_1`, extracted from the kit's GDS with parasitics
+as every bench cell is (`build/kit`, `bin/char -kit`), at tt on the
+kit's own axes, and compares each entry type with the kit's
+`sky130_fd_sc_hd__tt_025C_1v80.lib`: `reports/calibration.md` (test
+`calibration-report`: both cells, every entry type).  Deviation =
+(kit - ours) / ours; the kit writes one table per pin pair and sense where
+we write one per state, so its value is set against our range over the
+states.
+
+Median deviation over the 49 points of every matched table (worst in
+`reports/calibration.md`):
+
+| entry type | nand2_1 | fa_1 |
+|---|---|---|
+| `cell_rise` / `cell_fall` | -21 % / -11 % | -9 % / 0 % |
+| `rise_transition` / `fall_transition` | -23 % / -13 % | -22 % / -8 % |
+| `rise_capacitance` / `fall_capacitance` | -9 % / -16 % | -27 % / -30 % |
+| rise + fall power, a cycle | -33 % | -31 % |
+| `rise_power` / `fall_power`, the kit's half C V^2 moved back to our convention | -6.4 / +3.2 fJ | -6.0 / 0 fJ |
+| `leakage_power` per state / `cell_leakage_power` | -92 % / -69 % (0.003 nW) | -80 % / -80 % (0.03 nW) |
+
+Why they differ.  Our method is held to independent simulation of the
+same netlist (the check above), so what differs is what was simulated,
+not how: the kit's tables read faster and lighter than a Magic extraction
+of the kit's own GDS with these models.  The pin charge, which no timing
+model touches, is 9-30 % larger in the extraction, and the energy per
+cycle a third larger: the extraction carries more capacitance than the
+netlist the kit was characterized on, and the delays follow it.  The
+leakage differs most where it is smallest (hvt devices, 0.003-0.04 nW):
+it moves with the model revision.  Per edge, the kit takes half the
+load's C V^2 off each edge and we take all of it off the rise: the kit's
+`fall_power` is -270 fJ at its largest load, ours near 0; per cycle the
+two agree (the table's row) and so does every average power STA derives.
+`../shared/FLOW-FACTS.md` says a Magic extraction of a kit cell agrees
+with the kit's Liberty; measured here it does not: on these two cells it
+is 0-21 % slower (median by table) with 9-30 % more pin capacitance.
 
 ## The routed block
 
