@@ -35,11 +35,10 @@ namespace eval figcheck {
     variable vstep 0.05          ;# "0.05 V steps"
     variable vlow 0.50           ;# the sweep's last step
     # walks and power patterns: hundreds of edges, figures to 3 digits;
-    # against the tight defaults (adx_fa_al3_1 tt 1.80 V) the walks are
-    # within 0.15 % on delay at a quarter of the time, the power patterns
-    # (trapezoidal) within 0.1 % at a quarter
-    variable opts "reltol=3e-4 trtol=1 klu"
-    variable power_opts "method=trap reltol=1e-3 trtol=1 klu"
+    # trapezoidal at these tolerances is, against the tight defaults
+    # (adx_fa_al3_1 tt 0.80 and 1.80 V), within 0.4 % on delay and 0.1 %
+    # on power in a quarter of the time
+    variable opts "method=trap reltol=1e-3 trtol=1 klu"
 }
 
 # ---------------------------------------------------------------- reading
@@ -281,7 +280,7 @@ proc figcheck::hold_of {worst} {
 
 # Nine sub-patterns at fH pulse PW: {own-supply power, drivers' power} (W).
 proc figcheck::power {dut net cond ins outs lib temp vdd pw pats dir} {
-    variable power_opts
+    variable opts
     set settle_periods [dict get $cond settle]; set sub_periods [dict get $cond sub]
     set r [expr {[dict get $cond ramp] * 1e-12}]
     set th [expr {2 * $pw}]
@@ -310,7 +309,7 @@ proc figcheck::power {dut net cond ins outs lib temp vdd pw pats dir} {
     set to [expr {$from + [llength $pats] * $sub_periods * $th}]
     set extra [format ".tran %g %g\n.meas tran pc AVG par('-v(vc)*i(Vc)') FROM=%.6g TO=%.6g\n.meas tran pd AVG par('-v(vd)*i(Vd)') FROM=%.6g TO=%.6g\n" [expr {$th / 10}] [expr {$to + $th / 10}] $from $to $from $to]
     set m [sim::run $dir [deck $dut $net [file join $::env(ADX_ROOT) build cells [dict get $cond driver].pex.spice] [dict get $cond driver] \
-        $ins $outs $lib $temp $vdd [dict get $cond load] $srcs $extra $power_opts]]
+        $ins $outs $lib $temp $vdd [dict get $cond load] $srcs $extra $opts]]
     foreach k {pc pd} { if {![dict exists $m $k]} { error "power run at $vdd V: no $k" } }
     list [dict get $m pc] [dict get $m pd]
 }

@@ -93,6 +93,8 @@ damage {
 items {
     independent-check {what "every Liberty entry type and every reported figure checked by a simulation that shares none of their code (issue 13)"
                        tests {indep-liberty-* indep-datasheet-* indep-damaged-*}}
+    indep-reports     {what "every figure of reports/adders.md (worst delay, power, PDP at each condition) checked by the independent simulation, as the datasheets are (issue 13)"
+                       tests {indep-report-adders}}
     calibration       {what "our characterization run on the kit's nand2_1 and fa_1, compared with the kit's own Liberty entry type by entry type (issue 13)"
                        tests calibration-report}
     block-spec        {what "each block's SDC, derates, limits and library/RC corner pairs compared with its spec (issue 17)"

@@ -45,7 +45,9 @@ namespace eval char {
     # run: 0.44 / 1.76 / 3.4 / 5.1 % and 1.1 / 1.8 / 102 / 4.8 %, and its
     # error moved with the window a point happened to get (adx_inv_2 tt,
     # fastest slew and load: fall delay 6.6 %, transition 28 % long).
-    variable opts {reltol=1e-4 trtol=0.1}
+    # KLU (ngspice's other sparse solver): adx_fa_al3_1 tt in 19 % less
+    # time, every table within 0.1 % of the default solver's
+    variable opts {reltol=1e-4 trtol=0.1 klu}
     variable steps_per_window 25
     # each edge's window: guessed per point (char::guess_window), at least
     # the input ramp plus w_after, doubled until the edge has settled, at

@@ -136,7 +136,7 @@ library ("adx_ss_100C_1v60") {
             "0.0454781, 0.045786, 0.0461656, 0.0465357, 0.0466981, 0.0468047, 0.0469832", \
             "0.0456889, 0.0458204, 0.0460989, 0.0464909, 0.0467604, 0.0469285, 0.0471384", \
             "0.050303, 0.0503173, 0.0504272, 0.0507242, 0.0511511, 0.0514215, 0.0516699", \
-            "0.0678052, 0.0676986, 0.0675969, 0.0676911, 0.068044, 0.0684642, 0.0691301", \
+            "0.0678052, 0.0676986, 0.0675969, 0.0676911, 0.068044, 0.0684642, 0.0691302", \
             "0.121455, 0.121193, 0.120741, 0.120376, 0.12035, 0.120797, 0.121314" \
           );
         }
@@ -212,7 +212,7 @@ library ("adx_ss_100C_1v60") {
             "0.209193, 0.230289, 0.281696, 0.409091, 0.764464, 1.81208, 4.91885", \
             "0.258226, 0.278565, 0.329164, 0.456919, 0.813444, 1.86172, 4.96902", \
             "0.351864, 0.374591, 0.42944, 0.563353, 0.921555, 1.97075, 5.07871", \
-            "0.487551, 0.514395, 0.575726, 0.716866, 1.08333, 2.13904, 5.24435", \
+            "0.487552, 0.514395, 0.575727, 0.716866, 1.08333, 2.13904, 5.24436", \
             "0.690321, 0.725137, 0.801872, 0.966154, 1.35668, 2.42345, 5.54293" \
           );
         }
@@ -246,8 +246,8 @@ library ("adx_ss_100C_1v60") {
             "0.0463862, 0.0641221, 0.114226, 0.265739, 0.727832, 2.10834, 6.2055", \
             "0.0468665, 0.0647599, 0.115017, 0.266033, 0.727791, 2.10713, 6.20158", \
             "0.0589767, 0.0772116, 0.127401, 0.274492, 0.728755, 2.10808, 6.20619", \
-            "0.0789677, 0.0981025, 0.147389, 0.290236, 0.741353, 2.11335, 6.20666", \
-            "0.11889, 0.141705, 0.196224, 0.338314, 0.774735, 2.129, 6.21383" \
+            "0.078968, 0.0981025, 0.14739, 0.290236, 0.741353, 2.11335, 6.20666", \
+            "0.11889, 0.141701, 0.196224, 0.338314, 0.774735, 2.129, 6.21382" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -263,8 +263,8 @@ library ("adx_ss_100C_1v60") {
             "0.0526841, 0.0701642, 0.118775, 0.264676, 0.711082, 2.05415, 6.04359", \
             "0.0542903, 0.0717088, 0.119854, 0.26494, 0.712026, 2.05117, 6.04686", \
             "0.0667829, 0.0843855, 0.131741, 0.27452, 0.713777, 2.05552, 6.03747", \
-            "0.0923368, 0.112854, 0.161143, 0.29463, 0.728776, 2.0597, 6.04018", \
-            "0.136614, 0.163392, 0.224766, 0.357489, 0.778695, 2.10545, 6.05656" \
+            "0.0923368, 0.112854, 0.161143, 0.294629, 0.728776, 2.0597, 6.04018", \
+            "0.136614, 0.163392, 0.224767, 0.357489, 0.778695, 2.10545, 6.05656" \
           );
         }
       }
@@ -284,7 +284,7 @@ library ("adx_ss_100C_1v60") {
             "0.22607, 0.247458, 0.299528, 0.428528, 0.785954, 1.83392, 4.93577", \
             "0.241075, 0.26231, 0.314253, 0.443284, 0.800872, 1.84959, 4.95489", \
             "0.291585, 0.312451, 0.363755, 0.492667, 0.850776, 1.90041, 5.00868", \
-            "0.411078, 0.433482, 0.487372, 0.619246, 0.978246, 2.0286, 5.13781", \
+            "0.411078, 0.433482, 0.487372, 0.619246, 0.978246, 2.02861, 5.13781", \
             "0.59602, 0.622412, 0.682315, 0.821229, 1.18683, 2.24252, 5.34985", \
             "0.911869, 0.944352, 1.01688, 1.17202, 1.55144, 2.61454, 5.73413" \
           );
@@ -314,13 +314,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00148402, 0.0044046, 0.013073, 0.0388011, 0.115163, 0.341807" \
           );
           values ( \
-            "0.0497551, 0.0672797, 0.116855, 0.26757, 0.729159, 2.10773, 6.20778", \
-            "0.0498331, 0.0672881, 0.116952, 0.267742, 0.729372, 2.1082, 6.20568", \
-            "0.0497843, 0.0673057, 0.11711, 0.26762, 0.72866, 2.10819, 6.2072", \
-            "0.0497381, 0.0673987, 0.117354, 0.267836, 0.729334, 2.10882, 6.20257", \
-            "0.0597953, 0.0772704, 0.126619, 0.27281, 0.729614, 2.10818, 6.20351", \
-            "0.0800448, 0.0980728, 0.145485, 0.287697, 0.740494, 2.11296, 6.20801", \
-            "0.116286, 0.136587, 0.185228, 0.32246, 0.760932, 2.12487, 6.20827" \
+            "0.0497551, 0.0672793, 0.116855, 0.26757, 0.729159, 2.10773, 6.20778", \
+            "0.0498331, 0.0672883, 0.116952, 0.267742, 0.729372, 2.1082, 6.20568", \
+            "0.0497843, 0.0673056, 0.11711, 0.26762, 0.72866, 2.10819, 6.2072", \
+            "0.0497381, 0.0673986, 0.117354, 0.267838, 0.729334, 2.10882, 6.20257", \
+            "0.059795, 0.0772705, 0.126619, 0.27281, 0.729614, 2.10818, 6.2035", \
+            "0.0800448, 0.0980728, 0.145485, 0.287697, 0.740494, 2.11295, 6.20801", \
+            "0.116286, 0.136588, 0.185229, 0.32246, 0.760932, 2.12488, 6.20827" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -400,7 +400,7 @@ library ("adx_ss_100C_1v60") {
           values ( \
             "0.00287194, 0.00296633, 0.00313695, 0.0033029, 0.0033888, 0.00338731, 0.00327627", \
             "0.00238752, 0.0025155, 0.00278468, 0.00307993, 0.00329758, 0.00336514, 0.0032801", \
-            "0.00130414, 0.00146953, 0.00183701, 0.00240578, 0.00290976, 0.00315263, 0.00314385", \
+            "0.00130414, 0.00146954, 0.00183701, 0.00240578, 0.00290976, 0.00315263, 0.00314385", \
             "0.000486245, 0.000615044, 0.000941661, 0.00162445, 0.00246119, 0.00301054, 0.00316004", \
             "0.00345332, 0.00341536, 0.00336171, 0.00345121, 0.00395638, 0.0046129, 0.00492934", \
             "0.0193768, 0.0190737, 0.0183123, 0.0167931, 0.0149011, 0.0136829, 0.013164", \
@@ -415,12 +415,12 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00148402, 0.0044046, 0.013073, 0.0388011, 0.115163, 0.341807" \
           );
           values ( \
-            "0.0468934, 0.046966, 0.0470893, 0.0471649, 0.0472451, 0.0473282, 0.0475005", \
+            "0.0468934, 0.046966, 0.0470893, 0.0471649, 0.0472451, 0.0473282, 0.0475003", \
             "0.0463378, 0.0464511, 0.0467341, 0.0468497, 0.0470154, 0.047143, 0.047331", \
             "0.045541, 0.0456676, 0.0458969, 0.0462447, 0.0465596, 0.0467743, 0.0470139", \
             "0.0456515, 0.0457088, 0.0458157, 0.0460774, 0.0464366, 0.0467592, 0.0470731", \
-            "0.0502624, 0.0501748, 0.0499482, 0.0495723, 0.0492583, 0.0492101, 0.0493917", \
-            "0.0677594, 0.067516, 0.0668371, 0.0653069, 0.0628814, 0.0603866, 0.0588785", \
+            "0.0502624, 0.0501748, 0.0499482, 0.0495723, 0.0492583, 0.0492101, 0.0493915", \
+            "0.0677594, 0.067516, 0.0668371, 0.0653069, 0.0628814, 0.0603866, 0.0588787", \
             "0.121419, 0.121002, 0.119835, 0.116963, 0.111128, 0.102389, 0.0936809" \
           );
         }
@@ -519,8 +519,8 @@ library ("adx_ss_100C_1v60") {
             "0.568409, 0.582224, 0.621893, 0.738469, 1.08529, 2.12679, 5.23137", \
             "0.577778, 0.591578, 0.631546, 0.748439, 1.09552, 2.13742, 5.24607", \
             "0.609556, 0.623411, 0.664087, 0.782021, 1.13023, 2.17241, 5.28197", \
-            "0.678874, 0.693563, 0.736086, 0.858103, 1.21015, 2.25352, 5.36254", \
-            "0.756495, 0.772001, 0.81698, 0.944245, 1.30126, 2.34678, 5.45449", \
+            "0.678874, 0.693563, 0.736086, 0.858104, 1.21015, 2.25352, 5.36253", \
+            "0.756493, 0.772001, 0.81698, 0.944245, 1.30126, 2.34678, 5.45449", \
             "0.752611, 0.769736, 0.818544, 0.954689, 1.32942, 2.38968, 5.48734" \
           );
         }
@@ -550,12 +550,12 @@ library ("adx_ss_100C_1v60") {
           );
           values ( \
             "0.321755, 0.339899, 0.393111, 0.549474, 1.01295, 2.40295, 6.5381", \
-            "0.321814, 0.339823, 0.39314, 0.549313, 1.01288, 2.40431, 6.53913", \
+            "0.321814, 0.339823, 0.393141, 0.549313, 1.01288, 2.40431, 6.53913", \
             "0.321989, 0.339905, 0.393402, 0.549281, 1.01322, 2.40423, 6.53934", \
             "0.323012, 0.341162, 0.394026, 0.549851, 1.01341, 2.40334, 6.53394", \
-            "0.330076, 0.348749, 0.402743, 0.556443, 1.01502, 2.4036, 6.5385", \
-            "0.298775, 0.31703, 0.371426, 0.529345, 1.00216, 2.4003, 6.53925", \
-            "0.321655, 0.339459, 0.392783, 0.548218, 1.00301, 2.38317, 6.52523" \
+            "0.330076, 0.348749, 0.402743, 0.556442, 1.01502, 2.4036, 6.53857", \
+            "0.298778, 0.31703, 0.371426, 0.529345, 1.00216, 2.40029, 6.53925", \
+            "0.321655, 0.339459, 0.392783, 0.548219, 1.00301, 2.38317, 6.52523" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -572,7 +572,7 @@ library ("adx_ss_100C_1v60") {
             "0.219923, 0.235839, 0.283067, 0.426677, 0.861463, 2.17048, 6.0523", \
             "0.227423, 0.2429, 0.288522, 0.428838, 0.862531, 2.17014, 6.05693", \
             "0.239821, 0.253788, 0.297088, 0.431362, 0.859017, 2.16767, 6.05602", \
-            "0.315386, 0.328166, 0.368037, 0.490551, 0.887604, 2.16559, 6.04012" \
+            "0.315386, 0.328166, 0.368037, 0.490551, 0.887604, 2.16559, 6.04013" \
           );
         }
       }
@@ -607,13 +607,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00148402, 0.0044046, 0.013073, 0.0388011, 0.115163, 0.341807" \
           );
           values ( \
-            "0.117834, 0.129376, 0.163571, 0.26422, 0.561219, 1.44002, 4.04123", \
-            "0.12059, 0.132412, 0.167256, 0.26883, 0.566811, 1.44556, 4.04901", \
+            "0.117834, 0.129376, 0.163571, 0.26422, 0.561223, 1.44002, 4.04121", \
+            "0.12059, 0.132412, 0.167257, 0.26883, 0.566811, 1.44556, 4.04903", \
             "0.131926, 0.143679, 0.17876, 0.281332, 0.580261, 1.46016, 4.06394", \
             "0.17222, 0.185218, 0.218329, 0.318812, 0.617989, 1.4985, 4.10164", \
-            "0.222414, 0.241864, 0.294971, 0.426216, 0.729353, 1.60623, 4.21005", \
-            "0.272846, 0.301302, 0.378378, 0.569759, 1.00505, 1.92803, 4.51661", \
-            "0.265656, 0.311135, 0.428986, 0.71633, 1.3489, 2.68632, 5.43249" \
+            "0.222414, 0.241864, 0.294971, 0.426216, 0.729352, 1.60623, 4.21005", \
+            "0.272846, 0.301302, 0.378379, 0.569759, 1.00505, 1.92813, 4.51661", \
+            "0.265656, 0.311135, 0.428986, 0.71633, 1.3489, 2.68632, 5.43247" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -624,13 +624,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00148402, 0.0044046, 0.013073, 0.0388011, 0.115163, 0.341807" \
           );
           values ( \
-            "0.127337, 0.143318, 0.190682, 0.330982, 0.746687, 1.98143, 5.64334", \
+            "0.127337, 0.143318, 0.190682, 0.330982, 0.746687, 1.98144, 5.64334", \
             "0.127328, 0.143305, 0.190732, 0.330807, 0.747018, 1.98052, 5.65085", \
             "0.127218, 0.14328, 0.190567, 0.330909, 0.746738, 1.98057, 5.64308", \
             "0.131965, 0.146419, 0.190961, 0.331206, 0.746738, 1.98044, 5.6452", \
-            "0.205317, 0.220377, 0.261821, 0.372025, 0.749127, 1.98098, 5.64311", \
-            "0.382347, 0.402877, 0.458986, 0.598295, 0.93312, 2.00528, 5.64372", \
-            "0.780413, 0.813644, 0.902883, 1.11504, 1.56864, 2.57562, 5.72263" \
+            "0.205317, 0.220377, 0.261821, 0.372025, 0.749127, 1.98098, 5.64312", \
+            "0.382347, 0.402877, 0.458986, 0.598295, 0.93312, 2.00528, 5.64376", \
+            "0.780413, 0.813644, 0.902883, 1.11504, 1.56864, 2.57562, 5.72264" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -641,13 +641,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00148402, 0.0044046, 0.013073, 0.0388011, 0.115163, 0.341807" \
           );
           values ( \
-            "0.151852, 0.169584, 0.22193, 0.374871, 0.820883, 2.13984, 6.0458", \
-            "0.151758, 0.169593, 0.221957, 0.375001, 0.821938, 2.13917, 6.04217", \
-            "0.150606, 0.16853, 0.221228, 0.374792, 0.820651, 2.13984, 6.03883", \
+            "0.151852, 0.169584, 0.22193, 0.374871, 0.820864, 2.13983, 6.04276", \
+            "0.151758, 0.169593, 0.221954, 0.375001, 0.821938, 2.13916, 6.04253", \
+            "0.150606, 0.16853, 0.221228, 0.374792, 0.82065, 2.13984, 6.03881", \
             "0.170734, 0.18484, 0.22967, 0.372425, 0.82163, 2.14008, 6.0433", \
-            "0.251611, 0.271384, 0.325332, 0.44592, 0.834684, 2.13876, 6.04558", \
-            "0.404492, 0.42801, 0.495798, 0.672805, 1.07929, 2.19899, 6.04412", \
-            "0.755062, 0.793058, 0.888388, 1.1306, 1.68149, 2.90707, 6.23273" \
+            "0.251611, 0.271384, 0.325332, 0.445921, 0.834683, 2.13876, 6.04557", \
+            "0.404492, 0.42801, 0.495797, 0.672805, 1.07929, 2.19878, 6.04412", \
+            "0.755063, 0.793058, 0.888388, 1.13061, 1.6815, 2.90707, 6.23142" \
           );
         }
       }
@@ -669,7 +669,7 @@ library ("adx_ss_100C_1v60") {
             "0.626233, 0.64143, 0.681656, 0.798649, 1.1452, 2.18555, 5.28873", \
             "0.640601, 0.656032, 0.696407, 0.813795, 1.16062, 2.20151, 5.30872", \
             "0.666609, 0.682268, 0.722989, 0.841734, 1.19031, 2.23241, 5.34116", \
-            "0.718035, 0.733398, 0.775909, 0.898244, 1.25149, 2.29648, 5.40594", \
+            "0.718034, 0.733398, 0.775909, 0.898244, 1.25149, 2.29648, 5.40594", \
             "0.808585, 0.82447, 0.870212, 0.998337, 1.35283, 2.39744, 5.50655", \
             "0.850208, 0.868332, 0.920087, 1.06173, 1.44058, 2.49745, 5.58885" \
           );
@@ -703,9 +703,9 @@ library ("adx_ss_100C_1v60") {
             "0.319259, 0.337556, 0.391081, 0.547736, 1.01263, 2.40375, 6.53744", \
             "0.319354, 0.337543, 0.391112, 0.547609, 1.01284, 2.40434, 6.53898", \
             "0.320307, 0.338413, 0.391827, 0.548068, 1.01289, 2.40324, 6.53918", \
-            "0.330697, 0.348674, 0.400154, 0.552989, 1.01409, 2.40443, 6.53882", \
-            "0.309764, 0.328261, 0.381227, 0.535518, 0.999448, 2.39709, 6.53921", \
-            "0.346, 0.363988, 0.417266, 0.568476, 1.01128, 2.37656, 6.51672" \
+            "0.330697, 0.348673, 0.400154, 0.552989, 1.01409, 2.40443, 6.53883", \
+            "0.309763, 0.328261, 0.381227, 0.535518, 0.999448, 2.39709, 6.53921", \
+            "0.346, 0.363988, 0.417266, 0.568476, 1.01128, 2.37656, 6.51671" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -757,13 +757,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00148402, 0.0044046, 0.013073, 0.0388011, 0.115163, 0.341807" \
           );
           values ( \
-            "0.151694, 0.163347, 0.197934, 0.299161, 0.596707, 1.47414, 4.07144", \
-            "0.154192, 0.165981, 0.200783, 0.30233, 0.599972, 1.47769, 4.07327", \
+            "0.151694, 0.163347, 0.197934, 0.299161, 0.596707, 1.47415, 4.07143", \
+            "0.154192, 0.165981, 0.200783, 0.30233, 0.599972, 1.47768, 4.07326", \
             "0.165691, 0.177522, 0.212594, 0.314644, 0.612861, 1.49005, 4.08709", \
             "0.2064, 0.217758, 0.251808, 0.352993, 0.650875, 1.5288, 4.12591", \
-            "0.284417, 0.30123, 0.347968, 0.467688, 0.763774, 1.63789, 4.2357", \
-            "0.384545, 0.408226, 0.47399, 0.646084, 1.05625, 1.96201, 4.54444", \
-            "0.507056, 0.542007, 0.638019, 0.884459, 1.46228, 2.74848, 5.46107" \
+            "0.284417, 0.30123, 0.347968, 0.467688, 0.763774, 1.6379, 4.2357", \
+            "0.384545, 0.408226, 0.47399, 0.646084, 1.05625, 1.96201, 4.54445", \
+            "0.507056, 0.542007, 0.638019, 0.884459, 1.46228, 2.74848, 5.46108" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -791,13 +791,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00148402, 0.0044046, 0.013073, 0.0388011, 0.115163, 0.341807" \
           );
           values ( \
-            "0.196107, 0.213312, 0.264159, 0.415004, 0.859391, 2.1701, 6.04715", \
-            "0.196146, 0.213212, 0.264259, 0.415466, 0.857845, 2.17043, 6.04967", \
+            "0.196107, 0.213312, 0.264159, 0.415004, 0.859391, 2.17016, 6.04714", \
+            "0.196146, 0.213212, 0.264259, 0.415466, 0.857845, 2.17043, 6.04968", \
             "0.195327, 0.212579, 0.263995, 0.415338, 0.859389, 2.17013, 6.04824", \
-            "0.205554, 0.22072, 0.267066, 0.412305, 0.85801, 2.17006, 6.04907", \
-            "0.291412, 0.30931, 0.358312, 0.475629, 0.869359, 2.17044, 6.05147", \
-            "0.445249, 0.468668, 0.534266, 0.704343, 1.10204, 2.2286, 6.05461", \
-            "0.794468, 0.828332, 0.920329, 1.15173, 1.69818, 2.91687, 6.22789" \
+            "0.205554, 0.22072, 0.267066, 0.412305, 0.85801, 2.17006, 6.04906", \
+            "0.291412, 0.30931, 0.358312, 0.475629, 0.869358, 2.17046, 6.05146", \
+            "0.445249, 0.468668, 0.534265, 0.704343, 1.10204, 2.2286, 6.05463", \
+            "0.794468, 0.828332, 0.920329, 1.15173, 1.69818, 2.91687, 6.22795" \
           );
         }
       }

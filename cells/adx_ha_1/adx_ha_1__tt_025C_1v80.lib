@@ -136,7 +136,7 @@ library ("adx_tt_025C_1v80") {
             "0.0576803, 0.0579821, 0.0583423, 0.0587652, 0.059013, 0.0591119, 0.0592215", \
             "0.0581492, 0.058271, 0.0585419, 0.0589489, 0.0592774, 0.0594419, 0.0595498", \
             "0.0622965, 0.0623094, 0.0624332, 0.0627363, 0.0631361, 0.0634017, 0.0635723", \
-            "0.0750971, 0.0750197, 0.074949, 0.0750757, 0.0756913, 0.0757217, 0.0762064", \
+            "0.075097, 0.0750197, 0.074949, 0.0750757, 0.0756913, 0.0757217, 0.0762064", \
             "0.107578, 0.107355, 0.107068, 0.106911, 0.107033, 0.107307, 0.107659" \
           );
         }
@@ -212,8 +212,8 @@ library ("adx_tt_025C_1v80") {
             "0.130369, 0.141015, 0.164177, 0.214336, 0.332716, 0.635304, 1.42436", \
             "0.153053, 0.163393, 0.186194, 0.236354, 0.355153, 0.658297, 1.44614", \
             "0.195186, 0.206282, 0.230557, 0.282386, 0.401951, 0.705369, 1.49351", \
-            "0.257157, 0.269418, 0.295283, 0.349596, 0.473043, 0.779299, 1.56719", \
-            "0.356076, 0.370325, 0.399983, 0.459158, 0.586072, 0.894389, 1.68719" \
+            "0.257156, 0.269418, 0.295283, 0.349596, 0.473043, 0.779299, 1.56719", \
+            "0.356077, 0.370325, 0.399983, 0.459158, 0.586072, 0.894389, 1.68719" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -243,11 +243,11 @@ library ("adx_tt_025C_1v80") {
           values ( \
             "0.0277458, 0.0362494, 0.0576788, 0.113495, 0.263281, 0.660508, 1.69852", \
             "0.0277493, 0.0362764, 0.0576443, 0.113541, 0.263233, 0.660298, 1.69774", \
-            "0.0277729, 0.0363687, 0.0577586, 0.11362, 0.263357, 0.660342, 1.69749", \
-            "0.0279892, 0.0366673, 0.0581126, 0.113913, 0.263437, 0.660432, 1.69723", \
-            "0.0331258, 0.0419353, 0.0633327, 0.117104, 0.264153, 0.660384, 1.69799", \
-            "0.0401983, 0.0492176, 0.0702569, 0.123965, 0.271088, 0.662881, 1.69794", \
-            "0.0532254, 0.0630122, 0.08473, 0.136656, 0.277237, 0.668184, 1.70244" \
+            "0.0277729, 0.0363687, 0.0577584, 0.11362, 0.263357, 0.660342, 1.69749", \
+            "0.0279892, 0.0366675, 0.0581126, 0.113913, 0.263437, 0.660432, 1.69723", \
+            "0.0331258, 0.0419354, 0.0633327, 0.117104, 0.264153, 0.660384, 1.69799", \
+            "0.0401979, 0.0492177, 0.0702569, 0.123965, 0.271088, 0.662881, 1.69794", \
+            "0.0532234, 0.0630121, 0.0847299, 0.136656, 0.277237, 0.668184, 1.70244" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -284,7 +284,7 @@ library ("adx_tt_025C_1v80") {
             "0.14306, 0.153952, 0.177456, 0.228107, 0.34717, 0.650182, 1.43783", \
             "0.151358, 0.162129, 0.185559, 0.236195, 0.355301, 0.658754, 1.44642", \
             "0.174484, 0.185175, 0.208305, 0.258832, 0.378179, 0.681935, 1.4705", \
-            "0.226303, 0.237429, 0.2611, 0.311822, 0.431436, 0.73563, 1.52456", \
+            "0.226303, 0.237429, 0.261101, 0.311822, 0.431436, 0.735629, 1.52456", \
             "0.306793, 0.318962, 0.344718, 0.398313, 0.521114, 0.826486, 1.61537", \
             "0.439437, 0.453935, 0.483002, 0.540364, 0.665256, 0.973119, 1.76562" \
           );
@@ -318,9 +318,9 @@ library ("adx_tt_025C_1v80") {
             "0.0304819, 0.0389024, 0.0596267, 0.114466, 0.263871, 0.66086, 1.69905", \
             "0.030524, 0.0389092, 0.0596384, 0.114663, 0.263956, 0.661104, 1.69852", \
             "0.0304737, 0.0388773, 0.0597847, 0.114673, 0.263977, 0.661015, 1.69831", \
-            "0.0342887, 0.0426836, 0.0629287, 0.116277, 0.264473, 0.661154, 1.69744", \
-            "0.0421301, 0.0507835, 0.070954, 0.123487, 0.270034, 0.662812, 1.69824", \
-            "0.05506, 0.0638358, 0.0839078, 0.133975, 0.275137, 0.667596, 1.7022" \
+            "0.0342887, 0.0426836, 0.0629282, 0.116277, 0.264472, 0.661155, 1.69744", \
+            "0.0421302, 0.0507835, 0.070954, 0.123487, 0.270034, 0.662812, 1.69824", \
+            "0.05506, 0.0638358, 0.0839077, 0.133975, 0.275137, 0.667596, 1.7022" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -398,9 +398,9 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00130421, 0.00340191, 0.00887357, 0.0231459, 0.0603741, 0.157481" \
           );
           values ( \
-            "0.0027063, 0.00282684, 0.00304914, 0.00330088, 0.00350293, 0.00360179, 0.00362803", \
+            "0.0027063, 0.00282683, 0.00304914, 0.00330088, 0.00350293, 0.00360179, 0.00362803", \
             "0.00201906, 0.00216949, 0.00245877, 0.00287141, 0.00325113, 0.00347542, 0.00356459", \
-            "0.000882405, 0.001057, 0.00142541, 0.00202995, 0.00269669, 0.00314864, 0.00337096", \
+            "0.000882406, 0.001057, 0.00142541, 0.00202995, 0.00269669, 0.00314864, 0.00337096", \
             "0.000240757, 0.000380203, 0.000703489, 0.0013469, 0.00224038, 0.0030042, 0.00343429", \
             "0.00247274, 0.00248817, 0.00255435, 0.00281426, 0.00344648, 0.00428202, 0.00489968", \
             "0.01304, 0.0128377, 0.0123901, 0.0116365, 0.0108658, 0.0105902, 0.0107173", \
@@ -415,13 +415,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00130421, 0.00340191, 0.00887357, 0.0231459, 0.0603741, 0.157481" \
           );
           values ( \
-            "0.0593975, 0.0595033, 0.0596949, 0.0598672, 0.0600294, 0.0601149, 0.0601713", \
+            "0.0593975, 0.0595033, 0.0596949, 0.0598672, 0.0600294, 0.0601147, 0.0601713", \
             "0.058564, 0.058695, 0.0589333, 0.0592633, 0.0595531, 0.0597238, 0.0598272", \
             "0.0577887, 0.0579093, 0.0581496, 0.058547, 0.0590021, 0.059288, 0.0594705", \
             "0.05812, 0.0581785, 0.0582917, 0.0585511, 0.0589488, 0.0593305, 0.0595781", \
             "0.0622704, 0.0622087, 0.0620551, 0.0618328, 0.061659, 0.0616535, 0.0617532", \
             "0.0750664, 0.0748669, 0.0743923, 0.0734312, 0.0719, 0.0702645, 0.0691152", \
-            "0.107552, 0.107218, 0.106411, 0.104603, 0.10117, 0.0961918, 0.090907" \
+            "0.107552, 0.107218, 0.106411, 0.104603, 0.10117, 0.0961918, 0.0909072" \
           );
         }
       }
@@ -440,7 +440,7 @@ library ("adx_tt_025C_1v80") {
             "0.0867509, 0.0870653, 0.0867636, 0.0861031, 0.0848613, 0.0833798, 0.0823138", \
             "0.0862864, 0.0865816, 0.0862899, 0.0858705, 0.0844673, 0.0829794, 0.081893", \
             "0.0853442, 0.0856747, 0.0854493, 0.0848729, 0.0837788, 0.0824252, 0.0813835", \
-            "0.0842987, 0.084489, 0.0843446, 0.0839569, 0.0831783, 0.0821127, 0.0812205", \
+            "0.0842987, 0.0844891, 0.0843446, 0.0839569, 0.0831783, 0.0821127, 0.0812205", \
             "0.0876496, 0.0876373, 0.0875741, 0.0873564, 0.086888, 0.0861046, 0.0852854", \
             "0.10247, 0.102444, 0.102352, 0.102174, 0.101919, 0.101701, 0.100935" \
           );
@@ -474,7 +474,7 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00130421, 0.00340191, 0.00887357, 0.0231459, 0.0603741, 0.157481" \
           );
           values ( \
-            "-0.00476349, -0.00453526, -0.00422781, -0.00358133, -0.00359708, -0.00342459, -0.00331108", \
+            "-0.00476349, -0.00453526, -0.00422781, -0.00358132, -0.00359708, -0.00342459, -0.00331108", \
             "-0.00600272, -0.00568031, -0.00530355, -0.00482919, -0.0043764, -0.00408812, -0.00391768", \
             "-0.00806601, -0.00772175, -0.00727032, -0.00659381, -0.0058437, -0.00531531, -0.00501598", \
             "-0.0100734, -0.00975007, -0.00932434, -0.00853676, -0.00748764, -0.00659487, -0.00605737", \
@@ -550,12 +550,12 @@ library ("adx_tt_025C_1v80") {
           );
           values ( \
             "0.415362, 0.205197, 0.228057, 0.286661, 0.438286, 0.837429, 1.88891", \
-            "0.196424, 0.205178, 0.228196, 0.286733, 0.438129, 0.837484, 1.88938", \
+            "0.196424, 0.205178, 0.228196, 0.286733, 0.43813, 0.837484, 1.88938", \
             "0.196603, 0.205435, 0.228215, 0.286654, 0.438253, 0.83756, 1.88954", \
             "0.19707, 0.205748, 0.228585, 0.286956, 0.438348, 0.837758, 1.88914", \
             "0.200666, 0.20926, 0.231473, 0.288965, 0.439255, 0.837892, 1.88865", \
             "0.188891, 0.198221, 0.222731, 0.283474, 0.437155, 0.840081, 1.88961", \
-            "0.182133, 0.191313, 0.213772, 0.272302, 0.424147, 0.828854, 1.88456" \
+            "0.182133, 0.191313, 0.213772, 0.272302, 0.424147, 0.828854, 1.88455" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -572,7 +572,7 @@ library ("adx_tt_025C_1v80") {
             "0.142383, 0.150646, 0.172878, 0.231783, 0.38798, 0.801791, 1.88499", \
             "0.144546, 0.152763, 0.174489, 0.232743, 0.388195, 0.800075, 1.8853", \
             "0.144402, 0.152248, 0.173934, 0.231828, 0.386917, 0.800533, 1.88343", \
-            "0.159499, 0.166851, 0.186499, 0.2398, 0.387197, 0.794672, 1.87863" \
+            "0.159499, 0.166851, 0.186499, 0.2398, 0.387197, 0.794672, 1.87862" \
           );
         }
       }
@@ -609,11 +609,11 @@ library ("adx_tt_025C_1v80") {
           values ( \
             "0.0758068, 0.0821059, 0.0981877, 0.13959, 0.246116, 0.521685, 1.23779", \
             "0.0775121, 0.0838301, 0.1002, 0.142099, 0.249183, 0.524858, 1.24178", \
-            "0.0840973, 0.0902758, 0.106523, 0.148576, 0.25617, 0.532631, 1.24891", \
+            "0.0840973, 0.0902758, 0.106523, 0.148576, 0.25617, 0.532631, 1.24892", \
             "0.104311, 0.110118, 0.125318, 0.166044, 0.273108, 0.549905, 1.26687", \
             "0.130365, 0.139161, 0.160541, 0.209632, 0.31606, 0.590977, 1.30742", \
-            "0.165198, 0.176711, 0.204774, 0.269659, 0.409196, 0.692661, 1.404", \
-            "0.208361, 0.224714, 0.263423, 0.350638, 0.534011, 0.906012, 1.64048" \
+            "0.165198, 0.176711, 0.204774, 0.269659, 0.409196, 0.69266, 1.404", \
+            "0.208361, 0.224714, 0.263423, 0.350638, 0.534011, 0.906012, 1.64117" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -641,13 +641,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00130421, 0.00340191, 0.00887357, 0.0231459, 0.0603741, 0.157481" \
           );
           values ( \
-            "0.0985092, 0.108023, 0.13282, 0.196217, 0.359325, 0.778991, 1.87384", \
-            "0.0982995, 0.107874, 0.132673, 0.196305, 0.359256, 0.778462, 1.87306", \
-            "0.097465, 0.107111, 0.132073, 0.195837, 0.359181, 0.778674, 1.87055", \
+            "0.0985092, 0.108023, 0.13282, 0.196217, 0.359325, 0.778992, 1.87384", \
+            "0.0982995, 0.107874, 0.132673, 0.196305, 0.359256, 0.778462, 1.87307", \
+            "0.097465, 0.107111, 0.132073, 0.195836, 0.359181, 0.778673, 1.8706", \
             "0.106185, 0.114205, 0.135849, 0.195347, 0.358843, 0.778937, 1.8702", \
-            "0.144471, 0.154626, 0.172996, 0.22223, 0.36572, 0.77937, 1.87387", \
-            "0.190893, 0.202189, 0.230629, 0.297684, 0.438489, 0.803326, 1.87209", \
-            "0.299108, 0.313349, 0.345838, 0.424045, 0.600395, 0.971843, 1.92424" \
+            "0.144471, 0.154626, 0.172996, 0.22223, 0.36572, 0.77937, 1.87388", \
+            "0.190893, 0.202189, 0.230625, 0.297684, 0.438489, 0.803327, 1.87209", \
+            "0.299108, 0.313349, 0.34584, 0.424046, 0.600395, 0.97183, 1.9236" \
           );
         }
       }
@@ -705,7 +705,7 @@ library ("adx_tt_025C_1v80") {
             "0.195183, 0.204157, 0.227002, 0.285543, 0.43762, 0.837298, 1.88938", \
             "0.198467, 0.207164, 0.229636, 0.287424, 0.438495, 0.837543, 1.88873", \
             "0.191906, 0.201237, 0.224602, 0.283528, 0.43582, 0.839611, 1.88937", \
-            "0.190609, 0.199262, 0.22175, 0.278945, 0.427377, 0.826016, 1.88205" \
+            "0.190609, 0.199262, 0.22175, 0.278945, 0.427377, 0.826016, 1.88204" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -761,8 +761,8 @@ library ("adx_tt_025C_1v80") {
             "0.0995835, 0.1058, 0.121972, 0.163508, 0.269966, 0.545014, 1.25928", \
             "0.105967, 0.112212, 0.128458, 0.17016, 0.276891, 0.552058, 1.26584", \
             "0.125035, 0.131057, 0.146774, 0.187903, 0.294279, 0.569443, 1.28384", \
-            "0.163132, 0.170713, 0.189554, 0.234237, 0.337875, 0.611079, 1.3243", \
-            "0.215828, 0.225537, 0.24983, 0.308057, 0.437885, 0.713888, 1.42125", \
+            "0.163132, 0.170713, 0.189554, 0.234237, 0.337877, 0.611079, 1.3243", \
+            "0.215828, 0.225537, 0.24983, 0.308057, 0.437885, 0.713889, 1.42125", \
             "0.296729, 0.309466, 0.341271, 0.416254, 0.583339, 0.937839, 1.66047" \
           );
         }
@@ -791,12 +791,12 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00130421, 0.00340191, 0.00887357, 0.0231459, 0.0603741, 0.157481" \
           );
           values ( \
-            "0.128796, 0.137876, 0.161677, 0.22376, 0.384337, 0.800962, 1.88172", \
-            "0.128681, 0.137752, 0.161647, 0.223716, 0.38461, 0.80099, 1.88393", \
+            "0.128796, 0.137876, 0.161676, 0.22376, 0.384337, 0.800962, 1.88172", \
+            "0.128681, 0.137752, 0.161647, 0.223716, 0.38461, 0.80099, 1.88394", \
             "0.127914, 0.137165, 0.161285, 0.223662, 0.384329, 0.800706, 1.88321", \
             "0.131664, 0.139921, 0.162142, 0.222076, 0.384234, 0.800846, 1.88467", \
-            "0.16744, 0.174116, 0.192573, 0.24408, 0.38905, 0.800492, 1.88472", \
-            "0.220031, 0.230739, 0.257217, 0.320738, 0.456367, 0.820563, 1.88187", \
+            "0.16744, 0.174116, 0.192573, 0.24408, 0.389081, 0.800492, 1.88472", \
+            "0.220031, 0.230739, 0.257217, 0.320738, 0.456366, 0.820561, 1.88187", \
             "0.325987, 0.338936, 0.370223, 0.446192, 0.618963, 0.985724, 1.93439" \
           );
         }

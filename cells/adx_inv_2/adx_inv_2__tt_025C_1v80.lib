@@ -207,9 +207,9 @@ library ("adx_tt_025C_1v80") {
           values ( \
             "0.0207616, 0.0255928, 0.0398639, 0.0818716, 0.205307, 0.569771, 1.64591", \
             "0.020887, 0.0256396, 0.0398779, 0.0817655, 0.205439, 0.570183, 1.64623", \
-            "0.0281544, 0.0313363, 0.0425405, 0.08192, 0.205486, 0.569804, 1.64712", \
+            "0.0281544, 0.0313363, 0.0425405, 0.08192, 0.205486, 0.569803, 1.64712", \
             "0.0414078, 0.0473895, 0.0620791, 0.092723, 0.205571, 0.569578, 1.64617", \
-            "0.060489, 0.0681721, 0.0879181, 0.132491, 0.230005, 0.569804, 1.64572", \
+            "0.060489, 0.0681722, 0.0879181, 0.132491, 0.230005, 0.569804, 1.64572", \
             "0.0999309, 0.110747, 0.135971, 0.195267, 0.320351, 0.613795, 1.64747", \
             "0.17727, 0.191268, 0.227878, 0.308254, 0.475987, 0.816071, 1.71037" \
           );

@@ -254,7 +254,7 @@ library ("adx_ss_100C_1v60") {
             "0.0108757, 0.0109728, 0.0111741, 0.0114979, 0.0118391, 0.0120727, 0.0121885", \
             "0.0113342, 0.0113304, 0.0113483, 0.0114416, 0.0116574, 0.011923, 0.0121098", \
             "0.013501, 0.0133655, 0.0131274, 0.012774, 0.01239, 0.0121738, 0.0121631", \
-            "0.0215243, 0.0212083, 0.0205714, 0.0195007, 0.017919, 0.0159432, 0.0141944", \
+            "0.0215243, 0.0212083, 0.0205714, 0.0195007, 0.017919, 0.0159431, 0.0141944", \
             "0.0464579, 0.046008, 0.044994, 0.0429754, 0.0395277, 0.0343562, 0.027618" \
           );
         }
@@ -313,7 +313,7 @@ library ("adx_ss_100C_1v60") {
             "-0.00708657, -0.00714938, -0.00718515, -0.00709457, -0.00689513, -0.0067347, -0.00665772", \
             "-0.00728033, -0.00733635, -0.00737078, -0.00729339, -0.00710524, -0.00693917, -0.00685334", \
             "-0.00599821, -0.00607752, -0.00615701, -0.00613281, -0.00596039, -0.00576197, -0.00563705", \
-            "-0.000199625, -0.000298642, -0.000423594, -0.000460452, -0.000336163, -0.000141056, 1.3927e-05", \
+            "-0.000199625, -0.000298642, -0.000423594, -0.000460452, -0.000336163, -0.000141056, 1.39272e-05", \
             "0.0185067, 0.0183654, 0.0181599, 0.0180085, 0.0180295, 0.0181618, 0.0183126" \
           );
         }
@@ -409,7 +409,7 @@ library ("adx_ss_100C_1v60") {
             "0.176557, 0.191164, 0.222578, 0.290149, 0.447202, 0.839767, 1.84312", \
             "0.218238, 0.232785, 0.263774, 0.330072, 0.48579, 0.877955, 1.88114", \
             "0.297008, 0.319122, 0.366088, 0.456872, 0.623854, 1.01184, 2.01304", \
-            "0.405738, 0.439355, 0.510817, 0.653675, 0.929611, 1.42361, 2.41725", \
+            "0.405738, 0.439355, 0.510817, 0.653675, 0.929612, 1.42361, 2.41725", \
             "0.579949, 0.632901, 0.74579, 0.968068, 1.38682, 2.16925, 3.55634" \
           );
         }
@@ -440,11 +440,11 @@ library ("adx_ss_100C_1v60") {
           values ( \
             "0.0581272, 0.0716684, 0.104214, 0.187957, 0.413872, 1.00931, 2.53936", \
             "0.0579599, 0.0715636, 0.104106, 0.187743, 0.413916, 1.0073, 2.53904", \
-            "0.0583459, 0.0717632, 0.104334, 0.18787, 0.413965, 1.00781, 2.5395", \
+            "0.0583459, 0.0717631, 0.104334, 0.18787, 0.413965, 1.00781, 2.5395", \
             "0.0620005, 0.0752799, 0.107464, 0.189657, 0.414226, 1.00779, 2.53649", \
-            "0.101757, 0.12191, 0.165009, 0.246388, 0.438415, 1.00903, 2.53913", \
-            "0.194746, 0.222223, 0.285452, 0.419923, 0.677566, 1.16, 2.54849", \
-            "0.427571, 0.467336, 0.560338, 0.753971, 1.13499, 1.85384, 3.10796" \
+            "0.101757, 0.121909, 0.165009, 0.246388, 0.438415, 1.00903, 2.53913", \
+            "0.194746, 0.222223, 0.285452, 0.419923, 0.677563, 1.16, 2.54849", \
+            "0.427571, 0.467336, 0.560338, 0.753971, 1.13499, 1.85384, 3.10797" \
           );
         }
       }
@@ -484,7 +484,7 @@ library ("adx_ss_100C_1v60") {
             "0.176555, 0.19117, 0.222616, 0.29022, 0.447299, 0.84001, 1.84314", \
             "0.218207, 0.232778, 0.263796, 0.33016, 0.485844, 0.878052, 1.88144", \
             "0.297018, 0.319167, 0.366114, 0.456921, 0.623982, 1.01228, 2.01306", \
-            "0.405944, 0.439648, 0.510926, 0.653793, 0.929711, 1.42375, 2.41763", \
+            "0.405944, 0.439648, 0.510926, 0.653793, 0.929712, 1.42375, 2.41763", \
             "0.5803, 0.633385, 0.746123, 0.968431, 1.387, 2.1696, 3.55669" \
           );
         }
@@ -518,7 +518,7 @@ library ("adx_ss_100C_1v60") {
             "0.0583503, 0.0717011, 0.104173, 0.18796, 0.413882, 1.00657, 2.53916", \
             "0.0618583, 0.0754942, 0.107239, 0.189974, 0.41421, 1.00784, 2.53711", \
             "0.101306, 0.121951, 0.164961, 0.246425, 0.438517, 1.00931, 2.53947", \
-            "0.192789, 0.221885, 0.285506, 0.419633, 0.677844, 1.15932, 2.55018", \
+            "0.192789, 0.221885, 0.285506, 0.419633, 0.677842, 1.15932, 2.55018", \
             "0.427472, 0.466655, 0.560321, 0.753931, 1.13388, 1.85389, 3.10631" \
           );
         }
@@ -591,10 +591,10 @@ library ("adx_ss_100C_1v60") {
             "0.0457115, 0.0583742, 0.0912286, 0.178942, 0.410446, 1.00688, 2.53462", \
             "0.045708, 0.0583678, 0.0911377, 0.179086, 0.410442, 1.00693, 2.53486", \
             "0.0458818, 0.0585896, 0.0915864, 0.179099, 0.41036, 1.00675, 2.53728", \
-            "0.0573543, 0.0685723, 0.0979029, 0.181138, 0.410576, 1.00577, 2.5328", \
+            "0.0573543, 0.0685723, 0.097903, 0.181138, 0.410576, 1.00577, 2.5328", \
             "0.0953998, 0.116643, 0.162381, 0.250752, 0.441534, 1.00626, 2.5353", \
-            "0.186399, 0.216293, 0.283183, 0.423264, 0.687465, 1.16913, 2.55109", \
-            "0.417255, 0.460282, 0.557522, 0.756684, 1.14259, 1.86668, 3.11904" \
+            "0.186399, 0.216293, 0.283183, 0.423264, 0.687464, 1.16914, 2.55109", \
+            "0.417255, 0.460282, 0.557523, 0.756684, 1.14259, 1.86668, 3.11904" \
           );
         }
       }
@@ -633,7 +633,7 @@ library ("adx_ss_100C_1v60") {
             "0.11634, 0.128808, 0.156804, 0.220713, 0.375813, 0.767831, 1.76957", \
             "0.132566, 0.144705, 0.172124, 0.235554, 0.390757, 0.783196, 1.78588", \
             "0.178964, 0.192444, 0.220392, 0.282811, 0.437035, 0.829622, 1.83259", \
-            "0.245307, 0.267193, 0.314468, 0.408475, 0.581685, 0.970726, 1.97163", \
+            "0.245307, 0.267193, 0.314468, 0.408475, 0.581685, 0.970726, 1.97162", \
             "0.338597, 0.372233, 0.444914, 0.591775, 0.876012, 1.38204, 2.37903", \
             "0.498772, 0.553154, 0.66854, 0.895578, 1.32145, 2.11392, 3.51404" \
           );
@@ -652,7 +652,7 @@ library ("adx_ss_100C_1v60") {
             "0.0749648, 0.0837788, 0.102376, 0.144366, 0.251033, 0.539157, 1.32062", \
             "0.14538, 0.163274, 0.194945, 0.240022, 0.31228, 0.555198, 1.32155", \
             "0.267884, 0.296681, 0.354461, 0.454551, 0.594221, 0.801323, 1.38942", \
-            "0.56076, 0.599696, 0.688709, 0.850661, 1.12083, 1.51702, 2.146" \
+            "0.56076, 0.599696, 0.688709, 0.85066, 1.12083, 1.51702, 2.146" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -663,11 +663,11 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128293, 0.0032918, 0.00844629, 0.021672, 0.0556071, 0.14268" \
           );
           values ( \
-            "0.0456667, 0.0582464, 0.0911867, 0.17902, 0.410419, 1.00557, 2.53392", \
-            "0.0455691, 0.0583052, 0.0912421, 0.178919, 0.41045, 1.00704, 2.5357", \
+            "0.0456666, 0.0582464, 0.0911867, 0.17902, 0.410419, 1.00557, 2.53392", \
+            "0.0455691, 0.0583053, 0.0912421, 0.178919, 0.41045, 1.00704, 2.5357", \
             "0.0457753, 0.0586221, 0.0915408, 0.179098, 0.410435, 1.00588, 2.5363", \
             "0.0572347, 0.0685941, 0.0978966, 0.181092, 0.410581, 1.00737, 2.53596", \
-            "0.0953929, 0.116676, 0.162346, 0.250733, 0.441209, 1.00642, 2.53592", \
+            "0.0953929, 0.116676, 0.162346, 0.250733, 0.441209, 1.00642, 2.5359", \
             "0.187346, 0.216914, 0.283016, 0.423256, 0.687418, 1.16706, 2.54979", \
             "0.417522, 0.459363, 0.557334, 0.756854, 1.14405, 1.86672, 3.11926" \
           );
@@ -739,12 +739,12 @@ library ("adx_ss_100C_1v60") {
           );
           values ( \
             "0.0590427, 0.0729195, 0.105103, 0.188636, 0.414066, 1.00777, 2.5397", \
-            "0.0593173, 0.0727762, 0.105258, 0.188639, 0.413976, 1.00684, 2.53376", \
+            "0.0593173, 0.0727763, 0.105258, 0.188639, 0.413976, 1.00684, 2.53376", \
             "0.0591969, 0.0727519, 0.105294, 0.188625, 0.414127, 1.00713, 2.53354", \
-            "0.0591851, 0.0728498, 0.105358, 0.188431, 0.414148, 1.00647, 2.53467", \
-            "0.0605314, 0.0743175, 0.106592, 0.189425, 0.414245, 1.00733, 2.53787", \
+            "0.059185, 0.0728498, 0.105358, 0.188431, 0.414148, 1.00647, 2.53467", \
+            "0.0605313, 0.0743175, 0.106592, 0.189425, 0.414244, 1.00733, 2.53787", \
             "0.0634698, 0.0771291, 0.109869, 0.192382, 0.415043, 1.00679, 2.53967", \
-            "0.0713292, 0.0860472, 0.119282, 0.201141, 0.427494, 1.02385, 2.54353" \
+            "0.0713292, 0.0860473, 0.119282, 0.201141, 0.427494, 1.02385, 2.54353" \
           );
         }
       }
@@ -796,13 +796,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128293, 0.0032918, 0.00844629, 0.021672, 0.0556071, 0.14268" \
           );
           values ( \
-            "0.053594, 0.0639958, 0.0860745, 0.13366, 0.245753, 0.537974, 1.32041", \
+            "0.053594, 0.0639959, 0.0860745, 0.13366, 0.245753, 0.537974, 1.32041", \
             "0.0536933, 0.0640221, 0.08608, 0.133694, 0.245575, 0.537408, 1.32069", \
-            "0.0535971, 0.0639828, 0.08616, 0.133873, 0.245752, 0.537891, 1.32011", \
-            "0.0539258, 0.0641888, 0.0864861, 0.134242, 0.245642, 0.537396, 1.32074", \
+            "0.053597, 0.0639828, 0.08616, 0.133873, 0.245752, 0.537891, 1.32011", \
+            "0.0539258, 0.0641888, 0.0864861, 0.134242, 0.245642, 0.537397, 1.32074", \
             "0.0684035, 0.0790818, 0.101533, 0.147146, 0.253312, 0.539894, 1.32051", \
             "0.0995294, 0.112835, 0.139993, 0.190453, 0.295552, 0.568731, 1.32856", \
-            "0.183909, 0.202049, 0.238831, 0.300338, 0.404409, 0.649629, 1.36431" \
+            "0.183908, 0.20205, 0.238831, 0.300338, 0.404409, 0.649629, 1.36431" \
           );
         }
         rise_transition (del_1_7_7) {

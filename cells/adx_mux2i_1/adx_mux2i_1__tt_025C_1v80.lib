@@ -410,7 +410,7 @@ library ("adx_tt_025C_1v80") {
             "0.126023, 0.133374, 0.147784, 0.176072, 0.234747, 0.364309, 0.657006", \
             "0.159778, 0.169475, 0.18849, 0.222998, 0.28409, 0.411933, 0.702916", \
             "0.206771, 0.220216, 0.246115, 0.29475, 0.383243, 0.536052, 0.824338", \
-            "0.284081, 0.303488, 0.340945, 0.409481, 0.531114, 0.746734, 1.11411" \
+            "0.284081, 0.303488, 0.340946, 0.409481, 0.531114, 0.746734, 1.11411" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -443,8 +443,8 @@ library ("adx_tt_025C_1v80") {
             "0.0364553, 0.0437385, 0.0593618, 0.0949527, 0.17896, 0.375914, 0.826899", \
             "0.0376791, 0.0450092, 0.0606714, 0.0959752, 0.17967, 0.376423, 0.828178", \
             "0.0528974, 0.0623044, 0.0810387, 0.114398, 0.188917, 0.377949, 0.828589", \
-            "0.0837245, 0.0954177, 0.120417, 0.169187, 0.258516, 0.423956, 0.835982", \
-            "0.153756, 0.168973, 0.200574, 0.262646, 0.380105, 0.593419, 0.969831" \
+            "0.0837245, 0.0954178, 0.120417, 0.169187, 0.258516, 0.423956, 0.835982", \
+            "0.153756, 0.168973, 0.200574, 0.262646, 0.380105, 0.593419, 0.969832" \
           );
         }
       }
@@ -519,7 +519,7 @@ library ("adx_tt_025C_1v80") {
             "0.0376666, 0.0449567, 0.0606877, 0.0958529, 0.179684, 0.376698, 0.828194", \
             "0.0526927, 0.0623059, 0.0811049, 0.114416, 0.188753, 0.377874, 0.828691", \
             "0.0836694, 0.0956599, 0.120195, 0.169207, 0.258527, 0.424044, 0.836366", \
-            "0.153757, 0.169046, 0.200761, 0.262939, 0.380682, 0.593335, 0.969882" \
+            "0.153757, 0.169046, 0.200761, 0.262938, 0.380682, 0.593335, 0.969882" \
           );
         }
       }
@@ -559,7 +559,7 @@ library ("adx_tt_025C_1v80") {
             "0.0817479, 0.0880888, 0.101185, 0.128344, 0.186874, 0.316701, 0.609228", \
             "0.102853, 0.109571, 0.122659, 0.149249, 0.206939, 0.33653, 0.629391", \
             "0.131342, 0.141091, 0.160396, 0.196257, 0.259738, 0.387852, 0.679367", \
-            "0.172819, 0.186456, 0.213063, 0.263311, 0.355001, 0.512623, 0.802582", \
+            "0.172819, 0.186455, 0.213063, 0.263311, 0.355001, 0.512623, 0.802582", \
             "0.24648, 0.266525, 0.305013, 0.375389, 0.499793, 0.719137, 1.0914" \
           );
         }
@@ -591,10 +591,10 @@ library ("adx_tt_025C_1v80") {
             "0.029552, 0.036458, 0.0523038, 0.0893978, 0.176372, 0.374814, 0.827192", \
             "0.0294911, 0.0364365, 0.0523242, 0.0895299, 0.176369, 0.374678, 0.826731", \
             "0.0296953, 0.0365845, 0.0525104, 0.0896498, 0.176171, 0.375252, 0.827886", \
-            "0.0349684, 0.0411506, 0.0555578, 0.090796, 0.176662, 0.375276, 0.826832", \
+            "0.0349684, 0.0411506, 0.0555578, 0.0907961, 0.176662, 0.375276, 0.826832", \
             "0.0507137, 0.0604778, 0.080377, 0.116195, 0.189986, 0.37586, 0.826322", \
-            "0.0824605, 0.0947432, 0.120213, 0.171198, 0.263276, 0.428109, 0.835864", \
-            "0.153032, 0.16958, 0.20254, 0.266161, 0.385062, 0.599632, 0.975671" \
+            "0.0824605, 0.0947432, 0.120213, 0.171198, 0.263276, 0.428115, 0.835863", \
+            "0.153032, 0.16958, 0.202539, 0.266161, 0.385062, 0.599632, 0.975671" \
           );
         }
       }
@@ -741,7 +741,7 @@ library ("adx_tt_025C_1v80") {
             "0.0371153, 0.044261, 0.0598917, 0.0955185, 0.179487, 0.376661, 0.828653", \
             "0.0370821, 0.0442573, 0.0600374, 0.0953728, 0.1795, 0.376291, 0.827877", \
             "0.0370805, 0.0443372, 0.0600269, 0.0954691, 0.179204, 0.37587, 0.82861", \
-            "0.0371157, 0.0443765, 0.0600854, 0.0953553, 0.179289, 0.376065, 0.828511", \
+            "0.0371158, 0.0443765, 0.0600854, 0.0953553, 0.179289, 0.376065, 0.828511", \
             "0.0373998, 0.0447316, 0.0604639, 0.0959471, 0.179689, 0.375992, 0.82858", \
             "0.0380659, 0.0454445, 0.0611581, 0.0963983, 0.179494, 0.376313, 0.827585", \
             "0.0401326, 0.0476041, 0.0635474, 0.0987434, 0.181893, 0.376877, 0.826595" \
@@ -766,7 +766,7 @@ library ("adx_tt_025C_1v80") {
             "0.147391, 0.155073, 0.169685, 0.195641, 0.239992, 0.319951, 0.480998", \
             "0.155445, 0.163151, 0.177724, 0.203657, 0.248043, 0.328036, 0.489094", \
             "0.177942, 0.185575, 0.200115, 0.22602, 0.270489, 0.350585, 0.511701", \
-            "0.224452, 0.232521, 0.247792, 0.274314, 0.319484, 0.400089, 0.561386", \
+            "0.22445, 0.232521, 0.247792, 0.274314, 0.319484, 0.400089, 0.561386", \
             "0.289862, 0.29928, 0.317192, 0.348494, 0.400272, 0.487487, 0.652469", \
             "0.396567, 0.407921, 0.429953, 0.468611, 0.531118, 0.630028, 0.803641" \
           );
@@ -798,11 +798,11 @@ library ("adx_tt_025C_1v80") {
           values ( \
             "0.0324926, 0.0379985, 0.0484349, 0.0681594, 0.107249, 0.191901, 0.389547", \
             "0.0324869, 0.0380257, 0.0484533, 0.0681811, 0.107264, 0.191788, 0.389661", \
-            "0.0325526, 0.0380555, 0.0485098, 0.0682295, 0.107321, 0.191891, 0.389585", \
+            "0.0325527, 0.0380555, 0.0485098, 0.0682295, 0.107321, 0.191891, 0.389585", \
             "0.032686, 0.038173, 0.0486377, 0.0684197, 0.107442, 0.191782, 0.389929", \
-            "0.0373623, 0.0427741, 0.0529631, 0.0718069, 0.109458, 0.192837, 0.390218", \
+            "0.0373601, 0.0427741, 0.0529631, 0.0718069, 0.109458, 0.192837, 0.390218", \
             "0.0476274, 0.0539382, 0.0659031, 0.0867988, 0.125144, 0.205846, 0.395711", \
-            "0.066547, 0.0743499, 0.088702, 0.113192, 0.152936, 0.229938, 0.411776" \
+            "0.0665471, 0.0743499, 0.088702, 0.113192, 0.152936, 0.229938, 0.411776" \
           );
         }
         rise_transition (del_1_7_7) {

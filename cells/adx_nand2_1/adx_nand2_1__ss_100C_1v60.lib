@@ -335,7 +335,7 @@ library ("adx_ss_100C_1v60") {
             "0.101449, 0.118376, 0.168143, 0.315014, 0.743829, 2.00494, 5.70586", \
             "0.101459, 0.118517, 0.168359, 0.315033, 0.744926, 2.00471, 5.7092", \
             "0.122195, 0.135911, 0.178251, 0.314839, 0.744985, 2.00452, 5.70667", \
-            "0.203277, 0.222789, 0.272864, 0.386822, 0.759256, 2.00755, 5.7036", \
+            "0.203277, 0.222789, 0.272864, 0.386822, 0.759256, 2.00755, 5.70361", \
             "0.338562, 0.369199, 0.447076, 0.631939, 1.00084, 2.0599, 5.70872", \
             "0.612392, 0.660781, 0.779105, 1.05262, 1.64457, 2.7654, 5.85686" \
           );

@@ -332,8 +332,8 @@ library ("adx_tt_025C_1v80") {
           );
           values ( \
             "0.0681295, 0.0777113, 0.102919, 0.169208, 0.344181, 0.806605, 2.02046", \
-            "0.068171, 0.0776839, 0.102902, 0.169108, 0.344554, 0.806626, 2.02209", \
-            "0.0680971, 0.0776716, 0.102928, 0.169093, 0.344525, 0.806664, 2.02203", \
+            "0.068171, 0.077684, 0.102902, 0.169108, 0.344554, 0.806626, 2.02209", \
+            "0.0680971, 0.0776716, 0.102928, 0.169094, 0.344525, 0.806664, 2.02203", \
             "0.0770404, 0.0851529, 0.107304, 0.169644, 0.344574, 0.805458, 2.01906", \
             "0.109978, 0.119552, 0.141995, 0.194332, 0.35019, 0.806386, 2.02223", \
             "0.158663, 0.17156, 0.203249, 0.272703, 0.41682, 0.82149, 2.02233", \

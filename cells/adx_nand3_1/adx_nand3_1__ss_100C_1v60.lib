@@ -158,7 +158,7 @@ library ("adx_ss_100C_1v60") {
             "0.000894074, 0.000934471, 0.00100025, 0.00106074, 0.00108736, 0.00107467, 0.0010004", \
             "0.000669278, 0.000728129, 0.000834658, 0.000957711, 0.00103746, 0.00105251, 0.000990047", \
             "0.000283509, 0.0003622, 0.000521066, 0.000743429, 0.000926034, 0.00100356, 0.000969074", \
-            "9.77843e-05, 0.000144734, 0.000263542, 0.000493037, 0.000756903, 0.000917778, 0.000929549", \
+            "9.77844e-05, 0.000144734, 0.000263542, 0.000493037, 0.000756903, 0.000917778, 0.000929549", \
             "0.00163588, 0.00153964, 0.0013534, 0.00112367, 0.00100747, 0.000992742, 0.000942049", \
             "0.00900503, 0.00868205, 0.00792347, 0.00647537, 0.00454129, 0.00287425, 0.00178523", \
             "0.0331069, 0.0325234, 0.0310726, 0.0278789, 0.0221758, 0.014846, 0.00841724" \
@@ -229,7 +229,7 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974" \
           );
           values ( \
-            "-0.000521798, -0.000419754, -0.000254254, -0.000120883, -7.20817e-05, -7.77744e-05, -0.0001523", \
+            "-0.000521798, -0.000419754, -0.000254254, -0.000120883, -7.20817e-05, -7.77742e-05, -0.0001523", \
             "-0.000808443, -0.000693184, -0.000489424, -0.000273233, -0.000144276, -0.000108219, -0.000164132", \
             "-0.0014056, -0.00128018, -0.00102128, -0.000652419, -0.000341073, -0.000192853, -0.000198569", \
             "-0.00212212, -0.00202475, -0.00179001, -0.00133889, -0.000786679, -0.000409529, -0.000291558", \
@@ -361,9 +361,9 @@ library ("adx_ss_100C_1v60") {
             "0.157048, 0.167745, 0.196854, 0.275313, 0.488466, 1.07083, 2.6726", \
             "0.161269, 0.172167, 0.201589, 0.280528, 0.494085, 1.07715, 2.68073", \
             "0.174655, 0.185734, 0.215609, 0.295549, 0.509993, 1.09384, 2.69698", \
-            "0.221462, 0.232304, 0.261842, 0.341574, 0.556582, 1.14179, 2.74637", \
+            "0.221462, 0.232304, 0.261842, 0.341574, 0.556581, 1.14179, 2.74637", \
             "0.334372, 0.349903, 0.389802, 0.48407, 0.698557, 1.28048, 2.88294", \
-            "0.514764, 0.537789, 0.597728, 0.743772, 1.06461, 1.6949, 3.28623", \
+            "0.514765, 0.537789, 0.597728, 0.743772, 1.06461, 1.6949, 3.28623", \
             "0.850097, 0.884103, 0.972689, 1.18621, 1.66039, 2.64156, 4.46656" \
           );
         }
@@ -395,10 +395,10 @@ library ("adx_ss_100C_1v60") {
             "0.152125, 0.167769, 0.209934, 0.32688, 0.649287, 1.53752, 3.98403", \
             "0.152257, 0.167657, 0.209976, 0.326856, 0.649357, 1.53841, 3.98374", \
             "0.152293, 0.167687, 0.209782, 0.326836, 0.649067, 1.53696, 3.98599", \
-            "0.159058, 0.173206, 0.212282, 0.326658, 0.648964, 1.53656, 3.98331", \
-            "0.245855, 0.260279, 0.296952, 0.386466, 0.665938, 1.53734, 3.98469", \
+            "0.159058, 0.173206, 0.212282, 0.326658, 0.648964, 1.53656, 3.9833", \
+            "0.245855, 0.260279, 0.296952, 0.386466, 0.665939, 1.53734, 3.98469", \
             "0.400717, 0.424077, 0.484328, 0.623484, 0.910795, 1.63105, 3.98417", \
-            "0.697151, 0.731922, 0.820057, 1.02861, 1.48306, 2.3681, 4.32211" \
+            "0.697151, 0.731922, 0.820059, 1.02861, 1.48306, 2.3681, 4.32211" \
           );
         }
       }
@@ -466,12 +466,12 @@ library ("adx_ss_100C_1v60") {
           );
           values ( \
             "0.139801, 0.150458, 0.178996, 0.258155, 0.476594, 1.08094, 2.74694", \
-            "0.139851, 0.150185, 0.179097, 0.258268, 0.476392, 1.08002, 2.74333", \
+            "0.139851, 0.150185, 0.179097, 0.258268, 0.476393, 1.08002, 2.74333", \
             "0.139009, 0.149666, 0.178745, 0.258177, 0.476392, 1.08079, 2.74646", \
             "0.148478, 0.157859, 0.183836, 0.25877, 0.47681, 1.07975, 2.74578", \
             "0.236327, 0.24724, 0.275454, 0.338494, 0.515248, 1.0805, 2.74403", \
             "0.398854, 0.416037, 0.460391, 0.565752, 0.789418, 1.25841, 2.75889", \
-            "0.724497, 0.750857, 0.818908, 0.977831, 1.32331, 2.019, 3.33723" \
+            "0.724497, 0.750857, 0.818908, 0.977831, 1.32331, 2.01901, 3.33723" \
           );
         }
       }

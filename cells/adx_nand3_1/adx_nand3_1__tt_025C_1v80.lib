@@ -157,7 +157,7 @@ library ("adx_tt_025C_1v80") {
           values ( \
             "0.000579115, 0.000636483, 0.000732833, 0.000837808, 0.000908949, 0.000938928, 0.000933338", \
             "0.000291576, 0.000368434, 0.000508139, 0.000685173, 0.000827204, 0.000900317, 0.000914904", \
-            "-8.83205e-05, 2.9354e-06, 0.000181357, 0.000441274, 0.000685911, 0.000832861, 0.000885395", \
+            "-8.83205e-05, 2.93541e-06, 0.000181357, 0.000441274, 0.000685911, 0.000832861, 0.000885395", \
             "-0.000208706, -0.000151193, -1.93306e-05, 0.000226771, 0.000526838, 0.000745171, 0.000845899", \
             "0.00100956, 0.00094025, 0.000824613, 0.00072188, 0.000736086, 0.000820921, 0.000871835", \
             "0.00604425, 0.00576409, 0.00516291, 0.00413965, 0.00294726, 0.00202576, 0.00145748", \
@@ -470,7 +470,7 @@ library ("adx_tt_025C_1v80") {
             "0.0954423, 0.101853, 0.118295, 0.159975, 0.268062, 0.546651, 1.26632", \
             "0.0987077, 0.104504, 0.119817, 0.160078, 0.267987, 0.547096, 1.26741", \
             "0.132311, 0.137966, 0.150515, 0.184394, 0.278313, 0.547, 1.26745", \
-            "0.191256, 0.199085, 0.218258, 0.262244, 0.355115, 0.585796, 1.26684", \
+            "0.191256, 0.199085, 0.218258, 0.262244, 0.355115, 0.585796, 1.26683", \
             "0.294959, 0.305081, 0.331363, 0.389766, 0.516985, 0.773573, 1.36501" \
           );
         }

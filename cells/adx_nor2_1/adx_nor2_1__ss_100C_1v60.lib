@@ -230,7 +230,7 @@ library ("adx_ss_100C_1v60") {
             "0.11596, 0.129892, 0.16247, 0.232522, 0.412004, 0.88617, 2.14259", \
             "0.137733, 0.158163, 0.206629, 0.313326, 0.524994, 0.995402, 2.2491", \
             "0.136667, 0.167031, 0.238318, 0.392749, 0.708434, 1.31142, 2.56269", \
-            "0.0234811, 0.0713846, 0.180747, 0.414397, 0.876896, 1.76751, 3.43779" \
+            "0.0234811, 0.0713847, 0.180747, 0.414397, 0.876896, 1.76751, 3.43779" \
           );
         }
         fall_transition (del_1_7_7) {

@@ -194,9 +194,9 @@ library ("adx_ss_100C_1v60") {
           values ( \
             "0.00116173, 0.00143799, 0.00146435, 0.00149326, 0.0015308, 0.00158518, 0.00163454", \
             "0.00111681, 0.00134702, 0.00136931, 0.00142002, 0.00149573, 0.0015685, 0.00162989", \
-            "0.00057407, 0.000836159, 0.000916642, 0.00104835, 0.00124094, 0.0014264, 0.00156582", \
+            "0.00057407, 0.000836158, 0.000916642, 0.00104835, 0.00124094, 0.0014264, 0.00156582", \
             "-0.000488415, -0.000283068, -0.00016233, 5.51122e-05, 0.000452539, 0.000924744, 0.00129812", \
-            "-0.000400748, -0.000377893, -0.00036233, -0.000293108, -0.000108721, 0.000334635, 0.000883363", \
+            "-0.000400747, -0.000377893, -0.00036233, -0.000293108, -0.000108721, 0.000334635, 0.000883363", \
             "0.00618725, 0.00616039, 0.00589235, 0.00532609, 0.00435763, 0.00318162, 0.00228594", \
             "0.0341189, 0.0338355, 0.0331646, 0.031675, 0.028573, 0.0233073, 0.0165264" \
           );
@@ -233,7 +233,7 @@ library ("adx_ss_100C_1v60") {
             "0.00704674, 0.00779339, 0.00779215, 0.00783548, 0.00793939, 0.00807166, 0.00823867", \
             "0.00636473, 0.00706663, 0.00707392, 0.00712012, 0.00713152, 0.00730679, 0.0074788", \
             "0.00562575, 0.00629814, 0.006318, 0.00635966, 0.006484, 0.00659267, 0.00678857", \
-            "0.0063251, 0.00678895, 0.00674664, 0.00668149, 0.00661034, 0.00652116, 0.00656383", \
+            "0.0063251, 0.00678895, 0.00674664, 0.00668149, 0.00661034, 0.00652116, 0.00656384", \
             "0.01505, 0.0151758, 0.01487, 0.014228, 0.01304, 0.0113227, 0.00954608", \
             "0.0514019, 0.051122, 0.0504174, 0.0487542, 0.0452864, 0.0390773, 0.0302687" \
           );
@@ -324,7 +324,7 @@ library ("adx_ss_100C_1v60") {
             "0.173098, 0.18716, 0.221338, 0.301921, 0.49077, 0.932298, 1.99225", \
             "0.201228, 0.211986, 0.23939, 0.308173, 0.484774, 0.930538, 1.99081", \
             "0.26601, 0.282495, 0.320596, 0.40702, 0.55133, 0.941514, 1.98942", \
-            "0.427714, 0.445615, 0.485846, 0.57992, 0.781972, 1.18803, 2.08436", \
+            "0.427714, 0.445616, 0.485846, 0.57992, 0.781972, 1.18803, 2.08436", \
             "0.810837, 0.835699, 0.897942, 1.03285, 1.29793, 1.81114, 2.82325" \
           );
         }
@@ -468,9 +468,9 @@ library ("adx_ss_100C_1v60") {
             "0.210856, 0.22235, 0.251161, 0.322799, 0.49937, 0.932789, 1.9922", \
             "0.210998, 0.22237, 0.251014, 0.32256, 0.499151, 0.932864, 1.99071", \
             "0.211979, 0.223312, 0.252085, 0.322959, 0.499121, 0.933246, 1.98872", \
-            "0.221362, 0.231182, 0.258106, 0.326456, 0.500442, 0.933342, 1.99048", \
+            "0.221362, 0.231182, 0.258106, 0.326456, 0.500442, 0.933341, 1.99048", \
             "0.309197, 0.315091, 0.337091, 0.391162, 0.540965, 0.94548, 1.98934", \
-            "0.511502, 0.520291, 0.54163, 0.600176, 0.750659, 1.11907, 2.0633", \
+            "0.511502, 0.520291, 0.54163, 0.600177, 0.750659, 1.11907, 2.0633", \
             "0.970991, 0.982209, 1.00654, 1.07344, 1.23852, 1.63849, 2.58246" \
           );
         }

@@ -195,8 +195,8 @@ library ("adx_tt_025C_1v80") {
             "0.000695071, 0.000839652, 0.000855787, 0.000880506, 0.00093834, 0.00100709, 0.00109106", \
             "0.000396672, 0.000653658, 0.000685519, 0.000766136, 0.000857687, 0.000960079, 0.00106693", \
             "-0.000122057, 6.11004e-05, 0.000157022, 0.000274606, 0.000470869, 0.000699462, 0.000916465", \
-            "-0.00122044, -0.000977857, -0.000883929, -0.000704634, -0.000378583, 7.50914e-05, 0.000517562", \
-            "-0.00167206, -0.00149899, -0.00145263, -0.0013193, -0.00106907, -0.000630377, -4.27721e-05", \
+            "-0.00122044, -0.000977857, -0.000883929, -0.000704634, -0.000378583, 7.50913e-05, 0.000517562", \
+            "-0.00167206, -0.00149899, -0.00145263, -0.0013193, -0.00106907, -0.000630377, -4.27722e-05", \
             "0.00185369, 0.00189353, 0.00175953, 0.00153885, 0.00119217, 0.000841509, 0.000667855", \
             "0.016551, 0.0163884, 0.0159624, 0.0151102, 0.0135496, 0.0111395, 0.00820091" \
           );
@@ -291,7 +291,7 @@ library ("adx_tt_025C_1v80") {
             "0.0835767, 0.0881281, 0.0978012, 0.115769, 0.156381, 0.250088, 0.45361", \
             "0.0992115, 0.105379, 0.118278, 0.144201, 0.194094, 0.287471, 0.489211", \
             "0.10721, 0.115683, 0.133427, 0.168473, 0.235416, 0.358294, 0.575434", \
-            "0.0818701, 0.0942937, 0.119243, 0.168588, 0.260676, 0.425426, 0.71393" \
+            "0.0818702, 0.0942937, 0.119243, 0.168588, 0.260676, 0.425426, 0.71393" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -325,7 +325,7 @@ library ("adx_tt_025C_1v80") {
             "0.125176, 0.131094, 0.14429, 0.17331, 0.237809, 0.383416, 0.69462", \
             "0.161195, 0.170123, 0.18902, 0.210753, 0.265327, 0.393176, 0.690854", \
             "0.203384, 0.211994, 0.228779, 0.265748, 0.339783, 0.470877, 0.733017", \
-            "0.320735, 0.331336, 0.352928, 0.394435, 0.47509, 0.630033, 0.921828" \
+            "0.320735, 0.331337, 0.352928, 0.394435, 0.47509, 0.630033, 0.921828" \
           );
         }
       }
@@ -363,7 +363,7 @@ library ("adx_tt_025C_1v80") {
             "0.119558, 0.124836, 0.135034, 0.156374, 0.201278, 0.296423, 0.500258", \
             "0.130594, 0.136306, 0.146565, 0.16828, 0.213525, 0.309038, 0.513062", \
             "0.1392, 0.145706, 0.158278, 0.18448, 0.23692, 0.334761, 0.538756", \
-            "0.147613, 0.155024, 0.170525, 0.201868, 0.263613, 0.38159, 0.601898", \
+            "0.147613, 0.155024, 0.170525, 0.201868, 0.263613, 0.381591, 0.601898", \
             "0.140851, 0.150521, 0.17091, 0.212077, 0.29143, 0.437736, 0.703886" \
           );
         }
@@ -469,7 +469,7 @@ library ("adx_tt_025C_1v80") {
             "0.137833, 0.14388, 0.157082, 0.18605, 0.249947, 0.390521, 0.694663", \
             "0.138646, 0.144496, 0.157586, 0.186224, 0.250118, 0.390017, 0.69589", \
             "0.142607, 0.147721, 0.160341, 0.188345, 0.251127, 0.390782, 0.695394", \
-            "0.172605, 0.176141, 0.186518, 0.210314, 0.266419, 0.397181, 0.69511", \
+            "0.172605, 0.176141, 0.186518, 0.210314, 0.266419, 0.397178, 0.69511", \
             "0.23961, 0.24394, 0.254154, 0.277659, 0.331455, 0.448091, 0.723926", \
             "0.37718, 0.382165, 0.392369, 0.414349, 0.466984, 0.585878, 0.849332" \
           );

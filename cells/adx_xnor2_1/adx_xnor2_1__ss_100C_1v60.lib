@@ -154,7 +154,7 @@ library ("adx_ss_100C_1v60") {
             "0.0622543, 0.0624282, 0.062251, 0.0620553, 0.0619688, 0.0619957, 0.0620734", \
             "0.0617095, 0.0618471, 0.0616678, 0.0614706, 0.0613807, 0.0614148, 0.0614868", \
             "0.0620072, 0.0620446, 0.061845, 0.0616309, 0.0615299, 0.0615803, 0.0616623", \
-            "0.0681258, 0.0680302, 0.0678785, 0.0677253, 0.0676602, 0.0678443, 0.0680287", \
+            "0.0681259, 0.0680302, 0.0678785, 0.0677253, 0.0676602, 0.0678444, 0.0680287", \
             "0.0924358, 0.0923508, 0.0921804, 0.0919839, 0.0918645, 0.0932592, 0.0919197" \
           );
         }
@@ -175,7 +175,7 @@ library ("adx_ss_100C_1v60") {
             "0.0295859, 0.0296944, 0.0299036, 0.0302342, 0.0305047, 0.0306761, 0.0307992", \
             "0.0296251, 0.0296946, 0.0298323, 0.0301252, 0.0304282, 0.0306419, 0.0308185", \
             "0.032168, 0.0321509, 0.0321678, 0.0323164, 0.0326059, 0.0329244, 0.0331714", \
-            "0.0420795, 0.0419704, 0.0418186, 0.0417586, 0.0419108, 0.0422344, 0.0428471", \
+            "0.0420795, 0.0419704, 0.0418186, 0.0417586, 0.0419108, 0.0422344, 0.042847", \
             "0.073029, 0.0727985, 0.0723651, 0.0718832, 0.0715903, 0.0717741, 0.0719663" \
           );
         }
@@ -230,7 +230,7 @@ library ("adx_ss_100C_1v60") {
             "0.0687058, 0.0690299, 0.0688551, 0.0686659, 0.0686076, 0.068675, 0.0687847", \
             "0.0678801, 0.0681572, 0.0679807, 0.0677886, 0.0677271, 0.0678018, 0.0679114", \
             "0.0671902, 0.0672364, 0.0670544, 0.0668446, 0.0667547, 0.0668088, 0.0669063", \
-            "0.0736064, 0.0734748, 0.0733117, 0.0731366, 0.0731248, 0.0733468, 0.0733622", \
+            "0.0736064, 0.0734748, 0.0733117, 0.0731366, 0.0731248, 0.0733468, 0.0733621", \
             "0.10086, 0.100745, 0.100559, 0.100328, 0.10017, 0.100126, 0.100151" \
           );
         }
@@ -248,9 +248,9 @@ library ("adx_ss_100C_1v60") {
           values ( \
             "0.0417995, 0.0420507, 0.042385, 0.0424971, 0.0428733, 0.0431971, 0.0434459", \
             "0.0412099, 0.041867, 0.0419941, 0.0422735, 0.0426131, 0.042939, 0.0431908", \
-            "0.0411613, 0.0415624, 0.0416857, 0.0419608, 0.0422964, 0.0426206, 0.042863", \
+            "0.0411613, 0.0415624, 0.0416857, 0.0419608, 0.0422963, 0.0426206, 0.042863", \
             "0.0412822, 0.0416319, 0.0416996, 0.0419364, 0.0422768, 0.0426285, 0.042897", \
-            "0.0439146, 0.0440316, 0.0440061, 0.0441132, 0.044397, 0.044832, 0.0451787", \
+            "0.0439146, 0.0440316, 0.0440061, 0.0441132, 0.0443971, 0.044832, 0.0451787", \
             "0.0542624, 0.0542082, 0.0540382, 0.0539455, 0.0540414, 0.0545487, 0.0552171", \
             "0.0867668, 0.0865189, 0.0860991, 0.0856414, 0.0853651, 0.0854974, 0.0858124" \
           );
@@ -263,10 +263,10 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "-2.85891e-05, 0.00011249, 0.000338185, 0.000449139, 0.000663075, 0.000808455, 0.000913061", \
+            "-2.85891e-05, 0.00011249, 0.000338184, 0.000449139, 0.000663075, 0.000808455, 0.000913061", \
             "-0.00072376, -0.000464612, -0.000355521, -0.000150029, 4.46215e-05, 0.000189901, 0.000293461", \
             "-0.00200847, -0.00180753, -0.00170005, -0.00149753, -0.00130224, -0.00115506, -0.0010554", \
-            "-0.00365774, -0.00347888, -0.00340308, -0.003225, -0.0030278, -0.00286916, -0.00275897", \
+            "-0.00365774, -0.00347888, -0.00340308, -0.00322499, -0.0030278, -0.00286916, -0.00275897", \
             "-0.00314023, -0.00309926, -0.00311199, -0.00305385, -0.00291795, -0.00274346, -0.00260619", \
             "0.0055436, 0.00544923, 0.00526174, 0.00504978, 0.00491524, 0.00502164, 0.00504759", \
             "0.0375729, 0.0373402, 0.0369274, 0.0363167, 0.0356071, 0.0350167, 0.0348425" \
@@ -306,10 +306,10 @@ library ("adx_ss_100C_1v60") {
           values ( \
             "0.658677, 0.680502, 0.723134, 0.803152, 0.969203, 1.37297, 2.40637", \
             "0.660101, 0.682362, 0.725038, 0.805016, 0.971141, 1.37486, 2.408", \
-            "0.6701, 0.691984, 0.734628, 0.814625, 0.980687, 1.38448, 2.41684", \
+            "0.6701, 0.691984, 0.734628, 0.814625, 0.980687, 1.38448, 2.41686", \
             "0.702143, 0.723863, 0.766552, 0.846536, 1.0126, 1.41635, 2.44954", \
             "0.772104, 0.793857, 0.836717, 0.916805, 1.08281, 1.4868, 2.52034", \
-            "0.848681, 0.869116, 0.910019, 0.988408, 1.15369, 1.55626, 2.59044", \
+            "0.848682, 0.869115, 0.910019, 0.988408, 1.15369, 1.55626, 2.59044", \
             "0.848769, 0.869767, 0.911729, 0.991831, 1.15958, 1.56612, 2.59958" \
           );
         }
@@ -325,8 +325,8 @@ library ("adx_ss_100C_1v60") {
             "0.0650579, 0.081904, 0.120084, 0.210896, 0.441555, 1.05776, 2.67619", \
             "0.0650484, 0.081787, 0.12014, 0.210905, 0.441764, 1.05774, 2.67633", \
             "0.0651412, 0.081739, 0.120248, 0.210987, 0.441449, 1.05792, 2.67542", \
-            "0.0655141, 0.082263, 0.12073, 0.211288, 0.441908, 1.05792, 2.67475", \
-            "0.0664674, 0.0837138, 0.122398, 0.213198, 0.443065, 1.05903, 2.67719", \
+            "0.0655142, 0.082263, 0.12073, 0.211288, 0.441908, 1.05792, 2.67475", \
+            "0.0664675, 0.0837139, 0.122398, 0.213198, 0.443065, 1.05903, 2.67719", \
             "0.0757545, 0.0937613, 0.133582, 0.224937, 0.452218, 1.06018, 2.67631" \
           );
         }
@@ -338,13 +338,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0866588, 0.103276, 0.136563, 0.213833, 0.430262, 1.03207, 2.60781", \
-            "0.0869252, 0.102854, 0.136484, 0.21426, 0.43045, 1.03207, 2.6059", \
-            "0.0869801, 0.103151, 0.136689, 0.213941, 0.430414, 1.03203, 2.60163", \
-            "0.087265, 0.10327, 0.136768, 0.213817, 0.4305, 1.03126, 2.60117", \
-            "0.088042, 0.104342, 0.137449, 0.214601, 0.430007, 1.03206, 2.60788", \
-            "0.0809447, 0.0972775, 0.131218, 0.210342, 0.427943, 1.02915, 2.60857", \
-            "0.0839532, 0.0998842, 0.134685, 0.214587, 0.433128, 1.03326, 2.59877" \
+            "0.0866589, 0.103275, 0.136563, 0.213833, 0.430261, 1.03207, 2.60781", \
+            "0.0869252, 0.102854, 0.136484, 0.21426, 0.430449, 1.03207, 2.60591", \
+            "0.0869801, 0.103151, 0.136689, 0.213941, 0.430414, 1.03203, 2.60167", \
+            "0.0872651, 0.10327, 0.136768, 0.213817, 0.430488, 1.03126, 2.60116", \
+            "0.0880445, 0.104342, 0.137449, 0.214602, 0.430007, 1.03206, 2.60788", \
+            "0.0809443, 0.0972775, 0.131218, 0.210342, 0.427943, 1.0294, 2.60857", \
+            "0.0839531, 0.0998842, 0.134685, 0.214587, 0.433128, 1.03326, 2.59877" \
           );
         }
       }
@@ -367,7 +367,7 @@ library ("adx_ss_100C_1v60") {
             "0.244814, 0.265978, 0.311434, 0.404495, 0.604656, 1.08633, 2.31716", \
             "0.28431, 0.305013, 0.349532, 0.442231, 0.64289, 1.12504, 2.35589", \
             "0.354038, 0.375456, 0.422236, 0.520615, 0.727471, 1.21125, 2.44273", \
-            "0.43827, 0.46215, 0.511173, 0.611668, 0.824577, 1.32307, 2.56052", \
+            "0.43827, 0.462151, 0.511173, 0.611668, 0.824577, 1.32307, 2.56052", \
             "0.493778, 0.523974, 0.5857, 0.702912, 0.937169, 1.45352, 2.70559" \
           );
         }
@@ -398,8 +398,8 @@ library ("adx_ss_100C_1v60") {
           values ( \
             "0.0586607, 0.0752503, 0.113653, 0.205258, 0.43785, 1.05552, 2.6735", \
             "0.0586592, 0.0752657, 0.113614, 0.205148, 0.437935, 1.05543, 2.67325", \
-            "0.0585282, 0.0751025, 0.113601, 0.205217, 0.438029, 1.05549, 2.67386", \
-            "0.0583416, 0.075165, 0.113885, 0.205697, 0.437954, 1.05499, 2.6747", \
+            "0.0585281, 0.0751025, 0.113601, 0.205217, 0.438029, 1.05549, 2.67386", \
+            "0.0583416, 0.075165, 0.113885, 0.205696, 0.437954, 1.05499, 2.6747", \
             "0.0663881, 0.0840421, 0.124841, 0.21928, 0.44608, 1.0563, 2.67584", \
             "0.0839459, 0.100696, 0.13936, 0.230775, 0.46206, 1.07903, 2.68265", \
             "0.125174, 0.14567, 0.187733, 0.279332, 0.506928, 1.10722, 2.70645" \
@@ -455,10 +455,10 @@ library ("adx_ss_100C_1v60") {
           );
           values ( \
             "0.707835, 0.73012, 0.772769, 0.852801, 1.019, 1.4226, 2.45642", \
-            "0.712921, 0.736284, 0.778946, 0.859005, 1.02521, 1.42875, 2.46193", \
-            "0.728041, 0.751033, 0.793697, 0.873679, 1.03996, 1.44411, 2.47755", \
+            "0.712921, 0.736284, 0.778946, 0.859005, 1.02521, 1.42874, 2.46194", \
+            "0.728041, 0.751033, 0.793697, 0.873679, 1.03996, 1.44411, 2.47754", \
             "0.75347, 0.776877, 0.819559, 0.89955, 1.06586, 1.46988, 2.50396", \
-            "0.80555, 0.828049, 0.870813, 0.950832, 1.11707, 1.52125, 2.55511", \
+            "0.80555, 0.828049, 0.870812, 0.950832, 1.11707, 1.52125, 2.55511", \
             "0.89604, 0.916644, 0.957674, 1.03617, 1.20168, 1.6054, 2.63932", \
             "0.942344, 0.963918, 1.00641, 1.08675, 1.25333, 1.65747, 2.69075" \
           );
@@ -474,10 +474,10 @@ library ("adx_ss_100C_1v60") {
             "0.0611807, 0.0778899, 0.116516, 0.207671, 0.43864, 1.05558, 2.67508", \
             "0.061368, 0.0780898, 0.116636, 0.20757, 0.438998, 1.05521, 2.67448", \
             "0.0613591, 0.078106, 0.116618, 0.2077, 0.438778, 1.05625, 2.67563", \
-            "0.0612728, 0.0781026, 0.116641, 0.207638, 0.43883, 1.05615, 2.67521", \
+            "0.0612729, 0.0781026, 0.116641, 0.207638, 0.43883, 1.05615, 2.67521", \
             "0.0616393, 0.0783253, 0.116773, 0.207943, 0.438737, 1.05627, 2.67527", \
             "0.0647808, 0.0818943, 0.120341, 0.210691, 0.440113, 1.05608, 2.67568", \
-            "0.0751047, 0.0927485, 0.132003, 0.222389, 0.449002, 1.05663, 2.6714" \
+            "0.0751048, 0.0927487, 0.132003, 0.222389, 0.449002, 1.05663, 2.6714" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -488,13 +488,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0872755, 0.102637, 0.136768, 0.213566, 0.430195, 1.02969, 2.60649", \
-            "0.0872721, 0.102694, 0.136623, 0.213717, 0.430294, 1.02953, 2.60275", \
-            "0.0873278, 0.102727, 0.136588, 0.214039, 0.430031, 1.03163, 2.60199", \
-            "0.0865026, 0.103006, 0.13668, 0.213875, 0.43021, 1.03004, 2.60621", \
-            "0.0880579, 0.103474, 0.137334, 0.214329, 0.43036, 1.03201, 2.60733", \
-            "0.0823505, 0.0979733, 0.131795, 0.210803, 0.429535, 1.0323, 2.60333", \
-            "0.0865062, 0.102557, 0.137081, 0.215878, 0.431517, 1.03169, 2.60003" \
+            "0.0872755, 0.102637, 0.136768, 0.213566, 0.430195, 1.02969, 2.60648", \
+            "0.087273, 0.102694, 0.136623, 0.213717, 0.430294, 1.02952, 2.60278", \
+            "0.0873276, 0.102727, 0.136588, 0.21404, 0.430031, 1.03163, 2.60198", \
+            "0.0865036, 0.103006, 0.13668, 0.213875, 0.43021, 1.03004, 2.60621", \
+            "0.0880578, 0.103474, 0.137327, 0.214329, 0.43036, 1.03201, 2.60733", \
+            "0.0823505, 0.0979731, 0.131795, 0.210803, 0.429535, 1.03231, 2.60336", \
+            "0.0865073, 0.102557, 0.137084, 0.215878, 0.431516, 1.03169, 2.60003" \
           );
         }
       }
@@ -515,10 +515,10 @@ library ("adx_ss_100C_1v60") {
             "0.270414, 0.292024, 0.338143, 0.432794, 0.63513, 1.11827, 2.34806", \
             "0.273008, 0.294696, 0.340876, 0.435519, 0.637855, 1.12106, 2.35101", \
             "0.284639, 0.306196, 0.35239, 0.446953, 0.649339, 1.13283, 2.36412", \
-            "0.324304, 0.345668, 0.391357, 0.485514, 0.688037, 1.17191, 2.40403", \
-            "0.416594, 0.43839, 0.485537, 0.583402, 0.788261, 1.27289, 2.5058", \
+            "0.324304, 0.345668, 0.391357, 0.485514, 0.688037, 1.17191, 2.40404", \
+            "0.416594, 0.438391, 0.485537, 0.583402, 0.788261, 1.27289, 2.5058", \
             "0.545903, 0.569412, 0.618037, 0.717631, 0.929536, 1.42759, 2.66401", \
-            "0.719705, 0.748603, 0.807124, 0.918379, 1.14435, 1.65156, 2.90194" \
+            "0.719707, 0.748603, 0.807124, 0.918379, 1.14435, 1.65156, 2.90194" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -546,13 +546,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.062996, 0.0797948, 0.11825, 0.209379, 0.440966, 1.05803, 2.6753", \
+            "0.062996, 0.0797948, 0.118249, 0.209379, 0.440966, 1.05803, 2.6753", \
             "0.0629911, 0.0799382, 0.118123, 0.209408, 0.440807, 1.05782, 2.67619", \
             "0.0630024, 0.0797864, 0.11817, 0.209413, 0.440666, 1.05741, 2.67724", \
-            "0.0628237, 0.0797239, 0.118315, 0.209598, 0.440802, 1.05786, 2.6769", \
-            "0.0692486, 0.0866984, 0.1271, 0.218102, 0.444714, 1.05845, 2.677", \
-            "0.0849846, 0.101248, 0.139, 0.22985, 0.461347, 1.07652, 2.68192", \
-            "0.121848, 0.139977, 0.178712, 0.266564, 0.492121, 1.09523, 2.70387" \
+            "0.0628237, 0.0797239, 0.118315, 0.209598, 0.440802, 1.05786, 2.67689", \
+            "0.0692485, 0.086696, 0.1271, 0.218102, 0.44471, 1.05845, 2.677", \
+            "0.0849847, 0.101248, 0.139, 0.22985, 0.461347, 1.07652, 2.68192", \
+            "0.12185, 0.139977, 0.178712, 0.266565, 0.492121, 1.09523, 2.70387" \
           );
         }
         rise_transition (del_1_7_7) {

@@ -190,7 +190,7 @@ library ("adx_tt_025C_1v80") {
             "0.00416092, 0.00418602, 0.00428069, 0.00449466, 0.00472318, 0.00485196, 0.00490466", \
             "0.00383192, 0.00386445, 0.00396269, 0.00417236, 0.00440425, 0.0045393, 0.00459125", \
             "0.0031516, 0.00319029, 0.00327355, 0.00347637, 0.00371218, 0.00384866, 0.00390473", \
-            "0.00250676, 0.00253113, 0.00260754, 0.00277344, 0.00299142, 0.00315293, 0.00322613", \
+            "0.00250676, 0.00253113, 0.00260754, 0.00277344, 0.00299142, 0.00315291, 0.00322613", \
             "0.00356133, 0.00352725, 0.00349742, 0.00352058, 0.00362862, 0.00376893, 0.00386928", \
             "0.00951554, 0.00941094, 0.00925142, 0.00906798, 0.008939, 0.00890301, 0.00895349", \
             "0.0272839, 0.0270954, 0.0267875, 0.0263463, 0.0258361, 0.0253977, 0.025192" \
@@ -230,7 +230,7 @@ library ("adx_tt_025C_1v80") {
             "0.0876211, 0.087878, 0.0876259, 0.0873973, 0.0871621, 0.0871181, 0.0871895", \
             "0.0868752, 0.0870112, 0.0867987, 0.0865268, 0.0863251, 0.0862727, 0.0863517", \
             "0.0859333, 0.085954, 0.0857385, 0.0854594, 0.0852366, 0.0851694, 0.0852289", \
-            "0.0892441, 0.0891466, 0.0889422, 0.0886814, 0.0884585, 0.0883988, 0.0884503", \
+            "0.0892441, 0.0891466, 0.0889422, 0.0886814, 0.0884585, 0.0883986, 0.0884503", \
             "0.10413, 0.103984, 0.103788, 0.103533, 0.103305, 0.1033, 0.103316" \
           );
         }
@@ -251,7 +251,7 @@ library ("adx_tt_025C_1v80") {
             "0.0530786, 0.0533172, 0.0533671, 0.0535617, 0.0538446, 0.0541868, 0.0544748", \
             "0.0533047, 0.0534659, 0.0534932, 0.0536526, 0.0539274, 0.0542773, 0.0545767", \
             "0.0555326, 0.0555861, 0.0555211, 0.0555694, 0.0557791, 0.0561456, 0.0565265", \
-            "0.0629535, 0.062885, 0.0627177, 0.0626088, 0.0626726, 0.063109, 0.0635162", \
+            "0.0629535, 0.062885, 0.0627177, 0.0626088, 0.0626727, 0.063109, 0.0635162", \
             "0.0825097, 0.082286, 0.0819564, 0.0816056, 0.0814721, 0.0815505, 0.0819471" \
           );
         }
@@ -309,7 +309,7 @@ library ("adx_tt_025C_1v80") {
             "0.40766, 0.418453, 0.438155, 0.47291, 0.53672, 0.669121, 0.965621", \
             "0.423137, 0.433871, 0.453607, 0.488328, 0.552149, 0.684568, 0.981214", \
             "0.455623, 0.466359, 0.486124, 0.520877, 0.584671, 0.71707, 1.0137", \
-            "0.50028, 0.510777, 0.530188, 0.564586, 0.62842, 0.761043, 1.05802", \
+            "0.50028, 0.510777, 0.530188, 0.564586, 0.628419, 0.761043, 1.05802", \
             "0.553143, 0.563095, 0.581701, 0.615281, 0.678513, 0.810812, 1.10707" \
           );
         }
@@ -323,11 +323,11 @@ library ("adx_tt_025C_1v80") {
           values ( \
             "0.0398511, 0.0480262, 0.064611, 0.0994331, 0.175444, 0.350494, 0.761119", \
             "0.0397274, 0.0480445, 0.0646141, 0.0994353, 0.175444, 0.350414, 0.761107", \
-            "0.0397456, 0.0479832, 0.0646603, 0.099381, 0.175401, 0.350487, 0.760911", \
+            "0.0397456, 0.0479831, 0.0646603, 0.099381, 0.175401, 0.350487, 0.760911", \
             "0.039858, 0.0480617, 0.0646758, 0.0994091, 0.175393, 0.35042, 0.761001", \
-            "0.0398373, 0.0482306, 0.0648256, 0.099585, 0.175528, 0.350493, 0.760937", \
+            "0.0398372, 0.0482306, 0.0648256, 0.099585, 0.175528, 0.350493, 0.760937", \
             "0.0393671, 0.0477184, 0.0645476, 0.099624, 0.175963, 0.350836, 0.76098", \
-            "0.0408009, 0.0494255, 0.0664472, 0.101475, 0.177405, 0.351304, 0.761822" \
+            "0.0408009, 0.0494255, 0.0664472, 0.101475, 0.177405, 0.351304, 0.761823" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -341,10 +341,10 @@ library ("adx_tt_025C_1v80") {
             "0.0530049, 0.0613425, 0.0782782, 0.111584, 0.189434, 0.382306, 0.838257", \
             "0.0530028, 0.0613692, 0.0782737, 0.111762, 0.189719, 0.382769, 0.838778", \
             "0.0528804, 0.0613666, 0.0781856, 0.111506, 0.189623, 0.382291, 0.838096", \
-            "0.0528853, 0.0613489, 0.0781231, 0.11175, 0.18974, 0.382775, 0.838862", \
-            "0.0531333, 0.0616447, 0.0783845, 0.111934, 0.18984, 0.382153, 0.838547", \
-            "0.0513645, 0.0601082, 0.0766717, 0.110751, 0.1895, 0.382363, 0.839226", \
-            "0.0489636, 0.0571163, 0.073731, 0.108326, 0.187982, 0.382276, 0.837026" \
+            "0.0528855, 0.0613489, 0.0781231, 0.11175, 0.18974, 0.382775, 0.838862", \
+            "0.0531333, 0.0616447, 0.0783845, 0.111934, 0.18984, 0.382153, 0.838546", \
+            "0.0513639, 0.0601082, 0.0766717, 0.110751, 0.189497, 0.382363, 0.839226", \
+            "0.0489636, 0.0571163, 0.073731, 0.108326, 0.187982, 0.382276, 0.837024" \
           );
         }
       }
@@ -368,7 +368,7 @@ library ("adx_tt_025C_1v80") {
             "0.16908, 0.17944, 0.199757, 0.237791, 0.309956, 0.455616, 0.774162", \
             "0.202947, 0.213802, 0.235131, 0.274801, 0.347989, 0.494371, 0.813183", \
             "0.248275, 0.259173, 0.280333, 0.320281, 0.396399, 0.549413, 0.871176", \
-            "0.311617, 0.324095, 0.347742, 0.390461, 0.469375, 0.623216, 0.950029" \
+            "0.311617, 0.324095, 0.347742, 0.390461, 0.469375, 0.623216, 0.95003" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -396,13 +396,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.0351288, 0.0433245, 0.0601803, 0.0954762, 0.172515, 0.348627, 0.760521", \
+            "0.0351289, 0.0433245, 0.0601803, 0.0954762, 0.172515, 0.348627, 0.760521", \
             "0.0351433, 0.0433349, 0.0601291, 0.09549, 0.172573, 0.3486, 0.760418", \
-            "0.0350823, 0.0432817, 0.0600814, 0.095448, 0.172589, 0.348579, 0.760492", \
-            "0.0349029, 0.0431321, 0.0601513, 0.0955048, 0.172359, 0.348534, 0.760477", \
+            "0.0350823, 0.0432816, 0.0600814, 0.095448, 0.172589, 0.348579, 0.760492", \
+            "0.0349025, 0.0431317, 0.0601513, 0.0955048, 0.172359, 0.348534, 0.760477", \
             "0.0387305, 0.0474882, 0.0654562, 0.100282, 0.175042, 0.349562, 0.760579", \
-            "0.043224, 0.051653, 0.068818, 0.10481, 0.183287, 0.359968, 0.765126", \
-            "0.0566158, 0.0652676, 0.0822911, 0.116891, 0.192017, 0.365015, 0.775475" \
+            "0.043224, 0.051653, 0.0688178, 0.10481, 0.183287, 0.359968, 0.765126", \
+            "0.0566158, 0.0652674, 0.0822911, 0.116891, 0.192017, 0.365015, 0.775477" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -416,10 +416,10 @@ library ("adx_tt_025C_1v80") {
             "0.0363779, 0.0445998, 0.0616317, 0.098147, 0.182065, 0.379858, 0.837528", \
             "0.0363823, 0.0446086, 0.0616145, 0.0981416, 0.181741, 0.378925, 0.83604", \
             "0.0363736, 0.0446792, 0.0616522, 0.0980947, 0.181791, 0.378974, 0.836956", \
-            "0.0363165, 0.0445077, 0.0616037, 0.0981873, 0.181969, 0.379865, 0.837696", \
+            "0.0363165, 0.0445076, 0.0616037, 0.0981873, 0.181969, 0.379865, 0.837696", \
             "0.0391275, 0.0476611, 0.0652981, 0.101346, 0.183399, 0.37957, 0.837711", \
-            "0.0473867, 0.0562301, 0.0738039, 0.109645, 0.191046, 0.38501, 0.839355", \
-            "0.0624502, 0.0723521, 0.0921481, 0.129034, 0.208054, 0.39848, 0.848985" \
+            "0.0473867, 0.0562301, 0.0738038, 0.109645, 0.191046, 0.38501, 0.839355", \
+            "0.0624502, 0.0723521, 0.0921481, 0.129034, 0.208054, 0.39848, 0.848984" \
           );
         }
       }
@@ -459,7 +459,7 @@ library ("adx_tt_025C_1v80") {
             "0.445624, 0.457006, 0.476637, 0.511441, 0.575264, 0.707925, 1.00464", \
             "0.457175, 0.468463, 0.488177, 0.522903, 0.586814, 0.71948, 1.01648", \
             "0.477518, 0.48856, 0.508296, 0.543034, 0.606872, 0.739522, 1.03658", \
-            "0.519324, 0.529872, 0.549319, 0.583892, 0.647795, 0.780363, 1.07742", \
+            "0.519324, 0.529872, 0.549319, 0.583892, 0.647795, 0.780364, 1.07742", \
             "0.580764, 0.590836, 0.609625, 0.643239, 0.706412, 0.838798, 1.13554" \
           );
         }
@@ -492,9 +492,9 @@ library ("adx_tt_025C_1v80") {
             "0.0528993, 0.0613043, 0.0781548, 0.111524, 0.189695, 0.382286, 0.837934", \
             "0.0529487, 0.0614259, 0.0780908, 0.111562, 0.189703, 0.382276, 0.837971", \
             "0.0529696, 0.0614977, 0.0779962, 0.111526, 0.189534, 0.382278, 0.838845", \
-            "0.05312, 0.0616211, 0.0783169, 0.111722, 0.189797, 0.382529, 0.838845", \
-            "0.0513134, 0.0600681, 0.0771608, 0.110934, 0.189634, 0.382207, 0.83919", \
-            "0.0495917, 0.0577013, 0.0746009, 0.108776, 0.188478, 0.381865, 0.838627" \
+            "0.0531199, 0.061621, 0.0783169, 0.111722, 0.189797, 0.382528, 0.838845", \
+            "0.0513126, 0.0600681, 0.0771608, 0.110934, 0.189634, 0.382208, 0.83919", \
+            "0.0495917, 0.0577013, 0.0746009, 0.108776, 0.188478, 0.381865, 0.838628" \
           );
         }
       }
@@ -549,10 +549,10 @@ library ("adx_tt_025C_1v80") {
             "0.0386796, 0.0468591, 0.0634778, 0.0983224, 0.174745, 0.350143, 0.760786", \
             "0.0386855, 0.0468236, 0.0634723, 0.0982961, 0.174659, 0.350034, 0.761232", \
             "0.0386843, 0.046835, 0.0634415, 0.0983382, 0.174701, 0.349823, 0.761131", \
-            "0.0383751, 0.0466641, 0.0634497, 0.0983431, 0.174715, 0.350089, 0.760772", \
-            "0.0414547, 0.0497454, 0.0662021, 0.100181, 0.175752, 0.350228, 0.761581", \
-            "0.0457083, 0.0539867, 0.0708474, 0.106301, 0.183834, 0.358471, 0.763571", \
-            "0.0573618, 0.0656454, 0.0817788, 0.115428, 0.189936, 0.363392, 0.774164" \
+            "0.0383751, 0.0466641, 0.0634498, 0.0983431, 0.174715, 0.350089, 0.760771", \
+            "0.0414547, 0.0497454, 0.0662021, 0.100181, 0.175753, 0.350228, 0.761581", \
+            "0.0457083, 0.0539867, 0.070847, 0.106301, 0.183834, 0.358471, 0.763571", \
+            "0.0573618, 0.0656454, 0.0817787, 0.115428, 0.189936, 0.363392, 0.774164" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -568,7 +568,7 @@ library ("adx_tt_025C_1v80") {
             "0.0363415, 0.0446514, 0.0616155, 0.0980904, 0.181756, 0.378939, 0.836971", \
             "0.0363299, 0.044626, 0.0617375, 0.0981752, 0.181851, 0.379017, 0.836303", \
             "0.0392229, 0.0477548, 0.0650688, 0.100886, 0.183405, 0.380175, 0.837698", \
-            "0.0472314, 0.0567907, 0.0750011, 0.111454, 0.192126, 0.384554, 0.837665", \
+            "0.0472314, 0.0567907, 0.0750011, 0.111454, 0.192125, 0.384554, 0.837665", \
             "0.0634069, 0.0735066, 0.094334, 0.133068, 0.213855, 0.40318, 0.849906" \
           );
         }

@@ -192,7 +192,7 @@ library ("adx_ss_100C_1v60") {
             "0.0289162, 0.029029, 0.0292085, 0.0294953, 0.0298074, 0.0300518, 0.0302753", \
             "0.029033, 0.0290864, 0.0291667, 0.0293547, 0.0296636, 0.0299887, 0.0302914", \
             "0.0314986, 0.0314363, 0.0312596, 0.0309619, 0.0308804, 0.0304753, 0.0305425", \
-            "0.0410783, 0.040869, 0.04036, 0.0392805, 0.0374087, 0.0350935, 0.0331753", \
+            "0.0410783, 0.040869, 0.04036, 0.0392805, 0.0374087, 0.0350935, 0.0331754", \
             "0.0706807, 0.0703802, 0.0695141, 0.0675411, 0.0635345, 0.0571631, 0.0487793" \
           );
         }
@@ -252,7 +252,7 @@ library ("adx_ss_100C_1v60") {
             "-0.0146379, -0.0143739, -0.0140699, -0.0134557, -0.0125863, -0.0118327, -0.0114052", \
             "-0.0144446, -0.0143657, -0.0143215, -0.0141132, -0.0135811, -0.0127627, -0.0121131", \
             "-0.00671018, -0.00690332, -0.00739774, -0.0083651, -0.00973761, -0.0108711, -0.0114177", \
-            "0.02291, 0.0224463, 0.021294, 0.0187113, 0.0137883, 0.0066891, -0.000630004" \
+            "0.02291, 0.0224463, 0.021294, 0.0187113, 0.0137883, 0.0066891, -0.000630006" \
           );
         }
         rise_power (power_outputs_1) {
@@ -269,7 +269,7 @@ library ("adx_ss_100C_1v60") {
             "0.0432864, 0.0436081, 0.0436199, 0.0436838, 0.0438355, 0.0440278, 0.0442263", \
             "0.0458121, 0.0458991, 0.0457058, 0.0454013, 0.0449637, 0.0446464, 0.0445221", \
             "0.055819, 0.0556894, 0.0551906, 0.0541185, 0.0521395, 0.0495714, 0.0473156", \
-            "0.087138, 0.0868387, 0.0860318, 0.0841129, 0.0800325, 0.0730995, 0.063715" \
+            "0.087138, 0.0868387, 0.0860318, 0.0841129, 0.0800325, 0.0730995, 0.0637151" \
           );
         }
       }
@@ -325,8 +325,8 @@ library ("adx_ss_100C_1v60") {
             "0.243886, 0.254954, 0.283428, 0.356767, 0.547744, 1.0542, 2.39437", \
             "0.243569, 0.254714, 0.28346, 0.356824, 0.54778, 1.05422, 2.39452", \
             "0.244529, 0.255912, 0.284326, 0.357473, 0.547903, 1.05381, 2.39475", \
-            "0.248373, 0.259474, 0.288464, 0.36255, 0.553932, 1.05549, 2.39476", \
-            "0.231949, 0.242885, 0.271702, 0.345758, 0.537786, 1.04975, 2.39341", \
+            "0.248373, 0.259474, 0.288464, 0.362549, 0.553932, 1.05549, 2.39476", \
+            "0.231949, 0.242885, 0.271702, 0.345759, 0.537785, 1.04975, 2.39341", \
             "0.263556, 0.274991, 0.303548, 0.376892, 0.563917, 1.05864, 2.38584" \
           );
         }
@@ -384,7 +384,7 @@ library ("adx_ss_100C_1v60") {
             "0.132728, 0.142834, 0.168371, 0.235119, 0.405823, 0.847206, 1.99677", \
             "0.172849, 0.183698, 0.208027, 0.272528, 0.442881, 0.884522, 2.03553", \
             "0.223347, 0.239569, 0.278976, 0.369212, 0.556275, 0.993938, 2.14233", \
-            "0.274583, 0.297912, 0.354963, 0.485791, 0.764818, 1.31422, 2.45938", \
+            "0.274583, 0.297912, 0.354963, 0.485791, 0.764818, 1.31422, 2.45941", \
             "0.267422, 0.304524, 0.393331, 0.591282, 1.00048, 1.80453, 3.33716" \
           );
         }
@@ -402,7 +402,7 @@ library ("adx_ss_100C_1v60") {
             "0.132559, 0.144393, 0.176541, 0.265184, 0.500961, 1.11784, 2.73341", \
             "0.206461, 0.218886, 0.249407, 0.319824, 0.51875, 1.1185, 2.73357", \
             "0.38323, 0.400314, 0.442735, 0.53714, 0.743651, 1.23108, 2.73481", \
-            "0.782748, 0.810668, 0.877435, 1.02485, 1.32026, 1.89742, 3.16108" \
+            "0.782748, 0.810668, 0.877435, 1.02485, 1.32026, 1.89742, 3.16109" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -416,10 +416,10 @@ library ("adx_ss_100C_1v60") {
             "0.154885, 0.169652, 0.207401, 0.30521, 0.558249, 1.21782, 2.94173", \
             "0.154379, 0.169351, 0.207492, 0.305253, 0.558194, 1.21823, 2.94291", \
             "0.153107, 0.16803, 0.206022, 0.305059, 0.558001, 1.21825, 2.94071", \
-            "0.172398, 0.184127, 0.216201, 0.305518, 0.557656, 1.21776, 2.94204", \
+            "0.172397, 0.184127, 0.216201, 0.305518, 0.557656, 1.21776, 2.94204", \
             "0.252841, 0.269035, 0.309103, 0.392698, 0.59898, 1.21769, 2.94137", \
-            "0.40563, 0.425514, 0.47606, 0.594841, 0.855456, 1.39755, 2.95793", \
-            "0.760807, 0.788489, 0.860446, 1.0252, 1.3733, 2.09738, 3.54594" \
+            "0.40563, 0.425515, 0.47606, 0.594841, 0.855456, 1.39755, 2.95826", \
+            "0.760807, 0.788489, 0.860446, 1.0252, 1.3733, 2.09738, 3.54593" \
           );
         }
       }
@@ -474,10 +474,10 @@ library ("adx_ss_100C_1v60") {
             "0.240651, 0.252099, 0.280537, 0.354739, 0.546407, 1.05252, 2.39396", \
             "0.241186, 0.251942, 0.280897, 0.354924, 0.546487, 1.05295, 2.39404", \
             "0.240849, 0.252283, 0.280737, 0.354873, 0.546815, 1.05384, 2.39454", \
-            "0.242121, 0.253608, 0.282075, 0.355692, 0.547017, 1.05345, 2.39418", \
-            "0.247585, 0.258905, 0.287443, 0.361002, 0.551808, 1.0543, 2.39505", \
+            "0.24212, 0.253608, 0.282075, 0.355692, 0.547017, 1.05345, 2.39418", \
+            "0.247593, 0.258905, 0.287443, 0.361002, 0.551808, 1.0543, 2.39505", \
             "0.239172, 0.250245, 0.279148, 0.351923, 0.540617, 1.04536, 2.38954", \
-            "0.280622, 0.292291, 0.322086, 0.39709, 0.583167, 1.06822, 2.38233" \
+            "0.280622, 0.292291, 0.322086, 0.39709, 0.583169, 1.06822, 2.38233" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -492,7 +492,7 @@ library ("adx_ss_100C_1v60") {
             "0.17171, 0.184775, 0.219648, 0.312935, 0.561029, 1.2176, 2.9434", \
             "0.171812, 0.184915, 0.219662, 0.31277, 0.560837, 1.21732, 2.94333", \
             "0.171966, 0.185081, 0.219797, 0.312652, 0.560677, 1.21723, 2.9433", \
-            "0.176769, 0.189328, 0.223154, 0.314909, 0.561296, 1.21909, 2.9413", \
+            "0.17677, 0.189328, 0.223154, 0.314909, 0.561296, 1.21909, 2.9413", \
             "0.205111, 0.216072, 0.245796, 0.330283, 0.568729, 1.22039, 2.94162", \
             "0.286647, 0.296372, 0.32166, 0.393255, 0.608596, 1.24104, 2.95026" \
           );
@@ -534,7 +534,7 @@ library ("adx_ss_100C_1v60") {
             "0.165004, 0.174707, 0.200229, 0.266009, 0.435646, 0.875733, 2.02404", \
             "0.205918, 0.215248, 0.239894, 0.304802, 0.474327, 0.914449, 2.06224", \
             "0.28427, 0.298174, 0.332621, 0.413861, 0.589679, 1.02539, 2.17063", \
-            "0.384667, 0.40416, 0.452733, 0.568338, 0.826798, 1.35351, 2.48879", \
+            "0.384667, 0.40416, 0.452733, 0.568337, 0.826798, 1.35351, 2.48876", \
             "0.507903, 0.536398, 0.607464, 0.774761, 1.13824, 1.89333, 3.38474" \
           );
         }
@@ -551,8 +551,8 @@ library ("adx_ss_100C_1v60") {
             "0.128111, 0.141242, 0.175883, 0.265982, 0.501269, 1.11847, 2.73499", \
             "0.131337, 0.14345, 0.176659, 0.265562, 0.501498, 1.1186, 2.73421", \
             "0.188816, 0.200101, 0.229471, 0.303652, 0.515782, 1.11854, 2.73781", \
-            "0.364443, 0.377972, 0.411231, 0.49201, 0.687957, 1.20253, 2.73941", \
-            "0.766011, 0.786575, 0.836106, 0.952207, 1.20402, 1.7399, 3.053" \
+            "0.364443, 0.377972, 0.411231, 0.49201, 0.687957, 1.20253, 2.73942", \
+            "0.766011, 0.786575, 0.836106, 0.952207, 1.20402, 1.7399, 3.05301" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -568,8 +568,8 @@ library ("adx_ss_100C_1v60") {
             "0.195573, 0.209767, 0.247136, 0.344267, 0.597124, 1.25304, 2.9691", \
             "0.205721, 0.218275, 0.252034, 0.343408, 0.59632, 1.25243, 2.96596", \
             "0.292528, 0.307444, 0.34365, 0.419277, 0.630764, 1.25131, 2.96735", \
-            "0.446761, 0.465616, 0.514657, 0.629081, 0.882308, 1.42153, 2.98114", \
-            "0.798254, 0.824902, 0.893464, 1.04987, 1.39187, 2.11005, 3.55631" \
+            "0.446761, 0.465616, 0.514657, 0.629077, 0.882308, 1.42153, 2.98123", \
+            "0.798254, 0.824902, 0.893464, 1.04987, 1.39187, 2.11005, 3.55633" \
           );
         }
       }

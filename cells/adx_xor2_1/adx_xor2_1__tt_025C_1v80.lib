@@ -137,7 +137,7 @@ library ("adx_tt_025C_1v80") {
             "0.0675317, 0.0674432, 0.0671972, 0.0667146, 0.0658477, 0.0646914, 0.063691", \
             "0.0669942, 0.0670464, 0.0668318, 0.0664098, 0.065628, 0.0645434, 0.0634868", \
             "0.0673081, 0.0673567, 0.0672105, 0.066928, 0.0663574, 0.0654844, 0.0644997", \
-            "0.0715629, 0.0715662, 0.0714865, 0.0713337, 0.0710003, 0.0704033, 0.0695739", \
+            "0.0715628, 0.0715662, 0.0714865, 0.0713337, 0.0710003, 0.0704033, 0.0695739", \
             "0.0858206, 0.0857839, 0.085713, 0.0855722, 0.085391, 0.0853416, 0.0846799" \
           );
         }
@@ -292,7 +292,7 @@ library ("adx_tt_025C_1v80") {
             "0.290692, 0.294984, 0.304907, 0.327417, 0.378597, 0.495478, 0.765952", \
             "0.307727, 0.312167, 0.322106, 0.344898, 0.396366, 0.513497, 0.783914", \
             "0.342109, 0.346659, 0.357086, 0.380624, 0.433109, 0.551092, 0.821766", \
-            "0.387296, 0.39207, 0.402992, 0.42738, 0.48098, 0.600656, 0.873031", \
+            "0.387294, 0.39207, 0.402992, 0.42738, 0.48098, 0.600656, 0.873031", \
             "0.432592, 0.437693, 0.449428, 0.475342, 0.532016, 0.655028, 0.928708" \
           );
         }
@@ -326,7 +326,7 @@ library ("adx_tt_025C_1v80") {
             "0.156701, 0.162578, 0.175627, 0.205084, 0.272286, 0.428041, 0.793987", \
             "0.157377, 0.163002, 0.175687, 0.205225, 0.272452, 0.428321, 0.794364", \
             "0.161819, 0.16724, 0.179674, 0.208119, 0.274321, 0.428964, 0.794288", \
-            "0.150398, 0.156174, 0.169321, 0.199737, 0.2701, 0.427717, 0.795337", \
+            "0.150393, 0.156174, 0.169321, 0.199737, 0.2701, 0.427717, 0.795337", \
             "0.150337, 0.155919, 0.168958, 0.198299, 0.264735, 0.419774, 0.788021" \
           );
         }
@@ -379,13 +379,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.0762231, 0.0814231, 0.0932931, 0.120479, 0.18174, 0.322016, 0.644792", \
+            "0.0762231, 0.0814231, 0.0932931, 0.120479, 0.18174, 0.322016, 0.644793", \
             "0.0779143, 0.0832066, 0.095267, 0.122752, 0.18451, 0.325152, 0.64834", \
             "0.0844625, 0.0895349, 0.101587, 0.12891, 0.19123, 0.332331, 0.655928", \
-            "0.104551, 0.109334, 0.120384, 0.146533, 0.20808, 0.34925, 0.67307", \
-            "0.130848, 0.138007, 0.153825, 0.187077, 0.252406, 0.391148, 0.713491", \
+            "0.104551, 0.109334, 0.120384, 0.146535, 0.20808, 0.34925, 0.67307", \
+            "0.130848, 0.138007, 0.153825, 0.187077, 0.252406, 0.391148, 0.71349", \
             "0.165806, 0.175167, 0.195925, 0.239661, 0.327635, 0.493444, 0.814072", \
-            "0.20924, 0.22271, 0.251308, 0.310694, 0.426833, 0.645963, 1.04605" \
+            "0.20924, 0.22271, 0.251308, 0.310694, 0.426831, 0.645963, 1.04605" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -413,13 +413,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.100442, 0.108234, 0.12607, 0.166933, 0.260338, 0.473051, 0.964322", \
+            "0.100442, 0.108234, 0.12607, 0.166933, 0.260338, 0.473051, 0.964323", \
             "0.100085, 0.107964, 0.125851, 0.166805, 0.260306, 0.474063, 0.965878", \
             "0.0990264, 0.106902, 0.124853, 0.166314, 0.259948, 0.474083, 0.965201", \
-            "0.107343, 0.11389, 0.129477, 0.166755, 0.258826, 0.473334, 0.965522", \
-            "0.145367, 0.153611, 0.167787, 0.198354, 0.276437, 0.473978, 0.96629", \
-            "0.191735, 0.201024, 0.221624, 0.26648, 0.358507, 0.533318, 0.975984", \
-            "0.299084, 0.311395, 0.335478, 0.387422, 0.495198, 0.712098, 1.1253" \
+            "0.107343, 0.11389, 0.129477, 0.16676, 0.258826, 0.473334, 0.965522", \
+            "0.145367, 0.153611, 0.167787, 0.198354, 0.276437, 0.473978, 0.966288", \
+            "0.191734, 0.201024, 0.221624, 0.26648, 0.358507, 0.533318, 0.975984", \
+            "0.299084, 0.311395, 0.335478, 0.387422, 0.495194, 0.712098, 1.1253" \
           );
         }
       }
@@ -476,8 +476,8 @@ library ("adx_tt_025C_1v80") {
             "0.155222, 0.160716, 0.173889, 0.203526, 0.271257, 0.427711, 0.794305", \
             "0.155832, 0.161551, 0.174471, 0.203957, 0.271499, 0.42783, 0.793794", \
             "0.159785, 0.1652, 0.177817, 0.206876, 0.273275, 0.428668, 0.794206", \
-            "0.151786, 0.157618, 0.170908, 0.200692, 0.269351, 0.426088, 0.794609", \
-            "0.155592, 0.161334, 0.1741, 0.203317, 0.268806, 0.421549, 0.786213" \
+            "0.151786, 0.157618, 0.170908, 0.200692, 0.269351, 0.426089, 0.794609", \
+            "0.155592, 0.161334, 0.1741, 0.203317, 0.268806, 0.421548, 0.786213" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -534,7 +534,7 @@ library ("adx_tt_025C_1v80") {
             "0.105368, 0.110478, 0.122283, 0.149204, 0.210653, 0.350911, 0.672853", \
             "0.124489, 0.129395, 0.140757, 0.167152, 0.228294, 0.368445, 0.690268", \
             "0.162718, 0.168911, 0.182756, 0.212572, 0.273193, 0.411124, 0.731561", \
-            "0.215525, 0.223489, 0.241261, 0.28005, 0.360562, 0.517183, 0.833343", \
+            "0.215525, 0.223489, 0.241261, 0.28005, 0.360562, 0.517183, 0.833344", \
             "0.296567, 0.306943, 0.330294, 0.380574, 0.483637, 0.687868, 1.07273" \
           );
         }
@@ -568,8 +568,8 @@ library ("adx_tt_025C_1v80") {
             "0.128164, 0.135735, 0.153163, 0.193474, 0.285935, 0.497896, 0.984238", \
             "0.131744, 0.138787, 0.154378, 0.192764, 0.284619, 0.497674, 0.985053", \
             "0.167589, 0.173029, 0.186407, 0.218986, 0.298754, 0.497589, 0.984783", \
-            "0.220843, 0.229434, 0.248876, 0.29102, 0.377471, 0.551391, 0.994841", \
-            "0.327453, 0.337711, 0.360648, 0.410584, 0.516228, 0.727829, 1.13951" \
+            "0.220843, 0.229434, 0.248876, 0.29102, 0.377471, 0.551393, 0.994841", \
+            "0.327454, 0.337711, 0.360648, 0.410584, 0.516228, 0.727829, 1.13951" \
           );
         }
       }

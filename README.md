@@ -195,7 +195,8 @@ such state), each arc's 49 points one transient apiece (both edges), with
 a window per point that grows until the edge has settled; time steps
 from ngspice's error control, tightened (reltol 1e-4, trtol 0.1, at most
 1/25 of the window), with the supply's and the input's charge integrated
-inside the circuit.
+inside the circuit; the KLU solver (a quarter less time than the
+default one, every table within 0.1 % of it).
 
 An edge has settled, and the next one may start, when at its window's
 end the output is within 1 % of its rail (`settle_v`) and the supply
@@ -233,7 +234,8 @@ Each arc runs in a fresh session; the sessions of a cell and corner run
 side by side, each taking the next arc as soon as its last one is done;
 `bin/char` gives each cell-corner at most half the cores, largest cells
 first.  All 13 timed cells at both
-corners: CHARTIME.
+corners: 4.9 min wall on 8 cores, of which adx_fa_al3_1 is 94 s (tt) and
+99 s (ss) on 4 sessions each.
 
 The bench (`tech/bench.tcl`, `bin/bench`, issue 4): one ngspice session
 per cell and corner; every input driven by one `adx_inv_1`; the 56-entry

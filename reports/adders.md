@@ -12,18 +12,18 @@ Written by `bin/compare` (`make compare`) from its own bench runs: every figure 
 | adx_fa_al3_1 | 91.34 | 28 | 0.55 V | 0.55 V |
 | adx_fa_al1_1 | 85.08 | 28 | 0.55 V | 0.55 V |
 | adx_fa_al2_1 | 48.80 | 26 | 0.55 V | 0.55 V |
-| adx_fa_pt_1 | 48.80 | 16 | 1.05 V | 1.00 V |
+| adx_fa_pt_1 | 48.80 | 16 | 1.10 V | 1.05 V |
 | sky130_fd_sc_hd__fa_1 | 20.02 | 28 | 0.80 V | 0.75 V |
 
-## tt models, 1.80 V, 20 fF (fH pulse 12.9 ns)
+## tt models, 1.80 V, 20 fF (fH pulse 13.2 ns)
 
 | cell | worst delay ps | at | own supply uW | through inputs uW | total uW | PDP fJ |
 |---|---|---|---|---|---|---|
-| adx_fa_al3_1 | 1002 | 110 001 SUM | 8.44 | 2.94 | 11.38 | 11.4 |
-| adx_fa_al1_1 | 878 | 100 110 SUM | 4.66 | 7.18 | 11.84 | 10.4 |
-| adx_fa_al2_1 | 1018 | 011 001 SUM | 2.10 | 7.55 | 9.66 | 9.8 |
-| adx_fa_pt_1 | 1294 | 110 001 COUT | 1.19 | 5.53 | 6.72 | 8.7 |
-| sky130_fd_sc_hd__fa_1 | 734 | 011 001 SUM | 4.26 | 2.18 | 6.43 | 4.7 |
+| adx_fa_al3_1 | 1002 | 110 001 SUM | 8.25 | 2.87 | 11.12 | 11.1 |
+| adx_fa_al1_1 | 878 | 100 110 SUM | 4.55 | 7.02 | 11.57 | 10.2 |
+| adx_fa_al2_1 | 1018 | 011 001 SUM | 2.06 | 7.38 | 9.44 | 9.6 |
+| adx_fa_pt_1 | 1321 | 110 001 COUT | 1.17 | 5.41 | 6.58 | 8.7 |
+| sky130_fd_sc_hd__fa_1 | 734 | 011 001 SUM | 4.16 | 2.13 | 6.29 | 4.6 |
 
 ## tt models, 1.80 V, 150 fF (fH pulse 68.2 ns)
 
@@ -52,18 +52,18 @@ Written by `bin/compare` (`make compare`) from its own bench runs: every figure 
 | adx_fa_al3_1 | 6928 | 110 001 SUM | 1.69 | 0.18 | 1.87 | 13.0 |
 | adx_fa_al1_1 | 8410 | 110 010 SUM | 0.75 | 1.09 | 1.84 | 15.4 |
 | adx_fa_al2_1 | 9455 | 011 001 SUM | 0.27 | 1.45 | 1.72 | 16.2 |
-| adx_fa_pt_1 | 67889 (not functional: 0 transitions unresolved, 1 vector levels off) | 000 101 COUT | 0.22 | 0.74 | 0.96 | 64.9 |
+| adx_fa_pt_1 | 67889 (not functional: 0 transitions unresolved, 5 vector levels off) | 000 101 COUT | 0.22 | 0.74 | 0.96 | 64.9 |
 | sky130_fd_sc_hd__fa_1 | 6179 | 011 001 SUM | 1.38 | 0.13 | 1.51 | 9.3 |
 
-## ss models, 1.80 V, 20 fF (fH pulse 19.4 ns)
+## ss models, 1.80 V, 20 fF (fH pulse 20.0 ns)
 
 | cell | worst delay ps | at | own supply uW | through inputs uW | total uW | PDP fJ |
 |---|---|---|---|---|---|---|
-| adx_fa_al3_1 | 1407 | 110 001 SUM | 5.72 | 1.99 | 7.71 | 10.8 |
-| adx_fa_al1_1 | 1261 | 100 110 SUM | 3.15 | 4.83 | 7.98 | 10.1 |
-| adx_fa_al2_1 | 1394 | 011 001 SUM | 1.43 | 5.10 | 6.53 | 9.1 |
-| adx_fa_pt_1 | 1943 | 110 001 COUT | 0.82 | 3.76 | 4.58 | 8.9 |
-| sky130_fd_sc_hd__fa_1 | 934 | 011 001 SUM | 2.86 | 1.48 | 4.34 | 4.1 |
+| adx_fa_al3_1 | 1407 | 110 001 SUM | 5.54 | 1.92 | 7.46 | 10.5 |
+| adx_fa_al1_1 | 1261 | 100 110 SUM | 3.05 | 4.69 | 7.74 | 9.8 |
+| adx_fa_al2_1 | 1394 | 011 001 SUM | 1.39 | 4.94 | 6.33 | 8.8 |
+| adx_fa_pt_1 | 2004 | 110 001 COUT | 0.80 | 3.65 | 4.45 | 8.9 |
+| sky130_fd_sc_hd__fa_1 | 934 | 011 001 SUM | 2.76 | 1.43 | 4.19 | 3.9 |
 
 ## ss models, 1.80 V, 150 fF (fH pulse 97.7 ns)
 
@@ -92,7 +92,7 @@ Written by `bin/compare` (`make compare`) from its own bench runs: every figure 
 | adx_fa_al3_1 | 9649 | 110 001 SUM | 1.30 | 0.14 | 1.44 | 13.9 |
 | adx_fa_al1_1 | 11286 | 110 010 SUM | 0.58 | 0.83 | 1.42 | 16.0 |
 | adx_fa_al2_1 | 12571 | 011 001 SUM | 0.21 | 1.11 | 1.32 | 16.6 |
-| adx_fa_pt_1 | 72078 (not functional: 0 transitions unresolved, 1 vector levels off) | 001 101 COUT | 0.18 | 0.58 | 0.76 | 54.7 |
+| adx_fa_pt_1 | 72078 (not functional: 0 transitions unresolved, 4 vector levels off) | 001 101 COUT | 0.18 | 0.58 | 0.76 | 54.7 |
 | sky130_fd_sc_hd__fa_1 | 6549 | 101 001 SUM | 1.04 | 0.11 | 1.15 | 7.5 |
 
 ## AL-3 against AL-1 and AL-2: our gains beside the paper's
@@ -109,8 +109,8 @@ Improvement of AL-3 = (other - AL-3) / other, in %; negative: AL-3 is worse.  Th
 | tt 1.20 V 20 fF | adx_fa_al2_1 | -16.2 | -298.0 | -0.7 | -16.9 | - | - | - |
 | tt 1.20 V 150 fF | adx_fa_al1_1 | -1.9 | -126.5 | 17.6 | 16.1 | -8.1 | 45.1 | 40.6 |
 | tt 1.20 V 150 fF | adx_fa_al2_1 | -9.0 | -526.6 | 26.7 | 20.2 | -2.72 | 50.1 | 48.7 |
-| ss 1.80 V 20 fF | adx_fa_al1_1 | 3.4 | -81.7 | -11.6 | -7.8 | - | - | - |
-| ss 1.80 V 20 fF | adx_fa_al2_1 | -18.1 | -300.2 | -1.0 | -19.2 | - | - | - |
+| ss 1.80 V 20 fF | adx_fa_al1_1 | 3.7 | -81.2 | -11.6 | -7.5 | - | - | - |
+| ss 1.80 V 20 fF | adx_fa_al2_1 | -17.9 | -299.5 | -0.9 | -19.0 | - | - | - |
 | ss 1.80 V 150 fF | adx_fa_al1_1 | -2.5 | -123.5 | 6.9 | 4.5 | - | - | - |
 | ss 1.80 V 150 fF | adx_fa_al2_1 | -10.8 | -508.8 | 23.3 | 15.1 | - | - | - |
 | ss 1.20 V 20 fF | adx_fa_al1_1 | 3.3 | -80.2 | -7.6 | -4.0 | - | - | - |
@@ -118,4 +118,4 @@ Improvement of AL-3 = (other - AL-3) / other, in %; negative: AL-3 is worse.  Th
 | ss 1.20 V 150 fF | adx_fa_al1_1 | -2.0 | -123.9 | 14.5 | 12.8 | -8.1 | 45.1 | 40.6 |
 | ss 1.20 V 150 fF | adx_fa_al2_1 | -9.2 | -511.4 | 23.2 | 16.2 | -2.72 | 50.1 | 48.7 |
 
-Bench time: 130 s on 8 cores.
+Bench time: 318 s on 8 cores.
