@@ -229,7 +229,10 @@ the smallest load at which any of its transition tables reaches that
 limit, over the input slews below it (so that a block's resizer buffers
 a weak output, a transmission-gate SUM, before its edge breaks a kit
 input's limit).  Against a 2 ps step the worst point of
-`tests/benchmarks/char_accuracy` is within CHARACC.
+`tests/benchmarks/char_accuracy` (at the windows the characterization
+finds) is within 0.14 % on delay, 0.77 % on transition, 0.19 % on energy
+and 0.00 % on input charge (adx_fa_al3_1 tt), 0.50 / 1.48 / 0.75 / 0.00 %
+(adx_nand2_1 ss).
 Each arc runs in a fresh session; the sessions of a cell and corner run
 side by side, each taking the next arc as soon as its last one is done;
 `bin/char` gives each cell-corner at most half the cores, largest cells
