@@ -88,21 +88,21 @@ clean:
 	rm -rf build
 
 # a release is tagged only when the unmet list (bin/unmet, from the last
-# make test) is empty: make release TAG=vX.Y
+# make test) is empty and that run was a whole one, of HEAD without
+# changes, with no failure: make release TAG=vX.Y
 release:
-	@n=$$(bin/unmet -count) || exit 1; \
-	if [ "$$n" != 0 ]; then echo "release: refused: the unmet list holds $$n rows (make test prints them; bin/unmet)"; exit 1; fi
+	@bin/unmet -release
 	@test -n "$(TAG)" || { echo "release: name the tag: make release TAG=vX.Y"; exit 1; }
 	git tag -a $(TAG) -m "Adtrax $(TAG)"
 
 # the four adders beside the kit's fa_1 at tt/ss, 1.8/1.2 V, 20/150 fF
-# (issue 5): reports/adders.md, committed; run after datasheets for the
+# (the paper's conditions and ours): reports/adders.md, committed; run after datasheets for the
 # minimum supplies
 compare: cells kit-netlists
 	bin/compare
 
 # our characterization on the kit's nand2_1 and fa_1 against the kit's own
-# Liberty (issue 13): reports/calibration.md, committed
+# Liberty, entry type by entry type: reports/calibration.md, committed
 calibration: cells kit-netlists venv
 	bin/calibrate
 

@@ -1,4 +1,4 @@
-# adx_block (issue 7): a routed block that uses every adx_ cell, placed and
+# adx_block: a routed block that uses every adx_ cell, placed and
 # routed by OpenROAD-flow-scripts (sky130hd platform, our views added), then
 # checked: DRC (Magic + KLayout), LVS (netgen), timing (OpenSTA).
 #
@@ -53,7 +53,7 @@ check-env:
 	@test -f "$(ADX_LIB)" || { echo "our Liberty is missing: $(ADX_LIB)"; exit 1; }
 	@$(if $(wildcard $(ADX_ROOT)/build/lib/adx.lef),for l in $(CELL_LEF); do test ! $$l -nt $(ADX_ROOT)/build/lib/adx.lef || { echo "build/lib/adx.lef is older than $$l: run 'make lefs' at the top"; exit 1; }; done,true)
 
-# the whole ORFS flow from scratch whenever an input changed (about a minute)
+# the whole ORFS flow from scratch whenever an input changed
 pnr: $(RESULTS)/6_final.gds
 $(RESULTS)/6_final.gds: $(SOURCES) $(ADX_LEF_SRC) $(CELL_GDS) $(wildcard $(ADX_LIB)) $(ADX_ROOT)/bin/list-cells | check-env
 	rm -rf $(BUILD)/orfs

@@ -1,5 +1,5 @@
-// adx_block: the Adtrax demonstration block (issue 7).  Hand-written
-// structural Verilog: every adx_ cell is instantiated by hand at least once,
+// adx_block: the Adtrax demonstration block.  Structural Verilog written
+// for the block, not synthesized: every adx_ cell is instantiated at least once,
 // between sky130_fd_sc_hd flip-flops (dfxtp_1) on every input and output.
 //
 //   aq, bq, ciq, selq      input registers (kit dfxtp_1)

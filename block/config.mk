@@ -1,4 +1,4 @@
-# ORFS design configuration of adx_block (issue 7): sky130hd platform with the
+# ORFS design configuration of adx_block: sky130hd platform with the
 # adx_ cells added as extra views.  Used through block/Makefile, which sets
 # WORK_HOME under build/block/; all paths here are absolute.
 ADX_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
@@ -32,7 +32,7 @@ export SS_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd
 export ADDITIONAL_GDS  = $(foreach c,$(ADX_CELLS),$(ADX_ROOT)/build/cells/$(c).gds)
 # synthesis and the resizer must never pick our cells; we instantiate them
 export DONT_USE_CELLS += $(ADX_ALL)
-# ... and the resizer must not swap or remove the ones we placed by hand
+# ... and the resizer must not swap or remove the ones block/adx_block.v instantiates
 export PRE_FLOORPLAN_TCL = $(ADX_ROOT)/block/scripts/dont_touch.tcl
 
 # --- floorplan -------------------------------------------------------------

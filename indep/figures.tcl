@@ -78,11 +78,10 @@ proc figcheck::conditions {text} {
 # Table 2 of the paper: per sub-pattern the frequency of each input
 # (H, M, L, MD), read from the paper's own text.
 proc figcheck::patterns {} {
-    set f [file join [file dirname $::env(ADX_ROOT)] shared seeds 000_e05d408ae30b2418.txt]
-    if {![file readable $f]} { error "no paper $f (../shared/seeds)" }
+    set f [papers::find mixed-logic]
     set t [read_text $f]
     set at [string first "Table 2. Power Measurement Input Sub-Patterns" $t]
-    if {$at < 0} { error "no Table 2 of sub-patterns in $f" }
+    if {$at < 0} { error "no Table 2 of sub-patterns in the mixed-logic adder paper ($f)" }
     set pats {}
     foreach l [split [string range $t $at [expr {$at + 2000}]] \n] {
         if {![regexp {^([1-9])\t(.*)$} $l - n rest]} continue

@@ -1,4 +1,4 @@
-# The measurement bench (000_e05d408ae30b2418.txt section 5, Fig. 4 and
+# The measurement bench ("Study of Power-Delay Characteristics of a Mixed-Logic-Style Novel Adder Circuit at 90nm Gate Length", section 5, Fig. 4 and
 # Table 2): delay matrix, nine-pattern power, leakage and minimum supply of
 # one cell at one corner, in ONE ngspice session (one circuit carrying both
 # stimuli, the transition walk and the power patterns, chosen by a
@@ -14,9 +14,8 @@ namespace eval bench {
     # kit's hvt pull-ups slow steeply near 1 V, and the bench would then
     # measure its own driver's edges, not the cell, in the minimum-supply
     # sweep.  Both sides of every comparison see the same driver.  (Two in
-    # series, as before, took a quarter more run time; on adx_nand3_1 at
-    # tt 1.8 V they gave a worst delay 1.1 ps longer and 2 % more power:
-    # the second stage's input edge was slower than the ideal ramp.)
+    # series, as before, took longer and gave longer delays and more
+    # power: the second stage's input edge was slower than the ideal ramp.)
     variable driver   adx_inv_1
     variable load_ff  20         ;# fF on every output (parameter: -load)
     variable tr       20e-12     ;# edge of the ideal sources behind the drivers
@@ -35,13 +34,9 @@ namespace eval bench {
     variable level    0.10       ;# an output has resolved within 10 % of its rail (swing cells: of their levels)
     # Time steps: ngspice's truncation-error control, tightened, places the
     # points; a fixed maximum step only paced the long settled stretches.
-    # Measured on adx_nand3_1 at tt 1.8 V against a 1.4 ps (walk) and a
-    # 5 ps (power) maximum step: the walk at reltol 1e-4, trtol 1 and at
-    # most tv / 3 is within 0.32 % (0.9 ps) on every entry in 1.4 s, where
-    # the former tv / 100 at the default tolerances was within 0.98 % in
-    # 2.6-3.0 s; the power at trtol 1 with no maximum step is within 0.3 %
-    # in 0.9 s (th / 50 at trtol 7: 1.0 % low, 1.4 s).  Looser walks
-    # (reltol 5e-4: 0.65 %; the default: 1.4-6 %) lose on the crossings.
+    # Against a fine fixed step these settings were both closer and faster
+    # than the former fixed steps at the default tolerances (the walk's
+    # figure: README, the bench); looser walks lose on the crossings.
     variable walk_opts  {reltol=1e-4 trtol=1}
     variable walk_div   3        ;# maximum time step tv / walk_div in the walk
     variable power_opts {reltol=1e-3 trtol=1}

@@ -37,16 +37,12 @@ namespace eval char {
     # and input charges are integrated by the simulator itself (a current
     # mirror into 1 pF, a state under the same error control), not by
     # `meas INTEG` over the points, which missed the input's short current
-    # spikes.  Against a 2 ps maximum step (tests/benchmarks/char_accuracy,
-    # 3 arcs x 5 points, worst): adx_fa_al3_1 tt delay 0.15 %, transition
-    # 0.76 %, internal energy 0.15 %, input charge 0.00 %; adx_nand2_1 ss
-    # 0.50 / 1.48 / 0.65 / 0.01 %, in about the former time.  The former
-    # 20 ps (or W / 250) at the default tolerances, against its own 2 ps
-    # run: 0.44 / 1.76 / 3.4 / 5.1 % and 1.1 / 1.8 / 102 / 4.8 %, and its
-    # error moved with the window a point happened to get (adx_inv_2 tt,
-    # fastest slew and load: fall delay 6.6 %, transition 28 % long).
-    # KLU (ngspice's other sparse solver): adx_fa_al3_1 tt in 19 % less
-    # time, every table within 0.1 % of the default solver's
+    # spikes.  tests/benchmarks/char_accuracy measures these steps against
+    # a 2 ps maximum step; the former fixed step at the default tolerances
+    # was further off, most on energy and input charge, and its error
+    # moved with the window a point happened to get.  KLU: ngspice's other
+    # sparse solver, faster than the default one (its figures: README,
+    # the Liberty method).
     variable opts {reltol=1e-4 trtol=0.1 klu}
     variable steps_per_window 25
     # each edge's window: guessed per point (char::guess_window), at least

@@ -1,5 +1,5 @@
 # Data files written as a Tcl dict with whole-line # comments (cell data,
-# lab data, the brief, reports): one reader for all of them.
+# lab data, the specification, reports): one reader for all of them.
 #
 #   dictfile::read FILE      the dict; errors, naming FILE, when it is
 #                            missing or not a dict

@@ -5,10 +5,16 @@
 #
 #   drc::python                               a python with klayout.db
 #   drc::start DIR SPECLINES CELLDIR PYTHON   assemble DIR/drc.gds, start the 3 decks
-#   drc::collect DIR                          wait; dict deck -> {ok secs errors}
+#   drc::collect DIR                          wait; dict deck -> {ok secs errors why}
 #                                             errors: {rule cell x y points} (um;
 #                                             points: the marker's, x y x y ...)
+#   drc::magic_result OUT RC                  {ok errors why} of Magic's output
+#   drc::klayout_result RC LOG LYRDB          {ok errors why} of a KLayout deck
+# A deck that cannot be shown to have run in full is no result (ok 0, and
+# why says what is missing), never zero errors.
 namespace eval drc {
+    # the rule groups every KLayout deck must log as run (its info lines)
+    variable sections {FEOL BEOL OFFGRID-ANGLES}
     variable decks {
         magic  "magic full, assembled GDS"
         mr     "klayout sky130A_mr.drc (feol beol offgrid)"
@@ -36,8 +42,8 @@ proc drc::start {dir spec celldir python} {
         error "sky130A.lydrc no longer has 'FEOL = false': find its FEOL switch again"
     }
     # flat and untiled: the same rules, and on the arrays' many unique
-    # placements (every cell over itself at every site offset) 3.6 times
-    # faster than the deck's hierarchical mode (AL-3: 13 s against 48 s);
+    # placements (every cell over itself at every site offset) faster
+    # than the deck's hierarchical mode;
     # an error then shows at each placement, in the top's coordinates
     if {![regsub -line {^deep\s*$} $deck "flat" deck] || ![regsub -line {^tiles\(.*$} $deck "" deck] || ![regsub -line {^tile_borders\(.*$} $deck "" deck]} {
         error "sky130A.lydrc no longer has its 'deep', 'tiles' and 'tile_borders' lines: find its mode switches again"
@@ -70,29 +76,58 @@ proc drc::lyrdb_items {f} {
     return $items
 }
 
-proc drc::collect {dir} {
-    jobs::wait {drc_magic drc_mr drc_ly}
-    set res [dict create]
-    # Magic
-    set out [jobs::output drc_magic]
-    set errs {}
-    set ok 0
+# Magic's output: every "ADX DRC" line parsed, and as many as its
+# DRCCOUNT says; an exit code other than 0, a line that does not parse or
+# a count that differs is no result.
+proc drc::magic_result {out rc} {
+    set errs {}; set count ""; set bad {}
     foreach line [split $out \n] {
-        if {[regexp {^ADX DRC \{(.*)\} (\S+) (\S+) (\S+) (\S+)$} $line - why x y x1 y1]} {
+        if {[regexp {^ADX DRC \{(.*)\} (-?[0-9.]+) (-?[0-9.]+) (-?[0-9.]+) (-?[0-9.]+)$} $line - why x y x1 y1]} {
             set rule $why
             regexp {\(([^()]*)\)\s*$} $why - rule
             lappend errs [list "$rule \[$why\]" ALL $x $y [list $x $y $x1 $y $x1 $y1 $x $y1]]
+        } elseif {[string match "ADX DRC *" $line]} {
+            lappend bad "an error line that does not parse: $line"
+        } elseif {[regexp {^ADX DRCCOUNT (\d+)$} $line - count]} {
+        } elseif {[string match "ADX DRCCOUNT*" $line]} {
+            lappend bad "a count line that does not parse: $line"
         }
-        if {[string match "ADX DRCCOUNT *" $line]} { set ok 1 }
     }
-    dict set res magic [list $ok [jobs::secs drc_magic] $errs [lrange [split [string trim $out] \n] end-2 end]]
-    foreach k {mr ly} {
-        set p [file join $dir $k $k.lyrdb]
-        if {[file readable $p]} {
-            dict set res $k [list 1 [jobs::secs drc_$k] [lyrdb_items $p] ""]
+    if {$rc != 0} { lappend bad "Magic exited $rc" }
+    if {$count eq ""} { lappend bad "Magic printed no DRCCOUNT: it did not run to the end" } \
+    elseif {$count != [llength $errs]} { lappend bad "Magic counted $count errors, [llength $errs] error lines were read" }
+    list [expr {![llength $bad]}] $errs [join $bad "; "]
+}
+
+# A KLayout deck: exit 0, every rule group logged as run, and a whole
+# report database (a missing, empty or cut report is no result).
+proc drc::klayout_result {rc log lyrdb} {
+    variable sections
+    set bad {}
+    if {$rc != 0} { lappend bad "KLayout exited $rc" }
+    foreach s $sections { if {![regexp -line "^$s section\$" $log]} { lappend bad "the $s rules did not run (no '$s section' in its log)" } }
+    set items {}
+    if {![file readable $lyrdb]} {
+        lappend bad "no report [file tail $lyrdb]"
+    } else {
+        set fh [open $lyrdb]; set x [read $fh]; close $fh
+        if {![regexp {<report-database>.*<categories>.*</categories>.*<items>.*</report-database>\s*$} $x]} {
+            lappend bad "the report [file tail $lyrdb] is not a whole report database ([string length $x] bytes)"
         } else {
-            dict set res $k [list 0 [jobs::secs drc_$k] {} [lrange [split [string trim [jobs::output drc_$k]] \n] end-2 end]]
+            set items [lyrdb_items $lyrdb]
         }
+    }
+    list [expr {![llength $bad]}] $items [join $bad "; "]
+}
+
+proc drc::collect {dir} {
+    jobs::wait {drc_magic drc_mr drc_ly}
+    set res [dict create]
+    lassign [magic_result [jobs::output drc_magic] [jobs::rc drc_magic]] ok errs why
+    dict set res magic [list $ok [jobs::secs drc_magic] $errs $why]
+    foreach k {mr ly} {
+        lassign [klayout_result [jobs::rc drc_$k] [jobs::output drc_$k] [file join $dir $k $k.lyrdb]] ok errs why
+        dict set res $k [list $ok [jobs::secs drc_$k] $errs $why]
     }
     return $res
 }

@@ -9,6 +9,11 @@
 #                                                CELL.pex.spice into GDSDIR; returns
 #                                                {log errors splits}: errors a dict
 #                                                cell -> why, splits cell -> {net pieces ...}
+#                                                (a Magic that died names how, and the
+#                                                pins its plain netlist shows shorted)
+#   extract_jobs::shorted SPICE CELL PINS        the pins missing from the plain
+#                                                netlist's .subckt line: merged into
+#                                                another pin's net
 #   extract_jobs::split_text PIECES              "net Y is in 2 pieces ..." for a message
 namespace eval extract_jobs {}
 
@@ -33,14 +38,22 @@ proc extract_jobs::collect {cells gdsdir work} {
     foreach c $cells {
         set out [jobs::output extract.$c]
         lappend log $out
-        set done 0
+        set done 0; set plain 0
         foreach line [split $out \n] {
             if {[regexp {^ADX EXTRACTERROR (\S+) (.*)$} $line - - why]} { dict set errors $c $why }
             if {[regexp {^ADX EXTRACTED } $line]} { set done 1 }
+            if {[regexp {^ADX PLAIN } $line]} { set plain 1 }
             if {[regexp {^ADX SPLIT (\S+) (\S+) (.*)$} $line - - net pieces]} { dict set splits $c $net $pieces }
         }
         if {!$done && ![dict exists $errors $c]} {
-            dict set errors $c "Magic ended without a netlist (exit [jobs::rc extract.$c])"
+            if {$plain} {
+                set why "Magic was [jobs::how extract.$c] in the resistance extraction, after the plain netlist"
+                set lost [shorted [file join $work $c $c.spice] $c [dict get $::env(ADX_PINS) $c]]
+                if {[llength $lost]} { append why "; the plain netlist shows [join $lost {, }] shorted into another pin's net (not a port of its own)" }
+            } else {
+                set why "Magic ended without a netlist ([jobs::how extract.$c])"
+            }
+            dict set errors $c $why
         }
         if {[dict exists $errors $c]} continue
         foreach ext {spice pex.spice} {
@@ -48,6 +61,13 @@ proc extract_jobs::collect {cells gdsdir work} {
         }
     }
     list [join $log \n] $errors $splits
+}
+
+proc extract_jobs::shorted {spice cell pins} {
+    if {[catch {open $spice} fh]} { return {} }
+    set txt [string map [list "\n+" " "] [read $fh]]; close $fh
+    if {![regexp -line -nocase "^\\.subckt\\s+$cell\\s+(.*)$" $txt - ports]} { return {} }
+    lmap p $pins { expr {$p in $ports ? [continue] : $p} }
 }
 
 proc extract_jobs::split_text {nets} {

@@ -11,8 +11,8 @@ namespace eval function {
     # Each vector is held 5 ns, the paper's shortest pulse (its 200 MHz): a
     # function check at the paper's speed, not a speed test (the bench
     # measures speed).  It was 2 ns, an arbitrary window, until the AL-3
-    # adder's SUM, three gates and two transmission gates deep, took 2.1 ns
-    # at ss to reach 90 % of the rail.
+    # adder's SUM, three gates and two transmission gates deep, took longer
+    # than that at ss to reach 90 % of the rail.
     variable T      5e-9
     variable tr     50e-12   ;# input edges
     variable load   20       ;# fF on every output
@@ -57,8 +57,7 @@ proc function::deck {cells corner netdir} {
     # First step 5 ps, maximum step one input edge (tr).  The check samples
     # settled levels, so it needs no finer step: with the maximum step at
     # 5 ps (ngspice takes the first argument as the maximum when none is
-    # given) the AL-3 run took 57344 time points and 150 s for the same
-    # levels to the mV that 50 ps gives in 15 s.
+    # given) the AL-3 run took many times as long for the same levels.
     append deck ".control\ntran 5p [format %.6g $tend] 0 [format %g $tr]\nquit\n.endc\n.end\n"
     list $deck $samples
 }

@@ -5,10 +5,13 @@
 #   jobs::start NAME DIR CMD...   start CMD (a list) in DIR, stdout+stderr kept
 #   jobs::wait ?NAMES?            until those (default: all) have ended
 #   jobs::output NAME / jobs::rc NAME / jobs::secs NAME
+#   jobs::how NAME                "exit N", or "killed by SIGSEGV" (a signal's
+#                                 rc is 128 + its number, as a shell's)
 #   set jobs::limit N             at most N at once (start waits for a slot)
 namespace eval jobs {
-    variable out; variable rc; variable t0; variable t1; variable chan
-    array set out {}; array set rc {}; array set t0 {}; array set t1 {}; array set chan {}
+    variable out; variable rc; variable t0; variable t1; variable chan; variable how
+    array set out {}; array set rc {}; array set t0 {}; array set t1 {}; array set chan {}; array set how {}
+    variable signals {SIGHUP 1 SIGINT 2 SIGQUIT 3 SIGILL 4 SIGTRAP 5 SIGABRT 6 SIGBUS 7 SIGFPE 8 SIGKILL 9 SIGUSR1 10 SIGSEGV 11 SIGUSR2 12 SIGPIPE 13 SIGALRM 14 SIGTERM 15}
     variable done 0
     variable limit 0        ;# most jobs at once (0: no limit); jobs::start waits for a slot
 }
@@ -29,6 +32,7 @@ proc jobs::start {name dir args} {
         cd $old
         set out($name) "cannot start [lindex $args 0]: $err"
         set jobs::rc($name) 127
+        set jobs::how($name) "not started"
         set t0($name) [clock milliseconds]; set jobs::t1($name) $t0($name)
         return
     }
@@ -41,15 +45,30 @@ proc jobs::start {name dir args} {
 }
 
 proc jobs::_read {name} {
-    variable out; variable chan; variable rc; variable t1; variable done
+    variable out; variable chan; variable rc; variable t1; variable done; variable how; variable signals
     set c $chan($name)
     append out($name) [read $c]
     if {[eof $c]} {
         fconfigure $c -blocking 1
         set code 0
+        set how($name) "exit 0"
         if {[catch {close $c} err opts]} {
             set ec [dict get $opts -errorcode]
-            set code [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : 1}]
+            switch -- [lindex $ec 0] {
+                CHILDSTATUS {
+                    # a shell wrapper (magic's) passes a signal on as 128 + its number
+                    set code [lindex $ec 2]
+                    set sig ""
+                    dict for {s n} $signals { if {$n == $code - 128} { set sig $s } }
+                    set how($name) [expr {$code > 128 && $sig ne "" ? "killed by $sig (exit $code)" : "exit $code"}]
+                }
+                CHILDKILLED {
+                    set sig [lindex $ec 2]
+                    set code [expr {128 + ([dict exists $signals $sig] ? [dict get $signals $sig] : 0)}]
+                    set how($name) "killed by $sig"
+                }
+                default { set code 1; set how($name) "failed: $err" }
+            }
         }
         set rc($name) $code
         set t1($name) [clock milliseconds]
@@ -71,4 +90,5 @@ proc jobs::wait {{names {}}} {
 
 proc jobs::output {name} { set jobs::out($name) }
 proc jobs::rc {name} { set jobs::rc($name) }
+proc jobs::how {name} { set jobs::how($name) }
 proc jobs::secs {name} { expr {($jobs::t1($name) - $jobs::t0($name)) / 1000.0} }

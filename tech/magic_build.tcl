@@ -26,12 +26,14 @@ set before [info procs ::*]
 source $root/tech/blocks.tcl
 # The gate blocks are the library's own answers: an attempt calls only
 # those of earlier labs (its lab's data, ADX_ALLOWED); the others answer
-# with an error that says so.  Unset ADX_ALLOWED: the library's own cells,
-# its references and the project's broken attempts, which may call any.
+# with an error that says so.  Unset ADX_ALLOWED: the library's own cells
+# and the labs' references, which may call any.  (info procs names them
+# qualified, ::block_inv; the lab data bare, block_inv.)
 if {[info exists env(ADX_ALLOWED)]} {
-    foreach p [info procs ::*] {
-        if {$p in $before || $p in $env(ADX_ALLOWED)} continue
-        proc ::$p args [list error "[string trimleft $p :] is one of the library's answers, not a drawing proc: this lab lets an attempt call [expr {[llength $env(ADX_ALLOWED)] ? [join $env(ADX_ALLOWED) {, }] : "no gate block"}] besides tech/draw.tcl's procs"]
+    foreach q [info procs ::*] {
+        set p [string trimleft $q :]
+        if {$q in $before || $p in $env(ADX_ALLOWED)} continue
+        proc $q args [list error "$p is one of the library's answers, not a drawing proc: this lab lets an attempt call [expr {[llength $env(ADX_ALLOWED)] ? [join $env(ADX_ALLOWED) {, }] : "no gate block"}] besides tech/draw.tcl's procs"]
     }
 }
 source $root/tech/gds.tcl

@@ -10,7 +10,8 @@
 # LVS and the function check see the nets as manufactured.
 #   ADX_ROOT, ADX_GDSDIR (holds CELL.gds), ADX_CELLS, ADX_PINS (cell ->
 #   port order).  Netlists go to the current folder (the job's own).
-# Prints "ADX EXTRACTED cell", "ADX SPLIT cell net piece..." or
+# Prints "ADX PLAIN cell" once the plain (LVS) netlist is written, then
+# "ADX EXTRACTED cell", "ADX SPLIT cell net piece..." or
 # "ADX EXTRACTERROR cell text".
 source $env(ADX_ROOT)/tech/template.tcl
 source $env(ADX_ROOT)/tech/extract.tcl
@@ -28,6 +29,7 @@ foreach cell $env(ADX_CELLS) {
         }
         extract unique
         extract_lvs $cell
+        puts "ADX PLAIN $cell"; flush stdout
         extract_pex $cell
         sort_caps $cell.pex.spice
         foreach {net pieces} [split_nets $cell.spice] { puts "ADX SPLIT $cell $net $pieces" }

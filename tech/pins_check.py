@@ -1,6 +1,10 @@
 """Can the router use every pin of a cell, and only the metal it can leave?
 
-    python3 tech/pins_check.py CELL.gds CELL.lef X0 XPITCH Y0 YPITCH
+    python3 tech/pins_check.py CELL.gds CELL.lef X0 XPITCH Y0 YPITCH PINS
+
+PINS: the cell's signal pins, comma-separated (its cell data): the LEF's
+signal pins must be exactly these (a LEF without a pin, or lacking one,
+is a fault, never a pass).
 
 The grid is the platform's track grid (tech/template.tcl: pin_x0,
 pin_xpitch, pin_y0, pin_ypitch).  For every signal pin of the LEF, with
@@ -47,11 +51,12 @@ def rects(dbu, shapes, layer):
 
 
 def main():
-    if len(sys.argv) != 7:
-        print("usage: pins_check.py CELL.gds CELL.lef X0 XPITCH Y0 YPITCH", file=sys.stderr)
+    if len(sys.argv) != 8 or not sys.argv[7].strip(","):
+        print("usage: pins_check.py CELL.gds CELL.lef X0 XPITCH Y0 YPITCH PIN,PIN,...", file=sys.stderr)
         sys.exit(2)
     gds, lef = sys.argv[1:3]
     x0, xp, y0, yp = (float(v) for v in sys.argv[3:7])
+    want = set(p for p in sys.argv[7].split(",") if p)
     ly = db.Layout()
     try:
         ly.read(gds)
@@ -72,6 +77,13 @@ def main():
             if x0 + i * xp < W and y0 + j * yp < H]
     obs_r = {k: rects(dbu, obs, k) for k in ("li1", "met1")}
     faults = []
+    have = set(p for p in pins if uses.get(p) == "SIGNAL")
+    if not have:
+        faults.append("the LEF has no signal pin (the cell's are %s)" % ", ".join(sorted(want)))
+    for p in sorted(want - have):
+        faults.append("%s: a pin of the cell, not a signal pin of the LEF" % p)
+    for p in sorted(have - want):
+        faults.append("%s: a signal pin of the LEF, not a pin of the cell" % p)
 
     def fmt(p):
         b = p.bbox()

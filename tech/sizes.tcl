@@ -1,5 +1,5 @@
 # Sizing tables: cells/CELL/sizing.txt, written by bin/size (the stepwise
-# method of 000_e05d408ae30b2418.txt section 4.2).  Lines:
+# method of "Study of Power-Delay Characteristics of a Mixed-Logic-Style Novel Adder Circuit at 90nm Gate Length", section 4.2).  Lines:
 #   final DEV TYPE W L   -- the sizes the layout and the grader use
 namespace eval sizes { variable tables [dict create] }
 

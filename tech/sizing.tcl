@@ -1,4 +1,4 @@
-# The stepwise sizing method of 000_e05d408ae30b2418.txt section 4.2,
+# The stepwise sizing method of "Study of Power-Delay Characteristics of a Mixed-Logic-Style Novel Adder Circuit at 90nm Gate Length", section 4.2,
 # re-derived for SKY130.  The method's conditions, stated once for every cell:
 namespace eval sizing {
     variable corner   tt         ;# tt, 1.80 V, 25 C (template corners)
@@ -10,9 +10,9 @@ namespace eval sizing {
     variable grid     0.01       ;# W rounded up to 0.01 um
     variable stop     0.01       ;# stop when the worst delay improves < 1 %
     variable maxsteps 40
-    variable tstep    5e-12      ;# maximum time step (FLOW-FACTS: within 1.5 ps of 1 ps).
+    variable tstep    5e-12      ;# maximum time step (FLOW-FACTS compares it with 1 ps).
                                  ;# A 20 ps step moved near-ties of the greedy choice
-                                 ;# by 0.1 ps and flipped two cells' results: kept at 5.
+                                 ;# and flipped cells' results: kept at 5.
     # Delay of a transition: from the ideal source edge, through the kit
     # driver, to the 50 % crossing of the output.  Counting the driver is our
     # derivation: measured from the cell's own input (the paper's figure) a
@@ -68,7 +68,7 @@ proc sizing::on_fingers {type w} {
     format %.2f [expr {$wf * $f}]
 }
 
-# The hand-written schematic with every W replaced by a parameter w_DEV.
+# The cell's schematic (.cdl) with every W replaced by a parameter w_DEV.
 proc sizing::param_subckt {cell} {
     set f [file join [cells::dir $cell] $cell.cdl]
     set fh [open $f]; set txt [read $fh]; close $fh

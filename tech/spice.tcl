@@ -36,9 +36,9 @@ proc spice::header {cname} {
 # The models of corner LIB: the kit's combined library's section for it
 # (libs.tech/combined/sky130.lib.spice), its includes made absolute, less
 # its "legacy discrete models (RF, vpp caps, SONOS, and SRAM)": no cell
-# of ours or of sky130_fd_sc_hd uses them, and they were nine tenths of a
-# session's start (5.3 s against 0.27 s, the same results to the last
-# digit).  Written once per corner into build/spice at run time (a copy
+# of ours or of sky130_fd_sc_hd uses them, and they were most of a
+# session's start (the times: README, CI), the same results to the last
+# digit.  Written once per corner into build/spice at run time (a copy
 # of the kit's text, never committed), by rename so that sessions
 # starting side by side never read half a file.
 proc spice::models {lib} {

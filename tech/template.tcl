@@ -148,8 +148,11 @@ namespace eval row {
     # tap_pitch apart (tap left edge to next tap left edge).  The rule:
     # LU.2 / LU.3, every n/p diffusion within 15 um of a p/n tap; 28 um
     # (twice ORFS's checkerboard distance of 14) keeps every point <= 14 um
-    # from a tap.  tests/drc proves an array at exactly 28 um clean and one
-    # at 34 um failing LU.2/LU.3.
+    # from a tap.  The test drc-tap-pitch (tests/run) draws a row of the
+    # built cells between two kit taps at exactly tap_pitch and one at
+    # tap_fail_pitch (arrays::tap_pitch), runs tech/drc.tcl's checks
+    # (Magic and both KLayout decks) on them, and requires the first clean
+    # and the second to show LU.2/LU.3 and nothing else.
     variable tap_cell    sky130_fd_sc_hd__tapvpwrvgnd_1
     variable tap_pitch   28.06         ;# 61 sites: 28 um rounded up to a site
     variable tap_fail_pitch 34.04      ;# 74 sites: must fail LU.2/LU.3

@@ -1,7 +1,7 @@
-* adx_fa_al1_1: AL-1 full adder (000_e05d408ae30b2418.txt, section 2.2,
+* adx_fa_al1_1: AL-1 full adder ("Study of Power-Delay Characteristics of a Mixed-Logic-Style Novel Adder Circuit at 90nm Gate Length", section 2.2,
 * Eq. 4A / 4B, after its references [6, 7]), 28 transistors, mixed logic:
 * pass-gate (DPL-style) XOR, XNOR, AND and OR built independently, and two
-* transmission-gate muxes selected by CIN.  Hand-written schematic; W from
+* transmission-gate muxes selected by CIN.  Written schematic, not derived from the layout; W from
 * sizing.txt; derivation: labs/lab7/README.md.
 *   AB = !A                                   MNIA, MPIA
 *   XOR  = A ? BB : B                         TG (MNX0 on AB, MPX0 on A) from B,

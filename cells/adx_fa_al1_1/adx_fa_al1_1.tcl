@@ -1,4 +1,4 @@
-# adx_fa_al1_1: AL-1 full adder, 28 transistors (000_e05d408ae30b2418.txt,
+# adx_fa_al1_1: AL-1 full adder, 28 transistors ("Study of Power-Delay Characteristics of a Mixed-Logic-Style Novel Adder Circuit at 90nm Gate Length",
 # section 2.2, Eq. 4A / 4B; derivation in labs/lab7/README.md).  Sizes:
 # sizing.txt.  Six blocks, left to right:
 #   TGX   XOR  = A ? BB : B      block_tgmux on A, its select inverter

@@ -1,7 +1,7 @@
-* adx_fa_al2_1: AL-2 full adder (000_e05d408ae30b2418.txt, section 2.2,
+* adx_fa_al2_1: AL-2 full adder ("Study of Power-Delay Characteristics of a Mixed-Logic-Style Novel Adder Circuit at 90nm Gate Length", section 2.2,
 * Eq. 4A/4B), 26 transistors: DPL-style pass logic for XOR/XNOR (merged:
 * one B inverter serves both), AND and OR; CMOS transmission-gate muxes
-* selected by CIN.  Hand-written schematic; W from sizing.txt; derivation:
+* selected by CIN.  Written schematic, not derived from the layout; W from sizing.txt; derivation:
 * labs/lab8/README.md.
 *   BN = !B                                   MNBI, MPBI
 *   H  = A xor B  (XOR)                       MNH1 g BN A-H,  MNH2 g A BN-H,

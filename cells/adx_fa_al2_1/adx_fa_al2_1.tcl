@@ -1,4 +1,4 @@
-# adx_fa_al2_1: AL-2 full adder, 26 transistors (000_e05d408ae30b2418.txt,
+# adx_fa_al2_1: AL-2 full adder, 26 transistors ("Study of Power-Delay Characteristics of a Mixed-Logic-Style Novel Adder Circuit at 90nm Gate Length",
 # section 2.2, Eq. 4; derivation in labs/lab8/README.md).  Sizes:
 # sizing.txt.  Five blocks, left to right:
 #   TGPAIR  COUT = CIN ? AO : AB       (block_tgpair_left: selects CB / CIN

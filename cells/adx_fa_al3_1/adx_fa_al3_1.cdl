@@ -1,6 +1,6 @@
-* adx_fa_al3_1: AL-3 full adder (000_e05d408ae30b2418.txt, section 3, Eq. 5),
+* adx_fa_al3_1: AL-3 full adder ("Study of Power-Delay Characteristics of a Mixed-Logic-Style Novel Adder Circuit at 90nm Gate Length", section 3, Eq. 5),
 * 28 transistors, mixed logic: static CMOS NAND/NOR gates, transmission-gate
-* muxes.  Hand-written schematic; W from sizing.txt; derivation:
+* muxes.  Written schematic, not derived from the layout; W from sizing.txt; derivation:
 * labs/lab6/README.md.
 *   X1 = NAND(A, B) = !(A.B)                  MN1A - n1 - MN1B, MP1A || MP1B
 *   X2 = NOR(A, B)  = !(A + B)                MN2A || MN2B, MP2B - p2 - MP2A

@@ -1,4 +1,4 @@
-# adx_fa_al3_1: AL-3 full adder, 28 transistors (000_e05d408ae30b2418.txt,
+# adx_fa_al3_1: AL-3 full adder, 28 transistors ("Study of Power-Delay Characteristics of a Mixed-Logic-Style Novel Adder Circuit at 90nm Gate Length",
 # Eq. 5; derivation in labs/lab6/README.md).  Sizes: sizing.txt.
 # Six blocks, left to right, chosen so that most nets reach their
 # neighbour along the gate band:

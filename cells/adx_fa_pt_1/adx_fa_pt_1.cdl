@@ -1,6 +1,6 @@
 * adx_fa_pt_1: "Ours1", the modified pass-transistor full adder
-* (001_dec8aafc9054a99c.txt, section III, Fig. 5), 16 transistors.
-* Hand-written schematic; W from sizing.txt; derivation: labs/lab9/README.md.
+* ("Implementation of energy efficient adder for ALU using modified pass transistor logic", section III, Fig. 5), 16 transistors.
+* Written schematic, not derived from the layout; W from sizing.txt; derivation: labs/lab9/README.md.
 *   X   = A xor B    modified inverter on A, powered from B and footed by B:
 *                    MPX1 (gate A, source B), MNX1 - nx - MNX2 (gates A, B);
 *                    pass pfet MPX2 (gate B) from A

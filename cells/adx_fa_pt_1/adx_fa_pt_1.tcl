@@ -1,5 +1,5 @@
 # adx_fa_pt_1: "Ours1", the modified pass-transistor full adder, 16
-# transistors (001_dec8aafc9054a99c.txt, section III and Fig. 5;
+# transistors ("Implementation of energy efficient adder for ALU using modified pass transistor logic", section III and Fig. 5;
 # derivation in labs/lab9/README.md).  Sizes: sizing.txt.
 # Five blocks, left to right (tech/blocks.tcl):
 #   XNOR   XN = A xnor B  (block_ptxnor)   its XN leaves above the pfet

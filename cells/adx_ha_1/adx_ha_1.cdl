@@ -1,4 +1,4 @@
-* adx_ha_1: half adder, static CMOS.  Hand-written schematic; W from sizing.txt.
+* adx_ha_1: half adder, static CMOS.  Written schematic, not derived from the layout; W from sizing.txt.
 *   N = NAND(A, B), COUT = !N      MNNA (N) - nn - MNNB (ground); MPNA, MPNB ||; MNC, MPC
 *   R = NOR(A, B)                  MNRA, MNRB || to ground; MPRB (VPWR) - rp - MPRA
 *   SUM = !(A.B + R) = A xor B     pull-down: MNA - xn - MNB in series, || MNR

@@ -1,4 +1,4 @@
-* adx_inv_1: inverter, drive 1.  Hand-written schematic; W from sizing.txt.
+* adx_inv_1: inverter, drive 1.  Written schematic, not derived from the layout; W from sizing.txt.
 .SUBCKT adx_inv_1 A VGND VNB VPB VPWR Y
 *.PININFO A:I VGND:I VNB:I VPB:I VPWR:I Y:O
 XMN Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.52 L=0.35

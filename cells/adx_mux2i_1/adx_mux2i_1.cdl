@@ -1,5 +1,5 @@
-* adx_mux2i_1: inverting 2:1 mux from transmission gates.  Hand-written
-* schematic; W from sizing.txt.
+* adx_mux2i_1: inverting 2:1 mux from transmission gates.  Written
+* schematic, not derived from the layout; W from sizing.txt.
 *   Sb = !S (MNS, MPS); TG0 (MN0 gate Sb, MP0 gate S) passes A0 to M when
 *   S = 0; TG1 (MN1 gate S, MP1 gate Sb) passes A1 when S = 1; Y = !M.
 .SUBCKT adx_mux2i_1 A0 A1 S VGND VNB VPB VPWR Y

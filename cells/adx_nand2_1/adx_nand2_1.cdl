@@ -1,4 +1,4 @@
-* adx_nand2_1: 2-input NAND.  Hand-written schematic; W from sizing.txt.
+* adx_nand2_1: 2-input NAND.  Written schematic, not derived from the layout; W from sizing.txt.
 * Pull-down: A on the output side of the stack, B on the ground side.
 .SUBCKT adx_nand2_1 A B VGND VNB VPB VPWR Y
 *.PININFO A:I B:I VGND:I VNB:I VPB:I VPWR:I Y:O

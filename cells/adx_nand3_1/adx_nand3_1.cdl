@@ -1,4 +1,4 @@
-* adx_nand3_1: 3-input NAND.  Hand-written schematic; W from sizing.txt.
+* adx_nand3_1: 3-input NAND.  Written schematic, not derived from the layout; W from sizing.txt.
 * Pull-down stack from the output: A, B, C.
 .SUBCKT adx_nand3_1 A B C VGND VNB VPB VPWR Y
 *.PININFO A:I B:I C:I VGND:I VNB:I VPB:I VPWR:I Y:O

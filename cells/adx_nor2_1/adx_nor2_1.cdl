@@ -1,4 +1,4 @@
-* adx_nor2_1: 2-input NOR.  Hand-written schematic; W from sizing.txt.
+* adx_nor2_1: 2-input NOR.  Written schematic, not derived from the layout; W from sizing.txt.
 * Pull-up: A on the output side of the stack, B on the supply side.
 .SUBCKT adx_nor2_1 A B VGND VNB VPB VPWR Y
 *.PININFO A:I B:I VGND:I VNB:I VPB:I VPWR:I Y:O

@@ -1,4 +1,4 @@
-* adx_xnor2_1: 2-input XNOR, static CMOS.  Hand-written schematic; W from sizing.txt.
+* adx_xnor2_1: 2-input XNOR, static CMOS.  Written schematic, not derived from the layout; W from sizing.txt.
 *   R = NOR(A, B)                  MNRA, MNRB || to ground; MPRB (VPWR) - rp - MPRA
 *   X = !(A.B + R) = A xor B       pull-down: MNA - xn - MNB in series, || MNR
 *                                  pull-up:   MPR (VPWR) - xp - (MPA || MPB)

@@ -1,4 +1,4 @@
-* adx_xor2_1: 2-input XOR, static CMOS.  Hand-written schematic; W from sizing.txt.
+* adx_xor2_1: 2-input XOR, static CMOS.  Written schematic, not derived from the layout; W from sizing.txt.
 *   R = NOR(A, B)                  MNRA, MNRB || to ground; MPRB (VPWR) - rp - MPRA
 *   X = !(A.B + R)   (AOI21)       pull-down: MNA - xn - MNB in series, || MNR
 *                                  pull-up:   MPR (VPWR) - xp - (MPA || MPB)

@@ -1,8 +1,9 @@
 # Lab 5 skeleton: fill in the three procs, then grade with
 #     bin/grade lab5 path/to/this-file.tcl
 # Sizes: [size CELL DEV]; rules and helpers: labs/README.md.  The gate
-# blocks of tech/blocks.tcl (block_inv, block_nand2, block_xor2) are yours
-# to use once you have drawn the XOR2 by hand.
+# blocks this lab allows (labs/lab5/lab.tcl: blocks) are yours to use;
+# the XOR2 core is yours to draw (the library's block_xor2 is its answer,
+# and the grader refuses it).
 
 proc draw_adx_xor2_1 {} {
     # R = NOR(A, B) and X = !(A.B + R): a NOR2 and an AOI21 side by side.

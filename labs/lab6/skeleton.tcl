@@ -1,7 +1,8 @@
 # Lab 6 skeleton: fill in the proc, then grade with
 #     bin/grade lab6 path/to/this-file.tcl
 # Sizes: [size adx_fa_al3_1 DEV]; rules and helpers: labs/README.md; the
-# gate blocks of tech/blocks.tcl are yours to use.
+# gate blocks this lab allows (labs/lab6/lab.tcl: blocks) are yours to
+# use; the grader refuses the library's others (its answers).
 
 proc draw_adx_fa_al3_1 {} {
     # The 28 transistors (labs/lab6/README.md derives them): NAND1 and

@@ -1,7 +1,8 @@
 # Lab 7 skeleton: fill in the proc, then grade with
 #     bin/grade lab7 path/to/this-file.tcl
 # Sizes: [size adx_fa_al1_1 DEV]; rules and helpers: labs/README.md; the
-# gate blocks of tech/blocks.tcl are yours to use.
+# gate blocks this lab allows (labs/lab7/lab.tcl: blocks) are yours to
+# use; the grader refuses the library's others (its answers).
 
 proc draw_adx_fa_al1_1 {} {
     # The 28 transistors (labs/lab7/README.md derives them): XOR and XNOR
@@ -12,8 +13,9 @@ proc draw_adx_fa_al1_1 {} {
     # (li1 in the band, met1 on the nfet row, the pfet row or the band),
     # and which must cross blocks on met2 or met3 tracks (clear of the
     # rails' keep-out)?  A pin's net is checked through via1 only: keep
-    # A, B and CIN off met3.  MNC0 is wider than MNC1: block_tgpair puts
-    # it on its own diffusion if it is the pair's MN0.  The cell is wider
+    # A, B and CIN off met3.  MNC0 is wider than MNC1: a TG pair
+    # must put it on its own diffusion (unequal fingers cannot share a
+    # column: poly.4).  The cell is wider
     # than the tap pitch: it needs its own tap columns, every diffusion
     # within the template's tap_reach of one (tap_column_after): it is also
     # graded alone.

@@ -1,7 +1,8 @@
 # Lab 8 skeleton: fill in the proc, then grade with
 #     bin/grade lab8 path/to/this-file.tcl
 # Sizes: [size adx_fa_al2_1 DEV]; rules and helpers: labs/README.md; the
-# gate blocks of tech/blocks.tcl are yours to use.
+# gate blocks this lab allows (labs/lab8/lab.tcl: blocks) are yours to
+# use; the grader refuses the library's others (its answers).
 
 proc draw_adx_fa_al2_1 {} {
     # The 26 transistors (labs/lab8/README.md derives them): an inverter on

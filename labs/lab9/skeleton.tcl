@@ -1,7 +1,8 @@
 # Lab 9 skeleton: fill in the proc, then grade with
 #     bin/grade lab9 path/to/this-file.tcl
 # Sizes: [size adx_fa_pt_1 DEV]; rules and helpers: labs/README.md; the
-# gate blocks of tech/blocks.tcl are yours to use.
+# gate blocks this lab allows (labs/lab9/lab.tcl: blocks) are yours to
+# use; the grader refuses the library's others (its answers).
 
 proc draw_adx_fa_pt_1 {} {
     # The 16 transistors (labs/lab9/README.md derives them): the modified

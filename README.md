@@ -6,7 +6,7 @@ as real standard cells in 2.72 um rows that abut `sky130_fd_sc_hd`.  Each
 lab ships a Tcl proc skeleton, a finished reference cell and one grader
 that checks any attempt: the frame and pins (the row's template, the
 router's access), DRC (Magic full style and the kit's KLayout
-decks), LVS (netgen against a hand-written schematic), function of the
+decks), LVS (netgen against a written schematic, not derived from the layout), function of the
 extracted netlist in ngspice at tt and ss, and sizes against the papers'
 stepwise sizing method.
 
@@ -19,30 +19,44 @@ make test     # run every test; it ends with the unmet list, then "N passed, N f
 
 ## The unmet list
 
-`spec/brief.tcl` states, item by item, what the library must hold: the
+The specification, `spec/library.tcl`, states item by item what the library must hold: the
 labs and their cells, the broken attempts the grader must fail, the
 views of every cell and the Liberty corners (tt, ss and the 0.5 V
 corners), the routed blocks and the cells each must hold, the kinds of
 damage CI must catch, the gates that need a case just past their limit,
-and the figures with their targets.  `bin/unmet` compares the brief with
+and the figures with their targets.  `bin/unmet` compares the specification with
 the tree, the last build (`build/`) and the last test run
 (`build/tests/results.tcl`) and prints one row per item not built or
 figure not met: what it is, the target, what was measured (or "not
 built"), and where it is measured.  `make test` prints it just before
 `N passed, N failed`.  Nobody edits the list: a row leaves when its item
-is built and the tests named for it pass (the brief changes only when a
+is built and the tests named for it pass (the specification changes only when a
 requirement does).  Rows are not failures: the list is what the library
 still lacks.
 
+Misses stay listed: a case the project wrote (a broken attempt, a
+damaged copy, a limit case: `tests/run`'s `case_globs`) whose verdict
+differs from what it expects prints `MISS`, becomes a row `miss: CASE`
+with what it expected and got, and does not fail the run; it is never
+deleted, weakened or swapped for one that passes.  Every case file is
+named in the specification (a file it does not name is a row).
+
 Figures come from benchmark scripts (`tests/benchmarks/`) that write a
-short report to `reports/figures/NAME.txt`, committed with the change
-they measure; `bin/unmet` compares the last one with the brief's target
+short report to `reports/figures/NAME.txt` (the value, the cores, the
+date and the commit measured: HEAD's short hash, "+changes" when the work
+tree differed from it), committed with the change they measure; `bin/unmet` compares the last one with the specification's target
 (and the core count it is stated for).  The worst deviation of a Liberty
 delay or transition from the independent check is measured by every test
-run.
+run.  Each datasheet, `reports/adders.md`, `reports/calibration.md` and
+`block/report.md` opens with one line naming the command that wrote it,
+the commit, the date and the cores (`tech/provenance.tcl`); a figure this
+README types names the report it comes from, or says that no report
+holds it yet.
 
-No release is tagged while the list holds a row: `make release TAG=vX.Y`
-refuses then, and tags only when it is empty.
+No release is tagged while the list holds a row, nor unless the last
+test run was a whole one, of HEAD without uncommitted changes, with no
+failure (its results file says so): `make release TAG=vX.Y` asks `bin/unmet
+-release` and refuses with one line otherwise (test `release-refused`).
 
 ## Runs that repeat
 
@@ -50,7 +64,9 @@ refuses then, and tags only when it is empty.
   a time point after its iteration limits (itl4 = 10 Newton iterations,
   then a smaller step, then "timestep too small") and every deck has a
   fixed simulated span; the characterization doubles a window at most up
-  to its cap; the bench repeats a walk at most once.
+  to its cap; the bench walks each supply once, and again while the hold
+  it used was shorter than 10 x the worst delay it measured (that hold
+  capped at 100 ns), at most 3 more times (`reruns` in `tech/bench.tcl`).
 - One thread per ngspice session, always (`set num_threads=1` in each
   session's run-time `.spiceinit`); parallel work comes from more
   sessions.  Each characterization arc, each sizing trial and the
@@ -71,8 +87,8 @@ refuses then, and tags only when it is empty.
 Needs: Magic, netgen, KLayout (with its Python module), ngspice, tclsh,
 and `PDK_ROOT` pointing at the folder that holds `sky130A`.  `make`
 stops with a message if one is missing.  `make sizing` re-runs the sizing
-method and rewrites `cells/*/sizing.txt` (45 minutes of CPU: run it by
-hand when a table must change; the tests replay every step of each
+method and rewrites `cells/*/sizing.txt` (45 minutes of CPU, no report
+yet: run it by hand when a table must change; the tests replay every step of each
 committed table, `bin/size -replay`, and require its printed delay and
 worst transition).  `make datasheets` benches every cell and its kit
 counterpart (`cells/*/datasheet.md`); `make compare` benches the four
@@ -88,7 +104,7 @@ bin/grade lab1                       # the lab's reference
 One line per check and cell (BUILD, PINS, DRC, LVS, FUNC, SIZE), PASS or
 FAIL with the rule, net or device; a summary; exit 0 only when all pass.
 
-What each check sees (issue 12: what a student can get wrong):
+What each check sees (what a student can get wrong):
 - BUILD: the attempt draws a whole-site cell on the row, and its GDS
   carries the frame as `tech/template.tcl` states it (`tech/frame.tcl`,
   `tech/frame_check.py`): areaid.standardc over exactly the cell, both
@@ -114,6 +130,19 @@ What each check sees (issue 12: what a student can get wrong):
 - LVS and FUNC run on the nets as drawn: the extraction keeps apart pieces
   of metal that share a label but not a wire (`extract unique`), and names
   such a split net.
+- SIZE: every W against the sizing table in whole grid steps (0.005 um):
+  a device one step narrower or wider than the table fails, although
+  netgen's 1 % tolerance lets it through LVS.
+- Every attempt is graded alike, wherever it is and whatever it says:
+  it may call the drawing procs and the gate blocks its lab's data names
+  (`labs/LAB/lab.tcl`: `blocks`); a call of any other of the library's
+  blocks fails BUILD, naming it.  Only the lab's own reference (`bin/grade
+  LAB`) draws with the library's blocks.  The tests grade the project's
+  broken attempts as a student's files: a block a case needs and its lab
+  does not allow is written into the case's copy as its own proc
+  (`tests/own_blocks.tcl`), and every lab's reference, copied outside the
+  project, passes that way and fails BUILD for one block left to the
+  library (`grade-copy-LAB`, `grade-refused-LAB`).
 `-only LVS,FUNC` runs only the named checks (and BUILD), for a quick
 look; such a partial run says so in its summary and exits 4 even when
 all it ran passed.  The tests grade every broken attempt in full: each
@@ -127,14 +156,14 @@ text (`labs/LAB/README.md`) says what to build and how it is graded.
 |---|---|
 | `tech/template.tcl` | the row: height, site, rails, pin tracks, wells and implants, lvtn/hvtp arrangement, tap pitch, corners.  Every other file reads it. |
 | `tech/draw.tcl` | the drawing procs (`cell_frame`, `place_nfet`, `gate_bar`, `poly_contact`, `pin_on_track`, ...) |
-| `tech/*.tcl, *.py` | batch Magic drivers (build, extract, DRC, kit extraction), DRC arrangements and assembly, ngspice sessions, sizing method, function check |
-| `cells/CELL/` | one folder per cell, as the kit's library: layout Tcl, hand-written CDL, Verilog, cell data (`.cell`: pins, truth table, devices), sizing table |
+| `tech/*.tcl, *.py` | batch Magic drivers (build, extract, DRC, kit extraction), DRC arrangements and assembly, ngspice sessions, sizing method, function check, the reports' provenance line (`tech/provenance.tcl`) |
+| `cells/CELL/` | one folder per cell, as the kit's library: layout Tcl, CDL schematic (written, not derived from the layout), Verilog, cell data (`.cell`: pins, truth table, devices), sizing table |
 | `labs/labN/` | lab text, skeleton, reference attempt, lab data (`lab.tcl`); nothing generated |
 | `bin/` | `grade`, `size`, `build-cells`, `list-cells`, `char`, `bench`, `datasheet`, `compare`, `calibrate`, `indep`, `unmet` |
 | `indep/` | the independent check: its own ngspice decks and measures for every Liberty entry and datasheet figure (`bin/indep`), sharing none of `tech/`'s simulation code |
 | `tests/run`, `tests/cases/LAB/` | the test runner; broken attempts written by the project, each naming the checks that must catch it |
 | `tests/indep/`, `tests/cases/liberty/`, `tests/cases/datasheet/` | the independent check's damaged copies and tolerance edges, and the scripts that damage a Liberty or a datasheet |
-| `spec/brief.tcl` | what the library must hold; `bin/unmet` lists what it still lacks |
+| `spec/library.tcl` | the specification: what the library must hold, its limits and figures; `bin/unmet` lists what it still lacks |
 | `tests/benchmarks/`, `reports/figures/` | benchmark scripts and the short reports of their last measured figures |
 
 Generated files (GDS, .mag, extraction, netlists, reports) go to `build/`,
@@ -145,7 +174,8 @@ which git ignores.
 Drawn from `cells/CELL/CELL.tcl`, sized by the stepwise method
 (`cells/CELL/sizing.txt`, final W in um; L = 0.35 for every device).
 Datasheets beside the kit's counterparts: `cells/CELL/datasheet.md`
-(`make datasheets`).
+(`make datasheets`).  Sites, area and devices below are those the cell's
+datasheet states; the final sizes, its sizing table's.
 
 | cell | lab | sites | area um2 | devices | final sizes |
 |---|---|---|---|---|---|
@@ -162,23 +192,23 @@ Datasheets beside the kit's counterparts: `cells/CELL/datasheet.md`
 | adx_fa_al3_1 | 6 | 73 | 91.34 | 28 | start sizes (`labs/lab6/README.md`) with MN2B 0.52; two tap columns of its own |
 | adx_fa_al1_1 | 7 | 68 | 85.08 | 28 | inverters 0.42 / 0.84, TG devices 0.42 (MNC0 0.52), MNAZ 0.42, MPOZ 0.84; two tap columns |
 | adx_fa_al2_1 | 8 | 39 | 48.80 | 26 | MPBI, MPCI 0.84, MPH1 0.48, the other 23 devices 0.42 |
-| adx_fa_pt_1 | 9 | 39 | 48.80 | 16 | stacks 0.84 / 1.68, MPX1 0.84, mux pfets MPS 0.84 and MPC 1.68, others 0.42; reduced swing (0.39 / 0.56 of VDD at ss): LEF but no Liberty, not in the block (rows of the unmet list) |
+| adx_fa_pt_1 | 9 | 39 | 48.80 | 16 | stacks 0.84 / 1.68, MPX1 0.84, mux pfets MPS 0.84 and MPC 1.68, others 0.42; reduced swing (0.39 / 0.56 of VDD, the levels its cell data `adx_fa_pt_1.cell` states; measured ones in its datasheet): LEF but no Liberty, not in the block (rows of the unmet list) |
 
-Why they are large next to the kit (inv_1 is 3 sites): L = 0.35 against
-the kit's 0.15, the method's PMOS at 2x and stacks at n x / p x, and the
+Why they are large next to the kit (inv_1 is 3 sites, as adx_inv_1's
+datasheet states): L = 0.35 against the kit's 0.15, the method's PMOS at 2x and stacks at n x / p x, and the
 row's lvt arrangement (pfet gates 0.94 um from the edges, pfet fingers at
 most 0.485 um tall): `tech/template.tcl` states each cost.
 
 ## Views
 
-`make` also writes every cell's views (issue 6), into `build/`:
+`make` also writes every cell's views into `build/`:
 
 | view | from | where |
 |---|---|---|
 | layout | `cells/CELL/CELL.tcl` (Magic, gencell devices) | `build/cells/CELL.{mag,gds}` |
-| CDL | hand-written | `cells/CELL/CELL.cdl` |
+| CDL | written for the cell, not derived from its layout | `cells/CELL/CELL.cdl` |
 | LEF | Magic's `lef write` of the built cell (CLASS CORE, SITE unithd, SYMMETRY X Y, pin direction and use) | `build/cells/CELL.lef`, library `build/lib/adx.lef`; committed `cells/CELL/CELL.lef` |
-| Verilog | hand-written model with a specify block, one path per Liberty arc (kit style) | `cells/CELL/CELL.v` |
+| Verilog | a model written for the cell, with a specify block, one path per Liberty arc (kit style) | `cells/CELL/CELL.v` |
 | Liberty | `bin/char` (ngspice on the extracted netlist with parasitics, `tech/char.tcl`), written by `tech/liberty_write.py` | `build/lib/adx__tt_025C_1v80.lib`, `build/lib/adx__ss_100C_1v60.lib`; per cell committed `cells/CELL/CELL__<corner>.lib` |
 | datasheet | `make datasheets` (bench and Liberty beside the kit's) | `cells/CELL/datasheet.md` |
 
@@ -195,8 +225,9 @@ such state), each arc's 49 points one transient apiece (both edges), with
 a window per point that grows until the edge has settled; time steps
 from ngspice's error control, tightened (reltol 1e-4, trtol 0.1, at most
 1/25 of the window), with the supply's and the input's charge integrated
-inside the circuit; the KLU solver (a quarter less time than the
-default one, every table within 0.1 % of it).
+inside the circuit; the KLU solver (on adx_fa_al3_1 tt 19 % faster than
+the default one, every table within 0.1 % of the default one's: no
+report yet, the figures of commit 2a432d2's message).
 
 An edge has settled, and the next one may start, when at its window's
 end the output is within 1 % of its rail (`settle_v`) and the supply
@@ -205,11 +236,12 @@ cell's largest static current, where that is higher); no window is
 shorter than the input ramp plus 0.2 ns (`w_after`).  Windows are
 doubled until that holds, up to 80 ns at tt and 200 ns at ss (a
 transmission-gate SUM at the largest load needs about 40 ns at tt to
-come within 1 %).  The former rule, within 10 % of the rail and nothing
-on the current, started the second edge from an unsettled output: its
-delay came out up to 8 % short at the largest loads and its energy wrong
-(adx_nand2_1 ss `rise_power` at the largest load was negative, -3 to
--11 fJ, where +14 to +18 fJ is true).
+come within 1 %: no report yet).  The former rule, within 10 % of the
+rail and nothing on the current, started the second edge from an
+unsettled output: its delays came out short at the largest loads and its
+energy wrong (adx_nand2_1 ss `rise_power` at the largest load came out
+negative).  No report compares the two; each cell's committed Liberty
+and its version before commit 67c787b show the difference.
 
 Power convention (the energy of one edge, pJ, as `rise_power` /
 `fall_power` of the output pin's `internal_power` group, named for the
@@ -232,25 +264,31 @@ input's limit).  Against a 2 ps step the worst point of
 `tests/benchmarks/char_accuracy` (at the windows the characterization
 finds) is within 0.14 % on delay, 0.77 % on transition, 0.19 % on energy
 and 0.00 % on input charge (adx_fa_al3_1 tt), 0.50 / 1.48 / 0.75 / 0.00 %
-(adx_nand2_1 ss).
+(adx_nand2_1 ss): no report yet, the figures of commit 2b85076's message;
+the benchmark's next run writes
+`reports/figures/char_accuracy_CELL_CORNER.txt`.
 Each arc runs in a fresh session; the sessions of a cell and corner run
 side by side, each taking the next arc as soon as its last one is done;
 `bin/char` gives each cell-corner at most half the cores, largest cells
 first.  All 13 timed cells at both
 corners: 4.9 min wall on 8 cores, of which adx_fa_al3_1 is 94 s (tt) and
-99 s (ss) on 4 sessions each.
+99 s (ss) on 4 sessions each (no report yet).  adx_fa_al3_1 tt alone, the
+figure of the unmet list: 59.5 s on 8 cores
+(`reports/figures/fa_liberty.txt`, 2026-12-16, commit 3f89ebf, before
+the settling rule above).
 
-The bench (`tech/bench.tcl`, `bin/bench`, issue 4): one ngspice session
+The bench (`tech/bench.tcl`, `bin/bench`): one ngspice session
 per cell and corner; every input driven by one `adx_inv_1`; the 56-entry
 delay matrix, the nine power patterns and the DC leakage at each supply
 from 1.80 V down in 0.05 V steps; time steps from ngspice's error control
 (walk reltol 1e-4, trtol 1: within 0.32 % of a 1.4 ps step on
-adx_nand3_1).  `tests/benchmarks/bench_speed`: adx_nand3_1, 27 supplies
-at tt and ss side by side (its last figure: `reports/figures/bench_3in.txt`).
+adx_nand3_1 at tt 1.8 V, no report yet).  `tests/benchmarks/bench_speed`:
+adx_nand3_1, 27 supplies at tt and ss side by side, 49.5 s on 8 cores
+(`reports/figures/bench_3in.txt`, 2026-12-16, commit 3f89ebf).
 
 ## The independent check
 
-`bin/indep` (`indep/`, issue 13) simulates every figure again with decks
+`bin/indep` (`indep/`) simulates every figure again with decks
 and measures of its own: `ngspice -b` on decks it writes, read back from
 their `.meas` lines, sharing with `tech/char.tcl`, `tech/bench.tcl` and
 `tech/spice.tcl` only the extracted netlists, the kit's models and the
@@ -288,12 +326,15 @@ transition, 9.9 % on an energy larger than its absolute part (each
 between two of the three largest slews, where the tables curve most);
 pin capacitance agrees within 1.2 % (adx_xor2_1 ss: a node that drifts
 for 100 ns after the edge gives back part of the pin's charge), leakage
-within 0.01 %.  The worst delay or transition deviation is the figure
-`resim` of the unmet list (at most 10 %); it replaces the former
+within 0.01 % (no report yet: typed in commit bf32bfd, whose message
+gives the 7.2 / 7.9 % and the 1.2 %).
+The worst delay or transition deviation is the figure `resim` of the
+unmet list (at most 10 %), measured afresh by every test run into
+`build/tests/results.tcl`, which is not committed; it replaces the former
 re-simulation of one arc per cell by `tech/char.tcl` itself, which used
 the characterization's own windows and could not see their faults.  Each
-tolerance is proven at its edge (`limit-indep-tolerance-*`, issue 17's
-rule): on adx_inv_1 at tt and ss, one value of a copy of its Liberty is
+tolerance is proven at its edge (`limit-indep-tolerance-*`: a case
+just past each limit fails, one just inside passes): on adx_inv_1 at tt and ss, one value of a copy of its Liberty is
 moved to 1 % of the band beyond the tolerance, above and below, for
 each of delay, transition, energy (rise and fall), pin capacitance (rise
 and fall) and leakage: the checker fails exactly that entry; moved to 1 %
@@ -306,7 +347,7 @@ datasheet delays x 2, power x 2, own and through-input power exchanged,
 the worst transition named the other way, the smallest delay printed as
 the worst, a minimum supply one step lower, the matrix transposed.
 `-cache DIR` answers a deck run before from DIR, so the copies cost no
-new simulation.  Time in `make test`: INDEPTIME.
+new simulation.  Its time in `make test` is not measured yet.
 
 ## Calibration against the kit
 
@@ -320,8 +361,9 @@ kit's own axes, and compares each entry type with the kit's
 we write one per state, so its value is set against our range over the
 states.
 
-Median deviation over the 49 points of every matched table (worst in
-`reports/calibration.md`):
+Median deviation over the 49 points of every matched table, as
+`reports/calibration.md` states it (commit bf32bfd; the worst there
+too):
 
 | entry type | nand2_1 | fa_1 |
 |---|---|---|
@@ -336,17 +378,21 @@ Why they differ.  Our method is held to independent simulation of the
 same netlist (the check above), so what differs is what was simulated,
 not how: the kit's tables read faster and lighter than a Magic extraction
 of the kit's own GDS with these models.  The pin charge, which no timing
-model touches, is 9-30 % larger in the extraction, and the energy per
-cycle a third larger: the extraction carries more capacitance than the
+model touches, is 9-30 % smaller in the kit's tables than in the
+extraction, and the energy per cycle a third smaller: the extraction carries more capacitance than the
 netlist the kit was characterized on, and the delays follow it.  The
-leakage differs most where it is smallest (hvt devices, 0.003-0.04 nW):
-it moves with the model revision.  Per edge, the kit takes half the
+leakage differs most where it is smallest (hvt devices, 0.003-0.04 nW,
+the absolute rows of `reports/calibration.md`): it moves with the model
+revision.  Per edge, the kit takes half the
 load's C V^2 off each edge and we take all of it off the rise: the kit's
-`fall_power` is -270 fJ at its largest load, ours near 0; per cycle the
+nand2_1 `fall_power` is -267 fJ at its largest load (the kit's
+`sky130_fd_sc_hd__tt_025C_1v80.lib`), our adx_nand2_1's -1.5 to +2.7 fJ
+(its committed tt Liberty); per cycle the
 two agree (the table's row) and so does every average power STA derives.
 `../shared/FLOW-FACTS.md` says a Magic extraction of a kit cell agrees
-with the kit's Liberty; measured here it does not: on these two cells it
-is 0-21 % slower (median by table) with 9-30 % more pin capacitance.
+with the kit's Liberty; measured here it does not: on these two cells
+the kit's delays are 0-21 % below the extraction's (median by table) and
+its pin capacitance 9-30 % below (`reports/calibration.md`).
 
 ## The routed block
 
@@ -354,7 +400,7 @@ is 0-21 % slower (median by table) with 9-30 % more pin capacitance.
 AL-3 full adders with input and output registers and every other adx_ cell as glue) placed and
 routed by OpenROAD-flow-scripts' sky130hd platform with our LEF, Liberty
 and GDS added.  `make -C block` runs the flow into `build/block/` (about
-1 minute on 8 cores) and `block/check`: the merged GDS's adx_ cells equal
+1 minute on 8 cores; no report of its time yet) and `block/check`: the merged GDS's adx_ cells equal
 build/cells; Magic drc(full) and both KLayout decks on the merged GDS;
 netgen LVS against the flow's netlist; OpenSTA at tt and ss (8 ns clock,
 set by ss: no setup or hold violation, and no slew, capacitance or
@@ -363,7 +409,8 @@ leaves is no spacing error for the GDS decks).  Magic checks the whole
 die, and block/check compares the area it checked with the die of the
 DEF.  The flow repairs and times at both corners (`CORNERS = tt ss`):
 at tt alone the resizer left AL-1's SUM driving 23 fF with a 2.2 ns edge
-at ss, over the kit's 1.5 ns limit.  `tests/run` runs it as the
+at ss, over the kit's 1.5 ns limit (commit 7c8dac5's run, as its message
+states; no report).  `tests/run` runs it as the
 `block-*` tests, and feeds block/check's judges damaged numbers
 (`block-damaged-drc-area`: a checked area one grid step short of the die
 on any side; `block-damaged-check-types`: slew, capacitance and fanout
@@ -379,14 +426,14 @@ missing (after `apt-get update`; OpenROAD, OpenSTA, the flow scripts and
 the kit must be on the machine), then runs `make` and `make test`; the
 venv's packages are pinned in `requirements.txt`.  It passes with an
 empty `HOME`.  Its time on 2 cores is a figure of the unmet list
-(`tests/benchmarks/ci_time`, `reports/figures/ci_2core.txt`: 36.8 min,
-of which `make` about 18, most of it the Liberty); on 8 cores a clean
-clone took 10.7 min.
-
-The Liberty of the 13 timed cells at two corners is most of it (about 41
-CPU-minutes: one transient per table point).  Every ngspice session
-starts in 0.27 s (the kit's model section less its legacy discrete
-models, `spice::models`), not 5.3 s.
+(`tests/benchmarks/ci_time`): 67.0 min on a clean clone of bf32bfd, 271
+passed, 0 failed, over the 45 min target (`reports/figures/ci_2core.txt`,
+2026-12-17).  Of that, the test phase took 45.5 min and the Liberty of
+the 13 timed cells at two corners 20.1 min (one transient per table
+point): no report yet, the figures of commit 2a432d2's message.  Every
+ngspice session starts in 0.27 s (the kit's model section less its
+legacy discrete models, `spice::models`), not 5.3 s (no report yet; commit
+c385d49's message).
 
 ## Packages
 

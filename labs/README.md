@@ -4,8 +4,8 @@ Each lab asks for a few standard cells, drawn by Tcl procs in batch Magic
 on the Adtrax row and graded by one program, `bin/grade`.  A lab folder
 holds its text (`README.md`), the skeleton you fill in (`skeleton.tcl`),
 the reference attempt (`reference.tcl`) and the lab's data (`lab.tcl`:
-its cells).  Each cell's folder (`cells/<cell>/`) holds its hand-written
-schematic (`.cdl`), data (`.cell`: pins, truth table, devices and stack
+its cells).  Each cell's folder (`cells/<cell>/`) holds its schematic
+(`.cdl`, written, not derived from the layout), data (`.cell`: pins, truth table, devices and stack
 depths), Verilog model and sizing table.
 
 ## The rules
@@ -43,15 +43,15 @@ depths), Verilog model and sizing table.
 
 ## The sizing method (`tech/sizing.tcl`, `bin/size`, `make sizing`)
 
-The paper's stepwise method (`../shared/seeds/000_e05d408ae30b2418.txt`,
+The paper's stepwise method ("Study of Power-Delay Characteristics of a Mixed-Logic-Style Novel Adder Circuit at 90nm Gate Length" (the mixed-logic adder paper, `../shared/seeds/`),
 section 4.2), re-derived for SKY130:
 
 1. NMOS at the minimum, times n for n devices in series.  The minimum is
    0.42 um, not the rule's 0.36: the `nfet_01v8_lvt` models have no bin
    below 0.42, and Magic's generator raises anything smaller to 0.42.
 2. PMOS at twice the minimum (0.84 um), times p for p in series.
-3. Simulate every ordered input transition with the cell's hand-written
-   schematic in ngspice: tt, 1.8 V, a kit `buf_<drive>` on every input,
+3. Simulate every ordered input transition with the cell's schematic
+   (`.cdl`) in ngspice: tt, 1.8 V, a kit `buf_<drive>` on every input,
    20 fF x drive on every output.
 4. Take the worst delay over all transitions and outputs; try each device
    once made 1.25x wider (rounded up to a width the row can draw: whole
@@ -83,9 +83,9 @@ names the attempt's file and line):
 | BUILD | the proc runs without a Tcl error and draws a cell on the row (origin, height, whole sites); the cell's GDS carries the frame `tech/template.tcl` states (areaid.standardc over exactly the cell, rails, nwell, implant bands, lvtn box, hvtp strip and pads), keeps met2 / met3 out of the power grid's keep-out round the rails, and keeps its metal, poly and diffusion half a spacing from the left and right edges |
 | PINS | the cell's LEF as the router sees it: every signal pin has a track point with room for the router's vias; no strap of a pin is walled in (declare such a strap with `pin_internal`); the pin's whole net is in the LEF |
 | DRC | Magic full style on the cell between two kit taps (a cell with its own tap columns, or too wide for kit taps, also alone: every diffusion within the template's tap reach of its own taps, and no LU.2 / LU.3); Magic full, the kit's `sky130A_mr.drc` (FEOL, BEOL, off-grid) and a run-time copy of `sky130A.lydrc` with FEOL on, on a GDS assembled from separate cell GDS files as OpenROAD merges them: each cell between taps, and an abutment array (three rows, the middle one flipped; every cell beside every other and beside kit cells on both sides, mirrored copies, taps), and each cell beside copies of itself (a carry chain, mirrored both ways) and under and over a flipped copy of itself at every site offset.  Zero errors; an error is charged to the cells its marker touches. |
-| LVS | netgen: the netlist extracted from the cell's GDS against the hand-written schematic; devices, nets, pins (none permutable) and W/L.  Only drawn connections join: two pieces of metal with the same label and no wire between them are two nets (the message names the split net) |
+| LVS | netgen: the netlist extracted from the cell's GDS against the cell's schematic (written, not derived from the layout); devices, nets, pins (none permutable) and W/L.  Only drawn connections join: two pieces of metal with the same label and no wire between them are two nets (the message names the split net) |
 | FUNC | the parasitic netlist extracted from the GDS, in ngspice at tt (1.8 V, 25 C) and ss (1.6 V, 100 C), inputs walking every ordered transition: at the end of each vector every output within 10 % of its rail |
-| SIZE | every device lvt, L = 0.35, W >= 0.42; parallel fingers summed, the widths equal the sizing table |
+| SIZE | every device lvt, L = 0.35, W >= 0.42; parallel fingers summed, the widths equal the sizing table to the grid step (0.005 um: one step off fails, although LVS's 1 % tolerance passes it) |
 
 It exits 0 only when every check passes, and writes only under
 `build/grade/LAB/`.  Netlists come from the GDS, not from Magic's

@@ -46,4 +46,12 @@ inside the via pad's clearance at A's only access point: PINS),
 `frame_no_areaid` (no areaid.standardc: BUILD), `missing_proc` (no
 draw_adx_inv_2: BUILD), `tcl_error`, `tcl_undefined_var` (BUILD, naming
 the file and line), `tcl_missing_source` (a source of a missing file:
-BUILD of the attempt, both cells still graded).
+BUILD of the attempt, both cells still graded), `output_shorted` (Y
+joined to the VGND rail in li1: Magic's resistance extraction dies of a
+segmentation fault, and the grader says so and names VGND shorted from
+the plain netlist under LVS, FUNC (both corners) and SIZE; the LEF has
+no pin Y: PINS).  One grid step off the
+table, which netgen's 1 % lets through LVS: `size_w_nfet_narrow`
+(adx_inv_1's nfet 0.515 for 0.52: SIZE), `size_w_pfet_wide` (one of its
+pfet fingers 0.005 taller, MP 0.845 for 0.84: SIZE, and DRC: the step
+it leaves in the shared S/D column breaks diff/tap.8 and poly.10).

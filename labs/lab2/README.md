@@ -57,4 +57,6 @@ VGND rail 0.005 um narrow: BUILD), `self_li1_near_edge` (li1 0.080 from
 the right edge: BUILD's edge rule, and DRC li.3 beside a mirrored copy
 of itself; the correct NOR2 beside it is not charged),
 `self_li1_near_left_edge` (the same at NOR2's left edge; the NAND2 is not
-charged).
+charged), `size_w_nfet_wide` (one of NOR2's MNB fingers 0.005 taller, MNB
+0.845 for 0.84: SIZE, and DRC poly.4 / poly.10 at the step it leaves in
+the shared S/D column; LVS's 1 % passes it).

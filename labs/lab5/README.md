@@ -35,7 +35,8 @@ AOI21 the R pfet is in series with the A || B pair, so all three start at
 
 These are the first cells with more than one gate.  The reference builds
 them from gate blocks (`tech/blocks.tcl`): `block_xor2` (37 sites on its
-own), `block_inv`, `block_nand2`.  Inside the XOR2 core, B crosses from the
+own: the library's answer to this lab, which an attempt draws itself),
+`block_inv`, `block_nand2`.  Inside the XOR2 core, B crosses from the
 NOR to the AOI in li1 along the gate band, A in met1 along the band, and
 R and X each need a met2 jumper: li1 and met1 are full where they cross.
 The half adder then has A and B reach three blocks: the NAND2 takes B as

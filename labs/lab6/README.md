@@ -1,6 +1,6 @@
 # Lab 6: AL-3, the carry-dependent-sum full adder
 
-The paper's own adder (`../shared/seeds/000_e05d408ae30b2418.txt`,
+The paper's own adder ("Study of Power-Delay Characteristics of a Mixed-Logic-Style Novel Adder Circuit at 90nm Gate Length" (the mixed-logic adder paper, `../shared/seeds/`),
 section 3, Eq. 5 and Table 1).  Rules, sizing method and grading:
 `labs/README.md`.  Start from `labs/lab6/skeleton.tcl`; grade with
 `bin/grade lab6 your_file.tcl`.

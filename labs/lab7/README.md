@@ -1,7 +1,7 @@
 # Lab 7: AL-1, the mixed-logic full adder
 
 The first of the two adders the paper takes from its references [6, 7]
-(`../shared/seeds/000_e05d408ae30b2418.txt`, section 2.2, Eq. 4A and 4B).
+("Study of Power-Delay Characteristics of a Mixed-Logic-Style Novel Adder Circuit at 90nm Gate Length" (the mixed-logic adder paper, `../shared/seeds/`), section 2.2, Eq. 4A and 4B).
 Rules, sizing method and grading: `labs/README.md`.  Start from
 `labs/lab7/skeleton.tcl`; grade with `bin/grade lab7 your_file.tcl`.
 

@@ -1,7 +1,7 @@
 # Lab 8: AL-2, the 26-transistor alternative-logic full adder
 
 The second of the two adders that the paper compares its own against
-(`../shared/seeds/000_e05d408ae30b2418.txt`, section 2.2, Eq. 4A and 4B,
+("Study of Power-Delay Characteristics of a Mixed-Logic-Style Novel Adder Circuit at 90nm Gate Length" (the mixed-logic adder paper, `../shared/seeds/`), section 2.2, Eq. 4A and 4B,
 after its references [6, 7]).  Rules, sizing method and grading:
 `labs/README.md`.  Start from `labs/lab8/skeleton.tcl`; grade with
 `bin/grade lab8 your_file.tcl`.
@@ -133,4 +133,6 @@ LVS, FUNC), `a_b_swapped` (pins A and B exchanged: LVS only, a full adder
 is symmetric in A and B, but here B drives gates and A sources),
 `tg_output_contact_removed` (the single licon of the sum mux's output
 pfet column: SUM then rises only through the mux's nfets, a threshold
-short: LVS, FUNC).
+short: LVS, FUNC), `size_w_pfet_narrow` (MPH1 0.475 for 0.48, one grid
+step: SIZE, and LVS: netgen's 1 % is of the two widths' mean, 1.05 %
+here).

@@ -1,6 +1,6 @@
 # Lab 9: Ours1, the modified pass-transistor full adder
 
-The adder of `../shared/seeds/001_dec8aafc9054a99c.txt` (section III, the
+The adder of "Implementation of energy efficient adder for ALU using modified pass transistor logic" (the modified pass-transistor adder paper, `../shared/seeds/`) (section III, the
 circuit of its Fig. 5, "Ours1").  Rules, sizing method and grading:
 `labs/README.md`.  Start from `labs/lab9/skeleton.tcl`; grade with
 `bin/grade lab9 your_file.tcl`.
