@@ -30,7 +30,7 @@ ADX_LEF_SRC := $(or $(wildcard $(ADX_ROOT)/build/lib/adx.lef),$(CELL_LEF))
 export ADX_LEF_SRC
 CELL_GDS    := $(foreach c,$(CELLS),$(ADX_ROOT)/build/cells/$(c).gds)
 SOURCES     := $(BLOCK)/config.mk $(BLOCK)/adx_block.v $(BLOCK)/constraint.sdc \
-               $(BLOCK)/scripts/dont_touch.tcl $(BLOCK)/scripts/tapcell.tcl \
+               $(BLOCK)/scripts/dont_touch.tcl \
                $(BLOCK)/scripts/gpl_threads.tcl
 
 # a Python with KLayout's module, as tech/drc.tcl finds one

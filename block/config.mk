@@ -48,8 +48,8 @@ export GPL_TIMING_DRIVEN = 0
 export PRE_GLOBAL_PLACE_SKIP_IO_TCL = $(ADX_ROOT)/block/scripts/gpl_threads.tcl
 export PRE_GLOBAL_PLACE_TCL         = $(ADX_ROOT)/block/scripts/gpl_threads.tcl
 
-# taps and the adder column: see block/scripts/tapcell.tcl
-export TAPCELL_TCL = $(ADX_ROOT)/block/scripts/tapcell.tcl
+# taps: the platform's own tapcell.tcl, as in a user's block (every cell
+# of ours fits its free span between two taps)
 
 export TNS_END_PERCENT = 100
 

@@ -11,11 +11,20 @@
 #                     "(fails)" where the cell does not work there
 #   minimum supply    works at the stated supply and not one step below
 #                     (for both of its minima); a minimum at the sweep's
-#                     last step is checked to work there only
-#   output swing      a reduced-swing cell's levels, at every supply
+#                     last step is checked to work there only; "none"
+#                     (figcheck::check_none) not working at the sweep's
+#                     first step
+#   output swing      a reduced-swing cell's levels, at every step of the
+#                     sweep down to its last, and what its outputs do there
 #   delay matrix      ours at tt 1.80 V: every entry
 #   Liberty section   each figure against the committed Liberty (which
 #                     indep/liberty.tcl checks against simulation)
+#
+# Each section must be there, with a row for the corner checked (a
+# datasheet prints all of them: a reduced-swing cell a swing section and a
+# "(no Liberty" row, a timed cell its Liberty's figures), and every figure
+# must read: a missing section or row, or a figure that cannot be read,
+# is a FAIL line, never a pass.
 namespace eval figcheck {
     # tolerances {relative absolute}: the printed figures carry 3-4 digits
     variable tol {
@@ -33,6 +42,7 @@ namespace eval figcheck {
     variable hold_cap 100e-9     ;# "at most 100 ns"
     variable bound 5e-9          ;# "worst delay within 5 ns"
     variable vstep 0.05          ;# "0.05 V steps"
+    variable vhigh 1.80          ;# the sweep's first step ("1.80 V down")
     variable vlow 0.50           ;# the sweep's last step
     # walks and power patterns: hundreds of edges, figures to 3 digits;
     # trapezoidal at these tolerances is, against the tight defaults
@@ -365,6 +375,23 @@ proc figcheck::walk_at {cname vdd T} {
     return $w
 }
 
+# The worst delay PRINTED (s) and the transition AT it names (NAMED:
+# {from to output}) against walk W, its vectors held T: the worst of every
+# transition, the hold the rule asks for, the named transition's own
+# delay.  Lines start with LABEL.  -> the named transition's delay (s), or
+# "" when it changes no output.  (The datasheets' "At a glance" and the
+# adders' report, indep/report.tcl.)
+proc figcheck::check_worst {label printed at named w T} {
+    variable tol
+    lassign [worst $w] wv
+    libcheck::say {*}[judge delay "$label worst delay" $printed $wv]
+    if {$T < [hold_of $wv] * (1 - [lindex [dict get $tol delay] 0])} { libcheck::say 0 "FAIL $label: vectors held [format %.4g [expr {$T * 1e9}]] ns, less than the rule asks for a worst delay of [format %.0f [expr {$wv * 1e12}]] ps" }
+    if {![dict exists $w delays $named] || [dict get $w delays $named] eq "NR"} { libcheck::say 0 "FAIL $label: the named transition '$at' changes no output"; return "" }
+    set wv [dict get $w delays $named]
+    libcheck::say {*}[judge delay "$label named transition $at" $printed $wv]
+    return $wv
+}
+
 # One row of "At a glance": the worst delay and the transition it names,
 # "(fails)" as the minimum supply says, own and through-input power,
 # energy, leakage.  The worst delay is the worst of a walk of every
@@ -396,12 +423,8 @@ proc figcheck::check_glance {row} {
     lassign $named a b
     if {$a eq "" || $b eq ""} { libcheck::say 0 "FAIL $cs: the transition '$at' is not 'from -> to -> output'"; return }
     set w [walk_at $cname $vdd $T]
-    lassign [worst $w] wv
-    libcheck::say {*}[judge delay "$cs worst delay" [expr {[num $d] * 1e-12}] $wv]
-    if {$T < [hold_of $wv] * (1 - [lindex [dict get $tol delay] 0])} { libcheck::say 0 "FAIL $cs: vectors held [format %.4g [expr {$T * 1e9}]] ns, less than the rule asks for a worst delay of [format %.0f [expr {$wv * 1e12}]] ps" }
-    if {![dict exists $w delays $named] || [dict get $w delays $named] eq "NR"} { libcheck::say 0 "FAIL $cs: the named transition '$at' changes no output"; return }
-    set wv [dict get $w delays $named]
-    libcheck::say {*}[judge delay "$cs named transition $at" [expr {[num $d] * 1e-12}] $wv]
+    set wv [check_worst $cs [expr {[num $d] * 1e-12}] $at $named $w $T]
+    if {$wv eq ""} return
     set pwid [expr {max([dict get $cond pwmin] * 1e-9, [dict get $cond pwk] * $wv)}]
     lassign [power $cell $net $cond $ins $outs $lib $temp $vdd $pwid $pats [file join $dir power_${cname}_$vdd]] pc pd
     libcheck::say {*}[judge power "$cs own power (uW)" [expr {[num [ours $pw]] * 1e-6}] $pc]
@@ -418,8 +441,9 @@ proc figcheck::check_minimum {row} {
     lassign $row cname fmin fheld bmin bheld
     dict with ctx {}
     foreach kind {functional bound} s [list [ours $fmin] [ours $bmin]] held [list $fheld $bheld] {
-        if {$s eq "none"} continue
+        if {$s eq "none"} { check_none $cname $kind; continue }
         set v [num $s]
+        if {$v eq ""} { libcheck::say 0 "FAIL $cname $kind minimum supply: cannot read '$s'"; continue }
         if {$v < $vlow - 1e-9} { libcheck::say 0 "FAIL $cname $kind minimum supply $s: below the sweep's last step ([format %.2f $vlow] V)"; continue }
         foreach vv [list $v [format %.2f [expr {$v - $vstep}]]] h [lmap x [split $held /] {num $x}] {
             if {$vv < $vlow - 1e-9} { lappend ::libcheck::lines "NOTE $cname $kind minimum supply $s is the sweep's last step: below it is not claimed"; continue }
@@ -441,15 +465,100 @@ proc figcheck::check_minimum {row} {
     }
 }
 
-# One row of "Output swing", walked with its printed hold.
+# A minimum printed "none".  The bench (tech/bench.tcl) sweeps from the
+# first step (1.80 V) down and stops at the first step where the cell does
+# not work; the functional minimum is the lowest step of that unbroken run
+# from the top, the bound minimum the lowest step of it whose worst delay
+# is within 5 ns.  So a functional "none" says the cell does not work at
+# 1.80 V (the sweep walked nothing below it, and claims nothing there); a
+# bound "none" says no step of the functional run has its worst delay
+# within 5 ns, which, delays growing as the supply falls, is decided at
+# 1.80 V: there the cell does not work or its worst delay is over 5 ns.
+# Walked with the hold "At a glance" prints at 1.80 V (the longest, 100 ns,
+# where it prints none).
+proc figcheck::check_none {cname kind} {
+    variable ctx; variable bound; variable vhigh; variable hold_cap
+    dict with ctx {}
+    set vv [format %.2f $vhigh]
+    set T [expr {[dict exists $holds "$cname $vv"] ? [dict get $holds "$cname $vv"] : $hold_cap}]
+    set w [walk_at $cname $vv $T]
+    lassign [functional $w $truth $k $vv $swing] fok why
+    lassign [worst $w] wd
+    set nr [llength [lsearch -all [dict values [dict get $w delays]] NR]]
+    set works [expr {$kind eq "functional" ? $fok : $fok && $wd <= $bound}]
+    libcheck::say [expr {!$works}] [format "%s %s %s minimum supply none: at %s V, the sweep's first step, it %s (%s)" [expr {$works ? "FAIL" : "PASS"}] $cname $kind $vv \
+        [expr {$works ? "works" : "does not work"}] [expr {$fok ? "every vector resolved, worst delay [format %.0f [expr {$wd * 1e12}]] ps" : [join $why {, }]}]]
+}
+
+# How a walk's outputs resolve: {levels off (of the cell's levels by more
+# than level_frac of the swing, or not measured), vector-output pairs,
+# output changes without a crossing of half the supply, output changes}.
+proc figcheck::resolution {w truth vdd swing} {
+    variable level_frac
+    lassign $swing lo_f hi_f
+    set lo [expr {$lo_f * $vdd}]; set hi [expr {$hi_f * $vdd}]
+    set marg [expr {$level_frac * ($hi - $lo)}]
+    set off 0
+    dict for {key vals} [dict get $w levels] {
+        lassign $key vec o
+        set want [dict get $truth [scan $vec %b] $o]
+        foreach v $vals {
+            if {$v eq "NaN" || ($want && $v < $hi - $marg) || (!$want && $v > $lo + $marg)} { incr off; break }
+        }
+    }
+    set d [dict get $w delays]
+    list $off [dict size [dict get $w levels]] [llength [lsearch -all [dict values $d] NR]] [dict size $d]
+}
+
+# One row of "Output swing", walked with its printed hold: both levels,
+# and what the row says the outputs do ("resolve", or how many levels and
+# output changes do not; the counts depend on the order of the walk and
+# are judged as some or none, their totals exactly; "the high level is
+# below the low one" against the levels printed, which are judged above).
 proc figcheck::check_swing {row} {
-    variable ctx
-    lassign $row cs lo hi held
-    if {![regexp {^(\w+), ([0-9.]+) V$} $cs - cname vdd]} { error "output swing: cannot read '$cs'" }
-    if {[num $held] eq ""} { error "$cs: no hold printed" }
-    lassign [swing_of [walk_at $cname $vdd [expr {[num $held] * 1e-9}]] [dict get $ctx truth]] slo shi
-    libcheck::say {*}[judge level "$cs low level (V)" [num $lo] $slo]
-    libcheck::say {*}[judge level "$cs high level (V)" [num $hi] $shi]
+    variable ctx; variable level_frac
+    lassign $row cs lo hi held outs
+    if {![regexp {^(\w+), ([0-9.]+) V$} $cs - cname vdd]} { libcheck::say 0 "FAIL output swing: cannot read the row '$cs'"; return }
+    if {[num $held] eq ""} { libcheck::say 0 "FAIL $cs output swing: no hold printed ('$held')"; return }
+    set w [walk_at $cname $vdd [expr {[num $held] * 1e-9}]]
+    lassign [swing_of $w [dict get $ctx truth]] slo shi
+    foreach what {low high} p [list $lo $hi] v [list $slo $shi] {
+        if {[num $p] eq ""} { libcheck::say 0 "FAIL $cs $what level: cannot read '$p'"; continue }
+        if {$v eq ""} { libcheck::say 0 "FAIL $cs $what level: printed $p, the walk measured none"; continue }
+        libcheck::say {*}[judge level "$cs $what level (V)" [num $p] $v]
+    }
+    lassign [resolution $w [dict get $ctx truth] $vdd [dict get $ctx swing]] off nlev nr nchg
+    set sim [format "simulated %d of %d levels off, %d of %d output changes unresolved" $off $nlev $nr $nchg]
+    if {$outs eq "resolve"} {
+        set ok [expr {$off == 0 && $nr == 0}]
+        libcheck::say $ok "[expr {$ok ? "PASS" : "FAIL"}] $cs outputs: printed 'resolve', $sim"
+    } elseif {[regexp {^do not resolve: ([0-9]+) of ([0-9]+) levels more than ([0-9.]+) % of the swing off their level, ([0-9]+) of ([0-9]+) output changes never cross half the supply(; the high level is below the low one: no two levels apart)?$} $outs - a b pct c d apart]} {
+        set bad {}
+        if {$a + $c == 0} { lappend bad "nothing counted as unresolved" }
+        if {abs($pct - 100 * $level_frac) > 1e-9} { lappend bad "a margin of $pct %, the datasheet's is [expr {100 * $level_frac}] %" }
+        if {($a > 0) != ($off > 0)} { lappend bad "levels off: printed $a, simulated $off" }
+        if {$b != $nlev} { lappend bad "of $b levels, the cell has $nlev" }
+        if {($c > 0) != ($nr > 0)} { lappend bad "unresolved changes: printed $c, simulated $nr" }
+        if {$d != $nchg} { lappend bad "of $d output changes, the walk has $nchg" }
+        if {[num $lo] ne "" && [num $hi] ne "" && ($apart ne "") != ([num $hi] <= [num $lo])} { lappend bad "the high level [expr {$apart ne "" ? "said" : "not said"}] to be below the low one, printed $hi and $lo" }
+        libcheck::say [expr {![llength $bad]}] "[expr {[llength $bad] ? "FAIL" : "PASS"}] $cs outputs: printed '$outs', $sim (counts judged as some or none)[expr {[llength $bad] ? ": [join $bad {; }]" : ""}]"
+    } else {
+        libcheck::say 0 "FAIL $cs outputs: cannot read '$outs'"
+    }
+}
+
+# The rows of a reduced-swing cell's swing table at corner CNAME: one for
+# every step of the sweep, the first to the last, each once.
+proc figcheck::check_swing_rows {rows cname} {
+    variable vhigh; variable vlow; variable vstep
+    set got [lmap r $rows { if {[regexp {^\w+, ([0-9.]+) V$} [lindex $r 0] - v]} { format %.2f $v } else { string cat ? } }]
+    set missing {}; set twice {}
+    for {set v $vhigh} {$v > $vlow - 1e-9} {set v [expr {$v - $vstep}]} {
+        set n [llength [lsearch -all -exact $got [format %.2f $v]]]
+        if {$n == 0} { lappend missing [format %.2f $v] } elseif {$n > 1} { lappend twice [format %.2f $v] }
+    }
+    set ok [expr {![llength $missing] && ![llength $twice]}]
+    libcheck::say $ok "[expr {$ok ? "PASS" : "FAIL"}] output swing $cname: [llength $rows] rows[expr {[llength $missing] ? ", none at [join $missing {, }] V" : ""}][expr {[llength $twice] ? ", more than one at [join $twice {, }] V" : ""}] (every step from [format %.2f $vhigh] V to the sweep's last, [format %.2f $vlow] V)"
 }
 
 # The delay matrix of ours (tt 1.80 V): every entry, NA where no output
@@ -488,6 +597,11 @@ proc figcheck::check_liberty_section {row} {
     lassign $row cname narcs caps leak worst
     set cell [dict get $ctx cell]
     set f [glob -nocomplain [file join $::env(ADX_ROOT) cells $cell ${cell}__${cname}_*.lib]]
+    if {![dict get $ctx reduced] && ![string is integer -strict $narcs]} {
+        # a timed cell (rail to rail: bin/list-cells -timed) has Liberty
+        libcheck::say 0 "FAIL Liberty section $cname: '$narcs', where a timed cell prints its Liberty's figures"
+        return
+    }
     if {[string match "(no Liberty*" $narcs]} {
         libcheck::say [expr {![llength $f]}] "[expr {[llength $f] ? "FAIL" : "PASS"}] Liberty section $cname: '$narcs', [expr {[llength $f] ? "but one is committed" : "and none is committed"}]"
         return
@@ -503,13 +617,22 @@ proc figcheck::check_liberty_section {row} {
         }
     }
     libcheck::say [expr {$narcs == $arcs}] "[expr {$narcs == $arcs ? "PASS" : "FAIL"}] Liberty section $cname: $narcs arcs printed, $arcs in the Liberty"
+    # one "PIN ours / kit" per input, each input once
+    set seen {}
     foreach part [split $caps ";"] {
-        if {![regexp {(\w+) ([0-9.]+) /} $part - p v]} continue
+        if {![regexp {^\s*(\w+) ([0-9.]+) / \S+\s*$} $part - p v]} { libcheck::say 0 "FAIL Liberty section $cname input capacitance: cannot read '[string trim $part]'"; continue }
+        if {$p ni [dict get $ctx ins] || $p in $seen} { libcheck::say 0 "FAIL Liberty section $cname input capacitance $p: [expr {$p in $seen ? "printed twice" : "not an input of $cell"}]"; continue }
+        lappend seen $p
+        if {![dict exists $c pins $p rise_capacitance] || ![dict exists $c pins $p fall_capacitance]} { libcheck::say 0 "FAIL Liberty section $cname input capacitance $p: the Liberty has no rise and fall capacitance of it"; continue }
         set pd [dict get $c pins $p]
         libcheck::say {*}[judge cap "Liberty section $cname input capacitance $p (fF, the larger of rise and fall)" [expr {$v * 1e-15}] [expr {max([dict get $pd rise_capacitance], [dict get $pd fall_capacitance]) * 1e-12}] "in the Liberty"]
     }
-    libcheck::say {*}[judge lib "Liberty section $cname leakage (nW)" [num [ours $leak]] [dict get $c cell_leakage_power] "in the Liberty"]
+    foreach p [dict get $ctx ins] { if {$p ni $seen} { libcheck::say 0 "FAIL Liberty section $cname input capacitance $p: not printed" } }
+    if {[num [ours $leak]] eq ""} { libcheck::say 0 "FAIL Liberty section $cname leakage: cannot read '$leak'" } elseif {![dict exists $c cell_leakage_power]} { libcheck::say 0 "FAIL Liberty section $cname leakage: the Liberty has no cell_leakage_power" } else {
+        libcheck::say {*}[judge lib "Liberty section $cname leakage (nW)" [num [ours $leak]] [dict get $c cell_leakage_power] "in the Liberty"]
+    }
     lassign [lmap x [split $worst /] {num $x}] pr pf
+    if {[llength [split $worst /]] != 2 || $pr eq "" || $pf eq ""} { libcheck::say 0 "FAIL Liberty section $cname worst cell_rise / cell_fall: cannot read '$worst'"; return }
     libcheck::say {*}[judge delay "Liberty section $cname worst cell_rise at index 3, 3 (ps)" [expr {$pr * 1e-12}] [expr {$wr * 1e-9}] "in the Liberty"]
     libcheck::say {*}[judge delay "Liberty section $cname worst cell_fall at index 3, 3 (ps)" [expr {$pf * 1e-12}] [expr {$wf * 1e-9}] "in the Liberty"]
 }
@@ -529,21 +652,40 @@ proc figcheck::run {cell file dir {only ""}} {
     set net [file join $::env(ADX_ROOT) build cells $cell.pex.spice]
     set ctx [dict create cell $cell dir $dir cond [conditions $text] pats [patterns] net $net holds {} fmins {} \
         ins $ins outs $outs k [llength $ins] truth [truth_table $cell $net $ins $outs [file join $dir dc]] \
-        swing [expr {[dict exists $celld swing] ? [dict get $celld swing] : {0.0 1.0}}]]
+        swing [expr {[dict exists $celld swing] ? [dict get $celld swing] : {0.0 1.0}}] reduced [dict exists $celld swing]]
     set walked [dict create]
     set ::libcheck::lines {}; set ::libcheck::nfail 0
     set glance [table $text "## At a glance"]
     if {![llength $glance]} { error "no 'At a glance' table in $file" }
     set minimum [table $text "## Minimum supply"]
     set fmin [dict create]
-    foreach r $minimum { if {[num [ours [lindex $r 1]]] ne ""} { dict set fmin [lindex $r 0] [num [ours [lindex $r 1]]] } }
+    # (a functional minimum "none": every supply is below it)
+    foreach r $minimum {
+        set f [ours [lindex $r 1]]
+        if {[num $f] ne ""} { dict set fmin [lindex $r 0] [num $f] } elseif {$f eq "none"} { dict set fmin [lindex $r 0] 1e9 }
+    }
     dict set ctx fmins $fmin
+    set corners [expr {$only eq "" ? [dict keys $row::corners] : [list $only]}]
+    # every section there, with a row for each corner checked
+    set swing [table $text "## Output swing"]
+    set liberty [table $text "## Liberty (our"]
+    foreach {rows what why} [list $minimum "Minimum supply" "every datasheet" \
+                                 $liberty "Liberty" "every datasheet (a timed cell its Liberty's figures, a reduced-swing cell its '(no Liberty' row)"] {
+        if {![llength $rows]} { libcheck::say 0 "FAIL no '$what' section, which $why has"; continue }
+        foreach c $corners { if {![llength [at_corner $rows $c]]} { libcheck::say 0 "FAIL '$what' section: no row for corner $c" } }
+    }
+    if {[dict get $ctx reduced]} {
+        if {![llength $swing]} { libcheck::say 0 "FAIL no 'Output swing' section, which a reduced-swing cell (swing in its cell data) has" }
+        foreach c $corners { if {[llength $swing]} { check_swing_rows [at_corner $swing $c] $c } }
+    }
     foreach row [at_corner $glance $only] { check_glance $row }
     foreach row [at_corner $minimum $only] { check_minimum $row }
-    foreach row [at_corner [table $text "## Output swing"] $only] { check_swing $row }
+    foreach row [at_corner $swing $only] { check_swing $row }
     set m [table $text "## Delay matrix, ours"]
-    if {[llength $m] && $only in {"" tt}} { check_matrix $m }
-    foreach row [at_corner [table $text "## Liberty (our"] $only] { check_liberty_section $row }
+    if {"tt" in $corners} {
+        if {[llength $m]} { check_matrix $m } else { libcheck::say 0 "FAIL no 'Delay matrix, ours' section (tt 1.80 V), which every datasheet has" }
+    }
+    foreach row [at_corner $liberty $only] { check_liberty_section $row }
     list $::libcheck::lines $::libcheck::nfail {}
 }
 

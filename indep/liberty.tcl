@@ -21,6 +21,11 @@
 #   max_capacitance   at that load, the output's worst transition over its
 #                     arcs at the largest input slew below max_transition
 #                     equals max_transition
+#   pins              a pin group for every signal port of the cell's
+#                     netlist, and no other
+#
+# An entry the check needs that the Liberty lacks (a pin group, a table of
+# an arc, an attribute) is a FAIL line naming it, never a skip.
 #
 # The Liberty's power convention (the kit's): rise_power / fall_power of
 # an output's internal_power group is the energy (pJ) the cell's supply
@@ -93,8 +98,29 @@ proc libcheck::corner {libd} {
 
 proc libcheck::pins_of {celld dir} {
     set r {}
-    dict for {p pd} [dict get $celld pins] { if {[dict get $pd direction] eq $dir} { lappend r $p } }
+    dict for {p pd} [dict get $celld pins] { if {[dict exists $pd direction] && [dict get $pd direction] eq $dir} { lappend r $p } }
     return $r
+}
+
+# Every signal port of the cell's netlist NET has a pin group in the
+# Liberty, with a direction, and the Liberty has no other.
+proc libcheck::check_pins {cell net celld} {
+    set ports [lmap p [sim::ports $net $cell] { expr {$p in {VPWR VPB VGND VNB} ? [continue] : $p} }]
+    set pins [dict keys [dict get $celld pins]]
+    foreach p $ports {
+        if {$p ni $pins} { say 0 "FAIL pin $p: a port of the cell's netlist, no pin group in the Liberty"; continue }
+        set ok [expr {[dict exists $celld pins $p direction] && [dict get $celld pins $p direction] in {input output}}]
+        say $ok "[expr {$ok ? "PASS" : "FAIL"}] pin $p: [expr {$ok ? "[dict get $celld pins $p direction], a port of the netlist" : "no direction input or output"}]"
+    }
+    foreach p $pins { if {$p ni $ports} { say 0 "FAIL pin $p: in the Liberty, not a port of the cell's netlist" } }
+}
+
+# An attribute ATTR of a Liberty group G (a dict), or a FAIL line naming
+# WHAT and "" where the Liberty lacks it.
+proc libcheck::need {g attr what} {
+    if {[dict exists $g $attr]} { return [dict get $g $attr] }
+    say 0 "FAIL $attr $what: not in the Liberty"
+    return ""
 }
 
 # A `when` or `function` string's value for input levels LEVELS (dict
@@ -343,7 +369,8 @@ proc libcheck::say {ok text} {
 # The Liberty's function of each output against the DC truth table.
 proc libcheck::check_function {celld states ins outs vdd} {
     foreach o $outs {
-        set f [dict get $celld pins $o function]
+        set f [need [dict get $celld pins $o] function $o]
+        if {$f eq ""} continue
         set bad {}
         dict for {bits st} $states {
             set lv [dict create]; foreach p $ins b [split $bits ""] { dict set lv $p $b }
@@ -389,7 +416,8 @@ proc libcheck::check_leakage {celld states ins} {
     }
     if {$n != [dict size $states]} { say 0 "FAIL leakage_power: $n states in the Liberty, [dict size $states] simulated" }
     set mean [expr {[tcl::mathop::+ 0.0 {*}[lmap {b st} $states {dict get $st power}]] / [dict size $states] * 1e9}]
-    say {*}[lrange [judge leakage "cell_leakage_power (nW)" [dict get $celld cell_leakage_power] $mean] 0 1]
+    set cl [need $celld cell_leakage_power "of the cell (the mean of the states' leakage_power)"]
+    if {$cl ne ""} { say {*}[lrange [judge leakage "cell_leakage_power (nW)" $cl $mean] 0 1] }
 }
 
 # One arc simulated at slew X, load Y (its pin charge at S0, C0), the
@@ -420,13 +448,22 @@ proc libcheck::check_tables {cell net corner celld ins implied listed states dir
         set a [implied_of $implied $in $o $when]
         if {$a eq ""} continue
         set tabs [dict get $t tables]
-        lassign [midpoint [dict get $tabs cell_rise] $n] x y
-        set s0 [lindex [dict get $tabs cell_rise index_1] 0]; set c0 [lindex [dict get $tabs cell_rise index_2] 0]
+        # the four tables of the arc (on one pair of axes): each there
+        set arcname "$in->$o[expr {$when eq "" ? "" : " when '$when'"}]"
+        set have {}
+        foreach tab {cell_rise cell_fall rise_transition fall_transition} {
+            if {[dict exists $tabs $tab]} { lappend have $tab } else { say 0 "FAIL $tab $arcname: not in the Liberty" }
+        }
+        if {![llength $have]} continue
+        set ax [dict get $tabs [lindex $have 0]]
+        lassign [midpoint $ax $n] x y
+        set s0 [lindex [dict get $ax index_1] 0]; set c0 [lindex [dict get $ax index_2] 0]
         set what "$in->$o [expr {$when eq "" ? "" : "when '$when' "}]at slew [format %.4g $x] ns, load [format %.4g $y] pF"
         if {[catch {simulate $cell $net $corner $ins $a $x $y $s0 $c0 $states [file join $dir arc$n]} v]} { say 0 "FAIL $what: $v"; continue }
         # the input's rise is the output's rise on a positive arc
         set ro [expr {[dict get $v up_r] ? "r" : "f"}]; set fo [expr {$ro eq "r" ? "f" : "r"}]
         foreach {tab kind e} [list cell_rise delay $ro cell_fall delay $fo rise_transition transition $ro fall_transition transition $fo] {
+            if {$tab ni $have} continue
             set j [judge $kind "$tab $what (ns)" [interp [dict get $tabs $tab] $x $y] [dict get $v [expr {$kind eq "delay" ? "d" : "s"}]_$e]]
             say {*}[lrange $j 0 1]; lappend devs [lrange $j 2 3]
         }
@@ -437,6 +474,7 @@ proc libcheck::check_tables {cell net corner celld ins implied listed states dir
         if {$ip eq ""} { say 0 "FAIL internal_power $in->$o when '$when': not in the Liberty" } else {
             set scale [expr {$power_scale * max(abs([dict get $v e_r]), abs([dict get $v e_f]))}]
             foreach {tab e} [list rise_power $ro fall_power $fo] {
+                if {![dict exists $ip tables $tab]} { say 0 "FAIL $tab $arcname: not in the Liberty"; continue }
                 set j [judge power "$tab $what (pJ)" [interp [dict get $ip tables $tab] $x $y] [dict get $v e_$e] $scale]
                 say {*}[lrange $j 0 1]; lappend devs [lrange $j 2 3]
             }
@@ -457,9 +495,11 @@ proc libcheck::check_caps {celld ins caps} {
         if {![dict exists $caps $p]} { say 0 "FAIL $p: no arc measured its charge"; continue }
         set pd [dict get $celld pins $p]
         foreach k {rise fall} {
-            say {*}[lrange [judge capacitance "${k}_capacitance $p (pF)" [dict get $pd ${k}_capacitance] [dict get $caps $p $k]] 0 1]
+            set v [need $pd ${k}_capacitance $p]
+            if {$v ne ""} { say {*}[lrange [judge capacitance "${k}_capacitance $p (pF)" $v [dict get $caps $p $k]] 0 1] }
         }
-        say {*}[lrange [judge capacitance "capacitance $p (pF, mean of rise and fall)" [dict get $pd capacitance] [expr {([dict get $caps $p rise] + [dict get $caps $p fall]) / 2}]] 0 1]
+        set v [need $pd capacitance $p]
+        if {$v ne ""} { say {*}[lrange [judge capacitance "capacitance $p (pF, mean of rise and fall)" $v [expr {([dict get $caps $p rise] + [dict get $caps $p fall]) / 2}]] 0 1] }
     }
 }
 
@@ -470,11 +510,14 @@ proc libcheck::check_caps {celld ins caps} {
 proc libcheck::check_max_capacitance {cell net corner celld ins outs implied listed states dir} {
     foreach o $outs {
         set pd [dict get $celld pins $o]
-        set mc [dict get $pd max_capacitance]; set mt [dict get $pd max_transition]
+        set mc [need $pd max_capacitance $o]; set mt [need $pd max_transition $o]
+        if {$mc eq "" || $mt eq ""} continue
         set worst ""; set wv -1
         foreach l $listed {
             lassign $l in oo sense when t
             if {$oo ne $o} continue
+            # (an arc short of a table: its FAIL line is check_tables')
+            if {![dict exists $t tables rise_transition] || ![dict exists $t tables fall_transition] || ![dict exists $t tables cell_rise]} continue
             set xs [dict get $t tables rise_transition index_1]
             set sx [tcl::mathfunc::max {*}[lmap s $xs {expr {$s < $mt ? $s : 0}}]]
             foreach tab {rise_transition fall_transition} {
@@ -507,6 +550,7 @@ proc libcheck::run {cell file net dir} {
     set celld [dict get $libd cells $cell]
     set corner [libcheck::corner $libd]
     set vdd [lindex $corner 1]
+    check_pins $cell $net $celld
     set ins [pins_of $celld input]; set outs [pins_of $celld output]
     set states [dc_states $cell $net $corner $ins $outs [file join $dir dc]]
     check_function $celld $states $ins $outs $vdd
@@ -514,6 +558,7 @@ proc libcheck::run {cell file net dir} {
     set listed {}
     foreach o $outs {
         foreach t [dict get $celld pins $o timing] {
+            if {![dict exists $t related_pin] || ![dict exists $t timing_sense]} { say 0 "FAIL timing $o: a timing group without [expr {[dict exists $t related_pin] ? "timing_sense" : "related_pin"}]"; continue }
             lappend listed [list [dict get $t related_pin] $o [dict get $t timing_sense] [expr {[dict exists $t when] ? [dict get $t when] : ""}] $t]
         }
     }

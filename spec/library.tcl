@@ -82,11 +82,29 @@ damage {
                           tests {garbled-drc-klayout-missing garbled-drc-klayout-empty garbled-drc-klayout-cut garbled-drc-klayout-exit garbled-drc-klayout-feol-off garbled-drc-klayout-sound}}
     pins-garbled         {what "a LEF without signal pins, and one lacking a pin of the cell"
                           tests {garbled-pins-no-pins garbled-pins-lacking garbled-pins-sound}}
+    size-garbled         {what "SIZE without a sizing table, and on a device line without its W"
+                          tests {garbled-size-no-table garbled-size-no-w garbled-size-sound}}
+    lvs-garbled          {what "netgen that crashed, and netgen output cut before its final result"
+                          tests {garbled-lvs-crash garbled-lvs-cut garbled-lvs-sound}}
+    func-garbled         {what "FUNC with no measures"
+                          tests {garbled-func-no-measures garbled-func-sound}}
+    lef-garbled          {what "a LEF pin rect on met2 off its shape, and one on a layer the check cannot follow"
+                          tests {garbled-lef-met2 garbled-lef-layer garbled-lef-sound}}
+    sta-garbled          {what "a block STA summary missing a key"
+                          tests {garbled-sta-missing-key garbled-sta-sound}}
+    unmet-garbled        {what "a garbled test-results file, and a figure report without its value"
+                          tests {garbled-results garbled-figure-value garbled-figure-sound}}
     extraction-crash     {what "a short that kills Magic's resistance extraction: named, with every check's line"
                           tests case-lab1-output_shorted}
     liberty-arc-dropped  {what "a Liberty with one timing arc removed" tests liberty-sta-damaged-drop-arc}
     liberty-misspelled   {what "a Liberty with related_pin misspelled" tests liberty-sta-damaged-misspell}
     liberty-doubled      {what "a Liberty whose values are doubled" tests indep-damaged-liberty-double}
+    liberty-section-missing   {what "a Liberty without an output's pin group, without its cell_leakage_power, without one arc's cell_rise table: each a FAIL line of the independent check"
+                               tests {indep-damaged-liberty-drop-pin indep-damaged-liberty-drop-leakage indep-damaged-liberty-drop-table}}
+    datasheet-section-missing {what "a datasheet without its minimum-supply, delay-matrix or Liberty section, a reduced-swing cell's without its swing section: each a FAIL line of the independent check"
+                               tests {indep-damaged-datasheet-drop-minimum indep-damaged-datasheet-drop-matrix indep-damaged-datasheet-drop-liberty indep-damaged-datasheet-drop-swing}}
+    datasheet-garbled    {what "a datasheet's input capacitance that does not read, and a functional minimum supply printed 'none' where the cell works at 1.80 V"
+                          tests {indep-damaged-datasheet-cap-garble indep-damaged-datasheet-vmin-none}}
     lef-pin-moved        {what "a LEF pin moved off its own shape" tests lef-pins-damaged}
     kit-copy             {what "a kit cell renamed, as drawn and mirrored" tests kit-xor-copies}
     bench-unresolved     {what "an inverter without its pull-down on the bench" tests bench-unresolved}
@@ -105,7 +123,7 @@ items {
     independent-check {what "every Liberty entry type and every reported figure checked by a simulation that shares none of their code"
                        tests {indep-liberty-* indep-datasheet-* indep-damaged-*}}
     indep-reports     {what "every figure of reports/adders.md (worst delay, power, PDP at each condition) checked by the independent simulation, as the datasheets are"
-                       tests {indep-report-adders}}
+                       tests {indep-report-adders indep-damaged-report-double indep-damaged-report-swap indep-damaged-report-section}}
     calibration       {what "our characterization run on the kit's nand2_1 and fa_1, compared with the kit's own Liberty entry type by entry type"
                        tests calibration-report}
     block-spec        {what "each block's SDC, derates, limits and library/RC corner pairs compared with its spec"
@@ -116,6 +134,8 @@ items {
                        tests {grade-copy-lab* grade-refused-lab* grade-answers-refused}}
     block-supplies    {what "the routed block's report lists each cell's minimum supply at tt and ss from its datasheet, and the block's own (the highest of its cells')"
                        tests {block-report-supplies block-report-supplies-damaged-row block-report-supplies-damaged-nods block-report-supplies-damaged-top}}
+    footprints        {what "every Liberty cell carries a cell_footprint, one per circuit: drives of one circuit share it, two circuits never do; a resizer keeps each instantiated adder variant"
+                       tests {liberty-footprints-* liberty-footprints-damaged-shared liberty-footprints-damaged-missing resize-variants}}
     release-gate      {what "no release while the unmet list holds a row, nor unless the last whole test run is of HEAD without changes and with no failure"
                        tests release-refused}
     papers-by-title   {what "the reference papers found in the seeds folder by their title lines, under any file name; one line naming the title when none carries it"
@@ -127,6 +147,8 @@ gates {
     func-swing       {what "FUNC: reduced-swing outputs within their stated levels"}
     size-w           {what "SIZE: every W equals the sizing table's, to the grid step (0.005 um): one step narrower or wider, nfet and pfet, fails; the table's value passes"
                       tests {case-lab1-size_w_nfet_narrow case-lab1-size_w_pfet_wide case-lab2-size_w_nfet_wide case-lab8-size_w_pfet_narrow grade-lab1 grade-lab2 grade-lab8}}
+    free-span        {what "a cell no wider than the platform's free span between its taps (read from its tapcell.tcl and config.mk): the span places among kit cells with the platform's own taps, one site wider fails"
+                      tests {limit-free-span-inside limit-free-span-past place-span-inside place-span-past place-adders}}
     size-l           {what "SIZE: L equals the template's L"}
     size-wmin        {what "SIZE: W >= the template's minimum (0.42)"}
     build-frame      {what "BUILD: the frame's numbers (origin, height, whole sites)"}

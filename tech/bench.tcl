@@ -176,37 +176,9 @@ proc bench::run {dut netfile celldata corner load dir {progress ""}} {
     for {set n 0} {$n <= $nsteps} {incr n} {
         set vdd [format %.2f [expr {$vmax - $n * $vstep}]]
         # --- the walk: delays and levels ---
-        # each vector is held tv_k x this step's worst delay (predicted
-        # from the step above; run again, at most reruns times, while that
-        # was too short: a slow output would otherwise be judged before it
-        # could settle, and a cell whose outputs creep shows longer delays
-        # after a longer hold)
-        set again $reruns
-        while 1 {
-            # (options after the reset, which restores the deck's)
-            spice::cmds $s [list "destroy all" "alterparam vdd=$vdd" "alterparam tv=$tv" "alterparam mode=0" reset "option $walk_opts"]
-            set tend [expr {[llength $seq] * $tv}]
-            spice::cmd $s [format "tran %g %g 0 %g" [expr {$tv / $walk_div}] $tend [expr {$tv / $walk_div}]]
-            set m [walk_measure $s $seq $trs $truth $ins $outs $vdd $tv]
-            set worst 0; set wtr ""
-            dict for {key d} [dict get $m delays] {
-                if {$d ne "NR" && $d > $worst} { set worst $d; set wtr $key }
-            }
-            set need [expr {min($tv_cap, max($tv_min, $tv_k * $worst))}]
-            if {!$again || $tv >= $need * (1 - 1e-6)} break
-            set tv $need; incr again -1
-        }
-        # levels: every vector's outputs within `level` of their rail
-        set bad {}
-        set hi [expr {$hi_f * $vdd}]; set lo [expr {$lo_f * $vdd}]
-        set marg [expr {$level * ($hi - $lo)}]   ;# of the swing (function.tcl)
-        dict for {key val} [dict get $m levels] {
-            lassign $key i o want
-            if {$val eq "NaN" || $want && $val < $hi - $marg || !$want && $val > $lo + $marg} { lappend bad "$key=[format %.3f $val]" }
-        }
+        lassign [walk_step $s $seq $trs $truth $ins $outs $vdd $tv] m tv worst wtr
+        lassign [judge_levels $m $vdd $lo_f $hi_f] bad nr functional
         set swing [dict get $m swing]
-        set nr [llength [lsearch -all [dict values [dict get $m delays]] NR]]
-        set functional [expr {![llength $bad] && $nr == 0}]
         # --- the nine power patterns at fH from the rule ---
         set pw [expr {$pw_fixed ne "" ? $pw_fixed : max($pw_min, $pw_k * $worst)}]
         set th [expr {2 * $pw}]
@@ -220,18 +192,34 @@ proc bench::run {dut netfile celldata corner load dir {progress ""}} {
         set pavg [expr {[dict exists $pm pavg] ? [dict get $pm pavg] : "NaN"}]
         set pdrv [expr {[dict exists $pm pdrv] ? [dict get $pm pdrv] : "NaN"}]
         set step [dict create vdd $vdd tv $tv worst $worst worst_tr $wtr functional $functional \
-                      bad [lrange $bad 0 5] nr $nr delays [dict get $m delays] \
+                      bad [lrange $bad 0 5] nbad [llength $bad] nr $nr delays [dict get $m delays] \
                       p_avg $pavg p_drv $pdrv th $th energy [expr {$pavg eq "NaN" ? "NaN" : $pavg * $th}] \
                       leak [leakage $s $ins $vdd] swing $swing levels [dict get $m levels]]
         lappend steps $step
         if {$progress ne ""} { {*}$progress $step }
-        # the next, lower supply: its delay predicted from this step's
-        # growth over the step above, with a quarter to spare (a hold
-        # longer than tv_k x worst costs little: the settled stretch is
-        # stepped coarsely; one too short costs the whole walk again)
-        set grow [expr {[llength $steps] > 1 && [dict get [lindex $steps end-1] worst] > 0 ? max(1.0, $worst / [dict get [lindex $steps end-1] worst]) : 1.0}]
-        set tv [expr {min($tv_cap, max($tv_min, $tv_k * $worst * $grow * $tv_spare))}]
+        set tv [next_hold $steps $worst]
         if {!$functional} break
+    }
+    # A reduced-swing cell (`swing` in its cell data): its levels at every
+    # step on down to vmin, walked past the step where it stopped working
+    # (the walk alone, the same hold rule), for its datasheet's swing
+    # table.  Kept apart from `steps`: the minimum supplies, "At a glance"
+    # and every other figure end where the functional run ends.
+    set below {}
+    if {[dict exists $celldata swing]} {
+        set walked $steps
+        for {incr n} {$n <= $nsteps} {incr n} {
+            set vdd [format %.2f [expr {$vmax - $n * $vstep}]]
+            lassign [walk_step $s $seq $trs $truth $ins $outs $vdd $tv] m tv worst wtr
+            lassign [judge_levels $m $vdd $lo_f $hi_f] bad nr functional
+            set step [dict create vdd $vdd tv $tv worst $worst worst_tr $wtr functional $functional \
+                          bad [lrange $bad 0 5] nbad [llength $bad] nr $nr delays [dict get $m delays] \
+                          swing [dict get $m swing] levels [dict get $m levels]]
+            lappend below $step
+            lappend walked $step
+            if {$progress ne ""} { {*}$progress $step }
+            set tv [next_hold $walked $worst]
+        }
     }
     spice::close $s
     # summary: functional minimum supply (the lowest step of the unbroken
@@ -242,8 +230,59 @@ proc bench::run {dut netfile celldata corner load dir {progress ""}} {
         set fmin [dict get $st vdd]
         if {[dict get $st worst] <= $bound} { set bmin [dict get $st vdd] }
     }
-    dict create dut $dut corner $corner load $load steps $steps vmin_functional $fmin vmin_bound $bmin \
+    dict create dut $dut corner $corner load $load steps $steps below $below vmin_functional $fmin vmin_bound $bmin \
         bound $bound seconds [expr {([clock milliseconds] - $t_start) / 1000.0}]
+}
+
+# One walk at VDD, each vector held TV: each vector is held tv_k x this
+# step's worst delay (predicted from the step above; run again, at most
+# reruns times, while that was too short: a slow output would otherwise be
+# judged before it could settle, and a cell whose outputs creep shows
+# longer delays after a longer hold).  -> {measures tv worst worst_tr}
+proc bench::walk_step {s seq trs truth ins outs vdd tv} {
+    variable tv_min; variable tv_k; variable tv_cap; variable reruns; variable walk_opts; variable walk_div
+    set again $reruns
+    while 1 {
+        # (options after the reset, which restores the deck's)
+        spice::cmds $s [list "destroy all" "alterparam vdd=$vdd" "alterparam tv=$tv" "alterparam mode=0" reset "option $walk_opts"]
+        set tend [expr {[llength $seq] * $tv}]
+        spice::cmd $s [format "tran %g %g 0 %g" [expr {$tv / $walk_div}] $tend [expr {$tv / $walk_div}]]
+        set m [walk_measure $s $seq $trs $truth $ins $outs $vdd $tv]
+        set worst 0; set wtr ""
+        dict for {key d} [dict get $m delays] {
+            if {$d ne "NR" && $d > $worst} { set worst $d; set wtr $key }
+        }
+        set need [expr {min($tv_cap, max($tv_min, $tv_k * $worst))}]
+        if {!$again || $tv >= $need * (1 - 1e-6)} break
+        set tv $need; incr again -1
+    }
+    list $m $tv $worst $wtr
+}
+
+# A walk's levels: every vector's outputs within `level` of their rail
+# (of the swing LO_F .. HI_F x vdd) and every transition resolved.
+# -> {bad nr functional}
+proc bench::judge_levels {m vdd lo_f hi_f} {
+    variable level
+    set bad {}
+    set hi [expr {$hi_f * $vdd}]; set lo [expr {$lo_f * $vdd}]
+    set marg [expr {$level * ($hi - $lo)}]   ;# of the swing (function.tcl)
+    dict for {key val} [dict get $m levels] {
+        lassign $key i o want
+        if {$val eq "NaN" || $want && $val < $hi - $marg || !$want && $val > $lo + $marg} { lappend bad "$key=[format %.3f $val]" }
+    }
+    set nr [llength [lsearch -all [dict values [dict get $m delays]] NR]]
+    list $bad $nr [expr {![llength $bad] && $nr == 0}]
+}
+
+# The next, lower supply's hold: its delay predicted from the last step's
+# growth over the one above (STEPS, WORST the last one's), with a quarter
+# to spare (a hold longer than tv_k x worst costs little: the settled
+# stretch is stepped coarsely; one too short costs the whole walk again)
+proc bench::next_hold {steps worst} {
+    variable tv_min; variable tv_k; variable tv_spare; variable tv_cap
+    set grow [expr {[llength $steps] > 1 && [dict get [lindex $steps end-1] worst] > 0 ? max(1.0, $worst / [dict get [lindex $steps end-1] worst]) : 1.0}]
+    expr {min($tv_cap, max($tv_min, $tv_k * $worst * $grow * $tv_spare))}
 }
 
 proc bench::truth_of {celldata} {

@@ -2,7 +2,7 @@
 
     python3 tech/lef_check.py CELL.gds CELL.lef
 
-For each PIN's rectangles on li1 / met1 (signal and power pins; Magic
+For each PIN's rectangles, which must be on li1 / met1 (signal and power pins; Magic
 writes the whole net): every rectangle is covered by the GDS's drawn
 shapes of that layer, none sits on a shape labelled with another pin, every
 one lies on the pin's own net (the shapes joined through mcon / via1 / via2 to the
@@ -15,7 +15,12 @@ import sys
 
 import klayout.db as db
 
-LAYERS = {"li1": ((67, 20), (67, 5)), "met1": ((68, 20), (68, 5))}  # drawing, label
+# drawing, label: the conductors a pin's net runs on (Magic writes the whole net)
+LAYERS = {"li1": ((67, 20), (67, 5)), "met1": ((68, 20), (68, 5)),
+          "met2": ((69, 20), (69, 5)), "met3": ((70, 20), (70, 5))}
+# the body pins: VPB on the drawn nwell (its label 64/5), VNB on the
+# pwell, which the GDS does not draw: only its label (64/59) marks it
+WELLS = {"nwell": ((64, 20), (64, 5)), "pwell": (None, (64, 59))}
 # the conductor stack a pin's net may run through: (layer, cut to the next)
 STACK = [((67, 20), (67, 44)), ((68, 20), (68, 44)), ((69, 20), (69, 44)), ((70, 20), None)]
 
@@ -44,6 +49,28 @@ def net_of(ly, top, pin):
             net[i].merge(); net[i + 1].merge()
         if sum(r.count() for r in net) == size:
             return {"li1": net[0], "met1": net[1], "met2": net[2], "met3": net[3]}
+
+
+def well_faults(ly, top, pin, layer, rect):
+    """A body pin's rect: on its well (the nwell drawn; the pwell, which is
+    not drawn, off the nwell), holding no other pin's label.  Returns the
+    faults and whether it holds the pin's own label."""
+    dbu = ly.dbu
+    (dl, dd), (tl, td) = (WELLS[layer][0] or (None, None)), WELLS[layer][1]
+    x0, y0, x1, y1 = rect
+    box = db.Region(db.Box(round(x0 / dbu), round(y0 / dbu), round(x1 / dbu), round(y1 / dbu)))
+    where = "%s rect %.3f %.3f %.3f %.3f" % (layer, x0, y0, x1, y1)
+    nwell = db.Region(top.begin_shapes_rec(ly.layer(*WELLS["nwell"][0]))).merged()
+    faults = []
+    if layer == "nwell" and not (box - nwell).is_empty():
+        faults.append("%s: %s is not on the cell's nwell" % (pin, where))
+    if layer == "pwell" and not (box & nwell).is_empty():
+        faults.append("%s: %s lies on the nwell" % (pin, where))
+    texts = db.Texts(top.begin_shapes_rec(ly.layer(tl, td)))
+    names = {t.string for t in texts.interacting(box).each()}
+    if names - {pin}:
+        faults.append("%s: %s holds the label of %s" % (pin, where, ", ".join(sorted(names - {pin}))))
+    return faults, pin in names
 
 
 def lef_shapes(path):
@@ -105,8 +132,17 @@ def main():
     for pin, rects in pins.items():
         own = False
         mynet = net_of(ly, top, pin)
+        if not rects:
+            faults.append("%s: no rect" % pin)
         for layer, (x0, y0, x1, y1) in rects:
+            if layer in WELLS:
+                f, mine = well_faults(ly, top, pin, layer, (x0, y0, x1, y1))
+                faults.extend(f)
+                own = own or mine
+                continue
             if layer not in LAYERS:
+                # a shape this check cannot follow is a fault, never skipped
+                faults.append("%s: a rect on %s, which is neither a conductor (%s) nor a well" % (pin, layer, ", ".join(LAYERS)))
                 continue
             (dl, dd), (tl, td) = LAYERS[layer]
             drawn = db.Region(top.begin_shapes_rec(ly.layer(dl, dd))).merged()
@@ -123,7 +159,7 @@ def main():
             if others:
                 faults.append("%s: %s sits on the shape of %s" % (pin, where, ", ".join(sorted(others))))
             own = own or pin in names
-        if not own and any(layer in LAYERS for layer, _ in rects):
+        if not own and rects:
             faults.append("%s: none of its rects sits on the shape labelled %s" % (pin, pin))
     for f in faults:
         print(f)

@@ -12,6 +12,7 @@ JSON: a writer that loses an arc fails here, not in a user's STA run.
 """
 import argparse
 import json
+import re
 import sys
 
 from liberty.parser import parse_liberty
@@ -72,10 +73,21 @@ def max_load(c, out):
     return best
 
 
+def footprint(cell):
+    """adx_inv_2 -> adx_inv, adx_fa_al3_1 -> adx_fa_al3."""
+    m = re.match(r"^(.*)_[0-9]+$", cell)
+    if not m:
+        raise ValueError("%s: no drive suffix (_N) to take off for its footprint" % cell)
+    return m.group(1)
+
+
 def cell_group(c):
     ins, outs = c["inputs"], c["outputs"]
     g = Group("cell", [s(c["cell"])])
     g.attributes.append(Attribute("area", num(c["area"])))
+    # one footprint per circuit, as the kit's: the cell's name less its
+    # drive, so that a resizer swaps only drives of one circuit
+    g.attributes.append(Attribute("cell_footprint", s(footprint(c["cell"]))))
     leak = c["leakage"]
     g.attributes.append(Attribute("cell_leakage_power", num(sum(leak.values()) / len(leak))))
     for v in sorted(leak, key=int):

@@ -157,7 +157,8 @@ namespace eval row {
     variable tap_pitch   28.06         ;# 61 sites: 28 um rounded up to a site
     variable tap_fail_pitch 34.04      ;# 74 sites: must fail LU.2/LU.3
     # A cell wider than a tap pitch cannot sit between two taps and keep
-    # LU.2/LU.3: such a cell (the full adders) carries its own tap columns
+    # LU.2/LU.3: such a cell (none of the library's today: the full adders
+    # fit the platform's free span, below) would carry its own tap columns
     # (draw.tcl: tap_column) and must be tap-self-sufficient: every point
     # of its diffusion within tap_reach (tap_pitch / 2) of a tap of its own
     # columns (n diffusion of a p tap, p diffusion of an n tap), so that it
@@ -172,6 +173,18 @@ namespace eval row {
     # bands, and the lvtn box stops at its edges.
     variable tap_reach   [expr {$tap_pitch / 2.0}]   ;# 14.03
     variable tap_col_w   1.38
+
+    # --- The platform's taps -----------------------------------------------------------
+    # A user's block inserts taps with the sky130hd platform's own script
+    # (ORFS: platforms/sky130hd/tapcell.tcl, `tapcell -distance D`, the tap
+    # cell its config.mk names): a tap every 2 D, rounded down to whole
+    # sites, in each row.  Between two taps a row leaves the free span: the
+    # widest cell such a block can place.  row::platform reads D, the tap
+    # cell and the site from the platform's files (never retyped here) and
+    # derives the pitch and the span; tests/run place-* proves them with
+    # OpenROAD (the pitch it inserts; a cell of the span places, one site
+    # wider does not).
+    variable platform    sky130hd
 
     # --- Marker -----------------------------------------------------------------------
     # areaid.standardc (81/4) over the whole cell: Magic emits it only for
@@ -203,4 +216,40 @@ proc row::realizable {type w} {
 proc row::on_grid {x pitch x0} {
     set k [expr {($x - $x0) / $pitch}]
     expr {abs($k - round($k)) < 1e-6}
+}
+
+# The platform's taps, read from its files ($FLOW_HOME/platforms/PLATFORM):
+# dict dir, distance (um), tap_cell, site, tap_sites (the tap cell's width),
+# pitch_sites, free_sites, free_um, match_footprint (its MATCH_CELL_FOOTPRINT).  Errors when a file or a value is
+# missing (a check that cannot read them cannot pass).
+proc row::platform {} {
+    variable platform_cache
+    if {[info exists platform_cache]} { return $platform_cache }
+    if {![info exists ::env(FLOW_HOME)] || $::env(FLOW_HOME) eq ""} { error "FLOW_HOME is not set: the platform's taps cannot be read" }
+    set dir [file join $::env(FLOW_HOME) platforms $row::platform]
+    foreach {f} {tapcell.tcl config.mk} { if {![file readable [file join $dir $f]]} { error "no [file join $dir $f]" } }
+    set fh [open [file join $dir tapcell.tcl]]; set tap [read $fh]; close $fh
+    set fh [open [file join $dir config.mk]]; set cfg [read $fh]; close $fh
+    if {![regexp {\-distance\s+([0-9.]+)} $tap - d]} { error "$dir/tapcell.tcl: no -distance" }
+    if {![regexp -line {^export\s+TAP_CELL_NAME\s*\??=\s*(\S+)} $cfg - cell]} { error "$dir/config.mk: no TAP_CELL_NAME" }
+    if {![regexp -line {^export\s+PLACE_SITE\s*\??=\s*(\S+)} $cfg - site]} { error "$dir/config.mk: no PLACE_SITE" }
+    # does its flow's resizer swap only cells of one Liberty footprint?
+    set match [expr {[regexp -line {^export\s+MATCH_CELL_FOOTPRINT\s*\??=\s*(\S+)} $cfg - m] ? $m : 0}]
+    set lef [file join $::env(PDK_ROOT) sky130A libs.ref $row::kit lef $row::kit.lef]
+    if {![file readable $lef]} { error "no $lef" }
+    set fh [open $lef]; set l [read $fh]; close $fh
+    set at [string first "MACRO $cell\n" $l]
+    if {$at < 0 || ![regexp -start $at {SIZE\s+([0-9.]+)\s+BY} $l - tw]} { error "$lef: no SIZE of $cell" }
+    set tap_sites [sites_of $tw]
+    set pitch [expr {int(floor(2.0 * $d / $row::site + 1e-9))}]
+    set platform_cache [dict create dir $dir distance $d tap_cell $cell site $site tap_sites $tap_sites \
+        pitch_sites $pitch free_sites [expr {$pitch - $tap_sites}] free_um [format %.2f [width [expr {$pitch - $tap_sites}]]] \
+        match_footprint $match]
+}
+# "" when a cell of width W (um) fits the platform's free span, else why not
+proc row::fits_span {w} {
+    set p [platform]
+    set n [sites_of $w]
+    if {$n <= [dict get $p free_sites]} { return "" }
+    format "%d sites (%.2f um): wider than the %s platform's free span between its taps, %d sites (%s um)" $n $w $row::platform [dict get $p free_sites] [dict get $p free_um]
 }

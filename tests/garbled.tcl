@@ -5,6 +5,16 @@
 #
 #   garbled-drc-*    tech/drc.tcl's judges of the Magic and KLayout decks
 #   garbled-pins-*   tech/pinaccess.tcl on a LEF without pins, or lacking one
+#   garbled-size-*   tech/size_check.tcl without a sizing table, on a device
+#                    line without W
+#   garbled-lvs-*    tech/lvs_check.tcl on netgen that crashed, or whose
+#                    output stops before its final result
+#   garbled-func-*   tech/function.tcl's verdict with no measures
+#   garbled-sta-*    block/scripts/judge.tcl on an STA summary without a key
+#   garbled-results, garbled-figure-*   bin/unmet on a garbled results
+#                    file, and on a figure report without its value
+#   garbled-lef-*    tech/lef_check.py on a met2 pin rect off its shape, and
+#                    a rect on a layer it cannot follow
 
 set gdir [file join $tmp garbled]
 proc garbled_file {name text} {
@@ -85,6 +95,130 @@ if {[want garbled-pins-*]} {
         } else {
             result $name [expr {[llength [lsearch -all $faults $pat]] == 1}] "faults: [join $faults {; }] (want one '$pat')"
         }
+    }
+}
+# --- SIZE: no sizing table; a device line without its W ---------------------------
+set c adx_inv_1
+set spice [file join $root build cells $c.spice]
+set sizing [file join $root cells $c sizing.txt]
+if {[want garbled-size-*]} {
+    set fh [open $spice]; set net [read $fh]; close $fh
+    set now [regsub -nocase {(\nX\S+\s[^\n]*?)\s+w=[0-9.e+-]+} $net {\1}]
+    foreach {name sp sz want pat} [list \
+        garbled-size-sound     $spice $sizing 1 * \
+        garbled-size-no-table  $spice [file join $gdir no_sizing.txt] 0 "no sizing table *" \
+        garbled-size-no-w      [garbled_file now.spice $now] $sizing 0 "device X*: no W or L it can read*"] {
+        if {[want $name]} { lassign [sizecheck::verdict $sp $sz] ok why; garbled_result $name [list $ok {} $why] $want $pat }
+    }
+}
+# --- LVS: a real netgen run, then its output cut and its end a crash ---------------
+if {[want garbled-lvs-*]} {
+    set d [file join $gdir lvs]; file mkdir $d
+    set setup [file join $::env(PDK_ROOT) sky130A libs.tech netgen sky130A_setup.tcl]
+    jobs::start garbled-lvs $d netgen -batch lvs "$spice $c" "[file join $root cells $c $c.cdl] $c" $setup $c.lvs.out -json
+    jobs::wait garbled-lvs
+    set out [jobs::output garbled-lvs]; set how [jobs::how garbled-lvs]
+    set fh [open [file join $d $c.lvs.out]]; set detail [read $fh]; close $fh
+    set cut [string range $out 0 [expr {[string first "Final result" $out] - 1}]]
+    foreach {name o h want pat} [list \
+        garbled-lvs-sound  $out $how 1 * \
+        garbled-lvs-cut    $cut $how 0 "netgen gave no final result (exit 0)*" \
+        garbled-lvs-crash  $cut "killed by SIGSEGV" 0 "netgen gave no final result (killed by SIGSEGV)*"] {
+        if {[want $name]} { lassign [lvscheck::verdict $o $detail $h] ok why; garbled_result $name [list $ok {} [join $why {; }]] $want $pat }
+    }
+}
+# --- FUNC: a real ngspice run of the function deck, then no measures ---------------
+if {[want garbled-func-*]} {
+    set d [file join $gdir func]
+    spice::init_dir $d
+    lassign [function::deck [list $c] tt [file join $root build cells]] deck samples
+    set fh [open [file join $d function.sp] w]; puts $fh $deck; close $fh
+    jobs::start garbled-func $d ngspice -b function.sp
+    jobs::wait garbled-func
+    set m [spice::meas [split [jobs::output garbled-func] \n]]
+    foreach {name meas want} [list garbled-func-sound $m 1 garbled-func-no-measures {} 0] {
+        if {![want $name]} continue
+        lassign [function::evaluate $c tt $samples $meas] n bad
+        set ok [expr {$n > 0 && ![llength $bad]}]
+        result $name [expr {$ok == $want}] "[expr {$want ? "the sound run" : "no measures"}]: $n samples, [llength $bad] off: [join [lrange $bad 0 1] {; }]"
+    }
+}
+# --- LEF pins: a met2 rect moved off its shape, a rect on a layer the
+# check cannot follow (both were skipped once) ------------------------------------
+if {[want garbled-lef-*]} {
+    set c adx_fa_pt_1
+    set gds [file join $root build cells $c.gds]
+    set lef [file join $root build cells $c.lef]
+    set fh [open $lef]; set t [read $fh]; close $fh
+    # B's first met2 rect moved 40 um right, off the cell; that rect put on poly
+    set at [string first "PIN B\n" $t]
+    regexp -start $at -indices {LAYER met2 ;\s*RECT ([-0-9.]+) ([-0-9.]+) ([-0-9.]+) ([-0-9.]+) ;} $t all
+    set rect [string range $t {*}$all]
+    regexp {RECT ([-0-9.]+) ([-0-9.]+) ([-0-9.]+) ([-0-9.]+)} $rect - x0 y0 x1 y1
+    set moved [string replace $t {*}$all [format "LAYER met2 ;\n        RECT %.3f %s %.3f %s ;" [expr {$x0 + 40}] $y0 [expr {$x1 + 40}] $y1]]
+    # (the rects after it stay on met2)
+    set poly [string replace $t {*}$all [format "LAYER poly ;\n        RECT %s %s %s %s ;\n      LAYER met2 ;" $x0 $y0 $x1 $y1]]
+    foreach {name f want pat} [list \
+        garbled-lef-sound  $lef 1 * \
+        garbled-lef-met2   [garbled_file moved.lef $moved] 0 "B: met2 rect * is not on the cell's met2" \
+        garbled-lef-layer  [garbled_file poly.lef $poly] 0 "B: a rect on poly, which is neither a conductor*"] {
+        if {![want $name]} continue
+        set rc [catch {exec [drc::python] [file join $root tech lef_check.py] $gds $f 2>@1} out]
+        set lines [lsearch -all -inline -not -exact [split [string trim $out] \n] "child process exited abnormally"]
+        if {$want} {
+            result $name [expr {$rc == 0}] "the sound LEF: $out"
+        } else {
+            result $name [expr {$rc != 0 && [llength [lsearch -all $lines $pat]] == 1}] "exit $rc: $out (want one '$pat')"
+        }
+    }
+}
+# --- the block's STA summary: a key missing ---------------------------------------
+source [file join $root block scripts judge.tcl]
+foreach {name s want} {
+    garbled-sta-sound       {max_slew_violations 0 max_capacitance_violations 0 max_fanout_violations 0} 1
+    garbled-sta-missing-key {max_slew_violations 0 max_capacitance_violations 0} 0
+} {
+    if {![want $name]} continue
+    set bad [judge::check_types $s]
+    result $name [expr {$want ? ![llength $bad] : [lsearch $bad "no max fanout count"] >= 0}] "faults: [join $bad {; }]"
+}
+# --- the unmet list's inputs: a garbled test-results file; a figure report
+# without its value ----------------------------------------------------------------
+if {[want garbled-results] || [want garbled-figure-*]} {
+    set tree [file join $gdir unmet]
+    file delete -force $tree
+    file mkdir [file join $tree spec] [file join $tree reports figures]
+    file copy [file join $root tech] [file join $tree tech]
+    set spec [dictfile::read [file join $root spec library.tcl]]
+    set fig [dict get $spec figures lab_grade]
+    set fh [open [file join $tree spec library.tcl] w]
+    puts $fh "labs {} corners {} views {} blocks {} signoff {} damage {} items {} gates {}"
+    puts $fh [list figures [dict create lab_grade $fig]]
+    close $fh
+    set rep [dictfile::read [file join $root [dict get $fig report]]]
+    set results [garbled_file results.tcl "run {whole 1} tests {} misses {} figures {}\n"]
+    proc unmet_out {tree results} {
+        set rc [catch {exec [file join $::root bin unmet] -root $tree -build [file join $tree build] -results $results 2>@1} out]
+        # the exit status itself, not catch's 1
+        if {$rc} { set rc [expr {[lindex $::errorCode 0] eq "CHILDSTATUS" ? [lindex $::errorCode 2] : -1}] }
+        list $rc [lsearch -all -inline -not -exact [split [string trim $out] \n] "child process exited abnormally"]
+    }
+    if {[want garbled-results]} {
+        lassign [unmet_out $tree [garbled_file garbled_results.tcl "tests \{case-lab1-x PASS"]] rc lines
+        result garbled-results [expr {$rc == 2 && [llength $lines] == 1 && [string match "unmet: *" [lindex $lines 0]]}] "exit $rc: [join $lines { / }]"
+    }
+    foreach {name drop want pat} {
+        garbled-figure-sound  {}    0 {}
+        garbled-figure-value  value 1 "  UNMET figure lab_grade: * | measured: not measured (the report holds no value or cores) | *"
+    } {
+        if {![want $name]} continue
+        set fh [open [file join $tree [dict get $fig report]] w]; puts $fh [dict remove $rep {*}$drop]; close $fh
+        lassign [unmet_out $tree $results] rc lines
+        set rows [lsearch -all -inline $lines "  UNMET *"]
+        # the sound report: the figure meets its target today, so no row
+        set meets [expr {[dict get $rep value] <= [dict get $fig max]}]
+        set ok [expr {$rc == 0 && ($want ? [llength $rows] == 1 && [string match $pat [lindex $rows 0]] : [llength $rows] == !$meets)}]
+        result $name $ok "exit $rc, rows: [join $rows { / }]"
     }
 }
 }

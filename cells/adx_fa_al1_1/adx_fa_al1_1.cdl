@@ -18,36 +18,36 @@
 *                                             TG (MNS1 on CIN, MPS1 on CB) from XNOR
 *   COUT = CIN ? OR : AND        (4B)         TG (MNC0 on CB, MPC0 on CIN) from AND,
 *                                             TG (MNC1 on CIN, MPC1 on CB) from OR
-* The cell carries its own well taps (it is wider than the tap pitch): the
-* bulks are VPWR and VGND, and there are no VPB / VNB pins.
-.SUBCKT adx_fa_al1_1 A B CIN VGND VPWR COUT SUM
-*.PININFO A:I B:I CIN:I VGND:I VPWR:I COUT:O SUM:O
-XMNIA AB A VGND VGND sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
-XMPIA AB A VPWR VPWR sky130_fd_pr__pfet_01v8_lvt W=0.84 L=0.35
-XMNX0 B AB XOR VGND sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
-XMPX0 B A XOR VPWR sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35
-XMNX1 BB A XOR VGND sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
-XMPX1 BB AB XOR VPWR sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35
-XMNIB BB B VGND VGND sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
-XMPIB BB B VPWR VPWR sky130_fd_pr__pfet_01v8_lvt W=0.84 L=0.35
-XMNN0 AB BB XNOR VGND sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
-XMPN0 AB B XNOR VPWR sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35
-XMNN1 A B XNOR VGND sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
-XMPN1 A BB XNOR VPWR sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35
-XMNAN A B AND VGND sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
-XMPAN A BB AND VPWR sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35
-XMNAZ AND BB VGND VGND sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
-XMNOR A BB OR VGND sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
-XMPOR A B OR VPWR sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35
-XMPOZ OR BB VPWR VPWR sky130_fd_pr__pfet_01v8_lvt W=0.84 L=0.35
-XMNIC CB CIN VGND VGND sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
-XMPIC CB CIN VPWR VPWR sky130_fd_pr__pfet_01v8_lvt W=0.84 L=0.35
-XMNS0 XOR CB SUM VGND sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
-XMPS0 XOR CIN SUM VPWR sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35
-XMNS1 XNOR CIN SUM VGND sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
-XMPS1 XNOR CB SUM VPWR sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35
-XMNC0 AND CB COUT VGND sky130_fd_pr__nfet_01v8_lvt W=0.52 L=0.35
-XMPC0 AND CIN COUT VPWR sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35
-XMNC1 OR CIN COUT VGND sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
-XMPC1 OR CB COUT VPWR sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35
+* The cell fits between the row's kit taps and carries none of its own: the
+* bulks are the well pins VPB and VNB (the kit's fa_1 pin order).
+.SUBCKT adx_fa_al1_1 A B CIN VGND VNB VPB VPWR COUT SUM
+*.PININFO A:I B:I CIN:I VGND:I VNB:I VPB:I VPWR:I COUT:O SUM:O
+XMNIA AB A VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
+XMPIA AB A VPWR VPB sky130_fd_pr__pfet_01v8_lvt W=0.84 L=0.35
+XMNX0 B AB XOR VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
+XMPX0 B A XOR VPB sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35
+XMNX1 BB A XOR VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
+XMPX1 BB AB XOR VPB sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35
+XMNIB BB B VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
+XMPIB BB B VPWR VPB sky130_fd_pr__pfet_01v8_lvt W=0.84 L=0.35
+XMNN0 AB BB XNOR VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
+XMPN0 AB B XNOR VPB sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35
+XMNN1 A B XNOR VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
+XMPN1 A BB XNOR VPB sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35
+XMNAN A B AND VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
+XMPAN A BB AND VPB sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35
+XMNAZ AND BB VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
+XMNOR A BB OR VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
+XMPOR A B OR VPB sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35
+XMPOZ OR BB VPWR VPB sky130_fd_pr__pfet_01v8_lvt W=0.84 L=0.35
+XMNIC CB CIN VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
+XMPIC CB CIN VPWR VPB sky130_fd_pr__pfet_01v8_lvt W=0.84 L=0.35
+XMNS0 XOR CB SUM VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
+XMPS0 XOR CIN SUM VPB sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35
+XMNS1 XNOR CIN SUM VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
+XMPS1 XNOR CB SUM VPB sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35
+XMNC0 AND CB COUT VNB sky130_fd_pr__nfet_01v8_lvt W=0.52 L=0.35
+XMPC0 AND CIN COUT VPB sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35
+XMNC1 OR CIN COUT VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
+XMPC1 OR CB COUT VPB sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35
 .ENDS adx_fa_al1_1

@@ -1,12 +1,11 @@
 # adx_fa_al1_1: AL-1 full adder, 28 transistors ("Study of Power-Delay Characteristics of a Mixed-Logic-Style Novel Adder Circuit at 90nm Gate Length",
 # section 2.2, Eq. 4A / 4B; derivation in labs/lab7/README.md).  Sizes:
-# sizing.txt.  Six blocks, left to right:
+# sizing.txt.  Six blocks, left to right, each one contact gap after the
+# last (58 sites, 26.68 um):
 #   TGX   XOR  = A ? BB : B      block_tgmux on A, its select inverter
 #                                making AB
-#         (tap column)
 #   TGN   XNOR = B ? A : AB      block_tgmux on B, its inverter making BB
 #   TGS   SUM  = CIN ? XNOR : XOR  block_tgmux on CIN, its inverter making CB
-#         (tap column)
 #   TGC   COUT = CIN ? OR : AND  block_tgpair on CIN / CB (MNC0 wider than
 #                                MNC1: its own diffusion)
 #   TGAO  AND and OR: block_tgpair on BB / B passing A (M = A, D0 = AND,
@@ -19,29 +18,34 @@
 # down to PULL's nfet; BB in poly from TGAO's select contact into PULL's
 # gates.  Across blocks, the pins' nets on met2 (A along the VGND rail, B
 # along the VPWR rail, CIN in the band), the inner nets XOR, BB and OR on
-# the three met3 tracks.  Two tap columns (after TGX, after TGS)
-# keep every diffusion within the template's tap reach of one of them.
+# the three met3 tracks.  No tap columns: the cell fits between the row's
+# kit taps (the platform's free span), which tie its wells (VPB, VNB).
 proc draw_adx_fa_al1_1 {} {
-    cell_frame 68
+    # PULL's last pfet gate ends 25.525 from the left edge: 0.94 more
+    # (pfet_gate_x) is 26.465, 58 sites
+    cell_frame 58
     set yc $row::gate_ct_y
-    set gap [expr {0.27 + 0.145 + 0.145}]      ;# diff/tap.3 between blocks
+    # between blocks: a block's first gate this far past the last one's S
+    # contact pad (x1): its D0 column's li1 keeps li.3 from the pad, its
+    # diffusion then licon.14 (0.19) from the contact
+    set gap [expr {$draw::li_space + 0.085 + 0.145}]
     proc sz {d} { size adx_fa_al1_1 $d }
     set yn 0.58; set yp 1.70
 
-    # B's pin on TGX's D0 column: that column on a pin track
-    set gx [expr {$row::pin_x0 + $row::pin_xpitch + 0.145}]
+    # TGX's first nfet gate at the lvtn box's limit
+    set gx $row::nfet_gate_x
     set tgx [block_tgmux $gx [tgmux_widths adx_fa_al1_1 {MN0 MNX0 MP0 MPX0 MN1 MNX1 MP1 MPX1 MNS MNIA MPS MPIA}] $yp]
-    set tgn [block_tgmux [tap_column_after [dict get $tgx x1]] \
+    set tgn [block_tgmux [expr {[dict get $tgx x1] + $gap}] \
                  [tgmux_widths adx_fa_al1_1 {MN0 MNN0 MP0 MPN0 MN1 MNN1 MP1 MPN1 MNS MNIB MPS MPIB}]]
     set tgs [block_tgmux [expr {[dict get $tgn x1] + $gap}] \
                  [tgmux_widths adx_fa_al1_1 {MN0 MNS0 MP0 MPS0 MN1 MNS1 MP1 MPS1 MNS MNIC MPS MPIC}] $yp]
-    set tgc [block_tgpair [tap_column_after [dict get $tgs x1]] \
+    set tgc [block_tgpair [expr {[dict get $tgs x1] + $gap}] \
                  [tgmux_widths adx_fa_al1_1 {MN0 MNC0 MP0 MPC0 MN1 MNC1 MP1 MPC1}] 1.87]
     set tgao [block_tgpair [expr {[dict get $tgc x1] + $gap}] \
                  [tgmux_widths adx_fa_al1_1 {MN0 MNAN MP0 MPAN MN1 MNOR MP1 MPOR}]]
     # PULL: its AND column li.3 clear of TGAO's select contact
     lassign [dict get $tgao in_S] xbb ybb
-    set pull [block_pull2 [expr {$xbb + 0.165 + $draw::li_space + 0.085 + 0.145}] [sz MNAZ] [sz MPOZ]]
+    set pull [block_pull2 [expr {[dict get $tgao x1] + $gap}] [sz MNAZ] [sz MPOZ]]
 
     set cx [dict get $tgx c]; set cn [dict get $tgn c]; set cs [dict get $tgs c]
     set cc [dict get $tgc c]; set ca [dict get $tgao c]
@@ -105,17 +109,22 @@ proc draw_adx_fa_al1_1 {} {
 
     # pins
     pin_on_track A $xa $row::gate_pin_y
-    pin_on_track B [lindex $cx 0] 1.87
+    # B on TGX's D0 column, bridged to the nearest track
+    pin_near B [lindex $cx 0] 1.87
     pin_on_track CIN {*}[dict get $tgc pin_S]
     pin_near SUM [lindex $cs 3] 1.87
     # SUM's met1 strap (TGS's two output columns tied on the nfet row) is
     # walled in by the CB strap above and A's met2: the router took it and
     # shorted through the CB strap; it reaches SUM on the li1 pin instead
     pin_internal SUM met1
-    # COUT on the track right of its column, clear of OR's via2 on the left
+    # COUT: TGC's M column bridged to the first track from where the
+    # router's met2 pad (0.115) keeps m2.2 from OR's via2 (0.185 round the
+    # D1 column on the left); li.3 from the D0 column on the right holds
+    # for any track up to 0.30 right of M, so one of them is in the window
     set xco [lindex $cc 3]
-    set xt [format %.3f [expr {$row::pin_x0 + ceil(($xco - $row::pin_x0) / $row::pin_xpitch) * $row::pin_xpitch}]]
-    wire_li1 [expr {$xco - 0.085}] [expr {1.87 - 0.085}] [expr {$xt + 0.085}] [expr {1.87 + 0.085}]
+    set lo [expr {[lindex $cc 2] + 0.185 + 0.14 + 0.115}]
+    set xt [format %.3f [expr {$row::pin_x0 + ceil(($lo - $row::pin_x0) / $row::pin_xpitch - 1e-6) * $row::pin_xpitch}]]
+    wire_li1 [expr {min($xco, $xt) - 0.085}] [expr {1.87 - 0.085}] [expr {max($xco, $xt) + 0.085}] [expr {1.87 + 0.085}]
     pin_on_track COUT $xt 1.87
     # COUT's met1 strap on the nfet row is walled in likewise
     pin_internal COUT met1

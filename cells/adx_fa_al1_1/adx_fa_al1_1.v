@@ -1,5 +1,4 @@
 // adx_fa_al1_1: full adder AL-1 (mixed logic), drive 1 (functional model).
-// The tap column ties the wells to VPWR / VGND: no VPB / VNB pins.
 `timescale 1ns / 1ps
 `default_nettype none
 module adx_fa_al1_1 (
@@ -9,6 +8,8 @@ module adx_fa_al1_1 (
 `ifdef USE_POWER_PINS
     input  VPWR,
     input  VGND,
+    input  VPB,
+    input  VNB,
 `endif
     output COUT,
     output SUM

@@ -12,36 +12,36 @@
 *   COUT = !COB                               MNCO, MPCO
 *   SUM  = COUT ? ABC : APBC                  TG (MNS0 on COB, MPS0 on COUT) from APBC,
 *                                             TG (MNS1 on COUT, MPS1 on COB) from ABC
-* The cell carries its own well taps (it is wider than the tap pitch): the
-* bulks are VPWR and VGND, and there are no VPB / VNB pins.
-.SUBCKT adx_fa_al3_1 A B CIN VGND VPWR COUT SUM
-*.PININFO A:I B:I CIN:I VGND:I VPWR:I COUT:O SUM:O
-XMN1A X1 A n1 VGND sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.35
-XMN1B n1 B VGND VGND sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.35
-XMP1A X1 A VPWR VPWR sky130_fd_pr__pfet_01v8_lvt W=0.84 L=0.35
-XMP1B X1 B VPWR VPWR sky130_fd_pr__pfet_01v8_lvt W=0.84 L=0.35
-XMN2A X2 A VGND VGND sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
-XMN2B X2 B VGND VGND sky130_fd_pr__nfet_01v8_lvt W=0.52 L=0.35
-XMP2A X2 A p2 VPWR sky130_fd_pr__pfet_01v8_lvt W=1.68 L=0.35
-XMP2B p2 B VPWR VPWR sky130_fd_pr__pfet_01v8_lvt W=1.68 L=0.35
-XMNCI CB CIN VGND VGND sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
-XMPCI CB CIN VPWR VPWR sky130_fd_pr__pfet_01v8_lvt W=0.84 L=0.35
-XMN3X ABC X1 VGND VGND sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
-XMN3C ABC CB VGND VGND sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
-XMP3X ABC X1 p3 VPWR sky130_fd_pr__pfet_01v8_lvt W=1.68 L=0.35
-XMP3C p3 CB VPWR VPWR sky130_fd_pr__pfet_01v8_lvt W=1.68 L=0.35
-XMN4C APBC CB n4 VGND sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.35
-XMN4X n4 X2 VGND VGND sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.35
-XMP4X APBC X2 VPWR VPWR sky130_fd_pr__pfet_01v8_lvt W=0.84 L=0.35
-XMP4C APBC CB VPWR VPWR sky130_fd_pr__pfet_01v8_lvt W=0.84 L=0.35
-XMNT0 X1 CB COB VGND sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
-XMPT0 X1 CIN COB VPWR sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35
-XMNT1 X2 CIN COB VGND sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
-XMPT1 X2 CB COB VPWR sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35
-XMNCO COUT COB VGND VGND sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
-XMPCO COUT COB VPWR VPWR sky130_fd_pr__pfet_01v8_lvt W=0.84 L=0.35
-XMNS0 APBC COB SUM VGND sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
-XMPS0 APBC COUT SUM VPWR sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35
-XMNS1 ABC COUT SUM VGND sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
-XMPS1 ABC COB SUM VPWR sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35
+* The cell fits between the row's kit taps and carries none of its own: the
+* bulks are the well pins VPB and VNB (the kit's fa_1 pin order).
+.SUBCKT adx_fa_al3_1 A B CIN VGND VNB VPB VPWR COUT SUM
+*.PININFO A:I B:I CIN:I VGND:I VNB:I VPB:I VPWR:I COUT:O SUM:O
+XMN1A X1 A n1 VNB sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.35
+XMN1B n1 B VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.35
+XMP1A X1 A VPWR VPB sky130_fd_pr__pfet_01v8_lvt W=0.84 L=0.35
+XMP1B X1 B VPWR VPB sky130_fd_pr__pfet_01v8_lvt W=0.84 L=0.35
+XMN2A X2 A VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
+XMN2B X2 B VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.52 L=0.35
+XMP2A X2 A p2 VPB sky130_fd_pr__pfet_01v8_lvt W=1.68 L=0.35
+XMP2B p2 B VPWR VPB sky130_fd_pr__pfet_01v8_lvt W=1.68 L=0.35
+XMNCI CB CIN VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
+XMPCI CB CIN VPWR VPB sky130_fd_pr__pfet_01v8_lvt W=0.84 L=0.35
+XMN3X ABC X1 VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
+XMN3C ABC CB VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
+XMP3X ABC X1 p3 VPB sky130_fd_pr__pfet_01v8_lvt W=1.68 L=0.35
+XMP3C p3 CB VPWR VPB sky130_fd_pr__pfet_01v8_lvt W=1.68 L=0.35
+XMN4C APBC CB n4 VNB sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.35
+XMN4X n4 X2 VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.35
+XMP4X APBC X2 VPWR VPB sky130_fd_pr__pfet_01v8_lvt W=0.84 L=0.35
+XMP4C APBC CB VPWR VPB sky130_fd_pr__pfet_01v8_lvt W=0.84 L=0.35
+XMNT0 X1 CB COB VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
+XMPT0 X1 CIN COB VPB sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35
+XMNT1 X2 CIN COB VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
+XMPT1 X2 CB COB VPB sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35
+XMNCO COUT COB VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
+XMPCO COUT COB VPWR VPB sky130_fd_pr__pfet_01v8_lvt W=0.84 L=0.35
+XMNS0 APBC COB SUM VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
+XMPS0 APBC COUT SUM VPB sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35
+XMNS1 ABC COUT SUM VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35
+XMPS1 ABC COB SUM VPB sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35
 .ENDS adx_fa_al3_1

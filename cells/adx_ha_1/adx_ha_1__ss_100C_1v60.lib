@@ -63,6 +63,7 @@ library ("adx_ss_100C_1v60") {
   }
   cell ("adx_ha_1") {
     area : 71.3184;
+    cell_footprint : "adx_ha";
     cell_leakage_power : 58.6395;
     leakage_power () {
       value : 43.3285;

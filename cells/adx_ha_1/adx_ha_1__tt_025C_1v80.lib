@@ -63,6 +63,7 @@ library ("adx_tt_025C_1v80") {
   }
   cell ("adx_ha_1") {
     area : 71.3184;
+    cell_footprint : "adx_ha";
     cell_leakage_power : 40.8115;
     leakage_power () {
       value : 30.2819;

@@ -63,6 +63,7 @@ library ("adx_ss_100C_1v60") {
   }
   cell ("adx_inv_1") {
     area : 8.7584;
+    cell_footprint : "adx_inv";
     cell_leakage_power : 7.98804;
     leakage_power () {
       value : 0.0138887;

@@ -63,6 +63,7 @@ library ("adx_tt_025C_1v80") {
   }
   cell ("adx_inv_1") {
     area : 8.7584;
+    cell_footprint : "adx_inv";
     cell_leakage_power : 5.60031;
     leakage_power () {
       value : 0.00382995;

@@ -63,6 +63,7 @@ library ("adx_ss_100C_1v60") {
   }
   cell ("adx_inv_2") {
     area : 13.7632;
+    cell_footprint : "adx_inv";
     cell_leakage_power : 19.964;
     leakage_power () {
       value : 0.0253365;

@@ -63,6 +63,7 @@ library ("adx_tt_025C_1v80") {
   }
   cell ("adx_inv_2") {
     area : 13.7632;
+    cell_footprint : "adx_inv";
     cell_leakage_power : 13.9991;
     leakage_power () {
       value : 0.007645;

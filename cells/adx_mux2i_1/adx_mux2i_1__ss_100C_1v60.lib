@@ -63,6 +63,7 @@ library ("adx_ss_100C_1v60") {
   }
   cell ("adx_mux2i_1") {
     area : 22.5216;
+    cell_footprint : "adx_mux2i";
     cell_leakage_power : 15.9924;
     leakage_power () {
       value : 0.0477763;

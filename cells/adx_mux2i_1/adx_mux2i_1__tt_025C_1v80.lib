@@ -63,6 +63,7 @@ library ("adx_tt_025C_1v80") {
   }
   cell ("adx_mux2i_1") {
     area : 22.5216;
+    cell_footprint : "adx_mux2i";
     cell_leakage_power : 11.2113;
     leakage_power () {
       value : 0.0242617;

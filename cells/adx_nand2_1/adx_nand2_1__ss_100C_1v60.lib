@@ -63,6 +63,7 @@ library ("adx_ss_100C_1v60") {
   }
   cell ("adx_nand2_1") {
     area : 12.512;
+    cell_footprint : "adx_nand2";
     cell_leakage_power : 7.9993;
     leakage_power () {
       value : 0.0151881;

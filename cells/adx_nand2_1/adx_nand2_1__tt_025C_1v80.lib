@@ -63,6 +63,7 @@ library ("adx_tt_025C_1v80") {
   }
   cell ("adx_nand2_1") {
     area : 12.512;
+    cell_footprint : "adx_nand2";
     cell_leakage_power : 5.6061;
     leakage_power () {
       value : 0.0069304;

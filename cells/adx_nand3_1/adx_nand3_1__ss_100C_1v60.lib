@@ -63,6 +63,7 @@ library ("adx_ss_100C_1v60") {
   }
   cell ("adx_nand3_1") {
     area : 20.0192;
+    cell_footprint : "adx_nand3";
     cell_leakage_power : 7.01416;
     leakage_power () {
       value : 0.0183694;

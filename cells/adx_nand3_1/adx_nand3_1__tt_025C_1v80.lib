@@ -63,6 +63,7 @@ library ("adx_tt_025C_1v80") {
   }
   cell ("adx_nand3_1") {
     area : 20.0192;
+    cell_footprint : "adx_nand3";
     cell_leakage_power : 4.91565;
     leakage_power () {
       value : 0.0103088;

@@ -63,6 +63,7 @@ library ("adx_ss_100C_1v60") {
   }
   cell ("adx_nor2_1") {
     area : 18.768;
+    cell_footprint : "adx_nor2";
     cell_leakage_power : 15.922;
     leakage_power () {
       value : 0.0377126;

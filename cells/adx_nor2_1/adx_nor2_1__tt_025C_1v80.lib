@@ -63,6 +63,7 @@ library ("adx_tt_025C_1v80") {
   }
   cell ("adx_nor2_1") {
     area : 18.768;
+    cell_footprint : "adx_nor2";
     cell_leakage_power : 10.8597;
     leakage_power () {
       value : 0.0113614;

@@ -63,6 +63,7 @@ library ("adx_ss_100C_1v60") {
   }
   cell ("adx_nor3_1") {
     area : 37.536;
+    cell_footprint : "adx_nor3";
     cell_leakage_power : 19.0799;
     leakage_power () {
       value : 0.0506782;

@@ -63,6 +63,7 @@ library ("adx_tt_025C_1v80") {
   }
   cell ("adx_nor3_1") {
     area : 37.536;
+    cell_footprint : "adx_nor3";
     cell_leakage_power : 12.5979;
     leakage_power () {
       value : 0.0151432;

@@ -63,6 +63,7 @@ library ("adx_ss_100C_1v60") {
   }
   cell ("adx_xnor2_1") {
     area : 53.8016;
+    cell_footprint : "adx_xnor2";
     cell_leakage_power : 46.6547;
     leakage_power () {
       value : 27.3662;

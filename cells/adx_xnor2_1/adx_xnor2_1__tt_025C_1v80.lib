@@ -63,6 +63,7 @@ library ("adx_tt_025C_1v80") {
   }
   cell ("adx_xnor2_1") {
     area : 53.8016;
+    cell_footprint : "adx_xnor2";
     cell_leakage_power : 32.4072;
     leakage_power () {
       value : 19.082;

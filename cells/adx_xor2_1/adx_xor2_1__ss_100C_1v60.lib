@@ -63,6 +63,7 @@ library ("adx_ss_100C_1v60") {
   }
   cell ("adx_xor2_1") {
     area : 46.2944;
+    cell_footprint : "adx_xor2";
     cell_leakage_power : 40.5289;
     leakage_power () {
       value : 27.3632;

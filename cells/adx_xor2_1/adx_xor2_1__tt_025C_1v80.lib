@@ -63,6 +63,7 @@ library ("adx_tt_025C_1v80") {
   }
   cell ("adx_xor2_1") {
     area : 46.2944;
+    cell_footprint : "adx_xor2";
     cell_leakage_power : 28.063;
     leakage_power () {
       value : 19.082;

@@ -15,9 +15,11 @@ proc draw_adx_fa_al1_1 {} {
     # rails' keep-out)?  A pin's net is checked through via1 only: keep
     # A, B and CIN off met3.  MNC0 is wider than MNC1: a TG pair
     # must put it on its own diffusion (unequal fingers cannot share a
-    # column: poly.4).  The cell is wider
-    # than the tap pitch: it needs its own tap columns, every diffusion
-    # within the template's tap_reach of one (tap_column_after): it is also
-    # graded alone.
+    # column: poly.4).  Keep it within the sky130hd platform's free span
+    # between two taps (59 sites, 27.14 um): then it carries no tap column
+    # (the kit's taps tie its wells, pins VNB and VPB) and is graded
+    # between kit taps.  The room is in the floor plan: the reference's
+    # six blocks sit one contact gap apart (a block's first gate 0.40
+    # past the last one's select contact pad), 58 sites.
     error "TODO: draw adx_fa_al1_1"
 }

@@ -24,6 +24,10 @@ set edge 0.01
 
 proc check {f} { libcheck::run $::cell $f $::net [file join $::out work [file rootname [file tail $f]]] }
 
+# the entries, each moved high and low, just past and just inside: the
+# count stated first (tests/run fails a job that prints fewer)
+set entries {cell_rise cell_fall rise_transition fall_transition rise_power fall_power rise_capacitance fall_capacitance leakage_power}
+puts "CASES [expr {[llength $entries] * 4}]"; flush stdout
 # the entries, as the untouched copy reports them
 lassign [check $lib] lines nfail
 if {$nfail} { puts "FAIL limit-indep-tolerance-$corner: the untouched Liberty fails: [lsearch -all -inline $lines FAIL*]"; exit 1 }
@@ -34,7 +38,7 @@ set in_pin [lindex [libcheck::pins_of $L input] 0]
 set leaks [lmap lp [dict get $L leakage] {dict get $lp value}]
 set nleak [lsearch -exact $leaks [tcl::mathfunc::max {*}$leaks]]
 set cases {}; set batch {}
-foreach e {cell_rise cell_fall rise_transition fall_transition rise_power fall_power rise_capacitance fall_capacitance leakage_power} {
+foreach e $entries {
     set line [lindex [lsearch -all -inline -glob $lines "PASS $e *"] [expr {$e eq "leakage_power" ? $nleak : 0}]]
     if {![regexp {Liberty (\S+), simulated (\S+) \([-+0-9.]+ %; tolerance (\S+) % \+ (\S+)\)} $line - lv sv rel abs]} {
         puts "FAIL limit-indep-tolerance-$corner-$e: no such entry in the checker's report"; continue

@@ -8,6 +8,14 @@
 #                  entry of the delay matrix, and the transition named with it
 #   vmin-lower     every "worst delay within" minimum supply one step lower
 #   transpose      the delay matrix of ours with from and to exchanged
+#   drop-minimum   the "Minimum supply" section removed (heading and table)
+#   drop-swing     the "Output swing" section removed (a reduced-swing cell's)
+#   drop-matrix    the "Delay matrix, ours" section removed
+#   drop-liberty   the "Liberty" section removed
+#   cap-garble     tt: the Liberty section's first input capacitance of ours
+#                  written with a decimal comma ("A 4,29 / 2.3")
+#   vmin-none      tt: the functional minimum supply of ours printed "none"
+#                  (its holds "-"), as for a cell that fails at 1.80 V
 lassign $argv mode src dst
 set fh [open $src]; set lines [split [read $fh] \n]; close $fh
 
@@ -22,6 +30,9 @@ proc ours_map {v f} {
     join [lreplace $parts 0 0 "[apply $f $n]$rest "] /
 }
 
+# the sections each drop-* mode removes
+set drops {drop-minimum "## Minimum supply*" drop-swing "## Output swing*" drop-matrix "## Delay matrix, ours*" drop-liberty "## Liberty (our*"}
+set changed 0
 set sect ""
 set out {}
 # the matrix of ours, for min-for-max and transpose
@@ -30,9 +41,20 @@ foreach l $lines {
     if {[string match "## *" $l]} { set sect $l }
     if {[string match "## Delay matrix, ours*" $sect] && [regexp {^\| [01]+ \|} $l]} { lappend mat [cells_of $l] }
 }
+set sect ""
 foreach l $lines {
     if {[string match "## *" $l]} { set sect $l }
+    if {[dict exists $drops $mode] && [string match [dict get $drops $mode] $sect]} { set changed 1; continue }
     set cs [cells_of $l]
+    if {$mode eq "cap-garble" && !$changed && [string match "## Liberty (our*" $sect] && [lindex $cs 0] eq "tt" && [regexp {^(\w+ [0-9]+)\.([0-9]+ /.*)$} [lindex $cs 2] - a b]} {
+        lset cs 2 "$a,$b"
+        set l [line_of $cs]; set changed 1
+    }
+    if {$mode eq "vmin-none" && [string match "## Minimum supply*" $sect] && [lindex $cs 0] eq "tt"} {
+        lset cs 1 "none / [string trim [lindex [split [lindex $cs 1] /] 1]]"
+        lset cs 2 "-"
+        set l [line_of $cs]; set changed 1
+    }
     if {[string match "## At a glance*" $sect] && [regexp {^\w+, [0-9.]+ V$} [lindex $cs 0]] && [lindex $cs 1] ne "- / -"} {
         switch -- $mode {
             double-delay { lset cs 1 [ours_map [lindex $cs 1] {x {format %.0f [expr {2 * $x}]}}] }
@@ -79,5 +101,7 @@ foreach l $lines {
     }
     lappend out $l
 }
-if {$mode ni {double-delay double-power swap-power swap-edge min-for-max vmin-lower transpose}} { puts stderr "damage.tcl: unknown mode $mode"; exit 2 }
+if {$mode ni {double-delay double-power swap-power swap-edge min-for-max vmin-lower transpose drop-minimum drop-swing drop-matrix drop-liberty cap-garble vmin-none}} { puts stderr "damage.tcl: unknown mode $mode"; exit 2 }
+# a damage that found nothing to damage is no damaged copy
+if {$mode in {drop-minimum drop-swing drop-matrix drop-liberty cap-garble vmin-none} && !$changed} { puts stderr "damage.tcl: $mode: nothing to damage in $src"; exit 2 }
 set fh [open $dst w]; puts -nonewline $fh [join $out \n]; close $fh

@@ -1,6 +1,6 @@
 # Broken lab6 attempt: the AL-3 adder with the licon of the SUM mux's
-# output pfet column removed (TGMUX2, column 3: the node SUM on the pfet
-# side); diffusion and li1 stay.
+# output pfet column removed (the node SUM on the pfet side, between the
+# mux's two pfets); diffusion and li1 stay.
 # expect: FUNC adx_fa_al3_1
 # expect: LVS adx_fa_al3_1
 source [file join $env(ADX_ROOT) tests cases damage.tcl]

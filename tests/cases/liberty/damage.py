@@ -17,6 +17,11 @@ MODE  drop-arc     the last timing group of the first cell's first output remove
                    (GROUP timing or internal_power; the first such group)
       scale-attr   one pin attribute x FACTOR: ARG = PIN ATTRIBUTE FACTOR
       scale-leak   the N-th leakage_power value x FACTOR: ARG = N FACTOR
+      drop-pin     the first cell's first output pin group removed (with its
+                   timing and internal_power)
+      drop-leakage the first cell's cell_leakage_power removed
+      drop-table   the first cell's first timing group's cell_rise table
+                   removed
     python damage.py batch LIST   one copy per line of LIST: MODE IN OUT [ARG...]
 """
 import os
@@ -155,6 +160,24 @@ def damage(mode, src, dst, *args):
                 for p in c.get_groups("pin"):
                     if str(p.args[0]).strip('"') == pin:
                         set_attr(p, name, float(attr(p, name)) * f)
+        elif mode == "drop-pin":
+            c = cells[0]
+            outs = [p for p in c.get_groups("pin") if str(attr(p, "direction")).strip('"') == "output"]
+            if not outs:
+                sys.exit("damage.py: no output pin")
+            c.groups.remove(outs[0])
+        elif mode == "drop-leakage":
+            c = cells[0]
+            n = len(c.attributes)
+            c.attributes = [a for a in c.attributes if a.name != "cell_leakage_power"]
+            if len(c.attributes) == n:
+                sys.exit("damage.py: no cell_leakage_power")
+        elif mode == "drop-table":
+            ts = [g for _, g in groups_of(cells[0], "timing")]
+            tabs = ts[0].get_groups("cell_rise") if ts else []
+            if not tabs:
+                sys.exit("damage.py: no timing group with a cell_rise table")
+            ts[0].groups.remove(tabs[0])
         elif mode == "scale-leak":
             n, f = int(args[0]), float(args[1])
             for c in cells:

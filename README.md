@@ -189,8 +189,8 @@ datasheet states; the final sizes, its sizing table's.
 | adx_xor2_1 | 5 | 37 | 46.29 | 10 | NOR: MNRA 0.42, MNRB 0.84, MPRA 1.68, MPRB 2.10; AOI21: MNA 0.84, MNB 0.84, MNR 0.52, MPA/B/R 1.68 |
 | adx_xnor2_1 | 5 | 43 | 53.80 | 12 | XOR core (MNRB 0.52, MNR 0.42, others as XOR2) + MNY 0.42, MPY 0.84 |
 | adx_ha_1 | 5 | 57 | 71.32 | 16 | NAND 4 x 0.84, inverter 0.42/0.84, XOR core as XNOR2's |
-| adx_fa_al3_1 | 6 | 73 | 91.34 | 28 | start sizes (`labs/lab6/README.md`) with MN2B 0.52; two tap columns of its own |
-| adx_fa_al1_1 | 7 | 68 | 85.08 | 28 | inverters 0.42 / 0.84, TG devices 0.42 (MNC0 0.52), MNAZ 0.42, MPOZ 0.84; two tap columns |
+| adx_fa_al3_1 | 6 | 57 | 71.32 | 28 | start sizes (`labs/lab6/README.md`) with MN2B 0.52; devices on one grid of gate slots sharing diffusion; no tap columns of its own (it fits between the platform's taps) |
+| adx_fa_al1_1 | 7 | 58 | 72.57 | 28 | inverters 0.42 / 0.84, TG devices 0.42 (MNC0 0.52), MNAZ 0.42, MPOZ 0.84; no tap columns of its own (it fits between the platform's taps) |
 | adx_fa_al2_1 | 8 | 39 | 48.80 | 26 | MPBI, MPCI 0.84, MPH1 0.48, the other 23 devices 0.42 |
 | adx_fa_pt_1 | 9 | 39 | 48.80 | 16 | stacks 0.84 / 1.68, MPX1 0.84, mux pfets MPS 0.84 and MPC 1.68, others 0.42; reduced swing (0.39 / 0.56 of VDD, the levels its cell data `adx_fa_pt_1.cell` states; measured ones in its datasheet): LEF but no Liberty, not in the block (rows of the unmet list) |
 
@@ -198,6 +198,34 @@ Why they are large next to the kit (inv_1 is 3 sites, as adx_inv_1's
 datasheet states): L = 0.35 against the kit's 0.15, the method's PMOS at 2x and stacks at n x / p x, and the
 row's lvt arrangement (pfet gates 0.94 um from the edges, pfet fingers at
 most 0.485 um tall): `tech/template.tcl` states each cost.
+
+A user's block places a cell only between the taps that the sky130hd
+platform's own `tapcell.tcl` inserts: a tap every 60 sites, 59 sites
+free between two.  `row::platform` (`tech/template.tcl`) reads the
+platform's tap distance, tap cell and site from its files and derives
+that span; `place-span-inside` places rows of a cell exactly the span
+wide among kit cells with OpenROAD and the platform's taps (and checks
+the tap pitch OpenROAD inserts), `place-span-past` the same one site
+wider, which must fail (`tests/place/row.tcl`).  Every cell wider than
+the span is a row of the unmet list.
+
+## Checks that cannot run fail
+
+A gate whose input is missing or garbled fails with a reason; each has
+a test that feeds it such an input, beside one sound input it must pass
+(`tests/garbled.tcl`): Magic's DRC output (a line that does not parse, a
+count other than its DRCCOUNT, no count, a crash), the KLayout decks (a
+missing, empty or cut report, a non-zero exit, a run with its FEOL
+group off), the LEF's pins against the cell's (none, one lacking), a LEF
+pin rect on met2 off its shape or on a layer the check cannot follow,
+SIZE without a sizing table or on a device without W (`tech/size_check.tcl`),
+netgen crashed or cut before its final result (`tech/lvs_check.tcl`),
+FUNC without measures, the block's STA summary without a key, a garbled
+test-results file and a figure report without its value (`bin/unmet`).
+A tool killed by a signal is named so (`jobs::how`); a short that kills
+Magic's resistance extraction is named from the plain netlist, and every
+check keeps its line (case `lab1/output_shorted`).  A damage or limit job
+states how many cases it runs (`CASES N`) and fails when it prints fewer.
 
 ## Views
 
@@ -285,6 +313,15 @@ from 1.80 V down in 0.05 V steps; time steps from ngspice's error control
 adx_nand3_1 at tt 1.8 V, no report yet).  `tests/benchmarks/bench_speed`:
 adx_nand3_1, 27 supplies at tt and ss side by side, 49.5 s on 8 cores
 (`reports/figures/bench_3in.txt`, 2026-12-16, commit 3f89ebf).
+The sweep stops at the first supply where the cell does not work; a
+reduced-swing cell's session then walks on (the walk alone, the same
+hold rule) down to 0.50 V for its datasheet's swing table, which gives
+both levels at every step and says where the outputs do not resolve
+(adx_fa_pt_1: 0.410 / 0.104 V at tt, 0.357 / 0.119 V at ss at 0.50 V,
+the high level below the low one; `labs/lab9/README.md`).  Nothing else
+reads those walks: the minimum supplies and every other figure end
+where the functional run ends.  The kit's counterpart is benched rail
+to rail whichever of our cells names it.
 
 ## The independent check
 
@@ -300,8 +337,17 @@ until settled to 0.1 % of the rail and 0.1 % of the peak current,
 function, arcs, senses and `when` taken from the cell's own DC truth table
 (simulated), the power patterns read from the paper's Table 2 itself,
 every ordered pair of vectors walked in its own order.  `make test` runs
-it on every timed cell's Liberty at both corners (`indep-liberty-*`) and
-on every datasheet (`indep-datasheet-*`).
+it on every timed cell's Liberty at both corners (`indep-liberty-*`), on
+every datasheet (`indep-datasheet-*`) and on `reports/adders.md`
+(`bin/indep report`, `indep-report-adders`: every section's fH pulse and
+every row's worst delay and its transition at the hold the row prints,
+own, through-input and total power, PDP and the not-functional notes,
+for the four adders and the kit's fa_1; tolerances as the datasheet's,
+PDP 5 % + 0.1 fJ, the sum of its factors'; damaged copies
+`indep-damaged-report-{double,swap,section}`).  The walk's deck names
+method, reltol and trtol twice on one `.option` line and ngspice takes
+the first of a repeated key: it runs gear at reltol 1e-4, as stated
+above, and its trapezoidal options do not apply.
 
 | entry | compared with | tolerance |
 |---|---|---|
@@ -316,9 +362,16 @@ on every datasheet (`indep-datasheet-*`).
 | datasheet: worst delay, its transition, the matrix (tt 1.80 V), "(fails)" | its own walk at the hold the printed figure gives | 2 % + 1 ps |
 | datasheet: own and through-input power, energy (= own power x the fH period) | the nine sub-patterns | 3 % + 0.01 uW (0.1 fJ) |
 | datasheet: leakage | DC mean over the vectors | 3 % + 0.01 nW |
-| datasheet: minimum supplies | works at the stated supply, not one step below (a minimum at the sweep's last step, 0.50 V: there only) | exact |
-| datasheet: swing | its walks' levels | 1 % + 2 mV |
-| datasheet: Liberty section | the committed Liberty | 0.5 % (delays 2 %) |
+| datasheet: minimum supplies | works at the stated supply, not one step below (a minimum at the sweep's last step, 0.50 V: there only); "none" (the bench's sweep stopped at its first step): does not work at 1.80 V (functional), or not within 5 ns there (bound) | exact |
+| datasheet: swing (a reduced-swing cell) | a row at every step, 1.80 V to 0.50 V; its walks' levels; what the outputs do ("resolve", or the levels and output changes that do not: counts as some or none, their totals exactly) | 1 % + 2 mV |
+| datasheet: Liberty section | the committed Liberty (every input's capacitance printed and readable; a timed cell's row its Liberty's figures) | 0.5 % (delays 2 %) |
+
+A section the check needs and does not find is a FAIL line, never a
+skip: a datasheet without its minimum-supply, delay-matrix or Liberty
+section, a reduced-swing cell's without its swing section, a row
+missing for the corner checked, a figure that does not read; a Liberty
+without a pin group for a port of the cell's netlist, or without one of
+an arc's tables or an attribute the check compares.
 
 The relative parts hold the interpolation between grid points: over all
 13 cells and both corners the worst is 7.2 % on a delay, 7.9 % on a
@@ -342,10 +395,18 @@ within, it passes.  Damaged copies (`indep-damaged-*`,
 `tests/indep/damaged.tcl`) must fail for their own fault: of adx_xor2_1's
 tt Liberty a factor of 2 on every value, rise and fall exchanged,
 unateness reversed, every `when` inverted, and the writer with min for
-max (pin capacitance over the arcs, `max_capacitance`); of adx_inv_1's
+max (pin capacitance over the arcs, `max_capacitance`), the output's pin
+group removed, `cell_leakage_power` removed, one arc's `cell_rise`
+removed; of adx_inv_1's
 datasheet delays x 2, power x 2, own and through-input power exchanged,
 the worst transition named the other way, the smallest delay printed as
-the worst, a minimum supply one step lower, the matrix transposed.
+the worst, a minimum supply one step lower, the matrix transposed, the
+minimum-supply, delay-matrix and Liberty sections removed, an input
+capacitance garbled (a decimal comma), the functional minimum printed
+"none"; of adx_fa_pt_1's the swing section removed.  (Before these
+checks the six new datasheet copies passed, so did adx_ha_1's tt Liberty
+without its COUT pin group, and a Liberty without `cell_leakage_power`
+or a table stopped the checker with an error, not a FAIL line.)
 `-cache DIR` answers a deck run before from DIR, so the copies cost no
 new simulation.  Its time in `make test` is not measured yet.
 

@@ -7,11 +7,11 @@ section 3, Eq. 5 and Table 1).  Rules, sizing method and grading:
 
 | cell | function | pins | schematic |
 |---|---|---|---|
-| `adx_fa_al3_1` | COUT = maj(A, B, CIN), SUM = A xor B xor CIN | `A B CIN VGND VPWR COUT SUM` | `cells/adx_fa_al3_1/adx_fa_al3_1.cdl` |
+| `adx_fa_al3_1` | COUT = maj(A, B, CIN), SUM = A xor B xor CIN | `A B CIN VGND VNB VPB VPWR COUT SUM` | `cells/adx_fa_al3_1/adx_fa_al3_1.cdl` |
 
-The pins are the kit's `fa_1` order without VPB and VNB: the cell is wider
-than the tap pitch and carries its own well taps, which tie the wells to
-VPWR and VGND (see "What the row makes you do").
+The pins are the kit's `fa_1` order.  The cell fits between the row's kit
+taps: it carries no taps of its own and keeps its VPB and VNB pins (see
+"What the row makes you do").
 
 ## Deriving the 28 transistors (the paper's Fig. 2 is missing)
 
@@ -58,59 +58,91 @@ The method takes one step (MN2B 0.42 -> 0.52): 853 -> 811 ps worst, at
 
 ## What the row makes you do
 
-Six blocks (`tech/blocks.tcl`), left to right: NOR1, NAND1 (B as its outer
-input), a tap column, NOR2, the sum mux with the carry inverter as its
-select inverter (`block_tgmux`), a second tap column, the carry mux with
-CIN's inverter, NAND2.  A and B reach NAND1 along the gate band in met1
-and li1; X1 reaches NOR2 along the band in li1 (between the first
-column's two taps); NOR2's output runs along the nfet row into the sum
-mux; the carry mux's output COB runs back along the nfet row into the sum
-mux's select; CB runs on along the band to NAND2.  Four nets still cross
-blocks: X2 on met2 along the VGND rail, X1 on met2 above the pfet rows,
-CB back to NOR2 and APBC back to the sum mux on two met3 tracks.
+The cell must fit within the sky130hd platform's free span between two
+taps (59 sites, 27.14 um), the widest cell a user's block can place;
+then it carries no tap column (the template's rule, `tech/template.tcl`:
+a cell that fits between two taps carries none; the kit's taps tie its
+wells, pins VPB and VNB), and the grader checks it between kit taps, in
+arrays beside kit taps, beside the lab's other cells and beside copies
+of itself.  The reference is 57 sites (26.22 um, 71.32 um2).
 
-The cell is 73 sites (33.6 um): wider than the tap pitch (28 um), so it
-cannot rely on kit taps.  The rule (`tech/template.tcl`, `tap_reach`): a
-cell with its own tap columns must be tap-self-sufficient, every
-diffusion within tap_pitch / 2 (14.03 um) of a tap of its own columns,
-so that it keeps LU.2 / LU.3 wherever a block places it, with or without
-a kit tap beside it.  One column (3 sites, `tap_column`) in the middle is
-not enough for 30 um of devices, so there are two, one in each half
-(`tap_column_after`: after NAND1 and after the sum mux); the implant bands
-and the lvtn box stop at their edges.  The grader checks such a cell
-(and any cell too wide to sit between two kit taps) also alone, with no
-kit tap beside it: the tap reach measured on its GDS, and Magic's full
-DRC, where LU.2 / LU.3 must not appear (a cell between kit taps hides a
-missing column: the kit taps cover its ends).
+The room is in the floor plan.  Every finger but MN2B's (0.52) is 0.42
+tall, so two neighbouring devices share a diffusion column wherever their
+nets meet there; the devices stand on one grid of gate slots (0.64 um
+apart; an empty slot is a diffusion break), 38 slots, left to right:
+
+| slots | pfets | nfets under them |
+|---|---|---|
+| 0-3 | NAND1 (VPWR [A] X1 [B] VPWR [B] X1 [A] VPWR) | none: room for A's and B's contacts and pins |
+| 5-12 | NOR1, its stack folded A B B A A B B A (X2 p2 VPWR p2 X2 p2 VPWR p2 X2): X2 at both ends | NOR1's two nfets under the first half; NAND1's four under the second (X1 [A] n1 [B] VGND [B] n1 [A] X1: the gates of the pfets above them) |
+| 13-14 | the carry mux, X2 [CB] COB [CIN] X1, on NOR1's strip | the carry mux, X1 [CB] COB [CIN] X2, on NAND1's strip |
+| 16-19 | CIN's inverter and the carry inverter on one VPWR column | their nfets |
+| 22-29 | NOR2, folded like NOR1: ABC at both ends | NOR2's two nfets |
+| 30-31 | none | the sum mux, APBC [COB] SUM [COUT] ABC |
+| 32-33 | the sum mux, ABC [COB] SUM [COUT] APBC, on NAND2's strip | none |
+| 34-37 | NAND2 (APBC at both ends) | NAND2 |
+
+A transmission gate's nfet and pfet carry the same gate in one poly
+column, so their data ends cross: the carry mux's nfets run X1 ... X2,
+its pfets X2 ... X1.  Under NOR1 that costs nothing: on the mux's left
+its pfets meet NOR1 (X2) and its nfets meet NAND1 (X1), whose nfets take
+the A and B gates of NOR1's pfets above them.  The sum mux has no such
+pair (NOR2's ABC end is an X1 gate, APBC's nfets are on CB), so it is
+`block_tgmux`'s pair without the inverter: nfets first, pfets two slots
+on, each select jogging across the gate band; ABC runs straight down the
+column between them and reaches NOR2 in li1 over the two slots without
+pfets, APBC and SUM cross the rows in the empty quarters.
+
+Inputs join in poly: above the pfet rows where another net's gates split
+a net's (A over NAND1 and NOR1, CIN over the carry mux and its
+inverter, X1 over NOR2, CB over NAND2), in the gate band otherwise (B, COB,
+CB at NOR2, X2 at NAND2).  The nets that cross blocks take one met2
+track each: X2 on the lowest (`met2_bus_low`), CB at 0.80, COB at 1.19,
+COUT at 1.65, X1 at 2.2; a net lands where its track passes, or drops
+where no other track runs.  X1 hops on met3 over the CIN and COUT pins
+(the router's via pads at a pin must find no other net's met2 near), and
+NOR2 stands two slots past the inverters to leave room for X1's contact
+and the li1 from it to X1's landing.
+
+Against the 73 sites of the former reference (six `tech/blocks.tcl`
+blocks in a row and two tap columns): the tap columns went (each had put
+about 2 um between two blocks), the carry mux lost the two empty slots
+of `block_tgmux`'s offset, NAND1's nfets moved under NOR1's pfets, the
+two inverters share one strip, and most blocks meet on a shared column
+instead of a break.
 
 Its met2 and met3 keep out of a band round each rail (`m2_rail_keep`,
 `m3_rail_keep` in the template): a block's power grid drops via stacks
 on the rails wherever a met4 stripe crosses them, without looking at the
 cells under them, and their met2 / met3 pads reach 0.185 / 0.165 um from
 the rail's centre line.  The drawing procs refuse met2 or met3 in that
-band, so X2's bus runs on the lowest met2 track allowed (`met2_bus_low`)
-and CB's met3 just above it (`met3_bus_over`).
+band, so X2's track is the lowest met2 allowed and X1's met3 stays out
+of the VPWR rail's band.
 
 Every input and output pin must be reachable by the router: a pin-track
 point on its li1 (or met1) where the router's met1 pad and its via1's
 met2 pad keep their spacing from other nets' metal, and no walled-in
-strap in the pin (the PINS check, `tech/pins_check.py`; SUM's nfet-row
-strap is declared internal with `pin_internal SUM met1`).  Three pins of this cell
-lie under met1 straps along the gate band, so each gets its own place:
-B rises in li1 on a pin track between NOR1 and NAND1 (the gap widens to
-keep 0.17 from both blocks' li1), CIN's poly contact moves right onto a
-pin track and rises to y = 1.87, and SUM sits on the sum mux's M column
-at y = 1.87, above COUT's strap and below X1's met2.  Together they cost
-two sites.
+strap in the pin (the PINS check, `tech/pins_check.py`).  A and B sit in
+the empty nfet row under NAND1's pfets (y = 0.51: A on a contact low on
+NAND1's first gate, B at the foot of li1 from its band contact), CIN on
+a contact on its bar above the pfet row (y = 2.21), COUT on its
+inverter's output column (y = 1.87, above the COB track), SUM
+on the sum mux's pfet output column in the band (y = 1.19).  SUM's
+nfet-row strap lies between X2's and CB's met2 tracks: the router could
+land on it and not leave, so it is declared internal (`pin_internal SUM
+met1`).
 
 ## Attempts that fail, and why (tests/cases/lab6)
 
 `a_cin_swapped` (A and CIN exchanged: LVS only, a full adder is symmetric
-in its inputs), `x1_node_cut` (the node between NAND1 and NOR2 cut: LVS,
-FUNC, and DRC li.3: the cut leaves li1 0.12 apart), `split_x1_jumper`
-(the same node cut by li1's smallest gap and both ends labelled X1: LVS
-names the split net, FUNC), `tg_output_contact_removed` (the licon of
-the sum mux's output pfet column: LVS, FUNC), `nfet_030` (DRC, SIZE, LVS,
-FUNC), `one_tap_column` (the second tap column left out: clean between
-kit taps, but alone the carry mux and NAND2 are beyond the tap reach and
-Magic reports LU.2 / LU.3: DRC).
+in its inputs), `x1_node_cut` (the node between NAND1 and NOR2 cut in its
+li1 along the top of the cell, between X1's landing and NOR2's contact:
+LVS, FUNC, and DRC li.3: the cut leaves li1 0.12 apart),
+`split_x1_jumper` (the same li1 cut by li1's smallest gap and both ends
+labelled X1: LVS names the split net, FUNC), `tg_output_contact_removed`
+(the licon of the sum mux's output pfet column: LVS, FUNC), `nfet_030`
+(NOR1's A nfet trimmed: DRC, SIZE, LVS, FUNC), `one_tap_column` (written
+for the former 73-site cell: its second tap column left out, alone the
+carry mux and NAND2 were beyond the tap reach, DRC.  The cell now carries
+no tap column, so this attempt draws the reference unchanged and passes:
+it cannot fail for its reason, and the test run lists it as a miss).

@@ -7,11 +7,11 @@ Rules, sizing method and grading: `labs/README.md`.  Start from
 
 | cell | function | pins | schematic |
 |---|---|---|---|
-| `adx_fa_al1_1` | COUT = maj(A, B, CIN), SUM = A xor B xor CIN | `A B CIN VGND VPWR COUT SUM` | `cells/adx_fa_al1_1/adx_fa_al1_1.cdl` |
+| `adx_fa_al1_1` | COUT = maj(A, B, CIN), SUM = A xor B xor CIN | `A B CIN VGND VNB VPB VPWR COUT SUM` | `cells/adx_fa_al1_1/adx_fa_al1_1.cdl` |
 
-The pins are the kit's `fa_1` order without VPB and VNB: like lab 6's
-adder, the cell is wider than the tap pitch and carries its own well taps,
-which tie the wells to VPWR and VGND.
+The pins are the kit's `fa_1` order: the cell fits between the taps a
+block puts in every row and carries none of its own, so its wells are
+pins (VNB, VPB) that the kit's taps tie to VGND and VPWR.
 
 ## Deriving the 28 transistors (the paper's Fig. 1 is missing)
 
@@ -74,10 +74,10 @@ method stops.
 
 ## What the row makes you do
 
-Six blocks (`tech/blocks.tcl`), left to right: XOR (`block_tgmux` on A),
-a tap column, XNOR (`block_tgmux` on B), the sum mux (`block_tgmux` on
-CIN, its select inverter making CB), a second tap column, the carry mux
-(`block_tgpair`: the TG pair without a select inverter), AND and OR
+Six blocks (`tech/blocks.tcl`), left to right, each one contact gap
+after the last: XOR (`block_tgmux` on A), XNOR (`block_tgmux` on B), the
+sum mux (`block_tgmux` on CIN, its select inverter making CB), the carry
+mux (`block_tgpair`: the TG pair without a select inverter), AND and OR
 together (`block_tgpair` on BB / B with A as its common node M: its D0 is
 AND, its D1 OR), and the two fixed-level devices (`block_pull2`).
 
@@ -104,15 +104,23 @@ AND, its D1 OR), and the two fixed-level devices (`block_pull2`).
   top one low enough that its via2 pads keep m2.2 from B's met2.  All
   met2 and met3 keep out of the rails' band (`m2_rail_keep`,
   `m3_rail_keep`).
-- The cell is 68 sites (31.28 um, 85.08 um2), wider than the tap pitch
-  (28 um): two tap columns (`tap_column_after`: after XOR and after the
-  sum mux) keep every diffusion within `tap_reach` of one of them, alone
-  or between kit taps; the grader checks both.
-- Pins the router can reach (`tech/pinaccess.tcl`): B on XOR's D0 column
-  (placed on a pin track) at y = 1.87; A on XOR's select riser at the band
-  (1.19); CIN on the carry mux's select riser (a pin track) at 1.87; SUM on
-  the sum mux's M column at 1.87; COUT on the track right of the carry
-  mux's M column at 1.87, clear of OR's via2 on the left.
+- The cell is 58 sites (26.68 um, 72.57 um2): within the sky130hd
+  platform's free span between its taps (59 sites, 27.14 um), the widest
+  cell a user's block can place, so it carries no tap column; the grader
+  checks it between kit taps and in arrays beside kit taps and beside
+  itself.  The room came from the floor plan: no tap columns (each had
+  put 2.32 um between two blocks: 1.38 um of taps, its implant margins
+  and a site's rounding), XOR's first gate at the lvtn limit (0.56), and
+  each block's first gate 0.40 past the previous block's select contact
+  pad (its D0 column's li1 then keeps li.3 from the pad and its
+  diffusion licon.14 from the contact), where 0.56 had been counted
+  from the pad.
+- Pins the router can reach (`tech/pinaccess.tcl`): B on XOR's D0 column,
+  bridged in li1 to the nearest track, at y = 1.87; A on XOR's select
+  riser at the band (1.19); CIN on the carry mux's select riser (a pin
+  track) at 1.87; SUM on the sum mux's M column at 1.87; COUT on the carry
+  mux's M column, bridged to the first track whose router met2 pad keeps
+  m2.2 from OR's via2 on the column left of it, at 1.87.
 - SUM's met1 strap (the sum mux's two output columns tied on the nfet
   row) is walled in: the CB strap above it in met1, A's met2 right beside
   it.  The
@@ -127,9 +135,10 @@ AND, its D1 OR), and the two fixed-level devices (`block_pull2`).
 ## Attempts that fail, and why (tests/cases/lab7)
 
 `nfet_030` (AND's pull-down nfet trimmed to 0.30 um: DRC, SIZE, LVS,
-FUNC), `ab_node_cut` (the node AB cut over the tap column: XNOR's D0
-floats: LVS, FUNC), `a_cin_swapped` (A and CIN exchanged: LVS only, a full
-adder is symmetric in its inputs), `tg_output_contact_removed` (the licon
+FUNC), `ab_node_cut` (the node AB's met1 cut halfway between XOR's and
+XNOR's blocks: XNOR's D0 floats: LVS, FUNC), `a_cin_swapped` (A and CIN
+exchanged: LVS only, a full adder is symmetric in its inputs),
+`tg_output_contact_removed` (the licon
 of the sum mux's output pfet column, SUM's only contact there: LVS,
 FUNC), `pin_access_sum_strap` (SUM's walled-in met1 strap left in the
 pin, no `pin_internal SUM met1`: PINS, in the cell, where the routed

@@ -12,8 +12,8 @@ after its references [6, 7]).  Rules, sizing method and grading:
 
 The pins are the kit's `fa_1` order.  The cell is 39 sites (17.94 um),
 narrower than the tap pitch: it sits between kit taps like the small
-cells and keeps its VPB and VNB pins (lab 6's AL-3, 73 sites, carries tap
-columns instead).
+cells and keeps its VPB and VNB pins, as lab 6's AL-3 (57 sites) and lab
+7's AL-1 (58 sites) do.
 
 ## Deriving the 26 transistors (the paper's Fig. 1 is missing)
 

@@ -81,7 +81,8 @@ ordered input transition held 5 ns, worst level over the walk:
 |---|---|---|
 | tt, 1.80 V, 25 C | 0.608 V = 0.338 VDD (COUT at 000) | 1.091 V = 0.606 VDD (COUT at 101) |
 | ss, 1.60 V, 100 C | 0.616 V = 0.385 VDD (COUT at 000) | 0.894 V = 0.559 VDD (COUT at 101) |
-| tt, 0.50 V (100 ns per vector) | up to 0.204 V | down to 0.099 V: the levels overlap, not functional |
+| tt, 0.50 V, 25 C (bench walk, 100 ns per vector; datasheet) | 0.410 V = 0.82 VDD (SUM at 011) | 0.104 V = 0.21 VDD (SUM at 111): the high level is below the low one, not functional |
+| ss, 0.50 V, 100 C (the same) | 0.357 V = 0.71 VDD (SUM at 011) | 0.119 V = 0.24 VDD (SUM at 111): the same |
 
 So the cell's data states `swing {0.39 0.56}` (the ss levels, rounded to
 0.01): the function check wants every low output at most 10 % of that
@@ -90,6 +91,18 @@ The margin is a fraction of the stated swing, not of VDD
 (`tech/function.tcl`): with 10 % of VDD round levels only 0.17 VDD apart,
 an output stuck half way would pass as both a 0 and a 1.  The broken
 attempts below show that the check still fails a broken cell.
+
+The datasheet's swing table (`cells/adx_fa_pt_1/datasheet.md`, "Output
+swing") gives both levels at every step of the sweep, 1.80 V down to
+0.50 V at tt and ss, and says at each what the outputs do: they resolve
+down to the functional minimum supply (1.10 V tt, 1.05 V ss); below it
+more levels fall short of the stated swing step by step, from 0.90 V (tt)
+/ 0.85 V (ss) some output changes never cross VDD / 2, and from 0.65 V
+(tt) / 0.60 V (ss) the lowest high level is below the highest low one, so
+the outputs keep no two levels apart; at 0.50 V 9 of the 16 levels
+(vector and output) are off and 36 of the walk's 64 output changes never
+cross VDD / 2, at both corners.  The independent check
+(`bin/indep datasheet adx_fa_pt_1`) walks every row again.
 
 What the swing costs a user: the next gate sees 0.6 V for a 0 and 1.1 V
 for a 1 at tt after 5 ns, both beyond an lvt threshold, so a static gate
@@ -152,7 +165,7 @@ and above the pfet rows of the XOR and the AND/OR.  Pins: A above the
 XOR's pass pfet, COUT on the carry mux's M join above its pfets, B, CIN
 and SUM on the nfet row's pin track (y = 0.51).
 
-39 sites, 17.94 x 2.72 um (48.8 um2); lab 6's AL-3 is 73 sites.
+39 sites, 17.94 x 2.72 um (48.8 um2); lab 6's AL-3 is 57 sites.
 
 ## Attempts that fail, and why (tests/cases/lab9)
 
