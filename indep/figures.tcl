@@ -597,8 +597,8 @@ proc figcheck::check_liberty_section {row} {
     lassign $row cname narcs caps leak worst
     set cell [dict get $ctx cell]
     set f [glob -nocomplain [file join $::env(ADX_ROOT) cells $cell ${cell}__${cname}_*.lib]]
-    if {![dict get $ctx reduced] && ![string is integer -strict $narcs]} {
-        # a timed cell (rail to rail: bin/list-cells -timed) has Liberty
+    if {[dict get $ctx timed] && ![string is integer -strict $narcs]} {
+        # a timed cell (bin/list-cells -timed) has Liberty
         libcheck::say 0 "FAIL Liberty section $cname: '$narcs', where a timed cell prints its Liberty's figures"
         return
     }
@@ -652,7 +652,8 @@ proc figcheck::run {cell file dir {only ""}} {
     set net [file join $::env(ADX_ROOT) build cells $cell.pex.spice]
     set ctx [dict create cell $cell dir $dir cond [conditions $text] pats [patterns] net $net holds {} fmins {} \
         ins $ins outs $outs k [llength $ins] truth [truth_table $cell $net $ins $outs [file join $dir dc]] \
-        swing [expr {[dict exists $celld swing] ? [dict get $celld swing] : {0.0 1.0}}] reduced [dict exists $celld swing]]
+        swing [expr {[dict exists $celld swing] ? [dict get $celld swing] : {0.0 1.0}}] reduced [dict exists $celld swing] \
+        timed [expr {![dict exists $celld swing] && ![dict exists $celld untimed]}]]
     set walked [dict create]
     set ::libcheck::lines {}; set ::libcheck::nfail 0
     set glance [table $text "## At a glance"]

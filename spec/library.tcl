@@ -48,8 +48,9 @@ labs {
            cases {a_cin_swapped ab_node_cut nfet_030 pin_access_sum_strap tg_output_contact_removed}}
     lab8  {cells {adx_fa_al2_1}
            cases {a_b_swapped bn_node_cut nfet_030 size_w_pfet_narrow tg_output_contact_removed}}
-    lab9  {cells {adx_fa_pt_1}
-           cases {a_cin_swapped mux_output_contact_removed nfet_030 xn_node_cut}}
+    lab9  {cells {adx_fa_pt_1 adx_fa_ptr_1}
+           cases {a_cin_swapped mux_output_contact_removed nfet_030 ptr_feedback_left_out ptr_mux_output_contact_removed ptr_nfet_030
+                  ptr_xor_xnor_not_interchanged xn_node_cut}}
     lab10 {cells {adx_cmp42_1}
            cases {adder_roles_exchanged intermediate_sum_cut cout_carry_swapped nfet_030 tg_output_contact_removed}}
 }
@@ -94,6 +95,10 @@ damage {
                           tests {garbled-sta-missing-key garbled-sta-sound}}
     unmet-garbled        {what "a garbled test-results file, and a figure report without its value"
                           tests {garbled-results garbled-figure-value garbled-figure-sound}}
+    lvs-device-tolerance {what "every cell's schematic with its first device's W, and L, moved up and down just past netgen's tolerance (read from the kit's setup): LVS alone fails; just inside it passes"
+                          tests {lvs-damage-*-w-up-past lvs-damage-*-w-down-past lvs-damage-*-l-up-past lvs-damage-*-l-down-past lvs-damage-*-w-up-inside lvs-damage-*-w-down-inside lvs-damage-*-l-up-inside lvs-damage-*-l-down-inside}}
+    lvs-port-swap        {what "every cell's schematic with two ports exchanged on its .subckt line: LVS alone fails"
+                          tests {lvs-damage-*-swap unit-port-order}}
     extraction-crash     {what "a short that kills Magic's resistance extraction: named, with every check's line"
                           tests case-lab1-output_shorted}
     liberty-arc-dropped  {what "a Liberty with one timing arc removed" tests liberty-sta-damaged-drop-arc}
@@ -136,6 +141,8 @@ items {
                        tests {block-report-supplies block-report-supplies-damaged-row block-report-supplies-damaged-nods block-report-supplies-damaged-top}}
     footprints        {what "every Liberty cell carries a cell_footprint, one per circuit: drives of one circuit share it, two circuits never do; a resizer keeps each instantiated adder variant"
                        tests {liberty-footprints-* liberty-footprints-damaged-shared liberty-footprints-damaged-missing resize-variants}}
+    planted-bugs      {what "every broken attempt, damaged copy and damage script says in its first lines that it is a deliberate test bug"
+                       tests unit-planted-bugs}
     release-gate      {what "no release while the unmet list holds a row, nor unless the last whole test run is of HEAD without changes and with no failure"
                        tests release-refused}
     papers-by-title   {what "the reference papers found in the seeds folder by their title lines, under any file name; one line naming the title when none carries it"
@@ -162,6 +169,8 @@ gates {
     sta-slack        {what "STA slack of the blocks"}
     sta-limits       {what "the blocks' slew, capacitance and fanout limits"}
     kit-xor          {what "the kit-XOR: no cell equal to a kit cell"}
+    static-ptr       {what "the swing-restored Ours1 (adx_fa_ptr_1): its static supply current in every input state at most 10 x the leakage of adx_fa_pt_1 alone, extracted, tt and ss; a copy with plain inverter outputs (no restorer) past it"
+                      tests {limit-static-ptr-tt-inside limit-static-ptr-tt-past limit-static-ptr-ss-inside limit-static-ptr-ss-past}}
 }
 
 figures {

@@ -811,3 +811,209 @@ proc block_xor_xnor_dpl {gx W gap} {
     dict create c $c in_A [list $xa $ya] x0 [expr {[lindex $c 0] - 0.145}] x1 [expr {[lindex $c 5] + 0.145}] \
         n0 $n0 p0 $p0 mn $mn mp $mp
 }
+
+# --- the swing-restored Ours1 (adx_fa_ptr_1, lab 9) --------------------------
+# Blocks of Ours1 with restoring output buffers (labs/lab9/README.md, "The
+# restoring stage").  As the pass-transistor blocks above: one input per
+# slot, the n and p fingers of a slot in one poly column, a net that both
+# rows share at one column crossing the band there in li1.
+
+# Single-finger devices of TYPE (n or p) side by side from the gate X, one
+# per slot, widths WIDTHS; "|" in the list breaks the diffusion.
+# Neighbours of equal width share their S/D column; where the width
+# changes (or at "|") the diffusion breaks: the next one starts 0.27 on
+# (diff/tap.3), its gate 0.56 further.  Returns one {gx left right dev}
+# per slot: the gate's left edge, the left and right S/D columns (a shared
+# column is one slot's right and the next one's left), the device.
+proc ptr_row {type x widths} {
+    set P [expr {$row::L + 0.29}]
+    set y [expr {$type eq "n" ? $row::ndiff_y0 : $row::pdiff_y0}]
+    set gx $x; set prev ""; set slots {}; set brk 0
+    foreach w $widths {
+        if {$w eq "|"} { set brk 1; continue }
+        if {$prev ne "" && ($brk || abs($w - $prev) > 1e-6)} { set gx [expr {$gx + 0.27 + 0.145 + 0.145}] }
+        set d [if {$type eq "n"} { place_nfet $gx $y $w 1 } else { place_pfet $gx $y $w 1 }]
+        lappend slots [list $gx [fet_sd $d 0] [fet_sd $d 1] $d]
+        set gx [expr {$gx + $P}]; set prev $w; set brk 0
+    }
+    return $slots
+}
+# a slot's gate x, left and right columns, device; the centre of its gate
+proc ptr_g {s} { lindex $s 0 }
+proc ptr_l {s} { lindex $s 1 }
+proc ptr_r {s} { lindex $s 2 }
+proc ptr_d {s} { lindex $s 3 }
+proc ptr_mid {s} { expr {[lindex $s 0] + $row::L / 2.0} }
+# do slots A and B (A left of B) share a column?
+proc ptr_shared {a b} { expr {abs([ptr_r $a] - [ptr_l $b]) < 1e-6} }
+
+# The li1 line above the pfet row that reaches contacts there: li.3 above
+# the generator's li1 over the tallest pfet finger (0.06 past its
+# diffusion), and its contacts licon.9 + psdm.5a (0.235) above a finger
+# of the minimum.
+proc ptr_top_y {} { expr {$row::pdiff_y1 + 0.06 + $draw::li_space + $draw::ct / 2.0} }
+# A poly contact on a pfet-only slot S above its pfet row, on the
+# ptr_top_y line (a net that reaches it there in li1); the gate poly
+# rises to it.
+proc ptr_top_contact {s} {
+    set g [ptr_g $s]; set yt [ptr_top_y]
+    wire_poly $g [dict get [ptr_d $s] y1] [expr {$g + $row::L}] [expr {$yt + 0.135}]
+    poly_contact [ptr_mid $s] $yt h
+    return [list [ptr_mid $s] $yt]
+}
+
+# Ours1's NAND and NOR at the carry mux, pass gates on one A bar (W: MND
+# MPD MNR MPR).  NAND: ND = A ? X : 1, MND (nfet, gate A) passes X, MPD
+# (pfet) pulls up from VPWR; NOR: NR = A ? 0 : XN, MPR (pfet) passes XN,
+# MNR (nfet) pulls down to VGND.  MND may fold into two fingers:
+#   nfet  X [A] ND [A] X  |  VGND [A] NR       (a diffusion break)
+#   pfet  VPWR [A] ND        XN [A] NR         (over the first and last slot)
+# ND and NR cross the band at their columns; A's contact sits in the band
+# at the break, where no column crosses.  The X columns are the cell's to
+# join (its X strap along the nfet row).
+proc block_ptnandnor {gx W} {
+    set L $row::L; set yc $row::gate_ct_y
+    foreach d {MPD MNR MPR} {
+        if {[row::fingers [string index $d 1] [dict get $W $d]] != 1} { error "block_ptnandnor: $d ([dict get $W $d]) must be one finger" }
+    }
+    set nf [row::fingers n [dict get $W MND]]
+    if {$nf > 2} { error "block_ptnandnor: MND ([dict get $W MND]) folds into $nf fingers, at most 2" }
+    set wnd [expr {[dict get $W MND] / $nf}]
+    set ns [ptr_row n $gx [concat [lrepeat $nf $wnd] | [dict get $W MNR]]]
+    set s0 [lindex $ns 0]; set sl [lindex $ns end]
+    set pd [place_pfet [ptr_g $s0] $row::pdiff_y0 [dict get $W MPD] 1]
+    set pr [place_pfet [ptr_g $sl] $row::pdiff_y0 [dict get $W MPR] 1]
+    # gates: the slots with a pfet above join it, the others rise to the bar
+    foreach s $ns {
+        if {$s eq $s0 || $s eq $sl} { gate_poly_to [ptr_d $s] 0 $row::pdiff_y0 } else { pt_n_gate_up [ptr_d $s] 0 }
+    }
+    gate_bar [ptr_g $s0] [expr {[ptr_g $sl] + $L}]
+    # ND (first nfet's right column) and NR (last nfet's right) cross
+    set xnd [ptr_r $s0]; set xnr [ptr_r $sl]
+    foreach x [list $xnd $xnr] { li1_column $x [dict get [ptr_d $s0] y] [dict get $pd y1] }
+    # rails: the NAND pfet's left column, the NOR nfet's left
+    sd_to_rail $pd 0 VPWR
+    sd_to_rail [ptr_d $sl] 0 VGND
+    # A: in the band at the break
+    set xa [expr {([ptr_r [lindex $ns end-1]] + [ptr_l $sl]) / 2.0}]
+    poly_contact $xa $yc h
+    set xs [list [ptr_l $s0]]
+    if {$nf == 2} { lappend xs [ptr_r [lindex $ns 1]] }
+    dict create in_A [list $xa $yc] x_cols $xs nd_col $xnd nr_col $xnr xn_col [fet_sd $pr 0] \
+        x0 [expr {[ptr_l $s0] - 0.145}] x1 [expr {$xnr + 0.145}] mpd $pd mpr $pr mnr [ptr_d $sl] slots $ns
+}
+
+# The sum's output stage with its mux (Ours1 with buffers), left to
+# right, one pfet strip (W: MPSO MNSO MPSF MPSC MPS MNS):
+#   pfet  VPWR [SB] SUM [SB] VPWR [SUM] s1 [CB] SB [CIN] XN
+#   nfet        VGND [SB] SUM                 SB [CIN] X    (under slots 1, 4)
+# the inverter (two fingers), the restorer VPWR - MPSF (gate SUM, the
+# feedback) - s1 - MPSC (gate CB) - SB, the mux pfet MPS (XN, CIN = 0).
+# SUM crosses the band at its column and runs along the band in li1 to
+# MPSF's contact; SB crosses at its column (the mux's) and reaches the
+# inverter's contact (its first slot) in met1 along the band; MPSC's contact sits
+# above the pfet row (cb_top: the cell brings CB there in li1).  The CIN
+# slot is the cell's to join (a bar with the carry's mux).
+proc block_ptrsum {gx W} {
+    set L $row::L; set yc $row::gate_ct_y
+    if {[row::fingers p [dict get $W MPSO]] != 2} { error "block_ptrsum: MPSO ([dict get $W MPSO]) must fold into two fingers" }
+    set fo [expr {[dict get $W MPSO] / 2.0}]
+    set ps [ptr_row p $gx [list $fo $fo [dict get $W MPSF] [dict get $W MPSC] [dict get $W MPS]]]
+    lassign $ps i0 i1 f g m
+    set ni [place_nfet [ptr_g $i1] $row::ndiff_y0 [dict get $W MNSO] 1]
+    set nm [place_nfet [ptr_g $m] $row::ndiff_y0 [dict get $W MNS] 1]
+    if {![ptr_shared $i0 $i1] || ![ptr_shared $i1 $f] || ![ptr_shared $f $g] || ![ptr_shared $g $m]} {
+        error "block_ptrsum: the inverter's fingers, MPSF, MPSC and MPS must share their columns (equal widths)"
+    }
+    foreach n [list $ni $nm] { gate_poly_to $n 0 $row::pdiff_y0 }
+    gate_bar [ptr_g $i0] [expr {[ptr_g $i1] + $L}]
+    gate_bar [ptr_g $f] [expr {[ptr_g $f] + $L}]
+    set cb [ptr_top_contact $g]
+    set y1 [dict get [ptr_d $i0] y1]
+    # SUM and SB cross the band
+    set xs [ptr_r $i0]; set xb [ptr_l $m]
+    foreach x [list $xs $xb] { li1_column $x [dict get $ni y] $y1 }
+    # rails
+    sd_to_rail [ptr_d $i0] 0 VPWR
+    sd_to_rail [ptr_d $i1] 1 VPWR
+    sd_to_rail $ni 1 VGND
+    # SUM along the band to MPSF's contact
+    set xf [ptr_mid $f]
+    poly_contact $xf $yc h
+    wire_li1 [expr {$xs - 0.085}] [expr {$yc - 0.085}] $xf [expr {$yc + 0.085}]
+    # SB in met1 along the band to the inverter's contact
+    set xi [contact_on_gate [ptr_g $i0] left]
+    poly_contact $xi $yc v
+    foreach x [list $xi $xb] { mcon_at $x $yc }
+    strap_met1 $xi $xb $yc
+    dict create sum_col $xs sb_col $xb xn_col [ptr_r $m] x_col [fet_sd $nm 1] cb_top $cb mux $m \
+        x0 [expr {[ptr_l $i0] - 0.145}] x1 [expr {[ptr_r $m] + 0.145}] mpf [ptr_d $f] mps [ptr_d $m] mns $nm mni $ni
+}
+
+# The carry's output stage with its mux, the sum's mirrored in order
+# (W: MPC MNC MPCB MPCF MPCO MNCO):
+#   pfet  ND [CIN] CB [B] c1 [COUT] VPWR [CB] COUT [CB] VPWR
+#   nfet  NR [CIN] CB                VGND [CB] COUT         (under the mux
+#                                                          and the inverter's first slot)
+# the mux pfet MPC (ND, CIN = 0), the restorer CB - MPCB (gate B) - c1 -
+# MPCF (gate COUT, the feedback) - VPWR, the inverter.  MPC in two fingers
+# puts CB at both ends of the mux, CB [CIN] ND [CIN] CB, the nfet under
+# the second; MPC on a diffusion of its own where its fingers' width
+# differs from MPCB's.  CB crosses the band at the mux nfet's column and
+# rises above the pfet row with its other columns: along ptr_top_y in li1
+# to the inverter's contact (cb_top), a line the cell extends to the sum's
+# MPSC; COUT crosses the band at its column and runs along the band in li1
+# to MPCF's contact; MPCB's contact sits in the band (b_band: the cell
+# lands B there).  The VPWR column under the CB line reaches the rail in
+# met1.
+proc block_ptrcarry {gx W} {
+    set L $row::L; set yc $row::gate_ct_y; set yp 1.70
+    if {[row::fingers p [dict get $W MPCO]] != 2} { error "block_ptrcarry: MPCO ([dict get $W MPCO]) must fold into two fingers" }
+    set nfm [row::fingers p [dict get $W MPC]]
+    if {$nfm > 2} { error "block_ptrcarry: MPC ([dict get $W MPC]) folds into $nfm fingers, at most 2" }
+    set fo [expr {[dict get $W MPCO] / 2.0}]
+    set ps [ptr_row p $gx [concat [lrepeat $nfm [expr {[dict get $W MPC] / $nfm}]] [list [dict get $W MPCB] [dict get $W MPCF] $fo $fo]]]
+    set ms [lrange $ps 0 [expr {$nfm - 1}]]
+    lassign [lrange $ps $nfm end] g f i0 i1
+    set m [lindex $ms end]
+    if {![ptr_shared $g $f] || ![ptr_shared $f $i0] || ![ptr_shared $i0 $i1]} {
+        error "block_ptrcarry: MPCB, MPCF and the inverter's fingers must share their columns (equal widths)"
+    }
+    set nm [place_nfet [ptr_g $m] $row::ndiff_y0 [dict get $W MNC] 1]
+    set ni [place_nfet [ptr_g $i0] $row::ndiff_y0 [dict get $W MNCO] 1]
+    foreach n [list $nm $ni] { gate_poly_to $n 0 $row::pdiff_y0 }
+    gate_bar [ptr_g $i0] [expr {[ptr_g $i1] + $L}]
+    gate_bar [ptr_g $g] [expr {[ptr_g $g] + $L}]
+    gate_bar [ptr_g $f] [expr {[ptr_g $f] + $L}]
+    if {$nfm == 2} { gate_bar [ptr_g [lindex $ms 0]] [expr {[ptr_g $m] + $L}] }
+    set y1 [dict get [ptr_d $m] y1]
+    set yt [ptr_top_y]
+    # CB crosses at the mux nfet's column, COUT at the inverter's
+    set xb [ptr_r $m]; set xo [ptr_r $i0]
+    foreach x [list $xb $xo] { li1_column $x [dict get $nm y] $y1 }
+    # rails: VGND under the inverter; VPWR at the inverter's right column
+    # in li1, at MPCF's (under the CB line) in met1
+    sd_to_rail $ni 0 VGND
+    sd_to_rail [ptr_d $i1] 1 VPWR
+    set xv [ptr_r $f]
+    mcon_at $xv $yp v
+    wire_met1 [expr {$xv - 0.115}] $yp [expr {$xv + 0.115}] $row::height
+    # CB above the pfet row: its columns up to the line, the line to the
+    # inverter's contact
+    set top [ptr_top_contact $i0]
+    set xcb [list $xb]
+    if {$nfm == 2} { lappend xcb [ptr_l [lindex $ms 0]] }
+    if {![ptr_shared $m $g]} { lappend xcb [ptr_l $g] }
+    foreach x $xcb { li1_column $x [expr {$y1 - 0.1}] [expr {$yt + 0.085}] }
+    set xl [tcl::mathfunc::min {*}$xcb]
+    wire_li1 [expr {$xl - 0.085}] [expr {$yt - 0.085}] [lindex $top 0] [expr {$yt + 0.085}]
+    # COUT along the band to MPCF's contact
+    set xf [ptr_mid $f]
+    poly_contact $xf $yc h
+    wire_li1 $xf [expr {$yc - 0.085}] [expr {$xo + 0.085}] [expr {$yc + 0.085}]
+    # B: MPCB's contact in the band, clear of the CB column
+    set xg [contact_on_gate [ptr_g $g] right]
+    poly_contact $xg $yc v
+    dict create cb_col $xb cout_col $xo nd_col [ptr_l $m] nr_col [fet_sd $nm 0] cb_top [list $xl $yt] b_band [list $xg $yc] mux [lindex $ms 0] \
+        x0 [expr {[ptr_l [lindex $ms 0]] - 0.145}] x1 [expr {[ptr_r $i1] + 0.145}] last_gate [ptr_g $i1] mpf [ptr_d $f] mpc [ptr_d $m] mnc $nm mni $ni
+}

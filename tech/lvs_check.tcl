@@ -5,7 +5,28 @@
 #   lvscheck::verdict OUT DETAIL HOW   {ok whys}: OUT netgen's output,
 #                                      DETAIL its report file's text, HOW
 #                                      how it ended (jobs::how)
+#   lvscheck::ports LAYOUT SCHEMATIC CELL   "" when both netlists' .subckt
+#                                      lines give CELL's ports in one order,
+#                                      else what differs.  netgen matches
+#                                      pins by name and lets an order
+#                                      change pass; every view (LEF,
+#                                      Verilog, Liberty, a block's netlist)
+#                                      connects by this order.
 namespace eval lvscheck {}
+
+proc lvscheck::subckt_ports {file cell} {
+    if {[catch {open $file} fh]} { error "cannot read $file" }
+    set t [string map [list "\n+" " "] [read $fh]]; close $fh
+    if {![regexp -line -nocase "^\\.subckt\\s+$cell\\s+(.*)$" $t - ports]} { error "no .subckt $cell in $file" }
+    return [regexp -all -inline {\S+} $ports]
+}
+
+proc lvscheck::ports {layout schematic cell} {
+    if {[catch {list [subckt_ports $layout $cell] [subckt_ports $schematic $cell]} r]} { return $r }
+    lassign $r l s
+    if {$l eq $s} { return "" }
+    return "the .subckt ports differ in order: [join $l { }] (layout) vs [join $s { }] (schematic)"
+}
 
 proc lvscheck::verdict {out detail how} {
     set ok 1

@@ -1,4 +1,4 @@
-# Damage procs for the broken attempts of tests/cases/LAB/: each breaks a
+# Deliberate test bugs: damage procs for the broken attempts of tests/cases/LAB/: each breaks a
 # reference cell after it is drawn, in one way, the way a student's slip
 # would.  Sourced by the attempts (an attempt is still one Tcl file that
 # defines the lab's draw_<cell> procs).
@@ -21,6 +21,14 @@ proc remove_pfet_contact {x} {
     draw::erase_rect pdiffc [expr {$x - 0.085}] $y0 [expr {$x + 0.085}] $y1
     draw::paint_rect pdiff [expr {$x - 0.085}] $y0 [expr {$x + 0.085}] $y1
     li1_column $x [expr {$y0 - 0.1}] [expr {$y0 + 0.5}]
+}
+
+# Remove the licon of the nfet column at x whose diffusion starts at y (a
+# single finger's only contact there): diffusion and li1 stay.
+proc remove_nfet_contact {x y} {
+    draw::erase_rect ndiffc [expr {$x - 0.085}] $y [expr {$x + 0.085}] [expr {$y + $row::wmin}]
+    draw::paint_rect ndiff [expr {$x - 0.085}] $y [expr {$x + 0.085}] [expr {$y + $row::wmin}]
+    li1_column $x [expr {$y - 0.1}] [expr {$y + 0.5}]
 }
 
 # The lab's reference with one cell's drawing followed by BODY (the

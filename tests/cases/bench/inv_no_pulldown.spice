@@ -1,4 +1,4 @@
-* A broken inverter for the bench's tests, run as adx_inv_1 (bin/bench -netlist) so that it
+* Deliberate test bug: a broken inverter for the bench's tests, run as adx_inv_1 (bin/bench -netlist) so that it
 * takes that cell's pins and truth table, but its pull-down's drain is
 * cut from Y.  Y can rise and never fall: the bench must report the
 * falling transitions as not resolving and the cell as not functional.

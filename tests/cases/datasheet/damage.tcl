@@ -1,4 +1,4 @@
-# Damaged copies of a datasheet (cells/CELL/datasheet.md), for the tests
+# Deliberate test damage: broken copies of a datasheet (cells/CELL/datasheet.md), for the tests
 # that must catch them: tclsh damage.tcl MODE IN.md OUT.md
 #   double-delay   every worst delay of ours in "At a glance" x 2
 #   double-power   every own-supply power of ours x 2

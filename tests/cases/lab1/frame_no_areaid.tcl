@@ -1,4 +1,4 @@
-# Broken lab1 attempt, gross: adx_inv_1 drawn without its
+# Deliberate test bug, a broken lab1 attempt, gross: adx_inv_1 drawn without its
 # areaid.standardc marker (81/4), as a cell drawn without cell_frame's
 # mask hint would be.  Alone it is a working inverter; the frame check
 # must miss the marker.

@@ -1,4 +1,4 @@
-# Broken lab1 attempt: the reference, but a piece of li1 sits 0.10 um from
+# Deliberate test bug, a broken lab1 attempt: the reference, but a piece of li1 sits 0.10 um from
 # adx_inv_1's output column in the gate band (li.3 wants 0.17).
 # expect: DRC adx_inv_1
 source [file join $env(ADX_ROOT) tests cases damage.tcl]

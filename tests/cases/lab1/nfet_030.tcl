@@ -1,4 +1,4 @@
-# Broken lab1 attempt: the reference, but adx_inv_1's nfet is cut to
+# Deliberate test bug, a broken lab1 attempt: the reference, but adx_inv_1's nfet is cut to
 # W = 0.30 um under the areaid.standardc marker (below the template's 0.42
 # and the model's smallest bin).  The generator would raise a 0.30 request
 # to 0.42, so the diffusion is trimmed after placement.

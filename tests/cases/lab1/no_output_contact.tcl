@@ -1,4 +1,4 @@
-# Broken lab1 attempt: the reference, but the single licon of adx_inv_1's
+# Deliberate test bug, a broken lab1 attempt: the reference, but the single licon of adx_inv_1's
 # nfet drain (the output node Y) is removed: the diffusion stays, the li1
 # column stays, nothing joins them.  The pull-down no longer reaches Y.
 # expect: LVS adx_inv_1

@@ -1,4 +1,4 @@
-# Broken lab1 attempt: adx_inv_1's output column joined to the VGND rail
+# Deliberate test bug, a broken lab1 attempt: adx_inv_1's output column joined to the VGND rail
 # in li1 (the nfet's drain strapped to its source rail).  Magic's
 # resistance extraction dies on such a short (a segmentation fault); the
 # grader must say how Magic ended, name the short from the plain

@@ -1,4 +1,4 @@
-# Broken lab1 attempt, just past the rule: a piece of met2 (another net:
+# Deliberate test bug, a broken lab1 attempt, just past the rule: a piece of met2 (another net:
 # none) whose edge comes 0.005 inside the clearance the router's via1 pad
 # needs at adx_inv_1's only access point for A (1.15, 1.19): its met2 pad
 # (0.23 square) would sit 0.135 from it, m2.2 wants 0.14.

@@ -1,4 +1,4 @@
-# Broken lab1 attempt: the reference, but adx_inv_2's output pin is put
+# Deliberate test bug, a broken lab1 attempt: the reference, but adx_inv_2's output pin is put
 # half a track off the router's grid.  pin_on_track refuses it, so the
 # cell is never drawn.
 # expect: BUILD adx_inv_2

@@ -1,4 +1,4 @@
-# Broken lab1 attempt: the reference, but adx_inv_1's pins A and Y are
+# Deliberate test bug, a broken lab1 attempt: the reference, but adx_inv_1's pins A and Y are
 # swapped: each label sits on the other's net.  Every shape is legal, so
 # the layout checks pass; LVS against the schematic finds A and Y on each
 # other's nets, and FUNC, which drives the pin labelled A (now the

@@ -1,4 +1,4 @@
-# Broken lab1 attempt: adx_inv_1's nfet MN (table 0.52, one finger filling
+# Deliberate test bug, a broken lab1 attempt: adx_inv_1's nfet MN (table 0.52, one finger filling
 # the nfet band 0.37..0.89) drawn at W = 0.515, one 0.005 grid step under
 # its table width.  Its diffusion (ndiff, then the nfetlvt channel, which
 # turns back into the poly it was) loses 0.005 along the finger's top

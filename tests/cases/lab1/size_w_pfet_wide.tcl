@@ -1,4 +1,4 @@
-# Broken lab1 attempt: adx_inv_1's pfet MP (table 0.84, two fingers of
+# Deliberate test bug, a broken lab1 attempt: adx_inv_1's pfet MP (table 0.84, two fingers of
 # 0.42 at y 1.485..1.905) drawn at W = 0.845: its first finger (gate x
 # 1.115..1.465) is 0.005 taller at its bottom edge (pdiff under its two
 # S/D, pfetlvt under its gate), one grid step over the table.  netgen

@@ -1,4 +1,4 @@
-# Broken lab1 attempt: adx_inv_2's pull-down drawn at the method's start
+# Deliberate test bug, a broken lab1 attempt: adx_inv_2's pull-down drawn at the method's start
 # size (MN 0.84, two fingers of 0.42) instead of the table's final 1.04.
 # expect: SIZE adx_inv_2
 # expect: LVS adx_inv_2

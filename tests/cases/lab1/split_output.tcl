@@ -1,4 +1,4 @@
-# Broken lab1 attempt, just past the rule: adx_inv_1's output column cut
+# Deliberate test bug, a broken lab1 attempt, just past the rule: adx_inv_1's output column cut
 # in the gate band by the smallest gap li1 allows (0.17, li.3: DRC-clean)
 # and the pfet half given a pin Y of its own.  The halves join only by
 # their label: the extraction must keep them apart.

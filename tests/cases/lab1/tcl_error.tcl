@@ -1,4 +1,4 @@
-# Broken lab1 attempt: adx_inv_1's proc calls a proc that does not exist.
+# Deliberate test bug, a broken lab1 attempt: adx_inv_1's proc calls a proc that does not exist.
 # expect: BUILD adx_inv_1
 source [file join $env(ADX_ROOT) cells adx_inv_2 adx_inv_2.tcl]
 proc draw_adx_inv_1 {} {

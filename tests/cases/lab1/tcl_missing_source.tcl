@@ -1,4 +1,4 @@
-# Broken lab1 attempt: it sources a helper file that does not exist, then
+# Deliberate test bug, a broken lab1 attempt: it sources a helper file that does not exist, then
 # defines both cells.  The grader names the file and line and still
 # grades the cells.
 # expect: BUILD attempt

@@ -1,4 +1,4 @@
-# Broken lab1 attempt: adx_inv_1's proc reads a variable it never set.
+# Deliberate test bug, a broken lab1 attempt: adx_inv_1's proc reads a variable it never set.
 # The grader names the file and line, and still grades adx_inv_2.
 # expect: BUILD adx_inv_1
 proc draw_adx_inv_1 {} {

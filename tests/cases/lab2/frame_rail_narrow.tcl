@@ -1,4 +1,4 @@
-# Broken lab2 attempt, just past the rule: adx_nor2_1's VGND rail one
+# Deliberate test bug, a broken lab2 attempt, just past the rule: adx_nor2_1's VGND rail one
 # grid step (0.005 um) narrower than the template's 0.48, along its whole
 # width.
 # expect: BUILD adx_nor2_1

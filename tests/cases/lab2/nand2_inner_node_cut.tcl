@@ -1,4 +1,4 @@
-# Broken lab2 attempt: adx_nand2_1 with the met1 that joins the two
+# Deliberate test bug, a broken lab2 attempt: adx_nand2_1 with the met1 that joins the two
 # chains' inner nodes cut in the middle.  Each chain still pulls Y down,
 # so the function holds; the schematic has one inner node x, so LVS must
 # fail.

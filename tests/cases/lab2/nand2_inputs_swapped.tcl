@@ -1,4 +1,4 @@
-# Broken lab2 attempt: adx_nand2_1 with its pins A and B exchanged.  The
+# Deliberate test bug, a broken lab2 attempt: adx_nand2_1 with its pins A and B exchanged.  The
 # cell is still a NAND of its two inputs, so the function check passes;
 # but the schematic puts A on the output side of the stack (A and B are
 # not declared permutable), so LVS must fail.

@@ -1,4 +1,4 @@
-# Broken lab2 attempt: the reference, but the first nfet finger of
+# Deliberate test bug, a broken lab2 attempt: the reference, but the first nfet finger of
 # adx_nand2_1 (A, on the output side) is trimmed to W = 0.30 um.
 # expect: DRC adx_nand2_1
 # expect: FUNC adx_nand2_1

@@ -1,4 +1,4 @@
-# Broken lab2 attempt: adx_nor2_1 with the met1 that joins the pull-up
+# Deliberate test bug, a broken lab2 attempt: adx_nor2_1 with the met1 that joins the pull-up
 # stack's inner node x cut between its third and fourth columns.
 # expect: LVS adx_nor2_1
 # expect: SIZE adx_nor2_1

@@ -1,4 +1,4 @@
-# Broken lab2 attempt: adx_nor2_1's B pull-down drawn at 2 x 0.45 = 0.90 um
+# Deliberate test bug, a broken lab2 attempt: adx_nor2_1's B pull-down drawn at 2 x 0.45 = 0.90 um
 # instead of the table's 0.84.
 # expect: SIZE adx_nor2_1
 # expect: LVS adx_nor2_1

@@ -1,4 +1,4 @@
-# Broken lab2 attempt, just past the rule: a piece of li1 0.080 from
+# Deliberate test bug, a broken lab2 attempt, just past the rule: a piece of li1 0.080 from
 # adx_nand2_1's right edge, one grid step inside half of li.3 (0.085).
 # Beside a kit cell it passes; beside a mirrored copy of itself the two
 # pieces are 0.160 apart (li.3 wants 0.17).

@@ -1,4 +1,4 @@
-# Broken lab2 attempt, just past the rule, the other way round from
+# Deliberate test bug, a broken lab2 attempt, just past the rule, the other way round from
 # self_li1_near_edge: a piece of li1 0.080 from adx_nor2_1's left edge,
 # one grid step inside half of li.3 (0.085).  Beside a mirrored copy of
 # itself the two pieces are 0.160 apart (li.3 wants 0.17); the correct

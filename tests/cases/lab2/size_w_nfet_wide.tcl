@@ -1,4 +1,4 @@
-# Broken lab2 attempt: adx_nor2_1's nfet MNB (table 0.84, two fingers of
+# Deliberate test bug, a broken lab2 attempt: adx_nor2_1's nfet MNB (table 0.84, two fingers of
 # 0.42 at y 0.37..0.79) drawn at W = 0.845: its first finger (gate x
 # 3.50..3.85) is 0.005 taller at its top edge (ndiff over its two S/D,
 # nfetlvt over its gate), one grid step over the table.  netgen merges

@@ -1,4 +1,4 @@
-# Broken lab3 attempt: adx_nand3_1 with the met1 strap of the inner node
+# Deliberate test bug, a broken lab3 attempt: adx_nand3_1 with the met1 strap of the inner node
 # x2 (between the B and C nfets) cut, so the third chain's x2 column floats
 # apart from the other two.
 # expect: DRC adx_nand3_1

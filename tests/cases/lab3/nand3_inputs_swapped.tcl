@@ -1,4 +1,4 @@
-# Broken lab3 attempt: adx_nand3_1 with pins A and C exchanged.  Still a
+# Deliberate test bug, a broken lab3 attempt: adx_nand3_1 with pins A and C exchanged.  Still a
 # 3-input NAND, so the function holds; the schematic has A at the output
 # end of the stack and C at the ground end, so LVS must fail.
 # expect: LVS adx_nand3_1

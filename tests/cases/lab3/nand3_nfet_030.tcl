@@ -1,4 +1,4 @@
-# Broken lab3 attempt: the reference, but one nfet finger of adx_nand3_1
+# Deliberate test bug, a broken lab3 attempt: the reference, but one nfet finger of adx_nand3_1
 # (the first C finger, gate 6) is trimmed to W = 0.30 um.
 # expect: DRC adx_nand3_1
 # expect: FUNC adx_nand3_1

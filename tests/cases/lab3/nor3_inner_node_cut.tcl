@@ -1,4 +1,4 @@
-# Broken lab3 attempt: adx_nor3_1 with the li1 strap of x2 (between the B
+# Deliberate test bug, a broken lab3 attempt: adx_nor3_1 with the li1 strap of x2 (between the B
 # and C pull-ups) cut at the diffusion break, so the C strip's x2 columns
 # lose the B strip's.
 # expect: LVS adx_nor3_1

@@ -1,4 +1,4 @@
-# Broken lab3 attempt: adx_nor3_1's C pull-down drawn as 2 x 0.50 = 1.00 um
+# Deliberate test bug, a broken lab3 attempt: adx_nor3_1's C pull-down drawn as 2 x 0.50 = 1.00 um
 # instead of the table's 0.84.
 # expect: SIZE adx_nor3_1
 # expect: LVS adx_nor3_1

@@ -1,4 +1,4 @@
-# Broken lab3 attempt, gross: a met3 bus drawn straight (bypassing
+# Deliberate test bug, a broken lab3 attempt, gross: a met3 bus drawn straight (bypassing
 # wire_met3) right over adx_nor3_1's VPWR rail, edge to edge: the power
 # grid's via stacks would short it wherever a stripe crosses.
 # expect: BUILD adx_nor3_1

@@ -1,4 +1,4 @@
-# Broken lab4 attempt: adx_mux2i_1 with the pins A0 and S exchanged.
+# Deliberate test bug, a broken lab4 attempt: adx_mux2i_1 with the pins A0 and S exchanged.
 # expect: LVS adx_mux2i_1
 # expect: FUNC adx_mux2i_1
 source [file join $env(ADX_ROOT) labs lab4 reference.tcl]

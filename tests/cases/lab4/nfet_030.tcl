@@ -1,4 +1,4 @@
-# Broken lab4 attempt: adx_mux2i_1's TG nfet on Sb (MN0, the TG block's
+# Deliberate test bug, a broken lab4 attempt: adx_mux2i_1's TG nfet on Sb (MN0, the TG block's
 # first finger) trimmed to W = 0.30 um.
 # expect: DRC adx_mux2i_1
 # expect: FUNC adx_mux2i_1

@@ -1,4 +1,4 @@
-# Broken lab4 attempt, just past the rule: a met2 wire drawn straight
+# Deliberate test bug, a broken lab4 attempt, just past the rule: a met2 wire drawn straight
 # (bypassing wire_met2) one grid step inside the power grid's keep-out
 # above the VGND rail: its lower edge at 0.320, the keep-out 0.325 (the
 # grid's met2 pad half-height 0.185 plus m2.2's 0.14).  Where a block's

@@ -1,4 +1,4 @@
-# Broken lab4 attempt: adx_mux2i_1 with the met1 that carries Sb from the
+# Deliberate test bug, a broken lab4 attempt: adx_mux2i_1 with the met1 that carries Sb from the
 # select inverter to the TGs cut: the TG gates on Sb float.
 # expect: LVS adx_mux2i_1
 # expect: FUNC adx_mux2i_1

@@ -1,4 +1,4 @@
-# Broken lab4 attempt: adx_mux2i_1's output pull-down MNY drawn at 2 x 0.45
+# Deliberate test bug, a broken lab4 attempt: adx_mux2i_1's output pull-down MNY drawn at 2 x 0.45
 # = 0.90 um instead of the table's 0.84.
 # expect: SIZE adx_mux2i_1
 # expect: LVS adx_mux2i_1

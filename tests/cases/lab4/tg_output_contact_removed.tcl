@@ -1,4 +1,4 @@
-# Broken lab4 attempt: the reference, but the licon of the TG block's pfet
+# Deliberate test bug, a broken lab4 attempt: the reference, but the licon of the TG block's pfet
 # column on the mux node M (the pfet side of both TGs' output) is removed;
 # diffusion and li1 stay.  M then reaches the pfets only through nothing:
 # the transmission gates lose their pfet halves.

@@ -1,4 +1,4 @@
-# Broken lab5 attempt: adx_ha_1 with its outputs COUT and SUM exchanged.
+# Deliberate test bug, a broken lab5 attempt: adx_ha_1 with its outputs COUT and SUM exchanged.
 # expect: LVS adx_ha_1
 # expect: FUNC adx_ha_1
 source [file join $env(ADX_ROOT) labs lab5 reference.tcl]

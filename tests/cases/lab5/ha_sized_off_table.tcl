@@ -1,4 +1,4 @@
-# Broken lab5 attempt: adx_ha_1's carry inverter pull-up MPC drawn at
+# Deliberate test bug, a broken lab5 attempt: adx_ha_1's carry inverter pull-up MPC drawn at
 # 2 x 0.45 = 0.90 um instead of the table's 0.84.
 # expect: SIZE adx_ha_1
 # expect: LVS adx_ha_1

@@ -1,4 +1,4 @@
-# Broken lab5 attempt: adx_xor2_1's first nfet (MNRA, gate A of the NOR)
+# Deliberate test bug, a broken lab5 attempt: adx_xor2_1's first nfet (MNRA, gate A of the NOR)
 # trimmed to W = 0.30 um.
 # expect: DRC adx_xor2_1
 # expect: FUNC adx_xor2_1

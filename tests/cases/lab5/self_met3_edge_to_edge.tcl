@@ -1,4 +1,4 @@
-# Broken lab5 attempt, gross: a met3 track drawn edge to edge through
+# Deliberate test bug, a broken lab5 attempt, gross: a met3 track drawn edge to edge through
 # adx_xor2_1 (clear of the rails' keep-out).  Alone it is legal metal; two
 # copies side by side, a carry chain, join it into one net.
 # expect: BUILD adx_xor2_1

@@ -1,4 +1,4 @@
-# Broken lab5 attempt: adx_xnor2_1 with pins A and B exchanged (every pin
+# Deliberate test bug, a broken lab5 attempt: adx_xnor2_1 with pins A and B exchanged (every pin
 # is made by pin_on_track, pin_near's too).  XNOR is symmetric in A and B,
 # so the function check passes; the schematic is not (A and B sit at
 # different places in the stacks), so LVS must fail.

@@ -1,4 +1,4 @@
-# Broken lab5 attempt: adx_xor2_1 with the met2 jumper that carries R (the
+# Deliberate test bug, a broken lab5 attempt: adx_xor2_1 with the met2 jumper that carries R (the
 # NOR's output) to the AOI's R gates removed: those gates float.
 # expect: FUNC adx_xor2_1
 # expect: LVS adx_xor2_1

@@ -1,4 +1,4 @@
-# Broken lab6 attempt: the AL-3 adder with pins A and CIN exchanged.  A
+# Deliberate test bug, a broken lab6 attempt: the AL-3 adder with pins A and CIN exchanged.  A
 # full adder is symmetric in its three inputs, but CIN selects the carry
 # mux while A feeds the NAND/NOR pair: LVS must catch it.
 # expect: LVS adx_fa_al3_1

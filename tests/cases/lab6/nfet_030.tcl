@@ -1,4 +1,4 @@
-# Broken lab6 attempt: the AL-3 adder with NOR1's A nfet trimmed to
+# Deliberate test bug, a broken lab6 attempt: the AL-3 adder with NOR1's A nfet trimmed to
 # W = 0.30 um.
 # expect: DRC adx_fa_al3_1
 # expect: FUNC adx_fa_al3_1

@@ -1,4 +1,4 @@
-# Broken lab6 attempt: the AL-3 adder with its second tap column left out
+# Deliberate test bug, a broken lab6 attempt: the AL-3 adder with its second tap column left out
 # (the space stays, so nothing else moves).  The missing column stood
 # between the sum mux and the carry mux; the one left, after NAND1,
 # reaches the sum mux but not most of the carry mux, nor NAND2.  Between

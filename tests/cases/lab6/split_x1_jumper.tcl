@@ -1,4 +1,4 @@
-# Broken lab6 attempt, gross: the AL-3 adder's node X1 (NAND1 to NOR2)
+# Deliberate test bug, a broken lab6 attempt, gross: the AL-3 adder's node X1 (NAND1 to NOR2)
 # cut where it bridges to NOR2's input, as if the student left the
 # jumper out, and both ends labelled X1 for the reader.  The two pieces
 # are one net only by name: the extraction must keep them apart.

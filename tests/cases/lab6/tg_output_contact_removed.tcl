@@ -1,4 +1,4 @@
-# Broken lab6 attempt: the AL-3 adder with the licon of the SUM mux's
+# Deliberate test bug, a broken lab6 attempt: the AL-3 adder with the licon of the SUM mux's
 # output pfet column removed (the node SUM on the pfet side, between the
 # mux's two pfets); diffusion and li1 stay.
 # expect: FUNC adx_fa_al3_1

@@ -1,4 +1,4 @@
-# Broken lab6 attempt: the AL-3 adder with the node between NAND1 and NOR2
+# Deliberate test bug, a broken lab6 attempt: the AL-3 adder with the node between NAND1 and NOR2
 # (X1, in li1 along the top of the cell from its landing to NOR2's
 # contact) cut just before NOR2's input: that input floats.
 # expect: DRC adx_fa_al3_1

@@ -1,4 +1,4 @@
-# Broken lab7 attempt: the AL-1 adder with pins A and CIN exchanged.  A
+# Deliberate test bug, a broken lab7 attempt: the AL-1 adder with pins A and CIN exchanged.  A
 # full adder is symmetric in its three inputs, but CIN selects the two
 # muxes while A feeds the XOR, XNOR, AND and OR gates: LVS must catch it.
 # expect: LVS adx_fa_al1_1

@@ -1,4 +1,4 @@
-# Broken lab7 attempt: the AL-1 adder with the node AB (TGX's select
+# Deliberate test bug, a broken lab7 attempt: the AL-1 adder with the node AB (TGX's select
 # inverter out, in met1 along the nfet row to TGN's D0) cut halfway
 # between the two blocks: XNOR's D0 floats (SUM wrong wherever it passes
 # XNOR).

@@ -1,4 +1,4 @@
-# Broken lab7 attempt: the AL-1 adder with the pull-down nfet of AND
+# Deliberate test bug, a broken lab7 attempt: the AL-1 adder with the pull-down nfet of AND
 # (MNAZ, under PULL's gate) trimmed to W = 0.30 um.
 # expect: DRC adx_fa_al1_1
 # expect: FUNC adx_fa_al1_1

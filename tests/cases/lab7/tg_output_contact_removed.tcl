@@ -1,4 +1,4 @@
-# Broken lab7 attempt: the AL-1 adder with the licon of the SUM mux's
+# Deliberate test bug, a broken lab7 attempt: the AL-1 adder with the licon of the SUM mux's
 # output pfet column removed (TGS, column 3: the node SUM on the pfet
 # side, its only contact there); diffusion and li1 stay.
 # expect: LVS adx_fa_al1_1

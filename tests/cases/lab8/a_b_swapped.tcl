@@ -1,4 +1,4 @@
-# Broken lab8 attempt: the AL-2 adder with pins A and B exchanged.  A full
+# Deliberate test bug, a broken lab8 attempt: the AL-2 adder with pins A and B exchanged.  A full
 # adder is symmetric in A and B, but here B drives the inverter and the
 # pass gates' gates while A feeds their sources: LVS must catch it.
 # expect: LVS adx_fa_al2_1

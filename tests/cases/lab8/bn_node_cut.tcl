@@ -1,4 +1,4 @@
-# Broken lab8 attempt: the AL-2 adder with the inner node BN cut inside
+# Deliberate test bug, a broken lab8 attempt: the AL-2 adder with the inner node BN cut inside
 # the XOR/XNOR block: the li1 along the gate band from the BN column to the
 # contact of the BN gate (MNH1, MPX2) is broken, so that gate floats.
 # expect: LVS adx_fa_al2_1

@@ -1,4 +1,4 @@
-# Broken lab8 attempt: the AL-2 adder with the AND/OR's first nfet (MNO1)
+# Deliberate test bug, a broken lab8 attempt: the AL-2 adder with the AND/OR's first nfet (MNO1)
 # trimmed to W = 0.30 um.
 # expect: DRC adx_fa_al2_1
 # expect: FUNC adx_fa_al2_1

@@ -1,4 +1,4 @@
-# Broken lab8 attempt: adx_fa_al2_1's pfet MPH1 (table 0.48, one finger,
+# Deliberate test bug, a broken lab8 attempt: adx_fa_al2_1's pfet MPH1 (table 0.48, one finger,
 # alone on its diffusion at x 8.09..9.02, y 1.485..1.965) drawn at
 # W = 0.475: its diffusion (pdiff, then the pfetlvt channel, which turns
 # back into the poly it was) loses 0.005 along its bottom edge, one grid

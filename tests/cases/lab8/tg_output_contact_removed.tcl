@@ -1,4 +1,4 @@
-# Broken lab8 attempt: the AL-2 adder with the licon of the sum mux's
+# Deliberate test bug, a broken lab8 attempt: the AL-2 adder with the licon of the sum mux's
 # output pfet column removed (its single contact: the node SUM on the pfet
 # side); diffusion and li1 stay.  SUM then rises only through the nfets
 # of the mux, a threshold short of the rail.

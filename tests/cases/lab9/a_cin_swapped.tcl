@@ -1,4 +1,4 @@
-# Broken lab9 attempt: the Ours1 adder with pins A and CIN exchanged.  The
+# Deliberate test bug, a broken lab9 attempt: the Ours1 adder with pins A and CIN exchanged.  The
 # adder is symmetric in its three inputs, but CIN selects the two pass
 # muxes while A feeds the XOR/XNOR and the AND/OR: LVS must catch it.
 # expect: LVS adx_fa_pt_1

@@ -1,4 +1,4 @@
-# Broken lab9 attempt: the Ours1 adder with the one licon of the sum mux's
+# Deliberate test bug, a broken lab9 attempt: the Ours1 adder with the one licon of the sum mux's
 # pass nfet on its output side removed (MNS, single finger: the node SUM
 # on the nfet side); diffusion and li1 stay.  With CIN = 1 nothing drives
 # SUM.
@@ -6,8 +6,5 @@
 # expect: FUNC adx_fa_pt_1
 source [file join $env(ADX_ROOT) tests cases damage.tcl]
 break_reference lab9 adx_fa_pt_1 {
-    lassign [dict get $::layout_points(adx_fa_pt_1) sum_n_out] x y
-    draw::erase_rect ndiffc [expr {$x - 0.085}] $y [expr {$x + 0.085}] [expr {$y + $row::wmin}]
-    draw::paint_rect ndiff [expr {$x - 0.085}] $y [expr {$x + 0.085}] [expr {$y + $row::wmin}]
-    li1_column $x [expr {$y - 0.1}] [expr {$y + 0.5}]
+    remove_nfet_contact {*}[dict get $::layout_points(adx_fa_pt_1) sum_n_out]
 }

@@ -1,4 +1,4 @@
-# Broken lab9 attempt: the Ours1 adder with the OR's nfet (MNO, the
+# Deliberate test bug, a broken lab9 attempt: the Ours1 adder with the OR's nfet (MNO, the
 # groundless OR's pull-up from VPWR) trimmed to W = 0.30 um under its gate.
 # expect: DRC adx_fa_pt_1
 # expect: FUNC adx_fa_pt_1

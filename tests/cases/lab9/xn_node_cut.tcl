@@ -1,4 +1,4 @@
-# Broken lab9 attempt: the Ours1 adder with the XNOR's inner node cut: the
+# Deliberate test bug, a broken lab9 attempt: the Ours1 adder with the XNOR's inner node cut: the
 # li1 along the gate band that joins the two nfets' XN (the pass nfet's
 # and the modified inverter's) to the pull-up's XN columns is broken
 # midway, so those nfets drive nothing and XN goes only high.

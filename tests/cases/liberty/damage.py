@@ -1,4 +1,4 @@
-"""Damaged copies of a Liberty file, for the tests that must catch them.
+"""Deliberate test damage: broken copies of a Liberty file, for the tests that must catch them.
 
     python damage.py MODE IN.lib OUT.lib [ARG...]
 MODE  drop-arc     the last timing group of the first cell's first output removed

@@ -1,4 +1,6 @@
 #!/usr/bin/env python3
+# Deliberate test bug: a kit cell copied and renamed as if it were ours,
+# which the kit-XOR check (tech/kit_xor.py) must find equal to the kit's.
 # tests/cases/xor/make_kit_copy.py OUTDIR [-cell inv_1] [-name adx_copy_1]
 #                                  [-mirror none|x|y|xy] [-nudge] [-kit KITDIR]
 #

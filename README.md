@@ -193,6 +193,7 @@ datasheet states; the final sizes, its sizing table's.
 | adx_fa_al1_1 | 7 | 58 | 72.57 | 28 | inverters 0.42 / 0.84, TG devices 0.42 (MNC0 0.52), MNAZ 0.42, MPOZ 0.84; no tap columns of its own (it fits between the platform's taps) |
 | adx_fa_al2_1 | 8 | 39 | 48.80 | 26 | MPBI, MPCI 0.84, MPH1 0.48, the other 23 devices 0.42 |
 | adx_fa_pt_1 | 9 | 39 | 48.80 | 16 | stacks 0.84 / 1.68, MPX1 0.84, mux pfets MPS 0.84 and MPC 1.68, others 0.42; reduced swing (0.39 / 0.56 of VDD, the levels its cell data `adx_fa_pt_1.cell` states; measured ones in its datasheet): LEF but no Liberty, not in the block (rows of the unmet list) |
+| adx_fa_ptr_1 | 9 | 46 | 57.56 | 24 | Ours1 with restoring output buffers (`labs/lab9/README.md`, "The restoring stage"): start sizes with MPC 0.84, MND 0.84, MNCO 0.52, restorer pfets 0.42; rail to rail; no datasheet or Liberty yet, not in the block (rows of the unmet list) |
 
 Why they are large next to the kit (inv_1 is 3 sites, as adx_inv_1's
 datasheet states): L = 0.35 against the kit's 0.15, the method's PMOS at 2x and stacks at n x / p x, and the

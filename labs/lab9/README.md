@@ -8,13 +8,17 @@ circuit of its Fig. 5, "Ours1").  Rules, sizing method and grading:
 | cell | function | pins | schematic |
 |---|---|---|---|
 | `adx_fa_pt_1` | COUT = maj(A, B, CIN), SUM = A xor B xor CIN, reduced swing | `A B CIN VGND VNB VPB VPWR COUT SUM` | `cells/adx_fa_pt_1/adx_fa_pt_1.cdl` |
+| `adx_fa_ptr_1` | the same, rail to rail: Ours1 with restoring output buffers | `A B CIN VGND VNB VPB VPWR COUT SUM` | `cells/adx_fa_ptr_1/adx_fa_ptr_1.cdl` |
 
 The pins are the kit's `fa_1` order.  Unlike lab 6 the cell is narrower
 than the tap pitch (39 sites): it sits between kit taps, carries no tap
 column, and keeps VPB and VNB.
 
 This is the first cell of the library that does **not** swing rail to
-rail: read "The levels" before you grade it.
+rail: read "The levels" before you grade it.  The lab's second cell,
+`adx_fa_ptr_1` (46 sites, also between kit taps), is Ours1 with the
+output buffers the paper's section III proposes and restorers that keep
+them free of static current: read "The restoring stage".
 
 ## Deriving the 16 transistors (the paper's figures are missing)
 
@@ -115,10 +119,101 @@ the rails to within 5 mV while drawing up to 1.62 uA (tt, 2.9 uW) and
 0.85 uA (ss) of static current, some 280 times the cell's own leakage
 (10.4 nW at tt, datasheet).  So the swing is a matter of time as much as
 of threshold: 0.10 / 0.82 VDD is reached only long after the delay.  The
-paper's remedy (output buffers,
-with NAND/NOR and the XOR/XNOR exchanged) would restore the rails at the
-cost of more devices and that static current; it is not Ours1 and is
-not drawn here.  (A ripple chain of these adders is not measured.)
+paper's remedy (output buffers, with NAND/NOR and the XOR/XNOR
+exchanged) is the lab's second cell, below.  (A ripple chain of these
+adders is not measured.)
+
+## The restoring stage (`adx_fa_ptr_1`)
+
+Section III of the paper: "The inclusion of buffers at the full-adder
+outputs can be implemented by interchanging the XOR/XNOR signals, and
+the AND/OR gates to NAND/NOR gates at the input of the multiplexers".
+An inverter after each mux gives a rail-to-rail output; for SUM and
+COUT to keep their polarity the muxes carry their complements:
+
+- **SB = !SUM = CIN ? X : XN**: the sum mux with X and XN interchanged
+  (MNS, gate CIN, passes X; MPS passes XN).
+- **CB = !COUT = CIN ? NR : ND**, NAND and NOR of A and B in place of
+  the AND and OR, as pass gates on A in the style of the AND/OR, the XOR
+  and XNOR supplying the complement of B: ND = A ? X : 1 (A = 1 makes
+  X = !B): MND (nfet, gate A) passes X, MPD (pfet, gate A) pulls up from
+  VPWR; NR = A ? 0 : XN (A = 0 makes XN = !B): MPR (pfet) passes XN, MNR
+  (nfet) pulls down to VGND.  Four devices, as the AND/OR, and neither
+  gate ever passes the XOR's or the XNOR's weak level (X at AB = 00, XN
+  at 11).
+- **SUM = !SB, COUT = !CB**: an inverter each (MNSO / MPSO, MNCO /
+  MPCO).
+
+The mux outputs still stop short of a rail wherever a pass device of
+the wrong type carries them: SB comes high through MNS (011, 101) or
+from XN short of the rail (110), and low through MPS (010, 100) or from
+X's weak low (001); CB comes high through MNC (001) or from ND short of
+the rail (100), low through MPC (110) or from NR's weak low (011).  An
+inverter whose input rests short of VDD conducts through both its
+devices: with plain inverters (the copy of the extracted cell that
+`tests/static/bound.tcl` makes, its restorers taken out) the cell draws
+0.98 uA at 011 and 0.97 uA at 101 at DC (tt; 0.50 and 0.48 uA at ss),
+170 (55) times Ours1's own leakage.
+
+**The restorers.**  The classic level restorer, a pfet from VPWR gated
+by the inverter's output, pulls SB up in every SUM = 0 state, but it
+also fights every pull-down that has to overturn it, and here two of the
+pull-downs are pfets passing a low, far too weak against a pfet of the
+same size (L is fixed at 0.35: a restorer cannot be made weak by
+length).  In schematic runs made for this lab (the grader's walk, 5 ns
+per vector), one 0.42 feedback pfet on each output, and two in series,
+left 24 of the walk's 114 samples more than 10 % off their rail, at tt
+and at ss.
+So each restorer is the feedback pfet in series with a second pfet whose
+gate turns it off in every state where its node must be low:
+
+- SB: VPWR - MPSF (gate SUM, the feedback) - MPSC (gate CB) - SB: on
+  only when SUM = 0 and COUT = 1, in 011, 101 and 110, exactly the three
+  states whose SB comes high short of the rail.
+- CB: VPWR - MPCF (gate COUT, the feedback) - MPCB (gate B) - CB: on
+  only when COUT = 0 and B = 0, in 000, 001 and 100, which hold both
+  states whose CB comes high short of the rail.
+
+No restorer conducts in a state whose node is low, so none fights the
+core at rest; in a transition a restorer can still be on while its node
+has to fall (101 -> 100 keeps MPSC on until CB has risen), and that is
+where the delay goes.  The low levels are not restored (a pull-down
+restorer would fight the pfets' weak pull-ups the same way): at DC they
+settle some 0.25 to 0.33 V above ground (the schematic's DC runs), where
+an inverter's nfet stays slightly open; every output is within a mV of
+its rail.
+
+**The bound** (`tests/static/bound.tcl`, tests `limit-static-ptr-tt-inside`,
+`limit-static-ptr-ss-inside`, and `limit-static-ptr-tt-past`,
+`limit-static-ptr-ss-past` for the plain-inverter copy, which must break
+it): in every input state the cell's static supply current (VPWR and
+VPB at DC, the inputs held at the rails) at most 10 times the leakage of
+`adx_fa_pt_1` alone (its supply current at DC, mean over the eight
+states, as its datasheet's leakage), both from the netlists extracted
+with parasitics, and both outputs within 10 % of their rails in each
+state.  From the test's own run on the netlists `bin/grade lab9`
+extracted:
+
+| corner | Ours1's leakage | bound | `adx_fa_ptr_1`, worst state | plain-inverter copy, worst state |
+|---|---|---|---|---|
+| tt, 1.80 V, 25 C | 5.75 nA | 57.5 nA | 32.5 nA at 011 (5.6 x) | 979 nA at 011 (170 x) |
+| ss, 1.60 V, 100 C | 9.22 nA | 92.2 nA | 57.9 nA at 011 (6.3 x) | 502 nA at 011 (55 x) |
+
+What the restoring stage costs, from runs made for this lab:
+
+- area: 46 sites, 21.16 x 2.72 um (57.6 um2), 7 sites (18 %) more than
+  Ours1's 39; 24 transistors against 16.
+- static current: 6.6 to 32.5 nA by state at tt (Ours1: 0.02 to 12.5
+  nA), the worst at 011, where CB's low is a weak one (NR through MPR,
+  0.33 V in the schematic's DC run) and COUT's inverter nfet stays a
+  little open (the bound's run above).
+- delay: the sizing bench (schematic, tt, a kit `buf_1` on each input,
+  20 fF on each output): 1554 ps worst (101 -> 100, SUM) against Ours1's
+  1037 ps, 50 % more: the inverter's stage, and the restorer's fight on
+  the way down (`cells/adx_fa_ptr_1/sizing.txt`).
+- levels: in the grader's walk on the extracted cell (5 ns per vector)
+  every output ends within 0.01 V of its rail at tt; at ss COUT at 011
+  ends at 1.490 V (0.93 VDD), its slowest edge, inside the check's 10 %.
 
 ## Sizes
 
@@ -133,6 +228,17 @@ then widens the muxes' pfets six times (MPC 0.42 -> 0.48 -> 0.84 -> 1.26
 -> 1.68, MPS 0.42 -> 0.48 -> 0.84): 1402 -> 1037 ps worst, and stops when
 the best resize (MNN2) gains 0.49 % (`cells/adx_fa_pt_1/sizing.txt`).  The
 delays are measured to VDD / 2, which lies inside the swing at tt.
+
+`adx_fa_ptr_1` (`cells/adx_fa_ptr_1/sizing.txt`): the core and the muxes
+start as Ours1's, the NAND/NOR pass gates as the AND/OR (`rule 1`), the
+inverters by steps (a) and (b), 0.42 / 0.84, and each restorer pfet at
+the minimum, 0.42 (`rule 0.5` on its stack of two): a restorer only
+holds a level the core has set, it must stay weaker than the core in a
+transition, and it balances no pull-down as step (b)'s 2x assumes.  The
+method then widens the carry's mux pfet (MPC 0.42 -> 0.48 -> 0.84), the
+NAND's nfet (MND 0.42 -> 0.52 -> 0.84) and COUT's inverter nfet (MNCO
+0.52): 1930 -> 1554 ps worst, and stops when the best resize (MND) gains
+0.74 %.
 
 ## What the row makes you do
 
@@ -167,6 +273,37 @@ and SUM on the nfet row's pin track (y = 0.51).
 
 39 sites, 17.94 x 2.72 um (48.8 um2); lab 6's AL-3 is 57 sites.
 
+`adx_fa_ptr_1` keeps the XNOR and the XOR, then three blocks of its own
+(`tech/blocks.tcl`, "the swing-restored Ours1"):
+
+- **NAND/NOR** (`block_ptnandnor`): MND's two fingers X [A] ND [A] X, a
+  diffusion break, MNR VGND [A] NR; MPD over MND's first slot, MPR over
+  MNR; ND and NR cross the band, A's contact sits in the band at the
+  break.
+- **sum stage** (`block_ptrsum`): one pfet strip VPWR [SB] SUM [SB] VPWR
+  [SUM] s1 [CB] SB [CIN] XN, the inverter, the restorer and the mux pfet,
+  with the nfets under the inverter's second slot and the mux; SUM runs
+  along the band in li1 to MPSF's contact, SB in met1 to the inverter's,
+  and MPSC's contact sits above the pfet row.
+- **carry stage** (`block_ptrcarry`): CB [CIN] ND [CIN] CB [B] c1 [COUT]
+  VPWR [CB] COUT [CB] VPWR, the mux pfet's two fingers, the restorer and
+  the inverter; CB crosses the band under the mux's second finger and
+  runs above the pfet rows in li1, on a line of its own (`ptr_top_y`,
+  li.3 above the tallest finger's li1) to the inverter's contact and on
+  to the sum's MPSC; COUT runs along the band in li1 to MPCF's contact;
+  B lands on MPCB's contact in the band.  The VPWR column under the CB
+  line reaches the rail in met1.
+
+Nets between blocks: X over a met2 jumper from the XOR's strap to the
+NAND, then in met1 along the nfet row to the sum's mux; XN on a met3
+track at y 1.20 (B's stays at 1.85) to the NOR and the sum's mux; ND on
+a met2 track above the pfet rows (as far from VPWR as the low track from
+VGND) and NR on the low met2 track, to the carry's mux; A in met1 along
+the band from the XNOR to the NAND/NOR; both muxes on one CIN bar, its
+contact and the CIN pin between them.  SUM's pin sits at y 1.87: at 2.21
+the router's via pad would touch ND's track.  46 sites, 21.16 x 2.72 um
+(57.6 um2).
+
 ## Attempts that fail, and why (tests/cases/lab9)
 
 `nfet_030` (the OR's nfet trimmed to 0.30 under its gate: DRC, SIZE, LVS,
@@ -175,4 +312,13 @@ nfets' XN and the pull-up: LVS, FUNC: SUM's levels leave the stated
 swing), `a_cin_swapped` (A and CIN exchanged: LVS only, the function is
 symmetric), `mux_output_contact_removed` (the licon on the output side of
 the sum mux's single-finger nfet: LVS, FUNC: nothing drives SUM when
-CIN = 1).
+CIN = 1).  These break `adx_fa_pt_1`; those of `adx_fa_ptr_1`:
+`ptr_feedback_left_out` (the sum's feedback pfet MPSF not drawn, its
+diffusion carried on: LVS, SIZE; FUNC still passes, the restorer's
+other pfet now pulling SB up whenever COUT = 1, which the core
+outpulls at 111), `ptr_xor_xnor_not_interchanged` (the sum mux takes XN
+on its nfet and X on its pfet, as Ours1's: LVS, FUNC: SUM inverted),
+`ptr_nfet_030` (the NOR's nfet trimmed to 0.30 under its gate: DRC,
+LVS, SIZE, FUNC: the models have no bin below 0.42),
+`ptr_mux_output_contact_removed` (the licon on SB's side of the sum
+mux's nfet: LVS, FUNC: with CIN = 1 nothing pulls SB down).
