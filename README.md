@@ -129,7 +129,12 @@ What each check sees (what a student can get wrong):
   broke the edge rule.
 - LVS and FUNC run on the nets as drawn: the extraction keeps apart pieces
   of metal that share a label but not a wire (`extract unique`), and names
-  such a split net.
+  such a split net.  LVS also compares the port order of the two
+  `.subckt` lines (netgen matches pins by name; every view connects by
+  order).  CI damages every cell's schematic where only LVS can see it
+  (`tests/lvs_damage.tcl`): the first device's W and L 5 % of netgen's
+  tolerance past it, up and down (must fail), and 5 % inside (must pass);
+  two ports exchanged (must fail).
 - SIZE: every W against the sizing table in whole grid steps (0.005 um):
   a device one step narrower or wider than the table fails, although
   netgen's 1 % tolerance lets it through LVS.
@@ -193,7 +198,7 @@ datasheet states; the final sizes, its sizing table's.
 | adx_fa_al1_1 | 7 | 58 | 72.57 | 28 | inverters 0.42 / 0.84, TG devices 0.42 (MNC0 0.52), MNAZ 0.42, MPOZ 0.84; no tap columns of its own (it fits between the platform's taps) |
 | adx_fa_al2_1 | 8 | 39 | 48.80 | 26 | MPBI, MPCI 0.84, MPH1 0.48, the other 23 devices 0.42 |
 | adx_fa_pt_1 | 9 | 39 | 48.80 | 16 | stacks 0.84 / 1.68, MPX1 0.84, mux pfets MPS 0.84 and MPC 1.68, others 0.42; reduced swing (0.39 / 0.56 of VDD, the levels its cell data `adx_fa_pt_1.cell` states; measured ones in its datasheet): LEF but no Liberty, not in the block (rows of the unmet list) |
-| adx_fa_ptr_1 | 9 | 46 | 57.56 | 24 | Ours1 with restoring output buffers (`labs/lab9/README.md`, "The restoring stage"): start sizes with MPC 0.84, MND 0.84, MNCO 0.52, restorer pfets 0.42; rail to rail; no datasheet or Liberty yet, not in the block (rows of the unmet list) |
+| adx_fa_ptr_1 | 9 | 46 | 57.56 | 24 | Ours1 with restoring output buffers (`labs/lab9/README.md`, "The restoring stage"): start sizes with MPC 0.84, MND 0.84, MNCO 0.52, restorer pfets 0.42; rail to rail; datasheet; no Liberty yet: its ss characterization does not settle within the window's cap (its cell data's `untimed`), not in the block (rows of the unmet list) |
 
 Why they are large next to the kit (inv_1 is 3 sites, as adx_inv_1's
 datasheet states): L = 0.35 against the kit's 0.15, the method's PMOS at 2x and stacks at n x / p x, and the
