@@ -88,7 +88,7 @@ Needs: Magic, netgen, KLayout (with its Python module), ngspice, tclsh,
 and `PDK_ROOT` pointing at the folder that holds `sky130A`.  `make`
 stops with a message if one is missing.  `make sizing` re-runs the sizing
 method and rewrites `cells/*/sizing.txt` (45 minutes of CPU, no report
-yet: run it by hand when a table must change; the tests replay every step of each
+yet: CI does not run it; `make sizing` is the command to run when a table must change; the tests replay every step of each
 committed table, `bin/size -replay`, and require its printed delay and
 worst transition).  `make datasheets` benches every cell and its kit
 counterpart (`cells/*/datasheet.md`); `make compare` benches the four
