@@ -7,7 +7,7 @@ TIMED    := $(shell bin/list-cells -timed)
 KITCELLS := buf_1 buf_2 inv_1 inv_2 nand2_1 nor2_1 nand3_1 nor3_1 mux2i_1 xor2_1 xnor2_1 ha_1 fa_1
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 # what drawing and extracting a cell reads
-TECH     := $(addprefix tech/,template.tcl draw.tcl blocks.tcl sizes.tcl gds.tcl cells.tcl dictfile.tcl jobs.tcl extract_jobs.tcl magic_build.tcl magic_extract.tcl extract.tcl)
+TECH     := $(addprefix tech/,template.tcl draw.tcl blocks.tcl sizes.tcl gds.tcl cells.tcl dictfile.tcl jobs.tcl extract_jobs.tcl magic_build.tcl magic_extract.tcl extract.tcl kit_extract.tcl)
 CELLSRC  := $(foreach c,$(CELLS),cells/$(c)/$(c).tcl cells/$(c)/$(c).cell cells/$(c)/sizing.txt)
 
 .PHONY: all cells kit-netlists sizing datasheets compare calibration test clean check-env venv char libs lefs views update-views release
@@ -27,11 +27,8 @@ build/cells/.done: $(CELLSRC) $(TECH) bin/build-cells
 # kit cells extracted from the kit's layout exactly as ours are (drivers of
 # the sizing runs, the bench's counterparts)
 kit-netlists: build/kit/.done
-build/kit/.done: tech/kit_extract.tcl tech/extract.tcl tech/template.tcl
-	@mkdir -p build/kit
-	cd build/kit && ADX_ROOT=$(CURDIR) ADX_OUT=$(CURDIR)/build/kit ADX_KITCELLS="$(KITCELLS)" \
-	  magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/tech/kit_extract.tcl </dev/null > kit_extract.log 2>&1
-	@for c in $(KITCELLS); do test -s build/kit/sky130_fd_sc_hd__$$c.pex.spice || { echo "kit extraction of $$c failed: build/kit/kit_extract.log"; exit 1; }; done
+build/kit/.done: tech/kit_extract.tcl tech/extract.tcl tech/extract_jobs.tcl tech/template.tcl bin/kit-netlists
+	bin/kit-netlists build/kit $(KITCELLS)
 	@touch $@
 
 # the Python layer (Liberty writing and reading only), in its own venv

@@ -44,11 +44,13 @@ namespace eval figcheck {
     variable vstep 0.05          ;# "0.05 V steps"
     variable vhigh 1.80          ;# the sweep's first step ("1.80 V down")
     variable vlow 0.50           ;# the sweep's last step
-    # walks and power patterns: hundreds of edges, figures to 3 digits;
-    # trapezoidal at these tolerances is, against the tight defaults
-    # (adx_fa_al3_1 tt 0.80 and 1.80 V), within 0.4 % on delay and 0.1 %
-    # on power in a quarter of the time
-    variable opts "method=trap reltol=1e-3 trtol=1 klu"
+    # walks and power patterns: the tight defaults (sim::options) with KLU.
+    # Looser settings are a third of the time on adx_fa_al3_1, within 0.3 %
+    # (delays) and 0.5 % (powers), but not on adx_fa_ptr_1: trapezoidal at
+    # reltol 1e-3, trtol 1 reads its tt 1.20 V worst delay 5 % short and
+    # its matrix up to 4 % off, gear at reltol 1e-4, trtol 1 its matrix
+    # 4 % off, each past the datasheet's 2 %
+    variable opts "klu"
 }
 
 # ---------------------------------------------------------------- reading

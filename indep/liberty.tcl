@@ -10,7 +10,11 @@
 #                     every arc, both edges, at a point between the grid
 #                     points (geometric middles of two neighbouring indices
 #                     on both axes, a different pair for each arc), against
-#                     the Liberty's bilinear interpolation there (as STA's)
+#                     the Liberty's bilinear interpolation there (as STA's),
+#                     and at the grid's first point (the fastest slew and
+#                     the smallest load), against the table's own value;
+#                     an edge is the output's last crossings of each level
+#                     before it settles, not a glitch that nears one first
 #   rise/fall_capacitance, capacitance
 #                     each input's charge on its rise and fall at the
 #                     fastest slew and smallest load (the Liberty's
@@ -220,24 +224,23 @@ proc libcheck::implied_arcs {states ins outs vdd} {
     return $arcs
 }
 
-# PWL of an input that rises (ramp R, from t_a) and falls (from t_b).
-proc libcheck::pwl {vdd r ta tb} {
-    format "PWL(0 0 %.9g 0 %.9g %.6g %.9g %.6g %.9g 0)" $ta [expr {$ta + $r}] $vdd $tb $vdd [expr {$tb + $r}]
-}
-
-# One arc at one point: copy 1 at (slew S, load C) for the tables, copy 2
-# at the fastest slew and smallest load (S0, C0) for the pin's charge.
-# Each copy has its own supply.  Both edges, each with a window of T.
+# One arc at one point, four copies of the cell, each on its own supply:
+# copies 1 and 3 at (slew S, load C) for the tables, 2 and 4 at the grid's
+# first point (the fastest slew S0 and smallest load C0, which is also
+# where the pin's charge is read); the input of 1 and 2 rises, that of 3
+# and 4 falls, each from the operating point of the state before its edge
+# (the library's convention), at t_start, with a window of T to settle in.
 proc libcheck::arc_deck {cell net corner ins arc s c s0 c0 T} {
     lassign $corner lib vdd temp in_th out_th lo hi
     lassign $arc in out - - state
     variable t_start
-    set ta $t_start; set tb [expr {$ta + $T}]; set te [expr {$tb + $T}]
+    set ta $t_start; set te [expr {$ta + $T}]
     set ramp [expr {$s * 1e-9 / ($hi - $lo)}]; set ramp0 [expr {$s0 * 1e-9 / ($hi - $lo)}]
     set d "* indep: $cell $in->$out [dict get $state] slew $s ns load $c pF\n[sim::header $lib $temp klu].include $net\n"
     set ports [sim::ports $net $cell]
-    foreach k {1 2} r [list $ramp $ramp0] cl [list $c $c0] {
-        append d "Vdd_$k vdd_$k 0 $vdd\nVin_$k in_$k 0 [pwl $vdd $r $ta $tb]\n"
+    foreach k {1 2 3 4} r [list $ramp $ramp0 $ramp $ramp0] cl [list $c $c0 $c $c0] {
+        lassign [expr {$k <= 2 ? [list 0 $vdd] : [list $vdd 0]}] v0 v1
+        append d "Vdd_$k vdd_$k 0 $vdd\nVin_$k in_$k 0 PWL(0 $v0 [format %.9g $ta] $v0 [format %.9g [expr {$ta + $r}]] $v1)\n"
         set nodes [dict create $in in_$k]
         dict for {q b} $state { dict set nodes $q [expr {$b ? "hi" : "0"}] }
         append d [instance $k $cell $ports $nodes]
@@ -245,29 +248,36 @@ proc libcheck::arc_deck {cell net corner ins arc s c s0 c0 T} {
     }
     append d "Vhi hi 0 $vdd\n"
     # the charges, integrated by the simulator under its error control
-    # (node volts = charge / 0.1 pF): copy 1's supply, copy 2's input;
-    # a measure over sparse points misses the short current spikes
-    foreach {nd src} {qs Vdd_1 qi Vin_2} {
+    # (node volts = charge / 0.1 pF): every copy's supply, the grid
+    # copies' inputs; a measure over sparse points misses the short
+    # current spikes
+    set ics {}
+    foreach {nd src} {qs1 Vdd_1 qs2 Vdd_2 qs3 Vdd_3 qs4 Vdd_4 qi2 Vin_2 qi4 Vin_4} {
         append d "B$nd 0 $nd I=i($src)\nC$nd $nd 0 0.1p\nR$nd $nd 0 1e12\n"
+        lappend ics "v($nd)=0"
     }
-    append d ".ic v(qs)=0 v(qi)=0\n"
+    append d ".ic [join $ics]\n"
     # no maximum step: ngspice's error control places the points, tightened
     # in the header (its default cap, a fiftieth of the span)
     append d [format ".tran %g %g\n" [expr {$T / 100}] [expr {$te + $T / 1e3}]]
-    set o o1_$out
-    # (a window's end just before the next ramp's first point)
-    set eps [expr {$T * 1e-4}]
-    foreach e {r f} t0 [list $ta $tb] t1 [list [expr {$tb - $eps}] $te] ie {RISE FALL} {
-        set w [format "FROM=%.6g TO=%.6g" $t0 $t1]
-        append d [format ".meas tran d_%s TRIG v(in_1) VAL=%g %s=1 TD=%.6g TARG v(%s) VAL=%g CROSS=1 TD=%.6g\n" $e [expr {$in_th * $vdd}] $ie $t0 $o [expr {$out_th * $vdd}] $t0]
-        append d [format ".meas tran su_%s TRIG v(%s) VAL=%g RISE=1 TD=%.6g TARG v(%s) VAL=%g RISE=1 TD=%.6g\n" $e $o [expr {$lo * $vdd}] $t0 $o [expr {$hi * $vdd}] $t0]
-        append d [format ".meas tran sd_%s TRIG v(%s) VAL=%g FALL=1 TD=%.6g TARG v(%s) VAL=%g FALL=1 TD=%.6g\n" $e $o [expr {$hi * $vdd}] $t0 $o [expr {$lo * $vdd}] $t0]
-        append d [format ".meas tran v0_%s FIND v(%s) AT=%.6g\n.meas tran v1_%s FIND v(%s) AT=%.6g\n" $e $o $t0 $e $o $t1]
-        append d [format ".meas tran qs0_%s FIND v(qs) AT=%.6g\n.meas tran qs1_%s FIND v(qs) AT=%.6g\n" $e $t0 $e $t1]
-        append d [format ".meas tran qi0_%s FIND v(qi) AT=%.6g\n.meas tran qi1_%s FIND v(qi) AT=%.6g\n" $e $t0 $e $t1]
-        append d ".meas tran ipk_$e MIN i(Vdd_1) $w\n.meas tran ipx_$e MAX i(Vdd_1) $w\n"
-        append d [format ".meas tran iend_%s FIND i(Vdd_1) AT=%.6g\n" $e $t1]
-        append d [format ".meas tran w1_%s FIND v(o2_%s) AT=%.6g\n" $e $out $t1]
+    set w [format "FROM=%.6g TO=%.6g" $ta $te]
+    # each copy's input at its 50 % point, and its output's last crossings
+    # within the window: the edge it settles on, not a glitch before it
+    foreach k {1 2 3 4} ie {RISE RISE FALL FALL} {
+        set o o${k}_$out
+        append d [format ".meas tran xi_%d WHEN v(in_%d)=%g %s=1 %s\n" $k $k [expr {$in_th * $vdd}] $ie $w]
+        append d [format ".meas tran xo_%d WHEN v(%s)=%g CROSS=LAST %s\n" $k $o [expr {$out_th * $vdd}] $w]
+        foreach dir {RISE FALL} n {u d} {
+            append d [format ".meas tran xl%s_%d WHEN v(%s)=%g %s=LAST %s\n" $n $k $o [expr {$lo * $vdd}] $dir $w]
+            append d [format ".meas tran xh%s_%d WHEN v(%s)=%g %s=LAST %s\n" $n $k $o [expr {$hi * $vdd}] $dir $w]
+        }
+        append d [format ".meas tran v0_%d FIND v(%s) AT=%.6g\n.meas tran v1_%d FIND v(%s) AT=%.6g\n" $k $o $ta $k $o $te]
+        append d [format ".meas tran qs0_%d FIND v(qs%d) AT=%.6g\n.meas tran qs1_%d FIND v(qs%d) AT=%.6g\n" $k $k $ta $k $k $te]
+        append d ".meas tran ipk_$k MIN i(Vdd_$k) $w\n.meas tran ipx_$k MAX i(Vdd_$k) $w\n"
+        append d [format ".meas tran iend_%d FIND i(Vdd_%d) AT=%.6g\n" $k $k $te]
+    }
+    foreach k {2 4} {
+        append d [format ".meas tran qi0_%d FIND v(qi%d) AT=%.6g\n.meas tran qi1_%d FIND v(qi%d) AT=%.6g\n" $k $k $ta $k $k $te]
     }
     append d ".end\n"
 }
@@ -319,40 +329,47 @@ proc libcheck::judge {kind what lib sim {more 0}} {
 
 # The measures of one arc deck -> dict, or an error when a window did not
 # settle (the caller runs it again, longer) or a measure is missing.
-proc libcheck::arc_values {m corner arc c T static} {
+proc libcheck::arc_values {m corner arc c T static {c0 0}} {
     # STATIC: for the state after each edge, {supply power (W), the
     # switching input's current (A)}
     variable settle_v; variable settle_i
     lassign $corner lib vdd
     set v [dict create]
-    foreach e {r f} {
-        foreach q {d su sd v0 v1 qs0 qs1 qi0 qi1 ipk ipx iend w1} {
-            if {![dict exists $m ${q}_$e]} {
-                if {$q in {su sd}} continue
-                error "measure ${q}_$e failed"
-            }
-        }
-        set v0 [dict get $m v0_$e]; set v1 [dict get $m v1_$e]
-        set up [expr {$v1 > $v0}]
-        set rail [expr {$up ? $vdd : 0.0}]
-        foreach vv [list $v1 [dict get $m w1_$e]] {
-            if {abs($vv - $rail) > $settle_v * $vdd && abs($vv - ($vdd - $rail)) > $settle_v * $vdd} { error "unsettled: $vv V at the window's end" }
-        }
-        set peak [expr {max(abs([dict get $m ipk_$e]), abs([dict get $m ipx_$e]))}]
+    foreach q {xi xo v0 v1 qs0 qs1 ipk ipx iend} {
+        foreach k {1 2 3 4} { if {![dict exists $m ${q}_$k]} { error "measure ${q}_$k failed" } }
+    }
+    foreach q {qi0 qi1} { foreach k {2 4} { if {![dict exists $m ${q}_$k]} { error "measure ${q}_$k failed" } } }
+    # edge r: copies 1 (the table point) and 2 (the grid's first point);
+    # edge f: copies 3 and 4
+    foreach e {r f} kt {1 3} kg {2 4} {
+        set up [expr {[dict get $m v1_$kt] > [dict get $m v0_$kt]}]
         lassign [lindex $static [expr {$e eq "r" ? 0 : 1}]] st ist
-        if {abs([dict get $m iend_$e]) > max($settle_i * $peak, 3 * $st / $vdd)} { error "unsettled: supply current [dict get $m iend_$e] A at the window's end" }
-        set sk [expr {$up ? "su" : "sd"}]
-        if {![dict exists $m ${sk}_$e]} { error "no output transition on the [expr {$e eq "r" ? "rising" : "falling"}] input" }
+        foreach k [list $kt $kg] {
+            set rail [expr {$up ? $vdd : 0.0}]
+            set vv [dict get $m v1_$k]
+            if {abs($vv - $rail) > $settle_v * $vdd} { error "unsettled: $vv V at the window's end" }
+            set peak [expr {max(abs([dict get $m ipk_$k]), abs([dict get $m ipx_$k]))}]
+            if {abs([dict get $m iend_$k]) > max($settle_i * $peak, 3 * $st / $vdd)} { error "unsettled: supply current [dict get $m iend_$k] A at the window's end" }
+        }
         dict set v up_$e $up
-        dict set v d_$e [expr {[dict get $m d_$e] * 1e9}]
-        dict set v s_$e [expr {[dict get $m ${sk}_$e] * 1e9}]
-        # charges (C) from the integrator nodes (0.1 pF)
-        set q [expr {([dict get $m qs1_$e] - [dict get $m qs0_$e]) * 1e-13}]
-        set E [expr {-$vdd * $q - ($up ? $c * 1e-12 * $vdd * ($v1 - $v0) : 0) - $st * $T}]
-        dict set v e_$e [expr {$E * 1e12}]
+        # each copy: delay, transition (its last crossings of the two
+        # thresholds in the edge's direction), energy
+        foreach k [list $kt $kg] x {"" 2} load [list $c $c0] {
+            set n [expr {$up ? "u" : "d"}]
+            set a [expr {$up ? "xl" : "xh"}]; set b [expr {$up ? "xh" : "xl"}]
+            if {![dict exists $m $a${n}_$k] || ![dict exists $m $b${n}_$k]} { error "no output transition on the [expr {$e eq "r" ? "rising" : "falling"}] input" }
+            set tr [expr {[dict get $m $b${n}_$k] - [dict get $m $a${n}_$k]}]
+            if {$tr <= 0} { error "the output's last crossings of its slew thresholds come in the wrong order" }
+            dict set v d${x}_$e [expr {([dict get $m xo_$k] - [dict get $m xi_$k]) * 1e9}]
+            dict set v s${x}_$e [expr {$tr * 1e9}]
+            # charges (C) from the integrator nodes (0.1 pF)
+            set q [expr {([dict get $m qs1_$k] - [dict get $m qs0_$k]) * 1e-13}]
+            set E [expr {-$vdd * $q - ($up ? $load * 1e-12 * $vdd * ([dict get $m v1_$k] - [dict get $m v0_$k]) : 0) - $st * $T}]
+            dict set v e${x}_$e [expr {$E * 1e12}]
+        }
         # the pin's charge over the settled edge, less the input's static
         # current over the window (a pass input feeds the cell's leakage)
-        set qi [expr {([dict get $m qi1_$e] - [dict get $m qi0_$e]) * 1e-13}]
+        set qi [expr {([dict get $m qi1_$kg] - [dict get $m qi0_$kg]) * 1e-13}]
         dict set v c_$e [expr {abs($qi - $ist * $T) / $vdd * 1e12}]
     }
     return $v
@@ -428,7 +445,7 @@ proc libcheck::simulate {cell net corner ins a x y s0 c0 states dir} {
     set static [static_after $states $ins $a]
     for {set k 0} {$k < $tries} {incr k} {
         set m [sim::run $dir [arc_deck $cell $net $corner $ins $a $x $y $s0 $c0 $T]]
-        if {![catch {arc_values $m $corner $a $y $T $static} v]} { return $v }
+        if {![catch {arc_values $m $corner $a $y $T $static $c0} v]} { return $v }
         if {![string match unsettled* $v]} break
         set T [expr {$T * 3}]
     }
@@ -477,6 +494,22 @@ proc libcheck::check_tables {cell net corner celld ins implied listed states dir
                 if {![dict exists $ip tables $tab]} { say 0 "FAIL $tab $arcname: not in the Liberty"; continue }
                 set j [judge power "$tab $what (pJ)" [interp [dict get $ip tables $tab] $x $y] [dict get $v e_$e] $scale]
                 say {*}[lrange $j 0 1]; lappend devs [lrange $j 2 3]
+            }
+        }
+        # the grid's first point (the fastest slew, the smallest load: copy 2
+        # of the same deck), where the tables hold the value itself
+        set what0 "$in->$o [expr {$when eq "" ? "" : "when '$when' "}]at slew [format %.4g $s0] ns, load [format %.4g $c0] pF (a grid point)"
+        foreach {tab kind e} [list cell_rise delay $ro cell_fall delay $fo rise_transition transition $ro fall_transition transition $fo] {
+            if {$tab ni $have} continue
+            set j [judge $kind "$tab $what0 (ns)" [lindex [dict get $tabs $tab values] 0 0] [dict get $v [expr {$kind eq "delay" ? "d2" : "s2"}]_$e]]
+            say {*}[lrange $j 0 1]; lappend devs [list grid-[lindex $j 2] [lindex $j 3]]
+        }
+        if {$ip ne ""} {
+            set scale [expr {$power_scale * max(abs([dict get $v e2_r]), abs([dict get $v e2_f]))}]
+            foreach {tab e} [list rise_power $ro fall_power $fo] {
+                if {![dict exists $ip tables $tab]} continue
+                set j [judge power "$tab $what0 (pJ)" [lindex [dict get $ip tables $tab values] 0 0] [dict get $v e2_$e] $scale]
+                say {*}[lrange $j 0 1]; lappend devs [list grid-[lindex $j 2] [lindex $j 3]]
             }
         }
         # the pin's charge: the input rises on edge r, falls on edge f

@@ -28,10 +28,21 @@ proc sim::models {lib} {
     file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice
 }
 
-# MORE: options that override the tightened defaults for one deck
+# MORE: options that override the tightened defaults for one deck.  One
+# .option line, each key once: ngspice takes the first of a repeated key,
+# so a key of MORE replaces the default's rather than following it.
 proc sim::header {lib temp {more ""}} {
     variable options
-    return ".lib [models $lib] $lib\n.temp $temp\n.option $options $more\n"
+    return ".lib [models $lib] $lib\n.temp $temp\n.option [merge_options $options $more]\n"
+}
+proc sim::merge_options {base more} {
+    set keys {}; set vals [dict create]
+    foreach o [concat $base $more] {
+        set k [string tolower [lindex [split $o =] 0]]
+        if {$k ni $keys} { lappend keys $k }
+        dict set vals $k $o
+    }
+    join [lmap k $keys {dict get $vals $k}] " "
 }
 
 # One deck in its own folder DIR: the kit's spinit and one thread, then

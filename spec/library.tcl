@@ -104,6 +104,8 @@ damage {
     liberty-arc-dropped  {what "a Liberty with one timing arc removed" tests liberty-sta-damaged-drop-arc}
     liberty-misspelled   {what "a Liberty with related_pin misspelled" tests liberty-sta-damaged-misspell}
     liberty-doubled      {what "a Liberty whose values are doubled" tests indep-damaged-liberty-double}
+    liberty-grid-point   {what "a Liberty whose transition at the grid's first point is 2.1 times the edge's (as a glitch read for the edge made it), a value no point between grid points reads; and the committed adx_ha_1 tt point where that happened, against its known answer"
+                          tests {indep-damaged-liberty-grid-point indep-glitch-ha1}}
     liberty-section-missing   {what "a Liberty without an output's pin group, without its cell_leakage_power, without one arc's cell_rise table: each a FAIL line of the independent check"
                                tests {indep-damaged-liberty-drop-pin indep-damaged-liberty-drop-leakage indep-damaged-liberty-drop-table}}
     datasheet-section-missing {what "a datasheet without its minimum-supply, delay-matrix or Liberty section, a reduced-swing cell's without its swing section: each a FAIL line of the independent check"
@@ -111,6 +113,14 @@ damage {
     datasheet-garbled    {what "a datasheet's input capacitance that does not read, and a functional minimum supply printed 'none' where the cell works at 1.80 V"
                           tests {indep-damaged-datasheet-cap-garble indep-damaged-datasheet-vmin-none}}
     lef-pin-moved        {what "a LEF pin moved off its own shape" tests lef-pins-damaged}
+    run-count            {what "a copy of the test runner in which a late test sets variables named as the run's counts and fails with a reason holding a tool's own FAIL line: the run counts every FAIL it printed and exits non-zero"
+                          tests runner-count-count_clobber}
+    committed-view       {what "a committed Liberty with one delay halved, a committed LEF one site wider: each differs from the regenerated view"
+                          tests {views-committed-damaged-halved views-committed-damaged-wider views-committed}}
+    lef-size             {what "a LEF whose SIZE is one site wider or narrower than the drawn cell, or whose ORIGIN is one site off: caught by its SIZE line"
+                          tests {lef-size-damaged-wider lef-size-damaged-narrower lef-size-damaged-origin lef-pins}}
+    readme-cells         {what "a copy of README whose cell table gives a device another size than its sizing table (adx_xnor2_1's MPRB as XOR2's)"
+                          tests {readme-cells readme-cells-damaged-size}}
     kit-copy             {what "a kit cell renamed, as drawn and mirrored" tests kit-xor-copies}
     bench-unresolved     {what "an inverter without its pull-down on the bench" tests bench-unresolved}
     wrong-kit            {what "a kit name that is not on the machine (nokit)" tests {nokit-grade nokit-make}}
@@ -133,6 +143,14 @@ items {
                        tests calibration-report}
     block-spec        {what "each block's SDC, derates, limits and library/RC corner pairs compared with its spec"
                        tests {block-spec-* block-spec-damaged-*}}
+    extract-repeat    {what "every extraction of a cell gives the same netlists, byte for byte, whatever the project's path and environment; a netlist with one capacitor moved in its last digit differs"
+                       tests {extract-repeat extract-repeat-damaged}}
+    char-window       {what "an edge's characterized delay, transition, energy and pin charge do not change when its window is doubled (a 15 ns edge at ss, a glitch point at tt)"
+                       tests char-window-*}
+    indep-options     {what "the independent check's decks name each simulator option once, a deck's own replacing the default (ngspice keeps the first of a repeated key)"
+                       tests indep-options}
+    drc-cache         {what "the graders' DRC cache keyed by what was checked: a cell's GDS differing only in its dates takes the same key, one moved by one database unit another; a kept result that is cut or lacks a deck's result is not taken"
+                       tests drc-cache-*}
     char-sessions     {what "one cell characterized with 1 and with 4 sessions gives the same Liberty"
                        tests char-sessions}
     lab-copies        {what "every lab's reference, copied outside the project, passes as a student's attempt with the blocks its lab does not allow written out as its own procs, and fails BUILD for a refused block alone"

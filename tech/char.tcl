@@ -3,9 +3,9 @@
 # corner, from ngspice runs on the cell's extracted netlist with
 # parasitics.  Tcl measures; tech/liberty_write.py only writes the file.
 #
-# How a table is measured: one transient per table point (input slew x
-# output load), both edges in it (the input rises at t1, falls at t1 + W),
-# on a one-copy deck whose every knob is a parameter (alterparam + reset
+# How a table is measured: two transients per table point (input slew x
+# output load), one per edge (the input rises, then falls), each from the
+# operating point of the state before its edge, on a one-copy deck whose every knob is a parameter (alterparam + reset
 # do not reload the models).  Each point gets its own window W: a
 # transient's cost grows with its simulated time, and a small load
 # settles in a fraction of the time the largest needs.  (A 49-copy deck,
@@ -14,7 +14,9 @@
 # session; several run side by side.
 #
 # Conventions, as the kit's Liberty: delay from 50 % of the input to 50 %
-# of the output; transition 20-80 % (slew_derate 1), so an input slew S
+# of the output; transition 20-80 % (slew_derate 1); the output's levels
+# are its last crossings in the edge's direction before the edge settles
+# (a glitch that nears a threshold first is not the edge); an input slew S
 # is an ideal ramp of S / 0.6 from rail to rail; table axes are the kit
 # counterpart's own (index_1 input slew, index_2 output load), read from
 # the kit's Liberty of the same corner, so the two tables compare point by
@@ -33,7 +35,10 @@ namespace eval char {
     variable hi 0.8
     variable lead 0.2e-9       ;# DC before the first ramp starts
     # Time steps: ngspice's truncation-error control, tightened (opts),
-    # places the points, at most W / steps_per_window apart.  The supply
+    # places the points, at most a steps_per_window-th of the point's
+    # settling estimate apart (char::estimate: not of its window, which
+    # doubles where an edge has not settled, so that a window one step
+    # longer never changes the steps).  The supply
     # and input charges are integrated by the simulator itself (a current
     # mirror into 1 pF, a state under the same error control), not by
     # `meas INTEG` over the points, which missed the input's short current
@@ -58,15 +63,21 @@ namespace eval char {
     # delay and energy from the wrong state.
     variable settle_v 0.01
     variable settle_i 0.01
+    # an input's pin charge: over a fixed window of pin_window after its
+    # ramp starts, at the fastest slew and the smallest load (the Liberty's
+    # point), less its static current over that window; a fixed span, so
+    # that a pin's slow tail (a node it charges through a pass gate, drawing
+    # nA long after the output settled) counts the same on every run
+    variable pin_window {tt 40e-9 ss 120e-9}
     variable i_floor_k 2.0
     # 1: characterize the cells' kit counterparts (char::dut_name)
     variable kit_mode 0
 }
 
-# The maximum time step of a point with window W (s).
-proc char::step_of {W} {
+# The maximum time step of a point whose settling estimate is EST (s).
+proc char::step_of {est} {
     variable steps_per_window
-    expr {$W / $steps_per_window}
+    expr {$est / $steps_per_window}
 }
 
 # The rising edge's 50 % point for a ramp of R seconds.
@@ -151,12 +162,12 @@ proc char::skipped {lines} {
     lsearch -all -inline -regexp $lines {not found|skipped|unknown}
 }
 
-# The deck: one copy of the cell.  Its switching input follows r, a
-# pulse that rises with its 50 % point at t1 and falls with it at t1 + w,
-# each ramp rr long; the load cl sits on the output chosen by on_<out>.
-# Everything a table point changes is a parameter (alterparam + reset,
-# which does not reload the models).  The cell's supply is Vdd; the
-# current into input P flows through V_P.
+# The deck: one copy of the cell.  Its switching input follows r, a ramp
+# rr long with its 50 % point at t1, rising (inv 0) or falling (inv 1);
+# the load cl sits on the output chosen by on_<out>.  Everything a table
+# point changes is a parameter (alterparam + reset, which does not reload
+# the models).  The cell's supply is Vdd; the current into input P flows
+# through V_P.
 proc char::deck {cell netfile corner} {
     lassign [spice::corner $corner] - vdd
     set ins [cells::inputs $cell]
@@ -164,12 +175,12 @@ proc char::deck {cell netfile corner} {
     set s "* char $cell $corner\n[spice::header $corner]"
     append s ".include $netfile\n"
     # (parameter names in lower case: alterparam matches them case-sensitively)
-    append s ".param vdd=$vdd t1=1e-9 rr=1e-11 w=5e-9 cl=1e-15\n"
+    append s ".param vdd=$vdd t1=1e-9 rr=1e-11 inv=0 cl=1e-15\n"
     foreach p $ins { append s ".param sel_[pn $p]=0 lvl_[pn $p]=0\n" }
     foreach o $outs { append s ".param on_[pn $o]=0\n" }
-    append s "Vr r 0 PULSE(0 1 {t1-rr/2} {rr} {rr} {w-rr} {4*w})\nVdd vdd 0 {vdd}\n"
+    append s "Vr r 0 PWL(0 0 {t1-rr/2} 0 {t1+rr/2} 1)\nVdd vdd 0 {vdd}\n"
     foreach p $ins {
-        append s "B_$p n_$p 0 V={vdd*(sel_[pn $p]*v(r)+(1-sel_[pn $p])*lvl_[pn $p])}\nV_$p n_$p $p 0\n"
+        append s "B_$p n_$p 0 V={vdd*(sel_[pn $p]*(inv+(1-2*inv)*v(r))+(1-sel_[pn $p])*lvl_[pn $p])}\nV_$p n_$p $p 0\n"
     }
     set conn [lmap p [dut_pins $cell $netfile] {
         switch -- $p { VGND - VNB { string cat 0 } VPWR - VPB { string cat vdd } default { string cat $p } }
@@ -189,43 +200,61 @@ proc char::deck {cell netfile corner} {
 }
 
 # Commands that run ARC at one table point: input ramp R (s, rail to
-# rail), load CL (F), window W (s) for each edge to settle in, IFLOOR (A)
-# the lowest supply current the settling rule asks for.
-proc char::point_cmds {cell arc r cl W ifloor} {
+# rail), load CL (F), window W (s) for each edge to settle in, at most TMAX
+# (s) between time points, IFLOOR (A) the lowest supply current the
+# settling rule asks for.  Each edge is a
+# transient of its own from the operating point of the state before it
+# (edge 1 the input's rise, edge 2 its fall), so that neither depends on
+# how long the other's window was.
+proc char::point_cmds {cell arc r cl W tmax ifloor} {
     variable settle_v; variable settle_i; variable lo; variable hi
-    set tmax [step_of $W]
     lassign [spice::corner [dict get $arc corner]] - vdd
     set t1 [t1_of $r]
-    set c [list "alterparam rr=[format %.6g $r]" "alterparam t1=[format %.6g $t1]" "alterparam cl=[format %.6g $cl]" "alterparam w=[format %.6g $W]"]
+    set c [list "alterparam rr=[format %.6g $r]" "alterparam t1=[format %.6g $t1]" "alterparam cl=[format %.6g $cl]"]
     foreach p [cells::inputs $cell] {
         set sel [expr {$p eq [dict get $arc in]}]
         set lvl [expr {$sel ? 0 : [dict get [dict get $arc state] $p]}]
         lappend c "alterparam sel_[pn $p]=$sel" "alterparam lvl_[pn $p]=$lvl"
     }
     foreach o [cells::outputs $cell] { lappend c "alterparam on_[pn $o]=[expr {$o eq [dict get $arc out]}]" }
-    lappend c "destroy all" reset "option $char::opts" [format "tran %g %g 0 %g" $tmax [expr {$t1 + 2 * $W}] $tmax]
     set p [dict get $arc in]; set o [dict get $arc out]
-    lappend c "let ia = abs(i(vdd))"
     set pos [expr {[dict get $arc sense] eq "positive_unate"}]
     set h [expr {$vdd / 2}]
-    foreach e {1 2} te [list $t1 [expr {$t1 + $W}]] inedge {RISE FALL} {
+    set from [expr {$t1 - $r / 2}]
+    set to [expr {$from + $W}]
+    set ft [format "FROM=%g TO=%g" $from $to]
+    # (each transient runs a thousandth of its window past the window's
+    # end, so that the measures at the end find their point; its step
+    # argument, a quarter of TMAX, stays under a hundredth of the span, so
+    # that ngspice's first step, the smaller of the two over 10, does not
+    # move with the window)
+    foreach e {1 2} inedge {RISE FALL} {
         set up [expr {($e == 1) == $pos}]      ;# does the output rise on this edge?
         set oe [expr {$up ? "RISE" : "FALL"}]
-        set from [expr {$te - $r / 2}]
-        set to [expr {$from + $W}]
-        set ft [format "FROM=%g TO=%g" $from $to]
         set a [expr {($up ? $lo : $hi) * $vdd}]; set b [expr {($up ? $hi : $lo) * $vdd}]
         set sl [expr {($up ? 1 - $settle_v : $settle_v) * $vdd}]
-        set qp q_v_[string tolower $p]
-        lappend c [format "meas tran d$e TRIG v($p) VAL=%g TD=%g $inedge=1 TARG v($o) VAL=%g TD=%g $oe=1" $h $from $h $from] \
-                  [format "meas tran s$e TRIG v($o) VAL=%g TD=%g $oe=1 TARG v($o) VAL=%g TD=%g $oe=1" $a $from $b $from] \
-                  [format "meas tran qa$e FIND v(q_vdd) AT=%g" $from] [format "meas tran qb$e FIND v(q_vdd) AT=%g" $to] \
+        lappend c "alterparam inv=[expr {$e - 1}]" "destroy all" reset "option $char::opts" [format "tran %g %g 0 %g" [expr {$tmax / 4}] [expr {$to + $W * 1e-3}] $tmax]
+        lappend c "let ia = abs(i(vdd))"
+        # the input's 50 % point and the output's last crossings of 50 %,
+        # the first and the second slew threshold in its direction before
+        # the window closes: the edge the output settles on, not a glitch
+        # that comes near a threshold before it
+        lappend c [format "meas tran xi$e WHEN v($p)=%g $inedge=1 $ft" $h] \
+                  [format "meas tran xo$e WHEN v($o)=%g $oe=LAST $ft" $h] \
+                  [format "meas tran xa$e WHEN v($o)=%g $oe=LAST $ft" $a] \
+                  [format "meas tran xb$e WHEN v($o)=%g $oe=LAST $ft" $b] \
+                  [format "meas tran qa$e FIND v(q_vdd) AT=%g" $from] \
                   [format "meas tran u$e FIND v($o) AT=%g" $from] [format "meas tran v$e FIND v($o) AT=%g" $to] \
                   "meas tran t$e WHEN v($o)=[format %g $sl] $oe=LAST $ft" \
                   "meas tran ip$e MAX ia $ft" [format "meas tran ie$e FIND ia AT=%g" $to] \
                   "let th$e = [format %g $settle_i]*ip$e" "let th$e = th$e + (th$e lt [format %g $ifloor])*([format %g $ifloor] - th$e)" \
-                  "print th$e" "meas tran ti$e WHEN ia=\$&th$e FALL=LAST $ft" \
-                  [format "meas tran ca$e FIND v($qp) AT=%g" $from] [format "meas tran cb$e FIND v($qp) AT=%g" $to]
+                  "print th$e" "meas tran ti$e WHEN ia=\$&th$e FALL=LAST $ft"
+        # the edge's charge and the output's level where it settled (the
+        # later of the output's last entry into its band and the supply
+        # current's last fall below its level), not at the window's end:
+        # what the window adds past that point is not the edge's
+        lappend c "let ts$e = t$e + (ti$e gt t$e)*(ti$e - t$e)" "print ts$e" \
+                  "meas tran qb$e FIND v(q_vdd) AT=\$&ts$e" "meas tran vs$e FIND v($o) AT=\$&ts$e"
     }
     return $c
 }
@@ -234,21 +263,19 @@ proc char::point_cmds {cell arc r cl W ifloor} {
 # settled (char::settle_v, settle_i) before the window closed, the window
 # at least the ramp plus w_after.  LEAK: the static power (W) of the state
 # after each edge, {edge1 edge2}, left out of its energy.  VALUES: delay
-# and transition (ns), internal energy (pJ), input charge / vdd (pF) per
-# edge, and the time each edge took to settle (s, from the ramp's start).
+# and transition (ns) and internal energy (pJ) per edge, and the time each
+# edge took to settle (s, from the ramp's start).
 proc char::point_values {arc m r cl W vdd leak} {
     variable settle_v; variable w_after
     if {$W < $r + $w_after * (1 - 1e-9)} { return [list 0 "window [format %.3g $W] s shorter than the ramp plus [format %g $w_after] s"] }
     set pos [expr {[dict get $arc sense] eq "positive_unate"}]
     set v [dict create]
+    set from [expr {[t1_of $r] - $r / 2}]
     foreach e {1 2} {
         set up [expr {($e == 1) == $pos}]
-        foreach q {d s qa qb u v ca cb ip ie th} {
+        foreach q {xi xo xa xb qa qb u v vs ip ie th ts} {
             if {![dict exists $m $q$e]} { return [list 0 "measure $q$e failed"] }
         }
-        # charges (C) from the integrators (pC)
-        dict set m q$e [expr {([dict get $m qb$e] - [dict get $m qa$e]) * 1e-12}]
-        dict set m c$e [expr {([dict get $m cb$e] - [dict get $m ca$e]) * 1e-12}]
         set vend [dict get $m v$e]
         if {abs($vend - ($up ? $vdd : 0)) > $settle_v * $vdd} {
             return [list 0 "edge $e: [format %.4f $vend] V at the window's end"]
@@ -256,50 +283,92 @@ proc char::point_values {arc m r cl W vdd leak} {
         if {[dict get $m ie$e] > [dict get $m th$e]} {
             return [list 0 "edge $e: supply current [format %.3g [dict get $m ie$e]] A at the window's end, over [format %.3g [dict get $m th$e]] A"]
         }
-        # supply energy less what it put on the load (C_load * vdd * the
-        # output's rise) and less the static power of the new state
-        set E [expr {-$vdd * [dict get $m q$e] - $cl * $vdd * max(0.0, $vend - [dict get $m u$e]) - [lindex $leak [expr {$e - 1}]] * $W}]
-        dict set v d$e [expr {[dict get $m d$e] * 1e9}]
-        dict set v s$e [expr {[dict get $m s$e] * 1e9}]
+        set tr [expr {[dict get $m xb$e] - [dict get $m xa$e]}]
+        if {$tr <= 0} { return [list 0 "edge $e: the output's last crossing of its second slew threshold comes before that of its first"] }
+        # from the ramp's start to where the edge settled: the supply's
+        # charge less what it put on the load (C_load * vdd * the output's
+        # rise) and less the static power of the new state over that span
+        set span [expr {[dict get $m ts$e] - $from}]
+        set q [expr {([dict get $m qb$e] - [dict get $m qa$e]) * 1e-12}]
+        set E [expr {-$vdd * $q - $cl * $vdd * max(0.0, [dict get $m vs$e] - [dict get $m u$e]) - [lindex $leak [expr {$e - 1}]] * $span}]
+        dict set v d$e [expr {([dict get $m xo$e] - [dict get $m xi$e]) * 1e9}]
+        dict set v s$e [expr {$tr * 1e9}]
         dict set v e$e [expr {$E * 1e12}]
-        dict set v c$e [expr {abs([dict get $m c$e]) / $vdd * 1e12}]
-        # settled: the later of the output's last exit from its band and
-        # the current's last fall below its level (either may not occur)
-        set te [expr {$e == 1 ? [t1_of $r] : [t1_of $r] + $W}]
-        set from [expr {$te - $r / 2}]
-        set ts $from
-        foreach q {t ti} { if {[dict exists $m $q$e]} { set ts [expr {max($ts, [dict get $m $q$e])}] } }
-        dict set v w$e [expr {$ts - $from}]
+        dict set v w$e $span
     }
     list 1 $v
 }
 
-# A table point's window: the ramp, plus the time the last point of the
-# row needed to settle beyond its ramp scaled by the load, x 1.3, on a
-# 0.25 ns grid, and never less than the ramp plus w_after.  A point that
-# has not settled runs again with twice the window, up to the corner's cap.
-proc char::guess_window {r need_prev r_prev cl cl_prev} {
+# A table point's settling estimate: the ramp, plus the time the last
+# point of the row needed to settle beyond its ramp scaled by the load,
+# x 1.3 (the first point of all: the ramp plus 1 ns), never less than the
+# ramp plus w_after.  Its window: the estimate on a 0.25 ns grid; a point
+# that has not settled runs again with twice the window, up to the
+# corner's cap.
+proc char::estimate {r need_prev r_prev cl cl_prev} {
     variable w_after
     set least [expr {$r + $w_after}]
     if {$need_prev eq ""} { return [expr {max($least, $r + 1e-9)}] }
     set extra [expr {max(0.0, $need_prev - $r_prev) * max(1.0, $cl / $cl_prev) * 1.3}]
-    expr {max($least, ceil(($r + $extra) / 0.25e-9) * 0.25e-9)}
+    expr {max($least, $r + $extra)}
+}
+proc char::guess_window {est} {
+    expr {ceil($est / 0.25e-9 - 1e-9) * 0.25e-9}
 }
 
-# The static power (W) after each edge of ARC, {edge1 edge2}, from the
-# leakage per state (nW, char::leakage): the switching input high after
-# the first edge, low after the second.
-proc char::edge_leak {cell arc leak} {
+# Commands that give ARC's pin charge at ramp R and load CL: each edge a
+# transient of its own from the operating point before it, over the fixed
+# window T, at most T / steps_per_window between points.
+proc char::pin_cmds {cell arc r cl T} {
+    set c [list "alterparam rr=[format %.6g $r]" "alterparam t1=[format %.6g [t1_of $r]]" "alterparam cl=[format %.6g $cl]"]
+    foreach p [cells::inputs $cell] {
+        set sel [expr {$p eq [dict get $arc in]}]
+        lappend c "alterparam sel_[pn $p]=$sel" "alterparam lvl_[pn $p]=[expr {$sel ? 0 : [dict get [dict get $arc state] $p]}]"
+    }
+    foreach o [cells::outputs $cell] { lappend c "alterparam on_[pn $o]=[expr {$o eq [dict get $arc out]}]" }
+    set from [expr {[t1_of $r] - $r / 2}]
+    set qp q_v_[string tolower [dict get $arc in]]
+    set tmax [step_of $T]
+    foreach e {1 2} {
+        lappend c "alterparam inv=[expr {$e - 1}]" "destroy all" reset "option $char::opts" \
+                  [format "tran %g %g 0 %g" [expr {$tmax / 4}] [expr {$from + $T * 1.001}] $tmax] \
+                  [format "meas tran pa$e FIND v($qp) AT=%g" $from] [format "meas tran pb$e FIND v($qp) AT=%g" [expr {$from + $T}]]
+    }
+    return $c
+}
+# Its values: the charge into the pin on each edge over the window, less
+# the pin's static current after the edge (PIN, {edge1 edge2}, A) over
+# it, / vdd: {c1 c2} (pF)
+proc char::pin_values {m T vdd pin} {
+    lmap e {1 2} {
+        foreach q {pa pb} { if {![dict exists $m $q$e]} { error "measure $q$e failed" } }
+        set q [expr {([dict get $m pb$e] - [dict get $m pa$e]) * 1e-12 - [lindex $pin [expr {$e - 1}]] * $T}]
+        expr {abs($q) / $vdd * 1e12}
+    }
+}
+
+# The state after each edge of ARC, {edge1 edge2}: the switching input
+# high after the first edge, low after the second.
+proc char::edge_states {cell arc} {
     set ins [cells::inputs $cell]
-    set k [llength $ins]
     lmap b {1 0} {
         set v 0
         foreach q $ins {
             set x [expr {$q eq [dict get $arc in] ? $b : [dict get [dict get $arc state] $q]}]
             set v [expr {($v << 1) | $x}]
         }
-        expr {[dict get $leak $v] * 1e-9}
+        set v
     }
+}
+# The static power (W) after each edge of ARC, {edge1 edge2}, from the
+# leakage per state (nW, char::leakage).
+proc char::edge_leak {cell arc leak} {
+    lmap v [edge_states $cell $arc] { expr {[dict get $leak $v] * 1e-9} }
+}
+# The static current (A) into the switching input after each edge, from
+# the DC states (char::dc).
+proc char::edge_pin {cell arc dc} {
+    lmap v [edge_states $cell $arc] { dict get $dc $v pins [dict get $arc in] }
 }
 
 # The supply-current level below which an edge of CELL counts as settled
@@ -333,7 +402,17 @@ proc char::run {cell netfile corner dir {progress ""} {n 0}} {
     # the static currents first: the settling rule's floor and the energy's
     # static share
     set s [spice::open [file join $dir leakage] $deck]
-    set leak [leakage $s $cell $vdd]
+    set dc [dc $s $cell $vdd]
+    set leak [leakage $dc]
+    # every arc's pin charge, at the fastest slew and the smallest load
+    variable pin_window
+    set T [dict get $pin_window $corner]
+    set r0 [expr {[lindex $slews 0] * 1e-9 / ($char::hi - $char::lo)}]; set cl0 [expr {[lindex $loads 0] * 1e-12}]
+    set pins [dict create]
+    foreach a $arcs {
+        if {[catch {pin_values [spice::meas [spice::cmds $s [pin_cmds $cell $a $r0 $cl0 $T]]] $T $vdd [edge_pin $cell $a $dc]} cv]} { error "char $cell $corner: pin charge of [dict get $a in]->[dict get $a out] ([dict get $a cond]): $cv" }
+        dict set pins [list [dict get $a in] [dict get $a out] [dict get $a cond]] $cv
+    }
     spice::close $s
     set ifloor [i_floor $leak $vdd]
     # per slot: its session and where its arc is (slew, load, window);
@@ -349,7 +428,7 @@ proc char::run {cell netfile corner dir {progress ""} {n 0}} {
             if {$st eq ""} {
                 if {![llength $todo]} continue
                 set s [spice::open [file join $dir arc[incr narc]] $deck]
-                set st [dict create s $s a [lindex $todo 0] si 0 li 0 W "" need "" need0 "" vals {}]
+                set st [dict create s $s a [lindex $todo 0] si 0 li 0 W "" est "" need "" need0 "" vals {}]
                 set todo [lrange $todo 1 end]
             }
             set a [dict get $st a]
@@ -358,17 +437,18 @@ proc char::run {cell netfile corner dir {progress ""} {n 0}} {
             if {[dict get $st W] eq ""} {
                 set li [dict get $st li]
                 if {$li == 0 && [dict get $st need0] eq ""} {
-                    set W [guess_window $r "" "" $cl ""]
+                    set est [estimate $r "" "" $cl ""]
                 } elseif {$li == 0} {
                     # the row above's first point: same load, another ramp
                     lassign [dict get $st need0] n0 r0
-                    set W [guess_window $r $n0 $r0 $cl $cl]
+                    set est [estimate $r $n0 $r0 $cl $cl]
                 } else {
-                    set W [guess_window $r [dict get $st need] $r $cl [expr {[lindex $loads [expr {$li - 1}]] * 1e-12}]]
+                    set est [estimate $r [dict get $st need] $r $cl [expr {[lindex $loads [expr {$li - 1}]] * 1e-12}]]
                 }
-                dict set st W [expr {min($W, $cap)}]
+                dict set st est $est
+                dict set st W [expr {min([guess_window $est], $cap)}]
             }
-            spice::send [dict get $st s] [point_cmds $cell $a $r $cl [dict get $st W] $ifloor]
+            spice::send [dict get $st s] [point_cmds $cell $a $r $cl [dict get $st W] [step_of [dict get $st est]] $ifloor]
             spice::listen [dict get $st s]
             dict set st busy 1
             dict set state $k $st
@@ -400,7 +480,7 @@ proc char::run {cell netfile corner dir {progress ""} {n 0}} {
             dict incr st li
             if {[dict get $st li] >= [llength $loads]} { dict set st li 0; dict incr st si }
             if {[dict get $st si] >= [llength $slews]} {
-                lappend res [dict merge $a [tables $a [dict get $st vals] [llength $slews] [llength $loads]]]
+                lappend res [dict merge $a [tables $a [dict get $st vals] [llength $slews] [llength $loads] [dict get $pins [list [dict get $a in] [dict get $a out] [dict get $a cond]]]]]
                 if {$progress ne ""} { {*}$progress "[dict get $a in]->[dict get $a out] [dict get $a cond]" }
                 spice::close $s
                 set st ""
@@ -429,7 +509,7 @@ proc char::run {cell netfile corner dir {progress ""} {n 0}} {
 # One arc's 49 point values (row by row: slew outer, load inner) as its
 # Liberty tables.  Edge 1 is the input's rise: the output rises on it
 # when the arc is positive.
-proc char::tables {arc vals ns nl} {
+proc char::tables {arc vals ns nl caps} {
     set pos [expr {[dict get $arc sense] eq "positive_unate"}]
     set r [expr {$pos ? 1 : 2}]; set f [expr {$pos ? 2 : 1}]
     set t [dict create]
@@ -440,16 +520,17 @@ proc char::tables {arc vals ns nl} {
         }
         dict set t $key $rows
     }
-    # input capacitance: the charge the input takes on its rise (c1) and
-    # fall (c2) at the fastest slew and smallest load
-    set v0 [lindex $vals 0]
-    dict set t cap_rise [dict get $v0 c1]
-    dict set t cap_fall [dict get $v0 c2]
+    # input capacitance: the charge the input takes on its rise and fall
+    # (char::pin_values, CAPS {c1 c2})
+    dict set t cap_rise [lindex $caps 0]
+    dict set t cap_fall [lindex $caps 1]
     return $t
 }
 
-# Leakage of each input state (nW), at DC.
-proc char::leakage {s cell vdd} {
+# Every input state at DC: dict state -> {leak nW pins {PIN A ...}}, the
+# supply's power and the current into each input (a pass input feeds
+# part of the cell's leakage).
+proc char::dc {s cell vdd} {
     set ins [cells::inputs $cell]
     set k [llength $ins]
     set res {}
@@ -457,12 +538,20 @@ proc char::leakage {s cell vdd} {
         set c {}
         foreach p $ins b [split [cells::bits $v $k] ""] { lappend c "alterparam sel_[pn $p]=0" "alterparam lvl_[pn $p]=$b" }
         foreach o [cells::outputs $cell] { lappend c "alterparam on_[pn $o]=0" }
-        lappend c reset
-        if {[catch {spice::op_current $s $c Vdd} iv]} { error "leakage of $cell state $v: $iv" }
-        lappend res $v [expr {-$iv * $vdd * 1e9}]
+        lappend c reset op "print i(Vdd)"
+        foreach p $ins { lappend c "print i(v_[pn $p])" }
+        if {[catch {spice::meas [spice::cmds $s $c]} m]} { error "DC state $v of $cell: $m" }
+        set pins {}
+        foreach key [concat i(vdd) [lmap p $ins {string cat i(v_ [pn $p] )}]] {
+            if {![dict exists $m $key]} { error "DC state $v of $cell: no $key after op" }
+        }
+        foreach p $ins { lappend pins $p [dict get $m i(v_[pn $p])] }
+        lappend res $v [dict create leak [expr {-[dict get $m i(vdd)] * $vdd * 1e9}] pins $pins]
     }
     return $res
 }
+# Leakage of each input state (nW), at DC.
+proc char::leakage {dc} { dict map {v d} $dc { dict get $d leak } }
 
 # The cell's area (um2) from the SIZE of its LEF.
 proc char::area {lef} {

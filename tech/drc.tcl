@@ -4,10 +4,16 @@
 # its FEOL section switched on (lvtn.9, implant rules).  Uses tech/jobs.tcl.
 #
 #   drc::python                               a python with klayout.db
-#   drc::start DIR SPECLINES CELLDIR PYTHON   assemble DIR/drc.gds, start the 3 decks
+#   drc::start DIR SPECLINES CELLDIR PYTHON ?CACHE?
+#                                             assemble DIR/drc/u1/drc.gds, start the 3 decks
 #   drc::collect DIR                          wait; dict deck -> {ok secs errors why}
 #                                             errors: {rule cell x y points} (um;
 #                                             points: the marker's, x y x y ...)
+# With CACHE (a folder; the tests give every grader of one run the same),
+# an assembly whose spec, cells (their GDS, dates left out) and decks are
+# byte for byte those of one checked before (a copy of a reference) takes
+# that run's complete result instead of running again; a deck that gave
+# no result is never kept.
 #   drc::magic_result OUT RC                  {ok errors why} of Magic's output
 #   drc::klayout_result RC LOG LYRDB          {ok errors why} of a KLayout deck
 # A deck that cannot be shown to have run in full is no result (ok 0, and
@@ -20,6 +26,7 @@ namespace eval drc {
         mr     "klayout sky130A_mr.drc (feol beol offgrid)"
         ly     "klayout sky130A.lydrc (FEOL on)"
     }
+    variable runs [dict create]   ;# DIR -> {units cache} of drc::start
 }
 
 # A Python that can `import klayout.db` (for tech/assemble.py).
@@ -30,12 +37,52 @@ proc drc::python {} {
     error "no python with the klayout module (tried python3, /usr/bin/python3, /opt/eda/bin/python)"
 }
 
-proc drc::start {dir spec celldir python} {
+# The spec's units: dict name -> its spec lines.  One unit, the whole
+# spec: each KLayout deck and Magic spend most of their time on fixed
+# work per run (the decks' hundreds of rules), so checking the arrays in
+# several runs costs more than a cache of single cells would save.
+proc drc::units {spec} { dict create all $spec }
+
+# A GDS file's bytes with the dates of its library and structures zeroed
+# (BGNLIB and BGNSTR records): the same drawing gives the same bytes.
+proc drc::gds_undated {file} {
+    set fh [open $file rb]; set b [read $fh]; close $fh
+    set at 0; set n [string length $b]
+    while {$at + 4 <= $n} {
+        binary scan $b @${at}Su len
+        binary scan $b @[expr {$at + 2}]cu type
+        if {$len < 4} { error "$file: a GDS record of length $len at byte $at" }
+        if {$type in {1 5} && $len >= 28} { set b [string replace $b [expr {$at + 4}] [expr {$at + 27}] [string repeat \0 24]] }
+        incr at $len
+    }
+    return $b
+}
+
+# The cache key of a unit: its spec, the decks' texts, and every cell it
+# places (ours undated, the kit's library by name, size and time)
+proc drc::key {lines celldir deckfiles} {
+    set f [file join $::env(ADX_ROOT) build drc-key.[pid]]
+    file mkdir [file dirname $f]
+    set fh [open $f wb]
+    puts $fh [join $lines \n]
+    foreach d $deckfiles { set h [open $d rb]; puts -nonewline $fh [read $h]; close $h }
+    foreach c [lsort -unique [lmap l $lines { expr {[lindex $l 0] eq "inst" ? [lindex $l 2] : [continue]} }]] {
+        if {[string match "${row::prefix}*" $c]} { puts -nonewline $fh "$c\n[gds_undated [file join $celldir $c.gds]]" } else { puts $fh $c }
+    }
+    set kit [file join $::env(PDK_ROOT) sky130A libs.ref $row::kit gds $row::kit.gds]
+    puts $fh "$kit [file size $kit] [file mtime $kit]"
+    close $fh
+    set k [lindex [exec sha256sum $f] 0]
+    file delete $f
+    return $k
+}
+
+proc drc::start {dir spec celldir python {cache ""}} {
+    variable runs
     set pdk [file join $::env(PDK_ROOT) sky130A]
     set root $::env(ADX_ROOT)
     set fh [open [file join $dir drc.spec] w]; puts $fh [join $spec \n]; close $fh
     set kitgds [file join $pdk libs.ref $row::kit gds $row::kit.gds]
-    exec {*}$python [file join $root tech assemble.py] [file join $dir drc.spec] [file join $dir drc.gds] $celldir $kitgds 2>@1
     set drcdir [file join $pdk libs.tech klayout drc]
     set fh [open [file join $drcdir sky130A.lydrc]]; set deck [read $fh]; close $fh
     if {![regsub -line {^FEOL\s*=\s*false} $deck "FEOL    = true" deck]} {
@@ -48,17 +95,31 @@ proc drc::start {dir spec celldir python} {
     if {![regsub -line {^deep\s*$} $deck "flat" deck] || ![regsub -line {^tiles\(.*$} $deck "" deck] || ![regsub -line {^tile_borders\(.*$} $deck "" deck]} {
         error "sky130A.lydrc no longer has its 'deep', 'tiles' and 'tile_borders' lines: find its mode switches again"
     }
-    # each deck in its own folder
-    foreach k {mr ly magic} { file mkdir [file join $dir $k] }
-    set fh [open [file join $dir ly sky130A_feol.lydrc] w]; puts $fh $deck; close $fh
-    set gds [file join $dir drc.gds]
-    jobs::start drc_mr [file join $dir mr] klayout -b -r [file join $drcdir sky130A_mr.drc] \
-        -rd input=$gds -rd top_cell=ALL -rd report=[file join $dir mr mr.lyrdb] -rd feol=1 -rd beol=1 -rd offgrid=1 -rd thr=1
-    jobs::start drc_ly [file join $dir ly] klayout -b -r sky130A_feol.lydrc -rd input=$gds -rd report=[file join $dir ly ly.lyrdb]
-    set ::env(ADX_GDS) $gds
-    set ::env(ADX_TOP) ALL
-    jobs::start drc_magic [file join $dir magic] magic -dnull -noconsole \
-        -rcfile [file join $pdk libs.tech magic sky130A.magicrc] [file join $root tech magic_drc.tcl] < /dev/null
+    set lydrc [file join $dir sky130A_feol.lydrc]
+    set fh [open $lydrc w]; puts $fh $deck; close $fh
+    set decks [list [file join $drcdir sky130A_mr.drc] $lydrc [file join $root tech magic_drc.tcl] [file join $root tech assemble.py]]
+    set units {}; set i 0
+    dict for {cells lines} [units $spec] {
+        set u u[incr i]
+        set udir [file join $dir drc $u]
+        foreach k {mr ly magic} { file mkdir [file join $udir $k] }
+        set fh [open [file join $udir drc.spec] w]; puts $fh [join $lines \n]; close $fh
+        set key [expr {$cache ne "" ? [key $lines $celldir $decks] : ""}]
+        set kept [expr {$key ne "" && [file readable [file join $cache $key]] ? [kept_result [file join $cache $key]] : ""}]
+        lappend units [list $u $udir $key $kept]
+        if {$kept ne ""} continue
+        set gds [file join $udir drc.gds]
+        exec {*}$python [file join $root tech assemble.py] [file join $udir drc.spec] $gds $celldir $kitgds 2>@1
+        set top [expr {[llength [lsearch -all -index 0 $lines top]] > 1 ? "ALL" : [lindex [lsearch -inline -index 0 $lines top] 1]}]
+        jobs::start drc_mr_$u [file join $udir mr] klayout -b -r [file join $drcdir sky130A_mr.drc] \
+            -rd input=$gds -rd top_cell=$top -rd report=[file join $udir mr mr.lyrdb] -rd feol=1 -rd beol=1 -rd offgrid=1 -rd thr=1
+        jobs::start drc_ly_$u [file join $udir ly] klayout -b -r $lydrc -rd input=$gds -rd report=[file join $udir ly ly.lyrdb]
+        set ::env(ADX_GDS) $gds
+        set ::env(ADX_TOP) $top
+        jobs::start drc_magic_$u [file join $udir magic] magic -dnull -noconsole \
+            -rcfile [file join $pdk libs.tech magic sky130A.magicrc] [file join $root tech magic_drc.tcl] < /dev/null
+    }
+    dict set runs $dir [list $units $cache]
 }
 
 proc drc::lyrdb_items {f} {
@@ -120,14 +181,53 @@ proc drc::klayout_result {rc log lyrdb} {
     list [expr {![llength $bad]}] $items [join $bad "; "]
 }
 
-proc drc::collect {dir} {
-    jobs::wait {drc_magic drc_mr drc_ly}
+# One unit's result: dict deck -> {ok secs errors why}
+proc drc::unit_result {u udir} {
+    jobs::wait [list drc_magic_$u drc_mr_$u drc_ly_$u]
     set res [dict create]
-    lassign [magic_result [jobs::output drc_magic] [jobs::rc drc_magic]] ok errs why
-    dict set res magic [list $ok [jobs::secs drc_magic] $errs $why]
+    lassign [magic_result [jobs::output drc_magic_$u] [jobs::rc drc_magic_$u]] ok errs why
+    dict set res magic [list $ok [jobs::secs drc_magic_$u] $errs $why]
     foreach k {mr ly} {
-        lassign [klayout_result [jobs::rc drc_$k] [jobs::output drc_$k] [file join $dir $k $k.lyrdb]] ok errs why
-        dict set res $k [list $ok [jobs::secs drc_$k] $errs $why]
+        lassign [klayout_result [jobs::rc drc_${k}_$u] [jobs::output drc_${k}_$u] [file join $udir $k $k.lyrdb]] ok errs why
+        dict set res $k [list $ok [jobs::secs drc_${k}_$u] $errs $why]
+    }
+    return $res
+}
+
+# A kept result, or "" where the file is not one (then the unit runs)
+proc drc::kept_result {f} {
+    set fh [open $f]; set r [read $fh]; close $fh
+    if {[catch {dict size $r} n] || $n != 3} { return "" }
+    foreach deck {magic mr ly} {
+        if {![dict exists $r $deck] || [llength [dict get $r $deck]] != 4 || [lindex [dict get $r $deck] 0] != 1} { return "" }
+        # (this run spent no time on it)
+        dict set r $deck [lreplace [dict get $r $deck] 1 1 0]
+    }
+    return $r
+}
+
+# Every unit's result, merged: a deck is ok when it gave a result on every
+# unit; its errors are theirs together; its time, theirs added up.
+proc drc::collect {dir} {
+    variable runs
+    lassign [dict get $runs $dir] units cache
+    set res [dict create magic {1 0 {} {}} mr {1 0 {} {}} ly {1 0 {} {}}]
+    foreach un $units {
+        lassign $un u udir key r
+        if {$r eq ""} {
+            set r [unit_result $u $udir]
+            if {$key ne "" && [lindex [dict get $r magic] 0] && [lindex [dict get $r mr] 0] && [lindex [dict get $r ly] 0]} {
+                set kept [file join $cache $key]
+                file mkdir $cache
+                set fh [open $kept.[pid] w]; puts -nonewline $fh $r; close $fh
+                file rename -force $kept.[pid] $kept
+            }
+        }
+        dict for {deck v} $r {
+            lassign [dict get $res $deck] ok secs errs why
+            lassign $v uok usecs uerrs uwhy
+            dict set res $deck [list [expr {$ok && $uok}] [expr {$secs + $usecs}] [concat $errs $uerrs] [join [concat [expr {$why eq "" ? {} : [list $why]}] [expr {$uwhy eq "" ? {} : [list $uwhy]}]] "; "]]
+        }
     }
     return $res
 }

@@ -14,6 +14,7 @@ foreach short $env(ADX_KITCELLS) {
     load $cell -silent
     if {[cellname list self] ne $cell} { puts "ADX ERROR $cell not found"; continue }
     extract_pex $cell
+    sort_caps $cell.pex.spice
     puts "ADX KIT $cell"
 }
 quit -noprompt

@@ -7,7 +7,9 @@ writes the whole net): every rectangle is covered by the GDS's drawn
 shapes of that layer, none sits on a shape labelled with another pin, every
 one lies on the pin's own net (the shapes joined through mcon / via1 / via2 to the
 shape that carries the pin's label), and at least one sits on the labelled
-shape.  Exit 0 when all hold, 1 with
+shape.  The macro's ORIGIN and SIZE are the cell's areaid.standardc box
+(the frame the template draws over exactly the cell), so that a placer
+abuts what was drawn.  Exit 0 when all hold, 1 with
 one line per fault, 2 on bad input.  (KLayout's Python module; thin.)
 """
 import re
@@ -21,6 +23,8 @@ LAYERS = {"li1": ((67, 20), (67, 5)), "met1": ((68, 20), (68, 5)),
 # the body pins: VPB on the drawn nwell (its label 64/5), VNB on the
 # pwell, which the GDS does not draw: only its label (64/59) marks it
 WELLS = {"nwell": ((64, 20), (64, 5)), "pwell": (None, (64, 59))}
+# areaid.standardc: the frame over exactly the cell (tech/template.tcl)
+STDCELL = (81, 4)
 # the conductor stack a pin's net may run through: (layer, cut to the next)
 STACK = [((67, 20), (67, 44)), ((68, 20), (68, 44)), ((69, 20), (69, 44)), ((70, 20), None)]
 
@@ -112,6 +116,33 @@ def lef_pins(path):
     return lef_shapes(path)[0]
 
 
+def lef_box(path):
+    """The macro's ORIGIN and SIZE as the box it places: x0 y0 x1 y1 (um)."""
+    with open(path) as fh:
+        t = fh.read()
+    o = re.search(r"^\s*ORIGIN ([-0-9.]+) ([-0-9.]+) ;", t, re.M)
+    s = re.search(r"^\s*SIZE ([0-9.]+) BY ([0-9.]+) ;", t, re.M)
+    if not (o and s):
+        raise ValueError("%s has no ORIGIN or SIZE" % path)
+    ox, oy, w, h = (float(x) for x in o.groups() + s.groups())
+    return 0.0 - ox, 0.0 - oy, w - ox, h - oy
+
+
+def size_faults(ly, top, lef):
+    """The LEF's box against the GDS's areaid.standardc."""
+    frame = db.Region(top.begin_shapes_rec(ly.layer(*STDCELL))).merged()
+    if frame.is_empty():
+        return ["the GDS has no areaid.standardc (%d/%d): the LEF's SIZE has nothing to agree with" % STDCELL]
+    b = frame.bbox()
+    dbu = ly.dbu
+    drawn = (b.left * dbu, b.bottom * dbu, b.right * dbu, b.top * dbu)
+    box = lef_box(lef)
+    if any(abs(a - d) > dbu / 2 for a, d in zip(box, drawn)):
+        return ["SIZE: the LEF places %.3f %.3f %.3f %.3f (%.3f BY %.3f), the cell's areaid.standardc is %.3f %.3f %.3f %.3f (%.3f BY %.3f)"
+                % (box + (box[2] - box[0], box[3] - box[1]) + drawn + (drawn[2] - drawn[0], drawn[3] - drawn[1]))]
+    return []
+
+
 def main():
     if len(sys.argv) != 3:
         print("usage: lef_check.py CELL.gds CELL.lef", file=sys.stderr)
@@ -126,7 +157,11 @@ def main():
         sys.exit(2)
     top = ly.top_cell()
     dbu = ly.dbu
-    faults = []
+    try:
+        faults = size_faults(ly, top, lef)
+    except ValueError as e:
+        print("lef_check: %s" % e, file=sys.stderr)
+        sys.exit(2)
     if not pins:
         faults.append("no PIN in %s" % lef)
     for pin, rects in pins.items():

@@ -92,17 +92,17 @@ library ("adx_ss_100C_1v60") {
       voltage_name : "VPWR";
     }
     pin ("A") {
-      capacitance : 0.0041952;
+      capacitance : 0.00419471;
       direction : "input";
-      fall_capacitance : 0.00419517;
-      rise_capacitance : 0.00419522;
+      fall_capacitance : 0.00419467;
+      rise_capacitance : 0.00419476;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
     pin ("Y") {
       direction : "output";
       function : "(!A)";
-      max_capacitance : 0.0835499;
+      max_capacitance : 0.083523;
       max_transition : 1.5;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -116,13 +116,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00152952, 0.00467884, 0.0143127, 0.0437831, 0.133934, 0.409708" \
           );
           values ( \
-            "-0.00275274, -0.00258697, -0.00241885, -0.00234094, -0.00231775, -0.00232169, -0.00235848", \
-            "-0.00314162, -0.00291083, -0.00261454, -0.00242226, -0.00234818, -0.00233426, -0.00236506", \
-            "-0.003524, -0.00332347, -0.00295437, -0.00259896, -0.00241706, -0.00235951, -0.00237495", \
-            "-0.0033343, -0.00331883, -0.00317298, -0.00283195, -0.00253717, -0.00240658, -0.00239332", \
-            "-0.00137491, -0.00163571, -0.00207191, -0.00241938, -0.00245006, -0.00238929, -0.00239405", \
-            "0.00552043, 0.00493577, 0.00367266, 0.00166169, -0.00030108, -0.00147594, -0.00205347", \
-            "0.0261275, 0.0252271, 0.0230344, 0.018612, 0.0119187, 0.00535595, 0.00103286" \
+            "-0.00275994, -0.00259425, -0.00242602, -0.00234808, -0.0023249, -0.00232877, -0.00236538", \
+            "-0.00314878, -0.00291812, -0.00262169, -0.0024294, -0.00235538, -0.00234133, -0.00237196", \
+            "-0.00352992, -0.00333063, -0.00296119, -0.00260529, -0.00242416, -0.00236659, -0.00238185", \
+            "-0.00333497, -0.0033207, -0.0031772, -0.00283916, -0.00254239, -0.00241379, -0.00240023", \
+            "-0.00137541, -0.00163693, -0.00207476, -0.00242344, -0.00245635, -0.0023973, -0.00240096", \
+            "0.00551971, 0.00493598, 0.00366992, 0.00166072, -0.000298702, -0.00147757, -0.00206036", \
+            "0.026128, 0.0252253, 0.0230354, 0.0186103, 0.0119212, 0.00535261, 0.00102603" \
           );
         }
         rise_power (power_outputs_1) {
@@ -133,13 +133,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00152952, 0.00467884, 0.0143127, 0.0437831, 0.133934, 0.409708" \
           );
           values ( \
-            "0.00847654, 0.00867883, 0.00884794, 0.00892658, 0.00895285, 0.00895683, 0.00893777", \
-            "0.00819122, 0.0084019, 0.00867442, 0.00885399, 0.00892744, 0.00895017, 0.00893702", \
-            "0.00812722, 0.00822907, 0.0084557, 0.0087181, 0.0088723, 0.00893197, 0.00893067", \
-            "0.00870325, 0.00865283, 0.00861027, 0.00868243, 0.00882275, 0.00891, 0.00892403", \
-            "0.0110353, 0.0108257, 0.0103948, 0.00977919, 0.00929088, 0.00907694, 0.00898329", \
-            "0.0182516, 0.017877, 0.017, 0.0153285, 0.012975, 0.0108926, 0.00970523", \
-            "0.039159, 0.0386209, 0.0372626, 0.0343, 0.0289344, 0.0215835, 0.015088" \
+            "0.00842545, 0.00862864, 0.00879922, 0.00887933, 0.00890806, 0.00891611, 0.00890567", \
+            "0.00815403, 0.00836517, 0.00863815, 0.00882181, 0.00889774, 0.00892407, 0.00891698", \
+            "0.00810371, 0.00820508, 0.00843065, 0.00869383, 0.00884997, 0.00891148, 0.00891728", \
+            "0.00869344, 0.00864045, 0.00859376, 0.00866269, 0.00880407, 0.0088921, 0.00891306", \
+            "0.0110278, 0.0108186, 0.0103863, 0.00976552, 0.00927512, 0.00906016, 0.00897171", \
+            "0.018246, 0.0178719, 0.0169946, 0.015322, 0.012964, 0.0108708, 0.00969032", \
+            "0.0391386, 0.0386036, 0.0372499, 0.0342912, 0.0289292, 0.0215733, 0.01504" \
           );
         }
       }
@@ -155,13 +155,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00152952, 0.00467884, 0.0143127, 0.0437831, 0.133934, 0.409708" \
           );
           values ( \
-            "0.0420224, 0.0534747, 0.0858562, 0.181438, 0.47198, 1.36014, 4.07625", \
-            "0.0460201, 0.0579303, 0.0912579, 0.187647, 0.478521, 1.36678, 4.08332", \
-            "0.0621439, 0.0743627, 0.108198, 0.205767, 0.497432, 1.386, 4.10254", \
-            "0.0896129, 0.110895, 0.158364, 0.258922, 0.551351, 1.44027, 4.15668", \
-            "0.129027, 0.164364, 0.243239, 0.399834, 0.706678, 1.59441, 4.31111", \
-            "0.193201, 0.248142, 0.37374, 0.630536, 1.10954, 2.03777, 4.74908", \
-            "0.314454, 0.395505, 0.587163, 0.99093, 1.77198, 3.19988, 6.00098" \
+            "0.0420213, 0.0534512, 0.0858598, 0.181416, 0.471976, 1.36012, 4.07625", \
+            "0.0460202, 0.0579271, 0.0912542, 0.187656, 0.478563, 1.36683, 4.08332", \
+            "0.0621608, 0.0743856, 0.108199, 0.20575, 0.497419, 1.38602, 4.10254", \
+            "0.0895394, 0.110959, 0.158373, 0.258919, 0.551256, 1.44037, 4.15673", \
+            "0.129132, 0.16415, 0.243459, 0.399834, 0.70665, 1.59484, 4.31111", \
+            "0.193674, 0.247871, 0.373591, 0.630507, 1.10959, 2.03771, 4.74908", \
+            "0.315163, 0.395807, 0.587891, 0.98935, 1.77222, 3.1996, 6.00098" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -172,13 +172,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00152952, 0.00467884, 0.0143127, 0.0437831, 0.133934, 0.409708" \
           );
           values ( \
-            "0.0417821, 0.0554137, 0.0932937, 0.204871, 0.544092, 1.58123, 4.75114", \
-            "0.0457498, 0.0594036, 0.0979778, 0.210389, 0.550124, 1.58628, 4.75602", \
-            "0.0620686, 0.0757337, 0.113767, 0.226707, 0.56701, 1.60408, 4.77351", \
-            "0.0815548, 0.10612, 0.160461, 0.275409, 0.615532, 1.65318, 4.82559", \
-            "0.10459, 0.141429, 0.227532, 0.404636, 0.757245, 1.79255, 4.96369", \
-            "0.12744, 0.183811, 0.312817, 0.586515, 1.12669, 2.19473, 5.35677", \
-            "0.12, 0.206781, 0.406448, 0.82057, 1.65376, 3.26327, 6.49544" \
+            "0.0417858, 0.0554302, 0.0932588, 0.204852, 0.544245, 1.58124, 4.75063", \
+            "0.0457849, 0.0594261, 0.0979627, 0.210397, 0.550155, 1.58626, 4.75877", \
+            "0.0620395, 0.0757263, 0.11379, 0.226722, 0.566731, 1.60408, 4.77504", \
+            "0.0815536, 0.106109, 0.160456, 0.275477, 0.615587, 1.65273, 4.8252", \
+            "0.104445, 0.141427, 0.227533, 0.404639, 0.757235, 1.79244, 4.96414", \
+            "0.127612, 0.183578, 0.31274, 0.586601, 1.12671, 2.19488, 5.35852", \
+            "0.11992, 0.206546, 0.406253, 0.820584, 1.65381, 3.26332, 6.49573" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -189,13 +189,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00152952, 0.00467884, 0.0143127, 0.0437831, 0.133934, 0.409708" \
           );
           values ( \
-            "0.0233808, 0.0370235, 0.0786604, 0.206678, 0.596656, 1.79094, 5.44552", \
-            "0.0233541, 0.0370053, 0.0788068, 0.206691, 0.597411, 1.78982, 5.43926", \
-            "0.0273573, 0.038601, 0.0788327, 0.206681, 0.596003, 1.79001, 5.43941", \
-            "0.0520585, 0.0665355, 0.0991955, 0.208457, 0.596046, 1.78936, 5.44439", \
-            "0.105755, 0.12907, 0.180421, 0.284838, 0.607889, 1.79175, 5.44051", \
-            "0.228957, 0.26596, 0.350344, 0.512966, 0.830978, 1.82011, 5.4481", \
-            "0.513407, 0.572333, 0.717511, 0.989075, 1.48269, 2.43452, 5.50374" \
+            "0.0233808, 0.0369463, 0.078619, 0.206254, 0.596733, 1.79007, 5.44552", \
+            "0.0233557, 0.0369951, 0.0786172, 0.206364, 0.596578, 1.7893, 5.43931", \
+            "0.0273323, 0.0385659, 0.078746, 0.206682, 0.597251, 1.79072, 5.43933", \
+            "0.0518848, 0.0663899, 0.0992949, 0.208398, 0.596012, 1.79192, 5.44463", \
+            "0.105787, 0.128851, 0.180176, 0.284838, 0.608006, 1.79239, 5.44046", \
+            "0.228285, 0.26621, 0.350314, 0.513189, 0.830652, 1.82021, 5.4481", \
+            "0.50862, 0.574384, 0.715953, 0.988351, 1.48286, 2.43378, 5.50374" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -206,13 +206,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00152952, 0.00467884, 0.0143127, 0.0437831, 0.133934, 0.409708" \
           );
           values ( \
-            "0.0336441, 0.0516924, 0.107102, 0.276571, 0.794834, 2.3786, 7.22275", \
-            "0.0336551, 0.051805, 0.107251, 0.2765, 0.794541, 2.37786, 7.21788", \
-            "0.0416036, 0.0553866, 0.107234, 0.27671, 0.793867, 2.37843, 7.2175", \
-            "0.0722011, 0.0931122, 0.134789, 0.279733, 0.794812, 2.37861, 7.22559", \
-            "0.119282, 0.150675, 0.225907, 0.368368, 0.807746, 2.37708, 7.22393", \
-            "0.223806, 0.27031, 0.379349, 0.615525, 1.0545, 2.408, 7.22338", \
-            "0.453394, 0.526805, 0.695377, 1.04552, 1.75873, 3.08358, 7.28361" \
+            "0.0336386, 0.0517369, 0.107234, 0.276438, 0.794608, 2.37854, 7.22146", \
+            "0.0336454, 0.0516999, 0.107193, 0.27648, 0.794268, 2.3778, 7.21944", \
+            "0.0414159, 0.055351, 0.107202, 0.276591, 0.794078, 2.37842, 7.21007", \
+            "0.0722007, 0.0931104, 0.134666, 0.280302, 0.794636, 2.37454, 7.2235", \
+            "0.11973, 0.15107, 0.226029, 0.368533, 0.807338, 2.37866, 7.22554", \
+            "0.223369, 0.270292, 0.379513, 0.615553, 1.05377, 2.40564, 7.22438", \
+            "0.453888, 0.526187, 0.694493, 1.04556, 1.7598, 3.08293, 7.29001" \
           );
         }
       }

@@ -92,17 +92,17 @@ library ("adx_tt_025C_1v80") {
       voltage_name : "VPWR";
     }
     pin ("A") {
-      capacitance : 0.00428799;
+      capacitance : 0.00428787;
       direction : "input";
-      fall_capacitance : 0.00428795;
-      rise_capacitance : 0.00428803;
+      fall_capacitance : 0.00428783;
+      rise_capacitance : 0.00428791;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
     pin ("Y") {
       direction : "output";
       function : "(!A)";
-      max_capacitance : 0.125337;
+      max_capacitance : 0.125458;
       max_transition : 1.5;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -116,13 +116,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284" \
           );
           values ( \
-            "-0.00385637, -0.00364265, -0.00339029, -0.00322608, -0.00315415, -0.00312849, -0.00312558", \
-            "-0.00429658, -0.00404115, -0.00367937, -0.00337815, -0.00322105, -0.00315777, -0.00313999", \
-            "-0.00461396, -0.00441685, -0.00404837, -0.00362441, -0.00334102, -0.00320878, -0.00316159", \
-            "-0.00434545, -0.00432846, -0.00418871, -0.00384972, -0.00349567, -0.00328244, -0.00319288", \
-            "-0.00261215, -0.00285269, -0.00320168, -0.00343646, -0.00339551, -0.00326813, -0.00319241", \
-            "0.00246749, 0.00194162, 0.000939332, -0.000495144, -0.0017776, -0.00250627, -0.00286547", \
-            "0.0151819, 0.0143611, 0.0126269, 0.00954658, 0.00540142, 0.0016701, -0.000763283" \
+            "-0.00386487, -0.00365094, -0.00339853, -0.00323444, -0.00316256, -0.00313683, -0.00313386", \
+            "-0.00430446, -0.00404909, -0.00368812, -0.00338622, -0.00322938, -0.00316606, -0.00314827", \
+            "-0.00462091, -0.00442512, -0.00405693, -0.00363304, -0.00334941, -0.00321721, -0.00316987", \
+            "-0.0043491, -0.00433141, -0.00419504, -0.00386029, -0.00350419, -0.00329077, -0.00320113", \
+            "-0.00261743, -0.00285316, -0.00320465, -0.00344147, -0.00340335, -0.00327645, -0.00320052", \
+            "0.00246683, 0.00193976, 0.000937346, -0.000497408, -0.00178284, -0.00251466, -0.00287457", \
+            "0.0151808, 0.0143641, 0.0126267, 0.00954534, 0.00540535, 0.00166464, -0.000767774" \
           );
         }
         rise_power (power_outputs_1) {
@@ -133,13 +133,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284" \
           );
           values ( \
-            "0.0105661, 0.0108266, 0.011123, 0.0113174, 0.0114069, 0.0114382, 0.0114455", \
-            "0.0103074, 0.01052, 0.0108552, 0.0111635, 0.011337, 0.0114114, 0.011438", \
-            "0.0103633, 0.010449, 0.0106567, 0.0109698, 0.0112293, 0.0113652, 0.0114198", \
-            "0.0110787, 0.0110247, 0.010969, 0.0110164, 0.0111801, 0.0113262, 0.0114022", \
-            "0.0132475, 0.0130583, 0.0126943, 0.0121841, 0.0117562, 0.0115547, 0.0114881", \
-            "0.018721, 0.018392, 0.0176988, 0.0164798, 0.0148009, 0.0132441, 0.0122617", \
-            "0.0317453, 0.0312807, 0.0302448, 0.028218, 0.0248377, 0.0203753, 0.0162673" \
+            "0.0105004, 0.0107626, 0.0110627, 0.011262, 0.0113513, 0.0113889, 0.0114006", \
+            "0.0102628, 0.0104755, 0.010814, 0.0111242, 0.0113009, 0.0113779, 0.011406", \
+            "0.0103346, 0.0104182, 0.0106249, 0.0109391, 0.0111987, 0.011337, 0.0113934", \
+            "0.011065, 0.0110073, 0.0109474, 0.0109894, 0.0111533, 0.0113013, 0.0113784", \
+            "0.013239, 0.0130473, 0.0126811, 0.0121674, 0.0117348, 0.0115331, 0.0114663", \
+            "0.0187147, 0.0183834, 0.0176897, 0.0164681, 0.0147904, 0.0132261, 0.0122418", \
+            "0.0317363, 0.0312717, 0.0302376, 0.0282103, 0.0248255, 0.0203581, 0.0162472" \
           );
         }
       }
@@ -155,13 +155,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284" \
           );
           values ( \
-            "0.0272983, 0.0333104, 0.0481647, 0.08577, 0.184748, 0.448301, 1.15177", \
-            "0.0301956, 0.036361, 0.0515985, 0.0897056, 0.188958, 0.452659, 1.15615", \
-            "0.0386218, 0.0454772, 0.0607166, 0.0992459, 0.198977, 0.462892, 1.16657", \
-            "0.0494306, 0.0600832, 0.0816378, 0.122617, 0.222552, 0.48674, 1.19053", \
-            "0.0620117, 0.0775778, 0.110021, 0.170483, 0.278685, 0.542502, 1.24599", \
-            "0.0762601, 0.0987641, 0.145677, 0.234951, 0.39308, 0.673918, 1.37583", \
-            "0.0925767, 0.123362, 0.189529, 0.317549, 0.550041, 0.951529, 1.68022" \
+            "0.0272856, 0.0333127, 0.0481607, 0.0857784, 0.184726, 0.448272, 1.15181", \
+            "0.0302076, 0.0363604, 0.0515999, 0.0897017, 0.188979, 0.452603, 1.15619", \
+            "0.0386241, 0.0454762, 0.0607185, 0.0992523, 0.19897, 0.462906, 1.16657", \
+            "0.0494467, 0.0600445, 0.0816362, 0.122615, 0.222529, 0.486738, 1.19042", \
+            "0.0619614, 0.0775575, 0.110034, 0.170485, 0.278693, 0.542489, 1.24609", \
+            "0.0763196, 0.0987689, 0.145684, 0.234945, 0.392998, 0.673958, 1.37588", \
+            "0.09264, 0.12365, 0.189806, 0.317536, 0.550199, 0.951472, 1.68019" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -172,13 +172,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284" \
           );
           values ( \
-            "0.0274348, 0.0349876, 0.0533085, 0.099405, 0.220385, 0.542392, 1.40182", \
-            "0.0305691, 0.0379248, 0.0563142, 0.102839, 0.22423, 0.546462, 1.40609", \
-            "0.0392824, 0.047284, 0.0650624, 0.1115, 0.233087, 0.555672, 1.41433", \
-            "0.049088, 0.0609677, 0.0856535, 0.133562, 0.254637, 0.576835, 1.437", \
-            "0.0629031, 0.0790373, 0.113451, 0.180829, 0.307368, 0.628075, 1.48732", \
-            "0.0830332, 0.105451, 0.152649, 0.245674, 0.420656, 0.750621, 1.60539", \
-            "0.109857, 0.141826, 0.208663, 0.337401, 0.579465, 1.02458, 1.88925" \
+            "0.0274482, 0.0349876, 0.053306, 0.0993776, 0.220466, 0.542172, 1.40194", \
+            "0.0305764, 0.0379231, 0.0563038, 0.102803, 0.224185, 0.546428, 1.40575", \
+            "0.0392784, 0.0472795, 0.0650498, 0.111499, 0.233069, 0.555537, 1.41433", \
+            "0.0490905, 0.060966, 0.0856534, 0.133588, 0.254679, 0.577071, 1.43712", \
+            "0.062962, 0.0790189, 0.113455, 0.180832, 0.307339, 0.628105, 1.48739", \
+            "0.0831132, 0.105463, 0.152647, 0.245646, 0.420659, 0.750709, 1.60611", \
+            "0.109843, 0.141758, 0.208643, 0.337379, 0.579451, 1.02463, 1.88859" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -189,13 +189,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284" \
           );
           values ( \
-            "0.0141915, 0.0211089, 0.0396285, 0.0889283, 0.220788, 0.573198, 1.51242", \
-            "0.0141811, 0.0211399, 0.0397018, 0.0891296, 0.220783, 0.57335, 1.51327", \
-            "0.0176787, 0.0230951, 0.0398685, 0.0890614, 0.22085, 0.573386, 1.51471", \
-            "0.0295838, 0.0368457, 0.0520115, 0.0923768, 0.221129, 0.57311, 1.51502", \
-            "0.0517838, 0.0624467, 0.0839713, 0.125741, 0.230896, 0.573366, 1.5127", \
-            "0.0957957, 0.111318, 0.142699, 0.200627, 0.308943, 0.593652, 1.51351", \
-            "0.182816, 0.206304, 0.2528, 0.338031, 0.486818, 0.764298, 1.54572" \
+            "0.0141909, 0.0211261, 0.0395953, 0.0891012, 0.220685, 0.572629, 1.51375", \
+            "0.0141787, 0.0211355, 0.039701, 0.0891584, 0.220845, 0.572383, 1.51388", \
+            "0.0176637, 0.0230914, 0.0397812, 0.0891821, 0.220938, 0.573483, 1.51475", \
+            "0.0295871, 0.0368419, 0.0519991, 0.0923803, 0.221023, 0.572845, 1.512", \
+            "0.0516272, 0.062446, 0.0838673, 0.125736, 0.230696, 0.573402, 1.51399", \
+            "0.0956252, 0.111304, 0.142703, 0.20061, 0.309093, 0.592734, 1.51419", \
+            "0.183271, 0.20543, 0.253222, 0.338038, 0.487289, 0.764442, 1.54414" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -206,13 +206,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284" \
           );
           values ( \
-            "0.0223213, 0.032265, 0.0584706, 0.128569, 0.315914, 0.815219, 2.14821", \
-            "0.0223627, 0.0322803, 0.0585685, 0.128652, 0.315333, 0.81455, 2.14627", \
-            "0.0286158, 0.0359459, 0.0589904, 0.12873, 0.315946, 0.813826, 2.1499", \
-            "0.0428545, 0.0538254, 0.0738746, 0.132639, 0.315879, 0.815653, 2.14649", \
-            "0.061328, 0.0760203, 0.10779, 0.1675, 0.325156, 0.815661, 2.15132", \
-            "0.0990942, 0.118352, 0.159532, 0.243582, 0.401407, 0.832506, 2.15004", \
-            "0.172187, 0.198668, 0.255371, 0.366065, 0.584197, 0.996147, 2.17401" \
+            "0.0223184, 0.0322707, 0.0584842, 0.128557, 0.31532, 0.815566, 2.14773", \
+            "0.0223635, 0.0322815, 0.0585442, 0.128597, 0.315801, 0.816025, 2.14997", \
+            "0.0286123, 0.0359605, 0.0590623, 0.128739, 0.315893, 0.815122, 2.1499", \
+            "0.0428278, 0.0538136, 0.0739163, 0.132739, 0.315916, 0.815164, 2.14824", \
+            "0.0615361, 0.0759509, 0.107901, 0.167561, 0.325324, 0.81534, 2.15113", \
+            "0.0992481, 0.118542, 0.159619, 0.243904, 0.402191, 0.832643, 2.14714", \
+            "0.172615, 0.198689, 0.255556, 0.365806, 0.583968, 0.996111, 2.17348" \
           );
         }
       }

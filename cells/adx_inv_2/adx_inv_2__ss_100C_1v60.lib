@@ -92,17 +92,17 @@ library ("adx_ss_100C_1v60") {
       voltage_name : "VPWR";
     }
     pin ("A") {
-      capacitance : 0.00950646;
+      capacitance : 0.00950526;
       direction : "input";
-      fall_capacitance : 0.0095064;
-      rise_capacitance : 0.00950653;
+      fall_capacitance : 0.00950523;
+      rise_capacitance : 0.00950529;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
     pin ("Y") {
       direction : "output";
       function : "(!A)";
-      max_capacitance : 0.203039;
+      max_capacitance : 0.202793;
       max_transition : 1.5;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -116,13 +116,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00167431, 0.00560664, 0.0187745, 0.0628688, 0.210524, 0.704966" \
           );
           values ( \
-            "-0.00602572, -0.00575061, -0.00527066, -0.00491003, -0.00478585, -0.00477205, -0.00484977", \
-            "-0.00697714, -0.00663506, -0.00594145, -0.00523615, -0.00490028, -0.00481109, -0.00486528", \
-            "-0.00792692, -0.00766473, -0.00697501, -0.00591399, -0.00517657, -0.00490471, -0.00489701", \
-            "-0.0075216, -0.00751438, -0.00735342, -0.0066521, -0.00565679, -0.00509349, -0.00496379", \
-            "-0.00305737, -0.00339523, -0.00417124, -0.00517355, -0.00544816, -0.00514717, -0.00500555", \
-            "0.0126677, 0.0119444, 0.0100056, 0.00602737, 0.00091627, -0.00256317, -0.00413847", \
-            "0.0595952, 0.0585053, 0.0553662, 0.0477145, 0.0334509, 0.0164089, 0.0042252" \
+            "-0.00605101, -0.00577596, -0.0052962, -0.00493536, -0.00481097, -0.00479681, -0.00487365", \
+            "-0.00700271, -0.00666093, -0.00596716, -0.00526144, -0.00492549, -0.00483603, -0.00488958", \
+            "-0.00794149, -0.0076819, -0.00700039, -0.00594023, -0.00520193, -0.00492958, -0.00492147", \
+            "-0.00752795, -0.00752198, -0.00736442, -0.00667353, -0.00568072, -0.00511932, -0.00498825", \
+            "-0.0030615, -0.00339741, -0.00417388, -0.00518018, -0.00546234, -0.00517161, -0.00502995", \
+            "0.012666, 0.0119416, 0.0100047, 0.00602136, 0.000905795, -0.00258815, -0.00416254", \
+            "0.059594, 0.0585054, 0.055365, 0.0477137, 0.0334515, 0.0163856, 0.00420067" \
           );
         }
         rise_power (power_outputs_1) {
@@ -133,13 +133,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00167431, 0.00560664, 0.0187745, 0.0628688, 0.210524, 0.704966" \
           );
           values ( \
-            "0.0199282, 0.0202385, 0.020643, 0.0208908, 0.0209811, 0.0210015, 0.0209781", \
-            "0.0193874, 0.0196712, 0.0201959, 0.020683, 0.0209121, 0.0209851, 0.0209786", \
-            "0.0193284, 0.0194459, 0.0197866, 0.0203485, 0.0207658, 0.0209388, 0.020968", \
-            "0.0206973, 0.020618, 0.0204783, 0.0204686, 0.020706, 0.0209072, 0.020965", \
-            "0.0260623, 0.0257789, 0.0250539, 0.0236983, 0.0222779, 0.0215067, 0.0211808", \
-            "0.0425377, 0.0420614, 0.0407109, 0.0375944, 0.0322933, 0.0266652, 0.0233617", \
-            "0.0901646, 0.0894985, 0.0875219, 0.0824396, 0.0716671, 0.05456, 0.0373865" \
+            "0.019796, 0.0201079, 0.0205174, 0.0207707, 0.020868, 0.0208977, 0.0208901", \
+            "0.019293, 0.0195671, 0.0201044, 0.0206013, 0.0208357, 0.0209153, 0.0209214", \
+            "0.0192763, 0.0193904, 0.0197243, 0.0202875, 0.0207081, 0.0208839, 0.0209222", \
+            "0.0206741, 0.0205911, 0.0204447, 0.0204221, 0.0206553, 0.0208541, 0.0209179", \
+            "0.0260471, 0.0257637, 0.0250355, 0.0236766, 0.022226, 0.0214252, 0.0211074", \
+            "0.0425249, 0.0420482, 0.0406979, 0.0375787, 0.032269, 0.0266277, 0.0231407", \
+            "0.0900997, 0.0894387, 0.0874773, 0.0824043, 0.0716295, 0.0545376, 0.0373835" \
           );
         }
       }
@@ -155,13 +155,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00167431, 0.00560664, 0.0187745, 0.0628688, 0.210524, 0.704966" \
           );
           values ( \
-            "0.0475557, 0.0544056, 0.0757077, 0.142143, 0.360204, 1.08866, 3.52764", \
-            "0.0507902, 0.0579113, 0.0799636, 0.147644, 0.366446, 1.09524, 3.53391", \
-            "0.0666364, 0.0734888, 0.0955266, 0.164475, 0.384772, 1.11425, 3.55341", \
-            "0.0971247, 0.109249, 0.14171, 0.21665, 0.437788, 1.16822, 3.6078", \
-            "0.145565, 0.165079, 0.218426, 0.341181, 0.593385, 1.32251, 3.76197", \
-            "0.2358, 0.266189, 0.34973, 0.54589, 0.955362, 1.76828, 4.20091", \
-            "0.434878, 0.478948, 0.603402, 0.904709, 1.55476, 2.8523, 5.46074" \
+            "0.0475508, 0.0544108, 0.0757137, 0.142146, 0.360188, 1.08874, 3.52776", \
+            "0.0507895, 0.057908, 0.0799713, 0.147644, 0.366468, 1.09516, 3.53391", \
+            "0.0666367, 0.0734914, 0.0955355, 0.164487, 0.384796, 1.11421, 3.55341", \
+            "0.0971724, 0.109277, 0.141719, 0.216637, 0.437777, 1.16818, 3.60779", \
+            "0.145627, 0.165061, 0.218224, 0.341176, 0.593365, 1.32253, 3.76197", \
+            "0.235797, 0.266707, 0.349335, 0.545827, 0.95498, 1.76832, 4.20091", \
+            "0.434456, 0.478643, 0.603044, 0.904585, 1.5544, 2.85175, 5.46074" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -172,13 +172,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00167431, 0.00560664, 0.0187745, 0.0628688, 0.210524, 0.704966" \
           );
           values ( \
-            "0.0389335, 0.0456482, 0.065935, 0.129455, 0.339055, 1.03867, 3.38175", \
-            "0.0432953, 0.0499041, 0.0704889, 0.134724, 0.344773, 1.04454, 3.38626", \
-            "0.05847, 0.0664057, 0.0865657, 0.150899, 0.361393, 1.06149, 3.40608", \
-            "0.073258, 0.086494, 0.121871, 0.199899, 0.409813, 1.11051, 3.45473", \
-            "0.0855392, 0.105309, 0.159635, 0.289049, 0.551072, 1.249, 3.59073", \
-            "0.0780754, 0.108862, 0.191698, 0.388283, 0.816211, 1.65014, 3.98249", \
-            "-0.0125837, 0.0352818, 0.163868, 0.467471, 1.11991, 2.47742, 5.11473" \
+            "0.0389158, 0.0456428, 0.0659371, 0.129532, 0.339075, 1.03936, 3.38218", \
+            "0.0432966, 0.0499051, 0.0704907, 0.134779, 0.344698, 1.04517, 3.38938", \
+            "0.0584633, 0.0664121, 0.0865335, 0.150871, 0.361237, 1.06199, 3.40673", \
+            "0.0732644, 0.0864872, 0.121876, 0.199897, 0.409791, 1.11046, 3.45443", \
+            "0.0854624, 0.105288, 0.159633, 0.289064, 0.551089, 1.24928, 3.59031", \
+            "0.078084, 0.108792, 0.191683, 0.388314, 0.816129, 1.6503, 3.98295", \
+            "-0.012744, 0.03515, 0.163917, 0.467481, 1.11989, 2.47711, 5.11507" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -189,13 +189,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00167431, 0.00560664, 0.0187745, 0.0628688, 0.210524, 0.704966" \
           );
           values ( \
-            "0.0248338, 0.0326218, 0.0589742, 0.146845, 0.441191, 1.4278, 4.72978", \
-            "0.0248074, 0.0326224, 0.0589816, 0.146852, 0.441233, 1.42753, 4.7338", \
-            "0.0272875, 0.034035, 0.0589534, 0.147052, 0.4419, 1.42682, 4.7285", \
-            "0.0516883, 0.0601066, 0.0833354, 0.153285, 0.441775, 1.42704, 4.73009", \
-            "0.104961, 0.118617, 0.154598, 0.23774, 0.467446, 1.4289, 4.72981", \
-            "0.227586, 0.249636, 0.308185, 0.438901, 0.71249, 1.48761, 4.72965", \
-            "0.509725, 0.547011, 0.645503, 0.865182, 1.29629, 2.16638, 4.83888" \
+            "0.0248244, 0.0326299, 0.0589672, 0.146856, 0.44181, 1.42675, 4.72682", \
+            "0.0248347, 0.0326134, 0.0589779, 0.146851, 0.441931, 1.42826, 4.73382", \
+            "0.0272943, 0.0339679, 0.0588799, 0.146773, 0.44152, 1.42775, 4.7287", \
+            "0.0516413, 0.0600973, 0.0832216, 0.153281, 0.441842, 1.42882, 4.73019", \
+            "0.104968, 0.118748, 0.154809, 0.237733, 0.467494, 1.42844, 4.72987", \
+            "0.227695, 0.249674, 0.308563, 0.438618, 0.712467, 1.48936, 4.72977", \
+            "0.509327, 0.546409, 0.646252, 0.865569, 1.2958, 2.16671, 4.83888" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -206,13 +206,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00167431, 0.00560664, 0.0187745, 0.0628688, 0.210524, 0.704966" \
           );
           values ( \
-            "0.0304837, 0.0390411, 0.0677033, 0.16321, 0.482546, 1.554, 5.13411", \
-            "0.0304914, 0.0389859, 0.0676876, 0.16327, 0.482756, 1.55371, 5.13231", \
-            "0.0403266, 0.0459621, 0.0696181, 0.163355, 0.482489, 1.55191, 5.13265", \
-            "0.0689187, 0.0801304, 0.109415, 0.179794, 0.482542, 1.55204, 5.13253", \
-            "0.117185, 0.133758, 0.179403, 0.285847, 0.532249, 1.55168, 5.13838", \
-            "0.224716, 0.249349, 0.31745, 0.481277, 0.829354, 1.66685, 5.13273", \
-            "0.465164, 0.50233, 0.6118, 0.865825, 1.40555, 2.49987, 5.35949" \
+            "0.0304799, 0.0390444, 0.0676884, 0.163347, 0.483335, 1.5535, 5.13489", \
+            "0.0304989, 0.0390027, 0.0676941, 0.163353, 0.483282, 1.55402, 5.13947", \
+            "0.0403294, 0.0459932, 0.0695979, 0.163362, 0.482981, 1.55261, 5.13664", \
+            "0.0689861, 0.0803396, 0.10931, 0.179688, 0.483261, 1.55286, 5.13971", \
+            "0.116797, 0.13365, 0.17937, 0.285998, 0.532125, 1.55348, 5.13828", \
+            "0.223655, 0.250083, 0.317561, 0.481011, 0.830174, 1.66811, 5.13711", \
+            "0.466312, 0.501842, 0.611812, 0.865201, 1.40623, 2.50119, 5.36915" \
           );
         }
       }

@@ -92,17 +92,17 @@ library ("adx_tt_025C_1v80") {
       voltage_name : "VPWR";
     }
     pin ("A") {
-      capacitance : 0.00971993;
+      capacitance : 0.00971952;
       direction : "input";
-      fall_capacitance : 0.00971994;
-      rise_capacitance : 0.00971993;
+      fall_capacitance : 0.0097194;
+      rise_capacitance : 0.00971964;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
     pin ("Y") {
       direction : "output";
       function : "(!A)";
-      max_capacitance : 0.30016;
+      max_capacitance : 0.300044;
       max_transition : 1.5;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -116,13 +116,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00147641, 0.00435958, 0.012873, 0.0380118, 0.112242, 0.331431" \
           );
           values ( \
-            "-0.00856536, -0.0082255, -0.00760048, -0.00696869, -0.00664215, -0.00652456, -0.00650021", \
-            "-0.00962814, -0.00925738, -0.0084882, -0.00752122, -0.00688412, -0.00661753, -0.00653812", \
-            "-0.0104173, -0.0101572, -0.00950189, -0.00836715, -0.00733136, -0.00679929, -0.00660634", \
-            "-0.0098588, -0.00984657, -0.00968102, -0.00901068, -0.00790709, -0.00708169, -0.00671821", \
-            "-0.00596309, -0.0062736, -0.0068996, -0.00762036, -0.0076703, -0.00715971, -0.0067785", \
-            "0.00555813, 0.00489534, 0.00332048, 0.000383252, -0.0030432, -0.00516887, -0.0060249", \
-            "0.0343868, 0.0333689, 0.0307917, 0.0252104, 0.0159409, 0.00601117, -0.000719646" \
+            "-0.0085956, -0.0082552, -0.00763061, -0.00699864, -0.00667224, -0.00655438, -0.00653008", \
+            "-0.00965803, -0.00928789, -0.00851888, -0.00755118, -0.00691406, -0.00664739, -0.00656776", \
+            "-0.0104358, -0.0101789, -0.00953117, -0.00839715, -0.00736132, -0.00682921, -0.00663585", \
+            "-0.00986763, -0.00985676, -0.00969525, -0.00903694, -0.00793706, -0.00711324, -0.00674844", \
+            "-0.00596608, -0.00627725, -0.00690936, -0.00763259, -0.00769633, -0.00718781, -0.0068087", \
+            "0.00555349, 0.00489025, 0.00331334, 0.000377868, -0.00305558, -0.00519282, -0.00605544", \
+            "0.0343854, 0.0333673, 0.0307896, 0.0252074, 0.0159376, 0.00597762, -0.000752847" \
           );
         }
         rise_power (power_outputs_1) {
@@ -133,13 +133,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00147641, 0.00435958, 0.012873, 0.0380118, 0.112242, 0.331431" \
           );
           values ( \
-            "0.0251072, 0.0254683, 0.026055, 0.0265763, 0.0268449, 0.0269398, 0.0269743", \
-            "0.0246388, 0.0249118, 0.0254781, 0.0261921, 0.0266719, 0.0268801, 0.026947", \
-            "0.0248387, 0.0249373, 0.0252233, 0.0258078, 0.0264233, 0.0267732, 0.0269117", \
-            "0.0265114, 0.026425, 0.0262723, 0.0262074, 0.0264335, 0.0267283, 0.0268905", \
-            "0.0314782, 0.0312091, 0.030584, 0.0294708, 0.0282221, 0.0274741, 0.0271677", \
-            "0.0439254, 0.0434887, 0.0423825, 0.0400388, 0.0362254, 0.0320884, 0.0292517", \
-            "0.0734652, 0.0728743, 0.0713074, 0.0676669, 0.0605899, 0.0499872, 0.0394756" \
+            "0.0249295, 0.0252959, 0.0258968, 0.0264319, 0.0267092, 0.0268183, 0.0268537", \
+            "0.0245246, 0.0247976, 0.0253687, 0.0260904, 0.0265761, 0.0267912, 0.0268667", \
+            "0.0247728, 0.0248651, 0.0251423, 0.0257265, 0.026345, 0.0266997, 0.026843", \
+            "0.0264741, 0.0263832, 0.0262228, 0.0261452, 0.0263655, 0.0266619, 0.0268256", \
+            "0.031454, 0.0311834, 0.030554, 0.0294318, 0.0281731, 0.0274098, 0.0270999", \
+            "0.0439083, 0.0434679, 0.0423614, 0.0400133, 0.0361886, 0.0320121, 0.0291603", \
+            "0.0734288, 0.0728376, 0.0712775, 0.0676396, 0.0605659, 0.0499516, 0.0392134" \
           );
         }
       }
@@ -155,13 +155,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00147641, 0.00435958, 0.012873, 0.0380118, 0.112242, 0.331431" \
           );
           values ( \
-            "0.031153, 0.0348554, 0.0450641, 0.0727895, 0.1516, 0.382585, 1.06404", \
-            "0.033632, 0.0373935, 0.0478459, 0.0761671, 0.155532, 0.386871, 1.06841", \
-            "0.0422551, 0.0461402, 0.0563825, 0.0849928, 0.165082, 0.396843, 1.07868", \
-            "0.0549314, 0.0609252, 0.0757392, 0.107955, 0.188149, 0.420395, 1.10245", \
-            "0.0709696, 0.079948, 0.101946, 0.150001, 0.244332, 0.475982, 1.15783", \
-            "0.0939133, 0.106784, 0.138295, 0.208169, 0.34681, 0.608188, 1.28773", \
-            "0.130641, 0.148266, 0.192357, 0.290707, 0.49101, 0.87, 1.5939" \
+            "0.0311474, 0.0348625, 0.0450629, 0.0727898, 0.151617, 0.382618, 1.0641", \
+            "0.0336347, 0.0373914, 0.0478448, 0.0761612, 0.155548, 0.38687, 1.06844", \
+            "0.042256, 0.046138, 0.0563891, 0.0849923, 0.165081, 0.39687, 1.07858", \
+            "0.0548538, 0.0609182, 0.0757362, 0.107957, 0.188154, 0.42042, 1.10248", \
+            "0.0709956, 0.0798944, 0.101961, 0.150031, 0.244333, 0.47594, 1.158", \
+            "0.0939155, 0.106792, 0.138382, 0.208129, 0.346839, 0.60825, 1.28784", \
+            "0.130648, 0.148289, 0.192402, 0.290864, 0.491135, 0.869899, 1.59394" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -172,13 +172,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00147641, 0.00435958, 0.012873, 0.0380118, 0.112242, 0.331431" \
           );
           values ( \
-            "0.0265365, 0.0303278, 0.040668, 0.0687034, 0.148669, 0.383351, 1.07567", \
-            "0.0297962, 0.033442, 0.0436914, 0.0719824, 0.152303, 0.387018, 1.07944", \
-            "0.0377074, 0.0422837, 0.0527511, 0.0806979, 0.161205, 0.396244, 1.08829", \
-            "0.0454751, 0.0519851, 0.0680566, 0.102879, 0.182767, 0.417593, 1.11011", \
-            "0.0551428, 0.0639669, 0.0860146, 0.135727, 0.235268, 0.468666, 1.15986", \
-            "0.0652685, 0.0777544, 0.108687, 0.177036, 0.31877, 0.590598, 1.27817", \
-            "0.0695101, 0.0874934, 0.131542, 0.22826, 0.424325, 0.812759, 1.55911" \
+            "0.0265385, 0.0303265, 0.0406569, 0.0686863, 0.148737, 0.383393, 1.0757", \
+            "0.0298045, 0.0334337, 0.0436924, 0.0719808, 0.152356, 0.386966, 1.0792", \
+            "0.0377109, 0.0422776, 0.0527565, 0.0806694, 0.161157, 0.396243, 1.08869", \
+            "0.0454758, 0.0519782, 0.0680566, 0.10288, 0.182807, 0.417737, 1.11004", \
+            "0.0551158, 0.0639371, 0.0860086, 0.135724, 0.235268, 0.46869, 1.15985", \
+            "0.0653212, 0.0778013, 0.108641, 0.177003, 0.318762, 0.590647, 1.27837", \
+            "0.069839, 0.087472, 0.131619, 0.228261, 0.424305, 0.812751, 1.55902" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -189,13 +189,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00147641, 0.00435958, 0.012873, 0.0380118, 0.112242, 0.331431" \
           );
           values ( \
-            "0.0152589, 0.0193516, 0.0315468, 0.0672679, 0.17276, 0.484831, 1.40455", \
-            "0.0152539, 0.0193792, 0.0315323, 0.067303, 0.172772, 0.484332, 1.40442", \
-            "0.0174631, 0.0208645, 0.0318307, 0.0673142, 0.172953, 0.484636, 1.40441", \
-            "0.0293952, 0.0337022, 0.0446141, 0.0726232, 0.172716, 0.484399, 1.40518", \
-            "0.0516346, 0.0579151, 0.0733125, 0.106694, 0.18854, 0.484369, 1.40638", \
-            "0.0954008, 0.104749, 0.127176, 0.17447, 0.269894, 0.514024, 1.40546", \
-            "0.182969, 0.196247, 0.230244, 0.300024, 0.433325, 0.696903, 1.44767" \
+            "0.0152709, 0.0193853, 0.0315414, 0.0672747, 0.17276, 0.484605, 1.40495", \
+            "0.0152561, 0.019377, 0.0315444, 0.0672774, 0.172893, 0.484297, 1.40443", \
+            "0.0174875, 0.0208799, 0.0318369, 0.0673056, 0.172849, 0.484443, 1.40398", \
+            "0.0294126, 0.0337109, 0.0446449, 0.0724868, 0.172783, 0.484388, 1.40507", \
+            "0.0515593, 0.0579274, 0.0732662, 0.106781, 0.18844, 0.484498, 1.40427", \
+            "0.0953165, 0.104738, 0.127218, 0.174503, 0.269879, 0.514151, 1.40514", \
+            "0.182896, 0.196426, 0.230173, 0.299933, 0.433302, 0.697226, 1.44582" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -206,13 +206,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00147641, 0.00435958, 0.012873, 0.0380118, 0.112242, 0.331431" \
           );
           values ( \
-            "0.0207616, 0.0255928, 0.0398639, 0.0818716, 0.205307, 0.569771, 1.64591", \
-            "0.020887, 0.0256396, 0.0398779, 0.0817655, 0.205439, 0.570183, 1.64623", \
-            "0.0281544, 0.0313363, 0.0425405, 0.08192, 0.205486, 0.569803, 1.64712", \
-            "0.0414078, 0.0473895, 0.0620791, 0.092723, 0.205571, 0.569578, 1.64617", \
-            "0.060489, 0.0681722, 0.0879181, 0.132491, 0.230005, 0.569804, 1.64572", \
-            "0.0999309, 0.110747, 0.135971, 0.195267, 0.320351, 0.613795, 1.64747", \
-            "0.17727, 0.191268, 0.227878, 0.308254, 0.475987, 0.816071, 1.71037" \
+            "0.0207899, 0.0256119, 0.0398702, 0.0818005, 0.205512, 0.570695, 1.64811", \
+            "0.0208797, 0.0256767, 0.0398758, 0.081801, 0.205535, 0.569364, 1.64671", \
+            "0.0281432, 0.0313369, 0.0425507, 0.0818248, 0.205521, 0.570521, 1.64824", \
+            "0.0414141, 0.0474221, 0.0621107, 0.092709, 0.205777, 0.570579, 1.64808", \
+            "0.0602871, 0.0682001, 0.0878819, 0.132526, 0.22982, 0.570572, 1.64482", \
+            "0.100295, 0.110715, 0.136173, 0.195507, 0.320267, 0.614019, 1.64807", \
+            "0.176422, 0.191203, 0.227603, 0.30835, 0.476038, 0.816181, 1.7091" \
           );
         }
       }

@@ -100,25 +100,25 @@ library ("adx_ss_100C_1v60") {
       voltage_name : "VPWR";
     }
     pin ("A") {
-      capacitance : 0.00596947;
+      capacitance : 0.00596877;
       direction : "input";
-      fall_capacitance : 0.00596947;
-      rise_capacitance : 0.00596947;
+      fall_capacitance : 0.00596875;
+      rise_capacitance : 0.0059688;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
     pin ("B") {
-      capacitance : 0.0051739;
+      capacitance : 0.00518453;
       direction : "input";
-      fall_capacitance : 0.0051549;
-      rise_capacitance : 0.0051929;
+      fall_capacitance : 0.0051768;
+      rise_capacitance : 0.00519227;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
     pin ("Y") {
       direction : "output";
       function : "(!A&!B) | (!A&B) | (A&!B)";
-      max_capacitance : 0.0797193;
+      max_capacitance : 0.0797372;
       max_transition : 1.5;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -132,13 +132,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00146756, 0.00430744, 0.0126428, 0.0371081, 0.108916, 0.319682" \
           );
           values ( \
-            "-0.00115336, -0.00107705, -0.000971155, -0.000899348, -0.000875119, -0.000888019, -0.000956998", \
-            "-0.00143404, -0.00132508, -0.00114964, -0.000990139, -0.000911756, -0.000901964, -0.00096259", \
-            "-0.0018707, -0.00174168, -0.00149115, -0.00119335, -0.00100049, -0.000936012, -0.00097557", \
-            "-0.0019724, -0.00192031, -0.00176476, -0.0014596, -0.00115471, -0.00100215, -0.00100217", \
-            "-0.000287924, -0.000436705, -0.000713308, -0.000980015, -0.00103199, -0.000982569, -0.00100339", \
-            "0.00682902, 0.00640769, 0.00542632, 0.00367139, 0.00167563, 0.000270202, -0.000509605", \
-            "0.0292246, 0.0285125, 0.0267088, 0.0228151, 0.0163524, 0.00917595, 0.00384238" \
+            "-0.00117777, -0.00110148, -0.000995538, -0.000923699, -0.000899231, -0.000911591, -0.000979849", \
+            "-0.00145879, -0.00135007, -0.00117383, -0.00101456, -0.00093592, -0.000925835, -0.00098589", \
+            "-0.00188989, -0.00176264, -0.00151577, -0.00121721, -0.00102508, -0.000959996, -0.000999034", \
+            "-0.00198061, -0.00192783, -0.00177555, -0.00147535, -0.00117878, -0.00102595, -0.00102568", \
+            "-0.000291399, -0.000440793, -0.000716904, -0.000986182, -0.00103949, -0.00100288, -0.0010272", \
+            "0.00682494, 0.00640272, 0.00541892, 0.00366632, 0.00166735, 0.000247694, -0.000532831", \
+            "0.0292199, 0.0285087, 0.0267061, 0.0228111, 0.0163491, 0.00915368, 0.0038204" \
           );
         }
         rise_power (power_outputs_1) {
@@ -149,13 +149,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00146756, 0.00430744, 0.0126428, 0.0371081, 0.108916, 0.319682" \
           );
           values ( \
-            "0.0133043, 0.0134396, 0.0136137, 0.0137453, 0.0138068, 0.0138238, 0.0138161", \
-            "0.0129906, 0.0131674, 0.0134602, 0.0137352, 0.0138897, 0.0139489, 0.0139571", \
-            "0.0126512, 0.0127948, 0.0131036, 0.0135244, 0.0138365, 0.0139843, 0.0140278", \
-            "0.0128929, 0.0129184, 0.013017, 0.0132935, 0.0136733, 0.0139327, 0.0140368", \
-            "0.015086, 0.0149705, 0.0147086, 0.0143217, 0.0140738, 0.0140691, 0.01407", \
-            "0.0227577, 0.0224849, 0.0218043, 0.0204255, 0.0183331, 0.0164134, 0.0151484", \
-            "0.0457742, 0.0453374, 0.0441902, 0.0416012, 0.0367656, 0.0295824, 0.02292" \
+            "0.0132221, 0.0133579, 0.0135328, 0.0136652, 0.0137298, 0.0137538, 0.0137547", \
+            "0.0129214, 0.0130962, 0.0133985, 0.0136768, 0.0138355, 0.0139001, 0.0139148", \
+            "0.0126082, 0.0127494, 0.0130594, 0.0134828, 0.0137964, 0.0139465, 0.0139954", \
+            "0.012868, 0.0128918, 0.0129849, 0.0132587, 0.0136384, 0.0138972, 0.0140049", \
+            "0.0150747, 0.0149567, 0.0146925, 0.0142982, 0.0140402, 0.0140257, 0.0140621", \
+            "0.0227528, 0.0224749, 0.021795, 0.0204117, 0.0183124, 0.0162832, 0.015042", \
+            "0.0457495, 0.0453125, 0.0441714, 0.0415778, 0.0367108, 0.0295645, 0.0224268" \
           );
         }
       }
@@ -169,13 +169,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00146756, 0.00430744, 0.0126428, 0.0371081, 0.108916, 0.319682" \
           );
           values ( \
-            "-0.000364134, -0.000289052, -0.000196028, -0.000144619, -0.000131072, -0.000147844, -0.000218281", \
-            "-0.000585475, -0.000485933, -0.00033751, -0.00021754, -0.00016273, -0.000162301, -0.00022626", \
-            "-0.00101988, -0.000893666, -0.00065849, -0.000398857, -0.000241032, -0.00019323, -0.000239309", \
-            "-0.00137157, -0.00128182, -0.00106873, -0.000719014, -0.000409798, -0.000264099, -0.000267917", \
-            "-0.000233039, -0.000299928, -0.000417022, -0.000478434, -0.000381283, -0.000274018, -0.000278922", \
-            "0.00652723, 0.00616854, 0.00534389, 0.00387666, 0.00219227, 0.000971889, 0.000237929", \
-            "0.0296694, 0.0289897, 0.0272505, 0.0234786, 0.0172503, 0.0102534, 0.00492775" \
+            "-0.000388478, -0.000313495, -0.000220492, -0.000168976, -0.000155264, -0.000171686, -0.000241383", \
+            "-0.00060966, -0.000510343, -0.000361896, -0.000241866, -0.000186988, -0.000186285, -0.00024969", \
+            "-0.00103338, -0.000898081, -0.000677431, -0.000401226, -0.000265304, -0.000217303, -0.000262861", \
+            "-0.00137928, -0.00128698, -0.0010756, -0.000730969, -0.00043108, -0.000288104, -0.000291499", \
+            "-0.000238831, -0.00030883, -0.000422145, -0.000482364, -0.000390385, -0.000296808, -0.000302488", \
+            "0.00652219, 0.0061641, 0.00533634, 0.00386889, 0.00218311, 0.000947762, 0.000214527", \
+            "0.0296705, 0.0289882, 0.0272453, 0.0234754, 0.0172514, 0.0102342, 0.00490505" \
           );
         }
         rise_power (power_outputs_1) {
@@ -186,13 +186,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00146756, 0.00430744, 0.0126428, 0.0371081, 0.108916, 0.319682" \
           );
           values ( \
-            "0.0176101, 0.0175489, 0.0175894, 0.0176405, 0.0177144, 0.0178065, 0.0178852", \
-            "0.017072, 0.017307, 0.017356, 0.0174643, 0.017558, 0.0176619, 0.0177473", \
-            "0.0168092, 0.0169783, 0.0170933, 0.0172543, 0.0174256, 0.0175657, 0.017665", \
-            "0.016935, 0.01702, 0.0170613, 0.0171639, 0.0173434, 0.0175133, 0.0176333", \
-            "0.0189743, 0.0189536, 0.018727, 0.0183073, 0.0179375, 0.0177661, 0.0177381", \
-            "0.026822, 0.0266165, 0.0259987, 0.0246313, 0.0225959, 0.0203165, 0.0188998", \
-            "0.0507145, 0.0503281, 0.0493546, 0.0469085, 0.0420939, 0.0344005, 0.0269173" \
+            "0.0172026, 0.0172429, 0.0173231, 0.0174409, 0.017569, 0.0176893, 0.0177904", \
+            "0.0169548, 0.0170059, 0.0171269, 0.0172758, 0.0174409, 0.0175712, 0.0176744", \
+            "0.0166517, 0.0167212, 0.0168743, 0.0171015, 0.0173193, 0.0174817, 0.0176024", \
+            "0.0167956, 0.0168132, 0.0168754, 0.0170335, 0.0172512, 0.0174398, 0.0175714", \
+            "0.0189038, 0.0187978, 0.0185747, 0.0182138, 0.0178584, 0.0176945, 0.0176707", \
+            "0.0267449, 0.0265054, 0.0258968, 0.0245696, 0.0224527, 0.0202287, 0.018798", \
+            "0.050653, 0.0502895, 0.0492976, 0.0468616, 0.0418715, 0.0342959, 0.0266134" \
           );
         }
       }
@@ -208,13 +208,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00146756, 0.00430744, 0.0126428, 0.0371081, 0.108916, 0.319682" \
           );
           values ( \
-            "0.0789568, 0.0911038, 0.125503, 0.224026, 0.511082, 1.35273, 3.82222", \
-            "0.0818385, 0.0942555, 0.129241, 0.228537, 0.516114, 1.35786, 3.82768", \
-            "0.0945225, 0.10703, 0.142637, 0.243136, 0.531624, 1.37386, 3.84431", \
-            "0.131633, 0.147883, 0.187874, 0.288171, 0.577505, 1.42047, 3.89056", \
-            "0.185052, 0.210685, 0.274589, 0.414721, 0.712635, 1.55404, 4.0236", \
-            "0.259699, 0.299147, 0.398391, 0.619608, 1.06164, 1.94309, 4.40514", \
-            "0.365071, 0.424668, 0.574711, 0.91368, 1.60647, 2.92648, 5.50837" \
+            "0.078974, 0.0910998, 0.125511, 0.224036, 0.511123, 1.35272, 3.82294", \
+            "0.0818241, 0.0942511, 0.129259, 0.22855, 0.51606, 1.35787, 3.82768", \
+            "0.0944929, 0.107035, 0.142666, 0.243143, 0.531687, 1.37388, 3.8443", \
+            "0.131727, 0.147859, 0.187875, 0.288176, 0.577508, 1.4205, 3.89055", \
+            "0.185114, 0.210752, 0.274663, 0.414746, 0.712571, 1.55422, 4.0238", \
+            "0.259475, 0.299507, 0.398287, 0.619402, 1.06155, 1.94294, 4.40515", \
+            "0.365555, 0.425126, 0.57428, 0.913776, 1.60598, 2.92599, 5.50837" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -225,13 +225,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00146756, 0.00430744, 0.0126428, 0.0371081, 0.108916, 0.319682" \
           );
           values ( \
-            "0.0748637, 0.0870787, 0.121298, 0.217836, 0.498226, 1.31885, 3.72585", \
-            "0.0784365, 0.0910221, 0.126071, 0.223755, 0.50473, 1.32565, 3.73361", \
-            "0.0933417, 0.105581, 0.140608, 0.239458, 0.52176, 1.34304, 3.75157", \
-            "0.132664, 0.149216, 0.189189, 0.286668, 0.56938, 1.39173, 3.80115", \
-            "0.184022, 0.210086, 0.275452, 0.418698, 0.710826, 1.5307, 3.94096", \
-            "0.259761, 0.299387, 0.397564, 0.619051, 1.0713, 1.9388, 4.33587", \
-            "0.36132, 0.423092, 0.575697, 0.913652, 1.60361, 2.95186, 5.49235" \
+            "0.0747759, 0.0870762, 0.121271, 0.217924, 0.498299, 1.31944, 3.72608", \
+            "0.078396, 0.0910134, 0.126057, 0.223791, 0.504597, 1.32561, 3.73533", \
+            "0.0933596, 0.105573, 0.140585, 0.239401, 0.521775, 1.34379, 3.75159", \
+            "0.132653, 0.149211, 0.189184, 0.286677, 0.569327, 1.39217, 3.80272", \
+            "0.184032, 0.210095, 0.27546, 0.418712, 0.711012, 1.53117, 3.94105", \
+            "0.260029, 0.299301, 0.39762, 0.61906, 1.0713, 1.9389, 4.33872", \
+            "0.361719, 0.422957, 0.575767, 0.913617, 1.60355, 2.95183, 5.49368" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -242,13 +242,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00146756, 0.00430744, 0.0126428, 0.0371081, 0.108916, 0.319682" \
           );
           values ( \
-            "0.0668204, 0.0824168, 0.127999, 0.261837, 0.653038, 1.80226, 5.16993", \
-            "0.0668352, 0.0825302, 0.128096, 0.261825, 0.652886, 1.8, 5.17274", \
-            "0.0665347, 0.0822432, 0.12791, 0.261449, 0.653222, 1.8023, 5.17598", \
-            "0.0926481, 0.104357, 0.140187, 0.262499, 0.6532, 1.80294, 5.16895", \
-            "0.157072, 0.17545, 0.221818, 0.331861, 0.664753, 1.8, 5.17358", \
-            "0.310746, 0.337529, 0.405911, 0.557067, 0.886635, 1.84398, 5.17625", \
-            "0.656649, 0.701702, 0.814078, 1.05079, 1.51588, 2.48303, 5.29601" \
+            "0.0668273, 0.0824271, 0.128214, 0.261636, 0.653283, 1.80192, 5.17587", \
+            "0.0667722, 0.0823985, 0.12825, 0.261816, 0.653266, 1.80028, 5.17258", \
+            "0.0663813, 0.0822417, 0.127948, 0.261701, 0.652965, 1.80283, 5.1768", \
+            "0.092571, 0.10425, 0.140138, 0.262688, 0.653137, 1.804, 5.16897", \
+            "0.157076, 0.175359, 0.22177, 0.331463, 0.664899, 1.80198, 5.16833", \
+            "0.310774, 0.337729, 0.405691, 0.556995, 0.886171, 1.84567, 5.17628", \
+            "0.655851, 0.701707, 0.813526, 1.0503, 1.51698, 2.48369, 5.296" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -259,13 +259,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00146756, 0.00430744, 0.0126428, 0.0371081, 0.108916, 0.319682" \
           );
           values ( \
-            "0.0668386, 0.0836252, 0.132836, 0.277102, 0.700944, 1.94453, 5.59377", \
-            "0.0667721, 0.0834554, 0.132826, 0.276983, 0.700454, 1.94299, 5.58529", \
-            "0.0668497, 0.0836586, 0.132857, 0.277059, 0.699967, 1.942, 5.59022", \
-            "0.102471, 0.113004, 0.14949, 0.278944, 0.701019, 1.94297, 5.58535", \
-            "0.168952, 0.191006, 0.246182, 0.361097, 0.717345, 1.9429, 5.59506", \
-            "0.298817, 0.332445, 0.413892, 0.603818, 0.972458, 1.99927, 5.58501", \
-            "0.579809, 0.629019, 0.75708, 1.03625, 1.62437, 2.72996, 5.75263" \
+            "0.0667337, 0.0836213, 0.132833, 0.276787, 0.700864, 1.94453, 5.58741", \
+            "0.0668167, 0.0835446, 0.132853, 0.276704, 0.700804, 1.94282, 5.59491", \
+            "0.0668517, 0.0836559, 0.132846, 0.276975, 0.700265, 1.94192, 5.586", \
+            "0.102614, 0.113145, 0.149493, 0.278884, 0.700575, 1.94056, 5.59434", \
+            "0.169146, 0.191429, 0.246291, 0.361214, 0.717197, 1.94289, 5.59486", \
+            "0.29961, 0.331173, 0.414422, 0.604066, 0.972337, 2.0027, 5.59444", \
+            "0.581207, 0.631499, 0.756507, 1.03804, 1.62634, 2.73008, 5.75675" \
           );
         }
       }
@@ -281,13 +281,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00146756, 0.00430744, 0.0126428, 0.0371081, 0.108916, 0.319682" \
           );
           values ( \
-            "0.0978505, 0.10991, 0.144125, 0.242388, 0.529281, 1.37084, 3.84062", \
-            "0.10255, 0.114839, 0.149547, 0.248415, 0.53567, 1.37731, 3.84715", \
-            "0.115892, 0.128443, 0.163864, 0.26402, 0.552245, 1.39436, 3.86402", \
-            "0.144216, 0.158693, 0.1972, 0.298386, 0.587994, 1.43111, 3.90164", \
-            "0.184369, 0.205999, 0.260357, 0.386413, 0.685478, 1.52851, 3.99898", \
-            "0.221567, 0.256516, 0.344051, 0.537679, 0.932196, 1.81097, 4.27618", \
-            "0.243343, 0.294212, 0.425065, 0.725305, 1.33661, 2.51323, 5.08094" \
+            "0.0978407, 0.109888, 0.144139, 0.242374, 0.529274, 1.37101, 3.84065", \
+            "0.10255, 0.114843, 0.14955, 0.248413, 0.535693, 1.37728, 3.84715", \
+            "0.115894, 0.128405, 0.163877, 0.264012, 0.55225, 1.39436, 3.86401", \
+            "0.144207, 0.158718, 0.197209, 0.298426, 0.587989, 1.43108, 3.90159", \
+            "0.184427, 0.206074, 0.260359, 0.386449, 0.685471, 1.52846, 3.999", \
+            "0.22163, 0.256466, 0.344095, 0.537707, 0.932184, 1.81085, 4.27618", \
+            "0.243452, 0.294165, 0.425112, 0.725316, 1.3366, 2.51317, 5.08094" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -298,13 +298,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00146756, 0.00430744, 0.0126428, 0.0371081, 0.108916, 0.319682" \
           );
           values ( \
-            "0.104629, 0.116469, 0.150489, 0.248098, 0.530399, 1.35591, 3.77883", \
-            "0.10839, 0.120425, 0.154751, 0.252626, 0.535386, 1.36184, 3.78436", \
-            "0.123107, 0.135217, 0.169811, 0.268295, 0.551545, 1.37786, 3.79886", \
-            "0.171831, 0.184833, 0.2188, 0.316587, 0.599898, 1.42684, 3.8497", \
-            "0.254218, 0.274932, 0.329515, 0.456986, 0.742889, 1.56661, 3.98886", \
-            "0.384072, 0.414323, 0.495028, 0.691605, 1.11723, 1.97555, 4.38437", \
-            "0.612448, 0.657801, 0.77783, 1.06612, 1.70263, 3.00869, 5.54279" \
+            "0.104621, 0.116467, 0.150487, 0.247987, 0.530401, 1.35662, 3.78107", \
+            "0.108407, 0.1204, 0.154738, 0.252606, 0.535327, 1.36191, 3.78394", \
+            "0.123114, 0.13522, 0.16983, 0.268296, 0.551637, 1.37834, 3.80124", \
+            "0.171824, 0.184819, 0.218822, 0.316708, 0.600022, 1.42685, 3.85046", \
+            "0.254156, 0.274933, 0.329479, 0.456989, 0.742867, 1.56684, 3.98819", \
+            "0.384151, 0.414254, 0.494897, 0.691604, 1.11721, 1.97573, 4.38605", \
+            "0.612291, 0.658094, 0.777794, 1.06628, 1.70277, 3.00874, 5.54211" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -315,13 +315,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00146756, 0.00430744, 0.0126428, 0.0371081, 0.108916, 0.319682" \
           );
           values ( \
-            "0.0667744, 0.0824564, 0.12812, 0.261769, 0.653168, 1.80303, 5.17125", \
-            "0.0669321, 0.0825384, 0.128121, 0.261922, 0.653196, 1.80212, 5.17375", \
-            "0.0671504, 0.0825066, 0.127965, 0.261946, 0.652831, 1.80059, 5.17051", \
-            "0.0824002, 0.095189, 0.135384, 0.262258, 0.653172, 1.80295, 5.17459", \
-            "0.145247, 0.15946, 0.198916, 0.30927, 0.664175, 1.80272, 5.17621", \
-            "0.313179, 0.329476, 0.377753, 0.501717, 0.824001, 1.83977, 5.17399", \
-            "0.68124, 0.705716, 0.781347, 0.961205, 1.35838, 2.30998, 5.27753" \
+            "0.0668204, 0.0824998, 0.128106, 0.261419, 0.653218, 1.80168, 5.1718", \
+            "0.0668189, 0.0824254, 0.128264, 0.261891, 0.653379, 1.80154, 5.17372", \
+            "0.0671526, 0.0825901, 0.128017, 0.261463, 0.653061, 1.80028, 5.17054", \
+            "0.0823697, 0.0949891, 0.135372, 0.26252, 0.653243, 1.80322, 5.17393", \
+            "0.14524, 0.159378, 0.198992, 0.309424, 0.663605, 1.80287, 5.17649", \
+            "0.313321, 0.330402, 0.378009, 0.501395, 0.824151, 1.83946, 5.17403", \
+            "0.680594, 0.708193, 0.78045, 0.960872, 1.35772, 2.30927, 5.27753" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -332,13 +332,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00146756, 0.00430744, 0.0126428, 0.0371081, 0.108916, 0.319682" \
           );
           values ( \
-            "0.101591, 0.118566, 0.168402, 0.315, 0.744515, 2.00731, 5.70537", \
-            "0.101449, 0.118376, 0.168143, 0.315014, 0.743829, 2.00494, 5.70586", \
-            "0.101459, 0.118517, 0.168359, 0.315033, 0.744926, 2.00471, 5.7092", \
-            "0.122195, 0.135911, 0.178251, 0.314839, 0.744985, 2.00452, 5.70667", \
-            "0.203277, 0.222789, 0.272864, 0.386822, 0.759256, 2.00755, 5.70361", \
-            "0.338562, 0.369199, 0.447076, 0.631939, 1.00084, 2.0599, 5.70872", \
-            "0.612392, 0.660781, 0.779105, 1.05262, 1.64457, 2.7654, 5.85686" \
+            "0.101611, 0.118562, 0.16841, 0.314509, 0.744532, 2.00433, 5.70431", \
+            "0.101592, 0.118546, 0.16823, 0.314995, 0.744774, 2.00393, 5.70829", \
+            "0.101366, 0.118553, 0.168331, 0.315026, 0.744294, 2.00659, 5.70507", \
+            "0.122343, 0.135934, 0.17794, 0.315448, 0.744958, 2.00405, 5.70617", \
+            "0.20295, 0.222776, 0.272543, 0.386778, 0.759455, 2.00689, 5.70644", \
+            "0.338291, 0.369251, 0.447827, 0.631537, 1.00018, 2.0607, 5.70628", \
+            "0.611654, 0.660341, 0.779842, 1.05282, 1.64388, 2.76553, 5.86274" \
           );
         }
       }

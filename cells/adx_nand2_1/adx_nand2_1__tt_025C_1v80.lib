@@ -100,25 +100,25 @@ library ("adx_tt_025C_1v80") {
       voltage_name : "VPWR";
     }
     pin ("A") {
-      capacitance : 0.00608453;
+      capacitance : 0.0060843;
       direction : "input";
-      fall_capacitance : 0.00608457;
-      rise_capacitance : 0.00608449;
+      fall_capacitance : 0.00608431;
+      rise_capacitance : 0.0060843;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
     pin ("B") {
-      capacitance : 0.00528588;
+      capacitance : 0.00529391;
       direction : "input";
-      fall_capacitance : 0.00526848;
-      rise_capacitance : 0.00530329;
+      fall_capacitance : 0.00528472;
+      rise_capacitance : 0.0053031;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
     pin ("Y") {
       direction : "output";
       function : "(!A&!B) | (!A&B) | (A&!B)";
-      max_capacitance : 0.121681;
+      max_capacitance : 0.121691;
       max_transition : 1.5;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -132,13 +132,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636" \
           );
           values ( \
-            "-0.00192508, -0.00182209, -0.00166758, -0.00153008, -0.00145422, -0.00142531, -0.00142725", \
-            "-0.00228264, -0.00214811, -0.00192464, -0.00168552, -0.00152779, -0.00145657, -0.00144046", \
-            "-0.00270649, -0.00256678, -0.00229867, -0.00194895, -0.00166544, -0.00151702, -0.00146487", \
-            "-0.00275284, -0.0026889, -0.00252073, -0.00220548, -0.0018454, -0.00160663, -0.00150209", \
-            "-0.00136904, -0.00148435, -0.00166923, -0.00179949, -0.00173244, -0.00158576, -0.00149885", \
-            "0.00364089, 0.00327766, 0.00252485, 0.00133276, 0.000115771, -0.000666579, -0.00108107", \
-            "0.0170501, 0.0164157, 0.014989, 0.0122531, 0.00825009, 0.00430241, 0.00152214" \
+            "-0.001954, -0.00185105, -0.00169646, -0.00155901, -0.00148314, -0.00145408, -0.00145583", \
+            "-0.00231133, -0.00217662, -0.00195362, -0.00171438, -0.00155666, -0.00148536, -0.0014691", \
+            "-0.00272971, -0.00259074, -0.00232826, -0.00197658, -0.0016952, -0.00154563, -0.00149354", \
+            "-0.00276325, -0.00270043, -0.00253734, -0.0022264, -0.00187473, -0.00163556, -0.00153079", \
+            "-0.00137289, -0.00149051, -0.00167524, -0.00180812, -0.00175049, -0.00161638, -0.00152757", \
+            "0.00363389, 0.00327351, 0.00251914, 0.00132649, 0.000111336, -0.000678793, -0.00110017", \
+            "0.0170421, 0.0164076, 0.0149811, 0.0122452, 0.00823547, 0.00428633, 0.00151264" \
           );
         }
         rise_power (power_outputs_1) {
@@ -149,13 +149,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636" \
           );
           values ( \
-            "0.0165986, 0.0168114, 0.0171283, 0.0174236, 0.0176023, 0.0176775, 0.0177042", \
-            "0.016195, 0.01642, 0.0168056, 0.0172593, 0.0175856, 0.0177487, 0.0178133", \
-            "0.0159418, 0.016089, 0.0164092, 0.0169191, 0.017411, 0.0177109, 0.0178454", \
-            "0.0163226, 0.0163494, 0.0164484, 0.0167297, 0.01719, 0.0175931, 0.0178162", \
-            "0.0183235, 0.018224, 0.0180227, 0.0177506, 0.0176143, 0.0177142, 0.0178614", \
-            "0.0240117, 0.0237826, 0.0232715, 0.0222912, 0.0208676, 0.0195345, 0.0187204", \
-            "0.0380912, 0.0377358, 0.0368982, 0.0351505, 0.0320454, 0.0277176, 0.0235448" \
+            "0.0164961, 0.0167097, 0.0170277, 0.0173247, 0.0175097, 0.0175946, 0.0176275", \
+            "0.0161229, 0.0163402, 0.0167311, 0.0171899, 0.0175212, 0.0176891, 0.0177584", \
+            "0.0158862, 0.016033, 0.0163538, 0.0168658, 0.0173601, 0.0176619, 0.0178002", \
+            "0.0162877, 0.0163126, 0.0164075, 0.0166852, 0.0171458, 0.0175498, 0.017775", \
+            "0.0183026, 0.0182017, 0.017997, 0.0177191, 0.0175751, 0.0176739, 0.0178205", \
+            "0.0239968, 0.0237677, 0.0232544, 0.022272, 0.0208448, 0.0194952, 0.0186765", \
+            "0.0380782, 0.0377201, 0.0368839, 0.0351351, 0.0320318, 0.0276918, 0.0234766" \
           );
         }
       }
@@ -169,13 +169,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636" \
           );
           values ( \
-            "-0.000908668, -0.000812436, -0.000678048, -0.000576374, -0.000526827, -0.000509864, -0.000516526", \
-            "-0.00121247, -0.00108909, -0.000894842, -0.000706235, -0.000590287, -0.000540049, -0.000532604", \
-            "-0.00168542, -0.00154336, -0.00128365, -0.000963199, -0.000720173, -0.000597377, -0.000557668", \
-            "-0.00199302, -0.00189008, -0.00166661, -0.00130014, -0.000929638, -0.000697433, -0.000599805", \
-            "-0.00106209, -0.00110178, -0.00114572, -0.00110318, -0.000912183, -0.00071196, -0.000607346", \
-            "0.00357653, 0.0032989, 0.00272397, 0.00179737, 0.000836506, 0.000198919, -0.000173259", \
-            "0.0173367, 0.0167535, 0.0154384, 0.0129242, 0.0092094, 0.00542173, 0.00265233" \
+            "-0.000937564, -0.000841346, -0.000706948, -0.000605301, -0.000555739, -0.000538707, -0.00054519", \
+            "-0.00124123, -0.00111791, -0.000923671, -0.000735196, -0.000619158, -0.000568845, -0.000561318", \
+            "-0.0017034, -0.00156282, -0.00130727, -0.000992073, -0.000748991, -0.000626264, -0.000586363", \
+            "-0.00200206, -0.00190044, -0.00167742, -0.00131632, -0.000958133, -0.000726031, -0.000628519", \
+            "-0.00107069, -0.00111009, -0.00115319, -0.0011112, -0.00092372, -0.000738504, -0.000636062", \
+            "0.00356562, 0.0032893, 0.00271353, 0.00179031, 0.00082601, 0.000192166, -0.000191436", \
+            "0.0173329, 0.0167498, 0.0154352, 0.0129193, 0.00920196, 0.00539302, 0.00263407" \
           );
         }
         rise_power (power_outputs_1) {
@@ -186,13 +186,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636" \
           );
           values ( \
-            "0.022126, 0.0221061, 0.0221892, 0.0222624, 0.0223323, 0.0224214, 0.0225071", \
-            "0.021636, 0.0217553, 0.0218862, 0.0220241, 0.0221668, 0.0222795, 0.0223779", \
-            "0.0212847, 0.0214582, 0.0215654, 0.0217629, 0.0219871, 0.0221671, 0.0222915", \
-            "0.0214478, 0.0215966, 0.0216105, 0.0217107, 0.021901, 0.0220995, 0.0222461", \
-            "0.023331, 0.0233153, 0.0231548, 0.0228439, 0.0225235, 0.0223849, 0.0223685", \
-            "0.029169, 0.0289595, 0.0284747, 0.0275344, 0.0260319, 0.0244843, 0.0234077", \
-            "0.0438194, 0.0435022, 0.0427306, 0.0410638, 0.0379863, 0.0333154, 0.0285995" \
+            "0.0217395, 0.0217939, 0.0218928, 0.0220294, 0.0221738, 0.0222953, 0.0223986", \
+            "0.0214086, 0.0214889, 0.0216344, 0.0218316, 0.022026, 0.0221761, 0.0222906", \
+            "0.0211071, 0.0211836, 0.0213435, 0.0215952, 0.0218628, 0.0220706, 0.0222151", \
+            "0.0213413, 0.0213597, 0.0214186, 0.0215641, 0.0217904, 0.0220128, 0.0221758", \
+            "0.0232373, 0.0231538, 0.0229828, 0.0227074, 0.0224351, 0.0223082, 0.0222993", \
+            "0.02904, 0.0288344, 0.0283657, 0.0274409, 0.0259785, 0.0244185, 0.0233433", \
+            "0.0437488, 0.043434, 0.042669, 0.0409653, 0.0378042, 0.0331857, 0.0285363" \
           );
         }
       }
@@ -208,13 +208,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636" \
           );
           values ( \
-            "0.0463317, 0.0522975, 0.0674705, 0.10623, 0.206837, 0.470959, 1.1658", \
-            "0.0486494, 0.0547417, 0.0701938, 0.10934, 0.210314, 0.474546, 1.16952", \
-            "0.0561224, 0.0622197, 0.0778214, 0.117391, 0.218837, 0.483425, 1.17848", \
-            "0.0721144, 0.0799972, 0.0980626, 0.137771, 0.239467, 0.504381, 1.19968", \
-            "0.0905115, 0.102115, 0.128458, 0.182818, 0.289428, 0.553792, 1.24889", \
-            "0.109497, 0.125891, 0.163714, 0.242671, 0.392464, 0.671759, 1.36466", \
-            "0.124091, 0.147164, 0.20034, 0.312378, 0.527731, 0.916841, 1.63842" \
+            "0.0463157, 0.0522858, 0.0674877, 0.106232, 0.206846, 0.470961, 1.16592", \
+            "0.0486505, 0.0547212, 0.0701803, 0.109344, 0.210293, 0.474564, 1.1695", \
+            "0.0561396, 0.0622113, 0.0778228, 0.117377, 0.218855, 0.483415, 1.1786", \
+            "0.0721253, 0.0799928, 0.0980612, 0.137773, 0.239476, 0.504347, 1.1997", \
+            "0.0905434, 0.101979, 0.128449, 0.182812, 0.289456, 0.553862, 1.2489", \
+            "0.109498, 0.125929, 0.163637, 0.242693, 0.39248, 0.671687, 1.36461", \
+            "0.124028, 0.147118, 0.200353, 0.312367, 0.527767, 0.916991, 1.63838" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -225,13 +225,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636" \
           );
           values ( \
-            "0.0488735, 0.0559804, 0.0736579, 0.117569, 0.23032, 0.525433, 1.3002", \
-            "0.0513799, 0.0584581, 0.0763331, 0.120865, 0.234298, 0.529532, 1.30555", \
-            "0.0599054, 0.0666849, 0.0841988, 0.128894, 0.242853, 0.538858, 1.31474", \
-            "0.0789259, 0.0873695, 0.106406, 0.150012, 0.26376, 0.560111, 1.33605", \
-            "0.104272, 0.116108, 0.143502, 0.200812, 0.31603, 0.610812, 1.38687", \
-            "0.14424, 0.16038, 0.197459, 0.276865, 0.433192, 0.734276, 1.5066", \
-            "0.207952, 0.230839, 0.283101, 0.392262, 0.607026, 1.01209, 1.79426" \
+            "0.0489313, 0.0560085, 0.0736439, 0.117577, 0.230408, 0.525471, 1.30119", \
+            "0.0513833, 0.0584688, 0.0763327, 0.120873, 0.234301, 0.52959, 1.30574", \
+            "0.0598627, 0.0666331, 0.0841969, 0.128896, 0.242817, 0.538704, 1.3148", \
+            "0.0789333, 0.0873589, 0.106407, 0.150011, 0.263833, 0.559985, 1.33661", \
+            "0.104271, 0.116108, 0.143501, 0.200812, 0.316031, 0.610704, 1.38718", \
+            "0.144239, 0.160322, 0.197454, 0.27687, 0.433193, 0.734262, 1.50587", \
+            "0.207912, 0.231031, 0.283095, 0.392343, 0.60705, 1.0121, 1.79422" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -242,13 +242,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636" \
           );
           values ( \
-            "0.0377768, 0.0453433, 0.065301, 0.117855, 0.255422, 0.617435, 1.57097", \
-            "0.0377333, 0.0454009, 0.0654238, 0.117865, 0.255245, 0.617689, 1.57152", \
-            "0.0380047, 0.0452531, 0.0653948, 0.117804, 0.255278, 0.617315, 1.57105", \
-            "0.051733, 0.0574778, 0.0729229, 0.11925, 0.25524, 0.617784, 1.57135", \
-            "0.0769676, 0.0855868, 0.105376, 0.149094, 0.26406, 0.617703, 1.57122", \
-            "0.129759, 0.141587, 0.167728, 0.222977, 0.33875, 0.638251, 1.57164", \
-            "0.232968, 0.249985, 0.287945, 0.364154, 0.511338, 0.808641, 1.61003" \
+            "0.0378048, 0.0454199, 0.0654533, 0.117815, 0.255419, 0.617374, 1.57155", \
+            "0.037731, 0.0454047, 0.0653581, 0.11769, 0.255297, 0.617276, 1.57149", \
+            "0.0379202, 0.0452886, 0.0653962, 0.117917, 0.255334, 0.617391, 1.57076", \
+            "0.0517264, 0.057489, 0.0730376, 0.11935, 0.255406, 0.617565, 1.57139", \
+            "0.0771037, 0.0856202, 0.105408, 0.149103, 0.263891, 0.617835, 1.57128", \
+            "0.129757, 0.141879, 0.167595, 0.222806, 0.338748, 0.63869, 1.57146", \
+            "0.233242, 0.249888, 0.287947, 0.36415, 0.511336, 0.808502, 1.60951" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -259,13 +259,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636" \
           );
           values ( \
-            "0.0433556, 0.0528281, 0.0775121, 0.142636, 0.314251, 0.764464, 1.95447", \
-            "0.0433748, 0.0527925, 0.0775669, 0.142636, 0.313891, 0.765246, 1.95186", \
-            "0.0438241, 0.0528695, 0.0775865, 0.142691, 0.314064, 0.764825, 1.95178", \
-            "0.0599799, 0.0665885, 0.0858884, 0.144134, 0.314088, 0.764703, 1.95472", \
-            "0.0875923, 0.0983516, 0.123097, 0.173921, 0.321435, 0.765344, 1.95173", \
-            "0.133055, 0.146618, 0.180019, 0.252381, 0.394339, 0.78325, 1.95051", \
-            "0.219791, 0.239077, 0.282235, 0.377235, 0.571628, 0.945548, 1.98119" \
+            "0.0434479, 0.0527553, 0.0774849, 0.14254, 0.313617, 0.764311, 1.95312", \
+            "0.043451, 0.0528097, 0.0775607, 0.142651, 0.313785, 0.765142, 1.95151", \
+            "0.0438827, 0.0529196, 0.0775779, 0.142685, 0.314277, 0.765571, 1.95157", \
+            "0.0599696, 0.0666065, 0.0857922, 0.144134, 0.313795, 0.765002, 1.95184", \
+            "0.0875351, 0.0983374, 0.12311, 0.17392, 0.321395, 0.765857, 1.95199", \
+            "0.132757, 0.146828, 0.179985, 0.252518, 0.394366, 0.783564, 1.9549", \
+            "0.219085, 0.238373, 0.282097, 0.37671, 0.571412, 0.94604, 1.98303" \
           );
         }
       }
@@ -281,13 +281,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636" \
           );
           values ( \
-            "0.0573315, 0.0632684, 0.0783339, 0.116891, 0.217375, 0.481405, 1.17632", \
-            "0.0604862, 0.0665427, 0.0818565, 0.120762, 0.221527, 0.485646, 1.18053", \
-            "0.0669901, 0.0731162, 0.0886999, 0.128154, 0.229438, 0.493855, 1.18894", \
-            "0.0778014, 0.0848637, 0.102063, 0.142213, 0.244069, 0.508977, 1.20432", \
-            "0.0905484, 0.100184, 0.122496, 0.171065, 0.277418, 0.542395, 1.23782", \
-            "0.0972876, 0.111494, 0.144169, 0.212307, 0.345083, 0.622053, 1.31617", \
-            "0.086209, 0.105819, 0.151919, 0.250184, 0.438777, 0.785304, 1.50241" \
+            "0.0573506, 0.0632559, 0.0783411, 0.116881, 0.217379, 0.481401, 1.17638", \
+            "0.0604741, 0.0665236, 0.0818607, 0.120763, 0.221522, 0.48567, 1.18061", \
+            "0.066968, 0.0731165, 0.0887067, 0.128167, 0.229436, 0.493851, 1.189", \
+            "0.0777817, 0.0848897, 0.102062, 0.14219, 0.244072, 0.50888, 1.20432", \
+            "0.0905649, 0.100178, 0.122495, 0.171074, 0.277396, 0.54241, 1.23783", \
+            "0.0972884, 0.111508, 0.14417, 0.212296, 0.345074, 0.622147, 1.31608", \
+            "0.086214, 0.105814, 0.151918, 0.250184, 0.438745, 0.785287, 1.50245" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -298,13 +298,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636" \
           );
           values ( \
-            "0.0689635, 0.0755985, 0.0927201, 0.136658, 0.25031, 0.548242, 1.33163", \
-            "0.0714485, 0.0782031, 0.0955006, 0.139702, 0.253633, 0.551648, 1.33429", \
-            "0.0795296, 0.0862987, 0.103621, 0.148044, 0.262393, 0.560682, 1.34346", \
-            "0.10239, 0.108845, 0.125743, 0.169676, 0.283735, 0.582044, 1.36585", \
-            "0.140516, 0.149972, 0.172808, 0.223645, 0.336767, 0.633137, 1.41568", \
-            "0.200081, 0.212648, 0.243218, 0.313293, 0.459069, 0.757741, 1.53563", \
-            "0.302615, 0.319483, 0.360553, 0.453343, 0.651013, 1.0414, 1.82415" \
+            "0.0689531, 0.075586, 0.0927034, 0.136659, 0.250476, 0.548282, 1.33185", \
+            "0.0714545, 0.0782097, 0.0954656, 0.139693, 0.253637, 0.551762, 1.33512", \
+            "0.0795567, 0.0862778, 0.103612, 0.147955, 0.262256, 0.560707, 1.34339", \
+            "0.102389, 0.108851, 0.125723, 0.169698, 0.283817, 0.581862, 1.36516", \
+            "0.140518, 0.149974, 0.172826, 0.223652, 0.336756, 0.633497, 1.41623", \
+            "0.20011, 0.212615, 0.243232, 0.313296, 0.459067, 0.757667, 1.53601", \
+            "0.302516, 0.319503, 0.360569, 0.453403, 0.650902, 1.04141, 1.82399" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -315,13 +315,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636" \
           );
           values ( \
-            "0.0378607, 0.0454496, 0.0654724, 0.117786, 0.255217, 0.617615, 1.5701", \
-            "0.0378737, 0.0453994, 0.065489, 0.117795, 0.255295, 0.617544, 1.57116", \
-            "0.0381563, 0.0456377, 0.0653905, 0.11771, 0.255316, 0.617537, 1.57163", \
-            "0.0466684, 0.0528705, 0.0700066, 0.119302, 0.255349, 0.617812, 1.57027", \
-            "0.0725082, 0.0789913, 0.0958094, 0.139092, 0.261782, 0.61738, 1.57148", \
-            "0.130492, 0.138259, 0.157024, 0.202516, 0.314944, 0.634129, 1.57089", \
-            "0.246506, 0.256642, 0.280865, 0.336958, 0.462243, 0.755072, 1.60334" \
+            "0.037843, 0.0454561, 0.0654816, 0.117671, 0.255223, 0.617834, 1.57081", \
+            "0.0378833, 0.045465, 0.0654892, 0.117852, 0.255409, 0.617877, 1.57147", \
+            "0.0381659, 0.0456426, 0.0655067, 0.117839, 0.255242, 0.617551, 1.57107", \
+            "0.0466646, 0.0528106, 0.0700721, 0.119326, 0.255367, 0.617629, 1.57038", \
+            "0.0724562, 0.0789834, 0.0958231, 0.139098, 0.261946, 0.617397, 1.57136", \
+            "0.130661, 0.138254, 0.156913, 0.202525, 0.314953, 0.634151, 1.57144", \
+            "0.246731, 0.256729, 0.280856, 0.337001, 0.461934, 0.756098, 1.60324" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -332,13 +332,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636" \
           );
           values ( \
-            "0.0681295, 0.0777113, 0.102919, 0.169208, 0.344181, 0.806605, 2.02046", \
-            "0.068171, 0.077684, 0.102902, 0.169108, 0.344554, 0.806626, 2.02209", \
-            "0.0680971, 0.0776716, 0.102928, 0.169094, 0.344525, 0.806664, 2.02203", \
-            "0.0770404, 0.0851529, 0.107304, 0.169644, 0.344574, 0.805458, 2.01906", \
-            "0.109978, 0.119552, 0.141995, 0.194332, 0.35019, 0.806386, 2.02223", \
-            "0.158663, 0.17156, 0.203249, 0.272703, 0.41682, 0.82149, 2.02233", \
-            "0.245142, 0.262929, 0.304265, 0.396551, 0.590746, 0.974939, 2.04884" \
+            "0.0681164, 0.0776928, 0.102927, 0.169092, 0.344574, 0.80661, 2.02206", \
+            "0.0681523, 0.0777172, 0.102859, 0.169091, 0.34456, 0.806653, 2.02191", \
+            "0.0680425, 0.0776078, 0.102898, 0.169434, 0.344421, 0.806065, 2.02212", \
+            "0.0769883, 0.0851108, 0.107279, 0.169589, 0.344863, 0.806043, 2.02221", \
+            "0.109979, 0.119465, 0.141916, 0.194363, 0.350476, 0.805257, 2.02227", \
+            "0.158672, 0.171721, 0.203311, 0.27251, 0.417082, 0.821865, 2.02184", \
+            "0.245623, 0.263013, 0.304265, 0.396587, 0.590921, 0.975828, 2.04954" \
           );
         }
       }

@@ -116,33 +116,33 @@ library ("adx_ss_100C_1v60") {
       voltage_name : "VPWR";
     }
     pin ("A") {
-      capacitance : 0.00662629;
+      capacitance : 0.00662551;
       direction : "input";
-      fall_capacitance : 0.00662627;
-      rise_capacitance : 0.00662632;
+      fall_capacitance : 0.00662549;
+      rise_capacitance : 0.00662552;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
     pin ("B") {
-      capacitance : 0.00667908;
+      capacitance : 0.00670375;
       direction : "input";
-      fall_capacitance : 0.00663918;
-      rise_capacitance : 0.00671899;
+      fall_capacitance : 0.00668933;
+      rise_capacitance : 0.00671817;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
     pin ("C") {
-      capacitance : 0.00750872;
+      capacitance : 0.00753199;
       direction : "input";
-      fall_capacitance : 0.0074717;
-      rise_capacitance : 0.00754573;
+      fall_capacitance : 0.0075192;
+      rise_capacitance : 0.00754479;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
     pin ("Y") {
       direction : "output";
       function : "(!A&!B&!C) | (!A&!B&C) | (!A&B&!C) | (!A&B&C) | (A&!B&!C) | (A&!B&C) | (A&B&!C)";
-      max_capacitance : 0.0772739;
+      max_capacitance : 0.0772768;
       max_transition : 1.5;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -156,13 +156,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974" \
           );
           values ( \
-            "0.000894074, 0.000934471, 0.00100025, 0.00106074, 0.00108736, 0.00107467, 0.0010004", \
-            "0.000669278, 0.000728129, 0.000834658, 0.000957711, 0.00103746, 0.00105251, 0.000990047", \
-            "0.000283509, 0.0003622, 0.000521066, 0.000743429, 0.000926034, 0.00100356, 0.000969074", \
-            "9.77844e-05, 0.000144734, 0.000263542, 0.000493037, 0.000756903, 0.000917778, 0.000929549", \
-            "0.00163588, 0.00153964, 0.0013534, 0.00112367, 0.00100747, 0.000992742, 0.000942049", \
-            "0.00900503, 0.00868205, 0.00792347, 0.00647537, 0.00454129, 0.00287425, 0.00178523", \
-            "0.0331069, 0.0325234, 0.0310726, 0.0278789, 0.0221758, 0.014846, 0.00841724" \
+            "0.000855059, 0.000895445, 0.000961267, 0.00102187, 0.00104875, 0.00103662, 0.000963333", \
+            "0.000630136, 0.00068918, 0.000795522, 0.000918841, 0.00099885, 0.00101437, 0.000952575", \
+            "0.000252659, 0.000330281, 0.00048828, 0.000704222, 0.000887221, 0.000965413, 0.000931467", \
+            "8.62524e-05, 0.000134185, 0.000250314, 0.000478878, 0.000738527, 0.000882522, 0.000891983", \
+            "0.00162829, 0.00153099, 0.00134807, 0.00111608, 0.00099337, 0.000961709, 0.000905101", \
+            "0.00899823, 0.00867439, 0.0079164, 0.00647001, 0.00452871, 0.00284283, 0.00174616", \
+            "0.0330974, 0.0325139, 0.0310646, 0.027871, 0.022169, 0.0148116, 0.00838163" \
           );
         }
         rise_power (power_outputs_1) {
@@ -173,13 +173,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974" \
           );
           values ( \
-            "0.0173024, 0.0174198, 0.0176019, 0.0177842, 0.0178979, 0.0179441, 0.017949", \
-            "0.0169378, 0.017104, 0.0174136, 0.0177924, 0.0180731, 0.0182097, 0.0182564", \
-            "0.0164999, 0.0166475, 0.0169755, 0.0175111, 0.0180383, 0.0183554, 0.0184902", \
-            "0.0165526, 0.0166075, 0.016762, 0.0171377, 0.0177357, 0.0182605, 0.0185426", \
-            "0.0186286, 0.0185585, 0.0184141, 0.0181974, 0.0181133, 0.0183182, 0.0185753", \
-            "0.0267078, 0.0265119, 0.0260291, 0.0250011, 0.0232751, 0.0213628, 0.0200358", \
-            "0.0517447, 0.0514045, 0.0505313, 0.0485473, 0.0446597, 0.0383129, 0.0311335" \
+            "0.0171865, 0.0173043, 0.0174867, 0.0176696, 0.017785, 0.0178371, 0.0178537", \
+            "0.0168434, 0.016994, 0.0173174, 0.017705, 0.0179932, 0.0181365, 0.0181914", \
+            "0.0164323, 0.0165788, 0.0169092, 0.0174481, 0.0179785, 0.0182998, 0.0184394", \
+            "0.0165083, 0.0165611, 0.0167122, 0.017086, 0.0176843, 0.0182105, 0.0184955", \
+            "0.0186047, 0.018534, 0.0183865, 0.0181627, 0.0180671, 0.0182683, 0.0185245", \
+            "0.026696, 0.0264959, 0.0260129, 0.02498, 0.0232473, 0.0212977, 0.0199559", \
+            "0.0517164, 0.0513702, 0.0505029, 0.048509, 0.0446017, 0.0382871, 0.0307831" \
           );
         }
       }
@@ -193,13 +193,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974" \
           );
           values ( \
-            "0.00116519, 0.00120309, 0.00125818, 0.00130087, 0.00131489, 0.00129626, 0.0012198", \
-            "0.000999741, 0.00105103, 0.00113659, 0.00122568, 0.00127755, 0.00127883, 0.00121069", \
-            "0.000640329, 0.000714094, 0.000855228, 0.0010411, 0.00118427, 0.0012376, 0.00119227", \
-            "0.000195564, 0.000265268, 0.000422919, 0.000691901, 0.000975054, 0.00113784, 0.00114749", \
-            "0.000951399, 0.00092671, 0.000886838, 0.000880582, 0.000982998, 0.00110563, 0.00111966", \
-            "0.00734582, 0.00710116, 0.00653, 0.00544645, 0.0039952, 0.00273117, 0.00186373", \
-            "0.0314529, 0.0309031, 0.0295372, 0.0265335, 0.021247, 0.0144785, 0.00847934" \
+            "0.00112611, 0.00116396, 0.00121922, 0.00126206, 0.00127626, 0.00125816, 0.00118252", \
+            "0.000961325, 0.00101196, 0.00109776, 0.00118679, 0.00123897, 0.00124056, 0.00117314", \
+            "0.000620075, 0.000689512, 0.000826617, 0.00100741, 0.00114566, 0.00119931, 0.00115457", \
+            "0.000182858, 0.000249068, 0.000408919, 0.000680421, 0.000956899, 0.00110503, 0.00110981", \
+            "0.000941433, 0.000915775, 0.000877911, 0.000872241, 0.000967579, 0.00107253, 0.00108222", \
+            "0.00733549, 0.0070923, 0.00652159, 0.00543798, 0.00398034, 0.002697, 0.0018274", \
+            "0.0314484, 0.0308977, 0.0295274, 0.0265255, 0.0212416, 0.0144442, 0.00844391" \
           );
         }
         rise_power (power_outputs_1) {
@@ -210,13 +210,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974" \
           );
           values ( \
-            "0.0250925, 0.0252348, 0.0252839, 0.0253313, 0.0254331, 0.0255502, 0.0256715", \
-            "0.0247702, 0.0250314, 0.0251239, 0.0252545, 0.0254006, 0.0255485, 0.0256829", \
-            "0.0242532, 0.0245875, 0.0247086, 0.0249561, 0.0252394, 0.0254876, 0.0256697", \
-            "0.0240072, 0.0242552, 0.0243661, 0.0246024, 0.0249724, 0.0253501, 0.0256188", \
-            "0.0257935, 0.0258725, 0.025741, 0.0255688, 0.0254418, 0.0255107, 0.0256885", \
-            "0.0337714, 0.0336943, 0.0332701, 0.0323176, 0.0306786, 0.0287571, 0.0273183", \
-            "0.0592314, 0.0589538, 0.0582258, 0.0564538, 0.0526903, 0.0464989, 0.0387532" \
+            "0.0247561, 0.0247957, 0.0248809, 0.0250193, 0.0251891, 0.0253612, 0.0255177", \
+            "0.0245659, 0.0246288, 0.0247609, 0.0249611, 0.0251947, 0.0253955, 0.0255624", \
+            "0.024136, 0.0242194, 0.0243984, 0.0247065, 0.0250668, 0.0253555, 0.0255658", \
+            "0.0238841, 0.0239354, 0.0240698, 0.0243666, 0.0248072, 0.0252268, 0.0255213", \
+            "0.02567, 0.025618, 0.0255203, 0.0253813, 0.0252981, 0.0254027, 0.0255919", \
+            "0.0337003, 0.0335298, 0.0331086, 0.0322036, 0.030626, 0.0286717, 0.027211", \
+            "0.0591534, 0.0588778, 0.0581536, 0.0563907, 0.0526239, 0.0463121, 0.0385339" \
           );
         }
       }
@@ -230,13 +230,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974" \
           );
           values ( \
-            "-0.000521798, -0.000419754, -0.000254254, -0.000120883, -7.20817e-05, -7.77742e-05, -0.0001523", \
-            "-0.000808443, -0.000693184, -0.000489424, -0.000273233, -0.000144276, -0.000108219, -0.000164132", \
-            "-0.0014056, -0.00128018, -0.00102128, -0.000652419, -0.000341073, -0.000192853, -0.000198569", \
-            "-0.00212212, -0.00202475, -0.00179001, -0.00133889, -0.000786679, -0.000409529, -0.000291558", \
-            "-0.00137636, -0.00139186, -0.00140664, -0.00134461, -0.00105865, -0.000651785, -0.000423134", \
-            "0.00688219, 0.00663101, 0.00603556, 0.00485321, 0.00314396, 0.00160228, 0.000611779", \
-            "0.0399823, 0.039388, 0.0378902, 0.0345173, 0.0282647, 0.0195624, 0.0112003" \
+            "-0.000560835, -0.000458917, -0.000293235, -0.000159668, -0.000110632, -0.000116128, -0.000186942", \
+            "-0.000846575, -0.000732261, -0.000528378, -0.000312068, -0.000182806, -0.000145709, -0.000198752", \
+            "-0.00144467, -0.00131894, -0.00105992, -0.00069112, -0.000379908, -0.000230243, -0.000233053", \
+            "-0.00214168, -0.00204339, -0.00180626, -0.00135935, -0.000819766, -0.000446855, -0.000325676", \
+            "-0.00138977, -0.00140452, -0.00141616, -0.00135373, -0.00107247, -0.000682501, -0.000456075", \
+            "0.00687402, 0.00662355, 0.00602898, 0.00483697, 0.00313292, 0.00157835, 0.000583901", \
+            "0.0399828, 0.0393855, 0.0378884, 0.0345199, 0.0282653, 0.0195307, 0.0111614" \
           );
         }
         rise_power (power_outputs_1) {
@@ -247,13 +247,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974" \
           );
           values ( \
-            "0.0340673, 0.0344359, 0.0348107, 0.0345781, 0.0347626, 0.0353314, 0.0353218", \
-            "0.0334116, 0.0341483, 0.0341583, 0.0342361, 0.0344351, 0.034714, 0.0350114", \
-            "0.0331871, 0.0337712, 0.0338027, 0.0339127, 0.0341003, 0.0344178, 0.0347424", \
-            "0.0331972, 0.0337159, 0.0337154, 0.0337831, 0.0339511, 0.034261, 0.0346328", \
-            "0.0357672, 0.0361308, 0.0359282, 0.0354725, 0.0349968, 0.0348256, 0.0349778", \
-            "0.0467434, 0.0467149, 0.0461746, 0.0448688, 0.0425026, 0.0401453, 0.0382533", \
-            "0.0815092, 0.0811173, 0.0802199, 0.0779877, 0.0730524, 0.0649238, 0.0540178" \
+            "0.0332008, 0.0332501, 0.0333792, 0.0336709, 0.0340999, 0.0345572, 0.0349731", \
+            "0.0330449, 0.0330826, 0.0331837, 0.0334479, 0.033868, 0.034328, 0.0347376", \
+            "0.0327898, 0.0328164, 0.0329033, 0.0331664, 0.0336028, 0.0340785, 0.0344998", \
+            "0.0328868, 0.0328796, 0.0328943, 0.0330654, 0.0334668, 0.0339417, 0.0343724", \
+            "0.0355676, 0.0354699, 0.0352377, 0.0348663, 0.0345823, 0.0344993, 0.0346018", \
+            "0.0465218, 0.0462988, 0.0457343, 0.0444679, 0.0422899, 0.0395407, 0.0372499", \
+            "0.081338, 0.0810006, 0.080108, 0.0778876, 0.072957, 0.0643772, 0.0536374" \
           );
         }
       }
@@ -269,13 +269,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974" \
           );
           values ( \
-            "0.0907116, 0.100754, 0.128144, 0.202607, 0.406029, 0.965072, 2.50494", \
-            "0.0937993, 0.10402, 0.131757, 0.206694, 0.410569, 0.969897, 2.50995", \
-            "0.106157, 0.116386, 0.144391, 0.22008, 0.424801, 0.984527, 2.52491", \
-            "0.145918, 0.157794, 0.187532, 0.261759, 0.466929, 1.02749, 2.56796", \
-            "0.202889, 0.221376, 0.268583, 0.373657, 0.592563, 1.15093, 2.69045", \
-            "0.268829, 0.297577, 0.370917, 0.535501, 0.871727, 1.51416, 3.04381", \
-            "0.320185, 0.363833, 0.474495, 0.726429, 1.24942, 2.2444, 4.0768" \
+            "0.090665, 0.100791, 0.128152, 0.202555, 0.406008, 0.965148, 2.50449", \
+            "0.0938163, 0.103985, 0.131714, 0.206658, 0.41055, 0.969791, 2.50973", \
+            "0.106151, 0.116425, 0.144392, 0.22009, 0.424817, 0.98469, 2.52448", \
+            "0.145918, 0.157792, 0.187538, 0.261788, 0.466943, 1.02739, 2.56807", \
+            "0.202887, 0.221485, 0.268513, 0.373652, 0.592604, 1.15106, 2.69046", \
+            "0.268839, 0.297594, 0.370397, 0.535425, 0.871704, 1.51416, 3.04404", \
+            "0.320075, 0.363674, 0.473708, 0.727307, 1.24811, 2.24444, 4.0767" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -286,13 +286,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974" \
           );
           values ( \
-            "0.105056, 0.116243, 0.145724, 0.224054, 0.436376, 1.01794, 2.61914", \
-            "0.108275, 0.11981, 0.150336, 0.2303, 0.443858, 1.02657, 2.62784", \
-            "0.122355, 0.133682, 0.164165, 0.245279, 0.460927, 1.04458, 2.64828", \
-            "0.170107, 0.182354, 0.211784, 0.291465, 0.507286, 1.09309, 2.69753", \
-            "0.24599, 0.265675, 0.314874, 0.42469, 0.648306, 1.23145, 2.83541", \
-            "0.368693, 0.398311, 0.471745, 0.639883, 0.990162, 1.64302, 3.23585", \
-            "0.584443, 0.63058, 0.744191, 0.998215, 1.52256, 2.55159, 4.41089" \
+            "0.10506, 0.11618, 0.145781, 0.224025, 0.436346, 1.01801, 2.62029", \
+            "0.108332, 0.119827, 0.150377, 0.230281, 0.443892, 1.02658, 2.62826", \
+            "0.122367, 0.133703, 0.164152, 0.245365, 0.460685, 1.04473, 2.64777", \
+            "0.17008, 0.182346, 0.211771, 0.291477, 0.5073, 1.09309, 2.69707", \
+            "0.245946, 0.265677, 0.314864, 0.424688, 0.648396, 1.23165, 2.83486", \
+            "0.36897, 0.398475, 0.471656, 0.639875, 0.990252, 1.64275, 3.23624", \
+            "0.584904, 0.630521, 0.743863, 0.998159, 1.52251, 2.55185, 4.41183" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -303,13 +303,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974" \
           );
           values ( \
-            "0.105172, 0.119036, 0.156797, 0.259688, 0.540543, 1.31288, 3.4409", \
-            "0.104716, 0.118708, 0.156703, 0.259595, 0.540277, 1.31415, 3.44205", \
-            "0.10248, 0.117057, 0.155752, 0.259456, 0.540616, 1.31299, 3.44417", \
-            "0.121744, 0.132854, 0.164837, 0.259636, 0.540435, 1.31357, 3.44066", \
-            "0.186914, 0.202024, 0.239905, 0.331667, 0.565301, 1.31264, 3.44011", \
-            "0.35087, 0.371833, 0.422168, 0.538551, 0.793993, 1.41868, 3.43916", \
-            "0.724961, 0.758659, 0.83957, 1.0164, 1.37192, 2.09034, 3.79514" \
+            "0.105167, 0.119104, 0.156756, 0.259809, 0.540612, 1.31344, 3.43829", \
+            "0.10471, 0.118733, 0.156798, 0.259857, 0.540533, 1.31302, 3.44219", \
+            "0.102464, 0.116987, 0.15587, 0.259448, 0.540397, 1.31354, 3.43855", \
+            "0.121767, 0.132844, 0.165042, 0.259564, 0.5404, 1.31368, 3.44283", \
+            "0.186751, 0.201906, 0.239927, 0.331665, 0.565812, 1.31379, 3.44054", \
+            "0.350869, 0.371832, 0.422155, 0.5387, 0.794969, 1.42028, 3.43801", \
+            "0.724725, 0.75807, 0.839141, 1.01639, 1.3715, 2.08975, 3.79093" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -320,13 +320,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974" \
           );
           values ( \
-            "0.101256, 0.116648, 0.158949, 0.275297, 0.597703, 1.48268, 3.92168", \
-            "0.101237, 0.116593, 0.158884, 0.275443, 0.597542, 1.4837, 3.92826", \
-            "0.101159, 0.11655, 0.158908, 0.275255, 0.597061, 1.48433, 3.92856", \
-            "0.12104, 0.132896, 0.168272, 0.276049, 0.597482, 1.48272, 3.92762", \
-            "0.203483, 0.220346, 0.262891, 0.352602, 0.621146, 1.48244, 3.92464", \
-            "0.344614, 0.368739, 0.433152, 0.58174, 0.88181, 1.58965, 3.92988", \
-            "0.64658, 0.681315, 0.773743, 0.988971, 1.44983, 2.34067, 4.27621" \
+            "0.101221, 0.116485, 0.158574, 0.275286, 0.596614, 1.48436, 3.92254", \
+            "0.101274, 0.116595, 0.158887, 0.275271, 0.597653, 1.48459, 3.92809", \
+            "0.101082, 0.116556, 0.158911, 0.275255, 0.597459, 1.48441, 3.92253", \
+            "0.120941, 0.132772, 0.167961, 0.276009, 0.597419, 1.48216, 3.92858", \
+            "0.203244, 0.220515, 0.262775, 0.352715, 0.620404, 1.48428, 3.92824", \
+            "0.342563, 0.368829, 0.432453, 0.581805, 0.882083, 1.5883, 3.93", \
+            "0.641911, 0.681744, 0.772543, 0.989419, 1.44944, 2.34137, 4.27985" \
           );
         }
       }
@@ -342,13 +342,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974" \
           );
           values ( \
-            "0.134046, 0.144178, 0.171599, 0.245831, 0.449089, 1.00796, 2.54775", \
-            "0.138034, 0.148305, 0.175999, 0.250628, 0.454213, 1.01322, 2.55285", \
-            "0.151233, 0.161739, 0.189887, 0.26534, 0.469694, 1.02927, 2.56938", \
-            "0.181437, 0.193088, 0.222696, 0.299342, 0.504952, 1.0654, 2.6059", \
-            "0.226706, 0.242951, 0.283669, 0.379713, 0.599396, 1.16031, 2.70118", \
-            "0.265216, 0.291791, 0.357844, 0.506802, 0.810497, 1.43624, 2.97259", \
-            "0.255876, 0.294801, 0.393534, 0.623761, 1.10161, 2.00521, 3.75994" \
+            "0.134045, 0.144202, 0.171592, 0.245841, 0.449088, 1.00801, 2.54809", \
+            "0.138002, 0.14828, 0.175989, 0.250611, 0.45421, 1.01324, 2.55285", \
+            "0.151274, 0.161778, 0.189879, 0.265326, 0.4697, 1.02941, 2.56932", \
+            "0.181436, 0.193082, 0.222755, 0.299366, 0.50491, 1.06537, 2.60613", \
+            "0.226772, 0.243012, 0.283707, 0.379752, 0.599433, 1.16021, 2.70101", \
+            "0.265197, 0.291761, 0.357825, 0.506785, 0.810512, 1.43625, 2.9726", \
+            "0.255871, 0.294795, 0.393594, 0.623756, 1.10164, 2.00516, 3.76002" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -359,13 +359,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974" \
           );
           values ( \
-            "0.157048, 0.167745, 0.196854, 0.275313, 0.488466, 1.07083, 2.6726", \
-            "0.161269, 0.172167, 0.201589, 0.280528, 0.494085, 1.07715, 2.68073", \
-            "0.174655, 0.185734, 0.215609, 0.295549, 0.509993, 1.09384, 2.69698", \
-            "0.221462, 0.232304, 0.261842, 0.341574, 0.556581, 1.14179, 2.74637", \
-            "0.334372, 0.349903, 0.389802, 0.48407, 0.698557, 1.28048, 2.88294", \
-            "0.514765, 0.537789, 0.597728, 0.743772, 1.06461, 1.6949, 3.28623", \
-            "0.850097, 0.884103, 0.972689, 1.18621, 1.66039, 2.64156, 4.46656" \
+            "0.157039, 0.167757, 0.19685, 0.275299, 0.488476, 1.07148, 2.67531", \
+            "0.161291, 0.172172, 0.201596, 0.280604, 0.494088, 1.07708, 2.68125", \
+            "0.174679, 0.185721, 0.2156, 0.295487, 0.509959, 1.094, 2.69637", \
+            "0.221446, 0.232304, 0.261826, 0.341585, 0.556623, 1.14161, 2.74641", \
+            "0.334318, 0.34992, 0.389844, 0.484054, 0.698603, 1.28086, 2.88428", \
+            "0.514769, 0.53779, 0.59786, 0.743712, 1.06465, 1.69504, 3.2852", \
+            "0.849906, 0.884161, 0.9729, 1.18612, 1.66081, 2.64164, 4.46645" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -376,13 +376,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974" \
           );
           values ( \
-            "0.107065, 0.120766, 0.157875, 0.260171, 0.540297, 1.31294, 3.43965", \
-            "0.107284, 0.120779, 0.157902, 0.260124, 0.540324, 1.31238, 3.43818", \
-            "0.107499, 0.120904, 0.158097, 0.25978, 0.540499, 1.31361, 3.44068", \
-            "0.119323, 0.131051, 0.165164, 0.261734, 0.540493, 1.31316, 3.4411", \
-            "0.182294, 0.194692, 0.227932, 0.314839, 0.5611, 1.3137, 3.44176", \
-            "0.362114, 0.375675, 0.412259, 0.506859, 0.744009, 1.39456, 3.44071", \
-            "0.779842, 0.798208, 0.851479, 0.980364, 1.27492, 1.94164, 3.70249" \
+            "0.107064, 0.120728, 0.157776, 0.259847, 0.540306, 1.31332, 3.44285", \
+            "0.107251, 0.120807, 0.158012, 0.259922, 0.540288, 1.31261, 3.43824", \
+            "0.10749, 0.120764, 0.158094, 0.259872, 0.540503, 1.31362, 3.44073", \
+            "0.119202, 0.131079, 0.165236, 0.261972, 0.540699, 1.31312, 3.44224", \
+            "0.182519, 0.194877, 0.227807, 0.31473, 0.560901, 1.31365, 3.44252", \
+            "0.361936, 0.375676, 0.412781, 0.506935, 0.743893, 1.39457, 3.44043", \
+            "0.780016, 0.797591, 0.851614, 0.980384, 1.27576, 1.9416, 3.70369" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -393,13 +393,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974" \
           );
           values ( \
-            "0.152125, 0.167769, 0.209934, 0.32688, 0.649287, 1.53752, 3.98403", \
-            "0.152257, 0.167657, 0.209976, 0.326856, 0.649357, 1.53841, 3.98374", \
-            "0.152293, 0.167687, 0.209782, 0.326836, 0.649067, 1.53696, 3.98599", \
-            "0.159058, 0.173206, 0.212282, 0.326658, 0.648964, 1.53656, 3.9833", \
-            "0.245855, 0.260279, 0.296952, 0.386466, 0.665939, 1.53734, 3.98469", \
-            "0.400717, 0.424077, 0.484328, 0.623484, 0.910795, 1.63105, 3.98417", \
-            "0.697151, 0.731922, 0.820059, 1.02861, 1.48306, 2.3681, 4.32211" \
+            "0.152412, 0.16769, 0.209958, 0.326751, 0.649456, 1.53631, 3.98298", \
+            "0.152374, 0.167596, 0.209889, 0.326862, 0.649517, 1.53835, 3.98342", \
+            "0.152388, 0.167515, 0.209972, 0.32681, 0.649177, 1.53662, 3.98479", \
+            "0.159219, 0.173203, 0.212705, 0.326774, 0.649165, 1.53832, 3.9852", \
+            "0.245481, 0.260242, 0.296907, 0.386509, 0.666304, 1.53748, 3.98613", \
+            "0.400969, 0.424476, 0.484403, 0.623813, 0.910501, 1.63205, 3.98548", \
+            "0.696719, 0.731771, 0.820682, 1.02963, 1.48445, 2.36816, 4.316" \
           );
         }
       }
@@ -415,13 +415,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974" \
           );
           values ( \
-            "0.159359, 0.170017, 0.198277, 0.273276, 0.476768, 1.03597, 2.57587", \
-            "0.163608, 0.174478, 0.203086, 0.278766, 0.482929, 1.04243, 2.58244", \
-            "0.175899, 0.186812, 0.215861, 0.292863, 0.498621, 1.0591, 2.59944", \
-            "0.204106, 0.215154, 0.244425, 0.322288, 0.529993, 1.09244, 2.63391", \
-            "0.246991, 0.260668, 0.296304, 0.38482, 0.600223, 1.16301, 2.70555", \
-            "0.281312, 0.302858, 0.357061, 0.481602, 0.752938, 1.36091, 2.89636", \
-            "0.293698, 0.324951, 0.405199, 0.593391, 0.98978, 1.78058, 3.47373" \
+            "0.159311, 0.16997, 0.198305, 0.27329, 0.47679, 1.03589, 2.57585", \
+            "0.163694, 0.17448, 0.203053, 0.278766, 0.482957, 1.04233, 2.58239", \
+            "0.175887, 0.186792, 0.215837, 0.29282, 0.498645, 1.05911, 2.59949", \
+            "0.204112, 0.215163, 0.24447, 0.322263, 0.529988, 1.09252, 2.63399", \
+            "0.246994, 0.260726, 0.296304, 0.384849, 0.600192, 1.16309, 2.70552", \
+            "0.281339, 0.302825, 0.357046, 0.481624, 0.752901, 1.36089, 2.89591", \
+            "0.293531, 0.325092, 0.405184, 0.593383, 0.989736, 1.7806, 3.47385" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -432,13 +432,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974" \
           );
           values ( \
-            "0.129332, 0.137364, 0.158906, 0.215598, 0.364975, 0.766247, 1.85918", \
-            "0.133213, 0.141298, 0.162883, 0.219643, 0.369142, 0.76966, 1.86332", \
-            "0.147929, 0.156048, 0.177764, 0.234768, 0.384447, 0.785261, 1.87865", \
-            "0.19717, 0.204824, 0.225919, 0.282596, 0.432212, 0.833248, 1.92678", \
-            "0.300517, 0.312374, 0.343079, 0.416487, 0.57491, 0.973704, 2.06416", \
-            "0.453191, 0.470718, 0.51554, 0.626822, 0.877704, 1.37947, 2.46501", \
-            "0.711687, 0.736754, 0.802393, 0.963539, 1.32867, 2.102, 3.59368" \
+            "0.129332, 0.137367, 0.158888, 0.215621, 0.365015, 0.766021, 1.86234", \
+            "0.133245, 0.141303, 0.162884, 0.219637, 0.369161, 0.769935, 1.86633", \
+            "0.14793, 0.15605, 0.177759, 0.234763, 0.384451, 0.785603, 1.88173", \
+            "0.197178, 0.204822, 0.22592, 0.2826, 0.432259, 0.833229, 1.92897", \
+            "0.300534, 0.312362, 0.343103, 0.416488, 0.574915, 0.973699, 2.06762", \
+            "0.453221, 0.470745, 0.515704, 0.626788, 0.877706, 1.37999, 2.46871", \
+            "0.711346, 0.736835, 0.802238, 0.963617, 1.32848, 2.10187, 3.5937" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -449,13 +449,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974" \
           );
           values ( \
-            "0.106882, 0.120497, 0.157535, 0.26002, 0.540697, 1.31346, 3.4438", \
-            "0.10706, 0.120434, 0.157721, 0.260058, 0.540776, 1.31305, 3.44133", \
-            "0.10722, 0.120641, 0.15768, 0.260145, 0.540417, 1.31351, 3.4414", \
-            "0.112357, 0.124939, 0.160237, 0.260556, 0.540758, 1.3133, 3.44142", \
-            "0.159014, 0.171296, 0.204397, 0.294955, 0.553463, 1.3141, 3.44375", \
-            "0.321507, 0.333572, 0.367164, 0.457028, 0.699293, 1.37967, 3.44524", \
-            "0.751381, 0.765055, 0.804808, 0.909293, 1.17289, 1.83525, 3.67752" \
+            "0.107005, 0.120602, 0.157866, 0.260118, 0.540597, 1.31227, 3.44193", \
+            "0.106933, 0.120421, 0.157583, 0.260086, 0.540513, 1.313, 3.44095", \
+            "0.107276, 0.120798, 0.157923, 0.260069, 0.540321, 1.31373, 3.44184", \
+            "0.112351, 0.124906, 0.160476, 0.260602, 0.540772, 1.3137, 3.4424", \
+            "0.159103, 0.171106, 0.204431, 0.294976, 0.553762, 1.31365, 3.4414", \
+            "0.321697, 0.333554, 0.367196, 0.457044, 0.699354, 1.38091, 3.44034", \
+            "0.751577, 0.766149, 0.804434, 0.909274, 1.17274, 1.83563, 3.67205" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -466,13 +466,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974" \
           );
           values ( \
-            "0.139801, 0.150458, 0.178996, 0.258155, 0.476594, 1.08094, 2.74694", \
-            "0.139851, 0.150185, 0.179097, 0.258268, 0.476393, 1.08002, 2.74333", \
-            "0.139009, 0.149666, 0.178745, 0.258177, 0.476392, 1.08079, 2.74646", \
-            "0.148478, 0.157859, 0.183836, 0.25877, 0.47681, 1.07975, 2.74578", \
-            "0.236327, 0.24724, 0.275454, 0.338494, 0.515248, 1.0805, 2.74403", \
-            "0.398854, 0.416037, 0.460391, 0.565752, 0.789418, 1.25841, 2.75889", \
-            "0.724497, 0.750857, 0.818908, 0.977831, 1.32331, 2.01901, 3.33723" \
+            "0.139996, 0.150304, 0.179241, 0.258065, 0.476853, 1.07935, 2.74593", \
+            "0.139833, 0.150423, 0.179091, 0.258291, 0.47636, 1.08003, 2.74649", \
+            "0.139005, 0.149733, 0.178683, 0.258215, 0.476905, 1.07978, 2.7472", \
+            "0.148445, 0.157671, 0.183833, 0.258676, 0.476495, 1.07996, 2.74382", \
+            "0.236352, 0.247313, 0.275397, 0.338297, 0.515132, 1.08143, 2.7429", \
+            "0.399392, 0.416607, 0.460416, 0.565785, 0.789431, 1.2571, 2.7593", \
+            "0.723709, 0.751148, 0.818519, 0.977922, 1.32324, 2.01914, 3.33579" \
           );
         }
       }

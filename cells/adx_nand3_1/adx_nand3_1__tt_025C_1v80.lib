@@ -116,33 +116,33 @@ library ("adx_tt_025C_1v80") {
       voltage_name : "VPWR";
     }
     pin ("A") {
-      capacitance : 0.0067711;
+      capacitance : 0.00677083;
       direction : "input";
-      fall_capacitance : 0.00677113;
-      rise_capacitance : 0.00677108;
+      fall_capacitance : 0.00677083;
+      rise_capacitance : 0.00677083;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
     pin ("B") {
-      capacitance : 0.00682368;
+      capacitance : 0.00683849;
       direction : "input";
-      fall_capacitance : 0.00679167;
-      rise_capacitance : 0.00685569;
+      fall_capacitance : 0.00682154;
+      rise_capacitance : 0.00685545;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
     pin ("C") {
-      capacitance : 0.00768337;
+      capacitance : 0.00769751;
       direction : "input";
-      fall_capacitance : 0.0076547;
-      rise_capacitance : 0.00771204;
+      fall_capacitance : 0.00768325;
+      rise_capacitance : 0.00771177;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
     pin ("Y") {
       direction : "output";
       function : "(!A&!B&!C) | (!A&!B&C) | (!A&B&!C) | (!A&B&C) | (A&!B&!C) | (A&!B&C) | (A&B&!C)";
-      max_capacitance : 0.119356;
+      max_capacitance : 0.119261;
       max_transition : 1.5;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -156,13 +156,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.000579115, 0.000636483, 0.000732833, 0.000837808, 0.000908949, 0.000938928, 0.000933338", \
-            "0.000291576, 0.000368434, 0.000508139, 0.000685173, 0.000827204, 0.000900317, 0.000914904", \
-            "-8.83205e-05, 2.93541e-06, 0.000181357, 0.000441274, 0.000685911, 0.000832861, 0.000885395", \
-            "-0.000208706, -0.000151193, -1.93306e-05, 0.000226771, 0.000526838, 0.000745171, 0.000845899", \
-            "0.00100956, 0.00094025, 0.000824613, 0.00072188, 0.000736086, 0.000820921, 0.000871835", \
-            "0.00604425, 0.00576409, 0.00516291, 0.00413965, 0.00294726, 0.00202576, 0.00145748", \
-            "0.0201995, 0.0196703, 0.0184582, 0.0160382, 0.012232, 0.00805813, 0.00481126" \
+            "0.000531969, 0.000589445, 0.000685832, 0.000791045, 0.000862421, 0.00089265, 0.000887316", \
+            "0.000244669, 0.000321507, 0.000461346, 0.000638472, 0.000780712, 0.00085402, 0.000868825", \
+            "-0.000128329, -3.62877e-05, 0.000139551, 0.000395438, 0.000639471, 0.000786701, 0.000839362", \
+            "-0.000227174, -0.000169971, -3.91909e-05, 0.000203376, 0.000493278, 0.000699006, 0.000799709", \
+            "0.000994936, 0.000925756, 0.000812769, 0.000711029, 0.000721865, 0.000797904, 0.000829852", \
+            "0.00602532, 0.00574766, 0.00515271, 0.00412766, 0.00293815, 0.00201615, 0.00143246", \
+            "0.020184, 0.0196545, 0.018442, 0.0160209, 0.0122149, 0.00803617, 0.00478359" \
           );
         }
         rise_power (power_outputs_1) {
@@ -173,13 +173,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0216765, 0.0218773, 0.0222159, 0.0226022, 0.0228854, 0.0230279, 0.0230834", \
-            "0.0211836, 0.0214015, 0.0218243, 0.0224168, 0.0229409, 0.0232457, 0.023381", \
-            "0.0207807, 0.0209482, 0.0213182, 0.0219713, 0.0227278, 0.0232736, 0.0235515", \
-            "0.0209527, 0.0210235, 0.0212017, 0.0216232, 0.022344, 0.023074, 0.0235357", \
-            "0.0227886, 0.0227437, 0.0226475, 0.0225465, 0.0226384, 0.0230477, 0.0234997", \
-            "0.0286368, 0.0284748, 0.0280969, 0.0273383, 0.0261674, 0.0250327, 0.0244129", \
-            "0.0437121, 0.0434278, 0.0427567, 0.0413087, 0.0385773, 0.0345184, 0.0302302" \
+            "0.0215353, 0.0217365, 0.0220757, 0.0224627, 0.0227491, 0.0229054, 0.022972", \
+            "0.0210609, 0.0212787, 0.0217177, 0.0223154, 0.0228458, 0.0231581, 0.0233001", \
+            "0.0206963, 0.0208632, 0.0212355, 0.0218917, 0.0226515, 0.0232011, 0.0234822", \
+            "0.0208967, 0.0209626, 0.0211361, 0.0215563, 0.022277, 0.0230098, 0.0234747", \
+            "0.0227579, 0.0227039, 0.0226055, 0.0224965, 0.0225804, 0.0229889, 0.0234428", \
+            "0.0286164, 0.0284512, 0.0280697, 0.0273056, 0.0261286, 0.0249812, 0.0243573", \
+            "0.0436895, 0.0434031, 0.0427329, 0.0412824, 0.0385638, 0.0344773, 0.0301741" \
           );
         }
       }
@@ -193,13 +193,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.000953379, 0.00100564, 0.00108563, 0.00116068, 0.00120575, 0.00122173, 0.00120999", \
-            "0.000722493, 0.000790945, 0.000907358, 0.00104157, 0.00114184, 0.00119043, 0.00119384", \
-            "0.000313516, 0.00040189, 0.000570667, 0.000803407, 0.00101031, 0.00112853, 0.00116598", \
-            "-0.000103857, -2.15423e-05, 0.000155168, 0.000452251, 0.000781985, 0.00101248, 0.0011142", \
-            "0.000456947, 0.000455517, 0.000471219, 0.000560031, 0.000764673, 0.000978087, 0.00109558", \
-            "0.00463894, 0.00445304, 0.00406034, 0.00338286, 0.00258828, 0.00198595, 0.00159789", \
-            "0.0184303, 0.0179738, 0.0169315, 0.0148534, 0.0115657, 0.00787759, 0.00493828" \
+            "0.000906288, 0.000958562, 0.00103872, 0.00111391, 0.00115923, 0.00117543, 0.00116394", \
+            "0.000675691, 0.000743788, 0.000860512, 0.000994728, 0.00109532, 0.00114418, 0.00114777", \
+            "0.000279506, 0.000368091, 0.000532632, 0.000756679, 0.000963798, 0.00108218, 0.00111989", \
+            "-0.000125259, -4.26572e-05, 0.000132417, 0.000431399, 0.000750126, 0.000966222, 0.00106811", \
+            "0.000440255, 0.000438665, 0.000455338, 0.000548525, 0.000750529, 0.000953913, 0.00105307", \
+            "0.00462157, 0.00443697, 0.00404733, 0.00336861, 0.00257714, 0.00197648, 0.00157331", \
+            "0.0184163, 0.017958, 0.0169131, 0.0148335, 0.0115426, 0.00785058, 0.00491417" \
           );
         }
         rise_power (power_outputs_1) {
@@ -210,13 +210,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0318976, 0.0319735, 0.0320306, 0.0321404, 0.0322563, 0.0323854, 0.0325108", \
-            "0.0313098, 0.0316064, 0.031722, 0.0319279, 0.0321644, 0.0323506, 0.0325087", \
-            "0.030712, 0.0310383, 0.0311938, 0.0315032, 0.0318978, 0.0322322, 0.0324626", \
-            "0.0305839, 0.0307632, 0.0308587, 0.0311182, 0.0315612, 0.0320266, 0.0323741", \
-            "0.0320563, 0.0321383, 0.032042, 0.0319422, 0.0319219, 0.0321205, 0.0323941", \
-            "0.0377364, 0.0376697, 0.0373243, 0.0366572, 0.0355294, 0.0343159, 0.0334908", \
-            "0.0530373, 0.052873, 0.0522697, 0.0509116, 0.0482591, 0.0441498, 0.0396709" \
+            "0.0314385, 0.0314975, 0.0316143, 0.03179, 0.0319966, 0.0321843, 0.0323483", \
+            "0.0310905, 0.0311798, 0.0313566, 0.031633, 0.0319332, 0.0321862, 0.0323757", \
+            "0.0305606, 0.0306609, 0.0308734, 0.0312456, 0.0316969, 0.0320798, 0.0323448", \
+            "0.0303682, 0.0304268, 0.0305753, 0.030888, 0.0313795, 0.0318882, 0.0322623", \
+            "0.0318673, 0.0318388, 0.0317845, 0.0317251, 0.031768, 0.0319976, 0.0322894", \
+            "0.0375952, 0.0374543, 0.0371354, 0.036496, 0.0354195, 0.0342102, 0.0333981", \
+            "0.0529581, 0.0527172, 0.0521212, 0.0507852, 0.04821, 0.044126, 0.0395931" \
           );
         }
       }
@@ -230,13 +230,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "-0.00126464, -0.00113593, -0.000917014, -0.000701267, -0.00058763, -0.000542954, -0.00054422", \
-            "-0.0016606, -0.00151597, -0.00125416, -0.00094202, -0.000714627, -0.000599211, -0.00056657", \
-            "-0.00233533, -0.0021832, -0.00187706, -0.0014229, -0.000992296, -0.000728487, -0.000620881", \
-            "-0.00305793, -0.00293582, -0.0026594, -0.0021474, -0.00150056, -0.000996979, -0.000740991", \
-            "-0.00256588, -0.0025512, -0.00249442, -0.00229582, -0.00183805, -0.00127442, -0.000887064", \
-            "0.00276077, 0.00257519, 0.00216987, 0.00144031, 0.000555798, -2.83367e-05, -0.000290674", \
-            "0.0214863, 0.0209997, 0.0198704, 0.0175456, 0.0136454, 0.00886828, 0.00487676" \
+            "-0.00131167, -0.00118302, -0.000963915, -0.000748076, -0.000634141, -0.000588703, -0.000587549", \
+            "-0.00170742, -0.00156317, -0.00130108, -0.000988647, -0.000761141, -0.000644864, -0.000610759", \
+            "-0.00238233, -0.00223005, -0.00192407, -0.00146993, -0.00103879, -0.000774448, -0.000665629", \
+            "-0.00308477, -0.00296286, -0.00268611, -0.00218075, -0.00154729, -0.00104289, -0.000785577", \
+            "-0.00258574, -0.00256987, -0.00251014, -0.00231131, -0.00186041, -0.00131353, -0.000931251", \
+            "0.002749, 0.00256241, 0.00214876, 0.00142254, 0.000536443, -4.28461e-05, -0.00030766", \
+            "0.0214787, 0.0209917, 0.0198648, 0.0175439, 0.0136281, 0.00882513, 0.00483824" \
           );
         }
         rise_power (power_outputs_1) {
@@ -247,13 +247,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0436948, 0.0436886, 0.0438354, 0.0438426, 0.0440349, 0.0442508, 0.0445248", \
-            "0.0426479, 0.0433743, 0.0434004, 0.0435433, 0.0436584, 0.0438963, 0.0442103", \
-            "0.0425064, 0.0428919, 0.0430454, 0.0431202, 0.0432925, 0.0436288, 0.0439537", \
-            "0.0424277, 0.0429653, 0.042964, 0.0429761, 0.0431905, 0.0434586, 0.0438112", \
-            "0.0445959, 0.0449965, 0.0448161, 0.0444798, 0.0441097, 0.0439462, 0.0440511", \
-            "0.0525728, 0.0526193, 0.0521596, 0.0511672, 0.0494123, 0.0475013, 0.0460656", \
-            "0.073551, 0.0732399, 0.0724775, 0.0707178, 0.06711, 0.0616317, 0.0555957" \
+            "0.0424652, 0.0425194, 0.0426577, 0.0429413, 0.0433651, 0.0438189, 0.0442296", \
+            "0.0422303, 0.0422796, 0.0423981, 0.0426669, 0.0430872, 0.0435418, 0.0439543", \
+            "0.0418883, 0.0419323, 0.0420462, 0.0423261, 0.0427827, 0.0432728, 0.0437052", \
+            "0.0420223, 0.042029, 0.0420711, 0.0422603, 0.0426525, 0.0431319, 0.0435695", \
+            "0.0443285, 0.0442404, 0.0440583, 0.0438161, 0.0436568, 0.0436535, 0.0437925", \
+            "0.0522392, 0.0520397, 0.0515642, 0.0506045, 0.049093, 0.0472497, 0.0457531", \
+            "0.0732699, 0.0729587, 0.0722062, 0.0704695, 0.0669744, 0.0614533, 0.0550008" \
           );
         }
       }
@@ -269,13 +269,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0513228, 0.0564354, 0.0694532, 0.102424, 0.18645, 0.401942, 0.956672", \
-            "0.0538869, 0.0589905, 0.0721714, 0.105393, 0.189708, 0.405336, 0.96035", \
-            "0.0614233, 0.0664986, 0.0796048, 0.113072, 0.197683, 0.41367, 0.968706", \
-            "0.0790823, 0.0851703, 0.0995836, 0.132333, 0.21698, 0.433155, 0.988391", \
-            "0.0992821, 0.108189, 0.129081, 0.173793, 0.263755, 0.479381, 1.03429", \
-            "0.116794, 0.129528, 0.159699, 0.22449, 0.35188, 0.5895, 1.14203", \
-            "0.119557, 0.137377, 0.179828, 0.271839, 0.455203, 0.791526, 1.3979" \
+            "0.0513281, 0.0564447, 0.069405, 0.102403, 0.186463, 0.402013, 0.956814", \
+            "0.0538722, 0.0590596, 0.072187, 0.10539, 0.189698, 0.405392, 0.96032", \
+            "0.0614223, 0.0665025, 0.0796481, 0.113063, 0.197709, 0.413692, 0.968702", \
+            "0.0790922, 0.0851582, 0.0995965, 0.132346, 0.216988, 0.433245, 0.988372", \
+            "0.0992363, 0.108156, 0.129085, 0.173781, 0.263795, 0.479336, 1.03425", \
+            "0.116824, 0.129568, 0.159742, 0.22449, 0.351903, 0.589486, 1.14204", \
+            "0.11954, 0.137379, 0.179771, 0.272054, 0.455205, 0.791518, 1.39786" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -286,13 +286,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0685654, 0.0754641, 0.0924418, 0.133891, 0.237521, 0.50153, 1.18015", \
-            "0.0706389, 0.0775949, 0.0948302, 0.137159, 0.241771, 0.506441, 1.18529", \
-            "0.0785394, 0.0852724, 0.102259, 0.144769, 0.250217, 0.515918, 1.19463", \
-            "0.101311, 0.107682, 0.12376, 0.165195, 0.27028, 0.536785, 1.21678", \
-            "0.136507, 0.14616, 0.168763, 0.217846, 0.321938, 0.586858, 1.26618", \
-            "0.192288, 0.205259, 0.23577, 0.303617, 0.441283, 0.710892, 1.38599", \
-            "0.289647, 0.307447, 0.349623, 0.441202, 0.62784, 0.988264, 1.67735" \
+            "0.0685607, 0.0754568, 0.0924399, 0.133948, 0.237377, 0.501486, 1.1798", \
+            "0.0706395, 0.0775976, 0.0948222, 0.137184, 0.241761, 0.506401, 1.18545", \
+            "0.0785558, 0.085271, 0.10219, 0.144694, 0.25023, 0.51583, 1.19547", \
+            "0.101297, 0.107693, 0.123762, 0.165195, 0.270405, 0.536542, 1.21703", \
+            "0.136551, 0.146149, 0.168762, 0.217843, 0.321926, 0.586845, 1.26707", \
+            "0.192367, 0.205255, 0.235787, 0.303611, 0.441277, 0.710888, 1.38639", \
+            "0.28961, 0.307537, 0.349697, 0.441188, 0.627842, 0.988254, 1.67735" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -303,13 +303,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0586007, 0.0657213, 0.0840036, 0.130024, 0.24726, 0.548125, 1.32203", \
-            "0.0581227, 0.0654401, 0.0836767, 0.130061, 0.247284, 0.54814, 1.32271", \
-            "0.0569367, 0.0641717, 0.0828678, 0.129575, 0.247178, 0.548064, 1.32184", \
-            "0.0680247, 0.073705, 0.0888648, 0.130734, 0.24677, 0.54817, 1.32196", \
-            "0.093509, 0.100905, 0.119292, 0.159718, 0.258063, 0.547541, 1.32224", \
-            "0.14897, 0.158228, 0.180056, 0.228003, 0.332835, 0.579983, 1.32276", \
-            "0.260921, 0.273693, 0.303129, 0.366551, 0.494251, 0.75658, 1.39403" \
+            "0.0585706, 0.0656315, 0.0838854, 0.130133, 0.247306, 0.548095, 1.32275", \
+            "0.0582159, 0.065443, 0.0837796, 0.130067, 0.247355, 0.548052, 1.32259", \
+            "0.0569696, 0.0640396, 0.0828858, 0.12969, 0.247185, 0.548176, 1.3222", \
+            "0.0679519, 0.0735912, 0.0887957, 0.130715, 0.246817, 0.547919, 1.322", \
+            "0.0934772, 0.100902, 0.119304, 0.159626, 0.257908, 0.547716, 1.32252", \
+            "0.149001, 0.158327, 0.180025, 0.228012, 0.33292, 0.580062, 1.32279", \
+            "0.260911, 0.273677, 0.303156, 0.366399, 0.494249, 0.756861, 1.39397" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -320,13 +320,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.066271, 0.0754463, 0.0993896, 0.160621, 0.318706, 0.72584, 1.77466", \
-            "0.0663295, 0.0754888, 0.0992362, 0.160625, 0.31833, 0.725768, 1.77465", \
-            "0.0662159, 0.0754981, 0.0992903, 0.160436, 0.318706, 0.725596, 1.77699", \
-            "0.0745194, 0.0822794, 0.102988, 0.160441, 0.318781, 0.725721, 1.77559", \
-            "0.108028, 0.117153, 0.137669, 0.185084, 0.324525, 0.725719, 1.77735", \
-            "0.156559, 0.168672, 0.197382, 0.261518, 0.39261, 0.745682, 1.7764", \
-            "0.248792, 0.263247, 0.299589, 0.382402, 0.559637, 0.904757, 1.81794" \
+            "0.0663837, 0.0755239, 0.0992706, 0.160345, 0.31876, 0.725115, 1.77688", \
+            "0.0663778, 0.0754029, 0.099231, 0.160525, 0.318389, 0.72519, 1.77618", \
+            "0.0661053, 0.0753496, 0.0992717, 0.16062, 0.318461, 0.725305, 1.77531", \
+            "0.0744763, 0.0820758, 0.102918, 0.160563, 0.31873, 0.726365, 1.77837", \
+            "0.108149, 0.117185, 0.137674, 0.184993, 0.324714, 0.725199, 1.77647", \
+            "0.156508, 0.16847, 0.197355, 0.261906, 0.392581, 0.745382, 1.77857", \
+            "0.247526, 0.262785, 0.299499, 0.382078, 0.559629, 0.903747, 1.8201" \
           );
         }
       }
@@ -342,13 +342,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0756871, 0.0808922, 0.0939329, 0.126819, 0.210734, 0.426173, 0.980972", \
-            "0.0786807, 0.0838904, 0.0970997, 0.130184, 0.214319, 0.429937, 0.984768", \
-            "0.0855565, 0.0909257, 0.104305, 0.137782, 0.222321, 0.438087, 0.993136", \
-            "0.0975173, 0.103526, 0.11789, 0.152026, 0.237069, 0.453311, 1.00852", \
-            "0.112594, 0.120171, 0.138354, 0.179458, 0.270148, 0.486599, 1.04202", \
-            "0.122249, 0.133496, 0.159912, 0.217231, 0.33197, 0.566031, 1.12026", \
-            "0.105818, 0.121746, 0.15964, 0.242965, 0.408146, 0.712355, 1.30666" \
+            "0.0756703, 0.080893, 0.0939464, 0.126799, 0.21073, 0.426146, 0.980964", \
+            "0.0786639, 0.0839324, 0.0971166, 0.130221, 0.214341, 0.429901, 0.984736", \
+            "0.0855662, 0.0909013, 0.104298, 0.137789, 0.222317, 0.438082, 0.993135", \
+            "0.0975001, 0.103533, 0.117881, 0.152048, 0.237064, 0.453306, 1.0086", \
+            "0.112581, 0.120166, 0.138374, 0.179464, 0.270116, 0.486607, 1.04196", \
+            "0.122187, 0.133498, 0.159899, 0.217237, 0.331956, 0.566013, 1.12014", \
+            "0.105818, 0.121746, 0.159662, 0.243029, 0.408161, 0.712305, 1.3067" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -359,13 +359,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.103679, 0.110082, 0.126275, 0.167254, 0.270643, 0.534861, 1.21435", \
-            "0.106043, 0.112535, 0.129023, 0.170343, 0.274179, 0.538737, 1.21802", \
-            "0.113055, 0.119612, 0.136255, 0.177922, 0.282462, 0.547646, 1.22652", \
-            "0.134007, 0.140385, 0.156777, 0.198215, 0.302799, 0.568466, 1.24799", \
-            "0.183307, 0.190947, 0.209499, 0.251805, 0.354731, 0.619107, 1.29847", \
-            "0.260661, 0.270982, 0.29626, 0.355062, 0.480334, 0.74406, 1.41851", \
-            "0.394815, 0.408397, 0.441725, 0.519167, 0.688576, 1.03062, 1.71138" \
+            "0.103673, 0.110081, 0.126285, 0.167217, 0.270716, 0.53473, 1.21417", \
+            "0.106075, 0.112541, 0.129035, 0.170337, 0.274219, 0.538855, 1.21831", \
+            "0.113088, 0.119643, 0.136259, 0.17797, 0.282492, 0.547666, 1.22728", \
+            "0.134012, 0.140426, 0.156719, 0.198215, 0.302806, 0.568311, 1.24875", \
+            "0.18332, 0.190957, 0.209503, 0.25182, 0.35469, 0.619035, 1.29855", \
+            "0.260661, 0.271029, 0.296259, 0.355056, 0.480334, 0.744082, 1.41902", \
+            "0.394734, 0.408364, 0.441765, 0.519187, 0.688595, 1.0306, 1.7111" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -376,13 +376,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0602779, 0.0671336, 0.084904, 0.130431, 0.247373, 0.548139, 1.32251", \
-            "0.0602194, 0.0671889, 0.0847985, 0.130424, 0.247237, 0.548004, 1.32255", \
-            "0.0605666, 0.0673912, 0.0849372, 0.130477, 0.247197, 0.548106, 1.32255", \
-            "0.0675902, 0.0735735, 0.0896107, 0.132403, 0.247374, 0.548066, 1.32167", \
-            "0.0934212, 0.0993814, 0.115137, 0.153323, 0.256922, 0.548308, 1.3227", \
-            "0.153896, 0.160721, 0.176959, 0.217239, 0.314793, 0.572638, 1.32288", \
-            "0.282651, 0.290241, 0.309772, 0.356213, 0.463385, 0.71205, 1.37626" \
+            "0.0602681, 0.0671683, 0.0848267, 0.130401, 0.247275, 0.54818, 1.32249", \
+            "0.0603109, 0.0671389, 0.0848887, 0.130436, 0.247299, 0.548135, 1.32195", \
+            "0.0605676, 0.0673949, 0.0849616, 0.130486, 0.247179, 0.548158, 1.32254", \
+            "0.0673901, 0.0733872, 0.0896065, 0.132333, 0.247367, 0.548064, 1.32242", \
+            "0.0933255, 0.0994586, 0.115133, 0.153328, 0.256787, 0.548343, 1.32262", \
+            "0.15408, 0.160655, 0.176873, 0.217109, 0.314783, 0.573081, 1.32262", \
+            "0.282724, 0.290392, 0.309614, 0.35592, 0.463775, 0.712201, 1.37633" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -393,13 +393,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.102496, 0.111668, 0.135245, 0.196445, 0.354519, 0.763109, 1.81347", \
-            "0.102434, 0.111617, 0.135375, 0.196468, 0.354502, 0.762714, 1.81476", \
-            "0.102398, 0.111553, 0.13536, 0.196564, 0.354436, 0.76243, 1.81543", \
-            "0.104309, 0.113017, 0.135525, 0.196547, 0.35445, 0.762123, 1.81416", \
-            "0.135423, 0.142571, 0.161746, 0.213341, 0.357988, 0.762481, 1.81385", \
-            "0.192582, 0.203419, 0.229864, 0.289047, 0.418564, 0.778525, 1.8132", \
-            "0.285958, 0.299957, 0.333993, 0.414672, 0.585456, 0.930037, 1.85279" \
+            "0.102446, 0.111626, 0.135257, 0.196533, 0.354459, 0.762451, 1.81345", \
+            "0.10252, 0.11155, 0.135385, 0.196477, 0.354429, 0.762448, 1.81325", \
+            "0.102451, 0.111526, 0.135357, 0.196284, 0.354542, 0.762389, 1.81293", \
+            "0.10442, 0.11301, 0.135585, 0.196544, 0.354441, 0.762334, 1.8133", \
+            "0.135399, 0.142712, 0.161581, 0.213459, 0.357887, 0.76287, 1.81428", \
+            "0.192563, 0.203579, 0.229811, 0.28903, 0.418496, 0.778585, 1.81475", \
+            "0.285735, 0.300066, 0.334232, 0.414737, 0.58572, 0.929018, 1.85196" \
           );
         }
       }
@@ -415,13 +415,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0907002, 0.0961444, 0.109693, 0.143086, 0.22723, 0.442805, 0.997591", \
-            "0.0936117, 0.0991739, 0.112871, 0.146607, 0.231198, 0.447032, 1.00179", \
-            "0.0995168, 0.105057, 0.118971, 0.153242, 0.238594, 0.454906, 1.01025", \
-            "0.110215, 0.115921, 0.129994, 0.164637, 0.250824, 0.468057, 1.02395", \
-            "0.123537, 0.130106, 0.146235, 0.184422, 0.273247, 0.490842, 1.04721", \
-            "0.130781, 0.139896, 0.161493, 0.209787, 0.313573, 0.542215, 1.09649", \
-            "0.114444, 0.127525, 0.158733, 0.227497, 0.366003, 0.638676, 1.22064" \
+            "0.0907167, 0.0961643, 0.109677, 0.143075, 0.227233, 0.442799, 0.997649", \
+            "0.0936161, 0.0991753, 0.112859, 0.146616, 0.231199, 0.447014, 1.00199", \
+            "0.0995214, 0.105034, 0.118963, 0.153232, 0.238587, 0.454928, 1.01012", \
+            "0.110219, 0.1159, 0.129992, 0.164635, 0.250821, 0.468032, 1.02387", \
+            "0.12352, 0.130107, 0.146236, 0.18439, 0.273278, 0.490882, 1.04715", \
+            "0.13077, 0.139873, 0.161485, 0.209751, 0.313572, 0.542241, 1.09637", \
+            "0.114449, 0.127536, 0.158733, 0.227493, 0.366004, 0.638684, 1.22069" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -432,13 +432,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0878346, 0.0925602, 0.104468, 0.13405, 0.207213, 0.390574, 0.857638", \
-            "0.0904625, 0.0952148, 0.107178, 0.136808, 0.21009, 0.393459, 0.861227", \
-            "0.0983822, 0.103149, 0.115153, 0.144936, 0.21831, 0.402102, 0.869909", \
-            "0.120172, 0.124815, 0.13664, 0.166213, 0.239501, 0.423185, 0.890826", \
-            "0.16718, 0.172958, 0.187077, 0.219675, 0.292158, 0.474569, 0.9413", \
-            "0.237015, 0.244571, 0.263542, 0.307943, 0.405043, 0.599434, 1.06212", \
-            "0.352303, 0.362308, 0.387183, 0.445406, 0.574151, 0.842352, 1.35243" \
+            "0.0878502, 0.092573, 0.104456, 0.134016, 0.207219, 0.390746, 0.858858", \
+            "0.0904576, 0.0952064, 0.107171, 0.136834, 0.210083, 0.393663, 0.861331", \
+            "0.0983786, 0.103164, 0.115152, 0.14495, 0.218347, 0.401861, 0.870317", \
+            "0.120173, 0.124826, 0.136652, 0.166226, 0.23951, 0.423086, 0.891178", \
+            "0.167206, 0.17298, 0.187065, 0.21969, 0.292105, 0.47434, 0.941738", \
+            "0.236947, 0.244692, 0.263427, 0.307877, 0.404998, 0.599365, 1.06204", \
+            "0.352241, 0.362311, 0.387063, 0.445406, 0.574173, 0.842272, 1.35252" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -449,13 +449,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0601685, 0.0670677, 0.0846736, 0.130414, 0.247374, 0.547957, 1.32272", \
-            "0.0602445, 0.067091, 0.0847233, 0.130382, 0.2473, 0.548083, 1.32227", \
-            "0.0604369, 0.0672849, 0.0849019, 0.13045, 0.247289, 0.54809, 1.32269", \
-            "0.06349, 0.0698707, 0.086604, 0.131006, 0.247244, 0.548194, 1.32261", \
-            "0.0822069, 0.0880962, 0.103654, 0.143774, 0.252613, 0.548285, 1.32267", \
-            "0.135353, 0.141389, 0.156449, 0.195381, 0.295648, 0.566548, 1.32305", \
-            "0.264795, 0.270397, 0.285765, 0.325439, 0.42452, 0.676147, 1.36844" \
+            "0.0601455, 0.0670642, 0.0847295, 0.130427, 0.247376, 0.548089, 1.32257", \
+            "0.060244, 0.0670831, 0.0846887, 0.130433, 0.24738, 0.548089, 1.32277", \
+            "0.0603434, 0.0672785, 0.0849529, 0.130446, 0.247283, 0.548202, 1.32182", \
+            "0.0634984, 0.0697435, 0.086669, 0.130975, 0.2473, 0.548173, 1.32269", \
+            "0.0821844, 0.0881539, 0.103657, 0.143828, 0.252762, 0.548126, 1.32262", \
+            "0.135582, 0.141408, 0.156403, 0.195325, 0.295686, 0.566633, 1.32274", \
+            "0.264788, 0.27038, 0.285829, 0.325218, 0.425004, 0.676068, 1.36752" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -466,13 +466,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0960016, 0.102381, 0.11844, 0.160318, 0.267935, 0.546535, 1.26776", \
-            "0.0960672, 0.102382, 0.118409, 0.160353, 0.268063, 0.546747, 1.26604", \
-            "0.0954423, 0.101853, 0.118295, 0.159975, 0.268062, 0.546651, 1.26632", \
-            "0.0987077, 0.104504, 0.119817, 0.160078, 0.267987, 0.547096, 1.26741", \
-            "0.132311, 0.137966, 0.150515, 0.184394, 0.278313, 0.547, 1.26745", \
-            "0.191256, 0.199085, 0.218258, 0.262244, 0.355115, 0.585796, 1.26683", \
-            "0.294959, 0.305081, 0.331363, 0.389766, 0.516985, 0.773573, 1.36501" \
+            "0.0961198, 0.102356, 0.118597, 0.160369, 0.268134, 0.54648, 1.26744", \
+            "0.0960994, 0.102414, 0.118407, 0.160289, 0.268145, 0.546492, 1.26772", \
+            "0.0953965, 0.101855, 0.118325, 0.160239, 0.267801, 0.546487, 1.26657", \
+            "0.0987289, 0.10454, 0.119769, 0.160033, 0.267625, 0.54677, 1.26766", \
+            "0.132296, 0.138034, 0.150553, 0.184482, 0.278468, 0.546465, 1.26748", \
+            "0.19144, 0.198956, 0.218548, 0.26226, 0.355005, 0.585799, 1.26785", \
+            "0.294476, 0.30517, 0.330817, 0.389341, 0.517025, 0.773519, 1.36529" \
           );
         }
       }

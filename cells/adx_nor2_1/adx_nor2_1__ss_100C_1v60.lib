@@ -100,25 +100,25 @@ library ("adx_ss_100C_1v60") {
       voltage_name : "VPWR";
     }
     pin ("A") {
-      capacitance : 0.00695025;
+      capacitance : 0.00694944;
       direction : "input";
-      fall_capacitance : 0.00695021;
-      rise_capacitance : 0.00695029;
+      fall_capacitance : 0.00694938;
+      rise_capacitance : 0.0069495;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
     pin ("B") {
-      capacitance : 0.00756234;
+      capacitance : 0.00757185;
       direction : "input";
-      fall_capacitance : 0.00756231;
-      rise_capacitance : 0.00756237;
+      fall_capacitance : 0.00757178;
+      rise_capacitance : 0.00757192;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
     pin ("Y") {
       direction : "output";
       function : "(!A&!B)";
-      max_capacitance : 0.0814743;
+      max_capacitance : 0.0814985;
       max_transition : 1.5;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -132,13 +132,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00132795, 0.00352691, 0.00936712, 0.0248782, 0.066074, 0.175486" \
           );
           values ( \
-            "-0.00437047, -0.0042234, -0.00398961, -0.00377977, -0.00365983, -0.00361562, -0.00362447", \
-            "-0.00472024, -0.00452358, -0.00417244, -0.00377264, -0.00348308, -0.00334225, -0.00330887", \
-            "-0.00539694, -0.00519197, -0.00475797, -0.00410959, -0.00351617, -0.00316376, -0.00302688", \
-            "-0.00582143, -0.00571505, -0.00543997, -0.00484215, -0.00400619, -0.00333477, -0.00299643", \
-            "-0.00415723, -0.0042476, -0.00440323, -0.00450734, -0.0042474, -0.00364801, -0.00314668", \
-            "0.00411209, 0.00377673, 0.00301758, 0.00160016, -0.000281084, -0.00175376, -0.00240927", \
-            "0.0306146, 0.030031, 0.0286366, 0.0256449, 0.0202448, 0.0128895, 0.00605007" \
+            "-0.004404, -0.00425346, -0.00401451, -0.00380135, -0.00368022, -0.00363536, -0.00364367", \
+            "-0.00475372, -0.00455314, -0.00419711, -0.00379422, -0.00350334, -0.003362, -0.0033283", \
+            "-0.00541622, -0.00521142, -0.00478338, -0.00413144, -0.00353641, -0.00318355, -0.00304628", \
+            "-0.00583041, -0.00572447, -0.00545056, -0.00485882, -0.00402548, -0.00335555, -0.00301609", \
+            "-0.00416148, -0.00425133, -0.00440863, -0.00451272, -0.00426041, -0.00366699, -0.00316837", \
+            "0.00411128, 0.00377534, 0.0030163, 0.00159762, -0.000287661, -0.00176928, -0.00242927", \
+            "0.030615, 0.0300319, 0.0286369, 0.0256445, 0.0202454, 0.0128715, 0.00603128" \
           );
         }
         rise_power (power_outputs_1) {
@@ -149,13 +149,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00132795, 0.00352691, 0.00936712, 0.0248782, 0.066074, 0.175486" \
           );
           values ( \
-            "0.0190205, 0.0190713, 0.0191445, 0.0192117, 0.0192508, 0.0192689, 0.019253", \
-            "0.0187435, 0.0188281, 0.0189609, 0.0191043, 0.0192017, 0.0192439, 0.0192549", \
-            "0.0185096, 0.018587, 0.018725, 0.0189244, 0.019102, 0.0192029, 0.0192403", \
-            "0.0189714, 0.0189597, 0.0189471, 0.0189792, 0.0190779, 0.0191772, 0.0192296", \
-            "0.0217297, 0.0215948, 0.0212944, 0.0207783, 0.0201687, 0.0197096, 0.0194607", \
-            "0.0309536, 0.0306844, 0.0300472, 0.0287407, 0.0265562, 0.0238922, 0.0216928", \
-            "0.0582618, 0.0578638, 0.0568784, 0.0546828, 0.0504112, 0.0435136, 0.0349854" \
+            "0.0188, 0.0188532, 0.0189316, 0.0190064, 0.0190536, 0.019076, 0.0190831", \
+            "0.0185892, 0.0186704, 0.0188094, 0.0189558, 0.0190602, 0.0191161, 0.0191365", \
+            "0.0184173, 0.0184838, 0.0186209, 0.018822, 0.0190038, 0.0191101, 0.0191552", \
+            "0.0189188, 0.018896, 0.0188765, 0.0188975, 0.0189956, 0.0190981, 0.0191566", \
+            "0.0216926, 0.0215581, 0.0212523, 0.0207269, 0.0201022, 0.0196383, 0.0193924", \
+            "0.0309298, 0.0306584, 0.0300184, 0.0287095, 0.0265287, 0.0238593, 0.0216298", \
+            "0.0582262, 0.057826, 0.0568436, 0.0546507, 0.0503816, 0.0434765, 0.034936" \
           );
         }
       }
@@ -169,13 +169,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00132795, 0.00352691, 0.00936712, 0.0248782, 0.066074, 0.175486" \
           );
           values ( \
-            "0.000529917, 0.000785334, 0.000638378, 0.000682616, 0.000722507, 0.000786768, 0.000822598", \
-            "2.90913e-05, 0.000214853, 0.000235146, 0.000299659, 0.000368037, 0.000432899, 0.000474761", \
-            "-0.000680053, -0.000435557, -0.000371044, -0.000251119, -9.68828e-05, 3.15941e-05, 0.000101583", \
-            "-0.00114871, -0.000981796, -0.000897502, -0.000753375, -0.000516321, -0.000280399, -0.000144272", \
-            "0.000404194, 0.000456327, 0.00032736, 0.00011631, -6.39283e-05, -0.000142681, -0.000132134", \
-            "0.00987322, 0.00964987, 0.00907743, 0.0078437, 0.00580666, 0.00349668, 0.00175063", \
-            "0.0423628, 0.0418573, 0.0407191, 0.0380774, 0.0327767, 0.0246111, 0.0151566" \
+            "3.56614e-05, 5.53157e-05, 0.000110941, 0.000242339, 0.000424068, 0.000586536, 0.000700655", \
+            "-0.0002954, -0.000287362, -0.00026741, -0.000139157, 6.01671e-05, 0.000233053, 0.00035196", \
+            "-0.000724448, -0.000736629, -0.000678473, -0.000528099, -0.000402147, -0.000171285, -2.33922e-05", \
+            "-0.00121128, -0.00118898, -0.00112155, -0.000937598, -0.00071137, -0.000485453, -0.000270876", \
+            "0.000350828, 0.000302244, 0.000185847, -4.10227e-06, -0.000181496, -0.00024504, -0.00025651", \
+            "0.00977629, 0.00953493, 0.0089584, 0.00774049, 0.00572569, 0.00345972, 0.00166682", \
+            "0.0422813, 0.0418255, 0.040686, 0.038045, 0.0327611, 0.0244318, 0.0150358" \
           );
         }
         rise_power (power_outputs_1) {
@@ -186,13 +186,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00132795, 0.00352691, 0.00936712, 0.0248782, 0.066074, 0.175486" \
           );
           values ( \
-            "0.0276608, 0.0278144, 0.0278413, 0.0279384, 0.0280032, 0.0280474, 0.0280588", \
-            "0.0272691, 0.0274361, 0.0275895, 0.0277835, 0.0279327, 0.0280151, 0.028048", \
-            "0.0268302, 0.0270112, 0.027189, 0.0274709, 0.027755, 0.0279377, 0.0280218", \
-            "0.0267595, 0.0268115, 0.0269023, 0.0271044, 0.0274388, 0.027758, 0.0279437", \
-            "0.0290353, 0.0288695, 0.0286653, 0.0283422, 0.0280277, 0.0279217, 0.0279707", \
-            "0.0400609, 0.0397805, 0.0391371, 0.03782, 0.0356093, 0.0328304, 0.0305173", \
-            "0.0742853, 0.0739121, 0.0728874, 0.0705662, 0.0659892, 0.0582181, 0.0483744" \
+            "0.0275526, 0.027611, 0.0277009, 0.0277921, 0.0278528, 0.0278822, 0.0278921", \
+            "0.0271949, 0.0272897, 0.0274469, 0.0276521, 0.0277899, 0.0278679, 0.0278981", \
+            "0.0268454, 0.0269295, 0.0271103, 0.0273932, 0.0276712, 0.0278427, 0.0279199", \
+            "0.0267247, 0.0267572, 0.0268453, 0.0270475, 0.0273797, 0.027688, 0.0278658", \
+            "0.0288392, 0.0287482, 0.0285516, 0.0282392, 0.0279401, 0.0278477, 0.0279028", \
+            "0.0398568, 0.0395897, 0.0389613, 0.0376538, 0.0354569, 0.0327403, 0.0304561", \
+            "0.0740539, 0.073637, 0.0726169, 0.0702986, 0.0657133, 0.0581482, 0.0483113" \
           );
         }
       }
@@ -208,13 +208,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00132795, 0.00352691, 0.00936712, 0.0248782, 0.066074, 0.175486" \
           );
           values ( \
-            "0.0851724, 0.0945174, 0.118043, 0.177368, 0.331235, 0.737601, 1.81556", \
-            "0.0894973, 0.0991777, 0.123595, 0.184269, 0.339411, 0.746518, 1.8248", \
-            "0.10399, 0.113739, 0.138717, 0.201235, 0.358563, 0.767122, 1.84624", \
-            "0.150812, 0.1622, 0.188677, 0.250701, 0.409794, 0.820477, 1.90114", \
-            "0.233193, 0.251837, 0.295128, 0.387232, 0.562821, 0.973056, 2.05436", \
-            "0.384412, 0.413981, 0.483395, 0.630914, 0.914119, 1.4217, 2.49633", \
-            "0.704455, 0.749768, 0.856447, 1.08591, 1.53398, 2.34828, 3.76743" \
+            "0.0851592, 0.094492, 0.118097, 0.177372, 0.331246, 0.737505, 1.81582", \
+            "0.0894929, 0.0991814, 0.12359, 0.18427, 0.339433, 0.746391, 1.82481", \
+            "0.103985, 0.113741, 0.138716, 0.201231, 0.358566, 0.767085, 1.84622", \
+            "0.150836, 0.162212, 0.188687, 0.250686, 0.409776, 0.820511, 1.90112", \
+            "0.233244, 0.251636, 0.295225, 0.387194, 0.562847, 0.973133, 2.05448", \
+            "0.384388, 0.414021, 0.483304, 0.630736, 0.914203, 1.42173, 2.49628", \
+            "0.70439, 0.749759, 0.856933, 1.08642, 1.53412, 2.34818, 3.76707" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -225,13 +225,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00132795, 0.00352691, 0.00936712, 0.0248782, 0.066074, 0.175486" \
           );
           values ( \
-            "0.0745921, 0.0847226, 0.11102, 0.179327, 0.358384, 0.831913, 2.08836", \
-            "0.0769954, 0.0872894, 0.113964, 0.182983, 0.362502, 0.836211, 2.09207", \
-            "0.089091, 0.0990239, 0.125388, 0.194659, 0.37482, 0.849143, 2.10463", \
-            "0.11596, 0.129892, 0.16247, 0.232522, 0.412004, 0.88617, 2.14259", \
-            "0.137733, 0.158163, 0.206629, 0.313326, 0.524994, 0.995402, 2.2491", \
-            "0.136667, 0.167031, 0.238318, 0.392749, 0.708434, 1.31142, 2.56269", \
-            "0.0234811, 0.0713847, 0.180747, 0.414397, 0.876896, 1.76751, 3.43779" \
+            "0.0745067, 0.0847354, 0.111039, 0.179327, 0.358532, 0.831785, 2.08858", \
+            "0.0768669, 0.0872298, 0.113992, 0.183026, 0.362599, 0.836293, 2.09229", \
+            "0.0891182, 0.0990236, 0.125404, 0.194637, 0.374746, 0.848804, 2.10464", \
+            "0.116002, 0.129854, 0.162462, 0.232521, 0.41195, 0.886094, 2.14196", \
+            "0.137758, 0.158204, 0.206633, 0.313316, 0.524986, 0.995413, 2.24957", \
+            "0.136764, 0.166943, 0.238131, 0.392757, 0.708436, 1.31145, 2.56282", \
+            "0.023891, 0.071017, 0.180952, 0.414313, 0.876858, 1.76722, 3.43774" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -242,13 +242,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00132795, 0.00352691, 0.00936712, 0.0248782, 0.066074, 0.175486" \
           );
           values ( \
-            "0.0550191, 0.065981, 0.09512, 0.172536, 0.378779, 0.924056, 2.37721", \
-            "0.055018, 0.0659039, 0.0953342, 0.172843, 0.378555, 0.925606, 2.37438", \
-            "0.0550538, 0.0659567, 0.095063, 0.172599, 0.37854, 0.924111, 2.37367", \
-            "0.0730245, 0.0808524, 0.103634, 0.17419, 0.37845, 0.925153, 2.37419", \
-            "0.13944, 0.152347, 0.182331, 0.247127, 0.405628, 0.925249, 2.37317", \
-            "0.28666, 0.307422, 0.355505, 0.455309, 0.647186, 1.05287, 2.37731", \
-            "0.618275, 0.650879, 0.733174, 0.899093, 1.20292, 1.74563, 2.82361" \
+            "0.054899, 0.0660914, 0.0951208, 0.172446, 0.37879, 0.925169, 2.37765", \
+            "0.0550541, 0.0659534, 0.0950946, 0.172528, 0.377933, 0.925079, 2.37439", \
+            "0.0550554, 0.0660085, 0.0950702, 0.172796, 0.378094, 0.925263, 2.37318", \
+            "0.0730531, 0.0808428, 0.103973, 0.174148, 0.378664, 0.925406, 2.37279", \
+            "0.139518, 0.152334, 0.182298, 0.247006, 0.406134, 0.924606, 2.37327", \
+            "0.286732, 0.307458, 0.355308, 0.454698, 0.647072, 1.05295, 2.37824", \
+            "0.616803, 0.651637, 0.73359, 0.898602, 1.20269, 1.74578, 2.82349" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -259,13 +259,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00132795, 0.00352691, 0.00936712, 0.0248782, 0.066074, 0.175486" \
           );
           values ( \
-            "0.10226, 0.116929, 0.155323, 0.25706, 0.524432, 1.23224, 3.11477", \
-            "0.10162, 0.116394, 0.155116, 0.256999, 0.524631, 1.23233, 3.11194", \
-            "0.100514, 0.114515, 0.153439, 0.256547, 0.524752, 1.23342, 3.11329", \
-            "0.139221, 0.148815, 0.177428, 0.264212, 0.523777, 1.23353, 3.11437", \
-            "0.187012, 0.207124, 0.255158, 0.36211, 0.574452, 1.23428, 3.11015", \
-            "0.31839, 0.344234, 0.405175, 0.543326, 0.835241, 1.41905, 3.12628", \
-            "0.616287, 0.651082, 0.744772, 0.942694, 1.33841, 2.13744, 3.70445" \
+            "0.102122, 0.116971, 0.155518, 0.256946, 0.524182, 1.23251, 3.11427", \
+            "0.101297, 0.116085, 0.155109, 0.256637, 0.524733, 1.23289, 3.11105", \
+            "0.100447, 0.114512, 0.153571, 0.256564, 0.524146, 1.23244, 3.1137", \
+            "0.139288, 0.148594, 0.177535, 0.264173, 0.524229, 1.2335, 3.11304", \
+            "0.186795, 0.2071, 0.255595, 0.362105, 0.575605, 1.23433, 3.11463", \
+            "0.3185, 0.344418, 0.404109, 0.543322, 0.835308, 1.41953, 3.12774", \
+            "0.613086, 0.650398, 0.743233, 0.942903, 1.33913, 2.13669, 3.70261" \
           );
         }
       }
@@ -281,13 +281,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00132795, 0.00352691, 0.00936712, 0.0248782, 0.066074, 0.175486" \
           );
           values ( \
-            "0.101437, 0.108241, 0.125581, 0.169313, 0.279935, 0.566143, 1.31979", \
-            "0.105772, 0.112627, 0.130029, 0.17386, 0.284583, 0.570859, 1.3245", \
-            "0.120974, 0.12792, 0.145553, 0.189764, 0.300902, 0.587477, 1.3413", \
-            "0.172338, 0.179399, 0.196513, 0.240273, 0.351809, 0.638825, 1.39294", \
-            "0.269552, 0.280981, 0.309178, 0.373107, 0.503859, 0.789605, 1.54272", \
-            "0.42163, 0.439721, 0.484184, 0.586801, 0.80105, 1.20568, 1.97541", \
-            "0.687079, 0.714256, 0.781731, 0.939632, 1.27576, 1.92872, 3.09931" \
+            "0.101441, 0.108256, 0.125589, 0.169311, 0.279935, 0.566147, 1.31984", \
+            "0.105765, 0.112588, 0.13003, 0.17386, 0.284581, 0.570851, 1.32456", \
+            "0.120975, 0.127919, 0.145576, 0.18978, 0.300891, 0.587451, 1.34131", \
+            "0.172405, 0.179419, 0.196508, 0.240274, 0.351816, 0.638866, 1.393", \
+            "0.269574, 0.280987, 0.309169, 0.373112, 0.503909, 0.789573, 1.54274", \
+            "0.421645, 0.439623, 0.484359, 0.586863, 0.801041, 1.20564, 1.9755", \
+            "0.687571, 0.714198, 0.781768, 0.939431, 1.27612, 1.92874, 3.09957" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -298,13 +298,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00132795, 0.00352691, 0.00936712, 0.0248782, 0.066074, 0.175486" \
           );
           values ( \
-            "0.119153, 0.130923, 0.156788, 0.225428, 0.404898, 0.878333, 2.13441", \
-            "0.122191, 0.133854, 0.160879, 0.23045, 0.410558, 0.884664, 2.14142", \
-            "0.134616, 0.14658, 0.173991, 0.244125, 0.425439, 0.900392, 2.1579", \
-            "0.159398, 0.173624, 0.204433, 0.275129, 0.456772, 0.933029, 2.19154", \
-            "0.17947, 0.197118, 0.238979, 0.334309, 0.539673, 1.01357, 2.26985", \
-            "0.208836, 0.232683, 0.289945, 0.417911, 0.688903, 1.25282, 2.5063", \
-            "0.202701, 0.237945, 0.323335, 0.512642, 0.897225, 1.65414, 3.18569" \
+            "0.12086, 0.13121, 0.157777, 0.226301, 0.4056, 0.87898, 2.13442", \
+            "0.124076, 0.134821, 0.161972, 0.231206, 0.411223, 0.885249, 2.14109", \
+            "0.137092, 0.147695, 0.175189, 0.245226, 0.426227, 0.900985, 2.15737", \
+            "0.1623, 0.175124, 0.205638, 0.276295, 0.457675, 0.933611, 2.1917", \
+            "0.180192, 0.197581, 0.239519, 0.334923, 0.540198, 1.01384, 2.27126", \
+            "0.208678, 0.232637, 0.289883, 0.417989, 0.688993, 1.25307, 2.50668", \
+            "0.202729, 0.237958, 0.323448, 0.512613, 0.897234, 1.65412, 3.18547" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -315,13 +315,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00132795, 0.00352691, 0.00936712, 0.0248782, 0.066074, 0.175486" \
           );
           values ( \
-            "0.0826803, 0.0905759, 0.111363, 0.165557, 0.307797, 0.68378, 1.68132", \
-            "0.0825149, 0.0905347, 0.111315, 0.16541, 0.307765, 0.68348, 1.68156", \
-            "0.0819967, 0.0901114, 0.11109, 0.165416, 0.307772, 0.683357, 1.68093", \
-            "0.0942188, 0.100666, 0.118438, 0.167764, 0.307667, 0.683469, 1.68065", \
-            "0.172087, 0.180672, 0.201533, 0.248146, 0.35404, 0.687938, 1.68146", \
-            "0.338779, 0.353724, 0.387749, 0.461318, 0.606903, 0.888875, 1.71787", \
-            "0.711426, 0.735304, 0.795078, 0.920339, 1.15785, 1.58283, 2.36862" \
+            "0.0825862, 0.0905873, 0.111147, 0.165387, 0.307792, 0.683638, 1.6803", \
+            "0.0825497, 0.0903584, 0.111316, 0.165394, 0.307675, 0.68384, 1.68117", \
+            "0.0820005, 0.0901114, 0.11096, 0.165441, 0.307611, 0.683331, 1.68035", \
+            "0.0940211, 0.100681, 0.118372, 0.167801, 0.307645, 0.683393, 1.68038", \
+            "0.172087, 0.180665, 0.201474, 0.24801, 0.354034, 0.687881, 1.68032", \
+            "0.339242, 0.353285, 0.387837, 0.460853, 0.606879, 0.889081, 1.71589", \
+            "0.71171, 0.735287, 0.794857, 0.920683, 1.15749, 1.58288, 2.36793" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -332,13 +332,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00132795, 0.00352691, 0.00936712, 0.0248782, 0.066074, 0.175486" \
           );
           values ( \
-            "0.10485, 0.119179, 0.157016, 0.257367, 0.524315, 1.23252, 3.11352", \
-            "0.10554, 0.11953, 0.156988, 0.257136, 0.524129, 1.23231, 3.11068", \
-            "0.106414, 0.119872, 0.157462, 0.25759, 0.524012, 1.23261, 3.11464", \
-            "0.132699, 0.142414, 0.172983, 0.263629, 0.524518, 1.2329, 3.11423", \
-            "0.219378, 0.230889, 0.263191, 0.346973, 0.565736, 1.23568, 3.11355", \
-            "0.380022, 0.394179, 0.432683, 0.534847, 0.785785, 1.3818, 3.12788", \
-            "0.724836, 0.743831, 0.795984, 0.926606, 1.23863, 1.957, 3.57346" \
+            "0.105163, 0.119301, 0.157008, 0.257308, 0.524238, 1.23157, 3.11363", \
+            "0.105514, 0.119524, 0.156749, 0.257515, 0.524272, 1.23358, 3.11258", \
+            "0.106185, 0.120045, 0.157257, 0.257303, 0.524754, 1.23301, 3.11218", \
+            "0.130651, 0.141375, 0.172252, 0.263259, 0.524955, 1.23304, 3.11477", \
+            "0.217645, 0.230377, 0.262647, 0.346481, 0.565848, 1.23498, 3.11487", \
+            "0.38037, 0.395129, 0.432869, 0.53447, 0.785868, 1.38048, 3.12762", \
+            "0.723982, 0.742596, 0.795627, 0.92774, 1.23914, 1.95586, 3.57428" \
           );
         }
       }

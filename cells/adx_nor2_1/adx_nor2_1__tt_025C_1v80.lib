@@ -100,18 +100,18 @@ library ("adx_tt_025C_1v80") {
       voltage_name : "VPWR";
     }
     pin ("A") {
-      capacitance : 0.00709884;
+      capacitance : 0.00709855;
       direction : "input";
-      fall_capacitance : 0.00709882;
-      rise_capacitance : 0.00709887;
+      fall_capacitance : 0.00709852;
+      rise_capacitance : 0.00709859;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
     pin ("B") {
-      capacitance : 0.00773761;
+      capacitance : 0.00774555;
       direction : "input";
-      fall_capacitance : 0.00773757;
-      rise_capacitance : 0.00773766;
+      fall_capacitance : 0.00774553;
+      rise_capacitance : 0.00774557;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
@@ -132,13 +132,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00117928, 0.0027814, 0.00656009, 0.0154724, 0.0364924, 0.0860695" \
           );
           values ( \
-            "-0.00604678, -0.00586434, -0.00556313, -0.00522376, -0.00496897, -0.00482678, -0.00476338", \
-            "-0.00649007, -0.00627008, -0.00587698, -0.00535832, -0.00489643, -0.00459437, -0.00444308", \
-            "-0.00712404, -0.00691504, -0.00649935, -0.00583633, -0.00509933, -0.00454059, -0.00422395", \
-            "-0.00746055, -0.0073405, -0.00706188, -0.006501, -0.00565818, -0.00482757, -0.00427099", \
-            "-0.00625919, -0.00630217, -0.00634745, -0.00627883, -0.00588946, -0.00517813, -0.00448669", \
-            "-0.000687111, -0.000948715, -0.00147858, -0.00234628, -0.00334004, -0.00394836, -0.00401094", \
-            "0.0149289, 0.0144327, 0.0133852, 0.0113753, 0.00812155, 0.00416879, 0.000817076" \
+            "-0.00609135, -0.00590491, -0.00559672, -0.00525161, -0.00499406, -0.00485067, -0.00478716", \
+            "-0.00653502, -0.00631039, -0.00591053, -0.00538582, -0.00492157, -0.00461841, -0.00446668", \
+            "-0.00714773, -0.00694091, -0.00652703, -0.00586407, -0.00512458, -0.00456467, -0.00424753", \
+            "-0.00747316, -0.00735276, -0.00707744, -0.00652408, -0.00568404, -0.00485288, -0.00429462", \
+            "-0.00626564, -0.00630985, -0.00635475, -0.00629096, -0.00590786, -0.00520255, -0.00451056", \
+            "-0.000687859, -0.000954232, -0.00147992, -0.0023536, -0.00334815, -0.00396381, -0.00403753", \
+            "0.0149277, 0.0144339, 0.0133832, 0.0113733, 0.0081203, 0.0041491, 0.000796239" \
           );
         }
         rise_power (power_outputs_1) {
@@ -149,13 +149,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00117928, 0.0027814, 0.00656009, 0.0154724, 0.0364924, 0.0860695" \
           );
           values ( \
-            "0.024011, 0.0240938, 0.0242207, 0.0243593, 0.0244618, 0.0245176, 0.0245334", \
-            "0.0236709, 0.0237769, 0.023947, 0.0241622, 0.0243488, 0.0244613, 0.0245135", \
-            "0.0235109, 0.0235915, 0.0237275, 0.0239466, 0.0241904, 0.024374, 0.0244738", \
-            "0.0241155, 0.0241031, 0.0240909, 0.0241158, 0.0242152, 0.0243511, 0.0244526", \
-            "0.0265992, 0.0264775, 0.0262411, 0.0258492, 0.0253757, 0.0249896, 0.0247606", \
-            "0.0333736, 0.0331482, 0.0326577, 0.0317325, 0.0302652, 0.028457, 0.0268267", \
-            "0.0499597, 0.0496246, 0.0488798, 0.0473753, 0.0446861, 0.0405464, 0.0355963" \
+            "0.0237289, 0.0238146, 0.0239478, 0.0240956, 0.0242127, 0.0242818, 0.0243168", \
+            "0.0234928, 0.0235928, 0.0237732, 0.0239896, 0.0241826, 0.0243065, 0.0243677", \
+            "0.0233924, 0.023459, 0.0235935, 0.0238119, 0.0240593, 0.024248, 0.0243555", \
+            "0.024035, 0.0240166, 0.0239931, 0.0240048, 0.0241015, 0.0242401, 0.0243484", \
+            "0.0265434, 0.0264223, 0.0261776, 0.0257739, 0.025285, 0.0248905, 0.0246664", \
+            "0.0333359, 0.0331066, 0.0326124, 0.0316811, 0.0302059, 0.0283837, 0.0267395", \
+            "0.0499287, 0.0495877, 0.0488436, 0.0473365, 0.0446421, 0.0405326, 0.0355205" \
           );
         }
       }
@@ -169,13 +169,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00117928, 0.0027814, 0.00656009, 0.0154724, 0.0364924, 0.0860695" \
           );
           values ( \
-            "-1.63141e-05, -1.24331e-05, -9.0057e-07, 5.14823e-05, 9.18617e-05, 0.00016774, 0.000231827", \
-            "-0.000702184, -0.000532636, -0.000503022, -0.00042214, -0.000328547, -0.000253184, -0.000170712", \
-            "-0.00144777, -0.00124823, -0.00114466, -0.00104151, -0.000864186, -0.00070319, -0.00058572", \
-            "-0.00190892, -0.00176682, -0.00170509, -0.00158438, -0.00134273, -0.0010876, -0.000889176", \
-            "-0.000876772, -0.000790621, -0.000868016, -0.000956084, -0.00102452, -0.00100818, -0.00090707", \
-            "0.00524331, 0.00505591, 0.00469237, 0.00392789, 0.00279507, 0.00155071, 0.000563446", \
-            "0.0237193, 0.0232958, 0.0224789, 0.0207919, 0.0177316, 0.0134751, 0.00850081" \
+            "-0.000666701, -0.000646085, -0.000597917, -0.000487375, -0.000310177, -0.000126373, 2.19651e-05", \
+            "-0.00104684, -0.00102893, -0.000991956, -0.000931242, -0.000752454, -0.000546279, -0.000385271", \
+            "-0.00160254, -0.00156617, -0.00149295, -0.00137579, -0.00123704, -0.00100687, -0.000799998", \
+            "-0.00202334, -0.00200249, -0.00193747, -0.00178971, -0.00158498, -0.00135816, -0.00110708", \
+            "-0.000940294, -0.000980558, -0.00104649, -0.00112229, -0.00118255, -0.00117426, -0.00111233", \
+            "0.00511126, 0.00493312, 0.00454451, 0.00380607, 0.00269199, 0.00146504, 0.000436796", \
+            "0.0235814, 0.0232143, 0.0224045, 0.0207321, 0.0176956, 0.0132403, 0.00837355" \
           );
         }
         rise_power (power_outputs_1) {
@@ -186,13 +186,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00117928, 0.0027814, 0.00656009, 0.0154724, 0.0364924, 0.0860695" \
           );
           values ( \
-            "0.035358, 0.0354485, 0.0355918, 0.0357727, 0.0359156, 0.036017, 0.0360649", \
-            "0.034836, 0.0350103, 0.0352037, 0.0354812, 0.0357483, 0.0359262, 0.0360298", \
-            "0.0343877, 0.0345564, 0.0347498, 0.0350519, 0.0354354, 0.0357532, 0.0359409", \
-            "0.0343325, 0.0343885, 0.0344787, 0.0346728, 0.0350279, 0.0354487, 0.0357746", \
-            "0.0361622, 0.0360389, 0.0359156, 0.0357248, 0.0355627, 0.0355679, 0.0357353", \
-            "0.0438467, 0.0436433, 0.0431751, 0.0423443, 0.0409941, 0.0393138, 0.0378472", \
-            "0.064304, 0.0640291, 0.0633117, 0.0618413, 0.0591219, 0.0546654, 0.049179" \
+            "0.0351684, 0.0352619, 0.0354136, 0.0355915, 0.035737, 0.0358259, 0.03587", \
+            "0.0347432, 0.0348558, 0.0350573, 0.0353343, 0.0355977, 0.0357751, 0.0358688", \
+            "0.0343861, 0.0344721, 0.0346531, 0.034958, 0.0353333, 0.0356405, 0.035825", \
+            "0.034285, 0.0343254, 0.0344133, 0.0346091, 0.0349555, 0.0353657, 0.0356818", \
+            "0.0359399, 0.0358772, 0.0357587, 0.0355855, 0.035441, 0.0354684, 0.0356492", \
+            "0.0435693, 0.043364, 0.0429263, 0.0420907, 0.0407669, 0.0391449, 0.0377358", \
+            "0.064013, 0.0636852, 0.0629693, 0.0614998, 0.0587928, 0.0545271, 0.0490786" \
           );
         }
       }
@@ -208,13 +208,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00117928, 0.0027814, 0.00656009, 0.0154724, 0.0364924, 0.0860695" \
           );
           values ( \
-            "0.0547448, 0.0596595, 0.0707941, 0.0956144, 0.152014, 0.283009, 0.59086", \
-            "0.0576485, 0.0627072, 0.0741569, 0.0996328, 0.15677, 0.288349, 0.59656", \
-            "0.0657846, 0.0708231, 0.0823468, 0.108343, 0.166445, 0.298978, 0.607706", \
-            "0.0870339, 0.0926286, 0.104514, 0.130067, 0.188533, 0.322017, 0.631682", \
-            "0.118271, 0.126517, 0.144274, 0.179249, 0.243457, 0.376503, 0.686521", \
-            "0.163939, 0.176226, 0.20161, 0.25281, 0.346569, 0.508294, 0.817024", \
-            "0.237837, 0.254731, 0.291593, 0.365021, 0.49993, 0.734306, 1.12468" \
+            "0.0547223, 0.0596687, 0.07082, 0.0956258, 0.152016, 0.283017, 0.590837", \
+            "0.0576409, 0.0626988, 0.0741591, 0.0996365, 0.156758, 0.288387, 0.596558", \
+            "0.0657773, 0.0708283, 0.0823491, 0.108341, 0.166443, 0.298977, 0.607749", \
+            "0.0870412, 0.0926333, 0.104516, 0.130061, 0.188543, 0.322045, 0.631649", \
+            "0.118371, 0.126501, 0.144277, 0.179255, 0.243455, 0.376515, 0.686587", \
+            "0.164077, 0.176107, 0.20183, 0.252826, 0.346557, 0.508279, 0.816972", \
+            "0.237686, 0.254745, 0.29179, 0.365082, 0.500038, 0.73407, 1.12487" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -225,13 +225,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00117928, 0.0027814, 0.00656009, 0.0154724, 0.0364924, 0.0860695" \
           );
           values ( \
-            "0.0474082, 0.0528825, 0.0654812, 0.0943017, 0.160905, 0.316117, 0.681449", \
-            "0.0493255, 0.0548202, 0.06741, 0.0966524, 0.163469, 0.319053, 0.684472", \
-            "0.0566554, 0.0618798, 0.0741936, 0.103151, 0.170257, 0.32614, 0.691558", \
-            "0.0703232, 0.0772161, 0.092003, 0.121176, 0.187401, 0.343034, 0.708226", \
-            "0.0846204, 0.0937143, 0.113513, 0.153927, 0.231088, 0.385014, 0.748498", \
-            "0.100008, 0.112321, 0.138834, 0.192203, 0.29556, 0.484763, 0.84781", \
-            "0.106284, 0.123541, 0.160534, 0.234345, 0.372505, 0.625531, 1.07832" \
+            "0.047335, 0.0528561, 0.0654739, 0.0943059, 0.160832, 0.316115, 0.681456", \
+            "0.0493207, 0.0547673, 0.0674098, 0.0966554, 0.163531, 0.319092, 0.684471", \
+            "0.0566679, 0.0618939, 0.0741617, 0.103177, 0.170239, 0.326139, 0.691519", \
+            "0.0703449, 0.0772283, 0.0920066, 0.12117, 0.187496, 0.343022, 0.708523", \
+            "0.0845866, 0.0937367, 0.113511, 0.153924, 0.231093, 0.385026, 0.748888", \
+            "0.0999859, 0.112327, 0.138789, 0.192205, 0.295548, 0.48477, 0.847854", \
+            "0.105878, 0.123718, 0.160591, 0.2344, 0.372498, 0.625536, 1.07829" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -242,13 +242,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00117928, 0.0027814, 0.00656009, 0.0154724, 0.0364924, 0.0860695" \
           );
           values ( \
-            "0.0335262, 0.0391964, 0.0524805, 0.0839972, 0.158288, 0.332357, 0.744866", \
-            "0.0335454, 0.0392247, 0.0525755, 0.0841029, 0.158195, 0.332314, 0.744688", \
-            "0.0335167, 0.0392036, 0.0524786, 0.0840946, 0.158035, 0.332685, 0.744221", \
-            "0.0414268, 0.0457822, 0.0566517, 0.0850344, 0.158032, 0.332583, 0.745418", \
-            "0.0692744, 0.0751385, 0.0875544, 0.113342, 0.171213, 0.332727, 0.744454", \
-            "0.122345, 0.13084, 0.148995, 0.184187, 0.249583, 0.381604, 0.748806", \
-            "0.224955, 0.237861, 0.264707, 0.316499, 0.408266, 0.568133, 0.877168" \
+            "0.0335523, 0.0392163, 0.0526003, 0.0840293, 0.158267, 0.332509, 0.744197", \
+            "0.0335029, 0.0392138, 0.0525262, 0.0841001, 0.158061, 0.332471, 0.744937", \
+            "0.033497, 0.0392302, 0.0525369, 0.0841435, 0.158062, 0.332659, 0.744032", \
+            "0.0414226, 0.0458045, 0.056641, 0.0849305, 0.158091, 0.332628, 0.744271", \
+            "0.069178, 0.0751538, 0.0875524, 0.113417, 0.171255, 0.333141, 0.744369", \
+            "0.122251, 0.130791, 0.148795, 0.184204, 0.249605, 0.381635, 0.749327", \
+            "0.225098, 0.237579, 0.264352, 0.316578, 0.408508, 0.568406, 0.875688" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -259,13 +259,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00117928, 0.0027814, 0.00656009, 0.0154724, 0.0364924, 0.0860695" \
           );
           values ( \
-            "0.0670759, 0.0748347, 0.0934713, 0.136472, 0.237006, 0.472667, 1.02839", \
-            "0.0664584, 0.0742737, 0.0931454, 0.13646, 0.237241, 0.472704, 1.029", \
-            "0.0666146, 0.0738812, 0.0919635, 0.135845, 0.236785, 0.472781, 1.02951", \
-            "0.0843786, 0.0899535, 0.104307, 0.14099, 0.236368, 0.472631, 1.02837", \
-            "0.105278, 0.115355, 0.137712, 0.179121, 0.25977, 0.475595, 1.02769", \
-            "0.148561, 0.159506, 0.184056, 0.23685, 0.341922, 0.538287, 1.0397", \
-            "0.24342, 0.25754, 0.288474, 0.351974, 0.478017, 0.722343, 1.18881" \
+            "0.0671019, 0.0750425, 0.0933768, 0.13653, 0.237257, 0.472683, 1.02941", \
+            "0.0664615, 0.0745204, 0.0931494, 0.136418, 0.237019, 0.472735, 1.02965", \
+            "0.0666298, 0.0739996, 0.0919146, 0.135835, 0.236911, 0.473143, 1.02876", \
+            "0.0843269, 0.0899361, 0.104304, 0.140995, 0.236168, 0.47303, 1.02955", \
+            "0.105386, 0.115241, 0.137634, 0.17918, 0.259978, 0.475598, 1.0299", \
+            "0.148596, 0.159802, 0.184257, 0.236685, 0.341921, 0.538052, 1.03905", \
+            "0.242943, 0.257133, 0.288834, 0.351922, 0.477934, 0.72227, 1.18783" \
           );
         }
       }
@@ -281,13 +281,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00117928, 0.0027814, 0.00656009, 0.0154724, 0.0364924, 0.0860695" \
           );
           values ( \
-            "0.0606332, 0.063984, 0.0716256, 0.088822, 0.127329, 0.21492, 0.418133", \
-            "0.0637016, 0.067073, 0.0747714, 0.0920193, 0.130604, 0.218258, 0.421516", \
-            "0.0721829, 0.0755809, 0.0833452, 0.100744, 0.139523, 0.227352, 0.430706", \
-            "0.0953795, 0.0988187, 0.106298, 0.123298, 0.162104, 0.250121, 0.453652", \
-            "0.132392, 0.137406, 0.14859, 0.171882, 0.217134, 0.305185, 0.508332", \
-            "0.179978, 0.187254, 0.203398, 0.237483, 0.304586, 0.425898, 0.638475", \
-            "0.242816, 0.252649, 0.275546, 0.323758, 0.420427, 0.598589, 0.904507" \
+            "0.0606339, 0.0639812, 0.0716236, 0.0888221, 0.127329, 0.214928, 0.418137", \
+            "0.0637059, 0.0670769, 0.0747737, 0.0920182, 0.130603, 0.218259, 0.421509", \
+            "0.0721842, 0.0755902, 0.0833553, 0.100743, 0.139522, 0.227352, 0.430704", \
+            "0.0953778, 0.0988331, 0.1063, 0.123296, 0.162098, 0.250116, 0.453645", \
+            "0.132384, 0.137404, 0.148558, 0.171887, 0.217171, 0.305192, 0.508386", \
+            "0.179983, 0.187356, 0.203395, 0.237486, 0.304576, 0.425899, 0.638493", \
+            "0.242694, 0.252858, 0.275216, 0.323821, 0.420504, 0.59866, 0.904619" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -298,13 +298,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00117928, 0.0027814, 0.00656009, 0.0154724, 0.0364924, 0.0860695" \
           );
           values ( \
-            "0.0772886, 0.0829231, 0.0957597, 0.124898, 0.191679, 0.347274, 0.712611", \
-            "0.0792201, 0.0852939, 0.0983432, 0.12786, 0.195199, 0.350935, 0.71663", \
-            "0.0858341, 0.0920818, 0.10522, 0.134769, 0.202535, 0.359067, 0.724683", \
-            "0.0975806, 0.104521, 0.118508, 0.148289, 0.215948, 0.372925, 0.739428", \
-            "0.109304, 0.117389, 0.134799, 0.171592, 0.246531, 0.402342, 0.768331", \
-            "0.133692, 0.143379, 0.16461, 0.208819, 0.298165, 0.47561, 0.840249", \
-            "0.171807, 0.184992, 0.213416, 0.27198, 0.385093, 0.599633, 1.01629" \
+            "0.0779701, 0.0836197, 0.0964342, 0.125542, 0.192251, 0.347674, 0.712952", \
+            "0.0802796, 0.0859411, 0.0990752, 0.12854, 0.195699, 0.351498, 0.716874", \
+            "0.0873, 0.0929778, 0.105949, 0.135585, 0.203137, 0.359397, 0.724957", \
+            "0.0992446, 0.105628, 0.119563, 0.149298, 0.21683, 0.3734, 0.739896", \
+            "0.110123, 0.117932, 0.135356, 0.172142, 0.247063, 0.402665, 0.768677", \
+            "0.133672, 0.143417, 0.164644, 0.208931, 0.298316, 0.47586, 0.840259", \
+            "0.171932, 0.184974, 0.213419, 0.271981, 0.385101, 0.599626, 1.01642" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -315,13 +315,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00117928, 0.0027814, 0.00656009, 0.0154724, 0.0364924, 0.0860695" \
           );
           values ( \
-            "0.0507872, 0.0545425, 0.0633933, 0.0841455, 0.132539, 0.246807, 0.515527", \
-            "0.0506953, 0.0545172, 0.0633454, 0.0840645, 0.132645, 0.246846, 0.515211", \
-            "0.0498165, 0.0538192, 0.0629495, 0.0839134, 0.132575, 0.24674, 0.51555", \
-            "0.0562776, 0.0595118, 0.0671823, 0.0857746, 0.132441, 0.24677, 0.515373", \
-            "0.088775, 0.0925093, 0.100802, 0.118048, 0.154478, 0.252846, 0.51556", \
-            "0.149404, 0.154945, 0.166543, 0.190911, 0.237551, 0.324876, 0.540827", \
-            "0.264619, 0.273042, 0.291156, 0.327153, 0.393693, 0.511765, 0.72405" \
+            "0.0508212, 0.0545211, 0.0634727, 0.0841455, 0.132537, 0.246739, 0.51549", \
+            "0.0507242, 0.0545052, 0.0633685, 0.0840421, 0.132661, 0.246849, 0.515284", \
+            "0.0498244, 0.0537492, 0.0628609, 0.0839149, 0.132614, 0.246744, 0.51558", \
+            "0.0562948, 0.0594357, 0.0671665, 0.0858162, 0.132365, 0.246812, 0.515575", \
+            "0.0888107, 0.0925684, 0.100766, 0.118003, 0.154403, 0.252873, 0.515257", \
+            "0.149466, 0.154765, 0.166557, 0.190987, 0.237585, 0.324868, 0.540801", \
+            "0.264578, 0.272548, 0.29104, 0.327007, 0.393733, 0.511674, 0.724119" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -332,13 +332,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00117928, 0.0027814, 0.00656009, 0.0154724, 0.0364924, 0.0860695" \
           );
           values ( \
-            "0.0696129, 0.0771986, 0.0949428, 0.137216, 0.237187, 0.472562, 1.02946", \
-            "0.0696497, 0.0772673, 0.0950526, 0.137203, 0.237174, 0.473237, 1.02809", \
-            "0.070566, 0.0777365, 0.0952993, 0.13723, 0.237245, 0.472477, 1.02737", \
-            "0.0826616, 0.088481, 0.103378, 0.141445, 0.237891, 0.472603, 1.02958", \
-            "0.118039, 0.124109, 0.139195, 0.171992, 0.256028, 0.476337, 1.02962", \
-            "0.173384, 0.180077, 0.195989, 0.235023, 0.323619, 0.522337, 1.03936", \
-            "0.280435, 0.288205, 0.305491, 0.348446, 0.446651, 0.6655, 1.14494" \
+            "0.0696015, 0.0771327, 0.094981, 0.137215, 0.237125, 0.472525, 1.02871", \
+            "0.0697807, 0.0771862, 0.0950016, 0.137302, 0.237185, 0.472456, 1.0281", \
+            "0.0703599, 0.0778568, 0.0954146, 0.137426, 0.237367, 0.473526, 1.02875", \
+            "0.0815569, 0.0879109, 0.102973, 0.141213, 0.237685, 0.473189, 1.02947", \
+            "0.117404, 0.123517, 0.138785, 0.171649, 0.255654, 0.476813, 1.02964", \
+            "0.173407, 0.17992, 0.195977, 0.23494, 0.32349, 0.521741, 1.03808", \
+            "0.279916, 0.28813, 0.305648, 0.348167, 0.446417, 0.664978, 1.14498" \
           );
         }
       }

@@ -116,33 +116,33 @@ library ("adx_ss_100C_1v60") {
       voltage_name : "VPWR";
     }
     pin ("A") {
-      capacitance : 0.00928912;
+      capacitance : 0.00929612;
       direction : "input";
-      fall_capacitance : 0.00928091;
-      rise_capacitance : 0.00929732;
+      fall_capacitance : 0.00929606;
+      rise_capacitance : 0.00929619;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
     pin ("B") {
-      capacitance : 0.0093678;
+      capacitance : 0.00939199;
       direction : "input";
-      fall_capacitance : 0.00935737;
-      rise_capacitance : 0.00937823;
+      fall_capacitance : 0.00939188;
+      rise_capacitance : 0.00939209;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
     pin ("C") {
-      capacitance : 0.0101425;
+      capacitance : 0.0101801;
       direction : "input";
-      fall_capacitance : 0.0101369;
-      rise_capacitance : 0.0101481;
+      fall_capacitance : 0.0101801;
+      rise_capacitance : 0.0101802;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
     pin ("Y") {
       direction : "output";
       function : "(!A&!B&!C)";
-      max_capacitance : 0.0760514;
+      max_capacitance : 0.0760739;
       max_transition : 1.5;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -156,13 +156,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00122105, 0.00298191, 0.00728212, 0.0177836, 0.0434293, 0.106059" \
           );
           values ( \
-            "-0.00592655, -0.00578007, -0.00551006, -0.0051661, -0.00491043, -0.00478396, -0.00475575", \
-            "-0.00630215, -0.00612522, -0.00577938, -0.00526914, -0.0047821, -0.00446118, -0.00432217", \
-            "-0.00711028, -0.00692217, -0.00652284, -0.00582204, -0.00495376, -0.00423198, -0.0038255", \
-            "-0.00791635, -0.00778759, -0.00748845, -0.00685566, -0.00578878, -0.0045922, -0.00372528", \
-            "-0.00709189, -0.00709439, -0.0070742, -0.0069448, -0.00647013, -0.00545718, -0.00426702", \
-            "0.000250048, 5.63878e-05, -0.000365273, -0.00116409, -0.00233712, -0.00341774, -0.00374003", \
-            "0.0269174, 0.0265105, 0.025578, 0.0235888, 0.019847, 0.0141621, 0.00777109" \
+            "-0.00601118, -0.00585989, -0.00557825, -0.00521772, -0.00495089, -0.00482017, -0.00478987", \
+            "-0.00638645, -0.00620504, -0.0058477, -0.00532053, -0.00482254, -0.00449734, -0.00435646", \
+            "-0.0071716, -0.0069379, -0.0065831, -0.00587478, -0.00499438, -0.00426806, -0.00385985", \
+            "-0.0079414, -0.0078103, -0.00751529, -0.00689319, -0.00582934, -0.00462841, -0.00375971", \
+            "-0.00710199, -0.00710251, -0.00708232, -0.00695718, -0.00648681, -0.00547923, -0.00430145", \
+            "0.000247468, 5.35055e-05, -0.000368512, -0.0011678, -0.0023455, -0.00343324, -0.00377242", \
+            "0.0269206, 0.0265133, 0.02558, 0.0235893, 0.0198482, 0.0141465, 0.00773505" \
           );
         }
         rise_power (power_outputs_1) {
@@ -173,13 +173,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00122105, 0.00298191, 0.00728212, 0.0177836, 0.0434293, 0.106059" \
           );
           values ( \
-            "0.0304399, 0.0305672, 0.0306, 0.0306414, 0.0306768, 0.0306942, 0.0306866", \
-            "0.0303489, 0.0304115, 0.0304696, 0.0305493, 0.0306238, 0.0306707, 0.0306845", \
-            "0.0301619, 0.0302385, 0.030308, 0.0304166, 0.0305372, 0.0306273, 0.0306703", \
-            "0.0304897, 0.0305127, 0.0305169, 0.0305385, 0.0305871, 0.0306443, 0.0306825", \
-            "0.033005, 0.0329175, 0.0327255, 0.0323783, 0.0319035, 0.0314369, 0.0311018", \
-            "0.0422127, 0.0419973, 0.0415228, 0.040545, 0.0388566, 0.0365839, 0.034344", \
-            "0.0704182, 0.0700885, 0.0693097, 0.0676004, 0.0642338, 0.0586129, 0.0510775" \
+            "0.030067, 0.0300885, 0.0301272, 0.0301794, 0.0302309, 0.030268, 0.0302883", \
+            "0.0299365, 0.029992, 0.0300616, 0.0301708, 0.0302641, 0.0303298, 0.030366", \
+            "0.0299695, 0.030004, 0.0300698, 0.0301787, 0.0303042, 0.0304033, 0.0304605", \
+            "0.0303694, 0.0303616, 0.0303548, 0.0303596, 0.0304002, 0.0304623, 0.030508", \
+            "0.0329203, 0.0328256, 0.0326253, 0.0322637, 0.0317669, 0.0312776, 0.0309413", \
+            "0.0421548, 0.0419389, 0.0414584, 0.0404711, 0.0387708, 0.0364774, 0.0341755", \
+            "0.0703655, 0.0700261, 0.06925, 0.0675401, 0.0641695, 0.0585299, 0.0509849" \
           );
         }
       }
@@ -193,13 +193,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00122105, 0.00298191, 0.00728212, 0.0177836, 0.0434293, 0.106059" \
           );
           values ( \
-            "0.00116173, 0.00143799, 0.00146435, 0.00149326, 0.0015308, 0.00158518, 0.00163454", \
-            "0.00111681, 0.00134702, 0.00136931, 0.00142002, 0.00149573, 0.0015685, 0.00162989", \
-            "0.00057407, 0.000836158, 0.000916642, 0.00104835, 0.00124094, 0.0014264, 0.00156582", \
-            "-0.000488415, -0.000283068, -0.00016233, 5.51122e-05, 0.000452539, 0.000924744, 0.00129812", \
-            "-0.000400747, -0.000377893, -0.00036233, -0.000293108, -0.000108721, 0.000334635, 0.000883363", \
-            "0.00618725, 0.00616039, 0.00589235, 0.00532609, 0.00435763, 0.00318162, 0.00228594", \
-            "0.0341189, 0.0338355, 0.0331646, 0.031675, 0.028573, 0.0233073, 0.0165264" \
+            "0.000794417, 0.000819672, 0.000878806, 0.000992409, 0.00116171, 0.00134259, 0.0014885", \
+            "0.000681745, 0.000713638, 0.000784529, 0.000920587, 0.0011165, 0.00131985, 0.0014791", \
+            "0.000419691, 0.000468332, 0.000501593, 0.000620056, 0.000853972, 0.00117307, 0.00140906", \
+            "-0.000599946, -0.000554627, -0.000448087, -0.000217272, 0.000172306, 0.000669523, 0.00114274", \
+            "-0.000602142, -0.000593718, -0.000562428, -0.000517855, -0.00027798, 0.000204426, 0.000754838", \
+            "0.00612187, 0.00600154, 0.00573486, 0.00518659, 0.0042461, 0.00307977, 0.0021807", \
+            "0.0340082, 0.0337103, 0.0330488, 0.0315514, 0.0284977, 0.0232341, 0.0163946" \
           );
         }
         rise_power (power_outputs_1) {
@@ -210,13 +210,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00122105, 0.00298191, 0.00728212, 0.0177836, 0.0434293, 0.106059" \
           );
           values ( \
-            "0.0424094, 0.0427187, 0.0427411, 0.0427676, 0.0427939, 0.0428174, 0.0428253", \
-            "0.0424497, 0.0426014, 0.0426384, 0.0426948, 0.0427552, 0.0427999, 0.042824", \
-            "0.0422063, 0.0423831, 0.0424473, 0.0425461, 0.0426613, 0.0427522, 0.0428083", \
-            "0.042126, 0.0421907, 0.0422426, 0.0423394, 0.0424939, 0.0426513, 0.0427575", \
-            "0.0435089, 0.0434565, 0.0433647, 0.0432134, 0.0430399, 0.0429193, 0.0428751", \
-            "0.0527648, 0.0524988, 0.0520725, 0.051204, 0.0497031, 0.0477108, 0.0457854", \
-            "0.0836577, 0.0833438, 0.0826133, 0.0809817, 0.077754, 0.0721213, 0.064274" \
+            "0.0422877, 0.0423002, 0.0423232, 0.0423567, 0.0423923, 0.0424203, 0.0424362", \
+            "0.0422128, 0.0422564, 0.0422767, 0.0423558, 0.0424216, 0.0424789, 0.0425104", \
+            "0.0421297, 0.0421645, 0.0422415, 0.0423309, 0.0424554, 0.042551, 0.0426092", \
+            "0.0420178, 0.0420356, 0.0420813, 0.042176, 0.042326, 0.0424805, 0.0425841", \
+            "0.0433522, 0.0433084, 0.0432139, 0.0430575, 0.0428736, 0.0427534, 0.0427172", \
+            "0.0524907, 0.0523027, 0.0518842, 0.0510189, 0.0495282, 0.0475497, 0.0456256", \
+            "0.0833983, 0.0830828, 0.0823514, 0.0807342, 0.0774822, 0.0718772, 0.0641597" \
           );
         }
       }
@@ -230,13 +230,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00122105, 0.00298191, 0.00728212, 0.0177836, 0.0434293, 0.106059" \
           );
           values ( \
-            "0.00734747, 0.00835393, 0.00835145, 0.00839214, 0.00849219, 0.00862104, 0.00878554", \
-            "0.00704674, 0.00779339, 0.00779215, 0.00783548, 0.00793939, 0.00807166, 0.00823867", \
-            "0.00636473, 0.00706663, 0.00707392, 0.00712012, 0.00713152, 0.00730679, 0.0074788", \
-            "0.00562575, 0.00629814, 0.006318, 0.00635966, 0.006484, 0.00659267, 0.00678857", \
-            "0.0063251, 0.00678895, 0.00674664, 0.00668149, 0.00661034, 0.00652116, 0.00656384", \
-            "0.01505, 0.0151758, 0.01487, 0.014228, 0.01304, 0.0113227, 0.00954608", \
-            "0.0514019, 0.051122, 0.0504174, 0.0487542, 0.0452864, 0.0390773, 0.0302687" \
+            "0.00678596, 0.00679677, 0.00681972, 0.00688075, 0.00708802, 0.00756156, 0.00808824", \
+            "0.00622866, 0.00623995, 0.00626387, 0.00632635, 0.00653783, 0.00701396, 0.0075421", \
+            "0.0062837, 0.00619252, 0.00626542, 0.00617291, 0.00617603, 0.006322, 0.00677551", \
+            "0.00557498, 0.00559334, 0.00564561, 0.00573389, 0.00587526, 0.00597533, 0.00609046", \
+            "0.00625303, 0.00625124, 0.00623054, 0.00618085, 0.00609059, 0.00613154, 0.00624548", \
+            "0.0148563, 0.0147406, 0.0144472, 0.0138351, 0.012703, 0.0110641, 0.00929705", \
+            "0.0511239, 0.0508239, 0.0501, 0.0484642, 0.0450289, 0.038836, 0.03009" \
           );
         }
         rise_power (power_outputs_1) {
@@ -247,13 +247,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00122105, 0.00298191, 0.00728212, 0.0177836, 0.0434293, 0.106059" \
           );
           values ( \
-            "0.0544372, 0.0553932, 0.0554218, 0.055481, 0.0555633, 0.0556408, 0.0557077", \
-            "0.0546199, 0.0551713, 0.055233, 0.0553434, 0.0554812, 0.055599, 0.0556874", \
-            "0.0544309, 0.0548402, 0.0549336, 0.0551035, 0.0552888, 0.0555041, 0.0556449", \
-            "0.054249, 0.0545083, 0.0545842, 0.0547389, 0.0550079, 0.0552951, 0.0555371", \
-            "0.0551723, 0.055116, 0.0550864, 0.0550493, 0.0550595, 0.0551857, 0.0554106", \
-            "0.0652893, 0.0649112, 0.0645231, 0.0637038, 0.0622795, 0.0603744, 0.0585245", \
-            "0.105602, 0.105251, 0.104467, 0.102768, 0.099271, 0.0930564, 0.0841339" \
+            "0.0551637, 0.0551833, 0.0552193, 0.0552704, 0.0553227, 0.0553616, 0.0553832", \
+            "0.0549211, 0.0549576, 0.0550273, 0.0551303, 0.055239, 0.0553191, 0.0553629", \
+            "0.0545792, 0.0546293, 0.0547349, 0.054894, 0.0551151, 0.0552907, 0.0553962", \
+            "0.054343, 0.0543765, 0.054452, 0.0546139, 0.054878, 0.055167, 0.0553865", \
+            "0.0549874, 0.0549718, 0.0549417, 0.0549054, 0.0549162, 0.0550525, 0.0552751", \
+            "0.0647579, 0.064578, 0.0641929, 0.0633859, 0.0619972, 0.0601467, 0.0583422", \
+            "0.105036, 0.104711, 0.10395, 0.102249, 0.0987699, 0.0926073, 0.0837631" \
           );
         }
       }
@@ -269,13 +269,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00122105, 0.00298191, 0.00728212, 0.0177836, 0.0434293, 0.106059" \
           );
           values ( \
-            "0.183204, 0.1947, 0.221877, 0.284876, 0.432118, 0.786042, 1.64688", \
-            "0.185926, 0.197731, 0.225653, 0.29028, 0.439878, 0.795747, 1.65805", \
-            "0.196412, 0.208321, 0.236768, 0.303324, 0.456856, 0.816831, 1.68171", \
-            "0.241318, 0.25261, 0.280068, 0.345803, 0.501358, 0.866156, 1.73566", \
-            "0.374879, 0.389233, 0.422231, 0.493774, 0.644553, 1.0074, 1.87995", \
-            "0.640267, 0.662897, 0.713179, 0.822669, 1.04242, 1.45194, 2.30883", \
-            "1.23067, 1.26401, 1.34277, 1.51075, 1.84608, 2.46985, 3.57994" \
+            "0.183235, 0.194704, 0.221866, 0.284839, 0.432085, 0.786055, 1.64699", \
+            "0.185933, 0.197725, 0.225615, 0.290287, 0.439883, 0.795786, 1.65819", \
+            "0.196422, 0.208329, 0.236767, 0.303336, 0.456869, 0.816834, 1.68196", \
+            "0.241335, 0.252641, 0.280059, 0.345879, 0.501366, 0.866279, 1.73578", \
+            "0.374879, 0.389457, 0.422124, 0.493753, 0.644549, 1.00744, 1.87991", \
+            "0.64052, 0.662366, 0.713422, 0.822666, 1.04245, 1.4519, 2.30871", \
+            "1.23083, 1.26468, 1.34176, 1.51096, 1.84646, 2.4702, 3.57931" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -286,13 +286,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00122105, 0.00298191, 0.00728212, 0.0177836, 0.0434293, 0.106059" \
           );
           values ( \
-            "0.0878988, 0.0955643, 0.114508, 0.162833, 0.283706, 0.578055, 1.29313", \
-            "0.0914855, 0.0991753, 0.118236, 0.166307, 0.287452, 0.582344, 1.29826", \
-            "0.10463, 0.11198, 0.130562, 0.178201, 0.299376, 0.594382, 1.31034", \
-            "0.13855, 0.147786, 0.169336, 0.215219, 0.332595, 0.62719, 1.34317", \
-            "0.160534, 0.174759, 0.207444, 0.278951, 0.424989, 0.719896, 1.43219", \
-            "0.123288, 0.144508, 0.194092, 0.300636, 0.516375, 0.931251, 1.69579", \
-            "-0.143415, -0.109082, -0.0332233, 0.130912, 0.457448, 1.06778, 2.18422" \
+            "0.0880487, 0.0956365, 0.114734, 0.162829, 0.283831, 0.578014, 1.29419", \
+            "0.0914066, 0.0991706, 0.118174, 0.166497, 0.287662, 0.582464, 1.29824", \
+            "0.10469, 0.111809, 0.130585, 0.17828, 0.29918, 0.594373, 1.31063", \
+            "0.138529, 0.147793, 0.16935, 0.2152, 0.332624, 0.627229, 1.34256", \
+            "0.160563, 0.174719, 0.207378, 0.278944, 0.425006, 0.71997, 1.43268", \
+            "0.123083, 0.144814, 0.194049, 0.300624, 0.516406, 0.931256, 1.69585", \
+            "-0.143625, -0.109923, -0.032858, 0.13099, 0.45749, 1.06784, 2.18408" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -303,13 +303,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00122105, 0.00298191, 0.00728212, 0.0177836, 0.0434293, 0.106059" \
           );
           values ( \
-            "0.129925, 0.143021, 0.175028, 0.252962, 0.443373, 0.907711, 2.04357", \
-            "0.129729, 0.143053, 0.174907, 0.253008, 0.44329, 0.907783, 2.04364", \
-            "0.13, 0.142984, 0.174802, 0.252575, 0.443079, 0.907813, 2.04282", \
-            "0.129616, 0.142715, 0.174681, 0.252902, 0.442945, 0.908331, 2.04425", \
-            "0.195541, 0.206436, 0.230871, 0.289536, 0.453948, 0.90828, 2.04416", \
-            "0.375231, 0.390754, 0.427301, 0.507446, 0.669299, 1.02004, 2.0492", \
-            "0.771919, 0.798101, 0.857797, 0.983895, 1.22908, 1.67661, 2.52695" \
+            "0.130051, 0.143034, 0.175049, 0.252866, 0.443375, 0.907817, 2.04394", \
+            "0.129989, 0.143081, 0.174912, 0.252923, 0.443383, 0.90739, 2.04418", \
+            "0.130035, 0.143045, 0.174787, 0.252603, 0.443391, 0.908063, 2.04299", \
+            "0.129918, 0.142414, 0.174676, 0.253059, 0.443039, 0.908413, 2.04214", \
+            "0.19554, 0.206594, 0.230823, 0.290059, 0.453932, 0.908437, 2.04288", \
+            "0.374342, 0.391619, 0.42787, 0.507443, 0.66937, 1.01961, 2.04863", \
+            "0.772184, 0.798668, 0.858096, 0.984236, 1.22863, 1.67621, 2.52608" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -320,13 +320,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00122105, 0.00298191, 0.00728212, 0.0177836, 0.0434293, 0.106059" \
           );
           values ( \
-            "0.179688, 0.193654, 0.227003, 0.306167, 0.492853, 0.932766, 1.99037", \
-            "0.178199, 0.191958, 0.22573, 0.305507, 0.492777, 0.932653, 1.99115", \
-            "0.173098, 0.18716, 0.221338, 0.301921, 0.49077, 0.932298, 1.99225", \
-            "0.201228, 0.211986, 0.23939, 0.308173, 0.484774, 0.930538, 1.99081", \
-            "0.26601, 0.282495, 0.320596, 0.40702, 0.55133, 0.941514, 1.98942", \
-            "0.427714, 0.445616, 0.485846, 0.57992, 0.781972, 1.18803, 2.08436", \
-            "0.810837, 0.835699, 0.897942, 1.03285, 1.29793, 1.81114, 2.82325" \
+            "0.17949, 0.193598, 0.226688, 0.306184, 0.492401, 0.93168, 1.9924", \
+            "0.178254, 0.192, 0.225832, 0.305428, 0.492155, 0.933028, 1.9924", \
+            "0.173201, 0.186856, 0.221143, 0.302059, 0.490894, 0.932714, 1.99224", \
+            "0.200812, 0.211935, 0.239264, 0.307892, 0.484492, 0.931338, 1.99001", \
+            "0.266171, 0.282642, 0.320371, 0.406819, 0.551245, 0.941541, 1.98942", \
+            "0.427195, 0.446179, 0.486244, 0.579921, 0.781828, 1.18797, 2.08437", \
+            "0.810237, 0.837396, 0.89822, 1.03334, 1.29832, 1.81123, 2.82581" \
           );
         }
       }
@@ -342,13 +342,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00122105, 0.00298191, 0.00728212, 0.0177836, 0.0434293, 0.106059" \
           );
           values ( \
-            "0.231867, 0.23972, 0.25872, 0.304042, 0.411747, 0.66885, 1.2895", \
-            "0.237755, 0.245657, 0.264739, 0.310221, 0.418133, 0.675399, 1.29614", \
-            "0.253147, 0.261219, 0.280606, 0.326684, 0.435483, 0.693601, 1.3149", \
-            "0.299446, 0.30764, 0.327341, 0.374141, 0.484399, 0.744551, 1.36757", \
-            "0.44925, 0.458166, 0.479146, 0.526503, 0.634944, 0.894949, 1.51915", \
-            "0.755967, 0.769813, 0.802673, 0.876652, 1.03478, 1.34551, 1.96585", \
-            "1.37214, 1.39306, 1.4433, 1.55727, 1.80152, 2.28589, 3.17801" \
+            "0.231857, 0.23975, 0.258719, 0.304042, 0.411746, 0.668849, 1.28949", \
+            "0.237748, 0.245668, 0.264742, 0.310216, 0.418119, 0.675396, 1.29614", \
+            "0.253155, 0.261236, 0.28063, 0.326689, 0.43548, 0.693602, 1.3149", \
+            "0.299458, 0.30764, 0.327303, 0.374144, 0.484421, 0.744552, 1.36758", \
+            "0.449205, 0.458143, 0.479132, 0.52651, 0.63497, 0.894935, 1.51907", \
+            "0.755982, 0.769814, 0.802566, 0.876646, 1.0348, 1.34553, 1.96593", \
+            "1.37185, 1.39312, 1.44315, 1.55723, 1.8018, 2.28596, 3.17837" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -359,13 +359,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00122105, 0.00298191, 0.00728212, 0.0177836, 0.0434293, 0.106059" \
           );
           values ( \
-            "0.174218, 0.185127, 0.206799, 0.257845, 0.380061, 0.674798, 1.39082", \
-            "0.178274, 0.18889, 0.210353, 0.261865, 0.384204, 0.67886, 1.39494", \
-            "0.189257, 0.200043, 0.222021, 0.273732, 0.396571, 0.691636, 1.40763", \
-            "0.213079, 0.224238, 0.247052, 0.299828, 0.423537, 0.719338, 1.43572", \
-            "0.225249, 0.238319, 0.268987, 0.33759, 0.484459, 0.787085, 1.50334", \
-            "0.202527, 0.22044, 0.262318, 0.354607, 0.548201, 0.937018, 1.70319", \
-            "0.020297, 0.0465621, 0.107537, 0.242433, 0.52063, 1.05708, 2.07394" \
+            "0.177593, 0.186458, 0.207957, 0.259016, 0.381089, 0.675608, 1.39131", \
+            "0.180811, 0.190023, 0.211575, 0.262985, 0.385251, 0.679647, 1.3955", \
+            "0.192097, 0.201328, 0.223203, 0.274704, 0.397523, 0.692649, 1.40829", \
+            "0.216258, 0.225891, 0.248594, 0.301286, 0.42468, 0.720328, 1.43647", \
+            "0.226241, 0.23945, 0.269973, 0.338482, 0.485426, 0.787865, 1.50345", \
+            "0.202589, 0.220466, 0.262374, 0.354738, 0.548412, 0.937293, 1.70335", \
+            "0.020204, 0.046452, 0.10752, 0.242447, 0.520641, 1.05716, 2.07387" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -376,13 +376,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00122105, 0.00298191, 0.00728212, 0.0177836, 0.0434293, 0.106059" \
           );
           values ( \
-            "0.191288, 0.201218, 0.225685, 0.283912, 0.424704, 0.766624, 1.60124", \
-            "0.191261, 0.201534, 0.225611, 0.283881, 0.424776, 0.766916, 1.60129", \
-            "0.191431, 0.201333, 0.22568, 0.283791, 0.424774, 0.766708, 1.60137", \
-            "0.191218, 0.201215, 0.225479, 0.283883, 0.424659, 0.766598, 1.60023", \
-            "0.238977, 0.246468, 0.265731, 0.313756, 0.437616, 0.76656, 1.60137", \
-            "0.436033, 0.447685, 0.473829, 0.532756, 0.654944, 0.91139, 1.6307", \
-            "0.857582, 0.876354, 0.91934, 1.01396, 1.20371, 1.55939, 2.21983" \
+            "0.191211, 0.201381, 0.22568, 0.283913, 0.424686, 0.766612, 1.60136", \
+            "0.191281, 0.201342, 0.225619, 0.283729, 0.424685, 0.76651, 1.60122", \
+            "0.191604, 0.201411, 0.225653, 0.283699, 0.424778, 0.766424, 1.60137", \
+            "0.19089, 0.201034, 0.225207, 0.283871, 0.424698, 0.766605, 1.60053", \
+            "0.238929, 0.246663, 0.265997, 0.313868, 0.437349, 0.766352, 1.60084", \
+            "0.436286, 0.447792, 0.473615, 0.53272, 0.655002, 0.910968, 1.63105", \
+            "0.858025, 0.876273, 0.919669, 1.01329, 1.20319, 1.55908, 2.21967" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -393,13 +393,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00122105, 0.00298191, 0.00728212, 0.0177836, 0.0434293, 0.106059" \
           );
           values ( \
-            "0.210126, 0.222027, 0.251056, 0.322367, 0.499614, 0.931956, 1.992", \
-            "0.210237, 0.222129, 0.251113, 0.322676, 0.499631, 0.933568, 1.98936", \
-            "0.210641, 0.222392, 0.251241, 0.322664, 0.49897, 0.933562, 1.99049", \
-            "0.229471, 0.238934, 0.264887, 0.330853, 0.501474, 0.93218, 1.99036", \
-            "0.328011, 0.339296, 0.364594, 0.420631, 0.56119, 0.952457, 1.99207", \
-            "0.52518, 0.537057, 0.564829, 0.632047, 0.796775, 1.1672, 2.08016", \
-            "0.965071, 0.980801, 1.01608, 1.10131, 1.29996, 1.74088, 2.70384" \
+            "0.210237, 0.222283, 0.251169, 0.322587, 0.499626, 0.93189, 1.99137", \
+            "0.210516, 0.222454, 0.251239, 0.322683, 0.499603, 0.933291, 1.99222", \
+            "0.210747, 0.222311, 0.251271, 0.322526, 0.499054, 0.931728, 1.9901", \
+            "0.227926, 0.238642, 0.264491, 0.330353, 0.501316, 0.932585, 1.9905", \
+            "0.327778, 0.338056, 0.36415, 0.419864, 0.561075, 0.953232, 1.98952", \
+            "0.526355, 0.536272, 0.564702, 0.631594, 0.796447, 1.16691, 2.07839", \
+            "0.963962, 0.980802, 1.01613, 1.10107, 1.29978, 1.74088, 2.70265" \
           );
         }
       }
@@ -415,13 +415,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00122105, 0.00298191, 0.00728212, 0.0177836, 0.0434293, 0.106059" \
           );
           values ( \
-            "0.192308, 0.198788, 0.21431, 0.250533, 0.333605, 0.523555, 0.966786", \
-            "0.195952, 0.202409, 0.217887, 0.254114, 0.337256, 0.527269, 0.970483", \
-            "0.210199, 0.216733, 0.232236, 0.268568, 0.3518, 0.541901, 0.985231", \
-            "0.259015, 0.265437, 0.280865, 0.317131, 0.400479, 0.590896, 1.03453", \
-            "0.410325, 0.417478, 0.434315, 0.472302, 0.552884, 0.740212, 1.18309", \
-            "0.682174, 0.693255, 0.719193, 0.778315, 0.905487, 1.15701, 1.62157", \
-            "1.17897, 1.19521, 1.23391, 1.32354, 1.51803, 1.91125, 2.64521" \
+            "0.192331, 0.198763, 0.214225, 0.250516, 0.333596, 0.523556, 0.966791", \
+            "0.195959, 0.202451, 0.217902, 0.254155, 0.337304, 0.527244, 0.970482", \
+            "0.210199, 0.216702, 0.232254, 0.268566, 0.3518, 0.5419, 0.985225", \
+            "0.258963, 0.265385, 0.280898, 0.317202, 0.400494, 0.590912, 1.03452", \
+            "0.410397, 0.417459, 0.434388, 0.472343, 0.55288, 0.740217, 1.18308", \
+            "0.682023, 0.693265, 0.719127, 0.77834, 0.905495, 1.15701, 1.62157", \
+            "1.17881, 1.19539, 1.23412, 1.32346, 1.5179, 1.91121, 2.64521" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -432,13 +432,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00122105, 0.00298191, 0.00728212, 0.0177836, 0.0434293, 0.106059" \
           );
           values ( \
-            "0.214024, 0.230466, 0.252126, 0.303513, 0.426115, 0.721338, 1.43799", \
-            "0.220557, 0.234956, 0.256821, 0.308589, 0.43179, 0.727458, 1.44374", \
-            "0.234845, 0.248671, 0.270768, 0.323281, 0.446612, 0.742995, 1.46017", \
-            "0.263185, 0.277612, 0.300031, 0.352771, 0.477194, 0.773792, 1.49158", \
-            "0.281649, 0.297895, 0.326229, 0.390244, 0.528992, 0.827209, 1.54534", \
-            "0.266989, 0.282822, 0.318771, 0.399494, 0.571969, 0.932884, 1.68129", \
-            "0.162824, 0.184576, 0.235165, 0.347928, 0.584188, 1.04812, 1.96174" \
+            "0.225267, 0.234315, 0.255803, 0.307166, 0.429284, 0.723839, 1.43946", \
+            "0.229349, 0.238708, 0.260643, 0.312332, 0.434866, 0.72962, 1.44535", \
+            "0.242545, 0.251916, 0.274172, 0.326389, 0.449922, 0.745322, 1.46213", \
+            "0.270976, 0.280434, 0.302931, 0.355583, 0.479687, 0.776346, 1.49376", \
+            "0.288298, 0.300636, 0.328857, 0.392803, 0.531106, 0.829451, 1.54724", \
+            "0.268088, 0.283428, 0.319521, 0.400071, 0.572809, 0.933828, 1.68209", \
+            "0.162749, 0.184498, 0.235148, 0.348133, 0.584188, 1.04811, 1.96207" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -449,13 +449,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00122105, 0.00298191, 0.00728212, 0.0177836, 0.0434293, 0.106059" \
           );
           values ( \
-            "0.194498, 0.201538, 0.219001, 0.261285, 0.360804, 0.599221, 1.1743", \
-            "0.19386, 0.200943, 0.218722, 0.260818, 0.360627, 0.599212, 1.17414", \
-            "0.192358, 0.199992, 0.217719, 0.25998, 0.360174, 0.599086, 1.17466", \
-            "0.185842, 0.193066, 0.21145, 0.255079, 0.358293, 0.598723, 1.17457", \
-            "0.249583, 0.255356, 0.268251, 0.300727, 0.38404, 0.602547, 1.17443", \
-            "0.462389, 0.47134, 0.491709, 0.536809, 0.629881, 0.811386, 1.25875", \
-            "0.929078, 0.943889, 0.977397, 1.05073, 1.19767, 1.47276, 1.97278" \
+            "0.19435, 0.20139, 0.219396, 0.261297, 0.360881, 0.59921, 1.17428", \
+            "0.19368, 0.201123, 0.218854, 0.260841, 0.360644, 0.598877, 1.17373", \
+            "0.192641, 0.200027, 0.217691, 0.259978, 0.360167, 0.59909, 1.17465", \
+            "0.185936, 0.193537, 0.211237, 0.255079, 0.358295, 0.598726, 1.17461", \
+            "0.249391, 0.255244, 0.268234, 0.300459, 0.383784, 0.602513, 1.17443", \
+            "0.461657, 0.471334, 0.491234, 0.536835, 0.629867, 0.811379, 1.25995", \
+            "0.928297, 0.943742, 0.977274, 1.05007, 1.19826, 1.47287, 1.97275" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -466,13 +466,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00122105, 0.00298191, 0.00728212, 0.0177836, 0.0434293, 0.106059" \
           );
           values ( \
-            "0.210856, 0.22235, 0.251161, 0.322799, 0.49937, 0.932789, 1.9922", \
-            "0.210998, 0.22237, 0.251014, 0.32256, 0.499151, 0.932864, 1.99071", \
-            "0.211979, 0.223312, 0.252085, 0.322959, 0.499121, 0.933246, 1.98872", \
-            "0.221362, 0.231182, 0.258106, 0.326456, 0.500442, 0.933341, 1.99048", \
-            "0.309197, 0.315091, 0.337091, 0.391162, 0.540965, 0.94548, 1.98934", \
-            "0.511502, 0.520291, 0.54163, 0.600177, 0.750659, 1.11907, 2.0633", \
-            "0.970991, 0.982209, 1.00654, 1.07344, 1.23852, 1.63849, 2.58246" \
+            "0.210487, 0.222273, 0.251358, 0.32271, 0.498922, 0.933051, 1.99072", \
+            "0.210812, 0.222402, 0.251397, 0.322595, 0.499009, 0.933582, 1.99189", \
+            "0.211702, 0.223344, 0.252184, 0.32309, 0.499699, 0.933527, 1.99029", \
+            "0.219429, 0.230424, 0.257478, 0.326213, 0.50058, 0.932996, 1.99209", \
+            "0.304616, 0.313505, 0.33525, 0.389881, 0.540051, 0.945085, 1.99169", \
+            "0.509785, 0.519056, 0.540083, 0.599777, 0.750011, 1.11859, 2.06147", \
+            "0.970833, 0.981744, 1.00687, 1.07334, 1.238, 1.63742, 2.58585" \
           );
         }
       }

@@ -116,26 +116,26 @@ library ("adx_tt_025C_1v80") {
       voltage_name : "VPWR";
     }
     pin ("A") {
-      capacitance : 0.00949374;
+      capacitance : 0.00949379;
       direction : "input";
-      fall_capacitance : 0.00949331;
-      rise_capacitance : 0.00949418;
+      fall_capacitance : 0.0094937;
+      rise_capacitance : 0.00949387;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
     pin ("B") {
-      capacitance : 0.00958866;
+      capacitance : 0.00960026;
       direction : "input";
-      fall_capacitance : 0.0095881;
-      rise_capacitance : 0.00958922;
+      fall_capacitance : 0.00960015;
+      rise_capacitance : 0.00960037;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
     pin ("C") {
-      capacitance : 0.0103897;
+      capacitance : 0.010412;
       direction : "input";
-      fall_capacitance : 0.0103894;
-      rise_capacitance : 0.0103901;
+      fall_capacitance : 0.010412;
+      rise_capacitance : 0.010412;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
@@ -156,13 +156,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00108496, 0.00235427, 0.00510857, 0.0110852, 0.0240539, 0.052195" \
           );
           values ( \
-            "-0.00822991, -0.00805467, -0.00774135, -0.00728676, -0.0068303, -0.00650752, -0.00632756", \
-            "-0.00872788, -0.00853047, -0.00816296, -0.00758376, -0.00690371, -0.00632606, -0.00594613", \
-            "-0.00953195, -0.00933674, -0.00895414, -0.00828632, -0.00735126, -0.00638835, -0.00564836", \
-            "-0.0102071, -0.0100656, -0.0097719, -0.00919824, -0.00823127, -0.00696903, -0.00579219", \
-            "-0.00972794, -0.00968724, -0.00958808, -0.00934939, -0.00879719, -0.00777514, -0.00644029", \
-            "-0.00537668, -0.00549007, -0.00570262, -0.00604502, -0.00645344, -0.00664292, -0.00627882", \
-            "0.00943093, 0.00912058, 0.00849512, 0.00730766, 0.00531701, 0.00261566, -0.000133525" \
+            "-0.00833569, -0.00815879, -0.00783796, -0.00736563, -0.00688921, -0.00655576, -0.00637153", \
+            "-0.00883324, -0.00863516, -0.00825974, -0.00766266, -0.00696256, -0.00637414, -0.00599005", \
+            "-0.00960109, -0.00940973, -0.00903061, -0.00836532, -0.00741015, -0.00643647, -0.00569225", \
+            "-0.0102463, -0.0101074, -0.00981359, -0.00924219, -0.00828299, -0.00701744, -0.00583704", \
+            "-0.00974861, -0.0097102, -0.00961182, -0.00937187, -0.00882502, -0.00782199, -0.00648382", \
+            "-0.00538629, -0.0054987, -0.00571227, -0.00605765, -0.00646893, -0.00666786, -0.00631318", \
+            "0.00942973, 0.00911913, 0.00849122, 0.00730225, 0.00530909, 0.00259764, -0.000151479" \
           );
         }
         rise_power (power_outputs_1) {
@@ -173,13 +173,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00108496, 0.00235427, 0.00510857, 0.0110852, 0.0240539, 0.052195" \
           );
           values ( \
-            "0.0387014, 0.0387415, 0.0387982, 0.0388761, 0.0389566, 0.0390165, 0.0390429", \
-            "0.038403, 0.0385245, 0.0386026, 0.0387173, 0.0388453, 0.0389509, 0.0390151", \
-            "0.038243, 0.0383828, 0.0384557, 0.0385743, 0.0387268, 0.038872, 0.0389737", \
-            "0.038785, 0.0388049, 0.038807, 0.0388257, 0.0388697, 0.0389382, 0.0390031", \
-            "0.041073, 0.0410054, 0.0408624, 0.0406147, 0.0402657, 0.0398904, 0.0395745", \
-            "0.0477991, 0.0476314, 0.047288, 0.04664, 0.045574, 0.0441147, 0.0425306", \
-            "0.0647616, 0.064506, 0.0639566, 0.0628647, 0.0608804, 0.0577178, 0.0534931" \
+            "0.0380972, 0.0381339, 0.0381963, 0.0382848, 0.0383817, 0.038463, 0.0385173", \
+            "0.0380246, 0.0380986, 0.038173, 0.0382963, 0.0384229, 0.0385443, 0.0386375", \
+            "0.0380471, 0.0380836, 0.0381533, 0.0382695, 0.0384238, 0.0385768, 0.0386897", \
+            "0.0385988, 0.0385964, 0.0385864, 0.0385863, 0.0386187, 0.0386871, 0.0387601", \
+            "0.0409485, 0.0408647, 0.0407134, 0.0404473, 0.0400774, 0.0396709, 0.0393548", \
+            "0.0477085, 0.047528, 0.0471815, 0.0465242, 0.0454392, 0.0439564, 0.0423431", \
+            "0.0646984, 0.0644265, 0.0638737, 0.0627767, 0.060784, 0.0576142, 0.0533787" \
           );
         }
       }
@@ -193,13 +193,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00108496, 0.00235427, 0.00510857, 0.0110852, 0.0240539, 0.052195" \
           );
           values ( \
-            "0.000695071, 0.000839652, 0.000855787, 0.000880506, 0.00093834, 0.00100709, 0.00109106", \
-            "0.000396672, 0.000653658, 0.000685519, 0.000766136, 0.000857687, 0.000960079, 0.00106693", \
-            "-0.000122057, 6.11004e-05, 0.000157022, 0.000274606, 0.000470869, 0.000699462, 0.000916465", \
-            "-0.00122044, -0.000977857, -0.000883929, -0.000704634, -0.000378583, 7.50913e-05, 0.000517562", \
-            "-0.00167206, -0.00149899, -0.00145263, -0.0013193, -0.00106907, -0.000630377, -4.27722e-05", \
-            "0.00185369, 0.00189353, 0.00175953, 0.00153885, 0.00119217, 0.000841509, 0.000667855", \
-            "0.016551, 0.0163884, 0.0159624, 0.0151102, 0.0135496, 0.0111395, 0.00820091" \
+            "0.000117123, 0.000145133, 0.000200942, 0.000304531, 0.000465037, 0.000655055, 0.000836225", \
+            "-7.50222e-05, -3.89943e-05, 3.18995e-05, 0.000163287, 0.000361387, 0.000590601, 0.0008022", \
+            "-0.000480741, -0.000455077, -0.000363034, -0.000231092, -9.83688e-06, 0.000332615, 0.000653118", \
+            "-0.00140081, -0.00135293, -0.00125546, -0.00107721, -0.000738155, -0.000280189, 0.000247466", \
+            "-0.00179227, -0.00176615, -0.00170111, -0.00158163, -0.00132412, -0.000865834, -0.000281993", \
+            "0.00176014, 0.00169333, 0.00157013, 0.00135229, 0.00103019, 0.000659912, 0.000531583", \
+            "0.0164224, 0.016221, 0.0158045, 0.0149673, 0.0134312, 0.0110334, 0.00811369" \
           );
         }
         rise_power (power_outputs_1) {
@@ -210,13 +210,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00108496, 0.00235427, 0.00510857, 0.0110852, 0.0240539, 0.052195" \
           );
           values ( \
-            "0.0547511, 0.0548227, 0.0548536, 0.0548959, 0.0549479, 0.0549926, 0.0550271", \
-            "0.0543935, 0.054631, 0.0546831, 0.0547679, 0.054861, 0.0549433, 0.0550038", \
-            "0.0542743, 0.05437, 0.0544445, 0.0545526, 0.0546973, 0.0548381, 0.054945", \
-            "0.054074, 0.0541772, 0.054228, 0.0543241, 0.0544824, 0.054678, 0.0548467", \
-            "0.0551318, 0.0550861, 0.0550383, 0.054965, 0.0548959, 0.0548782, 0.0549209", \
-            "0.0611014, 0.0608878, 0.0606222, 0.0601105, 0.0592974, 0.058232, 0.0571471", \
-            "0.0790221, 0.0787343, 0.0782221, 0.077203, 0.0753417, 0.0723286, 0.0682759" \
+            "0.0542705, 0.054292, 0.0543292, 0.0543831, 0.054445, 0.0545003, 0.0545392", \
+            "0.0542315, 0.0542622, 0.0543247, 0.0544058, 0.0545126, 0.0546063, 0.0546711", \
+            "0.0540631, 0.0540919, 0.0541686, 0.0542841, 0.0544355, 0.0545801, 0.0546893", \
+            "0.053946, 0.053968, 0.0540168, 0.0541093, 0.0542632, 0.054454, 0.0546196", \
+            "0.0548921, 0.054868, 0.0548167, 0.0547447, 0.0546733, 0.0546524, 0.0547047", \
+            "0.0607181, 0.0605806, 0.0603172, 0.0598177, 0.0590194, 0.0579728, 0.0569078", \
+            "0.0786245, 0.078374, 0.0778558, 0.076831, 0.0749596, 0.0719714, 0.0680098" \
           );
         }
       }
@@ -230,13 +230,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00108496, 0.00235427, 0.00510857, 0.0110852, 0.0240539, 0.052195" \
           );
           values ( \
-            "0.00854964, 0.00900193, 0.00938128, 0.00908426, 0.00914922, 0.00924916, 0.00938393", \
-            "0.00784718, 0.00832718, 0.00832773, 0.00841568, 0.00848627, 0.00859206, 0.00873173", \
-            "0.00689326, 0.00749057, 0.00749816, 0.00758436, 0.00760143, 0.00773184, 0.00792415", \
-            "0.00611239, 0.00671106, 0.00672544, 0.00680039, 0.00684891, 0.00691097, 0.00711267", \
-            "0.0063137, 0.00677904, 0.00675825, 0.00672425, 0.0067173, 0.00668803, 0.00674546", \
-            "0.0110933, 0.0113444, 0.0112029, 0.0108681, 0.0103207, 0.00955413, 0.00871362", \
-            "0.0301382, 0.0300235, 0.0295561, 0.0286071, 0.0268695, 0.023948, 0.0199742" \
+            "0.00727608, 0.00728547, 0.00730494, 0.00734909, 0.00745812, 0.00775963, 0.00827547", \
+            "0.00670857, 0.00672542, 0.0067248, 0.0067303, 0.00679868, 0.00710484, 0.00762484", \
+            "0.00646258, 0.00647799, 0.00648804, 0.00651292, 0.00652591, 0.00660568, 0.00679061", \
+            "0.00592592, 0.00594991, 0.00599104, 0.00606399, 0.00612965, 0.00622054, 0.00631823", \
+            "0.00613657, 0.00614453, 0.0061436, 0.00609892, 0.00606998, 0.00614565, 0.00630521", \
+            "0.010915, 0.0108353, 0.0106781, 0.0103763, 0.00985584, 0.00911592, 0.00828036", \
+            "0.0298035, 0.0295886, 0.0291324, 0.0282098, 0.0264697, 0.0235976, 0.019695" \
           );
         }
         rise_power (power_outputs_1) {
@@ -247,13 +247,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00108496, 0.00235427, 0.00510857, 0.0110852, 0.0240539, 0.052195" \
           );
           values ( \
-            "0.0711664, 0.0714508, 0.0716536, 0.0716104, 0.0717163, 0.0718201, 0.0719042", \
-            "0.070811, 0.0711194, 0.0712007, 0.0713625, 0.0715391, 0.0717108, 0.0718435", \
-            "0.0703615, 0.0707028, 0.0708006, 0.0709949, 0.0712232, 0.0714983, 0.0717361", \
-            "0.0701208, 0.0703539, 0.0704301, 0.0705909, 0.0708356, 0.0711556, 0.071498", \
-            "0.0706122, 0.0706329, 0.0706377, 0.0706613, 0.0707454, 0.0709338, 0.0712365", \
-            "0.0764438, 0.0761346, 0.0759042, 0.0755053, 0.0748523, 0.0740049, 0.0731945", \
-            "0.0988135, 0.0984727, 0.0979735, 0.0969712, 0.0950745, 0.0919935, 0.087738" \
+            "0.0711424, 0.0711756, 0.0712337, 0.0713179, 0.0714147, 0.0714992, 0.0715573", \
+            "0.0707899, 0.0708391, 0.0709283, 0.0710662, 0.0712346, 0.0713882, 0.0714958", \
+            "0.0704081, 0.0704651, 0.0705673, 0.0707474, 0.0709977, 0.0712584, 0.0714608", \
+            "0.0701607, 0.0702, 0.0702773, 0.0704315, 0.0706857, 0.0710246, 0.0713438", \
+            "0.070471, 0.0704764, 0.0704782, 0.0705095, 0.0705904, 0.0707942, 0.0711068", \
+            "0.0757867, 0.0756814, 0.0754699, 0.075085, 0.0744709, 0.0736804, 0.0729271", \
+            "0.0979997, 0.0977548, 0.0972532, 0.0962494, 0.0943894, 0.0913443, 0.0871674" \
           );
         }
       }
@@ -269,13 +269,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00108496, 0.00235427, 0.00510857, 0.0110852, 0.0240539, 0.052195" \
           );
           values ( \
-            "0.110271, 0.115957, 0.127859, 0.1526, 0.203579, 0.310734, 0.540485", \
-            "0.112278, 0.118009, 0.130181, 0.155489, 0.20751, 0.315899, 0.546561", \
-            "0.118618, 0.124361, 0.136589, 0.162311, 0.215561, 0.32581, 0.558213", \
-            "0.13908, 0.144551, 0.156373, 0.181624, 0.235065, 0.346712, 0.581196", \
-            "0.191223, 0.19738, 0.210222, 0.235937, 0.287158, 0.397629, 0.632845", \
-            "0.276947, 0.285601, 0.303799, 0.339846, 0.407909, 0.52947, 0.760196", \
-            "0.426448, 0.438695, 0.464431, 0.515766, 0.611307, 0.780868, 1.06892" \
+            "0.110288, 0.11595, 0.12786, 0.152592, 0.203575, 0.310767, 0.540479", \
+            "0.112275, 0.118025, 0.130195, 0.155502, 0.207509, 0.315902, 0.546601", \
+            "0.118609, 0.124357, 0.136593, 0.162322, 0.215572, 0.325822, 0.558208", \
+            "0.139081, 0.144549, 0.156371, 0.181644, 0.235068, 0.346712, 0.581263", \
+            "0.191218, 0.19737, 0.210223, 0.235933, 0.28715, 0.39763, 0.632901", \
+            "0.276927, 0.285854, 0.303836, 0.339838, 0.407888, 0.529386, 0.760202", \
+            "0.426293, 0.438704, 0.464439, 0.515545, 0.611249, 0.781056, 1.0688" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -286,13 +286,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00108496, 0.00235427, 0.00510857, 0.0110852, 0.0240539, 0.052195" \
           );
           values ( \
-            "0.055762, 0.0596877, 0.0683546, 0.0876074, 0.130717, 0.225108, 0.428895", \
-            "0.0583363, 0.0622316, 0.0708592, 0.0900652, 0.133113, 0.227974, 0.43173", \
-            "0.0661804, 0.069936, 0.0780851, 0.0969412, 0.139799, 0.234449, 0.438475", \
-            "0.0835767, 0.0881281, 0.0978012, 0.115769, 0.156381, 0.250088, 0.45361", \
-            "0.0992115, 0.105379, 0.118278, 0.144201, 0.194094, 0.287471, 0.489211", \
-            "0.10721, 0.115683, 0.133427, 0.168473, 0.235416, 0.358294, 0.575434", \
-            "0.0818702, 0.0942937, 0.119243, 0.168588, 0.260676, 0.425426, 0.71393" \
+            "0.0558138, 0.0597097, 0.0682769, 0.087594, 0.130604, 0.225197, 0.42892", \
+            "0.05837, 0.0621928, 0.0708203, 0.0900873, 0.133254, 0.22784, 0.431738", \
+            "0.066187, 0.0698979, 0.0782267, 0.0969771, 0.139806, 0.234445, 0.438498", \
+            "0.0835683, 0.0881261, 0.0977827, 0.115768, 0.156377, 0.250155, 0.453627", \
+            "0.099191, 0.105378, 0.118289, 0.144189, 0.19408, 0.287567, 0.489177", \
+            "0.107106, 0.115625, 0.133385, 0.168472, 0.235415, 0.358287, 0.575432", \
+            "0.082214, 0.094025, 0.118994, 0.16849, 0.260702, 0.42543, 0.713939" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -303,13 +303,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00108496, 0.00235427, 0.00510857, 0.0110852, 0.0240539, 0.052195" \
           );
           values ( \
-            "0.0752008, 0.0812874, 0.094956, 0.124592, 0.188891, 0.327997, 0.629906", \
-            "0.0750112, 0.0813595, 0.0949375, 0.124582, 0.188833, 0.327821, 0.630432", \
-            "0.0751003, 0.0813782, 0.0950663, 0.124635, 0.188838, 0.327911, 0.630385", \
-            "0.0749189, 0.0810989, 0.0950289, 0.124517, 0.188791, 0.327862, 0.630296", \
-            "0.0965592, 0.10116, 0.111841, 0.135868, 0.192802, 0.328095, 0.62985", \
-            "0.159608, 0.165922, 0.179463, 0.205991, 0.258468, 0.365861, 0.635985", \
-            "0.281071, 0.290546, 0.30933, 0.34704, 0.41649, 0.540755, 0.768609" \
+            "0.0752018, 0.0812936, 0.0949843, 0.124636, 0.188831, 0.328156, 0.630428", \
+            "0.0750351, 0.0814698, 0.0950541, 0.124527, 0.188832, 0.32799, 0.62983", \
+            "0.0751051, 0.0813905, 0.0950198, 0.124522, 0.188795, 0.327786, 0.630429", \
+            "0.0749187, 0.0812306, 0.0949833, 0.124605, 0.188662, 0.327889, 0.630472", \
+            "0.0966141, 0.101266, 0.111831, 0.135928, 0.192927, 0.328117, 0.630352", \
+            "0.159547, 0.166078, 0.179174, 0.206111, 0.258638, 0.366038, 0.635836", \
+            "0.280539, 0.29057, 0.309339, 0.346955, 0.416467, 0.540425, 0.768834" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -320,13 +320,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00108496, 0.00235427, 0.00510857, 0.0110852, 0.0240539, 0.052195" \
           );
           values ( \
-            "0.11513, 0.122342, 0.13813, 0.171346, 0.241267, 0.386983, 0.694573", \
-            "0.11405, 0.121397, 0.137016, 0.170473, 0.2409, 0.387305, 0.6951", \
-            "0.111846, 0.11888, 0.134233, 0.168075, 0.238995, 0.386249, 0.694963", \
-            "0.125176, 0.131094, 0.14429, 0.17331, 0.237809, 0.383416, 0.69462", \
-            "0.161195, 0.170123, 0.18902, 0.210753, 0.265327, 0.393176, 0.690854", \
-            "0.203384, 0.211994, 0.228779, 0.265748, 0.339783, 0.470877, 0.733017", \
-            "0.320735, 0.331337, 0.352928, 0.394435, 0.47509, 0.630033, 0.921828" \
+            "0.115218, 0.122552, 0.138022, 0.171455, 0.241175, 0.386963, 0.695713", \
+            "0.113954, 0.121372, 0.137146, 0.170685, 0.240841, 0.387457, 0.695682", \
+            "0.111939, 0.118911, 0.134289, 0.168226, 0.239136, 0.3868, 0.695643", \
+            "0.125226, 0.131014, 0.144212, 0.173202, 0.237782, 0.383525, 0.694918", \
+            "0.161241, 0.170526, 0.189016, 0.21056, 0.264976, 0.393178, 0.691021", \
+            "0.203067, 0.212115, 0.228864, 0.265915, 0.339655, 0.470989, 0.732151", \
+            "0.320543, 0.331126, 0.352341, 0.394383, 0.475002, 0.629686, 0.92253" \
           );
         }
       }
@@ -342,13 +342,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00108496, 0.00235427, 0.00510857, 0.0110852, 0.0240539, 0.052195" \
           );
           values ( \
-            "0.146517, 0.15057, 0.159277, 0.177803, 0.217056, 0.300135, 0.477256", \
-            "0.150206, 0.15431, 0.163055, 0.181678, 0.221069, 0.304293, 0.481522", \
-            "0.158346, 0.162484, 0.171368, 0.190227, 0.230009, 0.313683, 0.491312", \
-            "0.178429, 0.182613, 0.191597, 0.210702, 0.250945, 0.335381, 0.513853", \
-            "0.232954, 0.23699, 0.245529, 0.264173, 0.304065, 0.388509, 0.567464", \
-            "0.338923, 0.344513, 0.356575, 0.381297, 0.430298, 0.522196, 0.698753", \
-            "0.510953, 0.518946, 0.535817, 0.570528, 0.639532, 0.769086, 0.999202" \
+            "0.14652, 0.150574, 0.159281, 0.177807, 0.217064, 0.300138, 0.477263", \
+            "0.150217, 0.1543, 0.163046, 0.181686, 0.221082, 0.304293, 0.481523", \
+            "0.158326, 0.162484, 0.171354, 0.190225, 0.230009, 0.313682, 0.491315", \
+            "0.178431, 0.18261, 0.191605, 0.2107, 0.250944, 0.335381, 0.513862", \
+            "0.232971, 0.236991, 0.24553, 0.264171, 0.304078, 0.388508, 0.567461", \
+            "0.33891, 0.344543, 0.356567, 0.381362, 0.430283, 0.522161, 0.698761", \
+            "0.51096, 0.518989, 0.535832, 0.57053, 0.6395, 0.769086, 0.999236" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -359,13 +359,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00108496, 0.00235427, 0.00510857, 0.0110852, 0.0240539, 0.052195" \
           );
           values ( \
-            "0.111077, 0.116212, 0.126175, 0.147143, 0.191675, 0.286478, 0.490039", \
-            "0.113207, 0.118631, 0.128704, 0.149955, 0.194682, 0.289664, 0.493459", \
-            "0.119558, 0.124836, 0.135034, 0.156374, 0.201278, 0.296423, 0.500258", \
-            "0.130594, 0.136306, 0.146565, 0.16828, 0.213525, 0.309038, 0.513062", \
-            "0.1392, 0.145706, 0.158278, 0.18448, 0.23692, 0.334761, 0.538756", \
-            "0.147613, 0.155024, 0.170525, 0.201868, 0.263613, 0.381591, 0.601898", \
-            "0.140851, 0.150521, 0.17091, 0.212077, 0.29143, 0.437736, 0.703886" \
+            "0.112388, 0.117057, 0.126991, 0.148109, 0.192601, 0.287231, 0.490719", \
+            "0.114713, 0.119466, 0.129575, 0.150812, 0.195408, 0.290315, 0.493919", \
+            "0.121008, 0.125743, 0.135878, 0.157219, 0.202109, 0.297127, 0.501055", \
+            "0.132571, 0.137448, 0.147768, 0.169366, 0.214468, 0.309773, 0.513689", \
+            "0.140833, 0.146837, 0.159502, 0.185499, 0.237858, 0.335641, 0.539419", \
+            "0.147903, 0.155244, 0.170744, 0.202108, 0.26398, 0.382062, 0.602357", \
+            "0.140876, 0.150557, 0.1709, 0.212089, 0.291458, 0.437817, 0.704095" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -376,13 +376,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00108496, 0.00235427, 0.00510857, 0.0110852, 0.0240539, 0.052195" \
           );
           values ( \
-            "0.122173, 0.127125, 0.138012, 0.16155, 0.211953, 0.32073, 0.555736", \
-            "0.122286, 0.127312, 0.138031, 0.161542, 0.211951, 0.320737, 0.55579", \
-            "0.122174, 0.127378, 0.137994, 0.161547, 0.211969, 0.320734, 0.5558", \
-            "0.122061, 0.127094, 0.13809, 0.161531, 0.211891, 0.320707, 0.5559", \
-            "0.133604, 0.138015, 0.147291, 0.168223, 0.214773, 0.320472, 0.55582", \
-            "0.203749, 0.208344, 0.218249, 0.238366, 0.278102, 0.362821, 0.568716", \
-            "0.340131, 0.346812, 0.360612, 0.388758, 0.442165, 0.540457, 0.720455" \
+            "0.122094, 0.127158, 0.138009, 0.161519, 0.211959, 0.320734, 0.555779", \
+            "0.122122, 0.127216, 0.138166, 0.161512, 0.211969, 0.320737, 0.5558", \
+            "0.122257, 0.127373, 0.138156, 0.161564, 0.211977, 0.32074, 0.555921", \
+            "0.12208, 0.127095, 0.138029, 0.161497, 0.211919, 0.320719, 0.555737", \
+            "0.133427, 0.137964, 0.147322, 0.168118, 0.214791, 0.32045, 0.555849", \
+            "0.203632, 0.20845, 0.218186, 0.238309, 0.27814, 0.36248, 0.56871", \
+            "0.340189, 0.34683, 0.360638, 0.388672, 0.442078, 0.540445, 0.720328" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -393,13 +393,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00108496, 0.00235427, 0.00510857, 0.0110852, 0.0240539, 0.052195" \
           );
           values ( \
-            "0.136861, 0.143213, 0.15653, 0.185623, 0.250013, 0.39026, 0.695444", \
-            "0.137047, 0.14304, 0.156584, 0.185589, 0.249882, 0.390323, 0.695203", \
-            "0.137167, 0.143209, 0.156727, 0.185603, 0.24988, 0.390439, 0.695308", \
-            "0.14578, 0.150769, 0.163047, 0.190262, 0.251755, 0.390736, 0.695563", \
-            "0.187081, 0.190882, 0.200359, 0.222685, 0.275753, 0.40324, 0.69672", \
-            "0.253961, 0.25901, 0.270995, 0.297629, 0.355, 0.470361, 0.734845", \
-            "0.391365, 0.397192, 0.409962, 0.437152, 0.497393, 0.626649, 0.895332" \
+            "0.137154, 0.143062, 0.156291, 0.185576, 0.249816, 0.389867, 0.696027", \
+            "0.137194, 0.143297, 0.156606, 0.185608, 0.250041, 0.390459, 0.696029", \
+            "0.137362, 0.143448, 0.15671, 0.185626, 0.249861, 0.390384, 0.69565", \
+            "0.145191, 0.150476, 0.162713, 0.18998, 0.251797, 0.390315, 0.695625", \
+            "0.185532, 0.189856, 0.199528, 0.221763, 0.275478, 0.403268, 0.695748", \
+            "0.253455, 0.259044, 0.270502, 0.297352, 0.354942, 0.469934, 0.734529", \
+            "0.391368, 0.397097, 0.409855, 0.437221, 0.497016, 0.626167, 0.895315" \
           );
         }
       }
@@ -415,13 +415,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00108496, 0.00235427, 0.00510857, 0.0110852, 0.0240539, 0.052195" \
           );
           values ( \
-            "0.112796, 0.115938, 0.122677, 0.13683, 0.166054, 0.225578, 0.347603", \
-            "0.115508, 0.118655, 0.125409, 0.139558, 0.168768, 0.228329, 0.350352", \
-            "0.123535, 0.12668, 0.133431, 0.147625, 0.176873, 0.236448, 0.358535", \
-            "0.145293, 0.148416, 0.155135, 0.169211, 0.198434, 0.258056, 0.380246", \
-            "0.203388, 0.206581, 0.213206, 0.226851, 0.254095, 0.312319, 0.434082", \
-            "0.296505, 0.300907, 0.310277, 0.329628, 0.367932, 0.43953, 0.565761", \
-            "0.432547, 0.43876, 0.451848, 0.478872, 0.532732, 0.635012, 0.817073" \
+            "0.112797, 0.115939, 0.12268, 0.136837, 0.166048, 0.225593, 0.347603", \
+            "0.115495, 0.118656, 0.125409, 0.139559, 0.168768, 0.228317, 0.350352", \
+            "0.123545, 0.126678, 0.133461, 0.147605, 0.176874, 0.236446, 0.358533", \
+            "0.145295, 0.148427, 0.155125, 0.169209, 0.198439, 0.258054, 0.380239", \
+            "0.203401, 0.206585, 0.2132, 0.226882, 0.254096, 0.312318, 0.434089", \
+            "0.296499, 0.300885, 0.310302, 0.329632, 0.367943, 0.439596, 0.565755", \
+            "0.43254, 0.438708, 0.451805, 0.478818, 0.532804, 0.635007, 0.817191" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -432,13 +432,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00108496, 0.00235427, 0.00510857, 0.0110852, 0.0240539, 0.052195" \
           );
           values ( \
-            "0.140171, 0.146386, 0.157461, 0.177871, 0.222731, 0.317749, 0.521515", \
-            "0.142958, 0.149175, 0.159367, 0.181122, 0.226227, 0.321617, 0.525652", \
-            "0.149507, 0.156242, 0.166544, 0.188378, 0.233631, 0.32938, 0.534116", \
-            "0.161986, 0.168931, 0.179243, 0.201222, 0.246651, 0.342479, 0.54759", \
-            "0.173815, 0.181239, 0.193306, 0.217789, 0.266475, 0.362778, 0.567511", \
-            "0.180688, 0.187713, 0.201358, 0.229441, 0.285653, 0.395839, 0.608505", \
-            "0.190716, 0.19887, 0.215831, 0.250399, 0.317901, 0.444996, 0.68553" \
+            "0.144108, 0.148856, 0.158948, 0.180165, 0.224777, 0.319557, 0.523313", \
+            "0.146879, 0.151646, 0.161912, 0.183334, 0.228324, 0.323497, 0.527231", \
+            "0.15373, 0.158629, 0.168954, 0.19062, 0.235815, 0.3315, 0.535505", \
+            "0.166418, 0.171192, 0.181562, 0.203359, 0.248724, 0.344625, 0.549355", \
+            "0.178134, 0.183808, 0.195814, 0.220215, 0.268676, 0.365053, 0.569714", \
+            "0.182529, 0.18905, 0.202542, 0.230732, 0.28695, 0.397126, 0.609867", \
+            "0.190792, 0.198859, 0.2159, 0.250529, 0.318035, 0.445289, 0.68609" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -449,13 +449,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00108496, 0.00235427, 0.00510857, 0.0110852, 0.0240539, 0.052195" \
           );
           values ( \
-            "0.1201, 0.123556, 0.13098, 0.146737, 0.180606, 0.252953, 0.407747", \
-            "0.119441, 0.122989, 0.130453, 0.146383, 0.180332, 0.252704, 0.407755", \
-            "0.118085, 0.121604, 0.129181, 0.145473, 0.179657, 0.252404, 0.407591", \
-            "0.113939, 0.117501, 0.125232, 0.141739, 0.177462, 0.251581, 0.407324", \
-            "0.134566, 0.137457, 0.143551, 0.157102, 0.186818, 0.25359, 0.40635", \
-            "0.211948, 0.215443, 0.222333, 0.237056, 0.265949, 0.319994, 0.443042", \
-            "0.358763, 0.363988, 0.373997, 0.394664, 0.434185, 0.506297, 0.634664" \
+            "0.120193, 0.123624, 0.130978, 0.146654, 0.180657, 0.252858, 0.407822", \
+            "0.119507, 0.123008, 0.130452, 0.146429, 0.180332, 0.252719, 0.407759", \
+            "0.11815, 0.121674, 0.129291, 0.145329, 0.179662, 0.25245, 0.407654", \
+            "0.113942, 0.11738, 0.125181, 0.141733, 0.177405, 0.251582, 0.407482", \
+            "0.134555, 0.137429, 0.143573, 0.157058, 0.186762, 0.253568, 0.406354", \
+            "0.211994, 0.21528, 0.222633, 0.23717, 0.26595, 0.320051, 0.44281", \
+            "0.358637, 0.363959, 0.373961, 0.394611, 0.434407, 0.506359, 0.634665" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -466,13 +466,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00108496, 0.00235427, 0.00510857, 0.0110852, 0.0240539, 0.052195" \
           );
           values ( \
-            "0.137539, 0.143537, 0.156986, 0.186124, 0.249935, 0.390486, 0.695562", \
-            "0.137833, 0.14388, 0.157082, 0.18605, 0.249947, 0.390521, 0.694663", \
-            "0.138646, 0.144496, 0.157586, 0.186224, 0.250118, 0.390017, 0.69589", \
-            "0.142607, 0.147721, 0.160341, 0.188345, 0.251127, 0.390782, 0.695394", \
-            "0.172605, 0.176141, 0.186518, 0.210314, 0.266419, 0.397178, 0.69511", \
-            "0.23961, 0.24394, 0.254154, 0.277659, 0.331455, 0.448091, 0.723926", \
-            "0.37718, 0.382165, 0.392369, 0.414349, 0.466984, 0.585878, 0.849332" \
+            "0.137414, 0.14373, 0.156844, 0.18602, 0.250201, 0.389995, 0.695447", \
+            "0.137846, 0.143861, 0.157152, 0.186234, 0.250094, 0.39046, 0.694716", \
+            "0.138184, 0.14434, 0.157444, 0.186224, 0.250333, 0.390467, 0.694969", \
+            "0.141932, 0.147589, 0.160151, 0.188114, 0.251037, 0.390235, 0.694606", \
+            "0.170181, 0.174758, 0.18498, 0.208965, 0.265494, 0.396929, 0.696361", \
+            "0.238336, 0.243112, 0.252993, 0.27686, 0.330542, 0.447819, 0.722073", \
+            "0.377151, 0.381883, 0.391793, 0.414301, 0.466537, 0.58576, 0.849316" \
           );
         }
       }

@@ -100,25 +100,25 @@ library ("adx_ss_100C_1v60") {
       voltage_name : "VPWR";
     }
     pin ("A") {
-      capacitance : 0.0154168;
+      capacitance : 0.0151816;
       direction : "input";
-      fall_capacitance : 0.0154182;
-      rise_capacitance : 0.0154154;
+      fall_capacitance : 0.0151118;
+      rise_capacitance : 0.0152514;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
     pin ("B") {
-      capacitance : 0.0148645;
+      capacitance : 0.014914;
       direction : "input";
-      fall_capacitance : 0.0148397;
-      rise_capacitance : 0.0148892;
+      fall_capacitance : 0.0149057;
+      rise_capacitance : 0.0149223;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
     pin ("Y") {
       direction : "output";
       function : "(!A&!B) | (A&B)";
-      max_capacitance : 0.0813005;
+      max_capacitance : 0.0813107;
       max_transition : 1.5;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -133,13 +133,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0290002, 0.0292203, 0.0291829, 0.0294151, 0.0297107, 0.0299739, 0.0301713", \
-            "0.0285264, 0.0288163, 0.0288926, 0.0291256, 0.029541, 0.0296852, 0.0298828", \
-            "0.0277651, 0.0280037, 0.0280783, 0.0282942, 0.0285869, 0.0288473, 0.0290489", \
-            "0.0266626, 0.0268816, 0.0269541, 0.0271652, 0.0274575, 0.027723, 0.0279239", \
-            "0.0267393, 0.0268908, 0.0269351, 0.0271407, 0.0274384, 0.0277227, 0.027931", \
-            "0.0329417, 0.0329277, 0.0329728, 0.0331584, 0.0334292, 0.0339367, 0.0340498", \
-            "0.0577165, 0.0575446, 0.0574988, 0.0575722, 0.0577748, 0.057962, 0.0585846" \
+            "0.0278609, 0.0278488, 0.0279383, 0.0288684, 0.0294614, 0.0298218, 0.0300674", \
+            "0.0281104, 0.0281324, 0.0282166, 0.0285801, 0.0291728, 0.029533, 0.029779", \
+            "0.0275828, 0.0275798, 0.0276662, 0.0278873, 0.0283298, 0.02869, 0.0289373", \
+            "0.0264841, 0.0264971, 0.0265747, 0.0267934, 0.0271973, 0.0275583, 0.0278053", \
+            "0.0265745, 0.0265448, 0.0266033, 0.0268109, 0.0272114, 0.0275772, 0.0278211", \
+            "0.0326834, 0.0326639, 0.0327127, 0.0329047, 0.0332773, 0.0337044, 0.0339691", \
+            "0.0575481, 0.0574861, 0.0574379, 0.0575096, 0.0577104, 0.0579555, 0.058462" \
           );
         }
         rise_power (power_outputs_1) {
@@ -150,13 +150,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0630343, 0.0631533, 0.0628715, 0.0626906, 0.0626048, 0.0626314, 0.0627042", \
-            "0.0625495, 0.062803, 0.0626264, 0.062447, 0.062458, 0.0623899, 0.0624677", \
-            "0.0622543, 0.0624282, 0.062251, 0.0620553, 0.0619688, 0.0619957, 0.0620734", \
-            "0.0617095, 0.0618471, 0.0616678, 0.0614706, 0.0613807, 0.0614148, 0.0614868", \
-            "0.0620072, 0.0620446, 0.061845, 0.0616309, 0.0615299, 0.0615803, 0.0616623", \
-            "0.0681259, 0.0680302, 0.0678785, 0.0677253, 0.0676602, 0.0678444, 0.0680287", \
-            "0.0924358, 0.0923508, 0.0921804, 0.0919839, 0.0918645, 0.0932592, 0.0919197" \
+            "0.0618136, 0.0617569, 0.061953, 0.0621678, 0.0622976, 0.0624393, 0.0625713", \
+            "0.0620231, 0.0619362, 0.0618406, 0.0619221, 0.0620523, 0.062199, 0.0623339", \
+            "0.0618732, 0.0617725, 0.0616275, 0.0616062, 0.0616911, 0.0618288, 0.0619632", \
+            "0.0614242, 0.0613132, 0.0611563, 0.0610689, 0.0611307, 0.061262, 0.0613951", \
+            "0.0616968, 0.0615671, 0.0613677, 0.0612525, 0.0613028, 0.0614321, 0.0615571", \
+            "0.0677653, 0.0676591, 0.0674827, 0.0673288, 0.0674544, 0.0676351, 0.067784", \
+            "0.0921705, 0.0920706, 0.0918912, 0.0916932, 0.0915729, 0.0916326, 0.0917531" \
           );
         }
       }
@@ -171,13 +171,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0301576, 0.0302567, 0.0304634, 0.0308023, 0.031097, 0.0312038, 0.0313316", \
-            "0.0298409, 0.0300457, 0.0302713, 0.0306163, 0.0308758, 0.0310201, 0.0311513", \
-            "0.0295859, 0.0296944, 0.0299036, 0.0302342, 0.0305047, 0.0306761, 0.0307992", \
-            "0.0296251, 0.0296946, 0.0298323, 0.0301252, 0.0304282, 0.0306419, 0.0308185", \
-            "0.032168, 0.0321509, 0.0321678, 0.0323164, 0.0326059, 0.0329244, 0.0331714", \
-            "0.0420795, 0.0419704, 0.0418186, 0.0417586, 0.0419108, 0.0422344, 0.042847", \
-            "0.073029, 0.0727985, 0.0723651, 0.0718832, 0.0715903, 0.0717741, 0.0719663" \
+            "0.0313818, 0.0314844, 0.0317396, 0.0328893, 0.0334192, 0.0336526, 0.0337628", \
+            "0.0318597, 0.0319203, 0.0321087, 0.0326965, 0.0332307, 0.0334659, 0.0335756", \
+            "0.0318096, 0.0318968, 0.0320539, 0.0324044, 0.0328496, 0.0330919, 0.0332056", \
+            "0.0319154, 0.0319248, 0.0320709, 0.0323707, 0.0327785, 0.0330756, 0.0332204", \
+            "0.0344274, 0.034419, 0.0344368, 0.0345995, 0.0349262, 0.0352956, 0.0354981", \
+            "0.044371, 0.044261, 0.0441225, 0.0440662, 0.0441976, 0.0445205, 0.0448034", \
+            "0.0753089, 0.0750658, 0.0746524, 0.0741674, 0.0738528, 0.0738058, 0.0740626" \
           );
         }
         rise_power (power_outputs_1) {
@@ -188,13 +188,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.00362476, 0.00366215, 0.00376982, 0.00396746, 0.0041271, 0.0041832, 0.00420574", \
-            "0.00342304, 0.00346376, 0.00357438, 0.00377542, 0.00393102, 0.00399241, 0.00401351", \
-            "0.00280016, 0.00283556, 0.00294281, 0.00313963, 0.0033013, 0.0033693, 0.00339113", \
-            "0.00208835, 0.00211601, 0.00219542, 0.00235678, 0.00252522, 0.00261397, 0.00264702", \
-            "0.00361859, 0.00357504, 0.0035266, 0.00352992, 0.00361314, 0.00370992, 0.00376709", \
-            "0.0128196, 0.0126882, 0.0124728, 0.0122026, 0.0119919, 0.0119274, 0.0119197", \
-            "0.0435908, 0.043347, 0.0429146, 0.0422643, 0.0414659, 0.0407797, 0.0404262" \
+            "0.00312213, 0.00327502, 0.00357663, 0.00388594, 0.00406408, 0.00413191, 0.00415726", \
+            "0.00325422, 0.00327282, 0.00343792, 0.00370317, 0.00387764, 0.00395639, 0.00397073", \
+            "0.00274498, 0.0028215, 0.00291443, 0.00311343, 0.00329364, 0.00335406, 0.00337779", \
+            "0.00203583, 0.00205728, 0.00214837, 0.00232781, 0.0025019, 0.00259218, 0.00262513", \
+            "0.00357879, 0.00353431, 0.00348531, 0.00350488, 0.0035942, 0.00369122, 0.00374675", \
+            "0.0127827, 0.0126467, 0.0124102, 0.0121408, 0.0119761, 0.0119016, 0.011906", \
+            "0.0435703, 0.0433288, 0.0428965, 0.0422484, 0.0414463, 0.0407693, 0.0404017" \
           );
         }
       }
@@ -209,13 +209,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0299172, 0.0300222, 0.0301605, 0.0304506, 0.0307624, 0.0309568, 0.0310671", \
-            "0.0294073, 0.029644, 0.0297824, 0.0300719, 0.0303753, 0.0305694, 0.0306653", \
-            "0.0288583, 0.0290513, 0.0291887, 0.02947, 0.0297741, 0.029972, 0.0300659", \
-            "0.0282321, 0.0284131, 0.0285522, 0.0288321, 0.0291347, 0.0293352, 0.0294277", \
-            "0.0287984, 0.0289242, 0.0290533, 0.0293232, 0.0296258, 0.029844, 0.029949", \
-            "0.0356125, 0.0355585, 0.0356318, 0.0358484, 0.0361553, 0.0364629, 0.0366351", \
-            "0.0629632, 0.0628767, 0.0628318, 0.0629103, 0.0631223, 0.0635645, 0.0637038" \
+            "0.0289871, 0.0289766, 0.0291198, 0.0300218, 0.030576, 0.030858, 0.0309989", \
+            "0.0290628, 0.0291026, 0.0292445, 0.0296341, 0.0301887, 0.0304711, 0.0306124", \
+            "0.0287015, 0.0287286, 0.0288692, 0.029159, 0.0295898, 0.0298714, 0.0300123", \
+            "0.0281057, 0.028102, 0.0282486, 0.0285378, 0.0289486, 0.0292301, 0.0293714", \
+            "0.0286694, 0.0286842, 0.0288093, 0.0290618, 0.0294578, 0.0297476, 0.0298931", \
+            "0.0353966, 0.0354028, 0.0354743, 0.0356962, 0.0360754, 0.036413, 0.0365891", \
+            "0.062916, 0.0629073, 0.0628102, 0.0628883, 0.0630956, 0.0633092, 0.0636348" \
           );
         }
         rise_power (power_outputs_1) {
@@ -226,13 +226,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0692939, 0.0693655, 0.0691909, 0.0690238, 0.0689829, 0.069035, 0.0691685", \
-            "0.0688007, 0.0692539, 0.0690793, 0.0689099, 0.0688497, 0.0689034, 0.069013", \
-            "0.0687058, 0.0690299, 0.0688551, 0.0686659, 0.0686076, 0.068675, 0.0687847", \
-            "0.0678801, 0.0681572, 0.0679807, 0.0677886, 0.0677271, 0.0678018, 0.0679114", \
-            "0.0671902, 0.0672364, 0.0670544, 0.0668446, 0.0667547, 0.0668088, 0.0669063", \
-            "0.0736064, 0.0734748, 0.0733117, 0.0731366, 0.0731248, 0.0733468, 0.0733621", \
-            "0.10086, 0.100745, 0.100559, 0.100328, 0.10017, 0.100126, 0.100151" \
+            "0.0681351, 0.0681938, 0.0684228, 0.0686374, 0.0687762, 0.0689251, 0.0690558", \
+            "0.0685228, 0.068427, 0.0683489, 0.068498, 0.0686397, 0.0687916, 0.0689255", \
+            "0.0685197, 0.0684205, 0.0683027, 0.0683074, 0.068419, 0.0685681, 0.0687052", \
+            "0.0678346, 0.0677331, 0.0675747, 0.0675146, 0.0675916, 0.0677331, 0.067865", \
+            "0.0669416, 0.0668308, 0.0666452, 0.06653, 0.066586, 0.0667217, 0.0668488", \
+            "0.0731444, 0.0730252, 0.0728401, 0.0726994, 0.0728215, 0.0729972, 0.0731422", \
+            "0.10054, 0.100429, 0.100237, 0.100008, 0.0998461, 0.0998438, 0.100021" \
           );
         }
       }
@@ -247,13 +247,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0417995, 0.0420507, 0.042385, 0.0424971, 0.0428733, 0.0431971, 0.0434459", \
-            "0.0412099, 0.041867, 0.0419941, 0.0422735, 0.0426131, 0.042939, 0.0431908", \
-            "0.0411613, 0.0415624, 0.0416857, 0.0419608, 0.0422963, 0.0426206, 0.042863", \
-            "0.0412822, 0.0416319, 0.0416996, 0.0419364, 0.0422768, 0.0426285, 0.042897", \
-            "0.0439146, 0.0440316, 0.0440061, 0.0441132, 0.0443971, 0.044832, 0.0451787", \
-            "0.0542624, 0.0542082, 0.0540382, 0.0539455, 0.0540414, 0.0545487, 0.0552171", \
-            "0.0867668, 0.0865189, 0.0860991, 0.0856414, 0.0853651, 0.0854974, 0.0858124" \
+            "0.0406912, 0.0406959, 0.041042, 0.0422734, 0.0428823, 0.0432094, 0.0434126", \
+            "0.0412642, 0.0411858, 0.0413342, 0.0420129, 0.0426227, 0.0429502, 0.0431536", \
+            "0.0412626, 0.0412709, 0.041381, 0.0416714, 0.0422824, 0.0426136, 0.0428197", \
+            "0.0414645, 0.0414516, 0.0415137, 0.0417815, 0.0422475, 0.042612, 0.0428408", \
+            "0.0439808, 0.0439363, 0.0439231, 0.0440413, 0.0443739, 0.0447859, 0.0450657", \
+            "0.0542941, 0.0541774, 0.0540102, 0.0539165, 0.0540137, 0.054375, 0.054714", \
+            "0.0867464, 0.0865035, 0.0860954, 0.0856279, 0.0853206, 0.0852699, 0.0855623" \
           );
         }
         rise_power (power_outputs_1) {
@@ -264,13 +264,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "-2.85891e-05, 0.00011249, 0.000338184, 0.000449139, 0.000663075, 0.000808455, 0.000913061", \
-            "-0.00072376, -0.000464612, -0.000355521, -0.000150029, 4.46215e-05, 0.000189901, 0.000293461", \
-            "-0.00200847, -0.00180753, -0.00170005, -0.00149753, -0.00130224, -0.00115506, -0.0010554", \
-            "-0.00365774, -0.00347888, -0.00340308, -0.00322499, -0.0030278, -0.00286916, -0.00275897", \
-            "-0.00314023, -0.00309926, -0.00311199, -0.00305385, -0.00291795, -0.00274346, -0.00260619", \
-            "0.0055436, 0.00544923, 0.00526174, 0.00504978, 0.00491524, 0.00502164, 0.00504759", \
-            "0.0375729, 0.0373402, 0.0369274, 0.0363167, 0.0356071, 0.0350167, 0.0348425" \
+            "-0.00073573, -0.000563599, -0.0002179, 0.000187321, 0.000497215, 0.000692774, 0.000829805", \
+            "-0.00107836, -0.000992624, -0.000795846, -0.00042531, -0.000117543, 7.55399e-05, 0.000210776", \
+            "-0.00218855, -0.00213507, -0.00202315, -0.00170716, -0.00142675, -0.00123954, -0.00111093", \
+            "-0.00376667, -0.00374125, -0.00364099, -0.00339986, -0.00313109, -0.00294018, -0.00280988", \
+            "-0.00324256, -0.00327414, -0.00328287, -0.00318157, -0.00298859, -0.00279261, -0.00265043", \
+            "0.00547013, 0.00535246, 0.00516513, 0.00495181, 0.00486116, 0.00491854, 0.00502619", \
+            "0.0375428, 0.0373107, 0.0368975, 0.0362883, 0.0362973, 0.0349826, 0.0347806" \
           );
         }
       }
@@ -288,13 +288,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.553062, 0.574669, 0.620845, 0.715556, 0.918222, 1.40217, 2.63541", \
-            "0.556977, 0.578571, 0.624801, 0.719495, 0.922189, 1.40608, 2.63907", \
-            "0.567699, 0.589421, 0.63547, 0.730185, 0.932856, 1.41676, 2.64981", \
-            "0.610199, 0.631758, 0.677912, 0.77259, 0.975306, 1.45919, 2.69224", \
-            "0.744385, 0.76617, 0.812247, 0.907106, 1.11005, 1.59404, 2.82713", \
-            "1.02574, 1.04757, 1.09427, 1.18999, 1.3939, 1.87907, 3.11259", \
-            "1.59745, 1.62092, 1.6708, 1.77149, 1.98145, 2.46815, 3.69992" \
+            "0.553085, 0.574655, 0.620836, 0.715565, 0.918256, 1.40213, 2.63495", \
+            "0.556976, 0.57858, 0.624724, 0.719489, 0.922173, 1.40599, 2.63882", \
+            "0.567692, 0.589293, 0.635472, 0.730182, 0.932873, 1.41689, 2.64988", \
+            "0.610149, 0.631751, 0.677922, 0.772591, 0.975264, 1.4592, 2.69249", \
+            "0.744495, 0.766117, 0.812307, 0.907131, 1.11004, 1.59391, 2.82732", \
+            "1.02577, 1.04766, 1.09435, 1.19002, 1.39382, 1.87893, 3.11252", \
+            "1.59734, 1.62106, 1.67091, 1.77149, 1.98141, 2.46825, 3.69993" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -305,13 +305,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.658677, 0.680502, 0.723134, 0.803152, 0.969203, 1.37297, 2.40637", \
-            "0.660101, 0.682362, 0.725038, 0.805016, 0.971141, 1.37486, 2.408", \
-            "0.6701, 0.691984, 0.734628, 0.814625, 0.980687, 1.38448, 2.41686", \
-            "0.702143, 0.723863, 0.766552, 0.846536, 1.0126, 1.41635, 2.44954", \
-            "0.772104, 0.793857, 0.836717, 0.916805, 1.08281, 1.4868, 2.52034", \
-            "0.848682, 0.869115, 0.910019, 0.988408, 1.15369, 1.55626, 2.59044", \
-            "0.848769, 0.869767, 0.911729, 0.991831, 1.15958, 1.56612, 2.59958" \
+            "0.659089, 0.680755, 0.723482, 0.803458, 0.969366, 1.37302, 2.40684", \
+            "0.660869, 0.682621, 0.725334, 0.805297, 0.971337, 1.37479, 2.40795", \
+            "0.67049, 0.692159, 0.734869, 0.814863, 0.980877, 1.38441, 2.41808", \
+            "0.702256, 0.724077, 0.766708, 0.846709, 1.01273, 1.41627, 2.44957", \
+            "0.772288, 0.794055, 0.836939, 0.91705, 1.08313, 1.48698, 2.51937", \
+            "0.848875, 0.869427, 0.910263, 0.988647, 1.15403, 1.55645, 2.59089", \
+            "0.848988, 0.870029, 0.912043, 0.992182, 1.15997, 1.56707, 2.6004" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -322,13 +322,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0649811, 0.0817066, 0.120182, 0.21093, 0.441773, 1.05819, 2.67731", \
-            "0.0650579, 0.081904, 0.120084, 0.210896, 0.441555, 1.05776, 2.67619", \
-            "0.0650484, 0.081787, 0.12014, 0.210905, 0.441764, 1.05774, 2.67633", \
-            "0.0651412, 0.081739, 0.120248, 0.210987, 0.441449, 1.05792, 2.67542", \
-            "0.0655142, 0.082263, 0.12073, 0.211288, 0.441908, 1.05792, 2.67475", \
-            "0.0664675, 0.0837139, 0.122398, 0.213198, 0.443065, 1.05903, 2.67719", \
-            "0.0757545, 0.0937613, 0.133582, 0.224937, 0.452218, 1.06018, 2.67631" \
+            "0.0649572, 0.0817796, 0.120054, 0.210925, 0.441579, 1.05785, 2.67569", \
+            "0.0650579, 0.081795, 0.120264, 0.210939, 0.441768, 1.05794, 2.67537", \
+            "0.0649222, 0.0818799, 0.120121, 0.210937, 0.441563, 1.05788, 2.67681", \
+            "0.0649843, 0.0817604, 0.120222, 0.210972, 0.441798, 1.05786, 2.67722", \
+            "0.065566, 0.082267, 0.12069, 0.21118, 0.441907, 1.05812, 2.67721", \
+            "0.066424, 0.08368, 0.122375, 0.213169, 0.443077, 1.05955, 2.67721", \
+            "0.075908, 0.093806, 0.133755, 0.224937, 0.451992, 1.05954, 2.67638" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -339,13 +339,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0866589, 0.103275, 0.136563, 0.213833, 0.430261, 1.03207, 2.60781", \
-            "0.0869252, 0.102854, 0.136484, 0.21426, 0.430449, 1.03207, 2.60591", \
-            "0.0869801, 0.103151, 0.136689, 0.213941, 0.430414, 1.03203, 2.60167", \
-            "0.0872651, 0.10327, 0.136768, 0.213817, 0.430488, 1.03126, 2.60116", \
-            "0.0880445, 0.104342, 0.137449, 0.214602, 0.430007, 1.03206, 2.60788", \
-            "0.0809443, 0.0972775, 0.131218, 0.210342, 0.427943, 1.0294, 2.60857", \
-            "0.0839531, 0.0998842, 0.134685, 0.214587, 0.433128, 1.03326, 2.59877" \
+            "0.0872212, 0.102851, 0.137108, 0.214254, 0.429824, 1.03065, 2.6082", \
+            "0.0874524, 0.103335, 0.137033, 0.214293, 0.430378, 1.02983, 2.60371", \
+            "0.0870439, 0.103181, 0.136979, 0.21419, 0.429942, 1.03016, 2.6064", \
+            "0.087657, 0.10331, 0.136911, 0.214334, 0.430209, 1.03004, 2.60066", \
+            "0.088204, 0.103965, 0.137473, 0.214776, 0.430328, 1.03174, 2.60182", \
+            "0.081465, 0.096823, 0.131081, 0.210143, 0.428391, 1.02859, 2.60874", \
+            "0.08391, 0.100071, 0.134671, 0.214635, 0.433544, 1.03561, 2.60054" \
           );
         }
       }
@@ -363,13 +363,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.230559, 0.251833, 0.297373, 0.390579, 0.590649, 1.07187, 2.30028", \
-            "0.233544, 0.254866, 0.300446, 0.393643, 0.593712, 1.07497, 2.30333", \
-            "0.244814, 0.265978, 0.311434, 0.404495, 0.604656, 1.08633, 2.31716", \
-            "0.28431, 0.305013, 0.349532, 0.442231, 0.64289, 1.12504, 2.35589", \
-            "0.354038, 0.375456, 0.422236, 0.520615, 0.727471, 1.21125, 2.44273", \
-            "0.43827, 0.462151, 0.511173, 0.611668, 0.824577, 1.32307, 2.56052", \
-            "0.493778, 0.523974, 0.5857, 0.702912, 0.937169, 1.45352, 2.70559" \
+            "0.231826, 0.253255, 0.299192, 0.392833, 0.593325, 1.07506, 2.30613", \
+            "0.234865, 0.256242, 0.302199, 0.395896, 0.596414, 1.07819, 2.30921", \
+            "0.245912, 0.267282, 0.31304, 0.40662, 0.607204, 1.08895, 2.31998", \
+            "0.284939, 0.305727, 0.350611, 0.443731, 0.644777, 1.12711, 2.3589", \
+            "0.354336, 0.375932, 0.422765, 0.521369, 0.728504, 1.21255, 2.44434", \
+            "0.438663, 0.462478, 0.511653, 0.612171, 0.825193, 1.32371, 2.56294", \
+            "0.494779, 0.524198, 0.586116, 0.703279, 0.937594, 1.45392, 2.70588" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -380,13 +380,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.225864, 0.243335, 0.279979, 0.354442, 0.517614, 0.919323, 1.9514", \
-            "0.229244, 0.246706, 0.28334, 0.357854, 0.520911, 0.92281, 1.9551", \
-            "0.23991, 0.257365, 0.293959, 0.368453, 0.531605, 0.933608, 1.96467", \
-            "0.280896, 0.298228, 0.334563, 0.408807, 0.572106, 0.97418, 2.00655", \
-            "0.388665, 0.407147, 0.445502, 0.522761, 0.688454, 1.09097, 2.12333", \
-            "0.577742, 0.600742, 0.647047, 0.734176, 0.909575, 1.3203, 2.35486", \
-            "0.928759, 0.958772, 1.01971, 1.13294, 1.33661, 1.77575, 2.84338" \
+            "0.225906, 0.243348, 0.279991, 0.354483, 0.517528, 0.919386, 1.95166", \
+            "0.229245, 0.246709, 0.283351, 0.357827, 0.520931, 0.922983, 1.95505", \
+            "0.239911, 0.257366, 0.293956, 0.368455, 0.531603, 0.933596, 1.96581", \
+            "0.280903, 0.298237, 0.334565, 0.408808, 0.572012, 0.974263, 2.00656", \
+            "0.388699, 0.407168, 0.445509, 0.522764, 0.688449, 1.09092, 2.1234", \
+            "0.577779, 0.600803, 0.646999, 0.734168, 0.909562, 1.32027, 2.35512", \
+            "0.928714, 0.958788, 1.01968, 1.13292, 1.33664, 1.77588, 2.84301" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -397,13 +397,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0586607, 0.0752503, 0.113653, 0.205258, 0.43785, 1.05552, 2.6735", \
-            "0.0586592, 0.0752657, 0.113614, 0.205148, 0.437935, 1.05543, 2.67325", \
-            "0.0585281, 0.0751025, 0.113601, 0.205217, 0.438029, 1.05549, 2.67386", \
-            "0.0583416, 0.075165, 0.113885, 0.205696, 0.437954, 1.05499, 2.6747", \
-            "0.0663881, 0.0840421, 0.124841, 0.21928, 0.44608, 1.0563, 2.67584", \
-            "0.0839459, 0.100696, 0.13936, 0.230775, 0.46206, 1.07903, 2.68265", \
-            "0.125174, 0.14567, 0.187733, 0.279332, 0.506928, 1.10722, 2.70645" \
+            "0.0593309, 0.076014, 0.114663, 0.206177, 0.438333, 1.05562, 2.67433", \
+            "0.0594136, 0.0760109, 0.114626, 0.206238, 0.438145, 1.05531, 2.67373", \
+            "0.0592322, 0.0759188, 0.11464, 0.206229, 0.43821, 1.05621, 2.6756", \
+            "0.058769, 0.0756601, 0.114679, 0.20645, 0.438559, 1.05556, 2.67525", \
+            "0.06655, 0.08407, 0.125038, 0.2195, 0.446643, 1.05734, 2.67375", \
+            "0.083941, 0.101024, 0.139312, 0.23079, 0.46219, 1.07848, 2.68016", \
+            "0.125883, 0.145861, 0.187146, 0.279392, 0.507088, 1.1073, 2.70617" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -414,13 +414,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0595588, 0.0752639, 0.110437, 0.195879, 0.422112, 1.02688, 2.60037", \
-            "0.059828, 0.07517, 0.110519, 0.195768, 0.422168, 1.02651, 2.60305", \
-            "0.0596437, 0.0750805, 0.11035, 0.195896, 0.422178, 1.02766, 2.60059", \
-            "0.0595574, 0.0753183, 0.110625, 0.19598, 0.422151, 1.02685, 2.60605", \
-            "0.0691662, 0.0848705, 0.120563, 0.2048, 0.42605, 1.02802, 2.60587", \
-            "0.093466, 0.111911, 0.150172, 0.231543, 0.447461, 1.04211, 2.60798", \
-            "0.139941, 0.162567, 0.210637, 0.302563, 0.510875, 1.1004, 2.64741" \
+            "0.0596833, 0.0752776, 0.110516, 0.195771, 0.422228, 1.02722, 2.60558", \
+            "0.0595785, 0.075073, 0.11042, 0.195884, 0.422241, 1.02798, 2.60568", \
+            "0.0595966, 0.0750805, 0.110458, 0.195861, 0.422195, 1.02751, 2.60622", \
+            "0.0597944, 0.0750875, 0.110682, 0.196094, 0.422291, 1.02808, 2.60614", \
+            "0.06919, 0.08481, 0.120534, 0.204799, 0.426053, 1.02744, 2.60572", \
+            "0.09402, 0.111675, 0.150081, 0.231764, 0.447498, 1.04207, 2.60918", \
+            "0.13999, 0.162425, 0.210575, 0.302808, 0.510442, 1.1001, 2.64733" \
           );
         }
       }
@@ -438,13 +438,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.522017, 0.543305, 0.588953, 0.682748, 0.884006, 1.36639, 2.59802", \
-            "0.52595, 0.547154, 0.592784, 0.686591, 0.887831, 1.37024, 2.60178", \
-            "0.541034, 0.562317, 0.607854, 0.701644, 0.902918, 1.38516, 2.61689", \
-            "0.591193, 0.612467, 0.658046, 0.751845, 0.953114, 1.43529, 2.66663", \
-            "0.739626, 0.760908, 0.806501, 0.900239, 1.1016, 1.58394, 2.81529", \
-            "1.03833, 1.06004, 1.10634, 1.20114, 1.40347, 1.88616, 3.11822", \
-            "1.60531, 1.6288, 1.67809, 1.77748, 1.98556, 2.47036, 3.69971" \
+            "0.522017, 0.543315, 0.588945, 0.682735, 0.884005, 1.3664, 2.59794", \
+            "0.52594, 0.547144, 0.592771, 0.686589, 0.887866, 1.37017, 2.60193", \
+            "0.540903, 0.562236, 0.60784, 0.701635, 0.902908, 1.38527, 2.61634", \
+            "0.591118, 0.612418, 0.658049, 0.751842, 0.953101, 1.43528, 2.66658", \
+            "0.739541, 0.760905, 0.806506, 0.900235, 1.1016, 1.58395, 2.8154", \
+            "1.03832, 1.06009, 1.10635, 1.20113, 1.40347, 1.88603, 3.11766", \
+            "1.60521, 1.6287, 1.67809, 1.7775, 1.9855, 2.4702, 3.69954" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -455,13 +455,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.707835, 0.73012, 0.772769, 0.852801, 1.019, 1.4226, 2.45642", \
-            "0.712921, 0.736284, 0.778946, 0.859005, 1.02521, 1.42874, 2.46194", \
-            "0.728041, 0.751033, 0.793697, 0.873679, 1.03996, 1.44411, 2.47754", \
-            "0.75347, 0.776877, 0.819559, 0.89955, 1.06586, 1.46988, 2.50396", \
-            "0.80555, 0.828049, 0.870812, 0.950832, 1.11707, 1.52125, 2.55511", \
-            "0.89604, 0.916644, 0.957674, 1.03617, 1.20168, 1.6054, 2.63932", \
-            "0.942344, 0.963918, 1.00641, 1.08675, 1.25333, 1.65747, 2.69075" \
+            "0.709597, 0.731166, 0.773761, 0.853722, 1.01969, 1.42325, 2.45657", \
+            "0.715583, 0.737194, 0.779846, 0.859851, 1.02585, 1.42936, 2.46297", \
+            "0.730336, 0.75203, 0.794683, 0.874687, 1.04076, 1.44458, 2.47809", \
+            "0.756537, 0.778205, 0.820891, 0.900881, 1.06696, 1.47077, 2.50426", \
+            "0.80735, 0.829123, 0.871837, 0.951902, 1.11795, 1.52154, 2.55522", \
+            "0.896346, 0.916932, 0.957953, 1.03643, 1.20192, 1.60536, 2.63984", \
+            "0.942498, 0.963998, 1.00657, 1.08686, 1.25343, 1.65749, 2.69073" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -472,13 +472,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0611807, 0.0778899, 0.116516, 0.207671, 0.43864, 1.05558, 2.67508", \
-            "0.061368, 0.0780898, 0.116636, 0.20757, 0.438998, 1.05521, 2.67448", \
-            "0.0613591, 0.078106, 0.116618, 0.2077, 0.438778, 1.05625, 2.67563", \
-            "0.0612729, 0.0781026, 0.116641, 0.207638, 0.43883, 1.05615, 2.67521", \
-            "0.0616393, 0.0783253, 0.116773, 0.207943, 0.438737, 1.05627, 2.67527", \
-            "0.0647808, 0.0818943, 0.120341, 0.210691, 0.440113, 1.05608, 2.67568", \
-            "0.0751048, 0.0927487, 0.132003, 0.222389, 0.449002, 1.05663, 2.6714" \
+            "0.0612952, 0.07794, 0.116627, 0.207726, 0.438762, 1.05571, 2.67453", \
+            "0.0613469, 0.0779451, 0.11647, 0.207457, 0.438644, 1.05619, 2.67568", \
+            "0.0612202, 0.0780919, 0.116579, 0.207686, 0.438828, 1.05546, 2.67502", \
+            "0.0612724, 0.0780998, 0.116589, 0.207628, 0.439114, 1.05617, 2.67504", \
+            "0.061453, 0.078323, 0.116761, 0.207943, 0.438716, 1.05628, 2.67355", \
+            "0.064784, 0.081809, 0.120342, 0.210716, 0.440086, 1.05616, 2.6732", \
+            "0.075083, 0.092843, 0.132138, 0.222353, 0.448561, 1.05704, 2.67017" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -489,13 +489,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0872755, 0.102637, 0.136768, 0.213566, 0.430195, 1.02969, 2.60648", \
-            "0.087273, 0.102694, 0.136623, 0.213717, 0.430294, 1.02952, 2.60278", \
-            "0.0873276, 0.102727, 0.136588, 0.21404, 0.430031, 1.03163, 2.60198", \
-            "0.0865036, 0.103006, 0.13668, 0.213875, 0.43021, 1.03004, 2.60621", \
-            "0.0880578, 0.103474, 0.137327, 0.214329, 0.43036, 1.03201, 2.60733", \
-            "0.0823505, 0.0979731, 0.131795, 0.210803, 0.429535, 1.03231, 2.60336", \
-            "0.0865073, 0.102557, 0.137084, 0.215878, 0.431516, 1.03169, 2.60003" \
+            "0.0872679, 0.102936, 0.136554, 0.213656, 0.430209, 1.03146, 2.6044", \
+            "0.0869022, 0.103036, 0.136555, 0.214154, 0.430154, 1.02995, 2.60401", \
+            "0.0870682, 0.102694, 0.136679, 0.213827, 0.430344, 1.03161, 2.60733", \
+            "0.08648, 0.103206, 0.136659, 0.213874, 0.429685, 1.03083, 2.60673", \
+            "0.087523, 0.103745, 0.1372, 0.214613, 0.430208, 1.02994, 2.60654", \
+            "0.082367, 0.097771, 0.132058, 0.211105, 0.429704, 1.0312, 2.60435", \
+            "0.086459, 0.102675, 0.137422, 0.215331, 0.431992, 1.03246, 2.59995" \
           );
         }
       }
@@ -513,13 +513,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.270414, 0.292024, 0.338143, 0.432794, 0.63513, 1.11827, 2.34806", \
-            "0.273008, 0.294696, 0.340876, 0.435519, 0.637855, 1.12106, 2.35101", \
-            "0.284639, 0.306196, 0.35239, 0.446953, 0.649339, 1.13283, 2.36412", \
-            "0.324304, 0.345668, 0.391357, 0.485514, 0.688037, 1.17191, 2.40404", \
-            "0.416594, 0.438391, 0.485537, 0.583402, 0.788261, 1.27289, 2.5058", \
-            "0.545903, 0.569412, 0.618037, 0.717631, 0.929536, 1.42759, 2.66401", \
-            "0.719707, 0.748603, 0.807124, 0.918379, 1.14435, 1.65156, 2.90194" \
+            "0.270629, 0.292043, 0.338176, 0.432835, 0.635176, 1.11871, 2.35126", \
+            "0.273131, 0.29474, 0.340924, 0.435555, 0.637892, 1.12148, 2.35417", \
+            "0.284789, 0.306258, 0.352405, 0.44699, 0.649393, 1.13297, 2.36578", \
+            "0.324358, 0.345813, 0.391389, 0.48557, 0.688105, 1.17205, 2.40457", \
+            "0.416624, 0.438431, 0.485592, 0.583423, 0.788371, 1.2731, 2.50627", \
+            "0.545779, 0.569339, 0.618043, 0.717634, 0.929565, 1.42762, 2.66588", \
+            "0.720132, 0.748667, 0.807116, 0.918373, 1.14435, 1.65154, 2.90179" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -530,13 +530,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.249207, 0.26667, 0.303286, 0.377824, 0.540977, 0.942901, 1.97428", \
-            "0.254238, 0.271682, 0.30831, 0.382858, 0.546048, 0.948022, 1.97935", \
-            "0.266528, 0.283957, 0.320579, 0.395115, 0.558326, 0.960222, 1.9917", \
-            "0.296639, 0.314015, 0.350441, 0.424809, 0.588124, 0.990119, 2.02237", \
-            "0.374294, 0.39324, 0.432383, 0.510158, 0.675756, 1.07825, 2.11039", \
-            "0.513397, 0.536804, 0.584758, 0.676235, 0.856457, 1.26788, 2.3015", \
-            "0.74827, 0.779041, 0.841806, 0.960328, 1.17584, 1.62684, 2.70135" \
+            "0.249211, 0.266674, 0.303281, 0.377833, 0.541012, 0.942929, 1.97455", \
+            "0.254251, 0.271699, 0.308311, 0.382857, 0.54606, 0.948023, 1.98012", \
+            "0.266524, 0.283959, 0.320559, 0.395116, 0.558292, 0.959944, 1.99143", \
+            "0.296637, 0.314018, 0.350484, 0.424808, 0.588126, 0.9901, 2.02113", \
+            "0.374319, 0.393231, 0.432381, 0.51016, 0.675778, 1.07814, 2.1106", \
+            "0.513361, 0.536821, 0.584785, 0.676236, 0.856495, 1.26794, 2.30095", \
+            "0.748208, 0.779057, 0.84181, 0.96032, 1.17584, 1.62683, 2.70156" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -547,13 +547,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.062996, 0.0797948, 0.118249, 0.209379, 0.440966, 1.05803, 2.6753", \
-            "0.0629911, 0.0799382, 0.118123, 0.209408, 0.440807, 1.05782, 2.67619", \
-            "0.0630024, 0.0797864, 0.11817, 0.209413, 0.440666, 1.05741, 2.67724", \
-            "0.0628237, 0.0797239, 0.118315, 0.209598, 0.440802, 1.05786, 2.67689", \
-            "0.0692485, 0.086696, 0.1271, 0.218102, 0.44471, 1.05845, 2.677", \
-            "0.0849847, 0.101248, 0.139, 0.22985, 0.461347, 1.07652, 2.68192", \
-            "0.12185, 0.139977, 0.178712, 0.266565, 0.492121, 1.09523, 2.70387" \
+            "0.0632198, 0.0797861, 0.118235, 0.209246, 0.440867, 1.05781, 2.67608", \
+            "0.0630215, 0.0797665, 0.118119, 0.209299, 0.440946, 1.05719, 2.67535", \
+            "0.0631256, 0.0798518, 0.118132, 0.209364, 0.440888, 1.05724, 2.67724", \
+            "0.0628682, 0.0798082, 0.118244, 0.209498, 0.440994, 1.05775, 2.67692", \
+            "0.069261, 0.086632, 0.127067, 0.218177, 0.444481, 1.05844, 2.67628", \
+            "0.085088, 0.101102, 0.138995, 0.229832, 0.461298, 1.07672, 2.68203", \
+            "0.122188, 0.140098, 0.177806, 0.266065, 0.492104, 1.09531, 2.70389" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -564,13 +564,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0596689, 0.0750698, 0.110382, 0.195832, 0.421737, 1.02752, 2.59891", \
-            "0.0598485, 0.0752768, 0.110403, 0.195843, 0.422062, 1.02824, 2.60203", \
-            "0.0596692, 0.075287, 0.110488, 0.195623, 0.422, 1.02726, 2.60224", \
-            "0.0598917, 0.0751452, 0.110683, 0.19599, 0.422139, 1.02697, 2.60588", \
-            "0.068594, 0.0849326, 0.120569, 0.204317, 0.425329, 1.02804, 2.60425", \
-            "0.092833, 0.111603, 0.152651, 0.238229, 0.452148, 1.03996, 2.60471", \
-            "0.139496, 0.162743, 0.214055, 0.31268, 0.528782, 1.11369, 2.65306" \
+            "0.0598542, 0.0750818, 0.110447, 0.195823, 0.422075, 1.02805, 2.59889", \
+            "0.0596609, 0.0750685, 0.110498, 0.195847, 0.422104, 1.02825, 2.60315", \
+            "0.0597011, 0.0752926, 0.110498, 0.19565, 0.422233, 1.02606, 2.6011", \
+            "0.05993, 0.0753707, 0.110645, 0.195979, 0.42214, 1.02689, 2.59988", \
+            "0.068217, 0.084789, 0.120651, 0.204381, 0.425684, 1.02754, 2.60567", \
+            "0.092951, 0.111642, 0.152607, 0.237926, 0.452144, 1.04038, 2.60172", \
+            "0.13865, 0.163198, 0.213983, 0.312879, 0.528784, 1.11378, 2.653" \
           );
         }
       }

@@ -100,18 +100,18 @@ library ("adx_tt_025C_1v80") {
       voltage_name : "VPWR";
     }
     pin ("A") {
-      capacitance : 0.015592;
+      capacitance : 0.0154203;
       direction : "input";
-      fall_capacitance : 0.0155932;
-      rise_capacitance : 0.0155907;
+      fall_capacitance : 0.0152838;
+      rise_capacitance : 0.0155569;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
     pin ("B") {
-      capacitance : 0.0151972;
+      capacitance : 0.0152239;
       direction : "input";
-      fall_capacitance : 0.0151788;
-      rise_capacitance : 0.0152156;
+      fall_capacitance : 0.0152153;
+      rise_capacitance : 0.0152326;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
@@ -133,13 +133,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.0373755, 0.0374708, 0.0376054, 0.0376111, 0.0378987, 0.0381778, 0.0384078", \
-            "0.0369169, 0.0370482, 0.0370533, 0.0371869, 0.0374477, 0.0377268, 0.0379574", \
-            "0.0359986, 0.0362827, 0.0361659, 0.0364181, 0.0366544, 0.0368136, 0.0370535", \
-            "0.034975, 0.0350763, 0.0350775, 0.0352051, 0.0354606, 0.0357379, 0.0359818", \
-            "0.0345322, 0.0345956, 0.0345893, 0.0347049, 0.0349677, 0.0352551, 0.0354969", \
-            "0.0377792, 0.0377817, 0.0377746, 0.0378927, 0.0381421, 0.0384693, 0.0387434", \
-            "0.0510161, 0.0509551, 0.0509147, 0.0508694, 0.0510828, 0.0517332, 0.0520222" \
+            "0.0364202, 0.0364492, 0.0364071, 0.0365655, 0.0374989, 0.0379561, 0.0382621", \
+            "0.0363825, 0.036396, 0.0363855, 0.0365266, 0.0370489, 0.0375061, 0.0378124", \
+            "0.035726, 0.0357184, 0.0357324, 0.0358957, 0.0361383, 0.0365945, 0.0369007", \
+            "0.0347426, 0.0347458, 0.0346789, 0.0348248, 0.0350594, 0.0355086, 0.0358151", \
+            "0.0343361, 0.0342718, 0.034249, 0.0343538, 0.034581, 0.0350356, 0.0353446", \
+            "0.0375258, 0.0374864, 0.0374765, 0.0376009, 0.0378602, 0.0382929, 0.0386052", \
+            "0.0506598, 0.0506012, 0.050595, 0.0506643, 0.0508874, 0.051334, 0.0517635" \
           );
         }
         rise_power (power_outputs_1) {
@@ -150,13 +150,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.0798048, 0.0798489, 0.0797761, 0.0793638, 0.0791734, 0.0790784, 0.0790797", \
-            "0.0794141, 0.0794995, 0.079288, 0.0790147, 0.0787952, 0.0787012, 0.0787079", \
-            "0.0789264, 0.079166, 0.0788318, 0.0786795, 0.0784334, 0.0782222, 0.0782451", \
-            "0.0785444, 0.0785802, 0.0783661, 0.078091, 0.0778659, 0.0777719, 0.0778027", \
-            "0.078785, 0.0787796, 0.078562, 0.0782822, 0.0780487, 0.0779543, 0.0779809", \
-            "0.0826031, 0.0825213, 0.0823174, 0.0820564, 0.08184, 0.0818135, 0.0818981", \
-            "0.0962111, 0.0960931, 0.0959055, 0.0956581, 0.0954637, 0.0955322, 0.0955924" \
+            "0.078767, 0.0786692, 0.0785593, 0.0787067, 0.0787646, 0.0788073, 0.0788959", \
+            "0.0787212, 0.0785955, 0.0784371, 0.0783674, 0.0783845, 0.0784311, 0.078526", \
+            "0.0784474, 0.078328, 0.0781401, 0.0779961, 0.0779565, 0.0779886, 0.0780847", \
+            "0.0781217, 0.0779898, 0.0777936, 0.0776098, 0.0775386, 0.0775605, 0.0776546", \
+            "0.0783971, 0.0782584, 0.078054, 0.0778257, 0.0777316, 0.0777463, 0.0778419", \
+            "0.0821698, 0.0820302, 0.0818096, 0.0816118, 0.0815691, 0.0816279, 0.0817492", \
+            "0.0958661, 0.0957305, 0.0955228, 0.0952745, 0.0950985, 0.0952301, 0.0953682" \
           );
         }
       }
@@ -171,13 +171,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.0384601, 0.0385109, 0.0386815, 0.0390018, 0.0393065, 0.0394905, 0.0395956", \
-            "0.0379749, 0.0381667, 0.0383372, 0.0386482, 0.0389567, 0.0391449, 0.0392486", \
-            "0.0377523, 0.0378301, 0.0379509, 0.0382407, 0.0385542, 0.0387446, 0.0388531", \
-            "0.0378544, 0.0378976, 0.0380002, 0.0382392, 0.0385582, 0.0388079, 0.0389625", \
-            "0.0401212, 0.0400882, 0.0400763, 0.0401893, 0.0404447, 0.0407393, 0.0409616", \
-            "0.0472141, 0.0471048, 0.0469833, 0.0469345, 0.0470598, 0.0475086, 0.0477307", \
-            "0.0657576, 0.0655578, 0.0652378, 0.0649171, 0.0647646, 0.0651289, 0.0650642" \
+            "0.0403677, 0.0405737, 0.0405939, 0.0409948, 0.0419861, 0.0423598, 0.0425498", \
+            "0.0406535, 0.040558, 0.0407348, 0.0410194, 0.0416374, 0.0420144, 0.0422069", \
+            "0.040398, 0.0403912, 0.0405043, 0.040831, 0.0412235, 0.0416114, 0.0418106", \
+            "0.0407492, 0.0406619, 0.0406816, 0.0409282, 0.0412787, 0.0416745, 0.0419139", \
+            "0.0428285, 0.0427971, 0.042787, 0.0429124, 0.0431898, 0.0435782, 0.0438713", \
+            "0.0499334, 0.0498353, 0.0497212, 0.049675, 0.0498109, 0.0501159, 0.0504798", \
+            "0.0684922, 0.06829, 0.0679834, 0.0676676, 0.0675182, 0.0675691, 0.0678707" \
           );
         }
         rise_power (power_outputs_1) {
@@ -188,13 +188,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.00416092, 0.00418602, 0.00428069, 0.00449466, 0.00472318, 0.00485196, 0.00490466", \
-            "0.00383192, 0.00386445, 0.00396269, 0.00417236, 0.00440425, 0.0045393, 0.00459125", \
-            "0.0031516, 0.00319029, 0.00327355, 0.00347637, 0.00371218, 0.00384866, 0.00390473", \
-            "0.00250676, 0.00253113, 0.00260754, 0.00277344, 0.00299142, 0.00315291, 0.00322613", \
-            "0.00356133, 0.00352725, 0.00349742, 0.00352058, 0.00362862, 0.00376893, 0.00386928", \
-            "0.00951554, 0.00941094, 0.00925142, 0.00906798, 0.008939, 0.00890301, 0.00895349", \
-            "0.0272839, 0.0270954, 0.0267875, 0.0263463, 0.0258361, 0.0253977, 0.025192" \
+            "0.00378396, 0.00383207, 0.00404252, 0.00437664, 0.00464539, 0.00478853, 0.0048462", \
+            "0.00365997, 0.00370528, 0.00382022, 0.00409185, 0.00434698, 0.00448937, 0.00454726", \
+            "0.00306227, 0.00309311, 0.00320124, 0.00343044, 0.00367792, 0.00382265, 0.00387762", \
+            "0.00243651, 0.00245913, 0.00254982, 0.00272894, 0.0029615, 0.00312685, 0.00320173", \
+            "0.00350799, 0.00346886, 0.00344365, 0.00348077, 0.0035979, 0.00374486, 0.00384426", \
+            "0.00946333, 0.0093493, 0.00918368, 0.00902089, 0.00891125, 0.00889084, 0.0089341", \
+            "0.0272462, 0.0270569, 0.026749, 0.0263079, 0.0257962, 0.0253894, 0.025157" \
           );
         }
       }
@@ -209,13 +209,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.0378814, 0.0379836, 0.0380796, 0.0382944, 0.0386091, 0.0388796, 0.0390582", \
-            "0.0374082, 0.0375361, 0.0376116, 0.0378275, 0.038142, 0.0384127, 0.0385915", \
-            "0.0367575, 0.0369094, 0.0369683, 0.0372004, 0.0374982, 0.0377696, 0.037949", \
-            "0.0361769, 0.0362857, 0.0363618, 0.0365761, 0.0368885, 0.0371573, 0.0373374", \
-            "0.0364191, 0.0365009, 0.0365748, 0.0367873, 0.0370969, 0.0373705, 0.0375581", \
-            "0.0404063, 0.0404253, 0.0404655, 0.0406426, 0.0409222, 0.041231, 0.0414552", \
-            "0.0552533, 0.0551304, 0.0550925, 0.055181, 0.0554128, 0.0559104, 0.056151" \
+            "0.037042, 0.0370843, 0.0371489, 0.0374077, 0.0382796, 0.0387036, 0.0389426", \
+            "0.0370162, 0.0369891, 0.0370824, 0.0373375, 0.0378128, 0.0382373, 0.0384765", \
+            "0.0366492, 0.0365462, 0.0366355, 0.0368479, 0.0371719, 0.0375954, 0.0378343", \
+            "0.0359697, 0.0359221, 0.0360124, 0.036242, 0.0365519, 0.0369756, 0.0372154", \
+            "0.0362004, 0.0362515, 0.036244, 0.0364609, 0.0367725, 0.0371981, 0.0374401", \
+            "0.0401872, 0.04017, 0.0402103, 0.0403856, 0.0406764, 0.0410877, 0.0413497", \
+            "0.0551005, 0.0550412, 0.0550043, 0.0550899, 0.055304, 0.0556491, 0.0559772" \
           );
         }
         rise_power (power_outputs_1) {
@@ -226,13 +226,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.0882366, 0.0883681, 0.0882049, 0.0879362, 0.0877391, 0.0876874, 0.0877455", \
-            "0.0879988, 0.0881953, 0.087985, 0.0877153, 0.0875191, 0.0874707, 0.0875327", \
-            "0.0876211, 0.087878, 0.0876259, 0.0873973, 0.0871621, 0.0871181, 0.0871895", \
-            "0.0868752, 0.0870112, 0.0867987, 0.0865268, 0.0863251, 0.0862727, 0.0863517", \
-            "0.0859333, 0.085954, 0.0857385, 0.0854594, 0.0852366, 0.0851694, 0.0852289", \
-            "0.0892441, 0.0891466, 0.0889422, 0.0886814, 0.0884585, 0.0883986, 0.0884503", \
-            "0.10413, 0.103984, 0.103788, 0.103533, 0.103305, 0.1033, 0.103316" \
+            "0.0873742, 0.0872741, 0.0872524, 0.0874414, 0.0875059, 0.0875628, 0.0876611", \
+            "0.0874986, 0.087387, 0.0872393, 0.0872153, 0.0872807, 0.0873417, 0.0874456", \
+            "0.0873655, 0.0872426, 0.0870741, 0.0869659, 0.0869576, 0.0870076, 0.0871128", \
+            "0.0866968, 0.0865706, 0.0863789, 0.0862151, 0.0861643, 0.0862014, 0.0863049", \
+            "0.08566, 0.0855299, 0.0853267, 0.0851213, 0.085032, 0.085057, 0.0851552", \
+            "0.0887394, 0.0886019, 0.0883877, 0.0881949, 0.0881416, 0.0881944, 0.088311", \
+            "0.103604, 0.103474, 0.103267, 0.103005, 0.102803, 0.102935, 0.103082" \
           );
         }
       }
@@ -247,13 +247,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.0538998, 0.0539523, 0.0540074, 0.0542086, 0.0544912, 0.054855, 0.0551493", \
-            "0.053041, 0.0536099, 0.0536667, 0.0538682, 0.0541536, 0.0545195, 0.0548187", \
-            "0.0530786, 0.0533172, 0.0533671, 0.0535617, 0.0538446, 0.0541868, 0.0544748", \
-            "0.0533047, 0.0534659, 0.0534932, 0.0536526, 0.0539274, 0.0542773, 0.0545767", \
-            "0.0555326, 0.0555861, 0.0555211, 0.0555694, 0.0557791, 0.0561456, 0.0565265", \
-            "0.0629535, 0.062885, 0.0627177, 0.0626088, 0.0626727, 0.063109, 0.0635162", \
-            "0.0825097, 0.082286, 0.0819564, 0.0816056, 0.0814721, 0.0815505, 0.0819471" \
+            "0.0528673, 0.0528295, 0.0529202, 0.0534227, 0.0544575, 0.0549054, 0.055168", \
+            "0.0530785, 0.0530501, 0.0530579, 0.0532994, 0.0541189, 0.0545682, 0.0548312", \
+            "0.0530128, 0.0529446, 0.0530445, 0.05323, 0.0537588, 0.0542127, 0.0544801", \
+            "0.0534004, 0.0533137, 0.0532809, 0.0534551, 0.0538074, 0.0542816, 0.0545761", \
+            "0.0555519, 0.0554884, 0.055435, 0.0554928, 0.0557211, 0.0561626, 0.0564994", \
+            "0.0629714, 0.0628523, 0.0626918, 0.0625891, 0.0626679, 0.0629827, 0.063353", \
+            "0.0825222, 0.082306, 0.0819824, 0.0816385, 0.0814373, 0.0814537, 0.081786" \
           );
         }
         rise_power (power_outputs_1) {
@@ -264,13 +264,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "-0.000840763, -0.000771083, -0.000672146, -0.000461446, -0.000224315, -6.38915e-06, 0.000134065", \
-            "-0.00190008, -0.00165345, -0.00155686, -0.00134521, -0.00110535, -0.000885728, -0.000746273", \
-            "-0.0033477, -0.00317766, -0.00308286, -0.00287693, -0.00263736, -0.00242732, -0.00228611", \
-            "-0.00499628, -0.00486592, -0.00478592, -0.00460729, -0.00437978, -0.00416486, -0.00402404", \
-            "-0.00498318, -0.00493857, -0.00493965, -0.00486929, -0.00471668, -0.00451874, -0.00433264", \
-            "0.000314753, 0.000249129, 0.000117336, -1.55306e-05, -7.62816e-05, -3.25129e-05, 0.000133429", \
-            "0.0185723, 0.0183915, 0.0180957, 0.0176854, 0.0172463, 0.0168939, 0.016846" \
+            "-0.00167329, -0.00160039, -0.00127613, -0.000837434, -0.000430496, -0.000151091, 2.24644e-05", \
+            "-0.00224028, -0.00221402, -0.00205474, -0.00170151, -0.00130487, -0.00102772, -0.000856521", \
+            "-0.00363214, -0.00359211, -0.00347455, -0.00317472, -0.00280403, -0.00254141, -0.0023761", \
+            "-0.00521433, -0.00519958, -0.00510385, -0.00486298, -0.00453663, -0.00426797, -0.00409365", \
+            "-0.00516107, -0.00518779, -0.00518253, -0.00507196, -0.00483951, -0.00458906, -0.0043954", \
+            "0.00016962, 7.36665e-05, -6.37008e-05, -0.000161636, -0.000164373, -5.6566e-05, 9.53156e-05", \
+            "0.0185338, 0.0183526, 0.0180575, 0.0176479, 0.017193, 0.016856, 0.0167477" \
           );
         }
       }
@@ -288,13 +288,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.334561, 0.345583, 0.366713, 0.405843, 0.479138, 0.625894, 0.945269", \
-            "0.337086, 0.348089, 0.369158, 0.408289, 0.481585, 0.628319, 0.947724", \
-            "0.343317, 0.35432, 0.375384, 0.414514, 0.4878, 0.634546, 0.954021", \
-            "0.362362, 0.373382, 0.394463, 0.43356, 0.506845, 0.653585, 0.973068", \
-            "0.411729, 0.422702, 0.443762, 0.482879, 0.556226, 0.703035, 1.02254", \
-            "0.504126, 0.515023, 0.53598, 0.575106, 0.648782, 0.795848, 1.1154", \
-            "0.659528, 0.670595, 0.692004, 0.731753, 0.80607, 0.953742, 1.27323" \
+            "0.334648, 0.345649, 0.366734, 0.405835, 0.479137, 0.625895, 0.945345", \
+            "0.337089, 0.348073, 0.369169, 0.408308, 0.481583, 0.62832, 0.947827", \
+            "0.34336, 0.354334, 0.375394, 0.414513, 0.487797, 0.634544, 0.953979", \
+            "0.362387, 0.373398, 0.394471, 0.433568, 0.506849, 0.653588, 0.973017", \
+            "0.411782, 0.422696, 0.443806, 0.482894, 0.556229, 0.703033, 1.02243", \
+            "0.50412, 0.514941, 0.53597, 0.575122, 0.648779, 0.795849, 1.11547", \
+            "0.659559, 0.670556, 0.692017, 0.731773, 0.806076, 0.953706, 1.27323" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -305,13 +305,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.400919, 0.411699, 0.43146, 0.466165, 0.529963, 0.662384, 0.958855", \
-            "0.402286, 0.413013, 0.43273, 0.467469, 0.531254, 0.663682, 0.960343", \
-            "0.40766, 0.418453, 0.438155, 0.47291, 0.53672, 0.669121, 0.965621", \
-            "0.423137, 0.433871, 0.453607, 0.488328, 0.552149, 0.684568, 0.981214", \
-            "0.455623, 0.466359, 0.486124, 0.520877, 0.584671, 0.71707, 1.0137", \
-            "0.50028, 0.510777, 0.530188, 0.564586, 0.628419, 0.761043, 1.05802", \
-            "0.553143, 0.563095, 0.581701, 0.615281, 0.678513, 0.810812, 1.10707" \
+            "0.401177, 0.4119, 0.431595, 0.4663, 0.530097, 0.662425, 0.958948", \
+            "0.402478, 0.413186, 0.432895, 0.46761, 0.531382, 0.663745, 0.960274", \
+            "0.407866, 0.41857, 0.438297, 0.473025, 0.536813, 0.669212, 0.96602", \
+            "0.423257, 0.43398, 0.45371, 0.488436, 0.552229, 0.684684, 0.981455", \
+            "0.455785, 0.46647, 0.486228, 0.520971, 0.584744, 0.71721, 1.01393", \
+            "0.500399, 0.51091, 0.530304, 0.564691, 0.628609, 0.76123, 1.058", \
+            "0.553261, 0.563259, 0.581883, 0.615432, 0.678648, 0.810954, 1.10701" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -322,13 +322,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.0398511, 0.0480262, 0.064611, 0.0994331, 0.175444, 0.350494, 0.761119", \
-            "0.0397274, 0.0480445, 0.0646141, 0.0994353, 0.175444, 0.350414, 0.761107", \
-            "0.0397456, 0.0479831, 0.0646603, 0.099381, 0.175401, 0.350487, 0.760911", \
-            "0.039858, 0.0480617, 0.0646758, 0.0994091, 0.175393, 0.35042, 0.761001", \
-            "0.0398372, 0.0482306, 0.0648256, 0.099585, 0.175528, 0.350493, 0.760937", \
-            "0.0393671, 0.0477184, 0.0645476, 0.099624, 0.175963, 0.350836, 0.76098", \
-            "0.0408009, 0.0494255, 0.0664472, 0.101475, 0.177405, 0.351304, 0.761823" \
+            "0.0397044, 0.0480045, 0.0646576, 0.0993784, 0.175443, 0.350493, 0.760936", \
+            "0.0397238, 0.0479391, 0.0646121, 0.0994042, 0.17544, 0.350436, 0.760822", \
+            "0.0398376, 0.0480174, 0.0646213, 0.0994402, 0.175335, 0.350472, 0.761088", \
+            "0.039772, 0.0480487, 0.0646839, 0.0994099, 0.175415, 0.350425, 0.761121", \
+            "0.0398752, 0.0481652, 0.06482, 0.0995631, 0.175527, 0.350499, 0.761171", \
+            "0.039373, 0.047662, 0.064575, 0.099675, 0.175916, 0.35084, 0.761669", \
+            "0.040722, 0.049378, 0.06644, 0.101572, 0.17739, 0.351452, 0.762064" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -339,13 +339,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.0530049, 0.0613425, 0.0782782, 0.111584, 0.189434, 0.382306, 0.838257", \
-            "0.0530028, 0.0613692, 0.0782737, 0.111762, 0.189719, 0.382769, 0.838778", \
-            "0.0528804, 0.0613666, 0.0781856, 0.111506, 0.189623, 0.382291, 0.838096", \
-            "0.0528855, 0.0613489, 0.0781231, 0.11175, 0.18974, 0.382775, 0.838862", \
-            "0.0531333, 0.0616447, 0.0783845, 0.111934, 0.18984, 0.382153, 0.838546", \
-            "0.0513639, 0.0601082, 0.0766717, 0.110751, 0.189497, 0.382363, 0.839226", \
-            "0.0489636, 0.0571163, 0.073731, 0.108326, 0.187982, 0.382276, 0.837024" \
+            "0.0529009, 0.0615101, 0.0783109, 0.111467, 0.189729, 0.382453, 0.838158", \
+            "0.0528921, 0.061441, 0.0783379, 0.111701, 0.189713, 0.382401, 0.838104", \
+            "0.0528989, 0.0614401, 0.0781764, 0.111395, 0.189599, 0.383066, 0.838949", \
+            "0.0528106, 0.0614231, 0.0782748, 0.111546, 0.189771, 0.382331, 0.839425", \
+            "0.0532001, 0.0614472, 0.0783146, 0.111647, 0.189567, 0.382521, 0.839023", \
+            "0.051482, 0.059913, 0.07677, 0.11082, 0.189478, 0.382449, 0.838474", \
+            "0.048821, 0.057095, 0.073711, 0.108286, 0.187944, 0.382274, 0.837851" \
           );
         }
       }
@@ -363,13 +363,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.141923, 0.152614, 0.173432, 0.211905, 0.283991, 0.429308, 0.747245", \
-            "0.143729, 0.15441, 0.175165, 0.213666, 0.285759, 0.43117, 0.7493", \
-            "0.150157, 0.160838, 0.181419, 0.219788, 0.291883, 0.437301, 0.755666", \
-            "0.16908, 0.17944, 0.199757, 0.237791, 0.309956, 0.455616, 0.774162", \
-            "0.202947, 0.213802, 0.235131, 0.274801, 0.347989, 0.494371, 0.813183", \
-            "0.248275, 0.259173, 0.280333, 0.320281, 0.396399, 0.549413, 0.871176", \
-            "0.311617, 0.324095, 0.347742, 0.390461, 0.469375, 0.623216, 0.95003" \
+            "0.142364, 0.153124, 0.174056, 0.212765, 0.285078, 0.430627, 0.74917", \
+            "0.144152, 0.154868, 0.175795, 0.214493, 0.286816, 0.432375, 0.750791", \
+            "0.150506, 0.161173, 0.181972, 0.220548, 0.292879, 0.438493, 0.757001", \
+            "0.169304, 0.17971, 0.200099, 0.238379, 0.310739, 0.456617, 0.7754", \
+            "0.203129, 0.21392, 0.235352, 0.27509, 0.348449, 0.495036, 0.814045", \
+            "0.248398, 0.259359, 0.28053, 0.3205, 0.396674, 0.549792, 0.871948", \
+            "0.311728, 0.32435, 0.347937, 0.390652, 0.46961, 0.623425, 0.950345" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -380,13 +380,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.133248, 0.141982, 0.158934, 0.190926, 0.253158, 0.38505, 0.681446", \
-            "0.135616, 0.144343, 0.161286, 0.193278, 0.255525, 0.387406, 0.683393", \
-            "0.141915, 0.150645, 0.167582, 0.199538, 0.261753, 0.393596, 0.689921", \
-            "0.160716, 0.169414, 0.186248, 0.218041, 0.280232, 0.412254, 0.708727", \
-            "0.202812, 0.211695, 0.228889, 0.261353, 0.323809, 0.455985, 0.752542", \
-            "0.265197, 0.275088, 0.293833, 0.328129, 0.392988, 0.527395, 0.82473", \
-            "0.356401, 0.368446, 0.390891, 0.430699, 0.501268, 0.640928, 0.943869" \
+            "0.133257, 0.141985, 0.158926, 0.190924, 0.253114, 0.385059, 0.681428", \
+            "0.135617, 0.144337, 0.161289, 0.193285, 0.255502, 0.387359, 0.68382", \
+            "0.141916, 0.150644, 0.167575, 0.199536, 0.261749, 0.39366, 0.68984", \
+            "0.160717, 0.169414, 0.186246, 0.218039, 0.280246, 0.412276, 0.708608", \
+            "0.202813, 0.211686, 0.22889, 0.261359, 0.323857, 0.455961, 0.752548", \
+            "0.265184, 0.275089, 0.293838, 0.328132, 0.392972, 0.527361, 0.8247", \
+            "0.356412, 0.368422, 0.39089, 0.430695, 0.501273, 0.640942, 0.943763" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -397,13 +397,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.0351289, 0.0433245, 0.0601803, 0.0954762, 0.172515, 0.348627, 0.760521", \
-            "0.0351433, 0.0433349, 0.0601291, 0.09549, 0.172573, 0.3486, 0.760418", \
-            "0.0350823, 0.0432816, 0.0600814, 0.095448, 0.172589, 0.348579, 0.760492", \
-            "0.0349025, 0.0431317, 0.0601513, 0.0955048, 0.172359, 0.348534, 0.760477", \
-            "0.0387305, 0.0474882, 0.0654562, 0.100282, 0.175042, 0.349562, 0.760579", \
-            "0.043224, 0.051653, 0.0688178, 0.10481, 0.183287, 0.359968, 0.765126", \
-            "0.0566158, 0.0652674, 0.0822911, 0.116891, 0.192017, 0.365015, 0.775477" \
+            "0.0355693, 0.0437509, 0.060579, 0.0959321, 0.173006, 0.34888, 0.759996", \
+            "0.035568, 0.0437444, 0.0605535, 0.0959038, 0.172852, 0.348876, 0.760101", \
+            "0.0354446, 0.0436765, 0.0605496, 0.0958914, 0.172975, 0.348701, 0.759681", \
+            "0.035116, 0.0434287, 0.0604591, 0.0959854, 0.172799, 0.348824, 0.759807", \
+            "0.0387325, 0.047665, 0.0656145, 0.100484, 0.175338, 0.349416, 0.759994", \
+            "0.0432108, 0.0517254, 0.0688576, 0.104859, 0.18332, 0.359924, 0.764667", \
+            "0.056723, 0.065366, 0.082376, 0.116904, 0.19218, 0.365244, 0.775746" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -414,13 +414,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.0363779, 0.0445998, 0.0616317, 0.098147, 0.182065, 0.379858, 0.837528", \
-            "0.0363823, 0.0446086, 0.0616145, 0.0981416, 0.181741, 0.378925, 0.83604", \
-            "0.0363736, 0.0446792, 0.0616522, 0.0980947, 0.181791, 0.378974, 0.836956", \
-            "0.0363165, 0.0445076, 0.0616037, 0.0981873, 0.181969, 0.379865, 0.837696", \
-            "0.0391275, 0.0476611, 0.0652981, 0.101346, 0.183399, 0.37957, 0.837711", \
-            "0.0473867, 0.0562301, 0.0738038, 0.109645, 0.191046, 0.38501, 0.839355", \
-            "0.0624502, 0.0723521, 0.0921481, 0.129034, 0.208054, 0.39848, 0.848984" \
+            "0.0364106, 0.0446913, 0.0616594, 0.0981887, 0.181759, 0.379841, 0.837388", \
+            "0.0363941, 0.0446505, 0.0616146, 0.098161, 0.181729, 0.379711, 0.837567", \
+            "0.0363742, 0.0446122, 0.0616297, 0.0980994, 0.181804, 0.378939, 0.837158", \
+            "0.0363133, 0.044554, 0.0615966, 0.0981825, 0.182095, 0.3794, 0.837573", \
+            "0.0391254, 0.0475786, 0.0653217, 0.10135, 0.183621, 0.380221, 0.8377", \
+            "0.0475028, 0.0562197, 0.073777, 0.109641, 0.190983, 0.384374, 0.839108", \
+            "0.062566, 0.072789, 0.092153, 0.128932, 0.208115, 0.399071, 0.850156" \
           );
         }
       }
@@ -438,13 +438,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.32234, 0.333042, 0.35387, 0.392523, 0.46521, 0.611234, 0.929861", \
-            "0.325006, 0.335701, 0.356498, 0.395159, 0.467855, 0.613855, 0.932592", \
-            "0.333108, 0.343831, 0.364599, 0.403255, 0.475952, 0.621973, 0.940703", \
-            "0.355131, 0.365791, 0.386608, 0.425265, 0.497953, 0.643972, 0.962735", \
-            "0.41007, 0.420777, 0.441586, 0.480226, 0.552927, 0.698968, 1.01771", \
-            "0.513984, 0.524725, 0.54559, 0.584334, 0.657283, 0.803543, 1.12237", \
-            "0.679226, 0.690221, 0.711509, 0.751017, 0.824941, 0.97186, 1.29043" \
+            "0.322345, 0.333088, 0.353858, 0.392516, 0.465216, 0.611234, 0.929877", \
+            "0.325005, 0.335686, 0.356508, 0.395162, 0.467863, 0.613872, 0.932539", \
+            "0.333176, 0.343833, 0.364595, 0.403261, 0.475947, 0.621934, 0.940702", \
+            "0.355111, 0.365791, 0.386582, 0.42526, 0.497952, 0.643973, 0.962735", \
+            "0.410078, 0.420775, 0.441577, 0.480233, 0.552928, 0.698965, 1.01771", \
+            "0.514043, 0.524721, 0.545589, 0.584317, 0.657276, 0.803527, 1.12243", \
+            "0.679199, 0.690236, 0.71149, 0.751012, 0.82494, 0.971909, 1.2904" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -455,13 +455,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.434868, 0.445979, 0.465755, 0.500483, 0.564353, 0.696911, 0.993823", \
-            "0.438454, 0.449635, 0.469355, 0.504093, 0.56798, 0.70058, 0.997225", \
-            "0.445624, 0.457006, 0.476637, 0.511441, 0.575264, 0.707925, 1.00464", \
-            "0.457175, 0.468463, 0.488177, 0.522903, 0.586814, 0.71948, 1.01648", \
-            "0.477518, 0.48856, 0.508296, 0.543034, 0.606872, 0.739522, 1.03658", \
-            "0.519324, 0.529872, 0.549319, 0.583892, 0.647795, 0.780364, 1.07742", \
-            "0.580764, 0.590836, 0.609625, 0.643239, 0.706412, 0.838798, 1.13554" \
+            "0.436063, 0.446791, 0.466504, 0.501211, 0.565027, 0.697411, 0.993969", \
+            "0.439679, 0.450369, 0.470084, 0.504809, 0.568624, 0.701019, 0.997855", \
+            "0.447125, 0.457818, 0.477516, 0.51225, 0.576085, 0.708552, 1.00533", \
+            "0.458814, 0.469501, 0.489234, 0.523946, 0.587776, 0.720229, 1.01699", \
+            "0.478689, 0.489448, 0.509183, 0.543933, 0.607733, 0.740037, 1.03702", \
+            "0.519671, 0.530214, 0.549669, 0.58424, 0.648148, 0.780682, 1.07758", \
+            "0.580845, 0.590895, 0.609678, 0.643305, 0.706455, 0.838771, 1.13563" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -472,13 +472,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.0369112, 0.0452294, 0.0620202, 0.0970701, 0.173553, 0.349126, 0.760232", \
-            "0.0369054, 0.0451643, 0.0620081, 0.097125, 0.173625, 0.349099, 0.760556", \
-            "0.036947, 0.0451601, 0.0619901, 0.0971028, 0.173666, 0.348829, 0.759985", \
-            "0.0369233, 0.0452033, 0.0620015, 0.0971302, 0.173641, 0.348779, 0.759897", \
-            "0.0370143, 0.0452735, 0.0620603, 0.0971543, 0.173645, 0.348848, 0.759989", \
-            "0.0377155, 0.0460221, 0.0628502, 0.097876, 0.174304, 0.349373, 0.759937", \
-            "0.0403633, 0.0488962, 0.0658629, 0.100702, 0.176443, 0.349848, 0.759618" \
+            "0.0369619, 0.0451575, 0.0620087, 0.0971351, 0.173561, 0.349123, 0.760209", \
+            "0.0369595, 0.0452376, 0.0619917, 0.0971718, 0.173609, 0.349048, 0.760167", \
+            "0.0369147, 0.0451643, 0.0620104, 0.0970802, 0.17366, 0.349076, 0.75999", \
+            "0.0369029, 0.0452034, 0.0620361, 0.0970881, 0.173631, 0.348913, 0.759897", \
+            "0.0370071, 0.0452752, 0.062138, 0.097162, 0.173698, 0.348849, 0.760617", \
+            "0.037726, 0.04604, 0.06288, 0.097875, 0.174154, 0.34941, 0.759905", \
+            "0.040468, 0.048836, 0.065826, 0.100705, 0.176446, 0.349841, 0.76016" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -489,13 +489,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.052886, 0.0613504, 0.078081, 0.111656, 0.189653, 0.382509, 0.838946", \
-            "0.0528993, 0.0613043, 0.0781548, 0.111524, 0.189695, 0.382286, 0.837934", \
-            "0.0529487, 0.0614259, 0.0780908, 0.111562, 0.189703, 0.382276, 0.837971", \
-            "0.0529696, 0.0614977, 0.0779962, 0.111526, 0.189534, 0.382278, 0.838845", \
-            "0.0531199, 0.061621, 0.0783169, 0.111722, 0.189797, 0.382528, 0.838845", \
-            "0.0513126, 0.0600681, 0.0771608, 0.110934, 0.189634, 0.382208, 0.83919", \
-            "0.0495917, 0.0577013, 0.0746009, 0.108776, 0.188478, 0.381865, 0.838628" \
+            "0.0528512, 0.0614169, 0.0778934, 0.111626, 0.189516, 0.382978, 0.838735", \
+            "0.0527612, 0.061373, 0.0781021, 0.111632, 0.189682, 0.383038, 0.839123", \
+            "0.0527434, 0.0614555, 0.0780812, 0.111473, 0.189676, 0.382339, 0.839417", \
+            "0.0528411, 0.0613582, 0.0779998, 0.111687, 0.189711, 0.383031, 0.839068", \
+            "0.0528644, 0.0614757, 0.0783473, 0.111718, 0.189653, 0.38294, 0.839137", \
+            "0.051311, 0.059976, 0.07694, 0.111037, 0.189619, 0.383112, 0.839143", \
+            "0.049591, 0.057842, 0.074631, 0.108859, 0.188364, 0.38207, 0.839136" \
           );
         }
       }
@@ -513,13 +513,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.167261, 0.178212, 0.199368, 0.238456, 0.311621, 0.458079, 0.776848", \
-            "0.169127, 0.180142, 0.201243, 0.24033, 0.313508, 0.459946, 0.778667", \
-            "0.175618, 0.186556, 0.207652, 0.246716, 0.319886, 0.46643, 0.785502", \
-            "0.194266, 0.20516, 0.226016, 0.264892, 0.33802, 0.484688, 0.803987", \
-            "0.237072, 0.248277, 0.269267, 0.308161, 0.381427, 0.528358, 0.847807", \
-            "0.298336, 0.309666, 0.331176, 0.371397, 0.447538, 0.599772, 0.920915", \
-            "0.394869, 0.407663, 0.430918, 0.472774, 0.550362, 0.702831, 1.02932" \
+            "0.167384, 0.178237, 0.19936, 0.238478, 0.311654, 0.458198, 0.777314", \
+            "0.169158, 0.180103, 0.201242, 0.240354, 0.31354, 0.460083, 0.779285", \
+            "0.175651, 0.186555, 0.207679, 0.246742, 0.319926, 0.46649, 0.785725", \
+            "0.194317, 0.20516, 0.226068, 0.26492, 0.338077, 0.484723, 0.804118", \
+            "0.237113, 0.248301, 0.269315, 0.308223, 0.381452, 0.528415, 0.848066", \
+            "0.298481, 0.309665, 0.331207, 0.371387, 0.447584, 0.599846, 0.921151", \
+            "0.39485, 0.40753, 0.430909, 0.472773, 0.550359, 0.702827, 1.02927" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -530,13 +530,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.147291, 0.156018, 0.172954, 0.204955, 0.267224, 0.399007, 0.69527", \
-            "0.150399, 0.159119, 0.176065, 0.208066, 0.270304, 0.402151, 0.698619", \
-            "0.156424, 0.165146, 0.182074, 0.214055, 0.276323, 0.408219, 0.704447", \
-            "0.168858, 0.177554, 0.194418, 0.226285, 0.288491, 0.420456, 0.716599", \
-            "0.196939, 0.205994, 0.223414, 0.25597, 0.318629, 0.450791, 0.747323", \
-            "0.241268, 0.251509, 0.271056, 0.306708, 0.37287, 0.507439, 0.804218", \
-            "0.29817, 0.310576, 0.333943, 0.375863, 0.449913, 0.592608, 0.896896" \
+            "0.147287, 0.156018, 0.172956, 0.204955, 0.267222, 0.399069, 0.695228", \
+            "0.150399, 0.159119, 0.176064, 0.208062, 0.270305, 0.402222, 0.698344", \
+            "0.156422, 0.165138, 0.182074, 0.214051, 0.276311, 0.408131, 0.704281", \
+            "0.168876, 0.177546, 0.19442, 0.226259, 0.288493, 0.420396, 0.716638", \
+            "0.196938, 0.205993, 0.223413, 0.255961, 0.318598, 0.450786, 0.747317", \
+            "0.241256, 0.251505, 0.271054, 0.306709, 0.372845, 0.507446, 0.804434", \
+            "0.29819, 0.310573, 0.333937, 0.375864, 0.449892, 0.592607, 0.896713" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -547,13 +547,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.0386796, 0.0468591, 0.0634778, 0.0983224, 0.174745, 0.350143, 0.760786", \
-            "0.0386855, 0.0468236, 0.0634723, 0.0982961, 0.174659, 0.350034, 0.761232", \
-            "0.0386843, 0.046835, 0.0634415, 0.0983382, 0.174701, 0.349823, 0.761131", \
-            "0.0383751, 0.0466641, 0.0634498, 0.0983431, 0.174715, 0.350089, 0.760771", \
-            "0.0414547, 0.0497454, 0.0662021, 0.100181, 0.175753, 0.350228, 0.761581", \
-            "0.0457083, 0.0539867, 0.070847, 0.106301, 0.183834, 0.358471, 0.763571", \
-            "0.0573618, 0.0656454, 0.0817787, 0.115428, 0.189936, 0.363392, 0.774164" \
+            "0.0386414, 0.0469166, 0.0634794, 0.0983219, 0.174735, 0.349844, 0.761214", \
+            "0.0386664, 0.0468569, 0.0634531, 0.0983122, 0.174603, 0.35019, 0.76079", \
+            "0.0386703, 0.0468201, 0.0634994, 0.0983396, 0.174748, 0.350193, 0.760928", \
+            "0.0384852, 0.0467733, 0.0634068, 0.098348, 0.174835, 0.350166, 0.761509", \
+            "0.0415351, 0.0498126, 0.0662307, 0.100217, 0.175742, 0.350389, 0.761509", \
+            "0.04577, 0.053966, 0.070929, 0.106275, 0.18384, 0.358166, 0.763108", \
+            "0.057756, 0.065792, 0.081995, 0.115286, 0.189935, 0.363231, 0.774581" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -564,13 +564,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.0364135, 0.0446601, 0.0616161, 0.0981759, 0.182034, 0.37931, 0.8368", \
-            "0.0363296, 0.0446341, 0.0616107, 0.0981936, 0.181759, 0.378909, 0.837499", \
-            "0.0363415, 0.0446514, 0.0616155, 0.0980904, 0.181756, 0.378939, 0.836971", \
-            "0.0363299, 0.044626, 0.0617375, 0.0981752, 0.181851, 0.379017, 0.836303", \
-            "0.0392229, 0.0477548, 0.0650688, 0.100886, 0.183405, 0.380175, 0.837698", \
-            "0.0472314, 0.0567907, 0.0750011, 0.111454, 0.192125, 0.384554, 0.837665", \
-            "0.0634069, 0.0735066, 0.094334, 0.133068, 0.213855, 0.40318, 0.849906" \
+            "0.0364107, 0.044654, 0.0616223, 0.0981235, 0.182012, 0.378993, 0.836649", \
+            "0.036406, 0.0446337, 0.0616164, 0.0981766, 0.181737, 0.378908, 0.837007", \
+            "0.0364135, 0.0446308, 0.0616229, 0.0980906, 0.181793, 0.379151, 0.836439", \
+            "0.0364203, 0.0446895, 0.0617302, 0.0981667, 0.181798, 0.379187, 0.836474", \
+            "0.0392391, 0.0477542, 0.0650445, 0.100891, 0.183242, 0.380184, 0.837698", \
+            "0.0475541, 0.0566478, 0.075109, 0.111586, 0.192047, 0.384465, 0.838046", \
+            "0.063465, 0.073571, 0.094348, 0.133076, 0.213411, 0.403183, 0.849499" \
           );
         }
       }

@@ -100,25 +100,25 @@ library ("adx_ss_100C_1v60") {
       voltage_name : "VPWR";
     }
     pin ("A") {
-      capacitance : 0.0155516;
+      capacitance : 0.0153029;
       direction : "input";
-      fall_capacitance : 0.0155532;
-      rise_capacitance : 0.01555;
+      fall_capacitance : 0.0152454;
+      rise_capacitance : 0.0153605;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
     pin ("B") {
-      capacitance : 0.0169132;
+      capacitance : 0.016967;
       direction : "input";
-      fall_capacitance : 0.0168886;
-      rise_capacitance : 0.0169377;
+      fall_capacitance : 0.0169584;
+      rise_capacitance : 0.0169755;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
     pin ("X") {
       direction : "output";
       function : "(!A&B) | (A&!B)";
-      max_capacitance : 0.0760333;
+      max_capacitance : 0.0760314;
       max_transition : 1.5;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -133,13 +133,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.0540886, 0.0542047, 0.0538298, 0.0533595, 0.0523161, 0.0512728, 0.0505315", \
-            "0.053971, 0.0539969, 0.0536291, 0.0530666, 0.0521362, 0.0511037, 0.0503738", \
-            "0.0534322, 0.0535625, 0.0533217, 0.0527794, 0.0518694, 0.0508387, 0.0500858", \
-            "0.0529598, 0.0530272, 0.0528301, 0.0523741, 0.0515691, 0.0505894, 0.0498272", \
-            "0.0532811, 0.0533462, 0.0532482, 0.0530029, 0.0524985, 0.0517217, 0.0509848", \
-            "0.0598595, 0.0598272, 0.0597813, 0.0596737, 0.059478, 0.0590711, 0.0584422", \
-            "0.0847976, 0.0847524, 0.0846448, 0.0844213, 0.0840985, 0.0836185, 0.0830247" \
+            "0.0533576, 0.0532783, 0.0530916, 0.0526594, 0.0518861, 0.0509864, 0.0503368", \
+            "0.0531472, 0.0530744, 0.0528907, 0.0524676, 0.0517037, 0.0508163, 0.0501758", \
+            "0.0529522, 0.0528529, 0.0526233, 0.0521571, 0.0514183, 0.0505324, 0.0498855", \
+            "0.0525499, 0.0524675, 0.0522659, 0.051834, 0.0511136, 0.0502784, 0.0496198", \
+            "0.0529178, 0.0528727, 0.052774, 0.052551, 0.0520666, 0.0513947, 0.0507522", \
+            "0.0595603, 0.0595383, 0.0594825, 0.0593585, 0.0591045, 0.0586536, 0.0580609", \
+            "0.084555, 0.0845105, 0.0843947, 0.0841631, 0.0837891, 0.0833081, 0.0826775" \
           );
         }
         rise_power (power_outputs_1) {
@@ -150,13 +150,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.0286228, 0.0288098, 0.0285087, 0.0281584, 0.0270455, 0.025821, 0.0249503", \
-            "0.0283774, 0.0284752, 0.0281739, 0.0277003, 0.026721, 0.0255058, 0.0246404", \
-            "0.0273048, 0.0274808, 0.0273176, 0.0268508, 0.0258942, 0.024711, 0.023861", \
-            "0.0262107, 0.0263127, 0.0261694, 0.0257744, 0.0249584, 0.0238592, 0.0229974", \
-            "0.0261435, 0.0262436, 0.0261872, 0.0260132, 0.0255911, 0.0247958, 0.0239374", \
-            "0.032457, 0.0324294, 0.0323661, 0.032272, 0.0321267, 0.0317195, 0.0309938", \
-            "0.0578628, 0.0577759, 0.0575781, 0.0571805, 0.0565541, 0.0562497, 0.0555225" \
+            "0.0281068, 0.0280632, 0.0279265, 0.027512, 0.0265974, 0.0254498, 0.0246337", \
+            "0.0277729, 0.0277291, 0.0275931, 0.0271813, 0.0262831, 0.0251573, 0.0243487", \
+            "0.0271412, 0.0270811, 0.0269285, 0.0265231, 0.0256263, 0.0245069, 0.0236949", \
+            "0.025985, 0.0259306, 0.0258086, 0.0254546, 0.0246943, 0.0236538, 0.0228339", \
+            "0.0259212, 0.0259024, 0.0258536, 0.0257203, 0.0253512, 0.0246043, 0.02378", \
+            "0.0321935, 0.0321738, 0.0321372, 0.0320782, 0.0319607, 0.0315888, 0.0308687", \
+            "0.0577449, 0.0576597, 0.057461, 0.0570618, 0.057052, 0.0558997, 0.0552995" \
           );
         }
       }
@@ -171,13 +171,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "-0.00481673, -0.00474169, -0.00460578, -0.00444452, -0.00433675, -0.00430122, -0.00433095", \
-            "-0.00501048, -0.00490392, -0.00470316, -0.00442134, -0.00418785, -0.00406226, -0.00404906", \
-            "-0.00562436, -0.00548707, -0.00520108, -0.00473516, -0.004235, -0.00389533, -0.0037652", \
-            "-0.00633274, -0.00622771, -0.00598217, -0.00547669, -0.00473837, -0.00408792, -0.00373716", \
-            "-0.00519156, -0.00522071, -0.00526904, -0.00525532, -0.00493539, -0.00438491, -0.0038888", \
-            "0.00297588, 0.00272647, 0.00214977, 0.00100946, -0.000640982, -0.00211861, -0.0029066", \
-            "0.0312384, 0.030755, 0.0295719, 0.0269269, 0.0218932, 0.014605, 0.00726173" \
+            "-0.00488426, -0.00480825, -0.00467144, -0.00450862, -0.00440047, -0.00436562, -0.00439831", \
+            "-0.00507499, -0.00497014, -0.00476864, -0.0044924, -0.00425174, -0.00412656, -0.00411595", \
+            "-0.00568849, -0.00555437, -0.00526762, -0.00479975, -0.00429937, -0.003961, -0.00383571", \
+            "-0.00635932, -0.00625915, -0.00601655, -0.00552164, -0.0048032, -0.00415361, -0.00380765", \
+            "-0.00520014, -0.00523273, -0.0052829, -0.0052697, -0.00499012, -0.00442972, -0.00395891", \
+            "0.00296694, 0.00271688, 0.00213788, 0.000995302, -0.000659996, -0.00215651, -0.00297416", \
+            "0.0312308, 0.0307454, 0.0295617, 0.0269166, 0.0218793, 0.0145461, 0.00717532" \
           );
         }
         rise_power (power_outputs_1) {
@@ -188,13 +188,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.029534, 0.02958, 0.029661, 0.0297554, 0.0298395, 0.0299099, 0.0300262", \
-            "0.0292871, 0.0293846, 0.0295315, 0.0297665, 0.0298994, 0.0300259, 0.0301691", \
-            "0.0289162, 0.029029, 0.0292085, 0.0294953, 0.0298074, 0.0300518, 0.0302753", \
-            "0.029033, 0.0290864, 0.0291667, 0.0293547, 0.0296636, 0.0299887, 0.0302914", \
-            "0.0314986, 0.0314363, 0.0312596, 0.0309619, 0.0308804, 0.0304753, 0.0305425", \
-            "0.0410783, 0.040869, 0.04036, 0.0392805, 0.0374087, 0.0350935, 0.0331754", \
-            "0.0706807, 0.0703802, 0.0695141, 0.0675411, 0.0635345, 0.0571631, 0.0487793" \
+            "0.0315998, 0.0316653, 0.031785, 0.0319513, 0.0321229, 0.0322613, 0.0323473", \
+            "0.0313708, 0.0314675, 0.0316539, 0.0319195, 0.0321826, 0.0323765, 0.0324892", \
+            "0.0311697, 0.0312618, 0.0314595, 0.0317986, 0.0321845, 0.0324809, 0.0326463", \
+            "0.0313734, 0.0314003, 0.0314962, 0.0317206, 0.0320892, 0.0324547, 0.0326881", \
+            "0.033886, 0.0338189, 0.0336484, 0.0333695, 0.0330836, 0.032952, 0.0329412", \
+            "0.0435029, 0.0432832, 0.0427727, 0.0416961, 0.0398811, 0.037563, 0.035517", \
+            "0.073094, 0.0727449, 0.0718844, 0.0699023, 0.0659083, 0.05934, 0.0508861" \
           );
         }
       }
@@ -209,13 +209,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.0640299, 0.0642408, 0.0638341, 0.0633123, 0.0623956, 0.0612951, 0.0604638", \
-            "0.0635011, 0.06381, 0.0635777, 0.0630676, 0.062166, 0.0610759, 0.0602638", \
-            "0.0630049, 0.0633701, 0.0631706, 0.0626826, 0.0618034, 0.0607329, 0.0599089", \
-            "0.0620249, 0.0622148, 0.0620541, 0.0616524, 0.0609307, 0.0600223, 0.0592986", \
-            "0.0621686, 0.0622383, 0.0621676, 0.0619624, 0.0615461, 0.0609125, 0.0603214", \
-            "0.0727919, 0.0727678, 0.0727195, 0.0726375, 0.0725138, 0.0722144, 0.0716486", \
-            "0.111152, 0.111119, 0.111025, 0.110832, 0.110534, 0.110149, 0.109596" \
+            "0.0634747, 0.0634152, 0.0632548, 0.0628589, 0.0620685, 0.0610602, 0.0602809", \
+            "0.0632125, 0.0631517, 0.0629984, 0.0626137, 0.0618369, 0.0608442, 0.0600767", \
+            "0.0627836, 0.0627142, 0.0625531, 0.0621921, 0.0614499, 0.060478, 0.0597229", \
+            "0.0618477, 0.0617729, 0.061598, 0.0612101, 0.0605827, 0.0597679, 0.0591052", \
+            "0.0618524, 0.0618184, 0.0617426, 0.0615547, 0.0611469, 0.0606308, 0.0600989", \
+            "0.0723879, 0.0723696, 0.0723295, 0.0722308, 0.0720427, 0.071723, 0.0712374", \
+            "0.110835, 0.110796, 0.110702, 0.110507, 0.110204, 0.109788, 0.10931" \
           );
         }
         rise_power (power_outputs_1) {
@@ -226,13 +226,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.0276391, 0.0277914, 0.0277681, 0.0278256, 0.0278465, 0.0278258, 0.0277948", \
-            "0.0270243, 0.027211, 0.0272607, 0.0273226, 0.0273457, 0.0273192, 0.0272884", \
-            "0.0262201, 0.0264324, 0.0264953, 0.0265658, 0.026594, 0.0265663, 0.0265261", \
-            "0.0255777, 0.0257125, 0.0257718, 0.0258565, 0.0259268, 0.0259249, 0.0258809", \
-            "0.0268676, 0.0269678, 0.0270199, 0.0271056, 0.0272419, 0.0273384, 0.0273341", \
-            "0.0372198, 0.0371804, 0.0371589, 0.03713, 0.0371978, 0.0373476, 0.0374321", \
-            "0.0757782, 0.0756497, 0.0754264, 0.0750048, 0.0744221, 0.0741318, 0.0738649" \
+            "0.0271576, 0.0271997, 0.0272841, 0.0274012, 0.0274885, 0.0275292, 0.0275484", \
+            "0.0266478, 0.026691, 0.0267783, 0.0268992, 0.0269883, 0.0270266, 0.0270422", \
+            "0.0260723, 0.0261081, 0.0261861, 0.0262872, 0.0263867, 0.026415, 0.0264158", \
+            "0.0253659, 0.0253933, 0.0254785, 0.0256024, 0.0257307, 0.0257792, 0.0257696", \
+            "0.0266806, 0.0267052, 0.026764, 0.0268865, 0.0270703, 0.0272041, 0.0272323", \
+            "0.0369591, 0.0369274, 0.0369412, 0.0369844, 0.0371008, 0.03726, 0.0373442", \
+            "0.0757252, 0.0756235, 0.0754, 0.0749782, 0.0751076, 0.0738919, 0.0737392" \
           );
         }
       }
@@ -247,13 +247,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "-0.0107948, -0.010552, -0.0102502, -0.0101364, -0.00987763, -0.00987835, -0.00983865", \
-            "-0.0114683, -0.0111994, -0.0109458, -0.0106227, -0.010338, -0.0101587, -0.0100789", \
-            "-0.0129099, -0.0126145, -0.0122787, -0.0117609, -0.0112136, -0.0108292, -0.0106411", \
-            "-0.0146379, -0.0143739, -0.0140699, -0.0134557, -0.0125863, -0.0118327, -0.0114052", \
-            "-0.0144446, -0.0143657, -0.0143215, -0.0141132, -0.0135811, -0.0127627, -0.0121131", \
-            "-0.00671018, -0.00690332, -0.00739774, -0.0083651, -0.00973761, -0.0108711, -0.0114177", \
-            "0.02291, 0.0224463, 0.021294, 0.0187113, 0.0137883, 0.0066891, -0.000630006" \
+            "-0.0110194, -0.0109029, -0.0106848, -0.0104089, -0.0101861, -0.0100292, -0.00994962", \
+            "-0.0116777, -0.0115392, -0.0112666, -0.0108886, -0.0105455, -0.0103081, -0.0101893", \
+            "-0.0130939, -0.0129285, -0.0125779, -0.0120121, -0.0114131, -0.0109754, -0.0107503", \
+            "-0.0147634, -0.0146271, -0.0143083, -0.0136795, -0.0127787, -0.0119828, -0.0115206", \
+            "-0.0145214, -0.014508, -0.0144544, -0.0142494, -0.0137025, -0.0129071, -0.0122291", \
+            "-0.00675173, -0.00696598, -0.00745644, -0.00842276, -0.00978266, -0.0109324, -0.0115219", \
+            "0.0228822, 0.0224114, 0.0212596, 0.0186764, 0.013747, 0.00652891, -0.000791415" \
           );
         }
         rise_power (power_outputs_1) {
@@ -264,13 +264,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.0437751, 0.0440981, 0.0443329, 0.0441792, 0.0444498, 0.0443863, 0.0445264", \
-            "0.0434916, 0.043838, 0.0438995, 0.0439673, 0.0440889, 0.0442198, 0.0443689", \
-            "0.0431312, 0.0435075, 0.043596, 0.0437132, 0.0438967, 0.0440749, 0.0442516", \
-            "0.0432864, 0.0436081, 0.0436199, 0.0436838, 0.0438355, 0.0440278, 0.0442263", \
-            "0.0458121, 0.0458991, 0.0457058, 0.0454013, 0.0449637, 0.0446464, 0.0445221", \
-            "0.055819, 0.0556894, 0.0551906, 0.0541185, 0.0521395, 0.0495714, 0.0473156", \
-            "0.087138, 0.0868387, 0.0860318, 0.0841129, 0.0800325, 0.0730995, 0.0637151" \
+            "0.0437326, 0.0437544, 0.0438036, 0.0438909, 0.0440159, 0.044158, 0.0442983", \
+            "0.0434636, 0.0434958, 0.0435634, 0.0436802, 0.0438328, 0.0439924, 0.044141", \
+            "0.0431249, 0.0431683, 0.0432627, 0.0434286, 0.0436457, 0.0438545, 0.0440305", \
+            "0.0433798, 0.0433935, 0.0434281, 0.0435212, 0.043699, 0.0439059, 0.0440901", \
+            "0.0458796, 0.0457991, 0.0456254, 0.0453096, 0.0448892, 0.0445603, 0.0444119", \
+            "0.0558664, 0.055663, 0.0551698, 0.0540873, 0.052146, 0.0495474, 0.0472029", \
+            "0.087147, 0.0868265, 0.0860213, 0.0841117, 0.0800235, 0.0728795, 0.063529" \
           );
         }
       }
@@ -288,13 +288,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.453933, 0.462352, 0.483997, 0.539519, 0.68265, 1.05662, 2.04012", \
-            "0.456837, 0.465152, 0.486849, 0.542436, 0.685626, 1.05968, 2.04333", \
-            "0.467827, 0.47649, 0.498061, 0.553954, 0.697363, 1.07147, 2.05603", \
-            "0.503709, 0.512291, 0.534296, 0.590809, 0.735036, 1.10952, 2.09379", \
-            "0.578256, 0.587408, 0.61091, 0.670223, 0.817926, 1.19409, 2.1783", \
-            "0.650928, 0.660819, 0.686108, 0.748865, 0.9028, 1.2842, 2.26972", \
-            "0.621054, 0.632102, 0.660331, 0.729814, 0.895931, 1.2946, 2.29271" \
+            "0.454209, 0.462539, 0.484263, 0.539799, 0.683017, 1.05714, 2.04193", \
+            "0.457141, 0.46541, 0.486994, 0.542637, 0.686001, 1.0602, 2.04501", \
+            "0.468271, 0.476593, 0.498394, 0.55413, 0.697681, 1.07189, 2.05671", \
+            "0.503854, 0.5124, 0.534496, 0.591071, 0.735356, 1.10986, 2.09445", \
+            "0.578345, 0.587697, 0.611094, 0.670458, 0.818189, 1.19453, 2.17928", \
+            "0.651221, 0.661141, 0.686381, 0.749179, 0.903073, 1.28458, 2.27073", \
+            "0.621211, 0.632329, 0.660695, 0.730013, 0.896226, 1.29483, 2.2927" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -305,13 +305,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.440145, 0.450063, 0.475284, 0.538649, 0.700709, 1.12977, 2.26914", \
-            "0.443529, 0.453501, 0.478722, 0.54211, 0.704186, 1.13349, 2.27379", \
-            "0.453718, 0.46362, 0.488947, 0.552393, 0.714697, 1.14422, 2.28358", \
-            "0.49579, 0.505758, 0.531134, 0.595203, 0.758595, 1.18858, 2.32805", \
-            "0.629636, 0.640063, 0.666589, 0.733045, 0.900034, 1.33282, 2.47313", \
-            "0.916858, 0.928652, 0.958142, 1.02988, 1.20272, 1.63629, 2.777", \
-            "1.50052, 1.51485, 1.55061, 1.63486, 1.82531, 2.2768, 3.42468" \
+            "0.44015, 0.450072, 0.475295, 0.538614, 0.700709, 1.12959, 2.27022", \
+            "0.443561, 0.4535, 0.478702, 0.542109, 0.704079, 1.13325, 2.27368", \
+            "0.453826, 0.46365, 0.48893, 0.552377, 0.714739, 1.14423, 2.28418", \
+            "0.495819, 0.50565, 0.5311, 0.595164, 0.758603, 1.18864, 2.32805", \
+            "0.629651, 0.639985, 0.666508, 0.733044, 0.900026, 1.33283, 2.47238", \
+            "0.916943, 0.928604, 0.958178, 1.02993, 1.20269, 1.63626, 2.77807", \
+            "1.50024, 1.51482, 1.55062, 1.63481, 1.82527, 2.27669, 3.42429" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -322,13 +322,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.243893, 0.25491, 0.283439, 0.357047, 0.547671, 1.05412, 2.39456", \
-            "0.243886, 0.254954, 0.283428, 0.356767, 0.547744, 1.0542, 2.39437", \
-            "0.243569, 0.254714, 0.28346, 0.356824, 0.54778, 1.05422, 2.39452", \
-            "0.244529, 0.255912, 0.284326, 0.357473, 0.547903, 1.05381, 2.39475", \
-            "0.248373, 0.259474, 0.288464, 0.362549, 0.553932, 1.05549, 2.39476", \
-            "0.231949, 0.242885, 0.271702, 0.345759, 0.537785, 1.04975, 2.39341", \
-            "0.263556, 0.274991, 0.303548, 0.376892, 0.563917, 1.05864, 2.38584" \
+            "0.243827, 0.254701, 0.28332, 0.357047, 0.54769, 1.05365, 2.39516", \
+            "0.243641, 0.255009, 0.283235, 0.356945, 0.547672, 1.0542, 2.39424", \
+            "0.243652, 0.255064, 0.283446, 0.357019, 0.547868, 1.0538, 2.39312", \
+            "0.244934, 0.255999, 0.284297, 0.357346, 0.548168, 1.05345, 2.39453", \
+            "0.248399, 0.259758, 0.28831, 0.362582, 0.554148, 1.0549, 2.39342", \
+            "0.231974, 0.243166, 0.271826, 0.345769, 0.537704, 1.04991, 2.39341", \
+            "0.263669, 0.27466, 0.303962, 0.377147, 0.564511, 1.05855, 2.38557" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -339,13 +339,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.219775, 0.232977, 0.267358, 0.359301, 0.603816, 1.25292, 2.96975", \
-            "0.219627, 0.233012, 0.267411, 0.359318, 0.60386, 1.25482, 2.96978", \
-            "0.219754, 0.232811, 0.267675, 0.359366, 0.603665, 1.25408, 2.96967", \
-            "0.220404, 0.233576, 0.267954, 0.359556, 0.603385, 1.25487, 2.96969", \
-            "0.22827, 0.240963, 0.273908, 0.363056, 0.604774, 1.25496, 2.96674", \
-            "0.240304, 0.252374, 0.283581, 0.36772, 0.60351, 1.2485, 2.9699", \
-            "0.310473, 0.322023, 0.351178, 0.430327, 0.646879, 1.2659, 2.96444" \
+            "0.219897, 0.232973, 0.267414, 0.359186, 0.603818, 1.25388, 2.96622", \
+            "0.219786, 0.232917, 0.267371, 0.35932, 0.60307, 1.25363, 2.96988", \
+            "0.220111, 0.233142, 0.267552, 0.359378, 0.603818, 1.2543, 2.9686", \
+            "0.22063, 0.233302, 0.267856, 0.359395, 0.603419, 1.25342, 2.96968", \
+            "0.228524, 0.240822, 0.273857, 0.363072, 0.604727, 1.25491, 2.96968", \
+            "0.240622, 0.252253, 0.28363, 0.36781, 0.603671, 1.25028, 2.96785", \
+            "0.311148, 0.321682, 0.351784, 0.430565, 0.646978, 1.26591, 2.96126" \
           );
         }
       }
@@ -363,13 +363,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.149883, 0.160205, 0.186575, 0.253682, 0.426136, 0.874843, 2.049", \
-            "0.153283, 0.163874, 0.190843, 0.258964, 0.432587, 0.882115, 2.05659", \
-            "0.164245, 0.175008, 0.202745, 0.272578, 0.448478, 0.899842, 2.07554", \
-            "0.205604, 0.216055, 0.243316, 0.313336, 0.491244, 0.945427, 2.12292", \
-            "0.304093, 0.319453, 0.357051, 0.442256, 0.623395, 1.0765, 2.25495", \
-            "0.472533, 0.496597, 0.554482, 0.684746, 0.955084, 1.47474, 2.64127", \
-            "0.795503, 0.830268, 0.917816, 1.11718, 1.53109, 2.32525, 3.77967" \
+            "0.149807, 0.160245, 0.186544, 0.25367, 0.426158, 0.874831, 2.04908", \
+            "0.153252, 0.163815, 0.190859, 0.258972, 0.432587, 0.882087, 2.05669", \
+            "0.164283, 0.175105, 0.202726, 0.272559, 0.448451, 0.899827, 2.0755", \
+            "0.205619, 0.216058, 0.243321, 0.313369, 0.491249, 0.945309, 2.12261", \
+            "0.304069, 0.319459, 0.357078, 0.442264, 0.62341, 1.07655, 2.25492", \
+            "0.472516, 0.496224, 0.554214, 0.68479, 0.95509, 1.47473, 2.64157", \
+            "0.794359, 0.830491, 0.917813, 1.11752, 1.53133, 2.32556, 3.77965" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -380,13 +380,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.118792, 0.128665, 0.153906, 0.219108, 0.387992, 0.82781, 1.97679", \
-            "0.121613, 0.131567, 0.157379, 0.223382, 0.392979, 0.833261, 1.98303", \
-            "0.132728, 0.142834, 0.168371, 0.235119, 0.405823, 0.847206, 1.99677", \
-            "0.172849, 0.183698, 0.208027, 0.272528, 0.442881, 0.884522, 2.03553", \
-            "0.223347, 0.239569, 0.278976, 0.369212, 0.556275, 0.993938, 2.14233", \
-            "0.274583, 0.297912, 0.354963, 0.485791, 0.764818, 1.31422, 2.45941", \
-            "0.267422, 0.304524, 0.393331, 0.591282, 1.00048, 1.80453, 3.33716" \
+            "0.119076, 0.128857, 0.154756, 0.220728, 0.39062, 0.831097, 1.98094", \
+            "0.121771, 0.131861, 0.15821, 0.224977, 0.395744, 0.836349, 1.98601", \
+            "0.13281, 0.142944, 0.169185, 0.236772, 0.408639, 0.849861, 2.00144", \
+            "0.173023, 0.183849, 0.208358, 0.273597, 0.445048, 0.886979, 2.03859", \
+            "0.223517, 0.239681, 0.279178, 0.369622, 0.557165, 0.995917, 2.14533", \
+            "0.274724, 0.29795, 0.355173, 0.486084, 0.765313, 1.31506, 2.46124", \
+            "0.268441, 0.305002, 0.393163, 0.591363, 1.00098, 1.80499, 3.33786" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -397,13 +397,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.128279, 0.141568, 0.175547, 0.265828, 0.501107, 1.1178, 2.73531", \
-            "0.128235, 0.141415, 0.175572, 0.265734, 0.501053, 1.11774, 2.73491", \
-            "0.128192, 0.141551, 0.175956, 0.265948, 0.501134, 1.11762, 2.73318", \
-            "0.132559, 0.144393, 0.176541, 0.265184, 0.500961, 1.11784, 2.73341", \
-            "0.206461, 0.218886, 0.249407, 0.319824, 0.51875, 1.1185, 2.73357", \
-            "0.38323, 0.400314, 0.442735, 0.53714, 0.743651, 1.23108, 2.73481", \
-            "0.782748, 0.810668, 0.877435, 1.02485, 1.32026, 1.89742, 3.16109" \
+            "0.128259, 0.141275, 0.175627, 0.265728, 0.501001, 1.11781, 2.73377", \
+            "0.12836, 0.141541, 0.176136, 0.265888, 0.501009, 1.1178, 2.73502", \
+            "0.128167, 0.141122, 0.175753, 0.265958, 0.501104, 1.11769, 2.73371", \
+            "0.132432, 0.144422, 0.176703, 0.265642, 0.500899, 1.1176, 2.73599", \
+            "0.206479, 0.218827, 0.249405, 0.319754, 0.519121, 1.11788, 2.73369", \
+            "0.382965, 0.400752, 0.442603, 0.537065, 0.743597, 1.23112, 2.73411", \
+            "0.782069, 0.810666, 0.877423, 1.02416, 1.31975, 1.89712, 3.16063" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -414,13 +414,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.154885, 0.169652, 0.207401, 0.30521, 0.558249, 1.21782, 2.94173", \
-            "0.154379, 0.169351, 0.207492, 0.305253, 0.558194, 1.21823, 2.94291", \
-            "0.153107, 0.16803, 0.206022, 0.305059, 0.558001, 1.21825, 2.94071", \
-            "0.172397, 0.184127, 0.216201, 0.305518, 0.557656, 1.21776, 2.94204", \
-            "0.252841, 0.269035, 0.309103, 0.392698, 0.59898, 1.21769, 2.94137", \
-            "0.40563, 0.425515, 0.47606, 0.594841, 0.855456, 1.39755, 2.95826", \
-            "0.760807, 0.788489, 0.860446, 1.0252, 1.3733, 2.09738, 3.54593" \
+            "0.157789, 0.172652, 0.210667, 0.30847, 0.561089, 1.21865, 2.94587", \
+            "0.157479, 0.172496, 0.210611, 0.308398, 0.560687, 1.21987, 2.94381", \
+            "0.155808, 0.170849, 0.208947, 0.307813, 0.561388, 1.21877, 2.93775", \
+            "0.174088, 0.186264, 0.218127, 0.307675, 0.560266, 1.21837, 2.94052", \
+            "0.253324, 0.270186, 0.309824, 0.393652, 0.600339, 1.21889, 2.93917", \
+            "0.406552, 0.425859, 0.475988, 0.594883, 0.856246, 1.39632, 2.96037", \
+            "0.75919, 0.788964, 0.861034, 1.02438, 1.37377, 2.09968, 3.54555" \
           );
         }
       }
@@ -438,13 +438,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.505072, 0.514172, 0.535569, 0.591241, 0.734298, 1.10742, 2.08962", \
-            "0.509077, 0.518577, 0.540236, 0.596099, 0.739321, 1.11266, 2.09526", \
-            "0.521403, 0.531258, 0.553069, 0.609037, 0.752541, 1.12627, 2.10998", \
-            "0.543965, 0.553534, 0.575788, 0.632567, 0.777316, 1.15234, 2.13683", \
-            "0.59366, 0.603075, 0.626805, 0.686101, 0.834097, 1.21146, 2.19688", \
-            "0.685026, 0.695252, 0.72122, 0.785471, 0.940533, 1.31958, 2.30339", \
-            "0.763111, 0.775295, 0.805741, 0.880189, 1.0544, 1.46006, 2.45738" \
+            "0.506111, 0.514548, 0.536229, 0.591948, 0.734784, 1.10773, 2.09107", \
+            "0.510855, 0.519196, 0.541071, 0.596732, 0.739777, 1.11301, 2.09685", \
+            "0.523403, 0.53195, 0.553836, 0.609771, 0.75307, 1.12651, 2.11052", \
+            "0.546184, 0.554724, 0.57692, 0.633559, 0.778091, 1.15269, 2.13732", \
+            "0.594709, 0.604001, 0.6275, 0.686701, 0.834567, 1.21178, 2.19735", \
+            "0.685136, 0.695355, 0.72135, 0.785596, 0.940575, 1.31983, 2.30422", \
+            "0.763275, 0.775324, 0.805817, 0.880212, 1.05445, 1.46004, 2.45725" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -455,13 +455,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.344737, 0.355032, 0.381301, 0.447646, 0.61677, 1.05566, 2.20602", \
-            "0.348306, 0.358667, 0.384984, 0.451424, 0.620317, 1.05963, 2.20987", \
-            "0.363071, 0.373456, 0.399679, 0.466218, 0.635254, 1.07434, 2.22466", \
-            "0.412429, 0.422794, 0.448991, 0.515665, 0.685006, 1.12428, 2.27452", \
-            "0.542927, 0.553439, 0.580212, 0.647356, 0.817482, 1.25782, 2.40721", \
-            "0.771911, 0.783514, 0.812228, 0.88229, 1.05431, 1.49483, 2.64545", \
-            "1.18661, 1.20074, 1.23546, 1.3156, 1.49719, 1.94427, 3.09932" \
+            "0.344739, 0.355088, 0.381248, 0.447712, 0.616694, 1.0558, 2.20602", \
+            "0.348397, 0.358778, 0.384996, 0.451443, 0.620386, 1.05973, 2.2097", \
+            "0.363057, 0.373459, 0.399719, 0.466196, 0.635337, 1.07444, 2.22461", \
+            "0.41234, 0.422624, 0.449069, 0.515571, 0.68506, 1.1247, 2.27454", \
+            "0.542885, 0.553406, 0.580197, 0.64736, 0.817285, 1.25772, 2.40743", \
+            "0.771906, 0.783517, 0.812247, 0.88227, 1.05444, 1.49481, 2.6453", \
+            "1.18662, 1.20075, 1.23542, 1.31559, 1.49711, 1.94415, 3.09979" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -472,13 +472,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.240651, 0.252099, 0.280537, 0.354739, 0.546407, 1.05252, 2.39396", \
-            "0.241186, 0.251942, 0.280897, 0.354924, 0.546487, 1.05295, 2.39404", \
-            "0.240849, 0.252283, 0.280737, 0.354873, 0.546815, 1.05384, 2.39454", \
-            "0.24212, 0.253608, 0.282075, 0.355692, 0.547017, 1.05345, 2.39418", \
-            "0.247593, 0.258905, 0.287443, 0.361002, 0.551808, 1.0543, 2.39505", \
-            "0.239172, 0.250245, 0.279148, 0.351923, 0.540617, 1.04536, 2.38954", \
-            "0.280622, 0.292291, 0.322086, 0.39709, 0.583169, 1.06822, 2.38233" \
+            "0.241061, 0.251732, 0.280791, 0.354524, 0.546387, 1.05248, 2.39341", \
+            "0.240715, 0.252076, 0.280734, 0.35485, 0.546597, 1.05369, 2.39435", \
+            "0.241101, 0.252397, 0.28071, 0.354854, 0.546735, 1.0534, 2.3931", \
+            "0.242159, 0.253605, 0.282008, 0.3557, 0.547162, 1.05395, 2.39449", \
+            "0.247195, 0.258624, 0.287289, 0.361152, 0.551862, 1.05478, 2.39483", \
+            "0.238992, 0.250236, 0.278931, 0.352033, 0.540623, 1.04572, 2.38954", \
+            "0.280451, 0.292633, 0.322311, 0.397314, 0.583714, 1.06775, 2.38175" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -489,13 +489,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.171823, 0.184934, 0.219759, 0.313032, 0.561267, 1.21777, 2.94302", \
-            "0.17171, 0.184775, 0.219648, 0.312935, 0.561029, 1.2176, 2.9434", \
-            "0.171812, 0.184915, 0.219662, 0.31277, 0.560837, 1.21732, 2.94333", \
-            "0.171966, 0.185081, 0.219797, 0.312652, 0.560677, 1.21723, 2.9433", \
-            "0.17677, 0.189328, 0.223154, 0.314909, 0.561296, 1.21909, 2.9413", \
-            "0.205111, 0.216072, 0.245796, 0.330283, 0.568729, 1.22039, 2.94162", \
-            "0.286647, 0.296372, 0.32166, 0.393255, 0.608596, 1.24104, 2.95026" \
+            "0.171763, 0.184698, 0.219725, 0.312628, 0.561839, 1.21734, 2.94319", \
+            "0.171825, 0.184924, 0.219736, 0.312608, 0.560989, 1.21785, 2.94316", \
+            "0.171818, 0.184928, 0.219804, 0.312894, 0.560845, 1.21745, 2.9433", \
+            "0.171702, 0.184926, 0.219585, 0.312932, 0.56092, 1.21906, 2.94335", \
+            "0.176908, 0.18928, 0.223141, 0.314906, 0.561747, 1.21869, 2.94187", \
+            "0.205138, 0.216073, 0.246041, 0.330508, 0.567927, 1.22045, 2.94128", \
+            "0.28658, 0.295705, 0.320482, 0.3931, 0.608906, 1.24128, 2.94958" \
           );
         }
       }
@@ -513,13 +513,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.174879, 0.185404, 0.212144, 0.279595, 0.452052, 0.900667, 2.07452", \
-            "0.180009, 0.190723, 0.217978, 0.286306, 0.459832, 0.909154, 2.08351", \
-            "0.192388, 0.203366, 0.231279, 0.301378, 0.477218, 0.928513, 2.10398", \
-            "0.222285, 0.233147, 0.261061, 0.332043, 0.510816, 0.965305, 2.14297", \
-            "0.292234, 0.305885, 0.339716, 0.419927, 0.603621, 1.05908, 2.23875", \
-            "0.412688, 0.433562, 0.484414, 0.599761, 0.841574, 1.34526, 2.51958", \
-            "0.620943, 0.652401, 0.72968, 0.906338, 1.27342, 1.97747, 3.34383" \
+            "0.174945, 0.185421, 0.212146, 0.279616, 0.452045, 0.900641, 2.07488", \
+            "0.180061, 0.190745, 0.218024, 0.286329, 0.459829, 0.9092, 2.08364", \
+            "0.192392, 0.203353, 0.231307, 0.301383, 0.477218, 0.928507, 2.10378", \
+            "0.222285, 0.233142, 0.261068, 0.332055, 0.510778, 0.965386, 2.14297", \
+            "0.292213, 0.305907, 0.339711, 0.419928, 0.603666, 1.05916, 2.23863", \
+            "0.412687, 0.433567, 0.484437, 0.599751, 0.841556, 1.34526, 2.5195", \
+            "0.620906, 0.652486, 0.729733, 0.906376, 1.27319, 1.97746, 3.34381" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -530,13 +530,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.150733, 0.160334, 0.185372, 0.250447, 0.419486, 0.858841, 2.00676", \
-            "0.153292, 0.163106, 0.188251, 0.253643, 0.422817, 0.862904, 2.01078", \
-            "0.165004, 0.174707, 0.200229, 0.266009, 0.435646, 0.875733, 2.02404", \
-            "0.205918, 0.215248, 0.239894, 0.304802, 0.474327, 0.914449, 2.06224", \
-            "0.28427, 0.298174, 0.332621, 0.413861, 0.589679, 1.02539, 2.17063", \
-            "0.384667, 0.40416, 0.452733, 0.568337, 0.826798, 1.35351, 2.48876", \
-            "0.507903, 0.536398, 0.607464, 0.774761, 1.13824, 1.89333, 3.38474" \
+            "0.150763, 0.160328, 0.185461, 0.250466, 0.419461, 0.859216, 2.00676", \
+            "0.153431, 0.162988, 0.188251, 0.253523, 0.423022, 0.862507, 2.01156", \
+            "0.165046, 0.174769, 0.200438, 0.266046, 0.435827, 0.875758, 2.02393", \
+            "0.205976, 0.215243, 0.239911, 0.304841, 0.474171, 0.914507, 2.06332", \
+            "0.284289, 0.298089, 0.332643, 0.413856, 0.589675, 1.02566, 2.17132", \
+            "0.384779, 0.404294, 0.452709, 0.568365, 0.826794, 1.35352, 2.48964", \
+            "0.50769, 0.536225, 0.607613, 0.774605, 1.13824, 1.89337, 3.38478" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -547,13 +547,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.128228, 0.141315, 0.175933, 0.265981, 0.501486, 1.11852, 2.73527", \
-            "0.128277, 0.141229, 0.175975, 0.266144, 0.501489, 1.11852, 2.73522", \
-            "0.128111, 0.141242, 0.175883, 0.265982, 0.501269, 1.11847, 2.73499", \
-            "0.131337, 0.14345, 0.176659, 0.265562, 0.501498, 1.1186, 2.73421", \
-            "0.188816, 0.200101, 0.229471, 0.303652, 0.515782, 1.11854, 2.73781", \
-            "0.364443, 0.377972, 0.411231, 0.49201, 0.687957, 1.20253, 2.73942", \
-            "0.766011, 0.786575, 0.836106, 0.952207, 1.20402, 1.7399, 3.05301" \
+            "0.128318, 0.141464, 0.17595, 0.2656, 0.501488, 1.11849, 2.73458", \
+            "0.12811, 0.141497, 0.175476, 0.265872, 0.501534, 1.11852, 2.73509", \
+            "0.128099, 0.141161, 0.175981, 0.265988, 0.501167, 1.11831, 2.73523", \
+            "0.131336, 0.143611, 0.176679, 0.265558, 0.500951, 1.11891, 2.73448", \
+            "0.188886, 0.200049, 0.229405, 0.303733, 0.515184, 1.11953, 2.73541", \
+            "0.364438, 0.378156, 0.411186, 0.492122, 0.687981, 1.20251, 2.74036", \
+            "0.766745, 0.7869, 0.836445, 0.952412, 1.20405, 1.73984, 3.05311" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -564,13 +564,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.196131, 0.210207, 0.247244, 0.344464, 0.596279, 1.25361, 2.96889", \
-            "0.196099, 0.210408, 0.247377, 0.344646, 0.596856, 1.25438, 2.96963", \
-            "0.195573, 0.209767, 0.247136, 0.344267, 0.597124, 1.25304, 2.9691", \
-            "0.205721, 0.218275, 0.252034, 0.343408, 0.59632, 1.25243, 2.96596", \
-            "0.292528, 0.307444, 0.34365, 0.419277, 0.630764, 1.25131, 2.96735", \
-            "0.446761, 0.465616, 0.514657, 0.629077, 0.882308, 1.42153, 2.98123", \
-            "0.798254, 0.824902, 0.893464, 1.04987, 1.39187, 2.11005, 3.55633" \
+            "0.196043, 0.210076, 0.247185, 0.344378, 0.597442, 1.25347, 2.9691", \
+            "0.196176, 0.2105, 0.247673, 0.344696, 0.597237, 1.25495, 2.96841", \
+            "0.195645, 0.209987, 0.247105, 0.344192, 0.597734, 1.25493, 2.96899", \
+            "0.206167, 0.218443, 0.251892, 0.343592, 0.596936, 1.25491, 2.9664", \
+            "0.292945, 0.307393, 0.344048, 0.419376, 0.630465, 1.2535, 2.96546", \
+            "0.447459, 0.466465, 0.514206, 0.628099, 0.882581, 1.42319, 2.98253", \
+            "0.795952, 0.825526, 0.893858, 1.04957, 1.39185, 2.11042, 3.55719" \
           );
         }
       }

@@ -100,18 +100,18 @@ library ("adx_tt_025C_1v80") {
       voltage_name : "VPWR";
     }
     pin ("A") {
-      capacitance : 0.0157291;
+      capacitance : 0.0155505;
       direction : "input";
-      fall_capacitance : 0.0157296;
-      rise_capacitance : 0.0157286;
+      fall_capacitance : 0.0154169;
+      rise_capacitance : 0.0156841;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
     pin ("B") {
-      capacitance : 0.0172967;
+      capacitance : 0.0173251;
       direction : "input";
-      fall_capacitance : 0.0172783;
-      rise_capacitance : 0.0173151;
+      fall_capacitance : 0.0173163;
+      rise_capacitance : 0.0173338;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
@@ -133,13 +133,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.0682696, 0.0681458, 0.0678814, 0.0673685, 0.0664542, 0.0653697, 0.0641731", \
-            "0.0677501, 0.0678217, 0.0675651, 0.0670645, 0.0661663, 0.0649928, 0.0639184", \
-            "0.0675317, 0.0674432, 0.0671972, 0.0667146, 0.0658477, 0.0646914, 0.063691", \
-            "0.0669942, 0.0670464, 0.0668318, 0.0664098, 0.065628, 0.0645434, 0.0634868", \
-            "0.0673081, 0.0673567, 0.0672105, 0.066928, 0.0663574, 0.0654844, 0.0644997", \
-            "0.0715628, 0.0715662, 0.0714865, 0.0713337, 0.0710003, 0.0704033, 0.0695739", \
-            "0.0858206, 0.0857839, 0.085713, 0.0855722, 0.085391, 0.0853416, 0.0846799" \
+            "0.0672949, 0.0672098, 0.0670239, 0.066628, 0.0658901, 0.0648604, 0.0638768", \
+            "0.0669684, 0.0668893, 0.0667067, 0.0663234, 0.0656021, 0.0645866, 0.0636159", \
+            "0.0667757, 0.0666719, 0.0664357, 0.0659712, 0.065263, 0.0642695, 0.0633007", \
+            "0.0665156, 0.0664202, 0.0662077, 0.0657893, 0.0650376, 0.0641185, 0.0631667", \
+            "0.0668605, 0.066801, 0.0666697, 0.0663858, 0.0658376, 0.065045, 0.0641673", \
+            "0.0711539, 0.0711228, 0.0710452, 0.0708772, 0.0705613, 0.0699553, 0.069209", \
+            "0.0855287, 0.0854924, 0.0854244, 0.0852762, 0.0849935, 0.0845157, 0.0839009" \
           );
         }
         rise_power (power_outputs_1) {
@@ -150,13 +150,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.0364648, 0.0363986, 0.0362372, 0.0358497, 0.0349716, 0.0337498, 0.0323209", \
-            "0.0357832, 0.0358906, 0.0357286, 0.0353436, 0.034473, 0.0331502, 0.0318576", \
-            "0.0350037, 0.0349611, 0.0347984, 0.0344174, 0.0335704, 0.0322772, 0.0311125", \
-            "0.0337764, 0.0338589, 0.0337076, 0.03337, 0.0326247, 0.0314444, 0.0302103", \
-            "0.0332978, 0.0333689, 0.0332788, 0.033089, 0.0326355, 0.0318026, 0.0307053", \
-            "0.0366571, 0.0366758, 0.0366219, 0.0365433, 0.0363292, 0.0358885, 0.03507", \
-            "0.0503182, 0.0502667, 0.0501637, 0.0499626, 0.0496261, 0.0492244, 0.0487579" \
+            "0.0357856, 0.0357366, 0.0356055, 0.0352529, 0.034445, 0.0331775, 0.0319235", \
+            "0.0353195, 0.0352795, 0.0351474, 0.0347877, 0.0340062, 0.0327647, 0.031529", \
+            "0.0345934, 0.0345379, 0.0344007, 0.0340379, 0.0332494, 0.0320178, 0.0307841", \
+            "0.0335026, 0.0334472, 0.0333167, 0.0330015, 0.0323097, 0.0311916, 0.0299952", \
+            "0.0330144, 0.0329822, 0.0329041, 0.0327331, 0.0323364, 0.0315439, 0.0304905", \
+            "0.0363699, 0.0363505, 0.0363216, 0.0362489, 0.0360828, 0.0356676, 0.0348841", \
+            "0.0499578, 0.0499026, 0.0497856, 0.0496278, 0.049474, 0.0489731, 0.0486602" \
           );
         }
       }
@@ -171,13 +171,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "-0.00664607, -0.00655013, -0.00637644, -0.00611658, -0.00593467, -0.00578277, -0.00574363", \
-            "-0.00695414, -0.00682984, -0.00660237, -0.00626459, -0.00590217, -0.00562911, -0.00547607", \
-            "-0.00760825, -0.00746946, -0.00718859, -0.00671468, -0.00613456, -0.00560771, -0.00528796", \
-            "-0.00823291, -0.00812004, -0.00788099, -0.00741869, -0.00670305, -0.00593378, -0.005354", \
-            "-0.00754092, -0.00752777, -0.00748287, -0.00733098, -0.00693012, -0.00625123, -0.00555551", \
-            "-0.00242564, -0.00259404, -0.00293365, -0.00351819, -0.00424634, -0.00476478, -0.00485465", \
-            "0.0136382, 0.0132558, 0.0124332, 0.010811, 0.00804523, 0.00441644, 0.00101436" \
+            "-0.00672839, -0.00663204, -0.00646072, -0.00622992, -0.00601675, -0.00588363, -0.00582102", \
+            "-0.00703532, -0.00691162, -0.00668213, -0.00634254, -0.00597808, -0.00570447, -0.00555318", \
+            "-0.00769239, -0.00755133, -0.00726847, -0.0067976, -0.00621095, -0.00569339, -0.00536623", \
+            "-0.00826971, -0.00815978, -0.00792215, -0.00747377, -0.0067806, -0.00600929, -0.00543288", \
+            "-0.00756147, -0.00754944, -0.00750902, -0.00736191, -0.00697195, -0.00631953, -0.00563205", \
+            "-0.00243993, -0.00261034, -0.00294941, -0.0035314, -0.00426445, -0.00478992, -0.00490053", \
+            "0.0136256, 0.0132414, 0.0124189, 0.0107905, 0.00802063, 0.00439079, 0.000998967" \
           );
         }
         rise_power (power_outputs_1) {
@@ -188,13 +188,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.0372748, 0.0373565, 0.037501, 0.0377892, 0.0378497, 0.0380374, 0.0380173", \
-            "0.0369037, 0.0370121, 0.0371981, 0.0374718, 0.0377567, 0.0379675, 0.0380995", \
-            "0.0365521, 0.0366428, 0.0368259, 0.0371447, 0.0375253, 0.0379006, 0.038103", \
-            "0.0367613, 0.0368194, 0.0368998, 0.0370772, 0.0373818, 0.0377527, 0.0380619", \
-            "0.0389351, 0.0388832, 0.03877, 0.0385861, 0.0383949, 0.0383072, 0.0383504", \
-            "0.0458196, 0.0456521, 0.0452969, 0.0446075, 0.0434697, 0.0420211, 0.040684", \
-            "0.0635099, 0.0632348, 0.0626455, 0.061402, 0.0590887, 0.0554046, 0.050756" \
+            "0.0397761, 0.0398746, 0.040046, 0.0402851, 0.0405355, 0.040746, 0.0408998", \
+            "0.0394108, 0.0395257, 0.0397476, 0.0400821, 0.0404555, 0.0407667, 0.0409816", \
+            "0.0392241, 0.0393321, 0.0395296, 0.0398775, 0.0403392, 0.0407734, 0.0410815", \
+            "0.0395556, 0.039588, 0.0396852, 0.0398919, 0.0402566, 0.0407039, 0.0410818", \
+            "0.0417975, 0.0417359, 0.0416282, 0.0414683, 0.0413119, 0.041291, 0.0413917", \
+            "0.0487081, 0.0485328, 0.0481764, 0.0475078, 0.0464203, 0.0450301, 0.0437366", \
+            "0.0664191, 0.0661495, 0.0655511, 0.064311, 0.0620247, 0.0584356, 0.053822" \
           );
         }
       }
@@ -209,13 +209,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.0811581, 0.0812852, 0.0810553, 0.0806107, 0.0797388, 0.0785202, 0.0773337", \
-            "0.080547, 0.0808865, 0.0806624, 0.0802303, 0.0793766, 0.0781789, 0.0770131", \
-            "0.080125, 0.0803348, 0.0801204, 0.0796648, 0.0788849, 0.0777202, 0.0765855", \
-            "0.0790064, 0.0792446, 0.0790541, 0.0786524, 0.0779803, 0.0769639, 0.0759544", \
-            "0.0788147, 0.078916, 0.0787928, 0.0785611, 0.078073, 0.077327, 0.076491", \
-            "0.0854414, 0.0854536, 0.0853788, 0.0852503, 0.0849681, 0.0844641, 0.0837605", \
-            "0.107515, 0.107471, 0.107415, 0.107297, 0.107218, 0.106812, 0.107133" \
+            "0.0806345, 0.0805673, 0.0804098, 0.0800588, 0.0793411, 0.0782377, 0.0771046", \
+            "0.0802323, 0.0801649, 0.0800173, 0.0796759, 0.0789762, 0.0778926, 0.0767787", \
+            "0.0797178, 0.0796333, 0.0794449, 0.0791252, 0.0784636, 0.0774201, 0.0763348", \
+            "0.0788403, 0.0787531, 0.0785773, 0.0781946, 0.0775629, 0.0766657, 0.0757008", \
+            "0.0784784, 0.0784327, 0.0783144, 0.0780748, 0.0775987, 0.0769554, 0.0761972", \
+            "0.0849466, 0.0849222, 0.0848634, 0.0847287, 0.0844666, 0.0839975, 0.0833768", \
+            "0.107044, 0.107023, 0.106964, 0.106834, 0.106626, 0.106234, 0.105793" \
           );
         }
         rise_power (power_outputs_1) {
@@ -226,13 +226,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.0345034, 0.0346279, 0.0346826, 0.0347724, 0.0348252, 0.0348274, 0.0348048", \
-            "0.0338056, 0.0340274, 0.0340842, 0.0341786, 0.0342364, 0.0342393, 0.034213", \
-            "0.0330794, 0.0332345, 0.0332935, 0.0333748, 0.0334592, 0.0334655, 0.0334461", \
-            "0.0323998, 0.0325669, 0.0326197, 0.0327028, 0.0328144, 0.0328545, 0.032848", \
-            "0.0332021, 0.0333283, 0.0333693, 0.0334653, 0.0335924, 0.0337247, 0.0337736", \
-            "0.0395483, 0.0395945, 0.039606, 0.0396685, 0.0397614, 0.0399095, 0.0400465", \
-            "0.060796, 0.0606904, 0.0606011, 0.0604516, 0.0602178, 0.0603988, 0.0602073" \
+            "0.0339901, 0.0340355, 0.0341214, 0.0342476, 0.0343671, 0.0344313, 0.0344624", \
+            "0.0334067, 0.0334446, 0.0335424, 0.0336681, 0.0337951, 0.0338642, 0.0338919", \
+            "0.0328096, 0.0328467, 0.0329331, 0.0330493, 0.0331778, 0.0332372, 0.0332511", \
+            "0.0321452, 0.0321791, 0.0322657, 0.0323882, 0.0325323, 0.0326288, 0.0326552", \
+            "0.0329644, 0.0329897, 0.0330491, 0.0331612, 0.0333351, 0.0335045, 0.0335904", \
+            "0.0392904, 0.0393035, 0.0393325, 0.0394021, 0.0395393, 0.0397302, 0.0398814", \
+            "0.0606488, 0.0606026, 0.0605107, 0.0603375, 0.0601095, 0.0601147, 0.0599954" \
           );
         }
       }
@@ -247,13 +247,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "-0.0146843, -0.014489, -0.0142727, -0.0139814, -0.013687, -0.0135001, -0.0132789", \
-            "-0.0156779, -0.0153927, -0.0151246, -0.0147329, -0.0142954, -0.0139752, -0.0137599", \
-            "-0.0173136, -0.0170094, -0.016688, -0.0161604, -0.0154816, -0.0149079, -0.014514", \
-            "-0.0191201, -0.0188347, -0.0185378, -0.0179537, -0.017107, -0.0161908, -0.0155117", \
-            "-0.0194152, -0.019253, -0.0191349, -0.0188296, -0.0182335, -0.0173397, -0.0164529", \
-            "-0.0148396, -0.0149488, -0.0152093, -0.0156289, -0.0161349, -0.0163819, -0.0162341", \
-            "0.00171949, 0.00137567, 0.000612238, -0.000902118, -0.00350336, -0.00695746, -0.0102191" \
+            "-0.0151121, -0.0149711, -0.0147115, -0.0143438, -0.013989, -0.0137257, -0.013541", \
+            "-0.0160196, -0.015856, -0.0155473, -0.0150837, -0.0145904, -0.0141976, -0.0139307", \
+            "-0.0176208, -0.0174414, -0.0170837, -0.0164904, -0.0157646, -0.0151246, -0.0146822", \
+            "-0.0193078, -0.0191692, -0.0188549, -0.0182782, -0.0173709, -0.016411, -0.0156832", \
+            "-0.0195417, -0.0194893, -0.0193525, -0.019052, -0.0184397, -0.0175412, -0.016623", \
+            "-0.0149332, -0.0150651, -0.0153218, -0.0157567, -0.0162533, -0.0165037, -0.0163891", \
+            "0.00167193, 0.00131736, 0.000555522, -0.00095853, -0.00356173, -0.00700045, -0.0102866" \
           );
         }
         rise_power (power_outputs_1) {
@@ -264,13 +264,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.0561087, 0.0562475, 0.0562711, 0.0563026, 0.0564157, 0.0565176, 0.0567966", \
-            "0.0556341, 0.0559101, 0.0559574, 0.0560275, 0.0561872, 0.0563262, 0.056465", \
-            "0.0552696, 0.0555617, 0.0556239, 0.0557275, 0.0559439, 0.0561439, 0.0563272", \
-            "0.0553779, 0.0556821, 0.0556947, 0.0557797, 0.0558914, 0.0560974, 0.056281", \
-            "0.0575545, 0.0577225, 0.0575809, 0.0573746, 0.0570639, 0.0567937, 0.0566648", \
-            "0.0648118, 0.064704, 0.0643401, 0.0636597, 0.0624392, 0.0608084, 0.0592143", \
-            "0.083592, 0.0833736, 0.082774, 0.081515, 0.0790697, 0.0750787, 0.0699448" \
+            "0.0558407, 0.0558683, 0.0559235, 0.0560144, 0.0561372, 0.0562739, 0.056407", \
+            "0.055491, 0.0555316, 0.0556108, 0.05574, 0.0559081, 0.0560827, 0.0562394", \
+            "0.0551392, 0.055185, 0.0552795, 0.0554427, 0.0556672, 0.0559022, 0.056103", \
+            "0.0554703, 0.0554831, 0.055522, 0.0556018, 0.055753, 0.0559604, 0.056163", \
+            "0.0576802, 0.0576179, 0.0574878, 0.0572682, 0.0569802, 0.0567278, 0.0565897", \
+            "0.0648486, 0.0646833, 0.0643282, 0.0636332, 0.0624307, 0.0607952, 0.05917", \
+            "0.0836431, 0.0833742, 0.0827766, 0.0815245, 0.0791158, 0.0751627, 0.0699528" \
           );
         }
       }
@@ -288,13 +288,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.282488, 0.28669, 0.296546, 0.318976, 0.369951, 0.486759, 0.75685", \
-            "0.284248, 0.288635, 0.298525, 0.320978, 0.371996, 0.488791, 0.759137", \
-            "0.290692, 0.294984, 0.304907, 0.327417, 0.378597, 0.495478, 0.765952", \
-            "0.307727, 0.312167, 0.322106, 0.344898, 0.396366, 0.513497, 0.783914", \
-            "0.342109, 0.346659, 0.357086, 0.380624, 0.433109, 0.551092, 0.821766", \
-            "0.387294, 0.39207, 0.402992, 0.42738, 0.48098, 0.600656, 0.873031", \
-            "0.432592, 0.437693, 0.449428, 0.475342, 0.532016, 0.655028, 0.928708" \
+            "0.282627, 0.286855, 0.296749, 0.319087, 0.370165, 0.486931, 0.757336", \
+            "0.284531, 0.288754, 0.298649, 0.32108, 0.372173, 0.489022, 0.75947", \
+            "0.290822, 0.295142, 0.30502, 0.327581, 0.37875, 0.495683, 0.766133", \
+            "0.307885, 0.31227, 0.322214, 0.344976, 0.396496, 0.513674, 0.784174", \
+            "0.342182, 0.346747, 0.357208, 0.380711, 0.433211, 0.551262, 0.822046", \
+            "0.387341, 0.392148, 0.403194, 0.427465, 0.481118, 0.60079, 0.873303", \
+            "0.432732, 0.437878, 0.4496, 0.475538, 0.532159, 0.655212, 0.929013" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -305,13 +305,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.267953, 0.273096, 0.284565, 0.310412, 0.368592, 0.502912, 0.818859", \
-            "0.270155, 0.275249, 0.28677, 0.312639, 0.370777, 0.505154, 0.821179", \
-            "0.276056, 0.281133, 0.292737, 0.318609, 0.376786, 0.511199, 0.827528", \
-            "0.295026, 0.300061, 0.311714, 0.337769, 0.396359, 0.53129, 0.847692", \
-            "0.344271, 0.349472, 0.361441, 0.38816, 0.448146, 0.584404, 0.901176", \
-            "0.439459, 0.444924, 0.457308, 0.48478, 0.544878, 0.683661, 1.00162", \
-            "0.600022, 0.606226, 0.620168, 0.650503, 0.715617, 0.856865, 1.17362" \
+            "0.267971, 0.273098, 0.284614, 0.310413, 0.368586, 0.502751, 0.818869", \
+            "0.270152, 0.275246, 0.286747, 0.312586, 0.370755, 0.504998, 0.820978", \
+            "0.276033, 0.28113, 0.292755, 0.318579, 0.376843, 0.511218, 0.827212", \
+            "0.295028, 0.300051, 0.311729, 0.337776, 0.396361, 0.531287, 0.847632", \
+            "0.344253, 0.349542, 0.361457, 0.388199, 0.448055, 0.58442, 0.901217", \
+            "0.439428, 0.444924, 0.457253, 0.484723, 0.544873, 0.683619, 1.00165", \
+            "0.600014, 0.606238, 0.620154, 0.65054, 0.715621, 0.856945, 1.17361" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -322,13 +322,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.156833, 0.162617, 0.175537, 0.204986, 0.272401, 0.428282, 0.79427", \
-            "0.156754, 0.162718, 0.175605, 0.205028, 0.272362, 0.428044, 0.794319", \
-            "0.156701, 0.162578, 0.175627, 0.205084, 0.272286, 0.428041, 0.793987", \
-            "0.157377, 0.163002, 0.175687, 0.205225, 0.272452, 0.428321, 0.794364", \
-            "0.161819, 0.16724, 0.179674, 0.208119, 0.274321, 0.428964, 0.794288", \
-            "0.150393, 0.156174, 0.169321, 0.199737, 0.2701, 0.427717, 0.795337", \
-            "0.150337, 0.155919, 0.168958, 0.198299, 0.264735, 0.419774, 0.788021" \
+            "0.156885, 0.162625, 0.175475, 0.205023, 0.272384, 0.428246, 0.794366", \
+            "0.156863, 0.162429, 0.175343, 0.205018, 0.272251, 0.428069, 0.794389", \
+            "0.157057, 0.162601, 0.175668, 0.205028, 0.272315, 0.428248, 0.794372", \
+            "0.157342, 0.162803, 0.17572, 0.205214, 0.272517, 0.428098, 0.794372", \
+            "0.161688, 0.167281, 0.17953, 0.208176, 0.274365, 0.429015, 0.794145", \
+            "0.150338, 0.155994, 0.169351, 0.199835, 0.270026, 0.427914, 0.795392", \
+            "0.150508, 0.1561, 0.168986, 0.198307, 0.264848, 0.419739, 0.788181" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -339,13 +339,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.142492, 0.149433, 0.165351, 0.203194, 0.291735, 0.499787, 0.984679", \
-            "0.142562, 0.149377, 0.165517, 0.203366, 0.291766, 0.499779, 0.986262", \
-            "0.142557, 0.149383, 0.165652, 0.203388, 0.291856, 0.49964, 0.98529", \
-            "0.142884, 0.149671, 0.165877, 0.203526, 0.291894, 0.498987, 0.985631", \
-            "0.144761, 0.15154, 0.167399, 0.204536, 0.292293, 0.499861, 0.986298", \
-            "0.145288, 0.151901, 0.16752, 0.204466, 0.291607, 0.499151, 0.98655", \
-            "0.159672, 0.165739, 0.179929, 0.213951, 0.295891, 0.496617, 0.979685" \
+            "0.142545, 0.149441, 0.165474, 0.203191, 0.291741, 0.499706, 0.984752", \
+            "0.142572, 0.14948, 0.165472, 0.20329, 0.291421, 0.499411, 0.984386", \
+            "0.142506, 0.149385, 0.165627, 0.20314, 0.291839, 0.499687, 0.984906", \
+            "0.142903, 0.149643, 0.165707, 0.203493, 0.291895, 0.498992, 0.984826", \
+            "0.144802, 0.151661, 0.167381, 0.204525, 0.292375, 0.499905, 0.984433", \
+            "0.14535, 0.151901, 0.167543, 0.204721, 0.29172, 0.499151, 0.984824", \
+            "0.159494, 0.165687, 0.180095, 0.213759, 0.29571, 0.496075, 0.979702" \
           );
         }
       }
@@ -363,13 +363,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.0875338, 0.0924318, 0.103573, 0.128456, 0.184558, 0.312531, 0.607421", \
-            "0.0899711, 0.0950198, 0.106376, 0.131662, 0.188386, 0.316934, 0.612166", \
-            "0.0964661, 0.101563, 0.113092, 0.138953, 0.196525, 0.326055, 0.622012", \
-            "0.115548, 0.120437, 0.131761, 0.157532, 0.215599, 0.346114, 0.643055", \
-            "0.15376, 0.160328, 0.174785, 0.204912, 0.26417, 0.394248, 0.691565", \
-            "0.206092, 0.215429, 0.235956, 0.278886, 0.361845, 0.513129, 0.808557", \
-            "0.282371, 0.295398, 0.324432, 0.384726, 0.50281, 0.715854, 1.08481" \
+            "0.0875289, 0.0924194, 0.103583, 0.128442, 0.18455, 0.312549, 0.607373", \
+            "0.0899865, 0.0949849, 0.106322, 0.13168, 0.18838, 0.316949, 0.612193", \
+            "0.0964747, 0.101568, 0.113113, 0.138932, 0.196534, 0.326056, 0.622008", \
+            "0.115546, 0.120432, 0.131755, 0.157523, 0.215598, 0.34612, 0.643073", \
+            "0.153693, 0.160325, 0.17478, 0.204918, 0.264181, 0.394239, 0.691497", \
+            "0.20624, 0.21543, 0.235964, 0.278882, 0.361841, 0.513133, 0.808488", \
+            "0.282085, 0.295689, 0.324522, 0.384802, 0.5028, 0.715821, 1.08477" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -380,13 +380,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.0762231, 0.0814231, 0.0932931, 0.120479, 0.18174, 0.322016, 0.644793", \
-            "0.0779143, 0.0832066, 0.095267, 0.122752, 0.18451, 0.325152, 0.64834", \
-            "0.0844625, 0.0895349, 0.101587, 0.12891, 0.19123, 0.332331, 0.655928", \
-            "0.104551, 0.109334, 0.120384, 0.146535, 0.20808, 0.34925, 0.67307", \
-            "0.130848, 0.138007, 0.153825, 0.187077, 0.252406, 0.391148, 0.71349", \
-            "0.165806, 0.175167, 0.195925, 0.239661, 0.327635, 0.493444, 0.814072", \
-            "0.20924, 0.22271, 0.251308, 0.310694, 0.426831, 0.645963, 1.04605" \
+            "0.076174, 0.0814057, 0.0935931, 0.120969, 0.182908, 0.323514, 0.646248", \
+            "0.077805, 0.0833061, 0.095357, 0.123267, 0.185675, 0.326653, 0.649627", \
+            "0.0843979, 0.0896177, 0.101711, 0.129481, 0.192204, 0.333786, 0.657361", \
+            "0.104529, 0.109323, 0.120447, 0.146922, 0.208905, 0.350313, 0.674289", \
+            "0.13093, 0.138073, 0.153913, 0.18722, 0.252705, 0.392058, 0.714709", \
+            "0.165938, 0.175302, 0.196005, 0.239769, 0.327828, 0.493784, 0.8147", \
+            "0.209623, 0.222671, 0.251273, 0.310779, 0.426889, 0.646157, 1.04645" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -397,13 +397,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.0729504, 0.0794255, 0.0937077, 0.126857, 0.20364, 0.381154, 0.791926", \
-            "0.0731275, 0.0792791, 0.0937519, 0.127185, 0.203681, 0.381171, 0.791897", \
-            "0.0729863, 0.0793494, 0.0938437, 0.126819, 0.203843, 0.381298, 0.792136", \
-            "0.0749435, 0.0806792, 0.0942651, 0.126755, 0.203752, 0.38121, 0.791964", \
-            "0.104078, 0.109742, 0.122189, 0.147976, 0.213174, 0.381073, 0.792267", \
-            "0.164977, 0.171881, 0.187299, 0.219545, 0.286317, 0.427199, 0.797974", \
-            "0.285272, 0.295778, 0.317115, 0.36081, 0.445612, 0.604776, 0.929293" \
+            "0.0731683, 0.0794187, 0.0938247, 0.127071, 0.203759, 0.3812, 0.792123", \
+            "0.0730989, 0.079416, 0.0938733, 0.127079, 0.203655, 0.381226, 0.792172", \
+            "0.0729571, 0.0791255, 0.0938295, 0.127038, 0.203827, 0.381296, 0.792001", \
+            "0.0749423, 0.0806889, 0.0942736, 0.126788, 0.203635, 0.38121, 0.792142", \
+            "0.103977, 0.109767, 0.122122, 0.148201, 0.213188, 0.381097, 0.792325", \
+            "0.165029, 0.172062, 0.187266, 0.21979, 0.286461, 0.427239, 0.798321", \
+            "0.285675, 0.295266, 0.317032, 0.361054, 0.445613, 0.604703, 0.928813" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -414,13 +414,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.100442, 0.108234, 0.12607, 0.166933, 0.260338, 0.473051, 0.964323", \
-            "0.100085, 0.107964, 0.125851, 0.166805, 0.260306, 0.474063, 0.965878", \
-            "0.0990264, 0.106902, 0.124853, 0.166314, 0.259948, 0.474083, 0.965201", \
-            "0.107343, 0.11389, 0.129477, 0.16676, 0.258826, 0.473334, 0.965522", \
-            "0.145367, 0.153611, 0.167787, 0.198354, 0.276437, 0.473978, 0.966288", \
-            "0.191734, 0.201024, 0.221624, 0.26648, 0.358507, 0.533318, 0.975984", \
-            "0.299084, 0.311395, 0.335478, 0.387422, 0.495194, 0.712098, 1.1253" \
+            "0.102058, 0.109917, 0.12761, 0.168486, 0.261412, 0.474631, 0.965229", \
+            "0.101714, 0.109505, 0.127323, 0.168538, 0.261499, 0.474181, 0.96546", \
+            "0.100095, 0.108296, 0.126294, 0.16789, 0.261355, 0.474336, 0.966472", \
+            "0.107893, 0.114942, 0.13039, 0.16801, 0.259945, 0.474087, 0.965563", \
+            "0.145824, 0.154144, 0.168161, 0.198876, 0.277184, 0.474941, 0.965848", \
+            "0.191967, 0.201216, 0.221908, 0.26682, 0.359192, 0.533967, 0.97825", \
+            "0.299882, 0.311656, 0.335627, 0.387444, 0.4956, 0.71183, 1.1256" \
           );
         }
       }
@@ -438,13 +438,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.317459, 0.322099, 0.332015, 0.354563, 0.405535, 0.522003, 0.791598", \
-            "0.31995, 0.324821, 0.334798, 0.357368, 0.408439, 0.52501, 0.794779", \
-            "0.326166, 0.331016, 0.341008, 0.363596, 0.41488, 0.531633, 0.801758", \
-            "0.33577, 0.340766, 0.35085, 0.373703, 0.425457, 0.54278, 0.813367", \
-            "0.355631, 0.360395, 0.370825, 0.3945, 0.447252, 0.565733, 0.837036", \
-            "0.400262, 0.405109, 0.416103, 0.440572, 0.49389, 0.61296, 0.885413", \
-            "0.469938, 0.475346, 0.487563, 0.514426, 0.572411, 0.696468, 0.968788" \
+            "0.318397, 0.322664, 0.332603, 0.35507, 0.406007, 0.522367, 0.792061", \
+            "0.321042, 0.325391, 0.335305, 0.35788, 0.40889, 0.525371, 0.795234", \
+            "0.327341, 0.331718, 0.341635, 0.364235, 0.415422, 0.532052, 0.801997", \
+            "0.33721, 0.341682, 0.351682, 0.374538, 0.426154, 0.543315, 0.813748", \
+            "0.356462, 0.361056, 0.371478, 0.395018, 0.447735, 0.566112, 0.837335", \
+            "0.400346, 0.405181, 0.416162, 0.440631, 0.493994, 0.61311, 0.885507", \
+            "0.470031, 0.475371, 0.487537, 0.514512, 0.572448, 0.696517, 0.969036" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -455,13 +455,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.21083, 0.216192, 0.228454, 0.255912, 0.317298, 0.457109, 0.779355", \
-            "0.213525, 0.218995, 0.231215, 0.258595, 0.320066, 0.459835, 0.782022", \
-            "0.221756, 0.227159, 0.239431, 0.26687, 0.328414, 0.468271, 0.790579", \
-            "0.243944, 0.249295, 0.261632, 0.289022, 0.35063, 0.490523, 0.812744", \
-            "0.294146, 0.299528, 0.311819, 0.339299, 0.401077, 0.541346, 0.863906", \
-            "0.371441, 0.377071, 0.389697, 0.417732, 0.479759, 0.620296, 0.94335", \
-            "0.484647, 0.490857, 0.504561, 0.534159, 0.597863, 0.739203, 1.06228" \
+            "0.210842, 0.216217, 0.228478, 0.255861, 0.317304, 0.457056, 0.779255", \
+            "0.213527, 0.218989, 0.2312, 0.258596, 0.320064, 0.459847, 0.781955", \
+            "0.221692, 0.227221, 0.239468, 0.266859, 0.328367, 0.468274, 0.790524", \
+            "0.243952, 0.249391, 0.26158, 0.289024, 0.350632, 0.490629, 0.812855", \
+            "0.294159, 0.299573, 0.311782, 0.339334, 0.401081, 0.54138, 0.86373", \
+            "0.371436, 0.377095, 0.389707, 0.417692, 0.479731, 0.620307, 0.94312", \
+            "0.484652, 0.490858, 0.504561, 0.534159, 0.597863, 0.739228, 1.06229" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -472,13 +472,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.155106, 0.16059, 0.173759, 0.20346, 0.271146, 0.427499, 0.793769", \
-            "0.154934, 0.160709, 0.173869, 0.203477, 0.271223, 0.427678, 0.794051", \
-            "0.155222, 0.160716, 0.173889, 0.203526, 0.271257, 0.427711, 0.794305", \
-            "0.155832, 0.161551, 0.174471, 0.203957, 0.271499, 0.42783, 0.793794", \
-            "0.159785, 0.1652, 0.177817, 0.206876, 0.273275, 0.428668, 0.794206", \
-            "0.151786, 0.157618, 0.170908, 0.200692, 0.269351, 0.426089, 0.794609", \
-            "0.155592, 0.161334, 0.1741, 0.203317, 0.268806, 0.421548, 0.786213" \
+            "0.155029, 0.160796, 0.173806, 0.203417, 0.271178, 0.427552, 0.793754", \
+            "0.15509, 0.160693, 0.173741, 0.203502, 0.271256, 0.427755, 0.793739", \
+            "0.155111, 0.160824, 0.173896, 0.203484, 0.271269, 0.427741, 0.794039", \
+            "0.155657, 0.161362, 0.174356, 0.203901, 0.271522, 0.42767, 0.794114", \
+            "0.159808, 0.165382, 0.177851, 0.20683, 0.273385, 0.428658, 0.794442", \
+            "0.151916, 0.157626, 0.170977, 0.200813, 0.269394, 0.426094, 0.794675", \
+            "0.155501, 0.161006, 0.173877, 0.203198, 0.268908, 0.421665, 0.786156" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -489,13 +489,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.111271, 0.118294, 0.134592, 0.172739, 0.262879, 0.474485, 0.965159", \
-            "0.111271, 0.118115, 0.134557, 0.17293, 0.262893, 0.474546, 0.966541", \
-            "0.111278, 0.118276, 0.134553, 0.172935, 0.263129, 0.473947, 0.96604", \
-            "0.111304, 0.118312, 0.13443, 0.172888, 0.262912, 0.474215, 0.966406", \
-            "0.112662, 0.11949, 0.135404, 0.173349, 0.263362, 0.474531, 0.964984", \
-            "0.119558, 0.125859, 0.140929, 0.177213, 0.265524, 0.475541, 0.964783", \
-            "0.141634, 0.147293, 0.160295, 0.193053, 0.275489, 0.479649, 0.967644" \
+            "0.111137, 0.118224, 0.134567, 0.172951, 0.262804, 0.474559, 0.966515", \
+            "0.111272, 0.118244, 0.134559, 0.17293, 0.26287, 0.474537, 0.965863", \
+            "0.111226, 0.118121, 0.134485, 0.172923, 0.262987, 0.473955, 0.966421", \
+            "0.111319, 0.118086, 0.134569, 0.172893, 0.26286, 0.474434, 0.965211", \
+            "0.112407, 0.119366, 0.1355, 0.173526, 0.263345, 0.474426, 0.96559", \
+            "0.119569, 0.126019, 0.140926, 0.177231, 0.265241, 0.475536, 0.966804", \
+            "0.141622, 0.147294, 0.160305, 0.193054, 0.275492, 0.479471, 0.967641" \
           );
         }
       }
@@ -513,13 +513,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.102953, 0.107996, 0.119231, 0.14435, 0.200565, 0.328496, 0.623443", \
-            "0.106125, 0.111246, 0.122724, 0.148237, 0.20499, 0.333505, 0.628727", \
-            "0.112194, 0.117345, 0.129072, 0.155147, 0.212897, 0.342447, 0.638355", \
-            "0.124492, 0.12959, 0.141218, 0.167462, 0.225995, 0.356892, 0.653936", \
-            "0.149205, 0.155178, 0.168414, 0.197053, 0.257335, 0.388405, 0.68628", \
-            "0.184844, 0.193036, 0.210941, 0.248363, 0.322334, 0.466667, 0.765089", \
-            "0.22734, 0.238933, 0.264414, 0.317533, 0.42075, 0.608956, 0.951245" \
+            "0.102938, 0.107942, 0.119253, 0.144355, 0.200551, 0.328538, 0.623433", \
+            "0.106146, 0.111242, 0.122725, 0.148235, 0.205008, 0.333523, 0.628721", \
+            "0.112194, 0.117348, 0.129068, 0.155147, 0.212892, 0.342399, 0.638385", \
+            "0.124493, 0.129594, 0.141225, 0.167457, 0.225985, 0.356893, 0.653887", \
+            "0.149206, 0.155169, 0.168432, 0.19706, 0.257333, 0.388403, 0.686295", \
+            "0.184831, 0.193027, 0.210952, 0.248372, 0.322336, 0.466657, 0.765133", \
+            "0.227325, 0.238934, 0.264416, 0.317517, 0.420775, 0.608952, 0.951238" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -530,13 +530,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.0970277, 0.102124, 0.113721, 0.140333, 0.201351, 0.34126, 0.6633", \
-            "0.0988673, 0.103991, 0.115761, 0.142561, 0.203713, 0.343864, 0.665527", \
-            "0.105368, 0.110478, 0.122283, 0.149204, 0.210653, 0.350911, 0.672853", \
-            "0.124489, 0.129395, 0.140757, 0.167152, 0.228294, 0.368445, 0.690268", \
-            "0.162718, 0.168911, 0.182756, 0.212572, 0.273193, 0.411124, 0.731561", \
-            "0.215525, 0.223489, 0.241261, 0.28005, 0.360562, 0.517183, 0.833344", \
-            "0.296567, 0.306943, 0.330294, 0.380574, 0.483637, 0.687868, 1.07273" \
+            "0.0971155, 0.102227, 0.113817, 0.140444, 0.201411, 0.341364, 0.663204", \
+            "0.0988697, 0.104071, 0.115822, 0.142603, 0.203788, 0.343782, 0.665922", \
+            "0.105367, 0.110573, 0.122382, 0.149301, 0.210657, 0.350998, 0.673192", \
+            "0.124516, 0.12943, 0.140781, 0.167311, 0.228164, 0.368271, 0.690585", \
+            "0.162723, 0.168935, 0.182783, 0.212578, 0.27325, 0.411099, 0.731913", \
+            "0.215513, 0.223454, 0.241306, 0.280038, 0.360558, 0.517181, 0.833253", \
+            "0.296583, 0.307059, 0.330286, 0.380543, 0.483575, 0.687847, 1.07275" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -547,13 +547,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.0733284, 0.0794392, 0.0939733, 0.127118, 0.203788, 0.381352, 0.791887", \
-            "0.0733257, 0.0794657, 0.0938316, 0.126976, 0.203707, 0.381421, 0.792061", \
-            "0.0732237, 0.0795267, 0.0937453, 0.126996, 0.203896, 0.381178, 0.792164", \
-            "0.0746553, 0.080716, 0.09451, 0.127313, 0.20376, 0.381203, 0.792323", \
-            "0.0965518, 0.101561, 0.114081, 0.14146, 0.210817, 0.382115, 0.792283", \
-            "0.156375, 0.16196, 0.174358, 0.202738, 0.265602, 0.413595, 0.799073", \
-            "0.281269, 0.288307, 0.304175, 0.338829, 0.410255, 0.557466, 0.891438" \
+            "0.0733246, 0.0795583, 0.0939345, 0.127104, 0.203649, 0.381409, 0.791895", \
+            "0.0732708, 0.0794847, 0.0939205, 0.127018, 0.203676, 0.381372, 0.792149", \
+            "0.0732335, 0.079525, 0.0938879, 0.127023, 0.203893, 0.381343, 0.792118", \
+            "0.0747895, 0.080679, 0.0944911, 0.127083, 0.203778, 0.381232, 0.792341", \
+            "0.0965378, 0.10183, 0.113987, 0.14142, 0.210862, 0.382143, 0.792265", \
+            "0.15605, 0.162207, 0.174762, 0.202356, 0.265654, 0.413639, 0.798866", \
+            "0.280623, 0.288538, 0.304025, 0.338885, 0.40987, 0.55754, 0.890982" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -564,13 +564,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.128852, 0.136322, 0.153621, 0.193729, 0.285962, 0.497868, 0.985896", \
-            "0.128835, 0.136274, 0.15358, 0.193568, 0.286015, 0.497596, 0.984945", \
-            "0.128164, 0.135735, 0.153163, 0.193474, 0.285935, 0.497896, 0.984238", \
-            "0.131744, 0.138787, 0.154378, 0.192764, 0.284619, 0.497674, 0.985053", \
-            "0.167589, 0.173029, 0.186407, 0.218986, 0.298754, 0.497589, 0.984783", \
-            "0.220843, 0.229434, 0.248876, 0.29102, 0.377471, 0.551393, 0.994841", \
-            "0.327454, 0.337711, 0.360648, 0.410584, 0.516228, 0.727829, 1.13951" \
+            "0.128831, 0.136379, 0.153487, 0.19335, 0.285852, 0.498034, 0.986207", \
+            "0.128903, 0.136298, 0.153436, 0.193737, 0.286033, 0.497783, 0.98544", \
+            "0.128181, 0.135742, 0.153033, 0.193606, 0.285662, 0.497418, 0.985195", \
+            "0.131799, 0.138632, 0.154707, 0.192884, 0.284728, 0.49763, 0.985701", \
+            "0.167622, 0.173045, 0.186393, 0.218872, 0.298795, 0.497653, 0.985504", \
+            "0.220762, 0.229352, 0.248966, 0.291242, 0.377477, 0.551795, 0.995116", \
+            "0.327498, 0.337846, 0.361149, 0.411237, 0.516587, 0.72831, 1.13961" \
           );
         }
       }

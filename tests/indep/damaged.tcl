@@ -1,4 +1,4 @@
-# tclsh tests/indep/damaged.tcl OUTDIR : the independent checker (bin/indep)
+# tclsh tests/indep/damaged.tcl OUTDIR ?CACHE? : the independent checker (bin/indep)
 # on damaged copies of one Liberty and one datasheet; each copy must fail
 # for its own fault.  One line per copy: "PASS|FAIL indep-damaged-KIND: why".
 #
@@ -7,7 +7,8 @@
 # them): a factor of 2, rise and fall exchanged, the timing sense the
 # other way, every `when` inverted, min for max in the writer; an output's
 # pin group removed, the cell_leakage_power removed, one arc's cell_rise
-# table removed.
+# table removed, one fall_transition at the grid's first point x 2.1 (a
+# value no point between grid points reads).
 # Datasheet (adx_inv_1, tt): delays x 2, power x 2, own and through-input
 # power exchanged, the worst transition named the other way, the smallest
 # delay printed as the worst, a minimum supply one step lower, the delay
@@ -16,11 +17,11 @@
 # "none"; of adx_fa_pt_1's (a reduced-swing cell) the swing section
 # removed.
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-lassign $argv out
+lassign $argv out cache
 file mkdir $out
 set py [file join $root build venv bin python]
 set indep [file join $root bin indep]
-set cache [file join $out cache]
+if {$cache eq ""} { set cache [file join $out cache] }
 
 proc fails {txt} { lsearch -all -inline [split $txt \n] FAIL* }
 proc report {name ok why} { puts "[expr {$ok ? "PASS" : "FAIL"}] indep-damaged-$name: $why"; flush stdout }
@@ -40,6 +41,7 @@ set lib_want {
     drop-pin     {pin}
     drop-leakage {cell_leakage_power}
     drop-table   {cell_rise}
+    grid-point   {fall_transition}
 }
 set sheet_want {
     double-delay {{tt, * worst delay*}}

@@ -1,4 +1,4 @@
-# tclsh tests/indep/limits.tcl CORNER OUTDIR : the independent checker's
+# tclsh tests/indep/limits.tcl CORNER OUTDIR ?CACHE? : the independent checker's
 # tolerances proven at their edges on adx_inv_1's Liberty at CORNER.  For
 # each kind of entry (delay and transition, rise and fall; energy, rise
 # and fall; pin capacitance, rise and fall; leakage), one value of a copy
@@ -13,9 +13,9 @@
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 set ::env(ADX_ROOT) $root
 foreach f {sim liberty} { source [file join $root indep $f.tcl] }
-lassign $argv corner out
+lassign $argv corner out cache
 file mkdir $out
-set sim::cache [file join $out cache]
+set sim::cache [expr {$cache ne "" ? $cache : [file join $out cache]}]
 set py [file join $root build venv bin python]
 set cell adx_inv_1
 set net [file join $root build cells $cell.pex.spice]

@@ -1,4 +1,4 @@
-# tclsh tests/indep/report.tcl OUTDIR : the independent checker (bin/indep
+# tclsh tests/indep/report.tcl OUTDIR ?CACHE? : the independent checker (bin/indep
 # report) on the adders' report (reports/adders.md), then on its damaged
 # copies (tests/cases/report/damage.tcl), each of which must fail for its
 # own fault: exit 1, a FAIL line for the damaged entry, and no FAIL line
@@ -8,10 +8,10 @@
 # copy: "PASS|FAIL indep-damaged-report-KIND: why".  The copies ask for
 # the report's own decks (one cache), but for the doubled delay's walk.
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-lassign $argv out
+lassign $argv out cache
 file mkdir $out
 set indep [file join $root bin indep]
-set cache [file join $out cache]
+if {$cache eq ""} { set cache [file join $out cache] }
 
 proc fails {f} {
     if {![file readable $f]} { return {} }

@@ -22,6 +22,9 @@ MODE  drop-arc     the last timing group of the first cell's first output remove
       drop-leakage the first cell's cell_leakage_power removed
       drop-table   the first cell's first timing group's cell_rise table
                    removed
+      grid-point   the first cell's first timing group's fall_transition at
+                   the grid's first point (0, 0) x 2.1, as a glitch read
+                   for the edge once made it
     python damage.py batch LIST   one copy per line of LIST: MODE IN OUT [ARG...]
 """
 import os
@@ -178,6 +181,14 @@ def damage(mode, src, dst, *args):
             if not tabs:
                 sys.exit("damage.py: no timing group with a cell_rise table")
             ts[0].groups.remove(tabs[0])
+        elif mode == "grid-point":
+            ts = [g for _, g in groups_of(cells[0], "timing")]
+            tabs = ts[0].get_groups("fall_transition") if ts else []
+            if not tabs:
+                sys.exit("damage.py: no timing group with a fall_transition table")
+            v = tabs[0].get_array("values")
+            v[0, 0] *= 2.1
+            tabs[0].set_array("values", v)
         elif mode == "scale-leak":
             n, f = int(args[0]), float(args[1])
             for c in cells:

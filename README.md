@@ -74,6 +74,25 @@ failure (its results file says so): `make release TAG=vX.Y` asks `bin/unmet
   digits of what it measures), so the Liberty and the sizing replays do
   not depend on the number of sessions or cores (test `char-sessions`:
   one cell with 1 and with 4 sessions, byte-identical).
+- The same netlist on every build.  Magic's resistance extraction adds
+  up a net's capacitance in an order set by where its records lie in
+  memory; with the address space randomized, a capacitor's last printed
+  digit changed on about one build in six (adx_fa_al3_1: `0.3556f` or
+  `0.35559f`).  Every extraction (ours, the grader's, the kit's cells)
+  therefore runs with the randomization off (`setarch -R`), in a fresh
+  folder of a fixed-length name under `/tmp`, under a fixed environment
+  and with relative paths only (`tech/extract_jobs.tcl`), one Magic per
+  cell: the same allocations, the same sums, the same netlist wherever
+  the project lies (tests `extract-repeat`, and `.ci/run` runs the
+  project's case `c-regen-al3`).
+- An edge's figures do not hang on how long its window was: each edge of
+  a table point is a transient of its own from the operating point of the
+  state before it, and its energy and pin charge are taken up to where
+  it settled, not to the window's end.  (Both edges in one transient,
+  the second starting where the first's window closed, and energy to the
+  window's end, moved adx_fa_al3_1's ss tables by up to 0.22 % when one
+  capacitor moved by 0.003 % and a window came out one step longer; test
+  `char-sensitivity`.)
 - One folder per worker: each extraction (one Magic session per cell),
   each DRC deck, each netgen run and each ngspice session writes in its
   own folder; the run-time model copies under `build/spice` are written
@@ -164,9 +183,10 @@ text (`labs/LAB/README.md`) says what to build and how it is graded.
 | `tech/*.tcl, *.py` | batch Magic drivers (build, extract, DRC, kit extraction), DRC arrangements and assembly, ngspice sessions, sizing method, function check, the reports' provenance line (`tech/provenance.tcl`) |
 | `cells/CELL/` | one folder per cell, as the kit's library: layout Tcl, CDL schematic (written, not derived from the layout), Verilog, cell data (`.cell`: pins, truth table, devices), sizing table |
 | `labs/labN/` | lab text, skeleton, reference attempt, lab data (`lab.tcl`); nothing generated |
-| `bin/` | `grade`, `size`, `build-cells`, `list-cells`, `char`, `bench`, `datasheet`, `compare`, `calibrate`, `indep`, `unmet` |
+| `bin/` | `grade`, `size`, `build-cells`, `kit-netlists`, `list-cells`, `cell-table`, `char`, `bench`, `datasheet`, `compare`, `calibrate`, `indep`, `unmet` |
 | `indep/` | the independent check: its own ngspice decks and measures for every Liberty entry and datasheet figure (`bin/indep`), sharing none of `tech/`'s simulation code |
-| `tests/run`, `tests/cases/LAB/` | the test runner; broken attempts written by the project, each naming the checks that must catch it |
+| `tests/run`, `tests/cases/LAB/` | the test runner; broken attempts written by the project, each naming the checks that must catch it; `tests/cases/runner/`, a fault planted in a copy of the runner |
+| `tests/char/`, `tests/extract_repeat.tcl` | an edge's figures against its window's length; every extraction of a cell against the build's |
 | `tests/indep/`, `tests/cases/liberty/`, `tests/cases/datasheet/` | the independent check's damaged copies and tolerance edges, and the scripts that damage a Liberty or a datasheet |
 | `spec/library.tcl` | the specification: what the library must hold, its limits and figures; `bin/unmet` lists what it still lacks |
 | `tests/benchmarks/`, `reports/figures/` | benchmark scripts and the short reports of their last measured figures |
@@ -177,28 +197,39 @@ which git ignores.
 ## Cells
 
 Drawn from `cells/CELL/CELL.tcl`, sized by the stepwise method
-(`cells/CELL/sizing.txt`, final W in um; L = 0.35 for every device).
-Datasheets beside the kit's counterparts: `cells/CELL/datasheet.md`
-(`make datasheets`).  Sites, area and devices below are those the cell's
-datasheet states; the final sizes, its sizing table's.
+(`cells/CELL/sizing.txt`, final W in um).  Datasheets beside the kit's
+counterparts: `cells/CELL/datasheet.md` (`make datasheets`).  The table is
+generated, not typed: `bin/cell-table -write` writes it from each cell's
+committed LEF (sites, area), schematic (devices), sizing table (every final
+size) and cell data (why a cell has no Liberty), and the test
+`readme-cells` fails when it differs from what the files give.
 
-| cell | lab | sites | area um2 | devices | final sizes |
-|---|---|---|---|---|---|
-| adx_inv_1 | 1 | 7 | 8.76 | 2 | MN 0.52, MP 0.84 |
-| adx_inv_2 | 1 | 11 | 13.76 | 2 | MN 1.04, MP 2.10 |
-| adx_nand2_1 | 2 | 10 | 12.51 | 4 | MNA 0.84, MNB 0.84, MPA 0.84, MPB 0.84 |
-| adx_nor2_1 | 2 | 15 | 18.77 | 4 | MNA 0.52, MNB 0.84, MPA 1.68, MPB 1.68 |
-| adx_nand3_1 | 3 | 16 | 20.02 | 6 | MNA/B/C 1.26, MPA 0.84, MPB 0.84, MPC 1.26 |
-| adx_nor3_1 | 3 | 30 | 37.54 | 6 | MNA 0.42, MNB 0.52, MNC 0.84, MPA/B/C 2.52 |
-| adx_mux2i_1 | 4 | 18 | 22.52 | 8 | MNS 0.42, MPS 0.84, MN0 0.42, MP0 0.42, MN1 0.84, MP1 0.42, MNY 0.84, MPY 0.84 |
-| adx_xor2_1 | 5 | 37 | 46.29 | 10 | NOR: MNRA 0.42, MNRB 0.84, MPRA 1.68, MPRB 2.10; AOI21: MNA 0.84, MNB 0.84, MNR 0.52, MPA/B/R 1.68 |
-| adx_xnor2_1 | 5 | 43 | 53.80 | 12 | XOR core (MNRB 0.52, MNR 0.42, others as XOR2) + MNY 0.42, MPY 0.84 |
-| adx_ha_1 | 5 | 57 | 71.32 | 16 | NAND 4 x 0.84, inverter 0.42/0.84, XOR core as XNOR2's |
-| adx_fa_al3_1 | 6 | 57 | 71.32 | 28 | start sizes (`labs/lab6/README.md`) with MN2B 0.52; devices on one grid of gate slots sharing diffusion; no tap columns of its own (it fits between the platform's taps) |
-| adx_fa_al1_1 | 7 | 58 | 72.57 | 28 | inverters 0.42 / 0.84, TG devices 0.42 (MNC0 0.52), MNAZ 0.42, MPOZ 0.84; no tap columns of its own (it fits between the platform's taps) |
-| adx_fa_al2_1 | 8 | 39 | 48.80 | 26 | MPBI, MPCI 0.84, MPH1 0.48, the other 23 devices 0.42 |
-| adx_fa_pt_1 | 9 | 39 | 48.80 | 16 | stacks 0.84 / 1.68, MPX1 0.84, mux pfets MPS 0.84 and MPC 1.68, others 0.42; reduced swing (0.39 / 0.56 of VDD, the levels its cell data `adx_fa_pt_1.cell` states; measured ones in its datasheet): LEF but no Liberty, not in the block (rows of the unmet list) |
-| adx_fa_ptr_1 | 9 | 46 | 57.56 | 24 | Ours1 with restoring output buffers (`labs/lab9/README.md`, "The restoring stage"): start sizes with MPC 0.84, MND 0.84, MNCO 0.52, restorer pfets 0.42; rail to rail; datasheet; no Liberty yet: its ss characterization does not settle within the window's cap (its cell data's `untimed`), not in the block (rows of the unmet list) |
+<!-- cell table: generated by bin/cell-table from each cell's LEF, schematic, sizing table and cell data; do not edit (bin/cell-table -write) -->
+| cell | lab | sites | area um2 | devices | final W (um), L 0.35 unless given as W/L | Liberty |
+|---|---|---|---|---|---|---|
+| adx_inv_1 | 1 | 7 | 8.76 | 2 | MN 0.52, MP 0.84 | tt, ss |
+| adx_inv_2 | 1 | 11 | 13.76 | 2 | MN 1.04, MP 2.10 | tt, ss |
+| adx_nand2_1 | 2 | 10 | 12.51 | 4 | MNA 0.84, MNB 0.84, MPA 0.84, MPB 0.84 | tt, ss |
+| adx_nor2_1 | 2 | 15 | 18.77 | 4 | MNA 0.52, MNB 0.84, MPA 1.68, MPB 1.68 | tt, ss |
+| adx_nand3_1 | 3 | 16 | 20.02 | 6 | MNA 1.26, MNB 1.26, MNC 1.26, MPA 0.84, MPB 0.84, MPC 1.26 | tt, ss |
+| adx_nor3_1 | 3 | 30 | 37.54 | 6 | MNA 0.42, MNB 0.52, MNC 0.84, MPA 2.52, MPB 2.52, MPC 2.52 | tt, ss |
+| adx_mux2i_1 | 4 | 18 | 22.52 | 8 | MNS 0.42, MPS 0.84, MN0 0.42, MP0 0.42, MN1 0.84, MP1 0.42, MNY 0.84, MPY 0.84 | tt, ss |
+| adx_xor2_1 | 5 | 37 | 46.29 | 10 | MNRA 0.42, MNRB 0.84, MPRA 1.68, MPRB 2.10, MNA 0.84, MNB 0.84, MNR 0.52, MPA 1.68, MPB 1.68, MPR 1.68 | tt, ss |
+| adx_xnor2_1 | 5 | 43 | 53.80 | 12 | MNRA 0.42, MNRB 0.52, MPRA 1.68, MPRB 1.68, MNA 0.84, MNB 0.84, MNR 0.42, MPA 1.68, MPB 1.68, MPR 1.68, MNY 0.42, MPY 0.84 | tt, ss |
+| adx_ha_1 | 5 | 57 | 71.32 | 16 | MNNA 0.84, MNNB 0.84, MPNA 0.84, MPNB 0.84, MNC 0.42, MPC 0.84, MNRA 0.42, MNRB 0.52, MPRA 1.68, MPRB 1.68, MNA 0.84, MNB 0.84, MNR 0.42, MPA 1.68, MPB 1.68, MPR 1.68 | tt, ss |
+| adx_fa_al3_1 | 6 | 57 | 71.32 | 28 | MN1A 0.84, MN1B 0.84, MP1A 0.84, MP1B 0.84, MN2A 0.42, MN2B 0.52, MP2A 1.68, MP2B 1.68, MNCI 0.42, MPCI 0.84, MN3X 0.42, MN3C 0.42, MP3X 1.68, MP3C 1.68, MN4X 0.84, MN4C 0.84, MP4X 0.84, MP4C 0.84, MNT0 0.42, MPT0 0.42, MNT1 0.42, MPT1 0.42, MNCO 0.42, MPCO 0.84, MNS0 0.42, MPS0 0.42, MNS1 0.42, MPS1 0.42 | tt, ss |
+| adx_fa_al1_1 | 7 | 58 | 72.57 | 28 | MNIA 0.42, MPIA 0.84, MNX0 0.42, MPX0 0.42, MNX1 0.42, MPX1 0.42, MNIB 0.42, MPIB 0.84, MNN0 0.42, MPN0 0.42, MNN1 0.42, MPN1 0.42, MNAN 0.42, MPAN 0.42, MNAZ 0.42, MNOR 0.42, MPOR 0.42, MPOZ 0.84, MNIC 0.42, MPIC 0.84, MNS0 0.42, MPS0 0.42, MNS1 0.42, MPS1 0.42, MNC0 0.52, MPC0 0.42, MNC1 0.42, MPC1 0.42 | tt, ss |
+| adx_fa_al2_1 | 8 | 39 | 48.80 | 26 | MNBI 0.42, MPBI 0.84, MNH1 0.42, MNH2 0.42, MPH1 0.48, MPH2 0.42, MNX1 0.42, MNX2 0.42, MPX1 0.42, MPX2 0.42, MNG1 0.42, MNG2 0.42, MPG1 0.42, MNO1 0.42, MPO1 0.42, MPO2 0.42, MNCI 0.42, MPCI 0.84, MNS0 0.42, MPS0 0.42, MNS1 0.42, MPS1 0.42, MNT0 0.42, MPT0 0.42, MNT1 0.42, MPT1 0.42 | tt, ss |
+| adx_fa_pt_1 | 9 | 39 | 48.80 | 16 | MPX1 0.84, MNX1 0.84, MNX2 0.84, MPX2 0.42, MNN1 0.42, MPN1 1.68, MPN2 1.68, MNN2 0.42, MNA 0.42, MPA 0.42, MPO 0.42, MNO 0.42, MNS 0.42, MPS 0.84, MNC 0.42, MPC 1.68 | none: reduced swing (0.39 / 0.56 of VDD) |
+| adx_fa_ptr_1 | 9 | 46 | 57.56 | 24 | MPX1 0.84, MNX1 0.84, MNX2 0.84, MPX2 0.42, MNN1 0.42, MPN1 1.68, MPN2 1.68, MNN2 0.42, MND 0.84, MPD 0.42, MPR 0.42, MNR 0.42, MNS 0.42, MPS 0.42, MNC 0.42, MPC 0.84, MNSO 0.42, MPSO 0.84, MNCO 0.52, MPCO 0.84, MPSF 0.42, MPSC 0.42, MPCF 0.42, MPCB 0.42 | none: its ss characterization does not settle: CIN->SUM (A&B) at slew 0.028 ns and load 0.115 pF, the supply current is 0.72 uA at the 200 ns window cap, over the 0.65 uA settle limit (1 % of the edge's peak) |
+<!-- end of the generated cell table -->
+
+AL-3 and AL-1 carry no tap columns of their own: each fits between the
+platform's taps.  adx_fa_pt_1 (reduced swing: the levels its cell data
+`adx_fa_pt_1.cell` states; measured ones in its datasheet) and
+adx_fa_ptr_1 (rail to rail, Ours1 with restoring output buffers,
+`labs/lab9/README.md`, "The restoring stage") have a LEF but no Liberty and
+are not in the block: rows of the unmet list.
 
 Why they are large next to the kit (inv_1 is 3 sites, as adx_inv_1's
 datasheet states): L = 0.35 against the kit's 0.15, the method's PMOS at 2x and stacks at n x / p x, and the
@@ -253,17 +284,30 @@ and run `make update-views`.
 Liberty method (`tech/char.tcl`): the kit counterpart's own table axes (7
 input slews x 7 loads, from the kit's Liberty of the same corner), delay
 50 %-50 %, transition 20-80 %, an ideal ramp of slew / 0.6 on the
-switching input; one arc per input, output and state of the other inputs
-under which the output follows (`when` where the input has more than one
-such state), each arc's 49 points one transient apiece (both edges), with
-a window per point that grows until the edge has settled; time steps
+switching input; the output's levels are its last crossings in the
+edge's direction before the edge settles, so that a glitch that comes
+near a threshold first is not read as the edge (adx_ha_1's tt
+`fall_transition` of SUM from A when !B at the first grid point was
+0.415 ns, the time from such a glitch to the edge's 20 % point; the edge
+itself takes 0.196 ns); one arc per input, output and state of the other
+inputs under which the output follows (`when` where the input has more
+than one such state), each arc's 49 points two transients apiece (one per
+edge, each from the operating point of the state before it), with a
+window per point that grows until the edge has settled; time steps
 from ngspice's error control, tightened (reltol 1e-4, trtol 0.1, at most
-1/25 of the window), with the supply's and the input's charge integrated
-inside the circuit; the KLU solver (on adx_fa_al3_1 tt 19 % faster than
+1/25 of the point's settling estimate, never of its window), with the
+supply's charge integrated inside the circuit and taken up to where the
+edge settled; each input's pin charge (its `rise_capacitance` /
+`fall_capacitance`, the largest over its arcs) from two transients of its
+own per arc at the fastest slew and smallest load, over a fixed window of
+40 ns (tt) / 120 ns (ss) less the pin's static current after the edge
+(`pin_window`: a pass input draws nA into the node it charges long after
+the output settled; up to the output's settling point adx_mux2i_1's ss
+`rise_capacitance` came out 2.4 % short); the KLU solver (on adx_fa_al3_1 tt 19 % faster than
 the default one, every table within 0.1 % of the default one's: no
 report yet, the figures of commit 2a432d2's message).
 
-An edge has settled, and the next one may start, when at its window's
+An edge has settled when at its window's
 end the output is within 1 % of its rail (`settle_v`) and the supply
 current is below 1 % of its peak over the edge (`settle_i`; or twice the
 cell's largest static current, where that is higher); no window is
@@ -282,7 +326,7 @@ Power convention (the energy of one edge, pJ, as `rise_power` /
 output's edge): the energy the cell's supply gives over the edge, less
 what it puts on the load (C_load x vdd x the output's rise, on a rise;
 nothing on a fall) and less the static power of the state after the edge
-over the window.  The load's switching energy and the leakage are STA's
+from the ramp's start to where the edge settled.  The load's switching energy and the leakage are STA's
 to add.  The kit's Liberty splits the same energy differently: it takes
 half the load's C V^2 off each edge (so its `fall_power` is large and
 negative at large loads); per cycle (rise + fall) the two agree, and so
@@ -336,10 +380,15 @@ and measures of its own: `ngspice -b` on decks it writes, read back from
 their `.meas` lines, sharing with `tech/char.tcl`, `tech/bench.tcl` and
 `tech/spice.tcl` only the extracted netlists, the kit's models and the
 Liberty reader (`tech/liberty_read.py -dump`).  Its method differs where
-it can: gear integration (char: trapezoidal), one deck per arc with two
-copies of the cell (the table point and the pin-charge point, each on its
-own supply), fixed windows of 40 ns (tt) / 120 ns (ss) per edge tripled
-until settled to 0.1 % of the rail and 0.1 % of the peak current,
+it can: for the Liberty, gear integration (char: trapezoidal), one deck per
+arc with four copies of the cell (the table point and the grid's first
+point, which is also the pin-charge point, each with its input rising and
+with it falling from the operating point of the state before, each copy
+on its own supply: the library's convention, checked by other code), an
+edge read from the output's last crossings of each level within its
+window (a glitch before the edge is not the edge), a fixed window of 40
+ns (tt) / 120 ns (ss) tripled until settled to 0.1 % of the rail and 0.1
+% of the peak current,
 function, arcs, senses and `when` taken from the cell's own DC truth table
 (simulated), the power patterns read from the paper's Table 2 itself,
 every ordered pair of vectors walked in its own order.  `make test` runs
@@ -350,16 +399,23 @@ every row's worst delay and its transition at the hold the row prints,
 own, through-input and total power, PDP and the not-functional notes,
 for the four adders and the kit's fa_1; tolerances as the datasheet's,
 PDP 5 % + 0.1 fJ, the sum of its factors'; damaged copies
-`indep-damaged-report-{double,swap,section}`).  The walk's deck names
-method, reltol and trtol twice on one `.option` line and ngspice takes
-the first of a repeated key: it runs gear at reltol 1e-4, as stated
-above, and its trapezoidal options do not apply.
+`indep-damaged-report-{double,swap,section}`).  The datasheet's and the
+report's walks and power patterns run at the Liberty decks' tight settings
+(gear, reltol 1e-4, trtol 0.1).  Their code once also named trapezoidal
+at reltol 1e-3, trtol 1, meant to take a third of the time; those options
+never applied (one `.option` line named the keys twice, and ngspice takes
+the first of a repeated key), and once they did they read adx_fa_ptr_1's
+tt 1.20 V worst delay 5 % short and its delay matrix up to 4 % off, past
+the datasheet's 2 % (gear at reltol 1e-4, trtol 1: the matrix 4 % off;
+this session's runs, no report).  So the tight settings stay, and
+`sim::header` now writes each key once, a deck's own replacing the
+default (test `indep-options`).
 
 | entry | compared with | tolerance |
 |---|---|---|
 | `function` | the DC truth table | exact |
 | `timing_sense`, `when` | the arcs the DC truth table implies (literals as sets) | exact, both ways |
-| `cell_rise`, `cell_fall` | every arc, both edges, at a point between grid points (geometric middles of two neighbouring indices on both axes, another pair for each arc), against the bilinear interpolation there | 10 % + 2 ps |
+| `cell_rise`, `cell_fall` | every arc, both edges, at a point between grid points (geometric middles of two neighbouring indices on both axes, another pair for each arc), against the bilinear interpolation there; and at the grid's first point (the fastest slew, the smallest load: the deck's second copy), against the table's own value | 10 % + 2 ps |
 | `rise_transition`, `fall_transition` | the same | 10 % + 2 ps |
 | `rise_power`, `fall_power` | the same, in the convention above | 15 % + 0.5 fJ + 3 % of the arc's larger edge |
 | `rise_capacitance`, `fall_capacitance`, `capacitance` | the pin's charge over the settled edge at the fastest slew and smallest load, less its static current, largest over the input's arcs; `capacitance` their mean (the kit's) | 2 % + 0.02 fF |
@@ -403,7 +459,8 @@ tt Liberty a factor of 2 on every value, rise and fall exchanged,
 unateness reversed, every `when` inverted, and the writer with min for
 max (pin capacitance over the arcs, `max_capacitance`), the output's pin
 group removed, `cell_leakage_power` removed, one arc's `cell_rise`
-removed; of adx_inv_1's
+removed, one `fall_transition` at the grid's first point x 2.1 (no point
+between grid points reads it); of adx_inv_1's
 datasheet delays x 2, power x 2, own and through-input power exchanged,
 the worst transition named the other way, the smallest delay printed as
 the worst, a minimum supply one step lower, the matrix transposed, the
@@ -492,7 +549,17 @@ the tests use, installs what a Debian package provides where it is
 missing (after `apt-get update`; OpenROAD, OpenSTA, the flow scripts and
 the kit must be on the machine), then runs `make` and `make test`; the
 venv's packages are pinned in `requirements.txt`.  It passes with an
-empty `HOME`.  Its time on 2 cores is a figure of the unmet list
+empty `HOME`.  It then holds `make test` to what it printed: the
+project's case `c-fail-count` (`../shared/cases`) reads its whole output
+and exit status and fails CI when the closing "N failed" differs from
+the number of `FAIL ` lines, or a `FAIL` line was printed and the status
+is 0.  (The runner once kept its count in a variable a late test of its
+own set again: 220 tests' failures, `views-committed` among them, ended
+"0 failed".  The count now lives in its own namespace and is counted
+from the verdict lines printed; test `runner-count-count_clobber` runs a
+copy of the runner with that fault planted.)  Last, the case
+`c-regen-al3` extracts adx_fa_al3_1 four times and fails unless the
+netlists agree.  Its time on 2 cores is a figure of the unmet list
 (`tests/benchmarks/ci_time`): 67.0 min on a clean clone of bf32bfd, 271
 passed, 0 failed, over the 45 min target (`reports/figures/ci_2core.txt`,
 2026-12-17).  Of that, the test phase took 45.5 min and the Liberty of
