@@ -486,8 +486,8 @@ we write one per state, so its value is set against our range over the
 states.
 
 Median deviation over the 49 points of every matched table, as
-`reports/calibration.md` states it (commit bf32bfd; the worst there
-too):
+`reports/calibration.md` states it (commit 195545e, the
+characterization of this session; the worst there too):
 
 | entry type | nand2_1 | fa_1 |
 |---|---|---|
@@ -495,7 +495,7 @@ too):
 | `rise_transition` / `fall_transition` | -23 % / -13 % | -22 % / -8 % |
 | `rise_capacitance` / `fall_capacitance` | -9 % / -16 % | -27 % / -30 % |
 | rise + fall power, a cycle | -33 % | -31 % |
-| `rise_power` / `fall_power`, the kit's half C V^2 moved back to our convention | -6.4 / +3.2 fJ | -6.0 / 0 fJ |
+| `rise_power` / `fall_power`, the kit's half C V^2 moved back to our convention | -6.3 / +3.2 fJ | -5.8 / 0 fJ |
 | `leakage_power` per state / `cell_leakage_power` | -92 % / -69 % (0.003 nW) | -80 % / -80 % (0.03 nW) |
 
 Why they differ.  Our method is held to independent simulation of the
@@ -510,7 +510,7 @@ the absolute rows of `reports/calibration.md`): it moves with the model
 revision.  Per edge, the kit takes half the
 load's C V^2 off each edge and we take all of it off the rise: the kit's
 nand2_1 `fall_power` is -267 fJ at its largest load (the kit's
-`sky130_fd_sc_hd__tt_025C_1v80.lib`), our adx_nand2_1's -1.5 to +2.7 fJ
+`sky130_fd_sc_hd__tt_025C_1v80.lib`), our adx_nand2_1's -1.5 to +2.6 fJ
 (its committed tt Liberty); per cycle the
 two agree (the table's row) and so does every average power STA derives.
 `../shared/FLOW-FACTS.md` says a Magic extraction of a kit cell agrees
