@@ -339,18 +339,18 @@ the smallest load at which any of its transition tables reaches that
 limit, over the input slews below it (so that a block's resizer buffers
 a weak output, a transmission-gate SUM, before its edge breaks a kit
 input's limit).  Against a 2 ps step the worst point of
-`tests/benchmarks/char_accuracy` (at the windows the characterization
-finds) is within 0.14 % on delay, 0.77 % on transition, 0.19 % on energy
-and 0.00 % on input charge (adx_fa_al3_1 tt), 0.50 / 1.48 / 0.75 / 0.00 %
-(adx_nand2_1 ss): no report yet, the figures of commit 2b85076's message;
-the benchmark's next run writes
-`reports/figures/char_accuracy_CELL_CORNER.txt`.
+`tests/benchmarks/char_accuracy` is within 0.11 % on delay, 0.53 % on
+transition and 0.09 % on energy (adx_fa_al3_1 tt, 15 points,
+`reports/figures/char_accuracy_adx_fa_al3_1_tt.txt`, commit 7b7477f, 8
+cores), 0.48 / 1.14 / 0.86 % (adx_nand2_1 ss, 10 points,
+`reports/figures/char_accuracy_adx_nand2_1_ss.txt`, commit 86db808).
 Each arc runs in a fresh session; the sessions of a cell and corner run
 side by side, each taking the next arc as soon as its last one is done;
 `bin/char` gives each cell-corner at most half the cores, largest cells
 first.  All 13 timed cells at both
-corners: 4.9 min wall on 8 cores, of which adx_fa_al3_1 is 94 s (tt) and
-99 s (ss) on 4 sessions each (no report yet).  adx_fa_al3_1 tt alone, the
+corners: 4.8 min wall on 8 cores, of which adx_fa_al3_1 is 103 s (tt) and
+114 s (ss) on 4 sessions each (this session's `make views` of d47e62b's
+code on a machine shared with other runs: no report).  adx_fa_al3_1 tt alone, the
 figure of the unmet list: 59.5 s on 8 cores
 (`reports/figures/fa_liberty.txt`, 2026-12-16, commit 3f89ebf, before
 the settling rule above).
