@@ -187,6 +187,8 @@ gates {
     sta-slack        {what "STA slack of the blocks"}
     sta-limits       {what "the blocks' slew, capacitance and fanout limits"}
     kit-xor          {what "the kit-XOR: no cell equal to a kit cell"}
+    char-window      {what "an edge's characterized figures at twice its window within 0.001 % of those at its window"
+                      tests {char-window-limit-past-up char-window-limit-past-down char-window-limit-inside-up char-window-limit-inside-down}}
     static-ptr       {what "the swing-restored Ours1 (adx_fa_ptr_1): its static supply current in every input state at most 10 x the leakage of adx_fa_pt_1 alone, extracted, tt and ss; a copy with plain inverter outputs (no restorer) past it"
                       tests {limit-static-ptr-tt-inside limit-static-ptr-tt-past limit-static-ptr-ss-inside limit-static-ptr-ss-past}}
 }

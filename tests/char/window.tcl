@@ -20,7 +20,26 @@ set points {
     al3-ss-sum     adx_fa_al3_1  ss     A  SUM  {B&!CIN}     4    6
     ha1-tt-glitch  adx_ha_1      tt     A  SUM  {!B}         0    0
 }
-puts "CASES [expr {[llength $points] / 8}]"; flush stdout
+# the two windows' values V1, V2 (dicts d1 s1 e1 d2 s2 e2) -> {ok worst
+# faults}: each within tol of the other (plus abs near zero)
+proc judge {v1 v2} {
+    global tol abs
+    set bad {}; set worst 0
+    foreach q {d s e} {
+        foreach e {1 2} {
+            set x [dict get $v1 $q$e]; set y [dict get $v2 $q$e]
+            set dev [expr {abs($x - $y)}]
+            set rel [expr {$dev / max(abs($x), 1e-30)}]
+            if {$dev > $tol * abs($x) + [dict get $abs $q]} { lappend bad "$q$e [format %.6g $x] / [format %.6g $y]" }
+            if {$rel > $worst} { set worst $rel }
+        }
+    }
+    list [expr {![llength $bad]}] $worst $bad
+}
+# and its limit, on the first point's values: one value moved just past
+# tol (1 % of the band beyond it, up and down) must fail, just inside pass
+set limits {past-up 1.01 past-down -1.01 inside-up 0.99 inside-down -0.99}
+puts "CASES [expr {[llength $points] / 8 + [dict size $limits]}]"; flush stdout
 spice::prepare
 foreach {name cell corner in o when si li} $points {
     set a ""
@@ -48,18 +67,18 @@ foreach {name cell corner in o when si li} $points {
         }
         spice::close $s
         lassign $got g1 g2
-        set bad {}; set worst 0
-        foreach q {d s e} {
-            foreach e {1 2} {
-                set x [dict get [lindex $g1 1] $q$e]; set y [dict get [lindex $g2 1] $q$e]
-                set dev [expr {abs($x - $y)}]
-                set rel [expr {$dev / max(abs($x), 1e-30)}]
-                if {$dev > $tol * abs($x) + [dict get $abs $q]} { lappend bad "$q$e [format %.6g $x] / [format %.6g $y]" }
-                if {$rel > $worst} { set worst $rel }
-            }
-        }
-        list [expr {![llength $bad]}] "windows [format %.3g [lindex $g1 0]] s and [format %.3g [lindex $g2 0]] s: worst [format %.4f [expr {100 * $worst}]] %[expr {[llength $bad] ? "; over [expr {100 * $tol}] %: [join $bad {, }]" : ""}]"
+        if {$name eq [lindex $points 0]} { set first [lindex $g1 1] }
+        lassign [judge [lindex $g1 1] [lindex $g2 1]] ok worst bad
+        list $ok "windows [format %.3g [lindex $g1 0]] s and [format %.3g [lindex $g2 0]] s: worst [format %.4f [expr {100 * $worst}]] %[expr {[llength $bad] ? "; over [expr {100 * $tol}] %: [join $bad {, }]" : ""}]"
     } res]
     if {$rc} { puts "FAIL char-window-$name: $res" } else { puts "[expr {[lindex $res 0] ? "PASS" : "FAIL"}] char-window-$name: [lindex $res 1]" }
     flush stdout
+}
+foreach {k f} $limits {
+    if {![info exists first]} { puts "FAIL char-window-limit-$k: no values of the first point"; continue }
+    set x [dict get $first s2]
+    set moved [dict replace $first s2 [expr {$x + $f * ($tol * abs($x) + [dict get $abs s])}]]
+    lassign [judge $first $moved] ok
+    set want [string match inside-* $k]
+    puts "[expr {$ok == $want ? "PASS" : "FAIL"}] char-window-limit-$k: s2 moved by [format %+.2f $f] x the tolerance: [expr {$ok ? "within" : "past"}] it"
 }
