@@ -63,6 +63,12 @@ namespace eval char {
     # delay and energy from the wrong state.
     variable settle_v 0.01
     variable settle_i 0.01
+    # an edge's energy: from its ramp's start over energy_span x the time
+    # it took to settle, at most the corner's window cap (a current below
+    # settle_i of its peak can go on for a while: taken only to the
+    # settling point, a NOR3's small edge energy came out up to 90 % short
+    # of a 40 ns integral)
+    variable energy_span 3
     # an input's pin charge: over a fixed window of pin_window after its
     # ramp starts, at the fastest slew and the smallest load (the Liberty's
     # point), less its static current over that window; a fixed span, so
@@ -207,7 +213,8 @@ proc char::deck {cell netfile corner} {
 # (edge 1 the input's rise, edge 2 its fall), so that neither depends on
 # how long the other's window was.
 proc char::point_cmds {cell arc r cl W tmax ifloor} {
-    variable settle_v; variable settle_i; variable lo; variable hi
+    variable settle_v; variable settle_i; variable energy_span; variable window_cap; variable lo; variable hi
+    set cap [dict get $window_cap [dict get $arc corner]]
     lassign [spice::corner [dict get $arc corner]] - vdd
     set t1 [t1_of $r]
     set c [list "alterparam rr=[format %.6g $r]" "alterparam t1=[format %.6g $t1]" "alterparam cl=[format %.6g $cl]"]
@@ -249,12 +256,15 @@ proc char::point_cmds {cell arc r cl W tmax ifloor} {
                   "meas tran ip$e MAX ia $ft" [format "meas tran ie$e FIND ia AT=%g" $to] \
                   "let th$e = [format %g $settle_i]*ip$e" "let th$e = th$e + (th$e lt [format %g $ifloor])*([format %g $ifloor] - th$e)" \
                   "print th$e" "meas tran ti$e WHEN ia=\$&th$e FALL=LAST $ft"
-        # the edge's charge and the output's level where it settled (the
-        # later of the output's last entry into its band and the supply
-        # current's last fall below its level), not at the window's end:
-        # what the window adds past that point is not the edge's
+        # where it settled (the later of the output's last entry into its
+        # band and the supply current's last fall below its level), and the
+        # edge's charge and the output's level at energy_span times that
+        # span, not at the window's end: a span of the edge's own, whatever
+        # the window
         lappend c "let ts$e = t$e + (ti$e gt t$e)*(ti$e - t$e)" "print ts$e" \
-                  "meas tran qb$e FIND v(q_vdd) AT=\$&ts$e" "meas tran vs$e FIND v($o) AT=\$&ts$e"
+                  "let tq$e = [format %g $energy_span]*(ts$e - [format %g $from])" \
+                  "let tq$e = tq$e + (tq$e gt [format %g $cap])*([format %g $cap] - tq$e) + [format %g $from]" "print tq$e" \
+                  "meas tran qb$e FIND v(q_vdd) AT=\$&tq$e" "meas tran vs$e FIND v($o) AT=\$&tq$e"
     }
     return $c
 }
@@ -273,7 +283,7 @@ proc char::point_values {arc m r cl W vdd leak} {
     set from [expr {[t1_of $r] - $r / 2}]
     foreach e {1 2} {
         set up [expr {($e == 1) == $pos}]
-        foreach q {xi xo xa xb qa qb u v vs ip ie th ts} {
+        foreach q {xi xo xa xb qa qb u v vs ip ie th ts tq} {
             if {![dict exists $m $q$e]} { return [list 0 "measure $q$e failed"] }
         }
         set vend [dict get $m v$e]
@@ -285,16 +295,16 @@ proc char::point_values {arc m r cl W vdd leak} {
         }
         set tr [expr {[dict get $m xb$e] - [dict get $m xa$e]}]
         if {$tr <= 0} { return [list 0 "edge $e: the output's last crossing of its second slew threshold comes before that of its first"] }
-        # from the ramp's start to where the edge settled: the supply's
-        # charge less what it put on the load (C_load * vdd * the output's
-        # rise) and less the static power of the new state over that span
-        set span [expr {[dict get $m ts$e] - $from}]
+        # over the edge's energy span: the supply's charge less what it put
+        # on the load (C_load * vdd * the output's rise) and less the static
+        # power of the new state over that span
+        set span [expr {[dict get $m tq$e] - $from}]
         set q [expr {([dict get $m qb$e] - [dict get $m qa$e]) * 1e-12}]
         set E [expr {-$vdd * $q - $cl * $vdd * max(0.0, [dict get $m vs$e] - [dict get $m u$e]) - [lindex $leak [expr {$e - 1}]] * $span}]
         dict set v d$e [expr {([dict get $m xo$e] - [dict get $m xi$e]) * 1e9}]
         dict set v s$e [expr {$tr * 1e9}]
         dict set v e$e [expr {$E * 1e12}]
-        dict set v w$e $span
+        dict set v w$e [expr {[dict get $m ts$e] - $from}]
     }
     list 1 $v
 }
@@ -302,9 +312,10 @@ proc char::point_values {arc m r cl W vdd leak} {
 # A table point's settling estimate: the ramp, plus the time the last
 # point of the row needed to settle beyond its ramp scaled by the load,
 # x 1.3 (the first point of all: the ramp plus 1 ns), never less than the
-# ramp plus w_after.  Its window: the estimate on a 0.25 ns grid; a point
-# that has not settled runs again with twice the window, up to the
-# corner's cap.
+# ramp plus w_after.  Its window: energy_span x the estimate, on a 0.25 ns
+# grid (char::run caps it); a point that has not settled, or whose energy
+# span the window does not hold, runs again with twice the window, up to
+# the corner's cap.
 proc char::estimate {r need_prev r_prev cl cl_prev} {
     variable w_after
     set least [expr {$r + $w_after}]
@@ -313,7 +324,8 @@ proc char::estimate {r need_prev r_prev cl cl_prev} {
     expr {max($least, $r + $extra)}
 }
 proc char::guess_window {est} {
-    expr {ceil($est / 0.25e-9 - 1e-9) * 0.25e-9}
+    variable energy_span
+    expr {ceil($energy_span * $est / 0.25e-9 - 1e-9) * 0.25e-9}
 }
 
 # Commands that give ARC's pin charge at ramp R and load CL: each edge a

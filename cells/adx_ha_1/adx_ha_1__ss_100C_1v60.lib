@@ -132,13 +132,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00148402, 0.0044046, 0.013073, 0.0388011, 0.115163, 0.341807" \
           );
           values ( \
-            "0.0479673, 0.0481598, 0.0491244, 0.0503466, 0.0506369, 0.0507555, 0.0507719", \
-            "0.0481977, 0.0483401, 0.0487987, 0.0497668, 0.0500656, 0.0501867, 0.050204", \
-            "0.0476643, 0.0478496, 0.0482211, 0.0488828, 0.0492039, 0.0493349, 0.0493553", \
-            "0.0479082, 0.0480293, 0.0483051, 0.0488348, 0.0492594, 0.0494444, 0.0494849", \
-            "0.052593, 0.0526015, 0.0527211, 0.0530439, 0.0535693, 0.0538469, 0.0539251", \
-            "0.0701355, 0.0700352, 0.0699416, 0.0700225, 0.0703863, 0.0707748, 0.0709101", \
-            "0.123779, 0.123496, 0.123057, 0.122682, 0.122617, 0.122942, 0.123164" \
+            "0.0494706, 0.0496876, 0.0501405, 0.0505892, 0.0507866, 0.0508399, 0.0508032", \
+            "0.0489344, 0.049142, 0.0495674, 0.0500115, 0.050216, 0.0502712, 0.0502356", \
+            "0.0481532, 0.0483372, 0.0487156, 0.0491338, 0.0493561, 0.0494197, 0.0493867", \
+            "0.0483006, 0.0484092, 0.0486914, 0.0491034, 0.0494168, 0.0495299, 0.0495164", \
+            "0.0529559, 0.0529631, 0.0530723, 0.0533765, 0.053745, 0.0539354, 0.0539565", \
+            "0.070508, 0.070397, 0.0702973, 0.0703756, 0.0706394, 0.0708757, 0.0709419", \
+            "0.124126, 0.12384, 0.123397, 0.12302, 0.122954, 0.123106, 0.123198" \
           );
         }
         rise_power (power_outputs_1) {
@@ -149,13 +149,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00148402, 0.0044046, 0.013073, 0.0388011, 0.115163, 0.341807" \
           );
           values ( \
-            "0.0023816, 0.00270023, 0.00315079, 0.00337934, 0.00341014, 0.00340368, 0.00341117", \
-            "0.00212695, 0.00227362, 0.00263812, 0.00286916, 0.00290269, 0.00289677, 0.00290408", \
-            "0.00117069, 0.00128859, 0.0015496, 0.00176986, 0.00181345, 0.00182089, 0.00181925", \
-            "0.00036118, 0.000407602, 0.000557761, 0.00075687, 0.000868551, 0.000899694, 0.00091921", \
-            "0.00338719, 0.00334431, 0.00333159, 0.00339629, 0.00350242, 0.00356223, 0.00359226", \
-            "0.0193946, 0.0192376, 0.018993, 0.0187185, 0.0186372, 0.0186347, 0.0186507", \
-            "0.0721819, 0.0718943, 0.0713708, 0.0705871, 0.0697644, 0.0693049, 0.0691742" \
+            "0.00287524, 0.00299445, 0.00324271, 0.00343492, 0.00347028, 0.00347827, 0.00349242", \
+            "0.00236871, 0.00248594, 0.00273034, 0.00292491, 0.00296293, 0.00297142, 0.00298552", \
+            "0.00126911, 0.00137428, 0.00159366, 0.00179395, 0.00184993, 0.00186843, 0.00187921", \
+            "0.000438602, 0.000478381, 0.000599359, 0.000785584, 0.000902212, 0.000949793, 0.00097197", \
+            "0.00344339, 0.00340234, 0.00337132, 0.00342456, 0.0035357, 0.0036119, 0.0036438", \
+            "0.0194481, 0.0193037, 0.0190586, 0.0187915, 0.0186781, 0.0186893, 0.0187007", \
+            "0.0722363, 0.0719485, 0.0714247, 0.0706404, 0.0698172, 0.069367, 0.0692192" \
           );
         }
       }
@@ -169,13 +169,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00148402, 0.0044046, 0.013073, 0.0388011, 0.115163, 0.341807" \
           );
           values ( \
-            "0.0635107, 0.0637059, 0.0647713, 0.0663408, 0.0669456, 0.067327, 0.0675889", \
-            "0.0639818, 0.0641073, 0.0644744, 0.0657816, 0.0663889, 0.066771, 0.0670334", \
-            "0.0637636, 0.0638946, 0.0641967, 0.0650712, 0.065689, 0.0660784, 0.0663422", \
-            "0.0641359, 0.0641738, 0.0644323, 0.0650758, 0.0657418, 0.0661707, 0.0664504", \
-            "0.0688567, 0.0688443, 0.0689175, 0.0692406, 0.0699443, 0.0704476, 0.0707675", \
-            "0.0871717, 0.0870507, 0.0869171, 0.0869449, 0.0873869, 0.0879813, 0.0883675", \
-            "0.143447, 0.143176, 0.142744, 0.142364, 0.142292, 0.142736, 0.14323" \
+            "0.0657192, 0.0658465, 0.0662277, 0.0668349, 0.0673102, 0.0676385, 0.0678668", \
+            "0.0652423, 0.0653664, 0.0656948, 0.0662795, 0.0667552, 0.0670831, 0.0673114", \
+            "0.0646314, 0.0647485, 0.0650554, 0.0655804, 0.0660599, 0.0663919, 0.0666207", \
+            "0.0648348, 0.0649109, 0.0651538, 0.0656144, 0.0661258, 0.0664888, 0.0667302", \
+            "0.069511, 0.069497, 0.0695718, 0.0698581, 0.0703638, 0.0707785, 0.0710515", \
+            "0.087884, 0.087758, 0.0876235, 0.087649, 0.0879397, 0.0883566, 0.0886652", \
+            "0.144198, 0.143923, 0.143492, 0.143113, 0.143043, 0.143263, 0.14357" \
           );
         }
         rise_power (power_outputs_1) {
@@ -186,13 +186,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00148402, 0.0044046, 0.013073, 0.0388011, 0.115163, 0.341807" \
           );
           values ( \
-            "-0.00355512, -0.00320812, -0.00266372, -0.00223591, -0.00198312, -0.00181593, -0.00170066", \
-            "-0.00412241, -0.00397868, -0.0035088, -0.00308467, -0.00283305, -0.00266688, -0.00255254", \
-            "-0.00571064, -0.00559568, -0.0052877, -0.0049063, -0.0046525, -0.00449523, -0.00438391", \
-            "-0.00765158, -0.0075895, -0.00736833, -0.00703831, -0.00677377, -0.00659663, -0.00648675", \
-            "-0.0061361, -0.00615322, -0.00609282, -0.00588397, -0.00563221, -0.00543643, -0.00531782", \
-            "0.0089976, 0.00886531, 0.00866002, 0.00846944, 0.00852218, 0.00866753, 0.00877672", \
-            "0.0638284, 0.0635538, 0.0630481, 0.0623178, 0.0615859, 0.0612858, 0.0612917" \
+            "-0.00275641, -0.0026292, -0.00232712, -0.00197886, -0.00176602, -0.00164278, -0.00160688", \
+            "-0.00357753, -0.00346831, -0.00317718, -0.00282981, -0.0026166, -0.00249405, -0.00245901", \
+            "-0.00537099, -0.00526727, -0.00501017, -0.00467631, -0.00445812, -0.00434011, -0.00431039", \
+            "-0.00737969, -0.00731553, -0.00712727, -0.00683062, -0.00659457, -0.00646087, -0.00643395", \
+            "-0.00589393, -0.00590576, -0.00586047, -0.00568146, -0.00545706, -0.00530436, -0.00526882", \
+            "0.00922003, 0.00908709, 0.00888066, 0.00869427, 0.00870837, 0.00880182, 0.00882283", \
+            "0.0640403, 0.0637655, 0.0632598, 0.0625287, 0.0617962, 0.0614465, 0.0613386" \
           );
         }
       }
@@ -361,13 +361,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00148402, 0.0044046, 0.013073, 0.0388011, 0.115163, 0.341807" \
           );
           values ( \
-            "0.0598733, 0.0597776, 0.0595063, 0.0588441, 0.0577529, 0.056752, 0.0561714", \
-            "0.0596238, 0.0595292, 0.0592657, 0.0586164, 0.0575426, 0.0565604, 0.0559904", \
-            "0.0592086, 0.0591182, 0.0588715, 0.058257, 0.0572092, 0.0562324, 0.0556646", \
-            "0.0587618, 0.0586631, 0.0583999, 0.0578302, 0.0568947, 0.0559438, 0.0553612", \
-            "0.0590138, 0.0589783, 0.0588392, 0.0585075, 0.0578477, 0.0570177, 0.0564037", \
-            "0.0653713, 0.0653479, 0.0652783, 0.0651226, 0.0647674, 0.064155, 0.0634616", \
-            "0.089591, 0.0895415, 0.0894168, 0.0891531, 0.0887528, 0.0881831, 0.0874705" \
+            "0.0605155, 0.0603918, 0.0600532, 0.0592787, 0.0580715, 0.0569657, 0.0562822", \
+            "0.0602678, 0.0601464, 0.0598149, 0.0590524, 0.0578618, 0.0567742, 0.0561012", \
+            "0.0598612, 0.0597445, 0.0594272, 0.0586972, 0.05753, 0.0564465, 0.0557755", \
+            "0.0592886, 0.0591892, 0.0589161, 0.0582818, 0.0572203, 0.0561588, 0.055472", \
+            "0.0594865, 0.0594387, 0.0592958, 0.0589326, 0.0581848, 0.0572349, 0.0565146", \
+            "0.0657778, 0.0657544, 0.0656898, 0.0655267, 0.0651253, 0.0643766, 0.0635722", \
+            "0.0897681, 0.0897195, 0.0895956, 0.0893382, 0.0889635, 0.088415, 0.0875798" \
           );
         }
         rise_power (power_outputs_1) {
@@ -378,13 +378,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00148402, 0.0044046, 0.013073, 0.0388011, 0.115163, 0.341807" \
           );
           values ( \
-            "0.0215698, 0.0214775, 0.0212004, 0.020495, 0.0194197, 0.018603, 0.0183004", \
-            "0.0212735, 0.0211822, 0.0209059, 0.0202057, 0.0191373, 0.0183254, 0.0180252", \
-            "0.0206188, 0.0205482, 0.0202583, 0.0195748, 0.0185398, 0.017721, 0.0174085", \
-            "0.0196692, 0.0195874, 0.0193583, 0.0187699, 0.0177955, 0.0169659, 0.0166188", \
-            "0.0197397, 0.0197078, 0.0196152, 0.0193499, 0.0187158, 0.0178988, 0.0174265", \
-            "0.0259084, 0.0258787, 0.0258208, 0.0257575, 0.0255342, 0.0248865, 0.0242047", \
-            "0.0506222, 0.0505253, 0.0502839, 0.0497925, 0.0491736, 0.0488347, 0.047828" \
+            "0.0223208, 0.0222167, 0.0219109, 0.0211554, 0.0200233, 0.019159, 0.0187989", \
+            "0.022029, 0.0219256, 0.02162, 0.0208687, 0.0197422, 0.0188818, 0.0185233", \
+            "0.0212517, 0.0211527, 0.0208497, 0.0201187, 0.0190159, 0.0181578, 0.0177909", \
+            "0.0202259, 0.0201384, 0.0198887, 0.0192651, 0.0182423, 0.0173638, 0.0169508", \
+            "0.0203623, 0.0203244, 0.0202128, 0.0198977, 0.0191893, 0.0183107, 0.0177651", \
+            "0.0267316, 0.026699, 0.0266187, 0.0264497, 0.0260722, 0.0253186, 0.0245484", \
+            "0.051674, 0.0515767, 0.0513349, 0.0508425, 0.0501342, 0.0493657, 0.0483926" \
           );
         }
       }
@@ -399,13 +399,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00148402, 0.0044046, 0.013073, 0.0388011, 0.115163, 0.341807" \
           );
           values ( \
-            "0.00277403, 0.00287848, 0.00306002, 0.0032388, 0.00332369, 0.00332023, 0.0032035", \
-            "0.00228821, 0.00242836, 0.0026937, 0.00301493, 0.00323232, 0.00329848, 0.00320746", \
-            "0.00120636, 0.00138182, 0.00176681, 0.00234094, 0.00284551, 0.00308469, 0.00306995", \
-            "0.000412299, 0.000537669, 0.000869919, 0.00155657, 0.00239668, 0.00294227, 0.00308261", \
-            "0.00340583, 0.0033628, 0.00330684, 0.00338874, 0.00389553, 0.00454499, 0.00485075", \
-            "0.0193396, 0.0190343, 0.0182708, 0.0167303, 0.0148445, 0.0136193, 0.013088", \
-            "0.0720631, 0.0714735, 0.0698792, 0.0660913, 0.0590632, 0.0504117, 0.0436131" \
+            "0.00287453, 0.00296387, 0.00312938, 0.0033035, 0.00339325, 0.00340513, 0.00331951", \
+            "0.00238856, 0.00251365, 0.00276309, 0.00307975, 0.003302, 0.0033835, 0.00332352", \
+            "0.00130641, 0.00146791, 0.00183656, 0.00240608, 0.0029155, 0.00316996, 0.00318616", \
+            "0.000489682, 0.000613082, 0.000940836, 0.0016226, 0.00246752, 0.00302827, 0.00319915", \
+            "0.00345788, 0.00341849, 0.00336532, 0.00345731, 0.00396875, 0.00463297, 0.00496818", \
+            "0.0193914, 0.0190865, 0.0183245, 0.0168085, 0.0149242, 0.0137125, 0.0132075", \
+            "0.0721176, 0.0715279, 0.0699338, 0.0661466, 0.0591368, 0.0505169, 0.0437359" \
           );
         }
         rise_power (power_outputs_1) {
@@ -416,13 +416,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00148402, 0.0044046, 0.013073, 0.0388011, 0.115163, 0.341807" \
           );
           values ( \
-            "0.0489395, 0.0490204, 0.049174, 0.0493775, 0.0495612, 0.0496918, 0.0497478", \
-            "0.0483822, 0.0485006, 0.0487411, 0.049059, 0.04933, 0.0495031, 0.0495747", \
-            "0.0476397, 0.0477541, 0.0480026, 0.0484585, 0.0488833, 0.0491412, 0.0492771", \
-            "0.0478866, 0.0478963, 0.0480392, 0.0484134, 0.0488439, 0.0491532, 0.0493288", \
-            "0.0525582, 0.0524511, 0.0522466, 0.0519343, 0.0517066, 0.0516664, 0.0516695", \
-            "0.0700869, 0.0698211, 0.0691385, 0.0676697, 0.0653342, 0.0628134, 0.0610997", \
-            "0.123743, 0.123315, 0.122169, 0.119276, 0.113461, 0.10465, 0.09536" \
+            "0.0494585, 0.0495247, 0.0496462, 0.0497991, 0.0499234, 0.0499865, 0.0499656", \
+            "0.0489054, 0.0490086, 0.0492161, 0.049482, 0.0496926, 0.049798, 0.0497923", \
+            "0.0481225, 0.0482317, 0.0484824, 0.0488756, 0.049236, 0.0494277, 0.0494578", \
+            "0.0482677, 0.0483072, 0.0484293, 0.0487258, 0.0491205, 0.0493964, 0.0494764", \
+            "0.0529184, 0.052817, 0.0526002, 0.0522403, 0.0519432, 0.0518282, 0.0517554", \
+            "0.070462, 0.0702007, 0.0695182, 0.0680074, 0.0655519, 0.0629516, 0.0611613", \
+            "0.124095, 0.123671, 0.122527, 0.119626, 0.113757, 0.104766, 0.0954035" \
           );
         }
       }
@@ -437,13 +437,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00148402, 0.0044046, 0.013073, 0.0388011, 0.115163, 0.341807" \
           );
           values ( \
-            "0.06836, 0.0682924, 0.068083, 0.067508, 0.0664426, 0.0654034, 0.0648178", \
-            "0.0679988, 0.0679283, 0.0677198, 0.0671465, 0.0660786, 0.0650371, 0.0644507", \
-            "0.0676546, 0.0675876, 0.0673853, 0.0668237, 0.0657443, 0.0646681, 0.0640553", \
-            "0.0668748, 0.0667845, 0.0665507, 0.0660602, 0.0651267, 0.0641276, 0.0635219", \
-            "0.0658231, 0.065787, 0.0656758, 0.0653938, 0.0648473, 0.0641179, 0.0635802", \
-            "0.0720813, 0.0720577, 0.071999, 0.0718787, 0.0716057, 0.071099, 0.0705273", \
-            "0.0991199, 0.0990719, 0.0989461, 0.0986819, 0.0982724, 0.0977904, 0.0971703" \
+            "0.0691461, 0.0690485, 0.0687684, 0.0680729, 0.0668794, 0.0657216, 0.0650205", \
+            "0.0687513, 0.0686542, 0.0683786, 0.0676905, 0.0665034, 0.0653504, 0.0646519", \
+            "0.0683544, 0.0682594, 0.0679899, 0.0673165, 0.0661273, 0.0649573, 0.0642471", \
+            "0.0674502, 0.0673636, 0.0671218, 0.0665339, 0.0654798, 0.0643842, 0.0636924", \
+            "0.0663264, 0.0662863, 0.0661668, 0.0658561, 0.0651997, 0.0643597, 0.0637326", \
+            "0.0725423, 0.0725188, 0.0724605, 0.072314, 0.0719732, 0.0713348, 0.0706635", \
+            "0.0994149, 0.0993669, 0.0992431, 0.0989814, 0.098587, 0.0980371, 0.0972957" \
           );
         }
         rise_power (power_outputs_1) {
@@ -454,13 +454,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00148402, 0.0044046, 0.013073, 0.0388011, 0.115163, 0.341807" \
           );
           values ( \
-            "0.0206381, 0.020679, 0.0207625, 0.0208549, 0.0208881, 0.0208968, 0.0208922", \
-            "0.0202503, 0.020292, 0.0203781, 0.0204743, 0.0205073, 0.0205129, 0.0205062", \
-            "0.0197706, 0.0198061, 0.019889, 0.0199764, 0.0200116, 0.0200031, 0.0199852", \
-            "0.0191494, 0.019178, 0.0192473, 0.0193493, 0.0193899, 0.0193701, 0.0193312", \
-            "0.0195994, 0.0196199, 0.0196753, 0.019797, 0.0199227, 0.0199412, 0.0198936", \
-            "0.0262795, 0.0262628, 0.0262419, 0.0262597, 0.0263447, 0.026402, 0.0263436", \
-            "0.0536508, 0.0535246, 0.0532197, 0.0526487, 0.0518957, 0.051616, 0.0514169" \
+            "0.0211742, 0.0212005, 0.0212501, 0.0212861, 0.0212534, 0.0211918, 0.0211105", \
+            "0.0207884, 0.0208153, 0.0208672, 0.0209064, 0.0208729, 0.0208081, 0.0207245", \
+            "0.0201631, 0.0201906, 0.0202462, 0.0202928, 0.0202588, 0.0201809, 0.0200846", \
+            "0.0194665, 0.0194912, 0.0195453, 0.01961, 0.019597, 0.019509, 0.0193963", \
+            "0.0199413, 0.0199558, 0.0199941, 0.0200722, 0.0201326, 0.0200803, 0.0199574", \
+            "0.0266779, 0.0266557, 0.0266121, 0.0265683, 0.0265645, 0.0265365, 0.0263999", \
+            "0.0539363, 0.0538096, 0.0535046, 0.0529326, 0.0522518, 0.0517724, 0.0514707" \
           );
         }
       }
@@ -475,13 +475,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00148402, 0.0044046, 0.013073, 0.0388011, 0.115163, 0.341807" \
           );
           values ( \
-            "-0.00302458, -0.00286231, -0.00256211, -0.00223587, -0.00200347, -0.00186531, -0.00187976", \
-            "-0.00384887, -0.00365972, -0.00329082, -0.00283683, -0.00248606, -0.00228782, -0.0022779", \
-            "-0.00564624, -0.0054264, -0.0049511, -0.00424811, -0.00362544, -0.00326154, -0.0031844", \
-            "-0.00758833, -0.00742333, -0.00699726, -0.00612674, -0.00508761, -0.00439246, -0.00414995", \
-            "-0.00610903, -0.00609369, -0.00600509, -0.00566961, -0.00483766, -0.00393025, -0.00347796", \
-            "0.00894863, 0.00868748, 0.00803389, 0.00672269, 0.00521964, 0.00436209, 0.00400956", \
-            "0.0637118, 0.0631418, 0.0615929, 0.0578982, 0.0509918, 0.0424439, 0.0356444" \
+            "-0.00266968, -0.00253043, -0.00226429, -0.00197305, -0.00177493, -0.00167549, -0.00174141", \
+            "-0.00349998, -0.00333323, -0.00299698, -0.00257618, -0.0022583, -0.00209834, -0.0021397", \
+            "-0.00530876, -0.00511055, -0.00466552, -0.00399207, -0.00339941, -0.00307279, -0.00304643", \
+            "-0.00731873, -0.00715463, -0.00672993, -0.00587628, -0.00486364, -0.00420486, -0.00401249", \
+            "-0.00586946, -0.00585332, -0.00576995, -0.00542704, -0.00461465, -0.00374381, -0.00334134", \
+            "0.00917163, 0.00891087, 0.00825946, 0.00697455, 0.00545245, 0.00455145, 0.00414571", \
+            "0.0639241, 0.0633539, 0.0618053, 0.0581112, 0.051215, 0.0426579, 0.0357853" \
           );
         }
         rise_power (power_outputs_1) {
@@ -492,13 +492,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00148402, 0.0044046, 0.013073, 0.0388011, 0.115163, 0.341807" \
           );
           values ( \
-            "0.0650981, 0.0651421, 0.0652439, 0.0654331, 0.0656929, 0.0659704, 0.066227", \
-            "0.0645338, 0.0645898, 0.0647164, 0.0649391, 0.0652255, 0.0655163, 0.0657781", \
-            "0.0638556, 0.0639249, 0.0640862, 0.0643743, 0.0647246, 0.065054, 0.0653327", \
-            "0.0641486, 0.0641515, 0.0641973, 0.0644172, 0.0647689, 0.0651226, 0.06538", \
-            "0.0688364, 0.0687443, 0.0685432, 0.068202, 0.0678717, 0.0677426, 0.067801", \
-            "0.0871401, 0.0868876, 0.0862243, 0.0847536, 0.0822805, 0.079528, 0.077686", \
-            "0.143431, 0.143039, 0.141942, 0.139136, 0.133016, 0.123416, 0.113312" \
+            "0.0658488, 0.0658791, 0.0659495, 0.0660874, 0.0662924, 0.066524, 0.066723", \
+            "0.0652908, 0.0653327, 0.0654269, 0.0655964, 0.0658262, 0.0660705, 0.0662742", \
+            "0.0646313, 0.0646852, 0.0648107, 0.0650405, 0.0653296, 0.0656097, 0.0658293", \
+            "0.0648193, 0.0648372, 0.0648935, 0.0650562, 0.0653251, 0.0656153, 0.0658374", \
+            "0.069493, 0.0694026, 0.0691847, 0.0687939, 0.0683864, 0.0681908, 0.068179", \
+            "0.0878591, 0.0876127, 0.086947, 0.0854149, 0.082804, 0.0799586, 0.0780338", \
+            "0.144185, 0.143797, 0.142704, 0.139893, 0.133708, 0.123885, 0.113667" \
           );
         }
       }

@@ -132,13 +132,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00130421, 0.00340191, 0.00887357, 0.0231459, 0.0603741, 0.157481" \
           );
           values ( \
-            "0.0610867, 0.0613322, 0.0618252, 0.0630945, 0.0636955, 0.0638793, 0.0639846", \
-            "0.0607848, 0.0610237, 0.061389, 0.0622031, 0.062815, 0.0630064, 0.0631137", \
-            "0.0603366, 0.0605226, 0.060836, 0.061322, 0.0619542, 0.0621637, 0.0622791", \
-            "0.0608196, 0.060905, 0.06116, 0.0615889, 0.0622216, 0.0625002, 0.0626435", \
-            "0.0650262, 0.0650487, 0.0651605, 0.06549, 0.0660462, 0.0664124, 0.0666061", \
-            "0.0778741, 0.0777892, 0.0777377, 0.0778632, 0.0782456, 0.0787183, 0.0789787", \
-            "0.110362, 0.110156, 0.109863, 0.109711, 0.109791, 0.110205, 0.110546" \
+            "0.0624758, 0.0626913, 0.0631147, 0.0636054, 0.0639013, 0.0640331, 0.064091", \
+            "0.061643, 0.0618447, 0.0622474, 0.0627169, 0.0630225, 0.0631608, 0.0632202", \
+            "0.0608904, 0.0610578, 0.0614095, 0.0618418, 0.0621656, 0.0623193, 0.0623858", \
+            "0.0612789, 0.0613812, 0.0616464, 0.0620502, 0.0624422, 0.0626588, 0.0627509", \
+            "0.0654535, 0.0654655, 0.0655767, 0.0658854, 0.0662911, 0.0665787, 0.0667153", \
+            "0.0783075, 0.0782142, 0.0781546, 0.0782724, 0.0785701, 0.0789063, 0.0790932", \
+            "0.110815, 0.110602, 0.110302, 0.11014, 0.110223, 0.110461, 0.110675" \
           );
         }
         rise_power (power_outputs_1) {
@@ -149,13 +149,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00130421, 0.00340191, 0.00887357, 0.0231459, 0.0603741, 0.157481" \
           );
           values ( \
-            "0.00229224, 0.00254139, 0.00300155, 0.0033145, 0.0034119, 0.00341225, 0.00340587", \
-            "0.00177558, 0.00192804, 0.00227894, 0.00259277, 0.00269613, 0.00269809, 0.00269241", \
-            "0.000719006, 0.000845447, 0.00111953, 0.00140981, 0.00154209, 0.00156303, 0.00156143", \
-            "7.96176e-05, 0.000128537, 0.000289777, 0.000518838, 0.000697263, 0.000764601, 0.000784771", \
-            "0.00236394, 0.00233186, 0.00234868, 0.00243709, 0.00258065, 0.00268112, 0.00272291", \
-            "0.0130195, 0.0129076, 0.0127337, 0.0125975, 0.0125532, 0.0125913, 0.0126268", \
-            "0.0438351, 0.0436209, 0.0432512, 0.0427304, 0.0422064, 0.0419602, 0.0418891" \
+            "0.00269284, 0.00281967, 0.00309029, 0.00337136, 0.00347552, 0.00348423, 0.00349317", \
+            "0.00198299, 0.00210647, 0.00236777, 0.00264973, 0.00275985, 0.00277028, 0.00277968", \
+            "0.000831076, 0.00094077, 0.00117051, 0.0014439, 0.00158051, 0.00160966, 0.00162468", \
+            "0.000170469, 0.000212062, 0.000335367, 0.000551253, 0.000733789, 0.000809724, 0.000846568", \
+            "0.00243295, 0.00239983, 0.00239002, 0.00246518, 0.00261282, 0.00272328, 0.00278274", \
+            "0.0130838, 0.0129707, 0.0127962, 0.0126336, 0.0125901, 0.0126366, 0.0126889", \
+            "0.043868, 0.0436534, 0.0432829, 0.0427613, 0.0422598, 0.0420117, 0.0419558" \
           );
         }
       }
@@ -169,13 +169,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00130421, 0.00340191, 0.00887357, 0.0231459, 0.0603741, 0.157481" \
           );
           values ( \
-            "0.0818085, 0.0819068, 0.0822522, 0.0838545, 0.0847938, 0.0852373, 0.0855436", \
-            "0.081789, 0.0818802, 0.0821558, 0.0831328, 0.084075, 0.0845217, 0.0848289", \
-            "0.0815318, 0.0816204, 0.081828, 0.0823959, 0.0833445, 0.0838027, 0.0841151", \
-            "0.082061, 0.0820602, 0.0823185, 0.0827, 0.0835718, 0.0840722, 0.0844083", \
-            "0.0863257, 0.0863065, 0.086371, 0.0866384, 0.0873396, 0.0878982, 0.088279", \
-            "0.099836, 0.0997133, 0.0996066, 0.0996569, 0.100095, 0.100696, 0.101136", \
-            "0.134383, 0.134149, 0.133831, 0.133592, 0.133605, 0.134129, 0.134642" \
+            "0.0837804, 0.083874, 0.0841513, 0.0846861, 0.0852065, 0.0855726, 0.0858351", \
+            "0.0831105, 0.0832043, 0.0834774, 0.0839679, 0.0844905, 0.0848581, 0.0851207", \
+            "0.0824702, 0.0825526, 0.0828007, 0.0832392, 0.0837668, 0.0841419, 0.084408", \
+            "0.0828462, 0.0828939, 0.0830979, 0.0834795, 0.0840095, 0.0844178, 0.0847036", \
+            "0.0870436, 0.0870193, 0.0870795, 0.0873331, 0.0878087, 0.0882578, 0.0885797", \
+            "0.100567, 0.100442, 0.100325, 0.100367, 0.100663, 0.101095, 0.101452", \
+            "0.13516, 0.134925, 0.1346, 0.134359, 0.134368, 0.134643, 0.134998" \
           );
         }
         rise_power (power_outputs_1) {
@@ -186,13 +186,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00130421, 0.00340191, 0.00887357, 0.0231459, 0.0603741, 0.157481" \
           );
           values ( \
-            "-0.00577946, -0.00545514, -0.00486864, -0.00433005, -0.00397983, -0.00377731, -0.00363789", \
-            "-0.00664611, -0.00649679, -0.00604418, -0.00551678, -0.00516844, -0.00496685, -0.00482799", \
-            "-0.00852464, -0.00838508, -0.00804957, -0.00759167, -0.00723875, -0.00703399, -0.00689787", \
-            "-0.0103931, -0.0103178, -0.0100846, -0.0096941, -0.0093383, -0.00910923, -0.00895958", \
-            "-0.00951261, -0.00950595, -0.00941386, -0.00915791, -0.00883652, -0.00858093, -0.00841261", \
-            "0.000182357, 8.7686e-05, -4.28469e-05, -0.000110581, 3.27592e-05, 0.000237802, 0.000404331", \
-            "0.0318162, 0.0316072, 0.0312516, 0.0307734, 0.0303265, 0.0302251, 0.0302886" \
+            "-0.00490737, -0.00476907, -0.00444518, -0.00401762, -0.0037236, -0.0035603, -0.00345505", \
+            "-0.00605467, -0.00593477, -0.00563142, -0.00520881, -0.00491349, -0.00475033, -0.00464532", \
+            "-0.00808677, -0.00797126, -0.00770125, -0.00730573, -0.00700322, -0.00683368, -0.00672864", \
+            "-0.0100379, -0.00996816, -0.00977492, -0.00943641, -0.00912168, -0.00892598, -0.0088101", \
+            "-0.00918827, -0.00918578, -0.00911859, -0.00890851, -0.00862424, -0.00840149, -0.00826775", \
+            "0.000426789, 0.000331037, 0.00019946, 0.000135429, 0.000245845, 0.000418322, 0.000548657", \
+            "0.0320161, 0.0318065, 0.0314499, 0.0309696, 0.0305385, 0.0304148, 0.0304379" \
           );
         }
       }
@@ -361,13 +361,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00130421, 0.00340191, 0.00887357, 0.0231459, 0.0603741, 0.157481" \
           );
           values ( \
-            "0.0756941, 0.0755881, 0.0753239, 0.0747056, 0.0735787, 0.0722575, 0.0712965", \
-            "0.0753162, 0.0752118, 0.0749547, 0.0743531, 0.073249, 0.0719506, 0.0710065", \
-            "0.0748451, 0.0747279, 0.0744878, 0.073919, 0.0728546, 0.0715791, 0.0706397", \
-            "0.0745406, 0.0744439, 0.0741653, 0.0735662, 0.0726063, 0.071387, 0.070447", \
-            "0.0747926, 0.0747184, 0.0745399, 0.0741085, 0.0733489, 0.0722962, 0.0713618", \
-            "0.0787974, 0.0787601, 0.0786607, 0.0784367, 0.0779146, 0.0771222, 0.0762027", \
-            "0.0926185, 0.0925795, 0.0924946, 0.0923002, 0.0919182, 0.09135, 0.090483" \
+            "0.0764659, 0.0763275, 0.0759904, 0.0752512, 0.0739961, 0.072577, 0.0715376", \
+            "0.0760888, 0.0759543, 0.0756239, 0.0749009, 0.0736676, 0.0722706, 0.0712477", \
+            "0.0756115, 0.0754791, 0.075164, 0.0744722, 0.0732763, 0.0719003, 0.0708813", \
+            "0.0751628, 0.0750485, 0.0747623, 0.0741318, 0.0730353, 0.0717113, 0.0706894", \
+            "0.0753459, 0.0752724, 0.0750814, 0.0746382, 0.0737926, 0.0726269, 0.0716058", \
+            "0.0793108, 0.0792717, 0.0791696, 0.0789245, 0.0783827, 0.0774648, 0.0764502", \
+            "0.0930189, 0.0929838, 0.0929018, 0.0927194, 0.0923635, 0.0917122, 0.0907364" \
           );
         }
         rise_power (power_outputs_1) {
@@ -378,13 +378,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00130421, 0.00340191, 0.00887357, 0.0231459, 0.0603741, 0.157481" \
           );
           values ( \
-            "0.0273843, 0.027285, 0.0270163, 0.0263502, 0.0251597, 0.0238935, 0.0230996", \
-            "0.0269336, 0.0268347, 0.0265673, 0.0259081, 0.0247293, 0.0234727, 0.0226836", \
-            "0.026258, 0.0261629, 0.0258906, 0.0252446, 0.0240934, 0.0228541, 0.0220598", \
-            "0.0253449, 0.0252507, 0.0250111, 0.024451, 0.0233991, 0.0221759, 0.0213481", \
-            "0.0249643, 0.0249182, 0.0247857, 0.0244703, 0.023752, 0.0226926, 0.0218095", \
-            "0.0282995, 0.0282754, 0.0282347, 0.0281125, 0.0277728, 0.027007, 0.0260699", \
-            "0.0415255, 0.0414505, 0.0413046, 0.0411151, 0.0409407, 0.0404935, 0.0396078" \
+            "0.0281968, 0.0280862, 0.0277922, 0.0270812, 0.0258334, 0.0245143, 0.0236768", \
+            "0.0277509, 0.0276404, 0.0273472, 0.0266421, 0.0254048, 0.0240945, 0.0232613", \
+            "0.0269162, 0.0268077, 0.0265191, 0.0258341, 0.0246266, 0.0233306, 0.0224939", \
+            "0.0259353, 0.025837, 0.0255842, 0.0249869, 0.0238866, 0.0226183, 0.0217463", \
+            "0.0255993, 0.0255442, 0.0253999, 0.0250422, 0.0242669, 0.0231453, 0.0222092", \
+            "0.0290229, 0.0289935, 0.0289208, 0.0287442, 0.0283194, 0.0274698, 0.0264748", \
+            "0.0425046, 0.0424451, 0.0423115, 0.0420581, 0.041663, 0.0410186, 0.0400351" \
           );
         }
       }
@@ -399,13 +399,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00130421, 0.00340191, 0.00887357, 0.0231459, 0.0603741, 0.157481" \
           );
           values ( \
-            "0.00258866, 0.00271783, 0.00294278, 0.00322, 0.00342629, 0.00352546, 0.00354774", \
-            "0.00190507, 0.00206582, 0.00236874, 0.00279158, 0.00317507, 0.00339695, 0.003482", \
-            "0.000769948, 0.000954533, 0.00133423, 0.0019507, 0.00261265, 0.00307388, 0.00328862", \
-            "0.000145313, 0.000279201, 0.000614116, 0.00126594, 0.00216375, 0.00292721, 0.00335362", \
-            "0.00240446, 0.00241675, 0.00247906, 0.00273656, 0.00337088, 0.00420509, 0.00481539", \
-            "0.0129788, 0.012769, 0.012325, 0.0115573, 0.010792, 0.010514, 0.0106353", \
-            "0.0437164, 0.0432494, 0.0421458, 0.0398328, 0.0360283, 0.0319125, 0.0288994" \
+            "0.00270261, 0.0028194, 0.00303039, 0.00329875, 0.00350351, 0.00360763, 0.00364466", \
+            "0.00201912, 0.00216747, 0.00245641, 0.00287042, 0.00325238, 0.00347921, 0.00357901", \
+            "0.00088504, 0.00105682, 0.00142224, 0.00202977, 0.00269018, 0.00315636, 0.00338585", \
+            "0.000242576, 0.000380228, 0.000702798, 0.00134554, 0.00224177, 0.00301018, 0.00345131", \
+            "0.00247617, 0.00248855, 0.0025577, 0.0028173, 0.00345004, 0.00428917, 0.00491414", \
+            "0.0130464, 0.0128416, 0.0123942, 0.0116401, 0.0108739, 0.0106007, 0.0107364", \
+            "0.04375, 0.0432833, 0.0421806, 0.0398699, 0.036116, 0.032005, 0.029006" \
           );
         }
         rise_power (power_outputs_1) {
@@ -416,13 +416,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00130421, 0.00340191, 0.00887357, 0.0231459, 0.0603741, 0.157481" \
           );
           values ( \
-            "0.061876, 0.0619935, 0.0622131, 0.0625047, 0.062781, 0.0629813, 0.0631133", \
-            "0.0610394, 0.061188, 0.0614718, 0.0618965, 0.0623036, 0.0625919, 0.0627659", \
-            "0.0602984, 0.0604296, 0.0607009, 0.0611739, 0.0617265, 0.0621482, 0.0623993", \
-            "0.0607527, 0.0608776, 0.0609837, 0.0612369, 0.0617664, 0.062239, 0.0625893", \
-            "0.0650055, 0.0649316, 0.0648017, 0.0646145, 0.0645323, 0.0646257, 0.0647857", \
-            "0.0778337, 0.0776304, 0.0771698, 0.0762513, 0.0748271, 0.0732985, 0.072179", \
-            "0.110327, 0.109989, 0.109179, 0.107391, 0.104074, 0.09917, 0.093941" \
+            "0.0624732, 0.0625775, 0.0627698, 0.0630179, 0.0632444, 0.0633966, 0.063475", \
+            "0.0616416, 0.0617764, 0.062032, 0.062412, 0.062768, 0.0630078, 0.0631277", \
+            "0.0608729, 0.0609939, 0.0612545, 0.0616949, 0.0621934, 0.0625647, 0.062759", \
+            "0.0612502, 0.061307, 0.0614302, 0.0617085, 0.0621682, 0.0626048, 0.0628722", \
+            "0.0654297, 0.065361, 0.0652216, 0.0650184, 0.0648859, 0.0649292, 0.0650293", \
+            "0.0782706, 0.0780637, 0.0775971, 0.0766424, 0.0751457, 0.0735491, 0.0723722", \
+            "0.110785, 0.110449, 0.109639, 0.107841, 0.104436, 0.0994151, 0.0941221" \
           );
         }
       }
@@ -437,13 +437,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00130421, 0.00340191, 0.00887357, 0.0231459, 0.0603741, 0.157481" \
           );
           values ( \
-            "0.086839, 0.0867596, 0.0865512, 0.086021, 0.0849429, 0.0835662, 0.0825261", \
-            "0.0864085, 0.0863304, 0.0861239, 0.085597, 0.0845173, 0.083135, 0.0820903", \
-            "0.0859952, 0.0859166, 0.08572, 0.0852101, 0.0841482, 0.0827549, 0.0816831", \
-            "0.0852602, 0.0851677, 0.0849205, 0.0844347, 0.0834927, 0.0822136, 0.0811879", \
-            "0.0841067, 0.0840478, 0.0838904, 0.083502, 0.0828453, 0.0818727, 0.0810027", \
-            "0.0871739, 0.0871424, 0.0870629, 0.0868607, 0.086442, 0.0857678, 0.084984", \
-            "0.102007, 0.10197, 0.101888, 0.101704, 0.101369, 0.100915, 0.100181" \
+            "0.0877415, 0.0876296, 0.0873481, 0.0866933, 0.0854782, 0.083992, 0.0828618", \
+            "0.087267, 0.0871576, 0.0868808, 0.0862348, 0.0850277, 0.0835473, 0.0824204", \
+            "0.0868065, 0.0866988, 0.0864281, 0.0857981, 0.0846087, 0.0831251, 0.081987", \
+            "0.085942, 0.085842, 0.0855884, 0.0850137, 0.0839355, 0.0825556, 0.0814586", \
+            "0.0846932, 0.0846273, 0.0844583, 0.0840635, 0.0832956, 0.0822113, 0.0812601", \
+            "0.0877161, 0.0876808, 0.0875943, 0.0873754, 0.0869156, 0.0861147, 0.0852383", \
+            "0.102499, 0.102462, 0.102383, 0.102202, 0.101868, 0.10128, 0.100438" \
           );
         }
         rise_power (power_outputs_1) {
@@ -454,13 +454,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00130421, 0.00340191, 0.00887357, 0.0231459, 0.0603741, 0.157481" \
           );
           values ( \
-            "0.025737, 0.02578, 0.0258677, 0.0259846, 0.0260497, 0.0260506, 0.026052", \
-            "0.0252681, 0.0253122, 0.0254015, 0.0255232, 0.0255912, 0.025591, 0.0255891", \
-            "0.0247621, 0.0248023, 0.024883, 0.025, 0.0250701, 0.0250621, 0.0250498", \
-            "0.0241603, 0.0241924, 0.0242639, 0.0243719, 0.0244566, 0.0244517, 0.0244254", \
-            "0.0242984, 0.0243192, 0.0243753, 0.0244835, 0.0246145, 0.0246652, 0.0246493", \
-            "0.0281823, 0.0281834, 0.0281919, 0.0282343, 0.0283392, 0.0284398, 0.0284434", \
-            "0.0429523, 0.0428776, 0.0427056, 0.042396, 0.0422339, 0.0421449, 0.0420874" \
+            "0.0263578, 0.0263868, 0.0264451, 0.0265135, 0.0265215, 0.0264688, 0.0264142", \
+            "0.0258912, 0.0259214, 0.025981, 0.0260535, 0.0260638, 0.0260095, 0.0259514", \
+            "0.025222, 0.0252521, 0.0253127, 0.0253911, 0.0254089, 0.0253503, 0.0252809", \
+            "0.0245407, 0.0245675, 0.0246249, 0.0247074, 0.0247476, 0.0246962, 0.0246153", \
+            "0.0246984, 0.0247144, 0.0247542, 0.0248306, 0.0249137, 0.0249125, 0.0248374", \
+            "0.0285918, 0.0285854, 0.0285798, 0.0285893, 0.0286404, 0.02868, 0.0286249", \
+            "0.043337, 0.0432663, 0.0431157, 0.0428656, 0.0425937, 0.0424098, 0.0422736" \
           );
         }
       }
@@ -475,13 +475,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00130421, 0.00340191, 0.00887357, 0.0231459, 0.0603741, 0.157481" \
           );
           values ( \
-            "-0.00526783, -0.00507349, -0.00471225, -0.0042452, -0.00386887, -0.00361573, -0.00345975", \
-            "-0.00641468, -0.00619741, -0.0057717, -0.00517811, -0.00464292, -0.00427871, -0.00406624", \
-            "-0.00844145, -0.00820276, -0.00771022, -0.0069291, -0.00610511, -0.00550554, -0.00516477", \
-            "-0.0103108, -0.0101241, -0.00969235, -0.00886715, -0.00773371, -0.00677648, -0.00620227", \
-            "-0.00944715, -0.00937889, -0.0091959, -0.00871998, -0.00779794, -0.0066805, -0.00586766", \
-            "0.000157001, -2.07367e-06, -0.000362894, -0.000935723, -0.0013731, -0.00131307, -0.000967206", \
-            "0.0317138, 0.0312808, 0.0302568, 0.0280993, 0.0244881, 0.020544, 0.017641" \
+            "-0.00480396, -0.00463739, -0.00432178, -0.00391218, -0.00359024, -0.00337839, -0.00325317", \
+            "-0.00596295, -0.00577224, -0.00538924, -0.00484962, -0.00436608, -0.00404192, -0.00385985", \
+            "-0.0080075, -0.00779347, -0.00733991, -0.00660744, -0.00583093, -0.00526958, -0.00495866", \
+            "-0.00995529, -0.00977505, -0.0093572, -0.00855028, -0.00746102, -0.00654071, -0.00599619", \
+            "-0.00913331, -0.00906819, -0.00889213, -0.00842638, -0.00752421, -0.00644349, -0.00566109", \
+            "0.00040434, 0.000249145, -9.13242e-05, -0.00063978, -0.00110293, -0.00107569, -0.000760309", \
+            "0.0319142, 0.0314814, 0.0304582, 0.0283027, 0.024745, 0.0207892, 0.0178517" \
           );
         }
         rise_power (power_outputs_1) {
@@ -492,13 +492,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00130421, 0.00340191, 0.00887357, 0.0231459, 0.0603741, 0.157481" \
           );
           values ( \
-            "0.0830698, 0.0831155, 0.0832211, 0.0833995, 0.0836388, 0.0838924, 0.0841324", \
-            "0.0823474, 0.0824123, 0.0825458, 0.0827716, 0.0830598, 0.0833477, 0.0836032", \
-            "0.0816536, 0.0817235, 0.0818796, 0.0821567, 0.0825158, 0.0828612, 0.0831511", \
-            "0.0820575, 0.0820744, 0.0821198, 0.0822866, 0.0826298, 0.0829732, 0.0832463", \
-            "0.0863246, 0.0862558, 0.0861124, 0.0858743, 0.0856382, 0.0855387, 0.0855847", \
-            "0.0998276, 0.0996259, 0.099166, 0.0982312, 0.0966744, 0.0948766, 0.0935141", \
-            "0.13437, 0.134039, 0.133229, 0.131398, 0.127871, 0.122471, 0.116624" \
+            "0.0838923, 0.0839247, 0.0840011, 0.0841303, 0.0843103, 0.0845116, 0.0847086", \
+            "0.0831764, 0.0832274, 0.0833311, 0.0835061, 0.0837334, 0.0839676, 0.0841798", \
+            "0.0824983, 0.0825534, 0.0826775, 0.0829003, 0.0831944, 0.0834835, 0.0837285", \
+            "0.0828475, 0.0828664, 0.0829169, 0.0830504, 0.0832931, 0.0835758, 0.0838256", \
+            "0.0870456, 0.0869729, 0.0868167, 0.0865465, 0.0862485, 0.086086, 0.0860774", \
+            "0.100563, 0.100361, 0.0998857, 0.0988959, 0.0972479, 0.095367, 0.0939428", \
+            "0.135157, 0.134828, 0.134021, 0.132166, 0.128523, 0.122974, 0.117045" \
           );
         }
       }

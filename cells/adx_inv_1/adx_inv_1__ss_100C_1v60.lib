@@ -116,13 +116,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00152952, 0.00467884, 0.0143127, 0.0437831, 0.133934, 0.409708" \
           );
           values ( \
-            "-0.00275994, -0.00259425, -0.00242602, -0.00234808, -0.0023249, -0.00232877, -0.00236538", \
-            "-0.00314878, -0.00291812, -0.00262169, -0.0024294, -0.00235538, -0.00234133, -0.00237196", \
-            "-0.00352992, -0.00333063, -0.00296119, -0.00260529, -0.00242416, -0.00236659, -0.00238185", \
-            "-0.00333497, -0.0033207, -0.0031772, -0.00283916, -0.00254239, -0.00241379, -0.00240023", \
-            "-0.00137541, -0.00163693, -0.00207476, -0.00242344, -0.00245635, -0.0023973, -0.00240096", \
-            "0.00551971, 0.00493598, 0.00366992, 0.00166072, -0.000298702, -0.00147757, -0.00206036", \
-            "0.026128, 0.0252253, 0.0230354, 0.0186103, 0.0119212, 0.00535261, 0.00102603" \
+            "-0.00275279, -0.00258709, -0.00241886, -0.00234093, -0.00231776, -0.00232168, -0.00235845", \
+            "-0.00314162, -0.00291096, -0.00261453, -0.00242223, -0.00234824, -0.00233424, -0.00236503", \
+            "-0.00352415, -0.00332347, -0.00295403, -0.00259813, -0.00241702, -0.0023595, -0.00237492", \
+            "-0.00333269, -0.00331809, -0.00317201, -0.002832, -0.00253524, -0.0024067, -0.00239329", \
+            "-0.00137439, -0.0016358, -0.00207337, -0.00241929, -0.0024492, -0.0023902, -0.00239402", \
+            "0.00552059, 0.00493691, 0.00367092, 0.00166215, -0.000296301, -0.00147283, -0.00205343", \
+            "0.0261278, 0.0252251, 0.0230353, 0.0186103, 0.0119218, 0.00535955, 0.00103284" \
           );
         }
         rise_power (power_outputs_1) {
@@ -133,13 +133,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00152952, 0.00467884, 0.0143127, 0.0437831, 0.133934, 0.409708" \
           );
           values ( \
-            "0.00842545, 0.00862864, 0.00879922, 0.00887933, 0.00890806, 0.00891611, 0.00890567", \
-            "0.00815403, 0.00836517, 0.00863815, 0.00882181, 0.00889774, 0.00892407, 0.00891698", \
-            "0.00810371, 0.00820508, 0.00843065, 0.00869383, 0.00884997, 0.00891148, 0.00891728", \
-            "0.00869344, 0.00864045, 0.00859376, 0.00866269, 0.00880407, 0.0088921, 0.00891306", \
-            "0.0110278, 0.0108186, 0.0103863, 0.00976552, 0.00927512, 0.00906016, 0.00897171", \
-            "0.018246, 0.0178719, 0.0169946, 0.015322, 0.012964, 0.0108708, 0.00969032", \
-            "0.0391386, 0.0386036, 0.0372499, 0.0342912, 0.0289292, 0.0215733, 0.01504" \
+            "0.00847658, 0.00867867, 0.00884789, 0.00892696, 0.00895478, 0.00895857, 0.00890938", \
+            "0.00819387, 0.00840267, 0.00867462, 0.00885456, 0.00892939, 0.00894976, 0.00890229", \
+            "0.00812634, 0.0082292, 0.00845594, 0.00871824, 0.00887325, 0.00893007, 0.00889297", \
+            "0.00870344, 0.0086525, 0.00861004, 0.00868295, 0.00882413, 0.0089075, 0.00888398", \
+            "0.011034, 0.0108255, 0.010395, 0.00977897, 0.00929312, 0.00907419, 0.00894043", \
+            "0.0182505, 0.0178767, 0.0170001, 0.0153295, 0.0129755, 0.0108821, 0.00965573", \
+            "0.0391421, 0.0386068, 0.037253, 0.0342952, 0.0289344, 0.0215757, 0.0149951" \
           );
         }
       }

@@ -116,13 +116,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284" \
           );
           values ( \
-            "-0.00386487, -0.00365094, -0.00339853, -0.00323444, -0.00316256, -0.00313683, -0.00313386", \
-            "-0.00430446, -0.00404909, -0.00368812, -0.00338622, -0.00322938, -0.00316606, -0.00314827", \
-            "-0.00462091, -0.00442512, -0.00405693, -0.00363304, -0.00334941, -0.00321721, -0.00316987", \
-            "-0.0043491, -0.00433141, -0.00419504, -0.00386029, -0.00350419, -0.00329077, -0.00320113", \
-            "-0.00261743, -0.00285316, -0.00320465, -0.00344147, -0.00340335, -0.00327645, -0.00320052", \
-            "0.00246683, 0.00193976, 0.000937346, -0.000497408, -0.00178284, -0.00251466, -0.00287457", \
-            "0.0151808, 0.0143641, 0.0126267, 0.00954534, 0.00540535, 0.00166464, -0.000767774" \
+            "-0.00385665, -0.00364268, -0.00339024, -0.00322613, -0.00315425, -0.00312853, -0.00312559", \
+            "-0.00429624, -0.00404083, -0.00367983, -0.00337791, -0.00322107, -0.00315775, -0.00313999", \
+            "-0.00461414, -0.00441687, -0.00404864, -0.00362473, -0.0033411, -0.00320891, -0.00316159", \
+            "-0.00434595, -0.00432727, -0.00418862, -0.00385198, -0.00349588, -0.00328246, -0.00319285", \
+            "-0.00261607, -0.00285103, -0.00320103, -0.00343613, -0.00339504, -0.00326814, -0.00319224", \
+            "0.00246859, 0.0019416, 0.000939306, -0.000494183, -0.00177688, -0.00250635, -0.00286629", \
+            "0.0151814, 0.0143647, 0.0126274, 0.00954613, 0.00540789, 0.00167292, -0.000763327" \
           );
         }
         rise_power (power_outputs_1) {
@@ -133,13 +133,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284" \
           );
           values ( \
-            "0.0105004, 0.0107626, 0.0110627, 0.011262, 0.0113513, 0.0113889, 0.0114006", \
-            "0.0102628, 0.0104755, 0.010814, 0.0111242, 0.0113009, 0.0113779, 0.011406", \
-            "0.0103346, 0.0104182, 0.0106249, 0.0109391, 0.0111987, 0.011337, 0.0113934", \
-            "0.011065, 0.0110073, 0.0109474, 0.0109894, 0.0111533, 0.0113013, 0.0113784", \
-            "0.013239, 0.0130473, 0.0126811, 0.0121674, 0.0117348, 0.0115331, 0.0114663", \
-            "0.0187147, 0.0183834, 0.0176897, 0.0164681, 0.0147904, 0.0132261, 0.0122418", \
-            "0.0317363, 0.0312717, 0.0302376, 0.0282103, 0.0248255, 0.0203581, 0.0162472" \
+            "0.0105662, 0.0108265, 0.0111231, 0.0113178, 0.0114073, 0.0114416, 0.0114466", \
+            "0.0103071, 0.0105197, 0.0108552, 0.011164, 0.0113392, 0.011415, 0.011436", \
+            "0.0103618, 0.0104483, 0.0106568, 0.0109707, 0.0112299, 0.0113669, 0.0114167", \
+            "0.0110798, 0.0110249, 0.010969, 0.011016, 0.0111809, 0.0113286, 0.0113985", \
+            "0.0132484, 0.0130579, 0.0126946, 0.0121856, 0.011759, 0.0115579, 0.0114842", \
+            "0.0187221, 0.0183914, 0.0176988, 0.0164799, 0.0148077, 0.0132485, 0.0122579", \
+            "0.0317426, 0.0312781, 0.0302444, 0.0282186, 0.0248367, 0.0203739, 0.0162607" \
           );
         }
       }

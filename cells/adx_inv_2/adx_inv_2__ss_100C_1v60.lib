@@ -116,13 +116,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00167431, 0.00560664, 0.0187745, 0.0628688, 0.210524, 0.704966" \
           );
           values ( \
-            "-0.00605101, -0.00577596, -0.0052962, -0.00493536, -0.00481097, -0.00479681, -0.00487365", \
-            "-0.00700271, -0.00666093, -0.00596716, -0.00526144, -0.00492549, -0.00483603, -0.00488958", \
-            "-0.00794149, -0.0076819, -0.00700039, -0.00594023, -0.00520193, -0.00492958, -0.00492147", \
-            "-0.00752795, -0.00752198, -0.00736442, -0.00667353, -0.00568072, -0.00511932, -0.00498825", \
-            "-0.0030615, -0.00339741, -0.00417388, -0.00518018, -0.00546234, -0.00517161, -0.00502995", \
-            "0.012666, 0.0119416, 0.0100047, 0.00602136, 0.000905795, -0.00258815, -0.00416254", \
-            "0.059594, 0.0585054, 0.055365, 0.0477137, 0.0334515, 0.0163856, 0.00420067" \
+            "-0.00602553, -0.0057505, -0.00527079, -0.00491002, -0.0047857, -0.00477166, -0.00484888", \
+            "-0.00697723, -0.00663547, -0.00594176, -0.0052361, -0.00490022, -0.00481086, -0.00486482", \
+            "-0.0079269, -0.00766473, -0.00697498, -0.00591489, -0.00517665, -0.00490442, -0.0048967", \
+            "-0.00752208, -0.00751539, -0.00735376, -0.00665247, -0.00565544, -0.00509416, -0.00496348", \
+            "-0.00305805, -0.00339403, -0.00417031, -0.00517293, -0.00544557, -0.00514645, -0.00500518", \
+            "0.0126688, 0.0119445, 0.0100079, 0.00602516, 0.000916287, -0.00256368, -0.00413779", \
+            "0.0595938, 0.0585052, 0.0553649, 0.0477139, 0.0334523, 0.0164103, 0.00422513" \
           );
         }
         rise_power (power_outputs_1) {
@@ -133,13 +133,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00167431, 0.00560664, 0.0187745, 0.0628688, 0.210524, 0.704966" \
           );
           values ( \
-            "0.019796, 0.0201079, 0.0205174, 0.0207707, 0.020868, 0.0208977, 0.0208901", \
-            "0.019293, 0.0195671, 0.0201044, 0.0206013, 0.0208357, 0.0209153, 0.0209214", \
-            "0.0192763, 0.0193904, 0.0197243, 0.0202875, 0.0207081, 0.0208839, 0.0209222", \
-            "0.0206741, 0.0205911, 0.0204447, 0.0204221, 0.0206553, 0.0208541, 0.0209179", \
-            "0.0260471, 0.0257637, 0.0250355, 0.0236766, 0.022226, 0.0214252, 0.0211074", \
-            "0.0425249, 0.0420482, 0.0406979, 0.0375787, 0.032269, 0.0266277, 0.0231407", \
-            "0.0900997, 0.0894387, 0.0874773, 0.0824043, 0.0716295, 0.0545376, 0.0373835" \
+            "0.0199284, 0.0202379, 0.0206426, 0.0208908, 0.0209849, 0.0210091, 0.0209526", \
+            "0.0193932, 0.0196714, 0.0201955, 0.020683, 0.0209133, 0.0209859, 0.0209397", \
+            "0.0193285, 0.0194471, 0.0197864, 0.0203484, 0.0207669, 0.020937, 0.0209221", \
+            "0.0206977, 0.0206179, 0.0204788, 0.0204691, 0.0207062, 0.0209, 0.0209077", \
+            "0.0260614, 0.025779, 0.0250538, 0.0237027, 0.0222676, 0.0214675, 0.0210932", \
+            "0.0425357, 0.0420593, 0.0407099, 0.0375938, 0.0322924, 0.0266619, 0.0231203", \
+            "0.0901082, 0.0894471, 0.0874855, 0.0824131, 0.0716406, 0.0545496, 0.0373408" \
           );
         }
       }

@@ -116,13 +116,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00147641, 0.00435958, 0.012873, 0.0380118, 0.112242, 0.331431" \
           );
           values ( \
-            "-0.0085956, -0.0082552, -0.00763061, -0.00699864, -0.00667224, -0.00655438, -0.00653008", \
-            "-0.00965803, -0.00928789, -0.00851888, -0.00755118, -0.00691406, -0.00664739, -0.00656776", \
-            "-0.0104358, -0.0101789, -0.00953117, -0.00839715, -0.00736132, -0.00682921, -0.00663585", \
-            "-0.00986763, -0.00985676, -0.00969525, -0.00903694, -0.00793706, -0.00711324, -0.00674844", \
-            "-0.00596608, -0.00627725, -0.00690936, -0.00763259, -0.00769633, -0.00718781, -0.0068087", \
-            "0.00555349, 0.00489025, 0.00331334, 0.000377868, -0.00305558, -0.00519282, -0.00605544", \
-            "0.0343854, 0.0333673, 0.0307896, 0.0252074, 0.0159376, 0.00597762, -0.000752847" \
+            "-0.00856578, -0.00822531, -0.00760066, -0.00696868, -0.00664231, -0.00652447, -0.00650025", \
+            "-0.00962822, -0.009258, -0.00848892, -0.00752122, -0.00688413, -0.00661749, -0.00653793", \
+            "-0.0104176, -0.0101578, -0.00950178, -0.00836719, -0.00733138, -0.00679931, -0.00660602", \
+            "-0.009859, -0.00984665, -0.0096808, -0.00901083, -0.00790713, -0.00708334, -0.00671861", \
+            "-0.00596172, -0.00627278, -0.0069028, -0.00761987, -0.00766872, -0.0071579, -0.00677887", \
+            "0.00555825, 0.00489545, 0.00331934, 0.000385448, -0.00304317, -0.00516583, -0.00602561", \
+            "0.0343868, 0.0333689, 0.0307915, 0.0252098, 0.0159415, 0.00600746, -0.000723062" \
           );
         }
         rise_power (power_outputs_1) {
@@ -133,13 +133,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00147641, 0.00435958, 0.012873, 0.0380118, 0.112242, 0.331431" \
           );
           values ( \
-            "0.0249295, 0.0252959, 0.0258968, 0.0264319, 0.0267092, 0.0268183, 0.0268537", \
-            "0.0245246, 0.0247976, 0.0253687, 0.0260904, 0.0265761, 0.0267912, 0.0268667", \
-            "0.0247728, 0.0248651, 0.0251423, 0.0257265, 0.026345, 0.0266997, 0.026843", \
-            "0.0264741, 0.0263832, 0.0262228, 0.0261452, 0.0263655, 0.0266619, 0.0268256", \
-            "0.031454, 0.0311834, 0.030554, 0.0294318, 0.0281731, 0.0274098, 0.0270999", \
-            "0.0439083, 0.0434679, 0.0423614, 0.0400133, 0.0361886, 0.0320121, 0.0291603", \
-            "0.0734288, 0.0728376, 0.0712775, 0.0676396, 0.0605659, 0.0499516, 0.0392134" \
+            "0.0251064, 0.0254682, 0.0260549, 0.0265763, 0.0268448, 0.0269482, 0.0269726", \
+            "0.0246392, 0.0249107, 0.0254775, 0.0261916, 0.0266725, 0.0268833, 0.0269481", \
+            "0.0248401, 0.0249375, 0.0252223, 0.0258076, 0.0264239, 0.0267762, 0.0269083", \
+            "0.0265109, 0.0264239, 0.0262708, 0.0262066, 0.0264349, 0.0267312, 0.0268844", \
+            "0.0314777, 0.0312088, 0.0305835, 0.0294707, 0.0282287, 0.0274737, 0.0271547", \
+            "0.0439268, 0.043487, 0.0423821, 0.0400389, 0.0362248, 0.0320662, 0.0292109", \
+            "0.073445, 0.0728537, 0.0712941, 0.067658, 0.0605898, 0.0499868, 0.0392554" \
           );
         }
       }

@@ -157,13 +157,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128293, 0.0032918, 0.00844629, 0.021672, 0.0556071, 0.14268" \
           );
           values ( \
-            "-0.00846667, -0.00851094, -0.00844546, -0.00827336, -0.00825342, -0.00819175, -0.00815954", \
-            "-0.00857599, -0.00858003, -0.00855291, -0.00839025, -0.00826762, -0.00819898, -0.00816285", \
-            "-0.00868186, -0.00869186, -0.00869464, -0.00853568, -0.00833769, -0.00823504, -0.00817902", \
-            "-0.00824151, -0.00836933, -0.00853375, -0.00858831, -0.00844188, -0.00830229, -0.00821314", \
-            "-0.00511053, -0.00544563, -0.00607347, -0.00691729, -0.007582, -0.00791943, -0.00806096", \
-            "0.00395354, 0.00345342, 0.00238028, 0.000421639, -0.00228025, -0.00476703, -0.00643365", \
-            "0.0290498, 0.0283691, 0.026841, 0.0237367, 0.0182742, 0.0107319, 0.00327818" \
+            "-0.00867783, -0.00868515, -0.00863376, -0.00847787, -0.00830034, -0.00819434, -0.0081549", \
+            "-0.00868788, -0.00869929, -0.00865359, -0.00849889, -0.00831454, -0.00820157, -0.00815822", \
+            "-0.00872541, -0.00875743, -0.00874318, -0.00859749, -0.00838463, -0.00823763, -0.00817438", \
+            "-0.0082732, -0.00840043, -0.00856431, -0.00861715, -0.00847688, -0.00830488, -0.00820851", \
+            "-0.00512491, -0.00546003, -0.00608776, -0.00693136, -0.00759695, -0.00792202, -0.00805631", \
+            "0.00393443, 0.00343553, 0.00236514, 0.00040937, -0.00228922, -0.00476982, -0.00642901", \
+            "0.0290271, 0.0283471, 0.0268212, 0.0237193, 0.01826, 0.0107216, 0.00328269" \
           );
         }
         rise_power (power_outputs_1) {
@@ -174,13 +174,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128293, 0.0032918, 0.00844629, 0.021672, 0.0556071, 0.14268" \
           );
           values ( \
-            "0.0147118, 0.0147516, 0.0148892, 0.0151934, 0.0155655, 0.0158286, 0.0159598", \
-            "0.0147659, 0.0147966, 0.0149224, 0.0152058, 0.0155695, 0.0158344, 0.0159684", \
-            "0.014812, 0.0148355, 0.0149304, 0.0151673, 0.015508, 0.0157908, 0.0159475", \
-            "0.0153626, 0.0153282, 0.0152922, 0.0153035, 0.0154444, 0.0156883, 0.0158845", \
-            "0.0178866, 0.0177213, 0.0174293, 0.0169876, 0.0164634, 0.0161053, 0.0160123", \
-            "0.0262706, 0.0259198, 0.0252161, 0.0240612, 0.0223585, 0.0202004, 0.0182442", \
-            "0.0512953, 0.0508311, 0.049781, 0.0476751, 0.0441144, 0.0388282, 0.0319124" \
+            "0.0148129, 0.014845, 0.01496, 0.0152407, 0.0156026, 0.0158618, 0.0159871", \
+            "0.0148158, 0.0148453, 0.014958, 0.0152323, 0.0155918, 0.0158549, 0.0159833", \
+            "0.0148506, 0.0148759, 0.0149657, 0.0151939, 0.0155303, 0.0158116, 0.0159622", \
+            "0.0154034, 0.0153693, 0.0153278, 0.0153298, 0.0154668, 0.0157087, 0.015899", \
+            "0.0179096, 0.0177462, 0.0174542, 0.0170083, 0.0164845, 0.0161252, 0.0160266", \
+            "0.0262855, 0.025935, 0.0252315, 0.0240747, 0.0223706, 0.0202157, 0.0182563", \
+            "0.0513071, 0.0508428, 0.0497923, 0.0476853, 0.0441236, 0.0388348, 0.0319155" \
           );
         }
       }
@@ -195,13 +195,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128293, 0.0032918, 0.00844629, 0.021672, 0.0556071, 0.14268" \
           );
           values ( \
-            "-0.00846198, -0.00850727, -0.00844156, -0.00826946, -0.00824936, -0.00818816, -0.0081562", \
-            "-0.00856902, -0.00856608, -0.00855108, -0.00838406, -0.00826354, -0.00819536, -0.0081595", \
-            "-0.00867372, -0.0086989, -0.00868941, -0.00853269, -0.00833353, -0.0082314, -0.00817566", \
-            "-0.00823775, -0.00836569, -0.00853021, -0.00858458, -0.00843784, -0.00829864, -0.00820985", \
-            "-0.00510764, -0.00544307, -0.00606848, -0.00691456, -0.0075789, -0.00791564, -0.00805783", \
-            "0.00395737, 0.00345622, 0.00238314, 0.000424322, -0.0022782, -0.00476362, -0.00643039", \
-            "0.0290511, 0.0283709, 0.0268432, 0.023739, 0.0182767, 0.010735, 0.00328412" \
+            "-0.00867453, -0.00868192, -0.00863063, -0.00847479, -0.00829729, -0.00819117, -0.00815169", \
+            "-0.00868455, -0.00869581, -0.00865044, -0.00849559, -0.00831139, -0.00819838, -0.00815499", \
+            "-0.00872189, -0.00875461, -0.00873991, -0.00859434, -0.0083814, -0.00823441, -0.00817114", \
+            "-0.00827068, -0.0083974, -0.00856133, -0.00861401, -0.00847365, -0.00830165, -0.00820533", \
+            "-0.00512218, -0.00545743, -0.00608304, -0.00692891, -0.00759398, -0.00791864, -0.00805329", \
+            "0.00393798, 0.00343801, 0.00236792, 0.00041223, -0.00228735, -0.00476684, -0.00642586", \
+            "0.0290284, 0.0283492, 0.0268229, 0.0237213, 0.0182622, 0.0107246, 0.00328851" \
           );
         }
         rise_power (power_outputs_1) {
@@ -212,13 +212,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128293, 0.0032918, 0.00844629, 0.021672, 0.0556071, 0.14268" \
           );
           values ( \
-            "0.0147092, 0.0147493, 0.0148866, 0.0151904, 0.0155624, 0.0158255, 0.0159568", \
-            "0.0147631, 0.0147941, 0.0149192, 0.0152031, 0.0155662, 0.0158311, 0.0159653", \
-            "0.0148096, 0.0148305, 0.014927, 0.0151642, 0.0155048, 0.0157877, 0.0159443", \
-            "0.0153598, 0.0153263, 0.0152895, 0.0153005, 0.0154412, 0.0156851, 0.0158812", \
-            "0.0178841, 0.0177184, 0.0174267, 0.0169848, 0.0164604, 0.0161022, 0.0160092", \
-            "0.0262676, 0.0259169, 0.0252137, 0.0240583, 0.0223555, 0.0201973, 0.0182411", \
-            "0.0512911, 0.050827, 0.049777, 0.047671, 0.0441102, 0.0388244, 0.0319083" \
+            "0.01481, 0.014842, 0.0149569, 0.0152375, 0.0155994, 0.0158587, 0.0159839", \
+            "0.0148123, 0.0148425, 0.0149547, 0.0152291, 0.0155886, 0.0158517, 0.0159802", \
+            "0.0148484, 0.014872, 0.0149623, 0.0151907, 0.0155271, 0.0158084, 0.0159591", \
+            "0.0154, 0.0153667, 0.0153248, 0.0153266, 0.0154636, 0.0157054, 0.0158959", \
+            "0.0179068, 0.017743, 0.0174512, 0.0170053, 0.0164815, 0.0161221, 0.0160233", \
+            "0.0262822, 0.0259318, 0.0252288, 0.0240716, 0.0223676, 0.0202127, 0.0182534", \
+            "0.0513027, 0.0508385, 0.049788, 0.0476811, 0.0441195, 0.0388311, 0.0319115" \
           );
         }
       }
@@ -233,13 +233,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128293, 0.0032918, 0.00844629, 0.021672, 0.0556071, 0.14268" \
           );
           values ( \
-            "-0.00468305, -0.00470024, -0.00465815, -0.0045128, -0.00445962, -0.00440449, -0.00437932", \
-            "-0.00477371, -0.00479276, -0.00474394, -0.00460676, -0.00447436, -0.00441174, -0.00438267", \
-            "-0.00483731, -0.0048477, -0.00485062, -0.00473344, -0.00453726, -0.0044441, -0.00439704", \
-            "-0.00416131, -0.00431393, -0.00452117, -0.00463841, -0.00456556, -0.00447232, -0.00441382", \
-            "-0.000859159, -0.00120188, -0.00186243, -0.00278253, -0.00354952, -0.00398873, -0.00420853", \
-            "0.00821272, 0.00772847, 0.00667862, 0.00472063, 0.00193671, -0.000678512, -0.00246532", \
-            "0.0333878, 0.0327054, 0.0311786, 0.0281006, 0.0226524, 0.0150297, 0.00742946" \
+            "-0.00483864, -0.00484326, -0.00479283, -0.00465057, -0.00449474, -0.00440511, -0.00437423", \
+            "-0.00484962, -0.00485932, -0.00481533, -0.00467301, -0.00450952, -0.00441236, -0.00437758", \
+            "-0.0048604, -0.00489737, -0.00489075, -0.00476189, -0.00457245, -0.00444472, -0.00439195", \
+            "-0.00418615, -0.00433819, -0.00454457, -0.00465945, -0.00458906, -0.00447294, -0.00440873", \
+            "-0.000878083, -0.00121865, -0.00187599, -0.00279397, -0.00356163, -0.00398935, -0.00420344", \
+            "0.00819138, 0.00770838, 0.00666123, 0.00470505, 0.00192482, -0.000679329, -0.00246024", \
+            "0.0333632, 0.0326818, 0.0311567, 0.0280808, 0.0226361, 0.0150172, 0.00743436" \
           );
         }
         rise_power (power_outputs_1) {
@@ -250,13 +250,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128293, 0.0032918, 0.00844629, 0.021672, 0.0556071, 0.14268" \
           );
           values ( \
-            "0.0108048, 0.0109458, 0.0112298, 0.0116278, 0.0119539, 0.0121292, 0.0122045", \
-            "0.0108126, 0.0109401, 0.0112168, 0.0116011, 0.0119321, 0.0121172, 0.0121996", \
-            "0.010849, 0.0109446, 0.0111485, 0.0114747, 0.0118167, 0.0120537, 0.0121704", \
-            "0.0113101, 0.0113045, 0.0113237, 0.0114193, 0.0116366, 0.0119034, 0.012092", \
-            "0.0134885, 0.0133529, 0.013113, 0.0127587, 0.0123724, 0.0121555, 0.0121468", \
-            "0.0215143, 0.0212, 0.0205633, 0.019491, 0.0179108, 0.0159396, 0.0141818", \
-            "0.0464265, 0.0459762, 0.0449691, 0.0429545, 0.0395122, 0.0343459, 0.0276093" \
+            "0.0108435, 0.0109768, 0.0112583, 0.0116544, 0.0119765, 0.0121495, 0.012219", \
+            "0.0108409, 0.0109694, 0.0112388, 0.011625, 0.0119536, 0.0121375, 0.012214", \
+            "0.0108773, 0.0109722, 0.0111742, 0.0114974, 0.0118391, 0.0120728, 0.012185", \
+            "0.0113346, 0.0113301, 0.0113476, 0.0114412, 0.0116576, 0.0119234, 0.0121062", \
+            "0.0135005, 0.0133656, 0.013126, 0.0127736, 0.0123911, 0.0121744, 0.0121604", \
+            "0.0215225, 0.0212082, 0.0205713, 0.0194993, 0.0179212, 0.0159539, 0.0141935", \
+            "0.0464328, 0.0459824, 0.0449746, 0.0429599, 0.0395178, 0.0343518, 0.0276122" \
           );
         }
       }
@@ -271,13 +271,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128293, 0.0032918, 0.00844629, 0.021672, 0.0556071, 0.14268" \
           );
           values ( \
-            "-0.00468347, -0.00470065, -0.00465633, -0.00451299, -0.00445972, -0.00440499, -0.00437994", \
-            "-0.00476965, -0.00479445, -0.00474596, -0.0046079, -0.00447445, -0.00441226, -0.00438332", \
-            "-0.00482283, -0.00485097, -0.00484867, -0.00472923, -0.00453743, -0.00444465, -0.00439772", \
-            "-0.00416255, -0.00431377, -0.00452238, -0.0046387, -0.00456595, -0.0044728, -0.00441444", \
-            "-0.000859435, -0.00120247, -0.00186327, -0.00278324, -0.00354806, -0.00398921, -0.00420964", \
-            "0.00821128, 0.00772732, 0.00667729, 0.00471721, 0.00193654, -0.000673569, -0.00246574", \
-            "0.033384, 0.0326999, 0.0311752, 0.0280975, 0.0226495, 0.0150279, 0.00742859" \
+            "-0.00484011, -0.00484465, -0.004794, -0.00465164, -0.00449562, -0.00440589, -0.00437493", \
+            "-0.00485129, -0.00486091, -0.00481655, -0.00467415, -0.00451034, -0.00441316, -0.0043783", \
+            "-0.00486241, -0.00489869, -0.00489218, -0.0047632, -0.00457339, -0.00444554, -0.00439271", \
+            "-0.00418736, -0.00433836, -0.00454569, -0.00466044, -0.0045899, -0.0044737, -0.00440942", \
+            "-0.000879602, -0.00122043, -0.00187694, -0.00279483, -0.00356039, -0.0039901, -0.00420462", \
+            "0.00818969, 0.00770636, 0.00665962, 0.00470145, 0.00192382, -0.000674673, -0.00246073", \
+            "0.0333592, 0.0326757, 0.0311531, 0.0280773, 0.0226331, 0.015015, 0.00743342" \
           );
         }
         rise_power (power_outputs_1) {
@@ -288,13 +288,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128293, 0.0032918, 0.00844629, 0.021672, 0.0556071, 0.14268" \
           );
           values ( \
-            "0.0108051, 0.0109431, 0.0112305, 0.0116286, 0.0119547, 0.0121301, 0.0122055", \
-            "0.0108141, 0.0109379, 0.0112141, 0.011603, 0.0119331, 0.012118, 0.0122006", \
-            "0.010849, 0.0109442, 0.0111506, 0.0114752, 0.0118178, 0.0120542, 0.0121713", \
-            "0.0113114, 0.0113053, 0.0113246, 0.01142, 0.0116373, 0.0119042, 0.0120925", \
-            "0.0134894, 0.0133538, 0.0131137, 0.0127595, 0.0123731, 0.0121562, 0.0121474", \
-            "0.0215167, 0.0212005, 0.0205636, 0.0194912, 0.0179112, 0.0159402, 0.0141825", \
-            "0.0464239, 0.0459747, 0.0449673, 0.0429527, 0.0395107, 0.0343453, 0.0276087" \
+            "0.0108442, 0.0109775, 0.011259, 0.0116551, 0.0119773, 0.0121503, 0.01222", \
+            "0.0108417, 0.0109699, 0.0112394, 0.0116259, 0.0119543, 0.0121383, 0.0122148", \
+            "0.0108778, 0.0109729, 0.0111748, 0.0114982, 0.0118399, 0.0120737, 0.0121857", \
+            "0.0113358, 0.0113309, 0.0113485, 0.011442, 0.0116583, 0.0119241, 0.0121072", \
+            "0.0135013, 0.0133664, 0.0131267, 0.0127743, 0.0123918, 0.0121752, 0.0121611", \
+            "0.0215249, 0.0212084, 0.0205715, 0.0194995, 0.0179217, 0.0159544, 0.0141942", \
+            "0.0464302, 0.0459807, 0.0449728, 0.0429581, 0.0395164, 0.0343511, 0.0276115" \
           );
         }
       }
@@ -309,13 +309,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128293, 0.0032918, 0.00844629, 0.021672, 0.0556071, 0.14268" \
           );
           values ( \
-            "-0.00585834, -0.00594082, -0.00597171, -0.00610834, -0.00606311, -0.00593358, -0.00586232", \
-            "-0.00645506, -0.00652234, -0.00653951, -0.00645688, -0.00638137, -0.00625339, -0.00618263", \
-            "-0.00703598, -0.0070776, -0.00713316, -0.00703119, -0.00685945, -0.0067334, -0.00666354", \
-            "-0.00726114, -0.00730916, -0.00734373, -0.00726712, -0.00707051, -0.00693868, -0.00685823", \
-            "-0.0059788, -0.00605711, -0.00613703, -0.00611351, -0.00593694, -0.00576112, -0.00564218", \
-            "-0.000202619, -0.000300505, -0.000426394, -0.000462684, -0.000332995, -0.000140013, 8.55806e-06", \
-            "0.0185049, 0.0183635, 0.0181592, 0.0180065, 0.0180273, 0.0181597, 0.0183076" \
+            "-0.00629193, -0.0063541, -0.00639628, -0.00630529, -0.00609834, -0.0059342, -0.00585722", \
+            "-0.00661277, -0.00667346, -0.00671301, -0.00662157, -0.00641658, -0.006254, -0.00617754", \
+            "-0.00709156, -0.0071489, -0.00718462, -0.0070945, -0.00689465, -0.00673401, -0.00665843", \
+            "-0.00728372, -0.00733608, -0.00737036, -0.0072928, -0.00710573, -0.00693929, -0.00685313", \
+            "-0.00599868, -0.00607635, -0.00615597, -0.00613172, -0.00596062, -0.00576172, -0.00563707", \
+            "-0.000199377, -0.000297944, -0.000423863, -0.000460361, -0.00033596, -0.000140635, 1.36119e-05", \
+            "0.0185064, 0.0183652, 0.0181609, 0.0180082, 0.018029, 0.0181614, 0.0183124" \
           );
         }
         rise_power (power_outputs_1) {
@@ -326,13 +326,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128293, 0.0032918, 0.00844629, 0.021672, 0.0556071, 0.14268" \
           );
           values ( \
-            "0.0265114, 0.0265478, 0.0266855, 0.0269069, 0.0272033, 0.0274828, 0.0276547", \
-            "0.0263883, 0.0264198, 0.0265041, 0.0267006, 0.0269973, 0.0272725, 0.027445", \
-            "0.0262139, 0.0262304, 0.0263093, 0.0265043, 0.0267937, 0.027068, 0.0272399", \
-            "0.026495, 0.0265061, 0.0265705, 0.0267551, 0.0270361, 0.0272994, 0.0274723", \
-            "0.0284009, 0.0283975, 0.0284322, 0.0285709, 0.0288133, 0.0290618, 0.0292414", \
-            "0.0348949, 0.0348742, 0.034863, 0.0349197, 0.0351025, 0.035319, 0.0354896", \
-            "0.0544071, 0.0543475, 0.0542575, 0.0524751, 0.0524634, 0.0543201, 0.0544598" \
+            "0.0267344, 0.0267463, 0.0268072, 0.0269789, 0.0272604, 0.0275348, 0.0277005", \
+            "0.0265075, 0.0265193, 0.0265805, 0.0267538, 0.0270355, 0.0273102, 0.0274753", \
+            "0.0262883, 0.0262999, 0.0263625, 0.0265388, 0.026821, 0.0270922, 0.027258", \
+            "0.026537, 0.026547, 0.0266062, 0.0267814, 0.0270583, 0.0273199, 0.0274866", \
+            "0.0284445, 0.0284424, 0.0284713, 0.0285991, 0.0288373, 0.0290834, 0.0292571", \
+            "0.0349248, 0.034905, 0.0348951, 0.0349528, 0.0351254, 0.0353395, 0.0355037", \
+            "0.0544194, 0.0543599, 0.0542701, 0.0541921, 0.0542136, 0.054341, 0.0544708" \
           );
         }
       }
@@ -347,13 +347,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128293, 0.0032918, 0.00844629, 0.021672, 0.0556071, 0.14268" \
           );
           values ( \
-            "0.00744717, 0.0074547, 0.0075204, 0.00736263, 0.007342, 0.00739459, 0.00741771", \
-            "0.00686968, 0.00686357, 0.00692471, 0.00711124, 0.00709697, 0.00715151, 0.00717563", \
-            "0.00660889, 0.00658844, 0.00663507, 0.00678393, 0.00691713, 0.00697914, 0.00700789", \
-            "0.00687491, 0.00685549, 0.00686493, 0.00699616, 0.00720488, 0.00730438, 0.00735959", \
-            "0.00938141, 0.00925559, 0.00909437, 0.0090291, 0.00913756, 0.0092399, 0.00930907", \
-            "0.0173917, 0.0171477, 0.0167258, 0.0162425, 0.0159598, 0.0158598, 0.0158371", \
-            "0.0411276, 0.0407071, 0.039852, 0.0384876, 0.0370295, 0.0360163, 0.0354408" \
+            "0.006909, 0.0068922, 0.00694206, 0.00711203, 0.00729504, 0.00739195, 0.00742222", \
+            "0.00666704, 0.00665015, 0.00669666, 0.00686546, 0.00705006, 0.00714887, 0.00718016", \
+            "0.00650185, 0.00648105, 0.0065187, 0.00668034, 0.0068702, 0.00697649, 0.00701241", \
+            "0.00685028, 0.00681224, 0.00681601, 0.0069486, 0.00715792, 0.00730174, 0.0073641", \
+            "0.00935461, 0.00922903, 0.0090677, 0.00900183, 0.00910147, 0.00923723, 0.00931357", \
+            "0.0173778, 0.0171338, 0.0167117, 0.0162277, 0.0159371, 0.015857, 0.0158414", \
+            "0.0411266, 0.0407058, 0.0398504, 0.038486, 0.0370278, 0.0360147, 0.0354446" \
           );
         }
         rise_power (power_outputs_1) {
@@ -364,13 +364,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128293, 0.0032918, 0.00844629, 0.021672, 0.0556071, 0.14268" \
           );
           values ( \
-            "0.00788625, 0.00804337, 0.00837197, 0.00881126, 0.00912869, 0.00927463, 0.00932994", \
-            "0.00758679, 0.00773391, 0.00806009, 0.00849211, 0.00880976, 0.00895621, 0.0090061", \
-            "0.00711378, 0.00725075, 0.00754461, 0.00796088, 0.00830858, 0.00847572, 0.00853607", \
-            "0.0071784, 0.00724435, 0.00740595, 0.00771207, 0.00808326, 0.00834233, 0.00845719", \
-            "0.0092234, 0.00920513, 0.00920922, 0.00929645, 0.00952386, 0.00980284, 0.00998738", \
-            "0.0167122, 0.0166123, 0.0164385, 0.0165587, 0.0160487, 0.0160776, 0.0162116", \
-            "0.039178, 0.0389243, 0.0384865, 0.0378045, 0.036925, 0.0363636, 0.0357786" \
+            "0.00797872, 0.00812613, 0.00843917, 0.00886869, 0.0091818, 0.00932541, 0.0093755", \
+            "0.00762332, 0.00776988, 0.0080816, 0.00851534, 0.00883468, 0.00897659, 0.00902261", \
+            "0.00714824, 0.00728445, 0.00756868, 0.00798452, 0.00833015, 0.00849581, 0.00855067", \
+            "0.00720646, 0.00727222, 0.00743162, 0.00773526, 0.00810488, 0.00836232, 0.00847159", \
+            "0.00924738, 0.00923094, 0.00923257, 0.00931749, 0.00954415, 0.00982183, 0.0100012", \
+            "0.0167265, 0.0166265, 0.0164526, 0.0162274, 0.0160698, 0.0160976, 0.0162255", \
+            "0.0390104, 0.0387706, 0.0383614, 0.0377399, 0.0369357, 0.0361964, 0.0357905" \
           );
         }
       }

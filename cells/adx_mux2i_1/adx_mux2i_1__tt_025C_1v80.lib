@@ -157,13 +157,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113573, 0.00257976, 0.0058598, 0.0133103, 0.0302337, 0.0686745" \
           );
           values ( \
-            "-0.0104656, -0.010462, -0.0105165, -0.0104899, -0.0103826, -0.0104451, -0.0104238", \
-            "-0.0105474, -0.0105751, -0.0106377, -0.0106019, -0.0104867, -0.0104642, -0.0104338", \
-            "-0.0106214, -0.0106847, -0.0107535, -0.0107653, -0.0106283, -0.0105236, -0.0104651", \
-            "-0.0100494, -0.0102094, -0.0104366, -0.0106315, -0.0106545, -0.0105544, -0.0104902", \
-            "-0.00726924, -0.00759161, -0.00816107, -0.00893726, -0.00962417, -0.0100049, -0.010217", \
-            "-0.000423361, -0.000884041, -0.00176615, -0.00327314, -0.00532366, -0.00724471, -0.00858417", \
-            "0.0151044, 0.0144845, 0.0132601, 0.0110295, 0.00740058, 0.00258134, -0.00208576" \
+            "-0.0106443, -0.0106862, -0.0107123, -0.0106791, -0.0105808, -0.010481, -0.0104254", \
+            "-0.0106679, -0.0107153, -0.0107499, -0.0107187, -0.0106122, -0.0105, -0.0104354", \
+            "-0.0106871, -0.0107589, -0.0108283, -0.0108219, -0.0107037, -0.0105594, -0.0104667", \
+            "-0.0100969, -0.0102562, -0.0104825, -0.0106752, -0.0106961, -0.0105904, -0.0104918", \
+            "-0.00729382, -0.00761631, -0.00818465, -0.00896061, -0.00964632, -0.0100339, -0.0102186", \
+            "-0.000448406, -0.000905975, -0.00178462, -0.00328732, -0.0053351, -0.00725738, -0.00858578", \
+            "0.015075, 0.0144568, 0.0132352, 0.0110082, 0.00738342, 0.00256897, -0.00208838" \
           );
         }
         rise_power (power_outputs_1) {
@@ -174,13 +174,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113573, 0.00257976, 0.0058598, 0.0133103, 0.0302337, 0.0686745" \
           );
           values ( \
-            "0.0186819, 0.018704, 0.0187982, 0.0190448, 0.0194479, 0.019847, 0.0201148", \
-            "0.0187163, 0.0187367, 0.0188171, 0.019046, 0.0194346, 0.0198324, 0.020106", \
-            "0.0187831, 0.0187953, 0.0188562, 0.0190388, 0.0193749, 0.019763, 0.0200586", \
-            "0.0193783, 0.0193428, 0.019305, 0.0193041, 0.0194144, 0.0196702, 0.0199601", \
-            "0.0215307, 0.0213917, 0.0211637, 0.0208368, 0.0204537, 0.0201748, 0.0201212", \
-            "0.0275317, 0.0272379, 0.0267194, 0.0259329, 0.0248176, 0.0234233, 0.0220929", \
-            "0.0428433, 0.0424422, 0.0416424, 0.0402207, 0.0380556, 0.0349974, 0.0310802" \
+            "0.018768, 0.0187861, 0.0188643, 0.0190916, 0.0194847, 0.0198798, 0.020145", \
+            "0.0187705, 0.0187889, 0.0188641, 0.0190832, 0.0194659, 0.0198617, 0.0201335", \
+            "0.0188355, 0.0188464, 0.0189038, 0.0190762, 0.0194064, 0.0197919, 0.0200856", \
+            "0.0194308, 0.0193947, 0.0193525, 0.0193416, 0.0194458, 0.0196993, 0.0199875", \
+            "0.0215658, 0.0214295, 0.0212013, 0.0208694, 0.0204843, 0.0202036, 0.0201485", \
+            "0.0275554, 0.0272622, 0.0267438, 0.025954, 0.0248376, 0.023447, 0.0221183", \
+            "0.0428625, 0.0424612, 0.0416609, 0.0402376, 0.0380699, 0.0350125, 0.0310992" \
           );
         }
       }
@@ -195,13 +195,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113573, 0.00257976, 0.0058598, 0.0133103, 0.0302337, 0.0686745" \
           );
           values ( \
-            "-0.0104651, -0.0104824, -0.0105174, -0.0104876, -0.0103815, -0.0104436, -0.0104225", \
-            "-0.0105625, -0.0105745, -0.0106375, -0.0106063, -0.010485, -0.0104627, -0.0104325", \
-            "-0.0105999, -0.0106779, -0.0107505, -0.0107636, -0.0106266, -0.010522, -0.0104637", \
-            "-0.0100481, -0.0102081, -0.0104356, -0.01063, -0.0106531, -0.0105529, -0.0104888", \
-            "-0.0072687, -0.00759023, -0.00815978, -0.00893594, -0.00962288, -0.0100033, -0.0102156", \
-            "-0.000422239, -0.000881003, -0.00176496, -0.00327192, -0.0053228, -0.00724352, -0.00858272", \
-            "0.0151055, 0.0144856, 0.0132612, 0.0110304, 0.0074013, 0.00258273, -0.00208455" \
+            "-0.0106431, -0.0106849, -0.0107112, -0.0106779, -0.0105796, -0.0104798, -0.0104243", \
+            "-0.0106668, -0.0107139, -0.0107487, -0.0107176, -0.010611, -0.0104988, -0.0104342", \
+            "-0.0106856, -0.0107565, -0.0108274, -0.0108209, -0.0107025, -0.0105582, -0.0104655", \
+            "-0.0100959, -0.0102551, -0.0104814, -0.0106741, -0.0106949, -0.0105891, -0.0104906", \
+            "-0.0072927, -0.00761535, -0.00818356, -0.00895952, -0.0096452, -0.0100326, -0.0102174", \
+            "-0.000447465, -0.000903927, -0.00178354, -0.00328619, -0.00533409, -0.00725626, -0.00858448", \
+            "0.0150759, 0.0144577, 0.0132361, 0.011009, 0.00738395, 0.00257004, -0.00208734" \
           );
         }
         rise_power (power_outputs_1) {
@@ -212,13 +212,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113573, 0.00257976, 0.0058598, 0.0133103, 0.0302337, 0.0686745" \
           );
           values ( \
-            "0.0186812, 0.0187033, 0.0187971, 0.0190439, 0.0194473, 0.0198459, 0.0201136", \
-            "0.0187163, 0.0187365, 0.0188161, 0.0190449, 0.0194334, 0.0198312, 0.0201046", \
-            "0.0187824, 0.0187936, 0.0188553, 0.0190387, 0.0193738, 0.0197618, 0.0200573", \
-            "0.0193774, 0.0193419, 0.0193041, 0.0193031, 0.0194131, 0.0196691, 0.019959", \
-            "0.0215297, 0.0213907, 0.0211627, 0.0208358, 0.0204536, 0.0201736, 0.0201201", \
-            "0.0275332, 0.0272369, 0.0267185, 0.0259319, 0.0248165, 0.0234222, 0.0220917", \
-            "0.0428422, 0.0424411, 0.0416413, 0.0402195, 0.0380544, 0.0349962, 0.0310792" \
+            "0.0187668, 0.018785, 0.0188631, 0.0190905, 0.0194835, 0.0198786, 0.0201438", \
+            "0.0187705, 0.0187883, 0.0188629, 0.019082, 0.0194647, 0.0198605, 0.0201323", \
+            "0.0188345, 0.0188457, 0.0189029, 0.0190756, 0.0194052, 0.0197907, 0.0200844", \
+            "0.0194296, 0.0193935, 0.0193514, 0.0193404, 0.0194446, 0.0196982, 0.0199863", \
+            "0.0215646, 0.0214283, 0.0212002, 0.0208683, 0.0204841, 0.0202025, 0.0201472", \
+            "0.0275567, 0.0272611, 0.0267427, 0.0259529, 0.0248365, 0.0234459, 0.0221173", \
+            "0.0428613, 0.04246, 0.0416597, 0.0402364, 0.0380687, 0.0350113, 0.031098" \
           );
         }
       }
@@ -233,13 +233,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113573, 0.00257976, 0.0058598, 0.0133103, 0.0302337, 0.0686745" \
           );
           values ( \
-            "-0.00558855, -0.0056155, -0.00563488, -0.0056206, -0.00552397, -0.00555764, -0.00554421", \
-            "-0.00565102, -0.00572046, -0.00575474, -0.00570076, -0.00561729, -0.00557604, -0.00555332", \
-            "-0.00564803, -0.00571593, -0.00578516, -0.00580013, -0.00571806, -0.00562065, -0.00557702", \
-            "-0.00488751, -0.005059, -0.00531001, -0.00554403, -0.00562874, -0.00559062, -0.00556853", \
-            "-0.00202767, -0.00234047, -0.00290866, -0.00372146, -0.00447775, -0.00493968, -0.00522792", \
-            "0.00475189, 0.00431713, 0.00347911, 0.00201192, -5.97317e-05, -0.00207229, -0.00349805", \
-            "0.0203122, 0.0196926, 0.0184785, 0.0162884, 0.01273, 0.0078829, 0.00312766" \
+            "-0.00572059, -0.0057514, -0.00576825, -0.00573883, -0.00566013, -0.00558319, -0.00554369", \
+            "-0.00574333, -0.0057814, -0.00580665, -0.0057783, -0.0056906, -0.0056016, -0.00555279", \
+            "-0.00570463, -0.00577398, -0.00584342, -0.0058489, -0.00575872, -0.00564622, -0.00557649", \
+            "-0.00492164, -0.00509278, -0.00534216, -0.00557374, -0.00565535, -0.00561633, -0.005568", \
+            "-0.00205112, -0.00236145, -0.00292526, -0.00373778, -0.00449298, -0.00495888, -0.00522739", \
+            "0.00472422, 0.00429093, 0.00345702, 0.00199476, -7.38452e-05, -0.00208301, -0.00349753", \
+            "0.0202804, 0.0196625, 0.0184513, 0.016265, 0.0127104, 0.00786834, 0.00312733" \
           );
         }
         rise_power (power_outputs_1) {
@@ -250,13 +250,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113573, 0.00257976, 0.0058598, 0.0133103, 0.0302337, 0.0686745" \
           );
           values ( \
-            "0.0135228, 0.0136531, 0.013926, 0.0143582, 0.0148144, 0.0151393, 0.0153173", \
-            "0.0135254, 0.0136461, 0.0139042, 0.0143141, 0.0147656, 0.0151045, 0.0152983", \
-            "0.0136134, 0.0136947, 0.0138817, 0.0142008, 0.0146122, 0.0149828, 0.0152277", \
-            "0.0141453, 0.0141395, 0.0141603, 0.0142531, 0.014472, 0.0147912, 0.015088", \
-            "0.016018, 0.0159063, 0.0157213, 0.0154714, 0.0152108, 0.0150775, 0.0151309", \
-            "0.0217706, 0.0215065, 0.0210359, 0.0203062, 0.0192824, 0.0180341, 0.0168816", \
-            "0.0370033, 0.036633, 0.03589, 0.0345573, 0.0324685, 0.0294894, 0.0256939" \
+            "0.0135605, 0.0136894, 0.0139574, 0.0143878, 0.0148434, 0.0151671, 0.015344", \
+            "0.013562, 0.0136845, 0.0139364, 0.0143443, 0.0147949, 0.0151325, 0.0153252", \
+            "0.0136485, 0.0137341, 0.0139148, 0.014231, 0.0146411, 0.0150111, 0.0152546", \
+            "0.014179, 0.014174, 0.0141929, 0.0142835, 0.0145006, 0.0148193, 0.0151146", \
+            "0.0160373, 0.015926, 0.0157419, 0.0154936, 0.0152368, 0.0151045, 0.015157", \
+            "0.0217842, 0.02152, 0.0210495, 0.0203203, 0.0192993, 0.0180556, 0.0169062", \
+            "0.0370146, 0.036644, 0.0359008, 0.0345678, 0.0324798, 0.0295035, 0.0257117" \
           );
         }
       }
@@ -271,13 +271,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113573, 0.00257976, 0.0058598, 0.0133103, 0.0302337, 0.0686745" \
           );
           values ( \
-            "-0.00558654, -0.00562899, -0.00564318, -0.00564169, -0.00552816, -0.00555812, -0.00554478", \
-            "-0.00568159, -0.00568245, -0.00572582, -0.00570198, -0.00560863, -0.00557658, -0.00555391", \
-            "-0.00566432, -0.00572489, -0.00581279, -0.00579753, -0.00572297, -0.00562119, -0.00557762", \
-            "-0.00488742, -0.00505963, -0.00531078, -0.00554471, -0.00562956, -0.00559106, -0.00556906", \
-            "-0.00202823, -0.0023414, -0.00290924, -0.00372226, -0.00447823, -0.00494171, -0.00522839", \
-            "0.00475121, 0.00431643, 0.0034768, 0.00201236, -5.98231e-05, -0.00207247, -0.00349844", \
-            "0.0203111, 0.0196922, 0.0184775, 0.0162874, 0.0127291, 0.0078819, 0.00312624" \
+            "-0.00572233, -0.00575289, -0.0057696, -0.00573949, -0.00566098, -0.00558396, -0.00554436", \
+            "-0.00574501, -0.00578299, -0.0058081, -0.00577966, -0.00569152, -0.00560241, -0.00555349", \
+            "-0.00570645, -0.00577555, -0.00584509, -0.00585007, -0.00575978, -0.00564701, -0.0055772", \
+            "-0.00492161, -0.0050937, -0.00534307, -0.00557456, -0.00565609, -0.00561703, -0.00556864", \
+            "-0.00205183, -0.00236227, -0.0029258, -0.00373863, -0.00449366, -0.0049608, -0.00522796", \
+            "0.00472346, 0.00429021, 0.00345527, 0.0019941, -7.40405e-05, -0.00208297, -0.00349802", \
+            "0.0202791, 0.0196618, 0.0184501, 0.0162639, 0.0127094, 0.00786731, 0.00312579" \
           );
         }
         rise_power (power_outputs_1) {
@@ -288,13 +288,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113573, 0.00257976, 0.0058598, 0.0133103, 0.0302337, 0.0686745" \
           );
           values ( \
-            "0.0135232, 0.013651, 0.0139261, 0.0143593, 0.0148148, 0.0151398, 0.0153176", \
-            "0.0135247, 0.0136457, 0.0139046, 0.0143135, 0.0147661, 0.0151051, 0.015299", \
-            "0.0136101, 0.0137, 0.0138815, 0.0142009, 0.0146131, 0.0149834, 0.0152284", \
-            "0.0141453, 0.0141401, 0.0141609, 0.0142537, 0.0144726, 0.0147919, 0.0150886", \
-            "0.0160187, 0.015907, 0.0157216, 0.0154717, 0.0152113, 0.0150781, 0.0151315", \
-            "0.0217711, 0.0215071, 0.0210364, 0.0203068, 0.0192828, 0.0180346, 0.016882", \
-            "0.0370036, 0.0366332, 0.0358903, 0.0345576, 0.0324688, 0.0294898, 0.0256941" \
+            "0.0135612, 0.0136897, 0.0139579, 0.0143882, 0.0148438, 0.0151677, 0.0153447", \
+            "0.013562, 0.0136851, 0.0139369, 0.0143446, 0.0147954, 0.0151331, 0.0153258", \
+            "0.0136482, 0.0137354, 0.0139159, 0.0142315, 0.0146417, 0.0150117, 0.0152553", \
+            "0.0141792, 0.0141746, 0.0141935, 0.0142841, 0.0145012, 0.0148199, 0.0151152", \
+            "0.0160379, 0.0159266, 0.0157423, 0.0154941, 0.0152373, 0.0151051, 0.0151576", \
+            "0.0217847, 0.0215206, 0.0210501, 0.0203209, 0.0192997, 0.0180562, 0.0169067", \
+            "0.0370148, 0.0366442, 0.035901, 0.034568, 0.03248, 0.0295039, 0.025712" \
           );
         }
       }
@@ -309,13 +309,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113573, 0.00257976, 0.0058598, 0.0133103, 0.0302337, 0.0686745" \
           );
           values ( \
-            "-0.00762756, -0.00767107, -0.00783183, -0.00783396, -0.00795045, -0.00792594, -0.0078479", \
-            "-0.00821182, -0.00828839, -0.00837664, -0.00842828, -0.00834489, -0.00832291, -0.00824618", \
-            "-0.00875431, -0.00884004, -0.00895727, -0.00898605, -0.00888778, -0.00879509, -0.00871942", \
-            "-0.00895951, -0.0090509, -0.00916105, -0.00918057, -0.0091058, -0.00897674, -0.00889128", \
-            "-0.00790851, -0.0080175, -0.00816273, -0.00826751, -0.00822936, -0.00807555, -0.00795871", \
-            "-0.00384416, -0.00398641, -0.00418618, -0.0043581, -0.00437212, -0.0042262, -0.00408249", \
-            "0.00727285, 0.00711067, 0.0068682, 0.00663349, 0.00655035, 0.00663637, 0.00679873" \
+            "-0.00796099, -0.00805226, -0.00816103, -0.00820045, -0.00810227, -0.0079515, -0.00784736", \
+            "-0.00835931, -0.00844896, -0.00855398, -0.00859292, -0.00849667, -0.00834849, -0.00824565", \
+            "-0.00883002, -0.00891649, -0.00901716, -0.0090548, -0.00896522, -0.00882067, -0.00871888", \
+            "-0.00899562, -0.00907799, -0.00917704, -0.00922491, -0.00914793, -0.0090023, -0.00889075", \
+            "-0.00793429, -0.00804294, -0.00818811, -0.0082927, -0.00825303, -0.00810112, -0.00795818", \
+            "-0.00386043, -0.00400114, -0.00420132, -0.00437321, -0.00438675, -0.00424882, -0.00408196", \
+            "0.00727717, 0.00711509, 0.00687271, 0.00663802, 0.0065549, 0.00664054, 0.00679938" \
           );
         }
         rise_power (power_outputs_1) {
@@ -326,13 +326,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113573, 0.00257976, 0.0058598, 0.0133103, 0.0302337, 0.0686745" \
           );
           values ( \
-            "0.0338015, 0.0338115, 0.0338712, 0.0340339, 0.0343098, 0.0346531, 0.0349493", \
-            "0.0335872, 0.0335922, 0.0336408, 0.0337865, 0.034053, 0.0343957, 0.0346918", \
-            "0.0334524, 0.0334518, 0.0334934, 0.0336343, 0.033902, 0.0342414, 0.0345348", \
-            "0.0338385, 0.0338361, 0.0338707, 0.0340011, 0.034264, 0.0345931, 0.0348801", \
-            "0.035617, 0.0356031, 0.0356152, 0.0357121, 0.0359373, 0.0362387, 0.0365145", \
-            "0.0404792, 0.0404529, 0.0404331, 0.0404862, 0.0406585, 0.0409162, 0.0411702", \
-            "0.0525359, 0.0524896, 0.0524264, 0.0523841, 0.0524334, 0.0526107, 0.0528191" \
+            "0.0339917, 0.0339885, 0.0340154, 0.0341327, 0.0343853, 0.0347206, 0.0350128", \
+            "0.03371, 0.0337052, 0.0337331, 0.0338523, 0.0341065, 0.0344426, 0.0347353", \
+            "0.0335373, 0.0335323, 0.0335604, 0.0336824, 0.0339402, 0.0342751, 0.0345659", \
+            "0.0338975, 0.0338918, 0.0339186, 0.0340382, 0.0342952, 0.0346224, 0.0349073", \
+            "0.0356761, 0.0356625, 0.0356687, 0.0357531, 0.0359711, 0.0362692, 0.0365426", \
+            "0.0405296, 0.0405064, 0.0404906, 0.0405308, 0.0406915, 0.0409468, 0.0411985", \
+            "0.0525709, 0.0525252, 0.052463, 0.0524215, 0.0524723, 0.0526406, 0.0528466" \
           );
         }
       }
@@ -347,13 +347,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113573, 0.00257976, 0.0058598, 0.0133103, 0.0302337, 0.0686745" \
           );
           values ( \
-            "0.00947365, 0.00939314, 0.00935194, 0.00943141, 0.00922625, 0.00915655, 0.00916644", \
-            "0.00898473, 0.00890666, 0.00886558, 0.0088859, 0.00896094, 0.00889384, 0.00890629", \
-            "0.00876819, 0.00869835, 0.00867092, 0.00869449, 0.00881889, 0.008811, 0.0088299", \
-            "0.00920089, 0.00912374, 0.00905584, 0.00904274, 0.00916661, 0.00926898, 0.00931565", \
-            "0.0114, 0.0112663, 0.0110912, 0.0109596, 0.01098, 0.0110856, 0.0111463", \
-            "0.017528, 0.0173094, 0.0169618, 0.0165484, 0.0162577, 0.0161675, 0.0161296", \
-            "0.0318483, 0.0315256, 0.0309438, 0.0300962, 0.029224, 0.0286408, 0.0283322" \
+            "0.00897835, 0.00892291, 0.00888514, 0.00892286, 0.00902791, 0.00912074, 0.00916479", \
+            "0.00872179, 0.00866416, 0.00862276, 0.00865639, 0.00876237, 0.00885806, 0.00890463", \
+            "0.00865296, 0.00859059, 0.00854012, 0.0085634, 0.00866969, 0.00877516, 0.00882824", \
+            "0.00914594, 0.00907091, 0.00899402, 0.00898895, 0.00909775, 0.00923315, 0.00931398", \
+            "0.0113596, 0.0112254, 0.0110493, 0.0109171, 0.0109354, 0.0110497, 0.0111446", \
+            "0.0174946, 0.0172766, 0.0169272, 0.0165147, 0.0162225, 0.0161293, 0.0161279", \
+            "0.0318408, 0.0315182, 0.0309364, 0.0300888, 0.0292166, 0.0286317, 0.0283297" \
           );
         }
         rise_power (power_outputs_1) {
@@ -364,13 +364,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113573, 0.00257976, 0.0058598, 0.0133103, 0.0302337, 0.0686745" \
           );
           values ( \
-            "0.00956356, 0.00971789, 0.0100272, 0.010519, 0.0110018, 0.0112996, 0.0114404", \
-            "0.00917776, 0.00932459, 0.00963088, 0.0101153, 0.0105972, 0.0109018, 0.0110424", \
-            "0.00874244, 0.00887821, 0.00915479, 0.00959748, 0.010082, 0.0104209, 0.0105892", \
-            "0.00890556, 0.00897499, 0.00913118, 0.00943344, 0.00986445, 0.0102649, 0.0105124", \
-            "0.0106821, 0.0106795, 0.0107033, 0.0108108, 0.0110646, 0.0114221, 0.0117276", \
-            "0.0161629, 0.0160903, 0.0159768, 0.0158414, 0.0157934, 0.0159026, 0.0161292", \
-            "0.0299191, 0.0297616, 0.0298361, 0.0294206, 0.0290012, 0.0282112, 0.0280469" \
+            "0.0096477, 0.00979395, 0.0100981, 0.0105804, 0.0110563, 0.0113517, 0.0114917", \
+            "0.00922206, 0.00936744, 0.00966633, 0.0101449, 0.0106278, 0.0109296, 0.0110702", \
+            "0.00878859, 0.00892157, 0.00919038, 0.009628, 0.010112, 0.0104499, 0.0106165", \
+            "0.0089433, 0.00901233, 0.00916629, 0.00946544, 0.0098944, 0.0102936, 0.0105394", \
+            "0.0107166, 0.0107138, 0.0107349, 0.01084, 0.0110923, 0.0114488, 0.0117537", \
+            "0.0161919, 0.016119, 0.0160052, 0.0158765, 0.0158224, 0.0159309, 0.0161563", \
+            "0.0299309, 0.0297733, 0.0295102, 0.0291188, 0.0286434, 0.0282403, 0.0280752" \
           );
         }
       }

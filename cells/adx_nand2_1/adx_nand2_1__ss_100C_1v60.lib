@@ -132,13 +132,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00146756, 0.00430744, 0.0126428, 0.0371081, 0.108916, 0.319682" \
           );
           values ( \
-            "-0.00117777, -0.00110148, -0.000995538, -0.000923699, -0.000899231, -0.000911591, -0.000979849", \
-            "-0.00145879, -0.00135007, -0.00117383, -0.00101456, -0.00093592, -0.000925835, -0.00098589", \
-            "-0.00188989, -0.00176264, -0.00151577, -0.00121721, -0.00102508, -0.000959996, -0.000999034", \
-            "-0.00198061, -0.00192783, -0.00177555, -0.00147535, -0.00117878, -0.00102595, -0.00102568", \
-            "-0.000291399, -0.000440793, -0.000716904, -0.000986182, -0.00103949, -0.00100288, -0.0010272", \
-            "0.00682494, 0.00640272, 0.00541892, 0.00366632, 0.00166735, 0.000247694, -0.000532831", \
-            "0.0292199, 0.0285087, 0.0267061, 0.0228111, 0.0163491, 0.00915368, 0.0038204" \
+            "-0.00115337, -0.00107708, -0.000971147, -0.000899374, -0.00087496, -0.000887426, -0.000956054", \
+            "-0.00143439, -0.00132567, -0.00114945, -0.000990193, -0.000911616, -0.000901671, -0.000962095", \
+            "-0.0018707, -0.00174211, -0.00149138, -0.00119285, -0.00100078, -0.000935828, -0.000975242", \
+            "-0.00197269, -0.00191995, -0.00176558, -0.00146015, -0.00115448, -0.00100178, -0.00100189", \
+            "-0.000287065, -0.00043712, -0.000713801, -0.000982414, -0.00103021, -0.000981357, -0.0010034", \
+            "0.00682979, 0.00640768, 0.00542438, 0.0036722, 0.00167641, 0.000271846, -0.00050905", \
+            "0.0292229, 0.0285117, 0.0267092, 0.0228143, 0.0163542, 0.00917763, 0.00384399" \
           );
         }
         rise_power (power_outputs_1) {
@@ -149,13 +149,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00146756, 0.00430744, 0.0126428, 0.0371081, 0.108916, 0.319682" \
           );
           values ( \
-            "0.0132221, 0.0133579, 0.0135328, 0.0136652, 0.0137298, 0.0137538, 0.0137547", \
-            "0.0129214, 0.0130962, 0.0133985, 0.0136768, 0.0138355, 0.0139001, 0.0139148", \
-            "0.0126082, 0.0127494, 0.0130594, 0.0134828, 0.0137964, 0.0139465, 0.0139954", \
-            "0.012868, 0.0128918, 0.0129849, 0.0132587, 0.0136384, 0.0138972, 0.0140049", \
-            "0.0150747, 0.0149567, 0.0146925, 0.0142982, 0.0140402, 0.0140257, 0.0140621", \
-            "0.0227528, 0.0224749, 0.021795, 0.0204117, 0.0183124, 0.0162832, 0.015042", \
-            "0.0457495, 0.0453125, 0.0441714, 0.0415778, 0.0367108, 0.0295645, 0.0224268" \
+            "0.0133043, 0.0134397, 0.0136138, 0.0137454, 0.0138092, 0.0138302, 0.0138079", \
+            "0.0129909, 0.0131674, 0.0134602, 0.0137354, 0.0138907, 0.0139509, 0.0139408", \
+            "0.0126529, 0.0127948, 0.0131036, 0.0135247, 0.0138367, 0.0139832, 0.0140061", \
+            "0.0128926, 0.0129183, 0.0130164, 0.0132934, 0.013673, 0.0139283, 0.0140094", \
+            "0.015088, 0.0149709, 0.0147093, 0.0143214, 0.0140706, 0.0140545, 0.0140636", \
+            "0.0227619, 0.0224845, 0.0218054, 0.0204249, 0.0183317, 0.0163081, 0.0150402", \
+            "0.0457568, 0.0453196, 0.0441784, 0.0415856, 0.0367208, 0.0295762, 0.0224151" \
           );
         }
       }
@@ -169,13 +169,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00146756, 0.00430744, 0.0126428, 0.0371081, 0.108916, 0.319682" \
           );
           values ( \
-            "-0.000388478, -0.000313495, -0.000220492, -0.000168976, -0.000155264, -0.000171686, -0.000241383", \
-            "-0.00060966, -0.000510343, -0.000361896, -0.000241866, -0.000186988, -0.000186285, -0.00024969", \
-            "-0.00103338, -0.000898081, -0.000677431, -0.000401226, -0.000265304, -0.000217303, -0.000262861", \
-            "-0.00137928, -0.00128698, -0.0010756, -0.000730969, -0.00043108, -0.000288104, -0.000291499", \
-            "-0.000238831, -0.00030883, -0.000422145, -0.000482364, -0.000390385, -0.000296808, -0.000302488", \
-            "0.00652219, 0.0061641, 0.00533634, 0.00386889, 0.00218311, 0.000947762, 0.000214527", \
-            "0.0296705, 0.0289882, 0.0272453, 0.0234754, 0.0172514, 0.0102342, 0.00490505" \
+            "-0.000364071, -0.000289093, -0.000196072, -0.000144602, -0.000130988, -0.000147527, -0.000217607", \
+            "-0.000585252, -0.000485942, -0.000337509, -0.000217486, -0.00016271, -0.000162118, -0.000225919", \
+            "-0.00101952, -0.000893648, -0.000658724, -0.00039891, -0.000241004, -0.000193143, -0.000239087", \
+            "-0.00137136, -0.00128167, -0.00106897, -0.000719516, -0.000410074, -0.000263945, -0.000267726", \
+            "-0.000233113, -0.000302629, -0.000417574, -0.000478417, -0.000381005, -0.000274417, -0.000278717", \
+            "0.00652636, 0.00616834, 0.00534069, 0.00387686, 0.00219209, 0.000971905, 0.000238281", \
+            "0.0296714, 0.0289891, 0.0272463, 0.0234766, 0.0172537, 0.0102555, 0.00492861" \
           );
         }
         rise_power (power_outputs_1) {
@@ -186,13 +186,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00146756, 0.00430744, 0.0126428, 0.0371081, 0.108916, 0.319682" \
           );
           values ( \
-            "0.0172026, 0.0172429, 0.0173231, 0.0174409, 0.017569, 0.0176893, 0.0177904", \
-            "0.0169548, 0.0170059, 0.0171269, 0.0172758, 0.0174409, 0.0175712, 0.0176744", \
-            "0.0166517, 0.0167212, 0.0168743, 0.0171015, 0.0173193, 0.0174817, 0.0176024", \
-            "0.0167956, 0.0168132, 0.0168754, 0.0170335, 0.0172512, 0.0174398, 0.0175714", \
-            "0.0189038, 0.0187978, 0.0185747, 0.0182138, 0.0178584, 0.0176945, 0.0176707", \
-            "0.0267449, 0.0265054, 0.0258968, 0.0245696, 0.0224527, 0.0202287, 0.018798", \
-            "0.050653, 0.0502895, 0.0492976, 0.0468616, 0.0418715, 0.0342959, 0.0266134" \
+            "0.0175028, 0.0175326, 0.0175927, 0.0176846, 0.0177897, 0.0178903, 0.017956", \
+            "0.0172318, 0.0172779, 0.0173735, 0.0175005, 0.0176327, 0.0177433, 0.0178098", \
+            "0.0169189, 0.0169788, 0.0171096, 0.0173073, 0.0174999, 0.0176432, 0.0177226", \
+            "0.0170678, 0.0170778, 0.0171203, 0.0172437, 0.0174305, 0.0175958, 0.0176872", \
+            "0.0191891, 0.0190817, 0.0188397, 0.0184375, 0.0180461, 0.0178524, 0.0177849", \
+            "0.0270614, 0.0268221, 0.0262079, 0.0248473, 0.0226553, 0.0203939, 0.0189129", \
+            "0.0509737, 0.0506088, 0.0496165, 0.0471784, 0.0421498, 0.0344739, 0.0267291" \
           );
         }
       }

@@ -132,13 +132,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636" \
           );
           values ( \
-            "-0.001954, -0.00185105, -0.00169646, -0.00155901, -0.00148314, -0.00145408, -0.00145583", \
-            "-0.00231133, -0.00217662, -0.00195362, -0.00171438, -0.00155666, -0.00148536, -0.0014691", \
-            "-0.00272971, -0.00259074, -0.00232826, -0.00197658, -0.0016952, -0.00154563, -0.00149354", \
-            "-0.00276325, -0.00270043, -0.00253734, -0.0022264, -0.00187473, -0.00163556, -0.00153079", \
-            "-0.00137289, -0.00149051, -0.00167524, -0.00180812, -0.00175049, -0.00161638, -0.00152757", \
-            "0.00363389, 0.00327351, 0.00251914, 0.00132649, 0.000111336, -0.000678793, -0.00110017", \
-            "0.0170421, 0.0164076, 0.0149811, 0.0122452, 0.00823547, 0.00428633, 0.00151264" \
+            "-0.00192515, -0.00182218, -0.00166757, -0.00153012, -0.00145424, -0.00142523, -0.00142706", \
+            "-0.00228247, -0.00214775, -0.00192473, -0.00168548, -0.00152778, -0.00145652, -0.00144033", \
+            "-0.00270754, -0.0025666, -0.00229937, -0.00194768, -0.00166631, -0.00151678, -0.00146477", \
+            "-0.00275271, -0.00268874, -0.00252277, -0.00220577, -0.00184585, -0.00160671, -0.00150202", \
+            "-0.00136675, -0.00148442, -0.0016682, -0.00179759, -0.00173376, -0.00158753, -0.0014988", \
+            "0.00364089, 0.00328074, 0.00252666, 0.00133421, 0.000118443, -0.000665053, -0.00107584", \
+            "0.0170498, 0.0164154, 0.014989, 0.0122535, 0.00825275, 0.00430567, 0.00152915" \
           );
         }
         rise_power (power_outputs_1) {
@@ -149,13 +149,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636" \
           );
           values ( \
-            "0.0164961, 0.0167097, 0.0170277, 0.0173247, 0.0175097, 0.0175946, 0.0176275", \
-            "0.0161229, 0.0163402, 0.0167311, 0.0171899, 0.0175212, 0.0176891, 0.0177584", \
-            "0.0158862, 0.016033, 0.0163538, 0.0168658, 0.0173601, 0.0176619, 0.0178002", \
-            "0.0162877, 0.0163126, 0.0164075, 0.0166852, 0.0171458, 0.0175498, 0.017775", \
-            "0.0183026, 0.0182017, 0.017997, 0.0177191, 0.0175751, 0.0176739, 0.0178205", \
-            "0.0239968, 0.0237677, 0.0232544, 0.022272, 0.0208448, 0.0194952, 0.0186765", \
-            "0.0380782, 0.0377201, 0.0368839, 0.0351351, 0.0320318, 0.0276918, 0.0234766" \
+            "0.0165987, 0.0168114, 0.0171282, 0.0174238, 0.0176029, 0.0176841, 0.0177103", \
+            "0.0162055, 0.01642, 0.0168055, 0.0172593, 0.0175863, 0.0177516, 0.0178145", \
+            "0.0159421, 0.016089, 0.0164089, 0.0169193, 0.017412, 0.0177122, 0.0178442", \
+            "0.0163223, 0.0163495, 0.016449, 0.0167301, 0.0171913, 0.0175943, 0.0178134", \
+            "0.0183228, 0.018224, 0.0180228, 0.0177515, 0.0176152, 0.017715, 0.0178564", \
+            "0.0240114, 0.0237831, 0.0232716, 0.0222931, 0.0208738, 0.0195325, 0.0187098", \
+            "0.0380903, 0.0377326, 0.0368968, 0.0351497, 0.0320508, 0.0277187, 0.0235057" \
           );
         }
       }
@@ -169,13 +169,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636" \
           );
           values ( \
-            "-0.000937564, -0.000841346, -0.000706948, -0.000605301, -0.000555739, -0.000538707, -0.00054519", \
-            "-0.00124123, -0.00111791, -0.000923671, -0.000735196, -0.000619158, -0.000568845, -0.000561318", \
-            "-0.0017034, -0.00156282, -0.00130727, -0.000992073, -0.000748991, -0.000626264, -0.000586363", \
-            "-0.00200206, -0.00190044, -0.00167742, -0.00131632, -0.000958133, -0.000726031, -0.000628519", \
-            "-0.00107069, -0.00111009, -0.00115319, -0.0011112, -0.00092372, -0.000738504, -0.000636062", \
-            "0.00356562, 0.0032893, 0.00271353, 0.00179031, 0.00082601, 0.000192166, -0.000191436", \
-            "0.0173329, 0.0167498, 0.0154352, 0.0129193, 0.00920196, 0.00539302, 0.00263407" \
+            "-0.000908703, -0.000812473, -0.000678051, -0.000576412, -0.000526856, -0.000509852, -0.00051643", \
+            "-0.00121237, -0.00108903, -0.000894772, -0.000706299, -0.00059027, -0.000539997, -0.000532559", \
+            "-0.0016854, -0.00154336, -0.00128368, -0.000963176, -0.000720108, -0.000597417, -0.000557603", \
+            "-0.00199193, -0.00189086, -0.00166654, -0.00129981, -0.000929656, -0.000697183, -0.00059976", \
+            "-0.00106243, -0.0011014, -0.00114595, -0.00110359, -0.000912382, -0.000711928, -0.000607302", \
+            "0.00357385, 0.00329766, 0.00272245, 0.00180016, 0.000837375, 0.000201673, -0.000173286", \
+            "0.0173361, 0.0167531, 0.0154386, 0.0129229, 0.00921293, 0.00541699, 0.00265284" \
           );
         }
         rise_power (power_outputs_1) {
@@ -186,13 +186,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636" \
           );
           values ( \
-            "0.0217395, 0.0217939, 0.0218928, 0.0220294, 0.0221738, 0.0222953, 0.0223986", \
-            "0.0214086, 0.0214889, 0.0216344, 0.0218316, 0.022026, 0.0221761, 0.0222906", \
-            "0.0211071, 0.0211836, 0.0213435, 0.0215952, 0.0218628, 0.0220706, 0.0222151", \
-            "0.0213413, 0.0213597, 0.0214186, 0.0215641, 0.0217904, 0.0220128, 0.0221758", \
-            "0.0232373, 0.0231538, 0.0229828, 0.0227074, 0.0224351, 0.0223082, 0.0222993", \
-            "0.02904, 0.0288344, 0.0283657, 0.0274409, 0.0259785, 0.0244185, 0.0233433", \
-            "0.0437488, 0.043434, 0.042669, 0.0409653, 0.0378042, 0.0331857, 0.0285363" \
+            "0.0220598, 0.0221031, 0.0221815, 0.0222885, 0.0224003, 0.0225003, 0.0225828", \
+            "0.0217026, 0.0217694, 0.0218931, 0.0220614, 0.0222255, 0.0223544, 0.022449", \
+            "0.0213867, 0.0214525, 0.0215913, 0.0218137, 0.0220532, 0.0222388, 0.0223616", \
+            "0.021623, 0.0216316, 0.0216705, 0.0217843, 0.0219791, 0.022177, 0.0223182", \
+            "0.023528, 0.0234359, 0.0232433, 0.0229337, 0.0226284, 0.0224733, 0.0224406", \
+            "0.0293576, 0.0291507, 0.02867, 0.0276956, 0.0261781, 0.0245885, 0.0234861", \
+            "0.0440828, 0.0437664, 0.0429973, 0.0412819, 0.0380452, 0.0333608, 0.028682" \
           );
         }
       }

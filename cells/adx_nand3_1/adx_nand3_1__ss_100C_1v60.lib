@@ -156,13 +156,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974" \
           );
           values ( \
-            "0.000855059, 0.000895445, 0.000961267, 0.00102187, 0.00104875, 0.00103662, 0.000963333", \
-            "0.000630136, 0.00068918, 0.000795522, 0.000918841, 0.00099885, 0.00101437, 0.000952575", \
-            "0.000252659, 0.000330281, 0.00048828, 0.000704222, 0.000887221, 0.000965413, 0.000931467", \
-            "8.62524e-05, 0.000134185, 0.000250314, 0.000478878, 0.000738527, 0.000882522, 0.000891983", \
-            "0.00162829, 0.00153099, 0.00134807, 0.00111608, 0.00099337, 0.000961709, 0.000905101", \
-            "0.00899823, 0.00867439, 0.0079164, 0.00647001, 0.00452871, 0.00284283, 0.00174616", \
-            "0.0330974, 0.0325139, 0.0310646, 0.027871, 0.022169, 0.0148116, 0.00838163" \
+            "0.000894133, 0.000934511, 0.00100024, 0.00106067, 0.00108735, 0.00107495, 0.00100121", \
+            "0.000669252, 0.000728192, 0.000834463, 0.000957638, 0.00103744, 0.00105272, 0.000990456", \
+            "0.000283637, 0.000361905, 0.000520972, 0.000743023, 0.000925824, 0.00100377, 0.000969343", \
+            "9.79279e-05, 0.000144882, 0.000263467, 0.000492058, 0.000757126, 0.0009179, 0.000929862", \
+            "0.00163744, 0.00153931, 0.00135362, 0.00112341, 0.0010086, 0.000994346, 0.000942971", \
+            "0.00900729, 0.0086831, 0.00792445, 0.00647757, 0.00454326, 0.002877, 0.00178401", \
+            "0.0331053, 0.0325226, 0.0310734, 0.0278799, 0.0221786, 0.0148451, 0.00841924" \
           );
         }
         rise_power (power_outputs_1) {
@@ -173,13 +173,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974" \
           );
           values ( \
-            "0.0171865, 0.0173043, 0.0174867, 0.0176696, 0.017785, 0.0178371, 0.0178537", \
-            "0.0168434, 0.016994, 0.0173174, 0.017705, 0.0179932, 0.0181365, 0.0181914", \
-            "0.0164323, 0.0165788, 0.0169092, 0.0174481, 0.0179785, 0.0182998, 0.0184394", \
-            "0.0165083, 0.0165611, 0.0167122, 0.017086, 0.0176843, 0.0182105, 0.0184955", \
-            "0.0186047, 0.018534, 0.0183865, 0.0181627, 0.0180671, 0.0182683, 0.0185245", \
-            "0.026696, 0.0264959, 0.0260129, 0.02498, 0.0232473, 0.0212977, 0.0199559", \
-            "0.0517164, 0.0513702, 0.0505029, 0.048509, 0.0446017, 0.0382871, 0.0307831" \
+            "0.0173024, 0.0174199, 0.0176019, 0.0177843, 0.017899, 0.0179493, 0.017955", \
+            "0.016939, 0.017104, 0.0174135, 0.0177924, 0.0180741, 0.0182128, 0.0182546", \
+            "0.0165009, 0.0166473, 0.0169755, 0.017511, 0.0180386, 0.0183566, 0.0184832", \
+            "0.0165514, 0.0166073, 0.0167622, 0.017138, 0.0177359, 0.0182601, 0.0185323", \
+            "0.018628, 0.018559, 0.0184141, 0.0181973, 0.018112, 0.0183142, 0.0185577", \
+            "0.0267116, 0.0265115, 0.0260299, 0.0250003, 0.0232749, 0.0213366, 0.0199852", \
+            "0.051729, 0.0513829, 0.0505152, 0.0485219, 0.0446173, 0.0383074, 0.0308009" \
           );
         }
       }
@@ -193,13 +193,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974" \
           );
           values ( \
-            "0.00112611, 0.00116396, 0.00121922, 0.00126206, 0.00127626, 0.00125816, 0.00118252", \
-            "0.000961325, 0.00101196, 0.00109776, 0.00118679, 0.00123897, 0.00124056, 0.00117314", \
-            "0.000620075, 0.000689512, 0.000826617, 0.00100741, 0.00114566, 0.00119931, 0.00115457", \
-            "0.000182858, 0.000249068, 0.000408919, 0.000680421, 0.000956899, 0.00110503, 0.00110981", \
-            "0.000941433, 0.000915775, 0.000877911, 0.000872241, 0.000967579, 0.00107253, 0.00108222", \
-            "0.00733549, 0.0070923, 0.00652159, 0.00543798, 0.00398034, 0.002697, 0.0018274", \
-            "0.0314484, 0.0308977, 0.0295274, 0.0265255, 0.0212416, 0.0144442, 0.00844391" \
+            "0.00116522, 0.001203, 0.00125817, 0.00130086, 0.00131488, 0.00129652, 0.00122039", \
+            "0.00100043, 0.00105101, 0.00113673, 0.0012256, 0.00127757, 0.0012789, 0.00121101", \
+            "0.000642013, 0.000714125, 0.000855373, 0.00104119, 0.00118426, 0.00123765, 0.00119245", \
+            "0.0001965, 0.00026522, 0.000422476, 0.000691979, 0.000975073, 0.00113788, 0.00114768", \
+            "0.000952242, 0.00092552, 0.000885879, 0.000880236, 0.000983212, 0.00110565, 0.00112009", \
+            "0.00734528, 0.00710186, 0.00653093, 0.00544628, 0.00399482, 0.00273084, 0.00186525", \
+            "0.0314538, 0.0309031, 0.0295329, 0.0265311, 0.021248, 0.0144777, 0.00848152" \
           );
         }
         rise_power (power_outputs_1) {
@@ -210,13 +210,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974" \
           );
           values ( \
-            "0.0247561, 0.0247957, 0.0248809, 0.0250193, 0.0251891, 0.0253612, 0.0255177", \
-            "0.0245659, 0.0246288, 0.0247609, 0.0249611, 0.0251947, 0.0253955, 0.0255624", \
-            "0.024136, 0.0242194, 0.0243984, 0.0247065, 0.0250668, 0.0253555, 0.0255658", \
-            "0.0238841, 0.0239354, 0.0240698, 0.0243666, 0.0248072, 0.0252268, 0.0255213", \
-            "0.02567, 0.025618, 0.0255203, 0.0253813, 0.0252981, 0.0254027, 0.0255919", \
-            "0.0337003, 0.0335298, 0.0331086, 0.0322036, 0.030626, 0.0286717, 0.027211", \
-            "0.0591534, 0.0588778, 0.0581536, 0.0563907, 0.0526239, 0.0463121, 0.0385339" \
+            "0.0251745, 0.0252052, 0.0252714, 0.0253807, 0.0255194, 0.0256648, 0.025791", \
+            "0.0249663, 0.0250185, 0.0251267, 0.0252952, 0.0254867, 0.025659, 0.0257955", \
+            "0.0245094, 0.0245814, 0.0247419, 0.0250192, 0.0253403, 0.0256007, 0.0257789", \
+            "0.0242684, 0.0243113, 0.0244243, 0.0246818, 0.0250807, 0.0254669, 0.0257281", \
+            "0.0260697, 0.026015, 0.0258984, 0.0257172, 0.0255864, 0.0256482, 0.0257979", \
+            "0.0341496, 0.0339811, 0.0335589, 0.0326172, 0.0309443, 0.0289326, 0.0274222", \
+            "0.0596436, 0.0593669, 0.058641, 0.0568733, 0.0530753, 0.0466103, 0.0387548" \
           );
         }
       }
@@ -230,13 +230,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974" \
           );
           values ( \
-            "-0.000560835, -0.000458917, -0.000293235, -0.000159668, -0.000110632, -0.000116128, -0.000186942", \
-            "-0.000846575, -0.000732261, -0.000528378, -0.000312068, -0.000182806, -0.000145709, -0.000198752", \
-            "-0.00144467, -0.00131894, -0.00105992, -0.00069112, -0.000379908, -0.000230243, -0.000233053", \
-            "-0.00214168, -0.00204339, -0.00180626, -0.00135935, -0.000819766, -0.000446855, -0.000325676", \
-            "-0.00138977, -0.00140452, -0.00141616, -0.00135373, -0.00107247, -0.000682501, -0.000456075", \
-            "0.00687402, 0.00662355, 0.00602898, 0.00483697, 0.00313292, 0.00157835, 0.000583901", \
-            "0.0399828, 0.0393855, 0.0378884, 0.0345199, 0.0282653, 0.0195307, 0.0111614" \
+            "-0.000521744, -0.000419849, -0.000254265, -0.000120903, -7.19568e-05, -7.77676e-05, -0.000149047", \
+            "-0.000807467, -0.000693196, -0.000489408, -0.000273269, -0.00014416, -0.000107357, -0.000160847", \
+            "-0.00140555, -0.00127988, -0.00102097, -0.000652321, -0.000341294, -0.000191882, -0.000195152", \
+            "-0.0021219, -0.00202461, -0.00178974, -0.00133863, -0.000786656, -0.000408484, -0.000287776", \
+            "-0.00137617, -0.00139192, -0.00140633, -0.00134466, -0.00105832, -0.000650847, -0.000418174", \
+            "0.00688086, 0.00663054, 0.00603659, 0.00485133, 0.00314679, 0.00161107, 0.000621774", \
+            "0.0399842, 0.0393869, 0.0378898, 0.0345216, 0.0282679, 0.019566, 0.011199" \
           );
         }
         rise_power (power_outputs_1) {
@@ -247,13 +247,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974" \
           );
           values ( \
-            "0.0332008, 0.0332501, 0.0333792, 0.0336709, 0.0340999, 0.0345572, 0.0349731", \
-            "0.0330449, 0.0330826, 0.0331837, 0.0334479, 0.033868, 0.034328, 0.0347376", \
-            "0.0327898, 0.0328164, 0.0329033, 0.0331664, 0.0336028, 0.0340785, 0.0344998", \
-            "0.0328868, 0.0328796, 0.0328943, 0.0330654, 0.0334668, 0.0339417, 0.0343724", \
-            "0.0355676, 0.0354699, 0.0352377, 0.0348663, 0.0345823, 0.0344993, 0.0346018", \
-            "0.0465218, 0.0462988, 0.0457343, 0.0444679, 0.0422899, 0.0395407, 0.0372499", \
-            "0.081338, 0.0810006, 0.080108, 0.0778876, 0.072957, 0.0643772, 0.0536374" \
+            "0.034289, 0.0343196, 0.0343979, 0.0345816, 0.0348752, 0.0352213, 0.0355528", \
+            "0.0340242, 0.0340517, 0.0341214, 0.0342956, 0.0345884, 0.0349355, 0.0352637", \
+            "0.0337057, 0.0337313, 0.0338006, 0.0339861, 0.0342993, 0.0346637, 0.0350011", \
+            "0.033795, 0.033794, 0.0338096, 0.0339153, 0.0341784, 0.0345286, 0.0348681", \
+            "0.0364298, 0.0363427, 0.036135, 0.0357605, 0.0353484, 0.0351119, 0.035105", \
+            "0.0474358, 0.0472216, 0.0466754, 0.0454284, 0.0431392, 0.0402085, 0.0377781", \
+            "0.0823175, 0.081979, 0.081084, 0.078858, 0.0739155, 0.0651618, 0.0542129" \
           );
         }
       }

@@ -156,13 +156,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.000531969, 0.000589445, 0.000685832, 0.000791045, 0.000862421, 0.00089265, 0.000887316", \
-            "0.000244669, 0.000321507, 0.000461346, 0.000638472, 0.000780712, 0.00085402, 0.000868825", \
-            "-0.000128329, -3.62877e-05, 0.000139551, 0.000395438, 0.000639471, 0.000786701, 0.000839362", \
-            "-0.000227174, -0.000169971, -3.91909e-05, 0.000203376, 0.000493278, 0.000699006, 0.000799709", \
-            "0.000994936, 0.000925756, 0.000812769, 0.000711029, 0.000721865, 0.000797904, 0.000829852", \
-            "0.00602532, 0.00574766, 0.00515271, 0.00412766, 0.00293815, 0.00201615, 0.00143246", \
-            "0.020184, 0.0196545, 0.018442, 0.0160209, 0.0122149, 0.00803617, 0.00478359" \
+            "0.000579053, 0.000636473, 0.000732753, 0.000837775, 0.000908947, 0.000938972, 0.000933437", \
+            "0.00029175, 0.000368543, 0.000508264, 0.000685201, 0.000827228, 0.000900342, 0.000914942", \
+            "-8.80227e-05, 2.73796e-06, 0.000181213, 0.00044217, 0.000685986, 0.000833025, 0.000885478", \
+            "-0.000208444, -0.000151468, -1.84202e-05, 0.000226636, 0.000527141, 0.000745329, 0.000845829", \
+            "0.00100976, 0.000940204, 0.000825007, 0.000722216, 0.00073699, 0.000823481, 0.00087273", \
+            "0.0060404, 0.00576201, 0.00516632, 0.00414083, 0.00294933, 0.00202699, 0.00145603", \
+            "0.0201992, 0.01967, 0.0184581, 0.016039, 0.0122363, 0.00805926, 0.00480905" \
           );
         }
         rise_power (power_outputs_1) {
@@ -173,13 +173,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0215353, 0.0217365, 0.0220757, 0.0224627, 0.0227491, 0.0229054, 0.022972", \
-            "0.0210609, 0.0212787, 0.0217177, 0.0223154, 0.0228458, 0.0231581, 0.0233001", \
-            "0.0206963, 0.0208632, 0.0212355, 0.0218917, 0.0226515, 0.0232011, 0.0234822", \
-            "0.0208967, 0.0209626, 0.0211361, 0.0215563, 0.022277, 0.0230098, 0.0234747", \
-            "0.0227579, 0.0227039, 0.0226055, 0.0224965, 0.0225804, 0.0229889, 0.0234428", \
-            "0.0286164, 0.0284512, 0.0280697, 0.0273056, 0.0261286, 0.0249812, 0.0243573", \
-            "0.0436895, 0.0434031, 0.0427329, 0.0412824, 0.0385638, 0.0344773, 0.0301741" \
+            "0.0216764, 0.0218773, 0.0222159, 0.0226021, 0.022887, 0.023035, 0.023094", \
+            "0.0211844, 0.0214013, 0.0218242, 0.022417, 0.0229412, 0.0232489, 0.0233847", \
+            "0.020782, 0.0209476, 0.0213182, 0.0219714, 0.0227281, 0.0232754, 0.0235509", \
+            "0.0209576, 0.0210246, 0.0212017, 0.0216235, 0.0223444, 0.0230759, 0.0235359", \
+            "0.0227944, 0.0227425, 0.0226479, 0.0225469, 0.02264, 0.0230507, 0.0235001", \
+            "0.0286411, 0.0284772, 0.0280977, 0.0273386, 0.0261717, 0.0250368, 0.0244112", \
+            "0.0437101, 0.0434237, 0.0427541, 0.0413057, 0.0385928, 0.034517, 0.0302225" \
           );
         }
       }
@@ -193,13 +193,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.000906288, 0.000958562, 0.00103872, 0.00111391, 0.00115923, 0.00117543, 0.00116394", \
-            "0.000675691, 0.000743788, 0.000860512, 0.000994728, 0.00109532, 0.00114418, 0.00114777", \
-            "0.000279506, 0.000368091, 0.000532632, 0.000756679, 0.000963798, 0.00108218, 0.00111989", \
-            "-0.000125259, -4.26572e-05, 0.000132417, 0.000431399, 0.000750126, 0.000966222, 0.00106811", \
-            "0.000440255, 0.000438665, 0.000455338, 0.000548525, 0.000750529, 0.000953913, 0.00105307", \
-            "0.00462157, 0.00443697, 0.00404733, 0.00336861, 0.00257714, 0.00197648, 0.00157331", \
-            "0.0184163, 0.017958, 0.0169131, 0.0148335, 0.0115426, 0.00785058, 0.00491417" \
+            "0.00095337, 0.00100559, 0.00108564, 0.00116064, 0.00120574, 0.00122175, 0.00121006", \
+            "0.000722773, 0.000790818, 0.000907429, 0.00104147, 0.00114184, 0.0011905, 0.00119388", \
+            "0.000313882, 0.00040179, 0.000570259, 0.000803409, 0.00101032, 0.00112851, 0.00116601", \
+            "-0.000103904, -2.17605e-05, 0.000155318, 0.000452053, 0.000782084, 0.00101254, 0.00111422", \
+            "0.000457907, 0.000454612, 0.000470258, 0.000560097, 0.000764583, 0.000977856, 0.00109565", \
+            "0.0046373, 0.00445314, 0.00406266, 0.00338334, 0.00259012, 0.0019869, 0.00159844", \
+            "0.0184301, 0.0179718, 0.016927, 0.0148479, 0.0115682, 0.00787698, 0.00494012" \
           );
         }
         rise_power (power_outputs_1) {
@@ -210,13 +210,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0314385, 0.0314975, 0.0316143, 0.03179, 0.0319966, 0.0321843, 0.0323483", \
-            "0.0310905, 0.0311798, 0.0313566, 0.031633, 0.0319332, 0.0321862, 0.0323757", \
-            "0.0305606, 0.0306609, 0.0308734, 0.0312456, 0.0316969, 0.0320798, 0.0323448", \
-            "0.0303682, 0.0304268, 0.0305753, 0.030888, 0.0313795, 0.0318882, 0.0322623", \
-            "0.0318673, 0.0318388, 0.0317845, 0.0317251, 0.031768, 0.0319976, 0.0322894", \
-            "0.0375952, 0.0374543, 0.0371354, 0.036496, 0.0354195, 0.0342102, 0.0333981", \
-            "0.0529581, 0.0527172, 0.0521212, 0.0507852, 0.04821, 0.044126, 0.0395931" \
+            "0.0318792, 0.0319283, 0.0320248, 0.0321694, 0.0323349, 0.0324898, 0.0326226", \
+            "0.0315018, 0.0315789, 0.0317328, 0.031972, 0.0322331, 0.0324514, 0.0326137", \
+            "0.03095, 0.0310387, 0.0312291, 0.0315651, 0.031979, 0.0323293, 0.0325664", \
+            "0.0307587, 0.0308083, 0.0309337, 0.0312091, 0.0316586, 0.0321323, 0.0324771", \
+            "0.0322665, 0.0322292, 0.0321534, 0.0320572, 0.0320539, 0.0322434, 0.0325034", \
+            "0.0380426, 0.0378981, 0.0375591, 0.0368607, 0.0357166, 0.0344642, 0.0336146", \
+            "0.0534532, 0.0532071, 0.0526067, 0.0512521, 0.0485717, 0.04439, 0.0398156" \
           );
         }
       }
@@ -230,13 +230,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "-0.00131167, -0.00118302, -0.000963915, -0.000748076, -0.000634141, -0.000588703, -0.000587549", \
-            "-0.00170742, -0.00156317, -0.00130108, -0.000988647, -0.000761141, -0.000644864, -0.000610759", \
-            "-0.00238233, -0.00223005, -0.00192407, -0.00146993, -0.00103879, -0.000774448, -0.000665629", \
-            "-0.00308477, -0.00296286, -0.00268611, -0.00218075, -0.00154729, -0.00104289, -0.000785577", \
-            "-0.00258574, -0.00256987, -0.00251014, -0.00231131, -0.00186041, -0.00131353, -0.000931251", \
-            "0.002749, 0.00256241, 0.00214876, 0.00142254, 0.000536443, -4.28461e-05, -0.00030766", \
-            "0.0214787, 0.0209917, 0.0198648, 0.0175439, 0.0136281, 0.00882513, 0.00483824" \
+            "-0.00126459, -0.00113599, -0.000916994, -0.000701347, -0.000587622, -0.000542376, -0.000541394", \
+            "-0.00166033, -0.00151614, -0.00125416, -0.00094192, -0.000714625, -0.000598539, -0.000564629", \
+            "-0.00233524, -0.00218301, -0.00187715, -0.00142319, -0.000992271, -0.000728122, -0.000619496", \
+            "-0.00305803, -0.00293574, -0.00265941, -0.00214742, -0.00150077, -0.000996561, -0.000739449", \
+            "-0.00256541, -0.00255087, -0.00249435, -0.00229564, -0.00183777, -0.00127363, -0.000885121", \
+            "0.00276354, 0.00257813, 0.00216988, 0.00144294, 0.000555777, -2.87413e-05, -0.000288135", \
+            "0.0214832, 0.0209962, 0.0198697, 0.0175495, 0.0136432, 0.00887099, 0.00488224" \
           );
         }
         rise_power (power_outputs_1) {
@@ -247,13 +247,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0424652, 0.0425194, 0.0426577, 0.0429413, 0.0433651, 0.0438189, 0.0442296", \
-            "0.0422303, 0.0422796, 0.0423981, 0.0426669, 0.0430872, 0.0435418, 0.0439543", \
-            "0.0418883, 0.0419323, 0.0420462, 0.0423261, 0.0427827, 0.0432728, 0.0437052", \
-            "0.0420223, 0.042029, 0.0420711, 0.0422603, 0.0426525, 0.0431319, 0.0435695", \
-            "0.0443285, 0.0442404, 0.0440583, 0.0438161, 0.0436568, 0.0436535, 0.0437925", \
-            "0.0522392, 0.0520397, 0.0515642, 0.0506045, 0.049093, 0.0472497, 0.0457531", \
-            "0.0732699, 0.0729587, 0.0722062, 0.0704695, 0.0669744, 0.0614533, 0.0550008" \
+            "0.0436309, 0.043664, 0.0437461, 0.0439159, 0.0441859, 0.0445051, 0.0448178", \
+            "0.0432726, 0.0433088, 0.0433911, 0.0435678, 0.0438499, 0.0441785, 0.0444956", \
+            "0.0428863, 0.0429229, 0.0430088, 0.0432052, 0.043526, 0.0438898, 0.0442269", \
+            "0.0430162, 0.0430219, 0.043047, 0.043157, 0.043406, 0.0437485, 0.0440859", \
+            "0.0452818, 0.0452022, 0.0450292, 0.0447468, 0.0444465, 0.0442872, 0.0443129", \
+            "0.0532007, 0.0530089, 0.0525488, 0.0515773, 0.0499302, 0.0479193, 0.0462897", \
+            "0.0743159, 0.0740073, 0.0732474, 0.0714979, 0.067925, 0.062179, 0.0555675" \
           );
         }
       }

@@ -132,13 +132,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00132795, 0.00352691, 0.00936712, 0.0248782, 0.066074, 0.175486" \
           );
           values ( \
-            "-0.004404, -0.00425346, -0.00401451, -0.00380135, -0.00368022, -0.00363536, -0.00364367", \
-            "-0.00475372, -0.00455314, -0.00419711, -0.00379422, -0.00350334, -0.003362, -0.0033283", \
-            "-0.00541622, -0.00521142, -0.00478338, -0.00413144, -0.00353641, -0.00318355, -0.00304628", \
-            "-0.00583041, -0.00572447, -0.00545056, -0.00485882, -0.00402548, -0.00335555, -0.00301609", \
-            "-0.00416148, -0.00425133, -0.00440863, -0.00451272, -0.00426041, -0.00366699, -0.00316837", \
-            "0.00411128, 0.00377534, 0.0030163, 0.00159762, -0.000287661, -0.00176928, -0.00242927", \
-            "0.030615, 0.0300319, 0.0286369, 0.0256445, 0.0202454, 0.0128715, 0.00603128" \
+            "-0.00437034, -0.00422354, -0.00398962, -0.00377978, -0.00365994, -0.0036156, -0.00362421", \
+            "-0.00472004, -0.00452322, -0.00417223, -0.00377265, -0.00348307, -0.00334224, -0.00330884", \
+            "-0.00539689, -0.00519135, -0.0047585, -0.00410986, -0.00351614, -0.00316379, -0.00302683", \
+            "-0.00582133, -0.00571508, -0.00543879, -0.00484226, -0.0040052, -0.00333579, -0.00299664", \
+            "-0.00415743, -0.00424759, -0.00440446, -0.0045064, -0.00424862, -0.00364808, -0.00314891", \
+            "0.00411226, 0.00377645, 0.00301767, 0.00159975, -0.000282672, -0.00175635, -0.00240982", \
+            "0.0306145, 0.0300314, 0.0286366, 0.0256443, 0.0202456, 0.0128909, 0.00605053" \
           );
         }
         rise_power (power_outputs_1) {
@@ -149,13 +149,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00132795, 0.00352691, 0.00936712, 0.0248782, 0.066074, 0.175486" \
           );
           values ( \
-            "0.0188, 0.0188532, 0.0189316, 0.0190064, 0.0190536, 0.019076, 0.0190831", \
-            "0.0185892, 0.0186704, 0.0188094, 0.0189558, 0.0190602, 0.0191161, 0.0191365", \
-            "0.0184173, 0.0184838, 0.0186209, 0.018822, 0.0190038, 0.0191101, 0.0191552", \
-            "0.0189188, 0.018896, 0.0188765, 0.0188975, 0.0189956, 0.0190981, 0.0191566", \
-            "0.0216926, 0.0215581, 0.0212523, 0.0207269, 0.0201022, 0.0196383, 0.0193924", \
-            "0.0309298, 0.0306584, 0.0300184, 0.0287095, 0.0265287, 0.0238593, 0.0216298", \
-            "0.0582262, 0.057826, 0.0568436, 0.0546507, 0.0503816, 0.0434765, 0.034936" \
+            "0.0190206, 0.0190712, 0.0191446, 0.0192117, 0.0192518, 0.019269, 0.0192669", \
+            "0.0187483, 0.018828, 0.0189607, 0.0191043, 0.019202, 0.0192486, 0.0192586", \
+            "0.0185191, 0.0185871, 0.0187252, 0.0189246, 0.0191025, 0.0192045, 0.0192408", \
+            "0.0189756, 0.0189592, 0.018947, 0.0189789, 0.0190791, 0.0191797, 0.019229", \
+            "0.0217267, 0.0215953, 0.0212948, 0.0207783, 0.0201697, 0.0197131, 0.0194597", \
+            "0.0309537, 0.0306837, 0.0300463, 0.0287416, 0.0265708, 0.0239169, 0.0216915", \
+            "0.0582457, 0.0578457, 0.0568641, 0.054673, 0.050408, 0.0435104, 0.0349765" \
           );
         }
       }
@@ -169,13 +169,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00132795, 0.00352691, 0.00936712, 0.0248782, 0.066074, 0.175486" \
           );
           values ( \
-            "3.56614e-05, 5.53157e-05, 0.000110941, 0.000242339, 0.000424068, 0.000586536, 0.000700655", \
-            "-0.0002954, -0.000287362, -0.00026741, -0.000139157, 6.01671e-05, 0.000233053, 0.00035196", \
-            "-0.000724448, -0.000736629, -0.000678473, -0.000528099, -0.000402147, -0.000171285, -2.33922e-05", \
-            "-0.00121128, -0.00118898, -0.00112155, -0.000937598, -0.00071137, -0.000485453, -0.000270876", \
-            "0.000350828, 0.000302244, 0.000185847, -4.10227e-06, -0.000181496, -0.00024504, -0.00025651", \
-            "0.00977629, 0.00953493, 0.0089584, 0.00774049, 0.00572569, 0.00345972, 0.00166682", \
-            "0.0422813, 0.0418255, 0.040686, 0.038045, 0.0327611, 0.0244318, 0.0150358" \
+            "0.000493577, 0.000506123, 0.000536872, 0.000601281, 0.000693348, 0.000779247, 0.000824347", \
+            "0.000107859, 0.000121438, 0.000149888, 0.000225171, 0.00033176, 0.000426539, 0.000475751", \
+            "-0.00046881, -0.000453799, -0.000387505, -0.000258545, -0.000123866, 2.42887e-05, 0.000100833", \
+            "-0.00098266, -0.000955356, -0.000884068, -0.000719674, -0.000496911, -0.00028415, -0.000145622", \
+            "0.000570369, 0.000510635, 0.000380324, 0.000173039, -2.0136e-05, -0.000106558, -0.000130072", \
+            "0.0100366, 0.00979184, 0.00920321, 0.00796319, 0.00590804, 0.00357792, 0.00176494", \
+            "0.0425491, 0.0420933, 0.0409539, 0.0383129, 0.0330131, 0.0246303, 0.0151562" \
           );
         }
         rise_power (power_outputs_1) {
@@ -186,13 +186,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00132795, 0.00352691, 0.00936712, 0.0248782, 0.066074, 0.175486" \
           );
           values ( \
-            "0.0275526, 0.027611, 0.0277009, 0.0277921, 0.0278528, 0.0278822, 0.0278921", \
-            "0.0271949, 0.0272897, 0.0274469, 0.0276521, 0.0277899, 0.0278679, 0.0278981", \
-            "0.0268454, 0.0269295, 0.0271103, 0.0273932, 0.0276712, 0.0278427, 0.0279199", \
-            "0.0267247, 0.0267572, 0.0268453, 0.0270475, 0.0273797, 0.027688, 0.0278658", \
-            "0.0288392, 0.0287482, 0.0285516, 0.0282392, 0.0279401, 0.0278477, 0.0279028", \
-            "0.0398568, 0.0395897, 0.0389613, 0.0376538, 0.0354569, 0.0327403, 0.0304561", \
-            "0.0740539, 0.073637, 0.0726169, 0.0702986, 0.0657133, 0.0581482, 0.0483113" \
+            "0.0277733, 0.027829, 0.0279138, 0.0279974, 0.0280509, 0.0280751, 0.028076", \
+            "0.0274155, 0.0275036, 0.0276592, 0.0278415, 0.0279752, 0.0280428, 0.0280627", \
+            "0.0269896, 0.0270738, 0.0272512, 0.0275272, 0.0277963, 0.0279616, 0.028029", \
+            "0.0268115, 0.0268475, 0.0269384, 0.0271441, 0.0274731, 0.0277787, 0.0279477", \
+            "0.0288855, 0.0287975, 0.0286053, 0.0283017, 0.0280132, 0.027926, 0.0279727", \
+            "0.0398893, 0.0396226, 0.0389961, 0.037693, 0.0355045, 0.0328003, 0.0305188", \
+            "0.0740797, 0.0736629, 0.0726433, 0.0703266, 0.0657449, 0.058187, 0.0483533" \
           );
         }
       }

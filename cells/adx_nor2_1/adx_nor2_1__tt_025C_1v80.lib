@@ -132,13 +132,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00117928, 0.0027814, 0.00656009, 0.0154724, 0.0364924, 0.0860695" \
           );
           values ( \
-            "-0.00609135, -0.00590491, -0.00559672, -0.00525161, -0.00499406, -0.00485067, -0.00478716", \
-            "-0.00653502, -0.00631039, -0.00591053, -0.00538582, -0.00492157, -0.00461841, -0.00446668", \
-            "-0.00714773, -0.00694091, -0.00652703, -0.00586407, -0.00512458, -0.00456467, -0.00424753", \
-            "-0.00747316, -0.00735276, -0.00707744, -0.00652408, -0.00568404, -0.00485288, -0.00429462", \
-            "-0.00626564, -0.00630985, -0.00635475, -0.00629096, -0.00590786, -0.00520255, -0.00451056", \
-            "-0.000687859, -0.000954232, -0.00147992, -0.0023536, -0.00334815, -0.00396381, -0.00403753", \
-            "0.0149277, 0.0144339, 0.0133832, 0.0113733, 0.0081203, 0.0041491, 0.000796239" \
+            "-0.00604683, -0.00586454, -0.00556322, -0.00522385, -0.00496897, -0.00482662, -0.00476356", \
+            "-0.00649024, -0.00626999, -0.00587701, -0.00535806, -0.00489648, -0.00459436, -0.00444309", \
+            "-0.0071238, -0.00691486, -0.00649802, -0.0058363, -0.00509949, -0.00454063, -0.00422393", \
+            "-0.00746061, -0.00733896, -0.00706168, -0.00650276, -0.00565894, -0.00482883, -0.00427102", \
+            "-0.0062594, -0.00630261, -0.0063465, -0.00627982, -0.00588988, -0.0051785, -0.00448696", \
+            "-0.000685318, -0.000951396, -0.00147645, -0.00234627, -0.00334023, -0.00394792, -0.00401393", \
+            "0.0149282, 0.0144345, 0.013384, 0.0113745, 0.00812236, 0.00416812, 0.000817658" \
           );
         }
         rise_power (power_outputs_1) {
@@ -149,13 +149,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00117928, 0.0027814, 0.00656009, 0.0154724, 0.0364924, 0.0860695" \
           );
           values ( \
-            "0.0237289, 0.0238146, 0.0239478, 0.0240956, 0.0242127, 0.0242818, 0.0243168", \
-            "0.0234928, 0.0235928, 0.0237732, 0.0239896, 0.0241826, 0.0243065, 0.0243677", \
-            "0.0233924, 0.023459, 0.0235935, 0.0238119, 0.0240593, 0.024248, 0.0243555", \
-            "0.024035, 0.0240166, 0.0239931, 0.0240048, 0.0241015, 0.0242401, 0.0243484", \
-            "0.0265434, 0.0264223, 0.0261776, 0.0257739, 0.025285, 0.0248905, 0.0246664", \
-            "0.0333359, 0.0331066, 0.0326124, 0.0316811, 0.0302059, 0.0283837, 0.0267395", \
-            "0.0499287, 0.0495877, 0.0488436, 0.0473365, 0.0446421, 0.0405326, 0.0355205" \
+            "0.024011, 0.0240937, 0.0242208, 0.0243591, 0.0244628, 0.0245211, 0.0245476", \
+            "0.0236775, 0.0237771, 0.0239472, 0.0241622, 0.0243488, 0.024465, 0.0245221", \
+            "0.0235223, 0.0235912, 0.0237277, 0.0239461, 0.0241903, 0.0243754, 0.0244789", \
+            "0.0241186, 0.0241051, 0.0240906, 0.0241154, 0.0242156, 0.024353, 0.0244587", \
+            "0.0265967, 0.0264801, 0.0262413, 0.0258491, 0.0253771, 0.0249938, 0.0247698", \
+            "0.0333748, 0.0331483, 0.0326577, 0.0317325, 0.0302697, 0.0284658, 0.0268365", \
+            "0.0499615, 0.0496213, 0.0488786, 0.0473754, 0.044687, 0.0405896, 0.0355956" \
           );
         }
       }
@@ -169,13 +169,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00117928, 0.0027814, 0.00656009, 0.0154724, 0.0364924, 0.0860695" \
           );
           values ( \
-            "-0.000666701, -0.000646085, -0.000597917, -0.000487375, -0.000310177, -0.000126373, 2.19651e-05", \
-            "-0.00104684, -0.00102893, -0.000991956, -0.000931242, -0.000752454, -0.000546279, -0.000385271", \
-            "-0.00160254, -0.00156617, -0.00149295, -0.00137579, -0.00123704, -0.00100687, -0.000799998", \
-            "-0.00202334, -0.00200249, -0.00193747, -0.00178971, -0.00158498, -0.00135816, -0.00110708", \
-            "-0.000940294, -0.000980558, -0.00104649, -0.00112229, -0.00118255, -0.00117426, -0.00111233", \
-            "0.00511126, 0.00493312, 0.00454451, 0.00380607, 0.00269199, 0.00146504, 0.000436796", \
-            "0.0235814, 0.0232143, 0.0224045, 0.0207321, 0.0176956, 0.0132403, 0.00837355" \
+            "-0.000144256, -0.000130422, -0.000101558, -4.59044e-05, 3.86641e-05, 0.000135142, 0.000221507", \
+            "-0.000620761, -0.000601049, -0.000563306, -0.000503158, -0.000399057, -0.000282746, -0.000184957", \
+            "-0.00127654, -0.00124071, -0.00117027, -0.00105442, -0.000908899, -0.000738471, -0.000597876", \
+            "-0.00175376, -0.00172773, -0.00166241, -0.00152565, -0.00132369, -0.00110099, -0.000900927", \
+            "-0.000693151, -0.000732554, -0.000805049, -0.000899395, -0.000969808, -0.000965498, -0.000905908", \
+            "0.00540267, 0.00521694, 0.00481965, 0.00406281, 0.00291861, 0.00165008, 0.000601476", \
+            "0.0239352, 0.0235674, 0.0227502, 0.0210645, 0.0180043, 0.0135069, 0.00857987" \
           );
         }
         rise_power (power_outputs_1) {
@@ -186,13 +186,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00117928, 0.0027814, 0.00656009, 0.0154724, 0.0364924, 0.0860695" \
           );
           values ( \
-            "0.0351684, 0.0352619, 0.0354136, 0.0355915, 0.035737, 0.0358259, 0.03587", \
-            "0.0347432, 0.0348558, 0.0350573, 0.0353343, 0.0355977, 0.0357751, 0.0358688", \
-            "0.0343861, 0.0344721, 0.0346531, 0.034958, 0.0353333, 0.0356405, 0.035825", \
-            "0.034285, 0.0343254, 0.0344133, 0.0346091, 0.0349555, 0.0353657, 0.0356818", \
-            "0.0359399, 0.0358772, 0.0357587, 0.0355855, 0.035441, 0.0354684, 0.0356492", \
-            "0.0435693, 0.043364, 0.0429263, 0.0420907, 0.0407669, 0.0391449, 0.0377358", \
-            "0.064013, 0.0636852, 0.0629693, 0.0614998, 0.0587928, 0.0545271, 0.0490786" \
+            "0.0354505, 0.0355409, 0.0356866, 0.0358555, 0.0359913, 0.0360726, 0.0361111", \
+            "0.0349915, 0.0351006, 0.035295, 0.0355618, 0.0358134, 0.0359812, 0.0360679", \
+            "0.0345701, 0.0346576, 0.034835, 0.0351347, 0.0355006, 0.0358014, 0.0359795", \
+            "0.0344117, 0.0344531, 0.0345465, 0.0347447, 0.0350889, 0.0354952, 0.0358072", \
+            "0.0360181, 0.0359565, 0.0358441, 0.0356795, 0.0355459, 0.0355793, 0.0357593", \
+            "0.0436233, 0.0434199, 0.042985, 0.042156, 0.0408413, 0.0392336, 0.0378347", \
+            "0.0640578, 0.0637307, 0.0630159, 0.0615498, 0.0588484, 0.054593, 0.0491576" \
           );
         }
       }

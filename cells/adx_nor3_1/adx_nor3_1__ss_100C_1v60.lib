@@ -156,13 +156,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00122105, 0.00298191, 0.00728212, 0.0177836, 0.0434293, 0.106059" \
           );
           values ( \
-            "-0.00601118, -0.00585989, -0.00557825, -0.00521772, -0.00495089, -0.00482017, -0.00478987", \
-            "-0.00638645, -0.00620504, -0.0058477, -0.00532053, -0.00482254, -0.00449734, -0.00435646", \
-            "-0.0071716, -0.0069379, -0.0065831, -0.00587478, -0.00499438, -0.00426806, -0.00385985", \
-            "-0.0079414, -0.0078103, -0.00751529, -0.00689319, -0.00582934, -0.00462841, -0.00375971", \
-            "-0.00710199, -0.00710251, -0.00708232, -0.00695718, -0.00648681, -0.00547923, -0.00430145", \
-            "0.000247468, 5.35055e-05, -0.000368512, -0.0011678, -0.0023455, -0.00343324, -0.00377242", \
-            "0.0269206, 0.0265133, 0.02558, 0.0235893, 0.0198482, 0.0141465, 0.00773505" \
+            "-0.00592646, -0.00578, -0.00551005, -0.00516619, -0.00491048, -0.00478397, -0.00475532", \
+            "-0.00630216, -0.00612543, -0.00577936, -0.00526897, -0.00478212, -0.00446114, -0.00432191", \
+            "-0.00711034, -0.00692216, -0.00652282, -0.00582322, -0.00495396, -0.00423186, -0.00382531", \
+            "-0.00791626, -0.00778774, -0.00748838, -0.00685573, -0.00578892, -0.0045922, -0.00372516", \
+            "-0.00709182, -0.00709264, -0.00707222, -0.00694463, -0.00647002, -0.00545677, -0.0042669", \
+            "0.000249192, 5.53842e-05, -0.000365252, -0.00116377, -0.0023369, -0.00341578, -0.00373787", \
+            "0.0269185, 0.0265113, 0.0255784, 0.0235882, 0.0198479, 0.0141639, 0.00776935" \
           );
         }
         rise_power (power_outputs_1) {
@@ -173,13 +173,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00122105, 0.00298191, 0.00728212, 0.0177836, 0.0434293, 0.106059" \
           );
           values ( \
-            "0.030067, 0.0300885, 0.0301272, 0.0301794, 0.0302309, 0.030268, 0.0302883", \
-            "0.0299365, 0.029992, 0.0300616, 0.0301708, 0.0302641, 0.0303298, 0.030366", \
-            "0.0299695, 0.030004, 0.0300698, 0.0301787, 0.0303042, 0.0304033, 0.0304605", \
-            "0.0303694, 0.0303616, 0.0303548, 0.0303596, 0.0304002, 0.0304623, 0.030508", \
-            "0.0329203, 0.0328256, 0.0326253, 0.0322637, 0.0317669, 0.0312776, 0.0309413", \
-            "0.0421548, 0.0419389, 0.0414584, 0.0404711, 0.0387708, 0.0364774, 0.0341755", \
-            "0.0703655, 0.0700261, 0.06925, 0.0675401, 0.0641695, 0.0585299, 0.0509849" \
+            "0.0305479, 0.0305669, 0.0306, 0.0306415, 0.0306774, 0.0306988, 0.0307062", \
+            "0.0303798, 0.0304113, 0.0304694, 0.0305492, 0.0306244, 0.0306734, 0.0306952", \
+            "0.030204, 0.0302382, 0.0303073, 0.0304165, 0.0305373, 0.030628, 0.0306754", \
+            "0.0305143, 0.0305121, 0.0305168, 0.0305383, 0.030587, 0.0306452, 0.0306842", \
+            "0.0330079, 0.0329156, 0.0327252, 0.032378, 0.0319047, 0.0314384, 0.0311015", \
+            "0.0422143, 0.0419996, 0.0415237, 0.0405448, 0.0388588, 0.0365896, 0.0343181", \
+            "0.0704114, 0.0700728, 0.0692988, 0.0675924, 0.0642288, 0.0586017, 0.0510763" \
           );
         }
       }
@@ -193,13 +193,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00122105, 0.00298191, 0.00728212, 0.0177836, 0.0434293, 0.106059" \
           );
           values ( \
-            "0.000794417, 0.000819672, 0.000878806, 0.000992409, 0.00116171, 0.00134259, 0.0014885", \
-            "0.000681745, 0.000713638, 0.000784529, 0.000920587, 0.0011165, 0.00131985, 0.0014791", \
-            "0.000419691, 0.000468332, 0.000501593, 0.000620056, 0.000853972, 0.00117307, 0.00140906", \
-            "-0.000599946, -0.000554627, -0.000448087, -0.000217272, 0.000172306, 0.000669523, 0.00114274", \
-            "-0.000602142, -0.000593718, -0.000562428, -0.000517855, -0.00027798, 0.000204426, 0.000754838", \
-            "0.00612187, 0.00600154, 0.00573486, 0.00518659, 0.0042461, 0.00307977, 0.0021807", \
-            "0.0340082, 0.0337103, 0.0330488, 0.0315514, 0.0284977, 0.0232341, 0.0163946" \
+            "0.00131357, 0.0013283, 0.0013604, 0.00142057, 0.00151037, 0.00160378, 0.00165995", \
+            "0.00120786, 0.00122844, 0.00127207, 0.00135292, 0.00146755, 0.00158195, 0.00165077", \
+            "0.000779843, 0.000819111, 0.000876205, 0.00100456, 0.00121142, 0.00143773, 0.00158127", \
+            "-0.000293978, -0.000246912, -0.000138737, 8.89803e-05, 0.000471791, 0.00094085, 0.00131645", \
+            "-0.000338011, -0.000332473, -0.000310984, -0.000252617, -3.98037e-05, 0.000397146, 0.00091011", \
+            "0.00638977, 0.00626809, 0.00599201, 0.00542167, 0.00444063, 0.00323692, 0.00231867", \
+            "0.0343191, 0.034035, 0.0333644, 0.0318587, 0.0287747, 0.0234602, 0.0165348" \
           );
         }
         rise_power (power_outputs_1) {
@@ -210,13 +210,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00122105, 0.00298191, 0.00728212, 0.0177836, 0.0434293, 0.106059" \
           );
           values ( \
-            "0.0422877, 0.0423002, 0.0423232, 0.0423567, 0.0423923, 0.0424203, 0.0424362", \
-            "0.0422128, 0.0422564, 0.0422767, 0.0423558, 0.0424216, 0.0424789, 0.0425104", \
-            "0.0421297, 0.0421645, 0.0422415, 0.0423309, 0.0424554, 0.042551, 0.0426092", \
-            "0.0420178, 0.0420356, 0.0420813, 0.042176, 0.042326, 0.0424805, 0.0425841", \
-            "0.0433522, 0.0433084, 0.0432139, 0.0430575, 0.0428736, 0.0427534, 0.0427172", \
-            "0.0524907, 0.0523027, 0.0518842, 0.0510189, 0.0495282, 0.0475497, 0.0456256", \
-            "0.0833983, 0.0830828, 0.0823514, 0.0807342, 0.0774822, 0.0718772, 0.0641597" \
+            "0.0427686, 0.0427786, 0.042796, 0.0428188, 0.0428388, 0.0428509, 0.0428538", \
+            "0.0426334, 0.042654, 0.0426918, 0.0427448, 0.0427959, 0.0428297, 0.0428441", \
+            "0.0424034, 0.0424339, 0.0424942, 0.0425903, 0.0426975, 0.0427786, 0.0428208", \
+            "0.0422138, 0.0422355, 0.0422841, 0.042381, 0.0425277, 0.0426743, 0.0427697", \
+            "0.0434655, 0.0434243, 0.0433359, 0.0431925, 0.0430279, 0.0429214, 0.0428824", \
+            "0.0525625, 0.0523758, 0.0519611, 0.0511033, 0.049627, 0.0476702, 0.0457701", \
+            "0.0834536, 0.0831385, 0.0824089, 0.0807939, 0.0775495, 0.071957, 0.0642575" \
           );
         }
       }
@@ -230,13 +230,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00122105, 0.00298191, 0.00728212, 0.0177836, 0.0434293, 0.106059" \
           );
           values ( \
-            "0.00678596, 0.00679677, 0.00681972, 0.00688075, 0.00708802, 0.00756156, 0.00808824", \
-            "0.00622866, 0.00623995, 0.00626387, 0.00632635, 0.00653783, 0.00701396, 0.0075421", \
-            "0.0062837, 0.00619252, 0.00626542, 0.00617291, 0.00617603, 0.006322, 0.00677551", \
-            "0.00557498, 0.00559334, 0.00564561, 0.00573389, 0.00587526, 0.00597533, 0.00609046", \
-            "0.00625303, 0.00625124, 0.00623054, 0.00618085, 0.00609059, 0.00613154, 0.00624548", \
-            "0.0148563, 0.0147406, 0.0144472, 0.0138351, 0.012703, 0.0110641, 0.00929705", \
-            "0.0511239, 0.0508239, 0.0501, 0.0484642, 0.0450289, 0.038836, 0.03009" \
+            "0.00815776, 0.00816691, 0.00818352, 0.00822378, 0.00833012, 0.00854169, 0.00877636", \
+            "0.00761258, 0.00762215, 0.00763924, 0.00767994, 0.00778757, 0.00799805, 0.00823168", \
+            "0.00711949, 0.00708742, 0.00712541, 0.00710804, 0.00714612, 0.00725529, 0.00746938", \
+            "0.0063053, 0.0063199, 0.00635521, 0.0064212, 0.00653278, 0.00664731, 0.00677837", \
+            "0.00687429, 0.00686208, 0.00682893, 0.00676325, 0.00667267, 0.00664352, 0.00667003", \
+            "0.0154748, 0.0153476, 0.0150467, 0.0144029, 0.0132092, 0.0114724, 0.0096376", \
+            "0.0518621, 0.0515548, 0.0508251, 0.0491632, 0.0456769, 0.0393972, 0.0305342" \
           );
         }
         rise_power (power_outputs_1) {
@@ -247,13 +247,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00122105, 0.00298191, 0.00728212, 0.0177836, 0.0434293, 0.106059" \
           );
           values ( \
-            "0.0551637, 0.0551833, 0.0552193, 0.0552704, 0.0553227, 0.0553616, 0.0553832", \
-            "0.0549211, 0.0549576, 0.0550273, 0.0551303, 0.055239, 0.0553191, 0.0553629", \
-            "0.0545792, 0.0546293, 0.0547349, 0.054894, 0.0551151, 0.0552907, 0.0553962", \
-            "0.054343, 0.0543765, 0.054452, 0.0546139, 0.054878, 0.055167, 0.0553865", \
-            "0.0549874, 0.0549718, 0.0549417, 0.0549054, 0.0549162, 0.0550525, 0.0552751", \
-            "0.0647579, 0.064578, 0.0641929, 0.0633859, 0.0619972, 0.0601467, 0.0583422", \
-            "0.105036, 0.104711, 0.10395, 0.102249, 0.0987699, 0.0926073, 0.0837631" \
+            "0.0556446, 0.0556617, 0.055692, 0.0557325, 0.0557692, 0.0557921, 0.0558007", \
+            "0.0554023, 0.0554361, 0.0555, 0.0555924, 0.0556855, 0.0557496, 0.0557804", \
+            "0.0549992, 0.0550451, 0.0551397, 0.0552981, 0.055489, 0.0556435, 0.0557308", \
+            "0.0546026, 0.0546364, 0.0547129, 0.0548687, 0.0551221, 0.0554031, 0.0556059", \
+            "0.0551385, 0.0551251, 0.0551009, 0.0550739, 0.0550944, 0.0552342, 0.0554532", \
+            "0.0648519, 0.0646753, 0.0642925, 0.0634917, 0.0621132, 0.0602785, 0.0584906", \
+            "0.105104, 0.104779, 0.10402, 0.102321, 0.0988476, 0.0926996, 0.0838688" \
           );
         }
       }

@@ -156,13 +156,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00108496, 0.00235427, 0.00510857, 0.0110852, 0.0240539, 0.052195" \
           );
           values ( \
-            "-0.00833569, -0.00815879, -0.00783796, -0.00736563, -0.00688921, -0.00655576, -0.00637153", \
-            "-0.00883324, -0.00863516, -0.00825974, -0.00766266, -0.00696256, -0.00637414, -0.00599005", \
-            "-0.00960109, -0.00940973, -0.00903061, -0.00836532, -0.00741015, -0.00643647, -0.00569225", \
-            "-0.0102463, -0.0101074, -0.00981359, -0.00924219, -0.00828299, -0.00701744, -0.00583704", \
-            "-0.00974861, -0.0097102, -0.00961182, -0.00937187, -0.00882502, -0.00782199, -0.00648382", \
-            "-0.00538629, -0.0054987, -0.00571227, -0.00605765, -0.00646893, -0.00666786, -0.00631318", \
-            "0.00942973, 0.00911913, 0.00849122, 0.00730225, 0.00530909, 0.00259764, -0.000151479" \
+            "-0.00822988, -0.00805473, -0.00774137, -0.00728679, -0.00683037, -0.00650768, -0.00632762", \
+            "-0.00872791, -0.00853051, -0.00816289, -0.00758375, -0.00690371, -0.00632605, -0.00594615", \
+            "-0.00953192, -0.00933673, -0.00895424, -0.00828636, -0.00735129, -0.00638838, -0.00564834", \
+            "-0.0102071, -0.0100659, -0.0097722, -0.00919839, -0.00822973, -0.00696936, -0.00579314", \
+            "-0.00972777, -0.00968863, -0.00958996, -0.0093486, -0.00879662, -0.00777562, -0.0064399", \
+            "-0.0053764, -0.00548876, -0.00570211, -0.00604638, -0.00645425, -0.00664551, -0.00627876", \
+            "0.0094303, 0.00911999, 0.00849247, 0.00730461, 0.00531749, 0.00261631, -0.000132024" \
           );
         }
         rise_power (power_outputs_1) {
@@ -173,13 +173,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00108496, 0.00235427, 0.00510857, 0.0110852, 0.0240539, 0.052195" \
           );
           values ( \
-            "0.0380972, 0.0381339, 0.0381963, 0.0382848, 0.0383817, 0.038463, 0.0385173", \
-            "0.0380246, 0.0380986, 0.038173, 0.0382963, 0.0384229, 0.0385443, 0.0386375", \
-            "0.0380471, 0.0380836, 0.0381533, 0.0382695, 0.0384238, 0.0385768, 0.0386897", \
-            "0.0385988, 0.0385964, 0.0385864, 0.0385863, 0.0386187, 0.0386871, 0.0387601", \
-            "0.0409485, 0.0408647, 0.0407134, 0.0404473, 0.0400774, 0.0396709, 0.0393548", \
-            "0.0477085, 0.047528, 0.0471815, 0.0465242, 0.0454392, 0.0439564, 0.0423431", \
-            "0.0646984, 0.0644265, 0.0638737, 0.0627767, 0.060784, 0.0576142, 0.0533787" \
+            "0.0387076, 0.0387414, 0.0387981, 0.038876, 0.0389566, 0.0390186, 0.0390557", \
+            "0.0384794, 0.0385239, 0.0386021, 0.0387169, 0.0388455, 0.038953, 0.0390218", \
+            "0.0383435, 0.0383828, 0.0384556, 0.0385738, 0.0387265, 0.0388726, 0.0389771", \
+            "0.0388032, 0.0388039, 0.0388074, 0.0388246, 0.0388694, 0.0389391, 0.0390074", \
+            "0.041084, 0.0410063, 0.0408633, 0.0406134, 0.0402663, 0.0398911, 0.0395815", \
+            "0.0478065, 0.0476286, 0.0472885, 0.0466406, 0.0455741, 0.0441168, 0.0425391", \
+            "0.0647765, 0.0645052, 0.0639562, 0.0628647, 0.0608821, 0.0577294, 0.0535203" \
           );
         }
       }
@@ -193,13 +193,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00108496, 0.00235427, 0.00510857, 0.0110852, 0.0240539, 0.052195" \
           );
           values ( \
-            "0.000117123, 0.000145133, 0.000200942, 0.000304531, 0.000465037, 0.000655055, 0.000836225", \
-            "-7.50222e-05, -3.89943e-05, 3.18995e-05, 0.000163287, 0.000361387, 0.000590601, 0.0008022", \
-            "-0.000480741, -0.000455077, -0.000363034, -0.000231092, -9.83688e-06, 0.000332615, 0.000653118", \
-            "-0.00140081, -0.00135293, -0.00125546, -0.00107721, -0.000738155, -0.000280189, 0.000247466", \
-            "-0.00179227, -0.00176615, -0.00170111, -0.00158163, -0.00132412, -0.000865834, -0.000281993", \
-            "0.00176014, 0.00169333, 0.00157013, 0.00135229, 0.00103019, 0.000659912, 0.000531583", \
-            "0.0164224, 0.016221, 0.0158045, 0.0149673, 0.0134312, 0.0110334, 0.00811369" \
+            "0.000702939, 0.000719974, 0.000752739, 0.000811182, 0.000900623, 0.00100946, 0.00111616", \
+            "0.000518363, 0.000543362, 0.000590907, 0.000675702, 0.000801008, 0.00094731, 0.00108315", \
+            "-2.0233e-05, 1.36047e-05, 9.21024e-05, 0.000223083, 0.000429047, 0.000694414, 0.000936431", \
+            "-0.00101926, -0.000971216, -0.000873593, -0.000688909, -0.000364445, 7.53676e-05, 0.000536024", \
+            "-0.00143324, -0.00140971, -0.00135468, -0.00124181, -0.000999458, -0.000566405, -6.69581e-08", \
+            "0.00208608, 0.00201961, 0.00188918, 0.00165673, 0.00130849, 0.000935338, 0.000767245", \
+            "0.0168255, 0.0166207, 0.0161976, 0.0153472, 0.0137897, 0.0113529, 0.00837305" \
           );
         }
         rise_power (power_outputs_1) {
@@ -210,13 +210,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00108496, 0.00235427, 0.00510857, 0.0110852, 0.0240539, 0.052195" \
           );
           values ( \
-            "0.0542705, 0.054292, 0.0543292, 0.0543831, 0.054445, 0.0545003, 0.0545392", \
-            "0.0542315, 0.0542622, 0.0543247, 0.0544058, 0.0545126, 0.0546063, 0.0546711", \
-            "0.0540631, 0.0540919, 0.0541686, 0.0542841, 0.0544355, 0.0545801, 0.0546893", \
-            "0.053946, 0.053968, 0.0540168, 0.0541093, 0.0542632, 0.054454, 0.0546196", \
-            "0.0548921, 0.054868, 0.0548167, 0.0547447, 0.0546733, 0.0546524, 0.0547047", \
-            "0.0607181, 0.0605806, 0.0603172, 0.0598177, 0.0590194, 0.0579728, 0.0569078", \
-            "0.0786245, 0.078374, 0.0778558, 0.076831, 0.0749596, 0.0719714, 0.0680098" \
+            "0.054881, 0.0548995, 0.054931, 0.0549743, 0.0550199, 0.0550558, 0.0550775", \
+            "0.0546758, 0.0547059, 0.0547589, 0.0548365, 0.0549247, 0.0549988, 0.0550469", \
+            "0.0544091, 0.054445, 0.0545119, 0.0546202, 0.0547596, 0.0548926, 0.0549877", \
+            "0.0542232, 0.0542478, 0.0542979, 0.0543931, 0.0545447, 0.0547268, 0.0548838", \
+            "0.055075, 0.0550525, 0.0550099, 0.0549515, 0.0548968, 0.054892, 0.0549434", \
+            "0.0608402, 0.0607049, 0.0604459, 0.0599571, 0.0591749, 0.058152, 0.0571135", \
+            "0.0787186, 0.0784692, 0.0779535, 0.0769338, 0.0750719, 0.0721005, 0.0681638" \
           );
         }
       }
@@ -230,13 +230,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00108496, 0.00235427, 0.00510857, 0.0110852, 0.0240539, 0.052195" \
           );
           values ( \
-            "0.00727608, 0.00728547, 0.00730494, 0.00734909, 0.00745812, 0.00775963, 0.00827547", \
-            "0.00670857, 0.00672542, 0.0067248, 0.0067303, 0.00679868, 0.00710484, 0.00762484", \
-            "0.00646258, 0.00647799, 0.00648804, 0.00651292, 0.00652591, 0.00660568, 0.00679061", \
-            "0.00592592, 0.00594991, 0.00599104, 0.00606399, 0.00612965, 0.00622054, 0.00631823", \
-            "0.00613657, 0.00614453, 0.0061436, 0.00609892, 0.00606998, 0.00614565, 0.00630521", \
-            "0.010915, 0.0108353, 0.0106781, 0.0103763, 0.00985584, 0.00911592, 0.00828036", \
-            "0.0298035, 0.0295886, 0.0291324, 0.0282098, 0.0264697, 0.0235976, 0.019695" \
+            "0.00884304, 0.00885021, 0.00886369, 0.00889231, 0.00895335, 0.00908938, 0.00930703", \
+            "0.0082183, 0.00822826, 0.00823681, 0.00825466, 0.00830592, 0.00844276, 0.0086609", \
+            "0.00754716, 0.00755805, 0.00757037, 0.00759757, 0.0076328, 0.00770798, 0.00783743", \
+            "0.00678107, 0.00679688, 0.00682429, 0.00687626, 0.00694193, 0.00703856, 0.00715456", \
+            "0.00690096, 0.00689907, 0.00688745, 0.00685336, 0.0068244, 0.00685298, 0.00693924", \
+            "0.011647, 0.0115657, 0.011398, 0.0110762, 0.0105245, 0.0097449, 0.00888523", \
+            "0.0306539, 0.0304316, 0.0299673, 0.029026, 0.0272534, 0.0243229, 0.0203357" \
           );
         }
         rise_power (power_outputs_1) {
@@ -247,13 +247,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00108496, 0.00235427, 0.00510857, 0.0110852, 0.0240539, 0.052195" \
           );
           values ( \
-            "0.0711424, 0.0711756, 0.0712337, 0.0713179, 0.0714147, 0.0714992, 0.0715573", \
-            "0.0707899, 0.0708391, 0.0709283, 0.0710662, 0.0712346, 0.0713882, 0.0714958", \
-            "0.0704081, 0.0704651, 0.0705673, 0.0707474, 0.0709977, 0.0712584, 0.0714608", \
-            "0.0701607, 0.0702, 0.0702773, 0.0704315, 0.0706857, 0.0710246, 0.0713438", \
-            "0.070471, 0.0704764, 0.0704782, 0.0705095, 0.0705904, 0.0707942, 0.0711068", \
-            "0.0757867, 0.0756814, 0.0754699, 0.075085, 0.0744709, 0.0736804, 0.0729271", \
-            "0.0979997, 0.0977548, 0.0972532, 0.0962494, 0.0943894, 0.0913443, 0.0871674" \
+            "0.0717529, 0.0717832, 0.0718354, 0.0719091, 0.0719895, 0.0720547, 0.0720956", \
+            "0.0714004, 0.0714467, 0.0715301, 0.0716573, 0.0718095, 0.0719436, 0.0720341", \
+            "0.070939, 0.0709902, 0.071089, 0.0712574, 0.0714891, 0.0717278, 0.0719097", \
+            "0.07053, 0.0705674, 0.0706437, 0.0707902, 0.0710363, 0.0713596, 0.0716673", \
+            "0.0707199, 0.0707234, 0.0707341, 0.0707665, 0.0708573, 0.0710602, 0.0713683", \
+            "0.0759523, 0.0758475, 0.0756418, 0.0752638, 0.0746594, 0.0738838, 0.0731456", \
+            "0.0981257, 0.0978815, 0.0973829, 0.0963834, 0.09453, 0.0914971, 0.0873371" \
           );
         }
       }

@@ -133,13 +133,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0278609, 0.0278488, 0.0279383, 0.0288684, 0.0294614, 0.0298218, 0.0300674", \
-            "0.0281104, 0.0281324, 0.0282166, 0.0285801, 0.0291728, 0.029533, 0.029779", \
-            "0.0275828, 0.0275798, 0.0276662, 0.0278873, 0.0283298, 0.02869, 0.0289373", \
-            "0.0264841, 0.0264971, 0.0265747, 0.0267934, 0.0271973, 0.0275583, 0.0278053", \
-            "0.0265745, 0.0265448, 0.0266033, 0.0268109, 0.0272114, 0.0275772, 0.0278211", \
-            "0.0326834, 0.0326639, 0.0327127, 0.0329047, 0.0332773, 0.0337044, 0.0339691", \
-            "0.0575481, 0.0574861, 0.0574379, 0.0575096, 0.0577104, 0.0579555, 0.058462" \
+            "0.0290511, 0.0290519, 0.029131, 0.0293968, 0.0297431, 0.0300425, 0.030258", \
+            "0.028793, 0.0287951, 0.0288728, 0.0291108, 0.0294558, 0.0297542, 0.0299699", \
+            "0.0279914, 0.0279906, 0.0280684, 0.0282915, 0.0286165, 0.0289129, 0.0291288", \
+            "0.0268872, 0.0268886, 0.0269621, 0.0271803, 0.0274947, 0.0277862, 0.0279989", \
+            "0.0269624, 0.0269514, 0.0270128, 0.0272223, 0.0275356, 0.0278185, 0.0280203", \
+            "0.0332091, 0.033195, 0.0332408, 0.0334278, 0.0337207, 0.0339947, 0.0341879", \
+            "0.0581664, 0.0581042, 0.0580563, 0.058128, 0.0583287, 0.0585487, 0.0587535" \
           );
         }
         rise_power (power_outputs_1) {
@@ -150,13 +150,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0618136, 0.0617569, 0.061953, 0.0621678, 0.0622976, 0.0624393, 0.0625713", \
-            "0.0620231, 0.0619362, 0.0618406, 0.0619221, 0.0620523, 0.062199, 0.0623339", \
-            "0.0618732, 0.0617725, 0.0616275, 0.0616062, 0.0616911, 0.0618288, 0.0619632", \
-            "0.0614242, 0.0613132, 0.0611563, 0.0610689, 0.0611307, 0.061262, 0.0613951", \
-            "0.0616968, 0.0615671, 0.0613677, 0.0612525, 0.0613028, 0.0614321, 0.0615571", \
-            "0.0677653, 0.0676591, 0.0674827, 0.0673288, 0.0674544, 0.0676351, 0.067784", \
-            "0.0921705, 0.0920706, 0.0918912, 0.0916932, 0.0915729, 0.0916326, 0.0917531" \
+            "0.0630624, 0.0629564, 0.0628015, 0.0626563, 0.0626111, 0.0626496, 0.0626916", \
+            "0.0628404, 0.0627348, 0.0625675, 0.0624126, 0.0623668, 0.0624095, 0.0624544", \
+            "0.0624658, 0.0623578, 0.0621862, 0.0620255, 0.0619745, 0.0620156, 0.062061", \
+            "0.0619095, 0.0618006, 0.0616255, 0.061453, 0.0613932, 0.0614301, 0.0614735", \
+            "0.0621545, 0.0620363, 0.061851, 0.0616586, 0.0615802, 0.0616038, 0.0616355", \
+            "0.068238, 0.0681409, 0.0679858, 0.0678255, 0.0677765, 0.067823, 0.0678664", \
+            "0.0923958, 0.0923022, 0.09213, 0.0919362, 0.0918199, 0.0918084, 0.0918217" \
           );
         }
       }
@@ -171,13 +171,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0313818, 0.0314844, 0.0317396, 0.0328893, 0.0334192, 0.0336526, 0.0337628", \
-            "0.0318597, 0.0319203, 0.0321087, 0.0326965, 0.0332307, 0.0334659, 0.0335756", \
-            "0.0318096, 0.0318968, 0.0320539, 0.0324044, 0.0328496, 0.0330919, 0.0332056", \
-            "0.0319154, 0.0319248, 0.0320709, 0.0323707, 0.0327785, 0.0330756, 0.0332204", \
-            "0.0344274, 0.034419, 0.0344368, 0.0345995, 0.0349262, 0.0352956, 0.0354981", \
-            "0.044371, 0.044261, 0.0441225, 0.0440662, 0.0441976, 0.0445205, 0.0448034", \
-            "0.0753089, 0.0750658, 0.0746524, 0.0741674, 0.0738528, 0.0738058, 0.0740626" \
+            "0.0325867, 0.0326691, 0.0328924, 0.033286, 0.0336089, 0.0337772, 0.0338301", \
+            "0.0324313, 0.0325093, 0.0327277, 0.033096, 0.0334215, 0.0335907, 0.0336428", \
+            "0.032119, 0.0321924, 0.0323904, 0.0327271, 0.033044, 0.0332177, 0.033273", \
+            "0.0321716, 0.0322107, 0.0323528, 0.0326456, 0.0329833, 0.0332044, 0.0332883", \
+            "0.034727, 0.034704, 0.0347215, 0.0348763, 0.035167, 0.0354346, 0.0355679", \
+            "0.0446876, 0.0445716, 0.0444255, 0.0443604, 0.0444747, 0.0447015, 0.044881", \
+            "0.0756189, 0.0753694, 0.0749482, 0.0744558, 0.0741351, 0.0740795, 0.0741784" \
           );
         }
         rise_power (power_outputs_1) {
@@ -188,13 +188,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.00312213, 0.00327502, 0.00357663, 0.00388594, 0.00406408, 0.00413191, 0.00415726", \
-            "0.00325422, 0.00327282, 0.00343792, 0.00370317, 0.00387764, 0.00395639, 0.00397073", \
-            "0.00274498, 0.0028215, 0.00291443, 0.00311343, 0.00329364, 0.00335406, 0.00337779", \
-            "0.00203583, 0.00205728, 0.00214837, 0.00232781, 0.0025019, 0.00259218, 0.00262513", \
-            "0.00357879, 0.00353431, 0.00348531, 0.00350488, 0.0035942, 0.00369122, 0.00374675", \
-            "0.0127827, 0.0126467, 0.0124102, 0.0121408, 0.0119761, 0.0119016, 0.011906", \
-            "0.0435703, 0.0433288, 0.0428965, 0.0422484, 0.0414463, 0.0407693, 0.0404017" \
+            "0.00362259, 0.00365629, 0.00376775, 0.00396808, 0.0041247, 0.0041931, 0.0042262", \
+            "0.00342972, 0.00346375, 0.00357459, 0.00377595, 0.00393462, 0.00400354, 0.00403501", \
+            "0.00280247, 0.0028353, 0.00294115, 0.00314096, 0.0033068, 0.00337832, 0.00341166", \
+            "0.00209103, 0.0021136, 0.00219566, 0.00235852, 0.00253005, 0.00262508, 0.00266795", \
+            "0.00362344, 0.00357903, 0.00352939, 0.00353448, 0.00362296, 0.00372524, 0.00379015", \
+            "0.0128299, 0.0126982, 0.0124813, 0.0122154, 0.0120078, 0.0119386, 0.0119497", \
+            "0.0436181, 0.0433766, 0.0429439, 0.0422954, 0.0414927, 0.0408134, 0.0404474" \
           );
         }
       }
@@ -209,13 +209,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0289871, 0.0289766, 0.0291198, 0.0300218, 0.030576, 0.030858, 0.0309989", \
-            "0.0290628, 0.0291026, 0.0292445, 0.0296341, 0.0301887, 0.0304711, 0.0306124", \
-            "0.0287015, 0.0287286, 0.0288692, 0.029159, 0.0295898, 0.0298714, 0.0300123", \
-            "0.0281057, 0.028102, 0.0282486, 0.0285378, 0.0289486, 0.0292301, 0.0293714", \
-            "0.0286694, 0.0286842, 0.0288093, 0.0290618, 0.0294578, 0.0297476, 0.0298931", \
-            "0.0353966, 0.0354028, 0.0354743, 0.0356962, 0.0360754, 0.036413, 0.0365891", \
-            "0.062916, 0.0629073, 0.0628102, 0.0628883, 0.0630956, 0.0633092, 0.0636348" \
+            "0.0299473, 0.0299821, 0.0301212, 0.0304352, 0.0307724, 0.0309839, 0.0310659", \
+            "0.0295806, 0.0296175, 0.0297569, 0.0300495, 0.0303858, 0.0305972, 0.0306794", \
+            "0.0290045, 0.0290396, 0.0291782, 0.0294644, 0.0297891, 0.0299981, 0.0300794", \
+            "0.0283802, 0.0284126, 0.0285517, 0.028837, 0.0291538, 0.0293586, 0.0294386", \
+            "0.0289399, 0.0289706, 0.0290991, 0.0293694, 0.0296776, 0.0298805, 0.0299608", \
+            "0.0357594, 0.0357614, 0.035833, 0.0360504, 0.0363449, 0.0365618, 0.0366594", \
+            "0.0631879, 0.0631267, 0.0630821, 0.0631605, 0.0633678, 0.0635883, 0.0637256" \
           );
         }
         rise_power (power_outputs_1) {
@@ -226,13 +226,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0681351, 0.0681938, 0.0684228, 0.0686374, 0.0687762, 0.0689251, 0.0690558", \
-            "0.0685228, 0.068427, 0.0683489, 0.068498, 0.0686397, 0.0687916, 0.0689255", \
-            "0.0685197, 0.0684205, 0.0683027, 0.0683074, 0.068419, 0.0685681, 0.0687052", \
-            "0.0678346, 0.0677331, 0.0675747, 0.0675146, 0.0675916, 0.0677331, 0.067865", \
-            "0.0669416, 0.0668308, 0.0666452, 0.06653, 0.066586, 0.0667217, 0.0668488", \
-            "0.0731444, 0.0730252, 0.0728401, 0.0726994, 0.0728215, 0.0729972, 0.0731422", \
-            "0.10054, 0.100429, 0.100237, 0.100008, 0.0998461, 0.0998438, 0.100021" \
+            "0.0695209, 0.0694209, 0.0692653, 0.0691219, 0.0690837, 0.0691279, 0.0691683", \
+            "0.0694076, 0.0693026, 0.0691366, 0.0689892, 0.0689515, 0.068997, 0.0690391", \
+            "0.069195, 0.0690881, 0.06892, 0.0687638, 0.068723, 0.0687691, 0.0688138", \
+            "0.0683549, 0.0682493, 0.0680753, 0.0679106, 0.0678603, 0.0679019, 0.0679429", \
+            "0.0674203, 0.0673077, 0.067125, 0.0669374, 0.066864, 0.0668935, 0.0669263", \
+            "0.0736637, 0.0735617, 0.0733979, 0.073223, 0.0731539, 0.0731878, 0.0732239", \
+            "0.100844, 0.100734, 0.100544, 0.100316, 0.100155, 0.100111, 0.100115" \
           );
         }
       }
@@ -247,13 +247,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0406912, 0.0406959, 0.041042, 0.0422734, 0.0428823, 0.0432094, 0.0434126", \
-            "0.0412642, 0.0411858, 0.0413342, 0.0420129, 0.0426227, 0.0429502, 0.0431536", \
-            "0.0412626, 0.0412709, 0.041381, 0.0416714, 0.0422824, 0.0426136, 0.0428197", \
-            "0.0414645, 0.0414516, 0.0415137, 0.0417815, 0.0422475, 0.042612, 0.0428408", \
-            "0.0439808, 0.0439363, 0.0439231, 0.0440413, 0.0443739, 0.0447859, 0.0450657", \
-            "0.0542941, 0.0541774, 0.0540102, 0.0539165, 0.0540137, 0.054375, 0.054714", \
-            "0.0867464, 0.0865035, 0.0860954, 0.0856279, 0.0853206, 0.0852699, 0.0855623" \
+            "0.0422367, 0.0422599, 0.0423982, 0.0427561, 0.0431425, 0.0434208, 0.0435993", \
+            "0.0420233, 0.0420399, 0.0421708, 0.042498, 0.0428844, 0.0431621, 0.0433406", \
+            "0.0417329, 0.0417542, 0.0418781, 0.0421654, 0.0425484, 0.0428273, 0.0430074", \
+            "0.0418189, 0.0418279, 0.0419147, 0.0421639, 0.0425256, 0.042831, 0.0430305", \
+            "0.044356, 0.0443085, 0.0442879, 0.0443983, 0.0446853, 0.0450197, 0.0452613", \
+            "0.0547057, 0.0545843, 0.0544125, 0.0543125, 0.0543981, 0.0546616, 0.0549296", \
+            "0.0871796, 0.0869339, 0.0865218, 0.0860494, 0.085738, 0.0856875, 0.0858448" \
           );
         }
         rise_power (power_outputs_1) {
@@ -264,13 +264,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "-0.00073573, -0.000563599, -0.0002179, 0.000187321, 0.000497215, 0.000692774, 0.000829805", \
-            "-0.00107836, -0.000992624, -0.000795846, -0.00042531, -0.000117543, 7.55399e-05, 0.000210776", \
-            "-0.00218855, -0.00213507, -0.00202315, -0.00170716, -0.00142675, -0.00123954, -0.00111093", \
-            "-0.00376667, -0.00374125, -0.00364099, -0.00339986, -0.00313109, -0.00294018, -0.00280988", \
-            "-0.00324256, -0.00327414, -0.00328287, -0.00318157, -0.00298859, -0.00279261, -0.00265043", \
-            "0.00547013, 0.00535246, 0.00516513, 0.00495181, 0.00486116, 0.00491854, 0.00502619", \
-            "0.0375428, 0.0373107, 0.0368975, 0.0362883, 0.0362973, 0.0349826, 0.0347806" \
+            "2.20452e-05, 6.83675e-05, 0.000211037, 0.000481951, 0.000736757, 0.000895051, 0.000987156", \
+            "-0.000569574, -0.000529178, -0.000400198, -0.000133841, 0.000120546, 0.000277253, 0.000367733", \
+            "-0.001883, -0.00184553, -0.00172973, -0.00147247, -0.00122245, -0.00106786, -0.000984345", \
+            "-0.00352942, -0.00350174, -0.00340462, -0.00318782, -0.00294294, -0.00277933, -0.00269202", \
+            "-0.00302676, -0.00305417, -0.00306304, -0.00297992, -0.00280341, -0.00263398, -0.00253329", \
+            "0.00568313, 0.0055652, 0.00537742, 0.00516563, 0.00505314, 0.00507907, 0.00514115", \
+            "0.0377429, 0.0375107, 0.0370971, 0.0364874, 0.0357464, 0.0351838, 0.0349082" \
           );
         }
       }

@@ -133,13 +133,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.0364202, 0.0364492, 0.0364071, 0.0365655, 0.0374989, 0.0379561, 0.0382621", \
-            "0.0363825, 0.036396, 0.0363855, 0.0365266, 0.0370489, 0.0375061, 0.0378124", \
-            "0.035726, 0.0357184, 0.0357324, 0.0358957, 0.0361383, 0.0365945, 0.0369007", \
-            "0.0347426, 0.0347458, 0.0346789, 0.0348248, 0.0350594, 0.0355086, 0.0358151", \
-            "0.0343361, 0.0342718, 0.034249, 0.0343538, 0.034581, 0.0350356, 0.0353446", \
-            "0.0375258, 0.0374864, 0.0374765, 0.0376009, 0.0378602, 0.0382929, 0.0386052", \
-            "0.0506598, 0.0506012, 0.050595, 0.0506643, 0.0508874, 0.051334, 0.0517635" \
+            "0.0375015, 0.0374662, 0.0374712, 0.0376094, 0.0379068, 0.0382165, 0.0384741", \
+            "0.0370754, 0.0370411, 0.0370456, 0.0371827, 0.0374588, 0.0377677, 0.0380249", \
+            "0.0361948, 0.0361591, 0.0361651, 0.0363028, 0.0365528, 0.0368587, 0.0371145", \
+            "0.0351422, 0.0351083, 0.0351016, 0.035232, 0.0354783, 0.0357791, 0.036032", \
+            "0.0347154, 0.0346689, 0.0346604, 0.0347767, 0.0350215, 0.0353199, 0.0355685", \
+            "0.0379855, 0.0379446, 0.0379376, 0.0380589, 0.0383127, 0.038608, 0.038845", \
+            "0.0513702, 0.0513119, 0.0512747, 0.0513465, 0.0515612, 0.0518312, 0.0520672" \
           );
         }
         rise_power (power_outputs_1) {
@@ -150,13 +150,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.078767, 0.0786692, 0.0785593, 0.0787067, 0.0787646, 0.0788073, 0.0788959", \
-            "0.0787212, 0.0785955, 0.0784371, 0.0783674, 0.0783845, 0.0784311, 0.078526", \
-            "0.0784474, 0.078328, 0.0781401, 0.0779961, 0.0779565, 0.0779886, 0.0780847", \
-            "0.0781217, 0.0779898, 0.0777936, 0.0776098, 0.0775386, 0.0775605, 0.0776546", \
-            "0.0783971, 0.0782584, 0.078054, 0.0778257, 0.0777316, 0.0777463, 0.0778419", \
-            "0.0821698, 0.0820302, 0.0818096, 0.0816118, 0.0815691, 0.0816279, 0.0817492", \
-            "0.0958661, 0.0957305, 0.0955228, 0.0952745, 0.0950985, 0.0952301, 0.0953682" \
+            "0.0799222, 0.0797932, 0.0795887, 0.0793507, 0.0791718, 0.0791028, 0.0791198", \
+            "0.0795636, 0.0794328, 0.0792269, 0.0789798, 0.0787935, 0.0787275, 0.0787502", \
+            "0.0791096, 0.0789773, 0.078769, 0.0785166, 0.078326, 0.0782587, 0.0782861", \
+            "0.0786789, 0.0785449, 0.0783354, 0.0780766, 0.0778799, 0.0778094, 0.077836", \
+            "0.0789273, 0.0787875, 0.0785737, 0.0783014, 0.0780857, 0.0780036, 0.0780265", \
+            "0.0827281, 0.0825996, 0.0823944, 0.0821439, 0.0819576, 0.081903, 0.0819413", \
+            "0.0963371, 0.0962141, 0.0960241, 0.0957921, 0.0955974, 0.0955354, 0.0955738" \
           );
         }
       }
@@ -171,13 +171,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.0403677, 0.0405737, 0.0405939, 0.0409948, 0.0419861, 0.0423598, 0.0425498", \
-            "0.0406535, 0.040558, 0.0407348, 0.0410194, 0.0416374, 0.0420144, 0.0422069", \
-            "0.040398, 0.0403912, 0.0405043, 0.040831, 0.0412235, 0.0416114, 0.0418106", \
-            "0.0407492, 0.0406619, 0.0406816, 0.0409282, 0.0412787, 0.0416745, 0.0419139", \
-            "0.0428285, 0.0427971, 0.042787, 0.0429124, 0.0431898, 0.0435782, 0.0438713", \
-            "0.0499334, 0.0498353, 0.0497212, 0.049675, 0.0498109, 0.0501159, 0.0504798", \
-            "0.0684922, 0.06829, 0.0679834, 0.0676676, 0.0675182, 0.0675691, 0.0678707" \
+            "0.0413886, 0.0414529, 0.0416186, 0.0419354, 0.0423039, 0.0425533, 0.0426951", \
+            "0.0410936, 0.0411345, 0.0413008, 0.0416085, 0.0419577, 0.0422091, 0.0423525", \
+            "0.0407509, 0.0407885, 0.0409305, 0.0412235, 0.0415503, 0.0418087, 0.0419572", \
+            "0.0409393, 0.0409266, 0.0410124, 0.0412544, 0.0415825, 0.0418784, 0.0420629", \
+            "0.0431678, 0.0431265, 0.0431164, 0.0432306, 0.0434917, 0.043799, 0.0440265", \
+            "0.05029, 0.0501827, 0.0500627, 0.0500144, 0.0501346, 0.0503876, 0.0506524", \
+            "0.0688812, 0.0686716, 0.0683584, 0.0680363, 0.0678777, 0.0679204, 0.0680973" \
           );
         }
         rise_power (power_outputs_1) {
@@ -188,13 +188,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.00378396, 0.00383207, 0.00404252, 0.00437664, 0.00464539, 0.00478853, 0.0048462", \
-            "0.00365997, 0.00370528, 0.00382022, 0.00409185, 0.00434698, 0.00448937, 0.00454726", \
-            "0.00306227, 0.00309311, 0.00320124, 0.00343044, 0.00367792, 0.00382265, 0.00387762", \
-            "0.00243651, 0.00245913, 0.00254982, 0.00272894, 0.0029615, 0.00312685, 0.00320173", \
-            "0.00350799, 0.00346886, 0.00344365, 0.00348077, 0.0035979, 0.00374486, 0.00384426", \
-            "0.00946333, 0.0093493, 0.00918368, 0.00902089, 0.00891125, 0.00889084, 0.0089341", \
-            "0.0272462, 0.0270569, 0.026749, 0.0263079, 0.0257962, 0.0253894, 0.025157" \
+            "0.0041517, 0.00418101, 0.00428062, 0.00449106, 0.00472165, 0.00485789, 0.00491843", \
+            "0.00383581, 0.00386364, 0.00396143, 0.00417209, 0.00440632, 0.00454433, 0.00460407", \
+            "0.00315074, 0.00317791, 0.00327276, 0.00347618, 0.00371048, 0.00385566, 0.00391705", \
+            "0.00250977, 0.00253093, 0.00260783, 0.00277346, 0.00299399, 0.00316021, 0.00324117", \
+            "0.00356464, 0.00352807, 0.00349876, 0.00352202, 0.00363231, 0.00377974, 0.0038852", \
+            "0.00952121, 0.00941644, 0.00925569, 0.00907201, 0.00894442, 0.00892556, 0.00897596", \
+            "0.0272965, 0.0271069, 0.0267986, 0.026357, 0.025847, 0.0254293, 0.0252028" \
           );
         }
       }
@@ -209,13 +209,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.037042, 0.0370843, 0.0371489, 0.0374077, 0.0382796, 0.0387036, 0.0389426", \
-            "0.0370162, 0.0369891, 0.0370824, 0.0373375, 0.0378128, 0.0382373, 0.0384765", \
-            "0.0366492, 0.0365462, 0.0366355, 0.0368479, 0.0371719, 0.0375954, 0.0378343", \
-            "0.0359697, 0.0359221, 0.0360124, 0.036242, 0.0365519, 0.0369756, 0.0372154", \
-            "0.0362004, 0.0362515, 0.036244, 0.0364609, 0.0367725, 0.0371981, 0.0374401", \
-            "0.0401872, 0.04017, 0.0402103, 0.0403856, 0.0406764, 0.0410877, 0.0413497", \
-            "0.0551005, 0.0550412, 0.0550043, 0.0550899, 0.055304, 0.0556491, 0.0559772" \
+            "0.0379711, 0.0379754, 0.0380508, 0.0382713, 0.0386125, 0.0389043, 0.0390904", \
+            "0.0375263, 0.0375271, 0.0376045, 0.0378246, 0.0381475, 0.0384388, 0.0386246", \
+            "0.0369152, 0.0369048, 0.0369818, 0.0371985, 0.0375101, 0.0377988, 0.0379831", \
+            "0.0362979, 0.0362954, 0.0363722, 0.0365907, 0.0368986, 0.0371833, 0.0373658", \
+            "0.036549, 0.0365547, 0.0366198, 0.0368325, 0.0371365, 0.0374149, 0.0375942", \
+            "0.0405576, 0.0405415, 0.0405829, 0.0407581, 0.0410452, 0.0413238, 0.0415118", \
+            "0.0554737, 0.0554147, 0.0553782, 0.0554652, 0.055698, 0.0559656, 0.0561687" \
           );
         }
         rise_power (power_outputs_1) {
@@ -226,13 +226,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.0873742, 0.0872741, 0.0872524, 0.0874414, 0.0875059, 0.0875628, 0.0876611", \
-            "0.0874986, 0.087387, 0.0872393, 0.0872153, 0.0872807, 0.0873417, 0.0874456", \
-            "0.0873655, 0.0872426, 0.0870741, 0.0869659, 0.0869576, 0.0870076, 0.0871128", \
-            "0.0866968, 0.0865706, 0.0863789, 0.0862151, 0.0861643, 0.0862014, 0.0863049", \
-            "0.08566, 0.0855299, 0.0853267, 0.0851213, 0.085032, 0.085057, 0.0851552", \
-            "0.0887394, 0.0886019, 0.0883877, 0.0881949, 0.0881416, 0.0881944, 0.088311", \
-            "0.103604, 0.103474, 0.103267, 0.103005, 0.102803, 0.102935, 0.103082" \
+            "0.0886458, 0.0885171, 0.088316, 0.0880829, 0.0879091, 0.0878526, 0.0878783", \
+            "0.0884433, 0.0883134, 0.0881081, 0.087866, 0.0876913, 0.0876366, 0.0876657", \
+            "0.0881192, 0.0879899, 0.0877822, 0.0875349, 0.087355, 0.0872987, 0.0873314", \
+            "0.0873005, 0.0871695, 0.0869606, 0.086708, 0.0865203, 0.0864599, 0.0864928", \
+            "0.0862098, 0.0860785, 0.0858659, 0.0855989, 0.0853882, 0.085315, 0.0853398", \
+            "0.089305, 0.0891787, 0.0889737, 0.0887213, 0.0885278, 0.088468, 0.088502", \
+            "0.104165, 0.104043, 0.103844, 0.103591, 0.10336, 0.103273, 0.103299" \
           );
         }
       }
@@ -247,13 +247,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.0528673, 0.0528295, 0.0529202, 0.0534227, 0.0544575, 0.0549054, 0.055168", \
-            "0.0530785, 0.0530501, 0.0530579, 0.0532994, 0.0541189, 0.0545682, 0.0548312", \
-            "0.0530128, 0.0529446, 0.0530445, 0.05323, 0.0537588, 0.0542127, 0.0544801", \
-            "0.0534004, 0.0533137, 0.0532809, 0.0534551, 0.0538074, 0.0542816, 0.0545761", \
-            "0.0555519, 0.0554884, 0.055435, 0.0554928, 0.0557211, 0.0561626, 0.0564994", \
-            "0.0629714, 0.0628523, 0.0626918, 0.0625891, 0.0626679, 0.0629827, 0.063353", \
-            "0.0825222, 0.082306, 0.0819824, 0.0816385, 0.0814373, 0.0814537, 0.081786" \
+            "0.0542069, 0.054192, 0.0542494, 0.0544707, 0.0548344, 0.0551504, 0.0553728", \
+            "0.0538969, 0.0538827, 0.0539359, 0.0541459, 0.054498, 0.0548144, 0.0550366", \
+            "0.0535844, 0.053564, 0.0536202, 0.0538172, 0.0541441, 0.0544619, 0.0546868", \
+            "0.0537588, 0.0537262, 0.0537455, 0.0539074, 0.0542062, 0.0545378, 0.054786", \
+            "0.0559666, 0.0558983, 0.0558359, 0.0558875, 0.0561058, 0.0564342, 0.0567167", \
+            "0.0633943, 0.063268, 0.0631018, 0.0629914, 0.0630562, 0.0632994, 0.0635907", \
+            "0.0829732, 0.0827528, 0.0824243, 0.0820737, 0.0818675, 0.0818799, 0.0820813" \
           );
         }
         rise_power (power_outputs_1) {
@@ -264,13 +264,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "-0.00167329, -0.00160039, -0.00127613, -0.000837434, -0.000430496, -0.000151091, 2.24644e-05", \
-            "-0.00224028, -0.00221402, -0.00205474, -0.00170151, -0.00130487, -0.00102772, -0.000856521", \
-            "-0.00363214, -0.00359211, -0.00347455, -0.00317472, -0.00280403, -0.00254141, -0.0023761", \
-            "-0.00521433, -0.00519958, -0.00510385, -0.00486298, -0.00453663, -0.00426797, -0.00409365", \
-            "-0.00516107, -0.00518779, -0.00518253, -0.00507196, -0.00483951, -0.00458906, -0.0043954", \
-            "0.00016962, 7.36665e-05, -6.37008e-05, -0.000161636, -0.000164373, -5.6566e-05, 9.53156e-05", \
-            "0.0185338, 0.0183526, 0.0180575, 0.0176479, 0.017193, 0.016856, 0.0167477" \
+            "-0.000888078, -0.000853221, -0.000724463, -0.000455069, -0.000134826, 9.40846e-05, 0.000233688", \
+            "-0.00173348, -0.00170277, -0.00158864, -0.001331, -0.00101199, -0.000783543, -0.000645461", \
+            "-0.00325413, -0.00322335, -0.00311786, -0.00287163, -0.00255757, -0.00233029, -0.00219374", \
+            "-0.00491671, -0.00489597, -0.0048083, -0.00459766, -0.00430781, -0.00407073, -0.00392296", \
+            "-0.00489021, -0.00491226, -0.00490881, -0.0048169, -0.00461469, -0.00439243, -0.0042247", \
+            "0.000427024, 0.00033215, 0.000200131, 8.12416e-05, 4.90932e-05, 0.000133954, 0.000262489", \
+            "0.0187223, 0.0185407, 0.0182447, 0.017834, 0.0173795, 0.01705, 0.016917" \
           );
         }
       }

@@ -133,13 +133,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.0533576, 0.0532783, 0.0530916, 0.0526594, 0.0518861, 0.0509864, 0.0503368", \
-            "0.0531472, 0.0530744, 0.0528907, 0.0524676, 0.0517037, 0.0508163, 0.0501758", \
-            "0.0529522, 0.0528529, 0.0526233, 0.0521571, 0.0514183, 0.0505324, 0.0498855", \
-            "0.0525499, 0.0524675, 0.0522659, 0.051834, 0.0511136, 0.0502784, 0.0496198", \
-            "0.0529178, 0.0528727, 0.052774, 0.052551, 0.0520666, 0.0513947, 0.0507522", \
-            "0.0595603, 0.0595383, 0.0594825, 0.0593585, 0.0591045, 0.0586536, 0.0580609", \
-            "0.084555, 0.0845105, 0.0843947, 0.0841631, 0.0837891, 0.0833081, 0.0826775" \
+            "0.0540772, 0.0539746, 0.0537257, 0.0531863, 0.0522891, 0.0512857, 0.0505441", \
+            "0.053871, 0.053772, 0.0535277, 0.0529971, 0.0521082, 0.0511162, 0.0503831", \
+            "0.0535502, 0.0534502, 0.0532101, 0.0526938, 0.0518267, 0.0508337, 0.0500931", \
+            "0.0530442, 0.0529611, 0.0527586, 0.0523132, 0.051533, 0.0505839, 0.0498283", \
+            "0.0533828, 0.0533409, 0.0532375, 0.0529937, 0.0524823, 0.0517102, 0.0509627", \
+            "0.0599627, 0.0599397, 0.0598859, 0.059764, 0.0594991, 0.0589874, 0.0582753", \
+            "0.0847286, 0.0846837, 0.0845657, 0.0843348, 0.0839662, 0.0835142, 0.0829014" \
           );
         }
         rise_power (power_outputs_1) {
@@ -150,13 +150,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.0281068, 0.0280632, 0.0279265, 0.027512, 0.0265974, 0.0254498, 0.0246337", \
-            "0.0277729, 0.0277291, 0.0275931, 0.0271813, 0.0262831, 0.0251573, 0.0243487", \
-            "0.0271412, 0.0270811, 0.0269285, 0.0265231, 0.0256263, 0.0245069, 0.0236949", \
-            "0.025985, 0.0259306, 0.0258086, 0.0254546, 0.0246943, 0.0236538, 0.0228339", \
-            "0.0259212, 0.0259024, 0.0258536, 0.0257203, 0.0253512, 0.0246043, 0.02378", \
-            "0.0321935, 0.0321738, 0.0321372, 0.0320782, 0.0319607, 0.0315888, 0.0308687", \
-            "0.0577449, 0.0576597, 0.057461, 0.0570618, 0.057052, 0.0558997, 0.0552995" \
+            "0.0287056, 0.0286533, 0.0284968, 0.0280481, 0.0270918, 0.0259084, 0.0250626", \
+            "0.0283746, 0.0283217, 0.0281658, 0.027719, 0.0267704, 0.0255967, 0.0247556", \
+            "0.027533, 0.0274759, 0.0273163, 0.0268779, 0.0259528, 0.0248, 0.0239645", \
+            "0.0263882, 0.0263344, 0.0261938, 0.0258225, 0.0250305, 0.0239554, 0.0231052", \
+            "0.0263599, 0.0263356, 0.0262759, 0.0261162, 0.0257021, 0.0249145, 0.0240545", \
+            "0.0327587, 0.0327343, 0.0326748, 0.0325608, 0.0323554, 0.0319173, 0.0311479", \
+            "0.058364, 0.0582785, 0.0580797, 0.0576797, 0.0570311, 0.0563546, 0.0556045" \
           );
         }
       }
@@ -171,13 +171,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "-0.00488426, -0.00480825, -0.00467144, -0.00450862, -0.00440047, -0.00436562, -0.00439831", \
-            "-0.00507499, -0.00497014, -0.00476864, -0.0044924, -0.00425174, -0.00412656, -0.00411595", \
-            "-0.00568849, -0.00555437, -0.00526762, -0.00479975, -0.00429937, -0.003961, -0.00383571", \
-            "-0.00635932, -0.00625915, -0.00601655, -0.00552164, -0.0048032, -0.00415361, -0.00380765", \
-            "-0.00520014, -0.00523273, -0.0052829, -0.0052697, -0.00499012, -0.00442972, -0.00395891", \
-            "0.00296694, 0.00271688, 0.00213788, 0.000995302, -0.000659996, -0.00215651, -0.00297416", \
-            "0.0312308, 0.0307454, 0.0295617, 0.0269166, 0.0218793, 0.0145461, 0.00717532" \
+            "-0.00481892, -0.00474346, -0.00460742, -0.00444473, -0.00433415, -0.00429138, -0.00430682", \
+            "-0.00500955, -0.00490524, -0.00470451, -0.0044284, -0.00418529, -0.00405221, -0.00402439", \
+            "-0.00562274, -0.00548916, -0.00520319, -0.00473542, -0.00423261, -0.00388636, -0.00374396", \
+            "-0.00632886, -0.00622828, -0.00598169, -0.00547587, -0.00473555, -0.00407818, -0.00371536", \
+            "-0.00518531, -0.00521708, -0.00526475, -0.00524935, -0.00495896, -0.00437341, -0.00386516", \
+            "0.00299067, 0.0027404, 0.00216226, 0.0010214, -0.000623728, -0.00209333, -0.00287669", \
+            "0.0312742, 0.0307889, 0.0296057, 0.0269613, 0.021926, 0.0146195, 0.00727992" \
           );
         }
         rise_power (power_outputs_1) {
@@ -188,13 +188,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.0315998, 0.0316653, 0.031785, 0.0319513, 0.0321229, 0.0322613, 0.0323473", \
-            "0.0313708, 0.0314675, 0.0316539, 0.0319195, 0.0321826, 0.0323765, 0.0324892", \
-            "0.0311697, 0.0312618, 0.0314595, 0.0317986, 0.0321845, 0.0324809, 0.0326463", \
-            "0.0313734, 0.0314003, 0.0314962, 0.0317206, 0.0320892, 0.0324547, 0.0326881", \
-            "0.033886, 0.0338189, 0.0336484, 0.0333695, 0.0330836, 0.032952, 0.0329412", \
-            "0.0435029, 0.0432832, 0.0427727, 0.0416961, 0.0398811, 0.037563, 0.035517", \
-            "0.073094, 0.0727449, 0.0718844, 0.0699023, 0.0659083, 0.05934, 0.0508861" \
+            "0.0320987, 0.0321545, 0.0322531, 0.0323828, 0.0325054, 0.0325862, 0.0326098", \
+            "0.0318739, 0.0319604, 0.0321249, 0.0323528, 0.0325657, 0.0327017, 0.0327516", \
+            "0.0315323, 0.0316222, 0.031815, 0.0321318, 0.0324758, 0.0327158, 0.0328198", \
+            "0.0316741, 0.0317059, 0.0317978, 0.0320044, 0.0323352, 0.0326473, 0.0328196", \
+            "0.0341694, 0.0340963, 0.0339261, 0.0336327, 0.0333142, 0.0331275, 0.0330524", \
+            "0.0437954, 0.0435749, 0.0430676, 0.0419822, 0.0401087, 0.0377217, 0.0356221", \
+            "0.0733657, 0.073017, 0.0721558, 0.0701712, 0.0661677, 0.0595087, 0.0509675" \
           );
         }
       }
@@ -209,13 +209,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.0634747, 0.0634152, 0.0632548, 0.0628589, 0.0620685, 0.0610602, 0.0602809", \
-            "0.0632125, 0.0631517, 0.0629984, 0.0626137, 0.0618369, 0.0608442, 0.0600767", \
-            "0.0627836, 0.0627142, 0.0625531, 0.0621921, 0.0614499, 0.060478, 0.0597229", \
-            "0.0618477, 0.0617729, 0.061598, 0.0612101, 0.0605827, 0.0597679, 0.0591052", \
-            "0.0618524, 0.0618184, 0.0617426, 0.0615547, 0.0611469, 0.0606308, 0.0600989", \
-            "0.0723879, 0.0723696, 0.0723295, 0.0722308, 0.0720427, 0.071723, 0.0712374", \
-            "0.110835, 0.110796, 0.110702, 0.110507, 0.110204, 0.109788, 0.10931" \
+            "0.064204, 0.0641169, 0.0638959, 0.0633894, 0.0624696, 0.0613538, 0.0604805", \
+            "0.0639433, 0.0638574, 0.063643, 0.063148, 0.0622417, 0.0611403, 0.0602776", \
+            "0.0634983, 0.0634143, 0.0632079, 0.0627355, 0.0618615, 0.0607791, 0.0599277", \
+            "0.0623866, 0.0623149, 0.0621377, 0.0617358, 0.0610049, 0.0600741, 0.0593128", \
+            "0.0623449, 0.0623123, 0.0622297, 0.0620226, 0.0615916, 0.0609464, 0.0603086", \
+            "0.0728496, 0.0728308, 0.0727909, 0.0726929, 0.0724765, 0.0720569, 0.0714507", \
+            "0.111126, 0.111087, 0.110993, 0.110799, 0.1105, 0.110104, 0.109537" \
           );
         }
         rise_power (power_outputs_1) {
@@ -226,13 +226,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.0271576, 0.0271997, 0.0272841, 0.0274012, 0.0274885, 0.0275292, 0.0275484", \
-            "0.0266478, 0.026691, 0.0267783, 0.0268992, 0.0269883, 0.0270266, 0.0270422", \
-            "0.0260723, 0.0261081, 0.0261861, 0.0262872, 0.0263867, 0.026415, 0.0264158", \
-            "0.0253659, 0.0253933, 0.0254785, 0.0256024, 0.0257307, 0.0257792, 0.0257696", \
-            "0.0266806, 0.0267052, 0.026764, 0.0268865, 0.0270703, 0.0272041, 0.0272323", \
-            "0.0369591, 0.0369274, 0.0369412, 0.0369844, 0.0371008, 0.03726, 0.0373442", \
-            "0.0757252, 0.0756235, 0.0754, 0.0749782, 0.0751076, 0.0738919, 0.0737392" \
+            "0.0276691, 0.027701, 0.0277629, 0.0278402, 0.027874, 0.0278542, 0.0278105", \
+            "0.0271615, 0.0271943, 0.0272587, 0.0273393, 0.0273745, 0.0273516, 0.0273043", \
+            "0.0263969, 0.0264292, 0.0264947, 0.0265813, 0.0266233, 0.0265915, 0.0265303", \
+            "0.0257009, 0.0257286, 0.0257894, 0.0258861, 0.0259632, 0.0259528, 0.0258853", \
+            "0.0270174, 0.027037, 0.02708, 0.0271709, 0.0273006, 0.0273729, 0.0273403", \
+            "0.037381, 0.0373703, 0.0373523, 0.0373392, 0.0373681, 0.037439, 0.0374526", \
+            "0.0759953, 0.0758937, 0.0756698, 0.0752473, 0.0746583, 0.0741456, 0.0738585" \
           );
         }
       }
@@ -247,13 +247,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "-0.0110194, -0.0109029, -0.0106848, -0.0104089, -0.0101861, -0.0100292, -0.00994962", \
-            "-0.0116777, -0.0115392, -0.0112666, -0.0108886, -0.0105455, -0.0103081, -0.0101893", \
-            "-0.0130939, -0.0129285, -0.0125779, -0.0120121, -0.0114131, -0.0109754, -0.0107503", \
-            "-0.0147634, -0.0146271, -0.0143083, -0.0136795, -0.0127787, -0.0119828, -0.0115206", \
-            "-0.0145214, -0.014508, -0.0144544, -0.0142494, -0.0137025, -0.0129071, -0.0122291", \
-            "-0.00675173, -0.00696598, -0.00745644, -0.00842276, -0.00978266, -0.0109324, -0.0115219", \
-            "0.0228822, 0.0224114, 0.0212596, 0.0186764, 0.013747, 0.00652891, -0.000791415" \
+            "-0.0107318, -0.010619, -0.0104093, -0.0101497, -0.00995068, -0.00982142, -0.00978182", \
+            "-0.0113942, -0.0112591, -0.0109944, -0.0106317, -0.0103113, -0.0101009, -0.0100217", \
+            "-0.0128182, -0.0126558, -0.0123122, -0.0117598, -0.0111813, -0.0107693, -0.0105832", \
+            "-0.0145345, -0.0143974, -0.0140773, -0.0134418, -0.0125501, -0.0117787, -0.0113543", \
+            "-0.0143297, -0.0143165, -0.0142634, -0.0140585, -0.0135115, -0.0127049, -0.0120641", \
+            "-0.00656237, -0.00677754, -0.00727222, -0.00824185, -0.00961066, -0.0107688, -0.0113562", \
+            "0.0230784, 0.0226077, 0.0214561, 0.0188733, 0.0139429, 0.00672342, -0.00061161" \
           );
         }
         rise_power (power_outputs_1) {
@@ -264,13 +264,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.0437326, 0.0437544, 0.0438036, 0.0438909, 0.0440159, 0.044158, 0.0442983", \
-            "0.0434636, 0.0434958, 0.0435634, 0.0436802, 0.0438328, 0.0439924, 0.044141", \
-            "0.0431249, 0.0431683, 0.0432627, 0.0434286, 0.0436457, 0.0438545, 0.0440305", \
-            "0.0433798, 0.0433935, 0.0434281, 0.0435212, 0.043699, 0.0439059, 0.0440901", \
-            "0.0458796, 0.0457991, 0.0456254, 0.0453096, 0.0448892, 0.0445603, 0.0444119", \
-            "0.0558664, 0.055663, 0.0551698, 0.0540873, 0.052146, 0.0495474, 0.0472029", \
-            "0.087147, 0.0868265, 0.0860213, 0.0841117, 0.0800235, 0.0728795, 0.063529" \
+            "0.0442811, 0.0442968, 0.0443322, 0.044396, 0.0444925, 0.0446088, 0.044724", \
+            "0.0440158, 0.0440416, 0.0440952, 0.0441875, 0.0443106, 0.0444436, 0.0445669", \
+            "0.0436876, 0.043724, 0.0438031, 0.0439422, 0.044124, 0.0443021, 0.0444491", \
+            "0.0438066, 0.0438183, 0.0438489, 0.0439276, 0.0440751, 0.044253, 0.0444093", \
+            "0.0462565, 0.0461751, 0.0459991, 0.0456719, 0.045236, 0.0448783, 0.0446989", \
+            "0.0562705, 0.0560658, 0.0555706, 0.0544766, 0.0524927, 0.0498582, 0.0474848", \
+            "0.0875683, 0.0872471, 0.0864404, 0.0845278, 0.0804331, 0.0732221, 0.0638053" \
           );
         }
       }

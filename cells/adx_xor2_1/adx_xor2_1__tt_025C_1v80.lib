@@ -133,13 +133,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.0672949, 0.0672098, 0.0670239, 0.066628, 0.0658901, 0.0648604, 0.0638768", \
-            "0.0669684, 0.0668893, 0.0667067, 0.0663234, 0.0656021, 0.0645866, 0.0636159", \
-            "0.0667757, 0.0666719, 0.0664357, 0.0659712, 0.065263, 0.0642695, 0.0633007", \
-            "0.0665156, 0.0664202, 0.0662077, 0.0657893, 0.0650376, 0.0641185, 0.0631667", \
-            "0.0668605, 0.066801, 0.0666697, 0.0663858, 0.0658376, 0.065045, 0.0641673", \
-            "0.0711539, 0.0711228, 0.0710452, 0.0708772, 0.0705613, 0.0699553, 0.069209", \
-            "0.0855287, 0.0854924, 0.0854244, 0.0852762, 0.0849935, 0.0845157, 0.0839009" \
+            "0.0681458, 0.0680319, 0.0677844, 0.0672804, 0.0664074, 0.065261, 0.0641933", \
+            "0.0678235, 0.0677141, 0.0674714, 0.0669793, 0.0661215, 0.0649886, 0.0639331", \
+            "0.0674464, 0.0673382, 0.0670997, 0.0666172, 0.0657882, 0.0646746, 0.0636191", \
+            "0.0670722, 0.0669784, 0.0667662, 0.0663395, 0.0655755, 0.0645307, 0.0634882", \
+            "0.0673969, 0.0673355, 0.0671994, 0.0669054, 0.0663394, 0.0654716, 0.0644953", \
+            "0.0716635, 0.0716294, 0.0715506, 0.0713774, 0.071036, 0.0704071, 0.069549", \
+            "0.0859133, 0.0858795, 0.0858103, 0.085666, 0.0853965, 0.0849555, 0.0842568" \
           );
         }
         rise_power (power_outputs_1) {
@@ -150,13 +150,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.0357856, 0.0357366, 0.0356055, 0.0352529, 0.034445, 0.0331775, 0.0319235", \
-            "0.0353195, 0.0352795, 0.0351474, 0.0347877, 0.0340062, 0.0327647, 0.031529", \
-            "0.0345934, 0.0345379, 0.0344007, 0.0340379, 0.0332494, 0.0320178, 0.0307841", \
-            "0.0335026, 0.0334472, 0.0333167, 0.0330015, 0.0323097, 0.0311916, 0.0299952", \
-            "0.0330144, 0.0329822, 0.0329041, 0.0327331, 0.0323364, 0.0315439, 0.0304905", \
-            "0.0363699, 0.0363505, 0.0363216, 0.0362489, 0.0360828, 0.0356676, 0.0348841", \
-            "0.0499578, 0.0499026, 0.0497856, 0.0496278, 0.049474, 0.0489731, 0.0486602" \
+            "0.0364463, 0.0363891, 0.0362411, 0.035859, 0.0350117, 0.0337049, 0.0324191", \
+            "0.0359466, 0.0358891, 0.0357403, 0.0353585, 0.0345205, 0.0332276, 0.0319525", \
+            "0.0350247, 0.0349645, 0.0348153, 0.0344383, 0.0336208, 0.0323586, 0.0310986", \
+            "0.0339393, 0.0338823, 0.0337427, 0.0334078, 0.0326888, 0.0315343, 0.0303082", \
+            "0.0334734, 0.0334382, 0.0333547, 0.0331614, 0.0327289, 0.0318989, 0.0308124", \
+            "0.0368637, 0.0368405, 0.0367945, 0.0366943, 0.0364888, 0.0360292, 0.0352029", \
+            "0.0506753, 0.0506232, 0.0505188, 0.0503269, 0.0500313, 0.0496244, 0.0490012" \
           );
         }
       }
@@ -171,13 +171,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "-0.00672839, -0.00663204, -0.00646072, -0.00622992, -0.00601675, -0.00588363, -0.00582102", \
-            "-0.00703532, -0.00691162, -0.00668213, -0.00634254, -0.00597808, -0.00570447, -0.00555318", \
-            "-0.00769239, -0.00755133, -0.00726847, -0.0067976, -0.00621095, -0.00569339, -0.00536623", \
-            "-0.00826971, -0.00815978, -0.00792215, -0.00747377, -0.0067806, -0.00600929, -0.00543288", \
-            "-0.00756147, -0.00754944, -0.00750902, -0.00736191, -0.00697195, -0.00631953, -0.00563205", \
-            "-0.00243993, -0.00261034, -0.00294941, -0.0035314, -0.00426445, -0.00478992, -0.00490053", \
-            "0.0136256, 0.0132414, 0.0124189, 0.0107905, 0.00802063, 0.00439079, 0.000998967" \
+            "-0.00664691, -0.00655149, -0.00638176, -0.00615281, -0.00594031, -0.00580518, -0.00573568", \
+            "-0.00695373, -0.00683097, -0.00660307, -0.00626533, -0.00590155, -0.00562591, -0.00546773", \
+            "-0.00761055, -0.00747044, -0.00718919, -0.00672017, -0.00613419, -0.00561461, -0.00528055", \
+            "-0.00823265, -0.00811981, -0.00788005, -0.0074175, -0.00670331, -0.00592997, -0.00534669", \
+            "-0.00753817, -0.0075261, -0.00748227, -0.00732863, -0.00692816, -0.00625125, -0.00554467", \
+            "-0.00241942, -0.00258921, -0.00292954, -0.00351209, -0.00423981, -0.00475418, -0.00483993", \
+            "0.0136536, 0.0132701, 0.0124492, 0.0108233, 0.00805845, 0.00443457, 0.00104371" \
           );
         }
         rise_power (power_outputs_1) {
@@ -188,13 +188,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.0397761, 0.0398746, 0.040046, 0.0402851, 0.0405355, 0.040746, 0.0408998", \
-            "0.0394108, 0.0395257, 0.0397476, 0.0400821, 0.0404555, 0.0407667, 0.0409816", \
-            "0.0392241, 0.0393321, 0.0395296, 0.0398775, 0.0403392, 0.0407734, 0.0410815", \
-            "0.0395556, 0.039588, 0.0396852, 0.0398919, 0.0402566, 0.0407039, 0.0410818", \
-            "0.0417975, 0.0417359, 0.0416282, 0.0414683, 0.0413119, 0.041291, 0.0413917", \
-            "0.0487081, 0.0485328, 0.0481764, 0.0475078, 0.0464203, 0.0450301, 0.0437366", \
-            "0.0664191, 0.0661495, 0.0655511, 0.064311, 0.0620247, 0.0584356, 0.053822" \
+            "0.0403555, 0.0404448, 0.0405982, 0.0408074, 0.0410183, 0.0411863, 0.0412959", \
+            "0.03999, 0.0401003, 0.0403035, 0.040607, 0.0409398, 0.0412078, 0.0413781", \
+            "0.0396544, 0.0397523, 0.0399482, 0.0402833, 0.0407159, 0.0411114, 0.0413775", \
+            "0.0399127, 0.039951, 0.0400462, 0.0402432, 0.0405847, 0.0409971, 0.0413329", \
+            "0.0421185, 0.0420574, 0.0419502, 0.0417806, 0.041613, 0.0415619, 0.0416243", \
+            "0.0490403, 0.0488679, 0.0485139, 0.0478327, 0.0467137, 0.0452865, 0.0439578", \
+            "0.066781, 0.066508, 0.06591, 0.0646686, 0.0623627, 0.0587008, 0.0540265" \
           );
         }
       }
@@ -209,13 +209,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.0806345, 0.0805673, 0.0804098, 0.0800588, 0.0793411, 0.0782377, 0.0771046", \
-            "0.0802323, 0.0801649, 0.0800173, 0.0796759, 0.0789762, 0.0778926, 0.0767787", \
-            "0.0797178, 0.0796333, 0.0794449, 0.0791252, 0.0784636, 0.0774201, 0.0763348", \
-            "0.0788403, 0.0787531, 0.0785773, 0.0781946, 0.0775629, 0.0766657, 0.0757008", \
-            "0.0784784, 0.0784327, 0.0783144, 0.0780748, 0.0775987, 0.0769554, 0.0761972", \
-            "0.0849466, 0.0849222, 0.0848634, 0.0847287, 0.0844666, 0.0839975, 0.0833768", \
-            "0.107044, 0.107023, 0.106964, 0.106834, 0.106626, 0.106234, 0.105793" \
+            "0.0814903, 0.0813941, 0.081177, 0.0807167, 0.0798598, 0.0786356, 0.0774153", \
+            "0.0810917, 0.0809982, 0.0807883, 0.080339, 0.0795002, 0.078295, 0.0770929", \
+            "0.0805232, 0.0804315, 0.0802255, 0.0797965, 0.0789947, 0.0778281, 0.0766536", \
+            "0.0794685, 0.0793853, 0.0792012, 0.0788136, 0.0781053, 0.0770804, 0.0760233", \
+            "0.0790488, 0.0789987, 0.0788785, 0.0786257, 0.0781374, 0.0773832, 0.0765256", \
+            "0.0854928, 0.0854671, 0.0854047, 0.0852584, 0.0849727, 0.0844499, 0.083717", \
+            "0.107536, 0.107515, 0.107457, 0.107328, 0.107124, 0.106748, 0.106153" \
           );
         }
         rise_power (power_outputs_1) {
@@ -226,13 +226,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.0339901, 0.0340355, 0.0341214, 0.0342476, 0.0343671, 0.0344313, 0.0344624", \
-            "0.0334067, 0.0334446, 0.0335424, 0.0336681, 0.0337951, 0.0338642, 0.0338919", \
-            "0.0328096, 0.0328467, 0.0329331, 0.0330493, 0.0331778, 0.0332372, 0.0332511", \
-            "0.0321452, 0.0321791, 0.0322657, 0.0323882, 0.0325323, 0.0326288, 0.0326552", \
-            "0.0329644, 0.0329897, 0.0330491, 0.0331612, 0.0333351, 0.0335045, 0.0335904", \
-            "0.0392904, 0.0393035, 0.0393325, 0.0394021, 0.0395393, 0.0397302, 0.0398814", \
-            "0.0606488, 0.0606026, 0.0605107, 0.0603375, 0.0601095, 0.0601147, 0.0599954" \
+            "0.0345835, 0.0346195, 0.0346865, 0.0347806, 0.0348568, 0.034875, 0.0348597", \
+            "0.0339872, 0.0340233, 0.0340925, 0.0341906, 0.0342711, 0.0342891, 0.0342694", \
+            "0.0331985, 0.0332344, 0.0333039, 0.0334057, 0.0334951, 0.0335161, 0.0334882", \
+            "0.0325508, 0.0325825, 0.0326455, 0.032748, 0.0328596, 0.0329117, 0.0328922", \
+            "0.0333595, 0.033381, 0.0334301, 0.033521, 0.0336604, 0.0337844, 0.0338232", \
+            "0.039725, 0.0397309, 0.0397468, 0.0397893, 0.0398797, 0.0400147, 0.0401103", \
+            "0.061023, 0.0609769, 0.0608875, 0.0607392, 0.0605666, 0.0604534, 0.0604281" \
           );
         }
       }
@@ -247,13 +247,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "-0.0151121, -0.0149711, -0.0147115, -0.0143438, -0.013989, -0.0137257, -0.013541", \
-            "-0.0160196, -0.015856, -0.0155473, -0.0150837, -0.0145904, -0.0141976, -0.0139307", \
-            "-0.0176208, -0.0174414, -0.0170837, -0.0164904, -0.0157646, -0.0151246, -0.0146822", \
-            "-0.0193078, -0.0191692, -0.0188549, -0.0182782, -0.0173709, -0.016411, -0.0156832", \
-            "-0.0195417, -0.0194893, -0.0193525, -0.019052, -0.0184397, -0.0175412, -0.016623", \
-            "-0.0149332, -0.0150651, -0.0153218, -0.0157567, -0.0162533, -0.0165037, -0.0163891", \
-            "0.00167193, 0.00131736, 0.000555522, -0.00095853, -0.00356173, -0.00700045, -0.0102866" \
+            "-0.0147228, -0.0145903, -0.0143478, -0.0140095, -0.0136933, -0.0134681, -0.0133139", \
+            "-0.0156394, -0.0154837, -0.0151908, -0.0147544, -0.0142975, -0.0139412, -0.0137039", \
+            "-0.0172536, -0.0170811, -0.0167374, -0.0161685, -0.0154756, -0.0148698, -0.0144561", \
+            "-0.0190028, -0.0188589, -0.0185482, -0.0179644, -0.0170847, -0.016157, -0.0154572", \
+            "-0.0192832, -0.019231, -0.0191011, -0.0188014, -0.0181905, -0.0172874, -0.0163965", \
+            "-0.0147181, -0.0148499, -0.0151066, -0.0155428, -0.016045, -0.0162949, -0.0161631", \
+            "0.00186405, 0.00150971, 0.000748563, -0.000764154, -0.00336561, -0.00681989, -0.0101138" \
           );
         }
         rise_power (power_outputs_1) {
@@ -264,13 +264,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.0558407, 0.0558683, 0.0559235, 0.0560144, 0.0561372, 0.0562739, 0.056407", \
-            "0.055491, 0.0555316, 0.0556108, 0.05574, 0.0559081, 0.0560827, 0.0562394", \
-            "0.0551392, 0.055185, 0.0552795, 0.0554427, 0.0556672, 0.0559022, 0.056103", \
-            "0.0554703, 0.0554831, 0.055522, 0.0556018, 0.055753, 0.0559604, 0.056163", \
-            "0.0576802, 0.0576179, 0.0574878, 0.0572682, 0.0569802, 0.0567278, 0.0565897", \
-            "0.0648486, 0.0646833, 0.0643282, 0.0636332, 0.0624307, 0.0607952, 0.05917", \
-            "0.0836431, 0.0833742, 0.0827766, 0.0815245, 0.0791158, 0.0751627, 0.0699528" \
+            "0.0564572, 0.0564786, 0.0565209, 0.05659, 0.0566832, 0.05679, 0.0568974", \
+            "0.0561112, 0.0561454, 0.0562114, 0.0563181, 0.0564559, 0.0565999, 0.0567301", \
+            "0.0557685, 0.0558074, 0.0558879, 0.056027, 0.0562192, 0.0564216, 0.0565947", \
+            "0.0559632, 0.0559739, 0.0560023, 0.0560687, 0.0561957, 0.0563719, 0.0565469", \
+            "0.0580946, 0.0580313, 0.0579005, 0.0576745, 0.057374, 0.0570955, 0.0569319", \
+            "0.0652593, 0.0650919, 0.0647328, 0.0640221, 0.0627958, 0.0611396, 0.0594964", \
+            "0.0840765, 0.0838064, 0.0832079, 0.0819505, 0.0795185, 0.0755089, 0.0702639" \
           );
         }
       }
@@ -294,7 +294,7 @@ library ("adx_tt_025C_1v80") {
             "0.307885, 0.31227, 0.322214, 0.344976, 0.396496, 0.513674, 0.784174", \
             "0.342182, 0.346747, 0.357208, 0.380711, 0.433211, 0.551262, 0.822046", \
             "0.387341, 0.392148, 0.403194, 0.427465, 0.481118, 0.60079, 0.873303", \
-            "0.432732, 0.437878, 0.4496, 0.475538, 0.532159, 0.655212, 0.929013" \
+            "0.432732, 0.437878, 0.4496, 0.475538, 0.532159, 0.655212, 0.929058" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -311,7 +311,7 @@ library ("adx_tt_025C_1v80") {
             "0.295028, 0.300051, 0.311729, 0.337776, 0.396361, 0.531287, 0.847632", \
             "0.344253, 0.349542, 0.361457, 0.388199, 0.448055, 0.58442, 0.901217", \
             "0.439428, 0.444924, 0.457253, 0.484723, 0.544873, 0.683619, 1.00165", \
-            "0.600014, 0.606238, 0.620154, 0.65054, 0.715621, 0.856945, 1.17361" \
+            "0.600014, 0.606238, 0.620154, 0.65054, 0.715621, 0.856945, 1.17358" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -328,7 +328,7 @@ library ("adx_tt_025C_1v80") {
             "0.157342, 0.162803, 0.17572, 0.205214, 0.272517, 0.428098, 0.794372", \
             "0.161688, 0.167281, 0.17953, 0.208176, 0.274365, 0.429015, 0.794145", \
             "0.150338, 0.155994, 0.169351, 0.199835, 0.270026, 0.427914, 0.795392", \
-            "0.150508, 0.1561, 0.168986, 0.198307, 0.264848, 0.419739, 0.788181" \
+            "0.150508, 0.1561, 0.168986, 0.198307, 0.264848, 0.419739, 0.788207" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -345,7 +345,7 @@ library ("adx_tt_025C_1v80") {
             "0.142903, 0.149643, 0.165707, 0.203493, 0.291895, 0.498992, 0.984826", \
             "0.144802, 0.151661, 0.167381, 0.204525, 0.292375, 0.499905, 0.984433", \
             "0.14535, 0.151901, 0.167543, 0.204721, 0.29172, 0.499151, 0.984824", \
-            "0.159494, 0.165687, 0.180095, 0.213759, 0.29571, 0.496075, 0.979702" \
+            "0.159494, 0.165687, 0.180095, 0.213759, 0.29571, 0.496075, 0.978695" \
           );
         }
       }

@@ -60,7 +60,7 @@ foreach {name cell corner in o when si li} $points {
         set W [char::guess_window $est]
         set got {}
         while {[llength $got] < 2} {
-            if {$W > 2 * $cap} { error "no window up to twice the cap settles" }
+            if {$W > 2 * $cap * (1 + 1e-9)} { error "no window up to twice the cap settles" }
             lassign [char::point_values $a [spice::meas [spice::cmds $s [char::point_cmds $cell $a $r $cl $W [char::step_of $est] $ifloor] 0]] $r $cl $W $vdd [char::edge_leak $cell $a $leak]] ok v
             if {$ok} { lappend got [list $W $v] } elseif {[llength $got]} { error "twice the settled window does not settle: $v" }
             set W [expr {2 * $W}]

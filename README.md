@@ -87,12 +87,16 @@ failure (its results file says so): `make release TAG=vX.Y` asks `bin/unmet
   project's case `c-regen-al3`).
 - An edge's figures do not hang on how long its window was: each edge of
   a table point is a transient of its own from the operating point of the
-  state before it, and its energy and pin charge are taken up to where
-  it settled, not to the window's end.  (Both edges in one transient,
-  the second starting where the first's window closed, and energy to the
-  window's end, moved adx_fa_al3_1's ss tables by up to 0.22 % when one
-  capacitor moved by 0.003 % and a window came out one step longer; test
-  `char-sensitivity`.)
+  state before it, with its maximum time step from the point's settling
+  estimate, its energy taken over three times the span it took to settle
+  (at most the window's cap) and each pin's charge over a fixed window,
+  never to the window's end.  (Both edges in one transient, the second
+  starting where the first's window closed, energy to the window's end
+  and steps of a 25th of the window moved adx_fa_al3_1's ss tables by up
+  to 0.22 % when one capacitor moved by 0.003 % and a window came out one
+  step longer; from the case's two netlists they now differ by at most
+  0.005 %, this session's runs, no report.  Test `char-window-*`: two
+  points' figures at their window and at twice it agree within 0.001 %.)
 - One folder per worker: each extraction (one Magic session per cell),
   each DRC deck, each netgen run and each ngspice session writes in its
   own folder; the run-time model copies under `build/spice` are written
@@ -296,8 +300,11 @@ edge, each from the operating point of the state before it), with a
 window per point that grows until the edge has settled; time steps
 from ngspice's error control, tightened (reltol 1e-4, trtol 0.1, at most
 1/25 of the point's settling estimate, never of its window), with the
-supply's charge integrated inside the circuit and taken up to where the
-edge settled; each input's pin charge (its `rise_capacitance` /
+supply's charge integrated inside the circuit over three times the span
+the edge took to settle (`energy_span`, at most the window's cap: a
+current below 1 % of its peak can go on for a while, and taken only to
+the settling point adx_nor3_1's smallest edge energies came out up to 90
+% short of the independent check's 40 ns integral); each input's pin charge (its `rise_capacitance` /
 `fall_capacitance`, the largest over its arcs) from two transients of its
 own per arc at the fastest slew and smallest load, over a fixed window of
 40 ns (tt) / 120 ns (ss) less the pin's static current after the edge
@@ -325,8 +332,8 @@ Power convention (the energy of one edge, pJ, as `rise_power` /
 `fall_power` of the output pin's `internal_power` group, named for the
 output's edge): the energy the cell's supply gives over the edge, less
 what it puts on the load (C_load x vdd x the output's rise, on a rise;
-nothing on a fall) and less the static power of the state after the edge
-from the ramp's start to where the edge settled.  The load's switching energy and the leakage are STA's
+nothing on a fall) and less the static power of the state after the edge,
+over the edge's energy span (above).  The load's switching energy and the leakage are STA's
 to add.  The kit's Liberty splits the same energy differently: it takes
 half the load's C V^2 off each edge (so its `fall_power` is large and
 negative at large loads); per cycle (rise + fall) the two agree, and so
@@ -436,13 +443,15 @@ without a pin group for a port of the cell's netlist, or without one of
 an arc's tables or an attribute the check compares.
 
 The relative parts hold the interpolation between grid points: over all
-13 cells and both corners the worst is 7.2 % on a delay, 7.9 % on a
-transition, 9.9 % on an energy larger than its absolute part (each
-between two of the three largest slews, where the tables curve most);
-pin capacitance agrees within 1.2 % (adx_xor2_1 ss: a node that drifts
-for 100 ns after the edge gives back part of the pin's charge), leakage
-within 0.01 % (no report yet: typed in commit bf32bfd, whose message
-gives the 7.2 / 7.9 % and the 1.2 %).
+13 cells and both corners the worst is 7.1 % on a delay (adx_fa_al1_1
+ss), 7.7 % on a transition (adx_fa_al2_1 ss), each between two of the
+three largest slews, where the tables curve most; no energy between grid
+points is off by more than its absolute part.  At the grid's first point,
+where no interpolation enters, delays agree within 0.3 %, transitions
+within 0.9 % and energies within 5.0 % (adx_nand3_1 ss, beyond the
+absolute part); pin capacitance and leakage within 0.05 % (this
+session's `bin/indep liberty` of every timed cell on 6 cores, at the
+Liberty committed with this text; no report).
 The worst delay or transition deviation is the figure `resim` of the
 unmet list (at most 10 %), measured afresh by every test run into
 `build/tests/results.tcl`, which is not committed; it replaces the former
