@@ -495,16 +495,16 @@ we write one per state, so its value is set against our range over the
 states.
 
 Median deviation over the 49 points of every matched table, as
-`reports/calibration.md` states it (commit 195545e, the
-characterization of this session; the worst there too):
+`reports/calibration.md` states it (commit 179cc5c, 6 cores; the worst
+there too):
 
 | entry type | nand2_1 | fa_1 |
 |---|---|---|
 | `cell_rise` / `cell_fall` | -21 % / -11 % | -9 % / 0 % |
 | `rise_transition` / `fall_transition` | -23 % / -13 % | -22 % / -8 % |
 | `rise_capacitance` / `fall_capacitance` | -9 % / -16 % | -27 % / -30 % |
-| rise + fall power, a cycle | -33 % | -31 % |
-| `rise_power` / `fall_power`, the kit's half C V^2 moved back to our convention | -6.3 / +3.2 fJ | -5.8 / 0 fJ |
+| rise + fall power, a cycle | -34 % | -31 % |
+| `rise_power` / `fall_power`, the kit's half C V^2 moved back to our convention | -6.4 / +3.2 fJ | -6.0 / 0 fJ |
 | `leakage_power` per state / `cell_leakage_power` | -92 % / -69 % (0.003 nW) | -80 % / -80 % (0.03 nW) |
 
 Why they differ.  Our method is held to independent simulation of the
