@@ -569,11 +569,24 @@ from the verdict lines printed; test `runner-count-count_clobber` runs a
 copy of the runner with that fault planted.)  Last, the case
 `c-regen-al3` extracts adx_fa_al3_1 four times and fails unless the
 netlists agree.  Its time on 2 cores is a figure of the unmet list
-(`tests/benchmarks/ci_time`): 67.0 min on a clean clone of bf32bfd, 271
-passed, 0 failed, over the 45 min target (`reports/figures/ci_2core.txt`,
-2026-12-17).  Of that, the test phase took 45.5 min and the Liberty of
-the 13 timed cells at two corners 20.1 min (one transient per table
-point): no report yet, the figures of commit 2a432d2's message.  Every
+(`tests/benchmarks/ci_time`): 50.2 min on a clean clone of a434701, HOME
+empty, `taskset -c 0,1`, the rest of the machine idle
+(`reports/figures/ci_2core.txt`, 2026-12-18; its log: 526 passed, 0
+failed, 1 miss, then both cases of `../shared/cases` passed).  That is
+within the hour CI is given and over the specification's 45 min target,
+which stays a row of the unmet list.  Of it, the Liberty of the 13 timed
+cells at two corners took 14.7 min (`char: all done in 880.1 s` in that
+log).  At bd9b53b a clean clone took 99.6 min on cores 0 and 1 with other
+jobs on the rest (the issue's run, not measured again here), and 25.7 min
+and 123 CPU-minutes on all 8 cores of this machine (this session's run
+under `/usr/bin/time`, no report).  What the tests cost, in CPU-minutes
+of this session's runs of the whole test phase: the graders of every lab,
+case, copy and refusal about 70 % (their DRC on the assembled arrays most
+of it: three decks, each mostly fixed work per run; the graders now
+share a DRC cache, so a reference's copy takes the reference's result),
+the independent check most of the rest (every datasheet at both corners
+about 21 CPU-minutes, the adders' report about 9; its jobs now share one
+cache of decks).  Every
 ngspice session starts in 0.27 s (the kit's model section less its
 legacy discrete models, `spice::models`), not 5.3 s (no report yet; commit
 c385d49's message).
