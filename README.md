@@ -579,14 +579,16 @@ cells at two corners took 14.7 min (`char: all done in 880.1 s` in that
 log).  At bd9b53b a clean clone took 99.6 min on cores 0 and 1 with other
 jobs on the rest (the issue's run, not measured again here), and 25.7 min
 and 123 CPU-minutes on all 8 cores of this machine (this session's run
-under `/usr/bin/time`, no report).  What the tests cost, in CPU-minutes
-of this session's runs of the whole test phase: the graders of every lab,
-case, copy and refusal about 70 % (their DRC on the assembled arrays most
-of it: three decks, each mostly fixed work per run; the graders now
-share a DRC cache, so a reference's copy takes the reference's result),
-the independent check most of the rest (every datasheet at both corners
-about 21 CPU-minutes, the adders' report about 9; its jobs now share one
-cache of decks).  Every
+under `/usr/bin/time`, no report).  Where the test phase spends its CPU
+(this session's profile of bd9b53b's tests, group by group, under
+`/usr/bin/time`; no report): the graders of every lab, case, copy and
+refusal about 65 % (their DRC on the assembled arrays most of it: three
+decks, each mostly fixed work per run; the graders now share a DRC cache,
+so a reference's copy takes the reference's result), the independent
+check most of the rest (every datasheet at both corners about 21
+CPU-minutes, the adders' report about 9; its jobs now share one cache of
+decks).  The whole test phase of a434701's tree took 69 CPU-minutes (16.2
+min on 6 cores, this session's run).  Every
 ngspice session starts in 0.27 s (the kit's model section less its
 legacy discrete models, `spice::models`), not 5.3 s (no report yet; commit
 c385d49's message).
