@@ -348,9 +348,9 @@ a weak output, a transmission-gate SUM, before its edge breaks a kit
 input's limit).  Against a 2 ps step the worst point of
 `tests/benchmarks/char_accuracy` is within 0.11 % on delay, 0.53 % on
 transition and 0.09 % on energy (adx_fa_al3_1 tt, 15 points,
-`reports/figures/char_accuracy_adx_fa_al3_1_tt.txt`, commit 7b7477f, 8
-cores), 0.48 / 1.14 / 0.86 % (adx_nand2_1 ss, 10 points,
-`reports/figures/char_accuracy_adx_nand2_1_ss.txt`, commit 86db808).
+`reports/figures/char_accuracy_adx_fa_al3_1_tt.txt`, commit b3f5d67, 8
+cores), 0.48 / 1.14 / 0.85 % (adx_nand2_1 ss, 10 points,
+`reports/figures/char_accuracy_adx_nand2_1_ss.txt`, commit 083179b).
 Each arc runs in a fresh session; the sessions of a cell and corner run
 side by side, each taking the next arc as soon as its last one is done;
 `bin/char` gives each cell-corner at most half the cores, largest cells
