@@ -5,7 +5,7 @@
 #
 #   drc::python                               a python with klayout.db
 #   drc::start DIR SPECLINES CELLDIR PYTHON ?CACHE?
-#                                             assemble DIR/drc/u1/drc.gds, start the 3 decks
+#                                             assemble DIR/drc.gds, start the 3 decks
 #   drc::collect DIR                          wait; dict deck -> {ok secs errors why}
 #                                             errors: {rule cell x y points} (um;
 #                                             points: the marker's, x y x y ...)
@@ -26,7 +26,7 @@ namespace eval drc {
         mr     "klayout sky130A_mr.drc (feol beol offgrid)"
         ly     "klayout sky130A.lydrc (FEOL on)"
     }
-    variable runs [dict create]   ;# DIR -> {units cache} of drc::start
+    variable runs [dict create]   ;# DIR -> {key kept cache} of drc::start
 }
 
 # A Python that can `import klayout.db` (for tech/assemble.py).
@@ -36,12 +36,6 @@ proc drc::python {} {
     }
     error "no python with the klayout module (tried python3, /usr/bin/python3, /opt/eda/bin/python)"
 }
-
-# The spec's units: dict name -> its spec lines.  One unit, the whole
-# spec: each KLayout deck and Magic spend most of their time on fixed
-# work per run (the decks' hundreds of rules), so checking the arrays in
-# several runs costs more than a cache of single cells would save.
-proc drc::units {spec} { dict create all $spec }
 
 # A GDS file's bytes with the dates of its library and structures zeroed
 # (BGNLIB and BGNSTR records): the same drawing gives the same bytes.
@@ -58,11 +52,14 @@ proc drc::gds_undated {file} {
     return $b
 }
 
-# The cache key of a unit: its spec, the decks' texts, and every cell it
-# places (ours undated, the kit's library by name, size and time)
-proc drc::key {lines celldir deckfiles} {
-    set f [file join $::env(ADX_ROOT) build drc-key.[pid]]
-    file mkdir [file dirname $f]
+# The cache key of an assembly: its spec, the decks' texts, and every cell
+# it places (ours undated, the kit's library by name, size and time).  (The
+# whole assembly, not one key per cell: each deck's run is mostly fixed
+# work, the hundreds of rules, so checking the cells' arrays in runs of
+# their own costs more than such a cache saves.)  TMP: a folder to write in.
+proc drc::key {lines celldir deckfiles tmp} {
+    set f [file join $tmp drc-key.[pid]]
+    file mkdir $tmp
     set fh [open $f wb]
     puts $fh [join $lines \n]
     foreach d $deckfiles { set h [open $d rb]; puts -nonewline $fh [read $h]; close $h }
@@ -98,28 +95,21 @@ proc drc::start {dir spec celldir python {cache ""}} {
     set lydrc [file join $dir sky130A_feol.lydrc]
     set fh [open $lydrc w]; puts $fh $deck; close $fh
     set decks [list [file join $drcdir sky130A_mr.drc] $lydrc [file join $root tech magic_drc.tcl] [file join $root tech assemble.py]]
-    set units {}; set i 0
-    dict for {cells lines} [units $spec] {
-        set u u[incr i]
-        set udir [file join $dir drc $u]
-        foreach k {mr ly magic} { file mkdir [file join $udir $k] }
-        set fh [open [file join $udir drc.spec] w]; puts $fh [join $lines \n]; close $fh
-        set key [expr {$cache ne "" ? [key $lines $celldir $decks] : ""}]
-        set kept [expr {$key ne "" && [file readable [file join $cache $key]] ? [kept_result [file join $cache $key]] : ""}]
-        lappend units [list $u $udir $key $kept]
-        if {$kept ne ""} continue
-        set gds [file join $udir drc.gds]
-        exec {*}$python [file join $root tech assemble.py] [file join $udir drc.spec] $gds $celldir $kitgds 2>@1
-        set top [expr {[llength [lsearch -all -index 0 $lines top]] > 1 ? "ALL" : [lindex [lsearch -inline -index 0 $lines top] 1]}]
-        jobs::start drc_mr_$u [file join $udir mr] klayout -b -r [file join $drcdir sky130A_mr.drc] \
-            -rd input=$gds -rd top_cell=$top -rd report=[file join $udir mr mr.lyrdb] -rd feol=1 -rd beol=1 -rd offgrid=1 -rd thr=1
-        jobs::start drc_ly_$u [file join $udir ly] klayout -b -r $lydrc -rd input=$gds -rd report=[file join $udir ly ly.lyrdb]
-        set ::env(ADX_GDS) $gds
-        set ::env(ADX_TOP) $top
-        jobs::start drc_magic_$u [file join $udir magic] magic -dnull -noconsole \
-            -rcfile [file join $pdk libs.tech magic sky130A.magicrc] [file join $root tech magic_drc.tcl] < /dev/null
-    }
-    dict set runs $dir [list $units $cache]
+    set key [expr {$cache ne "" ? [key $spec $celldir $decks $dir] : ""}]
+    set kept [expr {$key ne "" && [file readable [file join $cache $key]] ? [kept_result [file join $cache $key]] : ""}]
+    dict set runs $dir [list $key $kept $cache]
+    if {$kept ne ""} return
+    exec {*}$python [file join $root tech assemble.py] [file join $dir drc.spec] [file join $dir drc.gds] $celldir $kitgds 2>@1
+    # each deck in its own folder
+    foreach k {mr ly magic} { file mkdir [file join $dir $k] }
+    set gds [file join $dir drc.gds]
+    jobs::start drc_mr [file join $dir mr] klayout -b -r [file join $drcdir sky130A_mr.drc] \
+        -rd input=$gds -rd top_cell=ALL -rd report=[file join $dir mr mr.lyrdb] -rd feol=1 -rd beol=1 -rd offgrid=1 -rd thr=1
+    jobs::start drc_ly [file join $dir ly] klayout -b -r $lydrc -rd input=$gds -rd report=[file join $dir ly ly.lyrdb]
+    set ::env(ADX_GDS) $gds
+    set ::env(ADX_TOP) ALL
+    jobs::start drc_magic [file join $dir magic] magic -dnull -noconsole \
+        -rcfile [file join $pdk libs.tech magic sky130A.magicrc] [file join $root tech magic_drc.tcl] < /dev/null
 }
 
 proc drc::lyrdb_items {f} {
@@ -181,20 +171,20 @@ proc drc::klayout_result {rc log lyrdb} {
     list [expr {![llength $bad]}] $items [join $bad "; "]
 }
 
-# One unit's result: dict deck -> {ok secs errors why}
-proc drc::unit_result {u udir} {
-    jobs::wait [list drc_magic_$u drc_mr_$u drc_ly_$u]
+# The decks' result: dict deck -> {ok secs errors why}
+proc drc::result {dir} {
+    jobs::wait {drc_magic drc_mr drc_ly}
     set res [dict create]
-    lassign [magic_result [jobs::output drc_magic_$u] [jobs::rc drc_magic_$u]] ok errs why
-    dict set res magic [list $ok [jobs::secs drc_magic_$u] $errs $why]
+    lassign [magic_result [jobs::output drc_magic] [jobs::rc drc_magic]] ok errs why
+    dict set res magic [list $ok [jobs::secs drc_magic] $errs $why]
     foreach k {mr ly} {
-        lassign [klayout_result [jobs::rc drc_${k}_$u] [jobs::output drc_${k}_$u] [file join $udir $k $k.lyrdb]] ok errs why
-        dict set res $k [list $ok [jobs::secs drc_${k}_$u] $errs $why]
+        lassign [klayout_result [jobs::rc drc_$k] [jobs::output drc_$k] [file join $dir $k $k.lyrdb]] ok errs why
+        dict set res $k [list $ok [jobs::secs drc_$k] $errs $why]
     }
     return $res
 }
 
-# A kept result, or "" where the file is not one (then the unit runs)
+# A kept result, or "" where the file is not one (then the decks run)
 proc drc::kept_result {f} {
     set fh [open $f]; set r [read $fh]; close $fh
     if {[catch {dict size $r} n] || $n != 3} { return "" }
@@ -206,28 +196,18 @@ proc drc::kept_result {f} {
     return $r
 }
 
-# Every unit's result, merged: a deck is ok when it gave a result on every
-# unit; its errors are theirs together; its time, theirs added up.
+# The result, kept in the cache where every deck gave one, or the kept
+# result that stood for it
 proc drc::collect {dir} {
     variable runs
-    lassign [dict get $runs $dir] units cache
-    set res [dict create magic {1 0 {} {}} mr {1 0 {} {}} ly {1 0 {} {}}]
-    foreach un $units {
-        lassign $un u udir key r
-        if {$r eq ""} {
-            set r [unit_result $u $udir]
-            if {$key ne "" && [lindex [dict get $r magic] 0] && [lindex [dict get $r mr] 0] && [lindex [dict get $r ly] 0]} {
-                set kept [file join $cache $key]
-                file mkdir $cache
-                set fh [open $kept.[pid] w]; puts -nonewline $fh $r; close $fh
-                file rename -force $kept.[pid] $kept
-            }
-        }
-        dict for {deck v} $r {
-            lassign [dict get $res $deck] ok secs errs why
-            lassign $v uok usecs uerrs uwhy
-            dict set res $deck [list [expr {$ok && $uok}] [expr {$secs + $usecs}] [concat $errs $uerrs] [join [concat [expr {$why eq "" ? {} : [list $why]}] [expr {$uwhy eq "" ? {} : [list $uwhy]}]] "; "]]
-        }
+    lassign [dict get $runs $dir] key kept cache
+    if {$kept ne ""} { return $kept }
+    set r [result $dir]
+    if {$key ne "" && [lindex [dict get $r magic] 0] && [lindex [dict get $r mr] 0] && [lindex [dict get $r ly] 0]} {
+        set f [file join $cache $key]
+        file mkdir $cache
+        set fh [open $f.[pid] w]; puts -nonewline $fh $r; close $fh
+        file rename -force $f.[pid] $f
     }
-    return $res
+    return $r
 }

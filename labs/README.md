@@ -102,6 +102,5 @@ klayout -l $PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp build/grade/LAB/
 cd build/grade/LAB/<attempt>-<hash> && magic -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc CELL.mag
 ```
 
-The DRC runs leave their reports there too (`drc/u1/mr/mr.lyrdb`,
-`drc/u1/ly/ly.lyrdb`: KLayout's marker browser opens them over
-`drc/u1/drc.gds`, the assembled arrays).
+The DRC runs leave their reports there too (`mr/mr.lyrdb`, `ly/ly.lyrdb`:
+KLayout's marker browser opens them over `drc.gds`, the assembled arrays).
