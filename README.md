@@ -94,9 +94,12 @@ failure (its results file says so): `make release TAG=vX.Y` asks `bin/unmet
   starting where the first's window closed, energy to the window's end
   and steps of a 25th of the window moved adx_fa_al3_1's ss tables by up
   to 0.22 % when one capacitor moved by 0.003 % and a window came out one
-  step longer; from the case's two netlists they now differ by at most
-  0.005 %, this session's runs, no report.  Test `char-window-*`: two
-  points' figures at their window and at twice it agree within 0.001 %.)
+  step longer; from the case's two netlists an intermediate version of
+  this method, each edge from its own operating point but steps still a
+  25th of the window, gave tables 0.005 % apart at most (this session's
+  runs, no report; not run again on the final method).  Test
+  `char-window-*`: two points' figures at their window and at twice it
+  agree within 0.001 %.)
 - One folder per worker: each extraction (one Magic session per cell),
   each DRC deck, each netgen run and each ngspice session writes in its
   own folder; the run-time model copies under `build/spice` are written
