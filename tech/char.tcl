@@ -5,9 +5,10 @@
 #
 # How a table is measured: two transients per table point (input slew x
 # output load), one per edge (the input rises, then falls), each from the
-# operating point of the state before its edge, on a one-copy deck whose every knob is a parameter (alterparam + reset
-# do not reload the models).  Each point gets its own window W: a
-# transient's cost grows with its simulated time, and a small load
+# operating point of the state before its edge, on a one-copy deck whose
+# every knob is a parameter (alterparam + reset do not reload the models).
+# Each point gets its own window W: a transient's cost grows with its
+# simulated time, and a small load
 # settles in a fraction of the time the largest needs.  (A 49-copy deck,
 # one transient per table, cost about 4 x more: every copy was stepped
 # through the slowest copy's window.)  Each arc runs in a fresh ngspice
@@ -205,6 +206,18 @@ proc char::deck {cell netfile corner} {
     append s ".end\n"
 }
 
+# The deck's parameters for ARC at ramp R (s) and load CL (F): the
+# switching input, the levels of the others, the loaded output.
+proc char::arc_params {cell arc r cl} {
+    set c [list "alterparam rr=[format %.6g $r]" "alterparam t1=[format %.6g [t1_of $r]]" "alterparam cl=[format %.6g $cl]"]
+    foreach p [cells::inputs $cell] {
+        set sel [expr {$p eq [dict get $arc in]}]
+        lappend c "alterparam sel_[pn $p]=$sel" "alterparam lvl_[pn $p]=[expr {$sel ? 0 : [dict get [dict get $arc state] $p]}]"
+    }
+    foreach o [cells::outputs $cell] { lappend c "alterparam on_[pn $o]=[expr {$o eq [dict get $arc out]}]" }
+    return $c
+}
+
 # Commands that run ARC at one table point: input ramp R (s, rail to
 # rail), load CL (F), window W (s) for each edge to settle in, at most TMAX
 # (s) between time points, IFLOOR (A) the lowest supply current the
@@ -217,13 +230,7 @@ proc char::point_cmds {cell arc r cl W tmax ifloor} {
     set cap [dict get $window_cap [dict get $arc corner]]
     lassign [spice::corner [dict get $arc corner]] - vdd
     set t1 [t1_of $r]
-    set c [list "alterparam rr=[format %.6g $r]" "alterparam t1=[format %.6g $t1]" "alterparam cl=[format %.6g $cl]"]
-    foreach p [cells::inputs $cell] {
-        set sel [expr {$p eq [dict get $arc in]}]
-        set lvl [expr {$sel ? 0 : [dict get [dict get $arc state] $p]}]
-        lappend c "alterparam sel_[pn $p]=$sel" "alterparam lvl_[pn $p]=$lvl"
-    }
-    foreach o [cells::outputs $cell] { lappend c "alterparam on_[pn $o]=[expr {$o eq [dict get $arc out]}]" }
+    set c [arc_params $cell $arc $r $cl]
     set p [dict get $arc in]; set o [dict get $arc out]
     set pos [expr {[dict get $arc sense] eq "positive_unate"}]
     set h [expr {$vdd / 2}]
@@ -332,12 +339,7 @@ proc char::guess_window {est} {
 # transient of its own from the operating point before it, over the fixed
 # window T, at most T / steps_per_window between points.
 proc char::pin_cmds {cell arc r cl T} {
-    set c [list "alterparam rr=[format %.6g $r]" "alterparam t1=[format %.6g [t1_of $r]]" "alterparam cl=[format %.6g $cl]"]
-    foreach p [cells::inputs $cell] {
-        set sel [expr {$p eq [dict get $arc in]}]
-        lappend c "alterparam sel_[pn $p]=$sel" "alterparam lvl_[pn $p]=[expr {$sel ? 0 : [dict get [dict get $arc state] $p]}]"
-    }
-    foreach o [cells::outputs $cell] { lappend c "alterparam on_[pn $o]=[expr {$o eq [dict get $arc out]}]" }
+    set c [arc_params $cell $arc $r $cl]
     set from [expr {[t1_of $r] - $r / 2}]
     set qp q_v_[string tolower [dict get $arc in]]
     set tmax [step_of $T]

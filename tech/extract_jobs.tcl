@@ -25,8 +25,8 @@ namespace eval extract_jobs {
 # randomized, that order, and so now and then the last digit of a
 # capacitor, changes from run to run.  So every extraction runs with the
 # randomization off (setarch -R), in a fresh folder whose name has a fixed
-# length (/tmp/adx-ext-XXXXXXXX), holding the cell's GDS and the three
-# scripts Magic reads, under a fixed environment and with relative paths
+# length (/tmp/adx-ext-XXXXXXXX), holding the cell's GDS and the scripts
+# Magic reads, under a fixed environment and with relative paths
 # only: every run makes the same allocations, the same sums and the same
 # netlist, wherever the project lies.
 proc extract_jobs::scripts {} { list template.tcl extract.tcl magic_extract.tcl kit_extract.tcl }
