@@ -4,7 +4,8 @@
 
 EXPECT (tech/frame.tcl writes it) holds lines "NAME L/D | WINDOWS | RECTS"
 in um: within the windows, layer L/D must be exactly the rectangles.  One
-line per difference, with what was expected and what was found; exit 0
+line per difference: what was expected and what was found, each as the
+rectangles it is made of, then what is missing and what is extra; exit 0
 when none, 1 with differences, 2 on bad input.  (KLayout's Python
 module; thin.)
 """
@@ -15,17 +16,45 @@ import klayout.db as db
 
 def rects(nums, dbu):
     v = [float(x) for x in nums.split()]
+    if len(v) % 4:
+        raise ValueError("%d numbers, not boxes of 4" % len(v))
     r = db.Region()
     for i in range(0, len(v), 4):
         r.insert(db.Box(*(round(x / dbu) for x in v[i:i + 4])))
     return r.merged()
 
 
-def show(region, dbu):
-    boxes = [b for b in region.each()]
-    s = ", ".join("%.3f %.3f %.3f %.3f" % (p.bbox().left * dbu, p.bbox().bottom * dbu, p.bbox().right * dbu, p.bbox().top * dbu)
-                  for p in boxes[:3])
-    return (s + (" and %d more" % (len(boxes) - 3) if len(boxes) > 3 else "")) or "nothing"
+def pieces(region):
+    """REGION cut into horizontal strips (on Manhattan shapes, boxes),
+    bottom to top, left to right."""
+    return sorted(region.decompose_trapezoids_to_region(db.Polygon.TD_htrapezoids).each(),
+                  key=lambda p: (p.bbox().bottom, p.bbox().left))
+
+
+def um(p, dbu):
+    """A box as 'x0 y0 x1 y1', any other piece as its corners (um)."""
+    if p.is_box():
+        b = p.bbox()
+        return "%.3f %.3f %.3f %.3f" % (b.left * dbu, b.bottom * dbu, b.right * dbu, b.top * dbu)
+    return "polygon " + " ".join("(%.3f %.3f)" % (q.x * dbu, q.y * dbu) for q in p.each_point_hull())
+
+
+def show(region, dbu, most=4):
+    """REGION's own pieces in um, not its polygons' bounding boxes (a box
+    with a step cut out of one edge would print as the box)."""
+    ps = pieces(region)
+    s = ", ".join(um(p, dbu) for p in ps[:most])
+    return (s + (" and %d more" % (len(ps) - most) if len(ps) > most else "")) or "nothing"
+
+
+def difference(name, ld, exp, got, dbu):
+    """One line: what was expected, what was found, and where they differ
+    (expected and not found; found and not expected)."""
+    line = "frame: %s (%s): expected %s, found %s" % (name, ld, show(exp, dbu), show(got, dbu))
+    for what, part in (("missing", exp - got), ("extra", got - exp)):
+        if not part.is_empty():
+            line += "; %s %s" % (what, show(part, dbu))
+    return line
 
 
 def main():
@@ -41,16 +70,23 @@ def main():
         print("frame_check: %s" % e, file=sys.stderr)
         sys.exit(2)
     top, dbu = ly.top_cell(), ly.dbu
+    if top is None or not lines:
+        print("frame_check: %s" % ("no top cell in " + sys.argv[1] if top is None else sys.argv[2] + " states no shape"), file=sys.stderr)
+        sys.exit(2)
     faults = []
     for line in lines:
-        head, wins, want = line.split(" | ")
-        name, ld = head.rsplit(" ", 1)
-        l, d = (int(x) for x in ld.split("/"))
-        win = rects(wins, dbu)
+        try:
+            head, wins, want = line.split(" | ")
+            name, ld = head.rsplit(" ", 1)
+            l, d = (int(x) for x in ld.split("/"))
+            win, exp = rects(wins, dbu), rects(want, dbu)
+        except ValueError:
+            print("frame_check: a line that does not parse: %s" % line, file=sys.stderr)
+            sys.exit(2)
         got = db.Region(top.begin_shapes_rec(ly.layer(l, d))).merged() & win
-        exp = rects(want, dbu) & win
+        exp &= win
         if not (got ^ exp).is_empty():
-            faults.append("frame: %s (%s): expected %s, found %s" % (name, ld, show(exp, dbu), show(got, dbu)))
+            faults.append(difference(name, ld, exp, got, dbu))
     for f in faults:
         print(f)
     sys.exit(1 if faults else 0)

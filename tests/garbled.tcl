@@ -15,6 +15,8 @@
 #                    file, and on a figure report without its value
 #   garbled-lef-*    tech/lef_check.py on a met2 pin rect off its shape, and
 #                    a rect on a layer it cannot follow
+#   garbled-frame-*  tech/frame.tcl / frame_check.py without the cell's GDS,
+#                    on a frame line that does not parse, on an empty frame
 
 set gdir [file join $tmp garbled]
 proc garbled_file {name text} {
@@ -169,6 +171,30 @@ if {[want garbled-lef-*]} {
             result $name [expr {$rc == 0}] "the sound LEF: $out"
         } else {
             result $name [expr {$rc != 0 && [llength [lsearch -all $lines $pat]] == 1}] "exit $rc: $out (want one '$pat')"
+        }
+    }
+}
+# --- the BUILD frame check: no GDS; a frame line that does not parse; no line
+if {[want garbled-frame-*]} {
+    set c adx_inv_1
+    set gds [file join $gdir $c.gds]
+    file copy -force [file join $root build cells $c.gds] $gds
+    set w [lindex [cells::lef_size [file join $root build cells $c.lef]] 0]
+    set frame [garbled_file $c.sound.frame [join [frame::expect $w {}] \n]]
+    foreach {name g f want pat} [list \
+        garbled-frame-sound   $gds $frame 1 * \
+        garbled-frame-nogds   [file join $gdir none.gds] $frame 0 "frame_check: Unable to open*" \
+        garbled-frame-line    $gds [garbled_file $c.line.frame "nsdm band 93/44 | -10 -10 20 10 | 0 -0.19 3.22\n"] 0 "frame_check: a line that does not parse: *" \
+        garbled-frame-empty   $gds [garbled_file $c.empty.frame ""] 0 "frame_check: * states no shape"] {
+        if {![want $name]} continue
+        set rc [catch {exec [drc::python] [file join $root tech frame_check.py] $g $f} out]
+        set code [expr {$rc && [lindex $::errorCode 0] eq "CHILDSTATUS" ? [lindex $::errorCode 2] : $rc}]
+        set lines [lsearch -all -inline -not -exact [split [string trim $out] \n] "child process exited abnormally"]
+        if {$want} {
+            result $name [expr {$code == 0 && $out eq ""}] "exit $code: $out"
+        } else {
+            # exit 2, bad input: not 1, which says the GDS differs
+            result $name [expr {$code == 2 && [llength $lines] == 1 && [string match $pat [lindex $lines 0]]}] "exit $code: $out (want exit 2 and one '$pat')"
         }
     }
 }

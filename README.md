@@ -139,7 +139,13 @@ What each check sees (what a student can get wrong):
   block's via stacks land there at any site phase); li1, met1, met2,
   met3, poly and diffusion half their spacing from the left and right
   edges (a neighbour, or a mirrored copy of the cell, may come as close).
-  A difference names the shape expected and the one found.
+  A difference names the shape expected and the one found, each as the
+  rectangles it is made of, then where they differ: what is missing, what
+  is extra (tests `grade-frame-message-{missing,extra}`, the project's
+  case `c-frame-message`: an n+ band retyped with its top at 1.01 once
+  printed the same box as expected and as found, each polygon's bounding
+  box; it now reads "missing 0.000 1.010 5.005 1.015, 6.185 1.010 26.220
+  1.015").
 - PINS: the attempt's own LEF as the router sees it (`tech/pins_check.py`):
   every signal pin has a track point on its li1 (room for an mcon) or
   met1 where the router's via pads keep clear of other nets; no piece of a
