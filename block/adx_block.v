@@ -4,7 +4,7 @@
 //
 //   aq, bq, ciq, selq      input registers (kit dfxtp_1)
 //   u_fa0 .. u_fa3         4-bit ripple adder: adx_fa_al3_1, adx_fa_al1_1,
-//                          adx_fa_al2_1, adx_fa_al3_1
+//                          adx_fa_al2_1, adx_fa_ptr_1
 //   glue (each small adx_ cell once):
 //     u_ha    adx_ha_1     g0 = aq0 & bq0, p0 = aq0 ^ bq0
 //     u_nor2  adx_nor2_1   k0 = !(g0 | p0)           (bit 0 kills)
@@ -57,7 +57,7 @@ module adx_block (
     adx_fa_al3_1 u_fa0 (.A(aq[0]), .B(bq[0]), .CIN(c[0]), .COUT(c[1]), .SUM(s[0]));
     adx_fa_al1_1 u_fa1 (.A(aq[1]), .B(bq[1]), .CIN(c[1]), .COUT(c[2]), .SUM(s[1]));
     adx_fa_al2_1 u_fa2 (.A(aq[2]), .B(bq[2]), .CIN(c[2]), .COUT(c[3]), .SUM(s[2]));
-    adx_fa_al3_1 u_fa3 (.A(aq[3]), .B(bq[3]), .CIN(c[3]), .COUT(c[4]), .SUM(s[3]));
+    adx_fa_ptr_1 u_fa3 (.A(aq[3]), .B(bq[3]), .CIN(c[3]), .COUT(c[4]), .SUM(s[3]));
 
     // ---- glue: each small adx_ cell once --------------------------------
     adx_ha_1    u_ha    (.A(aq[0]), .B(bq[0]), .COUT(g0), .SUM(p0));

@@ -1,5 +1,5 @@
 # adx_block timing constraints.  One clock; inputs and outputs registered,
-# so the interesting path is aq/bq -> 4 x adx_fa_al3_1 -> sum/flags.
+# so the interesting path is aq/bq -> the four adders' carries -> sum/flags.
 # The period is set by the slow corner (ss, 1.60 V, 100 C), where block/check
 # requires it met as well as at tt.  With the Liberty characterized on the
 # simulator's error control (tech/char.tcl), the worst path (r_b0 through

@@ -147,6 +147,8 @@ items {
                        tests {extract-repeat extract-repeat-damaged}}
     char-window       {what "an edge's characterized delay, transition, energy and pin charge do not change when its window is doubled (a 15 ns edge at ss, a glitch point at tt)"
                        tests char-window-*}
+    char-settle       {what "the settling rule reads the current the cell draws, not the integrator's ringing: adx_fa_ptr_1's ss edge of the project's case c-ptr-settle settles, its supply current at the window's end and its peak, both edges, within 10 % of an independent simulation"
+                       tests {char-settle-settled char-settle-edge1-current char-settle-edge2-current}}
     indep-options     {what "the independent check's decks name each simulator option once, a deck's own replacing the default (ngspice keeps the first of a repeated key)"
                        tests indep-options}
     drc-cache         {what "the graders' DRC cache keyed by what was checked: a cell's GDS differing only in its dates takes the same key, one moved by one database unit another; a kept result that is cut or lacks a deck's result is not taken"
@@ -189,6 +191,8 @@ gates {
     kit-xor          {what "the kit-XOR: no cell equal to a kit cell"}
     char-window      {what "an edge's characterized figures at twice its window within 0.001 % of those at its window"
                       tests {char-window-limit-past-up char-window-limit-past-down char-window-limit-inside-up char-window-limit-inside-down}}
+    char-settle      {what "an edge has settled when at its window's end the output is within 1 % of its rail and the supply current below 1 % of its peak: each term on each edge"
+                      tests {char-settle-limit-*}}
     static-ptr       {what "the swing-restored Ours1 (adx_fa_ptr_1): its static supply current in every input state at most 10 x the leakage of adx_fa_pt_1 alone, extracted, tt and ss; a copy with plain inverter outputs (no restorer) past it"
                       tests {limit-static-ptr-tt-inside limit-static-ptr-tt-past limit-static-ptr-ss-inside limit-static-ptr-ss-past}}
 }

@@ -48,9 +48,18 @@ namespace eval char {
     # was further off, most on energy and input charge, and its error
     # moved with the window a point happened to get.  KLU: ngspice's other
     # sparse solver, faster than the default one (its figures: README,
-    # the Liberty method).
-    variable opts {reltol=1e-4 trtol=0.1 klu}
-    variable steps_per_window 25
+    # the Liberty method).  Gear, not the trapezoidal rule: a current
+    # (the supply's, which the settling rule and the peak read) under the
+    # trapezoidal rule rings undamped, changing sign at every point once
+    # the circuit is quiet (adx_fa_ptr_1 at ss: +-0.7 uA about the 11 nA
+    # it draws, read as an edge that never settles).  A 12th of the
+    # estimate: against a 2 ps step (char_accuracy) as close as a 25th
+    # was (adx_fa_al3_1 tt: delay 0.08 / 0.10 %, transition 0.54 / 0.50 %,
+    # energy 0.17 / 0.17 %; adx_nand2_1 ss: 0.46 / 0.37, 0.88 / 1.05,
+    # 1.27 / 1.31 %), in a fifth to a quarter less time: the steps it
+    # bounds are mostly the quiet tail of the energy span.
+    variable opts {method=gear reltol=1e-4 trtol=0.1 klu}
+    variable steps_per_window 12
     # each edge's window: guessed per point (char::guess_window), at least
     # the input ramp plus w_after, doubled until the edge has settled, at
     # most the cap

@@ -92,17 +92,17 @@ library ("adx_ss_100C_1v60") {
       voltage_name : "VPWR";
     }
     pin ("A") {
-      capacitance : 0.00419471;
+      capacitance : 0.0041947;
       direction : "input";
-      fall_capacitance : 0.00419467;
-      rise_capacitance : 0.00419476;
+      fall_capacitance : 0.00419466;
+      rise_capacitance : 0.00419474;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
     pin ("Y") {
       direction : "output";
       function : "(!A)";
-      max_capacitance : 0.083523;
+      max_capacitance : 0.0836084;
       max_transition : 1.5;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -116,13 +116,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00152952, 0.00467884, 0.0143127, 0.0437831, 0.133934, 0.409708" \
           );
           values ( \
-            "-0.00275279, -0.00258709, -0.00241886, -0.00234093, -0.00231776, -0.00232168, -0.00235845", \
-            "-0.00314162, -0.00291096, -0.00261453, -0.00242223, -0.00234824, -0.00233424, -0.00236503", \
-            "-0.00352415, -0.00332347, -0.00295403, -0.00259813, -0.00241702, -0.0023595, -0.00237492", \
-            "-0.00333269, -0.00331809, -0.00317201, -0.002832, -0.00253524, -0.0024067, -0.00239329", \
-            "-0.00137439, -0.0016358, -0.00207337, -0.00241929, -0.0024492, -0.0023902, -0.00239402", \
-            "0.00552059, 0.00493691, 0.00367092, 0.00166215, -0.000296301, -0.00147283, -0.00205343", \
-            "0.0261278, 0.0252251, 0.0230353, 0.0186103, 0.0119218, 0.00535955, 0.00103284" \
+            "-0.00275114, -0.00258592, -0.00241818, -0.00234065, -0.00231765, -0.00232166, -0.00235858", \
+            "-0.00313615, -0.00290584, -0.00261243, -0.00242137, -0.00234786, -0.00233417, -0.00236516", \
+            "-0.00351738, -0.00331639, -0.00295092, -0.00259704, -0.00241595, -0.00235917, -0.00237499", \
+            "-0.00332791, -0.00331251, -0.00316745, -0.0028262, -0.00253375, -0.00240502, -0.00239295", \
+            "-0.00136624, -0.00163089, -0.00207035, -0.00241543, -0.00244123, -0.00238781, -0.0023903", \
+            "0.0055402, 0.00495393, 0.00368326, 0.0016711, -0.000285612, -0.00146061, -0.00204409", \
+            "0.0261677, 0.0252626, 0.0230662, 0.0186336, 0.0119393, 0.00538171, 0.00105086" \
           );
         }
         rise_power (power_outputs_1) {
@@ -133,13 +133,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00152952, 0.00467884, 0.0143127, 0.0437831, 0.133934, 0.409708" \
           );
           values ( \
-            "0.00847658, 0.00867867, 0.00884789, 0.00892696, 0.00895478, 0.00895857, 0.00890938", \
-            "0.00819387, 0.00840267, 0.00867462, 0.00885456, 0.00892939, 0.00894976, 0.00890229", \
-            "0.00812634, 0.0082292, 0.00845594, 0.00871824, 0.00887325, 0.00893007, 0.00889297", \
-            "0.00870344, 0.0086525, 0.00861004, 0.00868295, 0.00882413, 0.0089075, 0.00888398", \
-            "0.011034, 0.0108255, 0.010395, 0.00977897, 0.00929312, 0.00907419, 0.00894043", \
-            "0.0182505, 0.0178767, 0.0170001, 0.0153295, 0.0129755, 0.0108821, 0.00965573", \
-            "0.0391421, 0.0386068, 0.037253, 0.0342952, 0.0289344, 0.0215757, 0.0149951" \
+            "0.00847873, 0.00868031, 0.00884828, 0.00892719, 0.00895483, 0.00895857, 0.00890986", \
+            "0.00819507, 0.00840457, 0.00867572, 0.00885496, 0.00892954, 0.00894993, 0.00890277", \
+            "0.00813155, 0.00823434, 0.00845906, 0.00872004, 0.00887393, 0.00893023, 0.00889345", \
+            "0.00870816, 0.00865921, 0.00861617, 0.00868684, 0.00882609, 0.0089083, 0.00888479", \
+            "0.0110407, 0.0108344, 0.010405, 0.00978884, 0.0092987, 0.00907659, 0.00894188", \
+            "0.0182642, 0.0178899, 0.0170124, 0.0153406, 0.0129903, 0.0108922, 0.00966006", \
+            "0.0391797, 0.0386405, 0.0372796, 0.034313, 0.0289582, 0.0216125, 0.015014" \
           );
         }
       }
@@ -155,13 +155,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00152952, 0.00467884, 0.0143127, 0.0437831, 0.133934, 0.409708" \
           );
           values ( \
-            "0.0420213, 0.0534512, 0.0858598, 0.181416, 0.471976, 1.36012, 4.07625", \
-            "0.0460202, 0.0579271, 0.0912542, 0.187656, 0.478563, 1.36683, 4.08332", \
-            "0.0621608, 0.0743856, 0.108199, 0.20575, 0.497419, 1.38602, 4.10254", \
-            "0.0895394, 0.110959, 0.158373, 0.258919, 0.551256, 1.44037, 4.15673", \
-            "0.129132, 0.16415, 0.243459, 0.399834, 0.70665, 1.59484, 4.31111", \
-            "0.193674, 0.247871, 0.373591, 0.630507, 1.10959, 2.03771, 4.74908", \
-            "0.315163, 0.395807, 0.587891, 0.98935, 1.77222, 3.1996, 6.00098" \
+            "0.0419961, 0.0534633, 0.0858472, 0.181436, 0.471978, 1.36017, 4.07678", \
+            "0.0459966, 0.0578927, 0.0912311, 0.187607, 0.478555, 1.36678, 4.08349", \
+            "0.0621015, 0.0743377, 0.108161, 0.205717, 0.497334, 1.38596, 4.10264", \
+            "0.0894714, 0.110932, 0.158345, 0.258852, 0.551156, 1.44006, 4.15712", \
+            "0.129208, 0.164323, 0.243355, 0.399715, 0.706442, 1.59441, 4.31023", \
+            "0.193353, 0.248009, 0.373818, 0.630315, 1.10946, 2.03716, 4.74762", \
+            "0.315129, 0.395969, 0.587407, 0.989656, 1.7716, 3.19929, 5.99978" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -172,13 +172,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00152952, 0.00467884, 0.0143127, 0.0437831, 0.133934, 0.409708" \
           );
           values ( \
-            "0.0417858, 0.0554302, 0.0932588, 0.204852, 0.544245, 1.58124, 4.75063", \
-            "0.0457849, 0.0594261, 0.0979627, 0.210397, 0.550155, 1.58626, 4.75877", \
-            "0.0620395, 0.0757263, 0.11379, 0.226722, 0.566731, 1.60408, 4.77504", \
-            "0.0815536, 0.106109, 0.160456, 0.275477, 0.615587, 1.65273, 4.8252", \
-            "0.104445, 0.141427, 0.227533, 0.404639, 0.757235, 1.79244, 4.96414", \
-            "0.127612, 0.183578, 0.31274, 0.586601, 1.12671, 2.19488, 5.35852", \
-            "0.11992, 0.206546, 0.406253, 0.820584, 1.65381, 3.26332, 6.49573" \
+            "0.0417023, 0.0553842, 0.0932542, 0.204871, 0.544162, 1.58107, 4.75089", \
+            "0.045712, 0.0593996, 0.0979753, 0.210392, 0.549846, 1.58647, 4.7571", \
+            "0.0620463, 0.0757005, 0.113717, 0.22663, 0.566836, 1.60407, 4.77593", \
+            "0.0814818, 0.106105, 0.160437, 0.2754, 0.615221, 1.65286, 4.82467", \
+            "0.104509, 0.141446, 0.227535, 0.404598, 0.757043, 1.79205, 4.96307", \
+            "0.127489, 0.183652, 0.312743, 0.586482, 1.12674, 2.195, 5.35761", \
+            "0.119618, 0.206803, 0.406282, 0.8205, 1.65411, 3.26358, 6.49435" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -189,13 +189,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00152952, 0.00467884, 0.0143127, 0.0437831, 0.133934, 0.409708" \
           );
           values ( \
-            "0.0233808, 0.0369463, 0.078619, 0.206254, 0.596733, 1.79007, 5.44552", \
-            "0.0233557, 0.0369951, 0.0786172, 0.206364, 0.596578, 1.7893, 5.43931", \
-            "0.0273323, 0.0385659, 0.078746, 0.206682, 0.597251, 1.79072, 5.43933", \
-            "0.0518848, 0.0663899, 0.0992949, 0.208398, 0.596012, 1.79192, 5.44463", \
-            "0.105787, 0.128851, 0.180176, 0.284838, 0.608006, 1.79239, 5.44046", \
-            "0.228285, 0.26621, 0.350314, 0.513189, 0.830652, 1.82021, 5.4481", \
-            "0.50862, 0.574384, 0.715953, 0.988351, 1.48286, 2.43378, 5.50374" \
+            "0.0233403, 0.0370388, 0.078778, 0.206325, 0.596365, 1.79057, 5.44638", \
+            "0.0233753, 0.0369977, 0.0788097, 0.206379, 0.596577, 1.7911, 5.44506", \
+            "0.0273306, 0.038606, 0.0786681, 0.206244, 0.596725, 1.79095, 5.44528", \
+            "0.0520367, 0.0664449, 0.0992823, 0.208523, 0.596543, 1.79191, 5.44404", \
+            "0.105429, 0.128927, 0.180113, 0.285432, 0.607461, 1.79051, 5.44309", \
+            "0.226983, 0.266194, 0.35008, 0.512885, 0.83162, 1.81937, 5.44102", \
+            "0.507426, 0.573413, 0.716669, 0.988809, 1.483, 2.43398, 5.50128" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -206,13 +206,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00152952, 0.00467884, 0.0143127, 0.0437831, 0.133934, 0.409708" \
           );
           values ( \
-            "0.0336386, 0.0517369, 0.107234, 0.276438, 0.794608, 2.37854, 7.22146", \
-            "0.0336454, 0.0516999, 0.107193, 0.27648, 0.794268, 2.3778, 7.21944", \
-            "0.0414159, 0.055351, 0.107202, 0.276591, 0.794078, 2.37842, 7.21007", \
-            "0.0722007, 0.0931104, 0.134666, 0.280302, 0.794636, 2.37454, 7.2235", \
-            "0.11973, 0.15107, 0.226029, 0.368533, 0.807338, 2.37866, 7.22554", \
-            "0.223369, 0.270292, 0.379513, 0.615553, 1.05377, 2.40564, 7.22438", \
-            "0.453888, 0.526187, 0.694493, 1.04556, 1.7598, 3.08293, 7.29001" \
+            "0.0335413, 0.0517944, 0.107118, 0.276302, 0.793819, 2.37681, 7.22209", \
+            "0.0335549, 0.0518104, 0.107148, 0.276446, 0.794278, 2.37799, 7.22262", \
+            "0.0414585, 0.055335, 0.107157, 0.276327, 0.793894, 2.37551, 7.2197", \
+            "0.0721995, 0.0931891, 0.134617, 0.279555, 0.794263, 2.37789, 7.22192", \
+            "0.119492, 0.151218, 0.225825, 0.3686, 0.806966, 2.37576, 7.22187", \
+            "0.223327, 0.269802, 0.379353, 0.615082, 1.05458, 2.40605, 7.21868", \
+            "0.454316, 0.52602, 0.69554, 1.04562, 1.75874, 3.08037, 7.27401" \
           );
         }
       }

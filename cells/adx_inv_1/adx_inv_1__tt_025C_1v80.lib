@@ -92,17 +92,17 @@ library ("adx_tt_025C_1v80") {
       voltage_name : "VPWR";
     }
     pin ("A") {
-      capacitance : 0.00428787;
+      capacitance : 0.00428783;
       direction : "input";
-      fall_capacitance : 0.00428783;
-      rise_capacitance : 0.00428791;
+      fall_capacitance : 0.00428782;
+      rise_capacitance : 0.00428783;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
     pin ("Y") {
       direction : "output";
       function : "(!A)";
-      max_capacitance : 0.125458;
+      max_capacitance : 0.125549;
       max_transition : 1.5;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -116,13 +116,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284" \
           );
           values ( \
-            "-0.00385665, -0.00364268, -0.00339024, -0.00322613, -0.00315425, -0.00312853, -0.00312559", \
-            "-0.00429624, -0.00404083, -0.00367983, -0.00337791, -0.00322107, -0.00315775, -0.00313999", \
-            "-0.00461414, -0.00441687, -0.00404864, -0.00362473, -0.0033411, -0.00320891, -0.00316159", \
-            "-0.00434595, -0.00432727, -0.00418862, -0.00385198, -0.00349588, -0.00328246, -0.00319285", \
-            "-0.00261607, -0.00285103, -0.00320103, -0.00343613, -0.00339504, -0.00326814, -0.00319224", \
-            "0.00246859, 0.0019416, 0.000939306, -0.000494183, -0.00177688, -0.00250635, -0.00286629", \
-            "0.0151814, 0.0143647, 0.0126274, 0.00954613, 0.00540789, 0.00167292, -0.000763327" \
+            "-0.00385292, -0.00363979, -0.00338849, -0.00322529, -0.00315383, -0.00312829, -0.00312544", \
+            "-0.00428947, -0.00403463, -0.00367522, -0.00337566, -0.00322012, -0.00315741, -0.00313991", \
+            "-0.00460505, -0.0044076, -0.00404255, -0.00362152, -0.00333901, -0.00320759, -0.00316127", \
+            "-0.00433663, -0.00431997, -0.00418063, -0.00384518, -0.00349007, -0.00327971, -0.00319177", \
+            "-0.00260842, -0.00284632, -0.00319462, -0.00342927, -0.00338612, -0.00326204, -0.0031857", \
+            "0.00248712, 0.00195664, 0.000948092, -0.000487758, -0.00176488, -0.00249318, -0.00285666", \
+            "0.0152098, 0.0143887, 0.0126497, 0.00956173, 0.00541753, 0.0016923, -0.000751978" \
           );
         }
         rise_power (power_outputs_1) {
@@ -133,13 +133,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284" \
           );
           values ( \
-            "0.0105662, 0.0108265, 0.0111231, 0.0113178, 0.0114073, 0.0114416, 0.0114466", \
-            "0.0103071, 0.0105197, 0.0108552, 0.011164, 0.0113392, 0.011415, 0.011436", \
-            "0.0103618, 0.0104483, 0.0106568, 0.0109707, 0.0112299, 0.0113669, 0.0114167", \
-            "0.0110798, 0.0110249, 0.010969, 0.011016, 0.0111809, 0.0113286, 0.0113985", \
-            "0.0132484, 0.0130579, 0.0126946, 0.0121856, 0.011759, 0.0115579, 0.0114842", \
-            "0.0187221, 0.0183914, 0.0176988, 0.0164799, 0.0148077, 0.0132485, 0.0122579", \
-            "0.0317426, 0.0312781, 0.0302444, 0.0282186, 0.0248367, 0.0203739, 0.0162607" \
+            "0.010569, 0.010829, 0.0111241, 0.0113186, 0.0114075, 0.0114418, 0.0114468", \
+            "0.0103102, 0.0105238, 0.010858, 0.0111652, 0.0113398, 0.011415, 0.011436", \
+            "0.0103688, 0.010454, 0.0106614, 0.0109731, 0.011231, 0.0113673, 0.0114169", \
+            "0.011085, 0.0110314, 0.0109754, 0.0110222, 0.0111839, 0.0113299, 0.0113991", \
+            "0.0132575, 0.0130683, 0.0127049, 0.0121964, 0.0117651, 0.0115622, 0.0114862", \
+            "0.0187334, 0.0184036, 0.0177115, 0.016493, 0.0148213, 0.0132596, 0.0122645", \
+            "0.0317676, 0.0313016, 0.0302628, 0.0282339, 0.0248568, 0.0203963, 0.016283" \
           );
         }
       }
@@ -155,13 +155,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284" \
           );
           values ( \
-            "0.0272856, 0.0333127, 0.0481607, 0.0857784, 0.184726, 0.448272, 1.15181", \
-            "0.0302076, 0.0363604, 0.0515999, 0.0897017, 0.188979, 0.452603, 1.15619", \
-            "0.0386241, 0.0454762, 0.0607185, 0.0992523, 0.19897, 0.462906, 1.16657", \
-            "0.0494467, 0.0600445, 0.0816362, 0.122615, 0.222529, 0.486738, 1.19042", \
-            "0.0619614, 0.0775575, 0.110034, 0.170485, 0.278693, 0.542489, 1.24609", \
-            "0.0763196, 0.0987689, 0.145684, 0.234945, 0.392998, 0.673958, 1.37588", \
-            "0.09264, 0.12365, 0.189806, 0.317536, 0.550199, 0.951472, 1.68019" \
+            "0.0272836, 0.0333145, 0.0481516, 0.0857706, 0.184728, 0.448286, 1.15175", \
+            "0.0301817, 0.0363512, 0.0515839, 0.0896766, 0.188952, 0.452651, 1.15622", \
+            "0.0386039, 0.0454589, 0.0606929, 0.0992211, 0.198918, 0.462854, 1.16664", \
+            "0.0495036, 0.060057, 0.0816247, 0.12258, 0.222474, 0.486619, 1.1905", \
+            "0.0620065, 0.0776692, 0.110017, 0.170425, 0.278621, 0.542338, 1.24569", \
+            "0.0762907, 0.0988579, 0.145618, 0.234922, 0.392939, 0.673722, 1.37553", \
+            "0.092337, 0.123462, 0.189573, 0.317899, 0.550097, 0.951509, 1.67976" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -172,13 +172,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284" \
           );
           values ( \
-            "0.0274482, 0.0349876, 0.053306, 0.0993776, 0.220466, 0.542172, 1.40194", \
-            "0.0305764, 0.0379231, 0.0563038, 0.102803, 0.224185, 0.546428, 1.40575", \
-            "0.0392784, 0.0472795, 0.0650498, 0.111499, 0.233069, 0.555537, 1.41433", \
-            "0.0490905, 0.060966, 0.0856534, 0.133588, 0.254679, 0.577071, 1.43712", \
-            "0.062962, 0.0790189, 0.113455, 0.180832, 0.307339, 0.628105, 1.48739", \
-            "0.0831132, 0.105463, 0.152647, 0.245646, 0.420659, 0.750709, 1.60611", \
-            "0.109843, 0.141758, 0.208643, 0.337379, 0.579451, 1.02463, 1.88859" \
+            "0.0274261, 0.0349638, 0.0533056, 0.0994101, 0.220429, 0.542471, 1.40197", \
+            "0.0305757, 0.0378623, 0.056297, 0.102832, 0.224118, 0.546229, 1.40595", \
+            "0.0392699, 0.0472888, 0.0650146, 0.111469, 0.233082, 0.555543, 1.41467", \
+            "0.0490766, 0.0609764, 0.0856552, 0.133544, 0.254651, 0.577031, 1.43643", \
+            "0.0628862, 0.0790527, 0.113472, 0.180834, 0.30728, 0.628176, 1.48707", \
+            "0.0829775, 0.105481, 0.152635, 0.245669, 0.42071, 0.750785, 1.60601", \
+            "0.109799, 0.1419, 0.208704, 0.33735, 0.579552, 1.02475, 1.88878" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -189,13 +189,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284" \
           );
           values ( \
-            "0.0141909, 0.0211261, 0.0395953, 0.0891012, 0.220685, 0.572629, 1.51375", \
-            "0.0141787, 0.0211355, 0.039701, 0.0891584, 0.220845, 0.572383, 1.51388", \
-            "0.0176637, 0.0230914, 0.0397812, 0.0891821, 0.220938, 0.573483, 1.51475", \
-            "0.0295871, 0.0368419, 0.0519991, 0.0923803, 0.221023, 0.572845, 1.512", \
-            "0.0516272, 0.062446, 0.0838673, 0.125736, 0.230696, 0.573402, 1.51399", \
-            "0.0956252, 0.111304, 0.142703, 0.20061, 0.309093, 0.592734, 1.51419", \
-            "0.183271, 0.20543, 0.253222, 0.338038, 0.487289, 0.764442, 1.54414" \
+            "0.0142052, 0.0211552, 0.0396788, 0.0890054, 0.220796, 0.5729, 1.51293", \
+            "0.0142072, 0.0211582, 0.0396998, 0.0890454, 0.220816, 0.57326, 1.51409", \
+            "0.0176896, 0.0230983, 0.0398566, 0.0891629, 0.220778, 0.573127, 1.51354", \
+            "0.029579, 0.0368126, 0.0520997, 0.0923341, 0.220806, 0.572826, 1.51372", \
+            "0.0516989, 0.0624165, 0.0839601, 0.125833, 0.230707, 0.573157, 1.5129", \
+            "0.0950479, 0.111222, 0.142602, 0.200585, 0.308986, 0.592958, 1.51367", \
+            "0.18142, 0.205555, 0.252988, 0.338273, 0.487238, 0.764942, 1.54489" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -206,13 +206,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284" \
           );
           values ( \
-            "0.0223184, 0.0322707, 0.0584842, 0.128557, 0.31532, 0.815566, 2.14773", \
-            "0.0223635, 0.0322815, 0.0585442, 0.128597, 0.315801, 0.816025, 2.14997", \
-            "0.0286123, 0.0359605, 0.0590623, 0.128739, 0.315893, 0.815122, 2.1499", \
-            "0.0428278, 0.0538136, 0.0739163, 0.132739, 0.315916, 0.815164, 2.14824", \
-            "0.0615361, 0.0759509, 0.107901, 0.167561, 0.325324, 0.81534, 2.15113", \
-            "0.0992481, 0.118542, 0.159619, 0.243904, 0.402191, 0.832643, 2.14714", \
-            "0.172615, 0.198689, 0.255556, 0.365806, 0.583968, 0.996111, 2.17348" \
+            "0.0222787, 0.0321843, 0.0585269, 0.128639, 0.315675, 0.814163, 2.14584", \
+            "0.0222936, 0.032175, 0.0585303, 0.128595, 0.315406, 0.814705, 2.14639", \
+            "0.0285635, 0.0358777, 0.0589745, 0.128633, 0.315607, 0.814166, 2.14812", \
+            "0.0427862, 0.0538433, 0.0738346, 0.132583, 0.31568, 0.814278, 2.14776", \
+            "0.0613151, 0.0761032, 0.10792, 0.167531, 0.325131, 0.814344, 2.14695", \
+            "0.0992223, 0.118272, 0.159621, 0.243872, 0.401942, 0.830995, 2.14666", \
+            "0.172246, 0.199286, 0.255456, 0.366084, 0.583972, 0.996131, 2.17181" \
           );
         }
       }

@@ -92,17 +92,17 @@ library ("adx_ss_100C_1v60") {
       voltage_name : "VPWR";
     }
     pin ("A") {
-      capacitance : 0.00950526;
+      capacitance : 0.0095053;
       direction : "input";
-      fall_capacitance : 0.00950523;
-      rise_capacitance : 0.00950529;
+      fall_capacitance : 0.00950515;
+      rise_capacitance : 0.00950545;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
     pin ("Y") {
       direction : "output";
       function : "(!A)";
-      max_capacitance : 0.202793;
+      max_capacitance : 0.202766;
       max_transition : 1.5;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -116,13 +116,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00167431, 0.00560664, 0.0187745, 0.0628688, 0.210524, 0.704966" \
           );
           values ( \
-            "-0.00602553, -0.0057505, -0.00527079, -0.00491002, -0.0047857, -0.00477166, -0.00484888", \
-            "-0.00697723, -0.00663547, -0.00594176, -0.0052361, -0.00490022, -0.00481086, -0.00486482", \
-            "-0.0079269, -0.00766473, -0.00697498, -0.00591489, -0.00517665, -0.00490442, -0.0048967", \
-            "-0.00752208, -0.00751539, -0.00735376, -0.00665247, -0.00565544, -0.00509416, -0.00496348", \
-            "-0.00305805, -0.00339403, -0.00417031, -0.00517293, -0.00544557, -0.00514645, -0.00500518", \
-            "0.0126688, 0.0119445, 0.0100079, 0.00602516, 0.000916287, -0.00256368, -0.00413779", \
-            "0.0595938, 0.0585052, 0.0553649, 0.0477139, 0.0334523, 0.0164103, 0.00422513" \
+            "-0.00602346, -0.00574901, -0.00526967, -0.00490948, -0.00478547, -0.00477155, -0.00484913", \
+            "-0.00697067, -0.00662927, -0.00593623, -0.00523366, -0.00489949, -0.00481073, -0.00486506", \
+            "-0.00791841, -0.00765612, -0.00696649, -0.00590706, -0.00517318, -0.0049036, -0.00489682", \
+            "-0.00751192, -0.00750657, -0.00734222, -0.00663876, -0.00564574, -0.00508929, -0.00496287", \
+            "-0.00304592, -0.00338537, -0.0041623, -0.0051619, -0.00543208, -0.00513424, -0.00499789", \
+            "0.0126936, 0.0119687, 0.0100282, 0.00603631, 0.000937298, -0.00253937, -0.00411939", \
+            "0.0596678, 0.0585764, 0.0554299, 0.0477614, 0.0334723, 0.0164455, 0.0042559" \
           );
         }
         rise_power (power_outputs_1) {
@@ -133,13 +133,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00167431, 0.00560664, 0.0187745, 0.0628688, 0.210524, 0.704966" \
           );
           values ( \
-            "0.0199284, 0.0202379, 0.0206426, 0.0208908, 0.0209849, 0.0210091, 0.0209526", \
-            "0.0193932, 0.0196714, 0.0201955, 0.020683, 0.0209133, 0.0209859, 0.0209397", \
-            "0.0193285, 0.0194471, 0.0197864, 0.0203484, 0.0207669, 0.020937, 0.0209221", \
-            "0.0206977, 0.0206179, 0.0204788, 0.0204691, 0.0207062, 0.0209, 0.0209077", \
-            "0.0260614, 0.025779, 0.0250538, 0.0237027, 0.0222676, 0.0214675, 0.0210932", \
-            "0.0425357, 0.0420593, 0.0407099, 0.0375938, 0.0322924, 0.0266619, 0.0231203", \
-            "0.0901082, 0.0894471, 0.0874855, 0.0824131, 0.0716406, 0.0545496, 0.0373408" \
+            "0.0199307, 0.0202403, 0.0206434, 0.020891, 0.0209851, 0.0210093, 0.0209526", \
+            "0.0193939, 0.0196739, 0.0201977, 0.0206839, 0.0209137, 0.0209861, 0.0209397", \
+            "0.0193358, 0.019454, 0.0197922, 0.020351, 0.020768, 0.0209373, 0.0209221", \
+            "0.0207033, 0.0206263, 0.0204865, 0.0204757, 0.0207094, 0.0209011, 0.0209093", \
+            "0.0260739, 0.0257904, 0.0250656, 0.0237149, 0.0222791, 0.0214719, 0.0210948", \
+            "0.0425643, 0.042081, 0.0407269, 0.0376114, 0.0323177, 0.0266837, 0.0231283", \
+            "0.0901819, 0.089516, 0.0875433, 0.0824472, 0.071671, 0.054608, 0.0373824" \
           );
         }
       }
@@ -155,13 +155,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00167431, 0.00560664, 0.0187745, 0.0628688, 0.210524, 0.704966" \
           );
           values ( \
-            "0.0475508, 0.0544108, 0.0757137, 0.142146, 0.360188, 1.08874, 3.52776", \
-            "0.0507895, 0.057908, 0.0799713, 0.147644, 0.366468, 1.09516, 3.53391", \
-            "0.0666367, 0.0734914, 0.0955355, 0.164487, 0.384796, 1.11421, 3.55341", \
-            "0.0971724, 0.109277, 0.141719, 0.216637, 0.437777, 1.16818, 3.60779", \
-            "0.145627, 0.165061, 0.218224, 0.341176, 0.593365, 1.32253, 3.76197", \
-            "0.235797, 0.266707, 0.349335, 0.545827, 0.95498, 1.76832, 4.20091", \
-            "0.434456, 0.478643, 0.603044, 0.904585, 1.5544, 2.85175, 5.46074" \
+            "0.04755, 0.0544065, 0.0757065, 0.142148, 0.360239, 1.08877, 3.52792", \
+            "0.0507762, 0.057895, 0.0799544, 0.147623, 0.366473, 1.09527, 3.53419", \
+            "0.0666251, 0.0734711, 0.0955001, 0.164436, 0.384719, 1.1143, 3.55362", \
+            "0.0972283, 0.109261, 0.141694, 0.216578, 0.437643, 1.16817, 3.60763", \
+            "0.145466, 0.165101, 0.21841, 0.341112, 0.593226, 1.32249, 3.76161", \
+            "0.235912, 0.266419, 0.349422, 0.545868, 0.955195, 1.76798, 4.20005", \
+            "0.434435, 0.478846, 0.603183, 0.905025, 1.555, 2.85195, 5.46011" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -172,13 +172,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00167431, 0.00560664, 0.0187745, 0.0628688, 0.210524, 0.704966" \
           );
           values ( \
-            "0.0389158, 0.0456428, 0.0659371, 0.129532, 0.339075, 1.03936, 3.38218", \
-            "0.0432966, 0.0499051, 0.0704907, 0.134779, 0.344698, 1.04517, 3.38938", \
-            "0.0584633, 0.0664121, 0.0865335, 0.150871, 0.361237, 1.06199, 3.40673", \
-            "0.0732644, 0.0864872, 0.121876, 0.199897, 0.409791, 1.11046, 3.45443", \
-            "0.0854624, 0.105288, 0.159633, 0.289064, 0.551089, 1.24928, 3.59031", \
-            "0.078084, 0.108792, 0.191683, 0.388314, 0.816129, 1.6503, 3.98295", \
-            "-0.012744, 0.03515, 0.163917, 0.467481, 1.11989, 2.47711, 5.11507" \
+            "0.0389229, 0.0456673, 0.0659522, 0.129512, 0.338973, 1.03917, 3.38314", \
+            "0.0432429, 0.0498783, 0.0704583, 0.134747, 0.344717, 1.04476, 3.3894", \
+            "0.0584708, 0.0664121, 0.0865266, 0.15085, 0.361343, 1.06185, 3.40547", \
+            "0.0732209, 0.0864872, 0.121866, 0.199876, 0.40968, 1.1104, 3.45433", \
+            "0.0854579, 0.10529, 0.159614, 0.289067, 0.551063, 1.24899, 3.592", \
+            "0.07819, 0.10877, 0.191681, 0.388294, 0.816268, 1.64958, 3.984", \
+            "-0.012162, 0.035215, 0.164027, 0.467554, 1.11999, 2.47761, 5.11325" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -189,13 +189,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00167431, 0.00560664, 0.0187745, 0.0628688, 0.210524, 0.704966" \
           );
           values ( \
-            "0.0248244, 0.0326299, 0.0589672, 0.146856, 0.44181, 1.42675, 4.72682", \
-            "0.0248347, 0.0326134, 0.0589779, 0.146851, 0.441931, 1.42826, 4.73382", \
-            "0.0272943, 0.0339679, 0.0588799, 0.146773, 0.44152, 1.42775, 4.7287", \
-            "0.0516413, 0.0600973, 0.0832216, 0.153281, 0.441842, 1.42882, 4.73019", \
-            "0.104968, 0.118748, 0.154809, 0.237733, 0.467494, 1.42844, 4.72987", \
-            "0.227695, 0.249674, 0.308563, 0.438618, 0.712467, 1.48936, 4.72977", \
-            "0.509327, 0.546409, 0.646252, 0.865569, 1.2958, 2.16671, 4.83888" \
+            "0.0247887, 0.0326632, 0.0589229, 0.146828, 0.44119, 1.42667, 4.72475", \
+            "0.0248241, 0.0326639, 0.0589416, 0.146773, 0.441055, 1.42744, 4.72969", \
+            "0.027322, 0.0340328, 0.0589436, 0.146748, 0.441168, 1.42658, 4.72638", \
+            "0.0516303, 0.0601514, 0.0833287, 0.153098, 0.441111, 1.42768, 4.72789", \
+            "0.104883, 0.118667, 0.154629, 0.237777, 0.466475, 1.42662, 4.72642", \
+            "0.22699, 0.249628, 0.308431, 0.439049, 0.712436, 1.48719, 4.72799", \
+            "0.50928, 0.546549, 0.646035, 0.865465, 1.29637, 2.16674, 4.83558" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -206,13 +206,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00167431, 0.00560664, 0.0187745, 0.0628688, 0.210524, 0.704966" \
           );
           values ( \
-            "0.0304799, 0.0390444, 0.0676884, 0.163347, 0.483335, 1.5535, 5.13489", \
-            "0.0304989, 0.0390027, 0.0676941, 0.163353, 0.483282, 1.55402, 5.13947", \
-            "0.0403294, 0.0459932, 0.0695979, 0.163362, 0.482981, 1.55261, 5.13664", \
-            "0.0689861, 0.0803396, 0.10931, 0.179688, 0.483261, 1.55286, 5.13971", \
-            "0.116797, 0.13365, 0.17937, 0.285998, 0.532125, 1.55348, 5.13828", \
-            "0.223655, 0.250083, 0.317561, 0.481011, 0.830174, 1.66811, 5.13711", \
-            "0.466312, 0.501842, 0.611812, 0.865201, 1.40623, 2.50119, 5.36915" \
+            "0.0304151, 0.0389902, 0.0676307, 0.163246, 0.483048, 1.55369, 5.13868", \
+            "0.030439, 0.0390201, 0.0676336, 0.163305, 0.482776, 1.55223, 5.13686", \
+            "0.0403185, 0.0459539, 0.0695753, 0.163239, 0.482685, 1.5527, 5.13445", \
+            "0.0690707, 0.0802769, 0.109345, 0.179472, 0.48299, 1.55246, 5.13338", \
+            "0.116965, 0.133482, 0.179617, 0.285936, 0.531583, 1.5537, 5.1387", \
+            "0.223998, 0.249853, 0.318045, 0.481765, 0.83012, 1.66581, 5.1387", \
+            "0.465105, 0.503008, 0.612197, 0.866068, 1.40602, 2.50105, 5.3609" \
           );
         }
       }

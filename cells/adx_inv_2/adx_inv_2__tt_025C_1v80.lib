@@ -92,17 +92,17 @@ library ("adx_tt_025C_1v80") {
       voltage_name : "VPWR";
     }
     pin ("A") {
-      capacitance : 0.00971952;
+      capacitance : 0.0097196;
       direction : "input";
       fall_capacitance : 0.0097194;
-      rise_capacitance : 0.00971964;
+      rise_capacitance : 0.00971981;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
     pin ("Y") {
       direction : "output";
       function : "(!A)";
-      max_capacitance : 0.300044;
+      max_capacitance : 0.300406;
       max_transition : 1.5;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -116,13 +116,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00147641, 0.00435958, 0.012873, 0.0380118, 0.112242, 0.331431" \
           );
           values ( \
-            "-0.00856578, -0.00822531, -0.00760066, -0.00696868, -0.00664231, -0.00652447, -0.00650025", \
-            "-0.00962822, -0.009258, -0.00848892, -0.00752122, -0.00688413, -0.00661749, -0.00653793", \
-            "-0.0104176, -0.0101578, -0.00950178, -0.00836719, -0.00733138, -0.00679931, -0.00660602", \
-            "-0.009859, -0.00984665, -0.0096808, -0.00901083, -0.00790713, -0.00708334, -0.00671861", \
-            "-0.00596172, -0.00627278, -0.0069028, -0.00761987, -0.00766872, -0.0071579, -0.00677887", \
-            "0.00555825, 0.00489545, 0.00331934, 0.000385448, -0.00304317, -0.00516583, -0.00602561", \
-            "0.0343868, 0.0333689, 0.0307915, 0.0252098, 0.0159415, 0.00600746, -0.000723062" \
+            "-0.00856069, -0.00822147, -0.00759757, -0.00696684, -0.00664159, -0.00652417, -0.00650017", \
+            "-0.00962026, -0.00924897, -0.00848085, -0.00751617, -0.0068821, -0.00661678, -0.00653766", \
+            "-0.0104088, -0.0101477, -0.00949124, -0.00835755, -0.00732495, -0.00679696, -0.0066054", \
+            "-0.0098481, -0.00983417, -0.0096648, -0.00899574, -0.00789452, -0.007075, -0.00671579", \
+            "-0.00595057, -0.00625864, -0.00688919, -0.00760711, -0.00764799, -0.00714682, -0.00676989", \
+            "0.00558107, 0.00491901, 0.00333297, 0.000396174, -0.00302879, -0.00514794, -0.00601406", \
+            "0.0344335, 0.0334141, 0.030831, 0.0252401, 0.0159606, 0.00603758, -0.00069871" \
           );
         }
         rise_power (power_outputs_1) {
@@ -133,13 +133,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00147641, 0.00435958, 0.012873, 0.0380118, 0.112242, 0.331431" \
           );
           values ( \
-            "0.0251064, 0.0254682, 0.0260549, 0.0265763, 0.0268448, 0.0269482, 0.0269726", \
-            "0.0246392, 0.0249107, 0.0254775, 0.0261916, 0.0266725, 0.0268833, 0.0269481", \
-            "0.0248401, 0.0249375, 0.0252223, 0.0258076, 0.0264239, 0.0267762, 0.0269083", \
-            "0.0265109, 0.0264239, 0.0262708, 0.0262066, 0.0264349, 0.0267312, 0.0268844", \
-            "0.0314777, 0.0312088, 0.0305835, 0.0294707, 0.0282287, 0.0274737, 0.0271547", \
-            "0.0439268, 0.043487, 0.0423821, 0.0400389, 0.0362248, 0.0320662, 0.0292109", \
-            "0.073445, 0.0728537, 0.0712941, 0.067658, 0.0605898, 0.0499868, 0.0392554" \
+            "0.0251107, 0.0254726, 0.0260573, 0.0265774, 0.0268454, 0.0269484, 0.0269729", \
+            "0.0246419, 0.0249157, 0.0254817, 0.0261943, 0.0266732, 0.0268835, 0.0269485", \
+            "0.0248493, 0.0249449, 0.0252272, 0.0258117, 0.0264257, 0.0267769, 0.0269087", \
+            "0.0265191, 0.026434, 0.0262805, 0.0262138, 0.0264396, 0.0267332, 0.0268851", \
+            "0.0314919, 0.0312222, 0.0305969, 0.0294824, 0.0282399, 0.0274814, 0.0271576", \
+            "0.043948, 0.0435065, 0.0423981, 0.0400552, 0.036246, 0.0320869, 0.029224", \
+            "0.0734909, 0.0728962, 0.0713283, 0.0676806, 0.0606163, 0.0500271, 0.039298" \
           );
         }
       }
@@ -155,13 +155,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00147641, 0.00435958, 0.012873, 0.0380118, 0.112242, 0.331431" \
           );
           values ( \
-            "0.0311474, 0.0348625, 0.0450629, 0.0727898, 0.151617, 0.382618, 1.0641", \
-            "0.0336347, 0.0373914, 0.0478448, 0.0761612, 0.155548, 0.38687, 1.06844", \
-            "0.042256, 0.046138, 0.0563891, 0.0849923, 0.165081, 0.39687, 1.07858", \
-            "0.0548538, 0.0609182, 0.0757362, 0.107957, 0.188154, 0.42042, 1.10248", \
-            "0.0709956, 0.0798944, 0.101961, 0.150031, 0.244333, 0.47594, 1.158", \
-            "0.0939155, 0.106792, 0.138382, 0.208129, 0.346839, 0.60825, 1.28784", \
-            "0.130648, 0.148289, 0.192402, 0.290864, 0.491135, 0.869899, 1.59394" \
+            "0.0311438, 0.0348581, 0.0450608, 0.0727877, 0.15162, 0.382656, 1.06417", \
+            "0.0336199, 0.0373866, 0.0478337, 0.0761572, 0.155532, 0.386851, 1.06842", \
+            "0.0422378, 0.0461309, 0.0563698, 0.0849622, 0.165048, 0.396846, 1.0786", \
+            "0.0548944, 0.0609198, 0.0757209, 0.107938, 0.188094, 0.420296, 1.10251", \
+            "0.0710809, 0.0799146, 0.101933, 0.149997, 0.2443, 0.4759, 1.15776", \
+            "0.0939437, 0.106663, 0.138188, 0.208109, 0.346819, 0.608129, 1.28768", \
+            "0.130736, 0.148178, 0.1923, 0.291041, 0.491162, 0.870036, 1.59373" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -172,13 +172,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00147641, 0.00435958, 0.012873, 0.0380118, 0.112242, 0.331431" \
           );
           values ( \
-            "0.0265385, 0.0303265, 0.0406569, 0.0686863, 0.148737, 0.383393, 1.0757", \
-            "0.0298045, 0.0334337, 0.0436924, 0.0719808, 0.152356, 0.386966, 1.0792", \
-            "0.0377109, 0.0422776, 0.0527565, 0.0806694, 0.161157, 0.396243, 1.08869", \
-            "0.0454758, 0.0519782, 0.0680566, 0.10288, 0.182807, 0.417737, 1.11004", \
-            "0.0551158, 0.0639371, 0.0860086, 0.135724, 0.235268, 0.46869, 1.15985", \
-            "0.0653212, 0.0778013, 0.108641, 0.177003, 0.318762, 0.590647, 1.27837", \
-            "0.069839, 0.087472, 0.131619, 0.228261, 0.424305, 0.812751, 1.55902" \
+            "0.0265197, 0.030347, 0.040669, 0.0686785, 0.148706, 0.383289, 1.07552", \
+            "0.0298036, 0.0334404, 0.0436754, 0.0719689, 0.152314, 0.387079, 1.07935", \
+            "0.0377206, 0.0422888, 0.0527481, 0.0806602, 0.161176, 0.39621, 1.08838", \
+            "0.0454757, 0.0519878, 0.0680526, 0.102874, 0.182789, 0.417652, 1.10967", \
+            "0.0551253, 0.0639506, 0.0860096, 0.135725, 0.235285, 0.468507, 1.15999", \
+            "0.0653623, 0.0777865, 0.108623, 0.177016, 0.318816, 0.590679, 1.27802", \
+            "0.069787, 0.087535, 0.13153, 0.228286, 0.424354, 0.812923, 1.55912" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -189,13 +189,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00147641, 0.00435958, 0.012873, 0.0380118, 0.112242, 0.331431" \
           );
           values ( \
-            "0.0152709, 0.0193853, 0.0315414, 0.0672747, 0.17276, 0.484605, 1.40495", \
-            "0.0152561, 0.019377, 0.0315444, 0.0672774, 0.172893, 0.484297, 1.40443", \
-            "0.0174875, 0.0208799, 0.0318369, 0.0673056, 0.172849, 0.484443, 1.40398", \
-            "0.0294126, 0.0337109, 0.0446449, 0.0724868, 0.172783, 0.484388, 1.40507", \
-            "0.0515593, 0.0579274, 0.0732662, 0.106781, 0.18844, 0.484498, 1.40427", \
-            "0.0953165, 0.104738, 0.127218, 0.174503, 0.269879, 0.514151, 1.40514", \
-            "0.182896, 0.196426, 0.230173, 0.299933, 0.433302, 0.697226, 1.44582" \
+            "0.0152698, 0.0193839, 0.0315408, 0.0672679, 0.172825, 0.484333, 1.40448", \
+            "0.0152603, 0.0193733, 0.0314815, 0.0672484, 0.172759, 0.484432, 1.40436", \
+            "0.0175044, 0.0208633, 0.0318086, 0.0672546, 0.172817, 0.484416, 1.40464", \
+            "0.0294399, 0.0337541, 0.0446094, 0.0725119, 0.172816, 0.48446, 1.40454", \
+            "0.0514705, 0.0579458, 0.0733037, 0.10683, 0.188363, 0.484323, 1.4046", \
+            "0.0952199, 0.104603, 0.127161, 0.17443, 0.269968, 0.514062, 1.40449", \
+            "0.182332, 0.196278, 0.229776, 0.299947, 0.433306, 0.697098, 1.44543" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -206,13 +206,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00147641, 0.00435958, 0.012873, 0.0380118, 0.112242, 0.331431" \
           );
           values ( \
-            "0.0207899, 0.0256119, 0.0398702, 0.0818005, 0.205512, 0.570695, 1.64811", \
-            "0.0208797, 0.0256767, 0.0398758, 0.081801, 0.205535, 0.569364, 1.64671", \
-            "0.0281432, 0.0313369, 0.0425507, 0.0818248, 0.205521, 0.570521, 1.64824", \
-            "0.0414141, 0.0474221, 0.0621107, 0.092709, 0.205777, 0.570579, 1.64808", \
-            "0.0602871, 0.0682001, 0.0878819, 0.132526, 0.22982, 0.570572, 1.64482", \
-            "0.100295, 0.110715, 0.136173, 0.195507, 0.320267, 0.614019, 1.64807", \
-            "0.176422, 0.191203, 0.227603, 0.30835, 0.476038, 0.816181, 1.7091" \
+            "0.020738, 0.0255746, 0.0398499, 0.0818088, 0.205419, 0.57006, 1.64638", \
+            "0.0208419, 0.0256278, 0.0398207, 0.0818233, 0.205322, 0.570058, 1.64643", \
+            "0.0281401, 0.0312883, 0.0425035, 0.0818337, 0.205372, 0.569853, 1.64622", \
+            "0.0413708, 0.0473842, 0.0620945, 0.092572, 0.205584, 0.569601, 1.64643", \
+            "0.0604626, 0.0682093, 0.0879614, 0.132612, 0.229705, 0.570062, 1.64667", \
+            "0.100328, 0.110468, 0.136279, 0.195434, 0.320451, 0.612959, 1.64626", \
+            "0.176119, 0.190751, 0.227814, 0.308512, 0.47619, 0.816861, 1.70823" \
           );
         }
       }

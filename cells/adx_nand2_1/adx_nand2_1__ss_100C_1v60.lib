@@ -102,23 +102,23 @@ library ("adx_ss_100C_1v60") {
     pin ("A") {
       capacitance : 0.00596877;
       direction : "input";
-      fall_capacitance : 0.00596875;
-      rise_capacitance : 0.0059688;
+      fall_capacitance : 0.00596871;
+      rise_capacitance : 0.00596883;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
     pin ("B") {
-      capacitance : 0.00518453;
+      capacitance : 0.00518459;
       direction : "input";
-      fall_capacitance : 0.0051768;
-      rise_capacitance : 0.00519227;
+      fall_capacitance : 0.00517688;
+      rise_capacitance : 0.00519229;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
     pin ("Y") {
       direction : "output";
       function : "(!A&!B) | (!A&B) | (A&!B)";
-      max_capacitance : 0.0797372;
+      max_capacitance : 0.0797976;
       max_transition : 1.5;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -132,13 +132,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00146756, 0.00430744, 0.0126428, 0.0371081, 0.108916, 0.319682" \
           );
           values ( \
-            "-0.00115337, -0.00107708, -0.000971147, -0.000899374, -0.00087496, -0.000887426, -0.000956054", \
-            "-0.00143439, -0.00132567, -0.00114945, -0.000990193, -0.000911616, -0.000901671, -0.000962095", \
-            "-0.0018707, -0.00174211, -0.00149138, -0.00119285, -0.00100078, -0.000935828, -0.000975242", \
-            "-0.00197269, -0.00191995, -0.00176558, -0.00146015, -0.00115448, -0.00100178, -0.00100189", \
-            "-0.000287065, -0.00043712, -0.000713801, -0.000982414, -0.00103021, -0.000981357, -0.0010034", \
-            "0.00682979, 0.00640768, 0.00542438, 0.0036722, 0.00167641, 0.000271846, -0.00050905", \
-            "0.0292229, 0.0285117, 0.0267092, 0.0228143, 0.0163542, 0.00917763, 0.00384399" \
+            "-0.001153, -0.0010766, -0.000970714, -0.000899119, -0.000874847, -0.000887466, -0.000956373", \
+            "-0.00143042, -0.00132188, -0.00114744, -0.000989212, -0.000911277, -0.000901598, -0.00096238", \
+            "-0.00186382, -0.00173526, -0.00148787, -0.00119083, -0.00100016, -0.000935849, -0.000975536", \
+            "-0.00196649, -0.00191345, -0.00175733, -0.00145378, -0.00115116, -0.00100144, -0.00100164", \
+            "-0.000284781, -0.000433052, -0.000707014, -0.000974145, -0.00102116, -0.000976288, -0.00100143", \
+            "0.00684353, 0.00642131, 0.0054354, 0.00367813, 0.00168704, 0.000285267, -0.000495837", \
+            "0.0292611, 0.0285483, 0.0267394, 0.0228381, 0.0163707, 0.00919771, 0.00386381" \
           );
         }
         rise_power (power_outputs_1) {
@@ -149,13 +149,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00146756, 0.00430744, 0.0126428, 0.0371081, 0.108916, 0.319682" \
           );
           values ( \
-            "0.0133043, 0.0134397, 0.0136138, 0.0137454, 0.0138092, 0.0138302, 0.0138079", \
-            "0.0129909, 0.0131674, 0.0134602, 0.0137354, 0.0138907, 0.0139509, 0.0139408", \
-            "0.0126529, 0.0127948, 0.0131036, 0.0135247, 0.0138367, 0.0139832, 0.0140061", \
-            "0.0128926, 0.0129183, 0.0130164, 0.0132934, 0.013673, 0.0139283, 0.0140094", \
-            "0.015088, 0.0149709, 0.0147093, 0.0143214, 0.0140706, 0.0140545, 0.0140636", \
-            "0.0227619, 0.0224845, 0.0218054, 0.0204249, 0.0183317, 0.0163081, 0.0150402", \
-            "0.0457568, 0.0453196, 0.0441784, 0.0415856, 0.0367208, 0.0295762, 0.0224151" \
+            "0.0133056, 0.0134406, 0.0136138, 0.0137446, 0.0138083, 0.0138293, 0.0138073", \
+            "0.0129941, 0.0131704, 0.013462, 0.013736, 0.0138907, 0.0139509, 0.0139408", \
+            "0.012659, 0.0128, 0.0131078, 0.0135271, 0.0138378, 0.0139838, 0.0140067", \
+            "0.0129006, 0.0129248, 0.0130231, 0.013299, 0.0136758, 0.0139295, 0.0140102", \
+            "0.0150971, 0.0149805, 0.0147191, 0.0143294, 0.0140782, 0.0140583, 0.0140652", \
+            "0.0227778, 0.0224968, 0.0218184, 0.0204388, 0.0183468, 0.0163223, 0.0150468", \
+            "0.0457928, 0.0453514, 0.0442056, 0.0416058, 0.0367437, 0.0296121, 0.0224446" \
           );
         }
       }
@@ -169,13 +169,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00146756, 0.00430744, 0.0126428, 0.0371081, 0.108916, 0.319682" \
           );
           values ( \
-            "-0.000364071, -0.000289093, -0.000196072, -0.000144602, -0.000130988, -0.000147527, -0.000217607", \
-            "-0.000585252, -0.000485942, -0.000337509, -0.000217486, -0.00016271, -0.000162118, -0.000225919", \
-            "-0.00101952, -0.000893648, -0.000658724, -0.00039891, -0.000241004, -0.000193143, -0.000239087", \
-            "-0.00137136, -0.00128167, -0.00106897, -0.000719516, -0.000410074, -0.000263945, -0.000267726", \
-            "-0.000233113, -0.000302629, -0.000417574, -0.000478417, -0.000381005, -0.000274417, -0.000278717", \
-            "0.00652636, 0.00616834, 0.00534069, 0.00387686, 0.00219209, 0.000971905, 0.000238281", \
-            "0.0296714, 0.0289891, 0.0272463, 0.0234766, 0.0172537, 0.0102555, 0.00492861" \
+            "-0.000363676, -0.000288602, -0.000195638, -0.00014434, -0.000130884, -0.000147565, -0.000217872", \
+            "-0.000583446, -0.000484047, -0.000335955, -0.000216631, -0.000162412, -0.000162118, -0.000226217", \
+            "-0.00101723, -0.000890697, -0.00065645, -0.000397637, -0.000240456, -0.000193047, -0.000239355", \
+            "-0.00136875, -0.0012787, -0.00106572, -0.000717114, -0.00040913, -0.000263755, -0.000267915", \
+            "-0.000230863, -0.000298812, -0.00041403, -0.000477553, -0.0003799, -0.000274961, -0.000279188", \
+            "0.00653745, 0.0061776, 0.00534692, 0.00387597, 0.00219315, 0.000975784, 0.000239", \
+            "0.029709, 0.0290296, 0.0272782, 0.0234977, 0.0172621, 0.0102641, 0.00493768" \
           );
         }
         rise_power (power_outputs_1) {
@@ -186,13 +186,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00146756, 0.00430744, 0.0126428, 0.0371081, 0.108916, 0.319682" \
           );
           values ( \
-            "0.0175028, 0.0175326, 0.0175927, 0.0176846, 0.0177897, 0.0178903, 0.017956", \
-            "0.0172318, 0.0172779, 0.0173735, 0.0175005, 0.0176327, 0.0177433, 0.0178098", \
-            "0.0169189, 0.0169788, 0.0171096, 0.0173073, 0.0174999, 0.0176432, 0.0177226", \
-            "0.0170678, 0.0170778, 0.0171203, 0.0172437, 0.0174305, 0.0175958, 0.0176872", \
-            "0.0191891, 0.0190817, 0.0188397, 0.0184375, 0.0180461, 0.0178524, 0.0177849", \
-            "0.0270614, 0.0268221, 0.0262079, 0.0248473, 0.0226553, 0.0203939, 0.0189129", \
-            "0.0509737, 0.0506088, 0.0496165, 0.0471784, 0.0421498, 0.0344739, 0.0267291" \
+            "0.0175039, 0.0175334, 0.0175932, 0.0176849, 0.0177903, 0.0178909, 0.017957", \
+            "0.0172296, 0.0172783, 0.017373, 0.0175027, 0.0176325, 0.0177431, 0.0178104", \
+            "0.0169214, 0.0169815, 0.0171116, 0.0173085, 0.0175003, 0.017644, 0.0177228", \
+            "0.0170725, 0.0170826, 0.0171241, 0.0172472, 0.0174321, 0.0175965, 0.0176875", \
+            "0.0191974, 0.0190898, 0.0188502, 0.018445, 0.0180528, 0.0178548, 0.017786", \
+            "0.0270722, 0.0268345, 0.0262194, 0.0248625, 0.0226705, 0.0204074, 0.0189185", \
+            "0.0510052, 0.0506353, 0.0496397, 0.0471989, 0.0421751, 0.0345064, 0.0267579" \
           );
         }
       }
@@ -208,13 +208,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00146756, 0.00430744, 0.0126428, 0.0371081, 0.108916, 0.319682" \
           );
           values ( \
-            "0.078974, 0.0910998, 0.125511, 0.224036, 0.511123, 1.35272, 3.82294", \
-            "0.0818241, 0.0942511, 0.129259, 0.22855, 0.51606, 1.35787, 3.82768", \
-            "0.0944929, 0.107035, 0.142666, 0.243143, 0.531687, 1.37388, 3.8443", \
-            "0.131727, 0.147859, 0.187875, 0.288176, 0.577508, 1.4205, 3.89055", \
-            "0.185114, 0.210752, 0.274663, 0.414746, 0.712571, 1.55422, 4.0238", \
-            "0.259475, 0.299507, 0.398287, 0.619402, 1.06155, 1.94294, 4.40515", \
-            "0.365555, 0.425126, 0.57428, 0.913776, 1.60598, 2.92599, 5.50837" \
+            "0.0789877, 0.0911111, 0.12551, 0.224022, 0.511172, 1.35277, 3.82272", \
+            "0.0818059, 0.0942127, 0.129234, 0.228529, 0.516122, 1.35788, 3.8278", \
+            "0.0944511, 0.106982, 0.142619, 0.243084, 0.531646, 1.374, 3.84401", \
+            "0.131721, 0.147829, 0.187835, 0.288078, 0.577388, 1.42042, 3.89095", \
+            "0.184955, 0.210707, 0.274545, 0.414638, 0.712443, 1.55384, 4.0236", \
+            "0.25939, 0.299009, 0.398167, 0.619301, 1.06155, 1.94272, 4.40431", \
+            "0.365418, 0.424405, 0.574777, 0.913465, 1.60571, 2.92624, 5.50736" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -225,13 +225,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00146756, 0.00430744, 0.0126428, 0.0371081, 0.108916, 0.319682" \
           );
           values ( \
-            "0.0747759, 0.0870762, 0.121271, 0.217924, 0.498299, 1.31944, 3.72608", \
-            "0.078396, 0.0910134, 0.126057, 0.223791, 0.504597, 1.32561, 3.73533", \
-            "0.0933596, 0.105573, 0.140585, 0.239401, 0.521775, 1.34379, 3.75159", \
-            "0.132653, 0.149211, 0.189184, 0.286677, 0.569327, 1.39217, 3.80272", \
-            "0.184032, 0.210095, 0.27546, 0.418712, 0.711012, 1.53117, 3.94105", \
-            "0.260029, 0.299301, 0.39762, 0.61906, 1.0713, 1.9389, 4.33872", \
-            "0.361719, 0.422957, 0.575767, 0.913617, 1.60355, 2.95183, 5.49368" \
+            "0.0748225, 0.0871008, 0.121244, 0.217857, 0.498058, 1.3192, 3.72822", \
+            "0.0783823, 0.0909882, 0.125986, 0.22376, 0.504818, 1.32582, 3.73527", \
+            "0.0932787, 0.105497, 0.140571, 0.239306, 0.521472, 1.34341, 3.75302", \
+            "0.13265, 0.149197, 0.189175, 0.28666, 0.569311, 1.39216, 3.80081", \
+            "0.183983, 0.210114, 0.275462, 0.418658, 0.710759, 1.53099, 3.94048", \
+            "0.259923, 0.299303, 0.397664, 0.619027, 1.07131, 1.93861, 4.3364", \
+            "0.361452, 0.423243, 0.575837, 0.913664, 1.60391, 2.95248, 5.49293" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -242,13 +242,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00146756, 0.00430744, 0.0126428, 0.0371081, 0.108916, 0.319682" \
           );
           values ( \
-            "0.0668273, 0.0824271, 0.128214, 0.261636, 0.653283, 1.80192, 5.17587", \
-            "0.0667722, 0.0823985, 0.12825, 0.261816, 0.653266, 1.80028, 5.17258", \
-            "0.0663813, 0.0822417, 0.127948, 0.261701, 0.652965, 1.80283, 5.1768", \
-            "0.092571, 0.10425, 0.140138, 0.262688, 0.653137, 1.804, 5.16897", \
-            "0.157076, 0.175359, 0.22177, 0.331463, 0.664899, 1.80198, 5.16833", \
-            "0.310774, 0.337729, 0.405691, 0.556995, 0.886171, 1.84567, 5.17628", \
-            "0.655851, 0.701707, 0.813526, 1.0503, 1.51698, 2.48369, 5.296" \
+            "0.0668223, 0.0824107, 0.127984, 0.261629, 0.652619, 1.80068, 5.16949", \
+            "0.0667953, 0.0824196, 0.128119, 0.261439, 0.652659, 1.80059, 5.1711", \
+            "0.0664691, 0.0822741, 0.127969, 0.261569, 0.652802, 1.80095, 5.17132", \
+            "0.0926535, 0.104414, 0.140256, 0.262287, 0.652692, 1.80102, 5.17049", \
+            "0.157011, 0.175236, 0.221556, 0.331422, 0.66432, 1.80117, 5.17116", \
+            "0.310228, 0.337809, 0.40602, 0.556677, 0.886745, 1.84391, 5.17078", \
+            "0.655398, 0.701308, 0.81344, 1.05064, 1.51717, 2.48278, 5.29045" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -259,13 +259,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00146756, 0.00430744, 0.0126428, 0.0371081, 0.108916, 0.319682" \
           );
           values ( \
-            "0.0667337, 0.0836213, 0.132833, 0.276787, 0.700864, 1.94453, 5.58741", \
-            "0.0668167, 0.0835446, 0.132853, 0.276704, 0.700804, 1.94282, 5.59491", \
-            "0.0668517, 0.0836559, 0.132846, 0.276975, 0.700265, 1.94192, 5.586", \
-            "0.102614, 0.113145, 0.149493, 0.278884, 0.700575, 1.94056, 5.59434", \
-            "0.169146, 0.191429, 0.246291, 0.361214, 0.717197, 1.94289, 5.59486", \
-            "0.29961, 0.331173, 0.414422, 0.604066, 0.972337, 2.0027, 5.59444", \
-            "0.581207, 0.631499, 0.756507, 1.03804, 1.62634, 2.73008, 5.75675" \
+            "0.0668245, 0.0835443, 0.132658, 0.276806, 0.700528, 1.94203, 5.58494", \
+            "0.0668339, 0.0835679, 0.13263, 0.277017, 0.700163, 1.94347, 5.58629", \
+            "0.0669107, 0.0835843, 0.132636, 0.276847, 0.700523, 1.94348, 5.58852", \
+            "0.102658, 0.113113, 0.149484, 0.278544, 0.699652, 1.94122, 5.59192", \
+            "0.168839, 0.191404, 0.246518, 0.3612, 0.716125, 1.94355, 5.58918", \
+            "0.299074, 0.331512, 0.414162, 0.604246, 0.972705, 1.99845, 5.59115", \
+            "0.580686, 0.629651, 0.756955, 1.03738, 1.62506, 2.73024, 5.7436" \
           );
         }
       }
@@ -281,13 +281,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00146756, 0.00430744, 0.0126428, 0.0371081, 0.108916, 0.319682" \
           );
           values ( \
-            "0.0978407, 0.109888, 0.144139, 0.242374, 0.529274, 1.37101, 3.84065", \
-            "0.10255, 0.114843, 0.14955, 0.248413, 0.535693, 1.37728, 3.84715", \
-            "0.115894, 0.128405, 0.163877, 0.264012, 0.55225, 1.39436, 3.86401", \
-            "0.144207, 0.158718, 0.197209, 0.298426, 0.587989, 1.43108, 3.90159", \
-            "0.184427, 0.206074, 0.260359, 0.386449, 0.685471, 1.52846, 3.999", \
-            "0.22163, 0.256466, 0.344095, 0.537707, 0.932184, 1.81085, 4.27618", \
-            "0.243452, 0.294165, 0.425112, 0.725316, 1.3366, 2.51317, 5.08094" \
+            "0.0978347, 0.10992, 0.144132, 0.242407, 0.529377, 1.37091, 3.84062", \
+            "0.102514, 0.114815, 0.149508, 0.248387, 0.535735, 1.37745, 3.84731", \
+            "0.11582, 0.128359, 0.163829, 0.263983, 0.552233, 1.39443, 3.86435", \
+            "0.144158, 0.158645, 0.197187, 0.298414, 0.588086, 1.4312, 3.90147", \
+            "0.184376, 0.205927, 0.260204, 0.386431, 0.685521, 1.52889, 3.99922", \
+            "0.221323, 0.256213, 0.343868, 0.537513, 0.932144, 1.81132, 4.27693", \
+            "0.243086, 0.293812, 0.424696, 0.724984, 1.33638, 2.51324, 5.08149" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -298,13 +298,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00146756, 0.00430744, 0.0126428, 0.0371081, 0.108916, 0.319682" \
           );
           values ( \
-            "0.104621, 0.116467, 0.150487, 0.247987, 0.530401, 1.35662, 3.78107", \
-            "0.108407, 0.1204, 0.154738, 0.252606, 0.535327, 1.36191, 3.78394", \
-            "0.123114, 0.13522, 0.16983, 0.268296, 0.551637, 1.37834, 3.80124", \
-            "0.171824, 0.184819, 0.218822, 0.316708, 0.600022, 1.42685, 3.85046", \
-            "0.254156, 0.274933, 0.329479, 0.456989, 0.742867, 1.56684, 3.98819", \
-            "0.384151, 0.414254, 0.494897, 0.691604, 1.11721, 1.97573, 4.38605", \
-            "0.612291, 0.658094, 0.777794, 1.06628, 1.70277, 3.00874, 5.54211" \
+            "0.104626, 0.116484, 0.150545, 0.248047, 0.530695, 1.35703, 3.77972", \
+            "0.108379, 0.120384, 0.154699, 0.252561, 0.535204, 1.36156, 3.78523", \
+            "0.123057, 0.135166, 0.169779, 0.268187, 0.551323, 1.37821, 3.80182", \
+            "0.171773, 0.184778, 0.218747, 0.316535, 0.599735, 1.42641, 3.85048", \
+            "0.254116, 0.274872, 0.329498, 0.45699, 0.742619, 1.56657, 3.98829", \
+            "0.383945, 0.4142, 0.495013, 0.691492, 1.11736, 1.97505, 4.38585", \
+            "0.612135, 0.657713, 0.777926, 1.06618, 1.70268, 3.00896, 5.5427" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -315,13 +315,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00146756, 0.00430744, 0.0126428, 0.0371081, 0.108916, 0.319682" \
           );
           values ( \
-            "0.0668204, 0.0824998, 0.128106, 0.261419, 0.653218, 1.80168, 5.1718", \
-            "0.0668189, 0.0824254, 0.128264, 0.261891, 0.653379, 1.80154, 5.17372", \
-            "0.0671526, 0.0825901, 0.128017, 0.261463, 0.653061, 1.80028, 5.17054", \
-            "0.0823697, 0.0949891, 0.135372, 0.26252, 0.653243, 1.80322, 5.17393", \
-            "0.14524, 0.159378, 0.198992, 0.309424, 0.663605, 1.80287, 5.17649", \
-            "0.313321, 0.330402, 0.378009, 0.501395, 0.824151, 1.83946, 5.17403", \
-            "0.680594, 0.708193, 0.78045, 0.960872, 1.35772, 2.30927, 5.27753" \
+            "0.0668319, 0.0824205, 0.128148, 0.261571, 0.652576, 1.8006, 5.17005", \
+            "0.066887, 0.0824874, 0.12799, 0.261522, 0.652567, 1.80075, 5.17043", \
+            "0.0670719, 0.0825381, 0.128013, 0.261622, 0.652854, 1.80135, 5.16853", \
+            "0.082529, 0.0950943, 0.135132, 0.262223, 0.652655, 1.80068, 5.17025", \
+            "0.145377, 0.1596, 0.199147, 0.309438, 0.663056, 1.80055, 5.17078", \
+            "0.312967, 0.330416, 0.377955, 0.50144, 0.823979, 1.83852, 5.16882", \
+            "0.677743, 0.706243, 0.781331, 0.961567, 1.35812, 2.3102, 5.27771" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -332,13 +332,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00146756, 0.00430744, 0.0126428, 0.0371081, 0.108916, 0.319682" \
           );
           values ( \
-            "0.101611, 0.118562, 0.16841, 0.314509, 0.744532, 2.00433, 5.70431", \
-            "0.101592, 0.118546, 0.16823, 0.314995, 0.744774, 2.00393, 5.70829", \
-            "0.101366, 0.118553, 0.168331, 0.315026, 0.744294, 2.00659, 5.70507", \
-            "0.122343, 0.135934, 0.17794, 0.315448, 0.744958, 2.00405, 5.70617", \
-            "0.20295, 0.222776, 0.272543, 0.386778, 0.759455, 2.00689, 5.70644", \
-            "0.338291, 0.369251, 0.447827, 0.631537, 1.00018, 2.0607, 5.70628", \
-            "0.611654, 0.660341, 0.779842, 1.05282, 1.64388, 2.76553, 5.86274" \
+            "0.101602, 0.118537, 0.168407, 0.314771, 0.744617, 2.00641, 5.70371", \
+            "0.101602, 0.118548, 0.168311, 0.314822, 0.74454, 2.00579, 5.70768", \
+            "0.101603, 0.118527, 0.168303, 0.314817, 0.744617, 2.00629, 5.70769", \
+            "0.122263, 0.135741, 0.178164, 0.315241, 0.744808, 2.00482, 5.7077", \
+            "0.203063, 0.222703, 0.272775, 0.386568, 0.758156, 2.00601, 5.70375", \
+            "0.338478, 0.369199, 0.447548, 0.631836, 1.00037, 2.05764, 5.70328", \
+            "0.612734, 0.660422, 0.778944, 1.05327, 1.64436, 2.76682, 5.86104" \
           );
         }
       }

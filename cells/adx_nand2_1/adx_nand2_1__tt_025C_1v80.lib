@@ -100,17 +100,17 @@ library ("adx_tt_025C_1v80") {
       voltage_name : "VPWR";
     }
     pin ("A") {
-      capacitance : 0.0060843;
+      capacitance : 0.00608429;
       direction : "input";
-      fall_capacitance : 0.00608431;
-      rise_capacitance : 0.0060843;
+      fall_capacitance : 0.00608425;
+      rise_capacitance : 0.00608432;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
     pin ("B") {
-      capacitance : 0.00529391;
+      capacitance : 0.00529396;
       direction : "input";
-      fall_capacitance : 0.00528472;
+      fall_capacitance : 0.00528482;
       rise_capacitance : 0.0053031;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -118,7 +118,7 @@ library ("adx_tt_025C_1v80") {
     pin ("Y") {
       direction : "output";
       function : "(!A&!B) | (!A&B) | (A&!B)";
-      max_capacitance : 0.121691;
+      max_capacitance : 0.121813;
       max_transition : 1.5;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -132,13 +132,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636" \
           );
           values ( \
-            "-0.00192515, -0.00182218, -0.00166757, -0.00153012, -0.00145424, -0.00142523, -0.00142706", \
-            "-0.00228247, -0.00214775, -0.00192473, -0.00168548, -0.00152778, -0.00145652, -0.00144033", \
-            "-0.00270754, -0.0025666, -0.00229937, -0.00194768, -0.00166631, -0.00151678, -0.00146477", \
-            "-0.00275271, -0.00268874, -0.00252277, -0.00220577, -0.00184585, -0.00160671, -0.00150202", \
-            "-0.00136675, -0.00148442, -0.0016682, -0.00179759, -0.00173376, -0.00158753, -0.0014988", \
-            "0.00364089, 0.00328074, 0.00252666, 0.00133421, 0.000118443, -0.000665053, -0.00107584", \
-            "0.0170498, 0.0164154, 0.014989, 0.0122535, 0.00825275, 0.00430567, 0.00152915" \
+            "-0.00192329, -0.00182051, -0.00166626, -0.00152936, -0.00145391, -0.00142509, -0.00142699", \
+            "-0.00227672, -0.00214319, -0.00192115, -0.00168358, -0.00152697, -0.00145621, -0.00144024", \
+            "-0.00270102, -0.00256081, -0.00229443, -0.00194509, -0.00166417, -0.00151632, -0.00146454", \
+            "-0.00274431, -0.00268151, -0.00251524, -0.00220029, -0.00184221, -0.00160467, -0.00150143", \
+            "-0.00136296, -0.00147919, -0.00166351, -0.00178977, -0.00172341, -0.00158056, -0.00149486", \
+            "0.00365503, 0.00328774, 0.00253314, 0.0013373, 0.000127545, -0.00065475, -0.00107163", \
+            "0.0170739, 0.0164386, 0.0150103, 0.0122663, 0.00826531, 0.00431927, 0.00153985" \
           );
         }
         rise_power (power_outputs_1) {
@@ -149,13 +149,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636" \
           );
           values ( \
-            "0.0165987, 0.0168114, 0.0171282, 0.0174238, 0.0176029, 0.0176841, 0.0177103", \
-            "0.0162055, 0.01642, 0.0168055, 0.0172593, 0.0175863, 0.0177516, 0.0178145", \
-            "0.0159421, 0.016089, 0.0164089, 0.0169193, 0.017412, 0.0177122, 0.0178442", \
-            "0.0163223, 0.0163495, 0.016449, 0.0167301, 0.0171913, 0.0175943, 0.0178134", \
-            "0.0183228, 0.018224, 0.0180228, 0.0177515, 0.0176152, 0.017715, 0.0178564", \
-            "0.0240114, 0.0237831, 0.0232716, 0.0222931, 0.0208738, 0.0195325, 0.0187098", \
-            "0.0380903, 0.0377326, 0.0368968, 0.0351497, 0.0320508, 0.0277187, 0.0235057" \
+            "0.0166021, 0.0168143, 0.0171299, 0.0174239, 0.0176023, 0.0176832, 0.0177094", \
+            "0.0162105, 0.0164245, 0.0168095, 0.0172614, 0.0175869, 0.0177518, 0.0178145", \
+            "0.0159478, 0.016095, 0.0164145, 0.0169236, 0.0174136, 0.0177131, 0.0178447", \
+            "0.0163277, 0.0163556, 0.0164563, 0.0167368, 0.0171955, 0.0175964, 0.0178145", \
+            "0.0183326, 0.0182359, 0.0180359, 0.0177622, 0.0176235, 0.017721, 0.017859", \
+            "0.0240257, 0.0237943, 0.0232846, 0.0223081, 0.0208858, 0.0195449, 0.0187185", \
+            "0.038112, 0.037752, 0.0369144, 0.0351721, 0.0320694, 0.0277414, 0.0235279" \
           );
         }
       }
@@ -169,13 +169,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636" \
           );
           values ( \
-            "-0.000908703, -0.000812473, -0.000678051, -0.000576412, -0.000526856, -0.000509852, -0.00051643", \
-            "-0.00121237, -0.00108903, -0.000894772, -0.000706299, -0.00059027, -0.000539997, -0.000532559", \
-            "-0.0016854, -0.00154336, -0.00128368, -0.000963176, -0.000720108, -0.000597417, -0.000557603", \
-            "-0.00199193, -0.00189086, -0.00166654, -0.00129981, -0.000929656, -0.000697183, -0.00059976", \
-            "-0.00106243, -0.0011014, -0.00114595, -0.00110359, -0.000912382, -0.000711928, -0.000607302", \
-            "0.00357385, 0.00329766, 0.00272245, 0.00180016, 0.000837375, 0.000201673, -0.000173286", \
-            "0.0173361, 0.0167531, 0.0154386, 0.0129229, 0.00921293, 0.00541699, 0.00265284" \
+            "-0.000907564, -0.000811341, -0.000677148, -0.000575811, -0.000526557, -0.000509645, -0.000516308", \
+            "-0.00120985, -0.00108661, -0.000892616, -0.000705021, -0.000589681, -0.000539727, -0.000532426", \
+            "-0.00168201, -0.00154027, -0.00128153, -0.00096174, -0.000719541, -0.000597109, -0.000557547", \
+            "-0.00198842, -0.00188719, -0.00166287, -0.00129769, -0.000928397, -0.000697066, -0.000599645", \
+            "-0.00105849, -0.0010979, -0.00114283, -0.00109926, -0.000909902, -0.000711133, -0.000607215", \
+            "0.00358369, 0.00330547, 0.00272576, 0.00179992, 0.000838222, 0.00020294, -0.000172213", \
+            "0.0173593, 0.0167739, 0.0154573, 0.0129344, 0.00921366, 0.00542207, 0.00265794" \
           );
         }
         rise_power (power_outputs_1) {
@@ -186,13 +186,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636" \
           );
           values ( \
-            "0.0220598, 0.0221031, 0.0221815, 0.0222885, 0.0224003, 0.0225003, 0.0225828", \
-            "0.0217026, 0.0217694, 0.0218931, 0.0220614, 0.0222255, 0.0223544, 0.022449", \
-            "0.0213867, 0.0214525, 0.0215913, 0.0218137, 0.0220532, 0.0222388, 0.0223616", \
-            "0.021623, 0.0216316, 0.0216705, 0.0217843, 0.0219791, 0.022177, 0.0223182", \
-            "0.023528, 0.0234359, 0.0232433, 0.0229337, 0.0226284, 0.0224733, 0.0224406", \
-            "0.0293576, 0.0291507, 0.02867, 0.0276956, 0.0261781, 0.0245885, 0.0234861", \
-            "0.0440828, 0.0437664, 0.0429973, 0.0412819, 0.0380452, 0.0333608, 0.028682" \
+            "0.022061, 0.0221041, 0.0221821, 0.0222891, 0.0224007, 0.022501, 0.0225836", \
+            "0.0217044, 0.021771, 0.0218938, 0.0220625, 0.0222256, 0.0223548, 0.0224496", \
+            "0.0213911, 0.0214568, 0.0215946, 0.0218164, 0.022054, 0.0222388, 0.0223614", \
+            "0.021627, 0.0216391, 0.0216754, 0.0217888, 0.0219825, 0.0221779, 0.0223186", \
+            "0.023541, 0.023447, 0.0232527, 0.0229439, 0.0226347, 0.0224771, 0.0224424", \
+            "0.0293723, 0.0291668, 0.0286836, 0.0277104, 0.026191, 0.0245997, 0.0234936", \
+            "0.0441004, 0.0437828, 0.0430127, 0.0413013, 0.0380634, 0.0333837, 0.028704" \
           );
         }
       }
@@ -208,13 +208,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636" \
           );
           values ( \
-            "0.0463157, 0.0522858, 0.0674877, 0.106232, 0.206846, 0.470961, 1.16592", \
-            "0.0486505, 0.0547212, 0.0701803, 0.109344, 0.210293, 0.474564, 1.1695", \
-            "0.0561396, 0.0622113, 0.0778228, 0.117377, 0.218855, 0.483415, 1.1786", \
-            "0.0721253, 0.0799928, 0.0980612, 0.137773, 0.239476, 0.504347, 1.1997", \
-            "0.0905434, 0.101979, 0.128449, 0.182812, 0.289456, 0.553862, 1.2489", \
-            "0.109498, 0.125929, 0.163637, 0.242693, 0.39248, 0.671687, 1.36461", \
-            "0.124028, 0.147118, 0.200353, 0.312367, 0.527767, 0.916991, 1.63838" \
+            "0.0463149, 0.0522888, 0.0674832, 0.106218, 0.206864, 0.470994, 1.166", \
+            "0.0486353, 0.0547208, 0.0701795, 0.109323, 0.210293, 0.47457, 1.16967", \
+            "0.05611, 0.0621918, 0.0777993, 0.117374, 0.218814, 0.483411, 1.17866", \
+            "0.0721248, 0.079989, 0.0980471, 0.13774, 0.23941, 0.504303, 1.19966", \
+            "0.0905378, 0.102011, 0.128391, 0.18278, 0.28938, 0.553714, 1.24885", \
+            "0.109561, 0.125953, 0.163923, 0.242679, 0.392399, 0.671602, 1.36438", \
+            "0.124117, 0.147068, 0.200357, 0.312124, 0.527711, 0.916983, 1.63814" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -225,13 +225,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636" \
           );
           values ( \
-            "0.0489313, 0.0560085, 0.0736439, 0.117577, 0.230408, 0.525471, 1.30119", \
-            "0.0513833, 0.0584688, 0.0763327, 0.120873, 0.234301, 0.52959, 1.30574", \
-            "0.0598627, 0.0666331, 0.0841969, 0.128896, 0.242817, 0.538704, 1.3148", \
-            "0.0789333, 0.0873589, 0.106407, 0.150011, 0.263833, 0.559985, 1.33661", \
-            "0.104271, 0.116108, 0.143501, 0.200812, 0.316031, 0.610704, 1.38718", \
-            "0.144239, 0.160322, 0.197454, 0.27687, 0.433193, 0.734262, 1.50587", \
-            "0.207912, 0.231031, 0.283095, 0.392343, 0.60705, 1.0121, 1.79422" \
+            "0.0489132, 0.0560164, 0.0736464, 0.117548, 0.230335, 0.525375, 1.30095", \
+            "0.0513743, 0.0584246, 0.0763147, 0.120846, 0.234223, 0.529414, 1.3055", \
+            "0.0598752, 0.0666552, 0.0841624, 0.128854, 0.242808, 0.538764, 1.31474", \
+            "0.0789097, 0.0873577, 0.106413, 0.149982, 0.263686, 0.560013, 1.33622", \
+            "0.104259, 0.116122, 0.143513, 0.20082, 0.315935, 0.610751, 1.38693", \
+            "0.144278, 0.160337, 0.197472, 0.276899, 0.433241, 0.734497, 1.50642", \
+            "0.207965, 0.230858, 0.283137, 0.392306, 0.607091, 1.01232, 1.79358" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -242,13 +242,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636" \
           );
           values ( \
-            "0.0378048, 0.0454199, 0.0654533, 0.117815, 0.255419, 0.617374, 1.57155", \
-            "0.037731, 0.0454047, 0.0653581, 0.11769, 0.255297, 0.617276, 1.57149", \
-            "0.0379202, 0.0452886, 0.0653962, 0.117917, 0.255334, 0.617391, 1.57076", \
-            "0.0517264, 0.057489, 0.0730376, 0.11935, 0.255406, 0.617565, 1.57139", \
-            "0.0771037, 0.0856202, 0.105408, 0.149103, 0.263891, 0.617835, 1.57128", \
-            "0.129757, 0.141879, 0.167595, 0.222806, 0.338748, 0.63869, 1.57146", \
-            "0.233242, 0.249888, 0.287947, 0.36415, 0.511336, 0.808502, 1.60951" \
+            "0.037712, 0.0453564, 0.0654173, 0.117804, 0.255376, 0.617549, 1.57133", \
+            "0.0377155, 0.0453279, 0.0653407, 0.11781, 0.255384, 0.617712, 1.57151", \
+            "0.0379713, 0.0452462, 0.0653574, 0.117745, 0.255372, 0.61772, 1.57138", \
+            "0.0516904, 0.0575313, 0.0729409, 0.119436, 0.255395, 0.617492, 1.5711", \
+            "0.0770284, 0.0855641, 0.105395, 0.149147, 0.263894, 0.617622, 1.571", \
+            "0.129844, 0.141532, 0.1677, 0.222923, 0.338777, 0.638814, 1.57085", \
+            "0.232971, 0.249876, 0.287674, 0.364393, 0.511397, 0.808666, 1.6105" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -259,13 +259,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636" \
           );
           values ( \
-            "0.0434479, 0.0527553, 0.0774849, 0.14254, 0.313617, 0.764311, 1.95312", \
-            "0.043451, 0.0528097, 0.0775607, 0.142651, 0.313785, 0.765142, 1.95151", \
-            "0.0438827, 0.0529196, 0.0775779, 0.142685, 0.314277, 0.765571, 1.95157", \
-            "0.0599696, 0.0666065, 0.0857922, 0.144134, 0.313795, 0.765002, 1.95184", \
-            "0.0875351, 0.0983374, 0.12311, 0.17392, 0.321395, 0.765857, 1.95199", \
-            "0.132757, 0.146828, 0.179985, 0.252518, 0.394366, 0.783564, 1.9549", \
-            "0.219085, 0.238373, 0.282097, 0.37671, 0.571412, 0.94604, 1.98303" \
+            "0.043423, 0.0527957, 0.0774447, 0.142529, 0.313776, 0.764917, 1.95301", \
+            "0.0434351, 0.0528055, 0.0774474, 0.142537, 0.313834, 0.765022, 1.95244", \
+            "0.0438065, 0.052874, 0.0775457, 0.142577, 0.313853, 0.764951, 1.95308", \
+            "0.0600414, 0.0665202, 0.0857671, 0.143985, 0.313712, 0.764781, 1.95326", \
+            "0.0874838, 0.0983346, 0.123238, 0.17404, 0.320961, 0.764504, 1.95127", \
+            "0.132872, 0.146748, 0.180058, 0.252555, 0.394352, 0.781702, 1.95237", \
+            "0.219221, 0.238758, 0.282272, 0.37703, 0.571741, 0.945447, 1.98317" \
           );
         }
       }
@@ -281,13 +281,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636" \
           );
           values ( \
-            "0.0573506, 0.0632559, 0.0783411, 0.116881, 0.217379, 0.481401, 1.17638", \
-            "0.0604741, 0.0665236, 0.0818607, 0.120763, 0.221522, 0.48567, 1.18061", \
-            "0.066968, 0.0731165, 0.0887067, 0.128167, 0.229436, 0.493851, 1.189", \
-            "0.0777817, 0.0848897, 0.102062, 0.14219, 0.244072, 0.50888, 1.20432", \
-            "0.0905649, 0.100178, 0.122495, 0.171074, 0.277396, 0.54241, 1.23783", \
-            "0.0972884, 0.111508, 0.14417, 0.212296, 0.345074, 0.622147, 1.31608", \
-            "0.086214, 0.105814, 0.151918, 0.250184, 0.438745, 0.785287, 1.50245" \
+            "0.0573328, 0.0632572, 0.0783264, 0.116891, 0.217385, 0.481433, 1.17631", \
+            "0.0604745, 0.066514, 0.0818196, 0.120737, 0.221514, 0.485679, 1.18062", \
+            "0.0669454, 0.0730763, 0.0886845, 0.128137, 0.229422, 0.493916, 1.18902", \
+            "0.0777616, 0.0848618, 0.102052, 0.1422, 0.244046, 0.508979, 1.20445", \
+            "0.0905072, 0.100119, 0.122463, 0.17104, 0.277462, 0.542497, 1.23795", \
+            "0.0972002, 0.111413, 0.144085, 0.212218, 0.345071, 0.622264, 1.31645", \
+            "0.086027, 0.105622, 0.151769, 0.25005, 0.438638, 0.785312, 1.50273" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -298,13 +298,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636" \
           );
           values ( \
-            "0.0689531, 0.075586, 0.0927034, 0.136659, 0.250476, 0.548282, 1.33185", \
-            "0.0714545, 0.0782097, 0.0954656, 0.139693, 0.253637, 0.551762, 1.33512", \
-            "0.0795567, 0.0862778, 0.103612, 0.147955, 0.262256, 0.560707, 1.34339", \
-            "0.102389, 0.108851, 0.125723, 0.169698, 0.283817, 0.581862, 1.36516", \
-            "0.140518, 0.149974, 0.172826, 0.223652, 0.336756, 0.633497, 1.41623", \
-            "0.20011, 0.212615, 0.243232, 0.313296, 0.459067, 0.757667, 1.53601", \
-            "0.302516, 0.319503, 0.360569, 0.453403, 0.650902, 1.04141, 1.82399" \
+            "0.0689544, 0.0755772, 0.0926986, 0.136638, 0.250431, 0.548384, 1.33143", \
+            "0.0714599, 0.0781816, 0.0954579, 0.139652, 0.253641, 0.551639, 1.33481", \
+            "0.0795289, 0.0862623, 0.103591, 0.147988, 0.26225, 0.560515, 1.34408", \
+            "0.102381, 0.108841, 0.125721, 0.169612, 0.283732, 0.58195, 1.36509", \
+            "0.14054, 0.149973, 0.172815, 0.223652, 0.336647, 0.633267, 1.41597", \
+            "0.200063, 0.212634, 0.243274, 0.313354, 0.459095, 0.757906, 1.53612", \
+            "0.3025, 0.319479, 0.360555, 0.453463, 0.651032, 1.04163, 1.82383" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -315,13 +315,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636" \
           );
           values ( \
-            "0.037843, 0.0454561, 0.0654816, 0.117671, 0.255223, 0.617834, 1.57081", \
-            "0.0378833, 0.045465, 0.0654892, 0.117852, 0.255409, 0.617877, 1.57147", \
-            "0.0381659, 0.0456426, 0.0655067, 0.117839, 0.255242, 0.617551, 1.57107", \
-            "0.0466646, 0.0528106, 0.0700721, 0.119326, 0.255367, 0.617629, 1.57038", \
-            "0.0724562, 0.0789834, 0.0958231, 0.139098, 0.261946, 0.617397, 1.57136", \
-            "0.130661, 0.138254, 0.156913, 0.202525, 0.314953, 0.634151, 1.57144", \
-            "0.246731, 0.256729, 0.280856, 0.337001, 0.461934, 0.756098, 1.60324" \
+            "0.0378162, 0.0454095, 0.06542, 0.117722, 0.25542, 0.617659, 1.57121", \
+            "0.0378011, 0.0454477, 0.0654317, 0.117803, 0.2554, 0.617648, 1.57112", \
+            "0.0381251, 0.0455818, 0.0653935, 0.117814, 0.25542, 0.617433, 1.57149", \
+            "0.0467556, 0.0528588, 0.0701011, 0.119209, 0.255434, 0.617642, 1.57149", \
+            "0.0725091, 0.0790862, 0.095875, 0.1392, 0.262051, 0.617573, 1.57133", \
+            "0.130572, 0.138167, 0.157123, 0.202624, 0.314614, 0.633835, 1.57139", \
+            "0.247001, 0.256761, 0.280731, 0.337042, 0.462037, 0.756003, 1.6032" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -332,13 +332,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636" \
           );
           values ( \
-            "0.0681164, 0.0776928, 0.102927, 0.169092, 0.344574, 0.80661, 2.02206", \
-            "0.0681523, 0.0777172, 0.102859, 0.169091, 0.34456, 0.806653, 2.02191", \
-            "0.0680425, 0.0776078, 0.102898, 0.169434, 0.344421, 0.806065, 2.02212", \
-            "0.0769883, 0.0851108, 0.107279, 0.169589, 0.344863, 0.806043, 2.02221", \
-            "0.109979, 0.119465, 0.141916, 0.194363, 0.350476, 0.805257, 2.02227", \
-            "0.158672, 0.171721, 0.203311, 0.27251, 0.417082, 0.821865, 2.02184", \
-            "0.245623, 0.263013, 0.304265, 0.396587, 0.590921, 0.975828, 2.04954" \
+            "0.0681923, 0.077711, 0.102904, 0.16921, 0.344537, 0.805412, 2.02001", \
+            "0.0682098, 0.0776894, 0.102884, 0.169315, 0.344508, 0.806212, 2.01951", \
+            "0.0681251, 0.0777314, 0.102901, 0.169194, 0.344452, 0.806226, 2.02023", \
+            "0.0770967, 0.0851366, 0.107352, 0.169722, 0.344488, 0.80597, 2.02108", \
+            "0.109993, 0.119636, 0.141985, 0.194448, 0.350217, 0.806184, 2.02093", \
+            "0.158826, 0.171684, 0.203209, 0.272587, 0.416719, 0.821452, 2.01965", \
+            "0.24534, 0.262712, 0.304187, 0.396994, 0.591271, 0.976249, 2.04893" \
           );
         }
       }

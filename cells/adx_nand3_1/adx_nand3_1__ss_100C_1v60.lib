@@ -116,33 +116,33 @@ library ("adx_ss_100C_1v60") {
       voltage_name : "VPWR";
     }
     pin ("A") {
-      capacitance : 0.00662551;
+      capacitance : 0.00662547;
       direction : "input";
-      fall_capacitance : 0.00662549;
+      fall_capacitance : 0.00662542;
       rise_capacitance : 0.00662552;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
     pin ("B") {
-      capacitance : 0.00670375;
+      capacitance : 0.00670387;
       direction : "input";
-      fall_capacitance : 0.00668933;
-      rise_capacitance : 0.00671817;
+      fall_capacitance : 0.00668953;
+      rise_capacitance : 0.00671821;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
     pin ("C") {
-      capacitance : 0.00753199;
+      capacitance : 0.00753204;
       direction : "input";
-      fall_capacitance : 0.0075192;
-      rise_capacitance : 0.00754479;
+      fall_capacitance : 0.00751926;
+      rise_capacitance : 0.00754483;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
     pin ("Y") {
       direction : "output";
       function : "(!A&!B&!C) | (!A&!B&C) | (!A&B&!C) | (!A&B&C) | (A&!B&!C) | (A&!B&C) | (A&B&!C)";
-      max_capacitance : 0.0772768;
+      max_capacitance : 0.07727;
       max_transition : 1.5;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -156,13 +156,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974" \
           );
           values ( \
-            "0.000894133, 0.000934511, 0.00100024, 0.00106067, 0.00108735, 0.00107495, 0.00100121", \
-            "0.000669252, 0.000728192, 0.000834463, 0.000957638, 0.00103744, 0.00105272, 0.000990456", \
-            "0.000283637, 0.000361905, 0.000520972, 0.000743023, 0.000925824, 0.00100377, 0.000969343", \
-            "9.79279e-05, 0.000144882, 0.000263467, 0.000492058, 0.000757126, 0.0009179, 0.000929862", \
-            "0.00163744, 0.00153931, 0.00135362, 0.00112341, 0.0010086, 0.000994346, 0.000942971", \
-            "0.00900729, 0.0086831, 0.00792445, 0.00647757, 0.00454326, 0.002877, 0.00178401", \
-            "0.0331053, 0.0325226, 0.0310734, 0.0278799, 0.0221786, 0.0148451, 0.00841924" \
+            "0.000894677, 0.000935032, 0.00100058, 0.001061, 0.00108753, 0.00107498, 0.00100102", \
+            "0.000671896, 0.00073028, 0.000836085, 0.000958372, 0.0010378, 0.0010528, 0.000990238", \
+            "0.000287937, 0.00036635, 0.000524398, 0.000745306, 0.000926823, 0.00100396, 0.000969153", \
+            "0.000104638, 0.000152193, 0.000271377, 0.000496591, 0.000760757, 0.000918515, 0.000929792", \
+            "0.0016406, 0.00154461, 0.00135917, 0.00113139, 0.00101851, 0.00100167, 0.000944738", \
+            "0.00901953, 0.00869442, 0.0079332, 0.0064824, 0.00455415, 0.00288832, 0.00179692", \
+            "0.0331455, 0.0325611, 0.0311069, 0.0279072, 0.022193, 0.0148674, 0.0084454" \
           );
         }
         rise_power (power_outputs_1) {
@@ -173,13 +173,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974" \
           );
           values ( \
-            "0.0173024, 0.0174199, 0.0176019, 0.0177843, 0.017899, 0.0179493, 0.017955", \
-            "0.016939, 0.017104, 0.0174135, 0.0177924, 0.0180741, 0.0182128, 0.0182546", \
-            "0.0165009, 0.0166473, 0.0169755, 0.017511, 0.0180386, 0.0183566, 0.0184832", \
-            "0.0165514, 0.0166073, 0.0167622, 0.017138, 0.0177359, 0.0182601, 0.0185323", \
-            "0.018628, 0.018559, 0.0184141, 0.0181973, 0.018112, 0.0183142, 0.0185577", \
-            "0.0267116, 0.0265115, 0.0260299, 0.0250003, 0.0232749, 0.0213366, 0.0199852", \
-            "0.051729, 0.0513829, 0.0505152, 0.0485219, 0.0446173, 0.0383074, 0.0308009" \
+            "0.0173038, 0.0174209, 0.017602, 0.0177835, 0.0178979, 0.0179482, 0.0179542", \
+            "0.0169427, 0.0171072, 0.0174158, 0.0177931, 0.0180739, 0.0182125, 0.0182543", \
+            "0.0165075, 0.0166529, 0.0169808, 0.0175146, 0.0180401, 0.0183576, 0.0184842", \
+            "0.0165588, 0.0166135, 0.0167676, 0.0171439, 0.0177403, 0.0182622, 0.0185334", \
+            "0.018639, 0.0185691, 0.018426, 0.0182077, 0.0181204, 0.0183194, 0.0185602", \
+            "0.0267263, 0.0265234, 0.026043, 0.025016, 0.0232895, 0.0213524, 0.0199962", \
+            "0.0517611, 0.0514133, 0.0505433, 0.0485425, 0.0446403, 0.0383396, 0.0308407" \
           );
         }
       }
@@ -193,13 +193,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974" \
           );
           values ( \
-            "0.00116522, 0.001203, 0.00125817, 0.00130086, 0.00131488, 0.00129652, 0.00122039", \
-            "0.00100043, 0.00105101, 0.00113673, 0.0012256, 0.00127757, 0.0012789, 0.00121101", \
-            "0.000642013, 0.000714125, 0.000855373, 0.00104119, 0.00118426, 0.00123765, 0.00119245", \
-            "0.0001965, 0.00026522, 0.000422476, 0.000691979, 0.000975073, 0.00113788, 0.00114768", \
-            "0.000952242, 0.00092552, 0.000885879, 0.000880236, 0.000983212, 0.00110565, 0.00112009", \
-            "0.00734528, 0.00710186, 0.00653093, 0.00544628, 0.00399482, 0.00273084, 0.00186525", \
-            "0.0314538, 0.0309031, 0.0295329, 0.0265311, 0.021248, 0.0144777, 0.00848152" \
+            "0.00116566, 0.00120345, 0.0012585, 0.00130111, 0.00131499, 0.00129652, 0.00122017", \
+            "0.0010017, 0.00105231, 0.00113754, 0.00122622, 0.00127789, 0.00127896, 0.00121076", \
+            "0.000644212, 0.000716507, 0.00085696, 0.00104216, 0.00118486, 0.00123785, 0.00119224", \
+            "0.000198638, 0.000267711, 0.000425341, 0.000693972, 0.000975988, 0.00113827, 0.00114757", \
+            "0.00095452, 0.000928689, 0.000887756, 0.000882048, 0.000984584, 0.00110666, 0.00111972", \
+            "0.0073565, 0.00710919, 0.00653389, 0.00544676, 0.00399477, 0.00273264, 0.00186466", \
+            "0.0314886, 0.0309384, 0.0295619, 0.026552, 0.0212569, 0.0144864, 0.00849073" \
           );
         }
         rise_power (power_outputs_1) {
@@ -210,13 +210,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974" \
           );
           values ( \
-            "0.0251745, 0.0252052, 0.0252714, 0.0253807, 0.0255194, 0.0256648, 0.025791", \
-            "0.0249663, 0.0250185, 0.0251267, 0.0252952, 0.0254867, 0.025659, 0.0257955", \
-            "0.0245094, 0.0245814, 0.0247419, 0.0250192, 0.0253403, 0.0256007, 0.0257789", \
-            "0.0242684, 0.0243113, 0.0244243, 0.0246818, 0.0250807, 0.0254669, 0.0257281", \
-            "0.0260697, 0.026015, 0.0258984, 0.0257172, 0.0255864, 0.0256482, 0.0257979", \
-            "0.0341496, 0.0339811, 0.0335589, 0.0326172, 0.0309443, 0.0289326, 0.0274222", \
-            "0.0596436, 0.0593669, 0.058641, 0.0568733, 0.0530753, 0.0466103, 0.0387548" \
+            "0.0251747, 0.0252065, 0.0252718, 0.0253807, 0.0255197, 0.0256648, 0.0257913", \
+            "0.0249671, 0.0250198, 0.0251279, 0.0252966, 0.025486, 0.0256585, 0.0257953", \
+            "0.0245126, 0.0245851, 0.024746, 0.0250225, 0.0253408, 0.025601, 0.0257787", \
+            "0.0242744, 0.0243185, 0.0244309, 0.0246866, 0.0250838, 0.0254683, 0.0257284", \
+            "0.0260771, 0.0260237, 0.025908, 0.0257272, 0.0255942, 0.0256525, 0.0257998", \
+            "0.0341635, 0.0339949, 0.033574, 0.032635, 0.0309577, 0.028948, 0.0274317", \
+            "0.0596733, 0.0593955, 0.0586605, 0.0568964, 0.0531019, 0.0466426, 0.0387909" \
           );
         }
       }
@@ -230,13 +230,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974" \
           );
           values ( \
-            "-0.000521744, -0.000419849, -0.000254265, -0.000120903, -7.19568e-05, -7.77676e-05, -0.000149047", \
-            "-0.000807467, -0.000693196, -0.000489408, -0.000273269, -0.00014416, -0.000107357, -0.000160847", \
-            "-0.00140555, -0.00127988, -0.00102097, -0.000652321, -0.000341294, -0.000191882, -0.000195152", \
-            "-0.0021219, -0.00202461, -0.00178974, -0.00133863, -0.000786656, -0.000408484, -0.000287776", \
-            "-0.00137617, -0.00139192, -0.00140633, -0.00134466, -0.00105832, -0.000650847, -0.000418174", \
-            "0.00688086, 0.00663054, 0.00603659, 0.00485133, 0.00314679, 0.00161107, 0.000621774", \
-            "0.0399842, 0.0393869, 0.0378898, 0.0345216, 0.0282679, 0.019566, 0.011199" \
+            "-0.000521559, -0.000419474, -0.000253878, -0.000120571, -7.1855e-05, -7.77711e-05, -0.000149308", \
+            "-0.000805672, -0.000691369, -0.000487642, -0.000272085, -0.0001436, -0.000107158, -0.000161036", \
+            "-0.001403, -0.00127769, -0.00101852, -0.000649979, -0.000339817, -0.000191279, -0.000195368", \
+            "-0.00212078, -0.00202329, -0.00178841, -0.00133692, -0.000785459, -0.000407747, -0.000287745", \
+            "-0.0013722, -0.00138893, -0.00140432, -0.00134349, -0.00105655, -0.000649306, -0.000417709", \
+            "0.00689138, 0.0066402, 0.00604227, 0.00485343, 0.00314473, 0.00161404, 0.000621063", \
+            "0.0400186, 0.039425, 0.0379227, 0.0345443, 0.0282715, 0.0195682, 0.0112088" \
           );
         }
         rise_power (power_outputs_1) {
@@ -247,13 +247,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974" \
           );
           values ( \
-            "0.034289, 0.0343196, 0.0343979, 0.0345816, 0.0348752, 0.0352213, 0.0355528", \
-            "0.0340242, 0.0340517, 0.0341214, 0.0342956, 0.0345884, 0.0349355, 0.0352637", \
-            "0.0337057, 0.0337313, 0.0338006, 0.0339861, 0.0342993, 0.0346637, 0.0350011", \
-            "0.033795, 0.033794, 0.0338096, 0.0339153, 0.0341784, 0.0345286, 0.0348681", \
-            "0.0364298, 0.0363427, 0.036135, 0.0357605, 0.0353484, 0.0351119, 0.035105", \
-            "0.0474358, 0.0472216, 0.0466754, 0.0454284, 0.0431392, 0.0402085, 0.0377781", \
-            "0.0823175, 0.081979, 0.081084, 0.078858, 0.0739155, 0.0651618, 0.0542129" \
+            "0.0342895, 0.03432, 0.034402, 0.0345835, 0.034877, 0.035222, 0.0355541", \
+            "0.0340242, 0.0340523, 0.0341226, 0.0342967, 0.034589, 0.0349348, 0.0352645", \
+            "0.0337061, 0.0337346, 0.0338045, 0.0339866, 0.0343, 0.0346624, 0.0350005", \
+            "0.0337996, 0.0338002, 0.033814, 0.0339204, 0.0341812, 0.0345289, 0.0348676", \
+            "0.0364391, 0.0363545, 0.036146, 0.0357711, 0.0353556, 0.0351156, 0.0351063", \
+            "0.0474461, 0.0472327, 0.046688, 0.0454497, 0.0431587, 0.0402272, 0.0377906", \
+            "0.0823531, 0.0820115, 0.0811099, 0.0788824, 0.0739434, 0.0651996, 0.054264" \
           );
         }
       }
@@ -269,13 +269,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974" \
           );
           values ( \
-            "0.090665, 0.100791, 0.128152, 0.202555, 0.406008, 0.965148, 2.50449", \
-            "0.0938163, 0.103985, 0.131714, 0.206658, 0.41055, 0.969791, 2.50973", \
-            "0.106151, 0.116425, 0.144392, 0.22009, 0.424817, 0.98469, 2.52448", \
-            "0.145918, 0.157792, 0.187538, 0.261788, 0.466943, 1.02739, 2.56807", \
-            "0.202887, 0.221485, 0.268513, 0.373652, 0.592604, 1.15106, 2.69046", \
-            "0.268839, 0.297594, 0.370397, 0.535425, 0.871704, 1.51416, 3.04404", \
-            "0.320075, 0.363674, 0.473708, 0.727307, 1.24811, 2.24444, 4.0767" \
+            "0.0906943, 0.100769, 0.12814, 0.20256, 0.406009, 0.96512, 2.50498", \
+            "0.0937911, 0.103987, 0.131717, 0.206659, 0.410548, 0.969843, 2.50989", \
+            "0.106142, 0.116362, 0.144303, 0.220005, 0.424739, 0.984633, 2.52489", \
+            "0.145901, 0.157785, 0.187517, 0.261697, 0.466798, 1.02733, 2.56786", \
+            "0.202689, 0.22166, 0.268436, 0.37353, 0.59245, 1.15082, 2.69062", \
+            "0.268388, 0.297686, 0.370241, 0.53561, 0.871532, 1.51403, 3.04409", \
+            "0.319781, 0.363864, 0.473803, 0.72632, 1.24876, 2.24481, 4.07661" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -286,13 +286,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974" \
           );
           values ( \
-            "0.10506, 0.11618, 0.145781, 0.224025, 0.436346, 1.01801, 2.62029", \
-            "0.108332, 0.119827, 0.150377, 0.230281, 0.443892, 1.02658, 2.62826", \
-            "0.122367, 0.133703, 0.164152, 0.245365, 0.460685, 1.04473, 2.64777", \
-            "0.17008, 0.182346, 0.211771, 0.291477, 0.5073, 1.09309, 2.69707", \
-            "0.245946, 0.265677, 0.314864, 0.424688, 0.648396, 1.23165, 2.83486", \
-            "0.36897, 0.398475, 0.471656, 0.639875, 0.990252, 1.64275, 3.23624", \
-            "0.584904, 0.630521, 0.743863, 0.998159, 1.52251, 2.55185, 4.41183" \
+            "0.104975, 0.116212, 0.145732, 0.22411, 0.436315, 1.01832, 2.61993", \
+            "0.108242, 0.119776, 0.150273, 0.230186, 0.443651, 1.02644, 2.62856", \
+            "0.12222, 0.133585, 0.164203, 0.245265, 0.460773, 1.04491, 2.64803", \
+            "0.170053, 0.182323, 0.211736, 0.291342, 0.50726, 1.09276, 2.69722", \
+            "0.245941, 0.265685, 0.314895, 0.424672, 0.648193, 1.23127, 2.83539", \
+            "0.368857, 0.39829, 0.47174, 0.639937, 0.990265, 1.64299, 3.23551", \
+            "0.58499, 0.630584, 0.743884, 0.998313, 1.52269, 2.5521, 4.4118" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -303,13 +303,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974" \
           );
           values ( \
-            "0.105167, 0.119104, 0.156756, 0.259809, 0.540612, 1.31344, 3.43829", \
-            "0.10471, 0.118733, 0.156798, 0.259857, 0.540533, 1.31302, 3.44219", \
-            "0.102464, 0.116987, 0.15587, 0.259448, 0.540397, 1.31354, 3.43855", \
-            "0.121767, 0.132844, 0.165042, 0.259564, 0.5404, 1.31368, 3.44283", \
-            "0.186751, 0.201906, 0.239927, 0.331665, 0.565812, 1.31379, 3.44054", \
-            "0.350869, 0.371832, 0.422155, 0.5387, 0.794969, 1.42028, 3.43801", \
-            "0.724725, 0.75807, 0.839141, 1.01639, 1.3715, 2.08975, 3.79093" \
+            "0.105008, 0.118888, 0.156949, 0.259734, 0.540635, 1.31247, 3.44048", \
+            "0.104597, 0.118672, 0.156609, 0.25974, 0.540538, 1.31252, 3.44055", \
+            "0.102542, 0.11694, 0.155766, 0.259553, 0.540681, 1.31295, 3.44061", \
+            "0.121742, 0.132806, 0.16473, 0.259531, 0.54055, 1.31291, 3.44009", \
+            "0.186989, 0.201688, 0.239571, 0.332041, 0.564413, 1.31294, 3.43997", \
+            "0.350957, 0.371266, 0.422363, 0.538478, 0.795155, 1.41883, 3.43965", \
+            "0.724513, 0.758551, 0.83936, 1.01677, 1.3723, 2.09047, 3.79057" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -320,13 +320,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974" \
           );
           values ( \
-            "0.101221, 0.116485, 0.158574, 0.275286, 0.596614, 1.48436, 3.92254", \
-            "0.101274, 0.116595, 0.158887, 0.275271, 0.597653, 1.48459, 3.92809", \
-            "0.101082, 0.116556, 0.158911, 0.275255, 0.597459, 1.48441, 3.92253", \
-            "0.120941, 0.132772, 0.167961, 0.276009, 0.597419, 1.48216, 3.92858", \
-            "0.203244, 0.220515, 0.262775, 0.352715, 0.620404, 1.48428, 3.92824", \
-            "0.342563, 0.368829, 0.432453, 0.581805, 0.882083, 1.5883, 3.93", \
-            "0.641911, 0.681744, 0.772543, 0.989419, 1.44944, 2.34137, 4.27985" \
+            "0.101143, 0.116441, 0.15866, 0.275136, 0.597164, 1.48211, 3.92717", \
+            "0.101093, 0.116428, 0.158696, 0.275218, 0.597165, 1.48268, 3.92654", \
+            "0.101028, 0.116393, 0.158636, 0.275214, 0.597025, 1.48423, 3.92806", \
+            "0.12081, 0.132587, 0.168004, 0.275542, 0.597011, 1.48417, 3.92518", \
+            "0.203446, 0.220682, 0.262715, 0.352978, 0.619747, 1.4838, 3.92849", \
+            "0.343343, 0.368352, 0.433323, 0.582288, 0.881618, 1.58714, 3.92705", \
+            "0.641791, 0.679584, 0.773858, 0.990069, 1.44933, 2.34135, 4.27079" \
           );
         }
       }
@@ -342,13 +342,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974" \
           );
           values ( \
-            "0.134045, 0.144202, 0.171592, 0.245841, 0.449088, 1.00801, 2.54809", \
-            "0.138002, 0.14828, 0.175989, 0.250611, 0.45421, 1.01324, 2.55285", \
-            "0.151274, 0.161778, 0.189879, 0.265326, 0.4697, 1.02941, 2.56932", \
-            "0.181436, 0.193082, 0.222755, 0.299366, 0.50491, 1.06537, 2.60613", \
-            "0.226772, 0.243012, 0.283707, 0.379752, 0.599433, 1.16021, 2.70101", \
-            "0.265197, 0.291761, 0.357825, 0.506785, 0.810512, 1.43625, 2.9726", \
-            "0.255871, 0.294795, 0.393594, 0.623756, 1.10164, 2.00516, 3.76002" \
+            "0.133992, 0.144167, 0.171578, 0.245811, 0.449099, 1.00807, 2.54794", \
+            "0.138012, 0.148268, 0.175963, 0.250615, 0.454172, 1.01334, 2.55312", \
+            "0.15123, 0.161707, 0.189857, 0.265285, 0.469665, 1.02924, 2.56954", \
+            "0.181382, 0.193062, 0.222696, 0.299292, 0.504896, 1.06553, 2.60625", \
+            "0.226638, 0.24284, 0.283619, 0.379642, 0.599561, 1.16051, 2.70152", \
+            "0.264882, 0.291491, 0.357562, 0.506561, 0.810357, 1.43654, 2.9734", \
+            "0.255509, 0.294327, 0.39308, 0.623348, 1.1012, 2.005, 3.76034" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -359,13 +359,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974" \
           );
           values ( \
-            "0.157039, 0.167757, 0.19685, 0.275299, 0.488476, 1.07148, 2.67531", \
-            "0.161291, 0.172172, 0.201596, 0.280604, 0.494088, 1.07708, 2.68125", \
-            "0.174679, 0.185721, 0.2156, 0.295487, 0.509959, 1.094, 2.69637", \
-            "0.221446, 0.232304, 0.261826, 0.341585, 0.556623, 1.14161, 2.74641", \
-            "0.334318, 0.34992, 0.389844, 0.484054, 0.698603, 1.28086, 2.88428", \
-            "0.514769, 0.53779, 0.59786, 0.743712, 1.06465, 1.69504, 3.2852", \
-            "0.849906, 0.884161, 0.9729, 1.18612, 1.66081, 2.64164, 4.46645" \
+            "0.157066, 0.167782, 0.196837, 0.275381, 0.488342, 1.07124, 2.6746", \
+            "0.161298, 0.172172, 0.201573, 0.280569, 0.493997, 1.07693, 2.68073", \
+            "0.174651, 0.18569, 0.215565, 0.295448, 0.509933, 1.09379, 2.6978", \
+            "0.2214, 0.232245, 0.26177, 0.341521, 0.556617, 1.1416, 2.74624", \
+            "0.33431, 0.349864, 0.389816, 0.484043, 0.698492, 1.2806, 2.88371", \
+            "0.514734, 0.537792, 0.597697, 0.74383, 1.06473, 1.69461, 3.28513", \
+            "0.849743, 0.884175, 0.972485, 1.18626, 1.66094, 2.6419, 4.46664" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -376,13 +376,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974" \
           );
           values ( \
-            "0.107064, 0.120728, 0.157776, 0.259847, 0.540306, 1.31332, 3.44285", \
-            "0.107251, 0.120807, 0.158012, 0.259922, 0.540288, 1.31261, 3.43824", \
-            "0.10749, 0.120764, 0.158094, 0.259872, 0.540503, 1.31362, 3.44073", \
-            "0.119202, 0.131079, 0.165236, 0.261972, 0.540699, 1.31312, 3.44224", \
-            "0.182519, 0.194877, 0.227807, 0.31473, 0.560901, 1.31365, 3.44252", \
-            "0.361936, 0.375676, 0.412781, 0.506935, 0.743893, 1.39457, 3.44043", \
-            "0.780016, 0.797591, 0.851614, 0.980384, 1.27576, 1.9416, 3.70369" \
+            "0.107083, 0.120611, 0.157834, 0.259971, 0.540635, 1.31266, 3.44053", \
+            "0.107124, 0.120657, 0.157776, 0.260056, 0.540681, 1.31257, 3.44013", \
+            "0.107338, 0.12067, 0.157814, 0.259878, 0.540667, 1.3128, 3.43874", \
+            "0.119208, 0.131181, 0.164997, 0.261749, 0.540714, 1.31286, 3.43882", \
+            "0.182514, 0.194811, 0.22778, 0.315038, 0.561045, 1.31269, 3.44014", \
+            "0.362089, 0.375788, 0.412931, 0.507497, 0.74372, 1.39349, 3.44065", \
+            "0.77896, 0.799142, 0.851926, 0.981272, 1.27577, 1.94157, 3.70211" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -393,13 +393,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974" \
           );
           values ( \
-            "0.152412, 0.16769, 0.209958, 0.326751, 0.649456, 1.53631, 3.98298", \
-            "0.152374, 0.167596, 0.209889, 0.326862, 0.649517, 1.53835, 3.98342", \
-            "0.152388, 0.167515, 0.209972, 0.32681, 0.649177, 1.53662, 3.98479", \
-            "0.159219, 0.173203, 0.212705, 0.326774, 0.649165, 1.53832, 3.9852", \
-            "0.245481, 0.260242, 0.296907, 0.386509, 0.666304, 1.53748, 3.98613", \
-            "0.400969, 0.424476, 0.484403, 0.623813, 0.910501, 1.63205, 3.98548", \
-            "0.696719, 0.731771, 0.820682, 1.02963, 1.48445, 2.36816, 4.316" \
+            "0.152329, 0.167642, 0.209971, 0.32658, 0.648666, 1.53794, 3.98477", \
+            "0.152385, 0.167698, 0.210025, 0.326737, 0.649087, 1.53754, 3.98321", \
+            "0.15235, 0.167552, 0.209847, 0.326585, 0.649157, 1.53715, 3.98309", \
+            "0.15923, 0.173118, 0.212323, 0.32678, 0.64885, 1.5371, 3.98377", \
+            "0.245871, 0.260499, 0.296794, 0.386671, 0.666172, 1.53772, 3.98268", \
+            "0.401354, 0.424317, 0.484478, 0.623909, 0.911065, 1.63122, 3.98403", \
+            "0.696797, 0.732338, 0.821404, 1.02929, 1.48371, 2.36851, 4.31918" \
           );
         }
       }
@@ -415,13 +415,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974" \
           );
           values ( \
-            "0.159311, 0.16997, 0.198305, 0.27329, 0.47679, 1.03589, 2.57585", \
-            "0.163694, 0.17448, 0.203053, 0.278766, 0.482957, 1.04233, 2.58239", \
-            "0.175887, 0.186792, 0.215837, 0.29282, 0.498645, 1.05911, 2.59949", \
-            "0.204112, 0.215163, 0.24447, 0.322263, 0.529988, 1.09252, 2.63399", \
-            "0.246994, 0.260726, 0.296304, 0.384849, 0.600192, 1.16309, 2.70552", \
-            "0.281339, 0.302825, 0.357046, 0.481624, 0.752901, 1.36089, 2.89591", \
-            "0.293531, 0.325092, 0.405184, 0.593383, 0.989736, 1.7806, 3.47385" \
+            "0.159331, 0.170012, 0.198322, 0.273279, 0.476844, 1.03601, 2.57584", \
+            "0.163679, 0.174464, 0.203083, 0.278749, 0.482963, 1.0425, 2.58243", \
+            "0.175866, 0.186779, 0.215881, 0.292842, 0.498603, 1.05896, 2.59949", \
+            "0.204092, 0.215109, 0.244456, 0.322226, 0.530055, 1.09247, 2.63377", \
+            "0.246819, 0.260634, 0.296222, 0.384831, 0.600325, 1.16321, 2.70567", \
+            "0.281126, 0.302745, 0.356855, 0.481463, 0.752903, 1.36132, 2.89697", \
+            "0.293354, 0.324762, 0.404816, 0.593054, 0.989473, 1.78069, 3.47425" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -432,13 +432,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974" \
           );
           values ( \
-            "0.129332, 0.137367, 0.158888, 0.215621, 0.365015, 0.766021, 1.86234", \
-            "0.133245, 0.141303, 0.162884, 0.219637, 0.369161, 0.769935, 1.86633", \
-            "0.14793, 0.15605, 0.177759, 0.234763, 0.384451, 0.785603, 1.88173", \
-            "0.197178, 0.204822, 0.22592, 0.2826, 0.432259, 0.833229, 1.92897", \
-            "0.300534, 0.312362, 0.343103, 0.416488, 0.574915, 0.973699, 2.06762", \
-            "0.453221, 0.470745, 0.515704, 0.626788, 0.877706, 1.37999, 2.46871", \
-            "0.711346, 0.736835, 0.802238, 0.963617, 1.32848, 2.10187, 3.5937" \
+            "0.12935, 0.137389, 0.158918, 0.215623, 0.365, 0.766001, 1.86173", \
+            "0.133243, 0.1413, 0.162878, 0.219684, 0.369043, 0.770267, 1.86632", \
+            "0.147876, 0.155989, 0.1777, 0.234744, 0.384388, 0.785599, 1.88139", \
+            "0.197129, 0.20477, 0.225852, 0.282492, 0.432071, 0.833497, 1.92958", \
+            "0.300486, 0.312361, 0.343052, 0.416487, 0.574837, 0.97359, 2.06775", \
+            "0.453167, 0.470487, 0.515558, 0.626754, 0.877831, 1.38009, 2.46786", \
+            "0.710982, 0.736164, 0.802054, 0.963418, 1.32868, 2.1023, 3.59428" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -449,13 +449,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974" \
           );
           values ( \
-            "0.107005, 0.120602, 0.157866, 0.260118, 0.540597, 1.31227, 3.44193", \
-            "0.106933, 0.120421, 0.157583, 0.260086, 0.540513, 1.313, 3.44095", \
-            "0.107276, 0.120798, 0.157923, 0.260069, 0.540321, 1.31373, 3.44184", \
-            "0.112351, 0.124906, 0.160476, 0.260602, 0.540772, 1.3137, 3.4424", \
-            "0.159103, 0.171106, 0.204431, 0.294976, 0.553762, 1.31365, 3.4414", \
-            "0.321697, 0.333554, 0.367196, 0.457044, 0.699354, 1.38091, 3.44034", \
-            "0.751577, 0.766149, 0.804434, 0.909274, 1.17274, 1.83563, 3.67205" \
+            "0.106898, 0.120353, 0.15758, 0.259889, 0.540517, 1.31301, 3.44053", \
+            "0.106956, 0.120452, 0.157652, 0.259996, 0.540634, 1.31297, 3.44055", \
+            "0.107189, 0.120542, 0.157724, 0.259955, 0.540663, 1.31254, 3.44058", \
+            "0.112355, 0.124811, 0.160214, 0.26052, 0.54058, 1.31259, 3.44009", \
+            "0.159121, 0.171175, 0.204532, 0.295032, 0.553649, 1.31285, 3.44035", \
+            "0.321401, 0.333432, 0.367025, 0.457349, 0.698971, 1.37995, 3.44136", \
+            "0.75116, 0.765483, 0.804522, 0.909275, 1.17246, 1.83606, 3.67457" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -466,13 +466,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00137787, 0.00379703, 0.0104636, 0.0288349, 0.0794611, 0.218974" \
           );
           values ( \
-            "0.139996, 0.150304, 0.179241, 0.258065, 0.476853, 1.07935, 2.74593", \
-            "0.139833, 0.150423, 0.179091, 0.258291, 0.47636, 1.08003, 2.74649", \
-            "0.139005, 0.149733, 0.178683, 0.258215, 0.476905, 1.07978, 2.7472", \
-            "0.148445, 0.157671, 0.183833, 0.258676, 0.476495, 1.07996, 2.74382", \
-            "0.236352, 0.247313, 0.275397, 0.338297, 0.515132, 1.08143, 2.7429", \
-            "0.399392, 0.416607, 0.460416, 0.565785, 0.789431, 1.2571, 2.7593", \
-            "0.723709, 0.751148, 0.818519, 0.977922, 1.32324, 2.01914, 3.33579" \
+            "0.140026, 0.150514, 0.179267, 0.258348, 0.476489, 1.08071, 2.74444", \
+            "0.139943, 0.150436, 0.179225, 0.258213, 0.476774, 1.07983, 2.74567", \
+            "0.138968, 0.1497, 0.178819, 0.258009, 0.476738, 1.08078, 2.74422", \
+            "0.148334, 0.157758, 0.183898, 0.258596, 0.476661, 1.08083, 2.74556", \
+            "0.236605, 0.247569, 0.27551, 0.338352, 0.514686, 1.08118, 2.7453", \
+            "0.399101, 0.416747, 0.46104, 0.566186, 0.789433, 1.25801, 2.75426", \
+            "0.724268, 0.751705, 0.819525, 0.978668, 1.32366, 2.01892, 3.33627" \
           );
         }
       }

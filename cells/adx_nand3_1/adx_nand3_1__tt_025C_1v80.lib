@@ -116,33 +116,33 @@ library ("adx_tt_025C_1v80") {
       voltage_name : "VPWR";
     }
     pin ("A") {
-      capacitance : 0.00677083;
+      capacitance : 0.0067709;
       direction : "input";
-      fall_capacitance : 0.00677083;
-      rise_capacitance : 0.00677083;
+      fall_capacitance : 0.00677081;
+      rise_capacitance : 0.00677099;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
     pin ("B") {
-      capacitance : 0.00683849;
+      capacitance : 0.00683861;
       direction : "input";
-      fall_capacitance : 0.00682154;
-      rise_capacitance : 0.00685545;
+      fall_capacitance : 0.00682175;
+      rise_capacitance : 0.00685548;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
     pin ("C") {
-      capacitance : 0.00769751;
+      capacitance : 0.00769759;
       direction : "input";
-      fall_capacitance : 0.00768325;
-      rise_capacitance : 0.00771177;
+      fall_capacitance : 0.00768334;
+      rise_capacitance : 0.00771184;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
     pin ("Y") {
       direction : "output";
       function : "(!A&!B&!C) | (!A&!B&C) | (!A&B&!C) | (!A&B&C) | (A&!B&!C) | (A&!B&C) | (A&B&!C)";
-      max_capacitance : 0.119261;
+      max_capacitance : 0.119253;
       max_transition : 1.5;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -156,13 +156,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.000579053, 0.000636473, 0.000732753, 0.000837775, 0.000908947, 0.000938972, 0.000933437", \
-            "0.00029175, 0.000368543, 0.000508264, 0.000685201, 0.000827228, 0.000900342, 0.000914942", \
-            "-8.80227e-05, 2.73796e-06, 0.000181213, 0.00044217, 0.000685986, 0.000833025, 0.000885478", \
-            "-0.000208444, -0.000151468, -1.84202e-05, 0.000226636, 0.000527141, 0.000745329, 0.000845829", \
-            "0.00100976, 0.000940204, 0.000825007, 0.000722216, 0.00073699, 0.000823481, 0.00087273", \
-            "0.0060404, 0.00576201, 0.00516632, 0.00414083, 0.00294933, 0.00202699, 0.00145603", \
-            "0.0201992, 0.01967, 0.0184581, 0.016039, 0.0122363, 0.00805926, 0.00480905" \
+            "0.000580462, 0.000637786, 0.000733639, 0.000838442, 0.000909357, 0.000939183, 0.000933578", \
+            "0.000295801, 0.000371841, 0.000510539, 0.000686632, 0.00082797, 0.000900648, 0.000915062", \
+            "-8.25202e-05, 7.57845e-06, 0.000185432, 0.000444377, 0.000687688, 0.000833466, 0.000885614", \
+            "-0.000201865, -0.000143666, -9.38938e-06, 0.000233409, 0.000530497, 0.000746811, 0.000846197", \
+            "0.00101578, 0.000945574, 0.00082954, 0.000728316, 0.000745469, 0.000826414, 0.000874382", \
+            "0.00605135, 0.00577319, 0.00517169, 0.00414803, 0.00295917, 0.00203933, 0.00146469", \
+            "0.0202234, 0.019694, 0.0184791, 0.016055, 0.0122453, 0.00807368, 0.00483167" \
           );
         }
         rise_power (power_outputs_1) {
@@ -173,13 +173,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0216764, 0.0218773, 0.0222159, 0.0226021, 0.022887, 0.023035, 0.023094", \
-            "0.0211844, 0.0214013, 0.0218242, 0.022417, 0.0229412, 0.0232489, 0.0233847", \
-            "0.020782, 0.0209476, 0.0213182, 0.0219714, 0.0227281, 0.0232754, 0.0235509", \
-            "0.0209576, 0.0210246, 0.0212017, 0.0216235, 0.0223444, 0.0230759, 0.0235359", \
-            "0.0227944, 0.0227425, 0.0226479, 0.0225469, 0.02264, 0.0230507, 0.0235001", \
-            "0.0286411, 0.0284772, 0.0280977, 0.0273386, 0.0261717, 0.0250368, 0.0244112", \
-            "0.0437101, 0.0434237, 0.0427541, 0.0413057, 0.0385928, 0.034517, 0.0302225" \
+            "0.0216802, 0.0218807, 0.0222179, 0.0226021, 0.0228858, 0.023034, 0.0230929", \
+            "0.0211903, 0.0214061, 0.0218285, 0.0224191, 0.0229414, 0.0232485, 0.0233844", \
+            "0.0207883, 0.0209548, 0.0213241, 0.0219764, 0.0227307, 0.0232763, 0.0235514", \
+            "0.0209663, 0.0210298, 0.021208, 0.02163, 0.0223501, 0.0230788, 0.0235375", \
+            "0.0228028, 0.0227554, 0.0226616, 0.0225575, 0.022649, 0.0230581, 0.0235039", \
+            "0.0286558, 0.0284891, 0.0281149, 0.0273576, 0.0261845, 0.0250494, 0.0244233", \
+            "0.0437305, 0.0434445, 0.0427732, 0.041327, 0.0386137, 0.0345422, 0.0302455" \
           );
         }
       }
@@ -193,13 +193,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.00095337, 0.00100559, 0.00108564, 0.00116064, 0.00120574, 0.00122175, 0.00121006", \
-            "0.000722773, 0.000790818, 0.000907429, 0.00104147, 0.00114184, 0.0011905, 0.00119388", \
-            "0.000313882, 0.00040179, 0.000570259, 0.000803409, 0.00101032, 0.00112851, 0.00116601", \
-            "-0.000103904, -2.17605e-05, 0.000155318, 0.000452053, 0.000782084, 0.00101254, 0.00111422", \
-            "0.000457907, 0.000454612, 0.000470258, 0.000560097, 0.000764583, 0.000977856, 0.00109565", \
-            "0.0046373, 0.00445314, 0.00406266, 0.00338334, 0.00259012, 0.0019869, 0.00159844", \
-            "0.0184301, 0.0179718, 0.016927, 0.0148479, 0.0115682, 0.00787698, 0.00494012" \
+            "0.000954312, 0.00100645, 0.00108641, 0.00116117, 0.00120604, 0.00122192, 0.00121017", \
+            "0.000724776, 0.000792754, 0.000908793, 0.00104255, 0.00114241, 0.00119074, 0.00119396", \
+            "0.000315756, 0.00040377, 0.000572328, 0.000804583, 0.001011, 0.00112889, 0.00116613", \
+            "-0.000101146, -1.87972e-05, 0.00015817, 0.000453447, 0.000783052, 0.00101287, 0.00111436", \
+            "0.000460549, 0.000458491, 0.000474597, 0.000562872, 0.000766781, 0.000979432, 0.00109572", \
+            "0.00464543, 0.00446086, 0.00406427, 0.00338545, 0.00258847, 0.00198767, 0.00159965", \
+            "0.0184493, 0.0179896, 0.0169425, 0.0148571, 0.011567, 0.00788089, 0.00494487" \
           );
         }
         rise_power (power_outputs_1) {
@@ -210,13 +210,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0318792, 0.0319283, 0.0320248, 0.0321694, 0.0323349, 0.0324898, 0.0326226", \
-            "0.0315018, 0.0315789, 0.0317328, 0.031972, 0.0322331, 0.0324514, 0.0326137", \
-            "0.03095, 0.0310387, 0.0312291, 0.0315651, 0.031979, 0.0323293, 0.0325664", \
-            "0.0307587, 0.0308083, 0.0309337, 0.0312091, 0.0316586, 0.0321323, 0.0324771", \
-            "0.0322665, 0.0322292, 0.0321534, 0.0320572, 0.0320539, 0.0322434, 0.0325034", \
-            "0.0380426, 0.0378981, 0.0375591, 0.0368607, 0.0357166, 0.0344642, 0.0336146", \
-            "0.0534532, 0.0532071, 0.0526067, 0.0512521, 0.0485717, 0.04439, 0.0398156" \
+            "0.0318814, 0.0319306, 0.0320263, 0.0321701, 0.0323351, 0.0324904, 0.0326223", \
+            "0.0315039, 0.0315819, 0.0317355, 0.0319741, 0.0322345, 0.0324515, 0.0326139", \
+            "0.0309569, 0.0310453, 0.0312345, 0.0315688, 0.0319813, 0.0323303, 0.0325666", \
+            "0.0307646, 0.0308154, 0.0309403, 0.0312143, 0.0316624, 0.0321344, 0.032478", \
+            "0.0322764, 0.0322398, 0.0321619, 0.0320652, 0.0320615, 0.0322487, 0.0325061", \
+            "0.0380588, 0.0379146, 0.0375771, 0.0368801, 0.03573, 0.0344733, 0.0336245", \
+            "0.0534719, 0.0532258, 0.0526242, 0.0512725, 0.0485932, 0.0444148, 0.0398363" \
           );
         }
       }
@@ -230,13 +230,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "-0.00126459, -0.00113599, -0.000916994, -0.000701347, -0.000587622, -0.000542376, -0.000541394", \
-            "-0.00166033, -0.00151614, -0.00125416, -0.00094192, -0.000714625, -0.000598539, -0.000564629", \
-            "-0.00233524, -0.00218301, -0.00187715, -0.00142319, -0.000992271, -0.000728122, -0.000619496", \
-            "-0.00305803, -0.00293574, -0.00265941, -0.00214742, -0.00150077, -0.000996561, -0.000739449", \
-            "-0.00256541, -0.00255087, -0.00249435, -0.00229564, -0.00183777, -0.00127363, -0.000885121", \
-            "0.00276354, 0.00257813, 0.00216988, 0.00144294, 0.000555777, -2.87413e-05, -0.000288135", \
-            "0.0214832, 0.0209962, 0.0198697, 0.0175495, 0.0136432, 0.00887099, 0.00488224" \
+            "-0.00126377, -0.00113513, -0.000916196, -0.000700651, -0.000587273, -0.00054222, -0.000541391", \
+            "-0.00165741, -0.00151342, -0.00125174, -0.000940114, -0.000713609, -0.000598051, -0.000564459", \
+            "-0.00233267, -0.00218016, -0.00187432, -0.00142109, -0.000991026, -0.000727366, -0.000619199", \
+            "-0.0030556, -0.00293344, -0.00265713, -0.00214511, -0.00149914, -0.000995876, -0.000739057", \
+            "-0.00256109, -0.00254748, -0.00249156, -0.00229275, -0.00183438, -0.00127197, -0.00088454", \
+            "0.00277229, 0.00258773, 0.00218018, 0.00144516, 0.000557176, -2.42521e-05, -0.000287745", \
+            "0.0215054, 0.0210161, 0.0198857, 0.0175572, 0.0136455, 0.00887469, 0.00488752" \
           );
         }
         rise_power (power_outputs_1) {
@@ -247,13 +247,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0436309, 0.043664, 0.0437461, 0.0439159, 0.0441859, 0.0445051, 0.0448178", \
-            "0.0432726, 0.0433088, 0.0433911, 0.0435678, 0.0438499, 0.0441785, 0.0444956", \
-            "0.0428863, 0.0429229, 0.0430088, 0.0432052, 0.043526, 0.0438898, 0.0442269", \
-            "0.0430162, 0.0430219, 0.043047, 0.043157, 0.043406, 0.0437485, 0.0440859", \
-            "0.0452818, 0.0452022, 0.0450292, 0.0447468, 0.0444465, 0.0442872, 0.0443129", \
-            "0.0532007, 0.0530089, 0.0525488, 0.0515773, 0.0499302, 0.0479193, 0.0462897", \
-            "0.0743159, 0.0740073, 0.0732474, 0.0714979, 0.067925, 0.062179, 0.0555675" \
+            "0.0436354, 0.0436666, 0.0437486, 0.0439198, 0.0441878, 0.0445063, 0.0448181", \
+            "0.04327, 0.0433085, 0.0433923, 0.0435697, 0.0438509, 0.0441787, 0.0444954", \
+            "0.0428875, 0.0429253, 0.0430118, 0.0432082, 0.0435256, 0.0438886, 0.0442261", \
+            "0.0430204, 0.0430277, 0.0430527, 0.0431616, 0.0434098, 0.0437488, 0.0440859", \
+            "0.045294, 0.0452142, 0.0450415, 0.0447573, 0.0444548, 0.0442921, 0.0443147", \
+            "0.0532174, 0.0530215, 0.0525663, 0.0515986, 0.0499447, 0.0479333, 0.0463002", \
+            "0.0743316, 0.074022, 0.0732609, 0.0715192, 0.0679489, 0.0622089, 0.0555972" \
           );
         }
       }
@@ -269,13 +269,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0513281, 0.0564447, 0.069405, 0.102403, 0.186463, 0.402013, 0.956814", \
-            "0.0538722, 0.0590596, 0.072187, 0.10539, 0.189698, 0.405392, 0.96032", \
-            "0.0614223, 0.0665025, 0.0796481, 0.113063, 0.197709, 0.413692, 0.968702", \
-            "0.0790922, 0.0851582, 0.0995965, 0.132346, 0.216988, 0.433245, 0.988372", \
-            "0.0992363, 0.108156, 0.129085, 0.173781, 0.263795, 0.479336, 1.03425", \
-            "0.116824, 0.129568, 0.159742, 0.22449, 0.351903, 0.589486, 1.14204", \
-            "0.11954, 0.137379, 0.179771, 0.272054, 0.455205, 0.791518, 1.39786" \
+            "0.0512887, 0.0564017, 0.0694027, 0.102412, 0.18645, 0.402024, 0.956753", \
+            "0.0538324, 0.0589947, 0.0721412, 0.105375, 0.189669, 0.405413, 0.960277", \
+            "0.0613935, 0.0664659, 0.0795577, 0.113031, 0.197677, 0.413682, 0.968569", \
+            "0.0790742, 0.0851493, 0.0995733, 0.132281, 0.216952, 0.433194, 0.988311", \
+            "0.0993054, 0.108227, 0.129056, 0.173761, 0.263755, 0.47927, 1.03409", \
+            "0.116892, 0.129617, 0.159556, 0.224478, 0.351824, 0.589441, 1.14177", \
+            "0.119465, 0.137678, 0.179682, 0.271708, 0.455116, 0.791447, 1.39777" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -286,13 +286,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0685607, 0.0754568, 0.0924399, 0.133948, 0.237377, 0.501486, 1.1798", \
-            "0.0706395, 0.0775976, 0.0948222, 0.137184, 0.241761, 0.506401, 1.18545", \
-            "0.0785558, 0.085271, 0.10219, 0.144694, 0.25023, 0.51583, 1.19547", \
-            "0.101297, 0.107693, 0.123762, 0.165195, 0.270405, 0.536542, 1.21703", \
-            "0.136551, 0.146149, 0.168762, 0.217843, 0.321926, 0.586845, 1.26707", \
-            "0.192367, 0.205255, 0.235787, 0.303611, 0.441277, 0.710888, 1.38639", \
-            "0.28961, 0.307537, 0.349697, 0.441188, 0.627842, 0.988254, 1.67735" \
+            "0.0685336, 0.0754098, 0.0923742, 0.133905, 0.23742, 0.501441, 1.18004", \
+            "0.0705801, 0.0775382, 0.0947981, 0.137137, 0.24168, 0.506316, 1.1852", \
+            "0.078479, 0.0852205, 0.102239, 0.144735, 0.250179, 0.515819, 1.1952", \
+            "0.1013, 0.107668, 0.123766, 0.16516, 0.270308, 0.536632, 1.21666", \
+            "0.13652, 0.146147, 0.168781, 0.217853, 0.321801, 0.586595, 1.26652", \
+            "0.192339, 0.205222, 0.235796, 0.303665, 0.441322, 0.710714, 1.38592", \
+            "0.28967, 0.307642, 0.349695, 0.441221, 0.627884, 0.988444, 1.67686" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -303,13 +303,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0585706, 0.0656315, 0.0838854, 0.130133, 0.247306, 0.548095, 1.32275", \
-            "0.0582159, 0.065443, 0.0837796, 0.130067, 0.247355, 0.548052, 1.32259", \
-            "0.0569696, 0.0640396, 0.0828858, 0.12969, 0.247185, 0.548176, 1.3222", \
-            "0.0679519, 0.0735912, 0.0887957, 0.130715, 0.246817, 0.547919, 1.322", \
-            "0.0934772, 0.100902, 0.119304, 0.159626, 0.257908, 0.547716, 1.32252", \
-            "0.149001, 0.158327, 0.180025, 0.228012, 0.33292, 0.580062, 1.32279", \
-            "0.260911, 0.273677, 0.303156, 0.366399, 0.494249, 0.756861, 1.39397" \
+            "0.0585507, 0.0657138, 0.0838968, 0.130017, 0.247244, 0.547968, 1.32222", \
+            "0.0581779, 0.0653171, 0.0837038, 0.130007, 0.247286, 0.548042, 1.32244", \
+            "0.0569414, 0.0640577, 0.0828008, 0.129663, 0.247219, 0.548032, 1.32238", \
+            "0.067997, 0.0735846, 0.0888578, 0.130603, 0.246922, 0.547914, 1.32244", \
+            "0.0935027, 0.100933, 0.11917, 0.159798, 0.258079, 0.547738, 1.32257", \
+            "0.149035, 0.158224, 0.179871, 0.227911, 0.33289, 0.580089, 1.32264", \
+            "0.260216, 0.273323, 0.303122, 0.366759, 0.494121, 0.756505, 1.39434" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -320,13 +320,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0663837, 0.0755239, 0.0992706, 0.160345, 0.31876, 0.725115, 1.77688", \
-            "0.0663778, 0.0754029, 0.099231, 0.160525, 0.318389, 0.72519, 1.77618", \
-            "0.0661053, 0.0753496, 0.0992717, 0.16062, 0.318461, 0.725305, 1.77531", \
-            "0.0744763, 0.0820758, 0.102918, 0.160563, 0.31873, 0.726365, 1.77837", \
-            "0.108149, 0.117185, 0.137674, 0.184993, 0.324714, 0.725199, 1.77647", \
-            "0.156508, 0.16847, 0.197355, 0.261906, 0.392581, 0.745382, 1.77857", \
-            "0.247526, 0.262785, 0.299499, 0.382078, 0.559629, 0.903747, 1.8201" \
+            "0.0663766, 0.0755515, 0.0992592, 0.160514, 0.318474, 0.725796, 1.7743", \
+            "0.0663432, 0.0754287, 0.0992272, 0.160487, 0.318535, 0.725812, 1.77548", \
+            "0.0662074, 0.0754555, 0.0991807, 0.160518, 0.318363, 0.725544, 1.77578", \
+            "0.0744693, 0.0821571, 0.102854, 0.160446, 0.318415, 0.725848, 1.77595", \
+            "0.108161, 0.117149, 0.137732, 0.184891, 0.324307, 0.72613, 1.77606", \
+            "0.156373, 0.168579, 0.197669, 0.261943, 0.392291, 0.74477, 1.77601", \
+            "0.247514, 0.262708, 0.299386, 0.382598, 0.559412, 0.904139, 1.81695" \
           );
         }
       }
@@ -342,13 +342,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0756703, 0.080893, 0.0939464, 0.126799, 0.21073, 0.426146, 0.980964", \
-            "0.0786639, 0.0839324, 0.0971166, 0.130221, 0.214341, 0.429901, 0.984736", \
-            "0.0855662, 0.0909013, 0.104298, 0.137789, 0.222317, 0.438082, 0.993135", \
-            "0.0975001, 0.103533, 0.117881, 0.152048, 0.237064, 0.453306, 1.0086", \
-            "0.112581, 0.120166, 0.138374, 0.179464, 0.270116, 0.486607, 1.04196", \
-            "0.122187, 0.133498, 0.159899, 0.217237, 0.331956, 0.566013, 1.12014", \
-            "0.105818, 0.121746, 0.159662, 0.243029, 0.408161, 0.712305, 1.3067" \
+            "0.0756979, 0.0808789, 0.0939135, 0.126813, 0.210703, 0.426187, 0.980836", \
+            "0.0786528, 0.083909, 0.0970685, 0.130198, 0.214321, 0.429925, 0.984753", \
+            "0.0855514, 0.0908846, 0.104273, 0.137793, 0.2223, 0.438156, 0.993119", \
+            "0.0975032, 0.103526, 0.117864, 0.152017, 0.237051, 0.453372, 1.00848", \
+            "0.112508, 0.120154, 0.1383, 0.179426, 0.270157, 0.486734, 1.04205", \
+            "0.122109, 0.133361, 0.159822, 0.217139, 0.331925, 0.566212, 1.12043", \
+            "0.105604, 0.121556, 0.159474, 0.242864, 0.408027, 0.712312, 1.30692" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -359,13 +359,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.103673, 0.110081, 0.126285, 0.167217, 0.270716, 0.53473, 1.21417", \
-            "0.106075, 0.112541, 0.129035, 0.170337, 0.274219, 0.538855, 1.21831", \
-            "0.113088, 0.119643, 0.136259, 0.17797, 0.282492, 0.547666, 1.22728", \
-            "0.134012, 0.140426, 0.156719, 0.198215, 0.302806, 0.568311, 1.24875", \
-            "0.18332, 0.190957, 0.209503, 0.25182, 0.35469, 0.619035, 1.29855", \
-            "0.260661, 0.271029, 0.296259, 0.355056, 0.480334, 0.744082, 1.41902", \
-            "0.394734, 0.408364, 0.441765, 0.519187, 0.688595, 1.0306, 1.7111" \
+            "0.103683, 0.110086, 0.126335, 0.167205, 0.270698, 0.534804, 1.2141", \
+            "0.106065, 0.11258, 0.129017, 0.170304, 0.274194, 0.53872, 1.21798", \
+            "0.113077, 0.119631, 0.136254, 0.177905, 0.282445, 0.54736, 1.22713", \
+            "0.133981, 0.140388, 0.156723, 0.19812, 0.302759, 0.568244, 1.2484", \
+            "0.183316, 0.190956, 0.2095, 0.251811, 0.35458, 0.618931, 1.29825", \
+            "0.260748, 0.271031, 0.296324, 0.355134, 0.48037, 0.743917, 1.41885", \
+            "0.39473, 0.408363, 0.441653, 0.519254, 0.688703, 1.03081, 1.71128" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -376,13 +376,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0602681, 0.0671683, 0.0848267, 0.130401, 0.247275, 0.54818, 1.32249", \
-            "0.0603109, 0.0671389, 0.0848887, 0.130436, 0.247299, 0.548135, 1.32195", \
-            "0.0605676, 0.0673949, 0.0849616, 0.130486, 0.247179, 0.548158, 1.32254", \
-            "0.0673901, 0.0733872, 0.0896065, 0.132333, 0.247367, 0.548064, 1.32242", \
-            "0.0933255, 0.0994586, 0.115133, 0.153328, 0.256787, 0.548343, 1.32262", \
-            "0.15408, 0.160655, 0.176873, 0.217109, 0.314783, 0.573081, 1.32262", \
-            "0.282724, 0.290392, 0.309614, 0.35592, 0.463775, 0.712201, 1.37633" \
+            "0.0601787, 0.0670707, 0.084819, 0.130365, 0.247251, 0.548022, 1.32253", \
+            "0.060157, 0.0670948, 0.084775, 0.130337, 0.247339, 0.547951, 1.32257", \
+            "0.0604475, 0.0672908, 0.084928, 0.130377, 0.247341, 0.547976, 1.32258", \
+            "0.0673592, 0.0734184, 0.0895353, 0.13233, 0.247351, 0.548043, 1.32248", \
+            "0.0933993, 0.0995486, 0.115154, 0.153364, 0.256817, 0.548137, 1.32249", \
+            "0.15399, 0.160606, 0.177136, 0.217149, 0.314861, 0.573075, 1.32266", \
+            "0.282871, 0.290421, 0.309766, 0.356224, 0.463768, 0.712106, 1.37558" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -393,13 +393,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.102446, 0.111626, 0.135257, 0.196533, 0.354459, 0.762451, 1.81345", \
-            "0.10252, 0.11155, 0.135385, 0.196477, 0.354429, 0.762448, 1.81325", \
-            "0.102451, 0.111526, 0.135357, 0.196284, 0.354542, 0.762389, 1.81293", \
-            "0.10442, 0.11301, 0.135585, 0.196544, 0.354441, 0.762334, 1.8133", \
-            "0.135399, 0.142712, 0.161581, 0.213459, 0.357887, 0.76287, 1.81428", \
-            "0.192563, 0.203579, 0.229811, 0.28903, 0.418496, 0.778585, 1.81475", \
-            "0.285735, 0.300066, 0.334232, 0.414737, 0.58572, 0.929018, 1.85196" \
+            "0.102501, 0.111669, 0.135339, 0.196487, 0.3544, 0.763016, 1.81516", \
+            "0.102528, 0.111623, 0.135302, 0.196497, 0.354436, 0.76291, 1.81448", \
+            "0.102422, 0.111626, 0.135261, 0.1965, 0.35466, 0.762949, 1.81504", \
+            "0.104454, 0.113073, 0.135614, 0.196354, 0.354584, 0.762484, 1.81367", \
+            "0.135523, 0.142666, 0.161595, 0.213124, 0.357906, 0.76297, 1.81405", \
+            "0.193, 0.203651, 0.229794, 0.289126, 0.418475, 0.778141, 1.81509", \
+            "0.285875, 0.30026, 0.334765, 0.414395, 0.585719, 0.929741, 1.85198" \
           );
         }
       }
@@ -415,13 +415,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0907167, 0.0961643, 0.109677, 0.143075, 0.227233, 0.442799, 0.997649", \
-            "0.0936161, 0.0991753, 0.112859, 0.146616, 0.231199, 0.447014, 1.00199", \
-            "0.0995214, 0.105034, 0.118963, 0.153232, 0.238587, 0.454928, 1.01012", \
-            "0.110219, 0.1159, 0.129992, 0.164635, 0.250821, 0.468032, 1.02387", \
-            "0.12352, 0.130107, 0.146236, 0.18439, 0.273278, 0.490882, 1.04715", \
-            "0.13077, 0.139873, 0.161485, 0.209751, 0.313572, 0.542241, 1.09637", \
-            "0.114449, 0.127536, 0.158733, 0.227493, 0.366004, 0.638684, 1.22069" \
+            "0.0906927, 0.0961495, 0.109693, 0.143078, 0.227239, 0.442833, 0.997517", \
+            "0.0936244, 0.0991457, 0.112859, 0.146596, 0.231186, 0.447036, 1.00182", \
+            "0.0994635, 0.105035, 0.118932, 0.153224, 0.238584, 0.45498, 1.0102", \
+            "0.110187, 0.115892, 0.129974, 0.164636, 0.25079, 0.468135, 1.0239", \
+            "0.12348, 0.130097, 0.146235, 0.184398, 0.273269, 0.49093, 1.04718", \
+            "0.130714, 0.139785, 0.161406, 0.209712, 0.313625, 0.542439, 1.09666", \
+            "0.114306, 0.12739, 0.158599, 0.227387, 0.365939, 0.638798, 1.22091" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -432,13 +432,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0878502, 0.092573, 0.104456, 0.134016, 0.207219, 0.390746, 0.858858", \
-            "0.0904576, 0.0952064, 0.107171, 0.136834, 0.210083, 0.393663, 0.861331", \
-            "0.0983786, 0.103164, 0.115152, 0.14495, 0.218347, 0.401861, 0.870317", \
-            "0.120173, 0.124826, 0.136652, 0.166226, 0.23951, 0.423086, 0.891178", \
-            "0.167206, 0.17298, 0.187065, 0.21969, 0.292105, 0.47434, 0.941738", \
-            "0.236947, 0.244692, 0.263427, 0.307877, 0.404998, 0.599365, 1.06204", \
-            "0.352241, 0.362311, 0.387063, 0.445406, 0.574173, 0.842272, 1.35252" \
+            "0.0878505, 0.0925657, 0.104472, 0.13404, 0.207161, 0.390707, 0.85857", \
+            "0.090458, 0.0952097, 0.107169, 0.136801, 0.209996, 0.393614, 0.861573", \
+            "0.098352, 0.103135, 0.115142, 0.144911, 0.218295, 0.401923, 0.869915", \
+            "0.120141, 0.124794, 0.136593, 0.166174, 0.23945, 0.423134, 0.890963", \
+            "0.167192, 0.172962, 0.187063, 0.219682, 0.292112, 0.474465, 0.941581", \
+            "0.236959, 0.244571, 0.263475, 0.307976, 0.405035, 0.59948, 1.06197", \
+            "0.352265, 0.362381, 0.387132, 0.445363, 0.574217, 0.842466, 1.35286" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -449,13 +449,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0601455, 0.0670642, 0.0847295, 0.130427, 0.247376, 0.548089, 1.32257", \
-            "0.060244, 0.0670831, 0.0846887, 0.130433, 0.24738, 0.548089, 1.32277", \
-            "0.0603434, 0.0672785, 0.0849529, 0.130446, 0.247283, 0.548202, 1.32182", \
-            "0.0634984, 0.0697435, 0.086669, 0.130975, 0.2473, 0.548173, 1.32269", \
-            "0.0821844, 0.0881539, 0.103657, 0.143828, 0.252762, 0.548126, 1.32262", \
-            "0.135582, 0.141408, 0.156403, 0.195325, 0.295686, 0.566633, 1.32274", \
-            "0.264788, 0.27038, 0.285829, 0.325218, 0.425004, 0.676068, 1.36752" \
+            "0.0600155, 0.0669888, 0.0847208, 0.130315, 0.247322, 0.547967, 1.32257", \
+            "0.0600914, 0.0670332, 0.0847482, 0.130344, 0.247332, 0.547968, 1.32254", \
+            "0.0603314, 0.0671907, 0.0848626, 0.130374, 0.247323, 0.547935, 1.32257", \
+            "0.0634141, 0.0697376, 0.0866044, 0.130941, 0.247281, 0.548009, 1.32262", \
+            "0.0821395, 0.0881633, 0.103737, 0.143772, 0.252652, 0.548042, 1.32235", \
+            "0.135585, 0.141416, 0.156535, 0.19523, 0.2957, 0.566799, 1.32301", \
+            "0.264834, 0.27073, 0.285897, 0.325599, 0.424911, 0.676761, 1.36843" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -466,13 +466,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0961198, 0.102356, 0.118597, 0.160369, 0.268134, 0.54648, 1.26744", \
-            "0.0960994, 0.102414, 0.118407, 0.160289, 0.268145, 0.546492, 1.26772", \
-            "0.0953965, 0.101855, 0.118325, 0.160239, 0.267801, 0.546487, 1.26657", \
-            "0.0987289, 0.10454, 0.119769, 0.160033, 0.267625, 0.54677, 1.26766", \
-            "0.132296, 0.138034, 0.150553, 0.184482, 0.278468, 0.546465, 1.26748", \
-            "0.19144, 0.198956, 0.218548, 0.26226, 0.355005, 0.585799, 1.26785", \
-            "0.294476, 0.30517, 0.330817, 0.389341, 0.517025, 0.773519, 1.36529" \
+            "0.096181, 0.102468, 0.118546, 0.1603, 0.268034, 0.546774, 1.26757", \
+            "0.0960638, 0.102401, 0.118599, 0.160241, 0.268021, 0.547039, 1.26679", \
+            "0.0955213, 0.101872, 0.118285, 0.160189, 0.267972, 0.54706, 1.26742", \
+            "0.0986894, 0.104555, 0.119704, 0.15992, 0.267933, 0.546716, 1.26705", \
+            "0.132417, 0.138102, 0.150604, 0.184429, 0.278271, 0.546938, 1.26687", \
+            "0.191324, 0.199372, 0.218704, 0.262228, 0.355212, 0.585993, 1.26695", \
+            "0.295026, 0.305261, 0.330926, 0.389757, 0.517312, 0.77339, 1.36422" \
           );
         }
       }

@@ -100,25 +100,25 @@ library ("adx_ss_100C_1v60") {
       voltage_name : "VPWR";
     }
     pin ("A") {
-      capacitance : 0.00694944;
+      capacitance : 0.0069494;
       direction : "input";
-      fall_capacitance : 0.00694938;
-      rise_capacitance : 0.0069495;
+      fall_capacitance : 0.00694933;
+      rise_capacitance : 0.00694947;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
     pin ("B") {
-      capacitance : 0.00757185;
+      capacitance : 0.00757183;
       direction : "input";
-      fall_capacitance : 0.00757178;
-      rise_capacitance : 0.00757192;
+      fall_capacitance : 0.00757175;
+      rise_capacitance : 0.0075719;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
     pin ("Y") {
       direction : "output";
       function : "(!A&!B)";
-      max_capacitance : 0.0814985;
+      max_capacitance : 0.0815819;
       max_transition : 1.5;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -132,13 +132,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00132795, 0.00352691, 0.00936712, 0.0248782, 0.066074, 0.175486" \
           );
           values ( \
-            "-0.00437034, -0.00422354, -0.00398962, -0.00377978, -0.00365994, -0.0036156, -0.00362421", \
-            "-0.00472004, -0.00452322, -0.00417223, -0.00377265, -0.00348307, -0.00334224, -0.00330884", \
-            "-0.00539689, -0.00519135, -0.0047585, -0.00410986, -0.00351614, -0.00316379, -0.00302683", \
-            "-0.00582133, -0.00571508, -0.00543879, -0.00484226, -0.0040052, -0.00333579, -0.00299664", \
-            "-0.00415743, -0.00424759, -0.00440446, -0.0045064, -0.00424862, -0.00364808, -0.00314891", \
-            "0.00411226, 0.00377645, 0.00301767, 0.00159975, -0.000282672, -0.00175635, -0.00240982", \
-            "0.0306145, 0.0300314, 0.0286366, 0.0256443, 0.0202456, 0.0128909, 0.00605053" \
+            "-0.00436948, -0.00422288, -0.00398941, -0.00378013, -0.00366063, -0.00361658, -0.00362538", \
+            "-0.00471415, -0.00451835, -0.00416916, -0.00377209, -0.0034842, -0.00334414, -0.00331096", \
+            "-0.00538772, -0.00518163, -0.00475019, -0.00410554, -0.00351407, -0.00316383, -0.00302791", \
+            "-0.00581072, -0.00570407, -0.00542768, -0.00483201, -0.00400013, -0.00333078, -0.00299441", \
+            "-0.00414765, -0.00424082, -0.00439572, -0.0044952, -0.00422986, -0.00363949, -0.00314293", \
+            "0.00412583, 0.00379052, 0.00303092, 0.00161136, -0.000265726, -0.00174016, -0.00239882", \
+            "0.0306524, 0.0300672, 0.0286708, 0.0256717, 0.0202626, 0.0129096, 0.00607331" \
           );
         }
         rise_power (power_outputs_1) {
@@ -149,13 +149,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00132795, 0.00352691, 0.00936712, 0.0248782, 0.066074, 0.175486" \
           );
           values ( \
-            "0.0190206, 0.0190712, 0.0191446, 0.0192117, 0.0192518, 0.019269, 0.0192669", \
-            "0.0187483, 0.018828, 0.0189607, 0.0191043, 0.019202, 0.0192486, 0.0192586", \
-            "0.0185191, 0.0185871, 0.0187252, 0.0189246, 0.0191025, 0.0192045, 0.0192408", \
-            "0.0189756, 0.0189592, 0.018947, 0.0189789, 0.0190791, 0.0191797, 0.019229", \
-            "0.0217267, 0.0215953, 0.0212948, 0.0207783, 0.0201697, 0.0197131, 0.0194597", \
-            "0.0309537, 0.0306837, 0.0300463, 0.0287416, 0.0265708, 0.0239169, 0.0216915", \
-            "0.0582457, 0.0578457, 0.0568641, 0.054673, 0.050408, 0.0435104, 0.0349765" \
+            "0.0190217, 0.0190719, 0.0191448, 0.019212, 0.019252, 0.0192691, 0.0192671", \
+            "0.0187493, 0.0188284, 0.0189615, 0.0191048, 0.0192023, 0.0192487, 0.0192587", \
+            "0.0185233, 0.0185903, 0.0187273, 0.0189261, 0.0191034, 0.0192049, 0.0192409", \
+            "0.0189791, 0.0189636, 0.0189513, 0.0189836, 0.0190818, 0.019181, 0.0192298", \
+            "0.0217315, 0.0216027, 0.0213037, 0.0207868, 0.0201758, 0.0197193, 0.0194627", \
+            "0.0309652, 0.0306954, 0.0300574, 0.0287517, 0.0265841, 0.023931, 0.0217077", \
+            "0.0582819, 0.0578777, 0.0568936, 0.0546945, 0.0504252, 0.0435378, 0.0350071" \
           );
         }
       }
@@ -169,13 +169,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00132795, 0.00352691, 0.00936712, 0.0248782, 0.066074, 0.175486" \
           );
           values ( \
-            "0.000493577, 0.000506123, 0.000536872, 0.000601281, 0.000693348, 0.000779247, 0.000824347", \
-            "0.000107859, 0.000121438, 0.000149888, 0.000225171, 0.00033176, 0.000426539, 0.000475751", \
-            "-0.00046881, -0.000453799, -0.000387505, -0.000258545, -0.000123866, 2.42887e-05, 0.000100833", \
-            "-0.00098266, -0.000955356, -0.000884068, -0.000719674, -0.000496911, -0.00028415, -0.000145622", \
-            "0.000570369, 0.000510635, 0.000380324, 0.000173039, -2.0136e-05, -0.000106558, -0.000130072", \
-            "0.0100366, 0.00979184, 0.00920321, 0.00796319, 0.00590804, 0.00357792, 0.00176494", \
-            "0.0425491, 0.0420933, 0.0409539, 0.0383129, 0.0330131, 0.0246303, 0.0151562" \
+            "0.000495312, 0.000507496, 0.000538566, 0.000603346, 0.000695009, 0.000780613, 0.000825359", \
+            "0.000109096, 0.000125532, 0.000157473, 0.000228769, 0.000334668, 0.000429043, 0.000477955", \
+            "-0.000488562, -0.000453783, -0.000383211, -0.00026684, -0.000120353, 2.6615e-05, 0.000102532", \
+            "-0.000975073, -0.000946554, -0.000874934, -0.000713448, -0.000490658, -0.000279382, -0.000142947", \
+            "0.000581526, 0.000518728, 0.000386552, 0.000181745, -9.16897e-06, -9.74752e-05, -0.000123143", \
+            "0.0100523, 0.00980971, 0.00922287, 0.00797384, 0.00592142, 0.0035949, 0.00178004", \
+            "0.0425984, 0.0421439, 0.041001, 0.0383519, 0.0330412, 0.0246523, 0.0151867" \
           );
         }
         rise_power (power_outputs_1) {
@@ -186,13 +186,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00132795, 0.00352691, 0.00936712, 0.0248782, 0.066074, 0.175486" \
           );
           values ( \
-            "0.0277733, 0.027829, 0.0279138, 0.0279974, 0.0280509, 0.0280751, 0.028076", \
-            "0.0274155, 0.0275036, 0.0276592, 0.0278415, 0.0279752, 0.0280428, 0.0280627", \
-            "0.0269896, 0.0270738, 0.0272512, 0.0275272, 0.0277963, 0.0279616, 0.028029", \
-            "0.0268115, 0.0268475, 0.0269384, 0.0271441, 0.0274731, 0.0277787, 0.0279477", \
-            "0.0288855, 0.0287975, 0.0286053, 0.0283017, 0.0280132, 0.027926, 0.0279727", \
-            "0.0398893, 0.0396226, 0.0389961, 0.037693, 0.0355045, 0.0328003, 0.0305188", \
-            "0.0740797, 0.0736629, 0.0726433, 0.0703266, 0.0657449, 0.058187, 0.0483533" \
+            "0.0277739, 0.0278296, 0.0279141, 0.0279978, 0.0280511, 0.0280753, 0.0280761", \
+            "0.0274148, 0.0275037, 0.0276589, 0.0278414, 0.0279751, 0.0280429, 0.0280625", \
+            "0.0269907, 0.027075, 0.0272523, 0.0275285, 0.0277973, 0.0279621, 0.0280295", \
+            "0.0268148, 0.0268509, 0.026941, 0.0271462, 0.0274748, 0.0277797, 0.0279483", \
+            "0.0288947, 0.0288062, 0.0286154, 0.0283096, 0.028018, 0.0279289, 0.0279743", \
+            "0.0399062, 0.0396385, 0.0390124, 0.037708, 0.0355225, 0.0328142, 0.0305268", \
+            "0.0741231, 0.0737079, 0.0726819, 0.070359, 0.0657708, 0.0582144, 0.0483838" \
           );
         }
       }
@@ -208,13 +208,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00132795, 0.00352691, 0.00936712, 0.0248782, 0.066074, 0.175486" \
           );
           values ( \
-            "0.0851592, 0.094492, 0.118097, 0.177372, 0.331246, 0.737505, 1.81582", \
-            "0.0894929, 0.0991814, 0.12359, 0.18427, 0.339433, 0.746391, 1.82481", \
-            "0.103985, 0.113741, 0.138716, 0.201231, 0.358566, 0.767085, 1.84622", \
-            "0.150836, 0.162212, 0.188687, 0.250686, 0.409776, 0.820511, 1.90112", \
-            "0.233244, 0.251636, 0.295225, 0.387194, 0.562847, 0.973133, 2.05448", \
-            "0.384388, 0.414021, 0.483304, 0.630736, 0.914203, 1.42173, 2.49628", \
-            "0.70439, 0.749759, 0.856933, 1.08642, 1.53412, 2.34818, 3.76707" \
+            "0.0851519, 0.0944795, 0.118036, 0.17735, 0.331262, 0.737608, 1.81564", \
+            "0.0894492, 0.0991212, 0.12355, 0.184219, 0.339378, 0.746427, 1.82486", \
+            "0.103946, 0.113696, 0.13865, 0.201173, 0.358488, 0.7671, 1.84634", \
+            "0.150861, 0.162215, 0.188655, 0.250637, 0.409689, 0.82041, 1.90108", \
+            "0.233205, 0.251808, 0.295224, 0.387173, 0.56274, 0.97293, 2.05408", \
+            "0.384616, 0.414055, 0.483311, 0.630789, 0.91408, 1.4217, 2.49597", \
+            "0.704477, 0.749898, 0.856726, 1.0856, 1.53395, 2.34861, 3.76667" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -225,13 +225,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00132795, 0.00352691, 0.00936712, 0.0248782, 0.066074, 0.175486" \
           );
           values ( \
-            "0.0745067, 0.0847354, 0.111039, 0.179327, 0.358532, 0.831785, 2.08858", \
-            "0.0768669, 0.0872298, 0.113992, 0.183026, 0.362599, 0.836293, 2.09229", \
-            "0.0891182, 0.0990236, 0.125404, 0.194637, 0.374746, 0.848804, 2.10464", \
-            "0.116002, 0.129854, 0.162462, 0.232521, 0.41195, 0.886094, 2.14196", \
-            "0.137758, 0.158204, 0.206633, 0.313316, 0.524986, 0.995413, 2.24957", \
-            "0.136764, 0.166943, 0.238131, 0.392757, 0.708436, 1.31145, 2.56282", \
-            "0.023891, 0.071017, 0.180952, 0.414313, 0.876858, 1.76722, 3.43774" \
+            "0.0745356, 0.0846703, 0.110974, 0.179369, 0.35848, 0.831869, 2.08833", \
+            "0.0769348, 0.0871769, 0.113992, 0.182964, 0.362493, 0.836177, 2.09222", \
+            "0.0890203, 0.0988955, 0.125249, 0.194547, 0.374789, 0.848892, 2.10519", \
+            "0.115923, 0.129809, 0.162411, 0.232481, 0.411848, 0.885939, 2.1422", \
+            "0.137517, 0.158036, 0.206634, 0.313306, 0.524995, 0.994942, 2.24879", \
+            "0.13658, 0.166755, 0.238191, 0.392682, 0.708499, 1.31159, 2.56249", \
+            "0.024534, 0.070974, 0.180492, 0.414284, 0.876981, 1.76761, 3.4383" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -242,13 +242,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00132795, 0.00352691, 0.00936712, 0.0248782, 0.066074, 0.175486" \
           );
           values ( \
-            "0.054899, 0.0660914, 0.0951208, 0.172446, 0.37879, 0.925169, 2.37765", \
-            "0.0550541, 0.0659534, 0.0950946, 0.172528, 0.377933, 0.925079, 2.37439", \
-            "0.0550554, 0.0660085, 0.0950702, 0.172796, 0.378094, 0.925263, 2.37318", \
-            "0.0730531, 0.0808428, 0.103973, 0.174148, 0.378664, 0.925406, 2.37279", \
-            "0.139518, 0.152334, 0.182298, 0.247006, 0.406134, 0.924606, 2.37327", \
-            "0.286732, 0.307458, 0.355308, 0.454698, 0.647072, 1.05295, 2.37824", \
-            "0.616803, 0.651637, 0.73359, 0.898602, 1.20269, 1.74578, 2.82349" \
+            "0.0550365, 0.0660958, 0.0952379, 0.17282, 0.378476, 0.924107, 2.37672", \
+            "0.0549935, 0.0660017, 0.0952319, 0.172639, 0.378597, 0.925365, 2.37518", \
+            "0.0550573, 0.066051, 0.0952846, 0.172862, 0.378145, 0.924277, 2.37495", \
+            "0.0730361, 0.0809207, 0.103878, 0.173968, 0.378347, 0.924172, 2.37478", \
+            "0.139334, 0.152235, 0.182285, 0.247101, 0.405858, 0.924481, 2.3748", \
+            "0.285905, 0.307695, 0.35557, 0.455276, 0.647261, 1.0534, 2.37745", \
+            "0.61559, 0.651313, 0.732715, 0.899234, 1.20335, 1.74605, 2.82183" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -259,13 +259,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00132795, 0.00352691, 0.00936712, 0.0248782, 0.066074, 0.175486" \
           );
           values ( \
-            "0.102122, 0.116971, 0.155518, 0.256946, 0.524182, 1.23251, 3.11427", \
-            "0.101297, 0.116085, 0.155109, 0.256637, 0.524733, 1.23289, 3.11105", \
-            "0.100447, 0.114512, 0.153571, 0.256564, 0.524146, 1.23244, 3.1137", \
-            "0.139288, 0.148594, 0.177535, 0.264173, 0.524229, 1.2335, 3.11304", \
-            "0.186795, 0.2071, 0.255595, 0.362105, 0.575605, 1.23433, 3.11463", \
-            "0.3185, 0.344418, 0.404109, 0.543322, 0.835308, 1.41953, 3.12774", \
-            "0.613086, 0.650398, 0.743233, 0.942903, 1.33913, 2.13669, 3.70261" \
+            "0.101868, 0.11655, 0.155296, 0.256827, 0.524328, 1.23193, 3.11123", \
+            "0.101312, 0.116082, 0.155108, 0.256764, 0.523939, 1.23203, 3.11292", \
+            "0.100448, 0.11425, 0.153523, 0.256365, 0.524325, 1.23272, 3.11286", \
+            "0.139392, 0.148844, 0.177204, 0.263865, 0.523802, 1.23262, 3.1134", \
+            "0.186939, 0.206931, 0.255314, 0.362177, 0.575134, 1.23308, 3.11354", \
+            "0.317836, 0.344234, 0.404466, 0.54326, 0.835684, 1.41851, 3.12391", \
+            "0.612257, 0.651656, 0.745047, 0.942378, 1.33874, 2.13787, 3.70507" \
           );
         }
       }
@@ -281,13 +281,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00132795, 0.00352691, 0.00936712, 0.0248782, 0.066074, 0.175486" \
           );
           values ( \
-            "0.101441, 0.108256, 0.125589, 0.169311, 0.279935, 0.566147, 1.31984", \
-            "0.105765, 0.112588, 0.13003, 0.17386, 0.284581, 0.570851, 1.32456", \
-            "0.120975, 0.127919, 0.145576, 0.18978, 0.300891, 0.587451, 1.34131", \
-            "0.172405, 0.179419, 0.196508, 0.240274, 0.351816, 0.638866, 1.393", \
-            "0.269574, 0.280987, 0.309169, 0.373112, 0.503909, 0.789573, 1.54274", \
-            "0.421645, 0.439623, 0.484359, 0.586863, 0.801041, 1.20564, 1.9755", \
-            "0.687571, 0.714198, 0.781768, 0.939431, 1.27612, 1.92874, 3.09957" \
+            "0.101462, 0.108232, 0.125596, 0.169325, 0.27994, 0.566162, 1.31988", \
+            "0.105772, 0.112599, 0.130019, 0.173858, 0.284565, 0.570845, 1.32456", \
+            "0.120966, 0.127871, 0.145502, 0.189711, 0.300824, 0.587402, 1.34131", \
+            "0.172352, 0.179367, 0.196463, 0.240199, 0.351705, 0.638684, 1.39278", \
+            "0.269445, 0.280927, 0.309112, 0.373055, 0.503805, 0.789398, 1.5424", \
+            "0.421688, 0.439606, 0.484127, 0.586757, 0.800948, 1.20563, 1.97507", \
+            "0.687244, 0.714267, 0.781861, 0.939375, 1.27576, 1.92844, 3.09934" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -298,13 +298,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00132795, 0.00352691, 0.00936712, 0.0248782, 0.066074, 0.175486" \
           );
           values ( \
-            "0.12086, 0.13121, 0.157777, 0.226301, 0.4056, 0.87898, 2.13442", \
-            "0.124076, 0.134821, 0.161972, 0.231206, 0.411223, 0.885249, 2.14109", \
-            "0.137092, 0.147695, 0.175189, 0.245226, 0.426227, 0.900985, 2.15737", \
-            "0.1623, 0.175124, 0.205638, 0.276295, 0.457675, 0.933611, 2.1917", \
-            "0.180192, 0.197581, 0.239519, 0.334923, 0.540198, 1.01384, 2.27126", \
-            "0.208678, 0.232637, 0.289883, 0.417989, 0.688993, 1.25307, 2.50668", \
-            "0.202729, 0.237958, 0.323448, 0.512613, 0.897234, 1.65412, 3.18547" \
+            "0.120809, 0.131183, 0.157781, 0.226306, 0.405484, 0.879107, 2.1351", \
+            "0.124038, 0.134684, 0.161933, 0.231229, 0.41113, 0.885104, 2.14127", \
+            "0.13706, 0.147756, 0.175147, 0.245199, 0.426169, 0.900725, 2.15746", \
+            "0.162276, 0.175011, 0.205632, 0.276267, 0.457669, 0.933563, 2.19145", \
+            "0.180134, 0.19753, 0.239493, 0.334861, 0.540225, 1.01374, 2.27091", \
+            "0.208371, 0.232404, 0.2898, 0.417874, 0.688995, 1.25325, 2.50684", \
+            "0.202185, 0.237787, 0.323101, 0.512452, 0.897132, 1.65431, 3.1862" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -315,13 +315,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00132795, 0.00352691, 0.00936712, 0.0248782, 0.066074, 0.175486" \
           );
           values ( \
-            "0.0825862, 0.0905873, 0.111147, 0.165387, 0.307792, 0.683638, 1.6803", \
-            "0.0825497, 0.0903584, 0.111316, 0.165394, 0.307675, 0.68384, 1.68117", \
-            "0.0820005, 0.0901114, 0.11096, 0.165441, 0.307611, 0.683331, 1.68035", \
-            "0.0940211, 0.100681, 0.118372, 0.167801, 0.307645, 0.683393, 1.68038", \
-            "0.172087, 0.180665, 0.201474, 0.24801, 0.354034, 0.687881, 1.68032", \
-            "0.339242, 0.353285, 0.387837, 0.460853, 0.606879, 0.889081, 1.71589", \
-            "0.71171, 0.735287, 0.794857, 0.920683, 1.15749, 1.58288, 2.36793" \
+            "0.0826057, 0.0905117, 0.111295, 0.16548, 0.307745, 0.683757, 1.68113", \
+            "0.0825973, 0.0905363, 0.111304, 0.165417, 0.307765, 0.683591, 1.68084", \
+            "0.0820449, 0.0901329, 0.11102, 0.165438, 0.307752, 0.683621, 1.68122", \
+            "0.0941642, 0.100618, 0.118505, 0.1677, 0.307583, 0.683788, 1.68109", \
+            "0.171979, 0.18073, 0.201737, 0.248191, 0.353781, 0.68798, 1.68098", \
+            "0.338951, 0.353219, 0.387558, 0.461116, 0.606739, 0.889203, 1.71699", \
+            "0.710902, 0.735896, 0.795353, 0.92053, 1.15789, 1.58363, 2.36853" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -332,13 +332,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00132795, 0.00352691, 0.00936712, 0.0248782, 0.066074, 0.175486" \
           );
           values ( \
-            "0.105163, 0.119301, 0.157008, 0.257308, 0.524238, 1.23157, 3.11363", \
-            "0.105514, 0.119524, 0.156749, 0.257515, 0.524272, 1.23358, 3.11258", \
-            "0.106185, 0.120045, 0.157257, 0.257303, 0.524754, 1.23301, 3.11218", \
-            "0.130651, 0.141375, 0.172252, 0.263259, 0.524955, 1.23304, 3.11477", \
-            "0.217645, 0.230377, 0.262647, 0.346481, 0.565848, 1.23498, 3.11487", \
-            "0.38037, 0.395129, 0.432869, 0.53447, 0.785868, 1.38048, 3.12762", \
-            "0.723982, 0.742596, 0.795627, 0.92774, 1.23914, 1.95586, 3.57428" \
+            "0.104946, 0.119009, 0.156638, 0.257183, 0.523837, 1.23291, 3.11282", \
+            "0.105297, 0.119273, 0.15682, 0.257284, 0.524293, 1.23188, 3.11342", \
+            "0.10618, 0.119961, 0.157174, 0.257267, 0.524293, 1.23238, 3.11284", \
+            "0.13079, 0.141303, 0.172323, 0.263063, 0.524485, 1.23278, 3.11119", \
+            "0.21788, 0.230239, 0.262733, 0.346762, 0.565566, 1.23388, 3.11142", \
+            "0.38051, 0.395031, 0.433096, 0.53512, 0.786453, 1.38068, 3.12965", \
+            "0.725284, 0.743604, 0.795765, 0.927397, 1.23932, 1.95528, 3.57355" \
           );
         }
       }

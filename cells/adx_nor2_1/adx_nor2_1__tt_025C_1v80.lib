@@ -100,18 +100,18 @@ library ("adx_tt_025C_1v80") {
       voltage_name : "VPWR";
     }
     pin ("A") {
-      capacitance : 0.00709855;
+      capacitance : 0.0070986;
       direction : "input";
-      fall_capacitance : 0.00709852;
-      rise_capacitance : 0.00709859;
+      fall_capacitance : 0.00709857;
+      rise_capacitance : 0.00709862;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
     pin ("B") {
-      capacitance : 0.00774555;
+      capacitance : 0.00774556;
       direction : "input";
-      fall_capacitance : 0.00774553;
-      rise_capacitance : 0.00774557;
+      fall_capacitance : 0.00774552;
+      rise_capacitance : 0.00774561;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
@@ -132,13 +132,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00117928, 0.0027814, 0.00656009, 0.0154724, 0.0364924, 0.0860695" \
           );
           values ( \
-            "-0.00604683, -0.00586454, -0.00556322, -0.00522385, -0.00496897, -0.00482662, -0.00476356", \
-            "-0.00649024, -0.00626999, -0.00587701, -0.00535806, -0.00489648, -0.00459436, -0.00444309", \
-            "-0.0071238, -0.00691486, -0.00649802, -0.0058363, -0.00509949, -0.00454063, -0.00422393", \
-            "-0.00746061, -0.00733896, -0.00706168, -0.00650276, -0.00565894, -0.00482883, -0.00427102", \
-            "-0.0062594, -0.00630261, -0.0063465, -0.00627982, -0.00588988, -0.0051785, -0.00448696", \
-            "-0.000685318, -0.000951396, -0.00147645, -0.00234627, -0.00334023, -0.00394792, -0.00401393", \
-            "0.0149282, 0.0144345, 0.013384, 0.0113745, 0.00812236, 0.00416812, 0.000817658" \
+            "-0.00604373, -0.00586176, -0.00556153, -0.00522355, -0.00496975, -0.00482793, -0.00476496", \
+            "-0.00648204, -0.00626293, -0.00587095, -0.00535547, -0.00489618, -0.0045958, -0.0044453", \
+            "-0.00711482, -0.00690525, -0.00648878, -0.00582965, -0.00509574, -0.00453913, -0.0042245", \
+            "-0.00744862, -0.00732694, -0.00704886, -0.00649104, -0.00564891, -0.00482293, -0.0042673", \
+            "-0.00624352, -0.00629212, -0.00633114, -0.00626251, -0.00587773, -0.00516557, -0.00447452", \
+            "-0.000671457, -0.000937681, -0.00146755, -0.00233425, -0.00332343, -0.00392869, -0.00400034", \
+            "0.0149487, 0.0144555, 0.0134019, 0.0113894, 0.00813451, 0.00418398, 0.000841431" \
           );
         }
         rise_power (power_outputs_1) {
@@ -149,13 +149,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00117928, 0.0027814, 0.00656009, 0.0154724, 0.0364924, 0.0860695" \
           );
           values ( \
-            "0.024011, 0.0240937, 0.0242208, 0.0243591, 0.0244628, 0.0245211, 0.0245476", \
-            "0.0236775, 0.0237771, 0.0239472, 0.0241622, 0.0243488, 0.024465, 0.0245221", \
-            "0.0235223, 0.0235912, 0.0237277, 0.0239461, 0.0241903, 0.0243754, 0.0244789", \
-            "0.0241186, 0.0241051, 0.0240906, 0.0241154, 0.0242156, 0.024353, 0.0244587", \
-            "0.0265967, 0.0264801, 0.0262413, 0.0258491, 0.0253771, 0.0249938, 0.0247698", \
-            "0.0333748, 0.0331483, 0.0326577, 0.0317325, 0.0302697, 0.0284658, 0.0268365", \
-            "0.0499615, 0.0496213, 0.0488786, 0.0473754, 0.044687, 0.0405896, 0.0355956" \
+            "0.0240132, 0.0240952, 0.0242216, 0.0243598, 0.0244632, 0.0245214, 0.0245476", \
+            "0.0236796, 0.0237779, 0.0239482, 0.0241635, 0.0243495, 0.0244653, 0.0245223", \
+            "0.0235271, 0.0235944, 0.0237303, 0.023949, 0.0241918, 0.0243762, 0.0244793", \
+            "0.0241263, 0.024112, 0.024097, 0.0241206, 0.0242198, 0.0243555, 0.0244598", \
+            "0.0266014, 0.0264873, 0.0262518, 0.0258588, 0.0253852, 0.0249998, 0.0247736", \
+            "0.0333899, 0.0331561, 0.032667, 0.031744, 0.030282, 0.0284754, 0.0268464", \
+            "0.0499844, 0.0496399, 0.0488944, 0.0473892, 0.0446998, 0.0406112, 0.035618" \
           );
         }
       }
@@ -169,13 +169,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00117928, 0.0027814, 0.00656009, 0.0154724, 0.0364924, 0.0860695" \
           );
           values ( \
-            "-0.000144256, -0.000130422, -0.000101558, -4.59044e-05, 3.86641e-05, 0.000135142, 0.000221507", \
-            "-0.000620761, -0.000601049, -0.000563306, -0.000503158, -0.000399057, -0.000282746, -0.000184957", \
-            "-0.00127654, -0.00124071, -0.00117027, -0.00105442, -0.000908899, -0.000738471, -0.000597876", \
-            "-0.00175376, -0.00172773, -0.00166241, -0.00152565, -0.00132369, -0.00110099, -0.000900927", \
-            "-0.000693151, -0.000732554, -0.000805049, -0.000899395, -0.000969808, -0.000965498, -0.000905908", \
-            "0.00540267, 0.00521694, 0.00481965, 0.00406281, 0.00291861, 0.00165008, 0.000601476", \
-            "0.0239352, 0.0235674, 0.0227502, 0.0210645, 0.0180043, 0.0135069, 0.00857987" \
+            "-0.000141138, -0.00012736, -9.84922e-05, -4.26804e-05, 4.14863e-05, 0.000137389, 0.000223408", \
+            "-0.000616703, -0.00059492, -0.000557765, -0.000497197, -0.000394663, -0.00027939, -0.000182434", \
+            "-0.00126893, -0.0012327, -0.00116355, -0.00105027, -0.000901797, -0.000734848, -0.000595154", \
+            "-0.00174291, -0.00171503, -0.00165127, -0.00151546, -0.00131548, -0.00109432, -0.00089597", \
+            "-0.000683847, -0.000719265, -0.000792761, -0.000889742, -0.0009565, -0.000956573, -0.000899463", \
+            "0.00541711, 0.00523143, 0.00483255, 0.00407422, 0.00292942, 0.00166277, 0.000615968", \
+            "0.0239651, 0.0235957, 0.0227756, 0.0210874, 0.0180213, 0.0135246, 0.00860261" \
           );
         }
         rise_power (power_outputs_1) {
@@ -186,13 +186,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00117928, 0.0027814, 0.00656009, 0.0154724, 0.0364924, 0.0860695" \
           );
           values ( \
-            "0.0354505, 0.0355409, 0.0356866, 0.0358555, 0.0359913, 0.0360726, 0.0361111", \
-            "0.0349915, 0.0351006, 0.035295, 0.0355618, 0.0358134, 0.0359812, 0.0360679", \
-            "0.0345701, 0.0346576, 0.034835, 0.0351347, 0.0355006, 0.0358014, 0.0359795", \
-            "0.0344117, 0.0344531, 0.0345465, 0.0347447, 0.0350889, 0.0354952, 0.0358072", \
-            "0.0360181, 0.0359565, 0.0358441, 0.0356795, 0.0355459, 0.0355793, 0.0357593", \
-            "0.0436233, 0.0434199, 0.042985, 0.042156, 0.0408413, 0.0392336, 0.0378347", \
-            "0.0640578, 0.0637307, 0.0630159, 0.0615498, 0.0588484, 0.054593, 0.0491576" \
+            "0.0354511, 0.0355419, 0.0356873, 0.035856, 0.0359919, 0.0360728, 0.0361114", \
+            "0.0349939, 0.0351025, 0.0352955, 0.0355624, 0.0358141, 0.0359816, 0.0360682", \
+            "0.0345711, 0.0346586, 0.0348361, 0.0351359, 0.0355018, 0.0358021, 0.03598", \
+            "0.0344152, 0.0344556, 0.0345493, 0.0347467, 0.0350902, 0.0354965, 0.035808", \
+            "0.0360265, 0.0359658, 0.0358548, 0.0356871, 0.035552, 0.0355826, 0.0357606", \
+            "0.0436385, 0.0434323, 0.0429988, 0.0421724, 0.0408553, 0.0392469, 0.0378423", \
+            "0.064085, 0.0637575, 0.0630431, 0.0615729, 0.0588725, 0.0546175, 0.0491779" \
           );
         }
       }
@@ -208,13 +208,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00117928, 0.0027814, 0.00656009, 0.0154724, 0.0364924, 0.0860695" \
           );
           values ( \
-            "0.0547223, 0.0596687, 0.07082, 0.0956258, 0.152016, 0.283017, 0.590837", \
-            "0.0576409, 0.0626988, 0.0741591, 0.0996365, 0.156758, 0.288387, 0.596558", \
-            "0.0657773, 0.0708283, 0.0823491, 0.108341, 0.166443, 0.298977, 0.607749", \
-            "0.0870412, 0.0926333, 0.104516, 0.130061, 0.188543, 0.322045, 0.631649", \
-            "0.118371, 0.126501, 0.144277, 0.179255, 0.243455, 0.376515, 0.686587", \
-            "0.164077, 0.176107, 0.20183, 0.252826, 0.346557, 0.508279, 0.816972", \
-            "0.237686, 0.254745, 0.29179, 0.365082, 0.500038, 0.73407, 1.12487" \
+            "0.0547153, 0.0596465, 0.0707817, 0.0956139, 0.151977, 0.283016, 0.590881", \
+            "0.0576147, 0.0626799, 0.0741382, 0.0996139, 0.156718, 0.288327, 0.596565", \
+            "0.0657744, 0.0707947, 0.082323, 0.108312, 0.166388, 0.298919, 0.607729", \
+            "0.0870273, 0.092618, 0.104506, 0.13004, 0.188473, 0.321961, 0.631578", \
+            "0.118281, 0.126582, 0.144271, 0.179248, 0.243441, 0.376412, 0.686413", \
+            "0.163987, 0.176005, 0.201845, 0.252838, 0.346508, 0.508284, 0.816867", \
+            "0.237773, 0.254884, 0.291613, 0.364752, 0.499999, 0.734085, 1.12479" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -225,13 +225,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00117928, 0.0027814, 0.00656009, 0.0154724, 0.0364924, 0.0860695" \
           );
           values ( \
-            "0.047335, 0.0528561, 0.0654739, 0.0943059, 0.160832, 0.316115, 0.681456", \
-            "0.0493207, 0.0547673, 0.0674098, 0.0966554, 0.163531, 0.319092, 0.684471", \
-            "0.0566679, 0.0618939, 0.0741617, 0.103177, 0.170239, 0.326139, 0.691519", \
-            "0.0703449, 0.0772283, 0.0920066, 0.12117, 0.187496, 0.343022, 0.708523", \
-            "0.0845866, 0.0937367, 0.113511, 0.153924, 0.231093, 0.385026, 0.748888", \
-            "0.0999859, 0.112327, 0.138789, 0.192205, 0.295548, 0.48477, 0.847854", \
-            "0.105878, 0.123718, 0.160591, 0.2344, 0.372498, 0.625536, 1.07829" \
+            "0.0473572, 0.0527738, 0.0654286, 0.0942753, 0.160863, 0.316211, 0.681243", \
+            "0.0492166, 0.0547351, 0.0674324, 0.0965934, 0.163488, 0.319106, 0.684396", \
+            "0.056644, 0.0618301, 0.074083, 0.103099, 0.170165, 0.326056, 0.691517", \
+            "0.0703695, 0.0772443, 0.0920124, 0.121167, 0.187405, 0.342966, 0.708383", \
+            "0.0845339, 0.0937106, 0.113524, 0.153923, 0.231076, 0.384934, 0.748817", \
+            "0.0999698, 0.112307, 0.138781, 0.192191, 0.295561, 0.484783, 0.847674", \
+            "0.106026, 0.123476, 0.160569, 0.234324, 0.372442, 0.625618, 1.07845" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -242,13 +242,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00117928, 0.0027814, 0.00656009, 0.0154724, 0.0364924, 0.0860695" \
           );
           values ( \
-            "0.0335523, 0.0392163, 0.0526003, 0.0840293, 0.158267, 0.332509, 0.744197", \
-            "0.0335029, 0.0392138, 0.0525262, 0.0841001, 0.158061, 0.332471, 0.744937", \
-            "0.033497, 0.0392302, 0.0525369, 0.0841435, 0.158062, 0.332659, 0.744032", \
-            "0.0414226, 0.0458045, 0.056641, 0.0849305, 0.158091, 0.332628, 0.744271", \
-            "0.069178, 0.0751538, 0.0875524, 0.113417, 0.171255, 0.333141, 0.744369", \
-            "0.122251, 0.130791, 0.148795, 0.184204, 0.249605, 0.381635, 0.749327", \
-            "0.225098, 0.237579, 0.264352, 0.316578, 0.408508, 0.568406, 0.875688" \
+            "0.033557, 0.0392147, 0.0525918, 0.0839672, 0.157993, 0.332665, 0.744564", \
+            "0.0335581, 0.0392441, 0.0526013, 0.083999, 0.158068, 0.332628, 0.744637", \
+            "0.0334917, 0.0392318, 0.0525968, 0.0839114, 0.15801, 0.332482, 0.744517", \
+            "0.0414308, 0.045763, 0.0566524, 0.0849275, 0.157959, 0.332506, 0.74472", \
+            "0.0692549, 0.0751241, 0.0876109, 0.113513, 0.171178, 0.333053, 0.744326", \
+            "0.122129, 0.130833, 0.148825, 0.184073, 0.249558, 0.381632, 0.748726", \
+            "0.224804, 0.237513, 0.264632, 0.316767, 0.408503, 0.568343, 0.876557" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -259,13 +259,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00117928, 0.0027814, 0.00656009, 0.0154724, 0.0364924, 0.0860695" \
           );
           values ( \
-            "0.0671019, 0.0750425, 0.0933768, 0.13653, 0.237257, 0.472683, 1.02941", \
-            "0.0664615, 0.0745204, 0.0931494, 0.136418, 0.237019, 0.472735, 1.02965", \
-            "0.0666298, 0.0739996, 0.0919146, 0.135835, 0.236911, 0.473143, 1.02876", \
-            "0.0843269, 0.0899361, 0.104304, 0.140995, 0.236168, 0.47303, 1.02955", \
-            "0.105386, 0.115241, 0.137634, 0.17918, 0.259978, 0.475598, 1.0299", \
-            "0.148596, 0.159802, 0.184257, 0.236685, 0.341921, 0.538052, 1.03905", \
-            "0.242943, 0.257133, 0.288834, 0.351922, 0.477934, 0.72227, 1.18783" \
+            "0.0669322, 0.0748973, 0.0933791, 0.136511, 0.236945, 0.472974, 1.02762", \
+            "0.0663357, 0.0743667, 0.0930714, 0.136289, 0.23692, 0.473031, 1.02871", \
+            "0.0665568, 0.0739193, 0.0918057, 0.135714, 0.236916, 0.472989, 1.02866", \
+            "0.084287, 0.0898513, 0.10416, 0.141037, 0.23612, 0.473023, 1.02863", \
+            "0.105186, 0.115321, 0.137697, 0.179277, 0.259645, 0.475353, 1.02873", \
+            "0.148535, 0.15964, 0.184151, 0.236912, 0.342186, 0.537753, 1.03845", \
+            "0.242531, 0.257544, 0.288399, 0.3521, 0.477693, 0.72266, 1.18814" \
           );
         }
       }
@@ -281,13 +281,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00117928, 0.0027814, 0.00656009, 0.0154724, 0.0364924, 0.0860695" \
           );
           values ( \
-            "0.0606339, 0.0639812, 0.0716236, 0.0888221, 0.127329, 0.214928, 0.418137", \
-            "0.0637059, 0.0670769, 0.0747737, 0.0920182, 0.130603, 0.218259, 0.421509", \
-            "0.0721842, 0.0755902, 0.0833553, 0.100743, 0.139522, 0.227352, 0.430704", \
-            "0.0953778, 0.0988331, 0.1063, 0.123296, 0.162098, 0.250116, 0.453645", \
-            "0.132384, 0.137404, 0.148558, 0.171887, 0.217171, 0.305192, 0.508386", \
-            "0.179983, 0.187356, 0.203395, 0.237486, 0.304576, 0.425899, 0.638493", \
-            "0.242694, 0.252858, 0.275216, 0.323821, 0.420504, 0.59866, 0.904619" \
+            "0.0606364, 0.0639837, 0.0716251, 0.0888171, 0.127329, 0.214931, 0.418157", \
+            "0.0636977, 0.0670714, 0.0747572, 0.0920134, 0.130595, 0.218252, 0.421512", \
+            "0.0721641, 0.0755678, 0.0833179, 0.100722, 0.139491, 0.227317, 0.430685", \
+            "0.0953688, 0.0988127, 0.106275, 0.123266, 0.162055, 0.250049, 0.453546", \
+            "0.132349, 0.137401, 0.148536, 0.171872, 0.217124, 0.305124, 0.508264", \
+            "0.180013, 0.18729, 0.203347, 0.237467, 0.3045, 0.425844, 0.638406", \
+            "0.242606, 0.252674, 0.275354, 0.323728, 0.420374, 0.598474, 0.904512" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -298,13 +298,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00117928, 0.0027814, 0.00656009, 0.0154724, 0.0364924, 0.0860695" \
           );
           values ( \
-            "0.0779701, 0.0836197, 0.0964342, 0.125542, 0.192251, 0.347674, 0.712952", \
-            "0.0802796, 0.0859411, 0.0990752, 0.12854, 0.195699, 0.351498, 0.716874", \
-            "0.0873, 0.0929778, 0.105949, 0.135585, 0.203137, 0.359397, 0.724957", \
-            "0.0992446, 0.105628, 0.119563, 0.149298, 0.21683, 0.3734, 0.739896", \
-            "0.110123, 0.117932, 0.135356, 0.172142, 0.247063, 0.402665, 0.768677", \
-            "0.133672, 0.143417, 0.164644, 0.208931, 0.298316, 0.47586, 0.840259", \
-            "0.171932, 0.184974, 0.213419, 0.271981, 0.385101, 0.599626, 1.01642" \
+            "0.0779466, 0.0835888, 0.0964543, 0.125516, 0.192228, 0.347658, 0.712732", \
+            "0.0802716, 0.0859998, 0.099018, 0.128489, 0.195685, 0.351427, 0.716723", \
+            "0.0872791, 0.0929457, 0.105934, 0.135563, 0.203148, 0.359462, 0.725275", \
+            "0.0992258, 0.10565, 0.119562, 0.149281, 0.216749, 0.373514, 0.739769", \
+            "0.110042, 0.117948, 0.135329, 0.17214, 0.247088, 0.402796, 0.768577", \
+            "0.133546, 0.143256, 0.164585, 0.208893, 0.298345, 0.475952, 0.840161", \
+            "0.171644, 0.184737, 0.213282, 0.271903, 0.385021, 0.599679, 1.01664" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -315,13 +315,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00117928, 0.0027814, 0.00656009, 0.0154724, 0.0364924, 0.0860695" \
           );
           values ( \
-            "0.0508212, 0.0545211, 0.0634727, 0.0841455, 0.132537, 0.246739, 0.51549", \
-            "0.0507242, 0.0545052, 0.0633685, 0.0840421, 0.132661, 0.246849, 0.515284", \
-            "0.0498244, 0.0537492, 0.0628609, 0.0839149, 0.132614, 0.246744, 0.51558", \
-            "0.0562948, 0.0594357, 0.0671665, 0.0858162, 0.132365, 0.246812, 0.515575", \
-            "0.0888107, 0.0925684, 0.100766, 0.118003, 0.154403, 0.252873, 0.515257", \
-            "0.149466, 0.154765, 0.166557, 0.190987, 0.237585, 0.324868, 0.540801", \
-            "0.264578, 0.272548, 0.29104, 0.327007, 0.393733, 0.511674, 0.724119" \
+            "0.0507914, 0.0546022, 0.0634359, 0.0840731, 0.132633, 0.246765, 0.51553", \
+            "0.0506727, 0.0545164, 0.0633889, 0.0841007, 0.13264, 0.246752, 0.515548", \
+            "0.049833, 0.0538248, 0.0629526, 0.0838983, 0.13259, 0.246812, 0.515405", \
+            "0.0563335, 0.0595258, 0.0671507, 0.0858428, 0.13242, 0.246736, 0.515546", \
+            "0.0888002, 0.0925546, 0.100813, 0.1181, 0.154585, 0.252665, 0.515562", \
+            "0.149081, 0.154791, 0.166752, 0.190957, 0.23752, 0.324991, 0.540826", \
+            "0.264304, 0.272714, 0.290667, 0.327093, 0.393767, 0.512025, 0.724271" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -332,13 +332,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00117928, 0.0027814, 0.00656009, 0.0154724, 0.0364924, 0.0860695" \
           );
           values ( \
-            "0.0696015, 0.0771327, 0.094981, 0.137215, 0.237125, 0.472525, 1.02871", \
-            "0.0697807, 0.0771862, 0.0950016, 0.137302, 0.237185, 0.472456, 1.0281", \
-            "0.0703599, 0.0778568, 0.0954146, 0.137426, 0.237367, 0.473526, 1.02875", \
-            "0.0815569, 0.0879109, 0.102973, 0.141213, 0.237685, 0.473189, 1.02947", \
-            "0.117404, 0.123517, 0.138785, 0.171649, 0.255654, 0.476813, 1.02964", \
-            "0.173407, 0.17992, 0.195977, 0.23494, 0.32349, 0.521741, 1.03808", \
-            "0.279916, 0.28813, 0.305648, 0.348167, 0.446417, 0.664978, 1.14498" \
+            "0.0694319, 0.0769666, 0.0948626, 0.137054, 0.237062, 0.472733, 1.02849", \
+            "0.0697885, 0.0771639, 0.0949392, 0.137135, 0.23707, 0.47304, 1.02838", \
+            "0.0704454, 0.0776904, 0.0952676, 0.137273, 0.237155, 0.472617, 1.02866", \
+            "0.0816188, 0.0876636, 0.102777, 0.141111, 0.237687, 0.472644, 1.02869", \
+            "0.117285, 0.123659, 0.138736, 0.171623, 0.255513, 0.476454, 1.02874", \
+            "0.173357, 0.179989, 0.196229, 0.23481, 0.323302, 0.522049, 1.03794", \
+            "0.280447, 0.287576, 0.305887, 0.348347, 0.446749, 0.665112, 1.14429" \
           );
         }
       }

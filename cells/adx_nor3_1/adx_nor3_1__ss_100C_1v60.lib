@@ -118,31 +118,31 @@ library ("adx_ss_100C_1v60") {
     pin ("A") {
       capacitance : 0.00929612;
       direction : "input";
-      fall_capacitance : 0.00929606;
-      rise_capacitance : 0.00929619;
+      fall_capacitance : 0.00929603;
+      rise_capacitance : 0.0092962;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
     pin ("B") {
-      capacitance : 0.00939199;
+      capacitance : 0.00939197;
       direction : "input";
-      fall_capacitance : 0.00939188;
-      rise_capacitance : 0.00939209;
+      fall_capacitance : 0.0093919;
+      rise_capacitance : 0.00939203;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
     pin ("C") {
-      capacitance : 0.0101801;
+      capacitance : 0.0101802;
       direction : "input";
       fall_capacitance : 0.0101801;
-      rise_capacitance : 0.0101802;
+      rise_capacitance : 0.0101803;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
     pin ("Y") {
       direction : "output";
       function : "(!A&!B&!C)";
-      max_capacitance : 0.0760739;
+      max_capacitance : 0.0760507;
       max_transition : 1.5;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -156,13 +156,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00122105, 0.00298191, 0.00728212, 0.0177836, 0.0434293, 0.106059" \
           );
           values ( \
-            "-0.00592646, -0.00578, -0.00551005, -0.00516619, -0.00491048, -0.00478397, -0.00475532", \
-            "-0.00630216, -0.00612543, -0.00577936, -0.00526897, -0.00478212, -0.00446114, -0.00432191", \
-            "-0.00711034, -0.00692216, -0.00652282, -0.00582322, -0.00495396, -0.00423186, -0.00382531", \
-            "-0.00791626, -0.00778774, -0.00748838, -0.00685573, -0.00578892, -0.0045922, -0.00372516", \
-            "-0.00709182, -0.00709264, -0.00707222, -0.00694463, -0.00647002, -0.00545677, -0.0042669", \
-            "0.000249192, 5.53842e-05, -0.000365252, -0.00116377, -0.0023369, -0.00341578, -0.00373787", \
-            "0.0269185, 0.0265113, 0.0255784, 0.0235882, 0.0198479, 0.0141639, 0.00776935" \
+            "-0.0059268, -0.00578027, -0.00551032, -0.00516645, -0.00491122, -0.00478488, -0.00475617", \
+            "-0.00629802, -0.00612179, -0.00577638, -0.00526781, -0.00478243, -0.00446271, -0.00432375", \
+            "-0.007101, -0.00691292, -0.00651372, -0.00581647, -0.00495069, -0.00423179, -0.00382677", \
+            "-0.00790548, -0.00777687, -0.00747751, -0.00684569, -0.005777, -0.00458591, -0.00372218", \
+            "-0.00708012, -0.00707925, -0.00705985, -0.00693028, -0.00645616, -0.00544665, -0.0042551", \
+            "0.000259991, 6.5235e-05, -0.000354398, -0.00115407, -0.00232402, -0.00339506, -0.003721", \
+            "0.0269475, 0.026538, 0.0256049, 0.0236092, 0.0198624, 0.0141811, 0.00779912" \
           );
         }
         rise_power (power_outputs_1) {
@@ -173,13 +173,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00122105, 0.00298191, 0.00728212, 0.0177836, 0.0434293, 0.106059" \
           );
           values ( \
-            "0.0305479, 0.0305669, 0.0306, 0.0306415, 0.0306774, 0.0306988, 0.0307062", \
-            "0.0303798, 0.0304113, 0.0304694, 0.0305492, 0.0306244, 0.0306734, 0.0306952", \
-            "0.030204, 0.0302382, 0.0303073, 0.0304165, 0.0305373, 0.030628, 0.0306754", \
-            "0.0305143, 0.0305121, 0.0305168, 0.0305383, 0.030587, 0.0306452, 0.0306842", \
-            "0.0330079, 0.0329156, 0.0327252, 0.032378, 0.0319047, 0.0314384, 0.0311015", \
-            "0.0422143, 0.0419996, 0.0415237, 0.0405448, 0.0388588, 0.0365896, 0.0343181", \
-            "0.0704114, 0.0700728, 0.0692988, 0.0675924, 0.0642288, 0.0586017, 0.0510763" \
+            "0.0305486, 0.0305678, 0.0306005, 0.0306419, 0.0306775, 0.0306989, 0.0307062", \
+            "0.0303802, 0.030412, 0.0304698, 0.0305495, 0.0306246, 0.0306734, 0.0306953", \
+            "0.0302064, 0.0302407, 0.0303092, 0.0304174, 0.0305378, 0.0306284, 0.0306756", \
+            "0.0305178, 0.0305182, 0.0305208, 0.0305429, 0.03059, 0.0306469, 0.030685", \
+            "0.0330091, 0.0329145, 0.0327307, 0.0323843, 0.031909, 0.0314425, 0.0311052", \
+            "0.0422187, 0.0420037, 0.0415296, 0.0405486, 0.0388665, 0.0366013, 0.0343277", \
+            "0.070436, 0.0700946, 0.0693232, 0.0676127, 0.0642456, 0.0586183, 0.0511" \
           );
         }
       }
@@ -193,13 +193,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00122105, 0.00298191, 0.00728212, 0.0177836, 0.0434293, 0.106059" \
           );
           values ( \
-            "0.00131357, 0.0013283, 0.0013604, 0.00142057, 0.00151037, 0.00160378, 0.00165995", \
-            "0.00120786, 0.00122844, 0.00127207, 0.00135292, 0.00146755, 0.00158195, 0.00165077", \
-            "0.000779843, 0.000819111, 0.000876205, 0.00100456, 0.00121142, 0.00143773, 0.00158127", \
-            "-0.000293978, -0.000246912, -0.000138737, 8.89803e-05, 0.000471791, 0.00094085, 0.00131645", \
-            "-0.000338011, -0.000332473, -0.000310984, -0.000252617, -3.98037e-05, 0.000397146, 0.00091011", \
-            "0.00638977, 0.00626809, 0.00599201, 0.00542167, 0.00444063, 0.00323692, 0.00231867", \
-            "0.0343191, 0.034035, 0.0333644, 0.0318587, 0.0287747, 0.0234602, 0.0165348" \
+            "0.00131403, 0.00132948, 0.00136157, 0.00142215, 0.00151147, 0.00160435, 0.00166017", \
+            "0.00120973, 0.00123047, 0.00127413, 0.00135487, 0.00146866, 0.00158251, 0.00165099", \
+            "0.000750847, 0.000785709, 0.000859281, 0.000998323, 0.0012143, 0.00143931, 0.00158188", \
+            "-0.000289477, -0.000239854, -0.000130178, 9.64984e-05, 0.000480557, 0.000946452, 0.00131959", \
+            "-0.000325996, -0.00031878, -0.000297975, -0.000234505, -2.61513e-05, 0.00040695, 0.000917966", \
+            "0.00639593, 0.00627739, 0.00600303, 0.00543263, 0.00445443, 0.00325034, 0.00233677", \
+            "0.0343528, 0.0340662, 0.0333959, 0.0318859, 0.0287942, 0.0234772, 0.0165605" \
           );
         }
         rise_power (power_outputs_1) {
@@ -210,13 +210,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00122105, 0.00298191, 0.00728212, 0.0177836, 0.0434293, 0.106059" \
           );
           values ( \
-            "0.0427686, 0.0427786, 0.042796, 0.0428188, 0.0428388, 0.0428509, 0.0428538", \
-            "0.0426334, 0.042654, 0.0426918, 0.0427448, 0.0427959, 0.0428297, 0.0428441", \
-            "0.0424034, 0.0424339, 0.0424942, 0.0425903, 0.0426975, 0.0427786, 0.0428208", \
-            "0.0422138, 0.0422355, 0.0422841, 0.042381, 0.0425277, 0.0426743, 0.0427697", \
-            "0.0434655, 0.0434243, 0.0433359, 0.0431925, 0.0430279, 0.0429214, 0.0428824", \
-            "0.0525625, 0.0523758, 0.0519611, 0.0511033, 0.049627, 0.0476702, 0.0457701", \
-            "0.0834536, 0.0831385, 0.0824089, 0.0807939, 0.0775495, 0.071957, 0.0642575" \
+            "0.0427689, 0.0427789, 0.0427964, 0.0428189, 0.042839, 0.0428511, 0.0428538", \
+            "0.0426336, 0.0426545, 0.0426921, 0.0427449, 0.042796, 0.0428299, 0.0428442", \
+            "0.0424047, 0.0424351, 0.0424954, 0.0425912, 0.0426982, 0.0427791, 0.0428211", \
+            "0.0422159, 0.0422375, 0.042286, 0.0423828, 0.0425293, 0.042675, 0.04277", \
+            "0.0434689, 0.0434279, 0.0433429, 0.0431991, 0.0430329, 0.0429234, 0.0428826", \
+            "0.052578, 0.0523805, 0.0519703, 0.0511141, 0.0496384, 0.0476837, 0.045779", \
+            "0.0834801, 0.0831663, 0.0824355, 0.0808184, 0.0775685, 0.0719766, 0.0642836" \
           );
         }
       }
@@ -230,13 +230,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00122105, 0.00298191, 0.00728212, 0.0177836, 0.0434293, 0.106059" \
           );
           values ( \
-            "0.00815776, 0.00816691, 0.00818352, 0.00822378, 0.00833012, 0.00854169, 0.00877636", \
-            "0.00761258, 0.00762215, 0.00763924, 0.00767994, 0.00778757, 0.00799805, 0.00823168", \
-            "0.00711949, 0.00708742, 0.00712541, 0.00710804, 0.00714612, 0.00725529, 0.00746938", \
-            "0.0063053, 0.0063199, 0.00635521, 0.0064212, 0.00653278, 0.00664731, 0.00677837", \
-            "0.00687429, 0.00686208, 0.00682893, 0.00676325, 0.00667267, 0.00664352, 0.00667003", \
-            "0.0154748, 0.0153476, 0.0150467, 0.0144029, 0.0132092, 0.0114724, 0.0096376", \
-            "0.0518621, 0.0515548, 0.0508251, 0.0491632, 0.0456769, 0.0393972, 0.0305342" \
+            "0.00816164, 0.00817043, 0.00818665, 0.00822685, 0.00833369, 0.00854419, 0.00877816", \
+            "0.00761791, 0.00762638, 0.00764405, 0.00768561, 0.00779186, 0.00800228, 0.00823504", \
+            "0.00704786, 0.0070575, 0.007072, 0.00710256, 0.00715187, 0.00723395, 0.00747291", \
+            "0.00630832, 0.00632689, 0.0063607, 0.00643307, 0.00653785, 0.00665478, 0.00678198", \
+            "0.00688708, 0.00687294, 0.00683964, 0.00678041, 0.00668483, 0.00665168, 0.00667871", \
+            "0.0154898, 0.0153611, 0.0150616, 0.0144184, 0.0132208, 0.0114934, 0.00965566", \
+            "0.0519098, 0.0516017, 0.0508702, 0.0492045, 0.0457087, 0.0394203, 0.0305648" \
           );
         }
         rise_power (power_outputs_1) {
@@ -247,13 +247,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00122105, 0.00298191, 0.00728212, 0.0177836, 0.0434293, 0.106059" \
           );
           values ( \
-            "0.0556446, 0.0556617, 0.055692, 0.0557325, 0.0557692, 0.0557921, 0.0558007", \
-            "0.0554023, 0.0554361, 0.0555, 0.0555924, 0.0556855, 0.0557496, 0.0557804", \
-            "0.0549992, 0.0550451, 0.0551397, 0.0552981, 0.055489, 0.0556435, 0.0557308", \
-            "0.0546026, 0.0546364, 0.0547129, 0.0548687, 0.0551221, 0.0554031, 0.0556059", \
-            "0.0551385, 0.0551251, 0.0551009, 0.0550739, 0.0550944, 0.0552342, 0.0554532", \
-            "0.0648519, 0.0646753, 0.0642925, 0.0634917, 0.0621132, 0.0602785, 0.0584906", \
-            "0.105104, 0.104779, 0.10402, 0.102321, 0.0988476, 0.0926996, 0.0838688" \
+            "0.0556451, 0.0556621, 0.0556924, 0.0557323, 0.0557693, 0.0557921, 0.0558006", \
+            "0.0554023, 0.0554362, 0.0555, 0.0555925, 0.0556855, 0.0557496, 0.0557804", \
+            "0.055, 0.0550464, 0.0551405, 0.0552992, 0.05549, 0.0556441, 0.055731", \
+            "0.0546033, 0.0546371, 0.0547136, 0.0548698, 0.0551232, 0.0554039, 0.0556066", \
+            "0.0551454, 0.0551316, 0.0551048, 0.0550787, 0.0550975, 0.0552365, 0.0554548", \
+            "0.0648681, 0.0646939, 0.0643082, 0.0635097, 0.0621299, 0.0602908, 0.0584976", \
+            "0.105141, 0.104813, 0.104058, 0.102357, 0.0988822, 0.0927288, 0.0838949" \
           );
         }
       }
@@ -269,13 +269,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00122105, 0.00298191, 0.00728212, 0.0177836, 0.0434293, 0.106059" \
           );
           values ( \
-            "0.183235, 0.194704, 0.221866, 0.284839, 0.432085, 0.786055, 1.64699", \
-            "0.185933, 0.197725, 0.225615, 0.290287, 0.439883, 0.795786, 1.65819", \
-            "0.196422, 0.208329, 0.236767, 0.303336, 0.456869, 0.816834, 1.68196", \
-            "0.241335, 0.252641, 0.280059, 0.345879, 0.501366, 0.866279, 1.73578", \
-            "0.374879, 0.389457, 0.422124, 0.493753, 0.644549, 1.00744, 1.87991", \
-            "0.64052, 0.662366, 0.713422, 0.822666, 1.04245, 1.4519, 2.30871", \
-            "1.23083, 1.26468, 1.34176, 1.51096, 1.84646, 2.4702, 3.57931" \
+            "0.183175, 0.194677, 0.221856, 0.284782, 0.432081, 0.786022, 1.64694", \
+            "0.185896, 0.197708, 0.225623, 0.290237, 0.439877, 0.795786, 1.65786", \
+            "0.196394, 0.208291, 0.236723, 0.303277, 0.456775, 0.816808, 1.68163", \
+            "0.241274, 0.252587, 0.279972, 0.345769, 0.50123, 0.865981, 1.73543", \
+            "0.374943, 0.389341, 0.422305, 0.493789, 0.644441, 1.00722, 1.87963", \
+            "0.640343, 0.662483, 0.713068, 0.82276, 1.04234, 1.45173, 2.30838", \
+            "1.23092, 1.26471, 1.3421, 1.50985, 1.84604, 2.47019, 3.57963" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -286,13 +286,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00122105, 0.00298191, 0.00728212, 0.0177836, 0.0434293, 0.106059" \
           );
           values ( \
-            "0.0880487, 0.0956365, 0.114734, 0.162829, 0.283831, 0.578014, 1.29419", \
-            "0.0914066, 0.0991706, 0.118174, 0.166497, 0.287662, 0.582464, 1.29824", \
-            "0.10469, 0.111809, 0.130585, 0.17828, 0.29918, 0.594373, 1.31063", \
-            "0.138529, 0.147793, 0.16935, 0.2152, 0.332624, 0.627229, 1.34256", \
-            "0.160563, 0.174719, 0.207378, 0.278944, 0.425006, 0.71997, 1.43268", \
-            "0.123083, 0.144814, 0.194049, 0.300624, 0.516406, 0.931256, 1.69585", \
-            "-0.143625, -0.109923, -0.032858, 0.13099, 0.45749, 1.06784, 2.18408" \
+            "0.0879631, 0.0955582, 0.114534, 0.162774, 0.283608, 0.578286, 1.29381", \
+            "0.0914437, 0.0990249, 0.118067, 0.166337, 0.28753, 0.582391, 1.29781", \
+            "0.104543, 0.111887, 0.13042, 0.177958, 0.299179, 0.59434, 1.3102", \
+            "0.13853, 0.147808, 0.169354, 0.21516, 0.332374, 0.626893, 1.34293", \
+            "0.16041, 0.174511, 0.207363, 0.278904, 0.424944, 0.719808, 1.43259", \
+            "0.123179, 0.144425, 0.193997, 0.300435, 0.516326, 0.931375, 1.69616", \
+            "-0.14358, -0.110569, -0.033335, 0.13092, 0.457497, 1.06807, 2.18445" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -303,13 +303,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00122105, 0.00298191, 0.00728212, 0.0177836, 0.0434293, 0.106059" \
           );
           values ( \
-            "0.130051, 0.143034, 0.175049, 0.252866, 0.443375, 0.907817, 2.04394", \
-            "0.129989, 0.143081, 0.174912, 0.252923, 0.443383, 0.90739, 2.04418", \
-            "0.130035, 0.143045, 0.174787, 0.252603, 0.443391, 0.908063, 2.04299", \
-            "0.129918, 0.142414, 0.174676, 0.253059, 0.443039, 0.908413, 2.04214", \
-            "0.19554, 0.206594, 0.230823, 0.290059, 0.453932, 0.908437, 2.04288", \
-            "0.374342, 0.391619, 0.42787, 0.507443, 0.66937, 1.01961, 2.04863", \
-            "0.772184, 0.798668, 0.858096, 0.984236, 1.22863, 1.67621, 2.52608" \
+            "0.12999, 0.14309, 0.174925, 0.25293, 0.443234, 0.908414, 2.04359", \
+            "0.129997, 0.143107, 0.174884, 0.252715, 0.443343, 0.908421, 2.04379", \
+            "0.129989, 0.143128, 0.175005, 0.252845, 0.443232, 0.90827, 2.04409", \
+            "0.129878, 0.142788, 0.175003, 0.252882, 0.443017, 0.90838, 2.04423", \
+            "0.195727, 0.206647, 0.231052, 0.290192, 0.45425, 0.908143, 2.04391", \
+            "0.374633, 0.39092, 0.427756, 0.507542, 0.669298, 1.0203, 2.04911", \
+            "0.770976, 0.798268, 0.858103, 0.984652, 1.22898, 1.67688, 2.52663" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -320,13 +320,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00122105, 0.00298191, 0.00728212, 0.0177836, 0.0434293, 0.106059" \
           );
           values ( \
-            "0.17949, 0.193598, 0.226688, 0.306184, 0.492401, 0.93168, 1.9924", \
-            "0.178254, 0.192, 0.225832, 0.305428, 0.492155, 0.933028, 1.9924", \
-            "0.173201, 0.186856, 0.221143, 0.302059, 0.490894, 0.932714, 1.99224", \
-            "0.200812, 0.211935, 0.239264, 0.307892, 0.484492, 0.931338, 1.99001", \
-            "0.266171, 0.282642, 0.320371, 0.406819, 0.551245, 0.941541, 1.98942", \
-            "0.427195, 0.446179, 0.486244, 0.579921, 0.781828, 1.18797, 2.08437", \
-            "0.810237, 0.837396, 0.89822, 1.03334, 1.29832, 1.81123, 2.82581" \
+            "0.179589, 0.193344, 0.226579, 0.305991, 0.492719, 0.932285, 1.99011", \
+            "0.177898, 0.191973, 0.225663, 0.305214, 0.492388, 0.932116, 1.98973", \
+            "0.172951, 0.186881, 0.221059, 0.301854, 0.49091, 0.931906, 1.99073", \
+            "0.200899, 0.211719, 0.239, 0.307953, 0.484395, 0.929706, 1.99141", \
+            "0.265842, 0.28209, 0.320734, 0.407084, 0.550895, 0.940858, 1.99055", \
+            "0.427548, 0.445794, 0.486904, 0.579965, 0.781435, 1.18834, 2.08204", \
+            "0.810114, 0.837965, 0.899674, 1.03305, 1.29835, 1.81142, 2.82453" \
           );
         }
       }
@@ -342,13 +342,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00122105, 0.00298191, 0.00728212, 0.0177836, 0.0434293, 0.106059" \
           );
           values ( \
-            "0.231857, 0.23975, 0.258719, 0.304042, 0.411746, 0.668849, 1.28949", \
-            "0.237748, 0.245668, 0.264742, 0.310216, 0.418119, 0.675396, 1.29614", \
-            "0.253155, 0.261236, 0.28063, 0.326689, 0.43548, 0.693602, 1.3149", \
-            "0.299458, 0.30764, 0.327303, 0.374144, 0.484421, 0.744552, 1.36758", \
-            "0.449205, 0.458143, 0.479132, 0.52651, 0.63497, 0.894935, 1.51907", \
-            "0.755982, 0.769814, 0.802566, 0.876646, 1.0348, 1.34553, 1.96593", \
-            "1.37185, 1.39312, 1.44315, 1.55723, 1.8018, 2.28596, 3.17837" \
+            "0.231871, 0.239764, 0.258716, 0.304068, 0.411772, 0.668899, 1.28954", \
+            "0.237755, 0.245651, 0.264709, 0.310206, 0.418109, 0.675396, 1.29617", \
+            "0.253133, 0.261194, 0.280564, 0.326652, 0.435429, 0.693561, 1.31491", \
+            "0.299419, 0.307587, 0.327272, 0.374087, 0.484314, 0.744443, 1.36746", \
+            "0.449248, 0.45812, 0.47913, 0.526439, 0.634885, 0.894812, 1.51893", \
+            "0.755845, 0.769746, 0.802429, 0.876588, 1.03464, 1.34546, 1.96569", \
+            "1.37195, 1.39288, 1.44305, 1.55701, 1.80144, 2.28577, 3.17812" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -359,13 +359,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00122105, 0.00298191, 0.00728212, 0.0177836, 0.0434293, 0.106059" \
           );
           values ( \
-            "0.177593, 0.186458, 0.207957, 0.259016, 0.381089, 0.675608, 1.39131", \
-            "0.180811, 0.190023, 0.211575, 0.262985, 0.385251, 0.679647, 1.3955", \
-            "0.192097, 0.201328, 0.223203, 0.274704, 0.397523, 0.692649, 1.40829", \
-            "0.216258, 0.225891, 0.248594, 0.301286, 0.42468, 0.720328, 1.43647", \
-            "0.226241, 0.23945, 0.269973, 0.338482, 0.485426, 0.787865, 1.50345", \
-            "0.202589, 0.220466, 0.262374, 0.354738, 0.548412, 0.937293, 1.70335", \
-            "0.020204, 0.046452, 0.10752, 0.242447, 0.520641, 1.05716, 2.07387" \
+            "0.177474, 0.186483, 0.208003, 0.259036, 0.381032, 0.675469, 1.39099", \
+            "0.180955, 0.190019, 0.211636, 0.262964, 0.385135, 0.67967, 1.39555", \
+            "0.192157, 0.201296, 0.223139, 0.274801, 0.3975, 0.69237, 1.40838", \
+            "0.216183, 0.225887, 0.248605, 0.30123, 0.424601, 0.720173, 1.43638", \
+            "0.226122, 0.239274, 0.269934, 0.338418, 0.485302, 0.787788, 1.50337", \
+            "0.20232, 0.220043, 0.262061, 0.354557, 0.548286, 0.937346, 1.70366", \
+            "0.019664, 0.045802, 0.107016, 0.242098, 0.520428, 1.05709, 2.07423" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -376,13 +376,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00122105, 0.00298191, 0.00728212, 0.0177836, 0.0434293, 0.106059" \
           );
           values ( \
-            "0.191211, 0.201381, 0.22568, 0.283913, 0.424686, 0.766612, 1.60136", \
-            "0.191281, 0.201342, 0.225619, 0.283729, 0.424685, 0.76651, 1.60122", \
-            "0.191604, 0.201411, 0.225653, 0.283699, 0.424778, 0.766424, 1.60137", \
-            "0.19089, 0.201034, 0.225207, 0.283871, 0.424698, 0.766605, 1.60053", \
-            "0.238929, 0.246663, 0.265997, 0.313868, 0.437349, 0.766352, 1.60084", \
-            "0.436286, 0.447792, 0.473615, 0.53272, 0.655002, 0.910968, 1.63105", \
-            "0.858025, 0.876273, 0.919669, 1.01329, 1.20319, 1.55908, 2.21967" \
+            "0.191574, 0.201522, 0.225583, 0.28388, 0.424739, 0.766699, 1.60125", \
+            "0.191591, 0.201511, 0.225582, 0.283904, 0.424692, 0.766921, 1.60134", \
+            "0.191388, 0.201514, 0.225589, 0.283913, 0.424721, 0.766834, 1.60138", \
+            "0.191211, 0.201193, 0.225422, 0.283864, 0.424742, 0.766739, 1.60076", \
+            "0.238963, 0.24665, 0.265728, 0.313745, 0.43752, 0.766679, 1.60127", \
+            "0.435989, 0.447445, 0.473902, 0.532578, 0.65489, 0.911221, 1.63099", \
+            "0.85722, 0.876665, 0.919206, 1.0139, 1.20348, 1.55939, 2.22002" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -393,13 +393,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00122105, 0.00298191, 0.00728212, 0.0177836, 0.0434293, 0.106059" \
           );
           values ( \
-            "0.210237, 0.222283, 0.251169, 0.322587, 0.499626, 0.93189, 1.99137", \
-            "0.210516, 0.222454, 0.251239, 0.322683, 0.499603, 0.933291, 1.99222", \
-            "0.210747, 0.222311, 0.251271, 0.322526, 0.499054, 0.931728, 1.9901", \
-            "0.227926, 0.238642, 0.264491, 0.330353, 0.501316, 0.932585, 1.9905", \
-            "0.327778, 0.338056, 0.36415, 0.419864, 0.561075, 0.953232, 1.98952", \
-            "0.526355, 0.536272, 0.564702, 0.631594, 0.796447, 1.16691, 2.07839", \
-            "0.963962, 0.980802, 1.01613, 1.10107, 1.29978, 1.74088, 2.70265" \
+            "0.209873, 0.221664, 0.250899, 0.32248, 0.499092, 0.932607, 1.99089", \
+            "0.21, 0.221661, 0.250809, 0.322302, 0.498819, 0.932622, 1.98946", \
+            "0.210247, 0.221921, 0.251009, 0.322489, 0.499111, 0.932196, 1.99076", \
+            "0.22761, 0.238132, 0.26408, 0.330079, 0.501031, 0.93235, 1.99106", \
+            "0.32743, 0.338107, 0.36407, 0.420007, 0.560485, 0.952592, 1.99069", \
+            "0.525982, 0.53727, 0.56421, 0.632097, 0.796033, 1.16726, 2.07948", \
+            "0.965472, 0.980285, 1.01641, 1.1017, 1.29977, 1.74102, 2.705" \
           );
         }
       }
@@ -415,13 +415,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00122105, 0.00298191, 0.00728212, 0.0177836, 0.0434293, 0.106059" \
           );
           values ( \
-            "0.192331, 0.198763, 0.214225, 0.250516, 0.333596, 0.523556, 0.966791", \
-            "0.195959, 0.202451, 0.217902, 0.254155, 0.337304, 0.527244, 0.970482", \
-            "0.210199, 0.216702, 0.232254, 0.268566, 0.3518, 0.5419, 0.985225", \
-            "0.258963, 0.265385, 0.280898, 0.317202, 0.400494, 0.590912, 1.03452", \
-            "0.410397, 0.417459, 0.434388, 0.472343, 0.55288, 0.740217, 1.18308", \
-            "0.682023, 0.693265, 0.719127, 0.77834, 0.905495, 1.15701, 1.62157", \
-            "1.17881, 1.19539, 1.23412, 1.32346, 1.5179, 1.91121, 2.64521" \
+            "0.192296, 0.198755, 0.214243, 0.250524, 0.333627, 0.523599, 0.966821", \
+            "0.195887, 0.20241, 0.217881, 0.254149, 0.337292, 0.527258, 0.970515", \
+            "0.210212, 0.216679, 0.232197, 0.268546, 0.351786, 0.541841, 0.985185", \
+            "0.258901, 0.265344, 0.280784, 0.317077, 0.400398, 0.590716, 1.03433", \
+            "0.410269, 0.417457, 0.434286, 0.472291, 0.552784, 0.740053, 1.18283", \
+            "0.681962, 0.693039, 0.719011, 0.778286, 0.90542, 1.15704, 1.62139", \
+            "1.1789, 1.19521, 1.23409, 1.32333, 1.51798, 1.91121, 2.64527" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -432,13 +432,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00122105, 0.00298191, 0.00728212, 0.0177836, 0.0434293, 0.106059" \
           );
           values ( \
-            "0.225267, 0.234315, 0.255803, 0.307166, 0.429284, 0.723839, 1.43946", \
-            "0.229349, 0.238708, 0.260643, 0.312332, 0.434866, 0.72962, 1.44535", \
-            "0.242545, 0.251916, 0.274172, 0.326389, 0.449922, 0.745322, 1.46213", \
-            "0.270976, 0.280434, 0.302931, 0.355583, 0.479687, 0.776346, 1.49376", \
-            "0.288298, 0.300636, 0.328857, 0.392803, 0.531106, 0.829451, 1.54724", \
-            "0.268088, 0.283428, 0.319521, 0.400071, 0.572809, 0.933828, 1.68209", \
-            "0.162749, 0.184498, 0.235148, 0.348133, 0.584188, 1.04811, 1.96207" \
+            "0.225257, 0.234227, 0.255841, 0.30716, 0.429257, 0.723711, 1.43955", \
+            "0.229496, 0.238697, 0.260502, 0.312285, 0.434909, 0.729767, 1.4458", \
+            "0.242705, 0.251908, 0.274211, 0.326451, 0.449912, 0.74551, 1.46193", \
+            "0.270886, 0.280412, 0.302888, 0.355483, 0.479599, 0.77621, 1.49343", \
+            "0.288423, 0.300592, 0.328928, 0.392748, 0.531142, 0.829645, 1.5468", \
+            "0.267625, 0.283083, 0.319404, 0.400143, 0.572777, 0.933767, 1.68235", \
+            "0.162202, 0.183682, 0.234513, 0.347765, 0.583986, 1.04817, 1.9624" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -449,13 +449,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00122105, 0.00298191, 0.00728212, 0.0177836, 0.0434293, 0.106059" \
           );
           values ( \
-            "0.19435, 0.20139, 0.219396, 0.261297, 0.360881, 0.59921, 1.17428", \
-            "0.19368, 0.201123, 0.218854, 0.260841, 0.360644, 0.598877, 1.17373", \
-            "0.192641, 0.200027, 0.217691, 0.259978, 0.360167, 0.59909, 1.17465", \
-            "0.185936, 0.193537, 0.211237, 0.255079, 0.358295, 0.598726, 1.17461", \
-            "0.249391, 0.255244, 0.268234, 0.300459, 0.383784, 0.602513, 1.17443", \
-            "0.461657, 0.471334, 0.491234, 0.536835, 0.629867, 0.811379, 1.25995", \
-            "0.928297, 0.943742, 0.977274, 1.05007, 1.19826, 1.47287, 1.97275" \
+            "0.19448, 0.201711, 0.219046, 0.261206, 0.360863, 0.599013, 1.17446", \
+            "0.193874, 0.20105, 0.21875, 0.260838, 0.360707, 0.598918, 1.17443", \
+            "0.192289, 0.199949, 0.217383, 0.25994, 0.360245, 0.598955, 1.17443", \
+            "0.185833, 0.193454, 0.211354, 0.255027, 0.358496, 0.598599, 1.17443", \
+            "0.249511, 0.255338, 0.268211, 0.300545, 0.383823, 0.602275, 1.17419", \
+            "0.462072, 0.471107, 0.491467, 0.536784, 0.62977, 0.811431, 1.25917", \
+            "0.929045, 0.943622, 0.97728, 1.05078, 1.19811, 1.47251, 1.97346" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -466,13 +466,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00122105, 0.00298191, 0.00728212, 0.0177836, 0.0434293, 0.106059" \
           );
           values ( \
-            "0.210487, 0.222273, 0.251358, 0.32271, 0.498922, 0.933051, 1.99072", \
-            "0.210812, 0.222402, 0.251397, 0.322595, 0.499009, 0.933582, 1.99189", \
-            "0.211702, 0.223344, 0.252184, 0.32309, 0.499699, 0.933527, 1.99029", \
-            "0.219429, 0.230424, 0.257478, 0.326213, 0.50058, 0.932996, 1.99209", \
-            "0.304616, 0.313505, 0.33525, 0.389881, 0.540051, 0.945085, 1.99169", \
-            "0.509785, 0.519056, 0.540083, 0.599777, 0.750011, 1.11859, 2.06147", \
-            "0.970833, 0.981744, 1.00687, 1.07334, 1.238, 1.63742, 2.58585" \
+            "0.210018, 0.221875, 0.250754, 0.322515, 0.499196, 0.932208, 1.98989", \
+            "0.210559, 0.222335, 0.25095, 0.322611, 0.499138, 0.932505, 1.98908", \
+            "0.211203, 0.22286, 0.251746, 0.322862, 0.499226, 0.931784, 1.98991", \
+            "0.219466, 0.230238, 0.25721, 0.325934, 0.500095, 0.93202, 1.99109", \
+            "0.304631, 0.313603, 0.335385, 0.389985, 0.539755, 0.94375, 1.99121", \
+            "0.509533, 0.518715, 0.540795, 0.599554, 0.750598, 1.11897, 2.06341", \
+            "0.970582, 0.98058, 1.00768, 1.07302, 1.23815, 1.63754, 2.58507" \
           );
         }
       }

@@ -116,18 +116,18 @@ library ("adx_tt_025C_1v80") {
       voltage_name : "VPWR";
     }
     pin ("A") {
-      capacitance : 0.00949379;
+      capacitance : 0.00949377;
       direction : "input";
-      fall_capacitance : 0.0094937;
-      rise_capacitance : 0.00949387;
+      fall_capacitance : 0.00949372;
+      rise_capacitance : 0.00949383;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
     pin ("B") {
-      capacitance : 0.00960026;
+      capacitance : 0.00960024;
       direction : "input";
-      fall_capacitance : 0.00960015;
-      rise_capacitance : 0.00960037;
+      fall_capacitance : 0.00960017;
+      rise_capacitance : 0.0096003;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
@@ -135,7 +135,7 @@ library ("adx_tt_025C_1v80") {
       capacitance : 0.010412;
       direction : "input";
       fall_capacitance : 0.010412;
-      rise_capacitance : 0.010412;
+      rise_capacitance : 0.0104121;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
@@ -156,13 +156,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00108496, 0.00235427, 0.00510857, 0.0110852, 0.0240539, 0.052195" \
           );
           values ( \
-            "-0.00822988, -0.00805473, -0.00774137, -0.00728679, -0.00683037, -0.00650768, -0.00632762", \
-            "-0.00872791, -0.00853051, -0.00816289, -0.00758375, -0.00690371, -0.00632605, -0.00594615", \
-            "-0.00953192, -0.00933673, -0.00895424, -0.00828636, -0.00735129, -0.00638838, -0.00564834", \
-            "-0.0102071, -0.0100659, -0.0097722, -0.00919839, -0.00822973, -0.00696936, -0.00579314", \
-            "-0.00972777, -0.00968863, -0.00958996, -0.0093486, -0.00879662, -0.00777562, -0.0064399", \
-            "-0.0053764, -0.00548876, -0.00570211, -0.00604638, -0.00645425, -0.00664551, -0.00627876", \
-            "0.0094303, 0.00911999, 0.00849247, 0.00730461, 0.00531749, 0.00261631, -0.000132024" \
+            "-0.00822922, -0.00805412, -0.00774082, -0.00728642, -0.00683061, -0.00650862, -0.00632866", \
+            "-0.00872175, -0.00852441, -0.00815733, -0.00757935, -0.00690198, -0.0063266, -0.00594813", \
+            "-0.00952135, -0.00932609, -0.00894364, -0.0082768, -0.00734419, -0.00638514, -0.00564862", \
+            "-0.0101948, -0.010053, -0.00975946, -0.00918539, -0.00821884, -0.00695963, -0.00578606", \
+            "-0.00971115, -0.00967173, -0.00957262, -0.00933173, -0.00877895, -0.00776194, -0.00643001", \
+            "-0.00536344, -0.00547081, -0.00568477, -0.00602858, -0.00643497, -0.00662539, -0.00626234", \
+            "0.0094496, 0.00913855, 0.00850993, 0.00732175, 0.00533064, 0.00263708, -0.00010936" \
           );
         }
         rise_power (power_outputs_1) {
@@ -173,13 +173,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00108496, 0.00235427, 0.00510857, 0.0110852, 0.0240539, 0.052195" \
           );
           values ( \
-            "0.0387076, 0.0387414, 0.0387981, 0.038876, 0.0389566, 0.0390186, 0.0390557", \
-            "0.0384794, 0.0385239, 0.0386021, 0.0387169, 0.0388455, 0.038953, 0.0390218", \
-            "0.0383435, 0.0383828, 0.0384556, 0.0385738, 0.0387265, 0.0388726, 0.0389771", \
-            "0.0388032, 0.0388039, 0.0388074, 0.0388246, 0.0388694, 0.0389391, 0.0390074", \
-            "0.041084, 0.0410063, 0.0408633, 0.0406134, 0.0402663, 0.0398911, 0.0395815", \
-            "0.0478065, 0.0476286, 0.0472885, 0.0466406, 0.0455741, 0.0441168, 0.0425391", \
-            "0.0647765, 0.0645052, 0.0639562, 0.0628647, 0.0608821, 0.0577294, 0.0535203" \
+            "0.0387092, 0.0387427, 0.0387993, 0.038877, 0.038957, 0.0390186, 0.0390561", \
+            "0.0384805, 0.0385248, 0.038603, 0.0387175, 0.0388461, 0.038953, 0.0390219", \
+            "0.0383465, 0.0383844, 0.0384578, 0.0385754, 0.0387277, 0.0388731, 0.0389775", \
+            "0.0388116, 0.0388098, 0.0388127, 0.0388284, 0.038873, 0.0389415, 0.0390088", \
+            "0.0410844, 0.0410122, 0.0408683, 0.0406231, 0.0402729, 0.0398964, 0.0395837", \
+            "0.0478054, 0.0476315, 0.0472903, 0.0466479, 0.045584, 0.0441276, 0.0425477", \
+            "0.0647821, 0.0645143, 0.0639671, 0.0628763, 0.0608938, 0.0577414, 0.0535414" \
           );
         }
       }
@@ -193,13 +193,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00108496, 0.00235427, 0.00510857, 0.0110852, 0.0240539, 0.052195" \
           );
           values ( \
-            "0.000702939, 0.000719974, 0.000752739, 0.000811182, 0.000900623, 0.00100946, 0.00111616", \
-            "0.000518363, 0.000543362, 0.000590907, 0.000675702, 0.000801008, 0.00094731, 0.00108315", \
-            "-2.0233e-05, 1.36047e-05, 9.21024e-05, 0.000223083, 0.000429047, 0.000694414, 0.000936431", \
-            "-0.00101926, -0.000971216, -0.000873593, -0.000688909, -0.000364445, 7.53676e-05, 0.000536024", \
-            "-0.00143324, -0.00140971, -0.00135468, -0.00124181, -0.000999458, -0.000566405, -6.69581e-08", \
-            "0.00208608, 0.00201961, 0.00188918, 0.00165673, 0.00130849, 0.000935338, 0.000767245", \
-            "0.0168255, 0.0166207, 0.0161976, 0.0153472, 0.0137897, 0.0113529, 0.00837305" \
+            "0.000705006, 0.000721332, 0.000754746, 0.000814072, 0.000902058, 0.00101019, 0.00111651", \
+            "0.000520886, 0.00054692, 0.00059467, 0.000679118, 0.000803601, 0.000948783, 0.00108379", \
+            "-1.89352e-05, 1.96824e-05, 9.31242e-05, 0.000226006, 0.000430922, 0.000697672, 0.000938373", \
+            "-0.00100914, -0.000959666, -0.000862087, -0.00067369, -0.000353776, 8.24531e-05, 0.000541664", \
+            "-0.00141451, -0.00139453, -0.00134335, -0.00122775, -0.000980756, -0.000553259, 1.09779e-05", \
+            "0.00209568, 0.00202919, 0.00190112, 0.00166777, 0.00132236, 0.000955661, 0.000784278", \
+            "0.0168462, 0.0166433, 0.0162137, 0.0153617, 0.013803, 0.0113699, 0.00839831" \
           );
         }
         rise_power (power_outputs_1) {
@@ -210,13 +210,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00108496, 0.00235427, 0.00510857, 0.0110852, 0.0240539, 0.052195" \
           );
           values ( \
-            "0.054881, 0.0548995, 0.054931, 0.0549743, 0.0550199, 0.0550558, 0.0550775", \
-            "0.0546758, 0.0547059, 0.0547589, 0.0548365, 0.0549247, 0.0549988, 0.0550469", \
-            "0.0544091, 0.054445, 0.0545119, 0.0546202, 0.0547596, 0.0548926, 0.0549877", \
-            "0.0542232, 0.0542478, 0.0542979, 0.0543931, 0.0545447, 0.0547268, 0.0548838", \
-            "0.055075, 0.0550525, 0.0550099, 0.0549515, 0.0548968, 0.054892, 0.0549434", \
-            "0.0608402, 0.0607049, 0.0604459, 0.0599571, 0.0591749, 0.058152, 0.0571135", \
-            "0.0787186, 0.0784692, 0.0779535, 0.0769338, 0.0750719, 0.0721005, 0.0681638" \
+            "0.0548815, 0.0549002, 0.0549312, 0.0549747, 0.0550202, 0.0550561, 0.0550779", \
+            "0.0546758, 0.0547059, 0.0547591, 0.0548368, 0.0549248, 0.0549989, 0.0550469", \
+            "0.0544108, 0.0544463, 0.0545132, 0.0546215, 0.0547607, 0.0548935, 0.0549882", \
+            "0.0542249, 0.0542493, 0.0542996, 0.0543946, 0.0545461, 0.0547278, 0.0548846", \
+            "0.0550799, 0.0550558, 0.0550145, 0.0549566, 0.0549004, 0.0548952, 0.0549449", \
+            "0.0608464, 0.0607094, 0.0604531, 0.0599714, 0.0591862, 0.0581634, 0.0571212", \
+            "0.0787367, 0.0784855, 0.0779705, 0.0769502, 0.075089, 0.0721169, 0.0681867" \
           );
         }
       }
@@ -230,13 +230,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00108496, 0.00235427, 0.00510857, 0.0110852, 0.0240539, 0.052195" \
           );
           values ( \
-            "0.00884304, 0.00885021, 0.00886369, 0.00889231, 0.00895335, 0.00908938, 0.00930703", \
-            "0.0082183, 0.00822826, 0.00823681, 0.00825466, 0.00830592, 0.00844276, 0.0086609", \
-            "0.00754716, 0.00755805, 0.00757037, 0.00759757, 0.0076328, 0.00770798, 0.00783743", \
-            "0.00678107, 0.00679688, 0.00682429, 0.00687626, 0.00694193, 0.00703856, 0.00715456", \
-            "0.00690096, 0.00689907, 0.00688745, 0.00685336, 0.0068244, 0.00685298, 0.00693924", \
-            "0.011647, 0.0115657, 0.011398, 0.0110762, 0.0105245, 0.0097449, 0.00888523", \
-            "0.0306539, 0.0304316, 0.0299673, 0.029026, 0.0272534, 0.0243229, 0.0203357" \
+            "0.00884862, 0.00885521, 0.00886798, 0.00889633, 0.00895845, 0.00909334, 0.00931111", \
+            "0.00822749, 0.0082333, 0.00824487, 0.00826419, 0.00831193, 0.00844928, 0.00866617", \
+            "0.0075552, 0.00756502, 0.00757895, 0.0076052, 0.00764838, 0.00771175, 0.00784343", \
+            "0.00679092, 0.00680621, 0.00683241, 0.006884, 0.00695099, 0.00704669, 0.00715951", \
+            "0.00691875, 0.00691645, 0.00690362, 0.00686795, 0.00684162, 0.00686355, 0.00695025", \
+            "0.0116579, 0.0115756, 0.0114115, 0.0110882, 0.0105385, 0.00976601, 0.00890446", \
+            "0.0306784, 0.0304576, 0.0299916, 0.0290491, 0.0272741, 0.0243435, 0.020362" \
           );
         }
         rise_power (power_outputs_1) {
@@ -247,13 +247,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00108496, 0.00235427, 0.00510857, 0.0110852, 0.0240539, 0.052195" \
           );
           values ( \
-            "0.0717529, 0.0717832, 0.0718354, 0.0719091, 0.0719895, 0.0720547, 0.0720956", \
-            "0.0714004, 0.0714467, 0.0715301, 0.0716573, 0.0718095, 0.0719436, 0.0720341", \
-            "0.070939, 0.0709902, 0.071089, 0.0712574, 0.0714891, 0.0717278, 0.0719097", \
-            "0.07053, 0.0705674, 0.0706437, 0.0707902, 0.0710363, 0.0713596, 0.0716673", \
-            "0.0707199, 0.0707234, 0.0707341, 0.0707665, 0.0708573, 0.0710602, 0.0713683", \
-            "0.0759523, 0.0758475, 0.0756418, 0.0752638, 0.0746594, 0.0738838, 0.0731456", \
-            "0.0981257, 0.0978815, 0.0973829, 0.0963834, 0.09453, 0.0914971, 0.0873371" \
+            "0.0717531, 0.0717835, 0.0718357, 0.0719097, 0.0719898, 0.0720552, 0.072096", \
+            "0.0714011, 0.0714473, 0.0715308, 0.0716581, 0.0718099, 0.071944, 0.0720345", \
+            "0.0709399, 0.0709911, 0.0710901, 0.0712582, 0.0714901, 0.0717284, 0.0719099", \
+            "0.0705308, 0.0705681, 0.0706445, 0.0707912, 0.0710373, 0.0713606, 0.071668", \
+            "0.0707233, 0.0707272, 0.0707372, 0.0707694, 0.0708603, 0.0710621, 0.0713694", \
+            "0.0759631, 0.0758564, 0.0756536, 0.0752772, 0.0746726, 0.0738943, 0.0731504", \
+            "0.0981481, 0.0979039, 0.0974085, 0.0964112, 0.0945608, 0.0915175, 0.0873619" \
           );
         }
       }
@@ -269,13 +269,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00108496, 0.00235427, 0.00510857, 0.0110852, 0.0240539, 0.052195" \
           );
           values ( \
-            "0.110288, 0.11595, 0.12786, 0.152592, 0.203575, 0.310767, 0.540479", \
-            "0.112275, 0.118025, 0.130195, 0.155502, 0.207509, 0.315902, 0.546601", \
-            "0.118609, 0.124357, 0.136593, 0.162322, 0.215572, 0.325822, 0.558208", \
-            "0.139081, 0.144549, 0.156371, 0.181644, 0.235068, 0.346712, 0.581263", \
-            "0.191218, 0.19737, 0.210223, 0.235933, 0.28715, 0.39763, 0.632901", \
-            "0.276927, 0.285854, 0.303836, 0.339838, 0.407888, 0.529386, 0.760202", \
-            "0.426293, 0.438704, 0.464439, 0.515545, 0.611249, 0.781056, 1.0688" \
+            "0.11028, 0.115917, 0.127836, 0.152585, 0.203563, 0.310751, 0.54047", \
+            "0.11225, 0.117983, 0.130155, 0.155477, 0.207502, 0.315899, 0.546547", \
+            "0.118603, 0.124331, 0.136575, 0.162294, 0.215539, 0.325728, 0.558155", \
+            "0.139047, 0.144526, 0.156344, 0.181619, 0.234999, 0.346621, 0.58104", \
+            "0.191243, 0.197425, 0.21026, 0.235925, 0.287119, 0.397568, 0.632737", \
+            "0.277077, 0.28577, 0.30381, 0.339904, 0.407899, 0.529469, 0.760118", \
+            "0.42626, 0.438711, 0.464518, 0.515555, 0.611334, 0.781048, 1.06887" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -286,13 +286,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00108496, 0.00235427, 0.00510857, 0.0110852, 0.0240539, 0.052195" \
           );
           values ( \
-            "0.0558138, 0.0597097, 0.0682769, 0.087594, 0.130604, 0.225197, 0.42892", \
-            "0.05837, 0.0621928, 0.0708203, 0.0900873, 0.133254, 0.22784, 0.431738", \
-            "0.066187, 0.0698979, 0.0782267, 0.0969771, 0.139806, 0.234445, 0.438498", \
-            "0.0835683, 0.0881261, 0.0977827, 0.115768, 0.156377, 0.250155, 0.453627", \
-            "0.099191, 0.105378, 0.118289, 0.144189, 0.19408, 0.287567, 0.489177", \
-            "0.107106, 0.115625, 0.133385, 0.168472, 0.235415, 0.358287, 0.575432", \
-            "0.082214, 0.094025, 0.118994, 0.16849, 0.260702, 0.42543, 0.713939" \
+            "0.0557809, 0.0596207, 0.0682595, 0.0874718, 0.130629, 0.225165, 0.428834", \
+            "0.0582261, 0.0621283, 0.0707513, 0.0899519, 0.133185, 0.227805, 0.431678", \
+            "0.0661989, 0.0698931, 0.0780932, 0.0968727, 0.13976, 0.234412, 0.438305", \
+            "0.0835823, 0.0881273, 0.097806, 0.115757, 0.156229, 0.250013, 0.45372", \
+            "0.0991327, 0.105363, 0.11826, 0.144184, 0.194073, 0.287481, 0.48916", \
+            "0.107081, 0.115643, 0.133321, 0.168443, 0.235404, 0.358288, 0.575478", \
+            "0.082004, 0.094027, 0.119135, 0.1685, 0.260672, 0.42542, 0.714024" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -303,13 +303,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00108496, 0.00235427, 0.00510857, 0.0110852, 0.0240539, 0.052195" \
           );
           values ( \
-            "0.0752018, 0.0812936, 0.0949843, 0.124636, 0.188831, 0.328156, 0.630428", \
-            "0.0750351, 0.0814698, 0.0950541, 0.124527, 0.188832, 0.32799, 0.62983", \
-            "0.0751051, 0.0813905, 0.0950198, 0.124522, 0.188795, 0.327786, 0.630429", \
-            "0.0749187, 0.0812306, 0.0949833, 0.124605, 0.188662, 0.327889, 0.630472", \
-            "0.0966141, 0.101266, 0.111831, 0.135928, 0.192927, 0.328117, 0.630352", \
-            "0.159547, 0.166078, 0.179174, 0.206111, 0.258638, 0.366038, 0.635836", \
-            "0.280539, 0.29057, 0.309339, 0.346955, 0.416467, 0.540425, 0.768834" \
+            "0.0750766, 0.0815015, 0.0951499, 0.124663, 0.188873, 0.328158, 0.630419", \
+            "0.0751344, 0.0814398, 0.0950215, 0.124723, 0.188944, 0.328081, 0.630328", \
+            "0.0752005, 0.0814739, 0.0951883, 0.124724, 0.188698, 0.327941, 0.630273", \
+            "0.0749484, 0.0812837, 0.0950778, 0.124707, 0.188842, 0.328105, 0.630239", \
+            "0.0968097, 0.101377, 0.111685, 0.135792, 0.192965, 0.328087, 0.630489", \
+            "0.159532, 0.16611, 0.179247, 0.206094, 0.258603, 0.36599, 0.636215", \
+            "0.280827, 0.290058, 0.309589, 0.347067, 0.416557, 0.540792, 0.769001" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -320,13 +320,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00108496, 0.00235427, 0.00510857, 0.0110852, 0.0240539, 0.052195" \
           );
           values ( \
-            "0.115218, 0.122552, 0.138022, 0.171455, 0.241175, 0.386963, 0.695713", \
-            "0.113954, 0.121372, 0.137146, 0.170685, 0.240841, 0.387457, 0.695682", \
-            "0.111939, 0.118911, 0.134289, 0.168226, 0.239136, 0.3868, 0.695643", \
-            "0.125226, 0.131014, 0.144212, 0.173202, 0.237782, 0.383525, 0.694918", \
-            "0.161241, 0.170526, 0.189016, 0.21056, 0.264976, 0.393178, 0.691021", \
-            "0.203067, 0.212115, 0.228864, 0.265915, 0.339655, 0.470989, 0.732151", \
-            "0.320543, 0.331126, 0.352341, 0.394383, 0.475002, 0.629686, 0.92253" \
+            "0.115022, 0.122357, 0.137995, 0.171254, 0.241116, 0.387209, 0.695169", \
+            "0.113925, 0.121255, 0.137096, 0.170537, 0.240654, 0.387099, 0.694839", \
+            "0.111804, 0.118717, 0.134242, 0.168076, 0.239021, 0.386466, 0.694278", \
+            "0.125115, 0.130944, 0.144118, 0.173115, 0.237504, 0.383223, 0.694509", \
+            "0.161021, 0.169939, 0.188951, 0.210712, 0.265086, 0.392717, 0.690249", \
+            "0.203634, 0.211737, 0.229083, 0.265917, 0.339903, 0.471031, 0.731818", \
+            "0.321603, 0.331846, 0.352073, 0.394003, 0.474839, 0.630086, 0.922026" \
           );
         }
       }
@@ -342,13 +342,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00108496, 0.00235427, 0.00510857, 0.0110852, 0.0240539, 0.052195" \
           );
           values ( \
-            "0.14652, 0.150574, 0.159281, 0.177807, 0.217064, 0.300138, 0.477263", \
-            "0.150217, 0.1543, 0.163046, 0.181686, 0.221082, 0.304293, 0.481523", \
-            "0.158326, 0.162484, 0.171354, 0.190225, 0.230009, 0.313682, 0.491315", \
-            "0.178431, 0.18261, 0.191605, 0.2107, 0.250944, 0.335381, 0.513862", \
-            "0.232971, 0.236991, 0.24553, 0.264171, 0.304078, 0.388508, 0.567461", \
-            "0.33891, 0.344543, 0.356567, 0.381362, 0.430283, 0.522161, 0.698761", \
-            "0.51096, 0.518989, 0.535832, 0.57053, 0.6395, 0.769086, 0.999236" \
+            "0.146519, 0.150567, 0.159264, 0.177809, 0.217058, 0.300141, 0.477265", \
+            "0.150202, 0.154283, 0.163039, 0.181665, 0.221057, 0.304286, 0.481515", \
+            "0.15832, 0.162465, 0.171335, 0.190213, 0.22998, 0.313654, 0.491284", \
+            "0.178422, 0.182594, 0.191579, 0.210674, 0.250911, 0.335324, 0.513795", \
+            "0.232925, 0.236974, 0.245512, 0.264148, 0.304037, 0.388457, 0.567384", \
+            "0.338823, 0.344509, 0.356526, 0.381267, 0.43028, 0.522167, 0.698714", \
+            "0.51093, 0.518898, 0.535733, 0.57046, 0.639437, 0.769115, 0.999197" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -359,13 +359,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00108496, 0.00235427, 0.00510857, 0.0110852, 0.0240539, 0.052195" \
           );
           values ( \
-            "0.112388, 0.117057, 0.126991, 0.148109, 0.192601, 0.287231, 0.490719", \
-            "0.114713, 0.119466, 0.129575, 0.150812, 0.195408, 0.290315, 0.493919", \
-            "0.121008, 0.125743, 0.135878, 0.157219, 0.202109, 0.297127, 0.501055", \
-            "0.132571, 0.137448, 0.147768, 0.169366, 0.214468, 0.309773, 0.513689", \
-            "0.140833, 0.146837, 0.159502, 0.185499, 0.237858, 0.335641, 0.539419", \
-            "0.147903, 0.155244, 0.170744, 0.202108, 0.26398, 0.382062, 0.602357", \
-            "0.140876, 0.150557, 0.1709, 0.212089, 0.291458, 0.437817, 0.704095" \
+            "0.112432, 0.117058, 0.127062, 0.148057, 0.192592, 0.287262, 0.490664", \
+            "0.114799, 0.119468, 0.129584, 0.150785, 0.195369, 0.290292, 0.493884", \
+            "0.121015, 0.125765, 0.135911, 0.157241, 0.202093, 0.297169, 0.500846", \
+            "0.132554, 0.13743, 0.147767, 0.169366, 0.214478, 0.309824, 0.513846", \
+            "0.140741, 0.146793, 0.159442, 0.185489, 0.237865, 0.335624, 0.539328", \
+            "0.147775, 0.155087, 0.170608, 0.202082, 0.263896, 0.382048, 0.602435", \
+            "0.140663, 0.150343, 0.170736, 0.211917, 0.291358, 0.437781, 0.704207" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -376,13 +376,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00108496, 0.00235427, 0.00510857, 0.0110852, 0.0240539, 0.052195" \
           );
           values ( \
-            "0.122094, 0.127158, 0.138009, 0.161519, 0.211959, 0.320734, 0.555779", \
-            "0.122122, 0.127216, 0.138166, 0.161512, 0.211969, 0.320737, 0.5558", \
-            "0.122257, 0.127373, 0.138156, 0.161564, 0.211977, 0.32074, 0.555921", \
-            "0.12208, 0.127095, 0.138029, 0.161497, 0.211919, 0.320719, 0.555737", \
-            "0.133427, 0.137964, 0.147322, 0.168118, 0.214791, 0.32045, 0.555849", \
-            "0.203632, 0.20845, 0.218186, 0.238309, 0.27814, 0.36248, 0.56871", \
-            "0.340189, 0.34683, 0.360638, 0.388672, 0.442078, 0.540445, 0.720328" \
+            "0.122175, 0.127297, 0.13817, 0.161529, 0.21197, 0.320731, 0.555888", \
+            "0.122163, 0.127343, 0.138191, 0.161524, 0.211937, 0.320746, 0.556048", \
+            "0.122151, 0.127322, 0.138158, 0.161528, 0.211935, 0.320737, 0.556019", \
+            "0.121989, 0.127108, 0.137935, 0.161473, 0.211946, 0.320734, 0.555929", \
+            "0.13344, 0.137744, 0.147298, 0.168134, 0.214782, 0.320478, 0.555893", \
+            "0.203741, 0.208397, 0.218249, 0.238356, 0.278182, 0.362766, 0.568673", \
+            "0.340213, 0.346945, 0.360801, 0.388701, 0.442153, 0.540425, 0.720672" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -393,13 +393,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00108496, 0.00235427, 0.00510857, 0.0110852, 0.0240539, 0.052195" \
           );
           values ( \
-            "0.137154, 0.143062, 0.156291, 0.185576, 0.249816, 0.389867, 0.696027", \
-            "0.137194, 0.143297, 0.156606, 0.185608, 0.250041, 0.390459, 0.696029", \
-            "0.137362, 0.143448, 0.15671, 0.185626, 0.249861, 0.390384, 0.69565", \
-            "0.145191, 0.150476, 0.162713, 0.18998, 0.251797, 0.390315, 0.695625", \
-            "0.185532, 0.189856, 0.199528, 0.221763, 0.275478, 0.403268, 0.695748", \
-            "0.253455, 0.259044, 0.270502, 0.297352, 0.354942, 0.469934, 0.734529", \
-            "0.391368, 0.397097, 0.409855, 0.437221, 0.497016, 0.626167, 0.895315" \
+            "0.13694, 0.142992, 0.156262, 0.18555, 0.249682, 0.389946, 0.695148", \
+            "0.13679, 0.143063, 0.156333, 0.185582, 0.249773, 0.390054, 0.695269", \
+            "0.137049, 0.143126, 0.156415, 0.185714, 0.249783, 0.389901, 0.695141", \
+            "0.144995, 0.150343, 0.162654, 0.189687, 0.251566, 0.390513, 0.695276", \
+            "0.185654, 0.189898, 0.199577, 0.221901, 0.275521, 0.402926, 0.696203", \
+            "0.253487, 0.25903, 0.270637, 0.297071, 0.354682, 0.470109, 0.733666", \
+            "0.391456, 0.397317, 0.409504, 0.437269, 0.497443, 0.626801, 0.895232" \
           );
         }
       }
@@ -415,13 +415,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00108496, 0.00235427, 0.00510857, 0.0110852, 0.0240539, 0.052195" \
           );
           values ( \
-            "0.112797, 0.115939, 0.12268, 0.136837, 0.166048, 0.225593, 0.347603", \
-            "0.115495, 0.118656, 0.125409, 0.139559, 0.168768, 0.228317, 0.350352", \
-            "0.123545, 0.126678, 0.133461, 0.147605, 0.176874, 0.236446, 0.358533", \
-            "0.145295, 0.148427, 0.155125, 0.169209, 0.198439, 0.258054, 0.380239", \
-            "0.203401, 0.206585, 0.2132, 0.226882, 0.254096, 0.312318, 0.434089", \
-            "0.296499, 0.300885, 0.310302, 0.329632, 0.367943, 0.439596, 0.565755", \
-            "0.43254, 0.438708, 0.451805, 0.478818, 0.532804, 0.635007, 0.817191" \
+            "0.112793, 0.115961, 0.122693, 0.136838, 0.166042, 0.225594, 0.347616", \
+            "0.115498, 0.118656, 0.12541, 0.139548, 0.168763, 0.228329, 0.350362", \
+            "0.123495, 0.126666, 0.133419, 0.147584, 0.176833, 0.23642, 0.358513", \
+            "0.145257, 0.148394, 0.155076, 0.169181, 0.198383, 0.257985, 0.380169", \
+            "0.203375, 0.206524, 0.213185, 0.226846, 0.254054, 0.312267, 0.433999", \
+            "0.296406, 0.300834, 0.310223, 0.329612, 0.367912, 0.439496, 0.565703", \
+            "0.432692, 0.438755, 0.451839, 0.478814, 0.532716, 0.635033, 0.817063" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -432,13 +432,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00108496, 0.00235427, 0.00510857, 0.0110852, 0.0240539, 0.052195" \
           );
           values ( \
-            "0.144108, 0.148856, 0.158948, 0.180165, 0.224777, 0.319557, 0.523313", \
-            "0.146879, 0.151646, 0.161912, 0.183334, 0.228324, 0.323497, 0.527231", \
-            "0.15373, 0.158629, 0.168954, 0.19062, 0.235815, 0.3315, 0.535505", \
-            "0.166418, 0.171192, 0.181562, 0.203359, 0.248724, 0.344625, 0.549355", \
-            "0.178134, 0.183808, 0.195814, 0.220215, 0.268676, 0.365053, 0.569714", \
-            "0.182529, 0.18905, 0.202542, 0.230732, 0.28695, 0.397126, 0.609867", \
-            "0.190792, 0.198859, 0.2159, 0.250529, 0.318035, 0.445289, 0.68609" \
+            "0.144092, 0.148879, 0.158926, 0.180114, 0.224823, 0.319623, 0.523178", \
+            "0.146896, 0.151645, 0.161922, 0.183351, 0.228326, 0.323442, 0.527157", \
+            "0.153795, 0.15861, 0.168905, 0.190524, 0.235866, 0.331427, 0.535592", \
+            "0.166392, 0.171239, 0.181631, 0.20334, 0.248749, 0.344689, 0.549255", \
+            "0.178209, 0.18385, 0.195786, 0.220233, 0.268679, 0.365032, 0.569574", \
+            "0.182431, 0.188875, 0.202572, 0.230638, 0.286974, 0.397144, 0.60992", \
+            "0.190611, 0.1987, 0.21576, 0.250387, 0.317934, 0.445212, 0.686139" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -449,13 +449,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00108496, 0.00235427, 0.00510857, 0.0110852, 0.0240539, 0.052195" \
           );
           values ( \
-            "0.120193, 0.123624, 0.130978, 0.146654, 0.180657, 0.252858, 0.407822", \
-            "0.119507, 0.123008, 0.130452, 0.146429, 0.180332, 0.252719, 0.407759", \
-            "0.11815, 0.121674, 0.129291, 0.145329, 0.179662, 0.25245, 0.407654", \
-            "0.113942, 0.11738, 0.125181, 0.141733, 0.177405, 0.251582, 0.407482", \
-            "0.134555, 0.137429, 0.143573, 0.157058, 0.186762, 0.253568, 0.406354", \
-            "0.211994, 0.21528, 0.222633, 0.23717, 0.26595, 0.320051, 0.44281", \
-            "0.358637, 0.363959, 0.373961, 0.394611, 0.434407, 0.506359, 0.634665" \
+            "0.120176, 0.123552, 0.130911, 0.146839, 0.180675, 0.252875, 0.407739", \
+            "0.11956, 0.123046, 0.130318, 0.146346, 0.180394, 0.252731, 0.407686", \
+            "0.118169, 0.121613, 0.129138, 0.145403, 0.179607, 0.252367, 0.407621", \
+            "0.113922, 0.11742, 0.125133, 0.141606, 0.17737, 0.25159, 0.407424", \
+            "0.134527, 0.137356, 0.143431, 0.156901, 0.186672, 0.2535, 0.40629", \
+            "0.211853, 0.21539, 0.222566, 0.237263, 0.26594, 0.320134, 0.442655", \
+            "0.358622, 0.363737, 0.374073, 0.394691, 0.434424, 0.506343, 0.634707" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -466,13 +466,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00108496, 0.00235427, 0.00510857, 0.0110852, 0.0240539, 0.052195" \
           );
           values ( \
-            "0.137414, 0.14373, 0.156844, 0.18602, 0.250201, 0.389995, 0.695447", \
-            "0.137846, 0.143861, 0.157152, 0.186234, 0.250094, 0.39046, 0.694716", \
-            "0.138184, 0.14434, 0.157444, 0.186224, 0.250333, 0.390467, 0.694969", \
-            "0.141932, 0.147589, 0.160151, 0.188114, 0.251037, 0.390235, 0.694606", \
-            "0.170181, 0.174758, 0.18498, 0.208965, 0.265494, 0.396929, 0.696361", \
-            "0.238336, 0.243112, 0.252993, 0.27686, 0.330542, 0.447819, 0.722073", \
-            "0.377151, 0.381883, 0.391793, 0.414301, 0.466537, 0.58576, 0.849316" \
+            "0.137428, 0.143409, 0.156779, 0.185815, 0.249871, 0.390146, 0.694954", \
+            "0.137742, 0.143757, 0.156922, 0.185978, 0.25001, 0.389981, 0.694948", \
+            "0.138271, 0.144248, 0.157382, 0.186211, 0.249979, 0.389962, 0.6953", \
+            "0.141554, 0.147343, 0.159914, 0.188086, 0.250871, 0.390125, 0.69457", \
+            "0.170135, 0.174643, 0.185065, 0.208914, 0.265482, 0.396554, 0.695496", \
+            "0.238036, 0.242706, 0.253047, 0.276541, 0.330153, 0.44769, 0.722499", \
+            "0.377821, 0.382046, 0.391913, 0.414407, 0.466562, 0.585709, 0.8494" \
           );
         }
       }

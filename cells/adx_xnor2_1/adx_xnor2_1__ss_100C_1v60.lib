@@ -100,25 +100,25 @@ library ("adx_ss_100C_1v60") {
       voltage_name : "VPWR";
     }
     pin ("A") {
-      capacitance : 0.0151816;
+      capacitance : 0.0151818;
       direction : "input";
-      fall_capacitance : 0.0151118;
+      fall_capacitance : 0.0151121;
       rise_capacitance : 0.0152514;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
     pin ("B") {
-      capacitance : 0.014914;
+      capacitance : 0.0149141;
       direction : "input";
-      fall_capacitance : 0.0149057;
-      rise_capacitance : 0.0149223;
+      fall_capacitance : 0.0149058;
+      rise_capacitance : 0.0149224;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
     pin ("Y") {
       direction : "output";
       function : "(!A&!B) | (A&B)";
-      max_capacitance : 0.0813107;
+      max_capacitance : 0.0812983;
       max_transition : 1.5;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -133,13 +133,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0290511, 0.0290519, 0.029131, 0.0293968, 0.0297431, 0.0300425, 0.030258", \
-            "0.028793, 0.0287951, 0.0288728, 0.0291108, 0.0294558, 0.0297542, 0.0299699", \
-            "0.0279914, 0.0279906, 0.0280684, 0.0282915, 0.0286165, 0.0289129, 0.0291288", \
-            "0.0268872, 0.0268886, 0.0269621, 0.0271803, 0.0274947, 0.0277862, 0.0279989", \
-            "0.0269624, 0.0269514, 0.0270128, 0.0272223, 0.0275356, 0.0278185, 0.0280203", \
-            "0.0332091, 0.033195, 0.0332408, 0.0334278, 0.0337207, 0.0339947, 0.0341879", \
-            "0.0581664, 0.0581042, 0.0580563, 0.058128, 0.0583287, 0.0585487, 0.0587535" \
+            "0.0290628, 0.0290674, 0.0291446, 0.0294072, 0.0297519, 0.0300496, 0.030265", \
+            "0.0288113, 0.0288141, 0.0288898, 0.029125, 0.0294682, 0.029765, 0.0299805", \
+            "0.0280091, 0.0280111, 0.0280847, 0.028307, 0.0286314, 0.028926, 0.0291402", \
+            "0.0269056, 0.0269073, 0.0269773, 0.0271935, 0.0275068, 0.0277965, 0.0280087", \
+            "0.0269724, 0.0269672, 0.0270261, 0.0272331, 0.0275434, 0.0278253, 0.0280275", \
+            "0.0332308, 0.033215, 0.0332566, 0.0334415, 0.0337342, 0.0340084, 0.034198", \
+            "0.0582181, 0.0581606, 0.0581084, 0.0581774, 0.0583665, 0.0585765, 0.0587955" \
           );
         }
         rise_power (power_outputs_1) {
@@ -150,13 +150,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0630624, 0.0629564, 0.0628015, 0.0626563, 0.0626111, 0.0626496, 0.0626916", \
-            "0.0628404, 0.0627348, 0.0625675, 0.0624126, 0.0623668, 0.0624095, 0.0624544", \
-            "0.0624658, 0.0623578, 0.0621862, 0.0620255, 0.0619745, 0.0620156, 0.062061", \
-            "0.0619095, 0.0618006, 0.0616255, 0.061453, 0.0613932, 0.0614301, 0.0614735", \
-            "0.0621545, 0.0620363, 0.061851, 0.0616586, 0.0615802, 0.0616038, 0.0616355", \
-            "0.068238, 0.0681409, 0.0679858, 0.0678255, 0.0677765, 0.067823, 0.0678664", \
-            "0.0923958, 0.0923022, 0.09213, 0.0919362, 0.0918199, 0.0918084, 0.0918217" \
+            "0.0630867, 0.0629838, 0.0628291, 0.062681, 0.06263, 0.0626672, 0.062707", \
+            "0.0628637, 0.0627596, 0.0625939, 0.0624363, 0.062386, 0.0624247, 0.0624686", \
+            "0.0624843, 0.0623792, 0.0622102, 0.0620453, 0.0619885, 0.062028, 0.0620717", \
+            "0.0619239, 0.0618154, 0.0616416, 0.0614696, 0.0614036, 0.0614374, 0.0614791", \
+            "0.06217, 0.0620566, 0.0618705, 0.0616737, 0.0615943, 0.0616185, 0.0616473", \
+            "0.0682667, 0.0681703, 0.0680148, 0.067854, 0.067799, 0.0678418, 0.0678806", \
+            "0.0924481, 0.0923444, 0.0921693, 0.0919673, 0.0918414, 0.091829, 0.0918589" \
           );
         }
       }
@@ -171,13 +171,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0325867, 0.0326691, 0.0328924, 0.033286, 0.0336089, 0.0337772, 0.0338301", \
-            "0.0324313, 0.0325093, 0.0327277, 0.033096, 0.0334215, 0.0335907, 0.0336428", \
-            "0.032119, 0.0321924, 0.0323904, 0.0327271, 0.033044, 0.0332177, 0.033273", \
-            "0.0321716, 0.0322107, 0.0323528, 0.0326456, 0.0329833, 0.0332044, 0.0332883", \
-            "0.034727, 0.034704, 0.0347215, 0.0348763, 0.035167, 0.0354346, 0.0355679", \
-            "0.0446876, 0.0445716, 0.0444255, 0.0443604, 0.0444747, 0.0447015, 0.044881", \
-            "0.0756189, 0.0753694, 0.0749482, 0.0744558, 0.0741351, 0.0740795, 0.0741784" \
+            "0.0325941, 0.0326759, 0.0328963, 0.0332898, 0.0336117, 0.0337784, 0.0338306", \
+            "0.032437, 0.0325185, 0.0327363, 0.0331, 0.0334245, 0.0335916, 0.0336439", \
+            "0.0321221, 0.0321928, 0.0323973, 0.0327309, 0.033048, 0.0332212, 0.0332766", \
+            "0.0321769, 0.0322232, 0.0323644, 0.0326539, 0.0329891, 0.0332099, 0.0332946", \
+            "0.034745, 0.0347189, 0.0347377, 0.0348905, 0.0351777, 0.035451, 0.0355811", \
+            "0.0447093, 0.0445919, 0.0444448, 0.0443766, 0.0444892, 0.0447178, 0.044894", \
+            "0.0756702, 0.0754133, 0.0749861, 0.0744961, 0.0741597, 0.074106, 0.0742109" \
           );
         }
         rise_power (power_outputs_1) {
@@ -188,13 +188,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.00362259, 0.00365629, 0.00376775, 0.00396808, 0.0041247, 0.0041931, 0.0042262", \
-            "0.00342972, 0.00346375, 0.00357459, 0.00377595, 0.00393462, 0.00400354, 0.00403501", \
-            "0.00280247, 0.0028353, 0.00294115, 0.00314096, 0.0033068, 0.00337832, 0.00341166", \
-            "0.00209103, 0.0021136, 0.00219566, 0.00235852, 0.00253005, 0.00262508, 0.00266795", \
-            "0.00362344, 0.00357903, 0.00352939, 0.00353448, 0.00362296, 0.00372524, 0.00379015", \
-            "0.0128299, 0.0126982, 0.0124813, 0.0122154, 0.0120078, 0.0119386, 0.0119497", \
-            "0.0436181, 0.0433766, 0.0429439, 0.0422954, 0.0414927, 0.0408134, 0.0404474" \
+            "0.00363015, 0.0036621, 0.00377085, 0.00397055, 0.00412597, 0.00419365, 0.00422672", \
+            "0.00343793, 0.00347023, 0.00357953, 0.00378002, 0.00393773, 0.00400538, 0.00403742", \
+            "0.00281363, 0.00284482, 0.00295172, 0.00314844, 0.00331078, 0.00338149, 0.00341318", \
+            "0.00210623, 0.00212885, 0.00220759, 0.00236812, 0.00253943, 0.00263428, 0.00267602", \
+            "0.00363712, 0.00358999, 0.00354172, 0.00354573, 0.0036307, 0.00373213, 0.00379609", \
+            "0.0128495, 0.0127195, 0.0125044, 0.0122323, 0.0120228, 0.0119539, 0.0119663", \
+            "0.0436776, 0.0434335, 0.0430039, 0.0423555, 0.0415438, 0.0408488, 0.0404958" \
           );
         }
       }
@@ -209,13 +209,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0299473, 0.0299821, 0.0301212, 0.0304352, 0.0307724, 0.0309839, 0.0310659", \
-            "0.0295806, 0.0296175, 0.0297569, 0.0300495, 0.0303858, 0.0305972, 0.0306794", \
-            "0.0290045, 0.0290396, 0.0291782, 0.0294644, 0.0297891, 0.0299981, 0.0300794", \
-            "0.0283802, 0.0284126, 0.0285517, 0.028837, 0.0291538, 0.0293586, 0.0294386", \
-            "0.0289399, 0.0289706, 0.0290991, 0.0293694, 0.0296776, 0.0298805, 0.0299608", \
-            "0.0357594, 0.0357614, 0.035833, 0.0360504, 0.0363449, 0.0365618, 0.0366594", \
-            "0.0631879, 0.0631267, 0.0630821, 0.0631605, 0.0633678, 0.0635883, 0.0637256" \
+            "0.0299533, 0.0299898, 0.0301301, 0.0304411, 0.0307766, 0.0309874, 0.0310691", \
+            "0.0295889, 0.0296267, 0.0297662, 0.0300572, 0.0303925, 0.030602, 0.0306837", \
+            "0.0290123, 0.0290492, 0.0291881, 0.029472, 0.0297951, 0.0300028, 0.0300838", \
+            "0.0283878, 0.0284253, 0.0285624, 0.0288452, 0.029162, 0.0293664, 0.029446", \
+            "0.0289508, 0.0289821, 0.0291114, 0.0293808, 0.0296885, 0.0298916, 0.0299718", \
+            "0.0357874, 0.0357843, 0.0358523, 0.0360683, 0.0363617, 0.0365776, 0.0366729", \
+            "0.0632519, 0.0631887, 0.0631405, 0.0632144, 0.0634108, 0.0636303, 0.0637838" \
           );
         }
         rise_power (power_outputs_1) {
@@ -226,13 +226,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0695209, 0.0694209, 0.0692653, 0.0691219, 0.0690837, 0.0691279, 0.0691683", \
-            "0.0694076, 0.0693026, 0.0691366, 0.0689892, 0.0689515, 0.068997, 0.0690391", \
-            "0.069195, 0.0690881, 0.06892, 0.0687638, 0.068723, 0.0687691, 0.0688138", \
-            "0.0683549, 0.0682493, 0.0680753, 0.0679106, 0.0678603, 0.0679019, 0.0679429", \
-            "0.0674203, 0.0673077, 0.067125, 0.0669374, 0.066864, 0.0668935, 0.0669263", \
-            "0.0736637, 0.0735617, 0.0733979, 0.073223, 0.0731539, 0.0731878, 0.0732239", \
-            "0.100844, 0.100734, 0.100544, 0.100316, 0.100155, 0.100111, 0.100115" \
+            "0.0695396, 0.069441, 0.0692882, 0.0691406, 0.0690991, 0.0691409, 0.0691799", \
+            "0.0694249, 0.0693229, 0.0691593, 0.0690073, 0.0689651, 0.0690081, 0.0690492", \
+            "0.0692116, 0.0691088, 0.068941, 0.0687822, 0.0687366, 0.0687806, 0.0688245", \
+            "0.0683654, 0.0682611, 0.0680896, 0.0679214, 0.0678671, 0.0679065, 0.0679469", \
+            "0.0674377, 0.0673319, 0.0671501, 0.0669584, 0.0668796, 0.0669082, 0.06694", \
+            "0.0736935, 0.0735972, 0.0734321, 0.0732507, 0.0731783, 0.0732066, 0.0732431", \
+            "0.100887, 0.100774, 0.100584, 0.10035, 0.100183, 0.100137, 0.100147" \
           );
         }
       }
@@ -247,13 +247,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0422367, 0.0422599, 0.0423982, 0.0427561, 0.0431425, 0.0434208, 0.0435993", \
-            "0.0420233, 0.0420399, 0.0421708, 0.042498, 0.0428844, 0.0431621, 0.0433406", \
-            "0.0417329, 0.0417542, 0.0418781, 0.0421654, 0.0425484, 0.0428273, 0.0430074", \
-            "0.0418189, 0.0418279, 0.0419147, 0.0421639, 0.0425256, 0.042831, 0.0430305", \
-            "0.044356, 0.0443085, 0.0442879, 0.0443983, 0.0446853, 0.0450197, 0.0452613", \
-            "0.0547057, 0.0545843, 0.0544125, 0.0543125, 0.0543981, 0.0546616, 0.0549296", \
-            "0.0871796, 0.0869339, 0.0865218, 0.0860494, 0.085738, 0.0856875, 0.0858448" \
+            "0.0422449, 0.0422687, 0.0424047, 0.0427614, 0.0431462, 0.043423, 0.0436012", \
+            "0.042024, 0.0420497, 0.0421763, 0.0425017, 0.0428861, 0.0431621, 0.0433402", \
+            "0.0417331, 0.0417568, 0.0418813, 0.0421687, 0.0425506, 0.0428283, 0.0430078", \
+            "0.0418192, 0.0418308, 0.0419226, 0.042168, 0.0425299, 0.042835, 0.0430341", \
+            "0.0443709, 0.0443262, 0.0443017, 0.044411, 0.0446988, 0.0450323, 0.0452708", \
+            "0.0547262, 0.0545997, 0.05443, 0.054327, 0.0544133, 0.0546719, 0.0549411", \
+            "0.0872245, 0.0869787, 0.0865609, 0.0860811, 0.0857576, 0.085711, 0.0858743" \
           );
         }
         rise_power (power_outputs_1) {
@@ -264,13 +264,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "2.20452e-05, 6.83675e-05, 0.000211037, 0.000481951, 0.000736757, 0.000895051, 0.000987156", \
-            "-0.000569574, -0.000529178, -0.000400198, -0.000133841, 0.000120546, 0.000277253, 0.000367733", \
-            "-0.001883, -0.00184553, -0.00172973, -0.00147247, -0.00122245, -0.00106786, -0.000984345", \
-            "-0.00352942, -0.00350174, -0.00340462, -0.00318782, -0.00294294, -0.00277933, -0.00269202", \
-            "-0.00302676, -0.00305417, -0.00306304, -0.00297992, -0.00280341, -0.00263398, -0.00253329", \
-            "0.00568313, 0.0055652, 0.00537742, 0.00516563, 0.00505314, 0.00507907, 0.00514115", \
-            "0.0377429, 0.0375107, 0.0370971, 0.0364874, 0.0357464, 0.0351838, 0.0349082" \
+            "2.87066e-05, 7.44707e-05, 0.000215156, 0.000484808, 0.000737406, 0.000895203, 0.000987173", \
+            "-0.000557344, -0.000520698, -0.00039271, -0.000130648, 0.000122684, 0.000278984, 0.000369076", \
+            "-0.00187366, -0.00183813, -0.00171948, -0.00146777, -0.00121781, -0.00106556, -0.000981565", \
+            "-0.0035226, -0.00349547, -0.00339865, -0.00318318, -0.00293886, -0.00277626, -0.0026881", \
+            "-0.00301656, -0.0030437, -0.00305466, -0.00297381, -0.00279909, -0.00263001, -0.00252951", \
+            "0.00569996, 0.00558295, 0.0053946, 0.00517934, 0.00506495, 0.00509061, 0.00515513", \
+            "0.0377998, 0.0375673, 0.0371571, 0.0365467, 0.0357991, 0.0352205, 0.0349607" \
           );
         }
       }
@@ -288,13 +288,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.553085, 0.574655, 0.620836, 0.715565, 0.918256, 1.40213, 2.63495", \
-            "0.556976, 0.57858, 0.624724, 0.719489, 0.922173, 1.40599, 2.63882", \
-            "0.567692, 0.589293, 0.635472, 0.730182, 0.932873, 1.41689, 2.64988", \
-            "0.610149, 0.631751, 0.677922, 0.772591, 0.975264, 1.4592, 2.69249", \
-            "0.744495, 0.766117, 0.812307, 0.907131, 1.11004, 1.59391, 2.82732", \
-            "1.02577, 1.04766, 1.09435, 1.19002, 1.39382, 1.87893, 3.11252", \
-            "1.59734, 1.62106, 1.67091, 1.77149, 1.98141, 2.46825, 3.69993" \
+            "0.55315, 0.574811, 0.620984, 0.715707, 0.918409, 1.40224, 2.63522", \
+            "0.557077, 0.578742, 0.624875, 0.719615, 0.922315, 1.40609, 2.63908", \
+            "0.567781, 0.589499, 0.635598, 0.730311, 0.932984, 1.41675, 2.64978", \
+            "0.610235, 0.63189, 0.678018, 0.772722, 0.975415, 1.45931, 2.69229", \
+            "0.744455, 0.766104, 0.812248, 0.907089, 1.11002, 1.594, 2.82696", \
+            "1.02554, 1.04746, 1.09407, 1.18975, 1.39369, 1.87875, 3.11238", \
+            "1.5968, 1.62048, 1.67038, 1.77105, 1.98115, 2.46784, 3.69968" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -305,13 +305,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.659089, 0.680755, 0.723482, 0.803458, 0.969366, 1.37302, 2.40684", \
-            "0.660869, 0.682621, 0.725334, 0.805297, 0.971337, 1.37479, 2.40795", \
-            "0.67049, 0.692159, 0.734869, 0.814863, 0.980877, 1.38441, 2.41808", \
-            "0.702256, 0.724077, 0.766708, 0.846709, 1.01273, 1.41627, 2.44957", \
-            "0.772288, 0.794055, 0.836939, 0.91705, 1.08313, 1.48698, 2.51937", \
-            "0.848875, 0.869427, 0.910263, 0.988647, 1.15403, 1.55645, 2.59089", \
-            "0.848988, 0.870029, 0.912043, 0.992182, 1.15997, 1.56707, 2.6004" \
+            "0.659357, 0.680965, 0.723723, 0.803786, 0.96977, 1.37331, 2.40679", \
+            "0.661171, 0.682799, 0.725523, 0.805622, 0.971608, 1.37512, 2.40818", \
+            "0.670675, 0.692297, 0.735026, 0.815108, 0.981065, 1.38472, 2.41784", \
+            "0.702463, 0.724074, 0.766811, 0.8469, 1.01289, 1.41651, 2.44966", \
+            "0.772319, 0.794084, 0.83697, 0.917147, 1.08323, 1.48669, 2.51982", \
+            "0.848842, 0.869339, 0.910259, 0.988698, 1.15404, 1.55642, 2.59045", \
+            "0.848593, 0.8696, 0.911658, 0.99188, 1.1596, 1.56654, 2.6" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -322,13 +322,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0649572, 0.0817796, 0.120054, 0.210925, 0.441579, 1.05785, 2.67569", \
-            "0.0650579, 0.081795, 0.120264, 0.210939, 0.441768, 1.05794, 2.67537", \
-            "0.0649222, 0.0818799, 0.120121, 0.210937, 0.441563, 1.05788, 2.67681", \
-            "0.0649843, 0.0817604, 0.120222, 0.210972, 0.441798, 1.05786, 2.67722", \
-            "0.065566, 0.082267, 0.12069, 0.21118, 0.441907, 1.05812, 2.67721", \
-            "0.066424, 0.08368, 0.122375, 0.213169, 0.443077, 1.05955, 2.67721", \
-            "0.075908, 0.093806, 0.133755, 0.224937, 0.451992, 1.05954, 2.67638" \
+            "0.0649365, 0.0817381, 0.120202, 0.210903, 0.441543, 1.0581, 2.67716", \
+            "0.0650111, 0.0817865, 0.120316, 0.2109, 0.44166, 1.05796, 2.67726", \
+            "0.0649316, 0.0818972, 0.120246, 0.210944, 0.441388, 1.05778, 2.67727", \
+            "0.0649635, 0.0817708, 0.120363, 0.211001, 0.441685, 1.05805, 2.67666", \
+            "0.065566, 0.082354, 0.120739, 0.211425, 0.441816, 1.05816, 2.67689", \
+            "0.066432, 0.083603, 0.122443, 0.213254, 0.443103, 1.05945, 2.67731", \
+            "0.075851, 0.093834, 0.133964, 0.225036, 0.45224, 1.05933, 2.67623" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -339,13 +339,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0872212, 0.102851, 0.137108, 0.214254, 0.429824, 1.03065, 2.6082", \
-            "0.0874524, 0.103335, 0.137033, 0.214293, 0.430378, 1.02983, 2.60371", \
-            "0.0870439, 0.103181, 0.136979, 0.21419, 0.429942, 1.03016, 2.6064", \
-            "0.087657, 0.10331, 0.136911, 0.214334, 0.430209, 1.03004, 2.60066", \
-            "0.088204, 0.103965, 0.137473, 0.214776, 0.430328, 1.03174, 2.60182", \
-            "0.081465, 0.096823, 0.131081, 0.210143, 0.428391, 1.02859, 2.60874", \
-            "0.08391, 0.100071, 0.134671, 0.214635, 0.433544, 1.03561, 2.60054" \
+            "0.0872216, 0.103257, 0.136842, 0.214075, 0.430126, 1.03012, 2.60451", \
+            "0.0871259, 0.103001, 0.13667, 0.214236, 0.4302, 1.03053, 2.60136", \
+            "0.0868885, 0.103121, 0.136931, 0.214195, 0.429856, 1.03034, 2.6018", \
+            "0.087225, 0.103073, 0.136835, 0.214268, 0.430091, 1.02999, 2.60261", \
+            "0.088185, 0.104006, 0.137734, 0.214672, 0.430251, 1.0303, 2.60177", \
+            "0.081334, 0.096925, 0.130941, 0.210311, 0.428106, 1.02961, 2.60475", \
+            "0.083937, 0.100046, 0.13479, 0.214816, 0.433431, 1.03383, 2.60081" \
           );
         }
       }
@@ -363,13 +363,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.231826, 0.253255, 0.299192, 0.392833, 0.593325, 1.07506, 2.30613", \
-            "0.234865, 0.256242, 0.302199, 0.395896, 0.596414, 1.07819, 2.30921", \
-            "0.245912, 0.267282, 0.31304, 0.40662, 0.607204, 1.08895, 2.31998", \
-            "0.284939, 0.305727, 0.350611, 0.443731, 0.644777, 1.12711, 2.3589", \
-            "0.354336, 0.375932, 0.422765, 0.521369, 0.728504, 1.21255, 2.44434", \
-            "0.438663, 0.462478, 0.511653, 0.612171, 0.825193, 1.32371, 2.56294", \
-            "0.494779, 0.524198, 0.586116, 0.703279, 0.937594, 1.45392, 2.70588" \
+            "0.231837, 0.253348, 0.29927, 0.392925, 0.593408, 1.07498, 2.30606", \
+            "0.23488, 0.256307, 0.302293, 0.395976, 0.596483, 1.07809, 2.30933", \
+            "0.245963, 0.267316, 0.31309, 0.406661, 0.607244, 1.08895, 2.32024", \
+            "0.285014, 0.305863, 0.350668, 0.443792, 0.644856, 1.12711, 2.35858", \
+            "0.354305, 0.375907, 0.422765, 0.521404, 0.728541, 1.21252, 2.44451", \
+            "0.438539, 0.462351, 0.511552, 0.612086, 0.825188, 1.32369, 2.56272", \
+            "0.49378, 0.524343, 0.585543, 0.702958, 0.937344, 1.45388, 2.70572" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -380,13 +380,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.225906, 0.243348, 0.279991, 0.354483, 0.517528, 0.919386, 1.95166", \
-            "0.229245, 0.246709, 0.283351, 0.357827, 0.520931, 0.922983, 1.95505", \
-            "0.239911, 0.257366, 0.293956, 0.368455, 0.531603, 0.933596, 1.96581", \
-            "0.280903, 0.298237, 0.334565, 0.408808, 0.572012, 0.974263, 2.00656", \
-            "0.388699, 0.407168, 0.445509, 0.522764, 0.688449, 1.09092, 2.1234", \
-            "0.577779, 0.600803, 0.646999, 0.734168, 0.909562, 1.32027, 2.35512", \
-            "0.928714, 0.958788, 1.01968, 1.13292, 1.33664, 1.77588, 2.84301" \
+            "0.225913, 0.243389, 0.280041, 0.354512, 0.517605, 0.919497, 1.95141", \
+            "0.229262, 0.246733, 0.283391, 0.357883, 0.520992, 0.922867, 1.9549", \
+            "0.239908, 0.25739, 0.293983, 0.368472, 0.53161, 0.933531, 1.96547", \
+            "0.28092, 0.298281, 0.334628, 0.408852, 0.572071, 0.974143, 2.00629", \
+            "0.388579, 0.407071, 0.445473, 0.522768, 0.688363, 1.09075, 2.12295", \
+            "0.577486, 0.600503, 0.646764, 0.734029, 0.909482, 1.32002, 2.35458", \
+            "0.92837, 0.958388, 1.01941, 1.13267, 1.33642, 1.77566, 2.84321" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -397,13 +397,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0593309, 0.076014, 0.114663, 0.206177, 0.438333, 1.05562, 2.67433", \
-            "0.0594136, 0.0760109, 0.114626, 0.206238, 0.438145, 1.05531, 2.67373", \
-            "0.0592322, 0.0759188, 0.11464, 0.206229, 0.43821, 1.05621, 2.6756", \
-            "0.058769, 0.0756601, 0.114679, 0.20645, 0.438559, 1.05556, 2.67525", \
-            "0.06655, 0.08407, 0.125038, 0.2195, 0.446643, 1.05734, 2.67375", \
-            "0.083941, 0.101024, 0.139312, 0.23079, 0.46219, 1.07848, 2.68016", \
-            "0.125883, 0.145861, 0.187146, 0.279392, 0.507088, 1.1073, 2.70617" \
+            "0.059397, 0.0761385, 0.114635, 0.206313, 0.438508, 1.05563, 2.67537", \
+            "0.0593881, 0.075997, 0.114649, 0.206197, 0.438231, 1.0558, 2.67486", \
+            "0.0592993, 0.075941, 0.11468, 0.206283, 0.438442, 1.05594, 2.67434", \
+            "0.0588671, 0.0758528, 0.114728, 0.206547, 0.438585, 1.05593, 2.67542", \
+            "0.066462, 0.084224, 0.125121, 0.219608, 0.446412, 1.05734, 2.67481", \
+            "0.083818, 0.100887, 0.139438, 0.230742, 0.462333, 1.07911, 2.68193", \
+            "0.125149, 0.145276, 0.187931, 0.279423, 0.507385, 1.10707, 2.70717" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -414,13 +414,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0596833, 0.0752776, 0.110516, 0.195771, 0.422228, 1.02722, 2.60558", \
-            "0.0595785, 0.075073, 0.11042, 0.195884, 0.422241, 1.02798, 2.60568", \
-            "0.0595966, 0.0750805, 0.110458, 0.195861, 0.422195, 1.02751, 2.60622", \
-            "0.0597944, 0.0750875, 0.110682, 0.196094, 0.422291, 1.02808, 2.60614", \
-            "0.06919, 0.08481, 0.120534, 0.204799, 0.426053, 1.02744, 2.60572", \
-            "0.09402, 0.111675, 0.150081, 0.231764, 0.447498, 1.04207, 2.60918", \
-            "0.13999, 0.162425, 0.210575, 0.302808, 0.510442, 1.1001, 2.64733" \
+            "0.0597746, 0.0752041, 0.110415, 0.195815, 0.421661, 1.027, 2.60183", \
+            "0.0597719, 0.0751874, 0.110521, 0.195809, 0.421673, 1.02724, 2.60259", \
+            "0.0597919, 0.0752231, 0.110487, 0.195811, 0.421718, 1.02699, 2.6024", \
+            "0.0597481, 0.0752663, 0.110671, 0.196071, 0.421787, 1.02693, 2.60259", \
+            "0.068925, 0.084775, 0.12066, 0.204902, 0.425752, 1.02709, 2.60127", \
+            "0.093984, 0.112006, 0.150136, 0.232007, 0.447182, 1.03966, 2.60439", \
+            "0.139985, 0.162652, 0.211232, 0.302201, 0.510548, 1.09897, 2.6477" \
           );
         }
       }
@@ -438,13 +438,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.522017, 0.543315, 0.588945, 0.682735, 0.884005, 1.3664, 2.59794", \
-            "0.52594, 0.547144, 0.592771, 0.686589, 0.887866, 1.37017, 2.60193", \
-            "0.540903, 0.562236, 0.60784, 0.701635, 0.902908, 1.38527, 2.61634", \
-            "0.591118, 0.612418, 0.658049, 0.751842, 0.953101, 1.43528, 2.66658", \
-            "0.739541, 0.760905, 0.806506, 0.900235, 1.1016, 1.58395, 2.8154", \
-            "1.03832, 1.06009, 1.10635, 1.20113, 1.40347, 1.88603, 3.11766", \
-            "1.60521, 1.6287, 1.67809, 1.7775, 1.9855, 2.4702, 3.69954" \
+            "0.522163, 0.54346, 0.589071, 0.682879, 0.884141, 1.36635, 2.59778", \
+            "0.525975, 0.547272, 0.592895, 0.686685, 0.88796, 1.37011, 2.60161", \
+            "0.541005, 0.562314, 0.607933, 0.701717, 0.902989, 1.38525, 2.61667", \
+            "0.591226, 0.61253, 0.658161, 0.751922, 0.953198, 1.43532, 2.66688", \
+            "0.739532, 0.760851, 0.806458, 0.900227, 1.10158, 1.58386, 2.8153", \
+            "1.0382, 1.05978, 1.10603, 1.20084, 1.40323, 1.88576, 3.11759", \
+            "1.60508, 1.62837, 1.67765, 1.7771, 1.9853, 2.46998, 3.69931" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -455,13 +455,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.709597, 0.731166, 0.773761, 0.853722, 1.01969, 1.42325, 2.45657", \
-            "0.715583, 0.737194, 0.779846, 0.859851, 1.02585, 1.42936, 2.46297", \
-            "0.730336, 0.75203, 0.794683, 0.874687, 1.04076, 1.44458, 2.47809", \
-            "0.756537, 0.778205, 0.820891, 0.900881, 1.06696, 1.47077, 2.50426", \
-            "0.80735, 0.829123, 0.871837, 0.951902, 1.11795, 1.52154, 2.55522", \
-            "0.896346, 0.916932, 0.957953, 1.03643, 1.20192, 1.60536, 2.63984", \
-            "0.942498, 0.963998, 1.00657, 1.08686, 1.25343, 1.65749, 2.69073" \
+            "0.709599, 0.73119, 0.773921, 0.853944, 1.01991, 1.42336, 2.45656", \
+            "0.715639, 0.737258, 0.78002, 0.860044, 1.02602, 1.42965, 2.46259", \
+            "0.730454, 0.752096, 0.794824, 0.874879, 1.04088, 1.4445, 2.47812", \
+            "0.756687, 0.778257, 0.820998, 0.901053, 1.0671, 1.47079, 2.50389", \
+            "0.807434, 0.829196, 0.872042, 0.952115, 1.11811, 1.52175, 2.55477", \
+            "0.896218, 0.916839, 0.957953, 1.03642, 1.20189, 1.60542, 2.63952", \
+            "0.942086, 0.963525, 1.0062, 1.08658, 1.2531, 1.65702, 2.6902" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -472,13 +472,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0612952, 0.07794, 0.116627, 0.207726, 0.438762, 1.05571, 2.67453", \
-            "0.0613469, 0.0779451, 0.11647, 0.207457, 0.438644, 1.05619, 2.67568", \
-            "0.0612202, 0.0780919, 0.116579, 0.207686, 0.438828, 1.05546, 2.67502", \
-            "0.0612724, 0.0780998, 0.116589, 0.207628, 0.439114, 1.05617, 2.67504", \
-            "0.061453, 0.078323, 0.116761, 0.207943, 0.438716, 1.05628, 2.67355", \
-            "0.064784, 0.081809, 0.120342, 0.210716, 0.440086, 1.05616, 2.6732", \
-            "0.075083, 0.092843, 0.132138, 0.222353, 0.448561, 1.05704, 2.67017" \
+            "0.0612563, 0.078034, 0.116538, 0.207618, 0.438909, 1.05599, 2.67561", \
+            "0.0612559, 0.0780365, 0.116597, 0.207652, 0.438924, 1.056, 2.67565", \
+            "0.0612659, 0.0780325, 0.116624, 0.207707, 0.438948, 1.05604, 2.67531", \
+            "0.0612682, 0.078006, 0.116672, 0.207721, 0.438799, 1.05594, 2.67577", \
+            "0.061531, 0.078253, 0.116824, 0.207938, 0.439115, 1.05615, 2.67546", \
+            "0.064857, 0.081797, 0.120488, 0.210831, 0.440186, 1.05606, 2.67558", \
+            "0.075043, 0.092804, 0.132212, 0.222543, 0.448888, 1.05694, 2.67165" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -489,13 +489,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0872679, 0.102936, 0.136554, 0.213656, 0.430209, 1.03146, 2.6044", \
-            "0.0869022, 0.103036, 0.136555, 0.214154, 0.430154, 1.02995, 2.60401", \
-            "0.0870682, 0.102694, 0.136679, 0.213827, 0.430344, 1.03161, 2.60733", \
-            "0.08648, 0.103206, 0.136659, 0.213874, 0.429685, 1.03083, 2.60673", \
-            "0.087523, 0.103745, 0.1372, 0.214613, 0.430208, 1.02994, 2.60654", \
-            "0.082367, 0.097771, 0.132058, 0.211105, 0.429704, 1.0312, 2.60435", \
-            "0.086459, 0.102675, 0.137422, 0.215331, 0.431992, 1.03246, 2.59995" \
+            "0.0870696, 0.102878, 0.136511, 0.213831, 0.429595, 1.03055, 2.60484", \
+            "0.0871026, 0.103059, 0.136484, 0.213704, 0.430015, 1.03079, 2.6016", \
+            "0.0871196, 0.10313, 0.136571, 0.213943, 0.430073, 1.02973, 2.60503", \
+            "0.087052, 0.103004, 0.136822, 0.214061, 0.430109, 1.03087, 2.60263", \
+            "0.087637, 0.103839, 0.137454, 0.214469, 0.429909, 1.03053, 2.60167", \
+            "0.082212, 0.098004, 0.131947, 0.211066, 0.428814, 1.03084, 2.60384", \
+            "0.086473, 0.102783, 0.137214, 0.215766, 0.431452, 1.03144, 2.60086" \
           );
         }
       }
@@ -513,13 +513,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.270629, 0.292043, 0.338176, 0.432835, 0.635176, 1.11871, 2.35126", \
-            "0.273131, 0.29474, 0.340924, 0.435555, 0.637892, 1.12148, 2.35417", \
-            "0.284789, 0.306258, 0.352405, 0.44699, 0.649393, 1.13297, 2.36578", \
-            "0.324358, 0.345813, 0.391389, 0.48557, 0.688105, 1.17205, 2.40457", \
-            "0.416624, 0.438431, 0.485592, 0.583423, 0.788371, 1.2731, 2.50627", \
-            "0.545779, 0.569339, 0.618043, 0.717634, 0.929565, 1.42762, 2.66588", \
-            "0.720132, 0.748667, 0.807116, 0.918373, 1.14435, 1.65154, 2.90179" \
+            "0.270561, 0.292152, 0.338283, 0.432911, 0.635285, 1.11867, 2.35131", \
+            "0.273219, 0.294824, 0.340955, 0.43561, 0.638, 1.12139, 2.35398", \
+            "0.284714, 0.306324, 0.352404, 0.447028, 0.649446, 1.13291, 2.36541", \
+            "0.32441, 0.345773, 0.391405, 0.485608, 0.688195, 1.172, 2.40483", \
+            "0.416475, 0.438422, 0.485556, 0.583414, 0.78842, 1.27319, 2.50637", \
+            "0.545732, 0.569167, 0.617846, 0.717496, 0.929525, 1.42742, 2.66551", \
+            "0.719066, 0.74845, 0.806522, 0.917935, 1.14404, 1.65122, 2.90162" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -530,13 +530,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.249211, 0.266674, 0.303281, 0.377833, 0.541012, 0.942929, 1.97455", \
-            "0.254251, 0.271699, 0.308311, 0.382857, 0.54606, 0.948023, 1.98012", \
-            "0.266524, 0.283959, 0.320559, 0.395116, 0.558292, 0.959944, 1.99143", \
-            "0.296637, 0.314018, 0.350484, 0.424808, 0.588126, 0.9901, 2.02113", \
-            "0.374319, 0.393231, 0.432381, 0.51016, 0.675778, 1.07814, 2.1106", \
-            "0.513361, 0.536821, 0.584785, 0.676236, 0.856495, 1.26794, 2.30095", \
-            "0.748208, 0.779057, 0.84181, 0.96032, 1.17584, 1.62683, 2.70156" \
+            "0.249255, 0.266734, 0.303366, 0.377891, 0.540991, 0.942878, 1.97475", \
+            "0.254278, 0.271743, 0.308382, 0.382931, 0.546045, 0.947936, 1.97921", \
+            "0.266528, 0.283987, 0.320604, 0.395131, 0.558337, 0.960133, 1.99202", \
+            "0.29668, 0.314037, 0.350491, 0.424836, 0.588083, 0.990124, 2.02157", \
+            "0.374217, 0.393161, 0.432367, 0.510188, 0.67573, 1.07801, 2.11031", \
+            "0.513093, 0.536512, 0.584527, 0.67611, 0.856387, 1.268, 2.30176", \
+            "0.748023, 0.778753, 0.841592, 0.960138, 1.1758, 1.62681, 2.70209" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -547,13 +547,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0632198, 0.0797861, 0.118235, 0.209246, 0.440867, 1.05781, 2.67608", \
-            "0.0630215, 0.0797665, 0.118119, 0.209299, 0.440946, 1.05719, 2.67535", \
-            "0.0631256, 0.0798518, 0.118132, 0.209364, 0.440888, 1.05724, 2.67724", \
-            "0.0628682, 0.0798082, 0.118244, 0.209498, 0.440994, 1.05775, 2.67692", \
-            "0.069261, 0.086632, 0.127067, 0.218177, 0.444481, 1.05844, 2.67628", \
-            "0.085088, 0.101102, 0.138995, 0.229832, 0.461298, 1.07672, 2.68203", \
-            "0.122188, 0.140098, 0.177806, 0.266065, 0.492104, 1.09531, 2.70389" \
+            "0.0631589, 0.079934, 0.1183, 0.209415, 0.440887, 1.05793, 2.676", \
+            "0.063201, 0.0799297, 0.118269, 0.209417, 0.440904, 1.05765, 2.67703", \
+            "0.0632207, 0.0799243, 0.118329, 0.209349, 0.440878, 1.05778, 2.67677", \
+            "0.0629798, 0.0796845, 0.118334, 0.209591, 0.4408, 1.05791, 2.67666", \
+            "0.06915, 0.086692, 0.12723, 0.218241, 0.444746, 1.05848, 2.67707", \
+            "0.084687, 0.101188, 0.138948, 0.229973, 0.461293, 1.07674, 2.68085", \
+            "0.121407, 0.139724, 0.178426, 0.266682, 0.492492, 1.09566, 2.70463" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -564,13 +564,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00128858, 0.00332088, 0.00855846, 0.0220565, 0.0568433, 0.146494" \
           );
           values ( \
-            "0.0598542, 0.0750818, 0.110447, 0.195823, 0.422075, 1.02805, 2.59889", \
-            "0.0596609, 0.0750685, 0.110498, 0.195847, 0.422104, 1.02825, 2.60315", \
-            "0.0597011, 0.0752926, 0.110498, 0.19565, 0.422233, 1.02606, 2.6011", \
-            "0.05993, 0.0753707, 0.110645, 0.195979, 0.42214, 1.02689, 2.59988", \
-            "0.068217, 0.084789, 0.120651, 0.204381, 0.425684, 1.02754, 2.60567", \
-            "0.092951, 0.111642, 0.152607, 0.237926, 0.452144, 1.04038, 2.60172", \
-            "0.13865, 0.163198, 0.213983, 0.312879, 0.528784, 1.11378, 2.653" \
+            "0.0597576, 0.0752186, 0.11054, 0.195816, 0.421586, 1.02699, 2.60192", \
+            "0.05977, 0.0752217, 0.110394, 0.195662, 0.421581, 1.02708, 2.59973", \
+            "0.0597572, 0.0751945, 0.11055, 0.195806, 0.421921, 1.02663, 2.60186", \
+            "0.0597876, 0.0752994, 0.110693, 0.195983, 0.421839, 1.02694, 2.59916", \
+            "0.068371, 0.08486, 0.120777, 0.204151, 0.425408, 1.02648, 2.60146", \
+            "0.092378, 0.111968, 0.152583, 0.238224, 0.451689, 1.03961, 2.60353", \
+            "0.139009, 0.162979, 0.214236, 0.312434, 0.528155, 1.11444, 2.65395" \
           );
         }
       }

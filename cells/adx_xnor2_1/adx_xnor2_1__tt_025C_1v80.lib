@@ -102,16 +102,16 @@ library ("adx_tt_025C_1v80") {
     pin ("A") {
       capacitance : 0.0154203;
       direction : "input";
-      fall_capacitance : 0.0152838;
-      rise_capacitance : 0.0155569;
+      fall_capacitance : 0.0152836;
+      rise_capacitance : 0.015557;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
     pin ("B") {
-      capacitance : 0.0152239;
+      capacitance : 0.015224;
       direction : "input";
       fall_capacitance : 0.0152153;
-      rise_capacitance : 0.0152326;
+      rise_capacitance : 0.0152327;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
@@ -133,13 +133,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.0375015, 0.0374662, 0.0374712, 0.0376094, 0.0379068, 0.0382165, 0.0384741", \
-            "0.0370754, 0.0370411, 0.0370456, 0.0371827, 0.0374588, 0.0377677, 0.0380249", \
-            "0.0361948, 0.0361591, 0.0361651, 0.0363028, 0.0365528, 0.0368587, 0.0371145", \
-            "0.0351422, 0.0351083, 0.0351016, 0.035232, 0.0354783, 0.0357791, 0.036032", \
-            "0.0347154, 0.0346689, 0.0346604, 0.0347767, 0.0350215, 0.0353199, 0.0355685", \
-            "0.0379855, 0.0379446, 0.0379376, 0.0380589, 0.0383127, 0.038608, 0.038845", \
-            "0.0513702, 0.0513119, 0.0512747, 0.0513465, 0.0515612, 0.0518312, 0.0520672" \
+            "0.0375162, 0.0374796, 0.0374859, 0.0376217, 0.0379182, 0.038225, 0.0384817", \
+            "0.0370959, 0.0370585, 0.037064, 0.0371995, 0.0374738, 0.03778, 0.0380355", \
+            "0.0362169, 0.036179, 0.0361837, 0.0363165, 0.0365689, 0.0368724, 0.0371263", \
+            "0.0351585, 0.0351172, 0.0351186, 0.0352472, 0.0354927, 0.0357915, 0.0360436", \
+            "0.0347269, 0.0346809, 0.0346734, 0.0347886, 0.0350368, 0.0353327, 0.0355778", \
+            "0.0380112, 0.0379681, 0.0379576, 0.038073, 0.038327, 0.0386207, 0.0388526", \
+            "0.0514116, 0.0513496, 0.0513052, 0.051372, 0.0515814, 0.0518531, 0.0520938" \
           );
         }
         rise_power (power_outputs_1) {
@@ -150,13 +150,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.0799222, 0.0797932, 0.0795887, 0.0793507, 0.0791718, 0.0791028, 0.0791198", \
-            "0.0795636, 0.0794328, 0.0792269, 0.0789798, 0.0787935, 0.0787275, 0.0787502", \
-            "0.0791096, 0.0789773, 0.078769, 0.0785166, 0.078326, 0.0782587, 0.0782861", \
-            "0.0786789, 0.0785449, 0.0783354, 0.0780766, 0.0778799, 0.0778094, 0.077836", \
-            "0.0789273, 0.0787875, 0.0785737, 0.0783014, 0.0780857, 0.0780036, 0.0780265", \
-            "0.0827281, 0.0825996, 0.0823944, 0.0821439, 0.0819576, 0.081903, 0.0819413", \
-            "0.0963371, 0.0962141, 0.0960241, 0.0957921, 0.0955974, 0.0955354, 0.0955738" \
+            "0.0799531, 0.0798261, 0.079622, 0.079383, 0.0791974, 0.0791232, 0.0791386", \
+            "0.0795914, 0.0794639, 0.0792566, 0.0790055, 0.0788183, 0.0787449, 0.0787685", \
+            "0.0791315, 0.0790039, 0.0787947, 0.0785429, 0.078347, 0.078273, 0.0783007", \
+            "0.078699, 0.0785697, 0.0783584, 0.0780985, 0.0778949, 0.077821, 0.0778469", \
+            "0.0789472, 0.0788144, 0.0786002, 0.0783267, 0.0781071, 0.0780189, 0.0780379", \
+            "0.0827605, 0.082635, 0.0824288, 0.0821759, 0.0819803, 0.0819244, 0.0819573", \
+            "0.0963758, 0.0962567, 0.0960703, 0.0958322, 0.095634, 0.0955666, 0.0956013" \
           );
         }
       }
@@ -171,13 +171,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.0413886, 0.0414529, 0.0416186, 0.0419354, 0.0423039, 0.0425533, 0.0426951", \
-            "0.0410936, 0.0411345, 0.0413008, 0.0416085, 0.0419577, 0.0422091, 0.0423525", \
-            "0.0407509, 0.0407885, 0.0409305, 0.0412235, 0.0415503, 0.0418087, 0.0419572", \
-            "0.0409393, 0.0409266, 0.0410124, 0.0412544, 0.0415825, 0.0418784, 0.0420629", \
-            "0.0431678, 0.0431265, 0.0431164, 0.0432306, 0.0434917, 0.043799, 0.0440265", \
-            "0.05029, 0.0501827, 0.0500627, 0.0500144, 0.0501346, 0.0503876, 0.0506524", \
-            "0.0688812, 0.0686716, 0.0683584, 0.0680363, 0.0678777, 0.0679204, 0.0680973" \
+            "0.0413946, 0.0414524, 0.041626, 0.0419413, 0.0423086, 0.042556, 0.0426969", \
+            "0.0410851, 0.0411393, 0.041306, 0.0416148, 0.0419637, 0.0422131, 0.0423552", \
+            "0.040753, 0.0407963, 0.0409435, 0.0412305, 0.0415564, 0.0418128, 0.0419606", \
+            "0.0409056, 0.0409254, 0.0410229, 0.0412622, 0.0415863, 0.0418862, 0.0420685", \
+            "0.0431865, 0.0431461, 0.0431366, 0.0432443, 0.0435046, 0.0438178, 0.0440418", \
+            "0.0503126, 0.0502038, 0.0500832, 0.0500326, 0.0501529, 0.0504054, 0.0506692", \
+            "0.068917, 0.0687026, 0.0683857, 0.0680603, 0.067896, 0.0679406, 0.0681224" \
           );
         }
         rise_power (power_outputs_1) {
@@ -188,13 +188,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.0041517, 0.00418101, 0.00428062, 0.00449106, 0.00472165, 0.00485789, 0.00491843", \
-            "0.00383581, 0.00386364, 0.00396143, 0.00417209, 0.00440632, 0.00454433, 0.00460407", \
-            "0.00315074, 0.00317791, 0.00327276, 0.00347618, 0.00371048, 0.00385566, 0.00391705", \
-            "0.00250977, 0.00253093, 0.00260783, 0.00277346, 0.00299399, 0.00316021, 0.00324117", \
-            "0.00356464, 0.00352807, 0.00349876, 0.00352202, 0.00363231, 0.00377974, 0.0038852", \
-            "0.00952121, 0.00941644, 0.00925569, 0.00907201, 0.00894442, 0.00892556, 0.00897596", \
-            "0.0272965, 0.0271069, 0.0267986, 0.026357, 0.025847, 0.0254293, 0.0252028" \
+            "0.00416075, 0.00418799, 0.00428648, 0.00449545, 0.00472294, 0.00485877, 0.00491899", \
+            "0.00384708, 0.00387261, 0.00396983, 0.00417928, 0.00441022, 0.0045477, 0.00460715", \
+            "0.00316434, 0.00319075, 0.00328234, 0.00348573, 0.00371721, 0.00386119, 0.00392317", \
+            "0.00252268, 0.00254249, 0.00261891, 0.00278388, 0.0030044, 0.00316836, 0.00324848", \
+            "0.00358194, 0.00354361, 0.0035128, 0.00353561, 0.00364404, 0.00378718, 0.00389209", \
+            "0.00954117, 0.00943645, 0.00927624, 0.00909066, 0.00896048, 0.00893787, 0.0089866", \
+            "0.0273334, 0.0271461, 0.0268398, 0.0263967, 0.0258782, 0.0254577, 0.0252348" \
           );
         }
       }
@@ -209,13 +209,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.0379711, 0.0379754, 0.0380508, 0.0382713, 0.0386125, 0.0389043, 0.0390904", \
-            "0.0375263, 0.0375271, 0.0376045, 0.0378246, 0.0381475, 0.0384388, 0.0386246", \
-            "0.0369152, 0.0369048, 0.0369818, 0.0371985, 0.0375101, 0.0377988, 0.0379831", \
-            "0.0362979, 0.0362954, 0.0363722, 0.0365907, 0.0368986, 0.0371833, 0.0373658", \
-            "0.036549, 0.0365547, 0.0366198, 0.0368325, 0.0371365, 0.0374149, 0.0375942", \
-            "0.0405576, 0.0405415, 0.0405829, 0.0407581, 0.0410452, 0.0413238, 0.0415118", \
-            "0.0554737, 0.0554147, 0.0553782, 0.0554652, 0.055698, 0.0559656, 0.0561687" \
+            "0.037981, 0.0379833, 0.0380615, 0.0382781, 0.0386189, 0.038909, 0.0390943", \
+            "0.0375347, 0.0375374, 0.0376143, 0.0378306, 0.0381551, 0.0384446, 0.0386295", \
+            "0.036912, 0.0369163, 0.036993, 0.0372091, 0.037518, 0.0378059, 0.0379893", \
+            "0.0363071, 0.0363098, 0.0363866, 0.0366009, 0.0369101, 0.0371927, 0.0373737", \
+            "0.0365628, 0.0365649, 0.0366375, 0.0368476, 0.0371498, 0.0374267, 0.0376048", \
+            "0.0405795, 0.0405646, 0.0406056, 0.0407794, 0.0410632, 0.0413416, 0.041528", \
+            "0.0555244, 0.0554565, 0.0554182, 0.0555028, 0.0557308, 0.0559968, 0.0561994" \
           );
         }
         rise_power (power_outputs_1) {
@@ -226,13 +226,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.0886458, 0.0885171, 0.088316, 0.0880829, 0.0879091, 0.0878526, 0.0878783", \
-            "0.0884433, 0.0883134, 0.0881081, 0.087866, 0.0876913, 0.0876366, 0.0876657", \
-            "0.0881192, 0.0879899, 0.0877822, 0.0875349, 0.087355, 0.0872987, 0.0873314", \
-            "0.0873005, 0.0871695, 0.0869606, 0.086708, 0.0865203, 0.0864599, 0.0864928", \
-            "0.0862098, 0.0860785, 0.0858659, 0.0855989, 0.0853882, 0.085315, 0.0853398", \
-            "0.089305, 0.0891787, 0.0889737, 0.0887213, 0.0885278, 0.088468, 0.088502", \
-            "0.104165, 0.104043, 0.103844, 0.103591, 0.10336, 0.103273, 0.103299" \
+            "0.0886711, 0.088543, 0.0883428, 0.08811, 0.0879288, 0.08787, 0.0878945", \
+            "0.0884654, 0.0883374, 0.0881337, 0.0878891, 0.0877109, 0.0876525, 0.0876791", \
+            "0.088141, 0.0880111, 0.0878071, 0.087558, 0.087373, 0.0873142, 0.087345", \
+            "0.0873151, 0.0871853, 0.086978, 0.0867241, 0.0865319, 0.0864682, 0.0864991", \
+            "0.0862345, 0.0861071, 0.0858936, 0.0856283, 0.0854133, 0.0853378, 0.0853612", \
+            "0.0893365, 0.0892083, 0.0890015, 0.0887476, 0.0885504, 0.0884857, 0.0885135", \
+            "0.104211, 0.104089, 0.103891, 0.103635, 0.103399, 0.103307, 0.103325" \
           );
         }
       }
@@ -247,13 +247,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.0542069, 0.054192, 0.0542494, 0.0544707, 0.0548344, 0.0551504, 0.0553728", \
-            "0.0538969, 0.0538827, 0.0539359, 0.0541459, 0.054498, 0.0548144, 0.0550366", \
-            "0.0535844, 0.053564, 0.0536202, 0.0538172, 0.0541441, 0.0544619, 0.0546868", \
-            "0.0537588, 0.0537262, 0.0537455, 0.0539074, 0.0542062, 0.0545378, 0.054786", \
-            "0.0559666, 0.0558983, 0.0558359, 0.0558875, 0.0561058, 0.0564342, 0.0567167", \
-            "0.0633943, 0.063268, 0.0631018, 0.0629914, 0.0630562, 0.0632994, 0.0635907", \
-            "0.0829732, 0.0827528, 0.0824243, 0.0820737, 0.0818675, 0.0818799, 0.0820813" \
+            "0.0542159, 0.0542013, 0.0542569, 0.0544776, 0.05484, 0.055154, 0.0553749", \
+            "0.0539012, 0.0538878, 0.0539454, 0.0541511, 0.0545016, 0.0548165, 0.0550376", \
+            "0.0535921, 0.0535761, 0.0536265, 0.0538252, 0.054149, 0.0544647, 0.054689", \
+            "0.0537515, 0.053727, 0.0537527, 0.0539158, 0.0542098, 0.0545425, 0.0547888", \
+            "0.055987, 0.0559212, 0.0558548, 0.0559034, 0.0561191, 0.0564483, 0.0567287", \
+            "0.0634192, 0.0632887, 0.0631228, 0.0630083, 0.063077, 0.0633231, 0.0636093", \
+            "0.0830028, 0.0827822, 0.0824534, 0.0820918, 0.0818891, 0.0818981, 0.0820992" \
           );
         }
         rise_power (power_outputs_1) {
@@ -264,13 +264,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "-0.000888078, -0.000853221, -0.000724463, -0.000455069, -0.000134826, 9.40846e-05, 0.000233688", \
-            "-0.00173348, -0.00170277, -0.00158864, -0.001331, -0.00101199, -0.000783543, -0.000645461", \
-            "-0.00325413, -0.00322335, -0.00311786, -0.00287163, -0.00255757, -0.00233029, -0.00219374", \
-            "-0.00491671, -0.00489597, -0.0048083, -0.00459766, -0.00430781, -0.00407073, -0.00392296", \
-            "-0.00489021, -0.00491226, -0.00490881, -0.0048169, -0.00461469, -0.00439243, -0.0042247", \
-            "0.000427024, 0.00033215, 0.000200131, 8.12416e-05, 4.90932e-05, 0.000133954, 0.000262489", \
-            "0.0187223, 0.0185407, 0.0182447, 0.017834, 0.0173795, 0.01705, 0.016917" \
+            "-0.000880013, -0.000845598, -0.0007184, -0.000451505, -0.000132799, 9.5152e-05, 0.00023426", \
+            "-0.00172527, -0.00169254, -0.00158124, -0.00132616, -0.00100892, -0.000781247, -0.000643835", \
+            "-0.00324148, -0.00321012, -0.00310529, -0.0028615, -0.00255244, -0.00232551, -0.00218967", \
+            "-0.00490978, -0.00488757, -0.00480153, -0.00459286, -0.00430305, -0.00406689, -0.00392002", \
+            "-0.00487731, -0.00489644, -0.0048951, -0.00480852, -0.00460945, -0.00438685, -0.00422002", \
+            "0.000444161, 0.000351743, 0.000218904, 9.20201e-05, 5.86262e-05, 0.000142264, 0.000269263", \
+            "0.0187536, 0.0185722, 0.0182787, 0.0178664, 0.0174049, 0.0170713, 0.0169457" \
           );
         }
       }
@@ -288,13 +288,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.334648, 0.345649, 0.366734, 0.405835, 0.479137, 0.625895, 0.945345", \
-            "0.337089, 0.348073, 0.369169, 0.408308, 0.481583, 0.62832, 0.947827", \
-            "0.34336, 0.354334, 0.375394, 0.414513, 0.487797, 0.634544, 0.953979", \
-            "0.362387, 0.373398, 0.394471, 0.433568, 0.506849, 0.653588, 0.973017", \
-            "0.411782, 0.422696, 0.443806, 0.482894, 0.556229, 0.703033, 1.02243", \
-            "0.50412, 0.514941, 0.53597, 0.575122, 0.648779, 0.795849, 1.11547", \
-            "0.659559, 0.670556, 0.692017, 0.731773, 0.806076, 0.953706, 1.27323" \
+            "0.334704, 0.345693, 0.366803, 0.40592, 0.479232, 0.625992, 0.945393", \
+            "0.337175, 0.34814, 0.369242, 0.408364, 0.481674, 0.62843, 0.947845", \
+            "0.343375, 0.354385, 0.375481, 0.414585, 0.487895, 0.634636, 0.954032", \
+            "0.362433, 0.373425, 0.394517, 0.433622, 0.506931, 0.653667, 0.973129", \
+            "0.41171, 0.422724, 0.443784, 0.482881, 0.556252, 0.703064, 1.02251", \
+            "0.504099, 0.51496, 0.535928, 0.575025, 0.64871, 0.795811, 1.11528", \
+            "0.659406, 0.670499, 0.691883, 0.73159, 0.805939, 0.95363, 1.27316" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -305,13 +305,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.401177, 0.4119, 0.431595, 0.4663, 0.530097, 0.662425, 0.958948", \
-            "0.402478, 0.413186, 0.432895, 0.46761, 0.531382, 0.663745, 0.960274", \
-            "0.407866, 0.41857, 0.438297, 0.473025, 0.536813, 0.669212, 0.96602", \
-            "0.423257, 0.43398, 0.45371, 0.488436, 0.552229, 0.684684, 0.981455", \
-            "0.455785, 0.46647, 0.486228, 0.520971, 0.584744, 0.71721, 1.01393", \
-            "0.500399, 0.51091, 0.530304, 0.564691, 0.628609, 0.76123, 1.058", \
-            "0.553261, 0.563259, 0.581883, 0.615432, 0.678648, 0.810954, 1.10701" \
+            "0.40132, 0.412022, 0.43177, 0.46651, 0.53032, 0.662605, 0.959281", \
+            "0.402603, 0.413296, 0.433007, 0.467762, 0.531584, 0.663919, 0.960604", \
+            "0.407994, 0.418684, 0.438382, 0.473164, 0.536977, 0.669261, 0.966011", \
+            "0.423414, 0.434097, 0.453812, 0.488584, 0.552359, 0.684752, 0.98149", \
+            "0.45584, 0.466529, 0.486309, 0.521075, 0.584859, 0.717194, 1.01377", \
+            "0.500433, 0.5109, 0.530343, 0.564751, 0.628638, 0.761264, 1.05806", \
+            "0.553169, 0.56317, 0.581859, 0.615409, 0.678625, 0.810933, 1.10698" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -322,13 +322,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.0397044, 0.0480045, 0.0646576, 0.0993784, 0.175443, 0.350493, 0.760936", \
-            "0.0397238, 0.0479391, 0.0646121, 0.0994042, 0.17544, 0.350436, 0.760822", \
-            "0.0398376, 0.0480174, 0.0646213, 0.0994402, 0.175335, 0.350472, 0.761088", \
-            "0.039772, 0.0480487, 0.0646839, 0.0994099, 0.175415, 0.350425, 0.761121", \
-            "0.0398752, 0.0481652, 0.06482, 0.0995631, 0.175527, 0.350499, 0.761171", \
-            "0.039373, 0.047662, 0.064575, 0.099675, 0.175916, 0.35084, 0.761669", \
-            "0.040722, 0.049378, 0.06644, 0.101572, 0.17739, 0.351452, 0.762064" \
+            "0.0397282, 0.047978, 0.0647473, 0.0994022, 0.175515, 0.350401, 0.760924", \
+            "0.0397522, 0.047974, 0.0647332, 0.0994554, 0.175491, 0.350408, 0.760861", \
+            "0.0397123, 0.0480049, 0.0647466, 0.0994571, 0.175491, 0.350439, 0.761141", \
+            "0.0397701, 0.0480003, 0.0647536, 0.0994642, 0.175506, 0.35042, 0.761303", \
+            "0.0399053, 0.0481736, 0.0649072, 0.0996032, 0.175551, 0.350454, 0.761324", \
+            "0.039348, 0.047702, 0.06461, 0.099574, 0.176028, 0.350797, 0.761632", \
+            "0.040797, 0.049416, 0.066523, 0.101586, 0.17734, 0.351192, 0.761696" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -339,13 +339,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.0529009, 0.0615101, 0.0783109, 0.111467, 0.189729, 0.382453, 0.838158", \
-            "0.0528921, 0.061441, 0.0783379, 0.111701, 0.189713, 0.382401, 0.838104", \
-            "0.0528989, 0.0614401, 0.0781764, 0.111395, 0.189599, 0.383066, 0.838949", \
-            "0.0528106, 0.0614231, 0.0782748, 0.111546, 0.189771, 0.382331, 0.839425", \
-            "0.0532001, 0.0614472, 0.0783146, 0.111647, 0.189567, 0.382521, 0.839023", \
-            "0.051482, 0.059913, 0.07677, 0.11082, 0.189478, 0.382449, 0.838474", \
-            "0.048821, 0.057095, 0.073711, 0.108286, 0.187944, 0.382274, 0.837851" \
+            "0.0528748, 0.0615589, 0.0782449, 0.111564, 0.189551, 0.382392, 0.838414", \
+            "0.0529152, 0.0615464, 0.078092, 0.111558, 0.189581, 0.382225, 0.837733", \
+            "0.0527537, 0.0615575, 0.078208, 0.111592, 0.189597, 0.382465, 0.838438", \
+            "0.0528149, 0.061522, 0.0782721, 0.111533, 0.189664, 0.382392, 0.838619", \
+            "0.0530737, 0.0617121, 0.0784475, 0.111716, 0.189756, 0.382436, 0.838347", \
+            "0.051452, 0.060052, 0.076625, 0.110782, 0.189477, 0.382357, 0.838496", \
+            "0.048643, 0.057213, 0.073849, 0.10828, 0.188006, 0.381494, 0.837522" \
           );
         }
       }
@@ -363,13 +363,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.142364, 0.153124, 0.174056, 0.212765, 0.285078, 0.430627, 0.74917", \
-            "0.144152, 0.154868, 0.175795, 0.214493, 0.286816, 0.432375, 0.750791", \
-            "0.150506, 0.161173, 0.181972, 0.220548, 0.292879, 0.438493, 0.757001", \
-            "0.169304, 0.17971, 0.200099, 0.238379, 0.310739, 0.456617, 0.7754", \
-            "0.203129, 0.21392, 0.235352, 0.27509, 0.348449, 0.495036, 0.814045", \
-            "0.248398, 0.259359, 0.28053, 0.3205, 0.396674, 0.549792, 0.871948", \
-            "0.311728, 0.32435, 0.347937, 0.390652, 0.46961, 0.623425, 0.950345" \
+            "0.142382, 0.15317, 0.174102, 0.212812, 0.285139, 0.430708, 0.749115", \
+            "0.144198, 0.154938, 0.175836, 0.214535, 0.286874, 0.432458, 0.750848", \
+            "0.150496, 0.16123, 0.182002, 0.220575, 0.292923, 0.438554, 0.757026", \
+            "0.169319, 0.179758, 0.200129, 0.238395, 0.310791, 0.456664, 0.775297", \
+            "0.203133, 0.214016, 0.235372, 0.275115, 0.348492, 0.495062, 0.814042", \
+            "0.248444, 0.259352, 0.280501, 0.320484, 0.396695, 0.549869, 0.871884", \
+            "0.311517, 0.324158, 0.347774, 0.390518, 0.469507, 0.623425, 0.950201" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -380,13 +380,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.133257, 0.141985, 0.158926, 0.190924, 0.253114, 0.385059, 0.681428", \
-            "0.135617, 0.144337, 0.161289, 0.193285, 0.255502, 0.387359, 0.68382", \
-            "0.141916, 0.150644, 0.167575, 0.199536, 0.261749, 0.39366, 0.68984", \
-            "0.160717, 0.169414, 0.186246, 0.218039, 0.280246, 0.412276, 0.708608", \
-            "0.202813, 0.211686, 0.22889, 0.261359, 0.323857, 0.455961, 0.752548", \
-            "0.265184, 0.275089, 0.293838, 0.328132, 0.392972, 0.527361, 0.8247", \
-            "0.356412, 0.368422, 0.39089, 0.430695, 0.501273, 0.640942, 0.943763" \
+            "0.133278, 0.142004, 0.158965, 0.190951, 0.253188, 0.385048, 0.681185", \
+            "0.135637, 0.14436, 0.161314, 0.193311, 0.255557, 0.387394, 0.683683", \
+            "0.14194, 0.150664, 0.167609, 0.199557, 0.261797, 0.3937, 0.689959", \
+            "0.160754, 0.169428, 0.186271, 0.21806, 0.280271, 0.412259, 0.708528", \
+            "0.202803, 0.211681, 0.228897, 0.261343, 0.323846, 0.455884, 0.752345", \
+            "0.2651, 0.275008, 0.293765, 0.328106, 0.392935, 0.527416, 0.824601", \
+            "0.356312, 0.368298, 0.390769, 0.430629, 0.501219, 0.640866, 0.943804" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -397,13 +397,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.0355693, 0.0437509, 0.060579, 0.0959321, 0.173006, 0.34888, 0.759996", \
-            "0.035568, 0.0437444, 0.0605535, 0.0959038, 0.172852, 0.348876, 0.760101", \
-            "0.0354446, 0.0436765, 0.0605496, 0.0958914, 0.172975, 0.348701, 0.759681", \
-            "0.035116, 0.0434287, 0.0604591, 0.0959854, 0.172799, 0.348824, 0.759807", \
-            "0.0387325, 0.047665, 0.0656145, 0.100484, 0.175338, 0.349416, 0.759994", \
-            "0.0432108, 0.0517254, 0.0688576, 0.104859, 0.18332, 0.359924, 0.764667", \
-            "0.056723, 0.065366, 0.082376, 0.116904, 0.19218, 0.365244, 0.775746" \
+            "0.0356064, 0.0437828, 0.0606717, 0.0959775, 0.172968, 0.34862, 0.760021", \
+            "0.0355865, 0.0437982, 0.0606561, 0.0959865, 0.172974, 0.348819, 0.760169", \
+            "0.035497, 0.0437448, 0.0606244, 0.0959807, 0.172945, 0.348866, 0.760354", \
+            "0.0351482, 0.0434975, 0.0605111, 0.0959416, 0.172952, 0.348779, 0.760017", \
+            "0.0387575, 0.0476704, 0.0656675, 0.100487, 0.17538, 0.349561, 0.760139", \
+            "0.0432372, 0.0516593, 0.0689346, 0.104918, 0.183473, 0.359979, 0.764735", \
+            "0.056365, 0.065162, 0.082397, 0.116964, 0.192169, 0.365188, 0.775607" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -414,13 +414,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.0364106, 0.0446913, 0.0616594, 0.0981887, 0.181759, 0.379841, 0.837388", \
-            "0.0363941, 0.0446505, 0.0616146, 0.098161, 0.181729, 0.379711, 0.837567", \
-            "0.0363742, 0.0446122, 0.0616297, 0.0980994, 0.181804, 0.378939, 0.837158", \
-            "0.0363133, 0.044554, 0.0615966, 0.0981825, 0.182095, 0.3794, 0.837573", \
-            "0.0391254, 0.0475786, 0.0653217, 0.10135, 0.183621, 0.380221, 0.8377", \
-            "0.0475028, 0.0562197, 0.073777, 0.109641, 0.190983, 0.384374, 0.839108", \
-            "0.062566, 0.072789, 0.092153, 0.128932, 0.208115, 0.399071, 0.850156" \
+            "0.036338, 0.0445919, 0.0616313, 0.0980845, 0.181905, 0.379169, 0.836821", \
+            "0.036344, 0.0445909, 0.0615929, 0.0980485, 0.181903, 0.379299, 0.83617", \
+            "0.0363324, 0.0445872, 0.0616061, 0.0980914, 0.181892, 0.379222, 0.836218", \
+            "0.0363138, 0.0445698, 0.061659, 0.0981658, 0.18196, 0.379138, 0.836605", \
+            "0.039184, 0.0477111, 0.0652551, 0.1013, 0.183491, 0.379668, 0.8364", \
+            "0.0475443, 0.0563109, 0.073746, 0.109608, 0.190729, 0.384446, 0.838581", \
+            "0.062667, 0.072636, 0.09221, 0.12902, 0.207962, 0.398732, 0.848834" \
           );
         }
       }
@@ -438,13 +438,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.322345, 0.333088, 0.353858, 0.392516, 0.465216, 0.611234, 0.929877", \
-            "0.325005, 0.335686, 0.356508, 0.395162, 0.467863, 0.613872, 0.932539", \
-            "0.333176, 0.343833, 0.364595, 0.403261, 0.475947, 0.621934, 0.940702", \
-            "0.355111, 0.365791, 0.386582, 0.42526, 0.497952, 0.643973, 0.962735", \
-            "0.410078, 0.420775, 0.441577, 0.480233, 0.552928, 0.698965, 1.01771", \
-            "0.514043, 0.524721, 0.545589, 0.584317, 0.657276, 0.803527, 1.12243", \
-            "0.679199, 0.690236, 0.71149, 0.751012, 0.82494, 0.971909, 1.2904" \
+            "0.322444, 0.33316, 0.353921, 0.392604, 0.465305, 0.611317, 0.929999", \
+            "0.32509, 0.335817, 0.356579, 0.395253, 0.467939, 0.613955, 0.932589", \
+            "0.33316, 0.343907, 0.364643, 0.403323, 0.476019, 0.622025, 0.940692", \
+            "0.355182, 0.365902, 0.386654, 0.425317, 0.498016, 0.644028, 0.962677", \
+            "0.410138, 0.420873, 0.441617, 0.480271, 0.55298, 0.699001, 1.01767", \
+            "0.513977, 0.524702, 0.545491, 0.584259, 0.657209, 0.803481, 1.12227", \
+            "0.679021, 0.690036, 0.711322, 0.750859, 0.824793, 0.971797, 1.29032" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -455,13 +455,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.436063, 0.446791, 0.466504, 0.501211, 0.565027, 0.697411, 0.993969", \
-            "0.439679, 0.450369, 0.470084, 0.504809, 0.568624, 0.701019, 0.997855", \
-            "0.447125, 0.457818, 0.477516, 0.51225, 0.576085, 0.708552, 1.00533", \
-            "0.458814, 0.469501, 0.489234, 0.523946, 0.587776, 0.720229, 1.01699", \
-            "0.478689, 0.489448, 0.509183, 0.543933, 0.607733, 0.740037, 1.03702", \
-            "0.519671, 0.530214, 0.549669, 0.58424, 0.648148, 0.780682, 1.07758", \
-            "0.580845, 0.590895, 0.609678, 0.643305, 0.706455, 0.838771, 1.13563" \
+            "0.43619, 0.44687, 0.466581, 0.501338, 0.565145, 0.697507, 0.994147", \
+            "0.439765, 0.450431, 0.470162, 0.504934, 0.568766, 0.701112, 0.997836", \
+            "0.447201, 0.457859, 0.477597, 0.512359, 0.576196, 0.708612, 1.00532", \
+            "0.458896, 0.469563, 0.489295, 0.524068, 0.587894, 0.720289, 1.01702", \
+            "0.478827, 0.489548, 0.509283, 0.544069, 0.607876, 0.740274, 1.03702", \
+            "0.519752, 0.530261, 0.54968, 0.58429, 0.648197, 0.78071, 1.07736", \
+            "0.580808, 0.590841, 0.609651, 0.643293, 0.706444, 0.838767, 1.13539" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -472,13 +472,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.0369619, 0.0451575, 0.0620087, 0.0971351, 0.173561, 0.349123, 0.760209", \
-            "0.0369595, 0.0452376, 0.0619917, 0.0971718, 0.173609, 0.349048, 0.760167", \
-            "0.0369147, 0.0451643, 0.0620104, 0.0970802, 0.17366, 0.349076, 0.75999", \
-            "0.0369029, 0.0452034, 0.0620361, 0.0970881, 0.173631, 0.348913, 0.759897", \
-            "0.0370071, 0.0452752, 0.062138, 0.097162, 0.173698, 0.348849, 0.760617", \
-            "0.037726, 0.04604, 0.06288, 0.097875, 0.174154, 0.34941, 0.759905", \
-            "0.040468, 0.048836, 0.065826, 0.100705, 0.176446, 0.349841, 0.76016" \
+            "0.0369623, 0.045219, 0.0620634, 0.0971535, 0.173585, 0.349078, 0.75999", \
+            "0.0369482, 0.0452375, 0.0621097, 0.0971634, 0.173677, 0.349114, 0.760384", \
+            "0.036927, 0.0452484, 0.0621123, 0.0971647, 0.173625, 0.349003, 0.760605", \
+            "0.0369535, 0.0452372, 0.0620765, 0.097186, 0.173632, 0.349095, 0.760263", \
+            "0.0369946, 0.045294, 0.0621671, 0.0972118, 0.17373, 0.349114, 0.760216", \
+            "0.037774, 0.045994, 0.062942, 0.097907, 0.174285, 0.34935, 0.76065", \
+            "0.040509, 0.048986, 0.065965, 0.100813, 0.176457, 0.350085, 0.760235" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -489,13 +489,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.0528512, 0.0614169, 0.0778934, 0.111626, 0.189516, 0.382978, 0.838735", \
-            "0.0527612, 0.061373, 0.0781021, 0.111632, 0.189682, 0.383038, 0.839123", \
-            "0.0527434, 0.0614555, 0.0780812, 0.111473, 0.189676, 0.382339, 0.839417", \
-            "0.0528411, 0.0613582, 0.0779998, 0.111687, 0.189711, 0.383031, 0.839068", \
-            "0.0528644, 0.0614757, 0.0783473, 0.111718, 0.189653, 0.38294, 0.839137", \
-            "0.051311, 0.059976, 0.07694, 0.111037, 0.189619, 0.383112, 0.839143", \
-            "0.049591, 0.057842, 0.074631, 0.108859, 0.188364, 0.38207, 0.839136" \
+            "0.0528179, 0.0614607, 0.0780614, 0.111511, 0.189497, 0.382353, 0.838271", \
+            "0.0527796, 0.0613419, 0.0780282, 0.111529, 0.189528, 0.382457, 0.83841", \
+            "0.0528161, 0.0613408, 0.0780933, 0.111492, 0.189541, 0.382302, 0.838444", \
+            "0.0528415, 0.06147, 0.0781081, 0.111628, 0.189572, 0.382456, 0.838453", \
+            "0.0529953, 0.0615984, 0.0783858, 0.111743, 0.189669, 0.382441, 0.837982", \
+            "0.051556, 0.06017, 0.076963, 0.111038, 0.189445, 0.382138, 0.838387", \
+            "0.049339, 0.057812, 0.074664, 0.108797, 0.188289, 0.382196, 0.838414" \
           );
         }
       }
@@ -513,13 +513,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.167384, 0.178237, 0.19936, 0.238478, 0.311654, 0.458198, 0.777314", \
-            "0.169158, 0.180103, 0.201242, 0.240354, 0.31354, 0.460083, 0.779285", \
-            "0.175651, 0.186555, 0.207679, 0.246742, 0.319926, 0.46649, 0.785725", \
-            "0.194317, 0.20516, 0.226068, 0.26492, 0.338077, 0.484723, 0.804118", \
-            "0.237113, 0.248301, 0.269315, 0.308223, 0.381452, 0.528415, 0.848066", \
-            "0.298481, 0.309665, 0.331207, 0.371387, 0.447584, 0.599846, 0.921151", \
-            "0.39485, 0.40753, 0.430909, 0.472773, 0.550359, 0.702827, 1.02927" \
+            "0.167388, 0.178335, 0.199403, 0.238529, 0.311715, 0.458261, 0.777364", \
+            "0.169245, 0.180161, 0.201268, 0.240396, 0.313591, 0.460147, 0.779274", \
+            "0.175722, 0.186622, 0.207709, 0.246786, 0.319971, 0.466554, 0.785727", \
+            "0.194377, 0.205236, 0.226092, 0.264962, 0.338123, 0.484837, 0.804113", \
+            "0.237106, 0.248285, 0.269347, 0.308219, 0.381473, 0.528444, 0.847945", \
+            "0.298462, 0.309663, 0.33113, 0.371354, 0.44758, 0.599864, 0.921105", \
+            "0.394861, 0.407365, 0.430722, 0.472611, 0.550227, 0.702782, 1.02919" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -530,13 +530,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.147287, 0.156018, 0.172956, 0.204955, 0.267222, 0.399069, 0.695228", \
-            "0.150399, 0.159119, 0.176064, 0.208062, 0.270305, 0.402222, 0.698344", \
-            "0.156422, 0.165138, 0.182074, 0.214051, 0.276311, 0.408131, 0.704281", \
-            "0.168876, 0.177546, 0.19442, 0.226259, 0.288493, 0.420396, 0.716638", \
-            "0.196938, 0.205993, 0.223413, 0.255961, 0.318598, 0.450786, 0.747317", \
-            "0.241256, 0.251505, 0.271054, 0.306709, 0.372845, 0.507446, 0.804434", \
-            "0.29819, 0.310573, 0.333937, 0.375864, 0.449892, 0.592607, 0.896713" \
+            "0.147319, 0.156053, 0.173003, 0.204995, 0.267246, 0.399112, 0.695386", \
+            "0.150427, 0.159158, 0.176096, 0.208097, 0.270372, 0.402243, 0.698541", \
+            "0.15645, 0.165167, 0.182103, 0.214072, 0.276345, 0.408237, 0.704533", \
+            "0.168875, 0.177578, 0.194438, 0.2263, 0.288551, 0.420431, 0.716736", \
+            "0.196933, 0.205996, 0.223436, 0.25597, 0.318637, 0.450719, 0.747161", \
+            "0.241159, 0.251419, 0.270988, 0.306649, 0.372831, 0.507373, 0.804293", \
+            "0.297994, 0.310423, 0.333817, 0.375757, 0.449843, 0.592519, 0.896899" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -547,13 +547,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.0386414, 0.0469166, 0.0634794, 0.0983219, 0.174735, 0.349844, 0.761214", \
-            "0.0386664, 0.0468569, 0.0634531, 0.0983122, 0.174603, 0.35019, 0.76079", \
-            "0.0386703, 0.0468201, 0.0634994, 0.0983396, 0.174748, 0.350193, 0.760928", \
-            "0.0384852, 0.0467733, 0.0634068, 0.098348, 0.174835, 0.350166, 0.761509", \
-            "0.0415351, 0.0498126, 0.0662307, 0.100217, 0.175742, 0.350389, 0.761509", \
-            "0.04577, 0.053966, 0.070929, 0.106275, 0.18384, 0.358166, 0.763108", \
-            "0.057756, 0.065792, 0.081995, 0.115286, 0.189935, 0.363231, 0.774581" \
+            "0.0386688, 0.0469171, 0.0635286, 0.0983089, 0.174674, 0.349925, 0.761422", \
+            "0.0386745, 0.0469086, 0.0635709, 0.0983518, 0.174772, 0.350153, 0.761243", \
+            "0.0386293, 0.0468477, 0.0635573, 0.0983754, 0.174778, 0.350042, 0.760996", \
+            "0.0384785, 0.0467565, 0.0635092, 0.0983501, 0.174708, 0.350126, 0.761442", \
+            "0.0413833, 0.0497927, 0.0662184, 0.100169, 0.175838, 0.350361, 0.761296", \
+            "0.045658, 0.053979, 0.070966, 0.106383, 0.183927, 0.358362, 0.763588", \
+            "0.057476, 0.065703, 0.082083, 0.115291, 0.189999, 0.363341, 0.774047" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -564,13 +564,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00113824, 0.00259117, 0.00589873, 0.0134283, 0.0305692, 0.0695901" \
           );
           values ( \
-            "0.0364107, 0.044654, 0.0616223, 0.0981235, 0.182012, 0.378993, 0.836649", \
-            "0.036406, 0.0446337, 0.0616164, 0.0981766, 0.181737, 0.378908, 0.837007", \
-            "0.0364135, 0.0446308, 0.0616229, 0.0980906, 0.181793, 0.379151, 0.836439", \
-            "0.0364203, 0.0446895, 0.0617302, 0.0981667, 0.181798, 0.379187, 0.836474", \
-            "0.0392391, 0.0477542, 0.0650445, 0.100891, 0.183242, 0.380184, 0.837698", \
-            "0.0475541, 0.0566478, 0.075109, 0.111586, 0.192047, 0.384465, 0.838046", \
-            "0.063465, 0.073571, 0.094348, 0.133076, 0.213411, 0.403183, 0.849499" \
+            "0.0363466, 0.0445912, 0.0616353, 0.0980758, 0.181842, 0.379262, 0.836963", \
+            "0.0363606, 0.0446374, 0.0616012, 0.0980781, 0.181898, 0.379205, 0.837114", \
+            "0.0363801, 0.0446006, 0.0616215, 0.0980807, 0.181888, 0.379224, 0.836504", \
+            "0.0363701, 0.0446557, 0.061685, 0.0981664, 0.181928, 0.379244, 0.836917", \
+            "0.0393054, 0.0478339, 0.0650625, 0.100942, 0.183233, 0.3795, 0.836384", \
+            "0.0474585, 0.0568075, 0.0751065, 0.111558, 0.191921, 0.384231, 0.838022", \
+            "0.063277, 0.073819, 0.094472, 0.133233, 0.21368, 0.402676, 0.849893" \
           );
         }
       }

@@ -100,25 +100,25 @@ library ("adx_ss_100C_1v60") {
       voltage_name : "VPWR";
     }
     pin ("A") {
-      capacitance : 0.0153029;
+      capacitance : 0.0153031;
       direction : "input";
-      fall_capacitance : 0.0152454;
+      fall_capacitance : 0.0152457;
       rise_capacitance : 0.0153605;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
     pin ("B") {
-      capacitance : 0.016967;
+      capacitance : 0.0169672;
       direction : "input";
-      fall_capacitance : 0.0169584;
-      rise_capacitance : 0.0169755;
+      fall_capacitance : 0.0169589;
+      rise_capacitance : 0.0169756;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
     pin ("X") {
       direction : "output";
       function : "(!A&B) | (A&!B)";
-      max_capacitance : 0.0760314;
+      max_capacitance : 0.0760602;
       max_transition : 1.5;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -133,13 +133,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.0540772, 0.0539746, 0.0537257, 0.0531863, 0.0522891, 0.0512857, 0.0505441", \
-            "0.053871, 0.053772, 0.0535277, 0.0529971, 0.0521082, 0.0511162, 0.0503831", \
-            "0.0535502, 0.0534502, 0.0532101, 0.0526938, 0.0518267, 0.0508337, 0.0500931", \
-            "0.0530442, 0.0529611, 0.0527586, 0.0523132, 0.051533, 0.0505839, 0.0498283", \
-            "0.0533828, 0.0533409, 0.0532375, 0.0529937, 0.0524823, 0.0517102, 0.0509627", \
-            "0.0599627, 0.0599397, 0.0598859, 0.059764, 0.0594991, 0.0589874, 0.0582753", \
-            "0.0847286, 0.0846837, 0.0845657, 0.0843348, 0.0839662, 0.0835142, 0.0829014" \
+            "0.054092, 0.0539933, 0.0537436, 0.053203, 0.0522995, 0.0512912, 0.0505459", \
+            "0.0538866, 0.0537899, 0.0535452, 0.0530124, 0.0521176, 0.0511201, 0.0503841", \
+            "0.0535601, 0.053463, 0.0532221, 0.0527041, 0.0518337, 0.0508363, 0.0500928", \
+            "0.0530469, 0.0529632, 0.0527668, 0.0523165, 0.0515368, 0.0505867, 0.049831", \
+            "0.053393, 0.0533538, 0.0532518, 0.0530065, 0.0524941, 0.0517199, 0.0509683", \
+            "0.05998, 0.0599568, 0.0599053, 0.0597809, 0.0595139, 0.0590041, 0.0582896", \
+            "0.0847714, 0.0847224, 0.0846073, 0.0843696, 0.0839945, 0.083538, 0.0829284" \
           );
         }
         rise_power (power_outputs_1) {
@@ -150,13 +150,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.0287056, 0.0286533, 0.0284968, 0.0280481, 0.0270918, 0.0259084, 0.0250626", \
-            "0.0283746, 0.0283217, 0.0281658, 0.027719, 0.0267704, 0.0255967, 0.0247556", \
-            "0.027533, 0.0274759, 0.0273163, 0.0268779, 0.0259528, 0.0248, 0.0239645", \
-            "0.0263882, 0.0263344, 0.0261938, 0.0258225, 0.0250305, 0.0239554, 0.0231052", \
-            "0.0263599, 0.0263356, 0.0262759, 0.0261162, 0.0257021, 0.0249145, 0.0240545", \
-            "0.0327587, 0.0327343, 0.0326748, 0.0325608, 0.0323554, 0.0319173, 0.0311479", \
-            "0.058364, 0.0582785, 0.0580797, 0.0576797, 0.0570311, 0.0563546, 0.0556045" \
+            "0.0287135, 0.0286615, 0.028505, 0.0280552, 0.0270959, 0.0259101, 0.0250635", \
+            "0.0283847, 0.0283327, 0.0281759, 0.0277282, 0.0267769, 0.0256007, 0.0247596", \
+            "0.0275425, 0.0274885, 0.0273296, 0.0268877, 0.0259611, 0.0248055, 0.0239693", \
+            "0.0263993, 0.0263467, 0.0262049, 0.0258317, 0.0250384, 0.0239607, 0.0231097", \
+            "0.0263691, 0.0263444, 0.0262853, 0.026123, 0.0257059, 0.0249172, 0.0240554", \
+            "0.0327729, 0.0327473, 0.0326884, 0.0325758, 0.0323655, 0.0319246, 0.0311567", \
+            "0.0584105, 0.0583232, 0.0581307, 0.0577298, 0.0570697, 0.0563879, 0.0556458" \
           );
         }
       }
@@ -171,13 +171,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "-0.00481892, -0.00474346, -0.00460742, -0.00444473, -0.00433415, -0.00429138, -0.00430682", \
-            "-0.00500955, -0.00490524, -0.00470451, -0.0044284, -0.00418529, -0.00405221, -0.00402439", \
-            "-0.00562274, -0.00548916, -0.00520319, -0.00473542, -0.00423261, -0.00388636, -0.00374396", \
-            "-0.00632886, -0.00622828, -0.00598169, -0.00547587, -0.00473555, -0.00407818, -0.00371536", \
-            "-0.00518531, -0.00521708, -0.00526475, -0.00524935, -0.00495896, -0.00437341, -0.00386516", \
-            "0.00299067, 0.0027404, 0.00216226, 0.0010214, -0.000623728, -0.00209333, -0.00287669", \
-            "0.0312742, 0.0307889, 0.0296057, 0.0269613, 0.021926, 0.0146195, 0.00727992" \
+            "-0.00481878, -0.00474326, -0.00460745, -0.00444488, -0.00433473, -0.00429184, -0.00430753", \
+            "-0.0050079, -0.00490446, -0.00470425, -0.00442821, -0.00418617, -0.00405376, -0.00402635", \
+            "-0.00561667, -0.00548402, -0.00519763, -0.00473246, -0.00423098, -0.00388626, -0.0037448", \
+            "-0.00632096, -0.0062201, -0.00597422, -0.00546889, -0.00472719, -0.00407432, -0.00371486", \
+            "-0.00517704, -0.00521057, -0.00525216, -0.00523995, -0.00494844, -0.00436828, -0.00386044", \
+            "0.00300524, 0.00275298, 0.00217341, 0.00103049, -0.000612758, -0.00207894, -0.00286579", \
+            "0.0313109, 0.0308231, 0.0296391, 0.0269837, 0.0219426, 0.0146383, 0.00729918" \
           );
         }
         rise_power (power_outputs_1) {
@@ -188,13 +188,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.0320987, 0.0321545, 0.0322531, 0.0323828, 0.0325054, 0.0325862, 0.0326098", \
-            "0.0318739, 0.0319604, 0.0321249, 0.0323528, 0.0325657, 0.0327017, 0.0327516", \
-            "0.0315323, 0.0316222, 0.031815, 0.0321318, 0.0324758, 0.0327158, 0.0328198", \
-            "0.0316741, 0.0317059, 0.0317978, 0.0320044, 0.0323352, 0.0326473, 0.0328196", \
-            "0.0341694, 0.0340963, 0.0339261, 0.0336327, 0.0333142, 0.0331275, 0.0330524", \
-            "0.0437954, 0.0435749, 0.0430676, 0.0419822, 0.0401087, 0.0377217, 0.0356221", \
-            "0.0733657, 0.073017, 0.0721558, 0.0701712, 0.0661677, 0.0595087, 0.0509675" \
+            "0.0320994, 0.0321554, 0.0322538, 0.0323827, 0.0325046, 0.0325852, 0.0326091", \
+            "0.0318755, 0.0319621, 0.0321259, 0.0323534, 0.0325658, 0.0327018, 0.0327518", \
+            "0.0315344, 0.0316257, 0.0318178, 0.0321337, 0.0324772, 0.0327167, 0.0328209", \
+            "0.031677, 0.0317116, 0.0318033, 0.0320088, 0.0323389, 0.0326493, 0.032821", \
+            "0.0341886, 0.0341042, 0.033936, 0.0336431, 0.0333202, 0.0331334, 0.0330569", \
+            "0.0438051, 0.0435881, 0.0430792, 0.041996, 0.0401228, 0.0377363, 0.0356392", \
+            "0.0733986, 0.0730443, 0.072183, 0.0701902, 0.0661856, 0.0595365, 0.0509987" \
           );
         }
       }
@@ -209,13 +209,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.064204, 0.0641169, 0.0638959, 0.0633894, 0.0624696, 0.0613538, 0.0604805", \
-            "0.0639433, 0.0638574, 0.063643, 0.063148, 0.0622417, 0.0611403, 0.0602776", \
-            "0.0634983, 0.0634143, 0.0632079, 0.0627355, 0.0618615, 0.0607791, 0.0599277", \
-            "0.0623866, 0.0623149, 0.0621377, 0.0617358, 0.0610049, 0.0600741, 0.0593128", \
-            "0.0623449, 0.0623123, 0.0622297, 0.0620226, 0.0615916, 0.0609464, 0.0603086", \
-            "0.0728496, 0.0728308, 0.0727909, 0.0726929, 0.0724765, 0.0720569, 0.0714507", \
-            "0.111126, 0.111087, 0.110993, 0.110799, 0.1105, 0.110104, 0.109537" \
+            "0.0642173, 0.0641323, 0.0639113, 0.0634014, 0.0624781, 0.0613581, 0.0604824", \
+            "0.063954, 0.0638706, 0.0636561, 0.0631581, 0.0622483, 0.0611434, 0.0602784", \
+            "0.0635095, 0.0634281, 0.0632213, 0.0627471, 0.0618694, 0.0607837, 0.0599296", \
+            "0.0623916, 0.0623231, 0.0621465, 0.0617423, 0.0610093, 0.0600777, 0.0593153", \
+            "0.0623654, 0.0623306, 0.062252, 0.0620384, 0.0616099, 0.060964, 0.0603279", \
+            "0.0728747, 0.0728588, 0.0728178, 0.0727151, 0.0725026, 0.0720754, 0.0714708", \
+            "0.111177, 0.111136, 0.11104, 0.110835, 0.110532, 0.110134, 0.10957" \
           );
         }
         rise_power (power_outputs_1) {
@@ -226,13 +226,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.0276691, 0.027701, 0.0277629, 0.0278402, 0.027874, 0.0278542, 0.0278105", \
-            "0.0271615, 0.0271943, 0.0272587, 0.0273393, 0.0273745, 0.0273516, 0.0273043", \
-            "0.0263969, 0.0264292, 0.0264947, 0.0265813, 0.0266233, 0.0265915, 0.0265303", \
-            "0.0257009, 0.0257286, 0.0257894, 0.0258861, 0.0259632, 0.0259528, 0.0258853", \
-            "0.0270174, 0.027037, 0.02708, 0.0271709, 0.0273006, 0.0273729, 0.0273403", \
-            "0.037381, 0.0373703, 0.0373523, 0.0373392, 0.0373681, 0.037439, 0.0374526", \
-            "0.0759953, 0.0758937, 0.0756698, 0.0752473, 0.0746583, 0.0741456, 0.0738585" \
+            "0.0276719, 0.0277044, 0.0277666, 0.0278433, 0.0278763, 0.0278556, 0.0278117", \
+            "0.0271661, 0.0271991, 0.0272628, 0.027343, 0.027378, 0.0273543, 0.0273066", \
+            "0.0264008, 0.026434, 0.0265, 0.0265871, 0.0266274, 0.026595, 0.0265336", \
+            "0.0257093, 0.025738, 0.0257977, 0.0258948, 0.0259712, 0.0259603, 0.0258937", \
+            "0.0270256, 0.0270458, 0.0270883, 0.0271793, 0.0273077, 0.0273807, 0.0273496", \
+            "0.0373987, 0.0373872, 0.0373679, 0.0373541, 0.0373835, 0.0374528, 0.0374688", \
+            "0.0760783, 0.0759719, 0.0757482, 0.0753133, 0.0747121, 0.0741905, 0.0739214" \
           );
         }
       }
@@ -247,13 +247,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "-0.0107318, -0.010619, -0.0104093, -0.0101497, -0.00995068, -0.00982142, -0.00978182", \
-            "-0.0113942, -0.0112591, -0.0109944, -0.0106317, -0.0103113, -0.0101009, -0.0100217", \
-            "-0.0128182, -0.0126558, -0.0123122, -0.0117598, -0.0111813, -0.0107693, -0.0105832", \
-            "-0.0145345, -0.0143974, -0.0140773, -0.0134418, -0.0125501, -0.0117787, -0.0113543", \
-            "-0.0143297, -0.0143165, -0.0142634, -0.0140585, -0.0135115, -0.0127049, -0.0120641", \
-            "-0.00656237, -0.00677754, -0.00727222, -0.00824185, -0.00961066, -0.0107688, -0.0113562", \
-            "0.0230784, 0.0226077, 0.0214561, 0.0188733, 0.0139429, 0.00672342, -0.00061161" \
+            "-0.0107321, -0.0106188, -0.0104089, -0.0101492, -0.00995091, -0.00982277, -0.00978405", \
+            "-0.0113939, -0.0112572, -0.0109928, -0.0106303, -0.0103108, -0.0101016, -0.0100234", \
+            "-0.0128156, -0.0126527, -0.0123095, -0.011758, -0.0111799, -0.0107692, -0.0105841", \
+            "-0.0145294, -0.0143938, -0.0140737, -0.0134407, -0.0125489, -0.0117787, -0.0113554", \
+            "-0.014328, -0.0143152, -0.0142611, -0.0140546, -0.0135099, -0.012705, -0.0120651", \
+            "-0.00655259, -0.0067707, -0.00726413, -0.00823655, -0.00960811, -0.0107651, -0.0113549", \
+            "0.0231162, 0.022644, 0.0214911, 0.0189008, 0.0139577, 0.0067368, -0.000597385" \
           );
         }
         rise_power (power_outputs_1) {
@@ -264,13 +264,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.0442811, 0.0442968, 0.0443322, 0.044396, 0.0444925, 0.0446088, 0.044724", \
-            "0.0440158, 0.0440416, 0.0440952, 0.0441875, 0.0443106, 0.0444436, 0.0445669", \
-            "0.0436876, 0.043724, 0.0438031, 0.0439422, 0.044124, 0.0443021, 0.0444491", \
-            "0.0438066, 0.0438183, 0.0438489, 0.0439276, 0.0440751, 0.044253, 0.0444093", \
-            "0.0462565, 0.0461751, 0.0459991, 0.0456719, 0.045236, 0.0448783, 0.0446989", \
-            "0.0562705, 0.0560658, 0.0555706, 0.0544766, 0.0524927, 0.0498582, 0.0474848", \
-            "0.0875683, 0.0872471, 0.0864404, 0.0845278, 0.0804331, 0.0732221, 0.0638053" \
+            "0.0442822, 0.0442988, 0.0443338, 0.0443976, 0.0444935, 0.0446094, 0.0447251", \
+            "0.044015, 0.0440419, 0.0440955, 0.0441877, 0.0443103, 0.0444429, 0.0445668", \
+            "0.0436878, 0.0437243, 0.0438033, 0.0439424, 0.0441234, 0.0443018, 0.0444494", \
+            "0.0438102, 0.0438203, 0.043852, 0.0439306, 0.0440764, 0.0442536, 0.0444097", \
+            "0.046264, 0.0461855, 0.0460061, 0.0456758, 0.0452416, 0.0448843, 0.044701", \
+            "0.0562802, 0.056075, 0.0555809, 0.0544936, 0.0525063, 0.049871, 0.0474997", \
+            "0.0875968, 0.0872724, 0.0864631, 0.0845464, 0.0804572, 0.0732515, 0.0638379" \
           );
         }
       }
@@ -288,13 +288,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.454209, 0.462539, 0.484263, 0.539799, 0.683017, 1.05714, 2.04193", \
-            "0.457141, 0.46541, 0.486994, 0.542637, 0.686001, 1.0602, 2.04501", \
-            "0.468271, 0.476593, 0.498394, 0.55413, 0.697681, 1.07189, 2.05671", \
-            "0.503854, 0.5124, 0.534496, 0.591071, 0.735356, 1.10986, 2.09445", \
-            "0.578345, 0.587697, 0.611094, 0.670458, 0.818189, 1.19453, 2.17928", \
-            "0.651221, 0.661141, 0.686381, 0.749179, 0.903073, 1.28458, 2.27073", \
-            "0.621211, 0.632329, 0.660695, 0.730013, 0.896226, 1.29483, 2.2927" \
+            "0.454537, 0.462922, 0.484516, 0.540013, 0.683214, 1.05724, 2.0421", \
+            "0.457264, 0.46564, 0.487263, 0.542849, 0.686155, 1.06028, 2.04522", \
+            "0.468428, 0.476806, 0.498556, 0.554385, 0.697839, 1.07194, 2.05674", \
+            "0.504042, 0.512637, 0.534704, 0.591125, 0.73546, 1.10994, 2.09469", \
+            "0.578474, 0.587653, 0.611308, 0.670524, 0.818194, 1.19444, 2.17919", \
+            "0.651169, 0.661118, 0.686337, 0.749173, 0.903079, 1.28457, 2.27029", \
+            "0.620836, 0.632025, 0.660243, 0.729773, 0.896045, 1.29456, 2.29265" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -305,13 +305,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.44015, 0.450072, 0.475295, 0.538614, 0.700709, 1.12959, 2.27022", \
-            "0.443561, 0.4535, 0.478702, 0.542109, 0.704079, 1.13325, 2.27368", \
-            "0.453826, 0.46365, 0.48893, 0.552377, 0.714739, 1.14423, 2.28418", \
-            "0.495819, 0.50565, 0.5311, 0.595164, 0.758603, 1.18864, 2.32805", \
-            "0.629651, 0.639985, 0.666508, 0.733044, 0.900026, 1.33283, 2.47238", \
-            "0.916943, 0.928604, 0.958178, 1.02993, 1.20269, 1.63626, 2.77807", \
-            "1.50024, 1.51482, 1.55062, 1.63481, 1.82527, 2.27669, 3.42429" \
+            "0.440223, 0.450068, 0.475323, 0.538618, 0.700628, 1.12963, 2.26981", \
+            "0.443657, 0.453492, 0.478757, 0.542125, 0.704159, 1.13326, 2.2735", \
+            "0.45388, 0.463749, 0.488948, 0.552415, 0.714715, 1.14399, 2.28412", \
+            "0.495869, 0.505747, 0.531169, 0.5952, 0.758648, 1.18851, 2.32917", \
+            "0.62952, 0.63989, 0.666479, 0.732938, 0.899938, 1.33252, 2.47242", \
+            "0.916601, 0.928289, 0.957862, 1.02976, 1.20238, 1.6357, 2.777", \
+            "1.49988, 1.51432, 1.55022, 1.63456, 1.82511, 2.27654, 3.42432" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -322,13 +322,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.243827, 0.254701, 0.28332, 0.357047, 0.54769, 1.05365, 2.39516", \
-            "0.243641, 0.255009, 0.283235, 0.356945, 0.547672, 1.0542, 2.39424", \
-            "0.243652, 0.255064, 0.283446, 0.357019, 0.547868, 1.0538, 2.39312", \
-            "0.244934, 0.255999, 0.284297, 0.357346, 0.548168, 1.05345, 2.39453", \
-            "0.248399, 0.259758, 0.28831, 0.362582, 0.554148, 1.0549, 2.39342", \
-            "0.231974, 0.243166, 0.271826, 0.345769, 0.537704, 1.04991, 2.39341", \
-            "0.263669, 0.27466, 0.303962, 0.377147, 0.564511, 1.05855, 2.38557" \
+            "0.243742, 0.254844, 0.28346, 0.356824, 0.547777, 1.05413, 2.39438", \
+            "0.243893, 0.254935, 0.283353, 0.356938, 0.547797, 1.05394, 2.39502", \
+            "0.243924, 0.255011, 0.283453, 0.35697, 0.54788, 1.05414, 2.394", \
+            "0.245031, 0.25592, 0.284302, 0.357454, 0.548029, 1.0537, 2.39502", \
+            "0.248585, 0.259781, 0.288622, 0.362727, 0.554197, 1.05542, 2.39487", \
+            "0.231957, 0.243206, 0.271986, 0.345916, 0.537882, 1.04953, 2.39322", \
+            "0.264177, 0.275434, 0.304188, 0.377112, 0.564557, 1.05829, 2.38498" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -339,13 +339,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.219897, 0.232973, 0.267414, 0.359186, 0.603818, 1.25388, 2.96622", \
-            "0.219786, 0.232917, 0.267371, 0.35932, 0.60307, 1.25363, 2.96988", \
-            "0.220111, 0.233142, 0.267552, 0.359378, 0.603818, 1.2543, 2.9686", \
-            "0.22063, 0.233302, 0.267856, 0.359395, 0.603419, 1.25342, 2.96968", \
-            "0.228524, 0.240822, 0.273857, 0.363072, 0.604727, 1.25491, 2.96968", \
-            "0.240622, 0.252253, 0.28363, 0.36781, 0.603671, 1.25028, 2.96785", \
-            "0.311148, 0.321682, 0.351784, 0.430565, 0.646978, 1.26591, 2.96126" \
+            "0.219626, 0.232938, 0.267488, 0.359066, 0.603618, 1.2544, 2.96874", \
+            "0.219864, 0.232972, 0.267504, 0.358828, 0.60351, 1.25442, 2.96869", \
+            "0.219971, 0.233112, 0.267526, 0.359195, 0.603529, 1.25431, 2.9688", \
+            "0.220492, 0.233634, 0.26796, 0.359239, 0.60327, 1.25449, 2.96766", \
+            "0.228664, 0.241087, 0.274017, 0.362912, 0.604233, 1.25448, 2.9688", \
+            "0.240466, 0.252414, 0.28364, 0.368061, 0.603765, 1.24998, 2.9688", \
+            "0.310433, 0.321911, 0.351907, 0.430322, 0.646754, 1.2654, 2.96223" \
           );
         }
       }
@@ -363,13 +363,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.149807, 0.160245, 0.186544, 0.25367, 0.426158, 0.874831, 2.04908", \
-            "0.153252, 0.163815, 0.190859, 0.258972, 0.432587, 0.882087, 2.05669", \
-            "0.164283, 0.175105, 0.202726, 0.272559, 0.448451, 0.899827, 2.0755", \
-            "0.205619, 0.216058, 0.243321, 0.313369, 0.491249, 0.945309, 2.12261", \
-            "0.304069, 0.319459, 0.357078, 0.442264, 0.62341, 1.07655, 2.25492", \
-            "0.472516, 0.496224, 0.554214, 0.68479, 0.95509, 1.47473, 2.64157", \
-            "0.794359, 0.830491, 0.917813, 1.11752, 1.53133, 2.32556, 3.77965" \
+            "0.14982, 0.16015, 0.186541, 0.253671, 0.426132, 0.874899, 2.04919", \
+            "0.153276, 0.16385, 0.190791, 0.258928, 0.432531, 0.882141, 2.05687", \
+            "0.164224, 0.174995, 0.202719, 0.272542, 0.448388, 0.899835, 2.07556", \
+            "0.205602, 0.216029, 0.243257, 0.313297, 0.491106, 0.945282, 2.12296", \
+            "0.30422, 0.31965, 0.357063, 0.442229, 0.623286, 1.07644, 2.25468", \
+            "0.473, 0.496282, 0.553889, 0.684795, 0.955067, 1.47469, 2.64101", \
+            "0.794612, 0.830649, 0.918318, 1.11748, 1.53205, 2.32548, 3.77975" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -380,13 +380,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.119076, 0.128857, 0.154756, 0.220728, 0.39062, 0.831097, 1.98094", \
-            "0.121771, 0.131861, 0.15821, 0.224977, 0.395744, 0.836349, 1.98601", \
-            "0.13281, 0.142944, 0.169185, 0.236772, 0.408639, 0.849861, 2.00144", \
-            "0.173023, 0.183849, 0.208358, 0.273597, 0.445048, 0.886979, 2.03859", \
-            "0.223517, 0.239681, 0.279178, 0.369622, 0.557165, 0.995917, 2.14533", \
-            "0.274724, 0.29795, 0.355173, 0.486084, 0.765313, 1.31506, 2.46124", \
-            "0.268441, 0.305002, 0.393163, 0.591363, 1.00098, 1.80499, 3.33786" \
+            "0.118962, 0.12893, 0.154635, 0.22078, 0.390608, 0.830902, 1.98122", \
+            "0.121649, 0.131793, 0.158067, 0.224999, 0.395658, 0.836293, 1.98702", \
+            "0.132821, 0.142749, 0.169074, 0.236722, 0.408561, 0.850209, 2.00057", \
+            "0.173006, 0.183841, 0.208305, 0.27337, 0.444844, 0.887166, 2.03849", \
+            "0.223705, 0.239634, 0.279209, 0.369639, 0.557119, 0.995686, 2.14497", \
+            "0.274453, 0.297896, 0.355214, 0.486043, 0.765322, 1.31524, 2.46085", \
+            "0.268595, 0.305043, 0.393198, 0.591258, 1.00085, 1.80514, 3.33836" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -397,13 +397,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.128259, 0.141275, 0.175627, 0.265728, 0.501001, 1.11781, 2.73377", \
-            "0.12836, 0.141541, 0.176136, 0.265888, 0.501009, 1.1178, 2.73502", \
-            "0.128167, 0.141122, 0.175753, 0.265958, 0.501104, 1.11769, 2.73371", \
-            "0.132432, 0.144422, 0.176703, 0.265642, 0.500899, 1.1176, 2.73599", \
-            "0.206479, 0.218827, 0.249405, 0.319754, 0.519121, 1.11788, 2.73369", \
-            "0.382965, 0.400752, 0.442603, 0.537065, 0.743597, 1.23112, 2.73411", \
-            "0.782069, 0.810666, 0.877423, 1.02416, 1.31975, 1.89712, 3.16063" \
+            "0.12803, 0.141314, 0.175855, 0.265793, 0.501254, 1.11804, 2.73412", \
+            "0.127993, 0.141306, 0.175728, 0.265832, 0.501219, 1.11811, 2.73434", \
+            "0.127994, 0.141323, 0.175854, 0.265843, 0.501083, 1.11815, 2.73415", \
+            "0.132597, 0.144537, 0.176789, 0.265571, 0.501092, 1.11815, 2.73439", \
+            "0.206166, 0.21831, 0.24943, 0.319493, 0.518675, 1.11774, 2.73411", \
+            "0.382652, 0.4003, 0.442138, 0.537569, 0.74446, 1.23045, 2.7351", \
+            "0.782099, 0.810206, 0.876851, 1.02448, 1.32073, 1.89837, 3.15745" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -414,13 +414,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.157789, 0.172652, 0.210667, 0.30847, 0.561089, 1.21865, 2.94587", \
-            "0.157479, 0.172496, 0.210611, 0.308398, 0.560687, 1.21987, 2.94381", \
-            "0.155808, 0.170849, 0.208947, 0.307813, 0.561388, 1.21877, 2.93775", \
-            "0.174088, 0.186264, 0.218127, 0.307675, 0.560266, 1.21837, 2.94052", \
-            "0.253324, 0.270186, 0.309824, 0.393652, 0.600339, 1.21889, 2.93917", \
-            "0.406552, 0.425859, 0.475988, 0.594883, 0.856246, 1.39632, 2.96037", \
-            "0.75919, 0.788964, 0.861034, 1.02438, 1.37377, 2.09968, 3.54555" \
+            "0.157757, 0.172199, 0.210453, 0.308449, 0.560904, 1.21829, 2.94196", \
+            "0.157533, 0.172244, 0.210237, 0.308349, 0.560927, 1.2171, 2.94203", \
+            "0.155639, 0.170415, 0.209192, 0.307966, 0.56086, 1.21852, 2.94105", \
+            "0.17395, 0.185873, 0.218132, 0.307871, 0.559932, 1.21861, 2.94093", \
+            "0.253907, 0.269974, 0.310184, 0.393757, 0.600074, 1.2175, 2.94206", \
+            "0.4063, 0.426808, 0.476268, 0.595012, 0.856352, 1.39776, 2.95772", \
+            "0.758128, 0.789294, 0.860683, 1.0252, 1.3743, 2.09775, 3.54307" \
           );
         }
       }
@@ -438,13 +438,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.506111, 0.514548, 0.536229, 0.591948, 0.734784, 1.10773, 2.09107", \
-            "0.510855, 0.519196, 0.541071, 0.596732, 0.739777, 1.11301, 2.09685", \
-            "0.523403, 0.53195, 0.553836, 0.609771, 0.75307, 1.12651, 2.11052", \
-            "0.546184, 0.554724, 0.57692, 0.633559, 0.778091, 1.15269, 2.13732", \
-            "0.594709, 0.604001, 0.6275, 0.686701, 0.834567, 1.21178, 2.19735", \
-            "0.685136, 0.695355, 0.72135, 0.785596, 0.940575, 1.31983, 2.30422", \
-            "0.763275, 0.775324, 0.805817, 0.880212, 1.05445, 1.46004, 2.45725" \
+            "0.506308, 0.514792, 0.53652, 0.59208, 0.734878, 1.10784, 2.09124", \
+            "0.510962, 0.519406, 0.541171, 0.596928, 0.739887, 1.11311, 2.09689", \
+            "0.523633, 0.532166, 0.553971, 0.609891, 0.753169, 1.1266, 2.11057", \
+            "0.5463, 0.554939, 0.577131, 0.633737, 0.778214, 1.15283, 2.13752", \
+            "0.594996, 0.604091, 0.627662, 0.686889, 0.834763, 1.21194, 2.19761", \
+            "0.685132, 0.695473, 0.72147, 0.785705, 0.940753, 1.3199, 2.30433", \
+            "0.762777, 0.774875, 0.805435, 0.879963, 1.05427, 1.46003, 2.45728" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -455,13 +455,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.344739, 0.355088, 0.381248, 0.447712, 0.616694, 1.0558, 2.20602", \
-            "0.348397, 0.358778, 0.384996, 0.451443, 0.620386, 1.05973, 2.2097", \
-            "0.363057, 0.373459, 0.399719, 0.466196, 0.635337, 1.07444, 2.22461", \
-            "0.41234, 0.422624, 0.449069, 0.515571, 0.68506, 1.1247, 2.27454", \
-            "0.542885, 0.553406, 0.580197, 0.64736, 0.817285, 1.25772, 2.40743", \
-            "0.771906, 0.783517, 0.812247, 0.88227, 1.05444, 1.49481, 2.6453", \
-            "1.18662, 1.20075, 1.23542, 1.31559, 1.49711, 1.94415, 3.09979" \
+            "0.344718, 0.355052, 0.381307, 0.447638, 0.616599, 1.05598, 2.20583", \
+            "0.348373, 0.358674, 0.385009, 0.451389, 0.620446, 1.05959, 2.20947", \
+            "0.363036, 0.373404, 0.3997, 0.46617, 0.635317, 1.07439, 2.22394", \
+            "0.41241, 0.422669, 0.448997, 0.515575, 0.685062, 1.12437, 2.27432", \
+            "0.542862, 0.553388, 0.580129, 0.647249, 0.817259, 1.25762, 2.4072", \
+            "0.771516, 0.783158, 0.811868, 0.882014, 1.05412, 1.49462, 2.64556", \
+            "1.18615, 1.20029, 1.2351, 1.31526, 1.4969, 1.94408, 3.09959" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -472,13 +472,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.241061, 0.251732, 0.280791, 0.354524, 0.546387, 1.05248, 2.39341", \
-            "0.240715, 0.252076, 0.280734, 0.35485, 0.546597, 1.05369, 2.39435", \
-            "0.241101, 0.252397, 0.28071, 0.354854, 0.546735, 1.0534, 2.3931", \
-            "0.242159, 0.253605, 0.282008, 0.3557, 0.547162, 1.05395, 2.39449", \
-            "0.247195, 0.258624, 0.287289, 0.361152, 0.551862, 1.05478, 2.39483", \
-            "0.238992, 0.250236, 0.278931, 0.352033, 0.540623, 1.04572, 2.38954", \
-            "0.280451, 0.292633, 0.322311, 0.397314, 0.583714, 1.06775, 2.38175" \
+            "0.241002, 0.251922, 0.280781, 0.354679, 0.546342, 1.05325, 2.39373", \
+            "0.241095, 0.252143, 0.280761, 0.354877, 0.546644, 1.05372, 2.39443", \
+            "0.241202, 0.252136, 0.280967, 0.354799, 0.546758, 1.05395, 2.39391", \
+            "0.242481, 0.253469, 0.282045, 0.355651, 0.547113, 1.05397, 2.39481", \
+            "0.247589, 0.258565, 0.287418, 0.361323, 0.55194, 1.055, 2.39406", \
+            "0.239353, 0.250743, 0.279438, 0.351852, 0.540614, 1.04563, 2.38993", \
+            "0.280511, 0.292314, 0.322444, 0.397302, 0.583867, 1.06834, 2.38224" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -489,13 +489,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.171763, 0.184698, 0.219725, 0.312628, 0.561839, 1.21734, 2.94319", \
-            "0.171825, 0.184924, 0.219736, 0.312608, 0.560989, 1.21785, 2.94316", \
-            "0.171818, 0.184928, 0.219804, 0.312894, 0.560845, 1.21745, 2.9433", \
-            "0.171702, 0.184926, 0.219585, 0.312932, 0.56092, 1.21906, 2.94335", \
-            "0.176908, 0.18928, 0.223141, 0.314906, 0.561747, 1.21869, 2.94187", \
-            "0.205138, 0.216073, 0.246041, 0.330508, 0.567927, 1.22045, 2.94128", \
-            "0.28658, 0.295705, 0.320482, 0.3931, 0.608906, 1.24128, 2.94958" \
+            "0.171678, 0.184821, 0.219773, 0.312805, 0.561112, 1.21833, 2.94148", \
+            "0.171742, 0.184798, 0.21975, 0.312789, 0.561356, 1.21705, 2.94183", \
+            "0.171729, 0.184774, 0.219736, 0.312746, 0.561355, 1.21722, 2.94165", \
+            "0.171754, 0.184908, 0.219802, 0.3128, 0.561181, 1.21713, 2.9409", \
+            "0.176652, 0.189371, 0.223391, 0.314876, 0.561622, 1.21821, 2.94161", \
+            "0.205516, 0.216439, 0.246256, 0.330432, 0.568341, 1.21908, 2.94134", \
+            "0.28689, 0.296263, 0.321697, 0.393084, 0.608109, 1.24122, 2.95113" \
           );
         }
       }
@@ -513,13 +513,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.174945, 0.185421, 0.212146, 0.279616, 0.452045, 0.900641, 2.07488", \
-            "0.180061, 0.190745, 0.218024, 0.286329, 0.459829, 0.9092, 2.08364", \
-            "0.192392, 0.203353, 0.231307, 0.301383, 0.477218, 0.928507, 2.10378", \
-            "0.222285, 0.233142, 0.261068, 0.332055, 0.510778, 0.965386, 2.14297", \
-            "0.292213, 0.305907, 0.339711, 0.419928, 0.603666, 1.05916, 2.23863", \
-            "0.412687, 0.433567, 0.484437, 0.599751, 0.841556, 1.34526, 2.5195", \
-            "0.620906, 0.652486, 0.729733, 0.906376, 1.27319, 1.97746, 3.34381" \
+            "0.174926, 0.185423, 0.212194, 0.279606, 0.452042, 0.900764, 2.07482", \
+            "0.180033, 0.190736, 0.218004, 0.286319, 0.459833, 0.909267, 2.08354", \
+            "0.19233, 0.203315, 0.231284, 0.301377, 0.477198, 0.92844, 2.10396", \
+            "0.22226, 0.23308, 0.260973, 0.331993, 0.510788, 0.9654, 2.14291", \
+            "0.292132, 0.305814, 0.339674, 0.419917, 0.603758, 1.05931, 2.23916", \
+            "0.412501, 0.433309, 0.484266, 0.599585, 0.841494, 1.34561, 2.52006", \
+            "0.620622, 0.652127, 0.729418, 0.905901, 1.2729, 1.97731, 3.34422" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -530,13 +530,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.150763, 0.160328, 0.185461, 0.250466, 0.419461, 0.859216, 2.00676", \
-            "0.153431, 0.162988, 0.188251, 0.253523, 0.423022, 0.862507, 2.01156", \
-            "0.165046, 0.174769, 0.200438, 0.266046, 0.435827, 0.875758, 2.02393", \
-            "0.205976, 0.215243, 0.239911, 0.304841, 0.474171, 0.914507, 2.06332", \
-            "0.284289, 0.298089, 0.332643, 0.413856, 0.589675, 1.02566, 2.17132", \
-            "0.384779, 0.404294, 0.452709, 0.568365, 0.826794, 1.35352, 2.48964", \
-            "0.50769, 0.536225, 0.607613, 0.774605, 1.13824, 1.89337, 3.38478" \
+            "0.150707, 0.160318, 0.185402, 0.250367, 0.419486, 0.859328, 2.0076", \
+            "0.153355, 0.163001, 0.188258, 0.253579, 0.422861, 0.86279, 2.01108", \
+            "0.164957, 0.174741, 0.200199, 0.265928, 0.435792, 0.876069, 2.02452", \
+            "0.205941, 0.215244, 0.23989, 0.304816, 0.474111, 0.914315, 2.06301", \
+            "0.284294, 0.298179, 0.332643, 0.413817, 0.589624, 1.02551, 2.17075", \
+            "0.384614, 0.403957, 0.452602, 0.568531, 0.826729, 1.35366, 2.48948", \
+            "0.507302, 0.536049, 0.607236, 0.774354, 1.13883, 1.89389, 3.38548" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -547,13 +547,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.128318, 0.141464, 0.17595, 0.2656, 0.501488, 1.11849, 2.73458", \
-            "0.12811, 0.141497, 0.175476, 0.265872, 0.501534, 1.11852, 2.73509", \
-            "0.128099, 0.141161, 0.175981, 0.265988, 0.501167, 1.11831, 2.73523", \
-            "0.131336, 0.143611, 0.176679, 0.265558, 0.500951, 1.11891, 2.73448", \
-            "0.188886, 0.200049, 0.229405, 0.303733, 0.515184, 1.11953, 2.73541", \
-            "0.364438, 0.378156, 0.411186, 0.492122, 0.687981, 1.20251, 2.74036", \
-            "0.766745, 0.7869, 0.836445, 0.952412, 1.20405, 1.73984, 3.05311" \
+            "0.12817, 0.141373, 0.175668, 0.265679, 0.501305, 1.11783, 2.73379", \
+            "0.128191, 0.141364, 0.175624, 0.265579, 0.501322, 1.11812, 2.73432", \
+            "0.128209, 0.141281, 0.175612, 0.265809, 0.501215, 1.11823, 2.73395", \
+            "0.13126, 0.143497, 0.176544, 0.265901, 0.501136, 1.11827, 2.73378", \
+            "0.188787, 0.200279, 0.229476, 0.303677, 0.515543, 1.11811, 2.73431", \
+            "0.364397, 0.378017, 0.411139, 0.492232, 0.687736, 1.20252, 2.73893", \
+            "0.765269, 0.785505, 0.836572, 0.952664, 1.20393, 1.74043, 3.0528" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -564,13 +564,13 @@ library ("adx_ss_100C_1v60") {
             "0.0005, 0.00131004, 0.0034324, 0.00899314, 0.0235627, 0.0617361, 0.161753" \
           );
           values ( \
-            "0.196043, 0.210076, 0.247185, 0.344378, 0.597442, 1.25347, 2.9691", \
-            "0.196176, 0.2105, 0.247673, 0.344696, 0.597237, 1.25495, 2.96841", \
-            "0.195645, 0.209987, 0.247105, 0.344192, 0.597734, 1.25493, 2.96899", \
-            "0.206167, 0.218443, 0.251892, 0.343592, 0.596936, 1.25491, 2.9664", \
-            "0.292945, 0.307393, 0.344048, 0.419376, 0.630465, 1.2535, 2.96546", \
-            "0.447459, 0.466465, 0.514206, 0.628099, 0.882581, 1.42319, 2.98253", \
-            "0.795952, 0.825526, 0.893858, 1.04957, 1.39185, 2.11042, 3.55719" \
+            "0.195939, 0.210219, 0.247138, 0.344245, 0.597059, 1.25301, 2.968", \
+            "0.196239, 0.210454, 0.247483, 0.344577, 0.597119, 1.25382, 2.96859", \
+            "0.195601, 0.20993, 0.247129, 0.344666, 0.597052, 1.25384, 2.96855", \
+            "0.205909, 0.218454, 0.252023, 0.343358, 0.596242, 1.25378, 2.96671", \
+            "0.292618, 0.307206, 0.344127, 0.419327, 0.630842, 1.25203, 2.9688", \
+            "0.447474, 0.466494, 0.514339, 0.629586, 0.883574, 1.42248, 2.98182", \
+            "0.797449, 0.825253, 0.893813, 1.04961, 1.39194, 2.11172, 3.5579" \
           );
         }
       }

@@ -102,7 +102,7 @@ library ("adx_tt_025C_1v80") {
     pin ("A") {
       capacitance : 0.0155505;
       direction : "input";
-      fall_capacitance : 0.0154169;
+      fall_capacitance : 0.0154168;
       rise_capacitance : 0.0156841;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
@@ -110,8 +110,8 @@ library ("adx_tt_025C_1v80") {
     pin ("B") {
       capacitance : 0.0173251;
       direction : "input";
-      fall_capacitance : 0.0173163;
-      rise_capacitance : 0.0173338;
+      fall_capacitance : 0.0173162;
+      rise_capacitance : 0.017334;
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
     }
@@ -133,13 +133,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.0681458, 0.0680319, 0.0677844, 0.0672804, 0.0664074, 0.065261, 0.0641933", \
-            "0.0678235, 0.0677141, 0.0674714, 0.0669793, 0.0661215, 0.0649886, 0.0639331", \
-            "0.0674464, 0.0673382, 0.0670997, 0.0666172, 0.0657882, 0.0646746, 0.0636191", \
-            "0.0670722, 0.0669784, 0.0667662, 0.0663395, 0.0655755, 0.0645307, 0.0634882", \
-            "0.0673969, 0.0673355, 0.0671994, 0.0669054, 0.0663394, 0.0654716, 0.0644953", \
-            "0.0716635, 0.0716294, 0.0715506, 0.0713774, 0.071036, 0.0704071, 0.069549", \
-            "0.0859133, 0.0858795, 0.0858103, 0.085666, 0.0853965, 0.0849555, 0.0842568" \
+            "0.0681656, 0.0680521, 0.067804, 0.0672977, 0.0664221, 0.0652699, 0.0641981", \
+            "0.0678381, 0.0677315, 0.0674915, 0.0669953, 0.0661336, 0.0649956, 0.0639359", \
+            "0.0674594, 0.067354, 0.0671155, 0.06663, 0.0657989, 0.064683, 0.0636229", \
+            "0.0670763, 0.0669856, 0.0667774, 0.0663447, 0.065583, 0.0645367, 0.0634883", \
+            "0.0674084, 0.0673493, 0.0672117, 0.0669166, 0.0663547, 0.0654852, 0.0645055", \
+            "0.0716817, 0.0716485, 0.0715686, 0.0713981, 0.0710511, 0.0704268, 0.069568", \
+            "0.085938, 0.0859039, 0.0858337, 0.0856913, 0.0854261, 0.0849778, 0.08428" \
           );
         }
         rise_power (power_outputs_1) {
@@ -150,13 +150,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.0364463, 0.0363891, 0.0362411, 0.035859, 0.0350117, 0.0337049, 0.0324191", \
-            "0.0359466, 0.0358891, 0.0357403, 0.0353585, 0.0345205, 0.0332276, 0.0319525", \
-            "0.0350247, 0.0349645, 0.0348153, 0.0344383, 0.0336208, 0.0323586, 0.0310986", \
-            "0.0339393, 0.0338823, 0.0337427, 0.0334078, 0.0326888, 0.0315343, 0.0303082", \
-            "0.0334734, 0.0334382, 0.0333547, 0.0331614, 0.0327289, 0.0318989, 0.0308124", \
-            "0.0368637, 0.0368405, 0.0367945, 0.0366943, 0.0364888, 0.0360292, 0.0352029", \
-            "0.0506753, 0.0506232, 0.0505188, 0.0503269, 0.0500313, 0.0496244, 0.0490012" \
+            "0.0364538, 0.0363974, 0.0362498, 0.0358665, 0.0350175, 0.0337088, 0.0324212", \
+            "0.0359571, 0.0358997, 0.0357513, 0.0353698, 0.0345294, 0.0332343, 0.0319575", \
+            "0.0350355, 0.0349766, 0.0348263, 0.0344491, 0.0336308, 0.0323664, 0.031105", \
+            "0.0339517, 0.0338947, 0.033754, 0.0334179, 0.0326984, 0.031541, 0.0303122", \
+            "0.0334876, 0.0334524, 0.0333696, 0.033176, 0.0327377, 0.0319039, 0.030817", \
+            "0.0368738, 0.0368522, 0.0368061, 0.0367068, 0.0364981, 0.0360342, 0.0352053", \
+            "0.0507053, 0.0506524, 0.0505495, 0.050358, 0.0500568, 0.0496449, 0.0490239" \
           );
         }
       }
@@ -171,13 +171,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "-0.00664691, -0.00655149, -0.00638176, -0.00615281, -0.00594031, -0.00580518, -0.00573568", \
-            "-0.00695373, -0.00683097, -0.00660307, -0.00626533, -0.00590155, -0.00562591, -0.00546773", \
-            "-0.00761055, -0.00747044, -0.00718919, -0.00672017, -0.00613419, -0.00561461, -0.00528055", \
-            "-0.00823265, -0.00811981, -0.00788005, -0.0074175, -0.00670331, -0.00592997, -0.00534669", \
-            "-0.00753817, -0.0075261, -0.00748227, -0.00732863, -0.00692816, -0.00625125, -0.00554467", \
-            "-0.00241942, -0.00258921, -0.00292954, -0.00351209, -0.00423981, -0.00475418, -0.00483993", \
-            "0.0136536, 0.0132701, 0.0124492, 0.0108233, 0.00805845, 0.00443457, 0.00104371" \
+            "-0.00664671, -0.0065511, -0.0063814, -0.0061527, -0.00594059, -0.00580569, -0.0057368", \
+            "-0.00694963, -0.00682829, -0.006601, -0.00626386, -0.00590125, -0.00562702, -0.00546949", \
+            "-0.0076031, -0.00746303, -0.00718424, -0.00671478, -0.00613137, -0.00561334, -0.00528084", \
+            "-0.00822256, -0.00811208, -0.00787154, -0.00740924, -0.00669527, -0.00592647, -0.00534415", \
+            "-0.00752787, -0.00751581, -0.00747248, -0.00731753, -0.00691724, -0.00623964, -0.00553939", \
+            "-0.00240854, -0.00257927, -0.00291991, -0.00350001, -0.00423032, -0.00473906, -0.00482375", \
+            "0.0136736, 0.013291, 0.0124656, 0.0108411, 0.00807268, 0.00445142, 0.00106368" \
           );
         }
         rise_power (power_outputs_1) {
@@ -188,13 +188,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.0403555, 0.0404448, 0.0405982, 0.0408074, 0.0410183, 0.0411863, 0.0412959", \
-            "0.03999, 0.0401003, 0.0403035, 0.040607, 0.0409398, 0.0412078, 0.0413781", \
-            "0.0396544, 0.0397523, 0.0399482, 0.0402833, 0.0407159, 0.0411114, 0.0413775", \
-            "0.0399127, 0.039951, 0.0400462, 0.0402432, 0.0405847, 0.0409971, 0.0413329", \
-            "0.0421185, 0.0420574, 0.0419502, 0.0417806, 0.041613, 0.0415619, 0.0416243", \
-            "0.0490403, 0.0488679, 0.0485139, 0.0478327, 0.0467137, 0.0452865, 0.0439578", \
-            "0.066781, 0.066508, 0.06591, 0.0646686, 0.0623627, 0.0587008, 0.0540265" \
+            "0.0403571, 0.040446, 0.0405997, 0.0408072, 0.041018, 0.0411856, 0.0412951", \
+            "0.0399923, 0.0401024, 0.0403051, 0.0406084, 0.0409408, 0.0412082, 0.041378", \
+            "0.0396579, 0.0397556, 0.0399507, 0.0402857, 0.0407176, 0.0411124, 0.0413781", \
+            "0.0399188, 0.0399564, 0.0400526, 0.0402494, 0.0405899, 0.0410001, 0.041335", \
+            "0.0421295, 0.0420709, 0.0419606, 0.0417897, 0.0416218, 0.0415689, 0.0416291", \
+            "0.0490533, 0.0488822, 0.048526, 0.0478487, 0.0467284, 0.0452965, 0.0439665", \
+            "0.0668036, 0.0665269, 0.0659267, 0.0646864, 0.0623801, 0.0587219, 0.0540504" \
           );
         }
       }
@@ -209,13 +209,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.0814903, 0.0813941, 0.081177, 0.0807167, 0.0798598, 0.0786356, 0.0774153", \
-            "0.0810917, 0.0809982, 0.0807883, 0.080339, 0.0795002, 0.078295, 0.0770929", \
-            "0.0805232, 0.0804315, 0.0802255, 0.0797965, 0.0789947, 0.0778281, 0.0766536", \
-            "0.0794685, 0.0793853, 0.0792012, 0.0788136, 0.0781053, 0.0770804, 0.0760233", \
-            "0.0790488, 0.0789987, 0.0788785, 0.0786257, 0.0781374, 0.0773832, 0.0765256", \
-            "0.0854928, 0.0854671, 0.0854047, 0.0852584, 0.0849727, 0.0844499, 0.083717", \
-            "0.107536, 0.107515, 0.107457, 0.107328, 0.107124, 0.106748, 0.106153" \
+            "0.081507, 0.0814118, 0.0811944, 0.0807315, 0.0798708, 0.078643, 0.0774199", \
+            "0.0811055, 0.0810153, 0.0808029, 0.0803524, 0.0795098, 0.0783015, 0.0770959", \
+            "0.0805359, 0.0804477, 0.0802408, 0.0798087, 0.0790048, 0.0778344, 0.076657", \
+            "0.079475, 0.0793939, 0.0792093, 0.0788217, 0.0781115, 0.0770849, 0.0760264", \
+            "0.0790699, 0.0790176, 0.0789014, 0.0786425, 0.0781531, 0.0773981, 0.07654", \
+            "0.08551, 0.0854808, 0.0854215, 0.0852769, 0.0849871, 0.0844637, 0.0837358", \
+            "0.107563, 0.107533, 0.107479, 0.107354, 0.107142, 0.106775, 0.10618" \
           );
         }
         rise_power (power_outputs_1) {
@@ -226,13 +226,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.0345835, 0.0346195, 0.0346865, 0.0347806, 0.0348568, 0.034875, 0.0348597", \
-            "0.0339872, 0.0340233, 0.0340925, 0.0341906, 0.0342711, 0.0342891, 0.0342694", \
-            "0.0331985, 0.0332344, 0.0333039, 0.0334057, 0.0334951, 0.0335161, 0.0334882", \
-            "0.0325508, 0.0325825, 0.0326455, 0.032748, 0.0328596, 0.0329117, 0.0328922", \
-            "0.0333595, 0.033381, 0.0334301, 0.033521, 0.0336604, 0.0337844, 0.0338232", \
-            "0.039725, 0.0397309, 0.0397468, 0.0397893, 0.0398797, 0.0400147, 0.0401103", \
-            "0.061023, 0.0609769, 0.0608875, 0.0607392, 0.0605666, 0.0604534, 0.0604281" \
+            "0.034587, 0.0346232, 0.0346896, 0.0347841, 0.0348593, 0.0348771, 0.0348614", \
+            "0.033991, 0.0340285, 0.034097, 0.034195, 0.0342751, 0.034293, 0.0342731", \
+            "0.0332037, 0.0332408, 0.0333096, 0.0334119, 0.0335012, 0.0335218, 0.0334936", \
+            "0.0325613, 0.032593, 0.0326546, 0.0327574, 0.0328687, 0.0329203, 0.0329013", \
+            "0.0333723, 0.0333938, 0.0334409, 0.0335344, 0.0336707, 0.0337961, 0.0338345", \
+            "0.0397408, 0.0397479, 0.0397633, 0.0398033, 0.0398926, 0.0400261, 0.0401222", \
+            "0.061062, 0.0610152, 0.0609232, 0.0607711, 0.060595, 0.0604789, 0.0604653" \
           );
         }
       }
@@ -247,13 +247,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "-0.0147228, -0.0145903, -0.0143478, -0.0140095, -0.0136933, -0.0134681, -0.0133139", \
-            "-0.0156394, -0.0154837, -0.0151908, -0.0147544, -0.0142975, -0.0139412, -0.0137039", \
-            "-0.0172536, -0.0170811, -0.0167374, -0.0161685, -0.0154756, -0.0148698, -0.0144561", \
-            "-0.0190028, -0.0188589, -0.0185482, -0.0179644, -0.0170847, -0.016157, -0.0154572", \
-            "-0.0192832, -0.019231, -0.0191011, -0.0188014, -0.0181905, -0.0172874, -0.0163965", \
-            "-0.0147181, -0.0148499, -0.0151066, -0.0155428, -0.016045, -0.0162949, -0.0161631", \
-            "0.00186405, 0.00150971, 0.000748563, -0.000764154, -0.00336561, -0.00681989, -0.0101138" \
+            "-0.0147228, -0.0145898, -0.014347, -0.0140079, -0.0136929, -0.0134689, -0.0133154", \
+            "-0.0156382, -0.015482, -0.0151888, -0.014752, -0.0142963, -0.0139411, -0.0137048", \
+            "-0.0172499, -0.0170764, -0.0167338, -0.0161656, -0.0154736, -0.0148685, -0.0144562", \
+            "-0.0189993, -0.0188516, -0.0185422, -0.0179595, -0.0170821, -0.0161559, -0.0154575", \
+            "-0.0192787, -0.0192259, -0.019099, -0.018796, -0.0181873, -0.0172859, -0.0163967", \
+            "-0.0147112, -0.0148456, -0.0151017, -0.0155372, -0.0160451, -0.0162958, -0.0161649", \
+            "0.00188569, 0.00153265, 0.00076623, -0.000753892, -0.00335719, -0.00681426, -0.0101035" \
           );
         }
         rise_power (power_outputs_1) {
@@ -264,13 +264,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.0564572, 0.0564786, 0.0565209, 0.05659, 0.0566832, 0.05679, 0.0568974", \
-            "0.0561112, 0.0561454, 0.0562114, 0.0563181, 0.0564559, 0.0565999, 0.0567301", \
-            "0.0557685, 0.0558074, 0.0558879, 0.056027, 0.0562192, 0.0564216, 0.0565947", \
-            "0.0559632, 0.0559739, 0.0560023, 0.0560687, 0.0561957, 0.0563719, 0.0565469", \
-            "0.0580946, 0.0580313, 0.0579005, 0.0576745, 0.057374, 0.0570955, 0.0569319", \
-            "0.0652593, 0.0650919, 0.0647328, 0.0640221, 0.0627958, 0.0611396, 0.0594964", \
-            "0.0840765, 0.0838064, 0.0832079, 0.0819505, 0.0795185, 0.0755089, 0.0702639" \
+            "0.056458, 0.0564807, 0.0565227, 0.0565911, 0.0566845, 0.0567909, 0.0568986", \
+            "0.056111, 0.0561452, 0.0562112, 0.0563177, 0.0564555, 0.0565994, 0.0567298", \
+            "0.0557695, 0.0558108, 0.0558888, 0.0560289, 0.0562202, 0.0564219, 0.0565942", \
+            "0.0559651, 0.0559765, 0.0560032, 0.0560708, 0.0561979, 0.0563724, 0.0565469", \
+            "0.0581048, 0.0580412, 0.0579088, 0.0576849, 0.0573801, 0.0570997, 0.0569351", \
+            "0.0652697, 0.0651034, 0.0647477, 0.0640417, 0.0628101, 0.0611478, 0.0595046", \
+            "0.0840929, 0.08382, 0.0832197, 0.0819678, 0.0795384, 0.0755329, 0.070287" \
           );
         }
       }
@@ -288,13 +288,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.282627, 0.286855, 0.296749, 0.319087, 0.370165, 0.486931, 0.757336", \
-            "0.284531, 0.288754, 0.298649, 0.32108, 0.372173, 0.489022, 0.75947", \
-            "0.290822, 0.295142, 0.30502, 0.327581, 0.37875, 0.495683, 0.766133", \
-            "0.307885, 0.31227, 0.322214, 0.344976, 0.396496, 0.513674, 0.784174", \
-            "0.342182, 0.346747, 0.357208, 0.380711, 0.433211, 0.551262, 0.822046", \
-            "0.387341, 0.392148, 0.403194, 0.427465, 0.481118, 0.60079, 0.873303", \
-            "0.432732, 0.437878, 0.4496, 0.475538, 0.532159, 0.655212, 0.929058" \
+            "0.28276, 0.287053, 0.296882, 0.31926, 0.370282, 0.487028, 0.757377", \
+            "0.284657, 0.288935, 0.298784, 0.321222, 0.372289, 0.489106, 0.759512", \
+            "0.29095, 0.295271, 0.305155, 0.327676, 0.378866, 0.495768, 0.76615", \
+            "0.307939, 0.312304, 0.322371, 0.345075, 0.39662, 0.513767, 0.784194", \
+            "0.342286, 0.346865, 0.357255, 0.380753, 0.433288, 0.551303, 0.821964", \
+            "0.387443, 0.392273, 0.403204, 0.427604, 0.481161, 0.600869, 0.873262", \
+            "0.432638, 0.437788, 0.44951, 0.475484, 0.53209, 0.655206, 0.928988" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -305,13 +305,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.267971, 0.273098, 0.284614, 0.310413, 0.368586, 0.502751, 0.818869", \
-            "0.270152, 0.275246, 0.286747, 0.312586, 0.370755, 0.504998, 0.820978", \
-            "0.276033, 0.28113, 0.292755, 0.318579, 0.376843, 0.511218, 0.827212", \
-            "0.295028, 0.300051, 0.311729, 0.337776, 0.396361, 0.531287, 0.847632", \
-            "0.344253, 0.349542, 0.361457, 0.388199, 0.448055, 0.58442, 0.901217", \
-            "0.439428, 0.444924, 0.457253, 0.484723, 0.544873, 0.683619, 1.00165", \
-            "0.600014, 0.606238, 0.620154, 0.65054, 0.715621, 0.856945, 1.17358" \
+            "0.268012, 0.273118, 0.284675, 0.310513, 0.368601, 0.502792, 0.818822", \
+            "0.270154, 0.275259, 0.286815, 0.312672, 0.370755, 0.50507, 0.821137", \
+            "0.276105, 0.28119, 0.292783, 0.31862, 0.376879, 0.511283, 0.82743", \
+            "0.295019, 0.300145, 0.311742, 0.337765, 0.396404, 0.531372, 0.847526", \
+            "0.344248, 0.349492, 0.361412, 0.388158, 0.448047, 0.584463, 0.901315", \
+            "0.439301, 0.444812, 0.457209, 0.484676, 0.544818, 0.683542, 1.0016", \
+            "0.599783, 0.606041, 0.619984, 0.650417, 0.715514, 0.856779, 1.17341" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -322,13 +322,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.156885, 0.162625, 0.175475, 0.205023, 0.272384, 0.428246, 0.794366", \
-            "0.156863, 0.162429, 0.175343, 0.205018, 0.272251, 0.428069, 0.794389", \
-            "0.157057, 0.162601, 0.175668, 0.205028, 0.272315, 0.428248, 0.794372", \
-            "0.157342, 0.162803, 0.17572, 0.205214, 0.272517, 0.428098, 0.794372", \
-            "0.161688, 0.167281, 0.17953, 0.208176, 0.274365, 0.429015, 0.794145", \
-            "0.150338, 0.155994, 0.169351, 0.199835, 0.270026, 0.427914, 0.795392", \
-            "0.150508, 0.1561, 0.168986, 0.198307, 0.264848, 0.419739, 0.788207" \
+            "0.156873, 0.162549, 0.175533, 0.205, 0.272373, 0.42826, 0.7943", \
+            "0.156749, 0.162483, 0.175508, 0.205003, 0.272336, 0.428242, 0.794268", \
+            "0.156944, 0.162537, 0.17546, 0.205035, 0.272296, 0.428205, 0.794146", \
+            "0.157408, 0.162923, 0.175927, 0.205263, 0.27248, 0.428186, 0.794311", \
+            "0.161933, 0.167243, 0.179663, 0.208242, 0.274258, 0.429083, 0.794202", \
+            "0.150287, 0.156151, 0.169533, 0.199913, 0.270109, 0.427905, 0.795758", \
+            "0.150526, 0.156209, 0.169172, 0.198401, 0.264887, 0.419873, 0.788149" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -339,13 +339,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.142545, 0.149441, 0.165474, 0.203191, 0.291741, 0.499706, 0.984752", \
-            "0.142572, 0.14948, 0.165472, 0.20329, 0.291421, 0.499411, 0.984386", \
-            "0.142506, 0.149385, 0.165627, 0.20314, 0.291839, 0.499687, 0.984906", \
-            "0.142903, 0.149643, 0.165707, 0.203493, 0.291895, 0.498992, 0.984826", \
-            "0.144802, 0.151661, 0.167381, 0.204525, 0.292375, 0.499905, 0.984433", \
-            "0.14535, 0.151901, 0.167543, 0.204721, 0.29172, 0.499151, 0.984824", \
-            "0.159494, 0.165687, 0.180095, 0.213759, 0.29571, 0.496075, 0.978695" \
+            "0.142474, 0.149432, 0.165551, 0.20314, 0.291678, 0.499118, 0.985444", \
+            "0.14252, 0.149477, 0.165583, 0.203262, 0.291701, 0.499276, 0.985735", \
+            "0.142621, 0.149538, 0.16562, 0.203157, 0.29172, 0.499182, 0.985629", \
+            "0.142846, 0.149729, 0.165726, 0.203202, 0.291465, 0.499592, 0.984974", \
+            "0.144918, 0.151701, 0.167325, 0.204367, 0.292182, 0.499694, 0.985476", \
+            "0.145273, 0.151903, 0.167649, 0.204637, 0.291359, 0.498848, 0.985442", \
+            "0.159551, 0.165854, 0.179907, 0.213651, 0.295455, 0.495484, 0.979362" \
           );
         }
       }
@@ -363,13 +363,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.0875289, 0.0924194, 0.103583, 0.128442, 0.18455, 0.312549, 0.607373", \
-            "0.0899865, 0.0949849, 0.106322, 0.13168, 0.18838, 0.316949, 0.612193", \
-            "0.0964747, 0.101568, 0.113113, 0.138932, 0.196534, 0.326056, 0.622008", \
-            "0.115546, 0.120432, 0.131755, 0.157523, 0.215598, 0.34612, 0.643073", \
-            "0.153693, 0.160325, 0.17478, 0.204918, 0.264181, 0.394239, 0.691497", \
-            "0.20624, 0.21543, 0.235964, 0.278882, 0.361841, 0.513133, 0.808488", \
-            "0.282085, 0.295689, 0.324522, 0.384802, 0.5028, 0.715821, 1.08477" \
+            "0.0875221, 0.0924372, 0.103534, 0.128439, 0.184553, 0.312551, 0.607461", \
+            "0.0899841, 0.0949954, 0.106341, 0.131662, 0.188363, 0.316913, 0.612187", \
+            "0.0964675, 0.101548, 0.113076, 0.13892, 0.196502, 0.326038, 0.622025", \
+            "0.115532, 0.120429, 0.131732, 0.157517, 0.215557, 0.346062, 0.642997", \
+            "0.153749, 0.160342, 0.174769, 0.204908, 0.264161, 0.394196, 0.691483", \
+            "0.206242, 0.215477, 0.236146, 0.278934, 0.361791, 0.513111, 0.808433", \
+            "0.28222, 0.295421, 0.324583, 0.384993, 0.502587, 0.715687, 1.08479" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -380,13 +380,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.076174, 0.0814057, 0.0935931, 0.120969, 0.182908, 0.323514, 0.646248", \
-            "0.077805, 0.0833061, 0.095357, 0.123267, 0.185675, 0.326653, 0.649627", \
-            "0.0843979, 0.0896177, 0.101711, 0.129481, 0.192204, 0.333786, 0.657361", \
-            "0.104529, 0.109323, 0.120447, 0.146922, 0.208905, 0.350313, 0.674289", \
-            "0.13093, 0.138073, 0.153913, 0.18722, 0.252705, 0.392058, 0.714709", \
-            "0.165938, 0.175302, 0.196005, 0.239769, 0.327828, 0.493784, 0.8147", \
-            "0.209623, 0.222671, 0.251273, 0.310779, 0.426889, 0.646157, 1.04645" \
+            "0.0760862, 0.081385, 0.0935446, 0.120982, 0.182842, 0.323423, 0.646234", \
+            "0.0778591, 0.0831303, 0.0954504, 0.123212, 0.185625, 0.326647, 0.649807", \
+            "0.0842864, 0.089558, 0.10163, 0.129368, 0.192167, 0.333734, 0.657293", \
+            "0.104563, 0.109325, 0.120412, 0.146759, 0.208837, 0.350336, 0.674153", \
+            "0.130959, 0.138114, 0.153938, 0.187231, 0.252708, 0.391978, 0.714456", \
+            "0.16596, 0.175292, 0.196001, 0.23982, 0.32785, 0.493794, 0.814595", \
+            "0.20954, 0.222536, 0.251286, 0.310659, 0.426903, 0.646242, 1.04659" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -397,13 +397,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.0731683, 0.0794187, 0.0938247, 0.127071, 0.203759, 0.3812, 0.792123", \
-            "0.0730989, 0.079416, 0.0938733, 0.127079, 0.203655, 0.381226, 0.792172", \
-            "0.0729571, 0.0791255, 0.0938295, 0.127038, 0.203827, 0.381296, 0.792001", \
-            "0.0749423, 0.0806889, 0.0942736, 0.126788, 0.203635, 0.38121, 0.792142", \
-            "0.103977, 0.109767, 0.122122, 0.148201, 0.213188, 0.381097, 0.792325", \
-            "0.165029, 0.172062, 0.187266, 0.21979, 0.286461, 0.427239, 0.798321", \
-            "0.285675, 0.295266, 0.317032, 0.361054, 0.445613, 0.604703, 0.928813" \
+            "0.0729893, 0.0792891, 0.0938332, 0.127044, 0.203711, 0.381304, 0.792116", \
+            "0.0729519, 0.0792546, 0.0936367, 0.126962, 0.203788, 0.381257, 0.792155", \
+            "0.0729509, 0.07922, 0.0937708, 0.126871, 0.203779, 0.381314, 0.792272", \
+            "0.074697, 0.0805671, 0.0939822, 0.12647, 0.20373, 0.381322, 0.792217", \
+            "0.104049, 0.109766, 0.12227, 0.147843, 0.213033, 0.38134, 0.792223", \
+            "0.164786, 0.171603, 0.187213, 0.219477, 0.286323, 0.427343, 0.79802", \
+            "0.285201, 0.29543, 0.316894, 0.360734, 0.445313, 0.605064, 0.929064" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -414,13 +414,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.102058, 0.109917, 0.12761, 0.168486, 0.261412, 0.474631, 0.965229", \
-            "0.101714, 0.109505, 0.127323, 0.168538, 0.261499, 0.474181, 0.96546", \
-            "0.100095, 0.108296, 0.126294, 0.16789, 0.261355, 0.474336, 0.966472", \
-            "0.107893, 0.114942, 0.13039, 0.16801, 0.259945, 0.474087, 0.965563", \
-            "0.145824, 0.154144, 0.168161, 0.198876, 0.277184, 0.474941, 0.965848", \
-            "0.191967, 0.201216, 0.221908, 0.26682, 0.359192, 0.533967, 0.97825", \
-            "0.299882, 0.311656, 0.335627, 0.387444, 0.4956, 0.71183, 1.1256" \
+            "0.101776, 0.109598, 0.127575, 0.168519, 0.261573, 0.47412, 0.965023", \
+            "0.101422, 0.109193, 0.127405, 0.168383, 0.261589, 0.474424, 0.965514", \
+            "0.100076, 0.108158, 0.126374, 0.167642, 0.261397, 0.474355, 0.965482", \
+            "0.108068, 0.114724, 0.130329, 0.168006, 0.259888, 0.474169, 0.965565", \
+            "0.145982, 0.154413, 0.16821, 0.198767, 0.277033, 0.475037, 0.965486", \
+            "0.192155, 0.201376, 0.221966, 0.266646, 0.359012, 0.533382, 0.977017", \
+            "0.299998, 0.311324, 0.335597, 0.387532, 0.496224, 0.712523, 1.12685" \
           );
         }
       }
@@ -438,13 +438,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.318397, 0.322664, 0.332603, 0.35507, 0.406007, 0.522367, 0.792061", \
-            "0.321042, 0.325391, 0.335305, 0.35788, 0.40889, 0.525371, 0.795234", \
-            "0.327341, 0.331718, 0.341635, 0.364235, 0.415422, 0.532052, 0.801997", \
-            "0.33721, 0.341682, 0.351682, 0.374538, 0.426154, 0.543315, 0.813748", \
-            "0.356462, 0.361056, 0.371478, 0.395018, 0.447735, 0.566112, 0.837335", \
-            "0.400346, 0.405181, 0.416162, 0.440631, 0.493994, 0.61311, 0.885507", \
-            "0.470031, 0.475371, 0.487537, 0.514512, 0.572448, 0.696517, 0.969036" \
+            "0.318456, 0.322811, 0.332666, 0.355172, 0.40608, 0.522437, 0.792134", \
+            "0.321199, 0.325538, 0.335414, 0.35797, 0.408977, 0.525435, 0.79529", \
+            "0.32741, 0.331776, 0.341717, 0.364356, 0.415506, 0.532115, 0.802089", \
+            "0.337356, 0.341751, 0.351813, 0.374655, 0.426238, 0.543402, 0.813795", \
+            "0.356582, 0.361113, 0.371543, 0.395123, 0.447824, 0.566202, 0.837405", \
+            "0.400445, 0.405344, 0.416311, 0.440758, 0.494065, 0.613167, 0.885608", \
+            "0.469949, 0.475372, 0.487568, 0.514442, 0.572446, 0.696549, 0.969052" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -455,13 +455,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.210842, 0.216217, 0.228478, 0.255861, 0.317304, 0.457056, 0.779255", \
-            "0.213527, 0.218989, 0.2312, 0.258596, 0.320064, 0.459847, 0.781955", \
-            "0.221692, 0.227221, 0.239468, 0.266859, 0.328367, 0.468274, 0.790524", \
-            "0.243952, 0.249391, 0.26158, 0.289024, 0.350632, 0.490629, 0.812855", \
-            "0.294159, 0.299573, 0.311782, 0.339334, 0.401081, 0.54138, 0.86373", \
-            "0.371436, 0.377095, 0.389707, 0.417692, 0.479731, 0.620307, 0.94312", \
-            "0.484652, 0.490858, 0.504561, 0.534159, 0.597863, 0.739228, 1.06229" \
+            "0.210787, 0.216265, 0.228526, 0.255923, 0.317318, 0.457124, 0.779396", \
+            "0.213559, 0.218957, 0.231272, 0.258658, 0.320084, 0.459877, 0.782199", \
+            "0.221758, 0.227156, 0.239475, 0.266925, 0.328372, 0.46822, 0.790352", \
+            "0.243935, 0.249371, 0.261595, 0.289028, 0.350608, 0.490569, 0.812869", \
+            "0.294106, 0.299525, 0.311768, 0.339273, 0.401017, 0.541294, 0.863907", \
+            "0.371299, 0.37696, 0.389589, 0.417595, 0.479672, 0.620152, 0.943037", \
+            "0.484499, 0.490659, 0.504316, 0.534002, 0.59769, 0.739026, 1.06221" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -472,13 +472,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.155029, 0.160796, 0.173806, 0.203417, 0.271178, 0.427552, 0.793754", \
-            "0.15509, 0.160693, 0.173741, 0.203502, 0.271256, 0.427755, 0.793739", \
-            "0.155111, 0.160824, 0.173896, 0.203484, 0.271269, 0.427741, 0.794039", \
-            "0.155657, 0.161362, 0.174356, 0.203901, 0.271522, 0.42767, 0.794114", \
-            "0.159808, 0.165382, 0.177851, 0.20683, 0.273385, 0.428658, 0.794442", \
-            "0.151916, 0.157626, 0.170977, 0.200813, 0.269394, 0.426094, 0.794675", \
-            "0.155501, 0.161006, 0.173877, 0.203198, 0.268908, 0.421665, 0.786156" \
+            "0.155025, 0.160772, 0.173781, 0.203431, 0.271086, 0.427551, 0.793694", \
+            "0.155155, 0.160825, 0.173807, 0.203482, 0.271248, 0.427712, 0.794086", \
+            "0.155132, 0.160764, 0.173857, 0.203511, 0.271275, 0.427684, 0.794191", \
+            "0.155721, 0.161355, 0.174335, 0.203936, 0.271434, 0.427803, 0.794064", \
+            "0.159871, 0.165392, 0.177989, 0.206837, 0.273308, 0.428586, 0.794151", \
+            "0.152023, 0.157637, 0.170807, 0.200804, 0.269491, 0.426063, 0.794354", \
+            "0.155514, 0.161125, 0.174051, 0.203141, 0.269029, 0.421561, 0.786092" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -489,13 +489,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.111137, 0.118224, 0.134567, 0.172951, 0.262804, 0.474559, 0.966515", \
-            "0.111272, 0.118244, 0.134559, 0.17293, 0.26287, 0.474537, 0.965863", \
-            "0.111226, 0.118121, 0.134485, 0.172923, 0.262987, 0.473955, 0.966421", \
-            "0.111319, 0.118086, 0.134569, 0.172893, 0.26286, 0.474434, 0.965211", \
-            "0.112407, 0.119366, 0.1355, 0.173526, 0.263345, 0.474426, 0.96559", \
-            "0.119569, 0.126019, 0.140926, 0.177231, 0.265241, 0.475536, 0.966804", \
-            "0.141622, 0.147294, 0.160305, 0.193054, 0.275492, 0.479471, 0.967641" \
+            "0.11111, 0.118167, 0.134347, 0.172811, 0.262926, 0.474193, 0.965688", \
+            "0.111174, 0.118085, 0.134341, 0.1728, 0.262999, 0.473905, 0.965591", \
+            "0.11109, 0.11813, 0.134339, 0.172795, 0.262853, 0.474127, 0.964922", \
+            "0.111043, 0.118146, 0.134345, 0.172808, 0.263015, 0.474029, 0.965872", \
+            "0.112401, 0.119318, 0.135488, 0.173331, 0.263196, 0.474017, 0.965614", \
+            "0.119526, 0.125822, 0.140971, 0.17731, 0.265266, 0.475041, 0.966019", \
+            "0.14183, 0.147254, 0.160356, 0.193126, 0.2756, 0.479472, 0.967173" \
           );
         }
       }
@@ -513,13 +513,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.102938, 0.107942, 0.119253, 0.144355, 0.200551, 0.328538, 0.623433", \
-            "0.106146, 0.111242, 0.122725, 0.148235, 0.205008, 0.333523, 0.628721", \
-            "0.112194, 0.117348, 0.129068, 0.155147, 0.212892, 0.342399, 0.638385", \
-            "0.124493, 0.129594, 0.141225, 0.167457, 0.225985, 0.356893, 0.653887", \
-            "0.149206, 0.155169, 0.168432, 0.19706, 0.257333, 0.388403, 0.686295", \
-            "0.184831, 0.193027, 0.210952, 0.248372, 0.322336, 0.466657, 0.765133", \
-            "0.227325, 0.238934, 0.264416, 0.317517, 0.420775, 0.608952, 0.951238" \
+            "0.102952, 0.107963, 0.119242, 0.144381, 0.200555, 0.328537, 0.623378", \
+            "0.106147, 0.111234, 0.122705, 0.148243, 0.205003, 0.333494, 0.628714", \
+            "0.11218, 0.117339, 0.129048, 0.155119, 0.212886, 0.342436, 0.638369", \
+            "0.12446, 0.129567, 0.141195, 0.167449, 0.225986, 0.356881, 0.654008", \
+            "0.14917, 0.155155, 0.168415, 0.197081, 0.257364, 0.388443, 0.686454", \
+            "0.184759, 0.192912, 0.210851, 0.248289, 0.322289, 0.466762, 0.765301", \
+            "0.227194, 0.238782, 0.26426, 0.317388, 0.420653, 0.608902, 0.951355" \
           );
         }
         cell_rise (del_1_7_7) {
@@ -530,13 +530,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.0971155, 0.102227, 0.113817, 0.140444, 0.201411, 0.341364, 0.663204", \
-            "0.0988697, 0.104071, 0.115822, 0.142603, 0.203788, 0.343782, 0.665922", \
-            "0.105367, 0.110573, 0.122382, 0.149301, 0.210657, 0.350998, 0.673192", \
-            "0.124516, 0.12943, 0.140781, 0.167311, 0.228164, 0.368271, 0.690585", \
-            "0.162723, 0.168935, 0.182783, 0.212578, 0.27325, 0.411099, 0.731913", \
-            "0.215513, 0.223454, 0.241306, 0.280038, 0.360558, 0.517181, 0.833253", \
-            "0.296583, 0.307059, 0.330286, 0.380543, 0.483575, 0.687847, 1.07275" \
+            "0.0970899, 0.102139, 0.113717, 0.140364, 0.201383, 0.341316, 0.663164", \
+            "0.0989077, 0.104027, 0.115763, 0.142515, 0.203733, 0.343818, 0.665791", \
+            "0.105332, 0.110518, 0.122276, 0.149199, 0.210605, 0.350942, 0.673115", \
+            "0.124497, 0.129385, 0.140778, 0.16722, 0.228158, 0.368345, 0.690548", \
+            "0.162751, 0.168947, 0.18277, 0.212588, 0.273198, 0.411218, 0.7318", \
+            "0.215496, 0.223452, 0.241329, 0.280113, 0.360591, 0.517203, 0.833211", \
+            "0.296358, 0.306855, 0.330214, 0.38055, 0.483676, 0.687962, 1.07296" \
           );
         }
         fall_transition (del_1_7_7) {
@@ -547,13 +547,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.0733246, 0.0795583, 0.0939345, 0.127104, 0.203649, 0.381409, 0.791895", \
-            "0.0732708, 0.0794847, 0.0939205, 0.127018, 0.203676, 0.381372, 0.792149", \
-            "0.0732335, 0.079525, 0.0938879, 0.127023, 0.203893, 0.381343, 0.792118", \
-            "0.0747895, 0.080679, 0.0944911, 0.127083, 0.203778, 0.381232, 0.792341", \
-            "0.0965378, 0.10183, 0.113987, 0.14142, 0.210862, 0.382143, 0.792265", \
-            "0.15605, 0.162207, 0.174762, 0.202356, 0.265654, 0.413639, 0.798866", \
-            "0.280623, 0.288538, 0.304025, 0.338885, 0.40987, 0.55754, 0.890982" \
+            "0.0732617, 0.0794726, 0.0938869, 0.12707, 0.203705, 0.381356, 0.792228", \
+            "0.0732083, 0.0794754, 0.0938072, 0.127073, 0.203737, 0.381358, 0.792215", \
+            "0.0732488, 0.0794498, 0.0938838, 0.127031, 0.203798, 0.381242, 0.792201", \
+            "0.0746564, 0.0806977, 0.0945007, 0.127181, 0.203793, 0.381327, 0.792188", \
+            "0.0965809, 0.101724, 0.114114, 0.141552, 0.21069, 0.38216, 0.79219", \
+            "0.156334, 0.162086, 0.174665, 0.202774, 0.265581, 0.413799, 0.798902", \
+            "0.280876, 0.28806, 0.304241, 0.338558, 0.410179, 0.55755, 0.891117" \
           );
         }
         rise_transition (del_1_7_7) {
@@ -564,13 +564,13 @@ library ("adx_tt_025C_1v80") {
             "0.0005, 0.00115738, 0.00267906, 0.00620138, 0.0143547, 0.0332277, 0.0769143" \
           );
           values ( \
-            "0.128831, 0.136379, 0.153487, 0.19335, 0.285852, 0.498034, 0.986207", \
-            "0.128903, 0.136298, 0.153436, 0.193737, 0.286033, 0.497783, 0.98544", \
-            "0.128181, 0.135742, 0.153033, 0.193606, 0.285662, 0.497418, 0.985195", \
-            "0.131799, 0.138632, 0.154707, 0.192884, 0.284728, 0.49763, 0.985701", \
-            "0.167622, 0.173045, 0.186393, 0.218872, 0.298795, 0.497653, 0.985504", \
-            "0.220762, 0.229352, 0.248966, 0.291242, 0.377477, 0.551795, 0.995116", \
-            "0.327498, 0.337846, 0.361149, 0.411237, 0.516587, 0.72831, 1.13961" \
+            "0.128818, 0.136289, 0.153618, 0.193584, 0.285664, 0.497574, 0.985112", \
+            "0.128787, 0.13629, 0.153572, 0.19364, 0.28582, 0.497356, 0.985249", \
+            "0.128002, 0.135663, 0.153118, 0.193417, 0.285713, 0.497402, 0.984785", \
+            "0.131887, 0.138593, 0.154652, 0.192658, 0.284694, 0.497119, 0.98535", \
+            "0.167756, 0.173206, 0.18654, 0.218743, 0.298537, 0.497129, 0.985121", \
+            "0.220844, 0.229673, 0.248982, 0.291176, 0.377623, 0.551398, 0.99477", \
+            "0.327128, 0.337537, 0.360735, 0.410994, 0.516116, 0.728107, 1.13929" \
           );
         }
       }

@@ -234,15 +234,15 @@ size) and cell data (why a cell has no Liberty), and the test
 | adx_fa_al1_1 | 7 | 58 | 72.57 | 28 | MNIA 0.42, MPIA 0.84, MNX0 0.42, MPX0 0.42, MNX1 0.42, MPX1 0.42, MNIB 0.42, MPIB 0.84, MNN0 0.42, MPN0 0.42, MNN1 0.42, MPN1 0.42, MNAN 0.42, MPAN 0.42, MNAZ 0.42, MNOR 0.42, MPOR 0.42, MPOZ 0.84, MNIC 0.42, MPIC 0.84, MNS0 0.42, MPS0 0.42, MNS1 0.42, MPS1 0.42, MNC0 0.52, MPC0 0.42, MNC1 0.42, MPC1 0.42 | tt, ss |
 | adx_fa_al2_1 | 8 | 39 | 48.80 | 26 | MNBI 0.42, MPBI 0.84, MNH1 0.42, MNH2 0.42, MPH1 0.48, MPH2 0.42, MNX1 0.42, MNX2 0.42, MPX1 0.42, MPX2 0.42, MNG1 0.42, MNG2 0.42, MPG1 0.42, MNO1 0.42, MPO1 0.42, MPO2 0.42, MNCI 0.42, MPCI 0.84, MNS0 0.42, MPS0 0.42, MNS1 0.42, MPS1 0.42, MNT0 0.42, MPT0 0.42, MNT1 0.42, MPT1 0.42 | tt, ss |
 | adx_fa_pt_1 | 9 | 39 | 48.80 | 16 | MPX1 0.84, MNX1 0.84, MNX2 0.84, MPX2 0.42, MNN1 0.42, MPN1 1.68, MPN2 1.68, MNN2 0.42, MNA 0.42, MPA 0.42, MPO 0.42, MNO 0.42, MNS 0.42, MPS 0.84, MNC 0.42, MPC 1.68 | none: reduced swing (0.39 / 0.56 of VDD) |
-| adx_fa_ptr_1 | 9 | 46 | 57.56 | 24 | MPX1 0.84, MNX1 0.84, MNX2 0.84, MPX2 0.42, MNN1 0.42, MPN1 1.68, MPN2 1.68, MNN2 0.42, MND 0.84, MPD 0.42, MPR 0.42, MNR 0.42, MNS 0.42, MPS 0.42, MNC 0.42, MPC 0.84, MNSO 0.42, MPSO 0.84, MNCO 0.52, MPCO 0.84, MPSF 0.42, MPSC 0.42, MPCF 0.42, MPCB 0.42 | none: its ss characterization does not settle: CIN->SUM (A&B) at slew 0.028 ns and load 0.115 pF, the supply current is 0.72 uA at the 200 ns window cap, over the 0.65 uA settle limit (1 % of the edge's peak) |
+| adx_fa_ptr_1 | 9 | 46 | 57.56 | 24 | MPX1 0.84, MNX1 0.84, MNX2 0.84, MPX2 0.42, MNN1 0.42, MPN1 1.68, MPN2 1.68, MNN2 0.42, MND 0.84, MPD 0.42, MPR 0.42, MNR 0.42, MNS 0.42, MPS 0.42, MNC 0.42, MPC 0.84, MNSO 0.42, MPSO 0.84, MNCO 0.52, MPCO 0.84, MPSF 0.42, MPSC 0.42, MPCF 0.42, MPCB 0.42 | tt, ss |
 <!-- end of the generated cell table -->
 
 AL-3 and AL-1 carry no tap columns of their own: each fits between the
 platform's taps.  adx_fa_pt_1 (reduced swing: the levels its cell data
-`adx_fa_pt_1.cell` states; measured ones in its datasheet) and
-adx_fa_ptr_1 (rail to rail, Ours1 with restoring output buffers,
-`labs/lab9/README.md`, "The restoring stage") have a LEF but no Liberty and
-are not in the block: rows of the unmet list.
+`adx_fa_pt_1.cell` states; measured ones in its datasheet) has a LEF but
+no Liberty and is not in the block: rows of the unmet list.  adx_fa_ptr_1
+(rail to rail, Ours1 with restoring output buffers, `labs/lab9/README.md`,
+"The restoring stage") is the block's fourth adder bit.
 
 Why they are large next to the kit (inv_1 is 3 sites, as adx_inv_1's
 datasheet states): L = 0.35 against the kit's 0.15, the method's PMOS at 2x and stacks at n x / p x, and the
@@ -308,7 +308,15 @@ than one such state), each arc's 49 points two transients apiece (one per
 edge, each from the operating point of the state before it), with a
 window per point that grows until the edge has settled; time steps
 from ngspice's error control, tightened (reltol 1e-4, trtol 0.1, at most
-1/25 of the point's settling estimate, never of its window), with the
+1/12 of the point's settling estimate, never of its window: against
+a 2 ps step as close as 1/25 was, in a fifth to a quarter less time on
+`tests/benchmarks/char_accuracy`'s points; figures below), gear
+integration (under the trapezoidal rule, used before, a current rings
+undamped once the circuit is quiet: adx_fa_ptr_1's ss supply current
+read +0.70 uA at its 200 ns window's end, the sign changing at every time
+point about the 11.4 nA it draws, so the edge was judged unsettled and
+the cell had no Liberty; test `char-settle-*`, the project's case
+`c-ptr-settle`, against an independent deck), with the
 supply's charge integrated inside the circuit over three times the span
 the edge took to settle (`energy_span`, at most the window's cap: a
 current below 1 % of its peak can go on for a while, and taken only to
@@ -396,8 +404,9 @@ and measures of its own: `ngspice -b` on decks it writes, read back from
 their `.meas` lines, sharing with `tech/char.tcl`, `tech/bench.tcl` and
 `tech/spice.tcl` only the extracted netlists, the kit's models and the
 Liberty reader (`tech/liberty_read.py -dump`).  Its method differs where
-it can: for the Liberty, gear integration (char: trapezoidal), one deck per
-arc with four copies of the cell (the table point and the grid's first
+it can (not in the integration: gear, as the characterization's since
+the trapezoidal rule's ringing, above, made it leave that rule): for the
+Liberty, one deck per arc with four copies of the cell (the table point and the grid's first
 point, which is also the pin-charge point, each with its input rising and
 with it falling from the operating point of the state before, each copy
 on its own supply: the library's convention, checked by other code), an
@@ -539,7 +548,7 @@ its pin capacitance 9-30 % below (`reports/calibration.md`).
 ## The routed block
 
 `block/` holds a small block (4-bit ripple adder of AL-3, AL-1, AL-2 and
-AL-3 full adders with input and output registers and every other adx_ cell as glue) placed and
+Ours1 with restoring buffers (adx_fa_ptr_1) with input and output registers and every other adx_ cell as glue) placed and
 routed by OpenROAD-flow-scripts' sky130hd platform with our LEF, Liberty
 and GDS added.  `make -C block` runs the flow into `build/block/` (about
 1 minute on 8 cores; no report of its time yet) and `block/check`: the merged GDS's adx_ cells equal
