@@ -513,7 +513,7 @@ we write one per state, so its value is set against our range over the
 states.
 
 Median deviation over the 49 points of every matched table, as
-`reports/calibration.md` states it (commit 179cc5c, 6 cores; the worst
+`reports/calibration.md` states it (commit f836caf, 8 cores; the worst
 there too):
 
 | entry type | nand2_1 | fa_1 |
@@ -537,7 +537,7 @@ the absolute rows of `reports/calibration.md`): it moves with the model
 revision.  Per edge, the kit takes half the
 load's C V^2 off each edge and we take all of it off the rise: the kit's
 nand2_1 `fall_power` is -267 fJ at its largest load (the kit's
-`sky130_fd_sc_hd__tt_025C_1v80.lib`), our adx_nand2_1's -1.5 to +2.6 fJ
+`sky130_fd_sc_hd__tt_025C_1v80.lib`), our adx_nand2_1's -2.7 to +17.4 fJ
 (its committed tt Liberty); per cycle the
 two agree (the table's row) and so does every average power STA derives.
 `../shared/FLOW-FACTS.md` says a Magic extraction of a kit cell agrees
