@@ -363,11 +363,15 @@ the smallest load at which any of its transition tables reaches that
 limit, over the input slews below it (so that a block's resizer buffers
 a weak output, a transmission-gate SUM, before its edge breaks a kit
 input's limit).  Against a 2 ps step the worst point of
-`tests/benchmarks/char_accuracy` is within 0.11 % on delay, 0.53 % on
-transition and 0.09 % on energy (adx_fa_al3_1 tt, 15 points,
-`reports/figures/char_accuracy_adx_fa_al3_1_tt.txt`, commit b3f5d67, 8
-cores), 0.48 / 1.14 / 0.85 % (adx_nand2_1 ss, 10 points,
-`reports/figures/char_accuracy_adx_nand2_1_ss.txt`, commit 083179b).
+`tests/benchmarks/char_accuracy` is within 0.08 % on delay, 0.54 % on
+transition and 0.17 % on energy (adx_fa_al3_1 tt, 15 points,
+`reports/figures/char_accuracy_adx_fa_al3_1_tt.txt`, commit feb789a, 8
+cores), 0.46 / 0.88 / 1.27 % (adx_nand2_1 ss, 10 points,
+`reports/figures/char_accuracy_adx_nand2_1_ss.txt`, commit feb789a).
+(At a 25th of the estimate: 0.10 / 0.50 / 0.17 % and 0.37 / 1.05 / 1.31 %,
+this session's runs of the same points at 47b73c9's method otherwise,
+no report; at the trapezoidal rule and a 25th, commits b3f5d67 and
+083179b: 0.11 / 0.53 / 0.09 % and 0.48 / 1.14 / 0.85 %.)
 Each arc runs in a fresh session; the sessions of a cell and corner run
 side by side, each taking the next arc as soon as its last one is done;
 `bin/char` gives each cell-corner at most half the cores, largest cells
