@@ -375,13 +375,13 @@ no report; at the trapezoidal rule and a 25th, commits b3f5d67 and
 Each arc runs in a fresh session; the sessions of a cell and corner run
 side by side, each taking the next arc as soon as its last one is done;
 `bin/char` gives each cell-corner at most half the cores, largest cells
-first.  All 13 timed cells at both
-corners: 4.8 min wall on 8 cores, of which adx_fa_al3_1 is 103 s (tt) and
-114 s (ss) on 4 sessions each (this session's `make views` of d47e62b's
-code on a machine shared with other runs: no report).  adx_fa_al3_1 tt alone, the
-figure of the unmet list: 59.5 s on 8 cores
-(`reports/figures/fa_liberty.txt`, 2026-12-16, commit 3f89ebf, before
-the settling rule above).
+first.  All 14 timed cells at both corners: 630.6 s wall on 8 cores,
+of which adx_fa_al3_1 is 193 s (tt) and 192 s (ss) on 4 sessions each
+(`char: all done` of this session's `make char libs` of 47b73c9's code,
+with the bench running beside it part of the time: no report).
+adx_fa_al3_1 tt alone, the figure of the unmet list: 100.5 s on 8 cores
+(`reports/figures/fa_liberty.txt`, commit 29bb788; ss 110.8 s, the same
+run).
 
 The bench (`tech/bench.tcl`, `bin/bench`): one ngspice session
 per cell and corner; every input driven by one `adx_inv_1`; the 56-entry
