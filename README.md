@@ -591,26 +591,35 @@ from the verdict lines printed; test `runner-count-count_clobber` runs a
 copy of the runner with that fault planted.)  Last, the case
 `c-regen-al3` extracts adx_fa_al3_1 four times and fails unless the
 netlists agree.  Its time on 2 cores is a figure of the unmet list
-(`tests/benchmarks/ci_time`): 50.2 min on a clean clone of a434701, HOME
-empty, `taskset -c 0,1`, the rest of the machine idle
-(`reports/figures/ci_2core.txt`, 2026-12-18; its log: 526 passed, 0
-failed, 1 miss, then both cases of `../shared/cases` passed).  That is
-within the hour CI is given and over the specification's 45 min target,
-which stays a row of the unmet list.  Of it, the Liberty of the 13 timed
-cells at two corners took 14.7 min (`char: all done in 880.1 s` in that
-log).  At bd9b53b a clean clone took 99.6 min on cores 0 and 1 with other
-jobs on the rest (the issue's run, not measured again here), and 25.7 min
-and 123 CPU-minutes on all 8 cores of this machine (this session's run
-under `/usr/bin/time`, no report).  Where the test phase spends its CPU
-(this session's profile of bd9b53b's tests, group by group, under
-`/usr/bin/time`; no report): the graders of every lab, case, copy and
-refusal about 65 % (their DRC on the assembled arrays most of it: three
-decks, each mostly fixed work per run; the graders now share a DRC cache,
-so a reference's copy takes the reference's result), the independent
-check most of the rest (every datasheet at both corners about 21
-CPU-minutes, the adders' report about 9; its jobs now share one cache of
-decks).  The whole test phase of a434701's tree took 69 CPU-minutes (16.2
-min on 6 cores, this session's run).  Every
+(`tests/benchmarks/ci_time`: `.ci/run` on a clean clone of HEAD, HOME
+empty, `taskset -c 0,1`, the rest of the machine idle; its value, commit
+and log summary in `reports/figures/ci_2core.txt`), against the
+specification's 45 min target, which it does not meet.
+
+CI on two cores does not end within the hour on every machine of this
+kind.  On another 8-core machine of the kind, a clean clone of 0c0a937
+under `taskset -c 0,1` was stopped unfinished at 74 minutes (the issue's
+run, not repeated here): its characterization took 1776 s, the same
+step of a434701 880 s here; its test phase had used 84 CPU-minutes after
+42 minutes, graders still running, where the whole test phase of
+a434701 took 69 here.  The work itself does not fit two slow cores:
+a profile of the test phase of this tree with adx_fa_ptr_1 timed (as
+at 47b73c9 but for its step limit; per job under `/usr/bin/time`, 7
+cores with one more run beside them; a session's run, no report)
+gives the graders 57 % of its CPU (their three DRC decks two thirds of
+that; the KLayout FEOL deck alone a fifth of the phase), the independent
+check 34 % (the datasheets 19 %, the adders' report 7 %, the Liberty
+7 %), the routed block 4 % and the sizing replays 4 %.  None of these
+may be left out or loosened.  Since 0c0a937 the characterization's
+steps are at most a 12th of a point's settling estimate, not a 25th (a
+fifth to a quarter less time on `tests/benchmarks/char_accuracy`'s
+points, as close to a 2 ps step), and adx_fa_ptr_1's Liberty was added
+(about as much characterization as adx_fa_al3_1's).  At bd9b53b a clean
+clone took 99.6 min on cores 0 and 1 with other jobs on the rest (an
+earlier issue's run), and 25.7 min and 123 CPU-minutes on all 8 cores
+of this machine (a session's run under `/usr/bin/time`, no report).
+The whole test phase of a434701's tree took 69 CPU-minutes (16.2
+min on 6 cores, a session's run).  Every
 ngspice session starts in 0.27 s (the kit's model section less its
 legacy discrete models, `spice::models`), not 5.3 s (no report yet; commit
 c385d49's message).
