@@ -465,15 +465,20 @@ without a pin group for a port of the cell's netlist, or without one of
 an arc's tables or an attribute the check compares.
 
 The relative parts hold the interpolation between grid points: over all
-13 cells and both corners the worst is 7.1 % on a delay (adx_fa_al1_1
-ss), 7.7 % on a transition (adx_fa_al2_1 ss), each between two of the
-three largest slews, where the tables curve most; no energy between grid
-points is off by more than its absolute part.  At the grid's first point,
-where no interpolation enters, delays agree within 0.3 %, transitions
-within 0.9 % and energies within 5.0 % (adx_nand3_1 ss, beyond the
-absolute part); pin capacitance and leakage within 0.05 % (this
-session's `bin/indep liberty` of every timed cell on 6 cores, at the
-Liberty committed with this text; no report).
+14 cells and both corners the worst is 7.1 % on a delay (adx_fa_al1_1
+ss), 7.6 % on a transition (adx_fa_al2_1 ss), each between two of the
+three largest slews, where the tables curve most.  At the grid's first
+point, where no interpolation enters, delays agree within 0.4 % and
+transitions within 0.9 % (adx_fa_ptr_1 ss); energies, beyond their
+absolute part, within 4.9 % (adx_nand3_1 ss) on every cell but
+adx_fa_ptr_1, whose rise energies of SUM come out up to 24.9 % (ss,
+CIN->SUM when !A&!B) and 17.3 % (tt) below the check's fixed-window
+integral, inside its 15 % plus the absolute part (the likely cause, not
+measured: its energy span, three times the settling span, ends before
+that cell's slow tail does); pin
+capacitance and leakage within 0.05 % (this session's `make test` of
+feb789a's Liberty, 8 cores with two benchmark runs beside it;
+`build/tests/indep/liberty/*.txt`, no report).
 The worst delay or transition deviation is the figure `resim` of the
 unmet list (at most 10 %), measured afresh by every test run into
 `build/tests/results.tcl`, which is not committed; it replaces the former
