@@ -597,17 +597,26 @@ copy of the runner with that fault planted.)  Last, the case
 `c-regen-al3` extracts adx_fa_al3_1 four times and fails unless the
 netlists agree.  Its time on 2 cores is a figure of the unmet list
 (`tests/benchmarks/ci_time`: `.ci/run` on a clean clone of HEAD, HOME
-empty, `taskset -c 0,1`, the rest of the machine idle; its value, commit
-and log summary in `reports/figures/ci_2core.txt`), against the
-specification's 45 min target, which it does not meet.
+empty, `taskset -c 0,1`): 82.3 min on a clean clone of 26dde6d, the
+rest of the machine idle but for an accuracy run on two other cores for
+three of its minutes (`reports/figures/ci_2core.txt`, 2026-12-18; its
+log: 545 passed, 0 failed, 1 miss, then both cases of `../shared/cases`
+passed), of which the characterization of the 14 timed cells took 1757 s
+(`char: all done` in that log; adx_fa_al3_1 tt 445 s on one core),
+against the specification's 45 min target.
 
-CI on two cores does not end within the hour on every machine of this
-kind.  On another 8-core machine of the kind, a clean clone of 0c0a937
+CI on two cores does not end within the hour: not on this machine
+(above), nor on the issue's.  A run of a434701 on this machine kind took
+50.2 min (a previous session's; its characterization of 13 cells 880 s),
+on a host whose cores ran this work faster than today's: scaled for the
+cell added and the steps cut, today's characterization would have taken
+about 1100 s there, not 1757 (an estimate, not a measurement; the hosts
+are not ours to choose).  On another 8-core machine of the kind, a clean clone of 0c0a937
 under `taskset -c 0,1` was stopped unfinished at 74 minutes (the issue's
 run, not repeated here): its characterization took 1776 s, the same
-step of a434701 880 s here; its test phase had used 84 CPU-minutes after
-42 minutes, graders still running, where the whole test phase of
-a434701 took 69 here.  The work itself does not fit two slow cores:
+step of a434701 880 s in the 50.2 min run; its test phase had used 84
+CPU-minutes after 42 minutes, graders still running, where the whole
+test phase of a434701 took 69 in a previous session's run.  The work itself does not fit two slow cores:
 a profile of the test phase of this tree with adx_fa_ptr_1 timed (as
 at 47b73c9 but for its step limit; per job under `/usr/bin/time`, 7
 cores with one more run beside them; a session's run, no report)
