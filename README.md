@@ -473,9 +473,11 @@ transitions within 0.9 % (adx_fa_ptr_1 ss); energies, beyond their
 absolute part, within 4.9 % (adx_nand3_1 ss) on every cell but
 adx_fa_ptr_1, whose rise energies of SUM come out up to 24.9 % (ss,
 CIN->SUM when !A&!B) and 17.3 % (tt) below the check's fixed-window
-integral, inside its 15 % plus the absolute part (the likely cause, not
-measured: its energy span, three times the settling span, ends before
-that cell's slow tail does); pin
+integral, inside its 15 % plus the absolute part: its energy span,
+three times the settling span (5.1 ns there), ends before that cell's
+slow tail does (the same point's edge energy over 65 ns reads 0.0103 pJ,
+over 200 ns 0.0107 pJ, against the Liberty's 0.00796; this session's
+runs of `char::point_cmds` with the span raised, no report); pin
 capacitance and leakage within 0.05 % (this session's `make test` of
 feb789a's Liberty, 8 cores with two benchmark runs beside it;
 `build/tests/indep/liberty/*.txt`, no report).
