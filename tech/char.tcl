@@ -28,6 +28,8 @@
 #
 #   char::lib_name CORNER           tt_025C_1v80 style name
 #   char::arcs CELL                 the timing arcs, from the truth table
+#   char::arc CELL IN OUT COND      the one arc IN->OUT under COND (its `cond`)
+#   char::write_deck DIR CELL NETFILE CORNER   DIR/char.sp, the deck; its path
 #   char::axes CELL CORNER          {slews loads} (ns, pF)
 #   char::run CELL NETFILE CORNER DIR ?PROGRESS? ?N?  -> result dict
 #   char::specify CELL              the Verilog specify paths of the arcs
@@ -147,6 +149,15 @@ proc char::arcs {cell} {
     return $arcs
 }
 
+# The arc of CELL from input IN to output OUT under COND (an arc's `cond`,
+# "" for an input with one state); an error where CELL has none.
+proc char::arc {cell in out cond} {
+    foreach a [arcs $cell] {
+        if {[dict get $a in] eq $in && [dict get $a out] eq $out && [dict get $a cond] eq $cond} { return $a }
+    }
+    error "$cell has no arc $in->$out when '$cond'"
+}
+
 # The kit counterpart's table axes at CORNER: index_1 / index_2 of its
 # first delay table.
 proc char::axes {cell corner} {
@@ -213,6 +224,13 @@ proc char::deck {cell netfile corner} {
         append s "F$q 0 $q $v 1\nC$q $q 0 1p\nR$q $q 0 1e9\n.ic v($q)=0\n"
     }
     append s ".end\n"
+}
+
+# The deck written to DIR/char.sp (every run of a cell and corner reads it).
+proc char::write_deck {dir cell netfile corner} {
+    set f [file join $dir char.sp]
+    set fh [open $f w]; puts $fh [deck $cell $netfile $corner]; close $fh
+    return $f
 }
 
 # The deck's parameters for ARC at ramp R (s) and load CL (F): the
@@ -417,10 +435,7 @@ proc char::run {cell netfile corner dir {progress ""} {n 0}} {
     if {$n <= 0} { set n [jobs::cores] }
     set n [expr {min($n, [llength $arcs])}]
     file mkdir $dir
-    set deck [file join $dir char.sp]
-    set fh [open $deck w]
-    puts $fh [deck $cell $netfile $corner]
-    close $fh
+    set deck [write_deck $dir $cell $netfile $corner]
     set t0 [clock milliseconds]
     # the static currents first: the settling rule's floor and the energy's
     # static share

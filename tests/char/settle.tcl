@@ -57,15 +57,12 @@ set rc [catch {
     lassign [spice::corner $corner] lib vdd temp
     set net [file join $root build cells $cell.pex.spice]
     if {![file readable $net]} { error "no extracted netlist $net (make)" }
-    set a ""
-    foreach x [char::arcs $cell] { if {[dict get $x in] eq $in && [dict get $x out] eq $o && [dict get $x cond] eq $when} { set a [dict set x corner $corner] } }
-    if {$a eq ""} { error "no arc $in->$o when $when" }
+    set a [char::arc $cell $in $o $when]; dict set a corner $corner
     set r [expr {$slew * 1e-9 / ($char::hi - $char::lo)}]; set cl [expr {$load * 1e-12}]
     # the characterization's reading, as char::run makes it
     set dir [file join $out char]; file mkdir $dir
     spice::prepare
-    set deck [file join $dir char.sp]
-    set fh [open $deck w]; puts $fh [char::deck $cell $net $corner]; close $fh
+    set deck [char::write_deck $dir $cell $net $corner]
     set s [spice::open [file join $dir leak] $deck]; set dc [char::dc $s $cell $vdd]; set leak [char::leakage $dc]; spice::close $s
     set s [spice::open [file join $dir arc] $deck]
     set m [spice::meas [spice::cmds $s [char::point_cmds $cell $a $r $cl $W $tmax [char::i_floor $leak $vdd]]]]

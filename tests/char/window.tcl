@@ -42,15 +42,13 @@ set limits {past-up 1.01 past-down -1.01 inside-up 0.99 inside-down -0.99}
 puts "CASES [expr {[llength $points] / 8 + [dict size $limits]}]"; flush stdout
 spice::prepare
 foreach {name cell corner in o when si li} $points {
-    set a ""
-    foreach x [char::arcs $cell] { if {[dict get $x in] eq $in && [dict get $x out] eq $o && [dict get $x cond] eq $when} { set a [dict set x corner $corner] } }
-    if {$a eq ""} { puts "FAIL char-window-$name: no arc $in->$o when $when"; continue }
+    if {[catch {char::arc $cell $in $o $when} a]} { puts "FAIL char-window-$name: $a"; continue }
+    dict set a corner $corner
     set rc [catch {
         lassign [spice::corner $corner] - vdd
         lassign [char::axes $cell $corner] slews loads
         set dir [file join $out $name]; file mkdir $dir
-        set deck [file join $dir char.sp]
-        set fh [open $deck w]; puts $fh [char::deck $cell [file join $root build cells $cell.pex.spice] $corner]; close $fh
+        set deck [char::write_deck $dir $cell [file join $root build cells $cell.pex.spice] $corner]
         set s [spice::open [file join $dir leak] $deck]; set dc [char::dc $s $cell $vdd]; set leak [char::leakage $dc]; spice::close $s
         set ifloor [char::i_floor $leak $vdd]
         set r [expr {[lindex $slews $si] * 1e-9 / ($char::hi - $char::lo)}]; set cl [expr {[lindex $loads $li] * 1e-12}]
