@@ -192,7 +192,7 @@ gates {
     char-window      {what "an edge's characterized figures at twice its window within 0.001 % of those at its window"
                       tests {char-window-limit-past-up char-window-limit-past-down char-window-limit-inside-up char-window-limit-inside-down}}
     char-settle      {what "an edge has settled when at its window's end the output is within 1 % of its rail and the supply current below 1 % of its peak: each term on each edge"
-                      tests {char-settle-limit-*}}
+                      tests {char-settle-limit-* char-settle-garbled-netlist}}
     static-ptr       {what "the swing-restored Ours1 (adx_fa_ptr_1): its static supply current in every input state at most 10 x the leakage of adx_fa_pt_1 alone, extracted, tt and ss; a copy with plain inverter outputs (no restorer) past it"
                       tests {limit-static-ptr-tt-inside limit-static-ptr-tt-past limit-static-ptr-ss-inside limit-static-ptr-ss-past}}
 }

@@ -1,4 +1,4 @@
-# tclsh tests/char/settle.tcl OUTDIR : the settling rule reads the current
+# tclsh tests/char/settle.tcl OUTDIR ?NETFILE? : the settling rule reads the current
 # the cell draws, not the integrator's.  The project's case c-ptr-settle
 # (../shared/cases): adx_fa_ptr_1 at ss, SUM from CIN when A&B, slew
 # 0.0281727 ns, load 0.114949 pF, a 200 ns window and a 2.7 ns step limit.
@@ -11,12 +11,13 @@
 # the window's end and the output's distance from its rail each put just
 # past the settling level (1 % beyond it) on one edge alone must fail that
 # edge, just inside (1 % short of it) must pass.  One line per case:
-# "PASS|FAIL char-settle-NAME: why"; the count first.
+# "PASS|FAIL char-settle-NAME: why"; the count first.  NETFILE (default
+# the build's extracted netlist) is for the test that takes it away.
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 set ::env(ADX_ROOT) $root
 foreach f {template kit cells spice bench jobs char} { source [file join $root tech $f.tcl] }
 source [file join $root indep sim.tcl]
-lassign $argv out
+lassign $argv out net
 set tol 0.10
 set abs 1e-9
 set cell adx_fa_ptr_1; set corner ss; set in CIN; set o SUM; set when A&B
@@ -55,7 +56,7 @@ proc indep_deck {net vdd lib temp r cl T} {
 
 set rc [catch {
     lassign [spice::corner $corner] lib vdd temp
-    set net [file join $root build cells $cell.pex.spice]
+    if {$net eq ""} { set net [file join $root build cells $cell.pex.spice] }
     if {![file readable $net]} { error "no extracted netlist $net (make)" }
     set a [char::arc $cell $in $o $when]; dict set a corner $corner
     set r [expr {$slew * 1e-9 / ($char::hi - $char::lo)}]; set cl [expr {$load * 1e-12}]
